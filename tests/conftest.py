@@ -1,0 +1,5 @@
+"""Puts the project's root on sys.path so that the tests import model.*, channels.* and benches.*."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))

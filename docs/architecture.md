@@ -1,0 +1,74 @@
+# Idryx architecture: levels, clocks and conventions
+
+This page is the contract between the blocks of the lane. Each block's file header gives its own topology
+and sizes; this page gives what they agree on. Figures marked "target" are design targets; the measured
+figures are in `docs/datasheet.md`, each with the run that made it.
+
+## Signal path and levels (typical corner, 0.7 V, 25 °C)
+
+| Node | Common mode | Differential swing | Who sets it |
+|---|---|---|---|
+| bench TX | AC-coupled in the bench | 0.8 Vppd into a matched 100 Ω load (source EMF 1.6 Vppd, 50 Ω a leg, 150 fF a leg, 15 ps edges) | `benches/txgen.py` |
+| pad (`padp`/`padn`) | `vcm` of `rx_term`, target 0.45 V | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term` |
+| CTLE output | target 0.50 V | linear to about ±0.2 V differential | `ctle` |
+| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V) | follower gain about 0.8 | `th_slice` |
+| ladder centre tap `t4` | target 0.22 V, equal to the held node's common mode | outer taps per span code, below | `ref_ladder` |
+
+The channel is AC-coupled in the bench (10 nF a leg, bench parts, not IP), so the pad's common mode is the
+termination's `vcm`. The track-and-hold's NMOS followers shift the CTLE's 0.5 V common mode down to about
+0.22 V, which is why the StrongARM has a PMOS input pair and why the ladder is centred near 0.22 V.
+
+## Flash thresholds and the ladder span
+
+Comparator k (k = −3..3) compares `inp − inn` with `t(4+k) − t(4−k)`. With a uniform ladder of tap step Δ
+the seven differential thresholds are 2kΔ: 0, ±2Δ, ±4Δ, ±6Δ. For PAM4 levels ±a and ±3a at the flash the
+span is chosen so that 6Δ = 3a: the comparators at 0 and ±4Δ = ±2a are the PAM4 data slicers and those at
+±2Δ = ±a and ±6Δ = ±3a sit on the data levels and give the sign of the error for sign-sign LMS.
+
+| `span1 span0` | outermost threshold `t7 − t1` (target, differential) |
+|---|---|
+| 0 0 | 60 mV |
+| 0 1 | 90 mV |
+| 1 0 | 120 mV |
+| 1 1 | 150 mV |
+
+`zero` = 1 collapses every tap to `t4` (offset calibration). The model picks the span code from the
+simulated signal level at the corner in hand.
+
+## Codes
+
+Thermometer bit k of a slice (index k+3, 0..6) is the `q` of its comparator k's SR latch: 1 when
+`inp − inn > t(4+k) − t(4−k)`. The 3-bit code is the count of ones after bubble correction (0..7); its
+value in threshold units is `2·code − 7` (odd multiples of Δ). PAM4 symbols: level index 0..3 for levels
+−3, −1, +1, +3; Gray map (MSB, LSB): 00 → 0, 01 → 1, 11 → 2, 10 → 3.
+
+## Clocks (quarter rate)
+
+- The bench gives four 2 GHz phases `ck0..ck3`, `ck(k)` delayed by k·125 ps, 0 to vdd, each through a
+  source impedance with real edges.
+- Each `adc_slice` k buffers two phases through its own `clk_buf`s: phase k for its track-and-hold (track
+  while high, sample on the falling edge), and phase (k+3) mod 4 as the comparator strobe. That strobe rises
+  125 ps (one UI) after slice k's sampling edge, inside the 250 ps hold, so the held value has settled
+  before the comparators fire; it falls 125 ps into the next track, when the comparators reset and the
+  SR latches keep the decision.
+- A slice's decision is stable from about 40 ps after its strobe rises until its next strobe rises
+  500 ps later; the capture (Python in the lane bench for now, the RTL's 4:1 capture later) reads it in
+  that window.
+
+## StrongARM and SR latch
+
+`strongarm` resets while `ck` = 0 with both outputs at vdd (active low). After `ck` rises, if
+`inp − inn > refp − refn`, `outn` falls to 0 and `outp` stays at vdd; otherwise `outp` falls. The
+`sr_latch` takes `s_n` = `outn` and `r_n` = `outp`, so `q` = 1 means "above the threshold". Trim is a 6-bit
+two's-complement code on `trim5..trim0`; code 0 adds no offset.
+
+## Netlist conventions
+
+- One leaf block a file, `circuits/NAME.sp`, `.subckt NAME` with the ports of the specification's block list
+  in order, extra ports after them with a reason in the header.
+- Devices are ASAP7 BSIM-CMG instances whose names start with N (`nmos_rvt`, `nmos_lvt`, `nmos_slvt`,
+  `pmos_*`), sized by `nfin` at `l=20n`.
+- Every R is `{nominal*rscale}` and every C is `{nominal*cscale}`; every net of a block other than `vdd`
+  and `vss` carries one `{cwire}` capacitor to `vss`.
+- No B, E, F, G, H, S, W or A element and no V or I source inside the IP.
+- Corner parameters `vdd rscale cscale cwire vtsigma noise_rms jitter_ui` come from the sign-off header.
