@@ -1,0 +1,37 @@
+# Idryx: the make targets that build, simulate and sign off the receive lane.
+#   make venv      the Python environment (.venv) with the packages in requirements.txt
+#   make channels  regenerate the two channel fits into build/channels (the committed ones live in channels/)
+#   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
+#   make unit      the project's own tests (pytest)
+#   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
+#   make test      all of the above that CI runs: venv, channels, unit, signoff, then prints signoff/pending
+SHELL := /bin/bash
+PY := .venv/bin/python
+export MPLBACKEND := Agg
+
+.PHONY: venv channels lane unit signoff test pending
+
+venv: .venv/.stamp
+.venv/.stamp: requirements.txt
+	python3 -m venv .venv
+	$(PY) -m pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+channels: venv
+	$(PY) channels/make_channels.py --out build/channels
+
+unit: venv channels
+	$(PY) -m pytest -q tests
+
+lane: venv
+	signoff sim signoff/idryx.toml lane --corner tt
+
+signoff: venv
+	signoff run signoff/idryx.toml 2>&1 | tee build/signoff.log; \
+	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/signoff.log); \
+	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] ;; *) echo "signoff did not end in PASS or OPEN: $$last"; exit 1 ;; esac
+
+pending:
+	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending
+
+test: venv channels unit signoff pending

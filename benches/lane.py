@@ -1,0 +1,323 @@
+#!/usr/bin/env python3
+"""The lane bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
+
+Run by signoff as the command bench `lane` (one run a corner, in $SIGNOFF_DIR):
+
+    signoff sim signoff/idryx.toml lane --corner tt
+
+Steps, each of which stops the bench with a non-zero exit when it fails:
+  1. block simulations at this corner, each a plain bench deck with the corner's header and cells:
+     benches/ctle.sp (the front end's ac response in both settings), benches/th.sp (the track-and-hold),
+     benches/clk.sp (the clock buffer's delay) and benches/ladder.sp (the ladder's taps);
+  2. the first link model (model/link.py) on those results: span code, sampling phase, and the FFE and
+     DFE taps trained by sign-sign LMS on its own long PRBS7 (never on the bits checked here);
+  3. one ngspice transient of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
+     block in transistors, with the four bench clock phases placed at the model's sampling phase;
+  4. the SR latches read at each slice's capture time (the role of the RTL's 4:1 capture until the RTL
+     lands), thermometer to 3-bit codes, the model's equaliser with its frozen taps, PAM4 decisions,
+     alignment with the sent symbols and the bit count.
+
+Printed figures (name = number): bit_errors, bits_checked, eye_th_in_mv and eye_flash_mv (smallest PAM4
+eye height at the track-and-hold input and at the flash, from the transistors), model_eye_th_in_mv,
+eye_height_error_pct, and the model's choices. Nothing else is printed as `name = number`.
+"""
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benches import txgen  # noqa: E402
+from model import equaliser, link, measure, prbs  # noqa: E402
+
+UI = 125e-12                  # 8 GBd
+N_SYMBOLS = 208               # symbols sent in the transistor run
+SKIP_SYMBOLS = 40             # settling (channel memory and the equaliser's window) before counting
+T0 = 200e-12                  # first TX edge
+TSTEP = 1e-12                 # transient step ceiling (ASAP7 needs 1 ps or less)
+CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
+CLK_RSRC = 100.0              # bench clock source impedance, ohms
+PRBS_SEED = 0x7F              # the lane's PRBS7 seed; the model trains on its own sequence
+BLOCK_BENCHES = ("ctle", "th", "clk", "ladder")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A step of the lane bench failed; the bench exits non-zero."""
+
+
+def say(msg):
+    """Progress to stderr, never in the `name = number` form."""
+    sys.stderr.write("lane: " + msg.replace("=", ":") + "\n")
+    sys.stderr.flush()
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"environment variable {name} is not set (run through signoff)")
+    return val
+
+
+def spiceinit(folder):
+    pdk = env("PDK_ROOT")
+    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+    if not os.path.isfile(osdi):
+        raise BenchError(f"the kit's BSIM-CMG model {osdi} is missing")
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
+        fh.write(f"osdi {osdi}\n")
+        fh.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+
+
+def deck_body(path):
+    """A bench deck's circuit without its title line and final .end."""
+    if not os.path.isfile(path):
+        raise BenchError(f"bench deck {path} is missing")
+    lines = open(path).read().splitlines()
+    if not lines:
+        raise BenchError(f"bench deck {path} is empty")
+    body = lines[1:]
+    while body and body[-1].strip().lower() in ("", ".end"):
+        body.pop()
+    return "\n".join(body)
+
+
+def run_ngspice(folder, deck_text, expect, log_name="run.log"):
+    """Runs one ngspice deck in its own folder; returns the figures it printed.
+
+    Fails when ngspice exits non-zero, reports an error or an aborted analysis, or leaves out any figure
+    named in `expect` (ngspice with ASAP7 can stop with exit code 0: the log is read, not the code)."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    deck = os.path.join(folder, "run.sp")
+    with open(deck, "w") as fh:
+        fh.write(deck_text.rstrip() + "\n.end\n")
+    log = os.path.join(folder, log_name)
+    with open(log, "w") as out:
+        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = open(log, errors="replace").read()
+    bad = [ln for ln in text.splitlines()
+           if re.search(r"(^|\s)(error|fatal)\b|aborted|timestep too small|singular matrix", ln, re.I)
+           and "no error" not in ln.lower()]
+    if proc.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed in {folder} (exit {proc.returncode}): {bad[:3]}")
+    figures = {}
+    for ln in text.splitlines():
+        m = FIGURE.match(ln)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise BenchError(f"ngspice in {folder} printed no {', '.join(missing)}")
+    return figures
+
+
+def header_and_cells():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise BenchError(f"{p} is missing")
+    return f".include {header}\n.include {netlist}\n"
+
+
+# The figures each block bench must print for the model.
+BLOCK_FIGURES = {
+    "ctle": ["boost_long_db", "boost_short_db"],
+    "th": ["th_gain", "th_bw_ghz", "th_aperture_ps", "th_cm_v"],
+    "clk": ["clk_delay_fall_ps"],
+    "ladder": [f"span{c}_t{t}_v" for c in range(4) for t in range(1, 8)],
+}
+BLOCK_FILES = {"ctle": ["afe_ac_long.txt", "afe_ac_short.txt"], "th": ["th_ac.txt"], "clk": [], "ladder": []}
+
+
+def block_simulations(work):
+    """Runs the four block benches side by side; returns their figures and the folder of each."""
+    pre = header_and_cells()
+
+    def one(name):
+        folder = os.path.join(work, "blocks", name)
+        text = f"* lane block simulation: {name}\n{pre}{deck_body(os.path.join(ROOT, 'benches', name + '.sp'))}"
+        figs = run_ngspice(folder, text, BLOCK_FIGURES[name])
+        for f in BLOCK_FILES[name]:
+            if not os.path.isfile(os.path.join(folder, f)):
+                raise BenchError(f"block bench {name} wrote no {f}")
+        return name, folder, figs
+
+    with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
+        results = list(pool.map(one, BLOCK_BENCHES))
+    figures, folders = {}, {}
+    for name, folder, figs in results:
+        figures.update(figs)
+        folders[name] = folder
+    return figures, folders
+
+
+def gather_inputs(work, folders):
+    """Copies the block simulations' data files into one folder for the model."""
+    inputs = os.path.join(work, "model_inputs")
+    os.makedirs(inputs, exist_ok=True)
+    for name, files in BLOCK_FILES.items():
+        for f in files:
+            shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
+    return inputs
+
+
+def clock_sources(t_fall0, vdd, tstop):
+    """Four bench phases: 2 GHz, 50 % duty, 20 ps edges, 100 ohm source; phase s's 50 % falling crossing
+    at t_fall0 + s*UI (mod 500 ps). Slice s then samples symbols n = s mod 4."""
+    period = 4 * UI
+    pw = period / 2 - CLK_EDGE          # 50 % crossings 250 ps apart
+    lines = []
+    for s in range(4):
+        fall50 = t_fall0 + s * UI
+        td = (fall50 - CLK_EDGE - pw - CLK_EDGE / 2) % period
+        lines.append(f"Vck{s} cks{s} 0 PULSE(0 {vdd} {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
+        lines.append(f"Rck{s} cks{s} ck{s} {CLK_RSRC}")
+    return "\n".join(lines)
+
+
+def lane_deck(symbols, model_out, figures, vdd):
+    """The transient deck: TX, long channel, rx_lane and the bench clocks."""
+    n = len(symbols)
+    tstop = T0 + (n + 4) * UI
+    # Where the switch must open for symbol 0, and where the bench edge goes to make it so.
+    t_sample0 = T0 + model_out["phase_s"]
+    t_fall0 = t_sample0 - figures["clk_delay_fall_ps"] * 1e-12 - figures["th_aperture_ps"] * 1e-12
+    span = int(model_out["span_code"])
+    s0 = "vdd" if span & 1 else "0"
+    s1 = "vdd" if span & 2 else "0"
+    qs = " ".join(f"q{s}_{i}" for s in range(4) for i in range(7))
+    trims = " ".join("0" for _ in range(4 * 7 * 6))        # every trim code 0: no mismatch in this run
+    probes = ["v(xlane.cp)", "v(xlane.cn)"] + [f"v(xlane.xs{s}.hp) v(xlane.xs{s}.hn)" for s in range(4)]
+    qvec = " ".join(f"v(q{s}_{i})" for s in range(4) for i in range(7))
+    text = f"""* Idryx lane: PAM4 PRBS7, long channel, rx_lane in transistors
+{header_and_cells()}.include {ROOT}/channels/chan_long.sp
+.include {ROOT}/circuits/rx_afe.sp
+.include {ROOT}/circuits/adc_slice.sp
+.include {ROOT}/circuits/rx_lane.sp
+Vdd vdd 0 {{vdd}}
+{txgen.tx_netlist(list(symbols), ui=UI, t0=T0)}
+Xch txp txn padp padn chan_long
+{clock_sources(t_fall0, vdd, tstop)}
+Xlane padp padn ck0 ck1 ck2 ck3 vdd {s0} {s1} 0 0 {qs}
++ {trims}
++ vdd 0 rx_lane
+.tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
+.control
+set wr_singlescale
+set wr_vecnames
+run
+linearize
+wrdata lane_q.txt {qvec}
+wrdata lane_analog.txt {' '.join(probes)}
+echo "lane_tran_done = 1"
+.endc
+"""
+    return text, t_sample0
+
+
+def read_table(path, names):
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames: time, then the named vectors."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as fh:
+        head = fh.readline().split()
+        data = np.loadtxt(fh)
+    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(head) != len(names) + 1:
+        raise BenchError(f"{path}: expected {len(names) + 1} columns, found {data.shape} with header {head[:4]}")
+    return data[:, 0], data[:, 1:]
+
+
+def sample(t, y, times):
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise BenchError("a sampling instant lies outside the transient")
+    return np.interp(times, t, y)
+
+
+def main():
+    work = env("SIGNOFF_DIR")
+    vdd = float(env("SIGNOFF_VDD"))
+    corner = env("SIGNOFF_CORNER")
+    params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
+
+    say(f"block simulations at {corner}")
+    figures, folders = block_simulations(work)
+    inputs = gather_inputs(work, folders)
+    with open(os.path.join(work, "block_figures.json"), "w") as fh:
+        json.dump(figures, fh, indent=1, sort_keys=True)
+
+    say("link model")
+    model_out = link.run_model(inputs, figures, channel="long", corner_params=params)
+    with open(os.path.join(work, "model_out.json"), "w") as fh:
+        json.dump(model_out, fh, indent=1, default=float)
+
+    symbols = np.asarray(prbs.prbs7_symbols(N_SYMBOLS, seed=PRBS_SEED))
+    text, t_sample0 = lane_deck(symbols, model_out, figures, vdd)
+    say(f"transistor lane, {N_SYMBOLS} symbols")
+    run_ngspice(os.path.join(work, "lane"), text, ["lane_tran_done"])
+
+    tq, q = read_table(os.path.join(work, "lane", "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
+    ta, an = read_table(os.path.join(work, "lane", "lane_analog.txt"),
+                        ["cp", "cn"] + [f"{x}{s}" for s in range(4) for x in ("hp", "hn")])
+
+    n_idx = np.arange(N_SYMBOLS)
+    t_samp = t_sample0 + n_idx * UI
+    keep = t_samp + 4 * UI < tq[-1]                    # symbols whose capture lies inside the run
+    n_idx, t_samp = n_idx[keep], t_samp[keep]
+    # Capture: slice s = n mod 4 decides one UI after sampling; its latches hold until its next strobe,
+    # 500 ps later. Read them in the middle of that window.
+    t_cap = t_samp + 3 * UI
+    therm = np.zeros((len(n_idx), 7), dtype=int)
+    for j, (n, tc) in enumerate(zip(n_idx, t_cap)):
+        s = n % 4
+        for i in range(7):
+            therm[j, i] = 1 if sample(tq, q[:, 7 * s + i], np.array([tc]))[0] > vdd / 2 else 0
+    codes = measure.therm_to_code(therm)
+    decided = equaliser.equalise(codes, model_out["ffe"], model_out["d1"])
+    lag, bit_errors, bits_checked = measure.align_and_count(
+        symbols[n_idx], np.asarray(decided), max_lag=8, skip=SKIP_SYMBOLS)
+
+    # Eyes: the CTLE output (track-and-hold input) at each sampling instant, and each slice's held value
+    # just before its comparators fire, over the counted symbols.
+    counted = n_idx >= SKIP_SYMBOLS
+    vin = sample(ta, an[:, 0] - an[:, 1], t_samp)
+    vhold = np.array([sample(ta, an[:, 2 + 2 * (n % 4)] - an[:, 3 + 2 * (n % 4)], np.array([t + 0.8 * UI]))[0]
+                      for n, t in zip(n_idx, t_samp)])
+    eye_in = measure.smallest_eye_height(vin[counted], symbols[n_idx][counted]) * 1e3
+    eye_flash = measure.smallest_eye_height(vhold[counted], symbols[n_idx][counted]) * 1e3
+    model_eye = float(model_out["eye_th_in_mv"])
+    err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
+
+    print(f"bit_errors = {bit_errors}")
+    print(f"bits_checked = {bits_checked}")
+    print(f"symbols_simulated = {N_SYMBOLS}")
+    print(f"bits_simulated = {2 * N_SYMBOLS}")
+    print(f"eye_th_in_mv = {eye_in:.3f}")
+    print(f"eye_flash_mv = {eye_flash:.3f}")
+    print(f"model_eye_th_in_mv = {model_eye:.3f}")
+    print(f"model_eye_flash_mv = {float(model_out['eye_flash_mv']):.3f}")
+    print(f"eye_height_error_pct = {err_pct:.2f}")
+    print(f"span_code = {int(model_out['span_code'])}")
+    print(f"sample_phase_ps = {model_out['phase_s'] * 1e12:.2f}")
+    print(f"alignment_lag_symbols = {lag}")
+    for i, tap in enumerate(model_out["ffe"]):
+        print(f"ffe_tap{i} = {int(tap)}")
+    print(f"dfe_tap = {int(model_out['d1'])}")
+    print(f"model_bit_errors = {int(model_out['model_bit_errors'])}")
+    print(f"model_bits_checked = {int(model_out['model_bits_checked'])}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as exc:  # any failed step fails the bench
+        sys.stderr.write(f"lane: FAILED: {type(exc).__name__}: {exc}\n")
+        sys.exit(1)
