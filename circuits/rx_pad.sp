@@ -1,3 +1,36 @@
-* rx_pad: placeholder until its design lands (no devices yet)
+* rx_pad: receive pad metal and ESD clamps of both legs (Idryx, ASAP7, 0.7 V).
+*
+* Ports: padp padn vdd vss (the specification's block list; no extra ports).
+*
+* Topology, on each leg (padp and padn alike):
+*   - a gate-grounded NMOS clamp from the pad to vss (drain at the pad; gate, source and bulk at vss),
+*   - a gate-to-vdd PMOS clamp from the pad to vdd (drain at the pad; gate, source and bulk at vdd),
+*   - the pad metal as a capacitor to vss,
+*   - the estimated wire load {cwire}.
+*   The kit netlists offer no diode, so the clamps are off transistors: in normal operation both are off
+*   (Vgs = 0) and only their capacitance and leakage are seen.
+*
+* Sizes and reasons:
+*   - Clamps nmos_rvt and pmos_rvt, nfin=600 at l=20n each (about 43 um of effective fin width): a plausible
+*     clamp width for a high-speed pad; rvt for the lowest leakage into the termination's common-mode divider.
+*     The kit's BSIM-CMG cards carry no junction capacitance, so the clamps load the pad with their overlap
+*     and fringe capacitance only: 13.54 fF a leg for the two clamps together (ac run, tt models, 0.7 V,
+*     pad at 0.45 V, 1 to 4 GHz; 12.67 fF with the ss models, 14.40 fF with the ff models).
+*   - Pad metal Cpad = 136.3 fF a leg, so that the leg's total is 136.3 + 13.54 + 0.15 (cwire) = 150.0 fF at
+*     tt, the specification's 150 fF of pad and ESD. Measured: an ac run of this cell alone (tt models,
+*     0.7 V, 25 C, rscale = cscale = 1, cwire = 0.15 fF, padp driven at 0.45 V dc, 1 to 4 GHz) gives
+*     150.0 fF on each leg, flat with frequency (schematic). The metal scales with cscale over corners.
 .subckt rx_pad padp padn vdd vss
+* ESD clamps, leg p
+N1 padp vss vss vss nmos_rvt nfin=600 l=20n
+N2 padp vdd vdd vdd pmos_rvt nfin=600 l=20n
+* ESD clamps, leg n
+N3 padn vss vss vss nmos_rvt nfin=600 l=20n
+N4 padn vdd vdd vdd pmos_rvt nfin=600 l=20n
+* pad metal
+C1 padp vss {136.3f*cscale}
+C2 padn vss {136.3f*cscale}
+* wire loads
+Cw1 padp vss {cwire}
+Cw2 padn vss {cwire}
 .ends rx_pad

@@ -1,0 +1,114 @@
+* Idryx ctle bench: CTLE gain and boost in both settings, ac, in the front end, loaded by four track-and-holds
+*
+* Two copies of the front end side by side, one in each setting (suffix _l: long = vdd; _s: short = 0).
+* Each: a 50 ohm a leg source, +0.5 / -0.5 V ac (1 V differential EMF), AC-coupled through 10 nF a leg
+* (bench parts, as the channel's coupling), into rx_pad, rx_term, ctle and bias_gen; the CTLE's outputs are
+* loaded by four th_slice inputs (cal = 0, ck = vdd (tracking), ckb = 0, nbias = this copy's nb_th from
+* bias_gen), whose outputs go to 1 Gohm bench resistors only (a dc path for them whether or not
+* th_slice holds devices). Each CTLE has its own zero-volt sensor in its vdd lead.
+*
+* ac from 10 MHz to 32 GHz, 50 points a decade; 10 MHz stands for dc (the CTLE is dc coupled and its zero
+* is near 1 GHz, so its gain at 10 MHz is its dc gain to well under 0.1 dB). Figures:
+*   boost_long_db, boost_short_db      |Hc(4 GHz)| / |Hc(10 MHz)| in dB, Hc = v(outp - outn) / v(inp - inn)
+*                                      of the CTLE alone (its inputs are the pads)
+*   dc_gain_long_db, dc_gain_short_db  |Hc(10 MHz)| in dB
+*   peak_freq_long_ghz                 the frequency of the largest |Hc|, long setting, GHz
+*   out_cm_v                           the CTLE's output common mode at the operating point, long setting, V
+*   ctle_supply_ua                     the CTLE's current from vdd (bias_gen not included), long setting, uA
+* Files written into the run folder (the current directory) by wrdata, for the model:
+*   afe_ac_long.txt, afe_ac_short.txt  three columns, no header, one line a frequency:
+*                                      frequency (Hz), real part, imaginary part of
+*                                      H = v(outp - outn) / (differential EMF of 1 V), the whole front end
+*                                      from the source EMF (source 50 ohm a leg, pad, term, ctle, th_slice load),
+*                                      10 MHz to 32 GHz, 50 points a decade (log grid).
+* signoff supplies the models, the corner's temperature and parameters and the cells.
+
+Vdd vdd 0 {vdd}
+
+* ---------------------------------------------------------------- long setting
+Vsp_l sp_l 0 dc 0 ac 0.5
+Vsn_l sn_l 0 dc 0 ac -0.5
+Rsp_l sp_l cp_l 50
+Rsn_l sn_l cn_l 50
+Ccp_l cp_l padp_l 10n
+Ccn_l cn_l padn_l 10n
+Xpad_l padp_l padn_l vdd 0 rx_pad
+Xterm_l padp_l padn_l vcm_l vdd 0 rx_term
+Vdc_l vdd vdd_ctle_l 0
+Xctle_l padp_l padn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 ctle
+Xbias_l nb_ctle_l nb_th_l vdd 0 bias_gen
+Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 th_slice
+Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 th_slice
+Xth2_l outp_l outn_l vdd 0 t2p_l t2n_l 0 nb_th_l vdd 0 th_slice
+Xth3_l outp_l outn_l vdd 0 t3p_l t3n_l 0 nb_th_l vdd 0 th_slice
+Rt0p_l t0p_l 0 1g
+Rt0n_l t0n_l 0 1g
+Rt1p_l t1p_l 0 1g
+Rt1n_l t1n_l 0 1g
+Rt2p_l t2p_l 0 1g
+Rt2n_l t2n_l 0 1g
+Rt3p_l t3p_l 0 1g
+Rt3n_l t3n_l 0 1g
+
+* ---------------------------------------------------------------- short setting
+Vsp_s sp_s 0 dc 0 ac 0.5
+Vsn_s sn_s 0 dc 0 ac -0.5
+Rsp_s sp_s cp_s 50
+Rsn_s sn_s cn_s 50
+Ccp_s cp_s padp_s 10n
+Ccn_s cn_s padn_s 10n
+Xpad_s padp_s padn_s vdd 0 rx_pad
+Xterm_s padp_s padn_s vcm_s vdd 0 rx_term
+Vdc_s vdd vdd_ctle_s 0
+Xctle_s padp_s padn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 ctle
+Xbias_s nb_ctle_s nb_th_s vdd 0 bias_gen
+Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 th_slice
+Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 th_slice
+Xth2_s outp_s outn_s vdd 0 t2p_s t2n_s 0 nb_th_s vdd 0 th_slice
+Xth3_s outp_s outn_s vdd 0 t3p_s t3n_s 0 nb_th_s vdd 0 th_slice
+Rt0p_s t0p_s 0 1g
+Rt0n_s t0n_s 0 1g
+Rt1p_s t1p_s 0 1g
+Rt1n_s t1n_s 0 1g
+Rt2p_s t2p_s 0 1g
+Rt2n_s t2n_s 0 1g
+Rt3p_s t3p_s 0 1g
+Rt3n_s t3n_s 0 1g
+
+.control
+op
+let out_cm_v = (v(outp_l) + v(outn_l)) / 2
+let ctle_supply_ua = i(vdc_l) * 1e6
+let out_cm_short_v = (v(outp_s) + v(outn_s)) / 2
+let ctle_supply_short_ua = i(vdc_s) * 1e6
+print out_cm_v
+print ctle_supply_ua
+print out_cm_short_v
+print ctle_supply_short_ua
+ac dec 50 10e6 32e9
+* the CTLE alone: output over its input (the pads)
+let hc_l = (v(outp_l) - v(outn_l)) / (v(padp_l) - v(padn_l))
+let hc_s = (v(outp_s) - v(outn_s)) / (v(padp_s) - v(padn_s))
+let hcdb_l = db(hc_l)
+let hcdb_s = db(hc_s)
+* the whole front end from the 1 V differential EMF
+let h_l = v(outp_l) - v(outn_l)
+let h_s = v(outp_s) - v(outn_s)
+meas ac dc_gain_long_db find hcdb_l at=10e6
+meas ac g4_long_db find hcdb_l at=4e9
+meas ac dc_gain_short_db find hcdb_s at=10e6
+meas ac g4_short_db find hcdb_s at=4e9
+meas ac peak_long_db max hcdb_l
+meas ac peak_freq_long_hz max_at hcdb_l
+let boost_long_db = g4_long_db - dc_gain_long_db
+let boost_short_db = g4_short_db - dc_gain_short_db
+let peak_freq_long_ghz = peak_freq_long_hz / 1e9
+print boost_long_db
+print boost_short_db
+print dc_gain_long_db
+print dc_gain_short_db
+print peak_freq_long_ghz
+wrdata afe_ac_long.txt h_l
+wrdata afe_ac_short.txt h_s
+.endc
+.end

@@ -1,0 +1,17 @@
+* rx_afe: the receive front end, a parent of leaf cells (not a sign-off cell) (Idryx, ASAP7, 0.7 V).
+*
+* Ports: padp padn outp outn long nb_th vdd vss
+*   padp/padn: the pads (AC-coupled channel in the benches); outp/outn: the CTLE outputs, to the four
+*   track-and-holds; long: the channel mode (vdd = long setting); nb_th: bias_gen's track-and-hold bias,
+*   exported for the four th_slice mirrors.
+*
+* rx_pad + rx_term + ctle + bias_gen. The termination's centre tap vcm biases the pads and the CTLE's gates
+* (about 0.45 V); bias_gen's nb_ctle feeds the CTLE tails. This file holds the parent only: the leaf cells
+* come from the sign-off netlist (or the caller's includes), so no leaf file is included here. Its inner nets
+* vcm and nb_ctle carry the leaf cells' {cwire} loads, so the parent adds none.
+.subckt rx_afe padp padn outp outn long nb_th vdd vss
+Xpad padp padn vdd vss rx_pad
+Xterm padp padn vcm vdd vss rx_term
+Xctle padp padn outp outn long nb_ctle vdd vss ctle
+Xbias nb_ctle nb_th vdd vss bias_gen
+.ends rx_afe
