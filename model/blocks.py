@@ -1,0 +1,74 @@
+"""Readers of the block simulations' outputs, for the link model.
+
+The lane bench runs the block benches at one corner and hands the model one folder with their data
+files and a dict of their printed figures:
+  afe_ac_long.txt, afe_ac_short.txt  wrdata of V(CTLE out, diff) / V(source EMF, diff) with a 50 ohm a leg
+                                     source (pad, termination, CTLE): frequency, real, imaginary
+  th_ac.txt                          wrdata of the track-and-hold's track-mode transfer, input diff to
+                                     hold node diff: frequency, real, imaginary
+  figures  th_gain, th_bw_ghz, th_aperture_ps, clk_delay_fall_ps, span{0..3}_t{1..7}_v (volts)
+Everything missing or malformed raises.
+"""
+import os
+
+import numpy as np
+
+from model.measure import read_wrdata
+
+AC_FILES = {"afe_long": "afe_ac_long.txt", "afe_short": "afe_ac_short.txt", "th": "th_ac.txt"}
+SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps")
+N_SPANS = 4
+
+
+def ladder_figure_names():
+    return [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)]
+
+
+def read_ac(path, min_points=20):
+    """A wrdata ac file (frequency, real, imaginary) -> (f, H complex), checked.
+
+    The frequencies must be positive, finite and strictly increasing, with at least min_points rows.
+    """
+    f, d = read_wrdata(path, 2)
+    if f.size < min_points:
+        raise ValueError(f"{path}: {f.size} frequency points, need {min_points}")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError(f"{path}: frequencies must be positive and increasing")
+    h = d[:, 0] + 1j * d[:, 1]
+    if np.any(h == 0):
+        raise ValueError(f"{path}: a zero response point")
+    return f, h
+
+
+def figure(figures, name):
+    """One figure as a finite float; raises when it is missing or not a number."""
+    if name not in figures:
+        raise KeyError(f"block figure {name} is missing")
+    val = float(figures[name])
+    if not np.isfinite(val):
+        raise ValueError(f"block figure {name} is not finite")
+    return val
+
+
+def ladder_thresholds(figures):
+    """Differential flash thresholds, volts, shape (4 spans, 7 comparators k = -3..3).
+
+    T[span, k+3] = t(4+k) - t(4-k), from the ladder's taps span{c}_t{1..7}_v.
+    """
+    taps = np.array([[figure(figures, f"span{c}_t{t}_v") for t in range(1, 8)] for c in range(N_SPANS)])
+    thr = np.array([[taps[c, 3 + k] - taps[c, 3 - k] for k in range(-3, 4)] for c in range(N_SPANS)])
+    if np.any(np.diff(thr, axis=1) <= 0):
+        raise ValueError("the ladder's thresholds must rise with k at every span")
+    return thr
+
+
+def load_inputs(folder, figures):
+    """The block simulations' results: {'afe_long': (f, H), 'afe_short': (f, H), 'th': (f, H),
+    'thresholds': (4, 7) array, and the scalar figures}."""
+    if not os.path.isdir(folder):
+        raise FileNotFoundError(f"model input folder {folder} is missing")
+    out = {key: read_ac(os.path.join(folder, name)) for key, name in AC_FILES.items()}
+    for name in SCALAR_FIGURES:
+        out[name] = figure(figures, name)
+    out["thresholds"] = ladder_thresholds(figures)
+    return out

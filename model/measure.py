@@ -1,0 +1,169 @@
+"""The lane's measurements: flash codes, PAM4 eye heights, bit counting and ngspice wrdata files.
+
+Conventions (Idryx architecture, sections "Codes" and "Flash thresholds and the ladder span"):
+  - thermometer bit i (i = 0..6) is comparator k = i - 3, i.e. index 0 is the lowest threshold (-6 delta);
+  - the 3-bit code is the count of ones after bubble correction, 0..7, worth 2*code - 7 ladder steps;
+  - PAM4 level indices 0..3 stand for levels -3, -1, +1, +3.
+
+Every function raises ValueError (or FileNotFoundError) on input it cannot measure: a check that
+can't run never returns a pass or a zero.
+"""
+from collections import namedtuple
+import os
+
+import numpy as np
+
+N_THERM = 7
+
+BitCount = namedtuple("BitCount", "lag bit_errors bits_checked")
+
+
+def therm_to_code(therm):
+    """Thermometer bits (..., 7) -> codes 0..7, with 3-input majority bubble correction.
+
+    m_i = maj(b_{i-1}, b_i, b_{i+1}) with b_{-1} = 1 and b_7 = 0; code = sum_i m_i.
+    """
+    b = np.asarray(therm)
+    if b.ndim < 1 or b.shape[-1] != N_THERM:
+        raise ValueError(f"thermometer input must end in {N_THERM} bits, got shape {b.shape}")
+    if b.size == 0:
+        raise ValueError("empty thermometer input")
+    if not np.all((b == 0) | (b == 1)):
+        raise ValueError("thermometer bits must be 0 or 1")
+    b = b.astype(np.int64)
+    shape = b.shape[:-1] + (1,)
+    below = np.concatenate([np.ones(shape, np.int64), b[..., :-1]], axis=-1)
+    above = np.concatenate([b[..., 1:], np.zeros(shape, np.int64)], axis=-1)
+    maj = (below + b + above) >= 2
+    return maj.sum(axis=-1)
+
+
+def code_value(code):
+    """Code 0..7 -> its value in ladder steps: v = 2*code - 7 (odd, -7..7)."""
+    c = np.asarray(code)
+    if np.any((c < 0) | (c > 7)) or np.any(c != np.round(c)):
+        raise ValueError("codes must be integers 0..7")
+    return 2 * c.astype(np.int64) - 7
+
+
+def _check_samples_levels(samples, levels):
+    s = np.asarray(samples, dtype=float).ravel()
+    lv = np.asarray(levels).ravel()
+    if s.size != lv.size:
+        raise ValueError(f"{s.size} samples but {lv.size} level indices")
+    if not np.all(np.isfinite(s)):
+        raise ValueError("samples contain NaN or infinity")
+    if not np.all(np.isin(lv, [0, 1, 2, 3])):
+        raise ValueError("level indices must be 0..3")
+    return s, lv.astype(np.int64)
+
+
+def pam4_eye_heights(samples, levels):
+    """The three vertical PAM4 eye openings, volts: eye_j = min(x | level j+1) - max(x | level j).
+
+    Negative when an eye is closed. Raises when a level has no sample, or on NaN.
+    """
+    s, lv = _check_samples_levels(samples, levels)
+    for j in range(4):
+        if not np.any(lv == j):
+            raise ValueError(f"level {j} has no sample")
+    return np.array([s[lv == j + 1].min() - s[lv == j].max() for j in range(3)])
+
+
+def smallest_eye_height(samples, levels):
+    """The smallest of the three PAM4 eye heights, volts (see pam4_eye_heights)."""
+    return float(pam4_eye_heights(samples, levels).min())
+
+
+def _gray_bits(symbols):
+    """Level indices -> Gray bits (MSB, LSB) per symbol, flat, through model.prbs.gray_decode."""
+    from model.prbs import gray_decode
+
+    bits = np.asarray(gray_decode(np.asarray(symbols, dtype=np.int64))).ravel()
+    if bits.size != 2 * len(symbols):
+        raise ValueError("gray_decode must give two bits a symbol")
+    return bits
+
+
+def align_and_count(sent_symbols, received_symbols, max_lag, skip, min_symbols=16):
+    """Aligns received with sent symbols and counts bit errors.
+
+    received[n + lag] is taken as the decision on sent[n]. The lag is the one of 0..max_lag with the
+    fewest symbol errors over the counted window n = skip .. n_cmp - 1, n_cmp = min(len(sent),
+    len(received) - max_lag) (the same window for every lag). Both are then Gray-decoded (two bits a
+    symbol) and the differing bits over the window are counted.
+
+    Returns BitCount(lag, bit_errors, bits_checked). Raises when fewer than min_symbols are counted.
+    """
+    sent = np.asarray(sent_symbols).ravel()
+    recv = np.asarray(received_symbols).ravel()
+    if max_lag < 0 or skip < 0:
+        raise ValueError("max_lag and skip must be >= 0")
+    for name, x in (("sent", sent), ("received", recv)):
+        if not np.all(np.isin(x, [0, 1, 2, 3])):
+            raise ValueError(f"{name} symbols must be level indices 0..3")
+    n_cmp = min(sent.size, recv.size - max_lag)
+    count = n_cmp - skip
+    if count < max(1, min_symbols):
+        raise ValueError(f"only {max(count, 0)} symbols to count (need {min_symbols})")
+    ref = sent[skip:n_cmp]
+    errs = [int(np.count_nonzero(recv[skip + lag:n_cmp + lag] != ref)) for lag in range(max_lag + 1)]
+    lag = int(np.argmin(errs))
+    got = recv[skip + lag:n_cmp + lag]
+    bit_errors = int(np.count_nonzero(_gray_bits(ref) != _gray_bits(got)))
+    return BitCount(lag, bit_errors, 2 * count)
+
+
+def _is_number(tok):
+    try:
+        float(tok)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, columns):
+    """Reads an ngspice `wrdata` file: returns (scale, data) with data of shape (rows, columns).
+
+    ngspice writes, for each vector, the scale followed by the vector's values (one for a real
+    vector, real and imaginary for a complex one), so a line holds n_vec * (1 + w) numbers with
+    n_vec * w = columns. With `set wr_singlescale` (or one vector) a line holds 1 + columns numbers.
+    Every repeated scale column must equal the first. A first line of names (`set wr_vecnames`) is
+    skipped; any other line that is not all numbers raises, as do a missing file, no data, and a
+    column count that fits no such layout.
+    """
+    if columns < 1:
+        raise ValueError("columns must be >= 1")
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"wrdata file {path} is missing")
+    rows = []
+    with open(path) as fh:
+        for lineno, line in enumerate(fh, 1):
+            toks = line.split()
+            if not toks:
+                continue
+            if not all(_is_number(t) for t in toks):
+                if lineno == 1 and not any(_is_number(t) for t in toks):
+                    continue              # vector names
+                raise ValueError(f"{path}:{lineno}: unparsed line: {line.strip()[:60]}")
+            rows.append([float(t) for t in toks])
+    if not rows:
+        raise ValueError(f"{path}: no data")
+    ncols = len(rows[0])
+    if any(len(r) != ncols for r in rows):
+        raise ValueError(f"{path}: lines of unequal length")
+    arr = np.array(rows)
+    n_vec = ncols - columns
+    if n_vec < 1 or columns % n_vec != 0:
+        raise ValueError(f"{path}: {ncols} columns do not hold {columns} values with their scale")
+    w = columns // n_vec
+    scale_cols = [i * (1 + w) for i in range(n_vec)]
+    scale = arr[:, 0]
+    for c in scale_cols[1:]:
+        if not np.allclose(arr[:, c], scale, rtol=1e-9, atol=0):
+            raise ValueError(f"{path}: column {c} should repeat the scale and does not")
+    data_cols = [c for c in range(ncols) if c not in scale_cols]
+    data = arr[:, data_cols]
+    if not np.all(np.isfinite(arr)):
+        raise ValueError(f"{path}: NaN or infinity in the data")
+    return scale, data
