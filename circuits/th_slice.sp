@@ -1,3 +1,92 @@
-* th_slice: placeholder until its design lands (no devices yet)
+* th_slice: one of the four interleaved track-and-holds of the lane (ASAP7, 0.7 V).
+*
+* Ports: inp inn   the CTLE's differential output (common mode 0.45 to 0.55 V, up to +-0.2 V differential)
+*        ck ckb    sampling clock from the slice's clk_buf: track while ck = vdd (ckb = 0), hold while ck = 0;
+*                  the sample is taken on ck's falling edge
+*        outp outn the hold nodes; they drive the seven StrongARMs' PMOS input gates
+*        cal       static control: cal = vdd zeroes the slice's differential input (offset calibration)
+*        nbias     gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (bias_gen's nb_th)
+*        vdd vss
+* No extra ports.
+*
+* Topology, per leg (p shown; n is its mirror image):
+*   inp -[TG, always on]- gp -> NMOS source follower (drain at vdd) -> fp -> NMOS sampling switch (gate ck)
+*   -> outp (hold capacitor, half-size dummy switch with gate ckb, seven comparator gates).
+*   The follower isolates the CTLE, which all four slices share, from the hold capacitor and from the
+*   comparators' kickback, and shifts the common mode down from about 0.50 V to about 0.23 V.
+*   Calibration: the n leg's follower gate gn is fed through a TG from inn when cal = 0 and through a second
+*   TG from inp when cal = 1, so both followers see inp and the slice's differential input is exactly zero
+*   at DC while the CTLE's two outputs stay apart (a short between the follower outputs would leave
+*   about half the signal, since the two followers fight through the switch). The p leg carries the same
+*   pair of TGs (one tied on, one tied off) so that both legs have the same series resistance and the same
+*   cross-coupled off-state capacitance when cal = 0. One small inverter makes calb from cal.
+*
+* Sizes and why:
+*   Follower NF*: nmos_slvt nfin=40. The held common mode must sit near 0.22 V (band 0.15 to 0.30 V) for
+*     the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
+*     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
+*     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
+*     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
+*   Tail NT*: nmos_lvt nfin=40 at l=20n, mirrored from nbias (nmos_lvt nfin=2 at 10 uA, so 5 uA a fin):
+*     200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
+*     budget: the bandwidth needs no more). Its drain sits at the follower output
+*     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
+*   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about
+*     0.4 kOhm on; with the follower's 1/gm and about 16 fF on the hold node (12 fF capacitor, comparator
+*     gates, 2 fF of route in the bench) the track pole is near 14 GHz at tt and 9 GHz at ss, above the
+*     8 GHz aim for the 4 GHz Nyquist frequency (12 fins gave 7.8 GHz at ss). The level (0.22 V) leaves
+*     0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half
+*     is needed.
+*   Dummy ND*: nmos_slvt nfin=8 (half the switch), drain and source both on the hold node, gate ckb: it
+*     takes back about the half of the switch's channel charge that is thrown onto the hold node at the
+*     falling edge of ck (the held common mode then sits within about 2 mV of the tracked one).
+*   Hold capacitor CH*: 12 fF a leg. kT/C noise: sqrt(kT/C) = 0.59 mV rms a leg at 12 fF (about 0.8 mV
+*     differential), well under the 2 mV rms that the model assumes at the input; a larger capacitor
+*     would cost bandwidth or follower current.
+*   Gate TGs (NGA*, PGA*, NGB*, PGB*): nmos_lvt nfin=4 with pmos_lvt nfin=4. At the 0.5 V input common
+*     mode the PMOS half carries most of the conduction (about 2 kOhm in all); the follower's gate load is
+*     about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is near 50 GHz.
+*   Inverter NIC/PIC: nmos_lvt nfin=1, pmos_lvt nfin=1; cal is static, so it only sets a level.
+*   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss
+* calb from cal
+NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n
+NNIC calb cal vss vss nmos_lvt nfin=1 l=20n
+* p leg gate network: TG from inp always on; TG from inn always off (matching the n leg)
+NNGAP gp vdd inp vss nmos_lvt nfin=4 l=20n
+NPGAP gp vss inp vdd pmos_lvt nfin=4 l=20n
+NNGBP gp vss inn vss nmos_lvt nfin=4 l=20n
+NPGBP gp vdd inn vdd pmos_lvt nfin=4 l=20n
+* n leg gate network: TG from inn while cal = 0; TG from inp while cal = 1
+NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n
+NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n
+NNGBN gn cal inp vss nmos_lvt nfin=4 l=20n
+NPGBN gn calb inp vdd pmos_lvt nfin=4 l=20n
+* source followers and their tails
+NFP vdd gp fp vss nmos_slvt nfin=40 l=20n
+NFN vdd gn fn vss nmos_slvt nfin=40 l=20n
+NTP fp nbias vss vss nmos_lvt nfin=40 l=20n
+NTN fn nbias vss vss nmos_lvt nfin=40 l=20n
+* sampling switches and half-size dummies
+NSP fp ck outp vss nmos_slvt nfin=16 l=20n
+NSN fn ck outn vss nmos_slvt nfin=16 l=20n
+NDP outp ckb outp vss nmos_slvt nfin=8 l=20n
+NDN outn ckb outn vss nmos_slvt nfin=8 l=20n
+* hold capacitors
+CHP outp vss {12f*cscale}
+CHN outn vss {12f*cscale}
+* wire load, one a net
+CW1 inp vss {cwire}
+CW2 inn vss {cwire}
+CW3 ck vss {cwire}
+CW4 ckb vss {cwire}
+CW5 outp vss {cwire}
+CW6 outn vss {cwire}
+CW7 cal vss {cwire}
+CW8 nbias vss {cwire}
+CW9 calb vss {cwire}
+CW10 gp vss {cwire}
+CW11 gn vss {cwire}
+CW12 fp vss {cwire}
+CW13 fn vss {cwire}
 .ends th_slice
