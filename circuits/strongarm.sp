@@ -1,3 +1,119 @@
-* strongarm: placeholder until its design lands (no devices yet)
+* strongarm: four-input StrongARM comparator of the flash, PMOS input, with offset trim (ASAP7, 0.7 V).
+*
+* Ports: inp inn      held signal from the track-and-hold, common mode about 0.22 V (designed for 0.12-0.32 V)
+*        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
+*        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
+*        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
+*                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.2 mV
+*                     (mean of codes -8..+8 at tt), range -135 to +131 mV; see "Trim" below.
+*        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
+*                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
+*        vdd vss
+* No extra ports.
+*
+* Topology (a StrongARM turned upside down, for the low input common mode):
+*   ck -> inverter (NPC/NNC) -> ckb, the internal inverse of ck.
+*   Tail switch NPT (PMOS, gate ckb) from vdd to tail. Two input pairs in parallel from tail:
+*     side a: NP1 (inp) and NP2 (refn) into xa;  side b: NP3 (inn) and NP4 (refp) into xb,
+*   so side a carries less current when inp + refn > inn + refp, i.e. inp - inn > refp - refn.
+*   Cross-coupled latch: PMOS NP5 (xa -> oa, gate ob), NP6 (xb -> ob, gate oa); NMOS NN5 (oa, gate ob),
+*   NN6 (ob, gate oa) to vss. Reset NMOS NR1..NR4 (gate ckb) hold xa, xb, oa, ob at 0 while ck = 0.
+*   After ck rises the side with more current charges its x node and then its o node first; the NMOS pair
+*   regenerates: the winning o node goes to vdd, the other to 0. With inp - inn above the threshold side b
+*   wins, ob rises, and the output inverter NPO2/NNO2 pulls outn low; outp = NOT(oa). Once decided no
+*   static current flows (xa, xb and the winning o node sit at vdd, the tail switch carries nothing).
+* Trim: PMOS varactors (gate on the internal node, source and drain on a trim line). With the line at vdd
+*   the channel is inverted while the node is low (the integration phase), about 0.066 fF a fin; with the
+*   line at 0 it is off, about 0.023 fF a fin (overlap and fringe), so each fin switches about 0.043 fF.
+*   trim0..trim4 drive 1, 2, 4, 8, 16 fins on xb (slowing side b raises the threshold), trim5 drives 32
+*   fins on xa (the sign bit's weight -32), so the added capacitance difference xb - xa is the two's-
+*   complement value in fins and the threshold is monotonic in the code. A 1-fin dummy varactor on xb with
+*   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
+*   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
+*   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
+*   gets heavier. Threshold against code (tt, schematic, bisection on the input, 73 uV resolution):
+*     -32 -134.6, -24 -88.6, -16 -53.4, -8 -24.6, -4 -11.8, -2 -5.8, -1 -2.9, 0 0.0, +1 6.0, +2 11.7,
+*     +4 22.6, +8 42.7, +16 77.7, +24 107.8, +31 131.4 mV: monotonic at every code run (not all 64 were
+*     run), steps from 2.9 mV (just below zero) to 6.6 mV (at -32), so a trimmed offset is within about
+*     3.3 mV of zero. The heaviest code (-1, 63 fins switched on) decides 2 mV about its threshold in 50 ps
+*     at tt, against 37 ps at code 0.
+*   Range check (an estimate; no Monte Carlo was run): 15 mV threshold mismatch a device (one sigma) gives
+*   an input-referred offset of about 33 mV sigma (sum of squares of each device's sensitivity to a 15 mV
+*   shift, tt, schematic: the four input devices 15 mV each, the PMOS latch pair 7.5 mV each, the NMOS pair 2.3 mV
+*   each, the rest under 0.4 mV), so about +/-100 mV is 3 sigma: inside the range at both ends.
+* Sizes and why:
+*   Input devices NP1..NP4: pmos_rvt, 4 fins. At 0.22 V on the gates (vdd 0.7 V, tail about 0.65 V) they
+*     run at about 0.43 V source-gate, where rvt gives more gm per unit current than lvt or slvt: that
+*     raises the gain in front of the latch (the PMOS latch pair's mismatch counts about 0.6 times as
+*     much as with slvt inputs) and lowers the offset per fF of trim, so a 1-fin varactor makes a step of a few mV.
+*     At ss (0.665 V, 100 C) with the common mode at 0.32 V they still decide 2 mV in about 73 ps.
+*   Tail NPT: pmos_slvt, 10 fins, so that the tail sits at about 0.63-0.67 V while the 16 input fins draw
+*     (tt), leaving the inputs their source-gate drive.
+*   Latch: NP5/NP6 pmos_slvt 2 fins, NN5/NN6 nmos_slvt 2 fins: small, so the regeneration is fast (the o
+*     nodes carry the output inverters and the other pair's gates) and the o nodes are light.
+*   Reset NR1..NR4: nmos_lvt, 1 fin: they have the whole 250 ps low phase to clear the nodes.
+*   Clock inverter: nmos_lvt and pmos_lvt, 3 fins each (6 fins of load on ck, as the clock buffer
+*     assumes); it drives the 10-fin tail switch and the four reset gates.
+*   Output inverters: pmos_lvt 1 fin, nmos_lvt 2 fins: the falling output is the decision, and the losing
+*     o node's brief rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
+*   Decision: 37 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
+*     125 ps between the strobe and the return to track (benches/comparator.sp, schematic).
+*   Kickback: about 4.8 mV on an input held by 15 fF, nearly all common mode (the tail's swing from about
+*     0.33 V in reset to vdd, through the gate-source capacitance of both pairs); inp - inn moves by about
+*     0.4 mV (tt, schematic, benches/comparator.sp's kick run).
+*   Power: about 9 uA from vdd at 2 GHz at tt, with its latch (6 uW), so 28 comparators draw about 0.18 mW.
+*   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt strongarm inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss
+* clock inverter
+NPC ckb ck vdd vdd pmos_lvt nfin=3 l=20n
+NNC ckb ck vss vss nmos_lvt nfin=3 l=20n
+* tail
+NPT tail ckb vdd vdd pmos_slvt nfin=10 l=20n
+* input pairs: side a = inp, refn ; side b = inn, refp
+NP1 xa inp tail vdd pmos_rvt nfin=4 l=20n
+NP2 xa refn tail vdd pmos_rvt nfin=4 l=20n
+NP3 xb inn tail vdd pmos_rvt nfin=4 l=20n
+NP4 xb refp tail vdd pmos_rvt nfin=4 l=20n
+* cross-coupled
+NP5 oa ob xa vdd pmos_slvt nfin=2 l=20n
+NP6 ob oa xb vdd pmos_slvt nfin=2 l=20n
+NN5 oa ob vss vss nmos_slvt nfin=2 l=20n
+NN6 ob oa vss vss nmos_slvt nfin=2 l=20n
+* reset
+NR1 xa ckb vss vss nmos_lvt nfin=1 l=20n
+NR2 xb ckb vss vss nmos_lvt nfin=1 l=20n
+NR3 oa ckb vss vss nmos_lvt nfin=1 l=20n
+NR4 ob ckb vss vss nmos_lvt nfin=1 l=20n
+* output inverters
+NPO1 outp oa vdd vdd pmos_lvt nfin=1 l=20n
+NNO1 outp oa vss vss nmos_lvt nfin=2 l=20n
+NPO2 outn ob vdd vdd pmos_lvt nfin=1 l=20n
+NNO2 outn ob vss vss nmos_lvt nfin=2 l=20n
+* trim varactors: gate on the internal node, source and drain on the trim line (bulk vdd)
+NV0 trim0 xb trim0 vdd pmos_slvt nfin=1 l=20n
+NV1 trim1 xb trim1 vdd pmos_slvt nfin=2 l=20n
+NV2 trim2 xb trim2 vdd pmos_slvt nfin=4 l=20n
+NV3 trim3 xb trim3 vdd pmos_slvt nfin=8 l=20n
+NV4 trim4 xb trim4 vdd pmos_slvt nfin=16 l=20n
+NVD vss xb vss vdd pmos_slvt nfin=1 l=20n
+NV5 trim5 xa trim5 vdd pmos_slvt nfin=32 l=20n
+CW1 inp vss {cwire}
+CW2 inn vss {cwire}
+CW3 refp vss {cwire}
+CW4 refn vss {cwire}
+CW5 ck vss {cwire}
+CW6 trim0 vss {cwire}
+CW7 trim1 vss {cwire}
+CW8 trim2 vss {cwire}
+CW9 trim3 vss {cwire}
+CW10 trim4 vss {cwire}
+CW11 trim5 vss {cwire}
+CW12 outp vss {cwire}
+CW13 outn vss {cwire}
+CW14 ckb vss {cwire}
+CW15 tail vss {cwire}
+CW16 xa vss {cwire}
+CW17 xb vss {cwire}
+CW18 oa vss {cwire}
+CW19 ob vss {cwire}
 .ends strongarm
