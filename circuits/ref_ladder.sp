@@ -1,14 +1,14 @@
 * ref_ladder: the flash's reference ladder, one resistor string shared by all 28 comparators (ASAP7, 0.7 V).
 *
 * Ports: t1..t7     taps, symmetric about t4; comparator k (-3..3) reads t(4+k) as refp and t(4-k) as refn
-*        span0 span1 static logic levels: full scale t7 - t1 = 60 / 90 / 120 / 150 mV for span1 span0 =
-*                   00 / 01 / 10 / 11 (tap step D = 10 / 15 / 20 / 25 mV, thresholds 2kD), at tt
+*        span0 span1 static logic levels: full scale t7 - t1 = 96 / 144 / 192 / 240 mV for span1 span0 =
+*                   00 / 01 / 10 / 11 (tap step D = 16 / 24 / 32 / 40 mV, thresholds 2kD), at tt
 *        zero       vdd collapses every tap onto t4 (all thresholds 0) for offset calibration; it overrides span
 *        vdd vss
 * No extra ports.
 *
 * Topology: one string vdd - RTOP - (p15 .. p2) - t4 - (m2 .. m15) - RBOT - vss carrying a fixed current.
-*   The string nodes pN / mN sit N x 5 mV above / below t4 (nominal), so every tap of every span code is a
+*   The string nodes pN / mN sit N x 8 mV above / below t4 (nominal), so every tap of every span code is a
 *   string node: t(4+k) is p(k*n) and t(4-k) is m(k*n) with n = 2, 3, 4, 5 for codes 00, 01, 10, 11. Each
 *   tap t1..t3, t5..t7 has a 5-way multiplexer of NMOS pass devices (one for each span code and one to t4
 *   for zero) driven by a one-hot decoder, so the span is changed by choosing string nodes, not by changing
@@ -17,13 +17,17 @@
 *   t4 is the string's centre node itself and has no switch.
 * Sizes and why:
 *   String current: 0.7 V / 7 kOhm = 100 uA at tt (83 uA at ss, 124 uA at ff: rscale and vdd), inside the
-*     50-150 uA budget; the unit segment is 50 Ohm for 5 mV. RTOP 4.05 kOhm, RBOT 1.45 kOhm and the 750 Ohm
+*     50-150 uA budget; the unit segment is 80 Ohm for 8 mV. RTOP 3.6 kOhm, RBOT 1.0 kOhm and the 1.2 kOhm
 *     half-strings put t4 at 0.7 V x 2.2 kOhm / 7 kOhm = 0.22 V, the held common mode of the track-and-hold
 *     (Idryx architecture, signal path and levels). t4 and every span scale with vdd (t4 = 0.209 V at ss,
 *     0.231 V at ff), a ratio of resistors.
-*   Pass devices: nmos_lvt, 2 fins. Taps lie between 0.145 and 0.295 V, so with the gate at vdd (0.665 V at
-*     ss) each has at least 0.37 V of gate drive, a few kOhm on; off, its gate is at 0 V, 0.15 V or more
-*     below its source and drain, and the largest voltage across an off device is 75 mV, so leakage into a
+*   Span table: the outer PAM4 level at the flash after the long channel and the CTLE is about 220 mV at tt
+*     (the link model in the lane bench, schematic block data), so the widest code reaches 240 mV and the
+*     table spans 96 to 240 mV in four steps; a first table of 60 to 150 mV left the outer level above
+*     every code (docs/failures/flash-ladder-span.md).
+*   Pass devices: nmos_lvt, 2 fins. Taps lie between 0.10 and 0.34 V, so with the gate at vdd (0.665 V at
+*     ss) each has at least 0.32 V of gate drive, a few kOhm on; off, its gate is at 0 V, 0.15 V or more
+*     below its source and drain, and the largest voltage across an off device is 120 mV, so leakage into a
 *     tap moves it by microvolts (zero_spread_mv 0.0003 mV at ss in benches/ladder.sp).
 *   Decoupling: 1 pF from each tap to vss. Each tap feeds the gates of two comparators of each of the four
 *     slices (eight in all); one slice fires at a time, and a comparator's input kick is of order 70 aC
@@ -37,28 +41,28 @@
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt ref_ladder t1 t2 t3 t4 t5 t6 t7 span0 span1 zero vdd vss
 * string: vdd - RTOP - p15 ... p2 - t4 - m2 ... m15 - RBOT - vss
-RP2 t4 p2 {100*rscale}
-RP3 p2 p3 {50*rscale}
-RP4 p3 p4 {50*rscale}
-RP5 p4 p5 {50*rscale}
-RP6 p5 p6 {50*rscale}
-RP8 p6 p8 {100*rscale}
-RP9 p8 p9 {50*rscale}
-RP10 p9 p10 {50*rscale}
-RP12 p10 p12 {100*rscale}
-RP15 p12 p15 {150*rscale}
-RM2 m2 t4 {100*rscale}
-RM3 m3 m2 {50*rscale}
-RM4 m4 m3 {50*rscale}
-RM5 m5 m4 {50*rscale}
-RM6 m6 m5 {50*rscale}
-RM8 m8 m6 {100*rscale}
-RM9 m9 m8 {50*rscale}
-RM10 m10 m9 {50*rscale}
-RM12 m12 m10 {100*rscale}
-RM15 m15 m12 {150*rscale}
-RTOP vdd p15 {4050*rscale}
-RBOT m15 vss {1450*rscale}
+RP2 t4 p2 {160*rscale}
+RP3 p2 p3 {80*rscale}
+RP4 p3 p4 {80*rscale}
+RP5 p4 p5 {80*rscale}
+RP6 p5 p6 {80*rscale}
+RP8 p6 p8 {160*rscale}
+RP9 p8 p9 {80*rscale}
+RP10 p9 p10 {80*rscale}
+RP12 p10 p12 {160*rscale}
+RP15 p12 p15 {240*rscale}
+RM2 m2 t4 {160*rscale}
+RM3 m3 m2 {80*rscale}
+RM4 m4 m3 {80*rscale}
+RM5 m5 m4 {80*rscale}
+RM6 m6 m5 {80*rscale}
+RM8 m8 m6 {160*rscale}
+RM9 m9 m8 {80*rscale}
+RM10 m10 m9 {80*rscale}
+RM12 m12 m10 {160*rscale}
+RM15 m15 m12 {240*rscale}
+RTOP vdd p15 {3600*rscale}
+RBOT m15 vss {1000*rscale}
 * tap multiplexers: NMOS pass devices (no DC current flows through them)
 NST5C0 p2 sel0 t5 vss nmos_lvt nfin=2 l=20n
 NST5C1 p3 sel1 t5 vss nmos_lvt nfin=2 l=20n

@@ -27,10 +27,10 @@ span is chosen so that 6Δ = 3a: the comparators at 0 and ±4Δ = ±2a are the P
 
 | `span1 span0` | outermost threshold `t7 − t1` (target, differential) |
 |---|---|
-| 0 0 | 60 mV |
-| 0 1 | 90 mV |
-| 1 0 | 120 mV |
-| 1 1 | 150 mV |
+| 0 0 | 96 mV |
+| 0 1 | 144 mV |
+| 1 0 | 192 mV |
+| 1 1 | 240 mV |
 
 `zero` = 1 collapses every tap to `t4` (offset calibration). The model picks the span code from the
 simulated signal level at the corner in hand.
