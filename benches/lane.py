@@ -220,7 +220,7 @@ Xch txp txn padp padn chan_long
 Xlane padp padn ck0 ck1 ck2 ck3 vdd {s0} {s1} 0 0 {qs}
 + {trims}
 + vdd 0 rx_lane
-.options klu
+.options klu method=gear
 .tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 .control
 set wr_singlescale
