@@ -1,11 +1,11 @@
-comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.22 V common mode behind 15 fF
+comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common mode behind 15 fF
 * Characterisation bench of the flash comparator (schematic). Bench parts (sources, the 100 ohm clock
 * source resistance, the input source resistors and 15 fF capacitors, the capture load) are not IP.
 * signoff supplies the models, the temperature, the corner parameters and the cells.
 *
 * Figures:
 *   cmp_decision_ps    ck 50 % rising (at the comparator pin) to the falling output's 50 % crossing, worse
-*                      of a +2 mV and a -2 mV decision (trim code 0, refp = refn = 0.22 V)
+*                      of a +2 mV and a -2 mV decision (trim code 0, refp = refn = vcm, the ladder's centre tap t4 at tt)
 *   cmp_q_ps           ck 50 % rising to the sr_latch output's 50 % crossing (q rising at +2 mV, qb rising
 *                      at -2 mV), the worse of the two: when the decision is ready for the capture
 *   cmp_correct_pos    1 when +2 mV sets q = 1, else 0
@@ -18,7 +18,7 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.22 V common mo
 *   cmp_thr0_mv        threshold at code 0 (no mismatch in this bench: near zero)
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
 *                      with alternating decisions
-.param vcm=0.22 vd=0.002 rs=1k vmod=1
+.param vcm=0.245 vd=0.002 rs=1k vmod=1
 .param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0
 VDD vdd 0 {vdd}
 * clock: 2 GHz, 20 ps edges (0-100 %), through 100 ohm; first rising edge starts at 100 ps

@@ -202,8 +202,11 @@ def lane_deck(symbols, model_out, figures, vdd):
     t_sample0 = T0 + model_out["phase_s"]
     t_fall0 = t_sample0 - figures["clk_delay_fall_ps"] * 1e-12 - figures["th_aperture_ps"] * 1e-12
     span = int(model_out["span_code"])
-    s0 = "vdd" if span & 1 else "0"
-    s1 = "vdd" if span & 2 else "0"
+    # The supply net is vsup, not vdd: in ngspice 45 a net of the deck that bears a .param's name (vdd is
+    # one) and reaches a subcircuit of about a hundred ports or more, as rx_lane is, arrives inside as the
+    # literal node "{vdd}", and the lane runs unpowered (the design-failure note on the unpowered lane, in docs/failures).
+    s0 = "vsup" if span & 1 else "0"
+    s1 = "vsup" if span & 2 else "0"
     qs = " ".join(f"q{s}_{i}" for s in range(4) for i in range(7))
     trims = " ".join("0" for _ in range(4 * 7 * 6))        # every trim code 0: no mismatch in this run
     probes = ["v(xlane.cp)", "v(xlane.cn)"] + [f"v(xlane.xs{s}.hp) v(xlane.xs{s}.hn)" for s in range(4)]
@@ -213,13 +216,13 @@ def lane_deck(symbols, model_out, figures, vdd):
 .include {ROOT}/circuits/rx_afe.sp
 .include {ROOT}/circuits/adc_slice.sp
 .include {ROOT}/circuits/rx_lane.sp
-Vdd vdd 0 {{vdd}}
+Vsup vsup 0 {{vdd}}
 {txgen.tx_netlist(list(prbs.symbol_levels(symbols)), ui=UI, t0=T0)}
 Xch txp txn padp padn chan_long
 {clock_sources(t_fall0, vdd, tstop)}
-Xlane padp padn ck0 ck1 ck2 ck3 vdd {s0} {s1} 0 0 {qs}
+Xlane padp padn ck0 ck1 ck2 ck3 vsup {s0} {s1} 0 0 {qs}
 + {trims}
-+ vdd 0 rx_lane
++ vsup 0 rx_lane
 .options klu method=gear
 .tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
 .control
@@ -253,6 +256,20 @@ def sample(t, y, times):
     return np.interp(times, t, y)
 
 
+def check_bias(t, an, vdd, folder):
+    """Fails unless the lane ran powered and biased: the CTLE outputs' common mode between 40 % and 95 % of
+    vdd (its resistive loads hang from vdd) and every slice's held common mode above 15 % of vdd, over the
+    second half of the run. An unpowered or floating lane gives codes that can look like data."""
+    late = t >= t[-1] / 2
+    cm_ctle = float(np.mean((an[late, 0] + an[late, 1]) / 2))
+    if not 0.4 * vdd <= cm_ctle <= 0.95 * vdd:
+        raise BenchError(f"in {folder} the CTLE output common mode is {cm_ctle:.4f} V: the lane is not biased")
+    for s in range(4):
+        cm_hold = float(np.mean((an[late, 2 + 2 * s] + an[late, 3 + 2 * s]) / 2))
+        if cm_hold < 0.15 * vdd:
+            raise BenchError(f"in {folder} slice {s} holds a common mode of {cm_hold:.4f} V: not biased")
+
+
 def capture(folder, symbols, t_sample0, tstop, vdd):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
     and the analog samples for the eyes. Returns (symbol indices, codes, CTLE-output samples, held samples)."""
@@ -261,6 +278,7 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
         raise BenchError(f"the transient in {folder} stopped at {tq[-1]:.4e} s, short of {tstop:.4e} s")
     ta, an = read_table(os.path.join(folder, "lane_analog.txt"),
                         ["cp", "cn"] + [f"{x}{s}" for s in range(4) for x in ("hp", "hn")])
+    check_bias(ta, an, vdd, folder)
     n_idx = np.arange(len(symbols))
     t_samp = t_sample0 + n_idx * UI
     keep = t_samp + 3 * UI <= tq[-1]                  # symbols whose capture lies inside the run

@@ -1,6 +1,6 @@
 * strongarm: four-input StrongARM comparator of the flash, PMOS input, with offset trim (ASAP7, 0.7 V).
 *
-* Ports: inp inn      held signal from the track-and-hold, common mode about 0.22 V (designed for 0.12-0.32 V)
+* Ports: inp inn      held signal from the track-and-hold, common mode about 0.245 V (designed for 0.12-0.32 V)
 *        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;

@@ -46,11 +46,12 @@ def write_table(path, t, cols, names):
             fh.write(" ".join(f"{x:.10e}" for x in [t[i]] + [c[i] for c in cols]) + "\n")
 
 
-def synthetic_piece(folder, codes, t_sample0, tstop, held):
+def synthetic_piece(folder, codes, t_sample0, tstop, held, cm_ctle=0.5, cm_hold=0.23):
     """Latches that show symbol n's code in slice n mod 4 from 1.2 to 4.8 UI after its sample (each slice's
     next symbol takes over after that, so a capture two UI early or late reads another symbol's code),
     and 0 in between; held values `held` for 0.5..1.5 UI after each sample in the symbol's slice, 0
-    elsewhere; the CTLE output passes through `held` at each sampling instant."""
+    elsewhere; the CTLE output passes through `held` at each sampling instant. Common modes as given
+    (a biased lane: 0.5 V at the CTLE output, 0.23 V held)."""
     t = np.arange(0, tstop + 1e-12, 1e-12)
     q = np.zeros((len(t), 28))
     an = np.zeros((len(t), 10))
@@ -65,6 +66,8 @@ def synthetic_piece(folder, codes, t_sample0, tstop, held):
         an[hwin, 3 + 2 * s] = -held[n] / 2
     an[:, 0] = np.interp(t, t_sample0 + np.arange(len(codes)) * UI, held) / 2
     an[:, 1] = -an[:, 0]
+    an[:, :2] += cm_ctle
+    an[:, 2:] += cm_hold
     write_table(os.path.join(folder, "lane_q.txt"), t, list(q.T), [f"v(q{s}_{i})" for s in range(4) for i in range(7)])
     write_table(os.path.join(folder, "lane_analog.txt"), t, list(an.T), [f"c{i}" for i in range(10)])
 
@@ -100,6 +103,33 @@ def test_capture_fails_on_a_short_or_garbled_run(tmp_path):
     os.remove(tmp_path / "lane_q.txt")
     with pytest.raises(lane.BenchError):
         lane.capture(str(tmp_path), np.zeros(8, dtype=int), t_sample0, tstop, VDD)
+
+
+@pytest.mark.parametrize("cm_ctle, cm_hold", [(0.0, 0.23), (0.5, 0.0), (0.7, 0.23), (1e-6, 1e-6)])
+def test_capture_fails_on_an_unbiased_lane(tmp_path, cm_ctle, cm_hold):
+    """A lane whose CTLE output sits at ground or at the rail, or whose slices hold nothing, fails."""
+    codes = np.arange(8)
+    t_sample0 = 1.0e-9
+    tstop = t_sample0 + 7 * UI + 5 * UI
+    synthetic_piece(str(tmp_path), codes, t_sample0, tstop, np.zeros(8), cm_ctle=cm_ctle, cm_hold=cm_hold)
+    with pytest.raises(lane.BenchError):
+        lane.capture(str(tmp_path), np.zeros(8, dtype=int), t_sample0, tstop, VDD)
+
+
+def test_lane_deck_names_no_net_like_a_parameter(monkeypatch):
+    """No net of the lane deck bears a corner parameter's name: such a net reaches rx_lane's ~200 ports
+    as a literal '{name}' node in ngspice 45 (the lane then runs unpowered)."""
+    monkeypatch.setattr(lane, "header_and_cells", lambda: "")
+    model_out = {"phase_s": 3.5e-9, "span_code": 3}
+    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}
+    text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD)
+    joined = text.replace("\n+", " ")
+    params = {"vdd", "rscale", "cscale", "cwire", "vtsigma", "noise_rms", "jitter_ui"}
+    for line in joined.splitlines():
+        if line[:1] in ("X", "V", "R", "C"):
+            nodes = set(line.split("(")[0].split()[1:])
+            assert not nodes & params, f"a net named like a parameter in: {line[:60]}"
+    assert any(ln.startswith("Xlane") and ln.split()[-3:] == ["vsup", "0", "rx_lane"] for ln in joined.splitlines())
 
 
 def test_ngspice_log_with_an_aborted_analysis_fails(tmp_path, monkeypatch):

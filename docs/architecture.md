@@ -11,12 +11,14 @@ figures are in `docs/datasheet.md`, each with the run that made it.
 | bench TX | AC-coupled in the bench | 0.8 Vppd into a matched 100 Ω load (source EMF 1.6 Vppd, 50 Ω a leg, 150 fF a leg, 15 ps edges) | `benches/txgen.py` |
 | pad (`padp`/`padn`) | `vcm` of `rx_term`, target 0.45 V | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term` |
 | CTLE output | target 0.50 V | linear to about ±0.2 V differential | `ctle` |
-| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V) | follower gain about 0.8 | `th_slice` |
-| ladder centre tap `t4` | target 0.22 V, equal to the held node's common mode | outer taps per span code, below | `ref_ladder` |
+| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.231 V in the track-and-hold bench, 0.245 to 0.248 V in the lane under signal (tt, schematic) | follower gain 0.94 (tt) | `th_slice` |
+| ladder centre tap `t4` | 0.245 V at tt (a ratio of vdd), equal to the held node's common mode in the lane | outer taps per span code, below | `ref_ladder` |
 
 The channel is AC-coupled in the bench (10 nF a leg, bench parts, not IP), so the pad's common mode is the
 termination's `vcm`. The track-and-hold's NMOS followers shift the CTLE's 0.5 V common mode down to about
-0.22 V, which is why the StrongARM has a PMOS input pair and why the ladder is centred near 0.22 V.
+0.25 V, which is why the StrongARM has a PMOS input pair and why the ladder is centred at 0.245 V. The
+comparator weighs its signal pair's currents against its reference pair's, so the two pairs must sit at the
+same common mode: a reference 26 mV below the signal scaled the thresholds up by about 1.3 at tt.
 
 ## Flash thresholds and the ladder span
 
