@@ -23,6 +23,11 @@ LEAF_PORTS = {
     "clk_buf": "in out outb vdd vss",
 }
 PARENTS = ["rx_afe", "adc_slice", "rx_lane"]
+# Leaf blocks that are resistors and capacitors by design, with the reason; every other leaf must hold at
+# least one kit transistor (an empty or placeholder cell fails).
+PASSIVE_CELLS = {
+    "rx_term": "the specification's 50 ohm termination and the centre tap's bias divider and decoupling",
+}
 KIT_MODELS = {f"{t}mos_{v}" for t in "np" for v in ("rvt", "lvt", "slvt")}
 
 
@@ -97,7 +102,10 @@ def test_leaf_cell(cell):
     ports, body = parse_subckt(path, cell)
     expected = LEAF_PORTS[cell].split()
     assert ports[: len(expected)] == expected, f"{cell}: ports {ports} do not start with {expected}"
-    assert any(ln.split()[0][0].upper() == "N" for ln in body), f"{cell}: no transistor at all"
+    if cell in PASSIVE_CELLS:
+        assert any(ln.split()[0][0].upper() == "R" for ln in body), f"{cell}: no resistor at all"
+    else:
+        assert any(ln.split()[0][0].upper() == "N" for ln in body), f"{cell}: no transistor at all"
     nets, wired = check_elements(cell, ports, body, known_subckts=set())
     unwired = sorted(n for n in nets if n not in ("vdd", "vss", "0") and n not in wired)
     assert not unwired, f"{cell}: nets without a {{cwire}} load: {unwired}"
