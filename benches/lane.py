@@ -274,7 +274,9 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
     and the analog samples for the eyes. Returns (symbol indices, codes, CTLE-output samples, held samples)."""
     tq, q = read_table(os.path.join(folder, "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
-    if tq[-1] < tstop * (1 - 1e-6):
+    # linearize puts the last point on the TSTEP grid, up to one step before tstop; an analysis that
+    # stopped early ends further back (and its abort is also caught in the log).
+    if tq[-1] < tstop - 1.5 * TSTEP:
         raise BenchError(f"the transient in {folder} stopped at {tq[-1]:.4e} s, short of {tstop:.4e} s")
     ta, an = read_table(os.path.join(folder, "lane_analog.txt"),
                         ["cp", "cn"] + [f"{x}{s}" for s in range(4) for x in ("hp", "hn")])

@@ -94,6 +94,10 @@ def test_capture_fails_on_a_short_or_garbled_run(tmp_path):
     synthetic_piece(str(tmp_path), codes, t_sample0, tstop, np.zeros(8))
     with pytest.raises(lane.BenchError):                       # the run stopped before tstop
         lane.capture(str(tmp_path), np.zeros(8, dtype=int), t_sample0, tstop + 2e-9, VDD)
+    with pytest.raises(lane.BenchError):                       # two steps short is short too
+        lane.capture(str(tmp_path), np.zeros(8, dtype=int), t_sample0, tstop + 2.0e-12, VDD)
+    # the linearized grid's last point may fall up to one step before tstop: that is a whole run
+    lane.capture(str(tmp_path), np.zeros(8, dtype=int), t_sample0, tstop + 0.9e-12, VDD)
     with open(tmp_path / "lane_q.txt") as fh:
         rows = fh.read().splitlines()
     with open(tmp_path / "lane_q.txt", "w") as fh:                # a column lost
