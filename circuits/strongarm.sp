@@ -55,7 +55,7 @@
 *   Clock inverter: nmos_lvt and pmos_lvt, 3 fins each (6 fins of load on ck, as the clock buffer
 *     assumes); it drives the 10-fin tail switch and the four reset gates.
 *   Output inverters: pmos_lvt 1 fin, nmos_lvt 2 fins: the falling output is the decision, and the losing
-*     o node's brief rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
+*     o node's short rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
 *   Decision: 37 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
 *     125 ps between the strobe and the return to track (benches/comparator.sp, schematic).
 *   Kickback: about 4.8 mV on an input held by 15 fF, nearly all common mode (the tail's swing from about
