@@ -3,8 +3,9 @@
 
     .venv/bin/python benches/plot_eye.py RUN_FOLDER OUT.png
 
-RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner (after `signoff sim signoff/idryx.toml lane
---corner tt`, build/signoff/idryx.sim.lane/spec/lane/tt). It reads each piece's lane_analog.txt and the
+RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner: build/signoff/idryx/spec/lane/tt after
+`signoff run signoff/idryx.toml` (make test), build/signoff/idryx.sim.lane/spec/lane/tt after `signoff sim
+signoff/idryx.toml lane --corner tt` (make lane). It reads each piece's lane_analog.txt and the
 model's sampling phase from model_out.json, folds the counted symbols over two UI centred on each
 sampling instant, and marks the sampled values with the smallest PAM4 eye height between them (the same
 measurement as the bench's eye_th_in_mv). Fails when a file or column is missing.
@@ -32,7 +33,7 @@ def main(run, out):
     t_sample0 = lane.T0 + float(model_out["phase_s"])
     length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(lane.CHUNKS * lane.COUNT_PER_CHUNK + length, seed=lane.PRBS_SEED))
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     samples, levels = [], []
     for c in range(lane.CHUNKS):
         piece = seq[c * lane.COUNT_PER_CHUNK: c * lane.COUNT_PER_CHUNK + length]
@@ -58,7 +59,7 @@ def main(run, out):
                  f"{len(samples)} PRBS7 symbols; smallest eye height {eye_mv:.1f} mV", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
-    fig.text(0.01, 0.01, f"signoff sim signoff/idryx.toml lane --corner {corner}; benches/plot_eye.py", fontsize=6)
+    fig.text(0.01, 0.01, f"lane bench at {corner}, run folder {os.path.relpath(run)}; benches/plot_eye.py", fontsize=6)
     fig.tight_layout()
     fig.savefig(out)
     print(f"{out}: {len(samples)} symbols, smallest eye height {eye_mv:.3f} mV")

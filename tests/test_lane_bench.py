@@ -148,3 +148,18 @@ def test_ngspice_log_with_an_aborted_analysis_fails(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\necho 'other = 2'\nexit 0\n")
     with pytest.raises(lane.BenchError):                           # the expected figure is missing
         lane.run_ngspice(str(tmp_path / "run2"), "* t\n", ["x_done"])
+
+
+def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
+    """benches/plot_eye.py: the eye height in its title is the bench's measurement of the same samples; a
+    run folder without its files fails."""
+    from benches import plot_eye
+
+    with pytest.raises(FileNotFoundError):
+        plot_eye.main(str(tmp_path / "tt"), str(tmp_path / "eye.png"))
+    run = tmp_path / "tt"
+    run.mkdir()
+    (run / "model_out.json").write_text('{"phase_s": 3.5e-9}')
+    with pytest.raises((FileNotFoundError, lane.BenchError)):
+        plot_eye.main(str(run), str(tmp_path / "eye.png"))
+    assert not (tmp_path / "eye.png").exists()

@@ -26,7 +26,27 @@ first figures: `docs/datasheet.md`. The model's equations: `model/README.md`.
 
 ## Results
 
-RESULTS_TABLE
+From one sign-off run, `make test` (`signoff run signoff/idryx.toml`, every corner side by side), on the
+schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
+(not signed off): every row that failed is on the pending list `signoff/pending`, which holds the reasons.
+
+| Row | Limit | Figure (worst) | Corner of the worst | Model or transistors | Bench (command) |
+|---|---|---|---|---|---|
+| `prbs_long_tt`: bit errors after the equaliser, long channel, tt | at most 0 | **0 bits: met** | tt | transistors | `lane` (`.venv/bin/python benches/lane.py`) |
+| `prbs_long_tt_bits`: bits compared, long channel, tt | at least 254 | **280: met** | tt | transistors | `lane` |
+| `prbs_long`: bit errors, long channel, every corner | at most 0 | 51 bits: missed (0 at tt and ss) | ff | transistors | `lane` |
+| `prbs_long_bits`: bits compared, every corner | at least 254 | 280: met | all | transistors | `lane` |
+| `eye_agreement`: model against transistors, eye at the track-and-hold input | at most 20 % | 170.8 %: missed (17.4 at tt, 6.3 at ss) | ff | both | `lane` |
+| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | 16.8 dB: met | ss | transistors | `rl` (`benches/rl.sp`) |
+| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | 7.59 dB: met | ff | transistors | `ctle` (`benches/ctle.sp`) |
+| `offset_trimmed`, `energy_long`, `ser_long`, `ser_short`, `training` | as specified | not measured: their benches are not built | | | |
+| `energy_short` (stretch) | at most 0.55 pJ/b | not measured: no power bench | | | |
+| `logic_*` (5 rows), `flow_*` (8 rows) | as specified | not measured: the logic and its flow are not built | | | |
+
+The lane bench prints, at tt: smallest PAM4 eye height 102.4 mV at the track-and-hold input and 97.9 mV
+at the flash (the model: 84.6 mV), span code 3, FFE taps 0, 64, 1, 0, 1 and DFE tap −1 from the model.
+`docs/eye_tt.png` is that eye; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the
+lane at every corner and each block's first figures.
 
 ## Running it
 
@@ -34,13 +54,17 @@ Set-up and the main job (the whole transistor lane at the typical corner, printi
 
     make venv && make lane
 
+It simulates 376 bits of the transistor lane in two pieces side by side and takes about 12 minutes on two
+cores; its last lines give each row that it bears.
+
 The tests (the README's test command, which CI runs): builds the channel fits from source, runs the
 project's own tests, then `signoff run signoff/idryx.toml` whole, then prints `signoff/pending`:
 
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`.
+environment) and runs `make test`; on eight cores the whole takes about 18 minutes, most of it the lane at
+three corners.
 
 ## Tools the project needs
 

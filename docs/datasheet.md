@@ -3,27 +3,29 @@
 First cut, pre-layout: every figure is from a **schematic** simulation (ASAP7 BSIM-CMG models, no
 extraction) at the typical corner (tt models, 0.7 V, 25 °C), unless it says otherwise. Each block's figures
 come from its bench, run with `signoff sim signoff/idryx.toml BENCH --corner tt`; the bench decks in
-`benches/` define every figure. Lane figures at every corner are in the README's results table, from the
-sign-off run.
+`benches/` define every figure. The lane's figures are from the sign-off run, at every corner.
 
 ## Lane (long channel, PAM4 PRBS7 at 8 GBd)
 
-From `signoff sim signoff/idryx.toml lane --corner tt` (transistor lane, schematic; model from this
-corner's block simulations):
+From the sign-off run `make test` (`signoff run signoff/idryx.toml`, its lane bench at every corner;
+transistor lane on the schematic, model from each corner's block simulations):
 
-| Figure | Value | Source |
-|---|---|---|
-| bit errors / bits checked after the equaliser | 0 / 280 | transistors |
-| smallest PAM4 eye height at the track-and-hold input | 104.6 mV | transistors |
-| smallest PAM4 eye height at the flash (held nodes, 0.8 UI after sampling) | 99.9 mV | transistors |
-| the same eyes from the link model | 84.6 mV / 84.8 mV | model |
-| model against transistors, eye at the track-and-hold input | 19.1 % | both |
-| span code, sampling phase (from the first TX edge) | 3 (240 mV full scale), 3517.6 ps | model |
-| FFE taps (main = 64), DFE tap | 0, 64, 1, 0, 1; −1 | model (sign-sign LMS) |
-| held common mode in the lane | 0.245 to 0.248 V | transistors |
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| bit errors / bits checked after the equaliser | 0 / 280 | 0 / 280 | 51 / 280 | transistors |
+| smallest PAM4 eye height at the track-and-hold input | 102.4 mV | 79.1 mV | 30.9 mV | transistors |
+| smallest PAM4 eye height at the flash (held nodes, 0.8 UI after sampling) | 97.9 mV | 75.7 mV | 25.5 mV | transistors |
+| the model's eye at the track-and-hold input | 84.6 mV | 84.1 mV | 83.6 mV | model |
+| model against transistors, eye at the track-and-hold input | 17.4 % | 6.3 % | 170.8 % | both |
+| span code (full scale t7 − t1) | 3 (240 mV) | 3 | 2 | model |
+| sampling phase from the first TX edge | 3517.6 ps | 3527.3 ps | 3511.7 ps | model |
+| FFE taps (main = 64); DFE tap | 0, 64, 1, 0, 1; −1 | 0, 64, 1, 1, 2; −1 | −1, 74, 0, −1, −2; 0 | model (sign-sign LMS) |
 
-`docs/eye_tt.png` is the eye at the track-and-hold input from that run
-(`benches/plot_eye.py build/signoff/idryx.sim.lane/spec/lane/tt docs/eye_tt.png`).
+At ff the lane is not closed: the pending list and the design-failure notes give what was seen. A work run
+at tt (`signoff sim signoff/idryx.toml lane --corner tt`) put the held common mode at 0.245 to 0.248 V.
+
+`docs/eye_tt.png` is the eye at the track-and-hold input from the sign-off run's tt lane
+(`benches/plot_eye.py build/signoff/idryx/spec/lane/tt docs/eye_tt.png`).
 
 ## Front end: rx_pad, rx_term, ctle, bias_gen
 

@@ -12,6 +12,10 @@
 - Cause (read from those figures, not yet traced to a device): the CTLE compresses under the full PAM4
   swing at ff, where its tail current is 3.9 mA and its loads drop more while its sources sit higher, so
   its input pair has the least headroom; the linear model, built from the ac responses, cannot see it.
+- The sign-off run (`make test`, `signoff run signoff/idryx.toml`, schematic) gave 51 errors in 280 at
+  ff, an eye of 30.9 mV at the track-and-hold input (model 83.6 mV, 170.8 % apart) and 25.5 mV at the
+  flash; ss 0 errors (79.1 mV), tt 0 errors (102.4 mV). The two ff runs differ by a wire load of 0.15 fF
+  on two bias nets and a refit of the channels to a few parts in a million, so the ff lane sits on an edge.
 - Fix: not made in this cut; the prbs_long and eye_agreement rows stay pending with these figures.
   Candidates: a bias that holds the load drop over corners (a replica of the load), a lower dc gain
   setting for ff, and a ladder centre taken from a replica of the follower instead of a ratio of vdd.
