@@ -27,6 +27,7 @@ lane: venv
 	signoff sim signoff/idryx.toml lane --corner tt
 
 signoff: venv
+	mkdir -p build
 	signoff run signoff/idryx.toml 2>&1 | tee build/signoff.log; \
 	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/signoff.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] ;; *) echo "signoff did not end in PASS or OPEN: $$last"; exit 1 ;; esac

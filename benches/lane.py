@@ -204,7 +204,8 @@ def lane_deck(symbols, model_out, figures, vdd):
     span = int(model_out["span_code"])
     # The supply net is vsup, not vdd: in ngspice 45 a net of the deck that bears a .param's name (vdd is
     # one) and reaches a subcircuit of about a hundred ports or more, as rx_lane is, arrives inside as the
-    # literal node "{vdd}", and the lane runs unpowered (the design-failure note on the unpowered lane, in docs/failures).
+    # literal node "{vdd}", and the lane runs unpowered (the design-failure note on the unpowered lane,
+    # in docs/failures).
     s0 = "vsup" if span & 1 else "0"
     s1 = "vsup" if span & 2 else "0"
     qs = " ".join(f"q{s}_{i}" for s in range(4) for i in range(7))
@@ -239,15 +240,19 @@ echo "lane_tran_done = 1"
 
 
 def read_table(path, names):
-    """Reads a wrdata file written with wr_singlescale and wr_vecnames: time, then the named vectors."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path} is missing")
-    with open(path) as fh:
-        head = fh.readline().split()
-        data = np.loadtxt(fh)
-    if data.ndim != 2 or data.shape[1] != len(names) + 1 or len(head) != len(names) + 1:
-        raise BenchError(f"{path}: expected {len(names) + 1} columns, found {data.shape} with header {head[:4]}")
-    return data[:, 0], data[:, 1:]
+    """Reads a wrdata file written with wr_singlescale and wr_vecnames: time, then the named vectors.
+
+    The parsing is model.measure.read_wrdata's (missing file, unparsed line, NaN, wrong column count);
+    here the header must also name exactly the scale and the vectors asked for."""
+    try:
+        t, data = measure.read_wrdata(path, len(names))
+        with open(path) as fh:
+            head = fh.readline().split()
+    except (ValueError, FileNotFoundError) as exc:
+        raise BenchError(str(exc)) from exc
+    if len(head) != len(names) + 1:
+        raise BenchError(f"{path}: header {head[:4]}... names {len(head)} columns, not {len(names) + 1}")
+    return t, data
 
 
 def sample(t, y, times):
