@@ -14,6 +14,7 @@
 *   dc_gain_long_db, dc_gain_short_db  |Hc(10 MHz)| in dB
 *   peak_freq_long_ghz                 the frequency of the largest |Hc|, long setting, GHz
 *   out_cm_v                           the CTLE's output common mode at the operating point, long setting, V
+*   term_vcm_v                         the termination's centre tap at the operating point, long setting, V
 *   ctle_supply_ua                     the CTLE's current from vdd (bias_gen not included), long setting, uA
 * Files written into the run folder (the current directory) by wrdata, for the model:
 *   afe_ac_long.txt, afe_ac_short.txt  three columns, no header, one line a frequency:
@@ -78,10 +79,12 @@ Rt3n_s t3n_s 0 1g
 .control
 op
 let out_cm_v = (v(outp_l) + v(outn_l)) / 2
+let term_vcm_v = v(vcm_l)
 let ctle_supply_ua = i(vdc_l) * 1e6
 let out_cm_short_v = (v(outp_s) + v(outn_s)) / 2
 let ctle_supply_short_ua = i(vdc_s) * 1e6
 print out_cm_v
+print term_vcm_v
 print ctle_supply_ua
 print out_cm_short_v
 print ctle_supply_short_ua

@@ -25,9 +25,7 @@ eye_height_error_pct, and the model's choices. Nothing else is printed as `name 
 """
 import json
 import os
-import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -36,22 +34,21 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import txgen  # noqa: E402
-from model import equaliser, link, measure, prbs  # noqa: E402
+from benches import spice, txgen  # noqa: E402
+from model import blocks, equaliser, lanespec, link, measure, prbs  # noqa: E402
 
-UI = 125e-12                  # 8 GBd
+UI = lanespec.UI
 CHUNKS = 2                    # contiguous pieces of one PRBS7 run, simulated side by side
 COUNT_PER_CHUNK = 70          # symbols counted in each piece: 140 in all, more than the 127 of a PRBS7 period
 SKIP_SYMBOLS = 20             # settling before counting in each piece (channel memory, equaliser window)
 TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pre-cursor, the alignment)
-MAX_LAG = 2                   # alignment search: the equaliser's decision n is expected on symbol n
+LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its decision, symbols: the
+                              # equaliser's decision n is on symbol n (fixed, printed; never searched)
 T0 = 200e-12                  # first TX edge of each piece
 TSTEP = 1e-12                 # transient step ceiling (ASAP7 needs 1 ps or less)
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
 CLK_RSRC = 100.0              # bench clock source impedance, ohms
-PRBS_SEED = 0x7F              # the lane's PRBS7 seed; the model trains on its own sequence
-BLOCK_BENCHES = ("ctle", "th", "clk", "ladder")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+PRBS_SEED = lanespec.PRBS_SEED_LANE
 
 
 class BenchError(RuntimeError):
@@ -71,17 +68,6 @@ def env(name):
     return val
 
 
-def spiceinit(folder):
-    pdk = env("PDK_ROOT")
-    osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
-    if not os.path.isfile(osdi):
-        raise BenchError(f"the kit's BSIM-CMG model {osdi} is missing")
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n")
-        fh.write(f"osdi {osdi}\n")
-        fh.write(f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-
-
 def deck_body(path):
     """A bench deck's circuit without its title line and final .end."""
     if not os.path.isfile(path):
@@ -95,34 +81,12 @@ def deck_body(path):
     return "\n".join(body)
 
 
-def run_ngspice(folder, deck_text, expect, log_name="run.log"):
-    """Runs one ngspice deck in its own folder; returns the figures it printed.
-
-    Fails when ngspice exits non-zero, reports an error or an aborted analysis, or leaves out any figure
-    named in `expect` (ngspice with ASAP7 can stop with exit code 0: the log is read, not the code)."""
-    os.makedirs(folder, exist_ok=True)
-    spiceinit(folder)
-    deck = os.path.join(folder, "run.sp")
-    with open(deck, "w") as fh:
-        fh.write(deck_text.rstrip() + "\n.end\n")
-    log = os.path.join(folder, log_name)
-    with open(log, "w") as out:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = open(log, errors="replace").read()
-    bad = [ln for ln in text.splitlines()
-           if re.search(r"(^|\s)(error|fatal)\b|aborted|timestep too small", ln, re.I)
-           and "no error" not in ln.lower()]
-    if proc.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed in {folder} (exit {proc.returncode}): {bad[:3]}")
-    figures = {}
-    for ln in text.splitlines():
-        m = FIGURE.match(ln)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-    missing = [name for name in expect if name not in figures]
-    if missing:
-        raise BenchError(f"ngspice in {folder} printed no {', '.join(missing)}")
-    return figures
+def run_ngspice(folder, deck_text, expect):
+    """benches.spice.run in `folder` (its rules judge the log); its failure fails the bench."""
+    try:
+        return spice.run(folder, deck_text, expect, sourcepath=ROOT)
+    except spice.SpiceError as exc:
+        raise BenchError(str(exc)) from exc
 
 
 def header_and_cells():
@@ -133,16 +97,6 @@ def header_and_cells():
     return f".include {header}\n.include {netlist}\n"
 
 
-# The figures each block bench must print for the model.
-BLOCK_FIGURES = {
-    "ctle": ["boost_long_db", "boost_short_db"],
-    "th": ["th_gain", "th_bw_ghz", "th_aperture_ps", "th_cm_v"],
-    "clk": ["clk_delay_fall_ps"],
-    "ladder": [f"span{c}_t{t}_v" for c in range(4) for t in range(1, 8)],
-}
-BLOCK_FILES = {"ctle": ["afe_ac_long.txt", "afe_ac_short.txt"], "th": ["th_ac.txt"], "clk": [], "ladder": []}
-
-
 def block_simulations(work):
     """Runs the four block benches side by side; returns their figures and the folder of each."""
     pre = header_and_cells()
@@ -150,14 +104,14 @@ def block_simulations(work):
     def one(name):
         folder = os.path.join(work, "blocks", name)
         text = f"* lane block simulation: {name}\n{pre}{deck_body(os.path.join(ROOT, 'benches', name + '.sp'))}"
-        figs = run_ngspice(folder, text, BLOCK_FIGURES[name])
-        for f in BLOCK_FILES[name]:
+        figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
+        for f in blocks.BLOCK_FILES[name]:
             if not os.path.isfile(os.path.join(folder, f)):
                 raise BenchError(f"block bench {name} wrote no {f}")
         return name, folder, figs
 
-    with ThreadPoolExecutor(max_workers=len(BLOCK_BENCHES)) as pool:
-        results = list(pool.map(one, BLOCK_BENCHES))
+    with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
+        results = list(pool.map(one, blocks.BLOCK_BENCHES))
     figures, folders = {}, {}
     for name, folder, figs in results:
         figures.update(figs)
@@ -169,7 +123,7 @@ def gather_inputs(work, folders):
     """Copies the block simulations' data files into one folder for the model."""
     inputs = os.path.join(work, "model_inputs")
     os.makedirs(inputs, exist_ok=True)
-    for name, files in BLOCK_FILES.items():
+    for name, files in blocks.BLOCK_FILES.items():
         for f in files:
             shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
     return inputs
@@ -341,24 +295,20 @@ def main():
         results = list(pool.map(one_piece, range(CHUNKS)))
 
     bit_errors = bits_checked = 0
-    lags, vin_all, vhold_all, lev_all = set(), [], [], []
+    vin_all, vhold_all, lev_all = [], [], []
     for c, (n_idx, codes, vin, vhold) in enumerate(results):
         decided = equaliser.equalise(codes, model_out["ffe"], model_out["d1"])
         sent = pieces[c][n_idx]
-        count = measure.align_and_count(sent[: SKIP_SYMBOLS + COUNT_PER_CHUNK], np.asarray(decided),
-                                        max_lag=MAX_LAG, skip=SKIP_SYMBOLS)
+        count = measure.count_bits(sent[: SKIP_SYMBOLS + COUNT_PER_CHUNK], np.asarray(decided),
+                                   lag=LATENCY_SYMBOLS, skip=SKIP_SYMBOLS)
         if count.bits_checked != 2 * COUNT_PER_CHUNK:
             raise BenchError(f"piece {c} counted {count.bits_checked} bits, not {2 * COUNT_PER_CHUNK}")
         bit_errors += count.bit_errors
         bits_checked += count.bits_checked
-        lags.add(count.lag)
         counted = (n_idx >= SKIP_SYMBOLS) & (n_idx < SKIP_SYMBOLS + COUNT_PER_CHUNK)
         vin_all.append(vin[counted])
         vhold_all.append(vhold[counted])
         lev_all.append(sent[counted])
-    if len(lags) != 1:
-        raise BenchError(f"the pieces align at different lags {sorted(lags)}")
-    lag = lags.pop()
     vin, vhold, lev = np.concatenate(vin_all), np.concatenate(vhold_all), np.concatenate(lev_all)
     eye_in = measure.smallest_eye_height(vin, lev) * 1e3
     eye_flash = measure.smallest_eye_height(vhold, lev) * 1e3
@@ -377,7 +327,7 @@ def main():
     print(f"eye_height_error_pct = {err_pct:.2f}")
     print(f"span_code = {int(model_out['span_code'])}")
     print(f"sample_phase_ps = {model_out['phase_s'] * 1e12:.2f}")
-    print(f"alignment_lag_symbols = {lag}")
+    print(f"latency_symbols = {LATENCY_SYMBOLS}")
     for i, tap in enumerate(model_out["ffe"]):
         print(f"ffe_tap{i} = {int(tap)}")
     print(f"dfe_tap = {int(model_out['d1'])}")

@@ -21,17 +21,23 @@ previous symbol's level; before t0 both legs sit at 0 V (the PAM4 mid level, dif
 level of symbol k is flat from t0 + k*ui + edge to t0 + (k+1)*ui. symbol_times gives the starts.
 The outputs have no DC path of their own: the load (the channel and the receiver's termination) gives it.
 """
+import os
 import re
+import sys
 
 import numpy as np
 
-PAM4_LEVELS = (-3, -1, 1, 3)
-R_SOURCE = 50.0
-C_PAD = 150e-15
-C_AC = 10e-9
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from model import lanespec  # noqa: E402
+
+PAM4_LEVELS = lanespec.PAM4_LEVELS
+R_SOURCE = lanespec.TX_R
+C_PAD = lanespec.TX_C
+C_AC = lanespec.TX_C_AC
+UI, EDGE, SWING = lanespec.UI, lanespec.TX_EDGE, lanespec.TX_SWING_PPD
 
 
-def symbol_times(n, ui=125e-12, t0=100e-12):
+def symbol_times(n, ui=UI, t0=100e-12):
     """Start time of each of n symbols: t0 + k*ui (the start of its edge)."""
     if int(n) != n or n < 0:
         raise ValueError("n must be a non-negative integer")
@@ -47,7 +53,7 @@ def _levels(symbols):
     return s.astype(float)
 
 
-def pwl_points(symbols, ui=125e-12, t0=100e-12, edge=15e-12, swing_ppd=0.8):
+def pwl_points(symbols, ui=UI, t0=100e-12, edge=EDGE, swing_ppd=SWING):
     """(t, v_p, v_n) breakpoints of the two legs' EMF."""
     lv = _levels(symbols)
     if not (0 < edge < ui):
@@ -80,7 +86,7 @@ def _pwl_text(src, node, t, v):
     return "\n".join(lines)
 
 
-def tx_netlist(symbols, ui=125e-12, t0=100e-12, edge=15e-12, swing_ppd=0.8, name="tx"):
+def tx_netlist(symbols, ui=UI, t0=100e-12, edge=EDGE, swing_ppd=SWING, name="tx"):
     """SPICE element lines of the bench transmitter for a sequence of PAM4 levels (-3, -1, +1, +3)."""
     if not re.match(r"^[A-Za-z][A-Za-z0-9_]*$", name):
         raise ValueError("name must be a SPICE identifier")

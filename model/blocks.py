@@ -19,6 +19,17 @@ AC_FILES = {"afe_long": "afe_ac_long.txt", "afe_short": "afe_ac_short.txt", "th"
 SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps")
 N_SPANS = 4
 
+# The block benches that the model and the lane bench run at a corner, the figures that each must print
+# and the data files that each must write: the one list of them (benches/lane.py runs what it names).
+BLOCK_BENCHES = ("ctle", "th", "clk", "ladder")
+BLOCK_FIGURES = {
+    "ctle": ["boost_long_db", "boost_short_db", "out_cm_v", "term_vcm_v"],
+    "th": ["th_gain", "th_bw_ghz", "th_aperture_ps", "th_cm_v"],
+    "clk": ["clk_delay_fall_ps"],
+    "ladder": [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)],
+}
+BLOCK_FILES = {"ctle": list(AC_FILES.values())[:2], "th": [AC_FILES["th"]], "clk": [], "ladder": []}
+
 
 def ladder_figure_names():
     return [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)]

@@ -47,23 +47,23 @@ import sys
 
 import numpy as np
 
-from model import blocks, equaliser, measure
+from model import blocks, equaliser, lanespec, measure
 
-UI = 125e-12
+UI = lanespec.UI
 OVERSAMPLE = 64
 DT = UI / OVERSAMPLE
 NFFT = 2 ** 15
-TX_EMF_VPPD = 1.6
+TX_EMF_VPPD = lanespec.TX_EMF_VPPD
 LEVEL_V = TX_EMF_VPPD / 2 / 3          # EMF volts per level unit
-TX_R = 50.0
-TX_C = 150e-15
-TX_EDGE = 15e-12
+TX_R = lanespec.TX_R
+TX_C = lanespec.TX_C
+TX_EDGE = lanespec.TX_EDGE
 F_NOISE = 1 / (2 * UI)                 # noise band edge: the symbol rate's Nyquist frequency
 N_TRAIN = 20000
 N_CHECK = 100000
 SKIP = 64
-SEED_TRAIN, SEED_CHECK, SEED_EYE = 0x15, 0x2A, 0x7F
-RNG_TRAIN, RNG_CHECK = 1, 2
+SEED_TRAIN, SEED_CHECK, SEED_EYE = lanespec.PRBS_SEED_TRAIN, lanespec.PRBS_SEED_CHECK, lanespec.PRBS_SEED_EYE
+RNG_TRAIN, RNG_CHECK = lanespec.RNG_TRAIN, lanespec.RNG_CHECK
 S21_FMAX = 100e9
 T_NEG = 4e-9                           # the window's last 4 ns stand for negative time
 CURSOR_TRIM = 1e-4                     # cursors below this fraction of the largest are dropped at the ends
@@ -324,8 +324,8 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     sym_chk = np.asarray(prbs7_symbols(n_check, SEED_CHECK))
     r_chk = sampled(sym_chk, p_hold, dp_hold, d2p_hold, tau, jit, sigma, np.random.default_rng(RNG_CHECK))
     dec = equaliser.equalise(flash(r_chk, thr), ffe, d1)
-    lag, bit_errors, bits_checked = measure.align_and_count(sym_chk, dec, max_lag=8, skip=SKIP)
-    sym_errors = int(np.count_nonzero(dec[SKIP + lag:n_check - 8 + lag] != sym_chk[SKIP:n_check - 8]))
+    lag, bit_errors, bits_checked = measure.count_bits(sym_chk, dec, lag=0, skip=SKIP)
+    sym_errors = int(np.count_nonzero(dec[SKIP:] != sym_chk[SKIP:]))
 
     j0, c_hold = cursors(p_hold, tau)
     _, c_in = cursors(p_in, tau)

@@ -85,30 +85,27 @@ def _gray_bits(symbols):
     return bits
 
 
-def align_and_count(sent_symbols, received_symbols, max_lag, skip, min_symbols=16):
-    """Aligns received with sent symbols and counts bit errors.
+def count_bits(sent_symbols, received_symbols, lag, skip, min_symbols=16):
+    """Counts bit errors at one fixed latency: received[n + lag] is the decision on sent[n].
 
-    received[n + lag] is taken as the decision on sent[n]. The lag is the one of 0..max_lag with the
-    fewest symbol errors over the counted window n = skip .. n_cmp - 1, n_cmp = min(len(sent),
-    len(received) - max_lag) (the same window for every lag). Both are then Gray-decoded (two bits a
-    symbol) and the differing bits over the window are counted.
-
-    Returns BitCount(lag, bit_errors, bits_checked). Raises when fewer than min_symbols are counted.
+    The design fixes its latency, so no lag is searched: a slip of one symbol shows as errors. The counted
+    window is n = skip .. n_cmp - 1 with n_cmp = min(len(sent), len(received) - lag); both are Gray-decoded
+    (two bits a symbol) and the differing bits counted. Returns BitCount(lag, bit_errors, bits_checked).
+    Raises on symbols that are not level indices, a negative lag or skip, or fewer than min_symbols counted.
     """
     sent = np.asarray(sent_symbols).ravel()
     recv = np.asarray(received_symbols).ravel()
-    if max_lag < 0 or skip < 0:
-        raise ValueError("max_lag and skip must be >= 0")
+    if lag < 0 or skip < 0 or int(lag) != lag:
+        raise ValueError("lag must be a whole number >= 0 and skip >= 0")
+    lag = int(lag)
     for name, x in (("sent", sent), ("received", recv)):
         if not np.all(np.isin(x, [0, 1, 2, 3])):
             raise ValueError(f"{name} symbols must be level indices 0..3")
-    n_cmp = min(sent.size, recv.size - max_lag)
+    n_cmp = min(sent.size, recv.size - lag)
     count = n_cmp - skip
     if count < max(1, min_symbols):
         raise ValueError(f"only {max(count, 0)} symbols to count (need {min_symbols})")
     ref = sent[skip:n_cmp]
-    errs = [int(np.count_nonzero(recv[skip + lag:n_cmp + lag] != ref)) for lag in range(max_lag + 1)]
-    lag = int(np.argmin(errs))
     got = recv[skip + lag:n_cmp + lag]
     bit_errors = int(np.count_nonzero(_gray_bits(ref) != _gray_bits(got)))
     return BitCount(lag, bit_errors, 2 * count)

@@ -15,11 +15,11 @@ import json
 import math
 import os
 import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
+from benches import spice
 from channels import make_channels, rlgc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -96,18 +96,10 @@ def test_description_is_causal(rec):
     assert np.max(pre) < 2e-3 * np.max(v)
 
 
-def _spiceinit(path):
-    (path / ".spiceinit").write_text("set num_threads=1\n")
-
-
 def _run_ngspice(path, deck):
-    (path / "deck.sp").write_text(deck)
-    _spiceinit(path)
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=path, capture_output=True, text=True, timeout=900)
-    log = r.stdout + r.stderr
-    assert r.returncode == 0, log
-    for bad in ("rror", "singular", "aborted", "too small"):
-        assert bad not in log, log
+    """The project's one ngspice runner (benches.spice), which judges the log; no kit model is needed."""
+    spice.run(str(path), deck, kit=False, timeout=900)
+    log = (path / "run.log").read_text()
     assert os.path.exists(path / "out.txt"), log
     return np.loadtxt(path / "out.txt"), log
 

@@ -101,7 +101,7 @@ def test_eye_bad_input_raises():
         measure.pam4_eye_heights(s, lv + 1)                      # a level index 4
 
 
-# ------------------------------------------------------------------ align_and_count
+# ------------------------------------------------------------------ count_bits (a fixed latency)
 
 def _sequences(lag, n=300, seed=5):
     rng = np.random.default_rng(seed)
@@ -110,44 +110,51 @@ def _sequences(lag, n=300, seed=5):
     return sent, recv
 
 
-def test_clean_alignment():
+def test_clean_count_at_the_right_latency():
     sent, recv = _sequences(3)
-    lag, errs, bits = measure.align_and_count(sent, recv, max_lag=8, skip=10)
+    lag, errs, bits = measure.count_bits(sent, recv, lag=3, skip=10)
     assert (lag, errs) == (3, 0)
-    assert bits == 2 * (min(len(sent), len(recv) - 8) - 10)
+    assert bits == 2 * (min(len(sent), len(recv) - 3) - 10)
 
 
 def test_errors_at_both_ends_of_the_window_are_counted():
     sent, recv = _sequences(3)
-    skip, max_lag = 10, 8
-    n_cmp = min(len(sent), len(recv) - max_lag)
+    skip, lag = 10, 3
+    n_cmp = min(len(sent), len(recv) - lag)
     sent[skip], sent[n_cmp - 1] = 0, 1
-    recv[3 + skip] = 1                 # 00 -> 01: one bit
-    recv[3 + n_cmp - 1] = 3            # 01 -> 10: two bits
-    recv[3 + skip - 1] = (sent[skip - 1] + 1) % 4        # before the window: not counted
-    lag, errs, _ = measure.align_and_count(sent, recv, max_lag=max_lag, skip=skip)
-    assert (lag, errs) == (3, 3)
+    recv[lag + skip] = 1               # 00 -> 01: one bit
+    recv[lag + n_cmp - 1] = 3          # 01 -> 10: two bits
+    recv[lag + skip - 1] = (sent[skip - 1] + 1) % 4      # before the window: not counted
+    assert measure.count_bits(sent, recv, lag=lag, skip=skip).bit_errors == 3
 
 
 def test_one_bit_error_counts_one():
     sent, recv = _sequences(0)
     sent[50] = 1
     recv[50] = 2                       # 01 -> 11: one symbol error, one bit error
-    assert measure.align_and_count(sent, recv, max_lag=4, skip=0).bit_errors == 1
+    assert measure.count_bits(sent, recv, lag=0, skip=0).bit_errors == 1
 
 
-def test_wrong_lag_gives_many_errors():
-    sent, recv = _sequences(3)
-    lag, errs, bits = measure.align_and_count(sent, recv, max_lag=0, skip=10)
-    assert lag == 0 and errs > bits / 4
+@pytest.mark.parametrize("slip", [-1, 1])
+def test_a_one_symbol_slip_of_prbs7_gives_errors(slip):
+    """PRBS7 decided one symbol early or late, counted at the design's latency: many errors, never a pass."""
+    from model.prbs import prbs7_symbols
+
+    sent = np.asarray(prbs7_symbols(300, 0x7F))
+    recv = np.roll(sent, slip)
+    lag, errs, bits = measure.count_bits(sent, recv, lag=0, skip=10)
+    assert errs > bits / 4
+    assert measure.count_bits(sent, sent, lag=0, skip=10).bit_errors == 0
 
 
-def test_too_few_symbols_raises():
+def test_too_few_symbols_or_bad_input_raises():
     sent, recv = _sequences(0, n=20)
     with pytest.raises(ValueError):
-        measure.align_and_count(sent, recv, max_lag=8, skip=10)
+        measure.count_bits(sent, recv, lag=8, skip=10)
     with pytest.raises(ValueError):
-        measure.align_and_count(sent, np.array([0, 5, 1]), max_lag=0, skip=0, min_symbols=1)
+        measure.count_bits(sent, np.array([0, 5, 1]), lag=0, skip=0, min_symbols=1)
+    with pytest.raises(ValueError):
+        measure.count_bits(sent, recv, lag=-1, skip=0)
 
 
 # ------------------------------------------------------------------ read_wrdata

@@ -1,11 +1,10 @@
 """Tests of benches/txgen.py: the bench transmitter's PWL levels, edges and timing, and its swing in ngspice."""
 import os
-import subprocess
 
 import numpy as np
 import pytest
 
-from benches import txgen
+from benches import spice, txgen
 
 # a known sequence that has every level and every kind of step (up, down, by one, two and three levels,
 # and repeats)
@@ -126,12 +125,8 @@ def test_swing_into_matched_load_ngspice(tmp_path):
         "RLP txp 0 50\nRLN txn 0 50\n"
         ".control\ntran 1p 6.2n 0 1p\nlinearize v(txp) v(txn)\nlet vd = v(txp) - v(txn)\n"
         "set wr_singlescale\nwrdata out.txt vd\n.endc\n.end\n")
-    (tmp_path / "deck.sp").write_text(deck)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    r = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                       timeout=300)
-    assert r.returncode == 0, r.stderr
-    assert os.path.exists(tmp_path / "out.txt"), r.stdout + r.stderr
+    spice.run(str(tmp_path), deck, kit=False, timeout=300)
+    assert os.path.exists(tmp_path / "out.txt")
     d = np.loadtxt(tmp_path / "out.txt")
     assert d[-1, 0] >= 6.19e-9
     t, vd = d[:, 0], d[:, 1]

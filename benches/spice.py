@@ -1,0 +1,89 @@
+"""One way to run ngspice and judge its log, for every bench script and test of the project.
+
+run(folder, deck_text, expect) writes the deck and a .spiceinit (one thread; the kit's BSIM-CMG through OSDI
+when the deck needs the kit) into its own folder, runs `ngspice -b`, and raises SpiceError unless all of these
+hold (ngspice with ASAP7 can stop with exit code 0 after an abort, so the log is read, not the exit code alone):
+  - the exit code is 0;
+  - no log line reports an error, a fatal condition, an aborted analysis or a too-small time step;
+  - the operating point converged: no failed source stepping and no fallback to a transient operating point
+    ("Transient op started"), whose state is not the circuit's operating point (a failed gmin stepping that
+    source stepping then completes is a converged operating point);
+  - every figure named in `expect` is printed as `name = number`.
+It returns the figures printed as `name = number` lines (the last value of each name).
+"""
+import os
+import re
+import subprocess
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small", re.I)
+# A singular-matrix warning followed by completed gmin stepping is a converged operating point (the trim
+# varactors' internal nodes give one in every run); a failed source stepping or a transient op is not.
+NOT_CONVERGED = re.compile(r"source stepping failed|transient op started|no convergence in", re.I)
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run failed or can't be trusted."""
+
+
+def spiceinit(folder, kit=True, sourcepath=None):
+    """Writes the run's .spiceinit: one thread, and the kit's OSDI model when `kit`."""
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    if kit:
+        pdk = os.environ.get("PDK_ROOT")
+        if not pdk:
+            raise SpiceError("PDK_ROOT is not set")
+        osdi = os.path.join(pdk, "asap7", "models", "osdi", "bsimcmg.osdi")
+        if not os.path.isfile(osdi):
+            raise SpiceError(f"the kit's BSIM-CMG model {osdi} is missing")
+        lines.append(f"osdi {osdi}")
+    if sourcepath:
+        lines.append(f"setcs sourcepath = ( $sourcepath '{sourcepath}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write("\n".join(lines) + "\n")
+
+
+def judge(text, expect=(), where="ngspice", returncode=0, converged=True):
+    """Judges an ngspice log; returns its figures or raises SpiceError (see the module's rules)."""
+    lines = text.splitlines()
+    bad = [ln.strip() for ln in lines if FAILURE.search(ln) and "no error" not in ln.lower()]
+    if returncode != 0 or bad:
+        raise SpiceError(f"{where}: ngspice failed (exit {returncode}): {bad[:3]}")
+    if converged:
+        nc = [ln.strip() for ln in lines if NOT_CONVERGED.search(ln)]
+        if nc:
+            raise SpiceError(f"{where}: the operating point did not converge by itself: {nc[:3]}")
+    figures = {}
+    for ln in lines:
+        m = FIGURE.match(ln)
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+    missing = [name for name in expect if name not in figures]
+    if missing:
+        raise SpiceError(f"{where}: ngspice printed no {', '.join(missing)}")
+    return figures
+
+
+def run(folder, deck_text, expect=(), log_name="run.log", kit=True, sourcepath=None, converged=True,
+        timeout=None):
+    """Runs one deck in `folder` (made if needed); returns its figures (see judge)."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder, kit=kit, sourcepath=sourcepath)
+    deck = os.path.join(folder, "run.sp")
+    body = deck_text.rstrip()
+    if not body.lower().endswith(".end"):
+        body += "\n.end"
+    with open(deck, "w") as fh:
+        fh.write(body + "\n")
+    log = os.path.join(folder, log_name)
+    try:
+        with open(log, "w") as out:
+            proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
+                                  timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SpiceError("ngspice is not installed") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{folder}: ngspice did not finish in {timeout} s") from exc
+    with open(log, errors="replace") as fh:
+        text = fh.read()
+    return judge(text, expect, where=folder, returncode=proc.returncode, converged=converged)

@@ -1,0 +1,33 @@
+"""The lane's shared definitions: one home for the values that the model, the benches and the tests agree on.
+
+Symbol rate 8 GBd (UI 125 ps), quarter-rate clocks (2 GHz, four phases), 16-symbol words at 500 MHz.
+Bench transmitter (the specification's far end): 0.8 Vppd into a matched 100 ohm load, i.e. a source EMF
+of 1.6 Vppd, 50 ohm and 150 fF a leg, 15 ps linear edges, AC-coupled by 10 nF a leg (bench parts, not IP).
+PAM4 levels -3, -1, +1, +3 (level indices 0..3; the Gray map is model.prbs's).
+Seeds: every random draw of the project is named here (PRBS7 seeds are 7-bit LFSR states; RNG seeds are
+numpy.random.default_rng seeds).
+"""
+UI = 125e-12                       # s, 8 GBd
+SYMBOL_RATE = 1 / UI
+N_SLICES = 4                       # interleaved track-and-holds (quarter rate)
+CLOCK_PERIOD = N_SLICES * UI       # 500 ps, the 2 GHz bench phases and the capture clock
+WORD_SYMBOLS = 16                  # symbols a 500 MHz logic word
+N_COMPARATORS = 7                  # a slice's flash
+BITS_PER_SYMBOL = 2
+
+PAM4_LEVELS = (-3, -1, 1, 3)
+TX_SWING_PPD = 0.8                 # V, differential peak to peak into a matched 100 ohm load
+TX_EMF_VPPD = 2 * TX_SWING_PPD     # V, the source EMF
+TX_R = 50.0                        # ohm a leg
+TX_C = 150e-15                     # F a leg
+TX_EDGE = 15e-12                   # s, 0-100 % linear edges
+TX_C_AC = 10e-9                    # F a leg, AC coupling (bench part)
+
+# PRBS7 seeds (LFSR states)
+PRBS_SEED_LANE = 0x7F              # the transistor lane's sequence
+PRBS_SEED_EYE = 0x7F               # the model's noise-free eye records
+PRBS_SEED_TRAIN = 0x15             # the model's own training sequence (never the bits checked in the lane)
+PRBS_SEED_CHECK = 0x2A             # the model's bit-by-bit check
+# numpy RNG seeds
+RNG_TRAIN = 1                      # noise and jitter while training in the model
+RNG_CHECK = 2                      # noise and jitter of the model's bit-by-bit check
