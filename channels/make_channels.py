@@ -6,8 +6,10 @@ From each physical description below (channels/rlgc.py gives the line model), th
 that the description's differential insertion loss at 4 GHz equals the target (rounded to 0.1 mm), an RLGC
 ladder plus lossless T line is fitted (rlgc.fit_ladder), and the ngspice subcircuit and the json record
 are written. Generation is deterministic (fixed frequency grids, fixed iteration counts, no random
-numbers); `compare_dirs` holds two generated sets equal to a relative tolerance of COMPARE_RTOL on every
-number and exactly on every other token.
+numbers), but a least-squares fit's element values are not reproducible to a few parts in a million across
+CPUs, so `compare_dirs` holds two generated sets equal by what the channels do: each subcircuit is the one its
+record generates, the records agree in structure and description, and the two fits' S21 (magnitude and
+phase, 10 MHz to 16 GHz) and pulse responses agree within the tolerances RESPONSE_TOL.
 --plot draws both channels' |S21| (description and fit) to 16 GHz into a PNG (about 800 x 500 pixels).
 
 Both channels use the same stripline cross-section; only the length differs. The short channel's length
@@ -28,7 +30,17 @@ if __package__ in (None, ""):
 from channels import rlgc  # noqa: E402
 
 LOSS_FREQ = 4e9
-COMPARE_RTOL = 1e-6
+COMPARE_RTOL = 1e-6          # the description's numbers (inputs and the solved length): equal to this
+SP_RTOL = 1e-9               # a subcircuit against the one its own record generates (the same numbers)
+# Two fits of one channel are the same channel when their responses agree within these (a fit moved by
+# 1e-5 relative in an element moves S21 by about 1e-4 dB; a section changed by 1 % moves it by 100 times more):
+RESPONSE_TOL = {
+    "s21_db": 1e-3,          # |S21| in dB, 10 MHz to 16 GHz
+    "s21_deg": 0.05,         # phase of S21 in degrees, 10 MHz to 16 GHz (9 fs of delay at 16 GHz; an
+                             # inductance moved by 5e-6 moves the long channel's phase by 0.007 degree)
+    "pulse_rel": 1e-4,       # every sample of the 125 ps pulse response, relative to its peak
+}
+RESPONSE_F = (10e6, 16e9, 401)
 
 # The stripline cross-section, one leg of the pair in the odd mode (numbers are typical of a board, not
 # taken from any one product):
@@ -257,18 +269,60 @@ def _compare_sp(a, b, rtol, where):
                 raise AssertionError("%s:%d: %r != %r" % (where, i, x, y))
 
 
-def compare_dirs(dir_a, dir_b, rtol=COMPARE_RTOL):
-    """Raise AssertionError unless the four generated files in dir_a and dir_b agree (numbers to rtol,
-    other tokens exactly; .sp comment lines are skipped). A missing file raises FileNotFoundError."""
+def compare_response(fit_a, fit_b, tol=RESPONSE_TOL, where="fit"):
+    """Raise AssertionError unless two ladder fits give the same S21 (magnitude and phase over RESPONSE_F)
+    and the same pulse response, within `tol`; returns the worst figures."""
+    f = np.logspace(math.log10(RESPONSE_F[0]), math.log10(RESPONSE_F[1]), RESPONSE_F[2])
+    sa, sb = rlgc.ladder_s21(fit_a, f), rlgc.ladder_s21(fit_b, f)
+    if not (np.all(np.isfinite(sa)) and np.all(np.isfinite(sb))):
+        raise AssertionError("%s: a non-finite S21" % where)
+    worst = {"s21_db": float(np.max(np.abs(20 * np.log10(np.abs(sb) / np.abs(sa))))),
+             "s21_deg": float(np.max(np.abs(np.angle(sb / sa, deg=True))))}
+    _, pa = rlgc.fft_pulse_response(lambda x: rlgc.ladder_s21(fit_a, x), 1e-12, 16384)
+    _, pb = rlgc.fft_pulse_response(lambda x: rlgc.ladder_s21(fit_b, x), 1e-12, 16384)
+    worst["pulse_rel"] = float(np.max(np.abs(pb - pa)) / np.max(np.abs(pa)))
+    for key, lim in tol.items():
+        if not worst[key] <= lim:
+            raise AssertionError("%s: %s differs by %.3g (tolerance %g)" % (where, key, worst[key], lim))
+    return worst
+
+
+def _structure(a, b, where):
+    """Same keys, list lengths, strings, booleans and integers; floats are not compared here."""
+    if isinstance(a, dict) and isinstance(b, dict):
+        if sorted(a) != sorted(b):
+            raise AssertionError("%s: keys differ" % where)
+        for k in a:
+            _structure(a[k], b[k], "%s/%s" % (where, k))
+    elif isinstance(a, list) and isinstance(b, list):
+        if len(a) != len(b):
+            raise AssertionError("%s: lengths differ (%d, %d)" % (where, len(a), len(b)))
+        for i, (x, y) in enumerate(zip(a, b)):
+            _structure(x, y, "%s[%d]" % (where, i))
+    elif isinstance(a, float) and isinstance(b, float):
+        if not (math.isfinite(a) and math.isfinite(b)):
+            raise AssertionError("%s: not finite" % where)
+    elif type(a) is not type(b) or a != b:
+        raise AssertionError("%s: %r != %r" % (where, a, b))
+
+
+def compare_dirs(dir_a, dir_b, rtol=COMPARE_RTOL, tol=RESPONSE_TOL):
+    """Raise AssertionError unless the generated channel sets in dir_a and dir_b are the same channels:
+    in each folder every subcircuit is the one its record generates (numbers to SP_RTOL, other tokens
+    exactly, .sp comment lines skipped); the two records agree in structure and their descriptions to
+    rtol; and the two fits' responses agree within `tol` (compare_response). A missing file raises
+    FileNotFoundError."""
     for name in CHANNELS:
-        fa = os.path.join(dir_a, "chan_%s.json" % name)
-        fb = os.path.join(dir_b, "chan_%s.json" % name)
-        with open(fa) as ha, open(fb) as hb:
-            _compare_json(json.load(ha), json.load(hb), rtol, "chan_%s.json" % name)
-        fa = os.path.join(dir_a, "chan_%s.sp" % name)
-        fb = os.path.join(dir_b, "chan_%s.sp" % name)
-        with open(fa) as ha, open(fb) as hb:
-            _compare_sp(ha.read(), hb.read(), rtol, "chan_%s.sp" % name)
+        recs = []
+        for d in (dir_a, dir_b):
+            with open(os.path.join(d, "chan_%s.json" % name)) as fh:
+                rec = json.load(fh)
+            with open(os.path.join(d, "chan_%s.sp" % name)) as fh:
+                _compare_sp(fh.read(), netlist(rec), SP_RTOL, "%s/chan_%s.sp" % (d, name))
+            recs.append(rec)
+        _structure(recs[0], recs[1], "chan_%s.json" % name)
+        _compare_json(recs[0]["description"], recs[1]["description"], rtol, "chan_%s.json/description" % name)
+        compare_response(recs[0]["fit"], recs[1]["fit"], tol, "chan_%s" % name)
 
 
 def main(argv=None):

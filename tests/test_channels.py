@@ -8,8 +8,10 @@ Tolerances (stated here, used below):
   (the netlist carries 11 significant digits, ngspice prints 9);
 - ngspice .tran pulse response (125 ps, 10 ps edges, 50 ohm source and load a leg, 1 ps steps) against
   an FFT of ladder_s21: peak within 2 %, peak time within 3 ps, every sample within 2 % of the peak;
-- committed files against a fresh regeneration: every number within a relative 1e-6, every other token
-  equal (make_channels.COMPARE_RTOL).
+- committed files against a fresh regeneration, by what the channels do (a least-squares fit's element
+  values are not reproducible to 1e-6 across CPUs): each subcircuit is its record's, the records agree in
+  structure and description, and the fits' |S21| within 0.001 dB, phase within 0.05 degree (10 MHz to
+  16 GHz) and pulse responses within 1e-4 of the peak (make_channels.RESPONSE_TOL).
 """
 import json
 import math
@@ -191,22 +193,50 @@ def test_committed_files_equal_regeneration(tmp_path):
     out = tmp_path / "gen"
     make_channels.write_all(str(out))
     make_channels.compare_dirs(CHAN_DIR, str(out))
-    # the comparison has teeth: a changed element value or a changed node fails
-    bad = tmp_path / "bad"
-    shutil.copytree(out, bad)
+
+
+def test_regeneration_check_allows_fit_noise_and_catches_a_changed_channel(tmp_path):
+    """A fit whose elements moved by a few parts in a million (as across CPUs) passes; a section changed by
+    1 %, a subcircuit that is not its record's, or a changed structure fails; a missing file raises."""
+    good = tmp_path / "good"
+    shutil.copytree(CHAN_DIR, good)
+
+    def edit(folder, name, fn, regenerate_sp=True):
+        path = folder / ("chan_%s.json" % name)
+        rec = json.loads(path.read_text())
+        fn(rec)
+        path.write_text(json.dumps(rec))
+        if regenerate_sp:
+            (folder / ("chan_%s.sp" % name)).write_text(make_channels.netlist(rec))
+
+    def scale(key, factor, index=None):
+        def fn(rec):
+            sec = rec["fit"]["section"]
+            if index is None:
+                sec[key] *= factor
+            else:
+                sec[key][index] *= factor
+        return fn
+
+    edit(good, "short", scale("diel_r", 1 + 7e-6, 3))            # the shift that was seen across hosts
+    edit(good, "long", scale("l0", 1 - 5e-6))
+    make_channels.compare_dirs(CHAN_DIR, str(good))
+    for key, index in (("r0", None), ("c0", None), ("diel_r", 3)):
+        bad = tmp_path / ("bad_" + key)
+        shutil.copytree(CHAN_DIR, bad)
+        edit(bad, "long", scale(key, 1.01, index))
+        with pytest.raises(AssertionError):
+            make_channels.compare_dirs(CHAN_DIR, str(bad))
+    bad = tmp_path / "bad_sp"                                     # .sp edited without its record
+    shutil.copytree(CHAN_DIR, bad)
     sp = (bad / "chan_long.sp").read_text()
     line = next(ln for ln in sp.splitlines() if ln.startswith("L0 "))
-    val = float(line.split()[-1])
-    (bad / "chan_long.sp").write_text(sp.replace(line, "L0 s0 s1 %.10e" % (val * 1.001)))
-    with pytest.raises(AssertionError):
-        make_channels.compare_dirs(CHAN_DIR, str(bad))
     (bad / "chan_long.sp").write_text(sp.replace(line, line.replace("s0 s1", "s1 s0")))
     with pytest.raises(AssertionError):
         make_channels.compare_dirs(CHAN_DIR, str(bad))
-    (bad / "chan_long.sp").write_text(sp)
-    js = json.loads((bad / "chan_short.json").read_text())
-    js["n_sections"] += 1
-    (bad / "chan_short.json").write_text(json.dumps(js))
+    bad = tmp_path / "bad_n"
+    shutil.copytree(CHAN_DIR, bad)
+    edit(bad, "short", lambda rec: rec.update(n_sections=rec["n_sections"] + 1), regenerate_sp=False)
     with pytest.raises(AssertionError):
         make_channels.compare_dirs(CHAN_DIR, str(bad))
     os.remove(bad / "chan_short.json")
