@@ -4,8 +4,9 @@
 *        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
-*                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.2 mV
-*                     (mean of codes -8..+8 at tt), range -135 to +131 mV; see "Trim" below.
+*                     code 0 adds no offset; a positive code raises the threshold. Step: about 3.9 mV
+*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -135 to +131 mV;
+*                     see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
 *        vdd vss
@@ -36,7 +37,7 @@
 *     +4 22.6, +8 42.7, +16 77.7, +24 107.8, +31 131.4 mV: monotonic at every code run (not all 64 were
 *     run), steps from 2.9 mV (just below zero) to 6.6 mV (at -32), so a trimmed offset is within about
 *     3.3 mV of zero. The heaviest code (-1, 63 fins switched on) decides 2 mV about its threshold in 50 ps
-*     at tt, against 37 ps at code 0.
+*     at tt, against 37 ps at code 0 in the same exploratory run (the comparator bench gives 39.7 ps at code 0).
 *   Range check (an estimate; no Monte Carlo was run): 15 mV threshold mismatch a device (one sigma) gives
 *   an input-referred offset of about 33 mV sigma (sum of squares of each device's sensitivity to a 15 mV
 *   shift, tt, schematic: the four input devices 15 mV each, the PMOS latch pair 7.5 mV each, the NMOS pair 2.3 mV
@@ -56,9 +57,10 @@
 *     assumes); it drives the 10-fin tail switch and the four reset gates.
 *   Output inverters: pmos_lvt 1 fin, nmos_lvt 2 fins: the falling output is the decision, and the losing
 *     o node's short rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
-*   Decision: 37 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
-*     125 ps between the strobe and the return to track (benches/comparator.sp, schematic).
-*   Kickback: about 4.8 mV on an input held by 15 fF, nearly all common mode (the tail's swing from about
+*   Decision: 39.7 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
+*     125 ps between the strobe and the return to track (comparator bench, `signoff sim signoff/idryx.toml
+*     comparator --corner tt`, schematic; 47.5 ps to the SR latch's output).
+*   Kickback: about 4.5 mV on an input held by 15 fF, nearly all common mode (the tail's swing from about
 *     0.33 V in reset to vdd, through the gate-source capacitance of both pairs); inp - inn moves by about
 *     0.4 mV (tt, schematic, benches/comparator.sp's kick run).
 *   Power: about 9 uA from vdd at 2 GHz at tt, with its latch (6 uW), so 28 comparators draw about 0.18 mW.
