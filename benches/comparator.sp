@@ -16,6 +16,12 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *                      14 steps on inp - inn over -300..+300 mV (37 uV resolution); a positive step means a
 *                      positive code raises the threshold
 *   cmp_thr0_mv        threshold at code 0 (no mismatch in this bench: near zero)
+*   cmp_thr_p8_mv, cmp_thr_m8_mv   thresholds at codes +8 and -8
+*   cmp_thr_code_L_mv  threshold at trim code L, L in m32 m24 m16 m8 m4 m2 m1 0 p1 p2 p4 p8 p16 p24 p31
+*                      (m = minus, p = plus), each by the same bisection: the trim curve that the link
+*                      model interpolates (model/offsets.py); the code is set on trim5..trim0 from its
+*                      unsigned 6-bit value; a threshold within 1 mV of the search's +-300 mV ends fails
+*                      the bench (no figures printed). 15 codes x 14 steps: 105 to 125 s at tt on one core.
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
 *                      with alternating decisions
 .param vcm=0.245 vd=0.002 rs=1k vmod=1
@@ -140,24 +146,43 @@ if kdn > kup
   let kick = kdn
 end
 set kick = "$&kick"
-* ---- 3. thresholds at codes 0, +8 (001000) and -8 (111000), each by a bisection of 14 steps
+* ---- 3. threshold against trim code: the codes of the list below (unsigned 6-bit values u; code = u, or
+* u - 64 when u > 31), each by a bisection of 14 steps on inp - inn over -300..+300 mV (37 uV resolution)
 alterparam rs = 1k
-set ic = 0
-while $ic < 3
-  if $ic = 0
-    alterparam t3 = 0
-    alterparam t4 = 0
-    alterparam t5 = 0
+set ulist = ( 32 40 48 56 60 62 63 0 1 2 4 8 16 24 31 )
+set labs = ( )
+set thrs = ( )
+foreach uu $ulist
+  let u = $uu
+  let code = u
+  if u > 31
+    let code = u - 64
   end
-  if $ic = 1
-    alterparam t3 = 1
-    alterparam t4 = 0
-    alterparam t5 = 0
+  let b0 = u - 2 * floor(u / 2)
+  let b1 = floor(u / 2) - 2 * floor(u / 4)
+  let b2 = floor(u / 4) - 2 * floor(u / 8)
+  let b3 = floor(u / 8) - 2 * floor(u / 16)
+  let b4 = floor(u / 16) - 2 * floor(u / 32)
+  let b5 = floor(u / 32)
+  set b0 = "$&b0"
+  set b1 = "$&b1"
+  set b2 = "$&b2"
+  set b3 = "$&b3"
+  set b4 = "$&b4"
+  set b5 = "$&b5"
+  alterparam t0 = $b0
+  alterparam t1 = $b1
+  alterparam t2 = $b2
+  alterparam t3 = $b3
+  alterparam t4 = $b4
+  alterparam t5 = $b5
+  let ac = abs(code)
+  set lab = "p$&ac"
+  if code < 0
+    set lab = "m$&ac"
   end
-  if $ic = 2
-    alterparam t3 = 1
-    alterparam t4 = 1
-    alterparam t5 = 1
+  if code = 0
+    set lab = "0"
   end
   set lo = -0.3
   set hi = 0.3
@@ -182,17 +207,21 @@ while $ic < 3
     set k = "$&kk"
   end
   let th = ($lo + $hi) / 2 * 1000
-  if $ic = 0
-    set thr0 = "$&th"
+  if abs(th) > 299
+    set ok = 0
   end
-  if $ic = 1
-    set thrp8 = "$&th"
+  set th = "$&th"
+  set labs = ( $labs $lab )
+  set thrs = ( $thrs $th )
+  if $uu = 0
+    set thr0 = "$th"
   end
-  if $ic = 2
-    set thrm8 = "$&th"
+  if $uu = 8
+    set thrp8 = "$th"
   end
-  let ii = $ic + 1
-  set ic = "$&ii"
+  if $uu = 56
+    set thrm8 = "$th"
+  end
 end
 let step = ($thrp8 - $thrm8) / 16
 set step = "$&step"
@@ -206,6 +235,12 @@ if $ok = 1
   echo "cmp_thr0_mv = $thr0"
   echo "cmp_thr_p8_mv = $thrp8"
   echo "cmp_thr_m8_mv = $thrm8"
+  set j = 1
+  foreach lab $labs
+    echo "cmp_thr_code_{$lab}_mv = $thrs[$j]"
+    let jj = $j + 1
+    set j = "$&jj"
+  end
   echo "cmp_supply_ua = $isup"
 else
   echo "comparator bench: a measurement failed, no figures printed"

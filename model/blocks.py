@@ -6,29 +6,34 @@ files and a dict of their printed figures:
                                      source (pad, termination, CTLE): frequency, real, imaginary
   th_ac.txt                          wrdata of the track-and-hold's track-mode transfer, input diff to
                                      hold node diff: frequency, real, imaginary
-  figures  th_gain, th_bw_ghz, th_aperture_ps, clk_delay_fall_ps, span{0..3}_t{1..7}_v (volts)
+  figures  th_gain, th_bw_ghz, th_aperture_ps, clk_delay_fall_ps, span{0..3}_t{1..7}_v (volts),
+           cmp_decision_ps, cmp_q_ps and the comparator bench's trim curve cmp_thr_code_L_mv
+           (model/offsets.py)
 Everything missing or malformed raises.
 """
 import os
 
 import numpy as np
 
+from model import offsets
 from model.measure import read_wrdata
 
 AC_FILES = {"afe_long": "afe_ac_long.txt", "afe_short": "afe_ac_short.txt", "th": "th_ac.txt"}
-SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps")
+SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps", "cmp_decision_ps", "cmp_q_ps")
 N_SPANS = 4
 
 # The block benches that the model and the lane bench run at a corner, the figures that each must print
 # and the data files that each must write: the one list of them (benches/lane.py runs what it names).
-BLOCK_BENCHES = ("ctle", "th", "clk", "ladder")
+BLOCK_BENCHES = ("ctle", "th", "clk", "ladder", "comparator")
 BLOCK_FIGURES = {
     "ctle": ["boost_long_db", "boost_short_db", "out_cm_v", "term_vcm_v"],
     "th": ["th_gain", "th_bw_ghz", "th_aperture_ps", "th_cm_v"],
     "clk": ["clk_delay_fall_ps"],
     "ladder": [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)],
+    "comparator": ["cmp_decision_ps", "cmp_q_ps", "cmp_trim_step_mv"] + offsets.trim_figure_names(),
 }
-BLOCK_FILES = {"ctle": list(AC_FILES.values())[:2], "th": [AC_FILES["th"]], "clk": [], "ladder": []}
+BLOCK_FILES = {"ctle": list(AC_FILES.values())[:2], "th": [AC_FILES["th"]], "clk": [], "ladder": [],
+               "comparator": []}
 
 
 def ladder_figure_names():
@@ -75,11 +80,13 @@ def ladder_thresholds(figures):
 
 def load_inputs(folder, figures):
     """The block simulations' results: {'afe_long': (f, H), 'afe_short': (f, H), 'th': (f, H),
-    'thresholds': (4, 7) array, and the scalar figures}."""
+    'thresholds': (4, 7) array, 'trim_curve': (64,) threshold shift (V) against trim code -32..31,
+    and the scalar figures}."""
     if not os.path.isdir(folder):
         raise FileNotFoundError(f"model input folder {folder} is missing")
     out = {key: read_ac(os.path.join(folder, name)) for key, name in AC_FILES.items()}
     for name in SCALAR_FIGURES:
         out[name] = figure(figures, name)
     out["thresholds"] = ladder_thresholds(figures)
+    out["trim_curve"] = offsets.trim_curve(figures)
     return out

@@ -31,3 +31,16 @@ PRBS_SEED_CHECK = 0x2A             # the model's bit-by-bit check
 # numpy RNG seeds
 RNG_TRAIN = 1                      # noise and jitter while training in the model
 RNG_CHECK = 2                      # noise and jitter of the model's bit-by-bit check
+RNG_CMP_OFFSETS = 3                # the 28 comparators' input-referred offsets (drawn, not measured)
+RNG_MM = 4                         # noise and jitter of the model's Mueller-Muller lock run
+RNG_COUNT = 5                      # noise and jitter of the model's 10^6-symbol count beside the SER estimate
+RNG_COSIM = 6                      # default noise and jitter seed of the co-simulation's LaneModel
+PRBS_SEED_COUNT = 0x55             # the model's 10^6-symbol count
+
+# The front end's noise and the flash's comparators (model/README.md says where each comes from)
+NOISE_BAND_HZ = 4e9                # the specification's input noise is taken as white at the pad over 0..4 GHz
+CMP_OFFSET_SIGMA_V = 0.033         # input-referred comparator offset sigma: the StrongARM header's estimate
+                                   # from the specification's 15 mV threshold mismatch a device
+CMP_NOISE_RMS_V = 1.8e-3           # input-referred comparator noise, an estimate (model/offsets.py)
+N_CMP = N_SLICES * N_COMPARATORS   # 28 comparators, c = 7*s + i
+TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code

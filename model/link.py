@@ -1,4 +1,4 @@
-"""The first bit-by-bit link model of the Idryx lane, from the block simulations at one corner.
+"""The bit-by-bit link model of the Idryx lane, from the block simulations at one corner.
 
 Signal path (all differential; f in Hz, responses complex, ngspice's phase convention e^{+j w t}):
   H_in(f)   = H_tx(f) * S21(f) * H_afe(f)       source EMF -> CTLE output (track-and-hold input)
@@ -11,6 +11,7 @@ Signal path (all differential; f in Hz, responses complex, ngspice's phase conve
   H_afe     measured from a 50 ohm a leg source EMF into the pad, so a matched channel's output,
             whose Thevenin EMF is S21 times the TX EMF, drives it the same way. Reflections between
             the channel and the pad are neglected (the return loss is at least 10 dB to 4 GHz).
+            The CTLE setting is the channel's own: long for the long channel, short for the short.
   H_th      the track-and-hold's measured track-mode transfer; the held value is taken as the tracked
             value at the sampling instant (the aperture's averaging is not modelled).
 Pulse response of one symbol of 1 V EMF, launched at t = 0 (the start of its first edge):
@@ -22,32 +23,48 @@ Pulse response of one symbol of 1 V EMF, launched at t = 0 (the start of its fir
   frequency f_max |H| falls as (f_max/f)^2 and the phase continues with the group delay of the top
   octave.
 Received sample of symbol n at time tau after its launch, levels a_m = L_m * 0.8/3 V (L in -3,-1,1,3,
-an EMF of 1.6 Vppd):
+an EMF of 1.6 Vppd), the TX's PRBS7 periodic (127 symbols) and sent forever (model/frontend.py):
   r_n = sum_j a_{n-j} p(tau + j*UI + delta_n) + w_n
   delta_n ~ N(0, (jitter_ui*UI)^2), entered by a second-order Taylor expansion of p in delta;
-  w_n ~ N(0, sigma^2), sigma = noise_rms * sqrt(mean_{0<f<=4 GHz} |2*H_afe(f)*H_th(f)|^2):
-  noise_rms is taken as white noise at the pad in the band to the symbol rate's Nyquist frequency,
-  and the pad-to-hold gain as 2*H_afe (a matched pad).
-Flash: therm bit k+3 = [r_n > T_k], T_k = t(4+k) - t(4-k) at the chosen span, bubble correction,
-code 0..7; no comparator offset, noise or kickback. Then the equaliser of model.equaliser.
+  w_n ~ N(0, sigma^2), sigma^2 = (noise_rms^2 / 4 GHz) * integral_0^inf |2*H_afe(f)*H_th(f)|^2 df:
+  noise_rms white at the pad over 0..4 GHz, the pad-to-hold gain 2*H_afe*H_th (a matched pad), and the
+  sampler aliasing all of it (the whole measured band and the high-band extension; model/frontend.py).
+Flash: comparator c = 7 s + i of slice s = n mod 4 decides [r_n + n_c > T_k + off_c + shift(trim_c)]
+  (model/frontend.py, model/offsets.py: the ladder's threshold at the span code, a drawn offset, the
+  trim curve of the comparator bench, comparator noise), bubble correction, code 0..7; then the
+  equaliser of model.equaliser.
 
-First-cut choices (the full model's Mueller-Muller timing is not built yet):
-  phase  the centre of the widest run of sampling times, within one UI around the hold node's pulse
-         peak, at which all three noise-free PAM4 eyes at the hold node are open (the time of the
-         largest smallest-eye if none is open);
-  span   the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
-         flash, 3 * 0.8/3 V * p_hold(phase);
-  taps   sign-sign LMS (with model.equaliser's leak) over 20 000 symbols of PRBS7 from main = 64, the
-         others 0; then checked with frozen taps on 100 000 fresh PRBS7 symbols, noise and jitter.
+Choices of the model at a corner (run_model):
+  offsets 28 drawn from lanespec.RNG_CMP_OFFSETS with 33 mV sigma (drawn, not measured: the mismatch
+          bench comes later); trims by the model's calibration (the code nearest to cancelling each
+          offset through the trim curve), standing in for the logic's offset calibration;
+  start   start_phase_s = the peak of the hold node's pulse response (phase_code 0);
+  span    the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
+          flash, 3 * 0.8/3 V * p_hold(tau), at the phase in hand;
+  taps    sign-sign LMS (model.equaliser.train) over 20 000 symbols of PRBS7 from main = 64, the others
+          0, at the phase in hand, with noise, jitter, offsets, trims and comparator noise;
+  phase   Mueller-Muller (model.timing's detector and loop, K = 8) word by word on the model's FFE
+          outputs and DFE decisions with those taps frozen, from phase_code 0 for 2000 words; the locked
+          code is the mean of the second half, rounded. Then the taps are trained again at the lock and
+          the loop run again from phase_code 0, until the code moves by at most one and the span stays
+          (at most three passes; training and timing are alternated here, while the logic runs them
+          together). The detector is decision-directed: it locks only from a start inside the open eye.
+  check   100 000 fresh PRBS7 symbols, noise and jitter through the frozen taps (model_bit_errors);
+  SER     model/ser.py's statistical estimate and a bit-by-bit count of 10^6 symbols beside it.
+Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
+hold node and at the track-and-hold input, the eyes there, and the first cut's phase rule (the centre of
+the widest open run, choose_phase) for comparison.
 """
 import argparse
 import json
 import os
 import sys
+import time
 
 import numpy as np
 
-from model import blocks, equaliser, lanespec, measure
+from model import blocks, equaliser, frontend, lanespec, measure, offsets, timing
+from model import ser as ser_mod
 
 UI = lanespec.UI
 OVERSAMPLE = 64
@@ -61,6 +78,11 @@ TX_EDGE = lanespec.TX_EDGE
 F_NOISE = 1 / (2 * UI)                 # noise band edge: the symbol rate's Nyquist frequency
 N_TRAIN = 20000
 N_CHECK = 100000
+N_MM_WORDS = 2000                      # words of the Mueller-Muller lock run (32 000 symbols)
+MM_PASSES = 3                          # train, lock; retrain at the lock, lock again (at most 3 passes)
+N_COUNT = 1000000                      # symbols of the bit-by-bit count beside the SER estimate
+PHASE_STEP = UI / 64                   # phase_code step
+STROBE_HIGH_S = 2 * UI                 # the comparator strobe's high phase (250 ps)
 SKIP = 64
 SEED_TRAIN, SEED_CHECK, SEED_EYE = lanespec.PRBS_SEED_TRAIN, lanespec.PRBS_SEED_CHECK, lanespec.PRBS_SEED_EYE
 RNG_TRAIN, RNG_CHECK = lanespec.RNG_TRAIN, lanespec.RNG_CHECK
@@ -109,6 +131,7 @@ def measured_response(f_meas, h_meas):
         out_p[hi] = ph[-1] - 2 * np.pi * (f[hi] - f_hi) * tau_top
         return np.exp(out_m + 1j * out_p)
 
+    h.f_lo, h.f_hi = float(f_lo), float(f_hi)      # the measured span (the noise integral's grid)
     return h
 
 
@@ -256,8 +279,26 @@ def flash(r, thresholds):
 
 # ------------------------------------------------------------------ the model
 
-def noise_gain(h_afe, h_th):
-    """sqrt(mean over 0 < f <= 4 GHz of |2 H_afe H_th|^2): the pad-to-hold rms gain for white noise."""
+def noise_gain(h_afe, h_th, f_lo=None, f_hi=None):
+    """sqrt(integral_0^inf |2 H_afe H_th|^2 df / 4 GHz): the rms gain from noise white at the pad over
+    0..4 GHz to the hold node, which aliases all of it (model.frontend.noise_bandwidth: the measured span
+    f_lo..f_hi, flat below, the high-band extension above). f_lo, f_hi default to the measured spans of
+    h_afe and h_th (measured_response's attributes)."""
+    from model.frontend import noise_bandwidth
+
+    if f_lo is None or f_hi is None:
+        try:
+            f_lo = max(h_afe.f_lo, h_th.f_lo) if f_lo is None else f_lo
+            f_hi = min(h_afe.f_hi, h_th.f_hi) if f_hi is None else f_hi
+        except AttributeError as exc:
+            raise ValueError("noise_gain needs f_lo and f_hi for responses that are not measured_response's") \
+                from exc
+    return float(np.sqrt(noise_bandwidth(h_afe, h_th, f_lo, f_hi) / lanespec.NOISE_BAND_HZ))
+
+
+def noise_gain_nyquist(h_afe, h_th):
+    """The first cut's gain, sqrt(mean over 0 < f <= 4 GHz of |2 H_afe H_th|^2), for comparison only:
+    it leaves out the noise above 4 GHz that the sampler aliases."""
     f = np.linspace(F_NOISE / 400, F_NOISE, 400)
     return float(np.sqrt(np.mean(np.abs(2 * h_afe(f) * h_th(f)) ** 2)))
 
@@ -269,16 +310,102 @@ def load_s21(channel):
     return lambda f: ladder_s21(rec["fit"], f)
 
 
+def periodic_eye(fe, setting, tau, levels, node="hold"):
+    """Noise-free smallest PAM4 eye (V) at tau over the periodic pattern `levels` (steady state)."""
+    mu, _, _ = fe.tables(setting, tau, levels, node=node)
+    return measure.smallest_eye_height(mu, levels)
+
+
+def eye_centre(fe, setting, levels, tau0, node="hold", codes=range(-64, 64)):
+    """The phase (s) of the largest smallest-eye among tau0 + code * UI/64 (the first on a tie), its eye
+    (V), and the scan (taus, eyes)."""
+    taus = np.array([tau0 + c * PHASE_STEP for c in codes])
+    eyes = np.array([periodic_eye(fe, setting, t, levels, node) for t in taus])
+    i = int(np.argmax(eyes))
+    return float(taus[i]), float(eyes[i]), taus, eyes
+
+
+def equalise_word(v_win, ffe, d1, prev_s):
+    """One word's FFE outputs y and DFE decisions s (levels -3..3) from the code values v = 2c - 7 of
+    symbols n0-3 .. n0+16 (20 values, 0 before the record's start; model.equaliser's formats), the
+    previous decision prev_s carried in."""
+    v = np.asarray(v_win, dtype=np.int64)
+    if v.shape != (timing.WORD + 4,):
+        raise ValueError(f"a word's window is {timing.WORD + 4} code values")
+    y = equaliser.ffe_output(v, ffe)[3:3 + timing.WORD]
+    s = np.empty(timing.WORD, np.int64)
+    for n in range(timing.WORD):
+        s[n] = int(equaliser.slice_level(int(y[n]) - int(d1) * int(prev_s)))
+        prev_s = s[n]
+    return y, s
+
+
+def mm_lock(fe, setting, levels, tau0, theta, sigma_hold, jitter_s, cmp_noise, ffe, d1, n_words, rng,
+            k=timing.K_DEFAULT, start_code=0):
+    """Mueller-Muller timing (model.timing's detector and loop) on the model's equalised samples, word
+    by word, from phase_code start_code (tau0 + code * UI/64), frozen taps.
+
+    Word w is sampled at the phase code in force when it is sampled; its y and decisions come out once
+    word w+1's first code exists (the FFE's pre-cursor), so M_w moves the phase from word w+2 on.
+    Returns (phase codes after each word, M a word, the codes)."""
+    if n_words < 8:
+        raise ValueError("the lock run needs at least 8 words")
+    loop = timing.MMLoop(k)
+    loop.phase_code = int(start_code)
+    W = timing.WORD
+    codes = np.zeros(W * (n_words + 1), np.int64)
+
+    def sample(w):
+        tabs = fe.tables(setting, tau0 + loop.phase_code * PHASE_STEP, levels)
+        n = np.arange(W * w, W * (w + 1))
+        r = frontend.draw_samples(tabs, n, jitter_s, sigma_hold, rng)
+        codes[n] = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng))
+
+    sample(0)
+    prev_s = int(equaliser.LEVELS[equaliser.RESET_PREV_INDEX])
+    phases = np.empty(n_words, np.int64)
+    ms = np.empty(n_words, np.int64)
+    for w in range(n_words):
+        sample(w + 1)
+        lo = W * w - 3
+        win = equaliser.code_values(codes[max(lo, 0):W * (w + 1) + 1])
+        if lo < 0:
+            win = np.concatenate([np.zeros(-lo, np.int64), win])     # v = 0 before the record's start
+        y, s = equalise_word(win, ffe, d1, prev_s)
+        prev_s = int(s[-1])
+        ms[w] = loop.word(y, s)
+        phases[w] = loop.phase_code
+        if abs(loop.phase_code) >= timing.PHASE_MAX:
+            raise ValueError("the Mueller-Muller loop ran to the end of the phase code's range")
+    return phases, ms, codes
+
+
+def lock_summary(phases):
+    """The locked phase code (mean of the second half, rounded), the first word from which the phase
+    stays within 3 codes of it, and the spread (standard deviation) of the second half."""
+    ph = np.asarray(phases, dtype=float)
+    half = ph[ph.size // 2:]
+    code = int(np.round(half.mean()))
+    outside = np.flatnonzero(np.abs(ph - code) > 3)
+    first = int(outside[-1] + 1) if outside.size else 0
+    drift = abs(ph[ph.size // 2: 3 * ph.size // 4].mean() - ph[3 * ph.size // 4:].mean())
+    return code, first, float(half.std()), float(drift)
+
+
 def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
-              n_train=N_TRAIN, n_check=N_CHECK):
-    """The first link model at one corner (see the module docstring). Returns a dict of results.
+              n_train=N_TRAIN, n_check=N_CHECK, n_mm_words=N_MM_WORDS, n_count=N_COUNT, ser=True):
+    """The link model at one corner (see the module docstring). Returns a dict of results.
 
     inputs: folder with afe_ac_long.txt, afe_ac_short.txt, th_ac.txt; figures: the block figures;
     corner_params: needs noise_rms (V) and jitter_ui (UI); s21: a callable channel response standing
-    in for the fitted channel (tests), else channels.rlgc's fit of `channel`.
+    in for the fitted channel (tests), else channels.rlgc's fit of `channel`. The CTLE setting is the
+    channel's own (long for long, short for short). n_count: the bit-by-bit count beside the SER
+    estimate (0 leaves the count out); ser=False leaves both out.
     """
-    from model.prbs import prbs7_symbols
+    from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
+    t_start = time.perf_counter()
+    clock = {}
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel}")
     if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
@@ -288,67 +415,165 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     if not (noise_rms >= 0 and jitter_ui >= 0):
         raise ValueError("noise_rms and jitter_ui must be >= 0")
     blk = blocks.load_inputs(inputs, figures)
-    h_afe = measured_response(*blk["afe_" + channel])
-    h_th = measured_response(*blk["th"])
-    h_ch = channel_response(s21 if s21 is not None else load_s21(channel))
+    if not 0 < blk["cmp_q_ps"] < STROBE_HIGH_S * 1e12 or not 0 < blk["cmp_decision_ps"] < blk["cmp_q_ps"]:
+        raise ValueError(f"the comparator's decision ({blk['cmp_decision_ps']} ps) and latch output "
+                         f"({blk['cmp_q_ps']} ps) must come within the strobe's {STROBE_HIGH_S * 1e12:.0f} ps")
+    setting = channel
+    fe = frontend.FrontEnd(blk, channel, s21)
+    clock["responses_s"] = time.perf_counter() - t_start
+    p_hold, p_in = fe.p_hold[setting], fe.p_in[setting]
 
-    def h_in(f):
-        return tx_response(f) * h_ch(f) * h_afe(f)
+    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_EYE))
+    lev_train = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_TRAIN))
+    lev_check = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_CHECK))
+    lev_count = np.asarray(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
 
-    _, p_in, _, _ = pulse_response(h_in)
-    _, p_hold, dp_hold, d2p_hold = pulse_response(lambda f: h_in(f) * h_th(f))
-    check_settled(p_in, "the CTLE output's")
-    check_settled(p_hold, "the hold node's")
+    sigma = fe.hold_noise(noise_rms, setting)
+    sigma_nyq = noise_rms * noise_gain_nyquist(fe.h_afe[setting], fe.h_th)
+    jit = jitter_ui * UI
+    cmp_noise = lanespec.CMP_NOISE_RMS_V
 
-    sym_eye, settle = eye_symbols(p_hold)
-    tau, eyes, taus, open_width = choose_phase(p_hold, sym_eye, settle)
-    eye_flash = eye_at(sym_eye, p_hold, tau, settle)
-    eye_in = eye_at(sym_eye, p_in, tau, settle)
+    # Comparators: offsets drawn (not measured: the mismatch bench comes later), trims from the model's
+    # calibration through the comparator bench's trim curve.
+    off = offsets.draw_offsets()
+    curve = blk["trim_curve"]
+    trims = offsets.calibrate(off, curve)
+    resid = offsets.residues(off, curve, trims)
 
+    # Phase: Mueller-Muller from the hold node's pulse peak (phase_code 0), frozen taps trained at the
+    # phase in hand; retrained at the lock and locked again until the code and the span stand still.
+    tau0 = fe.peak_s[setting]
+    thr_all = blk["thresholds"]
+    ffe0 = [0, 64, 0, 0, 0]
+    rng_mm = np.random.default_rng(lanespec.RNG_MM)
+    code = 0
+    passes = []
+    for it in range(MM_PASSES):
+        tau = tau0 + code * PHASE_STEP
+        main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
+        outer_level = 3 * LEVEL_V * main_v
+        span = choose_span(thr_all[:, 6], outer_level)
+        theta = frontend.comparator_thresholds(thr_all[span], off, trims, curve)
+        tabs = fe.tables(setting, tau, lev_train)
+        n = np.arange(n_train)
+        rng_t = np.random.default_rng(RNG_TRAIN)
+        r = frontend.draw_samples(tabs, n, jit, sigma, rng_t)
+        codes_train = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng_t))
+        ffe, d1, trace, dec_train = equaliser.train(codes_train, ffe0, 0, n_train)
+        phases, _, _ = mm_lock(fe, setting, lev_train, tau0, theta, sigma, jit, cmp_noise, ffe, d1,
+                               n_mm_words, rng_mm)
+        new_code, first, spread, drift = lock_summary(phases)
+        passes.append({"trained_at_code": code, "span": span, "ffe": [int(t) for t in ffe], "d1": int(d1),
+                       "lock_code": new_code, "lock_word": first, "spread_codes": spread,
+                       "drift_codes": drift})
+        done = it > 0 and abs(new_code - code) <= 1 and span == passes[-2]["span"]
+        code = new_code
+        if done:
+            break
+    clock["training_and_mm_s"] = time.perf_counter() - t_start - clock["responses_s"]
+    tau = tau0 + code * PHASE_STEP
     main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
     outer_level = 3 * LEVEL_V * main_v
-    thr_all = blk["thresholds"]
     span = choose_span(thr_all[:, 6], outer_level)
     thr = thr_all[span]
-
-    sigma = noise_rms * noise_gain(h_afe, h_th)
-    jit = jitter_ui * UI
-
-    sym_train = np.asarray(prbs7_symbols(n_train, SEED_TRAIN))
-    r_train = sampled(sym_train, p_hold, dp_hold, d2p_hold, tau, jit, sigma, np.random.default_rng(RNG_TRAIN))
-    ffe0 = [0, 64, 0, 0, 0]
-    ffe, d1, trace, dec_train = equaliser.train(flash(r_train, thr), ffe0, 0, n_train)
+    theta = frontend.comparator_thresholds(thr, off, trims, curve)
+    if span != passes[-1]["span"] or abs(code - passes[-1]["trained_at_code"]) > 1:
+        # the taps were trained one pass before the final lock: train once more at the phase used
+        tabs = fe.tables(setting, tau, lev_train)
+        n = np.arange(n_train)
+        rng_t = np.random.default_rng(RNG_TRAIN)
+        r = frontend.draw_samples(tabs, n, jit, sigma, rng_t)
+        codes_train = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng_t))
+        ffe, d1, trace, dec_train = equaliser.train(codes_train, ffe0, 0, n_train)
+    sym_train = lev_train[np.arange(n_train) % PRBS7_PERIOD]
     wrong = np.flatnonzero(dec_train != sym_train)
     last_train_error = int(wrong[-1]) if wrong.size else -1
 
-    sym_chk = np.asarray(prbs7_symbols(n_check, SEED_CHECK))
-    r_chk = sampled(sym_chk, p_hold, dp_hold, d2p_hold, tau, jit, sigma, np.random.default_rng(RNG_CHECK))
-    dec = equaliser.equalise(flash(r_chk, thr), ffe, d1)
-    lag, bit_errors, bits_checked = measure.count_bits(sym_chk, dec, lag=0, skip=SKIP)
-    sym_errors = int(np.count_nonzero(dec[SKIP:] != sym_chk[SKIP:]))
+    # Eyes (noise-free, steady state over the PRBS7) at the locked phase and at the eye centres.
+    eye_flash = periodic_eye(fe, setting, tau, lev_eye, "hold")
+    eye_in = periodic_eye(fe, setting, tau, lev_eye, "in")
+    tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
+    tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
+    sym_eye, settle = eye_symbols(p_hold)
+    tau_first, _, _, open_width = choose_phase(p_hold, sym_eye, settle)
+
+    # Bit-by-bit check with the frozen taps (fresh symbols, noise and jitter).
+    tabs_chk = fe.tables(setting, tau, lev_check)
+    chk = ser_mod.count_ser(tabs_chk, lev_check, n_check, sigma, jit, theta, cmp_noise, ffe, d1,
+                            np.random.default_rng(RNG_CHECK), skip=SKIP)
+    clock["check_s"] = time.perf_counter() - t_start - sum(clock.values())
+
+    out_ser = {}
+    if ser:
+        t1 = time.perf_counter()
+        tabs_eye = fe.tables(setting, tau, lev_eye)
+        st = ser_mod.statistical_ser(*tabs_eye, lev_eye, sigma, jit, theta, cmp_noise, ffe, d1)
+        clock["ser_statistical_s"] = time.perf_counter() - t1
+        out_ser = {"ser": st["ser"], f"ser_{channel}": st["ser"], "ser_bound": st["ser_bound"],
+                   "ser_q_propagation": st["q_propagation"], "ser_worst_symbol": st["worst_symbol_error"],
+                   "ser_symbols": st["symbols"], "ser_method": "statistical eye over the PRBS7's 127 "
+                   "patterns x 4 slices, Gaussian samples, exact flash, FFE on the code PMFs, DFE with the "
+                   "correct previous decision (error propagation bounded by ser_bound)"}
+        if n_count:
+            t1 = time.perf_counter()
+            tabs_cnt = fe.tables(setting, tau, lev_count)
+            cnt = ser_mod.count_ser(tabs_cnt, lev_count, n_count, sigma, jit, theta, cmp_noise, ffe, d1,
+                                    np.random.default_rng(lanespec.RNG_COUNT), skip=SKIP)
+            clock["ser_count_s"] = time.perf_counter() - t1
+            out_ser.update({"ser_count": cnt["ser_count"], f"ser_count_{channel}": cnt["ser_count"],
+                            "count_symbol_errors": cnt["symbol_errors"],
+                            "count_symbols": cnt["symbols_checked"], "count_bit_errors": cnt["bit_errors"],
+                            "count_bits": cnt["bits_checked"]})
+    clock["total_s"] = time.perf_counter() - t_start
 
     j0, c_hold = cursors(p_hold, tau)
     _, c_in = cursors(p_in, tau)
     sel = slice(-j0 - N_PRE_REPORT, -j0 + N_POST_REPORT + 1)
-    return {
+    out = {
         "channel": channel,
+        "ctle_setting": setting,
         "span_code": span,
         "ffe": [int(t) for t in ffe],
         "d1": int(d1),
         "phase_s": tau,
+        "phase_rule": "Mueller-Muller lock (model.timing, K = 8) from start_phase_s with the trained taps",
+        "start_phase_s": tau0,
+        "start_phase_rule": "the peak of the hold node's pulse response (this CTLE setting)",
+        "mm_phase_code": int(code),
+        "mm_passes": passes,
+        "eye_centre_phase_s": tc_hold,
+        "eye_centre_th_in_phase_s": tc_in,
+        "mm_minus_eye_centre_ps": (tau - tc_hold) * 1e12,
+        "mm_minus_eye_centre_th_in_ps": (tau - tc_in) * 1e12,
         "eye_th_in_mv": eye_in * 1e3,
         "eye_flash_mv": eye_flash * 1e3,
+        "eye_flash_mv_at_centre": eye_c_hold * 1e3,
+        "eye_th_in_mv_at_centre": eye_c_in * 1e3,
+        "first_cut_phase_s": tau_first,
         "eye_open_width_ps": open_width * DT * 1e12,
-        "model_bit_errors": int(bit_errors),
-        "model_bits_checked": int(bits_checked),
-        "model_symbol_errors": sym_errors,
-        "model_symbols_checked": int(bits_checked // 2),
-        "model_lag": int(lag),
+        "model_bit_errors": int(chk["bit_errors"]),
+        "model_bits_checked": int(chk["bits_checked"]),
+        "model_symbol_errors": int(chk["symbol_errors"]),
+        "model_symbols_checked": int(chk["symbols_checked"]),
+        "model_lag": 0,
         "training_symbols_run": n_train,
         "training_last_error_symbol": last_train_error,
         "noise_rms_v": noise_rms,
         "jitter_ui": jitter_ui,
         "noise_at_hold_v": sigma,
+        "noise_at_hold_nyquist_only_v": sigma_nyq,
+        "noise_bandwidth_hz": fe.noise_bw[setting],
+        "noise_convention": "noise_rms white at the pad over 0..4 GHz, integrated through |2 H_afe H_th|^2 "
+                            "over the whole band (measured data and the high-band extension)",
+        "cmp_noise_v": cmp_noise,
+        "cmp_decision_ps": blk["cmp_decision_ps"],
+        "cmp_q_ps": blk["cmp_q_ps"],
+        "offsets_v": [float(x) for x in off],
+        "offsets_note": offsets.SIGMA_NOTE,
+        "trims": [int(t) for t in trims],
+        "trim_residue_v": [float(x) for x in resid],
+        "trim_residue_worst_mv": float(np.abs(resid).max() * 1e3),
+        "trim_curve_v": [float(x) for x in curve],
         "outer_level_flash_v": outer_level,
         "outer_threshold_v": float(thr[6]),
         "thresholds_v": [float(x) for x in thr],
@@ -356,10 +581,15 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "cursors_hold_v": [float(x) * LEVEL_V for x in c_hold[sel]],
         "cursors_th_in_v": [float(x) * LEVEL_V for x in c_in[sel]],
         "eye_scan_ps": [float(t) * 1e12 for t in taus],
-        "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes],
+        "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes_hold],
+        "eye_scan_th_in_mv": [float(e) * 1e3 for e in eyes_in],
         "tap_trace_last": [int(x) for x in trace[-1]] if len(trace) else [],
         "ffe_start": ffe0,
+        "prbs_seed_lane": lanespec.PRBS_SEED_LANE,
+        "time_s": clock,
     }
+    out.update(out_ser)
+    return out
 
 
 def main(argv=None):
@@ -384,9 +614,36 @@ def main(argv=None):
     out = run_model(args.inputs, figures, channel=args.channel, corner_params=params)
     with open(args.out, "w") as fh:
         json.dump(out, fh, indent=1)
-    sys.stderr.write(f"link model: span {out['span_code']}, phase {out['phase_s'] * 1e12:.1f} ps, "
-                     f"eye at the flash {out['eye_flash_mv']:.1f} mV, "
-                     f"{out['model_bit_errors']} errors in {out['model_bits_checked']} bits\n")
+    sys.stderr.write(report(out))
+
+
+def report(out):
+    """A plain-text summary of a run_model result (model figures)."""
+    ch = out["channel"]
+    lines = [
+        f"link model (model, not transistors), {ch} channel, CTLE {out['ctle_setting']} setting",
+        f"  assumes noise {out['noise_rms_v'] * 1e3:.2f} mV rms at the pad (white over 0..4 GHz; "
+        f"{out['noise_at_hold_v'] * 1e3:.2f} mV rms at the hold node, {out['noise_at_hold_nyquist_only_v'] * 1e3:.2f} "
+        f"mV if only 0..4 GHz were counted), jitter {out['jitter_ui']:.3f} UI rms, comparator noise "
+        f"{out['cmp_noise_v'] * 1e3:.1f} mV rms",
+        f"  offsets: {out['offsets_note']}; trimmed residue at most {out['trim_residue_worst_mv']:.2f} mV",
+        f"  start phase {out['start_phase_s'] * 1e12:.1f} ps (hold node's pulse peak); Mueller-Muller lock "
+        f"{out['phase_s'] * 1e12:.1f} ps (phase_code {out['mm_phase_code']})",
+        f"  eye centre at the hold node {out['eye_centre_phase_s'] * 1e12:.1f} ps (MM {out['mm_minus_eye_centre_ps']:+.1f} ps), "
+        f"at the track-and-hold input {out['eye_centre_th_in_phase_s'] * 1e12:.1f} ps "
+        f"(MM {out['mm_minus_eye_centre_th_in_ps']:+.1f} ps); first cut's rule {out['first_cut_phase_s'] * 1e12:.1f} ps",
+        f"  eyes at the lock: flash {out['eye_flash_mv']:.1f} mV, track-and-hold input {out['eye_th_in_mv']:.1f} mV; "
+        f"at the centres: {out['eye_flash_mv_at_centre']:.1f} mV and {out['eye_th_in_mv_at_centre']:.1f} mV",
+        f"  span code {out['span_code']}, FFE {out['ffe']}, DFE {out['d1']}",
+        f"  check: {out['model_bit_errors']} bit errors in {out['model_bits_checked']} bits",
+    ]
+    if "ser" in out:
+        lines.append(f"  ser_{ch} (estimate) {out['ser']:.3e}, with error propagation at most {out['ser_bound']:.3e}")
+    if "ser_count" in out:
+        lines.append(f"  bit-by-bit count: {out['count_symbol_errors']} symbol errors in {out['count_symbols']} "
+                     f"symbols ({out['count_bit_errors']} bit errors in {out['count_bits']} bits)")
+    lines.append("  time: " + ", ".join(f"{k} {v:.2f}" for k, v in out["time_s"].items()))
+    return "\n".join(lines) + "\n"
 
 
 if __name__ == "__main__":

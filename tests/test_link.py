@@ -6,7 +6,7 @@ import os
 import numpy as np
 import pytest
 
-from model import blocks, link
+from model import blocks, equaliser, link, offsets
 
 F_AC = np.logspace(7, np.log10(32e9), 176)       # 10 MHz to 32 GHz, 50 points a decade
 
@@ -96,14 +96,28 @@ def ladder_figures(outer_spans, centre=0.22):
     return fig
 
 
-def synthetic_inputs(folder, gain=1.0):
+FP_SYNTH = 8e9       # a one-pole AFE: its pulse peaks at the end of the symbol, where Mueller-Muller locks
+
+
+def synthetic_inputs(folder, gain=1.0, fp=FP_SYNTH):
+    """A synthetic front end: the AFE gain * 1/(1 + j f/fp) in both settings (flat with fp = None), the
+    track-and-hold flat; uniform ladders; a linear trim curve of 4 mV a code."""
     os.makedirs(folder, exist_ok=True)
-    flat = np.full(F_AC.shape, gain, dtype=complex)
+    afe = np.full(F_AC.shape, gain, dtype=complex)
+    if fp is not None:
+        afe = afe * single_pole(fp)(F_AC)
     for name in ("afe_ac_long.txt", "afe_ac_short.txt", "th_ac.txt"):
-        write_ac(os.path.join(folder, name), F_AC, flat if name != "th_ac.txt" else np.ones(F_AC.shape))
+        write_ac(os.path.join(folder, name), F_AC, afe if name != "th_ac.txt" else np.ones(F_AC.shape))
     fig = ladder_figures([0.4, 0.6, 0.8, 1.0])
-    fig.update(th_gain=1.0, th_bw_ghz=100.0, th_aperture_ps=0.0, clk_delay_fall_ps=20.0)
+    fig.update(th_gain=1.0, th_bw_ghz=100.0, th_aperture_ps=0.0, clk_delay_fall_ps=20.0,
+               cmp_decision_ps=40.0, cmp_q_ps=47.0, cmp_trim_step_mv=4.0)
+    fig.update(trim_figures(4.0))
     return fig
+
+
+def trim_figures(step_mv):
+    """A linear trim curve: threshold = step * code."""
+    return {f"cmp_thr_code_{offsets.trim_label(c)}_mv": step_mv * c for c in offsets.TRIM_CODES_MEASURED}
 
 
 PARAMS = {"noise_rms": 0.002, "jitter_ui": 0.02}
@@ -118,9 +132,12 @@ def test_flat_front_end_no_loss(tmp_path):
     assert out["eye_flash_mv"] == pytest.approx(spacing, rel=0.03)
     assert out["eye_th_in_mv"] == pytest.approx(spacing, rel=0.03)
     assert out["span_code"] == 2                     # outer level 0.8 V at the flash
-    # the eye's centre: the symbol occupies 0..125 ps plus the 15 ps edge (centre near 70 ps)
-    assert 40e-12 < out["phase_s"] < 100e-12
-    assert out["ffe"][1] in range(56, 73) and all(abs(t) <= 8 for i, t in enumerate(out["ffe"]) if i != 1)
+    # an 8 GHz pole: the pulse peaks at the end of the symbol and its 15 ps edge (about 130 ps), where
+    # both neighbours' cursors vanish: Mueller-Muller locks at the eye's centre
+    assert 110e-12 < out["phase_s"] < 145e-12
+    assert abs(out["phase_s"] - out["eye_centre_phase_s"]) <= 4e-12
+    assert out["eye_flash_mv_at_centre"] == pytest.approx(spacing, rel=0.03)
+    assert out["ffe"][1] in range(50, 81) and all(abs(t) <= 8 for i, t in enumerate(out["ffe"]) if i != 1)
     json.dumps(out)                                  # the result is plain JSON
 
 
@@ -165,3 +182,116 @@ def test_ladder_thresholds():
     fig["span1_t7_v"], fig["span1_t1_v"] = fig["span1_t1_v"], fig["span1_t7_v"]     # swapped taps
     with pytest.raises(ValueError):
         blocks.ladder_thresholds(fig)
+
+
+# ------------------------------------------------------------------ Mueller-Muller timing and the SER in the model
+
+def test_equalise_word_matches_the_whole_record():
+    rng = np.random.default_rng(11)
+    codes = rng.integers(0, 8, 16 * 6)
+    ffe, d1 = [3, 60, -5, 2, 1], 4
+    want_s = 2 * equaliser.equalise(codes, ffe, d1) - 3
+    want_y = equaliser.ffe_output(equaliser.code_values(codes), ffe)
+    prev = int(equaliser.LEVELS[equaliser.RESET_PREV_INDEX])
+    v = equaliser.code_values(codes)
+    for w in range(5):
+        lo = 16 * w - 3
+        win = v[max(lo, 0):16 * (w + 1) + 1]
+        if lo < 0:
+            win = np.concatenate([np.zeros(-lo, np.int64), win])
+        y, s = link.equalise_word(win, ffe, d1, prev)
+        prev = int(s[-1])
+        np.testing.assert_array_equal(y, want_y[16 * w:16 * (w + 1)])
+        np.testing.assert_array_equal(s, want_s[16 * w:16 * (w + 1)])
+
+
+@pytest.fixture(scope="module")
+def slow_pole(tmp_path_factory):
+    """A one-pole AFE at 3 GHz: a pulse with a long post-cursor, whose Mueller-Muller lock (equal first
+    pre- and post-cursors) lies a few ps after the peak."""
+    folder = str(tmp_path_factory.mktemp("slowpole"))
+    fig = synthetic_inputs(folder, fp=3e9)
+    blk = blocks.load_inputs(folder, fig)
+    from model import frontend
+    fe = frontend.FrontEnd(blk, "long", s21=lambda f: np.ones(np.shape(f)))
+    return folder, fig, blk, fe
+
+
+def test_mm_locks_where_pre_and_post_cursors_are_equal(slow_pole):
+    from model import frontend
+    from model.prbs import prbs7_symbols
+
+    folder, fig, blk, fe = slow_pole
+    p = fe.p_hold["long"]
+    tau0 = fe.peak_s["long"]
+    t = np.arange(link.NFFT) * link.DT
+    codes = np.arange(-40, 41)
+    diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
+                     np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])
+    k = np.flatnonzero(np.diff(np.sign(diff)) != 0)[0]
+    want = codes[k] + diff[k] / (diff[k] - diff[k + 1])      # the zero of g(+1) - g(-1), in codes
+    theta = frontend.comparator_thresholds(blk["thresholds"][1], np.zeros(28), np.zeros(28, int),
+                                           blk["trim_curve"])
+    lev = np.asarray(prbs7_symbols(127, 0x15))
+    locks = []
+    # decision-directed: each start inside the noise-free eye (open from about -25 to +8 codes here)
+    for start in (-15, 8):
+        ph, m, _ = link.mm_lock(fe, "long", lev, tau0, theta, 0.001, 0.0, 0.0, [0, 64, 0, 0, 0], 0, 1500,
+                                np.random.default_rng(2), start_code=start)
+        code, first, spread, drift = link.lock_summary(ph)
+        locks.append(code)
+        assert first < 1000 and spread < 2
+        # it moved toward the lock from either side: later from the early start, earlier from the late one
+        assert np.sign(code - start) == np.sign(want - start)
+    for code in locks:
+        assert abs(code - want) <= 2, (locks, want)
+
+
+def test_run_model_mm_noise_and_ser(slow_pole):
+    folder, fig, blk, fe = slow_pole
+    out = link.run_model(folder, fig, channel="long", corner_params=PARAMS, s21=lambda f: np.ones(np.shape(f)),
+                         n_train=4000, n_check=20000, n_mm_words=800, n_count=100000)
+    for key in ("span_code", "ffe", "d1", "phase_s", "eye_th_in_mv", "eye_flash_mv", "model_bit_errors",
+                "model_bits_checked", "ser", "ser_long", "ser_count", "ser_bound", "start_phase_s",
+                "mm_phase_code", "eye_centre_phase_s", "trims", "offsets_v"):
+        assert key in out
+    assert out["phase_s"] == pytest.approx(out["start_phase_s"] + out["mm_phase_code"] * link.PHASE_STEP)
+    # the whole-band noise convention
+    assert out["noise_at_hold_v"] == pytest.approx(
+        PARAMS["noise_rms"] * np.sqrt(out["noise_bandwidth_hz"] / 4e9), rel=1e-9)
+    assert out["noise_at_hold_v"] > out["noise_at_hold_nyquist_only_v"]
+    # a channel with ISI left: about 1e-3, where the estimate and the count of 10^5 symbols must agree
+    assert 1e-4 < out["ser"] < 1e-2
+    assert out["ser_count"] == pytest.approx(out["ser"], rel=0.6)
+    assert out["ser_bound"] >= out["ser"]
+    json.dumps(out)
+
+
+class _FakeFrontEnd:
+    """tables() whose noise-free samples give a smallest eye of 1 - |tau - t_best| / 100 ps."""
+
+    def __init__(self, t_best):
+        self.t_best = t_best
+
+    def tables(self, setting, tau, levels, node="hold"):
+        lev = np.asarray(levels)
+        open_ = 1.0 - abs(tau - self.t_best) / 100e-12
+        mu = (2 * lev - 3) * 1.0 + np.where(lev % 2 == 0, 0.5, -0.5) * (1 - open_) * 2
+        return mu, np.zeros(lev.size), np.zeros(lev.size)
+
+
+@pytest.mark.parametrize("t_best", [90e-12, 160e-12])
+def test_eye_centre_picks_the_largest_eye_either_side(t_best):
+    from model.prbs import prbs7_symbols
+
+    lev = np.asarray(prbs7_symbols(127, 0x7F))
+    tau0 = 125e-12
+    tc, eye, taus, eyes = link.eye_centre(_FakeFrontEnd(t_best), "long", lev, tau0)
+    assert abs(tc - t_best) <= link.PHASE_STEP / 2 + 1e-15
+    assert eye == pytest.approx(eyes.max()) and eye > eyes[0] and eye > eyes[-1]
+
+
+def test_lock_summary():
+    ph = np.concatenate([np.arange(0, -10, -1), np.full(90, -10), np.tile([-11, -10, -9, -10], 25)])
+    code, first, spread, drift = link.lock_summary(ph)
+    assert code == -10 and first == 7 and spread < 1 and drift < 0.5

@@ -1,0 +1,296 @@
+"""The lane's analog front end in the model: responses, hold-node noise, sample tables, the 28 comparators,
+and `LaneModel`, the lane that the co-simulation drives one capture cycle at a time.
+
+Responses (model/link.py's equations): for each CTLE setting (long, short)
+  H_in   = H_tx * S21 * H_afe            source EMF -> track-and-hold input (CTLE output)
+  H_hold = H_in * H_th                   source EMF -> hold node (the flash's input)
+and their pulse responses p_in, p_hold (with p_hold's first and second time derivatives).
+
+Noise at the hold node (the sampler aliases all the noise within its bandwidth)
+  The specification's input noise, noise_rms (2 mV rms), is taken as white at the pad over 0..4 GHz
+  (NOISE_BAND_HZ), so its one-sided density is S = noise_rms^2 / 4 GHz. The pad-to-hold gain of a
+  matched pad is 2 * H_afe * H_th (H_afe is measured from a 50 ohm a leg EMF, which a matched pad halves),
+  and the held sample carries all of it, from 0 to the end of the measured data and beyond with the
+  model's high-band extension (|H| falling as f^-2 above each measured response's last point):
+      sigma_hold^2 = S * integral_0^inf |2 H_afe(f) H_th(f)|^2 df
+  = noise_rms^2 * (noise bandwidth of 2 H_afe H_th) / 4 GHz. The integral runs on the measured data's
+  own span (log grid, 0 to the lowest point held flat) and on a log grid from there to 1000 times the
+  last point (the extension's tail, under 0.1 % of the total for the measured front end).
+
+Samples of a periodic pattern (the TX sends its PRBS7 forever: 127 symbols a period)
+  For symbols a_m (volts of EMF) of period P and a sampling instant tau after each symbol's launch:
+      mu_m    = sum_j a_{(m-j) mod P} p(tau + j UI)       (the noise-free sample of symbol m)
+      slope_m = sum_j a_{(m-j) mod P} p'(tau + j UI),   curv_m = the same with p''
+  A sample with jitter delta ~ N(0, (jitter_ui UI)^2) and noise w ~ N(0, sigma_hold^2), both independent
+  from symbol to symbol, is r = mu + delta*slope + delta^2/2*curv + w (second-order Taylor in delta).
+
+Comparators (model/offsets.py)
+  Comparator c = 7 s + i (slice s, comparator i, k = i - 3) decides 1 when
+      r + n_c > theta_c,   theta_c = T_k + off_c + shift(trim_c),   n_c ~ N(0, CMP_NOISE_RMS_V^2)
+  with T_k the ladder's measured threshold t(4+k) - t(4-k) at the span code (0 for every k with
+  zero = 1), off_c the drawn offset (drawn, not measured: the mismatch bench comes later) and shift the
+  trim curve from the comparator bench. Symbol n is sampled and decided by slice n mod 4.
+  cal = 1 shorts the slice inputs: r = 0, and only the comparator noise remains (the front end's noise
+  is upstream of the short; the track-and-hold's own noise is not modelled apart).
+Not modelled: kickback, metastability, the offset's change with the reference level, the interleaving's
+gain, offset and timing mismatch, the track-and-hold's aperture averaging and droop.
+"""
+import numpy as np
+
+from model import lanespec, offsets as offs
+from model.prbs import prbs7_symbols, PRBS7_PERIOD
+
+UI = lanespec.UI
+PHASE_STEP = UI / 64               # phase_code step, 1.953125 ps
+PHASE_MIN, PHASE_MAX = -128, 127
+SETTINGS = ("long", "short")
+N_EXT_DECADES = 3                  # the noise integral's tail: to 1000 times the last measured point
+
+
+def noise_bandwidth(h_afe, h_th, f_lo, f_hi, n=4000):
+    """integral_0^inf |2 H_afe H_th|^2 df (Hz, times the DC gain squared) with the model's extensions:
+    flat below f_lo (the lowest measured point), the measured data to f_hi, the high-band extension
+    beyond it to 10^N_EXT_DECADES * f_hi."""
+    if not (0 < f_lo < f_hi):
+        raise ValueError("the noise integral needs 0 < f_lo < f_hi")
+    f_mid = np.logspace(np.log10(f_lo), np.log10(f_hi), n)
+    f_top = np.logspace(np.log10(f_hi), np.log10(f_hi) + N_EXT_DECADES, n // 4)
+
+    def g2(f):
+        return np.abs(2 * h_afe(f) * h_th(f)) ** 2
+
+    low = float(g2(np.array([f_lo]))[0]) * f_lo
+    return low + float(np.trapezoid(g2(f_mid), f_mid)) + float(np.trapezoid(g2(f_top), f_top))
+
+
+def hold_noise(noise_rms, h_afe, h_th, f_lo, f_hi, band=lanespec.NOISE_BAND_HZ):
+    """sigma_hold (V rms) for noise_rms (V rms) white at the pad over 0..band (see the module)."""
+    if not noise_rms >= 0:
+        raise ValueError("noise_rms must be >= 0")
+    return float(noise_rms * np.sqrt(noise_bandwidth(h_afe, h_th, f_lo, f_hi) / band))
+
+
+def periodic_samples(period_v, pulse, tau, dt=None):
+    """Noise-free samples of a periodic pattern: sum_j a_{(m-j) mod P} pulse(tau + j UI), m = 0..P-1.
+
+    period_v: one period of the symbols in volts of EMF; pulse: samples on a uniform grid of step dt
+    (link.DT) whose last link.T_NEG stand for negative time (model/link.py's window)."""
+    from model import link
+
+    dt = link.DT if dt is None else dt
+    a = np.asarray(period_v, dtype=float)
+    j0, c = link.cursors(pulse, tau, dt=dt)
+    j = j0 + np.arange(c.size)
+    m = np.arange(a.size)
+    return a[(m[:, None] - j[None, :]) % a.size] @ c
+
+
+def ladder_for(thresholds, span, zero):
+    """The seven differential thresholds T_k (V) at a span code, or all 0 with zero = 1."""
+    thr = np.asarray(thresholds, dtype=float)
+    if thr.shape != (4, 7):
+        raise ValueError("ladder thresholds are (4 span codes, 7 comparators)")
+    if int(span) != span or not 0 <= span <= 3:
+        raise ValueError("span must be 0..3")
+    return np.zeros(7) if zero else thr[int(span)].copy()
+
+
+def comparator_thresholds(ladder, offsets_v, trims, curve):
+    """theta (4 slices, 7 comparators), V: T_k + off_c + shift(trim_c), c = 7 s + i."""
+    off = np.asarray(offsets_v, dtype=float)
+    if off.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(off)):
+        raise ValueError(f"offsets are {lanespec.N_CMP} finite volts")
+    sh = offs.trim_shift(curve, offs.check_trims(trims))
+    return (np.asarray(ladder, dtype=float)[None, :] + (off + sh).reshape(4, 7))
+
+
+def flash_therm(r, slices, theta, cmp_noise, rng):
+    """Thermometer bits (N, 7): r + n > theta[slice], n ~ N(0, cmp_noise^2) a comparator a decision."""
+    r = np.asarray(r, dtype=float)
+    th = np.asarray(theta)[np.asarray(slices)]
+    x = r[:, None] - th
+    if cmp_noise > 0:
+        x = x + rng.normal(0.0, cmp_noise, x.shape)
+    return (x > 0).astype(np.int64)
+
+
+class FrontEnd:
+    """The pulse responses of one channel through both CTLE settings, and their sample tables.
+
+    blk: model.blocks.load_inputs(...); channel 'long' or 'short'; s21: a callable standing in for the
+    fitted channel (tests), else channels.rlgc's fit of `channel`.
+    """
+
+    def __init__(self, blk, channel, s21=None):
+        from model import link
+
+        if channel not in ("long", "short"):
+            raise ValueError(f"channel must be long or short, not {channel}")
+        self.channel = channel
+        h_ch = link.channel_response(s21 if s21 is not None else link.load_s21(channel))
+        f_th = blk["th"][0]
+        self.h_th = link.measured_response(*blk["th"])
+        self.p_in, self.p_hold, self.dp_hold, self.d2p_hold = {}, {}, {}, {}
+        self.h_afe, self.noise_bw, self.peak_s = {}, {}, {}
+        for st in SETTINGS:
+            h_afe = link.measured_response(*blk["afe_" + st])
+            f_afe = blk["afe_" + st][0]
+            self.h_afe[st] = h_afe
+
+            def h_in(f, h_afe=h_afe):
+                return link.tx_response(f) * h_ch(f) * h_afe(f)
+
+            _, self.p_in[st], _, _ = link.pulse_response(h_in)
+            _, p, dp, d2p = link.pulse_response(lambda f, h_in=h_in: h_in(f) * self.h_th(f))
+            link.check_settled(self.p_in[st], f"the CTLE output's ({st} setting)")
+            link.check_settled(p, f"the hold node's ({st} setting)")
+            self.p_hold[st], self.dp_hold[st], self.d2p_hold[st] = p, dp, d2p
+            self.noise_bw[st] = noise_bandwidth(h_afe, self.h_th, max(f_afe[0], f_th[0]),
+                                                min(f_afe[-1], f_th[-1]))
+            self.peak_s[st] = float(np.argmax(p) * link.DT)
+        self._tables = {}
+
+    def hold_noise(self, noise_rms, setting):
+        """sigma_hold for the setting (see the module)."""
+        if not noise_rms >= 0:
+            raise ValueError("noise_rms must be >= 0")
+        return float(noise_rms * np.sqrt(self.noise_bw[setting] / lanespec.NOISE_BAND_HZ))
+
+    def tables(self, setting, tau, period_levels, node="hold"):
+        """(mu, slope, curv), each of the period's length, at sampling instant tau (s), for one period of
+        level indices 0..3 (volts of EMF per model/link.py). node 'hold' or 'in' (no derivatives: zeros)."""
+        from model import link
+
+        if setting not in SETTINGS:
+            raise ValueError(f"setting must be long or short, not {setting}")
+        lev = np.asarray(period_levels)
+        key = (setting, node, round(float(tau) / link.DT * 16), lev.tobytes())
+        if key not in self._tables:
+            a = link.symbols_to_volts(lev)
+            if node == "hold":
+                out = tuple(periodic_samples(a, p, tau) for p in
+                            (self.p_hold[setting], self.dp_hold[setting], self.d2p_hold[setting]))
+            elif node == "in":
+                out = (periodic_samples(a, self.p_in[setting], tau), np.zeros(a.size), np.zeros(a.size))
+            else:
+                raise ValueError("node must be hold or in")
+            if len(self._tables) > 4096:
+                self._tables.clear()
+            self._tables[key] = out
+        return self._tables[key]
+
+
+def draw_samples(tabs, n_idx, jitter_s, sigma_v, rng):
+    """r_n = mu + delta*slope + delta^2/2*curv + w for symbol indices n (tables indexed n mod P)."""
+    mu, slope, curv = tabs
+    m = np.asarray(n_idx) % mu.size
+    r = mu[m].copy()
+    if jitter_s > 0:
+        d = rng.normal(0.0, jitter_s, m.size)
+        r += d * slope[m] + 0.5 * d * d * curv[m]
+    if sigma_v > 0:
+        r += rng.normal(0.0, sigma_v, m.size)
+    return r
+
+
+class LaneModel:
+    """The model's lane for co-simulation: one capture cycle (four symbols, 28 latch bits) a call.
+
+    LaneModel(blk, figures, channel, corner_params, offsets_v, trim_curve, seed, prbs_seed=0x7F,
+              s21=None, start_phase_s=None, cmp_noise_v=lanespec.CMP_NOISE_RMS_V)
+      blk            model.blocks.load_inputs(...)
+      figures        the block figures (kept; the ladder is blk['thresholds'])
+      channel        'long' or 'short' (the channel; the CTLE setting is the `long` control of each cycle)
+      corner_params  {'noise_rms': V rms at the pad (white over 0..4 GHz), 'jitter_ui': UI rms}
+      offsets_v      28 input-referred comparator offsets, V, c = 7 s + i (e.g. model.offsets.draw_offsets():
+                     drawn, not measured: the mismatch bench comes later)
+      trim_curve     threshold shift (V) against trim code -32..31 (64 values, model.offsets.trim_curve)
+      seed           numpy seed of the noise, jitter and comparator noise
+      prbs_seed      the TX's PRBS7 seed (7-bit LFSR state)
+    start_phase_s
+      the sampling instant (after each symbol's launch at the TX) that phase_code 0 stands for: by default
+      the peak of the hold node's pulse response in the channel's own CTLE setting (long for the long
+      channel, short for the short); a receiver's Mueller-Muller loop starts there and moves by
+      phase_code * UI/64 (positive = later). The locked phase of the reset taps is run_model's
+      mm_phase_s, typically within +-20 ps of it.
+    cycle(long, span, zero, cal, trims, phase_code) -> numpy int array (28,) of 0/1, therm[7 s + i]
+      the next four symbols 4m..4m+3 (slice s = symbol 4m + s), each sampled at
+      start_phase_s + phase_code * UI/64 with its jitter and noise, through the 28 comparators at the
+      controls given. The TX has sent its PRBS7 forever (the sample tables are periodic), so the first
+      cycle is already in steady state.
+    sent
+      level indices 0..3 of the symbols sent (sampled) so far, in order: sent[4m + s] is the symbol of
+      slice s in cycle m.
+    """
+
+    def __init__(self, blk, figures, channel, corner_params, offsets_v, trim_curve, seed,
+                 prbs_seed=lanespec.PRBS_SEED_LANE, s21=None, start_phase_s=None,
+                 cmp_noise_v=lanespec.CMP_NOISE_RMS_V, frontend=None):
+        if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
+            raise ValueError("corner_params must give noise_rms and jitter_ui")
+        self.noise_rms = float(corner_params["noise_rms"])
+        self.jitter_ui = float(corner_params["jitter_ui"])
+        if not (self.noise_rms >= 0 and self.jitter_ui >= 0):
+            raise ValueError("noise_rms and jitter_ui must be >= 0")
+        if not cmp_noise_v >= 0:
+            raise ValueError("the comparator noise must be >= 0")
+        self.figures = figures
+        self.fe = frontend if frontend is not None else FrontEnd(blk, channel, s21)
+        self.thresholds = np.asarray(blk["thresholds"], dtype=float)
+        self.offsets_v = np.asarray(offsets_v, dtype=float)
+        if self.offsets_v.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(self.offsets_v)):
+            raise ValueError(f"offsets_v must be {lanespec.N_CMP} finite volts")
+        self.trim_curve = offs.check_curve(trim_curve)
+        self.cmp_noise = float(cmp_noise_v)
+        self.rng = np.random.default_rng(seed)
+        self.period = np.asarray(prbs7_symbols(PRBS7_PERIOD, prbs_seed))
+        own = "long" if channel == "long" else "short"
+        self.start_phase_s = float(self.fe.peak_s[own] if start_phase_s is None else start_phase_s)
+        self.sigma = {st: self.fe.hold_noise(self.noise_rms, st) for st in SETTINGS}
+        self.m = 0
+        self._sent = []
+        self._theta = {}
+
+    @property
+    def sent(self):
+        return np.asarray(self._sent, dtype=np.int64)
+
+    @property
+    def cycles(self):
+        return self.m
+
+    def tau(self, phase_code):
+        return self.start_phase_s + int(phase_code) * PHASE_STEP
+
+    def _check(self, long, span, zero, cal, phase_code):
+        for name, v in (("long", long), ("zero", zero), ("cal", cal)):
+            if v not in (0, 1, True, False):
+                raise ValueError(f"{name} must be 0 or 1, got {v!r}")
+        if isinstance(phase_code, bool) or int(phase_code) != phase_code or \
+                not PHASE_MIN <= int(phase_code) <= PHASE_MAX:
+            raise ValueError(f"phase_code must be an integer {PHASE_MIN}..{PHASE_MAX}")
+
+    def theta(self, span, zero, trims):
+        t = offs.check_trims(trims)
+        key = (int(span), bool(zero), t.tobytes())
+        if key not in self._theta:
+            if len(self._theta) > 256:
+                self._theta.clear()
+            self._theta[key] = comparator_thresholds(ladder_for(self.thresholds, span, zero),
+                                                     self.offsets_v, t, self.trim_curve)
+        return self._theta[key]
+
+    def cycle(self, long, span, zero, cal, trims, phase_code):
+        self._check(long, span, zero, cal, phase_code)
+        theta = self.theta(span, zero, trims)
+        st = "long" if long else "short"
+        n = 4 * self.m + np.arange(4)
+        if cal:
+            r = np.zeros(4)
+        else:
+            tabs = self.fe.tables(st, self.tau(phase_code), self.period)
+            r = draw_samples(tabs, n, self.jitter_ui * UI, self.sigma[st], self.rng)
+        bits = flash_therm(r, np.arange(4), theta, self.cmp_noise, self.rng)
+        self._sent.extend(int(x) for x in self.period[n % PRBS7_PERIOD])
+        self.m += 1
+        return bits.reshape(28)
