@@ -54,6 +54,15 @@ Choices of the model at a corner (run_model):
 Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
 hold node and at the track-and-hold input, the eyes there, and the first cut's phase rule (the centre of
 the widest open run, choose_phase) for comparison.
+
+Figures at given settings (evaluate): the settings that the logic ended with in co-simulation (span, the
+five FFE taps, the DFE tap, phase_code, the 28 trims; cosim_settings reads them from model.cosim's result)
+and the offsets it calibrated against are judged by the same code as run_model's own (figures_at): the
+noise-free eyes at that phase at the hold node and the track-and-hold input, the eye centres, the SER
+estimate and the count of 10^6 symbols beside it. The start phase, the hold node's noise of the CTLE
+setting, the comparator noise and the comparators' thresholds (ladder, offsets, trims through the trim
+curve) are those of model.frontend.LaneModel built on the same front end, so phase_code 0 is LaneModel's
+start_phase_s (the pulse peak of the channel's own setting, whichever setting is evaluated).
 """
 import argparse
 import json
@@ -392,6 +401,112 @@ def lock_summary(phases):
     return code, first, float(half.std()), float(drift)
 
 
+FFE_START = (0, 64, 0, 0, 0)            # the taps' reset values: main = 64 (1.0), the others 0
+SETTING_KEYS = ("span", "ffe", "d1", "phase_code", "trims")
+
+
+def corner_noise(corner_params):
+    """(noise_rms V, jitter_ui UI) from the corner's parameters; a missing or negative one raises."""
+    if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
+        raise ValueError("corner_params must give noise_rms and jitter_ui")
+    noise_rms = float(corner_params["noise_rms"])
+    jitter_ui = float(corner_params["jitter_ui"])
+    if not (noise_rms >= 0 and jitter_ui >= 0):
+        raise ValueError("noise_rms and jitter_ui must be >= 0")
+    return noise_rms, jitter_ui
+
+
+def load_lane(inputs, figures, channel, s21=None):
+    """The block data (model.blocks.load_inputs, the comparator's timing checked against the strobe) and
+    the front end of `channel` (model.frontend.FrontEnd)."""
+    if channel not in ("long", "short"):
+        raise ValueError(f"channel must be long or short, not {channel}")
+    blk = blocks.load_inputs(inputs, figures)
+    if not 0 < blk["cmp_q_ps"] < STROBE_HIGH_S * 1e12 or not 0 < blk["cmp_decision_ps"] < blk["cmp_q_ps"]:
+        raise ValueError(f"the comparator's decision ({blk['cmp_decision_ps']} ps) and latch output "
+                         f"({blk['cmp_q_ps']} ps) must come within the strobe's {STROBE_HIGH_S * 1e12:.0f} ps")
+    return blk, frontend.FrontEnd(blk, channel, s21)
+
+
+def span_at(p_hold, thresholds, tau):
+    """(span code, outer level at the flash V) at tau: choose_span on the outer PAM4 level
+    3 * LEVEL_V * p_hold(tau) against each span's outermost threshold."""
+    main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
+    outer_level = 3 * LEVEL_V * main_v
+    return choose_span(np.asarray(thresholds)[:, 6], outer_level), outer_level
+
+
+def train_at(fe, setting, tau, levels, theta, sigma, jit, cmp_noise, n_train):
+    """Sign-sign LMS (model.equaliser.train) from FFE_START over n_train symbols of the periodic pattern
+    `levels` sampled at tau with noise, jitter and the comparators (seed RNG_TRAIN).
+    Returns equaliser.train's (ffe, d1, trace, decided)."""
+    tabs = fe.tables(setting, tau, levels)
+    n = np.arange(n_train)
+    rng_t = np.random.default_rng(RNG_TRAIN)
+    r = frontend.draw_samples(tabs, n, jit, sigma, rng_t)
+    codes_train = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng_t))
+    return equaliser.train(codes_train, list(FFE_START), 0, n_train)
+
+
+def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_count, ser=True,
+               clock=None):
+    """The figures of the lane at fixed settings, shared by run_model and evaluate so that the two can never
+    disagree: the noise-free eyes (steady state over the PRBS7, seed PRBS_SEED_EYE) at tau at the hold node
+    and the track-and-hold input; the eye centres (the largest smallest-eye among tau0 + code * UI/64,
+    codes -64..63) at both nodes; with ser, model/ser.py's statistical estimate (over the same PRBS7) and,
+    with n_count > 0, a bit-by-bit count of n_count symbols (PRBS_SEED_COUNT, RNG_COUNT) through noise,
+    jitter, the comparators theta (4, 7) and the frozen taps. clock: a dict that gets the SER's times.
+    Returns a dict of result keys (channel-free names)."""
+    from model.prbs import prbs7_symbols, PRBS7_PERIOD
+
+    clock = {} if clock is None else clock
+    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_EYE))
+    tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
+    tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
+    out = {
+        "eye_th_in_mv": periodic_eye(fe, setting, tau, lev_eye, "in") * 1e3,
+        "eye_flash_mv": periodic_eye(fe, setting, tau, lev_eye, "hold") * 1e3,
+        "eye_centre_phase_s": tc_hold,
+        "eye_centre_th_in_phase_s": tc_in,
+        "eye_flash_mv_at_centre": eye_c_hold * 1e3,
+        "eye_th_in_mv_at_centre": eye_c_in * 1e3,
+        "eye_scan_ps": [float(t) * 1e12 for t in taus],
+        "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes_hold],
+        "eye_scan_th_in_mv": [float(e) * 1e3 for e in eyes_in],
+    }
+    if not ser:
+        return out
+    t1 = time.perf_counter()
+    st = ser_mod.statistical_ser(*fe.tables(setting, tau, lev_eye), lev_eye, sigma, jit, theta, cmp_noise,
+                                 ffe, d1)
+    clock["ser_statistical_s"] = time.perf_counter() - t1
+    out.update({"ser": st["ser"], "ser_bound": st["ser_bound"], "ser_q_propagation": st["q_propagation"],
+                "ser_worst_symbol": st["worst_symbol_error"], "ser_symbols": st["symbols"],
+                "ser_method": "statistical eye over the PRBS7's 127 patterns x 4 slices, Gaussian samples, "
+                "exact flash, FFE on the code PMFs, DFE with the correct previous decision (error "
+                "propagation bounded by ser_bound)"})
+    if n_count:
+        t1 = time.perf_counter()
+        lev_count = np.asarray(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
+        cnt = ser_mod.count_ser(fe.tables(setting, tau, lev_count), lev_count, n_count, sigma, jit, theta,
+                                cmp_noise, ffe, d1, np.random.default_rng(lanespec.RNG_COUNT), skip=SKIP)
+        clock["ser_count_s"] = time.perf_counter() - t1
+        out.update({"ser_count": cnt["ser_count"], "count_symbol_errors": cnt["symbol_errors"],
+                    "count_symbols": cnt["symbols_checked"], "count_bit_errors": cnt["bit_errors"],
+                    "count_bits": cnt["bits_checked"]})
+    return out
+
+
+def ser_keys(figs, channel):
+    """figures_at's SER keys with run_model's channel-named copies (ser_long or ser_short, ser_count_...)."""
+    out = {}
+    if "ser" in figs:
+        out[f"ser_{channel}"] = figs["ser"]
+    if "ser_count" in figs:
+        out[f"ser_count_{channel}"] = figs["ser_count"]
+    return out
+
+
 def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
               n_train=N_TRAIN, n_check=N_CHECK, n_mm_words=N_MM_WORDS, n_count=N_COUNT, ser=True):
     """The link model at one corner (see the module docstring). Returns a dict of results.
@@ -408,25 +523,14 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     clock = {}
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel}")
-    if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
-        raise ValueError("corner_params must give noise_rms and jitter_ui")
-    noise_rms = float(corner_params["noise_rms"])
-    jitter_ui = float(corner_params["jitter_ui"])
-    if not (noise_rms >= 0 and jitter_ui >= 0):
-        raise ValueError("noise_rms and jitter_ui must be >= 0")
-    blk = blocks.load_inputs(inputs, figures)
-    if not 0 < blk["cmp_q_ps"] < STROBE_HIGH_S * 1e12 or not 0 < blk["cmp_decision_ps"] < blk["cmp_q_ps"]:
-        raise ValueError(f"the comparator's decision ({blk['cmp_decision_ps']} ps) and latch output "
-                         f"({blk['cmp_q_ps']} ps) must come within the strobe's {STROBE_HIGH_S * 1e12:.0f} ps")
+    noise_rms, jitter_ui = corner_noise(corner_params)
+    blk, fe = load_lane(inputs, figures, channel, s21)
     setting = channel
-    fe = frontend.FrontEnd(blk, channel, s21)
     clock["responses_s"] = time.perf_counter() - t_start
     p_hold, p_in = fe.p_hold[setting], fe.p_in[setting]
 
-    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_EYE))
     lev_train = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_TRAIN))
     lev_check = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_CHECK))
-    lev_count = np.asarray(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
 
     sigma = fe.hold_noise(noise_rms, setting)
     sigma_nyq = noise_rms * noise_gain_nyquist(fe.h_afe[setting], fe.h_th)
@@ -444,22 +548,14 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     # phase in hand; retrained at the lock and locked again until the code and the span stand still.
     tau0 = fe.peak_s[setting]
     thr_all = blk["thresholds"]
-    ffe0 = [0, 64, 0, 0, 0]
     rng_mm = np.random.default_rng(lanespec.RNG_MM)
     code = 0
     passes = []
     for it in range(MM_PASSES):
-        tau = tau0 + code * PHASE_STEP
-        main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
-        outer_level = 3 * LEVEL_V * main_v
-        span = choose_span(thr_all[:, 6], outer_level)
+        span, _ = span_at(p_hold, thr_all, tau0 + code * PHASE_STEP)
         theta = frontend.comparator_thresholds(thr_all[span], off, trims, curve)
-        tabs = fe.tables(setting, tau, lev_train)
-        n = np.arange(n_train)
-        rng_t = np.random.default_rng(RNG_TRAIN)
-        r = frontend.draw_samples(tabs, n, jit, sigma, rng_t)
-        codes_train = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng_t))
-        ffe, d1, trace, dec_train = equaliser.train(codes_train, ffe0, 0, n_train)
+        ffe, d1, trace, dec_train = train_at(fe, setting, tau0 + code * PHASE_STEP, lev_train, theta, sigma,
+                                             jit, cmp_noise, n_train)
         phases, _, _ = mm_lock(fe, setting, lev_train, tau0, theta, sigma, jit, cmp_noise, ffe, d1,
                                n_mm_words, rng_mm)
         new_code, first, spread, drift = lock_summary(phases)
@@ -472,28 +568,18 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
             break
     clock["training_and_mm_s"] = time.perf_counter() - t_start - clock["responses_s"]
     tau = tau0 + code * PHASE_STEP
-    main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
-    outer_level = 3 * LEVEL_V * main_v
-    span = choose_span(thr_all[:, 6], outer_level)
+    span, outer_level = span_at(p_hold, thr_all, tau)
     thr = thr_all[span]
     theta = frontend.comparator_thresholds(thr, off, trims, curve)
     if span != passes[-1]["span"] or abs(code - passes[-1]["trained_at_code"]) > 1:
         # the taps were trained one pass before the final lock: train once more at the phase used
-        tabs = fe.tables(setting, tau, lev_train)
-        n = np.arange(n_train)
-        rng_t = np.random.default_rng(RNG_TRAIN)
-        r = frontend.draw_samples(tabs, n, jit, sigma, rng_t)
-        codes_train = measure.therm_to_code(frontend.flash_therm(r, n % 4, theta, cmp_noise, rng_t))
-        ffe, d1, trace, dec_train = equaliser.train(codes_train, ffe0, 0, n_train)
+        ffe, d1, trace, dec_train = train_at(fe, setting, tau, lev_train, theta, sigma, jit, cmp_noise,
+                                             n_train)
     sym_train = lev_train[np.arange(n_train) % PRBS7_PERIOD]
     wrong = np.flatnonzero(dec_train != sym_train)
     last_train_error = int(wrong[-1]) if wrong.size else -1
 
-    # Eyes (noise-free, steady state over the PRBS7) at the locked phase and at the eye centres.
-    eye_flash = periodic_eye(fe, setting, tau, lev_eye, "hold")
-    eye_in = periodic_eye(fe, setting, tau, lev_eye, "in")
-    tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
-    tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
+    # The first cut's phase rule, for comparison.
     sym_eye, settle = eye_symbols(p_hold)
     tau_first, _, _, open_width = choose_phase(p_hold, sym_eye, settle)
 
@@ -503,27 +589,9 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
                             np.random.default_rng(RNG_CHECK), skip=SKIP)
     clock["check_s"] = time.perf_counter() - t_start - sum(clock.values())
 
-    out_ser = {}
-    if ser:
-        t1 = time.perf_counter()
-        tabs_eye = fe.tables(setting, tau, lev_eye)
-        st = ser_mod.statistical_ser(*tabs_eye, lev_eye, sigma, jit, theta, cmp_noise, ffe, d1)
-        clock["ser_statistical_s"] = time.perf_counter() - t1
-        out_ser = {"ser": st["ser"], f"ser_{channel}": st["ser"], "ser_bound": st["ser_bound"],
-                   "ser_q_propagation": st["q_propagation"], "ser_worst_symbol": st["worst_symbol_error"],
-                   "ser_symbols": st["symbols"], "ser_method": "statistical eye over the PRBS7's 127 "
-                   "patterns x 4 slices, Gaussian samples, exact flash, FFE on the code PMFs, DFE with the "
-                   "correct previous decision (error propagation bounded by ser_bound)"}
-        if n_count:
-            t1 = time.perf_counter()
-            tabs_cnt = fe.tables(setting, tau, lev_count)
-            cnt = ser_mod.count_ser(tabs_cnt, lev_count, n_count, sigma, jit, theta, cmp_noise, ffe, d1,
-                                    np.random.default_rng(lanespec.RNG_COUNT), skip=SKIP)
-            clock["ser_count_s"] = time.perf_counter() - t1
-            out_ser.update({"ser_count": cnt["ser_count"], f"ser_count_{channel}": cnt["ser_count"],
-                            "count_symbol_errors": cnt["symbol_errors"],
-                            "count_symbols": cnt["symbols_checked"], "count_bit_errors": cnt["bit_errors"],
-                            "count_bits": cnt["bits_checked"]})
+    # Eyes (noise-free, steady state over the PRBS7) at the locked phase and at the eye centres; the SER.
+    figs = figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_count, ser=ser,
+                      clock=clock)
     clock["total_s"] = time.perf_counter() - t_start
 
     j0, c_hold = cursors(p_hold, tau)
@@ -541,14 +609,8 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "start_phase_rule": "the peak of the hold node's pulse response (this CTLE setting)",
         "mm_phase_code": int(code),
         "mm_passes": passes,
-        "eye_centre_phase_s": tc_hold,
-        "eye_centre_th_in_phase_s": tc_in,
-        "mm_minus_eye_centre_ps": (tau - tc_hold) * 1e12,
-        "mm_minus_eye_centre_th_in_ps": (tau - tc_in) * 1e12,
-        "eye_th_in_mv": eye_in * 1e3,
-        "eye_flash_mv": eye_flash * 1e3,
-        "eye_flash_mv_at_centre": eye_c_hold * 1e3,
-        "eye_th_in_mv_at_centre": eye_c_in * 1e3,
+        "mm_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
+        "mm_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
         "first_cut_phase_s": tau_first,
         "eye_open_width_ps": open_width * DT * 1e12,
         "model_bit_errors": int(chk["bit_errors"]),
@@ -563,8 +625,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "noise_at_hold_v": sigma,
         "noise_at_hold_nyquist_only_v": sigma_nyq,
         "noise_bandwidth_hz": fe.noise_bw[setting],
-        "noise_convention": "noise_rms white at the pad over 0..4 GHz, integrated through |2 H_afe H_th|^2 "
-                            "over the whole band (measured data and the high-band extension)",
+        "noise_convention": NOISE_CONVENTION,
         "cmp_noise_v": cmp_noise,
         "cmp_decision_ps": blk["cmp_decision_ps"],
         "cmp_q_ps": blk["cmp_q_ps"],
@@ -580,15 +641,122 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "cursor_first": -N_PRE_REPORT,
         "cursors_hold_v": [float(x) * LEVEL_V for x in c_hold[sel]],
         "cursors_th_in_v": [float(x) * LEVEL_V for x in c_in[sel]],
-        "eye_scan_ps": [float(t) * 1e12 for t in taus],
-        "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes_hold],
-        "eye_scan_th_in_mv": [float(e) * 1e3 for e in eyes_in],
         "tap_trace_last": [int(x) for x in trace[-1]] if len(trace) else [],
-        "ffe_start": ffe0,
+        "ffe_start": list(FFE_START),
         "prbs_seed_lane": lanespec.PRBS_SEED_LANE,
         "time_s": clock,
     }
-    out.update(out_ser)
+    out.update(figs)
+    out.update(ser_keys(figs, channel))
+    return out
+
+
+NOISE_CONVENTION = ("noise_rms white at the pad over 0..4 GHz, integrated through |2 H_afe H_th|^2 over the "
+                    "whole band (measured data and the high-band extension)")
+
+
+def _int_setting(name, v, lo, hi):
+    """An integer lo..hi (a bool, a fraction or a value out of range raises)."""
+    ok = isinstance(v, (int, float, np.integer, np.floating)) and not isinstance(v, (bool, np.bool_)) \
+        and np.isfinite(v) and int(v) == v and lo <= int(v) <= hi
+    if not ok:
+        raise ValueError(f"{name} must be an integer {lo}..{hi}, got {v!r}")
+    return int(v)
+
+
+def check_settings(settings):
+    """The logic's settings, checked: span 0..3, five FFE taps and the DFE tap -127..127 (integers),
+    phase_code PHASE_MIN..PHASE_MAX of model.frontend, 28 trim codes -32..31. A missing key raises KeyError,
+    a bad value ValueError. Returns a plain copy (ints and lists)."""
+    if not isinstance(settings, dict):
+        raise ValueError("settings must be a dict of span, ffe, d1, phase_code, trims")
+    missing = [k for k in SETTING_KEYS if k not in settings]
+    if missing:
+        raise KeyError(f"settings miss {', '.join(missing)}")
+    span = _int_setting("span", settings["span"], 0, 3)
+    ffe = list(settings["ffe"])
+    if len(ffe) != equaliser.N_TAPS:
+        raise ValueError(f"the FFE has {equaliser.N_TAPS} taps, got {len(ffe)}")
+    ffe = [_int_setting(f"ffe[{i}]", t, -equaliser.TAP_MAX, equaliser.TAP_MAX) for i, t in enumerate(ffe)]
+    d1 = _int_setting("d1", settings["d1"], -equaliser.TAP_MAX, equaliser.TAP_MAX)
+    code = _int_setting("phase_code", settings["phase_code"], frontend.PHASE_MIN, frontend.PHASE_MAX)
+    trims = [int(t) for t in offsets.check_trims(settings["trims"])]
+    return {"span": span, "ffe": ffe, "d1": d1, "phase_code": code, "trims": trims}
+
+
+def cosim_settings(result):
+    """The settings that the RTL's closed loop ended with (model.cosim.run_closed_loop's result: span,
+    taps, d1, phase_code, trims) in evaluate's form, checked."""
+    return check_settings({"span": result["span"], "ffe": result["taps"], "d1": result["d1"],
+                           "phase_code": result["phase_code"], "trims": result["trims"]})
+
+
+def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_count=N_COUNT, setting=None,
+             s21=None):
+    """The model's figures at settings found elsewhere (the logic's own, at the end of its training).
+
+    settings: dict(span, ffe (5 ints), d1, phase_code, trims (28 ints)), checked by check_settings;
+    offsets_v: the 28 comparator offsets (V) the logic calibrated against (zeros for the transistor lane);
+    setting: the CTLE setting, 'long' or 'short' (default the channel's own); s21 as in run_model.
+    The same front end, noise convention, comparator noise and trim curve as run_model and
+    model.frontend.LaneModel; phase_code 0 is LaneModel's start_phase_s (the hold node's pulse peak in the
+    channel's own CTLE setting, whatever `setting` is), and the sampling instant is
+    start_phase_s + phase_code * UI/64. The eyes, eye centres, SER estimate and count come from figures_at,
+    the very code of run_model. Returns a dict (see model/README.md, "Figures at given settings").
+    """
+    t_start = time.perf_counter()
+    noise_rms, jitter_ui = corner_noise(corner_params)
+    st = check_settings(settings)
+    setting = channel if setting is None else setting
+    if setting not in frontend.SETTINGS:
+        raise ValueError(f"setting must be long or short, not {setting!r}")
+    blk, fe = load_lane(inputs, figures, channel, s21)
+    clock = {"responses_s": time.perf_counter() - t_start}
+    # The co-simulation's own lane on this front end: its start phase, its hold-node noise a setting, its
+    # comparator noise and its thresholds (offsets, trims through the trim curve) are the ones used here.
+    lane = frontend.LaneModel(blk, figures, channel, {"noise_rms": noise_rms, "jitter_ui": jitter_ui},
+                              offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe)
+    tau0 = lane.start_phase_s
+    tau = lane.tau(st["phase_code"])
+    theta = lane.theta(st["span"], 0, st["trims"])
+    sigma = lane.sigma[setting]
+    thr = frontend.ladder_for(lane.thresholds, st["span"], 0)
+    resid = offsets.residues(lane.offsets_v, lane.trim_curve, st["trims"])
+    figs = figures_at(fe, setting, tau0, tau, theta, sigma, lane.jitter_ui * UI, lane.cmp_noise,
+                      st["ffe"], st["d1"], n_count, ser=True, clock=clock)
+    _, outer_level = span_at(fe.p_hold[setting], blk["thresholds"], tau)
+    clock["total_s"] = time.perf_counter() - t_start
+    out = {
+        "channel": channel,
+        "ctle_setting": setting,
+        "settings": st,
+        "span_code": st["span"],
+        "ffe": st["ffe"],
+        "d1": st["d1"],
+        "phase_code": st["phase_code"],
+        "start_phase_s": tau0,
+        "start_phase_rule": "LaneModel's: the peak of the hold node's pulse response in the channel's own "
+                            "CTLE setting",
+        "phase_s": tau,
+        "phase_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
+        "phase_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
+        "noise_rms_v": noise_rms,
+        "jitter_ui": jitter_ui,
+        "noise_at_hold_v": sigma,
+        "noise_bandwidth_hz": fe.noise_bw[setting],
+        "noise_convention": NOISE_CONVENTION,
+        "cmp_noise_v": lane.cmp_noise,
+        "offsets_v": [float(x) for x in lane.offsets_v],
+        "trims": st["trims"],
+        "trim_residue_v": [float(x) for x in resid],
+        "trim_residue_worst_mv": float(np.abs(resid).max() * 1e3),
+        "outer_level_flash_v": outer_level,
+        "outer_threshold_v": float(thr[6]),
+        "thresholds_v": [float(x) for x in thr],
+        "time_s": clock,
+    }
+    out.update(figs)
+    out.update(ser_keys(figs, channel))
     return out
 
 

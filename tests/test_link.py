@@ -295,3 +295,159 @@ def test_lock_summary():
     ph = np.concatenate([np.arange(0, -10, -1), np.full(90, -10), np.tile([-11, -10, -9, -10], 25)])
     code, first, spread, drift = link.lock_summary(ph)
     assert code == -10 and first == 7 and spread < 1 and drift < 0.5
+
+
+# ------------------------------------------------------------------ the model's figures at given settings (evaluate)
+
+CASE_TT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "blocks_tt")
+N_COUNT_TEST = 100000
+
+
+def settings_of(out):
+    """run_model's own settings in evaluate's form."""
+    return {"span": out["span_code"], "ffe": out["ffe"], "d1": out["d1"], "phase_code": out["mm_phase_code"],
+            "trims": out["trims"]}
+
+
+@pytest.fixture(scope="module")
+def tt_long():
+    """run_model on the typical corner's block data, long channel (its own lock, taps and trims)."""
+    with open(os.path.join(CASE_TT, "figures.json")) as fh:
+        fig = json.load(fh)
+    out = link.run_model(CASE_TT, fig, channel="long", corner_params=PARAMS, n_count=N_COUNT_TEST)
+    return fig, out
+
+
+def test_evaluate_at_run_models_settings_gives_its_figures(tt_long):
+    fig, out = tt_long
+    ev = link.evaluate(CASE_TT, fig, "long", PARAMS, settings_of(out), out["offsets_v"], n_count=N_COUNT_TEST)
+    for key in ("phase_s", "start_phase_s", "eye_th_in_mv", "eye_flash_mv", "eye_centre_phase_s",
+                "eye_th_in_mv_at_centre", "eye_flash_mv_at_centre", "ser", "ser_long", "ser_bound",
+                "ser_count", "count_symbol_errors", "count_symbols", "noise_at_hold_v", "noise_rms_v",
+                "jitter_ui", "trim_residue_worst_mv", "outer_level_flash_v", "thresholds_v"):
+        assert ev[key] == out[key], key
+    assert ev["ser_method"] == out["ser_method"] and ev["ctle_setting"] == "long"
+    assert ev["phase_s"] == pytest.approx(ev["start_phase_s"] + out["mm_phase_code"] * link.PHASE_STEP)
+    assert ev["count_symbols"] == N_COUNT_TEST - link.SKIP
+    # the run's eye is a real one (the README's tt table: 104.5 mV at the flash, 90.1 mV at the input)
+    assert 60 < ev["eye_flash_mv"] < 160 and 60 < ev["eye_th_in_mv"] < 160
+    json.dumps(ev)
+
+
+@pytest.mark.parametrize("move", [24, -24])
+def test_evaluate_far_from_the_lock_is_worse(tt_long, move):
+    fig, out = tt_long
+    st = dict(settings_of(out), phase_code=out["mm_phase_code"] + move)
+    ev = link.evaluate(CASE_TT, fig, "long", PARAMS, st, out["offsets_v"], n_count=N_COUNT_TEST)
+    assert ev["phase_s"] == pytest.approx(out["phase_s"] + move * link.PHASE_STEP)
+    assert ev["eye_flash_mv"] < out["eye_flash_mv"] - 15
+    assert ev["ser"] > 100 * max(out["ser"], 1e-12)
+    assert ev["ser_bound"] >= ev["ser"]
+    # the eye centre is the phase's, not the settings': the same scan either way
+    assert ev["eye_centre_phase_s"] == out["eye_centre_phase_s"]
+    if ev["ser"] > 0.01:
+        # both resolve there: the count of 10^5 symbols at those settings agrees with the estimate
+        assert ev["ser_count"] == pytest.approx(ev["ser"], rel=0.05)
+
+
+def test_evaluate_uses_lane_models_start_phase_and_noise(tt_long):
+    """The short CTLE setting on the long channel: phase_code 0 stays at LaneModel's start phase (the long
+    setting's pulse peak) and the noise is the short setting's, as LaneModel samples it."""
+    from model import frontend
+
+    fig, out = tt_long
+    st = dict(settings_of(out), phase_code=0)
+    ev = link.evaluate(CASE_TT, fig, "long", PARAMS, st, out["offsets_v"], n_count=0, setting="short")
+    blk = blocks.load_inputs(CASE_TT, fig)
+    lane = frontend.LaneModel(blk, fig, "long", PARAMS, out["offsets_v"], blk["trim_curve"], 0)
+    assert ev["phase_s"] == ev["start_phase_s"] == lane.start_phase_s == out["start_phase_s"]
+    assert ev["ctle_setting"] == "short"
+    assert ev["noise_at_hold_v"] == lane.sigma["short"] != lane.sigma["long"]
+    assert ev["noise_at_hold_v"] < out["noise_at_hold_v"]       # 5.2 mV against 7.6 mV at tt
+    assert "count_symbols" not in ev and "ser" in ev
+
+
+@pytest.fixture(scope="module")
+def flat(tmp_path_factory):
+    folder = str(tmp_path_factory.mktemp("flat"))
+    return folder, synthetic_inputs(folder)
+
+
+FLAT = lambda f: np.ones(np.shape(f))     # noqa: E731  (a lossless channel)
+RESET = {"span": 2, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0, "trims": [0] * 28}
+
+
+def test_evaluate_known_answer_on_a_flat_front_end(flat):
+    """An 8 GHz one-pole AFE, a lossless channel: at the pulse peak (phase_code 0) the eye is the level
+    spacing, 533 mV, and nothing errs; before the pulse has risen (60 codes, 117 ps early) the eye is shut."""
+    folder, fig = flat
+    ev = link.evaluate(folder, fig, "long", PARAMS, RESET, np.zeros(28), n_count=20000, s21=FLAT)
+    spacing = 2 * link.LEVEL_V * 1e3
+    assert ev["eye_flash_mv"] == pytest.approx(spacing, rel=0.03)
+    assert ev["eye_th_in_mv"] == pytest.approx(spacing, rel=0.03)
+    assert ev["ser"] < 1e-12 and ev["count_symbol_errors"] == 0
+    # the whole-band noise of 2 / (1 + j f / 8 GHz) with the f^-2 extension above 32 GHz: 6.70 mV
+    assert ev["noise_at_hold_v"] == pytest.approx(6.70e-3, rel=0.02)
+    early = link.evaluate(folder, fig, "long", PARAMS, dict(RESET, phase_code=-60), np.zeros(28),
+                          n_count=20000, s21=FLAT)
+    assert early["eye_flash_mv"] < 0 and early["ser"] > 0.1
+    assert early["ser_count"] == pytest.approx(early["ser"], rel=0.1)
+
+
+@pytest.mark.parametrize("worst_at", [0, 27])
+def test_evaluate_trim_residue_worst_either_end(flat, worst_at):
+    """With every trim at 0 the residue is the offset itself: the worst of the 28, wherever it stands and
+    whatever its sign; a trim code moves it by the curve (4 mV a code here)."""
+    folder, fig = flat
+    off = np.full(28, 0.003)
+    off[worst_at] = -0.011
+    off[27 - worst_at] = 0.007
+    ev = link.evaluate(folder, fig, "long", PARAMS, RESET, off, n_count=0, s21=FLAT)
+    assert ev["trim_residue_worst_mv"] == pytest.approx(11.0)
+    trims = [0] * 28
+    trims[worst_at] = 3                                    # -11 mV + 12 mV = +1 mV: the worst is now 7 mV
+    ev = link.evaluate(folder, fig, "long", PARAMS, dict(RESET, trims=trims), off, n_count=0, s21=FLAT)
+    assert ev["trim_residue_worst_mv"] == pytest.approx(7.0)
+    assert ev["trim_residue_v"][worst_at] == pytest.approx(0.001)
+
+
+@pytest.mark.parametrize("change", [
+    {"ffe": [0, 200, 0, 0, 0]}, {"ffe": [0, 64, 0, 0]}, {"ffe": [0, 64.5, 0, 0, 0]}, {"d1": -200},
+    {"trims": [0] * 27}, {"trims": [0] * 27 + [32]}, {"span": 4}, {"span": -1}, {"span": True},
+    {"phase_code": 200}, {"phase_code": 1.5}])
+def test_evaluate_bad_settings_raise(flat, change):
+    folder, fig = flat
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "long", PARAMS, dict(RESET, **change), np.zeros(28), n_count=0, s21=FLAT)
+
+
+def test_evaluate_missing_or_garbled_inputs_raise(flat):
+    folder, fig = flat
+    kw = dict(n_count=0, s21=FLAT)
+    st = dict(RESET)
+    del st["d1"]
+    with pytest.raises(KeyError):
+        link.evaluate(folder, fig, "long", PARAMS, st, np.zeros(28), **kw)
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "long", PARAMS, RESET, np.zeros(27), **kw)
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "long", PARAMS, RESET, [0.0] * 27 + [float("nan")], **kw)
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "long", PARAMS, RESET, np.zeros(28), setting="medium", **kw)
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "long", {"noise_rms": 0.002}, RESET, np.zeros(28), **kw)
+    with pytest.raises(ValueError):
+        link.evaluate(folder, fig, "middle", PARAMS, RESET, np.zeros(28), **kw)
+    with pytest.raises(FileNotFoundError):
+        link.evaluate(os.path.join(folder, "nowhere"), fig, "long", PARAMS, RESET, np.zeros(28), **kw)
+
+
+def test_cosim_settings():
+    res = {"span": 1, "taps": [1, 60, -2, 0, 3], "d1": -4, "phase_code": -12, "trims": list(range(-14, 14)),
+           "done": 1}
+    st = link.cosim_settings(res)
+    assert st == {"span": 1, "ffe": [1, 60, -2, 0, 3], "d1": -4, "phase_code": -12, "trims": list(range(-14, 14))}
+    with pytest.raises(KeyError):
+        link.cosim_settings({k: v for k, v in res.items() if k != "taps"})
+    with pytest.raises(ValueError):
+        link.cosim_settings(dict(res, trims=res["trims"][:27]))

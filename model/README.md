@@ -14,7 +14,7 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables, the 28 comparators; `LaneModel`, the lane of the co-simulation |
 | `offsets.py` | the comparators' drawn offsets, the trim curve from the comparator bench, the model's calibration, the comparator noise |
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
-| `link.py` | responses, pulse response by inverse FFT, eyes, span, Mueller-Muller lock, training, check, SER; `run_model` and the CLI |
+| `link.py` | responses, pulse response by inverse FFT, eyes, span, Mueller-Muller lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
 
 ## Equations
@@ -114,6 +114,24 @@ model with the DFE's own decisions.
 - Reported beside the lock: the eye centre (phase of the largest noise-free smallest-eye) at the hold node
   and at the track-and-hold input, and the eyes at each; the first cut's phase rule for comparison.
 - `eye_th_in_mv` and `eye_flash_mv` are noise-free, steady state over the PRBS7, at the locked phase.
+
+## Figures at given settings (`evaluate`)
+
+`link.evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_count=N_COUNT, setting=None)`
+judges settings found elsewhere, such as those the logic ends its training with in co-simulation
+(`settings` = span, `ffe` (five taps), `d1`, `phase_code`, `trims` (28 codes); `link.cosim_settings` reads
+them from `model.cosim`'s result), against the offsets the logic calibrated against (zeros for the
+transistor lane, whose comparators have no mismatch yet). It builds `frontend.LaneModel` on the same front
+end and takes from it the start phase (phase_code 0 is the hold node's pulse peak in the channel's own CTLE
+setting, whichever `setting` is evaluated), the hold node's noise of the setting, the comparator noise and
+the 28 thresholds; the eyes, the eye centres, the SER estimate and the count come from `link.figures_at`,
+the code that `run_model` uses too. It returns `ser`, `ser_bound`, `ser_method`, `ser_count`,
+`count_symbol_errors`, `count_symbols`, `phase_s`, `eye_th_in_mv`, `eye_flash_mv` (noise-free at that
+phase), `eye_centre_phase_s`, `eye_th_in_mv_at_centre`, `noise_at_hold_v`, `noise_rms_v`, `jitter_ui` and
+`trim_residue_worst_mv` (the worst of the 28 offsets plus their trim shifts), among others. Out-of-range
+settings (a tap beyond ±127, a trim count other than 28, a span beyond 0..3, a phase code beyond
+-128..127, a non-integer) raise. At `run_model`'s own settings it gives `run_model`'s figures to the
+last digit (`tests/test_link.py`, on `tests/cases/blocks_tt/`).
 
 ## Results at tt (model)
 
