@@ -1,15 +1,19 @@
 # Idryx: the make targets that build, simulate and sign off the receive lane.
 #   make venv      the Python environment (.venv) with the packages in requirements.txt
 #   make channels  regenerate the two channel fits into build/channels (the committed ones live in channels/)
+#   make rtl       the logic: Verilator --lint-only -Wall on the top, and Yosys's elaboration of it (read_slang,
+#                  hierarchy, proc: every construct synthesisable; the mapping is the OpenROAD flow's)
+#   make logic     the logic's self-checking bench closed around the model (signoff sim ... logic)
+#   make model     block simulations, the model and the RTL's training at the typical corner
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
 #   make unit      the project's own tests (pytest)
 #   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
-#   make test      all of the above that CI runs: venv, channels, unit, signoff, then prints signoff/pending
+#   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff, then prints signoff/pending
 SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels lane unit signoff test pending
+.PHONY: venv channels rtl logic model lane unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -19,6 +23,25 @@ venv: .venv/.stamp
 
 channels: venv
 	$(PY) channels/make_channels.py --out build/channels
+
+RTL_TOP := idryx_rx
+RTL_FILES := $(shell grep -v '^//' rtl/files.f)
+
+rtl: build/rtl/lint.ok build/rtl/elab.ok
+build/rtl/lint.ok: rtl/files.f $(RTL_FILES)
+	mkdir -p build/rtl
+	verilator --lint-only -Wall -Irtl --top-module $(RTL_TOP) $(RTL_FILES)
+	touch $@
+build/rtl/elab.ok: rtl/files.f $(RTL_FILES)
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/elab.log -p "read_slang $(RTL_FILES); hierarchy -check -top $(RTL_TOP); proc; check -assert"
+	touch $@
+
+logic: venv
+	signoff sim signoff/idryx.toml logic
+
+model: venv
+	signoff sim signoff/idryx.toml model --corner tt
 
 unit: venv channels
 	$(PY) -m pytest -q tests
@@ -35,4 +58,4 @@ signoff: venv
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending
 
-test: venv channels unit signoff pending
+test: venv channels rtl unit signoff pending

@@ -1,0 +1,88 @@
+`timescale 1ps/1ps
+// tb_replay: bench (not IP) that passes captured latch bits through the logic's receive datapath in Icarus:
+// idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker, with frozen taps, as idryx_rx wires them.
+// It is how the transistor lane's codes reach the RTL: benches/lane.py writes the SR latches' bits of each
+// capture cycle, model/replay.py runs this bench and reads what it writes.
+//
+// Plusargs: +therm=FILE   one line a capture cycle, the 28 latch bits as 7 hex digits (therm[7*s+i])
+//           +cycles=N     capture cycles in FILE (at most MAX_CYCLES)
+//           +out=FILE     results (below)
+//           +tap0=.. +tap4=.. +d1=..   the frozen taps (signed decimal)
+// Clock and reset: clk_cap 500 ps; rst_n falls at 100 ps and is released on the eighth falling edge; the first rising
+// edge after the release is capture cycle 0 of word 0, and therm changes on falling edges only.
+// After the last cycle the bench runs FLUSH_WORDS more words of the last cycle's bits (so the pipeline
+// empties), then writes one line a word that the DFE decided ("dec W HEX", W counted from 0, HEX the
+// 16 level indices dec[2*j +: 2]) and a last line "chk LOCK ERRORS BITS" from the checker.
+module tb_replay;
+  localparam int MAX_CYCLES = 65536;
+  localparam int FLUSH_WORDS = 4;
+  logic clk_cap = 1'b0;
+  logic rst_n = 1'b1;               // dropped at 100 ps: an edge, so every asynchronous reset acts
+  logic [27:0] therm = '0;
+  logic [27:0] mem [MAX_CYCLES];
+  logic clk_word, word_valid, y_valid, dec_valid, lock;
+  logic [47:0] codes;
+  logic [223:0] y, z_now, z, y_q;
+  logic [79:0] v_win;
+  logic [31:0] dec_now, dec, err_count, bit_count, gen_unused;
+  logic [1:0] prev_dec;
+  logic [39:0] taps;
+  logic [7:0] d1;
+  integer t0, t1, t2, t3, t4, dd, ncyc, fd, nword;
+  string therm_file, out_file;
+
+  always #250 clk_cap = ~clk_cap;
+
+  idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .therm(therm), .clk_word(clk_word), .codes(codes),
+                       .word_valid(word_valid));
+  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .taps(taps), .y(y),
+                   .y_valid(y_valid), .v_win(v_win));
+  idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1(d1), .dec_now(dec_now),
+                   .z_now(z_now), .prev_dec(prev_dec), .dec(dec), .z(z), .y_q(y_q), .dec_valid(dec_valid));
+  idryx_prbs7 u_prbs (.clk(clk_word), .rst_n(rst_n), .gen_en(1'b0), .gen_load(1'b0), .gen_seed(7'h7F),
+                      .gen_sym(gen_unused), .chk_valid(dec_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),
+                      .err_count(err_count), .bit_count(bit_count));
+
+  always @(posedge clk_word) begin
+    if (rst_n && dec_valid) begin
+      $fdisplay(fd, "dec %0d %08h", nword, dec);
+      nword = nword + 1;
+    end
+  end
+
+  initial begin
+    if (!$value$plusargs("therm=%s", therm_file) || !$value$plusargs("out=%s", out_file)
+        || !$value$plusargs("cycles=%d", ncyc) || !$value$plusargs("tap0=%d", t0)
+        || !$value$plusargs("tap1=%d", t1) || !$value$plusargs("tap2=%d", t2)
+        || !$value$plusargs("tap3=%d", t3) || !$value$plusargs("tap4=%d", t4)
+        || !$value$plusargs("d1=%d", dd)) begin
+      $display("tb_replay: FAILED: missing plusargs");
+      $finish;
+    end
+    if (ncyc < 1 || ncyc > MAX_CYCLES) begin
+      $display("tb_replay: FAILED: cycles out of range");
+      $finish;
+    end
+    taps = {t4[7:0], t3[7:0], t2[7:0], t1[7:0], t0[7:0]};
+    d1 = dd[7:0];
+    $readmemh(therm_file, mem, 0, ncyc - 1);
+    fd = $fopen(out_file, "w");
+    nword = 0;
+    #100 rst_n = 1'b0;
+    repeat (8) @(negedge clk_cap);
+    rst_n = 1'b1;
+    for (int c = 0; c < ncyc; c++) begin
+      if ($isunknown(mem[c])) begin
+        $display("tb_replay: FAILED: cycle %0d of the input is unknown", c);
+        $finish;
+      end
+      therm = mem[c];
+      @(negedge clk_cap);
+    end
+    repeat (4 * FLUSH_WORDS) @(negedge clk_cap);
+    $fdisplay(fd, "chk %0d %0d %0d", lock, err_count, bit_count);
+    $fclose(fd);
+    $display("tb_replay: done");
+    $finish;
+  end
+endmodule
