@@ -20,22 +20,39 @@ Formats (all integers; the RTL is written from this list):
             is sliced at 0 and +-2g (z >= 2g -> +3; 0 <= z < 2g -> +1; -2g <= z < 0 -> -1; else -3),
             then the slice of the actual previous decision s_{n-1} is selected. The previous
             decision resets to level index 0 (s = -3).
-  LMS       e_n = z(s_{n-1}) - g*s_n, every k-th symbol (n = 0, k, 2k, ... from the start of training):
-                tap_i <- sat(tap_i - mu*sign(e_n)*sign(v_{n+1-i}))     i = 0..4 (main tap included)
-                d1    <- sat(d1 + mu*sign(e_n)*sign(s_{n-1}))
-            with mu = 1 LSB and sign(0) = 0. Default k = 16: one update per 16-symbol word of the
-            500 MHz logic, from the word's first symbol. Each update uses the taps in force for the
-            symbol that it reads (the taps change after the symbol's decision).
-  leak      every L-th update (default L = 2), after the LMS step, each tap moves one LSB toward its
-            reset value (main 64, the others and d1 0): tap <- tap - sign(tap - reset). L = 0 gives
-            the plain sign-sign LMS above.
-            Why: with 3-bit codes each PAM4 level reads as one of two codes (v = 2s - 1 or 2s + 1), so
-            near the reset taps e_n = +-64 + (small tap terms) and sign(e_n) is the error comparator's
-            bit whatever the taps are; the plain loop has no restoring force inside that +-64 band and
-            its taps random-walk until the decisions fail (design-failure note "Model: plain sign-sign LMS
-            on 3-bit codes").
-            The leak pins the taps unless the error sign correlates with a neighbour's sign more than
-            half the time, i.e. unless that ISI moves the codes.
+  LMS       sign-sign LMS, word by word (the RTL's 16-symbol words, `every` symbols a word):
+              the taps are constant within a word; every symbol n of word w gives
+                e_n = sign(z(s_{n-1}) - g*s_n)            (the error slicer, below)
+              and the word's gradient sums are
+                G_i = sum_{n in w} e_n * sign(v_{n+1-i})    i = 0..4 (main tap included)
+                G_d = sum_{n in w} e_n * sign(s_{n-1})
+              Each tap lives in an accumulator with FRAC_BITS = 5 fractional bits (a_i, 13-bit signed,
+              saturating at +-127*32 = +-4064); the tap in use is tap_i = (a_i + 16) >> 5 (rounded, arithmetic
+              shift), so -127..+127. After word w:
+                a_i <- sat(a_i - mu*G_i - leak_i),   a_d <- sat(a_d + mu*G_d - leak_d)
+              and the new taps are in force from word w + 1 (the RTL's word pipeline: word w's z and s are
+              computed from the taps after words 0..w-1). mu = 1 (1/32 LSB a sign product), sign(0) = 0.
+  error     the error slicer is the comparison of the equalised z against the level target g*s: at the reset
+  slicer    taps (main 64, others 0) z = 64*v and g*s sits on the code boundary between the two codes of a
+            level, so e_n is the bit of the flash comparator at +-2 delta or +-6 delta (the data-level
+            comparators, when the span puts the levels on them); with other taps the boundary moves with them.
+  leak      leak_i = sign(a_i - 32*reset_i) every `leak_every`-th word (default every word; 0 = none), reset
+            main 64, the others and d1 0: one fractional LSB a word toward the reset taps, 1/16 of the
+            largest gradient step (16 symbols a word), so it pins a tap only when the error's sign does
+            not correlate with that tap's input (the 3-bit dead band, below), and costs little bias when
+            it does.
+            Why the word sums and the fractional bits: with 3-bit codes each PAM4 level reads as one of two
+            codes (v = 2s - 1 or 2s + 1), so near the reset taps e_n = +-64 + (small tap terms) and sign(e_n)
+            is the error comparator's bit whatever the taps are. One update of 1 LSB a word from one symbol
+            (the first cut) random-walked +-10 LSB around its target and the decisions failed for some
+            of its visits (design-failure notes "Model: plain sign-sign LMS on 3-bit codes" and "Model:
+            one-symbol sign-sign LMS with 1-LSB steps"); the first cut's leak (1 LSB every second update)
+            then pinned the taps at their reset values. Sixteen sign products a word and 1/32-LSB steps
+            average the error bit's noise over many symbols; the residual ISI that moves the codes
+            (a lossy channel under the CTLE's short setting) is learned (docs/equaliser.md). Not learned:
+            ISI far below a code step but above the noise, which the comparators on the levels see
+            sharply; the loop then runs to the edge of correct decisions (a listed miss, design-failure
+            note "Model: sign-sign LMS against small ISI with sharp comparators").
 """
 import numpy as np
 
@@ -44,8 +61,10 @@ MAIN = 1                       # index of the main tap
 TAP_MAX = 127
 G = 128                        # inner level target, units of delta/64
 LEVELS = np.array([-3, -1, 1, 3])
-UPDATE_EVERY = 16
-LEAK_EVERY = 2
+UPDATE_EVERY = 16             # symbols a word: the taps change only between words
+LEAK_EVERY = 1
+FRAC_BITS = 5
+ACC_MAX = TAP_MAX << FRAC_BITS  # 4064: the accumulators' saturation
 RESET_PREV_INDEX = 0
 
 
@@ -121,41 +140,54 @@ def equalise(codes, ffe, d1):
     return (s + 3) // 2
 
 
-def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVERY):
-    """Sign-sign LMS over the first nsym codes from taps (ffe0, d10).
+def acc_to_tap(a):
+    """The tap in use from its accumulator: (a + 2^(FRAC_BITS-1)) >> FRAC_BITS (rounded, arithmetic)."""
+    return (int(a) + (1 << (FRAC_BITS - 1))) >> FRAC_BITS
 
-    Returns (ffe, d1, trace, decided): the final taps, the trace (rows of tap_0..tap_4, d1 after each
-    update, with the symbol index in a first column) and the level indices decided during training.
+
+def sat_acc(a):
+    """Saturation of a tap accumulator to +-127*2^FRAC_BITS."""
+    return int(min(ACC_MAX, max(-ACC_MAX, a)))
+
+
+def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVERY):
+    """Sign-sign LMS over the first nsym codes from taps (ffe0, d10), word by word (see the docstring).
+
+    every: symbols a word (16 in the RTL); mu: accumulator LSBs a sign product (0 freezes the taps);
+    leak_every: the leak's period in words (0: no leak).
+    Returns (ffe, d1, trace, decided): the taps after the last word, the trace (a row a word: the word's
+    first symbol index, then tap_0..tap_4, d1 after that word's update, i.e. the taps in force for the
+    next word) and the level indices decided during training (with the taps in force for each word).
     """
     ffe, d1 = check_taps(ffe0, d10)
     v = code_values(codes)
     if nsym < 1 or nsym > v.size:
         raise ValueError(f"nsym = {nsym} but {v.size} codes")
-    if every < 1 or leak_every < 0:
-        raise ValueError("every must be >= 1 and leak_every >= 0")
+    if every < 1 or leak_every < 0 or mu < 0:
+        raise ValueError("every must be >= 1, leak_every >= 0 and mu >= 0")
     vp = np.concatenate([np.zeros(N_TAPS - 2, np.int64), v, np.zeros(1, np.int64)])
-    taps = list(ffe)
-    reset = [0] * N_TAPS
-    reset[MAIN] = 64
-    n_upd = 0
-    prev = LEVELS[RESET_PREV_INDEX]
+    acc = [t << FRAC_BITS for t in ffe] + [d1 << FRAC_BITS]
+    reset = [0] * (N_TAPS + 1)
+    reset[MAIN] = 64 << FRAC_BITS
+    prev = int(LEVELS[RESET_PREV_INDEX])
     trace = []
     decided = np.empty(nsym, np.int64)
-    for n in range(nsym):
-        window = [int(vp[(N_TAPS - 2) + 1 - i + n]) for i in range(N_TAPS)]   # v_{n+1-i}
-        y = sum(t * x for t, x in zip(taps, window))
-        z = y - d1 * int(prev)
-        s = int(slice_level(z))
-        decided[n] = (s + 3) // 2
-        if n % every == 0:
+    for word, n0 in enumerate(range(0, nsym, every)):
+        taps = [acc_to_tap(a) for a in acc]
+        grad = [0] * (N_TAPS + 1)
+        for n in range(n0, min(nsym, n0 + every)):
+            window = [int(vp[(N_TAPS - 2) + 1 - i + n]) for i in range(N_TAPS)]   # v_{n+1-i}
+            y = sum(t * x for t, x in zip(taps[:N_TAPS], window))
+            z = y - taps[N_TAPS] * prev
+            s = int(slice_level(z))
+            decided[n] = (s + 3) // 2
             e = sign(z - G * s)
-            if e != 0:
-                taps = [sat(t - mu * e * sign(x)) for t, x in zip(taps, window)]
-                d1 = sat(d1 + mu * e * sign(int(prev)))
-            n_upd += 1
-            if leak_every and n_upd % leak_every == 0:
-                taps = [t - sign(t - r) for t, r in zip(taps, reset)]
-                d1 = d1 - sign(d1)
-            trace.append([n] + taps + [d1])
-        prev = s
-    return taps, d1, np.array(trace, dtype=np.int64), decided
+            for i, x in enumerate(window):
+                grad[i] -= e * sign(x)
+            grad[N_TAPS] += e * sign(prev)
+            prev = s
+        leak = bool(leak_every) and (word + 1) % leak_every == 0
+        acc = [sat_acc(a + mu * g - (sign(a - r) if leak else 0)) for a, g, r in zip(acc, grad, reset)]
+        taps = [acc_to_tap(a) for a in acc]
+        trace.append([n0] + taps)
+    return taps[:N_TAPS], taps[N_TAPS], np.array(trace, dtype=np.int64), decided

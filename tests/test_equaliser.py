@@ -80,7 +80,123 @@ def test_update_every_k_symbols():
     _, _, trace, _ = eq.train(codes, IDENTITY, 0, 1000, every=16)
     np.testing.assert_array_equal(trace[:, 0], np.arange(0, 1000, 16))
     steps = np.abs(np.diff(trace[:, 1:], axis=0))
-    assert steps.max() <= 2                     # one LMS step and at most one leak step an update
+    assert steps.max() <= 1                     # at most 16/32 + 1/32 LSB a word, rounded
+
+
+def test_accumulator_rounding_and_leak():
+    assert eq.FRAC_BITS == 5 and eq.ACC_MAX == 127 * 32
+    assert [eq.acc_to_tap(a) for a in (15, 16, 47, 48, -16, -17, -48, -49)] == [0, 1, 1, 2, 0, -1, -1, -2]
+    assert eq.acc_to_tap(eq.ACC_MAX) == 127 and eq.acc_to_tap(-eq.ACC_MAX) == -127
+    assert eq.sat_acc(5000) == 4064 and eq.sat_acc(-5000) == -4064
+    # mu = 0: only the leak, one accumulator LSB a word toward the reset taps (main 64, others 0)
+    codes = np.full(16 * 200, 5)
+    _, _, trace, _ = eq.train(codes, [3, 60, -2, 0, 1], 2, len(codes), mu=0, leak_every=1)
+    w = np.arange(1, 201)
+    np.testing.assert_array_equal(trace[:, 1], [eq.acc_to_tap(96 - min(k, 96)) for k in w])
+    np.testing.assert_array_equal(trace[:, 2], [eq.acc_to_tap(60 * 32 + min(k, 128)) for k in w])
+    np.testing.assert_array_equal(trace[:, 3], [eq.acc_to_tap(-64 + min(k, 64)) for k in w])
+    np.testing.assert_array_equal(trace[:, 6], [eq.acc_to_tap(64 - min(k, 64)) for k in w])
+    # every second word
+    _, _, trace, _ = eq.train(codes, [3, 64, 0, 0, 0], 0, len(codes), mu=0, leak_every=2)
+    np.testing.assert_array_equal(trace[:, 1], [eq.acc_to_tap(96 - min(k // 2, 96)) for k in w])
+
+
+def test_taps_constant_within_a_word_and_in_force_from_the_next():
+    # word-exact: the decisions of word w are those of the frozen equaliser with the taps after word w-1
+    sent, codes = _isi_codes(0.25, 16 * 300, seed=12, dither=0.3)
+    ffe, d1, trace, dec = eq.train(codes, [2, 60, -5, 1, 0], 4, len(codes))
+    taps = [[2, 60, -5, 1, 0, 4]] + [list(r[1:]) for r in trace[:-1]]
+    v = eq.code_values(codes)
+    prev = -3
+    for w, t in enumerate(taps):
+        y = eq.ffe_output(v, t[:5])[16 * w:16 * (w + 1)]
+        for j in range(16):
+            z = int(y[j]) - t[5] * prev
+            s = int(eq.slice_level(z))
+            assert dec[16 * w + j] == (s + 3) // 2, (w, j)
+            prev = s
+    assert len(set(tuple(r[1:]) for r in trace)) > 10          # the taps did move
+    assert ffe == list(trace[-1][1:6]) and d1 == trace[-1][6]
+
+
+# The adaptation case (benches/logic/eq_case.py, stored in tests/cases/eq_long_ctle_short/): the long
+# channel with the CTLE in its short setting, typical corner's block data, 2 mV rms at the hold node and
+# 0.02 UI jitter; 60 000 training symbols (PRBS7 seed 0x15, noise seed 21), checked with frozen taps on
+# 40 000 fresh symbols (PRBS7 seed 0x2A, noise seed 22).
+
+@pytest.fixture(scope="module")
+def case():
+    from benches.logic import eq_case
+    return eq_case.load_case()
+
+
+def test_case_files_are_as_generated(case):
+    assert case["train_codes"].size == 60000 and case["check_codes"].size == 40000
+    # PRBS7 from its seeds: the sent symbols are the sequence, the codes are 0..7
+    from model.prbs import prbs7_symbols
+    np.testing.assert_array_equal(case["train_sent"], prbs7_symbols(60000, 0x15))
+    np.testing.assert_array_equal(case["check_sent"], prbs7_symbols(40000, 0x2A))
+    assert set(np.unique(case["train_codes"])) == set(range(8))
+
+
+@pytest.mark.parametrize("part", [0, 1, 2])
+def test_adaptation_removes_the_errors_long_channel_short_ctle(case, part):
+    from benches.logic import eq_case
+    sent2, codes2 = case["check_sent"], case["check_codes"]
+    reset_errors = eq_case.errors(codes2, sent2, IDENTITY, 0)
+    assert reset_errors > 500                  # 777 of 39 980 symbols with the reset taps
+    sl = slice(20000 * part, 20000 * (part + 1))          # three disjoint training records
+    sent, codes = case["train_sent"][sl], case["train_codes"][sl]
+    ffe, d1, trace, dec = eq.train(codes, IDENTITY, 0, 20000)
+    assert eq_case.errors(codes2, sent2, ffe, d1) == 0
+    # it learned the first post-cursor (9.2 mV of 47.3 mV: 0.19 of the main, tap_2 ~ -12 or d1 ~ +25)
+    cancel = d1 - 2 * ffe[2]
+    assert 18 <= cancel <= 34
+    assert abs(ffe[1] - 64) <= 4
+    # the training's own decisions in its last quarter: at most 20 errors in 5000, against about 97 at
+    # the reset taps' rate
+    assert np.count_nonzero(dec[15000:] != sent[15000:]) <= 20
+
+
+def test_first_cut_lms_fails_on_the_case(case):
+    # the first cut (one symbol a word, 1-LSB steps, leak every second update) random-walks and leaves
+    # errors at the points where it is stopped (777, 777, 180, 741 seen), where the LMS of
+    # model/equaliser.py gives none: the record of the design-failure note
+    # "Model: one-symbol sign-sign LMS with 1-LSB steps"
+    from benches.logic import eq_case
+    sent2, codes2 = case["check_sent"], case["check_codes"]
+    codes = case["train_codes"]
+    n = codes.size
+    _, _, tr1 = eq_case.train_first_cut(codes, n)
+    _, _, tr, _ = eq.train(codes, IDENTITY, 0, n)
+    stops = (10000, 20000, 40000, 60000)
+    first = [eq_case.errors(codes2, sent2, list(tr1[k // 16 - 1][:5]), int(tr1[k // 16 - 1][5])) for k in stops]
+    ours = [eq_case.errors(codes2, sent2, list(tr[k // 16 - 1][1:6]), int(tr[k // 16 - 1][6])) for k in stops]
+    assert sum(e > 100 for e in first) >= 3
+    assert ours == [0, 0, 0, 0]
+
+
+def test_case_reader_refuses_a_missing_or_garbled_file(tmp_path):
+    from benches.logic import eq_case
+    with pytest.raises(FileNotFoundError):
+        eq_case.load_case(str(tmp_path))
+    for name in eq_case.FILES.values():
+        (tmp_path / name).write_text("# x\n0123\n")
+    (tmp_path / eq_case.FILES["check_codes"]).write_text("# x\n01a3\n")
+    with pytest.raises(ValueError):
+        eq_case.load_case(str(tmp_path))
+
+
+def test_over_equalised_short_channel_is_corrected():
+    # the short channel under the CTLE's long setting: a negative first post-cursor (-25 mV of 100 mV)
+    from benches.logic import eq_case
+    sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "short", "long", eq_case.CHECK_PRBS_SEED,
+                                  eq_case.CHECK_RNG_SEED)
+    assert eq_case.errors(codes2, sent2, IDENTITY, 0) > 1000
+    sent, codes = eq_case.codes(eq_case.N_TRAIN, "short", "long")
+    ffe, d1, _, _ = eq.train(codes, IDENTITY, 0, eq_case.N_TRAIN)
+    assert eq_case.errors(codes2, sent2, ffe, d1) == 0
+    assert d1 - 2 * ffe[2] < -10
 
 
 def test_saturation_at_plus_and_minus_127():
@@ -90,8 +206,9 @@ def test_saturation_at_plus_and_minus_127():
     ffe, d1, trace, _ = eq.train(up, [-120, 64, 0, 0, 0], 0, len(up), every=1, leak_every=0)
     assert trace[:, 1].min() == -127 and ffe[0] == -127
     # the DFE tap saturates too: a first post-cursor of 1.5 levels asks for d1 = 192 > 127
+    # (mu = 32: whole-LSB steps, so that the decision-directed loop reaches it before it settles elsewhere)
     sent, codes = _isi_codes(1.5, 20000, seed=4, dither=0.3)
-    _, d1, trace, _ = eq.train(codes, IDENTITY, 0, len(codes), every=1, leak_every=0)
+    _, d1, trace, _ = eq.train(codes, IDENTITY, 0, len(codes), every=1, leak_every=0, mu=32)
     assert d1 == 127 and trace[:, 6].max() == 127 and np.count_nonzero(trace[:, 6] == 127) > 100
     assert np.all(np.abs(trace[:, 1:]) <= 127)
     assert eq.sat(200) == 127 and eq.sat(-200) == -127 and eq.sat(-127) == -127
@@ -131,3 +248,27 @@ def test_bad_input_raises():
         eq.equalise([0, 1, 3], [0, 64, 0, 0], 0)
     with pytest.raises(ValueError):
         eq.train([0, 1, 3], IDENTITY, 0, 10)
+
+
+def _sharp_case(pre, post, n, prbs_seed, rng):
+    """Levels on the error comparators, a small pre- or post-cursor (level units) and little noise
+    (0.015 level units rms): the comparators see the ISI sharply, the codes do not move."""
+    from model.prbs import prbs7_symbols
+    sent = np.asarray(prbs7_symbols(n, prbs_seed))
+    lv = eq.LEVELS[sent].astype(float)
+    x = lv + pre * np.concatenate([lv[1:], [0.0]]) + post * np.concatenate([[0.0], lv[:-1]])
+    return sent, flash_codes(x, rng, dither=0.015)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: ISI far below a code step but above the noise is seen "
+                   "sharply by the comparators on the levels; the loop has no gain inside the +-64 band and "
+                   "runs to its edge, which is the edge of correct decisions (docs/failures/"
+                   "model-sslms-sharp-comparators.md); the reset taps make no error")
+@pytest.mark.parametrize("pre,post", [(-0.00625, 0.0), (0.0, 0.00625), (0.0, -0.00625)])
+def test_small_isi_with_sharp_comparators_keeps_the_decisions(pre, post):
+    rng = np.random.default_rng(1)
+    _, codes = _sharp_case(pre, post, 20000, 0x15, rng)
+    ffe, d1, _, _ = eq.train(codes, IDENTITY, 0, len(codes))
+    sent2, codes2 = _sharp_case(pre, post, 20000, 0x2A, rng)
+    assert _errors(codes2, sent2, IDENTITY, 0) == 0
+    assert _errors(codes2, sent2, ffe, d1) == 0             # seen: 527, 572 and 580 errors

@@ -1,0 +1,41 @@
+`timescale 1ps/1ps
+// tb_datapath: the word-clock datapath for the cocotb bench (benches/logic/test_datapath.py): idryx_ffe ->
+// idryx_dfe -> idryx_mm, with idryx_sslms closing the taps' loop, wired as the top is to wire them.
+// Bench-only wrapper (not part of the IP): it adds nothing but the wiring.
+module tb_datapath (
+  input  logic               clk,
+  input  logic               rst_n,
+  input  logic [47:0]        codes,
+  input  logic               valid,
+  input  logic               lms_en,
+  input  logic               freeze,
+  input  logic               leak_en,
+  input  logic               load,
+  input  logic [39:0]        load_taps,
+  input  logic [7:0]         load_d1,
+  input  logic               mm_en,
+  input  logic [3:0]         mm_k,
+  output logic [223:0]       y_q,
+  output logic [223:0]       z,
+  output logic [31:0]        dec,
+  output logic               dec_valid,
+  output logic [39:0]        taps,
+  output logic [7:0]         d1,
+  output logic signed [7:0]  phase_code,
+  output logic signed [4:0]  mm_acc,
+  output logic signed [20:0] mm_m
+);
+  logic [223:0] y, z_now;
+  logic         y_valid;
+  logic [79:0]  v_win;
+  logic [31:0]  dec_now;
+  logic [1:0]   prev_dec;
+
+  idryx_ffe u_ffe (.clk, .rst_n, .codes, .valid, .taps, .y, .y_valid, .v_win);
+  idryx_dfe u_dfe (.clk, .rst_n, .y, .valid (y_valid), .d1, .dec_now, .z_now, .prev_dec, .dec, .z, .y_q,
+                   .dec_valid);
+  idryx_sslms u_lms (.clk, .rst_n, .valid (y_valid), .en (lms_en), .freeze, .leak_en, .load, .load_taps,
+                     .load_d1, .v_win, .z_now, .dec_now, .prev_dec, .taps, .d1);
+  idryx_mm u_mm (.clk, .rst_n, .valid (dec_valid), .en (mm_en), .k (mm_k), .y (y_q), .dec,
+                 .phase_code, .acc (mm_acc), .m_word (mm_m));
+endmodule

@@ -1,0 +1,505 @@
+"""cocotb tests of the datapath RTL against its Python references, bit for bit (Icarus).
+
+Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment variable IDRYX_TOP):
+  tb_datapath    idryx_ffe -> idryx_dfe -> idryx_mm with idryx_sslms (benches/logic/tb_datapath.sv), against
+                 model/equaliser.py (equalise, train) and model/timing.py (MMLoop);
+  idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends;
+  idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included);
+  idryx_prbs7    the generator against model/prbs.py, the checker's lock, error and bit counts.
+Every comparison is exact; a mismatch fails the test with the word and the symbol.
+"""
+import os
+import sys
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model import equaliser as eq  # noqa: E402
+from model import measure, prbs  # noqa: E402
+from model import timing as tm  # noqa: E402
+
+TOP = os.environ.get("IDRYX_TOP", "tb_datapath")
+W = 16
+N_RANDOM_WORDS = int(os.environ.get("IDRYX_RANDOM_WORDS", "3000"))
+N_CASE_WORDS = int(os.environ.get("IDRYX_CASE_WORDS", "1250"))      # 20 000 symbols
+
+
+def only(top):
+    """Skip the test unless the build's top is `top` (one build a top)."""
+    return cocotb.test(skip=(TOP != top))
+
+
+def signed(x, bits):
+    x = int(x) & ((1 << bits) - 1)
+    return x - (1 << bits) if x >> (bits - 1) else x
+
+
+def unpack(value, n, bits, sign=True):
+    v = int(value)
+    out = [(v >> (bits * i)) & ((1 << bits) - 1) for i in range(n)]
+    return [signed(x, bits) for x in out] if sign else out
+
+
+def pack(values, bits):
+    out = 0
+    for i, x in enumerate(values):
+        out |= (int(x) & ((1 << bits) - 1)) << (bits * i)
+    return out
+
+
+def selected_z(y, d1):
+    """The DFE's selected z a symbol, over a whole record (model/equaliser.py's look-ahead)."""
+    z = np.empty(len(y), np.int64)
+    prev = -3
+    for n, yn in enumerate(y):
+        z[n] = int(yn) - d1 * prev
+        prev = int(eq.slice_level(z[n]))
+    return z
+
+
+async def start_word_clock(dut):
+    cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
+    dut.rst_n.value = 0
+    for name, val in (("codes", 0), ("valid", 0), ("lms_en", 0), ("freeze", 0), ("leak_en", 0), ("load", 0),
+                      ("load_taps", 0), ("load_d1", 0), ("mm_en", 0), ("mm_k", 8)):
+        getattr(dut, name).value = val
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def run_words(dut, codes, n_words, ctrl=None):
+    """Feeds n_words words (one a clock) and returns per-word records read after each rising edge.
+
+    rec['dec'][w], rec['z'][w], rec['y'][w]: word w's outputs (read after the edge that ends the cycle in
+    which word w is current); rec['taps'][w]: taps after word w's update; rec['mm'][w]: (M, acc, phase)
+    after word w. ctrl(k) may set control inputs before edge k.
+    """
+    rec = {"dec": {}, "z": {}, "y": {}, "taps": {}, "mm": {}}
+    for k in range(n_words + 3):
+        await FallingEdge(dut.clk)
+        if ctrl is not None:
+            ctrl(k)
+        if k < n_words:
+            dut.codes.value = pack(codes[W * k:W * (k + 1)], 3)
+            dut.valid.value = 1
+        else:
+            dut.valid.value = 0
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        w = k - 1                    # the word whose decisions were just registered
+        if 0 <= w and int(dut.dec_valid.value):
+            rec["dec"][w] = unpack(dut.dec.value, W, 2, sign=False)
+            rec["z"][w] = unpack(dut.z.value, W, 14)
+            rec["y"][w] = unpack(dut.y_q.value, W, 14)
+            rec["taps"][w] = unpack(dut.taps.value, 5, 8) + [signed(dut.d1.value, 8)]
+        w2 = k - 2                   # the word whose MM update was just registered
+        if 0 <= w2 < n_words - 1:
+            rec["mm"][w2] = (signed(dut.mm_m.value, 21), signed(dut.mm_acc.value, 5),
+                             signed(dut.phase_code.value, 8))
+    return rec
+
+
+def compare_words(rec, y_ref, z_ref, dec_ref, n_cmp, what):
+    for w in range(n_cmp):
+        assert w in rec["dec"], f"{what}: no decisions registered for word {w}"
+        sl = slice(W * w, W * (w + 1))
+        if rec["y"][w] != list(y_ref[sl]):
+            j = next(i for i in range(W) if rec["y"][w][i] != y_ref[W * w + i])
+            raise AssertionError(f"{what}: y differs at word {w} symbol {j}: {rec['y'][w][j]} != {y_ref[W * w + j]}")
+        if rec["z"][w] != list(z_ref[sl]):
+            j = next(i for i in range(W) if rec["z"][w][i] != z_ref[W * w + i])
+            raise AssertionError(f"{what}: z differs at word {w} symbol {j}: {rec['z'][w][j]} != {z_ref[W * w + j]}")
+        if rec["dec"][w] != list(dec_ref[sl]):
+            j = next(i for i in range(W) if rec["dec"][w][i] != dec_ref[W * w + i])
+            raise AssertionError(f"{what}: decision differs at word {w} symbol {j}")
+
+
+def mm_reference(y, s_levels, n_words, k, enable):
+    loop = tm.MMLoop(k)
+    out = []
+    for w in range(n_words):
+        sl = slice(W * w, W * (w + 1))
+        m = loop.word(y[sl], s_levels[sl], enable(w))
+        out.append((m, loop.acc, loop.phase_code))
+    return out
+
+
+@only("tb_datapath")
+async def frozen_random_taps_random_codes(dut):
+    """Random codes and random frozen taps: y, z, decisions and the MM loop, every word, bit for bit."""
+    await start_word_clock(dut)
+    rng = np.random.default_rng(2026)
+    n = N_RANDOM_WORDS
+    codes = rng.integers(0, 8, W * n)
+    chunks = 3
+    per = n // chunks
+    for c in range(chunks):
+        ffe = [int(x) for x in rng.integers(-127, 128, 5)]
+        d1 = int(rng.integers(-127, 128))
+        k = int(rng.integers(1, 16))
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 0
+        await FallingEdge(dut.clk)
+        dut.rst_n.value = 1
+        dut.load.value = 1
+        dut.load_taps.value = pack(ffe, 8)
+        dut.load_d1.value = d1
+        dut.freeze.value = 1
+        dut.lms_en.value = 1
+        dut.mm_en.value = 1
+        dut.mm_k.value = k
+        await FallingEdge(dut.clk)
+        dut.load.value = 0
+        cc = codes[W * per * c:W * per * (c + 1)]
+        enable = (lambda w: (w // 37) % 3 != 2)          # the loop off for every third stretch of 37 words
+
+        def ctrl(kk):
+            dut.mm_en.value = 1 if kk < 2 or enable(kk - 2) else 0
+
+        rec = await run_words(dut, cc, per, ctrl)
+        y = eq.ffe_output(eq.code_values(cc), ffe)
+        z = selected_z(y, d1)
+        dec = eq.lookahead_dfe(y, d1)
+        compare_words(rec, y, z, (dec + 3) // 2, per - 1, f"random chunk {c} taps {ffe} d1 {d1}")
+        for w in range(per - 1):
+            assert rec["taps"][w] == ffe + [d1], f"frozen taps moved at word {w}"
+        ref = mm_reference(y, dec, per - 1, k, enable)
+        for w in range(per - 1):
+            assert rec["mm"][w] == ref[w], f"MM differs at word {w} (K = {k}): RTL {rec['mm'][w]} model {ref[w]}"
+        dut._log.info(f"chunk {c}: {per - 1} words equal (taps {ffe}, d1 {d1}, K {k}, "
+                      f"phase {ref[-1][2]})")
+
+
+async def train_and_compare(dut, codes, n_words, leak, what, ffe0=(0, 64, 0, 0, 0), d10=0):
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.freeze.value = 0
+    dut.lms_en.value = 1
+    dut.leak_en.value = 1 if leak else 0
+    dut.mm_en.value = 1
+    dut.mm_k.value = 8
+    if tuple(ffe0) != (0, 64, 0, 0, 0) or d10 != 0:
+        dut.load.value = 1
+        dut.load_taps.value = pack(ffe0, 8)
+        dut.load_d1.value = d10
+        await FallingEdge(dut.clk)
+        dut.load.value = 0
+    rec = await run_words(dut, codes[:W * n_words], n_words)
+    n_cmp = n_words - 1
+    # the reference runs over all n_words so that word n_cmp - 1 sees its successor's first symbol, as the RTL
+    ffe, d1, trace, decided = eq.train(codes[:W * n_words], list(ffe0), d10, W * n_words, leak_every=1 if leak else 0)
+    for w in range(n_cmp):
+        assert w in rec["dec"], f"{what}: no decisions for word {w}"
+        if rec["dec"][w] != list(decided[W * w:W * (w + 1)]):
+            raise AssertionError(f"{what}: decisions differ at word {w}")
+        if rec["taps"][w] != list(trace[w][1:]):
+            raise AssertionError(f"{what}: taps differ after word {w}: RTL {rec['taps'][w]} model {list(trace[w][1:])}")
+    return rec, trace
+
+
+@only("tb_datapath")
+async def lms_on_the_model_case(dut):
+    """The adaptation case's codes (long channel, CTLE short): decisions and taps word by word, leak on."""
+    from benches.logic import eq_case
+
+    await start_word_clock(dut)
+    case = eq_case.load_case()
+    codes = case["train_codes"]
+    n = min(N_CASE_WORDS, codes.size // W)
+    rec, trace = await train_and_compare(dut, codes, n, True, "model case")
+    dut._log.info(f"model case: {n - 1} words, taps and decisions equal; taps after them "
+                  f"{[int(x) for x in trace[n - 2][1:]]}")
+    # then frozen: the check record with the trained taps gives no error
+    taps = [int(x) for x in trace[n - 2][1:]]          # after the last word compared
+    sent, cc = case["check_sent"], case["check_codes"]
+    m = min(n, cc.size // W)
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 0
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    dut.load.value = 1
+    dut.load_taps.value = pack(taps[:5], 8)
+    dut.load_d1.value = taps[5]
+    dut.freeze.value = 1
+    await FallingEdge(dut.clk)
+    dut.load.value = 0
+    rec = await run_words(dut, cc[:W * m], m)
+    y = eq.ffe_output(eq.code_values(cc[:W * m]), taps[:5])
+    dec = eq.lookahead_dfe(y, taps[5])
+    compare_words(rec, y, selected_z(y, taps[5]), (dec + 3) // 2, m - 1, "model case, frozen")
+    got = np.concatenate([rec["dec"][w] for w in range(m - 1)])
+    errors = int(np.count_nonzero(got[20:] != sent[20:W * (m - 1)]))
+    dut._log.info(f"model case frozen: {W * (m - 1) - 20} symbols, {errors} symbol errors")
+    assert errors == 0
+
+
+@only("tb_datapath")
+async def lms_saturates_on_random_codes(dut):
+    """Random codes drive the taps into saturation (leak off, then on, then from loaded taps)."""
+    await start_word_clock(dut)
+    rng = np.random.default_rng(7)
+    codes = rng.integers(0, 8, W * 600)
+    _, trace = await train_and_compare(dut, codes, 600, False, "random codes, no leak")
+    codes2 = np.where(rng.random(W * 400) < 0.8, 7, rng.integers(0, 8, W * 400))   # mostly the top code
+    _, trace2 = await train_and_compare(dut, codes2, 400, True, "mostly code 7, leak", ffe0=(120, -100, 90, -127, 127),
+                                        d10=-120)
+    seen = np.abs(np.concatenate([trace[:, 1:], trace2[:, 1:]])).max()
+    dut._log.info(f"largest |tap| seen {seen}")
+    assert seen == 127, "the saturation was not reached"
+
+
+# ------------------------------------------------------------------ idryx_mm alone
+
+def pulse_words(g_pre, g_post, n_words, rng):
+    s = rng.choice([-3, -1, 1, 3], W * n_words)
+    sp = np.concatenate([s[1:], [0]])
+    sm = np.concatenate([[0], s[:-1]])
+    y = 128 * s + g_pre * sp + g_post * sm + rng.integers(-300, 301, s.size)
+    return np.clip(y, -8192, 8191), s
+
+
+@only("idryx_mm")
+async def mm_alone_to_both_ends(dut):
+    """Words that push the phase code to +127 and then to -128, K = 1 and 0 (taken as 1), then K = 15,
+    the loop disabled in stretches; M, acc and phase_code every word."""
+    cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.valid.value = 0
+    dut.en.value = 0
+    dut.k.value = 1
+    dut.y.value = 0
+    dut.dec.value = 0
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    rng = np.random.default_rng(5)
+    parts = [(0, 2000, 300, 1), (2000, 0, 600, 0), (10, 200, 400, 15), (0, 0, 200, 4)]
+    loop = tm.MMLoop(1)
+    big = [(8191, -8192)]
+    seen = set()
+    for g_pre, g_post, n, k in parts:
+        y, s = pulse_words(g_pre, g_post, n, rng)
+        if g_pre == 0 and g_post == 0:
+            y = np.where(rng.random(y.size) < 0.5, big[0][0], big[0][1])       # the ends of the 14-bit range
+        loop.k = max(1, k)
+        for w in range(n):
+            en = (w // 50) % 4 != 3
+            sl = slice(W * w, W * (w + 1))
+            await FallingEdge(dut.clk)
+            dut.y.value = pack(y[sl], 14)
+            dut.dec.value = pack((s[sl] + 3) // 2, 2)
+            dut.valid.value = 1 if (w % 97) != 5 else 0
+            dut.en.value = 1 if en else 0
+            dut.k.value = k
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if (w % 97) != 5:
+                m = loop.word(y[sl], s[sl], en)
+                got = (signed(dut.m_word.value, 21), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
+                assert got == (m, loop.acc, loop.phase_code), f"word {w} (K {k}): RTL {got} model {(m, loop.acc, loop.phase_code)}"
+                seen.add(loop.phase_code)
+    assert 127 in seen and -128 in seen, "the phase code did not reach both ends"
+    dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends reached")
+
+
+# ------------------------------------------------------------------ idryx_capture
+
+@only("idryx_capture")
+async def capture_codes_and_latency(dut):
+    """Random latch bits (every 7-bit pattern, bubbles included) to codes, word by word, fixed latency."""
+    cocotb.start_soon(Clock(dut.clk_cap, 500, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.therm.value = 0
+    await Timer(3000, unit="ps")
+    await FallingEdge(dut.clk_cap)
+    rng = np.random.default_rng(11)
+    n_words = 400
+    therm = rng.integers(0, 2, (n_words * 4, 4, 7))
+    # every 7-bit pattern appears: the first 128 slices step through them
+    pats = np.array([[(p >> i) & 1 for i in range(7)] for p in range(128)])
+    therm.reshape(-1, 7)[:128] = pats
+    want = measure.therm_to_code(therm.reshape(-1, 7)).reshape(n_words, W)
+    got_words = []
+    first_valid_edge = None
+    dut.rst_n.value = 1
+    edge = 0
+    prev_clk_word = 0
+    for c in range(n_words * 4 + 12):
+        # therm for the edge that ends this cycle: cycle c of the stream (cycle c % 4 of word c // 4)
+        if c < n_words * 4:
+            t = therm[c]
+            dut.therm.value = pack([b for s in range(4) for b in t[s]], 1)
+        else:
+            dut.therm.value = 0
+        await RisingEdge(dut.clk_cap)
+        await ReadOnly()
+        cw = int(dut.clk_word.value)
+        if cw == 1 and prev_clk_word == 0 and int(dut.word_valid.value):
+            if first_valid_edge is None:
+                first_valid_edge = edge
+            got_words.append(unpack(dut.codes.value, W, 3, sign=False))
+        prev_clk_word = cw
+        edge += 1
+        await FallingEdge(dut.clk_cap)
+    assert first_valid_edge == 5, f"word 0 reached codes at clk_cap edge {first_valid_edge}, not 5"
+    assert len(got_words) >= n_words
+    for w in range(n_words):
+        assert got_words[w] == list(want[w]), f"word {w}: {got_words[w]} != {list(want[w])}"
+    dut._log.info(f"idryx_capture: {n_words} words equal to therm_to_code, word 0 out at edge 5")
+
+
+# ------------------------------------------------------------------ idryx_prbs7
+
+async def prbs_reset(dut):
+    cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
+    dut.rst_n.value = 0
+    for name in ("gen_en", "gen_load", "gen_seed", "chk_valid", "chk_sym", "clear"):
+        getattr(dut, name).value = 0
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+@only("idryx_prbs7")
+async def prbs_generator_matches_model(dut):
+    await prbs_reset(dut)
+    for seed, n in ((0x7F, 300), (0x15, 200), (0x01, 130)):
+        if seed != 0x7F:
+            await FallingEdge(dut.clk)
+            dut.gen_load.value = 1
+            dut.gen_seed.value = seed
+            dut.gen_en.value = 0
+            await FallingEdge(dut.clk)
+            dut.gen_load.value = 0
+        want = prbs.prbs7_symbols(W * n, seed)
+        for w in range(n):
+            await FallingEdge(dut.clk)
+            got = unpack(dut.gen_sym.value, W, 2, sign=False)
+            assert got == list(want[W * w:W * (w + 1)]), f"seed {seed:#x} word {w}: {got}"
+            dut.gen_en.value = 1
+        dut.gen_en.value = 0
+    dut._log.info("idryx_prbs7 generator: equal to model/prbs.py for seeds 0x7F, 0x15, 0x01")
+
+
+@only("idryx_prbs7")
+async def prbs_checker_lock_and_counts(dut):
+    await prbs_reset(dut)
+    rng = np.random.default_rng(3)
+
+    async def word(sym):
+        await FallingEdge(dut.clk)
+        dut.chk_valid.value = 1
+        dut.chk_sym.value = pack(sym, 2)
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        return int(dut.lock.value), int(dut.err_count.value), int(dut.bit_count.value)
+
+    # an all-zero stream (a dead lane) never locks
+    for _ in range(20):
+        lock, _, _ = await word([0] * W)
+        assert lock == 0, "locked on an all-zero stream"
+    # PRBS7 from seed 0x2A, entered at an odd offset: lock on the second word
+    stream = prbs.prbs7_symbols(W * 700 + 5, 0x2A)[5:]
+    locks = []
+    for w in range(3):
+        locks.append((await word(stream[W * w:W * (w + 1)]))[0])
+    assert locks == [0, 1, 1], f"lock sequence {locks}"
+    await FallingEdge(dut.clk)
+    dut.clear.value = 1
+    dut.chk_valid.value = 0
+    await FallingEdge(dut.clk)
+    dut.clear.value = 0
+    # injected errors: a symbol moved to a neighbour (1 bit), 0 <-> 2 (2 bits), 0 <-> 3 (1 bit, Gray)
+    injected = 0
+    n_words = 600
+    for w in range(3, 3 + n_words):
+        sym = list(stream[W * w:W * (w + 1)])
+        if w % 5 == 0:
+            j = int(rng.integers(0, W))
+            old = sym[j]
+            new = int(rng.choice([x for x in range(4) if x != old]))
+            sym[j] = new
+            injected += int(np.sum(prbs.gray_decode([old]) != prbs.gray_decode([new])))
+        lock, err, bits = await word(sym)
+        assert lock == 1, f"lost the lock at word {w}"
+    assert err == injected, f"error count {err}, injected {injected} bits"
+    assert bits == 32 * n_words, f"bit count {bits}, want {32 * n_words}"
+    # a random stream drops the lock and counts; the PRBS again relocks
+    for _ in range(5):
+        lock, err2, _ = await word([int(x) for x in rng.integers(0, 4, W)])
+    assert lock == 0 and err2 > err
+    locks = [(await word(stream[W * w:W * (w + 1)]))[0] for w in range(610, 614)]
+    assert locks[-1] == 1 and locks[0] == 0
+    dut._log.info(f"idryx_prbs7 checker: {injected} injected bit errors counted exactly in {32 * n_words} bits")
+
+
+# ------------------------------------------------------------------ the runner's entry point
+
+RTL = os.path.join(ROOT, "rtl")
+DATAPATH_RTL = ["idryx_ffe.sv", "idryx_dfe.sv", "idryx_sslms.sv", "idryx_mm.sv"]
+TOPS = {
+    "tb_datapath": ([os.path.join(RTL, f) for f in DATAPATH_RTL]
+                    + [os.path.join(ROOT, "benches", "logic", "tb_datapath.sv")],
+                    ["frozen_random_taps_random_codes", "lms_on_the_model_case", "lms_saturates_on_random_codes"]),
+    "idryx_mm": ([os.path.join(RTL, "idryx_mm.sv")], ["mm_alone_to_both_ends"]),
+    "idryx_capture": ([os.path.join(RTL, "idryx_capture.sv")], ["capture_codes_and_latency"]),
+    "idryx_prbs7": ([os.path.join(RTL, "idryx_prbs7.sv")],
+                    ["prbs_generator_matches_model", "prbs_checker_lock_and_counts"]),
+}
+
+
+def run_top(top, build_root, extra_env=None):
+    """Builds `top` with Icarus (-g2012) in build_root/top and runs its tests. Returns (tests, failed);
+    raises when no results file was written or fewer tests ran than the top has."""
+    from cocotb_tools.runner import get_results, get_runner
+
+    sources, names = TOPS[top]
+    for s in sources:
+        if not os.path.isfile(s):
+            raise FileNotFoundError(s)
+        with open(s) as fh:
+            if "`timescale 1ps/1ps" not in fh.read():
+                raise ValueError(f"{s} has no `timescale 1ps/1ps")
+    build_dir = os.path.join(build_root, top)
+    os.makedirs(build_dir, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources, hdl_toplevel=top, build_dir=build_dir, build_args=["-g2012"], always=True,
+                 log_file=os.path.join(build_dir, "build.log"))
+    env = {"IDRYX_TOP": top, "PYTHONPATH": ROOT + os.pathsep + os.environ.get("PYTHONPATH", ""),
+           "PYTHONDONTWRITEBYTECODE": "1"}
+    env.update(extra_env or {})
+    results = os.path.join(build_dir, "results.xml")
+    if os.path.exists(results):
+        os.remove(results)
+    try:
+        xml = runner.test(test_module="benches.logic.test_datapath", hdl_toplevel=top, build_dir=build_dir,
+                          test_dir=build_dir, testcase=names, extra_env=env, results_xml=results,
+                          log_file=os.path.join(build_dir, "sim.log"))
+    except SystemExit:               # the runner exits on a failed test; the results file still counts it
+        xml = results
+    if not os.path.isfile(xml):
+        raise RuntimeError(f"{top}: the simulation wrote no results (see {build_dir}/sim.log)")
+    tests, failed = get_results(xml)
+    if tests < len(names):
+        raise RuntimeError(f"{top}: {tests} tests ran of {len(names)} (see {build_dir}/sim.log)")
+    return tests, failed
+
+
+def run_all(build_root, extra_env=None):
+    """Every top's tests: (tests, failed) summed (the logic bench's entry point)."""
+    total = failed = 0
+    for top in TOPS:
+        t, f = run_top(top, build_root, extra_env)
+        total += t
+        failed += f
+    return total, failed

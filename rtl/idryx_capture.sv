@@ -1,0 +1,89 @@
+`timescale 1ps/1ps
+// idryx_capture: the 2 GHz capture of the 28 latch bits, bubble correction to 3-bit codes, 4:1 assembly into
+// 16-symbol words, and the divide-by-4 word clock.
+//
+// Function (contract "Time and words"):
+//   - every rising edge of clk_cap registers therm[27:0] (therm[7*s+i]: slice s = symbol 4m+s, comparator
+//     i, bit 0 the lowest threshold) into therm_q, with the capture cycle index c = ph (0..3) at that edge;
+//   - each slice's 7 bits become a code 0..7 by the 3-input-majority bubble correction of
+//     model/measure.py:therm_to_code: m_i = maj(b_{i-1}, b_i, b_{i+1}), b_{-1} = 1, b_7 = 0, code = sum m_i;
+//   - the four slices' codes of cycle c are symbols 4c..4c+3 of the word; after cycle 3 the whole word is
+//     copied into word_q (clk_cap domain), which then holds still for four clk_cap cycles;
+//   - clk_word = ph[1], the top bit of the 2-bit cycle counter (a flop output, 50 % duty, 500 MHz). It rises
+//     one clk_cap cycle after word_q is written and three before the next write, so the clk_word flops
+//     that read word_q see it settled (one 500 ps cycle of set-up, three of hold);
+//   - codes (clk_word domain) <= word_q on each rising clk_word; word_valid goes high with the first word
+//     assembled after reset and stays high (every clk_word cycle carries a new word).
+// Latency: the therm of capture cycle 0 of a word (the first clk_cap edge after reset is cycle 0 of word 0)
+// reaches `codes` at the sixth clk_cap edge after it (edge E: therm_q; E+1..E+3: the word buffer; E+4:
+// word_q; E+5: clk_word rises and codes is written).
+// Reset: rst_n is the clk_cap domain's reset (asynchronous assert; its release synchronous to clk_cap,
+// done by the top's synchroniser). It also resets the two clk_word flops: clk_word is held low in reset
+// and first rises two clk_cap cycles after the release, so that release is synchronous for them too.
+// Widths: therm 28 = 4 slices x 7 comparators; codes 48 = 16 symbols x 3 bits (codes[3*j +: 3] symbol j);
+// ph 2 bits (four cycles a word); buf_q 36 bits = symbols 0..11 of the word being assembled.
+module idryx_capture (
+  input  logic        clk_cap,     // 2 GHz capture clock
+  input  logic        rst_n,       // clk_cap-domain reset, active low
+  input  logic [27:0] therm,       // SR-latch bits, therm[7*s + i]
+  output logic        clk_word,    // clk_cap / 4
+  output logic [47:0] codes,       // the word's 16 codes (clk_word domain)
+  output logic        word_valid   // codes holds a word captured after reset (clk_word domain)
+);
+  logic [1:0]  ph;                 // cycle counter: the capture cycle index of the edge's therm
+  logic [1:0]  slot_q;             // the cycle index of therm_q
+  logic [27:0] therm_q;
+  logic [35:0] buf_q;
+  logic [47:0] word_q;
+  logic        full_q;             // word_q holds a whole word
+  logic [11:0] codes4;             // the four codes of therm_q
+
+  // thermometer -> code with the 3-input majority bubble correction, one slice
+  function automatic logic [2:0] therm_code(input logic [6:0] b);
+    logic [8:0] e;                 // e[0] = b_{-1} = 1, e[1..7] = b_0..b_6, e[8] = b_7 = 0
+    logic [2:0] sum;
+    e = {1'b0, b, 1'b1};
+    sum = 3'd0;
+    for (int i = 1; i <= 7; i++)
+      sum = sum + {2'b00, (e[i-1] & e[i]) | (e[i-1] & e[i+1]) | (e[i] & e[i+1])};
+    return sum;
+  endfunction
+
+  always_comb
+    for (int s = 0; s < 4; s++)
+      codes4[3*s +: 3] = therm_code(therm_q[7*s +: 7]);
+
+  always_ff @(posedge clk_cap or negedge rst_n)
+    if (!rst_n) begin
+      ph      <= 2'd0;
+      slot_q  <= 2'd0;
+      therm_q <= 28'd0;
+      buf_q   <= 36'd0;
+      word_q  <= 48'd0;
+      full_q  <= 1'b0;
+    end else begin
+      ph      <= ph + 2'd1;
+      slot_q  <= ph;
+      therm_q <= therm;
+      case (slot_q)
+        2'd0: buf_q[11:0]  <= codes4;
+        2'd1: buf_q[23:12] <= codes4;
+        2'd2: buf_q[35:24] <= codes4;
+        default: begin
+          word_q <= {codes4, buf_q};
+          full_q <= 1'b1;          // the first slot 3 after reset closes word 0
+        end
+      endcase
+    end
+
+  assign clk_word = ph[1];
+
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) begin
+      codes      <= 48'd0;
+      word_valid <= 1'b0;
+    end else begin
+      codes      <= word_q;
+      word_valid <= full_q;
+    end
+endmodule

@@ -1,0 +1,126 @@
+`timescale 1ps/1ps
+// idryx_prbs7: PAM4 PRBS7 generator (16 symbols a word) and self-synchronising checker, on clk_word.
+//
+// PRBS7 as model/prbs.py: Fibonacci LFSR x^7 + x^6 + 1, state bit 6 the oldest; a step outputs
+// b = state[6] ^ state[5] and shifts it in at bit 0. Bits pair up MSB first into symbols, 32 bits a word
+// (symbol j = bits 2j, 2j+1 of the word), Gray map 00 -> 0, 01 -> 1, 11 -> 2, 10 -> 3, i.e. the level index
+// is {msb, msb ^ lsb} and back msb = idx[1], lsb = idx[1] ^ idx[0].
+// Generator: gen_sym = the next 16 symbols from gen_state_q; on each clock with gen_en the state advances
+//   32 steps. gen_load puts gen_seed (nonzero) into the state. Reset state 0x7F (model/prbs.py's default
+//   seed), so gen_sym after reset is prbs7_symbols(16)[...] of seed 0x7F, word by word.
+// Checker, on each clock with chk_valid (a word of 16 decisions on chk_sym): r = the word's 32 bits;
+//   p = the 32 bits predicted from chk_state_q; mism = popcount(p ^ r).
+//   Unlocked: it loads its state from the received bits (the LFSR state after r[25..31]:
+//     state = {r25, r26, ..., r31}, bit 6 = r25) and locks on the first later word whose 32 predicted bits
+//     all match, from a nonzero state (an all-zero input can't lock it).
+//   Locked: it predicts from its own state (errors are not fed back, so one wrong bit counts once), adds
+//     mism to err_count and 32 to bit_count (both saturating), and drops the lock on a word with more than
+//     LOSS = 8 wrong bits of 32 (a random stream gives 16), reloading from that word.
+//   clear zeroes both counters (the lock stays).
+// Reset: gen state 0x7F, checker state 0, unlocked, not primed, counters 0.
+// Widths: state 7 bits; a word 32 bits (16 symbols x 2); mism 0..32 fits 6 bits; err_count and bit_count
+//   32 bits (bit_count saturates after 4.29e9 bits, 0.27 s at 16 Gb/s).
+module idryx_prbs7 (
+  input  logic        clk,           // clk_word
+  input  logic        rst_n,
+  // generator
+  input  logic        gen_en,
+  input  logic        gen_load,
+  input  logic [6:0]  gen_seed,
+  output logic [31:0] gen_sym,       // 16 level indices, gen_sym[2*j +: 2]
+  // checker
+  input  logic        chk_valid,
+  input  logic [31:0] chk_sym,       // 16 decided level indices
+  input  logic        clear,
+  output logic        lock,
+  output logic [31:0] err_count,
+  output logic [31:0] bit_count
+);
+  localparam logic [5:0] LOSS = 6'd8;
+
+  // 32 steps of the LFSR: the bits and the state after
+  function automatic logic [38:0] run32(input logic [6:0] st);   // {state after, bits[31:0] (bit 0 first)}
+    logic [6:0]  s;
+    logic [31:0] b;
+    s = st;
+    for (int n = 0; n < 32; n++) begin
+      b[n] = s[6] ^ s[5];
+      s = {s[5:0], b[n]};
+    end
+    return {s, b};
+  endfunction
+
+  function automatic logic [31:0] bits_to_sym(input logic [31:0] b);
+    logic [31:0] o;
+    for (int j = 0; j < 16; j++) o[2*j +: 2] = {b[2*j], b[2*j] ^ b[2*j + 1]};
+    return o;
+  endfunction
+
+  function automatic logic [31:0] sym_to_bits(input logic [31:0] s);
+    logic [31:0] o;
+    for (int j = 0; j < 16; j++) begin
+      o[2*j]     = s[2*j + 1];                     // msb
+      o[2*j + 1] = s[2*j + 1] ^ s[2*j];            // lsb
+    end
+    return o;
+  endfunction
+
+  // ---------------------------------------------------------------- generator
+  logic [6:0]  gen_state_q;
+  logic [38:0] gen_run;
+  assign gen_run = run32(gen_state_q);
+  assign gen_sym = bits_to_sym(gen_run[31:0]);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)        gen_state_q <= 7'h7F;
+    else if (gen_load) gen_state_q <= gen_seed;
+    else if (gen_en)   gen_state_q <= gen_run[38:32];
+
+  // ---------------------------------------------------------------- checker
+  logic [6:0]  chk_state_q;
+  logic        primed_q;
+  logic [31:0] rbits;
+  logic [38:0] chk_run;
+  logic [5:0]  mism;
+  logic [6:0]  loaded;
+  assign rbits   = sym_to_bits(chk_sym);
+  assign chk_run = run32(chk_state_q);
+  always_comb begin
+    mism = 6'd0;
+    for (int n = 0; n < 32; n++) mism = mism + {5'd0, chk_run[n] ^ rbits[n]};
+    for (int i = 0; i < 7; i++) loaded[6 - i] = rbits[25 + i];
+  end
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      chk_state_q <= 7'd0;
+      primed_q    <= 1'b0;
+      lock        <= 1'b0;
+      err_count   <= 32'd0;
+      bit_count   <= 32'd0;
+    end else begin
+      if (chk_valid) begin
+        if (!lock) begin
+          if (primed_q && mism == 6'd0 && chk_state_q != 7'd0) begin
+            lock        <= 1'b1;
+            chk_state_q <= chk_run[38:32];
+          end else
+            chk_state_q <= loaded;
+          primed_q <= 1'b1;
+        end else begin
+          if (mism > LOSS) begin
+            lock        <= 1'b0;
+            chk_state_q <= loaded;
+          end else
+            chk_state_q <= chk_run[38:32];
+        end
+      end
+      if (clear) begin
+        err_count <= 32'd0;
+        bit_count <= 32'd0;
+      end else if (chk_valid && lock) begin
+        err_count <= (err_count > 32'hFFFF_FFFF - 32'd32) ? 32'hFFFF_FFFF : err_count + {26'd0, mism};
+        bit_count <= (bit_count > 32'hFFFF_FFFF - 32'd32) ? 32'hFFFF_FFFF : bit_count + 32'd32;
+      end
+    end
+endmodule

@@ -1,0 +1,140 @@
+# Idryx equaliser and timing recovery: formats, word pipeline, sign-sign LMS, Mueller-Muller
+
+The datapath of the logic, from the 28 latch bits to the decisions, the taps and the sampling phase. The
+arithmetic is defined once, in Python (`model/equaliser.py` and `model/timing.py`, their docstrings are
+the reference); the RTL in `rtl/` is bit-exact with it, word by word, and the cocotb bench
+`benches/logic/test_datapath.py` checks that on every output. Control, registers and the top are in
+`docs/logic.md`.
+
+## Formats (integers throughout)
+
+| Quantity | Format | Range | Note |
+|---|---|---|---|
+| code `c` | 3 bits | 0..7 | thermometer count after the 3-input-majority bubble correction (`model/measure.py:therm_to_code`) |
+| value `v = 2c − 7` | 4-bit signed | −7..7, odd | ladder steps Δ; 0 only for "before the record" (reset history) |
+| FFE taps `tap0..tap4` | 8-bit signed, 64 = 1.0 | −127..127 | `tap0` pre-cursor, `tap1` main (reset 64), `tap2..4` post-cursors 1..3 |
+| `y_n = Σ tap_i · v_{n+1−i}` | 14-bit signed | \|y\| ≤ 4445 | units of Δ/64 |
+| DFE tap `d1` | 8-bit signed | −127..127 | Δ/64 per level unit |
+| `z(s') = y − d1·s'` | 14-bit signed | \|z\| ≤ 4826 | s' ∈ {−3, −1, 1, 3}, sliced at 0 and ±2G, G = 128 |
+| decision `s` | 2-bit level index | 0..3 | s = 2·index − 3; the previous decision resets to index 0 (s = −3) |
+| tap accumulators | 13-bit signed, 5 fractional bits | ±4064 (±127·32) | tap = (a + 16) >> 5 |
+| MM detector `m_n` | 18-bit signed | \|m\| ≤ 49152 | `y_n·s_{n−1} − y_{n−1}·s_n` |
+| MM word sum `M_w` | 21-bit signed | \|M\| ≤ 786432 | 16 symbols |
+| MM `acc` | 5-bit signed | −16..15 | |
+| `phase_code` | 8-bit signed | −128..127 | UI/64 = 1.953125 ps a step, positive = later |
+
+## Word pipeline and latencies (RTL)
+
+Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbols a word.
+
+| Stage | Module | Register | Latency |
+|---|---|---|---|
+| latch bits → codes | `idryx_capture` | `therm_q` (clk_cap), 4:1 buffer, `word_q`, then `codes` on clk_word | the first capture cycle of a word reaches `codes` at the 6th clk_cap edge after it (edge E: `therm_q`; E+4: `word_q`; E+5: clk_word rises). The first clk_cap edge after reset is cycle 0 of word 0; `word_valid` rises with word 0 |
+| FFE | `idryx_ffe` | `cur_q` (the current word's v), `hist_q` (three v of the word before) | one word: the current word's `y` is combinational in the cycle when the next word is on `codes` (its symbol 0 is the pre-cursor's input) |
+| DFE | `idryx_dfe` | `prev_q` (last decision), output registers `dec`, `z`, `y_q` | combinational 16-stage selection chain, registered at the end of the same cycle |
+| LMS | `idryx_sslms` | tap accumulators | reads the same cycle's `z_now`, `dec_now`, `v_win`; the update is in force in the next cycle, i.e. for the next word |
+| MM | `idryx_mm` | `prev_y`, `prev_s`, `acc`, `phase_code`, `m_word` | one more word: it reads the DFE's registered `y_q`, `dec` |
+
+So the loop taps → y → z → decisions → error signs → gradient sums → taps closes in one clk_word cycle
+(2 ns), which is what makes the contract's word semantics hold: the taps used for every symbol of word w
+are those after the updates from words 0..w−1. Word w's decisions are registered two clk_word cycles after
+its codes are (one for the pre-cursor, one for the DFE register); its phase update one cycle later.
+Each module's header gives its widths and reset values. Synthesis (Yosys with read_slang, generic cells,
+`yosys -p "read_slang rtl/X.sv; hierarchy -top X; synth -top X; stat"`, RTL): capture 308 cells, FFE 17 901,
+DFE 6 181, LMS 4 404, MM 7 990, PRBS7 703; no latch; Verilator `--lint-only -Wall` is clean on each.
+
+## The error slicer
+
+The sign-sign LMS error of symbol n is `e_n = sign(z_n − G·s_n)`: the equalised, selected z against the
+target of its own decision (±128, ±384 in Δ/64). At the reset taps `z = 64·v` and the target sits on the
+boundary between the two codes that a level reads, so `e_n` is exactly the bit of the flash comparator at
+±2Δ or ±6Δ: the comparators that sit on the data levels when the span puts the levels on them
+(`docs/architecture.md`, section "Flash thresholds and the ladder span"). With other taps the boundary moves
+with them. No extra comparator is used. The main tap adapts too, so that the targets follow the levels when
+the span leaves the outer level inside or outside its comparator (the long channel with the long CTLE at
+tt: main 64 → 76, the outer level sits inside the 240 mV threshold).
+
+## Sign-sign LMS (`model/equaliser.py:train`, `rtl/idryx_sslms.sv`)
+
+Each word: the 16 sign products of the word are summed, `G_i = −Σ_j e_j·sign(v_{j+1−i})` for the five FFE
+taps and `G_d = Σ_j e_j·sign(s_{j−1})` for d1, and each tap's accumulator moves by its sum (at most ±16)
+in units of 1/32 LSB: `a ← sat(a + G − leak)`. The leak is one accumulator LSB a word toward the reset taps
+(main 64, the others and d1 0) when the register enables it (CTRL.leak, reset 1). The first cut (one update
+a word from its first symbol, 1-LSB steps, a leak of 1 LSB every second update) random-walked ±5 to ±10 LSB
+and left the taps where the decisions fail (design-failure note "Model: one-symbol sign-sign LMS with 1-LSB
+steps"). Summing the word's 16 products and the 1/32-LSB step average the error bit's noise over many
+symbols: the taps now hold within ±2 LSB of their settled values once converged. The leak is 1/16 of the
+largest gradient step, so it pins a tap only when its error-sign correlation is below 1/16.
+
+### The adaptation case: the long channel with the CTLE in its short setting
+
+Model (the link model's linear lane, `model/link.py`, from the typical corner's block data in
+`tests/cases/blocks_tt/`): bench TX, the long channel, the CTLE's short-setting response, the track-and-hold,
+sampled at the first-cut phase, span 1; Gaussian noise of 2 mV rms at the hold node and 0.02 UI rms jitter
+(the case's own choice: it is about ISI). Codes stored in `tests/cases/eq_long_ctle_short/` (60 000
+training symbols, PRBS7 seed 0x15, noise seed 21; 40 000 check symbols, seed 0x2A, noise seed 22), written by
+`.venv/bin/python -m benches.logic.eq_case --write`; figures printed by `.venv/bin/python -m benches.logic.eq_case`:
+
+| Case (model, tt block data) | Cursors −1..+4 at the flash (mV) | Reset taps: symbol errors in 39 980 | Adapted over 20 000 symbols | Errors after |
+|---|---|---|---|---|
+| long channel, CTLE short (the case) | 0.7, **47.3**, 9.2, 4.4, 2.6, 1.8 | **777** | FFE 0, 65, −12, 0, 0; d1 2 | **0** |
+| short channel, CTLE long (over-equalised) | 0.0, **99.8**, −24.9, −0.9, 0.5, 0.5 | 5 008 | FFE 0, 58, 8, 1, 0; d1 −8 | 0 |
+| long channel, CTLE long (the lane's setting) | 0.0, **72.7**, −7.3, −0.5, 1.3, 1.2 | 0 | FFE 0, 76, 1, 0, 0; d1 −1 | 0 |
+| short channel, CTLE short | 0.0, **68.5**, 1.0, 2.2, 1.2, 0.8 | 0 | FFE 0, 54, 0, −1, 0; d1 0 | 0 |
+
+The case learns its first post-cursor (9.2 of 47.3 mV, 0.19 of the main: `tap2` = −12 is 0.19·64) and
+stays error-free wherever it is stopped (after 10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0
+errors; the taps range over −1..0, 64..65, −14..−10, −2..0, −1..0 and d1 0..6 after 10 000). The first cut
+on the same codes: 777, 777, 180, 741 errors at the same points. `tests/test_equaliser.py` holds the case
+(three disjoint 20 000-symbol training records, 0 errors each), the first cut's failure and the
+over-equalised short channel; the RTL bench runs the case's first 20 000 codes through the RTL's training
+and compares every tap after every word with the model, then checks the trained RTL on 20 000 check symbols
+(0 errors).
+
+### What three bits cost: a listed miss
+
+The loop learns ISI that moves the codes. ISI far smaller than a code step but larger than the noise is
+seen sharply by the comparators on the levels: the error sign then correlates strongly with a neighbour
+while the quantised `z` does not move with the taps, so the loop runs to the edge of the ±64 band, which is
+also the edge of correct decisions. Seen (model, synthetic codes, `tests/test_equaliser.py::
+test_small_isi_with_sharp_comparators_keeps_the_decisions`, xfail): levels on the comparators, noise 0.015
+level units, a cursor of ±0.00625 level units: the reset taps make 0 errors, the adapted taps 527 to 580 in
+20 000 (design-failure note "Model: sign-sign LMS against small ISI with sharp comparators"). A finer error
+slicer (a dithered threshold on the ±2Δ comparators through their trim, or comparators at ±1Δ) would give the
+loop its gain back; it is not built.
+
+## Mueller-Muller timing (`model/timing.py`, `rtl/idryx_mm.sv`)
+
+Baud-rate detector type A: `m_n = y_n·s_{n−1} − y_{n−1}·s_n` with y the FFE output and s the decision;
+across the word boundary the previous word's last y and s (0 and 0 after reset). `M_w` is the word's sum;
+`E[m] = 5·(g(+1) − g(−1))`, so M > 0 means the post-cursor exceeds the pre-cursor: the sampling is early
+and the loop moves it later. Loop, while enabled: `acc ← sat5(acc + sign(M_w))`; at `acc ≥ K` the phase code
+steps +1 and `acc` returns to 0, at `acc ≤ −K` it steps −1 and returns to 0; K = 8 at reset, 1..15 from the
+MM_K register (0 acts as 1); `phase_code` saturates at −128 and +127. While disabled `acc` and the phase code
+hold and the detector's previous y and s still follow every word. The RTL computes y·s as ±y or ±3y (no
+multiplier). `tests/test_timing.py` has the known answers, the sign on pulses with a larger pre- or
+post-cursor, the threshold, the saturation at both ends and bad inputs.
+
+## PRBS7 (`rtl/idryx_prbs7.sv`)
+
+Generator: `model/prbs.py`'s LFSR (x^7 + x^6 + 1), 32 steps a word, bits MSB first into the Gray map;
+reset seed 0x7F, loadable. Checker: loads its state from the received bits (the word's last seven), locks on
+the first later word whose 32 predicted bits all match from a nonzero state (an all-zero stream never
+locks), then predicts from its own state, so one wrong bit counts once; a word with more than 8 of 32 wrong
+bits drops the lock. Error and bit counters are 32 bits, saturating, counting only while locked.
+
+## Checks and how to run them
+
+- Model: `.venv/bin/python -m pytest -q tests/test_equaliser.py tests/test_timing.py`.
+- RTL against the model (Icarus 13, cocotb 2.1.0, one build a top in `build/work/rtl_datapath/`):
+  `.venv/bin/python -m pytest -q tests/test_rtl_datapath.py` (about 25 s). It runs:
+  2 997 words of random codes under three sets of random frozen taps (y, z, decisions and the MM loop's M,
+  acc and phase code every word, K random, the loop disabled in stretches); the case's 1 249 training words
+  with the leak (decisions and all six taps after every word) and 1 249 check words with the trained taps
+  (0 symbol errors in 19 964); 599 + 399 words that saturate the taps (±127 reached); `idryx_mm` alone on
+  1 500 words that drive the phase code to +127 and −128, with K = 1, 0 (as 1), 15 and 4; `idryx_capture` on
+  400 words of random latch bits (every 7-bit pattern, bubbles included) against `therm_to_code`, word 0 at
+  the documented edge; the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
+  lock, 120 injected symbol errors counted as their exact bit count in 19 200 bits, the loss of lock on
+  random data and the relock. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
+  threshold) each made the tests fail.
