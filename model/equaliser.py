@@ -56,11 +56,13 @@ Formats (all integers; the RTL is written from this list):
 """
 import numpy as np
 
+from model import lanespec
+
 N_TAPS = 5
 MAIN = 1                       # index of the main tap
 TAP_MAX = 127
 G = 128                        # inner level target, units of delta/64
-LEVELS = np.array([-3, -1, 1, 3])
+LEVELS = np.array(lanespec.PAM4_LEVELS)
 UPDATE_EVERY = 16             # symbols a word: the taps change only between words
 LEAK_EVERY = 1
 FRAC_BITS = 5

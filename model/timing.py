@@ -21,6 +21,8 @@ Baud-rate phase detector, type A, one decision a symbol, computed a 16-symbol wo
 """
 import numpy as np
 
+from model import lanespec
+
 WORD = 16                   # symbols a word (the 500 MHz logic)
 K_DEFAULT = 8
 K_MIN, K_MAX = 1, 15
@@ -28,9 +30,9 @@ ACC_MIN, ACC_MAX = -16, 15  # signed 5-bit accumulator
 PHASE_MIN, PHASE_MAX = -128, 127
 Y_MIN, Y_MAX = -8192, 8191  # 14-bit signed FFE output
 M_MIN, M_MAX = -(1 << 20), (1 << 20) - 1   # 21-bit signed word sum
-UI_S = 125e-12
+UI_S = lanespec.UI
 PHASE_STEP_S = UI_S / 64    # 1.953125 ps
-LEVELS = (-3, -1, 1, 3)
+LEVELS = lanespec.PAM4_LEVELS
 
 
 def sign(x):

@@ -19,10 +19,16 @@ restoring force: the taps random-walk (and, with residual ISI, drift at a consta
 the band's edge, which is also the edge of correct decisions; from there decision-directed adaptation can
 lock onto a wrong solution. The resolution the loop lacks is the flash's, not the arithmetic's.
 
-**Fix (in this cut).** A leak: every second update each tap also steps one LSB toward its reset value
+**Fix (first cut, since replaced).** A leak: every second update each tap also steps one LSB toward its reset value
 (main 64, the others and d1 0). A tap then moves only when its error-sign correlation exceeds one half,
 i.e. when the ISI moves the codes. On the same synthetic cases the leaky loop keeps the reset taps without
 ISI (no extra error), learns a first post-cursor of +-0.2 level units with the right sign and about the
 right size (d1 - 2*tap2 = 22 to 24 against 25.6), and never made more errors than the reset taps in the
 cases tried (tests/test_equaliser.py). It cannot learn ISI below about one code step; a finer error
 (dither, a moving error threshold or more flash bits) would be needed for that, and is not built.
+
+**Since.** The first cut's leaky loop kept the taps at their reset values on the lane (the design review's
+finding) because one update a word read one symbol's sign. The loop now sums the sign products of all
+sixteen symbols of a word into taps with five more fractional bits and a much weaker leak; the design-failure
+note "Model: one-symbol sign-sign LMS with 1-LSB steps" and `docs/equaliser.md` give the change and the case that shows it
+learning.
