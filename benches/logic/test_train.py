@@ -1,0 +1,270 @@
+"""cocotb tests of rtl/idryx_train.sv alone (Icarus): the sequencer's steps, its span choice, every failure cause.
+
+The datapath around it is a small Python stand-in driven on clk_word: calibration flags after a given word,
+a phase code (still or ramping), codes whose share of outer codes (0 or 7) depends on the span on the
+sequencer's output, the PRBS lock and an error counter.
+"""
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, Timer
+
+ST_IDLE, ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK, ST_DONE = range(8)
+C_CAL_UNREACH, C_CAL_TIMEOUT, C_PHASE_TIMEOUT, C_SPAN_TIMEOUT = 1, 2, 3, 4
+C_TAP_SAT, C_LOCK_TIMEOUT, C_CHECK_TIMEOUT = 5, 6, 7
+SEED = 0x7A1
+
+DEFAULTS = dict(to_cal=1024, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
+                phase_win=16, span_words=32, check_words=20)
+
+
+class Env:
+    """The stand-in datapath. share[span] = share of symbols coded 0 or 7 at that span code."""
+
+    def __init__(self, dut, share=(0.5, 0.33, 0.22, 0.08), cal_at=10, cal_fail=False, cal_index=0,
+                 phase_ramp=False, sat=False, lock_at=3, err_words=()):
+        self.dut, self.share, self.cal_at, self.cal_fail = dut, share, cal_at, cal_fail
+        self.cal_index, self.phase_ramp, self.sat, self.lock_at = cal_index, phase_ramp, sat, lock_at
+        self.err_words = set(err_words)
+        self.rng = np.random.default_rng(SEED)
+        self.n = 0
+        self.cal_started = None
+        self.lock_word = None
+        self.err = 0
+        self.phase = 0
+        self.steps = []
+
+    def word(self):
+        d = self.dut
+        step = int(d.step.value)
+        self.steps.append(step)
+        if int(d.cal_run.value) and self.cal_started is None:
+            self.cal_started = self.n
+        cal_end = self.cal_started is not None and self.cal_at is not None and \
+            self.n - self.cal_started >= self.cal_at
+        d.cal_done_a.value = int(cal_end and not self.cal_fail)
+        d.cal_failed_a.value = int(cal_end and self.cal_fail)
+        d.cal_first_a.value = self.cal_index
+        if self.phase_ramp and int(d.mm_en.value) and self.n % 4 == 0:
+            self.phase = min(self.phase + 1, 127)
+        d.phase_code.value = self.phase & 0xFF
+        span = int(d.span.value)
+        outer = self.rng.random(16) < self.share[span]
+        codes = np.where(outer, np.where(self.rng.random(16) < 0.5, 0, 7), self.rng.integers(1, 7, 16))
+        d.codes.value = sum(int(c) << (3 * j) for j, c in enumerate(codes))
+        d.taps_sat.value = int(self.sat)
+        if step >= ST_LOCK and self.lock_word is None:
+            self.lock_word = self.n
+        locked = self.lock_at is not None and self.lock_word is not None and self.n - self.lock_word >= self.lock_at
+        d.prbs_lock.value = int(locked)
+        if self.n in self.err_words:
+            self.err += 1
+        d.err_count.value = self.err
+        self.n += 1
+
+
+async def start(dut, **kw):
+    p = dict(DEFAULTS)
+    p.update(kw)
+    Clock(dut.clk, 2000, unit="ps").start()
+    dut.rst_n.value = 0
+    dut.restart.value = 0
+    dut.trim_ovr.value = p.pop("trim_ovr", 0)
+    dut.span_force.value = p.pop("span_force", 0)
+    dut.span_host.value = p.pop("span_host", 3)
+    dut.tap_freeze.value = 0
+    for k, v in p.items():
+        getattr(dut, k).value = v
+    for name in ("cal_done_a", "cal_failed_a", "cal_first_a", "codes", "phase_code", "taps_sat",
+                 "prbs_lock", "err_count"):
+        getattr(dut, name).value = 0
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+
+
+async def run_until(dut, env, max_words):
+    for _ in range(max_words):
+        await FallingEdge(dut.clk)
+        if int(dut.done.value) or int(dut.fail.value):
+            return
+        env.word()
+    raise AssertionError(f"neither done nor fail within {max_words} words; step {int(dut.step.value)}")
+
+
+def order(steps):
+    out = []
+    for s in steps:
+        if not out or out[-1] != s:
+            out.append(s)
+    return out
+
+
+@cocotb.test()
+async def trains_through_every_step(dut):
+    env = Env(dut)
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
+    assert order(env.steps) == [ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
+    assert int(dut.span.value) == 2          # share 0.22 is nearest 1/4
+    assert int(dut.cause.value) == 0
+    assert int(dut.words.value) == env.n + 1 or int(dut.words.value) == env.n, (int(dut.words.value), env.n)
+    assert int(dut.mm_en.value) == 1 and int(dut.lms_en.value) == 0
+
+
+@cocotb.test()
+async def span_choice_in_the_other_order(dut):
+    """Shares rising with the span code (unequal values in the other order): the nearest to 1/4 is code 0."""
+    env = Env(dut, share=(0.24, 0.35, 0.45, 0.6))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 0
+
+
+@cocotb.test()
+async def span_search_visits_0_to_3(dut):
+    env = Env(dut, share=(0.02, 0.1, 0.2, 0.26))
+    seen = []
+    await start(dut)
+    for _ in range(3000):
+        await FallingEdge(dut.clk)
+        if int(dut.step.value) == ST_SPAN:
+            s = int(dut.span.value)
+            if not seen or seen[-1] != s:
+                seen.append(s)
+        if int(dut.done.value) or int(dut.fail.value):
+            break
+        env.word()
+    assert seen == [0, 1, 2, 3], seen
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 3
+
+
+@cocotb.test()
+async def forced_span_and_override_trims_skip_their_steps(dut):
+    env = Env(dut)
+    await start(dut, span_force=1, span_host=1, trim_ovr=1)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1
+    assert order(env.steps) == [ST_PHASE, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
+    assert int(dut.span.value) == 1
+    assert env.cal_started is None
+
+
+@cocotb.test()
+async def cal_unreachable_names_the_comparator(dut):
+    env = Env(dut, cal_fail=True, cal_index=19)
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.fail.value) == 1 and int(dut.done.value) == 0
+    assert int(dut.cause.value) == C_CAL_UNREACH and int(dut.fail_index.value) == 19
+    assert int(dut.step.value) == ST_CAL
+    assert int(dut.cal_run.value) == 0 and int(dut.mm_en.value) == 0
+
+
+@cocotb.test()
+async def cal_time_out(dut):
+    env = Env(dut, cal_at=None)
+    await start(dut, to_cal=300)
+    await run_until(dut, env, 3000)
+    assert int(dut.cause.value) == C_CAL_TIMEOUT and int(dut.step.value) == ST_CAL
+    assert 299 <= int(dut.words.value) <= 303, int(dut.words.value)
+
+
+@cocotb.test()
+async def phase_time_out_when_the_code_keeps_moving(dut):
+    env = Env(dut, phase_ramp=True)
+    await start(dut, to_phase=200)
+    await run_until(dut, env, 3000)
+    assert int(dut.cause.value) == C_PHASE_TIMEOUT and int(dut.step.value) == ST_PHASE
+
+
+@cocotb.test()
+async def saturated_tap_fails_adaptation(dut):
+    env = Env(dut, sat=True)
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.cause.value) == C_TAP_SAT and int(dut.step.value) == ST_ADAPT
+
+
+@cocotb.test()
+async def lock_time_out(dut):
+    env = Env(dut, lock_at=None)
+    await start(dut, to_lock=50)
+    await run_until(dut, env, 3000)
+    assert int(dut.cause.value) == C_LOCK_TIMEOUT and int(dut.step.value) == ST_LOCK
+
+
+@cocotb.test()
+async def errors_restart_the_check_until_its_time_out(dut):
+    env = Env(dut, err_words=range(0, 5000, 10))
+    await start(dut, to_check=300)
+    await run_until(dut, env, 5000)
+    assert int(dut.cause.value) == C_CHECK_TIMEOUT and int(dut.step.value) == ST_CHECK
+
+
+@cocotb.test()
+async def one_error_restarts_the_window_then_done(dut):
+    env = Env(dut)
+    await start(dut, check_words=50)
+    # find the check's start, plant an error 10 words into it
+    for _ in range(3000):
+        await FallingEdge(dut.clk)
+        if int(dut.step.value) == ST_CHECK:
+            env.err_words = {env.n + 10}
+            break
+        env.word()
+    t0 = env.n
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1
+    assert env.n - t0 >= 60, env.n - t0
+
+
+@cocotb.test()
+async def restart_after_a_failure(dut):
+    env = Env(dut, cal_fail=True, cal_index=4)
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.fail.value) == 1
+    env.cal_fail = False
+    env.cal_started = None
+    dut.restart.value = 1
+    await FallingEdge(dut.clk)
+    dut.restart.value = 0
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.cause.value) == 0
+
+
+@cocotb.test()
+async def an_error_after_adaptation_restores_the_reset_taps_once(dut):
+    """Errors in the first check after adaptation: one tap_reset pulse, restored = 1, then done."""
+    env = Env(dut)
+    await start(dut, check_words=30)
+    pulses = []
+    for _ in range(3000):
+        await FallingEdge(dut.clk)
+        if int(dut.tap_reset.value):
+            pulses.append((env.n, int(dut.step.value)))
+        if int(dut.step.value) == ST_CHECK and not env.err_words:
+            env.err_words = {env.n + 5, env.n + 12, env.n + 50}
+        if int(dut.done.value) or int(dut.fail.value):
+            break
+        env.word()
+    assert int(dut.done.value) == 1 and int(dut.restored.value) == 1
+    # one pulse entering the phase lock, one in the check
+    assert [s for _, s in pulses] == [ST_PHASE, ST_CHECK], pulses
+
+
+@cocotb.test()
+async def no_restore_when_the_taps_were_frozen(dut):
+    env = Env(dut)
+    await start(dut, check_words=30)
+    dut.tap_freeze.value = 1
+    for _ in range(3000):
+        await FallingEdge(dut.clk)
+        if int(dut.step.value) == ST_CHECK and not env.err_words:
+            env.err_words = {env.n + 5}
+        if int(dut.done.value) or int(dut.fail.value):
+            break
+        env.word()
+    assert int(dut.done.value) == 1 and int(dut.restored.value) == 0

@@ -1,0 +1,331 @@
+"""Closed-loop co-simulation: the RTL top idryx_rx in Icarus, driven by cocotb, around the model's lane.
+
+The cocotb side (the test `closed_loop` of this module, run inside the simulator):
+  - clk_cap is a 500 ps clock (2 GHz); rst_n is held low for RESET_CYCLES capture cycles, then released on
+    a falling edge of clk_cap; symbols are counted from that release (four a capture cycle).
+  - on every falling edge of clk_cap the driver reads the controls that the RTL drives (ctle_long, span,
+    ladder_zero, th_cal, trim, phase_code: all registered on the rising edge before), calls
+    lane.cycle(long, span, zero, cal, trims, phase_code) once and puts its 28 bits on `therm`, which the RTL
+    registers on the next rising edge. So each capture cycle's bits come from the controls in force during
+    that cycle, as in the lane.
+  - the lane is the model's LaneModel (model/frontend.py) unless the caller names another class
+    ('module:Class') with the same constructor, `cycle` and `sent`.
+  - every word it records the sequencer's step (idryx_train's `step`, read through the hierarchy) and the
+    top's train_done and train_fail; it stops `words_after_done` words after train_done first rises (or
+    STOP_AFTER_FAIL words after train_fail, or at max_words words from reset), then reads the status
+    through the register port (the contract's reg_en/reg_we/reg_addr/reg_rdata, synchronous to clk_word)
+    while the lane keeps running, and writes everything to the JSON file `out_json`.
+  - host register writes given by the caller are made through the same port from the fifth word after
+    reset on, one every two words (the sequencer's calibration is running then; a setting that the
+    calibration step reads, the window, should not be changed this way).
+
+The plain Python side: run_closed_loop(...) writes the parameters to a JSON file, builds the RTL (rtl/files.f,
+`iverilog -g2012` through cocotb_tools.runner.get_runner("icarus"), in the caller's build folder), runs
+this module's test and returns the results that it wrote. It raises when the build or the test fails,
+or when no results were written: a run that can't complete never returns figures.
+
+Figures in the results (all from the RTL except `symbols` and `training_symbols`, which the driver counts):
+  training_symbols  symbols from reset to the first rising edge of train_done (None when it never rose)
+  done, fail, cause, fail_index, step, words (the sequencer's own count of words to done or failure),
+  restored (1 when the check went back to the reset taps after an error), prbs_lock
+  bit_errors, bits_checked  the RTL checker's counts read after the run; the sequencer clears them when it
+                    enters done, so they cover only the words after training
+  phase_code, span, taps, d1, trims, unreach   what the RTL ended with
+  steps             [[symbol, step], ...] each change of the sequencer's step
+  driver_delay, driver_bit_errors, driver_bits_checked   the driver's own comparison of the DFE's
+                    registered decisions (read each word after train_done) with the symbols sent, at the
+                    one datapath delay that fits (driver_check); the bench requires it to agree with the
+                    RTL checker
+"""
+import json
+import os
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+ENV_PARAMS = "IDRYX_COSIM_PARAMS"
+RESET_CYCLES = 8
+STOP_AFTER_FAIL = 8                  # words run after train_fail before the status is read
+TOP = "idryx_rx"
+LANE_DEFAULT = "model.frontend:LaneModel"
+STEP_NAMES = ("idle", "cal", "phase", "span", "adapt", "lock", "check", "done")
+
+# register addresses (rtl/idryx_regs.sv)
+R_STATUS, R_CAUSE, R_UNR_LO, R_UNR_HI = 0x10, 0x11, 0x12, 0x13
+R_ERR_LO, R_ERR_HI, R_BITS_LO, R_BITS_HI = 0x14, 0x15, 0x16, 0x17
+R_PHASE, R_WORDS_LO, R_WORDS_HI = 0x18, 0x19, 0x1A
+R_TAP0, R_D1, R_TRIM0 = 0x20, 0x25, 0x40
+
+
+def _signed(v, bits):
+    v = int(v) & ((1 << bits) - 1)
+    return v - (1 << bits) if v >> (bits - 1) else v
+
+
+def decode_trims(value):
+    """The 168-bit trim bus (an int) -> 28 signed codes, trim[6*c +: 6]."""
+    return [_signed(int(value) >> (6 * c), 6) for c in range(28)]
+
+
+def encode_therm(bits):
+    """28 bits, therm[7*s + i] = bits[7*s + i] -> an int for the bus."""
+    out = 0
+    for c, b in enumerate(bits):
+        if b not in (0, 1):
+            raise ValueError(f"latch bit {c} is {b!r}, not 0 or 1")
+        out |= int(b) << c
+    return out
+
+
+def driver_check(decisions, sent, max_delay=400, lock_words=32):
+    """The driver's own count of the RTL's decisions against the symbols that the lane sent.
+
+    decisions: [(capture cycles run when read, the DFE's 32-bit registered word), ...], one a word;
+    sent: the lane's level indices 0..3 in order. The word read after c capture cycles holds the
+    decisions of symbols 4c - D - 16 .. 4c - D - 1 for the datapath's delay D (symbols), found as the
+    delay with the fewest mismatches over the first lock_words words (searched 0..max_delay); then every
+    word is counted at that delay, in Gray bits. Returns {'driver_delay', 'driver_bit_errors',
+    'driver_bits_checked'} (None and 0 when there are fewer than lock_words words).
+    """
+    import numpy as np
+    from model.prbs import gray_decode
+
+    sent = np.asarray(sent, dtype=np.int64)
+    if len(decisions) < lock_words:
+        return {"driver_delay": None, "driver_bit_errors": None, "driver_bits_checked": 0}
+    words = [(c, np.array([(w >> (2 * j)) & 3 for j in range(16)], np.int64)) for c, w in decisions]
+
+    def mism(delay, ws):
+        n = 0
+        for c, d in ws:
+            hi = 4 * c - delay
+            if hi - 16 < 0 or hi > sent.size:
+                return None
+            n += int(np.count_nonzero(gray_decode(d) != gray_decode(sent[hi - 16:hi])))
+        return n
+
+    scores = [(m, dl) for dl in range(max_delay + 1) if (m := mism(dl, words[:lock_words])) is not None]
+    if not scores:
+        raise ValueError("no delay fits the recorded decisions")
+    best = min(scores)[1]
+    errs = mism(best, words)
+    return {"driver_delay": int(best), "driver_bit_errors": int(errs), "driver_bits_checked": 32 * len(words)}
+
+
+def load_class(spec):
+    """'package.module:Class' -> the class."""
+    import importlib
+
+    mod, _, name = spec.partition(":")
+    if not mod or not name:
+        raise ValueError(f"lane class must be 'module:Class', got {spec!r}")
+    return getattr(importlib.import_module(mod), name)
+
+
+# ------------------------------------------------------------------ cocotb side
+
+try:
+    import cocotb
+    from cocotb.clock import Clock
+    from cocotb.triggers import FallingEdge, RisingEdge, Timer
+except ImportError:                  # the plain Python side needs no cocotb import at module level
+    cocotb = None
+
+
+class _Port:
+    """The register port, driven on clk_word's falling edges (sampled by the RTL on the rising ones)."""
+
+    def __init__(self, dut):
+        self.dut = dut
+
+    async def write(self, addr, data):
+        d = self.dut
+        await FallingEdge(d.clk_word)
+        d.reg_en.value, d.reg_we.value, d.reg_addr.value, d.reg_wdata.value = 1, 1, addr, int(data) & 0xFFFF
+        await FallingEdge(d.clk_word)
+        d.reg_en.value, d.reg_we.value = 0, 0
+
+    async def read(self, addr):
+        d = self.dut
+        await FallingEdge(d.clk_word)
+        d.reg_en.value, d.reg_we.value, d.reg_addr.value = 1, 0, addr
+        await FallingEdge(d.clk_word)
+        d.reg_en.value = 0
+        return int(d.reg_rdata.value)
+
+
+async def _status(port):
+    """Every status register through the port, decoded."""
+    r = {}
+    st = await port.read(R_STATUS)
+    r["step"] = st & 0xF
+    r["done"] = (st >> 4) & 1
+    r["fail"] = (st >> 5) & 1
+    r["cal_done"] = (st >> 6) & 1
+    r["cal_failed"] = (st >> 7) & 1
+    r["prbs_lock"] = (st >> 8) & 1
+    r["span"] = (st >> 9) & 3
+    r["restored"] = (st >> 12) & 1
+    ca = await port.read(R_CAUSE)
+    r["cause"] = ca & 0xF
+    r["fail_index"] = (ca >> 4) & 0x1F
+    r["unreach"] = (await port.read(R_UNR_LO)) | ((await port.read(R_UNR_HI)) << 16)
+    r["bit_errors"] = (await port.read(R_ERR_LO)) | ((await port.read(R_ERR_HI)) << 16)
+    r["bits_checked"] = (await port.read(R_BITS_LO)) | ((await port.read(R_BITS_HI)) << 16)
+    r["phase_code"] = _signed(await port.read(R_PHASE), 16)
+    r["words"] = (await port.read(R_WORDS_LO)) | ((await port.read(R_WORDS_HI)) << 16)
+    r["taps"] = [_signed(await port.read(R_TAP0 + i), 16) for i in range(5)]
+    r["d1"] = _signed(await port.read(R_D1), 16)
+    r["trims"] = [_signed(await port.read(R_TRIM0 + c), 16) for c in range(28)]
+    return r
+
+
+def _make_lane(p):
+    from model import blocks
+
+    cls = load_class(p.get("lane", LANE_DEFAULT))
+    blk = blocks.load_inputs(p["blk_folder"], p["figures"])
+    return cls(blk, p["figures"], p["channel"], p["corner_params"], p["offsets"], p["trim_curve"], p["seed"],
+               prbs_seed=p.get("prbs_seed", 0x7F))
+
+
+if cocotb is not None:
+    @cocotb.test()
+    async def closed_loop(dut):
+        """The RTL trains itself around the lane; results to the parameters' out_json."""
+        path = os.environ.get(ENV_PARAMS)
+        if not path or not os.path.isfile(path):
+            raise RuntimeError(f"{ENV_PARAMS} must name the parameter file")
+        with open(path) as fh:
+            p = json.load(fh)
+        lane = _make_lane(p)
+        max_words = int(p["max_words"])
+        after_done = int(p.get("words_after_done", 0))
+        writes = [(int(a), int(v)) for a, v in p.get("reg_writes", [])]
+
+        Clock(dut.clk_cap, 500, unit="ps").start(start_high=False)
+        dut.rst_n.value = 0
+        dut.therm.value = 0
+        dut.reg_en.value = 0
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        for _ in range(RESET_CYCLES):
+            await FallingEdge(dut.clk_cap)
+        dut.rst_n.value = 1
+
+        port = _Port(dut)
+        host = cocotb.start_soon(_host_writes(port, writes)) if writes else None
+        step_h = dut.u_train.step
+        steps, last_step = [], None
+        cycles, done_cycle, fail_cycle = 0, None, None
+        reader, status = None, None
+        trims_int, trims = None, None
+        dec_h = dut.u_dfe.dec
+        decisions = []                   # (capture cycles so far, the DFE's registered word) after done
+        while True:
+            await FallingEdge(dut.clk_cap)
+            t = int(dut.trim.value)
+            if t != trims_int:
+                trims_int, trims = t, decode_trims(t)
+            bits = lane.cycle(int(dut.ctle_long.value), int(dut.span.value), int(dut.ladder_zero.value),
+                              int(dut.th_cal.value), trims, _signed(dut.phase_code.value, 8))
+            dut.therm.value = encode_therm(bits)
+            cycles += 1
+            if cycles % 4:
+                continue
+            words = cycles // 4
+            s = int(step_h.value)
+            if s != last_step:
+                steps.append([4 * cycles, s])
+                last_step = s
+            if done_cycle is None and int(dut.train_done.value):
+                done_cycle = cycles
+            if done_cycle is not None and reader is None:
+                decisions.append((cycles, int(dec_h.value)))
+            if fail_cycle is None and int(dut.train_fail.value):
+                fail_cycle = cycles
+            end = (done_cycle is not None and words >= done_cycle // 4 + after_done) or \
+                  (fail_cycle is not None and words >= fail_cycle // 4 + STOP_AFTER_FAIL) or words >= max_words
+            if end and reader is None and (host is None or host.done()):
+                reader = cocotb.start_soon(_status(port))
+            if reader is not None and reader.done():
+                status = reader.result()
+                break
+        res = dict(status)
+        res.update(driver_check(decisions, lane.sent))
+        res.update({
+            "symbols": 4 * cycles,
+            "capture_cycles": cycles,
+            "training_symbols": None if done_cycle is None else 4 * done_cycle,
+            "fail_symbols": None if fail_cycle is None else 4 * fail_cycle,
+            "steps": steps,
+            "step_names": list(STEP_NAMES),
+            "max_words": max_words,
+            "words_after_done": after_done,
+            "lane": p.get("lane", LANE_DEFAULT),
+            "start_phase_s": float(getattr(lane, "start_phase_s", float("nan"))),
+        })
+        with open(p["out_json"], "w") as fh:
+            json.dump(res, fh, indent=1)
+
+    async def _host_writes(port, writes):
+        # the word domain leaves reset two clk_word cycles after clk_word starts: wait four
+        for _ in range(4):
+            await RisingEdge(port.dut.clk_word)
+        for a, v in writes:
+            await port.write(a, v)
+
+
+# ------------------------------------------------------------------ plain Python side
+
+def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_curve, seed, max_words, out_json,
+                    build_dir, lane=LANE_DEFAULT, words_after_done=0, reg_writes=(), prbs_seed=0x7F, sources=None):
+    """Build idryx_rx and run the closed loop; returns the results dict (see the module docstring).
+
+    blk_folder: the block data folder (model.blocks.load_inputs); figures: their dict; corner_params: at
+    least noise_rms and jitter_ui; channel: 'long' or 'short'; offsets: 28 input-referred offsets (V);
+    trim_curve: 64 threshold shifts (V), codes -32..31; seed: the lane's numpy seed; max_words: the run's
+    limit in words from reset; out_json: where the cocotb test writes; build_dir: the build folder;
+    lane: 'module:Class' of the lane; words_after_done: words run after train_done; reg_writes: (address,
+    value) pairs written through the register port after reset; prbs_seed: the bench TX's PRBS7 seed;
+    sources: the RTL files (default: rtl/files.f).
+    """
+    from benches.logic import cocotb_run
+
+    if channel not in ("long", "short"):
+        raise ValueError(f"channel must be long or short, not {channel!r}")
+    offsets = [float(x) for x in offsets]
+    trim_curve = [float(x) for x in trim_curve]
+    if len(offsets) != 28 or len(trim_curve) != 64:
+        raise ValueError("28 offsets and a 64-point trim curve are needed")
+    if int(max_words) < 1:
+        raise ValueError("max_words must be positive")
+    for k in ("noise_rms", "jitter_ui"):
+        if k not in corner_params:
+            raise KeyError(f"corner_params needs {k}")
+    build_dir = os.path.abspath(build_dir)
+    os.makedirs(build_dir, exist_ok=True)
+    out_json = os.path.abspath(out_json)
+    if os.path.exists(out_json):
+        os.remove(out_json)
+    params = {
+        "blk_folder": os.path.abspath(blk_folder), "figures": dict(figures), "corner_params": dict(corner_params),
+        "channel": channel, "offsets": offsets, "trim_curve": trim_curve, "seed": int(seed),
+        "max_words": int(max_words), "out_json": out_json, "lane": lane,
+        "words_after_done": int(words_after_done), "reg_writes": [[int(a), int(v)] for a, v in reg_writes],
+        "prbs_seed": int(prbs_seed),
+    }
+    ppath = os.path.join(build_dir, "cosim_params.json")
+    with open(ppath, "w") as fh:
+        json.dump(params, fh)
+    if ROOT not in sys.path:
+        sys.path.insert(0, ROOT)
+    srcs = list(sources) if sources is not None else cocotb_run.rtl_files()
+    tests, failed = cocotb_run.run(TOP, srcs, "model.cosim", build_dir, testcase="closed_loop",
+                                   extra_env={ENV_PARAMS: ppath})
+    if failed:
+        raise RuntimeError(f"the closed-loop test failed (see {build_dir}/sim.log)")
+    if not os.path.isfile(out_json):
+        raise RuntimeError(f"the closed-loop test wrote no results ({out_json})")
+    with open(out_json) as fh:
+        return json.load(fh)

@@ -1,0 +1,190 @@
+`timescale 1ps/1ps
+// idryx_rx: the top of the receive slice's logic, joining the datapath and its control.
+//
+// Clocks: clk_cap (2 GHz) registers the 28 latch bits (idryx_capture, idryx_offset_cal); clk_word (500 MHz)
+// is clk_cap divided by 4 inside idryx_capture and clocks everything else. Resets: rst_n asserts
+// asynchronously everywhere and is released synchronously in each domain by a two-flop synchroniser
+// (rst_cap_n on clk_cap, then rst_word_n on clk_word, which starts to toggle once the divider is out of
+// reset).
+// Datapath (clk_word): idryx_capture (codes, word_valid) -> idryx_ffe (y, one word of latency for the
+// pre-cursor) -> idryx_dfe (decisions; dec_now/z_now for the LMS in the same cycle, registered dec/y_q a
+// word later) -> idryx_prbs7's checker and idryx_mm (phase_code) on the registered word; idryx_sslms (taps)
+// on the combinational one. Control: idryx_train (the sequencer), idryx_offset_cal (clk_cap), idryx_regs
+// (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has no transmit pin.
+// Outputs to the analog lane:
+//   th_cal      = the calibration step (or the host's cal bit)
+//   ladder_zero = the calibration step (or the host's zero bit)
+//   trim        = the calibration's codes, or the host's TRIM registers while trim_override = 1
+//   span        = the sequencer's span (the host's when forced)
+//   ctle_long   = the host's channel mode (reset 1, long)
+// Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits.
+module idryx_rx (
+  input  logic         clk_cap,
+  input  logic         rst_n,
+  input  logic [27:0]  therm,
+  output logic         clk_word,
+  output logic         ctle_long,
+  output logic [1:0]   span,
+  output logic         ladder_zero,
+  output logic         th_cal,
+  output logic [167:0] trim,
+  output logic signed [7:0] phase_code,
+  output logic         train_done,
+  output logic         train_fail,
+  input  logic         reg_en,
+  input  logic         reg_we,
+  input  logic [7:0]   reg_addr,
+  input  logic [15:0]  reg_wdata,
+  output logic [15:0]  reg_rdata
+);
+  // ---------------------------------------------------------------- resets
+  logic [1:0] rst_cap_q, rst_word_q;
+  logic       rst_cap_n, rst_word_n;
+  always_ff @(posedge clk_cap or negedge rst_n)
+    if (!rst_n) rst_cap_q <= 2'b00;
+    else        rst_cap_q <= {rst_cap_q[0], 1'b1};
+  assign rst_cap_n = rst_cap_q[1];
+  always_ff @(posedge clk_word or negedge rst_n)
+    if (!rst_n) rst_word_q <= 2'b00;
+    else        rst_word_q <= {rst_word_q[0], 1'b1};
+  assign rst_word_n = rst_word_q[1];
+
+  // ---------------------------------------------------------------- signals
+  logic [47:0]   codes;
+  logic [223:0]  y;                   // 16 x 14-bit FFE outputs
+  logic [31:0]   dec;                 // 16 x 2-bit level indices
+  logic [39:0]   taps;
+  logic [7:0]    d1;
+  logic          prbs_lock;
+  logic [31:0]   err_count, bit_count;
+  logic [167:0]  cal_trim;
+  logic          cal_busy, cal_done, cal_failed;
+  logic [27:0]   cal_unreach;
+  logic [4:0]    cal_first;
+  // registers
+  logic          reg_ctle_long, span_force, cal_force, zero_force, trim_ovr, tap_freeze, leak_en, restart,
+                 tap_load;
+  logic [1:0]    span_host;
+  logic [3:0]    mm_k;
+  logic [9:0]    cal_window;
+  logic [15:0]   to_cal, to_phase, to_span, adapt_words, to_lock, to_check, phase_win, span_words,
+                 check_words;
+  logic [39:0]   tapw;
+  logic [7:0]    d1w;
+  logic [167:0]  trim_reg;
+  // sequencer
+  logic          cal_run, cal_mode, mm_en, lms_en, tap_reset, prbs_clear;
+  logic [1:0]    span_seq;
+  logic [3:0]    step, cause;
+  logic          seq_done, seq_fail;
+  logic [4:0]    fail_index;
+  logic          restored;
+  logic [31:0]   words;
+
+  // the equaliser's load: the reset taps when the sequencer starts its phase lock, else the host's
+  localparam logic [39:0] TAPS_RESET = {8'd0, 8'd0, 8'd0, 8'd64, 8'd0};
+  wire         taps_load   = tap_reset | tap_load;
+  wire [39:0]  taps_value  = tap_reset ? TAPS_RESET : tapw;
+  wire [7:0]   d1_value    = tap_reset ? 8'd0 : d1w;
+  logic        taps_sat;
+  always_comb begin
+    taps_sat = (d1 == 8'h7F) || (d1 == 8'h81) || (d1 == 8'h80);
+    for (int i = 0; i < 5; i++)
+      if (taps[8*i +: 8] == 8'h7F || taps[8*i +: 8] == 8'h81 || taps[8*i +: 8] == 8'h80) taps_sat = 1'b1;
+  end
+
+  // ---------------------------------------------------------------- datapath
+  logic          word_valid, y_valid, dec_valid;
+  logic [79:0]   v_win;
+  logic [223:0]  z_now, y_q;
+  logic [31:0]   dec_now;
+  logic [1:0]    prev_dec;
+  logic signed [4:0]  mm_acc;
+  logic signed [20:0] mm_m;
+  // outputs of the datapath that this top does not use
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [223:0]  z_unused;
+  logic [31:0]   gen_unused;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  idryx_capture u_cap (
+    .clk_cap (clk_cap), .rst_n (rst_cap_n), .therm (therm), .clk_word (clk_word), .codes (codes),
+    .word_valid (word_valid)
+  );
+
+  idryx_ffe u_ffe (
+    .clk (clk_word), .rst_n (rst_word_n), .codes (codes), .valid (word_valid), .taps (taps), .y (y),
+    .y_valid (y_valid), .v_win (v_win)
+  );
+
+  idryx_dfe u_dfe (
+    .clk (clk_word), .rst_n (rst_word_n), .y (y), .valid (y_valid), .d1 (d1), .dec_now (dec_now),
+    .z_now (z_now), .prev_dec (prev_dec), .dec (dec), .z (z_unused), .y_q (y_q), .dec_valid (dec_valid)
+  );
+
+  idryx_sslms u_lms (
+    .clk (clk_word), .rst_n (rst_word_n), .valid (y_valid), .en (lms_en), .freeze (1'b0), .leak_en (leak_en),
+    .load (taps_load), .load_taps (taps_value), .load_d1 (d1_value), .v_win (v_win), .z_now (z_now),
+    .dec_now (dec_now), .prev_dec (prev_dec), .taps (taps), .d1 (d1)
+  );
+
+  // the generator has no pin on this top (the bench transmitter is the model's): it is held still
+  idryx_prbs7 u_prbs (
+    .clk (clk_word), .rst_n (rst_word_n), .gen_en (1'b0), .gen_load (1'b0), .gen_seed (7'h7F),
+    .gen_sym (gen_unused), .chk_valid (dec_valid), .chk_sym (dec), .clear (prbs_clear), .lock (prbs_lock),
+    .err_count (err_count), .bit_count (bit_count)
+  );
+
+  idryx_mm u_mm (
+    .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (mm_en), .k (mm_k), .y (y_q), .dec (dec),
+    .phase_code (phase_code), .acc (mm_acc), .m_word (mm_m)
+  );
+
+  // ---------------------------------------------------------------- control
+  idryx_offset_cal u_cal (
+    .clk_cap (clk_cap), .rst_n (rst_cap_n), .run (cal_run), .window (cal_window), .therm (therm),
+    .trim (cal_trim), .busy (cal_busy), .done (cal_done), .failed (cal_failed), .unreach (cal_unreach),
+    .unreach_first (cal_first)
+  );
+
+  idryx_train u_train (
+    .clk (clk_word), .rst_n (rst_word_n), .restart (restart),
+    .trim_ovr (trim_ovr), .span_force (span_force), .span_host (span_host), .tap_freeze (tap_freeze),
+    .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
+    .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
+    .check_words (check_words),
+    .cal_done_a (cal_done), .cal_failed_a (cal_failed), .cal_first_a (cal_first),
+    .codes (codes), .phase_code (phase_code), .taps_sat (taps_sat), .prbs_lock (prbs_lock),
+    .err_count (err_count),
+    .cal_run (cal_run), .cal_mode (cal_mode), .mm_en (mm_en), .lms_en (lms_en), .tap_reset (tap_reset),
+    .prbs_clear (prbs_clear), .span (span_seq),
+    .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
+    .restored (restored), .words (words)
+  );
+
+  idryx_regs u_regs (
+    .clk (clk_word), .rst_n (rst_word_n),
+    .reg_en (reg_en), .reg_we (reg_we), .reg_addr (reg_addr), .reg_wdata (reg_wdata), .reg_rdata (reg_rdata),
+    .ctle_long (reg_ctle_long), .span_host (span_host), .span_force (span_force), .cal_force (cal_force),
+    .zero_force (zero_force), .trim_ovr (trim_ovr), .tap_freeze (tap_freeze), .leak_en (leak_en),
+    .restart (restart),
+    .tap_load (tap_load), .mm_k (mm_k), .cal_window (cal_window),
+    .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
+    .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
+    .check_words (check_words), .tapw (tapw), .d1w (d1w), .trim_reg (trim_reg),
+    .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
+    .cal_done (cal_done), .cal_failed (cal_failed), .cal_busy (cal_busy), .restored (restored),
+    .unreach (cal_unreach), .prbs_lock (prbs_lock),
+    .span_used (span), .err_count (err_count), .bit_count (bit_count), .phase_code (phase_code),
+    .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1), .trim_used (trim)
+  );
+
+  // ---------------------------------------------------------------- outputs to the lane
+  assign ctle_long   = reg_ctle_long;
+  assign span        = span_seq;
+  assign th_cal      = cal_mode | cal_force;
+  assign ladder_zero = cal_mode | zero_force;
+  assign trim        = trim_ovr ? trim_reg : cal_trim;
+  assign train_done  = seq_done;
+  assign train_fail  = seq_fail;
+endmodule

@@ -1,0 +1,159 @@
+"""The logic's control modules, its closed loop and its bench's checks (RTL in Icarus through cocotb).
+
+Each module's cocotb tests run through benches/logic/cocotb_run.py and must report no failure (a build
+error, a missing results file or no test run raises). A small closed loop trains idryx_rx from reset around
+the model's lane (long channel, typical corner's block data). The bench's own measurements (its checks of
+the closed loop and of the unreachable case, the unreachable offset, the bus codings) have known answers
+here, and a missing or garbled input fails them.
+"""
+import importlib.util
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benches.logic import cocotb_run  # noqa: E402
+from model import cosim  # noqa: E402
+
+# benches/logic_bench.py, the command bench `logic`, run as a script: load it by path
+_spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "benches", "logic_bench.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+BUILD = os.path.join(ROOT, "build", "tests", "logic")
+
+
+@pytest.mark.parametrize("top, src, module", [
+    ("idryx_offset_cal", "rtl/idryx_offset_cal.sv", "benches.logic.test_offset_cal"),
+    ("idryx_train", "rtl/idryx_train.sv", "benches.logic.test_train"),
+    ("idryx_regs", "rtl/idryx_regs.sv", "benches.logic.test_regs"),
+])
+def test_module_cocotb(top, src, module):
+    tests, failed = cocotb_run.run(top, [os.path.join(ROOT, src)], module, os.path.join(BUILD, top))
+    assert tests >= 5 and failed == 0, f"{failed} of {tests} cocotb tests of {top} failed (see {BUILD}/{top})"
+
+
+def test_runner_fails_on_a_missing_source():
+    with pytest.raises(FileNotFoundError):
+        cocotb_run.run("idryx_regs", [os.path.join(ROOT, "rtl", "no_such_module.sv")], "benches.logic.test_regs",
+                       os.path.join(BUILD, "missing"))
+
+
+def test_reset_test_counts_no_unknown_output():
+    assert bench.run_reset_test(os.path.join(BUILD, "reset")) == 0
+
+
+def test_small_closed_loop_trains_and_checks():
+    """From reset to train_done within the specification's 100 000 symbols, then 400 words error-free."""
+    figures = bench.load_blocks()
+    off, curve = bench.lane_inputs(figures)
+    res = cosim.run_closed_loop(bench.BLOCKS, figures, bench.corner_params_tt(), "long", off, curve, 7,
+                                max_words=6250 + 400, out_json=os.path.join(BUILD, "small.json"),
+                                build_dir=os.path.join(BUILD, "cosim"), words_after_done=400)
+    assert res["done"] == 1 and res["fail"] == 0, res
+    assert res["training_symbols"] is not None and res["training_symbols"] <= 100000
+    # the sequencer's own count agrees with the driver's (words from its reset, one or two words apart)
+    assert abs(16 * res["words"] - res["training_symbols"]) <= 64, (res["words"], res["training_symbols"])
+    assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390
+    assert res["driver_delay"] == bench.DRIVER_DELAY and res["driver_bit_errors"] == 0
+    assert [s for _, s in res["steps"]][:8] == [0, 1, 2, 3, 4, 5, 6, 7]
+
+
+def test_closed_loop_refuses_bad_inputs():
+    figures = bench.load_blocks()
+    off, curve = bench.lane_inputs(figures)
+    cp = bench.corner_params_tt()
+    with pytest.raises(ValueError):
+        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "medium", off, curve, 1, 10, "x.json", BUILD)
+    with pytest.raises(ValueError):
+        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "long", off[:27], curve, 1, 10, "x.json", BUILD)
+    with pytest.raises(KeyError):
+        cosim.run_closed_loop(bench.BLOCKS, figures, {"noise_rms": 0.002}, "long", off, curve, 1, 10, "x.json",
+                              BUILD)
+
+
+def test_bus_codings():
+    # trim[6*c +: 6]: comparator 0 at -1 (0x3F), comparator 27 at +5, comparator 1 at -32
+    v = 0x3F | (0x20 << 6) | (5 << 162)
+    t = cosim.decode_trims(v)
+    assert t[0] == -1 and t[1] == -32 and t[27] == 5 and t[2:27] == [0] * 25
+    assert cosim.encode_therm([1] + [0] * 26 + [1]) == (1 | (1 << 27))
+    with pytest.raises(ValueError):
+        cosim.encode_therm([2] + [0] * 27)
+
+
+def test_unreachable_offset_is_beyond_the_range():
+    curve = np.linspace(-0.124, 0.121, 64)
+    off = bench.unreachable_offsets(np.zeros(28), curve, index=11, beyond=0.05)
+    assert off[11] == pytest.approx(0.174)     # a positive offset beyond what code -32 (-124 mV) cancels
+    assert all(o == 0 for i, o in enumerate(off) if i != 11)
+    with pytest.raises(ValueError):
+        bench.unreachable_offsets(np.zeros(28), curve, index=28)
+
+
+GOOD = {"done": 1, "fail": 0, "training_symbols": 40000, "bit_errors": 0, "bits_checked": 102400, "prbs_lock": 1,
+        "driver_delay": bench.DRIVER_DELAY, "driver_bit_errors": 0, "driver_bits_checked": 102400}
+
+
+def test_closed_loop_checks():
+    assert bench.closed_loop_checks(GOOD) == []
+    for change in ({"training_symbols": 100016}, {"bit_errors": 1}, {"bits_checked": 99999}, {"done": 0},
+                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"driver_delay": 45},
+                   {"driver_bit_errors": 3}, {"driver_bit_errors": None}, {"driver_bits_checked": 5000}):
+        r = dict(GOOD)
+        r.update(change)
+        assert len(bench.closed_loop_checks(r)) >= 1, change
+    assert len(bench.closed_loop_checks({})) >= 3          # an empty result passes nothing
+
+
+UNR = {"fail": 1, "cause": 1, "fail_index": 11, "unreach": 1 << 11, "fail_symbols": 9000, "done": 0}
+
+
+def test_unreachable_checks():
+    assert bench.unreachable_checks(UNR) == []
+    for change in ({"cause": 2}, {"fail_index": 12}, {"unreach": (1 << 11) | 1}, {"fail_symbols": 16 * 1024 + 4},
+                   {"fail": 0}, {"done": 1}, {"fail_symbols": None}):
+        r = dict(UNR)
+        r.update(change)
+        assert len(bench.unreachable_checks(r)) >= 1, change
+    assert len(bench.unreachable_checks({})) >= 3
+
+
+def test_corner_params_of_tt():
+    cp = bench.corner_params_tt()
+    assert cp == {"noise_rms": pytest.approx(0.002), "jitter_ui": pytest.approx(0.02)}
+
+
+def test_driver_check_finds_the_delay_and_counts_bits():
+    """Known answer: decisions that are the sent symbols delayed by 20, with one symbol wrong by one level
+    (one Gray bit) and, in the other order, one wrong by two levels (two bits)."""
+    rng = np.random.default_rng(4)
+    sent = rng.integers(0, 4, 4000)
+    recs = []
+    for c in range(30, 900):
+        hi = 4 * c - 20
+        recs.append([c, sent[hi - 16:hi].copy()])
+    recs[100][1][3] = (recs[100][1][3] + 1) % 4 if recs[100][1][3] != 3 else 2      # a neighbour level
+    lv = recs[200][1][5]
+    recs[200][1][5] = {0: 2, 1: 3, 2: 0, 3: 1}[int(lv)]                             # two levels away
+    dec = [(c, sum(int(x) << (2 * j) for j, x in enumerate(w))) for c, w in recs]
+    r = cosim.driver_check(dec, sent)
+    assert r["driver_delay"] == 20
+    # a neighbour differs in one Gray bit; two levels apart (0<->2, 1<->3) in two, except 1<->3 (01/10): 2
+    assert r["driver_bit_errors"] == 1 + 2
+    assert r["driver_bits_checked"] == 32 * len(dec)
+    assert cosim.driver_check(dec[:5], sent)["driver_bit_errors"] is None
+
+
+def test_closed_loop_raises_when_the_lane_cannot_be_made():
+    figures = bench.load_blocks()
+    off, curve = bench.lane_inputs(figures)
+    with pytest.raises(RuntimeError):
+        cosim.run_closed_loop(bench.BLOCKS, figures, bench.corner_params_tt(), "long", off, curve, 1, 50,
+                              os.path.join(BUILD, "bad.json"), os.path.join(BUILD, "cosim_bad"),
+                              lane="model.frontend:NoSuchLane")
+    assert not os.path.exists(os.path.join(BUILD, "bad.json"))

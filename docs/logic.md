@@ -1,0 +1,206 @@
+# Idryx logic: control, registers, top and the self-checking bench
+
+The logic is synthesisable SystemVerilog in `rtl/`, one module a file, listed in dependency order in
+`rtl/files.f`. This page covers the control and the top: `idryx_offset_cal`, `idryx_train`, `idryx_regs`,
+`idryx_rx`, the co-simulation driver `model/cosim.py` and the command bench `logic` (`benches/logic_bench.py`).
+The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is described in
+`docs/equaliser.md` and in each module's header.
+
+## Top `idryx_rx`: ports and clocks
+
+| Port | Dir | Width | Clock | What |
+|---|---|---|---|---|
+| `clk_cap` | in | 1 | | 2 GHz capture clock (500 ps) |
+| `rst_n` | in | 1 | async | reset, active low |
+| `therm` | in | 28 | clk_cap | SR-latch bits, `therm[7*s+i]` = slice s, comparator i (bit 0 the lowest threshold) |
+| `clk_word` | out | 1 | | clk_cap / 4, 500 MHz, made in `idryx_capture` |
+| `ctle_long` | out | 1 | clk_word | CTLE setting (register CTRL, reset 1 = long) |
+| `span` | out | 2 | clk_word | ladder span code: the sequencer's choice, or the host's when forced |
+| `ladder_zero` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.zero) |
+| `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal) |
+| `trim` | out | 168 | clk_cap | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's codes, or the TRIM registers while CTRL.trim_override = 1 |
+| `phase_code` | out | 8 signed | clk_word | the Mueller-Muller loop's sampling phase, UI/64 steps, positive = later |
+| `train_done` | out | 1 | clk_word | the sequencer passed its error-free check |
+| `train_fail` | out | 1 | clk_word | a step failed (cause in the CAUSE register) |
+| `reg_en`, `reg_we`, `reg_addr[7:0]`, `reg_wdata[15:0]` | in | | clk_word | register port, sampled on the rising edge of clk_word |
+| `reg_rdata` | out | 16 | clk_word | loaded on the rising edge that samples a read (reg_en = 1, reg_we = 0), held until the next read |
+
+Resets: `rst_n` asserts asynchronously everywhere and is released through a two-flop synchroniser in each
+domain (clk_cap first; clk_word starts to toggle when the divider leaves reset, then its own synchroniser
+releases the word domain). `idryx_offset_cal` runs on clk_cap because it counts each comparator's bit in
+every capture cycle; its control input comes from the word domain, whose clock is derived from clk_cap,
+and its flags go to the sequencer through a two-flop synchroniser (they are quasi-static).
+
+## Register map (`rtl/idryx_regs.sv`)
+
+Signed values read sign-extended to 16 bits; unused addresses and bits read 0; writes to read-only
+registers are ignored.
+
+| Address | Name | Field: reset value | Access |
+|---|---|---|---|
+| 0x00 | CTRL | [0] ctle_long: 1; [2:1] span: 3; [3] span_force: 0; [4] cal (th_cal = 1): 0; [5] zero (ladder_zero = 1): 0; [6] trim_override: 0; [7] tap_freeze: 0; [8] leak (LMS leak toward the reset taps): 1 | rw |
+| 0x01 | CMD | [0] restart (the sequencer starts again from its first step); [1] tap_load (the equaliser loads TAPW0..4, D1W); one-word pulses, read 0 | w |
+| 0x02 | MM_K | [3:0] K of the Mueller-Muller loop: 8 (0 acts as 1) | rw |
+| 0x03 | CAL_WINDOW | [9:0] W, counted capture cycles a calibration window: 64 (0 acts as 1) | rw |
+| 0x04 | TO_CAL | calibration time-out, words: 1024 | rw |
+| 0x05 | TO_PHASE | phase-lock time-out, words: 2048 | rw |
+| 0x06 | TO_SPAN | span-step time-out, words: 512 | rw |
+| 0x07 | ADAPT_WORDS | adaptation duration (its time-out), words: 1024 | rw |
+| 0x08 | TO_LOCK | PRBS-lock time-out, words: 256 | rw |
+| 0x09 | TO_CHECK | error-free-check time-out, words: 3072 | rw |
+| 0x0A | PHASE_WIN | phase-lock test window, words: 64 | rw |
+| 0x0B | SPAN_WORDS | words counted at each span code: 32 | rw |
+| 0x0C | CHECK_WORDS | error-free check window, words (32 bits a word): 1024 | rw |
+| 0x10 | STATUS | [3:0] step; [4] done; [5] fail; [6] calibration done; [7] calibration failed; [8] PRBS lock; [10:9] span in use; [11] calibration running; [12] the check restored the reset taps | r |
+| 0x11 | CAUSE | [3:0] failure cause; [8:4] the unreachable comparator's index (cause 1) | r |
+| 0x12, 0x13 | UNREACH_LO, _HI | unreachable mask, comparators 0..15 and 16..27 | r |
+| 0x14, 0x15 | ERR_LO, _HI | the PRBS7 checker's bit errors (32 bits) | r |
+| 0x16, 0x17 | BITS_LO, _HI | the checker's bits compared (32 bits) | r |
+| 0x18 | PHASE | phase_code | r |
+| 0x19, 0x1A | WORDS_LO, _HI | words from reset (or restart) to done or failure | r |
+| 0x1B | MM_ACC | the Mueller-Muller accumulator | r |
+| 0x1C, 0x1D | MM_M_LO, _HI | the last word's detector sum M (21-bit signed) | r |
+| 0x20..0x24 | TAP0..TAP4 | the FFE taps in use | r |
+| 0x25 | D1 | the DFE tap in use | r |
+| 0x30..0x34 | TAPW0..TAPW4 | [7:0] tap values for tap_load: 0, 64, 0, 0, 0 | rw |
+| 0x35 | D1W | [7:0] DFE tap value for tap_load: 0 | rw |
+| 0x40..0x5B | TRIM0..TRIM27 | read: the trim code in use; write: [5:0] the override code (reset 0), in use while trim_override = 1 | rw |
+
+The calibration flags in STATUS ([6], [7], [11]) are the calibration block's live flags: they read 1 only
+while its step runs. The result stays in CAUSE, UNREACH and the TRIM registers.
+
+## Offset calibration (`rtl/idryx_offset_cal.sv`)
+
+With th_cal = 1 and ladder_zero = 1 every comparator sees its shorted input against a zero threshold, so
+its decision is the sign of its own offset plus its trim. All 28 are calibrated in parallel, window by
+window; a window is 4 capture cycles not counted (a new code reaches the latches, the input register and
+the counter within two), W counted cycles (CAL_WINDOW) and two evaluation cycles (the majority and |bal|,
+then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
+
+- In each counted cycle an up/down counter adds +1 for a 1 and -1 for a 0 (bal = ones - zeros).
+- Majority ones (bal > 0) means the threshold sits below the input: the code must rise (a positive code
+  raises the threshold); a tie reads as zeros.
+- The first window (every code 0) sets each comparator's direction; each later window steps the code one
+  LSB in that direction until the majority changes sign. At the flip the comparator keeps the better of the
+  two codes around it: the one whose |bal| is smaller (nearer a 50 % split of ones), the code after the flip
+  on a tie (without noise |bal| = W on both sides, so it stops on the first code past the flip).
+- A comparator still on its first side after its window at the end of the range (31 going up, -32 going
+  down) is unreachable: its mask bit is set and it stays at that end.
+- When no comparator is running, the block ends in `done` (none unreachable) or `failed`, with the mask and
+  the lowest unreachable index. The longest calibration is 33 windows (code 0 to -32): 33 x 70 / 4 = 578
+  words at W = 64, inside the sequencer's 1024-word time-out.
+
+## Training sequencer (`rtl/idryx_train.sv`)
+
+Time-outs and durations are counted in words (16 symbols) from each step's entry. The order is calibrate,
+phase lock with the reset taps, span, adapt, PRBS lock, check:
+
+| Step | What it does | Ends | Fails (cause) |
+|---|---|---|---|
+| 0 idle | one word after reset or a restart | | |
+| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: TO_CAL words |
+| 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: TO_PHASE words |
+| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; keeps the code whose count is nearest SPAN_WORDS x 16 / 4 (the lower code on a tie); skipped when the host forces the span | after code 3 | 4: TO_SPAN words |
+| 4 adapt | sign-sign LMS, the phase loop tracking | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
+| 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words |
+| 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: TO_CHECK words |
+| 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop keeps tracking | | |
+
+Why this order: every later step reads the comparators, and an untrimmed offset of 33 mV sigma is a large
+part of a ladder step, so calibration comes first. The sampling instant sets the level at the flash that
+the span must match, and the phase detector needs only data decisions, which the reset taps and the
+default span give on an open eye: so the phase lock comes before the span. The span comes before the
+adaptation because sign-sign LMS takes its error signs from the comparators at +-2 and +-6 delta, which
+must sit on the data levels. The span statistic: when the outer comparator sits on the outer PAM4 level,
+half of the outer symbols (half of all symbols) fall beyond it, a share of 1/4 of all symbols coded 0 or 7.
+
+Why the reset taps are restored at the first error after adaptation: with 3-bit codes the data decisions
+are the flash's comparators at 0 and +-4 delta whatever the main tap is, so the reset taps are a sound
+equaliser whenever the CTLE opens the eye, while sign-sign LMS on the coarse codes can move the taps to where
+the sum of the tap terms crosses a slicer for some patterns (design-failure note "Logic: adapted taps made
+errors in the closed loop"). The adapted taps stay when their first check window is error-free.
+
+A failure sets train_fail, keeps the step field at the failed step and holds until reset or CMD.restart.
+
+## Co-simulation (`model/cosim.py`)
+
+`run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_curve, seed, max_words, out_json,
+build_dir, lane=..., words_after_done=..., reg_writes=..., prbs_seed=...)` builds idryx_rx from
+`rtl/files.f` (`iverilog -g2012` through `cocotb_tools.runner.get_runner("icarus")`) in the caller's folder
+and runs the cocotb test `closed_loop` of the same module, which writes its results to `out_json`. On every
+falling edge of clk_cap the test reads the RTL's controls (registered on the rising edge before), calls
+`LaneModel.cycle(long, span, zero, cal, trims, phase_code)` of `model/frontend.py` once, and drives `therm`,
+which the RTL registers on the next rising edge. Symbols are counted from the release of rst_n, four a
+capture cycle. Each word it records the sequencer's step; after train_done it also reads the DFE's registered
+decisions, and compares them with the symbols that the lane sent at the one delay that fits (44 symbols;
+the bench requires exactly that delay and the same bit-error count as the RTL's checker). At the end it
+reads the status registers through the register port.
+
+## The logic bench (`benches/logic_bench.py`, command bench `logic`)
+
+`.venv/bin/python benches/logic_bench.py` (RTL in Icarus 13, cocotb 2.1; the lane is the model's, with the
+typical corner's block data committed in `tests/cases/blocks_tt/`; no analog corner). It counts as a
+failure every failed cocotb test and every failed check below, and exits non-zero when a part cannot run.
+
+1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
+   sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
+   (14: every step in order, the span choice with shares in both orders, the span search's codes, forced
+   span and trim override, each of the seven failure causes or its time-out, a restarted check window,
+   the restored taps once and not when frozen, restart after a failure) and `idryx_regs` (5: reset values,
+   read-back, read-only fields, signed taps and the command pulses, trims), then the datapath's cocotb
+   tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
+2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
+   `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
+   `model.offsets.trim_curve(figures)` (the comparator bench's thresholds), noise 2 mV rms and jitter
+   0.02 UI rms (the tt corner's parameters), lane seed 0x1D2; training from reset, then 3200 words checked;
+3. the case where calibration can't succeed: comparator 11's offset put 50 mV beyond what code -32 cancels;
+4. the reset test `benches/logic/tb_reset.sv` (Icarus without cocotb): therm and the register port are X
+   until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
+   reset on, for 4096 capture cycles; a bit ever X or Z counts once.
+
+Figures of one run (`.venv/bin/python benches/logic_bench.py`, RTL, model lane, typical corner's block data):
+
+| Figure | Value |
+|---|---|
+| `failures` | 0 (31 cocotb tests: 24 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
+| `closed_loop_bit_errors` | 0 |
+| `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 44-symbol delay) |
+| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328 = word 583, time-out 1024 words) |
+| `unknown_outputs_after_reset` | 0 of 200 output bits |
+
+The closed loop of that run: train_done at symbol 48 016 (the sequencer's own count 2999 words); steps
+entered at symbols 48 (cal), 8768 (phase), 12 864 (span), 15 232 (adapt), 31 616 (lock), 31 632 (check),
+48 016 (done); span code 2; phase_code -16; taps 0, 55, 0, 1, 0 and d1 0 (kept: the first check window
+was error-free); the 28 trim codes equal the model's best codes (`model.offsets.calibrate`), worst
+residual offset 2.4 mV (model). So `training_symbols` = 48 016 symbols from reset to the first error-free
+check (RTL around the model, long channel, typical corner's block data); the specification's training row
+asks for at most 100 000. The same closed loop with lane seeds 1, 2, 5 and 9 (`model.cosim.run_closed_loop`
+run while designing, 3200 words after done) reached train_done at symbol 48 016 in each, kept its adapted
+taps and counted 0 errors in 102 752 bits after training.
+
+The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test, a small closed loop
+(train_done within 100 000 symbols, then 400 words error-free) and the bench's own checks on known answers.
+
+## Lint and synthesis
+
+- `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning.
+- `yosys -p "read_slang <the files of rtl/files.f> --top idryx_rx; synth -top idryx_rx; stat"` (read_slang
+  built in): synthesises, 50 051 generic cells (no kit library; the kit's flow is a separate script).
+- The clk_cap domain holds only the capture and the calibration; the calibration's evaluation is split over
+  two capture cycles so that each step of its logic fits one 500 ps cycle. Its timing at the kit's corners is
+  the flow's figure, not checked here.
+
+## Not done
+
+- The span search tries the four codes one after the other with the phase loop held; the outer level at the
+  typical corner sits about midway between codes 2 and 3 (192 and 240 mV outer thresholds), so the
+  statistic is near a tie there.
+- The PRBS7 generator of `idryx_prbs7` has no pin on this top (the bench transmitter is the model's).
+- The long channel with the CTLE in its short setting (CTRL = 0x106, run while designing with
+  `model.cosim.run_closed_loop`, lane seed 5) does not close: span code 1, the phase loop locked at
+  phase_code +19, the check restored the reset taps after its first error and ended in cause 7 (check
+  time-out; 5199 bit errors counted in 129 632 bits from the lock on); 4000 adaptation words or K = 15 gave
+  the same. The model alone (model.equaliser.train over 20 000 symbols of the same lane's codes at span 1)
+  leaves 7 to 380 symbol errors in 20 000 at phase codes -10 to +19, so the lane, not the sequencer, sets
+  this; but the restore rule then keeps the worse taps (the reset taps made 1032 to 6443 errors in 40 000):
+  it compares no error rates.
