@@ -39,8 +39,11 @@ def _sources():
     return keep + [BENCH]
 
 
-def replay(therm, ffe, d1, folder):
-    """Runs the bench; returns dict(decisions (symbols,), lock, bit_errors, bits_checked, words)."""
+def replay(therm, ffe, d1, folder, check_words=None):
+    """Runs the bench; returns dict(decisions (symbols,), lock, bit_errors, bits_checked, words).
+
+    check_words: (first, last) input words whose decisions the RTL's checker reads (the counted window);
+    default every word of the input."""
     bits = np.asarray(therm)
     if bits.ndim != 2 or bits.shape[1] != 28 or bits.shape[0] < CYCLES_PER_WORD:
         raise ReplayError(f"therm must be (cycles >= 4, 28), got {bits.shape}")
@@ -48,6 +51,10 @@ def replay(therm, ffe, d1, folder):
         raise ReplayError("therm must hold whole words (a multiple of four capture cycles)")
     if not np.all((bits == 0) | (bits == 1)):
         raise ReplayError("latch bits must be 0 or 1")
+    n_words = bits.shape[0] // CYCLES_PER_WORD
+    first, last = (0, n_words - 1) if check_words is None else (int(check_words[0]), int(check_words[1]))
+    if not 0 <= first <= last < n_words:
+        raise ReplayError(f"the checked words {first}..{last} must lie within the input's {n_words} words")
     taps = [int(t) for t in ffe] + [int(d1)]
     if len(taps) != 6 or any(abs(t) > 127 for t in taps):
         raise ReplayError("five FFE taps and a DFE tap in -127..127")
@@ -66,6 +73,7 @@ def replay(therm, ffe, d1, folder):
                        capture_output=True, text=True)
         plus = [f"+therm={tfile}", f"+out={out}", f"+cycles={len(words)}"]
         plus += [f"+tap{i}={t}" for i, t in enumerate(taps[:5])] + [f"+d1={taps[5]}"]
+        plus += [f"+chk_first={first + LATENCY_WORDS}", f"+chk_last={last + LATENCY_WORDS}"]
         run = subprocess.run(["vvp", "-n", vvp, *plus], check=True, capture_output=True, text=True)
     except FileNotFoundError as exc:
         raise ReplayError("Icarus Verilog (iverilog, vvp) is not installed") from exc

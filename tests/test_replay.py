@@ -40,6 +40,19 @@ def test_an_error_is_counted_and_a_slip_fails(tmp_path):
     assert not np.array_equal(r["decisions"], sym)
 
 
+def test_only_the_counted_window_reaches_the_checker(tmp_path):
+    """Words outside the window (here garbage) are not counted; the window's words are, less the lock's two."""
+    sym = np.asarray(prbs.prbs7_symbols(16 * 12, 0x7F))
+    cyc, _ = therm_cycles(sym)
+    rng = np.random.default_rng(4)
+    cyc[:8] = rng.integers(0, 2, (8, 28))                # words 0 and 1: noise
+    cyc[-4:] = rng.integers(0, 2, (4, 28))               # word 11: noise
+    r = replay.replay(cyc, [0, 64, 0, 0, 0], 0, str(tmp_path), check_words=(2, 10))
+    assert (r["lock"], r["bit_errors"], r["bits_checked"]) == (1, 0, 32 * 7)
+    with pytest.raises(replay.ReplayError):
+        replay.replay(cyc, [0, 64, 0, 0, 0], 0, str(tmp_path), check_words=(2, 12))
+
+
 def test_bad_input_fails(tmp_path):
     cyc, _ = therm_cycles(np.zeros(16, dtype=int))
     with pytest.raises(replay.ReplayError):

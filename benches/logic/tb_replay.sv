@@ -8,6 +8,9 @@
 //           +cycles=N     capture cycles in FILE (at most MAX_CYCLES)
 //           +out=FILE     results (below)
 //           +tap0=.. +tap4=.. +d1=..   the frozen taps (signed decimal)
+//           +chk_first=A +chk_last=B   the words (counted as the "dec" lines) that the checker reads: the
+//                                      counted window; words outside it (settling, the pipeline's flush)
+//                                      never reach the checker
 // Clock and reset: clk_cap 500 ps; rst_n falls at 100 ps and is released on the eighth falling edge; the first rising
 // edge after the release is capture cycle 0 of word 0, and therm changes on falling edges only.
 // After the last cycle the bench runs FLUSH_WORDS more words of the last cycle's bits (so the pipeline
@@ -28,7 +31,8 @@ module tb_replay;
   logic [1:0] prev_dec;
   logic [39:0] taps;
   logic [7:0] d1;
-  integer t0, t1, t2, t3, t4, dd, ncyc, fd, nword;
+  integer t0, t1, t2, t3, t4, dd, ncyc, fd, nword, chk_first, chk_last;
+  logic chk_valid;
   string therm_file, out_file;
 
   always #250 clk_cap = ~clk_cap;
@@ -40,8 +44,10 @@ module tb_replay;
   idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1(d1), .dec_now(dec_now),
                    .z_now(z_now), .prev_dec(prev_dec), .dec(dec), .z(z), .y_q(y_q), .dec_valid(dec_valid));
   idryx_prbs7 u_prbs (.clk(clk_word), .rst_n(rst_n), .gen_en(1'b0), .gen_load(1'b0), .gen_seed(7'h7F),
-                      .gen_sym(gen_unused), .chk_valid(dec_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),
+                      .gen_sym(gen_unused), .chk_valid(chk_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),
                       .err_count(err_count), .bit_count(bit_count));
+
+  assign chk_valid = dec_valid && rst_n && (nword >= chk_first) && (nword <= chk_last);
 
   always @(posedge clk_word) begin
     if (rst_n && dec_valid) begin
@@ -55,7 +61,8 @@ module tb_replay;
         || !$value$plusargs("cycles=%d", ncyc) || !$value$plusargs("tap0=%d", t0)
         || !$value$plusargs("tap1=%d", t1) || !$value$plusargs("tap2=%d", t2)
         || !$value$plusargs("tap3=%d", t3) || !$value$plusargs("tap4=%d", t4)
-        || !$value$plusargs("d1=%d", dd)) begin
+        || !$value$plusargs("d1=%d", dd) || !$value$plusargs("chk_first=%d", chk_first)
+        || !$value$plusargs("chk_last=%d", chk_last)) begin
       $display("tb_replay: FAILED: missing plusargs");
       $finish;
     end

@@ -1,0 +1,99 @@
+"""The logic and the model at one corner: the part that the model bench and the lane bench share.
+
+At the corner in hand (block data from its block simulations), the RTL (idryx_rx in Icarus, model/cosim.py)
+trains itself from reset around the model's lane (model/frontend.py's LaneModel), and the model's figures are
+then taken at the settings that the RTL ended with (model/link.py's evaluate):
+
+  model bench  - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
+                 measured: the mismatch bench comes later): training_symbols (symbols from reset to the
+                 sequencer's first error-free check), and ser_long at the RTL's span, taps, phase and trims;
+               - short channel, short CTLE setting (the host writes CTRL.ctle_long = 0), the same offsets:
+                 ser_short at the RTL's settings there.
+  lane bench   - long channel, long setting, with the offsets of the transistor lane's comparators, which
+                 carry no mismatch in this run (zero): the span, taps, phase and trims that the transistor lane
+                 then uses, and the model's eyes at that phase (for eye_agreement).
+
+Every closed loop must end in the sequencer's done within the specification's 100 000 symbols of training
+plus its check; one that fails or times out raises BackendError (the bench then fails: no figure of a run
+that did not complete is printed).
+"""
+import json
+import os
+
+from model import cosim, lanespec, link, offsets
+
+TRAINING_LIMIT = 100000            # symbols: the specification's training row
+WORDS_AFTER_DONE = 64              # words run after train_done with the RTL's checker counting (2048 bits)
+CTRL = 0x00                        # the register CTRL (rtl/idryx_regs.sv): reset 0x107
+CTRL_SHORT = 0x106                 # CTRL with ctle_long = 0 and every other field at its reset value
+
+
+class BackendError(RuntimeError):
+    """A closed loop of the RTL around the model did not complete."""
+
+
+def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=()):
+    """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form."""
+    curve = offsets.trim_curve(figures)
+    folder = os.path.join(work, "cosim_" + name)
+    res = cosim.run_closed_loop(inputs, figures, params, channel, offsets_v, curve, seed,
+                                max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
+                                out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
+                                words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes)
+    if not res.get("done") or res.get("fail") or res.get("training_symbols") is None:
+        raise BackendError(f"the RTL's training ({name}) did not finish: done {res.get('done')}, fail "
+                           f"{res.get('fail')}, cause {res.get('cause')}, step {res.get('step')}")
+    if int(res["bit_errors"]) != 0:
+        raise BackendError(f"the RTL's checker counted {res['bit_errors']} bit errors after training ({name})")
+    res["settings"] = link.cosim_settings(res)
+    with open(os.path.join(folder, "settings.json"), "w") as fh:
+        json.dump(res["settings"], fh, indent=1)
+    return res
+
+
+def model_figures(work, inputs, figures, params, say=lambda m: None):
+    """The model bench's figures (dict name -> number) and the two closed loops' results."""
+    off = offsets.draw_offsets()
+    out, runs = {}, {}
+    for channel, seed, writes in (("long", lanespec.RNG_COSIM_LONG, ()),
+                                  ("short", lanespec.RNG_COSIM_SHORT, ((CTRL, CTRL_SHORT),))):
+        say(f"RTL training around the model, {channel} channel")
+        res = train(work, channel, inputs, figures, params, channel, off, seed, writes)
+        say(f"model at the RTL's settings, {channel} channel")
+        ev = link.evaluate(inputs, figures, channel, params, res["settings"], off)
+        runs[channel] = {"cosim": res, "evaluate": ev}
+        st = res["settings"]
+        out[f"ser_{channel}"] = float(ev["ser"])
+        out[f"ser_bound_{channel}"] = float(ev["ser_bound"])
+        out[f"ser_count_{channel}"] = float(ev["ser_count"])
+        out[f"count_symbols_{channel}"] = int(ev["count_symbols"])
+        out[f"count_symbol_errors_{channel}"] = int(ev["count_symbol_errors"])
+        out[f"training_symbols_{channel}"] = int(res["training_symbols"])
+        out[f"span_code_{channel}"] = int(st["span"])
+        out[f"phase_code_{channel}"] = int(st["phase_code"])
+        out[f"phase_ps_{channel}"] = float(ev["phase_s"]) * 1e12
+        out[f"mm_minus_eye_centre_ps_{channel}"] = (float(ev["phase_s"]) - float(ev["eye_centre_phase_s"])) * 1e12
+        for i, t in enumerate(st["ffe"]):
+            out[f"ffe_tap{i}_{channel}"] = int(t)
+        out[f"dfe_tap_{channel}"] = int(st["d1"])
+        out[f"eye_th_in_mv_{channel}"] = float(ev["eye_th_in_mv"])
+        out[f"eye_flash_mv_{channel}"] = float(ev["eye_flash_mv"])
+        out[f"trim_residue_worst_mv_{channel}"] = float(ev["trim_residue_worst_mv"])
+        out[f"rtl_bits_checked_{channel}"] = int(res["bits_checked"])
+        out[f"rtl_bit_errors_{channel}"] = int(res["bit_errors"])
+    out["training_symbols"] = out["training_symbols_long"]
+    out["noise_rms_v"] = float(params["noise_rms"])
+    out["jitter_ui"] = float(params["jitter_ui"])
+    out["noise_at_hold_v"] = float(runs["long"]["evaluate"]["noise_at_hold_v"])
+    return out, runs
+
+
+def lane_settings(work, inputs, figures, params, say=lambda m: None):
+    """The transistor lane's settings: the RTL trained on the model with the lane's comparators (no offsets).
+
+    Returns (settings, evaluate's result at them, the closed loop's result)."""
+    zero = [0.0] * offsets.N_CMP
+    say("RTL training around the model with the transistor lane's comparators (no mismatch)")
+    res = train(work, "lane", inputs, figures, params, "long", zero, lanespec.RNG_COSIM_LANE)
+    ev = link.evaluate(inputs, figures, "long", params, res["settings"], zero, n_count=0)
+    return res["settings"], ev, res
