@@ -36,6 +36,7 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
     """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form."""
     curve = offsets.trim_curve(figures)
     folder = os.path.join(work, "cosim_" + name)
+    os.makedirs(folder, exist_ok=True)
     res = cosim.run_closed_loop(inputs, figures, params, channel, offsets_v, curve, seed,
                                 max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
                                 out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
