@@ -13,9 +13,11 @@ then taken at the settings that the RTL ended with (model/link.py's evaluate):
                  carry no mismatch in this run (zero): the span, taps, phase and trims that the transistor lane
                  then uses, and the model's eyes at that phase (for eye_agreement).
 
-Every closed loop must end in the sequencer's done within the specification's 100 000 symbols of training
-plus its check; one that fails or times out raises BackendError (the bench then fails: no figure of a run
-that did not complete is printed).
+The lane bench needs a closed loop that ends in the sequencer's done (and no error counted after it): one
+that fails or times out raises BackendError, and the bench fails. The model bench judges the training
+itself: a loop that did not reach done prints `training_done_CHANNEL = 0` and no `training_symbols` (so the
+training row fails on a missing figure, never on a made-up one), and its SER is still taken at the settings
+that the RTL was left with.
 """
 import json
 import os
@@ -32,8 +34,9 @@ class BackendError(RuntimeError):
     """A closed loop of the RTL around the model did not complete."""
 
 
-def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=()):
-    """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form."""
+def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=(), must_finish=True):
+    """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form and
+    `finished` (done, no failure, no error after done). With must_finish, an unfinished loop raises."""
     curve = offsets.trim_curve(figures)
     folder = os.path.join(work, "cosim_" + name)
     os.makedirs(folder, exist_ok=True)
@@ -41,11 +44,12 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
                                 max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
                                 out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
                                 words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes)
-    if not res.get("done") or res.get("fail") or res.get("training_symbols") is None:
-        raise BackendError(f"the RTL's training ({name}) did not finish: done {res.get('done')}, fail "
-                           f"{res.get('fail')}, cause {res.get('cause')}, step {res.get('step')}")
-    if int(res["bit_errors"]) != 0:
-        raise BackendError(f"the RTL's checker counted {res['bit_errors']} bit errors after training ({name})")
+    res["finished"] = bool(res.get("done") and not res.get("fail") and res.get("training_symbols") is not None
+                           and int(res.get("bit_errors", 1)) == 0)
+    if must_finish and not res["finished"]:
+        raise BackendError(f"the RTL's training ({name}) did not finish clean: done {res.get('done')}, fail "
+                           f"{res.get('fail')}, cause {res.get('cause')}, step {res.get('step')}, "
+                           f"{res.get('bit_errors')} bit errors after done")
     res["settings"] = link.cosim_settings(res)
     with open(os.path.join(folder, "settings.json"), "w") as fh:
         json.dump(res["settings"], fh, indent=1)
@@ -59,7 +63,7 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
     for channel, seed, writes in (("long", lanespec.RNG_COSIM_LONG, ()),
                                   ("short", lanespec.RNG_COSIM_SHORT, ((CTRL, CTRL_SHORT),))):
         say(f"RTL training around the model, {channel} channel")
-        res = train(work, channel, inputs, figures, params, channel, off, seed, writes)
+        res = train(work, channel, inputs, figures, params, channel, off, seed, writes, must_finish=False)
         say(f"model at the RTL's settings, {channel} channel")
         ev = link.evaluate(inputs, figures, channel, params, res["settings"], off)
         runs[channel] = {"cosim": res, "evaluate": ev}
@@ -69,7 +73,12 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
         out[f"ser_count_{channel}"] = float(ev["ser_count"])
         out[f"count_symbols_{channel}"] = int(ev["count_symbols"])
         out[f"count_symbol_errors_{channel}"] = int(ev["count_symbol_errors"])
-        out[f"training_symbols_{channel}"] = int(res["training_symbols"])
+        out[f"training_done_{channel}"] = int(res["finished"])
+        if res["finished"]:
+            out[f"training_symbols_{channel}"] = int(res["training_symbols"])
+        else:
+            say(f"the RTL's training did not finish clean on the {channel} channel: cause {res.get('cause')}, "
+                f"step {res.get('step')}, {res.get('bit_errors')} bit errors after done")
         out[f"span_code_{channel}"] = int(st["span"])
         out[f"phase_code_{channel}"] = int(st["phase_code"])
         out[f"phase_ps_{channel}"] = float(ev["phase_s"]) * 1e12
@@ -82,7 +91,8 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
         out[f"trim_residue_worst_mv_{channel}"] = float(ev["trim_residue_worst_mv"])
         out[f"rtl_bits_checked_{channel}"] = int(res["bits_checked"])
         out[f"rtl_bit_errors_{channel}"] = int(res["bit_errors"])
-    out["training_symbols"] = out["training_symbols_long"]
+    if "training_symbols_long" in out:
+        out["training_symbols"] = out["training_symbols_long"]
     out["noise_rms_v"] = float(params["noise_rms"])
     out["jitter_ui"] = float(params["jitter_ui"])
     out["noise_at_hold_v"] = float(runs["long"]["evaluate"]["noise_at_hold_v"])

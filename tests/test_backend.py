@@ -29,6 +29,14 @@ def test_an_unfinished_or_erring_loop_raises(tmp_path, monkeypatch, over):
                       [0.0] * 28, 1)
 
 
+def test_the_model_bench_prints_no_training_figure_for_an_unfinished_loop(tmp_path, monkeypatch):
+    monkeypatch.setattr(cosim, "run_closed_loop", lambda *a, **k: fake_result(done=0))
+    figures = json.load(open(os.path.join(BLOCKS, "figures.json")))
+    res = backend.train(str(tmp_path), "x", BLOCKS, figures, {"noise_rms": 0.002, "jitter_ui": 0.02}, "long",
+                        [0.0] * 28, 1, must_finish=False)
+    assert res["finished"] is False
+
+
 def test_a_finished_loop_gives_its_settings(tmp_path, monkeypatch):
     monkeypatch.setattr(cosim, "run_closed_loop", lambda *a, **k: fake_result())
     figures = json.load(open(os.path.join(BLOCKS, "figures.json")))
