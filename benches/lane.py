@@ -14,7 +14,10 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
   3. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
      block in transistors, with the four bench clock phases placed at the model's sampling phase: one
      PRBS7 run cut into contiguous pieces that run side by side (each piece settles for SKIP_SYMBOLS
-     before its count starts, and the counted symbols of the pieces follow one another);
+     before its count starts, and the counted symbols of the pieces follow one another). Every bench
+     clock starts high, so the transient starts from the lane's converged operating point; the
+     termination's centre tap and the CTLE's output common mode at t = 0 must match the ctle block
+     bench's within OP_TOL_V (check_operating_point);
   4. the SR latches read at each slice's capture time (the role of the RTL's 4:1 capture until the RTL
      lands), thermometer to 3-bit codes, the model's equaliser with its frozen taps, PAM4 decisions,
      alignment with the sent symbols and the bit count.
@@ -49,6 +52,9 @@ TSTEP = 1e-12                 # transient step ceiling (ASAP7 needs 1 ps or less
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
 CLK_RSRC = 100.0              # bench clock source impedance, ohms
 PRBS_SEED = lanespec.PRBS_SEED_LANE
+OP_TOL_V = 0.005              # the lane's operating point against the ctle bench's, V (check_operating_point)
+# The figures that the lane deck prints from the transient's first point (t = 0, its operating point).
+OP_FIGURES = ("op_time_s", "op_term_vcm_v", "op_out_cm_v")
 
 
 class BenchError(RuntimeError):
@@ -131,14 +137,21 @@ def gather_inputs(work, folders):
 
 def clock_sources(t_fall0, vdd, tstop):
     """Four bench phases: 2 GHz, 50 % duty, 20 ps edges, 100 ohm source; phase s's 50 % falling crossing
-    at t_fall0 + s*UI (mod 500 ps). Slice s then samples symbols n = s mod 4."""
+    at t_fall0 + s*UI (mod 500 ps). Slice s then samples symbols n = s mod 4.
+
+    Every phase starts high (PULSE from vdd to 0: first edge a fall at its td), so at t = 0, where ngspice
+    solves the operating point, every track-and-hold tracks and every comparator is strobed. With every
+    phase low at t = 0 (the slices holding, the comparators in reset) the operating point found a singular
+    matrix at the trim varactors' internal nodes, gmin and source stepping failed and ngspice fell back to
+    a transient op whose state was not the circuit's (the design-failure note on the lane's operating
+    point, in docs/failures)."""
     period = 4 * UI
-    pw = period / 2 - CLK_EDGE          # 50 % crossings 250 ps apart
+    pw = period / 2 - CLK_EDGE          # the low part; 50 % crossings 250 ps apart
     lines = []
     for s in range(4):
         fall50 = t_fall0 + s * UI
-        td = (fall50 - CLK_EDGE - pw - CLK_EDGE / 2) % period
-        lines.append(f"Vck{s} cks{s} 0 PULSE(0 {vdd} {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
+        td = (fall50 - CLK_EDGE / 2) % period
+        lines.append(f"Vck{s} cks{s} 0 PULSE({vdd} 0 {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
         lines.append(f"Rck{s} cks{s} ck{s} {CLK_RSRC}")
     return "\n".join(lines)
 
@@ -184,6 +197,13 @@ Xlane padp padn ck0 ck1 ck2 ck3 vsup {s0} {s1} 0 0 {qs}
 set wr_singlescale
 set wr_vecnames
 run
+* the transient's first point is its operating point (checked against the ctle bench's)
+let op_time_s = time[0]
+let op_term_vcm_v = v(xlane.xafe.vcm)[0]
+let op_out_cm_v = (v(xlane.cp)[0] + v(xlane.cn)[0]) / 2
+print op_time_s
+print op_term_vcm_v
+print op_out_cm_v
 linearize
 wrdata lane_q.txt {qvec}
 wrdata lane_analog.txt {' '.join(probes)}
@@ -227,6 +247,50 @@ def check_bias(t, an, vdd, folder):
         cm_hold = float(np.mean((an[late, 2 + 2 * s] + an[late, 3 + 2 * s]) / 2))
         if cm_hold < 0.15 * vdd:
             raise BenchError(f"in {folder} slice {s} holds a common mode of {cm_hold:.4f} V: not biased")
+
+
+def check_operating_point(op, figures, tol=OP_TOL_V):
+    """Fails unless the lane's transient started from the front end's converged operating point.
+
+    `op`: the lane run's printed figures (OP_FIGURES, from the transient's first point, t = 0, before the
+    first TX edge at T0); `figures`: the ctle block bench's at the same corner (`term_vcm_v`, `out_cm_v`,
+    the same cells solved by a plain op). The termination's centre tap and the CTLE's output common mode
+    must each lie within `tol` of the bench's. Why 5 mV: at t = 0 every bench clock is high, so the four
+    track-and-holds track as in the ctle bench, and the lane adds only the comparators' gates and the
+    ladder, which carry no dc into these nodes; converged runs agree to well under 1 mV (the solver's
+    relative tolerance of 1e-3 allows 0.5 mV at 0.5 V). The non-converged starts seen were 56 and 134 mV
+    off at the centre tap (28 ns to settle) and 10 and 38 mV at the CTLE output (tt, ff). Returns the
+    figures and their deviations (V); a missing or non-finite figure raises."""
+    names = {"op_term_vcm_v": "term_vcm_v", "op_out_cm_v": "out_cm_v"}
+    for name in OP_FIGURES:
+        if name not in op or not np.isfinite(op[name]):
+            raise BenchError(f"the lane run printed no operating-point figure {name}")
+    if abs(op["op_time_s"]) > 1e-15:
+        raise BenchError(f"the operating-point figures come from t = {op['op_time_s']:.3e} s, not t = 0")
+    out = {}
+    for lane_name, bench_name in names.items():
+        if bench_name not in figures or not np.isfinite(figures[bench_name]):
+            raise BenchError(f"the ctle block bench gave no {bench_name}")
+        dev = float(op[lane_name]) - float(figures[bench_name])
+        out[lane_name] = float(op[lane_name])
+        out[lane_name[:-2] + "_dev_v"] = dev
+        if abs(dev) > tol:
+            raise BenchError(f"the lane's operating point is not the front end's: {lane_name} = "
+                             f"{op[lane_name]:.4f} V against {bench_name} = {figures[bench_name]:.4f} V in "
+                             f"the ctle bench ({dev * 1e3:+.1f} mV, more than {tol * 1e3:.0f} mV)")
+    return out
+
+
+OP_LOG = ("gmin stepping", "source stepping", "transient op", "singular matrix", "no convergence")
+
+
+def op_log_lines(folder):
+    """The run log's lines about how ngspice reached the operating point (for the bench's progress)."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path, errors="replace") as fh:
+        return [ln.strip() for ln in fh if any(k in ln.lower() for k in OP_LOG)]
 
 
 def capture(folder, symbols, t_sample0, tstop, vdd):
@@ -288,7 +352,13 @@ def main():
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd)
         folder = os.path.join(work, f"lane{c}")
-        run_ngspice(folder, text, ["lane_tran_done"])
+        op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
+        lines = op_log_lines(folder)
+        say(f"piece {c} operating point: " + ("; ".join(sorted(set(lines))) or "no stepping"))
+        got = check_operating_point(op, figures)
+        say(f"piece {c} operating point: centre tap {got['op_term_vcm_v']:.5f} V "
+            f"({got['op_term_vcm_dev_v'] * 1e3:+.3f} mV from the ctle bench), CTLE output common mode "
+            f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
         return capture(folder, pieces[c], t_sample0, tstop, vdd)
 
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:

@@ -13,12 +13,14 @@ VDD = 0.7
 
 
 def pulse_crossings(line):
-    """50 % falling and rising crossings (mod the period) of a PULSE(v1 v2 td tr tf pw per) source line."""
+    """50 % falling and rising crossings (mod the period) of a bench clock's PULSE(v1 v2 td tr tf pw per)
+    line, which starts high (v1 = vdd, v2 = 0): its first edge, at td, falls."""
     m = re.search(r"PULSE\(([^)]*)\)", line)
     v1, v2, td, tr, tf, pw, per = (float(x) for x in m.group(1).split())
-    assert (v1, v2) == (0.0, VDD)
-    rise50 = (td + tr / 2) % per
-    fall50 = (td + tr + pw + tf / 2) % per
+    assert (v1, v2) == (VDD, 0.0), "a bench clock must start high (track) at t = 0"
+    assert td > 0
+    fall50 = (td + tr / 2) % per
+    rise50 = (td + tr + pw + tf / 2) % per
     return fall50, rise50, per
 
 
@@ -37,6 +39,145 @@ def test_clock_phases_fall_where_asked(t_fall0):
     falls = [pulse_crossings(ln)[0] for ln in lines]
     for s in range(1, 4):
         assert (falls[s] - falls[s - 1]) % (4 * UI) == pytest.approx(UI, abs=1e-15)
+
+
+def pulse_value(line, t):
+    """The value of a PULSE(v1 v2 td tr tf pw per) source at time t (ngspice's definition)."""
+    v1, v2, td, tr, tf, pw, per = (float(x) for x in re.search(r"PULSE\(([^)]*)\)", line).group(1).split())
+    if t < td:
+        return v1
+    x = (t - td) % per
+    if x < tr:
+        return v1 + (v2 - v1) * x / tr
+    if x < tr + pw:
+        return v2
+    if x < tr + pw + tf:
+        return v2 + (v1 - v2) * (x - tr - pw) / tf
+    return v1
+
+
+def test_clocks_start_high_and_keep_their_waveform():
+    """At t = 0 (the operating point) every phase is high: every track-and-hold tracks. After its first
+    fall each phase is a 50 % square wave whose low part is the 250 ps after its falling crossing."""
+    t_fall0 = 3.517e-9
+    lines = [ln for ln in lane.clock_sources(t_fall0, VDD, 10e-9).splitlines() if ln.startswith("Vck")]
+    for s, ln in enumerate(lines):
+        assert pulse_value(ln, 0.0) == VDD, f"phase {s} starts low"
+        fall50 = t_fall0 + s * UI
+        for k in range(-4, 2):
+            f = fall50 + k * 4 * UI
+            if f - 20e-12 < 0:
+                continue
+            assert pulse_value(ln, f + 50e-12) == 0.0          # low just after its fall
+            assert pulse_value(ln, f + 2 * UI - 50e-12) == 0.0
+            assert pulse_value(ln, f + 2 * UI + 50e-12) == VDD  # high after its rise, 250 ps later
+            assert pulse_value(ln, f - 50e-12) == VDD
+
+
+BENCH = {"term_vcm_v": 0.4516, "out_cm_v": 0.5008}
+
+
+def op_figures(vcm, cm, t0=0.0):
+    return {"op_time_s": t0, "op_term_vcm_v": vcm, "op_out_cm_v": cm, "lane_tran_done": 1.0}
+
+
+def test_operating_point_check_passes_a_converged_start():
+    got = lane.check_operating_point(op_figures(0.45162, 0.50078), BENCH)
+    assert got["op_term_vcm_v"] == pytest.approx(0.45162)
+    assert got["op_term_vcm_dev_v"] == pytest.approx(0.00002, abs=1e-9)
+    assert got["op_out_cm_dev_v"] == pytest.approx(-0.00002, abs=1e-9)
+    # just inside the 5 mV on either side, each figure
+    lane.check_operating_point(op_figures(0.4516 + 0.0049, 0.5008 - 0.0049), BENCH)
+    lane.check_operating_point(op_figures(0.4516 - 0.0049, 0.5008 + 0.0049), BENCH)
+    assert lane.OP_TOL_V == 0.005
+
+
+@pytest.mark.parametrize("vcm, cm", [
+    (0.396, 0.5008),          # the tt fallback's centre tap (56 mV low)
+    (0.340, 0.5524),          # the ff fallback's (against tt figures here: both off)
+    (0.4516, 0.5111),         # the tt fallback's CTLE common mode (10 mV high)
+    (0.4516 + 0.0055, 0.5008),  # 5.5 mV high, centre tap
+    (0.4516 - 0.0055, 0.5008),  # 5.5 mV low
+    (0.4516, 0.5008 + 0.0055),
+    (0.4516, 0.5008 - 0.0055),
+])
+def test_operating_point_check_fails_a_start_off_the_bench(vcm, cm):
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op_figures(vcm, cm), BENCH)
+
+
+def test_operating_point_check_compares_with_the_bench_at_the_corner():
+    """The same lane figures pass against the bench they match and fail against another corner's."""
+    ff = {"term_vcm_v": 0.4742, "out_cm_v": 0.5146}
+    lane.check_operating_point(op_figures(0.4742, 0.5146), ff)
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op_figures(0.4742, 0.5146), BENCH)
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op_figures(0.4516, 0.5008), ff)
+
+
+@pytest.mark.parametrize("drop", ["op_time_s", "op_term_vcm_v", "op_out_cm_v"])
+def test_operating_point_check_fails_without_a_probe(drop):
+    op = op_figures(0.4516, 0.5008)
+    del op[drop]
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op, BENCH)
+    op = op_figures(0.4516, 0.5008)
+    op[drop] = float("nan")
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op, BENCH)
+
+
+@pytest.mark.parametrize("drop", ["term_vcm_v", "out_cm_v"])
+def test_operating_point_check_fails_without_the_bench_figure(drop):
+    bench = dict(BENCH)
+    del bench[drop]
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op_figures(0.4516, 0.5008), bench)
+
+
+def test_operating_point_check_fails_on_a_later_point():
+    """Figures from after t = 0 (once the clocks and the TX run) are not the operating point."""
+    with pytest.raises(lane.BenchError):
+        lane.check_operating_point(op_figures(0.4516, 0.5008, t0=1e-12), BENCH)
+
+
+def test_lane_run_without_the_op_figures_fails(tmp_path, monkeypatch):
+    """The lane deck's run must print the operating-point figures: a log without them fails the bench."""
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\necho 'lane_tran_done = 1'\necho 'op_time_s = 0'\necho 'op_out_cm_v = 0.5'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    with pytest.raises(lane.BenchError):
+        lane.run_ngspice(str(tmp_path / "run"), "* t\n", ["lane_tran_done", *lane.OP_FIGURES])
+
+
+def test_lane_deck_prints_the_operating_point_from_existing_nets(monkeypatch):
+    """The deck prints the op figures from the transient's first point, on nets that rx_lane and rx_afe
+    have: the termination's centre tap vcm inside rx_afe instance Xafe, the CTLE outputs cp and cn."""
+    monkeypatch.setattr(lane, "header_and_cells", lambda: "")
+    text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), {"phase_s": 3.5e-9, "span_code": 3},
+                                {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}, VDD)
+    for name in lane.OP_FIGURES:
+        assert f"print {name}" in text
+    assert "let op_time_s = time[0]" in text
+    assert "let op_term_vcm_v = v(xlane.xafe.vcm)[0]" in text
+    assert "let op_out_cm_v = (v(xlane.cp)[0] + v(xlane.cn)[0]) / 2" in text
+    assert text.index("print op_out_cm_v") < text.index("linearize")   # before the grid is changed
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    lane_sp = open(os.path.join(root, "circuits", "rx_lane.sp")).read().lower()
+    afe_sp = open(os.path.join(root, "circuits", "rx_afe.sp")).read().lower()
+    assert re.search(r"^xafe padp padn cp cn ", lane_sp, re.M)
+    assert re.search(r"^xterm padp padn vcm ", afe_sp, re.M)
+
+
+def test_op_log_lines_reads_the_stepping_and_fails_without_a_log(tmp_path):
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nother\n"
+                                      "Note: Dynamic gmin stepping completed\n")
+    assert lane.op_log_lines(str(tmp_path)) == ["Note: Starting dynamic gmin stepping",
+                                                "Note: Dynamic gmin stepping completed"]
+    with pytest.raises(lane.BenchError):
+        lane.op_log_lines(str(tmp_path / "none"))
 
 
 def write_table(path, t, cols, names):
