@@ -1,30 +1,36 @@
 #!/usr/bin/env python3
-"""The lane bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
+"""The lane bench and the model bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
 
-Run by signoff as the command bench `lane` (one run a corner, in $SIGNOFF_DIR):
+Run by signoff as two command benches (one run a corner, in $SIGNOFF_DIR):
 
-    signoff sim signoff/idryx.toml lane --corner tt
+    signoff sim signoff/idryx.toml model --corner tt     (benches/lane.py --model: steps 1 and 2)
+    signoff sim signoff/idryx.toml lane --corner tt      (benches/lane.py: steps 1, 3, 4 and 5)
 
 Steps, each of which stops the bench with a non-zero exit when it fails:
-  1. block simulations at this corner, each a plain bench deck with the corner's header and cells:
-     benches/ctle.sp (the front end's ac response in both settings), benches/th.sp (the track-and-hold),
-     benches/clk.sp (the clock buffer's delay) and benches/ladder.sp (the ladder's taps);
-  2. the first link model (model/link.py) on those results: span code, sampling phase, and the FFE and
-     DFE taps trained by sign-sign LMS on its own long PRBS7 (never on the bits checked here);
-  3. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
-     block in transistors, with the four bench clock phases placed at the model's sampling phase: one
-     PRBS7 run cut into contiguous pieces that run side by side (each piece settles for SKIP_SYMBOLS
-     before its count starts, and the counted symbols of the pieces follow one another). Every bench
-     clock starts high, so the transient starts from the lane's converged operating point; the
-     termination's centre tap and the CTLE's output common mode at t = 0 must match the ctle block
-     bench's within OP_TOL_V (check_operating_point);
-  4. the SR latches read at each slice's capture time (the role of the RTL's 4:1 capture until the RTL
-     lands), thermometer to 3-bit codes, the model's equaliser with its frozen taps, PAM4 decisions,
-     alignment with the sent symbols and the bit count.
+  1. block simulations at this corner (model/blocks.py's BLOCK_BENCHES: ctle, th, clk, ladder, comparator),
+     each a plain bench deck with the corner's header and cells;
+  2. (model bench) the RTL trains itself from reset around the model's lane at this corner, long and short
+     channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
+     RTL's settings: ser_long, ser_short, training_symbols and the settings found;
+  3. (lane bench) the RTL trains itself around the model with the transistor lane's comparators (no
+     mismatch in this run): the span, taps, sampling phase and trims that the transistor lane uses, and
+     the model's eyes at that phase;
+  4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
+     block in transistors, with the RTL's span and trims and the four bench clock phases placed at the
+     RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
+     settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
+     another). Every bench clock starts high, so the transient starts from the lane's converged
+     operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match
+     the ctle block bench's within OP_TOL_V (check_operating_point);
+  5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
+     capture cycles, and passed through the RTL's receive datapath in Icarus (model/replay.py: capture,
+     FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker, which counts the bits
+     of the counted window's words at the design's fixed latency); the model's equaliser must decide
+     the same symbols.
 
-Printed figures (name = number): bit_errors, bits_checked, eye_th_in_mv and eye_flash_mv (smallest PAM4
-eye height at the track-and-hold input and at the flash, from the transistors), model_eye_th_in_mv,
-eye_height_error_pct, and the model's choices. Nothing else is printed as `name = number`.
+Printed figures (name = number), lane: bit_errors, bits_checked (the RTL checker's), eye_th_in_mv and
+eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
+transistors), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model: backend.model_figures.
 """
 import json
 import os
@@ -37,14 +43,17 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import spice, txgen  # noqa: E402
-from model import blocks, equaliser, lanespec, link, measure, prbs  # noqa: E402
+from benches import backend, spice, txgen  # noqa: E402
+from model import blocks, equaliser, lanespec, measure, prbs, replay  # noqa: E402
 
 UI = lanespec.UI
+WORD = lanespec.WORD_SYMBOLS
 CHUNKS = 2                    # contiguous pieces of one PRBS7 run, simulated side by side
-COUNT_PER_CHUNK = 70          # symbols counted in each piece: 140 in all, more than the 127 of a PRBS7 period
-SKIP_SYMBOLS = 20             # settling before counting in each piece (channel memory, equaliser window)
-TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pre-cursor, the alignment)
+COUNT_PER_CHUNK = 96          # symbols counted in each piece: 192 in all (12 words of the logic); whole
+                              # slices (a multiple of 4) so that a symbol's slice is the same in every piece
+SKIP_SYMBOLS = 16             # settling before counting in each piece (channel memory, equaliser window):
+                              # one word, so that the counted window starts on a word of the logic
+TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pre-cursor)
 LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its decision, symbols: the
                               # equaliser's decision n is on symbol n (fixed, printed; never searched)
 T0 = 200e-12                  # first TX edge of each piece
@@ -161,8 +170,18 @@ def lane_tstop(n_symbols, phase_s):
     return T0 + (n_symbols - 1) * UI + phase_s + 5 * UI
 
 
+def trim_nets(codes):
+    """The 168 trim nets of rx_lane (tr{s}_{i}_{b}, slice s, comparator i, bit b, LSB first) for 28 codes
+    c = 7*s + i in two's complement: vsup for a 1, 0 for a 0."""
+    codes = [int(c) for c in codes]
+    if len(codes) != 28 or any(not -32 <= c <= 31 for c in codes):
+        raise BenchError("28 trim codes in -32..31 are needed")
+    return " ".join("vsup" if ((c & 63) >> b) & 1 else "0" for c in codes for b in range(6))
+
+
 def lane_deck(symbols, model_out, figures, vdd):
-    """The transient deck: TX, long channel, rx_lane and the bench clocks."""
+    """The transient deck: TX, long channel, rx_lane and the bench clocks; model_out gives phase_s (the
+    sampling instant after each symbol's launch), span_code and the 28 trims."""
     n = len(symbols)
     tstop = lane_tstop(n, model_out["phase_s"])
     # Where the switch must open for symbol 0, and where the bench edge goes to make it so.
@@ -176,7 +195,7 @@ def lane_deck(symbols, model_out, figures, vdd):
     s0 = "vsup" if span & 1 else "0"
     s1 = "vsup" if span & 2 else "0"
     qs = " ".join(f"q{s}_{i}" for s in range(4) for i in range(7))
-    trims = " ".join("0" for _ in range(4 * 7 * 6))        # every trim code 0: no mismatch in this run
+    trims = trim_nets(model_out["trims"])
     probes = ["v(xlane.cp)", "v(xlane.cn)"] + [f"v(xlane.xs{s}.hp) v(xlane.xs{s}.hn)" for s in range(4)]
     qvec = " ".join(f"v(q{s}_{i})" for s in range(4) for i in range(7))
     text = f"""* Idryx lane: PAM4 PRBS7, long channel, rx_lane in transistors
@@ -295,7 +314,8 @@ def op_log_lines(folder):
 
 def capture(folder, symbols, t_sample0, tstop, vdd):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
-    and the analog samples for the eyes. Returns (symbol indices, codes, CTLE-output samples, held samples)."""
+    and the analog samples for the eyes. Returns (symbol indices, thermometer bits (symbols, 7), codes,
+    CTLE-output samples, held samples)."""
     tq, q = read_table(os.path.join(folder, "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
     # linearize puts the last point on the TSTEP grid, up to one step before tstop; an analysis that
     # stopped early ends further back (and its abort is also caught in the log).
@@ -322,7 +342,54 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     vin = sample(ta, an[:, 0] - an[:, 1], t_samp)
     vhold = np.array([np.interp(t + 0.8 * UI, ta, an[:, 2 + 2 * (n % 4)] - an[:, 3 + 2 * (n % 4)])
                       for n, t in zip(n_idx, t_samp)])
-    return n_idx, codes, vin, vhold
+    return n_idx, therm, codes, vin, vhold
+
+
+def symbol_source(n_symbols, chunks=CHUNKS, count=COUNT_PER_CHUNK, skip=SKIP_SYMBOLS):
+    """For each symbol g of the whole run, the piece whose transient decides it and its index there: the
+    counted part of piece c is g in [c*count + skip, (c+1)*count + skip); piece 0 also gives the settling
+    before, the last piece the tail after."""
+    g = np.arange(n_symbols)
+    c = np.clip((g - skip) // count, 0, chunks - 1)
+    return c, g - c * count
+
+
+def stream(results, n_symbols):
+    """The whole run's thermometer rows, CTLE-output and held samples in symbol order (symbol_source)."""
+    piece, local = symbol_source(n_symbols)
+    therm = np.zeros((n_symbols, 7), dtype=int)
+    vin = np.zeros(n_symbols)
+    vhold = np.zeros(n_symbols)
+    for g, (c, n) in enumerate(zip(piece, local)):
+        n_idx, th, _, vi, vh = results[c]
+        where = np.flatnonzero(n_idx == n)
+        if where.size != 1:
+            raise BenchError(f"piece {c} captured no decision for its symbol {n}")
+        therm[g], vin[g], vhold[g] = th[where[0]], vi[where[0]], vh[where[0]]
+    return therm, vin, vhold
+
+
+def to_cycles(therm):
+    """Thermometer rows in symbol order -> capture cycles of 28 bits (therm[7*s + i], slice s = symbol mod
+    4), padded with the last cycle to whole words of the logic."""
+    n = therm.shape[0]
+    if n % 4:
+        raise BenchError("the run must hold whole capture cycles")
+    cycles = therm.reshape(-1, 28)
+    pad = (-cycles.shape[0]) % (WORD // 4)
+    return np.vstack([cycles, np.repeat(cycles[-1:], pad, axis=0)])
+
+
+def print_figures(figs):
+    for name, val in figs.items():
+        print(f"{name} = {val}")
+
+
+def model_bench(work, inputs, figures, params):
+    out, runs = backend.model_figures(work, inputs, figures, params, say=say)
+    with open(os.path.join(work, "model_out.json"), "w") as fh:
+        json.dump({"figures": out, "runs": runs}, fh, indent=1, default=float)
+    print_figures(out)
 
 
 def main():
@@ -337,17 +404,25 @@ def main():
     with open(os.path.join(work, "block_figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)
 
-    say("link model")
-    model_out = link.run_model(inputs, figures, channel="long", corner_params=params)
+    if "--model" in sys.argv[1:]:
+        model_bench(work, inputs, figures, params)
+        return
+
+    settings, ev, res = backend.lane_settings(work, inputs, figures, params, say=say)
+    model_out = {"phase_s": float(ev["phase_s"]), "span_code": int(settings["span"]), "trims": settings["trims"],
+                 "ffe": settings["ffe"], "d1": int(settings["d1"])}
     with open(os.path.join(work, "model_out.json"), "w") as fh:
-        json.dump(model_out, fh, indent=1, default=float)
+        json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out}, fh, indent=1,
+                  default=float)
 
     # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
     # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
     length = SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS
-    seq = np.asarray(prbs.prbs7_symbols(CHUNKS * COUNT_PER_CHUNK + length, seed=PRBS_SEED))
+    n_run = SKIP_SYMBOLS + CHUNKS * COUNT_PER_CHUNK + TAIL_SYMBOLS
+    seq = np.asarray(prbs.prbs7_symbols(n_run, seed=PRBS_SEED))
     pieces = [seq[c * COUNT_PER_CHUNK: c * COUNT_PER_CHUNK + length] for c in range(CHUNKS)]
-    say(f"transistor lane, {CHUNKS} pieces of {length} symbols side by side")
+    say(f"transistor lane, {CHUNKS} pieces of {length} symbols side by side, span {model_out['span_code']}, "
+        f"sampling {model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']})")
 
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd)
@@ -364,45 +439,51 @@ def main():
     with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
         results = list(pool.map(one_piece, range(CHUNKS)))
 
-    bit_errors = bits_checked = 0
-    vin_all, vhold_all, lev_all = [], [], []
-    for c, (n_idx, codes, vin, vhold) in enumerate(results):
-        decided = equaliser.equalise(codes, model_out["ffe"], model_out["d1"])
-        sent = pieces[c][n_idx]
-        count = measure.count_bits(sent[: SKIP_SYMBOLS + COUNT_PER_CHUNK], np.asarray(decided),
-                                   lag=LATENCY_SYMBOLS, skip=SKIP_SYMBOLS)
-        if count.bits_checked != 2 * COUNT_PER_CHUNK:
-            raise BenchError(f"piece {c} counted {count.bits_checked} bits, not {2 * COUNT_PER_CHUNK}")
-        bit_errors += count.bit_errors
-        bits_checked += count.bits_checked
-        counted = (n_idx >= SKIP_SYMBOLS) & (n_idx < SKIP_SYMBOLS + COUNT_PER_CHUNK)
-        vin_all.append(vin[counted])
-        vhold_all.append(vhold[counted])
-        lev_all.append(sent[counted])
-    vin, vhold, lev = np.concatenate(vin_all), np.concatenate(vhold_all), np.concatenate(lev_all)
-    eye_in = measure.smallest_eye_height(vin, lev) * 1e3
-    eye_flash = measure.smallest_eye_height(vhold, lev) * 1e3
-    model_eye = float(model_out["eye_th_in_mv"])
+    therm, vin, vhold = stream(results, n_run)
+    cycles = to_cycles(therm)
+    first = SKIP_SYMBOLS // WORD
+    last = (SKIP_SYMBOLS + CHUNKS * COUNT_PER_CHUNK) // WORD - 1
+    say(f"the RTL's datapath in Icarus on {cycles.shape[0]} capture cycles, counted words {first}..{last}")
+    rtl = replay.replay(cycles, settings["ffe"], settings["d1"], os.path.join(work, "replay"),
+                        check_words=(first, last))
+    if not rtl["lock"]:
+        raise BenchError("the RTL's PRBS7 checker did not lock on the transistor lane's decisions")
+    # The model's equaliser on the same codes must decide the same symbols (the RTL is bit-exact with it).
+    codes = measure.therm_to_code(therm)
+    window = slice(first * WORD, (last + 1) * WORD)
+    py = equaliser.equalise(codes, settings["ffe"], settings["d1"])
+    if not np.array_equal(py[window], rtl["decisions"][window]):
+        raise BenchError("the RTL's decisions differ from the model's equaliser on the lane's codes")
+    own = measure.count_bits(seq[window], rtl["decisions"][window], lag=LATENCY_SYMBOLS, skip=0)
+
+    counted = np.arange(n_run)[window]
+    lev = seq[counted]
+    eye_in = measure.smallest_eye_height(vin[counted], lev) * 1e3
+    eye_flash = measure.smallest_eye_height(vhold[counted], lev) * 1e3
+    model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = CHUNKS * length
 
-    print(f"bit_errors = {bit_errors}")
-    print(f"bits_checked = {bits_checked}")
+    print(f"bit_errors = {int(rtl['bit_errors'])}")
+    print(f"bits_checked = {int(rtl['bits_checked'])}")
+    print(f"window_bit_errors = {own.bit_errors}")
+    print(f"window_bits = {own.bits_checked}")
     print(f"symbols_simulated = {n_sim}")
     print(f"bits_simulated = {2 * n_sim}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
-    print(f"model_eye_flash_mv = {float(model_out['eye_flash_mv']):.3f}")
+    print(f"model_eye_flash_mv = {float(ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")
-    print(f"span_code = {int(model_out['span_code'])}")
+    print(f"span_code = {int(settings['span'])}")
+    print(f"phase_code = {int(settings['phase_code'])}")
     print(f"sample_phase_ps = {model_out['phase_s'] * 1e12:.2f}")
     print(f"latency_symbols = {LATENCY_SYMBOLS}")
-    for i, tap in enumerate(model_out["ffe"]):
+    for i, tap in enumerate(settings["ffe"]):
         print(f"ffe_tap{i} = {int(tap)}")
-    print(f"dfe_tap = {int(model_out['d1'])}")
-    print(f"model_bit_errors = {int(model_out['model_bit_errors'])}")
-    print(f"model_bits_checked = {int(model_out['model_bits_checked'])}")
+    print(f"dfe_tap = {int(settings['d1'])}")
+    print(f"trim_abs_max = {max(abs(int(t)) for t in settings['trims'])}")
+    print(f"rtl_training_symbols = {int(res['training_symbols'])}")
 
 
 if __name__ == "__main__":

@@ -30,9 +30,10 @@ def main(run, out):
     with open(os.path.join(run, "model_out.json")) as fh:
         model_out = json.load(fh)
     corner = os.path.basename(os.path.normpath(run))
-    t_sample0 = lane.T0 + float(model_out["phase_s"])
+    t_sample0 = lane.T0 + float(model_out["lane"]["phase_s"])
     length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
-    seq = np.asarray(prbs.prbs7_symbols(lane.CHUNKS * lane.COUNT_PER_CHUNK + length, seed=lane.PRBS_SEED))
+    seq = np.asarray(prbs.prbs7_symbols(lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS,
+                                        seed=lane.PRBS_SEED))
     fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     samples, levels = [], []
     for c in range(lane.CHUNKS):

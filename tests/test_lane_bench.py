@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benches import lane
+from model import measure
 
 UI = lane.UI
 VDD = 0.7
@@ -156,7 +157,7 @@ def test_lane_deck_prints_the_operating_point_from_existing_nets(monkeypatch):
     """The deck prints the op figures from the transient's first point, on nets that rx_lane and rx_afe
     have: the termination's centre tap vcm inside rx_afe instance Xafe, the CTLE outputs cp and cn."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
-    text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), {"phase_s": 3.5e-9, "span_code": 3},
+    text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28},
                                 {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}, VDD)
     for name in lane.OP_FIGURES:
         assert f"print {name}" in text
@@ -221,9 +222,10 @@ def test_capture_reads_each_slice_at_its_time(tmp_path):
     n = len(codes)
     tstop = t_sample0 + (n - 1) * UI + 5 * UI
     synthetic_piece(str(tmp_path), codes, t_sample0, tstop, held)
-    n_idx, got, vin, vhold = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop, VDD)
+    n_idx, therm, got, vin, vhold = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop, VDD)
     assert list(n_idx) == list(range(n))
     assert list(got) == list(codes)
+    assert list(measure.therm_to_code(therm)) == list(codes)
     assert vhold == pytest.approx(held, abs=1e-9)
     assert vin == pytest.approx(held, abs=1e-9)
 
@@ -265,7 +267,7 @@ def test_lane_deck_names_no_net_like_a_parameter(monkeypatch):
     """No net of the lane deck bears a corner parameter's name: such a net reaches rx_lane's ~200 ports
     as a literal '{name}' node in ngspice 45 (the lane then runs unpowered)."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
-    model_out = {"phase_s": 3.5e-9, "span_code": 3}
+    model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
     figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}
     text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD)
     joined = text.replace("\n+", " ")
@@ -300,7 +302,40 @@ def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
         plot_eye.main(str(tmp_path / "tt"), str(tmp_path / "eye.png"))
     run = tmp_path / "tt"
     run.mkdir()
-    (run / "model_out.json").write_text('{"phase_s": 3.5e-9}')
+    (run / "model_out.json").write_text('{"lane": {"phase_s": 3.5e-9}}')
     with pytest.raises((FileNotFoundError, lane.BenchError)):
         plot_eye.main(str(run), str(tmp_path / "eye.png"))
     assert not (tmp_path / "eye.png").exists()
+
+
+def test_trim_nets_put_each_code_on_its_comparators_lines():
+    """Comparator c = 7*s + i gets its code's two's-complement bits on tr{s}_{i}_0..5, LSB first."""
+    codes = [0] * 28
+    codes[0], codes[9], codes[27] = 1, -1, -32
+    nets = lane.trim_nets(codes).split()
+    assert len(nets) == 168
+    assert nets[0:6] == ["vsup", "0", "0", "0", "0", "0"]             # +1: LSB only
+    assert nets[54:60] == ["vsup"] * 6                                 # -1 = 111111 (c = 9: slice 1, i = 2)
+    assert nets[162:168] == ["0"] * 5 + ["vsup"]                       # -32 = 100000, the sign bit only
+    assert all(n == "0" for k, n in enumerate(nets) if not (k < 6 or 54 <= k < 60 or k >= 162))
+    with pytest.raises(lane.BenchError):
+        lane.trim_nets([0] * 27)
+    with pytest.raises(lane.BenchError):
+        lane.trim_nets([32] + [0] * 27)
+
+
+def test_the_run_in_symbol_order_takes_each_symbol_from_its_piece():
+    """symbol_source: settling from piece 0, each counted symbol from the piece that counts it, the tail
+    from the last piece; a symbol's slice is the same in its piece and in the run."""
+    n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
+    piece, local = lane.symbol_source(n_run)
+    assert piece[0] == 0 and local[0] == 0
+    edge = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK
+    assert (piece[edge - 1], piece[edge]) == (0, 1)
+    assert local[edge] == lane.SKIP_SYMBOLS                          # piece 1's first counted symbol
+    assert piece[-1] == lane.CHUNKS - 1
+    assert np.all(local % 4 == np.arange(n_run) % 4)
+    length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
+    assert local.max() == length - 1 and local.min() == 0
+    cyc = lane.to_cycles(np.zeros((n_run, 7), dtype=int))
+    assert cyc.shape[1] == 28 and (cyc.shape[0] * 4) % lane.WORD == 0
