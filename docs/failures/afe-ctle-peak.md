@@ -13,7 +13,13 @@ and the input pair's gm/Id. With the dc gain held near -4 dB for linearity, the 
 above dc; a boost of only 9 dB at 4 GHz then needs the degeneration pole above 4 GHz, so the gain keeps
 rising until the output pole, which is above 20 GHz unloaded.
 
-**Fix (not done in this cut).** Either lower the ceiling (a differential load resistor between the outputs,
+**Fix (first cut: not done).** Either lower the ceiling (a differential load resistor between the outputs,
 or a lower gm/Id pair) so that the response flattens near 4 GHz, or place the output pole near 8 GHz once
 the track-and-hold's input capacitance is known. Left open: the row (boost at 4 GHz, at least 6 dB at ss) is
 met at every corner, and the model reads the measured response from the bench's files.
+
+**Since.** The output pole was placed near 6 GHz with MOS gate capacitance on each output, whose value
+tracks the load resistor over the corners; the long setting now peaks at 4.8 to 7.3 GHz (ss to ff) with
+6.8 to 8.2 dB of boost at 4 GHz (the design-failure note on the CTLE's peak and its output pole, and the
+header of `circuits/ctle.sp`).
+
