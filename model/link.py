@@ -52,8 +52,13 @@ Choices of the model at a corner (run_model):
   check   100 000 fresh PRBS7 symbols, noise and jitter through the frozen taps (model_bit_errors);
   SER     model/ser.py's statistical estimate and a bit-by-bit count of 10^6 symbols beside it.
 Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
-hold node and at the track-and-hold input, the eyes there, and the first cut's phase rule (the centre of
-the widest open run, choose_phase) for comparison.
+hold node and at the track-and-hold input, the eyes there, the first cut's phase rule (the centre of
+the widest open run, choose_phase) for comparison, and the detector's scan: the noise-free mean of the
+type-A detector's output a symbol at each phase code with the taps in hand (mm_detector_mean) and the code
+where a loop started at phase_code 0 comes to rest (mm_stable_zero). On a pulse whose first post-cursor
+exceeds its pre-cursor across the whole open eye (the short channel's short setting) that rest point is
+the eye's late edge, where the next symbol's rise makes h(-1) = h(+1): the detector, not the loop, puts
+the lock there.
 
 Figures at given settings (evaluate): the settings that the logic ended with in co-simulation (span, the
 five FFE taps, the DFE tap, phase_code, the 28 trims; cosim_settings reads them from model.cosim's result)
@@ -71,6 +76,7 @@ import sys
 import time
 
 import numpy as np
+from scipy.special import ndtr
 
 from model import blocks, equaliser, frontend, lanespec, measure, offsets, timing
 from model import ser as ser_mod
@@ -334,6 +340,83 @@ def eye_centre(fe, setting, levels, tau0, node="hold", codes=range(-64, 64)):
     return float(taus[i]), float(eyes[i]), taus, eyes
 
 
+def mm_detector_mean(mu, levels, theta, ffe, sd=0.0):
+    """The Mueller-Muller detector's mean output a symbol over one period of the pattern and the four
+    slices: E[m] = mean of E[y_n] s_(n-1) - E[y_(n-1)] s_n (model.timing's detector) with the decisions equal
+    to the symbols sent (the DFE's when it decides right, so d1 does not enter), the FFE taps ffe on the
+    code values v = 2c - 7 of the samples through the comparators theta (4, 7). mu: the samples' means for
+    one period (V); sd: their spread (V rms, a scalar or one a pattern position), 0 for noise-free codes.
+    With sd > 0, E[v] = -7 + 2 sum_i Phi((mu - theta_i) / sd), the count of comparators above (the
+    bubble correction's rare changes left out): the noise averages the 3-bit steps as the loop's many
+    words do. Positive: the equalised pulse's post-cursor is larger than its pre-cursor, and the loop moves
+    later."""
+    mu = np.asarray(mu, dtype=float)
+    lev = np.asarray(levels)
+    if mu.ndim != 1 or mu.size < 2 or lev.shape != mu.shape or not np.all(np.isfinite(mu)):
+        raise ValueError("mu and levels must be equal 1-d arrays of one period")
+    th = np.asarray(theta, dtype=float)
+    if th.shape != (4, 7) or not np.all(np.isfinite(th)):
+        raise ValueError("theta must be (4 slices, 7 comparators), finite")
+    sd = np.broadcast_to(np.asarray(sd, dtype=float), mu.shape)
+    if not np.all(np.isfinite(sd)) or np.any(sd < 0):
+        raise ValueError("sd must be finite and >= 0")
+    ffe, _ = equaliser.check_taps(ffe, 0)
+    P = mu.size
+    L = int(np.lcm(P, 4))
+    n = np.arange(L)
+    x, th_n, sd_n = mu[n % P], th[n % 4], sd[n % P]
+    if np.all(sd_n == 0):
+        v = 2 * measure.therm_to_code((x[:, None] > th_n).astype(np.int64)) - 7.0
+    else:
+        if np.any(sd_n == 0):
+            raise ValueError("sd must be 0 everywhere or > 0 everywhere")
+        v = -7 + 2 * ndtr((x[:, None] - th_n) / sd_n[:, None]).sum(axis=1)
+    y = sum(t * v[(n + 1 - i) % L] for i, t in enumerate(ffe))       # periodic: every symbol has its window
+    s = timing.levels_from_index(lev[n % P])
+    m = y * s[(n - 1) % L] - y[(n - 1) % L] * s
+    return float(m.mean())
+
+
+def mm_detector_scan(fe, setting, levels, tau0, theta, ffe, codes=range(-64, 64), sigma=0.0, jitter_s=0.0,
+                     cmp_noise=0.0):
+    """mm_detector_mean at tau0 + code * UI/64 for each code: (codes array, means array). With noise
+    (sigma at the hold node, the jitter, the comparator noise) each sample's mean carries the jitter's
+    curvature term and its spread is sqrt(sigma^2 + cmp_noise^2 + (jitter slope)^2)."""
+    codes = np.asarray(list(codes), dtype=np.int64)
+    means = np.empty(codes.size)
+    for i, c in enumerate(codes):
+        mu, slope, curv = fe.tables(setting, tau0 + int(c) * PHASE_STEP, levels)
+        sd = np.sqrt(sigma ** 2 + cmp_noise ** 2 + (jitter_s * slope) ** 2)
+        means[i] = mm_detector_mean(mu + 0.5 * jitter_s ** 2 * curv, levels, theta, ffe, sd)
+    return codes, means
+
+
+def mm_stable_zero(codes, means, start=0):
+    """The phase code at which a loop that moves later while the detector's mean is positive and earlier
+    while it is negative comes to rest from `start`: walking from start in the sign's direction to the first
+    change of sign, interpolated linearly between the two codes around it. None when the scan ends first.
+    codes: increasing integers with `start` among them."""
+    c = np.asarray(codes, dtype=float)
+    m = np.asarray(means, dtype=float)
+    if c.ndim != 1 or c.shape != m.shape or c.size < 2 or np.any(np.diff(c) <= 0) or \
+            not np.all(np.isfinite(m)):
+        raise ValueError("codes must increase and match the means, all finite")
+    hit = np.flatnonzero(c == start)
+    if hit.size != 1:
+        raise ValueError(f"the start code {start} is not in the scan")
+    i = int(hit[0])
+    if m[i] == 0:
+        return float(c[i])
+    step = 1 if m[i] > 0 else -1
+    j = i
+    while 0 <= j + step < c.size:
+        k = j + step
+        if np.sign(m[k]) != np.sign(m[i]):
+            return float(c[j] + (c[k] - c[j]) * m[j] / (m[j] - m[k]))
+        j = k
+    return None
+
+
 def equalise_word(v_win, ffe, d1, prev_s):
     """One word's FFE outputs y and DFE decisions s (levels -3..3) from the code values v = 2c - 7 of
     symbols n0-3 .. n0+16 (20 values, 0 before the record's start; model.equaliser's formats), the
@@ -453,7 +536,9 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
     """The figures of the lane at fixed settings, shared by run_model and evaluate so that the two can never
     disagree: the noise-free eyes (steady state over the PRBS7, seed PRBS_SEED_EYE) at tau at the hold node
     and the track-and-hold input; the eye centres (the largest smallest-eye among tau0 + code * UI/64,
-    codes -64..63) at both nodes; with ser, model/ser.py's statistical estimate (over the same PRBS7) and,
+    codes -64..63) at both nodes; the Mueller-Muller detector's noise-free scan over the same codes at these
+    taps and its rest point from phase_code 0 (mm_detector_zero_code); with ser, model/ser.py's statistical
+    estimate (over the same PRBS7) and,
     with n_count > 0, a bit-by-bit count of n_count symbols (PRBS_SEED_COUNT, RNG_COUNT) through noise,
     jitter, the comparators theta (4, 7) and the frozen taps. clock: a dict that gets the SER's times.
     Returns a dict of result keys (channel-free names)."""
@@ -474,6 +559,25 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
         "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes_hold],
         "eye_scan_th_in_mv": [float(e) * 1e3 for e in eyes_in],
     }
+    # The type-A detector's lock point on this pulse at these taps, from phase_code 0 (noise-averaged codes,
+    # decisions right): where the Mueller-Muller loop comes to rest (model.timing, the RTL's detector).
+    mm_codes, mm_means = mm_detector_scan(fe, setting, lev_eye, tau0, theta, ffe, sigma=sigma, jitter_s=jit,
+                                          cmp_noise=cmp_noise)
+    zero = mm_stable_zero(mm_codes, mm_means, 0)
+    here = int(round((tau - tau0) / PHASE_STEP))
+    rest_here = mm_stable_zero(mm_codes, mm_means, here) if mm_codes[0] <= here <= mm_codes[-1] else None
+    out.update({
+        "mm_detector_scan_codes": [int(c) for c in mm_codes],
+        "mm_detector_scan_mean": [float(m) for m in mm_means],
+        "mm_detector_zero_code": zero,
+        "mm_detector_zero_phase_s": None if zero is None else float(tau0 + zero * PHASE_STEP),
+        "mm_detector_rest_from_phase_code": rest_here,
+        "mm_detector_rule": "the mean of y_n s_(n-1) - y_(n-1) s_n over the PRBS7 x 4 slices at each phase "
+                            "code (these taps, correct decisions, the codes averaged over the noise and "
+                            "jitter); the loop's rest point from phase_code 0 (mm_detector_zero_code), or "
+                            "from the phase in hand (mm_detector_rest_from_phase_code), is its first change "
+                            "of sign in the direction of its sign",
+    })
     if not ser:
         return out
     t1 = time.perf_counter()
@@ -482,9 +586,10 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
     clock["ser_statistical_s"] = time.perf_counter() - t1
     out.update({"ser": st["ser"], "ser_bound": st["ser_bound"], "ser_q_propagation": st["q_propagation"],
                 "ser_worst_symbol": st["worst_symbol_error"], "ser_symbols": st["symbols"],
-                "ser_method": "statistical eye over the PRBS7's 127 patterns x 4 slices, Gaussian samples, "
-                "exact flash, FFE on the code PMFs, DFE with the correct previous decision (error "
-                "propagation bounded by ser_bound)"})
+                "ser_method": "statistical eye over the PRBS7's 127 patterns x 4 slices, the lane's samples "
+                "(Gaussian noise, jitter integrated through the slope and curvature terms), exact flash, FFE "
+                "on the code PMFs, DFE with the correct previous decision (error propagation bounded by "
+                "ser_bound)"})
     if n_count:
         t1 = time.perf_counter()
         lev_count = np.asarray(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
@@ -800,6 +905,11 @@ def report(out):
         f"  eye centre at the hold node {out['eye_centre_phase_s'] * 1e12:.1f} ps (MM {out['mm_minus_eye_centre_ps']:+.1f} ps), "
         f"at the track-and-hold input {out['eye_centre_th_in_phase_s'] * 1e12:.1f} ps "
         f"(MM {out['mm_minus_eye_centre_th_in_ps']:+.1f} ps); first cut's rule {out['first_cut_phase_s'] * 1e12:.1f} ps",
+        "  Mueller-Muller detector's rest point at these taps (noise-averaged scan): from phase_code 0 "
+        + ("none in the scan" if out.get("mm_detector_zero_code") is None
+           else f"{out['mm_detector_zero_code']:+.1f}") + ", from the lock "
+        + ("none in the scan" if out.get("mm_detector_rest_from_phase_code") is None
+           else f"{out['mm_detector_rest_from_phase_code']:+.1f}"),
         f"  eyes at the lock: flash {out['eye_flash_mv']:.1f} mV, track-and-hold input {out['eye_th_in_mv']:.1f} mV; "
         f"at the centres: {out['eye_flash_mv_at_centre']:.1f} mV and {out['eye_th_in_mv_at_centre']:.1f} mV",
         f"  span code {out['span_code']}, FFE {out['ffe']}, DFE {out['d1']}",

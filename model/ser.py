@@ -6,10 +6,19 @@ noise and 0.02 UI rms jitter unless a corner says otherwise); the taps are the t
 Statistical estimate (`statistical_ser`), over every symbol of the pattern in its full ISI context:
   The TX sends a PRBS7 forever (period P = 127 symbols) and symbol n goes to slice n mod 4, so the
   L = 4P = 508 pairs (pattern position n mod P, slice n mod 4) are equally likely; each is taken once.
-  Sample of symbol n (model/frontend.py): Gaussian,
-      mean  mu_n + sigma_j^2/2 * curv_n,     variance  sigma_hold^2 + sigma_j^2 * slope_n^2
-  (jitter delta ~ N(0, sigma_j^2) through the second-order Taylor expansion; the variance of its
-  delta^2 term is left out), independent from symbol to symbol.
+  Sample of symbol n, the lane's own (model/frontend.py's draw_samples):
+      x = mu_n + delta * slope_n + delta^2/2 * curv_n + w,   delta ~ N(0, sigma_j^2),  w ~ N(0, sigma_hold^2)
+  independent from symbol to symbol. The jitter is integrated exactly through that second-order term
+  (code_pmf_jitter): given delta = u sigma_j the sample is Gaussian about m(u) = mu + a u + b u^2
+  (a = sigma_j slope, b = sigma_j^2 curv / 2), and the code's PMF is the integral over u of the
+  Gaussian-sample PMF below, on a uniform grid in u over +-9 (the mass beyond: 2e-19) fine enough that
+  m(u) moves by at most a quarter of the sample's own noise sqrt(sigma_hold^2 + sigma_c^2) a step (with
+  no noise at all, exactly by the roots of m(u) = theta_i). Where curv = 0 the sample is Gaussian, mean
+  mu, variance sigma_hold^2 + sigma_j^2 slope^2, and that closed form is used. A linearised jitter
+  (Gaussian with variance sigma_hold^2 + sigma_j^2 slope^2 whatever the curvature) was used first and
+  was a factor of about 1000 optimistic on the short channel 43 ps after the eye centre, where the
+  curvature term bends one tail of the sample (design-failure note "Model: SER estimate with linearised
+  jitter").
   Flash, exact: comparator i of slice s decides 1 when x + n_i > theta_{s,i} (theta with the ladder's
   threshold, the drawn offset and the trim's shift, i.e. the trim residue included), n_i ~ N(0, sigma_c^2)
   independent. Given x the 128 thermometer patterns have probability prod_i p_i^b_i (1 - p_i)^(1 - b_i),
@@ -103,6 +112,111 @@ def code_pmf(mu, sigma, theta, sigma_c):
     return pmf / total
 
 
+N_JIT_SIGMAS = 9.0                 # the jitter's integration range, +-9 sigma (the mass beyond: 2e-19)
+JIT_STEP_MAX = 0.1                 # the coarsest step of that grid, in jitter sigmas
+JIT_NODES_MAX = 40001              # a finer grid is refused (a sample with almost no noise of its own)
+
+
+def _code_probs(xs, th, sigma_c):
+    """P(code | x) (G, 8) for the held values xs through the seven comparators with noise sigma_c."""
+    xs = np.asarray(xs, dtype=float)
+    if sigma_c == 0:
+        codes = measure.therm_to_code((xs[:, None] > th[None, :]).astype(np.int64))
+        out = np.zeros((xs.size, 8))
+        out[np.arange(xs.size), codes] = 1.0
+        return out
+    z = (xs[:, None] - th[None, :]) / sigma_c
+    logp = log_ndtr(z) @ _PATTERNS.T + log_ndtr(-z) @ (1 - _PATTERNS).T
+    return np.exp(logp) @ _ONEHOT
+
+
+def _interval_probs(means, sigma, th):
+    """P(code) (U, 8) of x ~ N(means, sigma^2), sigma > 0, through comparators without noise."""
+    edges = np.unique(th)
+    bounds = np.concatenate([[-np.inf], edges, [np.inf]])
+    out = np.zeros((means.size, 8))
+    for a, b in zip(bounds[:-1], bounds[1:]):
+        xm = (a + b) / 2 if np.isfinite(a) and np.isfinite(b) else (b - 1 if np.isfinite(b) else a + 1)
+        code = int(measure.therm_to_code((xm > th).astype(np.int64)))
+        za, zb = (a - means) / sigma, (b - means) / sigma
+        out[:, code] += np.where(za > 0, ndtr(-za) - ndtr(-zb), ndtr(zb) - ndtr(za))
+    return out
+
+
+def _pmf_no_noise(mu, a, b, th):
+    """PMF (8,) of the code of x = mu + a u + b u^2, u ~ N(0, 1), b != 0, comparators without noise:
+    exact, from the roots of x(u) = theta_i."""
+    roots = []
+    for t in th:
+        disc = a * a - 4 * b * (mu - t)
+        if disc > 0:
+            q = -0.5 * (a + np.copysign(np.sqrt(disc), a if a != 0 else 1.0))
+            roots += [q / b, (mu - t) / q] if q != 0 else [-a / (2 * b)]
+    u_br = np.unique(np.array(roots, dtype=float))
+    bounds = np.concatenate([[-np.inf], u_br, [np.inf]])
+    pmf = np.zeros(8)
+    for lo, hi in zip(bounds[:-1], bounds[1:]):
+        if np.isfinite(lo) and np.isfinite(hi):
+            um = (lo + hi) / 2
+        else:                          # an end interval (or the whole line, with no root)
+            um = hi - 1 if np.isfinite(hi) else (lo + 1 if np.isfinite(lo) else 0.0)
+        code = int(measure.therm_to_code(((mu + a * um + b * um * um) > th).astype(np.int64)))
+        pmf[code] += float(ndtr(-lo) - ndtr(-hi)) if lo > 0 else float(ndtr(hi) - ndtr(lo))
+    return pmf
+
+
+def code_pmf_jitter(mu, slope, curv, sigma, jitter_s, theta, sigma_c):
+    """PMF (8,) of one sample's bubble-corrected code for the lane's sample
+    x = mu + delta slope + delta^2/2 curv + w, delta ~ N(0, jitter_s^2), w ~ N(0, sigma^2), through
+    comparators i deciding 1 when x + n_i > theta[i], n_i ~ N(0, sigma_c^2) (see the module)."""
+    mu, slope, curv = (float(_finite(n, v)) for n, v in (("mu", mu), ("slope", slope), ("curv", curv)))
+    th = _finite("theta", theta)
+    if th.shape != (N_THERM,):
+        raise ValueError(f"theta must be {N_THERM} thresholds")
+    for name, v in (("sigma", sigma), ("jitter_s", jitter_s), ("sigma_c", sigma_c)):
+        if not (np.isfinite(v) and v >= 0):
+            raise ValueError(f"{name} must be finite and >= 0")
+    a, b = jitter_s * slope, 0.5 * jitter_s ** 2 * curv
+    if b == 0:
+        # a Gaussian sample: the jitter's slope term adds its variance
+        return code_pmf(mu, float(np.hypot(sigma, a)), th, sigma_c)
+    s_eff = float(np.hypot(sigma, sigma_c))
+    if s_eff == 0:
+        return _pmf_no_noise(mu, a, b, th)
+    # u grid: m(u) moves by at most s_eff / 4 a step (|m'(u)| <= |a| + 2 |b| U)
+    step = min(JIT_STEP_MAX, s_eff / (4 * (abs(a) + 2 * abs(b) * N_JIT_SIGMAS)))
+    n_u = 2 * int(np.ceil(N_JIT_SIGMAS / step)) + 1
+    if n_u > JIT_NODES_MAX:
+        raise ValueError(f"the jitter integral needs {n_u} nodes (the sample's own noise {s_eff:.3g} V "
+                         f"against its jitter terms {a:.3g}, {b:.3g} V): too fine")
+    u = np.linspace(-N_JIT_SIGMAS, N_JIT_SIGMAS, n_u)
+    wu = np.exp(-0.5 * u * u)
+    wu /= wu.sum()                     # the grid's own integral of the Gaussian (trapezoid; ends ~0)
+    m = mu + a * u + b * u * u
+    if sigma == 0:
+        pmf = wu @ _code_probs(m, th, sigma_c)
+    elif sigma_c == 0:
+        pmf = wu @ _interval_probs(m, sigma, th)
+    else:
+        # the held value's density, a mixture of Gaussians about m(u), on an x grid of step
+        # min(sigma, sigma_c)/4 over the mixture's span +-10 sigma, and P(code | x) on that grid
+        h = min(sigma, sigma_c) / 4
+        x = np.arange(m.min() - 10 * sigma, m.max() + 10 * sigma + h, h)
+        keep = wu > 1e-300
+        dens = np.zeros(x.size)
+        for lo in range(0, int(keep.sum()), 256):
+            mm, ww = m[keep][lo:lo + 256], wu[keep][lo:lo + 256]
+            dens += ww @ np.exp(-0.5 * ((x[None, :] - mm[:, None]) / sigma) ** 2)
+        dens *= h / (sigma * np.sqrt(2 * np.pi))
+        total = dens.sum()
+        if abs(total - 1) > 1e-6:
+            raise ValueError(f"the jittered sample's density integrates to {total}: the grid failed")
+        pmf = (dens @ _code_probs(x, th, sigma_c)) / total
+    if abs(pmf.sum() - 1) > 1e-6:
+        raise ValueError(f"the jittered code PMF sums to {pmf.sum()}: the integration failed")
+    return pmf / pmf.sum()
+
+
 def ffe_pmf(pmfs, ffe):
     """PMF of y = sum_i tap_i * (2 c_i - 7) for five independent codes with PMFs pmfs[i] (i = tap index:
     pmfs[0] is the code of symbol n+1, pmfs[1] of symbol n, ...). Returns (y_min, pmf) on integers."""
@@ -162,9 +276,8 @@ def statistical_ser(mu, slope, curv, levels, sigma_hold, jitter_s, theta, sigma_
     L = int(np.lcm(P, 4))
     n = np.arange(L)
     m, sl = n % P, n % 4
-    mean = mu[m] + 0.5 * jitter_s ** 2 * curv[m]
-    sd = np.sqrt(sigma_hold ** 2 + (jitter_s * slope[m]) ** 2)
-    pmfs = np.array([code_pmf(mean[i], sd[i], th[sl[i]], sigma_c) for i in range(L)])
+    pmfs = np.array([code_pmf_jitter(mu[m[i]], slope[m[i]], curv[m[i]], sigma_hold, jitter_s, th[sl[i]],
+                                     sigma_c) for i in range(L)])
     s_sent = 2 * lev[m].astype(np.int64) - 3
     per = np.empty(L)
     q = 0.0

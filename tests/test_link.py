@@ -247,6 +247,84 @@ def test_mm_locks_where_pre_and_post_cursors_are_equal(slow_pole):
         assert abs(code - want) <= 2, (locks, want)
 
 
+def test_mm_detector_scan_rests_where_pre_and_post_cursors_are_equal(slow_pole):
+    # the same pulse: the noise-free detector's rest point from phase_code 0 is the zero of g(+1) - g(-1)
+    from model import frontend
+    from model.prbs import prbs7_symbols
+
+    folder, fig, blk, fe = slow_pole
+    p, tau0 = fe.p_hold["long"], fe.peak_s["long"]
+    t = np.arange(link.NFFT) * link.DT
+    codes = np.arange(-40, 41)
+    diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
+                     np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])
+    k = np.flatnonzero(np.diff(np.sign(diff)) != 0)[0]
+    want = codes[k] + diff[k] / (diff[k] - diff[k + 1])
+    theta = frontend.comparator_thresholds(blk["thresholds"][1], np.zeros(28), np.zeros(28, int),
+                                           blk["trim_curve"])
+    lev = np.asarray(prbs7_symbols(127, 0x7F))
+    c, m = link.mm_detector_scan(fe, "long", lev, tau0, theta, [0, 64, 0, 0, 0], codes=range(-40, 41))
+    zero = link.mm_stable_zero(c, m, 0)
+    assert zero is not None and abs(zero - want) <= 2, (zero, want)
+
+
+DELTA_MM = 0.03
+THETA_MM = np.tile(2 * DELTA_MM * np.arange(-3, 4), (4, 1))
+
+
+@pytest.mark.parametrize("side", ["post", "pre"])
+def test_mm_detector_mean_known_answer_both_sides(side):
+    # x_n = 2 delta s_n + delta/2 s_(n-1) (post) or s_(n+1) (pre): the 3-bit code is v_n = 2 s_n + sgn(s_(n-1))
+    # (or sgn(s_(n+1))), so with the reset taps m_n = 64 (|s_(n-1)| - sgn(s_(n-2)) s_n) for a post-cursor
+    # and 64 (sgn(s_(n+1)) s_(n-1) - |s_n|) for a pre-cursor: about +128 and -128.
+    from model.prbs import prbs7_symbols
+
+    lev = np.asarray(prbs7_symbols(127, 0x7F))
+    s = 2 * lev - 3
+    L = 508
+    n = np.arange(L)
+    sl = s[n % 127]
+    if side == "post":
+        mu = 2 * DELTA_MM * s + DELTA_MM / 2 * np.roll(s, 1)
+        want = 64 * np.mean(np.abs(sl[(n - 1) % L]) - np.sign(sl[(n - 2) % L]) * sl)
+    else:
+        mu = 2 * DELTA_MM * s + DELTA_MM / 2 * np.roll(s, -1)
+        want = 64 * np.mean(np.sign(sl[(n + 1) % L]) * sl[(n - 1) % L] - np.abs(sl))
+    got = link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0])
+    assert got == pytest.approx(want, rel=1e-12)
+    assert (got > 100) if side == "post" else (got < -100)
+    # half the main tap halves it
+    assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 32, 0, 0, 0]) == pytest.approx(want / 2, rel=1e-12)
+    # noise-averaged codes: a spread of a tenth of the distance to the nearest threshold changes nothing
+    # (Phi(-10)); a wider spread smooths the 3-bit steps toward the unquantised detector,
+    # 64 (h(+1) - h(-1)) / delta E[s^2] = +-64 * 0.5 * E[s^2] (about 160)
+    assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=DELTA_MM / 20) == \
+        pytest.approx(want, rel=1e-9)
+    analog = 64 * 0.5 * np.mean(s.astype(float) ** 2)
+    wide = link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=DELTA_MM / 2)
+    assert np.sign(wide) == np.sign(want) and abs(want) + 5 < abs(wide) < analog
+    for bad in (-0.001, np.nan, np.r_[0.0, np.full(126, 0.01)]):
+        with pytest.raises(ValueError):
+            link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=bad)
+    with pytest.raises(ValueError):
+        link.mm_detector_mean(mu[:100], lev, THETA_MM, [0, 64, 0, 0, 0])
+
+
+def test_mm_stable_zero_either_side_and_none():
+    codes = np.arange(-10, 11)
+    falling = 5.0 - codes                     # + early of +5, - late of it: the loop rests at +5
+    assert link.mm_stable_zero(codes, falling, 0) == pytest.approx(5.0)
+    assert link.mm_stable_zero(codes, falling, 8) == pytest.approx(5.0)
+    assert link.mm_stable_zero(codes, falling - 0.5, 0) == pytest.approx(4.5)
+    assert link.mm_stable_zero(codes, -3.0 - codes, 0) == pytest.approx(-3.0)
+    assert link.mm_stable_zero(codes, np.full(21, 2.0), 0) is None          # no rest inside the scan
+    for bad in ((codes[::-1], falling), (codes, falling[:5]), (codes, np.where(codes == 3, np.nan, falling))):
+        with pytest.raises(ValueError):
+            link.mm_stable_zero(*bad, 0)
+    with pytest.raises(ValueError):
+        link.mm_stable_zero(codes, falling, 40)
+
+
 def test_run_model_mm_noise_and_ser(slow_pole):
     folder, fig, blk, fe = slow_pole
     out = link.run_model(folder, fig, channel="long", corner_params=PARAMS, s21=lambda f: np.ones(np.shape(f)),
@@ -451,3 +529,60 @@ def test_cosim_settings():
         link.cosim_settings({k: v for k, v in res.items() if k != "taps"})
     with pytest.raises(ValueError):
         link.cosim_settings(dict(res, trims=res["trims"][:27]))
+
+
+# ------------------------------------------------------------------ the short channel at the RTL's settings
+# The settings that the RTL's closed loop ended with around the model on the short channel, short CTLE
+# setting (the model bench at tt, typical corner's block data, drawn offsets): span 2, FFE -1, 54, 0, 0, 0,
+# d1 0, phase_code +22, and these 28 trims (typed in from that run).
+RTL_SHORT = {"span": 2, "ffe": [-1, 54, 0, 0, 0], "d1": 0, "phase_code": 22,
+             "trims": [-20, 20, -5, 4, 3, 1, 15, 1, 6, -29, -3, 2, 2, 4, 7, 2, -6, 2, -11, 1, 0, -16, -6, 3, 1,
+                       -6, -20, 2]}
+
+
+@pytest.mark.parametrize("code", [23, 24])
+def test_short_channel_late_estimate_agrees_with_the_count(code):
+    # Late in the short setting's eye the jitter's curvature term bends the samples' tail: the estimate
+    # (jitter integrated through it) and the 10^6-symbol count of the same lane agree; the linearised jitter
+    # was a factor of about 1000 below the count here.
+    with open(os.path.join(CASE_TT, "figures.json")) as fh:
+        fig = json.load(fh)
+    st = dict(RTL_SHORT, phase_code=code)
+    ev = link.evaluate(CASE_TT, fig, "short", PARAMS, st, offsets.draw_offsets())
+    assert ev["count_symbol_errors"] > 100
+    assert ev["ser_count"] == pytest.approx(ev["ser"], rel=0.2)
+
+
+def test_short_channel_detector_rests_at_the_late_edge():
+    # The short setting's pulse has no first pre-cursor and a small positive post-cursor across the open eye,
+    # so the type-A detector's only rest point is at the eye's late edge, where the next symbol's rise makes
+    # h(-1) = h(+1): about +20 codes with the reset taps (the pulse's own crossing), +21 with the RTL's taps
+    # (its closed loop ended at +22). The long setting's post-cursor changes sign inside its eye instead.
+    from model.prbs import prbs7_symbols
+
+    with open(os.path.join(CASE_TT, "figures.json")) as fh:
+        fig = json.load(fh)
+    blk, fe = link.load_lane(CASE_TT, fig, "short")
+    p, tau0 = fe.p_hold["short"], fe.peak_s["short"]
+    t = np.arange(link.NFFT) * link.DT
+    codes = np.arange(0, 41)
+    diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
+                     np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])
+    k = np.flatnonzero(np.diff(np.sign(diff)) != 0)[0]
+    want = codes[k] + diff[k] / (diff[k] - diff[k + 1])
+    assert 18 < want < 24
+    assert np.all(diff[:k + 1] > 0)                      # "early" over the whole eye before it
+    lev = np.asarray(prbs7_symbols(127, 0x7F))
+    from model import frontend
+    theta = frontend.comparator_thresholds(blk["thresholds"][2], offsets.draw_offsets(), RTL_SHORT["trims"],
+                                           blk["trim_curve"])
+    c, m = link.mm_detector_scan(fe, "short", lev, tau0, theta, [0, 64, 0, 0, 0], codes=range(-20, 41))
+    assert abs(link.mm_stable_zero(c, m, 0) - want) <= 2
+    c, m = link.mm_detector_scan(fe, "short", lev, tau0, theta, RTL_SHORT["ffe"], codes=range(-20, 41))
+    assert abs(link.mm_stable_zero(c, m, 0) - RTL_SHORT["phase_code"]) <= 1.5
+    # the same with the corner's noise and jitter averaging the codes
+    sigma = fe.hold_noise(PARAMS["noise_rms"], "short")
+    c, m = link.mm_detector_scan(fe, "short", lev, tau0, theta, RTL_SHORT["ffe"], codes=range(-20, 41),
+                                 sigma=sigma, jitter_s=PARAMS["jitter_ui"] * link.UI, cmp_noise=0.0018)
+    assert abs(link.mm_stable_zero(c, m, 0) - RTL_SHORT["phase_code"]) <= 1.5
+    assert np.all(m[(c >= -8) & (c <= 16)] > 15)       # "early" all across the open eye

@@ -75,6 +75,85 @@ def test_jitter_enters_through_the_slope():
     assert out["ser"] == pytest.approx(expected_no_isi(sigma), rel=1e-6)
 
 
+# Jitter through the curvature (the lane's second-order term, model/frontend.py's draw_samples): the sample is
+# x = mu + a u + b u^2, u ~ N(0, 1), a = jitter * slope, b = jitter^2 * curv / 2. With no noise and no slope
+# an error needs u^2 beyond the distance over |b|: a chi-square tail, which a Gaussian of the slope's
+# variance (the first estimate) gave as 0.
+JIT = 2.5e-12
+
+
+def curv_for(b):
+    return np.full(127, 2 * b / JIT ** 2)
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_curvature_alone_is_a_chi_square_tail(sign):
+    th = 2 * DELTA * np.arange(-3, 4)
+    b = sign * DELTA / 9                       # x = delta + b u^2 between the thresholds 0 and 2 delta
+    p = ser.code_pmf_jitter(DELTA, 0.0, 2 * b / JIT ** 2, 0.0, JIT, th, 0.0)
+    assert p.sum() == pytest.approx(1.0)
+    if sign < 0:                               # down: below 0 when u^2 > 9, below -2 delta when u^2 > 27
+        assert p[3] == pytest.approx(2 * Q(3) - 2 * Q(np.sqrt(27)), rel=1e-9)
+        assert p[2] == pytest.approx(2 * Q(np.sqrt(27)) - 2 * Q(np.sqrt(45)), rel=1e-6)
+        assert p[5] == 0
+    else:                                      # up: above 2 delta when u^2 > 9, above 4 delta when u^2 > 27
+        assert p[5] == pytest.approx(2 * Q(3) - 2 * Q(np.sqrt(27)), rel=1e-9)
+        assert p[6] == pytest.approx(2 * Q(np.sqrt(27)) - 2 * Q(np.sqrt(45)), rel=1e-6)
+        assert p[3] == 0
+    # the linearised jitter (a Gaussian of variance (jitter slope)^2 = 0) saw no error at all
+    assert ser.code_pmf(DELTA + b, 0.0, th, 0.0)[4] == 1.0
+
+
+def test_slope_and_curvature_with_noise_by_direct_integration():
+    # x = mu + a u + b u^2 + w, w ~ N(0, s^2); P(x < 0) = integral phi(u) Phi(-m(u)/s) du (quad)
+    th = 2 * DELTA * np.arange(-3, 4)
+    a, b, s = 0.3 * DELTA, -0.12 * DELTA, 0.2 * DELTA
+    want = quad(lambda u: np.exp(-u * u / 2) / np.sqrt(2 * np.pi) * ndtr(-(DELTA + a * u + b * u * u) / s),
+                -12, 12, limit=400, points=[-3, 0, 3])[0]
+    p = ser.code_pmf_jitter(DELTA, a / JIT, 2 * b / JIT ** 2, s, JIT, th, 0.0)
+    assert p[:4].sum() == pytest.approx(want, rel=1e-4)
+    # with comparator noise too, against the no-noise answer of the same total: the comparator noise is
+    # independent a comparator, so only its size is checked here (a factor of 2 in the tail)
+    pc = ser.code_pmf_jitter(DELTA, a / JIT, 2 * b / JIT ** 2, s, JIT, th, 0.1 * DELTA)
+    assert want < pc[:4].sum() < 2 * want
+
+
+@pytest.mark.parametrize("sign", [-1, 1])
+def test_count_agrees_with_the_estimate_under_curvature(sign):
+    # Levels on the +-2 and +-6 delta comparators, the reset taps: the data decisions are at 0 and +-4 delta,
+    # 2 delta from each level. b = sign * 2 delta / 9: an error needs u^2 > 9 (2 Q(3) = 2.7e-3) toward the
+    # curvature's side, so the level at that end never errs: the known answer, the estimate and the count.
+    b = sign * 2 * DELTA / 9
+    est = ser.statistical_ser(MU, ZERO, curv_for(b), LEV, 0.0, JIT, THETA, 0.0, *RESET)["ser"]
+    end = -3 if sign < 0 else 3
+    want = np.count_nonzero(S != end) / S.size * 2 * Q(3)
+    assert est == pytest.approx(want, rel=1e-6)
+    cnt = ser.count_ser((MU, ZERO, curv_for(b)), LEV, 200000, 0.0, JIT, THETA, 0.0, *RESET,
+                        np.random.default_rng(8))
+    assert cnt["ser_count"] == pytest.approx(est, rel=0.15)
+
+
+def test_count_agrees_with_the_estimate_late_in_the_eye():
+    # The short channel's case at phase_code +22 in small: slope and curvature of the size found there
+    # (10 mV and -1.4 mV a jitter sigma against a 3.4 mV hold noise and 1.8 mV comparator noise), the
+    # levels 52 mV from their decision thresholds. The linearised jitter put the error near 5 sigma
+    # (about 1e-6); the lane's own samples err about 300 times as often.
+    d = 0.052 / 2                                   # 2 delta = 52 mV
+    theta = np.tile(2 * d * np.arange(-3, 4), (4, 1))
+    mu = S * 2 * d
+    slope = np.full(127, -0.0102 / JIT)
+    curv = curv_for(-0.00144)
+    args = (theta, 0.0018, *RESET)
+    est = ser.statistical_ser(mu, slope, curv, LEV, 0.0034, JIT, *args)["ser"]
+    assert 1e-4 < est < 1e-3
+    cnt = ser.count_ser((mu, slope, curv), LEV, 400000, 0.0034, JIT, *args, np.random.default_rng(9))
+    assert cnt["ser_count"] == pytest.approx(est, rel=0.2)
+    # the linearised jitter (curvature only in the mean) is the closed form with curv = 0 and the mean
+    # moved: it is more than 100 times below the count
+    lin = ser.statistical_ser(mu + 0.5 * JIT ** 2 * curv, slope, ZERO, LEV, 0.0034, JIT, *args)["ser"]
+    assert cnt["ser_count"] > 100 * lin
+
+
 def test_offset_in_theta_moves_the_error():
     # every slice's centre comparator 1 delta high: the +1 level errs at 1 delta, the -1 level at 3 delta
     sigma = DELTA / 2
@@ -154,5 +233,14 @@ def test_bad_input_raises():
         ser.statistical_ser(*args[:8], [0, 64, 0, 0], 0)
     with pytest.raises(ValueError):
         ser.code_pmf(0.0, DELTA, np.zeros(6), 0.0)
+    th = THETA[0]
+    good = (0.0, 1e9, 1e21, DELTA, JIT, th, 0.0)
+    for i, bad in ((0, np.nan), (1, np.inf), (2, np.nan), (3, -1.0), (4, -JIT), (5, th[:6]), (6, np.nan)):
+        a = list(good)
+        a[i] = bad
+        with pytest.raises(ValueError):
+            ser.code_pmf_jitter(*a)
+    with pytest.raises(ValueError):             # a sample with almost no noise of its own: the grid is refused
+        ser.code_pmf_jitter(0.0, 1e9, 1e21, 1e-9, JIT, th, 0.0)
     with pytest.raises(ValueError):
         ser.count_ser((MU, ZERO, ZERO), LEV, 10, DELTA, 0.0, THETA, 0.0, *RESET, np.random.default_rng(1))

@@ -43,10 +43,10 @@ The convention, plainly: the specification's 2 mV rms input noise is taken as wh
 band-limited to 0..4 GHz, so its one-sided density is (2 mV)^2 / 4 GHz; it reaches the hold node through
 2 H_afe H_th (H_afe is measured from a 50 ohm a leg EMF, which a matched pad halves) and is integrated over
 the whole band: the measured data (10 MHz to 32 GHz, flat below) and the model's high-band extension to
-32 THz (2.6 % of the power at tt, long setting). At tt this gives 7.56 mV rms at the hold node in the long
-setting (5.19 mV in the short) against the first cut's 2.28 mV (1.34 mV) from 0..4 GHz alone: only 9 % of
-the long setting's noise power lies below 4 GHz (the CTLE peaks at 18 GHz, the track-and-hold's bandwidth
-is 13.5 GHz). One could argue for noise white to the front end's own bandwidth instead (the same density
+32 THz (0.5 % of the power at tt, long setting; 1.2 % in the short). At tt this gives 5.27 mV rms at the
+hold node in the long setting (3.42 mV in the short) against the first cut's 2.40 mV (1.43 mV) from
+0..4 GHz alone: only 21 % of the long setting's noise power lies below 4 GHz (18 % in the short; the CTLE's
+long setting peaks at 6.1 GHz, the track-and-hold's bandwidth is 13.5 GHz; `tests/cases/blocks_tt/`). One could argue for noise white to the front end's own bandwidth instead (the same density
 to infinity): that is this integral too, so the convention is the density, stated above.
 
 Comparators (`frontend.py`, `offsets.py`): comparator c = 7 s + i (slice s, comparator i, k = i - 3)
@@ -72,10 +72,28 @@ word sampled at the phase code in force, y and the DFE decisions of word w compu
 code exists (the FFE's pre-cursor), so M_w moves the phase from word w+2 on. E[M] = 5 (g(+1) - g(-1)) x 16:
 the loop settles where the equalised pulse's first pre- and post-cursors are equal. It is
 decision-directed, so it locks only from a start inside the open eye (the pulse peak is inside at tt).
+Where that is depends on the pulse (`link.mm_detector_scan`, `link.mm_stable_zero`: the detector's mean a
+symbol at each phase code with the taps in hand, the codes averaged over the noise and jitter
+(E[v] = -7 + 2 sum_i Phi((mu + sigma_j^2 curv / 2 - theta_i) / sqrt(sigma_hold^2 + sigma_c^2 +
+sigma_j^2 slope^2)), decisions right), and the code where a loop from phase_code 0 comes to rest, reported
+as `mm_detector_zero_code`). In the long setting the first post-cursor changes sign inside the eye and the
+rest point is within 4 ps of the hold node's eye centre. In the short setting the pulse has no first
+pre-cursor and a small positive post-cursor (1.5 to 2.9 mV a level against 74 mV) across the whole open
+eye, so the detector reads "early" all across it and rests only at the late edge, where the next symbol's
+rise makes h(-1) = h(+1): about +20 codes (+39 ps) at tt, for the model's own loop and the RTL's alike
+(design-failure note "Logic: the Mueller-Muller loop locks at an edge of the short setting's eye").
+At ss the short setting's residual post-cursor is slightly negative instead, and the rest point is the
+early edge (the RTL's loop: -10 codes, 43 ps before the centre).
 
 SER estimate (`ser.py`), over the 508 pairs (PRBS7 position, slice), each symbol with its full ISI
-context: each sample Gaussian with mean mu + sigma_j^2/2 curv and variance sigma_hold^2 + sigma_j^2 slope^2;
-the 3-bit quantisation exact (the 128 thermometer patterns of the seven comparators, each with its
+context: each sample the lane's own, x = mu + delta slope + delta^2/2 curv + w, with the hold noise w
+Gaussian and the jitter delta integrated exactly through both terms (`ser.code_pmf_jitter`: given
+delta = u sigma_j the sample is Gaussian about mu + a u + b u^2; a uniform grid in u over +-9 fine enough
+that this mean moves by a quarter of the sample's own noise a step, or the quadratic's roots with no noise;
+the closed form, variance sigma_hold^2 + sigma_j^2 slope^2, where curv = 0). The first estimate took the
+jitter through the slope alone (curvature only in the mean) and was about 1000 times optimistic late in the
+short setting's eye, where the curvature term bends one tail (design-failure note "Model: SER estimate with
+linearised jitter"). The 3-bit quantisation exact (the 128 thermometer patterns of the seven comparators, each with its
 threshold, offset and trim residue and its own noise, through the bubble correction, integrated over the
 sample's Gaussian); the FFE exact on the codes' PMFs (the five codes independent: their scaled PMFs
 convolved); the DFE with the correct previous decision. Error propagation is left out of `ser` and bounded
@@ -112,7 +130,11 @@ model with the DFE's own decisions.
   at most one and the span stays. In the logic both run together; here they alternate.
 - Check: 100 000 fresh symbols (seed 0x2A) through the frozen taps: `model_bit_errors`.
 - Reported beside the lock: the eye centre (phase of the largest noise-free smallest-eye) at the hold node
-  and at the track-and-hold input, and the eyes at each; the first cut's phase rule for comparison.
+  and at the track-and-hold input, and the eyes at each; the first cut's phase rule for comparison; the
+  Mueller-Muller detector's scan and its rest point from phase_code 0 at the final taps
+  (`mm_detector_scan_codes`, `mm_detector_scan_mean`, `mm_detector_zero_code`; from the lock,
+  `mm_detector_rest_from_phase_code`). Where the mean stays near zero across the eye (a plateau: the short
+  setting with taps that cancel its small post-cursor) the two differ and the lock is ill-defined.
 - `eye_th_in_mv` and `eye_flash_mv` are noise-free, steady state over the PRBS7, at the locked phase.
 
 ## Figures at given settings (`evaluate`)
@@ -127,8 +149,10 @@ setting, whichever `setting` is evaluated), the hold node's noise of the setting
 the 28 thresholds; the eyes, the eye centres, the SER estimate and the count come from `link.figures_at`,
 the code that `run_model` uses too. It returns `ser`, `ser_bound`, `ser_method`, `ser_count`,
 `count_symbol_errors`, `count_symbols`, `phase_s`, `eye_th_in_mv`, `eye_flash_mv` (noise-free at that
-phase), `eye_centre_phase_s`, `eye_th_in_mv_at_centre`, `noise_at_hold_v`, `noise_rms_v`, `jitter_ui` and
-`trim_residue_worst_mv` (the worst of the 28 offsets plus their trim shifts), among others. Out-of-range
+phase), `eye_centre_phase_s`, `eye_th_in_mv_at_centre`, `noise_at_hold_v`, `noise_rms_v`, `jitter_ui`,
+`trim_residue_worst_mv` (the worst of the 28 offsets plus their trim shifts) and `mm_detector_zero_code`
+(where the type-A detector comes to rest from phase_code 0 at those taps; compare with the settings'
+`phase_code`), among others. Out-of-range
 settings (a tap beyond ±127, a trim count other than 28, a span beyond 0..3, a phase code beyond
 -128..127, a non-integer) raise. At `run_model`'s own settings it gives `run_model`'s figures to the
 last digit (`tests/test_link.py`, on `tests/cases/blocks_tt/`).
@@ -141,18 +165,23 @@ last digit (`tests/test_link.py`, on `tests/cases/blocks_tt/`).
 
 | | long channel, long setting | short channel, short setting |
 |---|---|---|
-| noise at the hold node (whole band; 0..4 GHz only) | 7.56 mV (2.28 mV) | 5.19 mV (1.34 mV) |
-| Mueller-Muller lock (phase_code) | -16: 31.3 ps before the pulse peak | -4: 7.8 ps before it |
-| lock against the eye centre: hold node; track-and-hold input | +0.0 ps; +17.6 ps | -21.5 ps; -7.8 ps |
-| smallest eye at the lock: flash; track-and-hold input | 104.5 mV; 90.1 mV | 108.3 mV; 115.5 mV |
-| smallest eye at the centres: flash; track-and-hold input | 104.5 mV; 110.3 mV | 113.7 mV; 121.2 mV |
-| first cut's phase rule and its flash eye | 25.4 ps after the lock, 84.8 mV | 25.4 ps after the lock, 111.7 mV |
-| span code, FFE, DFE | 2, [0, 55, 0, 1, 0], 0 | 2, [0, 55, 0, -1, -1], 0 |
+| noise at the hold node (whole band; 0..4 GHz only) | 5.27 mV (2.40 mV) | 3.42 mV (1.43 mV) |
+| Mueller-Muller lock (phase_code) | -13: 25.4 ps before the pulse peak | +19: 37.1 ps after it |
+| the detector's rest point from phase_code 0 at the final taps | -13.2 | +19.8 |
+| lock against the eye centre: hold node; track-and-hold input | -3.9 ps; +13.7 ps | +37.1 ps; +60.5 ps |
+| smallest eye at the lock: flash; track-and-hold input | 113.9 mV; 108.0 mV | 106.4 mV; 55.2 mV |
+| smallest eye at the centres: flash; track-and-hold input | 115.3 mV; 121.6 mV | 120.9 mV; 132.2 mV |
+| first cut's phase rule against the lock | 15.6 ps after it | 33.2 ps before it |
+| span code, FFE, DFE | 3, [0, 77, 0, 1, 0], 0 | 3, [0, 77, -1, 0, 0], 1 |
 | trim residue (28 drawn offsets) | at most 2.38 mV | the same |
 | check, 100 000 symbols | 0 bit errors in 199 872 bits | 0 in 199 872 |
-| ser estimate (bound with error propagation) | 9.5e-10 (9.5e-10) | 7.3e-17 (7.3e-17) |
-| bit-by-bit count, 999 936 symbols | 0 symbol errors | 0 symbol errors |
-| time: whole run; SER estimate; count (one core, two runs on a shared machine) | 6.8 to 12.0 s; 1.5 to 4.8 s; 1.3 to 2.2 s | 8.2 to 9.7 s; 1.6 to 2.1 s; 1.6 to 2.0 s |
+| ser estimate (bound with error propagation) | 2.5e-9 (2.5e-9) | 1.9e-7 (1.9e-7) |
+| bit-by-bit count, 999 936 symbols | 0 symbol errors | 1 symbol error |
+| time: whole run; SER estimate; count (one core, a shared machine) | 7.6 s; 0.9 s; 1.6 s | 7.4 s; 1.1 s; 1.9 s |
+
+The short channel's lock lies at the late edge of its eye (the detector, above); its eye there is still
+106 mV at the flash, but the estimate is 1.9e-7 there against 5e-37 at phase_code 0 and 4e-17 at +16
+(`link.evaluate` at the same span, taps and trims).
 
 The count of 10^6 symbols resolves ratios down to about 1e-6 only: below that the estimate stands alone.
 Where both resolve, they agree (same command from Python, `run_model` with a larger `noise_rms`, tt block
@@ -160,10 +189,16 @@ data, 0.02 UI; the phase, span and taps found anew at each noise):
 
 | channel | noise_rms at the pad | at the hold node | ser estimate (bound) | count in 999 936 symbols |
 |---|---|---|---|---|
-| long | 5 mV | 18.9 mV | 1.125e-3 (1.135e-3) | 1146 (1.146e-3) |
-| long | 7 mV | 26.5 mV | 1.285e-2 (1.342e-2) | 12 973 (1.297e-2) |
-| short | 5 mV | 13.0 mV | 1.74e-5 (1.74e-5) | 20 (2.0e-5) |
-| short | 7 mV | 18.2 mV | 8.43e-4 (8.51e-4) | 829 (8.29e-4) |
+| long | 5 mV | 13.2 mV | 1.39e-5 (1.39e-5) | 15 (1.5e-5) |
+| long | 7 mV | 18.5 mV | 6.12e-4 (6.17e-4) | 616 (6.16e-4) |
+| short | 5 mV | 8.6 mV | 7.2e-7 (7.2e-7) | 1 (1.0e-6) |
+| short | 7 mV | 12.0 mV | 5.77e-5 (5.78e-5) | 46 (4.6e-5) |
+
+At the settings that the RTL's training ends with on the short channel (the model bench at tt: span 2,
+FFE -1, 54, 0, 0, 0, d1 0, phase_code +22, its trims, `link.evaluate`), 2 mV and 0.02 UI: estimate
+8.45e-6, count 17 in 999 936 (six other count seeds: 7 to 13); at phase codes +23, +24, +25 the
+estimate and the count agree within 4 % (1.58e-4 and 152, 1.53e-3 and 1495, 8.85e-3 and 8932). There the
+jitter's curvature term sets the tail: the first, linearised estimate gave 1.8e-8 at +22.
 
 ## Not modelled yet
 
@@ -173,7 +208,9 @@ comparators' kickback and metastability, the change of an offset with the refere
 (rather than drawn) offsets; the interleaving mismatch of the four slices (gain, offset, timing); a
 correlated (rather than independent) jitter and the loop's jitter tracking; the DFE's error propagation in
 the estimate (bounded, above); the training sequencer's time-outs; the estimate's confidence bound
-(its tails are Gaussian by assumption).
+(its noise tails are Gaussian by assumption, and its jitter follows the lane's second-order expansion of
+the pulse in delta: on the short channel at phase_code +22 it is within 1.6 mV of the pulse itself at
++10 ps, 4 jitter sigmas late, the side that errs, and within 4.6 mV at -10 ps).
 
 ## Use
 
