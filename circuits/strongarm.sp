@@ -5,7 +5,7 @@
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
 *                     code 0 adds no offset; a positive code raises the threshold. Step: about 3.9 mV
-*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -135 to +131 mV;
+*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -124 to +121 mV;
 *                     see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
@@ -32,11 +32,12 @@
 *   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
 *   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
 *   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
-*   gets heavier. Threshold against code (tt, schematic, bisection on the input, 73 uV resolution):
-*     -32 -134.6, -24 -88.6, -16 -53.4, -8 -24.6, -4 -11.8, -2 -5.8, -1 -2.9, 0 0.0, +1 6.0, +2 11.7,
-*     +4 22.6, +8 42.7, +16 77.7, +24 107.8, +31 131.4 mV: monotonic at every code run (not all 64 were
-*     run), steps from 2.9 mV (just below zero) to 6.6 mV (at -32), so a trimmed offset is within about
-*     3.3 mV of zero. The heaviest code (-1, 63 fins switched on) decides 2 mV about its threshold in 50 ps
+*   gets heavier. Threshold against code (the comparator bench's bisections, `signoff sim
+*   signoff/idryx.toml comparator --corner tt`, schematic; the model's trim curve interpolates them):
+*     -32 -124.3, -24 -81.8, -16 -49.2, -8 -22.7, -4 -10.9, -2 -5.4, -1 -2.7, 0 0.0, +1 5.5, +2 10.8,
+*     +4 20.9, +8 39.5, +16 71.8, +24 99.6, +31 121.3 mV: monotonic at every code run (not all 64 were
+*     run), steps from 2.7 mV (just below zero) to 5.3 mV (between -32 and -24), so a trimmed offset is
+*     within about 2.7 mV of zero. The heaviest code (-1, 63 fins switched on) decides 2 mV about its threshold in 50 ps
 *     at tt, against 37 ps at code 0 in the same exploratory run (the comparator bench gives 39.7 ps at code 0).
 *   Range check (an estimate; no Monte Carlo was run): 15 mV threshold mismatch a device (one sigma) gives
 *   an input-referred offset of about 33 mV sigma (sum of squares of each device's sensitivity to a 15 mV
