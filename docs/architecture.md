@@ -11,7 +11,7 @@ figures are in `docs/datasheet.md`, each with the run that made it.
 | bench TX | AC-coupled in the bench | 0.8 Vppd into a matched 100 Ω load (source EMF 1.6 Vppd, 50 Ω a leg, 150 fF a leg, 15 ps edges) | `benches/txgen.py` |
 | pad (`padp`/`padn`) | `vcm` of `rx_term`, target 0.45 V | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term` |
 | CTLE output | target 0.50 V | linear to about ±0.2 V differential | `ctle` |
-| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.231 V in the track-and-hold bench, 0.245 to 0.248 V in the lane under signal (tt, schematic) | follower gain 0.94 (tt) | `th_slice` |
+| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.231 V in the track-and-hold bench, 0.240 to 0.241 V in the lane under signal (the four slices over the second half of a lane run from a converged operating point, `signoff sim signoff/idryx.toml lane --corner tt`, schematic; the first cut's 0.245 to 0.248 V came from a run that had not converged) | follower gain 0.94 (tt) | `th_slice` |
 | ladder centre tap `t4` | 0.245 V at tt (a ratio of vdd), equal to the held node's common mode in the lane | outer taps per span code, below | `ref_ladder` |
 
 The channel is AC-coupled in the bench (10 nF a leg, bench parts, not IP), so the pad's common mode is the
@@ -54,8 +54,8 @@ value in threshold units is `2·code − 7` (odd multiples of Δ). PAM4 symbols:
   before the comparators fire; it falls 125 ps into the next track, when the comparators reset and the
   SR latches keep the decision.
 - A slice's decision is stable from about 40 ps after its strobe rises until its next strobe rises
-  500 ps later; the capture (Python in the lane bench for now, the RTL's 4:1 capture later) reads it in
-  that window.
+  500 ps later; the lane bench reads the SR latches in that window and hands the bits of each capture
+  cycle to the RTL's 4:1 capture (`idryx_capture`) in Icarus.
 
 ## StrongARM and SR latch
 

@@ -14,3 +14,11 @@
 - Fix: RTOP 3.35 kohm and RBOT 1.25 kohm put t4 at 0.245 V at tt (still 7 kohm, 100 uA); the span table
   (96 to 240 mV) is unchanged and every tap is still a ratio of vdd. The comparator and track-and-hold
   benches now hold the references at 0.245 V.
+
+**Later finding.** The lane runs of this note started from an operating point that had not converged (the
+design-failure note on the lane's operating point): the held common mode of 0.245 to 0.248 V and the CTLE's
+16 mV rise under the full swing were read from them. From a converged start the held common mode is 0.240 to
+0.241 V and the CTLE's output common mode 0.503 V under the swing against 0.501 V at rest (tt, schematic,
+`signoff sim signoff/idryx.toml lane --corner tt`); the ladder's centre at 0.245 V is within 5 mV of it, and
+the lane is error-free at every corner with it.
+
