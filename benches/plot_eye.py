@@ -12,6 +12,7 @@ measurement as the bench's eye_th_in_mv). Fails when a file or column is missing
 """
 import json
 import os
+import subprocess
 import sys
 
 import matplotlib
@@ -60,7 +61,10 @@ def main(run, out):
                  f"{len(samples)} PRBS7 symbols; smallest eye height {eye_mv:.1f} mV", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
-    fig.text(0.01, 0.01, f"lane bench at {corner}, run folder {os.path.relpath(run)}; benches/plot_eye.py", fontsize=6)
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                            text=True).stdout.strip() or "unknown"
+    fig.text(0.01, 0.01, f"lane bench at {corner} (signoff run signoff/idryx.toml), commit {commit}, "
+             f"run folder {os.path.relpath(run, ROOT)}; benches/plot_eye.py", fontsize=6)
     fig.tight_layout()
     fig.savefig(out)
     print(f"{out}: {len(samples)} symbols, smallest eye height {eye_mv:.3f} mV")
