@@ -6,47 +6,71 @@ termination behind 150 fF of pad and ESD feeds one source-degenerated CTLE (shor
 removes most of the channel's ISI so that a coarse four-way time-interleaved 3-bit flash suffices: four
 track-and-holds with source followers, 28 StrongARM comparators with SR latches and 6-bit trim, one shared
 reference ladder whose span is a register. Clocks are quarter rate, four 2 GHz phases through local CMOS
-buffers. The digital side equalises the codes with a five-tap FFE and a one-tap look-ahead DFE adapted by
-sign-sign LMS. The lane is written in SPICE, one hand-written subcircuit a block in `circuits/`; the link
-model is Python in `model/`; the two channels are the project's own RLGC ladders in `channels/`.
+buffers. The logic (SystemVerilog in `rtl/`, 500 MHz on 16-symbol words after a 2 GHz capture) calibrates
+each comparator's offset, picks the span, locks the sampling phase with a Mueller-Muller detector, adapts a
+five-tap FFE and a one-tap look-ahead DFE by sign-sign LMS, and checks PAM4 PRBS7, under a training sequencer
+with a time-out on each step. The lane is written in SPICE, one hand-written subcircuit a block in
+`circuits/`; the bit-by-bit link model is Python in `model/`, and cocotb drives the RTL around it in Icarus;
+the two channels are the project's own RLGC ladders in `channels/`.
 
 ## Block diagram
 
 ```
  bench TX ─ channel ─┬─ rx_pad ─ rx_term ─ ctle ─┬─ th_slice[0] ─ 7×(strongarm ─ sr_latch) ─┐
- (0.8 Vppd, 15 ps,   │  (150 fF,   (2×50 Ω,       ├─ th_slice[1] ─ ...                        ├─ therm[4][7] ─► logic
-  50 Ω, 150 fF)      │   ESD)       CM bias)      ├─ th_slice[2] ─ ...                        │   (2 GHz capture,
-                     │                            └─ th_slice[3] ─ ...                        ┘    500 MHz words)
- bench clocks ck0..ck3 (2 GHz, 90° apart) ─ clk_buf ×8 (two a slice) ─ sampling and comparator clocks
- bias_gen ─ ctle, th_slice            ref_ladder t1..t7 ─ all 28 strongarm references (shared)
+ (0.8 Vppd, 15 ps,   │  (150 fF,   (2×50 Ω,       ├─ th_slice[1] ─ ...                        ├─ therm[4][7] ─► idryx_rx
+  50 Ω, 150 fF)      │   ESD)       CM bias)      ├─ th_slice[2] ─ ...                        │   capture 2 GHz, FFE,
+                     │                            └─ th_slice[3] ─ ...                        ┘   DFE, LMS, MM, PRBS7,
+ bench clocks ck0..ck3 (2 GHz, 90° apart) ─ clk_buf ×8 (two a slice) ─ sampling and comparator clocks   calibration,
+ bias_gen ─ ctle, th_slice            ref_ladder t1..t7 ─ all 28 strongarm references (shared)      training, registers
+ idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
+Not built yet (each on the pending list `signoff/pending`): the transistor mismatch bench and the lane with
+mismatch, the power bench, the logic's OpenROAD flow and its layout, the short channel's recorded transistor
+run, the doubled-wire-load report. In the lane the sampling phase that the logic commands is applied by placing
+the bench clocks; no phase interpolator is drawn.
+
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
-first figures: `docs/datasheet.md`. The model's equations: `model/README.md`.
+figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The equaliser's arithmetic, error
+slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and sequencer: `docs/logic.md`.
 
 ## Results
 
-From one sign-off run, `make test` (`signoff run signoff/idryx.toml`, every corner side by side), on the
-schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
-(not signed off): every row that failed is on the pending list `signoff/pending`, which holds the reasons.
+From one sign-off run, `signoff run signoff/idryx.toml` whole (every corner side by side; the run that
+`make test` makes), at commit 40d28dc, on the schematic: every block in transistors, pre-layout, nothing
+extracted. Its last line was **SIGNOFF FAIL** (not signed off): the rows below marked missed, pending or not
+built failed, and `ser_short` at ff was not yet on the pending list. CI fails on anything but SIGNOFF PASS or
+SIGNOFF OPEN (OPEN: everything that failed is on the pending list, which is not a sign-off).
 
-| Row | Limit | Figure (worst) | Corner of the worst | Model or transistors | Bench (command) |
+| Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
-| `prbs_long_tt`: bit errors after the equaliser, long channel, tt | at most 0 | **0 bits: met** | tt | transistors | `lane` (`.venv/bin/python benches/lane.py`) |
-| `prbs_long_tt_bits`: bits compared, long channel, tt | at least 254 | **280: met** | tt | transistors | `lane` |
-| `prbs_long`: bit errors, long channel, every corner | at most 0 | 51 bits: missed (0 at tt and ss) | ff | transistors | `lane` |
-| `prbs_long_bits`: bits compared, every corner | at least 254 | 280: met | all | transistors | `lane` |
-| `eye_agreement`: model against transistors, eye at the track-and-hold input | at most 20 % | 170.8 %: missed (17.4 at tt, 6.3 at ss) | ff | both | `lane` |
-| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | 16.8 dB: met | ss | transistors | `rl` (`benches/rl.sp`) |
-| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | 7.59 dB: met | ff | transistors | `ctle` (`benches/ctle.sp`) |
-| `offset_trimmed`, `energy_long`, `ser_long`, `ser_short`, `training` | as specified | not measured: their benches are not built | | | |
+| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel | at most 0 | **0: met** (0 at tt, ss, ff) | all | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** | all | transistors, RTL | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **4.0 %: met** (1.6 tt, 3.2 ss) | ff | both | `lane` |
+| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
+| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.82 dB: met** | ff | transistors | `ctle` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **9.8e-11: met** | tt | model | `model` |
+| `ser_short`: estimated SER, short channel | at most 1e-4 | 1.15e-4: missed | ff | model | `model` |
+| `training`: symbols from reset to error-free, long channel | at most 100 000 | **46 992: met** | tt | model, RTL | `model` |
+| `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
+| `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
+| `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
+| `offset_trimmed`, `energy_long` | as specified | not measured: the mismatch and power benches are not built | | | |
+| `flow_*` (8 rows) | as specified | not measured: the OpenROAD flow is not built | | | |
 | `energy_short` (stretch) | at most 0.55 pJ/b | not measured: no power bench | | | |
-| `logic_*` (5 rows), `flow_*` (8 rows) | as specified | not measured: the logic and its flow are not built | | | |
 
-The lane bench prints, at tt: smallest PAM4 eye height 102.4 mV at the track-and-hold input and 97.9 mV
-at the flash (the model: 84.6 mV), span code 3, FFE taps 0, 64, 1, 0, 1 and DFE tap −1 from the model.
-`docs/eye_tt.png` is that eye; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the
-lane at every corner and each block's first figures.
+Both planted faults were caught in that run: `dfe_wrong_previous` by `logic_failures` (3 failed checks) and
+`ctle_long_caps_tenth` by `ser_long` (0.018 to 0.15 at the three corners).
+
+The lane at tt (that run's `lane` bench): 0 bit errors in 320 bits counted by the RTL's PRBS7 checker after
+the RTL's datapath in Icarus; smallest PAM4 eye height 107.6 mV at the track-and-hold input and 104.2 mV at
+the flash, the model 109.3 mV at the same phase; span code 3, FFE taps 0, 77, 0, 0, 0, DFE tap 0, phase code
+−14 (the RTL's, found in 38 880 symbols of training on the model). `docs/eye_tt.png` is that eye;
+`docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane at every corner.
+
+Known misses of the project's own tests, kept as listed misses (xfail): sign-sign LMS on ISI much smaller
+than a code step but larger than the noise walks the taps to the edge of correct decisions (three synthetic
+cases in `tests/test_equaliser.py`; the design-failure note on sharp comparators).
 
 ## Running it
 
@@ -54,17 +78,23 @@ Set-up and the main job (the whole transistor lane at the typical corner, printi
 
     make venv && make lane
 
-It simulates 376 bits of the transistor lane in two pieces side by side and takes about 12 minutes on two
-cores; its last lines give each row that it bears.
+It runs the block benches, the RTL's training around the model (about a minute), then 464 bits of the
+transistor lane in two pieces side by side (about 15 minutes on two cores, with no output while ngspice runs),
+then the lane's codes through the RTL; its last lines give each row that it bears. Its run folder is
+`build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms and `model_out.json`); `benches/plot_eye.py
+RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
+5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
+Yosys elaboration of the logic).
 
-The tests (the README's test command, which CI runs): builds the channel fits from source, runs the
-project's own tests, then `signoff run signoff/idryx.toml` whole, then prints `signoff/pending`:
+The tests (the README's test command, which CI runs): builds the channel fits from source, lints the logic,
+runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml` whole, then
+prints `signoff/pending`:
 
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`; on eight cores the whole takes about 18 minutes, most of it the lane at
-three corners.
+environment) and runs `make test`; on eight cores the sign-off run takes about 17 minutes, most of it the lane
+at three corners.
 
 ## Tools the project needs
 
@@ -72,17 +102,22 @@ three corners.
   line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
   list `signoff/pending`, which is not a sign-off; CI passes on OPEN so that work can land while rows stay
   open, and fails on anything else.
-- ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI).
-- Python 3.11 with numpy, scipy, matplotlib, scikit-rf and pytest (installed into `.venv` by `make venv`).
+- ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI); both come with the machine.
+- Icarus Verilog 13 and Verilator 5 (on the machine; `.ci/run` installs Debian's where they are missing) and
+  Yosys with read_slang built in (on the machine).
+- Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest and cocotb (installed into `.venv` by
+  `make venv`, pinned in `requirements.txt`).
 
 ## Layout of the tree
 
 | Folder | What it holds |
 |---|---|
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
-| `benches/` | ngspice bench decks, the bench transmitter and the lane bench (`lane.py`); not IP |
+| `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
+| `benches/` | ngspice bench decks, the bench transmitter, the lane and model bench (`lane.py`), the logic bench (`logic_bench.py`), the one ngspice runner (`spice.py`); not IP |
+| `benches/logic/` | the logic's cocotb tests, the Icarus reset test and the replay bench of the lane's codes |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
-| `model/` | the link model, the fixed-point equaliser, PRBS7 and the lane's measurements |
+| `model/` | the link model, the fixed-point equaliser and timing references, PRBS7, the SER estimate, the co-simulation driver and the lane's measurements |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | the project's own tests (pytest); `tests/cases/` holds inputs the project writes |
+| `tests/` | the project's own tests (pytest); `tests/cases/` holds inputs the project writes (with their generators), `tests/faults/` the planted faults' patches |
 | `docs/` | architecture, datasheet, plots, and `docs/failures/` (each design failure, its cause and fix) |
