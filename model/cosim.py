@@ -30,7 +30,9 @@ Figures in the results (all from the RTL except `symbols` and `training_symbols`
   restored (1 when the check went back to the reset taps after an error), prbs_lock
   bit_errors, bits_checked  the RTL checker's counts read after the run; the sequencer clears them when it
                     enters done, so they cover only the words after training
-  phase_code, span, taps, d1, trims, unreach   what the RTL ended with
+  phase_code, span, taps, d1, trims, unreach   what the RTL ended with (phase_code = the held loop's code
+                    plus scan_offset)
+  scan_offset, scan_run   the phase scan's offset from the lock and its longest clean run (positions)
   steps             [[symbol, step], ...] each change of the sequencer's step
   driver_delay, driver_bit_errors, driver_bits_checked   the driver's own comparison of the DFE's
                     registered decisions (read each word after train_done) with the symbols sent, at the
@@ -47,12 +49,13 @@ RESET_CYCLES = 8
 STOP_AFTER_FAIL = 8                  # words run after train_fail before the status is read
 TOP = "idryx_rx"
 LANE_DEFAULT = "model.frontend:LaneModel"
-STEP_NAMES = ("idle", "cal", "phase", "span", "adapt", "lock", "check", "done")
+STEP_NAMES = ("idle", "cal", "phase", "span", "adapt", "lock", "check", "done", "scan")   # index = step
 
 # register addresses (rtl/idryx_regs.sv)
 R_STATUS, R_CAUSE, R_UNR_LO, R_UNR_HI = 0x10, 0x11, 0x12, 0x13
 R_ERR_LO, R_ERR_HI, R_BITS_LO, R_BITS_HI = 0x14, 0x15, 0x16, 0x17
 R_PHASE, R_WORDS_LO, R_WORDS_HI = 0x18, 0x19, 0x1A
+R_SCAN_OFF, R_SCAN_RUN = 0x1E, 0x1F
 R_TAP0, R_D1, R_TRIM0 = 0x20, 0x25, 0x40
 
 
@@ -173,6 +176,8 @@ async def _status(port):
     r["bits_checked"] = (await port.read(R_BITS_LO)) | ((await port.read(R_BITS_HI)) << 16)
     r["phase_code"] = _signed(await port.read(R_PHASE), 16)
     r["words"] = (await port.read(R_WORDS_LO)) | ((await port.read(R_WORDS_HI)) << 16)
+    r["scan_offset"] = _signed(await port.read(R_SCAN_OFF), 16)
+    r["scan_run"] = await port.read(R_SCAN_RUN)
     r["taps"] = [_signed(await port.read(R_TAP0 + i), 16) for i in range(5)]
     r["d1"] = _signed(await port.read(R_D1), 16)
     r["trims"] = [_signed(await port.read(R_TRIM0 + c), 16) for c in range(28)]

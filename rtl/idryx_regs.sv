@@ -24,6 +24,11 @@
 //   0x0A PHASE_WIN   window of the phase lock test, words, 64                                          rw
 //   0x0B SPAN_WORDS  words counted at each span code, 32                                               rw
 //   0x0C CHECK_WORDS words of the error-free check window (32 bits a word), 1024                       rw
+//   0x0D SCAN_WIN    the phase scan's window, signed offsets from the lock (UI/64): [7:0] lo -56,
+//                    [15:8] hi +56                                                                     rw
+//   0x0E SCAN_CFG    [11:0] words counted a scan position, 16 (0 acts as 1); [15:12] codes between
+//                    positions, 2 (0 acts as 1)                                                        rw
+//   0x0F TO_SCAN     time-out of the phase scan (its lock wait included), words, 2048                  rw
 //   0x10 STATUS      [3:0] step, [4] done, [5] fail, [6] calibration done, [7] calibration failed,
 //                    [8] PRBS lock, [10:9] span in use, [12] the check restored the reset taps,
 //                    [11] calibration running (the calibration
@@ -38,6 +43,8 @@
 //   0x19 WORDS_LO, 0x1A WORDS_HI  words from reset (or restart) to done or failure                     r
 //   0x1B MM_ACC      the Mueller-Muller loop's accumulator (signed)                                     r
 //   0x1C MM_M_LO, 0x1D MM_M_HI  the last word's detector sum M (21-bit signed, sign-extended)            r
+//   0x1E SCAN_OFF    the scan's phase offset in use (signed; phase_code = the loop's code + it)         r
+//   0x1F SCAN_RUN    [8:0] the last scan's longest run of clean positions                               r
 //   0x20..0x24 TAP0..TAP4  the FFE taps in use (signed)                                                r
 //   0x25 D1          the DFE tap in use (signed)                                                       r
 //   0x30..0x34 TAPW0..TAPW4  [7:0] FFE tap values for tap_load: 0, 64, 0, 0, 0                         rw
@@ -46,6 +53,14 @@
 //                    reset 0, in use while trim_override = 1                                            rw
 //
 // Widths: the override trims are 168 bits (28 x 6); time-outs and durations 16 bits; counts 32 bits.
+// Reset values of the scan (57 positions, -56..+56 at a step of 2; 8 + 16 words each): 1368 words, 21 888
+// symbols. Why: the lock may sit at either edge of the eye (about 22 codes from its centre on the short
+// setting, early at ss and late at tt), and the window must reach the far edge too, some 45 to 55 codes
+// away; but it must stay below one UI (64 codes) on each side, so that a clean run in the neighbouring
+// symbol's eye (the checker locks again on the stream shifted by one symbol) is always shorter than the
+// run of the eye that holds the lock (for an eye W codes wide and a lock at its edge, the neighbour's run
+// in a window of +-h is W + h - 64 codes long). 16 words (512 bits) a position put the run's ends where
+// the bit error ratio reaches about 1/512. Time-out: the 1368 words and 680 for the checker's lock.
 module idryx_regs (
   input  logic        clk,            // clk_word
   input  logic        rst_n,          // clk_word-domain reset, active low
@@ -76,6 +91,11 @@ module idryx_regs (
   output logic [15:0] phase_win,
   output logic [15:0] span_words,
   output logic [15:0] check_words,
+  output logic signed [7:0] scan_lo,
+  output logic signed [7:0] scan_hi,
+  output logic [11:0] scan_words,
+  output logic [3:0]  scan_step,
+  output logic [15:0] to_scan,
   output logic [39:0] tapw,           // tapw[8*i +: 8] = TAPWi
   output logic [7:0]  d1w,
   output logic [167:0] trim_reg,      // the override trims
@@ -95,6 +115,8 @@ module idryx_regs (
   input  logic [31:0] err_count,
   input  logic [31:0] bit_count,
   input  logic signed [7:0] phase_code,
+  input  logic signed [7:0] ph_off,
+  input  logic [8:0]  scan_run,
   input  logic [31:0] words,
   input  logic signed [4:0]  mm_acc,
   input  logic signed [20:0] mm_m,
@@ -128,6 +150,11 @@ module idryx_regs (
       phase_win   <= 16'd64;
       span_words  <= 16'd32;
       check_words <= 16'd1024;
+      scan_lo     <= -8'sd56;
+      scan_hi     <= 8'sd56;
+      scan_words  <= 12'd16;
+      scan_step   <= 4'd2;
+      to_scan     <= 16'd2048;
       tapw        <= {8'd0, 8'd0, 8'd0, 8'd64, 8'd0};
       d1w         <= 8'd0;
       trim_reg    <= '0;
@@ -161,6 +188,15 @@ module idryx_regs (
           8'h0A: phase_win   <= reg_wdata;
           8'h0B: span_words  <= reg_wdata;
           8'h0C: check_words <= reg_wdata;
+          8'h0D: begin
+            scan_lo <= reg_wdata[7:0];
+            scan_hi <= reg_wdata[15:8];
+          end
+          8'h0E: begin
+            scan_words <= reg_wdata[11:0];
+            scan_step  <= reg_wdata[15:12];
+          end
+          8'h0F: to_scan     <= reg_wdata;
           8'h30, 8'h31, 8'h32, 8'h33, 8'h34: tapw[8*(reg_addr[2:0]) +: 8] <= reg_wdata[7:0];
           8'h35: d1w <= reg_wdata[7:0];
           default: begin
@@ -190,6 +226,9 @@ module idryx_regs (
       8'h0A: rmux = phase_win;
       8'h0B: rmux = span_words;
       8'h0C: rmux = check_words;
+      8'h0D: rmux = {scan_hi, scan_lo};
+      8'h0E: rmux = {scan_step, scan_words};
+      8'h0F: rmux = to_scan;
       8'h10: rmux = {3'd0, restored, cal_busy, span_used, prbs_lock, cal_failed, cal_done, fail, done, step};
       8'h11: rmux = {7'd0, fail_index, cause};
       8'h12: rmux = unreach[15:0];
@@ -204,6 +243,8 @@ module idryx_regs (
       8'h1B: rmux = {{11{mm_acc[4]}}, mm_acc};
       8'h1C: rmux = mm_m[15:0];
       8'h1D: rmux = {{11{mm_m[20]}}, mm_m[20:16]};
+      8'h1E: rmux = {{8{ph_off[7]}}, ph_off};
+      8'h1F: rmux = {7'd0, scan_run};
       8'h20, 8'h21, 8'h22, 8'h23, 8'h24: rmux = sext8(taps[8*(reg_addr[2:0]) +: 8]);
       8'h25: rmux = sext8(d1);
       8'h30, 8'h31, 8'h32, 8'h33, 8'h34: rmux = sext8(tapw[8*(reg_addr[2:0]) +: 8]);

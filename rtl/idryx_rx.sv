@@ -17,6 +17,8 @@
 //   trim        = the calibration's codes, or the host's TRIM registers while trim_override = 1
 //   span        = the sequencer's span (the host's when forced)
 //   ctle_long   = the host's channel mode (reset 1, long)
+//   phase_code  = the Mueller-Muller loop's code plus the sequencer's scan offset, saturated to 8 bits
+//                 signed (the loop itself is held from the scan on, so the sum moves only with the offset)
 // Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits.
 module idryx_rx (
   input  logic         clk_cap,
@@ -80,6 +82,11 @@ module idryx_rx (
   logic [4:0]    fail_index;
   logic          restored;
   logic [31:0]   words;
+  logic signed [7:0] scan_lo, scan_hi, ph_off, mm_phase;
+  logic [11:0]   scan_words;
+  logic [3:0]    scan_step;
+  logic [15:0]   to_scan;
+  logic [8:0]    scan_run;
 
   // the equaliser's load: the reset taps when the sequencer starts its phase lock, else the host's
   localparam logic [39:0] TAPS_RESET = {8'd0, 8'd0, 8'd0, 8'd64, 8'd0};
@@ -137,7 +144,7 @@ module idryx_rx (
 
   idryx_mm u_mm (
     .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (mm_en), .k (mm_k), .y (y_q), .dec (dec),
-    .phase_code (phase_code), .acc (mm_acc), .m_word (mm_m)
+    .phase_code (mm_phase), .acc (mm_acc), .m_word (mm_m)
   );
 
   // ---------------------------------------------------------------- control
@@ -153,11 +160,12 @@ module idryx_rx (
     .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
     .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
     .check_words (check_words),
+    .scan_lo (scan_lo), .scan_hi (scan_hi), .scan_step (scan_step), .scan_words (scan_words), .to_scan (to_scan),
     .cal_done_a (cal_done), .cal_failed_a (cal_failed), .cal_first_a (cal_first),
-    .codes (codes), .phase_code (phase_code), .taps_sat (taps_sat), .prbs_lock (prbs_lock),
+    .codes (codes), .phase_code (mm_phase), .taps_sat (taps_sat), .prbs_lock (prbs_lock),
     .err_count (err_count),
     .cal_run (cal_run), .cal_mode (cal_mode), .mm_en (mm_en), .lms_en (lms_en), .tap_reset (tap_reset),
-    .prbs_clear (prbs_clear), .span (span_seq),
+    .prbs_clear (prbs_clear), .span (span_seq), .ph_off (ph_off), .scan_run (scan_run),
     .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
     .restored (restored), .words (words)
   );
@@ -171,15 +179,19 @@ module idryx_rx (
     .tap_load (tap_load), .mm_k (mm_k), .cal_window (cal_window),
     .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
     .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
-    .check_words (check_words), .tapw (tapw), .d1w (d1w), .trim_reg (trim_reg),
+    .check_words (check_words), .scan_lo (scan_lo), .scan_hi (scan_hi), .scan_words (scan_words),
+    .scan_step (scan_step), .to_scan (to_scan), .tapw (tapw), .d1w (d1w), .trim_reg (trim_reg),
     .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
     .cal_done (cal_done), .cal_failed (cal_failed), .cal_busy (cal_busy), .restored (restored),
     .unreach (cal_unreach), .prbs_lock (prbs_lock),
     .span_used (span), .err_count (err_count), .bit_count (bit_count), .phase_code (phase_code),
-    .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1), .trim_used (trim)
+    .ph_off (ph_off), .scan_run (scan_run), .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1), .trim_used (trim)
   );
 
   // ---------------------------------------------------------------- outputs to the lane
+  // the sampling phase: the loop's code plus the scan's offset (9-bit sum), saturated to -128..127
+  wire signed [8:0] phase_sum = 9'(mm_phase) + 9'(ph_off);
+  assign phase_code = (phase_sum > 9'sd127) ? 8'sd127 : (phase_sum < -9'sd128) ? -8'sd128 : phase_sum[7:0];
   assign ctle_long   = reg_ctle_long;
   assign span        = span_seq;
   assign th_cal      = cal_mode | cal_force;

@@ -19,13 +19,38 @@
 //   3 SPAN   the ladder span code from code statistics, with the phase loop held: for each code 0..3 in
 //            turn, 4 words to settle, then `span_words` words in which the symbols with code 0 or 7 are
 //            counted. When the outer comparator (+-6 delta) sits on the outer PAM4 level, half of the outer
-//            symbols fall beyond it: a share of 1/8 + 1/8 = 1/4 of all symbols. The code whose count is
-//            nearest span_words * 16 / 4 is kept (the lower code on a tie). Skipped when the host forces the
-//            span (the register's span is then in use). Fails with cause 4 after `to_span` words.
+//            symbols fall beyond it: a share of 1/8 + 1/8 = 1/4 of all symbols. The target is
+//            span_words * 16 / 4. Kept: at the first pair of successive codes whose counts lie on either
+//            side of the target, the nearer of the two (the lower on a tie); when no pair crosses, the code
+//            nearest the target (the lower on a tie). Why the crossing: when the outer level lies between
+//            two codes' outer thresholds the counts sit on a plateau near 1/2 below it and near 0 above it,
+//            so "nearest" alone picks among the plateau's codes by their noise (seen: counts 253, 254, 254
+//            and 2 of 512 chose code 0, whose data slicers then lie inside the inner level). Skipped when
+//            the host forces the span (the register's span is then in use). Fails with cause 4 after
+//            `to_span` words.
 //            After the phase: the span changes the level that the comparators see, not the sampling
 //            instant, and before adaptation, because sign-sign LMS takes its error signs from the
 //            comparators at +-2 and +-6 delta, which must ride on the data levels.
-//   4 ADAPT  sign-sign LMS for `adapt_words` words with the phase loop tracking (its duration is its
+//   8 SCAN   the phase scan, with the Mueller-Muller loop held at its lock L (entered after the first pass
+//            of the span step, or straight after the phase lock when the span is forced). It waits for the
+//            PRBS7 checker's lock, then steps a signed phase offset p over scan_lo, scan_lo + scan_step, ..
+//            up to scan_hi (scan_lo alone when scan_hi < scan_lo; the top adds p to the loop's code: the
+//            lane samples at L + p). At each position:
+//            SCAN_SETTLE words not counted, then scan_words words; the position is clean when in those
+//            words the checker stayed locked and counted no new bit error. A decision error is a code more
+//            than one code from the sent level (|v - 2s| >= 3 in the equaliser's units with s the sent
+//            level): with the reset taps every code lies within one code of its own decision, so the
+//            eye-opening proxy needs the sent symbols, which the checker predicts. The offset then goes to
+//            the centre of the longest run of clean positions ((first + last) / 2, rounded toward minus
+//            infinity; the earlier run on a tie) and stays there: the loop is held from here on (also after
+//            done). Why: on the short setting the equalised pulse has no pre-cursor and a flat post-cursor
+//            across the open eye, so the type-A detector's only rest point is at an eye edge, and a loop
+//            running again would pull the phase back there; the bench clocks carry no frequency offset, so
+//            a held phase stays where the scan put it. Fails with cause 8 when no position is clean (the
+//            offset goes back to 0), with cause 9 after to_scan words (the lock wait included).
+//            Then the span step runs once more (its second pass), since the level at the flash, which the
+//            span matches, depends on the sampling instant that the scan has just moved.
+//   4 ADAPT  sign-sign LMS for `adapt_words` words with the phase loop held (its duration is its
 //            time-out); fails with cause 5 when a tap sits at its saturation limit (+-127) at the end. The
 //            taps are frozen from the end of this step on.
 //   5 LOCK   the PRBS7 checker's lock; fails with cause 6 after `to_lock` words.
@@ -38,13 +63,20 @@
 //            the eye open, and sign-sign LMS on the coarse codes can move the taps (the main tap above
 //            all) to where the sum of tap terms crosses a slicer for some patterns.
 //   7 DONE   train_done; the checker's counts are cleared on entry, so that they count only after training;
-//            the phase loop keeps tracking.
+//            the phase loop stays held at the scan's centre.
+// Order of the steps: 0, 1, 2, 3, 8, 3, 4, 5, 6, 7 (the scan is step 8 so that the numbers of the other
+// steps stay those of the first cut).
 // A failure sets `fail`, keeps `step` at the failed step and holds until reset or a restart; `cause` and
 // `fail_index` say why. `words` counts words from reset (or the last restart) and stops at DONE or a
 // failure: the sequencer's own measure of the training time (symbols = 16 * words).
 //
 // Widths: time-outs and durations are 16-bit words (the registers); the step timer is 16 bits and saturates;
-// the span count is 20 bits (at most 16 * 65535 symbols); `words` is 32 bits (saturating).
+// the span count is 20 bits (at most 16 * 65535 symbols); `words` is 32 bits (saturating). Scan: the
+// window's ends are 8-bit signed offsets (the phase code's own width) and the position is 9-bit signed, so
+// that scan_hi + scan_step (at most 127 + 15) does not wrap; scan_step is 4 bits (0 acts as 1); scan_words
+// is 12 bits (4095 words a position, beyond any training budget); a window holds at most 256 positions, so
+// the run lengths are 9 bits; the centre is a 10-bit sum shifted by one (it lies inside the window, so it
+// fits the 8-bit offset).
 module idryx_train (
   input  logic        clk,             // clk_word
   input  logic        rst_n,           // clk_word-domain reset, active low
@@ -63,13 +95,18 @@ module idryx_train (
   input  logic [15:0] phase_win,
   input  logic [15:0] span_words,
   input  logic [15:0] check_words,
+  input  logic signed [7:0] scan_lo,   // the scan window's ends, phase offsets from the lock (UI/64)
+  input  logic signed [7:0] scan_hi,
+  input  logic [3:0]  scan_step,       // codes between positions (0 acts as 1)
+  input  logic [11:0] scan_words,      // words counted a position (0 acts as 1)
+  input  logic [15:0] to_scan,
   // calibration (clk_cap domain, quasi-static flags, synchronised here)
   input  logic        cal_done_a,
   input  logic        cal_failed_a,
   input  logic [4:0]  cal_first_a,
   // datapath
   input  logic [47:0] codes,           // the current word's 16 codes
-  input  logic signed [7:0] phase_code,
+  input  logic signed [7:0] phase_code,  // the Mueller-Muller loop's code (before the scan's offset)
   input  logic        taps_sat,        // a tap at +-127
   input  logic        prbs_lock,
   input  logic [31:0] err_count,       // the checker's bit errors (any change is an error)
@@ -81,6 +118,8 @@ module idryx_train (
   output logic        tap_reset,       // one-word pulse: load the reset taps
   output logic        prbs_clear,      // one-word pulse: clear the checker's counts
   output logic [1:0]  span,
+  output logic signed [7:0] ph_off,    // the scan's phase offset, added to the loop's code by the top
+  output logic [8:0]  scan_run,        // the longest clean run of the last scan, positions
   // status
   output logic [3:0]  step,
   output logic        done,
@@ -94,9 +133,15 @@ module idryx_train (
                          ST_LOCK = 4'd5, ST_CHECK = 4'd6, ST_DONE = 4'd7;
   localparam logic [3:0] C_NONE = 4'd0, C_CAL_UNREACH = 4'd1, C_CAL_TIMEOUT = 4'd2, C_PHASE_TIMEOUT = 4'd3,
                          C_SPAN_TIMEOUT = 4'd4, C_TAP_SAT = 4'd5, C_LOCK_TIMEOUT = 4'd6,
-                         C_CHECK_TIMEOUT = 4'd7;
+                         C_CHECK_TIMEOUT = 4'd7, C_SCAN_NONE = 4'd8, C_SCAN_TIMEOUT = 4'd9;
+  localparam logic [3:0] ST_SCAN = 4'd8;
   localparam logic [15:0] CAL_IGNORE = 16'd4;   // words before the calibration flags are read
   localparam logic [15:0] SPAN_SETTLE = 16'd4;  // words after a span change before counting
+  // words after a phase offset change before counting: the offset is registered here, the lane samples
+  // at it from the next capture cycle, its codes reach the word (about 1.5 words), the FFE (1), the DFE
+  // register (1) and the checker (1); after a closed position the checker needs two clean words more to
+  // lock again (load, then one matching word): 8 covers both
+  localparam logic [15:0] SCAN_SETTLE = 16'd8;
 
   // two-flop synchronisers of the calibration flags
   logic [1:0] cal_done_s, cal_failed_s;
@@ -125,11 +170,26 @@ module idryx_train (
   logic [1:0]  span_try, span_best, span_sel;
   logic [19:0] span_cnt, best_dist;
   logic        span_have;             // a span code has been measured
+  logic        span_crossed;          // the count has crossed the target between two codes
+  logic        prev_above;            // the previous code's count was above the target
+  logic [19:0] prev_dist;             // the previous code's distance from the target
+  logic [1:0]  cross_sel;             // the nearer code of the first crossing
   logic [31:0] err_snap;
   logic        adapted;               // the adaptation step ran with the LMS enabled
+  logic        scanned;               // the scan has run: the next span pass is the second
+  logic        scan_wait;             // scan: waiting for the checker's lock
+  logic        scan_dirty;            // scan: this position has seen an error or a lost lock
+  logic signed [8:0] scan_pos;        // scan: the offset on trial
+  logic [8:0]  run_len, best_len;     // scan: the current clean run and the longest, positions
+  logic signed [8:0] run_start, best_start, best_end;
 
   wire [19:0] span_target = {2'b00, span_words, 2'b00};        // span_words * 16 / 4
   wire [19:0] span_dist   = (span_cnt > span_target) ? span_cnt - span_target : span_target - span_cnt;
+  wire        span_above  = (span_cnt > span_target);
+  // the first pair of successive codes whose counts lie on either side of the target: the nearer of the
+  // two (the lower on a tie)
+  wire        cross_now   = span_have && !span_crossed && (span_above != prev_above);
+  wire [1:0]  cross_pick  = (prev_dist <= span_dist) ? span_try - 2'd1 : span_try;
   wire signed [8:0] ph_spread = 9'(ph_max) - 9'(ph_min);
   wire [15:0] timer_next  = (timer == 16'hFFFF) ? timer : timer + 16'd1;
   // phase: the window ends with this word; locked when the spread of the phase codes seen in it
@@ -137,6 +197,25 @@ module idryx_train (
   wire        win_end      = ({1'b0, sub} + 17'd1 >= {1'b0, phase_win});
   wire        phase_locked = win_end && !first_win && (ph_spread <= 9'sd2);
   wire        span_end     = ({1'b0, sub} >= {1'b0, SPAN_SETTLE} + {1'b0, span_words});
+  // scan: this position's last counted word, its verdict, the runs and the centre after it
+  wire [11:0] scan_n       = (scan_words == 12'd0) ? 12'd1 : scan_words;
+  wire [3:0]  scan_inc     = (scan_step == 4'd0) ? 4'd1 : scan_step;
+  wire        scan_bad     = !prbs_lock || (err_count != err_snap);
+  wire        pos_end      = ({1'b0, sub} + 17'd1 >= {1'b0, SCAN_SETTLE} + {5'd0, scan_n});
+  wire        pos_clean    = !scan_dirty && !scan_bad;
+  wire [8:0]  run_len_n    = pos_clean ? run_len + 9'd1 : 9'd0;
+  wire signed [8:0] run_start_n = (pos_clean && run_len == 9'd0) ? scan_pos : run_start;
+  wire        run_better   = pos_clean && (run_len_n > best_len);
+  wire [8:0]  best_len_n   = run_better ? run_len_n : best_len;
+  wire signed [8:0] best_start_n = run_better ? run_start_n : best_start;
+  wire signed [8:0] best_end_n   = run_better ? scan_pos : best_end;
+  // the centre lies between two positions of the window, so its top bits are the sign (not used)
+  /* verilator lint_off UNUSEDSIGNAL */
+  wire signed [9:0] centre_sum   = 10'(best_start_n) + 10'(best_end_n);
+  wire signed [9:0] centre       = centre_sum >>> 1;
+  /* verilator lint_on UNUSEDSIGNAL */
+  wire signed [8:0] scan_next    = scan_pos + $signed({5'd0, scan_inc});
+  wire        scan_last    = (scan_next > 9'(scan_hi));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -155,12 +234,27 @@ module idryx_train (
       span_cnt   <= '0;
       best_dist  <= '0;
       span_have  <= 1'b0;
+      span_crossed <= 1'b0;
+      prev_above <= 1'b0;
+      prev_dist  <= '0;
+      cross_sel  <= '0;
       err_snap   <= '0;
       words      <= '0;
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
       adapted    <= 1'b0;
       restored   <= 1'b0;
+      scanned    <= 1'b0;
+      scan_wait  <= 1'b0;
+      scan_dirty <= 1'b0;
+      scan_pos   <= '0;
+      run_len    <= '0;
+      best_len   <= '0;
+      run_start  <= '0;
+      best_start <= '0;
+      best_end   <= '0;
+      ph_off     <= '0;
+      scan_run   <= '0;
     end else begin
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
@@ -173,12 +267,15 @@ module idryx_train (
         fail_index <= '0;
         timer <= '0;
         words <= '0;
+        ph_off <= '0;
       end else if (!fail) begin
         case (step)
           ST_IDLE: begin
             timer    <= '0;
             adapted  <= 1'b0;
             restored <= 1'b0;
+            scanned  <= 1'b0;
+            ph_off   <= '0;
             step  <= trim_ovr ? ST_PHASE : ST_CAL;
             if (trim_ovr) begin
               tap_reset <= 1'b1;
@@ -211,12 +308,15 @@ module idryx_train (
             if (phase_code > ph_max) ph_max <= phase_code;
             sub <= sub + 16'd1;
             if (phase_locked) begin
-              step      <= span_force ? ST_ADAPT : ST_SPAN;
+              step      <= span_force ? ST_SCAN : ST_SPAN;
               timer     <= '0;
               sub       <= '0;
               span_try  <= 2'd0;
               span_cnt  <= '0;
               span_have <= 1'b0;
+              span_crossed <= 1'b0;
+              scan_wait <= 1'b1;
+              err_snap  <= err_count;
             end else if (timer_next >= to_phase) begin
               fail  <= 1'b1;
               cause <= C_PHASE_TIMEOUT;
@@ -236,19 +336,79 @@ module idryx_train (
                 best_dist <= span_dist;
                 span_best <= span_try;
               end
+              if (cross_now) begin
+                span_crossed <= 1'b1;
+                cross_sel    <= cross_pick;
+              end
+              prev_above <= span_above;
+              prev_dist  <= span_dist;
               span_have <= 1'b1;
               span_cnt  <= '0;
               sub       <= '0;
               if (span_try == 2'd3) begin
-                step     <= ST_ADAPT;
-                timer    <= '0;
-                span_sel <= (!span_have || span_dist < best_dist) ? span_try : span_best;
+                step      <= scanned ? ST_ADAPT : ST_SCAN;
+                timer     <= '0;
+                scan_wait <= 1'b1;
+                err_snap  <= err_count;
+                span_sel  <= span_crossed ? cross_sel : cross_now ? cross_pick :
+                             (!span_have || span_dist < best_dist) ? span_try : span_best;
               end else begin
                 span_try <= span_try + 2'd1;
               end
             end else if (timer_next >= to_span) begin
               fail  <= 1'b1;
               cause <= C_SPAN_TIMEOUT;
+            end
+          end
+          ST_SCAN: begin
+            err_snap <= err_count;
+            if (scan_wait) begin
+              if (prbs_lock) begin
+                scan_wait  <= 1'b0;
+                sub        <= '0;
+                scan_dirty <= 1'b0;
+                scan_pos   <= 9'(scan_lo);
+                ph_off     <= scan_lo;
+                run_len    <= '0;
+                best_len   <= '0;
+              end
+            end else begin
+              sub <= sub + 16'd1;
+              if (sub >= SCAN_SETTLE && scan_bad) scan_dirty <= 1'b1;
+              if (pos_end) begin
+                run_len    <= run_len_n;
+                run_start  <= run_start_n;
+                best_len   <= best_len_n;
+                best_start <= best_start_n;
+                best_end   <= best_end_n;
+                sub        <= '0;
+                scan_dirty <= 1'b0;
+                if (scan_last) begin
+                  scan_run <= best_len_n;
+                  if (best_len_n == 9'd0) begin
+                    fail   <= 1'b1;
+                    cause  <= C_SCAN_NONE;
+                    ph_off <= '0;
+                  end else begin
+                    ph_off    <= centre[7:0];
+                    scanned   <= 1'b1;
+                    step      <= span_force ? ST_ADAPT : ST_SPAN;
+                    timer     <= '0;
+                    span_try  <= 2'd0;
+                    span_cnt  <= '0;
+                    span_have <= 1'b0;
+                    span_crossed <= 1'b0;
+                  end
+                end else begin
+                  scan_pos <= scan_next;
+                  ph_off   <= scan_next[7:0];
+                end
+              end
+            end
+            if (!(pos_end && !scan_wait && scan_last) && timer_next >= to_scan) begin
+              fail   <= 1'b1;
+              cause  <= C_SCAN_TIMEOUT;
+              ph_off <= '0;
             end
           end
           ST_ADAPT: begin
@@ -303,8 +463,8 @@ module idryx_train (
   assign done     = (step == ST_DONE) && !fail;
   assign cal_run  = (step == ST_CAL) && !fail;
   assign cal_mode = cal_run;
-  assign mm_en    = !fail && (step == ST_PHASE || step == ST_ADAPT || step == ST_LOCK ||
-                              step == ST_CHECK || step == ST_DONE);
+  // the loop runs only in the phase step: held in the span search, the scan and after (see SCAN)
+  assign mm_en    = !fail && (step == ST_PHASE);
   assign lms_en   = !fail && !tap_freeze && (step == ST_ADAPT);
   // the span in use: the host's when forced or before the search has chosen; the code on trial in SPAN
   always_comb begin

@@ -5,10 +5,11 @@ from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 RESET = {0x00: 0b100000111, 0x01: 0, 0x02: 8, 0x03: 64, 0x04: 1024, 0x05: 2048, 0x06: 512, 0x07: 1024,
          0x08: 256, 0x09: 3072, 0x0A: 64, 0x0B: 32, 0x0C: 1024,
+         0x0D: (56 << 8) | ((-56) & 0xFF), 0x0E: (2 << 12) | 16, 0x0F: 2048,
          0x30: 0, 0x31: 64, 0x32: 0, 0x33: 0, 0x34: 0, 0x35: 0}
 STATUS_IN = ("step", "done", "fail", "cause", "fail_index", "cal_done", "cal_failed", "cal_busy", "restored", "unreach",
              "prbs_lock", "span_used", "err_count", "bit_count", "phase_code", "words", "mm_acc", "mm_m", "taps", "d1",
-             "trim_used")
+             "trim_used", "ph_off", "scan_run")
 
 
 async def start(dut):
@@ -51,7 +52,24 @@ async def reset_values(dut):
         assert got == v, f"register 0x{a:02x}: {got} after reset, expected {v}"
     assert int(dut.ctle_long.value) == 1 and int(dut.span_host.value) == 3 and int(dut.leak_en.value) == 1
     assert int(dut.trim_ovr.value) == 0 and int(dut.trim_reg.value) == 0
+    assert int(dut.scan_lo.value.to_signed()) == -56 and int(dut.scan_hi.value.to_signed()) == 56
+    assert int(dut.scan_step.value) == 2 and int(dut.scan_words.value) == 16 and int(dut.to_scan.value) == 2048
     assert await read(dut, 0x7F) == 0
+
+
+@cocotb.test()
+async def scan_registers_split_their_fields(dut):
+    """SCAN_WIN's two signed ends and SCAN_CFG's words and step, written with unequal values in both orders."""
+    await start(dut)
+    for lo, hi in ((-7, 21), (30, -2)):
+        await write(dut, 0x0D, ((hi & 0xFF) << 8) | (lo & 0xFF))
+        assert await read(dut, 0x0D) == ((hi & 0xFF) << 8) | (lo & 0xFF)
+        assert int(dut.scan_lo.value.to_signed()) == lo and int(dut.scan_hi.value.to_signed()) == hi
+    await write(dut, 0x0E, (5 << 12) | 0x123)
+    assert int(dut.scan_step.value) == 5 and int(dut.scan_words.value) == 0x123
+    assert await read(dut, 0x0E) == (5 << 12) | 0x123
+    await write(dut, 0x0F, 777)
+    assert await read(dut, 0x0F) == 777 and int(dut.to_scan.value) == 777
 
 
 @cocotb.test()
@@ -101,6 +119,11 @@ async def read_only_registers_ignore_writes(dut):
     dut.mm_m.value = (-300000) & 0x1FFFFF
     assert await read(dut, 0x1B) == (-5) & 0xFFFF
     assert await read(dut, 0x1C) | (await read(dut, 0x1D) << 16) == (-300000) & 0xFFFFFFFF
+    dut.ph_off.value = (-19) & 0xFF
+    dut.scan_run.value = 300
+    await write(dut, 0x1E, 5)
+    await write(dut, 0x1F, 5)
+    assert await read(dut, 0x1E) == (-19) & 0xFFFF and await read(dut, 0x1F) == 300
 
 
 @cocotb.test()

@@ -1,29 +1,41 @@
-"""cocotb tests of rtl/idryx_train.sv alone (Icarus): the sequencer's steps, its span choice, every failure cause.
+"""cocotb tests of rtl/idryx_train.sv alone (Icarus): the sequencer's steps, its span choice, its phase scan,
+every failure cause.
 
 The datapath around it is a small Python stand-in driven on clk_word: calibration flags after a given word,
 a phase code (still or ramping), codes whose share of outer codes (0 or 7) depends on the span on the
-sequencer's output, the PRBS lock and an error counter.
+sequencer's output, the PRBS lock and an error counter. Its lane has a known clean window: while the
+sequencer scans, every word sampled at a phase (the loop's code plus the sequencer's offset ph_off) outside
+the set `clean` adds DIRTY_BITS bit errors, so the scan's answer is known.
 """
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, Timer
 
-ST_IDLE, ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK, ST_DONE = range(8)
+ST_IDLE, ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK, ST_DONE, ST_SCAN = range(9)
 C_CAL_UNREACH, C_CAL_TIMEOUT, C_PHASE_TIMEOUT, C_SPAN_TIMEOUT = 1, 2, 3, 4
-C_TAP_SAT, C_LOCK_TIMEOUT, C_CHECK_TIMEOUT = 5, 6, 7
+C_TAP_SAT, C_LOCK_TIMEOUT, C_CHECK_TIMEOUT, C_SCAN_NONE, C_SCAN_TIMEOUT = 5, 6, 7, 8, 9
 SEED = 0x7A1
+DIRTY_BITS = 3                       # bit errors a word that the stand-in adds outside its clean window
+SCAN_SETTLE = 8                      # rtl/idryx_train.sv's words not counted after each offset change
+TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK]
 
 DEFAULTS = dict(to_cal=1024, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
-                phase_win=16, span_words=32, check_words=20)
+                phase_win=16, span_words=32, check_words=20, scan_lo=-8, scan_hi=8, scan_step=2, scan_words=4,
+                to_scan=400)
 
 
 class Env:
     """The stand-in datapath. share[span] = share of symbols coded 0 or 7 at that span code."""
 
     def __init__(self, dut, share=(0.5, 0.33, 0.22, 0.08), cal_at=10, cal_fail=False, cal_index=0,
-                 phase_ramp=False, sat=False, lock_at=3, err_words=()):
+                 phase_ramp=False, sat=False, lock_at=3, err_words=(), phase0=0, clean=None, scan_lock=True):
+        """clean: the phase codes (the loop's plus the offset) where the stand-in's scan words are clean
+        (None: every code); phase0: the loop's still code; scan_lock: the checker locks in the scan."""
         self.dut, self.share, self.cal_at, self.cal_fail = dut, share, cal_at, cal_fail
+        self.clean = None if clean is None else set(clean)
+        self.scan_lock = scan_lock
+        self.phases_seen = []        # (word, the phase sampled) while the sequencer scans
         self.cal_index, self.phase_ramp, self.sat, self.lock_at = cal_index, phase_ramp, sat, lock_at
         self.err_words = set(err_words)
         self.rng = np.random.default_rng(SEED)
@@ -31,7 +43,7 @@ class Env:
         self.cal_started = None
         self.lock_word = None
         self.err = 0
-        self.phase = 0
+        self.phase = phase0
         self.steps = []
 
     def word(self):
@@ -53,11 +65,17 @@ class Env:
         codes = np.where(outer, np.where(self.rng.random(16) < 0.5, 0, 7), self.rng.integers(1, 7, 16))
         d.codes.value = sum(int(c) << (3 * j) for j, c in enumerate(codes))
         d.taps_sat.value = int(self.sat)
-        if step >= ST_LOCK and self.lock_word is None:
+        if step in (ST_LOCK, ST_CHECK, ST_DONE) and self.lock_word is None:
             self.lock_word = self.n
         locked = self.lock_at is not None and self.lock_word is not None and self.n - self.lock_word >= self.lock_at
+        if step == ST_SCAN:
+            locked = self.scan_lock
+            ph = self.phase + d.ph_off.value.to_signed()
+            self.phases_seen.append((self.n, ph))
+            if self.clean is not None and ph not in self.clean:
+                self.err += DIRTY_BITS
         d.prbs_lock.value = int(locked)
-        if self.n in self.err_words:
+        if self.n in self.err_words and step in (ST_LOCK, ST_CHECK, ST_DONE):
             self.err += 1
         d.err_count.value = self.err
         self.n += 1
@@ -106,11 +124,13 @@ async def trains_through_every_step(dut):
     await start(dut)
     await run_until(dut, env, 3000)
     assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
-    assert order(env.steps) == [ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
+    assert order(env.steps) == TRAIN_ORDER, order(env.steps)
     assert int(dut.span.value) == 2          # share 0.22 is nearest 1/4
     assert int(dut.cause.value) == 0
     assert int(dut.words.value) == env.n + 1 or int(dut.words.value) == env.n, (int(dut.words.value), env.n)
-    assert int(dut.mm_en.value) == 1 and int(dut.lms_en.value) == 0
+    # the loop is held after the scan; every position clean: the centre of -8..8 is offset 0
+    assert int(dut.mm_en.value) == 0 and int(dut.lms_en.value) == 0
+    assert dut.ph_off.value.to_signed() == 0 and int(dut.scan_run.value) == 9
 
 
 @cocotb.test()
@@ -136,8 +156,27 @@ async def span_search_visits_0_to_3(dut):
         if int(dut.done.value) or int(dut.fail.value):
             break
         env.word()
-    assert seen == [0, 1, 2, 3], seen
+    assert seen == [0, 1, 2, 3, 0, 1, 2, 3], seen        # before and after the scan
     assert int(dut.done.value) == 1 and int(dut.span.value) == 3
+
+
+@cocotb.test()
+async def span_choice_at_the_crossing_not_on_the_plateau(dut):
+    """Shares 0.5, 0.38, 0.46, 0: the nearest to 1/4 alone is code 1 (a plateau code); the counts cross the
+    target between codes 2 and 3, and 2 is the nearer of that pair."""
+    env = Env(dut, share=(0.5, 0.38, 0.46, 0.0))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 2
+
+
+@cocotb.test()
+async def span_choice_at_the_crossing_in_the_other_order(dut):
+    """Shares 0, 0.46, 0.38, 0.5: the first crossing is between codes 0 and 1, code 1 the nearer."""
+    env = Env(dut, share=(0.0, 0.46, 0.38, 0.5))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 1
 
 
 @cocotb.test()
@@ -146,7 +185,7 @@ async def forced_span_and_override_trims_skip_their_steps(dut):
     await start(dut, span_force=1, span_host=1, trim_ovr=1)
     await run_until(dut, env, 3000)
     assert int(dut.done.value) == 1
-    assert order(env.steps) == [ST_PHASE, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
+    assert order(env.steps) == [ST_PHASE, ST_SCAN, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
     assert int(dut.span.value) == 1
     assert env.cal_started is None
 
@@ -268,3 +307,73 @@ async def no_restore_when_the_taps_were_frozen(dut):
             break
         env.word()
     assert int(dut.done.value) == 1 and int(dut.restored.value) == 0
+
+
+async def scan_result(dut, env, **kw):
+    """Train to done with the given settings; returns (ph_off, scan_run) at done."""
+    await start(dut, **kw)
+    await run_until(dut, env, 4000)
+    assert int(dut.done.value) == 1 and int(dut.fail.value) == 0, (int(dut.cause.value), int(dut.step.value))
+    assert order(env.steps) == TRAIN_ORDER, order(env.steps)
+    return dut.ph_off.value.to_signed(), int(dut.scan_run.value)
+
+
+@cocotb.test()
+async def scan_moves_to_the_centre_of_a_known_window(dut):
+    """The loop rests at +6; the stand-in is clean at phase codes 1..9 (offsets -5..+3 from the lock).
+    Offsets -10..+10 at a step of 1: the clean run is -5..+3, 9 positions, centre -1 (phase code +5)."""
+    env = Env(dut, phase0=6, clean=range(1, 10))
+    off, run = await scan_result(dut, env, scan_lo=-10, scan_hi=10, scan_step=1, scan_words=4)
+    assert (off, run) == (-1, 9), (off, run)
+    assert int(dut.mm_en.value) == 0                      # held: the sum stays at the centre after done
+    # offset 0 while it waits for the checker's lock, then every position in order, SCAN_SETTLE + 4 words each
+    visits = [p - 6 for _, p in env.phases_seen]
+    assert order(visits) == [0] + list(range(-10, 11)), order(visits)
+    # (0 also while waiting; the first and the last one word apart: the step changes on their edge words)
+    assert all(visits.count(p) == SCAN_SETTLE + 4 for p in range(-9, 10) if p != 0), \
+        [visits.count(p) for p in range(-10, 11)]
+
+
+@cocotb.test()
+async def scan_picks_the_longer_run_later_in_the_window(dut):
+    """Two clean runs, the longer second: offsets -8..-6 (3) and -1..+4 (6): centre (-1 + 4) / 2 -> 1."""
+    env = Env(dut, clean=list(range(-8, -5)) + list(range(-1, 5)))
+    off, run = await scan_result(dut, env, scan_lo=-10, scan_hi=10, scan_step=1, scan_words=4)
+    assert (off, run) == (1, 6), (off, run)
+
+
+@cocotb.test()
+async def scan_picks_the_longer_run_earlier_in_the_window(dut):
+    """The other order: -8..-3 (6) and +2..+4 (3): centre (-8 - 3) / 2 = -5.5 -> -6 (toward minus infinity)."""
+    env = Env(dut, clean=list(range(-8, -2)) + list(range(2, 5)))
+    off, run = await scan_result(dut, env, scan_lo=-10, scan_hi=10, scan_step=1, scan_words=4)
+    assert (off, run) == (-6, 6), (off, run)
+
+
+@cocotb.test()
+async def scan_steps_by_its_register(dut):
+    """A step of 3 from -9: positions -9, -6, .., +9; clean codes -4..+5 hold -3, 0, +3: centre 0, run 3."""
+    env = Env(dut, clean=range(-4, 6))
+    off, run = await scan_result(dut, env, scan_lo=-9, scan_hi=9, scan_step=3, scan_words=4)
+    assert (off, run) == (0, 3), (off, run)
+    assert sorted({p for _, p in env.phases_seen}) == [-9, -6, -3, 0, 3, 6, 9]
+
+
+@cocotb.test()
+async def scan_with_no_clean_position_fails(dut):
+    env = Env(dut, clean=())
+    await start(dut)
+    await run_until(dut, env, 4000)
+    assert int(dut.fail.value) == 1 and int(dut.done.value) == 0
+    assert int(dut.cause.value) == C_SCAN_NONE and int(dut.step.value) == ST_SCAN
+    assert dut.ph_off.value.to_signed() == 0 and int(dut.scan_run.value) == 0
+    assert int(dut.mm_en.value) == 0
+
+
+@cocotb.test()
+async def scan_time_out_without_the_checker_lock(dut):
+    env = Env(dut, scan_lock=False)
+    await start(dut, to_scan=120)
+    await run_until(dut, env, 4000)
+    assert int(dut.cause.value) == C_SCAN_TIMEOUT and int(dut.step.value) == ST_SCAN
+    assert dut.ph_off.value.to_signed() == 0

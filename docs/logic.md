@@ -19,7 +19,7 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 | `ladder_zero` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.zero) |
 | `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal) |
 | `trim` | out | 168 | clk_cap | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's codes, or the TRIM registers while CTRL.trim_override = 1 |
-| `phase_code` | out | 8 signed | clk_word | the Mueller-Muller loop's sampling phase, UI/64 steps, positive = later |
+| `phase_code` | out | 8 signed | clk_word | the sampling phase, UI/64 steps, positive = later: the Mueller-Muller loop's code plus the phase scan's offset (SCAN_OFF), saturated to -128..127 |
 | `train_done` | out | 1 | clk_word | the sequencer passed its error-free check |
 | `train_fail` | out | 1 | clk_word | a step failed (cause in the CAUSE register) |
 | `reg_en`, `reg_we`, `reg_addr[7:0]`, `reg_wdata[15:0]` | in | | clk_word | register port, sampled on the rising edge of clk_word |
@@ -51,6 +51,9 @@ registers are ignored.
 | 0x0A | PHASE_WIN | phase-lock test window, words: 64 | rw |
 | 0x0B | SPAN_WORDS | words counted at each span code: 32 | rw |
 | 0x0C | CHECK_WORDS | error-free check window, words (32 bits a word): 1024 | rw |
+| 0x0D | SCAN_WIN | the phase scan's window, signed offsets from the lock (UI/64): [7:0] lo: -56; [15:8] hi: +56 | rw |
+| 0x0E | SCAN_CFG | [11:0] words counted a scan position: 16 (0 acts as 1); [15:12] codes between positions: 2 (0 acts as 1) | rw |
+| 0x0F | TO_SCAN | phase-scan time-out (the wait for the checker's lock included), words: 2048 | rw |
 | 0x10 | STATUS | [3:0] step; [4] done; [5] fail; [6] calibration done; [7] calibration failed; [8] PRBS lock; [10:9] span in use; [11] calibration running; [12] the check restored the reset taps | r |
 | 0x11 | CAUSE | [3:0] failure cause; [8:4] the unreachable comparator's index (cause 1) | r |
 | 0x12, 0x13 | UNREACH_LO, _HI | unreachable mask, comparators 0..15 and 16..27 | r |
@@ -60,6 +63,8 @@ registers are ignored.
 | 0x19, 0x1A | WORDS_LO, _HI | words from reset (or restart) to done or failure | r |
 | 0x1B | MM_ACC | the Mueller-Muller accumulator | r |
 | 0x1C, 0x1D | MM_M_LO, _HI | the last word's detector sum M (21-bit signed) | r |
+| 0x1E | SCAN_OFF | the scan's phase offset in use (signed): PHASE = the loop's code + SCAN_OFF | r |
+| 0x1F | SCAN_RUN | [8:0] the last scan's longest run of clean positions | r |
 | 0x20..0x24 | TAP0..TAP4 | the FFE taps in use | r |
 | 0x25 | D1 | the DFE tap in use | r |
 | 0x30..0x34 | TAPW0..TAPW4 | [7:0] tap values for tap_load: 0, 64, 0, 0, 0 | rw |
@@ -93,18 +98,20 @@ then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
 ## Training sequencer (`rtl/idryx_train.sv`)
 
 Time-outs and durations are counted in words (16 symbols) from each step's entry. The order is calibrate,
-phase lock with the reset taps, span, adapt, PRBS lock, check:
+phase lock with the reset taps, span, phase scan, span again, adapt, PRBS lock, check (step numbers 0, 1, 2,
+3, 8, 3, 4, 5, 6, 7: the scan is step 8 so that the others keep their first-cut numbers):
 
 | Step | What it does | Ends | Fails (cause) |
 |---|---|---|---|
 | 0 idle | one word after reset or a restart | | |
 | 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: TO_CAL words |
 | 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: TO_PHASE words |
-| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; keeps the code whose count is nearest SPAN_WORDS x 16 / 4 (the lower code on a tie); skipped when the host forces the span | after code 3 | 4: TO_SPAN words |
-| 4 adapt | sign-sign LMS, the phase loop tracking | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
+| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: TO_SPAN words |
+| 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: TO_SCAN words (the offset goes back to 0 on both) |
+| 4 adapt | sign-sign LMS, the phase loop held | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
 | 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words |
 | 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: TO_CHECK words |
-| 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop keeps tracking | | |
+| 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop stays held at the scan's centre | | |
 
 Why this order: every later step reads the comparators, and an untrimmed offset of 33 mV sigma is a large
 part of a ladder step, so calibration comes first. The sampling instant sets the level at the flash that
@@ -113,6 +120,35 @@ default span give on an open eye: so the phase lock comes before the span. The s
 adaptation because sign-sign LMS takes its error signs from the comparators at +-2 and +-6 delta, which
 must sit on the data levels. The span statistic: when the outer comparator sits on the outer PAM4 level,
 half of the outer symbols (half of all symbols) fall beyond it, a share of 1/4 of all symbols coded 0 or 7.
+
+Why the phase scan (design-failure note "Logic: the Mueller-Muller loop locks at an edge of the short
+setting's eye"): the type-A detector rests where the equalised pulse's first pre- and post-cursors are
+equal. In the short setting the pulse has no pre-cursor and a flat post-cursor across the open eye, so the
+detector's only rest point is at an edge of the eye (late at tt, early at ss). The scan measures the eye
+instead: a symbol is in error when its code lies more than one code from the sent level (|v - 2s| >= 3 in
+the equaliser's units, s the sent level), which is a decision error, counted by the checker against the
+PRBS7 that it predicts. With the reset taps every code lies within one code of its own decision, so the same
+test against the decisions would count nothing: the sent symbols are needed, and the checker has them. It
+comes after the span search, since the decisions need a span that puts the data slicers between the levels,
+and the span search runs again after it, since the level at the flash depends on the sampling instant that
+the scan has moved (model, tt, short channel: the hold node's eye is 121 mV at the centre, 83.5 mV at the
+edge where the loop locked).
+The window's reset values reach an edge some 55 codes from the lock on either side and stay below one UI
+(64 codes) a side: the checker locks again on the stream one symbol over, and a run in the neighbouring
+symbol's eye (W + h - 64 codes for an eye W codes wide, a lock at its edge and a window of +-h) then stays
+shorter than the run of the eye that holds the lock. 16 words (512 bits) a position put the run's ends where
+the bit error ratio reaches about 1/512. Reset values: 57 positions of 24 words, 1368 words (21 888 symbols).
+
+Why the loop stays held after the scan: run again, it would pull the phase back to the eye's edge on the
+short setting (its rest point). The bench clocks carry no frequency offset, so a held phase stays where the
+scan put it; a link with a frequency offset between the ends would need the loop to track around the scan's
+centre (not built, see "Not done").
+
+Why the span rule takes the crossing: the share of outer codes falls with the span code, from about 1/2 while
+the outer level lies beyond the outer threshold to about 0 once it lies inside. When the level lies between
+two codes' thresholds the counts of the codes below sit on a plateau near 1/2, and "nearest to 1/4" alone
+chose among the plateau's codes by their noise (design-failure note "Logic: the span search chose a code on
+the plateau").
 
 Why the reset taps are restored at the first error after adaptation: with 3-bit codes the data decisions
 are the flash's comparators at 0 and +-4 delta whatever the main tap is, so the reset taps are a sound
@@ -134,7 +170,8 @@ which the RTL registers on the next rising edge. Symbols are counted from the re
 capture cycle. Each word it records the sequencer's step; after train_done it also reads the DFE's registered
 decisions, and compares them with the symbols that the lane sent at the one delay that fits (44 symbols;
 the bench requires exactly that delay and the same bit-error count as the RTL's checker). At the end it
-reads the status registers through the register port.
+reads the status registers through the register port (SCAN_OFF and SCAN_RUN among them, as `scan_offset`
+and `scan_run`); the step names are indexed by step number, the scan being step 8.
 
 ## The logic bench (`benches/logic_bench.py`, command bench `logic`)
 
@@ -144,10 +181,14 @@ failure every failed cocotb test and every failed check below, and exits non-zer
 
 1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
    sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
-   (14: every step in order, the span choice with shares in both orders, the span search's codes, forced
-   span and trim override, each of the seven failure causes or its time-out, a restarted check window,
-   the restored taps once and not when frozen, restart after a failure) and `idryx_regs` (5: reset values,
-   read-back, read-only fields, signed taps and the command pulses, trims), then the datapath's cocotb
+   (22: every step in order, the span choice with shares in both orders and at a crossing past a plateau
+   in both orders, the span search's codes in both searches, forced span and trim override, each of the
+   nine failure causes or its time-out, a restarted check window, the restored taps once and not when
+   frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
+   the centre of a known window with every position visited in order, the longer of two runs in both
+   orders, the step register, no clean position (cause 8), no checker lock (cause 9)) and `idryx_regs`
+   (6: reset values, read-back, the scan registers' fields, read-only fields, signed taps and the command
+   pulses, trims), then the datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
 2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
    `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
@@ -162,21 +203,22 @@ Figures of one run (`.venv/bin/python benches/logic_bench.py`, RTL, model lane, 
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 (31 cocotb tests: 24 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
+| `failures` | 0 (40 cocotb tests: 33 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
 | `closed_loop_bit_errors` | 0 |
 | `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 44-symbol delay) |
 | `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328 = word 583, time-out 1024 words) |
 | `unknown_outputs_after_reset` | 0 of 200 output bits |
 
-The closed loop of that run: train_done at symbol 48 016 (the sequencer's own count 2999 words); steps
-entered at symbols 48 (cal), 8768 (phase), 12 864 (span), 15 232 (adapt), 31 616 (lock), 31 632 (check),
-48 016 (done); span code 2; phase_code -16; taps 0, 55, 0, 1, 0 and d1 0 (kept: the first check window
-was error-free); the 28 trim codes equal the model's best codes (`model.offsets.calibrate`), worst
-residual offset 2.4 mV (model). So `training_symbols` = 48 016 symbols from reset to the first error-free
-check (RTL around the model, long channel, typical corner's block data); the specification's training row
-asks for at most 100 000. The same closed loop with lane seeds 1, 2, 5 and 9 (`model.cosim.run_closed_loop`
-run while designing, 3200 words after done) reached train_done at symbol 48 016 in each, kept its adapted
-taps and counted 0 errors in 102 752 bits after training.
+The closed loop of that run: train_done at symbol 71 360 (the sequencer's own count 4458 words); steps
+entered at symbols 48 (cal), 8768 (phase), 11 840 (span), 14 208 (scan), 36 112 (span again), 38 480
+(adapt), 54 864 (lock), 54 880 (check), 71 360 (done); the loop locked at phase_code -14, the scan's
+longest clean run was 15 positions (30 codes) and its offset +10, so phase_code -4; span code 3; the
+adapted taps made an error in the first check window and the reset taps were restored (taps 0, 64, 0,
+0, 0, d1 0; STATUS[12] = 1); the 28 trim codes equal the model's best codes (`model.offsets.calibrate`).
+So `training_symbols` = 71 360 symbols from reset to the first error-free check (RTL around the model,
+long channel, typical corner's block data); the specification's training row asks for at most 100 000.
+The first cut's sequencer (no scan, the loop tracking) reached done at symbol 48 016 on the same lane,
+at phase_code -16, and kept its adapted taps (0, 55, 0, 1, 0).
 
 The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test, a small closed loop
 (train_done within 100 000 symbols, then 400 words error-free) and the bench's own checks on known answers.
@@ -185,12 +227,24 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
 - `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning.
 - `yosys -p "read_slang <the files of rtl/files.f> --top idryx_rx; synth -top idryx_rx; stat"` (read_slang
-  built in): synthesises, 50 051 generic cells (no kit library; the kit's flow is a separate script).
+  built in): synthesises, 50 921 generic cells with the phase scan (50 051 before it; no kit library; the
+  kit's flow is a separate script).
 - The clk_cap domain holds only the capture and the calibration; the calibration's evaluation is split over
   two capture cycles so that each step of its logic fits one 500 ps cycle. Its timing at the kit's corners is
   the flow's figure, not checked here.
 
 ## Not done
+
+- The phase loop does not track after the scan. With a frequency offset between the far end and the bench
+  clocks the phase would drift; a loop that tracks around the scan's centre (its detector's output taken
+  relative to its value at the centre, or a scan repeated now and then) is not built, and no bench has a
+  frequency offset.
+- The scan's centre is the middle of the run of positions with no error in 512 bits, not the phase of the
+  largest eye. On the long channel it lands 6 to 14 ps later than the model's eye centre (the loop alone
+  had landed within 4 ps of it), with a smaller eye: tt 103 mV at the flash against 114 mV with the loop
+  tracking, ss 108 against 115 mV; the model's SER estimates stay below 1e-6 (figures in the design-failure
+  note "Logic: the Mueller-Muller loop locks at an edge of the short setting's eye"). More words a position
+  would put the run's ends on a lower error ratio, at the cost of training time.
 
 - The span search tries the four codes one after the other with the phase loop held; the outer level at the
   typical corner sits about midway between codes 2 and 3 (192 and 240 mV outer thresholds), so the

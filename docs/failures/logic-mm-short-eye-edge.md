@@ -33,19 +33,53 @@
   force during the phase step that cancels h(+1) flattens the mean to about zero across the eye (tap -2:
   the loop wandered, spread 5.7 codes, ending at +17 after 2000 words) or moves the rest point to the early
   edge (tap -3: -10).
-- Fix (in the RTL: not done; the model now reports the detector's scan and its rest points beside each
-  lock and at given settings, `mm_detector_zero_code` from phase_code 0 and
+- Proposed before the fix (the model's reports, unchanged): the model reports the detector's scan and its
+  rest points beside each lock and at given settings, `mm_detector_zero_code` from phase_code 0 and
   `mm_detector_rest_from_phase_code` from the phase in hand: +21.0 for both at the RTL's short-channel
-  settings at tt). The RTL needs a phase rule that measures the eye rather than the cursor balance
-  in the short setting, and a loop that stays where that rule puts it. What the model shows would work: a
-  phase-scan step after the phase lock, with the loop held, stepping phase_code over the lock -32 .. +8
-  and counting, over 32 words a position, the symbols whose code lies more than one code from its
-  decided level's two codes (|v - 2s| >= 3: the sample more than a ladder step from its level), then
-  setting the phase to the centre of the run of positions with the least count and holding the loop from
-  then on (also after done) in the short setting. In the model at tt (span 2, trims of the RTL) that count
-  is 0 of 512 symbols from phase_code -16 to +20 and 86 at -24 and +28: the centre, +2, is where the hold
-  node's eye is 121 mV. The scan costs about 20 positions of 36 words, some 12 000 symbols: the training
-  would take about 62 000 symbols instead of 50 064, within the specification's 100 000. The smaller
-  change, a signed phase offset register applied when the phase step ends with the loop held after it
-  (-21 codes for this channel at tt), also lands on the centre at tt, but the same channel at ss would need
-  about +22 (its lock is at the early edge): a constant a channel and a corner that the host cannot know.
+  settings at tt. A smaller change, a signed phase offset register applied when the phase step ends
+  (-21 codes for this channel at tt), would need about +22 at ss (its lock is at the early edge): a
+  constant that the host cannot know for a channel and a corner, so it was not taken.
+- Fix (RTL, `rtl/idryx_train.sv`, `rtl/idryx_regs.sv`, `rtl/idryx_rx.sv`; described in the logic page,
+  section "Training sequencer"): a phase-scan step (step 8) after the span search, in every channel mode,
+  with the loop held at its lock. It waits for the PRBS7 checker's lock, steps a phase offset (added to the
+  loop's code by the top) over -56..+56 codes from the lock at a step of 2, and counts at each position
+  (8 words to settle, 16 counted) the checker's new bit errors and lost locks; the offset goes to the
+  centre of the longest run of clean positions, and the loop stays held from then on (the bench clocks have
+  no frequency offset). The span search then runs again at the new phase. No clean position fails with
+  cause 8, the time-out with cause 9. The count is of decision errors, i.e. codes more than one code from
+  the *sent* level (|v - 2s| >= 3 with s the sent level): the same test against the RTL's own decisions
+  counts nothing with the reset taps (every code lies within one code of the level that it is decided as),
+  so the metric needs the symbols that the checker predicts.
+- Figures after the fix (model, RTL around the model in Icarus, `benches.backend.model_figures` on the block
+  data of each corner's sign-off model run, noise 2 mV rms, jitter 0.02 UI rms, the model bench's offsets
+  and lane seeds; before: the same call on the same block data with the first-cut sequencer):
+
+  | Corner, channel | training_symbols | phase_code | minus eye centre (ps) | eye at the flash (mV) | ser (estimate) | symbol errors counted in 999 936 |
+  |---|---|---|---|---|---|---|
+  | tt long | 71 312 (was 46 992) | -4 (was -13) | +13.7 (was -3.9) | 103.4 (was 113.9) | 7.8e-19 (was 2.5e-9) | 0 (was 0) |
+  | tt short | 74 336 (was 50 064) | +2 (was +22) | +3.9 (was +43.0) | 120.8 (was 83.5) | 1.9e-25 (was 8.5e-6) | 0 (was 17) |
+  | ss long | 70 240 (was 46 736) | -3 (was -7) | +5.9 (was -2.0) | 108.0 (was 115.1) | 2.9e-7 (was 2.7e-17) | 0 (was 0) |
+  | ss short | 71 264 (was 47 136) | +3 (was -10) | -17.6 (was -43.0) | 125.9 (was 129.3) | 5.5e-61 (was 1.0e-18) | 0 (was 0) |
+  | ff long | 69 120 (was 44 848) | -3 (was -7) | +11.7 (was +3.9) | 94.7 (was 97.3) | 5.0e-15 (was 4.5e-15) | 0 (was 0) |
+  | ff short | 69 776 (was: not done, cause 7) | -11 (was +7) | -21.5 (was +13.7) | 81.6 (was 65.2) | 1.6e-24 (was 5.0e-4) | 0 (was 517) |
+
+  The model bench through the sign-off command at each corner (`signoff sim signoff/idryx.toml model
+  --corner C`, one at a time) printed the same figures: rows ser_long, ser_short and training met at tt
+  (7.8e-19, 1.9e-25, 71 312 symbols), ss (2.9e-7, 5.5e-61, 70 240) and ff (5.0e-15, 1.6e-24, 69 120).
+  The lane bench's settings step (`benches.backend.lane_settings`, no comparator mismatch) on the same
+  block data ends in done at every corner: tt phase_code -5 (scan offset +8), ss -3 (+5), ff -3 (0),
+  trained in 62 128 to 63 232 symbols (the transistor lane itself was not run).
+  Every training ends in done within the specification's 100 000 symbols, and every ser estimate is at
+  most the specification's 1e-4. The short channel's phase moves from the eye's edge to within 4 to 22 ps of
+  its centre. The long channel's moves later by 6 to 14 ps from the loop's lock, with a smaller eye (tt
+  103 against 114 mV): the scan's centre is the middle of the run with no error in 512 bits, not the
+  phase of the largest eye, and the loop no longer tracks during adaptation. At ss long the estimate
+  rises from 2.7e-17 to 2.9e-7 (below the limit; the same phase with a window of +-40 codes gave 1.6e-10,
+  the difference is in the adapted taps). The scan costs 1368 words and the second span search 148, about
+  24 000 symbols.
+- First attempt, kept out: a window of -40..+40 codes. It gave the same phases within one code at every
+  corner (short channel: tt +2, ss +2, ff -10); it was widened on the eye's width, not on a clipped run:
+  from a lock at one edge the far edge lies some 45 codes away at tt, and the wider eyes could reach past
+  40. In the +-56 run the second span search at tt on the short channel chose code 0 (where the +-40 run
+  had chosen 3) and that training failed (cause 6): design-failure note "Logic: the span search chose a
+  code on the plateau", fixed in the span rule; the table above is from the fixed rule.
