@@ -7,9 +7,10 @@ removes most of the channel's ISI so that a coarse four-way time-interleaved 3-b
 track-and-holds with source followers, 28 StrongARM comparators with SR latches and 6-bit trim, one shared
 reference ladder whose span is a register. Clocks are quarter rate, four 2 GHz phases through local CMOS
 buffers. The logic (SystemVerilog in `rtl/`, 500 MHz on 16-symbol words after a 2 GHz capture) calibrates
-each comparator's offset, picks the span, locks the sampling phase with a Mueller-Muller detector, adapts a
-five-tap FFE and a one-tap look-ahead DFE by sign-sign LMS, and checks PAM4 PRBS7, under a training sequencer
-with a time-out on each step. The lane is written in SPICE, one hand-written subcircuit a block in
+each comparator's offset, picks the span, locks the sampling phase with a Mueller-Muller detector and then
+centres it by a scan of the PRBS7 checker's errors (and holds it: the bench clocks have no frequency offset),
+adapts a five-tap FFE and a one-tap look-ahead DFE by sign-sign LMS, and checks PAM4 PRBS7, under a training
+sequencer with a time-out on each step. The lane is written in SPICE, one hand-written subcircuit a block in
 `circuits/`; the bit-by-bit link model is Python in `model/`, and cocotb drives the RTL around it in Icarus;
 the two channels are the project's own RLGC ladders in `channels/`.
 
