@@ -24,8 +24,11 @@ Formats (all integers; the RTL is written from this list):
               the taps are constant within a word; every symbol n of word w gives
                 e_n = sign(z(s_{n-1}) - g*s_n)            (the error slicer, below)
               and the word's gradient sums are
-                G_i = sum_{n in w} e_n * sign(v_{n+1-i})    i = 0..4 (main tap included)
-                G_d = sum_{n in w} e_n * sign(s_{n-1})
+                G_1 = sum_{n in w} e_n * sign(v_n)                    (the main tap)
+                G_i = sum_{n in w} k_n * e_n * sign(v_{n+1-i})        i = 0, 2, 3, 4
+                G_d = sum_{n in w} k_n * e_n * sign(s_{n-1})
+              with k_n = 0 when the symbol is decided at an outer level (s_n = -3 or +3) while the word's
+              main tap is below 64, else 1 (the outer-level rule, below).
               Each tap lives in an accumulator with FRAC_BITS = 5 fractional bits (a_i, 13-bit signed,
               saturating at +-127*32 = +-4064); the tap in use is tap_i = (a_i + 16) >> 5 (rounded, arithmetic
               shift), so -127..+127. After word w:
@@ -36,6 +39,21 @@ Formats (all integers; the RTL is written from this list):
   slicer    taps (main 64, others 0) z = 64*v and g*s sits on the code boundary between the two codes of a
             level, so e_n is the bit of the flash comparator at +-2 delta or +-6 delta (the data-level
             comparators, when the span puts the levels on them); with other taps the boundary moves with them.
+  outer     the outer-level rule: while tap_1 < 64, a symbol decided at an outer level (s_n = -3 or +3)
+  levels    adapts the main tap only, not the pre-, post-cursor and DFE taps. In units of z the outermost
+            thresholds sit at +-6*tap_1; from tap_1 = 64 up they lie at or beyond the outer targets +-3g =
+            +-384, and the outer level's error bit is the outermost comparator's (the span's purpose: the
+            outer level on that comparator). Below 64 the targets lie beyond the flash's range: the outer
+            level reads the clipped code 0 or 7 whatever its ISI, or code 1 or 6 when its ISI pulls it in,
+            so its error no longer measures the ISI, while the inner levels keep both sides of their
+            comparators. Why: where the span leaves the outer level beyond the outermost threshold (the
+            short channel under the CTLE's long setting: outer level 335 mV against 240 mV at the largest
+            span) the clipped outer level's z = 7*tap_1 - d1*s_{n-1} varies with the DFE term alone and its
+            error sign followed sign(s_{n-1}) with 7*tap_1 near 3g: that pushed d1 back to 0 (+0.38 a symbol
+            at tap_1 = 55, d1 = -2..-6), where the inner level's code 6 is decided as the outer one and
+            5 038 of 39 980 symbols failed. With the rule the case learns its post-cursor and makes no error
+            (docs/equaliser.md; design-failure note "Model: sign-sign LMS on a clipped flash"). The main tap
+            keeps the outer level's error: without it the gain loses the outer level's pull.
   leak      leak_i = sign(a_i - 32*reset_i) every `leak_every`-th word (default every word; 0 = none), reset
             main 64, the others and d1 0: one fractional LSB a word toward the reset taps, 1/16 of the
             largest gradient step (16 symbols a word), so it pins a tap only when the error's sign does
@@ -68,6 +86,7 @@ LEAK_EVERY = 1
 FRAC_BITS = 5
 ACC_MAX = TAP_MAX << FRAC_BITS  # 4064: the accumulators' saturation
 RESET_PREV_INDEX = 0
+OUTER_MAIN = 64                # below it the outer levels' decisions adapt the main tap only (6*tap_1 < 3g)
 
 
 def sat(x):
@@ -176,6 +195,7 @@ def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVER
     decided = np.empty(nsym, np.int64)
     for word, n0 in enumerate(range(0, nsym, every)):
         taps = [acc_to_tap(a) for a in acc]
+        outer_rule = taps[MAIN] < OUTER_MAIN
         grad = [0] * (N_TAPS + 1)
         for n in range(n0, min(nsym, n0 + every)):
             window = [int(vp[(N_TAPS - 2) + 1 - i + n]) for i in range(N_TAPS)]   # v_{n+1-i}
@@ -184,9 +204,10 @@ def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVER
             s = int(slice_level(z))
             decided[n] = (s + 3) // 2
             e = sign(z - G * s)
+            k = 0 if outer_rule and abs(s) == 3 else 1        # the outer-level rule
             for i, x in enumerate(window):
-                grad[i] -= e * sign(x)
-            grad[N_TAPS] += e * sign(prev)
+                grad[i] -= (e if i == MAIN else k * e) * sign(x)
+            grad[N_TAPS] += k * e * sign(prev)
             prev = s
         leak = bool(leak_every) and (word + 1) % leak_every == 0
         acc = [sat_acc(a + mu * g - (sign(a - r) if leak else 0)) for a, g, r in zip(acc, grad, reset)]

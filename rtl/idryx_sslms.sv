@@ -5,8 +5,12 @@
 // Function, on each clock with `valid` (the FFE and DFE hold a word) and en = 1, freeze = 0:
 //   for every symbol j of the current word, e_j = sign(z_j - G*s_j) (the error slicer: z_j the DFE's
 //   selected z, s_j = 2*dec_j - 3, G = 128; sign(0) = 0);
-//   G_i = -sum_j e_j * sign(v_{j+1-i}) (i = 0..4, v from the FFE's window; v = 0 gives 0),
-//   G_d =  sum_j e_j * sign(s_{j-1})   (s_{-1} = the previous word's last decision);
+//   G_1 = -sum_j e_j * sign(v_j) (the main tap), G_i = -sum_j k_j * e_j * sign(v_{j+1-i}) (i = 0, 2, 3, 4;
+//   v from the FFE's window; v = 0 gives 0), G_d = sum_j k_j * e_j * sign(s_{j-1}) (s_{-1} = the previous
+//   word's last decision), with k_j = 0 when symbol j is decided at an outer level (dec_j = 0 or 3, s = -3
+//   or +3) while the main tap in use is below 64, else 1: the outer targets +-3G then lie beyond the
+//   outermost thresholds (6*tap1 < 384) and the outer level's error no longer measures its ISI, so it
+//   adapts the main tap only (the outer-level rule of model/equaliser.py, docs/equaliser.md);
 //   a_i <= sat(a_i + G_i - leak_i), a_d <= sat(a_d + G_d - leak_d), with
 //   leak = sign(a - reset) when leak_en (one accumulator LSB a word toward main 64, the others 0).
 //   The taps in use are tap = (a + 16) >>> 5 (5 fractional bits, rounded). They change at the end of the
@@ -51,6 +55,9 @@ module idryx_sslms (
   // the error signs and the word's gradient sums. A sign is kept as (nonzero, negative); a product of two
   // signs is nonzero when both are, negative when exactly one is.
   logic        e_nz [16], e_neg [16];
+  logic        outer [16];                               // dec_j = 0 or 3 (s = -3, +3) with the rule on
+  logic        outer_rule;                               // the main tap in use is below 64
+  assign outer_rule = $signed(to_tap(acc_q[1])) < 8'sd64;
   logic signed [6:0] grad [6];
   always_comb begin
     for (int j = 0; j < 16; j++) begin
@@ -66,14 +73,16 @@ module idryx_sslms (
       diff = 15'($signed(z_now[14*j +: 14])) - gs;
       e_nz[j]  = (diff != 15'sd0);
       e_neg[j] = diff[14];
+      outer[j] = outer_rule && (p[0] == p[1]);
     end
     for (int i = 0; i < 5; i++) begin
       grad[i] = 7'sd0;
       for (int j = 0; j < 16; j++) begin
         logic [3:0] vv;
         vv = v_win[4*(j + 4 - i) +: 4];
-        // G_i -= e_j * sign(v): v = 0 (history after reset) gives 0
-        if (e_nz[j] && vv != 4'd0)
+        // G_i -= e_j * sign(v): v = 0 (history after reset) gives 0; an outer symbol j (rule on) only for
+        // the main tap
+        if (e_nz[j] && vv != 4'd0 && (i == 1 || !outer[j]))
           grad[i] = (e_neg[j] ^ vv[3]) ? grad[i] + 7'sd1 : grad[i] - 7'sd1;
       end
     end
@@ -81,7 +90,7 @@ module idryx_sslms (
     for (int j = 0; j < 16; j++) begin
       logic prev_neg;                                    // sign(s_{j-1}) < 0: level index 0 or 1
       prev_neg = (j == 0) ? !prev_dec[1] : !dec_now[2*j - 1];
-      if (e_nz[j])
+      if (e_nz[j] && !outer[j])
         grad[5] = (e_neg[j] ^ prev_neg) ? grad[5] - 7'sd1 : grad[5] + 7'sd1;
     end
   end

@@ -101,6 +101,42 @@ def test_accumulator_rounding_and_leak():
     np.testing.assert_array_equal(trace[:, 1], [eq.acc_to_tap(96 - min(k // 2, 96)) for k in w])
 
 
+def test_outer_levels_adapt_the_main_tap_only_below_64():
+    # the outer-level rule: while the main tap is below 64 a symbol decided at an outer level (+-3) adapts
+    # the main tap only
+    w = np.arange(1, 9)
+    for code in (7, 0):
+        # main 60: 7: y = 420 > 384 (e = +1); 0: y = -420 < -384 (e = -1): the main tap falls by 1/2 LSB a
+        # word, the other FFE taps and d1 stay at 0 though every product e*sign(v) and e*sign(s') is nonzero
+        _, _, trace, _ = eq.train(np.full(16 * 8, code), [0, 60, 0, 0, 0], 0, 16 * 8, leak_every=0)
+        np.testing.assert_array_equal(trace[:, 2], [eq.acc_to_tap(60 * 32 - 16 * k) for k in w])
+        assert np.all(trace[:, [1, 3, 4, 5, 6]] == 0), code
+    # code 6 (v = +5, not clipped) at main 60: y = 300 decides +3 with e = -1: the main tap rises, the others hold
+    _, _, trace, _ = eq.train(np.full(16 * 4, 6), [0, 60, 0, 0, 0], 0, 16 * 4, leak_every=0)
+    np.testing.assert_array_equal(trace[:, 2], [eq.acc_to_tap(60 * 32 + 16 * k) for k in range(1, 5)])
+    assert np.all(trace[:, [1, 3, 4, 5, 6]] == 0)
+    # from 64 up the outer level's bit is the outermost comparator's and every tap takes it: code 7 at the
+    # reset taps (y = 448, e = +1), two words (after them the main tap is 63 and the rule holds): the main and
+    # pre-cursor taps fall by 1/2 LSB a word, post-cursor k misses k products in word 0 (no v before the
+    # record), d1 rises (e * sign(s') = +1 for all but the record's first symbol, whose s' is the reset -3)
+    _, _, trace, _ = eq.train(np.full(16 * 8, 7), IDENTITY, 0, 16 * 8, leak_every=0)
+    w2 = np.arange(1, 3)
+    np.testing.assert_array_equal(trace[:2, 1], [eq.acc_to_tap(a) for a in -16 * w2])
+    np.testing.assert_array_equal(trace[:2, 2], [eq.acc_to_tap(a) for a in 64 * 32 - 16 * w2])
+    for col, missing in ((3, 1), (4, 2), (5, 3)):
+        np.testing.assert_array_equal(trace[:2, col], [eq.acc_to_tap(a) for a in -16 * w2 + missing])
+    np.testing.assert_array_equal(trace[:2, 6], [eq.acc_to_tap(a) for a in 16 * w2 - 2])
+    assert trace[1, 2] == 63 and np.all(trace[2:, 1] == trace[1, 1]) and np.all(trace[2:, 6] == trace[1, 6])
+    # an inner level below 64 takes every tap: code 5 (v = +3) at main 60, y = 180 decides +1 with e = +1
+    _, _, trace, _ = eq.train(np.full(16 * 8, 5), [0, 60, 0, 0, 0], 0, 16 * 8, leak_every=0)
+    w4 = np.arange(1, 5)
+    np.testing.assert_array_equal(trace[:4, 1], [eq.acc_to_tap(a) for a in -16 * w4])
+    np.testing.assert_array_equal(trace[:4, 2], [eq.acc_to_tap(a) for a in 60 * 32 - 16 * w4])
+    for col, missing in ((3, 1), (4, 2), (5, 3)):
+        np.testing.assert_array_equal(trace[:4, col], [eq.acc_to_tap(a) for a in -16 * w4 + missing])
+    np.testing.assert_array_equal(trace[:4, 6], [eq.acc_to_tap(a) for a in 16 * w4 - 2])
+
+
 def test_taps_constant_within_a_word_and_in_force_from_the_next():
     # word-exact: the decisions of word w are those of the frozen equaliser with the taps after word w-1
     sent, codes = _isi_codes(0.25, 16 * 300, seed=12, dither=0.3)
@@ -187,11 +223,12 @@ def test_case_reader_refuses_a_missing_or_garbled_file(tmp_path):
         eq_case.load_case(str(tmp_path))
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with the reshaped CTLE (block data of tests/cases/blocks_tt "
-                   "regenerated after it) sign-sign LMS no longer corrects the short channel under the long "
-                   "setting: the trained taps 0, 55, 0, 0, 0 leave 5038 symbol errors in 40 000")
 def test_over_equalised_short_channel_is_corrected():
-    # the short channel under the CTLE's long setting: a negative first post-cursor (-25 mV of 100 mV)
+    # the short channel under the CTLE's long setting: a negative first post-cursor (-29 mV of 112 mV), the
+    # outer level (335 mV) beyond the largest span's outermost threshold (240 mV), so it reads code 7 whatever
+    # its ISI. Without the outer-level rule of model/equaliser.py the trained taps were 0, 55, 0, 0, 0 and left
+    # 5 038 symbol errors in 39 980 (design-failure note "Model: sign-sign LMS on a clipped flash"); with it,
+    # seen FFE 0, 52, 8, 1, 0 and d1 -8, 0 errors
     from benches.logic import eq_case
     sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "short", "long", eq_case.CHECK_PRBS_SEED,
                                   eq_case.CHECK_RNG_SEED)
@@ -202,16 +239,78 @@ def test_over_equalised_short_channel_is_corrected():
     assert d1 - 2 * ffe[2] < -10
 
 
+def test_over_equalised_short_channel_clips_the_flash():
+    # the cause of the failure that the outer-level rule removed (above), pinned: at the ladder's largest
+    # span the outer level reads code 7 (clipped) and code 6 holds mostly inner-level symbols (1262 of level
+    # index 2 against 110 of index 3 seen in 20 000), so the reset taps' decision threshold between the
+    # inner and the outer level (4 delta, the code 5/6 boundary) lies inside the inner level
+    from benches.logic import eq_case
+    sent, codes = eq_case.codes(eq_case.N_TRAIN, "short", "long")
+    top = codes[sent == 3]
+    assert np.count_nonzero(top == 7) > 0.9 * top.size
+    six = np.bincount(sent[codes == 6], minlength=4)
+    assert six[2] > 5 * six[3] and six[2] > 600
+    # the mirror image on the negative side: code 1 holds mostly level index 1
+    one = np.bincount(sent[codes == 1], minlength=4)
+    assert one[1] > 5 * one[0] and one[1] > 600
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: with a flash 1.2 times wider than the ladder's largest span "
+                   "(288 mV outermost, no span code gives it) the outer level still lies beyond the outermost "
+                   "thresholds, the main tap trains below 64, and the outer-level rule leaves the ISI taps to the "
+                   "inner levels: they over-correct (FFE 0, 58, 14, 4, 0 and d1 -14, 630 errors in 39 980) for "
+                   "the outer level, whose clipped codes do not carry the ISI that is subtracted from them; "
+                   "without the rule 0, 59, 8, 1, 0 and -8, 0 errors (docs/failures/model-sslms-clipped-flash.md)")
+def test_over_equalised_short_channel_is_corrected_with_a_wider_flash():
+    # the same lane, codes and LMS with the flash's thresholds scaled by 1.2 (outermost 288 mV, which no span
+    # code of the ladder gives): the reset taps still make errors (3 984), and the loop should learn the
+    # negative post-cursor and remove them
+    from benches.logic import eq_case
+    sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "short", "long", eq_case.CHECK_PRBS_SEED,
+                                  eq_case.CHECK_RNG_SEED, thr_scale=1.2)
+    assert eq_case.errors(codes2, sent2, IDENTITY, 0) > 1000
+    sent, codes = eq_case.codes(eq_case.N_TRAIN, "short", "long", thr_scale=1.2)
+    ffe, d1, _, _ = eq.train(codes, IDENTITY, 0, eq_case.N_TRAIN)
+    assert d1 - 2 * ffe[2] < -10                  # seen -42: the post-cursor is negative
+    assert eq_case.errors(codes2, sent2, ffe, d1) == 0        # seen 630
+
+
+def test_case_codes_refuse_a_bad_threshold_scale():
+    from benches.logic import eq_case
+    for bad in (0.0, -1.2, float("nan")):
+        with pytest.raises(ValueError):
+            eq_case.codes(16, "short", "long", thr_scale=bad)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: the long channel under the CTLE's long setting at the first-cut "
+                   "phase (post-cursor -4.5 mV of 77 mV, the outer neighbours' 13.5 mV against 2 mV of noise and an "
+                   "80 mV code step) is the sharp-comparator case on real codes: the loop runs tap_2 to 11 and d1 "
+                   "to -3 (-25 of cancellation for about -7 needed), where 900 symbols of 39 980 fail; the reset "
+                   "taps make none (docs/failures/model-sslms-sharp-comparators.md)")
+def test_long_channel_long_ctle_at_the_first_cut_phase_keeps_the_decisions():
+    from benches.logic import eq_case
+    sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "long", "long", eq_case.CHECK_PRBS_SEED,
+                                  eq_case.CHECK_RNG_SEED)
+    assert eq_case.errors(codes2, sent2, IDENTITY, 0) == 0
+    sent, codes = eq_case.codes(eq_case.N_TRAIN, "long", "long")
+    ffe, d1, _, _ = eq.train(codes, IDENTITY, 0, eq_case.N_TRAIN)
+    assert eq_case.errors(codes2, sent2, ffe, d1) == 0       # seen: 900 with FFE 0, 65, 11, 1, 0 and d1 -3
+
+
 def test_saturation_at_plus_and_minus_127():
     up = np.full(400, 4)                        # v = +1 everywhere: y = sum(taps) < g pushes every tap up
     ffe, d1, trace, _ = eq.train(up, [120, -64, 0, 0, 0], 0, len(up), every=1, leak_every=0)
     assert trace[:, 1].max() == 127 and ffe[0] == 127
     ffe, d1, trace, _ = eq.train(up, [-120, 64, 0, 0, 0], 0, len(up), every=1, leak_every=0)
     assert trace[:, 1].min() == -127 and ffe[0] == -127
-    # the DFE tap saturates too: a first post-cursor of 1.5 levels asks for d1 = 192 > 127
-    # (mu = 32: whole-LSB steps, so that the decision-directed loop reaches it before it settles elsewhere)
-    sent, codes = _isi_codes(1.5, 20000, seed=4, dither=0.3)
-    _, d1, trace, _ = eq.train(codes, IDENTITY, 0, len(codes), every=1, leak_every=0, mu=32)
+    # the DFE tap saturates too: code 1 (v = -5) everywhere under FFE taps of +127 (main above 64: the
+    # outer-level rule is off) gives y = -3175, every decision -3 and every error -1 (z = y + 3*d1 < -384 until the FFE taps, falling by
+    # 1/2 LSB a word, have lost about 90 LSB), so d1 climbs by 16/32 LSB a word from 100 and holds at +127
+    down = np.full(16 * 200, 1)
+    _, d1, trace, dec = eq.train(down, [127] * 5, 100, len(down), leak_every=0)
+    w = np.arange(1, 55)
+    np.testing.assert_array_equal(trace[:54, 6], [eq.acc_to_tap(min(100 * 32 + 16 * k, eq.ACC_MAX)) for k in w])
+    assert np.all(dec[:16 * 54] == 0)
     assert d1 == 127 and trace[:, 6].max() == 127 and np.count_nonzero(trace[:, 6] == 127) > 100
     assert np.all(np.abs(trace[:, 1:]) <= 127)
     assert eq.sat(200) == 127 and eq.sat(-200) == -127 and eq.sat(-127) == -127

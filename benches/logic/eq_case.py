@@ -51,15 +51,22 @@ def hold_pulse(channel="long", ctle="short", folder=BLOCKS):
     return p, dp, d2p, tau, thr_all[span], sigma, span
 
 
-def codes(nsym, channel="long", ctle="short", prbs_seed=PRBS_SEED, rng_seed=RNG_SEED, folder=BLOCKS):
-    """(sent level indices, codes 0..7) of nsym PRBS7 symbols through the case's lane."""
+def codes(nsym, channel="long", ctle="short", prbs_seed=PRBS_SEED, rng_seed=RNG_SEED, folder=BLOCKS,
+          thr_scale=1.0):
+    """(sent level indices, codes 0..7) of nsym PRBS7 symbols through the case's lane.
+
+    thr_scale scales the seven flash thresholds of the chosen span (1: the ladder's; a diagnostic of the
+    flash's full scale, e.g. 1.2 for an outermost threshold of 288 mV where the ladder's largest span gives
+    240 mV: no span code gives it)."""
     from model import link
     from model.prbs import prbs7_symbols
 
+    if not (np.isfinite(thr_scale) and thr_scale > 0):
+        raise ValueError(f"thr_scale must be a positive number, got {thr_scale}")
     p, dp, d2p, tau, thr, sigma, _ = hold_pulse(channel, ctle, folder)
     sym = np.asarray(prbs7_symbols(nsym, prbs_seed))
     r = link.sampled(sym, p, dp, d2p, tau, JITTER_UI * link.UI, sigma, np.random.default_rng(rng_seed))
-    return sym, link.flash(r, thr)
+    return sym, link.flash(r, np.asarray(thr) * thr_scale)
 
 
 def train_first_cut(codes, nsym, leak_every=2, word=16):

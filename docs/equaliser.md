@@ -41,7 +41,7 @@ are those after the updates from words 0..w−1. Word w's decisions are register
 its codes are (one for the pre-cursor, one for the DFE register); its phase update one cycle later.
 Each module's header gives its widths and reset values. Synthesis (Yosys with read_slang, generic cells,
 `yosys -p "read_slang rtl/X.sv; hierarchy -top X; synth -top X; stat"`, RTL): capture 308 cells, FFE 17 901,
-DFE 6 181, LMS 4 404, MM 7 990, PRBS7 703; no latch; Verilator `--lint-only -Wall` is clean on each.
+DFE 6 181, LMS 4 333 (with the outer-level rule, below), MM 7 990, PRBS7 703; no latch; Verilator `--lint-only -Wall` is clean on each.
 
 ## The error slicer
 
@@ -56,10 +56,12 @@ tt: main 64 → 76, the outer level sits inside the 240 mV threshold).
 
 ## Sign-sign LMS (`model/equaliser.py:train`, `rtl/idryx_sslms.sv`)
 
-Each word: the 16 sign products of the word are summed, `G_i = −Σ_j e_j·sign(v_{j+1−i})` for the five FFE
-taps and `G_d = Σ_j e_j·sign(s_{j−1})` for d1, and each tap's accumulator moves by its sum (at most ±16)
-in units of 1/32 LSB: `a ← sat(a + G − leak)`. The leak is one accumulator LSB a word toward the reset taps
-(main 64, the others and d1 0) when the register enables it (CTRL.leak, reset 1). The first cut (one update
+Each word: the 16 sign products of the word are summed, `G_1 = −Σ_j e_j·sign(v_j)` for the main tap,
+`G_i = −Σ_j k_j·e_j·sign(v_{j+1−i})` for the other four FFE taps and `G_d = Σ_j k_j·e_j·sign(s_{j−1})` for
+d1, and each tap's accumulator moves by its sum (at most ±16) in units of 1/32 LSB: `a ← sat(a + G − leak)`.
+`k_j` is the outer-level rule: 0 when symbol j is decided at an outer level (s = ±3) while the main tap
+in use is below 64, else 1 (section "The outer levels beyond the flash", below). The leak is one accumulator LSB a word toward the
+reset taps (main 64, the others and d1 0) when the register enables it (CTRL.leak, reset 1). The first cut (one update
 a word from its first symbol, 1-LSB steps, a leak of 1 LSB every second update) random-walked ±5 to ±10 LSB
 and left the taps where the decisions fail (design-failure note "Model: one-symbol sign-sign LMS with 1-LSB
 steps"). Summing the word's 16 products and the 1/32-LSB step average the error bit's noise over many
@@ -77,19 +79,72 @@ training symbols, PRBS7 seed 0x15, noise seed 21; 40 000 check symbols, seed 0x2
 
 | Case (model, tt block data) | Cursors −1..+4 at the flash (mV) | Reset taps: symbol errors in 39 980 | Adapted over 20 000 symbols | Errors after |
 |---|---|---|---|---|
-| long channel, CTLE short (the case) | 0.7, **47.3**, 9.2, 4.4, 2.6, 1.8 | **777** | FFE 0, 65, −12, 0, 0; d1 2 | **0** |
-| short channel, CTLE long (over-equalised) | 0.0, **99.8**, −24.9, −0.9, 0.5, 0.5 | 5 008 | FFE 0, 58, 8, 1, 0; d1 −8 | 0 |
-| long channel, CTLE long (the lane's setting) | 0.0, **72.7**, −7.3, −0.5, 1.3, 1.2 | 0 | FFE 0, 76, 1, 0, 0; d1 −1 | 0 |
-| short channel, CTLE short | 0.0, **68.5**, 1.0, 2.2, 1.2, 0.8 | 0 | FFE 0, 54, 0, −1, 0; d1 0 | 0 |
+| long channel, CTLE short (the case) | 1.4, **50.9**, 10.2, 4.8, 2.9, 1.9 (the stored codes: 0.7, 47.3, 9.2, 4.4, 2.6, 1.8) | **777** | FFE 0, 65, −12, 0, 0; d1 2 | **0** |
+| short channel, CTLE long (over-equalised) | 0.1, **111.8**, −28.8, −2.4, 0.3, 0.5 | 5 038 | FFE 0, 52, 8, 1, 0; d1 −8 | 0 |
+| long channel, CTLE long (the lane's setting), first-cut phase | 0.1, **77.2**, −4.5, −1.6, 1.1, 1.2 | 0 | FFE 0, 65, 11, 1, 0; d1 −3 | 900 (a listed miss, below) |
+| short channel, CTLE short | 0.0, **74.5**, 1.6, 2.2, 1.3, 0.8 | 0 | FFE 0, 77, −1, 0, 0; d1 1 | 0 |
 
-The case learns its first post-cursor (9.2 of 47.3 mV, 0.19 of the main: `tap2` = −12 is 0.19·64) and
-stays error-free wherever it is stopped (after 10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0
-errors; the taps range over −1..0, 64..65, −14..−10, −2..0, −1..0 and d1 0..6 after 10 000). The first cut
-on the same codes: 777, 777, 180, 741 errors at the same points. `tests/test_equaliser.py` holds the case
-(three disjoint 20 000-symbol training records, 0 errors each), the first cut's failure and the
-over-equalised short channel; the RTL bench runs the case's first 20 000 codes through the RTL's training
-and compares every tap after every word with the model, then checks the trained RTL on 20 000 check symbols
-(0 errors).
+The cursors are those of today's block data in `tests/cases/blocks_tt/` (after the CTLE was reshaped);
+the stored case's codes were written from the block data before it and are kept, so that the case does not
+move with the link model (its cursors then in brackets). The case learns its first post-cursor (10.2 of
+50.9 mV, 0.2 of the main: `tap2` = −12 is 0.19·64) and stays error-free wherever it is stopped (after
+10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0 errors; the taps range over −1..0, 64..65,
+−14..−10, −2..0, −1..0 and d1 0..6 after 10 000). The first cut on the same codes: 777, 777, 180, 741 errors
+at the same points. `tests/test_equaliser.py` holds the case (three disjoint 20 000-symbol training
+records, 0 errors each), the first cut's failure, the over-equalised short channel and its flash's
+clipping; the RTL bench runs the case's first 20 000 codes through the RTL's training and compares every
+tap after every word with the model, then checks the trained RTL on 20 000 check symbols (0 errors).
+
+### The outer levels beyond the flash: the over-equalised short channel
+
+The short channel under the CTLE's long setting overdrives the flash: the inner level is 111.8 mV at the
+flash, the outer 335 mV, and the largest span's outermost threshold is 240 mV (`span` 3; no code gives
+more). Of 20 000 training symbols, the outer level reads code 7 in 4 929 of 5 039 and code 6 in 110; the
+inner level reads codes 4, 5, 6 in 1 627, 2 153, 1 262 (the 1 262 after a −3, whose −28.8 mV post-cursor
+lifts it). Code 6 holds mostly inner symbols, so the reset taps (inner/outer boundary at the code 5/6
+boundary) make 5 038 errors in 39 980, and the DFE must learn the post-cursor to decide code 6.
+
+Before the rule the loop stopped at FFE 0, 55, 0, 0, 0 and d1 0 with the same 5 038 errors (in all three
+records of 20 000). A clipped outer symbol reads code 7 whatever its ISI, so its
+`z = 7·tap1 − d1·s_{n−1}` varies with the DFE term alone: the main tap held where `7·tap1` meets the outer
+target 384 (tap1 = 55), and there the error sign of the outer level followed `sign(s_{n−1})`, which pushed
+d1 back toward 0 before it could reach the −8 that decides the inner level's code 6 right. The mean word
+drift (model, frozen taps, 20 000 symbols, per symbol) at tap1 55: d1 −0.12 at d1 = 0 but +0.38 at d1 = −2,
+−4 and −6; the taps where no symbol fails (e.g. tap1 54, tap2 0, d1 −6; a grid of frozen taps gives 0
+errors for tap1 from about 44 to 72 with a large enough negative d1 − 2·tap2) were never reached.
+
+The rule (`model/equaliser.py`, `rtl/idryx_sslms.sv`, bit-exact): while the main tap in use is below 64, a
+symbol decided at an outer level (±3) adapts the main tap only; its products are left out of the
+pre-cursor, post-cursor and DFE sums. In units of z the outermost thresholds sit at ±6·tap1: from tap1 = 64
+up they lie at or beyond the outer targets ±384, and the outer level's error bit is the outermost
+comparator's, the error slicer that the span is chosen for; below 64 the targets lie beyond the flash's
+range, the outer level reads the clipped code 0 or 7 whatever its ISI (or 1 or 6 when the ISI pulls it
+in), and only the inner levels' comparators still see both sides of their levels. With the rule the
+over-equalised case trains to FFE 0, 52, 8, 1, 0 and d1 −8 and makes 0 errors (three training records, and
+three noise seeds of 60 000 symbols each with 0 errors wherever the taps were stopped after 5 000, 10 000,
+20 000, 40 000 and 60 000); the stored case and the other two rows of the table train to the same taps as
+without it (their main tap stays at 64 or above); the RTL bench's training on the case and on random codes
+stays bit-exact. The model bench's closed loops (RTL trained around the model, `signoff sim
+signoff/idryx.toml model`, schematic block data): at ss the long channel's training used to stop at FFE 0,
+57, 2, 4, 0 and d1 −2 (SER estimate 2.9e-7); with the rule FFE 0, 64, 0, 0, 0 and d1 0 (1.5e-15, 75 280
+training symbols against 70 240). Two first forms were not kept: the same exclusion for clipped codes
+(0 and 7) only, instead of every outer decision, corrected the over-equalised case but left the ss long
+channel at FFE 0, 60, 2, 10, 1 (SER estimate 9.9e-5), because the outer symbols that the ISI pulls inside
+the outermost threshold then teach the ISI taps alone, a sample chosen by its own ISI; and that form
+without the main-tap condition moved the synthetic flat front end of `tests/test_link.py` one phase step
+off its eye centre. A listed miss that the rule makes (`tests/test_equaliser.py`, xfail): with the
+flash's thresholds scaled by 1.2 (288 mV outermost, which no span code gives) the outer level still lies
+beyond them, the ISI taps learn from the inner levels alone and over-correct for the clipped outer level
+(FFE 0, 58, 14, 4, 0 and d1 −14, 630 errors; without the rule 0, 59, 8, 1, 0 and −8, 0 errors).
+Tried before it and not kept (each on the same three records):
+dropping a clipped code's error only when it says "below the target" (1 401, 0 and 5 038 errors: the main
+tap can still stall at 54); dropping it unless the code's lower bound proves it (5 038 in all three: the
+main tap stalls at 63); dropping clipped symbols from every tap, the main included (5 038 in all three, the
+main tap rising to 67, the gain then unset by the outer level); the leak off (5 038, or 6 929 to 8 192 with
+the first of these); a digital dither of the error target (5 038). A sampling phase 8/64 UI later, where
+the main cursor is 101.5 mV, learned it without the rule (one record; at 4/64 UI later and at earlier
+phases down to −24/64 UI it did not).
+Design-failure note "Model: sign-sign LMS on a clipped flash".
 
 ### What three bits cost: a listed miss
 
@@ -101,7 +156,14 @@ test_small_isi_with_sharp_comparators_keeps_the_decisions`, xfail): levels on th
 level units, a cursor of ±0.00625 level units: the reset taps make 0 errors, the adapted taps 527 to 580 in
 20 000 (design-failure note "Model: sign-sign LMS against small ISI with sharp comparators"). A finer error
 slicer (a dithered threshold on the ±2Δ comparators through their trim, or comparators at ±1Δ) would give the
-loop its gain back; it is not built.
+loop its gain back; it is not built. The same on real codes: the long channel under the CTLE's long setting
+at the first-cut phase (`tests/test_equaliser.py::test_long_channel_long_ctle_at_the_first_cut_phase_keeps_
+the_decisions`, xfail): a post-cursor of −4.5 mV against a 77.2 mV main, the outer neighbours' 13.5 mV far
+above the 2 mV of noise and far below the 80 mV code step; the reset taps make 0 errors, the loop runs
+tap2 to 11 and d1 to −3 (d1 − 2·tap2 = −25 where about −7 would cancel it) and leaves 900 errors in 39 980
+(the same without the outer-level rule: its main tap stays at 64 or above). The lane does not train
+there: its phase is the Mueller-Muller lock's, where the RTL's training left FFE 0, 77, 0, 0, 0 (README,
+results).
 
 ## Mueller-Muller timing (`model/timing.py`, `rtl/idryx_mm.sv`)
 
@@ -137,4 +199,6 @@ bits drops the lock. Error and bit counters are 32 bits, saturating, counting on
   the documented edge; the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
   lock, 120 injected symbol errors counted as their exact bit count in 19 200 bits, the loss of lock on
   random data and the relock. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
-  threshold) each made the tests fail.
+  threshold) each made the tests fail; so did, in copies of `idryx_sslms`, the outer-level rule always on,
+  always off, and its condition read as `<= 64` (2, 1 and 2 of the three `tb_datapath` tests failed:
+  the taps differed from the model's after words 1 and 9, 480, and 1 and 9).
