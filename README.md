@@ -69,9 +69,12 @@ the flash, the model 109.3 mV at the same phase; span code 3, FFE taps 0, 77, 0,
 −14 (the RTL's, found in 38 880 symbols of training on the model). `docs/eye_tt.png` is that eye;
 `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane at every corner.
 
-Known misses of the project's own tests, kept as listed misses (xfail): sign-sign LMS on ISI much smaller
-than a code step but larger than the noise walks the taps to the edge of correct decisions (three synthetic
-cases in `tests/test_equaliser.py`; the design-failure note on sharp comparators).
+Known misses of the project's own tests, kept as listed misses (strict xfail in `tests/test_equaliser.py`):
+sign-sign LMS on ISI much smaller than a code step but larger than the noise walks the taps to the edge of
+correct decisions (three synthetic cases, and the long channel under the long setting at the first cut's
+phase: 900 errors after training against none at the reset taps; the design-failure note on sharp
+comparators); and with flash thresholds 1.2 times wider than any span code gives, the outer-level rule of
+the LMS over-corrects (630 errors; the design-failure note on the clipped flash).
 
 ## Running it
 
