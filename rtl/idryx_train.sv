@@ -49,7 +49,17 @@
 //            a held phase stays where the scan put it. Fails with cause 8 when no position is clean (the
 //            offset goes back to 0), with cause 9 after to_scan words (the lock wait included).
 //            Then the span step runs once more (its second pass), since the level at the flash, which the
-//            span matches, depends on the sampling instant that the scan has just moved.
+//            span matches, depends on the sampling instant that the scan has just moved; then LOCK and
+//            CHECK with the reset taps (main 64, the others 0) first.
+//   Reset taps first: when the reset taps pass the error-free check, training is done and the LMS never
+//            runs; their first error in the check (or no checker lock within `to_lock`) starts ADAPT, then
+//            LOCK and CHECK again with the adapted taps. Why: with a 3-bit flash the reset taps decide with
+//            the flash's own comparators at 0 and +-4 delta, whose margins are the eye's; sign-sign LMS on
+//            the coarse codes settles its taps inside a dead band (a post-cursor tap at about twice the
+//            residual cursor, the main tap below 64) that can pass the check on the model and still move
+//            symbols across a slicer where the eye at the flash is smaller (seen on the transistor lane at
+//            ss: the design-failure note on the lane at ss with the taps adapted on the model). So the LMS
+//            is used where the reset taps fail, as on the long channel under the short setting.
 //   4 ADAPT  sign-sign LMS for `adapt_words` words with the phase loop held (its duration is its
 //            time-out); fails with cause 5 when a tap sits at its saturation limit (+-127) at the end. The
 //            taps are frozen from the end of this step on.
@@ -64,7 +74,8 @@
 //            all) to where the sum of tap terms crosses a slicer for some patterns.
 //   7 DONE   train_done; the checker's counts are cleared on entry, so that they count only after training;
 //            the phase loop stays held at the scan's centre.
-// Order of the steps: 0, 1, 2, 3, 8, 3, 4, 5, 6, 7 (the scan is step 8 so that the numbers of the other
+// Order of the steps: 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7 when the reset taps
+// make an error (the scan is step 8 so that the numbers of the other
 // steps stay those of the first cut).
 // A failure sets `fail`, keeps `step` at the failed step and holds until reset or a restart; `cause` and
 // `fail_index` say why. `words` counts words from reset (or the last restart) and stops at DONE or a
@@ -176,6 +187,7 @@ module idryx_train (
   logic [1:0]  cross_sel;             // the nearer code of the first crossing
   logic [31:0] err_snap;
   logic        adapted;               // the adaptation step ran with the LMS enabled
+  logic        fixed_try;             // lock and check with the reset taps, before any adaptation
   logic        scanned;               // the scan has run: the next span pass is the second
   logic        scan_wait;             // scan: waiting for the checker's lock
   logic        scan_dirty;            // scan: this position has seen an error or a lost lock
@@ -243,6 +255,7 @@ module idryx_train (
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
       adapted    <= 1'b0;
+      fixed_try  <= 1'b0;
       restored   <= 1'b0;
       scanned    <= 1'b0;
       scan_wait  <= 1'b0;
@@ -273,6 +286,7 @@ module idryx_train (
           ST_IDLE: begin
             timer    <= '0;
             adapted  <= 1'b0;
+            fixed_try <= 1'b0;
             restored <= 1'b0;
             scanned  <= 1'b0;
             ph_off   <= '0;
@@ -346,7 +360,8 @@ module idryx_train (
               span_cnt  <= '0;
               sub       <= '0;
               if (span_try == 2'd3) begin
-                step      <= scanned ? ST_ADAPT : ST_SCAN;
+                step      <= scanned ? ST_LOCK : ST_SCAN;
+                fixed_try <= scanned;
                 timer     <= '0;
                 scan_wait <= 1'b1;
                 err_snap  <= err_count;
@@ -392,7 +407,8 @@ module idryx_train (
                   end else begin
                     ph_off    <= centre[7:0];
                     scanned   <= 1'b1;
-                    step      <= span_force ? ST_ADAPT : ST_SPAN;
+                    step      <= span_force ? ST_LOCK : ST_SPAN;
+                    fixed_try <= span_force;
                     timer     <= '0;
                     span_try  <= 2'd0;
                     span_cnt  <= '0;
@@ -430,12 +446,23 @@ module idryx_train (
               sub      <= '0;
               err_snap <= err_count;
             end else if (timer_next >= to_lock) begin
-              fail  <= 1'b1;
-              cause <= C_LOCK_TIMEOUT;
+              if (fixed_try) begin           // the reset taps can't even lock the checker: adapt
+                fixed_try <= 1'b0;
+                step      <= ST_ADAPT;
+                timer     <= '0;
+              end else begin
+                fail  <= 1'b1;
+                cause <= C_LOCK_TIMEOUT;
+              end
             end
           end
           ST_CHECK: begin
-            if (err_count != err_snap || !prbs_lock) begin
+            if (fixed_try && err_count != err_snap) begin
+              // the reset taps made an error: adapt, then lock and check again with the adapted taps
+              fixed_try <= 1'b0;
+              step      <= ST_ADAPT;
+              timer     <= '0;
+            end else if (err_count != err_snap || !prbs_lock) begin
               sub      <= '0;
               err_snap <= err_count;
               // the first error after adaptation: back to the reset taps (once), then check again
@@ -446,7 +473,9 @@ module idryx_train (
             end else begin
               sub <= sub + 16'd1;
             end
-            if (err_count == err_snap && prbs_lock && sub + 16'd1 >= check_words) begin
+            if (fixed_try && err_count != err_snap) begin
+              // (handled above)
+            end else if (err_count == err_snap && prbs_lock && sub + 16'd1 >= check_words) begin
               step       <= ST_DONE;
               prbs_clear <= 1'b1;
             end else if (timer_next >= to_check) begin

@@ -60,8 +60,10 @@ def test_small_closed_loop_trains_and_checks():
     assert abs(16 * res["words"] - res["training_symbols"]) <= 64, (res["words"], res["training_symbols"])
     assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390
     assert res["driver_delay"] == bench.DRIVER_DELAY and res["driver_bit_errors"] == 0
-    # idle, cal, phase, span, scan (step 8), span again, adapt, lock, check, done
-    assert [s for _, s in res["steps"]][:10] == [0, 1, 2, 3, 8, 3, 4, 5, 6, 7]
+    # idle, cal, phase, span, scan (step 8), span again, lock, check with the reset taps, then done; or,
+    # where the reset taps made an error, adapt, lock, check and done
+    steps = [s for _, s in res["steps"]]
+    assert steps in ([0, 1, 2, 3, 8, 3, 5, 6, 7], [0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7]), steps
 
 
 def test_closed_loop_refuses_bad_inputs():

@@ -18,7 +18,9 @@ C_TAP_SAT, C_LOCK_TIMEOUT, C_CHECK_TIMEOUT, C_SCAN_NONE, C_SCAN_TIMEOUT = 5, 6, 
 SEED = 0x7A1
 DIRTY_BITS = 3                       # bit errors a word that the stand-in adds outside its clean window
 SCAN_SETTLE = 8                      # rtl/idryx_train.sv's words not counted after each offset change
-TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK]
+# the reset taps pass their check: no adaptation; they make an error: adapt, then lock and check again
+TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_LOCK, ST_CHECK]
+TRAIN_ORDER_ADAPT = TRAIN_ORDER + [ST_ADAPT, ST_LOCK, ST_CHECK]
 
 DEFAULTS = dict(to_cal=1024, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
                 phase_win=16, span_words=32, check_words=20, scan_lo=-8, scan_hi=8, scan_step=2, scan_words=4,
@@ -29,9 +31,12 @@ class Env:
     """The stand-in datapath. share[span] = share of symbols coded 0 or 7 at that span code."""
 
     def __init__(self, dut, share=(0.5, 0.33, 0.22, 0.08), cal_at=10, cal_fail=False, cal_index=0,
-                 phase_ramp=False, sat=False, lock_at=3, err_words=(), phase0=0, clean=None, scan_lock=True):
+                 phase_ramp=False, sat=False, lock_at=3, err_words=(), phase0=0, clean=None, scan_lock=True,
+                 fixed_error=False):
         """clean: the phase codes (the loop's plus the offset) where the stand-in's scan words are clean
-        (None: every code); phase0: the loop's still code; scan_lock: the checker locks in the scan."""
+        (None: every code); phase0: the loop's still code; scan_lock: the checker locks in the scan;
+        fixed_error: one bit error in the first check word before any adaptation (the reset taps fail)."""
+        self.fixed_error = fixed_error
         self.dut, self.share, self.cal_at, self.cal_fail = dut, share, cal_at, cal_fail
         self.clean = None if clean is None else set(clean)
         self.scan_lock = scan_lock
@@ -77,6 +82,9 @@ class Env:
         d.prbs_lock.value = int(locked)
         if self.n in self.err_words and step in (ST_LOCK, ST_CHECK, ST_DONE):
             self.err += 1
+        if self.fixed_error and step == ST_CHECK and ST_ADAPT not in self.steps:
+            self.err += 1
+            self.fixed_error = False
         d.err_count.value = self.err
         self.n += 1
 
@@ -120,17 +128,36 @@ def order(steps):
 
 @cocotb.test()
 async def trains_through_every_step(dut):
+    """The reset taps pass their check: done without adaptation (the LMS is never enabled)."""
     env = Env(dut)
+    lms = []
     await start(dut)
-    await run_until(dut, env, 3000)
+    for _ in range(3000):
+        await FallingEdge(dut.clk)
+        lms.append(int(dut.lms_en.value))
+        if int(dut.done.value) or int(dut.fail.value):
+            break
+        env.word()
     assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
     assert order(env.steps) == TRAIN_ORDER, order(env.steps)
+    assert not any(lms)
     assert int(dut.span.value) == 2          # share 0.22 is nearest 1/4
     assert int(dut.cause.value) == 0
     assert int(dut.words.value) == env.n + 1 or int(dut.words.value) == env.n, (int(dut.words.value), env.n)
     # the loop is held after the scan; every position clean: the centre of -8..8 is offset 0
     assert int(dut.mm_en.value) == 0 and int(dut.lms_en.value) == 0
     assert dut.ph_off.value.to_signed() == 0 and int(dut.scan_run.value) == 9
+
+
+@cocotb.test()
+async def an_error_of_the_reset_taps_starts_adaptation(dut):
+    """The reset taps make one error in their check: adapt, lock and check again, then done."""
+    env = Env(dut, fixed_error=True)
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
+    assert order(env.steps) == TRAIN_ORDER_ADAPT, order(env.steps)
+    assert int(dut.restored.value) == 0
 
 
 @cocotb.test()
@@ -185,7 +212,7 @@ async def forced_span_and_override_trims_skip_their_steps(dut):
     await start(dut, span_force=1, span_host=1, trim_ovr=1)
     await run_until(dut, env, 3000)
     assert int(dut.done.value) == 1
-    assert order(env.steps) == [ST_PHASE, ST_SCAN, ST_ADAPT, ST_LOCK, ST_CHECK], order(env.steps)
+    assert order(env.steps) == [ST_PHASE, ST_SCAN, ST_LOCK, ST_CHECK], order(env.steps)
     assert int(dut.span.value) == 1
     assert env.cal_started is None
 
@@ -220,7 +247,7 @@ async def phase_time_out_when_the_code_keeps_moving(dut):
 
 @cocotb.test()
 async def saturated_tap_fails_adaptation(dut):
-    env = Env(dut, sat=True)
+    env = Env(dut, sat=True, fixed_error=True)
     await start(dut)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_TAP_SAT and int(dut.step.value) == ST_ADAPT
@@ -277,14 +304,14 @@ async def restart_after_a_failure(dut):
 @cocotb.test()
 async def an_error_after_adaptation_restores_the_reset_taps_once(dut):
     """Errors in the first check after adaptation: one tap_reset pulse, restored = 1, then done."""
-    env = Env(dut)
+    env = Env(dut, fixed_error=True)
     await start(dut, check_words=30)
     pulses = []
     for _ in range(3000):
         await FallingEdge(dut.clk)
         if int(dut.tap_reset.value):
             pulses.append((env.n, int(dut.step.value)))
-        if int(dut.step.value) == ST_CHECK and not env.err_words:
+        if int(dut.step.value) == ST_CHECK and ST_ADAPT in env.steps and not env.err_words:
             env.err_words = {env.n + 5, env.n + 12, env.n + 50}
         if int(dut.done.value) or int(dut.fail.value):
             break

@@ -99,7 +99,7 @@ The comparator bench holds the input and reference common mode at 0.245 V, the l
 |---|---|---|
 | clocks | capture 2 GHz (4 × 7 latch bits a cycle), words of 16 symbols at 500 MHz (capture / 4) | `docs/logic.md` |
 | datapath latency, a word's codes to its decisions | fixed by the design: the decisions of word w are those of input word w counted from the DFE's first valid word | `model/replay.py`, tests |
-| training from reset, long channel, tt (the logic bench's closed loop around the model) | 48 016 symbols to the first error-free check; then 0 errors in 102 752 bits | `logic` bench (RTL) |
+| training from reset, long channel, tt (the logic bench's closed loop around the model) | 54 880 symbols to the first error-free check (the reset taps passed it: no adaptation); then 0 errors in 102 752 bits | `logic` bench (RTL) |
 | calibration that can't succeed | comparator 11 put 50 mV beyond its trim range: failure cause 1 naming it, at word 583 of a 1024-word time-out | `logic` bench (RTL) |
 | outputs unknown after reset (Icarus) | 0 of 200 output bits | `logic` bench (RTL) |
 | Verilator `--lint-only -Wall` on `idryx_rx` | clean | `make rtl` |

@@ -98,8 +98,10 @@ then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
 ## Training sequencer (`rtl/idryx_train.sv`)
 
 Time-outs and durations are counted in words (16 symbols) from each step's entry. The order is calibrate,
-phase lock with the reset taps, span, phase scan, span again, adapt, PRBS lock, check (step numbers 0, 1, 2,
-3, 8, 3, 4, 5, 6, 7: the scan is step 8 so that the others keep their first-cut numbers):
+phase lock with the reset taps, span, phase scan, span again, PRBS lock and check with the reset taps, and,
+only where the reset taps make an error in that check (or can't lock the checker), adapt, PRBS lock and check
+again (step numbers 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7: the scan is step 8 so
+that the others keep their first-cut numbers):
 
 | Step | What it does | Ends | Fails (cause) |
 |---|---|---|---|
@@ -108,8 +110,8 @@ phase lock with the reset taps, span, phase scan, span again, adapt, PRBS lock, 
 | 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: TO_PHASE words |
 | 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: TO_SPAN words |
 | 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: TO_SCAN words (the offset goes back to 0 on both) |
-| 4 adapt | sign-sign LMS, the phase loop held | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
-| 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words |
+| 4 adapt | sign-sign LMS, the phase loop held; entered only from the reset taps' check (their first error) or lock (no lock in TO_LOCK words) | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
+| 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words (with the reset taps: adapt instead) |
 | 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: TO_CHECK words |
 | 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop stays held at the scan's centre | | |
 
@@ -149,6 +151,15 @@ the outer level lies beyond the outer threshold to about 0 once it lies inside. 
 two codes' thresholds the counts of the codes below sit on a plateau near 1/2, and "nearest to 1/4" alone
 chose among the plateau's codes by their noise (design-failure note "Logic: the span search chose a code on
 the plateau").
+
+Why the reset taps are tried first: with a 3-bit flash the reset taps decide with the flash's own
+comparators at 0 and +-4 delta, whose margins are the eye's, while sign-sign LMS on the coarse codes settles
+its taps inside a dead band (a post-cursor tap at about twice the residual cursor, the main tap below 64)
+that can pass the error-free check on the model and still move symbols across a slicer where the eye at the
+flash is smaller: on the transistor lane at ss the taps adapted on the model (0, 59, 1, 8, 0, d1 -1) made
+8 symbol errors in 192 where the reset taps made none (design-failure note "Lane at ss: the taps that the
+logic adapts on the model flip decisions of the transistor lane"). So adaptation is used where the reset
+taps fail, as on the long channel under the short setting (`docs/equaliser.md`).
 
 Why the reset taps are restored at the first error after adaptation: with 3-bit codes the data decisions
 are the flash's comparators at 0 and +-4 delta whatever the main tap is, so the reset taps are a sound
@@ -209,16 +220,15 @@ Figures of one run (`.venv/bin/python benches/logic_bench.py`, RTL, model lane, 
 | `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328 = word 583, time-out 1024 words) |
 | `unknown_outputs_after_reset` | 0 of 200 output bits |
 
-The closed loop of that run: train_done at symbol 71 360 (the sequencer's own count 4458 words); steps
-entered at symbols 48 (cal), 8768 (phase), 11 840 (span), 14 208 (scan), 36 112 (span again), 38 480
-(adapt), 54 864 (lock), 54 880 (check), 71 360 (done); the loop locked at phase_code -14, the scan's
-longest clean run was 15 positions (30 codes) and its offset +10, so phase_code -4; span code 3; the
-adapted taps made an error in the first check window and the reset taps were restored (taps 0, 64, 0,
-0, 0, d1 0; STATUS[12] = 1); the 28 trim codes equal the model's best codes (`model.offsets.calibrate`).
-So `training_symbols` = 71 360 symbols from reset to the first error-free check (RTL around the model,
-long channel, typical corner's block data); the specification's training row asks for at most 100 000.
-The first cut's sequencer (no scan, the loop tracking) reached done at symbol 48 016 on the same lane,
-at phase_code -16, and kept its adapted taps (0, 55, 0, 1, 0).
+The closed loop of a later run of the same bench (`.venv/bin/python benches/logic_bench.py`, after the
+reset taps were made the first choice): train_done at symbol 54 880; the loop's phase and the scan gave
+phase_code -4, span code 3; the reset taps passed their check, so the LMS did not run (taps 0, 64, 0, 0, 0,
+d1 0; STATUS[12] = 0); then 0 errors in 102 752 bits (the driver's own count: 0 in 102 432 at the 44-symbol
+delay). So `training_symbols` = 54 880 symbols from reset to the first error-free check (RTL around the
+model, long channel, typical corner's block data); the specification's training row asks for at most
+100 000. Before that change the same loop adapted, made an error in its first check, restored the reset
+taps and reached done at symbol 71 360; the first cut's sequencer (no scan, the loop tracking) at 48 016,
+at phase_code -16, keeping its adapted taps (0, 55, 0, 1, 0).
 
 The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test, a small closed loop
 (train_done within 100 000 symbols, then 400 words error-free) and the bench's own checks on known answers.
