@@ -56,6 +56,13 @@ tt: main 64 → 76, the outer level sits inside the 240 mV threshold).
 
 ## Sign-sign LMS (`model/equaliser.py:train`, `rtl/idryx_sslms.sv`)
 
+Where the training sequencer uses it: only when the reset taps (main 64, the others 0) make an error in
+its error-free check (`docs/logic.md`, "Why the reset taps are tried first"): on a 3-bit flash the reset taps
+decide with the flash's own comparators, and the taps that this loop settles on can pass a check on the
+model and still cost margin on the transistors' smaller eye at the flash. On the long and short channels in
+their own CTLE settings the reset taps pass at every corner; the case below, where they fail, is the one
+that the adaptation is for.
+
 Each word: the 16 sign products of the word are summed, `G_1 = −Σ_j e_j·sign(v_j)` for the main tap,
 `G_i = −Σ_j k_j·e_j·sign(v_{j+1−i})` for the other four FFE taps and `G_d = Σ_j k_j·e_j·sign(s_{j−1})` for
 d1, and each tap's accumulator moves by its sum (at most ±16) in units of 1/32 LSB: `a ← sat(a + G − leak)`.

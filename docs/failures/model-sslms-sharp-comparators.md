@@ -20,7 +20,8 @@ where the neighbours of one sign flip the error and those of the other sign flip
 -120..120 in steps of 16 from a PRBS31 (a one-off variant of model/equaliser.py's train, not kept): the
 three cases above made 0 errors and the adaptation case stayed at 0, but the short channel under the CTLE's
 long setting (docs/equaliser.md, its table) kept its 5 008 errors with the taps at 0, 64, 4, 0, 0 and d1 -4
-(without the dither: 0 errors), because that case learns from the same in-pair comparator bits that the
+(without the dither it then had 0 errors; it later failed with the reshaped CTLE and was fixed by the
+outer-level rule, the design-failure note on the clipped flash), because that case learns from the same in-pair comparator bits that the
 dither halves. Applying the dither only where |z - g*s| < 65, 97 or 129 gave the same.
 
 **Fix.** Not in this cut: the case stays in as a listed miss. The loop needs an error slicer finer than the
