@@ -37,22 +37,23 @@ slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and se
 
 ## Results
 
-From one sign-off run, `signoff run signoff/idryx.toml` whole (every corner side by side; the run that
-`make test` makes), at commit 40d28dc, on the schematic: every block in transistors, pre-layout, nothing
-extracted. Its last line was **SIGNOFF FAIL** (not signed off): the rows below marked missed, pending or not
-built failed, and `ser_short` at ff was not yet on the pending list. CI fails on anything but SIGNOFF PASS or
-SIGNOFF OPEN (OPEN: everything that failed is on the pending list, which is not a sign-off).
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 3406a51 (it runs
+`make test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
+schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
+(not signed off): everything that failed is on the pending list `signoff/pending`, with its reason. CI
+passes on OPEN so that work can land while rows stay open, and fails on anything else; only SIGNOFF PASS
+is signed off.
 
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
 | `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel | at most 0 | **0: met** (0 at tt, ss, ff) | all | transistors, RTL | `lane` |
 | `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** | all | transistors, RTL | `lane` |
-| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **4.0 %: met** (1.6 tt, 3.2 ss) | ff | both | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.0 %: met** (1.4 ss, 4.4 ff) | tt | both | `lane` |
 | `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
 | `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.82 dB: met** | ff | transistors | `ctle` |
-| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **9.8e-11: met** | tt | model | `model` |
-| `ser_short`: estimated SER, short channel | at most 1e-4 | 1.15e-4: missed | ff | model | `model` |
-| `training`: symbols from reset to error-free, long channel | at most 100 000 | **46 992: met** | tt | model, RTL | `model` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **5.0e-15: met** | ff | model | `model` |
+| `ser_short`: estimated SER, short channel | at most 1e-4 | **1.6e-24: met** | ff | model | `model` |
+| `training`: symbols from reset to error-free, long channel | at most 100 000 | **54 880: met** | tt | model, RTL | `model` |
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
@@ -60,14 +61,17 @@ SIGNOFF OPEN (OPEN: everything that failed is on the pending list, which is not 
 | `flow_*` (8 rows) | as specified | not measured: the OpenROAD flow is not built | | | |
 | `energy_short` (stretch) | at most 0.55 pJ/b | not measured: no power bench | | | |
 
-Both planted faults were caught in that run: `dfe_wrong_previous` by `logic_failures` (3 failed checks) and
-`ctle_long_caps_tenth` by `ser_long` (0.018 to 0.15 at the three corners).
+Both planted faults were caught in that run (`faults`: 2 of 2): `dfe_wrong_previous` by `logic_failures`,
+`ctle_long_caps_tenth` by `ser_long`. The SER figures are estimates from the model (a statistical eye over
+the PRBS7's patterns with the 3-bit quantisation exact, at the settings that the RTL found), each beside a
+bit-by-bit count of 999 936 symbols of the model, which found no symbol error at any corner on either channel.
 
 The lane at tt (that run's `lane` bench): 0 bit errors in 320 bits counted by the RTL's PRBS7 checker after
-the RTL's datapath in Icarus; smallest PAM4 eye height 107.6 mV at the track-and-hold input and 104.2 mV at
-the flash, the model 109.3 mV at the same phase; span code 3, FFE taps 0, 77, 0, 0, 0, DFE tap 0, phase code
-−14 (the RTL's, found in 38 880 symbols of training on the model). `docs/eye_tt.png` is that eye;
-`docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane at every corner.
+the RTL's datapath in Icarus; smallest PAM4 eye height 93.9 mV at the track-and-hold input and 90.1 mV at
+the flash, the model 100.5 mV at the same phase; span code 3, the reset taps (FFE 0, 64, 0, 0, 0, DFE 0),
+phase code −5 (the RTL's, found in 46 768 symbols of training on the model). `docs/eye_tt.png` is that
+eye; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane and the model at every
+corner (generated from that run).
 
 Known misses of the project's own tests, kept as listed misses (strict xfail in `tests/test_equaliser.py`):
 sign-sign LMS on ISI much smaller than a code step but larger than the noise walks the taps to the edge of
@@ -97,8 +101,8 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`; on eight cores the sign-off run takes about 17 minutes, most of it the lane
-at three corners.
+environment) and runs `make test`; on eight cores the whole took 23 minutes (the own tests about 4, the
+sign-off run about 16, most of it the lane at three corners).
 
 ## Tools the project needs
 
