@@ -6,6 +6,10 @@
 #   make logic     the logic's self-checking bench closed around the model (signoff sim ... logic)
 #   make model     block simulations, the model and the RTL's training at the typical corner
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
+#   make offset    the 28 comparators with fixed-seed mismatch, before and after the logic's trims (typical corner)
+#   make lane-long the lane at tt, ss and ff with six pieces (1152 bits counted a corner), into build/lane-long
+#   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
+#                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
 #   make unit      the project's own tests (pytest)
 #   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
 #   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff, then prints signoff/pending
@@ -13,7 +17,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -48,6 +52,18 @@ unit: venv channels
 
 lane: venv
 	signoff sim signoff/idryx.toml lane --corner tt
+
+offset: venv
+	signoff sim signoff/idryx.toml offset --corner tt
+
+lane-long: venv
+	mkdir -p build
+	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
+
+study: venv
+	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt
+	signoff sim signoff/idryx.toml model --corner ss --out build/study/ss
+	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs 2
 
 signoff: venv
 	mkdir -p build

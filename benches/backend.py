@@ -5,13 +5,15 @@ trains itself from reset around the model's lane (model/frontend.py's LaneModel)
 then taken at the settings that the RTL ended with (model/link.py's evaluate):
 
   model bench  - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
-                 measured: the mismatch bench comes later): training_symbols (symbols from reset to the
+                 measured: the offset bench measures the lane's, this bench keeps its own draw of the
+                 StrongARM header's estimate): training_symbols (symbols from reset to the
                  sequencer's first error-free check), and ser_long at the RTL's span, taps, phase and trims;
                - short channel, short CTLE setting (the host writes CTRL.ctle_long = 0), the same offsets:
                  ser_short at the RTL's settings there.
-  lane bench   - long channel, long setting, with the offsets of the transistor lane's comparators, which
-                 carry no mismatch in this run (zero): the span, taps, phase and trims that the transistor lane
-                 then uses, and the model's eyes at that phase (for eye_agreement).
+  lane bench   - long channel, long setting, with the offsets of the transistor lane's comparators as the
+  offset bench   bench measured them with device mismatch (benches/offset.py): the span, taps, phase and
+                 trims that the transistor lane then uses, the trims that the offset bench checks, and the
+                 model's eyes at that phase (for eye_agreement).
 
 The lane bench needs a closed loop that ends in the sequencer's done (and no error counted after it): one
 that fails or times out raises BackendError, and the bench fails. The model bench judges the training
@@ -99,12 +101,24 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
     return out, runs
 
 
-def lane_settings(work, inputs, figures, params, say=lambda m: None):
-    """The transistor lane's settings: the RTL trained on the model with the lane's comparators (no offsets).
+def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=None, channel="long", name=None):
+    """The transistor lane's settings: the RTL trained on the model with the lane's comparators.
 
+    `offsets_v`: the 28 input-referred offsets of the transistor lane's comparators as measured at this
+    corner (benches/mismatch.py's bisections), or None for nominal devices (all zero). `channel`: long
+    (long CTLE setting) or short (the host writes CTRL.ctle_long = 0 first, as in the model bench). `name`:
+    the closed loop's folder (cosim_NAME), by default lane or lane_short.
     Returns (settings, evaluate's result at them, the closed loop's result)."""
-    zero = [0.0] * offsets.N_CMP
-    say("RTL training around the model with the transistor lane's comparators (no mismatch)")
-    res = train(work, "lane", inputs, figures, params, "long", zero, lanespec.RNG_COSIM_LANE)
-    ev = link.evaluate(inputs, figures, "long", params, res["settings"], zero, n_count=0)
+    if channel not in ("long", "short"):
+        raise BackendError(f"no channel {channel!r}")
+    off = [0.0] * offsets.N_CMP if offsets_v is None else [float(v) for v in offsets_v]
+    if len(off) != offsets.N_CMP:
+        raise BackendError(f"{len(off)} offsets given, {offsets.N_CMP} needed")
+    writes = () if channel == "long" else ((CTRL, CTRL_SHORT),)
+    what = "no mismatch" if offsets_v is None else "their measured offsets"
+    say(f"RTL training around the model with the transistor lane's comparators ({what}), {channel} channel")
+    if name is None:
+        name = "lane" if channel == "long" else "lane_short"
+    res = train(work, name, inputs, figures, params, channel, off, lanespec.RNG_COSIM_LANE, writes)
+    ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0)
     return res["settings"], ev, res

@@ -51,6 +51,11 @@ VT4 trim4 0 {t4*vdd}
 VT5 trim5 0 {t5*vdd}
 XDUT inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd 0 strongarm
 XL outn outp q qb vdd 0 sr_latch
+* the slice's wires on the comparator's outputs and the latch's qb (adc_slice's Cw_op, Cw_on, Cw_qb: one
+* {cwire} each), so the bench's loads are the lane's at any wire load
+Cw_op outp 0 {cwire}
+Cw_on outn 0 {cwire}
+Cw_qb qb 0 {cwire}
 * capture load on q and qb: a few fins of gate plus wire
 CQ q 0 0.5f
 CQB qb 0 0.5f

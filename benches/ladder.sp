@@ -8,13 +8,22 @@ ladder: the reference ladder's taps at every span code and in the zero setting, 
 *   zero_spread_mv   largest tap minus smallest tap with zero = 1 (span code 11), in mV
 *   ladder_supply_ua the largest current drawn from vdd over the five operating points, in uA
 * Each tap is loaded by eight comparator reference gates in the lane; those draw no DC current, so this
-* bench leaves the taps unloaded.
+* bench leaves them out. Each tap carries the lane's wire to the slices (rx_lane's Cw_t1 .. Cw_t7, one {cwire}
+* each), which changes no operating point but keeps the bench's load the lane's at any wire load.
 .param s0=0 s1=0 z=0
 VDD vdd 0 {vdd}
 VS0 span0 0 {s0*vdd}
 VS1 span1 0 {s1*vdd}
 VZ zero 0 {z*vdd}
 XLAD t1 t2 t3 t4 t5 t6 t7 span0 span1 zero vdd 0 ref_ladder
+* the lane's wires from the taps to the slices (rx_lane's Cw_t1 .. Cw_t7)
+Cw_t1 t1 0 {cwire}
+Cw_t2 t2 0 {cwire}
+Cw_t3 t3 0 {cwire}
+Cw_t4 t4 0 {cwire}
+Cw_t5 t5 0 {cwire}
+Cw_t6 t6 0 {cwire}
+Cw_t7 t7 0 {cwire}
 .control
 set noaskquit
 set imax = 0

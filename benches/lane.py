@@ -12,11 +12,15 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
   2. (model bench) the RTL trains itself from reset around the model's lane at this corner, long and short
      channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
      RTL's settings: ser_long, ser_short, training_symbols and the settings found;
-  3. (lane bench) the RTL trains itself around the model with the transistor lane's comparators (no
-     mismatch in this run): the span, taps, sampling phase and trims that the transistor lane uses, and
-     the model's eyes at that phase;
+  3. (lane bench) device mismatch: every device of rx_lane gets its threshold offset delvtrand drawn by its
+     hierarchical name (benches/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators'
+     thresholds are measured at this corner with that draw (benches/offset.py's bisections, four slice decks
+     side by side, the comparators under their lane names), and the RTL trains itself around the model with
+     those offsets (held-node volts) and the measured trim curve, in two rounds (offset.trims_for_lane: the
+     second with each comparator's trim scale measured in transistors at the first round's codes): the span,
+     taps, sampling phase and trims that the transistor lane uses, and the model's eyes at that phase;
   4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
-     block in transistors, with the RTL's span and trims and the four bench clock phases placed at the
+     block in transistors and every device with its mismatch, with the RTL's span and trims and the four bench clock phases placed at the
      RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
      another). Every bench clock starts high, so the transient starts from the lane's converged
@@ -28,12 +32,14 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      of the counted window's words at the design's fixed latency); the model's equaliser must decide
      the same symbols.
 
-Printed figures (name = number), lane: bit_errors, bits_checked (the RTL checker's), eye_th_in_mv and
+Printed figures (name = number), lane: bit_errors, bits_checked (the RTL checker's), cpu_s_per_bit (the
+transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
 eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
 transistors), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model: backend.model_figures.
 """
 import json
 import os
+import resource
 import shutil
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -43,12 +49,13 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, spice, txgen  # noqa: E402
+from benches import backend, mismatch, offset, spice, txgen  # noqa: E402
 from model import blocks, equaliser, lanespec, measure, prbs, replay  # noqa: E402
 
 UI = lanespec.UI
 WORD = lanespec.WORD_SYMBOLS
-CHUNKS = 2                    # contiguous pieces of one PRBS7 run, simulated side by side
+CHUNKS = 2                    # contiguous pieces of one PRBS7 run, simulated side by side (the sign-off
+                              # run's count; `make lane-long` sets more with IDRYX_LANE_PIECES, see pieces_asked())
 COUNT_PER_CHUNK = 96          # symbols counted in each piece: 192 in all (12 words of the logic); whole
                               # slices (a multiple of 4) so that a symbol's slice is the same in every piece
 SKIP_SYMBOLS = 16             # settling before counting in each piece (channel memory, equaliser window):
@@ -57,7 +64,8 @@ TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pr
 LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its decision, symbols: the
                               # equaliser's decision n is on symbol n (fixed, printed; never searched)
 T0 = 200e-12                  # first TX edge of each piece
-TSTEP = 1e-12                 # transient step ceiling (ASAP7 needs 1 ps or less)
+TSTEP = 1e-12                 # transient output step (linearize's grid); the ceiling of decks with no TMAX
+TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rule (docs/lane_cost.md)
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
 CLK_RSRC = 100.0              # bench clock source impedance, ohms
 PRBS_SEED = lanespec.PRBS_SEED_LANE
@@ -112,13 +120,56 @@ def header_and_cells():
     return f".include {header}\n.include {netlist}\n"
 
 
-def block_simulations(work):
-    """Runs the four block benches side by side; returns their figures and the folder of each."""
+def with_control_lines(body, lines):
+    """A deck body with `lines` put first in its .control block (e.g. mismatch alters before every analysis)."""
+    if not lines:
+        return body
+    rows = body.splitlines()
+    at = [k for k, r in enumerate(rows) if r.strip().lower() == ".control"]
+    if len(at) != 1:
+        raise BenchError("a deck that takes control lines needs exactly one .control block")
+    return "\n".join(rows[:at[0] + 1] + list(lines) + rows[at[0] + 1:])
+
+
+# The lane's instance path of each block that the ctle bench holds (its instances X<block>_l and X<block>_s,
+# and the track-and-hold loads Xth<k>_l / Xth<k>_s standing for slice k's).
+CTLE_BENCH_BLOCKS = {"rx_pad": "xlane.xafe.xpad", "rx_term": "xlane.xafe.xterm", "ctle": "xlane.xafe.xctle",
+                     "bias_gen": "xlane.xafe.xbias"}
+
+
+def ctle_bench_mismatch(cells_text, seed, sigma):
+    """Alter lines that give the ctle bench's blocks the lane's draws (mismatch.mapped_alter_lines): its pad,
+    termination, CTLE and bias copies (long and short) take xlane.xafe's, its track-and-hold loads Xth<k> slice
+    k's. Every instance of the deck must be one of these (else BenchError)."""
+    body = deck_body(os.path.join(ROOT, "benches", "ctle.sp"))
+    subs = mismatch.subcircuits(cells_text)
+    inst = []
+    for line in body.splitlines():
+        tok = line.split()
+        if not tok or not tok[0].lower().startswith("x"):
+            continue
+        name, sub = tok[0].lower(), tok[-1].lower()
+        if sub in CTLE_BENCH_BLOCKS:
+            inst.append((name, sub, CTLE_BENCH_BLOCKS[sub]))
+        elif sub == "th_slice" and name[:3] == "xth" and name[3:4].isdigit():
+            inst.append((name, sub, f"xlane.xs{name[3]}.xth"))
+        else:
+            raise BenchError(f"the ctle bench's instance {tok[0]} ({sub}) has no place in the lane")
+    if not any(sub == "ctle" for _, sub, _ in inst):
+        raise BenchError("the ctle bench holds no ctle")
+    return mismatch.mapped_alter_lines(subs, inst, seed, sigma)
+
+
+def block_simulations(work, control_lines=None):
+    """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
+    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench)."""
     pre = header_and_cells()
+    control_lines = control_lines or {}
 
     def one(name):
         folder = os.path.join(work, "blocks", name)
-        text = f"* lane block simulation: {name}\n{pre}{deck_body(os.path.join(ROOT, 'benches', name + '.sp'))}"
+        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
+        text = f"* lane block simulation: {name}\n{pre}{body}"
         figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
         for f in blocks.BLOCK_FILES[name]:
             if not os.path.isfile(os.path.join(folder, f)):
@@ -179,9 +230,13 @@ def trim_nets(codes):
     return " ".join("vsup" if ((c & 63) >> b) & 1 else "0" for c in codes for b in range(6))
 
 
-def lane_deck(symbols, model_out, figures, vdd):
-    """The transient deck: TX, long channel, rx_lane and the bench clocks; model_out gives phase_s (the
-    sampling instant after each symbol's launch), span_code and the 28 trims."""
+def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=()):
+    """The transient deck: TX, the channel (`long` or `short`), rx_lane in the CTLE setting given and the
+    bench clocks; model_out gives phase_s (the sampling instant after each symbol's launch), span_code and
+    the 28 trims. `mismatch_lines`: control lines run before the transient (benches/mismatch.py's alter
+    lines, each device's threshold offset by its hierarchical name); none gives nominal devices."""
+    if channel not in ("long", "short"):
+        raise BenchError(f"no channel {channel!r}: long or short")
     n = len(symbols)
     tstop = lane_tstop(n, model_out["phase_s"])
     # Where the switch must open for symbol 0, and where the bench edge goes to make it so.
@@ -198,23 +253,28 @@ def lane_deck(symbols, model_out, figures, vdd):
     trims = trim_nets(model_out["trims"])
     probes = ["v(xlane.cp)", "v(xlane.cn)"] + [f"v(xlane.xs{s}.hp) v(xlane.xs{s}.hn)" for s in range(4)]
     qvec = " ".join(f"v(q{s}_{i})" for s in range(4) for i in range(7))
-    text = f"""* Idryx lane: PAM4 PRBS7, long channel, rx_lane in transistors
-{header_and_cells()}.include {ROOT}/channels/chan_long.sp
+    setting = "vsup" if long_setting else "0"
+    alters = "\n".join(mismatch_lines)
+    text = f"""* Idryx lane: PAM4 PRBS7, {channel} channel, rx_lane in transistors
+{header_and_cells()}.include {ROOT}/channels/chan_{channel}.sp
 .include {ROOT}/circuits/rx_afe.sp
 .include {ROOT}/circuits/adc_slice.sp
 .include {ROOT}/circuits/rx_lane.sp
 Vsup vsup 0 {{vdd}}
 {txgen.tx_netlist(list(prbs.symbol_levels(symbols)), ui=UI, t0=T0)}
-Xch txp txn padp padn chan_long
+Xch txp txn padp padn chan_{channel}
 {clock_sources(t_fall0, vdd, tstop)}
-Xlane padp padn ck0 ck1 ck2 ck3 vsup {s0} {s1} 0 0 {qs}
+Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 + {trims}
 + vsup 0 rx_lane
-.options klu method=gear
-.tran {TSTEP:.3e} {tstop:.6e} 0 {TSTEP:.3e}
+.options klu method=trap
+.tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
+* keep only the vectors that this .control reads (all of them took 2.8 GB a piece)
+save {qvec} {' '.join(probes)} v(xlane.xafe.vcm)
+{alters}
 run
 * the transient's first point is its operating point (checked against the ctle bench's)
 let op_time_s = time[0]
@@ -230,6 +290,12 @@ echo "lane_tran_done = 1"
 .endc
 """
     return text, t_sample0, tstop
+
+
+def lane_devices(cells_text):
+    """The hierarchical names of every device of rx_lane as the lane deck instantiates it (xlane...)."""
+    parents = [open(os.path.join(ROOT, "circuits", p + ".sp")).read() for p in ("rx_afe", "adc_slice", "rx_lane")]
+    return [n for n, _ in mismatch.devices(mismatch.subcircuits(cells_text, *parents), "rx_lane", "xlane")]
 
 
 def read_table(path, names):
@@ -345,6 +411,16 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     return n_idx, therm, codes, vin, vhold
 
 
+def pieces_asked(environ=os.environ):
+    """The number of pieces: IDRYX_LANE_PIECES if set (a whole number 1..64), else CHUNKS."""
+    val = environ.get("IDRYX_LANE_PIECES")
+    if val is None or val == "":
+        return CHUNKS
+    if not val.isdigit() or not 1 <= int(val) <= 64:
+        raise BenchError(f"IDRYX_LANE_PIECES = {val!r}: a whole number of pieces from 1 to 64 is needed")
+    return int(val)
+
+
 def symbol_source(n_symbols, chunks=CHUNKS, count=COUNT_PER_CHUNK, skip=SKIP_SYMBOLS):
     """For each symbol g of the whole run, the piece whose transient decides it and its index there: the
     counted part of piece c is g in [c*count + skip, (c+1)*count + skip); piece 0 also gives the settling
@@ -356,7 +432,7 @@ def symbol_source(n_symbols, chunks=CHUNKS, count=COUNT_PER_CHUNK, skip=SKIP_SYM
 
 def stream(results, n_symbols):
     """The whole run's thermometer rows, CTLE-output and held samples in symbol order (symbol_source)."""
-    piece, local = symbol_source(n_symbols)
+    piece, local = symbol_source(n_symbols, chunks=len(results))
     therm = np.zeros((n_symbols, 7), dtype=int)
     vin = np.zeros(n_symbols)
     vhold = np.zeros(n_symbols)
@@ -398,17 +474,33 @@ def main():
     corner = env("SIGNOFF_CORNER")
     params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
 
-    say(f"block simulations at {corner}")
-    figures, folders = block_simulations(work)
+    model_only = "--model" in sys.argv[1:]
+    sigma = float(env("SIGNOFF_VTSIGMA"))
+    seed = lanespec.MISMATCH_SEED
+    cells_text = open(env("SIGNOFF_NETLIST")).read()
+    # The lane bench's model is this lane's: its ctle bench carries the lane's CTLE, bias, pad and termination
+    # with their drawn mismatch (the model bench's blocks are nominal).
+    control = {} if model_only else {"ctle": ctle_bench_mismatch(cells_text, seed, sigma)}
+    say(f"block simulations at {corner}" + ("" if model_only else ", the ctle bench with the lane's mismatch"))
+    figures, folders = block_simulations(work, control)
     inputs = gather_inputs(work, folders)
     with open(os.path.join(work, "block_figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)
 
-    if "--model" in sys.argv[1:]:
+    if model_only:
         model_bench(work, inputs, figures, params)
         return
 
-    settings, ev, res = backend.lane_settings(work, inputs, figures, params, say=say)
+    # Mismatch: every device of the lane gets its threshold offset by its hierarchical name; the 28
+    # comparators' thresholds are measured here at this corner (benches/offset.py's bisections, the same
+    # draw), and the RTL calibrates, trains and sets its taps around the model with those offsets.
+    say(f"28 comparator thresholds in transistors, mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
+    thr0, gains = offset.thresholds(work, "offsets", [0] * 28, float(figures["out_cm_v"]), vdd, cells_text,
+                                    seed, sigma)
+    cal = offset.trims_for_lane(work, inputs, figures, params, thr0, gains, float(figures["out_cm_v"]), vdd,
+                                cells_text, seed, sigma)
+    settings, ev, res = cal["settings"], cal["evaluate"], cal["cosim"]
+    alters = mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
     model_out = {"phase_s": float(ev["phase_s"]), "span_code": int(settings["span"]), "trims": settings["trims"],
                  "ffe": settings["ffe"], "d1": int(settings["d1"])}
     with open(os.path.join(work, "model_out.json"), "w") as fh:
@@ -418,14 +510,15 @@ def main():
     # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
     # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
     length = SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS
-    n_run = SKIP_SYMBOLS + CHUNKS * COUNT_PER_CHUNK + TAIL_SYMBOLS
+    chunks = pieces_asked()
+    n_run = SKIP_SYMBOLS + chunks * COUNT_PER_CHUNK + TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(n_run, seed=PRBS_SEED))
-    pieces = [seq[c * COUNT_PER_CHUNK: c * COUNT_PER_CHUNK + length] for c in range(CHUNKS)]
-    say(f"transistor lane, {CHUNKS} pieces of {length} symbols side by side, span {model_out['span_code']}, "
+    pieces = [seq[c * COUNT_PER_CHUNK: c * COUNT_PER_CHUNK + length] for c in range(chunks)]
+    say(f"transistor lane, {chunks} pieces of {length} symbols side by side, span {model_out['span_code']}, "
         f"sampling {model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']})")
 
     def one_piece(c):
-        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd)
+        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, mismatch_lines=alters)
         folder = os.path.join(work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)
@@ -436,13 +529,16 @@ def main():
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
         return capture(folder, pieces[c], t_sample0, tstop, vdd)
 
-    with ThreadPoolExecutor(max_workers=CHUNKS) as pool:
-        results = list(pool.map(one_piece, range(CHUNKS)))
+    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with ThreadPoolExecutor(max_workers=chunks) as pool:
+        results = list(pool.map(one_piece, range(chunks)))
+    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    lane_cpu_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
 
     therm, vin, vhold = stream(results, n_run)
     cycles = to_cycles(therm)
     first = SKIP_SYMBOLS // WORD
-    last = (SKIP_SYMBOLS + CHUNKS * COUNT_PER_CHUNK) // WORD - 1
+    last = (SKIP_SYMBOLS + chunks * COUNT_PER_CHUNK) // WORD - 1
     say(f"the RTL's datapath in Icarus on {cycles.shape[0]} capture cycles, counted words {first}..{last}")
     rtl = replay.replay(cycles, settings["ffe"], settings["d1"], os.path.join(work, "replay"),
                         check_words=(first, last))
@@ -462,7 +558,7 @@ def main():
     eye_flash = measure.smallest_eye_height(vhold[counted], lev) * 1e3
     model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
-    n_sim = CHUNKS * length
+    n_sim = chunks * length
 
     print(f"bit_errors = {int(rtl['bit_errors'])}")
     print(f"bits_checked = {int(rtl['bits_checked'])}")
@@ -470,6 +566,11 @@ def main():
     print(f"window_bits = {own.bits_checked}")
     print(f"symbols_simulated = {n_sim}")
     print(f"bits_simulated = {2 * n_sim}")
+    print(f"cpu_s_per_bit = {lane_cpu_s / (2 * n_sim):.3f}")
+    print(f"mismatch_seed = {seed}")
+    print(f"mismatch_sigma_mv = {sigma * 1e3:.3f}")
+    print(f"offset_worst_untrimmed_mv = {offset.worst_abs(thr0) * 1e3:.3f}")
+    print(f"trim_residue_worst_model_mv = {float(ev['trim_residue_worst_mv']):.3f}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
     print(f"model_eye_th_in_mv = {model_eye:.3f}")

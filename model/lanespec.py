@@ -48,3 +48,6 @@ TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets
 RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (no mismatch yet)
+# Device mismatch in the transistor benches (benches/mismatch.py): every device's threshold offset
+# delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
+MISMATCH_SEED = 7001

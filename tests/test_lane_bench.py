@@ -339,3 +339,65 @@ def test_the_run_in_symbol_order_takes_each_symbol_from_its_piece():
     assert local.max() == length - 1 and local.min() == 0
     cyc = lane.to_cycles(np.zeros((n_run, 7), dtype=int))
     assert cyc.shape[1] == 28 and (cyc.shape[0] * 4) % lane.WORD == 0
+
+
+def test_pieces_default_and_asked():
+    assert lane.pieces_asked({}) == lane.CHUNKS
+    assert lane.pieces_asked({"IDRYX_LANE_PIECES": "6"}) == 6
+    for bad in ("0", "-2", "two", "2.5", "65"):
+        with pytest.raises(lane.BenchError):
+            lane.pieces_asked({"IDRYX_LANE_PIECES": bad})
+
+
+def test_stream_follows_the_number_of_pieces():
+    """Six pieces: each counted symbol comes from its own piece, in order."""
+    n_pieces, count, skip = 6, lane.COUNT_PER_CHUNK, lane.SKIP_SYMBOLS
+    length = skip + count + lane.TAIL_SYMBOLS
+    n_run = skip + n_pieces * count + lane.TAIL_SYMBOLS
+    results = []
+    for c in range(n_pieces):
+        n_idx = np.arange(length)
+        g = c * count + n_idx                       # the run's symbol index of each local symbol
+        therm = np.zeros((length, 7), dtype=int)
+        results.append((n_idx, therm, None, g.astype(float), 10.0 * c + 0 * g))
+    therm, vin, vhold = lane.stream(results, n_run)
+    assert np.array_equal(vin, np.arange(n_run, dtype=float))
+    piece = np.clip((np.arange(n_run) - skip) // count, 0, n_pieces - 1)
+    assert np.array_equal(vhold, 10.0 * piece)
+
+
+def test_the_ctle_bench_carries_the_lane_s_draws():
+    """In the lane bench the ctle bench's CTLE, bias and track-and-hold loads get the offsets that the lane's
+    own devices draw: the same device, the same offset."""
+    from benches import mismatch
+    from test_mismatch import cells_text
+    cells = cells_text()
+    bench = {}
+    for line in lane.ctle_bench_mismatch(cells, 7001, 0.015):
+        m = re.match(r"alter @n\.([a-z0-9_.]+)\[delvtrand\]=(\S+)$", line)
+        assert m, line
+        bench[m.group(1)] = float(m.group(2))
+    lane_names = lane.lane_devices(cells)
+    lane_off = {n: float(f"{mismatch.draw(7001, n, 0.015):.6e}") for n in lane_names}
+    ctle_devices = [n for n in lane_names if n.startswith("xlane.xafe.xctle.")]
+    assert ctle_devices
+    for n in ctle_devices:
+        rel = n[len("xlane.xafe.xctle"):]
+        assert bench["xctle_l" + rel] == lane_off[n]
+        assert bench["xctle_s" + rel] == lane_off[n]
+    for n in lane_names:
+        if n.startswith("xlane.xs2.xth."):
+            assert bench["xth2_l" + n[len("xlane.xs2.xth"):]] == lane_off[n]
+    bias = [n for n in lane_names if n.startswith("xlane.xafe.xbias.")]
+    assert bias
+    for n in bias:
+        assert bench["xbias_l" + n[len("xlane.xafe.xbias"):]] == lane_off[n]
+
+
+def test_control_lines_go_first_in_the_control_block():
+    body = "V1 a 0 1\n.control\nop\nprint v(a)\n.endc"
+    out = lane.with_control_lines(body, ["alter @n.x.n1[delvtrand]=1e-3"])
+    assert out.splitlines()[2] == "alter @n.x.n1[delvtrand]=1e-3" and out.splitlines()[3] == "op"
+    assert lane.with_control_lines(body, []) == body
+    with pytest.raises(lane.BenchError):
+        lane.with_control_lines("V1 a 0 1\nop", ["x"])

@@ -1,0 +1,163 @@
+# The transistor lane's cost: where the CPU time goes, and the simulation control it runs with
+
+The lane bench (`benches/lane.py`, `lane_deck`) simulates the bench TX, the long channel and `rx_lane` with
+every block in transistors (1255 ASAP7 BSIM-CMG instances through OSDI; 8445 circuit equations) in ngspice 45,
+one thread, KLU. This page records what one piece of that transient costs, what the cost is made of, which
+parts of the deck's simulation control were changed to lower it, and how far the results moved. Everything
+here is the schematic (pre-layout, nothing extracted), at tt (0.7 V, 25 °C), on piece 0 of the lane (116 PAM4
+symbols, 232 bits) of the sign-off run `bash .ci/run` of 3406a51, long channel, long CTLE setting, span code
+3, sampling 3533.2 ps after each launch (phase code −5), reset taps.
+
+## How it was measured
+
+- The deck: the tt run's `lane0/run.sp` of that sign-off run (`signoff sim signoff/idryx.toml lane --corner
+  tt` writes the same deck under its own folder), with its header, cells and the project's circuits copied
+  beside it. Only the simulation control was changed between variants: the `.options` line, the `.tran`
+  line's step ceiling (TMAX) and output step (TSTEP), what is saved. The circuits, the TX and clock
+  waveforms and the sampling instants are those of the sign-off deck.
+- Short studies: the same deck cut to its first 40 symbols (the TX sources' PWL ends after symbol 39 and
+  the transient stops three UI after that symbol's capture, 9.233 ns; 80 bits). Final comparison: the whole
+  116-symbol piece (18.733 ns).
+- Each run: `/usr/bin/time -v ngspice -b run.sp` with the bench's start-up file (one thread, the kit's
+  BSIM-CMG OSDI), and ngspice's `rusage all` after the run for its point, iteration and load-time counts.
+  CPU s is user plus system time of the whole ngspice process (operating point, transient, `linearize`,
+  `wrdata`).
+- Comparison: each run's `lane_q.txt` and `lane_analog.txt` read by `benches/lane.py`'s `capture()` as the
+  bench reads them, against the unchanged deck's run: the seven latch bits of each symbol's slice at its
+  capture time (and all 28 latches at each capture time), the PAM4 decisions from the codes with the run's
+  frozen taps (FFE 0, 64, 0, 0, 0; DFE 0, through `model/equaliser.py`), the CTLE output at each sampling
+  instant and the held value 0.8 UI after it (the largest difference of each, mV), and the smallest PAM4
+  eye height at the track-and-hold input and at the flash over the piece's counted symbols (16 to 111; 16
+  to 35 on the 40-symbol piece).
+- Tolerance: 1 mV on every sampled CTLE output and held value (1.1 % of the 90 to 95 mV eye) and no PAM4
+  decision changed. The unchanged deck itself is not settled closer than that: with its ceiling halved to
+  0.5 ps the samples move by up to 0.70 mV (table, row 3).
+- The machine was shared with other jobs during the runs (load average 10 to 17 on 8 cores for most
+  rows), and the CPU time of one Newton iteration varied from 9.8 to 12.3 ms between runs (10.2 to 10.6 ms
+  for rows 1, 2 and 13; 11.1 to 12.3 ms for rows 14 to 16). The iteration counts do not depend on the
+  load; the last column is an estimate from them: every run at the 10.19 ms an iteration of row 2 (saved
+  vectors), or the 10.38 ms of row 13 for the runs that keep every vector.
+
+## Where the time goes (the unchanged deck, 116 symbols)
+
+680 CPU s, 2.93 CPU s a bit, 2.8 GB resident. ngspice's own accounts of that run (its timers, which add
+up to 711 s):
+
+| Part | s | Share |
+|---|---|---|
+| operating point (gmin stepping fails, source stepping completes; 1077 iterations) | 8.8 | 1.2 % |
+| transient: device evaluation and matrix load (63 988 Newton iterations, 9.1 ms each) | 584.1 | 82 % |
+| transient: KLU factor and solve | 39.1 | 5.5 % |
+| transient: truncation-error control | 24.7 | 3.5 % |
+| transient: the rest of the loop (storing every vector at every point, breakpoints) | 46.1 | 6.5 % |
+| `linearize` and `wrdata` of every kept vector | 8.1 | 1.1 % |
+
+The transient took 23 238 points over 18.73 ns, 2.75 Newton iterations a point. The 1 ps ceiling sets
+18 733 of them; the rest are steps cut by the truncation-error control at the comparators' regeneration and
+the clock and TX edges (no point was rejected). Keeping every vector costs memory (2.8 GB a piece, so
+about 17 GB for the two pieces at three corners side by side) and about 4 % of the CPU time; the solver
+(KLU) is not where the time goes. The cost is the number of Newton iterations times the evaluation of the
+1255 BSIM-CMG instances (counted in the netlists of `rx_lane` and its blocks), and the number of iterations
+follows the number of time points.
+
+## Variants
+
+| # | Variant (all: KLU, default reltol 1e-3, abstol 1e-12, vntol 1e-6, chgtol 1e-14, trtol 7) | Symbols | CPU s | CPU s a bit | Points | Newton iterations | Peak memory | Largest difference, CTLE output / held, mV | Latch bits changed (own slice; all 28) | PAM4 decisions changed | Smallest eye, input / flash, mV | CPU s a bit, estimate at the unloaded rate |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | reference: gear, TSTEP = TMAX = 1 ps, every vector kept | 40 | 340.8 | 4.26 | 11 344 | 32 217 | 1.4 GB | 0 / 0 | 0; 0 | 0 | 106.21 / 101.56 | 4.18 |
+| 2 | gear, 1 ps, `.save` of the 39 vectors read | 40 | 328.7 | 4.11 | 11 344 | 32 217 | 45 MB | 0 / 0 (identical) | 0; 0 | 0 | 106.21 / 101.56 | 4.10 |
+| 3 | gear, TSTEP = TMAX = 0.5 ps, saved | 40 | 573.4 | 7.17 | 20 524 | 55 490 | 55 MB | 0.70 / 0.63 | 0; 0 | 0 | 107.04 / 102.31 | 7.07 |
+| 4 | gear, TMAX = 2 ps, saved | 40 | 218.4 | 2.73 | 6 805 | 21 465 | 44 MB | 2.10 / 1.88 | 1; 4 | 0 | 103.57 / 99.12 | 2.73 |
+| 5 | as 4, abstol 1e-10, vntol 1e-5 | 40 | 216.3 | 2.70 | 6 805 | 20 426 | 44 MB | 2.10 / 1.88 | 1; 4 | 0 | 103.58 / 99.12 | 2.60 |
+| 6 | gear, TMAX = 3 ps, saved | 40 | 181.9 | 2.27 | 5 385 | 17 189 | 43 MB | 4.53 / 4.24 | 2; 8 | 0 | 100.20 / 96.19 | 2.19 |
+| 7 | gear, TMAX = 4 ps, saved | 40 | aborted | | | | | "Timestep too small" at 0.404 ns (node padp) | | | | |
+| 8 | gear, TMAX = 5 ps, saved | 40 | aborted | | | | | "Timestep too small" at 1.163 ns (node ck1) | | | | |
+| 9 | trapezoidal, TMAX = 2 ps, saved | 40 | 219.7 | 2.75 | 6 803 | 21 313 | 44 MB | 0.08 / 0.08 | 0; 0 | 0 | 106.18 / 101.49 | 2.71 |
+| 10 | trapezoidal, TMAX = 2.5 ps, saved | 40 | 191.0 | 2.39 | 5 936 | 18 674 | 43 MB | 0.52 / 0.46 | 0; 0 | 0 | 105.59 / 100.94 | 2.38 |
+| 11 | trapezoidal, TMAX = 3 ps, saved | 40 | 167.5 | 2.09 | 5 390 | 17 004 | 43 MB | 1.07 / 1.05 | 0; 0 | 0 | 105.00 / 100.49 | 2.17 |
+| 12 | trapezoidal, TMAX = 4 ps, saved | 40 | 160.6 | 2.01 | 4 664 | 14 877 | 43 MB | 2.24 / 2.29 | 1; 4 | 0 | 103.54 / 99.36 | 1.90 |
+| — | trapezoidal, TMAX = 10 ps, saved | 40 | aborted | | | | | "Timestep too small" at 0.375 ns (node padp) | | | | |
+| 13 | **reference**, 116 symbols | 116 | 680.3 | 2.93 | 23 238 | 65 065 | 2.8 GB | 0 / 0 | 0; 0 | 0 | 94.81 / 90.96 | 2.91 |
+| 14 | trapezoidal, TMAX = 2 ps, saved | 116 | 480.0 | 2.07 | 14 061 | 43 148 | 53 MB | 0.08 / 0.08 | 1; 4 | 0 | 94.77 / 90.88 | 1.90 |
+| 15 | **trapezoidal, TMAX = 2.5 ps, saved (chosen)** | 116 | 459.8 | 1.98 | 12 320 | 37 679 | 52 MB | 0.52 / 0.46 | 2; 8 | 0 | 94.16 / 90.31 | 1.66 |
+| 16 | as 15, abstol 1e-10, vntol 1e-5 | 116 | 441.4 | 1.90 | 12 320 | 35 964 | 52 MB | 0.52 / 0.46 | 2; 8 | 0 | 94.16 / 90.31 | 1.58 |
+
+Latch bits changed: counted over every captured symbol; "own slice" is the seven bits that `capture()` reads
+for the symbol, "all 28" every latch at each capture time (a latch holds its decision over four capture times,
+so one change counts four times there). Every changed bit is an error slicer, on a symbol whose held value
+lies close to that comparator's switching point, which lies between the two runs' held values. On the whole
+piece it is the comparator at +2Δ (bit 4, the slicer on the +1 level, target threshold 80 mV at span code 3):
+row 15, symbol 53 (slice 1) held 83.90 mV in the reference and 83.68 mV in the variant, symbol 76 (slice 0)
+83.77 and 84.14 mV; row 14, symbol 53, 83.90 against 83.81 mV. On the 40-symbol piece (rows 4, 6, 12) it is
+symbol 6's bit 4 (85.60 mV in the reference, 0.9 to 1.9 mV lower in those variants) and, in row 6, symbol 27's
+bit 2 (the slicer at −2Δ, −81.51 against −83.79 mV). Such a bit changes the code by one step inside a PAM4
+level (code 4 against 5, or 3 against 2) and no PAM4 decision; the reference itself does not fix it, since a
+0.5 ps ceiling moves the held values by up to 0.63 mV. The error slicers sit on the data levels by design (the
+architecture page, "Flash thresholds and the ladder span"), so the symbols of a level spread about them and
+any change of the numerical method can turn over the one closest to the switching point.
+
+Every run, the reference included, logs the same operating-point sequence: singular-matrix warnings at
+the trim varactors' internal nodes (`n.xlane.xs0.xc0.nv0#di` and four more), dynamic and true gmin stepping
+failed, source stepping completed, the same centre tap 0.45162 V and CTLE output common mode 0.50078 V as
+the ctle block bench (the operating point does not depend on the integration method or the ceiling). No
+completed run logged a too-small step or a non-convergence; rows 4, 6, 11 and 12 rejected 1 to 6 points
+each, the others none.
+
+## What the table shows
+
+- **The integration method, not the ceiling alone, sets the error.** Under gear (the second-order
+  backward-difference rule) the eyes shrink as the ceiling grows: 2.1 mV at 2 ps, 4.5 mV at 3 ps, as numerical
+  damping of the CTLE's boosted high frequencies would do. The trapezoidal rule does not damp: at 2 ps it
+  repeats the 1 ps gear run within 0.08 mV, at 2.5 ps within 0.52 mV. Both agree with the 0.5 ps gear run to
+  about 0.7 mV, the size of the reference's own step error.
+- **Large ceilings do not converge.** Gear at 4 and 5 ps and the trapezoidal rule at 10 ps stop with
+  "Timestep too small" in the first nanosecond; the trapezoidal rule at 4 ps runs but gains little over
+  3 ps (its truncation-error control already limits the steps) and moves the eyes by 2.3 mV.
+- **What is kept and written** costs memory, not time: saving the 39 vectors that the `.control` reads
+  (28 latches, 10 analog nodes, the termination's centre tap for the operating-point check) gives the same
+  results to the last digit, 4 % less CPU and 45 to 53 MB instead of 1.4 to 2.8 GB a piece.
+- **Tolerances**: abstol 1e-10 and vntol 1e-5 save 5 % of the iterations and change no sample by more than
+  0.001 mV (rows 5, 16). Not taken into the chosen settings (small gain; reltol, which also sets the
+  truncation-error control, was left at 1e-3). `.options interp` (not run) only thins what is stored, which the
+  `.save` already does.
+- **1 CPU s a bit is not reached** with this circuit in ngspice 45 at the reference's accuracy. One Newton
+  iteration costs about 10 ms (the evaluation of the 1255 BSIM-CMG instances is 82 to 86 % of it), a
+  time point about three iterations, so 1 s a bit (232 s for the piece) allows about 7400 points over the
+  18.7 ns, a mean step of 2.5 ps where the chosen run's mean step is 1.5 ps; the trapezoidal rule at 4 ps
+  (mean step 2.0 ps) would give about 1.3 s a bit and already moves the eyes by 2.3 mV. The
+  operating point is 0.04 s a bit. What remains outside the deck's simulation control: each 116-symbol
+  piece simulates 4.4 ns before its first sample (the channel's delay and the sampling phase) and 16
+  settling symbols, which is why the 40-symbol piece costs 4.2 s a bit against 2.9; longer pieces spread
+  that cost (a bench-structure choice, not made here).
+
+## Chosen settings
+
+`.options klu method=trap`, `.tran 1p TSTOP 0 2.5p` (output step 1 ps for `linearize`, step ceiling 2.5 ps),
+and `save` of the 39 vectors that the deck's `.control` reads, in the `.control` before `run`. At tt on the
+whole piece (row 15): 1.98 CPU s a bit on the loaded machine, 1.66 at the unloaded rate, against 2.93 for the
+unchanged deck (42 % fewer Newton iterations), 52 MB instead of 2.8 GB; largest difference 0.52 mV at the CTLE
+output and 0.46 mV held, the smallest eye 0.65 mV lower at both nodes (0.7 %), no PAM4 decision changed, two
+error-slicer latch bits changed on symbols within 0.4 mV of their switching point. The deck that `lane_deck`
+writes with these settings for the same piece, run through the bench's runner (`benches/spice.py`, whose log
+rules it passes) and read by `capture()`, gave latch and analog files identical byte for byte to row 15's and
+the same operating point (0.45162 V, 0.50078 V; 443.7 CPU s with the Python around it, 1.91 s a bit). Why
+2.5 ps and not 2: within the 1 mV tolerance with a factor of two to spare, and 13 % cheaper; 2 ps repeats the
+reference within 0.08 mV for 1.90 s a bit (unloaded rate) where a bench needs to match older runs closely. Why
+not 3 ps: 1.07 mV on the short piece, over the tolerance.
+
+## The chosen settings at ss and ff
+
+Piece 0 of the same sign-off run at ss (0.665 V, span code 3, sampling 3546.9 ps after each launch) and ff
+(0.735 V, span code 2, 3531.3 ps), each deck changed as above and compared with that run's own latch and
+analog files of the unchanged deck (at tt the rerun of the unchanged deck repeated them exactly, row 13):
+
+| Corner | CPU s | CPU s a bit | Points (reference's) | Largest difference, CTLE output / held, mV | Latch bits changed (own slice) | PAM4 decisions changed | Smallest eye, input / flash, mV (reference's) |
+|---|---|---|---|---|---|---|---|
+| ss | 352.2 | 1.52 | 9 102 (20 348) | 0.60 / 0.29 | 1 (symbol 107, bit 2, the slicer at −2Δ: −79.17 against −78.94 mV held) | 0 | 78.54 / 72.43 (79.39 / 72.91) |
+| ff | 335.1 | 1.44 | 9 215 (20 566) | 0.51 / 0.49 | 0 | 0 | 95.05 / 90.71 (95.49 / 91.10) |
+| ff, TMAX = 2 ps (for comparison) | 395.7 | 1.71 | 11 125 (20 566) | 0.06 / 0.26 | 0 | 0 | 95.47 / 91.13 (95.49 / 91.10) |
+
+Both within the 1 mV tolerance; the ss eye at the track-and-hold input is 0.85 mV (1.1 %) smaller. Both
+took fewer points than tt (9100 to 9200 against 12 320), so their CPU s a bit are lower. Not checked here:
+the short channel, the short CTLE setting and the doubled wire load. A ceiling too large for a deck shows
+as "Timestep too small" (rows 7, 8), which the bench's runner reports as a failure, not as a wrong eye.
