@@ -8,6 +8,9 @@
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
 #   make offset    the 28 comparators with fixed-seed mismatch, before and after the logic's trims (typical corner)
 #   make lane-long the lane at tt, ss and ff with six pieces (1152 bits counted a corner), into build/lane-long
+#   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
+#                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
+#                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
 #   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
 #                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
 #   make unit      the project's own tests (pytest)
@@ -17,7 +20,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long study unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long wires study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -59,6 +62,13 @@ offset: venv
 lane-long: venv
 	mkdir -p build
 	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
+
+WIRE_BENCHES := rl ctle th clk ladder comparator model lane offset
+wires: venv
+	mkdir -p build
+	signoff sim signoff/idryx.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=3e-16 --out build/wires 2>&1 | tee build/wires.log
+	signoff sim signoff/idryx.toml power --corner tt --at cwire=3e-16 --out build/wires-power 2>&1 | tee build/wires-power.log
+	$(PY) docs/make_wires.py build/signoff/idryx $$(git rev-parse --short HEAD) build/wires build/wires-power
 
 study: venv
 	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt

@@ -5,7 +5,9 @@
 * (bench parts, as the channel's coupling), into rx_pad, rx_term, ctle and bias_gen; the CTLE's outputs are
 * loaded by four th_slice inputs (cal = 0, ck = vdd (tracking), ckb = 0, nbias = this copy's nb_th from
 * bias_gen), whose outputs go to 1 Gohm bench resistors only (a dc path for them whether or not
-* th_slice holds devices). Each CTLE has its own zero-volt sensor in its vdd lead.
+* th_slice holds devices), and by one {cwire} on each output (Cw_cp_*, Cw_cn_*): the wire between the CTLE and
+* the four track-and-holds, as rx_lane has it (its Cw_cp, Cw_cn), so the bench's output load is the lane's and
+* a run at doubled wire loads (--at cwire=...) moves it. Each CTLE has its own zero-volt sensor in its vdd lead.
 *
 * ac from 10 MHz to 32 GHz, 50 points a decade; 10 MHz stands for dc (the CTLE is dc coupled and its zero
 * is near 1 GHz, so its gain at 10 MHz is its dc gain to well under 0.1 dB). Figures:
@@ -42,6 +44,9 @@ Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 th_slice
 Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 th_slice
 Xth2_l outp_l outn_l vdd 0 t2p_l t2n_l 0 nb_th_l vdd 0 th_slice
 Xth3_l outp_l outn_l vdd 0 t3p_l t3n_l 0 nb_th_l vdd 0 th_slice
+* the lane's wire from the CTLE outputs to the track-and-holds (rx_lane's Cw_cp, Cw_cn)
+Cw_cp_l outp_l 0 {cwire}
+Cw_cn_l outn_l 0 {cwire}
 Rt0p_l t0p_l 0 1g
 Rt0n_l t0n_l 0 1g
 Rt1p_l t1p_l 0 1g
@@ -67,6 +72,9 @@ Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 th_slice
 Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 th_slice
 Xth2_s outp_s outn_s vdd 0 t2p_s t2n_s 0 nb_th_s vdd 0 th_slice
 Xth3_s outp_s outn_s vdd 0 t3p_s t3n_s 0 nb_th_s vdd 0 th_slice
+* the lane's wire from the CTLE outputs to the track-and-holds (rx_lane's Cw_cp, Cw_cn)
+Cw_cp_s outp_s 0 {cwire}
+Cw_cn_s outn_s 0 {cwire}
 Rt0p_s t0p_s 0 1g
 Rt0n_s t0n_s 0 1g
 Rt1p_s t1p_s 0 1g

@@ -67,6 +67,11 @@ T0 = 200e-12                  # first TX edge of each piece
 TSTEP = 1e-12                 # transient output step (linearize's grid); the ceiling of decks with no TMAX
 TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rule (docs/lane_cost.md)
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
+# The operating point's Newton iterations a step (ngspice's itl1, itl2; defaults 100 and 50): with device
+# mismatch the whole lane's op at tt, seed 7001, failed every gmin and source step at the default and fell to a
+# transient op; at 1000 dynamic gmin stepping completes (0.5039 V at the CTLE output, the value that the
+# sparse solver finds; the design-failure note on the CTLE's bias under mismatch).
+OP_OPTIONS = "itl1=1000 itl2=1000"
 CLK_RSRC = 100.0              # bench clock source impedance, ohms
 PRBS_SEED = lanespec.PRBS_SEED_LANE
 OP_TOL_V = 0.005              # the lane's operating point against the ctle bench's, V (check_operating_point)
@@ -267,13 +272,13 @@ Xch txp txn padp padn chan_{channel}
 Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 + {trims}
 + vsup 0 rx_lane
-.options klu method=trap
+.options klu method=trap {OP_OPTIONS}
 .tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX:.3e}
 .control
 set wr_singlescale
 set wr_vecnames
 * keep only the vectors that this .control reads (all of them took 2.8 GB a piece)
-save {qvec} {' '.join(probes)} v(xlane.xafe.vcm)
+save {qvec} {' '.join(probes)} v(xlane.xafe.vcm) {' '.join(TAIL_PROBES)}
 {alters}
 run
 * the transient's first point is its operating point (checked against the ctle bench's)
@@ -286,6 +291,7 @@ print op_out_cm_v
 linearize
 wrdata lane_q.txt {qvec}
 wrdata lane_analog.txt {' '.join(probes)}
+wrdata lane_tail.txt {' '.join(TAIL_PROBES)}
 echo "lane_tran_done = 1"
 .endc
 """
@@ -296,6 +302,31 @@ def lane_devices(cells_text):
     """The hierarchical names of every device of rx_lane as the lane deck instantiates it (xlane...)."""
     parents = [open(os.path.join(ROOT, "circuits", p + ".sp")).read() for p in ("rx_afe", "adc_slice", "rx_lane")]
     return [n for n, _ in mismatch.devices(mismatch.subcircuits(cells_text, *parents), "rx_lane", "xlane")]
+
+
+# The CTLE's tails: their drain nodes (the pair's sources; the tails' sources are at vss) and the saturation
+# voltage (BSIM-CMG's vdssat) of the first unit of each side's 160 (every unit sees the same Vds; its own vdssat
+# differs from the others' by its drawn threshold only).
+TAIL_PROBES = ("v(xlane.xafe.xctle.sp)", "v(xlane.xafe.xctle.sn)", "@n.xlane.xafe.xctle.ntp1[vdssat]",
+               "@n.xlane.xafe.xctle.ntn1[vdssat]")
+
+
+def tail_headroom(t, vds_p, vds_n, sat_p, sat_n, t_from):
+    """The CTLE tails' least headroom from t_from on: min over time and side of Vds - vdsat (V; negative when a
+    tail leaves saturation). Returns (headroom, that side's Vds, its vdsat) at the worst instant."""
+    t = np.asarray(t, float)
+    arr = [np.asarray(a, float) for a in (vds_p, vds_n, sat_p, sat_n)]
+    if t.ndim != 1 or any(a.shape != t.shape for a in arr) or not np.all(np.isfinite(np.vstack(arr))):
+        raise BenchError("the tail waveforms must be finite and on one time axis")
+    keep = t >= t_from
+    if not np.any(keep):
+        raise BenchError("no tail sample after the settling time")
+    hp, hn = arr[0][keep] - arr[2][keep], arr[1][keep] - arr[3][keep]
+    if hp.min() <= hn.min():
+        k = int(np.argmin(hp))
+        return float(hp[k]), float(arr[0][keep][k]), float(arr[2][keep][k])
+    k = int(np.argmin(hn))
+    return float(hn[k]), float(arr[1][keep][k]), float(arr[3][keep][k])
 
 
 def read_table(path, names):
@@ -381,7 +412,7 @@ def op_log_lines(folder):
 def capture(folder, symbols, t_sample0, tstop, vdd):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
     and the analog samples for the eyes. Returns (symbol indices, thermometer bits (symbols, 7), codes,
-    CTLE-output samples, held samples)."""
+    CTLE-output samples, held samples, the CTLE tails' least headroom from the first sample on (tail_headroom))."""
     tq, q = read_table(os.path.join(folder, "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
     # linearize puts the last point on the TSTEP grid, up to one step before tstop; an analysis that
     # stopped early ends further back (and its abort is also caught in the log).
@@ -390,6 +421,8 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     ta, an = read_table(os.path.join(folder, "lane_analog.txt"),
                         ["cp", "cn"] + [f"{x}{s}" for s in range(4) for x in ("hp", "hn")])
     check_bias(ta, an, vdd, folder)
+    tt_, tl = read_table(os.path.join(folder, "lane_tail.txt"), ["sp", "sn", "satp", "satn"])
+    tail = tail_headroom(tt_, tl[:, 0], tl[:, 1], tl[:, 2], tl[:, 3], t_sample0)
     n_idx = np.arange(len(symbols))
     t_samp = t_sample0 + n_idx * UI
     keep = t_samp + 3 * UI <= tq[-1]                  # symbols whose capture lies inside the run
@@ -408,7 +441,7 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     vin = sample(ta, an[:, 0] - an[:, 1], t_samp)
     vhold = np.array([np.interp(t + 0.8 * UI, ta, an[:, 2 + 2 * (n % 4)] - an[:, 3 + 2 * (n % 4)])
                       for n, t in zip(n_idx, t_samp)])
-    return n_idx, therm, codes, vin, vhold
+    return n_idx, therm, codes, vin, vhold, tail
 
 
 def pieces_asked(environ=os.environ):
@@ -437,7 +470,7 @@ def stream(results, n_symbols):
     vin = np.zeros(n_symbols)
     vhold = np.zeros(n_symbols)
     for g, (c, n) in enumerate(zip(piece, local)):
-        n_idx, th, _, vi, vh = results[c]
+        n_idx, th, _, vi, vh = results[c][:5]
         where = np.flatnonzero(n_idx == n)
         if where.size != 1:
             raise BenchError(f"piece {c} captured no decision for its symbol {n}")
@@ -571,6 +604,10 @@ def main():
     print(f"mismatch_sigma_mv = {sigma * 1e3:.3f}")
     print(f"offset_worst_untrimmed_mv = {offset.worst_abs(thr0) * 1e3:.3f}")
     print(f"trim_residue_worst_model_mv = {float(ev['trim_residue_worst_mv']):.3f}")
+    worst_tail = min((r[5] for r in results), key=lambda x: x[0])
+    print(f"ctle_tail_headroom_mv = {worst_tail[0] * 1e3:.2f}")
+    print(f"ctle_tail_vds_min_mv = {worst_tail[1] * 1e3:.2f}")
+    print(f"ctle_tail_vdsat_mv = {worst_tail[2] * 1e3:.2f}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
     print(f"model_eye_th_in_mv = {model_eye:.3f}")

@@ -168,7 +168,7 @@ Rinp cps cp {{{R_CTLE}*rscale}}
 Rinn cns cn {{{R_CTLE}*rscale}}
 {chr(10).join(clocks)}
 Xlane cp cn ckin stbin vsup {qs} {trim_nodes} vsup 0 offset_lane{s}
-.options klu method=trap
+.options klu method=trap {lane.OP_OPTIONS}
 .tran {lane.TSTEP:.3e} {tstop:.6e} 0 {lane.TMAX:.3e}
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(xlane.xs{s}.hp) v(xlane.xs{s}.hn)
 .control

@@ -520,7 +520,7 @@ def main():
         op = lane.run_ngspice(folder, split_deck(text, split_paths), ["lane_tran_done", *lane.OP_FIGURES])
         if ch == "long":
             lane.check_operating_point(op, figures)
-        n_idx, therm, codes, vin, vhold = lane.capture(folder, seq, t_sample0, tstop, vdd)
+        n_idx, therm, codes, vin, vhold, _ = lane.capture(folder, seq, t_sample0, tstop, vdd)
         t0, t1 = energy.window(t_sample0 + SETTLE_SYMBOLS * UI, WINDOW_SYMBOLS // lanespec.N_SLICES)
         if t1 > tstop:
             raise BenchError(f"the window ends at {t1:.4e} s, after the transient's {tstop:.4e} s")

@@ -1,27 +1,68 @@
-* bias_gen: resistor-referenced bias voltages for the CTLE tails and the track-and-hold followers
+* bias_gen: resistor-referenced bias voltages for the CTLE and the track-and-hold followers
 * (Idryx, ASAP7, 0.7 V).
 *
 * Ports: nb_ctle nb_th vdd vss (the specification's block list; no extra ports).
 *
-* Topology: for each output, a resistor from vdd into a diode-connected nmos_lvt of nfin=2 at l=20n; the
-* diode's gate-drain node is the output. A consumer mirrors it with nmos_lvt at l=20n and gets about
-* 5 uA a fin when its drain sits near the diode's Vds (the output voltage, about 0.34 V at tt).
+* Topology: for each output, a resistor from vdd into a diode-connected nmos_lvt at l=20n, drawn as 16 unit
+* instances of nfin=1 in parallel; the diodes' gate-drain node is the output. A consumer mirrors it with
+* nmos_lvt at l=20n and gets about 5 uA a fin when its drain sits near the diode's Vds (the output voltage,
+* about 0.34 V at tt). nb_ctle feeds the CTLE's common-mode amplifier tail and the foot of its reference
+* divider (the CTLE's tails are driven by its own loop); nb_th feeds the four track-and-holds' follower tails.
 *
 * Sizes and reasons:
-*   - R = 36 kohm: (0.7 - 0.337) V / 36 kohm = 10.1 uA into 2 fins, i.e. 5 uA a fin, the reference of the
-*     lane's mirrors (consumers use nmos_lvt at l=20n at about 5 uA a fin). The output is about 0.337 V at tt (op, tt models,
-*     0.7 V, 25 C). The current follows vdd and the resistor's spread (rscale), so it falls at ss
-*     (0.665 V, rscale 1.15) and rises at ff: the consumers are sized with that in mind.
-*   - nfin = 2 for the diode: the lane's mirror reference (5 uA a fin), kept small so that each branch
-*     costs only 10 uA (7 uW at tt); the consumers' gate load (hundreds of fins for the CTLE) only slows the
-*     node's start-up, which matters nowhere here (static bias).
+*   - 5 uA a fin in each diode, the reference of the lane's mirrors (consumers use nmos_lvt at l=20n at
+*     about 5 uA a fin). The output is about 0.339 V (nb_ctle, with the CTLE reference divider's 1.8 uA)
+*     and 0.338 V (nb_th) at tt (op, tt models, 0.7 V, 25 C). The current follows vdd and the resistor's
+*     spread (rscale), so it falls at ss (0.665 V, rscale 1.15) and rises at ff: the consumers are sized
+*     with that in mind.
+*   - 16 units of 1 fin a diode (80 uA a branch, R1 = R2 = 4.5 kohm for (0.7 - 0.338) V / 80 uA), where the
+*     first cut had one instance of 2 fins with 36 kohm (10 uA): the specification's mismatch is 15 mV a
+*     device instance whatever its size, and separate units average as one device of 16 times the area
+*     (3.75 mV one sigma). The per-fin current, and so each output's voltage, is the first cut's. Figures
+*     (exploratory op decks of rx_afe with four th_slice loads, every device drawn by hierarchical name,
+*     sigma 15 mV, seeds 7001 to 7040, tt, schematic): nb_ctle's draw moved the first cut's CTLE output
+*     common mode by 31 mV one sigma; through the CTLE's reference it now moves it by 1.8 mV. nb_th's
+*     draw moved all four track-and-holds' held common mode together by 12.6 mV one sigma, now 3.0 mV.
+*     Cost: 160 uA in all against 20 uA, 112 uW at tt.
 *   - The two branches are independent so that the track-and-hold's bias does not move with the CTLE's
-*     large mirror and vice versa.
+*     and vice versa.
 .subckt bias_gen nb_ctle nb_th vdd vss
-R1 vdd nb_ctle {36k*rscale}
-N1 nb_ctle nb_ctle vss vss nmos_lvt nfin=2 l=20n
-R2 vdd nb_th {36k*rscale}
-N2 nb_th nb_th vss vss nmos_lvt nfin=2 l=20n
+* nb_ctle: 80 uA into 16 diode units of 1 fin
+R1 vdd nb_ctle {4.5k*rscale}
+ND1 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND2 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND3 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND4 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND5 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND6 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND7 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND8 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND9 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND10 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND11 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND12 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND13 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND14 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND15 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND16 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+* nb_th: 80 uA into 16 diode units of 1 fin
+R2 vdd nb_th {4.5k*rscale}
+NE1 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE2 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE3 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE4 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE5 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE6 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE7 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE8 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE9 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE10 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE11 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE12 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE13 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE14 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE15 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE16 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
 Cw1 nb_ctle vss {cwire}
 Cw2 nb_th vss {cwire}
 .ends bias_gen

@@ -91,6 +91,20 @@ def tables(run, commit):
                                         f"{int(f[f'dfe_tap_{ch}'])}", "RTL on the model"))
         out.append(row(f"{ch} channel: worst offset left after the RTL's trims", model,
                        lambda f, ch=ch: f"{f[f'trim_residue_worst_mv_{ch}']:.1f} mV", "model"))
+    power = figures(os.path.join(run, "spec", "power", "tt", "command.log"))
+    groups = (("ctle", "CTLE"), ("th", "track-and-holds (4)"), ("cmp", "comparators with trim and SR latches (28)"),
+              ("ladder", "reference ladder"), ("clk", "local clock buffers (8)"), ("ctl", "static control lines"),
+              ("bias", "bias_gen (not in the row)"), ("pad", "pad and termination (not in the row)"))
+    out += ["", "### Energy (power bench, tt: the lane with one sensed supply a block group, 64 PRBS7 symbols "
+            "after settling)", "", "| Group | long setting, long channel | short setting, short channel |",
+            "|---|---|---|"]
+    for key, label in groups:
+        out.append(f"| {label} | {power[f'power_long_{key}_uw']:.1f} uW ({power[f'share_long_{key}_pct']:.1f} %) | "
+                   f"{power[f'power_short_{key}_uw']:.1f} uW ({power[f'share_short_{key}_pct']:.1f} %) |")
+    out.append(f"| **energy a bit (the row's blocks)** | **{power['energy_long_pj_per_bit']:.3f} pJ/b** (limit 0.75) | "
+               f"**{power['energy_short_pj_per_bit']:.3f} pJ/b** (stretch 0.55) |")
+    out.append(f"| all groups | {power['energy_long_total_pj_per_bit']:.3f} pJ/b | "
+               f"{power['energy_short_total_pj_per_bit']:.3f} pJ/b |")
     out.append(END)
     return "\n".join(out)
 

@@ -212,6 +212,8 @@ def synthetic_piece(folder, codes, t_sample0, tstop, held, cm_ctle=0.5, cm_hold=
     an[:, 2:] += cm_hold
     write_table(os.path.join(folder, "lane_q.txt"), t, list(q.T), [f"v(q{s}_{i})" for s in range(4) for i in range(7)])
     write_table(os.path.join(folder, "lane_analog.txt"), t, list(an.T), [f"c{i}" for i in range(10)])
+    tails = [np.full_like(t, 0.196), np.full_like(t, 0.190), np.full_like(t, 0.114), np.full_like(t, 0.115)]
+    write_table(os.path.join(folder, "lane_tail.txt"), t, tails, ["sp", "sn", "satp", "satn"])
 
 
 def test_capture_reads_each_slice_at_its_time(tmp_path):
@@ -222,7 +224,9 @@ def test_capture_reads_each_slice_at_its_time(tmp_path):
     n = len(codes)
     tstop = t_sample0 + (n - 1) * UI + 5 * UI
     synthetic_piece(str(tmp_path), codes, t_sample0, tstop, held)
-    n_idx, therm, got, vin, vhold = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop, VDD)
+    n_idx, therm, got, vin, vhold, tail = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop,
+                                                       VDD)
+    assert tail == pytest.approx((0.190 - 0.115, 0.190, 0.115))
     assert list(n_idx) == list(range(n))
     assert list(got) == list(codes)
     assert list(measure.therm_to_code(therm)) == list(codes)
@@ -401,3 +405,26 @@ def test_control_lines_go_first_in_the_control_block():
     assert lane.with_control_lines(body, []) == body
     with pytest.raises(lane.BenchError):
         lane.with_control_lines("V1 a 0 1\nop", ["x"])
+
+
+def test_tail_headroom_picks_the_worse_side_and_instant_after_settling():
+    t = np.linspace(0, 10e-9, 1001)
+    vds_p = 0.20 - 0.10 * np.sin(2 * np.pi * 1e9 * t)      # least 0.10 V
+    vds_n = 0.20 + 0.05 * np.sin(2 * np.pi * 1e9 * t)      # least 0.15 V
+    sat_p = np.full_like(t, 0.115)
+    sat_n = np.full_like(t, 0.110)
+    h, v, s = lane.tail_headroom(t, vds_p, vds_n, sat_p, sat_n, 1e-9)
+    assert h == pytest.approx(0.10 - 0.115, abs=1e-4) and v == pytest.approx(0.10, abs=1e-4) and s == 0.115
+    # the sides swapped: the same figure, now from the n side
+    h2, v2, s2 = lane.tail_headroom(t, vds_n, vds_p, sat_n, sat_p, 1e-9)
+    assert h2 == pytest.approx(0.10 - 0.115, abs=1e-4) and s2 == 0.115
+    # a dip before the settling time does not count
+    dip = vds_n.copy()
+    dip[10] = 0.0
+    assert lane.tail_headroom(t, dip, vds_n, sat_n, sat_n, 1e-9)[0] == pytest.approx(0.15 - 0.110, abs=1e-4)
+    with pytest.raises(lane.BenchError):
+        lane.tail_headroom(t, vds_p, vds_n[:-1], sat_p, sat_n, 0.0)
+    with pytest.raises(lane.BenchError):
+        lane.tail_headroom(t, vds_p * np.nan, vds_n, sat_p, sat_n, 0.0)
+    with pytest.raises(lane.BenchError):
+        lane.tail_headroom(t, vds_p, vds_n, sat_p, sat_n, 20e-9)

@@ -16,6 +16,8 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
 | `link.py` | responses, pulse response by inverse FFT, eyes, span, Mueller-Muller lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
+| `study.py` | the study's sweeps from the design point: comparator offset sigma (untrimmed, trimmed), the four slices' skew, gain and offset mismatch, 4-bit, 5-bit and ideal quantisers, the bathtub (`docs/study.md`) |
+| `energy.py` | average power from a supply current over whole clock periods, energy a bit (the power bench's) |
 
 ## Equations
 
@@ -204,8 +206,10 @@ jitter's curvature term sets the tail: the first, linearised estimate gave 1.8e-
 
 Reflections between the channel and the pad (the channel is taken as matched at both ends); the AC coupling
 capacitors; the track-and-hold's aperture averaging, droop, hold-mode feedthrough and its own noise; the
-comparators' kickback and metastability, the change of an offset with the reference level, and measured
-(rather than drawn) offsets; the interleaving mismatch of the four slices (gain, offset, timing); a
+comparators' kickback and metastability, the change of an offset with the reference level, and, in the
+model bench, measured (rather than drawn) offsets (the offset and lane benches measure the transistor
+lane's and give them to the model); the interleaving mismatch of the four slices (gain, offset, timing) in
+`run_model` and `evaluate` (`study.py` sweeps it); a
 correlated (rather than independent) jitter and the loop's jitter tracking; the DFE's error propagation in
 the estimate (bounded, above); the training sequencer's time-outs; the estimate's confidence bound
 (its noise tails are Gaussian by assumption, and its jitter follows the lane's second-order expansion of
