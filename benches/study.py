@@ -474,7 +474,8 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
              "alternating pattern, not random draws. The taps and the phase are the design point's and are "
              "not re-adapted to the swept parameter (the RTL's Mueller-Muller loop and phase scan would move "
              "the phase under skew; the LMS would retrain for a finer flash). The comparator offsets are "
-             "drawn, not measured (the mismatch bench is not built), and the same at every reference level. "
+             "drawn from named seeds (the offset bench measured the transistor lane's 28 at 45 mV sigma at tt, "
+             "one draw, docs/offsets.md), and the same at every reference level. "
              "The estimate's tails are Gaussian by assumption (model/README.md, \"Not modelled yet\").")
     L.append("")
     return "\n".join(L)

@@ -43,6 +43,12 @@
 *   an input-referred offset of about 33 mV sigma (sum of squares of each device's sensitivity to a 15 mV
 *   shift, tt, schematic: the four input devices 15 mV each, the PMOS latch pair 7.5 mV each, the NMOS pair 2.3 mV
 *   each, the rest under 0.4 mV), so about +/-100 mV is 3 sigma: inside the range at both ends.
+*   Measured since (the offset bench, `signoff sim signoff/idryx.toml offset --corner tt`, schematic, seed
+*   7001, each device's draw by its name): 45.0 mV sigma over the 28 comparators at the slice input, worst
+*   96 mV, because the slice's two followers add their own offset to all seven of its comparators. The trim's
+*   +/-122 mV is then 2.7 sigma, so a draw beyond it (about 18 % of lanes, taking the 28 as independent with
+*   that sigma) leaves a comparator out of reach; with each comparator's measured trim scale the trims that
+*   the logic finds leave at most 4.6 mV (docs/offsets.md).
 * Sizes and why:
 *   Input devices NP1..NP4: pmos_rvt, 4 fins. At 0.22 V on the gates (vdd 0.7 V, tail about 0.65 V) they
 *     run at about 0.43 V source-gate, where rvt gives more gm per unit current than lvt or slvt: that

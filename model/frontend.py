@@ -28,7 +28,7 @@ Comparators (model/offsets.py)
   Comparator c = 7 s + i (slice s, comparator i, k = i - 3) decides 1 when
       r + n_c > theta_c,   theta_c = T_k + off_c + shift(trim_c),   n_c ~ N(0, CMP_NOISE_RMS_V^2)
   with T_k the ladder's measured threshold t(4+k) - t(4-k) at the span code (0 for every k with
-  zero = 1), off_c the drawn offset (drawn, not measured: the mismatch bench comes later) and shift the
+  zero = 1), off_c the drawn offset (drawn in the model bench; the offset and lane benches pass in the measured ones) and shift the
   trim curve from the comparator bench. Symbol n is sampled and decided by slice n mod 4.
   cal = 1 shorts the slice inputs: r = 0, and only the comparator noise remains (the front end's noise
   is upstream of the short; the track-and-hold's own noise is not modelled apart).
@@ -203,7 +203,7 @@ class LaneModel:
       channel        'long' or 'short' (the channel; the CTLE setting is the `long` control of each cycle)
       corner_params  {'noise_rms': V rms at the pad (white over 0..4 GHz), 'jitter_ui': UI rms}
       offsets_v      28 input-referred comparator offsets, V, c = 7 s + i (e.g. model.offsets.draw_offsets():
-                     drawn, not measured: the mismatch bench comes later)
+                     drawn in the model bench, measured in the lane bench)
       trim_curve     threshold shift (V) against trim code -32..31 (64 values, model.offsets.trim_curve)
       seed           numpy seed of the noise, jitter and comparator noise
       prbs_seed      the TX's PRBS7 seed (7-bit LFSR state)

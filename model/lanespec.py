@@ -31,7 +31,7 @@ PRBS_SEED_CHECK = 0x2A             # the model's bit-by-bit check
 # numpy RNG seeds
 RNG_TRAIN = 1                      # noise and jitter while training in the model
 RNG_CHECK = 2                      # noise and jitter of the model's bit-by-bit check
-RNG_CMP_OFFSETS = 3                # the 28 comparators' input-referred offsets (drawn, not measured)
+RNG_CMP_OFFSETS = 3                # the model bench's 28 comparator offsets (drawn; the offset bench measures)
 RNG_MM = 4                         # noise and jitter of the model's Mueller-Muller lock run
 RNG_COUNT = 5                      # noise and jitter of the model's 10^6-symbol count beside the SER estimate
 RNG_COSIM = 6                      # default noise and jitter seed of the co-simulation's LaneModel
@@ -47,7 +47,7 @@ TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code
 # numpy seeds of the model's lane in the RTL's closed loops of the model and lane benches (model/cosim.py)
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets
-RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (no mismatch yet)
+RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (their measured offsets)
 # Device mismatch in the transistor benches (benches/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
 MISMATCH_SEED = 7001

@@ -35,8 +35,8 @@ Flash: comparator c = 7 s + i of slice s = n mod 4 decides [r_n + n_c > T_k + of
   equaliser of model.equaliser.
 
 Choices of the model at a corner (run_model):
-  offsets 28 drawn from lanespec.RNG_CMP_OFFSETS with 33 mV sigma (drawn, not measured: the mismatch
-          bench comes later); trims by the model's calibration (the code nearest to cancelling each
+  offsets 28 drawn from lanespec.RNG_CMP_OFFSETS with 33 mV sigma (drawn in the model bench; the lane
+          bench passes in the measured ones); trims by the model's calibration (the code nearest to cancelling each
           offset through the trim curve), standing in for the logic's offset calibration;
   start   start_phase_s = the peak of the hold node's pulse response (phase_code 0);
   span    the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
@@ -642,7 +642,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     jit = jitter_ui * UI
     cmp_noise = lanespec.CMP_NOISE_RMS_V
 
-    # Comparators: offsets drawn (not measured: the mismatch bench comes later), trims from the model's
+    # Comparators: offsets drawn (the lane bench passes in measured ones), trims from the model's
     # calibration through the comparator bench's trim curve.
     off = offsets.draw_offsets()
     curve = blk["trim_curve"]

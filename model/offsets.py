@@ -1,6 +1,6 @@
 """The flash comparators' offsets, their trim curve, their calibration in the model and their noise.
 
-Offsets (drawn, not measured: the mismatch bench comes later)
+Offsets (drawn: the model bench's; the offset and lane benches measure the transistor lane's and pass them in)
   off_c ~ N(0, CMP_OFFSET_SIGMA_V), c = 7*s + i (slice s 0..3, comparator i 0..6), 28 values drawn in that
   order from numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS). The sigma, 33 mV, is the StrongARM
   header's estimate ("Range check") from the specification's 15 mV threshold mismatch a device: the sum of
@@ -37,7 +37,7 @@ N_CMP = lanespec.N_CMP
 TRIM_MIN, TRIM_MAX = lanespec.TRIM_MIN, lanespec.TRIM_MAX
 N_CODES = TRIM_MAX - TRIM_MIN + 1                  # 64
 TRIM_CODES_MEASURED = (-32, -24, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 24, 31)
-SIGMA_NOTE = ("drawn, not measured: the mismatch bench comes later "
+SIGMA_NOTE = ("drawn (the offset bench measures the lane's) "
               f"(sigma {lanespec.CMP_OFFSET_SIGMA_V * 1e3:.0f} mV, the StrongARM header's estimate)")
 
 
@@ -100,7 +100,7 @@ def trim_shift(curve, trims):
 
 
 def draw_offsets(seed=lanespec.RNG_CMP_OFFSETS, sigma=lanespec.CMP_OFFSET_SIGMA_V, n=N_CMP):
-    """The comparators' input-referred offsets (V), c = 7*s + i: drawn, not measured (see the module)."""
+    """The comparators' input-referred offsets (V), c = 7*s + i: drawn (see the module)."""
     if not sigma >= 0:
         raise ValueError("sigma must be >= 0")
     return np.random.default_rng(seed).normal(0.0, sigma, n)

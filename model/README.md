@@ -55,7 +55,7 @@ Comparators (`frontend.py`, `offsets.py`): comparator c = 7 s + i (slice s, comp
 decides 1 when r + n_c > T_k + off_c + shift(trim_c), with
 
 - T_k = t(4+k) - t(4-k) the ladder's measured threshold at the span code; every T_k = 0 with `zero` = 1;
-- off_c the input-referred offset, **drawn, not measured: the mismatch bench comes later**; 28 values from
+- off_c the input-referred offset, **drawn in the model bench** (the offset and lane benches measure the transistor lane's and pass them in); 28 values from
   `numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS)` (seed 3) with sigma 33 mV, the StrongARM header's
   estimate from the specification's 15 mV a device (`lanespec.CMP_OFFSET_SIGMA_V`);
 - shift(code) = thr(code) - thr(0), the comparator bench's thresholds at codes -32, -24, -16, -8, -4, -2,
@@ -113,7 +113,7 @@ model with the DFE's own decisions.
 | thresholds | the ladder bench's taps `span{0..3}_t{1..7}_v` |
 | trim curve | the comparator bench's `cmp_thr_code_L_mv` (15 codes, bisection of 14 steps, 37 uV) |
 | cmp_decision_ps, cmp_q_ps | the comparator bench; checked to come within the strobe's 250 ps high phase |
-| offsets | drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate): not measured |
+| offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate); lane bench: measured in transistors (benches/offset.py), 45 mV sigma at tt |
 | comparator noise | 1.8 mV rms, an estimate (above) |
 | TX | the architecture's bench TX: 1.6 Vppd EMF, 50 ohm and 150 fF a leg, 15 ps edges |
 | noise_rms, jitter_ui | the corner's parameters (`$SIGNOFF_NOISE_RMS`, `$SIGNOFF_JITTER_UI`); the specification's 2 mV and 0.02 UI |
