@@ -255,16 +255,14 @@ def test_over_equalised_short_channel_clips_the_flash():
     assert one[1] > 5 * one[0] and one[1] > 600
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: with a flash 1.2 times wider than the ladder's largest span "
-                   "(288 mV outermost, no span code gives it) the outer level still lies beyond the outermost "
-                   "thresholds, the main tap trains below 64, and the outer-level rule leaves the ISI taps to the "
-                   "inner levels: they over-correct (FFE 0, 58, 14, 4, 0 and d1 -14, 630 errors in 39 980) for "
-                   "the outer level, whose clipped codes do not carry the ISI that is subtracted from them; "
-                   "without the rule 0, 59, 8, 1, 0 and -8, 0 errors (docs/failures/model-sslms-clipped-flash.md)")
 def test_over_equalised_short_channel_is_corrected_with_a_wider_flash():
     # the same lane, codes and LMS with the flash's thresholds scaled by 1.2 (outermost 288 mV, which no span
-    # code of the ladder gives): the reset taps still make errors (3 984), and the loop should learn the
-    # negative post-cursor and remove them
+    # code of the ladder gives): the reset taps still make errors (3 656), and the loop should learn the
+    # negative post-cursor and remove them. This was a listed miss with the first CTLE's block data (FFE 0, 58,
+    # 14, 4, 0 and d1 -14, 630 errors in 39 980: the outer-level rule over-corrects for the clipped outer level,
+    # docs/failures/model-sslms-clipped-flash.md); with the CTLE of the common-mode loop (tests/cases/blocks_tt
+    # at 9888821) the loop ends within a code of those taps (0, 59, 13, 4, 0 and -13) and makes no error in
+    # 40 000: the case passes, narrowly, and the over-correction it pinned is still there.
     from benches.logic import eq_case
     sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "short", "long", eq_case.CHECK_PRBS_SEED,
                                   eq_case.CHECK_RNG_SEED, thr_scale=1.2)

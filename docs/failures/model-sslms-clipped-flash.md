@@ -50,3 +50,8 @@ main-tap condition it also moved the synthetic flat front end of tests/test_link
 eye centre. A listed miss of the rule (tests/test_equaliser.py, xfail): with the flash's thresholds scaled
 by 1.2 the main tap still trains below 64 and the ISI taps, taught by the inner levels alone, over-correct
 for the clipped outer level (FFE 0, 58, 14, 4, 0 and d1 −14, 630 errors, where the unchanged LMS made 0).
+
+With the CTLE of the common-mode loop (block data `tests/cases/blocks_tt` at 9888821) the same case ends
+within a code of those taps (FFE 0, 59, 13, 4, 0 and d1 −13) with no error in 40 000 symbols, so the test is
+no longer a listed miss; the over-correction it pinned is still there and the margin is narrow
+(`.venv/bin/python -m pytest tests/test_equaliser.py`, model).
