@@ -101,7 +101,8 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
     return out, runs
 
 
-def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=None, channel="long", name=None):
+def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=None, channel="long", name=None,
+                  must_finish=True):
     """The transistor lane's settings: the RTL trained on the model with the lane's comparators.
 
     `offsets_v`: the 28 input-referred offsets of the transistor lane's comparators as measured at this
@@ -119,6 +120,7 @@ def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=N
     say(f"RTL training around the model with the transistor lane's comparators ({what}), {channel} channel")
     if name is None:
         name = "lane" if channel == "long" else "lane_short"
-    res = train(work, name, inputs, figures, params, channel, off, lanespec.RNG_COSIM_LANE, writes)
+    res = train(work, name, inputs, figures, params, channel, off, lanespec.RNG_COSIM_LANE, writes,
+                must_finish=must_finish)
     ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0)
     return res["settings"], ev, res

@@ -275,7 +275,8 @@ def trim_scales(thr0, thr1, gains, codes, curve):
     return np.clip(scale, SCALE_MIN, SCALE_MAX), held
 
 
-def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma, verify=False):
+def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma, verify=False,
+                   must_finish=True):
     """The RTL's trims for the transistor comparators, in two rounds of its offset calibration on the model.
 
     Round 1: the RTL trains around the model with the measured offsets (held-node volts, g_s * thr0) and the
@@ -285,14 +286,17 @@ def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_t
     comparator of the model carrying offset / scale, so that the model's comparator crosses zero at the code
     where the transistor comparator does (its decision off_c + scale_c * shift(code) > 0 is the decision
     off_c / scale_c + shift(code) > 0; the model's comparator noise is then scaled by 1/scale_c too): codes c2,
-    the settings that the lane uses. With `verify` the thresholds are measured a third time, at c2.
+    the settings that the lane uses. With `verify` the thresholds are measured a third time, at c2. With
+    must_finish=False (the offset bench) a calibration that ends in the sequencer's failure flag (a comparator
+    out of the trim's reach) leaves the trims where the RTL left them, and those are measured: the row then
+    gives the offsets that such a lane would keep; "calibrated" says whether both rounds finished.
     Returns a dict: settings (round 2's), c1, thr1, scale, c2, thr2 (None unless verify), the two closed
     loops' results."""
     curve = offsets.trim_curve(figures)
     off = held_offsets(thr0, gains)
     say("round 1 of the RTL's offset calibration on the model (the comparator bench's trim curve)")
     set1, _, res1 = backend.lane_settings(work, inputs, figures, params, say=say, offsets_v=list(off),
-                                          name="round1")
+                                          name="round1", must_finish=must_finish)
     c1 = offsets.check_trims(set1["trims"])
     say("28 thresholds in transistors at round 1's codes")
     thr1, _ = thresholds(work, "round1", c1, vcm, vdd, cells_text, seed, sigma)
@@ -301,14 +305,15 @@ def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_t
         say(f"{n_held} comparators' trim scales lay outside {SCALE_MIN}..{SCALE_MAX} and were held at the bound")
     say("round 2 of the RTL's offset calibration on the model (each comparator's measured trim scale)")
     set2, ev2, res2 = backend.lane_settings(work, inputs, figures, params, say=say,
-                                            offsets_v=list(off / scale), name="lane")
+                                            offsets_v=list(off / scale), name="lane", must_finish=must_finish)
     c2 = offsets.check_trims(set2["trims"])
     thr2 = None
     if verify:
         say("28 thresholds in transistors at round 2's codes")
         thr2, _ = thresholds(work, "trimmed", c2, vcm, vdd, cells_text, seed, sigma)
     return {"settings": set2, "evaluate": ev2, "cosim": res2, "c1": c1, "thr1": thr1, "scale": scale,
-            "c2": c2, "thr2": thr2, "scales_held": n_held, "cosim_round1": res1, "model_offsets_v": off / scale}
+            "c2": c2, "thr2": thr2, "scales_held": n_held,
+            "calibrated": bool(res1.get("finished")) and bool(res2.get("finished")), "cosim_round1": res1, "model_offsets_v": off / scale}
 
 
 def table(thr0, r, gains, seed, sigma, corner):
@@ -345,7 +350,10 @@ def main():
 
     say(f"28 thresholds at trim code 0, mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
     thr0, gains = thresholds(work, "untrimmed", [0] * 28, vcm, vdd, cells_text, seed, sigma)
-    r = trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma, verify=True)
+    r = trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma, verify=True,
+                       must_finish=False)
+    if not r["calibrated"]:
+        say("the RTL's offset calibration ended in its failure flag: the trims it was left with are measured")
     thr1, thr2, trims = r["thr1"], r["thr2"], r["c2"]
 
     with open(os.path.join(work, "offset_table.md"), "w") as fh:
@@ -366,6 +374,7 @@ def main():
     print(f"trim_scale_min = {np.min(r['scale']):.4f}")
     print(f"trim_scale_max = {np.max(r['scale']):.4f}")
     print(f"trim_scales_held = {r['scales_held']}")
+    print(f"calibration_done = {int(r['calibrated'])}")
     print(f"trim_code_max = {int(np.max(trims))}")
     print(f"trim_code_min = {int(np.min(trims))}")
     for s in range(N_SLICES):
