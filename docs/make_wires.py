@@ -5,6 +5,7 @@ wire loads doubled, and its margin to the specification's limit in both (the sec
 page is written by hand).
 
     .venv/bin/python docs/make_wires.py BASE COMMIT WIRES [WIRES ...] [--doc docs/wire_loads.md]
+        [--not-run BENCH=REASON ...]
 
 BASE is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx: cwire = 0.15 fF, the corners'
 own value), WIRES the folders of `make wires` (build/wires and build/wires-power: `signoff sim ...
@@ -12,7 +13,8 @@ own value), WIRES the folders of `make wires` (build/wires and build/wires-power
 `name = number` lines of the benches' logs (spec/BENCH/CORNER/run.log for a deck, command.log for a command)
 for the figures in EXTRA. A row's margin is its figure's distance from the limit, positive when met (for a
 `max` row: limit - figure; for a `min` row: figure - limit). A row or figure missing from either run fails
-(no table is written).
+(no table is written), unless its bench is named with --not-run: then its rows and figures are printed as
+not run at 0.3 fF, with the reason given.
 """
 import argparse
 import csv
@@ -50,7 +52,8 @@ def read_values(folder):
     with open(path, newline="") as fh:
         for rec in csv.DictReader(fh):
             try:
-                out[(rec["row"], rec["where"])] = float(rec["value"])
+                # a run at other parameters names them after the corner ("tt cwire=3e-16"): the corner is the key
+                out[(rec["row"], rec["where"].split()[0])] = float(rec["value"])
             except (KeyError, ValueError) as exc:
                 raise ValueError(f"{path}: a line can't be read: {rec}") from exc
     if not out:
@@ -61,8 +64,11 @@ def read_values(folder):
 def bench_figures(folders, bench, corner):
     folders = [folders] if isinstance(folders, str) else folders
     for folder in folders:
-        for name in ("command.log", "run.log"):
-            path = os.path.join(folder, "spec", bench, corner, name)
+        here = os.path.join(folder, "spec", bench)
+        subs = [corner] + (sorted(d for d in os.listdir(here) if d.startswith(corner + "_"))
+                           if os.path.isdir(here) else [])
+        for sub, name in ((d, n) for d in subs for n in ("command.log", "run.log")):
+            path = os.path.join(here, sub, name)
             if not os.path.isfile(path):
                 continue
             out = {}
@@ -72,6 +78,21 @@ def bench_figures(folders, bench, corner):
                     if m:
                         out[m.group(1)] = float(m.group(2))
             return out
+    # a block bench that no row runs on its own ran inside the model bench (its nominal block simulations)
+    for folder in folders:
+        mdir = os.path.join(folder, "spec", "model")
+        if not os.path.isdir(mdir):
+            continue
+        for sub in [corner] + sorted(d for d in os.listdir(mdir) if d.startswith(corner + "_")):
+            path = os.path.join(mdir, sub, "blocks", bench, "run.log")
+            if os.path.isfile(path):
+                out = {}
+                with open(path, errors="replace") as fh:
+                    for line in fh:
+                        m = FIGURE.match(line)
+                        if m:
+                            out[m.group(1)] = float(m.group(2))
+                return out
     raise FileNotFoundError(f"{folders}: no log of bench {bench} at {corner}")
 
 
@@ -99,7 +120,12 @@ def fmt(x):
     return f"{x:.3g}" if abs(x) < 1e-3 or abs(x) >= 1e4 else f"{x:.4g}"
 
 
-def tables(base, wires, commit):
+def row_bench(row):
+    return row["figure"].split(".")[0]
+
+
+def tables(base, wires, commit, not_run=None):
+    not_run = not_run or {}
     rows = limits()
     wires = [wires] if isinstance(wires, str) else list(wires)
     vb, vw = read_values(base), {}
@@ -112,14 +138,26 @@ def tables(base, wires, commit):
                                                                   if kv[0][1] in CORNERS else 9)):
         if name not in rows:
             continue
-        if (name, corner) not in vw:
-            if name.startswith("flow_") or name.startswith("logic_"):
-                continue                    # no analog corner and no wire load: not run at 0.3 fF
-            raise KeyError(f"the doubled-wire run has no {name} at {corner}")
-        w = vw[(name, corner)]
         r = rows[name]
         lim = (f"<= {fmt(r['max'])}" if "max" in r else "") + (" " if "max" in r and "min" in r else "") + \
               (f">= {fmt(r['min'])}" if "min" in r else "")
+        if (name, corner) not in vw:
+            if name.startswith("flow_") or name.startswith("logic_"):
+                continue                    # no analog corner and no wire load: not run at 0.3 fF
+            if row_bench(r) in not_run:
+                out.append(f"| `{name}` | {corner} | {lim} {r.get('unit', '')} | {fmt(b)} | {fmt(margin(r, b))} | "
+                           f"not run: {not_run[row_bench(r)]} | | |")
+                continue
+            bench, fig = r["figure"].split(".", 1)
+            figs = bench_figures(wires, bench, corner)          # raises when the bench did not run there
+            if fig in figs:
+                w = figs[fig]
+            else:
+                out.append(f"| `{name}` | {corner} | {lim} {r.get('unit', '')} | {fmt(b)} | {fmt(margin(r, b))} | "
+                           f"**no figure**: the bench ran and printed no {fig} **(fails)** | | |")
+                continue
+        else:
+            w = vw[(name, corner)]
         mb, mw = margin(r, b), margin(r, w)
         flag = "" if mw >= 0 else " **(fails)**"
         out.append(f"| `{name}` | {corner} | {lim} {r.get('unit', '')} | {fmt(b)} | {fmt(mb)} | {fmt(w)} | "
@@ -127,6 +165,12 @@ def tables(base, wires, commit):
     out += ["", "| Figure (not a row) | Corner | at 0.15 fF | at 0.3 fF | change |", "|---|---|---|---|---|"]
     for bench, fig, unit, about in EXTRA:
         for corner in CORNERS:
+            if bench in not_run:
+                fb = bench_figures(base, bench, corner)
+                if fig not in fb:
+                    raise KeyError(f"bench {bench} at {corner} printed no {fig} in the base run")
+                out.append(f"| {about} ({unit}) | {corner} | {fmt(fb[fig])} | not run: {not_run[bench]} | |")
+                continue
             fb, fw = bench_figures(base, bench, corner), bench_figures(wires, bench, corner)
             if fig not in fb or fig not in fw:
                 raise KeyError(f"bench {bench} at {corner} printed no {fig} in both runs")
@@ -140,12 +184,19 @@ def main(argv=None):
     ap.add_argument("base")
     ap.add_argument("commit")
     ap.add_argument("wires", nargs="+")
+    ap.add_argument("--not-run", action="append", default=[], metavar="BENCH=REASON")
     ap.add_argument("--doc", default=os.path.join(ROOT, "docs", "wire_loads.md"))
     args = ap.parse_args(argv)
     text = open(args.doc).read()
     if BEGIN not in text or END not in text:
         raise SystemExit(f"{args.doc} has no generated section")
-    new = tables(args.base, args.wires, args.commit)
+    not_run = {}
+    for item in args.not_run:
+        if "=" not in item:
+            raise SystemExit(f"--not-run {item!r}: BENCH=REASON")
+        k, v = item.split("=", 1)
+        not_run[k.strip()] = v.strip()
+    new = tables(args.base, args.wires, args.commit, not_run)
     a, b = text.index(BEGIN), text.index(END) + len(END)
     with open(args.doc, "w") as fh:
         fh.write(text[:a] + new + text[b:])

@@ -26,10 +26,11 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Not built yet (each on the pending list `signoff/pending`): the transistor mismatch bench and the lane with
-mismatch, the power bench, the logic's OpenROAD flow and its layout, the short channel's recorded transistor
-run, the doubled-wire-load report. In the lane the sampling phase that the logic commands is applied by placing
-the bench clocks; no phase interpolator is drawn.
+Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, the
+short channel's recorded transistor run, the whole doubled-wire-load report (its lane, offset and power
+benches at 0.3 fF were not run). Not met: the lane with every device's drawn mismatch makes bit errors
+(prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
+clocks; no phase interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
 figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The equaliser's arithmetic, error
@@ -37,48 +38,67 @@ slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and se
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 3406a51 (it runs
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 5a47c10 (it runs
 `make test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
-schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
-(not signed off): everything that failed is on the pending list `signoff/pending`, with its reason. CI
-passes on OPEN so that work can land while rows stay open, and fails on anything else; only SIGNOFF PASS
-is signed off.
+schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF FAIL**
+(not signed off), so that CI run failed: every row that failed is on the pending list `signoff/pending`
+with its reason, but the faults check failed on the planted fault `trim_bus_reversed`, whose offset bench
+stopped without a figure (the RTL's calibration ended in its failure flag) where the check needs the row
+to go from pass to fail. The offset bench now measures the trims that a failed calibration leaves
+(commit 30823a8); the faults check was run again on that commit alone (`signoff run signoff/idryx.toml
+--only faults`, FAULTRESULT); a whole clean-clone CI run of it was not made. CI passes on OPEN so that work
+can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
+
+In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
+(seed 7001, the specification's 15 mV sigma; `benches/mismatch.py`), the same device the same offset in
+every bench; the power bench alone runs nominal devices.
 
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
-| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel | at most 0 | **0: met** (0 at tt, ss, ff) | all | transistors, RTL | `lane` |
-| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** | all | transistors, RTL | `lane` |
-| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.0 %: met** (1.4 ss, 4.4 ff) | tt | both | `lane` |
+| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **10: missed, pending** (10 tt, 9 ss, 10 ff) | tt, ff | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **160: missed, pending** (160 tt, 320 ss, 160 ff) | tt, ff | transistors, RTL | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.5 %: met** (4.5 ss, 4.8 ff) | tt | both | `lane` |
 | `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
-| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.82 dB: met** | ff | transistors | `ctle` |
-| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **5.0e-15: met** | ff | model | `model` |
-| `ser_short`: estimated SER, short channel | at most 1e-4 | **1.6e-24: met** | ff | model | `model` |
+| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.85 dB: met** | ff | transistors | `ctle` |
+| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators | at most 12 mV | **4.15 mV: met** (3.17 tt, 3.17 ss; 96 to 100 mV untrimmed) | ff | transistors, RTL on the model | `offset` |
+| `energy_long`: supply energy a bit, long setting | at most 0.75 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
+| `energy_short` (stretch): the same, short setting, short channel | at most 0.55 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **2.6e-14: met** | ff | model | `model` |
+| `ser_short`: estimated SER, short channel | at most 1e-4 | **4.0e-24: met** | ff | model | `model` |
 | `training`: symbols from reset to error-free, long channel | at most 100 000 | **54 880: met** | tt | model, RTL | `model` |
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
-| `offset_trimmed`, `energy_long` | as specified | not measured: the mismatch and power benches are not built | | | |
 | `flow_*` (8 rows) | as specified | not measured: the OpenROAD flow is not built | | | |
-| `energy_short` (stretch) | at most 0.55 pJ/b | not measured: no power bench | | | |
 
-Both planted faults were caught in that run (`faults`: 2 of 2): `dfe_wrong_previous` by `logic_failures`,
-`ctle_long_caps_tenth` by `ser_long`. The SER figures are estimates from the model (a statistical eye over
-the PRBS7's patterns with the 3-bit quantisation exact, at the settings that the RTL found), each beside a
-bit-by-bit count of 999 936 symbols of the model, which found no symbol error at any corner on either channel.
+The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures`, `ctle_long_caps_tenth` by
+`ser_long`, `trim_bus_reversed` not caught as a figure (above). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
+the 3-bit quantisation exact, at the settings that the RTL found), each beside a bit-by-bit count of the
+model; the model bench's comparator offsets are drawn (33 mV sigma), not the transistor lane's.
 
-The lane at tt (that run's `lane` bench): 0 bit errors in 320 bits counted by the RTL's PRBS7 checker after
-the RTL's datapath in Icarus; smallest PAM4 eye height 93.9 mV at the track-and-hold input and 90.1 mV at
-the flash, the model 100.5 mV at the same phase; span code 3, the reset taps (FFE 0, 64, 0, 0, 0, DFE 0),
-phase code −5 (the RTL's, found in 46 768 symbols of training on the model). `docs/eye_tt.png` is that
-eye; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane and the model at every
-corner (generated from that run).
+The lane with mismatch: the offset and lane benches measure the 28 thresholds in transistors (bisection,
+the ladder collapsed), the RTL calibrates them on the model in two rounds (the second with each
+comparator's trim scale, measured in transistors at the first round's codes: 0.54 to 1.86 times the
+comparator bench's curve), and the transistor lane runs at those trims. Its errors are one data slicer's
+(slice 2's +2 slicer at tt), whose threshold at its reference level lies far from the one its trim was
+found for at zero (`docs/failures/lane-mismatch-slicer-gain.md`); without mismatch the same lane made no
+error in 320 bits at every corner. The CTLE needed a common-mode loop and unit devices to hold its bias
+under mismatch (`docs/failures/ctle-bias-mismatch.md`). Every comparator's threshold before and after trim:
+`docs/offsets.md`; what offsets, interleaving and three bits cost: `docs/study.md`; the lane's CPU cost
+(1.9 to 2.5 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
+the first CTLE): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
+
+`docs/eye_tt.png` is that run's tt eye at the track-and-hold input, with mismatch (the CTLE's output, ahead
+of the slices whose own offsets the trims follow); `docs/channel_loss.png` the two
+channels' loss; `docs/datasheet.md` the lane, the model, the offsets and the energy at every corner
+(generated from the sign-off run).
 
 Known misses of the project's own tests, kept as listed misses (strict xfail in `tests/test_equaliser.py`):
 sign-sign LMS on ISI much smaller than a code step but larger than the noise walks the taps to the edge of
 correct decisions (three synthetic cases, and the long channel under the long setting at the first cut's
 phase: 900 errors after training against none at the reset taps; the design-failure note on sharp
-comparators); and with flash thresholds 1.2 times wider than any span code gives, the outer-level rule of
-the LMS over-corrects (630 errors; the design-failure note on the clipped flash).
+comparators). The wider-flash case of the clipped-flash note passes with the present CTLE's block data and
+is no longer listed.
 
 ## Running it
 
@@ -86,13 +106,17 @@ Set-up and the main job (the whole transistor lane at the typical corner, printi
 
     make venv && make lane
 
-It runs the block benches, the RTL's training around the model (about a minute), then 464 bits of the
-transistor lane in two pieces side by side (about 15 minutes on two cores, with no output while ngspice runs),
+It runs the block benches, the 28 comparators' thresholds with mismatch (four slice decks side by side, two
+rounds), the RTL's training around the model (twice, about a minute each), then 464 bits of the transistor
+lane in two pieces side by side (about 10 minutes each on an idle core, with no output while ngspice runs),
 then the lane's codes through the RTL; its last lines give each row that it bears. Its run folder is
 `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms and `model_out.json`); `benches/plot_eye.py
 RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
 5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
-Yosys elaboration of the logic).
+Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
+`make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; not yet run to its end:
+no 1000-bit record exists), `make study` (the model
+study, docs/study.md), `make wires` (every bench with the wire loads doubled, docs/wire_loads.md).
 
 The tests (the README's test command, which CI runs): builds the channel fits from source, lints the logic,
 runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml` whole, then
@@ -101,8 +125,8 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`; on eight cores the whole took 23 minutes (the own tests about 4, the
-sign-off run about 16, most of it the lane at three corners).
+environment) and runs `make test`; on eight cores the whole took 75 minutes (the own tests about 8, the rest the
+sign-off run, most of it the lane and offset benches at three corners, and the planted faults).
 
 ## Tools the project needs
 
@@ -122,7 +146,7 @@ sign-off run about 16, most of it the lane at three corners).
 |---|---|
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
 | `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
-| `benches/` | ngspice bench decks, the bench transmitter, the lane and model bench (`lane.py`), the logic bench (`logic_bench.py`), the one ngspice runner (`spice.py`); not IP |
+| `benches/` | ngspice bench decks, the bench transmitter, the lane and model bench (`lane.py`), the offset bench (`offset.py`), the power bench (`power.py`), device mismatch by hierarchical name (`mismatch.py`), the study (`study.py`), the logic bench (`logic_bench.py`), the one ngspice runner (`spice.py`); not IP |
 | `benches/logic/` | the logic's cocotb tests, the Icarus reset test and the replay bench of the lane's codes |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
 | `model/` | the link model, the fixed-point equaliser and timing references, PRBS7, the SER estimate, the co-simulation driver and the lane's measurements |

@@ -161,3 +161,16 @@ Both within the 1 mV tolerance; the ss eye at the track-and-hold input is 0.85 m
 took fewer points than tt (9100 to 9200 against 12 320), so their CPU s a bit are lower. Not checked here:
 the short channel, the short CTLE setting and the doubled wire load. A ceiling too large for a deck shows
 as "Timestep too small" (rows 7, 8), which the bench's runner reports as a failure, not as a wrong eye.
+
+## Since: the CTLE with unit devices
+
+The lane bench runs with these settings (`benches/lane.py`: `method=trap`, TMAX 2.5 ps, the `save` of the
+vectors read, and, for the mismatched lane's operating point, `itl1=1000 itl2=1000`). The CTLE that holds
+its bias under mismatch (the design-failure note on the CTLE's bias) is drawn as 587 unit transistors where
+the first cut had 7, and bias_gen as 32 where it had 2, so the lane has 1865 BSIM-CMG instances against 1255
+and each Newton iteration costs about 1.5 times as much. In the sign-off run at 5a47c10 (every bench side by
+side on eight cores, load average 25 to 38), the lane bench printed `cpu_s_per_bit` = 2.54, 1.93 and 2.04 at
+tt, ss and ff (the transients' CPU seconds over the 464 bits simulated, schematic); about 1 s a bit is not
+reached. What would reach it, not done here: fewer, larger units in the CTLE's tails (they are 320 of the
+587; the offset they buy is in the CTLE's header), longer pieces (each piece simulates 4.4 ns before its
+first sample and 16 settling symbols), and a looser ceiling with the 1 mV tolerance re-checked.

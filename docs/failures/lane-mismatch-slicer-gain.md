@@ -12,18 +12,25 @@ comparator's: slice 2's +2 data slicer (comparator 5, the 160 mV threshold at sp
 16 of the 48 level-3 symbols of its slice, held at 240 to 269 mV, as below its threshold; one other bit
 (slice 3's -2 slicer) erred once.
 
-**Cause (as far as traced).** The offset bench and the lane bench measure each comparator's threshold with
-the ladder collapsed (zero = 1, every reference on t4), which is where the logic's calibration trims it;
-the model then takes each offset as the same at every reference level (model/README.md, "Not modelled
-yet"). With mismatch in a comparator's four input devices and with 16 fins of trim capacitance on one side,
-its threshold at a reference pair 160 mV apart is not its threshold at zero plus 160 mV: slice 2's
-comparator 5 acts some 60 mV or more above where its trim was meant to put it. The bisection of that
-comparator's threshold at span code 3 in transistors was run to trace it (below).
+**Cause.** The offset bench and the lane bench measure each comparator's threshold with the ladder
+collapsed (zero = 1, every reference on t4), which is where the logic's calibration trims it; the model
+then takes each offset, and each trim code's shift, as the same at every reference level (model/README.md,
+"Not modelled yet"). They are not. Slice 2 of the lane at tt, with its mismatch and the trims the RTL found
+(codes 19, 17, 5, 21, -5, 16, -4 for its seven comparators, the lane bench's model_out.json at tt),
+bisected in transistors with the ladder at span code 3 instead of collapsed (a variant of the offset bench's
+slice deck, exploratory): thresholds at the slice input -269.6, -131.2, -71.0, -1.1, +121.5, +273.6,
++261.7 mV against -251, -168, -84, 0, +84, +168, +251 mV that the references give over the follower's
+gain (0.955); with the ladder collapsed the same comparators, same trims, sit within 2.7 mV of zero. The +2
+slicer (trim +16) acts 106 mV above its reference, above the +3 slicer: its level-3 symbols fall under it.
+The trim is a capacitance imbalance on the integration nodes, and the threshold shift it makes depends on
+the currents of the two sides, which the reference pair sets: a code that cancels an offset at zero
+reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0, so the lane never saw it.
 
-**Attempts.** One: the CTLE's bias was made to hold under mismatch (the design-failure note on the CTLE's
-bias), without which the calibration could not complete at all. Not yet tried: a calibration of each data
-slicer at its own reference (the logic trims it against a known input at its level, or against the data's
-own level histogram), fewer trim fins at large codes (a larger sign-side step), and StrongARM input devices
-drawn as unit instances (halving their mismatch).
+**Attempts.** One recorded: the CTLE's bias was made to hold under mismatch (the design-failure note on the
+CTLE's bias), without which the calibration could not complete at all. Not yet tried, in the order a
+designer would: a trim whose shift does not depend on the reference (a small current or reference offset
+per comparator in place of the capacitive imbalance), a calibration of each comparator at its own
+reference (against a known input at its level, or in the background from the data's own level histogram),
+and StrongARM input devices drawn as unit instances (halving the offsets that the trims must cancel).
 
 **Status.** prbs_long_tt, prbs_long and their bit-count rows are pending with these figures.
