@@ -41,5 +41,41 @@ def test_values_are_read_and_garbled_or_missing_ones_fail(tmp_path):
 def test_a_row_missing_from_the_doubled_run_fails(tmp_path):
     write(tmp_path / "base", "row,where,value,unit,netlist\nreturn_loss,ss,16.8,dB,schematic\n")
     write(tmp_path / "wires", "row,where,value,unit,netlist\nreturn_loss,tt,17.0,dB,schematic\n")
-    with pytest.raises(KeyError):
+    with pytest.raises((KeyError, FileNotFoundError)):
         mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc")
+
+
+def test_a_bench_named_not_run_is_printed_so(tmp_path):
+    write(tmp_path / "base", "row,where,value,unit,netlist\nreturn_loss,ss,16.8,dB,schematic\n"
+                             "offset_trimmed,tt,3.2,mV,schematic\n")
+    write(tmp_path / "wires", "row,where,value,unit,netlist\nreturn_loss,ss,16.7,dB,schematic\n")
+    mw.EXTRA_SAVED = mw.EXTRA
+    mw.EXTRA = []
+    try:
+        text = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc", {"offset": "no CPU time left"})
+    finally:
+        mw.EXTRA = mw.EXTRA_SAVED
+    assert "| `offset_trimmed` | tt | <= 12 mV | 3.2 | 8.8 | not run: no CPU time left | | |" in text
+    assert "| `return_loss` | ss | >= 10 dB | 16.8 | 6.8 | 16.7 | 6.7 | -0.1 |" in text
+
+
+def test_a_row_whose_bench_ran_and_printed_nothing_is_shown_failing(tmp_path):
+    write(tmp_path / "base", "row,where,value,unit,netlist\ntraining,ss,53856,symbols,schematic\n")
+    write(tmp_path / "wires", "row,where,value,unit,netlist\nreturn_loss,ss cwire=3e-16,16.7,dB,schematic\n")
+    log = tmp_path / "wires" / "spec" / "model" / "ss_cwire_3e-16"
+    os.makedirs(log)
+    (log / "command.log").write_text("ser_long = 1e-14\ntraining_done_long = 0\n")
+    saved, mw.EXTRA = mw.EXTRA, []
+    try:
+        text = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc")
+    finally:
+        mw.EXTRA = saved
+    assert "| `training` | ss | <= 1e+05 symbols | 5.39e+04 | 4.61e+04 | **no figure**" in text
+    # a bench that did not run at that corner at all fails the generator
+    os.remove(log / "command.log")
+    saved, mw.EXTRA = mw.EXTRA, []
+    try:
+        with pytest.raises(FileNotFoundError):
+            mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc")
+    finally:
+        mw.EXTRA = saved
