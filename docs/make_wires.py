@@ -61,6 +61,17 @@ def read_values(folder):
     return out
 
 
+def log_figures(path):
+    """The `name = number` lines of a bench's log (the last value of each name)."""
+    out = {}
+    with open(path, errors="replace") as fh:
+        for line in fh:
+            m = FIGURE.match(line)
+            if m:
+                out[m.group(1)] = float(m.group(2))
+    return out
+
+
 def bench_figures(folders, bench, corner):
     folders = [folders] if isinstance(folders, str) else folders
     for folder in folders:
@@ -71,13 +82,7 @@ def bench_figures(folders, bench, corner):
             path = os.path.join(here, sub, name)
             if not os.path.isfile(path):
                 continue
-            out = {}
-            with open(path, errors="replace") as fh:
-                for line in fh:
-                    m = FIGURE.match(line)
-                    if m:
-                        out[m.group(1)] = float(m.group(2))
-            return out
+            return log_figures(path)
     # a block bench that no row runs on its own ran inside the model bench (its nominal block simulations)
     for folder in folders:
         mdir = os.path.join(folder, "spec", "model")
@@ -86,13 +91,7 @@ def bench_figures(folders, bench, corner):
         for sub in [corner] + sorted(d for d in os.listdir(mdir) if d.startswith(corner + "_")):
             path = os.path.join(mdir, sub, "blocks", bench, "run.log")
             if os.path.isfile(path):
-                out = {}
-                with open(path, errors="replace") as fh:
-                    for line in fh:
-                        m = FIGURE.match(line)
-                        if m:
-                            out[m.group(1)] = float(m.group(2))
-                return out
+                return log_figures(path)
     raise FileNotFoundError(f"{folders}: no log of bench {bench} at {corner}")
 
 
