@@ -46,7 +46,9 @@ with its reason, but the faults check failed on the planted fault `trim_bus_reve
 stopped without a figure (the RTL's calibration ended in its failure flag) where the check needs the row
 to go from pass to fail. The offset bench now measures the trims that a failed calibration leaves
 (commit 30823a8); the faults check was run again on that commit alone (`signoff run signoff/idryx.toml
---only faults`, FAULTRESULT); a whole clean-clone CI run of it was not made. CI passes on OPEN so that work
+--only faults`: when this was written its offset bench under the fault had printed worst_trimmed_mv =
+161.4 and 159.9 mV at tt and ss, calibration_done = 0, against 3.2 mV without it; its ff run and the check's
+verdict had not finished); a whole clean-clone CI run of that commit was not made. CI passes on OPEN so that work
 can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
