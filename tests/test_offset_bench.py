@@ -43,7 +43,7 @@ def test_a_swapped_latch_sense_gives_wrong_thresholds(monkeypatch, tmp_path):
 
 
 def test_a_threshold_outside_the_search_fails(monkeypatch, tmp_path):
-    true = np.array([0.0, 0.0, 0.0, 0.3, 0.0, 0.0, 0.0])
+    true = np.array([0.0, 0.0, 0.0, 0.6, 0.0, 0.0, 0.0])
     run, _ = fake_run(true)
     monkeypatch.setattr(offset, "run_slice", run)
     with pytest.raises(offset.OffsetError):
