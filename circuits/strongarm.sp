@@ -4,8 +4,8 @@
 *        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
-*                     code 0 adds no offset; a positive code raises the threshold. Step: about 3.9 mV
-*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -124 to +121 mV;
+*                     code 0 adds no offset; a positive code raises the threshold. Step: about 5.4 mV
+*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -174 to +170 mV;
 *                     see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
@@ -32,29 +32,31 @@
 *   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
 *   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
 *   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
-*   gets heavier. Threshold against code (the comparator bench's bisections, `signoff sim
-*   signoff/idryx.toml comparator --corner tt`, schematic; the model's trim curve interpolates them):
-*     -32 -124.3, -24 -81.8, -16 -49.2, -8 -22.7, -4 -10.9, -2 -5.4, -1 -2.7, 0 0.0, +1 5.5, +2 10.8,
-*     +4 20.9, +8 39.5, +16 71.8, +24 99.6, +31 121.3 mV: monotonic at every code run (not all 64 were
-*     run), steps from 2.7 mV (just below zero) to 5.3 mV (between -32 and -24), so a trimmed offset is
-*     within about 2.7 mV of zero. The heaviest code (-1, 63 fins switched on) decides 2 mV about its threshold in 50 ps
-*     at tt, against 37 ps at code 0 in the same exploratory run (the comparator bench gives 39.7 ps at code 0).
-*   Range check (an estimate; no Monte Carlo was run): 15 mV threshold mismatch a device (one sigma) gives
-*   an input-referred offset of about 33 mV sigma (sum of squares of each device's sensitivity to a 15 mV
-*   shift, tt, schematic: the four input devices 15 mV each, the PMOS latch pair 7.5 mV each, the NMOS pair 2.3 mV
-*   each, the rest under 0.4 mV), so about +/-100 mV is 3 sigma: inside the range at both ends.
-*   Measured since (the offset bench, `signoff sim signoff/idryx.toml offset --corner tt`, schematic, seed
-*   7001, each device's draw by its name): 45.0 mV sigma over the 28 comparators at the slice input, worst
-*   96 mV, because the slice's two followers add their own offset to all seven of its comparators. The trim's
-*   +/-122 mV is then 2.7 sigma, so a draw beyond it (about 18 % of lanes, taking the 28 as independent with
-*   that sigma) leaves a comparator out of reach; with each comparator's measured trim scale the trims that
-*   the logic finds leave at most 4.6 mV (docs/offsets.md).
+*   gets heavier. Threshold against code (the comparator bench's bisections at tt, schematic, as run by the
+*   lane bench `signoff sim signoff/idryx.toml lane --corner tt`; the model's trim curve interpolates them):
+*     -32 -174.2, -24 -114.5, -16 -69.0, -8 -31.7, -4 -15.3, -2 -7.5, -1 -3.7, 0 0.1, +1 7.6, +2 14.9,
+*     +4 28.9, +8 54.7, +16 99.7, +24 138.9, +31 170.0 mV: monotonic at every code run (not all 64 were
+*     run), steps from 3.7 mV (just below zero) to 7.6 mV (just above), so a trimmed offset is within
+*     about 3.8 mV of zero. (With pmos_rvt inputs, the first cut, the range was -124 to +121 mV in steps
+*     of 2.7 to 5.3 mV.)
+*   Range: the offset bench (`signoff sim signoff/idryx.toml offset --corner tt`, schematic, seed 7001,
+*   each device's draw by its name) measured 45 mV sigma over the 28 comparators at the slice input with
+*   pmos_rvt inputs and one-instance followers, worst 96 mV, inside this range with about 75 mV to spare.
+* Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
+*   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of
+*   the current, so a comparator's offset and its trim's shift there differ from those at zero reference,
+*   where the calibration trims it (errors of up to 50 to 90 mV at span code 3 with 15 mV a device; the
+*   design-failure note "The lane with mismatch: a data slicer's threshold away from the one its trim was
+*   found for"). Without mismatch the threshold is 1.013 to 1.014 times the reference pair from 40 to
+*   240 mV (an exploratory bisection of the comparator bench with the first cut's rvt inputs, tt).
 * Sizes and why:
-*   Input devices NP1..NP4: pmos_rvt, 4 fins. At 0.22 V on the gates (vdd 0.7 V, tail about 0.65 V) they
-*     run at about 0.43 V source-gate, where rvt gives more gm per unit current than lvt or slvt: that
-*     raises the gain in front of the latch (the PMOS latch pair's mismatch counts about 0.6 times as
-*     much as with slvt inputs) and lowers the offset per fF of trim, so a 1-fin varactor makes a step of a few mV.
-*     At ss (0.665 V, 100 C) with the common mode at 0.32 V they still decide 2 mV in about 73 ps.
+*   Input devices NP1..NP4: pmos_slvt, 4 fins. At 0.22 V on the gates (vdd 0.7 V, tail about 0.65 V) they
+*     run at about 0.43 V source-gate. The first cut used pmos_rvt for its higher gm per unit current
+*     (more gain in front of the latch, so the PMOS latch pair's mismatch counted less); with mismatch the
+*     rvt pair's weak device nears cut-off at the outer references, where the threshold then follows one
+*     device pair's mismatch. slvt's extra drive keeps both devices of a pair conducting further (the rms
+*     threshold error at the references of one slice fell from 44 to 38 mV in an exploratory bisection at
+*     tt), decides faster (32.7 against 40.7 ps) and gives a coarser trim step (5.4 against 3.9 mV).
 *   Tail NPT: pmos_slvt, 10 fins, so that the tail sits at about 0.63-0.67 V while the 16 input fins draw
 *     (tt), leaving the inputs their source-gate drive.
 *   Latch: NP5/NP6 pmos_slvt 2 fins, NN5/NN6 nmos_slvt 2 fins: small, so the regeneration is fast (the o
@@ -64,13 +66,14 @@
 *     assumes); it drives the 10-fin tail switch and the four reset gates.
 *   Output inverters: pmos_lvt 1 fin, nmos_lvt 2 fins: the falling output is the decision, and the losing
 *     o node's short rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
-*   Decision: 39.7 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
-*     125 ps between the strobe and the return to track (comparator bench, `signoff sim signoff/idryx.toml
-*     comparator --corner tt`, schematic; 47.5 ps to the SR latch's output).
-*   Kickback: about 4.5 mV on an input held by 15 fF, nearly all common mode (the tail's swing from about
+*   Decision: 32.7 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
+*     125 ps between the strobe and the return to track (the comparator bench as run by the lane bench,
+*     `signoff sim signoff/idryx.toml lane --corner tt`, schematic; 41.6 ps to the SR latch's output).
+*   Kickback: about 5.9 mV on an input held by 15 fF (4.5 mV with rvt inputs), nearly all common mode
+*     (the tail's swing from about
 *     0.33 V in reset to vdd, through the gate-source capacitance of both pairs); inp - inn moves by about
-*     0.4 mV (tt, schematic, benches/comparator.sp's kick run).
-*   Power: about 9 uA from vdd at 2 GHz at tt, with its latch (6 uW), so 28 comparators draw about 0.18 mW.
+*     0.4 mV (tt, schematic, the comparator bench's kick run with the first cut's rvt inputs).
+*   Power: about 9.6 uA from vdd at 2 GHz at tt, with its latch (7 uW), so 28 comparators draw about 0.19 mW.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt strongarm inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss
 * clock inverter
@@ -79,10 +82,10 @@ NNC ckb ck vss vss nmos_lvt nfin=3 l=20n
 * tail
 NPT tail ckb vdd vdd pmos_slvt nfin=10 l=20n
 * input pairs: side a = inp, refn ; side b = inn, refp
-NP1 xa inp tail vdd pmos_rvt nfin=4 l=20n
-NP2 xa refn tail vdd pmos_rvt nfin=4 l=20n
-NP3 xb inn tail vdd pmos_rvt nfin=4 l=20n
-NP4 xb refp tail vdd pmos_rvt nfin=4 l=20n
+NP1 xa inp tail vdd pmos_slvt nfin=4 l=20n
+NP2 xa refn tail vdd pmos_slvt nfin=4 l=20n
+NP3 xb inn tail vdd pmos_slvt nfin=4 l=20n
+NP4 xb refp tail vdd pmos_slvt nfin=4 l=20n
 * cross-coupled
 NP5 oa ob xa vdd pmos_slvt nfin=2 l=20n
 NP6 ob oa xb vdd pmos_slvt nfin=2 l=20n

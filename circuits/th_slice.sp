@@ -21,13 +21,24 @@
 *   pair of TGs (one tied on, one tied off) so that both legs have the same series resistance and the same
 *   cross-coupled off-state capacitance when cal = 0. One small inverter makes calb from cal.
 *
+* Mismatch: the followers and their tails set the slice's held offset and common mode for all seven of its
+*   comparators, so each is drawn as ten unit instances of 4 fins in parallel (NFP0..NFP9 and so on), each
+*   with its own threshold draw: ten units average as one device of ten times the area does (sigma /
+*   sqrt(10)), as a real 40-fin device would match. As one instance each (the first cut) they gave the
+*   slices offsets up to about 50 mV and held common modes apart, which the flash's four-input comparators
+*   turn into threshold errors at their references (the design-failure note "The lane with mismatch: a
+*   data slicer's threshold away from the one its trim was found for"); as units, slice 2's mean
+*   comparator offset at the offset bench's seed fell from -49 to -19 mV (an exploratory bisection at tt,
+*   schematic). Sizes are unchanged.
 * Sizes and why:
-*   Follower NF*: nmos_slvt nfin=40. The held common mode must sit near 0.22 V (band 0.15 to 0.30 V) for
+*   Follower NF*: nmos_slvt nfin=40 (ten 4-fin units). The held common mode must sit near 0.22 V (band
+*     0.15 to 0.30 V) for
 *     the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
 *     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
 *     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
 *     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
-*   Tail NT*: nmos_lvt nfin=40 at l=20n, mirrored from nbias (nmos_lvt nfin=2 at 10 uA, so 5 uA a fin):
+*   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (nmos_lvt nfin=2 at
+*     10 uA, so 5 uA a fin):
 *     200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
 *     budget: the bandwidth needs no more). Its drain sits at the follower output
 *     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
@@ -63,10 +74,46 @@ NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n
 NNGBN gn cal inp vss nmos_lvt nfin=4 l=20n
 NPGBN gn calb inp vdd pmos_lvt nfin=4 l=20n
 * source followers and their tails
-NFP vdd gp fp vss nmos_slvt nfin=40 l=20n
-NFN vdd gn fn vss nmos_slvt nfin=40 l=20n
-NTP fp nbias vss vss nmos_lvt nfin=40 l=20n
-NTN fn nbias vss vss nmos_lvt nfin=40 l=20n
+NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n
+NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n
+NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n
+NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n
 * sampling switches and half-size dummies
 NSP fp ck outp vss nmos_slvt nfin=16 l=20n
 NSN fn ck outn vss nmos_slvt nfin=16 l=20n

@@ -26,11 +26,66 @@ The trim is a capacitance imbalance on the integration nodes, and the threshold 
 the currents of the two sides, which the reference pair sets: a code that cancels an offset at zero
 reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0, so the lane never saw it.
 
-**Attempts.** One recorded: the CTLE's bias was made to hold under mismatch (the design-failure note on the
-CTLE's bias), without which the calibration could not complete at all. Not yet tried, in the order a
-designer would: a trim whose shift does not depend on the reference (a small current or reference offset
-per comparator in place of the capacitive imbalance), a calibration of each comparator at its own
-reference (against a known input at its level, or in the background from the data's own level histogram),
-and StrongARM input devices drawn as unit instances (halving the offsets that the trims must cancel).
+**Attempts.**
 
-**Status.** prbs_long_tt, prbs_long and their bit-count rows are pending with these figures.
+1. The CTLE's bias was made to hold under mismatch (the design-failure note on the CTLE's bias), without
+   which the calibration could not complete at all; the lane then made the errors above.
+
+2. Device-level changes, each measured by bisection of one slice (exploratory variants of the offset
+   bench's slice deck, `benches/offset.py`'s `bisect_slice` with the ladder at span code 3 in place of
+   collapsed and a range of +-0.7 V in 12 steps; tt, schematic, seed 7001, 15 mV; the slice input at the
+   mismatched CTLE's output common mode, 0.504 V; not committed). A comparator's error at the reference is
+   its threshold at span code 3 less its threshold with the ladder collapsed (its offset, which the
+   calibration trims) less the same comparator's threshold at span code 3 without mismatch (-279.4, -182.0,
+   -90.1, +0.2, +90.1, +182.0, +279.4 mV at the slice input: the four-input comparator's own scale, 1.075
+   to 1.11 times the 83.8 mV a step that the taps give over the follower's gain). Errors of comparators
+   k = -3 .. +3, trim code 0:
+   - as built (pmos_rvt inputs): slice 2 -87.0, +23.1, +11.6, -0.4, +42.7, +55.1, +22.0 mV (rms 44);
+     slice 0 +82.5, +29.3, +6.0, 0.0, -10.5, -26.1, -18.0 mV (rms 35). The trim's own shift also follows the
+     reference: slice 2's +2 slicer moves +87.4 mV for code +16 with the ladder collapsed and about +137 mV
+     at span code 3.
+   - the StrongARM's four input devices as pmos_lvt: slice 2 rms 41 mV; as pmos_slvt: rms 38 mV (k = -3
+     still -81 mV).
+   - the track-and-hold's followers and their tails each drawn as ten 4-fin unit instances (same total
+     size; the units draw their own offsets): slice 2's offsets with the ladder collapsed moved from a mean
+     of -49 to -19 mV (the followers' share), but the errors at the reference stayed: -65.5, +38.1, +19.0,
+     0.0, +34.3, +37.5, -9.4 mV (rms 37); slice 0 +51.8, +4.3, -9.7, 0.0, +4.3, -0.9, +23.1 mV (rms 22).
+   - the StrongARM's input devices each as four 4-fin units (16 fins, with the followers' units): the
+     comparator's nominal scale itself moved (slice 0's +-2 slicers at -311 and +382 mV against +-182):
+     sixty-four input fins on a 10-fin tail is another comparator, not a change of draw; not pursued here.
+   Why none is enough: at a reference of k times 40 mV a side (120 mV at k = +-3, on about 0.4 V of
+   source-gate drive) one device of each input pair carries most of its side's current, so the threshold
+   follows that device pair's mismatch (about (dv1 - dv4 - dv2 + dv3) / 2 away from the zero-reference
+   offset, 15 mV sigma for 15 mV a device, more where the weak device is near cut-off) and the capacitive
+   trim's shift follows the side currents. A device flavour with more drive lowers the rms error by
+   about a seventh, followers with less mismatch by 14 to 38 % (two slices, new draws for the units);
+   the outer slicers keep errors of 50 to 90 mV: the error is the comparator's, at its reference.
+
+3. Both changes that moved the errors most, in the product: the track-and-hold's followers and tails as
+   ten 4-fin units each, the StrongARM's input devices as pmos_slvt. The lane at tt with six pieces
+   (`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt`, schematic, seed 7001, 15 mV, the
+   RTL's trims, span code 3, phase code -6): 6 bit errors in 1088 bits that the RTL's checker counted
+   (the checker kept its lock to the end; before, 10 errors in 160), untrimmed worst offset 64 mV (96
+   before), eye at the track-and-hold input 94.4 mV against the model's 101.5 (eye_agreement 7.6 %),
+   1.2 % of the counted symbols in error. Every symbol error is one comparator's, the same as before:
+   slice 2's +2 slicer (its devices keep their draws; trim +6) read 7 of the slice's level-3 symbols,
+   held at 199.8 to 206.3 mV, as below its threshold. The slice's held levels (means) are -214, -74, +82
+   and +217 mV, so the outer eye's middle is at about 150 mV and the slicer, whose reference is 160 mV,
+   acts at about 206 mV: still the comparator's error at its reference, now within the level-3 symbols'
+   lowest tail. Kept in the product: the lane's bit error rate fell by a factor of about ten (6.3e-2 to
+   5.5e-3) and the untrimmed offsets by a third; the block figures that the run printed at tt stayed in
+   their bounds (the track-and-hold's bandwidth 13.47 GHz; the comparator decides in 32.7 ps, its trim
+   range -174 to +170 mV in steps of 3.7 to 7.6 mV); the other corners are the sign-off run's.
+
+Named next, in the order a designer would take them: calibration of each comparator at its own operating
+point, its held inputs at its own reference pair (a calibration pair into the followers' gates, from a tap
+pair of a second string centred on the CTLE's output common mode, one k a step, all four slices in
+parallel, so that the followers' offsets are inside the calibration too; the logic steps k and runs the
+present per-comparator search at each); or a comparator whose threshold does not depend on its reference
+(the reference subtracted on capacitors before one two-input comparator, which then always decides near
+zero); or a background loop on the data (each level slicer driven to its level's share of the ones, each
+data slicer centred between the codes where it crosses its neighbours).
+
+**Status.** Three recorded attempts; prbs_long_tt and prbs_long are pending with the best figure (6 bit
+errors in 1088 at tt, attempt 3), to be revisited with the first of the designs named above once the
+whole specification is built.
