@@ -58,9 +58,9 @@ from model import lanespec, offsets  # noqa: E402
 
 BISECT_STEPS = 11
 SEARCH_V = 0.5                # bisection range +-0.5 V at the slice input: a threshold lies within the
-                              # trim's reach (about 124 mV either way) of an offset that a code cancels, so
-                              # a wrong code, however wrong, leaves it within about 250 mV; a trim bus wired
-                              # in the wrong bit order gave thresholds beyond +-250 mV at ff
+                              # trim's reach (about 174 mV either way at tt) of an offset that a code
+                              # cancels, so a wrong code, however wrong, leaves it within about 350 mV; a
+                              # trim bus wired in the wrong bit order gave thresholds beyond +-250 mV at ff
 EDGE_V = 0.001                # a threshold this close to the range's ends fails the bench
 GAIN_V = 0.06                 # the gain cycles' inputs, +-60 mV
 PERIOD = lanespec.CLOCK_PERIOD
