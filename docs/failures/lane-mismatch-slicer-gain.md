@@ -75,7 +75,10 @@ reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0
    lowest tail. Kept in the product: the lane's bit error rate fell by a factor of about ten (6.3e-2 to
    5.5e-3) and the untrimmed offsets by a third; the block figures that the run printed at tt stayed in
    their bounds (the track-and-hold's bandwidth 13.47 GHz; the comparator decides in 32.7 ps, its trim
-   range -174 to +170 mV in steps of 3.7 to 7.6 mV); the other corners are the sign-off run's.
+   range -174 to +170 mV in steps of 3.7 to 7.6 mV); at ss and ff, two pieces each as in the sign-off run (`signoff sim signoff/idryx.toml lane
+   --corner ss,ff`, schematic): 0 bit errors in 320 counted at ss (span code 3), 2 in 320 at ff (span
+   code 2), both of the same slicer, which at ff acts at about 182 mV against its 128 mV reference while
+   its slice's level-3 symbols lie at 177 to 195 mV.
 
 Named next, in the order a designer would take them: calibration of each comparator at its own operating
 point, its held inputs at its own reference pair (a calibration pair into the followers' gates, from a tap
