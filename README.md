@@ -27,8 +27,9 @@ the two channels are the project's own RLGC ladders in `channels/`.
 ```
 
 Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, the
-short channel's recorded transistor run, the whole doubled-wire-load report (its lane, offset and power
-benches at 0.3 fF were not run). Not met: the lane with every device's drawn mismatch makes bit errors
+short channel's recorded transistor run, the doubled-wire-load report of the present circuits (the one in
+`docs/wire_loads.md` is of the circuits before the track-and-hold's unit followers and the StrongARM's slvt
+inputs, and its lane bench was not run at 0.3 fF). Not met: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
 clocks; no phase interpolator is drawn.
 
@@ -38,18 +39,12 @@ slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and se
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 5a47c10 (it runs
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit c4db92e (it runs
 `make test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
-schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF FAIL**
-(not signed off), so that CI run failed: every row that failed is on the pending list `signoff/pending`
-with its reason, but the faults check failed on the planted fault `trim_bus_reversed`, whose offset bench
-stopped without a figure (the RTL's calibration ended in its failure flag) where the check needs the row
-to go from pass to fail. The offset bench now measures the trims that a failed calibration leaves
-(commit 30823a8); the faults check was run again on that commit alone (`signoff run signoff/idryx.toml
---only faults`: when this was written its offset bench under the fault had printed worst_trimmed_mv =
-161.4 and 159.9 mV at tt and ss, calibration_done = 0, against 3.2 mV without it; its ff run and the check's
-verdict had not finished); a whole clean-clone CI run of that commit was not made. CI passes on OPEN so that work
-can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
+schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
+(not signed off): every row that failed is on the pending list `signoff/pending` with its reason, and the
+three planted faults were caught; CI passed (81 minutes on 8 cores). CI passes on OPEN so that work can
+land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
 (seed 7001, the specification's 15 mV sigma; `benches/mismatch.py`), the same device the same offset in
@@ -57,37 +52,41 @@ every bench; the power bench alone runs nominal devices.
 
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
-| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **10: missed, pending** (10 tt, 9 ss, 10 ff) | tt, ff | transistors, RTL | `lane` |
-| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **160: missed, pending** (160 tt, 320 ss, 160 ff) | tt, ff | transistors, RTL | `lane` |
-| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.5 %: met** (4.5 ss, 4.8 ff) | tt | both | `lane` |
+| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **3: missed, pending** (3 tt, 0 ss, 2 ff) | tt | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.6 %: met** (4.5 ss, 4.6 ff) | tt | both | `lane` |
 | `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
 | `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.85 dB: met** | ff | transistors | `ctle` |
-| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators | at most 12 mV | **4.15 mV: met** (3.17 tt, 3.17 ss; 96 to 100 mV untrimmed) | ff | transistors, RTL on the model | `offset` |
+| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators | at most 12 mV | **5.6 mV: met** (4.2 tt, 4.6 ss; 64 to 76 mV untrimmed) | ff | transistors, RTL on the model | `offset` |
 | `energy_long`: supply energy a bit, long setting | at most 0.75 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
 | `energy_short` (stretch): the same, short setting, short channel | at most 0.55 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
-| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **2.6e-14: met** | ff | model | `model` |
-| `ser_short`: estimated SER, short channel | at most 1e-4 | **4.0e-24: met** | ff | model | `model` |
-| `training`: symbols from reset to error-free, long channel | at most 100 000 | **54 880: met** | tt | model, RTL | `model` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **1.3e-13: met** | ff | model | `model` |
+| `ser_short`: estimated SER, short channel | at most 1e-4 | **8.2e-22: met** | ff | model | `model` |
+| `training`: symbols from reset to error-free, long channel | at most 100 000 | **53 200: met** | tt, ss | model, RTL | `model` |
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_*` (8 rows) | as specified | not measured: the OpenROAD flow is not built | | | |
 
-The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures`, `ctle_long_caps_tenth` by
-`ser_long`, `trim_bus_reversed` not caught as a figure (above). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
+The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
+`ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV
+over the corners, calibration finished, against 4.2 to 5.6 mV without it). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
 the 3-bit quantisation exact, at the settings that the RTL found), each beside a bit-by-bit count of the
 model; the model bench's comparator offsets are drawn (33 mV sigma), not the transistor lane's.
 
 The lane with mismatch: the offset and lane benches measure the 28 thresholds in transistors (bisection,
 the ladder collapsed), the RTL calibrates them on the model in two rounds (the second with each
-comparator's trim scale, measured in transistors at the first round's codes: 0.54 to 1.86 times the
-comparator bench's curve), and the transistor lane runs at those trims. Its errors are one data slicer's
-(slice 2's +2 slicer at tt), whose threshold at its reference level lies far from the one its trim was
-found for at zero (`docs/failures/lane-mismatch-slicer-gain.md`); without mismatch the same lane made no
-error in 320 bits at every corner. The CTLE needed a common-mode loop and unit devices to hold its bias
+comparator's trim scale, measured in transistors at the first round's codes), and the transistor lane runs
+at those trims. Its errors are all one data slicer's (slice 2's +2 slicer, at tt and ff), whose threshold at
+its reference lies far from the one its trim was found for at zero: the four-input StrongARM's offset and
+its trim's shift both depend on the reference pair once its devices mismatch (the design-failure note "The
+lane with mismatch: a data slicer's threshold away from the one its trim was found for", with three
+recorded attempts; the track-and-hold's followers as unit devices and the StrongARM's inputs as slvt
+devices, the third, cut the error rate by about ten). Without mismatch the lane (with the first cut's one-instance
+followers and rvt comparator inputs) made no error in 320 bits at every corner. The CTLE needed a common-mode loop and unit devices to hold its bias
 under mismatch (`docs/failures/ctle-bias-mismatch.md`). Every comparator's threshold before and after trim:
 `docs/offsets.md`; what offsets, interleaving and three bits cost: `docs/study.md`; the lane's CPU cost
-(1.9 to 2.5 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
+(2.28 to 2.57 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
 the first CTLE): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
 
 `docs/eye_tt.png` is that run's tt eye at the track-and-hold input, with mismatch (the CTLE's output, ahead
@@ -116,9 +115,11 @@ then the lane's codes through the RTL; its last lines give each row that it bear
 RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
 5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
 Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
-`make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; not yet run to its end:
-no 1000-bit record exists), `make study` (the model
-study, docs/study.md), `make wires` (every bench with the wire loads doubled, docs/wire_loads.md).
+`make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; its tt part was run as
+`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt` on the netlists that commit fe729e3
+holds, just before that commit: 6 bit errors in 1088 counted; ss and ff have no six-piece record),
+`make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
+docs/wire_loads.md).
 
 The tests (the README's test command, which CI runs): builds the channel fits from source, lints the logic,
 runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml` whole, then
@@ -127,7 +128,7 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`; on eight cores the whole took 75 minutes (the own tests about 8, the rest the
+environment) and runs `make test`; on eight cores the whole took 81 minutes (the own tests about 4, the rest the
 sign-off run, most of it the lane and offset benches at three corners, and the planted faults).
 
 ## Tools the project needs
