@@ -115,9 +115,11 @@ then the lane's codes through the RTL; its last lines give each row that it bear
 RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
 5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
 Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
-`make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; its tt part was run as
-`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt` on the netlists that commit fe729e3
-holds, just before that commit: 6 bit errors in 1088 counted; ss and ff have no six-piece record),
+`make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; run in two parts,
+`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at commit
+c4db92e and the same with `--corner tt` on the netlists and benches of that commit just before it was
+made, schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
+ss, 5 / 1088 at ff, every error the one slicer's named above),
 `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md).
 

@@ -78,7 +78,10 @@ reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0
    range -174 to +170 mV in steps of 3.7 to 7.6 mV); at ss and ff, two pieces each as in the sign-off run (`signoff sim signoff/idryx.toml lane
    --corner ss,ff`, schematic): 0 bit errors in 320 counted at ss (span code 3), 2 in 320 at ff (span
    code 2), both of the same slicer, which at ff acts at about 182 mV against its 128 mV reference while
-   its slice's level-3 symbols lie at 177 to 195 mV.
+   its slice's level-3 symbols lie at 177 to 195 mV. With six pieces at ss and ff as well
+   (`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at
+   commit c4db92e, the make target lane-long's ss and ff part): 0 bit errors in 1088 at ss, 5 in 1088 at
+   ff. The sign-off run of c4db92e (two pieces): 3 in 320 at tt, 0 at ss, 2 at ff.
 
 Named next, in the order a designer would take them: calibration of each comparator at its own operating
 point, its held inputs at its own reference pair (a calibration pair into the followers' gates, from a tap
