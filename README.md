@@ -27,9 +27,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
 ```
 
 Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, the
-short channel's recorded transistor run, the doubled-wire-load report of the present circuits (the one in
-`docs/wire_loads.md` is of the circuits before the track-and-hold's unit followers and the StrongARM's slvt
-inputs, and its lane bench was not run at 0.3 fF). Not met: the lane with every device's drawn mismatch makes bit errors
+short channel's recorded transistor run, and in the doubled-wire-load report (`docs/wire_loads.md`, every
+other bench at 0.3 fF) the power bench, whose transient stopped at 0.3 fF without a figure. Not met: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
 clocks; no phase interpolator is drawn.
 

@@ -5,120 +5,119 @@ net of every block and parent carries one `{cwire}` capacitor to vss, 0.15 fF at
 specification's corners). This page gives each row of the specification at that load and with every wire
 load doubled (0.3 fF), with its margin to the limit in both.
 
-Runs: the 0.15 fF figures are the sign-off run's (`signoff run signoff/idryx.toml`, build/signoff/idryx);
-the 0.3 fF figures are `make wires`'s commands, run as three calls: `signoff sim signoff/idryx.toml rl ctle
-th clk ladder comparator model --corner tt,ss,ff --at cwire=3e-16`, the same for `offset`, and `power
---corner tt` (the corner of its rows). Both are schematic (pre-layout, nothing extracted), at the commits
-the tables name (the circuits and benches are the same in both). The logic bench and the flow rows bear no
-wire load (RTL) and are not run at 0.3 fF.
-
-**Not run at 0.3 fF, said plainly: the lane bench** (prbs_long, eye_agreement and the CTLE tails' headroom
-under the lane's signal), and the power bench wherever the table says so. The lane's three corners cost
-about 135 CPU minutes and did not fit the machine time beside the sign-off runs; `make wires` runs it (its
-WIRE_BENCHES include it), and its rows stand on the pending list at 0.15 fF already (the lane with
-mismatch, docs/failures/lane-mismatch-slicer-gain.md).
+Runs: the 0.15 fF figures are the sign-off run's (`bash .ci/run` on a clean clone at commit c4db92e, whose
+`signoff run signoff/idryx.toml` wrote build/signoff/idryx); the 0.3 fF figures are `make wires`'s two
+commands at the same commit: `signoff sim signoff/idryx.toml rl ctle th clk ladder comparator model lane
+offset --corner tt,ss,ff --at cwire=3e-16` and `signoff sim signoff/idryx.toml power --corner tt --at
+cwire=3e-16` (the corner of its rows). Both are schematic (pre-layout, nothing extracted), with every
+device at its drawn mismatch where the bench draws it (seed 7001, 15 mV). The logic bench and the flow
+rows bear no wire load (RTL) and are not run at 0.3 fF. **The power bench gave no figure at 0.3 fF, said
+plainly**: it ran and its long-setting transient stopped at 3.11 ns (ngspice: timestep too small, at the
+pad group's supply sensor), so energy_long and energy_short have no 0.3 fF figure (the tables mark them
+"not run", the generator's word for a bench without figures); the short-setting transient had finished
+(CTLE 2108.7 uW, track-and-holds 1064.0 uW, comparators 186.7 uW, ladder 70.0 uW). Not mended here.
 
 ## What moved, and why
 
-- **The trim range shrank by about 11 %** (comparator bench: code +31 gives +107.6 against +121.3 mV at
-  tt, +102.9 against +116.8 mV at ss, +132.5 against +147.9 mV at ff): the wire capacitance on the
+- **The trim range shrank by about 11 %** (comparator bench: code +31 gives +151.9 against +170.0 mV at
+  tt, +141.6 against +159.5 mV at ss, +185.2 against +205.4 mV at ff): the wire capacitance on the
   StrongARM's integration nodes xa and xb doubles, and each varactor fin's switched capacitance is then a
-  smaller part of the node. Consequence: **the training row fails at ss at 0.3 fF** (a finding, not a gate):
-  the model bench's drawn offsets (33 mV sigma, the StrongARM header's estimate) hold one of +109.7 mV,
-  beyond the +102.9 mV that code +31 reaches, and the RTL's calibration ends with its failure flag (cause
-  1, step 1) on both channels, so no training_symbols is printed. The SER rows, taken at the settings the
-  RTL was left with, still hold. The transistor lane's measured offsets reach 100 mV at ss: at 0.3 fF they
-  too would sit at the edge of the trim's reach.
+  smaller part of the node. With the slvt input devices the range keeps room: the offset bench's worst
+  untrimmed threshold is 65 to 75 mV, and the model bench's drawn offsets (up to about 110 mV) stay inside
+  it, so the training row holds at every corner (52 736 to 68 064 symbols; at the first cut's rvt inputs
+  it failed at ss at 0.3 fF).
 - **The track-and-hold's bandwidth fell most of the block figures**: 13.5 to 11.2 GHz at tt and 9.1 to
-  7.7 GHz at ss (-17 %): the hold node carries the switch, the capacitor, seven comparators' gates and a
+  7.7 GHz at ss (-16 %): the hold node carries the switch, the capacitor, seven comparators' gates and a
   wire on every one of those nets, and its track pole sets the bandwidth; 7.7 GHz at ss is under the
-  8 GHz aim (twice the 4 GHz Nyquist frequency). The model's eye at the flash, built from that bench, did
-  not shrink (104.8 to 107.5 mV at tt): the narrower track pole trims the boosted high frequencies that
-  the CTLE's long setting adds. The CTLE's own peak at ss moved from 5.06 to 4.83 GHz.
-- **The comparator decides later**: 40.7 to 49.8 ps at tt and 53.8 to 67.0 ps at ss (2 mV overdrive, code
+  8 GHz aim (twice the 4 GHz Nyquist frequency). In the transistor lane the eye at the track-and-hold
+  input (the CTLE's output, loaded by the slices) fell from 83.8 to 68.9 mV at ss and that at the flash
+  from 63.5 to 46.5 mV, the largest move of any lane figure; at tt 94.4 to 91.6 mV and 83.4 to 79.1 mV.
+  The CTLE's own peak at ss moved from 5.06 to 4.83 GHz.
+- **The lane's errors**: 3, 0 and 2 bit errors in 320 at tt, ss and ff at 0.15 fF; 3, 0 and 4 at 0.3 fF,
+  the same slicer's (the design-failure note "The lane with mismatch: a data slicer's threshold away from
+  the one its trim was found for"). eye_agreement holds (7.2 % worst at 0.3 fF).
+- **The comparator decides later**: 32.7 to 40.3 ps at tt and 43.7 to 54.6 ps at ss (2 mV overdrive, code
   0), still inside the 125 ps between strobe and the return to track; the clock buffers' delay grew by
   about 20 % (23.1 to 27.7 ps at tt).
-- **The trimmed offsets held** (offset bench at 0.3 fF: 2.7, 2.7 and 3.2 mV worst at tt, ss and ff against
+- **The trimmed offsets held** (offset bench at 0.3 fF: 3.2, 4.6 and 4.2 mV worst at tt, ss and ff against
   12 mV), as the two-round calibration measures each comparator's trim at the load it has.
 - **The CTLE's boost** at ff, the row's tightest corner, moved from 6.85 to 6.83 dB (the output wire is
   0.3 fF against about 130 fF of MOS capacitor and four track-and-hold inputs).
-- **The CTLE tails' headroom** does not depend on the wire load at dc: under a full low-frequency swing
-  (0.7 Vppd in, dc sweep, exploratory deck of the CTLE's design, the design-failure note on its bias) the
-  lower tail's Vds falls to 73 / 72 / 86 mV against a saturation voltage of 118 / 135 / 112 mV at tt / ss /
-  ff: the tails leave saturation at the signal's peaks at either load. Under the lane's own signal at
-  0.15 fF (the sign-off run's lane bench) the least Vds less vdssat was -44.6, -64.2 and -18.4 mV at tt, ss
-  and ff; the 0.3 fF lane was not run.
+- **The CTLE tails' headroom** under the lane's own signal (the least Vds less vdssat of the two tails over
+  the counted symbols) is -44.6, -64.2 and -18.4 mV at tt, ss and ff at 0.15 fF and -44.6, -64.3 and
+  -18.5 mV at 0.3 fF: the tails leave saturation at the signal's peaks at either load, and the wire load
+  does not move it.
 
 <!-- generated tables: begin -->
-Generated by `docs/make_wires.py` from `signoff run signoff/idryx.toml` (cwire = 0.15 fF) and `make wires` (`--at cwire=3e-16`), both at commit 5a47c10, schematic; do not edit by hand.
+Generated by `docs/make_wires.py` from `signoff run signoff/idryx.toml` (cwire = 0.15 fF) and `make wires` (`--at cwire=3e-16`), both at commit c4db92e, schematic; do not edit by hand.
 
 | Row | Corner | Limit | at 0.15 fF | margin | at 0.3 fF | margin | change |
 |---|---|---|---|---|---|---|---|
 | `ctle_boost_long` | tt | >= 6 dB | 8.104 | 2.104 | 8.087 | 2.087 | -0.01691 |
 | `ctle_boost_long` | ss | >= 6 dB | 8.144 | 2.144 | 8.124 | 2.124 | -0.01997 |
 | `ctle_boost_long` | ff | >= 6 dB | 6.847 | 0.8474 | 6.833 | 0.8333 | -0.01413 |
-| `energy_long` | tt | <= 0.75 pJ/b | 0.2157 | 0.5343 | not run: the power bench at 0.3 fF had not finished (machine time) | | |
-| `energy_short` | tt | <= 0.55 pJ/b | 0.2158 | 0.3342 | not run: the power bench at 0.3 fF had not finished (machine time) | | |
-| `eye_agreement` | tt | <= 20 % | 7.51 | 12.49 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `eye_agreement` | ss | <= 20 % | 4.46 | 15.54 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `eye_agreement` | ff | <= 20 % | 4.75 | 15.25 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `offset_trimmed` | tt | <= 12 mV | 3.174 | 8.826 | 2.686 | 9.314 | -0.488 |
-| `offset_trimmed` | ss | <= 12 mV | 3.174 | 8.826 | 2.686 | 9.314 | -0.488 |
-| `offset_trimmed` | ff | <= 12 mV | 4.15 | 7.85 | 3.174 | 8.826 | -0.976 |
-| `prbs_long` | tt | <= 0 bits | 10 | -10 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long` | ss | <= 0 bits | 9 | -9 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long` | ff | <= 0 bits | 10 | -10 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long_bits` | tt | >= 254 bits | 160 | -94 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long_bits` | ss | >= 254 bits | 320 | 66 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long_bits` | ff | >= 254 bits | 160 | -94 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long_tt` | tt | <= 0 bits | 10 | -10 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
-| `prbs_long_tt_bits` | tt | >= 254 bits | 160 | -94 | not run: the lane bench at 0.3 fF was not run (machine time) | | |
+| `energy_long` | tt | <= 0.75 pJ/b | 0.216 | 0.534 | not run: no figure at 0.3 fF: the power bench ran and stopped (ngspice: timestep too small at 3.11 ns in the long setting's transient, at the pad group's supply sensor) | | |
+| `energy_short` | tt | <= 0.55 pJ/b | 0.2162 | 0.3338 | not run: no figure at 0.3 fF: the power bench ran and stopped (ngspice: timestep too small at 3.11 ns in the long setting's transient, at the pad group's supply sensor) | | |
+| `eye_agreement` | tt | <= 20 % | 7.56 | 12.44 | 7.22 | 12.78 | -0.34 |
+| `eye_agreement` | ss | <= 20 % | 4.46 | 15.54 | 4.23 | 15.77 | -0.23 |
+| `eye_agreement` | ff | <= 20 % | 4.6 | 15.4 | 4.87 | 15.13 | 0.27 |
+| `offset_trimmed` | tt | <= 12 mV | 4.15 | 7.85 | 3.174 | 8.826 | -0.976 |
+| `offset_trimmed` | ss | <= 12 mV | 4.639 | 7.361 | 4.639 | 7.361 | 0 |
+| `offset_trimmed` | ff | <= 12 mV | 5.615 | 6.385 | 4.15 | 7.85 | -1.465 |
+| `prbs_long` | tt | <= 0 bits | 3 | -3 | 3 | -3 **(fails)** | 0 |
+| `prbs_long` | ss | <= 0 bits | 0 | 0 | 0 | 0 | 0 |
+| `prbs_long` | ff | <= 0 bits | 2 | -2 | 4 | -4 **(fails)** | 2 |
+| `prbs_long_bits` | tt | >= 254 bits | 320 | 66 | 320 | 66 | 0 |
+| `prbs_long_bits` | ss | >= 254 bits | 320 | 66 | 320 | 66 | 0 |
+| `prbs_long_bits` | ff | >= 254 bits | 320 | 66 | 320 | 66 | 0 |
+| `prbs_long_tt` | tt | <= 0 bits | 3 | -3 | 3 | -3 **(fails)** | 0 |
+| `prbs_long_tt_bits` | tt | >= 254 bits | 320 | 66 | 320 | 66 | 0 |
 | `return_loss` | tt | >= 10 dB | 19.52 | 9.517 | 19.49 | 9.494 | -0.02278 |
 | `return_loss` | ss | >= 10 dB | 16.81 | 6.815 | 16.8 | 6.8 | -0.01515 |
 | `return_loss` | ff | >= 10 dB | 18.74 | 8.74 | 18.73 | 8.726 | -0.01434 |
-| `ser_long` | tt | <= 0.0001  | 7.57e-19 | 0.0001 | 2.59e-21 | 0.0001 | -7.54e-19 |
-| `ser_long` | ss | <= 0.0001  | 8.79e-16 | 0.0001 | 7.58e-14 | 0.0001 | 7.5e-14 |
-| `ser_long` | ff | <= 0.0001  | 2.64e-14 | 0.0001 | 6.87e-15 | 0.0001 | -1.95e-14 |
-| `ser_short` | tt | <= 0.0001  | 2.21e-26 | 0.0001 | 1.15e-28 | 0.0001 | -2.19e-26 |
-| `ser_short` | ss | <= 0.0001  | 2.77e-62 | 0.0001 | 1.89e-85 | 0.0001 | -2.77e-62 |
-| `ser_short` | ff | <= 0.0001  | 3.98e-24 | 0.0001 | 5.43e-23 | 0.0001 | 5.03e-23 |
-| `training` | tt | <= 1e+05 symbols | 5.49e+04 | 4.51e+04 | 5.54e+04 | 4.46e+04 | 560 |
-| `training` | ss | <= 1e+05 symbols | 5.39e+04 | 4.61e+04 | **no figure**: the bench ran and printed no training_symbols **(fails)** | | |
-| `training` | ff | <= 1e+05 symbols | 5.27e+04 | 4.73e+04 | 5.33e+04 | 4.67e+04 | 560 |
+| `ser_long` | tt | <= 0.0001  | 6.72e-19 | 0.0001 | 7.96e-21 | 0.0001 | -6.64e-19 |
+| `ser_long` | ss | <= 0.0001  | 2.37e-15 | 0.0001 | 1.37e-17 | 0.0001 | -2.35e-15 |
+| `ser_long` | ff | <= 0.0001  | 1.26e-13 | 0.0001 | 1.42e-15 | 0.0001 | -1.24e-13 |
+| `ser_short` | tt | <= 0.0001  | 2.28e-26 | 0.0001 | 9.64e-28 | 0.0001 | -2.19e-26 |
+| `ser_short` | ss | <= 0.0001  | 3.23e-66 | 0.0001 | 1.03e-86 | 0.0001 | -3.23e-66 |
+| `ser_short` | ff | <= 0.0001  | 8.23e-22 | 0.0001 | 4.71e-25 | 0.0001 | -8.23e-22 |
+| `training` | tt | <= 1e+05 symbols | 5.32e+04 | 4.68e+04 | 5.35e+04 | 4.65e+04 | 288 |
+| `training` | ss | <= 1e+05 symbols | 5.32e+04 | 4.68e+04 | 5.27e+04 | 4.73e+04 | -464 |
+| `training` | ff | <= 1e+05 symbols | 5.13e+04 | 4.87e+04 | 6.81e+04 | 3.19e+04 | 1.67e+04 |
 
 | Figure (not a row) | Corner | at 0.15 fF | at 0.3 fF | change |
 |---|---|---|---|---|
-| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | tt | 92.92 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | ss | 83.81 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | ff | 90.75 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| lane: smallest PAM4 eye at the flash (transistors) (mV) | tt | 47.76 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| lane: smallest PAM4 eye at the flash (transistors) (mV) | ss | 31.78 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| lane: smallest PAM4 eye at the flash (transistors) (mV) | ff | 46 | not run: the lane bench at 0.3 fF was not run (machine time) | |
+| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | tt | 94.37 | 91.61 | -2.765 |
+| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | ss | 83.81 | 68.86 | -14.95 |
+| lane: smallest PAM4 eye at the track-and-hold input (transistors) (mV) | ff | 91.67 | 89.77 | -1.893 |
+| lane: smallest PAM4 eye at the flash (transistors) (mV) | tt | 83.35 | 79.08 | -4.273 |
+| lane: smallest PAM4 eye at the flash (transistors) (mV) | ss | 63.47 | 46.48 | -16.98 |
+| lane: smallest PAM4 eye at the flash (transistors) (mV) | ff | 78.57 | 77.47 | -1.106 |
 | CTLE dc gain, long setting (dB) | tt | -3.276 | -3.276 | 0 |
-| CTLE dc gain, long setting (dB) | ss | -3.502 | -3.502 | -1e-06 |
+| CTLE dc gain, long setting (dB) | ss | -3.502 | -3.502 | 0 |
 | CTLE dc gain, long setting (dB) | ff | -3.167 | -3.167 | 0 |
 | CTLE peak frequency, long setting (GHz) | tt | 6.083 | 6.083 | 0 |
 | CTLE peak frequency, long setting (GHz) | ss | 5.058 | 4.83 | -0.228 |
 | CTLE peak frequency, long setting (GHz) | ff | 7.315 | 7.315 | 0 |
-| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | tt | -44.6 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | ss | -64.23 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | ff | -18.41 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: least Vds under the lane's signal (mV) | tt | 79.38 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: least Vds under the lane's signal (mV) | ss | 74.46 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: least Vds under the lane's signal (mV) | ff | 100.7 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: vdssat at that instant (mV) | tt | 124 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: vdssat at that instant (mV) | ss | 138.7 | not run: the lane bench at 0.3 fF was not run (machine time) | |
-| CTLE tails: vdssat at that instant (mV) | ff | 119.1 | not run: the lane bench at 0.3 fF was not run (machine time) | |
+| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | tt | -44.56 | -44.63 | -0.07 |
+| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | ss | -64.23 | -64.33 | -0.1 |
+| CTLE tails: least Vds less vdssat under the lane's signal (negative: out of saturation) (mV) | ff | -18.38 | -18.45 | -0.07 |
+| CTLE tails: least Vds under the lane's signal (mV) | tt | 79.41 | 79.35 | -0.06 |
+| CTLE tails: least Vds under the lane's signal (mV) | ss | 74.46 | 74.37 | -0.09 |
+| CTLE tails: least Vds under the lane's signal (mV) | ff | 100.7 | 100.6 | -0.06 |
+| CTLE tails: vdssat at that instant (mV) | tt | 124 | 124 | 0.01 |
+| CTLE tails: vdssat at that instant (mV) | ss | 138.7 | 138.7 | 0.01 |
+| CTLE tails: vdssat at that instant (mV) | ff | 119.1 | 119.1 | 0.01 |
 | track-and-hold bandwidth (GHz) | tt | 13.47 | 11.21 | -2.26 |
-| track-and-hold bandwidth (GHz) | ss | 9.12 | 7.703 | -1.417 |
+| track-and-hold bandwidth (GHz) | ss | 9.119 | 7.702 | -1.417 |
 | track-and-hold bandwidth (GHz) | ff | 18.38 | 15.06 | -3.319 |
-| comparator decision at 2 mV (ps) | tt | 40.66 | 49.82 | 9.16 |
-| comparator decision at 2 mV (ps) | ss | 53.78 | 66.96 | 13.17 |
-| comparator decision at 2 mV (ps) | ff | 30.78 | 37.16 | 6.382 |
+| comparator decision at 2 mV (ps) | tt | 32.74 | 40.26 | 7.512 |
+| comparator decision at 2 mV (ps) | ss | 43.67 | 54.64 | 10.97 |
+| comparator decision at 2 mV (ps) | ff | 26.03 | 31.47 | 5.443 |
 | clock buffer delay, falling edge (ps) | tt | 23.13 | 27.66 | 4.532 |
 | clock buffer delay, falling edge (ps) | ss | 28.43 | 34.83 | 6.393 |
 | clock buffer delay, falling edge (ps) | ff | 19.86 | 23.21 | 3.353 |
-| model: smallest eye at the flash, long channel (mV) | tt | 104.8 | 107.5 | 2.654 |
-| model: smallest eye at the flash, long channel (mV) | ss | 108.2 | 99.5 | -8.665 |
-| model: smallest eye at the flash, long channel (mV) | ff | 93.91 | 94.34 | 0.4331 |
+| model: smallest eye at the flash, long channel (mV) | tt | 103.5 | 104.8 | 1.218 |
+| model: smallest eye at the flash, long channel (mV) | ss | 108.2 | 109.7 | 1.566 |
+| model: smallest eye at the flash, long channel (mV) | ff | 94.52 | 95.02 | 0.5045 |
 <!-- generated tables: end -->
