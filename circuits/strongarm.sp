@@ -39,9 +39,10 @@
 *     run), steps from 3.7 mV (just below zero) to 7.6 mV (just above), so a trimmed offset is within
 *     about 3.8 mV of zero. (With pmos_rvt inputs, the first cut, the range was -124 to +121 mV in steps
 *     of 2.7 to 5.3 mV.)
-*   Range: the offset bench (`signoff sim signoff/idryx.toml offset --corner tt`, schematic, seed 7001,
-*   each device's draw by its name) measured 45 mV sigma over the 28 comparators at the slice input with
-*   pmos_rvt inputs and one-instance followers, worst 96 mV, inside this range with about 75 mV to spare.
+*   Range: the offset bench in the sign-off run of commit c4db92e (`signoff run signoff/idryx.toml`,
+*   schematic, seed 7001, each device's draw by its name) measured 40 to 43 mV sigma over the 28
+*   comparators at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff, inside this range with about
+*   90 mV to spare at tt (with the first cut's rvt inputs and one-instance followers: 45 mV, worst 96 mV).
 * Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
 *   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of
 *   the current, so a comparator's offset and its trim's shift there differ from those at zero reference,
@@ -70,9 +71,9 @@
 *     125 ps between the strobe and the return to track (the comparator bench as run by the lane bench,
 *     `signoff sim signoff/idryx.toml lane --corner tt`, schematic; 41.6 ps to the SR latch's output).
 *   Kickback: about 5.9 mV on an input held by 15 fF (4.5 mV with rvt inputs), nearly all common mode
-*     (the tail's swing from about
-*     0.33 V in reset to vdd, through the gate-source capacitance of both pairs); inp - inn moves by about
-*     0.4 mV (tt, schematic, the comparator bench's kick run with the first cut's rvt inputs).
+*     (the tail's swing from about 0.33 V in reset to vdd, through the gate-source capacitance of both
+*     pairs); inp - inn moved by about 0.4 mV (tt, schematic, the comparator bench's kick run with the
+*     first cut's rvt inputs; not measured again).
 *   Power: about 9.6 uA from vdd at 2 GHz at tt, with its latch (7 uW), so 28 comparators draw about 0.19 mW.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt strongarm inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss

@@ -32,14 +32,12 @@
 *   schematic). Sizes are unchanged.
 * Sizes and why:
 *   Follower NF*: nmos_slvt nfin=40 (ten 4-fin units). The held common mode must sit near 0.22 V (band
-*     0.15 to 0.30 V) for
-*     the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
+*     0.15 to 0.30 V) for the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
 *     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
 *     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
 *     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
 *   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (nmos_lvt nfin=2 at
-*     10 uA, so 5 uA a fin):
-*     200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
+*     10 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
 *     budget: the bandwidth needs no more). Its drain sits at the follower output
 *     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
 *   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about
