@@ -116,8 +116,8 @@ RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the mode
 Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
 `make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; run in two parts,
 `IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at commit
-c4db92e and the same with `--corner tt` on the netlists and benches of that commit just before it was
-made, schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
+c4db92e and the same with `--corner tt` on the same netlists and bench code before that commit was made
+(what came between is comments and the pending list), schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
 ss, 5 / 1088 at ff, every error the one slicer's named above),
 `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md).

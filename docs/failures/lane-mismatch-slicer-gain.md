@@ -37,8 +37,10 @@ reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0
    mismatched CTLE's output common mode, 0.504 V; not committed). A comparator's error at the reference is
    its threshold at span code 3 less its threshold with the ladder collapsed (its offset, which the
    calibration trims) less the same comparator's threshold at span code 3 without mismatch (-279.4, -182.0,
-   -90.1, +0.2, +90.1, +182.0, +279.4 mV at the slice input: the four-input comparator's own scale, 1.075
-   to 1.11 times the 83.8 mV a step that the taps give over the follower's gain). Errors of comparators
+   -90.1, +0.2, +90.1, +182.0, +279.4 mV at the slice input, 1.075 to 1.11 times the 83.8 mV a step that
+   the taps give over the follower's small-signal gain; the comparator alone, in the comparator bench,
+   gives 1.013 to 1.014 times its reference pair, so the rest lies in the slice deck (the followers'
+   large-signal gain or the held common mode against the ladder's; not traced)). Errors of comparators
    k = -3 .. +3, trim code 0:
    - as built (pmos_rvt inputs): slice 2 -87.0, +23.1, +11.6, -0.4, +42.7, +55.1, +22.0 mV (rms 44);
      slice 0 +82.5, +29.3, +6.0, 0.0, -10.5, -26.1, -18.0 mV (rms 35). The trim's own shift also follows the
@@ -75,8 +77,8 @@ reference over- or under-cancels it at 160 mV. Without mismatch every trim was 0
    lowest tail. Kept in the product: the lane's bit error rate fell by a factor of about ten (6.3e-2 to
    5.5e-3) and the untrimmed offsets by a third; the block figures that the run printed at tt stayed in
    their bounds (the track-and-hold's bandwidth 13.47 GHz; the comparator decides in 32.7 ps, its trim
-   range -174 to +170 mV in steps of 3.7 to 7.6 mV); at ss and ff, two pieces each as in the sign-off run (`signoff sim signoff/idryx.toml lane
-   --corner ss,ff`, schematic): 0 bit errors in 320 counted at ss (span code 3), 2 in 320 at ff (span
+   range -174 to +170 mV in steps of 3.7 to 7.6 mV). At ss and ff, two pieces each as in the sign-off
+   run (`signoff sim signoff/idryx.toml lane --corner ss,ff`, schematic): 0 bit errors in 320 counted at ss (span code 3), 2 in 320 at ff (span
    code 2), both of the same slicer, which at ff acts at about 182 mV against its 128 mV reference while
    its slice's level-3 symbols lie at 177 to 195 mV. With six pieces at ss and ff as well
    (`IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at
