@@ -96,6 +96,16 @@ SPLIT_SUFFIX = "_pw"
 # Expected leaf instances of each group in rx_lane (one CTLE, four track-and-holds, 28 + 28 comparators and
 # latches, one ladder, eight clock buffers, one bias generator, a pad and a termination).
 EXPECTED_COUNT = {"ctle": 1, "th": 4, "cmp": 56, "ladder": 1, "clk": 8, "bias": 1, "pad": 2}
+ABSTOL = 1e-10             # A: ngspice's current tolerance in this bench's decks (its default is 1e-12). A group's
+                           # supply current is a solved unknown here, and some groups' currents (the clock
+                           # buffers', the pad's) pass near zero between edges, where Newton's test on them is
+                           # this absolute tolerance alone: at 1e-12 A the long-setting transient with 0.3 fF
+                           # wires stopped with "timestep too small" (at 3.11 ns at the pad group's sensor with
+                           # the 2.5 ps ceiling; at 0.342 ns at the clock group's with 2 ps, trapezoidal or gear
+                           # alike), and with 1e-10 A it ran (the design-failure note on the power bench's
+                           # supply sensors). The
+                           # single-supply lane's one supply carries milliamperes and never meets this. In the
+                           # lane deck, abstol 1e-10 moved no sample by more than 0.001 mV (the lane-cost page)
 SUM_RTOL = 1e-6            # the split lane's operating-point current against the single supply's: two ops
                            # of the same circuit agree to about 5e-8 (0.24 nA in 4.94 mA, tt); a pin moved to
                            # a wrong net moves the sum by far more (a leaf left on the plain vdd is caught by
@@ -389,6 +399,20 @@ def split_deck(text, split_paths, wr_name="power_i.txt"):
     return text2[:c0] + "\n" + save + ctrl
 
 
+def current_tolerance(text, abstol=ABSTOL):
+    """The lane deck's one `.options` line with the current tolerance `abstol` (A) added, for every deck of
+    this bench (both operating points and both transients, so that the single-supply and the split lane are
+    solved alike). Raises if the deck has no single `.options` line or sets abstol itself."""
+    lines = text.splitlines()
+    k = [n for n, ln in enumerate(lines) if ln.strip().lower().startswith(".options")]
+    if len(k) != 1:
+        raise BenchError(f"the lane deck holds {len(k)} .options lines, not one")
+    if re.search(r"\babstol\s*=", lines[k[0]], re.I):
+        raise BenchError("the lane deck's .options line sets abstol already")
+    lines[k[0]] = lines[k[0]].rstrip() + f" abstol={abstol:.0e}"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
+
+
 def op_deck(text, split):
     """A lane deck (single-supply or split) -> an operating-point deck: everything before its .tran, then
     an op that prints each supply's current (A) as op_i_NAME."""
@@ -492,7 +516,7 @@ def main():
     def decks(ch):
         text, t_sample0, tstop = lane.lane_deck(seq, model_out[ch], figures, vdd, channel=ch,
                                                 long_setting=(ch == "long"))
-        return text, t_sample0, tstop
+        return current_tolerance(text), t_sample0, tstop
 
     # 4. the same circuit at one operating point (long setting)
     single_text = decks("long")[0]

@@ -181,6 +181,22 @@ def test_op_deck(tmp_path, netlist, lane_text):
         assert f"let op_i_{g} = i(vpw_{g})" in split
 
 
+def test_current_tolerance(lane_text):
+    out = power.current_tolerance(lane_text)
+    opts = [ln for ln in out.splitlines() if ln.lower().startswith(".options")]
+    assert len(opts) == 1 and opts[0].endswith(" abstol=1e-10")
+    # everything else of the deck is kept, line for line
+    assert [ln for ln in out.splitlines() if not ln.lower().startswith(".options")] == \
+        [ln for ln in lane_text.splitlines() if not ln.lower().startswith(".options")]
+    # the operating-point decks are made from it and keep the tolerance
+    assert " abstol=1e-10" in power.op_deck(out, split=False)
+    for bad in ("\n".join(ln for ln in lane_text.splitlines() if not ln.lower().startswith(".options")),
+                lane_text.replace(".options", ".options abstol=1e-9\n.options"),
+                lane_text.replace(".options klu", ".options klu abstol=1e-9")):
+        with pytest.raises(power.BenchError):
+            power.current_tolerance(bad)
+
+
 def test_check_sum():
     single = {"op_i_ctl": -10e-3}
     parts = {"ctle": -4e-3, "th": -2e-3, "cmp": -1e-3, "ladder": -1.5e-3, "clk": -0.5e-3, "bias": -0.9e-3,
