@@ -79,3 +79,19 @@ def test_a_row_whose_bench_ran_and_printed_nothing_is_shown_failing(tmp_path):
             mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc")
     finally:
         mw.EXTRA = saved
+
+
+def test_a_failing_margin_is_marked_in_both_columns_and_both_commits_are_named(tmp_path):
+    write(tmp_path / "base", "row,where,value,unit,netlist\nprbs_long,tt,3,errors,schematic\n"
+                             "return_loss,tt,16.8,dB,schematic\n")
+    write(tmp_path / "wires", "row,where,value,unit,netlist\nprbs_long,tt cwire=3e-16,0,errors,schematic\n"
+                              "return_loss,tt cwire=3e-16,9.0,dB,schematic\n")
+    saved, mw.EXTRA = mw.EXTRA, []
+    try:
+        text = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc", wires_commit="def")
+        same = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc")
+    finally:
+        mw.EXTRA = saved
+    assert "| `prbs_long` | tt | <= 0 bits | 3 | -3 **(fails)** | 0 | 0 | -3 |" in text
+    assert "| `return_loss` | tt | >= 10 dB | 16.8 | 6.8 | 9 | -1 **(fails)** | -7.8 |" in text
+    assert "at commits abc and def" in text and "both at commit abc" in same
