@@ -103,9 +103,9 @@ ABSTOL = 1e-10             # A: ngspice's current tolerance in this bench's deck
                            # wires stopped with "timestep too small" (at 3.11 ns at the pad group's sensor with
                            # the 2.5 ps ceiling; at 0.342 ns at the clock group's with 2 ps, trapezoidal or gear
                            # alike), and with 1e-10 A it ran (the design-failure note on the power bench's
-                           # supply sensors). The
-                           # single-supply lane's one supply carries milliamperes and never meets this. In the
-                           # lane deck, abstol 1e-10 moved no sample by more than 0.001 mV (the lane-cost page)
+                           # supply sensors). The single-supply lane's one supply carries milliamperes and
+                           # never meets this. In the lane deck, abstol 1e-10 (with vntol 1e-5) moved no sample
+                           # by more than 0.001 mV (the lane-cost page)
 SUM_RTOL = 1e-6            # the split lane's operating-point current against the single supply's: two ops
                            # of the same circuit agree to about 5e-8 (0.24 nA in 4.94 mA, tt); a pin moved to
                            # a wrong net moves the sum by far more (a leaf left on the plain vdd is caught by

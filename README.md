@@ -26,9 +26,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, the
-short channel's recorded transistor run, and in the doubled-wire-load report (`docs/wire_loads.md`, every
-other bench at 0.3 fF) the power bench, whose transient stopped at 0.3 fF without a figure. Not met: the lane with every device's drawn mismatch makes bit errors
+Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, and
+the short channel's recorded transistor run. Not met: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
 clocks; no phase interpolator is drawn.
 
@@ -38,11 +37,11 @@ slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and se
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit c4db92e (it runs
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit a3bfad6 (it runs
 `make test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
 schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
 (not signed off): every row that failed is on the pending list `signoff/pending` with its reason, and the
-three planted faults were caught; CI passed (81 minutes on 8 cores). CI passes on OPEN so that work can
+three planted faults were caught; CI passed (83 minutes on 8 cores). CI passes on OPEN so that work can
 land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
@@ -85,8 +84,8 @@ devices, the third, cut the error rate by about ten). Without mismatch the lane 
 followers and rvt comparator inputs) made no error in 320 bits at every corner. The CTLE needed a common-mode loop and unit devices to hold its bias
 under mismatch (`docs/failures/ctle-bias-mismatch.md`). Every comparator's threshold before and after trim:
 `docs/offsets.md`; what offsets, interleaving and three bits cost: `docs/study.md`; the lane's CPU cost
-(2.28 to 2.57 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
-the first CTLE): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
+(2.53 to 2.99 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
+the first CTLE; near 1 s a bit is not reached): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
 
 `docs/eye_tt.png` is that run's tt eye at the track-and-hold input, with mismatch (the CTLE's output, ahead
 of the slices whose own offsets the trims follow); `docs/channel_loss.png` the two
@@ -120,7 +119,8 @@ c4db92e and the same with `--corner tt` on the same netlists and bench code befo
 (what came between is comments and the pending list), schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
 ss, 5 / 1088 at ff, every error the one slicer's named above),
 `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
-docs/wire_loads.md).
+docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
+row but the lane's holds at 0.3 fF).
 
 The tests (the README's test command, which CI runs): builds the channel fits from source, lints the logic,
 runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml` whole, then

@@ -174,3 +174,10 @@ tt, ss and ff (the transients' CPU seconds over the 464 bits simulated, schemati
 reached. What would reach it, not done here: fewer, larger units in the CTLE's tails (they are 320 of the
 587; the offset they buy is in the CTLE's header), longer pieces (each piece simulates 4.4 ns before its
 first sample and 16 settling symbols), and a looser ceiling with the 1 mV tolerance re-checked.
+
+With the track-and-hold's followers and tails also drawn as unit devices (the design-failure note on the
+data slicer's threshold), the sign-off run at a3bfad6 printed `cpu_s_per_bit` = 2.53, 2.62 and 2.99 at tt,
+ss and ff (every bench side by side on eight cores, schematic). One piece of the lane with every wire load
+doubled (`lane0/run.sp` of `signoff sim signoff/idryx.toml lane --corner tt --at cwire=3e-16` at 54799e8),
+run again alone with at most two other ngspice runs on the machine: 752 CPU s for its 232 bits, 3.24 s a
+bit. About 1 s a bit is not reached, and with the unit devices that the matching needs it is further off.

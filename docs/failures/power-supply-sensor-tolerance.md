@@ -7,14 +7,16 @@ project reports, so that the doubled-wire report carries an energy figure at 0.3
 **Figures.** `signoff sim signoff/idryx.toml power --corner tt --at cwire=3e-16` at c4db92e (the `make
 wires` run, schematic): the long-setting transient stopped at 3.11 ns with ngspice's "timestep too small",
 trouble at node `vpw_pad#branch` (the pad group's supply sensor); no energy figure. The same bench at the
-design's 0.15 fF ran (0.216 pJ/b in the sign-off run of c4db92e). Exploratory runs of that 0.3 fF deck,
-cut to 4 ns (one thread each, tt): with the step ceiling at 2 ps, trapezoidal and gear both stopped at
+design's 0.15 fF ran (0.216 pJ/b in the sign-off run of c4db92e). Run again at f73a0ae (benches unchanged
+since c4db92e), the 0.3 fF long-setting transient had not ended after 17 CPU minutes, when it was stopped
+(the short one had ended in 10). Exploratory runs of that deck, cut to 4 ns (one thread each, tt): with the step ceiling at 2 ps, trapezoidal and gear both stopped at
 0.342 ns, step 2.5e-24 and 3.1e-24 s, trouble at `vpw_clk#branch` (the clock buffers' sensor); at 2.5 ps
 the unchanged deck had not reached its end at 4 ns after about 8 CPU minutes, when it was stopped
 (trapezoidal, and trapezoidal with damping `xmu=0.45`), where with the current tolerance raised to 1e-10 A
 it reached 4 ns in 2.8 CPU minutes at 2.5 ps and 3.0 at 2 ps.
 
-**Cause.** In the split deck each group's supply current is an unknown of its own. The clock buffers and
+**Cause** (the explanation that fits these runs; the failing step was not traced point by point). In the
+split deck each group's supply current is an unknown of its own. The clock buffers and
 the pad's diodes and termination draw almost nothing between edges, and their currents cross zero (charge
 flows back into the supply through the devices' capacitances), so Newton's convergence test on those
 unknowns is ngspice's absolute current tolerance alone, 1e-12 A by default: a pA beside milliampere
@@ -26,8 +28,8 @@ ran and 0.3 fF did not (and why a 2 ps ceiling stopped earlier at 0.3 fF).
 **Fix.** Every deck of the power bench (both operating points and both transients) runs with `abstol =
 1e-10` A (`benches/power.py`, `current_tolerance`). A tenth of a nanoampere is far below the figures that
 the bench reads (the smallest group, the pad, draws about 20 uA; the operating-point sum is checked to
-1 nA + 1e-6 of 6.4 mA); in the lane deck the same tolerance moved no sample by more than 0.001 mV (the
-lane-cost page, "Variants"). The circuits are unchanged.
+1 nA + 1e-6 of 6.4 mA); in the lane deck the same tolerance (with vntol 1e-5) moved no sample by more
+than 0.001 mV (the lane-cost page, "Variants"). The circuits are unchanged.
 
 **With the fix** (`signoff sim signoff/idryx.toml power --corner tt`, and the same with `--at cwire=3e-16`,
 schematic, both transients to their end): `energy_long_pj_per_bit` 0.2160 at 0.15 fF (0.216 in the
