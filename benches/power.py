@@ -97,9 +97,10 @@ SPLIT_SUFFIX = "_pw"
 # latches, one ladder, eight clock buffers, one bias generator, a pad and a termination).
 EXPECTED_COUNT = {"ctle": 1, "th": 4, "cmp": 56, "ladder": 1, "clk": 8, "bias": 1, "pad": 2}
 ABSTOL = 1e-10             # A: ngspice's current tolerance in this bench's decks (its default is 1e-12). A group's
-                           # supply current is a solved unknown here, and some groups' currents (the clock
-                           # buffers', the pad's) pass near zero between edges, where Newton's test on them is
-                           # this absolute tolerance alone: at 1e-12 A the long-setting transient with 0.3 fF
+                           # supply current is a solved unknown here, and the clock buffers' passes near zero
+                           # between edges, where Newton's test on it is this absolute tolerance alone (the pad
+                           # group's, 22.6 uA at the operating point and on average, seems not to: why it
+                           # stopped there is not traced): at 1e-12 A the long-setting transient with 0.3 fF
                            # wires stopped with "timestep too small" (at 3.11 ns at the pad group's sensor with
                            # the 2.5 ps ceiling; at 0.342 ns at the clock group's with 2 ps, trapezoidal or gear
                            # alike), and with 1e-10 A it ran (the design-failure note on the power bench's
