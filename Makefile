@@ -11,6 +11,8 @@
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
+#   make flow      the logic through the kit's stock OpenROAD flow (flow/run.sh; signoff sim ... flow) into
+#                  build/flow, printing the flow rows' figures, then docs/layout.png from its routed GDS
 #   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
 #                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
 #   make unit      the project's own tests (pytest)
@@ -20,7 +22,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long wires study unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long wires flow study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -62,6 +64,13 @@ offset: venv
 lane-long: venv
 	mkdir -p build
 	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
+
+PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
+FLOW_GDS := build/flow/spec/flow/orfs/results/asap7/idryx_rx/base/6_final.gds
+flow: venv
+	mkdir -p build
+	signoff sim signoff/idryx.toml flow --out build/flow 2>&1 | tee build/flow.log; test $${PIPESTATUS[0]} -eq 0
+	$(PYTHON_KLAYOUT) flow/layout_png.py $(FLOW_GDS) docs/layout.png
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane offset
 wires: venv

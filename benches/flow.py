@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""The logic's flow bench (command bench `flow`): rtl/ through the kit's stock OpenROAD flow (asap7) by
+flow/run.sh, then the figures read from the flow's own reports.
+
+Figures (name = number, on stdout; progress on stderr):
+  route_violations          the detailed router's violations after its last iteration (the route step's
+                            metrics, detailedroute__route__drc_errors)
+  setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
+                            the worst slack over every path group at the slow and at the fast corner
+                            (flow/final_report.tcl's report in the flow's final step, on the final
+                            database with its parasitics), in ns
+  derate_pct                the on-chip-variation derate that those slacks carry: the smaller of the late
+                            derate's excess over 1 and the early derate's shortfall below 1, over cell and
+                            net delays of clock and data paths (the final constraints that the same session
+                            wrote), in %
+  word_clock_period_ns, capture_clock_period_ns
+                            the periods of clk_word and clk_cap as the final session constrained them
+  cells, cell_area_um2, die_area_um2
+                            the placed standard cells without fill and tap cells, their area, the die
+                            (the final report's metrics); recorded, no row
+A report that is missing, a section or clock that is not there, or a line that can't be read fails the bench
+(exit 1, no figure printed). Run folder: $SIGNOFF_DIR when set, else build/work/flow (or --out).
+Threads for the flow: IDRYX_FLOW_CORES (default 4).
+"""
+import argparse
+import json
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+DESIGN = "idryx_rx"
+PLATFORM = "asap7"
+CORNERS = ("slow", "fast")
+CHECKS = ("setup", "hold")
+WORD_CLOCK = "clk_word"
+CAPTURE_CLOCK = "clk_cap"
+TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0, "1fs": 1e-6}
+
+
+class FlowError(Exception):
+    """A report of the flow that is missing or can't be read."""
+
+
+def log(msg):
+    print(msg, file=sys.stderr, flush=True)
+
+
+def read(path):
+    if not os.path.isfile(path):
+        raise FlowError(f"{path} is missing")
+    with open(path) as f:
+        return f.read()
+
+
+def sections(text):
+    """The report's sections: {"setup slow": [lines], ...}, from '== NAME' headers."""
+    out, name = {}, None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            name = line[3:].strip()
+            if name in out:
+                raise FlowError(f"section {name!r} twice in the timing report")
+            out[name] = []
+        elif name is not None:
+            out[name].append(line)
+    return out
+
+
+def time_unit_ns(lines):
+    """ns per unit of the report's times, from report_units's 'time 1ps' line."""
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0] == "time":
+            if words[1] not in TIME_UNITS_NS:
+                raise FlowError(f"time unit {words[1]!r} not known")
+            return TIME_UNITS_NS[words[1]]
+    raise FlowError("no time unit in the report's units section")
+
+
+def group_slacks(lines):
+    """report_checks -format slack_only's table: {group: slack} in report units."""
+    out, seen_header = {}, False
+    for line in lines:
+        s = line.strip()
+        if not s or set(s) == {"-"}:
+            continue
+        words = s.split()
+        if words == ["Group", "Slack"]:
+            seen_header = True
+            continue
+        if not seen_header or len(words) != 2:
+            raise FlowError(f"unread line in a slack table: {line!r}")
+        try:
+            out[words[0]] = float(words[1])
+        except ValueError:
+            raise FlowError(f"unread slack in: {line!r}") from None
+    if not seen_header or not out:
+        raise FlowError("a slack table with no path group")
+    return out
+
+
+def clock_periods(lines):
+    """report_clock_properties's table: {clock: period} in report units."""
+    out, seen_header = {}, False
+    for line in lines:
+        s = line.strip()
+        if not s or set(s) == {"-"}:
+            continue
+        words = s.split()
+        if words[:3] == ["Clock", "Period", "Waveform"]:
+            seen_header = True
+            continue
+        if not seen_header or len(words) < 4:
+            raise FlowError(f"unread line in the clock table: {line!r}")
+        try:
+            out[words[0]] = float(words[1])
+        except ValueError:
+            raise FlowError(f"unread period in: {line!r}") from None
+    if not out:
+        raise FlowError("no clock in the clock table")
+    return out
+
+
+def timing_figures(text):
+    """From flow/final_report.tcl's report: the worst slack of each check and corner (ns) and the periods."""
+    sec = sections(text)
+    for name in ["units", "clocks"] + [f"{c} {k}" for c in CHECKS for k in CORNERS]:
+        if name not in sec:
+            raise FlowError(f"the timing report has no section {name!r}")
+    unit = time_unit_ns(sec["units"])
+    figs = {}
+    for check in CHECKS:
+        for corner in CORNERS:
+            figs[f"{check}_slack_{corner}_ns"] = min(group_slacks(sec[f"{check} {corner}"]).values()) * unit
+    periods = clock_periods(sec["clocks"])
+    for key, clock in (("word_clock_period_ns", WORD_CLOCK), ("capture_clock_period_ns", CAPTURE_CLOCK)):
+        if clock not in periods:
+            raise FlowError(f"no clock {clock} in the timing report")
+        figs[key] = periods[clock] * unit
+    return figs
+
+
+DERATE_FLAGS = {"-early", "-late", "-cell_delay", "-net_delay", "-clock", "-data"}
+
+
+def derate_pct(sdc_text):
+    """The derate that every path carries, from set_timing_derate lines of an SDC, in %.
+
+    A line with neither -cell_delay nor -net_delay derates both; with neither -clock nor -data, both. Each of
+    the eight (early or late, cell or net, clock or data) takes the last line that covers it, 1.0 when none
+    does; the figure is min over them of (late - 1) and (1 - early), times 100. Lines that name objects or
+    use other options can't be read here and fail.
+    """
+    factor = {(e, d, p): 1.0 for e in ("early", "late") for d in ("cell", "net") for p in ("clock", "data")}
+    for line in sdc_text.splitlines():
+        words = line.split()
+        if not words or words[0] != "set_timing_derate":
+            continue
+        flags = [w for w in words[1:] if w.startswith("-")]
+        values = [w for w in words[1:] if not w.startswith("-")]
+        if any(f not in DERATE_FLAGS for f in flags) or len(values) != 1:
+            raise FlowError(f"unread derate line: {line.strip()!r}")
+        try:
+            value = float(values[0])
+        except ValueError:
+            raise FlowError(f"unread derate value: {line.strip()!r}") from None
+        sides = [s for s in ("early", "late") if f"-{s}" in flags] or ["early", "late"]
+        delays = [d for d in ("cell", "net") if f"-{d}_delay" in flags] or ["cell", "net"]
+        paths = [p for p in ("clock", "data") if f"-{p}" in flags] or ["clock", "data"]
+        for s in sides:
+            for d in delays:
+                for p in paths:
+                    factor[(s, d, p)] = value
+    margins = [(v - 1.0) if k[0] == "late" else (1.0 - v) for k, v in factor.items()]
+    return 100.0 * min(margins)
+
+
+def metrics(path):
+    try:
+        data = json.loads(read(path))
+    except ValueError as err:
+        raise FlowError(f"{path} is not JSON: {err}") from None
+    if not isinstance(data, dict):
+        raise FlowError(f"{path} holds no metrics")
+    return data
+
+
+def metric(data, key, path):
+    if key not in data:
+        raise FlowError(f"{path} has no {key}")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FlowError(f"{path}: {key} = {value!r} is not a number")
+    return value
+
+
+def route_violations(route_json, path="route metrics"):
+    return int(metric(route_json, "detailedroute__route__drc_errors", path))
+
+
+def size_figures(final_json, path="final metrics"):
+    """The logic's cells and their area: the final report's per-class counts and areas, fill and tap cells
+    left out, and the die's area."""
+    count_key, area_key = "finish__design__instance__count__class:", "finish__design__instance__area__class:"
+    classes = [k[len(count_key):] for k in final_json if k.startswith(count_key)]
+    if not classes:
+        raise FlowError(f"{path} has no instance counts by class")
+    kept = [c for c in classes if c not in ("fill_cell", "tap_cell")]
+    count = sum(metric(final_json, count_key + c, path) for c in kept)
+    area = sum(metric(final_json, area_key + c, path) for c in kept)
+    return {"cells": int(count), "cell_area_um2": float(area),
+            "die_area_um2": float(metric(final_json, "finish__design__die__area", path))}
+
+
+def figures(work):
+    """Every figure from a finished flow's WORK_HOME."""
+    base = os.path.join(PLATFORM, DESIGN, "base")
+    reports = os.path.join(work, "reports", base)
+    logs = os.path.join(work, "logs", base)
+    figs = {"route_violations": route_violations(metrics(os.path.join(logs, "5_2_route.json")),
+                                                 os.path.join(logs, "5_2_route.json"))}
+    figs.update(timing_figures(read(os.path.join(reports, "idryx_timing.rpt"))))
+    figs["derate_pct"] = derate_pct(read(os.path.join(reports, "idryx_final.sdc")))
+    figs.update(size_figures(metrics(os.path.join(logs, "6_report.json")), os.path.join(logs, "6_report.json")))
+    return figs
+
+
+ORDER = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+         "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
+         "cells", "cell_area_um2", "die_area_um2")
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description="the logic through the stock OpenROAD flow, and its figures")
+    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "work", "flow"))
+    ap.add_argument("--read-only", action="store_true", help="read a finished flow in OUT/orfs, run nothing")
+    args = ap.parse_args(argv)
+    work = os.path.join(os.path.abspath(args.out), "orfs")
+    if not args.read_only:
+        cores = os.environ.get("IDRYX_FLOW_CORES", "4")
+        if not cores.isdigit() or int(cores) < 1:
+            log(f"flow: IDRYX_FLOW_CORES = {cores!r} is not a whole number of threads")
+            return 1
+        os.makedirs(args.out, exist_ok=True)
+        flow_log = os.path.join(args.out, "flow.log")
+        log(f"flow: flow/run.sh {work} {cores} (log: {flow_log})")
+        with open(flow_log, "w") as f:
+            rc = subprocess.call(["bash", os.path.join(ROOT, "flow", "run.sh"), work, cores], cwd=ROOT,
+                                 stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        if rc != 0:
+            log(f"flow: the stock flow stopped with exit {rc}; its last lines are in {flow_log}")
+            return 1
+    try:
+        figs = figures(work)
+    except FlowError as err:
+        log(f"flow: {err}")
+        return 1
+    for key in ORDER:
+        value = figs[key]
+        print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,154 @@
+"""benches/flow.py's readers of the flow's reports, on a run of the flow on a small test design
+(tests/cases/flow/, known answers in its README) and on edited copies of it."""
+import json
+import os
+import shutil
+
+import pytest
+
+from benches import flow
+
+CASE = os.path.join(os.path.dirname(__file__), "cases", "flow")
+
+
+def case_text(name):
+    with open(os.path.join(CASE, name)) as f:
+        return f.read()
+
+
+def test_timing_known_answers():
+    figs = flow.timing_figures(case_text("idryx_timing.rpt"))
+    assert figs["setup_slack_slow_ns"] == pytest.approx(-0.2733026, abs=1e-9)
+    assert figs["hold_slack_slow_ns"] == pytest.approx(-0.0382310, abs=1e-9)
+    assert figs["setup_slack_fast_ns"] == pytest.approx(0.1801790, abs=1e-9)
+    assert figs["hold_slack_fast_ns"] == pytest.approx(-0.1158470, abs=1e-9)
+    assert figs["word_clock_period_ns"] == pytest.approx(2.0)
+    assert figs["capture_clock_period_ns"] == pytest.approx(0.5)
+
+
+def test_time_unit_scales_the_figures():
+    text = case_text("idryx_timing.rpt").replace(" time 1ps", " time 1ns")
+    figs = flow.timing_figures(text)
+    assert figs["setup_slack_slow_ns"] == pytest.approx(-273.3026)
+    assert figs["capture_clock_period_ns"] == pytest.approx(500.0)
+
+
+def test_the_worst_group_is_taken_in_either_order():
+    table = ["Group  Slack", "-----", "a  12.5", "b  -3.25", "c  40"]
+    assert min(flow.group_slacks(table).values()) == -3.25
+    table = ["Group  Slack", "-----", "b  -3.25", "a  12.5", "c  40"]
+    assert min(flow.group_slacks(table).values()) == -3.25
+
+
+def test_corners_and_checks_are_not_swapped():
+    # the slow corner's setup table holds the case's most negative setup slack, the fast corner's the positive
+    text = case_text("idryx_timing.rpt")
+    sec = flow.sections(text)
+    assert min(flow.group_slacks(sec["setup slow"]).values()) == pytest.approx(-273.3026)
+    assert min(flow.group_slacks(sec["setup fast"]).values()) == pytest.approx(180.1790)
+    assert min(flow.group_slacks(sec["hold fast"]).values()) == pytest.approx(-115.8470)
+
+
+@pytest.mark.parametrize("cut", ["== hold fast", "== units", "== clocks"])
+def test_a_missing_section_fails(cut):
+    text = case_text("idryx_timing.rpt").replace(cut, "== something else")
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(text)
+
+
+def test_a_garbled_slack_fails():
+    text = case_text("idryx_timing.rpt").replace("-273.3026", "-273.3x26")
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(text)
+
+
+def test_a_missing_clock_fails():
+    text = case_text("idryx_timing.rpt").replace("clk_word               2000.00", "clk_other              2000.00")
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(text)
+
+
+def test_derate_known_answer():
+    assert flow.derate_pct(case_text("idryx_final.sdc")) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("sdc,pct", [
+    ("set_timing_derate -late 1.05\n", 0.0),                                        # no early derate
+    ("set_timing_derate -early 0.95\n", 0.0),                                       # no late derate
+    ("set_timing_derate -early 0.97\nset_timing_derate -late 1.05\n", 3.0),
+    ("set_timing_derate -early 0.95\nset_timing_derate -late 1.08\n", 5.0),
+    ("set_timing_derate -early 0.95 -cell_delay\nset_timing_derate -late 1.05 -cell_delay\n", 0.0),  # nets not
+    ("set_timing_derate -early 0.95 -data\nset_timing_derate -late 1.05\n", 0.0),   # early clocks not
+    ("", 0.0),
+])
+def test_derate_covers_every_path(sdc, pct):
+    assert flow.derate_pct(sdc) == pytest.approx(pct)
+
+
+@pytest.mark.parametrize("line", ["set_timing_derate -late 1.05 [get_cells u1]",
+                                  "set_timing_derate -late -cell_check 1.05",
+                                  "set_timing_derate -late 1.o5"])
+def test_an_unread_derate_fails(line):
+    with pytest.raises(flow.FlowError):
+        flow.derate_pct(line + "\n")
+
+
+def test_route_and_size_known_answers():
+    route = json.loads(case_text("5_2_route.json"))
+    assert flow.route_violations(route) == 0
+    route["detailedroute__route__drc_errors"] = 7
+    assert flow.route_violations(route) == 7
+    size = flow.size_figures(json.loads(case_text("6_report.json")))
+    assert size["cells"] == 155
+    assert size["cell_area_um2"] == pytest.approx(17.16066, abs=1e-4)
+    assert size["die_area_um2"] == pytest.approx(62.7422)
+
+
+@pytest.mark.parametrize("value", [None, "0", True])
+def test_a_route_count_that_is_not_a_number_fails(value):
+    route = {"detailedroute__route__drc_errors": value}
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(route)
+    with pytest.raises(flow.FlowError):
+        flow.route_violations({})
+
+
+def flow_folder(tmp_path):
+    """The case laid out as a finished flow's WORK_HOME under tmp_path/orfs."""
+    base = os.path.join("asap7", "idryx_rx", "base")
+    reports = tmp_path / "orfs" / "reports" / base
+    logs = tmp_path / "orfs" / "logs" / base
+    reports.mkdir(parents=True)
+    logs.mkdir(parents=True)
+    for name in ("idryx_timing.rpt", "idryx_final.sdc"):
+        shutil.copy(os.path.join(CASE, name), reports / name)
+    for name in ("5_2_route.json", "6_report.json"):
+        shutil.copy(os.path.join(CASE, name), logs / name)
+    return reports, logs
+
+
+def test_the_bench_prints_every_figure(tmp_path, capsys):
+    flow_folder(tmp_path)
+    assert flow.main(["--out", str(tmp_path), "--read-only"]) == 0
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(out) == list(flow.ORDER)
+    assert float(out["setup_slack_slow_ns"]) == pytest.approx(-0.2733026, rel=1e-5)
+    assert float(out["derate_pct"]) == pytest.approx(5.0)
+    assert out["route_violations"] == "0"
+
+
+@pytest.mark.parametrize("gone", ["reports/idryx_timing.rpt", "reports/idryx_final.sdc", "logs/5_2_route.json",
+                                  "logs/6_report.json"])
+def test_a_missing_report_fails_the_bench(tmp_path, capsys, gone):
+    reports, logs = flow_folder(tmp_path)
+    folder, name = gone.split("/")
+    os.remove((reports if folder == "reports" else logs) / name)
+    assert flow.main(["--out", str(tmp_path), "--read-only"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_garbled_metrics_fail_the_bench(tmp_path, capsys):
+    _, logs = flow_folder(tmp_path)
+    (logs / "6_report.json").write_text("{not json")
+    assert flow.main(["--out", str(tmp_path), "--read-only"]) == 1
+    assert capsys.readouterr().out == ""

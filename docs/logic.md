@@ -235,13 +235,43 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
 ## Lint and synthesis
 
-- `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning.
-- `yosys -p "read_slang <the files of rtl/files.f> --top idryx_rx; synth -top idryx_rx; stat"` (read_slang
-  built in): synthesises, 50 921 generic cells with the phase scan (50 051 before it; no kit library; the
-  kit's flow is a separate script).
-- The clk_cap domain holds only the capture and the calibration; the calibration's evaluation is split over
-  two capture cycles so that each step of its logic fits one 500 ps cycle. Its timing at the kit's corners is
-  the flow's figure, not checked here.
+- `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning
+  (`make rtl`, which also elaborates the top in Yosys with read_slang: every construct synthesisable).
+- The mapping to the kit's cells, placement and routing are the stock flow's (next section).
+
+## The stock OpenROAD flow (`flow/`, command bench `flow`)
+
+`flow/run.sh WORK_DIR [CORES]` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) on
+`rtl/files.f` from synthesis to the routed, filled and reported design, with the design's settings in
+`flow/config.mk` and its constraints in `flow/constraint.sdc` (ps and fF). What the settings are and why:
+
+- Synthesis through the flow's slang front end, mapped to the slow (SS) libraries (`CORNER = WC`), the
+  modules that are large enough kept apart (`SYNTH_HIERARCHICAL = 1`: four times faster than one flat
+  netlist here, for about 10 % more cells); ABC's delay target the word clock's 2000 ps.
+- Timing and repair at two corners in one session, `CORNERS = slow fast` with the SS and FF libraries;
+  10 ps of hold margin at repair.
+- Clocks: `clk_cap` 500 ps at its port; `clk_word` generated on the cell that drives the net `clk_word`,
+  divided by 4 from `clk_cap`. A generated clock there stops the flow's tree builder (signal 11 in
+  `clock_tree_synthesis`, with the clock on the divider's output, on its inverter, with `-edges` or with
+  `-master_clock`, with one corner or two: seen on a small test design), so `flow/cts_pre.tcl` takes it out
+  and names its net to the tree builder as a root, and `flow/cts_post.tcl` reads the SDC again after the
+  trees are built and runs the flow's timing repair then (`SKIP_CTS_REPAIR_TIMING = 1`). Inputs are
+  buffered, outputs not (`BUFFER_PORTS_ARGS = -inputs`): a buffer on the word clock's port would stand
+  between the divider and its tree.
+- A 5 % on-chip-variation derate on every late and early path (`set_timing_derate -late 1.05` and
+  `-early 0.95`), 10 ps of clock uncertainty; the capture-to-word crossing's hold is checked against the
+  next write of the word buffer (`idryx_capture` holds it three capture cycles after clk_word rises);
+  `rst_n` reaches only the two reset synchronisers and is not timed; input and output delays of 20 % (40 %
+  for the latch bits) of their clock's cycle.
+- `flow/final_report.tcl` runs in the flow's final report step (its `POST_FINAL_REPORT_TCL`): the worst slack
+  of every path group at each corner apart (the stock report gives each check at its worst corner only),
+  the units and the clocks, and the constraints in force (`write_sdc`).
+
+The command bench `flow` (`benches/flow.py`, `make flow`) runs it and prints the flow rows' figures from the
+flow's own reports: the detailed router's violations (its metrics), the worst setup and hold slack at each
+corner, the derate and the clock periods as constrained, and the cell count and areas; a report that is
+missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
+(`flow/layout_png.py`). Figures: the datasheet's logic section.
 
 ## Not done
 
