@@ -33,8 +33,13 @@ Formats (all integers; the RTL is written from this list):
               saturating at +-127*32 = +-4064); the tap in use is tap_i = (a_i + 16) >> 5 (rounded, arithmetic
               shift), so -127..+127. After word w:
                 a_i <- sat(a_i - mu*G_i - leak_i),   a_d <- sat(a_d + mu*G_d - leak_d)
-              and the new taps are in force from word w + 1 (the RTL's word pipeline: word w's z and s are
-              computed from the taps after words 0..w-1). mu = 1 (1/32 LSB a sign product), sign(0) = 0.
+              and the new taps are in force from word w + 1 + D, D = LMS_DELAY = 6 words (the RTL's
+              registered pipeline, rtl/idryx_sslms.sv): word w's z and s are computed from the taps
+                taps(w) = tap(a after the updates of words 0 .. w - 1 - D)       (the start taps for w <= D)
+              and its gradient (with the outer-level flag of taps(w)'s main tap) is added to the
+              accumulators as they stand after word w - 1; the leak reads them there too. D = 0 is the
+              first cut's update, in force for the next word. mu = 1 (1/32 LSB a sign product),
+              sign(0) = 0.
   error     the error slicer is the comparison of the equalised z against the level target g*s: at the reset
   slicer    taps (main 64, others 0) z = 64*v and g*s sits on the code boundary between the two codes of a
             level, so e_n is the bit of the flash comparator at +-2 delta or +-6 delta (the data-level
@@ -87,6 +92,8 @@ FRAC_BITS = 5
 ACC_MAX = TAP_MAX << FRAC_BITS  # 4064: the accumulators' saturation
 RESET_PREV_INDEX = 0
 OUTER_MAIN = 64                # below it the outer levels' decisions adapt the main tap only (6*tap_1 < 3g)
+LMS_DELAY = 6                  # words from a word's update to the first word that uses it, beyond the next
+                               # (rtl/idryx_sslms.sv LMS_DELAY: its registered pipeline)
 
 
 def sat(x):
@@ -171,30 +178,33 @@ def sat_acc(a):
     return int(min(ACC_MAX, max(-ACC_MAX, a)))
 
 
-def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVERY):
+def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVERY, delay=LMS_DELAY):
     """Sign-sign LMS over the first nsym codes from taps (ffe0, d10), word by word (see the docstring).
 
     every: symbols a word (16 in the RTL); mu: accumulator LSBs a sign product (0 freezes the taps);
-    leak_every: the leak's period in words (0: no leak).
-    Returns (ffe, d1, trace, decided): the taps after the last word, the trace (a row a word: the word's
-    first symbol index, then tap_0..tap_4, d1 after that word's update, i.e. the taps in force for the
-    next word) and the level indices decided during training (with the taps in force for each word).
+    leak_every: the leak's period in words (0: no leak); delay: D, the words between an update and the
+    first word that uses it, beyond the next (LMS_DELAY, the RTL's; 0: the next word uses it). The record
+    starts with nothing in flight (after a reset or a load in the RTL).
+    Returns (ffe, d1, trace, decided): the taps after the last word's update, the trace (a row a word: the
+    word's first symbol index, then tap_0..tap_4, d1 after that word's update, which are in force from word
+    w + 1 + delay on) and the level indices decided during training (with the taps in force for each word).
     """
     ffe, d1 = check_taps(ffe0, d10)
     v = code_values(codes)
     if nsym < 1 or nsym > v.size:
         raise ValueError(f"nsym = {nsym} but {v.size} codes")
-    if every < 1 or leak_every < 0 or mu < 0:
-        raise ValueError("every must be >= 1, leak_every >= 0 and mu >= 0")
+    if every < 1 or leak_every < 0 or mu < 0 or delay < 0:
+        raise ValueError("every must be >= 1, leak_every, mu and delay >= 0")
     vp = np.concatenate([np.zeros(N_TAPS - 2, np.int64), v, np.zeros(1, np.int64)])
     acc = [t << FRAC_BITS for t in ffe] + [d1 << FRAC_BITS]
     reset = [0] * (N_TAPS + 1)
     reset[MAIN] = 64 << FRAC_BITS
     prev = int(LEVELS[RESET_PREV_INDEX])
     trace = []
+    after = [[acc_to_tap(a) for a in acc]]       # after[k]: the taps after the updates of words 0..k-1
     decided = np.empty(nsym, np.int64)
     for word, n0 in enumerate(range(0, nsym, every)):
-        taps = [acc_to_tap(a) for a in acc]
+        taps = after[max(0, word - delay)]         # in force for this word
         outer_rule = taps[MAIN] < OUTER_MAIN
         grad = [0] * (N_TAPS + 1)
         for n in range(n0, min(nsym, n0 + every)):
@@ -211,6 +221,7 @@ def train(codes, ffe0, d10, nsym, every=UPDATE_EVERY, mu=1, leak_every=LEAK_EVER
             prev = s
         leak = bool(leak_every) and (word + 1) % leak_every == 0
         acc = [sat_acc(a + mu * g - (sign(a - r) if leak else 0)) for a, g, r in zip(acc, grad, reset)]
-        taps = [acc_to_tap(a) for a in acc]
-        trace.append([n0] + taps)
-    return taps[:N_TAPS], taps[N_TAPS], np.array(trace, dtype=np.int64), decided
+        new = [acc_to_tap(a) for a in acc]
+        after.append(new)
+        trace.append([n0] + new)
+    return new[:N_TAPS], new[N_TAPS], np.array(trace, dtype=np.int64), decided

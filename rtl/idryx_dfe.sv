@@ -1,36 +1,57 @@
 `timescale 1ps/1ps
 // idryx_dfe: the one-tap look-ahead decision-feedback equaliser, unrolled over the 16 symbols of a word
-// (model/equaliser.py: lookahead_dfe, bit-exact).
+// (model/equaliser.py: lookahead_dfe, bit-exact), as three registered stages with one 4:1 selection between
+// words.
 //
 // Function: for each symbol j and each possible previous decision s' in {-3,-1,+1,+3} (index p = 0..3),
 //   z_j(p) = y_j - d1 * s'  is sliced at 0 and +-2G (G = 128): z >= 256 -> index 3, 0 <= z < 256 -> 2,
-//   -256 <= z < 0 -> 1, else 0 (a value on a threshold goes up). The four slices are computed in parallel;
-//   the previous symbol's decision selects one (symbol 0 is selected by the last decision of the word
-//   before, prev_q), so the serial part is a chain of 16 four-way selections of 2 bits.
-//   Outputs, combinational for the LMS of the same cycle: dec_now (index a symbol), z_now (the selected z,
-//   14-bit signed), prev_dec (= prev_q, s_{-1} of the current word). Registered on each `valid`: dec, z,
-//   y_q (the word's FFE outputs, for the timing detector), dec_valid.
-// Latency: y of the current word in cycle t -> dec, z, y_q in cycle t+1.
-// Reset: prev_q = index 0 (s = -3, model/equaliser.py RESET_PREV_INDEX); the output registers 0.
-// Widths: d1 8-bit signed (-127..127); d1*s' (d1 and 3*d1 negated or not, computed once a word) fits 10 bits; |z| <= 4445 + 381 = 4826 fits the
-//   14-bit signed z; decisions 2 bits a symbol (dec[2*j +: 2], level index, s = 2*index - 3).
+//   -256 <= z < 0 -> 1, else 0 (a value on a threshold goes up). The decision of symbol j is the slice of
+//   the actual previous decision: dec_j = c_j(dec_{j-1}), dec_{-1} the last decision of the word before.
+//   The error sign of the LMS (idryx_sslms) is that of z_j(dec_{j-1}) - G*s_j (sign(0) = 0).
+// How: each c_j is a map from the previous decision to this one (a table of four 2-bit entries). Stage 1a
+//   computes the 64 slices and their 64 error signs from the word's y and d1 (carried with the word from
+//   idryx_ffe, with 3*d1); stage 1b composes the 16 maps as a log-depth (Sklansky) prefix:
+//   C_j = c_j o c_{j-1} o .. o c_0, so that dec_j = C_j(dec_{-1}). Stage 2 selects with the previous
+//   word's last decision, prev_q: dec_j = C_j(prev_q), then each error sign with dec_{j-1}, and
+//   prev_q <= C_15(prev_q). That one 4:1 selection of 2 bits is the only recurrence from word to word.
+//   Why: the first cut's chain of 16 selections after the FFE's multipliers closed the tap loop in one
+//   cycle, about twice too long; the maps and the error signs do not depend on the previous word, so they
+//   are computed feed-forward, and the 14-bit z is not carried (only its two error bits a candidate). The
+//   slices and the prefix have a register each: together they were 2.1 ns at the slow corner (synthesis
+//   with pre-placement buffering, no wires) against the 1.5 ns aimed at.
+// Outputs, registered at the end of stage 2 (valid with dec_valid): dec (level index a symbol), y_q (the
+//   word's FFE outputs, for the timing detector), and for the LMS the selected error signs (e_nz, e_neg),
+//   the word's previous decision (prev_dec), the word's outer-level flag and the window's signs; z (the
+//   selected z, 14-bit signed) is combinational from them, for benches (idryx_rx does not read it).
+// Latency: y registered (idryx_ffe) at the end of cycle t -> stage 1a at the end of t+1, 1b at t+2 -> dec
+//   at the end of t+3: three words after the FFE's register.
+// Reset: prev_q = index 0 (s = -3, model/equaliser.py RESET_PREV_INDEX); the valid flags 0. The stage
+//   registers are data and have no reset: nothing reads them before their valid flag.
+// Widths: d1 8-bit signed (-127..127), 3*d1 10 bits; |z| <= 4445 + 381 = 4826 fits 14 bits signed (15 for
+//   the slice); decisions 2 bits a symbol (dec[2*j +: 2], level index, s = 2*index - 3); a map 8 bits
+//   (map[2*p +: 2] = the decision after previous index p).
 module idryx_dfe (
   input  logic         clk,          // clk_word
   input  logic         rst_n,
-  input  logic [223:0] y,            // y_j = y[14*j +: 14], signed
-  input  logic         valid,        // y holds a word this cycle
-  input  logic [7:0]   d1,           // signed
-  output logic [31:0]  dec_now,      // combinational decisions of the current word
-  output logic [223:0] z_now,        // combinational selected z
-  output logic [1:0]   prev_dec,     // the previous word's last decision
-  output logic [31:0]  dec,          // registered decisions
-  output logic [223:0] z,            // registered selected z
-  output logic [223:0] y_q,          // registered y
-  output logic         dec_valid
+  input  logic [223:0] y,            // y_j = y[14*j +: 14], signed (idryx_ffe's register)
+  input  logic         valid,        // y holds a word (idryx_ffe's y_valid)
+  input  logic [7:0]   d1_w,         // the word's d1 and 3*d1 (signed)
+  input  logic [9:0]   d3_w,
+  input  logic         outer_w,      // the word's outer-level flag
+  input  logic [19:0]  v_nz_w,       // the word's window signs (idryx_ffe)
+  input  logic [19:0]  v_neg_w,
+  output logic [31:0]  dec,          // decisions
+  output logic [223:0] y_q,          // the word's y
+  output logic         dec_valid,
+  output logic [223:0] z,            // the selected z (combinational, benches)
+  output logic [15:0]  e_nz,         // error sign of symbol j nonzero
+  output logic [15:0]  e_neg,        // error sign of symbol j negative
+  output logic [1:0]   prev_dec,     // dec_{-1} of the word (the previous word's last decision)
+  output logic         outer,        // the word's outer-level flag
+  output logic [19:0]  v_nz,         // the word's window signs
+  output logic [19:0]  v_neg
 );
-  logic [1:0]  prev_q;
-  logic [1:0]  cand [16][4];
-
+  // ------------------------------------------------------------------ stage 1: slices, error signs, maps
   function automatic logic [1:0] slice(input logic signed [14:0] zz);
     if (zz >= 15'sd256)       return 2'd3;
     else if (zz >= 15'sd0)    return 2'd2;
@@ -38,55 +59,167 @@ module idryx_dfe (
     else                      return 2'd0;
   endfunction
 
-  logic signed [13:0] zc [16][4];    // z_j(p), |z| <= 4826
-  logic signed [9:0]  ds [4];        // d1 * s' for the four s', shared by the 16 symbols: -381..381
+  // sign(z - G*s) for s = slice(z), as {nonzero, negative}: the targets 384, 128, -128, -384
+  function automatic logic [1:0] err_sign(input logic signed [14:0] zz);
+    if (zz >= 15'sd256)       return {zz != 15'sd384, zz < 15'sd384};
+    else if (zz >= 15'sd0)    return {zz != 15'sd128, zz < 15'sd128};
+    else if (zz >= -15'sd256) return {zz != -15'sd128, zz < -15'sd128};
+    else                      return {zz != -15'sd384, zz < -15'sd384};
+  endfunction
 
-  always_comb begin
-    logic signed [9:0] d, d3;
-    d  = 10'($signed(d1));
-    d3 = d + (d <<< 1);
-    ds[0] = -d3;
-    ds[1] = -d;
-    ds[2] = d;
-    ds[3] = d3;
-  end
+  // (g o f)(p) = g(f(p))
+  function automatic logic [7:0] compose(input logic [7:0] g, input logic [7:0] f);
+    logic [7:0] r;
+    for (int p = 0; p < 4; p++) r[2*p +: 2] = g[2*f[2*p +: 2] +: 2];
+    return r;
+  endfunction
 
+  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
+  // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
+  // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
+  function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);
+    logic [23:0] g, p, gg, pp;
+    g  = a & b;
+    p  = a ^ b;
+    gg = {g[23:1], g[0] | (p[0] & cin)};
+    pp = p;
+    for (int d = 1; d < 24; d = 2 * d) begin         // the prefix levels, a whole vector at a time
+      gg = gg | (pp & (gg << d));
+      pp = pp & ((pp << d) | ~(24'hFFFFFF << d));
+    end
+    return p ^ {gg[22:0], cin};                        // the carry into each bit
+  endfunction
+
+  // a 3:2 carry-save step: a + b + c = s + k
+  function automatic logic [47:0] csa24(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
+    logic [23:0] sm, cy;
+    sm = a ^ b ^ c;
+    cy = {((a[22:0] & b[22:0]) | (a[22:0] & c[22:0]) | (b[22:0] & c[22:0])), 1'b0};
+    return {cy, sm};
+  endfunction
+
+  // the sum of six operands (two's complement, 24 bits)
+  function automatic logic [23:0] sum6(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
+                                       input logic [23:0] x3, input logic [23:0] x4, input logic [23:0] x5);
+    logic [47:0] r1, r2, r3, r4;
+    r1 = csa24(x0, x1, x2);
+    r2 = csa24(x3, x4, x5);
+    r3 = csa24(r1[23:0], r1[47:24], r2[23:0]);
+    r4 = csa24(r3[23:0], r3[47:24], r2[47:24]);
+    return add24(r4[23:0], r4[47:24], 1'b0);
+  endfunction
+
+  // stage 1a: z_j(p) = y_j - d1 * s'_p, as y + 3d1, y + d1, y - d1, y - d3 (no negation first)
+  logic [7:0] cmap [16];             // cmap[j][2*p +: 2]: the slice of symbol j after previous index p
+  logic [7:0] emap [16];             // emap[j][2*p +: 2]: {nz, neg} of symbol j after previous index p
   always_comb
     for (int j = 0; j < 16; j++)
       for (int p = 0; p < 4; p++) begin
-        logic signed [14:0] zz;
-        zz = 15'($signed(y[14*j +: 14])) - 15'(ds[p]);
-        zc[j][p]   = zz[13:0];
-        cand[j][p] = slice(zz);
+        logic signed [14:0] yy, zz, d;
+        yy = 15'($signed(y[14*j +: 14]));
+        d  = (p == 0 || p == 3) ? 15'($signed(d3_w)) : 15'($signed(d1_w));
+        zz = (p < 2) ? 15'(add24(24'(yy), 24'(d), 1'b0)) : 15'(add24(24'(yy), ~24'(d), 1'b1));
+        cmap[j][2*p +: 2] = slice(zz);
+        emap[j][2*p +: 2] = err_sign(zz);
       end
 
-  // the selection chain, and the selected z
-  always_comb begin
-    logic [1:0] p;
-    p = prev_q;
+  logic [7:0]   smap_q [16], emap_1 [16];
+  logic [223:0] y1_q;
+  logic [7:0]   d1_1;
+  logic         outer_1;
+  logic [19:0]  v_nz_1, v_neg_1;
+  always_ff @(posedge clk) begin
     for (int j = 0; j < 16; j++) begin
-      dec_now[2*j +: 2] = cand[j][p];
-      z_now[14*j +: 14] = zc[j][p];
-      p = cand[j][p];
+      smap_q[j] <= cmap[j];
+      emap_1[j] <= emap[j];
     end
+    y1_q    <= y;
+    d1_1    <= d1_w;
+    outer_1 <= outer_w;
+    v_nz_1  <= v_nz_w;
+    v_neg_1 <= v_neg_w;
   end
 
-  assign prev_dec = prev_q;
+  // stage 1b: the prefix of the maps (Sklansky), C_j = c_j o .. o c_0
+  logic [7:0] pm [5][16];            // the prefix's levels; pm[4][j] = C_j
+  always_comb begin
+    for (int j = 0; j < 16; j++) pm[0][j] = smap_q[j];
+    for (int l = 0; l < 4; l++)
+      for (int j = 0; j < 16; j++)
+        if (((j >> l) & 1) == 1) pm[l + 1][j] = compose(pm[l][j], pm[l][((j >> l) << l) - 1]);
+        else                     pm[l + 1][j] = pm[l][j];
+  end
 
+  logic [7:0]   cmap_q [16], emap_q [16];
+  logic [223:0] y2_q;
+  logic [7:0]   d1_2a;
+  logic         outer_2, valid_1, valid_2;
+  logic [19:0]  v_nz_2, v_neg_2;
+  always_ff @(posedge clk) begin
+    for (int j = 0; j < 16; j++) begin
+      cmap_q[j] <= pm[4][j];
+      emap_q[j] <= emap_1[j];
+    end
+    y2_q    <= y1_q;
+    d1_2a   <= d1_1;
+    outer_2 <= outer_1;
+    v_nz_2  <= v_nz_1;
+    v_neg_2 <= v_neg_1;
+  end
+
+  // ------------------------------------------------------------------ stage 2: the selection
+  logic [1:0] prev_q;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      prev_q    <= 2'd0;
-      dec       <= 32'd0;
-      z         <= 224'd0;
-      y_q       <= 224'd0;
+      valid_1   <= 1'b0;
+      valid_2   <= 1'b0;
       dec_valid <= 1'b0;
+      prev_q    <= 2'd0;
     end else begin
-      dec_valid <= valid;
-      if (valid) begin
-        prev_q <= dec_now[31:30];
-        dec    <= dec_now;
-        z      <= z_now;
-        y_q    <= y;
-      end
+      valid_1   <= valid;
+      valid_2   <= valid_1;
+      dec_valid <= valid_2;
+      if (valid_2) prev_q <= cmap_q[15][2*prev_q +: 2];
+    end
+
+  logic [31:0] dec_c;
+  logic [15:0] enz_c, eneg_c;
+  always_comb
+    for (int j = 0; j < 16; j++) begin
+      logic [1:0] pp, ee;
+      dec_c[2*j +: 2] = cmap_q[j][2*prev_q +: 2];
+      pp = (j == 0) ? prev_q : cmap_q[j - 1][2*prev_q +: 2];
+      ee = emap_q[j][2*pp +: 2];
+      enz_c[j]  = ee[1];
+      eneg_c[j] = ee[0];
+    end
+
+  logic [7:0] d1_2;
+  always_ff @(posedge clk) begin
+    dec      <= dec_c;
+    y_q      <= y2_q;
+    e_nz     <= enz_c;
+    e_neg    <= eneg_c;
+    prev_dec <= prev_q;
+    d1_2     <= d1_2a;
+    outer    <= outer_2;
+    v_nz     <= v_nz_2;
+    v_neg    <= v_neg_2;
+  end
+
+  // the selected z, for benches: y_j - d1 * s_{j-1}
+  always_comb
+    for (int j = 0; j < 16; j++) begin
+      logic [1:0]         pp;
+      logic signed [9:0]  d, dsel;
+      pp = (j == 0) ? prev_dec : dec[2*j - 2 +: 2];
+      d  = 10'($signed(d1_2));
+      case (pp)
+        2'd0:    dsel = -(d + (d <<< 1));
+        2'd1:    dsel = -d;
+        2'd2:    dsel = d;
+        default: dsel = d + (d <<< 1);
+      endcase
+      z[14*j +: 14] = $signed(y_q[14*j +: 14]) - 14'(dsel);       // |z| <= 4826: no overflow
     end
 endmodule

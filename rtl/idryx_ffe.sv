@@ -1,74 +1,158 @@
 `timescale 1ps/1ps
 // idryx_ffe: the five-tap feed-forward equaliser across a 16-symbol word and its neighbours
-// (model/equaliser.py's formats, bit-exact).
+// (model/equaliser.py's formats, bit-exact), registered: the first stage of the word pipeline.
 //
 // Function:
-//   v = 2*code - 7 (4-bit signed, odd, -7..7) for every symbol of the incoming word;
+//   v = 2*code - 7 (odd, -7..7) for every symbol of the incoming word;
 //   y_j = sum_{i=0..4} tap_i * v_{j+1-i}, j = 0..15 of the current word: tap_0 the pre-cursor (it needs
 //   v_{16}, the next word's symbol 0, so the current word is the one registered on the previous valid
 //   word), tap_1 the main, tap_2..4 the post-cursors 1..3 (they reach back to v_{-3}, the last three
 //   symbols of the word before).
+// How: no multiplier. |v| is 1, 3, 5 or 7 (the code's low bits, inverted for the lower half) and v < 0 for
+//   codes 0..3, so a product is one of the tap's four odd multiples, negated or not. idryx_sslms registers
+//   the multiples t, 3t, 5t, 7t of each tap with the taps in force (`mults`), once for the 16 symbols (and
+//   off the path from the taps to y); here each product is a 4:1 selection and a conditional inversion,
+//   the five +1s of the negated products are one small sum, and y_j is a six-operand sum.
+//   Why: the 80 multipliers of the first cut sat between the tap accumulators and the DFE in one cycle.
 // Pipeline: on each clk with `valid` (a new word on `codes`) the registered word moves on: hist_q <= the
-//   last three v of cur_q, cur_q <= v(codes). y is combinational from cur_q, hist_q, the incoming word's
-//   symbol 0 and the taps, so the taps in force when y is computed are the taps of that clock cycle
-//   (idryx_sslms updates them at the end of the cycle: the word pipeline of the contract).
-//   y_valid = cur_valid_q & valid: y is the current word's, and the next word is there.
-//   Latency: the word on `codes` in cycle t has its y in cycle t+1 (one word, the pre-cursor's).
-// Reset: cur_q, hist_q to v = 0 (model/equaliser.py's "values outside the record are 0").
-// Widths: taps 5 x 8-bit signed (taps[8*i +: 8] = tap_i, -127..127); v 4-bit signed; a product 8 x 4 bits
-//   fits 12 bits, the sum of five |y| <= 5*127*7 = 4445 fits the 14-bit signed y (y[14*j +: 14]).
-//   v_win[4*k +: 4] = v_{k-3}, k = 0..19 (v_{-3}..v_{16}), the window that the LMS reads.
+//   last three codes of cur_q, cur_q <= codes. The current word's y is computed from cur_q, hist_q, the
+//   incoming word's symbol 0 and the multiples in force in that cycle, and registered on the same clock
+//   (y, with y_valid <= cur_valid_q & valid). Registered with it, for the stages after: the word's DFE tap
+//   (d1_w, d3_w = 3*d1) and its outer-level flag (outer_w), taken in the same cycle as the FFE's multiples,
+//   so that every tap of one word comes from the same update of idryx_sslms; and the signs of the window
+//   (v_nz, v_neg) that the LMS reads.
+//   Latency: the word on `codes` in cycle t has its y registered at the end of cycle t+1.
+// Reset: cur_zero_q and hist_zero_q: the history before the first word is v = 0 (model/equaliser.py's
+//   "values outside the record are 0"); cur_valid_q, y_valid 0. The codes and the outputs are data and
+//   have no reset: nothing reads them before y_valid.
+// Widths: the multiples 11-bit signed (|7t| <= 889); a product fits 11 bits, the sum of five
+//   |y| <= 5*127*7 = 4445 the 14-bit signed y (y[14*j +: 14]). v_nz[k], v_neg[k]: v_{k-3} nonzero,
+//   negative, k = 0..19 (v_{-3}..v_{16}).
 module idryx_ffe (
   input  logic         clk,          // clk_word
   input  logic         rst_n,
   input  logic [47:0]  codes,        // the incoming word, codes[3*j +: 3]
   input  logic         valid,        // codes holds a new word this cycle
-  input  logic [39:0]  taps,         // tap_i = taps[8*i +: 8], signed
-  output logic [223:0] y,            // y_j = y[14*j +: 14], signed, of the current word
+  input  logic [219:0] mults,        // tap i's multiples: mults[44*i + 11*m +: 11] = (2m+1) * tap_i, signed
+  input  logic [7:0]   d1,           // the DFE tap in force (signed)
+  input  logic [9:0]   d3,           // 3 * d1 (signed)
+  input  logic         outer_rule,   // the main tap in force is below 64 (idryx_sslms)
+  output logic [223:0] y,            // y_j = y[14*j +: 14], signed, of the registered word
   output logic         y_valid,
-  output logic [79:0]  v_win         // v_{-3}..v_{16} of the current word
+  output logic [7:0]   d1_w,         // the word's d1 and 3*d1
+  output logic [9:0]   d3_w,
+  output logic         outer_w,      // the word's outer-level flag
+  output logic [19:0]  v_nz,         // v_{k-3} != 0
+  output logic [19:0]  v_neg         // v_{k-3} < 0
 );
-  logic signed [3:0] cur_q [16];
-  logic signed [3:0] hist_q [3];     // hist_q[k] = v_{k-3}
-  logic              cur_valid_q;
-  logic signed [3:0] win [20];       // win[k] = v_{k-3}
-
-  function automatic logic signed [3:0] code_v(input logic [2:0] c);
-    return 4'($signed({1'b0, c, 1'b0})) - 4'sd7;       // 2c - 7
-  endfunction
+  logic [2:0]  cur_q [16];
+  logic [2:0]  hist_q [3];           // hist_q[k]: the code of v_{k-3}
+  logic        cur_zero_q, hist_zero_q, cur_valid_q;
+  logic [2:0]  wc [20];              // wc[k]: the code of v_{k-3}
+  logic        wz [20];              // v_{k-3} = 0 (history after reset)
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      for (int j = 0; j < 16; j++) cur_q[j] <= 4'sd0;
-      for (int k = 0; k < 3; k++) hist_q[k] <= 4'sd0;
+      cur_zero_q  <= 1'b1;
+      hist_zero_q <= 1'b1;
       cur_valid_q <= 1'b0;
-    end else if (valid) begin
+      y_valid     <= 1'b0;
+    end else begin
+      y_valid <= cur_valid_q & valid;
+      if (valid) begin
+        hist_zero_q <= cur_zero_q;
+        cur_zero_q  <= 1'b0;
+        cur_valid_q <= 1'b1;
+      end
+    end
+
+  always_ff @(posedge clk)
+    if (valid) begin
       for (int k = 0; k < 3; k++) hist_q[k] <= cur_q[13 + k];
-      for (int j = 0; j < 16; j++) cur_q[j] <= code_v(codes[3*j +: 3]);
-      cur_valid_q <= 1'b1;
+      for (int j = 0; j < 16; j++) cur_q[j] <= codes[3*j +: 3];
     end
 
   always_comb begin
-    for (int k = 0; k < 3; k++) win[k] = hist_q[k];
-    for (int j = 0; j < 16; j++) win[3 + j] = cur_q[j];
-    win[19] = valid ? code_v(codes[2:0]) : 4'sd0;
+    for (int k = 0; k < 3; k++) begin
+      wc[k] = hist_q[k];
+      wz[k] = hist_zero_q;
+    end
+    for (int j = 0; j < 16; j++) begin
+      wc[3 + j] = cur_q[j];
+      wz[3 + j] = 1'b0;              // y_valid needs cur_valid_q: the current word is always a word
+    end
+    wc[19] = codes[2:0];             // used only with valid (y_valid)
+    wz[19] = 1'b0;
   end
 
-  always_comb
-    for (int k = 0; k < 20; k++) v_win[4*k +: 4] = win[k];
+  // y_j = sum_i tap_i * v_{j+1-i}: v_{j+1-i} = win[j + 4 - i]
+  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
+  // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
+  // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
+  function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);
+    logic [23:0] g, p, gg, pp;
+    g  = a & b;
+    p  = a ^ b;
+    gg = {g[23:1], g[0] | (p[0] & cin)};
+    pp = p;
+    for (int d = 1; d < 24; d = 2 * d) begin         // the prefix levels, a whole vector at a time
+      gg = gg | (pp & (gg << d));
+      pp = pp & ((pp << d) | ~(24'hFFFFFF << d));
+    end
+    return p ^ {gg[22:0], cin};                        // the carry into each bit
+  endfunction
 
-  // y_j = sum_i tap_i * win[j + 4 - i]; each product 8 x 4 bits signed at its own 12 bits
+  // a 3:2 carry-save step: a + b + c = s + k
+  function automatic logic [47:0] csa24(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
+    logic [23:0] sm, cy;
+    sm = a ^ b ^ c;
+    cy = {((a[22:0] & b[22:0]) | (a[22:0] & c[22:0]) | (b[22:0] & c[22:0])), 1'b0};
+    return {cy, sm};
+  endfunction
+
+  // the sum of six operands (two's complement, 24 bits)
+  function automatic logic [23:0] sum6(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
+                                       input logic [23:0] x3, input logic [23:0] x4, input logic [23:0] x5);
+    logic [47:0] r1, r2, r3, r4;
+    r1 = csa24(x0, x1, x2);
+    r2 = csa24(x3, x4, x5);
+    r3 = csa24(r1[23:0], r1[47:24], r2[23:0]);
+    r4 = csa24(r3[23:0], r3[47:24], r2[47:24]);
+    return add24(r4[23:0], r4[47:24], 1'b0);
+  endfunction
+
+  logic signed [13:0] y_c [16];
   always_comb
     for (int j = 0; j < 16; j++) begin
-      logic signed [14:0] acc;
-      acc = 15'sd0;
+      logic signed [14:0] p [5];
+      logic [2:0]         ones;      // the +1s of the negated products
+      ones = 3'd0;
       for (int i = 0; i < 5; i++) begin
-        logic signed [11:0] prod;
-        prod = $signed(taps[8*i +: 8]) * win[j + 4 - i];
-        acc = acc + 15'(prod);
+        logic [2:0] c;
+        logic [1:0] m;
+        logic       neg;
+        c    = wc[j + 4 - i];
+        neg  = !c[2];                                    // codes 0..3: v < 0
+        m    = c[1:0] ^ {2{neg}};                        // |v| = 2m + 1
+        p[i] = 15'($signed(mults[44*i + 11*m +: 11]));
+        if (wz[j + 4 - i]) p[i] = 15'sd0;
+        else if (neg) begin
+          p[i] = ~p[i];                                  // -p = ~p + 1: the 1 goes to `ones`
+          ones = ones + 3'd1;
+        end
       end
-      y[14*j +: 14] = acc[13:0];
+      // the six operands through a carry-save tree and one fast adder
+      y_c[j] = 14'(sum6(24'(p[0]), 24'(p[1]), 24'(p[2]), 24'(p[3]), 24'(p[4]), {21'd0, ones}));
     end
 
-  assign y_valid = cur_valid_q & valid;
+  always_ff @(posedge clk) begin
+    for (int j = 0; j < 16; j++) y[14*j +: 14] <= y_c[j];
+    for (int k = 0; k < 20; k++) begin
+      v_nz[k]  <= !wz[k];
+      v_neg[k] <= !wz[k] && !wc[k][2];
+    end
+    d1_w    <= d1;
+    d3_w    <= d3;
+    outer_w <= outer_rule;
+  end
 endmodule

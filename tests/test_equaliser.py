@@ -116,17 +116,24 @@ def test_outer_levels_adapt_the_main_tap_only_below_64():
     np.testing.assert_array_equal(trace[:, 2], [eq.acc_to_tap(60 * 32 + 16 * k) for k in range(1, 5)])
     assert np.all(trace[:, [1, 3, 4, 5, 6]] == 0)
     # from 64 up the outer level's bit is the outermost comparator's and every tap takes it: code 7 at the
-    # reset taps (y = 448, e = +1), two words (after them the main tap is 63 and the rule holds): the main and
-    # pre-cursor taps fall by 1/2 LSB a word, post-cursor k misses k products in word 0 (no v before the
-    # record), d1 rises (e * sign(s') = +1 for all but the record's first symbol, whose s' is the reset -3)
-    _, _, trace, _ = eq.train(np.full(16 * 8, 7), IDENTITY, 0, 16 * 8, leak_every=0)
-    w2 = np.arange(1, 3)
-    np.testing.assert_array_equal(trace[:2, 1], [eq.acc_to_tap(a) for a in -16 * w2])
-    np.testing.assert_array_equal(trace[:2, 2], [eq.acc_to_tap(a) for a in 64 * 32 - 16 * w2])
+    # reset taps (y = 448, e = +1): the main and pre-cursor taps fall by 1/2 LSB a word, post-cursor k misses
+    # k products in word 0 (no v before the record), d1 rises (e * sign(s') = +1 for all but the record's
+    # first symbol, whose s' is the reset -3). The main tap is 63 after two words; with the update's delay D
+    # the words 0..D+1 are equalised with a main tap of 64 (the start taps, then those after word 0), so
+    # they take every tap, and the rule holds from word D+2 on (the taps in force after words 0 and 1)
+    n_all = eq.LMS_DELAY + 2
+    _, _, trace, _ = eq.train(np.full(16 * (n_all + 6), 7), IDENTITY, 0, 16 * (n_all + 6), leak_every=0)
+    w2 = np.arange(1, n_all + 1)
+    np.testing.assert_array_equal(trace[:n_all, 1], [eq.acc_to_tap(a) for a in -16 * w2])
+    np.testing.assert_array_equal(trace[:n_all, 2], [eq.acc_to_tap(a) for a in 64 * 32 - 16 * w2])
     for col, missing in ((3, 1), (4, 2), (5, 3)):
-        np.testing.assert_array_equal(trace[:2, col], [eq.acc_to_tap(a) for a in -16 * w2 + missing])
-    np.testing.assert_array_equal(trace[:2, 6], [eq.acc_to_tap(a) for a in 16 * w2 - 2])
-    assert trace[1, 2] == 63 and np.all(trace[2:, 1] == trace[1, 1]) and np.all(trace[2:, 6] == trace[1, 6])
+        np.testing.assert_array_equal(trace[:n_all, col], [eq.acc_to_tap(a) for a in -16 * w2 + missing])
+    np.testing.assert_array_equal(trace[:n_all, 6], [eq.acc_to_tap(a) for a in 16 * w2 - 2])
+    assert trace[1, 2] == 63
+    assert np.all(trace[n_all:, 1] == trace[n_all - 1, 1]) and np.all(trace[n_all:, 6] == trace[n_all - 1, 6])
+    # the first cut's update (D = 0): the rule holds from word 2 on
+    _, _, trace0, _ = eq.train(np.full(16 * 8, 7), IDENTITY, 0, 16 * 8, leak_every=0, delay=0)
+    assert trace0[1, 2] == 63 and np.all(trace0[2:, 1] == trace0[1, 1]) and np.all(trace0[2:, 6] == trace0[1, 6])
     # an inner level below 64 takes every tap: code 5 (v = +3) at main 60, y = 180 decides +1 with e = +1
     _, _, trace, _ = eq.train(np.full(16 * 8, 5), [0, 60, 0, 0, 0], 0, 16 * 8, leak_every=0)
     w4 = np.arange(1, 5)
@@ -137,14 +144,18 @@ def test_outer_levels_adapt_the_main_tap_only_below_64():
     np.testing.assert_array_equal(trace[:4, 6], [eq.acc_to_tap(a) for a in 16 * w4 - 2])
 
 
-def test_taps_constant_within_a_word_and_in_force_from_the_next():
-    # word-exact: the decisions of word w are those of the frozen equaliser with the taps after word w-1
+@pytest.mark.parametrize("delay", [eq.LMS_DELAY, 0, 1, 7])
+def test_taps_constant_within_a_word_and_in_force_after_the_delay(delay):
+    # word-exact: the decisions of word w are those of the frozen equaliser with the taps after word
+    # w - 1 - D (the start taps for w <= D)
     sent, codes = _isi_codes(0.25, 16 * 300, seed=12, dither=0.3)
-    ffe, d1, trace, dec = eq.train(codes, [2, 60, -5, 1, 0], 4, len(codes))
-    taps = [[2, 60, -5, 1, 0, 4]] + [list(r[1:]) for r in trace[:-1]]
+    start = [2, 60, -5, 1, 0, 4]
+    ffe, d1, trace, dec = eq.train(codes, start[:5], start[5], len(codes), delay=delay)
+    after = [start] + [list(r[1:]) for r in trace]
     v = eq.code_values(codes)
     prev = -3
-    for w, t in enumerate(taps):
+    for w in range(len(trace)):
+        t = after[max(0, w - delay)]
         y = eq.ffe_output(v, t[:5])[16 * w:16 * (w + 1)]
         for j in range(16):
             z = int(y[j]) - t[5] * prev
@@ -153,6 +164,19 @@ def test_taps_constant_within_a_word_and_in_force_from_the_next():
             prev = s
     assert len(set(tuple(r[1:]) for r in trace)) > 10          # the taps did move
     assert ffe == list(trace[-1][1:6]) and d1 == trace[-1][6]
+
+
+def test_the_delay_changes_the_taps():
+    # a delay of D - 1 or D + 1 words gives other taps than D on the same record (what the RTL bench's
+    # check of its delay rests on), and D is the RTL's
+    assert eq.LMS_DELAY == 6
+    sent, codes = _isi_codes(0.25, 16 * 300, seed=12, dither=0.3)
+    traces = {d: eq.train(codes, [2, 60, -5, 1, 0], 4, len(codes), delay=d)[2] for d in
+              (eq.LMS_DELAY - 1, eq.LMS_DELAY, eq.LMS_DELAY + 1)}
+    assert not np.array_equal(traces[eq.LMS_DELAY], traces[eq.LMS_DELAY - 1])
+    assert not np.array_equal(traces[eq.LMS_DELAY], traces[eq.LMS_DELAY + 1])
+    with pytest.raises(ValueError):
+        eq.train(codes, [2, 60, -5, 1, 0], 4, len(codes), delay=-1)
 
 
 # The adaptation case (benches/logic/eq_case.py, stored in tests/cases/eq_long_ctle_short/): the long

@@ -1,6 +1,7 @@
 `timescale 1ps/1ps
 // tb_replay: bench (not IP) that passes captured latch bits through the logic's receive datapath in Icarus:
-// idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker, with frozen taps, as idryx_rx wires them.
+// idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker, with frozen taps, as idryx_rx wires them
+// (the taps in force as idryx_sslms registers them: the odd multiples of each tap, 3*d1 and the flag).
 // It is how the transistor lane's codes reach the RTL: benches/lane.py writes the SR latches' bits of each
 // capture cycle, model/replay.py runs this bench and reads what it writes.
 //
@@ -18,19 +19,24 @@
 // 16 level indices dec[2*j +: 2]) and a last line "chk LOCK ERRORS BITS" from the checker.
 module tb_replay;
   localparam int MAX_CYCLES = 65536;
-  localparam int FLUSH_WORDS = 4;
+  localparam int FLUSH_WORDS = 8;   // the datapath holds up to 6 words after the capture (the FFE's word and
+                                    // y register, the DFE's three registers): the last word's decisions are out
   logic clk_cap = 1'b0;
   logic rst_n = 1'b1;               // dropped at 100 ps: an edge, so every asynchronous reset acts
   logic [27:0] therm = '0;
   logic [27:0] mem [MAX_CYCLES];
   logic clk_word, word_valid, y_valid, dec_valid, lock;
   logic [47:0] codes;
-  logic [223:0] y, z_now, z, y_q;
-  logic [79:0] v_win;
-  logic [31:0] dec_now, dec, err_count, bit_count, gen_unused;
-  logic [1:0] prev_dec;
+  logic [223:0] y, z, y_q;
+  logic [31:0] dec, err_count, bit_count, gen_unused;
   logic [39:0] taps;
-  logic [7:0] d1;
+  logic [7:0] d1, d1_w;
+  logic [9:0] d3, d3_w;
+  logic [219:0] mults;
+  logic outer_rule, outer_w, outer_d;
+  logic [19:0] v_nz_w, v_neg_w, v_nz_d, v_neg_d;
+  logic [15:0] e_nz, e_neg;
+  logic [1:0] prev_dec;
   integer t0, t1, t2, t3, t4, dd, ncyc, fd, nword, chk_first, chk_last;
   logic chk_valid;
   string therm_file, out_file;
@@ -39,10 +45,13 @@ module tb_replay;
 
   idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .therm(therm), .clk_word(clk_word), .codes(codes),
                        .word_valid(word_valid));
-  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .taps(taps), .y(y),
-                   .y_valid(y_valid), .v_win(v_win));
-  idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1(d1), .dec_now(dec_now),
-                   .z_now(z_now), .prev_dec(prev_dec), .dec(dec), .z(z), .y_q(y_q), .dec_valid(dec_valid));
+  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .mults(mults), .d1(d1),
+                   .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
+                   .outer_w(outer_w), .v_nz(v_nz_w), .v_neg(v_neg_w));
+  idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
+                   .outer_w(outer_w), .v_nz_w(v_nz_w), .v_neg_w(v_neg_w), .dec(dec), .y_q(y_q),
+                   .dec_valid(dec_valid), .z(z), .e_nz(e_nz), .e_neg(e_neg), .prev_dec(prev_dec),
+                   .outer(outer_d), .v_nz(v_nz_d), .v_neg(v_neg_d));
   idryx_prbs7 u_prbs (.clk(clk_word), .rst_n(rst_n), .gen_en(1'b0), .gen_load(1'b0), .gen_seed(7'h7F),
                       .gen_sym(gen_unused), .chk_valid(chk_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),
                       .err_count(err_count), .bit_count(bit_count));
@@ -72,6 +81,12 @@ module tb_replay;
     end
     taps = {t4[7:0], t3[7:0], t2[7:0], t1[7:0], t0[7:0]};
     d1 = dd[7:0];
+    // the frozen taps in force as idryx_sslms registers them: each tap's odd multiples, 3*d1, the flag
+    for (int i = 0; i < 5; i++)
+      for (int m = 0; m < 4; m++)
+        mults[44*i + 11*m +: 11] = 11'($signed(taps[8*i +: 8]) * (2*m + 1));
+    d3 = 10'($signed(d1) * 3);
+    outer_rule = $signed(taps[15:8]) < 64;
     $readmemh(therm_file, mem, 0, ncyc - 1);
     fd = $fopen(out_file, "w");
     nword = 0;

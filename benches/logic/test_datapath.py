@@ -75,15 +75,25 @@ async def start_word_clock(dut):
     dut.rst_n.value = 1
 
 
+# The word pipeline's timing as the bench sees it (rtl/idryx_ffe.sv, idryx_dfe.sv, idryx_sslms.sv): word k is
+# put on `codes` before rising edge k; its y is registered at edge k + 1 (with word k + 1 there), its
+# decisions at edge k + 4 (DEC_EDGES), its MM update at edge k + 6 (idryx_mm's partial sums at k + 5);
+# the taps in force read with word w's decisions are those after word w - TAPS_LAG's update (the gradient
+# reaches the accumulators at edge k + 6 and the taps in force at k + 7): TAPS_LAG = LMS_DELAY - 3.
+DEC_EDGES = 4
+MM_EDGES = DEC_EDGES + 2
+TAPS_LAG = eq.LMS_DELAY - DEC_EDGES + 1
+
+
 async def run_words(dut, codes, n_words, ctrl=None):
     """Feeds n_words words (one a clock) and returns per-word records read after each rising edge.
 
-    rec['dec'][w], rec['z'][w], rec['y'][w]: word w's outputs (read after the edge that ends the cycle in
-    which word w is current); rec['taps'][w]: taps after word w's update; rec['mm'][w]: (M, acc, phase)
-    after word w. ctrl(k) may set control inputs before edge k.
+    rec['dec'][w], rec['z'][w], rec['y'][w]: word w's outputs (read after the edge that registers word w's
+    decisions); rec['taps'][w]: the taps in force read with them (after word w - TAPS_LAG's update);
+    rec['mm'][w]: (M, acc, phase) after word w. ctrl(k) may set control inputs before edge k.
     """
     rec = {"dec": {}, "z": {}, "y": {}, "taps": {}, "mm": {}}
-    for k in range(n_words + 3):
+    for k in range(n_words + MM_EDGES + 1):
         await FallingEdge(dut.clk)
         if ctrl is not None:
             ctrl(k)
@@ -94,13 +104,13 @@ async def run_words(dut, codes, n_words, ctrl=None):
             dut.valid.value = 0
         await RisingEdge(dut.clk)
         await ReadOnly()
-        w = k - 1                    # the word whose decisions were just registered
+        w = k - DEC_EDGES            # the word whose decisions were just registered
         if 0 <= w and int(dut.dec_valid.value):
             rec["dec"][w] = unpack(dut.dec.value, W, 2, sign=False)
             rec["z"][w] = unpack(dut.z.value, W, 14)
             rec["y"][w] = unpack(dut.y_q.value, W, 14)
             rec["taps"][w] = unpack(dut.taps.value, 5, 8) + [signed(dut.d1.value, 8)]
-        w2 = k - 2                   # the word whose MM update was just registered
+        w2 = k - MM_EDGES            # the word whose MM update was just registered
         if 0 <= w2 < n_words - 1:
             rec["mm"][w2] = (signed(dut.mm_m.value, 21), signed(dut.mm_acc.value, 5),
                              signed(dut.phase_code.value, 8))
@@ -162,7 +172,7 @@ async def frozen_random_taps_random_codes(dut):
         enable = (lambda w: (w // 37) % 3 != 2)          # the loop off for every third stretch of 37 words
 
         def ctrl(kk):
-            dut.mm_en.value = 1 if kk < 2 or enable(kk - 2) else 0
+            dut.mm_en.value = 1 if kk < MM_EDGES or enable(kk - MM_EDGES) else 0
 
         rec = await run_words(dut, cc, per, ctrl)
         y = eq.ffe_output(eq.code_values(cc), ffe)
@@ -197,13 +207,23 @@ async def train_and_compare(dut, codes, n_words, leak, what, ffe0=(0, 64, 0, 0, 
     rec = await run_words(dut, codes[:W * n_words], n_words)
     n_cmp = n_words - 1
     # the reference runs over all n_words so that word n_cmp - 1 sees its successor's first symbol, as the RTL
-    ffe, d1, trace, decided = eq.train(codes[:W * n_words], list(ffe0), d10, W * n_words, leak_every=1 if leak else 0)
+    leak_every = 1 if leak else 0
+    ffe, d1, trace, decided = eq.train(codes[:W * n_words], list(ffe0), d10, W * n_words, leak_every=leak_every)
+    start = list(ffe0) + [d10]
     for w in range(n_cmp):
         assert w in rec["dec"], f"{what}: no decisions for word {w}"
         if rec["dec"][w] != list(decided[W * w:W * (w + 1)]):
             raise AssertionError(f"{what}: decisions differ at word {w}")
-        if rec["taps"][w] != list(trace[w][1:]):
-            raise AssertionError(f"{what}: taps differ after word {w}: RTL {rec['taps'][w]} model {list(trace[w][1:])}")
+        want = list(trace[w - TAPS_LAG][1:]) if w >= TAPS_LAG else start
+        if rec["taps"][w] != want:
+            raise AssertionError(f"{what}: taps differ after word {w - TAPS_LAG}: RTL {rec['taps'][w]} model {want}")
+    # the delay is the RTL's: the model with one word less or more departs from the RTL's taps
+    for other in (eq.LMS_DELAY - 1, eq.LMS_DELAY + 1):
+        _, _, tr2, dec2 = eq.train(codes[:W * n_words], list(ffe0), d10, W * n_words, leak_every=leak_every,
+                                   delay=other)
+        same = all(rec["taps"][w] == (list(tr2[w - TAPS_LAG][1:]) if w >= TAPS_LAG else start)
+                   for w in range(n_cmp)) and np.array_equal(decided[:W * n_cmp], dec2[:W * n_cmp])
+        assert not same, f"{what}: the model with a delay of {other} words also matches the RTL"
     return rec, trace
 
 
@@ -287,27 +307,38 @@ async def mm_alone_to_both_ends(dut):
     loop = tm.MMLoop(1)
     big = [(8191, -8192)]
     seen = set()
+    # idryx_mm registers a word's partial sums on the edge that samples it and its M, acc and phase_code on
+    # the next, where it reads en and k: so en and k of word w go with word w + 1's inputs, and word w's
+    # results are read after that edge
+    pending = None                   # (y, s, en, k) of the word sampled on the edge before
     for g_pre, g_post, n, k in parts:
         y, s = pulse_words(g_pre, g_post, n, rng)
         if g_pre == 0 and g_post == 0:
             y = np.where(rng.random(y.size) < 0.5, big[0][0], big[0][1])       # the ends of the 14-bit range
-        loop.k = max(1, k)
-        for w in range(n):
-            en = (w // 50) % 4 != 3
-            sl = slice(W * w, W * (w + 1))
+        for w in range(n + (1 if (g_pre, g_post, n, k) == parts[-1] else 0)):
             await FallingEdge(dut.clk)
-            dut.y.value = pack(y[sl], 14)
-            dut.dec.value = pack((s[sl] + 3) // 2, 2)
-            dut.valid.value = 1 if (w % 97) != 5 else 0
-            dut.en.value = 1 if en else 0
-            dut.k.value = k
+            if w < n:
+                sl = slice(W * w, W * (w + 1))
+                dut.y.value = pack(y[sl], 14)
+                dut.dec.value = pack((s[sl] + 3) // 2, 2)
+                dut.valid.value = 1 if (w % 97) != 5 else 0
+            else:
+                dut.valid.value = 0
+            if pending is not None:
+                dut.en.value = 1 if pending[2] else 0
+                dut.k.value = pending[3]
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if (w % 97) != 5:
-                m = loop.word(y[sl], s[sl], en)
+            if pending is not None:
+                py, ps, pen, pk = pending
+                loop.k = max(1, pk)
+                m = loop.word(py, ps, pen)
                 got = (signed(dut.m_word.value, 21), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
-                assert got == (m, loop.acc, loop.phase_code), f"word {w} (K {k}): RTL {got} model {(m, loop.acc, loop.phase_code)}"
+                assert got == (m, loop.acc, loop.phase_code), f"word (K {pk}): RTL {got} model {(m, loop.acc, loop.phase_code)}"
                 seen.add(loop.phase_code)
+            pending = None
+            if w < n and (w % 97) != 5:
+                pending = (y[sl], s[sl], (w // 50) % 4 != 3, k)
     assert 127 in seen and -128 in seen, "the phase code did not reach both ends"
     dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends reached")
 
