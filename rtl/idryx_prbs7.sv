@@ -77,6 +77,20 @@ module idryx_prbs7 (
     else if (gen_en)   gen_state_q <= gen_run[38:32];
 
   // ---------------------------------------------------------------- checker
+  // a Kogge-Stone adder (32 bits): the stock flow maps a '+' to a ripple chain of full-adder cells
+  function automatic logic [31:0] add32(input logic [31:0] a, input logic [31:0] b);
+    logic [31:0] g, p, gg, pp;
+    g  = a & b;
+    p  = a ^ b;
+    gg = g;
+    pp = p;
+    for (int d = 1; d < 32; d = 2 * d) begin
+      gg = gg | (pp & (gg << d));
+      pp = pp & ((pp << d) | ~(32'hFFFF_FFFF << d));
+    end
+    return p ^ {gg[30:0], 1'b0};
+  endfunction
+
   logic [6:0]  chk_state_q;
   logic        primed_q;
   logic [31:0] rbits;
@@ -85,9 +99,20 @@ module idryx_prbs7 (
   logic [6:0]  loaded;
   assign rbits   = sym_to_bits(chk_sym);
   assign chk_run = run32(chk_state_q);
+  // mism: the number of ones of the 32 mismatches, as a balanced tree (the first cut's serial count set
+  // the checker's cycle)
   always_comb begin
-    mism = 6'd0;
-    for (int n = 0; n < 32; n++) mism = mism + {5'd0, chk_run[n] ^ rbits[n]};
+    logic [31:0] x;
+    logic [1:0]  s1 [16];
+    logic [2:0]  s2 [8];
+    logic [3:0]  s3 [4];
+    logic [4:0]  s4 [2];
+    x = chk_run[31:0] ^ rbits;
+    for (int k = 0; k < 16; k++) s1[k] = {1'b0, x[2*k]} + {1'b0, x[2*k + 1]};
+    for (int k = 0; k < 8; k++)  s2[k] = {1'b0, s1[2*k]} + {1'b0, s1[2*k + 1]};
+    for (int k = 0; k < 4; k++)  s3[k] = {1'b0, s2[2*k]} + {1'b0, s2[2*k + 1]};
+    for (int k = 0; k < 2; k++)  s4[k] = {1'b0, s3[2*k]} + {1'b0, s3[2*k + 1]};
+    mism = {1'b0, s4[0]} + {1'b0, s4[1]};
     for (int i = 0; i < 7; i++) loaded[6 - i] = rbits[25 + i];
   end
 
@@ -119,8 +144,9 @@ module idryx_prbs7 (
         err_count <= 32'd0;
         bit_count <= 32'd0;
       end else if (chk_valid && lock) begin
-        err_count <= (err_count > 32'hFFFF_FFFF - 32'd32) ? 32'hFFFF_FFFF : err_count + {26'd0, mism};
-        bit_count <= (bit_count > 32'hFFFF_FFFF - 32'd32) ? 32'hFFFF_FFFF : bit_count + 32'd32;
+        // saturating: a count above 2^32 - 33 (bits 31..5 all ones) goes to all ones
+        err_count <= (&err_count[31:5]) ? 32'hFFFF_FFFF : add32(err_count, {26'd0, mism});
+        bit_count <= (&bit_count[31:5]) ? 32'hFFFF_FFFF : add32(bit_count, 32'd32);
       end
     end
 endmodule
