@@ -32,6 +32,7 @@ module idryx_capture (
 );
   logic [1:0]  ph;                 // cycle counter: the capture cycle index of the edge's therm
   logic [1:0]  slot_q;             // the cycle index of therm_q
+  logic        run_q;              // slot_q counts from the second edge after reset (it follows ph)
   logic [27:0] therm_q;
   logic [35:0] buf_q;
   logic [47:0] word_q;
@@ -41,12 +42,12 @@ module idryx_capture (
   // thermometer -> code with the 3-input majority bubble correction, one slice
   function automatic logic [2:0] therm_code(input logic [6:0] b);
     logic [8:0] e;                 // e[0] = b_{-1} = 1, e[1..7] = b_0..b_6, e[8] = b_7 = 0
-    logic [2:0] sum;
+    logic [6:0] m;
     e = {1'b0, b, 1'b1};
-    sum = 3'd0;
-    for (int i = 1; i <= 7; i++)
-      sum = sum + {2'b00, (e[i-1] & e[i]) | (e[i-1] & e[i+1]) | (e[i] & e[i+1])};
-    return sum;
+    for (int i = 1; i <= 7; i++) m[i-1] = (e[i-1] & e[i]) | (e[i-1] & e[i+1]) | (e[i] & e[i+1]);
+    // the seven majority bits summed as a tree (3 + 3 + 1), not a chain: it fits one capture cycle
+    return ({1'b0, 2'({1'b0, m[0]} + {1'b0, m[1]}) + {1'b0, m[2]}}
+            + {1'b0, 2'({1'b0, m[3]} + {1'b0, m[4]}) + {1'b0, m[5]}}) + {2'b00, m[6]};
   endfunction
 
   always_comb
@@ -57,13 +58,16 @@ module idryx_capture (
     if (!rst_n) begin
       ph      <= 2'd0;
       slot_q  <= 2'd0;
+      run_q   <= 1'b0;
       therm_q <= 28'd0;
       buf_q   <= 36'd0;
       word_q  <= 48'd0;
       full_q  <= 1'b0;
     end else begin
       ph      <= ph + 2'd1;
-      slot_q  <= ph;
+      // slot_q = ph one edge late, counted on its own so that no data path reads ph[1], the word clock
+      run_q   <= 1'b1;
+      slot_q  <= run_q ? slot_q + 2'd1 : 2'd0;
       therm_q <= therm;
       case (slot_q)
         2'd0: buf_q[11:0]  <= codes4;

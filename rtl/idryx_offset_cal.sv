@@ -26,8 +26,16 @@
 // clk_cap edges and needs no synchroniser here; done, failed and the mask are quasi-static flags that the
 // word domain synchronises.
 //
+// Timing (500 ps at the slow corner): the window's parts are a registered phase (settle, count, the two
+// evaluation cycles) and a 10-bit down-counter of the cycles left in the settle and count parts, loaded
+// with SETTLE - 1 and W - 1, so that no compare against a cycle count lies between a register and the 28
+// comparators' counters (the first cut compared an 11-bit count with SETTLE + W, a sum, in every cycle).
+// W is read (through a register, w_last = W - 1, as `window` comes from the word domain) when a count part
+// starts: a change of `window` takes effect from the next window (the host sets it before the calibration
+// step; the sequencer does not change it). unreach_first is a register, written with the mask, so that the
+// word domain reads a flop.
 // Widths: W is 10 bits (1..1023 cycles; 0 is read as 1). bal is 11-bit signed (|bal| <= W <= 1023), and
-// so is the previous window's |bal|. The cycle counter is 11 bits (up to SETTLE + W + 1 = 1028). Codes
+// so is the previous window's |bal|. The down-counter is 10 bits (at most W - 1 = 1022). Codes
 // are 6-bit two's complement, -32..31, trim[6*c +: 6] for comparator c = 7*s + i (the contract's therm
 // index). The mask is 28 bits, the index of the first unreachable comparator 5 bits (0..27).
 module idryx_offset_cal (
@@ -52,7 +60,9 @@ module idryx_offset_cal (
   logic [1:0] state;
 
   logic [27:0]        therm_q;          // the latch bits, registered on clk_cap
-  logic [10:0]        cyc;              // cycle within the window
+  localparam logic [1:0] P_SETTLE = 2'd0, P_COUNT = 2'd1, P_E1 = 2'd2, P_E2 = 2'd3;
+  logic [1:0]         phase;            // the part of the window
+  logic [9:0]         left;             // cycles left in the settle or count part, after this one
   logic               first;            // the window at code 0
   logic signed [5:0]  code [NC];
   logic signed [10:0] bal  [NC];
@@ -63,9 +73,11 @@ module idryx_offset_cal (
 
   logic [NC-1:0]      maj;              // the window's majority (bal > 0), registered in E1
 
-  wire  [9:0]  w_eff   = (window == 10'd0) ? 10'd1 : window;
-  wire  [10:0] cyc_e1  = 11'(SETTLE) + {1'b0, w_eff};   // evaluation, first cycle: majority and |bal|
-  wire  [10:0] cyc_e2  = cyc_e1 + 11'd1;                 // evaluation, second cycle: the codes
+  // W - 1 (W = 0 read as 1), registered: `window` comes from the word domain's registers
+  logic [9:0] w_last;
+  always_ff @(posedge clk_cap or negedge rst_n)
+    if (!rst_n) w_last <= 10'd63;
+    else        w_last <= (window == 10'd0) ? 10'd0 : window - 10'd1;
 
   // after the evaluation, is every comparator finished?
   logic [NC-1:0] fin_next;
@@ -89,11 +101,13 @@ module idryx_offset_cal (
     if (!rst_n) begin
       state    <= S_IDLE;
       therm_q  <= '0;
-      cyc      <= '0;
+      phase    <= P_SETTLE;
+      left     <= 10'(SETTLE - 1);
       first    <= 1'b1;
       up       <= '0;
       fin      <= '0;
       unreach  <= '0;
+      unreach_first <= '0;
       run_q    <= 1'b0;
       maj      <= '0;
       for (int c = 0; c < NC; c++) begin
@@ -109,35 +123,44 @@ module idryx_offset_cal (
       end else if (!run_q || state == S_IDLE) begin
         // start (or restart): every code at 0
         state   <= S_RUN;
-        cyc     <= '0;
+        phase   <= P_SETTLE;
+        left    <= 10'(SETTLE - 1);
         first   <= 1'b1;
         fin     <= '0;
         unreach <= '0;
+        unreach_first <= '0;
         for (int c = 0; c < NC; c++) begin
           code[c]     <= '0;
           bal[c]      <= '0;
           mag_prev[c] <= '0;
         end
       end else if (state == S_RUN) begin
-        if (cyc < cyc_e1) begin
-          cyc <= cyc + 11'd1;
-          if (cyc >= 11'(SETTLE)) begin
-            for (int c = 0; c < NC; c++)
-              bal[c] <= therm_q[c] ? bal[c] + 11'sd1 : bal[c] - 11'sd1;
-          end
-        end else if (cyc == cyc_e1) begin
+        if (phase == P_SETTLE) begin
+          // not counted: the new codes reach the latches
+          if (left == 10'd0) begin
+            phase <= P_COUNT;
+            left  <= w_last;
+          end else left <= left - 10'd1;
+        end else if (phase == P_COUNT) begin
+          if (left == 10'd0) phase <= P_E1;
+          else               left  <= left - 10'd1;
+          for (int c = 0; c < NC; c++)
+            bal[c] <= therm_q[c] ? bal[c] + 11'sd1 : bal[c] - 11'sd1;
+        end else if (phase == P_E1) begin
           // evaluation, first cycle: the majority, and bal becomes |bal|
-          cyc <= cyc_e2;
+          phase <= P_E2;
           for (int c = 0; c < NC; c++) begin
             maj[c] <= (bal[c] > 0);
             bal[c] <= abs11(bal[c]);
           end
         end else begin
           // evaluation, second cycle (bal holds |bal|)
-          cyc   <= '0;
+          phase <= P_SETTLE;
+          left  <= 10'(SETTLE - 1);
           first <= 1'b0;
           fin     <= fin_next;
           unreach <= unr_next;
+          unreach_first <= first_set(unr_next);
           for (int c = 0; c < NC; c++) begin
             bal[c] <= '0;
             if (!fin[c]) begin
@@ -170,11 +193,23 @@ module idryx_offset_cal (
     for (int c = 0; c < NC; c++) trim[6*c +: 6] = code[c];
   end
 
-  always_comb begin
-    unreach_first = 5'd0;
-    for (int c = NC - 1; c >= 0; c--)
-      if (unreach[c]) unreach_first = 5'(c);
-  end
+  // the lowest set index of a mask (0 when none), as a tree of pairs (a chain of 28 priorities did not
+  // fit the capture cycle behind the mask's next value)
+  function automatic logic [4:0] first_set(input logic [NC-1:0] m);
+    logic [31:0] any1;
+    logic [4:0]  idx [32];
+    for (int c = 0; c < 32; c++) begin
+      any1[c] = (c < NC) ? m[c] : 1'b0;
+      idx[c]  = 5'(c);
+    end
+    for (int w = 1; w < 32; w = 2 * w)
+      for (int c = 0; c < 32; c += 2 * w)
+        if (!any1[c]) begin                              // the lower half is empty: take the upper
+          any1[c] = any1[c + w];
+          idx[c]  = idx[c + w];
+        end
+    return any1[0] ? idx[0] : 5'd0;
+  endfunction
 
   assign busy   = (state == S_RUN);
   assign done   = (state == S_DONE);

@@ -208,7 +208,16 @@ module idryx_regs (
     end
   end
 
-  // read multiplexer
+  // read multiplexer. The trims in use come from clk_cap registers (the top's trim bus) and are timed as a
+  // crossing of one capture cycle: their selection is an AND-OR of the 28 codes by the address's low bits,
+  // not an index computed from the address.
+  logic [5:0] trim_sel;
+  always_comb begin
+    trim_sel = 6'd0;
+    for (int c = 0; c < 28; c++)
+      if (reg_addr[4:0] == 5'(c)) trim_sel = trim_sel | trim_used[6*c +: 6];
+  end
+
   logic [15:0] rmux;
   always_comb begin
     rmux = 16'd0;
@@ -250,8 +259,8 @@ module idryx_regs (
       8'h30, 8'h31, 8'h32, 8'h33, 8'h34: rmux = sext8(tapw[8*(reg_addr[2:0]) +: 8]);
       8'h35: rmux = sext8(d1w);
       default: begin
-        if (reg_addr >= 8'h40 && reg_addr <= 8'h5B)
-          rmux = sext6(trim_used[6*(reg_addr - 8'h40) +: 6]);
+        if (reg_addr[7:5] == 3'b010 && !(&reg_addr[4:2]))       // 0x40..0x5B
+          rmux = sext6(trim_sel);
       end
     endcase
   end

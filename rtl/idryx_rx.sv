@@ -6,20 +6,25 @@
 // asynchronously everywhere and is released synchronously in each domain by a two-flop synchroniser
 // (rst_cap_n on clk_cap, then rst_word_n on clk_word, which starts to toggle once the divider is out of
 // reset).
-// Datapath (clk_word): idryx_capture (codes, word_valid) -> idryx_ffe (y, one word of latency for the
-// pre-cursor) -> idryx_dfe (decisions; dec_now/z_now for the LMS in the same cycle, registered dec/y_q a
-// word later) -> idryx_prbs7's checker and idryx_mm (phase_code) on the registered word; idryx_sslms (taps)
-// on the combinational one. Control: idryx_train (the sequencer), idryx_offset_cal (clk_cap), idryx_regs
-// (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has no transmit pin.
+// Datapath (clk_word), a registered pipeline with one word a clock: idryx_capture (codes, word_valid) ->
+// idryx_ffe (y registered, one word of latency for the pre-cursor first) -> idryx_dfe (three registers: the
+// slices, the look-ahead maps, then the decisions dec, y_q and the LMS's error signs) -> idryx_prbs7's checker and
+// idryx_mm (phase_code) on the registered word, and idryx_sslms (delayed sign-sign LMS: gradient sums,
+// accumulators, then the taps in force and their multiples, which the FFE reads; a word's update is in
+// force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer), idryx_offset_cal
+// (clk_cap), idryx_regs (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has
+// no transmit pin.
 // Outputs to the analog lane:
 //   th_cal      = the calibration step (or the host's cal bit)
 //   ladder_zero = the calibration step (or the host's zero bit)
-//   trim        = the calibration's codes, or the host's TRIM registers while trim_override = 1
+//   trim        = the calibration's codes, or the host's TRIM registers while trim_override = 1, registered
+//                 on clk_cap (one capture cycle after the calibration's code register)
 //   span        = the sequencer's span (the host's when forced)
 //   ctle_long   = the host's channel mode (reset 1, long)
 //   phase_code  = the Mueller-Muller loop's code plus the sequencer's scan offset, saturated to 8 bits
 //                 signed (the loop itself is held from the scan on, so the sum moves only with the offset)
-// Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits.
+// Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits; the taps' odd
+// multiples 5 x 4 x 11 bits.
 module idryx_rx (
   input  logic         clk_cap,
   input  logic         rst_n,
@@ -102,9 +107,13 @@ module idryx_rx (
 
   // ---------------------------------------------------------------- datapath
   logic          word_valid, y_valid, dec_valid;
-  logic [79:0]   v_win;
-  logic [223:0]  z_now, y_q;
-  logic [31:0]   dec_now;
+  logic [223:0]  y_q;
+  logic [219:0]  mults;
+  logic [9:0]    d3, d3_w;
+  logic [7:0]    d1_w;
+  logic          outer_rule, outer_w, outer_d;
+  logic [19:0]   v_nz_w, v_neg_w, v_nz_d, v_neg_d;
+  logic [15:0]   e_nz, e_neg;
   logic [1:0]    prev_dec;
   logic signed [4:0]  mm_acc;
   logic signed [20:0] mm_m;
@@ -120,19 +129,23 @@ module idryx_rx (
   );
 
   idryx_ffe u_ffe (
-    .clk (clk_word), .rst_n (rst_word_n), .codes (codes), .valid (word_valid), .taps (taps), .y (y),
-    .y_valid (y_valid), .v_win (v_win)
+    .clk (clk_word), .rst_n (rst_word_n), .codes (codes), .valid (word_valid), .mults (mults), .d1 (d1),
+    .d3 (d3), .outer_rule (outer_rule), .y (y), .y_valid (y_valid), .d1_w (d1_w), .d3_w (d3_w),
+    .outer_w (outer_w), .v_nz (v_nz_w), .v_neg (v_neg_w)
   );
 
   idryx_dfe u_dfe (
-    .clk (clk_word), .rst_n (rst_word_n), .y (y), .valid (y_valid), .d1 (d1), .dec_now (dec_now),
-    .z_now (z_now), .prev_dec (prev_dec), .dec (dec), .z (z_unused), .y_q (y_q), .dec_valid (dec_valid)
+    .clk (clk_word), .rst_n (rst_word_n), .y (y), .valid (y_valid), .d1_w (d1_w), .d3_w (d3_w),
+    .outer_w (outer_w), .v_nz_w (v_nz_w), .v_neg_w (v_neg_w), .dec (dec), .y_q (y_q), .dec_valid (dec_valid),
+    .z (z_unused), .e_nz (e_nz), .e_neg (e_neg), .prev_dec (prev_dec), .outer (outer_d), .v_nz (v_nz_d),
+    .v_neg (v_neg_d)
   );
 
   idryx_sslms u_lms (
-    .clk (clk_word), .rst_n (rst_word_n), .valid (y_valid), .en (lms_en), .freeze (1'b0), .leak_en (leak_en),
-    .load (taps_load), .load_taps (taps_value), .load_d1 (d1_value), .v_win (v_win), .z_now (z_now),
-    .dec_now (dec_now), .prev_dec (prev_dec), .taps (taps), .d1 (d1)
+    .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (lms_en), .freeze (1'b0), .leak_en (leak_en),
+    .load (taps_load), .load_taps (taps_value), .load_d1 (d1_value), .dec (dec), .e_nz (e_nz), .e_neg (e_neg),
+    .prev_dec (prev_dec), .outer (outer_d), .v_nz (v_nz_d), .v_neg (v_neg_d), .taps (taps), .d1 (d1), .d3 (d3),
+    .mults (mults), .outer_rule (outer_rule)
   );
 
   // the generator has no pin on this top (the bench transmitter is the model's): it is held still
@@ -196,7 +209,13 @@ module idryx_rx (
   assign span        = span_seq;
   assign th_cal      = cal_mode | cal_force;
   assign ladder_zero = cal_mode | zero_force;
-  assign trim        = trim_ovr ? trim_reg : cal_trim;
   assign train_done  = seq_done;
   assign train_fail  = seq_fail;
+
+  // the trims, registered on clk_cap: the calibration's codes leave its flops on clk_cap and the lane reads
+  // the bus as a clk_cap register (a new code reaches it one capture cycle later, inside the calibration's
+  // 4 settling cycles); the host's override (clk_word registers) crosses with a whole capture cycle
+  always_ff @(posedge clk_cap or negedge rst_cap_n)
+    if (!rst_cap_n) trim <= '0;
+    else            trim <= trim_ovr ? trim_reg : cal_trim;
 endmodule

@@ -166,12 +166,18 @@ module idryx_train (
     end
   end
 
-  // symbols of this word with code 0 or 7
+  // symbols of this word with code 0 or 7, counted as a tree (a chain of 16 adds did not fit the cycle)
   logic [4:0] outer_n;
   always_comb begin
-    outer_n = '0;
-    for (int j = 0; j < 16; j++)
-      if (codes[3*j +: 3] == 3'd0 || codes[3*j +: 3] == 3'd7) outer_n = outer_n + 5'd1;
+    logic [15:0] o;
+    logic [1:0]  s1 [8];
+    logic [2:0]  s2 [4];
+    logic [3:0]  s3 [2];
+    for (int j = 0; j < 16; j++) o[j] = (codes[3*j +: 3] == 3'd0) || (codes[3*j +: 3] == 3'd7);
+    for (int k = 0; k < 8; k++) s1[k] = {1'b0, o[2*k]} + {1'b0, o[2*k + 1]};
+    for (int k = 0; k < 4; k++) s2[k] = {1'b0, s1[2*k]} + {1'b0, s1[2*k + 1]};
+    for (int k = 0; k < 2; k++) s3[k] = {1'b0, s2[2*k]} + {1'b0, s2[2*k + 1]};
+    outer_n = {1'b0, s3[0]} + {1'b0, s3[1]};
   end
 
   logic [15:0] timer;                 // words in this step
