@@ -62,7 +62,9 @@ SKIP_SYMBOLS = 16             # settling before counting in each piece (channel 
                               # one word, so that the counted window starts on a word of the logic
 TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pre-cursor)
 LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its decision, symbols: the
-                              # equaliser's decision n is on symbol n (fixed, printed; never searched)
+                              # equaliser's decision n is on symbol n (fixed, printed; never searched): the
+                              # replay counts words from the DFE's first valid word, which absorbs the
+                              # pipeline's clk_word registers (model/replay.py)
 T0 = 200e-12                  # first TX edge of each piece
 TSTEP = 1e-12                 # transient output step (linearize's grid); the ceiling of decks with no TMAX
 TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rule (docs/lane_cost.md)

@@ -43,8 +43,9 @@ TRAINING_LIMIT = 100000     # symbols: the specification's training row
 WORDS_AFTER_DONE = 3200     # words checked after training: 3200 * 32 = 102 400 bits
 BITS_MIN = 100000
 TO_CAL = 1024               # the calibration step's time-out, words (rtl/idryx_regs.sv's reset value)
-DRIVER_DELAY = 44           # symbols from the lane's cycle to the DFE's registered decisions as the driver
-                            # reads them (model/cosim.py driver_check): the datapath's one latency
+DRIVER_DELAY = 92           # symbols from the lane's cycle to the DFE's registered decisions as the driver
+                            # reads them (model/cosim.py driver_check): the datapath's one latency, fixed by
+                            # the RTL (model/cosim.py DATAPATH_DELAY_SYMBOLS)
 CONTROL_TESTS = (("idryx_offset_cal", ["rtl/idryx_offset_cal.sv"], "benches.logic.test_offset_cal"),
                  ("idryx_train", ["rtl/idryx_train.sv"], "benches.logic.test_train"),
                  ("idryx_regs", ["rtl/idryx_regs.sv"], "benches.logic.test_regs"))

@@ -36,8 +36,8 @@ Figures in the results (all from the RTL except `symbols` and `training_symbols`
   steps             [[symbol, step], ...] each change of the sequencer's step
   driver_delay, driver_bit_errors, driver_bits_checked   the driver's own comparison of the DFE's
                     registered decisions (read each word after train_done) with the symbols sent, at the
-                    one datapath delay that fits (driver_check); the bench requires it to agree with the
-                    RTL checker
+                    one datapath delay that fits (driver_check); the bench requires that delay to be the
+                    design's DATAPATH_DELAY_SYMBOLS and the count to agree with the RTL checker
 """
 import json
 import os
@@ -46,6 +46,12 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENV_PARAMS = "IDRYX_COSIM_PARAMS"
 RESET_CYCLES = 8
+# The datapath's delay as the driver reads it (driver_check), fixed by the RTL: the word read after c capture
+# cycles holds the decisions of symbols 4c - 92 - 16 .. 4c - 92 - 1. 92 symbols = 23 capture cycles: the
+# capture's registers to `codes` (idryx_capture), one word for the pre-cursor, then the FFE's y register
+# and the DFE's slice, map and decision registers (idryx_ffe, idryx_dfe: four clk_word registers, 64
+# symbols). It was 44 with the first cut's datapath, whose y and decisions were combinational in one cycle.
+DATAPATH_DELAY_SYMBOLS = 92
 STOP_AFTER_FAIL = 8                  # words run after train_fail before the status is read
 TOP = "idryx_rx"
 LANE_DEFAULT = "model.frontend:LaneModel"

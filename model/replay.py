@@ -5,8 +5,9 @@ the first of a word), runs idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs
 frozen, and returns the RTL's decisions (level indices, one a symbol, in the order of the input) and the
 checker's lock and counts. The RTL's latency is fixed by its design and is not searched:
   decision word w (counted from the DFE's first valid word) is the decision on input word w
-  (LATENCY_WORDS = 0 in that count: the capture, the FFE's pre-cursor word and the DFE's register add
-  three clk_word cycles, which the DFE's valid flag absorbs), checked by test.
+  (LATENCY_WORDS = 0 in that count: the capture's word register, the FFE's pre-cursor word and its y
+  register, and the DFE's three registers (slices, maps, decisions) add six clk_word cycles, which the
+  valid flags absorb), checked by test.
 A build or run that fails, an output line that does not parse, or a missing count raises ReplayError.
 """
 import os

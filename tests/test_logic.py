@@ -103,9 +103,12 @@ GOOD = {"done": 1, "fail": 0, "training_symbols": 40000, "bit_errors": 0, "bits_
 
 
 def test_closed_loop_checks():
+    from model import cosim
+    assert bench.DRIVER_DELAY == cosim.DATAPATH_DELAY_SYMBOLS == 92
     assert bench.closed_loop_checks(GOOD) == []
     for change in ({"training_symbols": 100016}, {"bit_errors": 1}, {"bits_checked": 99999}, {"done": 0},
-                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"driver_delay": 45},
+                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"driver_delay": 93},
+                   {"driver_delay": 44},
                    {"driver_bit_errors": 3}, {"driver_bit_errors": None}, {"driver_bits_checked": 5000}):
         r = dict(GOOD)
         r.update(change)

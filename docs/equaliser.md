@@ -25,23 +25,40 @@ the reference); the RTL in `rtl/` is bit-exact with it, word by word, and the co
 
 ## Word pipeline and latencies (RTL)
 
-Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbols a word.
+Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbols a word, one word a clock
+(`word_valid` stays high once up); every stage below is a register, and the pipeline moves every clock.
 
 | Stage | Module | Register | Latency |
 |---|---|---|---|
 | latch bits → codes | `idryx_capture` | `therm_q` (clk_cap), 4:1 buffer, `word_q`, then `codes` on clk_word | the first capture cycle of a word reaches `codes` at the 6th clk_cap edge after it (edge E: `therm_q`; E+4: `word_q`; E+5: clk_word rises). The first clk_cap edge after reset is cycle 0 of word 0; `word_valid` rises with word 0 |
-| FFE | `idryx_ffe` | `cur_q` (the current word's v), `hist_q` (three v of the word before) | one word: the current word's `y` is combinational in the cycle when the next word is on `codes` (its symbol 0 is the pre-cursor's input) |
-| DFE | `idryx_dfe` | `prev_q` (last decision), output registers `dec`, `z`, `y_q` | combinational 16-stage selection chain, registered at the end of the same cycle |
-| LMS | `idryx_sslms` | tap accumulators | reads the same cycle's `z_now`, `dec_now`, `v_win`; the update is in force in the next cycle, i.e. for the next word |
-| MM | `idryx_mm` | `prev_y`, `prev_s`, `acc`, `phase_code`, `m_word` | one more word: it reads the DFE's registered `y_q`, `dec` |
+| FFE | `idryx_ffe` | `cur_q`, `hist_q` (the current word's codes, three of the word before), then `y` | one word for the pre-cursor (the next word's symbol 0), then y registered. A product is one of the tap's odd multiples (t, 3t, 5t, 7t, registered with the taps in force by `idryx_sslms`) selected by the code and inverted or not; y is a carry-save sum ending in one Kogge-Stone adder. Registered with y: the word's d1 and 3·d1, its outer-level flag and its window's signs |
+| DFE slices | `idryx_dfe` | `smap_q`, `emap_1` | the 64 slices z(s') and their 64 error signs |
+| DFE maps | `idryx_dfe` | `cmap_q` | the 16 maps composed as a log-depth (Sklansky) prefix: C_j maps the previous word's last decision to decision j |
+| DFE selection | `idryx_dfe` | `prev_q`, `dec`, `y_q`, the selected error signs | dec_j = C_j(prev_q), prev_q ← C_15(prev_q): the only recurrence from word to word, one 4:1 selection of 2 bits |
+| LMS gradient | `idryx_sslms` | `grad_q` | the six gradient sums as balanced counts of the ±1 products |
+| LMS accumulators | `idryx_sslms` | `acc_q` | a ← sat(a + G − leak): its own one-cycle recurrence |
+| taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `mults`, `outer_rule` | tap = (a + 16) >> 5 and its multiples, read by the FFE in the next cycle |
+| MM | `idryx_mm` | `part_q`, then `m_word`, `acc`, `phase_code` | four partial sums of M in one cycle, then M and the loop's update |
 
-So the loop taps → y → z → decisions → error signs → gradient sums → taps closes in one clk_word cycle
-(2 ns), which is what makes the contract's word semantics hold: the taps used for every symbol of word w
-are those after the updates from words 0..w−1. Word w's decisions are registered two clk_word cycles after
-its codes are (one for the pre-cursor, one for the DFE register); its phase update one cycle later.
-Each module's header gives its widths and reset values. Synthesis (Yosys with read_slang, generic cells,
-`yosys -p "read_slang rtl/X.sv; hierarchy -top X; synth -top X; stat"`, RTL): capture 308 cells, FFE 17 901,
-DFE 6 181, LMS 4 333 (with the outer-level rule, below), MM 7 990, PRBS7 703; no latch; Verilator `--lint-only -Wall` is clean on each.
+So word w's decisions are registered four clk_word cycles after the cycle in which the FFE computes its
+y (which is one word after its codes, for the pre-cursor); its phase update two cycles later. The taps'
+loop taps → y → decisions → error signs → gradient → accumulators → taps in force spans seven registers:
+word w's update is in force from word w + 1 + D, D = `LMS_DELAY` = 6 (`rtl/idryx_sslms.sv`,
+`model/equaliser.py`):
+
+    taps(w) = the taps after the updates of words 0 .. w − 1 − D          (the start taps for w ≤ D)
+
+and word w's gradient is added to the accumulators as they stand after word w − 1 (the leak reads them
+there too), with the outer-level flag of taps(w)'s main tap. The first cut closed that loop in one clk_word
+cycle (D = 0), which the first estimate put at 3.6 ns at TT against the 2 ns cycle. A load (`tap_load`,
+`tap_reset`) sets the accumulators, is in force for the FFE from the second cycle after it, and drops the
+gradients that reach the accumulators in the D cycles after it (those of words equalised with the old
+taps); `en` and `freeze` are read when a word's gradient reaches the accumulators, so the taps stop in the
+cycle that `en` falls. The fixed delay of the datapath as the closed-loop driver reads it (the lane's
+capture cycle to the DFE's registered decisions) is 92 symbols (`model/cosim.py` DATAPATH_DELAY_SYMBOLS; 44
+with the first cut). The transistor lane's replay (`model/replay.py`) counts words from the DFE's first
+valid word, so its latency in that count stays 0.
+Each module's header gives its widths and reset values; Verilator `--lint-only -Wall` is clean on the top.
 
 ## The error slicer
 
@@ -86,17 +103,23 @@ training symbols, PRBS7 seed 0x15, noise seed 21; 40 000 check symbols, seed 0x2
 
 | Case (model, tt block data) | Cursors −1..+4 at the flash (mV) | Reset taps: symbol errors in 39 980 | Adapted over 20 000 symbols | Errors after |
 |---|---|---|---|---|
-| long channel, CTLE short (the case) | 1.4, **50.9**, 10.2, 4.8, 2.9, 1.9 (the stored codes: 0.7, 47.3, 9.2, 4.4, 2.6, 1.8) | **777** | FFE 0, 65, −12, 0, 0; d1 2 | **0** |
-| short channel, CTLE long (over-equalised) | 0.1, **111.8**, −28.8, −2.4, 0.3, 0.5 | 5 038 | FFE 0, 52, 8, 1, 0; d1 −8 | 0 |
-| long channel, CTLE long (the lane's setting), first-cut phase | 0.1, **77.2**, −4.5, −1.6, 1.1, 1.2 | 0 | FFE 0, 65, 11, 1, 0; d1 −3 | 900 (a listed miss, below) |
-| short channel, CTLE short | 0.0, **74.5**, 1.6, 2.2, 1.3, 0.8 | 0 | FFE 0, 77, −1, 0, 0; d1 1 | 0 |
+| long channel, CTLE short (the case) | 1.4, **50.9**, 10.2, 4.8, 2.9, 1.9 (the stored codes: 0.7, 47.3, 9.2, 4.4, 2.6, 1.8) | **777** | FFE 0, 65, −13, −1, −1; d1 3 (D = 0: 0, 65, −12, 0, 0; 2) | **0** |
+| short channel, CTLE long (over-equalised) | 0.1, **111.8**, −28.8, −2.4, 0.3, 0.5 | 5 038 | FFE 0, 52, 8, 2, 0; d1 −8 (D = 0: 0, 52, 8, 1, 0; −8) | 0 |
+| long channel, CTLE long (the lane's setting), first-cut phase | 0.1, **77.2**, −4.5, −1.6, 1.1, 1.2 | 0 | FFE 0, 65, 11, 1, 0; d1 −3 | 910 (D = 0: 900; a listed miss, below) |
+| short channel, CTLE short | 0.0, **74.5**, 1.6, 2.2, 1.3, 0.8 | 0 | FFE 0, 78, 0, 0, 0; d1 0 (D = 0: 0, 77, −1, 0, 0; 1) | 0 |
 
-The cursors are those of today's block data in `tests/cases/blocks_tt/` (after the CTLE was reshaped);
+The adapted taps are those of the delayed update (D = `LMS_DELAY` = 6 words, the RTL's registered loop),
+from `.venv/bin/python -m benches.logic.eq_case` at the branch that made the delay; the first cut's update
+(D = 0) in brackets. That run printed cursors within 0.4 mV of the table's. The cursors are those of
+today's block data in `tests/cases/blocks_tt/` (after the CTLE was reshaped);
 the stored case's codes were written from the block data before it and are kept, so that the case does not
 move with the link model (its cursors then in brackets). The case learns its first post-cursor (10.2 of
-50.9 mV, 0.2 of the main: `tap2` = −12 is 0.19·64) and stays error-free wherever it is stopped (after
-10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0 errors; the taps range over −1..0, 64..65,
-−14..−10, −2..0, −1..0 and d1 0..6 after 10 000). The first cut on the same codes: 777, 777, 180, 741 errors
+50.9 mV, 0.2 of the main: `tap2` = −12 is 0.19·64) and stays error-free at most points where it is stopped (D = 0: after
+10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0 errors; with D = 6: 0, 0, 180, 0, and at the
+twelve points 5 000, 10 000, .. 60 000 it makes 180 errors at three with D = 6 and at one, 55 000, with
+D = 0, `tests/test_equaliser.py::test_first_cut_lms_fails_on_the_case` fails on the 40 000 point: an open
+item, the loop's random walk near the edge of the case's decisions; the taps range over −1..0, 64..65,
+−14..−10, −2..0, −1..0 and d1 −1..6 after 10 000 with D = 6 (d1 0..6 with D = 0)). The first cut on the same codes: 777, 777, 180, 741 errors
 at the same points. `tests/test_equaliser.py` holds the case (three disjoint 20 000-symbol training
 records, 0 errors each), the first cut's failure, the over-equalised short channel and its flash's
 clipping; the RTL bench runs the case's first 20 000 codes through the RTL's training and compares every
