@@ -13,13 +13,15 @@
 //   s_{n-1} - s_{n+1} = 2h with h in -3..3, so a term is 2*(0, y, 2y or 3y), negated or not (3y one adder
 //   a symbol; a negation is an inversion and a +1 counted beside); after reset (s_{-1} = 0) the first
 //   term is y_0 * (-s_1) instead. Stage 1 (registered on every clock)
-//   sums the 17 terms in four groups; stage 2 adds the four partial sums and updates acc and phase_code.
+//   sums the 17 terms in four groups; stage 2 adds the four partial sums (M); stage 3 updates acc and
+//   phase_code.
 //   Why: the first cut summed the 32 products in one serial chain and updated the loop in the same cycle.
 // Latency: word w's y and decisions are registered in idryx_dfe at the end of cycle t; its partial sums at
-//   the end of t+1; M (m_word), acc and phase_code at the end of t+2. en and k are read in t+2.
+//   the end of t+1, its M at the end of t+2; m_word, acc and phase_code at the end of t+3. en and k are
+//   read in t+3.
 //   prev_y_q, prev_p_q (the word's last y and s, for the next word) are registered at the end of t+1.
-// Reset: acc 0, phase_code 0, prev_y 0, prev_s 0 (prev_zero_q), m_word 0, the valid flag 0; the partial
-//   sums are data (read only with their valid flag).
+// Reset: acc 0, phase_code 0, prev_y 0, prev_s 0 (prev_zero_q), m_word 0, the valid flags 0; the partial
+//   sums and M are data (read only with their valid flags).
 // Widths: y 14-bit signed; 3y 16 bits; a term |2*3*y| <= 49152 fits 17 bits signed; a group of five terms
 //   and its +1s fits 20 bits; M of 16 fits the 21-bit signed m_word (|M| <= 786432 < 2^20), the sum 22;
 //   acc 5-bit signed (-16..15); phase_code 8-bit signed (steps of UI/64, positive = later); k 4 bits.
@@ -147,11 +149,13 @@ module idryx_mm (
                           ones_of(10, 5)));
     part_q[3] <= 22'(sum6(24'(term[15]), 24'(term[16]), ones_of(15, 2), 24'd0, 24'd0, 24'd0));
   end
-  always_comb begin
+  // stage 2: M
+  logic valid_2;
+  always_ff @(posedge clk) begin
     logic [47:0] r1, r2;
     r1 = csa24(24'(part_q[0]), 24'(part_q[1]), 24'(part_q[2]));
     r2 = csa24(r1[23:0], r1[47:24], 24'(part_q[3]));
-    msum = 22'(add24(r2[23:0], r2[47:24], 1'b0));
+    msum <= 22'(add24(r2[23:0], r2[47:24], 1'b0));
   end
 
   logic [3:0]        k_eff;
@@ -170,17 +174,19 @@ module idryx_mm (
       prev_p_q    <= 2'd0;
       prev_zero_q <= 1'b1;
       valid_1     <= 1'b0;
+      valid_2     <= 1'b0;
       acc         <= 5'sd0;
       phase_code  <= 8'sd0;
       m_word      <= 21'sd0;
     end else begin
       valid_1 <= valid;
+      valid_2 <= valid_1;
       if (valid) begin
         prev_y_q    <= $signed(y[223:210]);
         prev_p_q    <= dec[31:30];
         prev_zero_q <= 1'b0;
       end
-      if (valid_1) begin
+      if (valid_2) begin
         m_word <= msum[20:0];
         if (en) begin
           if (6'(acc_s) >= $signed({2'b00, k_eff})) begin

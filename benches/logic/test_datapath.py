@@ -77,11 +77,12 @@ async def start_word_clock(dut):
 
 # The word pipeline's timing as the bench sees it (rtl/idryx_ffe.sv, idryx_dfe.sv, idryx_sslms.sv): word k is
 # put on `codes` before rising edge k; its y is registered at edge k + 1 (with word k + 1 there), its
-# decisions at edge k + 4 (DEC_EDGES), its MM update at edge k + 6 (idryx_mm's partial sums at k + 5);
+# decisions at edge k + 4 (DEC_EDGES), its MM update at edge k + 7 (idryx_mm's partial sums at k + 5, M
+# at k + 6);
 # the taps in force read with word w's decisions are those after word w - TAPS_LAG's update (the gradient
 # reaches the accumulators at edge k + 6 and the taps in force at k + 7): TAPS_LAG = LMS_DELAY - 3.
 DEC_EDGES = 4
-MM_EDGES = DEC_EDGES + 2
+MM_EDGES = DEC_EDGES + 3
 TAPS_LAG = eq.LMS_DELAY - DEC_EDGES + 1
 
 
@@ -307,15 +308,15 @@ async def mm_alone_to_both_ends(dut):
     loop = tm.MMLoop(1)
     big = [(8191, -8192)]
     seen = set()
-    # idryx_mm registers a word's partial sums on the edge that samples it and its M, acc and phase_code on
-    # the next, where it reads en and k: so en and k of word w go with word w + 1's inputs, and word w's
-    # results are read after that edge
-    pending = None                   # (y, s, en, k) of the word sampled on the edge before
+    # idryx_mm registers a word's partial sums on the edge that samples it, its M on the next and m_word,
+    # acc and phase_code on the one after, where it reads en and k: so en and k of word w go with word
+    # w + 2's inputs, and word w's results are read after that edge
+    pending = [None, None]           # (y, s, en, k) of the words sampled one and two edges before
     for g_pre, g_post, n, k in parts:
         y, s = pulse_words(g_pre, g_post, n, rng)
         if g_pre == 0 and g_post == 0:
             y = np.where(rng.random(y.size) < 0.5, big[0][0], big[0][1])       # the ends of the 14-bit range
-        for w in range(n + (1 if (g_pre, g_post, n, k) == parts[-1] else 0)):
+        for w in range(n + (2 if (g_pre, g_post, n, k) == parts[-1] else 0)):
             await FallingEdge(dut.clk)
             if w < n:
                 sl = slice(W * w, W * (w + 1))
@@ -324,21 +325,22 @@ async def mm_alone_to_both_ends(dut):
                 dut.valid.value = 1 if (w % 97) != 5 else 0
             else:
                 dut.valid.value = 0
-            if pending is not None:
-                dut.en.value = 1 if pending[2] else 0
-                dut.k.value = pending[3]
+            if pending[1] is not None:
+                dut.en.value = 1 if pending[1][2] else 0
+                dut.k.value = pending[1][3]
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if pending is not None:
-                py, ps, pen, pk = pending
+            if pending[1] is not None:
+                py, ps, pen, pk = pending[1]
                 loop.k = max(1, pk)
                 m = loop.word(py, ps, pen)
                 got = (signed(dut.m_word.value, 21), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
                 assert got == (m, loop.acc, loop.phase_code), f"word (K {pk}): RTL {got} model {(m, loop.acc, loop.phase_code)}"
                 seen.add(loop.phase_code)
-            pending = None
+            pending[1] = pending[0]
+            pending[0] = None
             if w < n and (w % 97) != 5:
-                pending = (y[sl], s[sl], (w // 50) % 4 != 3, k)
+                pending[0] = (y[sl], s[sl], (w // 50) % 4 != 3, k)
     assert 127 in seen and -128 in seen, "the phase code did not reach both ends"
     dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends reached")
 
