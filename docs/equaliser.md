@@ -38,10 +38,10 @@ Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbo
 | LMS gradient | `idryx_sslms` | `grad_q` | the six gradient sums as balanced counts of the ±1 products |
 | LMS accumulators | `idryx_sslms` | `acc_q` | a ← sat(a + G − leak): its own one-cycle recurrence |
 | taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `mults`, `outer_rule` | tap = (a + 16) >> 5 and its multiples, read by the FFE in the next cycle |
-| MM | `idryx_mm` | `part_q`, then `m_word`, `acc`, `phase_code` | four partial sums of M in one cycle, then M and the loop's update |
+| MM | `idryx_mm` | `part_q`, then `msum`, then `m_word`, `acc`, `phase_code` | four partial sums of M (each y once, by the coefficient s_{n−1} − s_{n+1}), then M, then the loop's update |
 
 So word w's decisions are registered four clk_word cycles after the cycle in which the FFE computes its
-y (which is one word after its codes, for the pre-cursor); its phase update two cycles later. The taps'
+y (which is one word after its codes, for the pre-cursor); its phase update three cycles later. The taps'
 loop taps → y → decisions → error signs → gradient → accumulators → taps in force spans seven registers:
 word w's update is in force from word w + 1 + D, D = `LMS_DELAY` = 6 (`rtl/idryx_sslms.sv`,
 `model/equaliser.py`):

@@ -18,7 +18,7 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 | `span` | out | 2 | clk_word | ladder span code: the sequencer's choice, or the host's when forced |
 | `ladder_zero` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.zero) |
 | `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal) |
-| `trim` | out | 168 | clk_cap | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's codes, or the TRIM registers while CTRL.trim_override = 1 |
+| `trim` | out | 168 | clk_cap | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's codes, or the TRIM registers while CTRL.trim_override = 1; a clk_cap register (one capture cycle after the calibration's code) |
 | `phase_code` | out | 8 signed | clk_word | the sampling phase, UI/64 steps, positive = later: the Mueller-Muller loop's code plus the phase scan's offset (SCAN_OFF), saturated to -128..127 |
 | `train_done` | out | 1 | clk_word | the sequencer passed its error-free check |
 | `train_fail` | out | 1 | clk_word | a step failed (cause in the CAUSE register) |
@@ -78,7 +78,9 @@ while its step runs. The result stays in CAUSE, UNREACH and the TRIM registers.
 
 With th_cal = 1 and ladder_zero = 1 every comparator sees its shorted input against a zero threshold, so
 its decision is the sign of its own offset plus its trim. All 28 are calibrated in parallel, window by
-window; a window is 4 capture cycles not counted (a new code reaches the latches, the input register and
+window (a registered phase of the window and a down-counter of its cycles, loaded with 3 and W − 1, so
+that no compare of a cycle count against SETTLE + W lies in a 500 ps cycle; W is read, through a register,
+when a count part starts); a window is 4 capture cycles not counted (a new code reaches the latches, the input register and
 the counter within two), W counted cycles (CAL_WINDOW) and two evaluation cycles (the majority and |bal|,
 then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
 
@@ -179,7 +181,8 @@ falling edge of clk_cap the test reads the RTL's controls (registered on the ris
 `LaneModel.cycle(long, span, zero, cal, trims, phase_code)` of `model/frontend.py` once, and drives `therm`,
 which the RTL registers on the next rising edge. Symbols are counted from the release of rst_n, four a
 capture cycle. Each word it records the sequencer's step; after train_done it also reads the DFE's registered
-decisions, and compares them with the symbols that the lane sent at the one delay that fits (44 symbols;
+decisions, and compares them with the symbols that the lane sent at the one delay that fits (92 symbols,
+`DATAPATH_DELAY_SYMBOLS`, fixed by the RTL's registers; 44 with the first cut's datapath;
 the bench requires exactly that delay and the same bit-error count as the RTL's checker). At the end it
 reads the status registers through the register port (SCAN_OFF and SCAN_RUN among them, as `scan_offset`
 and `scan_run`); the step names are indexed by step number, the scan being step 8.
@@ -210,15 +213,19 @@ failure every failed cocotb test and every failed check below, and exits non-zer
    until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
    reset on, for 4096 capture cycles; a bit ever X or Z counts once.
 
-Figures of one run (`.venv/bin/python benches/logic_bench.py`, RTL, model lane, typical corner's block data):
+Figures of one run (`signoff sim signoff/idryx.toml logic`, which runs `.venv/bin/python
+benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical corner's block data):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 (40 cocotb tests: 33 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
+| `failures` | 0 (41 cocotb tests: 5 + 23 + 6 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
 | `closed_loop_bit_errors` | 0 |
-| `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 44-symbol delay) |
-| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328 = word 583, time-out 1024 words) |
+| `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 92-symbol delay) |
+| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328, time-out 1024 words) |
 | `unknown_outputs_after_reset` | 0 of 200 output bits |
+
+In that run train_done came at symbol 53 200, at phase_code -6 and span code 3, with the reset taps (the
+LMS did not run). The figures below are of runs before the registered pipeline (the 44-symbol delay).
 
 The closed loop of a later run of the same bench (`.venv/bin/python benches/logic_bench.py`, after the
 reset taps were made the first choice): train_done at symbol 54 880; the loop's phase and the scan gave
@@ -237,11 +244,28 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
 - `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning.
 - `yosys -p "read_slang <the files of rtl/files.f> --top idryx_rx; synth -top idryx_rx; stat"` (read_slang
-  built in): synthesises, 50 921 generic cells with the phase scan (50 051 before it; no kit library; the
+  built in): synthesises; at the first cut's RTL 50 921 generic cells with the phase scan (50 051 before it; no kit library; the
   kit's flow is a separate script).
 - The clk_cap domain holds only the capture and the calibration; the calibration's evaluation is split over
   two capture cycles so that each step of its logic fits one 500 ps cycle. Its timing at the kit's corners is
-  the flow's figure, not checked here.
+  the flow's figure.
+- Timing after the stock flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=<the design's flow/config.mk>
+  IDRYX_ROOT=$ROOT synth`, asap7, SS libraries), then OpenROAD outside the flow: the SS liberty files,
+  `read_sdc` of the design's SDC, `repair_design -pre_placement -buffer_gain 4` (buffers only: the raw
+  netlist's worst path is an unbuffered net of about 1 250 loads), ideal clocks, no wires. Worst setup
+  slack, register to register, with the 5 % late derate and 10 ps of uncertainty:
+
+  | | first cut | registered pipeline |
+  |---|---|---|
+  | cells after synthesis | 42 529 (2 316 flops) | 38 507 (4 105 flops) |
+  | clk_word (2000 ps) | −5 025 ps (the tap loop through the LMS accumulators) | −48 ps (the TRIM read from the clk_cap trim register, a one-capture-cycle crossing); in the word domain −30 ps (PRBS7 error count), −20 ps (MM partial sums) |
+  | tap loop: FFE, DFE, LMS | one path, −5 025 ps | +329, +881, +437 ps (arrivals about 1.64, 1.09, 1.53 ns) |
+  | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration: a comparator's |bal| against the last window's, then its code) |
+
+  Not reached yet: every word-domain path at most about 1.5 ns (the FFE, the MM, the PRBS7 count and the
+  register read are 1.6 to 2.05 ns) and every capture-domain path at most about 0.35 ns (the calibration's
+  code update about 0.87 ns, the capture's code sum about 0.67 ns). The `trim` output is launched on
+  clk_cap and constrained against clk_word with 400 ps of output delay, which leaves 100 ps: −38 ps.
 
 ## Not done
 
