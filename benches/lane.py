@@ -32,6 +32,12 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      of the counted window's words at the design's fixed latency); the model's equaliser must decide
      the same symbols.
 
+The channel (channel_asked): the long channel in the long CTLE setting, unless IDRYX_LANE_CHANNEL=short
+(`make short`) asks for the short channel in the short setting; then steps 3 and 4 use the short one: the
+RTL trains on the short channel (the host writes CTRL.ctle_long = 0, as in the model bench), the
+comparators' thresholds are measured at the short setting's CTLE output common mode (the ctle bench's
+out_cm_short_v), and the lane's operating point is checked against it.
+
 Printed figures (name = number), lane: bit_errors, bits_checked (the RTL checker's), cpu_s_per_bit (the
 transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
 eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
@@ -454,6 +460,16 @@ def pieces_asked(environ=os.environ):
     return int(val)
 
 
+def channel_asked(environ=os.environ):
+    """The channel, run in its own CTLE setting: IDRYX_LANE_CHANNEL if set (long or short), else long."""
+    val = environ.get("IDRYX_LANE_CHANNEL")
+    if val is None or val == "":
+        return "long"
+    if val not in ("long", "short"):
+        raise BenchError(f"IDRYX_LANE_CHANNEL = {val!r}: long or short is needed")
+    return val
+
+
 def symbol_source(n_symbols, chunks=CHUNKS, count=COUNT_PER_CHUNK, skip=SKIP_SYMBOLS):
     """For each symbol g of the whole run, the piece whose transient decides it and its index there: the
     counted part of piece c is g in [c*count + skip, (c+1)*count + skip); piece 0 also gives the settling
@@ -527,11 +543,19 @@ def main():
     # Mismatch: every device of the lane gets its threshold offset by its hierarchical name; the 28
     # comparators' thresholds are measured here at this corner (benches/offset.py's bisections, the same
     # draw), and the RTL calibrates, trains and sets its taps around the model with those offsets.
+    channel = channel_asked()
+    # The CTLE output common mode of the channel's own setting (the ctle bench's long or short copy): the
+    # slice inputs' in the threshold bisections and the lane's operating point's reference.
+    cm_name = "out_cm_v" if channel == "long" else "out_cm_short_v"
+    if cm_name not in figures or not np.isfinite(figures[cm_name]):
+        raise BenchError(f"the ctle block bench gave no {cm_name}")
+    vcm = float(figures[cm_name])
+    op_bench = figures if channel == "long" else dict(figures, out_cm_v=vcm)
+    say(f"{channel} channel, {channel} CTLE setting")
     say(f"28 comparator thresholds in transistors, mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
-    thr0, gains = offset.thresholds(work, "offsets", [0] * 28, float(figures["out_cm_v"]), vdd, cells_text,
-                                    seed, sigma)
-    cal = offset.trims_for_lane(work, inputs, figures, params, thr0, gains, float(figures["out_cm_v"]), vdd,
-                                cells_text, seed, sigma)
+    thr0, gains = offset.thresholds(work, "offsets", [0] * 28, vcm, vdd, cells_text, seed, sigma)
+    cal = offset.trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma,
+                                channel=channel)
     settings, ev, res = cal["settings"], cal["evaluate"], cal["cosim"]
     alters = mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
     model_out = {"phase_s": float(ev["phase_s"]), "span_code": int(settings["span"]), "trims": settings["trims"],
@@ -551,12 +575,13 @@ def main():
         f"sampling {model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']})")
 
     def one_piece(c):
-        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, mismatch_lines=alters)
+        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, channel=channel,
+                                           long_setting=channel == "long", mismatch_lines=alters)
         folder = os.path.join(work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)
         say(f"piece {c} operating point: " + ("; ".join(sorted(set(lines))) or "no stepping"))
-        got = check_operating_point(op, figures)
+        got = check_operating_point(op, op_bench)
         say(f"piece {c} operating point: centre tap {got['op_term_vcm_v']:.5f} V "
             f"({got['op_term_vcm_dev_v'] * 1e3:+.3f} mV from the ctle bench), CTLE output common mode "
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")

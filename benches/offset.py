@@ -279,7 +279,7 @@ def trim_scales(thr0, thr1, gains, codes, curve):
 
 
 def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma, verify=False,
-                   must_finish=True):
+                   must_finish=True, channel="long"):
     """The RTL's trims for the transistor comparators, in two rounds of its offset calibration on the model.
 
     Round 1: the RTL trains around the model with the measured offsets (held-node volts, g_s * thr0) and the
@@ -292,14 +292,16 @@ def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_t
     the settings that the lane uses. With `verify` the thresholds are measured a third time, at c2. With
     must_finish=False (the offset bench) a calibration that ends in the sequencer's failure flag (a comparator
     out of the trim's reach) leaves the trims where the RTL left them, and those are measured: the row then
-    gives the offsets that such a lane would keep; "calibrated" says whether both rounds finished.
+    gives the offsets that such a lane would keep; "calibrated" says whether both rounds finished. `channel`:
+    the channel that both rounds train on, in its own CTLE setting (backend.lane_settings; the lane bench's
+    short-channel run gives short).
     Returns a dict: settings (round 2's), c1, thr1, scale, c2, thr2 (None unless verify), the two closed
     loops' results."""
     curve = offsets.trim_curve(figures)
     off = held_offsets(thr0, gains)
     say("round 1 of the RTL's offset calibration on the model (the comparator bench's trim curve)")
     set1, _, res1 = backend.lane_settings(work, inputs, figures, params, say=say, offsets_v=list(off),
-                                          name="round1", must_finish=must_finish)
+                                          channel=channel, name="round1", must_finish=must_finish)
     c1 = offsets.check_trims(set1["trims"])
     say("28 thresholds in transistors at round 1's codes")
     thr1, _ = thresholds(work, "round1", c1, vcm, vdd, cells_text, seed, sigma)
@@ -308,7 +310,8 @@ def trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_t
         say(f"{n_held} comparators' trim scales lay outside {SCALE_MIN}..{SCALE_MAX} and were held at the bound")
     say("round 2 of the RTL's offset calibration on the model (each comparator's measured trim scale)")
     set2, ev2, res2 = backend.lane_settings(work, inputs, figures, params, say=say,
-                                            offsets_v=list(off / scale), name="lane", must_finish=must_finish)
+                                            offsets_v=list(off / scale), channel=channel, name="lane",
+                                            must_finish=must_finish)
     c2 = offsets.check_trims(set2["trims"])
     thr2 = None
     if verify:

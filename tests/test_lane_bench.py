@@ -353,6 +353,34 @@ def test_pieces_default_and_asked():
             lane.pieces_asked({"IDRYX_LANE_PIECES": bad})
 
 
+def test_channel_default_and_asked():
+    assert lane.channel_asked({}) == "long"
+    assert lane.channel_asked({"IDRYX_LANE_CHANNEL": ""}) == "long"
+    assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "short"}) == "short"
+    assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "long"}) == "long"
+    for bad in ("Short", "medium", "1", " short"):
+        with pytest.raises(lane.BenchError):
+            lane.channel_asked({"IDRYX_LANE_CHANNEL": bad})
+
+
+def test_lane_deck_takes_the_channel_and_its_setting(monkeypatch):
+    """The short deck includes and instantiates the short channel and drives rx_lane's `long` port (its
+    seventh) low; the long deck, the long channel with `long` at the supply."""
+    monkeypatch.setattr(lane, "header_and_cells", lambda: "")
+    model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
+    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}
+    for channel, long_setting, net in (("short", False, "0"), ("long", True, "vsup")):
+        text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel=channel,
+                                    long_setting=long_setting)
+        other = "long" if channel == "short" else "short"
+        assert f"chan_{channel}.sp" in text and f"chan_{other}" not in text
+        assert re.search(rf"^Xch txp txn padp padn chan_{channel}$", text, re.M)
+        xlane = [ln for ln in text.splitlines() if ln.startswith("Xlane")]
+        assert len(xlane) == 1 and xlane[0].split()[7] == net
+    with pytest.raises(lane.BenchError):
+        lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel="medium")
+
+
 def test_stream_follows_the_number_of_pieces():
     """Six pieces: each counted symbol comes from its own piece, in order."""
     n_pieces, count, skip = 6, lane.COUNT_PER_CHUNK, lane.SKIP_SYMBOLS

@@ -157,3 +157,25 @@ def test_scaled_offsets_cross_zero_where_the_scaled_comparator_does():
         a = np.sign(off + scale * curve)
         b = np.sign(off / scale + curve)
         assert np.array_equal(a, b)
+
+
+@pytest.mark.parametrize("channel", ["long", "short"])
+def test_both_calibration_rounds_train_on_the_channel_asked(monkeypatch, channel):
+    """trims_for_lane's two closed loops train on the channel given (long by default): the short-channel
+    lane's trims come from the RTL trained in the short setting."""
+    asked = []
+
+    def settings(work, inputs, figures, params, say=None, offsets_v=None, channel="long", name=None,
+                 must_finish=True):
+        asked.append((name, channel))
+        return {"trims": [0] * 28}, {}, {"finished": True}
+
+    monkeypatch.setattr(offset.offsets, "trim_curve", lambda figures: flat_curve(0.0035))
+    monkeypatch.setattr(offset.backend, "lane_settings", settings)
+    monkeypatch.setattr(offset, "thresholds", lambda *a, **k: (np.zeros(28), np.ones(4)))
+    offset.trims_for_lane("w", "i", {}, {}, np.zeros(28), np.ones(4), 0.5, 0.7, "", 7001, 0.015,
+                          channel=channel)
+    assert asked == [("round1", channel), ("lane", channel)]
+    asked.clear()
+    offset.trims_for_lane("w", "i", {}, {}, np.zeros(28), np.ones(4), 0.5, 0.7, "", 7001, 0.015)
+    assert asked == [("round1", "long"), ("lane", "long")]
