@@ -8,6 +8,8 @@
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
 #   make offset    the 28 comparators with fixed-seed mismatch, before and after the logic's trims (typical corner)
 #   make lane-long the lane at tt, ss and ff with six pieces (1152 bits counted a corner), into build/lane-long
+#   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
+#                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
@@ -20,7 +22,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long wires study unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long short wires study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -62,6 +64,16 @@ offset: venv
 lane-long: venv
 	mkdir -p build
 	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
+
+# The commit and whether the tree had uncommitted changes are read before the run; the record is written
+# whatever the signoff command's exit code (which it states), and fails on a bench that printed no figures.
+short: venv
+	mkdir -p build
+	commit=$$(git rev-parse --short HEAD); dirty=$$([ -z "$$(git status --porcelain)" ] && echo 0 || echo 1); \
+	start=$$(date +%s); \
+	IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt --out build/short 2>&1 | tee build/short.log; \
+	rc=$${PIPESTATUS[0]}; \
+	$(PY) docs/make_short.py build/short --commit $$commit --dirty $$dirty --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane offset
 wires: venv
