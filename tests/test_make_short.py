@@ -67,6 +67,8 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
     for row in rows:
         assert row in text, row
     assert "2 mV rms noise, 0.02 UI rms jitter | **3.4e-15** | model |" in text
+    assert ("least Vds less vdssat 41.0 mV (negative: out of saturation), Vds 160.0 mV against a vdssat of "
+            "119.0 mV") in text
     assert "The lane made **2 bit errors** in 320 bits" in text
     assert "uncommitted" in head and "/work" not in text
 
