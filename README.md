@@ -26,8 +26,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, and
-the short channel's recorded transistor run. Not met: the lane with every device's drawn mismatch makes bit errors
+Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout. The
+short channel's model and transistor lane run as `make short`, recorded in `docs/short_channel.md`. Not met: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
 clocks; no phase interpolator is drawn.
 
