@@ -118,6 +118,11 @@ Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10
 c4db92e and the same with `--corner tt` on the same netlists and bench code before that commit was made
 (what came between is comments and the pending list), schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
 ss, 5 / 1088 at ff, every error the one slicer's named above),
+`make short` (the model and the transistor lane on the short channel in the CTLE's short setting at tt: the
+lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-channel lane's mismatch and the
+trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
+`docs/short_channel.md`; 33 minutes at commit 3b180e0 on three cores of a loaded machine, 3.26 CPU s a
+simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
 `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
