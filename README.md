@@ -26,8 +26,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout, and
-the short channel's recorded transistor run. Not met: the lane with every device's drawn mismatch makes bit errors
+Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout. The
+short channel's model and transistor lane run as `make short`, recorded in `docs/short_channel.md`. Not met: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
 clocks; no phase interpolator is drawn.
 
@@ -118,6 +118,11 @@ Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10
 c4db92e and the same with `--corner tt` on the same netlists and bench code before that commit was made
 (what came between is comments and the pending list), schematic, with mismatch: bit errors in bits counted by the RTL's checker 6 / 1088 at tt, 0 / 1088 at
 ss, 5 / 1088 at ff, every error the one slicer's named above),
+`make short` (the model and the transistor lane on the short channel in the CTLE's short setting at tt: the
+lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-channel lane's mismatch and the
+trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
+`docs/short_channel.md`; 33 minutes at commit 3b180e0 on three cores of a loaded machine, 3.26 CPU s a
+simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
 `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
