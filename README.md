@@ -146,6 +146,9 @@ sign-off run, most of it the lane and offset benches at three corners, and the p
 - ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI); both come with the machine.
 - Icarus Verilog 13 and Verilator 5 (on the machine; `.ci/run` installs Debian's where they are missing) and
   Yosys with read_slang built in (on the machine).
+- The kit's stock OpenROAD flow under `$FLOW_HOME` (platform asap7) with `openroad`, `yosys` and `klayout` on
+  the machine, for the logic's flow bench (`flow/run.sh`); `$PYTHON_EXE` (a Python with the klayout module)
+  draws `docs/layout.png`.
 - Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest and cocotb (installed into `.venv` by
   `make venv`, pinned in `requirements.txt`).
 
@@ -159,6 +162,7 @@ sign-off run, most of it the lane and offset benches at three corners, and the p
 | `benches/logic/` | the logic's cocotb tests, the Icarus reset test and the replay bench of the lane's codes |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
 | `model/` | the link model, the fixed-point equaliser and timing references, PRBS7, the SER estimate, the co-simulation driver and the lane's measurements |
+| `flow/` | the logic's stock OpenROAD flow: its settings (`config.mk`), constraints (`constraint.sdc`, ps and fF), the word clock's hooks around the tree builder, the per-corner timing report, the one script (`run.sh`) and the layout plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests (pytest); `tests/cases/` holds inputs the project writes (with their generators), `tests/faults/` the planted faults' patches |
 | `docs/` | architecture, datasheet, plots, and `docs/failures/` (each design failure, its cause and fix) |
