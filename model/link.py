@@ -41,14 +41,18 @@ Choices of the model at a corner (run_model):
   start   start_phase_s = the peak of the hold node's pulse response (phase_code 0);
   span    the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
           flash, 3 * 0.8/3 V * p_hold(tau), at the phase in hand;
-  taps    sign-sign LMS (model.equaliser.train) over 20 000 symbols of PRBS7 from main = 64, the others
-          0, at the phase in hand, with noise, jitter, offsets, trims and comparator noise;
   phase   Mueller-Muller (model.timing's detector and loop, K = 8) word by word on the model's FFE
-          outputs and DFE decisions with those taps frozen, from phase_code 0 for 2000 words; the locked
-          code is the mean of the second half, rounded. Then the taps are trained again at the lock and
-          the loop run again from phase_code 0, until the code moves by at most one and the span stays
-          (at most three passes; training and timing are alternated here, while the logic runs them
-          together). The detector is decision-directed: it locks only from a start inside the open eye.
+          outputs and DFE decisions with the reset taps (main 64, the others 0), as the logic's phase step
+          runs it, from phase_code 0 for 2000 words; the locked code is the mean of the second half,
+          rounded. Then the span at the lock, and the loop run again from phase_code 0 until the span at
+          the lock is the span it ran with (at most three passes). The detector is decision-directed: it
+          locks only from a start inside the open eye. The lock does not read trained taps: with taps
+          trained at one phase and the loop run with them, each retraining later learned a larger
+          pre-cursor tap, which moved the next lock later still (a synthetic 3 GHz pole: trained at codes
+          0, 6, 8, then a pre-cursor tap of -11 and a run to code 28, where the eye is shut);
+  taps    sign-sign LMS (model.equaliser.train) over 20 000 symbols of PRBS7 from main = 64, the others
+          0, once, at the lock with the phase held (the logic's adapt step), with noise, jitter, offsets,
+          trims and comparator noise;
   check   100 000 fresh PRBS7 symbols, noise and jitter through the frozen taps (model_bit_errors);
   SER     model/ser.py's statistical estimate and a bit-by-bit count of 10^6 symbols beside it.
 Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
@@ -649,8 +653,9 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     trims = offsets.calibrate(off, curve)
     resid = offsets.residues(off, curve, trims)
 
-    # Phase: Mueller-Muller from the hold node's pulse peak (phase_code 0), frozen taps trained at the
-    # phase in hand; retrained at the lock and locked again until the code and the span stand still.
+    # Phase: Mueller-Muller from the hold node's pulse peak (phase_code 0) with the reset taps, as the logic's
+    # phase step runs it; the span at the lock, and the lock again until the span at the lock is the one it
+    # ran with; then the taps are trained once at the lock, the phase held (the logic's adapt step).
     tau0 = fe.peak_s[setting]
     thr_all = blk["thresholds"]
     rng_mm = np.random.default_rng(lanespec.RNG_MM)
@@ -659,27 +664,21 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     for it in range(MM_PASSES):
         span, _ = span_at(p_hold, thr_all, tau0 + code * PHASE_STEP)
         theta = frontend.comparator_thresholds(thr_all[span], off, trims, curve)
-        ffe, d1, trace, dec_train = train_at(fe, setting, tau0 + code * PHASE_STEP, lev_train, theta, sigma,
-                                             jit, cmp_noise, n_train)
-        phases, _, _ = mm_lock(fe, setting, lev_train, tau0, theta, sigma, jit, cmp_noise, ffe, d1,
+        phases, _, _ = mm_lock(fe, setting, lev_train, tau0, theta, sigma, jit, cmp_noise, list(FFE_START), 0,
                                n_mm_words, rng_mm)
         new_code, first, spread, drift = lock_summary(phases)
-        passes.append({"trained_at_code": code, "span": span, "ffe": [int(t) for t in ffe], "d1": int(d1),
-                       "lock_code": new_code, "lock_word": first, "spread_codes": spread,
+        passes.append({"span": span, "lock_code": new_code, "lock_word": first, "spread_codes": spread,
                        "drift_codes": drift})
-        done = it > 0 and abs(new_code - code) <= 1 and span == passes[-2]["span"]
+        done = span_at(p_hold, thr_all, tau0 + new_code * PHASE_STEP)[0] == span
         code = new_code
         if done:
             break
-    clock["training_and_mm_s"] = time.perf_counter() - t_start - clock["responses_s"]
     tau = tau0 + code * PHASE_STEP
     span, outer_level = span_at(p_hold, thr_all, tau)
     thr = thr_all[span]
     theta = frontend.comparator_thresholds(thr, off, trims, curve)
-    if span != passes[-1]["span"] or abs(code - passes[-1]["trained_at_code"]) > 1:
-        # the taps were trained one pass before the final lock: train once more at the phase used
-        ffe, d1, trace, dec_train = train_at(fe, setting, tau, lev_train, theta, sigma, jit, cmp_noise,
-                                             n_train)
+    ffe, d1, trace, dec_train = train_at(fe, setting, tau, lev_train, theta, sigma, jit, cmp_noise, n_train)
+    clock["training_and_mm_s"] = time.perf_counter() - t_start - clock["responses_s"]
     sym_train = lev_train[np.arange(n_train) % PRBS7_PERIOD]
     wrong = np.flatnonzero(dec_train != sym_train)
     last_train_error = int(wrong[-1]) if wrong.size else -1

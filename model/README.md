@@ -125,11 +125,15 @@ model with the DFE's own decisions.
   logic's offset calibration replaces it in co-simulation).
 - Start phase: the peak of the hold node's pulse response (phase_code 0, `start_phase_s`).
 - Span: the code whose outermost threshold is nearest to the outer PAM4 level at the flash, at the phase in hand.
-- Taps: `equaliser.train` on 20 000 PRBS7 symbols (seed 0x15) from main = 64, others 0, at the phase in
-  hand, with noise, jitter, offsets, trims and comparator noise.
-- Phase: the Mueller-Muller lock with those taps frozen, 2000 words from phase_code 0; the locked code is
-  the mean of the second half. Training and lock alternate (at most three passes) until the code moves by
-  at most one and the span stays. In the logic both run together; here they alternate.
+- Phase: the Mueller-Muller lock with the reset taps (main 64, others 0), as the logic's phase step runs it,
+  2000 words from phase_code 0; the locked code is the mean of the second half. The span at the lock, and
+  the lock again (at most three passes) until the span at the lock is the one it ran with. The lock reads
+  no trained taps: when it ran with taps trained at the previous pass's phase, each retraining at a later
+  phase learned a larger pre-cursor tap that moved the next lock later still, and on a synthetic 3 GHz
+  pole (tests/test_link.py) the passes went to codes 6, 8 and then, with a pre-cursor tap of -11, ran to
+  28, where the eye is shut (with the delayed LMS; the first cut's update got there two passes later).
+- Taps: `equaliser.train` on 20 000 PRBS7 symbols (seed 0x15) from main = 64, others 0, once, at the lock
+  with the phase held (the logic's adapt step), with noise, jitter, offsets, trims and comparator noise.
 - Check: 100 000 fresh symbols (seed 0x2A) through the frozen taps: `model_bit_errors`.
 - Reported beside the lock: the eye centre (phase of the largest noise-free smallest-eye) at the hold node
   and at the track-and-hold input, and the eyes at each; the first cut's phase rule for comparison; the
