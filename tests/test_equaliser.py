@@ -220,20 +220,43 @@ def test_adaptation_removes_the_errors_long_channel_short_ctle(case, part):
 
 def test_first_cut_lms_fails_on_the_case(case):
     # the first cut (one symbol a word, 1-LSB steps, leak every second update) random-walks and leaves
-    # errors at the points where it is stopped (777, 777, 180, 741 seen), where the LMS of
-    # model/equaliser.py gives none: the record of the design-failure note
-    # "Model: one-symbol sign-sign LMS with 1-LSB steps"
+    # errors at the points where it is stopped (777, 777, 180, 741 seen): the record of the design-failure
+    # note "Model: one-symbol sign-sign LMS with 1-LSB steps". The first cut has no update delay, so this
+    # does not move with LMS_DELAY. Whether the LMS of model/equaliser.py gives none wherever it is stopped
+    # is the next test (a listed miss)
     from benches.logic import eq_case
     sent2, codes2 = case["check_sent"], case["check_codes"]
     codes = case["train_codes"]
     n = codes.size
     _, _, tr1 = eq_case.train_first_cut(codes, n)
-    _, _, tr, _ = eq.train(codes, IDENTITY, 0, n)
     stops = (10000, 20000, 40000, 60000)
     first = [eq_case.errors(codes2, sent2, list(tr1[k // 16 - 1][:5]), int(tr1[k // 16 - 1][5])) for k in stops]
-    ours = [eq_case.errors(codes2, sent2, list(tr[k // 16 - 1][1:6]), int(tr[k // 16 - 1][6])) for k in stops]
     assert sum(e > 100 for e in first) >= 3
-    assert ours == [0, 0, 0, 0]
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: on the stored case the LMS's taps, stopped after any word from "
+                   "10 000 symbols on, make 0 errors at most stops but 180 (or 65) in 39 980 at 399 of 3 126 stops "
+                   "with the first cut's update (D = 0) and at 416 with the RTL's delay (D = 6): the loop's +-1 LSB "
+                   "walk around FFE 0, 64, -13, -1, 0 and d1 0..6 crosses the edge of the case's decisions "
+                   "(docs/failures/model-sslms-stop-point.md)")
+def test_lms_keeps_the_case_error_free_wherever_it_is_stopped(case):
+    # The LMS of model/equaliser.py, stopped after any word from 10 000 training symbols on (3 126 stops of
+    # the stored 60 000), must leave taps that make no error on the check record. This was checked at four
+    # stops (10 000, 20 000, 40 000, 60 000): a knife edge, since about one stop in eight fails with either
+    # update (D = 0: 0, 0, 0, 0 there but 180 at 55 000; D = 6: 180 at 40 000), so the delay only moved which
+    # stops fail. Every stop is asserted here, with the same limit of 0 errors, so that the figure does not
+    # hang on where the loop happens to be stopped
+    from benches.logic import eq_case
+    sent2, codes2 = case["check_sent"], case["check_codes"]
+    codes = case["train_codes"]
+    _, _, tr, _ = eq.train(codes, IDENTITY, 0, codes.size)
+    seen = {}
+    for row in tr[10000 // 16 - 1:]:
+        taps = tuple(int(x) for x in row[1:])
+        if taps not in seen:
+            seen[taps] = eq_case.errors(codes2, sent2, list(taps[:5]), taps[5])
+    failing = sum(seen[tuple(int(x) for x in row[1:])] > 0 for row in tr[10000 // 16 - 1:])
+    assert failing == 0                          # seen: 416 of 3 126 stops (D = 0: 399), 180 errors at most
 
 
 def test_case_reader_refuses_a_missing_or_garbled_file(tmp_path):
@@ -279,22 +302,35 @@ def test_over_equalised_short_channel_clips_the_flash():
     assert one[1] > 5 * one[0] and one[1] > 600
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: with the flash's thresholds scaled by 1.2 the outer-level rule "
+                   "over-corrects for the clipped outer level: the taps settle around FFE 0, 58..59, 13, 4..5, 0 and "
+                   "d1 -13, and 0, 58, 13, 4, 0, -13 makes 315 errors in 39 980; of the 939 stops from 5 000 of the "
+                   "20 000 training symbols 609 make errors with the first cut's update (D = 0) and 698 with the "
+                   "RTL's delay (D = 6) (docs/failures/model-sslms-wider-flash.md)")
 def test_over_equalised_short_channel_is_corrected_with_a_wider_flash():
     # the same lane, codes and LMS with the flash's thresholds scaled by 1.2 (outermost 288 mV, which no span
     # code of the ladder gives): the reset taps still make errors (3 656), and the loop should learn the
-    # negative post-cursor and remove them. This was a listed miss with the first CTLE's block data (FFE 0, 58,
-    # 14, 4, 0 and d1 -14, 630 errors in 39 980: the outer-level rule over-corrects for the clipped outer level,
-    # docs/failures/model-sslms-clipped-flash.md); with the CTLE of the common-mode loop (tests/cases/blocks_tt
-    # at 9888821) the loop ends within a code of those taps (0, 59, 13, 4, 0 and -13) and makes no error in
-    # 40 000: the case passes, narrowly, and the over-correction it pinned is still there.
+    # negative post-cursor and remove them. A listed miss with the first CTLE's block data (FFE 0, 58, 14, 4, 0
+    # and d1 -14, 630 errors in 39 980: the outer-level rule over-corrects for the clipped outer level,
+    # docs/failures/model-sslms-clipped-flash.md). With the CTLE of the common-mode loop it passed at its one
+    # stop, the end of the 20 000 symbols (FFE 0, 59, 13, 4, 0 and d1 -13, 0 errors), but that stop was a knife
+    # edge: the loop walks between main 58 (315 errors) and 59 (0) and spends most words at 58, with either
+    # update (D = 0: 315 at 4 of the 10 stops 2 000, 4 000, .. 20 000; D = 1 to 6: 315 at the end). So every
+    # stop from 5 000 symbols on is asserted, with the same limit of 0 errors
     from benches.logic import eq_case
     sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "short", "long", eq_case.CHECK_PRBS_SEED,
                                   eq_case.CHECK_RNG_SEED, thr_scale=1.2)
     assert eq_case.errors(codes2, sent2, IDENTITY, 0) > 1000
     sent, codes = eq_case.codes(eq_case.N_TRAIN, "short", "long", thr_scale=1.2)
-    ffe, d1, _, _ = eq.train(codes, IDENTITY, 0, eq_case.N_TRAIN)
-    assert d1 - 2 * ffe[2] < -10                  # seen -42: the post-cursor is negative
-    assert eq_case.errors(codes2, sent2, ffe, d1) == 0        # seen 630
+    ffe, d1, tr, _ = eq.train(codes, IDENTITY, 0, eq_case.N_TRAIN)
+    assert d1 - 2 * ffe[2] < -10                  # seen -39: the post-cursor is negative
+    seen = {}
+    for row in tr[5000 // 16 - 1:]:
+        taps = tuple(int(x) for x in row[1:])
+        if taps not in seen:
+            seen[taps] = eq_case.errors(codes2, sent2, list(taps[:5]), taps[5])
+    failing = sum(seen[tuple(int(x) for x in row[1:])] > 0 for row in tr[5000 // 16 - 1:])
+    assert failing == 0                           # seen: 698 of 939 stops (D = 0: 609), 315 or 630 errors
 
 
 def test_case_codes_refuse_a_bad_threshold_scale():

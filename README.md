@@ -96,8 +96,10 @@ Known misses of the project's own tests, kept as listed misses (strict xfail in 
 sign-sign LMS on ISI much smaller than a code step but larger than the noise walks the taps to the edge of
 correct decisions (three synthetic cases, and the long channel under the long setting at the first cut's
 phase: 900 errors after training against none at the reset taps; the design-failure note on sharp
-comparators). The wider-flash case of the clipped-flash note passes with the present CTLE's block data and
-is no longer listed.
+comparators); the wider-flash case of the clipped-flash note, whose taps walk on the edge of its error-free
+region (errors at 698 of 939 stops with the delayed LMS, 609 with the first cut's update; the note on the
+wider flash); and the stored adaptation case stopped at every word from 10 000 symbols on (180 or 65
+errors at 416 of 3 126 stops, 399 with the first cut's update; the note on the stop point).
 
 ## Running it
 

@@ -117,8 +117,10 @@ move with the link model (its cursors then in brackets). The case learns its fir
 50.9 mV, 0.2 of the main: `tap2` = −12 is 0.19·64) and stays error-free at most points where it is stopped (D = 0: after
 10 000, 20 000, 40 000, 60 000 training symbols: 0, 0, 0, 0 errors; with D = 6: 0, 0, 180, 0, and at the
 twelve points 5 000, 10 000, .. 60 000 it makes 180 errors at three with D = 6 and at one, 55 000, with
-D = 0, `tests/test_equaliser.py::test_first_cut_lms_fails_on_the_case` fails on the 40 000 point: an open
-item, the loop's random walk near the edge of the case's decisions; the taps range over −1..0, 64..65,
+D = 0; over every stop from 10 000 on, 416 of 3 126 make 180 or 65 errors with D = 6 and 399 with D = 0: the
+loop's random walk near the edge of the case's decisions, not the delay, a listed miss,
+`tests/test_equaliser.py::test_lms_keeps_the_case_error_free_wherever_it_is_stopped`, design-failure note
+"Model: the adaptation case's errors depend on where the LMS is stopped"; the taps range over −1..0, 64..65,
 −14..−10, −2..0, −1..0 and d1 −1..6 after 10 000 with D = 6 (d1 0..6 with D = 0)). The first cut on the same codes: 777, 777, 180, 741 errors
 at the same points. `tests/test_equaliser.py` holds the case (three disjoint 20 000-symbol training
 records, 0 errors each), the first cut's failure, the over-equalised short channel and its flash's
@@ -162,7 +164,10 @@ training symbols against 70 240). Two first forms were not kept: the same exclus
 channel at FFE 0, 60, 2, 10, 1 (SER estimate 9.9e-5), because the outer symbols that the ISI pulls inside
 the outermost threshold then teach the ISI taps alone, a sample chosen by its own ISI; and that form
 without the main-tap condition moved the synthetic flat front end of `tests/test_link.py` one phase step
-off its eye centre. A listed miss that the rule makes (`tests/test_equaliser.py`, xfail): with the
+off its eye centre. A listed miss that the rule makes (`tests/test_equaliser.py::test_over_equalised_short_channel_is_corrected_
+with_a_wider_flash`, xfail; with today's block data the taps walk between FFE 0, 58, 13, 4..5, 0 and d1 −13,
+315 errors, and main 59, none, and 698 of the 939 stops from 5 000 symbols on make errors with D = 6, 609
+with D = 0: design-failure note "Model: the wider-flash over-equalised case is a listed miss again"): with the
 flash's thresholds scaled by 1.2 (288 mV outermost, which no span code gives) the outer level still lies
 beyond them, the ISI taps learn from the inner levels alone and over-correct for the clipped outer level
 (FFE 0, 58, 14, 4, 0 and d1 −14, 630 errors; without the rule 0, 59, 8, 1, 0 and −8, 0 errors).

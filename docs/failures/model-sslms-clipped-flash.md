@@ -54,4 +54,6 @@ for the clipped outer level (FFE 0, 58, 14, 4, 0 and d1 −14, 630 errors, where
 With the CTLE of the common-mode loop (block data `tests/cases/blocks_tt` at 9888821) the same case ends
 within a code of those taps (FFE 0, 59, 13, 4, 0 and d1 −13) with no error in 40 000 symbols, so the test is
 no longer a listed miss; the over-correction it pinned is still there and the margin is narrow
-(`.venv/bin/python -m pytest tests/test_equaliser.py`, model).
+(`.venv/bin/python -m pytest tests/test_equaliser.py`, model). That pass rested on its one stop: the loop
+walks between main 58 (315 errors) and 59 (none), and it is a listed miss again, asserted at every stop
+(design-failure note "Model: the wider-flash over-equalised case is a listed miss again").

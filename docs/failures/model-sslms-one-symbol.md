@@ -21,3 +21,6 @@ gradient itself and pulls the taps back to their reset values, where this case h
 accumulators with 5 fractional bits (steps of 1/32 LSB), and a leak of one accumulator LSB a word. On the
 same codes: 0, 0, 0 and 0 errors at the same stopping points, the taps within −1..0, 64..65, −14..−10,
 −2..0, −1..0, d1 0..6 after 10 000 symbols (tests/test_equaliser.py::test_first_cut_lms_fails_on_the_case).
+Over every stop from 10 000 on, though, one in eight leaves 180 or 65 errors (399 of 3 126, and 416 with
+the RTL's delayed update): design-failure note "Model: the adaptation case's errors depend on where the LMS
+is stopped".
