@@ -116,6 +116,32 @@ module idryx_prbs7 (
     for (int i = 0; i < 7; i++) loaded[6 - i] = rbits[25 + i];
   end
 
+  // err_count + mism: the low six bits and mism in a small prefix adder; its carry picks the upper 26 bits
+  // or their increment, formed from the register alone (a prefix of ANDs) beside the checker's count
+  // (the first cut's 32-bit adder became a chain of half adder cells behind the count, 2.3 ns)
+  function automatic logic [6:0] add6(input logic [5:0] a, input logic [5:0] b);
+    logic [5:0] g, p, gg, pp;
+    g  = a & b;
+    p  = a ^ b;
+    gg = g;
+    pp = p;
+    for (int d = 1; d < 6; d = 2 * d) begin
+      gg = gg | (pp & (gg << d));
+      pp = pp & ((pp << d) | ~(6'h3F << d));
+    end
+    return {gg[5], p ^ {gg[4:0], 1'b0}};
+  endfunction
+  function automatic logic [25:0] inc26(input logic [25:0] x);
+    logic [25:0] f;
+    f[0] = 1'b1;
+    for (int i = 1; i < 26; i++) f[i] = &(x | ~26'((1 << i) - 1));   // &x[i-1:0]
+    return x ^ f;
+  endfunction
+  logic [31:0] err_next;
+  logic [6:0]  err_lo;
+  assign err_lo   = add6(err_count[5:0], mism);
+  assign err_next = {err_lo[6] ? inc26(err_count[31:6]) : err_count[31:6], err_lo[5:0]};
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       chk_state_q <= 7'd0;
@@ -145,7 +171,7 @@ module idryx_prbs7 (
         bit_count <= 32'd0;
       end else if (chk_valid && lock) begin
         // saturating: a count above 2^32 - 33 (bits 31..5 all ones) goes to all ones
-        err_count <= (&err_count[31:5]) ? 32'hFFFF_FFFF : add32(err_count, {26'd0, mism});
+        err_count <= (&err_count[31:5]) ? 32'hFFFF_FFFF : err_next;
         bit_count <= (&bit_count[31:5]) ? 32'hFFFF_FFFF : add32(bit_count, 32'd32);
       end
     end
