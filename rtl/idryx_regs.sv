@@ -209,13 +209,18 @@ module idryx_regs (
   end
 
   // read multiplexer. The trims in use come from clk_cap registers (the top's trim bus) and are timed as a
-  // crossing of one capture cycle: their selection is an AND-OR of the 28 codes by the address's low bits,
-  // not an index computed from the address.
-  logic [5:0] trim_sel;
+  // crossing of one capture cycle: each code is gated by its own decode of the read (rd and its address,
+  // both early in the word cycle), the 28 gated codes are ORed and the result is ORed into reg_rdata's
+  // next value after its hold multiplexer, so that the trim bus meets an AND, an OR tree and one OR
+  // (the first cut's selection went through the address case and the read enable, 0.55 ns)
+  logic [27:0] trim_hit;
+  logic [5:0]  trim_sel;
   always_comb begin
     trim_sel = 6'd0;
-    for (int c = 0; c < 28; c++)
-      if (reg_addr[4:0] == 5'(c)) trim_sel = trim_sel | trim_used[6*c +: 6];
+    for (int c = 0; c < 28; c++) begin
+      trim_hit[c] = rd && (reg_addr == 8'(8'h40 + c));
+      trim_sel = trim_sel | (trim_used[6*c +: 6] & {6{trim_hit[c]}});
+    end
   end
 
   logic [15:0] rmux;
@@ -258,10 +263,7 @@ module idryx_regs (
       8'h25: rmux = sext8(d1);
       8'h30, 8'h31, 8'h32, 8'h33, 8'h34: rmux = sext8(tapw[8*(reg_addr[2:0]) +: 8]);
       8'h35: rmux = sext8(d1w);
-      default: begin
-        if (reg_addr[7:5] == 3'b010 && !(&reg_addr[4:2]))       // 0x40..0x5B
-          rmux = sext6(trim_sel);
-      end
+      default: rmux = 16'd0;                    // 0x40..0x5B: trim_sel, ORed in below
     endcase
   end
 
@@ -275,6 +277,6 @@ module idryx_regs (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) reg_rdata <= 16'd0;
-    else if (rd) reg_rdata <= rmux;
+    else        reg_rdata <= (rd ? rmux : reg_rdata) | sext6(trim_sel);
   end
 endmodule
