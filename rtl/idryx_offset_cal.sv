@@ -36,7 +36,8 @@
 // comparators' counters (the first cut compared an 11-bit count with SETTLE + W, a sum, in every cycle).
 // The counters are cleared in the settle part. Every +1 or -1 (bal, the codes, the down-counters) is
 // written as a prefix of ANDs, |bal| as a prefix increment of its ones' complement, and |bal| > mag_prev
-// as one prefix carry (the stock flow maps '+', '-' and '>' to ripple chains of adder cells).
+// as one prefix carry (the stock flow maps '+', '-' and '>' to ripple chains of adder cells). The 10-bit
+// decrements of `left` and w_last still come out of synthesis as chains of half adder cells.
 // W is read (through a register, w_last = W - 1, as `window` comes from the word domain) when a count part
 // starts: a change of `window` takes effect from the next window (the host sets it before the calibration
 // step; the sequencer does not change it). unreach_first is a register, written one cycle after the mask
