@@ -12,6 +12,12 @@ export SDC_FILE          = $(IDRYX_ROOT)/flow/constraint.sdc
 # each alone, four times faster here than the flat netlist at 10 % more cells (3.7 against 14.9 minutes).
 export SYNTH_HIERARCHICAL = 1
 
+# Adders are left to ABC with the other logic: the platform's adder map turns every +, - and > into a chain
+# of its half- and full-adder cells (the smallest drives, which the resizer can't size up), which made the
+# calibration's 10-bit counters 800 ps at the slow corner against a 500 ps capture cycle (worst slack after
+# synthesis -357 ps with the map, -97 ps without, for 22 % more cells).
+export ADDER_MAP_FILE    =
+
 # Synthesis maps to the slow (SS) libraries; the flow times and repairs both corners in one session.
 export CORNER            = WC
 export CORNERS           = slow fast
@@ -24,9 +30,12 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
-# Repair to 10 ps of hold margin at the fast corner and 0 of setup margin.
+# Repair to 10 ps of hold margin at the fast corner and 0 of setup margin; setup repair works on the worst
+# path always and on the worst 5 % of the violating endpoints for the total (the stock flow's figure for
+# run time: a count, not a clock).
 export HOLD_SLACK_MARGIN = 10
 export SETUP_SLACK_MARGIN = 0
+export TNS_END_PERCENT   = 5
 
 # The word clock: a generated clock on the divider's output stops the tree builder (signal 11 seen in
 # this flow's clock_tree_synthesis), so it is taken out for the tree builder, which is given its net as a
