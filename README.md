@@ -26,10 +26,15 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Not built yet (each on the pending list `signoff/pending`): the logic's OpenROAD flow and its layout. The
-short channel's model and transistor lane run as `make short`, recorded in `docs/short_channel.md`. Not met: the lane with every device's drawn mismatch makes bit errors
-(prbs_long, below). In the lane the sampling phase that the logic commands is applied by placing the bench
-clocks; no phase interpolator is drawn.
+Every part that the specification names is built. The logic goes through the kit's stock OpenROAD flow
+(`flow/`, `make flow`) to a routed layout (`docs/layout.png`); the short channel's model and transistor lane
+run as `make short`, recorded in `docs/short_channel.md`. Not met, each on the pending list `signoff/pending`
+with its figures and three recorded attempts: the lane with every device's drawn mismatch makes bit errors
+(prbs_long, below), and the flow's slacks at the slow corner (the calibration's counters at 2 GHz and the
+crossings between the two clocks; the design-failure note "Logic: setup slack at the slow corner in the stock
+OpenROAD flow"). So no release is cut, and `signoff run signoff/idryx.toml --release`, whose bars take no open row, was not run.
+In the lane the sampling phase that the logic commands is applied by placing the bench clocks; no phase
+interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
 figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The equaliser's arithmetic, error
@@ -123,9 +128,12 @@ ss, 5 / 1088 at ff, every error the one slicer's named above),
 `make short` (the model and the transistor lane on the short channel in the CTLE's short setting at tt: the
 lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-channel lane's mismatch and the
 trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
-`docs/short_channel.md`; 33 minutes at commit 3b180e0 on three cores of a loaded machine, 3.26 CPU s a
+`docs/short_channel.md`; 37 minutes at commit eb96609 on two cores beside the flow, 3.00 CPU s a
 simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
-`make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
+`make flow` (the logic through the kit's stock OpenROAD flow, `signoff sim signoff/idryx.toml flow` into
+`build/flow`, then `docs/layout.png` from the routed GDS; about 50 minutes on six threads of an otherwise
+quiet machine: synthesis 4, floorplan 2, placement 10, clock trees and their repair 5, global route 12,
+detailed route and the final report the rest), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
 

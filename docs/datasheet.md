@@ -129,7 +129,8 @@ comparator's outputs and the latch's qb with the slice's wires (one `{cwire}` ea
 | Figure | Value | Source |
 |---|---|---|
 | clocks | capture 2 GHz (4 × 7 latch bits a cycle), words of 16 symbols at 500 MHz (capture / 4) | `docs/logic.md` |
-| datapath latency, a word's codes to its decisions | fixed by the design: the decisions of word w are those of input word w counted from the DFE's first valid word | `model/replay.py`, tests |
+| datapath latency, a word's codes to its decisions | fixed by the design: 92 symbols from the lane's capture cycle to the DFE's registered decisions as the closed-loop driver reads them (registered FFE, three DFE stages); the replay counts the decisions of word w against input word w from the DFE's first valid word | `model/cosim.py`, `model/replay.py`, tests |
+| sign-sign LMS | delayed by 6 words (the taps in force for word w are those after the updates of words 0 .. w − 7), the model's `train()` the same | `rtl/idryx_sslms.sv`, `model/equaliser.py` |
 | training from reset, long channel, tt (the logic bench's closed loop around the model) | 54 880 symbols to the first error-free check (the reset taps passed it: no adaptation); then 0 errors in 102 752 bits | `logic` bench (RTL) |
 | calibration that can't succeed | comparator 11 put 50 mV beyond its trim range: failure cause 1 naming it, at word 583 of a 1024-word time-out | `logic` bench (RTL) |
 | outputs unknown after reset (Icarus) | 0 of 200 output bits | `logic` bench (RTL) |

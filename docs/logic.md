@@ -245,23 +245,20 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 - `verilator --lint-only -Wall -Irtl -f rtl/files.f --top-module idryx_rx` (Verilator 5.046): no warning
   (`make rtl`, which also elaborates the top in Yosys with read_slang: every construct synthesisable).
 - The mapping to the kit's cells, placement and routing are the stock flow's (next section).
-- A first estimate of the timing after the stock flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=<the design's flow/config.mk>
-  IDRYX_ROOT=$ROOT synth`, asap7, SS libraries), then OpenROAD outside the flow: the SS liberty files,
-  `read_sdc` of the design's SDC, `repair_design -pre_placement -buffer_gain 4` (buffers only: the raw
-  netlist's worst path is an unbuffered net of about 1 250 loads), ideal clocks, no wires. Worst setup
-  slack, register to register, with the 5 % late derate and 10 ps of uncertainty:
+- Timing estimates after the stock flow's synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=<the design's
+  flow/config.mk> IDRYX_ROOT=$ROOT synth`, asap7, SS libraries), then OpenROAD outside the flow: the SS
+  liberty files, `read_sdc` of the design's SDC, `repair_design -pre_placement -buffer_gain 4` (buffers only:
+  the raw netlist's worst path is an unbuffered net of about 1 250 loads), ideal clocks, no wires. Worst
+  setup slack, with the 5 % late derate and 10 ps of uncertainty, each column its own netlist (the first one
+  flat synthesis, the last two the hierarchical synthesis of `flow/config.mk`; the steps are the design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow"):
 
-  | | first cut | registered pipeline |
-  |---|---|---|
-  | cells after synthesis | 42 529 (2 316 flops) | 38 507 (4 105 flops) |
-  | clk_word (2000 ps) | −5 025 ps (the tap loop through the LMS accumulators) | −48 ps (the TRIM read from the clk_cap trim register, a one-capture-cycle crossing); in the word domain −30 ps (PRBS7 error count), −20 ps (MM partial sums) |
-  | tap loop: FFE, DFE, LMS | one path, −5 025 ps | +329, +881, +437 ps (arrivals about 1.64, 1.09, 1.53 ns) |
-  | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration: a comparator's |bal| against the last window's, then its code) |
+  | | first cut | registered pipeline | capture domain restructured | adders left to ABC |
+  |---|---|---|---|---|
+  | cells after synthesis | 42 529 (2 316 flops) | 38 507 (4 105 flops) | 41 789 | 51 198 |
+  | clk_word (2000 ps) | −5 025 ps (the tap loop) | −48 ps (the TRIM read) | −122 ps (the detector's sums) | −36 ps (the register read) |
+  | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration's evaluation) | −357 ps (calibration's down-counter) | −97 ps (calibration's balance counters) |
 
-  Not reached yet: every word-domain path at most about 1.5 ns (the FFE, the MM, the PRBS7 count and the
-  register read are 1.6 to 2.05 ns) and every capture-domain path at most about 0.35 ns (the calibration's
-  code update about 0.87 ns, the capture's code sum about 0.67 ns). The `trim` output is launched on
-  clk_cap and constrained against clk_word with 400 ps of output delay, which leaves 100 ps: −38 ps.
+  In the registered pipeline the tap loop's stages have +329 ps (FFE), +881 ps (DFE) and +437 ps (LMS).
 
 ## The stock OpenROAD flow (`flow/`, command bench `flow`)
 
