@@ -13,7 +13,7 @@
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
-#   make flow      the logic through the kit's stock OpenROAD flow (flow/run.sh; signoff sim ... flow) into
+#   make flow      the logic through the kit's stock OpenROAD flow (benches/flow.py runs flow/run.sh) into
 #                  build/flow, printing the flow rows' figures, then docs/layout.png from its routed GDS
 #   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
 #                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
@@ -68,10 +68,10 @@ lane-long: venv
 	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
 
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
-FLOW_GDS := build/flow/spec/flow/orfs/results/asap7/idryx_rx/base/6_final.gds
+FLOW_GDS := build/flow/orfs/results/asap7/idryx_rx/base/6_final.gds
 flow: venv
 	mkdir -p build
-	signoff sim signoff/idryx.toml flow --out build/flow 2>&1 | tee build/flow.log; test $${PIPESTATUS[0]} -eq 0
+	$(PY) benches/flow.py --out build/flow 2>&1 | tee build/flow.log; test $${PIPESTATUS[0]} -eq 0
 	$(PYTHON_KLAYOUT) flow/layout_png.py $(FLOW_GDS) docs/layout.png
 
 # The commit and whether the tree had uncommitted changes are read before the run; the record is written

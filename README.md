@@ -26,12 +26,14 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-Every part that the specification names is built. The logic goes through the kit's stock OpenROAD flow
-(`flow/`, `make flow`) to a routed layout (`docs/layout.png`); the short channel's model and transistor lane
+Every part that the specification names is built, but the logic's flow is not yet run in CI. The logic goes
+through the kit's stock OpenROAD flow by one script (`flow/run.sh`; the flow bench `benches/flow.py`, `make
+flow`), which is not yet in the sign-off configuration: one run takes about an hour, and in the sign-off run it
+would take CI past its limit, so its eight rows and the layout fault stay on the pending list; the short channel's model and transistor lane
 run as `make short`, recorded in `docs/short_channel.md`. Not met, each on the pending list `signoff/pending`
 with its figures and three recorded attempts: the lane with every device's drawn mismatch makes bit errors
-(prbs_long, below), and the flow's slacks at the slow corner (the calibration's counters at 2 GHz and the
-crossings between the two clocks; the design-failure note "Logic: setup slack at the slow corner in the stock
+(prbs_long, below), and the flow's slacks (after global routing, -0.82 ns of setup at the slow corner: the
+calibration's counters at 2 GHz and the crossings between the two clocks; the design-failure note "Logic: setup slack at the slow corner in the stock
 OpenROAD flow"). So no release is cut, and `signoff run signoff/idryx.toml --release`, whose bars take no open row, was not run.
 In the lane the sampling phase that the logic commands is applied by placing the bench clocks; no phase
 interpolator is drawn.
@@ -130,10 +132,10 @@ lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-cha
 trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
 `docs/short_channel.md`; 37 minutes at commit eb96609 on two cores beside the flow, 3.00 CPU s a
 simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
-`make flow` (the logic through the kit's stock OpenROAD flow, `signoff sim signoff/idryx.toml flow` into
-`build/flow`, then `docs/layout.png` from the routed GDS; about 50 minutes on six threads of an otherwise
-quiet machine: synthesis 4, floorplan 2, placement 10, clock trees and their repair 5, global route 12,
-detailed route and the final report the rest), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
+`make flow` (the logic through the kit's stock OpenROAD flow, `benches/flow.py --out build/flow`, then
+`docs/layout.png` from the routed GDS; `flow/run.sh` at eb96609 on six threads of a quiet machine took
+synthesis 4 minutes, floorplan 2, placement 10, clock trees and their repair 5, global route 12, and was
+stopped 20 minutes into its detailed route; no run has finished yet, so `docs/layout.png` is not drawn), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
 

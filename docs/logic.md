@@ -260,7 +260,7 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
   In the registered pipeline the tap loop's stages have +329 ps (FFE), +881 ps (DFE) and +437 ps (LMS).
 
-## The stock OpenROAD flow (`flow/`, command bench `flow`)
+## The stock OpenROAD flow (`flow/`, the flow bench)
 
 `flow/run.sh WORK_DIR [CORES]` runs the kit's stock OpenROAD flow (`$FLOW_HOME`, platform asap7) on
 `rtl/files.f` from synthesis to the routed, filled and reported design, with the design's settings in
@@ -288,11 +288,12 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   of every path group at each corner apart (the stock report gives each check at its worst corner only),
   the units and the clocks, and the constraints in force (`write_sdc`).
 
-The command bench `flow` (`benches/flow.py`, `make flow`) runs it and prints the flow rows' figures from the
-flow's own reports: the detailed router's violations (its metrics), the worst setup and hold slack at each
+The flow bench (`benches/flow.py`, `make flow`; a command bench, not yet in the sign-off configuration: the
+pending list says why) runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its metrics), the worst setup and hold slack at each
 corner, the derate and the clock periods as constrained, and the cell count and areas; a report that is
 missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
-(`flow/layout_png.py`). Figures: the datasheet's logic section.
+(`flow/layout_png.py`). Where it stands: the design-failure note "Logic: setup slack at the slow corner in the
+stock OpenROAD flow" and the pending list.
 
 ## Not done
 

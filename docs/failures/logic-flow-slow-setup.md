@@ -27,9 +27,22 @@ only drive the resizer can't raise.
 **Attempt 3: adders left to ABC** (`ADDER_MAP_FILE` empty in `flow/config.mk`): -97 ps after synthesis
 (the calibration's balance counters) and -36 ps in the word domain (the register read), for 22 % more cells.
 
-**The flow's result**: see the flow bench's figures in the datasheet and the pending list.
+**The flow's result** (`flow/run.sh` at commit eb96609, six threads; timed by OpenSTA on the flow's
+database after global routing with its global-route parasitics, each corner alone, a check of our own
+beside the flow's final report): worst setup slack -0.82 ns at the slow corner and -0.47 ns at the fast
+corner, worst hold slack -0.69 ns (slow) and -0.67 ns (fast). That run was stopped in its detailed route (at 90 %
+of the first pass, after about 50 minutes), so the flow's own final report has no figures yet. What misses now is no longer the logic's depth but the crossings between the
+two clocks, which the word clock's latency (its divider behind the capture clock's tree, then its own tree
+of some 2 000 sinks, built apart) moves by hundreds of ps:
 
-**What is left.** The paths that miss are the calibration's per-comparator counters at 2 GHz and the
-register read's multiplexer; what would close them: the balance counters at the word rate (the capture stage
-already assembles four capture cycles a word, so a comparator's four bits a word can be summed there and the
-count kept at 500 MHz), and one more register in the read path (a read answered a cycle later).
+- word to capture, setup: the calibration's window register (`w_last`, loaded from the register block's
+  `window` through a decrement) has one capture cycle less the word clock's latency;
+- capture to word, hold: the trims read back into `reg_rdata` and the capture stage's reset (`rst_cap_n`)
+  released at the word clock's flops of `idryx_capture` (a removal check, "asynchronous" group);
+- inside the capture domain: the calibration's counters (-0.1 ns after synthesis).
+
+**What is left, for the next attempt.** Quasi-static crossings written as such (the window is set before the
+calibration step and the trims are read back once it ends: two-flop copies in the receiving domain, or
+constraints with their reason), the capture stage's word-domain flops reset by the word domain's own
+synchroniser, the balance counters at the word rate (a comparator's four bits a word summed in the capture
+stage, the count kept at 500 MHz), and one more register in the read path.
