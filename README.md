@@ -71,7 +71,7 @@ every bench; the power bench alone runs nominal devices.
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
-| `flow_*` (8 rows) | as specified | not measured: the OpenROAD flow is not built | | | |
+| `flow_*` (8 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast; derate 5 %, clocks 2.0 and 0.5 ns as constrained | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
 
 The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
 `ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV
@@ -133,7 +133,7 @@ trims, taps and span that the RTL finds on the model of the short channel, then 
 `docs/short_channel.md`; 37 minutes at commit eb96609 on two cores beside the flow, 3.00 CPU s a
 simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
 `make flow` (the logic through the kit's stock OpenROAD flow, `benches/flow.py --out build/flow`, then
-`docs/layout.png` from the routed GDS; `flow/run.sh` at eb96609 on six threads of a quiet machine took
+`docs/layout.png` from the routed GDS; `flow/run.sh` at eb96609 on six threads, beside a two-core lane run, took
 synthesis 4 minutes, floorplan 2, placement 10, clock trees and their repair 5, global route 12, and was
 stopped 20 minutes into its detailed route; no run has finished yet, so `docs/layout.png` is not drawn), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
