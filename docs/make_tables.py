@@ -10,7 +10,6 @@ tt, ss and ff (spec/lane/CORNER/command.log, spec/model/CORNER/command.log); a m
 It also writes docs/offsets.md from the offset bench's tables (spec/offset/CORNER/offset_table.md).
 """
 import argparse
-import glob
 import os
 import re
 import sys
@@ -106,40 +105,8 @@ def tables(run, commit):
                f"**{power['energy_short_pj_per_bit']:.3f} pJ/b** (stretch 0.55) |")
     out.append(f"| all groups | {power['energy_long_total_pj_per_bit']:.3f} pJ/b | "
                f"{power['energy_short_total_pj_per_bit']:.3f} pJ/b |")
-    out += flow_table(run)
     out.append(END)
     return "\n".join(out)
-
-
-def flow_log(run):
-    """The flow bench's command log: the one command.log under spec/flow (it simulates no corner)."""
-    found = sorted(glob.glob(os.path.join(run, "spec", "flow", "**", "command.log"), recursive=True))
-    if len(found) != 1:
-        raise FileNotFoundError(f"{len(found)} flow bench logs under {os.path.join(run, 'spec', 'flow')}: one is needed")
-    return found[0]
-
-
-def flow_table(run):
-    """The logic through the stock OpenROAD flow (flow bench): the rows' figures, the size."""
-    f = figures(flow_log(run))
-    need = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-            "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns", "cells",
-            "cell_area_um2", "die_area_um2")
-    missing = [k for k in need if k not in f]
-    if missing:
-        raise KeyError(f"the flow bench printed no {', '.join(missing)}")
-    return ["", "### The logic through the stock OpenROAD flow (flow bench: asap7, slow and fast libraries in one "
-            "session, routed)", "", "| Figure | Value | Limit |", "|---|---|---|",
-            f"| detailed-route violations | {int(f['route_violations'])} | 0 |",
-            f"| worst setup slack, slow / fast | {f['setup_slack_slow_ns']:.3f} / {f['setup_slack_fast_ns']:.3f} ns | "
-            "at least 0 |",
-            f"| worst hold slack, slow / fast | {f['hold_slack_slow_ns']:.3f} / {f['hold_slack_fast_ns']:.3f} ns | "
-            "at least 0 |",
-            f"| derate the slacks carry | {f['derate_pct']:.1f} % | at least 5 % |",
-            f"| word clock; capture clock (as constrained) | {f['word_clock_period_ns']:.3f} ns; "
-            f"{f['capture_clock_period_ns']:.3f} ns | at most 2.0; 0.5 ns |",
-            f"| cells (without fill and tap cells); their area; the die | {int(f['cells'])}; "
-            f"{f['cell_area_um2']:.0f} um2; {f['die_area_um2']:.0f} um2 | |"]
 
 
 def offsets_doc(run, commit):
