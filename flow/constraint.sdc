@@ -17,9 +17,12 @@ set_timing_derate -early 0.95
 # The capture-to-word crossings. idryx_capture writes word_q and full_q one capture cycle before clk_word
 # rises and holds them for the three capture cycles after that edge, so their hold check is against the
 # next write, three capture cycles later (the setup check keeps its one capture cycle). The calibration's
-# results (codes, flags, mask, index) reach the word domain through two-flop synchronisers (the flags) or
-# are read only once a synchronised flag says that they hold still (codes, mask, index): their hold at the
-# word clock's edge is not a constraint of the design, so it is not checked (their setup still is).
+# results reach the word domain through two-flop synchronisers (its flags), or are taken by the sequencer
+# only once a synchronised flag says that they hold still (the unreachable index), or are read back by the
+# host (the unreachable mask, which changes only at the end of a window): their hold at the word clock's
+# edge is not a constraint of the design, so it is not checked (their setup still is). The trims read back
+# leave from the top's trim registers, not from the calibration, and are checked (the design-failure note
+# on the flow's slacks).
 set_multicycle_path -hold -start 3 -from [get_cells {u_cap.word_q* u_cap.full_q*}] -to [get_clocks clk_word]
 set_false_path -hold -from [get_cells {u_cal/*}] -to [get_clocks clk_word]
 
