@@ -5,8 +5,7 @@ The flow rows ask for no negative slack at the slow and fast libraries with a 5 
 the model, one word a cycle) and had never been timed on the kit's cells. Three attempts are recorded; the
 figures of attempts 1 to 3 are estimates after the stock flow's synthesis (SS libraries, `repair_design
 -pre_placement`, ideal clocks, no wires, the design's SDC with its derate and uncertainty), each run's own
-netlist; the flow's result is the flow bench's (placed, clock trees built, routed, with the flow's
-parasitics).
+netlist; the flow's result below is OpenSTA's on the flow's own database after global routing.
 
 **Attempt 1: the registered pipeline.** The tap loop closed in one 500 MHz cycle: taps from the LMS
 accumulators through the FFE's 80 multipliers, a 16-stage serial look-ahead DFE chain and serial gradient
@@ -33,7 +32,7 @@ beside the flow's final report): worst setup slack -0.82 ns at the slow corner a
 corner, worst hold slack -0.69 ns (slow) and -0.67 ns (fast). That run was stopped in its detailed route (at 90 %
 of the first pass, after about 50 minutes), so the flow's own final report has no figures yet. What misses now is no longer the logic's depth but the crossings between the
 two clocks, which the word clock's latency (its divider behind the capture clock's tree, then its own tree
-of some 2 000 sinks, built apart) moves by hundreds of ps:
+of some thousands of sinks, built apart) moves by hundreds of ps:
 
 - word to capture, setup: the calibration's window register (`w_last`, loaded from the register block's
   `window` through a decrement) has one capture cycle less the word clock's latency;
