@@ -1,40 +1,60 @@
-clk_buf characterisation: delays, out/outb skew and fall time at the comparator clock load
+clk_buf characterisation: delays, out/outb skew and edges at the lane's two clk_buf loads
 * Bench (not IP). signoff supplies the models, the corner's parameters and the cells.
-* Drive: a 2 GHz, 0-to-vdd clock with 20 ps (0-100 %) edges through 100 Ohm into in.
-* Load: the comparator clock of one adc_slice, the heavier of the slice's two clk_buf loads:
-*   on out, seven StrongARM ck inputs stood in by seven nmos_lvt nfin=6 gates (sources, drains and bodies
-*   at vss) and 6.7 cwire (1 fF at 0.15 fF) of route, which doubles with the wire loads; outb carries the
-*   same (in the track-and-hold buffer outb drives the dummy switches, and an equal load keeps the out/outb
-*   crossing honest). The stand-ins are bench parts.
-* Figures (steady state, the second clock cycle, 50 % = vdd/2 at the clk_buf pins):
-*   clk_delay_fall_ps     in's 50 % falling crossing to out's 50 % falling crossing
+* Drive: a 2 GHz, 0-to-vdd clock with 20 ps (0-100 %) edges through 100 Ohm into in (both buffers' inputs
+*   from one source, each through its own 100 Ohm).
+* Loads, as adc_slice and its children give them (transistor stand-ins are bench parts, drawn as the lane's
+*   devices with the same junction rule):
+*   xbuf, the track-and-hold clock (the buffer whose out/outb cross at the sampling switch and its dummy):
+*     out drives the two sampling switches' gates (th_slice NSP, NSN: nmos_slvt nfin=16, 32 fins) and outb
+*     the two half-size dummies' gates (NDP, NDN: nmos_slvt nfin=8, 16 fins); the stand-ins' drains and
+*     sources sit at 0.23 V, the held common mode (a bench source), so their gates see the lane's channel
+*     charge; each net carries the lane's two {cwire} (adc_slice's and th_slice's).
+*   xstb, the comparator strobe: out drives seven StrongARM ck inputs (each a clock inverter of nmos_lvt and
+*     pmos_lvt 3 fins, 42 fins in all; stand-ins with source, drain and body at their rail) and eight {cwire}
+*     (one in each StrongARM and adc_slice's); outb is unloaded in the lane but for adc_slice's {cwire}.
+* Figures (steady state, the second clock cycle, 50 % = vdd/2 at the clk_buf pins), of xbuf unless named stb:
+*   clk_delay_fall_ps     in's 50 % falling crossing to out's 50 % falling crossing (the sampling edge)
 *   clk_delay_rise_ps     in's 50 % rising crossing to out's 50 % rising crossing
 *   clk_out_outb_skew_ps  the larger, over both edges, of |t50(out) - t50(outb)|
 *   clk_out_fall_ps       out's 20-80 % fall time
 *   clk_out_rise_ps       out's 20-80 % rise time
-*   clk_supply_ua         the buffer's mean supply current over one cycle (its own vdd source)
+*   clk_supply_ua         xbuf's mean supply current over one cycle (its own vdd source)
+*   clk_stb_delay_rise_ps xstb's in's 50 % rising crossing to the strobe's 50 % rising crossing (the comparators fire)
+*   clk_stb_fall_ps       the strobe's 20-80 % fall time
+*   clk_stb_rise_ps       the strobe's 20-80 % rise time
 vdd vdd 0 {vdd}
 vbuf vddb 0 {vdd}
+vstb vdds 0 {vdd}
+vhold hold 0 0.23
 vck cks 0 pulse(0 {vdd} 100p 20p 20p 230p 500p)
 rck cks ckin 100
+rcs cks ckins 100
 xbuf ckin out outb vddb 0 clk_buf
-* loads
-N1o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N2o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N3o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N4o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N5o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N6o 0 out 0 0 nmos_lvt nfin=6 l=20n
-N7o 0 out 0 0 nmos_lvt nfin=6 l=20n
-cwo out 0 {6.7*cwire}
-N1b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N2b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N3b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N4b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N5b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N6b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-N7b 0 outb 0 0 nmos_lvt nfin=6 l=20n
-cwb outb 0 {6.7*cwire}
+xstb ckins stb stbb vdds 0 clk_buf
+* track-and-hold clock load: sampling switches on out, dummies on outb
+NSPo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NSNo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+cwo out 0 {2*cwire}
+NDPb hold outb hold 0 nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NDNb hold outb hold 0 nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+cwb outb 0 {2*cwire}
+* comparator strobe load: seven StrongARM clock inverters' gates
+N1sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N1sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N2sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N2sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N3sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N3sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N4sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N4sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N5sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N5sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N6sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N6sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N7sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+N7sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+cws stb 0 {8*cwire}
+cwsb stbb 0 {cwire}
 .control
 tran 0.2p 1.2n
 let vh = v(vdd)[0]
@@ -52,6 +72,12 @@ meas tran tf20 when v(out)=$&v20 fall=1 from=550p
 meas tran tr20 when v(out)=$&v20 rise=1 from=550p
 meas tran tr80 when v(out)=$&v80 rise=1 from=550p
 meas tran qbuf integ i(vbuf) from=550p to=1050p
+meas tran tins_r when v(ckins)=$&v50 rise=1 from=550p
+meas tran tstb_r when v(stb)=$&v50 rise=1 from=550p
+meas tran tsf80 when v(stb)=$&v80 fall=1 from=550p
+meas tran tsf20 when v(stb)=$&v20 fall=1 from=550p
+meas tran tsr20 when v(stb)=$&v20 rise=1 from=550p
+meas tran tsr80 when v(stb)=$&v80 rise=1 from=550p
 let clk_delay_fall_ps = (tout_f - tin_f)*1e12
 let clk_delay_rise_ps = (tout_r - tin_r)*1e12
 * out rises with in while outb falls, and the other way round
@@ -64,11 +90,17 @@ end
 let clk_out_fall_ps = (tf20 - tf80)*1e12
 let clk_out_rise_ps = (tr80 - tr20)*1e12
 let clk_supply_ua = -qbuf/500p*1e6
+let clk_stb_delay_rise_ps = (tstb_r - tins_r)*1e12
+let clk_stb_fall_ps = (tsf20 - tsf80)*1e12
+let clk_stb_rise_ps = (tsr80 - tsr20)*1e12
 print clk_delay_fall_ps
 print clk_delay_rise_ps
 print clk_out_outb_skew_ps
 print clk_out_fall_ps
 print clk_out_rise_ps
 print clk_supply_ua
+print clk_stb_delay_rise_ps
+print clk_stb_fall_ps
+print clk_stb_rise_ps
 .endc
 .end

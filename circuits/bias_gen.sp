@@ -26,43 +26,46 @@
 *     Cost: 160 uA in all against 20 uA, 112 uW at tt.
 *   - The two branches are independent so that the track-and-hold's bias does not move with the CTLE's
 *     and vice versa.
+*   - Every transistor carries its source and drain junctions by the project's rule (architecture,
+*     "Junction areas").
+.include junctions.inc
 .subckt bias_gen nb_ctle nb_th vdd vss
 * nb_ctle: 80 uA into 16 diode units of 1 fin
 R1 vdd nb_ctle {4.5k*rscale}
-ND1 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND2 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND3 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND4 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND5 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND6 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND7 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND8 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND9 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND10 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND11 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND12 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND13 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND14 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND15 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
-ND16 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n
+ND1 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND2 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND3 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND4 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND5 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND6 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND7 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND8 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND9 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND10 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND11 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND12 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND13 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND14 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND15 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+ND16 nb_ctle nb_ctle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * nb_th: 80 uA into 16 diode units of 1 fin
 R2 vdd nb_th {4.5k*rscale}
-NE1 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE2 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE3 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE4 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE5 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE6 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE7 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE8 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE9 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE10 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE11 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE12 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE13 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE14 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE15 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
-NE16 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n
+NE1 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE2 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE3 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE4 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE5 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE6 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE7 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE8 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE9 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE10 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE11 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE12 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE13 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE14 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE15 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE16 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 Cw1 nb_ctle vss {cwire}
 Cw2 nb_th vss {cwire}
 .ends bias_gen

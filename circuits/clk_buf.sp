@@ -20,38 +20,50 @@
 *   I2, I4: nmos 2, pmos 3, a fan-out of about two and a half from the first stage; the extra pull-up fin
 *     evens the two paths' rising and falling delays (with pmos 2 the out/outb skew was 3.7 ps).
 *   I3, I5: nmos 4, pmos 6. The heaviest load is the comparator clock: seven StrongARM ck inputs of
-*     about 6 fins each (about 2.8 fF of gate) plus about 1 fF of route; this gives 20-80 % edges of about
-*     9 ps (fall) and 11 ps (rise) at tt and 12 to 14 ps at ss. Drivers of nmos 8, pmos 10 gave 6 ps edges,
-*     faster than the 10 to 15 ps asked, at twice the input load. The track-and-hold clock (switches and
-*     dummies, about 3 fF) sees faster edges still.
+*     6 fins each (about 2.8 fF of gate) plus their wires; at the first cut's bench load (42 fins and about
+*     1 fF of route on both outputs, no junctions) this gave 20-80 % edges of about 9 ps (fall) and 11 ps
+*     (rise) at tt and 12 to 14 ps at ss. Drivers of nmos 8, pmos 10 gave 6 ps edges, faster than the
+*     10 to 15 ps first aimed for, at twice the input load. The track-and-hold clock (switches and
+*     dummies) sees faster edges still.
 *   X1, X2: nmos 1, pmos 1 (half of I2/I4, so that they align without fighting the edge for long);
 *   X3, X4: nmos 2, pmos 2 (half of the drivers' nmos).
-*   Power: about 16 uA (11 uW) a buffer at tt with the comparator clock load.
+*   Every transistor carries its source and drain junctions by the project's rule (architecture,
+*     "Junction areas").
+* Measured (`signoff sim signoff/idryx.toml clk --corner tt`, schematic, the clk bench at the lane's two
+*   loads from adc_slice and its children, every device with its junctions):
+*   track-and-hold clock (out: the two 16-fin sampling switches' gates, 32 fins; outb: the two 8-fin
+*     dummies' gates, 16 fins; the lane's two {cwire} a net): delay 22.8 ps falling (the sampling edge),
+*     20.6 ps rising; out/outb skew 1.6 ps; out's edges 6.5 ps (fall) and 7.1 ps (rise); 13.2 uA (9.3 uW)
+*     at 2 GHz. Without the junctions, at the same loads: 19.1 and 17.0 ps, skew 1.8 ps, 5.0 and 5.7 ps.
+*   comparator strobe (out: seven 6-fin StrongARM clock inverters, 42 fins, and eight {cwire}; outb: one
+*     {cwire}): delay 23.3 ps rising (the comparators fire), edges 9.6 ps (fall) and 9.1 ps (rise); without
+*     the junctions 19.5 ps, 8.2 and 7.8 ps.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
+.include junctions.inc
 .subckt clk_buf in out outb vdd vss
 * outb path
-NP1 a1 in vdd vdd pmos_lvt nfin=2 l=20n
-NN1 a1 in vss vss nmos_lvt nfin=2 l=20n
-NP2 a2 a1 vdd vdd pmos_lvt nfin=3 l=20n
-NN2 a2 a1 vss vss nmos_lvt nfin=2 l=20n
-NP3 outb a2 vdd vdd pmos_lvt nfin=6 l=20n
-NN3 outb a2 vss vss nmos_lvt nfin=4 l=20n
+NP1 a1 in vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NN1 a1 in vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP2 a2 a1 vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+NN2 a2 a1 vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP3 outb a2 vdd vdd pmos_lvt nfin=6 l=20n asej={jn_area(6)} adej={jn_area(6)} psej={jn_perim(6)} pdej={jn_perim(6)}
+NN3 outb a2 vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * out path
-NT1N b1 vdd in vss nmos_lvt nfin=2 l=20n
-NT1P b1 vss in vdd pmos_lvt nfin=2 l=20n
-NP4 b2 b1 vdd vdd pmos_lvt nfin=3 l=20n
-NN4 b2 b1 vss vss nmos_lvt nfin=2 l=20n
-NP5 out b2 vdd vdd pmos_lvt nfin=6 l=20n
-NN5 out b2 vss vss nmos_lvt nfin=4 l=20n
+NT1N b1 vdd in vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NT1P b1 vss in vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP4 b2 b1 vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+NN4 b2 b1 vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP5 out b2 vdd vdd pmos_lvt nfin=6 l=20n asej={jn_area(6)} adej={jn_area(6)} psej={jn_perim(6)} pdej={jn_perim(6)}
+NN5 out b2 vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * cross-coupled aligners
-NPX1 a2 b2 vdd vdd pmos_lvt nfin=1 l=20n
-NNX1 a2 b2 vss vss nmos_lvt nfin=1 l=20n
-NPX2 b2 a2 vdd vdd pmos_lvt nfin=1 l=20n
-NNX2 b2 a2 vss vss nmos_lvt nfin=1 l=20n
-NPX3 outb out vdd vdd pmos_lvt nfin=2 l=20n
-NNX3 outb out vss vss nmos_lvt nfin=2 l=20n
-NPX4 out outb vdd vdd pmos_lvt nfin=2 l=20n
-NNX4 out outb vss vss nmos_lvt nfin=2 l=20n
+NPX1 a2 b2 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNX1 a2 b2 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPX2 b2 a2 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNX2 b2 a2 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPX3 outb out vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNX3 outb out vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPX4 out outb vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNX4 out outb vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * wire load, one a net
 CW1 in vss {cwire}
 CW2 out vss {cwire}

@@ -44,7 +44,10 @@
 *     1-fin static CMOS: the controls are static register levels, so speed and power do not matter; zero
 *     drives its six pass devices directly.
 *   Power: the string only (70 uW at tt); the decoder draws leakage alone.
+*   Every transistor carries its source and drain junctions by the project's rule (architecture,
+*   "Junction areas").
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
+.include junctions.inc
 .subckt ref_ladder t1 t2 t3 t4 t5 t6 t7 span0 span1 zero vdd vss
 * string: vdd - RTOP - p15 ... p2 - t4 - m2 ... m15 - RBOT - vss
 RP2 t4 p2 {160*rscale}
@@ -70,36 +73,36 @@ RM15 m15 m12 {240*rscale}
 RTOP vdd p15 {3350*rscale}
 RBOT m15 vss {1250*rscale}
 * tap multiplexers: NMOS pass devices (no DC current flows through them)
-NST5C0 p2 sel0 t5 vss nmos_lvt nfin=2 l=20n
-NST5C1 p3 sel1 t5 vss nmos_lvt nfin=2 l=20n
-NST5C2 p4 sel2 t5 vss nmos_lvt nfin=2 l=20n
-NST5C3 p5 sel3 t5 vss nmos_lvt nfin=2 l=20n
-NST5Z t4 zero t5 vss nmos_lvt nfin=2 l=20n
-NST6C0 p4 sel0 t6 vss nmos_lvt nfin=2 l=20n
-NST6C1 p6 sel1 t6 vss nmos_lvt nfin=2 l=20n
-NST6C2 p8 sel2 t6 vss nmos_lvt nfin=2 l=20n
-NST6C3 p10 sel3 t6 vss nmos_lvt nfin=2 l=20n
-NST6Z t4 zero t6 vss nmos_lvt nfin=2 l=20n
-NST7C0 p6 sel0 t7 vss nmos_lvt nfin=2 l=20n
-NST7C1 p9 sel1 t7 vss nmos_lvt nfin=2 l=20n
-NST7C2 p12 sel2 t7 vss nmos_lvt nfin=2 l=20n
-NST7C3 p15 sel3 t7 vss nmos_lvt nfin=2 l=20n
-NST7Z t4 zero t7 vss nmos_lvt nfin=2 l=20n
-NST3C0 m2 sel0 t3 vss nmos_lvt nfin=2 l=20n
-NST3C1 m3 sel1 t3 vss nmos_lvt nfin=2 l=20n
-NST3C2 m4 sel2 t3 vss nmos_lvt nfin=2 l=20n
-NST3C3 m5 sel3 t3 vss nmos_lvt nfin=2 l=20n
-NST3Z t4 zero t3 vss nmos_lvt nfin=2 l=20n
-NST2C0 m4 sel0 t2 vss nmos_lvt nfin=2 l=20n
-NST2C1 m6 sel1 t2 vss nmos_lvt nfin=2 l=20n
-NST2C2 m8 sel2 t2 vss nmos_lvt nfin=2 l=20n
-NST2C3 m10 sel3 t2 vss nmos_lvt nfin=2 l=20n
-NST2Z t4 zero t2 vss nmos_lvt nfin=2 l=20n
-NST1C0 m6 sel0 t1 vss nmos_lvt nfin=2 l=20n
-NST1C1 m9 sel1 t1 vss nmos_lvt nfin=2 l=20n
-NST1C2 m12 sel2 t1 vss nmos_lvt nfin=2 l=20n
-NST1C3 m15 sel3 t1 vss nmos_lvt nfin=2 l=20n
-NST1Z t4 zero t1 vss nmos_lvt nfin=2 l=20n
+NST5C0 p2 sel0 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST5C1 p3 sel1 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST5C2 p4 sel2 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST5C3 p5 sel3 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST5Z t4 zero t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST6C0 p4 sel0 t6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST6C1 p6 sel1 t6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST6C2 p8 sel2 t6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST6C3 p10 sel3 t6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST6Z t4 zero t6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST7C0 p6 sel0 t7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST7C1 p9 sel1 t7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST7C2 p12 sel2 t7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST7C3 p15 sel3 t7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST7Z t4 zero t7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST3C0 m2 sel0 t3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST3C1 m3 sel1 t3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST3C2 m4 sel2 t3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST3C3 m5 sel3 t3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST3Z t4 zero t3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST2C0 m4 sel0 t2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST2C1 m6 sel1 t2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST2C2 m8 sel2 t2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST2C3 m10 sel3 t2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST2Z t4 zero t2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST1C0 m6 sel0 t1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST1C1 m9 sel1 t1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST1C2 m12 sel2 t1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST1C3 m15 sel3 t1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NST1Z t4 zero t1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * tap decoupling
 CD1 t1 vss {1p*cscale}
 CD2 t2 vss {1p*cscale}
@@ -109,34 +112,34 @@ CD5 t5 vss {1p*cscale}
 CD6 t6 vss {1p*cscale}
 CD7 t7 vss {1p*cscale}
 * decoder: s0b, s1b inverters; sel0..sel3 = NOR3 of zero and the span bits (one-hot, all low when zero = 1)
-NPI0 s0b span0 vdd vdd pmos_lvt nfin=1 l=20n
-NNI0 s0b span0 vss vss nmos_lvt nfin=1 l=20n
-NPI1 s1b span1 vdd vdd pmos_lvt nfin=1 l=20n
-NNI1 s1b span1 vss vss nmos_lvt nfin=1 l=20n
-NPA0 na0 zero vdd vdd pmos_lvt nfin=1 l=20n
-NPB0 nb0 span1 na0 vdd pmos_lvt nfin=1 l=20n
-NPC0 sel0 span0 nb0 vdd pmos_lvt nfin=1 l=20n
-NNA0 sel0 zero vss vss nmos_lvt nfin=1 l=20n
-NNB0 sel0 span1 vss vss nmos_lvt nfin=1 l=20n
-NNC0 sel0 span0 vss vss nmos_lvt nfin=1 l=20n
-NPA1 na1 zero vdd vdd pmos_lvt nfin=1 l=20n
-NPB1 nb1 span1 na1 vdd pmos_lvt nfin=1 l=20n
-NPC1 sel1 s0b nb1 vdd pmos_lvt nfin=1 l=20n
-NNA1 sel1 zero vss vss nmos_lvt nfin=1 l=20n
-NNB1 sel1 span1 vss vss nmos_lvt nfin=1 l=20n
-NNC1 sel1 s0b vss vss nmos_lvt nfin=1 l=20n
-NPA2 na2 zero vdd vdd pmos_lvt nfin=1 l=20n
-NPB2 nb2 s1b na2 vdd pmos_lvt nfin=1 l=20n
-NPC2 sel2 span0 nb2 vdd pmos_lvt nfin=1 l=20n
-NNA2 sel2 zero vss vss nmos_lvt nfin=1 l=20n
-NNB2 sel2 s1b vss vss nmos_lvt nfin=1 l=20n
-NNC2 sel2 span0 vss vss nmos_lvt nfin=1 l=20n
-NPA3 na3 zero vdd vdd pmos_lvt nfin=1 l=20n
-NPB3 nb3 s1b na3 vdd pmos_lvt nfin=1 l=20n
-NPC3 sel3 s0b nb3 vdd pmos_lvt nfin=1 l=20n
-NNA3 sel3 zero vss vss nmos_lvt nfin=1 l=20n
-NNB3 sel3 s1b vss vss nmos_lvt nfin=1 l=20n
-NNC3 sel3 s0b vss vss nmos_lvt nfin=1 l=20n
+NPI0 s0b span0 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNI0 s0b span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPI1 s1b span1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNI1 s1b span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA0 na0 zero vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB0 nb0 span1 na0 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPC0 sel0 span0 nb0 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA0 sel0 zero vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB0 sel0 span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNC0 sel0 span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA1 na1 zero vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB1 nb1 span1 na1 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPC1 sel1 s0b nb1 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA1 sel1 zero vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB1 sel1 span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNC1 sel1 s0b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA2 na2 zero vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB2 nb2 s1b na2 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPC2 sel2 span0 nb2 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA2 sel2 zero vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB2 sel2 s1b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNC2 sel2 span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA3 na3 zero vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB3 nb3 s1b na3 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPC3 sel3 s0b nb3 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA3 sel3 zero vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB3 sel3 s1b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNC3 sel3 s0b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * wire load, one a net
 CW1 t1 vss {cwire}
 CW2 t2 vss {cwire}

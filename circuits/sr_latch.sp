@@ -18,18 +18,21 @@
 *     5 fins of gate), and the stacked NMOS of 3 fins pull the other output down at a similar speed.
 *   The input load on the StrongARM's output inverter is 5 fins of gate (about 0.3 fF) plus wire.
 *   Power: about 1.5 fF switched at most once a cycle, under 1 uW at 2 GHz at tt.
+*   Every transistor carries its source and drain junctions by the project's rule (architecture,
+*   "Junction areas").
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
+.include junctions.inc
 .subckt sr_latch s_n r_n q qb vdd vss
 * q = NAND(s_n, qb)
-NP1 q s_n vdd vdd pmos_lvt nfin=2 l=20n
-NP2 q qb vdd vdd pmos_lvt nfin=2 l=20n
-NN1 q s_n m1 vss nmos_lvt nfin=3 l=20n
-NN2 m1 qb vss vss nmos_lvt nfin=3 l=20n
+NP1 q s_n vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP2 q qb vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NN1 q s_n m1 vss nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+NN2 m1 qb vss vss nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
 * qb = NAND(r_n, q)
-NP3 qb r_n vdd vdd pmos_lvt nfin=2 l=20n
-NP4 qb q vdd vdd pmos_lvt nfin=2 l=20n
-NN3 qb r_n m2 vss nmos_lvt nfin=3 l=20n
-NN4 m2 q vss vss nmos_lvt nfin=3 l=20n
+NP3 qb r_n vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP4 qb q vdd vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NN3 qb r_n m2 vss nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+NN4 m2 q vss vss nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
 * wire load, one a net
 CW1 s_n vss {cwire}
 CW2 r_n vss {cwire}

@@ -4,8 +4,8 @@
 *        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
-*                     code 0 adds no offset; a positive code raises the threshold. Step: about 5.4 mV
-*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -174 to +170 mV;
+*                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.3 mV
+*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -138 to +135 mV;
 *                     see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
@@ -32,17 +32,22 @@
 *   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
 *   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
 *   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
-*   gets heavier. Threshold against code (the comparator bench's bisections at tt, schematic, as run by the
-*   lane bench `signoff sim signoff/idryx.toml lane --corner tt`; the model's trim curve interpolates them):
-*     -32 -174.2, -24 -114.5, -16 -69.0, -8 -31.7, -4 -15.3, -2 -7.5, -1 -3.7, 0 0.1, +1 7.6, +2 14.9,
-*     +4 28.9, +8 54.7, +16 99.7, +24 138.9, +31 170.0 mV: monotonic at every code run (not all 64 were
-*     run), steps from 3.7 mV (just below zero) to 7.6 mV (just above), so a trimmed offset is within
-*     about 3.8 mV of zero. (With pmos_rvt inputs, the first cut, the range was -124 to +121 mV in steps
-*     of 2.7 to 5.3 mV.)
+*   gets heavier. Threshold against code (the comparator bench's bisections at tt, schematic,
+*   `signoff sim signoff/idryx.toml comparator --corner tt`, every device with its junctions; the model's
+*   trim curve interpolates them):
+*     -32 -138.3, -24 -94.1, -16 -57.9, -8 -27.0, -4 -13.1, -2 -6.5, -1 -3.2, 0 -0.0, +1 5.6, +2 11.2,
+*     +4 21.8, +8 41.8, +16 77.7, +24 109.5, +31 134.9 mV: monotonic at every code run (not all 64 were
+*     run), steps from 3.2 mV (just below zero) to 5.6 mV (just above), so a trimmed offset is within
+*     about 2.8 mV of zero. The junctions (architecture, "Junction areas") add about 0.4 fF at zero bias
+*     to each of xa and xb (two input drains, a latch PMOS source and a reset drain a side) and about
+*     0.8 fF to the tail, so each varactor fin's 0.043 fF is a smaller part of its node: before they were
+*     counted the curve ran from -174.2 to +170.0 mV with a 5.4 mV step. (With pmos_rvt inputs, the
+*     first cut, the range was -124 to +121 mV in steps of 2.7 to 5.3 mV, without junctions.)
 *   Range: the offset bench in the sign-off run of commit c4db92e (`signoff run signoff/idryx.toml`,
 *   schematic, seed 7001, each device's draw by its name) measured 40 to 43 mV sigma over the 28
-*   comparators at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff, inside this range with about
-*   90 mV to spare at tt (with the first cut's rvt inputs and one-instance followers: 45 mV, worst 96 mV).
+*   comparators at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff (before the junctions were
+*   counted; the offset bench was not run again), inside the range of -138 to +135 mV with about 70 mV to
+*   spare at tt (with the first cut's rvt inputs and one-instance followers: 45 mV, worst 96 mV).
 * Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
 *   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of
 *   the current, so a comparator's offset and its trim's shift there differ from those at zero reference,
@@ -57,7 +62,8 @@
 *     rvt pair's weak device nears cut-off at the outer references, where the threshold then follows one
 *     device pair's mismatch. slvt's extra drive keeps both devices of a pair conducting further (the rms
 *     threshold error at the references of one slice fell from 44 to 38 mV in an exploratory bisection at
-*     tt), decides faster (32.7 against 40.7 ps) and gives a coarser trim step (5.4 against 3.9 mV).
+*     tt), decides faster (32.7 against 40.7 ps) and gives a coarser trim step (5.4 against 3.9 mV; both
+*     comparisons before the junctions were counted).
 *   Tail NPT: pmos_slvt, 10 fins, so that the tail sits at about 0.63-0.67 V while the 16 input fins draw
 *     (tt), leaving the inputs their source-gate drive.
 *   Latch: NP5/NP6 pmos_slvt 2 fins, NN5/NN6 nmos_slvt 2 fins: small, so the regeneration is fast (the o
@@ -67,49 +73,53 @@
 *     assumes); it drives the 10-fin tail switch and the four reset gates.
 *   Output inverters: pmos_lvt 1 fin, nmos_lvt 2 fins: the falling output is the decision, and the losing
 *     o node's short rise (under 0.3 V) only dips its output to about 0.66 V, far from the latch's switching.
-*   Decision: 32.7 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
-*     125 ps between the strobe and the return to track (the comparator bench as run by the lane bench,
-*     `signoff sim signoff/idryx.toml lane --corner tt`, schematic; 41.6 ps to the SR latch's output).
-*   Kickback: about 5.9 mV on an input held by 15 fF (4.5 mV with rvt inputs), nearly all common mode
+*   Decision: 41.6 ps from ck (50 %) to the falling output (50 %) at 2 mV overdrive at tt, code 0, within the
+*     125 ps between the strobe and the return to track (the comparator bench,
+*     `signoff sim signoff/idryx.toml comparator --corner tt`, schematic, every device with its junctions;
+*     52.1 ps to the SR latch's output; 32.7 and 41.6 ps before the junctions were counted).
+*   Kickback: about 5.9 mV on an input held by 15 fF (5.88 mV in the same run, 5.93 mV before the
+*     junctions were counted; 4.5 mV with rvt inputs), nearly all common mode
 *     (the tail's swing from about 0.33 V in reset to vdd, through the gate-source capacitance of both
 *     pairs); inp - inn moved by about 0.4 mV (tt, schematic, the comparator bench's kick run with the
 *     first cut's rvt inputs; not measured again).
-*   Power: about 9.6 uA from vdd at 2 GHz at tt, with its latch (7 uW), so 28 comparators draw about 0.19 mW.
+*   Power: about 12.7 uA from vdd at 2 GHz at tt, with its latch (8.9 uW; the same run), so 28 comparators
+*     draw about 0.25 mW (9.6 uA before the junctions were counted, whose charge each strobe now moves).
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
+.include junctions.inc
 .subckt strongarm inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss
 * clock inverter
-NPC ckb ck vdd vdd pmos_lvt nfin=3 l=20n
-NNC ckb ck vss vss nmos_lvt nfin=3 l=20n
+NPC ckb ck vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
+NNC ckb ck vss vss nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}
 * tail
-NPT tail ckb vdd vdd pmos_slvt nfin=10 l=20n
+NPT tail ckb vdd vdd pmos_slvt nfin=10 l=20n asej={jn_area(10)} adej={jn_area(10)} psej={jn_perim(10)} pdej={jn_perim(10)}
 * input pairs: side a = inp, refn ; side b = inn, refp
-NP1 xa inp tail vdd pmos_slvt nfin=4 l=20n
-NP2 xa refn tail vdd pmos_slvt nfin=4 l=20n
-NP3 xb inn tail vdd pmos_slvt nfin=4 l=20n
-NP4 xb refp tail vdd pmos_slvt nfin=4 l=20n
+NP1 xa inp tail vdd pmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NP2 xa refn tail vdd pmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NP3 xb inn tail vdd pmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NP4 xb refp tail vdd pmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * cross-coupled
-NP5 oa ob xa vdd pmos_slvt nfin=2 l=20n
-NP6 ob oa xb vdd pmos_slvt nfin=2 l=20n
-NN5 oa ob vss vss nmos_slvt nfin=2 l=20n
-NN6 ob oa vss vss nmos_slvt nfin=2 l=20n
+NP5 oa ob xa vdd pmos_slvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NP6 ob oa xb vdd pmos_slvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NN5 oa ob vss vss nmos_slvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NN6 ob oa vss vss nmos_slvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * reset
-NR1 xa ckb vss vss nmos_lvt nfin=1 l=20n
-NR2 xb ckb vss vss nmos_lvt nfin=1 l=20n
-NR3 oa ckb vss vss nmos_lvt nfin=1 l=20n
-NR4 ob ckb vss vss nmos_lvt nfin=1 l=20n
+NR1 xa ckb vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NR2 xb ckb vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NR3 oa ckb vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NR4 ob ckb vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * output inverters
-NPO1 outp oa vdd vdd pmos_lvt nfin=1 l=20n
-NNO1 outp oa vss vss nmos_lvt nfin=2 l=20n
-NPO2 outn ob vdd vdd pmos_lvt nfin=1 l=20n
-NNO2 outn ob vss vss nmos_lvt nfin=2 l=20n
+NPO1 outp oa vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNO1 outp oa vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPO2 outn ob vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNO2 outn ob vss vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * trim varactors: gate on the internal node, source and drain on the trim line (bulk vdd)
-NV0 trim0 xb trim0 vdd pmos_slvt nfin=1 l=20n
-NV1 trim1 xb trim1 vdd pmos_slvt nfin=2 l=20n
-NV2 trim2 xb trim2 vdd pmos_slvt nfin=4 l=20n
-NV3 trim3 xb trim3 vdd pmos_slvt nfin=8 l=20n
-NV4 trim4 xb trim4 vdd pmos_slvt nfin=16 l=20n
-NVD vss xb vss vdd pmos_slvt nfin=1 l=20n
-NV5 trim5 xa trim5 vdd pmos_slvt nfin=32 l=20n
+NV0 trim0 xb trim0 vdd pmos_slvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NV1 trim1 xb trim1 vdd pmos_slvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NV2 trim2 xb trim2 vdd pmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NV3 trim3 xb trim3 vdd pmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NV4 trim4 xb trim4 vdd pmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NVD vss xb vss vdd pmos_slvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NV5 trim5 xa trim5 vdd pmos_slvt nfin=32 l=20n asej={jn_area(32)} adej={jn_area(32)} psej={jn_perim(32)} pdej={jn_perim(32)}
 CW1 inp vss {cwire}
 CW2 inn vss {cwire}
 CW3 refp vss {cwire}

@@ -42,8 +42,15 @@
 *     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
 *   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about
 *     0.4 kOhm on; with the follower's 1/gm and about 16 fF on the hold node (12 fF capacitor, comparator
-*     gates, 2 fF of route in the bench) the track pole is near 14 GHz at tt and 9 GHz at ss, above the
-*     8 GHz aim for the 4 GHz Nyquist frequency (12 fins gave 7.8 GHz at ss). The level (0.22 V) leaves
+*     gates, 2 fF of route in the bench) the track pole was near 14 GHz at tt and 9 GHz at ss before the
+*     junctions were counted (12 fins gave 7.8 GHz at ss). With every device's junctions (architecture,
+*     "Junction areas": on the hold node the switch's drain and the dummy's drain and source, about 0.9 fF;
+*     on the follower output ten followers' sources, ten tails' drains and the switch's source) the th bench
+*     gives 11.9 GHz at tt, 8.2 GHz at ss and 16.0 GHz at ff (13.5, 9.1 and 18.4 GHz without them;
+*     `signoff sim signoff/idryx.toml th --corner C`, schematic), just above the 8 GHz aim for the 4 GHz
+*     Nyquist frequency at ss: a wider switch would buy it back at the cost of more clock load and charge
+*     injection. The gain stays 0.941 at tt, the held common mode 0.232 V (0.231 V), and the effective
+*     sampling instant moves from -16.4 to -19.8 ps after ck's falling crossing (tt). The level (0.22 V) leaves
 *     0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half
 *     is needed.
 *   Dummy ND*: nmos_slvt nfin=8 (half the switch), drain and source both on the hold node, gate ckb: it
@@ -57,66 +64,67 @@
 *     about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is near 50 GHz.
 *   Inverter NIC/PIC: nmos_lvt nfin=1, pmos_lvt nfin=1; cal is static, so it only sets a level.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
+.include junctions.inc
 .subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss
 * calb from cal
-NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n
-NNIC calb cal vss vss nmos_lvt nfin=1 l=20n
+NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNIC calb cal vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * p leg gate network: TG from inp always on; TG from inn always off (matching the n leg)
-NNGAP gp vdd inp vss nmos_lvt nfin=4 l=20n
-NPGAP gp vss inp vdd pmos_lvt nfin=4 l=20n
-NNGBP gp vss inn vss nmos_lvt nfin=4 l=20n
-NPGBP gp vdd inn vdd pmos_lvt nfin=4 l=20n
+NNGAP gp vdd inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGAP gp vss inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBP gp vss inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBP gp vdd inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * n leg gate network: TG from inn while cal = 0; TG from inp while cal = 1
-NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n
-NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n
-NNGBN gn cal inp vss nmos_lvt nfin=4 l=20n
-NPGBN gn calb inp vdd pmos_lvt nfin=4 l=20n
+NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBN gn cal inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBN gn calb inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * source followers and their tails
-NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * sampling switches and half-size dummies
-NSP fp ck outp vss nmos_slvt nfin=16 l=20n
-NSN fn ck outn vss nmos_slvt nfin=16 l=20n
-NDP outp ckb outp vss nmos_slvt nfin=8 l=20n
-NDN outn ckb outn vss nmos_slvt nfin=8 l=20n
+NSP fp ck outp vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NSN fn ck outn vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NDP outp ckb outp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NDN outn ckb outn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
 * hold capacitors
 CHP outp vss {12f*cscale}
 CHN outn vss {12f*cscale}

@@ -137,3 +137,106 @@ def test_missing_subckt_raises(tmp_path):
     p.write_text("* nothing\n")
     with pytest.raises(ValueError):
         parse_subckt(str(p), "ctle")
+
+
+# ---------------------------------------------------------------- junction areas
+# Every kit transistor of a leaf block carries its source and drain junctions in the one form of
+# circuits/junctions.inc, with its own fin count, and the block includes that file ahead of its subcircuit.
+JUNCTION_FORM = "asej={{jn_area({k})}} adej={{jn_area({k})}} psej={{jn_perim({k})}} pdej={{jn_perim({k})}}"
+JUNCTIONS = os.path.join(CIRCUITS, "junctions.inc")
+
+
+def junction_problems(text):
+    """Lines of a leaf block's netlist text whose junctions are missing or not in the one form; and
+    whether the rule file is included ahead of the subcircuit. Returns a list of problems (empty: good)."""
+    problems = []
+    lines = logical_lines(text)
+    devices = [ln for ln in lines if ln.split()[0][0].upper() == "N"]
+    starts = [i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt")]
+    if devices:
+        inc = [i for i, ln in enumerate(lines) if ln.lower().split()[:2] == [".include", "junctions.inc"]]
+        if not inc or not starts or inc[0] > starts[0]:
+            problems.append("junctions.inc is not included ahead of the subcircuit")
+    for ln in devices:
+        m = re.search(r"\bnfin=(\d+)\b", ln)
+        if not m:
+            problems.append(f"no nfin: {ln}")
+            continue
+        want = JUNCTION_FORM.format(k=m.group(1)).split()
+        have = [t for t in ln.split() if t.split("=")[0].lower() in ("asej", "adej", "psej", "pdej")]
+        if have != want:
+            problems.append(f"junctions not in the rule's form for nfin={m.group(1)}: {ln}")
+    return problems
+
+
+@pytest.mark.parametrize("cell", sorted(LEAF_PORTS))
+def test_every_transistor_carries_its_junctions(cell):
+    problems = junction_problems(open(os.path.join(CIRCUITS, cell + ".sp")).read())
+    assert not problems, f"{cell}: {problems[:3]}"
+
+
+def test_the_junction_check_catches_a_missing_or_wrong_junction():
+    good = (".include junctions.inc\n.subckt a d vss\nN1 d d vss vss nmos_lvt nfin=4 l=20n "
+            + JUNCTION_FORM.format(k=4) + "\n.ends a\n")
+    assert junction_problems(good) == []
+    assert junction_problems(good.replace(" " + JUNCTION_FORM.format(k=4), ""))          # none at all
+    assert junction_problems(good.replace("jn_area(4)} adej", "jn_area(2)} adej"))        # another fin count
+    assert junction_problems(good.replace("psej={jn_perim(4)} pdej={jn_perim(4)}", "psej={jn_perim(4)}"))
+    assert junction_problems(good.replace(".include junctions.inc\n", ""))                # rule not included
+    assert junction_problems(good.replace(".include junctions.inc\n.subckt a d vss\n",
+                                          ".subckt a d vss\n.include junctions.inc\n"))  # included too late
+
+
+def _spice_number(s):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    s = s.strip().lower()
+    return float(s[:-1]) * scale[s[-1]] if s[-1] in scale else float(s)
+
+
+def test_the_junction_rule_is_the_design_rule_manuals():
+    """jn_area(K) = K x 27 nm x 25 nm and jn_perim(K) = 2 (K x 27 nm + 25 nm), from the rule file's text."""
+    funcs = {}
+    for ln in logical_lines(open(JUNCTIONS).read()):
+        m = re.match(r"^\.func\s+(\w+)\(n\)\s*\{(.*)\}\s*$", ln)
+        if m:
+            funcs[m.group(1)] = m.group(2)
+    assert set(funcs) == {"jn_area", "jn_perim"}, funcs
+
+    def value(name, k):
+        expr = re.sub(r"(\d+(?:\.\d+)?)([fpnum])\b", lambda m: repr(_spice_number(m.group(0))), funcs[name])
+        assert re.fullmatch(r"[0-9.e+\-*/() n]*", expr), expr
+        return eval(expr, {"__builtins__": {}}, {"n": k})
+    for k in (1, 16):
+        assert value("jn_area", k) == pytest.approx(k * 27e-9 * 25e-9, rel=1e-9)
+        assert value("jn_perim", k) == pytest.approx(2 * (k * 27e-9 + 25e-9), rel=1e-9)
+
+
+def test_the_junctions_load_a_drain_by_the_kits_junction_capacitance(tmp_path):
+    """One 16-fin nmos_slvt (gate, source, bulk at 0 V, drain at 0.35 V) with and without the rule, ac at
+    1 GHz: the drain's added capacitance is the kit's default junction (CJD 5e-4 F/m^2, PBD 1 V, MJD 0.5;
+    CJSWD 5e-10 F/m, MJSWD 0.33) on the rule's area and perimeter, 0.419 fF, within 5 %."""
+    from benches import spice
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set"
+    card = os.path.join(pdk, "asap7", "models", "ngspice", "7nm_TT.pm")
+    assert os.path.isfile(card), card
+    deck = f"""* the junction rule on one device
+.include {card}
+.include {JUNCTIONS}
+vd0 d0 0 dc 0.35 ac 1
+vd1 d1 0 dc 0.35 ac 1
+N0 d0 0 0 0 nmos_slvt nfin=16 l=20n
+N1 d1 0 0 0 nmos_slvt nfin=16 l=20n {JUNCTION_FORM.format(k=16)}
+.control
+ac lin 1 1e9 1e9
+let c_bare_ff = -imag(i(vd0))/(2*pi*1e9)*1e15
+let c_junc_ff = -imag(i(vd1))/(2*pi*1e9)*1e15
+print c_bare_ff
+print c_junc_ff
+.endc
+"""
+    figs = spice.run(str(tmp_path / "j"), deck, ["c_bare_ff", "c_junc_ff"])
+    area, perim, v = 16 * 27e-9 * 25e-9, 2 * (16 * 27e-9 + 25e-9), 0.35
+    want = (5e-4 * area * (1 + v) ** -0.5 + 5e-10 * perim * (1 + v) ** -0.33) * 1e15
+    assert 0.1 < figs["c_bare_ff"] < 0.3
+    assert figs["c_junc_ff"] - figs["c_bare_ff"] == pytest.approx(want, rel=0.05)

@@ -74,3 +74,45 @@ two's-complement code on `trim5..trim0`; code 0 adds no offset.
   and `vss` carries one `{cwire}` capacitor to `vss`.
 - No B, E, F, G, H, S, W or A element and no V or I source inside the IP.
 - Corner parameters `vdd rscale cscale cwire vtsigma noise_rms jitter_ui` come from the sign-off header.
+- Every kit transistor of a leaf block carries its source and drain junctions, in one form (below).
+
+## Junction areas
+
+The specification asks that schematics be simulated with junction areas. BSIM-CMG takes them as instance
+parameters, the whole device's source and drain junction area and perimeter: `asej`, `adej` (m²) and `psej`,
+`pdej` (m), not scaled by `nfin` or `nf`, zero by default (so without them a device has no junction
+capacitance). With `bulkmod = 1`, as in every ASAP7 card, each junction's capacitance is `cjs·asej +
+cjsws·psej` (drain alike), bias-dependent; the cards set no junction parameter, so the model's defaults
+hold: 0.5 fF/µm² of area and 0.5 fF/µm of perimeter at zero bias (built-in potential 1 V, grading 0.5 and
+0.33), and no separate gate-edge term. The perimeter dominates.
+
+One rule gives every device its figures from its fin count K, from the kit's design-rule manual (*ASAP7 PDK
+Design Rule Manual*, PDK release 1p7):
+
+| Figure | Value | Source (section, rule) |
+|---|---|---|
+| fin pitch, and the ACTIVE height a fin | 27 nm | 3.3 FIN Design Rules, FIN.S.1; 3.5 ACTIVE Design Rules, ACTIVE.W.1 and ACTIVE.W.2 (27 nm steps; ACTIVE.FIN.EX.1, 10 nm past a 7 nm fin each side) |
+| gate (poly) pitch; gate length | 54 nm; 20 nm | 3.4 GATE Design Rules, GATE.S.1, GATE.W.1 |
+| source or drain shared between two gates | 34 nm long (54 − 20) | 3.4, GATE.S.1 and GATE.W.1 |
+| end source or drain | 25 nm long | 3.4, GATE.ACTIVE.EX.2 (ACTIVE at least 25 nm past the gate; with the next, dummy, gate one pitch on, GATE.ACTIVE.S.4's 9 nm leaves exactly 25 nm) |
+
+Counting: every device instance is a single finger with an end diffusion on both sides, so its source and
+its drain are each a rectangle K × 27 nm high and 25 nm long: area K × 675 nm², perimeter the whole
+rectangle's, 2 × (K × 27 nm + 25 nm) (the gate edge included, as the cards give it no term of its own). No
+diffusion is shared between fingers or units: shared, a device would get half of 34 nm and no perimeter along
+the shared edges, so the rule is conservative in both area and perimeter (for the 600-fin pad clamps, one
+finger each, most of all). On one 16-fin `nmos_slvt` (gate, source and bulk at 0 V; ac at 1 GHz, tt card)
+the drain's capacitance is 0.180 fF without the junctions and 0.643 fF with them at 0 V on the drain
+(0.599 fF at 0.35 V, 0.568 fF at 0.7 V); `tests/test_cells.py` holds that deck to the model's default
+junction on the rule's area and perimeter.
+
+Form: the rule is written once, as two functions in `circuits/junctions.inc`, which every leaf block with a
+transistor includes ahead of its subcircuit; every device line ends in
+
+    asej={jn_area(K)} adej={jn_area(K)} psej={jn_perim(K)} pdej={jn_perim(K)}
+
+with K its own `nfin`, so a change of the rule is one edit of that file. `signoff` reads each leaf cell with
+its include expanded, so the bench decks, the lane deck and the offset and power benches' decks (which take
+the cells from the sign-off netlist) all carry it. Identical unit devices on the same nets (the CTLE's and the
+track-and-hold's units) keep identical lines apart from their names, so units that a deck merges into one
+instance with the multiplier `m` keep their junctions per unit.
