@@ -73,6 +73,14 @@ every bench; the power bench alone runs nominal devices.
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_*` (8 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast; derate 5 %, clocks 2.0 and 0.5 ns as constrained | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
 
+Every transistor now carries its source and drain junction areas and perimeters (the architecture page,
+"Junction areas"), which that run came before. With them the block benches at tt (`signoff sim
+signoff/idryx.toml BENCH --corner tt`, schematic, commit 71ad866; the block tables of `docs/datasheet.md`)
+give a return loss of 19.5 dB (17.0 dB at ss), a long-setting CTLE boost of 8.04 dB (6.85 dB at ff), a
+track-and-hold bandwidth of 11.9 GHz (8.2 GHz at ss, against 13.5 and 9.1 GHz), a decision time of 41.6 ps
+(32.7 ps) and a trim step of 4.3 mV with a range of -138 to +135 mV (5.4 mV, -174 to +170 mV); the lane,
+offset and power benches have not been run with the junctions, so their rows above are the earlier run's.
+
 The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
 `ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV
 over the corners, calibration finished, against 4.2 to 5.6 mV without it). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with

@@ -11,7 +11,7 @@ figures are in `docs/datasheet.md`, each with the run that made it.
 | bench TX | AC-coupled in the bench | 0.8 Vppd into a matched 100 Ω load (source EMF 1.6 Vppd, 50 Ω a leg, 150 fF a leg, 15 ps edges) | `benches/txgen.py` |
 | pad (`padp`/`padn`) | `vcm` of `rx_term`, target 0.45 V | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term` |
 | CTLE output | target 0.50 V | linear to about ±0.2 V differential | `ctle` |
-| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.231 V in the track-and-hold bench, 0.240 to 0.241 V in the lane under signal (the four slices over the second half of a lane run from a converged operating point, `signoff sim signoff/idryx.toml lane --corner tt`, schematic; the first cut's 0.245 to 0.248 V came from a run that had not converged) | follower gain 0.94 (tt) | `th_slice` |
+| track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.232 V in the track-and-hold bench (`signoff sim signoff/idryx.toml th --corner tt`, schematic, with the junctions; 0.231 V before), 0.240 to 0.241 V in the lane under signal before the junctions were counted (the four slices over the second half of a lane run from a converged operating point, `signoff sim signoff/idryx.toml lane --corner tt`, schematic; the first cut's 0.245 to 0.248 V came from a run that had not converged) | follower gain 0.94 (tt) | `th_slice` |
 | ladder centre tap `t4` | 0.245 V at tt (a ratio of vdd), equal to the held node's common mode in the lane | outer taps per span code, below | `ref_ladder` |
 
 The channel is AC-coupled in the bench (10 nF a leg, bench parts, not IP), so the pad's common mode is the
