@@ -10,7 +10,8 @@ It runs, in this order, and counts every failed check:
      (model/frontend.py's LaneModel), long channel, typical corner, 28 comparator offsets drawn by
      model/offsets.py (seed lanespec.RNG_CMP_OFFSETS, sigma 33 mV), then runs WORDS_AFTER_DONE words with
      the RTL's PRBS7 checker counting. Checks: train_done within the specification's 100 000 symbols, no
-     failure, zero bit errors, at least 10^5 bits checked, the PRBS lock held; and the driver's own count
+     failure, zero bit errors, at least 10^5 bits checked, the PRBS lock held (and no word seen unlocked
+     after it: the checker's lost-lock count is 0); and the driver's own count
      of the DFE's decisions against the symbols sent (at the datapath's one delay, DRIVER_DELAY) agrees;
   3. the case where calibration can't succeed: the same lane with comparator UNREACH_INDEX's offset put
      UNREACH_BEYOND_V beyond the end of its trim range. Checks: train_fail, cause 1 (unreachable), the index
@@ -152,6 +153,9 @@ def closed_loop_checks(res):
         bad.append(f"only {res.get('bits_checked')} bits checked after training")
     if not res.get("prbs_lock"):
         bad.append("the PRBS checker was not locked at the end")
+    if res.get("lost_words") is None or res["lost_words"] != 0:
+        bad.append(f"the PRBS checker lost its lock after training ({res.get('lost_words')} words seen unlocked, "
+                   f"their errors counted nowhere)")
     if res.get("driver_delay") != DRIVER_DELAY:
         bad.append(f"the decisions fit the sent symbols at a delay of {res.get('driver_delay')}, not {DRIVER_DELAY}")
     if res.get("driver_bit_errors") is None or res.get("driver_bit_errors") != res.get("bit_errors"):

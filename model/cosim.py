@@ -30,6 +30,8 @@ Figures in the results (all from the RTL except `symbols` and `training_symbols`
   restored (1 when the check went back to the reset taps after an error), prbs_lock
   bit_errors, bits_checked  the RTL checker's counts read after the run; the sequencer clears them when it
                     enters done, so they cover only the words after training
+  lost_words        the checker's lost-lock words (words seen unlocked after its first lock, whose errors
+                    neither count holds), read and cleared with them
   phase_code, span, taps, d1, trims, unreach   what the RTL ended with (phase_code = the held loop's code
                     plus scan_offset)
   scan_offset, scan_run   the phase scan's offset from the lock and its longest clean run (positions)
@@ -62,7 +64,7 @@ R_STATUS, R_CAUSE, R_UNR_LO, R_UNR_HI = 0x10, 0x11, 0x12, 0x13
 R_ERR_LO, R_ERR_HI, R_BITS_LO, R_BITS_HI = 0x14, 0x15, 0x16, 0x17
 R_PHASE, R_WORDS_LO, R_WORDS_HI = 0x18, 0x19, 0x1A
 R_SCAN_OFF, R_SCAN_RUN = 0x1E, 0x1F
-R_TAP0, R_D1, R_TRIM0 = 0x20, 0x25, 0x40
+R_TAP0, R_D1, R_LOST_LO, R_LOST_HI, R_TRIM0 = 0x20, 0x25, 0x26, 0x27, 0x40
 
 
 def _signed(v, bits):
@@ -180,6 +182,7 @@ async def _status(port):
     r["unreach"] = (await port.read(R_UNR_LO)) | ((await port.read(R_UNR_HI)) << 16)
     r["bit_errors"] = (await port.read(R_ERR_LO)) | ((await port.read(R_ERR_HI)) << 16)
     r["bits_checked"] = (await port.read(R_BITS_LO)) | ((await port.read(R_BITS_HI)) << 16)
+    r["lost_words"] = (await port.read(R_LOST_LO)) | ((await port.read(R_LOST_HI)) << 16)
     r["phase_code"] = _signed(await port.read(R_PHASE), 16)
     r["words"] = (await port.read(R_WORDS_LO)) | ((await port.read(R_WORDS_HI)) << 16)
     r["scan_offset"] = _signed(await port.read(R_SCAN_OFF), 16)

@@ -3,7 +3,7 @@
 replay(therm, ffe, d1, folder) takes the 28 SR-latch bits of each capture cycle (therm[cycle, 7*s+i], cycle 0
 the first of a word), runs idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker with the taps
 frozen, and returns the RTL's decisions (level indices, one a symbol, in the order of the input) and the
-checker's lock and counts. The RTL's latency is fixed by its design and is not searched:
+checker's lock and counts (its bit errors, bits compared and lost-lock words). The RTL's latency is fixed by its design and is not searched:
   decision word w (counted from the DFE's first valid word) is the decision on input word w
   (LATENCY_WORDS = 0 in that count: the capture's word register, the FFE's pre-cursor word and its y
   register, and the DFE's three registers (slices, maps, decisions) add six clk_word cycles, which the
@@ -41,7 +41,9 @@ def _sources():
 
 
 def replay(therm, ffe, d1, folder, check_words=None):
-    """Runs the bench; returns dict(decisions (symbols,), lock, bit_errors, bits_checked, words).
+    """Runs the bench; returns dict(decisions (symbols,), lock, bit_errors, bits_checked, lost_words, words):
+    lost_words is the checker's count of the counted window's words that it saw unlocked after its first
+    lock (their errors are in neither bit_errors nor bits_checked).
 
     check_words: (first, last) input words whose decisions the RTL's checker reads (the counted window);
     default every word of the input."""
@@ -93,7 +95,7 @@ def read_output(path, n_words):
     with open(path) as fh:
         for lineno, line in enumerate(fh, 1):
             m = re.fullmatch(r"dec (\d+) ([0-9a-fA-F]{8})", line.strip())
-            c = re.fullmatch(r"chk ([01]) (\d+) (\d+)", line.strip())
+            c = re.fullmatch(r"chk ([01]) (\d+) (\d+) (\d+)", line.strip())
             if m:
                 dec[int(m.group(1))] = int(m.group(2), 16)
             elif c:
@@ -108,4 +110,4 @@ def read_output(path, n_words):
         raise ReplayError(f"{path}: no decisions for words {missing[:4]}")
     syms = np.array([(dec[w] >> (2 * j)) & 3 for w in need for j in range(WORD)], dtype=np.int64)
     return {"decisions": syms, "lock": chk[0], "bit_errors": chk[1], "bits_checked": chk[2],
-            "words": n_words}
+            "lost_words": chk[3], "words": n_words}

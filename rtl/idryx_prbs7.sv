@@ -16,10 +16,17 @@
 //   Locked: it predicts from its own state (errors are not fed back, so one wrong bit counts once), adds
 //     mism to err_count and 32 to bit_count (both saturating), and drops the lock on a word with more than
 //     LOSS = 8 wrong bits of 32 (a random stream gives 16), reloading from that word.
-//   clear zeroes both counters (the lock stays).
-// Reset: gen state 0x7F, checker state 0, unlocked, not primed, counters 0.
-// Widths: state 7 bits; a word 32 bits (16 symbols x 2); mism 0..32 fits 6 bits; err_count and bit_count
-//   32 bits (bit_count saturates after 4.29e9 bits, 0.27 s at 16 Gb/s).
+//   Lost lock: a word that it sees (chk_valid) while unlocked after it has been locked once is counted in
+//   lost_count (saturating), since its errors reach neither err_count nor bit_count: the words after the
+//   one that drops the lock, up to and including the word on which it locks again. So every wrong bit of
+//   the stream from the first lock on is either in err_count or inside a word that lost_count counts; a
+//   zero lost_count means that err_count and bit_count cover every word from the first lock on. The words
+//   before the first lock (its seed and lock words) are not lost-lock words.
+//   clear zeroes the three counters (the lock stays) and restarts "locked once" from the lock in force.
+// Reset: gen state 0x7F, checker state 0, unlocked, not primed, not locked once, counters 0.
+// Widths: state 7 bits; a word 32 bits (16 symbols x 2); mism 0..32 fits 6 bits; err_count, bit_count and
+//   lost_count 32 bits (bit_count saturates after 4.29e9 bits, 0.27 s at 16 Gb/s). lost_count's increment
+//   is a prefix of ANDs from its own register (no adder chain), in parallel with the checker's count.
 module idryx_prbs7 (
   input  logic        clk,           // clk_word
   input  logic        rst_n,
@@ -34,7 +41,8 @@ module idryx_prbs7 (
   input  logic        clear,
   output logic        lock,
   output logic [31:0] err_count,
-  output logic [31:0] bit_count
+  output logic [31:0] bit_count,
+  output logic [31:0] lost_count     // words seen unlocked after the first lock (since reset or clear)
 );
   localparam logic [5:0] LOSS = 6'd8;
 
@@ -93,6 +101,7 @@ module idryx_prbs7 (
 
   logic [6:0]  chk_state_q;
   logic        primed_q;
+  logic        seen_q;             // locked once since reset or the last clear
   logic [31:0] rbits;
   logic [38:0] chk_run;
   logic [5:0]  mism;
@@ -137,6 +146,12 @@ module idryx_prbs7 (
     for (int i = 1; i < 26; i++) f[i] = &(x | ~26'((1 << i) - 1));   // &x[i-1:0]
     return x ^ f;
   endfunction
+  function automatic logic [31:0] inc32(input logic [31:0] x);
+    logic [31:0] f;
+    f[0] = 1'b1;
+    for (int i = 1; i < 32; i++) f[i] = &(x | ~32'((64'd1 << i) - 64'd1));   // &x[i-1:0]
+    return x ^ f;
+  endfunction
   logic [31:0] err_next;
   logic [6:0]  err_lo;
   assign err_lo   = add6(err_count[5:0], mism);
@@ -149,7 +164,11 @@ module idryx_prbs7 (
       lock        <= 1'b0;
       err_count   <= 32'd0;
       bit_count   <= 32'd0;
+      lost_count  <= 32'd0;
+      seen_q      <= 1'b0;
     end else begin
+      // locked once: from a word seen locked on (clear restarts it from the lock in force)
+      seen_q <= clear ? lock : (seen_q | lock);
       if (chk_valid) begin
         if (!lock) begin
           if (primed_q && mism == 6'd0 && chk_state_q != 7'd0) begin
@@ -174,5 +193,9 @@ module idryx_prbs7 (
         err_count <= (&err_count[31:5]) ? 32'hFFFF_FFFF : err_next;
         bit_count <= (&bit_count[31:5]) ? 32'hFFFF_FFFF : add32(bit_count, 32'd32);
       end
+      if (clear)
+        lost_count <= 32'd0;
+      else if (chk_valid && !lock && seen_q && !(&lost_count))
+        lost_count <= inc32(lost_count);
     end
 endmodule

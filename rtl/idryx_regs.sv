@@ -47,6 +47,8 @@
 //   0x1F SCAN_RUN    [8:0] the last scan's longest run of clean positions                               r
 //   0x20..0x24 TAP0..TAP4  the FFE taps in use (signed)                                                r
 //   0x25 D1          the DFE tap in use (signed)                                                       r
+//   0x26 LOST_LO, 0x27 LOST_HI  the checker's lost-lock words: words seen unlocked after its first lock
+//                    (since reset or the last clear; their errors are in neither ERR nor BITS), 32 bits  r
 //   0x30..0x34 TAPW0..TAPW4  [7:0] FFE tap values for tap_load: 0, 64, 0, 0, 0                         rw
 //   0x35 D1W         [7:0] DFE tap value for tap_load, 0                                               rw
 //   0x40..0x5B TRIM0..TRIM27  read: the trim code in use (signed); write: [5:0] the override code,
@@ -114,6 +116,7 @@ module idryx_regs (
   input  logic [1:0]  span_used,
   input  logic [31:0] err_count,
   input  logic [31:0] bit_count,
+  input  logic [31:0] lost_count,
   input  logic signed [7:0] phase_code,
   input  logic signed [7:0] ph_off,
   input  logic [8:0]  scan_run,
@@ -261,6 +264,8 @@ module idryx_regs (
       8'h1F: rmux = {7'd0, scan_run};
       8'h20, 8'h21, 8'h22, 8'h23, 8'h24: rmux = sext8(taps[8*(reg_addr[2:0]) +: 8]);
       8'h25: rmux = sext8(d1);
+      8'h26: rmux = lost_count[15:0];
+      8'h27: rmux = lost_count[31:16];
       8'h30, 8'h31, 8'h32, 8'h33, 8'h34: rmux = sext8(tapw[8*(reg_addr[2:0]) +: 8]);
       8'h35: rmux = sext8(d1w);
       default: rmux = 16'd0;                    // 0x40..0x5B: trim_sel, ORed in below

@@ -63,7 +63,7 @@ module idryx_rx (
   logic [39:0]   taps;
   logic [7:0]    d1;
   logic          prbs_lock;
-  logic [31:0]   err_count, bit_count;
+  logic [31:0]   err_count, bit_count, lost_count;
   logic [167:0]  cal_trim;
   logic          cal_busy, cal_done, cal_failed;
   logic [27:0]   cal_unreach;
@@ -152,7 +152,7 @@ module idryx_rx (
   idryx_prbs7 u_prbs (
     .clk (clk_word), .rst_n (rst_word_n), .gen_en (1'b0), .gen_load (1'b0), .gen_seed (7'h7F),
     .gen_sym (gen_unused), .chk_valid (dec_valid), .chk_sym (dec), .clear (prbs_clear), .lock (prbs_lock),
-    .err_count (err_count), .bit_count (bit_count)
+    .err_count (err_count), .bit_count (bit_count), .lost_count (lost_count)
   );
 
   idryx_mm u_mm (
@@ -197,7 +197,8 @@ module idryx_rx (
     .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
     .cal_done (cal_done), .cal_failed (cal_failed), .cal_busy (cal_busy), .restored (restored),
     .unreach (cal_unreach), .prbs_lock (prbs_lock),
-    .span_used (span), .err_count (err_count), .bit_count (bit_count), .phase_code (phase_code),
+    .span_used (span), .err_count (err_count), .bit_count (bit_count), .lost_count (lost_count),
+    .phase_code (phase_code),
     .ph_off (ph_off), .scan_run (scan_run), .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1), .trim_used (trim)
   );
 

@@ -58,7 +58,7 @@ def test_small_closed_loop_trains_and_checks():
     assert res["training_symbols"] is not None and res["training_symbols"] <= 100000
     # the sequencer's own count agrees with the driver's (words from its reset, one or two words apart)
     assert abs(16 * res["words"] - res["training_symbols"]) <= 64, (res["words"], res["training_symbols"])
-    assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390
+    assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390 and res["lost_words"] == 0
     assert res["driver_delay"] == bench.DRIVER_DELAY and res["driver_bit_errors"] == 0
     # idle, cal, phase, span, scan (step 8), span again, lock, check with the reset taps, then done; or,
     # where the reset taps made an error, adapt, lock, check and done
@@ -99,7 +99,7 @@ def test_unreachable_offset_is_beyond_the_range():
 
 
 GOOD = {"done": 1, "fail": 0, "training_symbols": 40000, "bit_errors": 0, "bits_checked": 102400, "prbs_lock": 1,
-        "driver_delay": bench.DRIVER_DELAY, "driver_bit_errors": 0, "driver_bits_checked": 102400}
+        "lost_words": 0, "driver_delay": bench.DRIVER_DELAY, "driver_bit_errors": 0, "driver_bits_checked": 102400}
 
 
 def test_closed_loop_checks():
@@ -107,7 +107,8 @@ def test_closed_loop_checks():
     assert bench.DRIVER_DELAY == cosim.DATAPATH_DELAY_SYMBOLS == 92
     assert bench.closed_loop_checks(GOOD) == []
     for change in ({"training_symbols": 100016}, {"bit_errors": 1}, {"bits_checked": 99999}, {"done": 0},
-                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"driver_delay": 93},
+                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"lost_words": 1},
+                   {"lost_words": None}, {"driver_delay": 93},
                    {"driver_delay": 44},
                    {"driver_bit_errors": 3}, {"driver_bit_errors": None}, {"driver_bits_checked": 5000}):
         r = dict(GOOD)

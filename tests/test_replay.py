@@ -23,8 +23,27 @@ def test_ideal_codes_decide_every_symbol_at_the_fixed_latency(tmp_path):
     r = replay.replay(cyc, [0, 64, 0, 0, 0], 0, str(tmp_path))
     assert np.array_equal(r["decisions"], equaliser.equalise(codes, [0, 64, 0, 0, 0], 0))
     assert np.array_equal(r["decisions"], sym)
-    assert (r["lock"], r["bit_errors"]) == (1, 0)
+    assert (r["lock"], r["bit_errors"], r["lost_words"]) == (1, 0, 0)
     assert r["bits_checked"] == 32 * 10          # 12 words in, two of them taken by the checker's lock
+
+
+def test_a_burst_that_drops_the_lock_is_counted_as_lost_words(tmp_path):
+    """Word 5 with twelve symbols two levels away (24 bits) drops the checker's lock and is counted; it
+    reloads from that word's wrong last symbols, so word 6 does not match (reload again) and word 7 relocks:
+    words 6 and 7 are lost-lock words, outside the bit count. With the last symbols right it relocks on
+    word 6 alone."""
+    sym = np.asarray(prbs.prbs7_symbols(16 * 12, 0x7F))
+    bad = sym.copy()
+    wrong = list(range(80, 90)) + [94, 95]                # word 5: ten symbols, and its last two
+    bad[wrong] = (bad[wrong] + 2) % 4                     # two levels away: two Gray bits each
+    cyc, _ = therm_cycles(bad)
+    r = replay.replay(cyc, [0, 64, 0, 0, 0], 0, str(tmp_path / "late"))
+    assert (r["lock"], r["bit_errors"], r["lost_words"], r["bits_checked"]) == (1, 24, 2, 32 * 8)
+    bad = sym.copy()
+    bad[80:92] = (bad[80:92] + 2) % 4                     # twelve symbols, its last four right
+    cyc, _ = therm_cycles(bad)
+    r = replay.replay(cyc, [0, 64, 0, 0, 0], 0, str(tmp_path / "early"))
+    assert (r["lock"], r["bit_errors"], r["lost_words"], r["bits_checked"]) == (1, 24, 1, 32 * 9)
 
 
 def test_an_error_is_counted_and_a_slip_fails(tmp_path):
@@ -68,3 +87,8 @@ def test_bad_input_fails(tmp_path):
     out.write_text("dec 0 00000000\n")
     with pytest.raises(replay.ReplayError):                                  # no checker line
         replay.read_output(str(out), 1)
+    out.write_text("dec 0 00000000\nchk 1 0 32\n")
+    with pytest.raises(replay.ReplayError):                                  # no lost-lock count
+        replay.read_output(str(out), 1)
+    out.write_text("dec 0 00000000\nchk 1 0 32 2\n")
+    assert replay.read_output(str(out), 1)["lost_words"] == 2

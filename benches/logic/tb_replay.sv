@@ -16,7 +16,8 @@
 // edge after the release is capture cycle 0 of word 0, and therm changes on falling edges only.
 // After the last cycle the bench runs FLUSH_WORDS more words of the last cycle's bits (so the pipeline
 // empties), then writes one line a word that the DFE decided ("dec W HEX", W counted from 0, HEX the
-// 16 level indices dec[2*j +: 2]) and a last line "chk LOCK ERRORS BITS" from the checker.
+// 16 level indices dec[2*j +: 2]) and a last line "chk LOCK ERRORS BITS LOST" from the checker (LOST: the
+// words it saw unlocked after its first lock, whose errors ERRORS does not hold).
 module tb_replay;
   localparam int MAX_CYCLES = 65536;
   localparam int FLUSH_WORDS = 8;   // the datapath holds up to 6 words after the capture (the FFE's word and
@@ -28,7 +29,7 @@ module tb_replay;
   logic clk_word, word_valid, y_valid, dec_valid, lock;
   logic [47:0] codes;
   logic [223:0] y, z, y_q;
-  logic [31:0] dec, err_count, bit_count, gen_unused;
+  logic [31:0] dec, err_count, bit_count, lost_count, gen_unused;
   logic [39:0] taps;
   logic [7:0] d1, d1_w;
   logic [9:0] d3, d3_w;
@@ -54,7 +55,8 @@ module tb_replay;
                    .outer(outer_d), .v_nz(v_nz_d), .v_neg(v_neg_d));
   idryx_prbs7 u_prbs (.clk(clk_word), .rst_n(rst_n), .gen_en(1'b0), .gen_load(1'b0), .gen_seed(7'h7F),
                       .gen_sym(gen_unused), .chk_valid(chk_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),
-                      .err_count(err_count), .bit_count(bit_count));
+                      .err_count(err_count), .bit_count(bit_count),
+                      .lost_count(lost_count));
 
   assign chk_valid = dec_valid && rst_n && (nword >= chk_first) && (nword <= chk_last);
 
@@ -102,7 +104,7 @@ module tb_replay;
       @(negedge clk_cap);
     end
     repeat (4 * FLUSH_WORDS) @(negedge clk_cap);
-    $fdisplay(fd, "chk %0d %0d %0d", lock, err_count, bit_count);
+    $fdisplay(fd, "chk %0d %0d %0d %0d", lock, err_count, bit_count, lost_count);
     $fclose(fd);
     $display("tb_replay: done");
     $finish;

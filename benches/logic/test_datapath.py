@@ -5,7 +5,8 @@ Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment 
                  model/equaliser.py (equalise, train) and model/timing.py (MMLoop);
   idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends;
   idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included);
-  idryx_prbs7    the generator against model/prbs.py, the checker's lock, error and bit counts.
+  idryx_prbs7    the generator against model/prbs.py, the checker's lock, error and bit counts, and its
+                 lost-lock words (every error of a burst that drops the lock accounted for).
 Every comparison is exact; a mismatch fails the test with the word and the symbol.
 """
 import os
@@ -476,6 +477,81 @@ async def prbs_checker_lock_and_counts(dut):
     dut._log.info(f"idryx_prbs7 checker: {injected} injected bit errors counted exactly in {32 * n_words} bits")
 
 
+@only("idryx_prbs7")
+async def prbs_checker_lost_lock_words(dut):
+    """A burst that drops the lock: every injected bit error is counted by err_count (a word seen locked)
+    or lies inside a word that lost_count counts (seen unlocked after the first lock); a clean run counts
+    no lost word; clear zeroes the count; the count saturates."""
+    await prbs_reset(dut)
+    rng = np.random.default_rng(11)
+    stream = prbs.prbs7_symbols(W * 200 + 3, 0x51)[3:]
+
+    async def word(sym):
+        """One word; returns (lock before it, lock after, err_count, lost_count after it)."""
+        await FallingEdge(dut.clk)
+        before = int(dut.lock.value)
+        dut.chk_valid.value = 1
+        dut.chk_sym.value = pack(sym, 2)
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        return before, int(dut.lock.value), int(dut.err_count.value), int(dut.lost_count.value)
+
+    def corrupt(sym, n):
+        """n symbols of the word moved to another level; returns (word, bit errors injected)."""
+        sym = list(sym)
+        bits = 0
+        for j in rng.choice(W, size=n, replace=False):
+            old = sym[j]
+            new = int(rng.choice([x for x in range(4) if x != old]))
+            sym[j] = new
+            bits += int(np.sum(prbs.gray_decode([old]) != prbs.gray_decode([new])))
+        return sym, bits
+
+    # the seed and lock words are not lost-lock words; then a clean run counts none
+    outs = [await word(stream[W * w:W * (w + 1)]) for w in range(40)]
+    assert [o[1] for o in outs[:3]] == [0, 1, 1], f"lock sequence {[o[1] for o in outs[:3]]}"
+    assert all(o[3] == 0 for o in outs), "a clean run counted lost-lock words"
+    assert outs[-1][2] == 0, "a clean run counted bit errors"
+    # a burst: a word with 12 wrong symbols drops the lock, the next two carry 6 and 3 more, then clean
+    injected = counted = in_lost = 0
+    err_prev, lost_prev = outs[-1][2], outs[-1][3]
+    lost_words = []
+    plan = {40: 12, 41: 6, 42: 3, 50: 1}
+    for w in range(40, 60):
+        sym, bits = corrupt(stream[W * w:W * (w + 1)], plan.get(w, 0))
+        before, after, err, lost = await word(sym)
+        injected += bits
+        if before:                         # a locked word: its errors are counted, no lost word
+            assert err - err_prev == bits, f"word {w}: {err - err_prev} counted of {bits} injected"
+            assert lost == lost_prev, f"word {w}: a locked word counted as lost"
+            counted += bits
+        else:                              # an unlocked word after the first lock: counted as lost
+            assert lost == lost_prev + 1, f"word {w}: an unlocked word not counted as lost"
+            assert err == err_prev, f"word {w}: an unlocked word's errors reached err_count"
+            in_lost += bits
+            lost_words.append(w)
+        err_prev, lost_prev = err, lost
+    assert injected == counted + in_lost, "an injected error is in neither count"
+    assert lost_words and lost_words[0] == 41, f"the lock dropped at the wrong word: lost words {lost_words}"
+    assert in_lost > 0 and after == 1 and lost_prev == len(lost_words)
+    dut._log.info(f"idryx_prbs7 lost lock: {injected} bit errors injected, {counted} counted, {in_lost} in "
+                  f"{len(lost_words)} lost-lock words {lost_words}")
+    # clear zeroes the count (the lock stays), and a clean run after it counts none
+    await FallingEdge(dut.clk)
+    dut.chk_valid.value = 0
+    dut.clear.value = 1
+    await FallingEdge(dut.clk)
+    dut.clear.value = 0
+    outs = [await word(stream[W * w:W * (w + 1)]) for w in range(60, 80)]
+    assert all(o[1] == 1 and o[3] == 0 and o[2] == 0 for o in outs), "after clear: lost or wrong words counted"
+    # saturation: from 2^32 - 2, three unlocked words leave it at 2^32 - 1
+    await FallingEdge(dut.clk)
+    dut.lost_count.value = 0xFFFF_FFFE
+    for w in range(80, 84):
+        last = await word([int(x) for x in rng.integers(0, 4, W)])
+    assert last[3] == 0xFFFF_FFFF, f"lost_count {last[3]:#x} after saturation"
+
+
 # ------------------------------------------------------------------ the runner's entry point
 
 RTL = os.path.join(ROOT, "rtl")
@@ -487,7 +563,8 @@ TOPS = {
     "idryx_mm": ([os.path.join(RTL, "idryx_mm.sv")], ["mm_alone_to_both_ends"]),
     "idryx_capture": ([os.path.join(RTL, "idryx_capture.sv")], ["capture_codes_and_latency"]),
     "idryx_prbs7": ([os.path.join(RTL, "idryx_prbs7.sv")],
-                    ["prbs_generator_matches_model", "prbs_checker_lock_and_counts"]),
+                    ["prbs_generator_matches_model", "prbs_checker_lock_and_counts",
+                     "prbs_checker_lost_lock_words"]),
 }
 
 

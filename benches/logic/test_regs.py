@@ -8,7 +8,7 @@ RESET = {0x00: 0b100000111, 0x01: 0, 0x02: 8, 0x03: 64, 0x04: 1024, 0x05: 2048, 
          0x0D: (56 << 8) | ((-56) & 0xFF), 0x0E: (2 << 12) | 16, 0x0F: 2048,
          0x30: 0, 0x31: 64, 0x32: 0, 0x33: 0, 0x34: 0, 0x35: 0}
 STATUS_IN = ("step", "done", "fail", "cause", "fail_index", "cal_done", "cal_failed", "cal_busy", "restored", "unreach",
-             "prbs_lock", "span_used", "err_count", "bit_count", "phase_code", "words", "mm_acc", "mm_m", "taps", "d1",
+             "prbs_lock", "span_used", "err_count", "bit_count", "lost_count", "phase_code", "words", "mm_acc", "mm_m", "taps", "d1",
              "trim_used", "ph_off", "scan_run")
 
 
@@ -113,6 +113,10 @@ async def read_only_registers_ignore_writes(dut):
     assert await read(dut, 0x13) == 1 << 11
     assert await read(dut, 0x14) == 0x5678 and await read(dut, 0x15) == 0x1234
     assert await read(dut, 0x16) == 0x86A0 and await read(dut, 0x17) == 0x0001
+    assert await read(dut, 0x26) == 0 and await read(dut, 0x27) == 0
+    dut.lost_count.value = 0x0002_0003              # the checker's lost-lock words, low and high halves
+    await write(dut, 0x26, 0x1111)                  # read-only: a write is ignored
+    assert await read(dut, 0x26) == 0x0003 and await read(dut, 0x27) == 0x0002
     assert await read(dut, 0x18) == (-21) & 0xFFFF
     assert await read(dut, 0x19) == 70000 & 0xFFFF and await read(dut, 0x1A) == 1
     dut.mm_acc.value = (-5) & 0x1F

@@ -67,6 +67,7 @@ registers are ignored.
 | 0x1F | SCAN_RUN | [8:0] the last scan's longest run of clean positions | r |
 | 0x20..0x24 | TAP0..TAP4 | the FFE taps in use | r |
 | 0x25 | D1 | the DFE tap in use | r |
+| 0x26, 0x27 | LOST_LO, _HI | the checker's lost-lock words (32 bits, saturating): words seen unlocked after its first lock since reset or the last clear, whose errors are in neither ERR nor BITS (the words after the one that drops the lock, up to the one on which it locks again) | r |
 | 0x30..0x34 | TAPW0..TAPW4 | [7:0] tap values for tap_load: 0, 64, 0, 0, 0 | rw |
 | 0x35 | D1W | [7:0] DFE tap value for tap_load: 0 | rw |
 | 0x40..0x5B | TRIM0..TRIM27 | read: the trim code in use; write: [5:0] the override code (reset 0), in use while trim_override = 1 | rw |
