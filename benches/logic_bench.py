@@ -5,7 +5,8 @@ tests/cases/blocks_tt/.
 
 It runs, in this order, and counts every failed check:
   1. the cocotb tests of the control modules alone (benches/logic/test_offset_cal.py, test_train.py,
-     test_regs.py) and, when they are there, the datapath's (benches/logic/test_datapath.py);
+     test_regs.py) and the datapath's (benches/logic/test_datapath.py); a suite whose test module or
+     source is missing fails the bench before any runs (suite_files);
   2. the closed loop (model/cosim.py): idryx_rx trains itself from reset around the model's lane
      (model/frontend.py's LaneModel), long channel, typical corner, 28 comparator offsets drawn by
      model/offsets.py (seed lanespec.RNG_CMP_OFFSETS, sigma 33 mV), then runs WORDS_AFTER_DONE words with
@@ -97,23 +98,42 @@ def unreachable_offsets(off, curve, index=UNREACH_INDEX, beyond=UNREACH_BEYOND_V
     return off
 
 
-def run_control_tests(work):
-    """Each control module's cocotb tests: (tests, failed) summed; raises when one can't run."""
+# Every suite of part 1: (top, sources, cocotb module); None as sources: the datapath's, built top by top by
+# its own entry point (run_all).
+SUITES = CONTROL_TESTS + (("datapath", None, "benches.logic.test_datapath"),)
+
+
+def suite_files(suites=SUITES, root=ROOT):
+    """The files that the suites need (each cocotb module's file and each source), as absolute paths; a
+    missing one raises FileNotFoundError: a suite that can't run fails the bench, it is never skipped."""
+    need = []
+    for top, srcs, mod in suites:
+        need.append(os.path.join(root, *mod.split(".")) + ".py")
+        need += [os.path.join(root, src) for src in (srcs or [])]
+    missing = [p for p in need if not os.path.isfile(p)]
+    if missing:
+        raise FileNotFoundError(f"the logic bench's suites can't run: missing {', '.join(missing)}")
+    return need
+
+
+def run_control_tests(work, suites=SUITES):
+    """Each suite's cocotb tests: (tests, failed) summed; raises when one can't run (a missing file first)."""
+    import importlib
+
     from benches.logic import cocotb_run
 
+    suite_files(suites)
     total = failed = 0
-    suites = list(CONTROL_TESTS)
-    dp = os.path.join(ROOT, "benches", "logic", "test_datapath.py")
-    if os.path.isfile(dp):
-        suites.append(("datapath", None, "benches.logic.test_datapath"))
     for top, srcs, mod in suites:
         if srcs is None:
-            from benches.logic import test_datapath as tdp
+            tdp = importlib.import_module(mod)
             if not hasattr(tdp, "run_all"):
                 raise RuntimeError(f"{mod} has no run_all(build_root) entry point")
-            t, f = tdp.run_all(os.path.join(work, "datapath"))
+            t, f = tdp.run_all(os.path.join(work, top))
         else:
             t, f = cocotb_run.run(top, [os.path.join(ROOT, s) for s in srcs], mod, os.path.join(work, top))
+        if t == 0:
+            raise RuntimeError(f"{mod}: no test ran")
         log(f"{mod}: {t} tests, {f} failed")
         total += t
         failed += f

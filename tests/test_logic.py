@@ -43,6 +43,20 @@ def test_runner_fails_on_a_missing_source():
                        os.path.join(BUILD, "missing"))
 
 
+def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
+    files = bench.suite_files()
+    assert any(f.endswith(os.path.join("benches", "logic", "test_datapath.py")) for f in files)
+    assert len(bench.SUITES) == 4 and all(os.path.isfile(f) for f in files)
+    # the datapath's module missing (a root without it), and a control suite's source missing
+    with pytest.raises(FileNotFoundError, match="test_datapath"):
+        bench.suite_files(root=str(tmp_path))
+    gone = (("idryx_regs", ["rtl/no_such_regs.sv"], "benches.logic.test_regs"),)
+    with pytest.raises(FileNotFoundError, match="no_such_regs"):
+        bench.suite_files(gone)
+    with pytest.raises(FileNotFoundError):
+        bench.run_control_tests(str(tmp_path), suites=bench.SUITES + (("x", None, "benches.logic.no_such"),))
+
+
 def test_reset_test_counts_no_unknown_output():
     assert bench.run_reset_test(os.path.join(BUILD, "reset")) == 0
 
