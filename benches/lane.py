@@ -28,9 +28,17 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      the ctle block bench's within OP_TOL_V (check_operating_point);
   5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
      capture cycles, and passed through the RTL's receive datapath in Icarus (model/replay.py: capture,
-     FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker, which counts the bits
-     of the counted window's words at the design's fixed latency); the model's equaliser must decide
-     the same symbols.
+     FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker on the counted window's
+     words); the model's equaliser must decide the same symbols. The counted window (counted_window) runs
+     from the first word after the settling (the taps are frozen from the replay's first cycle, and the
+     FFE's span then holds captured codes only) to the last word whose symbols are all counted symbols of
+     a piece: words 1..12 with CHUNKS = 2 (192 symbols, 384 bits). The gated count (window_count) compares
+     every symbol of those words with the symbol sent at the design's fixed latency (LATENCY_SYMBOLS), the
+     words taken from the pieces' counted parts, which must tile the window once: a word left out at an
+     edge or inside, or counted twice, fails the bench. The RTL checker's own count is printed beside it:
+     it skips its seed and lock words (64 bits) and, after a loss of its lock, the words up to its relock,
+     which it counts as lost-lock words; a loss of its lock inside the window fails the bench after the
+     figures are printed (checker_failures), as does a checker that never locked.
 
 The channel (channel_asked): the long channel in the long CTLE setting, unless IDRYX_LANE_CHANNEL=short
 (`make short`) asks for the short channel in the short setting; then steps 3 and 4 use the short one: the
@@ -38,8 +46,10 @@ RTL trains on the short channel (the host writes CTRL.ctle_long = 0, as in the m
 comparators' thresholds are measured at the short setting's CTLE output common mode (the ctle bench's
 out_cm_short_v), and the lane's operating point is checked against it.
 
-Printed figures (name = number), lane: bit_errors, bits_checked (the RTL checker's), cpu_s_per_bit (the
-transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
+Printed figures (name = number), lane: bit_errors and bits_checked (the gated ones: every bit of the counted
+window at the design's fixed latency), window_first_word and window_last_word, checker_bit_errors,
+checker_bits_checked and checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, not
+gated), cpu_s_per_bit (the transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
 eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
 transistors), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model: backend.model_figures.
 """
@@ -507,6 +517,85 @@ def to_cycles(therm):
     return np.vstack([cycles, np.repeat(cycles[-1:], pad, axis=0)])
 
 
+FFE_BACK_SYMBOLS = 3          # the FFE's post-cursor taps reach three symbols back (taps 2..4; tap 0 is one
+                              # symbol ahead, which TAIL_SYMBOLS covers at the end)
+
+
+def piece_words(chunks, count=COUNT_PER_CHUNK, skip=SKIP_SYMBOLS, word=WORD):
+    """The words of the logic that each piece's counted symbols make: piece c counts the run's symbols
+    [c*count + skip, (c+1)*count + skip) (symbol_source), i.e. whole words when skip and count are whole
+    words. Returns one list of word indices a piece."""
+    if chunks < 1 or skip % word or count % word or count <= 0:
+        raise BenchError(f"the pieces' counted symbols must be whole words of {word} (skip {skip}, count {count})")
+    return [list(range((c * count + skip) // word, ((c + 1) * count + skip) // word)) for c in range(chunks)]
+
+
+def counted_window(chunks, count=COUNT_PER_CHUNK, skip=SKIP_SYMBOLS, tail=TAIL_SYMBOLS, word=WORD):
+    """The counted window (first, last word of the logic), from the first word after the settling (the taps
+    are frozen from the first cycle in the replay, and the FFE's window then holds captured codes only) to
+    the last word whose symbols are all counted symbols of a piece (the tail's symbols give its last
+    pre-cursor)."""
+    if skip < word or skip < FFE_BACK_SYMBOLS or tail < 1:
+        raise BenchError(f"the settling ({skip} symbols) must fill a word and the FFE's span; the tail must "
+                         f"hold the last pre-cursor ({tail} symbols)")
+    words = piece_words(chunks, count, skip, word)
+    return words[0][0], words[-1][-1]
+
+
+def check_window(words, first, last):
+    """The words counted must be first..last, each once: a word left out (at an edge or inside) or counted
+    twice raises BenchError."""
+    words = [int(w) for w in words]
+    twice = sorted({w for w in words if words.count(w) > 1})
+    if twice:
+        raise BenchError(f"words {twice} are counted more than once")
+    missing = sorted(set(range(first, last + 1)) - set(words))
+    if missing:
+        raise BenchError(f"words {missing} of the counted window {first}..{last} are not counted")
+    outside = sorted(set(words) - set(range(first, last + 1)))
+    if outside:
+        raise BenchError(f"words {outside} lie outside the counted window {first}..{last}")
+
+
+def window_count(sent, decisions, words, first, last, lag=LATENCY_SYMBOLS, word=WORD):
+    """The gated count: bit errors at the design's fixed latency (decisions[n + lag] is the decision on sent
+    symbol n) over every symbol of the counted words, which must be the window first..last, each once
+    (check_window). Returns dict(bit_errors, bits_checked, per_word {word: bit errors}); bits_checked is
+    2 * word * (last - first + 1) by construction and checked."""
+    check_window(words, first, last)
+    sent = np.asarray(sent)
+    decisions = np.asarray(decisions)
+    per_word = {}
+    for w in words:
+        lo, hi = w * word, (w + 1) * word
+        if hi > sent.size or hi + lag > decisions.size:
+            raise BenchError(f"word {w} lies beyond the {sent.size} symbols sent or the decisions")
+        c = measure.count_bits(sent[lo:hi], decisions[lo + lag:hi + lag], lag=0, skip=0, min_symbols=word)
+        per_word[w] = c.bit_errors
+    bits = 2 * word * len(per_word)
+    if bits != 2 * word * (last - first + 1):
+        raise BenchError(f"{bits} bits counted in the window {first}..{last}")
+    return {"bit_errors": int(sum(per_word.values())), "bits_checked": bits, "per_word": per_word}
+
+
+def checker_failures(rtl):
+    """What the RTL's checker says about the counted window: a list of messages (empty when it locked and
+    never lost its lock there). A lost lock means that the checker's own count left words out; the gated
+    count is the fixed-latency one, but the bench fails on it all the same (after its figures are printed)."""
+    bad = []
+    for key in ("lock", "lost_words", "bit_errors", "bits_checked"):
+        if key not in rtl or rtl[key] is None:
+            bad.append(f"the RTL's checker gave no {key}")
+    if bad:
+        return bad
+    if int(rtl["lock"]) != 1:
+        bad.append("the RTL's PRBS7 checker did not lock on the transistor lane's decisions")
+    if int(rtl["lost_words"]) != 0:
+        bad.append(f"the RTL's PRBS7 checker lost its lock inside the counted window: {int(rtl['lost_words'])} "
+                   f"words seen unlocked after its first lock, whose errors its own count leaves out")
+    return bad
+
+
 def print_figures(figs):
     for name, val in figs.items():
         print(f"{name} = {val}")
@@ -597,20 +686,20 @@ def main():
 
     therm, vin, vhold = stream(results, n_run)
     cycles = to_cycles(therm)
-    first = SKIP_SYMBOLS // WORD
-    last = (SKIP_SYMBOLS + chunks * COUNT_PER_CHUNK) // WORD - 1
+    first, last = counted_window(chunks)
     say(f"the RTL's datapath in Icarus on {cycles.shape[0]} capture cycles, counted words {first}..{last}")
     rtl = replay.replay(cycles, settings["ffe"], settings["d1"], os.path.join(work, "replay"),
                         check_words=(first, last))
-    if not rtl["lock"]:
-        raise BenchError("the RTL's PRBS7 checker did not lock on the transistor lane's decisions")
     # The model's equaliser on the same codes must decide the same symbols (the RTL is bit-exact with it).
     codes = measure.therm_to_code(therm)
     window = slice(first * WORD, (last + 1) * WORD)
     py = equaliser.equalise(codes, settings["ffe"], settings["d1"])
     if not np.array_equal(py[window], rtl["decisions"][window]):
         raise BenchError("the RTL's decisions differ from the model's equaliser on the lane's codes")
-    own = measure.count_bits(seq[window], rtl["decisions"][window], lag=LATENCY_SYMBOLS, skip=0)
+    # The gated count: every symbol of every counted word at the design's fixed latency, the words taken
+    # from the pieces (each piece's counted words, which must tile the window once).
+    own = window_count(seq, rtl["decisions"], [w for ws in piece_words(chunks) for w in ws], first, last)
+    checker_bad = checker_failures(rtl)
 
     counted = np.arange(n_run)[window]
     lev = seq[counted]
@@ -620,10 +709,13 @@ def main():
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * length
 
-    print(f"bit_errors = {int(rtl['bit_errors'])}")
-    print(f"bits_checked = {int(rtl['bits_checked'])}")
-    print(f"window_bit_errors = {own.bit_errors}")
-    print(f"window_bits = {own.bits_checked}")
+    print(f"bit_errors = {own['bit_errors']}")
+    print(f"bits_checked = {own['bits_checked']}")
+    print(f"window_first_word = {first}")
+    print(f"window_last_word = {last}")
+    print(f"checker_bit_errors = {int(rtl['bit_errors'])}")
+    print(f"checker_bits_checked = {int(rtl['bits_checked'])}")
+    print(f"checker_lost_lock_words = {int(rtl['lost_words'])}")
     print(f"symbols_simulated = {n_sim}")
     print(f"bits_simulated = {2 * n_sim}")
     print(f"cpu_s_per_bit = {lane_cpu_s / (2 * n_sim):.3f}")
@@ -649,6 +741,9 @@ def main():
     print(f"dfe_tap = {int(settings['d1'])}")
     print(f"trim_abs_max = {max(abs(int(t)) for t in settings['trims'])}")
     print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+    sys.stdout.flush()
+    if checker_bad:
+        raise BenchError("; ".join(checker_bad))
 
 
 if __name__ == "__main__":

@@ -42,7 +42,8 @@ from model import lanespec, measure, prbs, replay  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
-INTEGERS = ("bit_errors", "bits_checked", "window_bit_errors", "window_bits", "symbols_simulated",
+INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word", "checker_bit_errors",
+            "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
             "bits_simulated", "mismatch_seed", "span_code", "phase_code", "latency_symbols", "ffe_tap0",
             "ffe_tap1", "ffe_tap2", "ffe_tap3", "ffe_tap4", "dfe_tap", "trim_abs_max", "rtl_training_symbols")
 FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "offset_worst_untrimmed_mv", "ctle_tail_headroom_mv",
@@ -174,7 +175,8 @@ def read_therm(path, n_cycles):
 
 def symbol_errors(folder, figs, n_pieces):
     """Counts again, from the replay's files, the bit errors at the design's fixed latency in the counted
-    window (must equal the bench's window_bit_errors), and lists each symbol error: the symbol, its slice,
+    window (must equal the bench's gated bit_errors and bits_checked, over the window that it printed), checks
+    the RTL checker's counts against the log's checker_* figures, and lists each symbol error: the symbol, its slice,
     the level sent and decided, and the data slicers (k = -2, 0, +2) whose latch lies on the wrong side of the
     level sent. Returns (count, errors)."""
     length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
@@ -188,19 +190,29 @@ def symbol_errors(folder, figs, n_pieces):
         rtl = replay.read_output(os.path.join(folder, "replay", "replay.txt"), n_cycles * 4 // WORD)
     except replay.ReplayError as exc:
         raise RecordError(str(exc)) from exc
-    if (int(rtl["bit_errors"]), int(rtl["bits_checked"])) != (figs["bit_errors"], figs["bits_checked"]):
-        raise RecordError(f"the replay's checker counted {rtl['bit_errors']} / {rtl['bits_checked']}, the log "
-                          f"{figs['bit_errors']} / {figs['bits_checked']}")
+    chk = (int(rtl["bit_errors"]), int(rtl["bits_checked"]), int(rtl["lost_words"]))
+    logged = (figs["checker_bit_errors"], figs["checker_bits_checked"], figs["checker_lost_lock_words"])
+    if chk != logged:
+        raise RecordError(f"the replay's checker counted {chk[0]} / {chk[1]} with {chk[2]} lost-lock words, the "
+                          f"log {logged[0]} / {logged[1]} with {logged[2]}")
     seq = np.asarray(prbs.prbs7_symbols(n_run, seed=lanespec.PRBS_SEED_LANE))
-    first = lane.SKIP_SYMBOLS // WORD
-    last = (lane.SKIP_SYMBOLS + n_pieces * lane.COUNT_PER_CHUNK) // WORD - 1
+    try:
+        first, last = lane.counted_window(n_pieces)
+    except lane.BenchError as exc:
+        raise RecordError(str(exc)) from exc
+    if (first, last) != (figs["window_first_word"], figs["window_last_word"]):
+        raise RecordError(f"the log's window is words {figs['window_first_word']}..{figs['window_last_word']}, "
+                          f"{n_pieces} pieces count words {first}..{last}")
     window = slice(first * WORD, (last + 1) * WORD)
     lag = figs["latency_symbols"]
     dec = rtl["decisions"]
-    own = measure.count_bits(seq[window], dec[window], lag=lag, skip=0)
-    if (own.bit_errors, own.bits_checked) != (figs["window_bit_errors"], figs["window_bits"]):
-        raise RecordError(f"the decisions give {own.bit_errors} / {own.bits_checked} bit errors at latency "
-                          f"{lag}, the log {figs['window_bit_errors']} / {figs['window_bits']}")
+    try:
+        own = lane.window_count(seq, dec, list(range(first, last + 1)), first, last, lag=lag)
+    except lane.BenchError as exc:
+        raise RecordError(str(exc)) from exc
+    if (own["bit_errors"], own["bits_checked"]) != (figs["bit_errors"], figs["bits_checked"]):
+        raise RecordError(f"the decisions give {own['bit_errors']} / {own['bits_checked']} bit errors at latency "
+                          f"{lag}, the log {figs['bit_errors']} / {figs['bits_checked']}")
     errors = []
     for n in range(window.start, window.stop - lag):
         if dec[n + lag] == seq[n]:
@@ -303,16 +315,18 @@ def document(rec, run, commit, dirty, sim_exit=None, wall_s=None):
               "which are the long channel's (prbs_long_tt, prbs_long, eye_agreement and their bit counts): "
               "they are no verdict on this channel, for which the specification has no transistor row.", ""]
     lines += ["## Bits", "", "| Figure | Value | Source |", "|---|---|---|",
-              f"| bit errors / bits compared by the RTL's PRBS7 checker | **{f['bit_errors']} / "
-              f"{f['bits_checked']}** | {tr}, RTL |",
-              f"| bit errors / bits at the design's fixed latency ({f['latency_symbols']} symbols), the bench's "
-              f"count of the same window | {f['window_bit_errors']} / {f['window_bits']} | {tr}, RTL's decisions |",
+              f"| bit errors / bits at the design's fixed latency ({f['latency_symbols']} symbols), every symbol "
+              f"of the counted words {f['window_first_word']}..{f['window_last_word']} (the gated count) | "
+              f"**{f['bit_errors']} / {f['bits_checked']}** | {tr}, RTL's decisions |",
+              f"| bit errors / bits compared by the RTL's PRBS7 checker on the same words (less its seed and "
+              f"lock words), its lost-lock words | {f['checker_bit_errors']} / {f['checker_bits_checked']}, "
+              f"{f['checker_lost_lock_words']} | {tr}, RTL |",
               f"| symbols / bits simulated | {f['symbols_simulated']} / {f['bits_simulated']} | {tr} |",
               f"| CPU seconds a simulated bit (the transients) | {f['cpu_s_per_bit']:.2f} | ngspice |", ""]
     errs = rec["errors"]
     if errs:
-        lines += [f"The lane made **{f['bit_errors']} bit errors** in {f['bits_checked']} bits that the RTL's "
-                  f"checker compared ({len(errs)} symbol errors in the counted window). Each symbol error "
+        lines += [f"The lane made **{f['bit_errors']} bit errors** in the {f['bits_checked']} bits of the counted "
+                  f"window at the design's fixed latency ({len(errs)} symbol errors). Each symbol error "
                   "(transistors, schematic): its slice, the level sent and decided, the data slicers (k = -2, "
                   "0, +2 of seven thresholds k = -3 .. +3) whose latch lay on the wrong side of the level "
                   "sent, and the slice's seven latches (k = -3 first).", "",

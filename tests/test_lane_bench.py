@@ -456,3 +456,147 @@ def test_tail_headroom_picks_the_worse_side_and_instant_after_settling():
         lane.tail_headroom(t, vds_p * np.nan, vds_n, sat_p, sat_n, 0.0)
     with pytest.raises(lane.BenchError):
         lane.tail_headroom(t, vds_p, vds_n, sat_p, sat_n, 20e-9)
+
+
+# ---------------------------------------------------------------- the gated count's window
+
+def test_counted_window_is_every_word_of_the_pieces_counted_symbols():
+    """CHUNKS pieces of 96 counted symbols after one settling word: words 1..12, 384 bits; each word's symbols
+    all come from a piece's counted part (symbol_source), none from the settling or the tail."""
+    first, last = lane.counted_window(lane.CHUNKS)
+    assert (first, last) == (1, 12) and lane.CHUNKS == 2
+    n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
+    piece, local = lane.symbol_source(n_run)
+    for w in range(first, last + 1):
+        g = np.arange(w * 16, (w + 1) * 16)
+        assert np.all(local[g] >= lane.SKIP_SYMBOLS), f"word {w} holds settling symbols"
+        assert np.all(local[g] < lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK), f"word {w} holds tail symbols"
+    # the words just outside are not all counted symbols
+    assert np.any(local[np.arange(0, 16)] < lane.SKIP_SYMBOLS)
+    assert (last + 1) * 16 + 16 > n_run
+    assert lane.counted_window(6) == (1, 36)
+    words = lane.piece_words(lane.CHUNKS)
+    assert words == [list(range(1, 7)), list(range(7, 13))]
+    with pytest.raises(lane.BenchError):
+        lane.piece_words(2, count=90)                     # not whole words
+    with pytest.raises(lane.BenchError):
+        lane.counted_window(2, skip=0)                    # no settling: the pipeline is not full
+
+
+def known_stream(seed=5):
+    """A PRBS-like run of 14 words, its decisions equal but for one bit in the first and one symbol two Gray
+    bits off in the last counted word (1 and 12), and one bit in a word outside (13)."""
+    rng = np.random.default_rng(seed)
+    sent = rng.integers(0, 4, 16 * 14)
+    dec = sent.copy()
+    dec[16 + 3] = {0: 1, 1: 0, 2: 3, 3: 2}[int(sent[16 + 3])]        # one Gray bit: the first counted word
+    dec[12 * 16 + 15] = {0: 2, 1: 3, 2: 0, 3: 1}[int(sent[12 * 16 + 15])]   # two bits: the last word's end
+    dec[13 * 16] = {0: 1, 1: 0, 2: 3, 3: 2}[int(sent[13 * 16])]     # outside the window
+    return sent, dec
+
+
+def test_window_count_counts_every_word_of_the_window_at_the_fixed_latency():
+    sent, dec = known_stream()
+    words = [w for ws in lane.piece_words(2) for w in ws]
+    got = lane.window_count(sent, dec, words, 1, 12)
+    assert (got["bit_errors"], got["bits_checked"]) == (3, 384)
+    assert got["per_word"][1] == 1 and got["per_word"][12] == 2 and sum(got["per_word"].values()) == 3
+    # a slip of one symbol (the latency wrong by one) shows as errors
+    slipped = lane.window_count(sent, np.roll(dec, 1), words, 1, 12, lag=0)
+    assert slipped["bit_errors"] > 50
+    # in the other order (errors only in the middle) the edges count none
+    sent2, dec2 = known_stream()
+    dec2[:] = sent2
+    dec2[6 * 16 + 2] = {0: 1, 1: 0, 2: 3, 3: 2}[int(sent2[6 * 16 + 2])]
+    got2 = lane.window_count(sent2, dec2, words, 1, 12)
+    assert got2["bit_errors"] == 1 and got2["per_word"][1] == got2["per_word"][12] == 0
+
+
+@pytest.mark.parametrize("words", [
+    list(range(2, 13)),                   # the first word left out
+    list(range(1, 12)),                   # the last word left out
+    list(range(1, 7)) + list(range(6, 13)),   # a word counted twice (two pieces overlapping)
+    list(range(1, 6)) + list(range(7, 13)),   # a word inside left out (a gap between pieces)
+    list(range(1, 14)),                   # a word beyond the window (the tail's)
+])
+def test_window_count_fails_on_a_word_left_out_or_counted_twice(words):
+    sent, dec = known_stream()
+    with pytest.raises(lane.BenchError):
+        lane.window_count(sent, dec, words, 1, 12)
+
+
+def test_window_count_fails_past_the_decisions():
+    sent, dec = known_stream()
+    with pytest.raises(lane.BenchError):
+        lane.window_count(sent, dec[:12 * 16], list(range(1, 13)), 1, 12)
+
+
+def test_a_lost_lock_fails_and_a_clean_checker_passes():
+    good = {"lock": 1, "lost_words": 0, "bit_errors": 2, "bits_checked": 320}
+    assert lane.checker_failures(good) == []
+    lost = dict(good, lost_words=2)
+    msg = lane.checker_failures(lost)
+    assert len(msg) == 1 and "lost its lock inside the counted window" in msg[0]
+    assert len(lane.checker_failures(dict(good, lock=0))) == 1
+    assert len(lane.checker_failures({"lock": 1, "bit_errors": 0, "bits_checked": 320})) == 1   # no count
+    assert len(lane.checker_failures({})) >= 3
+
+
+def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, capsys):
+    """main() on a stubbed run whose checker lost its lock: the figures are printed, then the bench fails
+    with a message that says so."""
+    n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
+    seq = np.asarray(lane.prbs.prbs7_symbols(n_run, seed=lane.PRBS_SEED))
+    therm = (np.arange(7)[None, :] < np.array([1, 3, 4, 6])[seq][:, None]).astype(int)
+
+    for k, v in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7", "SIGNOFF_CORNER": "tt",
+                 "SIGNOFF_NOISE_RMS": "0.002", "SIGNOFF_JITTER_UI": "0.02", "SIGNOFF_CWIRE": "1.5e-16",
+                 "SIGNOFF_VTSIGMA": "0.015", "SIGNOFF_NETLIST": str(tmp_path / "cells.sp")}.items():
+        monkeypatch.setenv(k, v)
+    (tmp_path / "cells.sp").write_text("* cells\n")
+    monkeypatch.setattr(lane.sys, "argv", ["lane.py"])
+    monkeypatch.setattr(lane, "ctle_bench_mismatch", lambda *a: [])
+    monkeypatch.setattr(lane, "block_simulations", lambda work, control: ({"out_cm_v": 0.5}, {}))
+    monkeypatch.setattr(lane, "gather_inputs", lambda work, folders: str(tmp_path))
+    monkeypatch.setattr(lane.offset, "thresholds", lambda *a, **k: ([0.0] * 28, None))
+    settings = {"span": 3, "trims": [0] * 28, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0}
+    ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0}
+    monkeypatch.setattr(lane.offset, "trims_for_lane", lambda *a, **k: {"settings": settings, "evaluate": ev,
+                                                                        "cosim": {"training_symbols": 50000}})
+    monkeypatch.setattr(lane.offset, "worst_abs", lambda thr: 0.0)
+    monkeypatch.setattr(lane, "lane_devices", lambda text: [])
+    monkeypatch.setattr(lane.mismatch, "alter_lines", lambda *a: [])
+
+    def piece(c):
+        lo = c * lane.COUNT_PER_CHUNK
+        length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
+        th = therm[lo:lo + length]
+        v = np.where(seq[lo:lo + length] > 1, 0.1, -0.1) * (1 + seq[lo:lo + length])
+        return np.arange(length), th, None, v, v, (0.05, 0.1, 0.05)
+
+    monkeypatch.setattr(lane, "lane_deck", lambda *a, **k: ("deck", 0.0, 1.0))
+    monkeypatch.setattr(lane, "run_ngspice", lambda folder, text, expect: {})
+    monkeypatch.setattr(lane, "op_log_lines", lambda folder: [])
+    monkeypatch.setattr(lane, "check_operating_point", lambda op, f: {
+        "op_term_vcm_v": 0.35, "op_term_vcm_dev_v": 0.0, "op_out_cm_v": 0.5, "op_out_cm_dev_v": 0.0})
+    pieces = iter(range(lane.CHUNKS))
+    monkeypatch.setattr(lane, "capture", lambda *a: piece(next(pieces)))
+    rtl_lost = {}
+
+    def fake_replay(cycles, ffe, d1, folder, check_words):
+        dec = seq.copy()
+        pad = np.full(cycles.shape[0] * 4 - dec.size, dec[-1])
+        rtl_lost.update(decisions=np.concatenate([dec, pad]), lock=1, bit_errors=1, bits_checked=256,
+                        lost_words=2, words=cycles.shape[0] // 4)
+        return rtl_lost
+
+    monkeypatch.setattr(lane.replay, "replay", fake_replay)
+    monkeypatch.setattr(lane.equaliser, "equalise", lambda codes, ffe, d1: rtl_lost["decisions"])
+    with pytest.raises(lane.BenchError, match="lost its lock inside the counted window"):
+        lane.main()
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert figs["bit_errors"] == "0" and figs["bits_checked"] == "384"
+    assert figs["checker_bit_errors"] == "1" and figs["checker_bits_checked"] == "256"
+    assert figs["checker_lost_lock_words"] == "2"
+    assert (figs["window_first_word"], figs["window_last_word"]) == ("1", "12")

@@ -45,10 +45,10 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
     assert "at commit abc1234, the tree with no uncommitted changes; do not edit by hand." in head
     assert "took 25 minutes (wall clock) and ended with exit code 0" in text
     rows = [
-        "| bit errors / bits compared by the RTL's PRBS7 checker | **2 / 320** | transistors (schematic, "
-        "pre-layout), RTL |",
-        "| bit errors / bits at the design's fixed latency (0 symbols), the bench's count of the same window "
-        "| 2 / 384 | transistors (schematic, pre-layout), RTL's decisions |",
+        "| bit errors / bits at the design's fixed latency (0 symbols), every symbol of the counted words 1..12 "
+        "(the gated count) | **2 / 384** | transistors (schematic, pre-layout), RTL's decisions |",
+        "| bit errors / bits compared by the RTL's PRBS7 checker on the same words (less its seed and lock "
+        "words), its lost-lock words | 2 / 320, 0 | transistors (schematic, pre-layout), RTL |",
         "| symbols / bits simulated | 232 / 464 | transistors (schematic, pre-layout) |",
         "| track-and-hold input (the CTLE's output) | 126.1 mV | 121.2 mV |",
         "| flash (the held nodes, 0.8 UI after sampling) | 105.2 mV | 98.8 mV |",
@@ -69,7 +69,7 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
     assert "2 mV rms noise, 0.02 UI rms jitter | **3.4e-15** | model |" in text
     assert ("least Vds less vdssat 41.0 mV (negative: out of saturation), Vds 160.0 mV against a vdssat of "
             "119.0 mV") in text
-    assert "The lane made **2 bit errors** in 320 bits" in text
+    assert "The lane made **2 bit errors** in the 384 bits of the counted window at the design's fixed latency" in text
     assert "uncommitted" in head and "/work" not in text
 
 
@@ -168,10 +168,15 @@ def test_a_figure_from_another_place_fails(run, tmp_path, path, value):
     ("header.spice", "vtsigma=0.015", "vtsigma=0.03"),
     ("header.spice", "noise_rms=0.002", "noise_rms=0.003"),
     ("command.log", "mismatch_seed = 7001", "mismatch_seed = 7002"),
-    ("command.log", "window_bit_errors = 2", "window_bit_errors = 0"),   # not what the decisions give
-    ("command.log", "bits_checked = 320", "bits_checked = 384"),        # not what the RTL's checker counted
+    ("command.log", "\nbit_errors = 2", "\nbit_errors = 0"),            # not what the decisions give
+    ("command.log", "\nbits_checked = 384", "\nbits_checked = 352"),    # a word of the window left out
+    ("command.log", "window_first_word = 1", "window_first_word = 2"),  # not the pieces' window
+    ("command.log", "window_last_word = 12", "window_last_word = 11"),
+    ("command.log", "checker_bits_checked = 320", "checker_bits_checked = 384"),   # not what it counted
+    ("command.log", "checker_lost_lock_words = 0", "checker_lost_lock_words = 1"),
     ("command.log", "model_eye_flash_mv = 105.222", "model_eye_flash_mv = 98.765"),
-    ("replay/replay.txt", "chk 1 2 320", "chk 1 0 320"),
+    ("replay/replay.txt", "chk 1 2 320 0", "chk 1 0 320 0"),
+    ("replay/replay.txt", "chk 1 2 320 0", "chk 1 2 320 3"),
 ])
 def test_a_contradiction_between_the_files_fails(run, tmp_path, name, old, new):
     edit(lane_dir(run) / name, old, new)
@@ -205,5 +210,5 @@ def test_no_error_is_said_so(run):
     rec["figs"]["bit_errors"] = 0
     text = ms.document(rec, "build/short", "abc1234", False)
     assert "No symbol error in the counted window (transistors, schematic)." in text
-    assert "| **0 / 320** |" in text
+    assert "| **0 / 384** |" in text
     assert "Data slicers wrong" not in text

@@ -30,7 +30,8 @@ PIECES = 2
 ERRORS = ((2, 3, 2), (1, -1, 0))
 
 FIGURES = {
-    "bit_errors": 2, "bits_checked": 320, "window_bit_errors": 2, "window_bits": 384,
+    "bit_errors": 2, "bits_checked": 384, "window_first_word": 1, "window_last_word": 12,
+    "checker_bit_errors": 2, "checker_bits_checked": 320, "checker_lost_lock_words": 0,
     "symbols_simulated": 232, "bits_simulated": 464, "cpu_s_per_bit": 2.718, "mismatch_seed": 7001,
     "mismatch_sigma_mv": 15.000, "offset_worst_untrimmed_mv": 64.321, "trim_residue_worst_model_mv": 3.456,
     "ctle_tail_headroom_mv": 41.00, "ctle_tail_vds_min_mv": 160.00, "ctle_tail_vdsat_mv": 119.00,
@@ -73,7 +74,8 @@ def main():
     for w in range(n_words):
         val = sum(int(dec[16 * w + j]) << (2 * j) for j in range(16))
         rows.append(f"dec {w} {val:08x}")
-    rows.append(f"chk 1 {FIGURES['bit_errors']} {FIGURES['bits_checked']}")
+    rows.append(f"chk 1 {FIGURES['checker_bit_errors']} {FIGURES['checker_bits_checked']} "
+                f"{FIGURES['checker_lost_lock_words']}")
     write(os.path.join(DEST, "replay", "replay.txt"), "\n".join(rows) + "\n")
     log = ["lane: block simulations at tt, the ctle bench with the lane's mismatch",
            "lane: short channel, short CTLE setting"] + [f"{k} = {v}" for k, v in FIGURES.items()]

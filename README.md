@@ -58,7 +58,7 @@ every bench; the power bench alone runs nominal devices.
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
 | `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **3: missed, pending** (3 tt, 0 ss, 2 ff) | tt | transistors, RTL | `lane` |
-| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits compared (in that run, the RTL checker's; now every bit of the counted window at the fixed latency, below) | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
 | `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.6 %: met** (4.5 ss, 4.6 ff) | tt | both | `lane` |
 | `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
 | `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.85 dB: met** | ff | transistors | `ctle` |
@@ -72,6 +72,16 @@ every bench; the power bench alone runs nominal devices.
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_*` (8 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast; derate 5 %, clocks 2.0 and 0.5 ns as constrained | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
+
+The lane's gated count. In that run `bit_errors` and `bits_checked` were the RTL PRBS7 checker's, which
+leaves out its seed and lock words (64 of the 384 bits) and, after a loss of its lock, the words up to its
+relock. From the commit that added the checker's lost-lock count on, the lane bench's gated `bit_errors` and
+`bits_checked` are the bits at the design's fixed latency over every symbol of the counted window (words 1
+to 12 of the logic with two pieces: 192 symbols, 384 bits, from the first word after the settling to the
+last word of counted symbols; a word left out or counted twice fails the bench), with the checker's own
+count printed beside them (`checker_bit_errors`, `checker_bits_checked`, `checker_lost_lock_words`); a loss
+of the checker's lock inside the window fails the bench after its figures are printed. No sign-off run has
+been made with this count yet, so the lane figures above are still the checker's.
 
 The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
 `ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV

@@ -233,7 +233,10 @@ bits drops the lock. Error and bit counters are 32 bits, saturating, counting on
   400 words of random latch bits (every 7-bit pattern, bubbles included) against `therm_to_code`, word 0 at
   the documented edge; the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
   lock, 120 injected symbol errors counted as their exact bit count in 19 200 bits, the loss of lock on
-  random data and the relock. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
+  random data and the relock; the lost-lock words: a burst (12, 6 and 3 wrong symbols in three words, and
+  one later) that drops the lock, each word's injected bits either added to the error count (a word seen
+  locked) or inside a word that the lost-lock count adds (seen unlocked after the first lock), none in
+  the seed and lock words or in a clean run, the count zeroed by clear and saturating at 2^32 - 1. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
   threshold) each made the tests fail; so did, in copies of `idryx_sslms`, the outer-level rule always on,
   always off, and its condition read as `<= 64` (2, 1 and 2 of the three `tb_datapath` tests failed:
   the taps differed from the model's after words 1 and 9, 480, and 1 and 9).

@@ -186,13 +186,15 @@ decisions, and compares them with the symbols that the lane sent at the one dela
 `DATAPATH_DELAY_SYMBOLS`, fixed by the RTL's registers; 44 with the first cut's datapath;
 the bench requires exactly that delay and the same bit-error count as the RTL's checker). At the end it
 reads the status registers through the register port (SCAN_OFF and SCAN_RUN among them, as `scan_offset`
-and `scan_run`); the step names are indexed by step number, the scan being step 8.
+and `scan_run`, and LOST_LO/HI as `lost_words`, which the bench requires to be 0 after training); the step names are indexed by step number, the scan being step 8.
 
 ## The logic bench (`benches/logic_bench.py`, command bench `logic`)
 
 `.venv/bin/python benches/logic_bench.py` (RTL in Icarus 13, cocotb 2.1; the lane is the model's, with the
 typical corner's block data committed in `tests/cases/blocks_tt/`; no analog corner). It counts as a
-failure every failed cocotb test and every failed check below, and exits non-zero when a part cannot run.
+failure every failed cocotb test and every failed check below, and exits non-zero when a part cannot run:
+a suite whose cocotb module or source file is missing (the datapath's included) fails it before any suite
+runs, never skipped.
 
 1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
    sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
