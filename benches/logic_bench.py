@@ -5,7 +5,8 @@ tests/cases/blocks_tt/.
 
 It runs, in this order, and counts every failed check:
   1. the cocotb tests of the control modules alone (benches/logic/test_offset_cal.py, test_train.py,
-     test_regs.py) and the datapath's (benches/logic/test_datapath.py); a suite whose test module or
+     test_regs.py), the calibration step at its longest window on the top (test_cal_timeout.py) and the
+     datapath's (benches/logic/test_datapath.py); a suite whose test module or
      source is missing fails the bench before any runs (suite_files);
   2. the closed loop (model/cosim.py): idryx_rx trains itself from reset around the model's lane
      (model/frontend.py's LaneModel), long channel, typical corner, 28 comparator offsets drawn by
@@ -50,7 +51,11 @@ DRIVER_DELAY = 92           # symbols from the lane's cycle to the DFE's registe
                             # the RTL (model/cosim.py DATAPATH_DELAY_SYMBOLS)
 CONTROL_TESTS = (("idryx_offset_cal", ["rtl/idryx_offset_cal.sv"], "benches.logic.test_offset_cal"),
                  ("idryx_train", ["rtl/idryx_train.sv"], "benches.logic.test_train"),
-                 ("idryx_regs", ["rtl/idryx_regs.sv"], "benches.logic.test_regs"))
+                 ("idryx_regs", ["rtl/idryx_regs.sv"], "benches.logic.test_regs"),
+                 ("idryx_rx", ["rtl/idryx_capture.sv", "rtl/idryx_ffe.sv", "rtl/idryx_dfe.sv", "rtl/idryx_sslms.sv",
+                               "rtl/idryx_mm.sv", "rtl/idryx_prbs7.sv", "rtl/idryx_offset_cal.sv",
+                               "rtl/idryx_train.sv", "rtl/idryx_regs.sv", "rtl/idryx_rx.sv"],
+                  "benches.logic.test_cal_timeout"))
 
 
 def log(msg):

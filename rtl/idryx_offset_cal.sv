@@ -21,8 +21,8 @@
 // When no comparator is running the block ends in `done` (none unreachable) or `failed` (one or more;
 // `unreach` is the mask, `unreach_first` the lowest index), one capture cycle after the last evaluation
 // (the cycle in which unreach_first is formed from the registered mask). The longest calibration is 33 windows
-// (code 0 to -32), 33 * (W + 6) capture cycles: 578 words at W = 64; the sequencer's time-out is counted in
-// words on top of this.
+// (code 0 to -32), 33 * (W + 6) capture cycles: 578 words at W = 64, 8 489 at W = 1023; the sequencer's
+// time-out of the step is never shorter than this at the window in use (idryx_train's d_cal).
 // `run` = 0 returns the block to idle (flags cleared, codes and mask held); a rising `run` restarts from
 // code 0. `run` comes from the word domain, which is clocked by clk_cap divided by 4, so it changes only on
 // clk_cap edges and needs no synchroniser here; it is registered (run_q, and from it idle_q = !run_q and

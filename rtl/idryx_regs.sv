@@ -15,6 +15,7 @@
 //                    equaliser loads TAPW0..4 and D1W (one-word pulses; reads 0)                        w
 //   0x02 MM_K        [3:0] K of the Mueller-Muller loop, 8 (0 acts as 1)                                rw
 //   0x03 CAL_WINDOW  [9:0] W, counted capture cycles of a calibration window, 64 (0 acts as 1)         rw
+//   (each step's time-out is at least the longest duration that its own settings give it: idryx_train)
 //   0x04 TO_CAL      time-out of the calibration step, words, 1024                                     rw
 //   0x05 TO_PHASE    time-out of the phase lock, words, 2048                                           rw
 //   0x06 TO_SPAN     time-out of the span step, words, 512                                             rw

@@ -170,7 +170,7 @@ module idryx_rx (
   idryx_train u_train (
     .clk (clk_word), .rst_n (rst_word_n), .restart (restart),
     .trim_ovr (trim_ovr), .span_force (span_force), .span_host (span_host), .tap_freeze (tap_freeze),
-    .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
+    .to_cal (to_cal), .cal_window (cal_window), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
     .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
     .check_words (check_words),
     .scan_lo (scan_lo), .scan_hi (scan_hi), .scan_step (scan_step), .scan_words (scan_words), .to_scan (to_scan),

@@ -8,14 +8,16 @@
 //            33 mV sigma moves a threshold by a large part of a ladder step. Skipped when the host has set
 //            the trim override (its trims are then in use). Ends when the calibration block reports done;
 //            fails with cause 1 (the unreachable comparator's index latched) when it reports failed, or with
-//            cause 2 when neither comes within `to_cal` words. The block's own flags are ignored for the
+//            cause 2 when neither comes within the step's time-out (`to_cal` words, or the longest calibration at
+//            the window in use when that is longer: see the time-outs below). The block's own flags are ignored for the
 //            first 4 words of the step (their two-flop synchroniser and the block's start).
 //   2 PHASE  Mueller-Muller phase lock with the reset taps (the equaliser is loaded with main 64, the others
 //            0 on entry, and does not adapt): the sampling instant sets the level at the flash, which the
 //            span step measures, and the phase detector needs only the data decisions, which the reset taps
 //            and the default span already give on an open eye. Locked when, in a window of `phase_win`
 //            words, the phase code moved by at most 2 (max - min <= 2), judged from the second window on
-//            (the first lets the codes settle after calibration). Fails with cause 3 after `to_phase` words.
+//            (the first lets the codes settle after calibration). Fails with cause 3 after `to_phase` words (at
+//            least three windows).
 //   3 SPAN   the ladder span code from code statistics, with the phase loop held: for each code 0..3 in
 //            turn, 4 words to settle, then `span_words` words in which the symbols with code 0 or 7 are
 //            counted. When the outer comparator (+-6 delta) sits on the outer PAM4 level, half of the outer
@@ -27,7 +29,7 @@
 //            so "nearest" alone picks among the plateau's codes by their noise (seen: counts 253, 254, 254
 //            and 2 of 512 chose code 0, whose data slicers then lie inside the inner level). Skipped when
 //            the host forces the span (the register's span is then in use). Fails with cause 4 after
-//            `to_span` words.
+//            `to_span` words (at least the four codes' words and 4 more, so it can't fire on a legal setting).
 //            After the phase: the span changes the level that the comparators see, not the sampling
 //            instant, and before adaptation, because sign-sign LMS takes its error signs from the
 //            comparators at +-2 and +-6 delta, which must ride on the data levels.
@@ -47,7 +49,8 @@
 //            across the open eye, so the type-A detector's only rest point is at an eye edge, and a loop
 //            running again would pull the phase back there; the bench clocks carry no frequency offset, so
 //            a held phase stays where the scan put it. Fails with cause 8 when no position is clean (the
-//            offset goes back to 0), with cause 9 after to_scan words (the lock wait included).
+//            offset goes back to 0), with cause 9 after to_scan words (the lock wait included), or, when
+//            later, after `to_lock` words of lock wait and the positions begun.
 //            Then the span step runs once more (its second pass), since the level at the flash, which the
 //            span matches, depends on the sampling instant that the scan has just moved; then LOCK and
 //            CHECK with the reset taps (main 64, the others 0) first.
@@ -65,7 +68,7 @@
 //            taps are frozen from the end of this step on.
 //   5 LOCK   the PRBS7 checker's lock; fails with cause 6 after `to_lock` words.
 //   6 CHECK  a window of `check_words` words (32 bits a word) with no new error and the lock held; a word
-//            with an error or without lock restarts the window; fails with cause 7 after `to_check` words.
+//            with an error or without lock restarts the window; fails with cause 7 after `to_check` words (at least one window).
 //            The first error seen after an adaptation also loads the reset taps (main 64, the others 0),
 //            once (`restored` = 1): adaptation is kept only when it gives an error-free window first.
 //            Why: with 3-bit codes the data decisions are the flash's own comparators at 0 and +-4 delta
@@ -81,7 +84,9 @@
 // `fail_index` say why. `words` counts words from reset (or the last restart) and stops at DONE or a
 // failure: the sequencer's own measure of the training time (symbols = 16 * words).
 //
-// Widths: time-outs and durations are 16-bit words (the registers); the step timer is 16 bits and saturates;
+// Widths: time-outs and durations are 16-bit words (the registers); the step timer is 21 bits and saturates
+// (the longest scan: 256 positions of 8 + 4095 words and a 65 535-word lock wait, 1 115 903 words); the
+// window counter `sub` is 17 bits (the span's SPAN_SETTLE + span_words reaches 65 539);
 // the span count is 20 bits (at most 16 * 65535 symbols); `words` is 32 bits (saturating). Scan: the
 // window's ends are 8-bit signed offsets (the phase code's own width) and the position is 9-bit signed, so
 // that scan_hi + scan_step (at most 127 + 15) does not wrap; scan_step is 4 bits (0 acts as 1); scan_words
@@ -98,6 +103,7 @@ module idryx_train (
   input  logic [1:0]  span_host,
   input  logic        tap_freeze,      // the host holds the taps (no adaptation)
   input  logic [15:0] to_cal,
+  input  logic [9:0]  cal_window,      // the calibration's window W (capture cycles; 0 acts as 1)
   input  logic [15:0] to_phase,
   input  logic [15:0] to_span,
   input  logic [15:0] adapt_words,
@@ -146,7 +152,7 @@ module idryx_train (
                          C_SPAN_TIMEOUT = 4'd4, C_TAP_SAT = 4'd5, C_LOCK_TIMEOUT = 4'd6,
                          C_CHECK_TIMEOUT = 4'd7, C_SCAN_NONE = 4'd8, C_SCAN_TIMEOUT = 4'd9;
   localparam logic [3:0] ST_SCAN = 4'd8;
-  localparam logic [15:0] CAL_IGNORE = 16'd4;   // words before the calibration flags are read
+  localparam logic [20:0] CAL_IGNORE = 21'd4;   // words before the calibration flags are read
   localparam logic [15:0] SPAN_SETTLE = 16'd4;  // words after a span change before counting
   // words after a phase offset change before counting: the offset is registered here, the lane samples
   // at it from the next capture cycle, its codes reach the word (about 1.5 words), the FFE (1), the DFE
@@ -180,8 +186,9 @@ module idryx_train (
     outer_n = {1'b0, s3[0]} + {1'b0, s3[1]};
   end
 
-  logic [15:0] timer;                 // words in this step
-  logic [15:0] sub;                   // words in this window (phase, span, check)
+  logic [20:0] timer;                 // words in this step (saturating)
+  logic [16:0] sub;                   // words in this window (phase, span, scan position, check): the span's
+                                      // SPAN_SETTLE + span_words reaches 65 539
   logic        first_win;             // phase: the first window
   logic signed [7:0] ph_min, ph_max;
   logic [1:0]  span_try, span_best, span_sel;
@@ -209,17 +216,17 @@ module idryx_train (
   wire        cross_now   = span_have && !span_crossed && (span_above != prev_above);
   wire [1:0]  cross_pick  = (prev_dist <= span_dist) ? span_try - 2'd1 : span_try;
   wire signed [8:0] ph_spread = 9'(ph_max) - 9'(ph_min);
-  wire [15:0] timer_next  = (timer == 16'hFFFF) ? timer : timer + 16'd1;
+  wire [20:0] timer_next  = (&timer) ? timer : timer + 21'd1;
   // phase: the window ends with this word; locked when the spread of the phase codes seen in it
   // (registered up to the word before) is at most 2, from the second window on
-  wire        win_end      = ({1'b0, sub} + 17'd1 >= {1'b0, phase_win});
+  wire        win_end      = (sub + 17'd1 >= {1'b0, phase_win});
   wire        phase_locked = win_end && !first_win && (ph_spread <= 9'sd2);
-  wire        span_end     = ({1'b0, sub} >= {1'b0, SPAN_SETTLE} + {1'b0, span_words});
+  wire        span_end     = (sub >= {1'b0, SPAN_SETTLE} + {1'b0, span_words});
   // scan: this position's last counted word, its verdict, the runs and the centre after it
   wire [11:0] scan_n       = (scan_words == 12'd0) ? 12'd1 : scan_words;
   wire [3:0]  scan_inc     = (scan_step == 4'd0) ? 4'd1 : scan_step;
   wire        scan_bad     = !prbs_lock || (err_count != err_snap);
-  wire        pos_end      = ({1'b0, sub} + 17'd1 >= {1'b0, SCAN_SETTLE} + {5'd0, scan_n});
+  wire        pos_end      = (sub + 17'd1 >= {1'b0, SCAN_SETTLE} + {5'd0, scan_n});
   wire        pos_clean    = !scan_dirty && !scan_bad;
   wire [8:0]  run_len_n    = pos_clean ? run_len + 9'd1 : 9'd0;
   wire signed [8:0] run_start_n = (pos_clean && run_len == 9'd0) ? scan_pos : run_start;
@@ -234,6 +241,49 @@ module idryx_train (
   /* verilator lint_on UNUSEDSIGNAL */
   wire signed [8:0] scan_next    = scan_pos + $signed({5'd0, scan_inc});
   wire        scan_last    = (scan_next > 9'(scan_hi));
+
+  // ---- the time-outs against the steps' programmed durations. A step fails on its time-out only when
+  // its timer has reached both the register's value and the longest duration that the step's own
+  // settings give it on an input on which it succeeds without delay (d_*, 21-bit words, from the same
+  // register fields), so that no legal setting of a duration makes a step time out where it would succeed:
+  //   cal   33 windows of W + 6 capture cycles (the longest calibration, code 0 to -32: idryx_offset_cal),
+  //         two capture cycles of the block's start, one of its ending, a word for the flag to be seen
+  //         and two of its synchroniser, rounded up: d_cal = (33 (W + 6) + 38) / 4 words, W = 0 read as 1
+  //         (587 at W = 64, 8 500 at W = 1023; the time-out within the step counts from its first word)
+  //   phase a lock is judged at a window's end from the second window on; one window more lets the loop
+  //         come to rest: d_phase = 3 PHASE_WIN (0 read as 1)
+  //   span  four codes of SPAN_SETTLE + SPAN_WORDS + 1 words each, and 4 words of margin:
+  //         d_span = 4 (SPAN_WORDS + 6)
+  //   scan  the wait for the checker's lock is allowed TO_LOCK words (the lock step's own allowance), and
+  //         each position's SCAN_SETTLE + SCAN_CFG.words words are added to the deadline scan_dl as it starts
+  //         (the positions' number follows SCAN_WIN and SCAN_CFG.step: counted, not divided)
+  //   check one whole window: d_check = CHECK_WORDS
+  // Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration.
+  // The defaults' d_* (587, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
+  // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are
+  // registered (the settings are static while a step runs; a change is in force one word later) and each
+  // is at most one add of the fields; the scan's deadline is one add a position.
+  logic [20:0] d_cal, d_phase, d_span;
+  logic [20:0] scan_dl;               // scan: the deadline so far (the lock wait's allowance and the
+                                      // positions begun)
+  wire  [9:0]  cal_w1         = (cal_window == 10'd0) ? 10'd1 : cal_window;
+  wire  [15:0] phase_w1       = (phase_win == 16'd0) ? 16'd1 : phase_win;
+  wire  [20:0] scan_pos_words = 21'(SCAN_SETTLE) + 21'(scan_n);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      d_cal   <= 21'd587;
+      d_phase <= 21'd192;
+      d_span  <= 21'd152;
+    end else begin
+      d_cal   <= (21'({cal_w1, 5'd0}) + 21'(cal_w1) + 21'd236) >> 2;   // 33 W + 33 * 6 + 38, over 4
+      d_phase <= 21'({phase_w1, 1'b0}) + 21'(phase_w1);
+      d_span  <= 21'({span_words, 2'b00}) + 21'd24;
+    end
+  wire to_cal_hit   = (timer_next >= 21'(to_cal))   && (timer_next >= d_cal);
+  wire to_phase_hit = (timer_next >= 21'(to_phase)) && (timer_next >= d_phase);
+  wire to_span_hit  = (timer_next >= 21'(to_span))  && (timer_next >= d_span);
+  wire to_scan_hit  = (timer_next >= 21'(to_scan))  && (timer_next >= scan_dl);
+  wire to_check_hit = (timer_next >= 21'(to_check)) && (timer_next >= 21'(check_words));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -274,6 +324,7 @@ module idryx_train (
       best_end   <= '0;
       ph_off     <= '0;
       scan_run   <= '0;
+      scan_dl    <= '0;
     end else begin
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
@@ -318,7 +369,7 @@ module idryx_train (
               first_win <= 1'b1;
               ph_min    <= phase_code;
               ph_max    <= phase_code;
-            end else if (timer_next >= to_cal) begin
+            end else if (to_cal_hit) begin
               fail  <= 1'b1;
               cause <= C_CAL_TIMEOUT;
             end
@@ -326,7 +377,7 @@ module idryx_train (
           ST_PHASE: begin
             if (phase_code < ph_min) ph_min <= phase_code;
             if (phase_code > ph_max) ph_max <= phase_code;
-            sub <= sub + 16'd1;
+            sub <= sub + 17'd1;
             if (phase_locked) begin
               step      <= span_force ? ST_SCAN : ST_SPAN;
               timer     <= '0;
@@ -336,8 +387,9 @@ module idryx_train (
               span_have <= 1'b0;
               span_crossed <= 1'b0;
               scan_wait <= 1'b1;
+              scan_dl   <= 21'(to_lock);
               err_snap  <= err_count;
-            end else if (timer_next >= to_phase) begin
+            end else if (to_phase_hit) begin
               fail  <= 1'b1;
               cause <= C_PHASE_TIMEOUT;
             end else if (win_end) begin
@@ -348,8 +400,8 @@ module idryx_train (
             end
           end
           ST_SPAN: begin
-            sub <= sub + 16'd1;
-            if (sub >= SPAN_SETTLE) span_cnt <= span_cnt + 20'(outer_n);
+            sub <= sub + 17'd1;
+            if (sub >= {1'b0, SPAN_SETTLE}) span_cnt <= span_cnt + 20'(outer_n);
             if (span_end) begin
               // span_cnt holds this code's count: compare, then the next code
               if (!span_have || span_dist < best_dist) begin
@@ -370,13 +422,14 @@ module idryx_train (
                 fixed_try <= scanned;
                 timer     <= '0;
                 scan_wait <= 1'b1;
+                scan_dl   <= 21'(to_lock);
                 err_snap  <= err_count;
                 span_sel  <= span_crossed ? cross_sel : cross_now ? cross_pick :
                              (!span_have || span_dist < best_dist) ? span_try : span_best;
               end else begin
                 span_try <= span_try + 2'd1;
               end
-            end else if (timer_next >= to_span) begin
+            end else if (to_span_hit) begin
               fail  <= 1'b1;
               cause <= C_SPAN_TIMEOUT;
             end
@@ -390,12 +443,13 @@ module idryx_train (
                 scan_dirty <= 1'b0;
                 scan_pos   <= 9'(scan_lo);
                 ph_off     <= scan_lo;
+                scan_dl    <= scan_dl + scan_pos_words;
                 run_len    <= '0;
                 best_len   <= '0;
               end
             end else begin
-              sub <= sub + 16'd1;
-              if (sub >= SCAN_SETTLE && scan_bad) scan_dirty <= 1'b1;
+              sub <= sub + 17'd1;
+              if (sub >= {1'b0, SCAN_SETTLE} && scan_bad) scan_dirty <= 1'b1;
               if (pos_end) begin
                 run_len    <= run_len_n;
                 run_start  <= run_start_n;
@@ -424,10 +478,11 @@ module idryx_train (
                 end else begin
                   scan_pos <= scan_next;
                   ph_off   <= scan_next[7:0];
+                  scan_dl  <= scan_dl + scan_pos_words;
                 end
               end
             end
-            if (!(pos_end && !scan_wait && scan_last) && timer_next >= to_scan) begin
+            if (!(pos_end && !scan_wait && scan_last) && to_scan_hit) begin
               fail   <= 1'b1;
               cause  <= C_SCAN_TIMEOUT;
               ph_off <= '0;
@@ -435,7 +490,7 @@ module idryx_train (
           end
           ST_ADAPT: begin
             if (!tap_freeze) adapted <= 1'b1;
-            if (timer_next >= adapt_words) begin
+            if (timer_next >= 21'(adapt_words)) begin
               if (taps_sat) begin
                 fail  <= 1'b1;
                 cause <= C_TAP_SAT;
@@ -451,7 +506,7 @@ module idryx_train (
               timer    <= '0;
               sub      <= '0;
               err_snap <= err_count;
-            end else if (timer_next >= to_lock) begin
+            end else if (timer_next >= 21'(to_lock)) begin
               if (fixed_try) begin           // the reset taps can't even lock the checker: adapt
                 fixed_try <= 1'b0;
                 step      <= ST_ADAPT;
@@ -477,14 +532,14 @@ module idryx_train (
                 restored  <= 1'b1;
               end
             end else begin
-              sub <= sub + 16'd1;
+              sub <= sub + 17'd1;
             end
             if (fixed_try && err_count != err_snap) begin
               // (handled above)
-            end else if (err_count == err_snap && prbs_lock && sub + 16'd1 >= check_words) begin
+            end else if (err_count == err_snap && prbs_lock && sub + 17'd1 >= {1'b0, check_words}) begin
               step       <= ST_DONE;
               prbs_clear <= 1'b1;
-            end else if (timer_next >= to_check) begin
+            end else if (to_check_hit) begin
               fail  <= 1'b1;
               cause <= C_CHECK_TIMEOUT;
             end

@@ -37,6 +37,12 @@ def test_module_cocotb(top, src, module):
     assert tests >= 5 and failed == 0, f"{failed} of {tests} cocotb tests of {top} failed (see {BUILD}/{top})"
 
 
+def test_calibration_at_its_longest_window_on_the_top():
+    srcs = cocotb_run.rtl_files()
+    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout", os.path.join(BUILD, "idryx_rx"))
+    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {BUILD}/idryx_rx)"
+
+
 def test_runner_fails_on_a_missing_source():
     with pytest.raises(FileNotFoundError):
         cocotb_run.run("idryx_regs", [os.path.join(ROOT, "rtl", "no_such_module.sv")], "benches.logic.test_regs",
@@ -46,7 +52,7 @@ def test_runner_fails_on_a_missing_source():
 def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
     files = bench.suite_files()
     assert any(f.endswith(os.path.join("benches", "logic", "test_datapath.py")) for f in files)
-    assert len(bench.SUITES) == 4 and all(os.path.isfile(f) for f in files)
+    assert len(bench.SUITES) == 5 and all(os.path.isfile(f) for f in files)
     # the datapath's module missing (a root without it), and a control suite's source missing
     with pytest.raises(FileNotFoundError, match="test_datapath"):
         bench.suite_files(root=str(tmp_path))

@@ -10,7 +10,7 @@ the set `clean` adds DIRTY_BITS bit errors, so the scan's answer is known.
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import Edge, FallingEdge, First, RisingEdge, Timer
 
 ST_IDLE, ST_CAL, ST_PHASE, ST_SPAN, ST_ADAPT, ST_LOCK, ST_CHECK, ST_DONE, ST_SCAN = range(9)
 C_CAL_UNREACH, C_CAL_TIMEOUT, C_PHASE_TIMEOUT, C_SPAN_TIMEOUT = 1, 2, 3, 4
@@ -22,7 +22,7 @@ SCAN_SETTLE = 8                      # rtl/idryx_train.sv's words not counted af
 TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_LOCK, ST_CHECK]
 TRAIN_ORDER_ADAPT = TRAIN_ORDER + [ST_ADAPT, ST_LOCK, ST_CHECK]
 
-DEFAULTS = dict(to_cal=1024, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
+DEFAULTS = dict(to_cal=1024, cal_window=64, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
                 phase_win=16, span_words=32, check_words=20, scan_lo=-8, scan_hi=8, scan_step=2, scan_words=4,
                 to_scan=400)
 
@@ -230,11 +230,23 @@ async def cal_unreachable_names_the_comparator(dut):
 
 @cocotb.test()
 async def cal_time_out(dut):
+    """At W = 1 the longest calibration is 67 words: TO_CAL = 300 is the time-out."""
     env = Env(dut, cal_at=None)
-    await start(dut, to_cal=300)
+    await start(dut, to_cal=300, cal_window=1)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_CAL_TIMEOUT and int(dut.step.value) == ST_CAL
     assert 299 <= int(dut.words.value) <= 303, int(dut.words.value)
+
+
+@cocotb.test()
+async def cal_time_out_not_below_the_longest_calibration(dut):
+    """TO_CAL = 300 at W = 64, whose longest calibration (33 windows of 70 capture cycles) takes about 580
+    words: the time-out comes at the derived (33 (W + 6) + 38) / 4 = 587 words, not at 300."""
+    env = Env(dut, cal_at=None)
+    await start(dut, to_cal=300, cal_window=64)
+    await run_until(dut, env, 3000)
+    assert int(dut.cause.value) == C_CAL_TIMEOUT and int(dut.step.value) == ST_CAL
+    assert 586 <= int(dut.words.value) <= 590, int(dut.words.value)
 
 
 @cocotb.test()
@@ -404,3 +416,86 @@ async def scan_time_out_without_the_checker_lock(dut):
     await run_until(dut, env, 4000)
     assert int(dut.cause.value) == C_SCAN_TIMEOUT and int(dut.step.value) == ST_SCAN
     assert dut.ph_off.value.to_signed() == 0
+
+
+# ------------------------------------------------------------------ the longest legal settings
+# Each step at the longest duration that its settings allow, with the stand-in still (no per-word Python:
+# the inputs are held, the simulator runs free): the step ends without a time-out although it lasts longer
+# than its register's time-out, which a fixed time-out would have fired on.
+
+async def hold_inputs(dut, **kw):
+    """Reset with the settings kw; inputs held: calibration skipped (trim override), a still phase code,
+    codes 3 (no outer code), the checker locked and no error."""
+    kw.setdefault("trim_ovr", 1)
+    await start(dut, **kw)
+    dut.phase_code.value = 5
+    dut.codes.value = sum(3 << (3 * j) for j in range(16))
+    dut.prbs_lock.value = 1
+    dut.err_count.value = 0
+
+
+async def words_in_step(dut, step, limit_words):
+    """Waits for `step` to start, then for it to end (a change of step, or fail); returns (words in it, the
+    step after). Fails past limit_words."""
+    while int(dut.step.value) != step:
+        await First(Edge(dut.step), Timer(2000 * 64, unit="ps"))
+        assert not int(dut.fail.value), f"failed (cause {int(dut.cause.value)}) before step {step}"
+    await FallingEdge(dut.clk)
+    t0 = int(dut.words.value)
+    ended = await First(Edge(dut.step), RisingEdge(dut.fail), Timer(2000 * limit_words, unit="ps"))
+    await FallingEdge(dut.clk)
+    assert not isinstance(ended, Timer), f"step {step} still running after {limit_words} words"
+    return int(dut.words.value) - t0, int(dut.step.value)
+
+
+@cocotb.test()
+async def phase_at_its_longest_window_ends_without_a_time_out(dut):
+    """PHASE_WIN = 65535: the lock is judged at the end of the second window, 131 070 words, past TO_PHASE
+    (2048); the derived time-out (3 windows) lets it end."""
+    await hold_inputs(dut, phase_win=65535, span_force=1)
+    n, after = await words_in_step(dut, ST_PHASE, 200000)
+    assert not int(dut.fail.value) and after == ST_SCAN, (int(dut.cause.value), after)
+    assert 2 * 65535 - 2 <= n <= 2 * 65535 + 2 and n > 2048, n
+    assert int(dut.d_phase.value) == 3 * 65535
+
+
+@cocotb.test()
+async def span_at_its_longest_count_ends_without_a_time_out(dut):
+    """SPAN_WORDS = 65535: four codes of 4 + 65535 + 1 words, 262 160, past TO_SPAN (512); the derived
+    4 (SPAN_WORDS + 6) = 262 164 lets it end, four words to spare."""
+    await hold_inputs(dut, span_words=65535)
+    n, after = await words_in_step(dut, ST_SPAN, 270000)
+    assert not int(dut.fail.value) and after == ST_SCAN, (int(dut.cause.value), after)
+    assert 4 * 65540 - 2 <= n <= 4 * 65540 + 2 and n > 512, n
+    assert int(dut.d_span.value) == 4 * (65535 + 6)
+
+
+@cocotb.test()
+async def span_ends_although_its_register_time_out_is_shorter(dut):
+    """TO_SPAN = 100 below the step's 148 words at SPAN_WORDS = 32: the derived 152 words let it end (a
+    fixed time-out of 100 would fire on this legal setting)."""
+    await hold_inputs(dut, span_words=32, to_span=100)
+    n, after = await words_in_step(dut, ST_SPAN, 1000)
+    assert not int(dut.fail.value) and after == ST_SCAN and 146 <= n <= 150, (int(dut.cause.value), n)
+
+
+@cocotb.test()
+async def scan_at_its_longest_window_ends_without_a_time_out(dut):
+    """SCAN_WIN -128..+127 at a step of 1 with 4095 words a position: 256 positions of 8 + 4095 words,
+    1 050 368, past TO_SCAN (2048); the deadline (TO_LOCK for the lock wait, then each position as it
+    starts) lets it end."""
+    await hold_inputs(dut, span_force=1, scan_lo=-128, scan_hi=127, scan_step=1, scan_words=4095,
+                      to_scan=2048)
+    n, after = await words_in_step(dut, ST_SCAN, 1100000)
+    assert not int(dut.fail.value) and after == ST_LOCK, (int(dut.cause.value), after)
+    assert 256 * 4103 <= n <= 256 * 4103 + 3 and n > 2048, n
+    assert int(dut.scan_run.value) == 256
+
+
+@cocotb.test()
+async def check_at_its_longest_window_ends_without_a_time_out(dut):
+    """CHECK_WORDS = 65535: one clean window, past TO_CHECK (3072): done."""
+    await hold_inputs(dut, span_force=1, check_words=65535, to_check=3072)
+    n, after = await words_in_step(dut, ST_CHECK, 70000)
+    assert not int(dut.fail.value) and after == ST_DONE, (int(dut.cause.value), after)
+    assert 65535 - 2 <= n <= 65535 + 2 and n > 3072, n

@@ -1,0 +1,71 @@
+"""cocotb test of idryx_rx (Icarus): the calibration step at its longest legal setting.
+
+CAL_WINDOW = 1023, and stand-in comparators that make every one of the 28 walk from code 0 down to -32 and
+flip there (a comparator's latch bit is 1 only while its trim code is -32): 33 windows of 1029 capture
+cycles, about 8 490 words, far past TO_CAL (1024). The sequencer's time-out, derived from the same window
+((33 (W + 6) + 38) / 4 = 8 498 words), lets the step end in done: no time-out, every trim at -32. A fixed
+time-out of 1024 words would have fired on this legal setting.
+"""
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ST_CAL, ST_PHASE = 1, 2
+R_CAL_WINDOW, R_CMD, R_STATUS = 0x03, 0x01, 0x10
+
+
+async def reg_write(dut, addr, data):
+    await FallingEdge(dut.clk_word)
+    dut.reg_en.value, dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, 1, addr, data
+    await FallingEdge(dut.clk_word)
+    dut.reg_en.value, dut.reg_we.value = 0, 0
+
+
+def codes_of(trim):
+    v = int(trim)
+    out = []
+    for c in range(28):
+        x = (v >> (6 * c)) & 63
+        out.append(x - 64 if x >= 32 else x)
+    return out
+
+
+@cocotb.test()
+async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
+    Clock(dut.clk_cap, 500, unit="ps").start()
+    dut.rst_n.value = 0
+    dut.therm.value = 0
+    dut.reg_en.value = dut.reg_we.value = dut.reg_addr.value = dut.reg_wdata.value = 0
+    await Timer(4000, unit="ps")
+    await FallingEdge(dut.clk_cap)
+    dut.rst_n.value = 1
+    for _ in range(40):
+        await FallingEdge(dut.clk_cap)
+    await reg_write(dut, R_CAL_WINDOW, 1023)
+    await reg_write(dut, R_CMD, 1)            # restart: the calibration starts again at the new window
+    u = dut.u_train
+    for _ in range(8):                        # the restart reaches the sequencer: idle, then cal again
+        await FallingEdge(dut.clk_word)
+        if int(u.step.value) == 0:
+            break
+    assert int(u.step.value) == 0, "the restart did not reach the sequencer"
+    while int(u.step.value) != ST_CAL:
+        await FallingEdge(dut.clk_word)
+    t0 = int(u.words.value)
+    cycles = 0
+    while int(u.step.value) == ST_CAL and not int(u.fail.value):
+        await FallingEdge(dut.clk_cap)
+        codes = codes_of(dut.trim.value)
+        dut.therm.value = sum(1 << c for c, k in enumerate(codes) if k == -32)
+        cycles += 1
+        assert cycles < 4 * 12000, "the calibration step did not end"
+    await RisingEdge(dut.clk_word)
+    await FallingEdge(dut.clk_word)
+    n = int(u.words.value) - t0
+    d_cal = int(u.d_cal.value)
+    dut._log.info(f"calibration at W = 1023: {n} words in the step; derived time-out {d_cal}, TO_CAL 1024")
+    assert not int(u.fail.value), f"failed with cause {int(u.cause.value)} after {n} words"
+    assert int(u.step.value) == ST_PHASE
+    assert d_cal == (33 * (1023 + 6) + 38) // 4
+    assert 1024 < n <= d_cal and d_cal - n <= 12, (n, d_cal)
+    assert codes_of(dut.trim.value) == [-32] * 28

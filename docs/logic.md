@@ -96,11 +96,30 @@ then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
   down) is unreachable: its mask bit is set and it stays at that end.
 - When no comparator is running, the block ends in `done` (none unreachable) or `failed`, with the mask and
   the lowest unreachable index. The longest calibration is 33 windows (code 0 to -32): 33 x 70 / 4 = 578
-  words at W = 64, inside the sequencer's 1024-word time-out.
+  words at W = 64, inside the sequencer's 1024-word time-out; at a longer window the sequencer's time-out
+  follows it (below).
 
 ## Training sequencer (`rtl/idryx_train.sv`)
 
-Time-outs and durations are counted in words (16 symbols) from each step's entry. The order is calibrate,
+Time-outs and durations are counted in words (16 symbols) from each step's entry. A step's time-out is
+its register's value or, when that is longer, the longest duration that the step's own settings give it on
+an input on which it succeeds without delay, derived in the RTL from the same register fields (so that no
+legal setting of a duration makes a step time out where it would succeed; the design-failure note "Logic:
+fixed time-outs against programmable step durations"):
+
+| Step | Time-out: the longer of | Derived bound | At the reset values |
+|---|---|---|---|
+| 1 cal | TO_CAL | (33 (W + 6) + 38) / 4 words, W = CAL_WINDOW (0 as 1): the longest calibration (33 windows of W + 6 capture cycles, code 0 to -32), its start and end, the flag's synchroniser | 1024 (derived 587; 8 498 at W = 1023) |
+| 2 phase | TO_PHASE | 3 PHASE_WIN (0 as 1): the lock is judged from the second window on, one more for the loop to rest | 2048 (derived 192) |
+| 3 span | TO_SPAN | 4 (SPAN_WORDS + 6): four codes of 4 + SPAN_WORDS + 1 words, 4 words more | 512 (derived 152) |
+| 8 scan | TO_SCAN | TO_LOCK for the lock wait, plus 8 + SCAN_CFG.words for each position, added as it starts | 2048 (derived 256 + 57 x 24 = 1 624) |
+| 6 check | TO_CHECK | CHECK_WORDS: one whole window | 3072 (derived 1024) |
+
+Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration
+(TO_LOCK). The step timer is 21 bits (the longest scan with the longest lock wait, 1 115 903 words).
+At the longest settings each step ends without a time-out although it outlasts its register's (the
+sequencer's cocotb tests: phase 131 070 words, span 262 160, scan 1 050 368, check 65 535; the calibration
+at W = 1023 on idryx_rx, 8 493 words against its derived 8 498). The order is calibrate,
 phase lock with the reset taps, span, phase scan, span again, PRBS lock and check with the reset taps, and,
 only where the reset taps make an error in that check (or can't lock the checker), adapt, PRBS lock and check
 again (step numbers 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7: the scan is step 8 so
@@ -109,13 +128,13 @@ that the others keep their first-cut numbers):
 | Step | What it does | Ends | Fails (cause) |
 |---|---|---|---|
 | 0 idle | one word after reset or a restart | | |
-| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: TO_CAL words |
-| 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: TO_PHASE words |
-| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: TO_SPAN words |
-| 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: TO_SCAN words (the offset goes back to 0 on both) |
+| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: the time-out |
+| 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: the time-out |
+| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: the time-out |
+| 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: the time-out (the offset goes back to 0 on both) |
 | 4 adapt | sign-sign LMS, the phase loop held; entered only from the reset taps' check (their first error) or lock (no lock in TO_LOCK words) | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
 | 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words (with the reset taps: adapt instead) |
-| 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: TO_CHECK words |
+| 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: the time-out |
 | 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop stays held at the scan's centre | | |
 
 Why this order: every later step reads the comparators, and an untrimmed offset of 33 mV sigma is a large
