@@ -217,14 +217,17 @@ runs, never skipped.
 
 1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
    sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
-   (22: every step in order, the span choice with shares in both orders and at a crossing past a plateau
+   (29: every step in order, the span choice with shares in both orders and at a crossing past a plateau
    in both orders, the span search's codes in both searches, forced span and trim override, each of the
    nine failure causes or its time-out, a restarted check window, the restored taps once and not when
    frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
    the centre of a known window with every position visited in order, the longer of two runs in both
-   orders, the step register, no clean position (cause 8), no checker lock (cause 9)) and `idryx_regs`
-   (6: reset values, read-back, the scan registers' fields, read-only fields, signed taps and the command
-   pulses, trims), then the datapath's cocotb
+   orders, the step register, no clean position (cause 8), no checker lock (cause 9); each of phase, span,
+   scan and check at its longest setting, ending without a time-out past its register's, and the
+   calibration time-out at the derived bound) and `idryx_regs` (6: reset values, read-back (the lost-lock
+   count among it), the scan registers' fields, read-only fields, signed taps and the command pulses,
+   trims), the calibration step on `idryx_rx` at CAL_WINDOW = 1023 (`test_cal_timeout.py`: 33 windows,
+   past TO_CAL, no time-out), then the datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
 2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
    `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
@@ -235,19 +238,22 @@ runs, never skipped.
    until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
    reset on, for 4096 capture cycles; a bit ever X or Z counts once.
 
-Figures of one run (`signoff sim signoff/idryx.toml logic`, which runs `.venv/bin/python
-benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical corner's block data):
+Figures of one run (`signoff sim signoff/idryx.toml logic` at commit d0bb80f, which runs
+`.venv/bin/python benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical
+corner's block data; 6 minutes 45 seconds beside a pytest run on a second core):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 (41 cocotb tests: 5 + 23 + 6 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
-| `closed_loop_bit_errors` | 0 |
+| `failures` | 0 (49 cocotb tests: 5 + 29 + 6 of the control modules, 1 of the calibration step on the top, 8 of the datapath; and the checks of parts 2 to 4) |
+| `closed_loop_bit_errors` | 0 (and no lost-lock word) |
 | `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 92-symbol delay) |
-| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328, time-out 1024 words) |
+| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9 344, time-out 1024 words) |
 | `unknown_outputs_after_reset` | 0 of 200 output bits |
 
-In that run train_done came at symbol 53 200, at phase_code -6 and span code 3, with the reset taps (the
-LMS did not run). The figures below are of runs before the registered pipeline (the 44-symbol delay).
+In that run train_done came at symbol 53 216, at phase_code -6 and span code 3, with the reset taps (the
+LMS did not run). The same closed loop and unreachable case run at the commit before the time-outs were
+derived and the lost-lock count added (28b75eb, `model.cosim.run_closed_loop` with the bench's inputs) gave
+the same 53 216 and 9 344 symbols; the table's earlier 53 200 and 9 328 came from a run at an older commit. The figures below are of runs before the registered pipeline (the 44-symbol delay).
 
 The closed loop of a later run of the same bench (`.venv/bin/python benches/logic_bench.py`, after the
 reset taps were made the first choice): train_done at symbol 54 880; the loop's phase and the scan gave
