@@ -130,7 +130,7 @@ lane in two pieces side by side (about 10 minutes each on an idle core, with no 
 then the lane's codes through the RTL; its last lines give each row that it bears. Its run folder is
 `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms and `model_out.json`); `benches/plot_eye.py
 RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
-5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
+5 minutes), `make logic` (the logic's self-checking bench, about 7 minutes: its sequencer tests run each step at its longest setting), `make rtl` (Verilator lint and
 Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
 `make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; run in two parts,
 `IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at commit
