@@ -37,10 +37,30 @@ def test_module_cocotb(top, src, module):
     assert tests >= 5 and failed == 0, f"{failed} of {tests} cocotb tests of {top} failed (see {BUILD}/{top})"
 
 
+def test_calibration_at_its_longest_window_on_the_top():
+    srcs = cocotb_run.rtl_files()
+    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout", os.path.join(BUILD, "idryx_rx"))
+    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {BUILD}/idryx_rx)"
+
+
 def test_runner_fails_on_a_missing_source():
     with pytest.raises(FileNotFoundError):
         cocotb_run.run("idryx_regs", [os.path.join(ROOT, "rtl", "no_such_module.sv")], "benches.logic.test_regs",
                        os.path.join(BUILD, "missing"))
+
+
+def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
+    files = bench.suite_files()
+    assert any(f.endswith(os.path.join("benches", "logic", "test_datapath.py")) for f in files)
+    assert len(bench.SUITES) == 5 and all(os.path.isfile(f) for f in files)
+    # the datapath's module missing (a root without it), and a control suite's source missing
+    with pytest.raises(FileNotFoundError, match="test_datapath"):
+        bench.suite_files(root=str(tmp_path))
+    gone = (("idryx_regs", ["rtl/no_such_regs.sv"], "benches.logic.test_regs"),)
+    with pytest.raises(FileNotFoundError, match="no_such_regs"):
+        bench.suite_files(gone)
+    with pytest.raises(FileNotFoundError):
+        bench.run_control_tests(str(tmp_path), suites=bench.SUITES + (("x", None, "benches.logic.no_such"),))
 
 
 def test_reset_test_counts_no_unknown_output():
@@ -58,7 +78,7 @@ def test_small_closed_loop_trains_and_checks():
     assert res["training_symbols"] is not None and res["training_symbols"] <= 100000
     # the sequencer's own count agrees with the driver's (words from its reset, one or two words apart)
     assert abs(16 * res["words"] - res["training_symbols"]) <= 64, (res["words"], res["training_symbols"])
-    assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390
+    assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390 and res["lost_words"] == 0
     assert res["driver_delay"] == bench.DRIVER_DELAY and res["driver_bit_errors"] == 0
     # idle, cal, phase, span, scan (step 8), span again, lock, check with the reset taps, then done; or,
     # where the reset taps made an error, adapt, lock, check and done
@@ -99,7 +119,7 @@ def test_unreachable_offset_is_beyond_the_range():
 
 
 GOOD = {"done": 1, "fail": 0, "training_symbols": 40000, "bit_errors": 0, "bits_checked": 102400, "prbs_lock": 1,
-        "driver_delay": bench.DRIVER_DELAY, "driver_bit_errors": 0, "driver_bits_checked": 102400}
+        "lost_words": 0, "driver_delay": bench.DRIVER_DELAY, "driver_bit_errors": 0, "driver_bits_checked": 102400}
 
 
 def test_closed_loop_checks():
@@ -107,7 +127,8 @@ def test_closed_loop_checks():
     assert bench.DRIVER_DELAY == cosim.DATAPATH_DELAY_SYMBOLS == 92
     assert bench.closed_loop_checks(GOOD) == []
     for change in ({"training_symbols": 100016}, {"bit_errors": 1}, {"bits_checked": 99999}, {"done": 0},
-                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"driver_delay": 93},
+                   {"fail": 1}, {"prbs_lock": 0}, {"training_symbols": None}, {"lost_words": 1},
+                   {"lost_words": None}, {"driver_delay": 93},
                    {"driver_delay": 44},
                    {"driver_bit_errors": 3}, {"driver_bit_errors": None}, {"driver_bits_checked": 5000}):
         r = dict(GOOD)

@@ -58,7 +58,7 @@ every bench; the power bench alone runs nominal devices.
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
 | `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **3: missed, pending** (3 tt, 0 ss, 2 ff) | tt | transistors, RTL | `lane` |
-| `prbs_long_tt_bits`, `prbs_long_bits`: bits that the RTL's checker compared | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits compared (in that run, the RTL checker's; now every bit of the counted window at the fixed latency, below) | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
 | `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.6 %: met** (4.5 ss, 4.6 ff) | tt | both | `lane` |
 | `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
 | `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.85 dB: met** | ff | transistors | `ctle` |
@@ -80,6 +80,16 @@ give a return loss of 19.5 dB (17.0 dB at ss), a long-setting CTLE boost of 8.04
 track-and-hold bandwidth of 11.9 GHz (8.2 GHz at ss, against 13.5 and 9.1 GHz), a decision time of 41.6 ps
 (32.7 ps) and a trim step of 4.3 mV with a range of -138 to +135 mV (5.4 mV, -174 to +170 mV); the lane,
 offset and power benches have not been run with the junctions, so their rows above are the earlier run's.
+
+The lane's gated count. In that run `bit_errors` and `bits_checked` were the RTL PRBS7 checker's, which
+leaves out its seed and lock words (64 of the 384 bits) and, after a loss of its lock, the words up to its
+relock. From the commit that added the checker's lost-lock count on, the lane bench's gated `bit_errors` and
+`bits_checked` are the bits at the design's fixed latency over every symbol of the counted window (words 1
+to 12 of the logic with two pieces: 192 symbols, 384 bits, from the first word after the settling to the
+last word of counted symbols; a word left out or counted twice fails the bench), with the checker's own
+count printed beside them (`checker_bit_errors`, `checker_bits_checked`, `checker_lost_lock_words`); a loss
+of the checker's lock inside the window fails the bench after its figures are printed. No sign-off run has
+been made with this count yet, so the lane figures above are still the checker's.
 
 The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
 `ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV
@@ -128,7 +138,7 @@ lane in two pieces side by side (about 10 minutes each on an idle core, with no 
 then the lane's codes through the RTL; its last lines give each row that it bears. Its run folder is
 `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms and `model_out.json`); `benches/plot_eye.py
 RUN_FOLDER OUT.png` draws the eye from it. Other targets: `make model` (the model bench at tt, about
-5 minutes), `make logic` (the logic's self-checking bench, about a minute), `make rtl` (Verilator lint and
+5 minutes), `make logic` (the logic's self-checking bench, about 7 minutes: its sequencer tests run each step at its longest setting), `make rtl` (Verilator lint and
 Yosys elaboration of the logic), `make offset` (the offset bench at tt, about 10 minutes on four cores),
 `make lane-long` (the lane at three corners with six pieces, 1152 bits a corner; run in two parts,
 `IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner ss,ff --out build/lane-long` at commit

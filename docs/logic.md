@@ -67,6 +67,7 @@ registers are ignored.
 | 0x1F | SCAN_RUN | [8:0] the last scan's longest run of clean positions | r |
 | 0x20..0x24 | TAP0..TAP4 | the FFE taps in use | r |
 | 0x25 | D1 | the DFE tap in use | r |
+| 0x26, 0x27 | LOST_LO, _HI | the checker's lost-lock words (32 bits, saturating): words seen unlocked after its first lock since reset or the last clear, whose errors are in neither ERR nor BITS (the words after the one that drops the lock, up to the one on which it locks again) | r |
 | 0x30..0x34 | TAPW0..TAPW4 | [7:0] tap values for tap_load: 0, 64, 0, 0, 0 | rw |
 | 0x35 | D1W | [7:0] DFE tap value for tap_load: 0 | rw |
 | 0x40..0x5B | TRIM0..TRIM27 | read: the trim code in use; write: [5:0] the override code (reset 0), in use while trim_override = 1 | rw |
@@ -95,11 +96,30 @@ then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
   down) is unreachable: its mask bit is set and it stays at that end.
 - When no comparator is running, the block ends in `done` (none unreachable) or `failed`, with the mask and
   the lowest unreachable index. The longest calibration is 33 windows (code 0 to -32): 33 x 70 / 4 = 578
-  words at W = 64, inside the sequencer's 1024-word time-out.
+  words at W = 64, inside the sequencer's 1024-word time-out; at a longer window the sequencer's time-out
+  follows it (below).
 
 ## Training sequencer (`rtl/idryx_train.sv`)
 
-Time-outs and durations are counted in words (16 symbols) from each step's entry. The order is calibrate,
+Time-outs and durations are counted in words (16 symbols) from each step's entry. A step's time-out is
+its register's value or, when that is longer, the longest duration that the step's own settings give it on
+an input on which it succeeds without delay, derived in the RTL from the same register fields (so that no
+legal setting of a duration makes a step time out where it would succeed; the design-failure note "Logic:
+fixed time-outs against programmable step durations"):
+
+| Step | Time-out: the longer of | Derived bound | At the reset values |
+|---|---|---|---|
+| 1 cal | TO_CAL | (33 (W + 6) + 38) / 4 words, W = CAL_WINDOW (0 as 1): the longest calibration (33 windows of W + 6 capture cycles, code 0 to -32), its start and end, the flag's synchroniser | 1024 (derived 587; 8 498 at W = 1023) |
+| 2 phase | TO_PHASE | 3 PHASE_WIN (0 as 1): the lock is judged from the second window on, one more for the loop to rest | 2048 (derived 192) |
+| 3 span | TO_SPAN | 4 (SPAN_WORDS + 6): four codes of 4 + SPAN_WORDS + 1 words, 4 words more | 512 (derived 152) |
+| 8 scan | TO_SCAN | TO_LOCK for the lock wait, plus 8 + SCAN_CFG.words for each position, added as it starts | 2048 (derived 256 + 57 x 24 = 1 624) |
+| 6 check | TO_CHECK | CHECK_WORDS: one whole window | 3072 (derived 1024) |
+
+Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration
+(TO_LOCK). The step timer is 21 bits (the longest scan with the longest lock wait, 1 115 903 words).
+At the longest settings each step ends without a time-out although it outlasts its register's (the
+sequencer's cocotb tests: phase 131 070 words, span 262 160, scan 1 050 368, check 65 535; the calibration
+at W = 1023 on idryx_rx, 8 493 words against its derived 8 498). The order is calibrate,
 phase lock with the reset taps, span, phase scan, span again, PRBS lock and check with the reset taps, and,
 only where the reset taps make an error in that check (or can't lock the checker), adapt, PRBS lock and check
 again (step numbers 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7: the scan is step 8 so
@@ -108,13 +128,13 @@ that the others keep their first-cut numbers):
 | Step | What it does | Ends | Fails (cause) |
 |---|---|---|---|
 | 0 idle | one word after reset or a restart | | |
-| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: TO_CAL words |
-| 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: TO_PHASE words |
-| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: TO_SPAN words |
-| 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: TO_SCAN words (the offset goes back to 0 on both) |
+| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: the time-out |
+| 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: the time-out |
+| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: the time-out |
+| 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: the time-out (the offset goes back to 0 on both) |
 | 4 adapt | sign-sign LMS, the phase loop held; entered only from the reset taps' check (their first error) or lock (no lock in TO_LOCK words) | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
 | 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words (with the reset taps: adapt instead) |
-| 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: TO_CHECK words |
+| 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: the time-out |
 | 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop stays held at the scan's centre | | |
 
 Why this order: every later step reads the comparators, and an untrimmed offset of 33 mV sigma is a large
@@ -185,24 +205,29 @@ decisions, and compares them with the symbols that the lane sent at the one dela
 `DATAPATH_DELAY_SYMBOLS`, fixed by the RTL's registers; 44 with the first cut's datapath;
 the bench requires exactly that delay and the same bit-error count as the RTL's checker). At the end it
 reads the status registers through the register port (SCAN_OFF and SCAN_RUN among them, as `scan_offset`
-and `scan_run`); the step names are indexed by step number, the scan being step 8.
+and `scan_run`, and LOST_LO/HI as `lost_words`, which the bench requires to be 0 after training); the step names are indexed by step number, the scan being step 8.
 
 ## The logic bench (`benches/logic_bench.py`, command bench `logic`)
 
 `.venv/bin/python benches/logic_bench.py` (RTL in Icarus 13, cocotb 2.1; the lane is the model's, with the
 typical corner's block data committed in `tests/cases/blocks_tt/`; no analog corner). It counts as a
-failure every failed cocotb test and every failed check below, and exits non-zero when a part cannot run.
+failure every failed cocotb test and every failed check below, and exits non-zero when a part cannot run:
+a suite whose cocotb module or source file is missing (the datapath's included) fails it before any suite
+runs, never skipped.
 
 1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
    sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
-   (22: every step in order, the span choice with shares in both orders and at a crossing past a plateau
+   (29: every step in order, the span choice with shares in both orders and at a crossing past a plateau
    in both orders, the span search's codes in both searches, forced span and trim override, each of the
    nine failure causes or its time-out, a restarted check window, the restored taps once and not when
    frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
    the centre of a known window with every position visited in order, the longer of two runs in both
-   orders, the step register, no clean position (cause 8), no checker lock (cause 9)) and `idryx_regs`
-   (6: reset values, read-back, the scan registers' fields, read-only fields, signed taps and the command
-   pulses, trims), then the datapath's cocotb
+   orders, the step register, no clean position (cause 8), no checker lock (cause 9); each of phase, span,
+   scan and check at its longest setting, ending without a time-out past its register's, and the
+   calibration time-out at the derived bound) and `idryx_regs` (6: reset values, read-back (the lost-lock
+   count among it), the scan registers' fields, read-only fields, signed taps and the command pulses,
+   trims), the calibration step on `idryx_rx` at CAL_WINDOW = 1023 (`test_cal_timeout.py`: 33 windows,
+   past TO_CAL, no time-out), then the datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
 2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
    `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
@@ -213,19 +238,22 @@ failure every failed cocotb test and every failed check below, and exits non-zer
    until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
    reset on, for 4096 capture cycles; a bit ever X or Z counts once.
 
-Figures of one run (`signoff sim signoff/idryx.toml logic`, which runs `.venv/bin/python
-benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical corner's block data):
+Figures of one run (`signoff sim signoff/idryx.toml logic` at commit d0bb80f, which runs
+`.venv/bin/python benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical
+corner's block data; 6 minutes 45 seconds beside a pytest run on a second core):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 (41 cocotb tests: 5 + 23 + 6 of the control, 7 of the datapath; and the checks of parts 2 to 4) |
-| `closed_loop_bit_errors` | 0 |
+| `failures` | 0 (49 cocotb tests: 5 + 29 + 6 of the control modules, 1 of the calibration step on the top, 8 of the datapath; and the checks of parts 2 to 4) |
+| `closed_loop_bit_errors` | 0 (and no lost-lock word) |
 | `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 92-symbol delay) |
-| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9328, time-out 1024 words) |
+| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9 344, time-out 1024 words) |
 | `unknown_outputs_after_reset` | 0 of 200 output bits |
 
-In that run train_done came at symbol 53 200, at phase_code -6 and span code 3, with the reset taps (the
-LMS did not run). The figures below are of runs before the registered pipeline (the 44-symbol delay).
+In that run train_done came at symbol 53 216, at phase_code -6 and span code 3, with the reset taps (the
+LMS did not run). The same closed loop and unreachable case run at the commit before the time-outs were
+derived and the lost-lock count added (28b75eb, `model.cosim.run_closed_loop` with the bench's inputs) gave
+the same 53 216 and 9 344 symbols; the table's earlier 53 200 and 9 328 came from a run at an older commit. The figures below are of runs before the registered pipeline (the 44-symbol delay).
 
 The closed loop of a later run of the same bench (`.venv/bin/python benches/logic_bench.py`, after the
 reset taps were made the first choice): train_done at symbol 54 880; the loop's phase and the scan gave
