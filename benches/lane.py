@@ -20,7 +20,9 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      second with each comparator's trim scale measured in transistors at the first round's codes): the span,
      taps, sampling phase and trims that the transistor lane uses, and the model's eyes at that phase;
   4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
-     block in transistors and every device with its mismatch, with the RTL's span and trims and the four bench clock phases placed at the
+     block in transistors and every device with its mismatch (every unit device simulated; benches/merged.py's
+     switch MERGED, off, would simulate each group of parallel units as one instance at the mean of its units'
+     draws, here and in step 3's slice decks), with the RTL's span and trims and the four bench clock phases placed at the
      RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
      another). Every bench clock starts high, so the transient starts from the lane's converged
@@ -55,7 +57,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, mismatch, offset, spice, txgen  # noqa: E402
+from benches import backend, merged, mismatch, offset, spice, txgen  # noqa: E402
 from model import blocks, equaliser, lanespec, measure, prbs, replay  # noqa: E402
 
 UI = lanespec.UI
@@ -131,6 +133,18 @@ def header_and_cells():
         if not os.path.isfile(p):
             raise BenchError(f"{p} is missing")
     return f".include {header}\n.include {netlist}\n"
+
+
+def header_and(cells):
+    """The corner's header and the cells at `cells` (a merged copy in the run folder, benches/merged.py)
+    in place of the sign-off netlist; None gives header_and_cells()."""
+    if cells is None:
+        return header_and_cells()
+    header = env("SIGNOFF_HEADER")
+    for p in (header, cells):
+        if not os.path.isfile(p):
+            raise BenchError(f"{p} is missing")
+    return f".include {header}\n.include {cells}\n"
 
 
 def with_control_lines(body, lines):
@@ -243,7 +257,7 @@ def trim_nets(codes):
     return " ".join("vsup" if ((c & 63) >> b) & 1 else "0" for c in codes for b in range(6))
 
 
-def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=()):
+def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=(), cells=None):
     """The transient deck: TX, the channel (`long` or `short`), rx_lane in the CTLE setting given and the
     bench clocks; model_out gives phase_s (the sampling instant after each symbol's launch), span_code and
     the 28 trims. `mismatch_lines`: control lines run before the transient (benches/mismatch.py's alter
@@ -269,7 +283,7 @@ def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=Tru
     setting = "vsup" if long_setting else "0"
     alters = "\n".join(mismatch_lines)
     text = f"""* Idryx lane: PAM4 PRBS7, {channel} channel, rx_lane in transistors
-{header_and_cells()}.include {ROOT}/channels/chan_{channel}.sp
+{header_and(cells)}.include {ROOT}/channels/chan_{channel}.sp
 .include {ROOT}/circuits/rx_afe.sp
 .include {ROOT}/circuits/adc_slice.sp
 .include {ROOT}/circuits/rx_lane.sp
@@ -312,9 +326,23 @@ def lane_devices(cells_text):
     return [n for n, _ in mismatch.devices(mismatch.subcircuits(cells_text, *parents), "rx_lane", "xlane")]
 
 
+def lane_mismatch(work, cells_text, seed, sigma):
+    """(cells, alter lines) for the lane deck with every device's drawn mismatch. With merged.MERGED (the
+    benches' switch): the merged copy of the cells written in work/merged (each group of parallel units one
+    instance, benches/merged.py) and its alter lines (a merged device at the mean of its units' draws, each
+    unit drawn by its own hierarchical name); else None (the sign-off netlist's units) and one line a unit."""
+    if not merged.MERGED:
+        return None, mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
+    path, text, groups = merged.merged_cells(os.path.join(work, "merged"), cells_text)
+    parents = [open(os.path.join(ROOT, "circuits", p + ".sp")).read() for p in ("rx_afe", "adc_slice", "rx_lane")]
+    subs = mismatch.subcircuits(text, *parents)
+    return path, merged.alter_lines(subs, groups, "rx_lane", "xlane", seed, sigma)
+
+
 # The CTLE's tails: their drain nodes (the pair's sources; the tails' sources are at vss) and the saturation
 # voltage (BSIM-CMG's vdssat) of the first unit of each side's 160 (every unit sees the same Vds; its own vdssat
-# differs from the others' by its drawn threshold only).
+# differs from the others' by its drawn threshold only). In a merged deck (benches/merged.py) ntp1 and ntn1 are
+# each side's merged instance, whose vdssat is a unit's at the mean of the 160 draws.
 TAIL_PROBES = ("v(xlane.xafe.xctle.sp)", "v(xlane.xafe.xctle.sn)", "@n.xlane.xafe.xctle.ntp1[vdssat]",
                "@n.xlane.xafe.xctle.ntn1[vdssat]")
 
@@ -559,7 +587,7 @@ def main():
     cal = offset.trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma,
                                 channel=channel)
     settings, ev, res = cal["settings"], cal["evaluate"], cal["cosim"]
-    alters = mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
+    lane_cells, alters = lane_mismatch(work, cells_text, seed, sigma)
     model_out = {"phase_s": float(ev["phase_s"]), "span_code": int(settings["span"]), "trims": settings["trims"],
                  "ffe": settings["ffe"], "d1": int(settings["d1"])}
     with open(os.path.join(work, "model_out.json"), "w") as fh:
@@ -578,7 +606,7 @@ def main():
 
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, channel=channel,
-                                           long_setting=channel == "long", mismatch_lines=alters)
+                                           long_setting=channel == "long", mismatch_lines=alters, cells=lane_cells)
         folder = os.path.join(work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)

@@ -20,6 +20,10 @@ Hierarchical names come from the netlists themselves (`devices`): the subcircuit
 and parents are read, and every N device reached from a top instance is listed with its path. A line that
 can't be read as a device or instance, a subcircuit that is used but not defined, or a top with no device
 raises MismatchError (a check that can't run fails).
+
+The lane, offset and power benches simulate a merged copy of the cells, each group of parallel unit devices
+as one instance at the mean of its units' draws (benches/merged.py); every unit is still drawn here by its own
+hierarchical name.
 """
 import hashlib
 import re

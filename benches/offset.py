@@ -22,7 +22,9 @@ The slice deck (`slice_deck`): the real adc_slice as xlane.xs<s> (its two clk_bu
 strongarms and seven sr_latches), the real ref_ladder as xlane.xlad with zero = 1 (every tap on t4, every
 threshold 0 before offsets, as in calibration) and the real bias_gen as xlane.xafe.xbias (the follower
 bias), so that every device whose mismatch moves a comparator's threshold is there under its lane name: the
-comparator's own, its track-and-hold followers', the ladder's. The CTLE is not: its offset is common to all
+comparator's own, its track-and-hold followers', the ladder's. With benches/merged.py's switch MERGED the
+deck includes the merged copy of the cells (each group of parallel units one instance with m = N, at the mean
+of its units' draws, each unit drawn by its lane name), written in the run folder's merged/. The CTLE is not: its offset is common to all
 28 comparators and is not a comparator's. The slice input is driven by bench sources at the CTLE's output
 common mode (the ctle block bench's out_cm_v at this corner, that bench carrying the lane's CTLE and bias with
 their drawn mismatch, as in the lane bench, so that both benches measure the same thresholds) through the
@@ -53,7 +55,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane, mismatch  # noqa: E402
+from benches import backend, lane, merged, mismatch  # noqa: E402
 from model import lanespec, offsets  # noqa: E402
 
 BISECT_STEPS = 11
@@ -119,6 +121,24 @@ def slice_devices(s, cells_text):
     return [n for n, _ in mismatch.devices(subs, f"offset_lane{s}", "xlane")]
 
 
+def merged_copy(work, cells_text):
+    """With merged.MERGED (the benches' switch): the merged copy of the cells (benches/merged.py), written once
+    in work/merged before the slice decks run: (path, text, groups). Else None (the units)."""
+    if not merged.MERGED:
+        return None
+    return merged.merged_cells(os.path.join(work, "merged"), cells_text)
+
+
+def slice_alters(s, cells_text, seed, sigma, cells=None):
+    """The alter lines of slice s's deck: one a unit (cells None), or for the merged copy `cells` (merged_copy's
+    triple) one a merged device at the mean of its units' draws, each unit drawn by its lane name."""
+    if cells is None:
+        return mismatch.alter_lines(slice_devices(s, cells_text), seed, sigma)
+    parent = open(os.path.join(ROOT, "circuits", "adc_slice.sp")).read()
+    subs = mismatch.subcircuits(cells[1], parent, WRAPPERS, wrapper_lane(s))
+    return merged.alter_lines(subs, cells[2], f"offset_lane{s}", "xlane", seed, sigma)
+
+
 def pwl(points):
     return "PWL(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
 
@@ -127,7 +147,7 @@ def cycle_edges(n_cycles):
     return [T_FIRST + j * PERIOD for j in range(n_cycles)]
 
 
-def slice_deck(s, values, trims7, vcm, vdd, alters):
+def slice_deck(s, values, trims7, vcm, vdd, alters, cells=None):
     """One transient of slice s: cycle j (j = 0 warm-up) holds values[j] (V, differential) at the slice
     input. Returns the deck text and the read times (held value, latch) of each cycle."""
     values = [float(v) for v in values]
@@ -162,7 +182,7 @@ def slice_deck(s, values, trims7, vcm, vdd, alters):
         prints += [f"print q{j}_{i}" for i in range(N_COMP)]
     alt = "\n".join(alters)
     text = f"""* offset bench: slice {s} of the lane with device mismatch, {len(values) - 1} counted cycles
-{lane.header_and_cells()}.include {ROOT}/circuits/adc_slice.sp
+{lane.header_and(cells)}.include {ROOT}/circuits/adc_slice.sp
 {WRAPPERS}{wrapper_lane(s)}
 Vsup vsup 0 {{vdd}}
 Vinp cps 0 {pwl(pts_p)}
@@ -185,9 +205,9 @@ echo "offset_tran_done = 1"
     return text
 
 
-def run_slice(folder, s, values, trims7, vcm, vdd, alters):
+def run_slice(folder, s, values, trims7, vcm, vdd, alters, cells=None):
     """Runs one transient; returns (held values (cycles-1,), latch bits (cycles-1, 7)) for cycles 1..."""
-    text = slice_deck(s, values, trims7, vcm, vdd, alters)
+    text = slice_deck(s, values, trims7, vcm, vdd, alters, cells=cells)
     n = len(values) - 1
     expect = ["offset_tran_done"] + [f"h{j}" for j in range(1, n + 1)] + \
         [f"q{j}_{i}" for j in range(1, n + 1) for i in range(N_COMP)]
@@ -202,7 +222,7 @@ def run_slice(folder, s, values, trims7, vcm, vdd, alters):
     return held, (q > vdd / 2).astype(int)
 
 
-def bisect_slice(work, tag, s, trims7, vcm, vdd, alters, gain=True):
+def bisect_slice(work, tag, s, trims7, vcm, vdd, alters, gain=True, cells=None):
     """The seven thresholds of slice s (V at the slice input) and, when `gain`, its track-and-hold gain."""
     lo = np.full(N_COMP, -SEARCH_V)
     hi = np.full(N_COMP, SEARCH_V)
@@ -211,7 +231,8 @@ def bisect_slice(work, tag, s, trims7, vcm, vdd, alters, gain=True):
         mid = (lo + hi) / 2
         extra = [GAIN_V, -GAIN_V] if (gain and k == 0) else []
         values = [0.0] + extra + list(mid)
-        held, q = run_slice(os.path.join(work, f"{tag}_s{s}", f"step{k:02d}"), s, values, trims7, vcm, vdd, alters)
+        held, q = run_slice(os.path.join(work, f"{tag}_s{s}", f"step{k:02d}"), s, values, trims7, vcm, vdd, alters,
+                            cells=cells)
         if extra:
             g = (held[0] - held[1]) / (2 * GAIN_V)
             held, q = held[2:], q[2:]
@@ -228,11 +249,12 @@ def thresholds(work, tag, trims, vcm, vdd, cells_text, seed, sigma):
     """The 28 thresholds (V at the slice input, c = 7*s + i) with mismatch and the trims given, four slices
     side by side; returns (thresholds, gains of the four slices or None)."""
     trims = offsets.check_trims(trims)
+    cells = merged_copy(work, cells_text)
 
     def one(s):
-        names = slice_devices(s, cells_text)
-        alters = mismatch.alter_lines(names, seed, sigma)
-        return bisect_slice(work, tag, s, trims[7 * s: 7 * s + 7], vcm, vdd, alters, gain=True)
+        alters = slice_alters(s, cells_text, seed, sigma, cells)
+        return bisect_slice(work, tag, s, trims[7 * s: 7 * s + 7], vcm, vdd, alters, gain=True,
+                            cells=cells and cells[0])
 
     with ThreadPoolExecutor(max_workers=N_SLICES) as pool:
         res = list(pool.map(one, range(N_SLICES)))

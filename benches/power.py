@@ -14,6 +14,9 @@ _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
      mechanically from the product files (split_parent): every leaf instance keeps its name, its vdd pin
      goes to its block group's supply net, and the parents pass the group nets down as extra ports. Every
      leaf instance must reach one group and none may stay on the plain vdd (check_coverage);
+     With benches/merged.py's switch MERGED the decks include the merged copy of the cells (each group of
+     parallel unit devices one instance with m = N: with nominal devices the same circuit, as ngspice's
+     BSIM-CMG honours m), written in the run folder's merged/;
   4. the same circuit, shown two ways at one operating point: an .op of lane.lane_deck's single-supply
      lane and one of its split copy (long setting, the long channel's settings); the sum of the group
      currents and the control current must equal the single supply's current (check_sum), and the CTLE
@@ -63,7 +66,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane  # noqa: E402
+from benches import backend, lane, merged  # noqa: E402
 from model import energy, equaliser, lanespec, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -514,9 +517,16 @@ def main():
     n_sym = SETTLE_SYMBOLS + WINDOW_SYMBOLS + TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(n_sym, seed=PRBS_SEED))
 
+    # With merged.MERGED (the benches' switch) the lane's cells are the merged copy (benches/merged.py): each
+    # group of parallel units one instance with m = N, which with nominal devices is the same circuit.
+    cells = None
+    if merged.MERGED:
+        with open(netlist) as fh:
+            cells = merged.merged_cells(os.path.join(work, "merged"), fh.read())[0]
+
     def decks(ch):
         text, t_sample0, tstop = lane.lane_deck(seq, model_out[ch], figures, vdd, channel=ch,
-                                                long_setting=(ch == "long"))
+                                                long_setting=(ch == "long"), cells=cells)
         return current_tolerance(text), t_sample0, tstop
 
     # 4. the same circuit at one operating point (long setting)

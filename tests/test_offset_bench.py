@@ -10,7 +10,7 @@ def fake_run(thresholds_v, flip=False):
     the sense (a swapped latch output)."""
     calls = []
 
-    def run(folder, s, values, trims7, vcm, vdd, alters):
+    def run(folder, s, values, trims7, vcm, vdd, alters, cells=None):
         calls.append(list(values))
         v = np.asarray(values[1:], float)
         q = (v[:, None] > np.asarray(thresholds_v)[None, :]).astype(int)
