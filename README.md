@@ -92,7 +92,9 @@ followers and rvt comparator inputs) made no error in 320 bits at every corner. 
 under mismatch (`docs/failures/ctle-bias-mismatch.md`). Every comparator's threshold before and after trim:
 `docs/offsets.md`; what offsets, interleaving and three bits cost: `docs/study.md`; the lane's CPU cost
 (2.53 to 2.99 CPU s a simulated bit in that run, on a loaded machine; 1.66 at best with the deck's settings on
-the first CTLE; near 1 s a bit is not reached): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
+the first CTLE; near 1 s a bit is not reached; simulating each group of parallel unit devices as one instance
+at the mean of its units' draws took a third off but moved the lane's samples by up to 3.5 mV, against 1 mV, so
+the benches simulate every unit): `docs/lane_cost.md`; the wire loads doubled: `docs/wire_loads.md`.
 
 `docs/eye_tt.png` is that run's tt eye at the track-and-hold input, with mismatch (the CTLE's output, ahead
 of the slices whose own offsets the trims follow); `docs/channel_loss.png` the two

@@ -181,3 +181,84 @@ ss and ff (every bench side by side on eight cores, schematic). One piece of the
 doubled (`lane0/run.sp` of `signoff sim signoff/idryx.toml lane --corner tt --at cwire=3e-16` at 54799e8),
 run again alone with at most two other ngspice runs on the machine: 752 CPU s for its 232 bits, 3.24 s a
 bit. About 1 s a bit is not reached, and with the unit devices that the matching needs it is further off.
+
+## Merged parallel units
+
+Where matching matters the cells draw a device as N unit instances in parallel, each with its own threshold
+draw: the CTLE's tails (160 a side), input pair (50), error amplifier pair (60) and mirror (20) and tail (4),
+the track-and-hold's followers and tails (10 each, four slices) and bias_gen's two diodes (16 each). To first
+order N such units act as one instance of N times the size at the mean of their draws, so a bench could
+simulate each group as one instance (`benches/merged.py`: the groups are found by model, nets and instance
+parameters; the group's first unit is kept with `m = N` and gets the mean of its units' draws, each unit still
+drawn by its own hierarchical name). In the lane that is 1260 instances instead of 2009. This section records
+whether that holds. It does not, within the tolerance stated below, so the benches were not switched over
+(the switch `MERGED` in `benches/merged.py` is off, and the lane, offset and power benches simulate every
+unit, as before; the design-failure note "Merged parallel units move the lane by more than the tolerance").
+
+**Runs.** Schematic, tt (0.7 V, 25 °C), seed 7001, 15 mV a device, at most two ngspice runs side by side on a
+machine shared with other jobs (load average about 6.4 on 8 cores when read). The corner's header came from
+`signoff sim signoff/idryx.toml ctle --corner tt --out build/ctle_tt`; then
+
+    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices
+    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check ctle_nominal lane_nominal
+
+(the script as committed with the merge; the cells are `circuits/` in the sign-off configuration's order, the
+parents as the benches include them). The lane piece is piece 0 of the lane bench's two (116 PAM4 PRBS7
+symbols, 232 bits, long channel, long setting) at the sign-off run's tt settings of a3bfad6 (span code 3,
+sampling 3531.2 ps after each launch, round 2's trims of the comparator-offsets page at tt, FFE 0, 64, 0, 0, 0,
+DFE 0), the deck that `lane_deck` writes, with `rusage all` added after the run.
+
+**Tolerance**, set before the runs: each comparator's threshold at trim code 0 within 1 mV (two steps of the
+bisection's 0.49 mV); the CTLE's differential output offset within 1 mV and its gains within 0.1 dB; in the
+lane, every sampled CTLE output and held value within 1 mV (this page's tolerance for the deck's settings) and
+no PAM4 decision changed.
+
+**The multiplier.** ngspice 45's OSDI BSIM-CMG honours `m`: 10 units of nmos_lvt nfin=4 against one with
+m=10, and 20 units of pmos_lvt nfin=2 against one with m=20, every instance with junction areas and perimeters
+(`adej asej pdej psej`), no mismatch: drain current equal within 1.6e-9 and 5.5e-9 (relative), gate and drain
+capacitance (ac, 1 GHz) equal to the printed ten digits. With every draw zero the ctle bench's deck, units
+against merged, agrees within 0.3 µV of output common mode, 4 nV of differential offset, 0.0045 µA of supply
+current and 1e-5 dB over its ac response.
+
+**With mismatch**, units against merged:
+
+| Bench | Figure | Units | Merged | Difference |
+|---|---|---|---|---|
+| ctle bench's deck, the lane's draws | differential output offset at the operating point, long / short setting | −1.369 / −1.379 mV | −1.821 / −1.830 mV | −0.45 mV |
+| | output common mode | 0.50390 V | 0.50452 V | +0.62 mV |
+| | CTLE supply current | 2970.5 µA | 2961.3 µA | −9.2 µA (−0.31 %) |
+| | dc gain, long / short | −3.334 / −3.383 dB | −3.319 / −3.368 dB | +0.016 dB |
+| | boost at 4 GHz, long / short | 8.045 / 2.363 dB | 8.099 / 2.380 dB | +0.054 / +0.017 dB |
+| | ac response, largest difference over 10 MHz to 32 GHz | | | 0.10 dB |
+| offset bench's slice decks, trim code 0 | the 28 thresholds | (the comparator-offsets page's tt column, repeated to the digit) | | 25 moved: slice 0 all +0.98 mV, slice 1 +0.49 mV (one +0.98), slice 2 −0.98 to **−1.46 mV** (two at −1.46), slice 3 0 to +0.49 mV |
+| | track-and-hold gain a slice | | | within 0.0011 |
+| lane piece 0 | largest difference of the CTLE output at a sampling instant | | | **2.69 mV** |
+| | largest difference of the held value | | | **3.51 mV** |
+| | latch bits changed (own slice; all 28) | | | 0; 0 |
+| | PAM4 decisions changed (the 96 counted symbols; all 116) | | | 0; 0 |
+| | smallest eye, track-and-hold input / flash | 95.37 / 83.81 mV | 94.99 / 82.28 mV | −0.38 / −1.53 mV |
+| | the CTLE tails' least headroom (`ctle_tail_headroom_mv`) | −44.6 mV | −38.0 mV | +6.5 mV |
+| | operating point: centre tap / CTLE output common mode | 0.451613 / 0.503903 V | 0.451613 / 0.504522 V | 0 / +0.62 mV |
+| | CPU s (CPU s a bit) | 705.6 (3.04) | 472.9 (2.04) | −33 % |
+| | time points; transient Newton iterations | 9 444; 30 702 | 9 444; 30 687 | |
+| | CPU ms an iteration (every iteration of the run) | 22.2 | 14.7 | |
+
+The lane piece's peak memory was not measured in these two runs (the reading then taken was the forked
+Python's, since corrected in the script); while they ran, ngspice's resident memory was 49.8 MB (units) and
+39.7 MB (merged). The slice decks took 1328 s (units) and 1079 s (merged) of ngspice time for the 44 steps of
+each. The ctle bench's deck took 7.4 CPU s with units and 0.66 s merged.
+
+**What the figures show.** The merge itself is exact (the multiplier, and every draw zero). With the drawn
+mismatch the mean draw is exact only to first order: a unit's current is not linear in its threshold shift
+over 15 mV (gm/Id 14 to 35 /V here), and the spread of the draws inside a group, which the mean discards, adds
+a second-order term to each group's current. The two sides of a differential pair spread differently, so the
+term does not cancel. In the lane the CTLE output's difference is −0.44 mV plus 0.66 % of the signal (a fit over
+the 116 samples, residue within 0.96 mV), the CTLE's offset and gain in the ctle bench's deck. The held
+value's is a shift of each slice's own (−1.46, −0.75, +0.91, −0.71 mV in the mean, slices 0 to 3) plus 0.86 %
+of the signal: the followers' groups are only 10 units, so their spread differs most from side to side. With
+the CTLE's share (−0.42 mV at the held node) taken out, the slice decks' thresholds move by those per-slice
+amounts with the opposite sign (−1.04, −0.33, +1.33, −0.29 mV held against +0.98, about +0.5, −0.98 to −1.46,
+0 to +0.49 mV of threshold). Nothing crossed a decision
+on this piece, but the comparators' thresholds move by up to 1.46 mV and the samples by up to 3.5 mV, against
+1 mV. So merged units save about a third of the lane's CPU time, but the draws they give are not the
+units'.
