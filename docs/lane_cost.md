@@ -218,7 +218,11 @@ m=10, and 20 units of pmos_lvt nfin=2 against one with m=20, every instance with
 (`adej asej pdej psej`), no mismatch: drain current equal within 1.6e-9 and 5.5e-9 (relative), gate and drain
 capacitance (ac, 1 GHz) equal to the printed ten digits. With every draw zero the ctle bench's deck, units
 against merged, agrees within 0.3 µV of output common mode, 4 nV of differential offset, 0.0045 µA of supply
-current and 1e-5 dB over its ac response.
+current and 1e-5 dB over its ac response. The lane piece below with every draw zero, units against merged:
+every sampled CTLE output and held value within 0.0003 mV, no latch bit and no PAM4 decision changed, 780.4
+against 521.4 CPU s (3.36 against 2.25 s a bit, 33 % less; 9 444 time points and 30 455 against 30 453
+transient Newton iterations), peak resident memory of ngspice 62.3 against 53.6 MB. (With nominal devices at
+the trims found for the drawn offsets that piece decides 6 of its 96 counted symbols wrongly, in both.)
 
 **With mismatch**, units against merged:
 

@@ -17,7 +17,7 @@ comparators of slice 2; slice 0's seven all by +0.98 mV). Lane piece 0 (232 bits
 sampling instants moved by up to 2.69 mV, the held value by up to 3.51 mV; no latch bit and no PAM4 decision
 changed; the smallest eye at the flash 1.53 mV smaller; 472.9 against 705.6 CPU s (2.04 against 3.04 s a bit,
 one third less). With every draw zero the merged decks repeat the units' (ctle bench's deck within 0.3 µV and
-1e-5 dB).
+1e-5 dB; the lane piece's samples within 0.0003 mV, 521 against 780 CPU s).
 
 **Cause.** The mean draw is exact only to first order. Over a 15 mV spread a unit's current is not linear in its
 threshold shift (gm/Id 14 to 35 /V in these groups), so the spread of the draws inside a group adds a
@@ -31,4 +31,4 @@ and power benches simulate every unit as before, and CI gains no room from this.
 that matches each group's current at its operating point rather than the mean draw (it would still miss the
 term's dependence on the signal), merging only the CTLE's large groups (its −0.44 mV and 0.66 % alone give
 about 2 mV at the CTLE output's ±250 mV, an estimate from these figures), and for the power bench alone, which runs nominal devices, the merged
-cells (exact there: a nominal lane piece, units against merged, is on the lane-cost page).
+cells (exact there: the nominal lane piece above).
