@@ -13,10 +13,10 @@ _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
   3. split-supply copies of the three parents (rx_afe, adc_slice, rx_lane), written in the run folder
      mechanically from the product files (split_parent): every leaf instance keeps its name, its vdd pin
      goes to its block group's supply net, and the parents pass the group nets down as extra ports. Every
-     leaf instance must reach one group and none may stay on the plain vdd (check_coverage);
-     With benches/merged.py's switch MERGED the decks include the merged copy of the cells (each group of
-     parallel unit devices one instance with m = N: with nominal devices the same circuit, as ngspice's
-     BSIM-CMG honours m), written in the run folder's merged/;
+     leaf instance must reach one group and none may stay on the plain vdd (check_coverage). With
+     benches/merged.py's switch MERGED (off) the decks would include the merged copy of the cells, written in
+     the run folder's merged/ (each group of parallel unit devices one instance with m = N: with nominal
+     devices the same circuit, as ngspice's BSIM-CMG honours m);
   4. the same circuit, shown two ways at one operating point: an .op of lane.lane_deck's single-supply
      lane and one of its split copy (long setting, the long channel's settings); the sum of the group
      currents and the control current must equal the single supply's current (check_sum), and the CTLE
