@@ -22,8 +22,8 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
   4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
      block in transistors and every device with its mismatch (every unit device simulated; benches/merged.py's
      switch MERGED, off, would simulate each group of parallel units as one instance at the mean of its units'
-     draws, here and in step 3's slice decks), with the RTL's span and trims and the four bench clock phases placed at the
-     RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
+     draws, here and in step 3's slice decks), with the RTL's span and trims and the four bench clock
+     phases placed at the RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
      another). Every bench clock starts high, so the transient starts from the lane's converged
      operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match

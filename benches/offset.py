@@ -22,13 +22,13 @@ The slice deck (`slice_deck`): the real adc_slice as xlane.xs<s> (its two clk_bu
 strongarms and seven sr_latches), the real ref_ladder as xlane.xlad with zero = 1 (every tap on t4, every
 threshold 0 before offsets, as in calibration) and the real bias_gen as xlane.xafe.xbias (the follower
 bias), so that every device whose mismatch moves a comparator's threshold is there under its lane name: the
-comparator's own, its track-and-hold followers', the ladder's. With benches/merged.py's switch MERGED (off)
-the deck would include the merged copy of the cells (each group of parallel units one instance with m = N, at the mean
-of its units' draws, each unit drawn by its lane name), written in the run folder's merged/. The CTLE is not: its offset is common to all
+comparator's own, its track-and-hold followers', the ladder's. The CTLE is not: its offset is common to all
 28 comparators and is not a comparator's. The slice input is driven by bench sources at the CTLE's output
 common mode (the ctle block bench's out_cm_v at this corner, that bench carrying the lane's CTLE and bias with
 their drawn mismatch, as in the lane bench, so that both benches measure the same thresholds) through the
-CTLE's 133 ohm load resistance (times rscale), with cal = 0.
+CTLE's 133 ohm load resistance (times rscale), with cal = 0. With benches/merged.py's switch MERGED (off) the
+deck would include the merged copy of the cells, written in the run folder's merged/ (each group of parallel
+units one instance with m = N at the mean of its units' draws, each unit drawn by its lane name).
 
 Threshold of comparator c = 7*s + i: the differential input of its slice (inp - inn, DC) at which its latch
 goes from 0 to 1, found by a bisection of BISECT_STEPS steps over +-SEARCH_V (0.49 mV resolution). The
