@@ -202,8 +202,9 @@ machine shared with other jobs (load average about 6.4 on 8 cores when read). Th
     .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices
     .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check ctle_nominal lane_nominal
 
-(the script as committed with the merge; the cells are `circuits/` in the sign-off configuration's order, the
-parents as the benches include them). The lane piece is piece 0 of the lane bench's two (116 PAM4 PRBS7
+(the script of commit 5192300; the first command ran just before that commit, with the same code but for the
+reading of peak memory and the two nominal parts; the cells are `circuits/` in the sign-off configuration's
+order, the parents as the benches include them). The lane piece is piece 0 of the lane bench's two (116 PAM4 PRBS7
 symbols, 232 bits, long channel, long setting) at the sign-off run's tt settings of a3bfad6 (span code 3,
 sampling 3531.2 ps after each launch, round 2's trims of the comparator-offsets page at tt, FFE 0, 64, 0, 0, 0,
 DFE 0), the deck that `lane_deck` writes, with `rusage all` added after the run.
@@ -256,13 +257,14 @@ each. The ctle bench's deck took 7.4 CPU s with units and 0.66 s merged.
 mismatch the mean draw is exact only to first order: a unit's current is not linear in its threshold shift
 over 15 mV (gm/Id 14 to 35 /V here), and the spread of the draws inside a group, which the mean discards, adds
 a second-order term to each group's current. The two sides of a differential pair spread differently, so the
-term does not cancel. In the lane the CTLE output's difference is −0.44 mV plus 0.66 % of the signal (a fit over
-the 116 samples, residue within 0.96 mV), the CTLE's offset and gain in the ctle bench's deck. The held
+term does not cancel. In the lane the CTLE output's difference is −0.44 mV plus 0.66 % of the signal (a
+least-squares fit of the differences against the units' samples over the 116 symbols, read from the two runs'
+files with `lane.capture`, outside the script; residue within 0.96 mV), the CTLE's offset and gain in the ctle
+bench's deck. The held
 value's is a shift of each slice's own (−1.46, −0.75, +0.91, −0.71 mV in the mean, slices 0 to 3) plus 0.86 %
 of the signal: the followers' groups are only 10 units, so their spread differs most from side to side. With
 the CTLE's share (−0.42 mV at the held node) taken out, the slice decks' thresholds move by those per-slice
 amounts with the opposite sign (−1.04, −0.33, +1.33, −0.29 mV held against +0.98, about +0.5, −0.98 to −1.46,
-0 to +0.49 mV of threshold). Nothing crossed a decision
-on this piece, but the comparators' thresholds move by up to 1.46 mV and the samples by up to 3.5 mV, against
-1 mV. So merged units save about a third of the lane's CPU time, but the draws they give are not the
+0 to +0.49 mV of threshold). Nothing crossed a decision on this piece, but the comparators' thresholds move
+by up to 1.46 mV and the samples by up to 3.5 mV, against 1 mV. So merged units save about a third of the lane's CPU time, but the draws they give are not the
 units'.
