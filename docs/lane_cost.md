@@ -262,7 +262,7 @@ least-squares fit of the differences against the units' samples over the 116 sym
 files with `lane.capture`, outside the script; residue within 0.96 mV), the CTLE's offset and gain in the ctle
 bench's deck. The held
 value's is a shift of each slice's own (−1.46, −0.75, +0.91, −0.71 mV in the mean, slices 0 to 3) plus 0.86 %
-of the signal: the followers' groups are only 10 units, so their spread differs most from side to side. With
+of the signal (the same reading and fit): the followers' groups are only 10 units, so their spread differs most from side to side. With
 the CTLE's share (−0.42 mV at the held node) taken out, the slice decks' thresholds move by those per-slice
 amounts with the opposite sign (−1.04, −0.33, +1.33, −0.29 mV held against +0.98, about +0.5, −0.98 to −1.46,
 0 to +0.49 mV of threshold). Nothing crossed a decision on this piece, but the comparators' thresholds move
