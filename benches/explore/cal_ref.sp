@@ -43,7 +43,7 @@
 *   Unit 420 Ohm (x rscale) at about 20 uA (19.9 uA at tt: 0.7 V / 35.10 kOhm), 14 uW: U_C = 8.377 mV.
 *     RTOP 3.678 kOhm, RBOT 18.82 kOhm. Taps lie between 0.375 and 0.627 V at tt. The current is a fifth of
 *     the ladder's: the pair has no kickback of its own to absorb beyond the follower gates' (decoupled
-*     below), and the largest Thevenin resistance at a tap is about 8.8 kOhm. DC accuracy (operating points
+*     below), and the largest Thevenin resistance at a tap is about 8.7 kOhm (m15). DC accuracy (operating points
 *     of this cell loading four candidate th_slices with cal = 1, nominal devices, every span code and k;
 *     `.venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3`, tt, schematic): the pair
 *     within 2.7 uV of its resistor ratios at the outputs and 2.75 uV at a slice's follower gates (switch and
@@ -52,8 +52,8 @@
 *     alone has under 0.1 V of gate drive at the top and a PMOS alone little at the bottom; the TG conducts
 *     over the whole range. Off, each device sees at most 0.25 V across it.
 *   Decoupling: 1 pF on each of calp and caln (x cscale): the eight follower gates of the four slices kick
-*     the pair through their gate capacitance at every sampling edge; with about 10 kOhm behind the pair the
-*     net recovers in about 10 ns, short against a calibration step (tens of words), and the kick is
+*     the pair through their gate capacitance at every sampling edge; with at most about 15 kOhm behind the
+*     pair (a tap and two TGs) the net recovers in about 15 ns, short against a calibration step (tens of words), and the kick is
 *     averaged, not sampled.
 *   Decoders: inverters of span0, span1, the four NOR2 of the span bits (as ref_ladder's without zero),
 *     their four inverters, and seven inverters for kselb: 1-fin static CMOS (static levels).

@@ -39,7 +39,8 @@ In the lane the sampling phase that the logic commands is applied by placing the
 interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
-figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The equaliser's arithmetic, error
+figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The calibration of each comparator at its own
+reference (a design note with an exploration in transistors, not built into the lane yet): `docs/calibration.md`. The equaliser's arithmetic, error
 slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and sequencer: `docs/logic.md`.
 
 ## Results

@@ -66,17 +66,17 @@ seven pair taps c(4±k) = p/m(k·n) as ref_ladder makes t1..t7, and a 7-way mult
   (below: a 7 mV error moves the outer thresholds by up to 7.5 mV).
 - Unit 420 Ω (×rscale), RTOP 3.678 kΩ, RBOT 18.82 kΩ: 35.10 kΩ in all, 19.95 µA at tt (14 µW, a fifth of
   the ladder's string). The taps lie from 0.375 to 0.627 V. The largest Thevenin resistance at a tap is
-  about 8.8 kΩ; leakage moves it by microvolts (DC accuracy below).
-- Switches: TGs of nmos_lvt nfin=2 and pmos_lvt nfin=2 (48 in the span multiplexer, 28 in the pair's),
+  about 8.7 kΩ (m15); leakage moves it by microvolts (DC accuracy below).
+- Switches: TGs of nmos_lvt nfin=2 and pmos_lvt nfin=2 (24 in the span multiplexer, 14 in the pair's),
   because the taps span 0.375 to 0.627 V, where an NMOS alone has under 0.1 V of gate drive at the top.
   No DC current flows through any of them, so their resistance sets only the pair's recovery.
 - 1 pF (×cscale) on each of calp and caln: the eight follower gates of the four slices kick the pair at
-  every sampling edge; behind about 10 kΩ the net recovers in about 10 ns, against calibration windows of
-  tens of words.
+  every sampling edge; behind at most about 15 kΩ (a tap and two TGs) the net recovers in about 15 ns,
+  against calibration windows of tens of words.
 - Decoders: the span's (inverters and four NOR2, as ref_ladder's without zero), four inverters for the
   sel lines' inverses and seven for ksel's: 1-fin static CMOS.
-- Area: 132 fins of TGs, 50 of inverters and NOR2s, two 1 pF capacitors (as the ladder's seven), and
-  35.1 kΩ of resistor in 75 units of 420 Ω plus RTOP and RBOT. The kit as this project uses it has no
+- Area: 152 fins of TGs, 42 of inverters and NOR2s, two 1 pF capacitors (the ladder has seven), and
+  35.1 kΩ of resistor: 30 units of 420 Ω (in 20 resistors) plus RTOP and RBOT. The kit as this project uses it has no
   drawn resistor, so no resistor area is given; the string is five times the ladder's 7 kΩ.
 
 **th_slice (candidate)** (`benches/explore/th_slice.sp`): the product's followers, tails, sampling switches,
@@ -94,9 +94,9 @@ devices, every span code and k; the run `tt_s2_span3` below): the pair at cal_re
 (switch and gate leakage); its common mode within 2.6 µV of 0.7157·vdd; the string draws 19.95 µA. In
 the slice deck with mismatch, the pair at slice 2's follower gates read within 11 µV of the target at
 every k. Resistor ratios: the pair is a ratio of the string's resistors (rscale cancels, as in the
-ladder); a unit's random mismatch of ε moves a tap by ε·U_C over the units between it and the centre
-(at most about 15·ε·U_C/√15 for independent units, 0.5 mV for ε = 1 %), a layout matter not modelled
-here. The pair's common mode is a ratio of vdd and does not follow the CTLE's (below).
+ladder); independent units with a random mismatch of ε sigma move the tap m units from the centre by
+about √m·ε·U_C (0.32 mV at m = 15 for ε = 1 %, about 0.5 mV on the outermost pair's difference), a
+matter of layout and unit size, not modelled here. The pair's common mode is a ratio of vdd and does not follow the CTLE's (below).
 
 ## The exploration
 
@@ -140,14 +140,14 @@ Slice 2, span code 3, tt, the product strongarm (run `tt_s2_span3`):
   seven). So the pair, the followers, the hold node's kickback and the comparator are inside the loop: the
   worst error falls from 45.3 mV to 5.2 mV, the +2 slicer's from +45.3 to -3.7 mV.
 - The residue of a SAR is one-sided: from minus one step to zero. The trim step at the references is
-  4.3 to 9.9 mV a code near the found codes (the review's 6 to 11 mV), so a one-sided residue can reach
+  4.3 to 9.9 mV a code near the found codes, so a one-sided residue can reach
   10 mV; here the worst is 5.16 mV, over the 4 mV aim. Keeping the nearer of the two codes around the
   target halves that bound: 3.66 mV worst here (the column "nearer code's residue", from the bisections at
   both codes). The logic's present calibration already has that rule (it keeps the code whose balance of
   ones and zeros is nearer 50 %: "Idryx logic: control, registers, top and the self-checking bench",
-  "Offset calibration"); with the comparators' noise
-  (1.8 mV rms in the model) as dither it picks the nearer code when the two lie a step of 4 to 10 mV apart.
-  The deck has no noise, so that rule is not simulated here.
+  "Offset calibration"): with the comparators' noise (1.8 mV rms in the model) as dither, the code whose
+  threshold lies nearer the pair gives the smaller balance. The deck has no noise source, so that rule is
+  not simulated here; the column is what it would keep.
 - The common mode: the pair's is 0.501 V (a ratio of vdd), the CTLE's with this draw 0.5039 V, so these
   figures already carry a 2.9 mV difference. With the slice input's common mode 7 mV higher in use than at
   calibration (`--codes 11,4,-5,6,-13,1,-13 --vcm-offset-mv 7 --skip-step --skip-today --skip-dc`, run
@@ -157,6 +157,16 @@ Slice 2, span code 3, tt, the product strongarm (run `tt_s2_span3`):
   (the ctle header's first try: 0.473 / 0.524 V against 0.480 / 0.517 V), and the CTLE's own mismatch adds
   3.2 mV sigma. The pair's centre has to follow the CTLE's output common mode to within about 2 mV; see
   "Still to be built".
+
+### Other span codes and slices
+
+- Span code 2, slice 2, today's codes (the run `tt_s2_span2`, `--span 2 --skip-dc --majority 1`, stopped
+  for time after its bisection at today's codes; that bisection's ten steps read back from its logs through
+  the script's own bisection): errors -25.78, +11.16, -1.59, +1.78, +16.78, **+33.47**, -2.34 mV against
+  targets of 0, ±67.02, ±134.03, ±201.05 mV. The errors at the references shrink with the span (the +2
+  slicer's 33.5 mV at span code 2 against 45.3 mV at 3) but stay far over the limit.
+SPAN2_SAR
+SLICE0
 
 ## What it needs from the trim
 
@@ -213,7 +223,6 @@ neighbours). Each command as under "The exploration", with `--out build/calref/R
 noise, the CTLE in the deck (here bench sources through its load resistance stand for it), and the lane
 with these codes. The pair's common mode (below) and the trim's fin count (above) need ss and ff first.
 
-
 **The pair's common mode.** Two ways, neither built: (a) tie cal_ref's centre c4, while cal = 1, to the
 CTLE's outputs through two equal resistors (about 0.5 kΩ each plus a TG, against the string's 7.1 kΩ at
 the centre): the centre then sits within about 8 % of the difference from the CTLE's output common mode
@@ -221,16 +230,20 @@ the centre): the centre then sits within about 8 % of the difference from the CT
 differential output does not reach the centre; the string's two halves then carry slightly different
 currents (the unit in the upper half shrinks by δ/0.199 V for a centre moved by δ), which moves the pair's
 differential by about 1 % for δ = 7 mV, so the tie wants the string's ends moved as well, or (b) hang the
-string from vdd to a replica of the CTLE's reference (ref = nbias + 0.45·(vdd − nbias), the ctle header),
+string's lower end on nb_ctle, as the CTLE's own reference divider is (ref = nbias + 0.45·(vdd − nbias),
+the ctle header), so that its centre is a copy of that reference,
 which follows the CTLE's output common mode at every corner to within its error amplifier's offset
-(2.7 mV sigma), at the cost of a unit that follows vdd − nbias rather than vdd. Either must be measured at
-ss and ff with mismatch.
+(2.7 mV sigma); but the string's 20 µA would then flow into bias_gen's nb_ctle (a change of that block,
+and of the CTLE's bias while calibrating unless the string stays on), and the unit would follow
+vdd − nbias rather than vdd. Either must be measured at ss and ff with mismatch.
 
 **The RTL sequence** (`idryx_offset_cal` replaced; the register map gains ksel's source and the cal mode):
-1. th_cal = 1, ladder_zero = 0, the span in use (the span step's result, or the host's); a change of span
-   later needs a new calibration (the codes belong to a span).
-2. For k = -3..3: ksel = one-hot(k + 3); wait for the pair (16 words: the 1 pF behind about 10 kΩ settles
-   in about 10 ns, the ladder's taps are already there); then the SAR of comparator k + 3 of all four
+1. th_cal = 1, ladder_zero = 0, the span in use. The codes belong to a span, and the span step reads the
+   comparators: calibrate at the reset span (code 3), choose the span as today, and calibrate again at the
+   chosen span when it differs (a second pass, below 1,100 words); the host's forced span is calibrated
+   once.
+2. For k = -3..3: ksel = one-hot(k + 3); wait for the pair (16 words, 32 ns: the 1 pF behind at most about
+   15 kΩ settles in about 15 ns; the ladder's taps are already there); then the SAR of comparator k + 3 of all four
    slices at once (four independent SAR registers, one per slice): for each bit from the sign down, the
    trial code, 4 cycles unused (the code reaches the varactors and the latches), W counted cycles of that
    comparator's bit in each slice (bal = ones − zeros), keep the bit when bal > 0; then one window at the
@@ -244,9 +257,9 @@ ss and ff with mismatch.
    time-out becomes 1,536 words (or W = 48: 812 words); the training row's budget is 100 000 symbols
    (6,250 words) and the calibration takes 17,500 symbols of it at W = 64.
 5. The flops: the 28 codes as today, one 3-bit k counter, four 6-bit SAR registers and four balance
-   counters (not 28: one comparator a slice at a time), so about 700 fewer flops than today's 28 counters
-   at 2 GHz (the review's logic finding 1); the counting can run at the word clock from the capture
-   register's bits.
+   counters (not 28: one comparator a slice at a time): an estimate of about 250 flops against the 941
+   of today's calibration at 2 GHz in the design review's mapping (its logic finding 1), not synthesised;
+   the counting can run at the word clock from the capture register's bits.
 
 **The model's thresholds as a function of reference and code.** The model gives each comparator one offset
 and one trim curve for every reference (`model/offsets.py`). Calibrated at the pair, the model's
@@ -263,9 +276,13 @@ move.
 collapsed; it has to measure each threshold against V(k, s) at the span in use (this script's deck for four
 slices side by side, the pair and cal_ref in the deck, the RTL's SAR at the pair in the loop), at every
 corner, and the row offset_trimmed then reads the worst |threshold − V(k, s)| of the 28. Its cost: the SAR
-is 42 short transients a slice (6 cycles) and the bisection 10 (8 cycles), about 15 minutes of one core a
-slice at tt here, less than today's three rounds of 11 bisection steps; the bisection can start from the
-found code's window (±one step), which halves it.
+is 42 short transients a slice (6 cycles) and the bisection 10 (8 cycles), about 30 minutes of one core a
+slice at tt on this shared machine (a SAR transient 25 to 50 s wall, a bisection step 30 to 50 s), somewhat
+more than today's three rounds of 11 bisection steps; one counted decision a SAR step instead of three saved
+little (the start of each transient dominates), so the saving has to come from fewer transients: the seven
+comparators' SARs of one slice in one transient with the pair stepped between cycles (to be tried: the
+pair's 1 pF has to settle within a cycle, so a smaller capacitor), and a bisection that starts from the
+found code's window (±one step), which halves the bisection.
 
 **The CTLE's own offset** (3.8 mV sigma, 10.5 mV worst over 40 seeds; the ctle header) lies before the
 track-and-holds, so neither today's calibration nor the pair sees it, and it moves every threshold of the
