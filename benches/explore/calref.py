@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Run: .venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3 [--slice 2] [--span 3]
-        [--strongarm benches/explore/strongarm_fine.sp] [--skip-today] [--workers 3]
+        [--strongarm FILE | --balance-fins N] [--range] [--majority 3] [--codes c0,..,c6] [--vcm-offset-mv D]
+        [--skip-today] [--skip-step] [--skip-dc] [--workers 3]
+     (the sign-off's tt corner; up to --workers ngspice runs side by side, one thread each)
 
 Exploration (not a sign-off bench): each comparator of one slice calibrated at its own reference with a
 calibration pair, in transistors at the typical corner, schematic, with the lane's device mismatch.
@@ -26,8 +28,14 @@ Steps (any failure stops the script with a non-zero exit):
      the logic would, from the sign bit down (offset binary), six steps;
   4. the comparators' thresholds in use (cal = 0, the slice input from the bench sources) bisected at the
      found codes, at the found codes + 1 (the trim step at the reference) and at today's codes (the offset
-     bench's codes of the slice at tt, found with the ladder collapsed: docs/offsets.md), against the targets.
-Figures (name = number) on stdout and calref.json / calref.md in the run folder.
+     bench's codes of the slice at tt, found with the ladder collapsed: docs/offsets.md), against the targets;
+     with --range also at codes -32 and +31 (the margin between each target and the trim's ends).
+Options: --codes bisects at given codes in place of the SAR's; --vcm-offset-mv moves the slice input's common
+mode in use (the bisections) away from out_cm_v, the pair's staying where cal_ref puts it; --balance-fins N
+uses the product's strongarm with N fixed varactor fins on each integration node (balanced_strongarm).
+A residue is the threshold in use less its target; "nearer" is the residue of the nearer of the found code
+and the next (nearer_residue).
+Figures (name = number) on stdout, and calref.json in the run folder (generated: every figure and the SAR steps).
 """
 import argparse
 import json

@@ -40,7 +40,8 @@ interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
 figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The calibration of each comparator at its own
-reference (a design note with an exploration in transistors, not built into the lane yet): `docs/calibration.md`. The equaliser's arithmetic, error
+reference, a design note with an exploration in transistors, not built into the lane yet: "Calibration of each
+comparator at its own reference". The equaliser's arithmetic, error
 slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and sequencer: `docs/logic.md`.
 
 ## Results

@@ -166,7 +166,12 @@ Slice 2, span code 3, tt, the product strongarm (run `tt_s2_span3`):
   targets of 0, ±67.02, ±134.03, ±201.05 mV. The errors at the references shrink with the span (the +2
   slicer's 33.5 mV at span code 2 against 45.3 mV at 3) but stay far over the limit.
 SPAN2_SAR
-SLICE0
+- Slice 0, span code 3, the product strongarm (run `tt_s0_span3`, `--slice 0 --skip-dc --majority 1
+  --workers 2`): SAR codes -11, +5, +1, -3, +2, -2, -10; residues -1.78, -1.22, -1.41, -2.34, -3.47, -5.16,
+  -4.22 mV (worst 5.16 mV; 3.47 mV at the nearer code), steps 4.31 to 8.25 mV a code; today's codes
+  (-14, +5, 0, -3, +4, +2, -5) leave -29.53, -1.78, -10.41, -2.53, +13.41, +23.34, **+33.09** mV.
+  The same picture as slice 2: errors of 10 to 33 mV at the outer references with today's codes, a
+  one-sided SAR residue up to 5.2 mV with the product's trim step, under 4 mV at the nearer code.
 
 ## What it needs from the trim
 
@@ -206,7 +211,7 @@ neighbours). Each command as under "The exploration", with `--out build/calref/R
 - The bound that matters is the step: the SAR's residue is at most one step, the nearer code's half a
   step. Under 4 mV for any draw needs a step under 4 mV with the SAR's code (N = 32, at the cost of the
   range) or under 8 mV with the nearer code: N = 16 (steps to 5.8 mV, bound 2.9 mV) does it; the
-  product's trim (9.9 mV here, bound 5 mV) does not, though its worst here is 3.66 mV.
+  product's trim (9.9 mV here, bound 5 mV) does not, though its worst is 3.66 mV here (3.47 mV on slice 0).
 - The range: with mismatch the untrimmed thresholds at zero reference reach 64 to 76 mV over the 28 and
   three corners (the offset bench; the table "Comparator offsets with fixed-seed mismatch"), and the
   errors at the references 50 to 90 mV with the first cut's devices. 40 mV of margin on slice 2 at tt is

@@ -6,6 +6,8 @@ the lane with its drawn mismatch, seed 7001, 15 mV a device, span code 3): each 
 by SAR with a calibration pair at its own threshold, then its threshold in use bisected at the found code
 and at the code above. Worst residue 5.16 mV (k = -3: -5.16 mV, trim step there 7.69 mV a code; k = 0:
 -4.59 mV, step 6.38 mV), against the 4 mV aim; today's codes, found with the ladder collapsed, leave 45.3 mV.
+Slice 0 the same way (`--slice 0 --skip-dc --majority 1 --workers 2`, run `tt_s0_span3`): worst 5.16 mV
+(k = +2, step 5.25 mV), today's codes 33.1 mV.
 
 **Cause.** A SAR ends on the largest code whose threshold lies below the target, so its residue lies
 between minus one step and zero. The trim's step at the references is 4.3 to 9.9 mV a code near the
@@ -14,7 +16,8 @@ found codes (the capacitive trim's shift follows the side currents that the refe
 10 mV.
 
 **Attempts.**
-1. The nearer of the two codes around the target (from the bisections at both): worst 3.66 mV (the +2
+1. The nearer of the two codes around the target (from the bisections at both): worst 3.66 mV on slice 2
+   and 3.47 mV on slice 0 (slice 2's +2
    slicer, its step 9.94 mV, residue -3.66 mV at the code found and +6.28 mV at the next). The logic's
    present calibration already keeps the code whose balance of ones and zeros is nearer 50 %, which with
    the comparators' noise as dither is this choice; not simulated here (no noise in the deck).
