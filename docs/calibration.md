@@ -165,7 +165,10 @@ Slice 2, span code 3, tt, the product strongarm (run `tt_s2_span3`):
   the script's own bisection): errors -25.78, +11.16, -1.59, +1.78, +16.78, **+33.47**, -2.34 mV against
   targets of 0, ±67.02, ±134.03, ±201.05 mV. The errors at the references shrink with the span (the +2
   slicer's 33.5 mV at span code 2 against 45.3 mV at 3) but stay far over the limit.
-SPAN2_SAR
+- Span code 2, slice 2, SAR at the pair (run `tt_s2_span2_sar`, `--span 2 --skip-dc --skip-today
+  --skip-step --majority 1 --workers 1`): codes +11, +4, -5, +6, -12, +2, -13 (span code 3: +11, +4, -5,
+  +6, -13, +1, -13), residues -1.41, -3.09, -1.59, -4.59, +0.28, -1.97, -2.16 mV, worst 4.59 mV (k = 0,
+  which no span moves); the step was not measured at span code 2.
 - Slice 0, span code 3, the product strongarm (run `tt_s0_span3`, `--slice 0 --skip-dc --majority 1
   --workers 2`): SAR codes -11, +5, +1, -3, +2, -2, -10; residues -1.78, -1.22, -1.41, -2.34, -3.47, -5.16,
   -4.22 mV (worst 5.16 mV; 3.47 mV at the nearer code), steps 4.31 to 8.25 mV a code; today's codes
