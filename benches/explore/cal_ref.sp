@@ -83,130 +83,130 @@ RM12 m12 m10 {840*rscale}
 RM15 m15 m12 {1260*rscale}
 RBOT m15 vss {18820*rscale}
 * span multiplexer: c(4+k) = p(k*n), c(4-k) = m(k*n); c4 is the string's centre
-NNC5S0 p2 sel0 c5 vss nmos_lvt nfin=2 l=20n
-NPC5S0 p2 selb0 c5 vdd pmos_lvt nfin=2 l=20n
-NNC5S1 p3 sel1 c5 vss nmos_lvt nfin=2 l=20n
-NPC5S1 p3 selb1 c5 vdd pmos_lvt nfin=2 l=20n
-NNC5S2 p4 sel2 c5 vss nmos_lvt nfin=2 l=20n
-NPC5S2 p4 selb2 c5 vdd pmos_lvt nfin=2 l=20n
-NNC5S3 p5 sel3 c5 vss nmos_lvt nfin=2 l=20n
-NPC5S3 p5 selb3 c5 vdd pmos_lvt nfin=2 l=20n
-NNC3S0 m2 sel0 c3 vss nmos_lvt nfin=2 l=20n
-NPC3S0 m2 selb0 c3 vdd pmos_lvt nfin=2 l=20n
-NNC3S1 m3 sel1 c3 vss nmos_lvt nfin=2 l=20n
-NPC3S1 m3 selb1 c3 vdd pmos_lvt nfin=2 l=20n
-NNC3S2 m4 sel2 c3 vss nmos_lvt nfin=2 l=20n
-NPC3S2 m4 selb2 c3 vdd pmos_lvt nfin=2 l=20n
-NNC3S3 m5 sel3 c3 vss nmos_lvt nfin=2 l=20n
-NPC3S3 m5 selb3 c3 vdd pmos_lvt nfin=2 l=20n
-NNC6S0 p4 sel0 c6 vss nmos_lvt nfin=2 l=20n
-NPC6S0 p4 selb0 c6 vdd pmos_lvt nfin=2 l=20n
-NNC6S1 p6 sel1 c6 vss nmos_lvt nfin=2 l=20n
-NPC6S1 p6 selb1 c6 vdd pmos_lvt nfin=2 l=20n
-NNC6S2 p8 sel2 c6 vss nmos_lvt nfin=2 l=20n
-NPC6S2 p8 selb2 c6 vdd pmos_lvt nfin=2 l=20n
-NNC6S3 p10 sel3 c6 vss nmos_lvt nfin=2 l=20n
-NPC6S3 p10 selb3 c6 vdd pmos_lvt nfin=2 l=20n
-NNC2S0 m4 sel0 c2 vss nmos_lvt nfin=2 l=20n
-NPC2S0 m4 selb0 c2 vdd pmos_lvt nfin=2 l=20n
-NNC2S1 m6 sel1 c2 vss nmos_lvt nfin=2 l=20n
-NPC2S1 m6 selb1 c2 vdd pmos_lvt nfin=2 l=20n
-NNC2S2 m8 sel2 c2 vss nmos_lvt nfin=2 l=20n
-NPC2S2 m8 selb2 c2 vdd pmos_lvt nfin=2 l=20n
-NNC2S3 m10 sel3 c2 vss nmos_lvt nfin=2 l=20n
-NPC2S3 m10 selb3 c2 vdd pmos_lvt nfin=2 l=20n
-NNC7S0 p6 sel0 c7 vss nmos_lvt nfin=2 l=20n
-NPC7S0 p6 selb0 c7 vdd pmos_lvt nfin=2 l=20n
-NNC7S1 p9 sel1 c7 vss nmos_lvt nfin=2 l=20n
-NPC7S1 p9 selb1 c7 vdd pmos_lvt nfin=2 l=20n
-NNC7S2 p12 sel2 c7 vss nmos_lvt nfin=2 l=20n
-NPC7S2 p12 selb2 c7 vdd pmos_lvt nfin=2 l=20n
-NNC7S3 p15 sel3 c7 vss nmos_lvt nfin=2 l=20n
-NPC7S3 p15 selb3 c7 vdd pmos_lvt nfin=2 l=20n
-NNC1S0 m6 sel0 c1 vss nmos_lvt nfin=2 l=20n
-NPC1S0 m6 selb0 c1 vdd pmos_lvt nfin=2 l=20n
-NNC1S1 m9 sel1 c1 vss nmos_lvt nfin=2 l=20n
-NPC1S1 m9 selb1 c1 vdd pmos_lvt nfin=2 l=20n
-NNC1S2 m12 sel2 c1 vss nmos_lvt nfin=2 l=20n
-NPC1S2 m12 selb2 c1 vdd pmos_lvt nfin=2 l=20n
-NNC1S3 m15 sel3 c1 vss nmos_lvt nfin=2 l=20n
-NPC1S3 m15 selb3 c1 vdd pmos_lvt nfin=2 l=20n
+NNC5S0 p2 sel0 c5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC5S0 p2 selb0 c5 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC5S1 p3 sel1 c5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC5S1 p3 selb1 c5 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC5S2 p4 sel2 c5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC5S2 p4 selb2 c5 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC5S3 p5 sel3 c5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC5S3 p5 selb3 c5 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC3S0 m2 sel0 c3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC3S0 m2 selb0 c3 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC3S1 m3 sel1 c3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC3S1 m3 selb1 c3 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC3S2 m4 sel2 c3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC3S2 m4 selb2 c3 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC3S3 m5 sel3 c3 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC3S3 m5 selb3 c3 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC6S0 p4 sel0 c6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC6S0 p4 selb0 c6 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC6S1 p6 sel1 c6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC6S1 p6 selb1 c6 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC6S2 p8 sel2 c6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC6S2 p8 selb2 c6 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC6S3 p10 sel3 c6 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC6S3 p10 selb3 c6 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC2S0 m4 sel0 c2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC2S0 m4 selb0 c2 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC2S1 m6 sel1 c2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC2S1 m6 selb1 c2 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC2S2 m8 sel2 c2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC2S2 m8 selb2 c2 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC2S3 m10 sel3 c2 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC2S3 m10 selb3 c2 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC7S0 p6 sel0 c7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC7S0 p6 selb0 c7 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC7S1 p9 sel1 c7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC7S1 p9 selb1 c7 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC7S2 p12 sel2 c7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC7S2 p12 selb2 c7 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC7S3 p15 sel3 c7 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC7S3 p15 selb3 c7 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC1S0 m6 sel0 c1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC1S0 m6 selb0 c1 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC1S1 m9 sel1 c1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC1S1 m9 selb1 c1 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC1S2 m12 sel2 c1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC1S2 m12 selb2 c1 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNC1S3 m15 sel3 c1 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPC1S3 m15 selb3 c1 vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * pair multiplexers: calp = c(i+1), caln = c(7-i) while ksel(i) is high
-NNKP0 c1 ksel0 calp vss nmos_lvt nfin=2 l=20n
-NPKP0 c1 kselb0 calp vdd pmos_lvt nfin=2 l=20n
-NNKP1 c2 ksel1 calp vss nmos_lvt nfin=2 l=20n
-NPKP1 c2 kselb1 calp vdd pmos_lvt nfin=2 l=20n
-NNKP2 c3 ksel2 calp vss nmos_lvt nfin=2 l=20n
-NPKP2 c3 kselb2 calp vdd pmos_lvt nfin=2 l=20n
-NNKP3 c4 ksel3 calp vss nmos_lvt nfin=2 l=20n
-NPKP3 c4 kselb3 calp vdd pmos_lvt nfin=2 l=20n
-NNKP4 c5 ksel4 calp vss nmos_lvt nfin=2 l=20n
-NPKP4 c5 kselb4 calp vdd pmos_lvt nfin=2 l=20n
-NNKP5 c6 ksel5 calp vss nmos_lvt nfin=2 l=20n
-NPKP5 c6 kselb5 calp vdd pmos_lvt nfin=2 l=20n
-NNKP6 c7 ksel6 calp vss nmos_lvt nfin=2 l=20n
-NPKP6 c7 kselb6 calp vdd pmos_lvt nfin=2 l=20n
-NNKN0 c7 ksel0 caln vss nmos_lvt nfin=2 l=20n
-NPKN0 c7 kselb0 caln vdd pmos_lvt nfin=2 l=20n
-NNKN1 c6 ksel1 caln vss nmos_lvt nfin=2 l=20n
-NPKN1 c6 kselb1 caln vdd pmos_lvt nfin=2 l=20n
-NNKN2 c5 ksel2 caln vss nmos_lvt nfin=2 l=20n
-NPKN2 c5 kselb2 caln vdd pmos_lvt nfin=2 l=20n
-NNKN3 c4 ksel3 caln vss nmos_lvt nfin=2 l=20n
-NPKN3 c4 kselb3 caln vdd pmos_lvt nfin=2 l=20n
-NNKN4 c3 ksel4 caln vss nmos_lvt nfin=2 l=20n
-NPKN4 c3 kselb4 caln vdd pmos_lvt nfin=2 l=20n
-NNKN5 c2 ksel5 caln vss nmos_lvt nfin=2 l=20n
-NPKN5 c2 kselb5 caln vdd pmos_lvt nfin=2 l=20n
-NNKN6 c1 ksel6 caln vss nmos_lvt nfin=2 l=20n
-NPKN6 c1 kselb6 caln vdd pmos_lvt nfin=2 l=20n
+NNKP0 c1 ksel0 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP0 c1 kselb0 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP1 c2 ksel1 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP1 c2 kselb1 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP2 c3 ksel2 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP2 c3 kselb2 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP3 c4 ksel3 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP3 c4 kselb3 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP4 c5 ksel4 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP4 c5 kselb4 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP5 c6 ksel5 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP5 c6 kselb5 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKP6 c7 ksel6 calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKP6 c7 kselb6 calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN0 c7 ksel0 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN0 c7 kselb0 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN1 c6 ksel1 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN1 c6 kselb1 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN2 c5 ksel2 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN2 c5 kselb2 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN3 c4 ksel3 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN3 c4 kselb3 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN4 c3 ksel4 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN4 c3 kselb4 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN5 c2 ksel5 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN5 c2 kselb5 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNKN6 c1 ksel6 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPKN6 c1 kselb6 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * pair decoupling
 CDP calp vss {1p*cscale}
 CDN caln vss {1p*cscale}
 * span decoder: s0b, s1b; sel0..sel3 = NOR2 of the span bits or their inverses (one-hot)
-NPI0 s0b span0 vdd vdd pmos_lvt nfin=1 l=20n
-NNI0 s0b span0 vss vss nmos_lvt nfin=1 l=20n
-NPI1 s1b span1 vdd vdd pmos_lvt nfin=1 l=20n
-NNI1 s1b span1 vss vss nmos_lvt nfin=1 l=20n
-NPA0 na0 span1 vdd vdd pmos_lvt nfin=1 l=20n
-NPB0 sel0 span0 na0 vdd pmos_lvt nfin=1 l=20n
-NNA0 sel0 span1 vss vss nmos_lvt nfin=1 l=20n
-NNB0 sel0 span0 vss vss nmos_lvt nfin=1 l=20n
-NPA1 na1 span1 vdd vdd pmos_lvt nfin=1 l=20n
-NPB1 sel1 s0b na1 vdd pmos_lvt nfin=1 l=20n
-NNA1 sel1 span1 vss vss nmos_lvt nfin=1 l=20n
-NNB1 sel1 s0b vss vss nmos_lvt nfin=1 l=20n
-NPA2 na2 s1b vdd vdd pmos_lvt nfin=1 l=20n
-NPB2 sel2 span0 na2 vdd pmos_lvt nfin=1 l=20n
-NNA2 sel2 s1b vss vss nmos_lvt nfin=1 l=20n
-NNB2 sel2 span0 vss vss nmos_lvt nfin=1 l=20n
-NPA3 na3 s1b vdd vdd pmos_lvt nfin=1 l=20n
-NPB3 sel3 s0b na3 vdd pmos_lvt nfin=1 l=20n
-NNA3 sel3 s1b vss vss nmos_lvt nfin=1 l=20n
-NNB3 sel3 s0b vss vss nmos_lvt nfin=1 l=20n
+NPI0 s0b span0 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNI0 s0b span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPI1 s1b span1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNI1 s1b span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA0 na0 span1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB0 sel0 span0 na0 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA0 sel0 span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB0 sel0 span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA1 na1 span1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB1 sel1 s0b na1 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA1 sel1 span1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB1 sel1 s0b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA2 na2 s1b vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB2 sel2 span0 na2 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA2 sel2 s1b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB2 sel2 span0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPA3 na3 s1b vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPB3 sel3 s0b na3 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNA3 sel3 s1b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNB3 sel3 s0b vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * select inverses
-NPKI0 kselb0 ksel0 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI0 kselb0 ksel0 vss vss nmos_lvt nfin=1 l=20n
-NPKI1 kselb1 ksel1 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI1 kselb1 ksel1 vss vss nmos_lvt nfin=1 l=20n
-NPKI2 kselb2 ksel2 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI2 kselb2 ksel2 vss vss nmos_lvt nfin=1 l=20n
-NPKI3 kselb3 ksel3 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI3 kselb3 ksel3 vss vss nmos_lvt nfin=1 l=20n
-NPKI4 kselb4 ksel4 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI4 kselb4 ksel4 vss vss nmos_lvt nfin=1 l=20n
-NPKI5 kselb5 ksel5 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI5 kselb5 ksel5 vss vss nmos_lvt nfin=1 l=20n
-NPKI6 kselb6 ksel6 vdd vdd pmos_lvt nfin=1 l=20n
-NNKI6 kselb6 ksel6 vss vss nmos_lvt nfin=1 l=20n
-NPSI0 selb0 sel0 vdd vdd pmos_lvt nfin=1 l=20n
-NNSI0 selb0 sel0 vss vss nmos_lvt nfin=1 l=20n
-NPSI1 selb1 sel1 vdd vdd pmos_lvt nfin=1 l=20n
-NNSI1 selb1 sel1 vss vss nmos_lvt nfin=1 l=20n
-NPSI2 selb2 sel2 vdd vdd pmos_lvt nfin=1 l=20n
-NNSI2 selb2 sel2 vss vss nmos_lvt nfin=1 l=20n
-NPSI3 selb3 sel3 vdd vdd pmos_lvt nfin=1 l=20n
-NNSI3 selb3 sel3 vss vss nmos_lvt nfin=1 l=20n
+NPKI0 kselb0 ksel0 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI0 kselb0 ksel0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI1 kselb1 ksel1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI1 kselb1 ksel1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI2 kselb2 ksel2 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI2 kselb2 ksel2 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI3 kselb3 ksel3 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI3 kselb3 ksel3 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI4 kselb4 ksel4 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI4 kselb4 ksel4 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI5 kselb5 ksel5 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI5 kselb5 ksel5 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPKI6 kselb6 ksel6 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNKI6 kselb6 ksel6 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPSI0 selb0 sel0 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNSI0 selb0 sel0 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPSI1 selb1 sel1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNSI1 selb1 sel1 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPSI2 selb2 sel2 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNSI2 selb2 sel2 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPSI3 selb3 sel3 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNSI3 selb3 sel3 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * wire load, one a net
 CW1 calp vss {cwire}
 CW2 caln vss {cwire}

@@ -68,64 +68,64 @@
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss calp caln
 * calb from cal
-NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n
-NNIC calb cal vss vss nmos_lvt nfin=1 l=20n
+NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNIC calb cal vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 * p leg gate network: TG from inp while cal = 0; TG from calp while cal = 1
-NNGAP gp calb inp vss nmos_lvt nfin=4 l=20n
-NPGAP gp cal inp vdd pmos_lvt nfin=4 l=20n
-NNGBP gp cal calp vss nmos_lvt nfin=4 l=20n
-NPGBP gp calb calp vdd pmos_lvt nfin=4 l=20n
+NNGAP gp calb inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGAP gp cal inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBP gp cal calp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBP gp calb calp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * n leg gate network: TG from inn while cal = 0; TG from caln while cal = 1
-NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n
-NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n
-NNGBN gn cal caln vss nmos_lvt nfin=4 l=20n
-NPGBN gn calb caln vdd pmos_lvt nfin=4 l=20n
+NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBN gn cal caln vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBN gn calb caln vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * source followers and their tails
-NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n
-NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n
-NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n
-NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n
-NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n
+NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * sampling switches and half-size dummies
-NSP fp ck outp vss nmos_slvt nfin=16 l=20n
-NSN fn ck outn vss nmos_slvt nfin=16 l=20n
-NDP outp ckb outp vss nmos_slvt nfin=8 l=20n
-NDN outn ckb outn vss nmos_slvt nfin=8 l=20n
+NSP fp ck outp vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NSN fn ck outn vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NDP outp ckb outp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NDN outn ckb outn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
 * hold capacitors
 CHP outp vss {12f*cscale}
 CHN outn vss {12f*cscale}

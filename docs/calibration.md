@@ -7,6 +7,13 @@ configuration has changed. Every figure here is schematic (pre-layout, the kit's
 (0.7 V, 25 °C), with every device at the threshold offset drawn by its hierarchical name in the lane (seed
 7001, the specification's 15 mV a device), and names the command that made it.
 
+**Before the junction areas.** Every figure of this note was made at commit 28b75eb, before the devices
+carried their junction areas and perimeters (the architecture page, "Junction areas"): the comparators'
+trim step there was 5.4 mV at zero reference, 4.3 mV with the junctions (the comparator bench at tt). The
+candidate blocks and the balance variant carry the junctions since (the same form as every product
+device), but the exploration has not been run again with them, so its residues and steps are the earlier
+circuit's.
+
 ## Why
 
 Today the logic trims the 28 comparators with the ladder collapsed (`zero` = 1, every tap on t4) and the
