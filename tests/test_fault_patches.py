@@ -1,0 +1,63 @@
+"""The planted faults' patches still apply to the product's files.
+
+Each [[fault]] of the sign-off configuration names a patch in tests/faults/ that the sign-off run applies to a
+copy of the project; a patch whose context no longer matches (a product file edited around it) makes that
+fault an error instead of a caught slip. This test applies every patch of tests/faults/ to a copy of the files
+it touches (patch --dry-run against a temporary tree, the product untouched) and checks that each patch starts
+with the lines that say it is a deliberate test bug.
+"""
+import glob
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PATCHES = sorted(glob.glob(os.path.join(ROOT, "tests", "faults", "*.patch")))
+
+
+def touched(text):
+    """The product files a unified diff touches (its +++ b/PATH lines)."""
+    return re.findall(r"^\+\+\+ b/(\S+)", text, flags=re.M)
+
+
+def applies(patch_path, tree):
+    """True when `patch -p1 --dry-run` in `tree` accepts the whole patch."""
+    with open(patch_path) as fh:
+        run = subprocess.run(["patch", "-p1", "--dry-run", "--batch", "--silent"], cwd=tree, stdin=fh,
+                             capture_output=True, text=True)
+    return run.returncode == 0
+
+
+def test_there_are_patches_and_the_configuration_names_each_fault_patch():
+    assert PATCHES, "no patch in tests/faults/"
+    cfg = open(os.path.join(ROOT, "signoff", "idryx.toml")).read()
+    named = re.findall(r'^patch\s*=\s*"([^"]+)"', cfg, flags=re.M)
+    assert named
+    for p in named:
+        assert os.path.isfile(os.path.join(ROOT, p)), f"{p} is named by a [[fault]] and missing"
+
+
+@pytest.mark.parametrize("path", PATCHES, ids=[os.path.basename(p) for p in PATCHES])
+def test_patch_applies_to_a_copy(path, tmp_path):
+    text = open(path).read()
+    assert text.lstrip().lower().startswith("deliberate test bug"), "a planted bug says so in its first lines"
+    files = touched(text)
+    assert files, f"{path} touches no file"
+    for f in files:
+        src = os.path.join(ROOT, f)
+        assert os.path.isfile(src), f"{path} patches {f}, which is missing"
+        os.makedirs(os.path.dirname(os.path.join(tmp_path, f)), exist_ok=True)
+        shutil.copy(src, os.path.join(tmp_path, f))
+    assert applies(path, tmp_path), f"{os.path.basename(path)} no longer applies to {', '.join(files)}"
+
+
+def test_a_patch_whose_context_moved_is_refused(tmp_path):
+    # a known answer: the CTLE patch against a copy whose capacitor line was edited must fail
+    path = os.path.join(ROOT, "tests", "faults", "ctle_long_caps_tenth.patch")
+    os.makedirs(tmp_path / "circuits")
+    text = open(os.path.join(ROOT, "circuits", "ctle.sp")).read().replace("C2 sp xa {700f", "C2 sp xa {710f")
+    (tmp_path / "circuits" / "ctle.sp").write_text(text)
+    assert not applies(path, tmp_path)
