@@ -98,7 +98,11 @@ def test_today_codes_read_from_the_offsets_table(tmp_path):
 
 
 def test_the_product_table_gives_slice_2s_codes():
-    assert calref.today_codes(2) == [8, 6, -5, 7, -9, 6, -13]
+    # a known table: docs/offsets.md as the sign-off run of a3bfad6 made it (the codes the exploration compared
+    # against), kept as a test case since docs/offsets.md is regenerated from each sign-off run
+    case = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "calref", "offsets_a3bfad6.md")
+    assert calref.today_codes(2, case) == [8, 6, -5, 7, -9, 6, -13]
+    assert calref.today_codes(0, case) != calref.today_codes(2, case)
 
 
 def test_balanced_strongarm_adds_equal_fins_on_both_nodes():

@@ -46,11 +46,13 @@ slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and se
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit a3bfad6 (it runs
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 278a005 (it runs
 `make test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
-schematic: every block in transistors, pre-layout, nothing extracted. Its last line was **SIGNOFF OPEN**
-(not signed off): every row that failed is on the pending list `signoff/pending` with its reason, and the
-three planted faults were caught; CI passed (83 minutes on 8 cores). CI passes on OPEN so that work can
+schematic with junction areas: every block in transistors, pre-layout, nothing extracted. Its spec part was
+**OPEN** (not signed off; 16 of 26 items passed in 4 408 s): every row that failed is on the pending list
+`signoff/pending` with its reason. Its faults part ended in ERROR: the CTLE fault's patch no longer applied to
+the CTLE with junction areas (its context had moved), so that `.ci/run` failed after 104 minutes on 8 cores;
+the patch was remade and a test now applies every fault patch to a copy (FAULTRERUN). CI passes on OPEN so that work can
 land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
@@ -59,43 +61,46 @@ every bench; the power bench alone runs nominal devices.
 
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
-| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **3: missed, pending** (3 tt, 0 ss, 2 ff) | tt | transistors, RTL | `lane` |
-| `prbs_long_tt_bits`, `prbs_long_bits`: bits compared (in that run, the RTL checker's; now every bit of the counted window at the fixed latency, below) | at least 254 | **320: met** (320 at every corner) | | transistors, RTL | `lane` |
-| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.6 %: met** (4.5 ss, 4.6 ff) | tt | both | `lane` |
-| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **16.8 dB: met** | ss | transistors | `rl` |
+| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **6: missed, pending** (4 tt, 6 ss, 0 ff; the RTL checker's count 3, 6, 0) | ss | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits compared (every bit of the counted window at the fixed latency, below) | at least 254 | **384: met** (384 at every corner; the checker's own 320) | | transistors, RTL | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **7.7 %: met** (6.6 tt, 4.9 ff) | ss | both | `lane` |
+| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **17.0 dB: met** (19.5 tt, 18.6 ff) | ss | transistors | `rl` |
 | `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.85 dB: met** | ff | transistors | `ctle` |
-| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators | at most 12 mV | **5.6 mV: met** (4.2 tt, 4.6 ss; 64 to 76 mV untrimmed) | ff | transistors, RTL on the model | `offset` |
-| `energy_long`: supply energy a bit, long setting | at most 0.75 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
-| `energy_short` (stretch): the same, short setting, short channel | at most 0.55 pJ/b | **0.216 pJ/b: met** | tt | transistors | `power` |
-| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **1.3e-13: met** | ff | model | `model` |
+| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators | at most 12 mV | **5.1 mV: met** (5.1 at every corner; 65 to 73 mV untrimmed) | tt, ss, ff | transistors, RTL on the model | `offset` |
+| `energy_long`: supply energy a bit, long setting | at most 0.75 pJ/b | **0.220 pJ/b: met** | tt | transistors | `power` |
+| `energy_short` (stretch): the same, short setting, short channel | at most 0.55 pJ/b | **0.220 pJ/b: met** | tt | transistors | `power` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **4.0e-17: met** (3.0e-21 tt, 3.1e-18 ss) | ff | model | `model` |
 | `ser_short`: estimated SER, short channel | at most 1e-4 | **8.2e-22: met** | ff | model | `model` |
-| `training`: symbols from reset to error-free, long channel | at most 100 000 | **53 200: met** | tt, ss | model, RTL | `model` |
+| `training`: symbols from reset to error-free, long channel | at most 100 000 | **54 048: met** (53 584 ss, 52 192 ff) | tt | model, RTL | `model` |
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_*` (8 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast; derate 5 %, clocks 2.0 and 0.5 ns as constrained | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
 
-Every transistor now carries its source and drain junction areas and perimeters (the architecture page,
-"Junction areas"), which that run came before. With them the block benches at tt (`signoff sim
-signoff/idryx.toml BENCH --corner tt`, schematic, commit 71ad866; the block tables of `docs/datasheet.md`)
-give a return loss of 19.5 dB (17.0 dB at ss), a long-setting CTLE boost of 8.04 dB (6.85 dB at ff), a
-track-and-hold bandwidth of 11.9 GHz (8.2 GHz at ss, against 13.5 and 9.1 GHz), a decision time of 41.6 ps
-(32.7 ps) and a trim step of 4.3 mV with a range of -138 to +135 mV (5.4 mV, -174 to +170 mV); the lane,
-offset and power benches have not been run with the junctions, so their rows above are the earlier run's.
+Every transistor carries its source and drain junction areas and perimeters (the architecture page,
+"Junction areas"). With them the block benches at tt (`signoff sim signoff/idryx.toml BENCH --corner tt`,
+schematic, commit 71ad866; the block tables of `docs/datasheet.md`) give a track-and-hold bandwidth of 11.9
+GHz (8.2 GHz at ss, against 13.5 and 9.1 GHz without them), a decision time of 41.6 ps (32.7 ps) and a trim
+step of 4.3 mV with a range of -138 to +135 mV (5.4 mV, -174 to +170 mV). Before the junctions (the sign-off
+run of a3bfad6) the lane made 3, 0 and 2 bit errors in 320 at tt, ss and ff by the checker's count.
 
-The lane's gated count. In that run `bit_errors` and `bits_checked` were the RTL PRBS7 checker's, which
-leaves out its seed and lock words (64 of the 384 bits) and, after a loss of its lock, the words up to its
-relock. From the commit that added the checker's lost-lock count on, the lane bench's gated `bit_errors` and
-`bits_checked` are the bits at the design's fixed latency over every symbol of the counted window (words 1
-to 12 of the logic with two pieces: 192 symbols, 384 bits, from the first word after the settling to the
-last word of counted symbols; a word left out or counted twice fails the bench), with the checker's own
-count printed beside them (`checker_bit_errors`, `checker_bits_checked`, `checker_lost_lock_words`); a loss
-of the checker's lock inside the window fails the bench after its figures are printed. No sign-off run has
-been made with this count yet, so the lane figures above are still the checker's.
+The lane's gated count: `bit_errors` and `bits_checked` are the bits at the design's fixed latency over
+every symbol of the counted window (words 1 to 12 of the logic with two pieces: 192 symbols, 384 bits, from
+the first word after the settling to the last word of counted symbols; a word left out or counted twice
+fails the bench), with the RTL PRBS7 checker's own count printed beside them (`checker_bit_errors`,
+`checker_bits_checked`, `checker_lost_lock_words`: it leaves out its seed and lock words, 64 of the 384
+bits, and counts the words it sees unlocked after its first lock); a loss of the checker's lock inside the
+window fails the bench after its figures are printed. In the run above the checker never lost its lock.
+Each wrong symbol, found from the run's captured codes at the reset taps it ran with (tt: all four slice 2's
++2 data slicer reading level 3 as below it; ss: two of that slicer's and four of the -2 data slicers of
+slices 1 and 3 reading level 0 as above them), comes from a comparator trimmed with the ladder collapsed,
+where none decides; the cure is the calibration at each comparator's reference above, not yet built. At ss
+the eye at the flash also narrowed with the junctions (19.9 mV, against 63.5 mV before), not yet traced: the
+design-failure note "The lane at ss: the eye at the flash narrowed once the devices carried their junctions".
 
-The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt),
-`ctle_long_caps_tenth` by `ser_long` (0.076 at ff), `trim_bus_reversed` by `offset_trimmed` (222 to 291 mV
-over the corners, calibration finished, against 4.2 to 5.6 mV without it). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
+The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt), `trim_bus_reversed`
+by `offset_trimmed_tt` (178 mV at tt, against 5.1 mV without it); `ctle_long_caps_tenth` not run (its patch,
+above). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
 the 3-bit quantisation exact, at the settings that the RTL found), each beside a bit-by-bit count of the
 model; the model bench's comparator offsets are drawn (33 mV sigma), not the transistor lane's.
 

@@ -12,7 +12,8 @@ carried their junction areas and perimeters (the architecture page, "Junction ar
 trim step there was 5.4 mV at zero reference, 4.3 mV with the junctions (the comparator bench at tt). The
 candidate blocks and the balance variant carry the junctions since (the same form as every product
 device), but the exploration has not been run again with them, so its residues and steps are the earlier
-circuit's.
+circuit's. Its "today's codes" are those of `docs/offsets.md` as the sign-off run of a3bfad6 made it
+(kept as `tests/cases/calref/offsets_a3bfad6.md`); `docs/offsets.md` now holds a later run's.
 
 ## Why
 
