@@ -52,7 +52,11 @@ schematic with junction areas: every block in transistors, pre-layout, nothing e
 **OPEN** (not signed off; 16 of 26 items passed in 4 408 s): every row that failed is on the pending list
 `signoff/pending` with its reason. Its faults part ended in ERROR: the CTLE fault's patch no longer applied to
 the CTLE with junction areas (its context had moved), so that `.ci/run` failed after 104 minutes on 8 cores;
-the patch was remade and a test now applies every fault patch to a copy (FAULTRERUN). CI passes on OPEN so that work can
+the patch was remade and a test now applies every fault patch to a copy. With the remade patch, `signoff run
+signoff/idryx.toml --only faults` at commit 4d093c2 caught the CTLE fault (`ser_long` 6.9e-5 to 0.096 over the
+corners, two of three past 1e-4) and the DFE fault (`logic_failures` 3); that run was stopped before its
+trim-bus fault and its clean baseline had finished, so no whole `.ci/run` has passed on a commit with these
+changes yet. CI passes on OPEN so that work can
 land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
@@ -99,8 +103,8 @@ the eye at the flash also narrowed with the junctions (19.9 mV, against 63.5 mV 
 design-failure note "The lane at ss: the eye at the flash narrowed once the devices carried their junctions".
 
 The planted faults in that run: `dfe_wrong_previous` caught by `logic_failures` (3 at tt), `trim_bus_reversed`
-by `offset_trimmed_tt` (178 mV at tt, against 5.1 mV without it); `ctle_long_caps_tenth` not run (its patch,
-above). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
+by `offset_trimmed_tt` (178 mV at tt, against 5.1 mV without it); `ctle_long_caps_tenth` not run there (its
+patch, above; caught in the faults-only run). The SER figures are estimates from the model (a statistical eye over the PRBS7's patterns with
 the 3-bit quantisation exact, at the settings that the RTL found), each beside a bit-by-bit count of the
 model; the model bench's comparator offsets are drawn (33 mV sigma), not the transistor lane's.
 
