@@ -16,7 +16,9 @@ _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
      leaf instance must reach one group and none may stay on the plain vdd (check_coverage). With
      benches/merged.py's switch MERGED (off) the decks would include the merged copy of the cells, written in
      the run folder's merged/ (each group of parallel unit devices one instance with m = N: with nominal
-     devices the same circuit, as ngspice's BSIM-CMG honours m);
+     devices the same circuit on a lane piece, as ngspice's BSIM-CMG honours m; in this bench, with its
+     split-supply copies, one run gave another operating point, untraced: the design-failure note on merged
+     parallel units);
   4. the same circuit, shown two ways at one operating point: an .op of lane.lane_deck's single-supply
      lane and one of its split copy (long setting, the long channel's settings); the sum of the group
      currents and the control current must equal the single supply's current (check_sum), and the CTLE

@@ -31,4 +31,4 @@ and power benches simulate every unit as before, and CI gains no room from this.
 that matches each group's current at its operating point rather than the mean draw (it would still miss the
 term's dependence on the signal), merging only the CTLE's large groups (its −0.44 mV and 0.66 % alone give
 about 2 mV at the CTLE output's ±250 mV, an estimate from these figures), and for the power bench alone, which runs nominal devices, the merged
-cells (exact there: the nominal lane piece above).
+cells (exact there: the nominal lane piece above). That last was tried once and does not hold as wired: the power bench at tt with its switch turned to the merged cells (`signoff sim signoff/idryx.toml power --corner tt`, schematic, a working tree holding the junction areas, the lost-lock count and the merge code, an ancestor of commit 979f1cc, with the switch changed and not committed; the units run at 595159c) gave a single-supply operating point of 6 415 uA against 4 830 uA for the same bench with every unit; the run was stopped there and the difference is not traced (the split-supply copies of the parents, which that bench writes from the product files, are the first place to look). The power bench stays on the units.
