@@ -24,7 +24,7 @@ that the RTL was left with.
 import json
 import os
 
-from model import cosim, lanespec, link, offsets
+from model import cosim, frontend, lanespec, link, offsets
 
 TRAINING_LIMIT = 100000            # symbols: the specification's training row
 WORDS_AFTER_DONE = 64              # words run after train_done with the RTL's checker counting (2048 bits)
@@ -36,7 +36,8 @@ class BackendError(RuntimeError):
     """A closed loop of the RTL around the model did not complete."""
 
 
-def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=(), must_finish=True):
+def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=(), must_finish=True,
+          trim_scale=None, pair_gains=None):
     """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form and
     `finished` (done, no failure, no error after done). With must_finish, an unfinished loop raises."""
     curve = offsets.trim_curve(figures)
@@ -45,7 +46,8 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
     res = cosim.run_closed_loop(inputs, figures, params, channel, offsets_v, curve, seed,
                                 max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
                                 out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
-                                words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes)
+                                words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes,
+                                trim_scale=trim_scale, pair_gains=pair_gains)
     res["finished"] = bool(res.get("done") and not res.get("fail") and res.get("training_symbols") is not None
                            and int(res.get("bit_errors", 1)) == 0)
     if must_finish and not res["finished"]:
@@ -102,25 +104,28 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
 
 
 def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=None, channel="long", name=None,
-                  must_finish=True):
+                  must_finish=True, trim_scale=None, pair_gains=None):
     """The transistor lane's settings: the RTL trained on the model with the lane's comparators.
 
     `offsets_v`: the 28 input-referred offsets of the transistor lane's comparators as measured at this
-    corner (benches/mismatch.py's bisections), or None for nominal devices (all zero). `channel`: long
+    corner (benches/mismatch.py's bisections), or (4 span codes, 28) measured at the references, or None for
+    nominal devices (all zero); `trim_scale`, `pair_gains`: the model lane's (model/frontend.py). `channel`: long
     (long CTLE setting) or short (the host writes CTRL.ctle_long = 0 first, as in the model bench). `name`:
     the closed loop's folder (cosim_NAME), by default lane or lane_short.
     Returns (settings, evaluate's result at them, the closed loop's result)."""
     if channel not in ("long", "short"):
         raise BackendError(f"no channel {channel!r}")
-    off = [0.0] * offsets.N_CMP if offsets_v is None else [float(v) for v in offsets_v]
-    if len(off) != offsets.N_CMP:
-        raise BackendError(f"{len(off)} offsets given, {offsets.N_CMP} needed")
+    try:
+        off = [0.0] * offsets.N_CMP if offsets_v is None else frontend.check_offsets(offsets_v).tolist()
+    except ValueError as exc:
+        raise BackendError(str(exc)) from exc
     writes = () if channel == "long" else ((CTRL, CTRL_SHORT),)
     what = "no mismatch" if offsets_v is None else "their measured offsets"
     say(f"RTL training around the model with the transistor lane's comparators ({what}), {channel} channel")
     if name is None:
         name = "lane" if channel == "long" else "lane_short"
     res = train(work, name, inputs, figures, params, channel, off, lanespec.RNG_COSIM_LANE, writes,
-                must_finish=must_finish)
-    ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0)
+                must_finish=must_finish, trim_scale=trim_scale, pair_gains=pair_gains)
+    ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0, trim_scale=trim_scale,
+                       pair_gains=pair_gains)
     return res["settings"], ev, res

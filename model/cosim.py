@@ -198,8 +198,9 @@ def _make_lane(p):
 
     cls = load_class(p.get("lane", LANE_DEFAULT))
     blk = blocks.load_inputs(p["blk_folder"], p["figures"])
+    extra = {k: p[k] for k in ("trim_scale", "pair_gains") if p.get(k) is not None}
     return cls(blk, p["figures"], p["channel"], p["corner_params"], p["offsets"], p["trim_curve"], p["seed"],
-               prbs_seed=p.get("prbs_seed", 0x7F))
+               prbs_seed=p.get("prbs_seed", 0x7F), **extra)
 
 
 if cocotb is not None:
@@ -293,11 +294,14 @@ if cocotb is not None:
 # ------------------------------------------------------------------ plain Python side
 
 def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_curve, seed, max_words, out_json,
-                    build_dir, lane=LANE_DEFAULT, words_after_done=0, reg_writes=(), prbs_seed=0x7F, sources=None):
+                    build_dir, lane=LANE_DEFAULT, words_after_done=0, reg_writes=(), prbs_seed=0x7F, sources=None,
+                    trim_scale=None, pair_gains=None):
     """Build idryx_rx and run the closed loop; returns the results dict (see the module docstring).
 
     blk_folder: the block data folder (model.blocks.load_inputs); figures: their dict; corner_params: at
-    least noise_rms and jitter_ui; channel: 'long' or 'short'; offsets: 28 input-referred offsets (V);
+    least noise_rms and jitter_ui; channel: 'long' or 'short'; offsets: 28 input-referred offsets (V), or
+    4 span codes of 28 (the offsets at each span's references); trim_scale, pair_gains: the lane's (None:
+    its defaults; model/frontend.py's LaneModel);
     trim_curve: 64 threshold shifts (V), codes -32..31; seed: the lane's numpy seed; max_words: the run's
     limit in words from reset; out_json: where the cocotb test writes; build_dir: the build folder;
     lane: 'module:Class' of the lane; words_after_done: words run after train_done; reg_writes: (address,
@@ -308,10 +312,14 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
 
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel!r}")
-    offsets = [float(x) for x in offsets]
+    from model import frontend
+
+    offsets = frontend.check_offsets(offsets).tolist()
     trim_curve = [float(x) for x in trim_curve]
-    if len(offsets) != 28 or len(trim_curve) != 64:
-        raise ValueError("28 offsets and a 64-point trim curve are needed")
+    if len(trim_curve) != 64:
+        raise ValueError("a 64-point trim curve is needed")
+    trim_scale = None if trim_scale is None else frontend.check_scale(trim_scale).tolist()
+    pair_gains = None if pair_gains is None else [float(x) for x in pair_gains]
     if int(max_words) < 1:
         raise ValueError("max_words must be positive")
     for k in ("noise_rms", "jitter_ui"):
@@ -327,7 +335,7 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
         "channel": channel, "offsets": offsets, "trim_curve": trim_curve, "seed": int(seed),
         "max_words": int(max_words), "out_json": out_json, "lane": lane,
         "words_after_done": int(words_after_done), "reg_writes": [[int(a), int(v)] for a, v in reg_writes],
-        "prbs_seed": int(prbs_seed),
+        "prbs_seed": int(prbs_seed), "trim_scale": trim_scale, "pair_gains": pair_gains,
     }
     ppath = os.path.join(build_dir, "cosim_params.json")
     with open(ppath, "w") as fh:

@@ -26,14 +26,21 @@ Samples of a periodic pattern (the TX sends its PRBS7 forever: 127 symbols a per
 
 Comparators (model/offsets.py)
   Comparator c = 7 s + i (slice s, comparator i, k = i - 3) decides 1 when
-      r + n_c > theta_c,   theta_c = T_k + off_c + shift(trim_c),   n_c ~ N(0, CMP_NOISE_RMS_V^2)
-  with T_k the ladder's measured threshold t(4+k) - t(4-k) at the span code (0 for every k with
-  zero = 1), off_c the drawn offset (drawn in the model bench; the offset and lane benches pass in the measured ones) and shift the
+      r + n_c > theta_c,   theta_c = T_k(N) + off_c(N) + a_c * shift(trim_c),   n_c ~ N(0, CMP_NOISE_RMS_V^2)
+  with T_k(N) the ladder's measured threshold t(4+k) - t(4-k) at span code N (0 for every k with
+  zero = 1), off_c(N) the comparator's offset at that reference (one value for every span, or one a span
+  code where the offset and lane benches measured it at the references), a_c its trim scale (1 unless a
+  bench measured it: the comparator's own threshold shift a code over the comparator bench's) and shift the
   trim curve from the comparator bench. Symbol n is sampled and decided by slice n mod 4.
-  cal = 1 shorts the slice inputs: r = 0, and only the comparator noise remains (the front end's noise
-  is upstream of the short; the track-and-hold's own noise is not modelled apart).
-Not modelled: kickback, metastability, the offset's change with the reference level, the interleaving's
-gain, offset and timing mismatch, the track-and-hold's aperture averaging and droop.
+  cal = 1 disconnects the slice inputs from the CTLE: the followers take the calibration pair (cal_ref), so
+  the front end's noise is absent and only the comparator noise remains. With ksel one-hot at line j the
+  pair at the slice input is the target of comparator j, V_j(N) = T_j(N) / CAL_G0 (cal_ref's unit is the
+  ladder's over the track-and-hold's design gain, a ratio of resistors as the ladder's taps are), and every
+  slice holds r_s = g_s * V_j(N), g_s the slice's gain from its input to the hold node (pair_gains: the
+  offset or lane bench's measured gain a slice, by default the track-and-hold bench's gain at DC). With no
+  ksel line (or more than one) high the pair is taken as 0 (the legacy short, the RTL's first cut).
+Not modelled: kickback, metastability, the interleaving's gain, offset and timing mismatch, the
+track-and-hold's aperture averaging and droop, the calibration pair's common mode (the pair is ideal here).
 """
 import numpy as np
 
@@ -95,13 +102,50 @@ def ladder_for(thresholds, span, zero):
     return np.zeros(7) if zero else thr[int(span)].copy()
 
 
-def comparator_thresholds(ladder, offsets_v, trims, curve):
-    """theta (4 slices, 7 comparators), V: T_k + off_c + shift(trim_c), c = 7 s + i."""
+def check_offsets(offsets_v):
+    """28 offsets (V, the same at every span code) or (4 span codes, 28); returns the float array."""
+    off = np.asarray(offsets_v, dtype=float)
+    if off.shape not in ((lanespec.N_CMP,), (4, lanespec.N_CMP)) or not np.all(np.isfinite(off)):
+        raise ValueError(f"offsets are {lanespec.N_CMP} finite volts, or 4 span codes of {lanespec.N_CMP}")
+    return off
+
+
+def offsets_at(offsets_v, span):
+    """The 28 offsets at span code `span` (0..3) of check_offsets' form."""
+    off = check_offsets(offsets_v)
+    if int(span) != span or not 0 <= span <= 3:
+        raise ValueError("span must be 0..3")
+    return off if off.ndim == 1 else off[int(span)]
+
+
+def check_scale(trim_scale):
+    """None (every comparator's trim scale 1) or 28 positive finite scales."""
+    if trim_scale is None:
+        return np.ones(lanespec.N_CMP)
+    a = np.asarray(trim_scale, dtype=float)
+    if a.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(a)) or np.any(a <= 0):
+        raise ValueError(f"trim scales are {lanespec.N_CMP} positive finite numbers")
+    return a
+
+
+def comparator_thresholds(ladder, offsets_v, trims, curve, trim_scale=None):
+    """theta (4 slices, 7 comparators), V: T_k + off_c + a_c * shift(trim_c), c = 7 s + i (offsets_v: 28)."""
     off = np.asarray(offsets_v, dtype=float)
     if off.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(off)):
         raise ValueError(f"offsets are {lanespec.N_CMP} finite volts")
-    sh = offs.trim_shift(curve, offs.check_trims(trims))
+    sh = offs.trim_shift(curve, offs.check_trims(trims)) * check_scale(trim_scale)
     return (np.asarray(ladder, dtype=float)[None, :] + (off + sh).reshape(4, 7))
+
+
+def pair_index(ksel):
+    """The calibration pair's comparator index 0..6 from the one-hot ksel lines (int 0..127), or None when no
+    line or more than one is high."""
+    if isinstance(ksel, bool) or int(ksel) != ksel or not 0 <= int(ksel) < 128:
+        raise ValueError(f"ksel must be an integer 0..127, got {ksel!r}")
+    k = int(ksel)
+    if k == 0 or k & (k - 1):
+        return None
+    return k.bit_length() - 1
 
 
 def flash_therm(r, slices, theta, cmp_noise, rng):
@@ -197,13 +241,18 @@ class LaneModel:
     """The model's lane for co-simulation: one capture cycle (four symbols, 28 latch bits) a call.
 
     LaneModel(blk, figures, channel, corner_params, offsets_v, trim_curve, seed, prbs_seed=0x7F,
-              s21=None, start_phase_s=None, cmp_noise_v=lanespec.CMP_NOISE_RMS_V)
+              s21=None, start_phase_s=None, cmp_noise_v=lanespec.CMP_NOISE_RMS_V, trim_scale=None,
+              pair_gains=None)
       blk            model.blocks.load_inputs(...)
       figures        the block figures (kept; the ladder is blk['thresholds'])
       channel        'long' or 'short' (the channel; the CTLE setting is the `long` control of each cycle)
       corner_params  {'noise_rms': V rms at the pad (white over 0..4 GHz), 'jitter_ui': UI rms}
       offsets_v      28 input-referred comparator offsets, V, c = 7 s + i (e.g. model.offsets.draw_offsets():
-                     drawn in the model bench, measured in the lane bench)
+                     drawn in the model bench, measured in the lane bench), or (4 span codes, 28): the
+                     offsets at each span code's references
+      trim_scale     28 trim scales a_c (None: all 1)
+      pair_gains     4 gains from the slice input to the hold node for the calibration pair (None: the
+                     track-and-hold bench's gain at DC for every slice)
       trim_curve     threshold shift (V) against trim code -32..31 (64 values, model.offsets.trim_curve)
       seed           numpy seed of the noise, jitter and comparator noise
       prbs_seed      the TX's PRBS7 seed (7-bit LFSR state)
@@ -215,11 +264,11 @@ class LaneModel:
       channel's long setting within about 30 ps of it (tt), on the short channel's short setting about
       +20 codes (+40 ps) late, at the eye's late edge, where the detector's first change of sign lies
       (model/link.py's mm_detector_scan).
-    cycle(long, span, zero, cal, trims, phase_code) -> numpy int array (28,) of 0/1, therm[7 s + i]
+    cycle(long, span, zero, cal, trims, phase_code, ksel=0) -> numpy int array (28,) of 0/1, therm[7 s + i]
       the next four symbols 4m..4m+3 (slice s = symbol 4m + s), each sampled at
       start_phase_s + phase_code * UI/64 with its jitter and noise, through the 28 comparators at the
-      controls given. The TX has sent its PRBS7 forever (the sample tables are periodic), so the first
-      cycle is already in steady state.
+      controls given (ksel: the calibration pair's one-hot lines, read while cal = 1). The TX has sent its
+      PRBS7 forever (the sample tables are periodic), so the first cycle is already in steady state.
     sent
       level indices 0..3 of the symbols sent (sampled) so far, in order: sent[4m + s] is the symbol of
       slice s in cycle m.
@@ -227,7 +276,7 @@ class LaneModel:
 
     def __init__(self, blk, figures, channel, corner_params, offsets_v, trim_curve, seed,
                  prbs_seed=lanespec.PRBS_SEED_LANE, s21=None, start_phase_s=None,
-                 cmp_noise_v=lanespec.CMP_NOISE_RMS_V, frontend=None):
+                 cmp_noise_v=lanespec.CMP_NOISE_RMS_V, frontend=None, trim_scale=None, pair_gains=None):
         if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
             raise ValueError("corner_params must give noise_rms and jitter_ui")
         self.noise_rms = float(corner_params["noise_rms"])
@@ -239,10 +288,17 @@ class LaneModel:
         self.figures = figures
         self.fe = frontend if frontend is not None else FrontEnd(blk, channel, s21)
         self.thresholds = np.asarray(blk["thresholds"], dtype=float)
-        self.offsets_v = np.asarray(offsets_v, dtype=float)
-        if self.offsets_v.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(self.offsets_v)):
-            raise ValueError(f"offsets_v must be {lanespec.N_CMP} finite volts")
+        self.offsets_v = check_offsets(offsets_v)
+        self.trim_scale = check_scale(trim_scale)
         self.trim_curve = offs.check_curve(trim_curve)
+        if pair_gains is None:
+            g_dc = float(np.abs(self.fe.h_th(np.array([1.0]))[0]))
+            self.pair_gains = np.full(lanespec.N_SLICES, g_dc)
+        else:
+            self.pair_gains = np.asarray(pair_gains, dtype=float)
+            if self.pair_gains.shape != (lanespec.N_SLICES,) or not np.all(np.isfinite(self.pair_gains)) or \
+                    np.any(self.pair_gains <= 0):
+                raise ValueError(f"pair_gains are {lanespec.N_SLICES} positive finite gains")
         self.cmp_noise = float(cmp_noise_v)
         self.rng = np.random.default_rng(seed)
         self.period = np.asarray(prbs7_symbols(PRBS7_PERIOD, prbs_seed))
@@ -279,16 +335,24 @@ class LaneModel:
             if len(self._theta) > 256:
                 self._theta.clear()
             self._theta[key] = comparator_thresholds(ladder_for(self.thresholds, span, zero),
-                                                     self.offsets_v, t, self.trim_curve)
+                                                     offsets_at(self.offsets_v, span), t, self.trim_curve,
+                                                     self.trim_scale)
         return self._theta[key]
 
-    def cycle(self, long, span, zero, cal, trims, phase_code):
+    def pair(self, span, ksel):
+        """The four slices' held calibration pair (V) at span code `span` with the one-hot lines `ksel`."""
+        j = pair_index(ksel)
+        if j is None:
+            return np.zeros(lanespec.N_SLICES)
+        return self.pair_gains * (float(self.thresholds[int(span), j]) / lanespec.CAL_G0)
+
+    def cycle(self, long, span, zero, cal, trims, phase_code, ksel=0):
         self._check(long, span, zero, cal, phase_code)
         theta = self.theta(span, zero, trims)
         st = "long" if long else "short"
         n = 4 * self.m + np.arange(4)
         if cal:
-            r = np.zeros(4)
+            r = self.pair(span, ksel)
         else:
             tabs = self.fe.tables(st, self.tau(phase_code), self.period)
             r = draw_samples(tabs, n, self.jitter_ui * UI, self.sigma[st], self.rng)

@@ -44,6 +44,9 @@ CMP_OFFSET_SIGMA_V = 0.033         # input-referred comparator offset sigma: the
 CMP_NOISE_RMS_V = 1.8e-3           # input-referred comparator noise, an estimate (model/offsets.py)
 N_CMP = N_SLICES * N_COMPARATORS   # 28 comparators, c = 7*s + i
 TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code
+CAL_G0 = 0.955                     # the track-and-hold's design gain: the calibration pair's unit is the
+                                   # ladder's over it (circuits/cal_ref.sp), so comparator k's target at the
+                                   # slice input is its ladder threshold T_k / CAL_G0
 # numpy seeds of the model's lane in the RTL's closed loops of the model and lane benches (model/cosim.py)
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets

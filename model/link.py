@@ -796,11 +796,12 @@ def cosim_settings(result):
 
 
 def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_count=N_COUNT, setting=None,
-             s21=None):
+             s21=None, trim_scale=None, pair_gains=None):
     """The model's figures at settings found elsewhere (the logic's own, at the end of its training).
 
     settings: dict(span, ffe (5 ints), d1, phase_code, trims (28 ints)), checked by check_settings;
-    offsets_v: the 28 comparator offsets (V) the logic calibrated against (zeros for the transistor lane);
+    offsets_v: the 28 comparator offsets (V) the logic calibrated against (zeros for the transistor lane), or
+    4 span codes of 28 (the offsets at each span's references); trim_scale, pair_gains: LaneModel's;
     setting: the CTLE setting, 'long' or 'short' (default the channel's own); s21 as in run_model.
     The same front end, noise convention, comparator noise and trim curve as run_model and
     model.frontend.LaneModel; phase_code 0 is LaneModel's start_phase_s (the hold node's pulse peak in the
@@ -819,13 +820,16 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
     # The co-simulation's own lane on this front end: its start phase, its hold-node noise a setting, its
     # comparator noise and its thresholds (offsets, trims through the trim curve) are the ones used here.
     lane = frontend.LaneModel(blk, figures, channel, {"noise_rms": noise_rms, "jitter_ui": jitter_ui},
-                              offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe)
+                              offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe,
+                              trim_scale=trim_scale, pair_gains=pair_gains)
     tau0 = lane.start_phase_s
     tau = lane.tau(st["phase_code"])
     theta = lane.theta(st["span"], 0, st["trims"])
     sigma = lane.sigma[setting]
     thr = frontend.ladder_for(lane.thresholds, st["span"], 0)
-    resid = offsets.residues(lane.offsets_v, lane.trim_curve, st["trims"])
+    # off_c + a_c * shift(trim_c) at the span in use
+    resid = frontend.offsets_at(lane.offsets_v, st["span"]) + \
+        lane.trim_scale * offsets.trim_shift(lane.trim_curve, st["trims"])
     figs = figures_at(fe, setting, tau0, tau, theta, sigma, lane.jitter_ui * UI, lane.cmp_noise,
                       st["ffe"], st["d1"], n_count, ser=True, clock=clock)
     _, outer_level = span_at(fe.p_hold[setting], blk["thresholds"], tau)
@@ -850,7 +854,8 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
         "noise_bandwidth_hz": fe.noise_bw[setting],
         "noise_convention": NOISE_CONVENTION,
         "cmp_noise_v": lane.cmp_noise,
-        "offsets_v": [float(x) for x in lane.offsets_v],
+        "offsets_v": [float(x) for x in frontend.offsets_at(lane.offsets_v, st["span"])],
+        "trim_scale": [float(x) for x in lane.trim_scale],
         "trims": st["trims"],
         "trim_residue_v": [float(x) for x in resid],
         "trim_residue_worst_mv": float(np.abs(resid).max() * 1e3),

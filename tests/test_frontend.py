@@ -192,3 +192,51 @@ def test_lane_cycle_is_fast(synth):
         lm.cycle(1, 2, 0, 0, trims, (i // 100) % 5)
     per = (time.perf_counter() - t0) / 2000
     assert per < 1e-3, f"{per * 1e6:.0f} us a cycle"
+
+
+def test_lane_calibration_pair_per_span_offsets_and_trim_scale(synth):
+    blk, fig, fe = synth
+    thr = np.asarray(blk["thresholds"], dtype=float)
+    gains = np.array([0.9, 0.95, 1.0, 1.05])
+    zeros = np.zeros(28, int)
+    # no offsets: with ksel at comparator j the held pair is g_s * T_j / G0, above T_j for j > 3 where
+    # g_s > G0 and below it where g_s < G0 (T_j > 0); comparators below j decide 1, above j decide 0
+    lm = frontend.LaneModel(blk, fig, "long", {"noise_rms": 0.0, "jitter_ui": 0.0}, np.zeros(28), blk["trim_curve"],
+                            1, cmp_noise_v=0.0, frontend=fe, pair_gains=gains)
+    for j in range(7):
+        np.testing.assert_allclose(lm.pair(2, 1 << j), gains * thr[2, j] / lanespec.CAL_G0)
+        therm = lm.cycle(1, 2, 0, 1, zeros, 0, ksel=1 << j).reshape(4, 7)
+        for s in range(4):
+            held = gains[s] * thr[2, j] / lanespec.CAL_G0
+            np.testing.assert_array_equal(therm[s], (held > thr[2]).astype(int))
+    # ksel with no line or two lines high: the pair is 0 (all comparators above 0 read 0, below read 1)
+    np.testing.assert_array_equal(lm.pair(2, 0), np.zeros(4))
+    np.testing.assert_array_equal(lm.pair(2, 0b101), np.zeros(4))
+    with pytest.raises(ValueError):
+        lm.pair(2, 128)
+    # offsets a span code: span 1's and span 3's differ, each used at its own span
+    off = np.zeros((4, 28))
+    off[1, 10] = 0.02
+    off[3, 10] = -0.02
+    lm2 = frontend.LaneModel(blk, fig, "long", {"noise_rms": 0.0, "jitter_ui": 0.0}, off, blk["trim_curve"], 1,
+                             cmp_noise_v=0.0, frontend=fe)
+    assert lm2.theta(1, 0, zeros)[1, 3] == pytest.approx(thr[1, 3] + 0.02)
+    assert lm2.theta(3, 0, zeros)[1, 3] == pytest.approx(thr[3, 3] - 0.02)
+    assert lm2.theta(0, 0, zeros)[1, 3] == pytest.approx(thr[0, 3])
+    # a trim scale of 2 doubles the comparator's shift a code, 0.5 halves it
+    scale = np.ones(28)
+    scale[4], scale[5] = 2.0, 0.5
+    trims = np.full(28, 8)
+    lm3 = frontend.LaneModel(blk, fig, "long", {"noise_rms": 0.0, "jitter_ui": 0.0}, np.zeros(28),
+                             blk["trim_curve"], 1, cmp_noise_v=0.0, frontend=fe, trim_scale=scale)
+    sh = offsets.trim_shift(blk["trim_curve"], trims)[0]
+    th3 = lm3.theta(2, 0, trims)
+    assert th3[0, 4] - thr[2, 4] == pytest.approx(2 * sh)
+    assert th3[0, 5] - thr[2, 5] == pytest.approx(0.5 * sh)
+    assert th3[0, 6] - thr[2, 6] == pytest.approx(sh)
+    for bad in (np.zeros(27), np.zeros((3, 28)), np.full(28, np.nan)):
+        with pytest.raises(ValueError):
+            frontend.check_offsets(bad)
+    for bad in (np.zeros(28), -np.ones(28), np.ones(27)):
+        with pytest.raises(ValueError):
+            frontend.check_scale(bad)
