@@ -53,7 +53,10 @@ window at the design's fixed latency), window_first_word and window_last_word, c
 checker_bits_checked and checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, not
 gated), cpu_s_per_bit (the transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
 eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
-transistors), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model: backend.model_figures.
+transistors, all four slices' samples pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at
+the flash for each slice's own samples: a slice's offset and gain, which its comparators' trims absorb, then
+do not close the pooled eye), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model:
+backend.model_figures.
 """
 import json
 import os
@@ -733,6 +736,7 @@ def main():
     lev = seq[counted]
     eye_in = measure.smallest_eye_height(vin[counted], lev) * 1e3
     eye_flash = measure.smallest_eye_height(vhold[counted], lev) * 1e3
+    eye_flash_slices = measure.slice_eye_heights(vhold[counted], lev, counted % 4) * 1e3
     model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * length
@@ -757,6 +761,9 @@ def main():
     print(f"ctle_tail_vdsat_mv = {worst_tail[2] * 1e3:.2f}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
+    for k, e in enumerate(eye_flash_slices):
+        print(f"eye_flash_slice{k}_mv = {e:.3f}")
+    print(f"eye_flash_slice_min_mv = {float(np.min(eye_flash_slices)):.3f}")
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
     print(f"model_eye_flash_mv = {float(ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")

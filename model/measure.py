@@ -75,6 +75,18 @@ def smallest_eye_height(samples, levels):
     return float(pam4_eye_heights(samples, levels).min())
 
 
+def slice_eye_heights(samples, levels, slices, n_slices=4):
+    """Each interleaved slice's smallest PAM4 eye height, volts: smallest_eye_height over the samples whose
+    slice index (0..n_slices-1) is s. A slice's own offset and gain then do not close the eye of another, as
+    they do in the eye of all slices' samples pooled: each slice's comparators are trimmed through its own
+    track-and-hold. Raises when a slice has no sample of some level, or on bad input."""
+    s, lv = _check_samples_levels(samples, levels)
+    sl = np.asarray(slices).ravel()
+    if sl.size != s.size or not np.all(np.isin(sl, np.arange(n_slices))):
+        raise ValueError(f"slice indices must be 0..{n_slices - 1}, one a sample")
+    return np.array([smallest_eye_height(s[sl == k], lv[sl == k]) for k in range(n_slices)])
+
+
 def _gray_bits(symbols):
     """Level indices -> Gray bits (MSB, LSB) per symbol, flat, through model.prbs.gray_decode."""
     from model.prbs import gray_decode

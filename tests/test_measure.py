@@ -213,3 +213,26 @@ def test_wrdata_bad_input_raises(tmp_path):
     p4.write_text("")
     with pytest.raises(ValueError):
         measure.read_wrdata(str(p4), 2)                  # no data
+
+
+def test_slice_eyes_leave_out_the_other_slices_offsets():
+    s, lv = _eye_case()
+    n = len(s)
+    sl = np.arange(n) % 4
+    # four slices with the same eyes, slice 1 shifted by +40 mV and slice 3 scaled by 1.5: the pooled eye
+    # closes by the shift, each slice's own eye does not
+    x = np.concatenate([s, s + 0.04, s, 1.5 * s])
+    lvx = np.concatenate([lv, lv, lv, lv])
+    slx = np.repeat(np.arange(4), n)
+    e = measure.slice_eye_heights(x, lvx, slx)
+    np.testing.assert_allclose(e, [0.15, 0.15, 0.15, 0.225], atol=1e-12)
+    assert measure.smallest_eye_height(x, lvx) < 0.15 - 0.03
+    # the slices in the other order: the answers follow their slices
+    e2 = measure.slice_eye_heights(x, lvx, 3 - slx)
+    np.testing.assert_allclose(e2, [0.225, 0.15, 0.15, 0.15], atol=1e-12)
+    with pytest.raises(ValueError):
+        measure.slice_eye_heights(x, lvx, slx[:-1])              # lengths differ
+    with pytest.raises(ValueError):
+        measure.slice_eye_heights(x, lvx, np.where(slx == 3, 4, slx))   # a slice index out of range
+    with pytest.raises(ValueError):
+        measure.slice_eye_heights(s, lv, sl * 0)                # slices 1..3 without samples

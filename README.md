@@ -98,7 +98,10 @@ window fails the bench after its figures are printed. In the run above the check
 Each wrong symbol, found from the run's captured codes at the reset taps it ran with (tt: all four slice 2's
 +2 data slicer reading level 3 as below it; ss: two of that slicer's and four of the -2 data slicers of
 slices 1 and 3 reading level 0 as above them), comes from a comparator trimmed with the ladder collapsed,
-where none decides; the cure is the calibration at each comparator's reference above, not yet built. At ss
+where none decides; the cure is the calibration at each comparator's reference above, built on the git
+branch calib-at-references (0 bit errors in 384 at tt there, a single lane bench run) but not in this
+commit, since its sign-off run does not yet fit CI's time (the design-failure note "Calibration at each
+comparator's reference: built, but its sign-off run does not fit CI's time"). At ss
 the eye at the flash also narrowed with the junctions (19.9 mV, against 63.5 mV before), not yet traced: the
 design-failure note "The lane at ss: the eye at the flash narrowed once the devices carried their junctions".
 

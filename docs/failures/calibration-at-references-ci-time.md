@@ -1,0 +1,49 @@
+# Calibration at each comparator's reference: built, but its sign-off run does not fit CI's time
+
+**What was built** (git branch `calib-at-references`, commits 30435a2 to fc3fc9c; only 30435a2, the model's
+side, is in the main line): the calibration pair `cal_ref` and th_slice's pair inputs in the circuits; the
+RTL's SAR at the pair, four slices at once, again at a new span (`rtl/idryx_offset_cal.sv`, cal_ksel); the
+model's lane holding the pair with offsets a span code and a trim scale a comparator (`model/frontend.py`,
+in the main line); the offset and lane benches measuring each comparator at its own reference and fitting
+the model's comparators there (`benches/offset.py`'s calibrate_at_references: the thresholds at code 0 and at
+two probe codes with the slice inputs at the pair's common mode, the RTL's calibration and training on that
+model, the check after trim at the CTLE's common mode); a bench of its own for the pair's DC figures.
+
+**Figures, single benches at tt** (schematic, seed 7001, junction areas), on that branch:
+- `signoff sim signoff/idryx.toml lane --corner tt` at 8623a33 (the model's fit through one probe code):
+  0 bit errors in the 384 bits counted at the fixed latency (the RTL checker 0 in 320, no lost-lock word),
+  against 4 in 384 in the sign-off run of 278a005 with the comparators trimmed where the ladder is
+  collapsed; eye at the track-and-hold input 92.6 mV (model 98.6 mV, 6.4 %); each slice's eye at the flash
+  84.8 to 100.9 mV.
+- `signoff sim signoff/idryx.toml offset --corner tt` at a7afe27 (two probe codes): worst |threshold -
+  target| after trim 8.75 mV (21.25 mV with one probe code at 8623a33), untrimmed errors at the references
+  up to 157 mV, trim scales there 0.83 to 1.61 times the comparator bench's; the RTL's closed loop there
+  trained in 77 472 symbols (three calibrations: span 3, 2 after the first span pass, 3 again).
+- `signoff sim signoff/idryx.toml power --corner tt` at 2936d2f: energy 0.2220 pJ/b (long and short), the
+  operating point's sum check 6 nA apart against its 7.4 nA allowance (the comparators start balanced with
+  the new gate network: the design-failure note on the lane's operating point, on that branch).
+
+**Seen.** The clean-clone `.ci/run` at 4d4483b (empty HOME, 8 cores): apt and venv installed, pytest 544
+passed and 6 xfailed in 10.5 minutes, then the sign-off run's spec part. Its six slice-deck searches (lane and
+offset benches at tt, ss and ff, four slices each) and the power and model benches loaded the machine to
+about 27 runnable threads; a bisection step (one transient of a slice deck, about 45 s of one core) took
+2.3 minutes, so the first search (8 steps) took 19 minutes. That run was stopped 38 minutes into its spec
+part. From those step times: the lane bench's chain at each corner (block simulations, 25 search steps, the
+RTL's training, at ff a second span's search and training, two lane pieces of about 2 100 CPU seconds each)
+and then the faults' reruns project to about 190 minutes for the whole run, against CI's 120-minute limit
+(the last passing run, at 278a005's successor, took 103 minutes).
+
+**Cause.** The lane and offset benches each run the same calibration searches on the same slice decks at
+every corner (the lane bench needs the RTL's trims, the offset bench the row), 25 and 33 steps a slice, where
+the first cut ran 22 and 33 on a slice deck without the pair's circuits; the decks are about a fifth larger
+with cal_ref and the pair's switches; the RTL's training with three calibrations is longer (77 472 symbols
+against 54 048); and a span other than the reset one at a corner adds a search and a training.
+
+**Not landed for that reason**: a sign-off run past CI's limit fails, so the main line keeps the calibration
+with the ladder collapsed (prbs_long pending as before) until the run fits.
+
+**Fix, to be built.** Run each identical slice deck once for both benches: a cache in the sign-off run's
+folder keyed by the deck's content (its text with each included file's content, the cells in a canonical
+order), where the second bench waits for the first's result; the same for the RTL's closed loop, whose
+inputs are identical in both benches. Then measure the run again; the searches' steps (untrimmed 8, probes 9
+and 8, check 8) and the lane's pieces are the next levers, none of them to be cut below what the rows need.
