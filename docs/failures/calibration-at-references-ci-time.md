@@ -31,7 +31,7 @@ about 27 runnable threads; a bisection step (one transient of a slice deck, abou
 part. From those step times: the lane bench's chain at each corner (block simulations, 25 search steps, the
 RTL's training, at ff a second span's search and training, two lane pieces of about 2 100 CPU seconds each)
 and then the faults' reruns project to about 190 minutes for the whole run, against CI's 120-minute limit
-(the last passing run, at 278a005's successor, took 103 minutes).
+(the last landing's run, of b8c5d78, took 103 minutes).
 
 **Cause.** The lane and offset benches each run the same calibration searches on the same slice decks at
 every corner (the lane bench needs the RTL's trims, the offset bench the row), 25 and 33 steps a slice, where
@@ -42,8 +42,11 @@ against 54 048); and a span other than the reset one at a corner adds a search a
 **Not landed for that reason**: a sign-off run past CI's limit fails, so the main line keeps the calibration
 with the ladder collapsed (prbs_long pending as before) until the run fits.
 
-**Fix, to be built.** Run each identical slice deck once for both benches: a cache in the sign-off run's
+**Fix, built on the same branch and not yet measured** (commit 60ee180, benches/deckcache.py, with its
+tests): run each identical slice deck once for both benches: a cache in the sign-off run's
 folder keyed by the deck's content (its text with each included file's content, the cells in a canonical
 order), where the second bench waits for the first's result; the same for the RTL's closed loop, whose
-inputs are identical in both benches. Then measure the run again; the searches' steps (untrimmed 8, probes 9
+inputs are identical in both benches. By the step times above it halves the searches' load but leaves the lane
+bench's chain (searches, training, pieces) about as long, so the run must be measured before it is known to
+fit; then the searches' steps (untrimmed 8, probes 9
 and 8, check 8) and the lane's pieces are the next levers, none of them to be cut below what the rows need.
