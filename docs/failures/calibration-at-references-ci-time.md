@@ -30,8 +30,11 @@ about 27 runnable threads; a bisection step (one transient of a slice deck, abou
 2.3 minutes, so the first search (8 steps) took 19 minutes. That run was stopped 38 minutes into its spec
 part. From those step times: the lane bench's chain at each corner (block simulations, 25 search steps, the
 RTL's training, at ff a second span's search and training, two lane pieces of about 2 100 CPU seconds each)
-and then the faults' reruns project to about 190 minutes for the whole run, against CI's 120-minute limit
-(the last landing's run, of b8c5d78, took 103 minutes).
+and then the faults' reruns project to between about 130 and 190 minutes for the whole run (the load falls as
+benches end, which the upper figure leaves out), against CI's 120-minute limit; the last landing's run, of
+b8c5d78, took 103 minutes, and in the main line's sign-off run of 7991b73 the first cut's search steps took
+about 2 minutes each under the same load, so most of the difference is the extra steps, the larger decks,
+the longer training and ff's second span, not the load.
 
 **Cause.** The lane and offset benches each run the same calibration searches on the same slice decks at
 every corner (the lane bench needs the RTL's trims, the offset bench the row), 25 and 33 steps a slice, where
