@@ -118,14 +118,19 @@ def offsets_at(offsets_v, span):
     return off if off.ndim == 1 else off[int(span)]
 
 
+def positive_values(values, n, what):
+    """n positive finite numbers as a float array, else ValueError naming `what`."""
+    a = np.asarray(values, dtype=float)
+    if a.shape != (n,) or not np.all(np.isfinite(a)) or np.any(a <= 0):
+        raise ValueError(f"{what} are {n} positive finite numbers")
+    return a
+
+
 def check_scale(trim_scale):
     """None (every comparator's trim scale 1) or 28 positive finite scales."""
     if trim_scale is None:
         return np.ones(lanespec.N_CMP)
-    a = np.asarray(trim_scale, dtype=float)
-    if a.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(a)) or np.any(a <= 0):
-        raise ValueError(f"trim scales are {lanespec.N_CMP} positive finite numbers")
-    return a
+    return positive_values(trim_scale, lanespec.N_CMP, "trim scales")
 
 
 def comparator_thresholds(ladder, offsets_v, trims, curve, trim_scale=None):
@@ -295,10 +300,7 @@ class LaneModel:
             g_dc = float(np.abs(self.fe.h_th(np.array([1.0]))[0]))
             self.pair_gains = np.full(lanespec.N_SLICES, g_dc)
         else:
-            self.pair_gains = np.asarray(pair_gains, dtype=float)
-            if self.pair_gains.shape != (lanespec.N_SLICES,) or not np.all(np.isfinite(self.pair_gains)) or \
-                    np.any(self.pair_gains <= 0):
-                raise ValueError(f"pair_gains are {lanespec.N_SLICES} positive finite gains")
+            self.pair_gains = positive_values(pair_gains, lanespec.N_SLICES, "pair gains")
         self.cmp_noise = float(cmp_noise_v)
         self.rng = np.random.default_rng(seed)
         self.period = np.asarray(prbs7_symbols(PRBS7_PERIOD, prbs_seed))

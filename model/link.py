@@ -827,9 +827,8 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
     theta = lane.theta(st["span"], 0, st["trims"])
     sigma = lane.sigma[setting]
     thr = frontend.ladder_for(lane.thresholds, st["span"], 0)
-    # off_c + a_c * shift(trim_c) at the span in use
-    resid = frontend.offsets_at(lane.offsets_v, st["span"]) + \
-        lane.trim_scale * offsets.trim_shift(lane.trim_curve, st["trims"])
+    resid = offsets.residues(frontend.offsets_at(lane.offsets_v, st["span"]), lane.trim_curve, st["trims"],
+                             lane.trim_scale)
     figs = figures_at(fe, setting, tau0, tau, theta, sigma, lane.jitter_ui * UI, lane.cmp_noise,
                       st["ffe"], st["d1"], n_count, ser=True, clock=clock)
     _, outer_level = span_at(fe.p_hold[setting], blk["thresholds"], tau)

@@ -122,7 +122,9 @@ def calibrate(offsets, curve):
     return out
 
 
-def residues(offsets, curve, trims):
-    """off_c + shift(trim_c): what is left of each offset after trim (V)."""
+def residues(offsets, curve, trims, trim_scale=None):
+    """off_c + a_c * shift(trim_c): what is left of each offset after trim (V); a_c the comparators' trim
+    scales (None: 1)."""
     off = np.asarray(offsets, dtype=float)
-    return off + trim_shift(curve, check_trims(trims, off.size))
+    sh = trim_shift(curve, check_trims(trims, off.size))
+    return off + (sh if trim_scale is None else np.asarray(trim_scale, dtype=float) * sh)
