@@ -6,8 +6,7 @@
 #   make logic     the logic's self-checking bench closed around the model (signoff sim ... logic)
 #   make model     block simulations, the model and the RTL's training at the typical corner
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
-#   make offset    the 28 comparators with fixed-seed mismatch, before and after the logic's trims (typical corner)
-#   make lane-long the lane at tt, ss and ff with six pieces (1152 bits counted a corner), into build/lane-long
+#   make lane-long the lane at tt, ss and ff with 12 pieces (1152 bits counted a corner), into build/lane-long
 #   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
 #                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
@@ -24,7 +23,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long short wires flow study unit signoff test pending
+.PHONY: venv channels rtl logic model lane lane-long short wires flow study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -60,12 +59,9 @@ unit: venv channels
 lane: venv
 	signoff sim signoff/idryx.toml lane --corner tt
 
-offset: venv
-	signoff sim signoff/idryx.toml offset --corner tt
-
 lane-long: venv
 	mkdir -p build
-	IDRYX_LANE_PIECES=6 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
+	IDRYX_LANE_PIECES=12 signoff sim signoff/idryx.toml lane --corner tt,ss,ff --out build/lane-long 2>&1 | tee build/lane-long.log
 
 PYTHON_KLAYOUT := $(or $(PYTHON_EXE),python3)
 FLOW_GDS := build/flow/orfs/results/asap7/idryx_rx/base/6_final.gds
@@ -84,7 +80,7 @@ short: venv
 	rc=$${PIPESTATUS[0]}; \
 	$(PY) docs/make_short.py build/short --commit $$commit --dirty $$dirty --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
 
-WIRE_BENCHES := rl ctle th clk ladder comparator model lane offset
+WIRE_BENCHES := rl ctle th clk ladder comparator model lane
 wires: venv
 	mkdir -p build
 	signoff sim signoff/idryx.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=3e-16 --out build/wires 2>&1 | tee build/wires.log

@@ -70,15 +70,16 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, merged, mismatch, offset, spice, txgen  # noqa: E402
-from model import blocks, equaliser, lanespec, measure, prbs, replay  # noqa: E402
+from benches import backend, merged, mismatch, slices, spice, txgen  # noqa: E402
+from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay  # noqa: E402
 
 UI = lanespec.UI
 WORD = lanespec.WORD_SYMBOLS
-CHUNKS = 2                    # contiguous pieces of one PRBS7 run, simulated side by side (the sign-off
-                              # run's count; `make lane-long` sets more with IDRYX_LANE_PIECES, see pieces_asked())
-COUNT_PER_CHUNK = 96          # symbols counted in each piece: 192 in all (12 words of the logic); whole
-                              # slices (a multiple of 4) so that a symbol's slice is the same in every piece
+CHUNKS = 4                    # contiguous pieces of one PRBS7 run, simulated side by side (the sign-off
+                              # run's count: four use the cores that the threshold searches leave idle; `make
+                              # lane-long` sets more with IDRYX_LANE_PIECES, see pieces_asked())
+COUNT_PER_CHUNK = 48          # symbols counted in each piece: 192 in all (12 words of the logic, 384 bits, the
+                              # specification's 254 with margin); whole words, so whole slices too
 SKIP_SYMBOLS = 16             # settling before counting in each piece (channel memory, equaliser window):
                               # one word, so that the counted window starts on a word of the logic
 TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pre-cursor)
@@ -87,15 +88,10 @@ LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its
                               # replay counts words from the DFE's first valid word, which absorbs the
                               # pipeline's clk_word registers (model/replay.py)
 T0 = 200e-12                  # first TX edge of each piece
-TSTEP = 1e-12                 # transient output step (linearize's grid); the ceiling of decks with no TMAX
-TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rule (docs/lane_cost.md)
+TSTEP, TMAX = spice.TSTEP, spice.TMAX    # the lane's transient settings (benches/spice.py)
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
-# The operating point's Newton iterations a step (ngspice's itl1, itl2; defaults 100 and 50): with device
-# mismatch the whole lane's op at tt, seed 7001, failed every gmin and source step at the default and fell to a
-# transient op; at 1000 dynamic gmin stepping completes (0.5039 V at the CTLE output, the value that the
-# sparse solver finds; the design-failure note on the CTLE's bias under mismatch).
-OP_OPTIONS = "itl1=1000 itl2=1000"
-CLK_RSRC = 100.0              # bench clock source impedance, ohms
+OP_OPTIONS = spice.OP_OPTIONS
+CLK_RSRC = spice.CLK_RSRC
 PRBS_SEED = lanespec.PRBS_SEED_LANE
 OP_TOL_V = 0.005              # the lane's operating point against the ctle bench's, V (check_operating_point)
 # The figures that the lane deck prints from the transient's first point (t = 0, its operating point).
@@ -222,6 +218,10 @@ def block_simulations(work, control_lines=None):
     for name, folder, figs in results:
         figures.update(figs)
         folders[name] = folder
+    # the track-and-hold's tracking delay, from the th bench's track-mode transfer (the sampling instant's
+    # definition, model/blocks.py's bench_clock_fall_s)
+    f, h = blocks.read_ac(os.path.join(folders["th"], blocks.AC_FILES["th"]))
+    figures["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
     return figures, folders
 
 
@@ -281,7 +281,7 @@ def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=Tru
     tstop = lane_tstop(n, model_out["phase_s"])
     # Where the switch must open for symbol 0, and where the bench edge goes to make it so.
     t_sample0 = T0 + model_out["phase_s"]
-    t_fall0 = t_sample0 - figures["clk_delay_fall_ps"] * 1e-12 - figures["th_aperture_ps"] * 1e-12
+    t_fall0 = blocks.bench_clock_fall_s(t_sample0, figures)
     span = int(model_out["span_code"])
     # The supply net is vsup, not vdd: in ngspice 45 a net of the deck that bears a .param's name (vdd is
     # one) and reaches a subcircuit of about a hundred ports or more, as rx_lane is, arrives inside as the
@@ -313,7 +313,7 @@ Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 set wr_singlescale
 set wr_vecnames
 * keep only the vectors that this .control reads (all of them took 2.8 GB a piece)
-save {qvec} {' '.join(probes)} v(xlane.xafe.vcm) {' '.join(TAIL_PROBES)}
+save {qvec} {' '.join(probes)} v(xlane.xafe.vcm) {' '.join(TAIL_PROBES)} {' '.join(CK_PROBES)}
 {alters}
 run
 * the transient's first point is its operating point (checked against the ctle bench's)
@@ -327,6 +327,7 @@ linearize
 wrdata lane_q.txt {qvec}
 wrdata lane_analog.txt {' '.join(probes)}
 wrdata lane_tail.txt {' '.join(TAIL_PROBES)}
+wrdata lane_ck.txt {' '.join(CK_PROBES)}
 echo "lane_tran_done = 1"
 .endc
 """
@@ -358,6 +359,35 @@ def lane_mismatch(work, cells_text, seed, sigma):
 # each side's merged instance, whose vdssat is a unit's at the mean of the 160 draws.
 TAIL_PROBES = ("v(xlane.xafe.xctle.sp)", "v(xlane.xafe.xctle.sn)", "@n.xlane.xafe.xctle.ntp1[vdssat]",
                "@n.xlane.xafe.xctle.ntn1[vdssat]")
+
+
+# Each slice's sampling clock at its th_slice's ck pin (adc_slice's net ck, from its sampling clk_buf).
+CK_PROBES = tuple(f"v(xlane.xs{s}.ck)" for s in range(4))
+
+
+def falling_crossing(t, y, level, t_from):
+    """The first falling crossing of `level` by y(t) at or after t_from (linear between samples)."""
+    t = np.asarray(t, float)
+    y = np.asarray(y, float)
+    k = np.flatnonzero((t[:-1] >= t_from) & (y[:-1] > level) & (y[1:] <= level))
+    if k.size == 0:
+        raise BenchError(f"no falling crossing of {level:.3f} V after {t_from:.4e} s")
+    i = int(k[0])
+    return float(t[i] + (level - y[i]) * (t[i + 1] - t[i]) / (y[i + 1] - y[i]))
+
+
+def clock_delays(folder, t_fall0, vdd):
+    """Each slice's delay (s) from its bench phase's 50 % falling crossing (slice s: t_fall0 + s UI, the
+    first after the transmitter starts) to the 50 % falling crossing at its th_slice's ck pin, read from the
+    piece's lane_ck.txt: the clock buffer's delay as the lane loads it."""
+    t, ck = read_table(os.path.join(folder, "lane_ck.txt"), [f"ck{s}" for s in range(4)])
+    out = []
+    for s in range(4):
+        edge = t_fall0 + s * UI
+        while edge < T0:
+            edge += 4 * UI
+        out.append(falling_crossing(t, ck[:, s], vdd / 2, edge) - edge)
+    return np.array(out)
 
 
 def tail_headroom(t, vds_p, vds_n, sat_p, sat_n, t_from):
@@ -627,6 +657,148 @@ def checker_failures(rtl):
     return bad
 
 
+# ---------------------------------------------------------------- the comparators at their own references
+# Search brackets (half-widths) and steps, each from what the bench already knows at that point, at 1 mV
+# resolution (2 * half / 2**steps): a twelfth of the 12 mV offset row and a quarter of the trim's 4.3 mV step
+# at tt, so the offset figures and the model's fit carry at most 0.5 mV of search error; a threshold outside
+# its bracket widens it (benches/slices.py's bisect).
+UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.128, 8    # code 0: about each comparator's target (errors to ~160 mV)
+PROBE_HALF_V, PROBE_STEPS = 0.016, 5            # a probe code: about the threshold that the fit predicts
+CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims: about the fitted model's prediction
+SCALE_MIN, SCALE_MAX = 0.5, 2.0      # a measured trim scale is held inside these (and counted when outside)
+SCALE_MIN_SHIFT_V = 0.004            # below this nominal shift a probe does not measure the scale (kept)
+
+
+def pair_targets(figures, span):
+    """The 28 comparators' targets at the slice input (V, c = 7 s + i) at span code `span`: comparator i's
+    ladder threshold T_i(span) over the track-and-hold's design gain, the calibration pair's voltage there
+    (model/frontend.py's pair, cal_ref's ratio)."""
+    thr = blocks.ladder_thresholds(figures)
+    return np.tile(thr[slices.check_span(span)] / lanespec.CAL_G0, lanespec.N_SLICES)
+
+
+def held_offsets(thr0, gains, figures, span):
+    """The model's comparator offsets at span code `span` (V at the held node, model/frontend.py):
+    off_c = g_s * thr0_c - T_i(span), so that the model's comparator decides where the transistor one does."""
+    thr = blocks.ladder_thresholds(figures)[slices.check_span(span)]
+    return np.asarray(thr0, float) * np.repeat(np.asarray(gains, float), 7) - np.tile(thr, lanespec.N_SLICES)
+
+
+def predicted(thr0, gains, scale, curve, codes):
+    """The fitted model's threshold at the slice input at trim codes `codes`: thr0 + a_c shift(code) / g_s."""
+    g = np.repeat(np.asarray(gains, float), 7)
+    return np.asarray(thr0, float) + np.asarray(scale, float) * offsets.trim_shift(curve, codes) / g
+
+
+def probe_codes(thr0, gains, scale, curve, targets):
+    """The trim codes that put each comparator's fitted threshold nearest its target (model/offsets.py's
+    calibrate on the held-node error g_s (thr0 - target) / a_c)."""
+    g = np.repeat(np.asarray(gains, float), 7)
+    err = g * (np.asarray(thr0, float) - np.asarray(targets, float)) / np.asarray(scale, float)
+    return offsets.calibrate(err, curve)
+
+
+def fit_scales(thr0, thr_p, gains, codes, curve, scale_before):
+    """Each comparator's trim scale at its reference from a probe: a_c = g_s (thr_p - thr0) / shift(code)
+    (the comparator bench's shift, no mismatch); a comparator whose probe's nominal shift is under
+    SCALE_MIN_SHIFT_V keeps scale_before. Held inside SCALE_MIN..SCALE_MAX; returns (scales, how many held)."""
+    nominal = offsets.trim_shift(curve, offsets.check_trims(codes))
+    g = np.repeat(np.asarray(gains, float), 7)
+    measured = g * (np.asarray(thr_p, float) - np.asarray(thr0, float))
+    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(scale_before)):
+        raise BenchError("a threshold, gain or scale is not finite")
+    scale = np.asarray(scale_before, float).copy()
+    big = np.abs(nominal) >= SCALE_MIN_SHIFT_V
+    scale[big] = measured[big] / nominal[big]
+    held = int(np.sum((scale < SCALE_MIN) | (scale > SCALE_MAX)))
+    return np.clip(scale, SCALE_MIN, SCALE_MAX), held
+
+
+class Phases:
+    """CPU seconds a phase of the bench: the ngspice runs under the phase's folders (benches/spice.py's
+    record of each run) and, for the phases that run no ngspice (the RTL's training), this process's
+    children's CPU seconds over the phase."""
+
+    def __init__(self, work):
+        self.work = work
+        self.cpu = {}
+
+    def spice(self, name, *folders):
+        self.cpu[name] = self.cpu.get(name, 0.0) + sum(spice.cpu_seconds(os.path.join(self.work, f))
+                                                       for f in folders)
+
+    def children(self, name, before):
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + (now.ru_utime + now.ru_stime) - before
+
+    @staticmethod
+    def mark():
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return now.ru_utime + now.ru_stime
+
+
+def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases):
+    """The 28 comparators at their references at span code `span`, untrimmed and at two probe codes: the
+    thresholds at code 0 (with each slice's gain), a first probe at the codes that the comparator bench's
+    trim curve predicts, the trim scales from it, a second probe at the codes predicted with them, the scales
+    again. Returns dict(targets, thr0, gains, c1, thr1, c2, thr2, scale, held)."""
+    pre, tgt = header_and_cells(), pair_targets(figures, span)
+    tag = f"span{span}"
+    say(f"span code {span}: 28 thresholds at their references at trim code 0 (+-{UNTRIMMED_HALF_V * 1e3:.0f} mV, "
+        f"{UNTRIMMED_STEPS} steps)")
+    r0 = slices.thresholds(work, f"{tag}_code0", [0] * 28, span, tgt, UNTRIMMED_HALF_V, UNTRIMMED_STEPS, vcm, vdd,
+                           cells_text, seed, sigma, pre, ROOT, gain=True)
+    thr0, gains = r0["thr"], r0["gains"]
+    scale = np.ones(28)
+    c1 = probe_codes(thr0, gains, scale, curve, tgt)
+    say(f"span code {span}: first probe codes {[int(c) for c in c1]}")
+    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, predicted(thr0, gains, scale, curve, c1), PROBE_HALF_V,
+                           PROBE_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
+    scale, held1 = fit_scales(thr0, r1["thr"], gains, c1, curve, scale)
+    c2 = probe_codes(thr0, gains, scale, curve, tgt)
+    say(f"span code {span}: second probe codes {[int(c) for c in c2]}")
+    r2 = slices.thresholds(work, f"{tag}_probe2", c2, span, predicted(thr0, gains, scale, curve, c2), PROBE_HALF_V,
+                           PROBE_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
+    scale, held2 = fit_scales(thr0, r2["thr"], gains, c2, curve, scale)
+    phases.spice("untrimmed", f"{tag}_code0_s0", f"{tag}_code0_s1", f"{tag}_code0_s2", f"{tag}_code0_s3")
+    phases.spice("probes", *[f"{tag}_probe{p}_s{s}" for p in (1, 2) for s in range(4)])
+    return {"span": span, "targets": tgt, "thr0": thr0, "gains": gains, "c1": c1, "thr1": r1["thr"], "c2": c2,
+            "thr2": r2["thr"], "scale": scale, "held": held1 + held2,
+            "transients": r0["transients"] + r1["transients"] + r2["transients"]}
+
+
+def model_comparators(measured, figures, in_use):
+    """The model's comparators from the spans measured ({span code: measure_span's dict}): offsets (4 span
+    codes, 28; a span not measured takes the nearest measured span's offsets, the lower on a tie), and the
+    trim scales and pair gains measured at span code `in_use`."""
+    spans = sorted(measured)
+    if in_use not in measured:
+        raise BenchError(f"span code {in_use} was not measured")
+    per = {n: held_offsets(measured[n]["thr0"], measured[n]["gains"], figures, n) for n in spans}
+    off = np.array([per[min(spans, key=lambda m: (abs(m - n), m))] for n in range(4)])
+    return off, measured[in_use]["scale"], measured[in_use]["gains"]
+
+
+def offset_table(m, trims, thr_t, corner, seed, sigma):
+    """The offset table (markdown) of the 28 comparators at span code m['span']: target, untrimmed threshold
+    and its error, the probes, the fitted scale, the logic's code and the threshold there with its error."""
+    lines = [f"Comparator thresholds at the slice input, each at its own reference (span code {m['span']}), "
+             f"fixed-seed mismatch (seed {seed}, sigma {sigma * 1e3:.1f} mV a device), corner {corner}, "
+             f"schematic: `signoff sim signoff/idryx.toml lane --corner {corner}`. Error = threshold - target "
+             "(the calibration pair's voltage at the slice input); the code is the logic's, found on the model "
+             "fitted at the probes.", "",
+             "| slice | comparator | k | target (mV) | untrimmed error (mV) | probe 1 code | probe 2 code | trim scale "
+             "| code | trimmed error (mV) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for c in range(28):
+        s, i = divmod(c, 7)
+        lines.append(f"| {s} | {i} | {i - 3:+d} | {m['targets'][c] * 1e3:+.2f} | "
+                     f"{(m['thr0'][c] - m['targets'][c]) * 1e3:+.2f} | {int(m['c1'][c]):+d} | {int(m['c2'][c]):+d} | "
+                     f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} |")
+    lines += ["", "Track-and-hold gain a slice: " + ", ".join(f"{g:.4f}" for g in m["gains"]) + "."]
+    return "\n".join(lines) + "\n"
+
+
 def print_figures(figs):
     for name, val in figs.items():
         print(f"{name} = {val}")
@@ -649,22 +821,29 @@ def main():
     sigma = float(env("SIGNOFF_VTSIGMA"))
     seed = lanespec.MISMATCH_SEED
     cells_text = open(env("SIGNOFF_NETLIST")).read()
+    phases = Phases(work)
     # The lane bench's model is this lane's: its ctle bench carries the lane's CTLE, bias, pad and termination
     # with their drawn mismatch (the model bench's blocks are nominal).
     control = {} if model_only else {"ctle": ctle_bench_mismatch(cells_text, seed, sigma)}
     say(f"block simulations at {corner}" + ("" if model_only else ", the ctle bench with the lane's mismatch"))
     figures, folders = block_simulations(work, control)
+    phases.spice("blocks", "blocks")
     inputs = gather_inputs(work, folders)
     with open(os.path.join(work, "block_figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)
 
     if model_only:
+        t0 = Phases.mark()
         model_bench(work, inputs, figures, params)
+        phases.children("model", t0)
+        print_cpu(phases)
         return
 
-    # Mismatch: every device of the lane gets its threshold offset by its hierarchical name; the 28
-    # comparators' thresholds are measured here at this corner (benches/offset.py's bisections, the same
-    # draw), and the RTL calibrates, trains and sets its taps around the model with those offsets.
+    # Mismatch: every device of the lane gets its threshold offset by its hierarchical name. The 28
+    # comparators are measured at their own references in transistors (benches/slices.py: code 0 and two
+    # probe codes at the span code that the logic calibrates at), the model's comparators are fitted there,
+    # and the RTL calibrates each comparator at its reference and trains itself around that model; a span code
+    # other than the measured ones, where the RTL settles, is measured in turn and the RTL trained again.
     channel = channel_asked()
     # The CTLE output common mode of the channel's own setting (the ctle bench's long or short copy): the
     # slice inputs' in the threshold bisections and the lane's operating point's reference.
@@ -673,18 +852,29 @@ def main():
         raise BenchError(f"the ctle block bench gave no {cm_name}")
     vcm = float(figures[cm_name])
     op_bench = figures if channel == "long" else dict(figures, out_cm_v=vcm)
-    say(f"{channel} channel, {channel} CTLE setting")
-    say(f"28 comparator thresholds in transistors, mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
-    thr0, gains = offset.thresholds(work, "offsets", [0] * 28, vcm, vdd, cells_text, seed, sigma)
-    cal = offset.trims_for_lane(work, inputs, figures, params, thr0, gains, vcm, vdd, cells_text, seed, sigma,
-                                channel=channel)
-    settings, ev, res = cal["settings"], cal["evaluate"], cal["cosim"]
+    curve = offsets.trim_curve(figures)
+    say(f"{channel} channel, {channel} CTLE setting; mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
+    measured = {}
+    span = lanespec.SPAN_RESET
+    for attempt in range(4):
+        if span in measured:
+            break
+        measured[span] = measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases)
+        off, scale, gains = model_comparators(measured, figures, span)
+        t0 = Phases.mark()
+        settings, ev, res = backend.lane_settings(work, inputs, figures, params, say=say, offsets_v=off.tolist(),
+                                                  channel=channel, name=f"lane{attempt}", trim_scale=list(scale),
+                                                  pair_gains=list(gains))
+        phases.children("training", t0)
+        say(f"the RTL settled at span code {int(settings['span'])} after {int(res['training_symbols'])} symbols")
+        span = int(settings["span"])
+    else:
+        raise BenchError("the RTL's span code did not settle on a measured one")
+    m = measured[span]
     lane_cells, alters = lane_mismatch(work, cells_text, seed, sigma)
-    model_out = {"phase_s": float(ev["phase_s"]), "span_code": int(settings["span"]), "trims": settings["trims"],
+    model_out = {"phase_s": float(ev["phase_s"]), "span_code": span, "trims": settings["trims"],
                  "ffe": settings["ffe"], "d1": int(settings["d1"])}
-    with open(os.path.join(work, "model_out.json"), "w") as fh:
-        json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out}, fh, indent=1,
-                  default=float)
+    trims = offsets.check_trims(settings["trims"])
 
     # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
     # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
@@ -693,8 +883,10 @@ def main():
     n_run = SKIP_SYMBOLS + chunks * COUNT_PER_CHUNK + TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(n_run, seed=PRBS_SEED))
     pieces = [seq[c * COUNT_PER_CHUNK: c * COUNT_PER_CHUNK + length] for c in range(chunks)]
-    say(f"transistor lane, {chunks} pieces of {length} symbols side by side, span {model_out['span_code']}, "
-        f"sampling {model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']})")
+    say(f"transistor lane, {chunks} pieces of {length} symbols side by side, span {span}, sampling "
+        f"{model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']}); beside "
+        f"them the 28 thresholds at the logic's trims (+-{CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, "
+        f"{CHECK_STEPS} steps)")
 
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, channel=channel,
@@ -707,20 +899,30 @@ def main():
         say(f"piece {c} operating point: centre tap {got['op_term_vcm_v']:.5f} V "
             f"({got['op_term_vcm_dev_v'] * 1e3:+.3f} mV from the ctle bench), CTLE output common mode "
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
-        return capture(folder, pieces[c], t_sample0, tstop, vdd)
+        delays = clock_delays(folder, blocks.bench_clock_fall_s(t_sample0, figures), vdd)
+        return capture(folder, pieces[c], t_sample0, tstop, vdd) + (delays,)
 
-    cpu0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=chunks) as pool:
+    def check():
+        return slices.thresholds(work, "trimmed", trims, span, predicted(m["thr0"], m["gains"], m["scale"], curve,
+                                                                          trims),
+                                 CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma, header_and_cells(), ROOT)
+
+    with ThreadPoolExecutor(max_workers=chunks + 1) as pool:
+        checked = pool.submit(check)
         results = list(pool.map(one_piece, range(chunks)))
-    cpu1 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    lane_cpu_s = (cpu1.ru_utime + cpu1.ru_stime) - (cpu0.ru_utime + cpu0.ru_stime)
+        thr_t = checked.result()["thr"]
+    phases.spice("pieces", *[f"lane{c}" for c in range(chunks)])
+    phases.spice("check", *[f"trimmed_s{s}" for s in range(4)])
+    lane_cpu_s = phases.cpu["pieces"]
 
     therm, vin, vhold = stream(results, n_run)
     cycles = to_cycles(therm)
     first, last = counted_window(chunks)
     say(f"the RTL's datapath in Icarus on {cycles.shape[0]} capture cycles, counted words {first}..{last}")
+    t0 = Phases.mark()
     rtl = replay.replay(cycles, settings["ffe"], settings["d1"], os.path.join(work, "replay"),
                         check_words=(first, last))
+    phases.children("replay", t0)
     # The model's equaliser on the same codes must decide the same symbols (the RTL is bit-exact with it).
     codes = measure.therm_to_code(therm)
     window = slice(first * WORD, (last + 1) * WORD)
@@ -740,6 +942,15 @@ def main():
     model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * length
+    err0 = m["thr0"] - m["targets"]
+    err_t = thr_t - m["targets"]
+    with open(os.path.join(work, "offset_table.md"), "w") as fh:
+        fh.write(offset_table(m, trims, thr_t, corner, seed, sigma))
+    with open(os.path.join(work, "model_out.json"), "w") as fh:
+        json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out,
+                   "offsets": {str(n): {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in d.items()}
+                               for n, d in measured.items()},
+                   "trimmed_v": thr_t.tolist()}, fh, indent=1, default=float)
 
     print(f"bit_errors = {own['bit_errors']}")
     print(f"bits_checked = {own['bits_checked']}")
@@ -753,12 +964,33 @@ def main():
     print(f"cpu_s_per_bit = {lane_cpu_s / (2 * n_sim):.3f}")
     print(f"mismatch_seed = {seed}")
     print(f"mismatch_sigma_mv = {sigma * 1e3:.3f}")
-    print(f"offset_worst_untrimmed_mv = {offset.worst_abs(thr0) * 1e3:.3f}")
+    print(f"worst_untrimmed_mv = {slices.worst_abs(err0) * 1e3:.3f}")
+    print(f"worst_trimmed_mv = {slices.worst_abs(err_t) * 1e3:.3f}")
+    print(f"trimmed_rms_mv = {float(np.sqrt(np.mean(err_t ** 2))) * 1e3:.3f}")
+    print(f"offsets_span_code = {span}")
+    print(f"spans_measured = {len(measured)}")
+    print(f"trim_scale_min = {float(np.min(m['scale'])):.4f}")
+    print(f"trim_scale_max = {float(np.max(m['scale'])):.4f}")
+    print(f"trim_scales_held = {int(sum(d['held'] for d in measured.values()))}")
+    print(f"trim_code_max = {int(np.max(trims))}")
+    print(f"trim_code_min = {int(np.min(trims))}")
+    print(f"trim_abs_max = {int(np.max(np.abs(trims)))}")
+    for s_ in range(4):
+        print(f"th_gain_slice{s_} = {m['gains'][s_]:.4f}")
+    for c in range(28):
+        s_, i_ = divmod(c, 7)
+        print(f"thr_{s_}_{i_}_mv = {err0[c] * 1e3:.3f}")
+        print(f"trimmed_{s_}_{i_}_mv = {err_t[c] * 1e3:.3f}")
     print(f"trim_residue_worst_model_mv = {float(ev['trim_residue_worst_mv']):.3f}")
     worst_tail = min((r[5] for r in results), key=lambda x: x[0])
     print(f"ctle_tail_headroom_mv = {worst_tail[0] * 1e3:.2f}")
     print(f"ctle_tail_vds_min_mv = {worst_tail[1] * 1e3:.2f}")
     print(f"ctle_tail_vdsat_mv = {worst_tail[2] * 1e3:.2f}")
+    ck = np.array([r[6] for r in results]) * 1e12
+    print(f"clk_delay_lane_ps = {float(np.mean(ck)):.2f}")
+    print(f"clk_delay_lane_spread_ps = {float(np.max(ck) - np.min(ck)):.2f}")
+    print(f"clk_delay_lane_vs_bench_ps = {float(np.mean(ck)) - figures['clk_delay_fall_ps']:.2f}")
+    print(f"th_track_delay_ps = {figures['th_track_delay_ps']:.2f}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
     for k, e in enumerate(eye_flash_slices):
@@ -767,18 +999,27 @@ def main():
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
     print(f"model_eye_flash_mv = {float(ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")
-    print(f"span_code = {int(settings['span'])}")
+    print(f"span_code = {span}")
     print(f"phase_code = {int(settings['phase_code'])}")
     print(f"sample_phase_ps = {model_out['phase_s'] * 1e12:.2f}")
     print(f"latency_symbols = {LATENCY_SYMBOLS}")
     for i, tap in enumerate(settings["ffe"]):
         print(f"ffe_tap{i} = {int(tap)}")
     print(f"dfe_tap = {int(settings['d1'])}")
-    print(f"trim_abs_max = {max(abs(int(t)) for t in settings['trims'])}")
     print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+    print_cpu(phases)
     sys.stdout.flush()
     if checker_bad:
         raise BenchError("; ".join(checker_bad))
+
+
+def print_cpu(phases):
+    """Each phase's CPU seconds and their sum (cpu_s), and this process's own."""
+    for name, val in phases.cpu.items():
+        print(f"cpu_s_{name} = {val:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s_bench_process = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {sum(phases.cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -16,9 +16,7 @@ lanespec.MISMATCH_SEED, sigma the corner's vtsigma. At most two ngspice runs sid
   ctle     the ctle bench's deck (benches/ctle.sp) with the lane's mismatch (lane.ctle_bench_mismatch's
            mapping), units against merged: its printed figures, the differential output offset at the
            operating point (both settings) and the largest difference of its ac responses;
-  slices   the offset bench's slice decks (benches/offset.py's bisect_slice), each comparator's threshold at
-           trim code 0, units against merged, four slices;
-  lane     piece 0 of the lane bench's two pieces (lane.lane_deck, 116 symbols of the PAM4 PRBS7, long channel,
+  lane     piece 0 of the lane bench's pieces (lane.lane_deck, its settling, counted and tail symbols of the PAM4 PRBS7, long channel,
            long setting) at the sign-off run's tt settings (SETTINGS below), units against merged: the CTLE
            output at each sampling instant and the held value (lane.capture), latch bits, PAM4 decisions at the
            frozen taps, the eyes, CPU seconds, Newton iterations and peak memory of each ngspice run;
@@ -39,7 +37,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import lane, merged, mismatch, offset, spice  # noqa: E402
+from benches import lane, merged, mismatch, spice  # noqa: E402
 from model import equaliser, lanespec, measure, prbs  # noqa: E402
 
 CELLS = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf")
@@ -253,55 +251,6 @@ def ctle(out, cells_text, par, nominal=False):
     return res
 
 
-# ---------------------------------------------------------------- slices
-
-def slices(out, cells_text, par):
-    seed, sigma, vdd = lanespec.MISMATCH_SEED, par["vtsigma"], par["vdd"]
-    vcm = par.get("vcm")
-    if vcm is None:
-        raise CheckError("the slices need the CTLE output common mode (run the ctle part first)")
-    mpath, mtext, groups = merged_setup(out, cells_text)
-    parent = open(os.path.join(ROOT, "circuits", "adc_slice.sp")).read()
-    cpu = {}
-
-    def one(job):
-        which, s = job
-        if which == "units":
-            alters = mismatch.alter_lines(offset.slice_devices(s, cells_text), seed, sigma)
-            cells = None
-        else:
-            subs = mismatch.subcircuits(mtext, parent, offset.WRAPPERS, offset.wrapper_lane(s))
-            alters = merged.alter_lines(subs, groups, f"offset_lane{s}", "xlane", seed, sigma)
-            cells = mpath
-        t0 = os.times()
-        thr, g = offset.bisect_slice(os.path.join(out, "slices"), which, s, [0] * 7, vcm, vdd, alters, gain=True,
-                                     cells=cells)
-        return which, s, thr, g, len(alters)
-
-    jobs = [(w, s) for s in range(4) for w in ("units", "merged")]
-    c0 = os.times()
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        got = list(pool.map(one, jobs))
-    c1 = os.times()
-    thr = {w: np.zeros(28) for w in ("units", "merged")}
-    gain = {w: np.zeros(4) for w in ("units", "merged")}
-    lines = {}
-    for which, s, t, g, n in got:
-        thr[which][7 * s: 7 * s + 7] = t
-        gain[which][s] = g
-        lines[f"alter_lines_{which}_slice{s}"] = n
-    d = thr["merged"] - thr["units"]
-    res = {"vcm_v": vcm, "thr_units_mv": list(thr["units"] * 1e3), "thr_merged_mv": list(thr["merged"] * 1e3),
-           "thr_diff_mv": list(d * 1e3), "thr_max_abs_diff_mv": float(np.max(np.abs(d)) * 1e3),
-           "comparators_moved": int(np.sum(np.abs(d) > 1e-9)),
-           "gain_units": list(gain["units"]), "gain_merged": list(gain["merged"]),
-           "gain_max_abs_diff": float(np.max(np.abs(gain["merged"] - gain["units"]))),
-           "resolution_mv": 2 * offset.SEARCH_V / 2 ** offset.BISECT_STEPS * 1e3,
-           "children_cpu_s": (c1.children_user + c1.children_system) - (c0.children_user + c0.children_system)}
-    res.update(lines)
-    return res
-
-
 # ---------------------------------------------------------------- lane
 
 def lane_piece(out, cells_text, par, figures, nominal=False):
@@ -395,15 +344,17 @@ def block_figures(out, cells_text, par):
         figs = {}
         for f in pool.map(one, ("ctle", "clk", "th")):
             figs.update(f)
+    f, h = blocks.read_ac(os.path.join(out, "blocks", "th", blocks.AC_FILES["th"]))
+    figs["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
     return figs
 
 
 def main(argv):
     if len(argv) < 3:
         raise CheckError("usage: merge_check.py SIGNOFF_RUN_FOLDER OUT PART [PART ...] "
-                         "(parts: mfactor ctle ctle_nominal slices lane lane_nominal)")
+                         "(parts: mfactor ctle ctle_nominal lane lane_nominal)")
     run_folder, out, parts = argv[0], os.path.abspath(argv[1]), argv[2:]
-    bad = [p for p in parts if p not in ("mfactor", "ctle", "ctle_nominal", "slices", "lane", "lane_nominal")]
+    bad = [p for p in parts if p not in ("mfactor", "ctle", "ctle_nominal", "lane", "lane_nominal")]
     if bad:
         raise CheckError(f"unknown parts {bad}")
     cells_text, par = setup(run_folder, out)
@@ -413,13 +364,6 @@ def main(argv):
             res = mfactor(out, par)
         elif part in ("ctle", "ctle_nominal"):
             res = ctle(out, cells_text, par, nominal=part == "ctle_nominal")
-        elif part == "slices":
-            figs_path = os.path.join(out, "blocks.json")
-            if not os.path.isfile(figs_path):
-                with open(figs_path, "w") as fh:
-                    json.dump(block_figures(out, cells_text, par), fh, indent=1)
-            par = dict(par, vcm=json.load(open(figs_path))["out_cm_v"])
-            res = slices(out, cells_text, par)
         else:
             figs_path = os.path.join(out, "blocks.json")
             if not os.path.isfile(figs_path):

@@ -14,6 +14,7 @@ It returns the figures printed as `name = number` lines (the last value of each 
 import os
 import re
 import subprocess
+import threading
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small", re.I)
@@ -22,8 +23,32 @@ FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small", re.I)
 NOT_CONVERGED = re.compile(r"source stepping failed|transient op started|no convergence in", re.I)
 
 
+# The transient settings of the lane's decks (the lane deck and the slice decks), written once.
+TSTEP = 1e-12                 # transient output step (linearize's grid); the ceiling of decks with no TMAX
+TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rule (docs/lane_cost.md)
+# The operating point's Newton iterations a step (ngspice's itl1, itl2; defaults 100 and 50): with device
+# mismatch the whole lane's op at tt, seed 7001, failed every gmin and source step at the default and fell to a
+# transient op; at 1000 dynamic gmin stepping completes (0.5039 V at the CTLE output, the value that the
+# sparse solver finds; the design-failure note on the CTLE's bias under mismatch).
+OP_OPTIONS = "itl1=1000 itl2=1000"
+CLK_RSRC = 100.0              # bench clock source impedance, ohms
+
+
 class SpiceError(RuntimeError):
     """An ngspice run failed or can't be trusted."""
+
+
+# Every run's CPU seconds (user + system of its ngspice process, from the kernel's accounting of that child),
+# by run folder, so that a bench can print what each of its phases cost even when phases run side by side.
+_CPU_LOCK = threading.Lock()
+CPU_S = {}
+
+
+def cpu_seconds(prefix):
+    """The CPU seconds of every run so far whose folder lies under `prefix` (a folder path)."""
+    pre = os.path.join(os.path.abspath(prefix), "")
+    with _CPU_LOCK:
+        return sum(v for k, v in CPU_S.items() if os.path.join(k, "").startswith(pre))
 
 
 def spiceinit(folder, kit=True, sourcepath=None):
@@ -78,12 +103,34 @@ def run(folder, deck_text, expect=(), log_name="run.log", kit=True, sourcepath=N
     log = os.path.join(folder, log_name)
     try:
         with open(log, "w") as out:
-            proc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                                  timeout=timeout)
+            proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     except FileNotFoundError as exc:
         raise SpiceError("ngspice is not installed") from exc
-    except subprocess.TimeoutExpired as exc:
-        raise SpiceError(f"{folder}: ngspice did not finish in {timeout} s") from exc
+    returncode, cpu = wait_child(proc, timeout)
+    if returncode is None:
+        raise SpiceError(f"{folder}: ngspice did not finish in {timeout} s")
     with open(log, errors="replace") as fh:
         text = fh.read()
-    return judge(text, expect, where=folder, returncode=proc.returncode, converged=converged)
+    with _CPU_LOCK:
+        CPU_S[os.path.abspath(folder)] = cpu
+    return judge(text, expect, where=folder, returncode=returncode, converged=converged)
+
+
+def wait_child(proc, timeout=None):
+    """Waits for a Popen child by os.wait4, which also returns the kernel's account of its resources:
+    (exit code, CPU seconds user + system). With `timeout` (s) a child still running then is killed and
+    (None, its CPU seconds) returned."""
+    import time
+    end = None if timeout is None else time.monotonic() + timeout
+    while True:
+        flags = 0 if end is None else os.WNOHANG
+        pid, status, usage = os.wait4(proc.pid, flags)
+        if pid == proc.pid:
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return proc.returncode, usage.ru_utime + usage.ru_stime
+        if time.monotonic() > end:
+            proc.kill()
+            pid, status, usage = os.wait4(proc.pid, 0)
+            proc.returncode = os.waitstatus_to_exitcode(status)
+            return None, usage.ru_utime + usage.ru_stime
+        time.sleep(0.05)

@@ -36,6 +36,47 @@ BLOCK_FILES = {"ctle": list(AC_FILES.values())[:2], "th": [AC_FILES["th"]], "clk
                "comparator": []}
 
 
+TRACK_DELAY_BAND_HZ = (1e7, 1e9)   # the band whose mean group delay is the track-and-hold's tracking delay
+
+
+def track_delay_s(freq, h, band=TRACK_DELAY_BAND_HZ):
+    """The track-and-hold's tracking delay (s): the mean group delay -d(phase)/d(omega) of its track-mode
+    transfer h(freq) over `band`, where it is flat (a first-order track pole of 12 GHz gives 13.3 ps). At
+    least three points must lie in the band, and the delay must be positive."""
+    f = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if f.ndim != 1 or f.shape != h.shape or f.size < 3 or np.any(np.diff(f) <= 0):
+        raise ValueError("the transfer needs rising frequencies, one value each")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(h)):
+        raise ValueError("the transfer is not finite")
+    keep = (f >= band[0]) & (f <= band[1])
+    if np.count_nonzero(keep) < 3:
+        raise ValueError(f"fewer than three points of the transfer lie in {band[0]:.3g}..{band[1]:.3g} Hz")
+    phase = np.unwrap(np.angle(h))
+    gd = -np.gradient(phase, 2 * np.pi * f)
+    d = float(np.mean(gd[keep]))
+    if not d > 0:
+        raise ValueError(f"the track-and-hold's group delay is {d:.3e} s: not a delay")
+    return d
+
+
+def bench_clock_fall_s(t_sample, figures):
+    """The one definition of the sampling instant: the 50 % falling crossing of a slice's bench clock phase
+    that makes the track-and-hold hold the model's held sample at `t_sample` (s).
+
+    The model's held sample at t is the input through the track-and-hold's track-mode response at t
+    (model/frontend.py: p_hold = p_in * H_th), so it carries the tracking delay d (track_delay_s). The th
+    bench's th_aperture_ps is referred to the input: gain times the input at (crossing + aperture) equals
+    the held value, and that input reaches the hold node d later. The switch therefore holds the model's
+    sample at t when its ck pin crosses at t - aperture - d, and the bench edge is clk_delay_fall_ps (the
+    clock buffer, as the lane loads the bench phase) ahead of that:
+        t_fall = t_sample - clk_delay_fall - th_aperture - th_track_delay."""
+    for name in ("clk_delay_fall_ps", "th_aperture_ps", "th_track_delay_ps"):
+        figure(figures, name)
+    return float(t_sample) - (figure(figures, "clk_delay_fall_ps") + figure(figures, "th_aperture_ps")
+                              + figure(figures, "th_track_delay_ps")) * 1e-12
+
+
 def ladder_figure_names():
     return [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)]
 

@@ -53,4 +53,5 @@ RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn of
 RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (their measured offsets)
 # Device mismatch in the transistor benches (benches/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
+SPAN_RESET = 3                     # the register block's span code after reset (rtl/idryx_regs.sv, CTRL.span)
 MISMATCH_SEED = 7001

@@ -158,7 +158,7 @@ def test_lane_deck_prints_the_operating_point_from_existing_nets(monkeypatch):
     have: the termination's centre tap vcm inside rx_afe instance Xafe, the CTLE outputs cp and cn."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
     text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28},
-                                {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}, VDD)
+                                {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0, "th_track_delay_ps": 17.0}, VDD)
     for name in lane.OP_FIGURES:
         assert f"print {name}" in text
     assert "let op_time_s = time[0]" in text
@@ -272,7 +272,7 @@ def test_lane_deck_names_no_net_like_a_parameter(monkeypatch):
     as a literal '{name}' node in ngspice 45 (the lane then runs unpowered)."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
-    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}
+    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0, "th_track_delay_ps": 17.0}
     text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD)
     joined = text.replace("\n+", " ")
     params = {"vdd", "rscale", "cscale", "cwire", "vtsigma", "noise_rms", "jitter_ui"}
@@ -368,7 +368,7 @@ def test_lane_deck_takes_the_channel_and_its_setting(monkeypatch):
     seventh) low; the long deck, the long channel with `long` at the supply."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
-    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0}
+    figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0, "th_track_delay_ps": 17.0}
     for channel, long_setting, net in (("short", False, "0"), ("long", True, "vsup")):
         text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel=channel,
                                     long_setting=long_setting)
@@ -461,10 +461,10 @@ def test_tail_headroom_picks_the_worse_side_and_instant_after_settling():
 # ---------------------------------------------------------------- the gated count's window
 
 def test_counted_window_is_every_word_of_the_pieces_counted_symbols():
-    """CHUNKS pieces of 96 counted symbols after one settling word: words 1..12, 384 bits; each word's symbols
+    """CHUNKS pieces of 48 counted symbols after one settling word: words 1..12, 384 bits; each word's symbols
     all come from a piece's counted part (symbol_source), none from the settling or the tail."""
     first, last = lane.counted_window(lane.CHUNKS)
-    assert (first, last) == (1, 12) and lane.CHUNKS == 2
+    assert (first, last) == (1, 12) and lane.CHUNKS == 4
     n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     piece, local = lane.symbol_source(n_run)
     for w in range(first, last + 1):
@@ -474,9 +474,9 @@ def test_counted_window_is_every_word_of_the_pieces_counted_symbols():
     # the words just outside are not all counted symbols
     assert np.any(local[np.arange(0, 16)] < lane.SKIP_SYMBOLS)
     assert (last + 1) * 16 + 16 > n_run
-    assert lane.counted_window(6) == (1, 36)
+    assert lane.counted_window(6) == (1, 18)
     words = lane.piece_words(lane.CHUNKS)
-    assert words == [list(range(1, 7)), list(range(7, 13))]
+    assert words == [list(range(1, 4)), list(range(4, 7)), list(range(7, 10)), list(range(10, 13))]
     with pytest.raises(lane.BenchError):
         lane.piece_words(2, count=90)                     # not whole words
     with pytest.raises(lane.BenchError):
@@ -497,7 +497,7 @@ def known_stream(seed=5):
 
 def test_window_count_counts_every_word_of_the_window_at_the_fixed_latency():
     sent, dec = known_stream()
-    words = [w for ws in lane.piece_words(2) for w in ws]
+    words = [w for ws in lane.piece_words(4) for w in ws]
     got = lane.window_count(sent, dec, words, 1, 12)
     assert (got["bit_errors"], got["bits_checked"]) == (3, 384)
     assert got["per_word"][1] == 1 and got["per_word"][12] == 2 and sum(got["per_word"].values()) == 3
@@ -556,14 +556,23 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     (tmp_path / "cells.sp").write_text("* cells\n")
     monkeypatch.setattr(lane.sys, "argv", ["lane.py"])
     monkeypatch.setattr(lane, "ctle_bench_mismatch", lambda *a: [])
-    monkeypatch.setattr(lane, "block_simulations", lambda work, control: ({"out_cm_v": 0.5}, {}))
+    monkeypatch.setattr(lane, "block_simulations", lambda work, control: ({"out_cm_v": 0.5, "clk_delay_fall_ps": 23.0,
+                                                                          "th_track_delay_ps": 17.0}, {}))
     monkeypatch.setattr(lane, "gather_inputs", lambda work, folders: str(tmp_path))
-    monkeypatch.setattr(lane.offset, "thresholds", lambda *a, **k: ([0.0] * 28, None))
     settings = {"span": 3, "trims": [0] * 28, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0}
     ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0}
-    monkeypatch.setattr(lane.offset, "trims_for_lane", lambda *a, **k: {"settings": settings, "evaluate": ev,
-                                                                        "cosim": {"training_symbols": 50000}})
-    monkeypatch.setattr(lane.offset, "worst_abs", lambda thr: 0.0)
+    zeros = np.zeros(28)
+    monkeypatch.setattr(lane.offsets, "trim_curve", lambda figures: np.linspace(-0.14, 0.14, 64))
+    monkeypatch.setattr(lane, "measure_span", lambda work, span, *a: {
+        "span": span, "targets": zeros, "thr0": zeros, "gains": np.ones(4), "c1": [0] * 28, "thr1": zeros,
+        "c2": [0] * 28, "thr2": zeros, "scale": np.ones(28), "held": 0, "transients": 0})
+    monkeypatch.setattr(lane, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
+                                                                                     np.ones(28), np.ones(4)))
+    monkeypatch.setattr(lane.backend, "lane_settings", lambda *a, **k: (settings, ev, {"training_symbols": 50000}))
+    monkeypatch.setattr(lane.slices, "thresholds", lambda *a, **k: {"thr": zeros + 0.001})
+    monkeypatch.setattr(lane, "clock_delays", lambda folder, t_fall0, vdd: np.full(4, 25e-12))
+    monkeypatch.setattr(lane.blocks, "bench_clock_fall_s", lambda t, figures: t)
+    monkeypatch.setattr(lane, "header_and_cells", lambda: "")
     monkeypatch.setattr(lane, "lane_devices", lambda text: [])
     monkeypatch.setattr(lane.mismatch, "alter_lines", lambda *a: [])
 
@@ -579,8 +588,7 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     monkeypatch.setattr(lane, "op_log_lines", lambda folder: [])
     monkeypatch.setattr(lane, "check_operating_point", lambda op, f: {
         "op_term_vcm_v": 0.35, "op_term_vcm_dev_v": 0.0, "op_out_cm_v": 0.5, "op_out_cm_dev_v": 0.0})
-    pieces = iter(range(lane.CHUNKS))
-    monkeypatch.setattr(lane, "capture", lambda *a: piece(next(pieces)))
+    monkeypatch.setattr(lane, "capture", lambda folder, *a: piece(int(os.path.basename(folder)[4:])))
     rtl_lost = {}
 
     def fake_replay(cycles, ffe, d1, folder, check_words):
@@ -600,3 +608,4 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     assert figs["checker_bit_errors"] == "1" and figs["checker_bits_checked"] == "256"
     assert figs["checker_lost_lock_words"] == "2"
     assert (figs["window_first_word"], figs["window_last_word"]) == ("1", "12")
+    assert float(figs["worst_trimmed_mv"]) == pytest.approx(1.0) and float(figs["worst_untrimmed_mv"]) == 0.0

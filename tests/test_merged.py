@@ -1,12 +1,12 @@
 """benches/merged.py: groups of parallel units found, merged with m = N, the merged device at the mean draw;
-and the lane, offset and power benches' use of the merged copy (no ngspice)."""
+and the lane and power benches' use of the merged copy (no ngspice)."""
 import os
 import re
 
 import numpy as np
 import pytest
 
-from benches import lane, merged, mismatch, offset
+from benches import lane, merged, mismatch
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -184,23 +184,6 @@ def test_the_lane_with_the_switch_off_gives_every_unit(tmp_path, monkeypatch):
     assert path is None and len(alters) == len(lane.lane_devices(cells))
 
 
-def test_the_slice_decks_use_the_merged_copy(tmp_path, monkeypatch):
-    monkeypatch.setattr(merged, "MERGED", True)
-    cells = cells_text()
-    copy = offset.merged_copy(str(tmp_path), cells)
-    got = alters_by_name(offset.slice_alters(2, cells, 7001, 0.015, copy))
-    units = offset.slice_devices(2, cells)
-    assert set(got) <= set(units) and len(got) < len(units)
-    follower = [mismatch.draw(7001, f"xlane.xs2.xth.nfp{k}", 0.015) for k in range(10)]
-    assert got["xlane.xs2.xth.nfp0"] == pytest.approx(np.mean(follower), abs=1e-8)
-    monkeypatch.setenv("SIGNOFF_HEADER", os.path.join(str(tmp_path), "merged", "cells_merged.spice"))
-    deck = offset.slice_deck(2, [0.0, 0.01], [0] * 7, 0.5, 0.7, [], cells=copy[0])
-    assert f".include {copy[0]}" in deck
-    monkeypatch.setattr(merged, "MERGED", False)
-    assert offset.merged_copy(str(tmp_path), cells) is None
-    assert len(offset.slice_alters(2, cells, 7001, 0.015, None)) == len(units)
-
-
 def test_the_lane_deck_includes_the_cells_asked(tmp_path, monkeypatch):
     header = os.path.join(str(tmp_path), "header.spice")
     netlist = os.path.join(str(tmp_path), "cells.spice")
@@ -210,7 +193,7 @@ def test_the_lane_deck_includes_the_cells_asked(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_HEADER", header)
     monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
-    figures = {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0}
+    figures = {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0, "th_track_delay_ps": 15.0}
     units, _, _ = lane.lane_deck(np.zeros(8, dtype=int), model_out, figures, 0.7)
     one, _, _ = lane.lane_deck(np.zeros(8, dtype=int), model_out, figures, 0.7, cells=copy)
     assert f".include {netlist}" in units and copy not in units

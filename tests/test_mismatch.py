@@ -4,7 +4,7 @@ import os
 import numpy as np
 import pytest
 
-from benches import mismatch, offset
+from benches import mismatch, slices
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NESTED = """
@@ -88,8 +88,8 @@ def cells_text():
     return "\n".join(open(os.path.join(ROOT, "circuits", c + ".sp")).read() for c in leaves)
 
 
-def test_the_offset_bench_gives_the_lane_s_devices_their_lane_names():
-    """Every device of the offset bench's slice decks is a device of rx_lane under the same hierarchical name,
+def test_the_slice_decks_give_the_lane_s_devices_their_lane_names():
+    """Every device of the lane bench's slice decks is a device of rx_lane under the same hierarchical name,
     so the draw by name gives it the same offset in both benches."""
     cells = cells_text()
     parents = [open(os.path.join(ROOT, "circuits", p + ".sp")).read() for p in ("rx_afe", "adc_slice", "rx_lane")]
@@ -97,7 +97,7 @@ def test_the_offset_bench_gives_the_lane_s_devices_their_lane_names():
     assert len(lane_names) > 1000
     seen = set()
     for s in range(4):
-        names = offset.slice_devices(s, cells)
+        names = slices.slice_devices(s, cells)
         assert set(names) <= lane_names
         assert f"xlane.xs{s}.xc3.np1" in names
         seen |= set(names)

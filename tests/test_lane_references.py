@@ -1,0 +1,167 @@
+"""The lane bench's comparators at their own references (the model's fit, the probes), the sampling instant
+and the clock's delay as the lane loads it, and the CPU seconds a run (no kit)."""
+import os
+
+import numpy as np
+import pytest
+
+from benches import lane, spice
+from model import blocks, lanespec, offsets
+
+G0 = lanespec.CAL_G0
+
+
+def ladder_figures(unit=0.008):
+    """A ladder whose taps sit at t4 + (tap - 4) * n * unit, n = 2, 3, 4, 5 at span codes 0..3."""
+    figs = {}
+    for c, n in enumerate((2, 3, 4, 5)):
+        for t in range(1, 8):
+            figs[f"span{c}_t{t}_v"] = 0.245 + (t - 4) * n * unit
+    return figs
+
+
+def linear_curve(step=0.0043):
+    return np.arange(-32, 32) * step
+
+
+def test_pair_targets_are_the_ladder_thresholds_over_the_design_gain():
+    figs = ladder_figures()
+    tgt = lane.pair_targets(figs, 3)
+    assert tgt.shape == (28,)
+    # comparator k = i - 3 at span code 3: 2 k 5 U_L / G0, the same in every slice
+    assert tgt[6] == pytest.approx(2 * 3 * 5 * 0.008 / G0)
+    assert tgt[0] == pytest.approx(-tgt[6]) and tgt[3] == pytest.approx(0.0, abs=1e-15)
+    assert np.allclose(tgt[:7], tgt[21:])
+    assert lane.pair_targets(figs, 2)[6] == pytest.approx(2 * 3 * 4 * 0.008 / G0)
+
+
+def test_held_offsets_put_the_model_comparator_where_the_transistor_one_decides():
+    figs = ladder_figures()
+    gains = np.array([0.94, 0.95, 0.96, 0.90])
+    thr0 = lane.pair_targets(figs, 3) + np.linspace(-0.03, 0.04, 28)
+    off = lane.held_offsets(thr0, gains, figs, 3)
+    g = np.repeat(gains, 7)
+    T = np.tile(blocks.ladder_thresholds(figs)[3], 4)
+    # the model decides 1 when g thr0 > T + off: its threshold at the slice input is thr0 exactly
+    assert np.allclose((T + off) / g, thr0)
+
+
+def test_probe_codes_and_scales_recover_a_comparator_whose_trim_is_stronger():
+    figs = ladder_figures()
+    curve = linear_curve()
+    gains = np.full(4, 0.95)
+    tgt = lane.pair_targets(figs, 3)
+    err = np.linspace(-0.06, 0.06, 28)
+    thr0 = tgt + err
+    true_scale = np.full(28, 1.3)
+    c1 = lane.probe_codes(thr0, gains, np.ones(28), curve, tgt)
+    # the nominal curve asks for the code that moves each threshold by -err at the held node
+    assert np.all(np.abs(0.95 * err + offsets.trim_shift(curve, c1)) <= 0.0043 / 2 + 1e-12)
+    thr1 = thr0 + true_scale * offsets.trim_shift(curve, c1) / 0.95
+    scale, held = lane.fit_scales(thr0, thr1, gains, c1, curve, np.ones(28))
+    big = np.abs(offsets.trim_shift(curve, c1)) >= lane.SCALE_MIN_SHIFT_V
+    assert np.allclose(scale[big], 1.3) and np.all(scale[~big] == 1.0) and held == 0
+    c2 = lane.probe_codes(thr0, gains, scale, curve, tgt)
+    pred = lane.predicted(thr0, gains, scale, curve, c2)
+    assert np.allclose(pred[big], (thr0 + true_scale * offsets.trim_shift(curve, c2) / 0.95)[big])
+    assert np.max(np.abs(pred[big] - tgt[big])) <= 1.3 * 0.0043 / 0.95 / 2 + 1e-9
+
+
+def test_a_trim_that_pulls_the_wrong_way_is_held_and_counted():
+    curve = linear_curve()
+    thr0 = np.zeros(28)
+    codes = np.full(28, 10)
+    thr1 = thr0 - offsets.trim_shift(curve, codes)          # moved the other way
+    scale, held = lane.fit_scales(thr0, thr1, np.ones(4), codes, curve, np.ones(28))
+    assert held == 28 and np.all(scale == lane.SCALE_MIN)
+    with pytest.raises(lane.BenchError):
+        lane.fit_scales(thr0, thr1 * np.nan, np.ones(4), codes, curve, np.ones(28))
+
+
+def test_the_model_takes_the_nearest_measured_span_for_the_others():
+    figs = ladder_figures()
+    m3 = {"thr0": lane.pair_targets(figs, 3) + 0.01, "gains": np.ones(4), "scale": np.full(28, 1.1)}
+    m2 = {"thr0": lane.pair_targets(figs, 2) - 0.02, "gains": np.ones(4), "scale": np.full(28, 0.9)}
+    off, scale, gains = lane.model_comparators({3: m3, 2: m2}, figs, 2)
+    assert off.shape == (4, 28) and np.all(scale == 0.9)
+    T = blocks.ladder_thresholds(figs)
+    assert np.allclose(off[3], 0.01 + np.tile(T[3] / G0 - T[3], 4))
+    for n in (0, 1, 2):                       # 0 and 1 take span code 2's, the nearer
+        assert np.allclose(off[n], lane.held_offsets(m2["thr0"], m2["gains"], figs, 2))
+    with pytest.raises(lane.BenchError):
+        lane.model_comparators({3: m3}, figs, 2)
+
+
+def track(f, delay, pole):
+    """A track-and-hold: gain 0.94, a first-order pole and a pure delay."""
+    return 0.94 / (1 + 1j * f / pole) * np.exp(-2j * np.pi * f * delay)
+
+
+def test_the_tracking_delay_is_the_low_band_group_delay():
+    f = np.logspace(7, 10.5, 200)
+    d = blocks.track_delay_s(f, track(f, 5e-12, 12e9))
+    assert d == pytest.approx(5e-12 + 1 / (2 * np.pi * 12e9), rel=0.01)
+    assert blocks.track_delay_s(f, track(f, 0.0, 6e9)) == pytest.approx(2 * 1 / (2 * np.pi * 12e9), rel=0.01)
+    with pytest.raises(ValueError):                          # an advance is no delay (a swapped sign)
+        blocks.track_delay_s(f, np.conj(track(f, 5e-12, 12e9)))
+    with pytest.raises(ValueError):
+        blocks.track_delay_s(f[:2], track(f[:2], 0, 1e10))
+    with pytest.raises(ValueError):
+        blocks.track_delay_s(np.logspace(9.5, 10, 50), track(np.logspace(9.5, 10, 50), 0, 1e10))
+
+
+def test_the_bench_edge_leads_the_model_sample_by_buffer_aperture_and_tracking():
+    figs = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0, "th_track_delay_ps": 17.0}
+    t = blocks.bench_clock_fall_s(1e-9, figs)
+    assert t == pytest.approx(1e-9 - (23.0 - 16.0 + 17.0) * 1e-12)
+    # the tracking delay moves the edge earlier: the lane sampled one tracking delay late without it
+    later = blocks.bench_clock_fall_s(1e-9, dict(figs, th_track_delay_ps=0.0))
+    assert later - t == pytest.approx(17e-12)
+    with pytest.raises(KeyError):
+        blocks.bench_clock_fall_s(1e-9, {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0})
+
+
+def test_falling_crossing_interpolates_and_fails_without_one():
+    t = np.linspace(0, 100e-12, 101)
+    y = np.where(t < 40e-12, 0.7, np.maximum(0.0, 0.7 - (t - 40e-12) * 0.7 / 20e-12))
+    assert lane.falling_crossing(t, y, 0.35, 0.0) == pytest.approx(50e-12, abs=1e-15)
+    rising = 0.7 - y
+    with pytest.raises(lane.BenchError):
+        lane.falling_crossing(t, rising, 0.35, 0.0)
+    with pytest.raises(lane.BenchError):
+        lane.falling_crossing(t, y, 0.35, 60e-12)
+
+
+def test_clock_delays_read_each_slice_from_its_own_phase(tmp_path):
+    ui = lanespec.UI
+    t = np.arange(0, 2e-9, 1e-12)
+    delays = [20e-12, 22e-12, 24e-12, 26e-12]
+    t_fall0 = 0.5e-9 - 4 * ui             # before the transmitter starts: the first edge after T0 counts
+    cols = []
+    for s in range(4):
+        # a square wave whose falling edges lie delays[s] after the bench phase's (t_fall0 + s UI + k 4 UI)
+        phase = np.mod(t - (t_fall0 + s * ui + delays[s]), 4 * ui)
+        cols.append(np.where(phase < 2 * ui, 0.0, 0.7))
+    head = "time " + " ".join(f"ck{s}" for s in range(4))
+    rows = "\n".join(" ".join(f"{v:.6e}" for v in (ti, *(c[k] for c in cols))) for k, ti in enumerate(t))
+    (tmp_path / "lane_ck.txt").write_text(head + "\n" + rows + "\n")
+    got = lane.clock_delays(str(tmp_path), t_fall0, 0.7)
+    assert np.allclose(got, delays, atol=1.1e-12)
+    os.remove(tmp_path / "lane_ck.txt")
+    with pytest.raises(lane.BenchError):
+        lane.clock_delays(str(tmp_path), t_fall0, 0.7)
+
+
+def test_each_run_s_cpu_seconds_are_kept_by_its_folder(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 20000 ]; do i=$((i+1)); done\necho 'x_done = 1'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    spice.run(str(tmp_path / "a" / "one"), "* t\n", ["x_done"], kit=False)
+    spice.run(str(tmp_path / "a" / "two"), "* t\n", ["x_done"], kit=False)
+    spice.run(str(tmp_path / "b"), "* t\n", ["x_done"], kit=False)
+    one = spice.CPU_S[str(tmp_path / "a" / "one")]
+    two = spice.CPU_S[str(tmp_path / "a" / "two")]
+    assert one > 0 and two > 0
+    assert spice.cpu_seconds(str(tmp_path / "a")) == pytest.approx(one + two)
+    assert spice.cpu_seconds(str(tmp_path / "a" / "on")) == 0.0          # a prefix of a name is not a folder

@@ -199,7 +199,7 @@ unit, as before; the design-failure note "Merged parallel units move the lane by
 machine shared with other jobs (load average about 6.4 on 8 cores when read). The corner's header came from
 `signoff sim signoff/idryx.toml ctle --corner tt --out build/ctle_tt`; then
 
-    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices
+    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices   (the slices part as the script stood then; it has since gone with the slice decks' merged cells)
     .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check ctle_nominal lane_nominal
 
 (the script of commit 5192300; the first command ran just before that commit, with the same code but for the
