@@ -42,7 +42,8 @@ sys.path.insert(0, ROOT)
 from benches import lane, merged, mismatch, offset, spice  # noqa: E402
 from model import equaliser, lanespec, measure, prbs  # noqa: E402
 
-CELLS = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf")
+CELLS = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
+         "cal_ref")
 PARENTS = ("rx_afe", "adc_slice", "rx_lane")
 WORKERS = 2
 # The lane's settings at tt from the sign-off run at a3bfad6 (the datasheet: span code 3, sampling 3531.2 ps

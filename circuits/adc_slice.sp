@@ -13,11 +13,13 @@
 *        ckin        the slice's bench clock phase
 *        stbin       the bench phase (k+3) mod 4, buffered here into the comparator strobe
 *        t1 .. t7    the shared reference ladder's taps
-*        cal         1 shorts the slice's differential input (offset calibration)
+*        cal         1 feeds the track-and-hold from the calibration pair (offset calibration)
 *        nbias       the follower bias from bias_gen (nb_th)
 *        q0 .. q6    the thermometer bits, q0 the lowest threshold (k = -3)
 *        trI_B       trim bit B (0 = LSB, 5 = sign) of comparator I
 *        vdd vss
+*        calp caln   the calibration pair from the lane's cal_ref, passed to the th_slice (after the
+*                    slice's own ports: the pair is shared by the four slices)
 * Every local net carries {cwire}.
 .subckt adc_slice inp inn ckin stbin t1 t2 t3 t4 t5 t6 t7 cal nbias
 + q0 q1 q2 q3 q4 q5 q6
@@ -28,12 +30,12 @@
 + tr4_0 tr4_1 tr4_2 tr4_3 tr4_4 tr4_5
 + tr5_0 tr5_1 tr5_2 tr5_3 tr5_4 tr5_5
 + tr6_0 tr6_1 tr6_2 tr6_3 tr6_4 tr6_5
-+ vdd vss
++ vdd vss calp caln
 * clocks
 Xckb ckin ck ckb vdd vss clk_buf
 Xstb stbin stb stbb vdd vss clk_buf
 * track-and-hold
-Xth inp inn ck ckb hp hn cal nbias vdd vss th_slice
+Xth inp inn ck ckb hp hn cal nbias vdd vss calp caln th_slice
 * seven comparators and their latches
 Xc0 hp hn t1 t7 stb tr0_0 tr0_1 tr0_2 tr0_3 tr0_4 tr0_5 op0 on0 vdd vss strongarm
 Xc1 hp hn t2 t6 stb tr1_0 tr1_1 tr1_2 tr1_3 tr1_4 tr1_5 op1 on1 vdd vss strongarm

@@ -4,22 +4,29 @@
 *        ck ckb    sampling clock from the slice's clk_buf: track while ck = vdd (ckb = 0), hold while ck = 0;
 *                  the sample is taken on ck's falling edge
 *        outp outn the hold nodes; they drive the seven StrongARMs' PMOS input gates
-*        cal       static control: cal = vdd zeroes the slice's differential input (offset calibration)
+*        cal       static control: cal = vdd feeds the followers from calp / caln (offset calibration)
 *        nbias     gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (bias_gen's nb_th)
 *        vdd vss
-* No extra ports.
+* Extra ports, after the specification's ten (its block list allows ports after them where the design needs
+*   them):
+*        calp caln the calibration pair from cal_ref (one string shared by the four slices): while cal = vdd
+*                  the followers' gates take calp / caln instead of inp / inn, so each comparator is trimmed
+*                  with the pair at its own threshold, through the followers, the sampling switch and the
+*                  hold node, rather than at a zero input where none of the flash's comparators decides
+*                  (the design note "Calibration of each comparator at its own reference")
 *
 * Topology, per leg (p shown; n is its mirror image):
-*   inp -[TG, always on]- gp -> NMOS source follower (drain at vdd) -> fp -> NMOS sampling switch (gate ck)
+*   inp -[TG, on while cal = 0]- gp -> NMOS source follower (drain at vdd) -> fp -> NMOS sampling switch (gate ck)
 *   -> outp (hold capacitor, half-size dummy switch with gate ckb, seven comparator gates).
 *   The follower isolates the CTLE, which all four slices share, from the hold capacitor and from the
 *   comparators' kickback, and shifts the common mode down from about 0.50 V to about 0.23 V.
-*   Calibration: the n leg's follower gate gn is fed through a TG from inn when cal = 0 and through a second
-*   TG from inp when cal = 1, so both followers see inp and the slice's differential input is exactly zero
-*   at DC while the CTLE's two outputs stay apart (a short between the follower outputs would leave
-*   about half the signal, since the two followers fight through the switch). The p leg carries the same
-*   pair of TGs (one tied on, one tied off) so that both legs have the same series resistance and the same
-*   cross-coupled off-state capacitance when cal = 0. One small inverter makes calb from cal.
+*   Calibration: each follower gate has two TGs, one from the CTLE (gp from inp, gn from inn, on while
+*   cal = 0) and one from the pair (gp from calp, gn from caln, on while cal = 1). Both legs are alike, so
+*   their series resistance and their off-state capacitance to the other source match in both modes. The
+*   pair replaces the first cut's short (the n gate fed from inp while cal = 1), which gave every comparator
+*   a zero input with the ladder collapsed, where none of the flash's comparators decides in use, so the
+*   codes found there left errors of up to 45 mV at the references (the design note "Calibration of each
+*   comparator at its own reference", slice 2 at span code 3, tt). One small inverter makes calb from cal.
 *
 * Mismatch: the followers and their tails set the slice's held offset and common mode for all seven of its
 *   comparators, so each is drawn as ten unit instances of 4 fins in parallel (NFP0..NFP9 and so on), each
@@ -60,25 +67,26 @@
 *     differential), well under the 2 mV rms that the model assumes at the input; a larger capacitor
 *     would cost bandwidth or follower current.
 *   Gate TGs (NGA*, PGA*, NGB*, PGB*): nmos_lvt nfin=4 with pmos_lvt nfin=4. At the 0.5 V input common
-*     mode the PMOS half carries most of the conduction (about 2 kOhm in all); the follower's gate load is
-*     about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is near 50 GHz.
+*     mode (the pair's too) the PMOS half carries most of the conduction (about 2 kOhm in all); the
+*     follower's gate load is about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is
+*     near 50 GHz.
 *   Inverter NIC/PIC: nmos_lvt nfin=1, pmos_lvt nfin=1; cal is static, so it only sets a level.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .include junctions.inc
-.subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss
+.subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss calp caln
 * calb from cal
 NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 NNIC calb cal vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
-* p leg gate network: TG from inp always on; TG from inn always off (matching the n leg)
-NNGAP gp vdd inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGAP gp vss inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NNGBP gp vss inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGBP gp vdd inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-* n leg gate network: TG from inn while cal = 0; TG from inp while cal = 1
+* p leg gate network: TG from inp while cal = 0; TG from calp while cal = 1
+NNGAP gp calb inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGAP gp cal inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBP gp cal calp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBP gp calb calp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+* n leg gate network: TG from inn while cal = 0; TG from caln while cal = 1
 NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NNGBN gn cal inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGBN gn calb inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NNGBN gn cal caln vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NPGBN gn calb caln vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * source followers and their tails
 NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
@@ -142,4 +150,6 @@ CW10 gp vss {cwire}
 CW11 gn vss {cwire}
 CW12 fp vss {cwire}
 CW13 fn vss {cwire}
+CW14 calp vss {cwire}
+CW15 caln vss {cwire}
 .ends th_slice

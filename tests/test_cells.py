@@ -1,7 +1,8 @@
 """The IP's circuits hold only kit transistors, R and C, with the block list's ports and the corner
 parameters, and every local net carries the estimated wire load.
 
-Reads circuits/*.sp: the nine leaf blocks (the sign-off cells) and the three parents."""
+Reads circuits/*.sp: the ten leaf blocks (the sign-off cells: the specification's nine and cal_ref) and the
+three parents."""
 import os
 import re
 
@@ -21,7 +22,11 @@ LEAF_PORTS = {
     "strongarm": "inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd vss",
     "sr_latch": "s_n r_n q qb vdd vss",
     "clk_buf": "in out outb vdd vss",
+    # beyond the specification's block list: the calibration pair's string (its header says why)
+    "cal_ref": "calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss",
 }
+# Extra ports after the specification's, each block's header giving the reason.
+EXTRA_PORTS = {"th_slice": "calp caln"}
 PARENTS = ["rx_afe", "adc_slice", "rx_lane"]
 # Leaf blocks that are resistors and capacitors by design, with the reason; every other leaf must hold at
 # least one kit transistor (an empty or placeholder cell fails).
@@ -102,6 +107,7 @@ def test_leaf_cell(cell):
     ports, body = parse_subckt(path, cell)
     expected = LEAF_PORTS[cell].split()
     assert ports[: len(expected)] == expected, f"{cell}: ports {ports} do not start with {expected}"
+    assert ports[len(expected):] == EXTRA_PORTS.get(cell, "").split(), f"{cell}: extra ports {ports[len(expected):]}"
     if cell in PASSIVE_CELLS:
         assert any(ln.split()[0][0].upper() == "R" for ln in body), f"{cell}: no resistor at all"
     else:
@@ -240,3 +246,38 @@ print c_junc_ff
     want = (5e-4 * area * (1 + v) ** -0.5 + 5e-10 * perim * (1 + v) ** -0.33) * 1e15
     assert 0.1 < figs["c_bare_ff"] < 0.3
     assert figs["c_junc_ff"] - figs["c_bare_ff"] == pytest.approx(want, rel=0.05)
+
+
+def test_the_calibration_pair_reaches_every_slice():
+    """rx_lane holds one cal_ref, Xcal, on the ladder's span bits and its own ksel0..6 (its last ports, after vdd
+    vss), and its pair reaches the four adc_slices, each passing it to its th_slice's calp caln."""
+    lane_ports, lane_body = parse_subckt(os.path.join(CIRCUITS, "rx_lane.sp"), "rx_lane")
+    ksel = [f"ksel{i}" for i in range(7)]
+    assert lane_ports[-9:] == ["vdd", "vss"] + ksel
+    xs = [ln.split() for ln in lane_body if ln.split()[0].lower().startswith("x")]
+    cal = [x for x in xs if x[-1] == "cal_ref"]
+    assert len(cal) == 1 and cal[0][0] == "Xcal"
+    assert cal[0][1:-1] == ["calp", "caln", "span0", "span1"] + ksel + ["vdd", "vss"]
+    lad = [x for x in xs if x[-1] == "ref_ladder"][0]
+    assert lad[8:10] == ["span0", "span1"]
+    slices = [x for x in xs if x[-1] == "adc_slice"]
+    assert len(slices) == 4 and all(x[-5:-1] == ["vdd", "vss", "calp", "caln"] for x in slices)
+    slice_ports, slice_body = parse_subckt(os.path.join(CIRCUITS, "adc_slice.sp"), "adc_slice")
+    assert slice_ports[-4:] == ["vdd", "vss", "calp", "caln"]
+    th = [ln.split() for ln in slice_body if ln.split()[-1] == "th_slice"]
+    assert len(th) == 1 and th[0][-3:-1] == ["calp", "caln"]
+
+
+def test_the_track_and_hold_takes_the_pair_while_cal_is_1():
+    """Each follower gate has a TG from the CTLE (on while cal = 0) and one from the pair (on while cal = 1):
+    gp from inp and calp, gn from inn and caln; no gate is fed from the other leg's input."""
+    _, body = parse_subckt(os.path.join(CIRCUITS, "th_slice.sp"), "th_slice")
+    tg = {}
+    for ln in body:
+        tok = ln.split()
+        if tok[0][0].upper() == "N" and tok[1] in ("gp", "gn"):
+            tg.setdefault(tok[1], []).append((tok[5][0], tok[2], tok[3]))    # type, gate, source
+    assert sorted(tg["gp"]) == sorted([("n", "calb", "inp"), ("p", "cal", "inp"), ("n", "cal", "calp"),
+                                       ("p", "calb", "calp")])
+    assert sorted(tg["gn"]) == sorted([("n", "calb", "inn"), ("p", "cal", "inn"), ("n", "cal", "caln"),
+                                       ("p", "calb", "caln")])

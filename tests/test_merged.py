@@ -148,7 +148,8 @@ def test_inline_comments_do_not_split_a_group():
 
 
 def cells_text():
-    leaves = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf"]
+    leaves = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
+              "cal_ref"]
     return "\n".join(open(os.path.join(ROOT, "circuits", c + ".sp")).read() for c in leaves)
 
 

@@ -84,7 +84,8 @@ def test_alter_lines_give_each_device_its_draw():
 
 def cells_text():
     """The leaf cells as the sign-off netlist holds them: the circuits' own files."""
-    leaves = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf"]
+    leaves = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
+              "cal_ref"]
     return "\n".join(open(os.path.join(ROOT, "circuits", c + ".sp")).read() for c in leaves)
 
 
