@@ -7,7 +7,12 @@
 * bias_gen), whose outputs go to 1 Gohm bench resistors only (a dc path for them whether or not
 * th_slice holds devices), and by one {cwire} on each output (Cw_cp_*, Cw_cn_*): the wire between the CTLE and
 * the four track-and-holds, as rx_lane has it (its Cw_cp, Cw_cn), so the bench's output load is the lane's and
-* a run at doubled wire loads (--at cwire=...) moves it. Each CTLE has its own zero-volt sensor in its vdd lead.
+* a run at doubled wire loads (--at cwire=...) moves it. The four track-and-holds' calibration pair (calp_*,
+* caln_*, shared as in rx_lane) comes from bench sources at 0.50 V through 15 kOhm with 1 pF on each net
+* (cal_ref's output: its largest tap resistance and two TGs, its decoupling) and the lane's wires on the pair
+* (rx_lane's Cw_calp, Cw_caln), so that the followers' off calibration TGs see the lane's far side; bench
+* parts, not a cal_ref instance, since the lane bench gives every instance of this deck the lane's draws.
+* Each CTLE has its own zero-volt sensor in its vdd lead.
 *
 * ac from 10 MHz to 32 GHz, 50 points a decade; 10 MHz stands for dc (the CTLE is dc coupled and its zero
 * is near 1 GHz, so its gain at 10 MHz is its dc gain to well under 0.1 dB). Figures:
@@ -40,13 +45,23 @@ Xterm_l padp_l padn_l vcm_l vdd 0 rx_term
 Vdc_l vdd vdd_ctle_l 0
 Xctle_l padp_l padn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 ctle
 Xbias_l nb_ctle_l nb_th_l vdd 0 bias_gen
-Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 th_slice
-Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 th_slice
-Xth2_l outp_l outn_l vdd 0 t2p_l t2n_l 0 nb_th_l vdd 0 th_slice
-Xth3_l outp_l outn_l vdd 0 t3p_l t3n_l 0 nb_th_l vdd 0 th_slice
+Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
+Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
+Xth2_l outp_l outn_l vdd 0 t2p_l t2n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
+Xth3_l outp_l outn_l vdd 0 t3p_l t3n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
 * the lane's wire from the CTLE outputs to the track-and-holds (rx_lane's Cw_cp, Cw_cn)
 Cw_cp_l outp_l 0 {cwire}
 Cw_cn_l outn_l 0 {cwire}
+* the calibration pair, idle (cal = 0): cal_ref's output stood for by bench parts, and its wires (rx_lane's
+* Cw_calp, Cw_caln)
+Vcalp_l calps_l 0 0.5
+Vcaln_l calns_l 0 0.5
+Rcalp_l calps_l calp_l 15k
+Rcaln_l calns_l caln_l 15k
+Ccalp_l calp_l 0 1p
+Ccaln_l caln_l 0 1p
+Cw_calp_l calp_l 0 {cwire}
+Cw_caln_l caln_l 0 {cwire}
 Rt0p_l t0p_l 0 1g
 Rt0n_l t0n_l 0 1g
 Rt1p_l t1p_l 0 1g
@@ -68,13 +83,23 @@ Xterm_s padp_s padn_s vcm_s vdd 0 rx_term
 Vdc_s vdd vdd_ctle_s 0
 Xctle_s padp_s padn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 ctle
 Xbias_s nb_ctle_s nb_th_s vdd 0 bias_gen
-Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 th_slice
-Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 th_slice
-Xth2_s outp_s outn_s vdd 0 t2p_s t2n_s 0 nb_th_s vdd 0 th_slice
-Xth3_s outp_s outn_s vdd 0 t3p_s t3n_s 0 nb_th_s vdd 0 th_slice
+Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
+Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
+Xth2_s outp_s outn_s vdd 0 t2p_s t2n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
+Xth3_s outp_s outn_s vdd 0 t3p_s t3n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
 * the lane's wire from the CTLE outputs to the track-and-holds (rx_lane's Cw_cp, Cw_cn)
 Cw_cp_s outp_s 0 {cwire}
 Cw_cn_s outn_s 0 {cwire}
+* the calibration pair, idle (cal = 0): cal_ref's output stood for by bench parts, and its wires (rx_lane's
+* Cw_calp, Cw_caln)
+Vcalp_s calps_s 0 0.5
+Vcaln_s calns_s 0 0.5
+Rcalp_s calps_s calp_s 15k
+Rcaln_s calns_s caln_s 15k
+Ccalp_s calp_s 0 1p
+Ccaln_s caln_s 0 1p
+Cw_calp_s calp_s 0 {cwire}
+Cw_caln_s caln_s 0 {cwire}
 Rt0p_s t0p_s 0 1g
 Rt0n_s t0n_s 0 1g
 Rt1p_s t1p_s 0 1g
