@@ -1,7 +1,10 @@
 clk_buf characterisation: delays, out/outb skew and edges at the lane's two clk_buf loads
 * Bench (not IP). signoff supplies the models, the corner's parameters and the cells.
-* Drive: a 2 GHz, 0-to-vdd clock with 20 ps (0-100 %) edges through 100 Ohm into in (both buffers' inputs
-*   from one source, each through its own 100 Ohm).
+* Drive: a 2 GHz, 0-to-vdd clock with 20 ps (0-100 %) edges through one 100 Ohm into both buffers' inputs, as
+*   in rx_lane, where each bench phase's 100 Ohm source feeds two clk_bufs (phase s: slice s's sampling
+*   buffer and slice s+1's strobe buffer), so that the source sees the lane's load and the edge at the
+*   buffers' pins is the lane's. (Each buffer through its own 100 Ohm, the first cut, left the source half
+*   the lane's load: clk_delay_fall_ps 22.75 ps at tt, 28.66 ps at ss and 19.12 ps at ff.)
 * Loads, as adc_slice and its children give them (transistor stand-ins are bench parts, drawn as the lane's
 *   devices with the same junction rule):
 *   xbuf, the track-and-hold clock (the buffer whose out/outb cross at the sampling switch and its dummy):
@@ -28,9 +31,8 @@ vstb vdds 0 {vdd}
 vhold hold 0 0.23
 vck cks 0 pulse(0 {vdd} 100p 20p 20p 230p 500p)
 rck cks ckin 100
-rcs cks ckins 100
 xbuf ckin out outb vddb 0 clk_buf
-xstb ckins stb stbb vdds 0 clk_buf
+xstb ckin stb stbb vdds 0 clk_buf
 * track-and-hold clock load: sampling switches on out, dummies on outb
 NSPo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
 NSNo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
@@ -56,7 +58,9 @@ N7sp vdd stb vdd vdd pmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} p
 cws stb 0 {8*cwire}
 cwsb stbb 0 {cwire}
 .control
-tran 0.2p 1.2n
+* a 0.5 ps ceiling on the step: with one source feeding both buffers the tt run without it stopped at 0.6 ns
+* with "timestep too small" (at vstb's branch); ss and ff ran, and with the ceiling all three do
+tran 0.2p 1.2n 0 0.5p
 let vh = v(vdd)[0]
 let v50 = vh*0.5
 let v20 = vh*0.2
@@ -72,7 +76,7 @@ meas tran tf20 when v(out)=$&v20 fall=1 from=550p
 meas tran tr20 when v(out)=$&v20 rise=1 from=550p
 meas tran tr80 when v(out)=$&v80 rise=1 from=550p
 meas tran qbuf integ i(vbuf) from=550p to=1050p
-meas tran tins_r when v(ckins)=$&v50 rise=1 from=550p
+meas tran tins_r when v(ckin)=$&v50 rise=1 from=550p
 meas tran tstb_r when v(stb)=$&v50 rise=1 from=550p
 meas tran tsf80 when v(stb)=$&v80 fall=1 from=550p
 meas tran tsf20 when v(stb)=$&v20 fall=1 from=550p
