@@ -35,10 +35,14 @@ _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
 
 Block groups, each on its own sensed supply (GROUPS): ctle (the CTLE); th (the four track-and-holds);
 cmp (the 28 StrongARMs with their SR latches; their trim varactors are inside the StrongARM); ladder (the
-reference ladder with its span decoder); clk (the eight local clock buffers, two a slice); bias
-(bias_gen); pad (rx_pad and rx_term, the termination's centre-tap divider). The static control inputs
-(the CTLE setting, the span code and the trim bits that are 1) stay on the bench's vsup, sensed too, as
-the group ctl: the register block's drive of the settings and of the trim varactors' nets.
+reference ladder with its span decoder, and cal_ref, the calibration pair's string and decoders: the
+specification's energy row names the ladder, and cal_ref is the second reference string beside it, drawing
+its current in use too); clk (the eight local clock buffers, two a slice); bias (bias_gen); pad (rx_pad and
+rx_term, the termination's centre-tap divider). The static control inputs (the CTLE setting, the span code
+and the trim bits that are 1) stay on the bench's vsup, sensed too, as the group ctl: the register block's
+drive of the settings and of the trim varactors' nets. rx_lane's seven ksel inputs are held at 0, the lane in
+use (mission_ksel): a lane deck that ends its rx_lane instance at vdd vss gets them appended at 0, and one
+that gives them must give 0 on each.
 
 What the energy row sums (ROW_GROUPS): the specification's binding row names "the CTLE, track-and-holds,
 comparators, trim, ladder and local clock buffers": ctle + th + cmp + ladder + clk, and ctl (the charge into
@@ -86,7 +90,7 @@ GROUPS = (
     ("ctle", "the CTLE", ("ctle",)),
     ("th", "the four track-and-holds", ("th_slice",)),
     ("cmp", "the 28 StrongARMs with their trim varactors and SR latches", ("strongarm", "sr_latch")),
-    ("ladder", "the reference ladder and its span decoder", ("ref_ladder",)),
+    ("ladder", "the reference ladder and its span decoder, and cal_ref", ("ref_ladder", "cal_ref")),
     ("clk", "the eight local clock buffers", ("clk_buf",)),
     ("bias", "bias_gen", ("bias_gen",)),
     ("pad", "rx_pad and rx_term", ("rx_pad", "rx_term")),
@@ -99,8 +103,9 @@ ALL_GROUPS = GROUP_NAMES + (CTL,)
 PARENTS = ("rx_afe", "adc_slice", "rx_lane")
 SPLIT_SUFFIX = "_pw"
 # Expected leaf instances of each group in rx_lane (one CTLE, four track-and-holds, 28 + 28 comparators and
-# latches, one ladder, eight clock buffers, one bias generator, a pad and a termination).
-EXPECTED_COUNT = {"ctle": 1, "th": 4, "cmp": 56, "ladder": 1, "clk": 8, "bias": 1, "pad": 2}
+# latches, one ladder and one cal_ref, eight clock buffers, one bias generator, a pad and a termination).
+EXPECTED_COUNT = {"ctle": 1, "th": 4, "cmp": 56, "ladder": 2, "clk": 8, "bias": 1, "pad": 2}
+KSEL = tuple(f"ksel{i}" for i in range(7))   # rx_lane's calibration-pair selects, its last ports
 ABSTOL = 1e-10             # A: ngspice's current tolerance in this bench's decks (its default is 1e-12). A group's
                            # supply current is a solved unknown here, and the clock buffers' passes near zero
                            # between edges, where Newton's test on it is this absolute tolerance alone (the pad
@@ -336,6 +341,56 @@ INCLUDE = re.compile(r"^\.include\s+(\S*/)?circuits/(rx_afe|adc_slice|rx_lane)\.
 VECTOR = re.compile(r"\bv\(([^()]+)\)", re.I)
 
 
+def xlane_span(lines):
+    """(first, end) line indices of the deck's one Xlane instance (its continuation lines included)."""
+    at = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith("xlane ")]
+    if len(at) != 1:
+        raise BenchError(f"the lane deck holds {len(at)} rx_lane instances, not one")
+    j = at[0] + 1
+    while j < len(lines) and lines[j].lstrip().startswith("+"):
+        j += 1
+    return at[0], j
+
+
+def lane_ports(circuits=os.path.join(ROOT, "circuits")):
+    """rx_lane's ports, from its product file."""
+    path = os.path.join(circuits, "rx_lane.sp")
+    if not os.path.isfile(path):
+        raise BenchError(f"{path} is missing")
+    with open(path) as fh:
+        sub = subckts(fh.read())
+    if "rx_lane" not in sub:
+        raise BenchError("circuits/rx_lane.sp holds no .subckt rx_lane")
+    return sub["rx_lane"][0]
+
+
+def mission_ksel(text, ports):
+    """The lane deck with rx_lane's ksel inputs at 0 (the lane in use: the calibration pair idle). `ports`:
+    rx_lane's ports, whose last seven must be ksel0..ksel6. An Xlane with one node a port is kept, and each
+    of its ksel nodes must be 0; one with seven nodes fewer (ending at the lane's vdd vss) gets seven 0s
+    appended. Any other count, or a ksel node other than 0, raises."""
+    ports = [p.lower() for p in ports]
+    if tuple(ports[-len(KSEL):]) != KSEL:
+        raise BenchError(f"rx_lane's last ports are {ports[-len(KSEL):]}, not {list(KSEL)}")
+    lines = text.splitlines()
+    i, j = xlane_span(lines)
+    joined = " ".join([lines[i].strip()] + [x.strip()[1:] for x in lines[i + 1:j]])
+    toks = joined.split()
+    nodes = toks[1:-1]
+    if toks[-1].lower() != "rx_lane":
+        raise BenchError(f"the lane deck's Xlane calls {toks[-1]}, not rx_lane")
+    if len(nodes) == len(ports):
+        bad = [p for p, n in zip(ports[-len(KSEL):], nodes[-len(KSEL):]) if n != "0"]
+        if bad:
+            raise BenchError(f"the lane deck drives {', '.join(bad)} other than 0: the power bench measures the "
+                             "lane in use, the calibration pair idle")
+        return text
+    if len(nodes) != len(ports) - len(KSEL):
+        raise BenchError(f"the lane deck's Xlane has {len(nodes)} nodes for rx_lane's {len(ports)} ports")
+    new = wrap(toks[:-1] + ["0"] * len(KSEL) + [toks[-1]]).splitlines()
+    return "\n".join(lines[:i] + new + lines[j:]) + ("\n" if text.endswith("\n") else "")
+
+
 def split_netlist(text, split_paths):
     """lane.lane_deck's single-supply deck -> the same deck with split supplies: the three parents'
     includes point to their split copies, the rx_lane instance gets the group nets and calls rx_lane_pw,
@@ -521,6 +576,7 @@ def main():
 
     # With merged.MERGED (the benches' switch) the lane's cells are the merged copy (benches/merged.py): each
     # group of parallel units one instance with m = N, which with nominal devices is the same circuit.
+    ports = lane_ports()
     cells = None
     if merged.MERGED:
         with open(netlist) as fh:
@@ -529,7 +585,7 @@ def main():
     def decks(ch):
         text, t_sample0, tstop = lane.lane_deck(seq, model_out[ch], figures, vdd, channel=ch,
                                                 long_setting=(ch == "long"), cells=cells)
-        return current_tolerance(text), t_sample0, tstop
+        return current_tolerance(mission_ksel(text, ports)), t_sample0, tstop
 
     # 4. the same circuit at one operating point (long setting)
     single_text = decks("long")[0]

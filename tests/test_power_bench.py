@@ -7,7 +7,8 @@ import pytest
 from benches import lane, power
 
 CIRCUITS = os.path.join(power.ROOT, "circuits")
-LEAVES = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf")
+LEAVES = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "cal_ref",
+          "clk_buf")
 
 
 @pytest.fixture
@@ -28,11 +29,11 @@ def instance_names(text, sub):
 def test_product_parents_split_every_leaf(tmp_path, netlist):
     paths, leaves = power.write_split(os.path.join(tmp_path, "split"), netlist)
     counts = {g: sum(1 for v in leaves.values() if v == g) for g in power.GROUP_NAMES}
-    assert counts == {"ctle": 1, "th": 4, "cmp": 56, "ladder": 1, "clk": 8, "bias": 1, "pad": 2}
+    assert counts == {"ctle": 1, "th": 4, "cmp": 56, "ladder": 2, "clk": 8, "bias": 1, "pad": 2}
     assert leaves["xlane.xafe.xctle"] == "ctle"
     assert leaves["xlane.xafe.xbias"] == "bias"
     assert leaves["xlane.xafe.xpad"] == leaves["xlane.xafe.xterm"] == "pad"
-    assert leaves["xlane.xlad"] == "ladder"
+    assert leaves["xlane.xlad"] == leaves["xlane.xcal"] == "ladder"
     assert leaves["xlane.xs3.xc6"] == leaves["xlane.xs0.xl0"] == "cmp"
     assert leaves["xlane.xs1.xckb"] == leaves["xlane.xs2.xstb"] == "clk"
     assert leaves["xlane.xs3.xth"] == "th"
@@ -105,8 +106,12 @@ def test_missing_leaf_in_hierarchy_raises(tmp_path, netlist):
     for p in power.PARENTS:
         maps[p] = power.split_parent(p, open(os.path.join(CIRCUITS, p + ".sp")).read(),
                                      power.leaf_port_lists(open(netlist).read()))[1]
-    assert len(power.check_coverage(maps)) == 73
+    assert len(power.check_coverage(maps)) == 74
     del maps["adc_slice"]["xc4"]
+    with pytest.raises(power.BenchError):
+        power.check_coverage(maps)
+    maps["adc_slice"]["xc4"] = "cmp"
+    del maps["rx_lane"]["xcal"]                                          # cal_ref left out of the ladder group
     with pytest.raises(power.BenchError):
         power.check_coverage(maps)
 
@@ -130,7 +135,7 @@ def lane_text(tmp_path, monkeypatch, netlist):
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 27 + [5]}
     figures = {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0}
     text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, figures, 0.7)
-    return text
+    return power.mission_ksel(text, power.lane_ports())
 
 
 def test_split_deck(tmp_path, netlist, lane_text):
@@ -144,9 +149,10 @@ def test_split_deck(tmp_path, netlist, lane_text):
     assert len(x) == 1
     toks = x[0].split()
     assert toks[-1] == "rx_lane_pw" and toks[-8:-1] == [power.net(g) for g in power.GROUP_NAMES]
-    assert toks[-10:-8] == ["vsup", "0"]                              # the lane's own vdd and vss ports
+    assert toks[-15:-8] == ["0"] * 7                                  # ksel0..ksel6: the pair idle
+    assert toks[-17:-15] == ["vsup", "0"]                             # the lane's own vdd and vss ports
     # the trim code 5 of the last comparator: bits 0 and 2 on vsup (the ctl group), as in the lane deck
-    assert toks[-16:-10] == ["vsup", "0", "vsup", "0", "0", "0"]
+    assert toks[-23:-17] == ["vsup", "0", "vsup", "0", "0", "0"]
     for g in power.GROUP_NAMES:
         assert f"Vpw_{g} pw_{g} 0 {{vdd}}" in deck
     save = [ln for ln in lines if ln.lower().startswith(".save")]
@@ -250,3 +256,52 @@ def test_check_ctle_group():
         power.check_ctle_group({"op_i_ctle": -2995.7e-6}, {})
     with pytest.raises(power.BenchError):
         power.check_ctle_group({}, figs)
+
+
+def xlane_nodes(text):
+    lines = power.logical_lines(text)
+    x = [ln for ln in lines if ln.lower().startswith("xlane ")]
+    assert len(x) == 1
+    return x[0].split()[1:-1]
+
+
+def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypatch, netlist):
+    """A lane deck whose rx_lane instance ends at vdd vss gets ksel0..6 at 0; one that gives them at 0 is kept;
+    a select at vsup (the pair in use), a count of neither kind, or a port list without the selects raises."""
+    ports = power.lane_ports()
+    assert ports[-7:] == [f"ksel{i}" for i in range(7)] and ports[-9:-7] == ["vdd", "vss"]
+    header = os.path.join(tmp_path, "header.spice")
+    with open(header, "w") as fh:
+        fh.write("* tt\n.param vdd=0.7\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", header)
+    monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
+    model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
+    text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0}, 0.7)
+    base = xlane_nodes(text)
+    if len(base) == len(ports) - 7:
+        full = power.mission_ksel(text, ports)
+        assert xlane_nodes(full) == base + ["0"] * 7
+    else:
+        full = text
+    assert len(xlane_nodes(full)) == len(ports) and xlane_nodes(full)[-7:] == ["0"] * 7
+    assert power.mission_ksel(full, ports) == full                       # already complete: kept
+    # everything but the instance is kept, line for line
+    keep = lambda s: [ln for ln in power.logical_lines(s) if not ln.lower().startswith("xlane ")]  # noqa: E731
+    assert keep(power.mission_ksel(full, ports)) == keep(text)
+    lines = power.logical_lines(full)
+    k = [i for i, ln in enumerate(lines) if ln.lower().startswith("xlane ")][0]
+    toks = lines[k].split()
+    for pos in (-8, -2):                                                 # ksel0 or ksel6 at vsup
+        bad = list(toks)
+        bad[pos] = "vsup"
+        with pytest.raises(power.BenchError):
+            power.mission_ksel("\n".join(lines[:k] + [" ".join(bad)] + lines[k + 1:]), ports)
+    short = toks[:-4] + toks[-1:]                                        # three nodes too few
+    with pytest.raises(power.BenchError):
+        power.mission_ksel("\n".join(lines[:k] + [" ".join(short)] + lines[k + 1:]), ports)
+    with pytest.raises(power.BenchError):
+        power.mission_ksel(full, ports[:-7])                             # a lane without the selects
+    with pytest.raises(power.BenchError):
+        power.mission_ksel(full.replace("rx_lane\n", "rx_other\n"), ports)
+    with pytest.raises(power.BenchError):
+        power.mission_ksel("\n".join(ln for ln in full.splitlines() if not ln.lower().startswith(("xlane", "+"))), ports)
