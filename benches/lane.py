@@ -306,7 +306,7 @@ Xch txp txn padp padn chan_{channel}
 {clock_sources(t_fall0, vdd, tstop)}
 Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 + {trims}
-+ vsup 0 rx_lane
++ vsup 0 {' '.join(['0'] * 7)} rx_lane
 .options klu method=trap {OP_OPTIONS}
 .tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX:.3e}
 .control
