@@ -133,7 +133,7 @@ def lane_text(tmp_path, monkeypatch, netlist):
     monkeypatch.setenv("SIGNOFF_HEADER", header)
     monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 27 + [5]}
-    figures = {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0}
+    figures = {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0, "th_track_delay_ps": 15.0}
     text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, figures, 0.7)
     return power.mission_ksel(text, power.lane_ports())
 
@@ -276,7 +276,7 @@ def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypat
     monkeypatch.setenv("SIGNOFF_HEADER", header)
     monkeypatch.setenv("SIGNOFF_NETLIST", netlist)
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
-    text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0}, 0.7)
+    text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0, "th_track_delay_ps": 15.0}, 0.7)
     base = xlane_nodes(text)
     if len(base) == len(ports) - 7:
         full = power.mission_ksel(text, ports)
