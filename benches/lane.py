@@ -658,11 +658,13 @@ def checker_failures(rtl):
 
 
 # ---------------------------------------------------------------- the comparators at their own references
-# Search brackets (half-widths) and steps, each from what the bench already knows at that point, at 1 mV
-# resolution (2 * half / 2**steps): a twelfth of the 12 mV offset row and a quarter of the trim's 4.3 mV step
-# at tt, so the offset figures and the model's fit carry at most 0.5 mV of search error; a threshold outside
-# its bracket widens it (benches/slices.py's bisect).
-UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.128, 8    # code 0: about each comparator's target (errors to ~160 mV)
+# Search brackets (half-widths) and steps, each from what the bench already knows at that point; a threshold
+# outside its bracket widens it (benches/slices.py's bisect). Resolutions (2 * half / 2**steps): 1 mV where a
+# figure is judged or the fit is pinned (a twelfth of the 12 mV offset row, a quarter of the trim's 4.3 mV step
+# at tt: at most 0.5 mV of search error), 1.5 mV at code 0, whose threshold only starts the fit: the model's
+# threshold at the second probe's code is the one measured there, whatever the code-0 error.
+UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 8    # code 0: about each comparator's target (errors beyond 128 mV
+                                                # seen at span code 3, tt)
 PROBE_HALF_V, PROBE_STEPS = 0.016, 5            # a probe code: about the threshold that the fit predicts
 CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims: about the fitted model's prediction
 SCALE_MIN, SCALE_MAX = 0.5, 2.0      # a measured trim scale is held inside these (and counted when outside)

@@ -202,8 +202,9 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
     decide(mid) -> the comparators' decisions (1: the input mid lies above the threshold) for an array of
     inputs. A comparator all of whose decisions in a search fell on one side may have its threshold outside
     its bracket: its bracket grows outward by its width on that side (keeping the last step's interval at the
-    old edge) and is searched again with the same steps, the others holding their inputs (their estimates unchanged); a bracket beyond +-limit,
-    or more than max_widenings widenings, fails. Returns (thresholds, resolution (the final bracket widths),
+    old edge) and is searched again with the same steps, the others holding their inputs (their estimates unchanged); a widening stops at
+    +-limit, and a threshold beyond it, a starting bracket beyond it, or more than max_widenings widenings
+    fail. Returns (thresholds, resolution (the final bracket widths),
     the number of decide calls)."""
     centre = np.asarray(centre, dtype=float)
     half = np.broadcast_to(np.asarray(half, dtype=float), centre.shape).copy()
@@ -212,9 +213,9 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
     lo, hi = centre - half, centre + half
     active = np.ones(centre.size, bool)
     calls = 0
+    if np.any((lo < -limit) | (hi > limit)):
+        raise SliceError(f"a bracket reaches beyond the search's range of +-{limit * 1e3:.0f} mV")
     for _ in range(max_widenings + 1):
-        if np.any(active & ((lo < -limit) | (hi > limit))):
-            raise SliceError(f"a threshold lies beyond the search's range of +-{limit * 1e3:.0f} mV")
         a_lo, a_hi = lo.copy(), hi.copy()
         any_up = np.zeros(centre.size, bool)
         any_dn = np.zeros(centre.size, bool)
@@ -236,8 +237,10 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
         # the new bracket reaches one old width beyond the old edge and keeps the last step's interval
         # inside the old one (where the threshold may still lie)
         width = a_hi - a_lo
-        lo = np.where(below, a_lo - width, lo)
-        hi = np.where(above, a_hi + width, hi)
+        if np.any((below & (a_lo <= -limit)) | (above & (a_hi >= limit))):
+            raise SliceError(f"a threshold lies beyond the search's range of +-{limit * 1e3:.0f} mV")
+        lo = np.where(below, np.maximum(a_lo - width, -limit), lo)
+        hi = np.where(above, np.minimum(a_hi + width, limit), hi)
         active = below | above
     raise SliceError(f"a threshold lay outside its bracket after {max_widenings} widenings")
 

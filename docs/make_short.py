@@ -46,7 +46,7 @@ INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word
             "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
             "bits_simulated", "mismatch_seed", "span_code", "phase_code", "latency_symbols", "ffe_tap0",
             "ffe_tap1", "ffe_tap2", "ffe_tap3", "ffe_tap4", "dfe_tap", "trim_abs_max", "rtl_training_symbols")
-FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "offset_worst_untrimmed_mv", "ctle_tail_headroom_mv",
+FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "worst_untrimmed_mv", "ctle_tail_headroom_mv",
                       "ctle_tail_vds_min_mv", "ctle_tail_vdsat_mv",
                       "trim_residue_worst_model_mv", "eye_th_in_mv", "eye_flash_mv", "model_eye_th_in_mv",
                       "model_eye_flash_mv", "eye_height_error_pct", "sample_phase_ps")
@@ -378,7 +378,7 @@ def document(rec, run, commit, dirty, sim_exit=None, wall_s=None):
               f"{f['sample_phase_ps']:.1f} ps | RTL on the model |",
               f"| training: symbols from reset to the sequencer's done | {f['rtl_training_symbols']} | "
               "RTL on the model |",
-              f"| worst comparator threshold before trim (slice input) | {f['offset_worst_untrimmed_mv']:.1f} mV | "
+              f"| worst comparator threshold before trim (slice input) | {f['worst_untrimmed_mv']:.1f} mV | "
               f"{tr} |",
               f"| largest trim code; worst offset left after the trims | {f['trim_abs_max']}; "
               f"{f['trim_residue_worst_model_mv']:.1f} mV | RTL on the model; model |", ""]

@@ -49,7 +49,7 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
         "(the gated count) | **2 / 384** | transistors (schematic, pre-layout), RTL's decisions |",
         "| bit errors / bits compared by the RTL's PRBS7 checker on the same words (less its seed and lock "
         "words), its lost-lock words | 2 / 320, 0 | transistors (schematic, pre-layout), RTL |",
-        "| symbols / bits simulated | 232 / 464 | transistors (schematic, pre-layout) |",
+        "| symbols / bits simulated | 272 / 544 | transistors (schematic, pre-layout) |",
         "| track-and-hold input (the CTLE's output) | 126.1 mV | 121.2 mV |",
         "| flash (the held nodes, 0.8 UI after sampling) | 105.2 mV | 98.8 mV |",
         "| its bound with the DFE's error propagation | 7.8e-15 | model |",
@@ -185,9 +185,9 @@ def test_a_contradiction_between_the_files_fails(run, tmp_path, name, old, new):
 
 
 def test_symbols_simulated_must_be_the_pieces(run, tmp_path):
-    """Three pieces' symbols in the log of a run folder that holds two pieces' decks fail."""
-    edit(lane_dir(run) / "command.log", "symbols_simulated = 232", "symbols_simulated = 348")
-    edit(lane_dir(run) / "command.log", "bits_simulated = 464", "bits_simulated = 696")
+    """Five pieces' symbols in the log of a run folder that holds four pieces' decks fail."""
+    edit(lane_dir(run) / "command.log", "symbols_simulated = 272", "symbols_simulated = 340")
+    edit(lane_dir(run) / "command.log", "bits_simulated = 544", "bits_simulated = 680")
     with pytest.raises(ms.RecordError, match="pieces"):
         make(run, tmp_path)
 

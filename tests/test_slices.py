@@ -55,9 +55,14 @@ def test_a_swapped_latch_sense_never_converges_to_the_threshold():
         slices.bisect(decider(true, [], flip=True), np.zeros(2), 0.128, 8)
 
 
-def test_a_threshold_beyond_the_range_fails():
+def test_a_threshold_beyond_the_range_fails_and_one_near_it_is_found():
     with pytest.raises(slices.SliceError, match="beyond"):
         slices.bisect(decider([0.6], []), np.array([0.2]), 0.1, 4)
+    with pytest.raises(slices.SliceError, match="beyond"):
+        slices.bisect(decider([0.0], []), np.array([0.45]), 0.1, 4)        # the bracket itself
+    # a widening is clipped at the range's end: a threshold at 470 mV from a bracket of 251 +- 128 mV
+    thr, res, _ = slices.bisect(decider([0.47], []), np.array([0.251]), 0.128, 8)
+    assert abs(thr[0] - 0.47) <= res[0] / 2 + 1e-12
 
 
 def test_a_bisection_needs_brackets_and_steps():

@@ -6,8 +6,8 @@ project with known figures (no simulation), for docs/make_short.py's tests.
 
 It writes spec/lane/tt/ as `IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt` leaves
 it, cut to what docs/make_short.py reads: command.log (the bench's figures, every one a distinct value),
-header.spice (corner tt), model_out.json (the settings and the model's figures that are read), two piece decks
-lane0/run.sp and lane1/run.sp (the lines that name the channel and the CTLE setting), and replay/therm.hex and
+header.spice (corner tt), model_out.json (the settings and the model's figures that are read), four piece decks
+lane0/run.sp to lane3/run.sp (the lines that name the channel and the CTLE setting), and replay/therm.hex and
 replay/replay.txt: the latch bits and decisions of a lane that decides every symbol of the PRBS7 run right but
 two, both in the counted window (ERRORS: slice 2's +2 data slicer reads a +3 as below it, slice 1's 0 slicer
 reads a -1 as above it), so 2 bit errors at the fixed latency.
@@ -25,15 +25,15 @@ from benches import lane  # noqa: E402
 from model import lanespec, prbs  # noqa: E402
 
 DEST = os.path.join(ROOT, "tests", "cases", "short_run", "spec", "lane", "tt")
-PIECES = 2
+PIECES = 4
 # (slice, level sent, data slicer k) of each planted symbol error: the first counted symbol that fits
 ERRORS = ((2, 3, 2), (1, -1, 0))
 
 FIGURES = {
     "bit_errors": 2, "bits_checked": 384, "window_first_word": 1, "window_last_word": 12,
     "checker_bit_errors": 2, "checker_bits_checked": 320, "checker_lost_lock_words": 0,
-    "symbols_simulated": 232, "bits_simulated": 464, "cpu_s_per_bit": 2.718, "mismatch_seed": 7001,
-    "mismatch_sigma_mv": 15.000, "offset_worst_untrimmed_mv": 64.321, "trim_residue_worst_model_mv": 3.456,
+    "symbols_simulated": 272, "bits_simulated": 544, "cpu_s_per_bit": 2.718, "mismatch_seed": 7001,
+    "mismatch_sigma_mv": 15.000, "worst_untrimmed_mv": 64.321, "trim_residue_worst_model_mv": 3.456,
     "ctle_tail_headroom_mv": 41.00, "ctle_tail_vds_min_mv": 160.00, "ctle_tail_vdsat_mv": 119.00,
     "eye_th_in_mv": 121.234, "eye_flash_mv": 98.765, "model_eye_th_in_mv": 126.111,
     "model_eye_flash_mv": 105.222, "eye_height_error_pct": 4.02, "span_code": 2, "phase_code": 9,
