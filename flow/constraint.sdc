@@ -1,12 +1,34 @@
 # Idryx logic (idryx_rx): timing constraints for the stock OpenROAD flow on asap7. Units: ps and fF.
+# Read by the flow (its synthesis step and flow/cts_post.tcl) and by the constraints bench alike.
 #
+# Object patterns: every get_cells, get_pins, get_nets, get_ports and get_clocks pattern of this file goes
+# through idryx_objects, which looks each pattern of its list up alone and stops the reading with an error
+# when one matches nothing (OpenSTA itself only warns, and the constraint would then constrain nothing).
+proc idryx_objects {kind patterns} {
+  if {[lsearch -exact {cells pins nets ports clocks} $kind] < 0} {
+    error "constraint.sdc: idryx_objects: no object kind $kind"
+  }
+  set found {}
+  foreach pattern $patterns {
+    set objects [get_$kind $pattern]
+    if {[llength $objects] == 0} {
+      error "constraint.sdc: get_$kind $pattern matches nothing"
+    }
+    set found [concat $found $objects]
+  }
+  return $found
+}
+
 # Clocks. clk_cap is the 2 GHz capture clock (500 ps) from the lane's clock buffers. The 500 MHz word
 # clock (2000 ps) is clk_cap divided by four inside the logic (idryx_capture: the top bit of its 2-bit
 # cycle counter); it is generated on the cell that drives the net clk_word.
 set cap_period 500
-create_clock -name clk_cap -period $cap_period [get_ports clk_cap]
-set word_driver [get_pins -of_objects [get_nets clk_word] -filter "direction==output"]
-create_generated_clock -name clk_word -source [get_ports clk_cap] -divide_by 4 $word_driver
+create_clock -name clk_cap -period $cap_period [idryx_objects ports clk_cap]
+set word_driver [get_pins -of_objects [idryx_objects nets clk_word] -filter "direction==output"]
+if {[llength $word_driver] != 1} {
+  error "constraint.sdc: the net clk_word has [llength $word_driver] driving pins, not one"
+}
+create_generated_clock -name clk_word -source [idryx_objects ports clk_cap] -divide_by 4 $word_driver
 set word_period [expr {4 * $cap_period}]
 set_clock_uncertainty 10 [all_clocks]
 
@@ -23,24 +45,24 @@ set_timing_derate -early 0.95
 # edge is not a constraint of the design, so it is not checked (their setup still is). The trims read back
 # leave from the top's trim registers, not from the calibration, and are checked (the design-failure note
 # on the flow's slacks).
-set_multicycle_path -hold -start 3 -from [get_cells {u_cap.word_q* u_cap.full_q*}] -to [get_clocks clk_word]
-set_false_path -hold -from [get_cells {u_cal/*}] -to [get_clocks clk_word]
+set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q*}] -to [idryx_objects clocks clk_word]
+set_false_path -hold -from [idryx_objects cells {u_cal/*}] -to [idryx_objects clocks clk_word]
 
 # Inputs. therm: the 28 SR-latch bits, settled 40 % of a capture cycle after the clock edge (the latches
 # resolve behind the comparators' decision). The register port: 20 % of a word cycle, from the host logic
 # in the word domain. Each is driven by a kit buffer of drive 2.
-set_input_delay [expr {0.4 * $cap_period}] -clock clk_cap [get_ports {therm[*]}]
-set_input_delay [expr {0.2 * $word_period}] -clock clk_word [get_ports {reg_en reg_we reg_addr[*] reg_wdata[*]}]
+set_input_delay [expr {0.4 * $cap_period}] -clock clk_cap [idryx_objects ports {therm[*]}]
+set_input_delay [expr {0.2 * $word_period}] -clock clk_word [idryx_objects ports {reg_en reg_we reg_addr[*] reg_wdata[*]}]
 # rst_n is asynchronous: it reaches only the two-flop reset synchronisers of the two domains (their
 # asynchronous reset pins; their first flop's D is a constant 1), whose outputs reset the logic and are
 # timed as any register's. Its own arrival has no clock to be timed against.
-set_false_path -from [get_ports rst_n]
+set_false_path -from [idryx_objects ports rst_n]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 
 # Outputs, 20 % of their clock's cycle to the register or line that takes them, 2 fF each: the trim codes
 # (the calibration's, clk_cap); the other analog controls (span, ladder zero, track-and-hold cal, CTLE
 # mode), the phase code, the flags and the read data (clk_word). The word clock leaves as a clock.
-set_output_delay [expr {0.2 * $cap_period}] -clock clk_cap [get_ports {trim[*]}]
-set word_outputs [get_ports {ctle_long span[*] ladder_zero th_cal phase_code[*] train_done train_fail reg_rdata[*]}]
+set_output_delay [expr {0.2 * $cap_period}] -clock clk_cap [idryx_objects ports {trim[*]}]
+set word_outputs [idryx_objects ports {ctle_long span[*] ladder_zero th_cal phase_code[*] train_done train_fail reg_rdata[*]}]
 set_output_delay [expr {0.2 * $word_period}] -clock clk_word $word_outputs
 set_load 2 [all_outputs]
