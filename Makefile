@@ -15,6 +15,8 @@
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
 #   make flow      the logic through the kit's stock OpenROAD flow (benches/flow.py runs flow/run.sh) into
 #                  build/flow, printing the flow rows' figures, then docs/layout.png from its routed GDS
+#   make constraints  the constraints bench alone (signoff sim ... constraints): the stock flow's synthesis,
+#                  then OpenSTA with flow/constraint.sdc, printing the derate and the clocks' periods
 #   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
 #                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
 #   make unit      the project's own tests (pytest)
@@ -24,7 +26,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long short wires flow study unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long short wires flow constraints study unit signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -73,6 +75,9 @@ flow: venv
 	mkdir -p build
 	$(PY) benches/flow.py --out build/flow 2>&1 | tee build/flow.log; test $${PIPESTATUS[0]} -eq 0
 	$(PYTHON_KLAYOUT) flow/layout_png.py $(FLOW_GDS) docs/layout.png
+
+constraints: venv
+	signoff sim signoff/idryx.toml constraints
 
 # The commit and whether the tree had uncommitted changes are read before the run; the record is written
 # whatever the signoff command's exit code (which it states), and fails on a bench that printed no figures.

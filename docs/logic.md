@@ -307,6 +307,9 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   trees are built and runs the flow's timing repair then (`SKIP_CTS_REPAIR_TIMING = 1`). Inputs are
   buffered, outputs not (`BUFFER_PORTS_ARGS = -inputs`): a buffer on the word clock's port would stand
   between the divider and its tree.
+- Every object pattern of the SDC (`get_cells`, `get_pins`, `get_nets`, `get_ports`, `get_clocks`) goes
+  through one proc, `idryx_objects`, which looks each pattern up alone and stops the reading with an error
+  when one matches nothing (OpenSTA alone only warns); the word clock's net must have exactly one driver.
 - A 5 % on-chip-variation derate on every late and early path (`set_timing_derate -late 1.05` and
   `-early 0.95`), 10 ps of clock uncertainty; the capture-to-word crossing's hold is checked against the
   next write of the word buffer (`idryx_capture` holds it three capture cycles after clk_word rises);
@@ -322,6 +325,18 @@ corner, the derate and the clock periods as constrained, and the cell count and 
 missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
 (`flow/layout_png.py`). Where it stands: the design-failure note "Logic: setup slack at the slow corner in the
 stock OpenROAD flow" and the pending list.
+
+The constraints bench (`benches/constraints.py` with `benches/constraints.tcl`, `make constraints`; in the
+sign-off configuration, read by the rows flow_derate, flow_word_clock and flow_capture_clock) runs the
+stock flow's own synthesis step (`make ... synth` with `flow/config.mk`, one thread), then OpenSTA (`sta`)
+on its netlist with the flow's slow and fast libraries as its two corners and `flow/constraint.sdc` itself,
+and prints the derate in force (from OpenSTA's `write_sdc`: the smaller of late − 1 and 1 − early over cell
+and net delays of clock and data paths), the two clocks' periods as OpenSTA holds them, and its CPU
+seconds; a step that stops, a missing section, an unread line or a missing clock fails it. The fault
+`sdc_derate_left_out` (the SDC without its derate lines) is aimed at it, so that it reruns this bench, not
+the flow. `signoff sim signoff/idryx.toml constraints --out build/constraints` (corner tt, the rows' one;
+synthesised netlist, no placement): derate 5 %, clk_word 2.0 ns, clk_cap 0.5 ns, 198 CPU seconds in 202 s
+on one core (Yosys 179 s of them, OpenSTA about 6 s).
 
 ## Not done
 
