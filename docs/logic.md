@@ -336,7 +336,7 @@ seconds; a step that stops, a missing section, an unread line or a missing clock
 `sdc_derate_left_out` (the SDC without its derate lines) is aimed at it, so that it reruns this bench, not
 the flow. `signoff sim signoff/idryx.toml constraints --out build/constraints` (corner tt, the rows' one;
 synthesised netlist, no placement): derate 5 %, clk_word 2.0 ns, clk_cap 0.5 ns, 198 CPU seconds in 202 s
-on one core (Yosys 179 s of them, OpenSTA about 6 s).
+on one core (Yosys 177 s of them, OpenSTA about 6 s).
 
 ## Not done
 
