@@ -29,7 +29,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
 Every part that the specification names is built, but the logic's flow is not yet run in CI. The logic goes
 through the kit's stock OpenROAD flow by one script (`flow/run.sh`; the flow bench `benches/flow.py`, `make
 flow`), which is not yet in the sign-off configuration: one run takes about an hour, and in the sign-off run it
-would take CI past its limit, so its eight rows and the layout fault stay on the pending list; the short channel's model and transistor lane
+would take CI past its limit, so its five layout rows stay on the pending list (its three constraint rows
+are read by the short constraints bench, `benches/constraints.py`, in CI, and the layout fault is aimed at it); the short channel's model and transistor lane
 run as `make short`, recorded in `docs/short_channel.md`. Not met, each on the pending list `signoff/pending`
 with its figures and three recorded attempts: the lane with every device's drawn mismatch makes bit errors
 (prbs_long, below), and the flow's slacks (after global routing, -0.82 ns of setup at the slow corner: the
@@ -79,7 +80,8 @@ every bench; the power bench alone runs nominal devices.
 | `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
-| `flow_*` (8 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast; derate 5 %, clocks 2.0 and 0.5 ns as constrained | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
+| `flow_route_violations`, `flow_setup_*`, `flow_hold_*` (5 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing (eb96609) setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
+| `flow_derate`, `flow_word_clock`, `flow_capture_clock`: the flow's constraints as OpenSTA holds them | at least 5 %, at most 2.0 ns, at most 0.5 ns | **5 %, 2.0 ns, 0.5 ns: met** (`signoff sim signoff/idryx.toml constraints --out build/constraints`, tt) | one file for both corners | OpenSTA on the flow's synthesised netlist (no placement) | `constraints` |
 
 Every transistor carries its source and drain junction areas and perimeters (the architecture page,
 "Junction areas"). With them the block benches at tt (`signoff sim signoff/idryx.toml BENCH --corner tt`,
