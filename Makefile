@@ -17,14 +17,17 @@
 #                  build/flow, printing the flow rows' figures, then docs/layout.png from its routed GDS
 #   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
 #                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
-#   make unit      the project's own tests (pytest)
+#   make unit      the project's own tests (pytest), in parallel: one pytest-xdist worker a core (UNIT_JOBS,
+#                  default: the machine's cores), each with one numpy thread
+#   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
+#                  times build/ci_time.txt (run .ci/run, or make signoff, first)
 #   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
 #   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff, then prints signoff/pending
 SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane offset lane-long short wires flow study unit signoff test pending
+.PHONY: venv channels rtl logic model lane offset lane-long short wires flow study unit ci-time signoff test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -54,8 +57,11 @@ logic: venv
 model: venv
 	signoff sim signoff/idryx.toml model --corner tt
 
+# One worker a core; worksteal hands the queue's tail to idle workers (the cocotb tests take up to a minute).
+# Each worker's numpy and BLAS run one thread, so that the workers do not oversubscribe the cores.
+UNIT_JOBS ?= $(shell nproc)
 unit: venv channels
-	$(PY) -m pytest -q tests
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m pytest -q -n $(UNIT_JOBS) --dist worksteal tests
 
 lane: venv
 	signoff sim signoff/idryx.toml lane --corner tt

@@ -24,7 +24,6 @@ _spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT,
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 
-BUILD = os.path.join(ROOT, "build", "tests", "logic")
 
 
 @pytest.mark.parametrize("top, src, module", [
@@ -32,21 +31,23 @@ BUILD = os.path.join(ROOT, "build", "tests", "logic")
     ("idryx_train", "rtl/idryx_train.sv", "benches.logic.test_train"),
     ("idryx_regs", "rtl/idryx_regs.sv", "benches.logic.test_regs"),
 ])
-def test_module_cocotb(top, src, module):
-    tests, failed = cocotb_run.run(top, [os.path.join(ROOT, src)], module, os.path.join(BUILD, top))
-    assert tests >= 5 and failed == 0, f"{failed} of {tests} cocotb tests of {top} failed (see {BUILD}/{top})"
+def test_module_cocotb(top, src, module, tmp_path):
+    build = os.path.join(tmp_path, top)
+    tests, failed = cocotb_run.run(top, [os.path.join(ROOT, src)], module, build)
+    assert tests >= 5 and failed == 0, f"{failed} of {tests} cocotb tests of {top} failed (see {build})"
 
 
-def test_calibration_at_its_longest_window_on_the_top():
+def test_calibration_at_its_longest_window_on_the_top(tmp_path):
     srcs = cocotb_run.rtl_files()
-    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout", os.path.join(BUILD, "idryx_rx"))
-    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {BUILD}/idryx_rx)"
+    build = os.path.join(tmp_path, "idryx_rx")
+    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout", build)
+    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {build})"
 
 
-def test_runner_fails_on_a_missing_source():
+def test_runner_fails_on_a_missing_source(tmp_path):
     with pytest.raises(FileNotFoundError):
         cocotb_run.run("idryx_regs", [os.path.join(ROOT, "rtl", "no_such_module.sv")], "benches.logic.test_regs",
-                       os.path.join(BUILD, "missing"))
+                       os.path.join(tmp_path, "missing"))
 
 
 def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
@@ -63,17 +64,17 @@ def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
         bench.run_control_tests(str(tmp_path), suites=bench.SUITES + (("x", None, "benches.logic.no_such"),))
 
 
-def test_reset_test_counts_no_unknown_output():
-    assert bench.run_reset_test(os.path.join(BUILD, "reset")) == 0
+def test_reset_test_counts_no_unknown_output(tmp_path):
+    assert bench.run_reset_test(os.path.join(tmp_path, "reset")) == 0
 
 
-def test_small_closed_loop_trains_and_checks():
+def test_small_closed_loop_trains_and_checks(tmp_path):
     """From reset to train_done within the specification's 100 000 symbols, then 400 words error-free."""
     figures = bench.load_blocks()
     off, curve = bench.lane_inputs(figures)
     res = cosim.run_closed_loop(bench.BLOCKS, figures, bench.corner_params_tt(), "long", off, curve, 7,
-                                max_words=6250 + 400, out_json=os.path.join(BUILD, "small.json"),
-                                build_dir=os.path.join(BUILD, "cosim"), words_after_done=400)
+                                max_words=6250 + 400, out_json=os.path.join(tmp_path, "small.json"),
+                                build_dir=os.path.join(tmp_path, "cosim"), words_after_done=400)
     assert res["done"] == 1 and res["fail"] == 0, res
     assert res["training_symbols"] is not None and res["training_symbols"] <= 100000
     # the sequencer's own count agrees with the driver's (words from its reset, one or two words apart)
@@ -86,17 +87,18 @@ def test_small_closed_loop_trains_and_checks():
     assert steps in ([0, 1, 2, 3, 8, 3, 5, 6, 7], [0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7]), steps
 
 
-def test_closed_loop_refuses_bad_inputs():
+def test_closed_loop_refuses_bad_inputs(tmp_path):
     figures = bench.load_blocks()
     off, curve = bench.lane_inputs(figures)
     cp = bench.corner_params_tt()
+    out, build = os.path.join(tmp_path, "x.json"), str(tmp_path)
     with pytest.raises(ValueError):
-        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "medium", off, curve, 1, 10, "x.json", BUILD)
+        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "medium", off, curve, 1, 10, out, build)
     with pytest.raises(ValueError):
-        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "long", off[:27], curve, 1, 10, "x.json", BUILD)
+        cosim.run_closed_loop(bench.BLOCKS, figures, cp, "long", off[:27], curve, 1, 10, out, build)
     with pytest.raises(KeyError):
-        cosim.run_closed_loop(bench.BLOCKS, figures, {"noise_rms": 0.002}, "long", off, curve, 1, 10, "x.json",
-                              BUILD)
+        cosim.run_closed_loop(bench.BLOCKS, figures, {"noise_rms": 0.002}, "long", off, curve, 1, 10, out,
+                              build)
 
 
 def test_bus_codings():
@@ -176,11 +178,11 @@ def test_driver_check_finds_the_delay_and_counts_bits():
     assert cosim.driver_check(dec[:5], sent)["driver_bit_errors"] is None
 
 
-def test_closed_loop_raises_when_the_lane_cannot_be_made():
+def test_closed_loop_raises_when_the_lane_cannot_be_made(tmp_path):
     figures = bench.load_blocks()
     off, curve = bench.lane_inputs(figures)
     with pytest.raises(RuntimeError):
         cosim.run_closed_loop(bench.BLOCKS, figures, bench.corner_params_tt(), "long", off, curve, 1, 50,
-                              os.path.join(BUILD, "bad.json"), os.path.join(BUILD, "cosim_bad"),
+                              os.path.join(tmp_path, "bad.json"), os.path.join(tmp_path, "cosim_bad"),
                               lane="model.frontend:NoSuchLane")
-    assert not os.path.exists(os.path.join(BUILD, "bad.json"))
+    assert not os.path.exists(os.path.join(tmp_path, "bad.json"))
