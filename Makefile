@@ -102,6 +102,9 @@ study: venv
 	signoff sim signoff/idryx.toml model --corner ss --out build/study/ss
 	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs 2
 
+ci-time: venv
+	$(PY) docs/make_ci_time.py build/signoff/idryx build/ci_time.txt
+
 signoff: venv
 	mkdir -p build
 	signoff run signoff/idryx.toml 2>&1 | tee build/signoff.log; \

@@ -1,0 +1,364 @@
+#!/usr/bin/env python3
+"""Generator of docs/ci_time.md: where one CI run's time went (`make ci-time`).
+
+    .venv/bin/python docs/make_ci_time.py RUN CI_TIMES [--config signoff/idryx.toml] [--doc docs/ci_time.md]
+
+RUN is the folder that `signoff run signoff/idryx.toml` left (build/signoff/idryx), CI_TIMES the phase times
+that .ci/run writes (build/ci_time.txt). It reads:
+  - RUN/report.json: the verdict and each check's status and seconds, and the faults' items; a missing or
+    garbled file (not JSON, no verdict, no checks, a check without its seconds) fails;
+  - RUN/spec/BENCH/POINT/: one point (a corner, or a corner with its `at` values) of one bench. Its wall
+    seconds run from the command file that signoff writes as the point starts (run.log.cmd for a deck,
+    command.log.cmd for a command bench) to the last write of its log (run.log, command.log): the files'
+    modification times. A log without its command file, or one older than it, fails; a command file without
+    a log is printed as "no log". The CPU seconds are what the log prints as `cpu_s = N`, and its phases as
+    `cpu_s_<phase> = N` (`cpu_s_per_*`, a rate such as cpu_s_per_bit, is no phase); a command bench that
+    printed none is "not printed", a deck that printed none "not known" (ngspice's log gives no CPU time:
+    its `rusage` prints wall-clock times only, and the decks do not call it); a cpu_s line that does not
+    parse as a finite number at least 0, or a name printed twice, fails;
+  - RUN/faults/NAME/run/report.json: each fault's own run (its check seconds, summed, are the fault's wall
+    seconds) and RUN/faults/NAME/run/spec/BENCH/POINT/ (its points' wall seconds, as above); a fault whose own
+    report is missing is printed as "no report". Folders under RUN/faults/ that are no item of the faults
+    check (signoff's clean run of the spec part, where the run left that part out) are listed after them;
+  - CI_TIMES: `name = value` lines: commit, dirty (0 or 1), cores, exit (the script's exit code), start_epoch
+    (when it started, in Unix seconds), and the wall seconds of the phases installs_s, channels_s, rtl_s,
+    unit_s, signoff_s and of the whole, total_s; a missing key or a value that does not parse fails, and so
+    do phases whose sum exceeds the total and a report.json not written within that run;
+  - the configuration's [[bench]] tables (deck or command, minutes): a bench folder that the configuration
+    does not name fails; a configured bench with no folder is listed as not run (no row read it).
+Nothing is written when any of this fails; the generator then exits non-zero.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from datetime import datetime, timezone
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+LINE = re.compile(r"^\s*(cpu_s(?:_[A-Za-z0-9_]+)?)\s*=\s*(\S+)\s*$")
+COMMIT = re.compile(r"[0-9a-f]{7,40}")
+PHASES = ("installs", "channels", "rtl", "unit", "signoff")
+CORNERS = ("tt", "ss", "ff")
+CI_LIMIT_S = 7200.0          # CI's time for one run of .ci/run
+MAKE_RUN, MAKE_CI_TIMES = os.path.join("build", "signoff", "idryx"), os.path.join("build", "ci_time.txt")
+
+
+class CiTimeError(RuntimeError):
+    """An input can't give the page: missing, garbled or contradictory."""
+
+
+def read_report(path):
+    """report.json: {'verdict', 'checks': {name: {'status', 'seconds', 'items'}}}, checked."""
+    if not os.path.isfile(path):
+        raise CiTimeError(f"{path} is missing: no sign-off run to read")
+    try:
+        with open(path) as fh:
+            rep = json.load(fh)
+    except (OSError, ValueError) as exc:
+        raise CiTimeError(f"{path} does not parse as JSON: {exc}") from None
+    if not isinstance(rep, dict) or not isinstance(rep.get("verdict"), str) or not isinstance(rep.get("checks"),
+                                                                                              dict):
+        raise CiTimeError(f"{path} holds no verdict or no checks")
+    for name, chk in rep["checks"].items():
+        sec = chk.get("seconds") if isinstance(chk, dict) else None
+        if not isinstance(sec, (int, float)) or isinstance(sec, bool) or not math.isfinite(sec) or sec < 0:
+            raise CiTimeError(f"{path}: check {name} has no seconds")
+        if not isinstance(chk.get("status"), str) or not isinstance(chk.get("items", []), list):
+            raise CiTimeError(f"{path}: check {name} has no status or a garbled item list")
+    return rep
+
+
+def read_cpu(log):
+    """The log's cpu_s and phases: (total or None, {phase: seconds}); a garbled or repeated line fails."""
+    total, phases, seen = None, {}, set()
+    with open(log, errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            m = LINE.match(line)
+            if not m:
+                continue
+            name, text = m.groups()
+            if name.startswith("cpu_s_per_"):
+                continue                                    # a rate (cpu_s_per_bit), not seconds of a phase
+            try:
+                value = float(text)
+            except ValueError:
+                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
+            if not math.isfinite(value) or value < 0:
+                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a CPU time")
+            if name in seen:
+                raise CiTimeError(f"{log}:{n}: {name} printed twice")
+            seen.add(name)
+            if name == "cpu_s":
+                total = value
+            else:
+                phases[name[len("cpu_s_"):]] = value
+    return total, phases
+
+
+def read_point(folder):
+    """One point's folder: {'wall': seconds or None, 'cpu': seconds or None, 'phases': {...}, 'log': name}."""
+    for log in ("command.log", "run.log"):
+        path, cmd = os.path.join(folder, log), os.path.join(folder, log + ".cmd")
+        if os.path.isfile(path):
+            if not os.path.isfile(cmd):
+                raise CiTimeError(f"{path} has no command file {log}.cmd: the point's start is not known")
+            wall = os.path.getmtime(path) - os.path.getmtime(cmd)
+            if wall < 0:
+                raise CiTimeError(f"{path} is older than its command file ({wall:.1f} s)")
+            cpu, phases = read_cpu(path)
+            return {"wall": wall, "cpu": cpu, "phases": phases, "log": log}
+        if os.path.isfile(cmd):
+            return {"wall": None, "cpu": None, "phases": {}, "log": None}
+    return None
+
+
+def point_order(name):
+    base = name.split("_", 1)[0]
+    return (CORNERS.index(base) if base in CORNERS else len(CORNERS), name)
+
+
+def read_points(spec):
+    """{bench: {point: record}} of a run's spec folder (an empty dict where it has none)."""
+    out = {}
+    if not os.path.isdir(spec):
+        return out
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        pts = {}
+        for point in sorted(os.listdir(bdir), key=point_order):
+            rec = read_point(os.path.join(bdir, point)) if os.path.isdir(os.path.join(bdir, point)) else None
+            if rec is not None:
+                pts[point] = rec
+        if pts:
+            out[bench] = pts
+    return out
+
+
+def read_benches(config):
+    """The configuration's [[bench]] tables: [(name, 'deck' or 'command', minutes or None)]."""
+    try:
+        with open(config, "rb") as fh:
+            cfg = tomllib.load(fh)
+    except (OSError, tomllib.TOMLDecodeError) as exc:
+        raise CiTimeError(f"{config} can't be read: {exc}") from None
+    out = []
+    for b in cfg.get("bench", []):
+        if "name" not in b or ("deck" in b) == ("command" in b):
+            raise CiTimeError(f"{config}: a [[bench]] without a name, or with neither or both of deck and command")
+        out.append((b["name"], "deck" if "deck" in b else "command", b.get("minutes")))
+    if not out:
+        raise CiTimeError(f"{config} names no [[bench]]")
+    return out
+
+
+def read_ci_times(path):
+    """build/ci_time.txt: {'commit', 'dirty', 'cores', 'exit', '<phase>_s', 'total_s'}, checked."""
+    if not os.path.isfile(path):
+        raise CiTimeError(f"{path} is missing: .ci/run writes it")
+    vals = {}
+    with open(path) as fh:
+        for n, line in enumerate(fh, 1):
+            line = line.strip()
+            if not line or line.startswith("#"):
+                continue
+            m = re.fullmatch(r"([a-z_]+)\s*=\s*(\S+)", line)
+            if not m:
+                raise CiTimeError(f"{path}:{n}: not a `name = value` line: {line!r}")
+            if m.group(1) in vals:
+                raise CiTimeError(f"{path}:{n}: {m.group(1)} given twice")
+            vals[m.group(1)] = m.group(2)
+    out = {}
+    for key in ("commit", "dirty", "cores", "exit", "start_epoch") + tuple(p + "_s" for p in PHASES) + ("total_s",):
+        if key not in vals:
+            where = f" (the run failed in phase {vals['failed']})" if "failed" in vals else ""
+            raise CiTimeError(f"{path} has no {key}{where}")
+        v = vals[key]
+        if key == "commit":
+            if not COMMIT.fullmatch(v):
+                raise CiTimeError(f"{path}: commit {v!r} is not a commit")
+            out[key] = v
+        elif key in ("dirty", "cores", "exit"):
+            if not re.fullmatch(r"\d+", v) or (key == "dirty" and v not in ("0", "1")) or (key == "cores"
+                                                                                          and int(v) < 1):
+                raise CiTimeError(f"{path}: {key} = {v} is not valid")
+            out[key] = int(v)
+        else:
+            try:
+                out[key] = float(v)
+            except ValueError:
+                raise CiTimeError(f"{path}: {key} = {v} is not a number") from None
+            if not math.isfinite(out[key]) or out[key] < 0:
+                raise CiTimeError(f"{path}: {key} = {v} is not a time")
+    phase_sum = sum(out[p + "_s"] for p in PHASES)
+    if phase_sum > out["total_s"] + 1.0:
+        raise CiTimeError(f"{path}: the phases add up to {phase_sum:.1f} s, more than the total {out['total_s']:.1f} s")
+    return out
+
+
+def gather(run, ci_times, config):
+    rep = read_report(os.path.join(run, "report.json"))
+    ci = read_ci_times(ci_times)
+    ended = os.path.getmtime(os.path.join(run, "report.json"))
+    if not ci["start_epoch"] <= ended <= ci["start_epoch"] + ci["total_s"] + 1.0:
+        raise CiTimeError(f"{run}/report.json was written at {ended:.0f}, outside the .ci/run of {ci_times} "
+                          f"({ci['start_epoch']:.0f} to {ci['start_epoch'] + ci['total_s']:.0f}): another run")
+    benches = read_benches(config)
+    points = read_points(os.path.join(run, "spec"))
+    known = {b for b, _, _ in benches}
+    unknown = sorted(set(points) - known)
+    if unknown:
+        raise CiTimeError(f"{run}/spec holds benches that {config} does not name: {', '.join(unknown)}")
+    faults = []
+    fchk = rep["checks"].get("faults")
+    items = []
+    for item in (fchk or {}).get("items", []):
+        if not isinstance(item, dict) or not isinstance(item.get("name"), str) or not isinstance(item.get("status"),
+                                                                                                 str):
+            raise CiTimeError(f"{run}/report.json: a garbled item in the faults check")
+        items.append((item["name"], item["status"]))
+    fdir = os.path.join(run, "faults")
+    others = sorted(d for d in (os.listdir(fdir) if os.path.isdir(fdir) else [])
+                    if os.path.isdir(os.path.join(fdir, d)) and d not in {n for n, _ in items})
+    for name, status in items + [(d, None) for d in others]:
+        own = os.path.join(fdir, name, "run", "report.json")
+        wall = None
+        if os.path.isfile(own):
+            wall = sum(c["seconds"] for c in read_report(own)["checks"].values())
+        faults.append({"name": name, "status": status, "wall": wall,
+                       "points": read_points(os.path.join(fdir, name, "run", "spec"))})
+    return {"report": rep, "ci": ci, "benches": benches, "points": points, "faults": faults,
+            "ended": datetime.fromtimestamp(ended, timezone.utc)}
+
+
+def fmt(s):
+    return "no log" if s is None else f"{s:.1f}"
+
+
+def fmt_cpu(rec, kind):
+    if rec["log"] is None:
+        return "no log"
+    if rec["cpu"] is None:
+        return "not printed" if kind == "command" else "not known"
+    return f"{rec['cpu']:.1f}"
+
+
+def fmt_phases(rec):
+    return ", ".join(f"{k} {v:.1f}" for k, v in rec["phases"].items()) or "-"
+
+
+def longest(points):
+    """(bench, point, wall) of the longest point with a log, or None."""
+    best = None
+    for bench, pts in points.items():
+        for point, rec in pts.items():
+            if rec["wall"] is not None and (best is None or rec["wall"] > best[2]):
+                best = (bench, point, rec["wall"])
+    return best
+
+
+def document(g, run, ci_times, command):
+    """The page's text; `command` names what generated it, in Markdown (with its backticks)."""
+    rep, ci = g["report"], g["ci"]
+    kinds = {b: k for b, k, _ in g["benches"]}
+    dirty = " with uncommitted changes" if ci["dirty"] else ""
+    lines = [
+        "<!-- Generated by docs/make_ci_time.py; do not edit by hand. -->",
+        "# CI's time",
+        "",
+        f"Generated by {command} from the sign-off run in `{run}` (verdict {rep['verdict']}, its report ended "
+        f"{g['ended']:%Y-%m-%d %H:%M} UTC) and .ci/run's phase times in `{ci_times}`, of commit {ci['commit']}"
+        f"{dirty}, on {ci['cores']} cores; .ci/run exited {ci['exit']}. Wall-clock seconds throughout; CPU "
+        "seconds where a bench printed them.",
+        "",
+        "## .ci/run",
+        "",
+        "| Phase | Wall s |",
+        "|---|---|",
+    ]
+    names = {"installs": "installs (apt, the tools' checks, make venv)", "channels": "make channels",
+             "rtl": "make rtl", "unit": "make unit (the own tests)", "signoff": "make signoff"}
+    for p in PHASES:
+        lines.append(f"| {names[p]} | {ci[p + '_s']:.1f} |")
+    lines += [f"| **total** | **{ci['total_s']:.1f}** |", "",
+              f"The total is {100 * ci['total_s'] / CI_LIMIT_S:.0f} % of CI's {CI_LIMIT_S:.0f} s for one run.", "",
+              "## Sign-off checks (report.json)", "", "| Check | Status | Seconds |", "|---|---|---|"]
+    for name, chk in rep["checks"].items():
+        lines.append(f"| {name} | {chk['status']} | {chk['seconds']:.1f} |")
+    lines += ["", "## Benches of the spec part", "",
+              "A point's wall seconds run from signoff's command file, written as the point starts, to its log's "
+              "last write. Points run side by side, so their sum may exceed the spec check's seconds. CPU seconds are "
+              "the bench's own `cpu_s` line: \"not printed\" where a command bench printed none, \"not known\" "
+              "for a deck (ngspice's log gives no CPU time).", "",
+              "| Bench | Kind | Time-out min | Point | Wall s | CPU s | CPU s by phase |",
+              "|---|---|---|---|---|---|---|"]
+    absent = "not run (no row read it)" if "spec" in rep["checks"] else "not run (the spec part did not run)"
+    for bench, kind, minutes in g["benches"]:
+        pts = g["points"].get(bench)
+        tmo = "30 (default)" if minutes is None else f"{minutes}"
+        if not pts:
+            lines.append(f"| {bench} | {kind} | {tmo} | {absent} | | | |")
+            continue
+        for point, rec in pts.items():
+            lines.append(f"| {bench} | {kind} | {tmo} | {point} | {fmt(rec['wall'])} | {fmt_cpu(rec, kind)} | "
+                         f"{fmt_phases(rec)} |")
+    top = longest(g["points"])
+    if top:
+        lines += ["", f"Longest point: {top[0]} at {top[1]}, {top[2]:.1f} s."]
+    cpu = [r["cpu"] for pts in g["points"].values() for r in pts.values() if r["cpu"] is not None]
+    without = sum(1 for pts in g["points"].values() for r in pts.values() if r["cpu"] is None)
+    lines += ["", f"CPU seconds printed: {sum(cpu):.1f} over {len(cpu)} points; {without} points without."]
+    fchk = rep["checks"].get("faults")
+    lines += ["", "## Faults", ""]
+    if fchk is None:
+        lines.append("The faults check did not run.")
+    else:
+        lines += [f"The faults check took {fchk['seconds']:.1f} s (status {fchk['status']}); each fault's wall "
+                  "seconds are its own run's check seconds, its points' as above.", "",
+                  "| Fault | Status | Wall s | Points (wall s) |", "|---|---|---|---|"]
+        for f in g["faults"]:
+            pts = "; ".join(f"{b} {p} {fmt(r['wall'])}" for b, ps in f["points"].items() for p, r in ps.items())
+            wall = "no report" if f["wall"] is None else f"{f['wall']:.1f}"
+            status = f["status"] if f["status"] is not None else "not a fault of the report (a run of its own)"
+            lines.append(f"| {f['name']} | {status} | {wall} | {pts or '-'} |")
+    lines += ["", "## The own tests", "",
+              f"`make unit` took {ci['unit_s']:.1f} s of wall time on {ci['cores']} cores.", "",
+              "## Total", "",
+              f".ci/run took {ci['total_s']:.1f} s: the sign-off run {ci['signoff_s']:.1f} s of it "
+              f"(its checks {sum(c['seconds'] for c in rep['checks'].values()):.1f} s), the rest "
+              f"{ci['total_s'] - ci['signoff_s']:.1f} s."]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("run", help="the sign-off run's folder (build/signoff/idryx)")
+    ap.add_argument("ci_times", help=".ci/run's phase times (build/ci_time.txt)")
+    ap.add_argument("--config", default=os.path.join(ROOT, "signoff", "idryx.toml"))
+    ap.add_argument("--doc", default=os.path.join(ROOT, "docs", "ci_time.md"))
+    a = ap.parse_args(argv)
+    g = gather(a.run, a.ci_times, a.config)
+    rel = [os.path.relpath(p, ROOT) if os.path.isabs(p) else p for p in (a.run, a.ci_times, a.config)]
+    command = f"docs/make_ci_time.py {rel[0]} {rel[1]}" + ("" if rel[2] == os.path.join("signoff", "idryx.toml")
+                                                           else f" --config {rel[2]}")
+    command = (f"`make ci-time` (`{command}`)" if command == f"docs/make_ci_time.py {MAKE_RUN} {MAKE_CI_TIMES}"
+               else f"`{command}`")
+    text = document(g, rel[0], rel[1], command)
+    with open(a.doc, "w") as fh:
+        fh.write(text)
+    print(f"make_ci_time: {a.doc}: .ci/run {g['ci']['total_s']:.1f} s, sign-off {g['ci']['signoff_s']:.1f} s, "
+          f"{sum(len(p) for p in g['points'].values())} bench points, {len(g['faults'])} faults")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except CiTimeError as exc:
+        sys.stderr.write(f"make_ci_time: FAILED: {exc}\n")
+        sys.exit(1)

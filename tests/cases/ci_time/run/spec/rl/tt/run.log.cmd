@@ -1,0 +1,1 @@
+cd RUN && ngspice -b run.sp
