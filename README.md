@@ -180,8 +180,15 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`; on eight cores the whole took 81 minutes (the own tests about 4, the rest the
-sign-off run, most of it the lane and offset benches at three corners, and the planted faults).
+environment) and runs `make test`'s steps one by one; on eight cores the whole took 81 minutes (the own tests
+about 4, the rest the sign-off run, most of it the lane and offset benches at three corners, and the planted
+faults). It writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
+`build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file and
+the sign-off run's folder (each bench's wall and CPU seconds at each corner, each fault's time). `make unit`
+runs the own tests in parallel (pytest-xdist, one worker a core, one numpy thread a worker): at fcb1fb6 on 8
+cores, with the machine's load average about 8 from other runs when it started, 159 s (523 passed, 6 listed
+misses, and 1 failed: a wire-load report test that still reads offset_trimmed from the offset bench), against
+450 s for the serial run at c488a20 on two cores (the same counts, the same failure).
 
 ## Tools the project needs
 
@@ -195,7 +202,7 @@ sign-off run, most of it the lane and offset benches at three corners, and the p
 - The kit's stock OpenROAD flow under `$FLOW_HOME` (platform asap7) with `openroad`, `yosys` and `klayout` on
   the machine, for the logic's flow bench (`flow/run.sh`); `$PYTHON_EXE` (a Python with the klayout module)
   draws `docs/layout.png`.
-- Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest and cocotb (installed into `.venv` by
+- Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, pytest-xdist and cocotb (installed into `.venv` by
   `make venv`, pinned in `requirements.txt`).
 
 ## Layout of the tree
