@@ -115,4 +115,16 @@ signoff: venv
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending
 
-test: venv channels rtl unit signoff pending
+# make test's phases, each timed (wall seconds) into $(CI_TIMES) when .ci/run sets it: `<phase>_s = N`, or
+# `failed = <phase>` for one that failed (the phases after it do not run).
+TIMED = s=$$(date +%s.%N); $(MAKE) --no-print-directory $(2) $(1); rc=$$?; \
+	if [ -n "$(CI_TIMES)" ]; then \
+	  if [ $$rc -ne 0 ]; then echo "failed = $(1)" >> "$(CI_TIMES)"; fi; \
+	  echo "$(1)_s = $$(awk -v a=$$s -v b=$$(date +%s.%N) 'BEGIN { printf "%.1f", b - a }')" >> "$(CI_TIMES)"; \
+	fi; exit $$rc
+test: venv
+	@$(call TIMED,channels,)
+	@$(call TIMED,rtl,)
+	@$(call TIMED,unit,-o channels)
+	@$(call TIMED,signoff,)
+	@$(MAKE) --no-print-directory pending

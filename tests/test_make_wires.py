@@ -52,7 +52,7 @@ def test_a_bench_named_not_run_is_printed_so(tmp_path):
     mw.EXTRA_SAVED = mw.EXTRA
     mw.EXTRA = []
     try:
-        text = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc", {"offset": "no CPU time left"})
+        text = mw.tables(str(tmp_path / "base"), str(tmp_path / "wires"), "abc", {"lane": "no CPU time left"})
     finally:
         mw.EXTRA = mw.EXTRA_SAVED
     assert "| `offset_trimmed` | tt | <= 12 mV | 3.2 | 8.8 | not run: no CPU time left | | |" in text
