@@ -4,10 +4,12 @@ The cocotb side (the test `closed_loop` of this module, run inside the simulator
   - clk_cap is a 500 ps clock (2 GHz); rst_n is held low for RESET_CYCLES capture cycles, then released on
     a falling edge of clk_cap; symbols are counted from that release (four a capture cycle).
   - on every falling edge of clk_cap the driver reads the controls that the RTL drives (ctle_long, span,
-    ladder_zero, th_cal, trim, phase_code: all registered on the rising edge before), calls
-    lane.cycle(long, span, zero, cal, trims, phase_code) once and puts its 28 bits on `therm`, which the RTL
-    registers on the next rising edge. So each capture cycle's bits come from the controls in force during
-    that cycle, as in the lane.
+    ladder_zero, th_cal, cal_ksel, trim, phase_code: all registered on a rising edge before), calls
+    lane.cycle(long, span, zero, cal, trims, phase_code, ksel=cal_ksel) once and puts its 28 bits on `therm`,
+    which the RTL registers on the next rising edge. So each capture cycle's bits come from the controls in
+    force during that cycle, as in the lane: while the RTL calibrates (th_cal = 1, the ladder at the span in
+    use, cal_ksel one-hot at comparator k) the model's lane holds the calibration pair at comparator k's
+    target at that span, and the RTL's search sees each comparator at its own reference.
   - the lane is the model's LaneModel (model/frontend.py) unless the caller names another class
     ('module:Class') with the same constructor, `cycle` and `sent`.
   - every word it records the sequencer's step (idryx_train's `step`, read through the hierarchy) and the
@@ -243,7 +245,8 @@ if cocotb is not None:
             if t != trims_int:
                 trims_int, trims = t, decode_trims(t)
             bits = lane.cycle(int(dut.ctle_long.value), int(dut.span.value), int(dut.ladder_zero.value),
-                              int(dut.th_cal.value), trims, _signed(dut.phase_code.value, 8))
+                              int(dut.th_cal.value), trims, _signed(dut.phase_code.value, 8),
+                              ksel=int(dut.cal_ksel.value))
             dut.therm.value = encode_therm(bits)
             cycles += 1
             if cycles % 4:

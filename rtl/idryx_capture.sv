@@ -14,6 +14,11 @@
 //     that read word_q see it settled (one 500 ps cycle of set-up, three of hold);
 //   - codes (clk_word domain) <= word_q on each rising clk_word; word_valid goes high with the first word
 //     assembled after reset and stays high (every clk_word cycle carries a new word).
+//   - the raw word: the same four capture cycles' 28 latch bits, uncoded, are copied into raw_q with word_q
+//     (raw_q[28*t + 7*s + i]: capture cycle t = 0..3 of the word, slice s, comparator i), so that the offset
+//     calibration (idryx_offset_cal, clk_word domain) counts each comparator's four decisions of a word; raw_q
+//     is a clk_cap register read only by clk_word flops, with word_q's timing (written one capture cycle
+//     before clk_word rises, then held for four capture cycles).
 // Latency: the therm of capture cycle 0 of a word (the first clk_cap edge after reset is cycle 0 of word 0)
 // reaches `codes` at the sixth clk_cap edge after it (edge E: therm_q; E+1..E+3: the word buffer; E+4:
 // word_q; E+5: clk_word rises and codes is written).
@@ -21,14 +26,16 @@
 // done by the top's synchroniser). It also resets the two clk_word flops: clk_word is held low in reset
 // and first rises two clk_cap cycles after the release, so that release is synchronous for them too.
 // Widths: therm 28 = 4 slices x 7 comparators; codes 48 = 16 symbols x 3 bits (codes[3*j +: 3] symbol j);
-// ph 2 bits (four cycles a word); buf_q 36 bits = symbols 0..11 of the word being assembled.
+// ph 2 bits (four cycles a word); buf_q 36 bits = symbols 0..11 of the word being assembled; rbuf_q 84 bits =
+// the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture cycles x 28 latch bits.
 module idryx_capture (
   input  logic        clk_cap,     // 2 GHz capture clock
   input  logic        rst_n,       // clk_cap-domain reset, active low
   input  logic [27:0] therm,       // SR-latch bits, therm[7*s + i]
   output logic        clk_word,    // clk_cap / 4
   output logic [47:0] codes,       // the word's 16 codes (clk_word domain)
-  output logic        word_valid   // codes holds a word captured after reset (clk_word domain)
+  output logic        word_valid,  // codes holds a word captured after reset (clk_word domain)
+  output logic [111:0] raw         // the word's raw latch bits, raw[28*t + 7*s + i] (clk_cap register raw_q)
 );
   logic [1:0]  ph;                 // cycle counter: the capture cycle index of the edge's therm
   logic [1:0]  slot_q;             // the cycle index of therm_q
@@ -36,6 +43,8 @@ module idryx_capture (
   logic [27:0] therm_q;
   logic [35:0] buf_q;
   logic [47:0] word_q;
+  logic [83:0] rbuf_q;             // the latch bits of capture cycles 0..2 of the word being assembled
+  logic [111:0] raw_q;             // the whole word's latch bits, written with word_q
   logic        full_q;             // word_q holds a whole word
   logic [11:0] codes4;             // the four codes of therm_q
 
@@ -62,6 +71,8 @@ module idryx_capture (
       therm_q <= 28'd0;
       buf_q   <= 36'd0;
       word_q  <= 48'd0;
+      rbuf_q  <= 84'd0;
+      raw_q   <= 112'd0;
       full_q  <= 1'b0;
     end else begin
       ph      <= ph + 2'd1;
@@ -70,17 +81,19 @@ module idryx_capture (
       slot_q  <= run_q ? slot_q + 2'd1 : 2'd0;
       therm_q <= therm;
       case (slot_q)
-        2'd0: buf_q[11:0]  <= codes4;
-        2'd1: buf_q[23:12] <= codes4;
-        2'd2: buf_q[35:24] <= codes4;
+        2'd0: begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
+        2'd1: begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
+        2'd2: begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
         default: begin
           word_q <= {codes4, buf_q};
+          raw_q  <= {therm_q, rbuf_q};
           full_q <= 1'b1;          // the first slot 3 after reset closes word 0
         end
       endcase
     end
 
   assign clk_word = ph[1];
+  assign raw      = raw_q;
 
   always_ff @(posedge clk_word or negedge rst_n)
     if (!rst_n) begin

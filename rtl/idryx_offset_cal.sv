@@ -1,274 +1,292 @@
 `timescale 1ps/1ps
-// idryx_offset_cal: per-comparator offset calibration of the 28 flash comparators (clk_cap domain, 2 GHz).
+// idryx_offset_cal: the offset calibration of the 28 flash comparators, each at its own reference
+// (clk_word domain, 500 MHz, one step a word).
 //
-// What it does. While `run` is 1 the sequencer holds th_cal = 1 and ladder_zero = 1, so every comparator
-// sees a shorted input against a zero threshold and its decision is the sign of its own offset plus its
-// trim. All 28 comparators are calibrated in parallel, in windows of SETTLE + W + 2 capture cycles:
-//   - SETTLE = 4 cycles are not counted (a new trim code reaches the latches, the input register and this
-//     counter within two cycles; four leave margin);
-//   - W cycles (the `window` register) are counted: bal = (ones) - (zeros) of the comparator's registered
-//     latch bit, an up/down counter;
-//   - two evaluation cycles (split so that each fits one 500 ps cycle: first maj = (bal > 0), the
-//     comparison of |bal| with the last window's |bal|, the flag of a code at the end of its range and
-//     bal <= |bal|, all registered; then the code update from those flags), where each comparator still
-//     running decides on maj (a tie reads as zeros). Majority ones means the threshold sits below the input, so the code must rise (a
-//     positive trim code raises the threshold); majority zeros means it must fall.
-// The first window (every code 0) fixes each comparator's direction. Each later window either continues in
-// that direction or, when the majority changes sign, ends that comparator at its flip: it keeps the better
-// of the two codes around the flip, the one whose |bal| is smaller (the one nearer a 50 % split of ones),
-// the code after the flip on a tie. A comparator that is still on the first side after its window at the end
-// of the range (31 going up, -32 going down) is unreachable: its mask bit is set and it stays at that end.
-// When no comparator is running the block ends in `done` (none unreachable) or `failed` (one or more;
-// `unreach` is the mask, `unreach_first` the lowest index), one capture cycle after the last evaluation
-// (the cycle in which unreach_first is formed from the registered mask). The longest calibration is 33 windows
-// (code 0 to -32), 33 * (W + 6) capture cycles: 578 words at W = 64, 8 489 at W = 1023; the sequencer's
-// time-out of the step is never shorter than this at the window in use (idryx_train's d_cal).
-// `run` = 0 returns the block to idle (flags cleared, codes and mask held); a rising `run` restarts from
-// code 0. `run` comes from the word domain, which is clocked by clk_cap divided by 4, so it changes only on
-// clk_cap edges and needs no synchroniser here; it is registered (run_q, and from it idle_q = !run_q and
-// start_q = its rise), and the block acts on these flops one capture cycle after `run` changes, so that
-// the word domain's decode of `run` ends at three flops instead of fanning out to every counter in the
-// same cycle. done, failed and the mask are quasi-static flags that the word domain synchronises.
+// What the lane does meanwhile. While the sequencer runs this block (`run` = 1) the top holds th_cal = 1 and
+// ladder_zero = 0: every track-and-hold's followers take the calibration pair instead of the CTLE's output,
+// the ladder stays at the span in use, and `ksel` (one-hot, line k = comparator index i = k) puts the pair at
+// comparator k's own threshold at that span (cal_ref: V_k(N) = T_k(N) / G0 at the slice input). Comparator k
+// of every slice then decides its held pair against its own reference, through everything that the signal
+// passes in use after the CTLE, and its decision says on which side of the pair its threshold lies.
 //
-// Timing (500 ps at the slow corner): the window's parts are a registered phase (settle, count, the two
-// evaluation cycles) and a 10-bit down-counter of the cycles left in the settle and count parts, loaded
-// with SETTLE - 1 and W - 1, so that no compare against a cycle count lies between a register and the 28
-// comparators' counters (the first cut compared an 11-bit count with SETTLE + W, a sum, in every cycle).
-// The counters are cleared in the settle part. Every +1 or -1 (bal, the codes, the down-counters) is
-// written as a prefix of ANDs, |bal| as a prefix increment of its ones' complement, and |bal| > mag_prev
-// as one prefix carry (the stock flow maps '+', '-' and '>' to ripple chains of adder cells). The 10-bit
-// decrements of `left` and w_last still come out of synthesis as chains of half adder cells.
-// W is read (through a register, w_last = W - 1, as `window` comes from the word domain) when a count part
-// starts: a change of `window` takes effect from the next window (the host sets it before the calibration
-// step; the sequencer does not change it). unreach_first is a register, written one cycle after the mask
-// (with done or failed), so that the word domain reads a flop and its tree of pairs starts at a register.
-// Widths: W is 10 bits (1..1023 cycles; 0 is read as 1). bal is 11-bit signed (|bal| <= W <= 1023), and
-// so is the previous window's |bal|. The down-counter is 10 bits (at most W - 1 = 1022). Codes
-// are 6-bit two's complement, -32..31, trim[6*c +: 6] for comparator c = 7*s + i (the contract's therm
-// index). The mask is 28 bits, the index of the first unreachable comparator 5 bits (0..27).
+// The search. For k = 0..6 in turn, comparator k of all four slices is searched at once (four balance
+// counters shared across k), a successive-approximation search of its 6-bit code from the sign bit down,
+// one window a trial bit. In offset binary u = code + 32 (the code with its sign bit inverted) the trial of
+// bit b sets bit b of u over the bits already decided; the window's majority decides it:
+//   - majority ones (bal > 0, bal = ones - zeros) means the threshold lies below the pair, so the code must
+//     rise (a positive trim code raises the threshold): bit b is kept; a tie (bal = 0) or majority zeros
+//     clears it;
+//   - the balance's magnitude |bal| of the last kept trial is held as mag_lo, of the last cleared one as
+//     mag_hi. After the six bits u is the largest code whose threshold lies below the pair (noise-free), and
+//     the last kept trial was at u itself (its lowest set bit's trial), the last cleared one at u + 1 (its
+//     lowest clear bit's trial): both neighbours around the target have been measured;
+//   - the nearer code: u + 1 when mag_hi < mag_lo (its balance is nearer 50 %, with the comparator's own
+//     noise as dither), else u (the SAR's code, also on a tie, as without noise both read |bal| = W);
+//   - the ends: u = 63 (code +31) was kept, so its decision still asks for a higher code: unreachable (its
+//     mask bit is set, the code stays +31). u = 0 (code -32) was never measured: one more window at -32 for
+//     the slices that need it (the others hold their chosen codes and are not counted); majority zeros
+//     there (bal < 0) is unreachable at -32, else the nearer of -32 (|bal|) and -31 (mag_hi), -32 on a tie.
+// When k = 6 is done the block ends in `done` (none unreachable) or `failed` (one or more: `unreach` is the
+// mask, `unreach_first` the lowest index), one word after the last evaluation. The other comparators keep
+// their codes while k is not theirs: the codes of a comparator not yet searched in this pass are those of the
+// last pass (0 after reset).
+//
+// Windows, in words. A window is SETTLE words not counted, then N = ceil(W / 4) counted words (W = `window`,
+// the decisions counted a comparator a window, 0 read as 1; the four capture cycles of a word give each
+// comparator four decisions; in the last counted word only its first W - 4 (N - 1) capture cycles count);
+// the window is evaluated in its last counted word (the balance with that word's increment, its majority,
+// |bal| and the next trial code: a few adds in a 2 ns cycle). SETTLE:
+//   - SETTLE_K = 10 words after a change of ksel (and at the start, when th_cal has just switched the
+//     followers to the pair): the pair's recovery after a ksel change is about 15 ns (cal_ref's 1 pF behind
+//     at most about 15 kOhm of tap and switches). A code or ksel written at a word edge E is in force at the
+//     lane from E on; the raw word that this block registers at edge E + n holds the decisions sampled 4n - 5.5
+//     to 4n - 2.5 capture cycles after E (idryx_capture: the latch bits, the word buffer, raw_q one capture
+//     cycle before clk_word rises), and it is counted at E + n + 1. So the first word counted after SETTLE
+//     words holds decisions sampled from 4 SETTLE - 5.5 capture cycles on: 34.5 cycles, 17 ns, for SETTLE_K;
+//   - SETTLE_T = 3 words after a trim change alone: a trim code reaches the latches within a capture cycle or
+//     two; the first counted decision is sampled 6.5 capture cycles (3.25 ns) after the change, and the raw
+//     word that mixes the old and the new code (n = 1: two decisions of each) is never counted.
+// The longest calibration (every comparator's search ending at u = 0 and its extra window) is, from the
+// sequencer's step entry (one word before `run` is seen) to the word in which the sequencer reads done,
+//   7 (SETTLE_K + 6 SETTLE_T + 1 + 7 N) + 4 = 207 + 49 N words: 991 at W = 64, 12 751 at W = 1023
+// (the choice's word a comparator index; idryx_train's d_cal, its time-out of the step, is this bound);
+// without extra windows it is 7 (SETTLE_K + 5 SETTLE_T + 1 + 6 N) + 3 = 857 words at W = 64.
+// `window` is read when the calibration starts (a change is in force at the next calibration).
+// `run` = 0 returns the block to idle (flags cleared, codes and mask held, ksel 0); a new `run` after idle
+// starts from k = 0 with every trial from code 0.
+//
+// Widths: W 10 bits (1..1023), N - 1 8 bits (0..255), the word counter `left` 8 bits (at most N - 1 = 255
+// and SETTLE_K - 1); bal 11-bit signed (|bal| <= W <= 1023), mag_lo / mag_hi 10 bits; codes 6-bit two's
+// complement -32..31, trim[6*c +: 6] for comparator c = 7*s + i; the mask 28 bits, its first index 5 bits.
 module idryx_offset_cal (
-  input  logic         clk_cap,        // 2 GHz capture clock
-  input  logic         rst_n,          // clk_cap-domain reset, active low (asynchronous assert)
-  input  logic         run,            // 1: calibrate (rising edge restarts), 0: idle
-  input  logic [9:0]   window,         // W, counted capture cycles a window
-  input  logic [27:0]  therm,          // the SR-latch bits, therm[7*s+i]
+  input  logic         clk,            // clk_word
+  input  logic         rst_n,          // clk_word-domain reset, active low
+  input  logic         run,            // 1: calibrate (from idle), 0: idle
+  input  logic [9:0]   window,         // W, counted decisions a comparator a window
+  input  logic [111:0] raw,            // the capture stage's raw word, raw[28*t + 7*s + i] (clk_cap register)
   output logic [167:0] trim,           // codes, trim[6*c +: 6]
+  output logic [6:0]   ksel,           // the calibration pair's one-hot comparator lines (0 when idle)
   output logic         busy,           // calibrating
-  output logic         done,           // every comparator flipped
+  output logic         done,           // finished, every comparator reached
   output logic         failed,         // finished with one or more unreachable comparators
   output logic [27:0]  unreach,        // mask of unreachable comparators
   output logic [4:0]   unreach_first   // lowest unreachable index (0 when none)
 );
   localparam int NC = 28;
-  localparam int SETTLE = 4;
-  localparam logic signed [5:0] CODE_MAX = 6'sd31;
-  localparam logic signed [5:0] CODE_MIN = -6'sd32;
+  localparam int NS = 4;
+  localparam logic [7:0] SETTLE_K = 8'd10;
+  localparam logic [7:0] SETTLE_T = 8'd3;
 
-  localparam logic [1:0] S_IDLE = 2'd0, S_RUN = 2'd1, S_DONE = 2'd2, S_FAIL = 2'd3;
-  logic [1:0] state;
-
-  logic [27:0]        therm_q;          // the latch bits, registered on clk_cap
-  localparam logic [1:0] P_SETTLE = 2'd0, P_COUNT = 2'd1, P_E1 = 2'd2, P_E2 = 2'd3;
-  logic [1:0]         phase;            // the part of the window
-  logic [9:0]         left;             // cycles left in the settle or count part, after this one
-  logic               first;            // the window at code 0
-  logic               ending;           // the last evaluation is over: done or failed next
+  localparam logic [2:0] S_IDLE = 3'd0, S_RUN = 3'd1, S_END = 3'd2, S_DONE = 3'd3, S_FAIL = 3'd4;
+  localparam logic [1:0] P_SETTLE = 2'd0, P_COUNT = 2'd1, P_CHOOSE = 2'd2;
+  logic [2:0] state;
+  logic [1:0] phase;
+  logic [2:0] k;                        // the comparator index under search
+  logic [2:0] bitn;                     // the trial bit (5..0)
+  logic       xwin;                     // the window on trial is the extra one at -32
+  logic [7:0] left;                     // words left in the settle or count part, after this one
+  logic [7:0] n_last;                   // N - 1
+  logic [2:0] w_rem;                    // counted capture cycles of the last counted word, 1..4
+  logic [15:0] sel_q;                   // comparator k's decisions of the raw word, sel_q[4*t + s]
   logic signed [5:0]  code [NC];
-  logic signed [10:0] bal  [NC];
-  logic signed [10:0] mag_prev [NC];    // |bal| of the window before (non-negative)
-  logic [NC-1:0]      up;               // direction: 1 = code rises
-  logic [NC-1:0]      fin;              // comparator finished (flipped or unreachable)
-  logic               run_q;            // run, registered
-  logic               idle_q;           // !run_q
-  logic               start_q;          // run_q rose at this edge: (re)start
+  logic signed [10:0] bal [NS];
+  logic [9:0]  mag_lo [NS];
+  logic [9:0]  mag_hi [NS];
+  logic [NS-1:0] need_x;                // the slice's search ended at u = 0: the extra window at -32
 
-  logic [NC-1:0]      maj;              // the window's majority (bal > 0), registered in E1
-  logic [NC-1:0]      gt;               // |bal| > mag_prev, registered in E1
-  logic [NC-1:0]      lim;              // the code sits at the end of its direction, registered in E1
-
-  // ---- counting written out: the stock flow maps a '+' or '-' to a ripple chain of adder cells. Here
-  // a step of +1 or -1 flips bit i when every bit below it is 1 (up) or 0 (down), as a prefix of ANDs.
-  function automatic logic [10:0] step11(input logic [10:0] x, input logic dn);
-    logic [10:0] y, f;
-    y = x ^ {11{dn}};                                  // down-counting: the lower bits all 0
-    f[0] = 1'b1;
-    for (int i = 1; i < 11; i++) f[i] = &(y | ~11'((1 << i) - 1));     // &y[i-1:0]
-    return x ^ f;
-  endfunction
-  function automatic logic [9:0] dec10(input logic [9:0] x);
-    logic [9:0] f;
-    f[0] = 1'b1;
-    for (int i = 1; i < 10; i++) f[i] = ~|(x & 10'((1 << i) - 1));    // ~|x[i-1:0]
-    return x ^ f;
-  endfunction
-  function automatic logic [5:0] step6(input logic [5:0] x, input logic dn);
-    logic [5:0] y, f;
-    y = x ^ {6{dn}};
-    f[0] = 1'b1;
-    for (int i = 1; i < 6; i++) f[i] = &(y | ~6'((1 << i) - 1));       // &y[i-1:0]
-    return x ^ f;
-  endfunction
-  // |x| of x in -1023..1023: the ones' complement of a negative x plus one (a prefix increment)
-  function automatic logic [10:0] abs11(input logic [10:0] x);
-    logic [9:0] a, f;
-    a = x[9:0] ^ {10{x[10]}};
-    f[0] = x[10];
-    for (int i = 1; i < 10; i++) f[i] = x[10] & (&(a | ~10'((1 << i) - 1)));
-    return {1'b0, a ^ f};
-  endfunction
-  // |x| > m for x in -1023..1023 and m in 0..1023, without forming |x|: with a = x's ones' complement
-  // when x < 0 (|x| - 1), |x| > m is a > m (x >= 0) or a >= m (x < 0): the carry out of a + ~m + (x < 0),
-  // a prefix of generate and propagate
-  function automatic logic abs_gt(input logic [10:0] x, input logic [9:0] m);
-    logic [9:0] a, b, g, p;
-    a = x[9:0] ^ {10{x[10]}};
-    b = ~m[9:0];
-    g = a & b;
-    p = a | b;
-    g[0] = g[0] | (p[0] & x[10]);
-    for (int d = 1; d < 10; d = 2 * d) begin
-      g = g | (p & (g << d));
-      p = p & ((p << d) | ~(10'h3FF << d));
-    end
-    return g[9];
-  endfunction
-
-  // W - 1 (W = 0 read as 1), registered: `window` comes from the word domain's registers
-  logic [9:0] w_last;
-  always_ff @(posedge clk_cap or negedge rst_n)
-    if (!rst_n) w_last <= 10'd63;
-    else        w_last <= (window == 10'd0) ? 10'd0 : dec10(window);
-
-  // the evaluation's second cycle: is each comparator finished, unreachable (from registered flags only)
-  logic [NC-1:0] fin_next;
-  logic [NC-1:0] unr_next;
+  // ---- comparator k of each slice: its code, in offset binary
+  logic [5:0] u_cur [NS];
   always_comb
-    for (int c = 0; c < NC; c++) begin
-      fin_next[c] = fin[c] | (!first & ((maj[c] != up[c]) | lim[c]));
-      unr_next[c] = unreach[c] | (!fin[c] & !first & (maj[c] == up[c]) & lim[c]);
+    for (int s = 0; s < NS; s++) begin
+      u_cur[s] = 6'd0;
+      for (int i = 0; i < 7; i++)
+        if (k == 3'(i)) u_cur[s] = code[7*s + i] ^ 6'h20;
     end
 
-  always_ff @(posedge clk_cap or negedge rst_n) begin
+  // ---- this word's balance increment a slice: +1 a one, -1 a zero, over the counted capture cycles
+  logic signed [3:0] inc [NS];
+  always_comb
+    for (int s = 0; s < NS; s++) begin
+      inc[s] = 4'sd0;
+      for (int t = 0; t < 4; t++)
+        if (left != 8'd0 || 3'(t) < w_rem) inc[s] = inc[s] + (sel_q[4*t + s] ? 4'sd1 : -4'sd1);
+    end
+
+  // ---- the evaluation, in the window's last counted word: the window's balance with this word's
+  // increment, its majority, its sign and |bal| a slice
+  logic signed [10:0] bal_f [NS];
+  logic [NS-1:0] maj, neg;
+  logic [9:0]    mag [NS];
+  always_comb
+    for (int s = 0; s < NS; s++) begin
+      bal_f[s] = bal[s] + 11'(inc[s]);
+      maj[s]   = !bal_f[s][10] && (bal_f[s] != 11'sd0);
+      neg[s]   = bal_f[s][10];
+      mag[s]   = bal_f[s][10] ? 10'(-bal_f[s]) : bal_f[s][9:0];
+    end
+
+  // ---- the next code of comparator k a slice (offset binary), in each evaluation word:
+  //   u_bit  after a trial: bit bitn kept (majority ones) or cleared, then the next bit's trial set
+  //   u_near after the six bits: u + 1 when its balance is the nearer 50 %, else u (the ends stay)
+  //   u_x    after the extra window at -32: -31 (u = 1) when its balance is the nearer, else -32 (u = 0)
+  // and the slices that need the extra window (u = 0) or are unreachable at an end
+  logic [5:0]    u_bit [NS];
+  logic [5:0]    u_near [NS];
+  logic [5:0]    u_x [NS];
+  logic [NS-1:0] at_top, at_bottom, x_unr;
+  always_comb
+    for (int s = 0; s < NS; s++) begin
+      u_bit[s] = u_cur[s];
+      if (!maj[s]) u_bit[s][bitn] = 1'b0;
+      if (bitn != 3'd0) u_bit[s][bitn - 3'd1] = 1'b1;
+      at_top[s]    = (u_cur[s] == 6'd63);
+      at_bottom[s] = (u_cur[s] == 6'd0);
+      u_near[s]    = (!at_top[s] && !at_bottom[s] && mag_hi[s] < mag_lo[s]) ? u_cur[s] + 6'd1 : u_cur[s];
+      x_unr[s]     = need_x[s] && neg[s];
+      u_x[s]       = (need_x[s] && !neg[s] && mag_hi[s] < mag[s]) ? 6'd1 : u_cur[s];
+    end
+
+  // the lowest set index of a mask (0 when none)
+  function automatic logic [4:0] first_set(input logic [NC-1:0] m);
+    logic [4:0] idx;
+    idx = 5'd0;
+    for (int c = NC - 1; c >= 0; c--)
+      if (m[c]) idx = 5'(c);
+    return idx;
+  endfunction
+
+  wire [9:0] w1   = (window == 10'd0) ? 10'd1 : window;
+  wire [9:0] w_m1 = w1 - 10'd1;
+  // the evaluation word that ends comparator k's search: the choice without an extra window, or the extra
+  // window's evaluation; the next index (the pair moves: the long settle) or the end follows
+  wire last_word = (state == S_RUN) && (phase == P_COUNT) && (left == 8'd0);
+  wire k_end = (state == S_RUN) && ((phase == P_CHOOSE && !(|at_bottom)) || (last_word && xwin));
+
+  always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state    <= S_IDLE;
-      therm_q  <= '0;
-      phase    <= P_SETTLE;
-      left     <= 10'(SETTLE - 1);
-      first    <= 1'b1;
-      ending   <= 1'b0;
-      up       <= '0;
-      fin      <= '0;
-      unreach  <= '0;
+      state   <= S_IDLE;
+      phase   <= P_SETTLE;
+      k       <= '0;
+      bitn    <= 3'd5;
+      xwin    <= 1'b0;
+      left    <= '0;
+      n_last  <= 8'd15;
+      w_rem   <= 3'd4;
+      sel_q   <= '0;
+      ksel    <= '0;
+      need_x  <= '0;
+      unreach <= '0;
       unreach_first <= '0;
-      run_q    <= 1'b0;
-      idle_q   <= 1'b1;
-      start_q  <= 1'b0;
-      maj      <= '0;
-      gt       <= '0;
-      lim      <= '0;
-      for (int c = 0; c < NC; c++) begin
-        code[c]     <= '0;
-        bal[c]      <= '0;
-        mag_prev[c] <= '0;
+      for (int c = 0; c < NC; c++) code[c] <= '0;
+      for (int s = 0; s < NS; s++) begin
+        bal[s]    <= '0;
+        mag_lo[s] <= '0;
+        mag_hi[s] <= '0;
       end
     end else begin
-      therm_q <= therm;
-      run_q   <= run;
-      idle_q  <= !run;
-      start_q <= run && !run_q;
-      // the counters: cleared while the codes settle, counted in the count part, |bal| in E1
-      for (int c = 0; c < NC; c++)
-        if (phase == P_SETTLE)     bal[c] <= '0;
-        else if (phase == P_COUNT) bal[c] <= $signed(step11(bal[c], !therm_q[c]));
-        else if (phase == P_E1)    bal[c] <= $signed(abs11(bal[c]));
-      if (phase == P_E1)
-        for (int c = 0; c < NC; c++) begin
-          maj[c] <= !bal[c][10] && (|bal[c][9:0]);
-          gt[c]  <= abs_gt(bal[c], mag_prev[c][9:0]);
-          lim[c] <= up[c] ? (code[c] == CODE_MAX) : (code[c] == CODE_MIN);
-        end
-      if (idle_q) begin
+      // comparator k's 16 decisions of the raw word (four capture cycles, four slices)
+      for (int t = 0; t < 4; t++)
+        for (int s = 0; s < NS; s++)
+          sel_q[4*t + s] <= raw[28*t + 7*s + 32'(k)];
+
+      if (!run) begin
         state <= S_IDLE;
-      end else if (start_q) begin
-        // start (or restart): every code at 0
+        ksel  <= '0;
+      end else if (state == S_IDLE) begin
+        // start: comparator 0 of every slice, the trial of the sign bit (code 0), the pair at its target
         state   <= S_RUN;
         phase   <= P_SETTLE;
-        left    <= 10'(SETTLE - 1);
-        first   <= 1'b1;
-        ending  <= 1'b0;
-        fin     <= '0;
+        left    <= SETTLE_K - 8'd1;
+        k       <= '0;
+        bitn    <= 3'd5;
+        xwin    <= 1'b0;
+        ksel    <= 7'd1;
+        need_x  <= '0;
         unreach <= '0;
         unreach_first <= '0;
-        for (int c = 0; c < NC; c++) code[c] <= '0;
+        n_last  <= w_m1[9:2];
+        w_rem   <= {1'b0, w_m1[1:0]} + 3'd1;
+        for (int s = 0; s < NS; s++) code[7*s] <= '0;
+      end else if (state == S_END) begin
+        unreach_first <= first_set(unreach);
+        state <= (|unreach) ? S_FAIL : S_DONE;
       end else if (state == S_RUN) begin
-        if (ending) begin
-          // every comparator finished in the last evaluation: the index of the first unreachable one
-          state         <= (|unreach) ? S_FAIL : S_DONE;
-          unreach_first <= first_set(unreach);
-        end
-        if (phase == P_SETTLE) begin
-          // not counted: the new codes reach the latches
-          if (left == 10'd0) begin
-            phase <= P_COUNT;
-            left  <= w_last;
-          end else left <= dec10(left);
-        end else if (phase == P_COUNT) begin
-          if (left == 10'd0) phase <= P_E1;
-          else               left  <= dec10(left);
-        end else if (phase == P_E1) begin
-          // evaluation, first cycle: the majority, |bal| against the last window's, bal becomes |bal|
-          phase <= P_E2;
-        end else begin
-          // evaluation, second cycle (bal holds |bal|)
-          phase <= P_SETTLE;
-          left  <= 10'(SETTLE - 1);
-          first <= 1'b0;
-          fin     <= fin_next;
-          unreach <= unr_next;
-          ending  <= &fin_next;
-          for (int c = 0; c < NC; c++) begin
-            if (!fin[c]) begin
-              if (first) begin
-                up[c]       <= maj[c];
-                code[c]     <= $signed(step6(code[c], !maj[c]));
-                mag_prev[c] <= bal[c];
-              end else if (maj[c] != up[c]) begin
-                // flipped: keep the better of the two codes around the flip
-                if (gt[c]) code[c] <= $signed(step6(code[c], up[c]));
-              end else if (!lim[c]) begin
-                code[c]     <= $signed(step6(code[c], !up[c]));
-                mag_prev[c] <= bal[c];
+        case (phase)
+          P_SETTLE: begin
+            for (int s = 0; s < NS; s++) bal[s] <= '0;
+            if (left == 8'd0) begin
+              phase <= P_COUNT;
+              left  <= n_last;
+            end else left <= left - 8'd1;
+          end
+          P_COUNT: begin
+            for (int s = 0; s < NS; s++) bal[s] <= bal_f[s];
+            if (left != 8'd0) left <= left - 8'd1;
+            else if (!xwin) begin
+              // the trial of bit bitn decided in each slice; then the next bit's trial, or the choice
+              for (int s = 0; s < NS; s++) begin
+                if (maj[s]) mag_lo[s] <= mag[s];
+                else        mag_hi[s] <= mag[s];
+                for (int i = 0; i < 7; i++)
+                  if (k == 3'(i)) code[7*s + i] <= $signed(u_bit[s] ^ 6'h20);
               end
+              if (bitn != 3'd0) begin
+                bitn  <= bitn - 3'd1;
+                phase <= P_SETTLE;
+                left  <= SETTLE_T - 8'd1;
+              end else phase <= P_CHOOSE;
+            end else begin
+              // the extra window at -32 of the slices that need it
+              for (int s = 0; s < NS; s++)
+                for (int i = 0; i < 7; i++)
+                  if (k == 3'(i)) begin
+                    code[7*s + i] <= $signed(u_x[s] ^ 6'h20);
+                    if (x_unr[s]) unreach[7*s + i] <= 1'b1;
+                  end
+              need_x <= '0;
+              xwin   <= 1'b0;
             end
+          end
+          P_CHOOSE: begin
+            // after the six bits: the nearer code, the top end unreachable, the bottom end's extra window
+            for (int s = 0; s < NS; s++)
+              for (int i = 0; i < 7; i++)
+                if (k == 3'(i)) begin
+                  code[7*s + i] <= $signed(u_near[s] ^ 6'h20);
+                  if (at_top[s]) unreach[7*s + i] <= 1'b1;
+                end
+            need_x <= at_bottom;
+            if (|at_bottom) begin
+              xwin  <= 1'b1;
+              phase <= P_SETTLE;
+              left  <= SETTLE_T - 8'd1;
+            end
+          end
+          default: ;
+        endcase
+        if (k_end) begin
+          if (k == 3'd6) begin
+            state <= S_END;
+            ksel  <= '0;
+          end else begin
+            k     <= k + 3'd1;
+            ksel  <= ksel << 1;
+            bitn  <= 3'd5;
+            phase <= P_SETTLE;
+            left  <= SETTLE_K - 8'd1;
+            for (int s = 0; s < NS; s++)
+              for (int i = 1; i < 7; i++)
+                if (k == 3'(i - 1)) code[7*s + i] <= '0;
           end
         end
       end
     end
   end
 
-  always_comb begin
+  always_comb
     for (int c = 0; c < NC; c++) trim[6*c +: 6] = code[c];
-  end
 
-  // the lowest set index of a mask (0 when none), as a tree of pairs (a chain of 28 priorities did not
-  // fit the capture cycle)
-  function automatic logic [4:0] first_set(input logic [NC-1:0] m);
-    logic [31:0] any1;
-    logic [4:0]  idx [32];
-    for (int c = 0; c < 32; c++) begin
-      any1[c] = (c < NC) ? m[c] : 1'b0;
-      idx[c]  = 5'(c);
-    end
-    for (int w = 1; w < 32; w = 2 * w)
-      for (int c = 0; c < 32; c += 2 * w)
-        if (!any1[c]) begin                              // the lower half is empty: take the upper
-          any1[c] = any1[c + w];
-          idx[c]  = idx[c + w];
-        end
-    return any1[0] ? idx[0] : 5'd0;
-  endfunction
-
-  assign busy   = (state == S_RUN);
+  assign busy   = (state == S_RUN) || (state == S_END);
   assign done   = (state == S_DONE);
   assign failed = (state == S_FAIL);
 endmodule

@@ -1,8 +1,9 @@
 `timescale 1ps/1ps
 // idryx_rx: the top of the receive slice's logic, joining the datapath and its control.
 //
-// Clocks: clk_cap (2 GHz) registers the 28 latch bits (idryx_capture, idryx_offset_cal); clk_word (500 MHz)
-// is clk_cap divided by 4 inside idryx_capture and clocks everything else. Resets: rst_n asserts
+// Clocks: clk_cap (2 GHz) registers the 28 latch bits and assembles the words (idryx_capture, the only
+// logic at 2 GHz); clk_word (500 MHz) is clk_cap divided by 4 inside idryx_capture and clocks everything else,
+// the offset calibration included (it counts the capture stage's raw word of latch bits). Resets: rst_n asserts
 // asynchronously everywhere and is released synchronously in each domain by a two-flop synchroniser
 // (rst_cap_n on clk_cap, then rst_word_n on clk_word, which starts to toggle once the divider is out of
 // reset).
@@ -12,13 +13,15 @@
 // idryx_mm (phase_code) on the registered word, and idryx_sslms (delayed sign-sign LMS: gradient sums,
 // accumulators, then the taps in force and their multiples, which the FFE reads; a word's update is in
 // force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer), idryx_offset_cal
-// (clk_cap), idryx_regs (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has
+// (each comparator at its own reference), idryx_regs (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has
 // no transmit pin.
 // Outputs to the analog lane:
-//   th_cal      = the calibration step (or the host's cal bit)
-//   ladder_zero = the calibration step (or the host's zero bit)
-//   trim        = the calibration's codes, or the host's TRIM registers while trim_override = 1, registered
-//                 on clk_cap (one capture cycle after the calibration's code register)
+//   th_cal      = the calibration step (or the host's cal bit): the followers take the calibration pair
+//   cal_ksel    = the calibration pair's one-hot comparator lines (cal_ref's ksel0..6), 0 outside the
+//                 calibration
+//   ladder_zero = the host's zero bit only (the calibration keeps the ladder at the span in use)
+//   trim        = the calibration's codes (its code registers, clk_word), or the host's TRIM registers while
+//                 trim_override = 1: a multiplexer of the two register sets, selected by a register
 //   span        = the sequencer's span (the host's when forced)
 //   ctle_long   = the host's channel mode (reset 1, long)
 //   phase_code  = the Mueller-Muller loop's code plus the sequencer's scan offset, saturated to 8 bits
@@ -34,6 +37,7 @@ module idryx_rx (
   output logic [1:0]   span,
   output logic         ladder_zero,
   output logic         th_cal,
+  output logic [6:0]   cal_ksel,
   output logic [167:0] trim,
   output logic signed [7:0] phase_code,
   output logic         train_done,
@@ -65,6 +69,7 @@ module idryx_rx (
   logic          prbs_lock;
   logic [31:0]   err_count, bit_count, lost_count;
   logic [167:0]  cal_trim;
+  logic [111:0]  raw;                 // the capture stage's raw word (u_cap.raw_q, clk_cap register)
   logic          cal_busy, cal_done, cal_failed;
   logic [27:0]   cal_unreach;
   logic [4:0]    cal_first;
@@ -125,7 +130,7 @@ module idryx_rx (
 
   idryx_capture u_cap (
     .clk_cap (clk_cap), .rst_n (rst_cap_n), .therm (therm), .clk_word (clk_word), .codes (codes),
-    .word_valid (word_valid)
+    .word_valid (word_valid), .raw (raw)
   );
 
   idryx_ffe u_ffe (
@@ -162,9 +167,9 @@ module idryx_rx (
 
   // ---------------------------------------------------------------- control
   idryx_offset_cal u_cal (
-    .clk_cap (clk_cap), .rst_n (rst_cap_n), .run (cal_run), .window (cal_window), .therm (therm),
-    .trim (cal_trim), .busy (cal_busy), .done (cal_done), .failed (cal_failed), .unreach (cal_unreach),
-    .unreach_first (cal_first)
+    .clk (clk_word), .rst_n (rst_word_n), .run (cal_run), .window (cal_window), .raw (raw),
+    .trim (cal_trim), .ksel (cal_ksel), .busy (cal_busy), .done (cal_done), .failed (cal_failed),
+    .unreach (cal_unreach), .unreach_first (cal_first)
   );
 
   idryx_train u_train (
@@ -174,7 +179,7 @@ module idryx_rx (
     .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
     .check_words (check_words),
     .scan_lo (scan_lo), .scan_hi (scan_hi), .scan_step (scan_step), .scan_words (scan_words), .to_scan (to_scan),
-    .cal_done_a (cal_done), .cal_failed_a (cal_failed), .cal_first_a (cal_first),
+    .cal_done (cal_done), .cal_failed (cal_failed), .cal_first (cal_first),
     .codes (codes), .phase_code (mm_phase), .taps_sat (taps_sat), .prbs_lock (prbs_lock),
     .err_count (err_count),
     .cal_run (cal_run), .cal_mode (cal_mode), .mm_en (mm_en), .lms_en (lms_en), .tap_reset (tap_reset),
@@ -209,14 +214,11 @@ module idryx_rx (
   assign ctle_long   = reg_ctle_long;
   assign span        = span_seq;
   assign th_cal      = cal_mode | cal_force;
-  assign ladder_zero = cal_mode | zero_force;
+  assign ladder_zero = zero_force;
   assign train_done  = seq_done;
   assign train_fail  = seq_fail;
 
-  // the trims, registered on clk_cap: the calibration's codes leave its flops on clk_cap and the lane reads
-  // the bus as a clk_cap register (a new code reaches it one capture cycle later, inside the calibration's
-  // 4 settling cycles); the host's override (clk_word registers) crosses with a whole capture cycle
-  always_ff @(posedge clk_cap or negedge rst_cap_n)
-    if (!rst_cap_n) trim <= '0;
-    else            trim <= trim_ovr ? trim_reg : cal_trim;
+  // the trims: the calibration's code registers, or the host's TRIM registers while trim_override = 1
+  // (both clk_word registers, selected by a register: one set of code registers a source, none repeated)
+  assign trim = trim_ovr ? trim_reg : cal_trim;
 endmodule

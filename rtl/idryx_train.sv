@@ -3,14 +3,20 @@
 //
 // Steps (the `step` field of the status register) and why in this order:
 //   0 IDLE   one word after reset or a restart.
-//   1 CAL    offset calibration (idryx_offset_cal runs in the clk_cap domain; th_cal = ladder_zero = 1).
+//   1 CAL    offset calibration of each comparator at its own reference (idryx_offset_cal, this clock
+//            domain; th_cal = 1, the ladder at the span in use, ksel from the block), at the span in use
+//            (the host's, 3 at reset, or the forced one; cal_span keeps it).
 //            First, because every later step reads the comparators' decisions, and an untrimmed offset of
 //            33 mV sigma moves a threshold by a large part of a ladder step. Skipped when the host has set
 //            the trim override (its trims are then in use). Ends when the calibration block reports done;
 //            fails with cause 1 (the unreachable comparator's index latched) when it reports failed, or with
 //            cause 2 when neither comes within the step's time-out (`to_cal` words, or the longest calibration at
 //            the window in use when that is longer: see the time-outs below). The block's own flags are ignored for the
-//            first 4 words of the step (their two-flop synchroniser and the block's start).
+//            first 4 words of the step (the block's start). Run again after the second span pass when that
+//            pass keeps a span other than cal_span (the thresholds, and so the codes, move with the span),
+//            then straight on to LOCK; the first pass's choice is used by the scan with the codes of
+//            cal_span (at most two calibrations; why no bank of codes a span is kept: the logic page, "Idryx
+//            logic: control, registers, top and the self-checking bench", section "Offset calibration").
 //   2 PHASE  Mueller-Muller phase lock with the reset taps (the equaliser is loaded with main 64, the others
 //            0 on entry, and does not adapt): the sampling instant sets the level at the flash, which the
 //            span step measures, and the phase detector needs only the data decisions, which the reset taps
@@ -78,8 +84,8 @@
 //   7 DONE   train_done; the checker's counts are cleared on entry, so that they count only after training;
 //            the phase loop stays held at the scan's centre.
 // Order of the steps: 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7 when the reset taps
-// make an error (the scan is step 8 so that the numbers of the other
-// steps stay those of the first cut).
+// make an error, with a calibration (1) after the second span step (3) when it keeps a span other than the
+// one calibrated at (the scan is step 8 so that the numbers of the other steps stay those of the first cut).
 // A failure sets `fail`, keeps `step` at the failed step and holds until reset or a restart; `cause` and
 // `fail_index` say why. `words` counts words from reset (or the last restart) and stops at DONE or a
 // failure: the sequencer's own measure of the training time (symbols = 16 * words).
@@ -117,10 +123,10 @@ module idryx_train (
   input  logic [3:0]  scan_step,       // codes between positions (0 acts as 1)
   input  logic [11:0] scan_words,      // words counted a position (0 acts as 1)
   input  logic [15:0] to_scan,
-  // calibration (clk_cap domain, quasi-static flags, synchronised here)
-  input  logic        cal_done_a,
-  input  logic        cal_failed_a,
-  input  logic [4:0]  cal_first_a,
+  // calibration (idryx_offset_cal, clk_word domain)
+  input  logic        cal_done,
+  input  logic        cal_failed,
+  input  logic [4:0]  cal_first,
   // datapath
   input  logic [47:0] codes,           // the current word's 16 codes
   input  logic signed [7:0] phase_code,  // the Mueller-Muller loop's code (before the scan's offset)
@@ -129,7 +135,7 @@ module idryx_train (
   input  logic [31:0] err_count,       // the checker's bit errors (any change is an error)
   // controls
   output logic        cal_run,         // to idryx_offset_cal
-  output logic        cal_mode,        // th_cal and ladder_zero
+  output logic        cal_mode,        // th_cal (the ladder stays at the span in use)
   output logic        mm_en,
   output logic        lms_en,
   output logic        tap_reset,       // one-word pulse: load the reset taps
@@ -159,18 +165,6 @@ module idryx_train (
   // register (1) and the checker (1); after a closed position the checker needs two clean words more to
   // lock again (load, then one matching word): 8 covers both
   localparam logic [15:0] SCAN_SETTLE = 16'd8;
-
-  // two-flop synchronisers of the calibration flags
-  logic [1:0] cal_done_s, cal_failed_s;
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      cal_done_s   <= '0;
-      cal_failed_s <= '0;
-    end else begin
-      cal_done_s   <= {cal_done_s[0], cal_done_a};
-      cal_failed_s <= {cal_failed_s[0], cal_failed_a};
-    end
-  end
 
   // symbols of this word with code 0 or 7, counted as a tree (a chain of 16 adds did not fit the cycle)
   logic [4:0] outer_n;
@@ -202,6 +196,9 @@ module idryx_train (
   logic        adapted;               // the adaptation step ran with the LMS enabled
   logic        fixed_try;             // lock and check with the reset taps, before any adaptation
   logic        scanned;               // the scan has run: the next span pass is the second
+  logic        span_chosen;           // a span search has chosen span_sel (in force from then on)
+  logic [1:0]  cal_span;              // the span at which the trims in use were found
+  logic        recal;                 // this calibration follows the second span pass (then the lock)
   logic        scan_wait;             // scan: waiting for the checker's lock
   logic        scan_dirty;            // scan: this position has seen an error or a lost lock
   logic signed [8:0] scan_pos;        // scan: the offset on trial
@@ -215,6 +212,9 @@ module idryx_train (
   // two (the lower on a tie)
   wire        cross_now   = span_have && !span_crossed && (span_above != prev_above);
   wire [1:0]  cross_pick  = (prev_dist <= span_dist) ? span_try - 2'd1 : span_try;
+  // the span code that this pass keeps, read at its last code's end (span_try = 3)
+  wire [1:0]  span_pick   = span_crossed ? cross_sel : cross_now ? cross_pick :
+                            (!span_have || span_dist < best_dist) ? span_try : span_best;
   wire signed [8:0] ph_spread = 9'(ph_max) - 9'(ph_min);
   wire [20:0] timer_next  = (&timer) ? timer : timer + 21'd1;
   // phase: the window ends with this word; locked when the spread of the phase codes seen in it
@@ -246,10 +246,15 @@ module idryx_train (
   // its timer has reached both the register's value and the longest duration that the step's own
   // settings give it on an input on which it succeeds without delay (d_*, 21-bit words, from the same
   // register fields), so that no legal setting of a duration makes a step time out where it would succeed:
-  //   cal   33 windows of W + 6 capture cycles (the longest calibration, code 0 to -32: idryx_offset_cal),
-  //         two capture cycles of the block's start, one of its ending, a word for the flag to be seen
-  //         and two of its synchroniser, rounded up: d_cal = (33 (W + 6) + 38) / 4 words, W = 0 read as 1
-  //         (587 at W = 64, 8 500 at W = 1023; the time-out within the step counts from its first word)
+  //   cal   the longest calibration (idryx_offset_cal: seven comparator indices, each a settle of 10 words,
+  //         the first trial's N counted words, five more trials and the extra window at code -32 of 3
+  //         settle words and N counted words each, and the choice's word), its start, its end and the word
+  //         in which its flag is read: d_cal = 7 (10 + 6 * 3 + 1 + 7 N) + 4 = 207 + 49 N words,
+  //         N = ceil(W / 4) the counted words a window (W = CAL_WINDOW, 0 read as 1): 991 at W = 64,
+  //         12 751 at W = 1023. It is
+  //         registered from the register in every word except in the calibration step after its first
+  //         word, the word in which the block reads the window too, so that the bound and the calibration
+  //         in progress read the same W
   //   phase a lock is judged at a window's end from the second window on; one window more lets the loop
   //         come to rest: d_phase = 3 PHASE_WIN (0 read as 1)
   //   span  four codes of SPAN_SETTLE + SPAN_WORDS + 1 words each, and 4 words of margin:
@@ -259,23 +264,26 @@ module idryx_train (
   //         (the positions' number follows SCAN_WIN and SCAN_CFG.step: counted, not divided)
   //   check one whole window: d_check = CHECK_WORDS
   // Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration.
-  // The defaults' d_* (587, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
-  // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are
-  // registered (the settings are static while a step runs; a change is in force one word later) and each
-  // is at most one add of the fields; the scan's deadline is one add a position.
+  // The defaults' d_* (991, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
+  // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are registered (the settings are static while a step runs;
+  // a change is in force one word later) and each is at most a few adds of the fields; the scan's
+  // deadline is one add a position.
   logic [20:0] d_cal, d_phase, d_span;
   logic [20:0] scan_dl;               // scan: the deadline so far (the lock wait's allowance and the
                                       // positions begun)
   wire  [9:0]  cal_w1         = (cal_window == 10'd0) ? 10'd1 : cal_window;
+  wire  [7:0]  cal_w1_q       = 8'((cal_w1 - 10'd1) >> 2);              // (W - 1) / 4
+  wire  [8:0]  cal_n          = {1'b0, cal_w1_q} + 9'd1;                 // N = ceil(W / 4), 1..256
   wire  [15:0] phase_w1       = (phase_win == 16'd0) ? 16'd1 : phase_win;
   wire  [20:0] scan_pos_words = 21'(SCAN_SETTLE) + 21'(scan_n);
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      d_cal   <= 21'd587;
+      d_cal   <= 21'd991;
       d_phase <= 21'd192;
       d_span  <= 21'd152;
     end else begin
-      d_cal   <= (21'({cal_w1, 5'd0}) + 21'(cal_w1) + 21'd236) >> 2;   // 33 W + 33 * 6 + 38, over 4
+      if (!(step == ST_CAL && timer != 21'd0))
+        d_cal <= 21'd207 + 21'({cal_n, 5'd0}) + 21'({cal_n, 4'd0}) + 21'(cal_n);   // 207 + 49 N
       d_phase <= 21'({phase_w1, 1'b0}) + 21'(phase_w1);
       d_span  <= 21'({span_words, 2'b00}) + 21'd24;
     end
@@ -314,6 +322,9 @@ module idryx_train (
       fixed_try  <= 1'b0;
       restored   <= 1'b0;
       scanned    <= 1'b0;
+      span_chosen <= 1'b0;
+      cal_span   <= 2'd3;
+      recal      <= 1'b0;
       scan_wait  <= 1'b0;
       scan_dirty <= 1'b0;
       scan_pos   <= '0;
@@ -338,6 +349,7 @@ module idryx_train (
         timer <= '0;
         words <= '0;
         ph_off <= '0;
+        span_chosen <= 1'b0;
       end else if (!fail) begin
         case (step)
           ST_IDLE: begin
@@ -346,6 +358,9 @@ module idryx_train (
             fixed_try <= 1'b0;
             restored <= 1'b0;
             scanned  <= 1'b0;
+            span_chosen <= 1'b0;
+            recal    <= 1'b0;
+            cal_span <= span;
             ph_off   <= '0;
             step  <= trim_ovr ? ST_PHASE : ST_CAL;
             if (trim_ovr) begin
@@ -357,11 +372,17 @@ module idryx_train (
             end
           end
           ST_CAL: begin
-            if (timer >= CAL_IGNORE && cal_failed_s[1]) begin
+            if (timer >= CAL_IGNORE && cal_failed) begin
               fail       <= 1'b1;
               cause      <= C_CAL_UNREACH;
-              fail_index <= cal_first_a;
-            end else if (timer >= CAL_IGNORE && cal_done_s[1]) begin
+              fail_index <= cal_first;
+            end else if (timer >= CAL_IGNORE && cal_done && recal) begin
+              // the calibration at the span of the second span pass: on to the lock with the reset taps
+              step      <= ST_LOCK;
+              fixed_try <= 1'b1;
+              timer     <= '0;
+              err_snap  <= err_count;
+            end else if (timer >= CAL_IGNORE && cal_done) begin
               step      <= ST_PHASE;
               timer     <= '0;
               tap_reset <= 1'b1;
@@ -418,14 +439,22 @@ module idryx_train (
               span_cnt  <= '0;
               sub       <= '0;
               if (span_try == 2'd3) begin
-                step      <= scanned ? ST_LOCK : ST_SCAN;
-                fixed_try <= scanned;
+                // the second pass's choice differs from the span the trims were found at: calibrate
+                // there first (the thresholds move with the span), then the lock
+                if (scanned && !trim_ovr && span_pick != cal_span) begin
+                  step     <= ST_CAL;
+                  recal    <= 1'b1;
+                  cal_span <= span_pick;
+                end else begin
+                  step      <= scanned ? ST_LOCK : ST_SCAN;
+                  fixed_try <= scanned;
+                end
                 timer     <= '0;
                 scan_wait <= 1'b1;
                 scan_dl   <= 21'(to_lock);
                 err_snap  <= err_count;
-                span_sel  <= span_crossed ? cross_sel : cross_now ? cross_pick :
-                             (!span_have || span_dist < best_dist) ? span_try : span_best;
+                span_sel  <= span_pick;
+                span_chosen <= 1'b1;
               end else begin
                 span_try <= span_try + 2'd1;
               end
@@ -560,7 +589,7 @@ module idryx_train (
   always_comb begin
     if (span_force)                                   span = span_host;
     else if (step == ST_SPAN && !fail)                span = span_try;
-    else if (step > ST_SPAN && step != ST_IDLE)       span = span_sel;
+    else if (span_chosen)                             span = span_sel;
     else                                              span = span_host;
   end
 endmodule

@@ -1,170 +1,251 @@
-"""cocotb tests of rtl/idryx_offset_cal.sv alone (Icarus), around a small Python model of 28 comparators.
+"""cocotb tests of rtl/idryx_offset_cal.sv alone (Icarus): the search at each comparator's reference against
+model/calibration.py, the procedure in Python.
 
-The comparator model: with the inputs shorted and every threshold at 0 (th_cal = 1, ladder_zero = 1),
-comparator c decides q = 1 when 0 > off_c + shift(code_c) + noise, i.e. when its effective threshold sits
-below the shorted input. shift() is the trim curve TRIM_POINTS_MV interpolated linearly (the StrongARM
-header's table at tt: -32 -> -135 mV, +31 -> +131.4 mV, with the comparator bench's +-8 figures),
-so a positive code raises the threshold. Offsets are drawn from the named seed SEED_OFFSETS with sigma
-33 mV (the StrongARM header's estimate); noise from SEED_NOISE.
+The stand-in lane (class Pair): while ksel is one-hot at line k, comparator k of slice s sees the calibration
+pair at its own target; its threshold at trim code c lies d = (c - x) codes from the pair, x its crossing
+point (a real number of codes: the threshold is below the pair for codes below x). Each word it gives
+m = ones_a_word(d) ones (0..4) in the first m capture cycles of the raw word, the same every word: a
+deterministic stand-in for a comparator with noise (m = 4 well below, 0 well above, 1 to 3 near the pair), so
+that a window's balance is model.calibration.word_balance(m, W) and the balances of the two codes around the
+target differ when x is off the middle (the nearer-code rule in both orders). Comparators whose k is not
+on ksel give 0. The raw word is driven on the falling edge from the trim bus in force, so the block's settle
+words cover its latency here.
 """
+import os
+import sys
+
 import cocotb
-import numpy as np
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, Timer
 
-SEED_OFFSETS = 0x0CA1
-SEED_NOISE = 0x0CA2
-SIGMA_OFFSET = 0.033
-TRIM_POINTS_MV = {-32: -135.0, -8: -22.7, 0: 0.0, 8: 39.5, 16: 77.7, 24: 107.8, 31: 131.4}
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model import calibration as mcal  # noqa: E402
+
 NC = 28
-SETTLE = 4
-
-
-def trim_curve():
-    """Threshold shift (V) against code -32..31 (index code + 32)."""
-    k = sorted(TRIM_POINTS_MV)
-    return np.interp(np.arange(-32, 32), k, [TRIM_POINTS_MV[c] for c in k]) * 1e-3
 
 
 def decode_trims(value):
-    """The 168-bit trim bus as an int -> 28 signed codes."""
     out = []
     for c in range(NC):
-        f = (value >> (6 * c)) & 0x3F
+        f = (int(value) >> (6 * c)) & 0x3F
         out.append(f - 64 if f & 0x20 else f)
     return out
 
 
-class Comparators:
-    def __init__(self, offsets, noise_v, seed=SEED_NOISE):
-        self.off = np.asarray(offsets, float)
-        self.noise = float(noise_v)
-        self.curve = trim_curve()
-        self.rng = np.random.default_rng(seed)
+def ones_a_word(d):
+    """Ones a word (0..4) of a comparator whose threshold sits d codes from the pair (d < 0: below)."""
+    p = min(1.0, max(0.0, 0.5 - 0.75 * d))
+    return int(4 * p + 0.5)
 
-    def bits(self, codes):
-        thr = self.off + self.curve[np.asarray(codes) + 32] + self.noise * self.rng.standard_normal(NC)
-        return (thr < 0).astype(int)
 
-    def best_codes(self):
-        """The code of each comparator whose effective threshold is nearest 0."""
-        return [int(np.argmin(np.abs(o + self.curve))) - 32 for o in self.off]
+class Pair:
+    """Crossing points x[c] (codes) of the 28 comparators at their references."""
+
+    def __init__(self, x):
+        self.x = [float(v) for v in x]
+
+    def m(self, c, code):
+        return ones_a_word(code - self.x[c])
+
+    def raw(self, codes, ksel):
+        """The raw word, raw[28*t + 7*s + i], for the codes in force and the ksel lines."""
+        v = 0
+        if ksel == 0 or ksel & (ksel - 1):
+            return 0
+        k = ksel.bit_length() - 1
+        for s in range(4):
+            c = 7 * s + k
+            m = self.m(c, codes[c])
+            for t in range(m):
+                v |= 1 << (28 * t + c)
+        return v
+
+    def balance(self, window):
+        def bal(k, codes4):
+            return [mcal.word_balance(self.m(7 * s + k, codes4[s]), window) for s in range(4)]
+        return bal
+
+
+# crossing points: near both ends (reachable and not), the nearer code on either side, a 50 % balance at an end
+X_SET = [12.3, 12.8, -31.7, -31.2, 30.6, 31.4, -40.0,        # slice 0: k = 0..6
+         0.5, -0.2, 5.9, -17.35, 22.1, -5.5, 3.0,            # slice 1
+         -31.96, 31.0, -12.6, 8.25, -2.9, 17.7, 26.4,        # slice 2 (-31.96: m = 2 at -32, a tie)
+         -7.1, 1.45, -25.8, 14.0, 29.9, -30.4, 9.6]          # slice 3
 
 
 async def start(dut, window):
-    Clock(dut.clk_cap, 500, unit="ps").start()
+    Clock(dut.clk, 2000, unit="ps").start()
     dut.rst_n.value = 0
     dut.run.value = 0
     dut.window.value = window
-    dut.therm.value = 0
-    await Timer(1200, unit="ps")
-    await FallingEdge(dut.clk_cap)
+    dut.raw.value = 0
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
     dut.rst_n.value = 1
+    await FallingEdge(dut.clk)
 
 
-async def calibrate(dut, comps, max_cycles):
-    """Run until done or failed; returns (cycles, codes)."""
+async def calibrate(dut, lane, max_words):
+    """Run until done or failed; returns (words, trial records [(ksel, codes of comparator k)], codes)."""
     dut.run.value = 1
-    for n in range(max_cycles):
-        await FallingEdge(dut.clk_cap)
-        codes = decode_trims(int(dut.trim.value))
-        dut.therm.value = int("".join(str(b) for b in comps.bits(codes)[::-1]), 2)
+    trials, last = [], None
+    for n in range(max_words):
+        await FallingEdge(dut.clk)
+        codes = decode_trims(dut.trim.value)
+        ksel = int(dut.ksel.value)
+        dut.raw.value = lane.raw(codes, ksel)
+        if ksel:
+            k = ksel.bit_length() - 1
+            rec = (ksel, tuple(codes[7 * s + k] for s in range(4)))
+            if rec != last:
+                trials.append(rec)
+                last = rec
         if int(dut.done.value) or int(dut.failed.value):
-            return n, codes
-    raise AssertionError(f"calibration did not end within {max_cycles} cycles")
+            return n, trials, codes
+    raise AssertionError(f"calibration did not end within {max_words} words")
 
 
-def bound(window):
-    return 33 * (SETTLE + window + 2) + 8
-
-
-@cocotb.test()
-async def converges_to_the_best_code(dut):
-    """Offsets of sigma 33 mV inside the range: done, every code at (or next to) its best code."""
-    w = 256
-    off = np.random.default_rng(SEED_OFFSETS).normal(0, SIGMA_OFFSET, NC)
-    off = np.clip(off, -0.12, 0.12)
-    comps = Comparators(off, noise_v=0.002)
-    await start(dut, w)
-    n, codes = await calibrate(dut, comps, bound(w))
-    assert int(dut.done.value) == 1 and int(dut.failed.value) == 0
-    assert int(dut.unreach.value) == 0
-    best = comps.best_codes()
-    curve = comps.curve
-    resid = [abs(o + curve[c + 32]) for o, c in zip(off, codes)]
-    dut._log.info("cycles %d, codes %s, best %s, worst residual %.2f mV", n, codes, best, 1e3 * max(resid))
-    assert all(abs(a - b) <= 1 for a, b in zip(codes, best)), (codes, best)
-    exact = sum(a == b for a, b in zip(codes, best))
-    assert exact >= 24, f"only {exact} of 28 at the best code"
-    assert max(resid) < 0.0075
-    # the time bound: the largest |code| sets the number of windows
-    assert n <= (max(abs(c) for c in codes) + 3) * (SETTLE + w + 2) + 8
+def expected_records(model):
+    """The model's trials as the bus shows them: a record at each change of (ksel, the four codes)."""
+    out, last = [], None
+    for k, c4 in model["trials"]:
+        rec = (1 << k, tuple(c4))
+        if rec != last:
+            out.append(rec)
+            last = rec
+    return out
 
 
 @cocotb.test()
-async def direction_follows_the_sign(dut):
-    """Known answer, noise-free: +50 mV needs a negative code, -50 mV a positive one (catches a swapped sign)."""
-    w = 16
-    off = np.array([0.050 if c % 2 == 0 else -0.050 for c in range(NC)])
-    comps = Comparators(off, noise_v=0.0)
+async def sar_matches_the_model(dut):
+    """The set X_SET at W = 64: trims, mask, first index and the trials in order as model/calibration.py."""
+    w = 64
+    lane = Pair(X_SET)
+    model = mcal.calibrate(lane.balance(w), w)
     await start(dut, w)
-    _, codes = await calibrate(dut, comps, bound(w))
-    assert int(dut.done.value) == 1
-    curve = comps.curve
-    for c in range(NC):
-        o = off[c]
-        assert (codes[c] < 0) == (o > 0), (c, codes[c])
-        # noise-free, the block stops at the code just past the flip
-        assert abs(o + curve[codes[c] + 32]) <= 0.0075, (c, codes[c])
-
-
-@cocotb.test()
-async def unreachable_is_flagged_with_its_index(dut):
-    """Two comparators beyond the range (+200 mV at 20, -200 mV at 5): failed, mask of both, first = 5."""
-    w = 16
-    off = np.random.default_rng(SEED_OFFSETS).normal(0, SIGMA_OFFSET, NC).clip(-0.1, 0.1)
-    off[20] = 0.200
-    off[5] = -0.200
-    comps = Comparators(off, noise_v=0.001)
-    await start(dut, w)
-    n, codes = await calibrate(dut, comps, bound(w))
+    n, trials, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert codes == model["trims"], (codes, model["trims"])
+    assert int(dut.unreach.value) == model["unreach"]
     assert int(dut.failed.value) == 1 and int(dut.done.value) == 0
-    assert int(dut.unreach.value) == (1 << 20) | (1 << 5)
-    assert int(dut.unreach_first.value) == 5
-    assert codes[20] == -32 and codes[5] == 31
-    assert n <= bound(w)
+    assert int(dut.unreach_first.value) == model["first"] == 5
+    # unreachable: slice 0's k = 5 (+31.4, at the top) and k = 6 (-40, at the bottom)
+    assert model["unreach"] == (1 << 5) | (1 << 6)
+    # every trial of the model appears on the bus in the same order (the bus shows in addition each
+    # search's choice, where it differs from the last trial)
+    exp = expected_records(model)
+    it = iter(trials)
+    assert all(any(r == e for r in it) for e in exp), (trials, exp)
+    ks = []
+    for ksel, _ in trials:
+        if not ks or ks[-1] != ksel:
+            ks.append(ksel)
+    assert ks == model["ksel_order"] == [1, 2, 4, 8, 16, 32, 64], ks
+    assert n <= mcal.longest_words(w)
+
+
+@cocotb.test()
+async def known_codes_and_the_nearer_code_in_both_orders(dut):
+    """Known answers (noise-free stand-in, W = 16): 12.3 keeps 12 (its balance nearer 50 %), 12.8 keeps 13;
+    -31.7 keeps -32 and -31.2 keeps -31 after the extra window at -32; 30.6 keeps 31; a tie at -32
+    (-31.96: m = 2) keeps -32; a positive crossing needs a positive code (the sign)."""
+    w = 16
+    lane = Pair(X_SET)
+    await start(dut, w)
+    _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert codes[0:5] == [12, 13, -32, -31, 31], codes[0:5]
+    assert codes[5] == 31 and codes[6] == -32                          # unreachable, at the ends
+    assert codes[14] == -32 and codes[15] == 31
+    assert codes[7] in (0, 1) and codes[8] == 0 and codes[9] == 6 and codes[10] == -17
+    assert int(dut.unreach.value) == (1 << 5) | (1 << 6)
+
+
+@cocotb.test()
+async def a_partial_last_word_counts_its_first_cycles(dut):
+    """W = 13 (four words, one capture cycle of the last counted): the same as the model."""
+    w = 13
+    lane = Pair(X_SET)
+    model = mcal.calibrate(lane.balance(w), w)
+    await start(dut, w)
+    _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert codes == model["trims"], (codes, model["trims"])
+    assert int(dut.unreach.value) == model["unreach"]
+
+
+@cocotb.test()
+async def all_reachable_ends_in_done(dut):
+    """Every crossing inside the range, in the other order of the unreachable ones' slices: done, mask 0."""
+    w = 8
+    x = [v if -31.5 < v < 31 else 0.25 for v in X_SET[::-1]]
+    lane = Pair(x)
+    model = mcal.calibrate(lane.balance(w), w)
+    await start(dut, w)
+    _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert int(dut.done.value) == 1 and int(dut.failed.value) == 0 and int(dut.unreach.value) == 0
+    assert codes == model["trims"] and not model["failed"]
 
 
 @cocotb.test()
 async def unreachable_first_index_in_the_other_order(dut):
-    """Beyond the range at 3 (+200 mV) and 17 (-200 mV): first = 3."""
-    w = 8
-    off = np.zeros(NC) + 0.01
-    off[3] = 0.200
-    off[17] = -0.200
-    comps = Comparators(off, noise_v=0.0)
-    await start(dut, w)
-    await calibrate(dut, comps, bound(w))
-    assert int(dut.failed.value) == 1
-    assert int(dut.unreach.value) == (1 << 3) | (1 << 17)
-    assert int(dut.unreach_first.value) == 3
+    """Unreachable at 22 (bottom) and 9 (top): first = 9; at 3 and 17: first = 3."""
+    w = 4
+    for pair, first in (((22, 9), 9), ((17, 3), 3)):
+        x = [0.25] * NC
+        x[pair[0]] = -45.0
+        x[pair[1]] = 40.0
+        lane = Pair(x)
+        dut.run.value = 0
+        if first == 9:
+            await start(dut, w)
+        else:
+            for _ in range(3):
+                await FallingEdge(dut.clk)
+        _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+        assert int(dut.failed.value) == 1
+        assert int(dut.unreach.value) == (1 << pair[0]) | (1 << pair[1])
+        assert int(dut.unreach_first.value) == first
+        assert codes[pair[0]] == -32 and codes[pair[1]] == 31
 
 
 @cocotb.test()
-async def restart_starts_from_code_zero(dut):
-    """run = 0 idles (codes held, flags cleared); run = 1 again restarts every code at 0."""
-    w = 8
-    off = np.full(NC, 0.030)
-    comps = Comparators(off, noise_v=0.0)
+async def idle_holds_the_codes_and_a_new_run_starts_again(dut):
+    """run = 0: idle, codes held, flags cleared, ksel 0; run = 1 again: every search from code 0."""
+    w = 4
+    lane = Pair([-10.4] * NC)
     await start(dut, w)
-    _, codes = await calibrate(dut, comps, bound(w))
-    assert int(dut.done.value) == 1 and all(c < 0 for c in codes)
+    _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert int(dut.done.value) == 1 and codes == [-10] * NC
     dut.run.value = 0
     for _ in range(3):
-        await RisingEdge(dut.clk_cap)
-    await FallingEdge(dut.clk_cap)
-    assert int(dut.done.value) == 0 and int(dut.busy.value) == 0
-    assert decode_trims(int(dut.trim.value)) == codes
-    comps2 = Comparators(-off, noise_v=0.0)
-    _, codes2 = await calibrate(dut, comps2, bound(w))
-    assert int(dut.done.value) == 1 and all(c > 0 for c in codes2)
+        await FallingEdge(dut.clk)
+    assert int(dut.done.value) == 0 and int(dut.busy.value) == 0 and int(dut.ksel.value) == 0
+    assert decode_trims(dut.trim.value) == codes
+    lane2 = Pair([7.3] * NC)
+    _, trials, codes2 = await calibrate(dut, lane2, 2 * mcal.longest_words(w))
+    assert trials[0] == (1, (0, 0, 0, 0))
+    assert int(dut.done.value) == 1 and codes2 == [7] * NC
+
+
+@cocotb.test()
+async def settle_words_between_trials(dut):
+    """The words of one trial: 10 settle words after a ksel change, 3 after a trim change, then N counted
+    words, the last of which evaluates (W = 64: N = 16): 26 words for the first trial, 19 for the others."""
+    w = 64
+    lane = Pair([5.5] * NC)
+    await start(dut, w)
+    dut.run.value = 1
+    changes = []
+    last = None
+    for n in range(400):
+        await FallingEdge(dut.clk)
+        codes = decode_trims(dut.trim.value)
+        ksel = int(dut.ksel.value)
+        dut.raw.value = lane.raw(codes, ksel)
+        rec = (ksel, codes[0])
+        if ksel and rec != last:
+            changes.append(n)
+            last = rec
+    d = [b - a for a, b in zip(changes, changes[1:])]
+    assert d[:5] == [10 + 16] + [3 + 16] * 4, d[:8]
