@@ -5,7 +5,8 @@ tests/cases/blocks_tt/.
 
 It runs, in this order, and counts every failed check:
   1. the cocotb tests of the control modules alone (benches/logic/test_offset_cal.py, test_train.py,
-     test_regs.py), the calibration step at its longest window on the top (test_cal_timeout.py) and the
+     test_regs.py), the calibration on the top against its Python procedure and the trim override
+     (test_cal_top.py), the calibration step at its longest window on the top (test_cal_timeout.py) and the
      datapath's (benches/logic/test_datapath.py); a suite whose test module or
      source is missing fails the bench before any runs (suite_files);
   2. the closed loop (model/cosim.py): idryx_rx trains itself from reset around the model's lane
@@ -17,7 +18,8 @@ It runs, in this order, and counts every failed check:
      of the DFE's decisions against the symbols sent (at the datapath's one delay, DRIVER_DELAY) agrees;
   3. the case where calibration can't succeed: the same lane with comparator UNREACH_INDEX's offset put
      UNREACH_BEYOND_V beyond the end of its trim range. Checks: train_fail, cause 1 (unreachable), the index
-     named, the failure within the calibration step's time-out (TO_CAL words from reset);
+     named, the failure within the calibration step's time-out (from reset: the longer of TO_CAL and the
+     longest calibration at the reset window, cal_timeout_words);
   4. the reset test (benches/logic/tb_reset.sv in Icarus, no cocotb): every output bit of idryx_rx 0 or 1
      from reset on.
 It prints on stdout exactly the figures below as `name = number` (progress on stderr), and exits non-zero
@@ -45,17 +47,20 @@ UNREACH_BEYOND_V = 0.050    # how far beyond the end of the trim range its offse
 TRAINING_LIMIT = 100000     # symbols: the specification's training row
 WORDS_AFTER_DONE = 3200     # words checked after training: 3200 * 32 = 102 400 bits
 BITS_MIN = 100000
-TO_CAL = 1024               # the calibration step's time-out, words (rtl/idryx_regs.sv's reset value)
+OUTPUT_BITS = 207           # idryx_rx's output bits (the reset test's count): clk_word 1, ctle_long 1, span 2,
+                            # ladder_zero 1, th_cal 1, cal_ksel 7, trim 168, phase_code 8, train_done 1,
+                            # train_fail 1, reg_rdata 16
 DRIVER_DELAY = 92           # symbols from the lane's cycle to the DFE's registered decisions as the driver
                             # reads them (model/cosim.py driver_check): the datapath's one latency, fixed by
                             # the RTL (model/cosim.py DATAPATH_DELAY_SYMBOLS)
+RX_SOURCES = ["rtl/idryx_capture.sv", "rtl/idryx_ffe.sv", "rtl/idryx_dfe.sv", "rtl/idryx_sslms.sv", "rtl/idryx_mm.sv",
+              "rtl/idryx_prbs7.sv", "rtl/idryx_offset_cal.sv", "rtl/idryx_train.sv", "rtl/idryx_regs.sv",
+              "rtl/idryx_rx.sv"]
 CONTROL_TESTS = (("idryx_offset_cal", ["rtl/idryx_offset_cal.sv"], "benches.logic.test_offset_cal"),
                  ("idryx_train", ["rtl/idryx_train.sv"], "benches.logic.test_train"),
                  ("idryx_regs", ["rtl/idryx_regs.sv"], "benches.logic.test_regs"),
-                 ("idryx_rx", ["rtl/idryx_capture.sv", "rtl/idryx_ffe.sv", "rtl/idryx_dfe.sv", "rtl/idryx_sslms.sv",
-                               "rtl/idryx_mm.sv", "rtl/idryx_prbs7.sv", "rtl/idryx_offset_cal.sv",
-                               "rtl/idryx_train.sv", "rtl/idryx_regs.sv", "rtl/idryx_rx.sv"],
-                  "benches.logic.test_cal_timeout"))
+                 ("idryx_rx", RX_SOURCES, "benches.logic.test_cal_top"),
+                 ("idryx_rx", RX_SOURCES, "benches.logic.test_cal_timeout"))
 
 
 def log(msg):
@@ -136,7 +141,8 @@ def run_control_tests(work, suites=SUITES):
                 raise RuntimeError(f"{mod} has no run_all(build_root) entry point")
             t, f = tdp.run_all(os.path.join(work, top))
         else:
-            t, f = cocotb_run.run(top, [os.path.join(ROOT, s) for s in srcs], mod, os.path.join(work, top))
+            t, f = cocotb_run.run(top, [os.path.join(ROOT, s) for s in srcs], mod,
+                                  os.path.join(work, top + "_" + mod.rsplit(".", 1)[-1]))
         if t == 0:
             raise RuntimeError(f"{mod}: no test ran")
         log(f"{mod}: {t} tests, {f} failed")
@@ -158,8 +164,8 @@ def run_reset_test(work):
     log(out.strip())
     m = re.search(r"^unknown_outputs_after_reset = (\d+)$", out, re.M)
     b = re.search(r"^output_bits = (\d+)$", out, re.M)
-    if not m or not b or int(b.group(1)) != 200:
-        raise RuntimeError("the reset test printed no count (or not of the 200 output bits)")
+    if not m or not b or int(b.group(1)) != OUTPUT_BITS:
+        raise RuntimeError(f"the reset test printed no count (or not of the {OUTPUT_BITS} output bits)")
     return int(m.group(1))
 
 
@@ -191,8 +197,19 @@ def closed_loop_checks(res):
     return bad
 
 
-def unreachable_checks(res, index=UNREACH_INDEX, to_cal=TO_CAL):
-    """The unreachable case's failed checks; flagged = 1 when there are none."""
+def cal_timeout_words():
+    """The calibration step's time-out at the registers' reset values (TO_CAL, CAL_WINDOW): the longer of
+    TO_CAL and the longest calibration at that window (model/calibration.py, the RTL's derived bound)."""
+    from model import calibration
+
+    return calibration.step_timeout_words(calibration.WINDOW_RESET, calibration.TO_CAL_RESET)
+
+
+def unreachable_checks(res, index=UNREACH_INDEX, to_cal=None):
+    """The unreachable case's failed checks; flagged = 1 when there are none. to_cal: the calibration step's
+    time-out in words (None: cal_timeout_words()), within which (from reset) the failure must come."""
+    if to_cal is None:
+        to_cal = cal_timeout_words()
     bad = []
     if not res.get("fail") or res.get("cause") != 1:
         bad.append(f"no calibration failure (fail {res.get('fail')}, cause {res.get('cause')})")
@@ -241,7 +258,7 @@ def main(argv=None):
 
     log(f"logic bench: calibration that can't succeed (comparator {UNREACH_INDEX})")
     off_u = unreachable_offsets(off, curve)
-    res_u = run_closed_loop(BLOCKS, figures, cp, CHANNEL, off_u, curve, UNREACH_SEED, max_words=TO_CAL + 64,
+    res_u = run_closed_loop(BLOCKS, figures, cp, CHANNEL, off_u, curve, UNREACH_SEED, max_words=cal_timeout_words() + 64,
                             out_json=os.path.join(work, "unreachable.json"), build_dir=os.path.join(work, "cosim"),
                             lane=args.lane)
     bad_u = unreachable_checks(res_u)

@@ -27,8 +27,9 @@ and of the last only its first W - 4 (N - 1) capture cycles.
 Timing (words; the RTL's constants): SETTLE_K words not counted after a change of ksel, SETTLE_T after a trim
 change alone, N counted words a window (evaluated in its last), one word for the choice; longest_words(W) is
 the longest calibration from the sequencer's step entry to the word in which it reads done (every search
-ending at u = 0 with its extra window), and the sequencer's derived time-out of the step (idryx_train's
-d_cal) equals it; step_timeout_words(W, to_cal) is the step's time-out, the longer of that and TO_CAL.
+ending at u = 0 with its extra window); derived_timeout_words(W) is the sequencer's derived time-out of the
+step (idryx_train's d_cal), that and DERIVED_MARGIN words; step_timeout_words(W, to_cal) is the step's
+time-out, the longer of the derived one and TO_CAL.
 """
 N_SLICES = 4
 N_INDEX = 7
@@ -38,6 +39,7 @@ SETTLE_K = 10              # words after a ksel change (the pair's recovery, abo
 SETTLE_T = 3               # words after a trim change (the latches within a cycle or two, plus the pipeline)
 TO_CAL_RESET = 1024        # the TO_CAL register's reset value (rtl/idryx_regs.sv)
 WINDOW_RESET = 64          # the CAL_WINDOW register's reset value
+DERIVED_MARGIN = 4         # words of the sequencer's derived time-out beyond the longest calibration
 
 
 def window_words(window):
@@ -56,11 +58,16 @@ def longest_words(window):
     return 7 * (SETTLE_K + 6 * SETTLE_T + 1 + 7 * n) + 4
 
 
+def derived_timeout_words(window):
+    """The sequencer's derived time-out of the calibration step (d_cal): the longest calibration and a margin."""
+    return longest_words(window) + DERIVED_MARGIN
+
+
 def step_timeout_words(window=WINDOW_RESET, to_cal=TO_CAL_RESET):
-    """The calibration step's time-out: the longer of TO_CAL and the longest calibration at the window."""
+    """The calibration step's time-out: the longer of TO_CAL and the derived time-out at the window."""
     if isinstance(to_cal, bool) or int(to_cal) != to_cal or not 0 <= int(to_cal) <= 65535:
         raise ValueError(f"TO_CAL is a 16-bit register, got {to_cal!r}")
-    return max(int(to_cal), longest_words(window))
+    return max(int(to_cal), derived_timeout_words(window))
 
 
 def word_balance(m, window):

@@ -49,7 +49,8 @@
 // The longest calibration (every comparator's search ending at u = 0 and its extra window) is, from the
 // sequencer's step entry (one word before `run` is seen) to the word in which the sequencer reads done,
 //   7 (SETTLE_K + 6 SETTLE_T + 1 + 7 N) + 4 = 207 + 49 N words: 991 at W = 64, 12 751 at W = 1023
-// (the choice's word a comparator index; idryx_train's d_cal, its time-out of the step, is this bound);
+// (the choice's word a comparator index; idryx_train's d_cal, its time-out of the step, is this bound and
+// 4 words);
 // without extra windows it is 7 (SETTLE_K + 5 SETTLE_T + 1 + 6 N) + 3 = 857 words at W = 64.
 // `window` is read when the calibration starts (a change is in force at the next calibration).
 // `run` = 0 returns the block to idle (flags cleared, codes and mask held, ksel 0); a new `run` after idle

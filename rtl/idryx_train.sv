@@ -249,9 +249,9 @@ module idryx_train (
   //   cal   the longest calibration (idryx_offset_cal: seven comparator indices, each a settle of 10 words,
   //         the first trial's N counted words, five more trials and the extra window at code -32 of 3
   //         settle words and N counted words each, and the choice's word), its start, its end and the word
-  //         in which its flag is read: d_cal = 7 (10 + 6 * 3 + 1 + 7 N) + 4 = 207 + 49 N words,
-  //         N = ceil(W / 4) the counted words a window (W = CAL_WINDOW, 0 read as 1): 991 at W = 64,
-  //         12 751 at W = 1023. It is
+  //         in which its flag is read, 7 (10 + 6 * 3 + 1 + 7 N) + 4 = 207 + 49 N words, and 4 words of
+  //         margin: d_cal = 211 + 49 N words, N = ceil(W / 4) the counted words a window (W = CAL_WINDOW,
+  //         0 read as 1): 995 at W = 64, 12 755 at W = 1023. It is
   //         registered from the register in every word except in the calibration step after its first
   //         word, the word in which the block reads the window too, so that the bound and the calibration
   //         in progress read the same W
@@ -264,7 +264,7 @@ module idryx_train (
   //         (the positions' number follows SCAN_WIN and SCAN_CFG.step: counted, not divided)
   //   check one whole window: d_check = CHECK_WORDS
   // Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration.
-  // The defaults' d_* (991, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
+  // The defaults' d_* (995, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
   // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are registered (the settings are static while a step runs;
   // a change is in force one word later) and each is at most a few adds of the fields; the scan's
   // deadline is one add a position.
@@ -278,12 +278,12 @@ module idryx_train (
   wire  [20:0] scan_pos_words = 21'(SCAN_SETTLE) + 21'(scan_n);
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      d_cal   <= 21'd991;
+      d_cal   <= 21'd995;
       d_phase <= 21'd192;
       d_span  <= 21'd152;
     end else begin
       if (!(step == ST_CAL && timer != 21'd0))
-        d_cal <= 21'd207 + 21'({cal_n, 5'd0}) + 21'({cal_n, 4'd0}) + 21'(cal_n);   // 207 + 49 N
+        d_cal <= 21'd211 + 21'({cal_n, 5'd0}) + 21'({cal_n, 4'd0}) + 21'(cal_n);   // 211 + 49 N
       d_phase <= 21'({phase_w1, 1'b0}) + 21'(phase_w1);
       d_span  <= 21'({span_words, 2'b00}) + 21'd24;
     end

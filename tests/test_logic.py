@@ -39,8 +39,15 @@ def test_module_cocotb(top, src, module):
 
 def test_calibration_at_its_longest_window_on_the_top():
     srcs = cocotb_run.rtl_files()
-    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout", os.path.join(BUILD, "idryx_rx"))
-    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {BUILD}/idryx_rx)"
+    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_timeout",
+                                   os.path.join(BUILD, "idryx_rx_timeout"))
+    assert tests == 1 and failed == 0, f"the calibration time-out test failed (see {BUILD}/idryx_rx_timeout)"
+
+
+def test_calibration_on_the_top_against_its_python_procedure():
+    srcs = cocotb_run.rtl_files()
+    tests, failed = cocotb_run.run("idryx_rx", srcs, "benches.logic.test_cal_top", os.path.join(BUILD, "idryx_rx_cal"))
+    assert tests == 3 and failed == 0, f"{failed} of {tests} calibration tests on the top failed ({BUILD}/idryx_rx_cal)"
 
 
 def test_runner_fails_on_a_missing_source():
@@ -52,7 +59,7 @@ def test_runner_fails_on_a_missing_source():
 def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
     files = bench.suite_files()
     assert any(f.endswith(os.path.join("benches", "logic", "test_datapath.py")) for f in files)
-    assert len(bench.SUITES) == 5 and all(os.path.isfile(f) for f in files)
+    assert len(bench.SUITES) == 6 and all(os.path.isfile(f) for f in files)
     # the datapath's module missing (a root without it), and a control suite's source missing
     with pytest.raises(FileNotFoundError, match="test_datapath"):
         bench.suite_files(root=str(tmp_path))
@@ -80,10 +87,12 @@ def test_small_closed_loop_trains_and_checks():
     assert abs(16 * res["words"] - res["training_symbols"]) <= 64, (res["words"], res["training_symbols"])
     assert res["bit_errors"] == 0 and res["bits_checked"] >= 32 * 390 and res["lost_words"] == 0
     assert res["driver_delay"] == bench.DRIVER_DELAY and res["driver_bit_errors"] == 0
-    # idle, cal, phase, span, scan (step 8), span again, lock, check with the reset taps, then done; or,
-    # where the reset taps made an error, adapt, lock, check and done
+    # idle, cal, phase, span, scan (step 8), span again (and a calibration there when it keeps a span other
+    # than the reset span 3), lock, check with the reset taps, then done; or, where the reset taps made an
+    # error, adapt, lock, check and done
     steps = [s for _, s in res["steps"]]
-    assert steps in ([0, 1, 2, 3, 8, 3, 5, 6, 7], [0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7]), steps
+    cal2 = [1] if res["span"] != 3 else []
+    assert steps in ([0, 1, 2, 3, 8, 3] + cal2 + [5, 6, 7], [0, 1, 2, 3, 8, 3] + cal2 + [5, 6, 4, 5, 6, 7]), steps
 
 
 def test_closed_loop_refuses_bad_inputs():
@@ -138,6 +147,11 @@ def test_closed_loop_checks():
 
 
 UNR = {"fail": 1, "cause": 1, "fail_index": 11, "unreach": 1 << 11, "fail_symbols": 9000, "done": 0}
+
+
+def test_calibration_time_out_at_the_reset_values():
+    # the longer of TO_CAL (1024) and the derived time-out at W = 64 (995 words)
+    assert bench.cal_timeout_words() == 1024
 
 
 def test_unreachable_checks():

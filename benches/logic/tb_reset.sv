@@ -8,17 +8,18 @@
 // on a falling edge of clk_cap; from then on therm carries pseudo-random bits (a fixed-seed LFSR) and the
 // register port reads every address 0x00..0xFF in turn. From the assertion of reset (1 ns + 1 ps) to the
 // end, every output bit is sampled on every edge of clk_cap, and a bit that is ever X or Z is counted once.
-// Prints `unknown_outputs_after_reset = N` (N of the 200 output bits) and `output_bits = 200`.
+// Prints `unknown_outputs_after_reset = N` (N of the 207 output bits) and `output_bits = 207`.
 module tb_reset;
   localparam int RESET_CYCLES = 16;
   localparam int RUN_CYCLES = 4096;
-  localparam int NBITS = 1 + 1 + 2 + 1 + 1 + 168 + 8 + 1 + 1 + 16;
+  localparam int NBITS = 1 + 1 + 2 + 1 + 1 + 7 + 168 + 8 + 1 + 1 + 16;
 
   logic         clk_cap = 1'b0;
   logic         rst_n;
   logic [27:0]  therm;
   logic         clk_word, ctle_long, ladder_zero, th_cal, train_done, train_fail;
   logic [1:0]   span;
+  logic [6:0]   cal_ksel;
   logic [167:0] trim;
   logic signed [7:0] phase_code;
   logic         reg_en, reg_we;
@@ -26,13 +27,13 @@ module tb_reset;
   logic [15:0]  reg_wdata, reg_rdata;
 
   idryx_rx dut (
-    .clk_cap, .rst_n, .therm, .clk_word, .ctle_long, .span, .ladder_zero, .th_cal, .trim, .phase_code,
+    .clk_cap, .rst_n, .therm, .clk_word, .ctle_long, .span, .ladder_zero, .th_cal, .cal_ksel, .trim, .phase_code,
     .train_done, .train_fail, .reg_en, .reg_we, .reg_addr, .reg_wdata, .reg_rdata
   );
 
   always #250 clk_cap = ~clk_cap;
 
-  wire [NBITS-1:0] outs = {clk_word, ctle_long, span, ladder_zero, th_cal, trim, phase_code, train_done,
+  wire [NBITS-1:0] outs = {clk_word, ctle_long, span, ladder_zero, th_cal, cal_ksel, trim, phase_code, train_done,
                            train_fail, reg_rdata};
   logic [NBITS-1:0] seen_unknown = '0;
   logic checking = 1'b0;

@@ -1,14 +1,25 @@
 """cocotb test of idryx_rx (Icarus): the calibration step at its longest legal setting.
 
-CAL_WINDOW = 1023, and stand-in comparators that make every one of the 28 walk from code 0 down to -32 and
-flip there (a comparator's latch bit is 1 only while its trim code is -32): 33 windows of 1029 capture
-cycles, about 8 490 words, far past TO_CAL (1024). The sequencer's time-out, derived from the same window
-((33 (W + 6) + 38) / 4 = 8 498 words), lets the step end in done: no time-out, every trim at -32. A fixed
-time-out of 1024 words would have fired on this legal setting.
+CAL_WINDOW = 1023, and stand-in comparators that make every search the longest one (a comparator's latch bit
+is 1 only while its trim code is -32, whatever the calibration pair): each of the seven comparator indices
+clears all six bits, so every slice needs the extra window at -32, where its majority is ones: 7 x (10 settle
+words, six trials and the extra window of 256 counted words, 3 settle words before each but the first,
+one word of choice), about 12 750 words, far past TO_CAL (1024). The sequencer's time-out, derived from the
+same window (the longest, 207 + 49 x 256 = 12 751 words, and 4), lets the step end in done: no time-out, every trim at -32,
+the ksel steps 0..6 in order. A fixed time-out of 1024 words would have fired on this legal setting.
 """
+import os
+import sys
+
 import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+from model import calibration as mcal  # noqa: E402
 
 ST_CAL, ST_PHASE = 1, 2
 R_CAL_WINDOW, R_CMD, R_STATUS = 0x03, 0x01, 0x10
@@ -53,12 +64,16 @@ async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
         await FallingEdge(dut.clk_word)
     t0 = int(u.words.value)
     cycles = 0
+    ksel_steps = []
     while int(u.step.value) == ST_CAL and not int(u.fail.value):
         await FallingEdge(dut.clk_cap)
         codes = codes_of(dut.trim.value)
         dut.therm.value = sum(1 << c for c, k in enumerate(codes) if k == -32)
+        ks = int(dut.cal_ksel.value)
+        if ks and (not ksel_steps or ksel_steps[-1] != ks):
+            ksel_steps.append(ks)
         cycles += 1
-        assert cycles < 4 * 12000, "the calibration step did not end"
+        assert cycles < 4 * 13000, "the calibration step did not end"
     await RisingEdge(dut.clk_word)
     await FallingEdge(dut.clk_word)
     n = int(u.words.value) - t0
@@ -66,6 +81,7 @@ async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
     dut._log.info(f"calibration at W = 1023: {n} words in the step; derived time-out {d_cal}, TO_CAL 1024")
     assert not int(u.fail.value), f"failed with cause {int(u.cause.value)} after {n} words"
     assert int(u.step.value) == ST_PHASE
-    assert d_cal == (33 * (1023 + 6) + 38) // 4
-    assert 1024 < n <= d_cal and d_cal - n <= 12, (n, d_cal)
+    assert d_cal == 211 + 49 * 256 == mcal.derived_timeout_words(1023)
+    assert 1024 < n <= mcal.longest_words(1023) and d_cal - n <= 6, (n, d_cal)
     assert codes_of(dut.trim.value) == [-32] * 28
+    assert ksel_steps == [1 << k for k in range(7)], ksel_steps

@@ -18,8 +18,11 @@ C_TAP_SAT, C_LOCK_TIMEOUT, C_CHECK_TIMEOUT, C_SCAN_NONE, C_SCAN_TIMEOUT = 5, 6, 
 SEED = 0x7A1
 DIRTY_BITS = 3                       # bit errors a word that the stand-in adds outside its clean window
 SCAN_SETTLE = 8                      # rtl/idryx_train.sv's words not counted after each offset change
-# the reset taps pass their check: no adaptation; they make an error: adapt, then lock and check again
-TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_LOCK, ST_CHECK]
+# the reset taps pass their check: no adaptation; they make an error: adapt, then lock and check again. The
+# default shares choose span 2, not the reset span 3 at which the first calibration ran: a second calibration
+# follows the second span pass
+TRAIN_ORDER = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_CAL, ST_LOCK, ST_CHECK]
+TRAIN_ORDER_SAME_SPAN = [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_LOCK, ST_CHECK]
 TRAIN_ORDER_ADAPT = TRAIN_ORDER + [ST_ADAPT, ST_LOCK, ST_CHECK]
 
 DEFAULTS = dict(to_cal=1024, cal_window=64, to_phase=2048, to_span=512, adapt_words=100, to_lock=256, to_check=2048,
@@ -32,10 +35,15 @@ class Env:
 
     def __init__(self, dut, share=(0.5, 0.33, 0.22, 0.08), cal_at=10, cal_fail=False, cal_index=0,
                  phase_ramp=False, sat=False, lock_at=3, err_words=(), phase0=0, clean=None, scan_lock=True,
-                 fixed_error=False):
+                 fixed_error=False, share2=None):
         """clean: the phase codes (the loop's plus the offset) where the stand-in's scan words are clean
         (None: every code); phase0: the loop's still code; scan_lock: the checker locks in the scan;
-        fixed_error: one bit error in the first check word before any adaptation (the reset taps fail)."""
+        fixed_error: one bit error in the first check word before any adaptation (the reset taps fail);
+        share2: the shares after the scan (the second span pass), None: share. The calibration stand-in
+        reports done cal_at words after each start of cal_run (its flags drop with cal_run), and records the
+        span of each calibration in cal_spans."""
+        self.share2 = share2
+        self.cal_spans = []
         self.fixed_error = fixed_error
         self.dut, self.share, self.cal_at, self.cal_fail = dut, share, cal_at, cal_fail
         self.clean = None if clean is None else set(clean)
@@ -57,16 +65,20 @@ class Env:
         self.steps.append(step)
         if int(d.cal_run.value) and self.cal_started is None:
             self.cal_started = self.n
+            self.cal_spans.append(int(d.span.value))
+        elif not int(d.cal_run.value):
+            self.cal_started = None
         cal_end = self.cal_started is not None and self.cal_at is not None and \
             self.n - self.cal_started >= self.cal_at
-        d.cal_done_a.value = int(cal_end and not self.cal_fail)
-        d.cal_failed_a.value = int(cal_end and self.cal_fail)
-        d.cal_first_a.value = self.cal_index
+        d.cal_done.value = int(cal_end and not self.cal_fail)
+        d.cal_failed.value = int(cal_end and self.cal_fail)
+        d.cal_first.value = self.cal_index
         if self.phase_ramp and int(d.mm_en.value) and self.n % 4 == 0:
             self.phase = min(self.phase + 1, 127)
         d.phase_code.value = self.phase & 0xFF
         span = int(d.span.value)
-        outer = self.rng.random(16) < self.share[span]
+        share = self.share2 if (self.share2 is not None and ST_SCAN in self.steps) else self.share
+        outer = self.rng.random(16) < share[span]
         codes = np.where(outer, np.where(self.rng.random(16) < 0.5, 0, 7), self.rng.integers(1, 7, 16))
         d.codes.value = sum(int(c) << (3 * j) for j, c in enumerate(codes))
         d.taps_sat.value = int(self.sat)
@@ -101,7 +113,7 @@ async def start(dut, **kw):
     dut.tap_freeze.value = 0
     for k, v in p.items():
         getattr(dut, k).value = v
-    for name in ("cal_done_a", "cal_failed_a", "cal_first_a", "codes", "phase_code", "taps_sat",
+    for name in ("cal_done", "cal_failed", "cal_first", "codes", "phase_code", "taps_sat",
                  "prbs_lock", "err_count"):
         getattr(dut, name).value = 0
     await Timer(5000, unit="ps")
@@ -140,6 +152,7 @@ async def trains_through_every_step(dut):
         env.word()
     assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
     assert order(env.steps) == TRAIN_ORDER, order(env.steps)
+    assert env.cal_spans == [3, 2], env.cal_spans       # the reset span, then the chosen one
     assert not any(lms)
     assert int(dut.span.value) == 2          # share 0.22 is nearest 1/4
     assert int(dut.cause.value) == 0
@@ -229,8 +242,54 @@ async def cal_unreachable_names_the_comparator(dut):
 
 
 @cocotb.test()
+async def a_return_to_the_calibrated_span_needs_no_second_calibration(dut):
+    """The first pass chooses span 2, the second span 3 (shares in the other order after the scan): 3 is the
+    span of the first calibration, so no calibration follows the second pass."""
+    env = Env(dut, share2=(0.6, 0.45, 0.35, 0.24))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 3
+    assert order(env.steps) == TRAIN_ORDER_SAME_SPAN, order(env.steps)
+    assert env.cal_spans == [3], env.cal_spans
+
+
+@cocotb.test()
+async def a_new_span_in_the_second_pass_is_calibrated_there(dut):
+    """The first pass chooses span 3 (the calibrated one: no calibration), the second span 1: the second
+    calibration runs at span 1 (the span output during it), then the lock."""
+    env = Env(dut, share=(0.5, 0.4, 0.3, 0.24), share2=(0.5, 0.26, 0.1, 0.05))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 1
+    assert order(env.steps) == TRAIN_ORDER, order(env.steps)
+    assert env.cal_spans == [3, 1], env.cal_spans
+
+
+@cocotb.test()
+async def forced_span_is_calibrated_once(dut):
+    """The host's forced span 0: calibrated there once, no span step."""
+    env = Env(dut)
+    await start(dut, span_force=1, span_host=0)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1
+    assert order(env.steps) == [ST_CAL, ST_PHASE, ST_SCAN, ST_LOCK, ST_CHECK], order(env.steps)
+    assert env.cal_spans == [0]
+
+
+@cocotb.test()
+async def trim_override_is_never_calibrated_at_a_new_span(dut):
+    env = Env(dut)
+    await start(dut, trim_ovr=1)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 2
+    assert order(env.steps) == [ST_PHASE, ST_SPAN, ST_SCAN, ST_SPAN, ST_LOCK, ST_CHECK], order(env.steps)
+    assert env.cal_spans == []
+
+
+@cocotb.test()
 async def cal_time_out(dut):
-    """At W = 1 the longest calibration is 67 words: TO_CAL = 300 is the time-out."""
+    """At W = 1 the longest calibration is 207 + 49 = 256 words (derived time-out 260): TO_CAL = 300 is the
+    time-out."""
     env = Env(dut, cal_at=None)
     await start(dut, to_cal=300, cal_window=1)
     await run_until(dut, env, 3000)
@@ -240,13 +299,26 @@ async def cal_time_out(dut):
 
 @cocotb.test()
 async def cal_time_out_not_below_the_longest_calibration(dut):
-    """TO_CAL = 300 at W = 64, whose longest calibration (33 windows of 70 capture cycles) takes about 580
-    words: the time-out comes at the derived (33 (W + 6) + 38) / 4 = 587 words, not at 300."""
+    """TO_CAL = 300 at W = 64, whose longest calibration (seven indices of 10 + 6 * 3 + 1 + 7 * 16 words, its
+    start and end) takes 991 words: the time-out comes at the derived 211 + 49 * 16 = 995 words, not at 300."""
     env = Env(dut, cal_at=None)
     await start(dut, to_cal=300, cal_window=64)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_CAL_TIMEOUT and int(dut.step.value) == ST_CAL
-    assert 586 <= int(dut.words.value) <= 590, int(dut.words.value)
+    assert int(dut.d_cal.value) == 995
+    assert 994 <= int(dut.words.value) <= 998, int(dut.words.value)
+
+
+@cocotb.test()
+async def cal_time_out_at_the_longest_window(dut):
+    """W = 1023 (N = 256): the derived time-out is 211 + 49 * 256 = 12 755 words, past TO_CAL (1024); a
+    calibration that never ends times out there, not before."""
+    env = Env(dut, cal_at=None)
+    await start(dut, cal_window=1023)
+    await run_until(dut, env, 14000)
+    assert int(dut.cause.value) == C_CAL_TIMEOUT and int(dut.step.value) == ST_CAL
+    assert int(dut.d_cal.value) == 12755
+    assert 12754 <= int(dut.words.value) <= 12758, int(dut.words.value)
 
 
 @cocotb.test()
