@@ -212,11 +212,12 @@ module idryx_regs (
     end
   end
 
-  // read multiplexer. The trims in use come from clk_cap registers (the top's trim bus) and are timed as a
-  // crossing of one capture cycle: each code is gated by its own decode of the read (rd and its address,
-  // both early in the word cycle), the 28 gated codes are ORed and the result is ORed into reg_rdata's
-  // next value after its hold multiplexer, so that the trim bus meets an AND, an OR tree and one OR
-  // (the first cut's selection went through the address case and the read enable, 0.55 ns)
+  // read multiplexer. The trims in use are the top's trim bus (the calibration's code registers or the TRIM
+  // registers, selected by trim_override; all clk_word registers): each code is gated by its own decode of
+  // the read (rd and its address, both early in the word cycle), the 28 gated codes are ORed and the result
+  // is ORed into reg_rdata's next value after its hold multiplexer, so that the trim bus meets an AND, an OR
+  // tree and one OR (kept from when the bus was a clk_cap register read as a one-capture-cycle crossing; the
+  // first cut's selection went through the address case and the read enable, 0.55 ns)
   logic [27:0] trim_hit;
   logic [5:0]  trim_sel;
   always_comb begin
