@@ -253,7 +253,15 @@ which follows the CTLE's output common mode at every corner to within its error 
 and of the CTLE's bias while calibrating unless the string stays on), and the unit would follow
 vdd − nbias rather than vdd. Either must be measured at ss and ff with mismatch.
 
-**The RTL sequence** (`idryx_offset_cal` replaced; the register map gains ksel's source and the cal mode):
+**The RTL sequence** (`idryx_offset_cal` replaced; the register map gains ksel's source and the cal mode).
+Built since in `rtl/` and `model/calibration.py` as the logic page describes ("Idryx logic: control,
+registers, top and the self-checking bench", "Offset calibration"), at the word rate on the capture stage's
+raw word, with these differences from the sketch below: the windows are counted in words (10 settle words
+after a ksel change, 3 after a trim change, W decisions in ceil(W / 4) words); the nearer code needs no
+extra windows, as both codes around the target were trials of the search, except code -32 (one more window
+when a search ends there); a second calibration follows only the second span pass, when it keeps a span
+other than the one calibrated at; no new register (ksel comes from the calibration block, the cal mode is
+th_cal with the ladder at the span in use). The sketch as written first:
 1. th_cal = 1, ladder_zero = 0, the span in use. The codes belong to a span, and the span step reads the
    comparators: calibrate at the reset span (code 3), choose the span as today, and calibrate again at the
    chosen span when it differs (a second pass, below 1,100 words); the host's forced span is calibrated

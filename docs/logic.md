@@ -16,9 +16,10 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 | `clk_word` | out | 1 | | clk_cap / 4, 500 MHz, made in `idryx_capture` |
 | `ctle_long` | out | 1 | clk_word | CTLE setting (register CTRL, reset 1 = long) |
 | `span` | out | 2 | clk_word | ladder span code: the sequencer's choice, or the host's when forced |
-| `ladder_zero` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.zero) |
-| `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal) |
-| `trim` | out | 168 | clk_cap | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's codes, or the TRIM registers while CTRL.trim_override = 1; a clk_cap register (one capture cycle after the calibration's code) |
+| `ladder_zero` | out | 1 | clk_word | 1 only when the host sets CTRL.zero (the calibration keeps the ladder at the span in use) |
+| `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal): the track-and-holds' followers take the calibration pair |
+| `cal_ksel` | out | 7 | clk_word | the calibration pair's one-hot comparator lines (cal_ref's ksel0..6): line k puts the pair at comparator k's own target at the span in use; 0 outside the calibration |
+| `trim` | out | 168 | clk_word | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's code registers, or the TRIM registers while CTRL.trim_override = 1 (a multiplexer of the two register sets, selected by a register) |
 | `phase_code` | out | 8 signed | clk_word | the sampling phase, UI/64 steps, positive = later: the Mueller-Muller loop's code plus the phase scan's offset (SCAN_OFF), saturated to -128..127 |
 | `train_done` | out | 1 | clk_word | the sequencer passed its error-free check |
 | `train_fail` | out | 1 | clk_word | a step failed (cause in the CAUSE register) |
@@ -27,9 +28,9 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 
 Resets: `rst_n` asserts asynchronously everywhere and is released through a two-flop synchroniser in each
 domain (clk_cap first; clk_word starts to toggle when the divider leaves reset, then its own synchroniser
-releases the word domain). `idryx_offset_cal` runs on clk_cap because it counts each comparator's bit in
-every capture cycle; its control input comes from the word domain, whose clock is derived from clk_cap,
-and its flags go to the sequencer through a two-flop synchroniser (they are quasi-static).
+releases the word domain). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
+word's raw latch bits (28 a capture cycle, four cycles: `raw_q`, a clk_cap register written with the word's
+codes and held for four capture cycles) to `idryx_offset_cal`, which runs in the word domain.
 
 ## Register map (`rtl/idryx_regs.sv`)
 
@@ -73,31 +74,87 @@ registers are ignored.
 | 0x40..0x5B | TRIM0..TRIM27 | read: the trim code in use; write: [5:0] the override code (reset 0), in use while trim_override = 1 | rw |
 
 The calibration flags in STATUS ([6], [7], [11]) are the calibration block's live flags: they read 1 only
-while its step runs. The result stays in CAUSE, UNREACH and the TRIM registers.
+while its step runs. The result stays in CAUSE, UNREACH and the TRIM registers. CTRL.cal forces th_cal = 1
+with cal_ksel at 0 (the pair then has no line selected); CTRL.zero collapses the ladder (ladder_zero = 1):
+both are the host's, the calibration uses neither.
+
+The host's trim override (CTRL.trim_override with TRIM0..27): as before, the TRIM registers drive the
+comparators while it is set and the sequencer skips every calibration (the first and the one at a new span);
+the override's codes are one set for every span. Clearing it gives the bus back to the calibration's codes
+(those of its last run, 0 after reset). Both sets are clk_word registers now, so the switch is one word-clock
+multiplexer and the read-back of TRIM0..27 (the codes in use) stays in the word domain (cocotb test
+`trim_override_skips_calibration_and_gives_way_back` on idryx_rx).
 
 ## Offset calibration (`rtl/idryx_offset_cal.sv`)
 
-With th_cal = 1 and ladder_zero = 1 every comparator sees its shorted input against a zero threshold, so
-its decision is the sign of its own offset plus its trim. All 28 are calibrated in parallel, window by
-window (a registered phase of the window and a down-counter of its cycles, loaded with 3 and W − 1, so
-that no compare of a cycle count against SETTLE + W lies in a 500 ps cycle; W is read, through a register,
-when a count part starts); a window is 4 capture cycles not counted (a new code reaches the latches, the input register and
-the counter within two), W counted cycles (CAL_WINDOW) and two evaluation cycles (the majority and |bal|,
-then the codes: split so that each fits one 500 ps cycle): 70 cycles at W = 64.
+Each comparator is trimmed at its own reference (the design note "Calibration of each comparator at its own
+reference"): while the sequencer calibrates, th_cal = 1 (the track-and-holds' followers take the calibration
+pair instead of the CTLE's output), ladder_zero = 0 (the ladder at the span in use) and `cal_ksel` one-hot at
+k puts the pair at comparator k's target at that span, V_k(N) = T_k(N) / G0 at the slice input. Comparator k
+then decides the pair against its own reference through everything that the signal passes after the CTLE,
+and its decision says on which side of the pair its threshold lies. The block runs in the word domain on the
+capture stage's raw word (four decisions of each comparator a word), so the capture stage is the only
+2 GHz logic.
 
-- In each counted cycle an up/down counter adds +1 for a 1 and -1 for a 0 (bal = ones - zeros).
-- Majority ones (bal > 0) means the threshold sits below the input: the code must rise (a positive code
-  raises the threshold); a tie reads as zeros.
-- The first window (every code 0) sets each comparator's direction; each later window steps the code one
-  LSB in that direction until the majority changes sign. At the flip the comparator keeps the better of the
-  two codes around it: the one whose |bal| is smaller (nearer a 50 % split of ones), the code after the flip
-  on a tie (without noise |bal| = W on both sides, so it stops on the first code past the flip).
-- A comparator still on its first side after its window at the end of the range (31 going up, -32 going
-  down) is unreachable: its mask bit is set and it stays at that end.
-- When no comparator is running, the block ends in `done` (none unreachable) or `failed`, with the mask and
-  the lowest unreachable index. The longest calibration is 33 windows (code 0 to -32): 33 x 70 / 4 = 578
-  words at W = 64, inside the sequencer's 1024-word time-out; at a longer window the sequencer's time-out
-  follows it (below).
+- For k = 0..6 in turn, comparator k of all four slices is searched at once, with four balance counters
+  shared across k (bal = ones − zeros of each slice's comparator k over a window): a successive-approximation
+  search of the 6-bit code from the sign bit down, one window a trial bit. In offset binary u = code + 32 the
+  trial of bit b sets bit b over the bits already decided; majority ones (bal > 0) means the threshold lies
+  below the pair, so the code must rise (a positive code raises the threshold): the bit is kept; majority
+  zeros or a tie clears it.
+- The nearer code: |bal| of the last kept trial (which is at the search's code u) and of the last cleared
+  trial (at u + 1) are kept; after the six bits the block keeps u + 1 when its |bal| is smaller (its
+  balance nearer 50 %, the comparator's noise as dither), else u (also on a tie; without noise both read
+  |bal| = W). No extra window is needed, as both neighbours of the target were trials, except at the
+  bottom end: u = 0 (code −32) is never a trial, so one more window at −32 is counted for the slices that
+  need it (the others hold their codes).
+- The ends: u = 63 (+31) kept means its decision still asks for a higher code: unreachable (mask bit set,
+  code +31). At −32, majority zeros (bal < 0) in the extra window is unreachable (code −32); otherwise the
+  nearer of −32 and −31. When k = 6 is done the block ends in `done` or `failed` with the mask and the
+  lowest unreachable index, as before (the logic bench's case where calibration can't succeed).
+- Windows, in words: settle words, not counted, then N = ceil(W / 4) counted words (W = CAL_WINDOW keeps its
+  meaning: W decisions a comparator a window; of the last word only its first W − 4 (N − 1) capture cycles
+  count); the window is evaluated in its last counted word. Settle: 10 words after a ksel change (and at the
+  start, when th_cal has just switched the followers), because cal_ref's pair recovers in about 15 ns after
+  a ksel change (its 1 pF behind at most about 15 kΩ; the cal_ref header), and the first counted decision
+  is then sampled 34.5 capture cycles (17 ns) after the change; 3 words after a trim change alone (a code
+  reaches the latches within a capture cycle or two; the first counted decision is sampled 6.5 capture
+  cycles after it, and the raw word that mixes old and new codes is never counted). The raw word registered
+  n words after a change holds decisions sampled 4n − 5.5 to 4n − 2.5 capture cycles after it (the latch
+  register, the word buffer, raw_q one capture cycle before clk_word rises).
+- Duration at W = 64 (N = 16): a comparator index takes 10 + 16 + 5 (3 + 16) + 1 = 122 words, 857 words
+  for the seven (13 712 symbols, as the closed loop below measured: from 48 to 13 760); the longest, every
+  search with its extra window, 7 (10 + 6·3 + 1 + 7N) + 4 = 207 + 49N words from the step's entry:
+  991 at W = 64, 12 751 at W = 1023 (the cocotb test at W = 1023 measured 12 751).
+- The other comparators keep their codes while k is not theirs; a comparator not yet searched in a pass
+  keeps its code of the last pass (0 after reset).
+- Size: the 28 code registers (168 flops), four 11-bit balance counters, four pairs of 10-bit magnitudes,
+  the 16 selected decisions of the word, the mask and its index, the 7 ksel lines and the window's counters:
+  383 flops in the word domain, counted from the RTL (not synthesised here), in place of the 28 engines at
+  2 GHz that it replaces; the capture stage gains the raw word's 84 + 112 flops at 2 GHz.
+
+**A new span.** The thresholds, and so the codes, move with the span. The sequencer calibrates at the span in
+use when it starts (the host's, 3 at reset, or the forced one) and again after the second span pass when that
+pass keeps a span other than the one calibrated at; the first pass's choice is used by the phase scan with the
+codes found at the reset span. So training calibrates at most twice, and a return to the calibrated span
+(3 → 2 → 3) needs no second calibration. Why not a bank of codes a span: a bank saves a calibration only on a
+return to a span calibrated before; with the calibration at the final choice only, no sequence needs more
+calibrations than a bank would (3 → A → B: one calibration when B = 3, two otherwise; a bank needs two for
+3 → 2 → 2 too, and three for 3 → 2 → 1), and a bank costs 168 flops a span. The price is that the scan runs at
+the first pass's span with the reset span's codes (a code or so apart in the design note's exploration at span
+codes 2 and 3), where the first cut ran everything on codes found with the ladder collapsed.
+
+**The Python procedure** (`model/calibration.py`): the same search, bit-exact (the same trials in the same
+order, the same use of the balances, the same codes and mask), on a caller's measurement of the balances,
+with the RTL's window words and durations (`longest_words`, `derived_timeout_words`, `step_timeout_words`).
+The cocotb tests compare the RTL with it on the block alone (`benches/logic/test_offset_cal.py`) and on
+idryx_rx itself (`benches/logic/test_cal_top.py`): a stand-in lane that gives each comparator, while ksel
+selects it, m ones (0..4) in the first m capture cycles of every word by its trim code's distance to a
+crossing point, for a set of crossing points near both ends of the range (reachable and not), on either side
+of the middle between two codes (the nearer code in both orders) and at a 50 % balance at an end, with two
+unreachable comparators (slice 0's k = 5 at the top and k = 6 at the bottom): the trims, the mask, the
+sequencer's cause 1 and index, the ksel steps 0..6 in order and every trial in order agree, at W = 64 and at
+W = 13 (a partial last word, which fixes which capture cycles the raw word's slots are).
 
 ## Training sequencer (`rtl/idryx_train.sv`)
 
@@ -109,7 +166,7 @@ fixed time-outs against programmable step durations"):
 
 | Step | Time-out: the longer of | Derived bound | At the reset values |
 |---|---|---|---|
-| 1 cal | TO_CAL | (33 (W + 6) + 38) / 4 words, W = CAL_WINDOW (0 as 1): the longest calibration (33 windows of W + 6 capture cycles, code 0 to -32), its start and end, the flag's synchroniser | 1024 (derived 587; 8 498 at W = 1023) |
+| 1 cal | TO_CAL | 211 + 49 N words, N = ceil(W / 4), W = CAL_WINDOW (0 as 1): the longest calibration (seven comparator indices, each 10 settle words, six trials and the extra window of N counted words, 3 settle words before each but the first, one word of choice; its start, end and the word its flag is read: 207 + 49 N) and 4 words; held from the step's first word on, as the block reads W then | 1024 (derived 995; 12 755 at W = 1023) |
 | 2 phase | TO_PHASE | 3 PHASE_WIN (0 as 1): the lock is judged from the second window on, one more for the loop to rest | 2048 (derived 192) |
 | 3 span | TO_SPAN | 4 (SPAN_WORDS + 6): four codes of 4 + SPAN_WORDS + 1 words, 4 words more | 512 (derived 152) |
 | 8 scan | TO_SCAN | TO_LOCK for the lock wait, plus 8 + SCAN_CFG.words for each position, added as it starts | 2048 (derived 256 + 57 x 24 = 1 624) |
@@ -119,16 +176,19 @@ Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no pr
 (TO_LOCK). The step timer is 21 bits (the longest scan with the longest lock wait, 1 115 903 words).
 At the longest settings each step ends without a time-out although it outlasts its register's (the
 sequencer's cocotb tests: phase 131 070 words, span 262 160, scan 1 050 368, check 65 535; the calibration
-at W = 1023 on idryx_rx, 8 493 words against its derived 8 498). The order is calibrate,
-phase lock with the reset taps, span, phase scan, span again, PRBS lock and check with the reset taps, and,
+at W = 1023 on idryx_rx, every search the longest, 12 751 words against its derived 12 755; and a
+calibration that never ends times out at the derived 995 words at W = 64 with TO_CAL = 300, and at 12 755 at
+W = 1023). The order is calibrate,
+phase lock with the reset taps, span, phase scan, span again (and calibrate again when it keeps a span other
+than the one calibrated at), PRBS lock and check with the reset taps, and,
 only where the reset taps make an error in that check (or can't lock the checker), adapt, PRBS lock and check
-again (step numbers 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7: the scan is step 8 so
-that the others keep their first-cut numbers):
+again (step numbers 0, 1, 2, 3, 8, 3, 5, 6, 7, or 0, 1, 2, 3, 8, 3, 5, 6, 4, 5, 6, 7, with a 1 after the
+second 3 when the span changed: the scan is step 8 so that the others keep their first-cut numbers):
 
 | Step | What it does | Ends | Fails (cause) |
 |---|---|---|---|
 | 0 idle | one word after reset or a restart | | |
-| 1 cal | th_cal = ladder_zero = 1, the calibration block runs (skipped with trim_override) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: the time-out |
+| 1 cal | th_cal = 1, the ladder at the span in use, cal_ksel from the block: each comparator at its own reference (skipped with trim_override); at the span in use at the start, and again after the second span pass when it keeps another span (then on to 5 lock) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: the time-out |
 | 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: the time-out |
 | 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: the time-out |
 | 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: the time-out (the offset goes back to 0 on both) |
@@ -197,9 +257,12 @@ A failure sets train_fail, keeps the step field at the failed step and holds unt
 build_dir, lane=..., words_after_done=..., reg_writes=..., prbs_seed=...)` builds idryx_rx from
 `rtl/files.f` (`iverilog -g2012` through `cocotb_tools.runner.get_runner("icarus")`) in the caller's folder
 and runs the cocotb test `closed_loop` of the same module, which writes its results to `out_json`. On every
-falling edge of clk_cap the test reads the RTL's controls (registered on the rising edge before), calls
-`LaneModel.cycle(long, span, zero, cal, trims, phase_code)` of `model/frontend.py` once, and drives `therm`,
-which the RTL registers on the next rising edge. Symbols are counted from the release of rst_n, four a
+falling edge of clk_cap the test reads the RTL's controls (registered on a rising edge before), calls
+`LaneModel.cycle(long, span, zero, cal, trims, phase_code, ksel=cal_ksel)` of `model/frontend.py` once, and
+drives `therm`,
+which the RTL registers on the next rising edge. While the RTL calibrates, the model's lane holds the
+calibration pair at comparator k's target at the span on the RTL's `span` (the ksel line k high, the
+ladder not collapsed), so the RTL's search sees each comparator at its own reference. Symbols are counted from the release of rst_n, four a
 capture cycle. Each word it records the sequencer's step; after train_done it also reads the DFE's registered
 decisions, and compares them with the symbols that the lane sent at the one delay that fits (92 symbols,
 `DATAPATH_DELAY_SYMBOLS`, fixed by the RTL's registers; 44 with the first cut's datapath;
@@ -215,25 +278,32 @@ failure every failed cocotb test and every failed check below, and exits non-zer
 a suite whose cocotb module or source file is missing (the datapath's included) fails it before any suite
 runs, never skipped.
 
-1. cocotb tests of `idryx_offset_cal` (5: convergence to the best code with 2 mV of noise, the direction's
-   sign on a known answer, unreachable comparators named in both index orders, restart), `idryx_train`
-   (29: every step in order, the span choice with shares in both orders and at a crossing past a plateau
+1. cocotb tests of `idryx_offset_cal` (7: the trims, mask and trials in order against `model/calibration.py`
+   at W = 64 and W = 13, known codes with the nearer code in both orders and both ends of the range,
+   done with every comparator reachable, unreachable comparators named in both index orders, idle and a new
+   run, the settle words between trials), `idryx_train`
+   (34: every step in order, a second calibration at a new span and none on a return to the calibrated span,
+   the forced span calibrated once, no calibration with the trim override, the span choice with shares in both orders and at a crossing past a plateau
    in both orders, the span search's codes in both searches, forced span and trim override, each of the
    nine failure causes or its time-out, a restarted check window, the restored taps once and not when
    frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
    the centre of a known window with every position visited in order, the longer of two runs in both
    orders, the step register, no clean position (cause 8), no checker lock (cause 9); each of phase, span,
    scan and check at its longest setting, ending without a time-out past its register's, and the
-   calibration time-out at the derived bound) and `idryx_regs` (6: reset values, read-back (the lost-lock
-   count among it), the scan registers' fields, read-only fields, signed taps and the command pulses,
-   trims), the calibration step on `idryx_rx` at CAL_WINDOW = 1023 (`test_cal_timeout.py`: 33 windows,
-   past TO_CAL, no time-out), then the datapath's cocotb
+   calibration time-out at the derived bound at W = 64 and W = 1023) and `idryx_regs` (6: reset values,
+   read-back (the lost-lock count among it), the scan registers' fields, read-only fields, signed taps and
+   the command pulses, trims), the calibration on `idryx_rx` against its Python procedure and the trim
+   override (`test_cal_top.py`, 3), the calibration step on `idryx_rx` at CAL_WINDOW = 1023
+   (`test_cal_timeout.py`: every search the longest, 12 751 words, past TO_CAL, no time-out), then the
+   datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
 2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
    `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
    `model.offsets.trim_curve(figures)` (the comparator bench's thresholds), noise 2 mV rms and jitter
    0.02 UI rms (the tt corner's parameters), lane seed 0x1D2; training from reset, then 3200 words checked;
 3. the case where calibration can't succeed: comparator 11's offset put 50 mV beyond what code -32 cancels;
+   the failure must come within the step's time-out from reset (the longer of TO_CAL and the derived
+   bound at the reset window: 1024 words);
 4. the reset test `benches/logic/tb_reset.sv` (Icarus without cocotb): therm and the register port are X
    until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
    reset on, for 4096 capture cycles; a bit ever X or Z counts once.
