@@ -308,19 +308,26 @@ runs, never skipped.
    until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
    reset on, for 4096 capture cycles; a bit ever X or Z counts once.
 
-Figures of one run (`signoff sim signoff/idryx.toml logic` at commit d0bb80f, which runs
-`.venv/bin/python benches/logic_bench.py`; RTL with the registered word pipeline, model lane, typical
-corner's block data; 6 minutes 45 seconds beside a pytest run on a second core):
+Figures of one run (`signoff sim signoff/idryx.toml logic --out build/logic` at commit 6959217, which runs
+`.venv/bin/python benches/logic_bench.py`; RTL with the calibration at each comparator's reference, model
+lane, typical corner's block data; about 4 minutes on this machine, beside a pytest run on a second core):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 (49 cocotb tests: 5 + 29 + 6 of the control modules, 1 of the calibration step on the top, 8 of the datapath; and the checks of parts 2 to 4) |
+| `failures` | 0 (59 cocotb tests: 7 + 34 + 6 of the control modules, 3 + 1 of the calibration on the top, 8 of the datapath; and the checks of parts 2 to 4) |
 | `closed_loop_bit_errors` | 0 (and no lost-lock word) |
 | `closed_loop_bits_checked` | 102 752 (the driver's own comparison: 0 errors in 102 432 bits at the 92-symbol delay) |
-| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 9 344, time-out 1024 words) |
-| `unknown_outputs_after_reset` | 0 of 200 output bits |
+| `cal_unreachable_flagged` | 1 (train_fail, cause 1, index 11, mask bit 11 only, at symbol 14 064, time-out 1024 words) |
+| `unknown_outputs_after_reset` | 0 of 207 output bits |
 
-In that run train_done came at symbol 53 216, at phase_code -6 and span code 3, with the reset taps (the
+In that run the calibration took symbols 48 to 13 760 (857 words), and train_done came at symbol 59 872, at
+phase_code -6 and span code 3 (the reset span, so no second calibration), with the reset taps (the LMS did
+not run). The figures below are of runs before the calibration at the references (the calibration with the
+ladder collapsed, 28 engines at 2 GHz).
+
+The run at commit d0bb80f (the registered word pipeline, the calibration with the ladder collapsed): 49
+cocotb tests, 0 failures, 0 errors in 102 752 bits, the unreachable comparator flagged at symbol 9 344, 0 of
+200 output bits unknown. In that run train_done came at symbol 53 216, at phase_code -6 and span code 3, with the reset taps (the
 LMS did not run). The same closed loop and unreachable case run at the commit before the time-outs were
 derived and the lost-lock count added (28b75eb, `model.cosim.run_closed_loop` with the bench's inputs) gave
 the same 53 216 and 9 344 symbols; the table's earlier 53 200 and 9 328 came from a run at an older commit. The figures below are of runs before the registered pipeline (the 44-symbol delay).
