@@ -251,10 +251,9 @@ module idryx_train (
   //         settle words and N counted words each, and the choice's word), its start, its end and the word
   //         in which its flag is read, 7 (10 + 6 * 3 + 1 + 7 N) + 4 = 207 + 49 N words, and 4 words of
   //         margin: d_cal = 211 + 49 N words, N = ceil(W / 4) the counted words a window (W = CAL_WINDOW,
-  //         0 read as 1): 995 at W = 64, 12 755 at W = 1023. It is
-  //         registered from the register in every word except in the calibration step after its first
-  //         word, the word in which the block reads the window too, so that the bound and the calibration
-  //         in progress read the same W
+  //         0 read as 1): 995 at W = 64, 12 755 at W = 1023. It is registered from the register in every
+  //         word except in the calibration step after its first word, the word in which the block reads
+  //         the window too, so that the bound and the calibration in progress read the same W
   //   phase a lock is judged at a window's end from the second window on; one window more lets the loop
   //         come to rest: d_phase = 3 PHASE_WIN (0 read as 1)
   //   span  four codes of SPAN_SETTLE + SPAN_WORDS + 1 words each, and 4 words of margin:
@@ -265,9 +264,9 @@ module idryx_train (
   //   check one whole window: d_check = CHECK_WORDS
   // Adaptation's duration is its own time-out (ADAPT_WORDS); the lock step has no programmed duration.
   // The defaults' d_* (995, 192, 152, 256 + 57 x 24 = 1 624, 1 024) lie below the registers' reset values
-  // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are registered (the settings are static while a step runs;
-  // a change is in force one word later) and each is at most a few adds of the fields; the scan's
-  // deadline is one add a position.
+  // (1 024, 2 048, 512, 2 048, 3 072), so the time-outs at the defaults are the registers'. The d_* are
+  // registered (the settings are static while a step runs; a change is in force one word later) and each
+  // is at most a few adds of the fields; the scan's deadline is one add a position.
   logic [20:0] d_cal, d_phase, d_span;
   logic [20:0] scan_dl;               // scan: the deadline so far (the lock wait's allowance and the
                                       // positions begun)
