@@ -95,6 +95,23 @@ def test_small_closed_loop_trains_and_checks():
     assert steps in ([0, 1, 2, 3, 8, 3] + cal2 + [5, 6, 7], [0, 1, 2, 3, 8, 3] + cal2 + [5, 6, 4, 5, 6, 7]), steps
 
 
+def test_closed_loop_calibrates_again_at_a_new_span():
+    """The model's lane with its ladder and calibration targets scaled by 1.25 (tests/scaled_ladder_lane.py):
+    the span search keeps a span other than the reset span 3, so a second calibration follows the second span
+    pass (step 1 after the second 3), then the lock and an error-free check, within 100 000 symbols."""
+    figures = bench.load_blocks()
+    off, curve = bench.lane_inputs(figures)
+    res = cosim.run_closed_loop(bench.BLOCKS, figures, bench.corner_params_tt(), "long", off, curve, 7,
+                                max_words=6250 + 100, out_json=os.path.join(BUILD, "new_span.json"),
+                                build_dir=os.path.join(BUILD, "cosim_new_span"), words_after_done=100,
+                                lane="tests.scaled_ladder_lane:ScaledLadderLane")
+    assert res["done"] == 1 and res["fail"] == 0 and res["bit_errors"] == 0, res
+    assert res["span"] != 3
+    steps = [s for _, s in res["steps"]]
+    assert steps[:8] == [0, 1, 2, 3, 8, 3, 1, 5], steps
+    assert res["training_symbols"] <= 100000
+
+
 def test_closed_loop_refuses_bad_inputs():
     figures = bench.load_blocks()
     off, curve = bench.lane_inputs(figures)
