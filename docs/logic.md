@@ -144,6 +144,17 @@ calibrations than a bank would (3 → A → B: one calibration when B = 3, two o
 the first pass's span with the reset span's codes (a code or so apart in the design note's exploration at span
 codes 2 and 3), where the first cut ran everything on codes found with the ladder collapsed.
 
+**Training time with it** (RTL in Icarus around the model's lane, long channel, typical corner's block data):
+one calibration at W = 64 is 857 words (13 712 symbols). The logic bench's closed loop (lane seed 0x1D2, the
+run in the table below) kept span 3, so it calibrated once, and reached train_done at symbol 59 872; the model
+bench at tt (`signoff sim signoff/idryx.toml model --corner tt --out build/model`, at commit 6959217, its
+block simulations at tt, schematic) trained in 59 872 symbols on the long channel and 58 848 on the short
+(both span 3), against the specification's 100 000. With a second calibration: the closed loop of the test
+`test_closed_loop_calibrates_again_at_a_new_span` (the model's ladder scaled by 1.25, lane seed 7; run
+while designing through `model.cosim.run_closed_loop` with the test's inputs) kept span 2, calibrated again
+from symbol 44 496 to 58 208 and reached train_done at symbol 74 736, error-free. Before the calibration at
+the references the logic bench's loop trained in 53 216 to 54 880 symbols.
+
 **The Python procedure** (`model/calibration.py`): the same search, bit-exact (the same trials in the same
 order, the same use of the balances, the same codes and mask), on a caller's measurement of the balances,
 with the RTL's window words and durations (`longest_words`, `derived_timeout_words`, `step_timeout_words`).
