@@ -147,7 +147,7 @@ codes 2 and 3), where the first cut ran everything on codes found with the ladde
 **Training time with it** (RTL in Icarus around the model's lane, long channel, typical corner's block data):
 one calibration at W = 64 is 857 words (13 712 symbols). The logic bench's closed loop (lane seed 0x1D2, the
 run in the table below) kept span 3, so it calibrated once, and reached train_done at symbol 59 872; the model
-bench at tt (`signoff sim signoff/idryx.toml model --corner tt --out build/model`, at commit 6959217, its
+bench at tt (`signoff sim signoff/idryx.toml model --corner tt --out build/model`, at commit 733cc3e, its
 block simulations at tt, schematic) trained in 59 872 symbols on the long channel and 58 848 on the short
 (both span 3), against the specification's 100 000. With a second calibration: the closed loop of the test
 `test_closed_loop_calibrates_again_at_a_new_span` (the model's ladder scaled by 1.25, lane seed 7; run
