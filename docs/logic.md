@@ -413,6 +413,15 @@ stock OpenROAD flow" and the pending list.
 
 ## Not done
 
+- The calibration at each comparator's reference: the circuits' side (cal_ref, the track-and-holds' pair
+  inputs, `cal_ksel` on the lane's ports) is not in `circuits/` yet, so the transistor benches still see a
+  top whose th_cal now leaves the ladder at the span in use and whose ksel lines go nowhere; the offset and
+  lane benches still measure the comparators with the ladder collapsed. The new block was not synthesised or
+  run through the flow (its flop count above is counted from the RTL), and the constraints still name the
+  2 GHz calibration (the hold false path from `u_cal/*`, the trim outputs on clk_cap) and not the raw
+  word's register `u_cap.raw_q`. A change of CTRL.span by the host after training is not calibrated (the
+  codes stay those of cal_span); CTRL.cal alone forces th_cal with no ksel line high.
+
 - The phase loop does not track after the scan. With a frequency offset between the far end and the bench
   clocks the phase would drift; a loop that tracks around the scan's centre (its detector's output taken
   relative to its value at the centre, or a scan repeated now and then) is not built, and no bench has a

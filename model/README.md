@@ -13,6 +13,7 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `blocks.py` | readers of the block benches' files and figures; the one list of the block benches the model needs |
 | `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables, the 28 comparators; `LaneModel`, the lane of the co-simulation |
 | `offsets.py` | the comparators' drawn offsets, the trim curve from the comparator bench, the model's calibration, the comparator noise |
+| `calibration.py` | the logic's offset calibration at each comparator's reference (rtl/idryx_offset_cal.sv) in Python, bit-exact with the RTL: its search, the nearer code, the ends, its words and the calibration step's time-out |
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
 | `link.py` | responses, pulse response by inverse FFT, eyes, span, Mueller-Muller lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
