@@ -130,8 +130,11 @@ capture stage's raw word (four decisions of each comparator a word), so the capt
   keeps its code of the last pass (0 after reset).
 - Size: the 28 code registers (168 flops), four 11-bit balance counters, four pairs of 10-bit magnitudes,
   the 16 selected decisions of the word, the mask and its index, the 7 ksel lines and the window's counters:
-  383 flops in the word domain, counted from the RTL (not synthesised here), in place of the 28 engines at
-  2 GHz that it replaces; the capture stage gains the raw word's 84 + 112 flops at 2 GHz.
+  386 flip-flops and 4 482 generic gates in Yosys's own generic synthesis of the block alone
+  (`yosys -p "read_slang rtl/idryx_offset_cal.sv; synth -top idryx_offset_cal -flatten; stat"`; not the kit's
+  cells, not the flow), in the word domain, in place of the 28 engines at 2 GHz that it replaces (7 688 cells
+  and 989 flops in the design review's mapping); the capture stage gains the raw word's 84 + 112 flops at
+  2 GHz.
 
 **A new span.** The thresholds, and so the codes, move with the span. The sequencer calibrates at the span in
 use when it starts (the host's, 3 at reset, or the forced one) and again after the second span pass when that
@@ -416,8 +419,8 @@ stock OpenROAD flow" and the pending list.
 - The calibration at each comparator's reference: the circuits' side (cal_ref, the track-and-holds' pair
   inputs, `cal_ksel` on the lane's ports) is not in `circuits/` yet, so the transistor benches still see a
   top whose th_cal now leaves the ladder at the span in use and whose ksel lines go nowhere; the offset and
-  lane benches still measure the comparators with the ladder collapsed. The new block was not synthesised or
-  run through the flow (its flop count above is counted from the RTL), and the constraints still name the
+  lane benches still measure the comparators with the ladder collapsed. The new block was not run through the
+  kit's flow (only Yosys's generic synthesis of it, above), and the constraints still name the
   2 GHz calibration (the hold false path from `u_cal/*`, the trim outputs on clk_cap) and not the raw
   word's register `u_cap.raw_q`. A change of CTRL.span by the host after training is not calibrated (the
   codes stay those of cal_span); CTRL.cal alone forces th_cal with no ksel line high.
