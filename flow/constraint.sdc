@@ -36,17 +36,12 @@ set_clock_uncertainty 10 [all_clocks]
 set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
-# The capture-to-word crossings. idryx_capture writes word_q and full_q one capture cycle before clk_word
-# rises and holds them for the three capture cycles after that edge, so their hold check is against the
-# next write, three capture cycles later (the setup check keeps its one capture cycle). The calibration's
-# results reach the word domain through two-flop synchronisers (its flags), or are taken by the sequencer
-# only once a synchronised flag says that they hold still (the unreachable index), or are read back by the
-# host (the unreachable mask, which changes only at the end of a window): their hold at the word clock's
-# edge is not a constraint of the design, so it is not checked (their setup still is). The trims read back
-# leave from the top's trim registers, not from the calibration, and are checked (the design-failure note
-# on the flow's slacks).
-set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q*}] -to [idryx_objects clocks clk_word]
-set_false_path -hold -from [idryx_objects cells {u_cal/*}] -to [idryx_objects clocks clk_word]
+# The capture-to-word crossings. idryx_capture writes word_q, full_q and raw_q (the word's raw latch bits,
+# which the offset calibration counts in the word domain) one capture cycle before clk_word rises and holds
+# them for the three capture cycles after that edge, so their hold check is against the next write, three
+# capture cycles later (the setup check keeps its one capture cycle). Every other crossing is timed as it
+# stands: the calibration, its flags and the trims are word-domain logic.
+set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q* u_cap.raw_q*}] -to [idryx_objects clocks clk_word]
 
 # Inputs. therm: the 28 SR-latch bits, settled 40 % of a capture cycle after the clock edge (the latches
 # resolve behind the comparators' decision). The register port: 20 % of a word cycle, from the host logic
@@ -59,10 +54,10 @@ set_input_delay [expr {0.2 * $word_period}] -clock clk_word [idryx_objects ports
 set_false_path -from [idryx_objects ports rst_n]
 set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y [all_inputs -no_clocks]
 
-# Outputs, 20 % of their clock's cycle to the register or line that takes them, 2 fF each: the trim codes
-# (the calibration's, clk_cap); the other analog controls (span, ladder zero, track-and-hold cal, CTLE
-# mode), the phase code, the flags and the read data (clk_word). The word clock leaves as a clock.
-set_output_delay [expr {0.2 * $cap_period}] -clock clk_cap [idryx_objects ports {trim[*]}]
-set word_outputs [idryx_objects ports {ctle_long span[*] ladder_zero th_cal phase_code[*] train_done train_fail reg_rdata[*]}]
+# Outputs, 20 % of the word cycle to the register or line that takes them, 2 fF each: the trim codes, the
+# calibration pair's selects and the other analog controls (span, ladder zero, track-and-hold cal, CTLE
+# mode), the phase code, the flags and the read data, all from the word domain. The word clock leaves as a
+# clock.
+set word_outputs [idryx_objects ports {trim[*] cal_ksel[*] ctle_long span[*] ladder_zero th_cal phase_code[*] train_done train_fail reg_rdata[*]}]
 set_output_delay [expr {0.2 * $word_period}] -clock clk_word $word_outputs
 set_load 2 [all_outputs]

@@ -1,20 +1,20 @@
 // Written by the project for the constraints bench's tests (tests/test_constraints_bench.py): a small
 // structural netlist in the kit's asap7 cells with the ports and the instance names of the synthesised
 // logic that flow/constraint.sdc names (top idryx_rx; the capture stage flattened into the top as the
-// flow's synthesis leaves it, u_cap.word_q and u_cap.full_q registers; the calibration kept as the
-// instance u_cal; the net clk_word driven by one cell). Not the logic: a divide-by-4 counter and one
-// register in each place that a constraint names.
-module idryx_offset_cal_small (clk_cap, d, q);
-  input clk_cap;
+// flow's synthesis leaves it, u_cap.word_q, u_cap.full_q and u_cap.raw_q registers; the calibration kept
+// as the instance u_cal, in the word domain; the net clk_word driven by one cell). Not the logic: a
+// divide-by-4 counter and one register in each place that a constraint names.
+module idryx_offset_cal_small (clk_word, d, q);
+  input clk_word;
   input d;
   output q;
   wire qn;
-  DFFHQNx1_ASAP7_75t_R cal_q_reg (.CLK(clk_cap), .D(d), .QN(qn));
+  DFFHQNx1_ASAP7_75t_R cal_q_reg (.CLK(clk_word), .D(d), .QN(qn));
   INVx1_ASAP7_75t_R cal_out (.A(qn), .Y(q));
 endmodule
 
-module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, th_cal, trim, phase_code,
-                 train_done, train_fail, reg_en, reg_we, reg_addr, reg_wdata, reg_rdata);
+module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, th_cal, trim, cal_ksel,
+                 phase_code, train_done, train_fail, reg_en, reg_we, reg_addr, reg_wdata, reg_rdata);
   input clk_cap;
   input rst_n;
   input [27:0] therm;
@@ -24,6 +24,7 @@ module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, 
   output ladder_zero;
   output th_cal;
   output [167:0] trim;
+  output [6:0] cal_ksel;
   output [7:0] phase_code;
   output train_done;
   output train_fail;
@@ -32,7 +33,7 @@ module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, 
   input [7:0] reg_addr;
   input [15:0] reg_wdata;
   output [15:0] reg_rdata;
-  wire c0_qn, c1_qn, c0_d, c1_d, word_qn, full_qn, cal_q, word_d;
+  wire c0_qn, c1_qn, c0_d, c1_d, word_qn, full_qn, raw_qn, cal_q, word_d;
   // the divider: a 2-bit counter on clk_cap, its top bit inverted onto clk_word
   DFFHQNx1_ASAP7_75t_R \u_cap.cnt_q_reg[0] (.CLK(clk_cap), .D(c0_qn), .QN(c0_qn));
   XNOR2xp5_ASAP7_75t_R \u_cap.cnt_x (.A(c0_qn), .B(c1_qn), .Y(c1_d));
@@ -43,8 +44,11 @@ module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, 
   DFFHQNx1_ASAP7_75t_R \u_cap.full_q_reg (.CLK(clk_cap), .D(therm[1]), .QN(full_qn));
   NAND2xp5_ASAP7_75t_R word_in (.A(word_qn), .B(full_qn), .Y(word_d));
   DFFHQNx1_ASAP7_75t_R word_reg (.CLK(clk_word), .D(word_d), .QN(reg_rdata[0]));
-  // the calibration, one register, its trim out and a flag into the word domain
-  idryx_offset_cal_small u_cal (.clk_cap(clk_cap), .d(therm[2]), .q(cal_q));
+  // the raw word, on clk_cap, read by the calibration on clk_word
+  DFFHQNx1_ASAP7_75t_R \u_cap.raw_q_reg[0] (.CLK(clk_cap), .D(therm[2]), .QN(raw_qn));
+  // the calibration, one register, its trim and select out and a flag
+  idryx_offset_cal_small u_cal (.clk_word(clk_word), .d(raw_qn), .q(cal_q));
+  INVx1_ASAP7_75t_R ksel_out (.A(cal_q), .Y(cal_ksel[0]));
   DFFHQNx1_ASAP7_75t_R flag_reg (.CLK(clk_word), .D(cal_q), .QN(train_done));
   INVx1_ASAP7_75t_R trim_out (.A(cal_q), .Y(trim[0]));
 endmodule
