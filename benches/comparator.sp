@@ -12,43 +12,66 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *   cmp_correct_neg    1 when -2 mV sets q = 0, else 0
 *   cmp_kick_mv        largest excursion of inp from its source value over one clock cycle, the input held
 *                      by 15 fF behind 1 Mohm (a held node), +2 mV, trim code 0
-*   cmp_trim_step_mv   (threshold at code +8 - threshold at code -8) / 16, each threshold by a bisection of
-*                      14 steps on inp - inn over -300..+300 mV (37 uV resolution); a positive step means a
-*                      positive code raises the threshold
+*   cmp_thr_code_L_mv  threshold (inp - inn at which q turns 1) at trim code L for all 64 codes, L = m32 .. m1,
+*                      0, p1 .. p31 (m = minus, p = plus): the trim curve that the link model interpolates
+*                      (model/offsets.py reads codes -32 -24 -16 -8 -4 -2 -1 0 1 2 4 8 16 24 31). All 64
+*                      codes are searched side by side, one transient a bisection step: a warm-up cycle, then
+*                      64 cycles at 2 GHz, cycle j (0..63) at code j - 32, each with its own midpoint on the
+*                      input. The trim lines' sources step the code in the reset phase between two strobes
+*                      (trim0 toggles every cycle, trim4 every 16, trim5 high for the negative codes), as the
+*                      input does, so the comparator is reset between decisions as in use. 10 steps over
+*                      -200..+200 mV: a 0.39 mV final interval, the threshold its midpoint (within 0.2 mV),
+*                      so a code step is known within 0.39 mV, 0.09 of the 4.3 mV step, which is what the DNL
+*                      row needs (and finer than the 12 mV trimmed-offset row needs of the curve). A threshold
+*                      within 1 mV of the search's ends fails the bench (no figures printed). Step ceiling
+*                      2.5 ps, the lane's (its comparators are simulated so): at tt the thresholds lie within
+*                      1.2 mV of a run of the same search at 1 ps (the curve 0.7 % narrower at its ends), and
+*                      the run at 1 ps within 0.2 mV of one search a code with the code held static.
+*   cmp_trim_step_mv   (threshold at code +8 - threshold at code -8) / 16; a positive step means a positive
+*                      code raises the threshold
 *   cmp_thr0_mv        threshold at code 0 (no mismatch in this bench: near zero)
 *   cmp_thr_p8_mv, cmp_thr_m8_mv   thresholds at codes +8 and -8
-*   cmp_thr_code_L_mv  threshold at trim code L, L in m32 m24 m16 m8 m4 m2 m1 0 p1 p2 p4 p8 p16 p24 p31
-*                      (m = minus, p = plus), each by the same bisection: the trim curve that the link
-*                      model interpolates (model/offsets.py); the code is set on trim5..trim0 from its
-*                      unsigned 6-bit value; a threshold within 1 mV of the search's +-300 mV ends fails
-*                      the bench (no figures printed). 15 codes x 14 steps: 105 to 125 s at tt on one core.
+*   trim_mean_step_mv  (threshold at +31 - threshold at -32) / 63: the trim's mean step over its whole range
+*   trim_dnl_min_lsb   the most negative DNL(c) = (thr(c+1) - thr(c)) / trim_mean_step_mv - 1 over the major
+*                      carries, the steps c -> c+1 with c odd (two or more trim bits change; -1 -> 0 all six):
+*                      -1 or below means a step that moves the threshold back (the trim_monotonic row)
+*   trim_dnl_min_from_code  the code c of that step (the first one on a tie)
+*   trim_dnl_any_min_lsb    the most negative DNL over all 63 steps, carries or not
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
 *                      with alternating decisions
-.param vcm=0.245 vd=0.002 rs=1k vmod=1
-.param t0=0 t1=0 t2=0 t3=0 t4=0 t5=0
+* Cost: ngspice's rusage is printed at the end (`rusage totalcputime`); its value cannot be read into a
+* vector or variable in .control, so no CPU-seconds figure is printed. ngspice 45 as built on this machine
+* labels it "elapsed": the wall-clock seconds since ngspice started (that build reads no CPU clock).
+.param vcm=0.245 vd=0.002 rs=1k vmod=1 ton=0
+.options klu
 VDD vdd 0 {vdd}
 * clock: 2 GHz, 20 ps edges (0-100 %), through 100 ohm; first rising edge starts at 100 ps
 VCK ckr 0 PULSE(0 {vdd} 100p 20p 20p 230p 500p)
 RCK ckr ck 100
-* inputs: inp - inn = vd * m(t) about vcm; refp = refn = vcm (the centre comparator, k = 0).
+* inputs: inp - inn = vd * m(t) + v(dd) about vcm; refp = refn = vcm (the centre comparator, k = 0).
 * m(t) = +1, -1, +1, -1 in the cycles that start at 100, 600, 1100 and 1600 ps when vmod = 1 (it changes
-* while ck is low); m = +1 throughout when vmod = 0.
+* while ck is low); m = +1 throughout when vmod = 0. dd is 0 but in the trim search, where .control writes
+* its PWL: cycle j's midpoint from 420 ps + 500 ps j (a 20 ps ramp from 400 ps, while ck is low).
 VM m 0 PWL(0 1 400p 1 420p {1-2*vmod} 900p {1-2*vmod} 920p 1 1400p 1 1420p {1-2*vmod})
-BIP ipx 0 V={vcm}+{vd/2}*v(m)
-BIN inx 0 V={vcm}-{vd/2}*v(m)
+VD dd 0 PWL(0 0 1n 0)
+BIP ipx 0 V={vcm}+{vd/2}*v(m)+v(dd)/2
+BIN inx 0 V={vcm}-{vd/2}*v(m)-v(dd)/2
 RIP ipx inp {rs}
 RIN inx inn {rs}
 CIP inp 0 15f
 CIN inn 0 15f
 VRP refp 0 {vcm}
 VRN refn 0 {vcm}
-* trim code (static levels 0 or vdd), trim5 the sign
-VT0 trim0 0 {t0*vdd}
-VT1 trim1 0 {t1*vdd}
-VT2 trim2 0 {t2*vdd}
-VT3 trim3 0 {t3*vdd}
-VT4 trim4 0 {t4*vdd}
-VT5 trim5 0 {t5*vdd}
+* trim code, trim5 the sign: all 0 (code 0) while ton = 0; with ton = 1 the lines count the codes -32..31,
+* one a cycle, in the order of the cycles that start at 600 ps + 500 ps j (j = 0..63, code j - 32, unsigned
+* value j + 32 mod 64): trim b (b < 5) is bit b of j, trim5 is high while j < 32. Each edge starts at
+* 400 ps + 500 ps j and lasts 20 ps, while ck is low; the warm-up cycle at 100 ps has code -32.
+VT0 trim0 0 PULSE(0 {ton*vdd} 900p 20p 20p 480p 1n)
+VT1 trim1 0 PULSE(0 {ton*vdd} 1400p 20p 20p 980p 2n)
+VT2 trim2 0 PULSE(0 {ton*vdd} 2400p 20p 20p 1980p 4n)
+VT3 trim3 0 PULSE(0 {ton*vdd} 4400p 20p 20p 3980p 8n)
+VT4 trim4 0 PULSE(0 {ton*vdd} 8400p 20p 20p 7980p 16n)
+VT5 trim5 0 PULSE({ton*vdd} 0 16400p 20p 20p 1u 2u)
 XDUT inp inn refp refn ck trim0 trim1 trim2 trim3 trim4 trim5 outp outn vdd 0 strongarm
 XL outn outp q qb vdd 0 sr_latch
 * the slice's wires on the comparator's outputs and the latch's qb (adc_slice's Cw_op, Cw_on, Cw_qb: one
@@ -151,85 +174,120 @@ if kdn > kup
   let kick = kdn
 end
 set kick = "$&kick"
-* ---- 3. threshold against trim code: the codes of the list below (unsigned 6-bit values u; code = u, or
-* u - 64 when u > 31), each by a bisection of 14 steps on inp - inn over -300..+300 mV (37 uV resolution)
+* ---- 3. threshold against trim code: all 64 codes side by side, one transient a bisection step (see the
+* header). The search's vectors live in the const plot, which every later plot sees.
+alterparam vd = 0
+alterparam vmod = 0
 alterparam rs = 1k
-set ulist = ( 32 40 48 56 60 62 63 0 1 2 4 8 16 24 31 )
-set labs = ( )
-set thrs = ( )
-foreach uu $ulist
-  let u = $uu
-  let code = u
-  if u > 31
-    let code = u - 64
+alterparam ton = 1
+reset
+setplot const
+let lo = 0 * vector(64) - 0.2
+let hi = 0 * vector(64) + 0.2
+let pw = vector(254)
+set k = 0
+while $k < 10
+  setplot const
+  let mid = (lo + hi) / 2
+  let pw[0] = 0
+  let pw[1] = mid[0]
+  let jc = 1
+  while jc < 64
+    let pw[4 * jc - 2] = 400e-12 + 500e-12 * jc
+    let pw[4 * jc - 1] = mid[jc - 1]
+    let pw[4 * jc] = 420e-12 + 500e-12 * jc
+    let pw[4 * jc + 1] = mid[jc]
+    let jc = jc + 1
   end
-  let b0 = u - 2 * floor(u / 2)
-  let b1 = floor(u / 2) - 2 * floor(u / 4)
-  let b2 = floor(u / 4) - 2 * floor(u / 8)
-  let b3 = floor(u / 8) - 2 * floor(u / 16)
-  let b4 = floor(u / 16) - 2 * floor(u / 32)
-  let b5 = floor(u / 32)
-  set b0 = "$&b0"
-  set b1 = "$&b1"
-  set b2 = "$&b2"
-  set b3 = "$&b3"
-  set b4 = "$&b4"
-  set b5 = "$&b5"
-  alterparam t0 = $b0
-  alterparam t1 = $b1
-  alterparam t2 = $b2
-  alterparam t3 = $b3
-  alterparam t4 = $b4
-  alterparam t5 = $b5
-  let ac = abs(code)
-  set lab = "p$&ac"
-  if code < 0
-    set lab = "m$&ac"
-  end
-  if code = 0
-    set lab = "0"
-  end
-  set lo = -0.3
-  set hi = 0.3
-  set k = 0
-  while $k < 14
-    let mid = ($lo + $hi) / 2
-    set mid = "$&mid"
-    alterparam vd = $mid
-    reset
-    tran 1p 1.05n
+  alter @vd[pwl] = pw
+  tran 1p 32.6n 0 2.5p
+* cycle j's decision: q 450 ps after its strobe started (600 ps + 500 ps j), 50 ps before the next strobe
+  let jc = 0
+  while jc < 64
+    let ta = 1.05e-9 + 500e-12 * jc
+    set ta = "$&ta"
     let qq = -1
-    meas tran qq find v(q) at=1.0n
+    meas tran qq find v(q) at=$ta
     if qq < 0
       set ok = 0
     end
     if qq > $half
-      set hi = $mid
+      let hi[jc] = mid[jc]
     else
-      set lo = $mid
+      let lo[jc] = mid[jc]
     end
-    let kk = $k + 1
-    set k = "$&kk"
+    let jc = jc + 1
   end
-  let th = ($lo + $hi) / 2 * 1000
-  if abs(th) > 299
+  setplot const
+  destroy all
+  let kk = $k + 1
+  set k = "$&kk"
+end
+setplot const
+let thr = (lo + hi) / 2 * 1000
+let jc = 0
+while jc < 64
+  if abs(thr[jc]) > 199
     set ok = 0
   end
-  set th = "$&th"
-  set labs = ( $labs $lab )
-  set thrs = ( $thrs $th )
-  if $uu = 0
-    set thr0 = "$th"
-  end
-  if $uu = 8
-    set thrp8 = "$th"
-  end
-  if $uu = 56
-    set thrm8 = "$th"
+  let jc = jc + 1
+end
+* ---- 4. trim DNL (begin): from thr, the 64 thresholds (mV) in code order -32..31, it makes mstep (the mean
+* step over the whole range, mV), dnlmin (the most negative DNL at the major carries, the steps c -> c+1 with
+* c odd), dnlc (that step's c, the first on a tie) and dnlany (the most negative DNL over every step); it sets
+* ok = 0 for a vector of another length, a mean step that is not positive, or values that give no DNL.
+set dnlok = 1
+if length(thr) <> 64
+  set dnlok = 0
+end
+if $dnlok = 1
+  let mstep = (thr[63] - thr[0]) / 63
+  if mstep <= 0
+    set dnlok = 0
   end
 end
-let step = ($thrp8 - $thrm8) / 16
+if $dnlok = 1
+  let dnlmin = 1e9
+  let dnlany = 1e9
+  let dnlc = -99
+  let ix = 0
+  while ix < 63
+    let dnl = (thr[ix + 1] - thr[ix]) / mstep - 1
+    if dnl < dnlany
+      let dnlany = dnl
+    end
+    if ix - 2 * floor(ix / 2) = 1
+      if dnl < dnlmin
+        let dnlmin = dnl
+        let dnlc = ix - 32
+      end
+    end
+    let ix = ix + 1
+  end
+  if dnlmin > 1e8 | dnlany > 1e8
+    set dnlok = 0
+  end
+end
+if $dnlok = 0
+  set ok = 0
+  let mstep = 0
+  let dnlmin = 0
+  let dnlany = 0
+  let dnlc = 0
+end
+set mstep = "$&mstep"
+set dnlmin = "$&dnlmin"
+set dnlany = "$&dnlany"
+set dnlc = "$&dnlc"
+* ---- 4. trim DNL (end)
+let step = (thr[40] - thr[24]) / 16
 set step = "$&step"
+let t0v = thr[32]
+set thr0 = "$&t0v"
+let tp8 = thr[40]
+set thrp8 = "$&tp8"
+let tm8 = thr[24]
+set thrm8 = "$&tm8"
 if $ok = 1
   echo "cmp_decision_ps = $dec"
   echo "cmp_q_ps = $qdel"
@@ -240,15 +298,29 @@ if $ok = 1
   echo "cmp_thr0_mv = $thr0"
   echo "cmp_thr_p8_mv = $thrp8"
   echo "cmp_thr_m8_mv = $thrm8"
-  set j = 1
-  foreach lab $labs
-    echo "cmp_thr_code_{$lab}_mv = $thrs[$j]"
-    let jj = $j + 1
-    set j = "$&jj"
+  let jc = 0
+  while jc < 64
+    let code = jc - 32
+    let ac = abs(code)
+    set lab = "p$&ac"
+    if code < 0
+      set lab = "m$&ac"
+    end
+    if code = 0
+      set lab = "0"
+    end
+    let tv = thr[jc]
+    echo "cmp_thr_code_{$lab}_mv = $&tv"
+    let jc = jc + 1
   end
+  echo "trim_mean_step_mv = $mstep"
+  echo "trim_dnl_min_lsb = $dnlmin"
+  echo "trim_dnl_min_from_code = $dnlc"
+  echo "trim_dnl_any_min_lsb = $dnlany"
   echo "cmp_supply_ua = $isup"
 else
   echo "comparator bench: a measurement failed, no figures printed"
 end
+rusage totalcputime
 .endc
 .end
