@@ -5,7 +5,7 @@
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
 *                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.3 mV
-*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -138 to +135 mV;
+*                     (mean of codes -8..+8, comparator bench, tt, schematic), range -137 to +134 mV;
 *                     see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
@@ -32,21 +32,25 @@
 *   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
 *   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
 *   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
-*   gets heavier. Threshold against code (the comparator bench's bisections at tt, schematic,
-*   `signoff sim signoff/idryx.toml comparator --corner tt`, every device with its junctions; the model's
-*   trim curve interpolates them):
-*     -32 -138.3, -24 -94.1, -16 -57.9, -8 -27.0, -4 -13.1, -2 -6.5, -1 -3.2, 0 -0.0, +1 5.6, +2 11.2,
-*     +4 21.8, +8 41.8, +16 77.7, +24 109.5, +31 134.9 mV: monotonic at every code run (not all 64 were
-*     run), steps from 3.2 mV (just below zero) to 5.6 mV (just above), so a trimmed offset is within
-*     about 2.8 mV of zero. The junctions (architecture, "Junction areas") add about 0.4 fF at zero bias
-*     to each of xa and xb (two input drains, a latch PMOS source and a reset drain a side) and about
-*     0.8 fF to the tail, so each varactor fin's 0.043 fF is a smaller part of its node: before they were
-*     counted the curve ran from -174.2 to +170.0 mV with a 5.4 mV step. (With pmos_rvt inputs, the
-*     first cut, the range was -124 to +121 mV in steps of 2.7 to 5.3 mV, without junctions.)
+*   gets heavier. Threshold against code (the comparator bench at tt, schematic, every device with its
+*   junctions, `signoff sim signoff/idryx.toml comparator --corner tt`: all 64 codes, one bisection each of
+*   10 steps to 0.39 mV at a 2.5 ps step ceiling; the model's trim curve interpolates 15 of them):
+*     -32 -137.3, -24 -93.6, -16 -57.6, -8 -26.8, -4 -13.1, -2 -6.4, -1 -3.3, 0 -0.2, +1 5.7, +2 11.1,
+*     +4 21.7, +8 41.6, +16 77.1, +24 108.8, +31 133.8 mV: monotonic at every code, steps from 3.1 mV
+*     (just below zero) to 5.9 mV (0 to +1, and at -32), mean 4.30 mV over the whole range; the most
+*     negative DNL at a major carry (a step where two or more bits change) is -0.27 of that mean at tt,
+*     -0.22 at ss and -0.34 at ff (the same command at those corners), so a trimmed offset is within
+*     about 2.9 mV of zero and no code step moves the threshold back. (Searched one code at a time at a
+*     1 ps step ceiling, the curve was 0.7 % wider at its ends: -138.3 to +134.9 mV.) The junctions
+*     (architecture, "Junction areas") add about 0.4 fF at zero bias to each of xa and xb (two input
+*     drains, a latch PMOS source and a reset drain a side) and about 0.8 fF to the tail, so each
+*     varactor fin's 0.043 fF is a smaller part of its node: before they were counted the curve ran
+*     from -174.2 to +170.0 mV with a 5.4 mV step. (With pmos_rvt inputs, the first cut, the range was
+*     -124 to +121 mV in steps of 2.7 to 5.3 mV, without junctions.)
 *   Range: the offset bench in the sign-off run of commit c4db92e (`signoff run signoff/idryx.toml`,
 *   schematic, seed 7001, each device's draw by its name) measured 40 to 43 mV sigma over the 28
 *   comparators at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff (before the junctions were
-*   counted; the offset bench was not run again), inside the range of -138 to +135 mV with about 70 mV to
+*   counted; the offset bench was not run again), inside the range of -137 to +134 mV with about 70 mV to
 *   spare at tt (with the first cut's rvt inputs and one-instance followers: 45 mV, worst 96 mV).
 * Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
 *   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of

@@ -111,7 +111,7 @@ model with the DFE's own decisions.
 | H_th | `th_ac.txt` from the track-and-hold bench, track mode |
 | S21 | `channels.rlgc.ladder_s21` on the channel's fit (`load_fit(name)["fit"]`), zero above 100 GHz |
 | thresholds | the ladder bench's taps `span{0..3}_t{1..7}_v` |
-| trim curve | the comparator bench's `cmp_thr_code_L_mv` (15 codes, bisection of 14 steps, 37 uV) |
+| trim curve | the comparator bench's `cmp_thr_code_L_mv` at 15 of its 64 codes (all 64 searched side by side, bisection of 10 steps over ±200 mV, a 0.39 mV final interval) |
 | cmp_decision_ps, cmp_q_ps | the comparator bench; checked to come within the strobe's 250 ps high phase |
 | offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate); lane bench: measured in transistors (benches/offset.py), 45 mV sigma at tt |
 | comparator noise | 1.8 mV rms, an estimate (above) |
