@@ -24,9 +24,11 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *                      so a code step is known within 0.39 mV, 0.09 of the 4.3 mV step, which is what the DNL
 *                      row needs (and finer than the 12 mV trimmed-offset row needs of the curve). A threshold
 *                      within 1 mV of the search's ends fails the bench (no figures printed). Step ceiling
-*                      2.5 ps, the lane's (its comparators are simulated so): at tt the thresholds lie within
-*                      1.2 mV of a run of the same search at 1 ps (the curve 0.7 % narrower at its ends), and
-*                      the run at 1 ps within 0.2 mV of one search a code with the code held static.
+*                      2.5 ps, the lane's (its comparators are simulated so). Exploratory runs of this search
+*                      at tt (11 steps over +-300 mV): at a 1 ps ceiling every code's threshold came within
+*                      0.15 mV of the earlier bench's (one code a search, the code held static, 1 ps), so
+*                      stepping the code from cycle to cycle moves no threshold by more; at 2.5 ps every
+*                      one within 1.2 mV of the 1 ps search (the curve 0.7 % narrower at its ends).
 *   cmp_trim_step_mv   (threshold at code +8 - threshold at code -8) / 16; a positive step means a positive
 *                      code raises the threshold
 *   cmp_thr0_mv        threshold at code 0 (no mismatch in this bench: near zero)
@@ -39,10 +41,15 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *   trim_dnl_any_min_lsb    the most negative DNL over all 63 steps, carries or not
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
 *                      with alternating decisions
-* Cost: ngspice's rusage is printed at the end (`rusage totalcputime`); its value cannot be read into a
-* vector or variable in .control, so no CPU-seconds figure is printed. ngspice 45 as built on this machine
-* labels it "elapsed": the wall-clock seconds since ngspice started (that build reads no CPU clock).
+* Cost: 12 transients (2.1 and 1.1 ns at a 0.5 ps step, then 10 of 32.6 ns at 2.5 ps); at tt 87 s of user
+* CPU for the whole run on one core, against 189 s for the earlier bench (15 codes x 14 bisection steps, one
+* transient of 1.05 ns at 1 ps each) under the same load (`/usr/bin/time` around `signoff sim`). ngspice's
+* own resource report is printed at the end (`rusage totalcputime`), not as a figure: its value can't be
+* read into a vector or variable in .control, and ngspice 45 as built here labels it "elapsed", the
+* wall-clock seconds since ngspice started (the build reads no CPU clock).
 .param vcm=0.245 vd=0.002 rs=1k vmod=1 ton=0
+* KLU: one 32.6 ns search transient took 8.8 s of CPU against 11.0 s with the default Sparse solver (tt),
+* with the same 14219 time points
 .options klu
 VDD vdd 0 {vdd}
 * clock: 2 GHz, 20 ps edges (0-100 %), through 100 ohm; first rising edge starts at 100 ps
