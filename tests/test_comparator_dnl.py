@@ -123,3 +123,74 @@ def test_the_bench_prints_no_figure_when_the_dnl_fails():
     tail = text[text.index("* ---- 4. trim DNL (end)"):]
     assert re.search(r'^if \$ok = 1\n', tail, flags=re.M)
     assert tail.index('echo "trim_dnl_min_lsb') > tail.index("if $ok = 1")
+
+
+# ---- the search's code sequence: the trim lines' PULSE sources give cycle j the code j - 32
+
+PS = 1e-12
+
+
+def pulse_at(args, t):
+    """ngspice PULSE(v1 v2 td tr tf pw per) at time t (linear edges)."""
+    v1, v2, td, tr, tf, pw, per = args
+    if t < td:
+        return v1
+    x = (t - td) % per
+    if x < tr:
+        return v1 + (v2 - v1) * x / tr
+    if x < tr + pw:
+        return v2
+    if x < tr + pw + tf:
+        return v2 + (v1 - v2) * (x - tr - pw) / tf
+    return v1
+
+
+def spice_number(text, vdd=0.7):
+    text = text.strip("{}").replace("ton*vdd", str(vdd))
+    units = {"u": 1e-6, "n": 1e-9, "p": 1e-12}
+    if text[-1] in units:
+        return float(text[:-1]) * units[text[-1]]
+    return float(text)
+
+
+def trim_pulses():
+    out = {}
+    for ln in open(DECK).read().splitlines():
+        m = re.match(r"^VT(\d) trim\d 0 PULSE\((.*)\)\s*$", ln)
+        if m:
+            out[int(m.group(1))] = [spice_number(a) for a in m.group(2).split()]
+    assert sorted(out) == list(range(6)), "six trim lines, each a PULSE source"
+    return out
+
+
+def code_at(pulses, t, vdd=0.7):
+    bits = []
+    for b in range(6):
+        v = pulse_at(pulses[b], t)
+        assert v in (0.0, vdd), f"trim{b} is between levels at {t / PS:.0f} ps"
+        bits.append(int(v == vdd))
+    u = sum(bit << b for b, bit in enumerate(bits))
+    return u - 64 if u > 31 else u
+
+
+def test_each_cycle_has_its_code_while_it_is_strobed():
+    pulses = trim_pulses()
+    assert code_at(pulses, 120 * PS) == -32                              # the warm-up cycle
+    for j in range(64):
+        strobe = (600 + 500 * j) * PS                                    # ck starts to rise
+        for t in (strobe - 150 * PS, strobe, strobe + 230 * PS):        # settled before, through the high phase
+            assert code_at(pulses, t) == j - 32, f"cycle {j}"
+
+
+def test_the_codes_change_only_while_ck_is_low():
+    pulses = trim_pulses()
+    for j in range(1, 64):
+        lo_start, lo_end = (370 + 500 * j) * PS, (600 + 500 * j) * PS    # ck falls by 370 ps, rises at 600 ps
+        assert code_at(pulses, lo_start - 1 * PS) == j - 33
+        assert code_at(pulses, lo_end) == j - 32
+
+
+def test_a_swapped_trim_line_is_caught_by_this_decoding():
+    pulses = trim_pulses()
+    pulses[0], pulses[1] = pulses[1], pulses[0]
+    assert code_at(pulses, (600 + 500 * 1) * PS) != -31
