@@ -28,7 +28,9 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *                      at tt (11 steps over +-300 mV): at a 1 ps ceiling every code's threshold came within
 *                      0.15 mV of the earlier bench's (one code a search, the code held static, 1 ps), so
 *                      stepping the code from cycle to cycle moves no threshold by more; at 2.5 ps every
-*                      one within 1.2 mV of the 1 ps search (the curve 0.7 % narrower at its ends).
+*                      one within 1.2 mV of the 1 ps search (the curve 0.7 % narrower at its ends); at 5 ps
+*                      within 2.9 mV (2.2 % narrower), at 10 ps the transient aborted ("Timestep too small"
+*                      at node ck).
 *   cmp_trim_step_mv   (threshold at code +8 - threshold at code -8) / 16; a positive step means a positive
 *                      code raises the threshold
 *   cmp_thr0_mv        threshold at code 0 (no mismatch in this bench: near zero)
