@@ -42,7 +42,7 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *   trim_dnl_min_from_code  the code c of that step (the first one on a tie)
 *   trim_dnl_any_min_lsb    the most negative DNL over all 63 steps, carries or not
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
-*                      with alternating decisions
+*                      with alternating decisions (the cycles from 1100 to 2100 ps, whose decisions are timed)
 * Cost: 12 transients (2.1 and 1.1 ns at a 0.5 ps step, then 10 of 32.6 ns at 2.5 ps); at tt 87 s of user
 * CPU for the whole run on one core, against 189 s for the earlier bench (15 codes x 14 bisection steps, one
 * transient of 1.05 ns at 1 ps each) under the same load (`/usr/bin/time` around `signoff sim`). ngspice's
@@ -120,7 +120,10 @@ meas tran tq3 when v(q)=$half rise=1 td=1100p
 meas tran tqb4 when v(qb)=$half rise=1 td=1600p
 meas tran q3 find v(q) at=1550p
 meas tran q4 find v(q) at=2050p
-meas tran iavg avg i(vdd) from=600p to=1600p
+* the supply over the two timed cycles (1100 to 2100 ps): from 600 ps, at ff, the operating point that KLU
+* finds (a singular matrix at NV5's internal node) was still settling (12.80 against 14.27 uA with the default
+* solver); from 1100 ps both solvers give the same current at tt, ss and ff
+meas tran iavg avg i(vdd) from=1100p to=2100p
 if q3 < 0 | q4 < 0 | iavg > 0 | tck3 < 0 | tck4 < 0
   set ok = 0
 end
