@@ -43,12 +43,14 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 *   trim_dnl_any_min_lsb    the most negative DNL over all 63 steps, carries or not
 *   cmp_supply_ua      average current from vdd of the comparator and its latch over two cycles at 2 GHz
 *                      with alternating decisions (the cycles from 1100 to 2100 ps, whose decisions are timed)
-* Cost: 12 transients (2.1 and 1.1 ns at a 0.5 ps step, then 10 of 32.6 ns at 2.5 ps); at tt 87 s of user
-* CPU for the whole run on one core, against 189 s for the earlier bench (15 codes x 14 bisection steps, one
-* transient of 1.05 ns at 1 ps each) under the same load (`/usr/bin/time` around `signoff sim`). ngspice's
-* own resource report is printed at the end (`rusage totalcputime`), not as a figure: its value can't be
-* read into a vector or variable in .control, and ngspice 45 as built here labels it "elapsed", the
-* wall-clock seconds since ngspice started (the build reads no CPU clock).
+* Cost: 12 transients (2.1 and 1.1 ns at a 0.5 ps step, then 10 of 32.6 ns at 2.5 ps). User CPU of the
+* whole run on one core (`/usr/bin/time` around `signoff sim`, on a machine shared with other runs, whose
+* load moved the same run by up to 60 %): 75 to 87 s at tt, 76 to 100 s at ss and 82 to 95 s at ff, against
+* 116 and 189 s at tt, 127 s at ss and 146 s at ff for the earlier bench (15 codes x 14 bisection steps, one
+* transient of 1.05 ns at 1 ps each). ngspice's own resource report is printed at the end (`rusage
+* totalcputime`), not as a figure: its value can't be read into a vector or variable in .control, and
+* ngspice 45 as built here labels it "elapsed", the wall-clock seconds since ngspice started (the build
+* reads no CPU clock).
 .param vcm=0.245 vd=0.002 rs=1k vmod=1 ton=0
 * KLU: one 32.6 ns search transient took 8.8 s of CPU against 11.0 s with the default Sparse solver (tt),
 * with the same 14219 time points

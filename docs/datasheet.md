@@ -134,10 +134,10 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 | kickback on a 15 fF held input | 5.9 mV (nearly all common mode; 5.1 mV at ss, 7.3 mV at ff) | `comparator` |
 | trim step (mean of codes −8..+8); threshold at +8 / −8 | 4.3 mV; +41.6 / −26.8 mV (4.0 mV at ss, 5.3 mV at ff) | `comparator` |
 | trim mean step over the whole range, (thr(+31) − thr(−32)) / 63 | 4.30 mV (3.99 mV at ss, 5.36 mV at ff) | `comparator` |
-| most negative DNL at the trim's major carries (steps c → c+1, c odd), in mean steps | −0.27 at −3 → −2 (−0.22 at ss, −0.34 at ff); every one of the 63 steps rises | `comparator` |
+| most negative DNL at the trim's major carries (steps c → c+1, c odd), in mean steps | −0.27 at −3 → −2 (−0.22 at ss, −0.34 at ff); every one of the 63 steps rises at each corner | `comparator` |
 | threshold at code 0 (no mismatch) | −0.2 mV (the search's 0.39 mV interval: within 0.2 mV of its value) | `comparator` |
 | threshold against trim code (all 64 codes searched; the model's trim curve takes 15) | −32: −137.3, −16: −57.6, −8: −26.8, −1: −3.3, +1: +5.7, +8: +41.6, +16: +77.1, +31: +133.8 mV (ss: −127.1 to +124.0; ff: −170.9 to +166.6) | `comparator` |
-| supply current, comparator and latch at 2 GHz | 12.7 µA (11.9 µA at ss, 12.8 µA at ff) | `comparator` |
+| supply current, comparator and latch at 2 GHz | 12.7 µA (11.9 µA at ss, 14.3 µA at ff) | `comparator` |
 | ladder centre tap t4 | 0.245 V | `ladder` |
 | full scale t7 − t1 at span codes 0..3 | 96 / 144 / 192 / 240 mV | `ladder` |
 | tap spread with zero = 1 | under 0.001 mV | `ladder` |
@@ -145,12 +145,13 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 
 The comparator bench holds the input and reference common mode at 0.245 V, the ladder's t4, and loads the
 comparator's outputs and the latch's qb with the slice's wires (one `{cwire}` each, as adc_slice has them).
-The comparator figures are from `signoff sim signoff/idryx.toml comparator --corner tt,ss,ff --out build/cmp`
-(one corner at a time, schematic, nominal devices) on the bench deck that searches all 64 trim codes side by
-side (one transient a bisection step, 10 steps over ±200 mV, a 2.5 ps step ceiling), not on the netlists of
-commit 71ad866: decision time, latch delay, kickback and supply current are the same as that commit's to the
-digits shown; the trim curve is about 1 mV narrower at its ends than the earlier one-code-at-a-time search at
-a 1 ps ceiling gave (−138.3 to +134.9 mV at tt).
+The comparator figures are from `signoff sim signoff/idryx.toml comparator --corner C --out build/cmp_C` for C
+= tt, ss and ff, one corner at a time (schematic, nominal devices), on the bench deck that searches all 64 trim
+codes side by side (one transient a bisection step, 10 steps over ±200 mV, a 0.39 mV final interval, a 2.5 ps
+step ceiling), not on the bench deck of commit 71ad866. Decision time, latch delay, kickback and supply current
+are the earlier deck's at each corner to the digits shown (run the same way here). The earlier one-code-at-a-time
+search at a 1 ps ceiling gave a trim curve about 1 mV wider at its ends at tt (−138.3 to +134.9 mV) and within
+0.3 mV of this one at ss (−127.3 to +124.1 mV) and ff (−170.7 to +166.4 mV).
 
 ## Logic (RTL, `rtl/`)
 
