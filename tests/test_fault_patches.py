@@ -61,3 +61,26 @@ def test_a_patch_whose_context_moved_is_refused(tmp_path):
     text = open(os.path.join(ROOT, "circuits", "ctle.sp")).read().replace("C2 sp xa {700f", "C2 sp xa {710f")
     (tmp_path / "circuits" / "ctle.sp").write_text(text)
     assert not applies(path, tmp_path)
+
+
+def test_the_trim_weights_patch_reverses_the_magnitude_bits_only(tmp_path):
+    # a known answer: applied to a copy, the patch leaves trim0..trim4 with 16, 8, 4, 2, 1 fins (1, 2, 4, 8, 16
+    # in the product) and the sign bit's 32 fins on xa as they are
+    path = os.path.join(ROOT, "tests", "faults", "strongarm_trim_weights_reversed.patch")
+    os.makedirs(tmp_path / "circuits")
+    shutil.copy(os.path.join(ROOT, "circuits", "strongarm.sp"), tmp_path / "circuits" / "strongarm.sp")
+
+    def fins(text):
+        return {m.group(1): (m.group(2), int(m.group(3)))
+                for m in re.finditer(r"^(NV\d) trim\d (x[ab]) trim\d vdd pmos_slvt nfin=(\d+) ", text, flags=re.M)}
+
+    before = fins((tmp_path / "circuits" / "strongarm.sp").read_text())
+    assert before == {"NV0": ("xb", 1), "NV1": ("xb", 2), "NV2": ("xb", 4), "NV3": ("xb", 8), "NV4": ("xb", 16),
+                      "NV5": ("xa", 32)}
+    with open(path) as fh:
+        run = subprocess.run(["patch", "-p1", "--batch", "--silent"], cwd=tmp_path, stdin=fh,
+                             capture_output=True, text=True)
+    assert run.returncode == 0
+    after = fins((tmp_path / "circuits" / "strongarm.sp").read_text())
+    assert after == {"NV0": ("xb", 16), "NV1": ("xb", 8), "NV2": ("xb", 4), "NV3": ("xb", 2), "NV4": ("xb", 1),
+                     "NV5": ("xa", 32)}
