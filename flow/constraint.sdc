@@ -37,11 +37,12 @@ set_timing_derate -late 1.05
 set_timing_derate -early 0.95
 
 # The capture-to-word crossings. idryx_capture writes word_q, full_q and raw_q (the word's raw latch bits,
-# which the offset calibration counts in the word domain) one capture cycle before clk_word rises and holds
+# which the offset calibration counts in the word domain; synthesis names its flops after the output port
+# raw that they drive, u_cap.raw[...]) one capture cycle before clk_word rises and holds
 # them for the three capture cycles after that edge, so their hold check is against the next write, three
 # capture cycles later (the setup check keeps its one capture cycle). Every other crossing is timed as it
 # stands: the calibration, its flags and the trims are word-domain logic.
-set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q* u_cap.raw_q*}] -to [idryx_objects clocks clk_word]
+set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q* u_cap.raw*}] -to [idryx_objects clocks clk_word]
 
 # Inputs. therm: the 28 SR-latch bits, settled 40 % of a capture cycle after the clock edge (the latches
 # resolve behind the comparators' decision). The register port: 20 % of a word cycle, from the host logic

@@ -1,7 +1,7 @@
 // Written by the project for the constraints bench's tests (tests/test_constraints_bench.py): a small
 // structural netlist in the kit's asap7 cells with the ports and the instance names of the synthesised
 // logic that flow/constraint.sdc names (top idryx_rx; the capture stage flattened into the top as the
-// flow's synthesis leaves it, u_cap.word_q, u_cap.full_q and u_cap.raw_q registers; the calibration kept
+// flow's synthesis leaves it, u_cap.word_q, u_cap.full_q and u_cap.raw registers; the calibration kept
 // as the instance u_cal, in the word domain; the net clk_word driven by one cell). Not the logic: a
 // divide-by-4 counter and one register in each place that a constraint names.
 module idryx_offset_cal_small (clk_word, d, q);
@@ -45,7 +45,7 @@ module idryx_rx (clk_cap, rst_n, therm, clk_word, ctle_long, span, ladder_zero, 
   NAND2xp5_ASAP7_75t_R word_in (.A(word_qn), .B(full_qn), .Y(word_d));
   DFFHQNx1_ASAP7_75t_R word_reg (.CLK(clk_word), .D(word_d), .QN(reg_rdata[0]));
   // the raw word, on clk_cap, read by the calibration on clk_word
-  DFFHQNx1_ASAP7_75t_R \u_cap.raw_q_reg[0] (.CLK(clk_cap), .D(therm[2]), .QN(raw_qn));
+  DFFHQNx1_ASAP7_75t_R \u_cap.raw[0]$_DFFE_PN0N_  (.CLK(clk_cap), .D(therm[2]), .QN(raw_qn));
   // the calibration, one register, its trim and select out and a flag
   idryx_offset_cal_small u_cal (.clk_word(clk_word), .d(raw_qn), .q(cal_q));
   INVx1_ASAP7_75t_R ksel_out (.A(cal_q), .Y(cal_ksel[0]));
