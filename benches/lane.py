@@ -864,11 +864,19 @@ def main():
         measured[span] = measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases)
         off, scale, gains = model_comparators(measured, figures, span)
         t0 = Phases.mark()
+        # must_finish=False: a training that ends in the sequencer's failure (a comparator out of the trim's
+        # reach at its reference, a time-out) leaves the settings where the RTL left them, and the lane runs
+        # and is counted there (rtl_training_finished = 0 says so); the model bench's rows judge training.
         settings, ev, res = backend.lane_settings(work, inputs, figures, params, say=say, offsets_v=off.tolist(),
                                                   channel=channel, name=f"lane{attempt}", trim_scale=list(scale),
-                                                  pair_gains=list(gains))
+                                                  pair_gains=list(gains), must_finish=False)
         phases.children("training", t0)
-        say(f"the RTL settled at span code {int(settings['span'])} after {int(res['training_symbols'])} symbols")
+        if res["finished"]:
+            say(f"the RTL settled at span code {int(settings['span'])} after {int(res['training_symbols'])} "
+                "symbols")
+        else:
+            say(f"the RTL's training did not finish clean (fail {res.get('fail')}, cause {res.get('cause')}, "
+                f"step {res.get('step')}): the lane runs at the settings it was left with")
         span = int(settings["span"])
     else:
         raise BenchError("the RTL's span code did not settle on a measured one")
@@ -1008,7 +1016,9 @@ def main():
     for i, tap in enumerate(settings["ffe"]):
         print(f"ffe_tap{i} = {int(tap)}")
     print(f"dfe_tap = {int(settings['d1'])}")
-    print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+    print(f"rtl_training_finished = {int(bool(res['finished']))}")
+    if res["finished"]:
+        print(f"rtl_training_symbols = {int(res['training_symbols'])}")
     print_cpu(phases)
     sys.stdout.flush()
     if checker_bad:

@@ -570,7 +570,7 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
         "c2": [0] * 28, "thr2": zeros, "scale": np.ones(28), "held": 0, "transients": 0})
     monkeypatch.setattr(lane, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
                                                                                      np.ones(28), np.ones(4)))
-    monkeypatch.setattr(lane.backend, "lane_settings", lambda *a, **k: (settings, ev, {"training_symbols": 50000}))
+    monkeypatch.setattr(lane.backend, "lane_settings", lambda *a, **k: (settings, ev, {"training_symbols": 50000, "finished": True}))
     monkeypatch.setattr(lane.slices, "thresholds", lambda *a, **k: {"thr": zeros + 0.001})
     monkeypatch.setattr(lane, "clock_delays", lambda folder, t_fall0, vdd: np.full(4, 25e-12))
     monkeypatch.setattr(lane.blocks, "bench_clock_fall_s", lambda t, figures: t)
