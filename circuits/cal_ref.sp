@@ -56,6 +56,14 @@
 *     their four inverters, and seven inverters for kselb: 1-fin static CMOS (static levels).
 *   Every transistor carries its source and drain junctions by the project's rule (architecture, "Junction
 *     areas").
+* Measured (benches/calref.sp, the pair's DC bench: this cell loading four th_slices with cal = vdd and a
+*   +0.1 V differential at their CTLE inputs, nominal devices, every span code and k; tt, schematic, run with
+*   the header and cells of `signoff sim signoff/idryx.toml th --corner tt` as the design note "Calibration of
+*   each comparator at its own reference", "The pair's DC bench", says): over the 28 (span, k) the pair lies
+*   within 2.70 uV of its resistor ratios at this cell's outputs and within 2.78 uV at the four slices'
+*   follower gates (switch and gate leakage), its common mode within 2.63 uV of 0.7157*vdd; the outermost
+*   pair is 251.29 mV (30 units), the string draws 19.95 uA from vdd. With every ksel at 0 and cal = 0 (in
+*   use) the pair floats at 0.378 / 0.362 V (calp / caln) on the off switches' leakage.
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .include junctions.inc
 .subckt cal_ref calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss

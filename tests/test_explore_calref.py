@@ -125,3 +125,21 @@ def test_nearer_residue_keeps_the_closer_code_in_both_orders():
     for bad in (([-1.0], [0.0]), ([-1.0], [np.nan]), ([-1.0, 2.0], [3.0])):
         with pytest.raises(calref.ExploreError):
             calref.nearer_residue(*bad)
+
+
+def test_the_deck_takes_the_product_cells(tmp_path):
+    """The exploration's cells are the product's: th_slice with the pair's ports, cal_ref, adc_slice from
+    circuits/; --strongarm swaps only the strongarm."""
+    t = calref.cells_text()
+    assert ".subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss calp caln" in t
+    assert t.count(".subckt cal_ref calp caln span0 span1 ksel0") == 1
+    assert ".include junctions.inc" not in t and t.count("junctions.inc") == 1
+    names = calref.device_names(2, t)
+    assert "xlane.xcal.nnkp0" in names and "xlane.xs2.xth.nngbp" in names
+    alt = calref.balanced_strongarm(16)
+    path = str(tmp_path / "strongarm_balanced.sp")
+    with open(path, "w") as fh:
+        fh.write(alt)
+    t2 = calref.cells_text(strongarm=path)
+    assert "NVBA" in t2 and "NVBA" not in t
+    assert t2.replace(alt.split(".include junctions.inc")[0], "").count(".subckt strongarm") == 1

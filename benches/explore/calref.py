@@ -7,10 +7,10 @@
 Exploration (not a sign-off bench): each comparator of one slice calibrated at its own reference with a
 calibration pair, in transistors at the typical corner, schematic, with the lane's device mismatch.
 
-The deck (`deck`): slice S of the lane as xlane.xs<S> (the candidate adc_slice of benches/explore/, which passes
-the pair to the candidate th_slice; the product's clk_buf, strongarm and sr_latch), the real ref_ladder as
-xlane.xlad at span code N (zero = 0: the references in use), the real bias_gen as xlane.xafe.xbias, and the
-candidate cal_ref (benches/explore/cal_ref.sp) as xlane.xcal at the same span code. Every device carries the
+The deck (`deck`): slice S of the lane as xlane.xs<S> (the product's adc_slice, which passes the pair to its
+th_slice; the product's clk_buf, strongarm and sr_latch), the product's ref_ladder as xlane.xlad at span code N
+(zero = 0: the references in use), bias_gen as xlane.xafe.xbias, and the product's cal_ref as xlane.xcal at the
+same span code, as rx_lane holds them. Every device carries the
 threshold offset drawn by its hierarchical name (benches/mismatch.py: seed model.lanespec.MISMATCH_SEED, sigma
 {vtsigma} = 15 mV at tt), so each device of the product's cells has the draw it has in the offset and lane
 benches (checked below: the offset bench's slice deck's device names are all in this deck's). The slice input
@@ -19,9 +19,10 @@ lane's mismatch: out_cm_v) through the CTLE's 133 ohm load resistance a leg, as 
 
 Steps (any failure stops the script with a non-zero exit):
   0. the sign-off header at tt (`signoff sim signoff/idryx.toml ladder --corner tt`, its deck's first lines),
-     the product cells from circuits/ (the candidates in place of th_slice, and of strongarm with --strongarm);
+     the product cells from circuits/ (another strongarm in place of the product's with --strongarm or
+     --balance-fins);
   1. the ctle bench with the lane's mismatch: the slice input's common mode out_cm_v;
-  2. cal_ref's DC accuracy: operating points of cal_ref loading four candidate th_slices (cal = 1), no mismatch,
+  2. cal_ref's DC accuracy: operating points of cal_ref loading four th_slices (cal = 1), no mismatch,
      at every span code and k: the pair at the followers' gates against the target V(k, s);
   3. SAR of each comparator's trim code with the pair at its target (cal = 1, ksel(k+3) = 1): one transient a
      comparator a step, two warm-up cycles and MAJORITY counted decisions, the majority decides the bit, as
@@ -53,8 +54,8 @@ sys.path.insert(0, ROOT)
 from benches import lane, mismatch, offset  # noqa: E402
 from model import lanespec  # noqa: E402
 
-HERE = os.path.join(ROOT, "benches", "explore")
-CELLS = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf"]
+CELLS = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
+         "cal_ref"]
 N_COMP = lanespec.N_COMPARATORS
 SPAN_N = {0: 2, 1: 3, 2: 4, 3: 5}       # ref_ladder: tap step n units of 8 mV for span codes 0..3
 U_LADDER_RATIO = 80.0 / 7000.0           # ref_ladder's unit over vdd (8 mV at 0.7 V)
@@ -110,20 +111,16 @@ def header_text(out):
     return text, vdd
 
 
-def cells_text(strongarm=None, candidate=True):
-    """The cells of the deck: the product's leaf blocks (the candidates in their place), the junction rule
-    included once by its full path ahead of them (each product block includes it by a name relative to
-    circuits/, which a deck in a run folder can't resolve)."""
+def cells_text(strongarm=None):
+    """The cells of the deck: the product's leaf blocks (`strongarm`, a file, in place of the product's
+    strongarm), the junction rule included once by its full path ahead of them (each product block includes it
+    by a name relative to circuits/, which a deck in a run folder can't resolve)."""
     parts = [f".include {os.path.join(ROOT, 'circuits', 'junctions.inc')}"]
     for c in CELLS:
         path = os.path.join(ROOT, "circuits", c + ".sp")
-        if candidate and c == "th_slice":
-            path = os.path.join(HERE, "th_slice.sp")
         if c == "strongarm" and strongarm:
             path = strongarm
         parts.append(_without_junction_include(open(path).read()))
-    if candidate:
-        parts.append(_without_junction_include(open(os.path.join(HERE, "cal_ref.sp")).read()))
     return "\n".join(parts)
 
 
@@ -149,7 +146,7 @@ Xs{s} cp cn ckin stbin {taps} cal nbth {qs} {trims} vdd vss calp caln adc_slice
 
 
 def device_names(s, cells):
-    parent = open(os.path.join(HERE, "adc_slice.sp")).read()
+    parent = open(os.path.join(ROOT, "circuits", "adc_slice.sp")).read()
     subs = mismatch.subcircuits(cells, parent, offset.WRAPPERS, wrapper(s))
     return [n for n, _ in mismatch.devices(subs, f"calref_lane{s}", "xlane")]
 
@@ -191,7 +188,7 @@ def deck(hdr, cells_path, s, values, trims7, vcm, vdd, alters, cal, k, span):
             prints.append(f"print q{j}_{i}")
     text = f"""* calibration-pair exploration: slice {s}, span code {span}, cal {cal}, k {k}, {len(values) - 1} counted cycles
 {hdr}.include {cells_path}
-.include {HERE}/adc_slice.sp
+.include {ROOT}/circuits/adc_slice.sp
 {offset.WRAPPERS}{wrapper(s)}
 Vsup vsup 0 {{vdd}}
 Vinp cps 0 {offset.pwl(pts_p)}
@@ -296,7 +293,7 @@ class Slice:
 
 
 def dc_accuracy(work, hdr, cells_path, vcm, vdd):
-    """Operating points of cal_ref with four candidate th_slices (cal = 1) on its pair, nominal devices."""
+    """Operating points of cal_ref with four th_slices (cal = 1) on its pair, nominal devices."""
     lines, prints = [], []
     for span in range(4):
         for k in range(-3, 4):
@@ -318,7 +315,7 @@ def dc_accuracy(work, hdr, cells_path, vcm, vdd):
                     f"Rh{j}n h{j}n 0 1g" for j in range(4))
     ks = " ".join(f"ks{i}" for i in range(N_COMP))
     ksrc = "\n".join(f"Vk{i} ks{i} 0 {{k{i}*vdd}}" for i in range(N_COMP))
-    text = f"""* cal_ref DC accuracy: four candidate th_slices on the pair, cal = 1, nominal devices
+    text = f"""* cal_ref DC accuracy: four th_slices on the pair, cal = 1, nominal devices
 {hdr}.include {cells_path}
 .param sp0=0 sp1=0 {" ".join(f"k{i}=0" for i in range(N_COMP))}
 Vdd vdd 0 {{vdd}}
@@ -433,7 +430,7 @@ def main():
     sig = re.search(r"\.param vtsigma=([0-9.eE+-]+)", hdr)
     if not sig or abs(float(sig.group(1)) - sigma) > 1e-12:
         raise ExploreError("the header's vtsigma is not 15 mV")
-    orig = cells_text(candidate=False)
+    orig = cells_text()
     sa_path = a.strongarm and os.path.abspath(a.strongarm)
     if a.balance_fins:
         if sa_path:
@@ -441,8 +438,8 @@ def main():
         sa_path = os.path.join(out, "strongarm_balanced.sp")
         with open(sa_path, "w") as fh:
             fh.write(balanced_strongarm(a.balance_fins))
-    cand = cells_text(strongarm=sa_path, candidate=True)
-    orig_path, cand_path = os.path.join(out, "cells_product.sp"), os.path.join(out, "cells_candidate.sp")
+    cand = cells_text(strongarm=sa_path)
+    orig_path, cand_path = os.path.join(out, "cells_product.sp"), os.path.join(out, "cells_strongarm.sp")
     for p, t in ((orig_path, orig), (cand_path, cand)):
         with open(p, "w") as fh:
             fh.write("* generated by benches/explore/calref.py: the cells this run includes\n" + t)

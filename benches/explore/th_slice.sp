@@ -1,148 +1,0 @@
-* th_slice (candidate): one of the four interleaved track-and-holds of the lane (ASAP7, 0.7 V).
-* Run: .venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3 (this exploration's deck)
-*
-* Ports: inp inn   the CTLE's differential output (common mode 0.45 to 0.55 V, up to +-0.2 V differential)
-*        ck ckb    sampling clock from the slice's clk_buf: track while ck = vdd (ckb = 0), hold while ck = 0;
-*                  the sample is taken on ck's falling edge
-*        outp outn the hold nodes; they drive the seven StrongARMs' PMOS input gates
-*        cal       static control: cal = vdd feeds the followers from calp / caln (offset calibration)
-*        nbias     gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (bias_gen's nb_th)
-*        vdd vss
-* Extra ports (after the specification's, for the calibration at each comparator's reference):
-*        calp caln the calibration pair from cal_ref (shared by the four slices): while cal = vdd the followers'
-*                  gates take calp / caln instead of inp / inn, so the comparators are trimmed with the pair
-*                  at their own thresholds, through the followers, the sampling switch and the hold node
-* Exploratory candidate (benches/explore/; the product's cell is circuits/th_slice.sp): only the gate network
-* and these two ports differ from it; every other device keeps its name, size and so its mismatch draw.
-* In use (cal = 0) it behaves as the product's: slice 2 at span code 3 with the offset bench's codes gave
-* threshold errors of -33.5, +14.0, -1.2, +1.8, +20.9, +45.3, -2.7 mV, where the design review of the lane
-* with mismatch measured -34, +14, -1, +2, +21, +45, -3 mV with the product's cell (`.venv/bin/python
-* benches/explore/calref.py --out build/calref/tt_s2_span3`, tt, schematic, seed 7001, 15 mV).
-*
-* Topology, per leg (p shown; n is its mirror image):
-*   inp -[TG, always on]- gp -> NMOS source follower (drain at vdd) -> fp -> NMOS sampling switch (gate ck)
-*   -> outp (hold capacitor, half-size dummy switch with gate ckb, seven comparator gates).
-*   The follower isolates the CTLE, which all four slices share, from the hold capacitor and from the
-*   comparators' kickback, and shifts the common mode down from about 0.50 V to about 0.23 V.
-*   Calibration: each follower gate has two TGs, one from the CTLE (gp from inp, gn from inn, on while
-*   cal = 0) and one from the pair (gp from calp, gn from caln, on while cal = 1). Both legs are alike, so
-*   their series resistance and their off-state capacitance to the other source match in both modes. The
-*   pair replaces the product's short (the n gate fed from inp), which gave every comparator a zero input
-*   while the ladder was collapsed, where none of the flash's comparators decides in use. One small
-*   inverter makes calb from cal.
-* Mismatch: the followers and their tails set the slice's held offset and common mode for all seven of its
-*   comparators, so each is drawn as ten unit instances of 4 fins in parallel (NFP0..NFP9 and so on), each
-*   with its own threshold draw: ten units average as one device of ten times the area does (sigma /
-*   sqrt(10)), as a real 40-fin device would match. As one instance each (the first cut) they gave the
-*   slices offsets up to about 50 mV and held common modes apart, which the flash's four-input comparators
-*   turn into threshold errors at their references (the design-failure note "The lane with mismatch: a
-*   data slicer's threshold away from the one its trim was found for"); as units, slice 2's mean
-*   comparator offset at the offset bench's seed fell from -49 to -19 mV (an exploratory bisection at tt,
-*   schematic). Sizes are unchanged.
-* Sizes and why:
-*   Follower NF*: nmos_slvt nfin=40 (ten 4-fin units). The held common mode must sit near 0.22 V (band
-*     0.15 to 0.30 V) for the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
-*     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
-*     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
-*     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
-*   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (nmos_lvt nfin=2 at
-*     10 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
-*     budget: the bandwidth needs no more). Its drain sits at the follower output
-*     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
-*   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about
-*     0.4 kOhm on; with the follower's 1/gm and about 16 fF on the hold node (12 fF capacitor, comparator
-*     gates, 2 fF of route in the bench) the track pole is near 14 GHz at tt and 9 GHz at ss, above the
-*     8 GHz aim for the 4 GHz Nyquist frequency (12 fins gave 7.8 GHz at ss). The level (0.22 V) leaves
-*     0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half
-*     is needed.
-*   Dummy ND*: nmos_slvt nfin=8 (half the switch), drain and source both on the hold node, gate ckb: it
-*     takes back about the half of the switch's channel charge that is thrown onto the hold node at the
-*     falling edge of ck (the held common mode then sits within about 2 mV of the tracked one).
-*   Hold capacitor CH*: 12 fF a leg. kT/C noise: sqrt(kT/C) = 0.59 mV rms a leg at 12 fF (about 0.8 mV
-*     differential), well under the 2 mV rms that the model assumes at the input; a larger capacitor
-*     would cost bandwidth or follower current.
-*   Gate TGs (NGA*, PGA*, NGB*, PGB*): nmos_lvt nfin=4 with pmos_lvt nfin=4 (the product's sizes). At the
-*     0.5 V input common mode (the pair's too) the PMOS half carries most of the conduction (about 2 kOhm in all); the follower's gate load is
-*     about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is near 50 GHz.
-*   Inverter NIC/PIC: nmos_lvt nfin=1, pmos_lvt nfin=1; cal is static, so it only sets a level.
-*   Every net other than vdd and vss carries one {cwire} capacitor to vss.
-.subckt th_slice inp inn ck ckb outp outn cal nbias vdd vss calp caln
-* calb from cal
-NPIC calb cal vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
-NNIC calb cal vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
-* p leg gate network: TG from inp while cal = 0; TG from calp while cal = 1
-NNGAP gp calb inp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGAP gp cal inp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NNGBP gp cal calp vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGBP gp calb calp vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-* n leg gate network: TG from inn while cal = 0; TG from caln while cal = 1
-NNGAN gn calb inn vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NNGBN gn cal caln vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NPGBN gn calb caln vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-* source followers and their tails
-NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-* sampling switches and half-size dummies
-NSP fp ck outp vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
-NSN fn ck outn vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
-NDP outp ckb outp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
-NDN outn ckb outn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
-* hold capacitors
-CHP outp vss {12f*cscale}
-CHN outn vss {12f*cscale}
-* wire load, one a net
-CW1 inp vss {cwire}
-CW2 inn vss {cwire}
-CW3 ck vss {cwire}
-CW4 ckb vss {cwire}
-CW5 outp vss {cwire}
-CW6 outn vss {cwire}
-CW7 cal vss {cwire}
-CW8 nbias vss {cwire}
-CW9 calb vss {cwire}
-CW10 gp vss {cwire}
-CW11 gn vss {cwire}
-CW12 fp vss {cwire}
-CW13 fn vss {cwire}
-CW14 calp vss {cwire}
-CW15 caln vss {cwire}
-.ends th_slice
