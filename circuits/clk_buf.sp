@@ -30,11 +30,15 @@
 *   Every transistor carries its source and drain junctions by the project's rule (architecture,
 *     "Junction areas").
 * Measured (`signoff sim signoff/idryx.toml clk --corner tt`, schematic, the clk bench at the lane's two
-*   loads from adc_slice and its children, every device with its junctions):
+*   loads from adc_slice and its children, both buffers on one 100 ohm source as each bench phase drives a
+*   sampling buffer and a strobe buffer in rx_lane, every device with its junctions; commit 97b9c3b):
 *   track-and-hold clock (out: the two 16-fin sampling switches' gates, 32 fins; outb: the two 8-fin
-*     dummies' gates, 16 fins; the lane's two {cwire} a net): delay 22.8 ps falling (the sampling edge),
-*     20.6 ps rising; out/outb skew 1.6 ps; out's edges 6.5 ps (fall) and 7.1 ps (rise); 13.2 uA (9.3 uW)
-*     at 2 GHz. Without the junctions, at the same loads: 19.1 and 17.0 ps, skew 1.8 ps, 5.0 and 5.7 ps.
+*     dummies' gates, 16 fins; the lane's two {cwire} a net): delay 22.8 ps falling (the sampling edge;
+*     28.7 ps at ss, 19.1 ps at ff), 20.7 ps rising; out/outb skew 1.6 ps; out's edges 6.5 ps (fall) and
+*     7.1 ps (rise); 13.2 uA (9.3 uW) at 2 GHz. With each buffer on its own 100 ohm (the bench's first cut,
+*     half the lane's load on the source) the falling delay was 22.75 / 28.66 / 19.12 ps at tt / ss / ff,
+*     now 22.77 / 28.69 / 19.13 ps: one buffer's input is about 1 fF, so the second one slows the pin's edge
+*     little. Without the junctions, at the first cut's loads: 19.1 and 17.0 ps, skew 1.8 ps, 5.0 and 5.7 ps.
 *   comparator strobe (out: seven 6-fin StrongARM clock inverters, 42 fins, and eight {cwire}; outb: one
 *     {cwire}): delay 23.3 ps rising (the comparators fire), edges 9.6 ps (fall) and 9.1 ps (rise); without
 *     the junctions 19.5 ps, 8.2 and 7.8 ps.

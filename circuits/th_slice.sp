@@ -57,7 +57,11 @@
 *     `signoff sim signoff/idryx.toml th --corner C`, schematic), just above the 8 GHz aim for the 4 GHz
 *     Nyquist frequency at ss: a wider switch would buy it back at the cost of more clock load and charge
 *     injection. The gain stays 0.941 at tt, the held common mode 0.232 V (0.231 V), and the effective
-*     sampling instant moves from -16.4 to -19.8 ps after ck's falling crossing (tt). The level (0.22 V) leaves
+*     sampling instant moves from -16.4 to -19.8 ps after ck's falling crossing (tt). With the pair's TGs in
+*     place of the first cut's short (`signoff sim signoff/idryx.toml th --corner tt`, commit 97b9c3b, the
+*     pair from bench sources through 15 kOhm) the th bench gives the same at tt to the figures' digits:
+*     gain 0.9413, 11.90 GHz, held common mode 0.2316 V, -19.84 ps, 378.6 uA; the pair's transfer against
+*     the input's (th_cal_residual_mv) -0.0001 mV (ss and ff not run again). The level (0.22 V) leaves
 *     0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half
 *     is needed.
 *   Dummy ND*: nmos_slvt nfin=8 (half the switch), drain and source both on the hold node, gate ckb: it

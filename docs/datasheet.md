@@ -3,10 +3,14 @@
 Pre-layout: every figure is from a **schematic** simulation (ASAP7 BSIM-CMG models, no extraction) at the
 typical corner (tt models, 0.7 V, 25 °C), from the model, or from the RTL, as each table says. Each block's
 figures come from its bench, every device with its source and drain junctions (the architecture page,
-"Junction areas"), run one bench at a time with `signoff sim signoff/idryx.toml BENCH --corner tt` for rl,
-ctle, th, clk, ladder and comparator on the netlists and bench decks of commit 71ad866 (schematic, nominal
-devices); the ss and ff figures of the return loss, the CTLE and the track-and-hold from the same command at
-those corners. The block data in `tests/cases/blocks_tt/`, which the logic bench and the model's tests read,
+"Junction areas"), run one bench at a time with `signoff sim signoff/idryx.toml BENCH --corner tt`: rl,
+ctle, th and clk on the netlists and bench decks of commit 97b9c3b (the track-and-hold with the calibration
+pair's ports, the clock bench's source loaded by two buffers as in the lane), ladder and comparator on those
+of commit 71ad866 (schematic, nominal devices); the ss and ff figures of the return loss, the CTLE and the
+track-and-hold from the same command at those corners at commit 71ad866, before the calibration pair, and
+the clock buffer's at commit 97b9c3b. The calibration pair's figures are from its DC bench
+(`benches/calref.sp`, tt, commit 97b9c3b's cells; the design note "Calibration of each comparator at its own
+reference", "The pair's DC bench"). The block data in `tests/cases/blocks_tt/`, which the logic bench and the model's tests read,
 are still those of commit fe729e3, from before the junctions were counted. The bench decks in `benches/`
 define every figure. The lane's, the offset bench's, the power bench's and the
 model's figures are from the sign-off run (generated section), at every corner of their rows: the run of
@@ -102,7 +106,7 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 | differential return loss at the pad, worst 10 MHz to 4 GHz | 19.5 dB (17.0 dB at ss, 18.6 dB at ff) | `rl` |
 | pad and ESD capacitance a leg | 150 fF (106.5 fF of capacitor plus 43.3 fF of clamps with their junctions) | ac of rx_pad alone (block header) |
 | termination, centre-tap common mode | 2 × 50 Ω, 0.452 V | `rl`, op of rx_afe |
-| CTLE boost at 4 GHz over dc, long / short setting | 8.04 dB / 2.66 dB (long: 8.02 dB at ss, 6.85 dB at ff) | `ctle` |
+| CTLE boost at 4 GHz over dc, long / short setting | 8.06 dB / 2.67 dB (long: 8.02 dB at ss, 6.85 dB at ff, before the pair) | `ctle` |
 | CTLE dc gain, long / short | −3.28 dB / −3.33 dB | `ctle` |
 | CTLE peak frequency, long setting | 5.81 GHz (4.61 GHz at ss, 6.99 GHz at ff) | `ctle` |
 | CTLE output common mode (held by its loop); supply current | 0.501 V; 3.01 mA | `ctle` |
@@ -119,13 +123,13 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 | held common mode (input at 0.50 V) | 0.232 V | `th` |
 | effective sampling instant after ck's falling 50 % crossing | −19.8 ps | `th` |
 | supply current a slice | 379 µA | `th` |
-| clk_buf delay, falling / rising output (track-and-hold clock) | 22.8 ps / 20.6 ps | `clk` |
+| clk_buf delay, falling / rising output (track-and-hold clock), pin to pin | 22.8 ps (28.7 ps at ss, 19.1 ps at ff) / 20.7 ps | `clk` |
 | skew between out and outb (track-and-hold clock: 32 fins on out, 16 on outb) | 1.6 ps | `clk` |
 | output fall / rise time, track-and-hold clock; comparator strobe (42 fins) | 6.5 ps / 7.1 ps; 9.6 ps / 9.1 ps | `clk` |
 | comparator strobe delay, rising | 23.3 ps | `clk` |
 | supply current a buffer at 2 GHz (track-and-hold clock) | 13.2 µA | `clk` |
 
-## Flash: strongarm, sr_latch, ref_ladder
+## Flash: strongarm, sr_latch, ref_ladder, cal_ref
 
 | Figure | Value | Bench |
 |---|---|---|
@@ -140,6 +144,10 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 | full scale t7 − t1 at span codes 0..3 | 96 / 144 / 192 / 240 mV | `ladder` |
 | tap spread with zero = 1 | under 0.001 mV | `ladder` |
 | ladder string current | 100 µA | `ladder` |
+| calibration pair (cal_ref) against its resistor ratios, 28 span codes and k, at its outputs / at the followers' gates | within 2.70 µV / 2.78 µV | `benches/calref.sp` |
+| calibration pair's common mode against 0.7157·vdd; its outermost pair (span code 3, k = ±3) | within 2.63 µV; 251.3 mV | `benches/calref.sp` |
+| cal_ref string current | 19.95 µA | `benches/calref.sp` |
+| the pair's transfer through the track-and-hold (cal = 1) against the signal path's, pair +0.1 V, input −0.1 V | −0.0001 mV | `th` (th_cal_residual_mv) |
 
 The comparator bench holds the input and reference common mode at 0.245 V, the ladder's t4, and loads the
 comparator's outputs and the latch's qb with the slice's wires (one `{cwire}` each, as adc_slice has them).
