@@ -23,6 +23,7 @@ the two channels are the project's own RLGC ladders in `channels/`.
                      │                            └─ th_slice[3] ─ ...                        ┘   DFE, LMS, MM, PRBS7,
  bench clocks ck0..ck3 (2 GHz, 90° apart) ─ clk_buf ×8 (two a slice) ─ sampling and comparator clocks   calibration,
  bias_gen ─ ctle, th_slice            ref_ladder t1..t7 ─ all 28 strongarm references (shared)      training, registers
+ cal_ref calp/caln (the ladder's span bits, ksel0..6) ─ the four th_slices' followers while th_slice.cal = 1
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
@@ -40,8 +41,11 @@ interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
 figures: `docs/datasheet.md`. The model's equations: `model/README.md`. The calibration of each comparator at its own
-reference, a design note with an exploration in transistors, not built into the lane yet: "Calibration of each
-comparator at its own reference". The equaliser's arithmetic, error
+reference: "Calibration of each comparator at its own reference", a design note with an exploration in
+transistors; its circuits are in the lane (`cal_ref`, whose pair reaches the track-and-holds' followers while
+`cal` = 1, and `rx_lane`'s seven `ksel` inputs; the power bench holds them at 0, the lane in use). The logic's
+sequence that drives `ksel` is not built yet, and at this commit the lane and offset benches' decks do not yet
+give `rx_lane` its `ksel` inputs nor their `adc_slice` copies the pair. The equaliser's arithmetic, error
 slicer and timing loop: `docs/equaliser.md`. The logic's ports, registers and sequencer: `docs/logic.md`.
 
 ## Results

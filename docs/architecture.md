@@ -34,8 +34,23 @@ span is chosen so that 6Δ = 3a: the comparators at 0 and ±4Δ = ±2a are the P
 | 1 0 | 192 mV |
 | 1 1 | 240 mV |
 
-`zero` = 1 collapses every tap to `t4` (offset calibration). The model picks the span code from the
-simulated signal level at the corner in hand.
+`zero` = 1 collapses every tap to `t4` (the first cut's offset calibration, at a zero reference). The model
+picks the span code from the simulated signal level at the corner in hand.
+
+## Calibration pair
+
+One `cal_ref` beside the ladder gives the lane's calibration pair `calp`/`caln`, shared by the four slices.
+While `cal` = 1 each track-and-hold's followers take the pair in place of the CTLE's outputs (two equal TGs on
+each follower gate: one from the CTLE, on while `cal` = 0, one from the pair, on while `cal` = 1), so the
+followers, the sampling switch, the hold node's kickback and the comparator are inside the trim's loop. With
+`ksel(k+3)` = 1 (one-hot) and the ladder's span bits, the pair sits at comparator k's ideal threshold at the
+slice input, V(k, s) = 2·k·n(s)·U_L / G0 (U_L = vdd·80/7000, n = 2, 3, 4, 5 for span codes 0..3, G0 = 0.955
+the followers' design gain): a ratio of the string's resistors, centred at 0.7157·vdd (0.501 V at tt, the
+CTLE's output common mode there), so each comparator is trimmed at its own threshold with the ladder at the
+span in use (`zero` = 0). In use every `ksel` is 0 and the pair idles on its decoupling. The design, its
+measurements and what is still to be built: the design note "Calibration of each comparator at its own
+reference". The first cut fed the n follower from `inp` while `cal` = 1 (a zero input), where no comparator of
+the flash decides in use.
 
 ## Codes
 

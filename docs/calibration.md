@@ -1,11 +1,17 @@
 # Calibration of each comparator at its own reference
 
-A design note and an exploration, not yet the product: the candidate blocks live beside the script that
-measured them (`benches/explore/cal_ref.sp`, `th_slice.sp`, `adc_slice.sp`, and the trim variant that
-`calref.py --balance-fins N` writes), and nothing in `circuits/`, `rtl/`, `model/` or the sign-off
-configuration has changed. Every figure here is schematic (pre-layout, the kit's predictive models), at tt
-(0.7 V, 25 °C), with every device at the threshold offset drawn by its hierarchical name in the lane (seed
-7001, the specification's 15 mV a device), and names the command that made it.
+A design note and an exploration. The blocks it designed are now product cells: `circuits/cal_ref.sp` (a
+leaf, a sign-off cell), `circuits/th_slice.sp` with the pair's ports `calp caln`, `circuits/adc_slice.sp`
+passing them, and `circuits/rx_lane.sp` with one cal_ref (`xlane.xcal`) on the ladder's span bits and seven
+ports `ksel0 .. ksel6` after `vdd vss`; the exploration's script (`benches/explore/calref.py`) runs on those
+cells, and only the trim variant that `calref.py --balance-fins N` writes stays in the exploration. The
+exploration's figures below were made on the candidate cells from which the product cells were copied, device
+for device (the same names, sizes and nets, so the same mismatch draws); it has not been run again on the
+product cells. The logic's sequence at the pair, the offset bench at the references and the lane with these
+codes are still to be built (below). Every figure here is schematic (pre-layout, the kit's predictive models),
+at tt (0.7 V, 25 °C), with every device at the threshold offset drawn by its hierarchical name in the lane
+(seed 7001, the specification's 15 mV a device) unless it says nominal devices, and names the command that
+made it.
 
 **Before the junction areas.** Every figure of this note was made at commit 28b75eb, before the devices
 carried their junction areas and perimeters (the architecture page, "Junction areas"): the comparators'
@@ -65,7 +71,7 @@ whatever its slice's gain, level shift and kickback: the flash's thresholds are 
 input, as the equaliser assumes, and the same in the four slices (one string for all). The ladder stays
 the product's; only where each comparator ends up is now set by the pair.
 
-**cal_ref** (one for the lane, beside the ladder; `benches/explore/cal_ref.sp`): a string from vdd to vss
+**cal_ref** (one for the lane, beside the ladder; `circuits/cal_ref.sp`): a string from vdd to vss
 with the ladder's node set (p2..p15, m2..m15 at N·U_C from the centre), a span multiplexer that makes the
 seven pair taps c(4±k) = p/m(k·n) as ref_ladder makes t1..t7, and a 7-way multiplexer on each of calp
 (from c(i+1)) and caln (from c(7-i)), chosen by one-hot ksel(i), i = k + 3. Sizes and reasons:
@@ -87,17 +93,17 @@ seven pair taps c(4±k) = p/m(k·n) as ref_ladder makes t1..t7, and a 7-way mult
   35.1 kΩ of resistor: 30 units of 420 Ω (in 20 resistors) plus RTOP and RBOT. The kit as this project uses it has no
   drawn resistor, so no resistor area is given; the string is five times the ladder's 7 kΩ.
 
-**th_slice (candidate)** (`benches/explore/th_slice.sp`): the product's followers, tails, sampling switches,
-dummies and hold capacitors, names and sizes unchanged (so every one keeps its mismatch draw); only the gate
-network differs. Each follower gate has two TGs of the product's size (nmos_lvt nfin=4 with pmos_lvt
+**th_slice** (`circuits/th_slice.sp`): the first cut's followers, tails, sampling switches, dummies and hold
+capacitors, names and sizes unchanged (so every one keeps its mismatch draw); only the gate network differs. Each follower gate has two TGs of the product's size (nmos_lvt nfin=4 with pmos_lvt
 nfin=4): gp from inp and gn from inn while cal = 0, gp from calp and gn from caln while cal = 1. The two
 legs are alike in both modes. Ports: the product's ten, then `calp caln` (the extra ports, for the pair).
-The product's short (gn fed from inp) goes. `adc_slice` passes `calp caln` (after its own ports) to its
-th_slice; `rx_lane` would hold one cal_ref as `xlane.xcal` on the ladder's span bits and seven ksel lines
-from the logic.
+The first cut's short (gn fed from inp) goes. `adc_slice` passes `calp caln` (after its own ports) to its
+th_slice; `rx_lane` holds one cal_ref as `xlane.xcal` on the ladder's span bits and seven ksel lines from the
+logic, the pair's nets with one {cwire} each.
 
-**DC accuracy** (operating points of cal_ref loading four candidate th_slices with cal = 1, nominal
-devices, every span code and k; the run `tt_s2_span3` below): the pair at cal_ref's outputs lies within
+**DC accuracy** (operating points of cal_ref loading four th_slices with cal = 1, nominal devices, every span
+code and k; the run `tt_s2_span3` below, on the candidate cells before the junctions; the product cells in
+the pair's DC bench below give the same to the digits): the pair at cal_ref's outputs lies within
 2.7 µV of its resistor ratios over all 28 (span, k), and at a slice's follower gates within 2.75 µV
 (switch and gate leakage); its common mode within 2.6 µV of 0.7157·vdd; the string draws 19.95 µA. In
 the slice deck with mismatch, the pair at slice 2's follower gates read within 11 µV of the target at
@@ -105,6 +111,34 @@ every k. Resistor ratios: the pair is a ratio of the string's resistors (rscale 
 ladder); independent units with a random mismatch of ε sigma move the tap m units from the centre by
 about √m·ε·U_C (0.32 mV at m = 15 for ε = 1 %, about 0.5 mV on the outermost pair's difference), a
 matter of layout and unit size, not modelled here. The pair's common mode is a ratio of vdd and does not follow the CTLE's (below).
+
+## The pair's DC bench
+
+`benches/calref.sp` (a plain deck, not in the sign-off configuration): cal_ref as rx_lane holds it, its pair on
+four th_slices with cal = vdd (tracking, their follower bias from bias_gen), their CTLE inputs at +0.1 V
+differential (0.55 / 0.45 V through 133 Ω a leg) that the pair must keep out, nominal devices; operating
+points at every span code and k, each against the string's resistor ratio. Run at tt on commit 97b9c3b's
+cells, with the header and cells of a sign-off th run ahead of the deck:
+
+    signoff sim signoff/idryx.toml th --corner tt --out build/th
+    # build/calref_dc/run.sp: a title line, the th run's deck (build/th/spec/th/tt/run.sp) up to its
+    #   `.include cells.spice`, that include, then benches/calref.sp from its second line;
+    # build/calref_dc/cells.spice: the th run's cells.spice, then circuits/cal_ref.sp and circuits/bias_gen.sp
+    #   without their `.include junctions.inc` line; the th run's spice/.spiceinit beside them
+    cd build/calref_dc && ngspice -b run.sp
+
+Figures (tt, schematic, nominal devices, with the junctions): over the 28 (span, k) the pair lies within
+2.70 µV of its resistor ratios at cal_ref's outputs (`calref_pair_error_uv`) and within 2.78 µV at the four
+slices' follower gates (`calref_gate_error_uv`), its common mode within 2.63 µV of 0.7157·vdd
+(`calref_cm_error_uv`); the outermost pair is 251.29 mV (30 units of 8.377 mV), the string draws 19.95 µA.
+With every ksel at 0 and cal = 0 (the lane in use) the pair floats at 0.378 V (calp) and 0.362 V (caln) on
+the off switches' leakage.
+
+In the th bench (`signoff sim signoff/idryx.toml th --corner tt`, commit 97b9c3b), with the pair from bench
+sources through 15 kΩ and 1 pF a leg, `th_cal_residual_mv` (the held differential with cal = vdd, the pair at
++0.1 V and the input at −0.1 V, less th_gain × 0.1 V) is −0.00015 mV; the same deck with calp and caln
+swapped at the th_slice (an edited copy of that run's deck, not kept) gave −188.26 mV, the −2 × 94 mV that
+the figure's definition expects.
 
 ## The exploration
 
