@@ -38,7 +38,9 @@
 *     7.1 ps (rise); 13.2 uA (9.3 uW) at 2 GHz. With each buffer on its own 100 ohm (the bench's first cut,
 *     half the lane's load on the source) the falling delay was 22.75 / 28.66 / 19.12 ps at tt / ss / ff,
 *     now 22.77 / 28.69 / 19.13 ps: one buffer's input is about 1 fF, so the second one slows the pin's edge
-*     little. Without the junctions, at the first cut's loads: 19.1 and 17.0 ps, skew 1.8 ps, 5.0 and 5.7 ps.
+*     little. From the source's 50 % crossing (the instant that the lane deck places) to out's: 22.88 ps with
+*     one buffer on the source, 23.01 ps with two (tt; edited copies of the bench's deck with one more
+*     measurement, not kept). Without the junctions, at the first cut's loads: 19.1 and 17.0 ps, skew 1.8 ps, 5.0 and 5.7 ps.
 *   comparator strobe (out: seven 6-fin StrongARM clock inverters, 42 fins, and eight {cwire}; outb: one
 *     {cwire}): delay 23.3 ps rising (the comparators fire), edges 9.6 ps (fall) and 9.1 ps (rise); without
 *     the junctions 19.5 ps, 8.2 and 7.8 ps.
