@@ -17,8 +17,8 @@ cal_ref DC bench: the calibration pair at every span code and k, loading the fou
 *   calref_cm_error_uv     worst |(calp + caln)/2 - (25120/35098)*vdd| over the 28, uV
 *   calref_pair_max_mv     the largest |calp - caln| met (the outermost pair at span code 3: 6*5 units), mV
 *   calref_supply_ua       cal_ref's current from vdd (its own sensor), largest over the 28, uA
-*   calref_idle_calp_v, calref_idle_caln_v  the pair with every ksel at 0 and cal = 0 (the lane in use): the
-*                          nets then float on their decoupling and the off switches' leakage, V
+*   calref_idle_calp_v, calref_idle_caln_v  the pair with every ksel at 0 and cal = 0 (the lane in use), where
+*                          cal_ref holds both at its centre, (25120/35098)*vdd, V
 Vdd vdd 0 {vdd}
 Vdds vdd vddc 0
 .param s0=0 s1=0 k0=0 k1=0 k2=0 k3=0 k4=0 k5=0 k6=0 c=1

@@ -4,7 +4,7 @@
 *        span0 span1  the ladder's span code (the same register bits as ref_ladder's), static logic levels
 *        ksel0..ksel6 one-hot: ksel(i) = vdd puts the pair at comparator k = i - 3's target; static logic
 *                     levels from the calibration sequencer (exactly one high while calibrating, all at 0 in
-*                     use: the pair then floats on its decoupling and on the off switches' leakage)
+*                     use: the pair is then held at the string's centre, below)
 *        vdd vss
 * A block of the lane beyond the specification's block list (a leaf, listed as a sign-off cell): it sets where
 * each comparator's trim is found, so that the comparators are trimmed at their own thresholds.
@@ -24,8 +24,13 @@
 * Topology: one string vdd - RTOP - p15 .. p2 - c4 - m2 .. m15 - RBOT - vss (the ladder's node set: pN / mN
 *   sit N*U_C above / below the centre c4), a span multiplexer (TGs, one-hot sel0..sel3 from span0/span1)
 *   that makes the seven pair taps c(4+k) = p(k*n), c(4-k) = m(k*n), as ref_ladder makes t1..t7, and a
-*   7-way TG multiplexer on each of calp (from c(i+1)) and caln (from c(7-i)), chosen by ksel(i). No DC
-*   current flows through any switch (the pair feeds only follower gates through th_slice's cal TGs), so
+*   7-way TG multiplexer on each of calp (from c(i+1)) and caln (from c(7-i)), chosen by ksel(i). While no
+*   ksel is high (the lane in use) two more TGs hold calp and caln at the centre c4 (idle = AND of the
+*   seven kselb: NAND4, NAND3, NOR2): without them the pair floated on the off switches' leakage (0.378 and
+*   0.362 V at tt), and the lane's operating point in the CTLE's short setting failed to converge (gmin and
+*   source stepping both failed in the power bench's short-setting deck at tt, where the first cut's circuit
+*   converged by dynamic gmin stepping; the design-failure note "The calibration pair left floating in use").
+*   No DC current flows through any switch (the pair feeds only follower gates through th_slice's cal TGs), so
 *   the pair's voltages are resistor ratios; the switches set only its recovery.
 * Sizes and why:
 *   Centre: RBOT + 15 units = 25.12 kOhm of 35.10 kOhm, so c4 = 0.7157*vdd = 0.501 V at tt: the CTLE's output
@@ -53,17 +58,21 @@
 *     pair (a tap and two TGs) the net recovers in about 15 ns, short against a calibration step (tens of
 *     words), and the kick is averaged, not sampled.
 *   Decoders: inverters of span0, span1, the four NOR2 of the span bits (as ref_ladder's without zero),
-*     their four inverters, and seven inverters for kselb: 1-fin static CMOS (static levels).
+*     their four inverters, seven inverters for kselb, and the idle detector (NAND4 of kselb0..3, NAND3 of
+*     kselb4..6, NOR2 of the two, an inverter for idleb): 1-fin static CMOS (static levels). Idle TGs
+*     (NNIP/NPIP, NNIN/NPIN): the pair multiplexer's size, nmos_lvt and pmos_lvt nfin=2, at the centre's
+*     0.50 V.
 *   Every transistor carries its source and drain junctions by the project's rule (architecture, "Junction
 *     areas").
 * Measured (benches/calref.sp, the pair's DC bench: this cell loading four th_slices with cal = vdd and a
 *   +0.1 V differential at their CTLE inputs, nominal devices, every span code and k; tt, schematic, run with
 *   the header and cells of `signoff sim signoff/idryx.toml th --corner tt` as the design note "Calibration of
 *   each comparator at its own reference", "The pair's DC bench", says): over the 28 (span, k) the pair lies
-*   within 2.70 uV of its resistor ratios at this cell's outputs and within 2.78 uV at the four slices'
-*   follower gates (switch and gate leakage), its common mode within 2.63 uV of 0.7157*vdd; the outermost
+*   within 2.91 uV of its resistor ratios at this cell's outputs and within 2.98 uV at the four slices'
+*   follower gates (switch and gate leakage), its common mode within 2.75 uV of 0.7157*vdd; the outermost
 *   pair is 251.29 mV (30 units), the string draws 19.95 uA from vdd. With every ksel at 0 and cal = 0 (in
-*   use) the pair floats at 0.378 / 0.362 V (calp / caln) on the off switches' leakage.
+*   use) both halves of the pair sit at 0.50100 V, the centre. (Before the idle TGs: 2.70, 2.78 and 2.63 uV,
+*   and the pair floating at 0.378 / 0.362 V.)
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
 .include junctions.inc
 .subckt cal_ref calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss
@@ -168,6 +177,31 @@ NNKN5 c2 ksel5 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)
 NPKN5 c2 kselb5 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 NNKN6 c1 ksel6 caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 NPKN6 c1 kselb6 caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+* idle: calp and caln held at the centre c4 while no ksel is high (idle = AND of kselb0..6)
+NPD0 nd4 kselb0 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD1 nd4 kselb1 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD2 nd4 kselb2 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD3 nd4 kselb3 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND0 nd4 kselb0 xd1 vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND1 xd1 kselb1 xd2 vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND2 xd2 kselb2 xd3 vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND3 xd3 kselb3 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD4 nd3 kselb4 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD5 nd3 kselb5 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPD6 nd3 kselb6 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND4 nd3 kselb4 xd4 vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND5 xd4 kselb5 xd5 vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NND6 xd5 kselb6 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPO1 xo1 nd4 vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPO2 idle nd3 xo1 vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNO1 idle nd4 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNO2 idle nd3 vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NPII idleb idle vdd vdd pmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNII idleb idle vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NNIP c4 idle calp vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPIP c4 idleb calp vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NNIN c4 idle caln vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
+NPIN c4 idleb caln vdd pmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 * pair decoupling
 CDP calp vss {1p*cscale}
 CDN caln vss {1p*cscale}
@@ -275,4 +309,14 @@ CW56 m9 vss {cwire}
 CW57 m10 vss {cwire}
 CW58 m12 vss {cwire}
 CW59 m15 vss {cwire}
+CW60 nd4 vss {cwire}
+CW61 nd3 vss {cwire}
+CW62 xd1 vss {cwire}
+CW63 xd2 vss {cwire}
+CW64 xd3 vss {cwire}
+CW65 xd4 vss {cwire}
+CW66 xd5 vss {cwire}
+CW67 xo1 vss {cwire}
+CW68 idle vss {cwire}
+CW69 idleb vss {cwire}
 .ends cal_ref
