@@ -47,7 +47,7 @@ followers, the sampling switch, the hold node's kickback and the comparator are 
 slice input, V(k, s) = 2·k·n(s)·U_L / G0 (U_L = vdd·80/7000, n = 2, 3, 4, 5 for span codes 0..3, G0 = 0.955
 the followers' design gain): a ratio of the string's resistors, centred at 0.7157·vdd (0.501 V at tt, the
 CTLE's output common mode there), so each comparator is trimmed at its own threshold with the ladder at the
-span in use (`zero` = 0). In use every `ksel` is 0 and the pair idles on its decoupling. The design, its
+span in use (`zero` = 0). In use every `ksel` is 0, and cal_ref then holds both halves of the pair at its centre. The design, its
 measurements and what is still to be built: the design note "Calibration of each comparator at its own
 reference". The first cut fed the n follower from `inp` while `cal` = 1 (a zero input), where no comparator of
 the flash decides in use.

@@ -89,7 +89,10 @@ seven pair taps c(4±k) = p/m(k·n) as ref_ladder makes t1..t7, and a 7-way mult
   against calibration windows of tens of words.
 - Decoders: the span's (inverters and four NOR2, as ref_ladder's without zero), four inverters for the
   sel lines' inverses and seven for ksel's: 1-fin static CMOS.
-- Area: 152 fins of TGs, 42 of inverters and NOR2s, two 1 pF capacitors (the ladder has seven), and
+- Idle: while no ksel is high (the lane in use) two more TGs of the same size hold calp and caln at c4
+  (idle = AND of the seven kselb: NAND4, NAND3, NOR2 and an inverter, 1 fin a device), so that the pair is
+  never left floating (the design-failure note "The calibration pair left floating in use").
+- Area: 160 fins of TGs, 62 of inverters and gates, two 1 pF capacitors (the ladder has seven), and
   35.1 kΩ of resistor: 30 units of 420 Ω (in 20 resistors) plus RTOP and RBOT. The kit as this project uses it has no
   drawn resistor, so no resistor area is given; the string is five times the ladder's 7 kΩ.
 
@@ -102,8 +105,8 @@ th_slice; `rx_lane` holds one cal_ref as `xlane.xcal` on the ladder's span bits 
 logic, the pair's nets with one {cwire} each.
 
 **DC accuracy** (operating points of cal_ref loading four th_slices with cal = 1, nominal devices, every span
-code and k; the run `tt_s2_span3` below, on the candidate cells before the junctions; the product cells in
-the pair's DC bench below give the same to the digits): the pair at cal_ref's outputs lies within
+code and k; the run `tt_s2_span3` below, on the candidate cells before the junctions and before cal_ref's idle
+switches; the product cells' figures are in "The pair's DC bench" below): the pair at cal_ref's outputs lies within
 2.7 µV of its resistor ratios over all 28 (span, k), and at a slice's follower gates within 2.75 µV
 (switch and gate leakage); its common mode within 2.6 µV of 0.7157·vdd; the string draws 19.95 µA. In
 the slice deck with mismatch, the pair at slice 2's follower gates read within 11 µV of the target at
@@ -117,7 +120,7 @@ matter of layout and unit size, not modelled here. The pair's common mode is a r
 `benches/calref.sp` (a plain deck, not in the sign-off configuration): cal_ref as rx_lane holds it, its pair on
 four th_slices with cal = vdd (tracking, their follower bias from bias_gen), their CTLE inputs at +0.1 V
 differential (0.55 / 0.45 V through 133 Ω a leg) that the pair must keep out, nominal devices; operating
-points at every span code and k, each against the string's resistor ratio. Run at tt on commit 97b9c3b's
+points at every span code and k, each against the string's resistor ratio. Run at tt on commit 9637096's
 cells, with the header and cells of a sign-off th run ahead of the deck:
 
     signoff sim signoff/idryx.toml th --corner tt --out build/th
@@ -128,11 +131,13 @@ cells, with the header and cells of a sign-off th run ahead of the deck:
     cd build/calref_dc && ngspice -b run.sp
 
 Figures (tt, schematic, nominal devices, with the junctions): over the 28 (span, k) the pair lies within
-2.70 µV of its resistor ratios at cal_ref's outputs (`calref_pair_error_uv`) and within 2.78 µV at the four
-slices' follower gates (`calref_gate_error_uv`), its common mode within 2.63 µV of 0.7157·vdd
+2.91 µV of its resistor ratios at cal_ref's outputs (`calref_pair_error_uv`) and within 2.98 µV at the four
+slices' follower gates (`calref_gate_error_uv`), its common mode within 2.75 µV of 0.7157·vdd
 (`calref_cm_error_uv`); the outermost pair is 251.29 mV (30 units of 8.377 mV), the string draws 19.95 µA.
-With every ksel at 0 and cal = 0 (the lane in use) the pair floats at 0.378 V (calp) and 0.362 V (caln) on
-the off switches' leakage.
+With every ksel at 0 and cal = 0 (the lane in use) cal_ref holds both halves of the pair at its centre:
+0.50100 V. (At commit 97b9c3b, before its idle switches, the pair floated there at 0.378 V (calp) and 0.362 V
+(caln) on the off switches' leakage, and the lane's short-setting operating point failed: the design-failure
+note "The calibration pair left floating in use"; the errors above were then 2.70, 2.78 and 2.63 µV.)
 
 In the th bench (`signoff sim signoff/idryx.toml th --corner tt`, commit 97b9c3b), with the pair from bench
 sources through 15 kΩ and 1 pF a leg, `th_cal_residual_mv` (the held differential with cal = vdd, the pair at

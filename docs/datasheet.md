@@ -9,7 +9,7 @@ pair's ports, the clock bench's source loaded by two buffers as in the lane), la
 of commit 71ad866 (schematic, nominal devices); the ss and ff figures of the return loss, the CTLE and the
 track-and-hold from the same command at those corners at commit 71ad866, before the calibration pair, and
 the clock buffer's at commit 97b9c3b. The calibration pair's figures are from its DC bench
-(`benches/calref.sp`, tt, commit 97b9c3b's cells; the design note "Calibration of each comparator at its own
+(`benches/calref.sp`, tt, commit 9637096's cells; the design note "Calibration of each comparator at its own
 reference", "The pair's DC bench"). The block data in `tests/cases/blocks_tt/`, which the logic bench and the model's tests read,
 are still those of commit fe729e3, from before the junctions were counted. The bench decks in `benches/`
 define every figure. The lane's, the offset bench's, the power bench's and the
@@ -144,8 +144,8 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 | full scale t7 − t1 at span codes 0..3 | 96 / 144 / 192 / 240 mV | `ladder` |
 | tap spread with zero = 1 | under 0.001 mV | `ladder` |
 | ladder string current | 100 µA | `ladder` |
-| calibration pair (cal_ref) against its resistor ratios, 28 span codes and k, at its outputs / at the followers' gates | within 2.70 µV / 2.78 µV | `benches/calref.sp` |
-| calibration pair's common mode against 0.7157·vdd; its outermost pair (span code 3, k = ±3) | within 2.63 µV; 251.3 mV | `benches/calref.sp` |
+| calibration pair (cal_ref) against its resistor ratios, 28 span codes and k, at its outputs / at the followers' gates | within 2.91 µV / 2.98 µV | `benches/calref.sp` |
+| calibration pair's common mode against 0.7157·vdd; its outermost pair (span code 3, k = ±3); the pair in use (every ksel at 0) | within 2.75 µV; 251.3 mV; 0.501 V on both halves | `benches/calref.sp` |
 | cal_ref string current | 19.95 µA | `benches/calref.sp` |
 | the pair's transfer through the track-and-hold (cal = 1) against the signal path's, pair +0.1 V, input −0.1 V | −0.0001 mV | `th` (th_cal_residual_mv) |
 
