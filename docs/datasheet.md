@@ -181,3 +181,10 @@ energy is 0.219 pJ/b in the long setting and 0.219 in the short one, the compara
 drawing the added wire charge (the doubled-wire report). `model/energy.py` is the
 measurement (tests: a resistor on a supply through ngspice, a factor of 2, a sign, windows of whole
 periods, missing and garbled waveforms).
+
+With the calibration pair in the lane (`signoff sim signoff/idryx.toml power --corner tt` at commit 793dde8,
+schematic, nominal devices, rx_lane's ksel inputs at 0, the present RTL's settings: span code 3, trims 0)
+cal_ref counts in the ladder group, whose power rises from 70.0 to 84.0 µW in both settings (cal_ref's string,
+about 14 µW); every other group is within 0.2 µW of the generated table's, and the row's energy is 0.221 pJ/b in
+the long and in the short setting (0.229 pJ/b for every group), 0 symbol errors in each 64-symbol window. The
+generated tables above are still the sign-off run's at commit 278a005, before the pair.
