@@ -15,7 +15,7 @@ threshold offset drawn by its hierarchical name (benches/mismatch.py: seed model
 {vtsigma} = 15 mV at tt), so each device of the product's cells has the draw it has in the offset and lane
 benches (checked below: the offset bench's slice deck's device names are all in this deck's). The slice input
 is driven as in the offset bench: bench sources at the CTLE's output common mode (the ctle bench with the
-lane's mismatch: out_cm_v) through the CTLE's 133 ohm load resistance a leg, as benches/offset.py does.
+lane's mismatch: out_cm_v) through the CTLE's 133 ohm load resistance a leg, as the lane bench's slice decks do (benches/slices.py).
 
 Steps (any failure stops the script with a non-zero exit):
   0. the sign-off header at tt (`signoff sim signoff/idryx.toml ladder --corner tt`, its deck's first lines),
@@ -51,7 +51,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from benches import lane, mismatch, offset  # noqa: E402
+from benches import lane, mismatch, slices  # noqa: E402
 from model import lanespec  # noqa: E402
 
 CELLS = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
@@ -147,26 +147,26 @@ Xs{s} cp cn ckin stbin {taps} cal nbth {qs} {trims} vdd vss calp caln adc_slice
 
 def device_names(s, cells):
     parent = open(os.path.join(ROOT, "circuits", "adc_slice.sp")).read()
-    subs = mismatch.subcircuits(cells, parent, offset.WRAPPERS, wrapper(s))
+    subs = mismatch.subcircuits(cells, parent, slices.WRAPPERS, wrapper(s))
     return [n for n, _ in mismatch.devices(subs, f"calref_lane{s}", "xlane")]
 
 
 def deck(hdr, cells_path, s, values, trims7, vcm, vdd, alters, cal, k, span):
     """One transient of slice s: cycle j holds values[j] (V, differential) from the bench sources; cal and the
     pair's ksel(k+3) and the span are static. Returns the deck text."""
-    edges = offset.cycle_edges(len(values))
+    edges = slices.cycle_edges(len(values))
     pts_p, pts_n = [(0.0, vcm + values[0] / 2)], [(0.0, vcm - values[0] / 2)]
     for j in range(1, len(values)):
-        t0 = edges[j - 1] + offset.INPUT_STEP_AFTER
-        pts_p += [(t0, vcm + values[j - 1] / 2), (t0 + offset.EDGE, vcm + values[j] / 2)]
-        pts_n += [(t0, vcm - values[j - 1] / 2), (t0 + offset.EDGE, vcm - values[j] / 2)]
-    tstop = edges[-1] + offset.READ_Q + 20e-12
+        t0 = edges[j - 1] + slices.INPUT_STEP_AFTER
+        pts_p += [(t0, vcm + values[j - 1] / 2), (t0 + slices.EDGE, vcm + values[j] / 2)]
+        pts_n += [(t0, vcm - values[j - 1] / 2), (t0 + slices.EDGE, vcm - values[j] / 2)]
+    tstop = edges[-1] + slices.READ_Q + 20e-12
     clocks = []
-    for name, fall in (("ckin", offset.T_FIRST), ("stbin", offset.T_FIRST + 3 * lanespec.UI)):
-        td = (fall - offset.EDGE / 2) % offset.PERIOD
-        pw = offset.PERIOD / 2 - offset.EDGE
-        clocks.append(f"Vc{name} {name}s 0 PULSE({vdd} 0 {td:.6e} {offset.EDGE:.3e} {offset.EDGE:.3e} "
-                      f"{pw:.6e} {offset.PERIOD:.6e})")
+    for name, fall in (("ckin", slices.T_FIRST), ("stbin", slices.T_FIRST + 3 * lanespec.UI)):
+        td = (fall - slices.EDGE / 2) % slices.PERIOD
+        pw = slices.PERIOD / 2 - slices.EDGE
+        clocks.append(f"Vc{name} {name}s 0 PULSE({vdd} 0 {td:.6e} {slices.EDGE:.3e} {slices.EDGE:.3e} "
+                      f"{pw:.6e} {slices.PERIOD:.6e})")
         clocks.append(f"Rc{name} {name}s {name} {lane.CLK_RSRC}")
     trim_nodes = " ".join("vsup" if ((int(c) & 63) >> b) & 1 else "0" for c in trims7 for b in range(6))
     ks = " ".join("vsup" if (i == k + 3) else "0" for i in range(N_COMP))
@@ -179,22 +179,22 @@ def deck(hdr, cells_path, s, values, trims7, vcm, vdd, alters, cal, k, span):
     prints = []
     for j in range(1, len(values)):
         e = edges[j]
-        meas.append(f"meas tran h{j} find hd at={e + offset.READ_HOLD:.6e}")
+        meas.append(f"meas tran h{j} find hd at={e + slices.READ_HOLD:.6e}")
         meas.append(f"meas tran g{j} find gd at={e - 0.01e-9:.6e}")
         meas.append(f"meas tran c{j} find gc at={e - 0.01e-9:.6e}")
         prints += [f"print h{j}", f"print g{j}", f"print c{j}"]
         for i in range(N_COMP):
-            meas.append(f"meas tran q{j}_{i} find v(q{i}) at={e + offset.READ_Q:.6e}")
+            meas.append(f"meas tran q{j}_{i} find v(q{i}) at={e + slices.READ_Q:.6e}")
             prints.append(f"print q{j}_{i}")
     text = f"""* calibration-pair exploration: slice {s}, span code {span}, cal {cal}, k {k}, {len(values) - 1} counted cycles
 {hdr}.include {cells_path}
 .include {ROOT}/circuits/adc_slice.sp
-{offset.WRAPPERS}{wrapper(s)}
+{slices.WRAPPERS}{wrapper(s)}
 Vsup vsup 0 {{vdd}}
-Vinp cps 0 {offset.pwl(pts_p)}
-Vinn cns 0 {offset.pwl(pts_n)}
-Rinp cps cp {{{offset.R_CTLE}*rscale}}
-Rinn cns cn {{{offset.R_CTLE}*rscale}}
+Vinp cps 0 {slices.pwl(pts_p)}
+Vinn cns 0 {slices.pwl(pts_n)}
+Rinp cps cp {{{slices.R_CTLE}*rscale}}
+Rinn cns cn {{{slices.R_CTLE}*rscale}}
 {chr(10).join(clocks)}
 Xlane cp cn ckin stbin {"vsup" if cal else "0"} {sp0} {sp1} {ks} {qs} {trim_nodes} vsup 0 calref_lane{s}
 .options klu method=trap {lane.OP_OPTIONS}
@@ -326,8 +326,8 @@ Vs1 span1 0 {{sp1*vdd}}
 Xcal calp caln span0 span1 {ks} vddc 0 cal_ref
 Vcp cps 0 {vcm}
 Vcn cns 0 {vcm}
-Rcp cps cp {{{offset.R_CTLE}*rscale}}
-Rcn cns cn {{{offset.R_CTLE}*rscale}}
+Rcp cps cp {{{slices.R_CTLE}*rscale}}
+Rcn cns cn {{{slices.R_CTLE}*rscale}}
 Xbias nbc nbth vdd 0 bias_gen
 {ths}
 .control
@@ -453,7 +453,7 @@ def main():
     print(f"vcm_slice_input_v = {vcm:.5f}")
 
     names = device_names(s, cand)
-    prod_names = offset.slice_devices(s, orig)
+    prod_names = slices.slice_devices(s, orig)
     missing = sorted(set(prod_names) - set(names))
     if missing:
         raise ExploreError(f"{len(missing)} of the offset bench's devices are not in this deck: {missing[:3]}")
