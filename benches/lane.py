@@ -659,15 +659,23 @@ def checker_failures(rtl):
 
 # ---------------------------------------------------------------- the comparators at their own references
 # Search brackets (half-widths) and steps, each from what the bench already knows at that point; a threshold
-# outside its bracket widens it (benches/slices.py's bisect). Resolutions (2 * half / 2**steps): 1 mV where a
-# figure is judged or the fit is pinned (a twelfth of the 12 mV offset row, a quarter of the trim's 4.3 mV step
-# at tt: at most 0.5 mV of search error), 1.5 mV at code 0, whose threshold only starts the fit: the model's
-# threshold at the second probe's code is the one measured there, whatever the code-0 error.
-UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 8    # code 0: about each comparator's target (errors beyond 128 mV
-                                                # seen at span code 3, tt)
-PROBE_HALF_V, PROBE_STEPS = 0.016, 5            # a probe code: about the threshold that the fit predicts
+# outside its bracket widens it by the bracket's width, with as many steps again (benches/slices.py's bisect),
+# so each bracket holds the spread that the knowledge before it leaves. Resolutions (2 * half / 2**steps):
+# 1 mV where a figure is judged (a twelfth of the 12 mV offset row, a quarter of the trim's 4.3 mV step at
+# tt: at most 0.5 mV of search error); 1.5 to 2 mV where a search only starts the fit or pins it (code 0, the
+# probes: the model's threshold at the second probe's code is the one measured there, to 0.75 mV, and the
+# check at the logic's codes is measured again at 1 mV).
+UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 8    # code 0: about each comparator's target (errors to 160 mV at
+                                                # span code 3, tt)
+PROBE1_HALF_V, PROBE1_STEPS = 0.128, 7          # the first probe, from the comparator bench's curve alone: the
+                                                # trim scales at the references run from 0.7 to 1.9 (tt), 100 mV
+                                                # off the curve's prediction; 2 mV, since this probe only gives
+                                                # the scales that aim the second
+PROBE2_HALF_V, PROBE2_STEPS = 0.024, 5          # the second probe, from the first's scale
 CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims: about the fitted model's prediction
-SCALE_MIN, SCALE_MAX = 0.5, 2.0      # a measured trim scale is held inside these (and counted when outside)
+SCALE_MIN, SCALE_MAX = 0.33, 3.0     # a measured trim scale is held inside these (and counted when outside):
+                                     # at the references they run from 0.7 to 1.9 (tt); a trim that pulls the
+                                     # wrong way or barely moves is held, counted and left to the check
 SCALE_MIN_SHIFT_V = 0.004            # below this nominal shift a probe does not measure the scale (kept)
 
 
@@ -754,13 +762,13 @@ def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, 
     scale = np.ones(28)
     c1 = probe_codes(thr0, gains, scale, curve, tgt)
     say(f"span code {span}: first probe codes {[int(c) for c in c1]}")
-    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, predicted(thr0, gains, scale, curve, c1), PROBE_HALF_V,
-                           PROBE_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
+    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, predicted(thr0, gains, scale, curve, c1), PROBE1_HALF_V,
+                           PROBE1_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
     scale, held1 = fit_scales(thr0, r1["thr"], gains, c1, curve, scale)
     c2 = probe_codes(thr0, gains, scale, curve, tgt)
     say(f"span code {span}: second probe codes {[int(c) for c in c2]}")
-    r2 = slices.thresholds(work, f"{tag}_probe2", c2, span, predicted(thr0, gains, scale, curve, c2), PROBE_HALF_V,
-                           PROBE_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
+    r2 = slices.thresholds(work, f"{tag}_probe2", c2, span, predicted(thr0, gains, scale, curve, c2), PROBE2_HALF_V,
+                           PROBE2_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
     scale, held2 = fit_scales(thr0, r2["thr"], gains, c2, curve, scale)
     phases.spice("untrimmed", f"{tag}_code0_s0", f"{tag}_code0_s1", f"{tag}_code0_s2", f"{tag}_code0_s3")
     phases.spice("probes", *[f"{tag}_probe{p}_s{s}" for p in (1, 2) for s in range(4)])
