@@ -544,9 +544,10 @@ def test_a_lost_lock_fails_and_a_clean_checker_passes():
     assert len(lane.checker_failures({})) >= 3
 
 
-def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, capsys):
-    """main() on a stubbed run whose checker lost its lock: the figures are printed, then the bench fails
-    with a message that says so."""
+def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
+    """lane.main() with every simulation stubbed: the RTL settles at the span codes `spans` in turn (one a
+    training), its training finishes or not, its checker loses `lost_words` words. Returns the spans measured
+    and the trainings' names."""
     n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     seq = np.asarray(lane.prbs.prbs7_symbols(n_run, seed=lane.PRBS_SEED))
     therm = (np.arange(7)[None, :] < np.array([1, 3, 4, 6])[seq][:, None]).astype(int)
@@ -565,12 +566,26 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0}
     zeros = np.zeros(28)
     monkeypatch.setattr(lane.offsets, "trim_curve", lambda figures: np.linspace(-0.14, 0.14, 64))
-    monkeypatch.setattr(lane, "measure_span", lambda work, span, *a: {
-        "span": span, "targets": zeros, "thr0": zeros, "gains": np.ones(4), "c1": [0] * 28, "thr1": zeros,
-        "c2": [0] * 28, "thr2": zeros, "scale": np.ones(28), "held": 0, "transients": 0})
+    seen = {"measured": [], "trained": []}
+
+    def measure(work, span, *a):
+        seen["measured"].append(span)
+        return {"span": span, "targets": zeros, "thr0": zeros, "gains": np.ones(4), "c1": [0] * 28,
+                "thr1": zeros, "c2": [0] * 28, "thr2": zeros, "scale": np.ones(28), "held": 0, "transients": 0}
+
+    def train(*a, name=None, must_finish=True, **k):
+        assert must_finish is False
+        seen["trained"].append(name)
+        st = dict(settings, span=spans[min(len(seen["trained"]), len(spans)) - 1])
+        res = {"finished": finished}
+        if finished:
+            res["training_symbols"] = 50000
+        return st, ev, res
+
+    monkeypatch.setattr(lane, "measure_span", measure)
     monkeypatch.setattr(lane, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
                                                                                      np.ones(28), np.ones(4)))
-    monkeypatch.setattr(lane.backend, "lane_settings", lambda *a, **k: (settings, ev, {"training_symbols": 50000, "finished": True}))
+    monkeypatch.setattr(lane.backend, "lane_settings", train)
     monkeypatch.setattr(lane.slices, "thresholds", lambda *a, **k: {"thr": zeros + 0.001})
     monkeypatch.setattr(lane, "clock_delays", lambda folder, t_fall0, vdd: np.full(4, 25e-12))
     monkeypatch.setattr(lane.blocks, "bench_clock_fall_s", lambda t, figures: t)
@@ -597,11 +612,23 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
         dec = seq.copy()
         pad = np.full(cycles.shape[0] * 4 - dec.size, dec[-1])
         rtl_lost.update(decisions=np.concatenate([dec, pad]), lock=1, bit_errors=1, bits_checked=256,
-                        lost_words=2, words=cycles.shape[0] // 4)
+                        lost_words=lost_words, words=cycles.shape[0] // 4)
         return rtl_lost
 
     monkeypatch.setattr(lane.replay, "replay", fake_replay)
     monkeypatch.setattr(lane.equaliser, "equalise", lambda codes, ffe, d1: rtl_lost["decisions"])
+    return seen
+
+
+def figures_printed(capsys):
+    out = capsys.readouterr().out
+    return dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+
+
+def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, capsys):
+    """main() on a stubbed run whose checker lost its lock: the figures are printed, then the bench fails
+    with a message that says so."""
+    stub_lane(tmp_path, monkeypatch, lost_words=2)
     with pytest.raises(lane.BenchError, match="lost its lock inside the counted window"):
         lane.main()
     out = capsys.readouterr().out
@@ -611,3 +638,21 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     assert figs["checker_lost_lock_words"] == "2"
     assert (figs["window_first_word"], figs["window_last_word"]) == ("1", "12")
     assert float(figs["worst_trimmed_mv"]) == pytest.approx(1.0) and float(figs["worst_untrimmed_mv"]) == 0.0
+    assert figs["rtl_training_finished"] == "1" and figs["rtl_training_symbols"] == "50000"
+    assert figs["spans_measured"] == "1" and "cpu_s" in figs
+
+
+def test_a_span_the_rtl_settles_on_is_measured_and_trained_again(tmp_path, monkeypatch, capsys):
+    seen = stub_lane(tmp_path, monkeypatch, spans=(2, 2))
+    lane.main()
+    figs = figures_printed(capsys)
+    assert seen["measured"] == [3, 2] and seen["trained"] == ["lane0", "lane1"]
+    assert figs["spans_measured"] == "2" and figs["span_code"] == "2" and figs["offsets_span_code"] == "2"
+
+
+def test_a_training_that_did_not_finish_still_counts_the_lane_and_says_so(tmp_path, monkeypatch, capsys):
+    stub_lane(tmp_path, monkeypatch, finished=False)
+    lane.main()
+    figs = figures_printed(capsys)
+    assert figs["rtl_training_finished"] == "0" and "rtl_training_symbols" not in figs
+    assert figs["bits_checked"] == "384"
