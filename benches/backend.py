@@ -5,18 +5,20 @@ trains itself from reset around the model's lane (model/frontend.py's LaneModel)
 then taken at the settings that the RTL ended with (model/link.py's evaluate):
 
   model bench  - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
-                 measured: the offset bench measures the lane's, this bench keeps its own draw of the
+                 measured: the lane bench measures the lane's, this bench keeps its own draw of the
                  StrongARM header's estimate): training_symbols (symbols from reset to the
                  sequencer's first error-free check), and ser_long at the RTL's span, taps, phase and trims;
                - short channel, short CTLE setting (the host writes CTRL.ctle_long = 0), the same offsets:
                  ser_short at the RTL's settings there.
-  lane bench   - long channel, long setting, with the offsets of the transistor lane's comparators as the
-  offset bench   bench measured them with device mismatch (benches/offset.py): the span, taps, phase and
-                 trims that the transistor lane then uses, the trims that the offset bench checks, and the
-                 model's eyes at that phase (for eye_agreement).
+  lane bench   - long channel, long setting, with the transistor lane's comparators as the bench measured
+                 them with device mismatch at their own references (benches/slices.py; offsets a span code,
+                 trim scales, the slices' gains): the span, taps, phase and trims that the transistor lane
+                 then uses and whose thresholds the bench measures, and the model's eyes at that phase (for
+                 eye_agreement).
 
-The lane bench needs a closed loop that ends in the sequencer's done (and no error counted after it): one
-that fails or times out raises BackendError, and the bench fails. The model bench judges the training
+By default (must_finish) a closed loop must end in the sequencer's done with no error counted after it: one
+that fails or times out raises BackendError. The lane bench asks for must_finish=False: it runs the lane at
+the settings the RTL was left with and prints rtl_training_finished = 0. The model bench judges the training
 itself: a loop that did not reach done prints `training_done_CHANNEL = 0` and no `training_symbols` (so the
 training row fails on a missing figure, never on a made-up one), and its SER is still taken at the settings
 that the RTL was left with.

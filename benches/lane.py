@@ -13,19 +13,27 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
      RTL's settings: ser_long, ser_short, training_symbols and the settings found;
   3. (lane bench) device mismatch: every device of rx_lane gets its threshold offset delvtrand drawn by its
-     hierarchical name (benches/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators'
-     thresholds are measured at this corner with that draw (benches/offset.py's bisections, four slice decks
-     side by side, the comparators under their lane names), and the RTL trains itself around the model with
-     those offsets (held-node volts) and the measured trim curve, in two rounds (offset.trims_for_lane: the
-     second with each comparator's trim scale measured in transistors at the first round's codes): the span,
-     taps, sampling phase and trims that the transistor lane uses, and the model's eyes at that phase;
+     hierarchical name (benches/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators
+     are measured at this corner with that draw, each at its own reference (benches/slices.py: four slice
+     decks side by side, the ladder at the span code that the logic calibrates at, the comparators under their
+     lane names; measure_span): the thresholds at trim code 0 and each slice's gain, a first probe at the
+     codes that the comparator bench's trim curve predicts, each comparator's trim scale from it, a second
+     probe at the codes predicted with those scales, the scales again. The model's comparators are fitted
+     there (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains for
+     the calibration pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel,
+     the pair) and trains itself around it: the span, taps, sampling phase and trims that the transistor lane
+     uses, and the model's eyes at that phase. Where the RTL settles on a span code not yet measured, that
+     span is measured and the RTL trained again;
   4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
      block in transistors and every device with its mismatch (every unit device simulated; benches/merged.py's
      switch MERGED, off, would simulate each group of parallel units as one instance at the mean of its units'
-     draws, here and in step 3's slice decks), with the RTL's span and trims and the four bench clock
-     phases placed at the RTL's sampling phase: one PRBS7 run cut into contiguous pieces that run side by side (each piece
+     draws, in this deck), with the RTL's span and trims and the four bench clock phases placed so that
+     each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
+     bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
-     another). Every bench clock starts high, so the transient starts from the lane's converged
+     another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use (the offset figures:
+     each threshold's distance from its target, the calibration pair's voltage at the slice input). Every
+     bench clock starts high, so the transient starts from the lane's converged
      operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match
      the ctle block bench's within OP_TOL_V (check_operating_point);
   5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
@@ -34,7 +42,7 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      words); the model's equaliser must decide the same symbols. The counted window (counted_window) runs
      from the first word after the settling (the taps are frozen from the replay's first cycle, and the
      FFE's span then holds captured codes only) to the last word whose symbols are all counted symbols of
-     a piece: words 1..12 with CHUNKS = 2 (192 symbols, 384 bits). The gated count (window_count) compares
+     a piece: words 1..12 with CHUNKS = 4 (192 symbols, 384 bits). The gated count (window_count) compares
      every symbol of those words with the symbol sent at the design's fixed latency (LATENCY_SYMBOLS), the
      words taken from the pieces' counted parts, which must tile the window once: a word left out at an
      edge or inside, or counted twice, fails the bench. The RTL checker's own count is printed beside it:
@@ -55,8 +63,15 @@ gated), cpu_s_per_bit (the transients' CPU seconds over the bits simulated), mis
 eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
 transistors, all four slices' samples pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at
 the flash for each slice's own samples: a slice's offset and gain, which its comparators' trims absorb, then
-do not close the pooled eye), model_eye_th_in_mv, eye_height_error_pct, and the settings used; model:
-backend.model_figures.
+do not close the pooled eye), model_eye_th_in_mv, model_eye_flash_mv, eye_height_error_pct, the settings
+used; the offset figures (the row offset_trimmed): worst_untrimmed_mv and worst_trimmed_mv (the largest
+|threshold - target| of the 28 at code 0 and at the RTL's trims, at the span in use), trimmed_rms_mv,
+thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales, each slice's gain, and the
+table offset_table.md in the run folder (docs/offsets.md is made from it by docs/make_tables.py);
+th_track_delay_ps and the clock's delay at each slice's ck pin as the lane loads it (clk_delay_lane_ps,
+against the clk bench's clk_delay_fall_ps); rtl_training_finished; each phase's CPU seconds (cpu_s_<phase>:
+the ngspice runs' own, by run folder) and their sum cpu_s. Model bench: backend.model_figures and its CPU
+seconds.
 """
 import json
 import os

@@ -31,7 +31,7 @@ PRBS_SEED_CHECK = 0x2A             # the model's bit-by-bit check
 # numpy RNG seeds
 RNG_TRAIN = 1                      # noise and jitter while training in the model
 RNG_CHECK = 2                      # noise and jitter of the model's bit-by-bit check
-RNG_CMP_OFFSETS = 3                # the model bench's 28 comparator offsets (drawn; the offset bench measures)
+RNG_CMP_OFFSETS = 3                # the model bench's 28 comparator offsets (drawn; the lane bench measures)
 RNG_MM = 4                         # noise and jitter of the model's Mueller-Muller lock run
 RNG_COUNT = 5                      # noise and jitter of the model's 10^6-symbol count beside the SER estimate
 RNG_COSIM = 6                      # default noise and jitter seed of the co-simulation's LaneModel

@@ -37,7 +37,7 @@ N_CMP = lanespec.N_CMP
 TRIM_MIN, TRIM_MAX = lanespec.TRIM_MIN, lanespec.TRIM_MAX
 N_CODES = TRIM_MAX - TRIM_MIN + 1                  # 64
 TRIM_CODES_MEASURED = (-32, -24, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 24, 31)
-SIGMA_NOTE = ("drawn (the offset bench measures the lane's) "
+SIGMA_NOTE = ("drawn (the lane bench measures the lane's) "
               f"(sigma {lanespec.CMP_OFFSET_SIGMA_V * 1e3:.0f} mV, the StrongARM header's estimate)")
 
 

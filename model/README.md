@@ -114,7 +114,7 @@ model with the DFE's own decisions.
 | thresholds | the ladder bench's taps `span{0..3}_t{1..7}_v` |
 | trim curve | the comparator bench's `cmp_thr_code_L_mv` at 15 of its 64 codes (all 64 searched side by side, bisection of 10 steps over ±200 mV, a 0.39 mV final interval) |
 | cmp_decision_ps, cmp_q_ps | the comparator bench; checked to come within the strobe's 250 ps high phase |
-| offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate); lane bench: measured in transistors (benches/offset.py), 45 mV sigma at tt |
+| offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate); lane bench: measured in transistors at each comparator's own reference (benches/slices.py), with a trim scale a comparator and each slice's gain |
 | comparator noise | 1.8 mV rms, an estimate (above) |
 | TX | the architecture's bench TX: 1.6 Vppd EMF, 50 ohm and 150 fF a leg, 15 ps edges |
 | noise_rms, jitter_ui | the corner's parameters (`$SIGNOFF_NOISE_RMS`, `$SIGNOFF_JITTER_UI`); the specification's 2 mV and 0.02 UI |
