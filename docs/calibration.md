@@ -7,8 +7,10 @@ ports `ksel0 .. ksel6` after `vdd vss`; the exploration's script (`benches/explo
 cells, and only the trim variant that `calref.py --balance-fins N` writes stays in the exploration. The
 exploration's figures below were made on the candidate cells from which the product cells were copied, device
 for device (the same names, sizes and nets, so the same mismatch draws); it has not been run again on the
-product cells. The logic's sequence at the pair, the offset bench at the references and the lane with these
-codes are still to be built (below). Every figure here is schematic (pre-layout, the kit's predictive models),
+product cells. The logic's sequence at the pair (the logic page, "Offset calibration") and the lane bench's
+measurement of each comparator at its reference, with the lane run at the codes that the logic finds there,
+are built since (below, "The RTL sequence" and "The offset figures at the references"; their figures are the
+sign-off run's, in the README and the datasheet). Every figure here is schematic (pre-layout, the kit's predictive models),
 at tt (0.7 V, 25 °C), with every device at the threshold offset drawn by its hierarchical name in the lane
 (seed 7001, the specification's 15 mV a device) unless it says nominal devices, and names the command that
 made it.
@@ -335,17 +337,18 @@ co-simulation then calibrates on the model with the same SAR at the model's pair
 transistors' codes and residues, and a change of span moves the model's comparators as the transistors'
 move.
 
-**The offset bench at the references.** `benches/offset.py` measures the 28 thresholds with the ladder
-collapsed; it has to measure each threshold against V(k, s) at the span in use (this script's deck for four
-slices side by side, the pair and cal_ref in the deck, the RTL's SAR at the pair in the loop), at every
-corner, and the row offset_trimmed then reads the worst |threshold − V(k, s)| of the 28. Its cost: the SAR
-is 42 short transients a slice (6 cycles) and the bisection 10 (8 cycles), about 30 minutes of one core a
-slice at tt on this shared machine (a SAR transient 25 to 50 s wall, a bisection step 30 to 50 s), somewhat
-more than today's three rounds of 11 bisection steps; one counted decision a SAR step instead of three saved
-little (the start of each transient dominates), so the saving has to come from fewer transients: the seven
-comparators' SARs of one slice in one transient with the pair stepped between cycles (to be tried: the
-pair's 1 pF has to settle within a cycle, so a smaller capacitor), and a bisection that starts from the
-found code's window (±one step), which halves the bisection.
+**The offset figures at the references.** Built in the lane bench (benches/lane.py, benches/slices.py):
+the offset bench is gone, and the lane bench measures the 28 comparators that it runs, each at its own
+reference at the span code that the logic calibrates at (the ladder at that span, zero = 0, the slice input
+from bench sources at the CTLE's output common mode, the pair's nets held at cal_ref's centre while cal =
+0): the thresholds at code 0 and at two probe codes fit the model's comparators there (offsets a span code,
+a trim scale a comparator, each slice's gain for the pair), the RTL's calibration runs this note's SAR on
+that model, and the thresholds at the RTL's trims are measured again beside the lane's pieces: the row
+offset_trimmed reads the worst |threshold − V(k, s)| of the 28. The SAR itself runs in the model, not in
+transistors: cal_ref's common mode and its resistor ratios are therefore not in that loop (the pair is ideal
+in the model), and the check after trim, at the CTLE's own common mode, is where their effect would show.
+Each search starts from what the bench knows (the target, the curve's prediction, the fit's prediction),
+widens where a threshold lies outside it, and resolves 1 to 2 mV (the bench's header says which and why).
 
 **The CTLE's own offset** (3.8 mV sigma, 10.5 mV worst over 40 seeds; the ctle header) lies before the
 track-and-holds, so neither today's calibration nor the pair sees it, and it moves every threshold of the
