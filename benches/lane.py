@@ -78,6 +78,7 @@ import os
 import resource
 import shutil
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -747,14 +748,17 @@ class Phases:
     def __init__(self, work):
         self.work = work
         self.cpu = {}
+        self.lock = threading.Lock()
 
     def spice(self, name, *folders):
-        self.cpu[name] = self.cpu.get(name, 0.0) + sum(spice.cpu_seconds(os.path.join(self.work, f))
-                                                       for f in folders)
+        got = sum(spice.cpu_seconds(os.path.join(self.work, f)) for f in folders)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + got
 
     def children(self, name, before):
         now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + (now.ru_utime + now.ru_stime) - before
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + (now.ru_utime + now.ru_stime) - before
 
     @staticmethod
     def mark():
@@ -879,13 +883,25 @@ def main():
     op_bench = figures if channel == "long" else dict(figures, out_cm_v=vcm)
     curve = offsets.trim_curve(figures)
     say(f"{channel} channel, {channel} CTLE setting; mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
+    # The span codes that the logic calibrates at: the reset span and the one where the RTL settles. A first
+    # training on the model with nominal comparators (about 20 CPU seconds) says where that is likely to be,
+    # so that both spans are measured side by side; a span that the trained RTL settles on and that was not
+    # measured is measured then, and the RTL trained again.
+    t0 = Phases.mark()
+    nominal, _, _ = backend.lane_settings(work, inputs, figures, params, say=say, channel=channel,
+                                          name="nominal", must_finish=False)
+    phases.children("training", t0)
+    todo = sorted({lanespec.SPAN_RESET, int(nominal["span"])})
+    say(f"the RTL on the nominal model settles at span code {int(nominal['span'])}: span codes {todo} measured")
+    in_use = int(nominal["span"])
     measured = {}
-    span = lanespec.SPAN_RESET
     for attempt in range(4):
-        if span in measured:
-            break
-        measured[span] = measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases)
-        off, scale, gains = model_comparators(measured, figures, span)
+        if todo:
+            with ThreadPoolExecutor(max_workers=len(todo)) as pool:
+                got = list(pool.map(lambda n: measure_span(work, n, figures, curve, vcm, vdd, cells_text, seed,
+                                                           sigma, phases), todo))
+            measured.update(zip(todo, got))
+        off, scale, gains = model_comparators(measured, figures, in_use)
         t0 = Phases.mark()
         # must_finish=False: a training that ends in the sequencer's failure (a comparator out of the trim's
         # reach at its reference, a time-out) leaves the settings where the RTL left them, and the lane runs
@@ -901,6 +917,11 @@ def main():
             say(f"the RTL's training did not finish clean (fail {res.get('fail')}, cause {res.get('cause')}, "
                 f"step {res.get('step')}): the lane runs at the settings it was left with")
         span = int(settings["span"])
+        if span == in_use:
+            break
+        # the RTL settled elsewhere: measure that span if need be, fit the model for it and train again
+        in_use = span
+        todo = [] if span in measured else [span]
     else:
         raise BenchError("the RTL's span code did not settle on a measured one")
     m = measured[span]

@@ -639,15 +639,32 @@ def test_a_lost_lock_fails_the_bench_after_its_figures(tmp_path, monkeypatch, ca
     assert (figs["window_first_word"], figs["window_last_word"]) == ("1", "12")
     assert float(figs["worst_trimmed_mv"]) == pytest.approx(1.0) and float(figs["worst_untrimmed_mv"]) == 0.0
     assert figs["rtl_training_finished"] == "1" and figs["rtl_training_symbols"] == "50000"
-    assert figs["spans_measured"] == "1" and "cpu_s" in figs
+    assert figs["spans_measured"] == "1" and "cpu_s" in figs and "cpu_s_training" in figs
 
 
 def test_a_span_the_rtl_settles_on_is_measured_and_trained_again(tmp_path, monkeypatch, capsys):
+    # the nominal model settles at 3, the fitted one at 2: span 2 is measured, the RTL trained again
+    seen = stub_lane(tmp_path, monkeypatch, spans=(3, 2, 2))
+    lane.main()
+    figs = figures_printed(capsys)
+    assert seen["measured"] == [3, 2] and seen["trained"] == ["nominal", "lane0", "lane1"]
+    assert figs["spans_measured"] == "2" and figs["span_code"] == "2" and figs["offsets_span_code"] == "2"
+
+
+def test_the_nominal_model_s_span_is_measured_beside_the_reset_span(tmp_path, monkeypatch, capsys):
     seen = stub_lane(tmp_path, monkeypatch, spans=(2, 2))
     lane.main()
     figs = figures_printed(capsys)
-    assert seen["measured"] == [3, 2] and seen["trained"] == ["lane0", "lane1"]
-    assert figs["spans_measured"] == "2" and figs["span_code"] == "2" and figs["offsets_span_code"] == "2"
+    assert sorted(seen["measured"]) == [2, 3] and seen["trained"] == ["nominal", "lane0"]
+    assert figs["span_code"] == "2" and figs["spans_measured"] == "2"
+
+
+def test_a_fitted_model_that_settles_on_the_other_measured_span_is_trained_for_it(tmp_path, monkeypatch, capsys):
+    seen = stub_lane(tmp_path, monkeypatch, spans=(2, 3, 3))
+    lane.main()
+    figs = figures_printed(capsys)
+    assert sorted(seen["measured"]) == [2, 3] and seen["trained"] == ["nominal", "lane0", "lane1"]
+    assert figs["span_code"] == "3" and figs["offsets_span_code"] == "3"
 
 
 def test_a_training_that_did_not_finish_still_counts_the_lane_and_says_so(tmp_path, monkeypatch, capsys):
