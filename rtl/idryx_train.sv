@@ -29,8 +29,9 @@
 //            counted. When the outer comparator (+-6 delta) sits on the outer PAM4 level, half of the outer
 //            symbols fall beyond it: a share of 1/8 + 1/8 = 1/4 of all symbols. The target is
 //            span_words * 16 / 4. Kept: at the first pair of successive codes whose counts lie on either
-//            side of the target, the nearer of the two (the lower on a tie); when no pair crosses, the code
-//            nearest the target (the lower on a tie). Why the crossing: when the outer level lies between
+//            side of the target, the nearer of the two (the lower on a tie); when no pair crosses, code 3 if
+//            the counts lie above the target (the outer level beyond every code's outer threshold), else
+//            code 0. Why the crossing: when the outer level lies between
 //            two codes' outer thresholds the counts sit on a plateau near 1/2 below it and near 0 above it,
 //            so "nearest" alone picks among the plateau's codes by their noise (seen: counts 253, 254, 254
 //            and 2 of 512 chose code 0, whose data slicers then lie inside the inner level). Skipped when
@@ -185,8 +186,8 @@ module idryx_train (
                                       // SPAN_SETTLE + span_words reaches 65 539
   logic        first_win;             // phase: the first window
   logic signed [7:0] ph_min, ph_max;
-  logic [1:0]  span_try, span_best, span_sel;
-  logic [19:0] span_cnt, best_dist;
+  logic [1:0]  span_try, span_sel;
+  logic [19:0] span_cnt;
   logic        span_have;             // a span code has been measured
   logic        span_crossed;          // the count has crossed the target between two codes
   logic        prev_above;            // the previous code's count was above the target
@@ -213,8 +214,12 @@ module idryx_train (
   wire        cross_now   = span_have && !span_crossed && (span_above != prev_above);
   wire [1:0]  cross_pick  = (prev_dist <= span_dist) ? span_try - 2'd1 : span_try;
   // the span code that this pass keeps, read at its last code's end (span_try = 3)
-  wire [1:0]  span_pick   = span_crossed ? cross_sel : cross_now ? cross_pick :
-                            (!span_have || span_dist < best_dist) ? span_try : span_best;
+  // When no pair crosses, every count lies on the side of the last code's (code 3, where the choice is
+  // taken): all above the target means the outer level lies beyond even code 3's outer threshold, so code
+  // 3; all below, code 0. (Taking the count nearest the target there picked among the codes of a plateau
+  // near 1/2 by their noise: the short channel at ss, counts near 1/2 at every code, chose code 1, whose
+  // data slicers then lie inside the outer level's spread.)
+  wire [1:0]  span_pick   = span_crossed ? cross_sel : cross_now ? cross_pick : span_above ? 2'd3 : 2'd0;
   wire signed [8:0] ph_spread = 9'(ph_max) - 9'(ph_min);
   wire [20:0] timer_next  = (&timer) ? timer : timer + 21'd1;
   // phase: the window ends with this word; locked when the spread of the phase codes seen in it
@@ -304,10 +309,8 @@ module idryx_train (
       ph_min     <= '0;
       ph_max     <= '0;
       span_try   <= '0;
-      span_best  <= 2'd3;
       span_sel   <= 2'd3;
       span_cnt   <= '0;
-      best_dist  <= '0;
       span_have  <= 1'b0;
       span_crossed <= 1'b0;
       prev_above <= 1'b0;
@@ -424,10 +427,6 @@ module idryx_train (
             if (sub >= {1'b0, SPAN_SETTLE}) span_cnt <= span_cnt + 20'(outer_n);
             if (span_end) begin
               // span_cnt holds this code's count: compare, then the next code
-              if (!span_have || span_dist < best_dist) begin
-                best_dist <= span_dist;
-                span_best <= span_try;
-              end
               if (cross_now) begin
                 span_crossed <= 1'b1;
                 cross_sel    <= cross_pick;

@@ -220,6 +220,36 @@ async def span_choice_at_the_crossing_in_the_other_order(dut):
 
 
 @cocotb.test()
+async def span_choice_with_every_count_above_the_target(dut):
+    """Shares 0.5, 0.49, 0.5, 0.47: no pair crosses 1/4 and every count lies above it (the outer level
+    beyond code 3's outer threshold): code 3, not the plateau code nearest the target."""
+    env = Env(dut, share=(0.5, 0.49, 0.5, 0.47))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 3
+
+
+@cocotb.test()
+async def span_choice_with_every_count_below_the_target(dut):
+    """Shares 0.2, 0.05, 0.01, 0: every count below 1/4 (the outer level inside code 0's outer
+    threshold): code 0, although code 0's count is also the nearest."""
+    env = Env(dut, share=(0.2, 0.05, 0.01, 0.0))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 0
+
+
+@cocotb.test()
+async def span_choice_below_the_target_in_the_other_order(dut):
+    """Shares 0.05, 0.1, 0.2, 0.22 (not the falling order of a real lane): no crossing, every count below
+    1/4: code 0, where the nearest count alone would give code 3."""
+    env = Env(dut, share=(0.05, 0.1, 0.2, 0.22))
+    await start(dut)
+    await run_until(dut, env, 3000)
+    assert int(dut.done.value) == 1 and int(dut.span.value) == 0
+
+
+@cocotb.test()
 async def forced_span_and_override_trims_skip_their_steps(dut):
     env = Env(dut)
     await start(dut, span_force=1, span_host=1, trim_ovr=1)
