@@ -38,6 +38,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
+from benches import spice  # noqa: E402
+
 BLOCKS = os.path.join(ROOT, "tests", "cases", "blocks_tt")
 CHANNEL = "long"
 LANE_SEED = 0x1D2           # the lane's noise and jitter in the closed loop (numpy seed)
@@ -277,6 +279,7 @@ def main(argv=None):
     print(f"closed_loop_bits_checked = {int(res['bits_checked'])}")
     print(f"cal_unreachable_flagged = {flagged}")
     print(f"unknown_outputs_after_reset = {unknown}")
+    print(f"cpu_s = {spice.process_cpu_seconds():.1f}")
     return 0
 
 

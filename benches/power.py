@@ -72,7 +72,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane, merged  # noqa: E402
+from benches import backend, lane, merged, spice  # noqa: E402
 from model import energy, equaliser, lanespec, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -662,6 +662,7 @@ def main():
         json.dump(out, fh, indent=1, sort_keys=True)
     for name, val in out.items():
         print(f"{name} = {val}")
+    print(f"cpu_s = {spice.process_cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

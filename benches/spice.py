@@ -44,6 +44,15 @@ _CPU_LOCK = threading.Lock()
 CPU_S = {}
 
 
+def process_cpu_seconds():
+    """This process's CPU seconds and those of every child it has waited for (user + system): a bench's
+    whole cost when it ends (its ngspice, Icarus and other runs included)."""
+    import resource
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    kids = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + kids.ru_utime + kids.ru_stime
+
+
 def cpu_seconds(prefix):
     """The CPU seconds of every run so far whose folder lies under `prefix` (a folder path)."""
     pre = os.path.join(os.path.abspath(prefix), "")

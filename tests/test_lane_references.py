@@ -165,3 +165,15 @@ def test_each_run_s_cpu_seconds_are_kept_by_its_folder(tmp_path, monkeypatch):
     assert one > 0 and two > 0
     assert spice.cpu_seconds(str(tmp_path / "a")) == pytest.approx(one + two)
     assert spice.cpu_seconds(str(tmp_path / "a" / "on")) == 0.0          # a prefix of a name is not a folder
+
+
+def test_a_bench_s_cpu_seconds_hold_its_waited_children(tmp_path, monkeypatch):
+    fake = tmp_path / "ngspice"
+    fake.write_text("#!/bin/sh\ni=0\nwhile [ $i -lt 30000 ]; do i=$((i+1)); done\necho 'x_done = 1'\nexit 0\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
+    before = spice.process_cpu_seconds()
+    spice.run(str(tmp_path / "c"), "* t\n", ["x_done"], kit=False)
+    child = spice.CPU_S[str(tmp_path / "c")]
+    assert child > 0
+    assert spice.process_cpu_seconds() - before >= child - 1e-6
