@@ -53,3 +53,29 @@ inputs are identical in both benches. By the step times above it halves the sear
 bench's chain (searches, training, pieces) about as long, so the run must be measured before it is known to
 fit; then the searches' steps (untrimmed 8, probes 9
 and 8, check 8) and the lane's pieces are the next levers, none of them to be cut below what the rows need.
+
+## Landed: each measurement once, in the bench that reports it
+
+The cache of the branch was not the fix (benches share no results and write no cache), and the branch
+itself was lost; the calibration was built again on the main line from this note and the design note, and
+its sign-off run made to fit by doing each measurement once, in the bench that reports it, and no finer
+than its figures need:
+- the offset bench is gone: the lane bench measures the 28 comparators that it runs, each at its own
+  reference, and prints the offset figures (the row offset_trimmed reads them);
+- every search starts from a bracket of what the bench already knows (code 0: the target +-192 mV; the
+  first probe: the comparator bench's curve +-128 mV; the second: the first probe's scales +-24 mV; the
+  check at the logic's trims: the fitted model +-8 mV), widens only where a threshold lies outside it, and
+  resolves 1 to 2 mV (benches/lane.py says which and why): 20 transients a slice before the training,
+  against 25 and 33 of the branch;
+- the comparator bench's trim curve in one transient a bisection step (all 64 codes), 10 steps, about half
+  its CPU seconds;
+- four lane pieces instead of two, beside the check at the RTL's trims, so that the cores left idle by the
+  searches run pieces;
+- the span where the RTL is likely to settle named by a first training on the nominal model (about 20 CPU
+  seconds), and measured beside the reset span, instead of after a first training (ff settles at span code
+  2: in a clean-clone run at 27336d8 its second chain made its lane bench 41 minutes against 30 at tt and ss);
+- the trim fault aimed at the comparator bench (trim_monotonic) and the layout fault at the constraints
+  bench, so that no fault reruns a lane chain;
+- the own tests in parallel (pytest-xdist): 85 s on 8 cores.
+The clean-clone `.ci/run` at 27336d8 (before the last three items' tuning of ff and a fix to the span rule)
+took 2 828 s, its sign-off run 2 705 s; the run that the README names is recorded in `docs/ci_time.md`.
