@@ -77,5 +77,5 @@ than its figures need:
 - the trim fault aimed at the comparator bench (trim_monotonic) and the layout fault at the constraints
   bench, so that no fault reruns a lane chain;
 - the own tests in parallel (pytest-xdist): 85 s on 8 cores.
-The clean-clone `.ci/run` at 27336d8 (before the last three items' tuning of ff and a fix to the span rule)
+The clean-clone `.ci/run` at 27336d8 (before the first training on the nominal model and a fix to the span rule)
 took 2 828 s, its sign-off run 2 705 s; the run that the README names is recorded in `docs/ci_time.md`.
