@@ -57,11 +57,11 @@ arithmetic, error slicer and timing loop: `docs/equaliser.md`. The logic's ports
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit @RUN@ (it runs `make
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit d22dde0 (it runs `make
 test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
 schematic with junction areas: every block in transistors, pre-layout, nothing extracted. Its spec part was
-**OPEN** (not signed off): every row that failed is on the pending list with its reason, and its four
-planted faults were caught; `.ci/run` took @TOTAL@ on 8 cores (`docs/ci_time.md`). CI passes on OPEN so that
+**OPEN** (not signed off; 21 of 26 items passed in 2 254 s): every row that failed is on the pending list
+with its reason (the five layout rows), and its four planted faults were caught; `.ci/run` took 2 689 s (45 minutes) on 8 cores (`docs/ci_time.md`). CI passes on OPEN so that
 work can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
@@ -70,7 +70,23 @@ every bench; the power bench alone runs nominal devices.
 
 | Row | Limit | Figure (worst) | Corner of the worst | Model, RTL or transistors | Bench |
 |---|---|---|---|---|---|
-@ROWS@
+| `prbs_long_tt`, `prbs_long`: bit errors after the RTL's equaliser, long channel, with mismatch | at most 0 | **0: met** (0 at tt, ss and ff; the RTL checker's own count 0 in 320 at each, no lost-lock word) | | transistors, RTL | `lane` |
+| `prbs_long_tt_bits`, `prbs_long_bits`: bits compared (every bit of the counted window at the fixed latency, below) | at least 254 | **384: met** (384 at every corner) | | transistors, RTL | `lane` |
+| `eye_agreement`: model against transistors, smallest eye at the track-and-hold input | at most 20 % | **13.4 %: met** (5.1 tt, 5.0 ff; at ss 56.3 mV transistors, 48.8 mV model) | ss | both | `lane` |
+| `offset_trimmed`: worst comparator threshold after the logic's trims, 28 comparators, each at its own reference | at most 12 mV | **7.52 mV: met** (6.01 ss, 6.06 ff; untrimmed errors at the references up to 159.8 / 156.8 / 135.8 mV) | tt | transistors, RTL on the model | `lane` |
+| `trim_monotonic`: most negative DNL of the trim at its major carries | at least -1 LSB | **-0.34 LSB: met** (-0.27 tt, -0.22 ss) | ff | transistors | `comparator` |
+| `return_loss`: differential, at the pad, 10 MHz to 4 GHz | at least 10 dB | **17.0 dB: met** (19.5 tt) | ss | transistors | `rl` |
+| `ctle_boost_long`: CTLE boost at 4 GHz, long setting | at least 6 dB | **6.86 dB: met** (8.06 tt) | ff | transistors | `ctle` |
+| `energy_long`: supply energy a bit, long setting | at most 0.75 pJ/b | **0.222 pJ/b: met** | tt | transistors | `power` |
+| `energy_short` (stretch): the same, short setting, short channel | at most 0.55 pJ/b | **0.222 pJ/b: met** | tt | transistors | `power` |
+| `ser_long`: estimated SER, long channel (2 mV rms, 0.02 UI rms) | at most 1e-4 | **5.5e-17: met** (6.2e-21 tt, 4.4e-17 ss) | ff | model | `model` |
+| `ser_short`: estimated SER, short channel | at most 1e-4 | **3.7e-32: met** (1.5e-56 tt, 1.0e-45 ss) | ff | model | `model` |
+| `training`: symbols from reset to error-free, long channel | at most 100 000 | **72 688: met** (59 872 tt, 58 848 ss; at ff a second calibration at span code 2) | ff | model, RTL | `model` |
+| `logic_failures`, `logic_closed_loop_errors`, `logic_reset_unknown` | at most 0 | **0: met** | | RTL | `logic` |
+| `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
+| `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
+| `flow_derate`, `flow_word_clock`, `flow_capture_clock`: the flow's constraints as OpenSTA holds them | at least 5 %, at most 2.0 ns, at most 0.5 ns | **5 %, 2.0 ns, 0.5 ns: met** | one file for both corners | OpenSTA on the flow's synthesised netlist (no placement) | `constraints` |
+| `flow_route_violations`, `flow_setup_*`, `flow_hold_*` (5 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing at eb96609 setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
 
 The lane bench's chain at each corner (`benches/lane.py`, each phase's CPU seconds printed): the block
 simulations; a first training of the RTL on the model with nominal comparators, which names the span code
@@ -84,17 +100,17 @@ slice's gain); the RTL's calibration and training on that model (Icarus, cocotb)
 transistor lane side by side with, beside them, the 28 thresholds at the RTL's trims (the offset figures:
 each threshold's distance from its target, the calibration pair's voltage at the slice input); the captured
 codes through the RTL's datapath, whose decisions are counted at the design's fixed latency. The untrimmed
-errors at the references reach @UNTRIM@ mV (a four-input StrongARM's offset and its trim's shift both depend
-on its reference pair once its devices mismatch), and the trim scales there run from @SCALEMIN@ to
-@SCALEMAX@ times the comparator bench's; every comparator was reached (largest code @TRIMMAX@ of 31).
+errors at the references reach 160 mV (a four-input StrongARM's offset and its trim's shift both depend
+on its reference pair once its devices mismatch), and the trim scales there run from 0.73 to
+1.93 times the comparator bench's; every comparator was reached (largest code 22 of 31).
 
 The sampling instant is written once (model/blocks.py, `bench_clock_fall_s`): the lane now samples where the
-model's held sample stands, @TRACK@ ps earlier than before at tt, ss and ff (the track-and-hold's tracking
+model's held sample stands, 17.5, 25.1 and 13.1 ps earlier than before at tt, ss and ff (the track-and-hold's tracking
 delay, which was counted twice; the design-failure note "The transistor lane sampled one tracking delay
 later than the model's instant"). At ss that took the eye at the flash from 19.9 mV in the last landing's run
-to @SSFLASH@ mV. The lane's clock at each slice's ck pin is the clk bench's to within 0.3 ps
+to 82.7 mV. The lane's clock at each slice's ck pin is the clk bench's to within 0.3 ps
 (`clk_delay_lane_vs_bench_ps`). The CTLE's tails leave saturation in the lane's transients
-(`ctle_tail_headroom_mv` @HEADROOM@ mV at tt, ss and ff; a figure of the lane bench, no row reads it): a
+(`ctle_tail_headroom_mv`, the least Vds - vdsat of the first unit of each side's tails after the first sample: -44.6, -64.1 and -18.5 mV at tt, ss and ff; a figure of the lane bench, no row reads it): a
 headroom finding that the design review listed, not repaired here.
 
 The lane's gated count: `bit_errors` and `bits_checked` are the bits at the design's fixed latency over
@@ -109,7 +125,7 @@ statistical eye over the PRBS7's patterns with the 3-bit quantisation exact, at 
 found), each beside a bit-by-bit count of the model; the model bench's comparator offsets are drawn (33 mV
 sigma), not the transistor lane's.
 
-The planted faults in that run, each caught: @FAULTS@
+The planted faults in that run, each caught: `dfe_wrong_previous` by `logic_failures` (3 at tt), `strongarm_trim_weights_reversed` (the StrongARM's trim varactors' binary weights in the reverse bit order) by `trim_monotonic` (-30.0 LSB at ss, -29.9 to -30.0 at every corner, against -0.34 at worst without it), `sdc_derate_left_out` by `flow_derate` (0 %), `ctle_long_caps_tenth` by `ser_long` (0.117 at ff, two corners of three past 1e-4); the faults part took 306 s.
 
 Every comparator's threshold at its reference before and after trim: `docs/offsets.md`; what offsets,
 interleaving and three bits cost: `docs/study.md` (made before the calibration at the references; not
@@ -138,8 +154,8 @@ references with mismatch (four slice decks side by side a span code, three searc
 around the fitted model (about a minute), then 544 bits of the transistor lane in four pieces side by side
 with the thresholds at the RTL's trims beside them (about 10 minutes of one core a piece, with no output
 while ngspice runs), then the lane's codes through the RTL; its last lines give each row that it bears and
-each phase's CPU seconds. In the sign-off run below it took about 30 minutes at tt and ss, 4 000 CPU
-seconds each. Its run folder is `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms,
+each phase's CPU seconds. In the sign-off run below it took 35 to 38 minutes at each corner beside the
+other benches, 4 000 to 6 300 CPU seconds (ff measures two span codes). Its run folder is `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms,
 `offset_table.md` and `model_out.json`); `benches/plot_eye.py RUN_FOLDER OUT.png` draws the eye from it.
 Other targets: `make model` (the model bench at tt, about 5 minutes), `make logic` (the logic's
 self-checking bench, about 7 minutes: its sequencer tests run each step at its longest setting), `make rtl`
@@ -168,7 +184,7 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`, whose phases time themselves: the whole took @TOTAL@ on 8 cores in the run
+environment) and runs `make test`, whose phases time themselves: the whole took 2 689 s (45 minutes) on 8 cores in the run
 above (`docs/ci_time.md`: each phase, each bench's wall and CPU seconds at each corner, each fault's). It
 writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
 `build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file

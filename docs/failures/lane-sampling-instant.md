@@ -30,16 +30,24 @@ resistor feeding slice s's sampling buffer and slice s+1's strobe buffer in rx_l
 the clk bench) made the lane's clock late. The clk bench now loads its source as the lane does; with two
 buffers on the source the delay from the source's 50 % crossing moved by about 0.1 ps at tt (clk_buf's
 header). The lane bench now saves each slice's clock at its th_slice's ck pin and prints the delay from its
-bench phase's crossing: `clk_delay_lane_ps` 22.97 ps at tt against the clk bench's 22.77 ps
-(`clk_delay_lane_vs_bench_ps` 0.20 ps, spread between the four slices 0.42 ps; a development run of
-`signoff sim signoff/idryx.toml lane --corner tt`, schematic, whose tree changed while it ran, so it names
-no commit: the figures of the sign-off run below replace it). So the lane's clock edge is the
-clk bench's to 0.2 ps; the 2 to 7 ps that the review fitted lie elsewhere (the review's own hypothesis was
-marked as not verified), and they are not traced here.
+bench phase's crossing (`clk_delay_lane_ps`, against the clk bench's `clk_delay_fall_ps`): 22.97, 28.95 and
+19.32 ps at tt, ss and ff, 0.20, 0.26 and 0.19 ps more than the clk bench's, with the four slices within
+0.42 ps of each other at tt. So the lane's clock edge is the clk bench's to 0.3 ps; the 2 to 7 ps that the
+review fitted lie elsewhere (the review marked its hypothesis as not verified), and they are not traced
+here.
 
-**After**, at tt (the same run; it also carries the calibration at each comparator's reference, so the two
-changes are not separated in it): the bench clocks 17.51 ps earlier than before for the same phase code
-(the tracking delay it printed), 0 bit errors in the 384 counted at the fixed latency, the pooled eye at the
-flash 90.1 mV (slices 112.5, 100.6, 100.3 and 107.4 mV; the model's 104.2 mV), the eye at the
-track-and-hold input 88.8 mV against the model's 93.4 mV (5.1 %). The sign-off run's figures at every
-corner are in the README and the datasheet.
+**After** (the sign-off run of a clean-clone `.ci/run` at commit d22dde0, schematic, seed 7001 mismatch;
+it also carries the calibration at each comparator's reference, so the two changes are not separated in
+it; before: the sign-off run of 278a005):
+
+| corner | clocks moved earlier by (the tracking delay) | bit errors in 384 before / after | pooled eye at the flash before / after (mV) | each slice's own, least, after (mV) | the model's at the flash (mV) | eye at the track-and-hold input, transistors / model (mV) |
+|---|---|---|---|---|---|---|
+| tt | 17.51 ps | 4 / 0 | 76.5 / 90.1 | 100.3 | 104.2 | 88.8 / 93.4 (5.1 %) |
+| ss | 25.08 ps | 6 / 0 | 19.9 / 82.7 | 96.3 | 105.6 | 56.3 / 48.8 (13.4 %) |
+| ff | 13.09 ps | 0 / 0 | 77.2 / 79.8 | 91.3 | 95.6 | 90.0 / 94.5 (5.0 %) |
+
+The eye at the track-and-hold input is the CTLE's output read at the sampling instant itself, while the held
+value corresponds to that input one tracking delay earlier; at ss, where the CTLE's eye closes fast there
+(the review's 3 mV a picosecond), transistors and model both see 49 to 56 mV at the input against 83 mV held.
+The row eye_agreement stays at the track-and-hold input, as the specification words it, and is met at every
+corner.
