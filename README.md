@@ -30,7 +30,8 @@ the two channels are the project's own RLGC ladders in `channels/`.
 **Status.** Not signed off: the sign-off run ends in SIGNOFF OPEN. Every row of the specification is met in
 CI except the five layout rows of the logic's flow (routing violations, setup and hold slack at the slow and
 fast corners), which stay on the pending list `signoff/pending` because the flow bench is not yet in the
-sign-off run; no release is cut.
+sign-off run; no release is cut. The pending list also records where the specification's blocks and ports
+page and the design differ (the calibration pair: th_slice's `cal` and the leaf block cal_ref).
 
 Every part that the specification names is built. The lane, with every device at its drawn mismatch, is
 error-free at tt, ss and ff in the 384 bits counted at each corner, with each of the 28 comparators
