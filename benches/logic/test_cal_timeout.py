@@ -12,44 +12,23 @@ import os
 import sys
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge
 
 ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
+from benches.logic.test_cal_top import reg_write, reset  # noqa: E402
 from model import calibration as mcal  # noqa: E402
+from model.cosim import decode_trims  # noqa: E402
 
 ST_CAL, ST_PHASE = 1, 2
 R_CAL_WINDOW, R_CMD, R_STATUS = 0x03, 0x01, 0x10
 
 
-async def reg_write(dut, addr, data):
-    await FallingEdge(dut.clk_word)
-    dut.reg_en.value, dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, 1, addr, data
-    await FallingEdge(dut.clk_word)
-    dut.reg_en.value, dut.reg_we.value = 0, 0
-
-
-def codes_of(trim):
-    v = int(trim)
-    out = []
-    for c in range(28):
-        x = (v >> (6 * c)) & 63
-        out.append(x - 64 if x >= 32 else x)
-    return out
-
-
 @cocotb.test()
 async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
-    Clock(dut.clk_cap, 500, unit="ps").start()
-    dut.rst_n.value = 0
-    dut.therm.value = 0
-    dut.reg_en.value = dut.reg_we.value = dut.reg_addr.value = dut.reg_wdata.value = 0
-    await Timer(4000, unit="ps")
-    await FallingEdge(dut.clk_cap)
-    dut.rst_n.value = 1
+    await reset(dut)
     for _ in range(40):
         await FallingEdge(dut.clk_cap)
     await reg_write(dut, R_CAL_WINDOW, 1023)
@@ -67,7 +46,7 @@ async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
     ksel_steps = []
     while int(u.step.value) == ST_CAL and not int(u.fail.value):
         await FallingEdge(dut.clk_cap)
-        codes = codes_of(dut.trim.value)
+        codes = decode_trims(dut.trim.value)
         dut.therm.value = sum(1 << c for c, k in enumerate(codes) if k == -32)
         ks = int(dut.cal_ksel.value)
         if ks and (not ksel_steps or ksel_steps[-1] != ks):
@@ -83,5 +62,5 @@ async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
     assert int(u.step.value) == ST_PHASE
     assert d_cal == 211 + 49 * 256 == mcal.derived_timeout_words(1023)
     assert 1024 < n <= mcal.longest_words(1023) and d_cal - n <= 6, (n, d_cal)
-    assert codes_of(dut.trim.value) == [-32] * 28
+    assert decode_trims(dut.trim.value) == [-32] * 28
     assert ksel_steps == [1 << k for k in range(7)], ksel_steps

@@ -18,7 +18,7 @@ ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
 if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
-from benches.logic.test_offset_cal import X_SET, Pair, decode_trims  # noqa: E402
+from benches.logic.test_offset_cal import X_SET, Pair, decode_trims, expected_records  # noqa: E402
 from model import calibration as mcal  # noqa: E402
 
 ST_IDLE, ST_CAL, ST_PHASE = 0, 1, 2
@@ -93,16 +93,6 @@ async def cal_step(dut, max_words):
     raise AssertionError(f"the calibration step did not end within {max_words} words")
 
 
-def model_records(model):
-    out, last = [], None
-    for k, c4 in model["trials"]:
-        rec = (1 << k, tuple(c4))
-        if rec != last:
-            out.append(rec)
-            last = rec
-    return out
-
-
 def in_order(got, exp):
     it = iter(got)
     return all(any(r == e for r in it) for e in exp)
@@ -135,7 +125,7 @@ async def calibration_on_the_top_matches_the_model(dut):
     assert decode_trims(dut.trim.value) == model["trims"], (decode_trims(dut.trim.value), model["trims"])
     assert int(dut.u_cal.unreach.value) == model["unreach"] == (1 << 5) | (1 << 6)
     assert ksel_steps(drv.trials) == model["ksel_order"] == [1, 2, 4, 8, 16, 32, 64], ksel_steps(drv.trials)
-    assert in_order(drv.trials, model_records(model)), (drv.trials, model_records(model))
+    assert in_order(drv.trials, expected_records(model)), (drv.trials, expected_records(model))
     assert drv.modes == {(1, 0)}, drv.modes
     assert int(dut.cal_ksel.value) == 0 and int(dut.th_cal.value) == 0
     assert n <= mcal.longest_words(w), n
@@ -165,7 +155,7 @@ async def partial_window_on_the_top_matches_the_model(dut):
     await cal_step(dut, 2 * mcal.longest_words(w))
     assert int(dut.u_train.fail.value) == 0 and int(dut.u_train.step.value) == ST_PHASE
     assert decode_trims(dut.trim.value) == model["trims"], (decode_trims(dut.trim.value), model["trims"])
-    assert in_order(drv.trials, model_records(model))
+    assert in_order(drv.trials, expected_records(model))
 
 
 @cocotb.test()

@@ -23,16 +23,9 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from model import calibration as mcal  # noqa: E402
+from model.cosim import decode_trims  # noqa: E402,F401  (the one decoder of the trim bus)
 
 NC = 28
-
-
-def decode_trims(value):
-    out = []
-    for c in range(NC):
-        f = (int(value) >> (6 * c)) & 0x3F
-        out.append(f - 64 if f & 0x20 else f)
-    return out
 
 
 def ones_a_word(d):
