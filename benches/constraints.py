@@ -44,15 +44,15 @@ class ConstraintsError(Exception):
     """A step that stopped, or a report that is missing or can't be read."""
 
 
-def log(msg):
-    print(msg, file=sys.stderr, flush=True)
+log = flow.log
 
 
 def read(path):
-    if not os.path.isfile(path):
-        raise ConstraintsError(f"{path} is missing")
-    with open(path) as f:
-        return f.read()
+    """benches/flow.py's reader of a report, its missing file a ConstraintsError."""
+    try:
+        return flow.read(path)
+    except flow.FlowError as err:
+        raise ConstraintsError(str(err)) from None
 
 
 def flow_vars(text, names=FLOW_VARS):
