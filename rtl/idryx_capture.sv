@@ -6,7 +6,9 @@
 //   - every rising edge of clk_cap registers therm[27:0] (therm[7*s+i]: slice s = symbol 4m+s, comparator
 //     i, bit 0 the lowest threshold) into therm_q, with the capture cycle index c = ph (0..3) at that edge;
 //   - each slice's 7 bits become a code 0..7 by the 3-input-majority bubble correction of
-//     model/measure.py:therm_to_code: m_i = maj(b_{i-1}, b_i, b_{i+1}), b_{-1} = 1, b_7 = 0, code = sum m_i;
+//     model/measure.py:therm_to_code: m_i = maj(b_{i-1}, b_i, b_{i+1}), b_{-1} = 1, b_7 = 0, code = sum m_i
+//     (the sum is a full-adder tree split at the register: the majority and the tree's first level are
+//     taken ahead of it and registered beside therm_q, in half_q, the rest after it);
 //   - the four slices' codes of cycle c are symbols 4c..4c+3 of the word; after cycle 3 the whole word is
 //     copied into word_q (clk_cap domain), which then holds still for four clk_cap cycles;
 //   - clk_word = ph[1], the top bit of the 2-bit cycle counter (a flop output, 50 % duty, 500 MHz). It rises
@@ -23,14 +25,21 @@
 // reaches `codes` at the sixth clk_cap edge after it (edge E: therm_q; E+1..E+3: the word buffer; E+4:
 // word_q; E+5: clk_word rises and codes is written).
 // Reset: rst_n is the clk_cap domain's reset (asynchronous assert; its release synchronous to clk_cap,
-// done by the top's synchroniser). It also resets the two clk_word flops: clk_word is held low in reset
-// and first rises two clk_cap cycles after the release, so that release is synchronous for them too.
+// done by the top's synchroniser): it resets the control flops of the 2 GHz side (ph, slot_q, run_q,
+// full_q). rst_word_n is the clk_word domain's reset (released synchronously to clk_word by the top's
+// synchroniser): it resets word_valid, the one clk_word control flop here, so that no reset path crosses
+// between the two clocks. The data flops (therm_q, half_q, the word buffers, word_q, raw_q and codes) have
+// no reset: nothing reads them before the flag that says they hold a word (full_q, word_valid) and the word
+// domain leaves reset only after codes holds a captured word (clk_word is held low in reset and first rises two
+// clk_cap cycles after the release of rst_n; rst_word_n follows two clk_word cycles later).
 // Widths: therm 28 = 4 slices x 7 comparators; codes 48 = 16 symbols x 3 bits (codes[3*j +: 3] symbol j);
-// ph 2 bits (four cycles a word); buf_q 36 bits = symbols 0..11 of the word being assembled; rbuf_q 84 bits =
-// the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture cycles x 28 latch bits.
+// ph 2 bits (four cycles a word); half_q 20 bits (5 a slice); buf_q 36 bits = symbols 0..11 of the word being
+// assembled; rbuf_q 84 bits = the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture
+// cycles x 28 latch bits.
 module idryx_capture (
   input  logic        clk_cap,     // 2 GHz capture clock
   input  logic        rst_n,       // clk_cap-domain reset, active low
+  input  logic        rst_word_n,  // clk_word-domain reset, active low
   input  logic [27:0] therm,       // SR-latch bits, therm[7*s + i]
   output logic        clk_word,    // clk_cap / 4
   output logic [47:0] codes,       // the word's 16 codes (clk_word domain)
@@ -40,7 +49,8 @@ module idryx_capture (
   logic [1:0]  ph;                 // cycle counter: the capture cycle index of the edge's therm
   logic [1:0]  slot_q;             // the cycle index of therm_q
   logic        run_q;              // slot_q counts from the second edge after reset (it follows ph)
-  logic [27:0] therm_q;
+  logic [27:0] therm_q;            // the latch bits (for the raw word)
+  logic [19:0] half_q;             // their codes' half-sums, registered with them (for the codes)
   logic [35:0] buf_q;
   logic [47:0] word_q;
   logic [83:0] rbuf_q;             // the latch bits of capture cycles 0..2 of the word being assembled
@@ -48,59 +58,84 @@ module idryx_capture (
   logic        full_q;             // word_q holds a whole word
   logic [11:0] codes4;             // the four codes of therm_q
 
-  // thermometer -> code with the 3-input majority bubble correction, one slice
-  function automatic logic [2:0] therm_code(input logic [6:0] b);
+  // the 3-input majority bubble correction of one slice's latch bits (ahead of the register)
+  function automatic logic [6:0] therm_maj(input logic [6:0] b);
     logic [8:0] e;                 // e[0] = b_{-1} = 1, e[1..7] = b_0..b_6, e[8] = b_7 = 0
     logic [6:0] m;
     e = {1'b0, b, 1'b1};
     for (int i = 1; i <= 7; i++) m[i-1] = (e[i-1] & e[i]) | (e[i-1] & e[i+1]) | (e[i] & e[i+1]);
-    // the seven majority bits summed as a tree (3 + 3 + 1), not a chain: it fits one capture cycle
-    return ({1'b0, 2'({1'b0, m[0]} + {1'b0, m[1]}) + {1'b0, m[2]}}
-            + {1'b0, 2'({1'b0, m[3]} + {1'b0, m[4]}) + {1'b0, m[5]}}) + {2'b00, m[6]};
+    return m;
   endfunction
+
+  // the number of ones of the seven majority bits, as a tree of full adders written out, split at the
+  // register: the first two full adders (m0..m2 and m3..m5 side by side) ahead of it, with the majority,
+  // where the latch bits leave 60 % of the capture cycle and the capture clock's tree delay; after it, one
+  // full adder on their sums and the seventh bit and one on the three carries. The registered half-sum is
+  // {m6, c2, s2, c1, s1}; the sum after the register is three gates deep, so that it and the word buffer's
+  // selection fit one 500 ps capture cycle at the slow corner whatever ABC's area mapping makes of it.
+  function automatic logic [4:0] ones7_first(input logic [6:0] m);
+    logic s1, c1, s2, c2;
+    s1 = m[0] ^ m[1] ^ m[2];
+    c1 = (m[0] & m[1]) | (m[0] & m[2]) | (m[1] & m[2]);
+    s2 = m[3] ^ m[4] ^ m[5];
+    c2 = (m[3] & m[4]) | (m[3] & m[5]) | (m[4] & m[5]);
+    return {m[6], c2, s2, c1, s1};
+  endfunction
+
+  function automatic logic [2:0] ones7_last(input logic [4:0] h);
+    logic s1, c1, s2, c2, m6, c3;
+    {m6, c2, s2, c1, s1} = h;
+    c3 = (s1 & s2) | (s1 & m6) | (s2 & m6);
+    return {(c1 & c2) | (c1 & c3) | (c2 & c3), c1 ^ c2 ^ c3, s1 ^ s2 ^ m6};
+  endfunction
+
+  logic [19:0] half;               // the half-sums of the latch bits now at the port, half[5*s +: 5]
+  always_comb
+    for (int s = 0; s < 4; s++)
+      half[5*s +: 5] = ones7_first(therm_maj(therm[7*s +: 7]));
 
   always_comb
     for (int s = 0; s < 4; s++)
-      codes4[3*s +: 3] = therm_code(therm_q[7*s +: 7]);
+      codes4[3*s +: 3] = ones7_last(half_q[5*s +: 5]);
 
+  // control (clk_cap domain)
   always_ff @(posedge clk_cap or negedge rst_n)
     if (!rst_n) begin
       ph      <= 2'd0;
       slot_q  <= 2'd0;
       run_q   <= 1'b0;
-      therm_q <= 28'd0;
-      buf_q   <= 36'd0;
-      word_q  <= 48'd0;
-      rbuf_q  <= 84'd0;
-      raw_q   <= 112'd0;
       full_q  <= 1'b0;
     end else begin
       ph      <= ph + 2'd1;
       // slot_q = ph one edge late, counted on its own so that no data path reads ph[1], the word clock
       run_q   <= 1'b1;
       slot_q  <= run_q ? slot_q + 2'd1 : 2'd0;
-      therm_q <= therm;
-      case (slot_q)
-        2'd0: begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
-        2'd1: begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
-        2'd2: begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
-        default: begin
-          word_q <= {codes4, buf_q};
-          raw_q  <= {therm_q, rbuf_q};
-          full_q <= 1'b1;          // the first slot 3 after reset closes word 0
-        end
-      endcase
+      if (slot_q == 2'd3) full_q <= 1'b1;   // the first slot 3 after reset closes word 0
     end
+
+  // data (clk_cap domain, no reset)
+  always_ff @(posedge clk_cap) begin
+    therm_q <= therm;
+    half_q  <= half;
+    case (slot_q)
+      2'd0: begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
+      2'd1: begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
+      2'd2: begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
+      default: begin
+        word_q <= {codes4, buf_q};
+        raw_q  <= {therm_q, rbuf_q};
+      end
+    endcase
+  end
 
   assign clk_word = ph[1];
   assign raw      = raw_q;
 
-  always_ff @(posedge clk_word or negedge rst_n)
-    if (!rst_n) begin
-      codes      <= 48'd0;
-      word_valid <= 1'b0;
-    end else begin
-      codes      <= word_q;
-      word_valid <= full_q;
-    end
+  // clk_word domain: the word (data, no reset) and its flag (control, the word domain's reset)
+  always_ff @(posedge clk_word)
+    codes <= word_q;
+
+  always_ff @(posedge clk_word or negedge rst_word_n)
+    if (!rst_word_n) word_valid <= 1'b0;
+    else             word_valid <= full_q;
 endmodule

@@ -12,7 +12,8 @@
 //   codes 0..3, so a product is one of the tap's four odd multiples, negated or not. idryx_sslms registers
 //   the multiples t, 3t, 5t, 7t of each tap with the taps in force (`mults`), once for the 16 symbols (and
 //   off the path from the taps to y); here each product is a 4:1 selection and a conditional inversion,
-//   the five +1s of the negated products are one small sum, and y_j is a six-operand sum.
+//   the +1 of each negated product goes into a carry-in of the carry-save tree, and y_j is a five-operand
+//   sum.
 //   Why: the 80 multipliers of the first cut sat between the tap accumulators and the DFE in one cycle.
 // Pipeline: on each clk with `valid` (a new word on `codes`) the registered word moves on: hist_q <= the
 //   last three codes of cur_q, cur_q <= codes. The current word's y is computed from cur_q, hist_q, the
@@ -102,47 +103,53 @@ module idryx_ffe (
     return p ^ {gg[22:0], cin};                        // the carry into each bit
   endfunction
 
-  // a 3:2 carry-save step: a + b + c = s + k
-  function automatic logic [47:0] csa24(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
+  // a 3:2 carry-save step with a carry-in: a + b + c + cin = s + k (the carry vector's bit 0, which no
+  // column's carry fills, takes cin)
+  function automatic logic [47:0] csa24(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c,
+                                        input logic cin);
     logic [23:0] sm, cy;
     sm = a ^ b ^ c;
-    cy = {((a[22:0] & b[22:0]) | (a[22:0] & c[22:0]) | (b[22:0] & c[22:0])), 1'b0};
+    cy = {((a[22:0] & b[22:0]) | (a[22:0] & c[22:0]) | (b[22:0] & c[22:0])), cin};
     return {cy, sm};
   endfunction
 
-  // the sum of six operands (two's complement, 24 bits)
-  function automatic logic [23:0] sum6(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
-                                       input logic [23:0] x3, input logic [23:0] x4, input logic [23:0] x5);
+  // the sum of five operands and five single +1s (two's complement, 24 bits): the operands through a
+  // carry-save tree of three levels (x0..x2 and x3, x4 side by side, then two steps), each +1 in a carry-in
+  // that the tree leaves free (the four carry vectors' bit 0 and the fast adder's carry-in), so that the
+  // negations' +1s cost no operand and no adder of their own
+  function automatic logic [23:0] sum5(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
+                                       input logic [23:0] x3, input logic [23:0] x4, input logic [4:0] one);
     logic [47:0] r1, r2, r3, r4;
-    r1 = csa24(x0, x1, x2);
-    r2 = csa24(x3, x4, x5);
-    r3 = csa24(r1[23:0], r1[47:24], r2[23:0]);
-    r4 = csa24(r3[23:0], r3[47:24], r2[47:24]);
-    return add24(r4[23:0], r4[47:24], 1'b0);
+    r1 = csa24(x0, x1, x2, one[0]);
+    r2 = csa24(x3, x4, 24'd0, one[1]);
+    r3 = csa24(r1[23:0], r1[47:24], r2[23:0], one[2]);
+    r4 = csa24(r3[23:0], r3[47:24], r2[47:24], one[3]);
+    return add24(r4[23:0], r4[47:24], one[4]);
   endfunction
 
   logic signed [13:0] y_c [16];
   always_comb
     for (int j = 0; j < 16; j++) begin
-      logic signed [14:0] p [5];
-      logic [2:0]         ones;      // the +1s of the negated products
-      ones = 3'd0;
+      logic [14:0] p [5];
+      logic [4:0]  one;              // the +1 of each negated product
       for (int i = 0; i < 5; i++) begin
         logic [2:0] c;
         logic [1:0] m;
         logic       neg;
-        c    = wc[j + 4 - i];
-        neg  = !c[2];                                    // codes 0..3: v < 0
-        m    = c[1:0] ^ {2{neg}};                        // |v| = 2m + 1
-        p[i] = 15'($signed(mults[44*i + 11*m +: 11]));
-        if (wz[j + 4 - i]) p[i] = 15'sd0;
+        c      = wc[j + 4 - i];
+        neg    = !c[2];                                  // codes 0..3: v < 0
+        m      = c[1:0] ^ {2{neg}};                      // |v| = 2m + 1
+        p[i]   = 15'($signed(mults[44*i + 11*m +: 11]));
+        one[i] = 1'b0;
+        if (wz[j + 4 - i]) p[i] = 15'd0;
         else if (neg) begin
-          p[i] = ~p[i];                                  // -p = ~p + 1: the 1 goes to `ones`
-          ones = ones + 3'd1;
+          p[i]   = ~p[i];                                // -p = ~p + 1: the 1 goes to a carry-in
+          one[i] = 1'b1;
         end
       end
-      // the six operands through a carry-save tree and one fast adder
-      y_c[j] = 14'(sum6(24'(p[0]), 24'(p[1]), 24'(p[2]), 24'(p[3]), 24'(p[4]), {21'd0, ones}));
+      // the five products through the carry-save tree and one fast adder
+      y_c[j] = 14'(sum5(24'($signed(p[0])), 24'($signed(p[1])), 24'($signed(p[2])), 24'($signed(p[3])),
+                        24'($signed(p[4])), one));
     end
 
   always_ff @(posedge clk) begin

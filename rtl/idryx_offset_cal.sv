@@ -55,6 +55,8 @@
 // `window` is read when the calibration starts (a change is in force at the next calibration).
 // `run` = 0 returns the block to idle (flags cleared, codes and mask held, ksel 0); a new `run` after idle
 // starts from k = 0 with every trial from code 0.
+// The code registers are the design's only trim registers: outside a calibration (run = 0) the host's TRIM
+// write (host_we one-hot, host_code) loads comparator c's code on that edge; while run = 1 it is ignored.
 //
 // Widths: W 10 bits (1..1023), N - 1 8 bits (0..255), the word counter `left` 8 bits (at most N - 1 = 255
 // and SETTLE_K - 1); bal 11-bit signed (|bal| <= W <= 1023), mag_lo / mag_hi 10 bits; codes 6-bit two's
@@ -65,6 +67,8 @@ module idryx_offset_cal (
   input  logic         run,            // 1: calibrate (from idle), 0: idle
   input  logic [9:0]   window,         // W, counted decisions a comparator a window
   input  logic [111:0] raw,            // the capture stage's raw word, raw[28*t + 7*s + i] (clk_cap register)
+  input  logic [27:0]  host_we,        // the host writes comparator c's code this edge (ignored while busy)
+  input  logic [5:0]   host_code,      // the code written
   output logic [167:0] trim,           // codes, trim[6*c +: 6]
   output logic [6:0]   ksel,           // the calibration pair's one-hot comparator lines (0 when idle)
   output logic         busy,           // calibrating
@@ -193,6 +197,9 @@ module idryx_offset_cal (
       if (!run) begin
         state <= S_IDLE;
         ksel  <= '0;
+        // the host's trim writes, outside a calibration (its code registers are the design's one trim register)
+        for (int c = 0; c < NC; c++)
+          if (host_we[c] && state != S_RUN && state != S_END) code[c] <= $signed(host_code);
       end else if (state == S_IDLE) begin
         // start: comparator 0 of every slice, the trial of the sign bit (code 0), the pair at its target
         state   <= S_RUN;

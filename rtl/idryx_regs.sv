@@ -8,8 +8,8 @@
 //
 // Map (address, field, reset value, access); signed values read sign-extended to 16 bits:
 //   0x00 CTRL        [0] ctle_long 1, [2:1] span 3, [3] span_force 0, [4] cal 0 (th_cal forced to 1),
-//                    [5] zero 0 (ladder_zero forced to 1), [6] trim_override 0 (the TRIM registers drive
-//                    the comparators and calibration is skipped), [7] tap_freeze 0 (no adaptation),
+//                    [5] zero 0 (ladder_zero forced to 1), [6] trim_override 0 (calibration is skipped:
+//                    the trims written to TRIM0..27 stay in use), [7] tap_freeze 0 (no adaptation),
 //                    [8] leak 1 (the LMS leak toward the reset taps)                                   rw
 //   0x01 CMD         [0] restart: the sequencer starts again from its first step; [1] tap_load: the
 //                    equaliser loads TAPW0..4 and D1W (one-word pulses; reads 0)                        w
@@ -52,10 +52,14 @@
 //                    (since reset or the last clear; their errors are in neither ERR nor BITS), 32 bits  r
 //   0x30..0x34 TAPW0..TAPW4  [7:0] FFE tap values for tap_load: 0, 64, 0, 0, 0                         rw
 //   0x35 D1W         [7:0] DFE tap value for tap_load, 0                                               rw
-//   0x40..0x5B TRIM0..TRIM27  read: the trim code in use (signed); write: [5:0] the override code,
-//                    reset 0, in use while trim_override = 1                                            rw
+//   0x40..0x5B TRIM0..TRIM27  read: the trim code in use (signed); write: [5:0] the code, written into
+//                    the calibration's code register of that comparator (the one trim register: there
+//                    is no second set) and in use from that edge; ignored while the calibration runs. With
+//                    trim_override = 1 the sequencer skips the calibration and the written codes stay; with
+//                    trim_override = 0 the next calibration (a restart) replaces them. Reset 0.         rw
 //
-// Widths: the override trims are 168 bits (28 x 6); time-outs and durations 16 bits; counts 32 bits.
+// Widths: the trim write is a 28-bit one-hot strobe and a 6-bit code; time-outs and durations 16 bits;
+// counts 32 bits.
 // Reset values of the scan (57 positions, -56..+56 at a step of 2; 8 + 16 words each): 1368 words, 21 888
 // symbols. Why: the lock may sit at either edge of the eye (about 22 codes from its centre on the short
 // setting, early at ss and late at tt), and the window must reach the far edge too, some 45 to 55 codes
@@ -101,7 +105,8 @@ module idryx_regs (
   output logic [15:0] to_scan,
   output logic [39:0] tapw,           // tapw[8*i +: 8] = TAPWi
   output logic [7:0]  d1w,
-  output logic [167:0] trim_reg,      // the override trims
+  output logic [27:0] trim_we,        // a host write of TRIMc this edge (one-hot, from the port itself)
+  output logic [5:0]  trim_wdata,     // its code
   // status
   input  logic [3:0]  step,
   input  logic        done,
@@ -161,7 +166,6 @@ module idryx_regs (
       to_scan     <= 16'd2048;
       tapw        <= {8'd0, 8'd0, 8'd0, 8'd64, 8'd0};
       d1w         <= 8'd0;
-      trim_reg    <= '0;
     end else begin
       restart  <= 1'b0;
       tap_load <= 1'b0;
@@ -203,17 +207,19 @@ module idryx_regs (
           8'h0F: to_scan     <= reg_wdata;
           8'h30, 8'h31, 8'h32, 8'h33, 8'h34: tapw[8*(reg_addr[2:0]) +: 8] <= reg_wdata[7:0];
           8'h35: d1w <= reg_wdata[7:0];
-          default: begin
-            if (reg_addr >= 8'h40 && reg_addr <= 8'h5B)
-              trim_reg[6*(reg_addr - 8'h40) +: 6] <= reg_wdata[5:0];
-          end
+          default: ;                            // 0x40..0x5B: the trim write below
         endcase
       end
     end
   end
 
-  // read multiplexer. The trims in use are the top's trim bus (the calibration's code registers or the TRIM
-  // registers, selected by trim_override; all clk_word registers): each code is gated by its own decode of
+  // the trim write: decoded from the port and taken by the calibration's code registers on the same edge
+  always_comb
+    for (int c = 0; c < 28; c++) trim_we[c] = wr && (reg_addr == 8'(8'h40 + c));
+  assign trim_wdata = reg_wdata[5:0];
+
+  // read multiplexer. The trims in use are the top's trim bus (the calibration's code registers, clk_word
+  // registers): each code is gated by its own decode of
   // the read (rd and its address, both early in the word cycle), the 28 gated codes are ORed and the result
   // is ORed into reg_rdata's next value after its hold multiplexer, so that the trim bus meets an AND, an OR
   // tree and one OR (kept from when the bus was a clk_cap register read as a one-capture-cycle crossing; the

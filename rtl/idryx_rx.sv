@@ -20,8 +20,9 @@
 //   cal_ksel    = the calibration pair's one-hot comparator lines (cal_ref's ksel0..6), 0 outside the
 //                 calibration
 //   ladder_zero = the host's zero bit only (the calibration keeps the ladder at the span in use)
-//   trim        = the calibration's codes (its code registers, clk_word), or the host's TRIM registers while
-//                 trim_override = 1: a multiplexer of the two register sets, selected by a register
+//   trim        = the calibration's code registers (clk_word), the one trim register: the calibration writes
+//                 them, and so does the host's TRIM write outside a calibration (trim_override = 1 skips
+//                 the calibration, so that the host's codes stay)
 //   span        = the sequencer's span (the host's when forced)
 //   ctle_long   = the host's channel mode (reset 1, long)
 //   phase_code  = the Mueller-Muller loop's code plus the sequencer's scan offset, saturated to 8 bits
@@ -83,7 +84,8 @@ module idryx_rx (
                  check_words;
   logic [39:0]   tapw;
   logic [7:0]    d1w;
-  logic [167:0]  trim_reg;
+  logic [27:0]   trim_we;
+  logic [5:0]    trim_wdata;
   // sequencer
   logic          cal_run, cal_mode, mm_en, lms_en, tap_reset, prbs_clear;
   logic [1:0]    span_seq;
@@ -129,7 +131,7 @@ module idryx_rx (
   /* verilator lint_on UNUSEDSIGNAL */
 
   idryx_capture u_cap (
-    .clk_cap (clk_cap), .rst_n (rst_cap_n), .therm (therm), .clk_word (clk_word), .codes (codes),
+    .clk_cap (clk_cap), .rst_n (rst_cap_n), .rst_word_n (rst_word_n), .therm (therm), .clk_word (clk_word), .codes (codes),
     .word_valid (word_valid), .raw (raw)
   );
 
@@ -168,7 +170,7 @@ module idryx_rx (
   // ---------------------------------------------------------------- control
   idryx_offset_cal u_cal (
     .clk (clk_word), .rst_n (rst_word_n), .run (cal_run), .window (cal_window), .raw (raw),
-    .trim (cal_trim), .ksel (cal_ksel), .busy (cal_busy), .done (cal_done), .failed (cal_failed),
+    .host_we (trim_we), .host_code (trim_wdata), .trim (cal_trim), .ksel (cal_ksel), .busy (cal_busy), .done (cal_done), .failed (cal_failed),
     .unreach (cal_unreach), .unreach_first (cal_first)
   );
 
@@ -198,7 +200,7 @@ module idryx_rx (
     .to_cal (to_cal), .to_phase (to_phase), .to_span (to_span), .adapt_words (adapt_words),
     .to_lock (to_lock), .to_check (to_check), .phase_win (phase_win), .span_words (span_words),
     .check_words (check_words), .scan_lo (scan_lo), .scan_hi (scan_hi), .scan_words (scan_words),
-    .scan_step (scan_step), .to_scan (to_scan), .tapw (tapw), .d1w (d1w), .trim_reg (trim_reg),
+    .scan_step (scan_step), .to_scan (to_scan), .tapw (tapw), .d1w (d1w), .trim_we (trim_we), .trim_wdata (trim_wdata),
     .step (step), .done (seq_done), .fail (seq_fail), .cause (cause), .fail_index (fail_index),
     .cal_done (cal_done), .cal_failed (cal_failed), .cal_busy (cal_busy), .restored (restored),
     .unreach (cal_unreach), .prbs_lock (prbs_lock),
@@ -218,7 +220,7 @@ module idryx_rx (
   assign train_done  = seq_done;
   assign train_fail  = seq_fail;
 
-  // the trims: the calibration's code registers, or the host's TRIM registers while trim_override = 1
-  // (both clk_word registers, selected by a register: one set of code registers a source, none repeated)
-  assign trim = trim_ovr ? trim_reg : cal_trim;
+  // the trims: the calibration's code registers, the design's one trim register (clk_word), which the host's
+  // TRIM writes load outside a calibration; trim_override = 1 makes the sequencer skip the calibration
+  assign trim = cal_trim;
 endmodule

@@ -1,5 +1,5 @@
 """cocotb tests of the offset calibration on the top idryx_rx itself (Icarus): the sequencer's calibration step
-with the capture stage's raw word, against model/calibration.py, and the host's trim override.
+with the capture stage's raw word, against model/calibration.py, and the host's trim writes and override.
 
 The stand-in lane is benches/logic/test_offset_cal.py's Pair, driven here through the latch bits `therm` on
 every falling edge of clk_cap from the top's own outputs (trim, cal_ksel, th_cal): comparator k of slice s, with
@@ -159,9 +159,11 @@ async def partial_window_on_the_top_matches_the_model(dut):
 
 
 @cocotb.test()
-async def trim_override_skips_calibration_and_gives_way_back(dut):
-    """The host's TRIM codes with CTRL.trim_override: after a restart no calibration step (th_cal 0, cal_ksel 0),
-    the trim bus carries the host's codes; with the override cleared the calibration's codes are back."""
+async def trim_writes_and_override(dut):
+    """The one trim register: the host's TRIM writes load the calibration's code registers (in use at once);
+    with CTRL.trim_override a restart runs no calibration step (th_cal 0, cal_ksel 0) and the host's codes
+    stay; a write while the calibration runs is ignored; with the override cleared a restart calibrates
+    again and its codes replace the host's."""
     w = 16
     lane = Pair([3.3] * 28)
     await reset(dut)
@@ -175,10 +177,9 @@ async def trim_override_skips_calibration_and_gives_way_back(dut):
     cal_codes = decode_trims(dut.trim.value)
     assert cal_codes == [3] * 28, cal_codes
     host = [((7 * c) % 64) - 32 for c in range(28)]
+    await reg_write(dut, R_CTRL, CTRL_RESET | TRIM_OVERRIDE)
     for c, v in enumerate(host):
         await reg_write(dut, R_TRIM0 + c, v & 0x3F)
-    assert decode_trims(dut.trim.value) == cal_codes          # not in use before the override
-    await reg_write(dut, R_CTRL, CTRL_RESET | TRIM_OVERRIDE)
     await FallingEdge(dut.clk_word)
     assert decode_trims(dut.trim.value) == host
     await reg_write(dut, R_CMD, 1)
@@ -190,6 +191,12 @@ async def trim_override_skips_calibration_and_gives_way_back(dut):
     steps = [s for s, _, _ in seen]
     assert ST_CAL not in steps and ST_PHASE in steps, sorted(set(steps))
     assert all(t == 0 and k == 0 for _, t, k in seen)
+    # the override cleared, a restart calibrates again; a write in the middle of it is ignored
     await reg_write(dut, R_CTRL, CTRL_RESET)
-    await FallingEdge(dut.clk_word)
+    await reg_write(dut, R_CMD, 1)
+    for _ in range(100):                                 # comparator 0 of each slice is done by then
+        await FallingEdge(dut.clk_word)
+    assert int(dut.u_cal.busy.value) == 1 and int(dut.u_cal.k.value) >= 1
+    await reg_write(dut, R_TRIM0, 0x15)
+    await cal_step(dut, 2 * mcal.longest_words(w))
     assert decode_trims(dut.trim.value) == cal_codes

@@ -353,6 +353,7 @@ async def capture_codes_and_latency(dut):
     """Random latch bits (every 7-bit pattern, bubbles included) to codes, word by word, fixed latency."""
     cocotb.start_soon(Clock(dut.clk_cap, 500, unit="ps").start())
     dut.rst_n.value = 0
+    dut.rst_word_n.value = 0
     dut.therm.value = 0
     await Timer(3000, unit="ps")
     await FallingEdge(dut.clk_cap)
@@ -365,7 +366,9 @@ async def capture_codes_and_latency(dut):
     want = measure.therm_to_code(therm.reshape(-1, 7)).reshape(n_words, W)
     got_words = []
     first_valid_edge = None
+    # both domains released together here (the top releases the word domain's two clk_word cycles later)
     dut.rst_n.value = 1
+    dut.rst_word_n.value = 1
     edge = 0
     prev_clk_word = 0
     for c in range(n_words * 4 + 12):

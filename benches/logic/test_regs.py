@@ -51,7 +51,7 @@ async def reset_values(dut):
         got = await read(dut, a)
         assert got == v, f"register 0x{a:02x}: {got} after reset, expected {v}"
     assert int(dut.ctle_long.value) == 1 and int(dut.span_host.value) == 3 and int(dut.leak_en.value) == 1
-    assert int(dut.trim_ovr.value) == 0 and int(dut.trim_reg.value) == 0
+    assert int(dut.trim_ovr.value) == 0 and int(dut.trim_we.value) == 0
     assert int(dut.scan_lo.value.to_signed()) == -56 and int(dut.scan_hi.value.to_signed()) == 56
     assert int(dut.scan_step.value) == 2 and int(dut.scan_words.value) == 16 and int(dut.to_scan.value) == 2048
     assert await read(dut, 0x7F) == 0
@@ -154,17 +154,40 @@ async def taps_read_signed_and_load_pulse(dut):
     assert await read(dut, 0x01) == 0
 
 
+async def trim_strobe(dut, addr, data):
+    """A write on the port and the trim strobe and code that the block gives the calibration's code
+    registers in that cycle (sampled just before the edge that writes), and none in the next cycle."""
+    await FallingEdge(dut.clk)
+    dut.reg_en.value, dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, 1, addr, data & 0xFFFF
+    await Timer(500, unit="ps")
+    we, code = int(dut.trim_we.value), int(dut.trim_wdata.value)
+    await RisingEdge(dut.clk)
+    await FallingEdge(dut.clk)
+    dut.reg_en.value = 0
+    dut.reg_we.value = 0
+    await Timer(500, unit="ps")
+    assert int(dut.trim_we.value) == 0, f"trim strobe {int(dut.trim_we.value):#x} after the write"
+    return we, code
+
+
 @cocotb.test()
-async def trims_override_and_read_back(dut):
+async def trims_write_strobe_and_read_back(dut):
     await start(dut)
     used = [((c * 7) % 64) - 32 for c in range(28)]
     dut.trim_used.value = sum((t & 0x3F) << (6 * c) for c, t in enumerate(used))
     for c in (0, 1, 13, 27):
         assert await read(dut, 0x40 + c) == used[c] & 0xFFFF, c
-    await write(dut, 0x40 + 27, -32)
-    await write(dut, 0x40 + 0, 31)
-    await write(dut, 0x40 + 9, -1)
-    tr = int(dut.trim_reg.value)
-    assert (tr >> (6 * 27)) & 0x3F == 0x20 and tr & 0x3F == 31 and (tr >> 54) & 0x3F == 0x3F
-    assert tr & ~((0x3F << 162) | 0x3F | (0x3F << 54)) == 0
+    # a write of TRIMc strobes comparator c alone with the code's six bits; other addresses strobe none
+    for addr, data, want in ((0x40 + 27, -32, (1 << 27, 0x20)), (0x40 + 0, 31, (1, 31)),
+                             (0x40 + 9, -1, (1 << 9, 0x3F)), (0x5C, 5, (0, 5)), (0x3F, 7, (0, 7))):
+        we, code = await trim_strobe(dut, addr, data)
+        assert we == want[0], f"write of 0x{addr:02x}: strobe {we:#x}, expected {want[0]:#x}"
+        if want[0]:
+            assert code == want[1], f"write of 0x{addr:02x}: code {code:#x}, expected {want[1]:#x}"
+    # a read strobes nothing
+    await FallingEdge(dut.clk)
+    dut.reg_en.value, dut.reg_we.value, dut.reg_addr.value = 1, 0, 0x40 + 3
+    await Timer(500, unit="ps")
+    assert int(dut.trim_we.value) == 0
+    dut.reg_en.value = 0
     assert await read(dut, 0x5C) == 0

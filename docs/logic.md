@@ -19,7 +19,7 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 | `ladder_zero` | out | 1 | clk_word | 1 only when the host sets CTRL.zero (the calibration keeps the ladder at the span in use) |
 | `th_cal` | out | 1 | clk_word | 1 during calibration (or when the host sets CTRL.cal): the track-and-holds' followers take the calibration pair |
 | `cal_ksel` | out | 7 | clk_word | the calibration pair's one-hot comparator lines (cal_ref's ksel0..6): line k puts the pair at comparator k's own target at the span in use; 0 outside the calibration |
-| `trim` | out | 168 | clk_word | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's code registers, or the TRIM registers while CTRL.trim_override = 1 (a multiplexer of the two register sets, selected by a register) |
+| `trim` | out | 168 | clk_word | `trim[6*c +: 6]`, c = 7*s+i, two's complement: the calibration's code registers, the one trim register (the calibration and the host's TRIM writes load it) |
 | `phase_code` | out | 8 signed | clk_word | the sampling phase, UI/64 steps, positive = later: the Mueller-Muller loop's code plus the phase scan's offset (SCAN_OFF), saturated to -128..127 |
 | `train_done` | out | 1 | clk_word | the sequencer passed its error-free check |
 | `train_fail` | out | 1 | clk_word | a step failed (cause in the CAUSE register) |
@@ -28,9 +28,16 @@ The datapath (capture, FFE, DFE, sign-sign LMS, PRBS7, Mueller-Muller) is descri
 
 Resets: `rst_n` asserts asynchronously everywhere and is released through a two-flop synchroniser in each
 domain (clk_cap first; clk_word starts to toggle when the divider leaves reset, then its own synchroniser
-releases the word domain). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
+releases the word domain). Each domain's control flops take their own domain's reset, the capture stage's
+word-domain flag `word_valid` included, so no reset path crosses between the clocks; the pure data flops
+(the capture stage's latch, half-sum, word and raw registers, `codes`, and the word pipeline's data
+registers) have none, since nothing reads them before their valid flag (the Icarus reset test: no output
+unknown after reset). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
 word's raw latch bits (28 a capture cycle, four cycles: `raw_q`, a clk_cap register written with the word's
-codes and held for four capture cycles) to `idryx_offset_cal`, which runs in the word domain.
+codes and held for four capture cycles) to `idryx_offset_cal`, which runs in the word domain. Its code sum
+is split at its first register (the majority and the first full adders ahead of it, where the latch bits
+leave time; the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area
+mapping").
 
 ## Register map (`rtl/idryx_regs.sv`)
 
@@ -78,12 +85,13 @@ while its step runs. The result stays in CAUSE, UNREACH and the TRIM registers. 
 with cal_ksel at 0 (the pair then has no line selected); CTRL.zero collapses the ladder (ladder_zero = 1):
 both are the host's, the calibration uses neither.
 
-The host's trim override (CTRL.trim_override with TRIM0..27): as before, the TRIM registers drive the
-comparators while it is set and the sequencer skips every calibration (the first and the one at a new span);
-the override's codes are one set for every span. Clearing it gives the bus back to the calibration's codes
-(those of its last run, 0 after reset). Both sets are clk_word registers now, so the switch is one word-clock
-multiplexer and the read-back of TRIM0..27 (the codes in use) stays in the word domain (cocotb test
-`trim_override_skips_calibration_and_gives_way_back` on idryx_rx).
+The host's trims (TRIM0..27, CTRL.trim_override): there is one trim register, the calibration's code
+registers (clk_word). A host write of TRIMc loads comparator c's code on that edge and it is in use at once;
+while the calibration runs, such a write is ignored. With trim_override = 1 the sequencer skips every
+calibration (the first and the one at a new span), so the host's codes stay, one set for every span; with it
+cleared, the next calibration (a restart, or a new span) replaces them. There is no second set to go back
+to: the first cut's separate override registers and their 168-bit multiplexer are gone (cocotb tests
+`trim_writes_and_override` on idryx_rx and `trims_write_strobe_and_read_back` on idryx_regs).
 
 ## Offset calibration (`rtl/idryx_offset_cal.sv`)
 
@@ -385,17 +393,26 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 `rtl/files.f` from synthesis to the routed, filled and reported design, with the design's settings in
 `flow/config.mk` and its constraints in `flow/constraint.sdc` (ps and fF). What the settings are and why:
 
-- Synthesis through the flow's slang front end, mapped to the slow (SS) libraries (`CORNER = WC`), the
-  modules that are large enough kept apart (`SYNTH_HIERARCHICAL = 1`: four times faster than one flat
-  netlist here, for about 10 % more cells); ABC's delay target the word clock's 2000 ps.
+- Synthesis through the flow's slang front end, mapped to the slow (SS) libraries (`CORNER = WC`), flat
+  (`SYNTH_HIERARCHICAL = 0`: the whole logic one netlist, so that the outputs that this top leaves unread,
+  the DFE's bench output `z` and the PRBS generator held still, go with their logic); ABC's delay target the
+  word clock's 2000 ps (an area mapping), which is why the capture stage's code sum is split at its register
+  (the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area mapping").
+- Floorplan at 40 % core utilisation and placement density 0.62 (the kit's own asap7 designs use 25 to
+  40 %); no IR-drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty: no row reads it).
 - Timing and repair at two corners in one session, `CORNERS = slow fast` with the SS and FF libraries;
-  10 ps of hold margin at repair.
+  10 ps of hold margin at repair. Eight threads (`flow/run.sh`'s and the flow bench's default).
 - Clocks: `clk_cap` 500 ps at its port; `clk_word` generated on the cell that drives the net `clk_word`,
   divided by 4 from `clk_cap`. A generated clock there stops the flow's tree builder (signal 11 in
   `clock_tree_synthesis`, with the clock on the divider's output, on its inverter, with `-edges` or with
   `-master_clock`, with one corner or two: seen on a small test design), so `flow/cts_pre.tcl` takes it out
   and names its net to the tree builder as a root, and `flow/cts_post.tcl` reads the SDC again after the
-  trees are built and runs the flow's timing repair then (`SKIP_CTS_REPAIR_TIMING = 1`). Inputs are
+  trees are built and runs the flow's timing repair then (`SKIP_CTS_REPAIR_TIMING = 1`). `cts_post.tcl` stops
+  the step with an error unless `clk_word` is back on the pin that `cts_pre.tcl` found, clocking as many
+  registers as before. The cell that drives the word clock's net (the divider's output inverter) is the
+  tree's root driver, which neither the tree builder nor the repair steps size: `cts_pre.tcl` takes an
+  inverter or buffer there to drive 4 (at the smallest drive the root's edge was 341 ps and its delay 197 ps
+  at the slow corner). Inputs are
   buffered, outputs not (`BUFFER_PORTS_ARGS = -inputs`): a buffer on the word clock's port would stand
   between the divider and its tree.
 - Every object pattern of the SDC (`get_cells`, `get_pins`, `get_nets`, `get_ports`, `get_clocks`) goes
@@ -431,14 +448,8 @@ on one core (Yosys 177 s of them, OpenSTA about 6 s).
 
 ## Not done
 
-- The calibration at each comparator's reference: the circuits' side (cal_ref, the track-and-holds' pair
-  inputs, `cal_ksel` on the lane's ports) is not in `circuits/` yet, so the transistor benches still see a
-  top whose th_cal now leaves the ladder at the span in use and whose ksel lines go nowhere; the offset and
-  lane benches still measure the comparators with the ladder collapsed. The new block was not run through the
-  kit's flow (only Yosys's generic synthesis of it, above), and the constraints still name the
-  2 GHz calibration (the hold false path from `u_cal/*`, the trim outputs on clk_cap) and not the raw
-  word's register `u_cap.raw_q`. A change of CTRL.span by the host after training is not calibrated (the
-  codes stay those of cal_span); CTRL.cal alone forces th_cal with no ksel line high.
+- A change of CTRL.span by the host after training is not calibrated (the codes stay those of the span
+  calibrated); CTRL.cal alone forces th_cal with no ksel line high.
 
 - The phase loop does not track after the scan. With a frequency offset between the far end and the bench
   clocks the phase would drift; a loop that tracks around the scan's centre (its detector's output taken
@@ -454,7 +465,8 @@ on one core (Yosys 177 s of them, OpenSTA about 6 s).
 - The span search tries the four codes one after the other with the phase loop held; the outer level at the
   typical corner sits about midway between codes 2 and 3 (192 and 240 mV outer thresholds), so the
   statistic is near a tie there.
-- The PRBS7 generator of `idryx_prbs7` has no pin on this top (the bench transmitter is the model's).
+- The PRBS7 generator of `idryx_prbs7` has no pin on this top (the bench transmitter is the model's); held
+  still, it leaves the flat netlist in synthesis.
 - The long channel with the CTLE in its short setting (CTRL = 0x106, run while designing with
   `model.cosim.run_closed_loop`, lane seed 5) does not close: span code 1, the phase loop locked at
   phase_code +19, the check restored the reset taps after its first error and ended in cause 7 (check
