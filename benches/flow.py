@@ -18,9 +18,13 @@ Figures (name = number, on stdout; progress on stderr):
   cells, cell_area_um2, die_area_um2
                             the placed standard cells without fill and tap cells, their area, the die
                             (the final report's metrics); recorded, no row
+  wall_s_STAGE, cpu_s_STAGE the wall and CPU seconds of each of the flow's stages (synth, floorplan, place,
+                            cts, grt, route, finish), summed over its steps' logs (each step's one
+                            "Elapsed time: ... CPU time: user U sys S" line); wall_s, cpu_s their sums
+  route_cpu_s_per_cell      the detailed route's CPU seconds (its step 5_2_route) over `cells`
 A report that is missing, a section or clock that is not there, or a line that can't be read fails the bench
 (exit 1, no figure printed). Run folder: $SIGNOFF_DIR when set, else build/work/flow (or --out).
-Threads for the flow: IDRYX_FLOW_CORES (default 4).
+Threads for the flow: IDRYX_FLOW_CORES (default 8, the machine's cores).
 """
 import argparse
 import json
@@ -214,6 +218,45 @@ def size_figures(final_json, path="final metrics"):
             "die_area_um2": float(metric(final_json, "finish__design__die__area", path))}
 
 
+# The flow's stages, each a prefix of its steps' log names (logs/asap7/idryx_rx/base/N_M_name.log).
+STAGES = (("synth", ("1_",)), ("floorplan", ("2_",)), ("place", ("3_",)), ("cts", ("4_",)), ("grt", ("5_1_",)),
+          ("route", ("5_2_",)), ("finish", ("5_3_", "6_")))
+ROUTE_LOG = "5_2_route.log"
+ELAPSED = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
+                     r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ")
+
+
+def step_times(text, name="a step's log"):
+    """(wall s, CPU s) from a step log's one Elapsed line (OpenROAD's and Yosys's steps alike)."""
+    found = [m for m in (ELAPSED.match(line) for line in text.splitlines()) if m]
+    if len(found) != 1:
+        raise FlowError(f"{name}: {len(found)} 'Elapsed time' lines, not one")
+    h, m, sec, user, sys_ = found[0].groups()
+    return (int(h or 0) * 3600 + int(m) * 60 + float(sec), float(user) + float(sys_))
+
+
+def stage_times(logs):
+    """{stage: (wall s, CPU s)} over the step logs of a finished flow's log folder; a stage with no log, a
+    step log that belongs to no stage or a log that can't be read fails."""
+    if not os.path.isdir(logs):
+        raise FlowError(f"{logs} is missing")
+    out = {name: [0.0, 0.0, 0] for name, _ in STAGES}
+    for fn in sorted(os.listdir(logs)):
+        if not fn.endswith(".log") or fn.endswith(".tmp.log"):
+            continue
+        stage = [name for name, prefixes in STAGES if fn.startswith(prefixes)]
+        if len(stage) != 1:
+            raise FlowError(f"{fn}: a step log of no stage of the flow")
+        wall, cpu = step_times(read(os.path.join(logs, fn)), fn)
+        out[stage[0]][0] += wall
+        out[stage[0]][1] += cpu
+        out[stage[0]][2] += 1
+    missing = [name for name, v in out.items() if v[2] == 0]
+    if missing:
+        raise FlowError(f"no step log of the stages {missing}")
+    return {name: (v[0], v[1]) for name, v in out.items()}
+
+
 def figures(work):
     """Every figure from a finished flow's WORK_HOME."""
     base = os.path.join(PLATFORM, DESIGN, "base")
@@ -224,12 +267,23 @@ def figures(work):
     figs.update(timing_figures(read(os.path.join(reports, "idryx_timing.rpt"))))
     figs["derate_pct"] = derate_pct(read(os.path.join(reports, "idryx_final.sdc")))
     figs.update(size_figures(metrics(os.path.join(logs, "6_report.json")), os.path.join(logs, "6_report.json")))
+    stages = stage_times(logs)
+    for name, _ in STAGES:
+        figs[f"wall_s_{name}"], figs[f"cpu_s_{name}"] = stages[name]
+    figs["wall_s"] = sum(w for w, _ in stages.values())
+    figs["cpu_s"] = sum(c for _, c in stages.values())
+    _, route_cpu = step_times(read(os.path.join(logs, ROUTE_LOG)), ROUTE_LOG)
+    if figs["cells"] <= 0:
+        raise FlowError("the final report counts no cell")
+    figs["route_cpu_s_per_cell"] = route_cpu / figs["cells"]
     return figs
 
 
 ORDER = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
          "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
-         "cells", "cell_area_um2", "die_area_um2")
+         "cells", "cell_area_um2", "die_area_um2") + tuple(
+             f"{kind}_s_{name}" for name, _ in STAGES for kind in ("wall", "cpu")) + (
+             "wall_s", "cpu_s", "route_cpu_s_per_cell")
 
 
 def main(argv=None):
@@ -239,7 +293,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     work = os.path.join(os.path.abspath(args.out), "orfs")
     if not args.read_only:
-        cores = os.environ.get("IDRYX_FLOW_CORES", "4")
+        cores = os.environ.get("IDRYX_FLOW_CORES", "8")
         if not cores.isdigit() or int(cores) < 1:
             log(f"flow: IDRYX_FLOW_CORES = {cores!r} is not a whole number of threads")
             return 1

@@ -25,7 +25,11 @@ that .ci/run writes (build/ci_time.txt). It reads:
     unit_s, signoff_s and of the whole, total_s; a missing key or a value that does not parse fails, and so
     do phases whose sum exceeds the total and a report.json not written within that run;
   - the configuration's [[bench]] tables (deck or command, minutes): a bench folder that the configuration
-    does not name fails; a configured bench with no folder is listed as not run (no row read it).
+    does not name fails; a configured bench with no folder is listed as not run (no row read it);
+  - the flow bench's log (RUN/spec/flow/POINT/command.log), when it ran: its stages' `wall_s_<stage>` and
+    `cpu_s_<stage>`, `cells` and `route_cpu_s_per_cell` lines (benches/flow.py's). A log with none of them is
+    printed as "printed no stage times"; one with some of them but not all, a value that does not parse or a
+    name printed twice, fails.
 Nothing is written when any of this fails; the generator then exits non-zero.
 """
 import argparse
@@ -45,6 +49,12 @@ PHASES = ("installs", "channels", "rtl", "unit", "signoff")
 CORNERS = ("tt", "ss", "ff")
 CI_LIMIT_S = 7200.0          # CI's time for one run of .ci/run
 MAKE_RUN, MAKE_CI_TIMES = os.path.join("build", "signoff", "idryx"), os.path.join("build", "ci_time.txt")
+
+
+FLOW_BENCH = "flow"
+FLOW_STAGES = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
+FLOW_KEYS = tuple(f"{k}_s_{st}" for st in FLOW_STAGES for k in ("wall", "cpu")) + ("cells", "route_cpu_s_per_cell")
+FLOW_LINE = re.compile(r"^\s*((?:wall|cpu)_s_[a-z]+|cells|route_cpu_s_per_cell)\s*=\s*(\S+)\s*$")
 
 
 class CiTimeError(RuntimeError):
@@ -99,6 +109,32 @@ def read_cpu(log):
     return total, phases
 
 
+def read_flow(log):
+    """The flow bench's stage times from its log: {key: value} of FLOW_KEYS, or None when it printed none."""
+    vals = {}
+    with open(log, errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            m = FLOW_LINE.match(line)
+            if not m or m.group(1) not in FLOW_KEYS:
+                continue
+            name, text = m.groups()
+            try:
+                value = float(text)
+            except ValueError:
+                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
+            if not math.isfinite(value) or value < 0:
+                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a time or a count")
+            if name in vals:
+                raise CiTimeError(f"{log}:{n}: {name} printed twice")
+            vals[name] = value
+    if not vals:
+        return None
+    missing = [k for k in FLOW_KEYS if k not in vals]
+    if missing:
+        raise CiTimeError(f"{log}: the flow bench's stage times without {', '.join(missing)}")
+    return vals
+
+
 def read_point(folder):
     """One point's folder: {'wall': seconds or None, 'cpu': seconds or None, 'phases': {...}, 'log': name}."""
     for log in ("command.log", "run.log"):
@@ -110,7 +146,7 @@ def read_point(folder):
             if wall < 0:
                 raise CiTimeError(f"{path} is older than its command file ({wall:.1f} s)")
             cpu, phases = read_cpu(path)
-            return {"wall": wall, "cpu": cpu, "phases": phases, "log": log}
+            return {"wall": wall, "cpu": cpu, "phases": phases, "log": log, "path": path}
         if os.path.isfile(cmd):
             return {"wall": None, "cpu": None, "phases": {}, "log": None}
     return None
@@ -313,6 +349,22 @@ def document(g, run, ci_times, command):
     cpu = [r["cpu"] for pts in g["points"].values() for r in pts.values() if r["cpu"] is not None]
     without = sum(1 for pts in g["points"].values() for r in pts.values() if r["cpu"] is None)
     lines += ["", f"CPU seconds printed: {sum(cpu):.1f} over {len(cpu)} points; {without} points without."]
+    flow_pts = g["points"].get(FLOW_BENCH, {})
+    if flow_pts:
+        lines += ["", "## The flow's stages", "",
+                  "From the flow bench's own log (the stock flow's step logs, summed by stage; see its figures' "
+                  "run for the routed result).", ""]
+        for point, rec in flow_pts.items():
+            st = read_flow(rec["path"]) if rec["log"] is not None else None
+            if st is None:
+                lines.append(f"The flow bench at {point} printed no stage times.")
+                continue
+            lines += [f"At {point}: {st['cells']:.0f} cells; the detailed route's CPU seconds a cell "
+                      f"{st['route_cpu_s_per_cell']:.3f}.", "", "| Stage | Wall s | CPU s |", "|---|---|---|"]
+            for name in FLOW_STAGES:
+                lines.append(f"| {name} | {st['wall_s_' + name]:.1f} | {st['cpu_s_' + name]:.1f} |")
+            lines.append(f"| **sum** | **{sum(st['wall_s_' + n] for n in FLOW_STAGES):.1f}** | "
+                         f"**{sum(st['cpu_s_' + n] for n in FLOW_STAGES):.1f}** |")
     fchk = rep["checks"].get("faults")
     lines += ["", "## Faults", ""]
     if fchk is None:

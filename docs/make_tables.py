@@ -6,7 +6,8 @@ between the lines `<!-- generated tables: begin -->` and `<!-- generated tables:
 
 RUN_FOLDER is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx), COMMIT the commit that
 the run was made from. It reads the `name = number` lines of the lane and model benches' command logs at
-tt, ss and ff (spec/lane/CORNER/command.log, spec/model/CORNER/command.log); a missing log or figure fails.
+tt, ss and ff (spec/lane/CORNER/command.log, spec/model/CORNER/command.log), the power bench's and the flow
+bench's at tt (spec/power/tt/command.log, spec/flow/tt/command.log); a missing log or figure fails.
 It also writes docs/offsets.md from the lane bench's tables (spec/lane/CORNER/offset_table.md).
 """
 import argparse
@@ -110,6 +111,23 @@ def tables(run, commit):
                f"**{power['energy_short_pj_per_bit']:.3f} pJ/b** (stretch 0.55) |")
     out.append(f"| all groups | {power['energy_long_total_pj_per_bit']:.3f} pJ/b | "
                f"{power['energy_short_total_pj_per_bit']:.3f} pJ/b |")
+    flow = figures(os.path.join(run, "spec", "flow", "tt", "command.log"))
+    try:
+        out += ["", "### The logic's layout (flow bench: the stock OpenROAD flow, asap7, routed and timed by the "
+                "flow's own final report, both corners with the 5 % derate)", "", "| Figure | Value |", "|---|---|",
+                f"| standard cells (no fill or tap cells); their area; the die | {int(flow['cells'])}; "
+                f"{flow['cell_area_um2']:.0f} um2; {flow['die_area_um2']:.0f} um2 |",
+                f"| detailed-route violations | {int(flow['route_violations'])} |",
+                f"| worst setup slack, slow; fast | {flow['setup_slack_slow_ns']:.3f} ns; "
+                f"{flow['setup_slack_fast_ns']:.3f} ns |",
+                f"| worst hold slack, slow; fast | {flow['hold_slack_slow_ns']:.3f} ns; "
+                f"{flow['hold_slack_fast_ns']:.3f} ns |",
+                f"| clocks in force; derate | {flow['word_clock_period_ns']:.1f} ns, "
+                f"{flow['capture_clock_period_ns']:.1f} ns; {flow['derate_pct']:.0f} % |",
+                f"| the flow's wall and CPU seconds (its step logs); the detailed route's CPU seconds a cell | "
+                f"{flow['wall_s']:.0f} s, {flow['cpu_s']:.0f} s; {flow['route_cpu_s_per_cell']:.3f} |"]
+    except KeyError as exc:
+        raise KeyError(f"the flow bench's log printed no {exc}") from exc
     out.append(END)
     return "\n".join(out)
 

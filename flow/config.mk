@@ -8,9 +8,10 @@ export VERILOG_FILES     = $(addprefix $(IDRYX_ROOT)/,$(shell grep -v '^//' $(ID
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE          = $(IDRYX_ROOT)/flow/constraint.sdc
 
-# Synthesis keeps the modules that are large enough apart (the stock flow's hierarchical synthesis): ABC maps
-# each alone, four times faster here than the flat netlist at 10 % more cells (3.7 against 14.9 minutes).
-export SYNTH_HIERARCHICAL = 1
+# Flat synthesis (the stock flow's default): the whole logic optimised as one netlist, so that the outputs that
+# this top leaves unread (the DFE's bench output z, the PRBS generator held still) and their logic go, and
+# the SDC's patterns name flat instances.
+export SYNTH_HIERARCHICAL = 0
 
 # Adders are left to ABC with the other logic: the platform's adder map turns every +, - and > into a chain
 # of its half- and full-adder cells (the smallest drives, which the resizer can't size up), which made the
@@ -24,11 +25,23 @@ export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
-# Floorplan: a square core at 50 % utilisation, placement density 0.6 (routable with margin on asap7).
-export CORE_UTILIZATION  = 50
+# Floorplan: a square core at 40 % utilisation (the kit's own asap7 designs use 25 to 40 %), placement
+# density 0.62, so that the router has room and the repair steps have space to size and buffer.
+export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
-export PLACE_DENSITY     = 0.60
+export PLACE_DENSITY     = 0.62
+# Two sites of padding beside each cell in global placement and one in detailed placement: room for the
+# detailed router's pin access on M1 and M2 (its pin-access step took 23 CPU s with it against 946 without,
+# and its first pass left 10 489 violations against 11 494, on the same netlist). The global placement is
+# timing-driven but not routability-driven: the global route uses 18 % of the resources, with no overflow.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN = 0
+
+# No IR-drop analysis: no row reads it, and the stock flow's analysis at the final step takes minutes.
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # Repair to 10 ps of hold margin at the fast corner and 0 of setup margin; setup repair works on the worst
 # path always and on the worst 5 % of the violating endpoints for the total (the stock flow's figure for

@@ -1,8 +1,10 @@
 """The routed logic as a PNG: klayout renders the stock flow's final GDS with the kit's layer properties.
 
-Usage: $PYTHON_EXE flow/layout_png.py GDS OUT.png [--size PIXELS]
+Usage: $PYTHON_EXE flow/layout_png.py GDS OUT.png [--size PIXELS] [--layers L/D,...]
 $PYTHON_EXE is a Python with the klayout module. The layer properties are the asap7 platform's
-($FLOW_HOME/platforms/asap7/KLayout/asap7.lyp). Prints the top cell's name and its bounding box in um.
+($FLOW_HOME/platforms/asap7/KLayout/asap7.lyp); only the layers named by --layers are shown (default: the
+drawing layers of M3 to M7, the routing above the cells, whose M1 and M2 at this size would cover the
+picture). Prints the top cell's name and its bounding box in um.
 """
 import argparse
 import os
@@ -17,6 +19,7 @@ def main(argv=None):
     ap.add_argument("gds")
     ap.add_argument("out")
     ap.add_argument("--size", type=int, default=900)
+    ap.add_argument("--layers", default="30/0,40/0,50/0,60/0,70/0")
     args = ap.parse_args(argv)
     if not os.path.isfile(args.gds):
         sys.exit(f"layout_png: no GDS at {args.gds}")
@@ -29,6 +32,18 @@ def main(argv=None):
     view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
+    shown = set(args.layers.split(","))
+    seen = set()
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        key = f"{props.source_layer}/{props.source_datatype}"
+        props.visible = key in shown
+        seen.add(key) if props.visible else None
+        view.set_layer_properties(it, props)
+        it.next()
+    if seen != shown:
+        sys.exit(f"layout_png: layers {sorted(shown - seen)} are not in the layer properties")
     view.max_hier()
     view.zoom_fit()
     layout = view.cellview(0).layout()

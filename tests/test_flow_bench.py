@@ -124,7 +124,64 @@ def flow_folder(tmp_path):
         shutil.copy(os.path.join(CASE, name), reports / name)
     for name in ("5_2_route.json", "6_report.json"):
         shutil.copy(os.path.join(CASE, name), logs / name)
+    write_step_logs(logs)
     return reports, logs
+
+
+# step logs of every stage, each with its one Elapsed line (wall, user, sys): unequal values, so that a stage
+# summed from another's logs or user and sys confused shows; the route's CPU is 31.0 + 0.0 s
+STEP_LOGS = {"1_1_yosys_canonicalize": (2.5, 2.0, 0.5), "1_2_yosys": (170.12, 175.76, 1.85),
+             "2_1_floorplan": (33.0, 38.0, 2.0), "3_3_place_gp": (197.25, 696.5, 27.0), "4_1_cts": (98.0, 175.0, 24.0),
+             "5_1_grt": (291.5, 1239.5, 54.5), "5_2_route": (3723.5, 31.0, 0.0), "5_3_fillcell": (4.0, 3.0, 1.0),
+             "6_report": (60.0, 50.0, 5.0)}
+
+
+def elapsed_line(wall, user, sys_):
+    h, rest = divmod(wall, 3600)
+    m, sec = divmod(rest, 60)
+    clock = f"{int(h)}:{int(m):02d}:{sec:05.2f}" if h else f"{int(m)}:{sec:05.2f}"
+    return f"Elapsed time: {clock}[h:]min:sec. CPU time: user {user:.2f} sys {sys_:.2f} (100%). Peak memory: 1KB."
+
+
+def write_step_logs(logs, steps=STEP_LOGS):
+    for name, t in steps.items():
+        (logs / f"{name}.log").write_text(f"some output\n{elapsed_line(*t)}\nmore output\n")
+    (logs / "5_2_route.tmp.log").write_text("a step still running leaves no Elapsed line\n")
+
+
+def test_step_times_known_answers():
+    line = "Elapsed time: 2:50.12[h:]min:sec. CPU time: user 175.76 sys 1.85 (104%). Peak memory: 455776KB."
+    assert flow.step_times("x\n" + line + "\ny") == (pytest.approx(170.12), pytest.approx(177.61))
+    line = "Elapsed time: 1:02:03.50[h:]min:sec. CPU time: user 9000.00 sys 12.50 (443%). Peak memory: 1KB."
+    assert flow.step_times(line) == (pytest.approx(3723.5), pytest.approx(9012.5))
+
+
+@pytest.mark.parametrize("text", ["no timing at all",
+                                  "Elapsed time: 2:5O.12[h:]min:sec. CPU time: user 1.00 sys 1.00 (1%).",
+                                  "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 1.00 (1%).\n" * 2])
+def test_a_step_log_without_one_elapsed_line_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.step_times(text)
+
+
+def test_stage_times_sum_each_stage_apart(tmp_path):
+    write_step_logs(tmp_path)
+    st = flow.stage_times(str(tmp_path))
+    assert st["synth"] == (pytest.approx(172.62), pytest.approx(180.11))
+    assert st["place"] == (pytest.approx(197.25), pytest.approx(723.5))
+    assert st["route"] == (pytest.approx(3723.5), pytest.approx(31.0))
+    assert st["finish"] == (pytest.approx(64.0), pytest.approx(59.0))
+    assert list(st) == [name for name, _ in flow.STAGES]
+
+
+def test_a_stage_with_no_log_or_a_stray_log_fails(tmp_path):
+    write_step_logs(tmp_path, {k: v for k, v in STEP_LOGS.items() if not k.startswith("4_")})
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(str(tmp_path))
+    write_step_logs(tmp_path)
+    (tmp_path / "7_extra.log").write_text(elapsed_line(1.0, 1.0, 0.0) + "\n")
+    with pytest.raises(flow.FlowError):
+        flow.stage_times(str(tmp_path))
 
 
 def test_the_bench_prints_every_figure(tmp_path, capsys):
@@ -135,10 +192,13 @@ def test_the_bench_prints_every_figure(tmp_path, capsys):
     assert float(out["setup_slack_slow_ns"]) == pytest.approx(-0.2733026, rel=1e-5)
     assert float(out["derate_pct"]) == pytest.approx(5.0)
     assert out["route_violations"] == "0"
+    assert float(out["route_cpu_s_per_cell"]) == pytest.approx(31.0 / 155, rel=1e-5)
+    assert float(out["cpu_s_grt"]) == pytest.approx(1294.0, rel=1e-5)
+    assert float(out["wall_s"]) == pytest.approx(sum(t[0] for t in STEP_LOGS.values()), rel=1e-5)
 
 
 @pytest.mark.parametrize("gone", ["reports/idryx_timing.rpt", "reports/idryx_final.sdc", "logs/5_2_route.json",
-                                  "logs/6_report.json"])
+                                  "logs/6_report.json", "logs/5_2_route.log"])
 def test_a_missing_report_fails_the_bench(tmp_path, capsys, gone):
     reports, logs = flow_folder(tmp_path)
     folder, name = gone.split("/")

@@ -208,3 +208,57 @@ def test_the_script_exits_non_zero_and_writes_nothing(case, tmp_path):
                         str(case / "ci_time.txt"), "--config", str(case / "config.toml"), "--doc", str(doc)],
                        capture_output=True, text=True)
     assert r.returncode == 1 and "FAILED" in r.stderr and not doc.exists()
+
+
+FLOW_LOG = {"route_violations": 0, "cells": 40125, "wall_s_synth": 170.5, "cpu_s_synth": 180.25,
+            "wall_s_floorplan": 45.0, "cpu_s_floorplan": 52.0, "wall_s_place": 300.0, "cpu_s_place": 900.0,
+            "wall_s_cts": 98.0, "cpu_s_cts": 199.5, "wall_s_grt": 290.0, "cpu_s_grt": 1290.0,
+            "wall_s_route": 1500.0, "cpu_s_route": 9630.0, "wall_s_finish": 64.0, "cpu_s_finish": 59.0,
+            "wall_s": 2467.5, "cpu_s": 12310.75, "route_cpu_s_per_cell": 0.24}
+
+
+def add_flow_point(case, log=FLOW_LOG):
+    """The case with a flow bench in its configuration and a point of it whose log is `log` (a dict or text)."""
+    with open(case / "config.toml", "a") as fh:
+        fh.write('\n[[bench]]\nname = "flow"\ncommand = ".venv/bin/python benches/flow.py"\nminutes = 45\n')
+    point = case / "run" / "spec" / "flow" / "tt"
+    point.mkdir(parents=True)
+    (point / "command.log.cmd").write_text("benches/flow.py\n")
+    text = log if isinstance(log, str) else "".join(f"{k} = {v}\n" for k, v in log.items())
+    (point / "command.log").write_text(text)
+    set_times(case, {"run/spec/flow/tt/command.log.cmd": 235.0, "run/spec/flow/tt/command.log": 235.0 + 2470.0},
+              only=True)
+
+
+def test_the_flow_stages_known_answers(case):
+    add_flow_point(case)
+    _, text = page(case)
+    assert "At tt: 40125 cells; the detailed route's CPU seconds a cell 0.240." in text
+    assert "| route | 1500.0 | 9630.0 |" in text and "| synth | 170.5 | 180.2 |" in text
+    assert "| grt | 290.0 | 1290.0 |" in text and "| cts | 98.0 | 199.5 |" in text
+    assert "| **sum** | **2467.5** | **12310.8** |" in text
+    # the stages' CPU seconds are the bench's phases too, and its cpu_s the point's CPU
+    assert "| flow | command | 45 | tt | 2470.0 | 12310.8 |" in text
+
+
+def test_a_flow_log_without_stage_times_says_so(case):
+    add_flow_point(case, "flow: the stock flow stopped with exit 2\n")
+    _, text = page(case)
+    assert "The flow bench at tt printed no stage times." in text
+
+
+@pytest.mark.parametrize("edit_log", [
+    lambda d: {k: v for k, v in d.items() if k != "wall_s_route"},                 # one stage missing
+    lambda d: {**d, "cpu_s_grt": "12x0"},                                           # garbled
+    lambda d: {**d, "route_cpu_s_per_cell": -0.1},                                  # not a time
+])
+def test_a_garbled_flow_log_fails(case, edit_log):
+    add_flow_point(case, edit_log(FLOW_LOG))
+    with pytest.raises(mc.CiTimeError):
+        page(case)
+
+
+def test_a_flow_stage_printed_twice_fails(case):
+    add_flow_point(case, "".join(f"{k} = {v}\n" for k, v in FLOW_LOG.items()) + "wall_s_cts = 1.0\n")
+    with pytest.raises(mc.CiTimeError):
+        page(case)

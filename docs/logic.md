@@ -386,6 +386,13 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration's evaluation) | −357 ps (calibration's down-counter) | −97 ps (calibration's balance counters) |
 
   In the registered pipeline the tap loop's stages have +329 ps (FFE), +881 ps (DFE) and +437 ps (LMS).
+- Size in the stock flow's own synthesis (`flow/run.sh` at commit 0776b8d, its step 1_2_yosys: flat, SS
+  libraries, ABC at 2000 ps; `synth_stat.txt` and the netlist's flops counted): **39 716 cells, 5 068 µm²**
+  (1 307 µm² of it sequential), **3 527 flops**, 1 435 of them with an asynchronous set or reset. The design
+  review's count of the same step at c4de231 (hierarchical synthesis, the offset calibration at 2 GHz, two
+  trim register sets and a third copy) was 52 377 cells, 6 577 µm² and 4 412 flops (2 564 with a set or
+  reset). Flops by block at 0776b8d (their instance names): DFE 1 284, calibration 386, capture 383, train
+  335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102.
 
 ## The stock OpenROAD flow (`flow/`, the flow bench)
 
@@ -399,7 +406,10 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   word clock's 2000 ps (an area mapping), which is why the capture stage's code sum is split at its register
   (the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area mapping").
 - Floorplan at 40 % core utilisation and placement density 0.62 (the kit's own asap7 designs use 25 to
-  40 %); no IR-drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty: no row reads it).
+  40 %), cells padded by two sites in global and one in detailed placement (room for the detailed router's
+  pin access on M1 and M2), the global placement timing-driven but not routability-driven (the global route
+  uses 18 % of the resources, no overflow); no IR-drop analysis (`PWR_NETS_VOLTAGES` and
+  `GND_NETS_VOLTAGES` empty: no row reads it).
 - Timing and repair at two corners in one session, `CORNERS = slow fast` with the SS and FF libraries;
   10 ps of hold margin at repair. Eight threads (`flow/run.sh`'s and the flow bench's default).
 - Clocks: `clk_cap` 500 ps at its port; `clk_word` generated on the cell that drives the net `clk_word`,
@@ -427,10 +437,11 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   of every path group at each corner apart (the stock report gives each check at its worst corner only),
   the units and the clocks, and the constraints in force (`write_sdc`).
 
-The flow bench (`benches/flow.py`, `make flow`; a command bench, not yet in the sign-off configuration: the
-pending list says why) runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its metrics), the worst setup and hold slack at each
-corner, the derate and the clock periods as constrained, and the cell count and areas; a report that is
-missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
+The flow bench (`benches/flow.py`, command bench `flow` in the sign-off configuration, `make flow` alone)
+runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its
+metrics), the worst setup and hold slack at each corner, the derate and the clock periods as constrained,
+the cell count and areas, and each stage's wall and CPU seconds from the flow's step logs with the detailed
+route's CPU seconds a cell; a report or step log that is missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
 (`flow/layout_png.py`). Where it stands: the design-failure note "Logic: setup slack at the slow corner in the
 stock OpenROAD flow" and the pending list.
 

@@ -45,3 +45,27 @@ calibration step and the trims are read back once it ends: two-flop copies in th
 constraints with their reason), the capture stage's word-domain flops reset by the word domain's own
 synchroniser, the balance counters at the word rate (a comparator's four bits a word summed in the capture
 stage, the count kept at 500 MHz), and one more register in the read path.
+
+**Attempt 4: the crossings and resets, flat synthesis, the flow's settings** (met). The offset calibration at
+the word rate on the capture stage's raw word (the capture stage the only 2 GHz logic); the capture stage's
+word-domain flag on the word domain's reset and its data flops without reset; one trim register; the FFE's
++1s in carry-ins; flat synthesis; 40 % utilisation, density 0.62, no IR-drop analysis, eight threads; the
+word clock's root driver taken from the smallest inverter to drive 4 (`flow/cts_pre.tcl`); `cts_post.tcl`
+checking that `clk_word` comes back with its sinks. Figures, each the flow's own final report (routed,
+extracted parasitics, each corner apart):
+
+- With all of that but the capture stage's old reset and code sum (`flow/run.sh` on the tree of 2ce9494
+  with the new `flow/config.mk`): route violations 0; setup slack -0.102 ns at the slow corner (the capture
+  stage's code sum: the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area
+  mapping") and +0.219 ns fast; hold -0.399 ns slow and -0.444 ns fast, both in the "asynchronous" group
+  (the capture stage's reset released at the word clock's flops, a removal check; the word clock's own paths
+  held +29 and +9 ps).
+- At 0776b8d (the reset and the code sum repaired), with cell padding of two sites in global and one in
+  detailed placement and the global placement not routability-driven (now in `flow/config.mk`): route
+  violations 0; setup +0.036 ns slow, +0.238 ns fast; hold +0.038 ns slow, +0.012 ns fast. 40 044 cells,
+  5 176 um2 of cells on a 13 588 um2 die. That run shared the machine with a second flow for its first 40
+  minutes: 2 986 s of wall time, 11 747 CPU s, of which the detailed route 9 379 (0.234 CPU s a cell).
+
+The flow's rows are met; its time is not what the flow's settings can cut much: the detailed route is about
+four fifths of the CPU seconds, at 0.23 CPU s a cell, as the kit's published ibex run (22 k cells, 0.21 CPU s a
+cell).
