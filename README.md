@@ -27,11 +27,13 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-**Status.** Not signed off: the sign-off run ends in SIGNOFF OPEN. Every row of the specification is met in
-CI except the five layout rows of the logic's flow (routing violations, setup and hold slack at the slow and
-fast corners), which stay on the pending list `signoff/pending` because the flow bench is not yet in the
-sign-off run; no release is cut. The pending list also records where the specification's blocks and ports
-page and the design differ (the calibration pair: th_slice's `cal` and the leaf block cal_ref).
+**Status.** The sign-off run in CI ends in SIGNOFF PASS at commit bcee8d2: every row of the
+specification is met, the five layout rows of the logic's flow among them, and the four planted faults are
+caught. `signoff run signoff/idryx.toml --release` was not run, and no release is cut. The pending list
+`signoff/pending` holds no row; it records where the specification's blocks and ports page and the design
+differ (the calibration pair: th_slice's `cal` and the leaf block cal_ref). `.ci/run` took 77 minutes on 8
+cores, two more than the project's 75-minute budget with the flow (the flow bench alone 67 minutes of it
+beside the lane, its detailed route four fifths of its CPU: `docs/ci_time.md`).
 
 Every part that the specification names is built. The lane, with every device at its drawn mismatch, is
 error-free at tt, ss and ff in the 384 bits counted at each corner, with each of the 28 comparators
@@ -40,12 +42,11 @@ ladder) drives the track-and-holds' followers while `th_slice.cal` = 1, the logi
 the seven comparators and searches each one's trim by successive approximation, four slices at once, at the
 word rate (the design note "Calibration of each comparator at its own reference"; the logic page, "Offset
 calibration"). The logic goes through the kit's stock OpenROAD flow by one script (`flow/run.sh`; the flow
-bench `benches/flow.py`, `make flow`), which is not yet in the sign-off configuration: no run of it has
-finished its detailed route, and its slacks missed at the crossings between the capture and word clocks
-(after global routing at eb96609, -0.82 ns of setup at the slow corner; the design-failure note "Logic: setup
-slack at the slow corner in the stock OpenROAD flow"). Its three constraint rows are read in CI by the short
-constraints bench (`benches/constraints.py`: the flow's own synthesis, then OpenSTA on the flow's SDC), at
-which the layout fault is aimed. The short channel's model and transistor lane run as `make short`, recorded
+bench `benches/flow.py` in the sign-off run, `make flow` alone), routed with no violation and with positive
+setup and hold slack at the slow and the fast corner with the 5 % derate (`docs/layout.png`; the
+design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow", attempt 4). Its three
+constraint rows are read in CI by the short constraints bench (`benches/constraints.py`: the flow's own
+synthesis, then OpenSTA on the flow's SDC), at which the layout fault is aimed. The short channel's model and transistor lane run as `make short`, recorded
 in `docs/short_channel.md` (from an earlier commit: see that page). `signoff run signoff/idryx.toml
 --release`, whose bars take no open row, was not run. In the lane the sampling phase that the logic
 commands is applied by placing the bench clocks; no phase interpolator is drawn.
@@ -58,12 +59,15 @@ arithmetic, error slicer and timing loop: `docs/equaliser.md`. The logic's ports
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit d22dde0 (it runs `make
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit bcee8d2 (it runs `make
 test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
-schematic with junction areas: every block in transistors, pre-layout, nothing extracted. Its spec part was
-**OPEN** (not signed off; 21 of 26 items passed in 2 254 s): every row that failed is on the pending list
-with its reason (the five layout rows), and its four planted faults were caught; `.ci/run` took 2 689 s (45 minutes) on 8 cores (`docs/ci_time.md`). CI passes on OPEN so that
-work can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off.
+schematic with junction areas: every block in transistors, pre-layout, nothing extracted; the logic in RTL
+and, for the flow's rows, routed by the stock flow (its own extraction, no layout of the analog blocks). It
+ended in **SIGNOFF PASS**: its spec part 26 of 26 items in 4 113 s, its four planted faults caught in
+349 s; `.ci/run` took 4 625 s (77 minutes) on 8 cores (`docs/ci_time.md`). CI passes on PASS or OPEN, so that
+work can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off. The lane's
+and the model's figures below are those of the run at d22dde0 to the last digit (the logic's changes since
+then keep every decision; only the CPU seconds moved).
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
 (seed 7001, the specification's 15 mV sigma; `benches/mismatch.py`), the same device the same offset in
@@ -87,7 +91,8 @@ every bench; the power bench alone runs nominal devices.
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_derate`, `flow_word_clock`, `flow_capture_clock`: the flow's constraints as OpenSTA holds them | at least 5 %, at most 2.0 ns, at most 0.5 ns | **5 %, 2.0 ns, 0.5 ns: met** | one file for both corners | OpenSTA on the flow's synthesised netlist (no placement) | `constraints` |
-| `flow_route_violations`, `flow_setup_*`, `flow_hold_*` (5 rows) | as specified | **not in CI, pending**: the flow bench is built (`make flow`) but not in the sign-off configuration; after global routing at eb96609 setup -0.82 ns slow, -0.47 ns fast, hold -0.69 ns slow, -0.67 ns fast | slow | OpenSTA on the flow's database (placed, routed globally) | `flow/run.sh` |
+| `flow_route_violations`: the detailed router's violations | at most 0 | **0: met** (40 044 cells, 5 176 µm² of cells on a 13 588 µm² die) | | the stock flow's routed result | `flow` |
+| `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`: worst slack with the 5 % derate | at least 0 ns | **+0.012 ns: met** (setup +0.036 slow, +0.238 fast; hold +0.038 slow, +0.012 fast) | fast (hold) | the flow's final report (its extraction), each corner apart | `flow` |
 
 The lane bench's chain at each corner (`benches/lane.py`, each phase's CPU seconds printed): the block
 simulations; a first training of the RTL on the model with nominal comparators, which names the span code
@@ -126,12 +131,13 @@ statistical eye over the PRBS7's patterns with the 3-bit quantisation exact, at 
 found), each beside a bit-by-bit count of the model; the model bench's comparator offsets are drawn (33 mV
 sigma), not the transistor lane's.
 
-The planted faults in that run, each caught: `dfe_wrong_previous` by `logic_failures` (3 at tt), `strongarm_trim_weights_reversed` (the StrongARM's trim varactors' binary weights in the reverse bit order) by `trim_monotonic` (-30.0 LSB at ss, -29.9 to -30.0 at every corner, against -0.34 at worst without it), `sdc_derate_left_out` by `flow_derate` (0 %), `ctle_long_caps_tenth` by `ser_long` (0.117 at ff, two corners of three past 1e-4); the faults part took 306 s.
+The planted faults in that run, each caught: `dfe_wrong_previous` by `logic_failures` (3 at tt), `strongarm_trim_weights_reversed` (the StrongARM's trim varactors' binary weights in the reverse bit order) by `trim_monotonic` (-30.0 LSB at ss, -29.9 to -30.0 at every corner, against -0.34 at worst without it), `sdc_derate_left_out` by `flow_derate` (0 %), `ctle_long_caps_tenth` by `ser_long` (0.117 at ff, two corners of three past 1e-4); the faults part took 349 s.
 
 Every comparator's threshold at its reference before and after trim: `docs/offsets.md`; what offsets,
 interleaving and three bits cost: `docs/study.md` (made before the calibration at the references; not
 regenerated); the lane's CPU cost: `docs/lane_cost.md` and, for this run, `docs/ci_time.md`; the wire loads
-doubled: `docs/wire_loads.md` (an earlier commit's). `docs/eye_tt.png` is an earlier run's tt eye at the
+doubled: `docs/wire_loads.md` (an earlier commit's). `docs/layout.png` is the routed logic of the run above
+(klayout on the flow's GDS, the routing layers M3 to M7). `docs/eye_tt.png` is an earlier run's tt eye at the
 track-and-hold input; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane, the
 model, the offsets and the energy at every corner (generated from the sign-off run).
 
@@ -171,10 +177,11 @@ lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-cha
 trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
 `docs/short_channel.md`; 37 minutes at commit eb96609 on two cores beside the flow, 3.00 CPU s a
 simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
-`make flow` (the logic through the kit's stock OpenROAD flow, `benches/flow.py --out build/flow`, then
-`docs/layout.png` from the routed GDS; `flow/run.sh` at eb96609 on six threads, beside a two-core lane run, took
-synthesis 4 minutes, floorplan 2, placement 10, clock trees and their repair 5, global route 12, and was
-stopped 20 minutes into its detailed route; no run has finished yet, so `docs/layout.png` is not drawn), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
+`make flow` (the logic through the kit's stock OpenROAD flow on eight threads, `benches/flow.py --out
+build/flow`, then `docs/layout.png` from the routed GDS; in the CI run above, beside the lane benches, it took
+67 minutes, 11 976 CPU s, of which the detailed route 9 300 (0.232 CPU s a cell), and about 13 GiB of memory
+at the detailed route's peak; it was not run alone on the machine: its CPU seconds over eight threads give at
+least 25 minutes, its one-thread synthesis and finishing steps more), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
 
@@ -185,7 +192,7 @@ prints `signoff/pending`:
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`, whose phases time themselves: the whole took 2 689 s (45 minutes) on 8 cores in the run
+environment) and runs `make test`, whose phases time themselves: the whole took 4 625 s (77 minutes) on 8 cores in the run
 above (`docs/ci_time.md`: each phase, each bench's wall and CPU seconds at each corner, each fault's). It
 writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
 `build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file

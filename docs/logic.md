@@ -442,8 +442,12 @@ runs it and prints the flow rows' figures from the flow's own reports: the detai
 metrics), the worst setup and hold slack at each corner, the derate and the clock periods as constrained,
 the cell count and areas, and each stage's wall and CPU seconds from the flow's step logs with the detailed
 route's CPU seconds a cell; a report or step log that is missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
-(`flow/layout_png.py`). Where it stands: the design-failure note "Logic: setup slack at the slow corner in the
-stock OpenROAD flow" and the pending list.
+(`flow/layout_png.py`). In the clean-clone CI run at commit bcee8d2 (`signoff run`, the flow bench beside the
+lane benches on 8 cores; the flow's routed result with its own extraction): 0 route violations; worst setup
+slack +0.036 ns at the slow corner and +0.238 ns at the fast one, worst hold +0.038 ns and +0.012 ns, the 5 %
+derate in force; 40 044 cells, 5 176 µm² of cells on a 13 588 µm² die; 4 041 s of wall time and 11 976 CPU s
+by its step logs, the detailed route 9 300 CPU s (0.232 a cell) and about 13 GiB at its peak. The attempts
+that led there: the design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow".
 
 The constraints bench (`benches/constraints.py` with `benches/constraints.tcl`, `make constraints`; in the
 sign-off configuration, read by the rows flow_derate, flow_word_clock and flow_capture_clock) runs the

@@ -66,6 +66,9 @@ extracted parasitics, each corner apart):
   5 176 um2 of cells on a 13 588 um2 die. That run shared the machine with a second flow for its first 40
   minutes: 2 986 s of wall time, 11 747 CPU s, of which the detailed route 9 379 (0.234 CPU s a cell).
 
+- In the clean-clone CI run at bcee8d2 (the same logic and settings, the flow bench beside the lane
+  benches): the same figures to the last digit, 4 041 s of wall time, 11 976 CPU s.
+
 The flow's rows are met; its time is not what the flow's settings can cut much: the detailed route is about
 four fifths of the CPU seconds, at 0.23 CPU s a cell, as the kit's published ibex run (22 k cells, 0.21 CPU s a
 cell).
