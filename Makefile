@@ -23,12 +23,14 @@
 #   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
 #                  times build/ci_time.txt (run .ci/run, or make signoff, first)
 #   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
+#   make release   channels and rtl, then signoff run signoff/idryx.toml --release (the release bars: nothing may
+#                  be open) into build/signoff/idryx and build/release.log; fails unless its last line is SIGNOFF PASS
 #   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff, then prints signoff/pending
 SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time signoff test pending
+.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time signoff release test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -111,6 +113,11 @@ signoff: venv
 	signoff run signoff/idryx.toml 2>&1 | tee build/signoff.log; \
 	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/signoff.log); \
 	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] ;; *) echo "signoff did not end in PASS or OPEN: $$last"; exit 1 ;; esac
+
+release: venv channels rtl
+	signoff run signoff/idryx.toml --release 2>&1 | tee build/release.log; \
+	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/release.log); \
+	case "$$last" in "SIGNOFF PASS"*) [ $$rc -eq 0 ] ;; *) echo "the release did not end in SIGNOFF PASS: $$last"; exit 1 ;; esac
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending

@@ -82,6 +82,21 @@ def read_report(path):
     return rep
 
 
+def _log_number(log, n, name, text, seen, what):
+    """Line n's value of name: a finite number >= 0, not printed before (seen: names so far; a set is added to)."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
+    if not math.isfinite(value) or value < 0:
+        raise CiTimeError(f"{log}:{n}: {name} = {text} is not {what}")
+    if name in seen:
+        raise CiTimeError(f"{log}:{n}: {name} printed twice")
+    if isinstance(seen, set):
+        seen.add(name)
+    return value
+
+
 def read_cpu(log):
     """The log's cpu_s and phases: (total or None, {phase: seconds}); a garbled or repeated line fails."""
     total, phases, seen = None, {}, set()
@@ -93,15 +108,7 @@ def read_cpu(log):
             name, text = m.groups()
             if name.startswith("cpu_s_per_"):
                 continue                                    # a rate (cpu_s_per_bit), not seconds of a phase
-            try:
-                value = float(text)
-            except ValueError:
-                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
-            if not math.isfinite(value) or value < 0:
-                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a CPU time")
-            if name in seen:
-                raise CiTimeError(f"{log}:{n}: {name} printed twice")
-            seen.add(name)
+            value = _log_number(log, n, name, text, seen, "a CPU time")
             if name == "cpu_s":
                 total = value
             else:
@@ -118,15 +125,7 @@ def read_flow(log):
             if not m or m.group(1) not in FLOW_KEYS:
                 continue
             name, text = m.groups()
-            try:
-                value = float(text)
-            except ValueError:
-                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
-            if not math.isfinite(value) or value < 0:
-                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a time or a count")
-            if name in vals:
-                raise CiTimeError(f"{log}:{n}: {name} printed twice")
-            vals[name] = value
+            vals[name] = _log_number(log, n, name, text, vals, "a time or a count")
     if not vals:
         return None
     missing = [k for k in FLOW_KEYS if k not in vals]

@@ -33,13 +33,14 @@ export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.62
 # Two sites of padding beside each cell in global placement and one in detailed placement: room for the
 # detailed router's pin access on M1 and M2 (its pin-access step took 23 CPU s with it against 946 without,
-# and its first pass left 10 489 violations against 11 494, on the same netlist). The global placement is
+# on the same netlist; its first pass left 10 489 violations against 11 494, but that run also differed in the
+# routability-driven placement below, so the padding's own share of it was not measured). The global placement is
 # timing-driven but not routability-driven: the global route uses 18 % of the resources, with no overflow.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export GPL_ROUTABILITY_DRIVEN = 0
 
-# No IR-drop analysis: no row reads it, and the stock flow's analysis at the final step takes minutes.
+# No IR-drop analysis: no row reads it (its time in the stock flow's final step was not measured here).
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
