@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx: the make targets that build, simulate and sign off the receive lane.
 #   make venv      the Python environment (.venv) with the packages in requirements.txt
 #   make channels  regenerate the two channel fits into build/channels (the committed ones live in channels/)

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The logic and the model at one corner: the part that the model bench and the lane bench share.
 
 At the corner in hand (block data from its block simulations), the RTL (idryx_rx in Icarus, model/cosim.py)

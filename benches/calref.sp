@@ -1,3 +1,4 @@
+* SPDX-License-Identifier: Apache-2.0
 cal_ref DC bench: the calibration pair at every span code and k, loading the four track-and-holds (cal = vdd)
 * Bench (not IP; not in the sign-off configuration). signoff supplies the models, the corner's parameters and
 *   the cells in every bench deck; this one is run with the header and cells of a sign-off run's deck ahead of

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The constraints bench (command bench `constraints`): the constraints that the flow times with, as OpenSTA
 holds them on the synthesised logic.
 

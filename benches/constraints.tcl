@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # The constraints bench's OpenSTA session (benches/constraints.py runs it: sta -no_init -no_splash -threads 1
 # -exit benches/constraints.tcl). It reads the flow's synthesised netlist, the flow's slow and fast libraries
 # as the flow's corners (one corner each, the lists of the flow's CORNERS, SLOW_LIB_FILES and FAST_LIB_FILES),

@@ -1,4 +1,5 @@
 * Idryx ctle bench: CTLE gain and boost in both settings, ac, in the front end, loaded by four track-and-holds
+* SPDX-License-Identifier: Apache-2.0
 *
 * Two copies of the front end side by side, one in each setting (suffix _l: long = vdd; _s: short = 0).
 * Each: a 50 ohm a leg source, +0.5 / -0.5 V ac (1 V differential EMF), AC-coupled through 10 nF a leg

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The logic's flow bench (command bench `flow`): rtl/ through the kit's stock OpenROAD flow (asap7) by
 flow/run.sh, then the figures read from the flow's own reports.
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The lane bench and the model bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
 
 Run by signoff as two command benches (one run a corner, in $SIGNOFF_DIR):

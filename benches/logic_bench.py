@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The logic's self-checking bench (command bench `logic`): the RTL in Icarus, with its loops closed around
 the model. RTL simulation, no analog corner: the block data are the typical corner's, committed in
 tests/cases/blocks_tt/.

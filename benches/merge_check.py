@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Merged parallel units against the units themselves, on the benches with mismatch (the lane-cost page,
 "Merged parallel units"). Not a sign-off bench: a study whose figures that page records.
 

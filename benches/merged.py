@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Parallel unit devices merged into one instance each, for the transistor benches with mismatch.
 
 Where matching matters, a cell draws a device as N unit instances in parallel (the CTLE's tails, input pair,

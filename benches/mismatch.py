@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Device mismatch for the transistor benches: each device's threshold offset, drawn by its hierarchical name.
 
 The specification's receiver has a threshold mismatch of `vtsigma` (15 mV) a device, one sigma. ASAP7's

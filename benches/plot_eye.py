@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Plots the eye at the track-and-hold input (the CTLE's differential output) from one lane bench run.
 
     .venv/bin/python benches/plot_eye.py RUN_FOLDER OUT.png

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The power bench: the transistor lane's supply energy per bit, block group by block group, at one corner.
 
 Run by signoff as a command bench (`signoff sim signoff/idryx.toml power --corner tt`, in $SIGNOFF_DIR, with

@@ -1,4 +1,5 @@
 * Idryx rl bench: differential return loss at the pad of rx_pad + rx_term, with the CTLE and bias_gen behind
+* SPDX-License-Identifier: Apache-2.0
 *
 * What it measures: the differential input impedance Zdd at the pads (padp - padn), seen through the bench's
 * AC coupling, with rx_pad (150 fF of pad and ESD a leg), rx_term (50 ohm a leg to vcm), the CTLE's gates

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The 28 flash comparators' thresholds in transistors, each at its own reference, with fixed-seed mismatch.
 
 Used by the lane bench (benches/lane.py), which reports them (the row offset_trimmed) and fits the model's

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """One way to run ngspice and judge its log, for every bench script and test of the project.
 
 run(folder, deck_text, expect) writes the deck and a .spiceinit (one thread; the kit's BSIM-CMG through OSDI

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """The study of what comparator offsets, interleaving mismatch and the flash's resolution cost (model).
 
     benches/study.py --run tt=RUN_TT --run ss=RUN_SS [--jobs 2] [--md docs/study.md] [--png-dir docs]

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Idryx bench transmitter (bench code, not IP): SPICE text for a PAM4 source behind 50 ohm and 150 fF.
 
 tx_netlist(symbols, ...) takes PAM4 levels (-3, -1, +1, +3; model.prbs.symbol_levels turns level indices

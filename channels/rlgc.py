@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Idryx bench channels: a physical stripline description, its S21, and a fitted RLGC ladder.
 
 Each channel is a 100 ohm differential stripline pair. It is modelled in the odd mode: two identical,

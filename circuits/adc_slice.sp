@@ -1,4 +1,5 @@
 * adc_slice: one of the four interleaved ADC slices of Idryx (parent, not a sign-off cell).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Topology: a clk_buf for the slice's own bench phase drives the track-and-hold (track while ck = 1,
 * sample on its falling edge); a second clk_buf buffers the phase 270 degrees later (bench phase

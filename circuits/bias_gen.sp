@@ -1,4 +1,5 @@
 * bias_gen: resistor-referenced bias voltages for the CTLE and the track-and-hold followers
+* SPDX-License-Identifier: Apache-2.0
 * (Idryx, ASAP7, 0.7 V).
 *
 * Ports: nb_ctle nb_th vdd vss (the specification's block list; no extra ports).

@@ -1,4 +1,5 @@
 * cal_ref: the flash's calibration pair, one resistor string shared by the four track-and-holds (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: calp caln    the calibration pair, to every th_slice's calp / caln (the followers' gates while cal = 1)
 *        span0 span1  the ladder's span code (the same register bits as ref_ladder's), static logic levels

@@ -1,4 +1,5 @@
 * clk_buf: local CMOS buffer for one bench clock phase, both polarities (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: in        a 2 GHz, 0-to-vdd bench phase with about 20 ps edges through a source impedance
 *        out       same polarity as in

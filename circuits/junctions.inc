@@ -1,4 +1,5 @@
 * Junction areas and perimeters of the IP's transistors (Idryx, ASAP7): the one rule that every device line uses.
+* SPDX-License-Identifier: Apache-2.0
 *
 * Every kit transistor of a leaf block carries its source and drain junctions as BSIM-CMG instance parameters,
 * written on the line in one form, with K the line's fin count:

@@ -1,4 +1,5 @@
 * ref_ladder: the flash's reference ladder, one resistor string shared by all 28 comparators (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: t1..t7     taps, symmetric about t4; comparator k (-3..3) reads t(4+k) as refp and t(4-k) as refn
 *        span0 span1 static logic levels: full scale t7 - t1 = 96 / 144 / 192 / 240 mV for span1 span0 =

@@ -1,4 +1,5 @@
 * rx_afe: the receive front end, a parent of leaf cells (not a sign-off cell) (Idryx, ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: padp padn outp outn long nb_th vdd vss
 *   padp/padn: the pads (AC-coupled channel in the benches); outp/outn: the CTLE outputs, to the four

@@ -1,4 +1,5 @@
 * rx_lane: the Idryx receive lane (parent, not a sign-off cell).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Topology: rx_afe (pad and ESD, 50 ohm termination, the CTLE and the bias generator) drives the four
 * interleaved adc_slices, which share the CTLE outputs cp/cn, the follower bias nbth, the seven

@@ -1,4 +1,5 @@
 * rx_pad: receive pad metal and ESD clamps of both legs (Idryx, ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: padp padn vdd vss (the specification's block list; no extra ports).
 *

@@ -1,4 +1,5 @@
 * rx_term: 50 ohm a leg to the centre tap, with the centre tap's common-mode bias (Idryx, ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: padp padn vcm vdd vss (the specification's block list; no extra ports).
 *

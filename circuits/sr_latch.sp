@@ -1,4 +1,5 @@
 * sr_latch: NAND set-reset latch that holds a StrongARM decision through the comparator's reset (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: s_n   active-low set, from strongarm outn (falls when inp - inn > refp - refn)
 *        r_n   active-low reset, from strongarm outp

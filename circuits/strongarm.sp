@@ -1,4 +1,5 @@
 * strongarm: four-input StrongARM comparator of the flash, PMOS input, with offset trim (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: inp inn      held signal from the track-and-hold, common mode about 0.245 V (designed for 0.12-0.32 V)
 *        refp refn    ladder taps t(4+k), t(4-k), at the same common mode

@@ -1,4 +1,5 @@
 * th_slice: one of the four interleaved track-and-holds of the lane (ASAP7, 0.7 V).
+* SPDX-License-Identifier: Apache-2.0
 *
 * Ports: inp inn   the CTLE's differential output (common mode 0.45 to 0.55 V, up to +-0.2 V differential)
 *        ck ckb    sampling clock from the slice's clk_buf: track while ck = vdd (ckb = 0), hold while ck = 0;

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Generator of docs/ci_time.md: where one CI run's time went (`make ci-time`).
 
     .venv/bin/python docs/make_ci_time.py RUN CI_TIMES [--config signoff/idryx.toml] [--doc docs/ci_time.md]

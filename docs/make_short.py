@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Generator of docs/short_channel.md: the record of the short channel's run of the model and the transistor
 lane (`make short`).
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Generator of the datasheet's lane and model tables from one sign-off run (its section in docs/datasheet.md
 between the lines `<!-- generated tables: begin -->` and `<!-- generated tables: end -->` is this script's).
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Generator of the tables of docs/wire_loads.md: every row's figure at the design's wire load and with all
 wire loads doubled, and its margin to the specification's limit in both (the section between the lines
 `<!-- generated tables: begin -->` and `<!-- generated tables: end -->` is this script's; the rest of the

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx logic (idryx_rx) through the kit's stock OpenROAD flow, platform asap7: the design's settings.
 # Read by the stock flow's Makefile (flow/run.sh passes it as DESIGN_CONFIG); IDRYX_ROOT is the project's root.
 export PLATFORM          = asap7

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx logic (idryx_rx): timing constraints for the stock OpenROAD flow on asap7. Units: ps and fF.
 # Read by the flow (its synthesis step and flow/cts_post.tcl) and by the constraints bench alike.
 #

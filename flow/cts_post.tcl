@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx flow, after the clock-tree step (the stock flow's POST_CTS_TCL): the constraints read again from the
 # design's SDC (IDRYX_SDC: the stock flow has unset SDC_FILE by then), which makes the word clock again with
 # its uncertainty and the capture-to-word exception; the step stops with an error unless clk_word is back on

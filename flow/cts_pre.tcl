@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx flow, before the clock-tree step (the stock flow's PRE_CTS_TCL): the generated word clock is taken
 # out, and the tree builder is given the capture clock and the word clock's net as its roots by name. The
 # word clock's pin, net and number of register sinks are kept for flow/cts_post.tcl, which makes the clock

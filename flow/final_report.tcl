@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 # Idryx flow, the last step of the stock flow's final report (its POST_FINAL_REPORT_TCL): in the same
 # session, on the final database with the parasitics that the final report uses, the worst slack of every
 # path group at each of the flow's corners apart (the stock report gives each check at its worst corner

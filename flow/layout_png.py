@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The routed logic as a PNG: klayout renders the stock flow's final GDS with the kit's layer properties.
 
 Usage: $PYTHON_EXE flow/layout_png.py GDS OUT.png [--size PIXELS] [--layers L/D,...]

@@ -1,4 +1,5 @@
 #!/usr/bin/env bash
+# SPDX-License-Identifier: Apache-2.0
 # The logic (rtl/, top idryx_rx) through the kit's stock OpenROAD flow, platform asap7, from synthesis to
 # the routed and reported design: flow/run.sh WORK_DIR [CORES]
 #   WORK_DIR  the flow's WORK_HOME (its results, reports and logs; made if missing)

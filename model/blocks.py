@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Readers of the block simulations' outputs, for the link model.
 
 The lane bench runs the block benches at one corner and hands the model one folder with their data

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The logic's offset calibration at each comparator's reference (rtl/idryx_offset_cal.sv) in Python,
 bit-exact with the RTL: the same trials in the same order, the same balances' use, the same codes and mask.
 

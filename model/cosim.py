@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Closed-loop co-simulation: the RTL top idryx_rx in Icarus, driven by cocotb, around the model's lane.
 
 The cocotb side (the test `closed_loop` of this module, run inside the simulator):

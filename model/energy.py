@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Average supply power over a window of whole clock periods, and energy per bit (the power bench's measure).
 
 A supply is an ngspice voltage source; ngspice gives its current i(V) as the current that flows into its

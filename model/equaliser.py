@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The equaliser in the fixed-point arithmetic that the RTL uses: five-tap FFE, one-tap look-ahead DFE,
 sign-sign LMS.
 

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The lane's analog front end in the model: responses, hold-node noise, sample tables, the 28 comparators,
 and `LaneModel`, the lane that the co-simulation drives one capture cycle at a time.
 

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The lane's shared definitions: one home for the values that the model, the benches and the tests agree on.
 
 Symbol rate 8 GBd (UI 125 ps), quarter-rate clocks (2 GHz, four phases), 16-symbol words at 500 MHz.

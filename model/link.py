@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The bit-by-bit link model of the Idryx lane, from the block simulations at one corner.
 
 Signal path (all differential; f in Hz, responses complex, ngspice's phase convention e^{+j w t}):

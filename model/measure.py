@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The lane's measurements: flash codes, PAM4 eye heights, bit counting and ngspice wrdata files.
 
 Conventions (Idryx architecture, sections "Codes" and "Flash thresholds and the ladder span"):

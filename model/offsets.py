@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The flash comparators' offsets, their trim curve, their calibration in the model and their noise.
 
 Offsets (drawn: the model bench's; the offset and lane benches measure the transistor lane's and pass them in)

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """PRBS7 and PAM4 Gray mapping for Idryx (product code: the model and the lane bench use it).
 
 PRBS7 generator: a Fibonacci LFSR for the polynomial x^7 + x^6 + 1.

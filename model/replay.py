@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The transistor lane's latch bits through the logic's receive datapath in Icarus (benches/logic/tb_replay.sv).
 
 replay(therm, ffe, d1, folder) takes the 28 SR-latch bits of each capture cycle (therm[cycle, 7*s+i], cycle 0

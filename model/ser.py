@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The symbol error ratio estimate of the lane (model), and the bit-by-bit count beside it.
 
 Both are estimates that assume the noise and jitter they are given (the specification's 2 mV rms input

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """What comparator offsets, interleaving mismatch and the flash's resolution cost the lane (model).
 
 The study's own extension of the link model (model/link.py, model/ser.py): the same statistical SER

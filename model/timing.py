@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Mueller-Muller timing recovery in the integers of the RTL (`rtl/idryx_mm.sv` is bit-exact with this).
 
 Baud-rate phase detector, type A, one decision a symbol, computed a 16-symbol word at a time:

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 // The logic's sources in dependency order (paths from the project root): the datapath, then the control
 // and the top.
 rtl/idryx_capture.sv

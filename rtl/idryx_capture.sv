@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_capture: the 2 GHz capture of the 28 latch bits, bubble correction to 3-bit codes, 4:1 assembly into
 // 16-symbol words, and the divide-by-4 word clock.

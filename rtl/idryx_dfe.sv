@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_dfe: the one-tap look-ahead decision-feedback equaliser, unrolled over the 16 symbols of a word
 // (model/equaliser.py: lookahead_dfe, bit-exact), as three registered stages with one 4:1 selection between

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_ffe: the five-tap feed-forward equaliser across a 16-symbol word and its neighbours
 // (model/equaliser.py's formats, bit-exact), registered: the first stage of the word pipeline.

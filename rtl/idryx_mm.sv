@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_mm: the Mueller-Muller (type A) baud-rate timing detector and its loop (contract "Mueller-Muller
 // timing"; model/timing.py, bit-exact).

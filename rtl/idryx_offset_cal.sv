@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_offset_cal: the offset calibration of the 28 flash comparators, each at its own reference
 // (clk_word domain, 500 MHz, one step a word).

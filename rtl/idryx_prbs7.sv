@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_prbs7: PAM4 PRBS7 generator (16 symbols a word) and self-synchronising checker, on clk_word.
 //

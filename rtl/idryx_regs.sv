@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_regs: the register block of the receive slice (clk_word domain), on the top's register port.
 //

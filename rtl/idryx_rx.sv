@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_rx: the top of the receive slice's logic, joining the datapath and its control.
 //

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_sslms: delayed sign-sign LMS of the five FFE taps and the DFE tap d1, word by word
 // (model/equaliser.py: train with delay = LMS_DELAY, bit-exact).

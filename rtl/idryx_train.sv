@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_train: the training sequencer from reset (clk_word domain, 500 MHz, one step of its timers a word).
 //

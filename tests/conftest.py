@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Puts the project's root on sys.path so that the tests import model.*, channels.* and benches.*."""
 import os
 import sys

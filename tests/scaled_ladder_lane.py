@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """A test lane for the closed loop (not product code): model.frontend.LaneModel with every ladder threshold,
 and so every calibration target, scaled by SCALE, so that the span search keeps a span other than the reset
 span 3 and the sequencer calibrates a second time, at the chosen span (tests/test_logic.py)."""

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/backend.py: a closed loop that did not finish, or that counted errors, never gives figures."""
 import json
 import os

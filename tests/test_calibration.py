@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """model/calibration.py, the logic's offset calibration at each comparator's reference in Python: known answers
 for the search, the nearer code in both orders, both ends of the range, the window's words and the time-out,
 and refused inputs. (The bit-exact comparison with the RTL runs in the cocotb tests on the block and on

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The IP's circuits hold only kit transistors, R and C, with the block list's ports and the corner
 parameters, and every local net carries the estimated wire load.
 

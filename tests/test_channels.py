@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of the bench channels: channels/rlgc.py, channels/make_channels.py and the committed
 channels/chan_{short,long}.{sp,json}.
 

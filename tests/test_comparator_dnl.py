@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The comparator bench's trim-DNL arithmetic (benches/comparator.sp, its .control section 4), run in ngspice.
 
 The lines between the deck's markers "---- 4. trim DNL (begin)" and "---- 4. trim DNL (end)" are cut from the

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/constraints.py: its readers on one run's report and written SDC (tests/cases/constraints/, known
 answers in its README) and on edited copies, and the bench's OpenSTA session end to end on a small netlist
 with flow/constraint.sdc, an edited copy of it, and the derate fault's patch applied."""

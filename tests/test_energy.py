@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """model/energy.py: average supply power over whole clock periods and energy per bit.
 
 Known answers: resistors on DC and pulsed supplies through ngspice (P = V^2 / R, and V^2 / R times the duty

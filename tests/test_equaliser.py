@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/equaliser.py: the FFE, look-ahead DFE and sign-sign LMS in the RTL's integers."""
 import numpy as np
 import pytest

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/explore/calref.py: the SAR, the majority, the targets, today's codes and the balanced comparator
 (no ngspice)."""
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The planted faults' patches still apply to the product's files.
 
 Each [[fault]] of the sign-off configuration names a patch in tests/faults/ that the sign-off run applies to a

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/flow.py's readers of the flow's reports, on a run of the flow on a small test design
 (tests/cases/flow/, known answers in its README) and on edited copies of it."""
 import json

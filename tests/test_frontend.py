@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/frontend.py: the whole-band noise integral, periodic samples, the comparators'
 thresholds, and LaneModel's capture cycles (bits, controls, phase, cal, zero, trims, bad input)."""
 import time

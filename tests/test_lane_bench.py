@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The lane bench's own measurements: the bench clock placement, the wrdata reader and the capture of the
 SR latches at each slice's capture time. Synthetic waveforms with known answers; no ngspice."""
 import os

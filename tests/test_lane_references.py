@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The lane bench's comparators at their own references (the model's fit, the probes), the sampling instant
 and the clock's delay as the lane loads it, and the CPU seconds a run (no kit)."""
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/link.py and model/blocks.py: pulse responses, span choice, the whole model on a
 synthetic front end, and missing inputs."""
 import json

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The logic's control modules, its closed loop and its bench's checks (RTL in Icarus through cocotb).
 
 Each module's cocotb tests run through benches/logic/cocotb_run.py and must report no failure (a build

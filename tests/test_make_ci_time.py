@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """docs/make_ci_time.py: the page from the case tests/cases/ci_time (known times in
 tests/cases/make_ci_time_case.py's docstring; each file's modification time set on a copy from times.json),
 and on edited copies: a missing or garbled report.json or ci_time.txt, a garbled CPU line, a log without its

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """docs/make_short.py: the record from the case run folder tests/cases/short_run (known figures, two planted
 symbol errors), and the inputs that must fail: missing, garbled, or a figure from the wrong place."""
 import importlib.util

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """docs/make_wires.py: the margins, and the inputs that must fail."""
 import importlib.util
 import os

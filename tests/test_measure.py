@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/measure.py: flash codes, PAM4 eye heights, bit counting, wrdata files."""
 import numpy as np
 import pytest

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/merged.py: groups of parallel units found, merged with m = N, the merged device at the mean draw;
 and the lane and power benches' use of the merged copy (no ngspice)."""
 import os

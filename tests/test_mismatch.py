@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/mismatch.py: the draw by hierarchical name, the netlist walk, the alter lines."""
 import os
 

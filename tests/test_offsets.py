@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/offsets.py: the trim curve from the comparator bench's figures, the drawn offsets, the
 model's calibration and its residues."""
 import numpy as np

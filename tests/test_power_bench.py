@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/power.py's own parts: the split-supply parents, the split lane deck, the operating-point sum and
 the printed figures. The product parents and leaf cells are read; no ngspice."""
 import os

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/prbs.py: PRBS7 LFSR and PAM4 Gray mapping."""
 import numpy as np
 import pytest

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """model/replay.py: latch bits through the RTL's receive datapath in Icarus (benches/logic/tb_replay.sv).
 
 Ideal thermometer codes of a PAM4 PRBS7 with known answers: the RTL decides every symbol at the design's

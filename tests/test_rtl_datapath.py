@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The datapath RTL in Icarus through cocotb (benches/logic/test_datapath.py), one build a top, in the
 test's own temporary folder. Fails when cocotb reports any failure, when no test ran, or when a top could not
 be built or run."""

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/ser.py: the statistical SER estimate against known answers (Q-functions), its parts,
 the bit-by-bit count beside it, and bad input."""
 import numpy as np

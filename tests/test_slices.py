@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/slices.py: the bisection with its brackets and widening, the slice deck's reading, the deck's
 span and pair (no ngspice)."""
 import numpy as np

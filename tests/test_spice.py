@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """benches/spice.py, the project's one ngspice runner: it judges the log, not the exit code alone.
 
 Fake ngspice executables print known logs; no simulation runs here."""

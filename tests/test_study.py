@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/study.py: the crossing of the SER target, the study's flash of B bits against the built
 flash, its exact code probabilities, and the design-point SER against model.link.evaluate's."""
 import json

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of model/timing.py: the Mueller-Muller detector and loop in the RTL's integers."""
 import numpy as np
 import pytest

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Tests of benches/txgen.py: the bench transmitter's PWL levels, edges and timing, and its swing in ngspice."""
 import os
 

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+# SPDX-License-Identifier: Apache-2.0
 """Run: .venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3 [--slice 2] [--span 3]
         [--strongarm FILE | --balance-fins N] [--range] [--majority 3] [--codes c0,..,c6] [--vcm-offset-mv D]
         [--skip-today] [--skip-step] [--skip-dc] [--workers 3]

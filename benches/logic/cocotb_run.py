@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """Builds and runs one cocotb test module against one SystemVerilog top in Icarus (the logic bench's runner).
 
 Every source carries `timescale 1ps/1ps; the build is `iverilog -g2012` through

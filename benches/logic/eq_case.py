@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """The equaliser's adaptation case: codes of the long channel with the CTLE in its SHORT setting.
 
 Model (model/link.py's linear lane, typical corner's block data in tests/cases/blocks_tt/): bench TX,

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // tb_datapath: the word-clock datapath for the cocotb bench (benches/logic/test_datapath.py): idryx_ffe ->
 // idryx_dfe -> idryx_mm, with idryx_sslms closing the taps' loop, wired as the top is to wire them.

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // tb_replay: bench (not IP) that passes captured latch bits through the logic's receive datapath in Icarus:
 // idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker, with frozen taps, as idryx_rx wires them

@@ -1,3 +1,4 @@
+// SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // tb_reset: the logic's reset test in Icarus (no cocotb): every output bit of idryx_rx must be 0 or 1 from
 // reset on.

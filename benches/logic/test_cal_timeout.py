@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb test of idryx_rx (Icarus): the calibration step at its longest legal setting.
 
 CAL_WINDOW = 1023, and stand-in comparators that make every search the longest one (a comparator's latch bit

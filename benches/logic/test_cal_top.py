@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb tests of the offset calibration on the top idryx_rx itself (Icarus): the sequencer's calibration step
 with the capture stage's raw word, against model/calibration.py, and the host's trim writes and override.
 

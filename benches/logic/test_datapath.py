@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb tests of the datapath RTL against its Python references, bit for bit (Icarus).
 
 Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment variable IDRYX_TOP):

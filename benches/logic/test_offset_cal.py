@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb tests of rtl/idryx_offset_cal.sv alone (Icarus): the search at each comparator's reference against
 model/calibration.py, the procedure in Python.
 

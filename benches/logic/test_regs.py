@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb tests of rtl/idryx_regs.sv alone (Icarus): reset values, writes, read-only fields, pulses, trims."""
 import cocotb
 from cocotb.clock import Clock

@@ -1,3 +1,4 @@
+# SPDX-License-Identifier: Apache-2.0
 """cocotb tests of rtl/idryx_train.sv alone (Icarus): the sequencer's steps, its span choice, its phase scan,
 every failure cause.
 
