@@ -32,7 +32,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import flow  # noqa: E402
+from benches import flow, provenance  # noqa: E402
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"
 WORD_CLOCK = "clk_word"
@@ -205,6 +205,7 @@ def main(argv=None):
     ap.add_argument("--no-synth", action="store_true",
                     help="time the netlist already synthesised in OUT/orfs (while working; the bench synthesises)")
     args = ap.parse_args(argv)
+    provenance.record(args.out)
     try:
         figs = run(os.path.abspath(args.out), synthesise=not args.no_synth)
     except ConstraintsError as err:

@@ -35,6 +35,10 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benches import provenance  # noqa: E402
+
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"
 CORNERS = ("slow", "fast")
@@ -294,6 +298,7 @@ def main(argv=None):
     args = ap.parse_args(argv)
     work = os.path.join(os.path.abspath(args.out), "orfs")
     if not args.read_only:
+        provenance.record(args.out)
         cores = os.environ.get("IDRYX_FLOW_CORES", "8")
         if not cores.isdigit() or int(cores) < 1:
             log(f"flow: IDRYX_FLOW_CORES = {cores!r} is not a whole number of threads")

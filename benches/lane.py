@@ -87,7 +87,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, merged, mismatch, slices, spice, txgen  # noqa: E402
+from benches import backend, merged, mismatch, provenance, slices, spice, txgen  # noqa: E402
 from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay  # noqa: E402
 
 UI = lanespec.UI
@@ -843,6 +843,7 @@ def model_bench(work, inputs, figures, params):
 
 def main():
     work = env("SIGNOFF_DIR")
+    provenance.record(work)
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}

@@ -39,7 +39,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import spice  # noqa: E402
+from benches import provenance, spice  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "tests", "cases", "blocks_tt")
 CHANNEL = "long"
@@ -232,6 +232,7 @@ def main(argv=None):
     ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "work", "logic"))
     ap.add_argument("--lane", default="model.frontend:LaneModel", help="module:Class of the lane")
     args = ap.parse_args(argv)
+    provenance.record(args.out)
     work = os.path.abspath(args.out)
     os.makedirs(work, exist_ok=True)
     from model.cosim import run_closed_loop

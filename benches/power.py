@@ -73,7 +73,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane, merged, spice  # noqa: E402
+from benches import backend, lane, merged, provenance, spice  # noqa: E402
 from model import energy, equaliser, lanespec, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -548,6 +548,7 @@ def env(name):
 
 def main():
     work = env("SIGNOFF_DIR")
+    provenance.record(work)
     vdd = float(env("SIGNOFF_VDD"))
     corner = env("SIGNOFF_CORNER")
     netlist = env("SIGNOFF_NETLIST")
