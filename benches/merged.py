@@ -35,7 +35,7 @@ import re
 
 from benches import mismatch
 
-# The switch: True makes the mismatch benches (lane, offset, power) simulate each group of parallel units as one
+# The switch: True makes the mismatch benches (lane, power) simulate each group of parallel units as one
 # merged instance at the mean of its units' draws; False (as set) simulates every unit, as the product netlists
 # draw them. Off because the merge did not hold within its tolerance on one lane piece at tt (the lane-cost
 # page, "Merged parallel units"; the design-failure note on merged parallel units): the CTLE output moved by up

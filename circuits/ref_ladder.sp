@@ -25,13 +25,15 @@
 *     CTLE's output common mode rises by about 16 mV under the full PAM4 swing. The comparator compares
 *     the two pairs' currents, so a reference pair at a lower common mode than the signal pair scales every
 *     threshold up: with t4 at 0.22 V the outer data slicers (nominal 160 mV) acted at about 200 to 215 mV
-*     and 44 of 280 bits failed (docs/failures/flash-ladder-common-mode.md). t4 and every span scale with
-*     vdd (0.233 V at ss, 0.257 V at ff), a ratio of resistors, as the held common mode does (the
+*     and 44 of 280 bits failed (the design-failure note "Flash: reference ladder centred below the held
+*     common mode"). t4 and every span scale with vdd (0.233 V at ss, 0.257 V at ff), a ratio of resistors,
+*     as the held common mode does (the
 *     track-and-hold bench gives 0.223, 0.231 and 0.244 V at ss, tt and ff).
 *   Span table: the outer PAM4 level at the flash after the long channel and the CTLE is about 220 mV at tt
 *     (the link model in the lane bench, schematic block data), so the widest code reaches 240 mV and the
 *     table spans 96 to 240 mV in four steps; a first table of 60 to 150 mV left the outer level above
-*     every code (docs/failures/flash-ladder-span.md).
+*     every code (the design-failure note "Reference ladder: first span table too narrow for the signal at
+*     the flash").
 *   Pass devices: nmos_lvt, 2 fins. Taps lie between 0.125 and 0.365 V at tt (0.119 to 0.347 V at ss), so
 *     with the gate at vdd (0.665 V at ss) each has at least 0.31 V of gate drive, a few kOhm on; off, its
 *     gate is at 0 V, 0.11 V or more below its source and drain, and the largest voltage across an off device is 120 mV, so leakage into a

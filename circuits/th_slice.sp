@@ -6,7 +6,7 @@
 *                  the sample is taken on ck's falling edge
 *        outp outn the hold nodes; they drive the seven StrongARMs' PMOS input gates
 *        cal       static control: cal = vdd feeds the followers from calp / caln (offset calibration)
-*        nbias     gate voltage of a diode-connected nmos_lvt nfin=2 carrying 10 uA (bias_gen's nb_th)
+*        nbias     gate voltage of bias_gen's nb_th: 16 diode-connected 1-fin nmos_lvt units carrying 80 uA
 *        vdd vss
 * Extra ports, after the specification's ten (its block list allows ports after them where the design needs
 *   them):
@@ -44,8 +44,8 @@
 *     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
 *     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
 *     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
-*   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (nmos_lvt nfin=2 at
-*     10 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
+*   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (bias_gen's 16 one-fin
+*     diode units at 80 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
 *     budget: the bandwidth needs no more). Its drain sits at the follower output
 *     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
 *   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about

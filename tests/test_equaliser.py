@@ -239,7 +239,7 @@ def test_first_cut_lms_fails_on_the_case(case):
                    "10 000 symbols on, make 0 errors at most stops but 180 (or 65) in 39 980 at 399 of 3 126 stops "
                    "with the first cut's update (D = 0) and at 416 with the RTL's delay (D = 6): the loop's +-1 LSB "
                    "walk around FFE 0, 64, -13, -1, 0 and d1 0..6 crosses the edge of the case's decisions "
-                   "(docs/failures/model-sslms-stop-point.md)")
+                   "(the design-failure note 'Model: the adaptation case's errors depend on where the LMS is stopped')")
 def test_lms_keeps_the_case_error_free_wherever_it_is_stopped(case):
     # The LMS of model/equaliser.py, stopped after any word from 10 000 training symbols on (3 126 stops of
     # the stored 60 000), must leave taps that make no error on the check record. This was checked at four
@@ -307,13 +307,13 @@ def test_over_equalised_short_channel_clips_the_flash():
                    "over-corrects for the clipped outer level: the taps settle around FFE 0, 58..59, 13, 4..5, 0 and "
                    "d1 -13, and 0, 58, 13, 4, 0, -13 makes 315 errors in 39 980; of the 939 stops from 5 000 of the "
                    "20 000 training symbols 609 make errors with the first cut's update (D = 0) and 698 with the "
-                   "RTL's delay (D = 6) (docs/failures/model-sslms-wider-flash.md)")
+                   "RTL's delay (D = 6) (the design-failure note 'Model: the wider-flash over-equalised case is a listed miss again')")
 def test_over_equalised_short_channel_is_corrected_with_a_wider_flash():
     # the same lane, codes and LMS with the flash's thresholds scaled by 1.2 (outermost 288 mV, which no span
     # code of the ladder gives): the reset taps still make errors (3 656), and the loop should learn the
     # negative post-cursor and remove them. A listed miss with the first CTLE's block data (FFE 0, 58, 14, 4, 0
     # and d1 -14, 630 errors in 39 980: the outer-level rule over-corrects for the clipped outer level,
-    # docs/failures/model-sslms-clipped-flash.md). With the CTLE of the common-mode loop it passed at its one
+    # the design-failure note 'Model: sign-sign LMS on a clipped flash'). With the CTLE of the common-mode loop it passed at its one
     # stop, the end of the 20 000 symbols (FFE 0, 59, 13, 4, 0 and d1 -13, 0 errors), but that stop was a knife
     # edge: the loop walks between main 58 (315 errors) and 59 (0) and spends most words at 58, with either
     # update (D = 0: 315 at 4 of the 10 stops 2 000, 4 000, .. 20 000; D = 1 to 6: 315 at the end). So every
@@ -345,7 +345,7 @@ def test_case_codes_refuse_a_bad_threshold_scale():
                    "phase (post-cursor -4.5 mV of 77 mV, the outer neighbours' 13.5 mV against 2 mV of noise and an "
                    "80 mV code step) is the sharp-comparator case on real codes: the loop runs tap_2 to 11 and d1 "
                    "to -3 (-25 of cancellation for about -7 needed), where 900 symbols of 39 980 fail; the reset "
-                   "taps make none (docs/failures/model-sslms-sharp-comparators.md)")
+                   "taps make none (the design-failure note 'Model: sign-sign LMS against small ISI with sharp comparators (a listed miss)')")
 def test_long_channel_long_ctle_at_the_first_cut_phase_keeps_the_decisions():
     from benches.logic import eq_case
     sent2, codes2 = eq_case.codes(eq_case.N_CHECK, "long", "long", eq_case.CHECK_PRBS_SEED,
@@ -423,8 +423,8 @@ def _sharp_case(pre, post, n, prbs_seed, rng):
 
 @pytest.mark.xfail(strict=True, reason="listed miss: ISI far below a code step but above the noise is seen "
                    "sharply by the comparators on the levels; the loop has no gain inside the +-64 band and "
-                   "runs to its edge, which is the edge of correct decisions (docs/failures/"
-                   "model-sslms-sharp-comparators.md); the reset taps make no error")
+                   "runs to its edge, which is the edge of correct decisions (the design-failure note 'Model: sign-sign LMS against small ISI with sharp comparators (a listed miss)'); "
+                   "the reset taps make no error")
 @pytest.mark.parametrize("pre,post", [(-0.00625, 0.0), (0.0, 0.00625), (0.0, -0.00625)])
 def test_small_isi_with_sharp_comparators_keeps_the_decisions(pre, post):
     rng = np.random.default_rng(1)

@@ -1,5 +1,9 @@
 # CTLE: the long setting's peak is not near 4 GHz
 
+**Status.** Superseded: the output pole that its "Since" paragraph names replaced this first cut (the
+design-failure note "CTLE: the long setting's peak, moved into 4 to 8 GHz"; `circuits/ctle.sp`, NL1 and NL2),
+and the datasheet's front-end table gives the long setting's peak at 4.61, 5.81 and 6.99 GHz at ss, tt and ff.
+
 **Aim.** Boost of 7 to 9 dB at 4 GHz over dc in the long setting, with the response peaking near 4 GHz and
 the output pole well above it.
 

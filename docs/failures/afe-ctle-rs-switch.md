@@ -1,5 +1,10 @@
 # CTLE first cut: the setting switched the degeneration resistance
 
+**Status.** Fixed: both settings share one degeneration resistor and the setting switches capacitance through
+the nmos_lvt nfin=400 switch N5 (`circuits/ctle.sp`), with the sizes since set by the design-failure note
+"CTLE: the long setting's peak, moved into 4 to 8 GHz" (Rs 350 ohm, C1 150 fF, C2 = C3 700 fF); the
+datasheet's front-end table gives a dc gain of -3.28 dB long and -3.33 dB short at tt.
+
 **Tried.** The short setting closed an NMOS switch (nmos_lvt, nfin=100, driven by an inverter from `long`)
 in series with 2 x 5 ohm across the degeneration resistor (180 ohm, with 2 pF), so that `long` = vdd opened
 it and raised Rs.

@@ -1,5 +1,9 @@
 # Merged parallel units move the lane by more than the tolerance
 
+**Status.** Open: the merged decks missed the tolerance set before the runs, the benches are not switched over
+(`benches/merged.py`, `MERGED = False`), and the power bench's operating point with the merged cells is not
+traced.
+
 **Tried.** The lane bench's transient costs about 3 CPU s a simulated bit at tt, most of it the evaluation of
 its 2009 BSIM-CMG instances, of which 776 are unit devices in 27 parallel groups (the CTLE's, the four
 track-and-holds' followers and tails, bias_gen's diodes): merged, 1260 instances. To first order N parallel units with their own

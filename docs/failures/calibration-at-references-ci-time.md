@@ -1,5 +1,9 @@
 # Calibration at each comparator's reference: built, but its sign-off run does not fit CI's time
 
+**Status.** Fixed: the calibration at each comparator's reference landed on the main line as its last section,
+"Landed", records (each measurement once, in the lane bench; a clean-clone `.ci/run` of 2 828 s at 27336d8),
+and the clean-clone CI run at bcee8d2 ends in SIGNOFF PASS with it (the README's status).
+
 **What was built** (git branch `calib-at-references`, commits 30435a2 to fc3fc9c; only 30435a2, the model's
 side, is in the main line): the calibration pair `cal_ref` and th_slice's pair inputs in the circuits; the
 RTL's SAR at the pair, four slices at once, again at a new span (`rtl/idryx_offset_cal.sv`, cal_ksel); the

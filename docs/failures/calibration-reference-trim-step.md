@@ -1,5 +1,10 @@
 # Calibration at each comparator's reference: a SAR's residue over the 4 mV aim with today's trim step
 
+**Status.** Open: of its proposal the nearer-code rule is built (`rtl/idryx_offset_cal.sv`,
+`model/calibration.py`) and the balance fins are not, and the worst trimmed threshold at the references in the
+sign-off run at bcee8d2 is 7.52 mV at tt (the datasheet's offset_trimmed row, whose 12 mV limit is met), above
+this note's 4 mV aim.
+
 **Seen.** The exploration of the design note "Calibration of each comparator at its own reference"
 (`.venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3`, tt, schematic, slice 2 of
 the lane with its drawn mismatch, seed 7001, 15 mV a device, span code 3): each comparator's trim found

@@ -1,5 +1,9 @@
 # The calibration pair left floating in use: the lane's operating point failed in the short setting
 
+**Status.** Fixed: cal_ref holds calp and caln at its centre c4 through its idle TGs (`circuits/cal_ref.sp`),
+after which the `op` deck converges and the idle pair sits at 0.50100 V (the datasheet's flash table: 0.501 V
+on both halves).
+
 - Seen: the power bench at tt (`signoff sim signoff/idryx.toml power --corner tt`, schematic, nominal devices),
   with cal_ref's pair multiplexers all off in use (every ksel at 0, so calp and caln reached only off switches:
   the four track-and-holds' cal TGs and cal_ref's own): the long-setting transient ran (its operating point by

@@ -1,5 +1,9 @@
 # Channels: first-cut ladder fits that missed
 
+**Status.** Fixed: the two-stage fit with its refinement from 10 MHz to 16 GHz is the one in
+`channels/rlgc.py` (REFINE_FMIN, REFINE_FMAX), with the errors given in section 2 (0.024 dB and 0.31 degrees
+long, 0.012 dB and 0.12 degrees short).
+
 All figures are analytic (Python, `channels/rlgc.py`), for the long channel (0.5358 m, 10 dB at 4 GHz),
 comparing the fitted ladder plus T line with the physical description from 10 MHz to 8 GHz.
 

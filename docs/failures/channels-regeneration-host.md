@@ -1,5 +1,9 @@
 # Channels: the regeneration check failed on another host
 
+**Status.** Fixed: `channels/make_channels.py`'s `compare_dirs` holds a regeneration to the committed files by
+their responses (`RESPONSE_TOL`), and `tests/test_channels.py` passes the seen 7e-6 shift on `diel_r[3]` and
+fails a 1 % change.
+
 **Seen.** On a clean clone on another host, with the same pinned packages, `make test` stopped in the unit
 tests before sign-off: the check that the committed channel files equal a fresh regeneration found the short
 channel's `diel_r[3]` at 131.52258 against the committed 131.52347 (7e-6 relative; the check allowed 1e-6).

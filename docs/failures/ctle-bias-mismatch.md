@@ -1,5 +1,11 @@
 # CTLE: its bias and its offset set by a few devices' mismatch
 
+**Status.** Fixed: the common-mode loop and the unit devices are in `circuits/ctle.sp` and
+`circuits/bias_gen.sp`, with the figures under "Figures after" (output common mode sigma 3.2 mV, offset sigma
+3.8 mV at tt); of what it lists as left, the KLU operating point is handled in the benches
+(`benches/spice.py`, OP_OPTIONS) and the tails' headroom stays open (the README's results: the tails leave
+saturation in the lane's transients, not repaired).
+
 **Seen.** An operating point of the whole `rx_lane` at tt with the specification's mismatch (15 mV one
 sigma of threshold a device instance, drawn by hierarchical name with `benches/mismatch.py`, seed 7001, every
 device of `xlane`, pads floating, all clocks high; schematic) put the CTLE's output common mode at 0.575 V

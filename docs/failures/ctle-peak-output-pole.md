@@ -1,5 +1,10 @@
 # CTLE: the long setting's peak, moved into 4 to 8 GHz
 
+**Status.** Fixed: the nmos_slvt nfin=2000 output capacitors, C1 150 fF, C2 = C3 700 fF and Rs 350 ohm are in
+`circuits/ctle.sp`, and the datasheet's front-end table gives the long setting's peak at 4.61 to 6.99 GHz (ss
+to ff, with the junctions) with 6.86 dB of boost at 4 GHz at worst (ff; the README's ctle_boost_long row,
+met).
+
 - Seen: the long setting peaked at 18.4 GHz at tt, 13.3 at ss and 23.2 at ff (`signoff sim
   signoff/idryx.toml ctle --corner tt|ss|ff`, schematic; the note "CTLE: the long setting's peak is not
   near 4 GHz"): above the 4 GHz Nyquist frequency, and the sampler aliases the noise that it passes.

@@ -1,5 +1,8 @@
 # Flash: reference ladder centred below the held common mode
 
+**Status.** Fixed: RTOP 3.35 kohm and RBOT 1.25 kohm are in `circuits/ref_ladder.sp` (t4 at 0.245 V, the
+datasheet's flash table), and the later finding below records the lane error-free at every corner with it.
+
 - Tried: the ladder's centre tap t4 at 0.22 V (RTOP 3.6 kohm, RBOT 1.0 kohm), the held common mode that
   the architecture first planned; span code 3 (data slicers at 0 and +-160 mV differential).
 - Figure: the first powered lane run, `signoff sim signoff/idryx.toml lane --corner tt` (schematic),

@@ -1,5 +1,9 @@
 # Reference ladder: first span table too narrow for the signal at the flash
 
+**Status.** Fixed: the 80 ohm unit segment and the span table of 96, 144, 192 and 240 mV are in
+`circuits/ref_ladder.sp` (the datasheet's flash table), with RTOP and RBOT changed since by the design-failure
+note "Flash: reference ladder centred below the held common mode".
+
 - Tried: a span table of 60, 90, 120 and 150 mV (t7 - t1) at tt, from the architecture's first level plan,
   which assumed a follower gain of about 0.8 and about 0.7 Vppd at the pad.
 - Figure: the lane bench's link model at tt (`signoff sim signoff/idryx.toml lane --corner tt`, model on

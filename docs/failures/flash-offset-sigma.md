@@ -1,5 +1,9 @@
 # flash: first StrongARM sizing with slvt input devices
 
+**Status.** Superseded: the StrongARM's input devices are pmos_slvt of 4 fins (`circuits/strongarm.sp`, NP1 to
+NP4, the 10-fin tail kept), changed by attempt 3 of the design-failure note "The lane with mismatch: a data
+slicer's threshold away from the one its trim was found for".
+
 **Tried.** pmos_slvt input devices of 2 fins (four of them), pmos_slvt cross-coupled pair of 2 fins,
 6-fin tail switch.
 

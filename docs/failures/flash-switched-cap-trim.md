@@ -1,5 +1,9 @@
 # flash: switched-capacitor offset trim on the StrongARM's internal nodes (first cut)
 
+**Status.** Fixed: the trim is PMOS varactors on xa and xb with source and drain on the trim lines
+(`circuits/strongarm.sp`, NV0 to NV5, "Trim"), monotonic with a mean step of 4.3 mV at tt (the datasheet's
+flash table; the README's trim_monotonic row met, -0.34 LSB at worst).
+
 **Tried.** Binary-weighted ideal capacitors (1 to 32 units of 0.05 fF) each behind a 1-fin nmos_lvt
 switch onto the StrongARM's internal nodes xa and xb, trim0..trim4 on one side and trim5 (weight 32) on
 the other.

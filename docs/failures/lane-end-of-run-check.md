@@ -1,5 +1,8 @@
 # Lane bench: a whole run at ss judged as cut short
 
+**Status.** Fixed: `benches/lane.py`'s `capture` takes a run as whole when its last point lies within 1.5
+steps of tstop, and `tests/test_lane_bench.py` holds both cases.
+
 - Tried: the lane bench failed a piece whose last waveform point lay before tstop by more than one part
   in a million.
 - Figure: `signoff sim signoff/idryx.toml lane --corner ss,ff` (schematic) stopped at ss with "the

@@ -1,5 +1,9 @@
 # Lane at ff: the eye closed at the CTLE output (read then as compression; the cause was the operating point)
 
+**Status.** Fixed: the cause was the operating point, fixed as the design-failure note "Lane: the transient
+started from a non-converged operating point at tt and ff" records, after which the lane at ff made 0 bit
+errors in 280 with an eye of 95.1 mV at the track-and-hold input (the last item below).
+
 - Tried: the first-cut lane (sized at tt) at ff (ff models, 0.735 V, 0 C), with the model's taps, span
   code 2 and phase from the ff block simulations: `signoff sim signoff/idryx.toml lane --corner ss,ff`
   (schematic).

@@ -97,3 +97,9 @@ data slicer centred between the codes where it crosses its neighbours).
 **Status.** Three recorded attempts; prbs_long_tt and prbs_long are pending with the best figure (6 bit
 errors in 1088 at tt, attempt 3), to be revisited with the first of the designs named above once the
 whole specification is built.
+
+**Status since.** Superseded: the first of the designs named above, the calibration at each comparator's
+reference, was built (the design-failure note "Calibration at each comparator's reference: built, but its
+sign-off run does not fit CI's time"); prbs_long_tt and prbs_long are met (0 bit errors in 384 at tt, ss and
+ff in the sign-off run, seed 7001) and no longer pending. The status paragraph above is the record as it
+stood after attempt 3.

@@ -1,5 +1,9 @@
 # Lane: the transient started from a non-converged operating point at tt and ff
 
+**Status.** Fixed: the bench clocks start high (`benches/lane.py`, `clock_sources`) and
+`check_operating_point` holds the centre tap and the CTLE's output common mode within 5 mV of the ctle
+bench's, and the result below lands on the ctle bench's figures within 0.001 mV at tt, ss and ff.
+
 - Seen: the lane at tt and ff ran from a transient op. The lane deck with the transient replaced by
   `op` (tt and ff models, schematic, every bench clock low at t = 0, as the first cut had them) logs
   `singular matrix: check node n.xlane.xs0.xc0.nv0#di`, `Dynamic gmin stepping failed`, `True gmin

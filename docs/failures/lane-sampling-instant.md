@@ -1,5 +1,9 @@
 # The transistor lane sampled one tracking delay later than the model's instant
 
+**Status.** Fixed: the sampling instant is defined once (`model/blocks.py`, `bench_clock_fall_s`, with
+`th_track_delay_ps`) and the lane and power benches use it, with the table below (0 bit errors in 384 at tt,
+ss and ff); the further 2 to 7 ps that it names are not traced.
+
 **Seen.** The lane deck placed each bench clock phase so that its slice's track-and-hold opened at
 `t_sample - clk_delay_fall - th_aperture`, where `t_sample` is the model's sampling instant at the RTL's
 phase code, `clk_delay_fall_ps` the clock buffer's delay (the clk bench) and `th_aperture_ps` the th bench's

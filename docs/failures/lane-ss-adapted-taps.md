@@ -1,5 +1,10 @@
 # Lane at ss: the taps that the logic adapts on the model flip decisions of the transistor lane
 
+**Status.** Fixed: the training sequencer locks and checks with the reset taps before it adapts
+(`rtl/idryx_train.sv`, "Reset taps first"), the reset taps pass on the model at every corner as it says, and
+the lane runs with them (FFE 0, 64, 0, 0, 0 at tt, ss and ff in the datasheet's lane table); the model's
+optimistic hold node that it leaves open stays open.
+
 The `prbs_long` row missed at ss while tt and ff were error-free. Three attempts are recorded before the
 fix; the first is the design-failure note "Lane at ss: one bit error from the trained FFE's second
 post-cursor tap".

@@ -1,5 +1,9 @@
 # Lane at ss: one bit error from the trained FFE's second post-cursor tap
 
+**Status.** Superseded: this is attempt 1 of the design-failure note "Lane at ss: the taps that the logic
+adapts on the model flip decisions of the transistor lane", whose fix (the sequencer tries the reset taps
+first, `rtl/idryx_train.sv`) replaced it; the prbs_long row is met at ss since (the README's results).
+
 - Seen: `signoff sim signoff/idryx.toml lane --corner ss` (schematic; the converged start of the note on
   the lane's operating point, the CTLE of the note on its output pole): 1 bit error in 280, smallest eye
   94.6 mV at the track-and-hold input (model 97.5 mV, 3.2 % apart) and 90.6 mV at the flash. Taps from

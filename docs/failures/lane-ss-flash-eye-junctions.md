@@ -1,5 +1,9 @@
 # The lane at ss: the eye at the flash narrowed once the devices carried their junctions
 
+**Status.** Superseded: the design-failure note "The transistor lane sampled one tracking delay later than the
+model's instant" traced most of the narrow eye at ss to the sampling instant and, with its fix, gives 82.7 mV
+at the flash at ss and 0 bit errors in 384 at every corner.
+
 **Seen.** In the sign-off run of `.ci/run` at commit 278a005 (clean clone, schematic, every device with its
 drawn mismatch, seed 7001, and its junction areas), the transistor lane's smallest PAM4 eye at the flash
 (the held nodes 0.8 UI after sampling) was 19.9 mV at ss, against 63.5 mV in the sign-off run of a3bfad6

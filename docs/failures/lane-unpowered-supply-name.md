@@ -1,5 +1,8 @@
 # Lane bench: the whole lane ran unpowered
 
+**Status.** Fixed: the lane deck's supply net is `vsup` (`benches/lane.py`), `tests/test_lane_bench.py` holds
+that no net of the deck bears a corner parameter's name, and `check_bias` fails a lane that runs unpowered.
+
 - Tried: the lane deck fed rx_lane from a top-level net named `vdd` (`Vdd vdd 0 {vdd}`), as every block
   bench does, with `long` and the span bits tied to the same net.
 - Figure: `signoff sim signoff/idryx.toml lane --corner tt` (schematic) aborted in piece 0 at 14.08 ns

@@ -1,5 +1,10 @@
 # Logic: adapted taps made errors in the closed loop
 
+**Status.** Fixed: the check window is 1024 words (CHECK_WORDS, `rtl/idryx_regs.sv`) and the first error after
+an adaptation loads the reset taps once (STATUS[12], `rtl/idryx_train.sv`), after which every lane seed below
+counted 0 errors in 102 752 bits; the LMS that holds the main tap, which it names as the cure of the cause, is
+not built.
+
 **Seen.** The first closed loop of idryx_rx around the model's lane (long channel, typical corner's block
 data, offsets of model.offsets.draw_offsets(), the trim curve of the StrongARM header's table (the
 comparator bench's curve was not yet in the block data), noise 2 mV rms and jitter 0.02 UI rms, lane seed 5,

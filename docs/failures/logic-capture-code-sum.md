@@ -1,5 +1,10 @@
 # Logic: the capture stage's code sum at 2 GHz after ABC's area mapping
 
+**Status.** Fixed: the code sum is split at the register (`half_q` beside `therm_q` in
+`rtl/idryx_capture.sv`), +22.7 ps of worst setup slack after the floorplan's repair, and the routed flow meets
+its rows since (the design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow",
+attempt 4).
+
 **Seen.** In the stock flow with flat synthesis (`flow/run.sh`, eight threads, the logic with the offset
 calibration at the word rate), the worst setup slack of the capture clock's group was -118 ps after the
 floorplan's repair and -107 ps after the clock-tree step's repair, at the slow corner, on the word buffer

@@ -1,5 +1,9 @@
 # Logic: setup slack at the slow corner in the stock OpenROAD flow
 
+**Status.** Fixed: attempt 4 is the design (`flow/config.mk`, `flow/cts_pre.tcl`, `flow/cts_post.tcl`), with 0
+route violations and worst slack of +0.036 and +0.238 ns (setup) and +0.038 and +0.012 ns (hold) at the slow
+and the fast corner, the same in the clean-clone CI run at bcee8d2 (the README's flow rows, met).
+
 The flow rows ask for no negative slack at the slow and fast libraries with a 5 % derate, the word clock at
 2.0 ns and the capture clock at 0.5 ns. The first cut of the logic was written for function (bit-exact with
 the model, one word a cycle) and had never been timed on the kit's cells. Three attempts are recorded; the

@@ -1,5 +1,9 @@
 # Logic: the Mueller-Muller loop locks at an edge of the short setting's eye
 
+**Status.** Fixed: the phase-scan step (step 8 in `rtl/idryx_train.sv`; SCAN_WIN -56..+56 at a step of 2 in
+`rtl/idryx_regs.sv`) is built, and the table below gives 0 symbol errors in 999 936 and an SER estimate of at
+most 2.9e-7 at every corner on both channels (model).
+
 - Seen: the model bench at tt (`signoff sim signoff/idryx.toml model --corner tt`, RTL around the model,
   typical corner's block data), short channel, short CTLE setting: the RTL's loop ended at phase_code +22,
   43 ps after the hold node's eye centre. There the model's smallest eye is 83.5 mV at the hold node

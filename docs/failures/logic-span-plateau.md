@@ -1,5 +1,10 @@
 # Logic: the span search chose a code on the plateau
 
+**Status.** Fixed: the first-crossing rule and, with no crossing, code 3 or 0 by the side of the counts are in
+`rtl/idryx_train.sv` with the cocotb tests it names (`benches/logic/test_train.py`), ser_short 1.9e-25 at tt
+and 1.0e-45 at ss after them (model); the ladder's span against the short channel's outer level at ss stays
+open, as it says.
+
 - Seen: the model bench's closed loop at tt, short channel (RTL around the model, `benches.backend.model_figures`
   on the typical corner's block data of the sign-off model run, with the phase scan and its second span
   search): the second span search chose span code 0; the PRBS7 checker then did not lock after adaptation

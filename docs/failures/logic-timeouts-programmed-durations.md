@@ -1,5 +1,9 @@
 # Logic: fixed time-outs against programmable step durations
 
+**Status.** Fixed: each step times out only past the longest duration that its own settings give
+(`rtl/idryx_train.sv`: d_cal, d_phase, d_span; a 21-bit step timer and a 17-bit window counter), tested at the
+longest settings in `benches/logic/test_train.py` and `benches/logic/test_cal_timeout.py`.
+
 **Seen.** The sequencer's time-outs were registers of their own (TO_CAL 1024 words, TO_PHASE 2048,
 TO_SPAN 512, TO_SCAN 2048, TO_CHECK 3072 at reset) while each step's duration follows other registers:
 at CAL_WINDOW = 1023 the longest calibration (33 windows of 1029 capture cycles) takes about 8 490 words

@@ -1,5 +1,9 @@
 # Model: input noise counted only to 4 GHz
 
+**Status.** Fixed: `model/link.py`'s `noise_gain` integrates the noise through the whole measured band and the
+high-band extension (the first cut's rule kept as `noise_gain_nyquist`, for comparison only), 7.56 mV rms at
+the hold node against 2.28 mV in the case below.
+
 - Tried: the first link model put the specification's 2 mV rms input noise at the hold node as
   noise_rms * sqrt(mean over 0..4 GHz of |2 H_afe H_th|^2), i.e. only the noise below the symbol rate's
   Nyquist frequency.

@@ -1,5 +1,9 @@
 # Model: sampling phase from the widest open run of the eye
 
+**Status.** Fixed: the model locks with the logic's Mueller-Muller detector and loop (`model/timing.py`;
+`mm_lock` in `model/link.py`) and reports the eye centre beside the lock, 3492.2 ps on the hold node's eye
+centre (104.5 mV) in the case below.
+
 - Tried: the first link model sampled at the centre of the widest run of phases (one UI about the hold
   node's pulse peak) at which all three noise-free PAM4 eyes were open.
 - Figure (model, `tests/cases/blocks_tt/`, tt, long channel and setting): that rule chose 3517.6 ps, where

@@ -1,5 +1,9 @@
 # Model: SER estimate with linearised jitter
 
+**Status.** Fixed: `model/ser.py`'s `code_pmf_jitter` integrates the jitter through the second-order sample
+(8.45e-6 against a count of 1.7e-5 in the case below), with the tests it names in `tests/test_ser.py` and
+`tests/test_link.py`.
+
 - Seen: the model bench at tt (`signoff sim signoff/idryx.toml model --corner tt`, model, typical corner's
   block data), short channel, short CTLE setting, at the settings the RTL ended its training with (span 2,
   FFE -1, 54, 0, 0, 0, d1 0, phase_code +22, its 28 trims, the drawn offsets): `ser` (the statistical

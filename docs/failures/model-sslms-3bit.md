@@ -1,5 +1,8 @@
 # Model: plain sign-sign LMS on 3-bit codes
 
+**Status.** Superseded: the leak of this first cut was replaced by the word-summed LMS of the design-failure
+note "Model: one-symbol sign-sign LMS with 1-LSB steps" (`model/equaliser.py`, `rtl/idryx_sslms.sv`).
+
 **Tried.** The equaliser's sign-sign LMS exactly as first written: e = y_dfe - g*s_n with g = 128,
 tap_i <- tap_i - sign(e)*sign(v_{n+1-i}) for the five FFE taps, d1 <- d1 + sign(e)*sign(s_{n-1}),
 mu = 1 LSB, one update every 16 symbols, from main = 64 and the others 0 (model/equaliser.py with

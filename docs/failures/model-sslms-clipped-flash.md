@@ -1,5 +1,10 @@
 # Model: sign-sign LMS on a clipped flash
 
+**Status.** Fixed: the outer-level rule is in `model/equaliser.py` and `rtl/idryx_sslms.sv`, and the case
+trains to 0 errors (`tests/test_equaliser.py::test_over_equalised_short_channel_is_corrected`, not an xfail);
+the wider-flash case that it names is a listed miss of its own (the design-failure note "Model: the
+wider-flash over-equalised case is a listed miss again").
+
 **Seen.** After the CTLE was reshaped and the block data in tests/cases/blocks_tt/ regenerated, the short
 channel under the CTLE's long setting (model, benches/logic/eq_case.py's linear lane, first-cut phase,
 2 mV rms at the hold node, 0.02 UI rms jitter) was no longer corrected: the LMS of model/equaliser.py

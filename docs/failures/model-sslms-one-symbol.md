@@ -1,5 +1,11 @@
 # Model: one-symbol sign-sign LMS with 1-LSB steps
 
+**Status.** Fixed: the sum of a word's 16 sign products into accumulators with 5 fractional bits is the LMS of
+`model/equaliser.py` and `rtl/idryx_sslms.sv`, and it leaves 0 errors after each of three 20 000-symbol
+records (`tests/test_equaliser.py::test_adaptation_removes_the_errors_long_channel_short_ctle`); its errors at
+one stop in eight are a listed miss of their own (the design-failure note "Model: the adaptation case's errors
+depend on where the LMS is stopped").
+
 **Tried.** The first cut's sign-sign LMS (one update a 16-symbol word from its first symbol, steps of
 1 LSB, a leak of 1 LSB toward the reset taps every second update), made word-exact (taps constant within a
 word, an update in force from the next word), on the adaptation case: the long channel with the CTLE in its

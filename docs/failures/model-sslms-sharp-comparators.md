@@ -1,5 +1,10 @@
 # Model: sign-sign LMS against small ISI with sharp comparators (a listed miss)
 
+**Status.** Listed miss: `tests/test_equaliser.py::test_small_isi_with_sharp_comparators_keeps_the_decisions`
+(its three cases) and, for the same cause on real codes,
+`tests/test_equaliser.py::test_long_channel_long_ctle_at_the_first_cut_phase_keeps_the_decisions` stay in as
+strict xfails, and the finer error slicer that it names is not built.
+
 **Seen.** The LMS of model/equaliser.py (16 sign products a word, 1/32-LSB steps, leak) on synthetic codes
 (model, tests/test_equaliser.py::test_small_isi_with_sharp_comparators_keeps_the_decisions, marked xfail):
 an ideal flash whose comparators at ±2Δ and ±6Δ sit exactly on the PAM4 levels, Gaussian noise of 0.015

@@ -1,5 +1,9 @@
 # Model: the adaptation case's errors depend on where the LMS is stopped
 
+**Status.** Listed miss: `tests/test_equaliser.py::test_lms_keeps_the_case_error_free_wherever_it_is_stopped`
+(strict xfail) asserts 0 errors at every stop from 10 000 symbols on, and neither remedy that it names is
+built.
+
 **Seen.** After the sign-sign LMS was made a delayed LMS (model/equaliser.py, LMS_DELAY = 6 words, the
 RTL's registered pipeline), tests/test_equaliser.py::test_first_cut_lms_fails_on_the_case failed: the
 LMS's taps stopped after 40 000 of the stored case's 60 000 training symbols made 180 symbol errors in

@@ -1,5 +1,10 @@
 # The comparators' trims found on the model missed the transistors by up to 19 mV
 
+**Status.** Superseded: the offset bench and its two rounds on the model (`benches/offset.py`,
+`trims_for_lane`) are gone, and the lane bench measures each comparator at its own reference and fits each
+one's trim scale there (the design-failure note "Calibration at each comparator's reference: built, but its
+sign-off run does not fit CI's time", section "Landed").
+
 **Seen.** The first offset bench (`signoff sim signoff/idryx.toml offset --corner tt`, schematic; every
 device of the four slices, the ladder and the follower bias with its threshold offset drawn by its
 hierarchical name, seed 7001, 15 mV a device) measured the 28 thresholds at trim code 0 (worst 98.5 mV,

@@ -1,5 +1,9 @@
 # rx_pad: the clamps' junctions took the pad past 150 fF
 
+**Status.** Fixed: `circuits/rx_pad.sp` holds 106.5 fF of pad metal a leg, and the datasheet's front-end table
+gives 150 fF a leg with the clamps' junctions and a return loss of 19.5 dB at tt (17.0 dB at ss: the README's
+return_loss row, met).
+
 - Tried: every transistor given its source and drain junctions by the project's rule (the architecture page,
   "Junction areas": one finger with end diffusions on both sides, 0.5 fF/um of perimeter and 0.5 fF/um^2 of
   area from the kit's default junction parameters), the pad metal left at 136.3 fF a leg.

@@ -1,5 +1,8 @@
 # Power bench: the transient stops at a block group's supply sensor with all wire loads doubled
 
+**Status.** Fixed: every deck of the power bench runs with abstol = 1e-10 A (`benches/power.py`,
+`current_tolerance`), and both transients end at 0.3 fF with 0.2193 pJ/b long and 0.2195 pJ/b short.
+
 **Aim.** The power bench's two transients (the lane split into block groups, each on its own sensed supply:
 long channel in the long setting, short channel in the short setting) run at every wire load that the
 project reports, so that the doubled-wire report carries an energy figure at 0.3 fF.

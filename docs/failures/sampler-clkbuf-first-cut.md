@@ -1,5 +1,9 @@
 # clk_buf: first sizes gave edges faster than asked and a 3.7 ps out/outb skew
 
+**Status.** Fixed: the middle inverters are nmos 2 / pmos 3 and the drivers nmos 4 / pmos 6
+(`circuits/clk_buf.sp`, I2 and I4, I3 and I5), and the datasheet's sampler table gives an out/outb skew of 1.6
+ps at tt at the lane's loads.
+
 - Tried: drivers nmos 8 / pmos 10, middle inverters nmos 3 / pmos 4, on seven 6-fin gates and 1 fF of
   route a side (clk bench as a local ngspice deck, TT models, 0.7 V, 25 degC; schematic).
 - Figure: clk_out_fall_ps = 5.9, clk_out_rise_ps = 6.9, against 10 to 15 ps asked: the seven StrongARM

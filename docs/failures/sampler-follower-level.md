@@ -1,5 +1,8 @@
 # th_slice: nmos_lvt source followers left the held common mode too low
 
+**Status.** Fixed: the followers are nmos_slvt, 40 fins a side (now ten 4-fin units, `circuits/th_slice.sp`),
+and the datasheet's sampler table gives a held common mode of 0.232 V at tt.
+
 - Tried: NMOS source followers of nmos_lvt nfin=40 at 200 uA (5 uA a fin, mirrored from nbias), input
   common mode 0.50 V.
 - Figure: follower output 0.17 V at tt (exploratory DC operating point, schematic, TT models, 0.7 V,
