@@ -16,6 +16,14 @@ provenance.json (record) holding:
 Every generated page reads its commit and dirty flag from here (read, describe), never from an argument.
 A missing or garbled provenance.json fails the reader (ProvenanceError): a page never names a run that it
 cannot trace.
+
+The deck benches (rl, ctle, th, clk, ladder, comparator) are plain ngspice decks that signoff runs: they
+cannot write a file, and their point folders (spec/BENCH/CORNER/ with run.log) hold no provenance.json. A
+sign-off run's provenance is therefore its command benches' (run_of): every point folder of the run that
+holds a command bench's log (command.log or command.log.cmd) must hold a provenance.json, and all of them must
+name one tree (same_run); the deck benches' points, written by the same signoff command, take that tree.
+A generator that reads one command point alone (the short channel's lane, the eye plot) reads that point's
+record (read).
 """
 import glob
 import hashlib
@@ -160,3 +168,39 @@ def same_run(provs):
     if len(keys) != 1:
         raise ProvenanceError(f"the run folders come from different trees: {sorted(map(str, keys))}")
     return provs[0]
+
+
+def command_points(run):
+    """The command benches' point folders of a run folder: spec/BENCH/POINT/ holding command.log or its
+    command file command.log.cmd (a deck's point holds run.log instead), sorted."""
+    spec = os.path.join(run, "spec")
+    if not os.path.isdir(spec):
+        raise ProvenanceError(f"{spec} is missing: {run} is no run folder")
+    out = []
+    for bench in sorted(os.listdir(spec)):
+        bdir = os.path.join(spec, bench)
+        if not os.path.isdir(bdir):
+            continue
+        for point in sorted(os.listdir(bdir)):
+            pdir = os.path.join(bdir, point)
+            if any(os.path.isfile(os.path.join(pdir, f)) for f in ("command.log", "command.log.cmd")):
+                out.append(pdir)
+    return out
+
+
+def run_of(run):
+    """The provenance of a whole run folder (a `signoff run` or `signoff sim` output): every command point's
+    record read (a missing or garbled one fails), and one tree among them (same_run). Fails on a run with no
+    command point: its deck points alone cannot say where they came from."""
+    points = command_points(run)
+    if not points:
+        raise ProvenanceError(f"{run} holds no command bench's point: no provenance to read")
+    provs = [read(p) for p in points]
+    try:
+        return same_run(provs)
+    except ProvenanceError:
+        trees = {}
+        for p, prov in zip(points, provs):
+            trees.setdefault((prov["commit"], prov["dirty"]), []).append(os.path.relpath(p, run))
+        said = "; ".join(f"commit {c} dirty {d}: {', '.join(ps)}" for (c, d), ps in sorted(trees.items(), key=str))
+        raise ProvenanceError(f"{run}: its points come from different trees ({said})") from None

@@ -74,3 +74,37 @@ def test_same_run(tmp_path):
             provenance.same_run(pair)
     with pytest.raises(provenance.ProvenanceError):
         provenance.same_run([])
+
+
+def _point(run, rel, log, prov=None):
+    d = run / "spec" / rel
+    d.mkdir(parents=True, exist_ok=True)
+    (d / log).write_text("x = 1\n")
+    if prov is not None:
+        (d / "provenance.json").write_text(json.dumps(prov))
+    return d
+
+
+def test_a_run_is_its_command_points_tree(tmp_path):
+    """run_of: every command point's record (a deck's point needs none), all of one tree."""
+    run = tmp_path / "run"
+    _point(run, "rl/tt", "run.log")                                       # a deck: no provenance
+    _point(run, "lane/tt", "command.log", GOOD)
+    _point(run, "power/tt", "command.log.cmd", GOOD)                      # started, no log yet
+    assert provenance.command_points(str(run)) == [str(run / "spec" / "lane" / "tt"),
+                                                   str(run / "spec" / "power" / "tt")]
+    assert provenance.run_of(str(run)) == GOOD
+    _point(run, "model/ss", "command.log", dict(GOOD, commit="abc1234"))  # another tree
+    with pytest.raises(provenance.ProvenanceError, match="model/ss"):
+        provenance.run_of(str(run))
+    (run / "spec" / "model" / "ss" / "provenance.json").unlink()         # a point without its record
+    with pytest.raises(provenance.ProvenanceError, match="missing"):
+        provenance.run_of(str(run))
+
+
+def test_a_run_without_command_points_fails(tmp_path):
+    with pytest.raises(provenance.ProvenanceError):
+        provenance.run_of(str(tmp_path))                                   # no spec folder
+    _point(tmp_path, "rl/tt", "run.log")
+    with pytest.raises(provenance.ProvenanceError, match="no command"):
+        provenance.run_of(str(tmp_path))
