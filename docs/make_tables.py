@@ -1,29 +1,93 @@
 #!/usr/bin/env python3
 # SPDX-License-Identifier: Apache-2.0
-"""Generator of the datasheet's lane and model tables from one sign-off run (its section in docs/datasheet.md
-between the lines `<!-- generated tables: begin -->` and `<!-- generated tables: end -->` is this script's).
+"""Generator of the pages made from one sign-off run's folder (`make docs`): the datasheet's generated tables
+(docs/datasheet.md, each between its lines `<!-- generated NAME: begin -->` and `<!-- generated NAME: end -->`),
+docs/offsets.md, and the model's table at tt in model/README.md (between `<!-- generated model table: begin
+-->` and its end line).
 
-    .venv/bin/python docs/make_tables.py RUN_FOLDER COMMIT [--datasheet docs/datasheet.md]
+    .venv/bin/python docs/make_tables.py RUN_FOLDER [--datasheet docs/datasheet.md] [--model-readme model/README.md]
 
-RUN_FOLDER is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx), COMMIT the commit that
-the run was made from. It reads the `name = number` lines of the lane and model benches' command logs at
-tt, ss and ff (spec/lane/CORNER/command.log, spec/model/CORNER/command.log), the power bench's and the flow
-bench's at tt (spec/power/tt/command.log, spec/flow/tt/command.log); a missing log or figure fails.
-It also writes docs/offsets.md from the lane bench's tables (spec/lane/CORNER/offset_table.md).
+(docs/offsets.md is written beside the datasheet.)
+
+RUN_FOLDER is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx). The run's commit and
+whether its tree had uncommitted changes come from the folder itself (benches/provenance.py: every command
+bench's point holds a provenance.json, all of one tree), never from an argument, and each page and section
+says them in its first line. It reads:
+  - report.json: the run's verdict and its spec check (a missing or garbled report, or one without them, fails);
+  - the `name = number` lines of the command benches' logs: the lane and model benches at tt, ss and ff
+    (spec/lane/CORNER/command.log, spec/model/CORNER/command.log), the power and flow benches at tt
+    (spec/power/tt/command.log, spec/flow/tt/command.log), the logic bench at tt (spec/logic/tt/command.log,
+    with its closed_loop.json and unreachable.json);
+  - the deck benches' logs at tt, ss and ff: rl, ctle and comparator (spec/BENCH/CORNER/run.log), and th, clk
+    and ladder, which no row reads on its own and which run inside the model bench as its block simulations
+    (spec/model/CORNER/blocks/BENCH/run.log, the same bench decks);
+  - the lane bench's tables (spec/lane/CORNER/offset_table.md) and the model's output at tt
+    (spec/model/tt/model_out.json).
+A missing point, log, figure or section marker fails, and then nothing is written.
 """
 import argparse
+import json
 import os
 import re
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benches import provenance  # noqa: E402
+
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- generated tables: begin -->", "<!-- generated tables: end -->"
+SECTIONS = ("tables", "front-end table", "sampler table", "flash table", "logic table")   # docs/datasheet.md's
+MODEL_SECTION = "model table"                                                            # model/README.md's
+RUN_COMMAND = "`signoff run signoff/idryx.toml`"
+
+
+class TablesError(RuntimeError):
+    """The run folder can't give the pages: a point, log, figure, report section or marker is missing."""
+
+
+def markers(name):
+    return f"<!-- generated {name}: begin -->", f"<!-- generated {name}: end -->"
+
+
+def replace_section(text, name, new, where):
+    """text with its one section NAME (its begin line to its end line) replaced by new (which holds both lines)."""
+    begin, end = markers(name)
+    if text.count(begin) != 1 or text.count(end) != 1 or text.index(begin) > text.index(end):
+        raise TablesError(f"{where} has no single generated section {name!r} ({begin} ... {end})")
+    a, b = text.index(begin), text.index(end) + len(end)
+    return text[:a] + new + text[b:]
+
+
+def read_report(run):
+    """report.json: its verdict and its spec check (status and items); fails when either is missing."""
+    path = os.path.join(run, "report.json")
+    try:
+        with open(path) as fh:
+            rep = json.load(fh)
+    except FileNotFoundError:
+        raise TablesError(f"{path} is missing: no sign-off run to read") from None
+    except (OSError, ValueError) as exc:
+        raise TablesError(f"{path} is garbled: {exc}") from None
+    if not isinstance(rep, dict) or not isinstance(rep.get("verdict"), str):
+        raise TablesError(f"{path} holds no verdict")
+    spec = rep.get("checks", {}).get("spec") if isinstance(rep.get("checks"), dict) else None
+    if not isinstance(spec, dict) or not isinstance(spec.get("status"), str) or not spec.get("items"):
+        raise TablesError(f"{path} holds no spec check: the run's rows did not run")
+    return rep
+
+
+def made_by(prov, rep, what=""):
+    """A generated section's first line: the generator, the run, its verdict and its tree."""
+    return (f"Generated by `docs/make_tables.py` from the sign-off run {RUN_COMMAND} (verdict {rep['verdict']}) "
+            f"at {provenance.describe(prov)}{what}; do not edit by hand.")
 
 
 def figures(path):
     if not os.path.isfile(path):
-        raise FileNotFoundError(f"{path} is missing")
+        raise TablesError(f"{path} is missing: the run lacks that point or its log")
     out = {}
     with open(path, errors="replace") as fh:
         for line in fh:
@@ -39,18 +103,17 @@ def row(label, figs, fmt, source):
         try:
             cells.append(fmt(figs[c]))
         except KeyError as exc:
-            raise KeyError(f"{label}: the {c} run printed no {exc}") from exc
+            raise TablesError(f"{label}: the {c} run printed no {exc}") from exc
     return f"| {label} | " + " | ".join(cells) + f" | {source} |"
 
 
-def tables(run, commit):
+def tables(run, prov, rep):
     lane = {c: figures(os.path.join(run, "spec", "lane", c, "command.log")) for c in CORNERS}
     model = {c: figures(os.path.join(run, "spec", "model", c, "command.log")) for c in CORNERS}
     taps = lambda f, ch="": ", ".join(f"{int(f['ffe_tap%d%s' % (i, ch)])}" for i in range(5))   # noqa: E731
     sci = lambda x: f"{x:.2g}"                                                                      # noqa: E731
     head = "| Figure | tt | ss | ff | Source |\n|---|---|---|---|---|"
-    out = [BEGIN, f"Generated by `docs/make_tables.py` from the sign-off run `signoff run signoff/idryx.toml` "
-           f"at commit {commit} (schematic; every block in transistors, the logic in RTL); do not edit by hand.",
+    out = [BEGIN, made_by(prov, rep, " (schematic; every block in transistors, the logic in RTL)"),
            "", "### The transistor lane (lane bench: long channel, long setting, PAM4 PRBS7, every device with its drawn mismatch, the RTL's trims)", "", head]
     out.append(row("bit errors / bits at the design's fixed latency, every symbol of the counted window (gated)",
                    lane, lambda f: f"{int(f['bit_errors'])} / {int(f['bits_checked'])}", "transistors, RTL's decisions"))
@@ -128,16 +191,15 @@ def tables(run, commit):
                 f"| the flow's wall and CPU seconds (its step logs); the detailed route's CPU seconds a cell | "
                 f"{flow['wall_s']:.0f} s, {flow['cpu_s']:.0f} s; {flow['route_cpu_s_per_cell']:.3f} |"]
     except KeyError as exc:
-        raise KeyError(f"the flow bench's log printed no {exc}") from exc
+        raise TablesError(f"the flow bench's log printed no {exc}") from exc
     out.append(END)
     return "\n".join(out)
 
 
-def offsets_doc(run, commit):
+def offsets_doc(run, prov, rep):
     """docs/offsets.md: the lane bench's table of every comparator at each corner, as the run wrote it."""
     out = ["# Comparator offsets with fixed-seed mismatch, each comparator at its own reference", "",
-           f"Generated by `docs/make_tables.py` from the sign-off run `signoff run signoff/idryx.toml` at commit "
-           f"{commit} (the lane bench, schematic); do not edit by hand. Each threshold is the slice's "
+           made_by(prov, rep, " (the lane bench, schematic)") + " Each threshold is the slice's "
            "differential input at which the comparator's latch turns to 1 with the ladder at the span code in "
            "use, found by bisection in transistors with every device of the slice, the ladder and the follower "
            "bias at its drawn threshold offset (benches/slices.py); its error is its distance from its target, "
@@ -146,7 +208,7 @@ def offsets_doc(run, commit):
     for c in CORNERS:
         path = os.path.join(run, "spec", "lane", c, "offset_table.md")
         if not os.path.isfile(path):
-            raise FileNotFoundError(f"{path} is missing")
+            raise TablesError(f"{path} is missing")
         figs = figures(os.path.join(run, "spec", "lane", c, "command.log"))
         out += [f"## {c}", "",
                 f"Span code {int(figs['offsets_span_code'])}: worst untrimmed error {figs['worst_untrimmed_mv']:.1f} "
@@ -156,24 +218,254 @@ def offsets_doc(run, commit):
     return "\n".join(out)
 
 
+def deck_log(run, bench):
+    """Where a deck bench's log lies at CORNER: its own point (spec/BENCH/CORNER/run.log) where a row ran it,
+    else the model bench's block simulation of the same deck (spec/model/CORNER/blocks/BENCH/run.log)."""
+    if os.path.isdir(os.path.join(run, "spec", bench)):
+        return os.path.join("spec", bench, "CORNER", "run.log")
+    return os.path.join("spec", "model", "CORNER", "blocks", bench, "run.log")
+
+
+def deck(run, bench, corner):
+    """A deck bench's figures at a corner (deck_log)."""
+    return figures(os.path.join(run, deck_log(run, bench).replace("CORNER", corner)))
+
+
+def corner_table(title, rows, run, prov, rep, name, note):
+    """A generated section of one table with a column a corner: rows are (label, deck bench, format)."""
+    figs = {}
+    out = [markers(name)[0], made_by(prov, rep, note), "", f"| {title} | tt | ss | ff | Bench |", "|---|---|---|---|---|"]
+    for label, bench, fmt in rows:
+        for c in CORNERS:
+            if (bench, c) not in figs:
+                figs[(bench, c)] = deck(run, bench, c)
+        source = f"`{bench}` ({os.path.dirname(deck_log(run, bench))})"
+        out.append(row(label, {c: figs[(bench, c)] for c in CORNERS}, fmt, source))
+    out.append(markers(name)[1])
+    return "\n".join(out)
+
+
+def signed(x, nd=1):
+    return f"{x:+.{nd}f}".replace("-", "\u2212")
+
+
+CODES = (-32, -16, -8, -1, 1, 8, 16, 31)
+
+
+def code(x):
+    """A trim code as printed: a whole number with a minus sign (no plus)."""
+    if x != int(x):
+        raise TablesError(f"trim code {x} is not a whole number")
+    return str(int(x)).replace("-", "\u2212")
+
+
+def code_name(k):
+    return f"cmp_thr_code_{'m' if k < 0 else 'p'}{abs(k)}_mv"
+
+
+def blocks_doc(run, prov, rep):
+    """The datasheet's front-end, sampler and flash tables: {section name: text}."""
+    nominal = " (schematic, nominal devices, each bench deck at each corner of the run)"
+    front = [
+        ("differential return loss at the pad, worst 10 MHz to 4 GHz", "rl",
+         lambda f: f"{f['min_return_loss_db']:.1f} dB"),
+        ("termination centre-tap common mode (2 \u00d7 50 \u03a9)", "ctle", lambda f: f"{f['term_vcm_v']:.3f} V"),
+        ("CTLE boost at 4 GHz over dc, long / short setting", "ctle",
+         lambda f: f"{f['boost_long_db']:.2f} dB / {f['boost_short_db']:.2f} dB"),
+        ("CTLE dc gain, long / short", "ctle",
+         lambda f: f"{signed(f['dc_gain_long_db'], 2)} dB / {signed(f['dc_gain_short_db'], 2)} dB"),
+        ("CTLE peak frequency, long setting", "ctle", lambda f: f"{f['peak_freq_long_ghz']:.2f} GHz"),
+        ("CTLE output common mode (held by its loop), long / short; supply current", "ctle",
+         lambda f: f"{f['out_cm_v']:.3f} V / {f['out_cm_short_v']:.3f} V; {f['ctle_supply_ua'] / 1e3:.2f} mA"),
+    ]
+    sampler = [
+        ("track-and-hold dc gain (input to hold node)", "th", lambda f: f"{f['th_gain']:.3f}"),
+        ("track-mode \u22123 dB bandwidth", "th", lambda f: f"{f['th_bw_ghz']:.1f} GHz"),
+        ("held common mode (input at 0.50 V)", "th", lambda f: f"{f['th_cm_v']:.3f} V"),
+        ("effective sampling instant after ck's falling 50 % crossing", "th",
+         lambda f: f"{signed(f['th_aperture_ps'])} ps"),
+        ("settling to 1 mV after that crossing", "th", lambda f: f"{f['th_settle_ps']:.1f} ps"),
+        ("supply current a slice", "th", lambda f: f"{f['th_supply_ua']:.0f} \u00b5A"),
+        ("the calibration pair's transfer through the track-and-hold (cal = 1) against the signal path's, "
+         "pair +0.1 V, input \u22120.1 V", "th", lambda f: f"{signed(f['th_cal_residual_mv'], 4)} mV"),
+        ("clk_buf delay, falling / rising output (track-and-hold clock), pin to pin", "clk",
+         lambda f: f"{f['clk_delay_fall_ps']:.1f} ps / {f['clk_delay_rise_ps']:.1f} ps"),
+        ("skew between out and outb (track-and-hold clock: 32 fins on out, 16 on outb)", "clk",
+         lambda f: f"{f['clk_out_outb_skew_ps']:.1f} ps"),
+        ("output fall / rise time, track-and-hold clock; comparator strobe (42 fins)", "clk",
+         lambda f: f"{f['clk_out_fall_ps']:.1f} / {f['clk_out_rise_ps']:.1f} ps; "
+                   f"{f['clk_stb_fall_ps']:.1f} / {f['clk_stb_rise_ps']:.1f} ps"),
+        ("comparator strobe delay, rising", "clk", lambda f: f"{f['clk_stb_delay_rise_ps']:.1f} ps"),
+        ("supply current a buffer at 2 GHz (track-and-hold clock)", "clk",
+         lambda f: f"{f['clk_supply_ua']:.1f} \u00b5A"),
+    ]
+    flash = [
+        ("decision time, ck to output, \u00b12 mV, trim code 0", "comparator",
+         lambda f: f"{f['cmp_decision_ps']:.1f} ps"),
+        ("ck to SR-latch output", "comparator", lambda f: f"{f['cmp_q_ps']:.1f} ps"),
+        ("kickback on a 15 fF held input", "comparator", lambda f: f"{f['cmp_kick_mv']:.1f} mV"),
+        ("trim step (mean of codes \u22128..+8); threshold at +8 / \u22128", "comparator",
+         lambda f: f"{f['cmp_trim_step_mv']:.1f} mV; {signed(f['cmp_thr_p8_mv'])} / {signed(f['cmp_thr_m8_mv'])} mV"),
+        ("trim mean step over the whole range, (thr(+31) \u2212 thr(\u221232)) / 63", "comparator",
+         lambda f: f"{f['trim_mean_step_mv']:.2f} mV"),
+        ("most negative DNL at the trim's major carries, in mean steps (the step from code c to c + 1)",
+         "comparator", lambda f: f"{signed(f['trim_dnl_min_lsb'], 2)} at {code(f['trim_dnl_min_from_code'])} \u2192 "
+                                 f"{code(f['trim_dnl_min_from_code'] + 1)}"),
+        ("most negative DNL of any of the 63 steps, in mean steps (above \u22121: every step rises)", "comparator",
+         lambda f: f"{signed(f['trim_dnl_any_min_lsb'], 2)}"),
+        ("threshold at code 0 (no mismatch)", "comparator", lambda f: f"{signed(f['cmp_thr0_mv'])} mV"),
+        ("threshold against trim code (all 64 codes searched): " + ", ".join(signed(k, 0) for k in CODES),
+         "comparator", lambda f: " / ".join(signed(f[code_name(k)]) for k in CODES) + " mV"),
+        ("supply current, comparator and latch at 2 GHz", "comparator",
+         lambda f: f"{f['cmp_supply_ua']:.1f} \u00b5A"),
+        ("ladder centre tap t4", "ladder", lambda f: f"{f['span3_t4_v']:.3f} V"),
+        ("full scale t7 \u2212 t1 at span codes 0..3", "ladder",
+         lambda f: " / ".join(f"{(f[f'span{s}_t7_v'] - f[f'span{s}_t1_v']) * 1e3:.0f}" for s in range(4)) + " mV"),
+        ("tap spread with zero = 1", "ladder", lambda f: f"{f['zero_spread_mv']:.2g} mV"),
+        ("ladder string current", "ladder", lambda f: f"{f['ladder_supply_ua']:.0f} \u00b5A"),
+    ]
+    return {"front-end table": corner_table("Figure", front, run, prov, rep, "front-end table", nominal),
+            "sampler table": corner_table("Figure", sampler, run, prov, rep, "sampler table", nominal),
+            "flash table": corner_table("Figure", flash, run, prov, rep, "flash table", nominal)}
+
+
+def read_json(path):
+    try:
+        with open(path) as fh:
+            return json.load(fh)
+    except FileNotFoundError:
+        raise TablesError(f"{path} is missing") from None
+    except (OSError, ValueError) as exc:
+        raise TablesError(f"{path} is garbled: {exc}") from None
+
+
+def logic_doc(run, prov, rep):
+    """The datasheet's logic bench table (spec/logic/tt: RTL in Icarus, closed around the model)."""
+    point = os.path.join(run, "spec", "logic", "tt")
+    f = figures(os.path.join(point, "command.log"))
+    loop, unreach = read_json(os.path.join(point, "closed_loop.json")), read_json(os.path.join(point, "unreachable.json"))
+    try:
+        rows = [
+            ("training from reset, long channel (the closed loop around the model, tt block data)",
+             f"{int(loop['training_symbols'])} symbols to the sequencer's done; then "
+             f"{int(f['closed_loop_bit_errors'])} bit errors in {int(f['closed_loop_bits_checked'])} checked; "
+             f"span {int(loop['span'])}, phase code {int(loop['phase_code'])}"),
+            ("calibration that can't succeed (one comparator put beyond its trim range)",
+             f"flagged {int(f['cal_unreachable_flagged'])}: failure cause {int(unreach['cause'])} naming comparator "
+             f"{int(unreach['fail_index'])}, at symbol {int(unreach['fail_symbols'])} from reset "
+             f"(word {int(unreach['fail_symbols']) // 16})"),
+            ("outputs unknown after reset (Icarus)",
+             f"{int(f['unknown_outputs_after_reset'])} of {int(f['output_bits'])} output bits"),
+            ("failed checks of the self-checking bench", f"{int(f['failures'])}"),
+        ]
+    except (KeyError, TypeError, ValueError) as exc:
+        raise TablesError(f"{point}: the logic bench's figure {exc} is missing or garbled") from None
+    begin, end = markers("logic table")
+    out = [begin, made_by(prov, rep, " (the logic bench, spec/logic/tt: the RTL in Icarus)"), "",
+           "| Figure | Value | Source |", "|---|---|---|"]
+    out += [f"| {a} | {b} | `logic` bench (RTL) |" for a, b in rows]
+    out.append(end)
+    return "\n".join(out)
+
+
+def model_doc(run, prov, rep):
+    """model/README.md's table at tt: the model point of the run (spec/model/tt), both channels."""
+    point = os.path.join(run, "spec", "model", "tt")
+    f = figures(os.path.join(point, "command.log"))
+    mo = read_json(os.path.join(point, "model_out.json"))
+    ev = {}
+    for ch in ("long", "short"):
+        try:
+            ev[ch] = mo["runs"][ch]["evaluate"]
+        except (KeyError, TypeError):
+            raise TablesError(f"{point}/model_out.json holds no runs.{ch}.evaluate") from None
+    rows = [
+        ("noise at the hold node (whole band)", lambda ch, e: f"{e['noise_at_hold_v'] * 1e3:.2f} mV"),
+        ("training (the RTL around the model): symbols from reset to error-free",
+         lambda ch, e: f"{int(f[f'training_symbols_{ch}'])}" if f.get(f"training_done_{ch}") == 1 else "did not finish"),
+        ("phase code at the end of the RTL's training (its Mueller-Muller lock); sampling instant after a symbol's launch",
+         lambda ch, e: f"{int(f[f'phase_code_{ch}'])}; {f[f'phase_ps_{ch}']:.1f} ps"),
+        ("the detector's rest point from the phase in hand, at the final taps",
+         lambda ch, e: f"{e['mm_detector_rest_from_phase_code']:.1f}"),
+        ("that instant against the eye centre: hold node; track-and-hold input",
+         lambda ch, e: f"{e['phase_minus_eye_centre_ps']:+.1f} ps; {e['phase_minus_eye_centre_th_in_ps']:+.1f} ps"),
+        ("smallest eye at that instant: flash; track-and-hold input",
+         lambda ch, e: f"{f[f'eye_flash_mv_{ch}']:.1f} mV; {f[f'eye_th_in_mv_{ch}']:.1f} mV"),
+        ("smallest eye at the centres: flash; track-and-hold input",
+         lambda ch, e: f"{e['eye_flash_mv_at_centre']:.1f} mV; {e['eye_th_in_mv_at_centre']:.1f} mV"),
+        ("span code, FFE, DFE",
+         lambda ch, e: f"{int(f[f'span_code_{ch}'])}, [" + ", ".join(str(int(f[f'ffe_tap{i}_{ch}'])) for i in range(5))
+                       + f"], {int(f[f'dfe_tap_{ch}'])}"),
+        ("trim residue (28 drawn offsets, the RTL's trims)", lambda ch, e: f"at most {f[f'trim_residue_worst_mv_{ch}']:.2f} mV"),
+        ("the RTL's PRBS7 check after training",
+         lambda ch, e: f"{int(f[f'rtl_bit_errors_{ch}'])} bit errors in {int(f[f'rtl_bits_checked_{ch}'])} bits"),
+        ("ser estimate (bound with error propagation)",
+         lambda ch, e: f"{f[f'ser_{ch}']:.2g} ({f[f'ser_bound_{ch}']:.2g})"),
+        ("bit-by-bit count at the same settings",
+         lambda ch, e: f"{int(f[f'count_symbol_errors_{ch}'])} symbol errors in {int(f[f'count_symbols_{ch}'])}"),
+        ("seconds of the evaluation at those settings: whole; SER estimate; count (in the run, beside its other points)",
+         lambda ch, e: f"{e['time_s']['total_s']:.1f} s; {e['time_s']['ser_statistical_s']:.1f} s; "
+                       f"{e['time_s']['ser_count_s']:.1f} s"),
+    ]
+    begin, end = markers(MODEL_SECTION)
+    out = [begin, made_by(prov, rep, f": its model point at tt (spec/model/tt: the model bench, the blocks simulated "
+                                     f"in schematic transistors at tt with nominal devices, drawn comparator offsets, "
+                                     f"the RTL trained around the model on each channel), "
+                                     f"{f['noise_rms_v'] * 1e3:g} mV rms of noise and {f['jitter_ui']:g} UI rms of "
+                                     f"jitter"), "",
+           "| | long channel, long setting | short channel, short setting |", "|---|---|---|"]
+    for label, fmt in rows:
+        cells = []
+        for ch in ("long", "short"):
+            try:
+                cells.append(fmt(ch, ev[ch]))
+            except (KeyError, TypeError) as exc:
+                raise TablesError(f"{point}: {label}: no {exc} for the {ch} channel") from None
+        out.append(f"| {label} | " + " | ".join(cells) + " |")
+    out.append(end)
+    return "\n".join(out)
+
+
+def pages(run, datasheet, model_readme):
+    """{path: new text} of every page that the run makes; raises TablesError before anything is written."""
+    rep = read_report(run)
+    try:
+        prov = provenance.run_of(run)
+    except provenance.ProvenanceError as exc:
+        raise TablesError(str(exc)) from None
+    try:
+        sections = {"tables": tables(run, prov, rep), **blocks_doc(run, prov, rep),
+                    "logic table": logic_doc(run, prov, rep)}
+        offsets = offsets_doc(run, prov, rep)
+        model = model_doc(run, prov, rep)
+    except KeyError as exc:
+        raise TablesError(f"the run printed no {exc}") from None
+    text = open(datasheet).read()
+    for name in SECTIONS:
+        text = replace_section(text, name, sections[name], datasheet)
+    readme = replace_section(open(model_readme).read(), MODEL_SECTION, model, model_readme)
+    return {datasheet: text, os.path.join(os.path.dirname(datasheet), "offsets.md"): offsets + "\n",
+            model_readme: readme}, prov
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("run")
-    ap.add_argument("commit")
-    ap.add_argument("--datasheet", default=os.path.join(os.path.dirname(os.path.abspath(__file__)), "datasheet.md"))
+    ap.add_argument("--datasheet", default=os.path.join(ROOT, "docs", "datasheet.md"))
+    ap.add_argument("--model-readme", default=os.path.join(ROOT, "model", "README.md"))
     args = ap.parse_args(argv)
-    text = open(args.datasheet).read()
-    if BEGIN not in text or END not in text:
-        raise SystemExit(f"{args.datasheet} has no generated section")
-    a, b = text.index(BEGIN), text.index(END) + len(END)
-    new = text[:a] + tables(args.run, args.commit) + text[b:]
-    doc = offsets_doc(args.run, args.commit)
-    with open(args.datasheet, "w") as fh:
-        fh.write(new)
-    with open(os.path.join(os.path.dirname(args.datasheet), "offsets.md"), "w") as fh:
-        fh.write(doc + "\n")
+    out, prov = pages(args.run, args.datasheet, args.model_readme)
+    for path, text in out.items():
+        with open(path, "w") as fh:
+            fh.write(text)
+    print(f"make_tables: {', '.join(os.path.relpath(p) for p in out)} from {args.run} at "
+          f"{provenance.describe(prov)}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except TablesError as exc:
+        sys.stderr.write(f"make_tables: FAILED: {exc}\n")
+        sys.exit(1)

@@ -166,9 +166,17 @@ last digit (`tests/test_link.py`, on `tests/cases/blocks_tt/`).
 
 ## Results at tt (model)
 
-`.venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures tests/cases/blocks_tt/figures.json
---channel long --out OUT.json --noise-rms 0.002 --jitter-ui 0.02` (and `--channel short`), block data of
-`tests/cases/blocks_tt/` (schematic block benches at tt), 2 mV rms noise and 0.02 UI rms jitter:
+The model point of the sign-off run at tt (`signoff run signoff/idryx.toml`, its folder's spec/model/tt;
+`make docs` writes this table from it):
+
+<!-- generated model table: begin -->
+<!-- generated model table: end -->
+
+An earlier run, `.venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures
+tests/cases/blocks_tt/figures.json --channel long --out OUT.json --noise-rms 0.002 --jitter-ui 0.02` (and
+`--channel short`), on the block data of `tests/cases/blocks_tt/` (schematic block benches at tt, from before
+the junctions were counted), with the model's own training (not the RTL's), 2 mV rms noise and 0.02 UI rms
+jitter:
 
 | | long channel, long setting | short channel, short setting |
 |---|---|---|
@@ -186,7 +194,7 @@ last digit (`tests/test_link.py`, on `tests/cases/blocks_tt/`).
 | bit-by-bit count, 999 936 symbols | 0 symbol errors | 1 symbol error |
 | time: whole run; SER estimate; count (one core, a shared machine) | 7.6 s; 0.9 s; 1.6 s | 7.4 s; 1.1 s; 1.9 s |
 
-The short channel's lock lies at the late edge of its eye (the detector, above); its eye there is still
+In that run the short channel's lock lay at the late edge of its eye (the detector, above); its eye there was still
 106 mV at the flash, but the estimate is 1.9e-7 there against 5e-37 at phase_code 0 and 4e-17 at +16
 (`link.evaluate` at the same span, taps and trims).
 
