@@ -112,6 +112,7 @@ sweep, `docs/study.md`, made before the junctions, shows where).
 ## Front end: rx_pad, rx_term, ctle, bias_gen
 
 <!-- generated front-end table: begin -->
+Not generated yet: `make docs` writes this table from a sign-off run's folder whose benches recorded their provenance.
 <!-- generated front-end table: end -->
 
 Not printed by the sign-off run:
@@ -126,11 +127,13 @@ Not printed by the sign-off run:
 ## Sampler: th_slice, clk_buf
 
 <!-- generated sampler table: begin -->
+Not generated yet: `make docs` writes this table from a sign-off run's folder whose benches recorded their provenance.
 <!-- generated sampler table: end -->
 
 ## Flash: strongarm, sr_latch, ref_ladder, cal_ref
 
 <!-- generated flash table: begin -->
+Not generated yet: `make docs` writes this table from a sign-off run's folder whose benches recorded their provenance.
 <!-- generated flash table: end -->
 
 The calibration pair, from its DC bench (not in the sign-off run):
@@ -164,6 +167,7 @@ The logic bench of the sign-off run (the RTL in Icarus, closed around the model 
 `tests/cases/blocks_tt/`):
 
 <!-- generated logic table: begin -->
+Not generated yet: `make docs` writes this table from a sign-off run's folder whose benches recorded their provenance.
 <!-- generated logic table: end -->
 
 ## Energy

@@ -170,6 +170,7 @@ The model point of the sign-off run at tt (`signoff run signoff/idryx.toml`, its
 `make docs` writes this table from it):
 
 <!-- generated model table: begin -->
+Not generated yet: `make docs` writes this table from a sign-off run's folder whose benches recorded their provenance.
 <!-- generated model table: end -->
 
 An earlier run, `.venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures
