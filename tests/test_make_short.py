@@ -28,7 +28,7 @@ def lane_dir(run):
 
 def make(run, tmp_path, *extra):
     doc = tmp_path / "short_channel.md"
-    ms.main([str(run), "--commit", "abc1234", "--dirty", "0", "--doc", str(doc), *extra])
+    ms.main([str(run), "--doc", str(doc), *extra])
     return doc.read_text()
 
 
@@ -75,11 +75,26 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
 
 
 def test_a_dirty_tree_is_said_so(run, tmp_path):
-    doc = tmp_path / "d.md"
-    ms.main([str(run), "--commit", "abc1234", "--dirty", "1", "--doc", str(doc)])
-    assert "the tree with uncommitted changes" in doc.read_text().splitlines()[2]
+    """The commit and the dirty flag come from the lane point's provenance.json, never from an argument."""
+    path = lane_dir(run) / "provenance.json"
+    prov = json.loads(path.read_text())
+    path.write_text(json.dumps(dict(prov, commit="def5678", dirty=True)))
+    head = make(run, tmp_path).splitlines()[2]
+    assert "at commit def5678, with changes not yet committed; do not edit by hand." in head
+    with pytest.raises(SystemExit):                      # the commit is no argument any more
+        ms.main([str(run), "--commit", "abc1234", "--doc", str(tmp_path / "d.md")])
+
+
+@pytest.mark.parametrize("bad", [None, "{not json", {"commit": "abc1234", "dirty": False}])
+def test_a_missing_or_garbled_provenance_fails(run, tmp_path, bad):
+    path = lane_dir(run) / "provenance.json"
+    if bad is None:
+        path.unlink()
+    else:
+        path.write_text(bad if isinstance(bad, str) else json.dumps(bad))
     with pytest.raises(ms.RecordError):
-        ms.main([str(run), "--commit", "not-a-commit", "--dirty", "0", "--doc", str(doc)])
+        make(run, tmp_path)
+    assert not (tmp_path / "short_channel.md").exists()
 
 
 @pytest.mark.parametrize("name", ["command.log", "header.spice", "model_out.json", "lane0/run.sp",

@@ -5,7 +5,9 @@ project with known figures (no simulation), for docs/make_short.py's tests.
     .venv/bin/python tests/cases/make_short_case.py
 
 It writes spec/lane/tt/ as `IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt` leaves
-it, cut to what docs/make_short.py reads: command.log (the bench's figures, every one a distinct value),
+it, cut to what docs/make_short.py reads: provenance.json (a known commit, abc1234, of a clean tree; the
+other keys as benches/provenance.py writes them, with made-up versions), command.log (the bench's figures,
+every one a distinct value),
 header.spice (corner tt), model_out.json (the settings and the model's figures that are read), four piece decks
 lane0/run.sp to lane3/run.sp (the lines that name the channel and the CTLE setting), and replay/therm.hex and
 replay/replay.txt: the latch bits and decisions of a lane that decides every symbol of the PRBS7 run right but
@@ -40,6 +42,11 @@ FIGURES = {
     "sample_phase_ps": 3512.34, "latency_symbols": 0, "ffe_tap0": -2, "ffe_tap1": 61, "ffe_tap2": 3,
     "ffe_tap3": -1, "ffe_tap4": 0, "dfe_tap": 5, "trim_abs_max": 17, "rtl_training_symbols": 55123,
 }
+
+
+PROVENANCE = {"commit": "abc1234", "dirty": False, "ngspice": "ngspice-45 : Circuit level simulation program",
+              "kit": {"release": "000000a", "model_files": 4, "models_sha256": "0" * 64},
+              "python": {"version": "3.11.0", "packages": {"numpy": "0.0.0"}}}
 
 
 def write(path, text):
@@ -80,6 +87,7 @@ def main():
     log = ["lane: block simulations at tt, the ctle bench with the lane's mismatch",
            "lane: short channel, short CTLE setting"] + [f"{k} = {v}" for k, v in FIGURES.items()]
     write(os.path.join(DEST, "command.log"), "\n".join(log) + "\n")
+    write(os.path.join(DEST, "provenance.json"), json.dumps(PROVENANCE, indent=1, sort_keys=True) + "\n")
     write(os.path.join(DEST, "header.spice"),
           "* tt\n.include $PDK_ROOT/asap7/models/ngspice/7nm_TT.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n"
           ".param rscale=1.0\n.param cscale=1.0\n.param cwire=1.5e-16\n.param vtsigma=0.015\n"
