@@ -17,6 +17,8 @@ on a copy (tests/test_make_ci_time.py's `case` fixture). The known answers (TIME
   - faults: dfe_wrong_previous passed, its own run 250.5 s (logic at tt 250.2 s, cpu_s 240.0);
     ctle_long_caps_tenth passed, 640.2 s (model at tt 600.5 s, at ss 630.0 s); trim_bus_reversed error,
     with no report of its own;
+  - each command point of the spec part (lane at tt and ss, model and offset at tt) holds a provenance.json of
+    commit 1234abc, a clean tree (PROVENANCE; benches/provenance.py's keys, with made-up versions);
   - .ci/run of commit 1234abc on 8 cores, exit 0: installs 40.0, channels 2.5, rtl 21.5, unit 158.0,
     signoff 4800.0, total 5030.0 s.
 """
@@ -91,6 +93,12 @@ TEXTS = {
 }
 
 
+PROVENANCE = {"commit": "1234abc", "dirty": False, "ngspice": "ngspice-45 : Circuit level simulation program",
+              "kit": {"release": "000000a", "model_files": 4, "models_sha256": "0" * 64},
+              "python": {"version": "3.11.0", "packages": {"numpy": "0.0.0"}}}
+PROVENANCE_POINTS = ("run/spec/lane/tt", "run/spec/lane/ss", "run/spec/model/tt", "run/spec/offset/tt")
+
+
 def report(verdict, checks):
     return {"version": "1.4", "name": "idryx", "top": None, "verdict": verdict, "release": False, "not_run": [],
             "figures": {}, "checks": checks, "inputs": {}}
@@ -126,6 +134,10 @@ def main():
         with open(os.path.join(DEST, rel), "w") as fh:
             json.dump(rep, fh, indent=1)
             fh.write("\n")
+    for rel in PROVENANCE_POINTS:
+        with open(os.path.join(DEST, rel, "provenance.json"), "w") as fh:
+            json.dump(PROVENANCE, fh, indent=1, sort_keys=True)
+            fh.write("\n")
     with open(os.path.join(DEST, "times.json"), "w") as fh:
         json.dump({"start_epoch": START, "files": TIMES}, fh, indent=1)
         fh.write("\n")
@@ -135,7 +147,7 @@ def main():
                  "known times are in that script's docstring; times.json holds each file's modification time "
                  "(seconds after start_epoch), which git does not keep and the tests set on a copy. Read by "
                  "`tests/test_make_ci_time.py`.\n")
-    print(f"make_ci_time_case: {DEST}: {len(TEXTS) + len(REPORTS)} files")
+    print(f"make_ci_time_case: {DEST}: {len(TEXTS) + len(REPORTS) + len(PROVENANCE_POINTS)} files")
 
 
 if __name__ == "__main__":
