@@ -9,11 +9,12 @@ RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner: build/signoff/idryx/s
 signoff/idryx.toml lane --corner tt` (make lane). It reads each piece's lane_analog.txt and the
 model's sampling phase from model_out.json, folds the counted symbols over two UI centred on each
 sampling instant, and marks the sampled values with the smallest PAM4 eye height between them (the same
-measurement as the bench's eye_th_in_mv). Fails when a file or column is missing.
+measurement as the bench's eye_th_in_mv). Its caption names the run's commit and whether the tree had
+uncommitted changes from the lane point's provenance.json (benches/provenance.py), never from the checkout
+that plots it. Fails, writing nothing, when a file, a column or the provenance is missing.
 """
 import json
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -24,11 +25,19 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import lane  # noqa: E402
+from benches import lane, provenance  # noqa: E402
 from model import measure, prbs  # noqa: E402
 
 
+def caption(run, corner, prov):
+    """The figure's foot line: the bench, the run's tree and the folder read."""
+    folder = os.path.relpath(run, ROOT) if os.path.isabs(run) else run
+    return (f"lane bench at {corner} (signoff run signoff/idryx.toml), {provenance.describe(prov)}, "
+            f"run folder {folder}; benches/plot_eye.py")
+
+
 def main(run, out):
+    prov = provenance.read(run)
     with open(os.path.join(run, "model_out.json")) as fh:
         model_out = json.load(fh)
     corner = os.path.basename(os.path.normpath(run))
@@ -62,10 +71,7 @@ def main(run, out):
                  f"{len(samples)} PRBS7 symbols; smallest eye height {eye_mv:.1f} mV", fontsize=9)
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    fig.text(0.01, 0.01, f"lane bench at {corner} (signoff run signoff/idryx.toml), commit {commit}, "
-             f"run folder {os.path.relpath(run, ROOT)}; benches/plot_eye.py", fontsize=6)
+    fig.text(0.01, 0.01, caption(run, corner, prov), fontsize=6)
     fig.tight_layout()
     fig.savefig(out)
     print(f"{out}: {len(samples)} symbols, smallest eye height {eye_mv:.3f} mV")

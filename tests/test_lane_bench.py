@@ -1,6 +1,7 @@
 # SPDX-License-Identifier: Apache-2.0
 """The lane bench's own measurements: the bench clock placement, the wrdata reader and the capture of the
 SR latches at each slice's capture time. Synthetic waveforms with known answers; no ngspice."""
+import json
 import os
 import re
 
@@ -302,17 +303,24 @@ def test_ngspice_log_with_an_aborted_analysis_fails(tmp_path, monkeypatch):
 
 def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
     """benches/plot_eye.py: the eye height in its title is the bench's measurement of the same samples; a
-    run folder without its files fails."""
-    from benches import plot_eye
+    run folder without its provenance or its files fails, and the caption names the run's tree."""
+    from benches import plot_eye, provenance
 
-    with pytest.raises(FileNotFoundError):
+    with pytest.raises(provenance.ProvenanceError):
         plot_eye.main(str(tmp_path / "tt"), str(tmp_path / "eye.png"))
     run = tmp_path / "tt"
     run.mkdir()
     (run / "model_out.json").write_text('{"lane": {"phase_s": 3.5e-9}}')
+    with pytest.raises(provenance.ProvenanceError):                 # no provenance.json: nothing is drawn
+        plot_eye.main(str(run), str(tmp_path / "eye.png"))
+    prov = {"commit": "abc1234", "dirty": True, "ngspice": "ngspice-45", "kit": None, "python": {}}
+    (run / "provenance.json").write_text(json.dumps(prov))
     with pytest.raises((FileNotFoundError, lane.BenchError)):
         plot_eye.main(str(run), str(tmp_path / "eye.png"))
     assert not (tmp_path / "eye.png").exists()
+    text = plot_eye.caption("build/signoff/idryx/spec/lane/tt", "tt", provenance.read(str(run)))
+    assert text == ("lane bench at tt (signoff run signoff/idryx.toml), commit abc1234, with changes not yet "
+                    "committed, run folder build/signoff/idryx/spec/lane/tt; benches/plot_eye.py")
 
 
 def test_trim_nets_put_each_code_on_its_comparators_lines():
