@@ -23,6 +23,14 @@
 #                  default: the machine's cores), each with one numpy thread
 #   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
 #                  times build/ci_time.txt (run .ci/run, or make signoff, first)
+#   make docs      every page made from a sign-off run's folder RUN (default build/signoff/idryx; make docs
+#                  RUN=FOLDER): the datasheet's generated tables, docs/offsets.md, model/README.md's table at tt
+#                  (docs/make_tables.py), the tt eye docs/eye_tt.png (benches/plot_eye.py), and docs/ci_time.md
+#                  when build/ci_time.txt is there (else it says that it left that page out). Each page names
+#                  the run's commit and whether its tree was clean, read from the run's provenance.json files
+#                  (benches/provenance.py). All are made in build/docs first and copied over the pages only
+#                  when every one succeeded: a missing point, provenance.json or report section fails, and
+#                  then no page changes.
 #   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
 #   make release   channels and rtl, then signoff run signoff/idryx.toml --release (the release bars: nothing may
 #                  be open) into build/signoff/idryx and build/release.log; fails unless its last line is SIGNOFF PASS
@@ -31,7 +39,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time signoff release test pending
+.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time docs signoff release test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -84,22 +92,22 @@ flow: venv
 constraints: venv
 	signoff sim signoff/idryx.toml constraints
 
-# The commit and whether the tree had uncommitted changes are read before the run; the record is written
-# whatever the signoff command's exit code (which it states), and fails on a bench that printed no figures.
+# The commit and whether the tree had uncommitted changes are the lane bench's record (its provenance.json,
+# written at its start); the page is written whatever the signoff command's exit code (which it states), and
+# fails on a bench that printed no figures or recorded no provenance.
 short: venv
 	mkdir -p build
-	commit=$$(git rev-parse --short HEAD); dirty=$$([ -z "$$(git status --porcelain)" ] && echo 0 || echo 1); \
 	start=$$(date +%s); \
 	IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt --out build/short 2>&1 | tee build/short.log; \
 	rc=$${PIPESTATUS[0]}; \
-	$(PY) docs/make_short.py build/short --commit $$commit --dirty $$dirty --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
+	$(PY) docs/make_short.py build/short --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane
 wires: venv
 	mkdir -p build
 	signoff sim signoff/idryx.toml $(WIRE_BENCHES) --corner tt,ss,ff --at cwire=3e-16 --out build/wires 2>&1 | tee build/wires.log
 	signoff sim signoff/idryx.toml power --corner tt --at cwire=3e-16 --out build/wires-power 2>&1 | tee build/wires-power.log
-	$(PY) docs/make_wires.py build/signoff/idryx $$(git rev-parse --short HEAD) build/wires build/wires-power
+	$(PY) docs/make_wires.py build/signoff/idryx build/wires build/wires-power
 
 study: venv
 	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt
@@ -108,6 +116,21 @@ study: venv
 
 ci-time: venv
 	$(PY) docs/make_ci_time.py build/signoff/idryx build/ci_time.txt
+
+RUN ?= build/signoff/idryx
+DOCS_OUT := build/docs
+docs: venv
+	rm -rf $(DOCS_OUT)
+	mkdir -p $(DOCS_OUT)/docs $(DOCS_OUT)/model
+	cp docs/datasheet.md $(DOCS_OUT)/docs/datasheet.md
+	cp model/README.md $(DOCS_OUT)/model/README.md
+	$(PY) docs/make_tables.py $(RUN) --datasheet $(DOCS_OUT)/docs/datasheet.md --model-readme $(DOCS_OUT)/model/README.md
+	$(PY) benches/plot_eye.py $(RUN)/spec/lane/tt $(DOCS_OUT)/docs/eye_tt.png
+	if [ -f build/ci_time.txt ]; then \
+	  $(PY) docs/make_ci_time.py $(RUN) build/ci_time.txt --doc $(DOCS_OUT)/docs/ci_time.md; \
+	else echo "make docs: build/ci_time.txt is not there (.ci/run writes it): docs/ci_time.md left out"; fi
+	cp $(DOCS_OUT)/docs/* docs/
+	cp $(DOCS_OUT)/model/README.md model/README.md
 
 signoff: venv
 	mkdir -p build
