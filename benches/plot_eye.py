@@ -32,7 +32,7 @@ from model import measure, prbs  # noqa: E402
 def caption(run, corner, prov):
     """The figure's foot line: the bench, the run's tree and the folder read."""
     folder = os.path.relpath(run, ROOT) if os.path.isabs(run) else run
-    return (f"lane bench at {corner} (signoff run signoff/idryx.toml), {provenance.describe(prov)}, "
+    return (f"lane bench at {corner} (signoff run signoff/idryx.toml), {provenance.describe(prov)};\n"
             f"run folder {folder}; benches/plot_eye.py")
 
 
@@ -72,7 +72,7 @@ def main(run, out):
     ax.legend(fontsize=7, loc="upper right")
     ax.grid(alpha=0.3)
     fig.text(0.01, 0.01, caption(run, corner, prov), fontsize=6)
-    fig.tight_layout()
+    fig.tight_layout(rect=(0, 0.04, 1, 1))                  # room for the caption's two lines
     fig.savefig(out)
     print(f"{out}: {len(samples)} symbols, smallest eye height {eye_mv:.3f} mV")
 

@@ -320,7 +320,7 @@ def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
     assert not (tmp_path / "eye.png").exists()
     text = plot_eye.caption("build/signoff/idryx/spec/lane/tt", "tt", provenance.read(str(run)))
     assert text == ("lane bench at tt (signoff run signoff/idryx.toml), commit abc1234, with changes not yet "
-                    "committed, run folder build/signoff/idryx/spec/lane/tt; benches/plot_eye.py")
+                    "committed;\nrun folder build/signoff/idryx/spec/lane/tt; benches/plot_eye.py")
 
 
 def test_trim_nets_put_each_code_on_its_comparators_lines():
