@@ -2,7 +2,8 @@
 """docs/make_ci_time.py: the page from the case tests/cases/ci_time (known times in
 tests/cases/make_ci_time_case.py's docstring; each file's modification time set on a copy from times.json),
 and on edited copies: a missing or garbled report.json or ci_time.txt, a garbled CPU line, a log without its
-start or older than it, a bench that the configuration does not name, all fail; a command bench without
+start or older than it, a bench that the configuration does not name, a missing or garbled provenance.json,
+points of two trees or a ci_time.txt of another tree, all fail; a command bench without
 CPU seconds is "not printed", a deck's "not known", never 0."""
 import importlib.util
 import json
