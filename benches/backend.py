@@ -11,6 +11,9 @@ then taken at the settings that the RTL ended with (model/link.py's evaluate):
                  sequencer's first error-free check), and ser_long at the RTL's span, taps, phase and trims;
                - short channel, short CTLE setting (the host writes CTRL.ctle_long = 0), the same offsets:
                  ser_short at the RTL's settings there.
+                 The long channel's loop also writes its training trace into the run folder (TRACE_FILE:
+                 model/cosim.py's trace, a row every cosim.TRACE_EVERY_WORDS words from reset), which
+                 docs/make_training.py draws; the trace changes none of the bench's figures.
   lane bench   - long channel, long setting, with the transistor lane's comparators as the bench measured
                  them with device mismatch at their own references (benches/slices.py; offsets a span code,
                  trim scales, the slices' gains): the span, taps, phase and trims that the transistor lane
@@ -33,6 +36,7 @@ TRAINING_LIMIT = 100000            # symbols: the specification's training row
 WORDS_AFTER_DONE = 64              # words run after train_done with the RTL's checker counting (2048 bits)
 CTRL = 0x00                        # the register CTRL (rtl/idryx_regs.sv): reset 0x107
 CTRL_SHORT = 0x106                 # CTRL with ctle_long = 0 and every other field at its reset value
+TRACE_FILE = "training_long.csv"   # the model bench's training trace of the long channel, in its run folder
 
 
 class BackendError(RuntimeError):
@@ -40,9 +44,10 @@ class BackendError(RuntimeError):
 
 
 def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=(), must_finish=True,
-          trim_scale=None, pair_gains=None):
+          trim_scale=None, pair_gains=None, trace_csv=None):
     """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form and
-    `finished` (done, no failure, no error after done). With must_finish, an unfinished loop raises."""
+    `finished` (done, no failure, no error after done). With must_finish, an unfinished loop raises.
+    trace_csv: where the loop writes its training trace (None: none)."""
     curve = offsets.trim_curve(figures)
     folder = os.path.join(work, "cosim_" + name)
     os.makedirs(folder, exist_ok=True)
@@ -50,7 +55,7 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
                                 max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
                                 out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
                                 words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes,
-                                trim_scale=trim_scale, pair_gains=pair_gains)
+                                trim_scale=trim_scale, pair_gains=pair_gains, trace_csv=trace_csv)
     res["finished"] = bool(res.get("done") and not res.get("fail") and res.get("training_symbols") is not None
                            and int(res.get("bit_errors", 1)) == 0)
     if must_finish and not res["finished"]:
@@ -70,7 +75,9 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
     for channel, seed, writes in (("long", lanespec.RNG_COSIM_LONG, ()),
                                   ("short", lanespec.RNG_COSIM_SHORT, ((CTRL, CTRL_SHORT),))):
         say(f"RTL training around the model, {channel} channel")
-        res = train(work, channel, inputs, figures, params, channel, off, seed, writes, must_finish=False)
+        trace = os.path.join(work, TRACE_FILE) if channel == "long" else None
+        res = train(work, channel, inputs, figures, params, channel, off, seed, writes, must_finish=False,
+                    trace_csv=trace)
         say(f"model at the RTL's settings, {channel} channel")
         ev = link.evaluate(inputs, figures, channel, params, res["settings"], off)
         runs[channel] = {"cosim": res, "evaluate": ev}
