@@ -6,6 +6,8 @@
 #                  hierarchy, proc: every construct synthesisable; the mapping is the OpenROAD flow's)
 #   make logic     the logic's self-checking bench closed around the model (signoff sim ... logic)
 #   make model     block simulations, the model and the RTL's training at the typical corner
+#   make training  the model bench at tt into build/model_tt (its long channel's training trace from reset,
+#                  training_long.csv), then docs/training.png from it (docs/make_training.py)
 #   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
 #   make lane-long the lane at tt, ss and ff with 12 pieces (1152 bits counted a corner), into build/lane-long
 #   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
@@ -31,7 +33,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time signoff release test pending
+.PHONY: venv channels rtl logic model training lane lane-long short wires flow constraints study unit ci-time signoff release test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -60,6 +62,10 @@ logic: venv
 
 model: venv
 	signoff sim signoff/idryx.toml model --corner tt
+
+training: venv
+	signoff sim signoff/idryx.toml model --corner tt --out build/model_tt
+	$(PY) docs/make_training.py build/model_tt/spec/model/tt
 
 # One worker a core; worksteal hands the queue's tail to idle workers (the cocotb tests take up to a minute).
 # Each worker's numpy and BLAS run one thread, so that the workers do not oversubscribe the cores.
