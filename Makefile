@@ -17,8 +17,10 @@
 #                  build/flow, printing the flow rows' figures, then docs/layout.png from its routed GDS
 #   make constraints  the constraints bench alone (signoff sim ... constraints): the stock flow's synthesis,
 #                  then OpenSTA with flow/constraint.sdc, printing the derate and the clocks' periods
-#   make study     the study (model): SER against comparator offsets, slice skew, gain and offset mismatch,
-#                  the flash's resolution, and the bathtub, at tt and ss from the RTL's settings: docs/study.md
+#   make study     the study (model): SER against comparator offsets, the comparators' error at their
+#                  references, slice skew, gain and offset mismatch, the flash's resolution, zero-forcing taps
+#                  on three bits and the bathtub, at tt and ss from the RTL's settings: docs/study.md (only
+#                  from a tree without uncommitted changes)
 #   make unit      the project's own tests (pytest), in parallel: one pytest-xdist worker a core (UNIT_JOBS,
 #                  default: the machine's cores), each with one numpy thread
 #   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
@@ -101,10 +103,15 @@ wires: venv
 	signoff sim signoff/idryx.toml power --corner tt --at cwire=3e-16 --out build/wires-power 2>&1 | tee build/wires-power.log
 	$(PY) docs/make_wires.py build/signoff/idryx $$(git rev-parse --short HEAD) build/wires build/wires-power
 
+# The page is the record of a commit: the tree must have no uncommitted changes (benches/study.py checks
+# again before and after its points, and refuses to write docs/ otherwise).
+STUDY_JOBS ?= 2
 study: venv
+	@test -z "$$(git status --porcelain)" || { echo "make study: the tree has uncommitted changes; commit them first:"; git status --short; exit 1; }
+	rm -rf build/study/tt build/study/ss
 	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt
 	signoff sim signoff/idryx.toml model --corner ss --out build/study/ss
-	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs 2
+	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs $(STUDY_JOBS)
 
 ci-time: venv
 	$(PY) docs/make_ci_time.py build/signoff/idryx build/ci_time.txt

@@ -14,17 +14,27 @@ data of that corner. At each corner and channel, from that design point, one thi
 
   cmp_untrimmed  comparator offset sigma, trims 0              (the worst of the draws at each sigma)
   cmp_trimmed    comparator offset sigma, trimmed by model.offsets.calibrate through the measured trim curve
+  ref_left       the comparators' error at their references (what a calibration at zero reference leaves),
+                 rms sigma, with the design point's trims held          (the worst of the draws at each sigma)
+  ref_cal        the same error after the design's calibration at the references (model.study's
+                 calibrate_at_references: model.calibration's procedure against the model's pair)
   skew           sampling skew between neighbouring slices (slices at +-D/2)
   gain           track-and-hold gain mismatch between neighbouring slices (gains 1 +- D/2)
   toff           track-and-hold offset mismatch between neighbouring slices (offsets +-D/2)
   flash          the 3-bit flash as built, a 4-bit and a 5-bit flash over the same span, an ideal quantiser
   bathtub        the SER against the sampling phase (every slice), the 3-bit flash as built
+  zf             zero-forcing FFE taps (main 64) against the design's, on unquantised samples and on 3-bit codes
 
 Each sweep's limit is the swept value where the SER estimate crosses 1e-4 (model.study.crossing, linear in
 log SER). Writes the tables (markdown), docs/margin_scan.png (the sweeps), docs/bathtub.png and a JSON of
 every point; progress on stderr. The work is a fixed list of points (counts, fixed seeds), run on --jobs
 processes. The design point's SER must equal the bench's own (model.link.evaluate's, in model_out.json) to
 1e-9, or the run stops: the block data and the settings would not be the bench's.
+
+The page and figures in docs/ (the defaults of --md and --png-dir) are written only from a tree without
+uncommitted changes (git status --porcelain empty, checked before the run and again before writing), so
+that the commit that the page names is the code that made it; elsewhere (e.g. --md build/...) a dirty tree
+is allowed and the page says `-dirty`.
 """
 import argparse
 import json
@@ -42,13 +52,14 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model import lanespec, offsets, study  # noqa: E402
+from model import calibration, lanespec, offsets, study  # noqa: E402
 
 CHANNELS = ("long", "short")
 CMP_SIGMA_MV = (0, 5, 10, 15, 20, 25, 33, 40, 50, 60, 70, 80, 100, 120)
 SKEW_PS = (0, 2, 4, 6, 8, 10, 12, 15, 20, 25, 30, 40, 50, 60, 80, 100)
 GAIN_PCT = (0, 2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 80)
 TOFF_MV = (0, 2, 5, 10, 15, 20, 25, 30, 40, 50, 60, 80, 100, 120)
+REF_ERR_MV = (0, 5, 10, 15, 20, 25, 30, 35, 40, 45, 50, 55, 60)
 N_COUNT = 200000                   # symbols of each bit-by-bit count beside the estimate
 RNG_STUDY_COUNT = 0x5C0            # numpy seed of those counts
 COUNT_KINDS = ("skew", "gain", "toff")
@@ -60,7 +71,13 @@ SWEEPS = {   # kind: (title, unit, values)
     "skew": ("slice-to-slice sampling skew", "ps", SKEW_PS),
     "gain": ("slice-to-slice track-and-hold gain mismatch", "%", GAIN_PCT),
     "toff": ("slice-to-slice track-and-hold offset mismatch", "mV", TOFF_MV),
+    "ref_left": ("comparator error at its reference, rms, left in (the design's trims held)", "mV", REF_ERR_MV),
+    "ref_cal": ("comparator error at its reference, rms, after the design's calibration at the references", "mV",
+                REF_ERR_MV),
 }
+PLOT_NAMES = {"ref_left": "error at the reference, rms, left in",
+              "ref_cal": "error at the reference, rms, calibrated"}
+DRAW_KINDS = ("cmp_untrimmed", "cmp_trimmed", "ref_left", "ref_cal")
 FLASH_NAMES = {3: "3-bit (as built)", 4: "4-bit", 5: "5-bit", None: "ideal quantiser"}
 UI_PS = lanespec.UI * 1e12
 YTICKS = (1e-40, 1e-30, 1e-20, 1e-10, 1e-4, 1)
@@ -97,6 +114,22 @@ def one(task):
         resid = offsets.residues(off, pt.curve, np.zeros(lanespec.N_CMP, np.int64) if trims == 0
                                  else offsets.calibrate(off, pt.curve))
         r["residue_worst_mv"] = float(np.abs(resid).max() * 1e3)
+    elif kind in ("ref_left", "ref_cal"):
+        err = study.ref_error_draws(value * 1e-3)[draw]
+        r = study.ref_error_point(pt, err, kind == "ref_cal")
+        r["trims_differ"] = int(np.sum(np.array(r.pop("trims")) != np.array(pt.settings["trims"])))
+    elif kind == "zf":
+        taps, cur = study.zero_forcing_taps(pt)
+        r = {"taps": taps, "cursors": cur, "ser": 0.0}
+        for name, ffe in (("design", pt.ffe), ("zf", taps)):
+            for q, bits in (("ideal", None), ("3bit", 3)):
+                got = study.study_ser(pt, bits=bits, ffe=ffe)
+                eq = study.equalised_eye(pt, ffe, bits)
+                r[f"{name}_{q}"] = {"ser": got["ser"], "margin_mv": got["margin_mv"], "eye_mv": eq["eye_mv"],
+                                    "rest_max": eq["rest_max"], "decisions": eq["decisions"].tolist()}
+        for q in ("ideal", "3bit"):
+            r[f"changed_{q}"] = int(np.sum(np.array(r[f"zf_{q}"].pop("decisions")) !=
+                                           np.array(r[f"design_{q}"].pop("decisions"))))
     elif kind == "skew":
         r = study.study_ser(pt, skew=study.mismatch(value * 1e-12))
     elif kind == "gain":
@@ -126,8 +159,8 @@ def tasks_for(runs, n_draws):
     for label, folder in runs:
         for ch in CHANNELS:
             out.append((label, folder, ch, "design", 0, 0))
-            for kind in ("cmp_untrimmed", "cmp_trimmed"):
-                for v in CMP_SIGMA_MV:
+            for kind in DRAW_KINDS:
+                for v in SWEEPS[kind][2]:
                     for d in range(n_draws):
                         out.append((label, folder, ch, kind, v, d))
             for kind in ("skew", "gain", "toff"):
@@ -137,6 +170,7 @@ def tasks_for(runs, n_draws):
                 out.append((label, folder, ch, "flash", b, 0))
             for k in range(-PHASE_SPAN_CODES, PHASE_SPAN_CODES + 1, PHASE_STEP_CODES):
                 out.append((label, folder, ch, "phase", k, 0))
+            out.append((label, folder, ch, "zf", 0, 0))
     return out
 
 
@@ -180,22 +214,32 @@ def gather(results, runs, n_draws):
             if rel > 1e-9:
                 raise RuntimeError(f"{label} {ch}: the study's design-point SER {des['ser']:.6e} is not the "
                                    f"bench's {des['bench_ser']:.6e}: the run folder is not this tree's")
-            rec = {"design": des, "sweeps": {}, "flash": {}, "bathtub": {}}
+            rec = {"design": des, "sweeps": {}, "flash": {}, "bathtub": {}, "zf": d["zf"][0][2]}
             for kind in SWEEPS:
                 pts = sorted(d[kind], key=lambda t: (t[0], t[1]))
                 vals = sorted({p[0] for p in pts})
-                ser, eye, margin, resid = [], [], [], []
+                ser, eye, margin, resid, unreach = [], [], [], [], []
                 for v in vals:
                     rs = [p[2] for p in pts if p[0] == v]
-                    ser.append(max(r["ser"] for r in rs))
-                    eye.append(min(r["eye_mv"] for r in rs))
-                    margin.append(min(r["margin_mv"] for r in rs))
-                    if "residue_worst_mv" in rs[0]:
-                        resid.append(max(r["residue_worst_mv"] for r in rs))
+                    if len(rs) != (n_draws if kind in DRAW_KINDS else 1):
+                        raise RuntimeError(f"{label} {ch} {kind} {v}: {len(rs)} draws")
+                    w = study.worst_over_draws(rs)
+                    ser.append(w["ser"])
+                    eye.append(w["eye_mv"])
+                    margin.append(w["margin_mv"])
+                    if "residue_worst_mv" in w:
+                        resid.append(w["residue_worst_mv"])
+                    if "unreachable" in w:
+                        unreach.append(int(w["unreachable"]))
                 lim = study.crossing(vals, ser)
                 rec["sweeps"][kind] = {"values": vals, "ser": ser, "eye_mv": eye, "margin_mv": margin,
                                        "limit": lim, "draws": len(pts) // len(vals),
-                                       "residue_worst_mv": resid or None}
+                                       "residue_worst_mv": resid or None,
+                                       "unreachable_worst": unreach if kind == "ref_cal" else None}
+                if kind == "ref_cal":
+                    at0 = [p[2] for p in pts if p[0] == 0]
+                    rec["sweeps"][kind]["trims_differ_at_0"] = max(r["trims_differ"] for r in at0)
+                    rec["sweeps"][kind]["ser_at_0"] = at0[0]["ser"]
             for v, _, r in d["flash"]:
                 rec["flash"][str(v)] = r
             ph = sorted(d["phase"], key=lambda t: t[0])
@@ -240,7 +284,7 @@ def plot(res, png_dir, cmd):
         styles[key] = dict(color=colours[ch], ls="-" if label == "tt" else "--", lw=1.4)
     floor = 1e-40
 
-    fig, axes = plt.subplots(2, 3, figsize=(12, 7))
+    fig, axes = plt.subplots(2, 4, figsize=(16, 7))
     kinds = list(SWEEPS) + ["flash"]
     for ax, kind in zip(axes.ravel(), kinds):
         for key, rec in res.items():
@@ -254,8 +298,9 @@ def plot(res, png_dir, cmd):
             else:
                 sw = rec["sweeps"][kind]
                 ax.plot(sw["values"], np.maximum(sw["ser"], floor), marker=".", label=key, **styles[key])
-                ax.set_xlabel(f"{SWEEPS[kind][0]} ({SWEEPS[kind][1]})", fontsize=9)
-                ax.set_title(SWEEPS[kind][0], fontsize=10)
+                name = PLOT_NAMES.get(kind, SWEEPS[kind][0])
+                ax.set_xlabel(f"{name} ({SWEEPS[kind][1]})", fontsize=9)
+                ax.set_title(name, fontsize=10)
         ax.axhline(study.SER_TARGET, color="k", lw=0.8, ls=":")
         ax.set_yscale("log")
         ax.set_ylim(floor, 1)
@@ -287,12 +332,62 @@ def plot(res, png_dir, cmd):
     plt.close(fig)
 
 
-def commit():
+def commit(root=None):
+    root = ROOT if root is None else root
     try:
-        return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=ROOT,
+        return subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], cwd=root,
                               capture_output=True, text=True, check=True).stdout.strip()
     except (OSError, subprocess.CalledProcessError):
         return "unknown (no git)"
+
+
+class DirtyTree(RuntimeError):
+    """The tree has uncommitted changes (or its state can't be read) where a clean one is required."""
+
+
+def clean_commit(root=None):
+    """The short commit of a tree without uncommitted changes: `git status --porcelain` (modified, staged,
+    deleted and untracked files that are not ignored) must print nothing. Raises DirtyTree otherwise, or
+    when git can't tell (no git, not a repository)."""
+    root = ROOT if root is None else root
+    try:
+        st = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True, text=True,
+                            check=True).stdout
+        rev = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True, text=True,
+                             check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as exc:
+        raise DirtyTree(f"the tree's state can't be read with git: {exc}") from exc
+    if st.strip():
+        files = ", ".join(line[3:] for line in st.splitlines()[:5])
+        raise DirtyTree(f"the tree has uncommitted changes ({files}{', ...' if len(st.splitlines()) > 5 else ''}):"
+                        " commit them first, or write the page elsewhere (--md, --png-dir, --json)")
+    if not rev:
+        raise DirtyTree("git gave no commit")
+    return rev
+
+
+def writes_docs(md, png_dir, root=None):
+    """True when the page or the figures would go into the tree's docs/ (the committed record)."""
+    root = ROOT if root is None else root
+    docs = os.path.realpath(os.path.join(root, "docs"))
+    return (os.path.dirname(os.path.realpath(md)) == docs or os.path.realpath(png_dir) == docs)
+
+
+def calibration_holds(res, keys):
+    """The page's sentence on where the design's calibration at the references stops holding SER 1e-4."""
+    def one(k, kind):
+        lim = res[k]["sweeps"][kind]["limit"]
+        vals = res[k]["sweeps"][kind]["values"]
+        if lim is None:
+            return f"{k}: not within the sweep (SER at most 1e-4 to {vals[-1]} mV)"
+        if lim == vals[0]:
+            return f"{k}: above 1e-4 at {vals[0]} mV already"
+        return f"{k}: {lim:.3g} mV"
+    return ("**The comparator error at its reference**: the design's calibration at the references stops "
+            "holding SER 1e-4 (the worst of the draws, the sweep after the calibration) at an rms error of "
+            + "; ".join(one(k, "ref_cal") for k in keys)
+            + ". Left in (the design point's trims, as a calibration at zero reference would leave it): "
+            + "; ".join(one(k, "ref_left") for k in keys) + ".")
 
 
 def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
@@ -302,8 +397,10 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
     L.append("# Study: what offsets, interleaving and three bits cost")
     L.append("")
     L.append(f"Made by `{make_cmd}` (the model bench at tt and at ss, `signoff sim signoff/idryx.toml model "
-             f"--corner C --out build/study/C`, then `{cmd}`) at commit `{rev}` (`-dirty`: with changes not "
-             f"yet committed).{' NOTE: ' + note if note else ''} Model figures (the link "
+             f"--corner C --out build/study/C`, then `{cmd}`) at commit `{rev}`"
+             + (" (`-dirty`: with changes not yet committed)." if rev.endswith("-dirty") else
+                ", from a clean tree (no uncommitted changes: checked before the run and again before writing).")
+             + f"{' NOTE: ' + note if note else ''} Model figures (the link "
              "model's statistical SER estimate, not transistors, not RTL), at the settings that the RTL found in "
              "each corner's model bench (`signoff sim signoff/idryx.toml model --corner tt` and `--corner ss`: "
              "block data of that corner's schematic block benches). "
@@ -323,6 +420,25 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
              "each offset through the comparator bench's measured trim curve; it saturates at codes -32 and "
              "+31). The other sweeps keep the design point's comparators: the link model's drawn offsets "
              "(33 mV sigma) with the trims that the RTL's calibration found.")
+    L.append("- **Comparator error at its reference** (rms sigma_e, 0 to 60 mV): the part of each comparator's "
+             "threshold error that a calibration at zero reference would leave (its offset's and its trim's "
+             "change with the reference pair, the kickback), added to the design point's comparators (the link "
+             "model's drawn offsets at the design span) as e_c = sigma_e z_c, z the 28 unit normals after the "
+             "offset sweep's 28 in each of the same seeds "
+             f"({', '.join(hex(s) for s in study.OFFSET_DRAW_SEEDS[:n_draws])}), so that the error is "
+             "independent of the design point's offsets; the same z at every sigma_e, **the worst of the "
+             f"{n_draws} draws** at each. **Left in**: the design point's trims (the RTL's, found without the "
+             "error) held, as a calibration at zero reference would leave it. **After the design's "
+             "calibration**: the logic's calibration at each comparator's own reference "
+             "(`model.calibration.calibrate`, the RTL's search bit for bit) run on these comparators against "
+             "the calibration pair as the model's lane holds it (g_s T_k / 0.955 at the hold node), each "
+             f"window of {calibration.WINDOW_RESET} decisions given the balance nearest to its expected value "
+             "with the 1.8 mV comparator noise (`model.study.calibrate_at_references`: deterministic, where the "
+             "RTL's windows carry that noise's draws). For scale: the calibration page (\"Calibration of each "
+             "comparator at its own reference\", section \"Why\") gives slice 2's seven thresholds at span code 3 "
+             "with codes found at zero reference at -33.5, +14.0, -1.2, +1.8, +20.9, +45.3 and -2.7 mV from "
+             "their targets (one slice, tt, schematic, one mismatch draw, before the junction areas): 23.4 mV "
+             "rms.")
     L.append("- **Interleaving mismatch**, a spread D between neighbouring slices: slices 0 and 2 at +D/2, "
              "slices 1 and 3 at -D/2. Skew: slice s samples at the design phase + tau_s (its own pulse "
              "response, slope and curvature there). Gain: the track-and-hold's gain g_s = 1 +- D/2 scales "
@@ -374,7 +490,8 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
     L.append("")
     L.append("| sweep | " + " | ".join(keys) + " |")
     L.append("|---|" + "---|" * len(keys))
-    for kind, (title, unit, vals) in SWEEPS.items():
+    for kind, (title, unit, _) in SWEEPS.items():
+        vals = res[keys[0]]["sweeps"][kind]["values"]
         L.append(f"| {title} (0 to {vals[-1]} {unit}) | " + " | ".join(
             fmt_lim(res[k]["sweeps"][kind]["limit"], unit, vals[0]) for k in keys) + " |")
     row = []
@@ -395,31 +512,57 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
             row.append(f"{lft:+.1f} .. {rgt:+.1f} ps: {rgt - lft:.1f} ps wide")
     L.append("| bathtub: phases from the design's with SER at most 1e-4 | " + " | ".join(row) + " |")
     L.append("")
+    L.append(calibration_holds(res, keys))
+    L.append("")
     L.append("![SER against each swept parameter](margin_scan.png)")
     L.append("")
     L.append("![Bathtub](bathtub.png)")
     L.append("")
-    for kind, (title, unit, vals) in SWEEPS.items():
+    for kind, (title, unit, _) in SWEEPS.items():
+        vals = res[keys[0]]["sweeps"][kind]["values"]
         draws = res[keys[0]]["sweeps"][kind]["draws"]
         L.append(f"## {title[0].upper() + title[1:]}")
         L.append("")
+        ref = kind in ("ref_left", "ref_cal")
         if draws > 1:
             L.append(f"The worst of {draws} draws at each sigma: the largest SER, the smallest eye and margin, "
-                     "the largest trim residue (|offset + trim shift|).")
+                     + ("the largest |threshold - T_k| at the flash input (offset, error at the reference and "
+                        "trim shift)" if ref else "the largest trim residue (|offset + trim shift|)")
+                     + (", the most comparators out of the trim's reach at their references (the calibration's "
+                        "mask; their codes saturate)" if kind == "ref_cal" else "") + ".")
+            L.append("")
+        if kind == "ref_cal":
+            d0 = [res[k]["sweeps"][kind]["trims_differ_at_0"] for k in keys]
+            if not any(d0):
+                L.append("At 0 mV this calibration gives the RTL's codes on all 28 comparators at every corner "
+                         "and channel: its first row is the design point.")
+            else:
+                L.append("At 0 mV this calibration's codes differ from the RTL's on " + ", ".join(
+                    f"{n} ({k})" for n, k in zip(d0, keys)) + " of the 28 comparators (the RTL's windows "
+                    "carry the comparator noise's draws; this one takes each balance's expected value), so its "
+                    "first row need not be the design point's SER: " + ", ".join(
+                        f"{res[k]['sweeps'][kind]['ser_at_0']:.4e} against {res[k]['design']['ser']:.4e} ({k})"
+                        for k in keys) + ".")
             L.append("")
         head = f"| {unit} | " + " | ".join(f"{k}: SER, margin mV" for k in keys)
         resid = res[keys[0]]["sweeps"][kind]["residue_worst_mv"] is not None
+        unr = res[keys[0]]["sweeps"][kind].get("unreachable_worst") is not None
         if resid:
-            head += " | worst residue mV (" + ", ".join(keys) + ")"
+            head += (" | worst abs(threshold - T_k) mV (" if ref else " | worst residue mV (") + ", ".join(keys) + ")"
+        if unr:
+            head += " | out of reach (" + ", ".join(keys) + ")"
         L.append(head + " |")
-        L.append("|---|" + "---|" * (len(keys) + int(resid)))
+        L.append("|---|" + "---|" * (len(keys) + int(resid) + int(unr)))
         for i, v in enumerate(vals):
             cells = [f"{fmt_ser(res[k]['sweeps'][kind]['ser'][i])}, {fmt_mg(res[k]['sweeps'][kind]['margin_mv'][i])}"
                      for k in keys]
             line = f"| {v:g} | " + " | ".join(cells)
             if resid:
                 line += " | " + ", ".join(f"{res[k]['sweeps'][kind]['residue_worst_mv'][i]:.1f}" for k in keys)
+            if unr:
+                line += " | " + ", ".join(str(res[k]["sweeps"][kind]["unreachable_worst"][i]) for k in keys)
             L.append(line + " |")
+
         if kind in ("skew", "gain", "toff"):
             L.append("")
             L.append("Smallest eye at the flash input (mV), the same points: " + "; ".join(
@@ -441,6 +584,49 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
              "data decisions move out to its thresholds at +-30/7 Delta (0.29 Delta from +-4 Delta: about "
              "11 mV at span code 3, where Delta is about 40 mV). The 5-bit flash's thresholds (multiples of "
              "0.4 Delta) include +-4 Delta. The taps are the 3-bit flash's, not retrained for the finer flashes.")
+    L.append("")
+    L.append("## Zero-forcing FFE taps on three bits")
+    L.append("")
+    L.append("At each design point: the FFE taps that null the hold node's cursors -1, +1, +2 and +3 at the "
+             "design phase with the main tap held at 64 (`model.study.zero_forcing_taps`, rounded to integers), "
+             "against the design's taps, on unquantised samples (the ideal quantiser above: v = x / Delta) and "
+             "on the 3-bit codes of the design point's comparators; the design's DFE tap. Eye: the noise-free "
+             "smallest PAM4 eye of the equalised y Delta / 64 at the flash input (unquantised samples only).")
+    L.append("")
+    L.append("| corner, channel | cursors -1, +1, +2, +3 (of the main) | zero-forcing taps | unquantised, design "
+             "taps: eye mV, SER | unquantised, zero-forcing: eye mV, SER | 3-bit codes, design taps: SER, margin "
+             "mV | 3-bit codes, zero-forcing: SER, margin mV | largest non-main term on the codes (bound 7 x sum "
+             "abs(tap)), units of Delta/64 | decisions changed on the codes |")
+    L.append("|---|---|---|---|---|---|---|---|---|")
+    for k in keys:
+        z = res[k]["zf"]
+        cur = z["cursors"]
+        bound = 7 * sum(abs(t) for i, t in enumerate(z["taps"]) if i != 1)
+        L.append(f"| {k} | {cur[0]:+.3f}, {cur[2]:+.3f}, {cur[3]:+.3f}, {cur[4]:+.3f} | "
+                 f"{', '.join(str(t) for t in z['taps'])} | "
+                 f"{z['design_ideal']['eye_mv']:.1f}, {fmt_ser(z['design_ideal']['ser'])} | "
+                 f"{z['zf_ideal']['eye_mv']:.1f}, {fmt_ser(z['zf_ideal']['ser'])} | "
+                 f"{fmt_ser(z['design_3bit']['ser'])}, {fmt_mg(z['design_3bit']['margin_mv'])} | "
+                 f"{fmt_ser(z['zf_3bit']['ser'])}, {fmt_mg(z['zf_3bit']['margin_mv'])} | "
+                 f"{z['zf_3bit']['rest_max']:.0f} ({bound}) | {z['changed_3bit']} of 508 |")
+    L.append("")
+    d1s = {int(res[k]["design"]["settings"]["d1"]) for k in keys}
+    inside = [k for k in keys if 7 * sum(abs(t) for i, t in enumerate(res[k]["zf"]["taps"]) if i != 1) < 64]
+    unchanged = [k for k in keys if res[k]["zf"]["changed_3bit"] == 0]
+    opened = [k for k in keys if res[k]["zf"]["zf_ideal"]["eye_mv"] > res[k]["zf"]["design_ideal"]["eye_mv"]]
+    L.append("On the codes the main term is 64 v with v odd, and the slicer's boundaries 0 and +-256 lie 64 from "
+             "every such value: while the other taps' terms stay inside +-64 no decision can change, whatever "
+             "the codes" + (" (the design's DFE tap is 0 at every point here)." if d1s == {0} else
+                            " (less the DFE term, which is not 0 at every point here)."))
+    L.append("")
+    if len(inside) == len(keys) and len(unchanged) == len(keys) and d1s == {0}:
+        L.append("Here, at " + ("every corner and channel" if len(opened) == len(keys) else ", ".join(opened))
+                 + ", zero-forcing opens the eye on unquantised samples; on the 3-bit codes its taps' terms stay "
+                 "inside +-64 whatever the codes (the bound above) and no decision changes: the SER on three bits "
+                 "is the design taps' SER, so zero-forcing gains nothing there.")
+    else:
+        L.append("Zero-forcing taps' terms stay inside +-64 at " + (", ".join(inside) or "none of the points")
+                 + "; no noise-free decision on the codes changes at " + (", ".join(unchanged) or "none") + ".")
     L.append("")
     L.append("## The estimate against a bit-by-bit count")
     L.append("")
@@ -475,9 +661,14 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
              "alternating pattern, not random draws. The taps and the phase are the design point's and are "
              "not re-adapted to the swept parameter (the RTL's Mueller-Muller loop and phase scan would move "
              "the phase under skew; the LMS would retrain for a finer flash). The comparator offsets are "
-             "drawn from named seeds (the offset bench measured the transistor lane's 28 at 45 mV sigma at tt, "
-             "one draw, docs/offsets.md), and the same at every reference level. "
-             "The estimate's tails are Gaussian by assumption (model/README.md, \"Not modelled yet\").")
+             "drawn from named seeds, not measured (the transistor lane's 28 untrimmed thresholds, one mismatch "
+             "draw, lie 61.8 mV rms from their targets at tt in the page \"Comparator offsets with fixed-seed "
+             "mismatch, each comparator at its own reference\", section tt, from the sign-off run at bcee8d2), and "
+             "the same at every reference level but for the error at the reference, swept on its own above. The "
+             "calibration at the references runs at the design span only (the RTL's second calibration after a "
+             "change of span is not modelled here), on the model's ideal pair. "
+             "The estimate's tails are Gaussian by assumption (the link model's README, \"Idryx link model\", "
+             "section \"Not modelled yet\").")
     L.append("")
     return "\n".join(L)
 
@@ -505,9 +696,18 @@ def main(argv=None):
                     "script wrote (no point is recomputed; its command, commit and times are kept)")
     ap.add_argument("--note", default="", help="a sentence for the table's page on where the runs came from")
     args = ap.parse_args(argv)
+    need_clean = writes_docs(args.md, args.png_dir)
+    rev = None
+    if need_clean:
+        try:
+            rev = clean_commit()
+        except DirtyTree as exc:
+            ap.error(f"refusing to write {args.md} and the figures into docs/: {exc}")
     if args.render:
         with open(args.render) as fh:
             saved = json.load(fh)
+        if need_clean and str(saved.get("commit", "")).endswith("-dirty"):
+            ap.error(f"refusing to render into docs/ from {args.render}: it was made from a dirty tree")
         res = saved["results"]
         plot(res, args.png_dir, args.make_command)
         with open(args.md, "w") as fh:
@@ -536,7 +736,8 @@ def main(argv=None):
             argl[i] = "--note=NOTE"
     cmd = "benches/study.py " + " ".join(argl)
 
-    rev = commit()
+    if not need_clean:
+        rev = commit()
     t0 = time.perf_counter()
     tasks = tasks_for(runs, args.draws)
     say(f"{len(tasks)} points on {args.jobs} processes")
@@ -554,6 +755,14 @@ def main(argv=None):
     wall = time.perf_counter() - t0
     ru_s, ru_c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = ru_s.ru_utime + ru_s.ru_stime + ru_c.ru_utime + ru_c.ru_stime
+    if need_clean:                      # the tree must still be the commit that the page names
+        try:
+            again = clean_commit()
+        except DirtyTree as exc:
+            raise SystemExit(f"benches/study.py: the tree changed during the run; nothing written: {exc}")
+        if again != rev:
+            raise SystemExit(f"benches/study.py: the commit moved from {rev} to {again} during the run; "
+                             "nothing written")
     for p in (args.md, args.json):
         os.makedirs(os.path.dirname(os.path.abspath(p)), exist_ok=True)
     os.makedirs(args.png_dir, exist_ok=True)

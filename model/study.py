@@ -54,6 +54,26 @@ Comparator offsets: off = sigma * z, z the unit normal draws of OFFSET_DRAW_SEED
   model's own draw, lanespec.RNG_CMP_OFFSETS, so sigma = 33 mV gives its offsets), the same z at every sigma;
   untrimmed: trims 0; trimmed: model.offsets.calibrate(off, trim curve). At each sigma the worst of the draws
   (largest SER; smallest margin) is reported.
+The comparator's error at its reference: the part of a comparator's threshold error that a calibration at zero
+  reference would leave (the offset's and the trim's change with the reference pair, kickback). Comparator
+  c = 7 s + k at the design span then sits at
+      theta_c = T_k + off_c + e_c + a_c shift(trim_c),   e_c = sigma_e * z'_c
+  off_c the design point's offsets (the link model's draw, as in every other sweep), a_c its trim scales,
+  z'_c unit normal draws: of each seed of OFFSET_DRAW_SEEDS the 28 values after the 28 that the offset sweep
+  uses (ref_error_draws), so e is independent of the design point's offsets (the first seed's first 28).
+  Left in: the design point's trims (the RTL's, found without e) held: what the error costs when nothing
+  calibrates at the reference; at sigma_e = 0 the design point itself.
+  After the design's calibration: the logic's calibration at the references (model.calibration.calibrate,
+  the RTL's procedure, bit-exact) run on these comparators against the calibration pair as the model's lane
+  holds it (model.frontend.LaneModel.pair: g_s T_k(N) / CAL_G0 at the hold node), each window's balance
+  its expected value W (2 P(1) - 1), P(1) = Phi((pair - theta) / sigma_c), rounded to the nearest balance
+  that W decisions can give (calibrate_at_references): deterministic, where the RTL's windows carry the
+  comparator noise's draws, so a code on a near tie may differ from the RTL's by one.
+  At each sigma_e the worst of the draws (largest SER; smallest margin) is reported (worst_over_draws).
+Zero-forcing FFE (zero_forcing_taps): with the main tap held at 64, the pre-cursor tap and the three
+  post-cursor taps that null the equalised pulse's cursors -1, +1, +2, +3 (the hold node's pulse at the
+  design phase), rounded to integers; applied to unquantised samples (the ideal quantiser) and to the
+  3-bit codes (equalised_eye: the noise-free eye of y Delta / main at the flash input).
 """
 import json
 import os
@@ -61,7 +81,7 @@ import os
 import numpy as np
 from scipy.special import ndtr
 
-from model import equaliser, frontend, lanespec, link, measure, offsets
+from model import calibration, equaliser, frontend, lanespec, link, measure, offsets
 from model import ser as ser_mod
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
@@ -393,11 +413,11 @@ def _slice_vectors(gain, t_offset, skew):
     return out
 
 
-def study_ser(pt, bits=3, theta=None, gain=None, t_offset=None, skew=None, phase_code=None):
+def study_ser(pt, bits=3, theta=None, gain=None, t_offset=None, skew=None, phase_code=None, ffe=None):
     """The SER estimate and the noise-free eye and margin at the design point `pt` with the given flash
     (bits 3, 4, 5 or None for the ideal quantiser; theta (4, N) the comparators, default pt.theta(bits)),
-    per-slice gain g_s, offset o_s (V) and skew tau_s (s), and phase_code (default the design's).
-    Returns dict(ser, eye_mv, margin_mv, per_symbol)."""
+    per-slice gain g_s, offset o_s (V) and skew tau_s (s), phase_code (default the design's) and FFE taps
+    (default the design's; the DFE tap is the design's). Returns dict(ser, eye_mv, margin_mv, per_symbol)."""
     g, o, ts = _slice_vectors(gain, t_offset, skew)
     tau = pt.tau(phase_code)
     lev = pt.levels
@@ -410,7 +430,7 @@ def study_ser(pt, bits=3, theta=None, gain=None, t_offset=None, skew=None, phase
     m, sl = n % P, n % 4
     s_sent = 2 * lev[m].astype(np.int64) - 3
     sigma, jit, sc = pt.sigma, pt.jit, pt.cmp_noise
-    ffe, d1 = equaliser.check_taps(pt.ffe, pt.d1)
+    ffe, d1 = equaliser.check_taps(pt.ffe if ffe is None else ffe, pt.d1)
     if bits is None:
         per = _ideal_per_symbol(pt, tabs, m, sl, s_sent, g, o, ffe, d1)
         th = None
@@ -587,6 +607,171 @@ def offset_draws(sigma_v, n=None):
     """The offset sweep's draws at sigma_v: a list of 28-value arrays (sigma_v * unit draw of each seed)."""
     seeds = OFFSET_DRAW_SEEDS if n is None else OFFSET_DRAW_SEEDS[:n]
     return [sigma_v * np.random.default_rng(s).normal(0.0, 1.0, lanespec.N_CMP) for s in seeds]
+
+
+def ref_error_draws(sigma_v, n=None):
+    """The reference-error sweep's draws at sigma_v: a list of 28-value arrays, sigma_v times the 28 unit
+    normals that follow the offset sweep's 28 in each seed's stream (OFFSET_DRAW_SEEDS)."""
+    if not (np.isfinite(sigma_v) and sigma_v >= 0):
+        raise ValueError("the reference error's sigma must be a finite number >= 0")
+    seeds = OFFSET_DRAW_SEEDS if n is None else OFFSET_DRAW_SEEDS[:n]
+    return [sigma_v * np.random.default_rng(s).normal(0.0, 1.0, 2 * lanespec.N_CMP)[lanespec.N_CMP:]
+            for s in seeds]
+
+
+def _check_ref_error(ref_err_v):
+    e = np.asarray(ref_err_v, dtype=float)
+    if e.shape != (lanespec.N_CMP,) or not np.all(np.isfinite(e)):
+        raise ValueError(f"the error at the references is {lanespec.N_CMP} finite volts")
+    return e
+
+
+def reference_thresholds(pt, ref_err_v, trims):
+    """theta (4, 7) at the flash input at the design span: T_k + off_c + e_c + a_c shift(trim_c)."""
+    e = _check_ref_error(ref_err_v)
+    off = frontend.offsets_at(pt.offsets_v, pt.settings["span"]) + e
+    return frontend.comparator_thresholds(pt.ladder7, off, offsets.check_trims(trims), pt.curve,
+                                          pt.lane.trim_scale)
+
+
+def window_balance(p_one, window):
+    """The balance (ones - zeros) of a window of W decisions nearest to its expected value W (2 p - 1):
+    an integer of W's parity in -W..W (half-way cases to the even count of ones)."""
+    p = np.asarray(p_one, dtype=float)
+    if not np.all((p >= 0) & (p <= 1)):
+        raise ValueError("a probability of a one must lie in 0..1")
+    w = max(1, int(window))
+    ones = np.rint(w * p).astype(np.int64)
+    return 2 * ones - w
+
+
+def calibrate_at_references(pt, ref_err_v, window=calibration.WINDOW_RESET):
+    """The logic's calibration at each comparator's reference (model.calibration.calibrate) on the design
+    point's comparators with the error ref_err_v (28 V) at their references, at the design span, against
+    the model lane's calibration pair; each window's balance from its expected value (window_balance).
+    Returns (trims (28,), the calibration's dict)."""
+    e = _check_ref_error(ref_err_v)
+    span = int(pt.settings["span"])
+    off = frontend.offsets_at(pt.offsets_v, span) + e
+    scale = pt.lane.trim_scale
+    sc = pt.cmp_noise
+
+    def balance(k, codes4):
+        idx = [7 * s + k for s in range(lanespec.N_SLICES)]
+        th = pt.ladder7[k] + off[idx] + scale[idx] * offsets.trim_shift(pt.curve, list(codes4))
+        r = pt.lane.pair(span, 1 << k)
+        d = r - th
+        p1 = ndtr(d / sc) if sc > 0 else (d > 0).astype(float)
+        return [int(b) for b in window_balance(p1, window)]
+
+    res = calibration.calibrate(balance, window)
+    return np.array(res["trims"], dtype=np.int64), res
+
+
+def ref_error_point(pt, ref_err_v, calibrated):
+    """One point of the reference-error sweep: study_ser's dict at the comparators with the error ref_err_v
+    at their references, with the design point's trims (calibrated False) or after the calibration at the
+    references (True); adds residue_worst_mv (the largest |theta - T_k| at the flash input), unreachable
+    (comparators that the calibration could not reach; 0 when not calibrated) and trims."""
+    if calibrated:
+        trims, res = calibrate_at_references(pt, ref_err_v)
+        unreach = bin(int(res["unreach"])).count("1")
+    else:
+        trims, unreach = offsets.check_trims(pt.settings["trims"]), 0
+    th = reference_thresholds(pt, ref_err_v, trims)
+    r = study_ser(pt, theta=th)
+    r["residue_worst_mv"] = float(np.abs(th - pt.ladder7[None, :]).max() * 1e3)
+    r["unreachable"] = unreach
+    r["trims"] = [int(t) for t in trims]
+    return r
+
+
+def worst_over_draws(results):
+    """The worst of a sweep point's draws: the largest SER, the smallest eye and margin, and (where every
+    draw gives them) the largest residue and number of unreachable comparators. Independent of the draws'
+    order; raises ValueError on no draws or on a figure missing or not a number (a margin may be -inf:
+    a level lost)."""
+    rs = list(results)
+    if not rs:
+        raise ValueError("a sweep point needs at least one draw")
+    out = {}
+    for key, pick in (("ser", max), ("eye_mv", min), ("margin_mv", min)):
+        try:
+            vals = [float(r[key]) for r in rs]
+        except (KeyError, TypeError, ValueError) as exc:
+            raise ValueError(f"a draw has no usable {key}: {exc!r}") from exc
+        if any(np.isnan(v) for v in vals) or (key == "ser" and not all(0 <= v <= 1 for v in vals)):
+            raise ValueError(f"a draw's {key} is not a number in range: {vals}")
+        out[key] = pick(vals)
+    for key in ("residue_worst_mv", "unreachable"):
+        have = [key in r for r in rs]
+        if any(have) and not all(have):
+            raise ValueError(f"some draws give {key} and some do not")
+        if all(have):
+            vals = [float(r[key]) for r in rs]
+            if not all(np.isfinite(v) and v >= 0 for v in vals):
+                raise ValueError(f"a draw's {key} is not a finite number >= 0: {vals}")
+            out[key] = max(vals)
+    return out
+
+
+# ------------------------------------------------------------------ zero-forcing taps against three bits
+
+def zero_forcing_taps(pt, main=64):
+    """The FFE taps (5 ints) that null the equalised pulse's cursors -1, +1, +2, +3 with the main tap held
+    at `main`: q_m = sum_i tap_i c_(m + 1 - i), c_j = the hold node's pulse at the design phase + j UI
+    (model.link.cursors), q_-1 = q_1 = q_2 = q_3 = 0; the four free taps rounded to integers. Returns
+    (taps, cursors c_-1..c_3 over c_0)."""
+    tau = pt.tau()
+    j0, c = link.cursors(pt.fe.p_hold[pt.setting], tau)
+
+    def cur(j):
+        i = j - j0
+        return float(c[i]) if 0 <= i < c.size else 0.0
+
+    c0 = cur(0)
+    if not c0 > 0:
+        raise ValueError("the main cursor must be positive")
+    free = [i for i in range(equaliser.N_TAPS) if i != equaliser.MAIN]
+    rows = (-1, 1, 2, 3)
+    a = np.array([[cur(m + 1 - i) for i in free] for m in rows])
+    b = -main * np.array([cur(m + 1 - equaliser.MAIN) for m in rows])
+    sol = np.linalg.solve(a, b)
+    taps = [0] * equaliser.N_TAPS
+    taps[equaliser.MAIN] = int(main)
+    for i, t in zip(free, sol):
+        taps[i] = int(np.rint(t))
+    equaliser.check_taps(taps, 0)
+    return taps, [cur(j) / c0 for j in range(-1, 4)]
+
+
+def equalised_eye(pt, ffe, bits=3):
+    """Noise-free, over the 508 symbols, on the 3-bit codes of the design point's comparators (bits 3) or on
+    the unquantised samples (bits None, v = x / Delta), with the design's DFE tap: dict(eye_mv: the smallest
+    PAM4 eye of y Delta / main at the flash input, rest_max: the largest |sum of the non-main tap terms|
+    (units of Delta/64), decisions: the level decided for each symbol (s in -3, -1, 1, 3, the previous
+    decision the right one))."""
+    ffe, _ = equaliser.check_taps(ffe, 0)
+    tau = pt.tau()
+    lev = pt.levels
+    mu = pt.fe.tables(pt.setting, tau, lev)[0]
+    L = int(np.lcm(lev.size, 4))
+    n = np.arange(L)
+    x = mu[n % lev.size]
+    if bits is None:
+        v = x / pt.delta
+    elif bits == 3:
+        v = code_values(3)[np.array([int(quantise(x[i], pt.theta3[i % 4])[0]) for i in range(L)])]
+    else:
+        raise ValueError("the equalised eye is on the 3-bit codes or unquantised samples")
+    terms = np.array([[tap * v[(i + 1 - t) % L] for t, tap in enumerate(ffe)] for i in range(L)])
+    y = terms.sum(axis=1)
+    rest = np.delete(terms, equaliser.MAIN, axis=1).sum(axis=1)
+    sent = lev[n % lev.size]
+    eye = measure.smallest_eye_height(y * pt.delta / ffe[equaliser.MAIN], sent)
+    prev = 2 * sent[(n - 1) % L].astype(np.int64) - 3
+    dec = equaliser.slice_level(y - pt.d1 * prev)
+    return {"eye_mv": eye * 1e3, "rest_max": float(np.abs(rest).max()), "decisions": dec}
 
 
 # ------------------------------------------------------------------ a bit-by-bit count beside the estimate

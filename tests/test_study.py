@@ -1,8 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
 """Tests of model/study.py: the crossing of the SER target, the study's flash of B bits against the built
-flash, its exact code probabilities, and the design-point SER against model.link.evaluate's."""
+flash, its exact code probabilities, the design-point SER against model.link.evaluate's, the comparators'
+error at their references and the calibration there, the worst over draws, zero-forcing taps on three bits;
+and of benches/study.py: it writes docs/ only from a tree without uncommitted changes."""
+import importlib.util
 import json
 import os
+import subprocess
 
 import numpy as np
 import pytest
@@ -261,3 +265,281 @@ def test_estimate_agrees_with_a_count(noise, kw):
     assert 1e-4 < est < 0.2
     want = est * n
     assert abs(err - want) < 4 * np.sqrt(want) + 0.15 * want
+
+
+# ------------------------------------------------------------------ the comparators' error at their references
+
+def test_reference_error_zero_is_the_design_point(point):
+    pt, ev = point
+    base = study.study_ser(pt)
+    left = study.ref_error_point(pt, np.zeros(28), calibrated=False)
+    assert left["ser"] == base["ser"] == ev["ser"]
+    assert left["margin_mv"] == base["margin_mv"]
+    assert left["unreachable"] == 0 and left["trims"] == pt.settings["trims"]
+    # the design point whose trims are the calibration's at the references: its calibrated sweep starts there
+    trims, res = study.calibrate_at_references(pt, np.zeros(28))
+    assert not res["failed"]
+    st = dict(pt.settings, trims=[int(t) for t in trims])
+    pt2 = study.DesignPoint(CASE, pt.lane.figures, "long", PARAMS, st, pt.offsets_v)
+    ev2 = link.evaluate(CASE, pt.lane.figures, "long", PARAMS, st, pt.offsets_v, n_count=0)
+    cal = study.ref_error_point(pt2, np.zeros(28), calibrated=True)
+    assert cal["trims"] == st["trims"]
+    assert cal["ser"] == study.study_ser(pt2)["ser"] == ev2["ser"]
+
+
+def test_reference_error_left_in_adds_to_the_thresholds(point):
+    pt, _ = point
+    e = np.zeros(28)
+    e[9] = 0.030                                      # slice 1, comparator 2 (k = -1): 30 mV up
+    th0 = study.reference_thresholds(pt, np.zeros(28), pt.settings["trims"])
+    th = study.reference_thresholds(pt, e, pt.settings["trims"])
+    np.testing.assert_array_equal(th0, pt.theta3)
+    d = th - th0
+    assert d[1, 2] == pytest.approx(0.030, abs=1e-15)
+    d[1, 2] = 0.0
+    assert np.all(d == 0)
+
+
+def _ideal_pair_point(point):
+    """The fixture's lane with no offsets and the pair exactly at each ladder threshold (pair gain G0)."""
+    pt, _ = point
+    from model import lanespec
+    pt0 = study.DesignPoint(CASE, pt.lane.figures, "long", PARAMS, pt.settings, np.zeros(28))
+    pt0.lane.pair_gains = np.full(4, lanespec.CAL_G0)
+    return pt0
+
+
+def test_calibration_at_the_references_known_codes(point):
+    """An error of -shift(q) + 0.2 of the local trim step at a comparator's reference: the calibration must
+    find code q there (the nearest to the pair), and code 0 for the comparators without an error; the
+    error's sign and the trim curve's scale both move the answer."""
+    pt0 = _ideal_pair_point(point)
+    np.testing.assert_allclose(pt0.lane.pair(3, 1 << 6), pt0.ladder7[6], rtol=1e-12)
+    curve = pt0.curve
+    want = {0: 5, 9: -7, 17: 20, 27: -30}
+    e = np.zeros(28)
+    for c, q in want.items():
+        step = curve[q + 32] - curve[q + 31]
+        e[c] = -curve[q + 32] + 0.2 * step
+    trims, res = study.calibrate_at_references(pt0, e)
+    assert not res["failed"]
+    expect = np.zeros(28, np.int64)
+    for c, q in want.items():
+        expect[c] = q
+    np.testing.assert_array_equal(trims, expect)
+    # the opposite error needs codes of the opposite sign: those whose shift is nearest to +e (the trim
+    # curve is not odd, so they are not simply -q)
+    trims_neg, _ = study.calibrate_at_references(pt0, -e)
+    nearest = offsets.calibrate(-e, curve)
+    assert np.abs(trims_neg - nearest).max() <= 1          # a near tie in a window of 64 may go either way
+    assert np.abs(-e + offsets.trim_shift(curve, trims_neg)).max() <= np.diff(curve).max()
+    assert all(np.sign(trims_neg[c]) == -np.sign(q) for c, q in want.items())
+    # a comparator out of the trim's reach: above the largest shift -> unreachable, code -32
+    e2 = np.zeros(28)
+    e2[4] = 0.4
+    trims2, res2 = study.calibrate_at_references(pt0, e2)
+    assert res2["failed"] and res2["unreach"] == 1 << 4 and trims2[4] == -32
+    r = study.ref_error_point(pt0, e2, calibrated=True)
+    assert r["unreachable"] == 1
+
+
+def test_calibration_lands_each_threshold_on_its_pair(point):
+    """With the design point's offsets and a 25 mV error at the references, every calibrated threshold lies
+    within a trim step of its pair (at the hold node), while the error left in does not."""
+    pt, _ = point
+    e = study.ref_error_draws(0.025)[1]
+    trims, res = study.calibrate_at_references(pt, e)
+    assert not res["failed"]
+    th = study.reference_thresholds(pt, e, trims)
+    pair = np.array([pt.lane.pair(3, 1 << k) for k in range(7)]).T            # (4 slices, 7)
+    step = np.diff(pt.curve).max()
+    assert np.abs(th - pair).max() <= step
+    left = study.reference_thresholds(pt, e, pt.settings["trims"])
+    assert np.abs(left - pair).max() > 2 * step
+
+
+def test_window_balance_known_answers():
+    np.testing.assert_array_equal(study.window_balance([0.0, 0.5, 1.0, 0.75], 64), [-64, 0, 64, 32])
+    assert int(study.window_balance([0.5], 63)[0]) in (-1, 1)            # the parity of 63 decisions
+    assert all((63 - b) % 2 == 0 for b in study.window_balance(np.linspace(0, 1, 17), 63))
+    for bad in ([1.2], [-0.1], [float("nan")]):
+        with pytest.raises(ValueError):
+            study.window_balance(bad, 64)
+
+
+def test_reference_error_draws_are_fixed_and_independent_of_the_offsets():
+    a, b = study.ref_error_draws(0.010), study.ref_error_draws(0.030)
+    assert len(a) == len(study.OFFSET_DRAW_SEEDS)
+    for x, y in zip(a, b):
+        assert x.shape == (28,)
+        np.testing.assert_allclose(y, 3 * x, rtol=1e-12)
+    np.testing.assert_array_equal(study.ref_error_draws(0.010)[2], a[2])
+    # not the offsets' draw (the first seed's first 28 values are the design point's offsets)
+    z_off = offsets.draw_offsets() / 0.033
+    assert abs(np.corrcoef(z_off, a[0] / 0.010)[0, 1]) < 0.5
+    assert np.all(study.ref_error_draws(0.0)[0] == 0)
+    for bad in (-0.01, float("nan"), float("inf")):
+        with pytest.raises(ValueError):
+            study.ref_error_draws(bad)
+
+
+@pytest.mark.parametrize("bad", [np.zeros(27), np.zeros((4, 7)), np.full(28, np.nan), "garbled", None])
+def test_reference_error_garbled_input_fails(point, bad):
+    pt, _ = point
+    with pytest.raises((ValueError, TypeError)):
+        study.ref_error_point(pt, bad, calibrated=False)
+    with pytest.raises((ValueError, TypeError)):
+        study.calibrate_at_references(pt, bad)
+
+
+def test_a_larger_error_never_gives_a_smaller_worst_case(point):
+    """Left in, over the three draws: the worst SER rises and the worst margin falls with the error; after
+    the calibration, 60 mV (codes saturating) leaves a smaller worst margin than 0 mV."""
+    pt, _ = point
+    prev = None
+    for sig in (0.0, 0.010, 0.020, 0.040):
+        w = study.worst_over_draws([study.ref_error_point(pt, e, False) for e in study.ref_error_draws(sig)])
+        if prev is not None:
+            assert w["ser"] >= prev["ser"] and w["margin_mv"] <= prev["margin_mv"]
+        prev = w
+    c0 = study.worst_over_draws([study.ref_error_point(pt, e, True) for e in study.ref_error_draws(0.0)])
+    c60 = study.worst_over_draws([study.ref_error_point(pt, e, True) for e in study.ref_error_draws(0.060)])
+    assert c60["margin_mv"] < c0["margin_mv"] - 10 and c60["ser"] > c0["ser"]
+    assert c60["unreachable"] >= 1
+
+
+def test_worst_over_draws_in_both_orders():
+    a = {"ser": 1e-6, "eye_mv": 90.0, "margin_mv": 12.0, "residue_worst_mv": 3.0, "unreachable": 0}
+    b = {"ser": 1e-9, "eye_mv": 95.0, "margin_mv": 8.0, "residue_worst_mv": 7.5, "unreachable": 2}
+    want = {"ser": 1e-6, "eye_mv": 90.0, "margin_mv": 8.0, "residue_worst_mv": 7.5, "unreachable": 2}
+    assert study.worst_over_draws([a, b]) == want
+    assert study.worst_over_draws([b, a]) == want
+    lost = dict(b, margin_mv=-np.inf)
+    assert study.worst_over_draws([a, lost])["margin_mv"] == -np.inf
+    assert study.worst_over_draws([a]) == a
+    for bad in ([], [a, {"ser": 1e-3, "eye_mv": 1.0}], [a, dict(b, ser=float("nan"))], [a, dict(b, ser=1.5)],
+                [a, {"ser": 1e-3, "eye_mv": 1.0, "margin_mv": 2.0}], [dict(a, margin_mv="x")]):
+        with pytest.raises(ValueError):
+            study.worst_over_draws(bad)
+
+
+# ------------------------------------------------------------------ zero-forcing taps against three bits
+
+def test_zero_forcing_taps_known_answers(point, monkeypatch):
+    pt, _ = point
+    # cursors j = -2..3: a post-cursor of -1/16 of the main needs +4 on the first post-cursor tap
+    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 0, 1.0, -1 / 16, 0, 0])))
+    taps, cur = study.zero_forcing_taps(pt)
+    assert taps == [0, 64, 4, 0, 0]
+    np.testing.assert_allclose(cur, [0, 1, -1 / 16, 0, 0])
+    # a pre-cursor of +1/16 needs -4 on the pre-cursor tap
+    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 1 / 16, 1.0, 0, 0, 0])))
+    assert study.zero_forcing_taps(pt)[0] == [-4, 64, 0, 0, 0]
+    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 0, -1.0, 0, 0, 0])))
+    with pytest.raises(ValueError):
+        study.zero_forcing_taps(pt)
+
+
+@pytest.fixture(scope="module")
+def reset_point(point):
+    """The fixture's lane at the reset taps (main 64, the others 0, no DFE), as the RTL leaves them."""
+    pt, _ = point
+    st = dict(pt.settings, ffe=[0, 64, 0, 0, 0], d1=0)
+    return study.DesignPoint(CASE, pt.lane.figures, "long", PARAMS, st, pt.offsets_v)
+
+
+def test_zero_forcing_opens_the_unquantised_eye_and_changes_no_code_decision(reset_point):
+    pt = reset_point
+    taps, _ = study.zero_forcing_taps(pt)
+    assert 7 * sum(abs(t) for i, t in enumerate(taps) if i != 1) < 64
+    ideal_d, ideal_z = study.equalised_eye(pt, pt.ffe, None), study.equalised_eye(pt, taps, None)
+    assert ideal_z["eye_mv"] > ideal_d["eye_mv"] + 10
+    assert ideal_d["rest_max"] == 0
+    c_d, c_z = study.equalised_eye(pt, pt.ffe, 3), study.equalised_eye(pt, taps, 3)
+    np.testing.assert_array_equal(c_z["decisions"], c_d["decisions"])
+    assert 0 < c_z["rest_max"] < 64
+    s_d, s_z = study.study_ser(pt, bits=3), study.study_ser(pt, bits=3, ffe=taps)
+    assert s_z["ser"] == pytest.approx(s_d["ser"], rel=1e-9)
+    # on unquantised samples the noise-free margin widens (the SER need not fall: at this phase it is set by
+    # the symbols on the steepest slopes, whose jitter the taps do not touch)
+    assert study.study_ser(pt, bits=None, ffe=taps)["margin_mv"] > study.study_ser(pt, bits=None)["margin_mv"] + 3
+    with pytest.raises(ValueError):
+        study.equalised_eye(pt, taps, 4)
+    with pytest.raises(ValueError):
+        study.equalised_eye(pt, [0, 64, 0, 0], 3)
+
+
+# ------------------------------------------------------------------ benches/study.py: docs/ from a clean tree only
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_spec = importlib.util.spec_from_file_location("study_bench", os.path.join(ROOT, "benches", "study.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def _git(cwd, *args):
+    subprocess.run(["git", *args], cwd=cwd, check=True, capture_output=True, text=True,
+                   env=dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@example.org",
+                            GIT_COMMITTER_NAME="t", GIT_COMMITTER_EMAIL="t@example.org"))
+
+
+@pytest.fixture
+def repo(tmp_path):
+    root = tmp_path / "tree"
+    (root / "docs").mkdir(parents=True)
+    (root / "docs" / "study.md").write_text("old page\n")
+    (root / ".gitignore").write_text("/build/\n")
+    _git(root, "init", "-q")
+    _git(root, "add", "-A")
+    _git(root, "commit", "-q", "-m", "first")
+    return root
+
+
+def test_clean_commit_of_a_clean_and_a_dirty_tree(repo, tmp_path):
+    rev = bench.clean_commit(str(repo))
+    assert len(rev) == 7 and int(rev, 16) >= 0
+    (repo / "build").mkdir()
+    (repo / "build" / "x.json").write_text("{}")           # ignored: still clean
+    assert bench.clean_commit(str(repo)) == rev
+    (repo / "docs" / "study.md").write_text("edited\n")     # a modified file
+    with pytest.raises(bench.DirtyTree):
+        bench.clean_commit(str(repo))
+    _git(repo, "checkout", "--", "docs/study.md")
+    (repo / "new.py").write_text("\n")                     # an untracked file
+    with pytest.raises(bench.DirtyTree):
+        bench.clean_commit(str(repo))
+    (repo / "new.py").unlink()
+    _git(repo, "rm", "-q", "--cached", ".gitignore")          # a staged change
+    with pytest.raises(bench.DirtyTree):
+        bench.clean_commit(str(repo))
+    plain = tmp_path / "plain"
+    plain.mkdir()
+    with pytest.raises(bench.DirtyTree):                     # no repository: can't tell, so not clean
+        bench.clean_commit(str(plain))
+
+
+def test_the_bench_refuses_to_write_docs_from_a_dirty_tree(repo, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(bench, "ROOT", str(repo))
+    md, png = str(repo / "docs" / "study.md"), str(repo / "docs")
+    assert bench.writes_docs(md, png) and bench.writes_docs(str(tmp_path / "a.md"), png)
+    assert not bench.writes_docs(str(tmp_path / "a.md"), str(tmp_path))
+    saved = tmp_path / "saved.json"
+    saved.write_text(json.dumps({"commit": "abc1234", "results": {}}))
+    (repo / "model").mkdir()
+    (repo / "model" / "x.py").write_text("\n")               # uncommitted
+    for argv in (["--render", str(saved), "--md", md, "--png-dir", png],
+                 ["--run", f"tt={tmp_path}", "--md", md, "--png-dir", png]):
+        with pytest.raises(SystemExit) as exc:
+            bench.main(argv)
+        assert exc.value.code != 0
+        assert "refusing to write" in capsys.readouterr().err
+    assert (repo / "docs" / "study.md").read_text() == "old page\n"
+    assert not (repo / "docs" / "margin_scan.png").exists()
+    # a JSON from a dirty tree is not rendered into docs/ even from a clean one
+    (repo / "model" / "x.py").unlink()
+    saved.write_text(json.dumps({"commit": "abc1234-dirty", "results": {}}))
+    with pytest.raises(SystemExit) as exc:
+        bench.main(["--render", str(saved), "--md", md, "--png-dir", png])
+    assert exc.value.code != 0
+    assert "made from a dirty tree" in capsys.readouterr().err
+    assert (repo / "docs" / "study.md").read_text() == "old page\n"
