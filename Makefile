@@ -35,10 +35,12 @@
 #                  (benches/provenance.py). All are made in build/docs first and copied over the pages only
 #                  when every one succeeded: a missing point, provenance.json or report section fails, and
 #                  then no page changes.
-#   make signoff   signoff run signoff/idryx.toml, whole; only a last line of SIGNOFF PASS is signed off
-#   make release   channels and rtl, then signoff run signoff/idryx.toml --release (the release bars: nothing may
-#                  be open) into build/signoff/idryx and build/release.log; fails unless its last line is SIGNOFF PASS
-#   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff, then prints signoff/pending
+#   make signoff   signoff run signoff/idryx.toml, whole, into build/signoff/idryx and build/signoff.log; passes on
+#                  SIGNOFF PASS or OPEN; with SIGNOFF_RELEASE=1 the release bars (--release: nothing may be open)
+#                  and only SIGNOFF PASS passes. Only a last line of SIGNOFF PASS is signed off
+#   make release   channels and rtl, then make signoff SIGNOFF_RELEASE=1
+#   make test      all of the above that CI runs: venv, channels, rtl, unit, signoff with the release bars
+#                  (SIGNOFF_RELEASE=1: the specification stands with no open row), then prints signoff/pending
 SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
@@ -145,16 +147,21 @@ docs: venv
 	cp $(DOCS_OUT)/docs/* docs/
 	cp $(DOCS_OUT)/model/README.md model/README.md
 
+# SIGNOFF_RELEASE=1: signoff run --release, the release bars (nothing may be open), and then only SIGNOFF PASS
+# passes; unset: the plain run, which passes on PASS or OPEN (everything that failed is on the pending list).
+SIGNOFF_RELEASE ?=
 signoff: venv
 	mkdir -p build
-	signoff run signoff/idryx.toml 2>&1 | tee build/signoff.log; \
+	signoff run signoff/idryx.toml $(if $(SIGNOFF_RELEASE),--release) 2>&1 | tee build/signoff.log; \
 	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$rc -eq 0 ] ;; *) echo "signoff did not end in PASS or OPEN: $$last"; exit 1 ;; esac
+	case "$$last" in \
+	  "SIGNOFF PASS"*) [ $$rc -eq 0 ] ;; \
+	  "SIGNOFF OPEN"*) if [ -n "$(SIGNOFF_RELEASE)" ]; then echo "a release takes no open row: $$last"; exit 1; fi; [ $$rc -eq 0 ] ;; \
+	  *) echo "signoff did not end in PASS or OPEN: $$last"; exit 1 ;; \
+	esac
 
 release: venv channels rtl
-	signoff run signoff/idryx.toml --release 2>&1 | tee build/release.log; \
-	rc=$${PIPESTATUS[0]}; last=$$(tail -n 1 build/release.log); \
-	case "$$last" in "SIGNOFF PASS"*) [ $$rc -eq 0 ] ;; *) echo "the release did not end in SIGNOFF PASS: $$last"; exit 1 ;; esac
+	@$(MAKE) --no-print-directory signoff SIGNOFF_RELEASE=1
 
 pending:
 	@echo "---- signoff/pending: what is not met or not built yet ----"; cat signoff/pending
@@ -170,5 +177,5 @@ test: venv
 	@$(call TIMED,channels,)
 	@$(call TIMED,rtl,)
 	@$(call TIMED,unit,-o channels)
-	@$(call TIMED,signoff,)
+	@$(call TIMED,signoff,SIGNOFF_RELEASE=1)
 	@$(MAKE) --no-print-directory pending
