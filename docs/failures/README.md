@@ -13,7 +13,7 @@ The status words:
 - **superseded**: a later note or design replaced it, named in the row;
 - **unclear**: the note and the code do not settle it (none on that day).
 
-On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes).
+On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes); two notes written later, both fixed, are in the last table.
 
 ## CTLE and front end
 
@@ -108,3 +108,10 @@ On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 note
 | [calibration-reference-trim-step.md](calibration-reference-trim-step.md) | Calibration at each comparator's reference: a SAR's residue over the 4 mV aim with today's trim step | calibration, strongarm | open: the nearer-code rule built, no balance fins, 7.52 mV worst after trim in the sign-off run at bcee8d2 against the 4 mV aim | a SAR's one-sided residue of 5.16 mV at the references; the nearer code and balance fins explored |
 | [calref-pair-floating.md](calref-pair-floating.md) | The calibration pair left floating in use: the lane's operating point failed in the short setting | cal_ref | fixed | the idle pair floated on leakage and the short setting's operating point failed; idle TGs hold it at the string's centre |
 | [calibration-at-references-ci-time.md](calibration-at-references-ci-time.md) | Calibration at each comparator's reference: built, but its sign-off run does not fit CI's time | calibration, CI time | fixed | the branch's run projected to 130 to 190 minutes; landed by measuring each figure once, in the lane bench |
+
+## Benches and runs (added after the index above was labelled)
+
+| Note | Title | Block or area | Status | What it records |
+|---|---|---|---|---|
+| [bench-deck-title-line.md](bench-deck-title-line.md) | Bench decks: the licence line above the title left five decks with an empty netlist | bench decks | fixed | the SPDX comment above five decks' title lines made ngspice read each title as a netlist line; the title first again |
+| [release-flow-time-out.md](release-flow-time-out.md) | The first release run: the flow bench timed out beside other simulations | flow bench, release | fixed (in how the release is run) | the release at 15aa69a failed only by the flow bench's 100-minute time-out, the router slowed by other sessions' simulations; the release bars now in CI's own sign-off phase |
