@@ -6,9 +6,10 @@ trains itself from reset around the model's lane (model/frontend.py's LaneModel)
 then taken at the settings that the RTL ended with (model/link.py's evaluate):
 
   model bench  - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
-                 measured: the lane bench measures the lane's, this bench keeps its own draw of the
-                 StrongARM header's estimate): training_symbols (symbols from reset to the
-                 sequencer's first error-free check), and ser_long at the RTL's span, taps, phase and trims;
+                 measured: the lane bench measures the lane's, this bench keeps its own draw at 33 mV
+                 sigma, lanespec.CMP_OFFSET_SIGMA_V, the first cut's estimate): training_symbols
+                 (symbols from reset to the sequencer's first error-free check), and ser_long at the
+                 RTL's span, taps, phase and trims;
                - short channel, short CTLE setting (the host writes CTRL.ctle_long = 0), the same offsets:
                  ser_short at the RTL's settings there.
                  The long channel's loop also writes its training trace into the run folder (TRACE_FILE:

@@ -12,11 +12,12 @@ It runs, in this order, and counts every failed check:
      source is missing fails the bench before any runs (suite_files);
   2. the closed loop (model/cosim.py): idryx_rx trains itself from reset around the model's lane
      (model/frontend.py's LaneModel), long channel, typical corner, 28 comparator offsets drawn by
-     model/offsets.py (seed lanespec.RNG_CMP_OFFSETS, sigma 33 mV), then runs WORDS_AFTER_DONE words with
-     the RTL's PRBS7 checker counting. Checks: train_done within the specification's 100 000 symbols, no
-     failure, zero bit errors, at least 10^5 bits checked, the PRBS lock held (and no word seen unlocked
-     after it: the checker's lost-lock count is 0); and the driver's own count
-     of the DFE's decisions against the symbols sent (at the datapath's one delay, DRIVER_DELAY) agrees;
+     model/offsets.py (seed lanespec.RNG_CMP_OFFSETS, sigma 33 mV: lanespec.CMP_OFFSET_SIGMA_V, the first
+     cut's estimate, not measured), then runs WORDS_AFTER_DONE words with the RTL's PRBS7 checker
+     counting. Checks: train_done within the specification's 100 000 symbols, no failure, zero bit
+     errors, at least 10^5 bits checked, the PRBS lock held (and no word seen unlocked after it: the
+     checker's lost-lock count is 0); and the driver's own count of the DFE's decisions against the
+     symbols sent (at the datapath's one delay, DRIVER_DELAY) agrees;
   3. the case where calibration can't succeed: the same lane with comparator UNREACH_INDEX's offset put
      UNREACH_BEYOND_V beyond the end of its trim range. Checks: train_fail, cause 1 (unreachable), the index
      named, the failure within the calibration step's time-out (from reset: the longer of TO_CAL and the

@@ -49,10 +49,10 @@
 *     from -174.2 to +170.0 mV with a 5.4 mV step. (With pmos_rvt inputs, the first cut, the range was
 *     -124 to +121 mV in steps of 2.7 to 5.3 mV, without junctions.)
 *   Range: the offset bench in the sign-off run of commit c4db92e (`signoff run signoff/idryx.toml`,
-*   schematic, seed 7001, each device's draw by its name) measured 40 to 43 mV sigma over the 28
-*   comparators at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff (before the junctions were
-*   counted; the offset bench was not run again), inside the range of -137 to +134 mV with about 70 mV to
-*   spare at tt (with the first cut's rvt inputs and one-instance followers: 45 mV, worst 96 mV).
+*   schematic, seed 7001, each device's draw by its name) measured 39.9 / 42.5 / 40.1 mV sigma over the 28
+*   comparators at zero reference at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff (before the
+*   junctions; not run again): inside -137 to +134 mV, about 70 mV to spare at tt (the first cut's rvt
+*   inputs, one-instance followers: 45 mV, worst 96 mV). The model bench draws 33 mV sigma (model/lanespec.py).
 * Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
 *   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of
 *   the current, so a comparator's offset and its trim's shift there differ from those at zero reference,

@@ -40,8 +40,8 @@ PRBS_SEED_COUNT = 0x55             # the model's 10^6-symbol count
 
 # The front end's noise and the flash's comparators (model/README.md says where each comes from)
 NOISE_BAND_HZ = 4e9                # the specification's input noise is taken as white at the pad over 0..4 GHz
-CMP_OFFSET_SIGMA_V = 0.033         # input-referred comparator offset sigma: the StrongARM header's estimate
-                                   # from the specification's 15 mV threshold mismatch a device
+CMP_OFFSET_SIGMA_V = 0.033         # input-referred comparator offset sigma of the model's draw: the first
+                                   # cut's estimate from 15 mV a device, not measured (model/offsets.py)
 CMP_NOISE_RMS_V = 1.8e-3           # input-referred comparator noise, an estimate (model/offsets.py)
 N_CMP = N_SLICES * N_COMPARATORS   # 28 comparators, c = 7*s + i
 TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code

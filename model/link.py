@@ -36,9 +36,10 @@ Flash: comparator c = 7 s + i of slice s = n mod 4 decides [r_n + n_c > T_k + of
   equaliser of model.equaliser.
 
 Choices of the model at a corner (run_model):
-  offsets 28 drawn from lanespec.RNG_CMP_OFFSETS with 33 mV sigma (drawn in the model bench; the lane
-          bench passes in the measured ones); trims by the model's calibration (the code nearest to cancelling each
-          offset through the trim curve), standing in for the logic's offset calibration;
+  offsets 28 drawn from lanespec.RNG_CMP_OFFSETS with 33 mV sigma (lanespec.CMP_OFFSET_SIGMA_V, the first
+          cut's estimate, not measured; drawn in the model bench; the lane bench passes in the measured
+          ones); trims by the model's calibration (the code nearest to cancelling each offset through the
+          trim curve), standing in for the logic's offset calibration;
   start   start_phase_s = the peak of the hold node's pulse response (phase_code 0);
   span    the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
           flash, 3 * 0.8/3 V * p_hold(tau), at the phase in hand;

@@ -1,11 +1,15 @@
 # SPDX-License-Identifier: Apache-2.0
 """The flash comparators' offsets, their trim curve, their calibration in the model and their noise.
 
-Offsets (drawn: the model bench's; the offset and lane benches measure the transistor lane's and pass them in)
+Offsets (drawn: the model bench's; the lane bench measures the transistor lane's and passes them in)
   off_c ~ N(0, CMP_OFFSET_SIGMA_V), c = 7*s + i (slice s 0..3, comparator i 0..6), 28 values drawn in that
-  order from numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS). The sigma, 33 mV, is the StrongARM
-  header's estimate ("Range check") from the specification's 15 mV threshold mismatch a device: the sum of
-  squares of each device's input-referred sensitivity; no Monte Carlo of the comparator has been run.
+  order from numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS). The sigma, 33 mV, is a constant of the
+  model: the first-cut StrongARM's estimate (pmos_rvt inputs) from the specification's 15 mV threshold
+  mismatch a device, the sum of squares of each device's input-referred sensitivity (the design-failure
+  note "flash: first StrongARM sizing with slvt input devices", its fix); no Monte Carlo of the comparator
+  has been run. It is not the present comparator's measured figure: with its pmos_slvt inputs the offset
+  bench in the sign-off run of c4db92e measured 39.9 / 42.5 / 40.1 mV sigma at tt / ss / ff over the 28 at
+  zero reference, at the slice input, before the junctions were counted (the StrongARM header, "Range").
   An offset is input-referred and adds to the comparator's threshold: comparator c decides 1 when
   x > T_k + off_c + shift(trim_c), x the held differential value, T_k the ladder's threshold (0 with zero = 1).
   The offset is taken as the same at every reference level (its change with the reference is not modelled).
@@ -20,8 +24,8 @@ Trim curve
 Calibration (the model-only stand-in for the logic's offset calibration)
   With cal = 1 and zero = 1 the comparator sees x = 0 against off_c + shift(trim_c); the code whose
   shift is nearest to -off_c (the smaller |code| on a tie) leaves the residue off_c + shift(trim_c).
-  A code that saturates at -32 or +31 leaves the rest of the offset (the trim range is about -124..+121 mV
-  at tt, about 3.7 sigma).
+  A code that saturates at -32 or +31 leaves the rest of the offset (the trim range is about -137..+134 mV
+  at tt, the comparator bench: about 4.1 of the 33 mV sigmas).
 
 Comparator noise (an estimate: not simulated, ngspice's devices are silent in transient)
   CMP_NOISE_RMS_V = 1.8 mV rms input-referred, independent from comparator to comparator and from decision
@@ -39,7 +43,7 @@ TRIM_MIN, TRIM_MAX = lanespec.TRIM_MIN, lanespec.TRIM_MAX
 N_CODES = TRIM_MAX - TRIM_MIN + 1                  # 64
 TRIM_CODES_MEASURED = (-32, -24, -16, -8, -4, -2, -1, 0, 1, 2, 4, 8, 16, 24, 31)
 SIGMA_NOTE = ("drawn (the lane bench measures the lane's) "
-              f"(sigma {lanespec.CMP_OFFSET_SIGMA_V * 1e3:.0f} mV, the StrongARM header's estimate)")
+              f"(sigma {lanespec.CMP_OFFSET_SIGMA_V * 1e3:.0f} mV, the first cut's estimate, not measured)")
 
 
 def trim_label(code):

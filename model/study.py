@@ -19,8 +19,8 @@ Comparator j of slice s (j = 0..N-1, N = 2^B - 1) decides 1 when x_n + n_c > the
                     (model.frontend.comparator_thresholds, the link model's very thresholds);
   B = 4, 5          2^B - 1 thresholds spread evenly over the same span, T_j = T_lo + j (T_hi - T_lo)/(N - 1),
                     T_lo, T_hi the ladder's outermost measured thresholds at the span code, with offsets drawn
-                    at the design sigma (RNG_FLASH_OFFSETS) and trimmed by model.offsets.calibrate through
-                    the measured trim curve;
+                    at the design sigma (lanespec.CMP_OFFSET_SIGMA_V, 33 mV, the model's constant; seed
+                    RNG_FLASH_OFFSETS) and trimmed by model.offsets.calibrate through the measured trim curve;
   ideal quantiser   no comparators at all (no offsets, no comparator noise, no quantisation): the equaliser
                     gets x_n itself.
   Referred to the hold node, comparator j of slice s sits at (theta_{s,j} - o_s) / g_s with noise
@@ -51,7 +51,8 @@ Noise-free figures at each point (no noise, no jitter, no comparator noise):
 Mismatch patterns: a mismatch of spread D (gain, offset or skew) puts slice s at +D/2 (s even) or -D/2
   (s odd): neighbouring slices are D apart, the mean is the design point's.
 Comparator offsets: off = sigma * z, z the unit normal draws of OFFSET_DRAW_SEEDS (the first is the link
-  model's own draw, lanespec.RNG_CMP_OFFSETS, so sigma = 33 mV gives its offsets), the same z at every sigma;
+  model's own draw, lanespec.RNG_CMP_OFFSETS, so sigma = 33 mV, lanespec.CMP_OFFSET_SIGMA_V, gives its
+  offsets), the same z at every sigma;
   untrimmed: trims 0; trimmed: model.offsets.calibrate(off, trim curve). At each sigma the worst of the draws
   (largest SER; smallest margin) is reported.
 The comparator's error at its reference: the part of a comparator's threshold error that a calibration at zero

@@ -118,8 +118,9 @@ diffusion is shared between fingers or units: shared, a device would get half of
 the shared edges, so the rule is conservative in both area and perimeter (for the 600-fin pad clamps, one
 finger each, most of all). On one 16-fin `nmos_slvt` (gate, source and bulk at 0 V; ac at 1 GHz, tt card)
 the drain's capacitance is 0.180 fF without the junctions and 0.643 fF with them at 0 V on the drain
-(0.599 fF at 0.35 V, 0.568 fF at 0.7 V); `tests/test_cells.py` holds that deck to the model's default
-junction on the rule's area and perimeter.
+(0.599 fF at 0.35 V, 0.568 fF at 0.7 V); `tests/test_cells.py` holds that deck, at 0.35 V on the drain, to
+the model's default junction on the rule's area and perimeter within 5 % (`.venv/bin/python -m pytest -q
+tests/test_cells.py -k junctions_load_a_drain`, which checks the junction's share and prints no figure).
 
 Form: the rule is written once, as two functions in `circuits/junctions.inc`, which every leaf block with a
 transistor includes ahead of its subcircuit; every device line ends in

@@ -159,8 +159,9 @@ bias_gen as xlane.xafe.xbias, cal_ref as xlane.xcal; every device's threshold of
 (`benches/mismatch.py`, seed 7001, 15 mV; the script checks that all 422 devices of the offset bench's
 slice deck are in this one, with the same names, among its 540), the slice input from bench sources at
 the CTLE's output common mode with the lane's mismatch (the ctle bench run by the script: 0.50390 V)
-through 133 Ω a leg, as in the offset bench. It reuses `benches/offset.py`'s wrappers, timing and sources
-and `benches/mismatch.py`'s draws by importing them.
+through 133 Ω a leg, as in the offset bench. It reuses `benches/slices.py`'s wrappers, timing and sources
+(`benches/offset.py`'s when the figures below were made; that bench is gone) and `benches/mismatch.py`'s
+draws by importing them.
 
 - **SAR** with the pair at each comparator's target (cal = 1, ksel(k+3) = 1): one transient a trial code,
   two warm-up cycles and three counted decisions, the majority keeping or clearing the bit, from the sign
@@ -265,12 +266,14 @@ neighbours). Each command as under "The exploration", with `--out build/calref/R
   range) or under 8 mV with the nearer code: N = 16 (steps to 5.8 mV, bound 2.9 mV) does it; the
   product's trim (9.9 mV here, bound 5 mV) does not, though its worst is 3.66 mV here (3.47 mV on slice 0).
 - The range: with mismatch the untrimmed thresholds at zero reference reach 64 to 76 mV over the 28 and
-  three corners (the offset bench; the table "Comparator offsets with fixed-seed mismatch"), and the
-  errors at the references 50 to 90 mV with the first cut's devices. 40 mV of margin on slice 2 at tt is
-  therefore not enough for the lane: the 28 comparators at ss and ff have to be run before a fin count is
-  chosen. The choice proposed: N = 16 with the nearer-code rule, or fewer balance fins on the node whose
-  codes run out (the trim's two signs are not symmetric: negative codes already load both nodes), to be
-  measured on all four slices at three corners. The StrongARM's decision time and kickback grow with the
+  three corners, 39.9 to 42.5 mV sigma (the offset bench in the sign-off run of c4db92e, before the
+  junctions; that run's table "Comparator offsets with fixed-seed mismatch", kept with the calibration's
+  test cases; the StrongARM header, "Range"), and the errors at the references 50 to 90 mV with the first
+  cut's devices. 40 mV of margin on slice 2 at tt is therefore not enough for the lane: the 28
+  comparators at ss and ff have to be run before a fin count is chosen. The choice proposed: N = 16 with
+  the nearer-code rule, or fewer balance fins on the node whose codes run out (the trim's two signs are
+  not symmetric: negative codes already load both nodes), to be measured on all four slices at three
+  corners. The StrongARM's decision time and kickback grow with the
   node capacitance (16 fins add about 1.1 fF a node at the strongarm header's 0.066 fF a fin): to be
   measured in the comparator bench with the chosen count; neither was measured here.
 

@@ -162,7 +162,9 @@ bench at tt (`signoff sim signoff/idryx.toml model --corner tt --out build/model
 block simulations at tt, schematic) trained in 59 872 symbols on the long channel and 58 848 on the short
 (both span 3), against the specification's 100 000. With a second calibration: the closed loop of the test
 `test_closed_loop_calibrates_again_at_a_new_span` (the model's ladder scaled by 1.25, lane seed 7; run
-while designing through `model.cosim.run_closed_loop` with the test's inputs) kept span 2, calibrated again
+while designing through `model.cosim.run_closed_loop` with the test's inputs; the test itself,
+`.venv/bin/python -m pytest -q tests/test_logic.py -k calibrates_again_at_a_new_span`, checks the steps
+and the 100 000 symbols and prints no symbol count) kept span 2, calibrated again
 from symbol 44 496 to 58 208 and reached train_done at symbol 74 736, error-free. Before the calibration at
 the references the logic bench's loop trained in 53 216 to 54 880 symbols.
 
@@ -219,8 +221,11 @@ second 3 when the span changed: the scan is step 8 so that the others keep their
 | 6 check | a CHECK_WORDS window with no new error and the lock held; an error or a lost lock restarts the window. The first error after an adaptation also loads the reset taps, once (STATUS[12]) | a whole window error-free | 7: the time-out |
 | 7 done | train_done; the checker's counts are cleared on entry (they then count only after training); the phase loop stays held at the scan's centre | | |
 
-Why this order: every later step reads the comparators, and an untrimmed offset of 33 mV sigma is a large
-part of a ladder step, so calibration comes first. The sampling instant sets the level at the flash that
+Why this order: every later step reads the comparators, and an untrimmed comparator offset is a large part
+of a ladder step (33 mV sigma in the model's draw, `lanespec.CMP_OFFSET_SIGMA_V`, the first cut's estimate;
+39.9 mV sigma at zero reference measured in transistors at tt, the StrongARM header's "Range"; untrimmed
+errors at the references up to 159.8 mV at tt, the lane bench in the sign-off run of bcee8d2, on the
+comparator-offsets page), so calibration comes first. The sampling instant sets the level at the flash that
 the span must match, and the phase detector needs only data decisions, which the reset taps and the
 default span give on an open eye: so the phase lock comes before the span. The span comes before the
 adaptation because sign-sign LMS takes its error signs from the comparators at +-2 and +-6 delta, which
@@ -320,7 +325,8 @@ runs, never skipped.
    datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
 2. the closed loop, long channel: offsets `model.offsets.draw_offsets()` (28 values, seed
-   `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV: drawn, not measured), trim curve
+   `lanespec.RNG_CMP_OFFSETS`, sigma 33 mV, `lanespec.CMP_OFFSET_SIGMA_V`, the first cut's estimate: drawn,
+   not measured), trim curve
    `model.offsets.trim_curve(figures)` (the comparator bench's thresholds), noise 2 mV rms and jitter
    0.02 UI rms (the tt corner's parameters), lane seed 0x1D2; training from reset, then 3200 words checked;
 3. the case where calibration can't succeed: comparator 11's offset put 50 mV beyond what code -32 cancels;

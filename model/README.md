@@ -56,9 +56,14 @@ Comparators (`frontend.py`, `offsets.py`): comparator c = 7 s + i (slice s, comp
 decides 1 when r + n_c > T_k + off_c + shift(trim_c), with
 
 - T_k = t(4+k) - t(4-k) the ladder's measured threshold at the span code; every T_k = 0 with `zero` = 1;
-- off_c the input-referred offset, **drawn in the model bench** (the offset and lane benches measure the transistor lane's and pass them in); 28 values from
-  `numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS)` (seed 3) with sigma 33 mV, the StrongARM header's
-  estimate from the specification's 15 mV a device (`lanespec.CMP_OFFSET_SIGMA_V`);
+- off_c the input-referred offset, **drawn in the model bench** (the lane bench measures the transistor lane's and passes them in); 28 values from
+  `numpy.random.default_rng(lanespec.RNG_CMP_OFFSETS)` (seed 3) with sigma 33 mV
+  (`lanespec.CMP_OFFSET_SIGMA_V`), a constant of the model: the first-cut StrongARM's estimate (pmos_rvt
+  inputs) from the specification's 15 mV a device, the sum of squares of each device's sensitivity (the
+  design-failure note "flash: first StrongARM sizing with slvt input devices"), not measured. It is not the
+  transistor comparator's figure: with its pmos_slvt inputs the offset bench of the sign-off run of c4db92e
+  measured 39.9 mV sigma at zero reference at tt (42.5 at ss, 40.1 at ff; schematic, seed 7001, before the
+  junctions were counted; the StrongARM header, "Range");
 - shift(code) = thr(code) - thr(0), the comparator bench's thresholds at codes -32, -24, -16, -8, -4, -2,
   -1, 0, 1, 2, 4, 8, 16, 24, 31 (`cmp_thr_code_L_mv`), linear in the code between them (monotonic;
   a curve that does not rise strictly raises);
@@ -114,7 +119,7 @@ model with the DFE's own decisions.
 | thresholds | the ladder bench's taps `span{0..3}_t{1..7}_v` |
 | trim curve | the comparator bench's `cmp_thr_code_L_mv` at 15 of its 64 codes (all 64 searched side by side, bisection of 10 steps over ±200 mV, a 0.39 mV final interval) |
 | cmp_decision_ps, cmp_q_ps | the comparator bench; checked to come within the strobe's 250 ps high phase |
-| offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma, the StrongARM header's estimate); lane bench: measured in transistors at each comparator's own reference (benches/slices.py), with a trim scale a comparator and each slice's gain |
+| offsets | model bench: drawn (seed `RNG_CMP_OFFSETS`, 33 mV sigma: `CMP_OFFSET_SIGMA_V`, the first cut's estimate, not measured); lane bench: measured in transistors at each comparator's own reference (benches/slices.py), with a trim scale a comparator and each slice's gain |
 | comparator noise | 1.8 mV rms, an estimate (above) |
 | TX | the architecture's bench TX: 1.6 Vppd EMF, 50 ohm and 150 fF a leg, 15 ps edges |
 | noise_rms, jitter_ui | the corner's parameters (`$SIGNOFF_NOISE_RMS`, `$SIGNOFF_JITTER_UI`); the specification's 2 mV and 0.02 UI |
@@ -201,7 +206,8 @@ In that run the short channel's lock lay at the late edge of its eye (the detect
 
 The count of 10^6 symbols resolves ratios down to about 1e-6 only: below that the estimate stands alone.
 Where both resolve, they agree (same command from Python, `run_model` with a larger `noise_rms`, tt block
-data, 0.02 UI; the phase, span and taps found anew at each noise):
+data, 0.02 UI; the phase, span and taps found anew at each noise; the command above with `--noise-rms
+0.005` or `--noise-rms 0.007` makes the same call):
 
 | channel | noise_rms at the pad | at the hold node | ser estimate (bound) | count in 999 936 symbols |
 |---|---|---|---|---|
@@ -221,8 +227,8 @@ jitter's curvature term sets the tail: the first, linearised estimate gave 1.8e-
 Reflections between the channel and the pad (the channel is taken as matched at both ends); the AC coupling
 capacitors; the track-and-hold's aperture averaging, droop, hold-mode feedthrough and its own noise; the
 comparators' kickback and metastability, the change of an offset with the reference level, and, in the
-model bench, measured (rather than drawn) offsets (the offset and lane benches measure the transistor
-lane's and give them to the model); the interleaving mismatch of the four slices (gain, offset, timing) in
+model bench, measured (rather than drawn) offsets (the lane bench measures the transistor lane's and gives
+them to the model); the interleaving mismatch of the four slices (gain, offset, timing) in
 `run_model` and `evaluate` (`study.py` sweeps it); a
 correlated (rather than independent) jitter and the loop's jitter tracking; the DFE's error propagation in
 the estimate (bounded, above); the training sequencer's time-outs; the estimate's confidence bound
