@@ -103,11 +103,12 @@ thresholds at its corner, the RTL calibrates them on the model in two rounds (th
 comparator's trim scale measured in transistors), and the transistor lane runs at those trims; the ctle
 bench inside the lane bench carries the lane's CTLE and bias draws, so the model is this lane's.
 `docs/offsets.md` gives every comparator's threshold before and after trim at each corner. The model
-bench's comparator offsets stay drawn (33 mV sigma, the StrongARM header's estimate); the offset bench
-measured 45 mV at tt (28 comparators, one seed, at the slice input, before the junctions were counted):
-the trim range of −138 to +135 mV (the comparator bench at tt, every device with its junctions) is about
-3.0 of those sigmas, so some draws will put a comparator out of the trim's reach (the study's trimmed
-sweep, `docs/study.md`, made before the junctions, shows where).
+bench's comparator offsets stay drawn (33 mV sigma, `lanespec.CMP_OFFSET_SIGMA_V`, the first cut's estimate,
+not measured); the offset bench of the sign-off run at c4db92e measured 39.9 / 42.5 / 40.1 mV at tt / ss / ff
+(28 comparators, one seed, at zero reference, before the junctions were counted): the trim range of −138 to
++135 mV (the comparator bench at tt, every device with its junctions) is about 3.5 of those sigmas at tt, so
+some draws will put a comparator out of the trim's reach (the study's trimmed sweeps, `docs/study.md`, show
+where; nine seeds measured at their references: `docs/seeds.md`).
 
 ## Front end: rx_pad, rx_term, ctle, bias_gen
 
