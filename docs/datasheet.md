@@ -96,11 +96,12 @@ with 2 mV rms of noise and 0.02 UI rms of jitter.
 (`benches/plot_eye.py build/signoff/idryx/spec/lane/tt docs/eye_tt.png`, which `make docs` runs; its caption
 names the run's commit).
 
-Mismatch: in the lane, offset and power benches' transistors every device instance carries a threshold
+Mismatch: in the lane bench's transistors every device instance carries a threshold
 offset drawn by its hierarchical name from seed 7001 with the specification's 15 mV sigma
 (`benches/mismatch.py`; the power bench runs nominal devices). The lane bench measures its 28 comparators'
-thresholds at its corner, the RTL calibrates them on the model in two rounds (the second with each
-comparator's trim scale measured in transistors), and the transistor lane runs at those trims; the ctle
+thresholds at its corner, each at its own reference (at trim code 0 and at two probes of codes, which give
+each comparator's trim scale), the RTL calibrates each one at its reference on the model fitted there
+(through the calibration pair), and the transistor lane runs at those trims; the ctle
 bench inside the lane bench carries the lane's CTLE and bias draws, so the model is this lane's.
 `docs/offsets.md` gives every comparator's threshold before and after trim at each corner. The model
 bench's comparator offsets stay drawn (33 mV sigma, `lanespec.CMP_OFFSET_SIGMA_V`, the first cut's estimate,
