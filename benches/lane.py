@@ -76,6 +76,7 @@ seconds.
 """
 import json
 import os
+import re
 import resource
 import shutil
 import sys
@@ -88,7 +89,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import backend, merged, mismatch, provenance, slices, spice, txgen  # noqa: E402
-from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay  # noqa: E402
+from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay, study  # noqa: E402
 
 UI = lanespec.UI
 WORD = lanespec.WORD_SYMBOLS
@@ -211,6 +212,42 @@ def ctle_bench_mismatch(cells_text, seed, sigma):
     if not any(sub == "ctle" for _, sub, _ in inst):
         raise BenchError("the ctle bench holds no ctle")
     return mismatch.mapped_alter_lines(subs, inst, seed, sigma)
+
+
+# The CTLE's own offset with the lane's draws: control lines run in the ctle bench after its mismatch alters,
+# an operating point of their own before the bench's, whose differential dc at the CTLE's outputs and at its
+# inputs (the pads, held at the termination's centre tap through the AC coupling) the bench does not print.
+CTLE_OFFSET_LINES = (
+    "op",
+    "let ctle_out_offset_long_v = v(outp_l) - v(outn_l)",
+    "let ctle_pad_offset_long_v = v(padp_l) - v(padn_l)",
+    "let ctle_out_offset_short_v = v(outp_s) - v(outn_s)",
+    "let ctle_pad_offset_short_v = v(padp_s) - v(padn_s)",
+    "print ctle_out_offset_long_v",
+    "print ctle_pad_offset_long_v",
+    "print ctle_out_offset_short_v",
+    "print ctle_pad_offset_short_v",
+)
+CTLE_OFFSET_FIGURES = ("ctle_out_offset_long_v", "ctle_pad_offset_long_v", "ctle_out_offset_short_v",
+                       "ctle_pad_offset_short_v", "dc_gain_long_db", "dc_gain_short_db")
+
+
+def ctle_offsets(figures):
+    """The CTLE's offset in each setting from the ctle bench's figures (CTLE_OFFSET_LINES, its dc gains):
+    ctle_offset_<setting>_mv, the differential dc at its outputs (the slice inputs: every symbol the
+    comparators see is shifted by it, and their trims, found at the calibration pair, do not cancel it), and
+    ctle_offset_in_<setting>_mv, referred to its input: out / A_dc - the pads' differential dc (its own part,
+    not the termination's). A missing or non-finite figure raises."""
+    for name in CTLE_OFFSET_FIGURES:
+        if name not in figures or not np.isfinite(figures[name]):
+            raise BenchError(f"the ctle block bench gave no {name}")
+    out = {}
+    for st in ("long", "short"):
+        vout = float(figures[f"ctle_out_offset_{st}_v"])
+        gain = 10 ** (float(figures[f"dc_gain_{st}_db"]) / 20)
+        out[f"ctle_offset_{st}_mv"] = vout * 1e3
+        out[f"ctle_offset_in_{st}_mv"] = (vout / gain - float(figures[f"ctle_pad_offset_{st}_v"])) * 1e3
+    return out
 
 
 def block_simulations(work, control_lines=None):
@@ -550,6 +587,32 @@ def pieces_asked(environ=os.environ):
     return int(val)
 
 
+def seed_asked(environ=os.environ):
+    """The mismatch seed: IDRYX_MISMATCH_SEED if set (a whole number, digits 0-9 only), else
+    lanespec.MISMATCH_SEED (the sign-off run's)."""
+    val = environ.get("IDRYX_MISMATCH_SEED")
+    if val is None or val == "":
+        return lanespec.MISMATCH_SEED
+    if not re.fullmatch(r"[0-9]{1,18}", val):
+        raise BenchError(f"IDRYX_MISMATCH_SEED = {val!r}: a whole number is needed")
+    return int(val)
+
+
+MEASURE_MODES = ("offsets",)
+
+
+def measure_asked(environ=os.environ):
+    """The measurement-only mode: IDRYX_LANE_MEASURE = offsets stops the bench once the thresholds at the
+    logic's trims are measured and their figures printed (no transient pieces, no replay, no bit count);
+    unset or empty: the whole lane (None)."""
+    val = environ.get("IDRYX_LANE_MEASURE")
+    if val is None or val == "":
+        return None
+    if val not in MEASURE_MODES:
+        raise BenchError(f"IDRYX_LANE_MEASURE = {val!r}: {' or '.join(MEASURE_MODES)} (or unset) is needed")
+    return val
+
+
 def channel_asked(environ=os.environ):
     """The channel, run in its own CTLE setting: IDRYX_LANE_CHANNEL if set (long or short), else long."""
     val = environ.get("IDRYX_LANE_CHANNEL")
@@ -809,6 +872,59 @@ def model_comparators(measured, figures, in_use):
     return off, measured[in_use]["scale"], measured[in_use]["gains"]
 
 
+def wanted_trim_codes(thr0, targets, gains, scale, curve):
+    """The trim code (a real number) that would cancel each comparator's untrimmed error at its measured trim
+    scale: a_c shift(code) = -g_s (thr0_c - target_c) (the held-node error, as probe_codes aims), through the
+    trim curve, linear between codes and, beyond -32..31, on from the end codes at the end steps."""
+    curve = offsets.check_curve(curve)
+    vals = [np.asarray(v, float) for v in (thr0, targets, scale)]
+    g = np.repeat(np.asarray(gains, float), 7)
+    if any(v.shape != (28,) for v in vals) or g.shape != (28,):
+        raise BenchError("28 thresholds, targets and scales and 4 slice gains are needed")
+    if not all(np.all(np.isfinite(v)) for v in vals + [g]) or np.any(vals[2] <= 0):
+        raise BenchError("a threshold, target, gain or scale is not finite, or a scale is not positive")
+    need = -g * (vals[0] - vals[1]) / vals[2]
+    codes = np.arange(offsets.TRIM_MIN, offsets.TRIM_MAX + 1, dtype=float)
+    out = np.interp(need, curve, codes)
+    lo, hi = need < curve[0], need > curve[-1]
+    out[lo] = codes[0] + (need[lo] - curve[0]) / (curve[1] - curve[0])
+    out[hi] = codes[-1] + (need[hi] - curve[-1]) / (curve[-1] - curve[-2])
+    return out
+
+
+def trims_outside(wanted):
+    """How many wanted codes (wanted_trim_codes) round to a code outside -32..31."""
+    w = np.asarray(wanted, float)
+    if w.ndim != 1 or w.size == 0 or not np.all(np.isfinite(w)):
+        raise BenchError("the wanted codes must be finite")
+    return int(np.sum((w < offsets.TRIM_MIN - 0.5) | (w > offsets.TRIM_MAX + 0.5)))
+
+
+def measured_theta(thr_t, gains):
+    """The 28 measured thresholds at the logic's trims (V at the slice input) as the model's comparators
+    (4 slices, 7), V at the held node: g_s thr_c (held_offsets' convention: T_i + g_s thr_c - T_i)."""
+    thr = np.asarray(thr_t, float)
+    g = np.asarray(gains, float)
+    if thr.shape != (28,) or g.shape != (4,) or not np.all(np.isfinite(thr)) or not np.all(g > 0):
+        raise BenchError("28 finite thresholds and 4 positive slice gains are needed")
+    return (np.repeat(g, 7) * thr).reshape(4, 7)
+
+
+def model_at_thresholds(inputs, figures, ev, settings, theta, channel):
+    """The model's SER estimate and smallest noise-free margin (model/study.py's study_ser, 3-bit flash) on
+    `channel` at the RTL's settings, with the comparators at `theta` (measured_theta) in place of the fitted
+    model's; the corner's noise and jitter as the training's evaluation used them (ev)."""
+    try:
+        params = {"noise_rms": float(ev["noise_rms_v"]), "jitter_ui": float(ev["jitter_ui"])}
+        pt = study.DesignPoint(inputs, figures, channel, params, settings, ev["offsets_v"])
+        r = study.study_ser(pt, 3, theta=theta)
+    except (KeyError, TypeError, ValueError) as exc:
+        raise BenchError(f"the model at the measured thresholds: {exc!r}") from exc
+    if not (np.isfinite(r["ser"]) and r["ser"] >= 0 and np.isfinite(r["margin_mv"])):
+        raise BenchError("the model at the measured thresholds gave no finite SER and margin")
+    return {"ser": float(r["ser"]), "margin_mv": float(r["margin_mv"])}
+
+
 def offset_table(m, trims, thr_t, corner, seed, sigma):
     """The offset table (markdown) of the 28 comparators at span code m['span']: target, untrimmed threshold
     and its error, the probes, the fitted scale, the logic's code and the threshold there with its error."""
@@ -827,6 +943,40 @@ def offset_table(m, trims, thr_t, corner, seed, sigma):
                      f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} |")
     lines += ["", "Track-and-hold gain a slice: " + ", ".join(f"{g:.4f}" for g in m["gains"]) + "."]
     return "\n".join(lines) + "\n"
+
+
+def offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel):
+    """The offset figures in print order (name: formatted value): the seed, the errors untrimmed and at the
+    logic's trims, the trim scales and codes, the wanted codes outside the trim range, each slice's gain,
+    each comparator's errors, the fitted model's residue and SER, the model at the measured thresholds (`at`,
+    model_at_thresholds), and the CTLE's offsets (ctle_offsets)."""
+    err0 = m["thr0"] - m["targets"]
+    err_t = thr_t - m["targets"]
+    wanted = wanted_trim_codes(m["thr0"], m["targets"], m["gains"], m["scale"], curve)
+    out = {"mismatch_seed": f"{seed}", "mismatch_sigma_mv": f"{sigma * 1e3:.3f}",
+           "worst_untrimmed_mv": f"{slices.worst_abs(err0) * 1e3:.3f}",
+           "worst_trimmed_mv": f"{slices.worst_abs(err_t) * 1e3:.3f}",
+           "trimmed_rms_mv": f"{float(np.sqrt(np.mean(err_t ** 2))) * 1e3:.3f}",
+           "offsets_span_code": f"{span}", "spans_measured": f"{len(measured)}",
+           "trim_scale_min": f"{float(np.min(m['scale'])):.4f}", "trim_scale_max": f"{float(np.max(m['scale'])):.4f}",
+           "trim_scales_held": f"{int(sum(d['held'] for d in measured.values()))}",
+           "trim_code_max": f"{int(np.max(trims))}", "trim_code_min": f"{int(np.min(trims))}",
+           "trim_abs_max": f"{int(np.max(np.abs(trims)))}",
+           "trim_wanted_min": f"{float(np.min(wanted)):.2f}", "trim_wanted_max": f"{float(np.max(wanted)):.2f}",
+           "trims_wanted_outside": f"{trims_outside(wanted)}"}
+    for s_ in range(4):
+        out[f"th_gain_slice{s_}"] = f"{m['gains'][s_]:.4f}"
+    for c in range(28):
+        s_, i_ = divmod(c, 7)
+        out[f"thr_{s_}_{i_}_mv"] = f"{err0[c] * 1e3:.3f}"
+        out[f"trimmed_{s_}_{i_}_mv"] = f"{err_t[c] * 1e3:.3f}"
+    out["trim_residue_worst_model_mv"] = f"{float(ev['trim_residue_worst_mv']):.3f}"
+    out[f"model_ser_fitted_{channel}"] = f"{float(ev['ser']):.4e}"
+    out[f"model_ser_measured_{channel}"] = f"{at['ser']:.4e}"
+    out[f"model_margin_measured_{channel}_mv"] = f"{at['margin_mv']:.3f}"
+    for k, v in ctle_offsets(figures).items():
+        out[k] = f"{v:.3f}"
+    return out
 
 
 def print_figures(figs):
@@ -850,12 +1000,14 @@ def main():
 
     model_only = "--model" in sys.argv[1:]
     sigma = float(env("SIGNOFF_VTSIGMA"))
-    seed = lanespec.MISMATCH_SEED
+    # the knobs are read first, so that a garbled value fails the bench before any simulation
+    seed = lanespec.MISMATCH_SEED if model_only else seed_asked()
+    measure_only = None if model_only else measure_asked()
     cells_text = open(env("SIGNOFF_NETLIST")).read()
     phases = Phases(work)
     # The lane bench's model is this lane's: its ctle bench carries the lane's CTLE, bias, pad and termination
     # with their drawn mismatch (the model bench's blocks are nominal).
-    control = {} if model_only else {"ctle": ctle_bench_mismatch(cells_text, seed, sigma)}
+    control = {} if model_only else {"ctle": ctle_bench_mismatch(cells_text, seed, sigma) + list(CTLE_OFFSET_LINES)}
     say(f"block simulations at {corner}" + ("" if model_only else ", the ctle bench with the lane's mismatch"))
     figures, folders = block_simulations(work, control)
     phases.spice("blocks", "blocks")
@@ -927,10 +1079,42 @@ def main():
     else:
         raise BenchError("the RTL's span code did not settle on a measured one")
     m = measured[span]
-    lane_cells, alters = lane_mismatch(work, cells_text, seed, sigma)
     model_out = {"phase_s": float(ev["phase_s"]), "span_code": span, "trims": settings["trims"],
                  "ffe": settings["ffe"], "d1": int(settings["d1"])}
     trims = offsets.check_trims(settings["trims"])
+
+    def check():
+        return slices.thresholds(work, "trimmed", trims, span, predicted(m["thr0"], m["gains"], m["scale"], curve,
+                                                                          trims),
+                                 CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma, header_and_cells(), ROOT)
+
+    def records(thr_t):
+        """The offset table and model_out.json in the run folder; the offset figures to print."""
+        with open(os.path.join(work, "offset_table.md"), "w") as fh:
+            fh.write(offset_table(m, trims, thr_t, corner, seed, sigma))
+        at = model_at_thresholds(inputs, figures, ev, settings, measured_theta(thr_t, m["gains"]), channel)
+        with open(os.path.join(work, "model_out.json"), "w") as fh:
+            json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out,
+                       "offsets": {str(n): {k: (v.tolist() if isinstance(v, np.ndarray) else v)
+                                            for k, v in d.items()} for n, d in measured.items()},
+                       "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
+        return offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel)
+
+    if measure_only == "offsets":
+        say(f"measurement only (IDRYX_LANE_MEASURE=offsets): the 28 thresholds at the logic's trims "
+            f"(+-{CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, {CHECK_STEPS} steps); no transient pieces")
+        thr_t = check()["thr"]
+        phases.spice("check", *[f"trimmed_s{s_}" for s_ in range(4)])
+        figs = records(thr_t)
+        print("the transient pieces and the replay were not run (IDRYX_LANE_MEASURE: offsets): no bits counted")
+        print("lane_pieces_run = 0")
+        print_figures(figs)
+        print(f"rtl_training_finished = {int(bool(res['finished']))}")
+        if res["finished"]:
+            print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+        print_cpu(phases)
+        return
+    lane_cells, alters = lane_mismatch(work, cells_text, seed, sigma)
 
     # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
     # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
@@ -957,11 +1141,6 @@ def main():
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
         delays = clock_delays(folder, blocks.bench_clock_fall_s(t_sample0, figures), vdd)
         return capture(folder, pieces[c], t_sample0, tstop, vdd) + (delays,)
-
-    def check():
-        return slices.thresholds(work, "trimmed", trims, span, predicted(m["thr0"], m["gains"], m["scale"], curve,
-                                                                          trims),
-                                 CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma, header_and_cells(), ROOT)
 
     with ThreadPoolExecutor(max_workers=chunks + 1) as pool:
         checked = pool.submit(check)
@@ -998,15 +1177,7 @@ def main():
     model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * length
-    err0 = m["thr0"] - m["targets"]
-    err_t = thr_t - m["targets"]
-    with open(os.path.join(work, "offset_table.md"), "w") as fh:
-        fh.write(offset_table(m, trims, thr_t, corner, seed, sigma))
-    with open(os.path.join(work, "model_out.json"), "w") as fh:
-        json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out,
-                   "offsets": {str(n): {k: (v.tolist() if isinstance(v, np.ndarray) else v) for k, v in d.items()}
-                               for n, d in measured.items()},
-                   "trimmed_v": thr_t.tolist()}, fh, indent=1, default=float)
+    figs = records(thr_t)
 
     print(f"bit_errors = {own['bit_errors']}")
     print(f"bits_checked = {own['bits_checked']}")
@@ -1018,26 +1189,8 @@ def main():
     print(f"symbols_simulated = {n_sim}")
     print(f"bits_simulated = {2 * n_sim}")
     print(f"cpu_s_per_bit = {lane_cpu_s / (2 * n_sim):.3f}")
-    print(f"mismatch_seed = {seed}")
-    print(f"mismatch_sigma_mv = {sigma * 1e3:.3f}")
-    print(f"worst_untrimmed_mv = {slices.worst_abs(err0) * 1e3:.3f}")
-    print(f"worst_trimmed_mv = {slices.worst_abs(err_t) * 1e3:.3f}")
-    print(f"trimmed_rms_mv = {float(np.sqrt(np.mean(err_t ** 2))) * 1e3:.3f}")
-    print(f"offsets_span_code = {span}")
-    print(f"spans_measured = {len(measured)}")
-    print(f"trim_scale_min = {float(np.min(m['scale'])):.4f}")
-    print(f"trim_scale_max = {float(np.max(m['scale'])):.4f}")
-    print(f"trim_scales_held = {int(sum(d['held'] for d in measured.values()))}")
-    print(f"trim_code_max = {int(np.max(trims))}")
-    print(f"trim_code_min = {int(np.min(trims))}")
-    print(f"trim_abs_max = {int(np.max(np.abs(trims)))}")
-    for s_ in range(4):
-        print(f"th_gain_slice{s_} = {m['gains'][s_]:.4f}")
-    for c in range(28):
-        s_, i_ = divmod(c, 7)
-        print(f"thr_{s_}_{i_}_mv = {err0[c] * 1e3:.3f}")
-        print(f"trimmed_{s_}_{i_}_mv = {err_t[c] * 1e3:.3f}")
-    print(f"trim_residue_worst_model_mv = {float(ev['trim_residue_worst_mv']):.3f}")
+    print(f"lane_pieces_run = {chunks}")
+    print_figures(figs)
     worst_tail = min((r[5] for r in results), key=lambda x: x[0])
     print(f"ctle_tail_headroom_mv = {worst_tail[0] * 1e3:.2f}")
     print(f"ctle_tail_vds_min_mv = {worst_tail[1] * 1e3:.2f}")

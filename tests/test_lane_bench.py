@@ -366,6 +366,113 @@ def test_channel_default_and_asked():
             lane.channel_asked({"IDRYX_LANE_CHANNEL": bad})
 
 
+def test_mismatch_seed_default_and_asked():
+    assert lane.seed_asked({}) == lane.lanespec.MISMATCH_SEED == 7001
+    assert lane.seed_asked({"IDRYX_MISMATCH_SEED": ""}) == 7001
+    assert lane.seed_asked({"IDRYX_MISMATCH_SEED": "7005"}) == 7005
+    assert lane.seed_asked({"IDRYX_MISMATCH_SEED": "0"}) == 0
+    for bad in ("7.5", "-3", "seven", " 7001", "7001 ", "7e3", "0x1b", "\uff17", "1" * 19):
+        with pytest.raises(lane.BenchError, match="IDRYX_MISMATCH_SEED"):
+            lane.seed_asked({"IDRYX_MISMATCH_SEED": bad})
+
+
+def test_measure_mode_default_and_asked():
+    assert lane.measure_asked({}) is None
+    assert lane.measure_asked({"IDRYX_LANE_MEASURE": ""}) is None
+    assert lane.measure_asked({"IDRYX_LANE_MEASURE": "offsets"}) == "offsets"
+    for bad in ("Offsets", "offset", "1", "all", " offsets"):
+        with pytest.raises(lane.BenchError, match="IDRYX_LANE_MEASURE"):
+            lane.measure_asked({"IDRYX_LANE_MEASURE": bad})
+
+
+CTLE_FIGS = {"ctle_out_offset_long_v": 0.004, "ctle_pad_offset_long_v": -0.001, "dc_gain_long_db": 6.020599913,
+             "ctle_out_offset_short_v": -0.003, "ctle_pad_offset_short_v": 0.0005, "dc_gain_short_db": 0.0}
+
+
+def test_the_ctle_offset_at_its_outputs_and_referred_to_its_own_input():
+    got = lane.ctle_offsets(CTLE_FIGS)
+    assert got["ctle_offset_long_mv"] == pytest.approx(4.0)
+    # 4 mV over a gain of 2 is 2 mV at the pads, of which -1 mV comes from them: 3 mV the CTLE's own
+    assert got["ctle_offset_in_long_mv"] == pytest.approx(3.0, abs=1e-6)
+    assert got["ctle_offset_short_mv"] == pytest.approx(-3.0)
+    assert got["ctle_offset_in_short_mv"] == pytest.approx(-3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", sorted(CTLE_FIGS))
+def test_a_missing_or_non_finite_ctle_figure_fails(name):
+    with pytest.raises(lane.BenchError, match=name):
+        lane.ctle_offsets({k: v for k, v in CTLE_FIGS.items() if k != name})
+    with pytest.raises(lane.BenchError, match=name):
+        lane.ctle_offsets(dict(CTLE_FIGS, **{name: float("nan")}))
+
+
+def test_the_ctle_offset_lines_measure_both_settings_after_their_own_operating_point():
+    lines = lane.CTLE_OFFSET_LINES
+    assert lines[0] == "op"
+    printed = [ln.split()[1] for ln in lines if ln.startswith("print ")]
+    assert set(printed) <= set(lane.CTLE_OFFSET_FIGURES) and len(printed) == 4
+    assert "let ctle_out_offset_long_v = v(outp_l) - v(outn_l)" in lines
+    assert "let ctle_pad_offset_short_v = v(padp_s) - v(padn_s)" in lines
+    # the deck's own nets: each node named exists in the ctle bench
+    deck = open(os.path.join(lane.ROOT, "benches", "ctle.sp")).read()
+    for node in re.findall(r"v\((\w+)\)", " ".join(lines)):
+        assert re.search(rf"\s{node}\s", deck), node
+
+
+LINEAR_CURVE = np.arange(-32, 32) * 0.004        # 4 mV a code, -128..+124 mV
+
+
+def test_the_wanted_trim_code_cancels_the_untrimmed_error_at_the_scale():
+    thr0 = np.zeros(28)
+    tgt = np.zeros(28)
+    thr0[0] = -0.020            # 20 mV low: a shift of +20 mV, code +5
+    thr0[1] = 0.020             # 20 mV high: code -5 (a swapped sign would give +5)
+    thr0[7] = -0.020            # slice 1 at gain 0.5: 10 mV at the held node, code +2.5
+    thr0[2] = -0.020            # scale 2: code +2.5
+    scale = np.ones(28)
+    scale[2] = 2.0
+    gains = [1.0, 0.5, 1.0, 1.0]
+    w = lane.wanted_trim_codes(thr0, tgt, gains, scale, LINEAR_CURVE)
+    assert w[0] == pytest.approx(5) and w[1] == pytest.approx(-5)
+    assert w[7] == pytest.approx(2.5) and w[2] == pytest.approx(2.5)
+    assert np.all(w[[3, 4, 5, 6]] == 0) and lane.trims_outside(w) == 0
+
+
+def test_wanted_codes_beyond_the_trim_range_go_on_at_the_end_steps_and_are_counted():
+    thr0 = np.zeros(28)
+    thr0[0] = -0.200            # +200 mV: 31 + (200 - 124) / 4 = 50
+    thr0[1] = 0.200             # -200 mV: -32 - (200 - 128) / 4 = -50
+    thr0[2] = -0.1258           # 31.45: rounds to 31, inside
+    thr0[3] = -0.1262           # 31.55: outside
+    thr0[4] = 0.1298            # -32.45: inside
+    thr0[5] = 0.1302            # -32.55: outside
+    w = lane.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
+    assert w[0] == pytest.approx(50) and w[1] == pytest.approx(-50)
+    assert w[2] == pytest.approx(31.45) and w[4] == pytest.approx(-32.45)
+    assert lane.trims_outside(w) == 4
+    with pytest.raises(lane.BenchError):
+        lane.trims_outside([])
+    with pytest.raises(lane.BenchError):
+        lane.trims_outside([0.0, float("nan")])
+    with pytest.raises(lane.BenchError):
+        lane.wanted_trim_codes(np.zeros(27), np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
+    with pytest.raises(lane.BenchError):
+        lane.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.zeros(28), LINEAR_CURVE)
+
+
+def test_the_measured_thresholds_as_the_model_s_comparators_at_the_held_node():
+    thr = np.arange(28) * 0.001
+    theta = lane.measured_theta(thr, [1.0, 2.0, 0.5, 1.0])
+    assert theta.shape == (4, 7)
+    assert theta[0, 3] == pytest.approx(0.003)          # slice 0, comparator 3: c = 3
+    assert theta[1, 0] == pytest.approx(2 * 0.007)      # slice 1 at gain 2: c = 7
+    assert theta[2, 6] == pytest.approx(0.5 * 0.020)    # slice 2 at gain 0.5: c = 20
+    with pytest.raises(lane.BenchError):
+        lane.measured_theta(thr[:27], np.ones(4))
+    with pytest.raises(lane.BenchError):
+        lane.measured_theta(thr, [1.0, 0.0, 1.0, 1.0])
+
+
 def test_lane_deck_takes_the_channel_and_its_setting(monkeypatch):
     """The short deck includes and instantiates the short channel and drives rx_lane's `long` port (its
     seventh) low; the long deck, the long channel with `long` at the supply."""
@@ -547,8 +654,8 @@ def test_a_lost_lock_fails_and_a_clean_checker_passes():
 
 def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     """lane.main() with every simulation stubbed: the RTL settles at the span codes `spans` in turn (one a
-    training), its training finishes or not, its checker loses `lost_words` words. Returns the spans measured
-    and the trainings' names."""
+    training), its training finishes or not, its checker loses `lost_words` words. Returns the spans measured,
+    the trainings' names, the seeds that the mismatch was drawn under and the transient decks built."""
     n_run = lane.SKIP_SYMBOLS + lane.CHUNKS * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     seq = np.asarray(lane.prbs.prbs7_symbols(n_run, seed=lane.PRBS_SEED))
     therm = (np.arange(7)[None, :] < np.array([1, 3, 4, 6])[seq][:, None]).astype(int)
@@ -559,15 +666,30 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
         monkeypatch.setenv(k, v)
     (tmp_path / "cells.sp").write_text("* cells\n")
     monkeypatch.setattr(lane.sys, "argv", ["lane.py"])
-    monkeypatch.setattr(lane, "ctle_bench_mismatch", lambda *a: [])
-    monkeypatch.setattr(lane, "block_simulations", lambda work, control: ({"out_cm_v": 0.5, "clk_delay_fall_ps": 23.0,
-                                                                          "th_track_delay_ps": 17.0}, {}))
+    seen = {"measured": [], "trained": [], "seeds": [], "decks": 0}
+
+    def ctle_mismatch(cells, seed, sigma):
+        seen["seeds"].append(("ctle", seed))
+        return []
+
+    monkeypatch.setattr(lane, "ctle_bench_mismatch", ctle_mismatch)
+    # the CTLE: 2 mV at its outputs (long), 0.5 mV at the pads, dc gain 2 (6.0206 dB): 0.5 mV its own at the input
+    ctle = {"ctle_out_offset_long_v": 0.002, "ctle_pad_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
+            "ctle_out_offset_short_v": -0.001, "ctle_pad_offset_short_v": 0.0, "dc_gain_short_db": 0.0}
+    monkeypatch.setattr(lane, "block_simulations", lambda work, control: (dict(ctle, out_cm_v=0.5, clk_delay_fall_ps=23.0,
+                                                                               th_track_delay_ps=17.0), {}))
     monkeypatch.setattr(lane, "gather_inputs", lambda work, folders: str(tmp_path))
     settings = {"span": 3, "trims": [0] * 28, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0}
-    ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0}
+    ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0,
+          "ser": 2e-20}
     zeros = np.zeros(28)
     monkeypatch.setattr(lane.offsets, "trim_curve", lambda figures: np.linspace(-0.14, 0.14, 64))
-    seen = {"measured": [], "trained": []}
+
+    def at_thresholds(inputs, figures, ev, settings, theta, channel):
+        assert theta.shape == (4, 7) and np.allclose(theta, 0.001)
+        return {"ser": 3e-19, "margin_mv": 41.5}
+
+    monkeypatch.setattr(lane, "model_at_thresholds", at_thresholds)
 
     def measure(work, span, *a):
         seen["measured"].append(span)
@@ -587,7 +709,11 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     monkeypatch.setattr(lane, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
                                                                                      np.ones(28), np.ones(4)))
     monkeypatch.setattr(lane.backend, "lane_settings", train)
-    monkeypatch.setattr(lane.slices, "thresholds", lambda *a, **k: {"thr": zeros + 0.001})
+    def thresholds(work, tag, codes, span, centre, half, steps, vcm, vdd, cells, seed, *a, **k):
+        seen["seeds"].append((tag, seed))
+        return {"thr": zeros + 0.001}
+
+    monkeypatch.setattr(lane.slices, "thresholds", thresholds)
     monkeypatch.setattr(lane, "clock_delays", lambda folder, t_fall0, vdd: np.full(4, 25e-12))
     monkeypatch.setattr(lane.blocks, "bench_clock_fall_s", lambda t, figures: t)
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
@@ -601,7 +727,11 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
         v = np.where(seq[lo:lo + length] > 1, 0.1, -0.1) * (1 + seq[lo:lo + length])
         return np.arange(length), th, None, v, v, (0.05, 0.1, 0.05)
 
-    monkeypatch.setattr(lane, "lane_deck", lambda *a, **k: ("deck", 0.0, 1.0))
+    def deck(*a, **k):
+        seen["decks"] += 1
+        return "deck", 0.0, 1.0
+
+    monkeypatch.setattr(lane, "lane_deck", deck)
     monkeypatch.setattr(lane, "run_ngspice", lambda folder, text, expect: {})
     monkeypatch.setattr(lane, "op_log_lines", lambda folder: [])
     monkeypatch.setattr(lane, "check_operating_point", lambda op, f: {
@@ -674,3 +804,50 @@ def test_a_training_that_did_not_finish_still_counts_the_lane_and_says_so(tmp_pa
     figs = figures_printed(capsys)
     assert figs["rtl_training_finished"] == "0" and "rtl_training_symbols" not in figs
     assert figs["bits_checked"] == "384"
+
+
+def test_the_whole_lane_prints_its_pieces_the_model_at_the_measured_thresholds_and_the_ctle_offset(
+        tmp_path, monkeypatch, capsys):
+    seen = stub_lane(tmp_path, monkeypatch)
+    lane.main()
+    figs = figures_printed(capsys)
+    assert figs["lane_pieces_run"] == str(lane.CHUNKS) and seen["decks"] == lane.CHUNKS
+    assert figs["bits_checked"] == "384" and figs["mismatch_seed"] == "7001"
+    assert float(figs["model_ser_measured_long"]) == pytest.approx(3e-19)
+    assert float(figs["model_ser_fitted_long"]) == pytest.approx(2e-20)
+    assert float(figs["model_margin_measured_long_mv"]) == pytest.approx(41.5)
+    assert float(figs["ctle_offset_long_mv"]) == pytest.approx(2.0)
+    assert float(figs["ctle_offset_in_long_mv"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(figs["ctle_offset_short_mv"]) == pytest.approx(-1.0)
+    assert figs["trims_wanted_outside"] == "0"
+    assert {s for _, s in seen["seeds"]} == {lane.lanespec.MISMATCH_SEED}
+
+
+def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts_no_bits(
+        tmp_path, monkeypatch, capsys):
+    seen = stub_lane(tmp_path, monkeypatch)
+    monkeypatch.setenv("IDRYX_MISMATCH_SEED", "7005")
+    monkeypatch.setenv("IDRYX_LANE_MEASURE", "offsets")
+    lane.main()
+    out = capsys.readouterr().out
+    figs = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert "were not run" in out and figs["lane_pieces_run"] == "0" and seen["decks"] == 0
+    for name in ("bit_errors", "bits_checked", "checker_bit_errors", "checker_bits_checked", "eye_th_in_mv",
+                 "cpu_s_per_bit"):
+        assert name not in figs
+    assert figs["mismatch_seed"] == "7005" and float(figs["worst_trimmed_mv"]) == pytest.approx(1.0)
+    assert float(figs["model_margin_measured_long_mv"]) == pytest.approx(41.5)
+    assert float(figs["ctle_offset_long_mv"]) == pytest.approx(2.0)
+    # every draw is the asked seed's: the ctle bench's and the trimmed thresholds'
+    assert ("ctle", 7005) in seen["seeds"] and ("trimmed", 7005) in seen["seeds"]
+    assert {s for _, s in seen["seeds"]} == {7005}
+    assert (tmp_path / "offset_table.md").is_file() and (tmp_path / "provenance.json").is_file()
+
+
+@pytest.mark.parametrize("knob, bad", [("IDRYX_MISMATCH_SEED", "7x"), ("IDRYX_LANE_MEASURE", "all")])
+def test_a_garbled_knob_fails_the_bench_before_any_simulation(tmp_path, monkeypatch, knob, bad):
+    seen = stub_lane(tmp_path, monkeypatch)
+    monkeypatch.setenv(knob, bad)
+    with pytest.raises(lane.BenchError, match=knob):
+        lane.main()
+    assert seen["seeds"] == [] and seen["trained"] == []
