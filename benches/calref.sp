@@ -1,5 +1,5 @@
-* SPDX-License-Identifier: Apache-2.0
 cal_ref DC bench: the calibration pair at every span code and k, loading the four track-and-holds (cal = vdd)
+* SPDX-License-Identifier: Apache-2.0
 * Bench (not IP; not in the sign-off configuration). signoff supplies the models, the corner's parameters and
 *   the cells in every bench deck; this one is run with the header and cells of a sign-off run's deck ahead of
 *   it (the cells cal_ref, th_slice and bias_gen), e.g. those of `signoff sim signoff/idryx.toml th --corner tt`

@@ -1,5 +1,5 @@
-* SPDX-License-Identifier: Apache-2.0
 clk_buf characterisation: delays, out/outb skew and edges at the lane's two clk_buf loads
+* SPDX-License-Identifier: Apache-2.0
 * Bench (not IP). signoff supplies the models, the corner's parameters and the cells.
 * Drive: a 2 GHz, 0-to-vdd clock with 20 ps (0-100 %) edges through one 100 Ohm into both buffers' inputs, as
 *   in rx_lane, where each bench phase's 100 Ohm source feeds two clk_bufs (phase s: slice s's sampling

@@ -1,5 +1,5 @@
-* SPDX-License-Identifier: Apache-2.0
 comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common mode behind 15 fF
+* SPDX-License-Identifier: Apache-2.0
 * Characterisation bench of the flash comparator (schematic). Bench parts (sources, the 100 ohm clock
 * source resistance, the input source resistors and 15 fF capacitors, the capture load) are not IP.
 * signoff supplies the models, the temperature, the corner parameters and the cells.

@@ -1,5 +1,5 @@
-* SPDX-License-Identifier: Apache-2.0
 ladder: the reference ladder's taps at every span code and in the zero setting, by .op
+* SPDX-License-Identifier: Apache-2.0
 * Characterisation bench of ref_ladder (schematic). Bench parts (sources) are not IP; signoff supplies the
 * models, the temperature, the corner parameters and the cells.
 *
