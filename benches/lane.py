@@ -57,6 +57,14 @@ RTL trains on the short channel (the host writes CTRL.ctle_long = 0, as in the m
 comparators' thresholds are measured at the short setting's CTLE output common mode (the ctle bench's
 out_cm_short_v), and the lane's operating point is checked against it.
 
+Two more knobs, each checked (a garbled value fails the bench before any simulation), each without effect
+when unset (the sign-off run's lane): IDRYX_MISMATCH_SEED (seed_asked: a whole number) draws the mismatch of
+steps 3 and 4 and of the ctle bench under that seed in place of lanespec.MISMATCH_SEED; IDRYX_LANE_MEASURE =
+offsets (measure_asked, `make seeds`) stops the bench after step 3 and the thresholds at the RTL's trims:
+the offset figures, the model at the measured thresholds and the CTLE's offset are printed, with
+lane_pieces_run = 0 and a line saying that the pieces were not run; no transient piece, no replay, and no
+bit count (bit_errors, bits_checked and the eyes are not printed at all).
+
 Printed figures (name = number), lane: bit_errors and bits_checked (the gated ones: every bit of the counted
 window at the design's fixed latency), window_first_word and window_last_word, checker_bit_errors,
 checker_bits_checked and checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, not
@@ -71,7 +79,16 @@ thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales
 table offset_table.md in the run folder (docs/offsets.md is made from it by docs/make_tables.py);
 th_track_delay_ps and the clock's delay at each slice's ck pin as the lane loads it (clk_delay_lane_ps,
 against the clk bench's clk_delay_fall_ps); rtl_training_finished; each phase's CPU seconds (cpu_s_<phase>:
-the ngspice runs' own, by run folder) and their sum cpu_s. Model bench: backend.model_figures and its CPU
+the ngspice runs' own, by run folder) and their sum cpu_s; lane_pieces_run (the transient pieces simulated);
+trim_wanted_min, trim_wanted_max and trims_wanted_outside (wanted_trim_codes: the code that would cancel each
+comparator's untrimmed error at its measured trim scale, and how many of the 28 round to a code outside
+-32..31); model_ser_fitted_<channel> (the training's SER estimate at the fitted model's comparators),
+model_ser_measured_<channel> and model_margin_measured_<channel>_mv (model/study.py's study_ser at the RTL's
+settings with the comparators at the 28 thresholds measured at the RTL's trims, model_at_thresholds: the
+channel in use only; the other channel's would need the thresholds measured at its own trims and common
+mode); ctle_offset_long_mv, ctle_offset_short_mv (the CTLE's differential dc output with the lane's draws,
+at the slice inputs: not in the model, and not cancelled by the comparators' trims) and ctle_offset_in_long_mv,
+ctle_offset_in_short_mv (referred to its input, ctle_offsets). Model bench: backend.model_figures and its CPU
 seconds.
 """
 import json
