@@ -10,6 +10,13 @@
 #   make lane-long the lane at tt, ss and ff with 12 pieces (1152 bits counted a corner), into build/lane-long
 #   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
 #                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
+#   make seeds     the lane bench measuring only (IDRYX_LANE_MEASURE=offsets: the 28 comparators untrimmed and at the
+#                  logic's trims, the CTLE's offset, the model's SER and margin at the measured thresholds) at tt for
+#                  each seed of SEEDS (the sign-off run's 7001 and eight more), three at a time, into
+#                  build/seeds/<seed>; then the whole transistor lane at tt with 12 pieces (1152 bits) at the seed
+#                  of the smallest model margin (long channel) into build/seeds/worst; then docs/seeds.md
+#                  (docs/make_seeds.py, which fails unless every folder comes from one tree). Empties build/seeds
+#                  first; each run's output in build/seeds/<seed>.log and build/seeds/worst.log
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
@@ -31,7 +38,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model lane lane-long short wires flow constraints study unit ci-time signoff release test pending
+.PHONY: venv channels rtl logic model lane lane-long short seeds wires flow constraints study unit ci-time signoff release test pending
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -93,6 +100,22 @@ short: venv
 	IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt --out build/short 2>&1 | tee build/short.log; \
 	rc=$${PIPESTATUS[0]}; \
 	$(PY) docs/make_short.py build/short --commit $$commit --dirty $$dirty --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
+
+# The mismatch seeds of `make seeds`, fixed: the sign-off run's (model/lanespec.py's MISMATCH_SEED) and eight more.
+# Each signoff command's exit code is appended to its log; the page's generator judges every run folder.
+SEEDS := 7001 7002 7003 7004 7005 7006 7007 7008 7009
+SEED_JOBS := 3
+seeds: venv
+	rm -rf build/seeds
+	mkdir -p build/seeds
+	printf '%s\n' $(SEEDS) | xargs -P $(SEED_JOBS) -I{} sh -c 'IDRYX_MISMATCH_SEED={} IDRYX_LANE_MEASURE=offsets \
+	  signoff sim signoff/idryx.toml lane --corner tt --out build/seeds/{} > build/seeds/{}.log 2>&1; \
+	  echo "signoff sim exit $$?" >> build/seeds/{}.log'
+	worst=$$($(PY) docs/make_seeds.py worst $(addprefix build/seeds/,$(SEEDS))) || exit 1; \
+	echo "the worst seed by the model's margin on the long channel: $$worst"; \
+	IDRYX_MISMATCH_SEED=$$worst IDRYX_LANE_PIECES=12 signoff sim signoff/idryx.toml lane --corner tt \
+	  --out build/seeds/worst > build/seeds/worst.log 2>&1; echo "signoff sim exit $$?" >> build/seeds/worst.log
+	$(PY) docs/make_seeds.py page --worst build/seeds/worst $(addprefix build/seeds/,$(SEEDS))
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane
 wires: venv

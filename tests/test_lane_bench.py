@@ -851,3 +851,40 @@ def test_a_garbled_knob_fails_the_bench_before_any_simulation(tmp_path, monkeypa
     with pytest.raises(lane.BenchError, match=knob):
         lane.main()
     assert seen["seeds"] == [] and seen["trained"] == []
+
+
+@pytest.fixture(scope="module")
+def blocks_point():
+    """The model at a design point of the blocks' case (tests/cases/blocks_tt), drawn offsets, calibrated."""
+    import json
+    from model import link, study
+    case = os.path.join(os.path.dirname(__file__), "cases", "blocks_tt")
+    with open(os.path.join(case, "figures.json")) as fh:
+        fig = json.load(fh)
+    off = lane.offsets.draw_offsets()
+    trims = [int(t) for t in lane.offsets.calibrate(off, lane.offsets.trim_curve(fig))]
+    st = {"span": 3, "ffe": [1, 70, -2, 1, 0], "d1": 3, "phase_code": -10, "trims": trims}
+    params = {"noise_rms": 0.002, "jitter_ui": 0.02}
+    ev = link.evaluate(case, fig, "long", params, st, off, n_count=0)
+    return case, fig, st, ev, study.DesignPoint(case, fig, "long", params, st, off)
+
+
+def test_the_model_at_the_measured_thresholds_is_the_study_s_at_those_thresholds(blocks_point):
+    case, fig, st, ev, pt = blocks_point
+    # at the model's own comparators: the evaluation's SER to the last digit
+    got = lane.model_at_thresholds(case, fig, ev, st, pt.theta3, "long")
+    assert got["ser"] == ev["ser"]
+    # every threshold 10 mV higher is the signal 10 mV lower at every slice: the study's offset o_s = -10 mV
+    up = lane.model_at_thresholds(case, fig, ev, st, pt.theta3 + 0.010, "long")
+    ref = lane.study.study_ser(pt, 3, t_offset=[-0.010] * 4)
+    assert up["ser"] == pytest.approx(ref["ser"], rel=1e-9)
+    assert up["margin_mv"] == pytest.approx(ref["margin_mv"], abs=1e-9)
+    assert up["margin_mv"] < got["margin_mv"] and up["ser"] > got["ser"]
+    # one comparator moved by 40 mV towards its neighbour costs margin; a missing figure fails
+    th = pt.theta3.copy()
+    th[2, 3] += 0.040
+    assert lane.model_at_thresholds(case, fig, ev, st, th, "long")["margin_mv"] < got["margin_mv"] - 10
+    with pytest.raises(lane.BenchError, match="noise_rms_v"):
+        lane.model_at_thresholds(case, fig, {k: v for k, v in ev.items() if k != "noise_rms_v"}, st, th, "long")
+    with pytest.raises(lane.BenchError):
+        lane.model_at_thresholds(case, fig, ev, st, th[:3], "long")
