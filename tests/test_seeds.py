@@ -180,3 +180,24 @@ def test_a_worst_lane_at_another_seed_or_without_pieces_fails(case):
     edit(case, "worst", "lane_pieces_run = 12", "lane_pieces_run = 0")
     with pytest.raises(make_seeds.SeedsError, match="no transient piece"):
         make_seeds.page(folders(case), str(case / "worst"))
+
+
+def test_a_page_without_the_worst_seed_s_lane_says_why_and_counts_no_bits(case, tmp_path):
+    doc = tmp_path / "seeds.md"
+    shutil.rmtree(case / "worst")
+    assert make_seeds.main(["page", "--worst-not-run", "it was stopped unfinished.", "--doc", str(doc),
+                            *folders(case)]) == 0
+    text = doc.read_text()
+    assert "commit abc1234, the tree with no uncommitted changes" in "\n".join(text.splitlines()[:3])
+    assert "| 7002 (worst) | 9.10 |" in text
+    assert "## The lane at the worst seed (7002)" in text
+    assert "Not run: it was stopped unfinished. The command would be `IDRYX_MISMATCH_SEED=7002" in text
+    assert "bits checked" not in text and "bit errors" not in text and "Finding" not in text
+    with pytest.raises(make_seeds.SeedsError):
+        make_seeds.page(folders(case), None, "  ")
+    with pytest.raises(make_seeds.SeedsError):
+        make_seeds.page(folders(case), None, None)
+    with pytest.raises(make_seeds.SeedsError):
+        make_seeds.page(folders(case), str(case / "7001"), "both")
+    with pytest.raises(SystemExit):
+        make_seeds.main(["page", "--worst", "x", "--worst-not-run", "y", *folders(case)])
