@@ -204,7 +204,8 @@ def offsets_doc(run, prov, rep):
            "use, found by bisection in transistors with every device of the slice, the ladder and the follower "
            "bias at its drawn threshold offset (benches/slices.py); its error is its distance from its target, "
            "the calibration pair's voltage at the slice input. The row offset_trimmed is the largest trimmed "
-           "error of the 28.", ""]
+           "error of the 28. The same measurement at tt for nine mismatch seeds, and the transistor "
+           "lane at the worst of them: the seeds page (docs/seeds.md, `make seeds`), from its own run folders.", ""]
     for c in CORNERS:
         path = os.path.join(run, "spec", "lane", c, "offset_table.md")
         if not os.path.isfile(path):
