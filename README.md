@@ -1,5 +1,15 @@
 # Idryx
 
+**Status:** signed off with the release bars. CI's sign-off run at commit 8491fbb (`bash .ci/run` on a clean clone
+with an empty HOME; `signoff run signoff/idryx.toml --release`) ended in **SIGNOFF PASS**: every row of the
+specification met (26 of 26 items), the four planted faults caught, nothing open; `signoff/pending` holds no row.
+Open (none of them a row of the specification): the CTLE's own offset is still outside every calibration
+(no loop cancels it); the benches drive the comparators' trim lines from ideal sources, not from a CMOS
+inverter a line; `make lane-long` (1 152 bits a corner) has not been run with the calibration at the
+references; `.ci/run` took 95 minutes on 8 cores in the run above (76 on a quiet machine at b703b8f)
+against the project's 75-minute budget and the specification's aim of 30, the flow bench alone 82 (67). Each design failure on the way and its
+status: the index below ("Design failures").
+
 Idryx is the receive slice of a switch or retimer port: 16 Gb/s PAM4 at 8 GBd, an ADC-based receiver on
 ASAP7 FinFETs at 0.7 V (±5 %) from 0 to 100 °C, pre-layout on the kit's predictive models. A 50 Ω
 termination behind 150 fF of pad and ESD feeds one source-degenerated CTLE (short and long settings), which
@@ -27,13 +37,17 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-**Status.** The sign-off run in CI ends in SIGNOFF PASS at commit bcee8d2: every row of the
-specification is met, the five layout rows of the logic's flow among them, and the four planted faults are
-caught. `signoff run signoff/idryx.toml --release` was not run, and no release is cut. The pending list
-`signoff/pending` holds no row; it records where the specification's blocks and ports page and the design
-differ (the calibration pair: th_slice's `cal` and the leaf block cal_ref). `.ci/run` took 77 minutes on 8
-cores, two more than the project's 75-minute budget with the flow (the flow bench alone 67 minutes of it
-beside the lane, its detailed route four fifths of its CPU: `docs/ci_time.md`).
+**Status in full.** The sign-off run in CI at commit 8491fbb holds the release bars (`make test` runs `make
+signoff SIGNOFF_RELEASE=1`, i.e. `signoff run signoff/idryx.toml --release`, which takes no open row and passes
+only on SIGNOFF PASS) and ended in SIGNOFF PASS: every row of the specification is met, the five layout rows of
+the logic's flow among them, and the four planted faults are caught. The pending list `signoff/pending` holds
+no row; it records where the specification's blocks and ports page and the design differ (the calibration
+pair: th_slice's `cal` and the leaf block cal_ref). A first `make release` at 15aa69a failed only because its
+flow bench ran past its time-out beside other simulations (the design-failure note "The first release run:
+the flow bench timed out beside other simulations"); its every other figure equals the CI run's. `.ci/run`
+took 95 minutes on 8 cores (`docs/ci_time.md`), against the project's 75-minute budget with the flow
+(the flow bench alone 82 minutes of it, its detailed route four fifths of its CPU), and the last 35
+minutes of another simulation (the worst seed's lane) shared the machine with its first 35.
 
 Every part that the specification names is built. The lane, with every device at its drawn mismatch, is
 error-free at tt, ss and ff in the 384 bits counted at each corner, with each of the 28 comparators
@@ -47,8 +61,11 @@ setup and hold slack at the slow and the fast corner with the 5 % derate (`docs/
 design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow", attempt 4). Its three
 constraint rows are read in CI by the short constraints bench (`benches/constraints.py`: the flow's own
 synthesis, then OpenSTA on the flow's SDC), at which the layout fault is aimed. The short channel's model and transistor lane run as `make short`, recorded
-in `docs/short_channel.md` (from an earlier commit: see that page). `signoff run signoff/idryx.toml
---release`, whose bars take no open row, was not run. In the lane the sampling phase that the logic
+in `docs/short_channel.md` (`make short` at f244937, a clean tree, tt, schematic with seed 7001's
+mismatch and the calibration at the references: 0 bit errors in the 384 bits counted at the fixed latency
+and 0 in the checker's 320; smallest eye 116.2 mV at the track-and-hold input and 96.5 mV at the flash,
+the model's 133.0 and 126.4 mV; the model's SER estimate at the measured thresholds 9.3e-52). One slice closes
+both channels. In the lane the sampling phase that the logic
 commands is applied by placing the bench clocks; no phase interpolator is drawn.
 
 Levels, clocking and the code conventions that the blocks share: `docs/architecture.md`. Each block's
@@ -59,15 +76,17 @@ arithmetic, error slicer and timing loop: `docs/equaliser.md`. The logic's ports
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit bcee8d2 (it runs `make
-test`, whose `signoff run signoff/idryx.toml` runs every bench at every corner side by side), on the
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 8491fbb (it runs `make
+test`, whose `signoff run signoff/idryx.toml --release` runs every bench at every corner side by side), on the
 schematic with junction areas: every block in transistors, pre-layout, nothing extracted; the logic in RTL
 and, for the flow's rows, routed by the stock flow (its own extraction, no layout of the analog blocks). It
-ended in **SIGNOFF PASS**: its spec part 26 of 26 items in 4 113 s, its four planted faults caught in
-349 s; `.ci/run` took 4 625 s (77 minutes) on 8 cores (`docs/ci_time.md`). CI passes on PASS or OPEN, so that
-work can land while rows stay open, and fails on anything else; only SIGNOFF PASS is signed off. The lane's
-and the model's figures below are those of the run at d22dde0 to the last digit (the logic's changes since
-then keep every decision; only the CPU seconds moved).
+ended in **SIGNOFF PASS** with the release bars: its spec part 26 of 26 items in 5 056 s, its four planted
+faults caught in 356 s; `.ci/run` took 5 676 s (95 minutes) on 8 cores (`docs/ci_time.md`), the first 35
+minutes of it beside the worst seed's lane of `docs/seeds.md` (a quiet machine's run at b703b8f took 76
+minutes). Only SIGNOFF PASS is signed off, and with the release bars CI passes on nothing else. Every figure
+of the lane, the model, the blocks and the flow below equals, to the last digit printed, that of the run at
+b703b8f and of the release run at 15aa69a (spec/values.csv of the three runs compared; the release run gave
+no flow figures); only the CPU and wall seconds moved.
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
 (seed 7001, the specification's 15 mV sigma; `benches/mismatch.py`), the same device the same offset in
@@ -131,15 +150,23 @@ statistical eye over the PRBS7's patterns with the 3-bit quantisation exact, at 
 found), each beside a bit-by-bit count of the model; the model bench's comparator offsets are drawn (33 mV
 sigma), not the transistor lane's.
 
-The planted faults in that run, each caught: `dfe_wrong_previous` by `logic_failures` (3 at tt), `strongarm_trim_weights_reversed` (the StrongARM's trim varactors' binary weights in the reverse bit order) by `trim_monotonic` (-30.0 LSB at ss, -29.9 to -30.0 at every corner, against -0.34 at worst without it), `sdc_derate_left_out` by `flow_derate` (0 %), `ctle_long_caps_tenth` by `ser_long` (0.117 at ff, two corners of three past 1e-4); the faults part took 349 s.
+The planted faults in that run, each caught: `dfe_wrong_previous` by `logic_failures` (3 at tt), `strongarm_trim_weights_reversed` (the StrongARM's trim varactors' binary weights in the reverse bit order) by `trim_monotonic` (-30.0 LSB at ss, -29.9 to -30.0 at every corner, against -0.34 at worst without it), `sdc_derate_left_out` by `flow_derate` (0 %), `ctle_long_caps_tenth` by `ser_long` (0.117 at ff, two corners of three past 1e-4); the faults part took 356 s.
 
-Every comparator's threshold at its reference before and after trim: `docs/offsets.md`; what offsets,
-interleaving and three bits cost: `docs/study.md` (made before the calibration at the references; not
-regenerated); the lane's CPU cost: `docs/lane_cost.md` and, for this run, `docs/ci_time.md`; the wire loads
-doubled: `docs/wire_loads.md` (an earlier commit's). `docs/layout.png` is the routed logic of the run above
-(klayout on the flow's GDS, the routing layers M3 to M7). `docs/eye_tt.png` is an earlier run's tt eye at the
-track-and-hold input; `docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` the lane, the
-model, the offsets and the energy at every corner (generated from the sign-off run).
+Every comparator's threshold at its reference before and after trim: `docs/offsets.md`; the same
+measurement over nine mismatch seeds, and the transistor lane at the worst of them: `docs/seeds.md` (`make
+seeds` at dc5028f, a clean tree, tt, schematic: the worst error after trim 3.71 to 11.34 mV over the nine seeds,
+no comparator's wanted code outside the trim range, the model's smallest margin at the measured thresholds
+41.9 to 46.9 mV on the long channel; the whole transistor lane at the worst seed, 7008, made 0 bit errors in
+the 1 152 bits counted at the fixed latency); what offsets, interleaving and three bits cost, now with the comparators' error at their
+references (left in, and after the calibration at the references) and zero-forcing taps on three bits:
+`docs/study.md` (`make study` at 62988f8, from a clean tree; model); the training from reset (sequencer
+step, calibration, span, phase, taps and errors against symbols, long channel, tt, the model bench with the
+RTL in Icarus): `docs/training.png` (`make training` at be30f34, clean tree; model and RTL); the lane's CPU
+cost: `docs/lane_cost.md` and, for this run, `docs/ci_time.md`; the wire loads doubled: `docs/wire_loads.md`
+(an earlier commit's). `docs/layout.png` is the routed logic of the flow (klayout on the flow's GDS, the
+routing layers M3 to M7). `docs/eye_tt.png` is the run's tt eye at the track-and-hold input;
+`docs/channel_loss.png` the two channels' loss; `docs/datasheet.md` every block, the lane, the model, the
+offsets and the energy at every corner (generated from the sign-off run by `make docs`).
 
 Known misses of the project's own tests, kept as listed misses (strict xfail in `tests/test_equaliser.py`):
 sign-sign LMS on ISI much smaller than a code step but larger than the noise walks the taps to the edge of
@@ -175,29 +202,107 @@ counted by the RTL's checker at tt, ss and ff),
 `make short` (the model and the transistor lane on the short channel in the CTLE's short setting at tt: the
 lane bench with `IDRYX_LANE_CHANNEL=short` into `build/short`, with the long-channel lane's mismatch and the
 trims, taps and span that the RTL finds on the model of the short channel, then `docs/make_short.py` writes
-`docs/short_channel.md`; 37 minutes at commit eb96609 on two cores beside the flow, 3.00 CPU s a
-simulated bit; schematic, with mismatch: 0 bit errors in 320 bits counted by the RTL's checker),
+`docs/short_channel.md`; 74 minutes at commit f244937 at low priority beside other runs, 3.71 CPU s a
+simulated bit at f244937; schematic, with mismatch: 0 bit errors in 384 at the fixed latency),
 `make flow` (the logic through the kit's stock OpenROAD flow on eight threads, `benches/flow.py --out
-build/flow`, then `docs/layout.png` from the routed GDS; in the CI run above, beside the lane benches, it took
-67 minutes, 11 976 CPU s, of which the detailed route 9 300 (0.232 CPU s a cell), and about 13 GiB of memory
+build/flow`, then `docs/layout.png` from the routed GDS; in the CI run above, beside the lane benches and,
+for its first 35 minutes, the worst seed's lane, it took 82 minutes, 12 719 CPU s, of which the detailed
+route 10 020 (0.250 CPU s a cell; 67 minutes and 0.230 at b703b8f on a machine with nothing else), and about
+13 GiB of memory
 at the detailed route's peak; it was not run alone on the machine: its CPU seconds over eight threads give at
-least 25 minutes, its one-thread synthesis and finishing steps more), `make study` (the model study, docs/study.md), `make wires` (every bench with the wire loads doubled,
+least 25 minutes, its one-thread synthesis and finishing steps more), `make study` (the model study, docs/study.md: the model bench at tt and ss, then the study's points on
+two processes; about 30 minutes; it refuses to write docs/study.md from a tree with uncommitted changes),
+`make seeds` (the lane bench's measurement of the 28 comparators at their references, untrimmed and at the
+logic's trims, for nine mismatch seeds at tt, one at a time, then the transistor lane at the worst of them
+with 12 pieces: docs/seeds.md), `make training` (the model bench at tt, then docs/training.png from its
+trace), `make docs` (every page generated from a sign-off run's folder, RUN=build/signoff/idryx by default:
+the datasheet's tables, docs/offsets.md, model/README.md's tt table, the tt eye and, with build/ci_time.txt,
+docs/ci_time.md; each page names the run's commit and whether its tree was clean, read from the
+provenance.json that every command bench writes into its run folder), `make release` (the channels, the
+logic's lint, then the sign-off run with the release bars, as CI's sign-off phase runs it), `make wires` (every bench with the wire loads doubled,
 docs/wire_loads.md; its two simulation commands took about 70 minutes on 8 cores at 54799e8, and every
 row but the lane's holds at 0.3 fF).
 
+The model without the kit or ngspice, on the committed block data of the typical corner
+(`tests/cases/blocks_tt/`: schematic block benches at tt, from a commit before the junction areas, as that
+folder's README says; model figures only):
+
+    .venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures tests/cases/blocks_tt/figures.json \
+        --channel long --out build/model_long.json --noise-rms 0.002 --jitter-ui 0.02
+
+(PDK_ROOT unset, about 6 s: the model's own training, not the RTL's; on that older block data it ends at
+span code 3, FFE 0, 78, 0, 1, 0, SER estimate 1.2e-7 and 0 errors in 1 999 872 bits counted bit by bit.)
+
 The tests (the README's test command, which CI runs): builds the channel fits from source, lints the logic,
-runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml` whole, then
-prints `signoff/pending`:
+runs the project's own tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml --release`
+whole (the release bars: nothing may be open, and only SIGNOFF PASS passes), then prints `signoff/pending`:
 
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`, whose phases time themselves: the whole took 4 625 s (77 minutes) on 8 cores in the run
+environment) and runs `make test`, whose phases time themselves: the whole took 5 676 s (95 minutes) on 8 cores in the run
 above (`docs/ci_time.md`: each phase, each bench's wall and CPU seconds at each corner, each fault's). It
 writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
 `build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file
 and the sign-off run's folder. `make unit` runs the own tests in parallel (pytest-xdist, one worker a core,
 one numpy thread a worker).
+
+## Design failures
+
+Each design failure met on the way has a short note in `docs/failures/` (what was tried, the figure, the
+cause and the fix); its index, with the ground of each status, is `docs/failures/README.md`. The statuses were
+labelled by reading each record and the code (no simulation was run for them):
+
+| Area | Note | Status |
+|---|---|---|
+| CTLE and front end | [CTLE: the long setting's peak is not near 4 GHz](docs/failures/afe-ctle-peak.md) | superseded |
+| CTLE and front end | [CTLE first cut: the setting switched the degeneration resistance](docs/failures/afe-ctle-rs-switch.md) | fixed |
+| CTLE and front end | [CTLE: the long setting's peak, moved into 4 to 8 GHz](docs/failures/ctle-peak-output-pole.md) | fixed |
+| CTLE and front end | [CTLE: its bias and its offset set by a few devices' mismatch](docs/failures/ctle-bias-mismatch.md) | fixed |
+| CTLE and front end | [rx_pad: the clamps' junctions took the pad past 150 fF](docs/failures/pad-clamp-junctions.md) | fixed |
+| Sampler | [th_slice: nmos_lvt source followers left the held common mode too low](docs/failures/sampler-follower-level.md) | fixed |
+| Sampler | [th_slice: a 12-fin sampling switch missed 8 GHz of track bandwidth at the slow corner](docs/failures/sampler-switch-bandwidth.md) | fixed |
+| Flash and ladder | [Reference ladder: first span table too narrow for the signal at the flash](docs/failures/flash-ladder-span.md) | fixed |
+| Flash and ladder | [Flash: reference ladder centred below the held common mode](docs/failures/flash-ladder-common-mode.md) | fixed |
+| Flash and ladder | [flash: first StrongARM sizing with slvt input devices](docs/failures/flash-offset-sigma.md) | superseded |
+| Flash and ladder | [flash: switched-capacitor offset trim on the StrongARM's internal nodes (first cut)](docs/failures/flash-switched-cap-trim.md) | fixed |
+| Clocks | [clk_buf: first sizes gave edges faster than asked and a 3.7 ps out/outb skew](docs/failures/sampler-clkbuf-first-cut.md) | fixed |
+| Channels | [Channels: first-cut ladder fits that missed](docs/failures/channels-fit-split.md) | fixed |
+| Channels | [Channels: the regeneration check failed on another host](docs/failures/channels-regeneration-host.md) | fixed |
+| Lane bench | [Lane bench: the whole lane ran unpowered](docs/failures/lane-unpowered-supply-name.md) | fixed |
+| Lane bench | [Lane bench: a whole run at ss judged as cut short](docs/failures/lane-end-of-run-check.md) | fixed |
+| Lane bench | [Lane: the transient started from a non-converged operating point at tt and ff](docs/failures/lane-operating-point.md) | fixed |
+| Lane bench | [Lane at ff: the eye closed at the CTLE output (read then as compression; the cause was the operating point)](docs/failures/lane-ff-ctle-compression.md) | fixed |
+| Lane bench | [Lane at ss: one bit error from the trained FFE's second post-cursor tap](docs/failures/lane-ss-ffe-tap-overshoot.md) | superseded |
+| Lane bench | [Lane at ss: the taps that the logic adapts on the model flip decisions of the transistor lane](docs/failures/lane-ss-adapted-taps.md) | fixed |
+| Lane bench | [The lane at ss: the eye at the flash narrowed once the devices carried their junctions](docs/failures/lane-ss-flash-eye-junctions.md) | superseded |
+| Lane bench | [The transistor lane sampled one tracking delay later than the model's instant](docs/failures/lane-sampling-instant.md) | fixed |
+| Lane bench | [Merged parallel units move the lane by more than the tolerance](docs/failures/bench-merged-units.md) | open |
+| Model | [Model: input noise counted only to 4 GHz](docs/failures/model-noise-nyquist-band.md) | fixed |
+| Model | [Model: sampling phase from the widest open run of the eye](docs/failures/model-phase-first-cut.md) | fixed |
+| Model | [Model: SER estimate with linearised jitter](docs/failures/model-ser-linearised-jitter.md) | fixed |
+| Model | [Model: plain sign-sign LMS on 3-bit codes](docs/failures/model-sslms-3bit.md) | superseded |
+| Model | [Model: one-symbol sign-sign LMS with 1-LSB steps](docs/failures/model-sslms-one-symbol.md) | fixed |
+| Model | [Model: sign-sign LMS on a clipped flash](docs/failures/model-sslms-clipped-flash.md) | fixed |
+| Model | [Model: sign-sign LMS against small ISI with sharp comparators (a listed miss)](docs/failures/model-sslms-sharp-comparators.md) | listed miss |
+| Model | [Model: the adaptation case's errors depend on where the LMS is stopped](docs/failures/model-sslms-stop-point.md) | listed miss |
+| Model | [Model: the wider-flash over-equalised case is a listed miss again](docs/failures/model-sslms-wider-flash.md) | listed miss |
+| Logic and flow | [Logic: adapted taps made errors in the closed loop](docs/failures/logic-adapted-taps-errors.md) | fixed |
+| Logic and flow | [Logic: the Mueller-Muller loop locks at an edge of the short setting's eye](docs/failures/logic-mm-short-eye-edge.md) | fixed |
+| Logic and flow | [Logic: the span search chose a code on the plateau](docs/failures/logic-span-plateau.md) | fixed |
+| Logic and flow | [Logic: fixed time-outs against programmable step durations](docs/failures/logic-timeouts-programmed-durations.md) | fixed |
+| Logic and flow | [Logic: the capture stage's code sum at 2 GHz after ABC's area mapping](docs/failures/logic-capture-code-sum.md) | fixed |
+| Logic and flow | [Logic: setup slack at the slow corner in the stock OpenROAD flow](docs/failures/logic-flow-slow-setup.md) | fixed |
+| Power | [Power bench: the transient stops at a block group's supply sensor with all wire loads doubled](docs/failures/power-supply-sensor-tolerance.md) | fixed |
+| Calibration | [The lane with mismatch: a data slicer's threshold away from the one its trim was found for](docs/failures/lane-mismatch-slicer-gain.md) | superseded |
+| Calibration | [The comparators' trims found on the model missed the transistors by up to 19 mV](docs/failures/offset-trim-scale.md) | superseded |
+| Calibration | [Calibration at each comparator's reference: a SAR's residue over the 4 mV aim with today's trim step](docs/failures/calibration-reference-trim-step.md) | open |
+| Calibration | [The calibration pair left floating in use: the lane's operating point failed in the short setting](docs/failures/calref-pair-floating.md) | fixed |
+| Calibration | [Calibration at each comparator's reference: built, but its sign-off run does not fit CI's time](docs/failures/calibration-at-references-ci-time.md) | fixed |
+| Benches and runs | [Bench decks: the licence line above the title left five decks with an empty netlist](docs/failures/bench-deck-title-line.md) | fixed |
+| Benches and runs | [The first release run: the flow bench timed out beside other simulations](docs/failures/release-flow-time-out.md) | fixed |
+
+In all 46 notes: 34 fixed, 7 superseded, 3 listed miss, 2 open.
 
 ## Tools the project needs
 
