@@ -14,11 +14,21 @@ export SDC_FILE          = $(IDRYX_ROOT)/flow/constraint.sdc
 # the SDC's patterns name flat instances.
 export SYNTH_HIERARCHICAL = 0
 
-# Adders are left to ABC with the other logic: the platform's adder map turns every +, - and > into a chain
-# of its half- and full-adder cells (the smallest drives, which the resizer can't size up), which made the
-# calibration's 10-bit counters 800 ps at the slow corner against a 500 ps capture cycle (worst slack after
-# synthesis -357 ps with the map, -97 ps without, for 22 % more cells).
-export ADDER_MAP_FILE    =
+# Adders: extract_fa finds the full and half adders of the logic and the design's adder map
+# (flow/adders.v) puts each full adder on the kit's full-adder cell and leaves each half adder to ABC as an
+# XOR and an AND. The platform's own map also puts the half adders on the kit's half-adder cell, whose one
+# weak drive and inverted outputs made every counter and increment of the control logic a chain of them
+# (the sequencer's 21-bit step timer and the calibration's word counter were -180 to -360 ps at the slow
+# corner after synthesis). The word pipeline's sums are carry-save trees of full adders, written out in
+# the RTL. Without any adder map (ABC alone, as until the offset calibration left the 2 GHz domain) the
+# same logic took 39 716 cells; with this map 31 785, and no path negative after synthesis (the trials of
+# the design-failure note "Logic: the cells of the flow's synthesis").
+export ADDER_MAP_FILE    = $(IDRYX_ROOT)/flow/adders.v
+# The stock flow's synthesis adds its Kogge-Stone carry map to Yosys's arguments unless
+# SYNTH_OPERATIONS_ARGS is set; set here only to name the top (which the flow's hierarchy step has named
+# already), so that the adders the map leaves (counters, compares) take Yosys's own Brent-Kung carry
+# chain: 466 fewer cells, with positive slack after synthesis in the same trials.
+export SYNTH_OPERATIONS_ARGS = -top idryx_rx
 
 # Synthesis maps to the slow (SS) libraries; the flow times and repairs both corners in one session.
 export CORNER            = WC
@@ -27,29 +37,24 @@ export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
 # Floorplan: a square core at 40 % utilisation (the kit's own asap7 designs use 25 to 40 %), placement
-# density 0.62, so that the router has room and the repair steps have space to size and buffer.
+# density 0.62. Placement as the kit's own asap7 designs run it: no cell padding and routability-driven
+# global placement (the padding of two and one sites pushed the placer past its density, and the detailed
+# route's first iteration still left about 10 500 violations with it).
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.62
-# Two sites of padding beside each cell in global placement and one in detailed placement: room for the
-# detailed router's pin access on M1 and M2 (its pin-access step took 23 CPU s with it against 946 without,
-# on the same netlist; its first pass left 10 489 violations against 11 494, but that run also differed in the
-# routability-driven placement below, so the padding's own share of it was not measured). The global placement is
-# timing-driven but not routability-driven: the global route uses 18 % of the resources, with no overflow.
-export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
-export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
-export GPL_ROUTABILITY_DRIVEN = 0
 
 # No IR-drop analysis: no row reads it (its time in the stock flow's final step was not measured here).
 export PWR_NETS_VOLTAGES =
 export GND_NETS_VOLTAGES =
 
-# Repair to 10 ps of hold margin at the fast corner and 0 of setup margin; setup repair works on the worst
-# path always and on the worst 5 % of the violating endpoints for the total (the stock flow's figure for
-# run time: a count, not a clock).
-export HOLD_SLACK_MARGIN = 10
-export SETUP_SLACK_MARGIN = 0
+# Repair to 30 ps of setup and of hold margin at both corners, so that the routed design keeps at least
+# 20 ps of each (the repair's own margin was the whole of the hold slack, +12 ps, with 10 ps here); setup
+# repair works on the worst path always and on the worst 5 % of the violating endpoints for the total (the
+# stock flow's figure for run time: a count, not a clock).
+export HOLD_SLACK_MARGIN = 30
+export SETUP_SLACK_MARGIN = 30
 export TNS_END_PERCENT   = 5
 
 # The word clock: a generated clock on the divider's output stops the tree builder (signal 11 seen in

@@ -48,7 +48,7 @@ module idryx_capture (
   output logic [111:0] raw         // the word's raw latch bits, raw[28*t + 7*s + i] (clk_cap register raw_q)
 );
   logic [1:0]  ph;                 // cycle counter: the capture cycle index of the edge's therm
-  logic [1:0]  slot_q;             // the cycle index of therm_q
+  logic [3:0]  slot_q;             // the cycle index of therm_q, one-hot (slot_q[c]: cycle c)
   logic        run_q;              // slot_q counts from the second edge after reset (it follows ph)
   logic [27:0] therm_q;            // the latch bits (for the raw word)
   logic [19:0] half_q;             // their codes' half-sums, registered with them (for the codes)
@@ -103,30 +103,31 @@ module idryx_capture (
   always_ff @(posedge clk_cap or negedge rst_n)
     if (!rst_n) begin
       ph      <= 2'd0;
-      slot_q  <= 2'd0;
+      slot_q  <= 4'b0001;
       run_q   <= 1'b0;
       full_q  <= 1'b0;
     end else begin
       ph      <= ph + 2'd1;
-      // slot_q = ph one edge late, counted on its own so that no data path reads ph[1], the word clock
+      // slot_q = ph one edge late, counted on its own so that no data path reads ph[1], the word clock;
+      // kept one-hot (a ring of four flops), so that each of the word buffer's write enables is a flop's
+      // output and no decode stands between the counter and the 40 to 160 flops that it enables (the
+      // binary counter's decode, fanning out to them, was the worst setup path at the slow corner)
       run_q   <= 1'b1;
-      slot_q  <= run_q ? slot_q + 2'd1 : 2'd0;
-      if (slot_q == 2'd3) full_q <= 1'b1;   // the first slot 3 after reset closes word 0
+      slot_q  <= run_q ? {slot_q[2:0], slot_q[3]} : 4'b0001;
+      if (slot_q[3]) full_q <= 1'b1;        // the first slot 3 after reset closes word 0
     end
 
   // data (clk_cap domain, no reset)
   always_ff @(posedge clk_cap) begin
     therm_q <= therm;
     half_q  <= half;
-    case (slot_q)
-      2'd0: begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
-      2'd1: begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
-      2'd2: begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
-      default: begin
-        word_q <= {codes4, buf_q};
-        raw_q  <= {therm_q, rbuf_q};
-      end
-    endcase
+    if (slot_q[0]) begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
+    if (slot_q[1]) begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
+    if (slot_q[2]) begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
+    if (slot_q[3]) begin
+      word_q <= {codes4, buf_q};
+      raw_q  <= {therm_q, rbuf_q};
+    end
   end
 
   assign clk_word = ph[1];

@@ -75,39 +75,19 @@ module idryx_dfe (
     return r;
   endfunction
 
-  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
-  // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
-  // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
-  function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);
-    logic [23:0] g, p, gg, pp;
-    g  = a & b;
-    p  = a ^ b;
-    gg = {g[23:1], g[0] | (p[0] & cin)};
-    pp = p;
-    for (int d = 1; d < 24; d = 2 * d) begin         // the prefix levels, a whole vector at a time
-      gg = gg | (pp & (gg << d));
-      pp = pp & ((pp << d) | ~(24'hFFFFFF << d));
+  // ---- the 64 candidate sums of stage 1a: ripple-carry, a full adder a bit, which the flow's adder map
+  // (flow/adders.v) puts on the kit's full-adder cell. 15 bits of carry chain and the slice fit the 2 ns word
+  // cycle with room; a prefix adder for each of the 64 cost 758 more cells in the flow's synthesis (the
+  // stage's first cut wrote out a Kogge-Stone adder here).
+  function automatic logic [14:0] add15(input logic [14:0] a, input logic [14:0] b, input logic cin);
+    logic [14:0] sm;
+    logic        c;
+    c = cin;
+    for (int i = 0; i < 15; i++) begin
+      sm[i] = a[i] ^ b[i] ^ c;
+      c     = (a[i] & b[i]) | (a[i] & c) | (b[i] & c);
     end
-    return p ^ {gg[22:0], cin};                        // the carry into each bit
-  endfunction
-
-  // a 3:2 carry-save step: a + b + c = s + k
-  function automatic logic [47:0] csa24(input logic [23:0] a, input logic [23:0] b, input logic [23:0] c);
-    logic [23:0] sm, cy;
-    sm = a ^ b ^ c;
-    cy = {((a[22:0] & b[22:0]) | (a[22:0] & c[22:0]) | (b[22:0] & c[22:0])), 1'b0};
-    return {cy, sm};
-  endfunction
-
-  // the sum of six operands (two's complement, 24 bits)
-  function automatic logic [23:0] sum6(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
-                                       input logic [23:0] x3, input logic [23:0] x4, input logic [23:0] x5);
-    logic [47:0] r1, r2, r3, r4;
-    r1 = csa24(x0, x1, x2);
-    r2 = csa24(x3, x4, x5);
-    r3 = csa24(r1[23:0], r1[47:24], r2[23:0]);
-    r4 = csa24(r3[23:0], r3[47:24], r2[47:24]);
-    return add24(r4[23:0], r4[47:24], 1'b0);
+    return sm;
   endfunction
 
   // stage 1a: z_j(p) = y_j - d1 * s'_p, as y + 3d1, y + d1, y - d1, y - d3 (no negation first)
@@ -119,7 +99,7 @@ module idryx_dfe (
         logic signed [14:0] yy, zz, d;
         yy = 15'($signed(y[14*j +: 14]));
         d  = (p == 0 || p == 3) ? 15'($signed(d3_w)) : 15'($signed(d1_w));
-        zz = (p < 2) ? 15'(add24(24'(yy), 24'(d), 1'b0)) : 15'(add24(24'(yy), ~24'(d), 1'b1));
+        zz = (p < 2) ? add15(yy, d, 1'b0) : add15(yy, ~d, 1'b1);                           // |zz| <= 4826: no overflow
         cmap[j][2*p +: 2] = slice(zz);
         emap[j][2*p +: 2] = err_sign(zz);
       end

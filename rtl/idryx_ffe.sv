@@ -88,20 +88,19 @@ module idryx_ffe (
   end
 
   // y_j = sum_i tap_i * v_{j+1-i}: v_{j+1-i} = win[j + 4 - i]
-  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
-  // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
-  // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
-  function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);
-    logic [23:0] g, p, gg, pp;
-    g  = a & b;
-    p  = a ^ b;
-    gg = {g[23:1], g[0] | (p[0] & cin)};
-    pp = p;
-    for (int d = 1; d < 24; d = 2 * d) begin         // the prefix levels, a whole vector at a time
-      gg = gg | (pp & (gg << d));
-      pp = pp & ((pp << d) | ~(24'hFFFFFF << d));
+  // ---- arithmetic written out: each y_j is a carry-save tree of full adders (the flow's adder map,
+  // flow/adders.v, puts each on the kit's full-adder cell) ending in a ripple-carry adder, a full adder a
+  // bit: the tree and 14 bits of carry chain fit the 2 ns word cycle, and the Kogge-Stone adder that ended
+  // the tree in the first cut cost about 400 more cells in the flow's synthesis.
+  function automatic logic [23:0] rip24(input logic [23:0] a, input logic [23:0] b, input logic cin);
+    logic [23:0] sm;
+    logic        c;
+    c = cin;
+    for (int i = 0; i < 24; i++) begin
+      sm[i] = a[i] ^ b[i] ^ c;
+      c     = (a[i] & b[i]) | (a[i] & c) | (b[i] & c);
     end
-    return p ^ {gg[22:0], cin};                        // the carry into each bit
+    return sm;
   endfunction
 
   // a 3:2 carry-save step with a carry-in: a + b + c + cin = s + k (the carry vector's bit 0, which no
@@ -116,7 +115,7 @@ module idryx_ffe (
 
   // the sum of five operands and five single +1s (two's complement, 24 bits): the operands through a
   // carry-save tree of three levels (x0..x2 and x3, x4 side by side, then two steps), each +1 in a carry-in
-  // that the tree leaves free (the four carry vectors' bit 0 and the fast adder's carry-in), so that the
+  // that the tree leaves free (the four carry vectors' bit 0 and the final adder's carry-in), so that the
   // negations' +1s cost no operand and no adder of their own
   function automatic logic [23:0] sum5(input logic [23:0] x0, input logic [23:0] x1, input logic [23:0] x2,
                                        input logic [23:0] x3, input logic [23:0] x4, input logic [4:0] one);
@@ -125,7 +124,7 @@ module idryx_ffe (
     r2 = csa24(x3, x4, 24'd0, one[1]);
     r3 = csa24(r1[23:0], r1[47:24], r2[23:0], one[2]);
     r4 = csa24(r3[23:0], r3[47:24], r2[47:24], one[3]);
-    return add24(r4[23:0], r4[47:24], one[4]);
+    return rip24(r4[23:0], r4[47:24], one[4]);
   endfunction
 
   logic signed [13:0] y_c [16];
@@ -148,7 +147,7 @@ module idryx_ffe (
           one[i] = 1'b1;
         end
       end
-      // the five products through the carry-save tree and one fast adder
+      // the five products through the carry-save tree and the ripple-carry adder
       y_c[j] = 14'(sum5(24'($signed(p[0])), 24'($signed(p[1])), 24'($signed(p[2])), 24'($signed(p[3])),
                         24'($signed(p[4])), one));
     end

@@ -91,6 +91,8 @@ module idryx_offset_cal (
   logic [2:0] bitn;                     // the trial bit (5..0)
   logic       xwin;                     // the window on trial is the extra one at -32
   logic [7:0] left;                     // words left in the settle or count part, after this one
+  logic       left_z;                   // left == 0, registered with it (so that no compare of left stands
+                                        // ahead of the balance's sum: the evaluation is one 2 ns cycle)
   logic [7:0] n_last;                   // N - 1
   logic [2:0] w_rem;                    // counted capture cycles of the last counted word, 1..4
   logic [15:0] sel_q;                   // comparator k's decisions of the raw word, sel_q[4*t + s]
@@ -115,7 +117,7 @@ module idryx_offset_cal (
     for (int s = 0; s < NS; s++) begin
       inc[s] = 4'sd0;
       for (int t = 0; t < 4; t++)
-        if (left != 8'd0 || 3'(t) < w_rem) inc[s] = inc[s] + (sel_q[4*t + s] ? 4'sd1 : -4'sd1);
+        if (!left_z || 3'(t) < w_rem) inc[s] = inc[s] + (sel_q[4*t + s] ? 4'sd1 : -4'sd1);
     end
 
   // ---- the evaluation, in the window's last counted word: the window's balance with this word's
@@ -165,7 +167,7 @@ module idryx_offset_cal (
   wire [9:0] w_m1 = w1 - 10'd1;
   // the evaluation word that ends comparator k's search: the choice without an extra window, or the extra
   // window's evaluation; the next index (the pair moves: the long settle) or the end follows
-  wire last_word = (state == S_RUN) && (phase == P_COUNT) && (left == 8'd0);
+  wire last_word = (state == S_RUN) && (phase == P_COUNT) && left_z;
   wire k_end = (state == S_RUN) && ((phase == P_CHOOSE && !(|at_bottom)) || (last_word && xwin));
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -176,6 +178,7 @@ module idryx_offset_cal (
       bitn    <= 3'd5;
       xwin    <= 1'b0;
       left    <= '0;
+      left_z  <= 1'b1;
       n_last  <= 8'd15;
       w_rem   <= 3'd4;
       sel_q   <= '0;
@@ -206,6 +209,7 @@ module idryx_offset_cal (
         state   <= S_RUN;
         phase   <= P_SETTLE;
         left    <= SETTLE_K - 8'd1;
+        left_z  <= (SETTLE_K == 8'd1);
         k       <= '0;
         bitn    <= 3'd5;
         xwin    <= 1'b0;
@@ -223,15 +227,21 @@ module idryx_offset_cal (
         case (phase)
           P_SETTLE: begin
             for (int s = 0; s < NS; s++) bal[s] <= '0;
-            if (left == 8'd0) begin
-              phase <= P_COUNT;
-              left  <= n_last;
-            end else left <= left - 8'd1;
+            if (left_z) begin
+              phase  <= P_COUNT;
+              left   <= n_last;
+              left_z <= (n_last == 8'd0);
+            end else begin
+              left   <= left - 8'd1;
+              left_z <= (left == 8'd1);
+            end
           end
           P_COUNT: begin
             for (int s = 0; s < NS; s++) bal[s] <= bal_f[s];
-            if (left != 8'd0) left <= left - 8'd1;
-            else if (!xwin) begin
+            if (!left_z) begin
+              left   <= left - 8'd1;
+              left_z <= (left == 8'd1);
+            end else if (!xwin) begin
               // the trial of bit bitn decided in each slice; then the next bit's trial, or the choice
               for (int s = 0; s < NS; s++) begin
                 if (maj[s]) mag_lo[s] <= mag[s];
@@ -241,8 +251,9 @@ module idryx_offset_cal (
               end
               if (bitn != 3'd0) begin
                 bitn  <= bitn - 3'd1;
-                phase <= P_SETTLE;
-                left  <= SETTLE_T - 8'd1;
+                phase  <= P_SETTLE;
+                left   <= SETTLE_T - 8'd1;
+                left_z <= (SETTLE_T == 8'd1);
               end else phase <= P_CHOOSE;
             end else begin
               // the extra window at -32 of the slices that need it
@@ -266,9 +277,10 @@ module idryx_offset_cal (
                 end
             need_x <= at_bottom;
             if (|at_bottom) begin
-              xwin  <= 1'b1;
-              phase <= P_SETTLE;
-              left  <= SETTLE_T - 8'd1;
+              xwin   <= 1'b1;
+              phase  <= P_SETTLE;
+              left   <= SETTLE_T - 8'd1;
+              left_z <= (SETTLE_T == 8'd1);
             end
           end
           default: ;
@@ -281,8 +293,9 @@ module idryx_offset_cal (
             k     <= k + 3'd1;
             ksel  <= ksel << 1;
             bitn  <= 3'd5;
-            phase <= P_SETTLE;
-            left  <= SETTLE_K - 8'd1;
+            phase  <= P_SETTLE;
+            left   <= SETTLE_K - 8'd1;
+            left_z <= (SETTLE_K == 8'd1);
             for (int s = 0; s < NS; s++)
               for (int i = 1; i < 7; i++)
                 if (k == 3'(i - 1)) code[7*s + i] <= '0;

@@ -183,6 +183,7 @@ module idryx_train (
   end
 
   logic [20:0] timer;                 // words in this step (saturating)
+  logic [20:0] timer_n;               // min(timer + 1, 2^21 - 1), written with the timer
   logic [16:0] sub;                   // words in this window (phase, span, scan position, check): the span's
                                       // SPAN_SETTLE + span_words reaches 65 539
   logic        first_win;             // phase: the first window
@@ -222,7 +223,10 @@ module idryx_train (
   // data slicers then lie inside the outer level's spread.)
   wire [1:0]  span_pick   = span_crossed ? cross_sel : cross_now ? cross_pick : span_above ? 2'd3 : 2'd0;
   wire signed [8:0] ph_spread = 9'(ph_max) - 9'(ph_min);
-  wire [20:0] timer_next  = (&timer) ? timer : timer + 21'd1;
+  // timer_next = the timer's next count, min(timer + 1, 2^21 - 1), kept in a register of its own (timer_n,
+  // written with the timer: 1 where the timer is cleared, its own saturating increment where the timer takes
+  // it), so that the time-outs' compares read a register and no 21-bit increment stands ahead of them
+  wire [20:0] timer_next  = timer_n;
   // phase: the window ends with this word; locked when the spread of the phase codes seen in it
   // (registered up to the word before) is at most 2, from the second window on
   wire        win_end      = (sub + 17'd1 >= {1'b0, phase_win});
@@ -305,6 +309,7 @@ module idryx_train (
       cause      <= C_NONE;
       fail_index <= '0;
       timer      <= '0;
+      timer_n    <= 21'd1;
       sub        <= '0;
       first_win  <= 1'b1;
       ph_min     <= '0;
@@ -343,6 +348,7 @@ module idryx_train (
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
       timer      <= timer_next;
+      timer_n    <= (&timer_n) ? timer_n : timer_n + 21'd1;
       if (!(fail || step == ST_DONE) && words != 32'hFFFF_FFFF) words <= words + 32'd1;
       if (restart) begin
         step  <= ST_IDLE;
@@ -350,6 +356,7 @@ module idryx_train (
         cause <= C_NONE;
         fail_index <= '0;
         timer <= '0;
+        timer_n <= 21'd1;
         words <= '0;
         ph_off <= '0;
         span_chosen <= 1'b0;
@@ -357,6 +364,7 @@ module idryx_train (
         case (step)
           ST_IDLE: begin
             timer    <= '0;
+            timer_n  <= 21'd1;
             adapted  <= 1'b0;
             fixed_try <= 1'b0;
             restored <= 1'b0;
@@ -384,10 +392,12 @@ module idryx_train (
               step      <= ST_LOCK;
               fixed_try <= 1'b1;
               timer     <= '0;
+              timer_n   <= 21'd1;
               err_snap  <= err_count;
             end else if (timer >= CAL_IGNORE && cal_done) begin
               step      <= ST_PHASE;
               timer     <= '0;
+              timer_n   <= 21'd1;
               tap_reset <= 1'b1;
               sub       <= '0;
               first_win <= 1'b1;
@@ -405,6 +415,7 @@ module idryx_train (
             if (phase_locked) begin
               step      <= span_force ? ST_SCAN : ST_SPAN;
               timer     <= '0;
+              timer_n   <= 21'd1;
               sub       <= '0;
               span_try  <= 2'd0;
               span_cnt  <= '0;
@@ -449,6 +460,7 @@ module idryx_train (
                   fixed_try <= scanned;
                 end
                 timer     <= '0;
+                timer_n   <= 21'd1;
                 scan_wait <= 1'b1;
                 scan_dl   <= 21'(to_lock);
                 err_snap  <= err_count;
@@ -498,6 +510,7 @@ module idryx_train (
                     step      <= span_force ? ST_LOCK : ST_SPAN;
                     fixed_try <= span_force;
                     timer     <= '0;
+                    timer_n   <= 21'd1;
                     span_try  <= 2'd0;
                     span_cnt  <= '0;
                     span_have <= 1'b0;
@@ -525,6 +538,7 @@ module idryx_train (
               end else begin
                 step  <= ST_LOCK;
                 timer <= '0;
+                timer_n <= 21'd1;
               end
             end
           end
@@ -532,6 +546,7 @@ module idryx_train (
             if (prbs_lock) begin
               step     <= ST_CHECK;
               timer    <= '0;
+              timer_n  <= 21'd1;
               sub      <= '0;
               err_snap <= err_count;
             end else if (timer_next >= 21'(to_lock)) begin
@@ -539,6 +554,7 @@ module idryx_train (
                 fixed_try <= 1'b0;
                 step      <= ST_ADAPT;
                 timer     <= '0;
+                timer_n   <= 21'd1;
               end else begin
                 fail  <= 1'b1;
                 cause <= C_LOCK_TIMEOUT;
@@ -551,6 +567,7 @@ module idryx_train (
               fixed_try <= 1'b0;
               step      <= ST_ADAPT;
               timer     <= '0;
+              timer_n   <= 21'd1;
             end else if (err_count != err_snap || !prbs_lock) begin
               sub      <= '0;
               err_snap <= err_count;
