@@ -35,8 +35,13 @@
 //     in the LMS_DELAY cycles after it are dropped (hold_q): they are those of the words equalised before
 //     the loaded taps were in force. The loaded taps are in force from the second cycle after the load.
 //   Reset: as a load of the reset taps with nothing in flight.
-// Reset: a_1 = 64 << 5, the others 0 (taps 0, 64, 0, 0, 0 and d1 = 0), the taps in force the same;
-//   hold_q 0, the valid flag 0. The gradient register is data (no reset).
+// Reset: a_1 = 64 << 5, the others 0; the taps in force and d1 the same (taps 0, 64, 0, 0, 0 and d1 = 0),
+//   as the register block reads them (TAP0..4, D1) in any word from reset on; hold_q 0, the valid
+//   flag 0. No reset on the data: the gradient register, and the taps' multiples 3t, 5t and 7t, 3*d1 and
+//   the outer-level flag (mults, d3, outer_rule), which only idryx_ffe reads, into its word registers: they
+//   take the reset taps' values on the first clock after reset, and the first word that idryx_ffe marks
+//   valid (y_valid, on the same reset) is registered on the second clock at the earliest, from the values
+//   of the first. The multiple t is the taps register itself.
 // (The DFE's registers counted in PIPE_DELAY: its three stages and idryx_ffe's y register.)
 // Widths: accumulators 13-bit signed, saturating at +-127*32 = +-4064 (so the rounded taps stay in
 //   -127..127); a word's gradient |G| <= 16 fits 6 bits signed (7 here); the multiples 11 bits signed.
@@ -179,29 +184,37 @@ module idryx_sslms (
   always_comb
     for (int i = 0; i < 6; i++) t[i] = to_tap(acc_q[i]);
 
+  // the taps in force and d1: the register block reads them (TAP0..4, D1) in any word from reset on, so they
+  // reset to the reset taps
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      for (int i = 0; i < 5; i++) begin
-        logic signed [10:0] r;
-        r = (i == 1) ? 11'sd64 : 11'sd0;
-        taps[8*i +: 8] <= 8'(r);
-        for (int m = 0; m < 4; m++) mults[44*i + 11*m +: 11] <= r * 11'(2*m + 1);
-      end
-      d1         <= 8'sd0;
-      d3         <= 10'sd0;
-      outer_rule <= 1'b0;
+      for (int i = 0; i < 5; i++) taps[8*i +: 8] <= (i == 1) ? 8'sd64 : 8'sd0;
+      d1 <= 8'sd0;
     end else begin
-      for (int i = 0; i < 5; i++) begin
-        logic signed [10:0] x;
-        x = 11'(t[i]);
-        taps[8*i +: 8]        <= t[i];
-        mults[44*i +: 11]      <= x;
-        mults[44*i + 11 +: 11] <= x + (x <<< 1);
-        mults[44*i + 22 +: 11] <= x + (x <<< 2);
-        mults[44*i + 33 +: 11] <= (x <<< 3) - x;
-      end
-      d1         <= t[5];
-      d3         <= 10'(t[5]) + (10'(t[5]) <<< 1);
-      outer_rule <= t[1] < 8'sd64;
+      for (int i = 0; i < 5; i++) taps[8*i +: 8] <= t[i];
+      d1 <= t[5];
+    end
+
+  // the multiples 3t, 5t and 7t, 3*d1 and the outer-level flag: only idryx_ffe reads them, into its word
+  // registers, which are data until its y_valid; they hold the reset taps' values from the first clock after
+  // reset, and y_valid rises on the second clock with a word at the earliest: no reset
+  logic signed [10:0] m_q [5][3];                        // m_q[i][m - 1] = (2m+1) * tap_i, m = 1..3
+  always_ff @(posedge clk) begin
+    for (int i = 0; i < 5; i++) begin
+      logic signed [10:0] x;
+      x = 11'(t[i]);
+      m_q[i][0] <= x + (x <<< 1);
+      m_q[i][1] <= x + (x <<< 2);
+      m_q[i][2] <= (x <<< 3) - x;
+    end
+    d3         <= 10'(t[5]) + (10'(t[5]) <<< 1);
+    outer_rule <= t[1] < 8'sd64;
+  end
+
+  // the first multiple, t, is the taps register itself (sign-extended)
+  always_comb
+    for (int i = 0; i < 5; i++) begin
+      mults[44*i +: 11] = 11'($signed(taps[8*i +: 8]));
+      for (int m = 1; m < 4; m++) mults[44*i + 11*m +: 11] = m_q[i][m - 1];
     end
 endmodule
