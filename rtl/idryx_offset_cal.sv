@@ -59,6 +59,15 @@
 // The code registers are the design's only trim registers: outside a calibration (run = 0) the host's TRIM
 // write (host_we one-hot, host_code) loads comparator c's code on that edge; while run = 1 it is ignored.
 //
+// Reset: idle, with the search's control (state, phase, k, bitn, xwin, left) reset, ksel 0, the mask 0 and
+// every code 0 (the trims are in use from reset on: the top's trim output and the TRIM reads). The data have
+// no reset, as each is written before any word that reads it: sel_q in every word (read in counted words
+// only); n_last, w_rem and need_x at the start (need_x again at each choice and extra window); the balances
+// in every settle word, with which every window begins; mag_lo and mag_hi at each trial's evaluation (the
+// choice reads a slice's two only when its search kept one trial and cleared another, u neither 0 nor 63,
+// and the extra window reads mag_hi, which a search ending at u = 0 has written at every trial);
+// unreach_first at the start (0) and at the end, read with `failed` only.
+//
 // Widths: W 10 bits (1..1023), N - 1 8 bits (0..255), the word counter `left` 8 bits (at most N - 1 = 255
 // and SETTLE_K - 1); bal 11-bit signed (|bal| <= W <= 1023), mag_lo / mag_hi 10 bits; codes 6-bit two's
 // complement -32..31, trim[6*c +: 6] for comparator c = 7*s + i; the mask 28 bits, its first index 5 bits.
@@ -76,7 +85,8 @@ module idryx_offset_cal (
   output logic         done,           // finished, every comparator reached
   output logic         failed,         // finished with one or more unreachable comparators
   output logic [27:0]  unreach,        // mask of unreachable comparators
-  output logic [4:0]   unreach_first   // lowest unreachable index (0 when none)
+  output logic [4:0]   unreach_first   // lowest unreachable index, with failed (0 when none; unknown from
+                                       // reset to the first run)
 );
   localparam int NC = 28;
   localparam int NS = 4;
@@ -168,6 +178,36 @@ module idryx_offset_cal (
   wire last_word = (state == S_RUN) && (phase == P_COUNT) && (left == 8'd0);
   wire k_end = (state == S_RUN) && ((phase == P_CHOOSE && !(|at_bottom)) || (last_word && xwin));
 
+  // comparator k's 16 decisions of the raw word (four capture cycles, four slices): data, no reset (read
+  // only in counted words)
+  always_ff @(posedge clk)
+    for (int t = 0; t < 4; t++)
+      for (int s = 0; s < NS; s++)
+        sel_q[4*t + s] <= raw[28*t + 7*s + 32'(k)];
+
+  // the search's data, no reset (see Reset in the header): each is written before any word that reads it
+  always_ff @(posedge clk)
+    if (run && state == S_IDLE) begin
+      n_last <= w_m1[9:2];
+      w_rem  <= {1'b0, w_m1[1:0]} + 3'd1;
+      need_x <= '0;
+      unreach_first <= '0;
+    end else if (run && state == S_END) begin
+      unreach_first <= first_set(unreach);
+    end else if (run && state == S_RUN) begin
+      if (phase == P_SETTLE)
+        for (int s = 0; s < NS; s++) bal[s] <= '0;
+      else if (phase == P_COUNT) begin
+        for (int s = 0; s < NS; s++) bal[s] <= bal_f[s];
+        if (left == 8'd0 && !xwin)
+          for (int s = 0; s < NS; s++)
+            if (maj[s]) mag_lo[s] <= mag[s];
+            else        mag_hi[s] <= mag[s];
+        if (left == 8'd0 && xwin) need_x <= '0;
+      end else if (phase == P_CHOOSE)
+        need_x <= at_bottom;
+    end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= S_IDLE;
@@ -176,25 +216,10 @@ module idryx_offset_cal (
       bitn    <= 3'd5;
       xwin    <= 1'b0;
       left    <= '0;
-      n_last  <= 8'd15;
-      w_rem   <= 3'd4;
-      sel_q   <= '0;
       ksel    <= '0;
-      need_x  <= '0;
       unreach <= '0;
-      unreach_first <= '0;
       for (int c = 0; c < NC; c++) code[c] <= '0;
-      for (int s = 0; s < NS; s++) begin
-        bal[s]    <= '0;
-        mag_lo[s] <= '0;
-        mag_hi[s] <= '0;
-      end
     end else begin
-      // comparator k's 16 decisions of the raw word (four capture cycles, four slices)
-      for (int t = 0; t < 4; t++)
-        for (int s = 0; s < NS; s++)
-          sel_q[4*t + s] <= raw[28*t + 7*s + 32'(k)];
-
       if (!run) begin
         state <= S_IDLE;
         ksel  <= '0;
@@ -210,35 +235,25 @@ module idryx_offset_cal (
         bitn    <= 3'd5;
         xwin    <= 1'b0;
         ksel    <= 7'd1;
-        need_x  <= '0;
         unreach <= '0;
-        unreach_first <= '0;
-        n_last  <= w_m1[9:2];
-        w_rem   <= {1'b0, w_m1[1:0]} + 3'd1;
         for (int s = 0; s < NS; s++) code[7*s] <= '0;
       end else if (state == S_END) begin
-        unreach_first <= first_set(unreach);
         state <= (|unreach) ? S_FAIL : S_DONE;
       end else if (state == S_RUN) begin
         case (phase)
           P_SETTLE: begin
-            for (int s = 0; s < NS; s++) bal[s] <= '0;
             if (left == 8'd0) begin
               phase <= P_COUNT;
               left  <= n_last;
             end else left <= left - 8'd1;
           end
           P_COUNT: begin
-            for (int s = 0; s < NS; s++) bal[s] <= bal_f[s];
             if (left != 8'd0) left <= left - 8'd1;
             else if (!xwin) begin
               // the trial of bit bitn decided in each slice; then the next bit's trial, or the choice
-              for (int s = 0; s < NS; s++) begin
-                if (maj[s]) mag_lo[s] <= mag[s];
-                else        mag_hi[s] <= mag[s];
+              for (int s = 0; s < NS; s++)
                 for (int i = 0; i < 7; i++)
                   if (k == 3'(i)) code[7*s + i] <= $signed(u_bit[s] ^ 6'h20);
-              end
               if (bitn != 3'd0) begin
                 bitn  <= bitn - 3'd1;
                 phase <= P_SETTLE;
@@ -252,7 +267,6 @@ module idryx_offset_cal (
                     code[7*s + i] <= $signed(u_x[s] ^ 6'h20);
                     if (x_unr[s]) unreach[7*s + i] <= 1'b1;
                   end
-              need_x <= '0;
               xwin   <= 1'b0;
             end
           end
@@ -264,7 +278,6 @@ module idryx_offset_cal (
                   code[7*s + i] <= $signed(u_near[s] ^ 6'h20);
                   if (at_top[s]) unreach[7*s + i] <= 1'b1;
                 end
-            need_x <= at_bottom;
             if (|at_bottom) begin
               xwin  <= 1'b1;
               phase <= P_SETTLE;
