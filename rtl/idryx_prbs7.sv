@@ -24,7 +24,9 @@
 //   zero lost_count means that err_count and bit_count cover every word from the first lock on. The words
 //   before the first lock (its seed and lock words) are not lost-lock words.
 //   clear zeroes the three counters (the lock stays) and restarts "locked once" from the lock in force.
-// Reset: gen state 0x7F, checker state 0, unlocked, not primed, not locked once, counters 0.
+// Reset: gen state 0x7F, unlocked, not primed, not locked once, counters 0. The checker's state has no
+//   reset: it is data, loaded from the received bits on the first word after reset (not primed), before
+//   any word reads it.
 // Widths: state 7 bits; a word 32 bits (16 symbols x 2); mism 0..32 fits 6 bits; err_count, bit_count and
 //   lost_count 32 bits (bit_count saturates after 4.29e9 bits, 0.27 s at 16 Gb/s). lost_count's increment
 //   is a prefix of ANDs from its own register (no adder chain), in parallel with the checker's count.
@@ -158,9 +160,19 @@ module idryx_prbs7 (
   assign err_lo   = add6(err_count[5:0], mism);
   assign err_next = {err_lo[6] ? inc26(err_count[31:6]) : err_count[31:6], err_lo[5:0]};
 
+  // unlocked: this word locks it (all 32 bits predicted from a nonzero state); locked: this word drops it
+  wire lock_now = primed_q && mism == 6'd0 && chk_state_q != 7'd0;
+  wire loss_now = mism > LOSS;
+
+  // the checker's state: data (see Reset in the header), no reset
+  always_ff @(posedge clk)
+    if (chk_valid) begin
+      if (!lock) chk_state_q <= lock_now ? chk_run[38:32] : loaded;
+      else       chk_state_q <= loss_now ? loaded : chk_run[38:32];
+    end
+
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      chk_state_q <= 7'd0;
       primed_q    <= 1'b0;
       lock        <= 1'b0;
       err_count   <= 32'd0;
@@ -172,19 +184,10 @@ module idryx_prbs7 (
       seen_q <= clear ? lock : (seen_q | lock);
       if (chk_valid) begin
         if (!lock) begin
-          if (primed_q && mism == 6'd0 && chk_state_q != 7'd0) begin
-            lock        <= 1'b1;
-            chk_state_q <= chk_run[38:32];
-          end else
-            chk_state_q <= loaded;
+          if (lock_now) lock <= 1'b1;
           primed_q <= 1'b1;
-        end else begin
-          if (mism > LOSS) begin
-            lock        <= 1'b0;
-            chk_state_q <= loaded;
-          end else
-            chk_state_q <= chk_run[38:32];
-        end
+        end else if (loss_now)
+          lock <= 1'b0;
       end
       if (clear) begin
         err_count <= 32'd0;
