@@ -92,6 +92,18 @@
 // `fail_index` say why. `words` counts words from reset (or the last restart) and stops at DONE or a
 // failure: the sequencer's own measure of the training time (symbols = 16 * words).
 //
+// Reset: the idle step with no failure (step, fail, cause, fail_index), the timers and counters (timer, sub,
+// words), the steps' flags (first_win, span_try, span_have, span_crossed, scan_wait, scan_dirty, adapted,
+// fixed_try, restored, scanned, span_chosen, recal), the span chosen and the span calibrated at (span_sel 3,
+// cal_span 3), the pulses 0, the scan's offset and result (ph_off, scan_run 0): the control, the outputs and
+// what the register block reads. No reset on the steps' data, as each is written in every word before the
+// step that reads it (or on its entry) and read only in that step: the phase window's extremes (ph_min,
+// ph_max), the span step's count and comparison (span_cnt, prev_above, prev_dist, cross_sel), the error
+// count's snapshot (err_snap), the scan's position, runs and deadline (scan_pos, run_len, best_len,
+// run_start, best_start, best_end, scan_dl; the scan reads run_start, best_start and best_end only after a
+// clean position has written them), and the time-outs' bounds d_cal, d_phase and d_span (registered in the
+// idle step's word that follows reset, and read from the calibration step on).
+//
 // Widths: time-outs and durations are 16-bit words (the registers); the step timer is 21 bits and saturates
 // (the longest scan: 256 positions of 8 + 4095 words and a 65 535-word lock wait, 1 115 903 words); the
 // window counter `sub` is 17 bits (the span's SPAN_SETTLE + span_words reaches 65 539);
@@ -281,17 +293,13 @@ module idryx_train (
   wire  [8:0]  cal_n          = {1'b0, cal_w1_q} + 9'd1;                 // N = ceil(W / 4), 1..256
   wire  [15:0] phase_w1       = (phase_win == 16'd0) ? 16'd1 : phase_win;
   wire  [20:0] scan_pos_words = 21'(SCAN_SETTLE) + 21'(scan_n);
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
-      d_cal   <= 21'd995;
-      d_phase <= 21'd192;
-      d_span  <= 21'd152;
-    end else begin
-      if (!(step == ST_CAL && timer != 21'd0))
-        d_cal <= 21'd211 + 21'({cal_n, 5'd0}) + 21'({cal_n, 4'd0}) + 21'(cal_n);   // 211 + 49 N
-      d_phase <= 21'({phase_w1, 1'b0}) + 21'(phase_w1);
-      d_span  <= 21'({span_words, 2'b00}) + 21'd24;
-    end
+  // (no reset: registered in every word from the idle step on, before any step reads them)
+  always_ff @(posedge clk) begin
+    if (!(step == ST_CAL && timer != 21'd0))
+      d_cal <= 21'd211 + 21'({cal_n, 5'd0}) + 21'({cal_n, 4'd0}) + 21'(cal_n);   // 211 + 49 N
+    d_phase <= 21'({phase_w1, 1'b0}) + 21'(phase_w1);
+    d_span  <= 21'({span_words, 2'b00}) + 21'd24;
+  end
   wire to_cal_hit   = (timer_next >= 21'(to_cal))   && (timer_next >= d_cal);
   wire to_phase_hit = (timer_next >= 21'(to_phase)) && (timer_next >= d_phase);
   wire to_span_hit  = (timer_next >= 21'(to_span))  && (timer_next >= d_span);
@@ -307,17 +315,10 @@ module idryx_train (
       timer      <= '0;
       sub        <= '0;
       first_win  <= 1'b1;
-      ph_min     <= '0;
-      ph_max     <= '0;
       span_try   <= '0;
       span_sel   <= 2'd3;
-      span_cnt   <= '0;
       span_have  <= 1'b0;
       span_crossed <= 1'b0;
-      prev_above <= 1'b0;
-      prev_dist  <= '0;
-      cross_sel  <= '0;
-      err_snap   <= '0;
       words      <= '0;
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
@@ -330,15 +331,8 @@ module idryx_train (
       recal      <= 1'b0;
       scan_wait  <= 1'b0;
       scan_dirty <= 1'b0;
-      scan_pos   <= '0;
-      run_len    <= '0;
-      best_len   <= '0;
-      run_start  <= '0;
-      best_start <= '0;
-      best_end   <= '0;
       ph_off     <= '0;
       scan_run   <= '0;
-      scan_dl    <= '0;
     end else begin
       tap_reset  <= 1'b0;
       prbs_clear <= 1'b0;
@@ -370,8 +364,6 @@ module idryx_train (
               tap_reset <= 1'b1;
               sub <= '0;
               first_win <= 1'b1;
-              ph_min <= phase_code;
-              ph_max <= phase_code;
             end
           end
           ST_CAL: begin
@@ -384,58 +376,41 @@ module idryx_train (
               step      <= ST_LOCK;
               fixed_try <= 1'b1;
               timer     <= '0;
-              err_snap  <= err_count;
             end else if (timer >= CAL_IGNORE && cal_done) begin
               step      <= ST_PHASE;
               timer     <= '0;
               tap_reset <= 1'b1;
               sub       <= '0;
               first_win <= 1'b1;
-              ph_min    <= phase_code;
-              ph_max    <= phase_code;
             end else if (to_cal_hit) begin
               fail  <= 1'b1;
               cause <= C_CAL_TIMEOUT;
             end
           end
           ST_PHASE: begin
-            if (phase_code < ph_min) ph_min <= phase_code;
-            if (phase_code > ph_max) ph_max <= phase_code;
             sub <= sub + 17'd1;
             if (phase_locked) begin
               step      <= span_force ? ST_SCAN : ST_SPAN;
               timer     <= '0;
               sub       <= '0;
               span_try  <= 2'd0;
-              span_cnt  <= '0;
               span_have <= 1'b0;
               span_crossed <= 1'b0;
               scan_wait <= 1'b1;
-              scan_dl   <= 21'(to_lock);
-              err_snap  <= err_count;
             end else if (to_phase_hit) begin
               fail  <= 1'b1;
               cause <= C_PHASE_TIMEOUT;
             end else if (win_end) begin
               sub       <= '0;
               first_win <= 1'b0;
-              ph_min    <= phase_code;
-              ph_max    <= phase_code;
             end
           end
           ST_SPAN: begin
             sub <= sub + 17'd1;
-            if (sub >= {1'b0, SPAN_SETTLE}) span_cnt <= span_cnt + 20'(outer_n);
             if (span_end) begin
               // span_cnt holds this code's count: compare, then the next code
-              if (cross_now) begin
-                span_crossed <= 1'b1;
-                cross_sel    <= cross_pick;
-              end
-              prev_above <= span_above;
-              prev_dist  <= span_dist;
+              if (cross_now) span_crossed <= 1'b1;
               span_have <= 1'b1;
-              span_cnt  <= '0;
               sub       <= '0;
               if (span_try == 2'd3) begin
                 // the second pass's choice differs from the span the trims were found at: calibrate
@@ -450,8 +425,6 @@ module idryx_train (
                 end
                 timer     <= '0;
                 scan_wait <= 1'b1;
-                scan_dl   <= 21'(to_lock);
-                err_snap  <= err_count;
                 span_sel  <= span_pick;
                 span_chosen <= 1'b1;
               end else begin
@@ -463,27 +436,17 @@ module idryx_train (
             end
           end
           ST_SCAN: begin
-            err_snap <= err_count;
             if (scan_wait) begin
               if (prbs_lock) begin
                 scan_wait  <= 1'b0;
                 sub        <= '0;
                 scan_dirty <= 1'b0;
-                scan_pos   <= 9'(scan_lo);
                 ph_off     <= scan_lo;
-                scan_dl    <= scan_dl + scan_pos_words;
-                run_len    <= '0;
-                best_len   <= '0;
               end
             end else begin
               sub <= sub + 17'd1;
               if (sub >= {1'b0, SCAN_SETTLE} && scan_bad) scan_dirty <= 1'b1;
               if (pos_end) begin
-                run_len    <= run_len_n;
-                run_start  <= run_start_n;
-                best_len   <= best_len_n;
-                best_start <= best_start_n;
-                best_end   <= best_end_n;
                 sub        <= '0;
                 scan_dirty <= 1'b0;
                 if (scan_last) begin
@@ -499,14 +462,11 @@ module idryx_train (
                     fixed_try <= span_force;
                     timer     <= '0;
                     span_try  <= 2'd0;
-                    span_cnt  <= '0;
                     span_have <= 1'b0;
                     span_crossed <= 1'b0;
                   end
                 end else begin
-                  scan_pos <= scan_next;
                   ph_off   <= scan_next[7:0];
-                  scan_dl  <= scan_dl + scan_pos_words;
                 end
               end
             end
@@ -533,7 +493,6 @@ module idryx_train (
               step     <= ST_CHECK;
               timer    <= '0;
               sub      <= '0;
-              err_snap <= err_count;
             end else if (timer_next >= 21'(to_lock)) begin
               if (fixed_try) begin           // the reset taps can't even lock the checker: adapt
                 fixed_try <= 1'b0;
@@ -553,7 +512,6 @@ module idryx_train (
               timer     <= '0;
             end else if (err_count != err_snap || !prbs_lock) begin
               sub      <= '0;
-              err_snap <= err_count;
               // the first error after adaptation: back to the reset taps (once), then check again
               if (err_count != err_snap && adapted && !restored) begin
                 tap_reset <= 1'b1;
@@ -577,6 +535,72 @@ module idryx_train (
       end
     end
   end
+
+  // ---- the steps' data: no reset (see Reset in the header). Each is written in every word before the step
+  // that reads it, or on its entry, under the same conditions as the step's control above (`advance`: no
+  // restart and no failure).
+  wire advance = !restart && !fail;
+
+  // phase: the extreme codes of the window, from the code of the word before the step on
+  always_ff @(posedge clk)
+    if (step != ST_PHASE) begin
+      ph_min <= phase_code;
+      ph_max <= phase_code;
+    end else if (advance) begin
+      if (win_end && !phase_locked && !to_phase_hit) begin
+        ph_min <= phase_code;
+        ph_max <= phase_code;
+      end else begin
+        if (phase_code < ph_min) ph_min <= phase_code;
+        if (phase_code > ph_max) ph_max <= phase_code;
+      end
+    end
+
+  // span: this code's count (0 outside the step and at each code's end), and at each code's end the
+  // comparison that the next code's reads (cross_now needs span_have, cross_sel is read with span_crossed)
+  always_ff @(posedge clk)
+    if (step != ST_SPAN) span_cnt <= '0;
+    else if (advance) begin
+      if (span_end) begin
+        span_cnt   <= '0;
+        prev_above <= span_above;
+        prev_dist  <= span_dist;
+        if (cross_now) cross_sel <= cross_pick;
+      end else if (sub >= {1'b0, SPAN_SETTLE}) span_cnt <= span_cnt + 20'(outer_n);
+    end
+
+  // the error count's snapshot: the count of the word before, outside the check (the scan compares each
+  // word with it, and the check starts from the count at its entry); in the check, at each word with an
+  // error or without the lock (the window starts again from it)
+  always_ff @(posedge clk)
+    if (step != ST_CHECK || (advance && !(fixed_try && err_count != err_snap) &&
+                             (err_count != err_snap || !prbs_lock)))
+      err_snap <= err_count;
+
+  // scan: the lock wait's allowance outside the step; in it the position, the runs and the deadline, from
+  // the checker's lock on
+  always_ff @(posedge clk)
+    if (step != ST_SCAN) scan_dl <= 21'(to_lock);
+    else if (advance) begin
+      if (scan_wait) begin
+        if (prbs_lock) begin
+          scan_pos <= 9'(scan_lo);
+          scan_dl  <= scan_dl + scan_pos_words;
+          run_len  <= '0;
+          best_len <= '0;
+        end
+      end else if (pos_end) begin
+        run_len    <= run_len_n;
+        run_start  <= run_start_n;
+        best_len   <= best_len_n;
+        best_start <= best_start_n;
+        best_end   <= best_end_n;
+        if (!scan_last) begin
+          scan_pos <= scan_next;
+          scan_dl  <= scan_dl + scan_pos_words;
+        end
+      end
+    end
 
   assign done     = (step == ST_DONE) && !fail;
   assign cal_run  = (step == ST_CAL) && !fail;
