@@ -59,6 +59,10 @@
 //                    trim_override = 1 the sequencer skips the calibration and the written codes stay; with
 //                    trim_override = 0 the next calibration (a restart) replaces them. Reset 0.         rw
 //
+// Reset: every register to its value in the map above, the command pulses 0 and reg_rdata 0. Each of them
+// matters from reset on: the settings drive the lane, the sequencer and the datapath, the host reads them
+// back, and reg_rdata is an output of the top. The block has no flop without a reset.
+//
 // Widths: the trim write is a 28-bit one-hot strobe and a 6-bit code; time-outs and durations 16 bits;
 // counts 32 bits.
 // Reset values of the scan (57 positions, -56..+56 at a step of 2; 8 + 16 words each): 1368 words, 21 888
