@@ -139,6 +139,54 @@ def order(steps):
     return out
 
 
+def span_rule(counts, target):
+    """The span step's choice (rtl/idryx_train.sv, step 3): at the first pair of successive codes whose
+    counts lie on either side of the target (above: count > target), the nearer of the two, the lower on a
+    tie; when no pair crosses, code 3 if the counts lie above the target, else code 0."""
+    for a in range(3):
+        if (counts[a] > target) != (counts[a + 1] > target):
+            return a if abs(counts[a] - target) <= abs(counts[a + 1] - target) else a + 1
+    return 3 if counts[3] > target else 0
+
+
+def nearest_rule(counts, target):
+    """The rule that the span step replaced: the code whose count is nearest the target (the lower on a tie)."""
+    d = [abs(c - target) for c in counts]
+    return d.index(min(d))
+
+
+async def run_span_passes(dut, env, max_words=3000):
+    """Runs until done or fail; returns each span pass's four counts, read from the sequencer's count in the
+    word in which each code's count ends (span_end, before the clock that compares it)."""
+    passes, cur = [], []
+    for _ in range(max_words):
+        await FallingEdge(dut.clk)
+        if int(dut.done.value) or int(dut.fail.value):
+            return passes
+        if int(dut.step.value) == ST_SPAN and int(dut.span_end.value) and not int(dut.fail.value):
+            cur.append(int(dut.span_cnt.value))
+            if len(cur) == 4:
+                passes.append(cur)
+                cur = []
+        env.word()
+    raise AssertionError(f"neither done nor fail within {max_words} words; step {int(dut.step.value)}")
+
+
+async def span_choice_case(dut, share, expect):
+    """Trains with the span shares `share`; checks that in each of the two span passes the counts make the
+    step's rule and the nearest-count rule choose different codes (so the case tells them apart), that the
+    rule's choice is `expect`, and that the span in use at the end is it."""
+    env = Env(dut, share=share)
+    await start(dut)
+    passes = await run_span_passes(dut, env)
+    target = DEFAULTS["span_words"] * 16 // 4
+    assert int(dut.done.value) == 1 and len(passes) == 2, (int(dut.done.value), passes)
+    for counts in passes:
+        assert span_rule(counts, target) == expect, (counts, target)
+        assert nearest_rule(counts, target) != expect, ("the counts do not tell the two rules apart", counts)
+    assert int(dut.span.value) == expect
+
+
 @cocotb.test()
 async def trains_through_every_step(dut):
     """The reset taps pass their check: done without adaptation (the LMS is never enabled)."""
@@ -205,49 +253,36 @@ async def span_search_visits_0_to_3(dut):
 async def span_choice_at_the_crossing_not_on_the_plateau(dut):
     """Shares 0.5, 0.38, 0.46, 0: the nearest to 1/4 alone is code 1 (a plateau code); the counts cross the
     target between codes 2 and 3, and 2 is the nearer of that pair."""
-    env = Env(dut, share=(0.5, 0.38, 0.46, 0.0))
-    await start(dut)
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1 and int(dut.span.value) == 2
+    await span_choice_case(dut, (0.5, 0.38, 0.46, 0.0), 2)
 
 
 @cocotb.test()
 async def span_choice_at_the_crossing_in_the_other_order(dut):
-    """Shares 0, 0.46, 0.38, 0.5: the first crossing is between codes 0 and 1, code 1 the nearer."""
-    env = Env(dut, share=(0.0, 0.46, 0.38, 0.5))
-    await start(dut)
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1 and int(dut.span.value) == 1
+    """Shares 0, 0.46, 0.38, 0.5: the first crossing is between codes 0 and 1, code 1 the nearer (the nearest
+    count alone: code 2)."""
+    await span_choice_case(dut, (0.0, 0.46, 0.38, 0.5), 1)
 
 
 @cocotb.test()
 async def span_choice_with_every_count_above_the_target(dut):
-    """Shares 0.5, 0.49, 0.5, 0.47: no pair crosses 1/4 and every count lies above it (the outer level
-    beyond code 3's outer threshold): code 3, not the plateau code nearest the target."""
-    env = Env(dut, share=(0.5, 0.49, 0.5, 0.47))
-    await start(dut)
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1 and int(dut.span.value) == 3
+    """Shares 0.5, 0.3, 0.49, 0.47: no pair crosses 1/4 and every count lies above it (the outer level
+    beyond code 3's outer threshold): code 3, not code 1, the plateau code whose count (a dip, as noise on
+    the plateau near 1/2 gives) is the nearest to the target."""
+    await span_choice_case(dut, (0.5, 0.3, 0.49, 0.47), 3)
 
 
 @cocotb.test()
 async def span_choice_with_every_count_below_the_target(dut):
-    """Shares 0.2, 0.05, 0.01, 0: every count below 1/4 (the outer level inside code 0's outer
-    threshold): code 0, although code 0's count is also the nearest."""
-    env = Env(dut, share=(0.2, 0.05, 0.01, 0.0))
-    await start(dut)
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1 and int(dut.span.value) == 0
+    """Shares 0.1, 0.19, 0.04, 0: every count below 1/4 (the outer level inside code 0's outer
+    threshold): code 0, not code 1, whose count (a bump above code 0's) is the nearest to the target."""
+    await span_choice_case(dut, (0.1, 0.19, 0.04, 0.0), 0)
 
 
 @cocotb.test()
 async def span_choice_below_the_target_in_the_other_order(dut):
     """Shares 0.05, 0.1, 0.2, 0.22 (not the falling order of a real lane): no crossing, every count below
     1/4: code 0, where the nearest count alone would give code 3."""
-    env = Env(dut, share=(0.05, 0.1, 0.2, 0.22))
-    await start(dut)
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1 and int(dut.span.value) == 0
+    await span_choice_case(dut, (0.05, 0.1, 0.2, 0.22), 0)
 
 
 @cocotb.test()
