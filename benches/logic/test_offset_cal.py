@@ -144,7 +144,11 @@ async def sar_matches_the_model(dut):
 async def known_codes_and_the_nearer_code_in_both_orders(dut):
     """Known answers (noise-free stand-in, W = 16): 12.3 keeps 12 (its balance nearer 50 %), 12.8 keeps 13;
     -31.7 keeps -32 and -31.2 keeps -31 after the extra window at -32; 30.6 keeps 31; a tie at -32
-    (-31.96: m = 2) keeps -32; a positive crossing needs a positive code (the sign)."""
+    (-31.96: m = 2) keeps -32; a positive crossing needs a positive code (the sign).
+    Comparator 7 (x = 0.5, the middle of codes 0 and 1) is no tie: the stand-in rounds 4p to ones a word
+    half up, so code 0 (p = 0.875, 3.5 ones) gives 4 ones a word and code 1 (p = 0.125, 0.5 ones) gives 1,
+    |bal| = 16 and 8 at W = 16, and the nearer code (u + 1 when mag_hi < mag_lo) is code 1, as the model
+    says."""
     w = 16
     lane = Pair(X_SET)
     await start(dut, w)
@@ -152,8 +156,51 @@ async def known_codes_and_the_nearer_code_in_both_orders(dut):
     assert codes[0:5] == [12, 13, -32, -31, 31], codes[0:5]
     assert codes[5] == 31 and codes[6] == -32                          # unreachable, at the ends
     assert codes[14] == -32 and codes[15] == 31
-    assert codes[7] in (0, 1) and codes[8] == 0 and codes[9] == 6 and codes[10] == -17
+    assert (lane.m(7, 0), lane.m(7, 1)) == (4, 1)
+    assert [mcal.word_balance(m, w) for m in (4, 1)] == [16, -8]
+    assert mcal.calibrate(lane.balance(w), w)["trims"][7] == 1
+    assert codes[7] == 1 and codes[8] == 0 and codes[9] == 6 and codes[10] == -17
     assert int(dut.unreach.value) == (1 << 5) | (1 << 6)
+
+
+class Table(Pair):
+    """A stand-in whose ones a word are given code by code around each comparator's SAR code u[c]: 4 below
+    u, m_u[c] at u, m_up[c] at u + 1 and 0 above (so the search ends at u whenever m_u > 2 > m_up)."""
+
+    def __init__(self, u, m_u, m_up):
+        super().__init__([0.0] * NC)
+        self.u, self.m_u, self.m_up = list(u), list(m_u), list(m_up)
+
+    def m(self, c, code):
+        if code < self.u[c]:
+            return 4
+        if code == self.u[c]:
+            return self.m_u[c]
+        return self.m_up[c] if code == self.u[c] + 1 else 0
+
+
+@cocotb.test()
+async def the_nearer_code_on_a_tie_is_the_sar_code(dut):
+    """The rule that decides between the two codes around the target, u (the SAR's, its last kept trial,
+    |bal| = mag_lo) and u + 1 (its last cleared trial, mag_hi): u + 1 only when mag_hi < mag_lo, so a tie
+    keeps u. At W = 16, three kinds of comparator, at codes u from -27 to 27: 3 and 1 ones a word at u and
+    u + 1 (|bal| 8 and 8, a tie: u), 4 and 1 (16 and 8: u + 1), 3 and 0 (8 and 16: u). The stand-in of the
+    other tests (ones_a_word) never gives two neighbouring codes inside the range the same |bal| (from a
+    kept code to the next, cleared one its ones a word fall from 3 to 0 or from 4 to 1 or 2), so those tests
+    do not reach the tie's side of the rule."""
+    w = 16
+    u = [-27 + 2 * c for c in range(NC)]
+    kind = [c % 3 for c in range(NC)]
+    m_u = [(3, 4, 3)[k] for k in kind]
+    m_up = [(1, 1, 0)[k] for k in kind]
+    expect = [u[c] + (1 if kind[c] == 1 else 0) for c in range(NC)]
+    lane = Table(u, m_u, m_up)
+    model = mcal.calibrate(lane.balance(w), w)
+    assert model["trims"] == expect and not model["failed"]
+    await start(dut, w)
+    _, _, codes = await calibrate(dut, lane, 2 * mcal.longest_words(w))
+    assert int(dut.done.value) == 1 and int(dut.unreach.value) == 0
+    assert codes == expect, [(c, codes[c], expect[c]) for c in range(NC) if codes[c] != expect[c]]
 
 
 @cocotb.test()
