@@ -155,13 +155,14 @@ def run_control_tests(work, suites=SUITES):
     return total, failed
 
 
-def run_reset_test(work):
-    """tb_reset.sv with every rtl source in Icarus: the count of unknown output bits."""
+def run_reset_test(work, root=ROOT):
+    """tb_reset.sv with every rtl source in Icarus: the count of unknown output bits. root: the tree whose
+    rtl/ is simulated (default the project's; a test gives a copy with a planted bug)."""
     from benches.logic import cocotb_run
 
     os.makedirs(work, exist_ok=True)
     exe = os.path.join(work, "tb_reset.vvp")
-    srcs = cocotb_run.rtl_files() + [os.path.join(ROOT, "benches", "logic", "tb_reset.sv")]
+    srcs = cocotb_run.rtl_files(root) + [os.path.join(ROOT, "benches", "logic", "tb_reset.sv")]
     with open(os.path.join(work, "iverilog.log"), "w") as lg:
         subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", exe] + srcs, check=True, stdout=lg, stderr=lg)
     out = subprocess.run(["vvp", "-n", exe], check=True, capture_output=True, text=True).stdout

@@ -5,13 +5,18 @@ Each [[fault]] of the sign-off configuration names a patch in tests/faults/ that
 copy of the project; a patch whose context no longer matches (a product file edited around it) makes that
 fault an error instead of a caught slip. This test applies every patch of tests/faults/ to a copy of the files
 it touches (patch --dry-run against a temporary tree, the product untouched) and checks that each patch starts
-with the lines that say it is a deliberate test bug.
+with the lines that say it is a deliberate test bug. Some patches are known answers of a check applied here,
+each to a copy: the trim weights' (the fins it leaves), and the offset calibration's trims without reset
+(tests/faults/offset_cal_trims_without_reset.patch, named by no [[fault]]): the logic bench's reset test
+counts no unknown output on the copy of rtl/ and at least one on the patched copy.
 """
 import glob
 import os
 import re
 import shutil
 import subprocess
+
+import importlib.util
 
 import pytest
 
@@ -85,3 +90,22 @@ def test_the_trim_weights_patch_reverses_the_magnitude_bits_only(tmp_path):
     after = fins((tmp_path / "circuits" / "strongarm.sp").read_text())
     assert after == {"NV0": ("xb", 16), "NV1": ("xb", 8), "NV2": ("xb", 4), "NV3": ("xb", 2), "NV4": ("xb", 1),
                      "NV5": ("xa", 32)}
+
+
+def test_the_reset_test_counts_the_trims_left_without_reset(tmp_path):
+    # the logic bench's reset test (benches/logic/tb_reset.sv) on a copy of rtl/: no unknown output; with the
+    # planted bug applied to the copy (the calibration's code registers without their reset), the trim outputs
+    # are unknown from the reset's assertion on, and the test counts them
+    spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "benches", "logic_bench.py"))
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    path = os.path.join(ROOT, "tests", "faults", "offset_cal_trims_without_reset.patch")
+    tree = tmp_path / "tree"
+    shutil.copytree(os.path.join(ROOT, "rtl"), tree / "rtl")
+    assert bench.run_reset_test(str(tmp_path / "clean"), root=str(tree)) == 0
+    with open(path) as fh:
+        run = subprocess.run(["patch", "-p1", "--batch", "--silent"], cwd=tree, stdin=fh, capture_output=True,
+                             text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "code[c] <= '0" not in (tree / "rtl" / "idryx_offset_cal.sv").read_text()
+    assert bench.run_reset_test(str(tmp_path / "planted"), root=str(tree)) >= 1

@@ -13,9 +13,11 @@ RTL = os.path.join(ROOT, "rtl")
 HERE = os.path.dirname(os.path.abspath(__file__))
 
 
-def rtl_files():
-    """The rtl sources in the order of rtl/files.f (every module of the logic), as absolute paths."""
-    flist = os.path.join(RTL, "files.f")
+def rtl_files(root=ROOT):
+    """The rtl sources in the order of rtl/files.f (every module of the logic), as absolute paths; `root`: the
+    tree whose rtl/ is read (default the project's; a test gives a patched copy)."""
+    rtl = os.path.join(root, "rtl")
+    flist = os.path.join(rtl, "files.f")
     if not os.path.isfile(flist):
         raise FileNotFoundError(f"{flist} is missing")
     out = []
@@ -24,9 +26,9 @@ def rtl_files():
             line = line.split("//")[0].split("#")[0].strip()
             if not line or line.startswith("-") or line.startswith("+"):
                 continue
-            path = line if os.path.isabs(line) else os.path.join(ROOT, line)
+            path = line if os.path.isabs(line) else os.path.join(root, line)
             if not os.path.isfile(path):
-                path = os.path.join(RTL, os.path.basename(line))
+                path = os.path.join(rtl, os.path.basename(line))
             if not os.path.isfile(path):
                 raise FileNotFoundError(f"rtl/files.f names {line}, which does not exist")
             out.append(path)
