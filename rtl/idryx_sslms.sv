@@ -41,7 +41,8 @@
 //   the outer-level flag (mults, d3, outer_rule), which only idryx_ffe reads, into its word registers: they
 //   take the reset taps' values on the first clock after reset, and the first word that idryx_ffe marks
 //   valid (y_valid, on the same reset) is registered on the second clock at the earliest, from the values
-//   of the first. The multiple t is the taps register itself.
+//   of the first. The multiple t is the taps register itself, and the low bit of every multiple and of
+//   3*d1 is that of the taps register and of d1.
 // (The DFE's registers counted in PIPE_DELAY: its three stages and idryx_ffe's y register.)
 // Widths: accumulators 13-bit signed, saturating at +-127*32 = +-4064 (so the rounded taps stay in
 //   -127..127); a word's gradient |G| <= 16 fits 6 bits signed (7 here); the multiples 11 bits signed.
@@ -197,24 +198,28 @@ module idryx_sslms (
 
   // the multiples 3t, 5t and 7t, 3*d1 and the outer-level flag: only idryx_ffe reads them, into its word
   // registers, which are data until its y_valid; they hold the reset taps' values from the first clock after
-  // reset, and y_valid rises on the second clock with a word at the earliest: no reset
-  logic signed [10:0] m_q [5][3];                        // m_q[i][m - 1] = (2m+1) * tap_i, m = 1..3
+  // reset, and y_valid rises on the second clock with a word at the earliest: no reset. An odd multiple
+  // has the low bit of the tap, so the multiples' and 3*d1's low bits are those of the taps register and
+  // d1, and the first multiple, t, is the taps register itself (sign-extended): one flop a bit for the FFE's
+  // sums to share
+  logic signed [10:1] m_q [5][3];                        // m_q[i][m - 1] = ((2m+1) * tap_i) >> 1, m = 1..3
+  logic signed [9:1]  d3_q;
   always_ff @(posedge clk) begin
     for (int i = 0; i < 5; i++) begin
       logic signed [10:0] x;
       x = 11'(t[i]);
-      m_q[i][0] <= x + (x <<< 1);
-      m_q[i][1] <= x + (x <<< 2);
-      m_q[i][2] <= (x <<< 3) - x;
+      m_q[i][0] <= 10'((x + (x <<< 1)) >>> 1);
+      m_q[i][1] <= 10'((x + (x <<< 2)) >>> 1);
+      m_q[i][2] <= 10'(((x <<< 3) - x) >>> 1);
     end
-    d3         <= 10'(t[5]) + (10'(t[5]) <<< 1);
+    d3_q       <= 9'((10'(t[5]) + (10'(t[5]) <<< 1)) >>> 1);
     outer_rule <= t[1] < 8'sd64;
   end
+  assign d3 = {d3_q, d1[0]};
 
-  // the first multiple, t, is the taps register itself (sign-extended)
   always_comb
     for (int i = 0; i < 5; i++) begin
       mults[44*i +: 11] = 11'($signed(taps[8*i +: 8]));
-      for (int m = 1; m < 4; m++) mults[44*i + 11*m +: 11] = m_q[i][m - 1];
+      for (int m = 1; m < 4; m++) mults[44*i + 11*m +: 11] = {m_q[i][m - 1], taps[8*i]};
     end
 endmodule
