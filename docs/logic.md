@@ -32,7 +32,17 @@ releases the word domain). Each domain's control flops take their own domain's r
 word-domain flag `word_valid` included, so no reset path crosses between the clocks; the pure data flops
 (the capture stage's latch, half-sum, word and raw registers, `codes`, and the word pipeline's data
 registers) have none, since nothing reads them before their valid flag (the Icarus reset test: no output
-unknown after reset). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
+unknown after reset). Nor do the data of the control and of the LMS, each written before anything reads it
+(each module's header, paragraph "Reset", names them): the calibration's selected decisions, balances and
+magnitudes, the sequencer's window extremes, span counts, error snapshot, scan runs and time-out bounds,
+the PRBS7 checker's state, and the taps' multiples 3t, 5t and 7t, 3*d1 and the outer-level flag. The taps in
+force and d1 keep their reset, as the register block may read them (TAP0..4, D1) in the first word after
+reset; the reset test reads those registers only some 32 words after the release of `rst_n`, so it does not
+see them (the taps' reset taken out in a trial: 0 unknown outputs). The calibration's codes (the trims), the
+register block's settings and `reg_rdata`, the sequencer's control, flags and outputs keep theirs; a planted
+bug takes the codes' reset out (`tests/faults/offset_cal_trims_without_reset.patch`, applied to a copy of
+`rtl/` by `tests/test_fault_patches.py`), and the reset test then counts 184 unknown outputs (the 168 trim
+bits and the 16 of `reg_rdata`). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
 word's raw latch bits (28 a capture cycle, four cycles: `raw_q`, a clk_cap register written with the word's
 codes and held for four capture cycles) to `idryx_offset_cal`, which runs in the word domain. Its code sum
 is split at its first register (the majority and the first full adders ahead of it, where the latch bits
@@ -214,7 +224,7 @@ second 3 when the span changed: the scan is step 8 so that the others keep their
 | 0 idle | one word after reset or a restart | | |
 | 1 cal | th_cal = 1, the ladder at the span in use, cal_ksel from the block: each comparator at its own reference (skipped with trim_override); at the span in use at the start, and again after the second span pass when it keeps another span (then on to 5 lock) | the block's done, read from the 5th word on | 1: the block's failed, with the unreachable comparator's index; 2: the time-out |
 | 2 phase | the equaliser is loaded with the reset taps (64 main, the others 0), the Mueller-Muller loop runs | in a PHASE_WIN window, from the second window on, the phase code moved by at most 2 | 3: the time-out |
-| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two, or, when no pair crosses, the code nearest the target (the lower code on a tie in both); skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: the time-out |
+| 3 span | the phase loop is held; for each span code 0..3: 4 words to settle, SPAN_WORDS words counting the symbols coded 0 or 7; the target is SPAN_WORDS x 16 / 4; keeps, at the first pair of successive codes whose counts lie on either side of the target, the nearer of the two (the lower code on a tie), or, when no pair crosses, code 3 when the counts lie above the target and code 0 when below; skipped when the host forces the span; runs twice, before and after the scan | after code 3 | 4: the time-out |
 | 8 scan | the phase loop is held at its lock L; waits for the PRBS7 checker's lock, then steps the phase offset over SCAN_WIN.lo, lo + step, .. up to hi (lo alone when hi < lo); at each position 8 words to settle and SCAN_CFG.words words counted; a position is clean when the checker stayed locked and counted no new bit error in them; the offset goes to the centre of the longest run of clean positions ((first + last) / 2, rounded down; the earlier run on a tie) and stays there | after the last position | 8: no clean position; 9: the time-out (the offset goes back to 0 on both) |
 | 4 adapt | sign-sign LMS, the phase loop held; entered only from the reset taps' check (their first error) or lock (no lock in TO_LOCK words) | after ADAPT_WORDS words; the taps are frozen from here on | 5: a tap at +-127 at the end |
 | 5 lock | the PRBS7 checker synchronises | checker locked | 6: TO_LOCK words (with the reset taps: adapt instead) |
@@ -305,13 +315,16 @@ failure every failed cocotb test and every failed check below, and exits non-zer
 a suite whose cocotb module or source file is missing (the datapath's included) fails it before any suite
 runs, never skipped.
 
-1. cocotb tests of `idryx_offset_cal` (7: the trims, mask and trials in order against `model/calibration.py`
-   at W = 64 and W = 13, known codes with the nearer code in both orders and both ends of the range,
+1. cocotb tests of `idryx_offset_cal` (8: the trims, mask and trials in order against `model/calibration.py`
+   at W = 64 and W = 13, known codes with the nearer code in both orders and both ends of the range, a tie
+   between the two codes around the target (the SAR's code kept),
    done with every comparator reachable, unreachable comparators named in both index orders, idle and a new
    run, the settle words between trials), `idryx_train`
-   (34: every step in order, a second calibration at a new span and none on a return to the calibrated span,
+   (37: every step in order, a second calibration at a new span and none on a return to the calibrated span,
    the forced span calibrated once, no calibration with the trim override, the span choice with shares in both orders and at a crossing past a plateau
-   in both orders, the span search's codes in both searches, forced span and trim override, each of the
+   in both orders and with no crossing, above and below the target and below in the other order (these two
+   crossings and three cases without one each checked on the sequencer's own counts of both passes, on
+   which the nearest count would choose another code), the span search's codes in both searches, forced span and trim override, each of the
    nine failure causes or its time-out, a restarted check window, the restored taps once and not when
    frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
    the centre of a known window with every position visited in order, the longer of two runs in both
@@ -399,6 +412,13 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   trim register sets and a third copy) was 52 377 cells, 6 577 µm² and 4 412 flops (2 564 with a set or
   reset). Flops by block at 0776b8d (their instance names): DFE 1 284, calibration 386, capture 383, train
   335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102.
+- The same step (`make -C $FLOW_HOME DESIGN_CONFIG=$ROOT/flow/config.mk ... NUM_CORES=1 synth`, one thread) with
+  the data flops' resets taken out (commit 60a8631, paragraph "Reset" of each module's header): **39 199
+  cells, 4 986 µm²** (1 303 µm² sequential), **3 539 flops, 924 of them with an asynchronous set or reset**
+  (DFFASRHQNx1); at 8c8f04d, just before, the same command gave 39 716 cells and 1 435 of 3 527 flops. The
+  flops that lost their reset (511): LMS 129 (the multiples, 3*d1, the outer-level flag), sequencer 215,
+  calibration 160, PRBS7 checker 7 (the netlist's instance names, the two runs compared). Only synthesis
+  was run on it; the flow's later steps (placement, the tie cells, routing) were not.
 
 ## The stock OpenROAD flow (`flow/`, the flow bench)
 
