@@ -203,7 +203,7 @@ async def trains_through_every_step(dut):
     assert order(env.steps) == TRAIN_ORDER, order(env.steps)
     assert env.cal_spans == [3, 2], env.cal_spans       # the reset span, then the chosen one
     assert not any(lms)
-    assert int(dut.span.value) == 2          # share 0.22 is nearest 1/4
+    assert int(dut.span.value) == 2          # 0.33, 0.22 cross 1/4: 0.22 the nearer
     assert int(dut.cause.value) == 0
     assert int(dut.words.value) == env.n + 1 or int(dut.words.value) == env.n, (int(dut.words.value), env.n)
     # the loop is held after the scan; every position clean: the centre of -8..8 is offset 0
