@@ -145,20 +145,38 @@ def slice_level(z):
     return np.where(z >= 2 * G, 3, np.where(z >= 0, 1, np.where(z >= -2 * G, -1, -3)))
 
 
+def dfe_decide(y, d1, prev_s=int(LEVELS[RESET_PREV_INDEX])):
+    """Look-ahead one-tap DFE with its error signs: all four z(s') = y - d1*s' sliced, then the slice of
+    the actual previous decision s_{n-1} selected (rtl/idryx_dfe.sv's selection).
+
+    prev_s: the decision before y's first symbol (a level; default the reset's, s = -3).
+    Returns (s, e): the decided levels s_n in {-3,-1,+1,+3} and the selected error signs
+    e_n = sign(z(s_{n-1}) - G*s_n) in {-1, 0, +1} (the error slicer, below the LMS in the docstring;
+    rtl/idryx_dfe.sv's e_nz, e_neg), both int64 arrays.
+    """
+    y = np.asarray(y, dtype=np.int64)
+    if int(prev_s) not in tuple(int(x) for x in LEVELS):
+        raise ValueError(f"prev_s must be a level -3, -1, +1, +3, got {prev_s!r}")
+    zc = y[None, :] - int(d1) * LEVELS[:, None]                     # (4, N): row = previous index
+    cand = slice_level(zc)
+    errs = np.sign(zc - G * cand)
+    s_out = np.empty(y.size, np.int64)
+    e_out = np.empty(y.size, np.int64)
+    prev = (int(prev_s) + 3) // 2
+    for n in range(y.size):
+        s = cand[prev, n]
+        s_out[n] = s
+        e_out[n] = errs[prev, n]
+        prev = (s + 3) // 2
+    return s_out, e_out
+
+
 def lookahead_dfe(y, d1):
-    """Look-ahead one-tap DFE: all four z(s') = y - d1*s' sliced, then selected by s_{n-1}.
+    """Look-ahead one-tap DFE from the reset's previous decision (dfe_decide's decisions).
 
     Returns decided levels s_n in {-3,-1,+1,+3}.
     """
-    y = np.asarray(y, dtype=np.int64)
-    cand = slice_level(y[None, :] - int(d1) * LEVELS[:, None])     # (4, N): row = previous index
-    out = np.empty(y.size, np.int64)
-    prev = RESET_PREV_INDEX
-    for n in range(y.size):
-        s = cand[prev, n]
-        out[n] = s
-        prev = (s + 3) // 2
-    return out
+    return dfe_decide(y, d1)[0]
 
 
 def equalise(codes, ffe, d1):

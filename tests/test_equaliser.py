@@ -393,6 +393,35 @@ def test_lookahead_equals_direct_dfe():
         np.testing.assert_array_equal(eq.equalise(codes, ffe, d1), direct)
 
 
+def test_dfe_error_signs_equal_direct_and_carry_the_previous_decision():
+    rng = np.random.default_rng(12)
+    for trial in range(10):
+        codes = rng.integers(0, 8, 2000)
+        ffe = list(rng.integers(-127, 128, 5))
+        d1 = int(rng.integers(-127, 128))
+        y = eq.ffe_output(eq.code_values(codes), ffe)
+        start = int(rng.choice([-3, -1, 1, 3]))
+        prev, ds, de = start, [], []
+        for yn in y:                              # direct: z of the actual previous decision, its target
+            z = int(yn) - d1 * prev
+            s = 3 if z >= 256 else 1 if z >= 0 else -1 if z >= -256 else -3
+            ds.append(s)
+            de.append((z > 128 * s) - (z < 128 * s))
+            prev = s
+        s, e = eq.dfe_decide(y, d1, start)
+        np.testing.assert_array_equal(s, ds)
+        np.testing.assert_array_equal(e, de)
+    # known answers, d1 = 5: z = y - 5 s_(n-1) on a target gives e = 0, a step above +1, below -1; the reset's
+    # previous decision is -3 (z_0 = 113 + 15 = 128)
+    y = [113, 134, 132, -379, 369]
+    s, e = eq.dfe_decide(y, 5)
+    np.testing.assert_array_equal(s, [1, 1, 1, -3, 3])
+    np.testing.assert_array_equal(e, [0, 1, -1, 0, 0])
+    np.testing.assert_array_equal(eq.lookahead_dfe(y, 5), s)
+    s, e = eq.dfe_decide([128], 5, prev_s=3)              # z = 128 - 15 = 113: below the target
+    assert list(s) == [1] and list(e) == [-1]
+
+
 def test_train_with_zero_step_decides_as_equalise():
     rng = np.random.default_rng(2)
     codes = rng.integers(0, 8, 2000)
