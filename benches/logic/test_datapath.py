@@ -575,6 +575,8 @@ TOPS = {
 def run_top(top, build_root, extra_env=None):
     """Builds `top` with Icarus (-g2012) in build_root/top and runs its tests. Returns (tests, failed);
     raises when no results file was written or fewer tests ran than the top has."""
+    from pathlib import Path
+
     from cocotb_tools.runner import get_results, get_runner
 
     sources, names = TOPS[top]
@@ -603,7 +605,7 @@ def run_top(top, build_root, extra_env=None):
         xml = results
     if not os.path.isfile(xml):
         raise RuntimeError(f"{top}: the simulation wrote no results (see {build_dir}/sim.log)")
-    tests, failed = get_results(xml)
+    tests, failed = get_results(Path(xml))      # the runner's reader takes a Path (a str raised here)
     if tests < len(names):
         raise RuntimeError(f"{top}: {tests} tests ran of {len(names)} (see {build_dir}/sim.log)")
     return tests, failed
