@@ -10,8 +10,8 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE          = $(IDRYX_ROOT)/flow/constraint.sdc
 
 # Flat synthesis (the stock flow's default): the whole logic optimised as one netlist, so that the outputs that
-# this top leaves unread (the DFE's bench output z, the PRBS generator held still) and their logic go, and
-# the SDC's patterns name flat instances.
+# this top leaves unread (the PRBS generator held still) and their logic go, and the SDC's patterns name flat
+# instances.
 export SYNTH_HIERARCHICAL = 0
 
 # Adders are left to ABC with the other logic: the platform's adder map turns every +, - and > into a chain

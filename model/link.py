@@ -43,8 +43,8 @@ Choices of the model at a corner (run_model):
   start   start_phase_s = the peak of the hold node's pulse response (phase_code 0);
   span    the span code whose outermost threshold t7 - t1 is nearest to the outer PAM4 level at the
           flash, 3 * 0.8/3 V * p_hold(tau), at the phase in hand;
-  phase   Mueller-Muller (model.timing's detector and loop, K = 8) word by word on the model's FFE
-          outputs and DFE decisions with the reset taps (main 64, the others 0), as the logic's phase step
+  phase   Mueller-Muller (model.timing's detector and loop, K = 8) word by word on the model's DFE
+          decisions and error signs with the reset taps (main 64, the others 0), as the logic's phase step
           runs it, from phase_code 0 for 2000 words; the locked code is the mean of the second half,
           rounded. Then the span at the lock, and the loop run again from phase_code 0 until the span at
           the lock is the span it ran with (at most three passes). The detector is decision-directed: it
@@ -59,9 +59,10 @@ Choices of the model at a corner (run_model):
   SER     model/ser.py's statistical estimate and a bit-by-bit count of 10^6 symbols beside it.
 Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
 hold node and at the track-and-hold input, the eyes there, the first cut's phase rule (the centre of
-the widest open run, choose_phase) for comparison, and the detector's scan: the noise-free mean of the
-type-A detector's output a symbol at each phase code with the taps in hand (mm_detector_mean) and the code
-where a loop started at phase_code 0 comes to rest (mm_stable_zero). On a pulse whose first post-cursor
+the widest open run, choose_phase) for comparison, and the detector's scan: the mean of the sign-sign
+type-A detector's output a symbol at each phase code with the taps in hand, averaged over the noise and
+jitter with the decisions right (mm_detector_mean), and the code where a loop started at phase_code 0 comes
+to rest (mm_stable_zero). On a pulse whose first post-cursor
 exceeds its pre-cursor across the whole open eye (the short channel's short setting) that rest point is
 the eye's late edge, where the next symbol's rise makes h(-1) = h(+1): the detector, not the loop, puts
 the lock there.
@@ -346,16 +347,21 @@ def eye_centre(fe, setting, levels, tau0, node="hold", codes=range(-64, 64)):
     return float(taus[i]), float(eyes[i]), taus, eyes
 
 
-def mm_detector_mean(mu, levels, theta, ffe, sd=0.0):
+def mm_detector_mean(mu, levels, theta, ffe, sd=0.0, d1=0):
     """The Mueller-Muller detector's mean output a symbol over one period of the pattern and the four
-    slices: E[m] = mean of E[y_n] s_(n-1) - E[y_(n-1)] s_n (model.timing's detector) with the decisions equal
-    to the symbols sent (the DFE's when it decides right, so d1 does not enter), the FFE taps ffe on the
-    code values v = 2c - 7 of the samples through the comparators theta (4, 7). mu: the samples' means for
-    one period (V); sd: their spread (V rms, a scalar or one a pattern position), 0 for noise-free codes.
-    With sd > 0, E[v] = -7 + 2 sum_i Phi((mu - theta_i) / sd), the count of comparators above (the
-    bubble correction's rare changes left out): the noise averages the 3-bit steps as the loop's many
-    words do. Positive: the equalised pulse's post-cursor is larger than its pre-cursor, and the loop moves
-    later."""
+    slices: E[m] = mean of E[e_n] s_(n-1) - E[e_(n-1)] s_n (model.timing's sign-sign detector) with the
+    decisions equal to the symbols sent (the DFE's when it decides right), e_n = sign(z_n - G s_n) the error
+    sign against the sent level's target, z_n = y_n - d1 s_(n-1), the FFE taps ffe on the code values
+    v = 2c - 7 of the samples through the comparators theta (4, 7). mu: the samples' means for one period
+    (V); sd: their spread (V rms, a scalar or one a pattern position), 0 for noise-free codes.
+    With sd > 0 the sample is taken as Gaussian about mu with that spread through noise-free comparators,
+    its code the count of thresholds below it (the bubble correction's rare changes left out), the five
+    codes of a window independent (independent samples): y's PMF is the convolution of the five scaled
+    code PMFs (as model/ser.py's) and E[e_n] = P(z_n > G s_n) - P(z_n < G s_n), exact under those
+    assumptions; the noise averages the 3-bit steps as the loop's many words do. Positive: the equalised
+    pulse's post-cursor is larger than its pre-cursor, and the loop moves later. The sign-sign mean is a
+    saturating function of that difference: with the reset taps each e_n is a data-level comparator's bit,
+    and the mean counts how often the neighbours' ISI moves a sample across it."""
     mu = np.asarray(mu, dtype=float)
     lev = np.asarray(levels)
     if mu.ndim != 1 or mu.size < 2 or lev.shape != mu.shape or not np.all(np.isfinite(mu)):
@@ -366,25 +372,52 @@ def mm_detector_mean(mu, levels, theta, ffe, sd=0.0):
     sd = np.broadcast_to(np.asarray(sd, dtype=float), mu.shape)
     if not np.all(np.isfinite(sd)) or np.any(sd < 0):
         raise ValueError("sd must be finite and >= 0")
-    ffe, _ = equaliser.check_taps(ffe, 0)
+    ffe, d1 = equaliser.check_taps(ffe, d1)
     P = mu.size
     L = int(np.lcm(P, 4))
     n = np.arange(L)
     x, th_n, sd_n = mu[n % P], th[n % 4], sd[n % P]
+    s = timing.levels_from_index(lev[n % P])
+    target = equaliser.G * s + d1 * s[(n - 1) % L]          # e_n = sign(y_n - target_n)
     if np.all(sd_n == 0):
-        v = 2 * measure.therm_to_code((x[:, None] > th_n).astype(np.int64)) - 7.0
+        v = 2 * measure.therm_to_code((x[:, None] > th_n).astype(np.int64)) - 7
+        y = sum(t * v[(n + 1 - i) % L] for i, t in enumerate(ffe))     # periodic: every symbol has its window
+        ee = np.sign(y - target).astype(float)
     else:
         if np.any(sd_n == 0):
             raise ValueError("sd must be 0 everywhere or > 0 everywhere")
-        v = -7 + 2 * ndtr((x[:, None] - th_n) / sd_n[:, None]).sum(axis=1)
-    y = sum(t * v[(n + 1 - i) % L] for i, t in enumerate(ffe))       # periodic: every symbol has its window
-    s = timing.levels_from_index(lev[n % P])
-    m = y * s[(n - 1) % L] - y[(n - 1) % L] * s
+        # P(code >= k) = P(x > the k-th smallest threshold), k = 1..7; the code's PMF (L, 8)
+        above = ndtr((x[:, None] - np.sort(th_n, axis=1)) / sd_n[:, None])
+        ge = np.concatenate([np.ones((L, 1)), above, np.zeros((L, 1))], axis=1)
+        pmf = ge[:, :-1] - ge[:, 1:]
+        span = 7 * sum(abs(t) for t in ffe)
+        py = np.zeros((L, 2 * span + 1))
+        py[:, span] = 1.0                                   # y's PMF on -span..span, a row a symbol
+        for i, tap in enumerate(ffe):
+            if tap == 0:
+                continue
+            pc = pmf[(n + 1 - i) % L]                        # the code of v_(n+1-i)
+            new = np.zeros_like(py)
+            for c in range(8):
+                sh = tap * (2 * c - 7)
+                if sh >= 0:
+                    new[:, sh:] += pc[:, c:c + 1] * py[:, :py.shape[1] - sh]
+                else:
+                    new[:, :sh] += pc[:, c:c + 1] * py[:, -sh:]
+            py = new
+        cdf = np.cumsum(py, axis=1)
+
+        def cdf_at(j):                                       # P(y <= j - span) a symbol
+            return np.where(j < 0, 0.0, np.where(j > 2 * span, 1.0, cdf[n, np.clip(j, 0, 2 * span)]))
+
+        col = target + span                                  # the target's column
+        ee = (1.0 - cdf_at(col)) - cdf_at(col - 1)           # P(y > target) - P(y < target)
+    m = ee * s[(n - 1) % L] - ee[(n - 1) % L] * s
     return float(m.mean())
 
 
 def mm_detector_scan(fe, setting, levels, tau0, theta, ffe, codes=range(-64, 64), sigma=0.0, jitter_s=0.0,
-                     cmp_noise=0.0):
+                     cmp_noise=0.0, d1=0):
     """mm_detector_mean at tau0 + code * UI/64 for each code: (codes array, means array). With noise
     (sigma at the hold node, the jitter, the comparator noise) each sample's mean carries the jitter's
     curvature term and its spread is sqrt(sigma^2 + cmp_noise^2 + (jitter slope)^2)."""
@@ -393,7 +426,7 @@ def mm_detector_scan(fe, setting, levels, tau0, theta, ffe, codes=range(-64, 64)
     for i, c in enumerate(codes):
         mu, slope, curv = fe.tables(setting, tau0 + int(c) * PHASE_STEP, levels)
         sd = np.sqrt(sigma ** 2 + cmp_noise ** 2 + (jitter_s * slope) ** 2)
-        means[i] = mm_detector_mean(mu + 0.5 * jitter_s ** 2 * curv, levels, theta, ffe, sd)
+        means[i] = mm_detector_mean(mu + 0.5 * jitter_s ** 2 * curv, levels, theta, ffe, sd, d1)
     return codes, means
 
 
@@ -424,27 +457,25 @@ def mm_stable_zero(codes, means, start=0):
 
 
 def equalise_word(v_win, ffe, d1, prev_s):
-    """One word's FFE outputs y and DFE decisions s (levels -3..3) from the code values v = 2c - 7 of
-    symbols n0-3 .. n0+16 (20 values, 0 before the record's start; model.equaliser's formats), the
-    previous decision prev_s carried in."""
+    """One word's FFE outputs y, DFE decisions s (levels -3..3) and the DFE's error signs e (-1, 0, +1;
+    model.equaliser.dfe_decide) from the code values v = 2c - 7 of symbols n0-3 .. n0+16 (20 values, 0
+    before the record's start; model.equaliser's formats), the previous decision prev_s carried in."""
     v = np.asarray(v_win, dtype=np.int64)
     if v.shape != (timing.WORD + 4,):
         raise ValueError(f"a word's window is {timing.WORD + 4} code values")
     y = equaliser.ffe_output(v, ffe)[3:3 + timing.WORD]
-    s = np.empty(timing.WORD, np.int64)
-    for n in range(timing.WORD):
-        s[n] = int(equaliser.slice_level(int(y[n]) - int(d1) * int(prev_s)))
-        prev_s = s[n]
-    return y, s
+    s, e = equaliser.dfe_decide(y, d1, prev_s)
+    return y, s, e
 
 
 def mm_lock(fe, setting, levels, tau0, theta, sigma_hold, jitter_s, cmp_noise, ffe, d1, n_words, rng,
             k=timing.K_DEFAULT, start_code=0):
-    """Mueller-Muller timing (model.timing's detector and loop) on the model's equalised samples, word
-    by word, from phase_code start_code (tau0 + code * UI/64), frozen taps.
+    """Mueller-Muller timing (model.timing's detector and loop, on the DFE's error signs and decisions)
+    on the model's equalised samples, word by word, from phase_code start_code (tau0 + code * UI/64),
+    frozen taps.
 
-    Word w is sampled at the phase code in force when it is sampled; its y and decisions come out once
-    word w+1's first code exists (the FFE's pre-cursor), so M_w moves the phase from word w+2 on.
+    Word w is sampled at the phase code in force when it is sampled; its decisions and error signs come out
+    once word w+1's first code exists (the FFE's pre-cursor), so M_w moves the phase from word w+2 on.
     Returns (phase codes after each word, M a word, the codes)."""
     if n_words < 8:
         raise ValueError("the lock run needs at least 8 words")
@@ -469,9 +500,9 @@ def mm_lock(fe, setting, levels, tau0, theta, sigma_hold, jitter_s, cmp_noise, f
         win = equaliser.code_values(codes[max(lo, 0):W * (w + 1) + 1])
         if lo < 0:
             win = np.concatenate([np.zeros(-lo, np.int64), win])     # v = 0 before the record's start
-        y, s = equalise_word(win, ffe, d1, prev_s)
+        _, s, e = equalise_word(win, ffe, d1, prev_s)
         prev_s = int(s[-1])
-        ms[w] = loop.word(y, s)
+        ms[w] = loop.word(e, s)
         phases[w] = loop.phase_code
         if abs(loop.phase_code) >= timing.PHASE_MAX:
             raise ValueError("the Mueller-Muller loop ran to the end of the phase code's range")
@@ -565,10 +596,10 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
         "eye_scan_flash_mv": [float(e) * 1e3 for e in eyes_hold],
         "eye_scan_th_in_mv": [float(e) * 1e3 for e in eyes_in],
     }
-    # The type-A detector's lock point on this pulse at these taps, from phase_code 0 (noise-averaged codes,
-    # decisions right): where the Mueller-Muller loop comes to rest (model.timing, the RTL's detector).
+    # The type-A detector's lock point on this pulse at these taps, from phase_code 0 (noise-averaged error
+    # signs, decisions right): where the Mueller-Muller loop comes to rest (model.timing, the RTL's detector).
     mm_codes, mm_means = mm_detector_scan(fe, setting, lev_eye, tau0, theta, ffe, sigma=sigma, jitter_s=jit,
-                                          cmp_noise=cmp_noise)
+                                          cmp_noise=cmp_noise, d1=d1)
     zero = mm_stable_zero(mm_codes, mm_means, 0)
     here = int(round((tau - tau0) / PHASE_STEP))
     rest_here = mm_stable_zero(mm_codes, mm_means, here) if mm_codes[0] <= here <= mm_codes[-1] else None
@@ -578,9 +609,10 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
         "mm_detector_zero_code": zero,
         "mm_detector_zero_phase_s": None if zero is None else float(tau0 + zero * PHASE_STEP),
         "mm_detector_rest_from_phase_code": rest_here,
-        "mm_detector_rule": "the mean of y_n s_(n-1) - y_(n-1) s_n over the PRBS7 x 4 slices at each phase "
-                            "code (these taps, correct decisions, the codes averaged over the noise and "
-                            "jitter); the loop's rest point from phase_code 0 (mm_detector_zero_code), or "
+        "mm_detector_rule": "the mean of e_n s_(n-1) - e_(n-1) s_n (e_n = sign(z_n - G s_n), the DFE's "
+                            "error sign) over the PRBS7 x 4 slices at each phase code (these taps and d1, "
+                            "correct decisions, the codes' distribution over the noise and jitter); the "
+                            "loop's rest point from phase_code 0 (mm_detector_zero_code), or "
                             "from the phase in hand (mm_detector_rest_from_phase_code), is its first change "
                             "of sign in the direction of its sign",
     })

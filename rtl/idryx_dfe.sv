@@ -1,14 +1,15 @@
 // SPDX-License-Identifier: Apache-2.0
 `timescale 1ps/1ps
 // idryx_dfe: the one-tap look-ahead decision-feedback equaliser, unrolled over the 16 symbols of a word
-// (model/equaliser.py: lookahead_dfe, bit-exact), as three registered stages with one 4:1 selection between
-// words.
+// (model/equaliser.py: dfe_decide, its decisions and error signs, bit-exact), as three registered stages
+// with one 4:1 selection between words.
 //
 // Function: for each symbol j and each possible previous decision s' in {-3,-1,+1,+3} (index p = 0..3),
 //   z_j(p) = y_j - d1 * s'  is sliced at 0 and +-2G (G = 128): z >= 256 -> index 3, 0 <= z < 256 -> 2,
 //   -256 <= z < 0 -> 1, else 0 (a value on a threshold goes up). The decision of symbol j is the slice of
 //   the actual previous decision: dec_j = c_j(dec_{j-1}), dec_{-1} the last decision of the word before.
-//   The error sign of the LMS (idryx_sslms) is that of z_j(dec_{j-1}) - G*s_j (sign(0) = 0).
+//   The error sign, for the LMS (idryx_sslms) and the timing detector (idryx_mm), is that of
+//   z_j(dec_{j-1}) - G*s_j (sign(0) = 0).
 // How: each c_j is a map from the previous decision to this one (a table of four 2-bit entries). Stage 1a
 //   computes the 64 slices and their 64 error signs from the word's y and d1 (carried with the word from
 //   idryx_ffe, with 3*d1); stage 1b composes the 16 maps as a log-depth (Sklansky) prefix:
@@ -20,10 +21,11 @@
 //   are computed feed-forward, and the 14-bit z is not carried (only its two error bits a candidate). The
 //   slices and the prefix have a register each: together they were 2.1 ns at the slow corner (synthesis
 //   with pre-placement buffering, no wires) against the 1.5 ns aimed at.
-// Outputs, registered at the end of stage 2 (valid with dec_valid): dec (level index a symbol), y_q (the
-//   word's FFE outputs, for the timing detector), and for the LMS the selected error signs (e_nz, e_neg),
-//   the word's previous decision (prev_dec), the word's outer-level flag and the window's signs; z (the
-//   selected z, 14-bit signed) is combinational from them, for benches (idryx_rx does not read it).
+// Outputs, registered at the end of stage 2 (valid with dec_valid): dec (level index a symbol), the
+//   selected error signs (e_nz, e_neg: for the LMS and the timing detector, idryx_sslms and idryx_mm), and
+//   for the LMS the word's previous decision (prev_dec), the word's outer-level flag and the window's
+//   signs. Neither y nor the selected z leaves the block: the timing detector works on the error signs
+//   (idryx_mm), and a bench that wants z computes it from y and the decisions (y_j - d1 * s_{j-1}).
 // Latency: y registered (idryx_ffe) at the end of cycle t -> stage 1a at the end of t+1, 1b at t+2 -> dec
 //   at the end of t+3: three words after the FFE's register.
 // Reset: prev_q = index 0 (s = -3, model/equaliser.py RESET_PREV_INDEX); the valid flags 0. The stage
@@ -42,9 +44,7 @@ module idryx_dfe (
   input  logic [19:0]  v_nz_w,       // the word's window signs (idryx_ffe)
   input  logic [19:0]  v_neg_w,
   output logic [31:0]  dec,          // decisions
-  output logic [223:0] y_q,          // the word's y
   output logic         dec_valid,
-  output logic [223:0] z,            // the selected z (combinational, benches)
   output logic [15:0]  e_nz,         // error sign of symbol j nonzero
   output logic [15:0]  e_neg,        // error sign of symbol j negative
   output logic [1:0]   prev_dec,     // dec_{-1} of the word (the previous word's last decision)
@@ -75,7 +75,7 @@ module idryx_dfe (
     return r;
   endfunction
 
-  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
+  // ---- arithmetic written out (the same in idryx_ffe and idryx_dfe): the stock flow maps a
   // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
   // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
   function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);
@@ -125,8 +125,6 @@ module idryx_dfe (
       end
 
   logic [7:0]   smap_q [16], emap_1 [16];
-  logic [223:0] y1_q;
-  logic [7:0]   d1_1;
   logic         outer_1;
   logic [19:0]  v_nz_1, v_neg_1;
   always_ff @(posedge clk) begin
@@ -134,8 +132,6 @@ module idryx_dfe (
       smap_q[j] <= cmap[j];
       emap_1[j] <= emap[j];
     end
-    y1_q    <= y;
-    d1_1    <= d1_w;
     outer_1 <= outer_w;
     v_nz_1  <= v_nz_w;
     v_neg_1 <= v_neg_w;
@@ -152,8 +148,6 @@ module idryx_dfe (
   end
 
   logic [7:0]   cmap_q [16], emap_q [16];
-  logic [223:0] y2_q;
-  logic [7:0]   d1_2a;
   logic         outer_2, valid_1, valid_2;
   logic [19:0]  v_nz_2, v_neg_2;
   always_ff @(posedge clk) begin
@@ -161,8 +155,6 @@ module idryx_dfe (
       cmap_q[j] <= pm[4][j];
       emap_q[j] <= emap_1[j];
     end
-    y2_q    <= y1_q;
-    d1_2a   <= d1_1;
     outer_2 <= outer_1;
     v_nz_2  <= v_nz_1;
     v_neg_2 <= v_neg_1;
@@ -195,32 +187,13 @@ module idryx_dfe (
       eneg_c[j] = ee[0];
     end
 
-  logic [7:0] d1_2;
   always_ff @(posedge clk) begin
     dec      <= dec_c;
-    y_q      <= y2_q;
     e_nz     <= enz_c;
     e_neg    <= eneg_c;
     prev_dec <= prev_q;
-    d1_2     <= d1_2a;
     outer    <= outer_2;
     v_nz     <= v_nz_2;
     v_neg    <= v_neg_2;
   end
-
-  // the selected z, for benches: y_j - d1 * s_{j-1}
-  always_comb
-    for (int j = 0; j < 16; j++) begin
-      logic [1:0]         pp;
-      logic signed [9:0]  d, dsel;
-      pp = (j == 0) ? prev_dec : dec[2*j - 2 +: 2];
-      d  = 10'($signed(d1_2));
-      case (pp)
-        2'd0:    dsel = -(d + (d <<< 1));
-        2'd1:    dsel = -d;
-        2'd2:    dsel = d;
-        default: dsel = d + (d <<< 1);
-      endcase
-      z[14*j +: 14] = $signed(y_q[14*j +: 14]) - 14'(dsel);       // |z| <= 4826: no overflow
-    end
 endmodule

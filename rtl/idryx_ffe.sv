@@ -88,7 +88,7 @@ module idryx_ffe (
   end
 
   // y_j = sum_i tap_i * v_{j+1-i}: v_{j+1-i} = win[j + 4 - i]
-  // ---- arithmetic written out (the same in idryx_ffe, idryx_dfe and idryx_mm): the stock flow maps a
+  // ---- arithmetic written out (the same in idryx_ffe and idryx_dfe): the stock flow maps a
   // '+' of the synthesised netlist to a ripple chain of full-adder cells, so the word pipeline's sums are
   // carry-save trees ending in this Kogge-Stone adder (24 bits; callers extend and truncate)
   function automatic logic [23:0] add24(input logic [23:0] a, input logic [23:0] b, input logic cin);

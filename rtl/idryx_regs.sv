@@ -44,7 +44,7 @@
 //   0x18 PHASE       phase_code (signed)                                                               r
 //   0x19 WORDS_LO, 0x1A WORDS_HI  words from reset (or restart) to done or failure                     r
 //   0x1B MM_ACC      the Mueller-Muller loop's accumulator (signed)                                     r
-//   0x1C MM_M_LO, 0x1D MM_M_HI  the last word's detector sum M (21-bit signed, sign-extended)            r
+//   0x1C MM_M_LO, 0x1D MM_M_HI  the last word's detector sum M (8-bit signed, sign-extended)             r
 //   0x1E SCAN_OFF    the scan's phase offset in use (signed; phase_code = the loop's code + it)         r
 //   0x1F SCAN_RUN    [8:0] the last scan's longest run of clean positions                               r
 //   0x20..0x24 TAP0..TAP4  the FFE taps in use (signed)                                                r
@@ -129,7 +129,7 @@ module idryx_regs (
   input  logic [8:0]  scan_run,
   input  logic [31:0] words,
   input  logic signed [4:0]  mm_acc,
-  input  logic signed [20:0] mm_m,
+  input  logic signed [7:0]  mm_m,
   input  logic [39:0] taps,           // taps[8*i +: 8] = tap i in use
   input  logic [7:0]  d1,
   input  logic [167:0] trim_used
@@ -267,8 +267,8 @@ module idryx_regs (
       8'h19: rmux = words[15:0];
       8'h1A: rmux = words[31:16];
       8'h1B: rmux = {{11{mm_acc[4]}}, mm_acc};
-      8'h1C: rmux = mm_m[15:0];
-      8'h1D: rmux = {{11{mm_m[20]}}, mm_m[20:16]};
+      8'h1C: rmux = {{8{mm_m[7]}}, mm_m};
+      8'h1D: rmux = {16{mm_m[7]}};
       8'h1E: rmux = {{8{ph_off[7]}}, ph_off};
       8'h1F: rmux = {7'd0, scan_run};
       8'h20, 8'h21, 8'h22, 8'h23, 8'h24: rmux = sext8(taps[8*(reg_addr[2:0]) +: 8]);

@@ -10,10 +10,10 @@
 // reset).
 // Datapath (clk_word), a registered pipeline with one word a clock: idryx_capture (codes, word_valid) ->
 // idryx_ffe (y registered, one word of latency for the pre-cursor first) -> idryx_dfe (three registers: the
-// slices, the look-ahead maps, then the decisions dec, y_q and the LMS's error signs) -> idryx_prbs7's checker and
-// idryx_mm (phase_code) on the registered word, and idryx_sslms (delayed sign-sign LMS: gradient sums,
-// accumulators, then the taps in force and their multiples, which the FFE reads; a word's update is in
-// force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer), idryx_offset_cal
+// slices, the look-ahead maps, then the decisions dec and the selected error signs) -> idryx_prbs7's checker and
+// idryx_mm (phase_code, from the decisions and error signs) on the registered word, and idryx_sslms (delayed
+// sign-sign LMS: gradient sums, accumulators, then the taps in force and their multiples, which the FFE reads;
+// a word's update is in force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer), idryx_offset_cal
 // (each comparator at its own reference), idryx_regs (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has
 // no transmit pin.
 // Outputs to the analog lane:
@@ -115,7 +115,6 @@ module idryx_rx (
 
   // ---------------------------------------------------------------- datapath
   logic          word_valid, y_valid, dec_valid;
-  logic [223:0]  y_q;
   logic [219:0]  mults;
   logic [9:0]    d3, d3_w;
   logic [7:0]    d1_w;
@@ -124,10 +123,9 @@ module idryx_rx (
   logic [15:0]   e_nz, e_neg;
   logic [1:0]    prev_dec;
   logic signed [4:0]  mm_acc;
-  logic signed [20:0] mm_m;
+  logic signed [7:0]  mm_m;
   // outputs of the datapath that this top does not use
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [223:0]  z_unused;
   logic [31:0]   gen_unused;
   /* verilator lint_on UNUSEDSIGNAL */
 
@@ -144,9 +142,8 @@ module idryx_rx (
 
   idryx_dfe u_dfe (
     .clk (clk_word), .rst_n (rst_word_n), .y (y), .valid (y_valid), .d1_w (d1_w), .d3_w (d3_w),
-    .outer_w (outer_w), .v_nz_w (v_nz_w), .v_neg_w (v_neg_w), .dec (dec), .y_q (y_q), .dec_valid (dec_valid),
-    .z (z_unused), .e_nz (e_nz), .e_neg (e_neg), .prev_dec (prev_dec), .outer (outer_d), .v_nz (v_nz_d),
-    .v_neg (v_neg_d)
+    .outer_w (outer_w), .v_nz_w (v_nz_w), .v_neg_w (v_neg_w), .dec (dec), .dec_valid (dec_valid),
+    .e_nz (e_nz), .e_neg (e_neg), .prev_dec (prev_dec), .outer (outer_d), .v_nz (v_nz_d), .v_neg (v_neg_d)
   );
 
   idryx_sslms u_lms (
@@ -164,8 +161,8 @@ module idryx_rx (
   );
 
   idryx_mm u_mm (
-    .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (mm_en), .k (mm_k), .y (y_q), .dec (dec),
-    .phase_code (mm_phase), .acc (mm_acc), .m_word (mm_m)
+    .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (mm_en), .k (mm_k), .dec (dec),
+    .e_nz (e_nz), .e_neg (e_neg), .phase_code (mm_phase), .acc (mm_acc), .m_word (mm_m)
   );
 
   // ---------------------------------------------------------------- control

@@ -193,6 +193,8 @@ def test_equalise_word_matches_the_whole_record():
     ffe, d1 = [3, 60, -5, 2, 1], 4
     want_s = 2 * equaliser.equalise(codes, ffe, d1) - 3
     want_y = equaliser.ffe_output(equaliser.code_values(codes), ffe)
+    sd, want_e = equaliser.dfe_decide(want_y, d1)
+    np.testing.assert_array_equal(sd, want_s)
     prev = int(equaliser.LEVELS[equaliser.RESET_PREV_INDEX])
     v = equaliser.code_values(codes)
     for w in range(5):
@@ -200,10 +202,11 @@ def test_equalise_word_matches_the_whole_record():
         win = v[max(lo, 0):16 * (w + 1) + 1]
         if lo < 0:
             win = np.concatenate([np.zeros(-lo, np.int64), win])
-        y, s = link.equalise_word(win, ffe, d1, prev)
+        y, s, e = link.equalise_word(win, ffe, d1, prev)
         prev = int(s[-1])
         np.testing.assert_array_equal(y, want_y[16 * w:16 * (w + 1)])
         np.testing.assert_array_equal(s, want_s[16 * w:16 * (w + 1)])
+        np.testing.assert_array_equal(e, want_e[16 * w:16 * (w + 1)])
 
 
 @pytest.fixture(scope="module")
@@ -276,8 +279,11 @@ THETA_MM = np.tile(2 * DELTA_MM * np.arange(-3, 4), (4, 1))
 @pytest.mark.parametrize("side", ["post", "pre"])
 def test_mm_detector_mean_known_answer_both_sides(side):
     # x_n = 2 delta s_n + delta/2 s_(n-1) (post) or s_(n+1) (pre): the 3-bit code is v_n = 2 s_n + sgn(s_(n-1))
-    # (or sgn(s_(n+1))), so with the reset taps m_n = 64 (|s_(n-1)| - sgn(s_(n-2)) s_n) for a post-cursor
-    # and 64 (sgn(s_(n+1)) s_(n-1) - |s_n|) for a pre-cursor: about +128 and -128.
+    # (or sgn(s_(n+1))), so with the reset taps z_n = 64 v_n and e_n = sign(z_n - 128 s_n) = sgn(s_(n-1))
+    # (or sgn(s_(n+1))): m_n = |s_(n-1)| - sgn(s_(n-2)) s_n for a post-cursor and
+    # sgn(s_(n+1)) s_(n-1) - |s_n| for a pre-cursor, about +2 and -2 (E|s| = 2).
+    from scipy.special import ndtr
+
     from model.prbs import prbs7_symbols
 
     lev = np.asarray(prbs7_symbols(127, 0x7F))
@@ -285,30 +291,78 @@ def test_mm_detector_mean_known_answer_both_sides(side):
     L = 508
     n = np.arange(L)
     sl = s[n % 127]
+    sgn = np.sign
     if side == "post":
         mu = 2 * DELTA_MM * s + DELTA_MM / 2 * np.roll(s, 1)
-        want = 64 * np.mean(np.abs(sl[(n - 1) % L]) - np.sign(sl[(n - 2) % L]) * sl)
+        nb = sl[(n - 1) % L]                         # the neighbour whose ISI the sample carries
+        want = np.mean(np.abs(sl[(n - 1) % L]) - sgn(sl[(n - 2) % L]) * sl)
     else:
         mu = 2 * DELTA_MM * s + DELTA_MM / 2 * np.roll(s, -1)
-        want = 64 * np.mean(np.sign(sl[(n + 1) % L]) * sl[(n - 1) % L] - np.abs(sl))
+        nb = sl[(n + 1) % L]
+        want = np.mean(sgn(sl[(n + 1) % L]) * sl[(n - 1) % L] - np.abs(sl))
     got = link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0])
     assert got == pytest.approx(want, rel=1e-12)
-    assert (got > 100) if side == "post" else (got < -100)
-    # half the main tap halves it
-    assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 32, 0, 0, 0]) == pytest.approx(want / 2, rel=1e-12)
+    assert (got > 1.5) if side == "post" else (got < -1.5)
+    # a DFE tap enters through z = y - d1 s_(n-1): with the post-cursor, d1 = 32 turns e_n where
+    # |s_(n-1)| = 3 (z - 128 s_n = 64 sgn(s_(n-1)) - 32 s_(n-1))
+    if side == "post":
+        e32 = sgn(nb) * np.where(np.abs(nb) == 3, -1, 1)
+        want32 = np.mean(e32 * sl[(n - 1) % L] - e32[(n - 1) % L] * sl)
+        assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], d1=32) == pytest.approx(want32,
+                                                                                               rel=1e-12)
+        assert abs(want32 - want) > 1
+    # half the main tap puts the targets beyond the levels: every e_n = -sgn(s_n), no timing left in it
+    e_half = -sgn(sl)
+    want_half = np.mean(e_half * sl[(n - 1) % L] - e_half[(n - 1) % L] * sl)
+    assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 32, 0, 0, 0]) == pytest.approx(want_half, abs=1e-12)
+    assert abs(want_half) < 0.1
     # noise-averaged codes: a spread of a tenth of the distance to the nearest threshold changes nothing
-    # (Phi(-10)); a wider spread smooths the 3-bit steps toward the unquantised detector,
-    # 64 (h(+1) - h(-1)) / delta E[s^2] = +-64 * 0.5 * E[s^2] (about 160)
+    # (Phi(-10)); a wider spread shrinks the sign-sign mean (its gain) and keeps its sign: with the reset taps
+    # e_n is the data-level comparator's bit, E[e_n] = 2 Phi(delta/2 nb / sd) - 1
     assert link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=DELTA_MM / 20) == \
         pytest.approx(want, rel=1e-9)
-    analog = 64 * 0.5 * np.mean(s.astype(float) ** 2)
-    wide = link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=DELTA_MM / 2)
-    assert np.sign(wide) == np.sign(want) and abs(want) + 5 < abs(wide) < analog
+    sd = DELTA_MM / 2
+    ee = 2 * ndtr(DELTA_MM / 2 * nb / sd) - 1
+    want_wide = np.mean(ee * sl[(n - 1) % L] - ee[(n - 1) % L] * sl)
+    wide = link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=sd)
+    assert wide == pytest.approx(want_wide, rel=1e-9)
+    assert np.sign(wide) == np.sign(want) and 0.5 * abs(want) < abs(wide) < abs(want) - 0.1
     for bad in (-0.001, np.nan, np.r_[0.0, np.full(126, 0.01)]):
         with pytest.raises(ValueError):
             link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], sd=bad)
     with pytest.raises(ValueError):
         link.mm_detector_mean(mu[:100], lev, THETA_MM, [0, 64, 0, 0, 0])
+    with pytest.raises(ValueError):
+        link.mm_detector_mean(mu, lev, THETA_MM, [0, 64, 0, 0, 0], d1=200)
+
+
+def test_mm_detector_mean_with_noise_agrees_with_a_count():
+    # Other taps and d1, a spread that moves codes: the PMF computation against a count of the same
+    # sign-sign detector on drawn samples (independent Gaussian samples through the sorted thresholds,
+    # decisions equal to the symbols sent), 2000 periods.
+    from model.prbs import prbs7_symbols
+
+    lev = np.asarray(prbs7_symbols(127, 0x15))
+    s = 2 * lev - 3
+    mu = 2 * DELTA_MM * s + 0.3 * DELTA_MM * np.roll(s, 1) - 0.1 * DELTA_MM * np.roll(s, -1)
+    ffe, d1, sd = [-4, 70, -9, 3, 1], 5, DELTA_MM / 3
+    got = link.mm_detector_mean(mu, lev, THETA_MM, ffe, sd=sd, d1=d1)
+    rng = np.random.default_rng(17)
+    L, reps = 508, 2000
+    n = np.arange(L)
+    sl = s[n % 127]
+    th = np.sort(THETA_MM[0])
+    total = 0.0
+    for _ in range(reps // 100):
+        x = mu[n % 127][None, :] + sd * rng.standard_normal((100, L))
+        v = 2 * (x[:, :, None] > th).sum(axis=2) - 7
+        y = sum(t * np.roll(v, i - 1, axis=1) for i, t in enumerate(ffe))       # v_(n+1-i)
+        e = np.sign(y - 128 * sl - d1 * np.roll(sl, 1))
+        m = e * np.roll(sl, 1) - np.roll(e, 1, axis=1) * sl
+        total += m.mean() * 100
+    count = total / reps
+    assert abs(got - count) < 0.02, (got, count)
+    assert abs(got) > 0.1
 
 
 def test_mm_stable_zero_either_side_and_none():
@@ -586,4 +640,6 @@ def test_short_channel_detector_rests_at_the_late_edge():
     c, m = link.mm_detector_scan(fe, "short", lev, tau0, theta, RTL_SHORT["ffe"], codes=range(-20, 41),
                                  sigma=sigma, jitter_s=PARAMS["jitter_ui"] * link.UI, cmp_noise=0.0018)
     assert abs(link.mm_stable_zero(c, m, 0) - RTL_SHORT["phase_code"]) <= 1.5
-    assert np.all(m[(c >= -8) & (c <= 16)] > 15)       # "early" all across the open eye
+    # "early" all across the open eye (the first cut's margin of 15 in y's units, Delta/64, is 15/64 in the
+    # error signs' units: at the reset taps the y-based detector's output is 64 times this one's)
+    assert np.all(m[(c >= -8) & (c <= 16)] > 15 / 64)

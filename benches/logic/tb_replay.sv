@@ -29,7 +29,7 @@ module tb_replay;
   logic [27:0] mem [MAX_CYCLES];
   logic clk_word, word_valid, y_valid, dec_valid, lock;
   logic [47:0] codes;
-  logic [223:0] y, z, y_q;
+  logic [223:0] y;
   logic [31:0] dec, err_count, bit_count, lost_count, gen_unused;
   logic [39:0] taps;
   logic [7:0] d1, d1_w;
@@ -51,8 +51,8 @@ module tb_replay;
                    .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
                    .outer_w(outer_w), .v_nz(v_nz_w), .v_neg(v_neg_w));
   idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
-                   .outer_w(outer_w), .v_nz_w(v_nz_w), .v_neg_w(v_neg_w), .dec(dec), .y_q(y_q),
-                   .dec_valid(dec_valid), .z(z), .e_nz(e_nz), .e_neg(e_neg), .prev_dec(prev_dec),
+                   .outer_w(outer_w), .v_nz_w(v_nz_w), .v_neg_w(v_neg_w), .dec(dec),
+                   .dec_valid(dec_valid), .e_nz(e_nz), .e_neg(e_neg), .prev_dec(prev_dec),
                    .outer(outer_d), .v_nz(v_nz_d), .v_neg(v_neg_d));
   idryx_prbs7 u_prbs (.clk(clk_word), .rst_n(rst_n), .gen_en(1'b0), .gen_load(1'b0), .gen_seed(7'h7F),
                       .gen_sym(gen_unused), .chk_valid(chk_valid), .chk_sym(dec), .clear(1'b0), .lock(lock),

@@ -3,8 +3,10 @@
 
 Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment variable IDRYX_TOP):
   tb_datapath    idryx_ffe -> idryx_dfe -> idryx_mm with idryx_sslms (benches/logic/tb_datapath.sv), against
-                 model/equaliser.py (equalise, train) and model/timing.py (MMLoop);
-  idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends;
+                 model/equaliser.py (ffe_output, dfe_decide, train) and model/timing.py (MMLoop): the FFE's y,
+                 the DFE's decisions and selected error signs, the taps, the loop's M, acc and phase code;
+  idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends and
+                 words at the largest |M| of either sign;
   idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included);
   idryx_prbs7    the generator against model/prbs.py, the checker's lock, error and bit counts, and its
                  lost-lock words (every error of a burst that drops the lock accounted for).
@@ -56,16 +58,6 @@ def pack(values, bits):
     return out
 
 
-def selected_z(y, d1):
-    """The DFE's selected z a symbol, over a whole record (model/equaliser.py's look-ahead)."""
-    z = np.empty(len(y), np.int64)
-    prev = -3
-    for n, yn in enumerate(y):
-        z[n] = int(yn) - d1 * prev
-        prev = int(eq.slice_level(z[n]))
-    return z
-
-
 async def start_word_clock(dut):
     cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
     dut.rst_n.value = 0
@@ -77,25 +69,27 @@ async def start_word_clock(dut):
     dut.rst_n.value = 1
 
 
-# The word pipeline's timing as the bench sees it (rtl/idryx_ffe.sv, idryx_dfe.sv, idryx_sslms.sv): word k is
-# put on `codes` before rising edge k; its y is registered at edge k + 1 (with word k + 1 there), its
-# decisions at edge k + 4 (DEC_EDGES), its MM update at edge k + 7 (idryx_mm's partial sums at k + 5, M
-# at k + 6);
+# The word pipeline's timing as the bench sees it (rtl/idryx_ffe.sv, idryx_dfe.sv, idryx_sslms.sv,
+# idryx_mm.sv): word k is put on `codes` before rising edge k; its y is registered at edge k + 1 (Y_EDGES,
+# with word k + 1 there), its decisions and error signs at edge k + 4 (DEC_EDGES), its MM update (m_word,
+# acc, phase_code) at edge k + 5 (MM_EDGES);
 # the taps in force read with word w's decisions are those after word w - TAPS_LAG's update (the gradient
 # reaches the accumulators at edge k + 6 and the taps in force at k + 7): TAPS_LAG = LMS_DELAY - 3.
+Y_EDGES = 1
 DEC_EDGES = 4
-MM_EDGES = DEC_EDGES + 3
+MM_EDGES = DEC_EDGES + 1
 TAPS_LAG = eq.LMS_DELAY - DEC_EDGES + 1
 
 
 async def run_words(dut, codes, n_words, ctrl=None):
     """Feeds n_words words (one a clock) and returns per-word records read after each rising edge.
 
-    rec['dec'][w], rec['z'][w], rec['y'][w]: word w's outputs (read after the edge that registers word w's
-    decisions); rec['taps'][w]: the taps in force read with them (after word w - TAPS_LAG's update);
+    rec['y'][w]: word w's FFE outputs (read after the edge that registers them); rec['dec'][w], rec['e'][w]:
+    its decisions (level indices) and error signs (-1, 0, +1), read after the edge that registers them;
+    rec['taps'][w]: the taps in force read with them (after word w - TAPS_LAG's update);
     rec['mm'][w]: (M, acc, phase) after word w. ctrl(k) may set control inputs before edge k.
     """
-    rec = {"dec": {}, "z": {}, "y": {}, "taps": {}, "mm": {}}
+    rec = {"dec": {}, "e": {}, "y": {}, "taps": {}, "mm": {}}
     for k in range(n_words + MM_EDGES + 1):
         await FallingEdge(dut.clk)
         if ctrl is not None:
@@ -107,47 +101,52 @@ async def run_words(dut, codes, n_words, ctrl=None):
             dut.valid.value = 0
         await RisingEdge(dut.clk)
         await ReadOnly()
+        w1 = k - Y_EDGES             # the word whose y was just registered
+        if 0 <= w1 and int(dut.y_valid.value):
+            rec["y"][w1] = unpack(dut.y.value, W, 14)
         w = k - DEC_EDGES            # the word whose decisions were just registered
         if 0 <= w and int(dut.dec_valid.value):
             rec["dec"][w] = unpack(dut.dec.value, W, 2, sign=False)
-            rec["z"][w] = unpack(dut.z.value, W, 14)
-            rec["y"][w] = unpack(dut.y_q.value, W, 14)
+            rec["e"][w] = [int(x) for x in tm.errors_from_bits(unpack(dut.e_nz.value, W, 1, sign=False),
+                                                               unpack(dut.e_neg.value, W, 1, sign=False))]
             rec["taps"][w] = unpack(dut.taps.value, 5, 8) + [signed(dut.d1.value, 8)]
         w2 = k - MM_EDGES            # the word whose MM update was just registered
         if 0 <= w2 < n_words - 1:
-            rec["mm"][w2] = (signed(dut.mm_m.value, 21), signed(dut.mm_acc.value, 5),
+            rec["mm"][w2] = (signed(dut.mm_m.value, 8), signed(dut.mm_acc.value, 5),
                              signed(dut.phase_code.value, 8))
     return rec
 
 
-def compare_words(rec, y_ref, z_ref, dec_ref, n_cmp, what):
+def compare_words(rec, y_ref, e_ref, dec_ref, n_cmp, what):
     for w in range(n_cmp):
-        assert w in rec["dec"], f"{what}: no decisions registered for word {w}"
+        assert w in rec["dec"] and w in rec["y"], f"{what}: no y or decisions registered for word {w}"
         sl = slice(W * w, W * (w + 1))
         if rec["y"][w] != list(y_ref[sl]):
             j = next(i for i in range(W) if rec["y"][w][i] != y_ref[W * w + i])
             raise AssertionError(f"{what}: y differs at word {w} symbol {j}: {rec['y'][w][j]} != {y_ref[W * w + j]}")
-        if rec["z"][w] != list(z_ref[sl]):
-            j = next(i for i in range(W) if rec["z"][w][i] != z_ref[W * w + i])
-            raise AssertionError(f"{what}: z differs at word {w} symbol {j}: {rec['z'][w][j]} != {z_ref[W * w + j]}")
+        if rec["e"][w] != list(e_ref[sl]):
+            j = next(i for i in range(W) if rec["e"][w][i] != e_ref[W * w + i])
+            raise AssertionError(f"{what}: error sign differs at word {w} symbol {j}: {rec['e'][w][j]} != "
+                                 f"{e_ref[W * w + j]}")
         if rec["dec"][w] != list(dec_ref[sl]):
             j = next(i for i in range(W) if rec["dec"][w][i] != dec_ref[W * w + i])
             raise AssertionError(f"{what}: decision differs at word {w} symbol {j}")
 
 
-def mm_reference(y, s_levels, n_words, k, enable):
+def mm_reference(e, s_levels, n_words, k, enable):
     loop = tm.MMLoop(k)
     out = []
     for w in range(n_words):
         sl = slice(W * w, W * (w + 1))
-        m = loop.word(y[sl], s_levels[sl], enable(w))
+        m = loop.word(e[sl], s_levels[sl], enable(w))
         out.append((m, loop.acc, loop.phase_code))
     return out
 
 
 @only("tb_datapath")
 async def frozen_random_taps_random_codes(dut):
-    """Random codes and random frozen taps: y, z, decisions and the MM loop, every word, bit for bit."""
+    """Random codes and random frozen taps: y, decisions, error signs and the MM loop, every word, bit for
+    bit."""
     await start_word_clock(dut)
     rng = np.random.default_rng(2026)
     n = N_RANDOM_WORDS
@@ -179,12 +178,11 @@ async def frozen_random_taps_random_codes(dut):
 
         rec = await run_words(dut, cc, per, ctrl)
         y = eq.ffe_output(eq.code_values(cc), ffe)
-        z = selected_z(y, d1)
-        dec = eq.lookahead_dfe(y, d1)
-        compare_words(rec, y, z, (dec + 3) // 2, per - 1, f"random chunk {c} taps {ffe} d1 {d1}")
+        dec, e = eq.dfe_decide(y, d1)
+        compare_words(rec, y, e, (dec + 3) // 2, per - 1, f"random chunk {c} taps {ffe} d1 {d1}")
         for w in range(per - 1):
             assert rec["taps"][w] == ffe + [d1], f"frozen taps moved at word {w}"
-        ref = mm_reference(y, dec, per - 1, k, enable)
+        ref = mm_reference(e, dec, per - 1, k, enable)
         for w in range(per - 1):
             assert rec["mm"][w] == ref[w], f"MM differs at word {w} (K = {k}): RTL {rec['mm'][w]} model {ref[w]}"
         dut._log.info(f"chunk {c}: {per - 1} words equal (taps {ffe}, d1 {d1}, K {k}, "
@@ -258,8 +256,8 @@ async def lms_on_the_model_case(dut):
     dut.load.value = 0
     rec = await run_words(dut, cc[:W * m], m)
     y = eq.ffe_output(eq.code_values(cc[:W * m]), taps[:5])
-    dec = eq.lookahead_dfe(y, taps[5])
-    compare_words(rec, y, selected_z(y, taps[5]), (dec + 3) // 2, m - 1, "model case, frozen")
+    dec, e = eq.dfe_decide(y, taps[5])
+    compare_words(rec, y, e, (dec + 3) // 2, m - 1, "model case, frozen")
     got = np.concatenate([rec["dec"][w] for w in range(m - 1)])
     errors = int(np.count_nonzero(got[20:] != sent[20:W * (m - 1)]))
     dut._log.info(f"model case frozen: {W * (m - 1) - 20} symbols, {errors} symbol errors")
@@ -284,67 +282,85 @@ async def lms_saturates_on_random_codes(dut):
 # ------------------------------------------------------------------ idryx_mm alone
 
 def pulse_words(g_pre, g_post, n_words, rng):
+    """Decisions s and error signs e = sign(y - 128 s) of words with a pre- and a post-cursor (units of
+    delta/64 a level unit) and noise, sign 0 included (a sample on its target)."""
     s = rng.choice([-3, -1, 1, 3], W * n_words)
     sp = np.concatenate([s[1:], [0]])
     sm = np.concatenate([[0], s[:-1]])
     y = 128 * s + g_pre * sp + g_post * sm + rng.integers(-300, 301, s.size)
-    return np.clip(y, -8192, 8191), s
+    y = np.where(rng.random(s.size) < 0.05, 128 * s, y)
+    return np.sign(y - 128 * s).astype(np.int64), s
+
+
+def extreme_words(n_words, sign):
+    """Words at the largest |M| = 96 of the given sign: s = 3, 3, -3, -3, ... (the same in every word),
+    e_n = sign * sign(s_(n-1) - s_(n+1)) for n = 0..14 (each of those terms 6 * sign), e_15 = sign * sign(s_14)
+    (e_15 s_14 = 3 * sign, and so -e_(-1) s_0 = 3 * sign in the next word)."""
+    s = np.tile([3, 3, -3, -3], 4 * n_words)
+    sm = np.concatenate([[s[-1]], s[:-1]])            # s_(n-1), the pattern continuing before the first
+    sp = np.concatenate([s[1:], [s[0]]])              # s_(n+1)
+    e = sign * np.sign(sm - sp)
+    last = np.arange(W - 1, s.size, W)
+    e[last] = sign * np.sign(s[last - 1])
+    return e.astype(np.int64), s
+
+
+def error_bits(e):
+    """e in {-1, 0, +1} -> the RTL's (e_nz, e_neg) bits."""
+    e = np.asarray(e)
+    return (e != 0).astype(np.int64), (e < 0).astype(np.int64)
 
 
 @only("idryx_mm")
 async def mm_alone_to_both_ends(dut):
-    """Words that push the phase code to +127 and then to -128, K = 1 and 0 (taken as 1), then K = 15,
-    the loop disabled in stretches; M, acc and phase_code every word."""
+    """Words that push the phase code to +127 and then to -128, K = 1 and 0 (taken as 1), then K = 15 and
+    4, words at the largest |M| of either sign, the loop disabled in stretches and words without valid;
+    M, acc and phase_code every word."""
     cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
     dut.rst_n.value = 0
     dut.valid.value = 0
     dut.en.value = 0
     dut.k.value = 1
-    dut.y.value = 0
     dut.dec.value = 0
+    dut.e_nz.value = 0
+    dut.e_neg.value = 0
     await Timer(5000, unit="ps")
     await FallingEdge(dut.clk)
     dut.rst_n.value = 1
     rng = np.random.default_rng(5)
-    parts = [(0, 2000, 300, 1), (2000, 0, 600, 0), (10, 200, 400, 15), (0, 0, 200, 4)]
+    parts = [("pulse", 0, 300, 300, 1), ("pulse", 300, 0, 600, 0), ("pulse", 10, 200, 400, 15),
+             ("extreme", +1, 0, 100, 4), ("extreme", -1, 0, 100, 4)]
     loop = tm.MMLoop(1)
-    big = [(8191, -8192)]
-    seen = set()
-    # idryx_mm registers a word's partial sums on the edge that samples it, its M on the next and m_word,
-    # acc and phase_code on the one after, where it reads en and k: so en and k of word w go with word
-    # w + 2's inputs, and word w's results are read after that edge
-    pending = [None, None]           # (y, s, en, k) of the words sampled one and two edges before
-    for g_pre, g_post, n, k in parts:
-        y, s = pulse_words(g_pre, g_post, n, rng)
-        if g_pre == 0 and g_post == 0:
-            y = np.where(rng.random(y.size) < 0.5, big[0][0], big[0][1])       # the ends of the 14-bit range
-        for w in range(n + (2 if (g_pre, g_post, n, k) == parts[-1] else 0)):
+    seen, m_seen = set(), set()
+    # idryx_mm registers a word's m_word, acc and phase_code on the edge after the one that registers its
+    # decisions and error signs (the word is on its inputs before that edge), and reads en and k there
+    for kind, a, b, n, k in parts:
+        e, s = pulse_words(a, b, n, rng) if kind == "pulse" else extreme_words(n, a)
+        for w in range(n):
             await FallingEdge(dut.clk)
-            if w < n:
-                sl = slice(W * w, W * (w + 1))
-                dut.y.value = pack(y[sl], 14)
-                dut.dec.value = pack((s[sl] + 3) // 2, 2)
-                dut.valid.value = 1 if (w % 97) != 5 else 0
-            else:
-                dut.valid.value = 0
-            if pending[1] is not None:
-                dut.en.value = 1 if pending[1][2] else 0
-                dut.k.value = pending[1][3]
+            sl = slice(W * w, W * (w + 1))
+            nz, neg = error_bits(e[sl])
+            valid = (w % 97) != 5
+            enable = (w // 50) % 4 != 3
+            dut.dec.value = pack((s[sl] + 3) // 2, 2)
+            dut.e_nz.value = pack(nz, 1)
+            dut.e_neg.value = pack(neg, 1)
+            dut.valid.value = 1 if valid else 0
+            dut.en.value = 1 if enable else 0
+            dut.k.value = k
             await RisingEdge(dut.clk)
             await ReadOnly()
-            if pending[1] is not None:
-                py, ps, pen, pk = pending[1]
-                loop.k = max(1, pk)
-                m = loop.word(py, ps, pen)
-                got = (signed(dut.m_word.value, 21), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
-                assert got == (m, loop.acc, loop.phase_code), f"word (K {pk}): RTL {got} model {(m, loop.acc, loop.phase_code)}"
-                seen.add(loop.phase_code)
-            pending[1] = pending[0]
-            pending[0] = None
-            if w < n and (w % 97) != 5:
-                pending[0] = (y[sl], s[sl], (w // 50) % 4 != 3, k)
+            if valid:
+                loop.k = max(1, k)
+                m = loop.word(e[sl], s[sl], enable)
+                m_seen.add(m)
+            got = (signed(dut.m_word.value, 8), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
+            want = (m, loop.acc, loop.phase_code)
+            assert got == want, f"{kind} word {w} (K {k}, valid {valid}): RTL {got} model {want}"
+            seen.add(loop.phase_code)
     assert 127 in seen and -128 in seen, "the phase code did not reach both ends"
-    dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends reached")
+    assert 96 in m_seen and -96 in m_seen, "the largest |M| was not reached"
+    dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends and |M| = 96 reached")
 
 
 # ------------------------------------------------------------------ idryx_capture

@@ -121,9 +121,11 @@ async def read_only_registers_ignore_writes(dut):
     assert await read(dut, 0x18) == (-21) & 0xFFFF
     assert await read(dut, 0x19) == 70000 & 0xFFFF and await read(dut, 0x1A) == 1
     dut.mm_acc.value = (-5) & 0x1F
-    dut.mm_m.value = (-300000) & 0x1FFFFF
+    dut.mm_m.value = (-93) & 0xFF
     assert await read(dut, 0x1B) == (-5) & 0xFFFF
-    assert await read(dut, 0x1C) | (await read(dut, 0x1D) << 16) == (-300000) & 0xFFFFFFFF
+    assert await read(dut, 0x1C) | (await read(dut, 0x1D) << 16) == (-93) & 0xFFFFFFFF
+    dut.mm_m.value = 96
+    assert await read(dut, 0x1C) == 96 and await read(dut, 0x1D) == 0
     dut.ph_off.value = (-19) & 0xFF
     dut.scan_run.value = 300
     await write(dut, 0x1E, 5)
