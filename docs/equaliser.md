@@ -18,8 +18,9 @@ the reference); the RTL in `rtl/` is bit-exact with it, word by word, and the co
 | `z(s') = y − d1·s'` | 14-bit signed | \|z\| ≤ 4826 | s' ∈ {−3, −1, 1, 3}, sliced at 0 and ±2G, G = 128 |
 | decision `s` | 2-bit level index | 0..3 | s = 2·index − 3; the previous decision resets to index 0 (s = −3) |
 | tap accumulators | 13-bit signed, 5 fractional bits | ±4064 (±127·32) | tap = (a + 16) >> 5 |
-| MM detector `m_n` | 18-bit signed | \|m\| ≤ 49152 | `y_n·s_{n−1} − y_{n−1}·s_n` |
-| MM word sum `M_w` | 21-bit signed | \|M\| ≤ 786432 | 16 symbols |
+| error sign `e` | {nonzero, negative} bits | −1, 0, 1 | `sign(z − G·s)` of the selected z, the DFE's (`e_nz`, `e_neg`) |
+| MM detector `m_n` | 4-bit signed | \|m\| ≤ 6 | `e_n·s_{n−1} − e_{n−1}·s_n` |
+| MM word sum `M_w` | 8-bit signed | \|M\| ≤ 96 | 16 symbols |
 | MM `acc` | 5-bit signed | −16..15 | |
 | `phase_code` | 8-bit signed | −128..127 | UI/64 = 1.953125 ps a step, positive = later |
 
@@ -34,14 +35,15 @@ Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbo
 | FFE | `idryx_ffe` | `cur_q`, `hist_q` (the current word's codes, three of the word before), then `y` | one word for the pre-cursor (the next word's symbol 0), then y registered. A product is one of the tap's odd multiples (t, 3t, 5t, 7t, registered with the taps in force by `idryx_sslms`) selected by the code and inverted or not; y is a carry-save sum ending in one Kogge-Stone adder. Registered with y: the word's d1 and 3·d1, its outer-level flag and its window's signs |
 | DFE slices | `idryx_dfe` | `smap_q`, `emap_1` | the 64 slices z(s') and their 64 error signs |
 | DFE maps | `idryx_dfe` | `cmap_q` | the 16 maps composed as a log-depth (Sklansky) prefix: C_j maps the previous word's last decision to decision j |
-| DFE selection | `idryx_dfe` | `prev_q`, `dec`, `y_q`, the selected error signs | dec_j = C_j(prev_q), prev_q ← C_15(prev_q): the only recurrence from word to word, one 4:1 selection of 2 bits |
+| DFE selection | `idryx_dfe` | `prev_q`, `dec`, the selected error signs | dec_j = C_j(prev_q), prev_q ← C_15(prev_q): the only recurrence from word to word, one 4:1 selection of 2 bits |
 | LMS gradient | `idryx_sslms` | `grad_q` | the six gradient sums as balanced counts of the ±1 products |
 | LMS accumulators | `idryx_sslms` | `acc_q` | a ← sat(a + G − leak): its own one-cycle recurrence |
 | taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `mults`, `outer_rule` | tap = (a + 16) >> 5 and its multiples, read by the FFE in the next cycle |
-| MM | `idryx_mm` | `part_q`, then `msum`, then `m_word`, `acc`, `phase_code` | four partial sums of M (each y once, by the coefficient s_{n−1} − s_{n+1}), then M, then the loop's update |
+| MM | `idryx_mm` | `m_word`, `acc`, `phase_code` (and the previous word's last e and s) | M from the decisions and error signs (each e once, by the coefficient s_{n−1} − s_{n+1}: 17 terms of at most 6 in a tree of small adders) and the loop's update, in one cycle |
 
 So word w's decisions are registered four clk_word cycles after the cycle in which the FFE computes its
-y (which is one word after its codes, for the pre-cursor); its phase update three cycles later. The taps'
+y (which is one word after its codes, for the pre-cursor); its phase update one cycle later (three with the
+first cut's detector on y, whose sums of 14-bit values took two registers). The taps'
 loop taps → y → decisions → error signs → gradient → accumulators → taps in force spans seven registers:
 word w's update is in force from word w + 1 + D, D = `LMS_DELAY` = 6 (`rtl/idryx_sslms.sv`,
 `model/equaliser.py`):
@@ -202,15 +204,83 @@ results).
 
 ## Mueller-Muller timing (`model/timing.py`, `rtl/idryx_mm.sv`)
 
-Baud-rate detector type A: `m_n = y_n·s_{n−1} − y_{n−1}·s_n` with y the FFE output and s the decision;
-across the word boundary the previous word's last y and s (0 and 0 after reset). `M_w` is the word's sum;
-`E[m] = 5·(g(+1) − g(−1))`, so M > 0 means the post-cursor exceeds the pre-cursor: the sampling is early
-and the loop moves it later. Loop, while enabled: `acc ← sat5(acc + sign(M_w))`; at `acc ≥ K` the phase code
-steps +1 and `acc` returns to 0, at `acc ≤ −K` it steps −1 and returns to 0; K = 8 at reset, 1..15 from the
-MM_K register (0 acts as 1); `phase_code` saturates at −128 and +127. While disabled `acc` and the phase code
-hold and the detector's previous y and s still follow every word. The RTL computes y·s as ±y or ±3y (no
-multiplier). `tests/test_timing.py` has the known answers, the sign on pulses with a larger pre- or
-post-cursor, the threshold, the saturation at both ends and bad inputs.
+Baud-rate detector type A in its sign-sign (error-based) form, on what the DFE gives with its decisions:
+`m_n = e_n·s_{n−1} − e_{n−1}·s_n`, with s the decision and `e_n = sign(z_n − G·s_n)` ∈ {−1, 0, 1} the DFE's
+selected error sign (the same signs that the LMS reads, `idryx_dfe`'s `e_nz`, `e_neg`; `model/equaliser.py`'s
+`dfe_decide`); across the word boundary the previous word's last e and s (0 and 0 after reset). `M_w` is the
+word's sum, \|M\| ≤ 96 (8 bits signed). M > 0 means the post-cursor's ISI outweighs the pre-cursor's: the
+sampling is early and the loop moves it later. Loop, while enabled: `acc ← sat5(acc + sign(M_w))`; at
+`acc ≥ K` the phase code steps +1 and `acc` returns to 0, at `acc ≤ −K` it steps −1 and returns to 0; K = 8
+at reset, 1..15 from the MM_K register (0 acts as 1); `phase_code` saturates at −128 and +127. While disabled
+`acc` and the phase code hold and the detector's previous e and s still follow every word. The RTL sums
+`−e_{−1}·s_0 + Σ_{n=0..14} e_n·(s_{n−1} − s_{n+1}) + e_15·s_14` (the same integer, each e once) and
+updates the loop in the cycle after the DFE's registers: m_word, acc and the phase code one word after the
+decisions.
+
+Why the error signs are enough: the loop runs only in the training's PHASE step (`rtl/idryx_train.sv`:
+`mm_en` only in ST_PHASE), with the reset taps (main 64, the others 0, d1 = 0) loaded on entry. There
+`y = 64·v` with `v = 2c − 7` odd, so `z = y = 128·s + 64·e` exactly with e = ±1 (the target G·s lies on the
+boundary between the two codes of a level), and the first cut's detector on the FFE outputs,
+`y_n·s_{n−1} − y_{n−1}·s_n`, equals `64·(e_n·s_{n−1} − e_{n−1}·s_n)`: its word sum is 64 times this one
+(the previous word's last y and s carry the same identity, and both forms are 0 across the reset), so
+sign(M) and every step of the loop are the same, word by word. `tests/test_timing.py` checks it on the model
+(600 words of random 3-bit codes through the reset taps: the y-based word sum is 64 times the new one on
+every word, and the loop takes the same steps). The exception: the words already in the pipeline when the
+step begins were equalised with the taps in force before the load (the reset taps themselves after a reset;
+other taps only after a restart that follows an adaptation); the step's lock test starts from its second
+window. What the first cut cost: the 21-bit sum of 14-bit y over three registers and three 224-bit copies
+of y in `idryx_dfe` only to align it (5 965 cells of the synthesised top, below).
+
+Gain and noise: with the reset taps the loop's decisions are identical to the first cut's (the same sign
+every word, so the same acc and phase code, and the same noise in them): e_n is then the bit of the
+data-level comparator (±2Δ or ±6Δ) under symbol n, and the y-based detector was already reading those bits
+times 64. With other taps (not used by the loop in this design) it is the sign-sign detector, whose mean is
+a saturating function of the timing error: e_n follows the sign of the residual ISI against the noise, so
+the mean grows with the cursors' difference only while that ISI is small against the sample's spread, and
+stops at E\|s\| = 2 a symbol once one neighbour's ISI sets e_n alone (the y-based form's mean,
+`5·(g(+1) − g(−1))`, grows linearly); the noise sets its slope near the rest point, and d1 enters through z
+(the detector then reads the ISI that the DFE leaves). `model/link.py`'s `mm_detector_mean` gives that mean
+with the decisions right, the samples Gaussian through the comparators and the FFE's PMF convolved
+(`tests/test_link.py`: known answers with and without noise and a DFE tap, against a count of 10^6 drawn
+symbols at other taps). Where trained taps leave a plateau the two forms can rest at different edges: the
+model's own run (`model/README.md`, the `model.link` command on `tests/cases/blocks_tt/`, short channel,
+FFE −2, 55, −2, −2, 0 and d1 2 after its training) gives the detector's rest point at those taps at +19.7
+with the first cut's form and −10.2 with this one (the y-based mean +10 to +17 across phase codes −8 to
++16, the sign-sign mean −0.07 to −0.17), its lock, taps and SER the same (the lock runs at the reset taps);
+the long channel's is −13.3 in both.
+
+The model bench before and after the change, `signoff sim signoff/idryx.toml model --corner tt --out
+build/model_before` on commit 8c8f04d and the same into `build/model_after` on commit 93d5f00 (bench
+"model", corner tt; the RTL trains itself around the model's lane): every printed figure is the same but
+the bench's CPU seconds, among them for phase, lock and training: long channel `training_done_long` 1,
+`training_symbols_long` 59 872, `span_code_long` 3, `phase_code_long` −3, `phase_ps_long` 3541.0 ps,
+`mm_minus_eye_centre_ps_long` +15.6 ps; short channel `training_symbols_short` 58 848, `phase_code_short` 3,
+`phase_ps_short` 1470.7 ps, `mm_minus_eye_centre_ps_short` −5.9 ps; `ser_long` 6.22e-21, `ser_short`
+1.46e-56, 0 RTL bit errors in 2 400 on each. In `model_out.json`: the long channel's loop locked at −13 in
+the phase step before and after (scan offset +10, longest clean run 13; the training trace differs in two
+samples of the phase step, the loop's code −12 against −13 at symbols 16 400 and 16 528, and nowhere
+else); the short channel's at +1 before and +2 after, with the scan's offset +2 and +1 (clean
+runs 19 and 20), so the same final code. Those differences come from the latency, not the detector: the
+same tree with two registers added in front of the loop (the first cut's latency, a run not kept) gave the
+before run's co-simulation results on both channels exactly and a byte-identical long training trace. The
+detector's rest points at the RTL's final taps (`mm_detector_zero_code`): long −12.39 before and after;
+short −3.92 from phase code 0 and +19.42 from the phase in hand, before and after (equal to eight
+significant digits or more: the noise now enters through the error sign's probability).
+
+Size and timing (the stock flow's synthesis alone, one thread, `synth_stat.txt`): 39 716 cells before
+(5 068 µm², 3 527 flops, on 8c8f04d), 33 751 after (4 214 µm², 2 771 flops; `idryx_dfe` 1 284 → 648 flops,
+`idryx_mm` 147 → 26). OpenSTA on the synthesised netlist after the change (SS libraries, the design's SDC
+with its derate and uncertainty, ideal clocks, no wires, no buffering): the worst path into the loop's
+registers, from the DFE's decisions through the sum and the loop, is 1 546 ps, +406 ps of slack against the
+2 ns word clock; the design's worst clk_word path there is elsewhere (+155 ps, the calibration). The flow
+after synthesis (placement, trees, routing) was not run for this change.
+
+`tests/test_timing.py` has the known answers (unequal products on both sides of each term, for both orders
+of the previous word's neighbours), that a swapped sign, a term taken with its own decision or the next
+neighbour gives another answer there, the reset-tap equivalence, the sign on pulses with a larger pre- or
+post-cursor and the saturation of the mean, the threshold, the 8-bit bound and the saturation at both ends,
+and garbled inputs refused (a sign of 2 or 0.5, a y value where a sign goes, bits for signs, a previous
+sign after reset, a negative error bit without its nonzero bit).
 
 ## PRBS7 (`rtl/idryx_prbs7.sv`)
 
@@ -224,12 +294,14 @@ bits drops the lock. Error and bit counters are 32 bits, saturating, counting on
 
 - Model: `.venv/bin/python -m pytest -q tests/test_equaliser.py tests/test_timing.py`.
 - RTL against the model (Icarus 13, cocotb 2.1.0, one build a top in `build/work/rtl_datapath/`):
-  `.venv/bin/python -m pytest -q tests/test_rtl_datapath.py` (about 25 s). It runs:
-  2 997 words of random codes under three sets of random frozen taps (y, z, decisions and the MM loop's M,
-  acc and phase code every word, K random, the loop disabled in stretches); the case's 1 249 training words
+  `.venv/bin/python -m pytest -q tests/test_rtl_datapath.py` (about 30 s). It runs:
+  2 997 words of random codes under three sets of random frozen taps (the FFE's y, the decisions, the
+  selected error signs and the MM loop's M, acc and phase code every word, K random, the loop disabled in
+  stretches); the case's 1 249 training words
   with the leak (decisions and all six taps after every word) and 1 249 check words with the trained taps
   (0 symbol errors in 19 964); 599 + 399 words that saturate the taps (±127 reached); `idryx_mm` alone on
-  1 500 words that drive the phase code to +127 and −128, with K = 1, 0 (as 1), 15 and 4; `idryx_capture` on
+  1 500 words that drive the phase code to +127 and −128 with K = 1, 0 (as 1) and 15, then 200 at
+  \|M\| = 96 of either sign with K = 4 (words without valid and the loop disabled in stretches); `idryx_capture` on
   400 words of random latch bits (every 7-bit pattern, bubbles included) against `therm_to_code`, word 0 at
   the documented edge; the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
   lock, 120 injected symbol errors counted as their exact bit count in 19 200 bits, the loss of lock on
@@ -239,4 +311,9 @@ bits drops the lock. Error and bit counters are 32 bits, saturating, counting on
   the seed and lock words or in a clean run, the count zeroed by clear and saturating at 2^32 - 1. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
   threshold) each made the tests fail; so did, in copies of `idryx_sslms`, the outer-level rule always on,
   always off, and its condition read as `<= 64` (2, 1 and 2 of the three `tb_datapath` tests failed:
-  the taps differed from the model's after words 1 and 9, 480, and 1 and 9).
+  the taps differed from the model's after words 1 and 9, 480, and 1 and 9). With the detector on the error
+  signs, two planted bugs in `idryx_mm` were run again: `>` in place of the loop's `>=` against K, and the
+  term −e_{−1}·s_0 with its sign lost; each made the `tb_datapath` and `idryx_mm` tests fail (the second
+  at the second word: RTL M 38, the model's 32). A failed datapath test now counts as a failure in the
+  logic bench (`benches/logic/test_datapath.py`'s `run_top`); before, it stopped the bench with an
+  AttributeError from cocotb's results reader.

@@ -70,7 +70,7 @@ registers are ignored.
 | 0x18 | PHASE | phase_code | r |
 | 0x19, 0x1A | WORDS_LO, _HI | words from reset (or restart) to done or failure | r |
 | 0x1B | MM_ACC | the Mueller-Muller accumulator | r |
-| 0x1C, 0x1D | MM_M_LO, _HI | the last word's detector sum M (21-bit signed) | r |
+| 0x1C, 0x1D | MM_M_LO, _HI | the last word's detector sum M (8-bit signed, \|M\| ≤ 96, sign-extended: _HI reads its sign) | r |
 | 0x1E | SCAN_OFF | the scan's phase offset in use (signed): PHASE = the loop's code + SCAN_OFF | r |
 | 0x1F | SCAN_RUN | [8:0] the last scan's longest run of clean positions | r |
 | 0x20..0x24 | TAP0..TAP4 | the FFE taps in use | r |
@@ -226,8 +226,10 @@ of a ladder step (33 mV sigma in the model's draw, `lanespec.CMP_OFFSET_SIGMA_V`
 39.9 mV sigma at zero reference measured in transistors at tt, the StrongARM header's "Range"; untrimmed
 errors at the references up to 159.8 mV at tt, the lane bench in the sign-off run of bcee8d2, on the
 comparator-offsets page), so calibration comes first. The sampling instant sets the level at the flash that
-the span must match, and the phase detector needs only data decisions, which the reset taps and the
-default span give on an open eye: so the phase lock comes before the span. The span comes before the
+the span must match, and the phase detector needs only data decisions and their error signs (at the reset
+taps the bits of the comparators at +-2 and +-6 delta, the same that the first cut's detector on y read,
+times 64: `docs/equaliser.md`, section "Mueller-Muller timing"), which the reset taps and the default span
+give on an open eye: so the phase lock comes before the span. The span comes before the
 adaptation because sign-sign LMS takes its error signs from the comparators at +-2 and +-6 delta, which
 must sit on the data levels. The span statistic: when the outer comparator sits on the outer PAM4 level,
 half of the outer symbols (half of all symbols) fall beyond it, a share of 1/4 of all symbols coded 0 or 7.
@@ -398,7 +400,11 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   review's count of the same step at c4de231 (hierarchical synthesis, the offset calibration at 2 GHz, two
   trim register sets and a third copy) was 52 377 cells, 6 577 µm² and 4 412 flops (2 564 with a set or
   reset). Flops by block at 0776b8d (their instance names): DFE 1 284, calibration 386, capture 383, train
-  335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102.
+  335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102. With the Mueller-Muller
+  detector on the DFE's error signs (the flow's synthesis step alone, `make -C $FLOW_HOME DESIGN_CONFIG=...
+  IDRYX_ROOT=$ROOT NUM_CORES=1 synth`, at 93d5f00; the same step at 8c8f04d gave the 39 716 cells above):
+  **33 751 cells, 4 214 µm²** (1 031 µm² sequential), **2 771 flops**; DFE 648, Mueller-Muller 26, LMS 295,
+  the other blocks as above (`docs/equaliser.md`, section "Mueller-Muller timing").
 
 ## The stock OpenROAD flow (`flow/`, the flow bench)
 
@@ -408,7 +414,7 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
 - Synthesis through the flow's slang front end, mapped to the slow (SS) libraries (`CORNER = WC`), flat
   (`SYNTH_HIERARCHICAL = 0`: the whole logic one netlist, so that the outputs that this top leaves unread,
-  the DFE's bench output `z` and the PRBS generator held still, go with their logic); ABC's delay target the
+  the PRBS generator held still, go with their logic); ABC's delay target the
   word clock's 2000 ps (an area mapping), which is why the capture stage's code sum is split at its register
   (the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area mapping").
 - Floorplan at 40 % core utilisation and placement density 0.62 (the kit's own asap7 designs use 25 to

@@ -76,15 +76,18 @@ Symbol n is sampled by slice n mod 4. Bubble correction and the code as in `meas
 equaliser (`equaliser.py`).
 
 Mueller-Muller timing (`link.mm_lock`, with `timing.py`'s detector and loop, K = 8): word by word, each
-word sampled at the phase code in force, y and the DFE decisions of word w computed once word w+1's first
-code exists (the FFE's pre-cursor), so M_w moves the phase from word w+2 on. E[M] = 5 (g(+1) - g(-1)) x 16:
-the loop settles where the equalised pulse's first pre- and post-cursors are equal. It is
-decision-directed, so it locks only from a start inside the open eye (the pulse peak is inside at tt).
-Where that is depends on the pulse (`link.mm_detector_scan`, `link.mm_stable_zero`: the detector's mean a
-symbol at each phase code with the taps in hand, the codes averaged over the noise and jitter
-(E[v] = -7 + 2 sum_i Phi((mu + sigma_j^2 curv / 2 - theta_i) / sqrt(sigma_hold^2 + sigma_c^2 +
-sigma_j^2 slope^2)), decisions right), and the code where a loop from phase_code 0 comes to rest, reported
-as `mm_detector_zero_code`). In the long setting the first post-cursor changes sign inside the eye and the
+word sampled at the phase code in force, the DFE decisions and error signs of word w
+(`equaliser.dfe_decide`) computed once word w+1's first code exists (the FFE's pre-cursor), so M_w moves
+the phase from word w+2 on. The detector is the sign-sign type A, m_n = e_n s_(n-1) - e_(n-1) s_n with
+e_n = sign(z_n - G s_n): at the reset taps, where the lock runs, it is the first cut's detector on y
+divided by 64 (`timing.py`'s docstring), and the loop settles where the equalised pulse's first pre- and
+post-cursors are equal. It is decision-directed, so it locks only from a start inside the open eye (the
+pulse peak is inside at tt). Where that is depends on the pulse (`link.mm_detector_scan`,
+`link.mm_stable_zero`: the detector's mean a symbol at each phase code with the taps and d1 in hand,
+E[e_n] = P(z_n > G s_n) - P(z_n < G s_n) from y's PMF, each sample Gaussian about
+mu + sigma_j^2 curv / 2 with spread sqrt(sigma_hold^2 + sigma_c^2 + sigma_j^2 slope^2) through the sorted
+thresholds and the five codes' PMFs convolved through the FFE, decisions right; and the code where a loop
+from phase_code 0 comes to rest, reported as `mm_detector_zero_code`). In the long setting the first post-cursor changes sign inside the eye and the
 rest point is within 4 ps of the hold node's eye centre. In the short setting the pulse has no first
 pre-cursor and a small positive post-cursor (1.5 to 2.9 mV a level against 74 mV) across the whole open
 eye, so the detector reads "early" all across it and rests only at the late edge, where the next symbol's
@@ -163,7 +166,7 @@ the code that `run_model` uses too. It returns `ser`, `ser_bound`, `ser_method`,
 `count_symbol_errors`, `count_symbols`, `phase_s`, `eye_th_in_mv`, `eye_flash_mv` (noise-free at that
 phase), `eye_centre_phase_s`, `eye_th_in_mv_at_centre`, `noise_at_hold_v`, `noise_rms_v`, `jitter_ui`,
 `trim_residue_worst_mv` (the worst of the 28 offsets plus their trim shifts) and `mm_detector_zero_code`
-(where the type-A detector comes to rest from phase_code 0 at those taps; compare with the settings'
+(where the sign-sign type-A detector comes to rest from phase_code 0 at those taps; compare with the settings'
 `phase_code`), among others. Out-of-range
 settings (a tap beyond ±127, a trim count other than 28, a span beyond 0..3, a phase code beyond
 -128..127, a non-integer) raise. At `run_model`'s own settings it gives `run_model`'s figures to the
@@ -219,6 +222,17 @@ jitter:
 In that run the short channel's lock lay at the late edge of its eye (the detector, above); its eye there was still
 106 mV at the flash, but the estimate is 1.9e-7 there against 5e-37 at phase_code 0 and 4e-17 at +16
 (`link.evaluate` at the same span, taps and trims).
+
+That table's rest points are the first cut's detector on y. The same two commands on the committed
+`tests/cases/blocks_tt/` before the detector moved to the error signs (commit 8c8f04d) and after (93d5f00):
+the locks, taps, checks and SER figures are the same (long: phase_code -14, FFE [0, 78, 0, 1, 0], d1 0,
+estimate 1.18e-7; short: phase_code +20, span 2, FFE [-2, 55, -2, -2, 0], d1 2, estimate 3.17e-5, 22
+symbol errors in 999 936), since the lock runs with the reset taps; the detector's rest point at the
+trained taps is -13.3 on the long channel before and after, and on the short channel +19.7 before and -10.2
+after. There the trained taps leave a plateau: the y-based mean stays between +10 and +17 (Delta/64 a
+symbol) from phase code -8 to +16, and the sign-sign mean between -0.07 and -0.17 (its units) over the
+same codes, so the two forms rest at opposite edges of the eye; the lock is ill-defined there in either
+form, and no loop runs at trained taps in the logic (`docs/equaliser.md`, section "Mueller-Muller timing").
 
 The count of 10^6 symbols resolves ratios down to about 1e-6 only: below that the estimate stands alone.
 Where both resolve, they agree (same command from Python, `run_model` with a larger `noise_rms`, tt block
