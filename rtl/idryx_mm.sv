@@ -23,11 +23,17 @@
 //   M over three registers and needed idryx_dfe to carry three 224-bit copies of y to align it.
 // How: M = -e_{-1}*s_0 + sum_{n=0..14} e_n*(s_{n-1} - s_{n+1}) + e_15*s_14 (the same integer, each e
 //   once): 17 terms of at most 6, summed as a balanced tree of small adders (5, 6, 7 and 8 bits) in the
-//   cycle after idryx_dfe's registers, together with the loop's update.
-// Latency: word w's decisions and error signs are registered in idryx_dfe at the end of cycle t; m_word,
-//   acc and phase_code at the end of t+1. en and k are read in t+1.
+//   cycle after idryx_dfe's registers (msum_1); the loop's update reads it two registers later.
+//   Why two: the terms, the tree, the accumulator, the compare with K and the phase code's step are each a
+//   carry chain of the kit's full-adder cells, 2.6 ns in one cycle at the slow corner after the flow's
+//   synthesis; the second register keeps the loop's latency that of the first cut (three words), so that
+//   the closed loop of training moves as it did with the y-based detector.
+// Latency: word w's decisions and error signs are registered in idryx_dfe at the end of cycle t; its M at
+//   the end of t+1 (msum_1) and t+2 (msum_2); m_word, acc and phase_code at the end of t+3. en and k are
+//   read in t+3.
 //   prev_e, prev_s_q (the word's last e and s, for the next word) are registered at the end of t+1.
-// Reset: acc 0, phase_code 0, prev_e 0, prev_s 0, m_word 0. No other register.
+// Reset: acc 0, phase_code 0, prev_e 0, prev_s 0, m_word 0, the valid flags 0; msum_1 and msum_2 are data
+//   (read only with their valid flags).
 // Widths: an error sign 2 bits ({nonzero, negative}; a negative without nonzero is no encoding the DFE
 //   makes and counts as 0); s 4 bits signed; a term |e*(s - s')| <= 6 fits 4 bits signed; M of 17 terms
 //   |M| <= 15*6 + 3 + 3 = 96 fits the 8-bit signed m_word; acc 5-bit signed (-16..15); phase_code 8-bit
@@ -78,6 +84,7 @@ module idryx_mm (
   logic signed [5:0] l2 [5];
   logic signed [6:0] l3 [3];
   logic signed [7:0] msum;
+  logic signed [7:0] msum_1, msum_2;  // msum registered once and twice
   always_comb begin
     for (int i = 0; i < 8; i++) l1[i] = 5'(term[2*i]) + 5'(term[2*i + 1]);
     l1[8] = 5'(term[16]);
@@ -95,32 +102,47 @@ module idryx_mm (
   assign k_eff = (k == 4'd0) ? 4'd1 : k;
   always_comb begin
     // sign(M) from its bits (a compare would be a carry chain): negative, or nonzero
-    acc_p = 6'(acc) + (msum[7] ? -6'sd1 : (|msum) ? 6'sd1 : 6'sd0);
+    acc_p = 6'(acc) + (msum_2[7] ? -6'sd1 : (|msum_2) ? 6'sd1 : 6'sd0);
     acc_s = (acc_p > 6'sd15) ? 5'sd15 : (acc_p < -6'sd16) ? -5'sd16 : acc_p[4:0];
   end
 
+  // the word's M, registered twice (data)
+  always_ff @(posedge clk) begin
+    msum_1 <= msum;
+    msum_2 <= msum_1;
+  end
+
+  logic valid_1, valid_2;
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       prev_s_q   <= 4'sd0;
       prev_nz_q  <= 1'b0;
       prev_neg_q <= 1'b0;
+      valid_1    <= 1'b0;
+      valid_2    <= 1'b0;
       acc        <= 5'sd0;
       phase_code <= 8'sd0;
       m_word     <= 8'sd0;
-    end else if (valid) begin
-      prev_s_q   <= level(dec[31:30]);
-      prev_nz_q  <= e_nz[15];
-      prev_neg_q <= e_neg[15];
-      m_word     <= msum;
-      if (en) begin
-        if (6'(acc_s) >= $signed({2'b00, k_eff})) begin
-          acc <= 5'sd0;
-          if (phase_code != 8'sd127) phase_code <= phase_code + 8'sd1;
-        end else if (6'(acc_s) <= -$signed({2'b00, k_eff})) begin
-          acc <= 5'sd0;
-          if (phase_code != -8'sd128) phase_code <= phase_code - 8'sd1;
-        end else
-          acc <= acc_s;
+    end else begin
+      valid_1 <= valid;
+      valid_2 <= valid_1;
+      if (valid) begin
+        prev_s_q   <= level(dec[31:30]);
+        prev_nz_q  <= e_nz[15];
+        prev_neg_q <= e_neg[15];
+      end
+      if (valid_2) begin
+        m_word <= msum_2;
+        if (en) begin
+          if (6'(acc_s) >= $signed({2'b00, k_eff})) begin
+            acc <= 5'sd0;
+            if (phase_code != 8'sd127) phase_code <= phase_code + 8'sd1;
+          end else if (6'(acc_s) <= -$signed({2'b00, k_eff})) begin
+            acc <= 5'sd0;
+            if (phase_code != -8'sd128) phase_code <= phase_code - 8'sd1;
+          end else
+            acc <= acc_s;
+        end
       end
     end
 endmodule

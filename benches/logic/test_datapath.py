@@ -72,12 +72,12 @@ async def start_word_clock(dut):
 # The word pipeline's timing as the bench sees it (rtl/idryx_ffe.sv, idryx_dfe.sv, idryx_sslms.sv,
 # idryx_mm.sv): word k is put on `codes` before rising edge k; its y is registered at edge k + 1 (Y_EDGES,
 # with word k + 1 there), its decisions and error signs at edge k + 4 (DEC_EDGES), its MM update (m_word,
-# acc, phase_code) at edge k + 5 (MM_EDGES);
+# acc, phase_code) at edge k + 7 (MM_EDGES: idryx_mm registers the word's M twice, then updates the loop);
 # the taps in force read with word w's decisions are those after word w - TAPS_LAG's update (the gradient
 # reaches the accumulators at edge k + 6 and the taps in force at k + 7): TAPS_LAG = LMS_DELAY - 3.
 Y_EDGES = 1
 DEC_EDGES = 4
-MM_EDGES = DEC_EDGES + 1
+MM_EDGES = DEC_EDGES + 3
 TAPS_LAG = eq.LMS_DELAY - DEC_EDGES + 1
 
 
@@ -332,32 +332,49 @@ async def mm_alone_to_both_ends(dut):
              ("extreme", +1, 0, 100, 4), ("extreme", -1, 0, 100, 4)]
     loop = tm.MMLoop(1)
     seen, m_seen = set(), set()
-    # idryx_mm registers a word's m_word, acc and phase_code on the edge after the one that registers its
-    # decisions and error signs (the word is on its inputs before that edge), and reads en and k there
+    # every word of every part in order: (part, index, e, s, valid, enable, K)
+    words = []
     for kind, a, b, n, k in parts:
         e, s = pulse_words(a, b, n, rng) if kind == "pulse" else extreme_words(n, a)
         for w in range(n):
-            await FallingEdge(dut.clk)
             sl = slice(W * w, W * (w + 1))
-            nz, neg = error_bits(e[sl])
-            valid = (w % 97) != 5
-            enable = (w // 50) % 4 != 3
-            dut.dec.value = pack((s[sl] + 3) // 2, 2)
+            words.append((kind, w, e[sl], s[sl], (w % 97) != 5, (w // 50) % 4 != 3, k))
+    # idryx_mm registers a word's M on the edge that samples its decisions and error signs (the word is on
+    # its inputs before that edge) and again on the next, then its m_word, acc and phase_code on the edge
+    # after that, reading en and k there: the loop's update for the word put on the inputs before edge c
+    # is registered at edge c + MM_LAG, with the en and k in place before that edge
+    MM_LAG = 2
+    for c in range(len(words) + MM_LAG):
+        await FallingEdge(dut.clk)
+        if c < len(words):
+            _, _, e, s, valid, _, _ = words[c]
+            nz, neg = error_bits(e)
+            dut.dec.value = pack((s + 3) // 2, 2)
             dut.e_nz.value = pack(nz, 1)
             dut.e_neg.value = pack(neg, 1)
             dut.valid.value = 1 if valid else 0
-            dut.en.value = 1 if enable else 0
-            dut.k.value = k
-            await RisingEdge(dut.clk)
-            await ReadOnly()
-            if valid:
-                loop.k = max(1, k)
-                m = loop.word(e[sl], s[sl], enable)
-                m_seen.add(m)
+        else:
+            dut.valid.value = 0
+        u = c - MM_LAG                       # the word whose loop update this edge registers
+        if u >= 0:
+            dut.en.value = 1 if words[u][5] else 0
+            dut.k.value = words[u][6]
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if u < 0:
+            continue
+        kind, w, e, s, valid, enable, k = words[u]
+        if valid:
+            loop.k = max(1, k)
+            m = loop.word(e, s, enable)
+            m_seen.add(m)
             got = (signed(dut.m_word.value, 8), signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
             want = (m, loop.acc, loop.phase_code)
             assert got == want, f"{kind} word {w} (K {k}, valid {valid}): RTL {got} model {want}"
-            seen.add(loop.phase_code)
+        else:
+            got = (signed(dut.acc.value, 5), signed(dut.phase_code.value, 8))
+            assert got == (loop.acc, loop.phase_code), f"{kind} word {w} without valid: the loop moved"
+        seen.add(loop.phase_code)
     assert 127 in seen and -128 in seen, "the phase code did not reach both ends"
     assert 96 in m_seen and -96 in m_seen, "the largest |M| was not reached"
     dut._log.info("idryx_mm: equal to model/timing.py on every word, both ends and |M| = 96 reached")

@@ -39,11 +39,13 @@ Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbo
 | LMS gradient | `idryx_sslms` | `grad_q` | the six gradient sums as balanced counts of the ±1 products |
 | LMS accumulators | `idryx_sslms` | `acc_q` | a ← sat(a + G − leak): its own one-cycle recurrence |
 | taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `mults`, `outer_rule` | tap = (a + 16) >> 5 and its multiples, read by the FFE in the next cycle |
-| MM | `idryx_mm` | `m_word`, `acc`, `phase_code` (and the previous word's last e and s) | M from the decisions and error signs (each e once, by the coefficient s_{n−1} − s_{n+1}: 17 terms of at most 6 in a tree of small adders) and the loop's update, in one cycle |
+| MM | `idryx_mm` | `msum_1`, `msum_2`, then `m_word`, `acc`, `phase_code` (and the previous word's last e and s) | M from the decisions and error signs (each e once, by the coefficient s_{n−1} − s_{n+1}: 17 terms of at most 6 in a tree of small adders), registered twice, then the loop's update |
 
 So word w's decisions are registered four clk_word cycles after the cycle in which the FFE computes its
-y (which is one word after its codes, for the pre-cursor); its phase update one cycle later (three with the
-first cut's detector on y, whose sums of 14-bit values took two registers). The taps'
+y (which is one word after its codes, for the pre-cursor); its phase update three cycles later, as with the
+first cut's detector on y (whose sums of 14-bit values took two registers; the sign-sign sum is registered
+twice so that the loop's latency, and so the closed loop of training, stays the same: in one cycle, sum and
+loop were 2.6 ns at the slow corner after the flow's synthesis with the kit's full-adder cells). The taps'
 loop taps → y → decisions → error signs → gradient → accumulators → taps in force spans seven registers:
 word w's update is in force from word w + 1 + D, D = `LMS_DELAY` = 6 (`rtl/idryx_sslms.sv`,
 `model/equaliser.py`):
