@@ -5,6 +5,8 @@ Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment 
   tb_datapath    idryx_ffe -> idryx_dfe -> idryx_mm with idryx_sslms (benches/logic/tb_datapath.sv), against
                  model/equaliser.py (ffe_output, dfe_decide, train) and model/timing.py (MMLoop): the FFE's y,
                  the DFE's decisions and selected error signs, the taps, the loop's M, acc and phase code;
+  idryx_dfe      alone with d1 = 0 (every candidate z is y): the decisions and error signs of every 14-bit y
+                 against the slicer's definition (z >= 256, ..., z < 384);
   idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends and
                  words at the largest |M| of either sign;
   idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included);
@@ -277,6 +279,59 @@ async def lms_saturates_on_random_codes(dut):
     seen = np.abs(np.concatenate([trace[:, 1:], trace2[:, 1:]])).max()
     dut._log.info(f"largest |tap| seen {seen}")
     assert seen == 127, "the saturation was not reached"
+
+
+# ------------------------------------------------------------------ idryx_dfe alone: its slices
+
+def slice_and_error_by_definition(z):
+    """The slice (level index) and the error sign {nonzero, negative} of z by the slicer's definition."""
+    if z >= 256:
+        idx, target = 3, 384
+    elif z >= 0:
+        idx, target = 2, 128
+    elif z >= -256:
+        idx, target = 1, -128
+    else:
+        idx, target = 0, -384
+    return idx, int(z != target), int(z < target)
+
+
+@only("idryx_dfe")
+async def dfe_slices_every_y(dut):
+    """d1 = 0, so every candidate z of a symbol is its y: all 16 384 14-bit values of y, 16 a word in
+    order, and each symbol's decision and selected error sign against the definition."""
+    cocotb.start_soon(Clock(dut.clk, 2000, unit="ps").start())
+    dut.rst_n.value = 0
+    for name in ("y", "valid", "d1_w", "d3_w", "outer_w", "v_nz_w", "v_neg_w"):
+        getattr(dut, name).value = 0
+    await Timer(5000, unit="ps")
+    await FallingEdge(dut.clk)
+    dut.rst_n.value = 1
+    ys = list(range(-(1 << 13), 1 << 13))
+    n_words = len(ys) // W
+    got = []
+    for c in range(n_words + 8):
+        await FallingEdge(dut.clk)
+        if c < n_words:
+            dut.y.value = pack(ys[W * c:W * (c + 1)], 14)
+            dut.valid.value = 1
+        else:
+            dut.valid.value = 0
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        if int(dut.dec_valid.value):
+            got.append((unpack(dut.dec.value, W, 2, sign=False), unpack(dut.e_nz.value, W, 1, sign=False),
+                        unpack(dut.e_neg.value, W, 1, sign=False)))
+    assert len(got) == n_words, f"{len(got)} words of decisions for {n_words} words of y"
+    checked = 0
+    for w, (dec, nz, neg) in enumerate(got):
+        for j in range(W):
+            z = ys[W * w + j]
+            want = slice_and_error_by_definition(z)
+            assert (dec[j], nz[j], neg[j]) == want, f"y = {z}: RTL {(dec[j], nz[j], neg[j])}, definition {want}"
+            checked += 1
+    assert checked == 1 << 14
+    dut._log.info(f"idryx_dfe: {checked} values of y, decisions and error signs as defined")
 
 
 # ------------------------------------------------------------------ idryx_mm alone
@@ -597,6 +652,7 @@ TOPS = {
     "tb_datapath": ([os.path.join(RTL, f) for f in DATAPATH_RTL]
                     + [os.path.join(ROOT, "benches", "logic", "tb_datapath.sv")],
                     ["frozen_random_taps_random_codes", "lms_on_the_model_case", "lms_saturates_on_random_codes"]),
+    "idryx_dfe": ([os.path.join(RTL, "idryx_dfe.sv")], ["dfe_slices_every_y"]),
     "idryx_mm": ([os.path.join(RTL, "idryx_mm.sv")], ["mm_alone_to_both_ends"]),
     "idryx_capture": ([os.path.join(RTL, "idryx_capture.sv")], ["capture_codes_and_latency"]),
     "idryx_prbs7": ([os.path.join(RTL, "idryx_prbs7.sv")],
