@@ -9,7 +9,8 @@
 The first argument is a sign-off block bench's run folder at the corner: its run.sp gives the corner's header
 (the kit's model file, temperature and the corner's parameters); the cells are circuits/ in the sign-off
 configuration's order, the parents rx_afe, adc_slice and rx_lane included as the benches include them. Seed
-lanespec.MISMATCH_SEED, sigma the corner's vtsigma. At most two ngspice runs side by side. Parts:
+lanespec.MISMATCH_SEED, sigma the corner's vtsigma. At most two ngspice runs side by side, each started by
+benches/spice.py's ngspice_command (at its niceness, spice.NGSPICE_NICENESS). Parts:
 
   mfactor  N units against one unit with m = N, no mismatch (nmos_lvt 10 x nfin=4, pmos_lvt 20 x nfin=2, with
            junction areas and perimeters): drain current at the operating point, gate and drain capacitance
@@ -109,7 +110,7 @@ def run_measured(folder, text, expect):
         fh.write(text.rstrip() + "\n.end\n")
     with open(os.path.join(folder, "run.log"), "w") as log:
         t0 = time.time()
-        proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(spice.ngspice_command(deck), cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         # ngspice's own peak resident memory (VmHWM after its exec; the rusage of a child also holds the
         # forked Python's), read once a second until it exits
         hwm = [0.0]

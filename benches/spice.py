@@ -11,9 +11,33 @@ hold (ngspice with ASAP7 can stop with exit code 0 after an abort, so the log is
     source stepping then completes is a converged operating point);
   - every figure named in `expect` is printed as `name = number`.
 It returns the figures printed as `name = number` lines (the last value of each name).
+
+Every ngspice run that the benches start goes through ngspice_command (run, and benches/merge_check.py's
+run_measured) and so runs at niceness NGSPICE_NICENESS (10), below the rest of the sign-off run, which runs
+at 0. Why: `signoff run` runs up to eight bench points at once and counts a command bench as one core however
+many processes it starts; the lane bench fans each point out to four or more ngspice runs, and the model and
+power benches run simulations too, so in the last CI run the load stood at 19 to 23 on 8 cores and the flow
+bench's one-thread steps (synthesis, floorplan, global placement, the clock tree, global route), which lie on
+the run's critical path, ran slowly: synthesis 261.6 CPU s in 899.9 s of wall, the floorplan 80.1 in 303.3
+(the page "CI's time", section "The flow's stages", from the run at 8491fbb).
+What it changes: only who gets a core first when every core is busy (the kernel's fair scheduler weighs a
+process at niceness 10 at about a tenth of one at 0); an idle core is taken as before, and no simulation's
+figures depend on it (tests/test_spice.py runs one deck at both niceness values). The kernel groups processes
+by session for its scheduling and nice acts inside a group: every process of one `signoff run` shares its
+session, so its ngspice runs yield to its flow steps.
+How: `nice -n K ngspice -b deck` on the command line, K raising this process's niceness to NGSPICE_NICENESS
+(never lowering it: an unprivileged process can't; a bench already above 10 leaves its ngspice at its own).
+nice(1) execs ngspice in the same process, so the child that os.wait4 waits for, and whose CPU seconds it
+accounts (CPU_S), is ngspice itself. Not a preexec_fn with os.nice: Python's subprocess documentation
+(Popen, preexec_fn) calls it unsafe in a process with threads, and the lane, power and model benches start
+their runs from thread pools. The decks that signoff runs itself (the deck benches rl, ctle, comparator and
+the others) are not started here and run at signoff's own niceness; Icarus and Verilator runs (the logic
+bench, the RTL's training through cocotb, model/replay.py) start one at a time and stay at the bench's
+niceness (an Icarus inside ngspice through d_cosim is part of the ngspice process and runs at its niceness).
 """
 import os
 import re
+import shutil
 import subprocess
 import threading
 
@@ -33,6 +57,10 @@ TMAX = 2.5e-12                # transient step ceiling, with the trapezoidal rul
 # sparse solver finds; the design-failure note on the CTLE's bias under mismatch).
 OP_OPTIONS = "itl1=1000 itl2=1000"
 CLK_RSRC = 100.0              # bench clock source impedance, ohms
+# The niceness of every ngspice run that the benches start (see the module's docstring): below the flow
+# bench's one-thread steps at 0, which lie on the sign-off run's critical path. It orders who gets a core when
+# all are busy and changes no result.
+NGSPICE_NICENESS = 10
 
 
 class SpiceError(RuntimeError):
@@ -78,6 +106,19 @@ def spiceinit(folder, kit=True, sourcepath=None):
         fh.write("\n".join(lines) + "\n")
 
 
+def ngspice_command(deck):
+    """The command line of one ngspice run of `deck`: `nice -n K ngspice -b deck`, with K the step from this
+    process's niceness up to NGSPICE_NICENESS (0 when it is there or above already)."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SpiceError("ngspice is not installed")
+    nice = shutil.which("nice")
+    if nice is None:
+        raise SpiceError("nice (coreutils) is not installed: ngspice can't be started at its niceness")
+    step = max(0, NGSPICE_NICENESS - os.nice(0))
+    return [nice, "-n", str(step), ngspice, "-b", deck]
+
+
 def judge(text, expect=(), where="ngspice", returncode=0, converged=True):
     """Judges an ngspice log; returns its figures or raises SpiceError (see the module's rules)."""
     lines = text.splitlines()
@@ -111,9 +152,10 @@ def run(folder, deck_text, expect=(), log_name="run.log", kit=True, sourcepath=N
     with open(deck, "w") as fh:
         fh.write(body + "\n")
     log = os.path.join(folder, log_name)
+    cmd = ngspice_command(deck)
     try:
         with open(log, "w") as out:
-            proc = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+            proc = subprocess.Popen(cmd, cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     except FileNotFoundError as exc:
         raise SpiceError("ngspice is not installed") from exc
     returncode, cpu = wait_child(proc, timeout)
