@@ -6,6 +6,14 @@ flow/run.sh, then the figures read from the flow's own reports.
 Figures (name = number, on stdout; progress on stderr):
   route_violations          the detailed router's violations after its last iteration (the route step's
                             metrics, detailedroute__route__drc_errors)
+  route_runs, route_iterations, route_violations_iter_N (N = 1 .. route_iterations)
+                            the detailed router's own account in the route step's log (5_2_route.log):
+                            how many times the step ran detailed_route (1, or more when the stock flow's
+                            antenna repair after the route made it route again), how many iterations
+                            those runs made in all, and the violations after each iteration, numbered
+                            1, 2, ... in the log's order across the runs (the router itself counts each
+                            run's iterations from 0: "Start 0th optimization iteration."). The last
+                            iteration's count must equal route_violations. Recorded, no row
   setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
                             the worst slack over every path group at the slow and at the fast corner
                             (flow/final_report.tcl's report in the flow's final step, on the final
@@ -24,7 +32,8 @@ Figures (name = number, on stdout; progress on stderr):
                             "Elapsed time: ... CPU time: user U sys S" line); wall_s, cpu_s their sums
   route_cpu_s_per_cell      the detailed route's CPU seconds (its step 5_2_route) over `cells`
 A report that is missing, a section or clock that is not there, or a line that can't be read fails the bench
-(exit 1, no figure printed). Run folder: $SIGNOFF_DIR when set, else build/work/flow (or --out).
+(exit 1, no figure printed); so does a route log with no iteration, one whose iteration lines do not pair
+(see route_iterations) and a last iteration's count other than route_violations. Run folder: $SIGNOFF_DIR when set, else build/work/flow (or --out).
 Threads for the flow: IDRYX_FLOW_CORES (default 8, the machine's cores).
 """
 import argparse
@@ -262,6 +271,74 @@ def stage_times(logs):
     return {name: (v[0], v[1]) for name, v in out.items()}
 
 
+# The detailed router's lines in the route step's log (OpenROAD's TritonRoute at -verbose 1, as the stock flow's
+# scripts/detail_route.tcl runs it; its messages DRT-0194, DRT-0195 and DRT-0199):
+#   [INFO DRT-0194] Start detail routing.                 one run of detailed_route begins
+#   [INFO DRT-0195] Start 0th optimization iteration.     an iteration begins (0th, 1st, 2nd, ...; the word
+#                                                         before "iteration" names the router's flow)
+#   [INFO DRT-0199]   Number of violations = 10489.       the violations after that iteration
+# Its progress lines ("    Completing 40% with 31 violations.") count part of an iteration and are not read.
+ROUTE_TAGS = ("DRT-0194", "DRT-0195", "DRT-0199")
+ROUTE_RUN = re.compile(r"^\[INFO DRT-0194\] Start detail routing\.$")
+ROUTE_ITER = re.compile(r"^\[INFO DRT-0195\] Start (\d+)(?:st|nd|rd|th) [a-z][a-z ]* iteration\.$")
+ROUTE_COUNT = re.compile(r"^\[INFO DRT-0199\] +Number of violations = (\d+)\.$")
+
+
+def route_iterations(text, name="the route log"):
+    """(the violations after each iteration in the log's order, the number of detailed_route runs), from the
+    route step's log. Every line that carries one of ROUTE_TAGS must read as its message; each run must begin
+    before its iterations and make at least one; each iteration's start must be followed by its one count
+    before the next start or run; within a run the router's iteration numbers must rise. Anything else, or a
+    log with no iteration, fails."""
+    counts, runs, open_iter, last_iter, in_run = [], 0, None, None, 0
+    for n, raw in enumerate(text.splitlines(), 1):
+        line = raw.rstrip()
+        tag = [t for t in ROUTE_TAGS if t in line]
+        if not tag:
+            continue
+        where = f"{name}:{n}"
+        if tag == ["DRT-0194"] and ROUTE_RUN.match(line):
+            if open_iter is not None:
+                raise FlowError(f"{where}: a run of the router begins before iteration {open_iter}'s count")
+            if runs and not in_run:
+                raise FlowError(f"{where}: a run of the router before this one made no iteration")
+            runs, last_iter, in_run = runs + 1, None, 0
+        elif tag == ["DRT-0195"] and ROUTE_ITER.match(line):
+            k = int(ROUTE_ITER.match(line).group(1))
+            if not runs:
+                raise FlowError(f"{where}: an iteration before any 'Start detail routing.'")
+            if open_iter is not None:
+                raise FlowError(f"{where}: iteration {k} begins before iteration {open_iter}'s count")
+            if last_iter is not None and k <= last_iter:
+                raise FlowError(f"{where}: iteration {k} after iteration {last_iter} in one run")
+            open_iter = k
+        elif tag == ["DRT-0199"] and ROUTE_COUNT.match(line):
+            if open_iter is None:
+                raise FlowError(f"{where}: a count of violations with no iteration begun")
+            counts.append(int(ROUTE_COUNT.match(line).group(1)))
+            last_iter, open_iter, in_run = open_iter, None, in_run + 1
+        else:
+            raise FlowError(f"{where}: unread line of the detailed router: {line.strip()!r}")
+    if open_iter is not None:
+        raise FlowError(f"{name}: iteration {open_iter} has no count (the log ends)")
+    if not counts:
+        raise FlowError(f"{name}: no iteration of the detailed router")
+    if not in_run:
+        raise FlowError(f"{name}: the last run of the router made no iteration")
+    return counts, runs
+
+
+def route_figures(text, violations, name="the route log"):
+    """route_runs, route_iterations and route_violations_iter_N from the route log (route_iterations), checked
+    against `violations`, the metrics' count after the last iteration."""
+    counts, runs = route_iterations(text, name)
+    if counts[-1] != violations:
+        raise FlowError(f"{name}: {counts[-1]} violations after the last iteration, the metrics {violations}")
+    figs = {"route_runs": runs, "route_iterations": len(counts)}
+    figs.update({f"route_violations_iter_{i}": c for i, c in enumerate(counts, 1)})
+    return figs
+
+
 def figures(work):
     """Every figure from a finished flow's WORK_HOME."""
     base = os.path.join(PLATFORM, DESIGN, "base")
@@ -269,6 +346,8 @@ def figures(work):
     logs = os.path.join(work, "logs", base)
     figs = {"route_violations": route_violations(metrics(os.path.join(logs, "5_2_route.json")),
                                                  os.path.join(logs, "5_2_route.json"))}
+    route_log = read(os.path.join(logs, ROUTE_LOG))
+    figs.update(route_figures(route_log, figs["route_violations"], ROUTE_LOG))
     figs.update(timing_figures(read(os.path.join(reports, "idryx_timing.rpt"))))
     figs["derate_pct"] = derate_pct(read(os.path.join(reports, "idryx_final.sdc")))
     figs.update(size_figures(metrics(os.path.join(logs, "6_report.json")), os.path.join(logs, "6_report.json")))
@@ -277,18 +356,25 @@ def figures(work):
         figs[f"wall_s_{name}"], figs[f"cpu_s_{name}"] = stages[name]
     figs["wall_s"] = sum(w for w, _ in stages.values())
     figs["cpu_s"] = sum(c for _, c in stages.values())
-    _, route_cpu = step_times(read(os.path.join(logs, ROUTE_LOG)), ROUTE_LOG)
+    _, route_cpu = step_times(route_log, ROUTE_LOG)
     if figs["cells"] <= 0:
         raise FlowError("the final report counts no cell")
     figs["route_cpu_s_per_cell"] = route_cpu / figs["cells"]
     return figs
 
 
-ORDER = ("route_violations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
+ORDER = ("route_violations", "route_runs", "route_iterations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
          "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
          "cells", "cell_area_um2", "die_area_um2") + tuple(
              f"{kind}_s_{name}" for name, _ in STAGES for kind in ("wall", "cpu")) + (
              "wall_s", "cpu_s", "route_cpu_s_per_cell")
+
+
+def printed_order(figs):
+    """ORDER with the iterations' figures after route_iterations."""
+    at = ORDER.index("route_iterations") + 1
+    iters = tuple(f"route_violations_iter_{i}" for i in range(1, figs["route_iterations"] + 1))
+    return ORDER[:at] + iters + ORDER[at:]
 
 
 def main(argv=None):
@@ -317,7 +403,7 @@ def main(argv=None):
     except FlowError as err:
         log(f"flow: {err}")
         return 1
-    for key in ORDER:
+    for key in printed_order(figs):
         value = figs[key]
         print(f"{key} = {value}" if isinstance(value, int) else f"{key} = {value:.6g}")
     return 0

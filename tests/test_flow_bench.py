@@ -1,6 +1,8 @@
 # SPDX-License-Identifier: Apache-2.0
 """benches/flow.py's readers of the flow's reports, on a run of the flow on a small test design
-(tests/cases/flow/, known answers in its README) and on edited copies of it."""
+(tests/cases/flow/, known answers in its README) and on edited copies of it; the detailed router's
+iterations on the case's route log excerpt and on logs written here (unequal counts in both orders, two runs
+of the router, a missing log, garbled lines, lines that do not pair, a disagreement with the metrics)."""
 import json
 import os
 import shutil
@@ -144,9 +146,13 @@ def elapsed_line(wall, user, sys_):
     return f"Elapsed time: {clock}[h:]min:sec. CPU time: user {user:.2f} sys {sys_:.2f} (100%). Peak memory: 1KB."
 
 
-def write_step_logs(logs, steps=STEP_LOGS):
+def write_step_logs(logs, steps=STEP_LOGS, route_lines=None):
+    """Each step's log with its Elapsed line; the route step's holds the detailed router's lines first (the
+    case's excerpt unless `route_lines` is given)."""
+    route = case_text("5_2_route_excerpt.log") if route_lines is None else route_lines
     for name, t in steps.items():
-        (logs / f"{name}.log").write_text(f"some output\n{elapsed_line(*t)}\nmore output\n")
+        body = route if name == "5_2_route" else "some output\n"
+        (logs / f"{name}.log").write_text(f"{body}{elapsed_line(*t)}\nmore output\n")
     (logs / "5_2_route.tmp.log").write_text("a step still running leaves no Elapsed line\n")
 
 
@@ -189,7 +195,11 @@ def test_the_bench_prints_every_figure(tmp_path, capsys):
     flow_folder(tmp_path)
     assert flow.main(["--out", str(tmp_path), "--read-only"]) == 0
     out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert list(out) == list(flow.ORDER)
+    at = flow.ORDER.index("route_iterations") + 1
+    assert list(out) == list(flow.ORDER[:at]) + ["route_violations_iter_1", "route_violations_iter_2"] + list(
+        flow.ORDER[at:])
+    assert (out["route_runs"], out["route_iterations"]) == ("1", "2")
+    assert (out["route_violations_iter_1"], out["route_violations_iter_2"]) == ("39", "0")
     assert float(out["setup_slack_slow_ns"]) == pytest.approx(-0.2733026, rel=1e-5)
     assert float(out["derate_pct"]) == pytest.approx(5.0)
     assert out["route_violations"] == "0"
@@ -213,3 +223,100 @@ def test_garbled_metrics_fail_the_bench(tmp_path, capsys):
     (logs / "6_report.json").write_text("{not json")
     assert flow.main(["--out", str(tmp_path), "--read-only"]) == 1
     assert capsys.readouterr().out == ""
+
+
+def route_log(*runs, header="[INFO DRT-0187] Start routing data preparation.\n"):
+    """A route log with the detailed router's lines: one run of detailed_route for each list of counts."""
+    text = header
+    for counts in runs:
+        text += "[INFO DRT-0194] Start detail routing.\n"
+        for k, c in enumerate(counts):
+            suffix = {1: "st", 2: "nd", 3: "rd"}.get(k, "th")
+            text += (f"[INFO DRT-0195] Start {k}{suffix} optimization iteration.\n"
+                     f"    Completing 100% with {c + 3} violations.\n"
+                     f"    elapsed time = 00:00:01, memory = 200.00 (MB).\n"
+                     f"[INFO DRT-0199]   Number of violations = {c}.\n"
+                     f"Total wire length = 400 um.\n")
+        text += "[INFO DRT-0198] Complete detail routing.\n"
+    return text
+
+
+def test_route_iterations_known_answer():
+    text = case_text("5_2_route_excerpt.log")
+    assert flow.route_iterations(text) == ([39, 0], 1)
+    assert flow.route_figures(text, 0) == {"route_runs": 1, "route_iterations": 2, "route_violations_iter_1": 39,
+                                           "route_violations_iter_2": 0}
+
+
+def test_the_iterations_keep_the_log_s_order_in_either_order():
+    # the progress lines ("Completing 100% with c + 3 violations.") are not counts
+    assert flow.route_figures(route_log([10489, 612, 7]), 7) == {
+        "route_runs": 1, "route_iterations": 3, "route_violations_iter_1": 10489, "route_violations_iter_2": 612,
+        "route_violations_iter_3": 7}
+    assert flow.route_figures(route_log([7, 612, 10489]), 10489) == {
+        "route_runs": 1, "route_iterations": 3, "route_violations_iter_1": 7, "route_violations_iter_2": 612,
+        "route_violations_iter_3": 10489}
+
+
+def test_a_second_run_of_the_router_continues_the_numbering():
+    """The antenna repair's second detailed_route restarts the router's own count at 0th."""
+    figs = flow.route_figures(route_log([39, 2], [4, 0]), 0)
+    assert figs == {"route_runs": 2, "route_iterations": 4, "route_violations_iter_1": 39,
+                    "route_violations_iter_2": 2, "route_violations_iter_3": 4, "route_violations_iter_4": 0}
+
+
+def test_the_last_iteration_must_equal_the_metrics():
+    assert flow.route_figures(route_log([5, 0]), 0)["route_violations_iter_2"] == 0
+    for counts, metric in (([0, 5], 0), ([5, 0], 5), ([39, 1], 0)):          # the first, not the last, agrees
+        with pytest.raises(flow.FlowError, match="the metrics"):
+            flow.route_figures(route_log(counts), metric)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("Number of violations = 39.", "Number of violations = 3O."),
+    ("Number of violations = 39.", "Number of violations = -39."),
+    ("Number of violations = 39.", "Number of violations = 39"),
+    ("Number of violations = 39.", "Number of violations = 3,9."),
+    ("Number of violations = 39.", "Number of violations =."),
+    ("Start 1st optimization iteration.", "Start first optimization iteration."),
+    ("Start detail routing.", "Start detail routing"),
+])
+def test_a_garbled_router_line_fails(old, new):
+    text = case_text("5_2_route_excerpt.log")
+    assert old in text
+    with pytest.raises(flow.FlowError, match="unread line"):
+        flow.route_iterations(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("text,says", [
+    ("no router here\n", "no iteration"),
+    (route_log([39, 0]).replace("[INFO DRT-0199]   Number of violations = 0.\n", ""), "no count"),
+    (route_log([39, 0]).replace("[INFO DRT-0199]   Number of violations = 39.\n", ""), "before iteration 0"),
+    (route_log([39, 0]).replace("[INFO DRT-0195] Start 1st optimization iteration.\n", ""), "no iteration begun"),
+    (route_log([39, 0]).replace("[INFO DRT-0194] Start detail routing.\n", ""), "before any"),
+    (route_log([39, 0]).replace("Start 1st", "Start 0th"), "iteration 0 after iteration 0"),
+    (route_log([39], [], [0]), "made no iteration"),
+    (route_log([39], []), "made no iteration"),
+])
+def test_router_lines_that_do_not_pair_fail(text, says):
+    with pytest.raises(flow.FlowError, match=says):
+        flow.route_iterations(text)
+
+
+def test_a_route_log_without_the_router_s_lines_fails_the_bench(tmp_path, capsys):
+    _, logs = flow_folder(tmp_path)
+    write_step_logs(logs, route_lines="the step ran, and its log holds no line of the detailed router\n")
+    assert flow.main(["--out", str(tmp_path), "--read-only"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_a_garbled_route_count_or_a_disagreement_fails_the_bench(tmp_path, capsys):
+    _, logs = flow_folder(tmp_path)
+    excerpt = case_text("5_2_route_excerpt.log")
+    for lines in (excerpt.replace("violations = 0.", "violations = O."),        # garbled
+                  excerpt.replace("violations = 0.", "violations = 3.")):       # 3 after the last, the metrics 0
+        write_step_logs(logs, route_lines=lines)
+        assert flow.main(["--out", str(tmp_path), "--read-only"]) == 1
+        assert capsys.readouterr().out == ""
+    write_step_logs(logs)
+    assert flow.main(["--out", str(tmp_path), "--read-only"]) == 0

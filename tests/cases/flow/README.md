@@ -13,5 +13,12 @@ of both signs.
 - `idryx_final.sdc`: the clock and derate lines of the same session's write_sdc (two header lines added):
   early 0.95, late 1.05.
 - `5_2_route.json`: the detailed router's violation counts from the route step's metrics (0 at the end).
+- `5_2_route_excerpt.log`: written by the project (two header lines say so), not cut from a run: the detailed
+  router's lines of a route step log with the counts of `5_2_route.json` (39 violations after the first
+  iteration, 0 after the second), in the shape of OpenROAD's detailed router (TritonRoute) at `-verbose 1`,
+  as the stock flow's scripts/detail_route.tcl runs it: its messages DRT-0194 (a run begins), DRT-0195 (an
+  iteration begins, counted from 0th) and DRT-0199 (the violations after it), with its progress lines
+  ("Completing 50% with 17 violations."), its table of violations by type and layer and its wire-length lines
+  between them. The tests put it in the route step's log `5_2_route.log` before that step's Elapsed line.
 - `6_report.json`: the final report's instance counts and areas by class: 155 cells without fill and tap
   cells (197 standard cells with the 42 tap cells; fill cells counted apart), 17.16 um2, die 62.74 um2.
