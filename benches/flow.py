@@ -33,7 +33,8 @@ Figures (name = number, on stdout; progress on stderr):
   route_cpu_s_per_cell      the detailed route's CPU seconds (its step 5_2_route) over `cells`
 A report that is missing, a section or clock that is not there, or a line that can't be read fails the bench
 (exit 1, no figure printed); so does a route log with no iteration, one whose iteration lines do not pair
-(see route_iterations) and a last iteration's count other than route_violations. Run folder: $SIGNOFF_DIR when set, else build/work/flow (or --out).
+(see route_iterations) and a last iteration's count other than route_violations. Run folder: $SIGNOFF_DIR
+when set, else build/work/flow (or --out).
 Threads for the flow: IDRYX_FLOW_CORES (default 8, the machine's cores).
 """
 import argparse
@@ -363,8 +364,8 @@ def figures(work):
     return figs
 
 
-ORDER = ("route_violations", "route_runs", "route_iterations", "setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns",
-         "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
+ORDER = ("route_violations", "route_runs", "route_iterations", "setup_slack_slow_ns", "hold_slack_slow_ns",
+         "setup_slack_fast_ns", "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
          "cells", "cell_area_um2", "die_area_um2") + tuple(
              f"{kind}_s_{name}" for name, _ in STAGES for kind in ("wall", "cpu")) + (
              "wall_s", "cpu_s", "route_cpu_s_per_cell")
