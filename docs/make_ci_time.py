@@ -34,7 +34,16 @@ that .ci/run writes (build/ci_time.txt). It reads:
   - the flow bench's log (RUN/spec/flow/POINT/command.log), when it ran: its stages' `wall_s_<stage>` and
     `cpu_s_<stage>`, `cells` and `route_cpu_s_per_cell` lines (benches/flow.py's). A log with none of them is
     printed as "printed no stage times"; one with some of them but not all, a value that does not parse or a
-    name printed twice, fails.
+    name printed twice, fails. From the same log, the detailed router's iterations: `route_runs`,
+    `route_iterations` and `route_violations_iter_N` (N = 1 .. route_iterations; the violations after each
+    iteration, numbered across the runs of the router), printed in the flow section as a table. A log with
+    none of them (a run of a tree before these figures, or a bench that failed) is printed as "printed no
+    iterations of the detailed router"; one without route_runs or route_iterations, with iteration lines
+    other than 1 .. route_iterations, with more runs than iterations, a value that is not a whole number or
+    a name printed twice, fails.
+The page also says, in its section "Who gets a core", at which niceness the benches start their ngspice runs
+(benches/spice.py's NGSPICE_NICENESS, read from the generator's own tree) and why; it does not read that from
+the run.
 Nothing is written when any of this fails; the generator then exits non-zero.
 """
 import argparse
@@ -49,7 +58,7 @@ from datetime import datetime, timezone
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benches import provenance, spice  # noqa: E402
 
 LINE = re.compile(r"^\s*(cpu_s(?:_[A-Za-z0-9_]+)?)\s*=\s*(\S+)\s*$")
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
@@ -63,6 +72,7 @@ FLOW_BENCH = "flow"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
 FLOW_KEYS = tuple(f"{k}_s_{st}" for st in FLOW_STAGES for k in ("wall", "cpu")) + ("cells", "route_cpu_s_per_cell")
 FLOW_LINE = re.compile(r"^\s*((?:wall|cpu)_s_[a-z]+|cells|route_cpu_s_per_cell)\s*=\s*(\S+)\s*$")
+ROUTE_LINE = re.compile(r"^\s*(route_runs|route_iterations|route_violations_iter_\d+)\s*=\s*(\S+)\s*$")
 
 
 class CiTimeError(RuntimeError):
@@ -140,6 +150,35 @@ def read_flow(log):
     if missing:
         raise CiTimeError(f"{log}: the flow bench's stage times without {', '.join(missing)}")
     return vals
+
+
+def read_route(log):
+    """The detailed router's iterations from the flow bench's log: {'runs': R, 'counts': [after iteration 1,
+    ...]}, or None when it printed none of them."""
+    vals = {}
+    with open(log, errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            m = ROUTE_LINE.match(line)
+            if not m:
+                continue
+            name, text = m.groups()
+            _log_number(log, n, name, text, vals, "a count")
+            if not re.fullmatch(r"\d+", text):
+                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a whole number")
+            vals[name] = int(text)
+    if not vals:
+        return None
+    for key in ("route_runs", "route_iterations"):
+        if key not in vals:
+            raise CiTimeError(f"{log}: the detailed router's iterations without {key}")
+    n = vals["route_iterations"]
+    want = [f"route_violations_iter_{i}" for i in range(1, n + 1)]
+    got = sorted(k for k in vals if k.startswith("route_violations_iter_"))
+    if n < 1 or sorted(want) != got:
+        raise CiTimeError(f"{log}: route_iterations = {n}, and the iterations printed are {got}")
+    if not 1 <= vals["route_runs"] <= n:
+        raise CiTimeError(f"{log}: route_runs = {vals['route_runs']} for {n} iterations")
+    return {"runs": vals["route_runs"], "counts": [vals[k] for k in want]}
 
 
 def read_point(folder):
@@ -363,6 +402,17 @@ def document(g, run, ci_times, command):
     cpu = [r["cpu"] for pts in g["points"].values() for r in pts.values() if r["cpu"] is not None]
     without = sum(1 for pts in g["points"].values() for r in pts.values() if r["cpu"] is None)
     lines += ["", f"CPU seconds printed: {sum(cpu):.1f} over {len(cpu)} points; {without} points without."]
+    lines += ["", "## Who gets a core", "",
+              "`signoff run` runs up to eight points at once and counts a command bench as one core however many "
+              "processes it starts. benches/spice.py, in the tree of this generator, starts every ngspice run of "
+              f"the benches at niceness {spice.NGSPICE_NICENESS} (its NGSPICE_NICENESS; `nice -n` on the command "
+              "line, which execs ngspice in the process whose CPU seconds the bench accounts), and the rest of "
+              "the run stays at 0: the lane bench fans each point out to four or more ngspice runs and the model "
+              "and power benches simulate too, while the flow bench's one-thread steps (synthesis, floorplan, "
+              "global placement, the clock tree, global route) lie on the run's critical path. It changes only who "
+              "gets a core first when every core is busy, never a result. The decks that signoff runs itself (the deck "
+              "benches) and the Icarus runs start at the run's own niceness. This page does not read the niceness "
+              "from the run: a run of a tree before NGSPICE_NICENESS ran its ngspice at 0 like the rest."]
     flow_pts = g["points"].get(FLOW_BENCH, {})
     if flow_pts:
         lines += ["", "## The flow's stages", "",
@@ -370,15 +420,26 @@ def document(g, run, ci_times, command):
                   "run for the routed result).", ""]
         for point, rec in flow_pts.items():
             st = read_flow(rec["path"]) if rec["log"] is not None else None
+            route = read_route(rec["path"]) if rec["log"] is not None else None
             if st is None:
                 lines.append(f"The flow bench at {point} printed no stage times.")
+            else:
+                lines += [f"At {point}: {st['cells']:.0f} cells; the detailed route's CPU seconds a cell "
+                          f"{st['route_cpu_s_per_cell']:.3f}.", "", "| Stage | Wall s | CPU s |", "|---|---|---|"]
+                for name in FLOW_STAGES:
+                    lines.append(f"| {name} | {st['wall_s_' + name]:.1f} | {st['cpu_s_' + name]:.1f} |")
+                lines.append(f"| **sum** | **{sum(st['wall_s_' + n] for n in FLOW_STAGES):.1f}** | "
+                             f"**{sum(st['cpu_s_' + n] for n in FLOW_STAGES):.1f}** |")
+            lines.append("")
+            if route is None:
+                lines.append(f"The flow bench at {point} printed no iterations of the detailed router.")
                 continue
-            lines += [f"At {point}: {st['cells']:.0f} cells; the detailed route's CPU seconds a cell "
-                      f"{st['route_cpu_s_per_cell']:.3f}.", "", "| Stage | Wall s | CPU s |", "|---|---|---|"]
-            for name in FLOW_STAGES:
-                lines.append(f"| {name} | {st['wall_s_' + name]:.1f} | {st['cpu_s_' + name]:.1f} |")
-            lines.append(f"| **sum** | **{sum(st['wall_s_' + n] for n in FLOW_STAGES):.1f}** | "
-                         f"**{sum(st['cpu_s_' + n] for n in FLOW_STAGES):.1f}** |")
+            n, runs = len(route["counts"]), route["runs"]
+            lines += [f"The detailed router at {point}: {n} iteration{'s' * (n != 1)} in {runs} "
+                      f"run{'s' * (runs != 1)} of detailed_route (the bench's route_violations_iter_N, numbered "
+                      "across the runs; the last is the routed result's count).", "",
+                      "| Iteration | Violations after it |", "|---|---|"]
+            lines += [f"| {i} | {c} |" for i, c in enumerate(route["counts"], 1)]
     fchk = rep["checks"].get("faults")
     lines += ["", "## Faults", ""]
     if fchk is None:

@@ -4,7 +4,9 @@ tests/cases/make_ci_time_case.py's docstring; each file's modification time set 
 and on edited copies: a missing or garbled report.json or ci_time.txt, a garbled CPU line, a log without its
 start or older than it, a bench that the configuration does not name, a missing or garbled provenance.json,
 points of two trees or a ci_time.txt of another tree, all fail; a command bench without
-CPU seconds is "not printed", a deck's "not known", never 0."""
+CPU seconds is "not printed", a deck's "not known", never 0. The flow bench's stages and the detailed
+router's iterations (known answers, counts in both orders, none printed, garbled, gaps, printed twice), and the
+section that gives the benches' ngspice niceness from benches/spice.py."""
 import importlib.util
 import json
 import os
@@ -301,3 +303,70 @@ def test_a_flow_stage_printed_twice_fails(case):
     add_flow_point(case, "".join(f"{k} = {v}\n" for k, v in FLOW_LOG.items()) + "wall_s_cts = 1.0\n")
     with pytest.raises(mc.CiTimeError):
         page(case)
+
+
+ROUTE_LOG = {"route_runs": 2, "route_iterations": 3, "route_violations_iter_1": 10489,
+             "route_violations_iter_2": 612, "route_violations_iter_3": 0}
+
+
+def flow_log_text(route, stages=FLOW_LOG):
+    return "".join(f"{k} = {v}\n" for k, v in {**stages, **route}.items())
+
+
+def test_the_detailed_router_s_iterations_known_answers(case):
+    add_flow_point(case, flow_log_text(ROUTE_LOG))
+    _, text = page(case)
+    assert ("The detailed router at tt: 3 iterations in 2 runs of detailed_route (the bench's "
+            "route_violations_iter_N, numbered across the runs; the last is the routed result's count).") in text
+    rows = "| Iteration | Violations after it |\n|---|---|\n| 1 | 10489 |\n| 2 | 612 |\n| 3 | 0 |\n"
+    assert rows in text
+    assert text.index("| **sum** | **2467.5** |") < text.index(rows) < text.index("## Faults")
+
+
+def test_the_iterations_keep_their_numbers_in_either_order(case):
+    """Counts that fall or rise, and lines printed out of order: the table goes by N, never by size."""
+    rising = {"route_runs": 1, "route_iterations": 3, "route_violations_iter_3": 10489,
+              "route_violations_iter_1": 0, "route_violations_iter_2": 612}
+    add_flow_point(case, flow_log_text(rising))
+    _, text = page(case)
+    assert "| 1 | 0 |\n| 2 | 612 |\n| 3 | 10489 |\n" in text
+    assert "3 iterations in 1 run of detailed_route" in text
+
+
+def test_a_flow_log_without_iterations_says_so(case):
+    add_flow_point(case)
+    _, text = page(case)
+    assert "The flow bench at tt printed no iterations of the detailed router." in text
+    assert "| route | 1500.0 | 9630.0 |" in text
+
+
+@pytest.mark.parametrize("route", [
+    {**ROUTE_LOG, "route_violations_iter_2": "6x2"},                                    # garbled
+    {**ROUTE_LOG, "route_violations_iter_2": 61.5},                                     # not a count
+    {k: v for k, v in ROUTE_LOG.items() if k != "route_iterations"},                    # no total
+    {k: v for k, v in ROUTE_LOG.items() if k != "route_runs"},
+    {k: v for k, v in ROUTE_LOG.items() if k != "route_violations_iter_2"},             # a gap
+    {**ROUTE_LOG, "route_violations_iter_4": 0},                                        # more than the total
+    {**ROUTE_LOG, "route_runs": 4},                                                     # more runs than iterations
+    {**ROUTE_LOG, "route_runs": 0},
+])
+def test_garbled_iterations_fail(case, route):
+    add_flow_point(case, flow_log_text(route))
+    with pytest.raises(mc.CiTimeError):
+        page(case)
+
+
+def test_an_iteration_printed_twice_fails(case):
+    add_flow_point(case, flow_log_text(ROUTE_LOG) + "route_violations_iter_1 = 5\n")
+    with pytest.raises(mc.CiTimeError, match="twice"):
+        page(case)
+
+
+def test_the_page_says_at_which_niceness_ngspice_runs_and_why(case, monkeypatch):
+    _, text = page(case)
+    section = text[text.index("## Who gets a core"):]
+    assert "starts every ngspice run of the benches at niceness 10 (its NGSPICE_NICENESS;" in section
+    assert "never a result" in section and "does not read the niceness from the run" in section
+    monkeypatch.setattr(mc.spice, "NGSPICE_NICENESS", 7)                 # read from benches/spice.py
+    _, text = page(case)
+    assert "at niceness 7 (its NGSPICE_NICENESS;" in text
