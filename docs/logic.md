@@ -447,7 +447,10 @@ The flow bench (`benches/flow.py`, command bench `flow` in the sign-off configur
 runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its
 metrics), the worst setup and hold slack at each corner, the derate and the clock periods as constrained,
 the cell count and areas, and each stage's wall and CPU seconds from the flow's step logs with the detailed
-route's CPU seconds a cell; a report or step log that is missing or can't be read fails it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
+route's CPU seconds a cell; and, recorded with no row, the detailed router's violations after each of its
+iterations from the route step's log (route_violations_iter_N, with route_iterations and route_runs), the last
+of which must equal the metrics' count. A report or step log that is missing or can't be read fails it. The
+iterations' figures are newer than the CI run below and were not in it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
 (`flow/layout_png.py`). In the clean-clone CI run at commit bcee8d2 (`signoff run`, the flow bench beside the
 lane benches on 8 cores; the flow's routed result with its own extraction): 0 route violations; worst setup
 slack +0.036 ns at the slow corner and +0.238 ns at the fast one, worst hold +0.038 ns and +0.012 ns, the 5 %
