@@ -31,9 +31,9 @@ nice(1) execs ngspice in the same process, so the child that os.wait4 waits for,
 accounts (CPU_S), is ngspice itself. Not a preexec_fn with os.nice: Python's subprocess documentation
 (Popen, preexec_fn) calls it unsafe in a process with threads, and the lane, power and model benches start
 their runs from thread pools. The decks that signoff runs itself (the deck benches rl, ctle, comparator and
-the others) are not started here and run at signoff's own niceness; Icarus and Verilator runs (the logic
-bench, the RTL's training through cocotb, model/replay.py) start one at a time and stay at the bench's
-niceness (an Icarus inside ngspice through d_cosim is part of the ngspice process and runs at its niceness).
+the others) are not started here and run at signoff's own niceness; the benches' Icarus runs (the logic
+bench, the RTL's training through cocotb, model/replay.py) start one at a time, fan nothing out, and stay at
+the bench's niceness. No bench starts Verilator, and no deck runs d_cosim.
 """
 import os
 import re
