@@ -19,6 +19,10 @@ of both signs.
   as the stock flow's scripts/detail_route.tcl runs it: its messages DRT-0194 (a run begins), DRT-0195 (an
   iteration begins, counted from 0th) and DRT-0199 (the violations after it), with its progress lines
   ("Completing 50% with 17 violations."), its table of violations by type and layer and its wire-length lines
-  between them. The tests put it in the route step's log `5_2_route.log` before that step's Elapsed line.
+  between them. Its lines were compared with the route step's log of a trial of the stock flow on the logic
+  (a tree with uncommitted changes to the flow's settings and the RTL, not a sign-off run; it was read, not
+  kept): `[INFO DRT-0199]   Number of violations = 9691.` after the first iteration there, while the progress line
+  before it said "Completing 100% with 7584 violations." (the progress lines are no count). The tests put it
+  in the route step's log `5_2_route.log` before that step's Elapsed line.
 - `6_report.json`: the final report's instance counts and areas by class: 155 cells without fill and tap
   cells (197 standard cells with the 42 tap cells; fill cells counted apart), 17.16 um2, die 62.74 um2.
