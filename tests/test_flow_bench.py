@@ -258,6 +258,16 @@ def test_the_iterations_keep_the_log_s_order_in_either_order():
         "route_violations_iter_3": 10489}
 
 
+def test_the_router_s_other_flows_are_iterations_too():
+    """After its optimization iterations the router names other flows in the same message ("Start 4th guides
+    tiles iteration.", "Start 7th stubborn tiles iteration.", seen in a route log of the logic)."""
+    text = route_log([9691, 1420, 73, 11, 8, 8, 0])
+    for k, flow_name in ((4, "guides tiles"), (5, "guides tiles"), (6, "stubborn tiles")):
+        text = text.replace(f"Start {k}th optimization", f"Start {k}th {flow_name}")
+    assert "Start 6th stubborn tiles iteration." in text
+    assert flow.route_iterations(text) == ([9691, 1420, 73, 11, 8, 8, 0], 1)
+
+
 def test_a_second_run_of_the_router_continues_the_numbering():
     """The antenna repair's second detailed_route restarts the router's own count at 0th."""
     figs = flow.route_figures(route_log([39, 2], [4, 0]), 0)
