@@ -75,22 +75,10 @@ module idryx_dfe (
     return r;
   endfunction
 
-  // ---- the 64 candidate sums of stage 1a: ripple-carry, a full adder a bit, which the flow's adder map
-  // (flow/adders.v) puts on the kit's full-adder cell. 15 bits of carry chain and the slice fit the 2 ns word
-  // cycle with room; a prefix adder for each of the 64 cost 758 more cells in the flow's synthesis (the
-  // stage's first cut wrote out a Kogge-Stone adder here).
-  function automatic logic [14:0] add15(input logic [14:0] a, input logic [14:0] b, input logic cin);
-    logic [14:0] sm;
-    logic        c;
-    c = cin;
-    for (int i = 0; i < 15; i++) begin
-      sm[i] = a[i] ^ b[i] ^ c;
-      c     = (a[i] & b[i]) | (a[i] & c) | (b[i] & c);
-    end
-    return sm;
-  endfunction
-
-  // stage 1a: z_j(p) = y_j - d1 * s'_p, as y + 3d1, y + d1, y - d1, y - d3 (no negation first)
+  // stage 1a: z_j(p) = y_j - d1 * s'_p, as y + 3d1, y + d1, y - d1, y - d3 (no negation first). Each of the
+  // 64 sums is a plain '+' or '-', which the flow's synthesis builds with Yosys's own carry chains and ABC:
+  // fewer cells than a ripple of the kit's full-adder cells (613 of the flow's synthesis) or the Kogge-Stone
+  // adder written out in the first cut, and well within the 2 ns word cycle with the slice.
   logic [7:0] cmap [16];             // cmap[j][2*p +: 2]: the slice of symbol j after previous index p
   logic [7:0] emap [16];             // emap[j][2*p +: 2]: {nz, neg} of symbol j after previous index p
   always_comb
@@ -99,7 +87,7 @@ module idryx_dfe (
         logic signed [14:0] yy, zz, d;
         yy = 15'($signed(y[14*j +: 14]));
         d  = (p == 0 || p == 3) ? 15'($signed(d3_w)) : 15'($signed(d1_w));
-        zz = (p < 2) ? add15(yy, d, 1'b0) : add15(yy, ~d, 1'b1);     // |zz| <= 4826: no overflow
+        zz = (p < 2) ? yy + d : yy - d;                               // |zz| <= 4826: no overflow
         cmap[j][2*p +: 2] = slice(zz);
         emap[j][2*p +: 2] = err_sign(zz);
       end

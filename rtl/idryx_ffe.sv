@@ -90,8 +90,9 @@ module idryx_ffe (
   // y_j = sum_i tap_i * v_{j+1-i}: v_{j+1-i} = win[j + 4 - i]
   // ---- arithmetic written out: each y_j is a carry-save tree of full adders (the flow's adder map,
   // flow/adders.v, puts each on the kit's full-adder cell) ending in a ripple-carry adder, a full adder a
-  // bit: the tree and 14 bits of carry chain fit the 2 ns word cycle, and the Kogge-Stone adder that ended
-  // the tree in the first cut cost about 400 more cells in the flow's synthesis.
+  // bit: the tree and 14 bits of carry chain fit the 2 ns word cycle. In the flow's synthesis a plain '+'
+  // there (Yosys's carry chain and ABC) took 815 more cells, and the Kogge-Stone adder of the first cut
+  // about 400 more (with the platform's adder map).
   function automatic logic [23:0] rip24(input logic [23:0] a, input logic [23:0] b, input logic cin);
     logic [23:0] sm;
     logic        c;

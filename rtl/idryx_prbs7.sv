@@ -88,20 +88,6 @@ module idryx_prbs7 (
     else if (gen_en)   gen_state_q <= gen_run[38:32];
 
   // ---------------------------------------------------------------- checker
-  // a Kogge-Stone adder (32 bits): the stock flow maps a '+' to a ripple chain of full-adder cells
-  function automatic logic [31:0] add32(input logic [31:0] a, input logic [31:0] b);
-    logic [31:0] g, p, gg, pp;
-    g  = a & b;
-    p  = a ^ b;
-    gg = g;
-    pp = p;
-    for (int d = 1; d < 32; d = 2 * d) begin
-      gg = gg | (pp & (gg << d));
-      pp = pp & ((pp << d) | ~(32'hFFFF_FFFF << d));
-    end
-    return p ^ {gg[30:0], 1'b0};
-  endfunction
-
   logic [6:0]  chk_state_q;
   logic        primed_q;
   logic        seen_q;             // locked once since reset or the last clear
@@ -195,7 +181,7 @@ module idryx_prbs7 (
       end else if (chk_valid && lock) begin
         // saturating: a count above 2^32 - 33 (bits 31..5 all ones) goes to all ones
         err_count <= (&err_count[31:5]) ? 32'hFFFF_FFFF : err_next;
-        bit_count <= (&bit_count[31:5]) ? 32'hFFFF_FFFF : add32(bit_count, 32'd32);
+        bit_count <= (&bit_count[31:5]) ? 32'hFFFF_FFFF : bit_count + 32'd32;
       end
       if (clear)
         lost_count <= 32'd0;
