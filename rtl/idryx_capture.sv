@@ -9,13 +9,15 @@
 //   - each slice's 7 bits become a code 0..7 by the 3-input-majority bubble correction of
 //     model/measure.py:therm_to_code: m_i = maj(b_{i-1}, b_i, b_{i+1}), b_{-1} = 1, b_7 = 0, code = sum m_i
 //     (the sum is a full-adder tree split at the register: the majority and the tree's first level are
-//     taken ahead of it and registered beside therm_q, in half_q, the rest after it);
-//   - the four slices' codes of cycle c are symbols 4c..4c+3 of the word; after cycle 3 the whole word is
-//     copied into word_q (clk_cap domain), which then holds still for four clk_cap cycles;
+//     taken ahead of it and registered beside therm_q, in half_q; its last level is taken in the word
+//     domain, between word_q and codes);
+//   - the four slices' half-sums of cycle c are symbols 4c..4c+3 of the word; after cycle 3 the whole word
+//     of half-sums is copied into word_q (clk_cap domain), which then holds still for four clk_cap cycles;
 //   - clk_word = ph[1], the top bit of the 2-bit cycle counter (a flop output, 50 % duty, 500 MHz). It rises
 //     one clk_cap cycle after word_q is written and three before the next write, so the clk_word flops
 //     that read word_q see it settled (one 500 ps cycle of set-up, three of hold);
-//   - codes (clk_word domain) <= word_q on each rising clk_word; word_valid goes high with the first word
+//   - codes (clk_word domain) <= the codes of word_q's 16 half-sums (the tree's last level) on each rising
+//     clk_word; word_valid goes high with the first word
 //     assembled after reset and stays high (every clk_word cycle carries a new word).
 //   - the raw word: the same four capture cycles' 28 latch bits, uncoded, are copied into raw_q with word_q
 //     (raw_q[28*t + 7*s + i]: capture cycle t = 0..3 of the word, slice s, comparator i), so that the offset
@@ -34,8 +36,8 @@
 // domain leaves reset only after codes holds a captured word (clk_word is held low in reset and first rises two
 // clk_cap cycles after the release of rst_n; rst_word_n follows two clk_word cycles later).
 // Widths: therm 28 = 4 slices x 7 comparators; codes 48 = 16 symbols x 3 bits (codes[3*j +: 3] symbol j);
-// ph 2 bits (four cycles a word); half_q 20 bits (5 a slice); buf_q 36 bits = symbols 0..11 of the word being
-// assembled; rbuf_q 84 bits = the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture
+// ph 2 bits (four cycles a word); half_q 20 bits (5 a slice); buf_q 60 bits = the half-sums of symbols 0..11
+// of the word being assembled; word_q 80 bits = the word's 16 half-sums; rbuf_q 84 bits = the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture
 // cycles x 28 latch bits.
 module idryx_capture (
   input  logic        clk_cap,     // 2 GHz capture clock
@@ -52,12 +54,11 @@ module idryx_capture (
   logic        run_q;              // slot_q counts from the second edge after reset (it follows ph)
   logic [27:0] therm_q;            // the latch bits (for the raw word)
   logic [19:0] half_q;             // their codes' half-sums, registered with them (for the codes)
-  logic [35:0] buf_q;
-  logic [47:0] word_q;
+  logic [59:0] buf_q;              // half-sums, buf_q[5*j +: 5] symbol j
+  logic [79:0] word_q;             // the word's half-sums, word_q[5*j +: 5] symbol j
   logic [83:0] rbuf_q;             // the latch bits of capture cycles 0..2 of the word being assembled
   logic [111:0] raw_q;             // the whole word's latch bits, written with word_q
   logic        full_q;             // word_q holds a whole word
-  logic [11:0] codes4;             // the four codes of therm_q
 
   // the 3-input majority bubble correction of one slice's latch bits (ahead of the register)
   function automatic logic [6:0] therm_maj(input logic [6:0] b);
@@ -70,10 +71,12 @@ module idryx_capture (
 
   // the number of ones of the seven majority bits, as a tree of full adders written out, split at the
   // register: the first two full adders (m0..m2 and m3..m5 side by side) ahead of it, with the majority,
-  // where the latch bits leave 60 % of the capture cycle and the capture clock's tree delay; after it, one
-  // full adder on their sums and the seventh bit and one on the three carries. The registered half-sum is
-  // {m6, c2, s2, c1, s1}; the sum after the register is three gates deep, so that it and the word buffer's
-  // selection fit one 500 ps capture cycle at the slow corner whatever ABC's area mapping makes of it.
+  // where the latch bits leave 60 % of the capture cycle and the capture clock's tree delay; one full adder
+  // on their sums and the seventh bit and one on the three carries in the word domain, between word_q and
+  // codes. The registered half-sum is {m6, c2, s2, c1, s1}; the word buffer takes it as it is. Why the last
+  // level is not at 2 GHz: after the word buffer's write it was two of the kit's full-adder cells (the flow's
+  // adder map) and their weak outputs, -13 ps at the slow corner after placement; the crossing from word_q
+  // to codes has a capture cycle of set-up and about 760 ps of slack there.
   function automatic logic [4:0] ones7_first(input logic [6:0] m);
     logic s1, c1, s2, c2;
     s1 = m[0] ^ m[1] ^ m[2];
@@ -95,9 +98,6 @@ module idryx_capture (
     for (int s = 0; s < 4; s++)
       half[5*s +: 5] = ones7_first(therm_maj(therm[7*s +: 7]));
 
-  always_comb
-    for (int s = 0; s < 4; s++)
-      codes4[3*s +: 3] = ones7_last(half_q[5*s +: 5]);
 
   // control (clk_cap domain)
   always_ff @(posedge clk_cap or negedge rst_n)
@@ -121,11 +121,11 @@ module idryx_capture (
   always_ff @(posedge clk_cap) begin
     therm_q <= therm;
     half_q  <= half;
-    if (slot_q[0]) begin buf_q[11:0]  <= codes4; rbuf_q[27:0]  <= therm_q; end
-    if (slot_q[1]) begin buf_q[23:12] <= codes4; rbuf_q[55:28] <= therm_q; end
-    if (slot_q[2]) begin buf_q[35:24] <= codes4; rbuf_q[83:56] <= therm_q; end
+    if (slot_q[0]) begin buf_q[19:0]  <= half_q; rbuf_q[27:0]  <= therm_q; end
+    if (slot_q[1]) begin buf_q[39:20] <= half_q; rbuf_q[55:28] <= therm_q; end
+    if (slot_q[2]) begin buf_q[59:40] <= half_q; rbuf_q[83:56] <= therm_q; end
     if (slot_q[3]) begin
-      word_q <= {codes4, buf_q};
+      word_q <= {half_q, buf_q};
       raw_q  <= {therm_q, rbuf_q};
     end
   end
@@ -135,7 +135,7 @@ module idryx_capture (
 
   // clk_word domain: the word (data, no reset) and its flag (control, the word domain's reset)
   always_ff @(posedge clk_word)
-    codes <= word_q;
+    for (int j = 0; j < 16; j++) codes[3*j +: 3] <= ones7_last(word_q[5*j +: 5]);
 
   always_ff @(posedge clk_word or negedge rst_word_n)
     if (!rst_word_n) word_valid <= 1'b0;

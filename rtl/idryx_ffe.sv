@@ -17,8 +17,8 @@
 //   sum.
 //   Why: the 80 multipliers of the first cut sat between the tap accumulators and the DFE in one cycle.
 // Pipeline: on each clk with `valid` (a new word on `codes`) the registered word moves on: hist_q <= the
-//   last three codes of cur_q, cur_q <= codes. The current word's y is computed from cur_q, hist_q, the
-//   incoming word's symbol 0 and the multiples in force in that cycle, and registered on the same clock
+//   last three codes of cur_q, cur_q <= codes (each as sel_of gives it). The current word's y is computed
+//   from cur_q, hist_q, the incoming word's symbol 0 and the multiples in force in that cycle, and registered on the same clock
 //   (y, with y_valid <= cur_valid_q & valid). Registered with it, for the stages after: the word's DFE tap
 //   (d1_w, d3_w = 3*d1) and its outer-level flag (outer_w), taken in the same cycle as the FFE's multiples,
 //   so that every tap of one word comes from the same update of idryx_sslms; and the signs of the window
@@ -47,10 +47,17 @@ module idryx_ffe (
   output logic [19:0]  v_nz,         // v_{k-3} != 0
   output logic [19:0]  v_neg         // v_{k-3} < 0
 );
-  logic [2:0]  cur_q [16];
-  logic [2:0]  hist_q [3];           // hist_q[k]: the code of v_{k-3}
+  // a code as the products read it: {v < 0, m} with |v| = 2m + 1 (codes 0..3 negative, m their low bits
+  // inverted), taken before the word's register, so that the 55 selections that a code drives start at a
+  // flop and not behind its decode (the decode sat on the FFE's worst path after placement)
+  function automatic logic [2:0] sel_of(input logic [2:0] c);
+    return {!c[2], c[1:0] ^ {2{!c[2]}}};
+  endfunction
+
+  logic [2:0]  cur_q [16];           // the registered word's codes, as sel_of gives them
+  logic [2:0]  hist_q [3];           // hist_q[k]: the code of v_{k-3}, as sel_of gives it
   logic        cur_zero_q, hist_zero_q, cur_valid_q;
-  logic [2:0]  wc [20];              // wc[k]: the code of v_{k-3}
+  logic [2:0]  wc [20];              // wc[k]: the code of v_{k-3}, as sel_of gives it
   logic        wz [20];              // v_{k-3} = 0 (history after reset)
 
   always_ff @(posedge clk or negedge rst_n)
@@ -71,7 +78,7 @@ module idryx_ffe (
   always_ff @(posedge clk)
     if (valid) begin
       for (int k = 0; k < 3; k++) hist_q[k] <= cur_q[13 + k];
-      for (int j = 0; j < 16; j++) cur_q[j] <= codes[3*j +: 3];
+      for (int j = 0; j < 16; j++) cur_q[j] <= sel_of(codes[3*j +: 3]);
     end
 
   always_comb begin
@@ -83,7 +90,7 @@ module idryx_ffe (
       wc[3 + j] = cur_q[j];
       wz[3 + j] = 1'b0;              // y_valid needs cur_valid_q: the current word is always a word
     end
-    wc[19] = codes[2:0];             // used only with valid (y_valid)
+    wc[19] = sel_of(codes[2:0]);     // used only with valid (y_valid)
     wz[19] = 1'b0;
   end
 
@@ -138,8 +145,8 @@ module idryx_ffe (
         logic [1:0] m;
         logic       neg;
         c      = wc[j + 4 - i];
-        neg    = !c[2];                                  // codes 0..3: v < 0
-        m      = c[1:0] ^ {2{neg}};                      // |v| = 2m + 1
+        neg    = c[2];                                   // codes 0..3: v < 0
+        m      = c[1:0];                                 // |v| = 2m + 1
         p[i]   = 15'($signed(mults[44*i + 11*m +: 11]));
         one[i] = 1'b0;
         if (wz[j + 4 - i]) p[i] = 15'd0;
@@ -157,7 +164,7 @@ module idryx_ffe (
     for (int j = 0; j < 16; j++) y[14*j +: 14] <= y_c[j];
     for (int k = 0; k < 20; k++) begin
       v_nz[k]  <= !wz[k];
-      v_neg[k] <= !wz[k] && !wc[k][2];
+      v_neg[k] <= !wz[k] && wc[k][2];
     end
     d1_w    <= d1;
     d3_w    <= d3;

@@ -98,7 +98,8 @@ module idryx_prbs7 (
   assign rbits   = sym_to_bits(chk_sym);
   assign chk_run = run32(chk_state_q);
   // mism: the number of ones of the 32 mismatches, as a balanced tree (the first cut's serial count set
-  // the checker's cycle)
+  // the checker's cycle), for the loss of the lock (more than LOSS); the lock and the count read the
+  // mismatches themselves (below)
   always_comb begin
     logic [31:0] x;
     logic [1:0]  s1 [16];
@@ -114,21 +115,12 @@ module idryx_prbs7 (
     for (int i = 0; i < 7; i++) loaded[6 - i] = rbits[25 + i];
   end
 
-  // err_count + mism: the low six bits and mism in a small prefix adder; its carry picks the upper 26 bits
-  // or their increment, formed from the register alone (a prefix of ANDs) beside the checker's count
-  // (the first cut's 32-bit adder became a chain of half adder cells behind the count, 2.3 ns)
-  function automatic logic [6:0] add6(input logic [5:0] a, input logic [5:0] b);
-    logic [5:0] g, p, gg, pp;
-    g  = a & b;
-    p  = a ^ b;
-    gg = g;
-    pp = p;
-    for (int d = 1; d < 6; d = 2 * d) begin
-      gg = gg | (pp & (gg << d));
-      pp = pp & ((pp << d) | ~(6'h3F << d));
-    end
-    return {gg[5], p ^ {gg[4:0], 1'b0}};
-  endfunction
+  // err_count + mism: the low six bits and the 32 mismatches as one sum of 33 operands (Yosys's multi-operand
+  // adder: a carry-save tree with the six bits in it and one short final adder), its carry out picking the
+  // upper 26 bits or their increment, formed from the register alone (a prefix of ANDs) beside the sum.
+  // Why one sum: the popcount first and then a six-bit adder put two carry chains in series, 10 of the
+  // kit's full-adder cells deep (the flow's adder map) after the DFE's register, -15 ps at the slow corner
+  // after the global route (the first cut's 32-bit adder, before, was a chain of half-adder cells, 2.3 ns).
   function automatic logic [25:0] inc26(input logic [25:0] x);
     logic [25:0] f;
     f[0] = 1'b1;
@@ -143,11 +135,16 @@ module idryx_prbs7 (
   endfunction
   logic [31:0] err_next;
   logic [6:0]  err_lo;
-  assign err_lo   = add6(err_count[5:0], mism);
+  always_comb begin
+    logic [31:0] x;
+    x = chk_run[31:0] ^ rbits;
+    err_lo = 7'(err_count[5:0]);
+    for (int i = 0; i < 32; i++) err_lo = err_lo + 7'(x[i]);
+  end
   assign err_next = {err_lo[6] ? inc26(err_count[31:6]) : err_count[31:6], err_lo[5:0]};
 
   // unlocked: this word locks it (all 32 bits predicted from a nonzero state); locked: this word drops it
-  wire lock_now = primed_q && mism == 6'd0 && chk_state_q != 7'd0;
+  wire lock_now = primed_q && (chk_run[31:0] == rbits) && chk_state_q != 7'd0;    // mism = 0
   wire loss_now = mism > LOSS;
 
   // the checker's state: data (see Reset in the header), no reset
