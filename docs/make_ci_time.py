@@ -41,6 +41,9 @@ that .ci/run writes (build/ci_time.txt). It reads:
     iterations of the detailed router"; one without route_runs or route_iterations, with iteration lines
     other than 1 .. route_iterations, with more runs than iterations, a value that is not a whole number or
     a name printed twice, fails.
+The page also sets this run's .ci/run total and its flow, lane and power points' figures beside those of the
+design review's clean-clone run at 8c8f04d (REVIEW_LEDGER, typed in from the review), "not in this run" where
+this run has no such point or figure.
 The page also says, in its section "Who gets a core", at which niceness the benches start their ngspice runs
 (benches/spice.py's NGSPICE_NICENESS, read from the generator's own tree) and why; it does not read that from
 the run.
@@ -352,6 +355,41 @@ def longest(points):
     return best
 
 
+# The design review's clean-clone run at commit 8c8f04d (the review "Design review at commit 8c8f04d", section
+# "CI: where the time goes"), typed in for the comparison: (what, where this run holds it, the review's figure).
+# Where: "total" for .ci/run's wall seconds, or (bench, corner or None for the bench's only point, "cpu" or
+# "wall").
+REVIEW_COMMIT = "8c8f04d"
+REVIEW_LEDGER = (
+    (".ci/run, wall s", "total", 5968.0),
+    ("the flow bench, wall s", ("flow", None, "wall"), 5250.0),
+    ("the flow bench, CPU s", ("flow", None, "cpu"), 14953.0),
+    ("the lane bench at tt, CPU s", ("lane", "tt", "cpu"), 5552.0),
+    ("the lane bench at ss, CPU s", ("lane", "ss", "cpu"), 5693.0),
+    ("the lane bench at ff, CPU s", ("lane", "ff", "cpu"), 8732.0),
+    ("the power bench, CPU s", ("power", None, "cpu"), 1860.0),
+)
+
+
+def ledger(g):
+    """[(what, the review's figure, this run's or None)] for REVIEW_LEDGER: None where this run has no such
+    point or the point printed no such figure."""
+    rows = []
+    for what, where, theirs in REVIEW_LEDGER:
+        if where == "total":
+            ours = g["ci"]["total_s"]
+        else:
+            bench, point, key = where
+            pts = g["points"].get(bench) or {}
+            if point is None:
+                rec = next(iter(pts.values())) if len(pts) == 1 else None
+            else:
+                rec = pts.get(point)
+            ours = None if rec is None else rec[key]
+        rows.append((what, theirs, ours))
+    return rows
+
+
 def document(g, run, ci_times, command):
     """The page's text; `command` names what generated it, in Markdown (with its backticks)."""
     rep, ci = g["report"], g["ci"]
@@ -453,6 +491,13 @@ def document(g, run, ci_times, command):
             wall = "no report" if f["wall"] is None else f"{f['wall']:.1f}"
             status = f["status"] if f["status"] is not None else "not a fault of the report (a run of its own)"
             lines.append(f"| {f['name']} | {status} | {wall} | {pts or '-'} |")
+    lines += ["", f"## Against the design review's run at {REVIEW_COMMIT}", "",
+              f"The design review's clean-clone run of commit {REVIEW_COMMIT} on 8 cores (its figures typed in "
+              "from the review, section \"CI: where the time goes\"; its flow bench's wall is the spec part's, "
+              "which the flow's point ran from start to end) beside this run's.", "",
+              f"| What | {REVIEW_COMMIT} | this run |", "|---|---|---|"]
+    for what, theirs, ours in ledger(g):
+        lines.append(f"| {what} | {theirs:.0f} | {'not in this run' if ours is None else f'{ours:.0f}'} |")
     lines += ["", "## The own tests", "",
               f"`make unit` took {ci['unit_s']:.1f} s of wall time on {ci['cores']} cores.", "",
               "## Total", "",

@@ -370,3 +370,24 @@ def test_the_page_says_at_which_niceness_ngspice_runs_and_why(case, monkeypatch)
     monkeypatch.setattr(mc.spice, "NGSPICE_NICENESS", 7)                 # read from benches/spice.py
     _, text = page(case)
     assert "at niceness 7 (its NGSPICE_NICENESS;" in text
+
+
+def test_the_review_s_ledger_beside_this_run(case):
+    g, text = page(case)
+    rows = {what: (theirs, ours) for what, theirs, ours in mc.ledger(g)}
+    assert rows[".ci/run, wall s"] == (5968.0, 5030.0)
+    assert rows["the lane bench at tt, CPU s"] == (5552.0, 4321.5)
+    assert rows["the lane bench at ss, CPU s"] == (5693.0, 5120.2)
+    assert rows["the lane bench at ff, CPU s"] == (8732.0, None)     # no ff point in the case
+    assert rows["the power bench, CPU s"] == (1860.0, None)           # configured, not run
+    assert "| the lane bench at tt, CPU s | 5552 | 4322 |" in text
+    assert "| the lane bench at ff, CPU s | 8732 | not in this run |" in text
+    assert "| .ci/run, wall s | 5968 | 5030 |" in text
+
+
+def test_the_ledger_reads_each_point_not_a_neighbour(case):
+    # the two lane points swapped: each row follows its own corner
+    g, _ = page(case)
+    g["points"]["lane"] = {"tt": g["points"]["lane"]["ss"], "ss": g["points"]["lane"]["tt"]}
+    rows = {what: ours for what, _, ours in mc.ledger(g)}
+    assert rows["the lane bench at tt, CPU s"] == 5120.2 and rows["the lane bench at ss, CPU s"] == 4321.5

@@ -231,7 +231,7 @@ every word, and the loop takes the same steps). The exception: the words already
 step begins were equalised with the taps in force before the load (the reset taps themselves after a reset;
 other taps only after a restart that follows an adaptation); the step's lock test starts from its second
 window. What the first cut cost: the 21-bit sum of 14-bit y over three registers and three 224-bit copies
-of y in `idryx_dfe` only to align it (5 965 cells of the synthesised top, below).
+of y in `idryx_dfe` only to align it (5 965 cells of the flow's synthesis without an adder map, 8c8f04d against 93d5f00).
 
 Gain and noise: with the reset taps the loop's decisions are identical to the first cut's (the same sign
 every word, so the same acc and phase code, and the same noise in them): e_n is then the bit of the
@@ -251,31 +251,35 @@ with the first cut's form and −10.2 with this one (the y-based mean +10 to +17
 +16, the sign-sign mean −0.07 to −0.17), its lock, taps and SER the same (the lock runs at the reset taps);
 the long channel's is −13.3 in both.
 
-The model bench before and after the change, `signoff sim signoff/idryx.toml model --corner tt --out
-build/model_before` on commit 8c8f04d and the same into `build/model_after` on commit 93d5f00 (bench
-"model", corner tt; the RTL trains itself around the model's lane): every printed figure is the same but
-the bench's CPU seconds, among them for phase, lock and training: long channel `training_done_long` 1,
-`training_symbols_long` 59 872, `span_code_long` 3, `phase_code_long` −3, `phase_ps_long` 3541.0 ps,
-`mm_minus_eye_centre_ps_long` +15.6 ps; short channel `training_symbols_short` 58 848, `phase_code_short` 3,
-`phase_ps_short` 1470.7 ps, `mm_minus_eye_centre_ps_short` −5.9 ps; `ser_long` 6.22e-21, `ser_short`
-1.46e-56, 0 RTL bit errors in 2 400 on each. In `model_out.json`: the long channel's loop locked at −13 in
-the phase step before and after (scan offset +10, longest clean run 13; the training trace differs in two
-samples of the phase step, the loop's code −12 against −13 at symbols 16 400 and 16 528, and nowhere
-else); the short channel's at +1 before and +2 after, with the scan's offset +2 and +1 (clean
-runs 19 and 20), so the same final code. Those differences come from the latency, not the detector: the
-same tree with two registers added in front of the loop (the first cut's latency, a run not kept) gave the
-before run's co-simulation results on both channels exactly and a byte-identical long training trace. The
-detector's rest points at the RTL's final taps (`mm_detector_zero_code`): long −12.39 before and after;
-short −3.92 from phase code 0 and +19.42 from the phase in hand, before and after (equal to eight
-significant digits or more: the noise now enters through the error sign's probability).
+The model bench before and after the change, `signoff sim signoff/idryx.toml model --corner tt` on commit
+8c8f04d (the y-based detector) and on commit da11386 (this detector, its sum registered twice so that the
+loop's latency is the first cut's three words; the tree of the second run had uncommitted changes in
+`docs/` only) (bench "model", corner tt; the RTL trains itself around the model's lane): every printed
+figure is the same but the bench's CPU seconds, among them for phase, lock and training: long channel
+`training_done_long` 1, `training_symbols_long` 59 872, `span_code_long` 3, `phase_code_long` −3,
+`phase_ps_long` 3541.0 ps, `mm_minus_eye_centre_ps_long` +15.6 ps; short channel `training_symbols_short`
+58 848, `phase_code_short` 3, `phase_ps_short` 1470.7 ps, `mm_minus_eye_centre_ps_short` −5.9 ps;
+`ser_long` 6.22e-21, `ser_short` 1.46e-56, 0 RTL bit errors in 2 400 on each. In `model_out.json` the two
+runs' co-simulations (the RTL's locks, scans, taps and training traces) are the same in every entry; what
+differs is the model's own diagnostic of the detector's mean over the phase codes (`mm_detector_scan_mean`,
+now in units of the error signs, about 0.8 against about 540) and its rule's text, and the rest points
+read from it (`mm_detector_zero_code`): long −12.39 before and after; short −3.92 from phase code 0 and
++19.42 from the phase in hand, before and after (equal to eight significant digits or more: the noise now
+enters through the error sign's probability). A run with the loop's update in the cycle after the DFE's
+registers (one word of latency, not three) locked the short channel's loop one code later in the phase step
+(+2 against +1) and the scan then chose the same final code; the three-word latency kept is also the one
+that fits the word cycle (next paragraph).
 
-Size and timing (the stock flow's synthesis alone, one thread, `synth_stat.txt`): 39 716 cells before
-(5 068 µm², 3 527 flops, on 8c8f04d), 33 751 after (4 214 µm², 2 771 flops; `idryx_dfe` 1 284 → 648 flops,
-`idryx_mm` 147 → 26). OpenSTA on the synthesised netlist after the change (SS libraries, the design's SDC
-with its derate and uncertainty, ideal clocks, no wires, no buffering): the worst path into the loop's
-registers, from the DFE's decisions through the sum and the loop, is 1 546 ps, +406 ps of slack against the
-2 ns word clock; the design's worst clk_word path there is elsewhere (+155 ps, the calibration). The flow
-after synthesis (placement, trees, routing) was not run for this change.
+Size and timing (the stock flow's synthesis alone, one thread, `synth_stat.txt`, with the design's adder map
+of `flow/config.mk`): `idryx_mm` 627 cells in the hierarchical synthesis of da11386 (`docs/logic.md`,
+section "Lint and synthesis"), against 5 757 in the design review's count of the first cut; `idryx_dfe`
+648 flops against 1 284 without the copies of y. With the sum, the accumulator, the compare with K and the
+phase code's step in one cycle after the DFE's registers the path was 2.6 ns at the slow corner after
+synthesis (OpenSTA on the synthesised netlist: SS libraries, the design's SDC with its derate and
+uncertainty, `repair_design -pre_placement`, ideal clocks, no wires): −650 ps against the 2 ns word
+clock, every carry chain of it on the kit's full-adder cells. With the sum registered twice the word
+clock's worst path after synthesis is +200 ps, elsewhere (the calibration); the flow's routed figures are
+the flow bench's (`docs/logic.md`).
 
 `tests/test_timing.py` has the known answers (unequal products on both sides of each term, for both orders
 of the previous word's neighbours), that a swapped sign, a term taken with its own decision or the next

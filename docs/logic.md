@@ -407,25 +407,38 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration's evaluation) | −357 ps (calibration's down-counter) | −97 ps (calibration's balance counters) |
 
   In the registered pipeline the tap loop's stages have +329 ps (FFE), +881 ps (DFE) and +437 ps (LMS).
-- Size in the stock flow's own synthesis (`flow/run.sh` at commit 0776b8d, its step 1_2_yosys: flat, SS
-  libraries, ABC at 2000 ps; `synth_stat.txt` and the netlist's flops counted): **39 716 cells, 5 068 µm²**
-  (1 307 µm² of it sequential), **3 527 flops**, 1 435 of them with an asynchronous set or reset. The design
-  review's count of the same step at c4de231 (hierarchical synthesis, the offset calibration at 2 GHz, two
-  trim register sets and a third copy) was 52 377 cells, 6 577 µm² and 4 412 flops (2 564 with a set or
-  reset). Flops by block at 0776b8d (their instance names): DFE 1 284, calibration 386, capture 383, train
-  335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102.
-- The same step (`make -C $FLOW_HOME DESIGN_CONFIG=$ROOT/flow/config.mk ... NUM_CORES=1 synth`, one thread) with
-  the data flops' resets taken out (commit 60a8631, paragraph "Reset" of each module's header): **39 199
-  cells, 4 986 µm²** (1 303 µm² sequential), **3 539 flops, 924 of them with an asynchronous set or reset**
-  (DFFASRHQNx1); at 8c8f04d, just before, the same command gave 39 716 cells and 1 435 of 3 527 flops. The
-  flops that lost their reset (511): LMS 129 (the multiples, 3*d1, the outer-level flag), sequencer 215,
-  calibration 160, PRBS7 checker 7 (the netlist's instance names, the two runs compared). Only synthesis
-  was run on it; the flow's later steps (placement, the tie cells, routing) were not.
-  335, FFE 311, LMS 294, registers 281, Mueller-Muller 147, PRBS7 checker 102. With the Mueller-Muller
-  detector on the DFE's error signs (the flow's synthesis step alone, `make -C $FLOW_HOME DESIGN_CONFIG=...
-  IDRYX_ROOT=$ROOT NUM_CORES=1 synth`, at 93d5f00; the same step at 8c8f04d gave the 39 716 cells above):
-  **33 751 cells, 4 214 µm²** (1 031 µm² sequential), **2 771 flops**; DFE 648, Mueller-Muller 26, LMS 295,
-  the other blocks as above (`docs/equaliser.md`, section "Mueller-Muller timing").
+- Size in the stock flow's own synthesis (`make -C $FLOW_HOME DESIGN_CONFIG=$ROOT/flow/config.mk
+  IDRYX_ROOT=$ROOT NUM_CORES=1 synth` at commit da11386, a clean tree: flat, SS libraries, ABC at 2000 ps,
+  the design's adder map; `synth_stat.txt`, and the netlist's cells counted by type): **28 197 cells,
+  3 638 µm²**, of them **2 824 flops** (923 with an asynchronous set and reset, DFFASRHQNx1) and 2 163
+  buffers that ABC puts on the nets of large fanout, which the flow's floorplan removes before placement
+  (`remove_buffers`): 26 034 cells besides them. At 8c8f04d the same step gave 39 716 cells, 5 068 µm²,
+  3 527 flops (1 435 with a set or reset). By block, from the same command with `SYNTH_HIERARCHICAL=1
+  SYNTH_MINIMUM_KEEP_SIZE=0` at da11386 (each block synthesised apart, 31 337 cells in all: the flat
+  synthesis shares and removes about 3 100 more across the blocks' ports):
+
+  | block | cells | µm² |
+  |---|---|---|
+  | FFE (`idryx_ffe`) | 9 714 | 1 110 |
+  | DFE (`idryx_dfe`) | 5 710 | 801 |
+  | offset calibration (`idryx_offset_cal`) | 4 338 | 529 |
+  | sequencer (`idryx_train`) | 3 572 | 459 |
+  | LMS (`idryx_sslms`) | 2 946 | 391 |
+  | registers (`idryx_regs`) | 2 245 | 281 |
+  | capture (`idryx_capture`) | 1 145 | 207 |
+  | PRBS7 checker (`idryx_prbs7`) | 887 | 124 |
+  | Mueller-Muller (`idryx_mm`) | 627 | 79 |
+  | top (`idryx_rx`: the reset synchronisers, the phase sum, the tap saturation flags) | 153 | 14 |
+
+  What moved it from 39 716 (each step's figure in the design-failure note "Logic: the cells of the flow's
+  synthesis"): the Mueller-Muller detector on the DFE's error signs and the DFE without its three copies of y
+  (`docs/equaliser.md`, section "Mueller-Muller timing"); the design's adder map (`flow/adders.v`: full adders
+  on the kit's full-adder cell, half adders left to ABC) with Yosys's Brent-Kung carries; ripple-carry sums
+  of full adders at the end of the FFE's trees and plain sums in the DFE's 64 candidates and the checker's
+  bit count; no reset on 511 data flops (each module's header, paragraph "Reset"). What is left is the
+  datapath's own: 80 products a word (a 4:1 selection of a tap's odd multiples and an inversion each), 16
+  five-operand sums, 64 candidate sums with their slices and error signs, and the 16-symbol prefix of the
+  DFE's maps; and the control blocks' counters, compares and registers.
 
 ## The stock OpenROAD flow (`flow/`, the flow bench)
 
@@ -435,16 +448,20 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
 
 - Synthesis through the flow's slang front end, mapped to the slow (SS) libraries (`CORNER = WC`), flat
   (`SYNTH_HIERARCHICAL = 0`: the whole logic one netlist, so that the outputs that this top leaves unread,
-  the PRBS generator held still, go with their logic); ABC's delay target the
-  word clock's 2000 ps (an area mapping), which is why the capture stage's code sum is split at its register
-  (the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area mapping").
+  the PRBS generator held still, go with their logic); ABC's delay target the word clock's 2000 ps, which
+  is why the capture stage's code sum is split at its register (the design-failure note "Logic: the capture
+  stage's code sum at 2 GHz after ABC's area mapping"). The design's adder map (`flow/adders.v`): the full
+  adders that Yosys's extract_fa finds go on the kit's full-adder cell, the half adders stay plain gates for
+  ABC (the kit's half-adder cell, one weak drive with inverted outputs, made the control logic's counters
+  chains of it); `SYNTH_OPERATIONS_ARGS` only names the top, so that the stock flow's Kogge-Stone carry map
+  is not added and the remaining adders take Yosys's own Brent-Kung carries.
 - Floorplan at 40 % core utilisation and placement density 0.62 (the kit's own asap7 designs use 25 to
-  40 %), cells padded by two sites in global and one in detailed placement (room for the detailed router's
-  pin access on M1 and M2), the global placement timing-driven but not routability-driven (the global route
-  uses 18 % of the resources, no overflow); no IR-drop analysis (`PWR_NETS_VOLTAGES` and
-  `GND_NETS_VOLTAGES` empty: no row reads it).
+  40 %); placement as the kit's own asap7 designs run it, no cell padding and routability-driven global
+  placement (the padding of earlier runs pushed the placer past its density and did not shorten the
+  detailed route); no IR-drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty: no row reads it).
 - Timing and repair at two corners in one session, `CORNERS = slow fast` with the SS and FF libraries;
-  10 ps of hold margin at repair. Eight threads (`flow/run.sh`'s and the flow bench's default).
+  30 ps of setup and of hold margin at repair, so that the routed design keeps 20 ps of each. Eight threads
+  (`flow/run.sh`'s and the flow bench's default).
 - Clocks: `clk_cap` 500 ps at its port; `clk_word` generated on the cell that drives the net `clk_word`,
   divided by 4 from `clk_cap`. A generated clock there stops the flow's tree builder (signal 11 in
   `clock_tree_synthesis`, with the clock on the divider's output, on its inverter, with `-edges` or with

@@ -1,0 +1,70 @@
+# Logic: the cells of the flow's synthesis
+
+**Status.** Open: the flow's synthesis gives 28 197 cells at da11386 against the aim of at most 27 000
+(26 034 besides the 2 163 buffers that ABC adds and the flow's floorplan removes); the steps below took it
+from 39 716. The flow's figures with it: the section "The flow at this size" below.
+
+Why the size matters: the flow is the critical path of the sign-off run, and its detailed route follows the
+routed cell count (at 8c8f04d: 40 044 cells, 29 minutes and 11 920 CPU s of the detailed route on eight
+threads). The aim was at most 27 000 cells after the flow's synthesis.
+
+Every figure below is the stock flow's own synthesis step alone (`make -C $FLOW_HOME
+DESIGN_CONFIG=$ROOT/flow/config.mk IDRYX_ROOT=$ROOT NUM_CORES=1 synth`: flat, SS libraries, ABC at
+2000 ps; the cell count of its `synth_stat.txt`), each on its own netlist, then OpenSTA (OpenROAD on the
+step's `1_synth.odb`: the SS libraries, the design's SDC with its derate and uncertainty, `repair_design
+-pre_placement -buffer_gain 4`, ideal clocks, no wires) for the worst setup slack of each clock. These were
+trials in scratch copies of the tree; the kept steps are in the commits named. ABC's results move by about
+100 cells from one netlist to the next for changes that do not touch a block (seen twice), so a difference
+of that size decides nothing.
+
+| step | cells | clk_word | clk_cap | kept |
+|---|---|---|---|---|
+| 8c8f04d as it was (adders left to ABC) | 39 716 | +154 ps | +61 ps | |
+| the platform's adder map (its full- and half-adder cells), same RTL | 33 333 | −198 ps (the calibration's evaluation) | +80 ps | no: below |
+| the same with ABC's area script | 34 069 | | | no |
+| the adder map, and ABC's area script without it | 38 558 | | | no |
+| the adder map, the DFE's 64 candidate sums as a ripple of full adders | 32 543 | −247 ps (calibration) | +80 ps | replaced below |
+| and the FFE's final adder as a ripple of full adders | 32 148 | −365 ps (calibration), −193 ps (the sequencer's timer) | +80 ps | yes (b96d523) |
+| and Yosys's Brent-Kung carries instead of the flow's Kogge-Stone map | 31 791 | −293 ps (sequencer) | | yes (b96d523) |
+| and the calibration's word counter's zero flag and the sequencer's next-count register | 32 034 | −123 ps (the old detector), −71 ps (calibration) | | yes (b96d523) |
+| and the design's adder map (half adders left to ABC as plain gates) | 31 785 | +49 ps (the old detector) | +80 ps | yes (b96d523) |
+| the same with ABC's area script | 31 708 | +25 ps | +67 ps | no: 77 cells, less slack |
+| the same with the flow's Kogge-Stone map again | 32 251 | −8 ps | | no |
+| the detector on the DFE's error signs, the DFE without its copies of y, data flops without reset (merged) | 28 714 | −650 ps (the new detector's sum and loop in one cycle) | +80 ps | the detector's sum registered twice (844c7d7) |
+| and that sum registered twice | 28 988 | +200 ps | +80 ps | yes |
+| the DFE's slices and error signs written from the bits of z, not as compares | 29 085 | | | no: the same logic, no fewer cells |
+| the design's adder map also giving plain gates for a constant-1 input | 29 085 | | | no: no such adder in the netlist |
+| the DFE's 64 sums as plain '+' (Yosys's carries) instead of a ripple of full adders | 28 375 | +114 ps | +80 ps | yes (da11386) |
+| the checker's bit count as a plain '+' instead of its written-out prefix adder | 28 773 | +182 ps | | yes (da11386) |
+| the FFE's final adder as a plain '+' | 29 330 | +58 ps | | no |
+| ABC's area script on the kept RTL | 29 176 | +111 ps | +67 ps | no |
+| the kept RTL (da11386), the flow's own run | 28 197 | | | |
+
+Why the platform's adder map failed first: it puts every half adder, as in each increment, decrement and
+compare of the control logic, on the kit's half-adder cell, which has one weak drive and inverted outputs:
+the sequencer's 21-bit step timer became a chain of 21 of them (about 1 ns) ahead of the time-outs'
+compares, and the calibration's word counter a chain ahead of its balance sums. The design's map
+(`flow/adders.v`) keeps the full-adder cell for full adders (the carry-save trees of the FFE) and leaves half
+adders to ABC; the timer's next count is a register of its own and the word counter's zero a flag, so that
+no increment stands ahead of a compare.
+
+What a cell of the error signs costs (a scratch trial, not a design): with the DFE's 64 error signs
+replaced by two bits of z, the same netlist took 27 484 cells, about 1 500 fewer: the error signs read bits
+0 to 7 of each candidate sum, which the slices alone do not need.
+
+What is left (by block, the hierarchical synthesis of the same commit, `docs/logic.md`, section "Lint and
+synthesis"): FFE 9 714, DFE 5 710, calibration 4 338, sequencer 3 572, LMS 2 946, registers 2 245, capture
+1 145, checker 887, detector 627. The FFE is the specification's five taps over 16 symbols: 80 products a
+word, each a 4:1 selection of a tap's odd multiples and an inversion, and 16 five-operand sums; the trials
+above found no cheaper form of its sums.
+
+## The flow at this size
+
+The flow at da11386 (`flow/run.sh` on a clean clone, eight threads, on this machine with at most two
+one-thread synthesis trials beside it; `benches/flow.py --read-only` on its folder): 0 route violations after
+7 iterations of the detailed router (8 168, 1 273, 1 065, 19, 1, 1, 0 violations); worst setup slack
++29.3 ps at the slow corner (clk_cap; clk_word +64.9 ps) and +236.8 ps at the fast corner, worst hold slack
++68.3 ps at the slow corner and +27.5 ps at the fast corner (clk_word), with the 5 % derate; 28 447 cells
+placed, 3 716 µm², on a 9 873 µm² die; 1 609 s of wall time (26.8 minutes) and 7 533 CPU s by its step
+logs, the detailed route 885 s of wall and 5 724 CPU s (0.201 CPU s a cell). At 8c8f04d, in CI beside the
+lane benches: 40 044 cells, 4 938 s of flow, the detailed route 29 minutes and 11 920 CPU s.
