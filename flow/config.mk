@@ -20,9 +20,11 @@ export SYNTH_HIERARCHICAL = 0
 # weak drive and inverted outputs made every counter and increment of the control logic a chain of them
 # (the sequencer's 21-bit step timer and the calibration's word counter were -180 to -360 ps at the slow
 # corner after synthesis). The word pipeline's sums are carry-save trees of full adders, written out in
-# the RTL. Without any adder map (ABC alone, as until the offset calibration left the 2 GHz domain) the
-# same logic took 39 716 cells; with this map 31 785, and no path negative after synthesis (the trials of
-# the design-failure note "Logic: the cells of the flow's synthesis").
+# the RTL. At 8c8f04d's RTL the flow's synthesis gave 39 716 cells without any adder map (ABC alone, as
+# until the offset calibration left the 2 GHz domain) and 33 333 with the platform's; with this map, and
+# the RTL's changes for it, no path is negative after synthesis (the trials of the design-failure note
+# "Logic: the cells of the flow's synthesis"). Without the full-adder cell (this map with plain gates for
+# the full adders too) the same RTL took 34 441 cells against 28 197.
 export ADDER_MAP_FILE    = $(IDRYX_ROOT)/flow/adders.v
 # The stock flow's synthesis adds its Kogge-Stone carry map to Yosys's arguments unless
 # SYNTH_OPERATIONS_ARGS is set; set here only to name the top (which the flow's hierarchy step has named

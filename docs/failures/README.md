@@ -115,3 +115,9 @@ On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 note
 |---|---|---|---|---|
 | [bench-deck-title-line.md](bench-deck-title-line.md) | Bench decks: the licence line above the title left five decks with an empty netlist | bench decks | fixed | the SPDX comment above five decks' title lines made ngspice read each title as a netlist line; the title first again |
 | [release-flow-time-out.md](release-flow-time-out.md) | The first release run: the flow bench timed out beside other simulations | flow bench, release | fixed (in how the release is run) | the release at 15aa69a failed only by the flow bench's 100-minute time-out, the router slowed by other sessions' simulations; the release bars now in CI's own sign-off phase |
+
+## Logic and flow (added after the index above was labelled)
+
+| Note | Title | Block or area | Status | What it records |
+|---|---|---|---|---|
+| [logic-flow-cells.md](logic-flow-cells.md) | Logic: the cells of the flow's synthesis | logic, flow | open: 28 776 cells after the flow's synthesis against the 27 000 aimed at | from 39 716: the detector on the error signs, the design's adder map, ripple and plain sums, no reset on data flops; the platform's adder map's half-adder chains, the trials that gave no fewer cells, and the flow at that size |

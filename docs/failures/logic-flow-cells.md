@@ -1,8 +1,9 @@
 # Logic: the cells of the flow's synthesis
 
-**Status.** Open: the flow's synthesis gives 28 197 cells at da11386 against the aim of at most 27 000
-(26 034 besides the 2 163 buffers that ABC adds and the flow's floorplan removes); the steps below took it
-from 39 716. The flow's figures with it: the section "The flow at this size" below.
+**Status.** Open: the flow's synthesis gives 28 776 cells at 08b73e7 (28 197 at da11386, before three
+changes for timing after placement) against the aim of at most 27 000; at da11386 26 034 of them were
+besides the 2 163 buffers that ABC adds and the flow's floorplan removes. The steps below took it from
+39 716. The flow's figures with it: the section "The flow at this size" below.
 
 Why the size matters: the flow is the critical path of the sign-off run, and its detailed route follows the
 routed cell count (at 8c8f04d: 40 044 cells, 29 minutes and 11 920 CPU s of the detailed route on eight
@@ -38,7 +39,9 @@ of that size decides nothing.
 | the checker's bit count as a plain '+' instead of its written-out prefix adder | 28 773 | +182 ps | | yes (da11386) |
 | the FFE's final adder as a plain '+' | 29 330 | +58 ps | | no |
 | ABC's area script on the kept RTL | 29 176 | +111 ps | +67 ps | no |
-| the kept RTL (da11386), the flow's own run | 28 197 | | | |
+| the kept RTL (da11386), the flow's own run | 28 197 | | | the flow: below |
+| da11386's flow after its clock tree and global route (placement parasitics; slow corner): the capture's word buffer behind two full-adder cells −13 ps, the checker's count +8 ps, the FFE's sums +46 ps | | | | |
+| the capture's last level of the code sum in the word domain, the FFE's codes decoded before its register, the checker's count as one multi-operand sum (08b73e7) | 28 776 | | | yes: +92 ps of setup slack after the clock tree against −67 ps at da11386, for 579 cells |
 
 Why the platform's adder map failed first: it puts every half adder, as in each increment, decrement and
 compare of the control logic, on the kit's half-adder cell, which has one weak drive and inverted outputs:
@@ -51,6 +54,13 @@ no increment stands ahead of a compare.
 What a cell of the error signs costs (a scratch trial, not a design): with the DFE's 64 error signs
 replaced by two bits of z, the same netlist took 27 484 cells, about 1 500 fewer: the error signs read bits
 0 to 7 of each candidate sum, which the slices alone do not need.
+
+Not built: the error signs taken after the DFE's selection, from the selected decision (one sign a symbol
+instead of four candidates'), which the design review proposed while the DFE still carried its copies of y.
+With those copies gone for the detector, the selected z needs y at the selection again, two registers of
+224 bits (448 flops), against the 64 candidates' error logic (about 1 500 cells by the scratch trial above)
+and the 256 flops of their maps; by that count it would save no more than a few hundred cells, and it adds a
+word of delay to the LMS. Not simulated.
 
 What is left (by block, the hierarchical synthesis of the same commit, `docs/logic.md`, section "Lint and
 synthesis"): FFE 9 714, DFE 5 710, calibration 4 338, sequencer 3 572, LMS 2 946, registers 2 245, capture
