@@ -70,11 +70,20 @@ above found no cheaper form of its sums.
 
 ## The flow at this size
 
-The flow at da11386 (`flow/run.sh` on a clean clone, eight threads, on this machine with at most two
-one-thread synthesis trials beside it; `benches/flow.py --read-only` on its folder): 0 route violations after
-7 iterations of the detailed router (8 168, 1 273, 1 065, 19, 1, 1, 0 violations); worst setup slack
-+29.3 ps at the slow corner (clk_cap; clk_word +64.9 ps) and +236.8 ps at the fast corner, worst hold slack
-+68.3 ps at the slow corner and +27.5 ps at the fast corner (clk_word), with the 5 % derate; 28 447 cells
-placed, 3 716 µm², on a 9 873 µm² die; 1 609 s of wall time (26.8 minutes) and 7 533 CPU s by its step
-logs, the detailed route 885 s of wall and 5 724 CPU s (0.201 CPU s a cell). At 8c8f04d, in CI beside the
-lane benches: 40 044 cells, 4 938 s of flow, the detailed route 29 minutes and 11 920 CPU s.
+`make flow` on a clean clone of 6672e4b (the RTL and flow settings of 08b73e7), eight threads, nothing else
+running on this 8-core machine but a one-thread synthesis of the same tree for its first minutes
+(`benches/flow.py` and its figures): 0 route violations after 7 iterations of the detailed router (8 496,
+1 318, 1 035, 9, 1, 1, 0 violations); worst setup slack +81.7 ps at the slow corner and +235.5 ps at the
+fast corner, worst hold slack +72.2 ps at the slow corner and +28.3 ps at the fast corner, with the 5 %
+derate; 28 940 cells placed, 3 801 µm², on a 10 099 µm² die; 1 504 s of wall time (25.1 minutes) and
+7 259 CPU s by its step logs, the detailed route 761 s of wall and 5 335 CPU s (0.184 CPU s a cell);
+`docs/layout.png` from its routed GDS. The same at da11386, before the three changes for timing (a clean
+clone, `flow/run.sh`, one-thread synthesis trials beside it): 0 violations after 7 iterations (8 168 to 0),
+setup +29.3 ps slow (the capture's word buffer) and +236.8 ps fast, hold +68.3 ps slow and +27.5 ps fast,
+28 447 cells, 1 609 s. At 8c8f04d, in CI beside the lane benches: 40 044 cells, 4 938 s of flow, the
+detailed route 29 minutes and 11 920 CPU s.
+
+Placement's settings: the cell padding was taken out and routability-driven global placement put back
+(as the kit's own asap7 designs run it) in the same commit as the adder map, and no run compares them alone
+on today's RTL, so the route's shorter time is not shown to be theirs; the first iteration's violations
+stayed about where they were (10 489 at 8c8f04d with padding, 8 496 here).
