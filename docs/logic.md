@@ -497,14 +497,18 @@ metrics), the worst setup and hold slack at each corner, the derate and the cloc
 the cell count and areas, and each stage's wall and CPU seconds from the flow's step logs with the detailed
 route's CPU seconds a cell; and, recorded with no row, the detailed router's violations after each of its
 iterations from the route step's log (route_violations_iter_N, with route_iterations and route_runs), the last
-of which must equal the metrics' count. A report or step log that is missing or can't be read fails it. The
-iterations' figures are newer than the CI run below and were not in it. `make flow` then draws `docs/layout.png` from the routed GDS with klayout
-(`flow/layout_png.py`). In the clean-clone CI run at commit bcee8d2 (`signoff run`, the flow bench beside the
-lane benches on 8 cores; the flow's routed result with its own extraction): 0 route violations; worst setup
-slack +0.036 ns at the slow corner and +0.238 ns at the fast one, worst hold +0.038 ns and +0.012 ns, the 5 %
-derate in force; 40 044 cells, 5 176 µm² of cells on a 13 588 µm² die; 4 041 s of wall time and 11 976 CPU s
-by its step logs, the detailed route 9 300 CPU s (0.232 a cell) and about 13 GiB at its peak. The attempts
-that led there: the design-failure note "Logic: setup slack at the slow corner in the stock OpenROAD flow".
+of which must equal the metrics' count. A report or step log that is missing or can't be read fails it.
+`make flow` then draws `docs/layout.png` from the routed GDS with klayout (`flow/layout_png.py`). In the
+clean-clone CI run at commit 8b8f03f (`signoff run --release`, the flow bench beside the lane benches on 8
+cores; the flow's routed result with its own extraction): 0 route violations after 7 iterations of the
+detailed router (8 496, 1 318, 1 035, 9, 1, 1, 0); worst setup slack +0.082 ns at the slow corner and
++0.235 ns at the fast one, worst hold +0.072 ns and +0.028 ns, the 5 % derate in force; 28 940 cells,
+3 801 µm² of cells on a 10 099 µm² die; 1 576 s of wall time and 6 649 CPU s by its step logs, the detailed
+route 5 006 CPU s (0.173 a cell). `make flow` on a clean clone of 6672e4b (the same RTL and settings, the
+machine otherwise idle but for a one-thread synthesis in its first minutes) gave the same routed figures in
+1 504 s. In the CI run at 8491fbb the same bench gave 40 044 cells and 4 938 s, with +0.036 ns of setup and
++0.012 ns of hold slack. The attempts that led there: the design-failure notes "Logic: setup slack at the slow corner in
+the stock OpenROAD flow" and "Logic: the cells of the flow's synthesis".
 
 The constraints bench (`benches/constraints.py` with `benches/constraints.tcl`, `make constraints`; in the
 sign-off configuration, read by the rows flow_derate, flow_word_clock and flow_capture_clock) runs the

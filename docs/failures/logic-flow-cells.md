@@ -80,8 +80,8 @@ derate; 28 940 cells placed, 3 801 µm², on a 10 099 µm² die; 1 504 s of wall
 `docs/layout.png` from its routed GDS. The same at da11386, before the three changes for timing (a clean
 clone, `flow/run.sh`, one-thread synthesis trials beside it): 0 violations after 7 iterations (8 168 to 0),
 setup +29.3 ps slow (the capture's word buffer) and +236.8 ps fast, hold +68.3 ps slow and +27.5 ps fast,
-28 447 cells, 1 609 s. At 8c8f04d, in CI beside the lane benches: 40 044 cells, 4 938 s of flow, the
-detailed route 29 minutes and 11 920 CPU s.
+28 447 cells, 1 609 s. In the CI run at 8491fbb, beside the lane benches: 40 044 cells, 4 938 s of
+flow; in the design review's run at 8c8f04d the detailed route took 29 minutes and 11 920 CPU s.
 
 Placement's settings: the cell padding was taken out and routability-driven global placement put back
 (as the kit's own asap7 designs run it) in the same commit as the adder map, and no run compares them alone
