@@ -37,8 +37,8 @@
 // clk_cap cycles after the release of rst_n; rst_word_n follows two clk_word cycles later).
 // Widths: therm 28 = 4 slices x 7 comparators; codes 48 = 16 symbols x 3 bits (codes[3*j +: 3] symbol j);
 // ph 2 bits (four cycles a word); half_q 20 bits (5 a slice); buf_q 60 bits = the half-sums of symbols 0..11
-// of the word being assembled; word_q 80 bits = the word's 16 half-sums; rbuf_q 84 bits = the latch bits of capture cycles 0..2 of that word; raw 112 bits = 4 capture
-// cycles x 28 latch bits.
+// of the word being assembled; word_q 80 bits = the word's 16 half-sums; rbuf_q 84 bits = the latch bits of
+// capture cycles 0..2 of that word; raw 112 bits = 4 capture cycles x 28 latch bits.
 module idryx_capture (
   input  logic        clk_cap,     // 2 GHz capture clock
   input  logic        rst_n,       // clk_cap-domain reset, active low

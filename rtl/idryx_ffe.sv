@@ -18,8 +18,8 @@
 //   Why: the 80 multipliers of the first cut sat between the tap accumulators and the DFE in one cycle.
 // Pipeline: on each clk with `valid` (a new word on `codes`) the registered word moves on: hist_q <= the
 //   last three codes of cur_q, cur_q <= codes (each as sel_of gives it). The current word's y is computed
-//   from cur_q, hist_q, the incoming word's symbol 0 and the multiples in force in that cycle, and registered on the same clock
-//   (y, with y_valid <= cur_valid_q & valid). Registered with it, for the stages after: the word's DFE tap
+//   from cur_q, hist_q, the incoming word's symbol 0 and the multiples in force in that cycle, and
+//   registered on the same clock (y, with y_valid <= cur_valid_q & valid). Registered with it, for the stages after: the word's DFE tap
 //   (d1_w, d3_w = 3*d1) and its outer-level flag (outer_w), taken in the same cycle as the FFE's multiples,
 //   so that every tap of one word comes from the same update of idryx_sslms; and the signs of the window
 //   (v_nz, v_neg) that the LMS reads.
