@@ -39,13 +39,22 @@ export SLOW_LIB_FILES    = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES    = $(BC_NLDM_LIB_FILES)
 
 # Floorplan: a square core at 40 % utilisation (the kit's own asap7 designs use 25 to 40 %), placement
-# density 0.62. Placement as the kit's own asap7 designs run it: no cell padding and routability-driven
-# global placement (the padding of two and one sites pushed the placer past its density, and the detailed
-# route's first iteration still left about 10 500 violations with it).
+# density 0.62, so that the router has room and the repair steps have space to size and buffer.
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.62
+# Two sites of padding beside each cell in global placement and one in detailed placement, and global
+# placement timing-driven but not routability-driven (the global route uses about a fifth of the
+# resources, with no overflow). Kept because two runs of the same netlist show it shortening the route: with
+# these settings the detailed route took 661 s of wall and 4 619 CPU s (7 267 violations after its first
+# iteration) and the whole flow 1 333 s; with the kit's own asap7 designs' settings (no padding,
+# routability-driven placement) 761 s and 5 335 CPU s (8 496 violations) and 1 504 s (the design-failure
+# note "Logic: the cells of the flow's synthesis", section "The flow at this size"). The two settings were
+# changed together, so each one's own share is not measured.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+export GPL_ROUTABILITY_DRIVEN = 0
 
 # No IR-drop analysis: no row reads it (its time in the stock flow's final step was not measured here).
 export PWR_NETS_VOLTAGES =
