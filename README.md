@@ -49,8 +49,8 @@ nothing. `.ci/run` took 45 minutes on 8 cores (`docs/ci_time.md`, beside the des
 the run's critical path: the logic from 39 716 to 28 776 cells after the flow's synthesis (the
 Mueller-Muller detector on the DFE's error signs, the DFE without its copies of y, the design's adder map
 with the kit's full-adder cell, no reset on 511 data flops: `docs/logic.md`, section "Lint and synthesis"),
-the flow's placement as the kit's own asap7 designs run it, and every ngspice run of the benches at a lower
-priority than the flow's steps (`docs/ci_time.md`, "Who gets a core"). Every figure of the lane, the model,
+and every ngspice run of the benches at a lower priority than the flow's steps (`docs/ci_time.md`, "Who gets
+a core"). Every figure of the lane, the model,
 the blocks and the logic's bench in that run equals that of the run at 8491fbb (the tables that `make docs`
 writes from each run's folder into the datasheet, the offsets page and the model page, compared); the
 flow's figures and the CPU and wall seconds moved.

@@ -460,9 +460,12 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   chains of it); `SYNTH_OPERATIONS_ARGS` only names the top, so that the stock flow's Kogge-Stone carry map
   is not added and the remaining adders take Yosys's own Brent-Kung carries.
 - Floorplan at 40 % core utilisation and placement density 0.62 (the kit's own asap7 designs use 25 to
-  40 %); placement as the kit's own asap7 designs run it, no cell padding and routability-driven global
-  placement (the padding of earlier runs pushed the placer past its density and did not shorten the
-  detailed route); no IR-drop analysis (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty: no row reads it).
+  40 %), cells padded by two sites in global and one in detailed placement, the global placement
+  timing-driven but not routability-driven: on today's netlist these took the detailed route to 661 s and
+  4 619 CPU s against 761 s and 5 335 CPU s with the kit's own asap7 designs' settings (no padding,
+  routability-driven), two runs of the same netlist on an idle machine, the two settings changed together
+  (the design-failure note "Logic: the cells of the flow's synthesis"); no IR-drop analysis
+  (`PWR_NETS_VOLTAGES` and `GND_NETS_VOLTAGES` empty: no row reads it).
 - Timing and repair at two corners in one session, `CORNERS = slow fast` with the SS and FF libraries;
   30 ps of setup and of hold margin at repair, so that the routed design keeps 20 ps of each. Eight threads
   (`flow/run.sh`'s and the flow bench's default).

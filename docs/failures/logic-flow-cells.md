@@ -70,20 +70,27 @@ above found no cheaper form of its sums.
 
 ## The flow at this size
 
-`make flow` on a clean clone of 6672e4b (the RTL and flow settings of 08b73e7), eight threads, nothing else
+With the kit's own asap7 designs' placement settings (no cell padding, routability-driven global placement,
+which this design used from b96d523 to 8b8f03f): `make flow` on a clean clone of 6672e4b (the RTL and flow
+settings of 08b73e7), eight threads, nothing else
 running on this 8-core machine but a one-thread synthesis of the same tree for its first minutes
 (`benches/flow.py` and its figures): 0 route violations after 7 iterations of the detailed router (8 496,
 1 318, 1 035, 9, 1, 1, 0 violations); worst setup slack +81.7 ps at the slow corner and +235.5 ps at the
 fast corner, worst hold slack +72.2 ps at the slow corner and +28.3 ps at the fast corner, with the 5 %
 derate; 28 940 cells placed, 3 801 µm², on a 10 099 µm² die; 1 504 s of wall time (25.1 minutes) and
-7 259 CPU s by its step logs, the detailed route 761 s of wall and 5 335 CPU s (0.184 CPU s a cell);
-`docs/layout.png` from its routed GDS. The same at da11386, before the three changes for timing (a clean
+7 259 CPU s by its step logs, the detailed route 761 s of wall and 5 335 CPU s (0.184 CPU s a cell); the
+CI run at 8b8f03f gave the same routed figures. The same at da11386, before the three changes for timing (a clean
 clone, `flow/run.sh`, one-thread synthesis trials beside it): 0 violations after 7 iterations (8 168 to 0),
 setup +29.3 ps slow (the capture's word buffer) and +236.8 ps fast, hold +68.3 ps slow and +27.5 ps fast,
 28 447 cells, 1 609 s. In the CI run at 8491fbb, beside the lane benches: 40 044 cells, 4 938 s of
 flow; in the design review's run at 8c8f04d the detailed route took 29 minutes and 11 920 CPU s.
 
-Placement's settings: the cell padding was taken out and routability-driven global placement put back
-(as the kit's own asap7 designs run it) in the same commit as the adder map, and no run compares them alone
-on today's RTL, so the route's shorter time is not shown to be theirs; the first iteration's violations
-stayed about where they were (10 489 at 8c8f04d with padding, 8 496 here).
+Placement's settings, compared on the same netlist (a clean clone of 8b8f03f with the settings of 8c8f04d
+added to `flow/config.mk`: two and one sites of cell padding, global placement timing-driven and not
+routability-driven; `flow/run.sh`, eight threads, the machine idle): 0 route violations after 7 iterations
+(7 267, 982, 521, 20, 4, 4, 0), setup +75.8 ps slow and +244.1 ps fast, hold +70.4 ps slow and +28.7 ps
+fast, 29 272 cells placed on the same 10 099 µm² die; 1 333 s of wall (22.2 minutes), the detailed route
+661 s and 4 619 CPU s, against 761 s and 5 335 CPU s with the kit's own settings above. So the padding
+and the placement's mode went back (d223266): they shorten the route at this size, as they did not in the
+design review's trial at 40 k cells of the placement's timing-driven mode alone. The two were changed
+together; each one's own share is not measured.
