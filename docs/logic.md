@@ -502,14 +502,14 @@ route's CPU seconds a cell; and, recorded with no row, the detailed router's vio
 iterations from the route step's log (route_violations_iter_N, with route_iterations and route_runs), the last
 of which must equal the metrics' count. A report or step log that is missing or can't be read fails it.
 `make flow` then draws `docs/layout.png` from the routed GDS with klayout (`flow/layout_png.py`). In the
-clean-clone CI run at commit 8b8f03f (`signoff run --release`, the flow bench beside the lane benches on 8
+clean-clone CI run at commit d223266 (`signoff run --release`, the flow bench beside the lane benches on 8
 cores; the flow's routed result with its own extraction): 0 route violations after 7 iterations of the
-detailed router (8 496, 1 318, 1 035, 9, 1, 1, 0); worst setup slack +0.082 ns at the slow corner and
-+0.235 ns at the fast one, worst hold +0.072 ns and +0.028 ns, the 5 % derate in force; 28 940 cells,
-3 801 µm² of cells on a 10 099 µm² die; 1 576 s of wall time and 6 649 CPU s by its step logs, the detailed
-route 5 006 CPU s (0.173 a cell). `make flow` on a clean clone of 6672e4b (the same RTL and settings, the
-machine otherwise idle but for a one-thread synthesis in its first minutes) gave the same routed figures in
-1 504 s. In the CI run at 8491fbb the same bench gave 40 044 cells and 4 938 s, with +0.036 ns of setup and
+detailed router (7 267, 982, 521, 20, 4, 4, 0); worst setup slack +0.076 ns at the slow corner and
++0.244 ns at the fast one, worst hold +0.070 ns and +0.029 ns, the 5 % derate in force; 29 272 cells,
+3 829 µm² of cells on a 10 099 µm² die; 1 360 s of wall time and 5 254 CPU s by its step logs, the detailed
+route 690 s and 4 032 CPU s (0.138 a cell). `flow/run.sh` on a clean clone of 8b8f03f with the same settings
+added (the RTL and settings of d223266; the machine idle) gave the same routed figures in
+1 333 s. In the CI run at 8491fbb the same bench gave 40 044 cells and 4 938 s, with +0.036 ns of setup and
 +0.012 ns of hold slack. The attempts that led there: the design-failure notes "Logic: setup slack at the slow corner in
 the stock OpenROAD flow" and "Logic: the cells of the flow's synthesis".
 
