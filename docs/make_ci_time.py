@@ -118,34 +118,34 @@ def _log_number(log, n, name, text, seen, what):
     return value
 
 
+def _named_lines(log, pattern):
+    """(line number, name, value text) of each line of `log` that `pattern` matches (its two groups)."""
+    with open(log, errors="replace") as fh:
+        for n, line in enumerate(fh, 1):
+            m = pattern.match(line)
+            if m:
+                yield (n,) + m.groups()
+
+
 def read_cpu(log):
     """The log's cpu_s and phases: (total or None, {phase: seconds}); a garbled or repeated line fails."""
     total, phases, seen = None, {}, set()
-    with open(log, errors="replace") as fh:
-        for n, line in enumerate(fh, 1):
-            m = LINE.match(line)
-            if not m:
-                continue
-            name, text = m.groups()
-            if name.startswith("cpu_s_per_"):
-                continue                                    # a rate (cpu_s_per_bit), not seconds of a phase
-            value = _log_number(log, n, name, text, seen, "a CPU time")
-            if name == "cpu_s":
-                total = value
-            else:
-                phases[name[len("cpu_s_"):]] = value
+    for n, name, text in _named_lines(log, LINE):
+        if name.startswith("cpu_s_per_"):
+            continue                                        # a rate (cpu_s_per_bit), not seconds of a phase
+        value = _log_number(log, n, name, text, seen, "a CPU time")
+        if name == "cpu_s":
+            total = value
+        else:
+            phases[name[len("cpu_s_"):]] = value
     return total, phases
 
 
 def read_flow(log):
     """The flow bench's stage times from its log: {key: value} of FLOW_KEYS, or None when it printed none."""
     vals = {}
-    with open(log, errors="replace") as fh:
-        for n, line in enumerate(fh, 1):
-            m = FLOW_LINE.match(line)
-            if not m or m.group(1) not in FLOW_KEYS:
-                continue
-            name, text = m.groups()
+    for n, name, text in _named_lines(log, FLOW_LINE):
+        if name in FLOW_KEYS:
             vals[name] = _log_number(log, n, name, text, vals, "a time or a count")
     if not vals:
         return None
@@ -159,16 +159,11 @@ def read_route(log):
     """The detailed router's iterations from the flow bench's log: {'runs': R, 'counts': [after iteration 1,
     ...]}, or None when it printed none of them."""
     vals = {}
-    with open(log, errors="replace") as fh:
-        for n, line in enumerate(fh, 1):
-            m = ROUTE_LINE.match(line)
-            if not m:
-                continue
-            name, text = m.groups()
-            _log_number(log, n, name, text, vals, "a count")
-            if not re.fullmatch(r"\d+", text):
-                raise CiTimeError(f"{log}:{n}: {name} = {text} is not a whole number")
-            vals[name] = int(text)
+    for n, name, text in _named_lines(log, ROUTE_LINE):
+        _log_number(log, n, name, text, vals, "a count")
+        if not re.fullmatch(r"\d+", text):
+            raise CiTimeError(f"{log}:{n}: {name} = {text} is not a whole number")
+        vals[name] = int(text)
     if not vals:
         return None
     for key in ("route_runs", "route_iterations"):
