@@ -164,6 +164,17 @@ module idryx_offset_cal (
       u_x[s]       = (need_x[s] && !neg[s] && mag_hi[s] < mag[s]) ? 6'd1 : u_cur[s];
     end
 
+  // the code that an evaluation word writes to comparator k of each slice (two's complement): after a trial
+  // u_bit, after the extra window u_x, at the choice u_near; and the words that write it (a window's last
+  // counted word, the choice's word). One selection a slice and one write a comparator: with the three
+  // writes in the search's steps (as the first cut had them), each comparator's code took a selection of
+  // its own among the three, about 1 000 cells more in the flow's synthesis.
+  logic [5:0] nc [NS];
+  always_comb
+    for (int s = 0; s < NS; s++)
+      nc[s] = ((phase == P_CHOOSE) ? u_near[s] : xwin ? u_x[s] : u_bit[s]) ^ 6'h20;
+  wire nc_we = (state == S_RUN) && ((phase == P_COUNT && left_z) || phase == P_CHOOSE);
+
   // the lowest set index of a mask (0 when none)
   function automatic logic [4:0] first_set(input logic [NC-1:0] m);
     logic [4:0] idx;
@@ -260,10 +271,8 @@ module idryx_offset_cal (
               left   <= left - 8'd1;
               left_z <= (left == 8'd1);
             end else if (!xwin) begin
-              // the trial of bit bitn decided in each slice; then the next bit's trial, or the choice
-              for (int s = 0; s < NS; s++)
-                for (int i = 0; i < 7; i++)
-                  if (k == 3'(i)) code[7*s + i] <= $signed(u_bit[s] ^ 6'h20);
+              // the trial of bit bitn decided in each slice (the code: below); then the next bit's trial, or
+              // the choice
               if (bitn != 3'd0) begin
                 bitn  <= bitn - 3'd1;
                 phase  <= P_SETTLE;
@@ -274,10 +283,7 @@ module idryx_offset_cal (
               // the extra window at -32 of the slices that need it
               for (int s = 0; s < NS; s++)
                 for (int i = 0; i < 7; i++)
-                  if (k == 3'(i)) begin
-                    code[7*s + i] <= $signed(u_x[s] ^ 6'h20);
-                    if (x_unr[s]) unreach[7*s + i] <= 1'b1;
-                  end
+                  if (k == 3'(i) && x_unr[s]) unreach[7*s + i] <= 1'b1;
               xwin   <= 1'b0;
             end
           end
@@ -285,10 +291,7 @@ module idryx_offset_cal (
             // after the six bits: the nearer code, the top end unreachable, the bottom end's extra window
             for (int s = 0; s < NS; s++)
               for (int i = 0; i < 7; i++)
-                if (k == 3'(i)) begin
-                  code[7*s + i] <= $signed(u_near[s] ^ 6'h20);
-                  if (at_top[s]) unreach[7*s + i] <= 1'b1;
-                end
+                if (k == 3'(i) && at_top[s]) unreach[7*s + i] <= 1'b1;
             if (|at_bottom) begin
               xwin   <= 1'b1;
               phase  <= P_SETTLE;
@@ -298,6 +301,11 @@ module idryx_offset_cal (
           end
           default: ;
         endcase
+        // comparator k's code in each slice (nc, nc_we above)
+        if (nc_we)
+          for (int s = 0; s < NS; s++)
+            for (int i = 0; i < 7; i++)
+              if (k == 3'(i)) code[7*s + i] <= $signed(nc[s]);
         if (k_end) begin
           if (k == 3'd6) begin
             state <= S_END;

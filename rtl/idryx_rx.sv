@@ -115,7 +115,7 @@ module idryx_rx (
 
   // ---------------------------------------------------------------- datapath
   logic          word_valid, y_valid, dec_valid;
-  logic [219:0]  mults;
+  logic [49:0]   taps3;
   logic [9:0]    d3, d3_w;
   logic [7:0]    d1_w;
   logic          outer_rule, outer_w, outer_d;
@@ -135,8 +135,8 @@ module idryx_rx (
   );
 
   idryx_ffe u_ffe (
-    .clk (clk_word), .rst_n (rst_word_n), .codes (codes), .valid (word_valid), .mults (mults), .d1 (d1),
-    .d3 (d3), .outer_rule (outer_rule), .y (y), .y_valid (y_valid), .d1_w (d1_w), .d3_w (d3_w),
+    .clk (clk_word), .rst_n (rst_word_n), .codes (codes), .valid (word_valid), .taps (taps), .taps3 (taps3),
+    .d1 (d1), .d3 (d3), .outer_rule (outer_rule), .y (y), .y_valid (y_valid), .d1_w (d1_w), .d3_w (d3_w),
     .outer_w (outer_w), .v_nz (v_nz_w), .v_neg (v_neg_w)
   );
 
@@ -150,7 +150,7 @@ module idryx_rx (
     .clk (clk_word), .rst_n (rst_word_n), .valid (dec_valid), .en (lms_en), .freeze (1'b0), .leak_en (leak_en),
     .load (taps_load), .load_taps (taps_value), .load_d1 (d1_value), .dec (dec), .e_nz (e_nz), .e_neg (e_neg),
     .prev_dec (prev_dec), .outer (outer_d), .v_nz (v_nz_d), .v_neg (v_neg_d), .taps (taps), .d1 (d1), .d3 (d3),
-    .mults (mults), .outer_rule (outer_rule)
+    .taps3 (taps3), .outer_rule (outer_rule)
   );
 
   // the generator has no pin on this top (the bench transmitter is the model's): it is held still

@@ -21,7 +21,7 @@
 //   up), and the pipeline moves every clock: word w is equalised (FFE) in cycle c, its y registered at the
 //   end of c, its slices at the end of c+1, its maps at the end of c+2, its decisions and error signs at
 //   the end of c+3 (idryx_dfe), its gradient sums here at the end of c+4 (stage G), the accumulators at
-//   the end of c+5 (stage A), the taps in force and their multiples at the end of c+6 (stage T), which word
+//   the end of c+5 (stage A), the taps in force and 3 times each at the end of c+6 (stage T), which word
 //   w+7 is the first to use.
 //   Why: the first cut updated the accumulators from the same cycle's FFE and DFE, a loop about twice a
 //   word cycle long; each of these stages is a fraction of it, and the only recurrences left are the
@@ -37,15 +37,14 @@
 //   Reset: as a load of the reset taps with nothing in flight.
 // Reset: a_1 = 64 << 5, the others 0; the taps in force and d1 the same (taps 0, 64, 0, 0, 0 and d1 = 0),
 //   as the register block reads them (TAP0..4, D1) in any word from reset on; hold_q 0, the valid
-//   flag 0. No reset on the data: the gradient register, and the taps' multiples 3t, 5t and 7t, 3*d1 and
-//   the outer-level flag (mults, d3, outer_rule), which only idryx_ffe reads, into its word registers: they
-//   take the reset taps' values on the first clock after reset, and the first word that idryx_ffe marks
-//   valid (y_valid, on the same reset) is registered on the second clock at the earliest, from the values
-//   of the first. The multiple t is the taps register itself, and the low bit of every multiple and of
-//   3*d1 is that of the taps register and of d1.
+//   flag 0. No reset on the data: the gradient register, and 3t of each tap, 3*d1 and the outer-level flag
+//   (taps3, d3, outer_rule), which only idryx_ffe reads, into its word registers: they take the reset
+//   taps' values on the first clock after reset, and the first word that idryx_ffe marks valid (y_valid,
+//   on the same reset) is registered on the second clock at the earliest, from the values of the first.
+//   The low bit of 3t and of 3*d1 is that of the taps register and of d1.
 // (The DFE's registers counted in PIPE_DELAY: its three stages and idryx_ffe's y register.)
 // Widths: accumulators 13-bit signed, saturating at +-127*32 = +-4064 (so the rounded taps stay in
-//   -127..127); a word's gradient |G| <= 16 fits 6 bits signed (7 here); the multiples 11 bits signed.
+//   -127..127); a word's gradient |G| <= 16 fits 6 bits signed (7 here); 3t and 3*d1 10 bits signed.
 module idryx_sslms (
   input  logic         clk,          // clk_word
   input  logic         rst_n,
@@ -66,7 +65,7 @@ module idryx_sslms (
   output logic [39:0]  taps,         // the taps in force
   output logic [7:0]   d1,
   output logic [9:0]   d3,           // 3 * d1
-  output logic [219:0] mults,        // (2m+1) * tap_i at mults[44*i + 11*m +: 11]
+  output logic [49:0]  taps3,        // 3 * tap_i at taps3[10*i +: 10] (signed)
   output logic         outer_rule    // tap_1 in force < 64
 );
   localparam int LMS_DELAY = 6;                          // words (see above); stages G, A, T and the
@@ -196,30 +195,19 @@ module idryx_sslms (
       d1 <= t[5];
     end
 
-  // the multiples 3t, 5t and 7t, 3*d1 and the outer-level flag: only idryx_ffe reads them, into its word
-  // registers, which are data until its y_valid; they hold the reset taps' values from the first clock after
-  // reset, and y_valid rises on the second clock with a word at the earliest: no reset. An odd multiple
-  // has the low bit of the tap, so the multiples' and 3*d1's low bits are those of the taps register and
-  // d1, and the first multiple, t, is the taps register itself (sign-extended): one flop a bit for the FFE's
-  // sums to share
-  logic signed [10:1] m_q [5][3];                        // m_q[i][m - 1] = ((2m+1) * tap_i) >> 1, m = 1..3
-  logic signed [9:1]  d3_q;
+  // 3t, 3*d1 and the outer-level flag: only idryx_ffe reads them, into its word registers, which are data
+  // until its y_valid; they hold the reset taps' values from the first clock after reset, and y_valid rises
+  // on the second clock with a word at the earliest: no reset. 3t has the low bit of t, so its low bit and
+  // 3*d1's are those of the taps register and d1 (one flop a bit for the FFE's sums to share)
+  logic signed [9:1] m3_q [5];                           // m3_q[i] = (3 * tap_i) >> 1
+  logic signed [9:1] d3_q;
   always_ff @(posedge clk) begin
-    for (int i = 0; i < 5; i++) begin
-      logic signed [10:0] x;
-      x = 11'(t[i]);
-      m_q[i][0] <= 10'((x + (x <<< 1)) >>> 1);
-      m_q[i][1] <= 10'((x + (x <<< 2)) >>> 1);
-      m_q[i][2] <= 10'(((x <<< 3) - x) >>> 1);
-    end
+    for (int i = 0; i < 5; i++) m3_q[i] <= 9'((10'(t[i]) + (10'(t[i]) <<< 1)) >>> 1);
     d3_q       <= 9'((10'(t[5]) + (10'(t[5]) <<< 1)) >>> 1);
     outer_rule <= t[1] < 8'sd64;
   end
   assign d3 = {d3_q, d1[0]};
 
   always_comb
-    for (int i = 0; i < 5; i++) begin
-      mults[44*i +: 11] = 11'($signed(taps[8*i +: 8]));
-      for (int m = 1; m < 4; m++) mults[44*i + 11*m +: 11] = {m_q[i][m - 1], taps[8*i]};
-    end
+    for (int i = 0; i < 5; i++) taps3[10*i +: 10] = {m3_q[i], taps[8*i]};
 endmodule

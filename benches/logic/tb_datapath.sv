@@ -31,19 +31,19 @@ module tb_datapath (
   output logic signed [7:0]  mm_m
 );
   logic         outer_rule, outer_w, outer_d;
-  logic [219:0] mults;
+  logic [49:0]  taps3;
   logic [9:0]   d3, d3_w;
   logic [7:0]   d1_w;
   logic [19:0]  v_nz_w, v_neg_w, v_nz_d, v_neg_d;
   logic [1:0]   prev_dec;
 
-  idryx_ffe u_ffe (.clk, .rst_n, .codes, .valid, .mults, .d1, .d3, .outer_rule, .y, .y_valid, .d1_w, .d3_w,
+  idryx_ffe u_ffe (.clk, .rst_n, .codes, .valid, .taps, .taps3, .d1, .d3, .outer_rule, .y, .y_valid, .d1_w, .d3_w,
                    .outer_w, .v_nz (v_nz_w), .v_neg (v_neg_w));
   idryx_dfe u_dfe (.clk, .rst_n, .y, .valid (y_valid), .d1_w, .d3_w, .outer_w, .v_nz_w, .v_neg_w, .dec,
                    .dec_valid, .e_nz, .e_neg, .prev_dec, .outer (outer_d), .v_nz (v_nz_d), .v_neg (v_neg_d));
   idryx_sslms u_lms (.clk, .rst_n, .valid (dec_valid), .en (lms_en), .freeze, .leak_en, .load, .load_taps,
                      .load_d1, .dec, .e_nz, .e_neg, .prev_dec, .outer (outer_d), .v_nz (v_nz_d), .v_neg (v_neg_d),
-                     .taps, .d1, .d3, .mults, .outer_rule);
+                     .taps, .d1, .d3, .taps3, .outer_rule);
   idryx_mm u_mm (.clk, .rst_n, .valid (dec_valid), .en (mm_en), .k (mm_k), .dec, .e_nz, .e_neg,
                  .phase_code, .acc (mm_acc), .m_word (mm_m));
 endmodule

@@ -34,7 +34,7 @@ module tb_replay;
   logic [39:0] taps;
   logic [7:0] d1, d1_w;
   logic [9:0] d3, d3_w;
-  logic [219:0] mults;
+  logic [49:0] taps3;
   logic outer_rule, outer_w, outer_d;
   logic [19:0] v_nz_w, v_neg_w, v_nz_d, v_neg_d;
   logic [15:0] e_nz, e_neg;
@@ -47,7 +47,7 @@ module tb_replay;
 
   idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .rst_word_n(rst_n), .therm(therm), .clk_word(clk_word), .codes(codes),
                        .word_valid(word_valid));
-  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .mults(mults), .d1(d1),
+  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .taps(taps), .taps3(taps3), .d1(d1),
                    .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
                    .outer_w(outer_w), .v_nz(v_nz_w), .v_neg(v_neg_w));
   idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
@@ -84,10 +84,9 @@ module tb_replay;
     end
     taps = {t4[7:0], t3[7:0], t2[7:0], t1[7:0], t0[7:0]};
     d1 = dd[7:0];
-    // the frozen taps in force as idryx_sslms registers them: each tap's odd multiples, 3*d1, the flag
+    // the frozen taps in force as idryx_sslms registers them: each tap, 3 times each, 3*d1, the flag
     for (int i = 0; i < 5; i++)
-      for (int m = 0; m < 4; m++)
-        mults[44*i + 11*m +: 11] = 11'($signed(taps[8*i +: 8]) * (2*m + 1));
+      taps3[10*i +: 10] = 10'($signed(taps[8*i +: 8]) * 3);
     d3 = 10'($signed(d1) * 3);
     outer_rule = $signed(taps[15:8]) < 64;
     $readmemh(therm_file, mem, 0, ncyc - 1);

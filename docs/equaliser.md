@@ -32,13 +32,13 @@ Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbo
 | Stage | Module | Register | Latency |
 |---|---|---|---|
 | latch bits → codes | `idryx_capture` | `therm_q` (clk_cap), 4:1 buffer, `word_q`, then `codes` on clk_word | the first capture cycle of a word reaches `codes` at the 6th clk_cap edge after it (edge E: `therm_q`; E+4: `word_q`; E+5: clk_word rises). The first clk_cap edge after reset is cycle 0 of word 0; `word_valid` rises with word 0 |
-| FFE | `idryx_ffe` | `cur_q`, `hist_q` (the current word's codes, three of the word before), then `y` | one word for the pre-cursor (the next word's symbol 0), then y registered. A product is one of the tap's odd multiples (t, 3t, 5t, 7t, registered with the taps in force by `idryx_sslms`) selected by the code and inverted or not; y is a carry-save sum ending in one Kogge-Stone adder. Registered with y: the word's d1 and 3·d1, its outer-level flag and its window's signs |
+| FFE | `idryx_ffe` | `cur_q`, `hist_q` (the current word's codes, three of the word before), then `y` | one word for the pre-cursor (the next word's symbol 0), then y registered. A product is two operands, v = 4σ₂ + w with σₖ = 2bₖ − 1 from the code's bits and w = 2σ₁ + σ₀ ∈ {±1, ±3}: ±4t and ±t or ±3t (3t registered with the taps in force by `idryx_sslms`), each an inversion with its +1 in a free bit; y is the ten operands' carry-save sum ending in a ripple-carry adder. Registered with y: the word's d1 and 3·d1, its outer-level flag and its window's signs |
 | DFE slices | `idryx_dfe` | `smap_q`, `emap_1` | the 64 slices z(s') and their 64 error signs |
 | DFE maps | `idryx_dfe` | `cmap_q` | the 16 maps composed as a log-depth (Sklansky) prefix: C_j maps the previous word's last decision to decision j |
 | DFE selection | `idryx_dfe` | `prev_q`, `dec`, the selected error signs | dec_j = C_j(prev_q), prev_q ← C_15(prev_q): the only recurrence from word to word, one 4:1 selection of 2 bits |
 | LMS gradient | `idryx_sslms` | `grad_q` | the six gradient sums as balanced counts of the ±1 products |
 | LMS accumulators | `idryx_sslms` | `acc_q` | a ← sat(a + G − leak): its own one-cycle recurrence |
-| taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `mults`, `outer_rule` | tap = (a + 16) >> 5 and its multiples, read by the FFE in the next cycle |
+| taps in force | `idryx_sslms` | `taps`, `d1`, `d3`, `taps3`, `outer_rule` | tap = (a + 16) >> 5 and 3 times each, read by the FFE in the next cycle |
 | MM | `idryx_mm` | `msum_1`, `msum_2`, then `m_word`, `acc`, `phase_code` (and the previous word's last e and s) | M from the decisions and error signs (each e once, by the coefficient s_{n−1} − s_{n+1}: 17 terms of at most 6 in a tree of small adders), registered twice, then the loop's update |
 
 So word w's decisions are registered four clk_word cycles after the cycle in which the FFE computes its

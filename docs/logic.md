@@ -35,7 +35,7 @@ registers) have none, since nothing reads them before their valid flag (the Icar
 unknown after reset). Nor do the data of the control and of the LMS, each written before anything reads it
 (each module's header, paragraph "Reset", names them): the calibration's selected decisions, balances and
 magnitudes, the sequencer's window extremes, span counts, error snapshot, scan runs and time-out bounds,
-the PRBS7 checker's state, and the taps' multiples 3t, 5t and 7t, 3*d1 and the outer-level flag. The taps in
+the PRBS7 checker's state, and 3t of each tap, 3*d1 and the outer-level flag. The taps in
 force and d1 keep their reset, as the register block may read them (TAP0..4, D1) in the first word after
 reset; the reset test reads those registers only some 32 words after the release of `rst_n`, so it does not
 see them (the taps' reset taken out in a trial: 0 unknown outputs). The calibration's codes (the trims), the
