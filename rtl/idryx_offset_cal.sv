@@ -44,6 +44,12 @@
 //     to 4n - 2.5 capture cycles after E (idryx_capture: the latch bits, the word buffer, raw_q one capture
 //     cycle before clk_word rises), and it is counted at E + n + 1. So the first word counted after SETTLE
 //     words holds decisions sampled from 4 SETTLE - 5.5 capture cycles on: 34.5 cycles, 17 ns, for SETTLE_K;
+//   - the raw word is comparator k's decisions only: the capture stage selects them at 2 GHz with this
+//     block's ksel register, which changes only with k, at a comparator's end (and to 1 at a calibration's
+//     start, to 0 at its end or at run = 0). A ksel written at edge E selects the whole raw word registered
+//     here from E + 2 on (its latch bits taken 3 capture cycles after E and later; idryx_capture), and the
+//     SETTLE_K words that follow every change of ksel are not counted, so every counted word holds the
+//     decisions of comparator k, the same as if the selection were made here from all 28 latch bits;
 //   - SETTLE_T = 3 words after a trim change alone: a trim code reaches the latches within a capture cycle or
 //     two; the first counted decision is sampled 6.5 capture cycles (3.25 ns) after the change, and the raw
 //     word that mixes the old and the new code (n = 1: two decisions of each) is never counted.
@@ -59,24 +65,27 @@
 // The code registers are the design's only trim registers: outside a calibration (run = 0) the host's TRIM
 // write (host_we one-hot, host_code) loads comparator c's code on that edge; while run = 1 it is ignored.
 //
-// Reset: idle, with the search's control (state, phase, k, bitn, xwin, left) reset, ksel 0, the mask 0 and
-// every code 0 (the trims are in use from reset on: the top's trim output and the TRIM reads). The data have
-// no reset, as each is written before any word that reads it: sel_q in every word (read in counted words
-// only); n_last, w_rem and need_x at the start (need_x again at each choice and extra window); the balances
-// in every settle word, with which every window begins; mag_lo and mag_hi at each trial's evaluation (the
-// choice reads a slice's two only when its search kept one trial and cleared another, u neither 0 nor 63,
-// and the extra window reads mag_hi, which a search ending at u = 0 has written at every trial);
-// unreach_first at the start (0) and at the end, read with `failed` only.
+// Reset: idle, with the search's control (state, phase, k, bitn, xwin, left) reset, ksel 0 (so that the
+// capture stage selects no latch bit until a calibration), the mask 0 and every code 0 (the trims are in use
+// from reset on: the top's trim output and the TRIM reads). The data have no reset, as each is written
+// before any word that reads it: sel_q in every word (the raw word as the capture stage selected it, read in
+// counted words only); n_last, w_rem and need_x at the start (need_x again at each choice and extra window);
+// the balances in every settle word, with which every window begins; mag_lo and mag_hi at each trial's
+// evaluation (the choice reads a slice's two only when its search kept one trial and cleared another, u
+// neither 0 nor 63, and the extra window reads mag_hi, which a search ending at u = 0 has written at every
+// trial); unreach_first at the start (0) and at the end, read with `failed` only.
 //
 // Widths: W 10 bits (1..1023), N - 1 8 bits (0..255), the word counter `left` 8 bits (at most N - 1 = 255
 // and SETTLE_K - 1); bal 11-bit signed (|bal| <= W <= 1023), mag_lo / mag_hi 10 bits; codes 6-bit two's
-// complement -32..31, trim[6*c +: 6] for comparator c = 7*s + i; the mask 28 bits, its first index 5 bits.
+// complement -32..31, trim[6*c +: 6] for comparator c = 7*s + i; the mask 28 bits, its first index 5 bits;
+// raw and sel_q 16 bits = 4 capture cycles x 4 slices (comparator k's decisions, [4*t + s]).
 module idryx_offset_cal (
   input  logic         clk,            // clk_word
   input  logic         rst_n,          // clk_word-domain reset, active low
   input  logic         run,            // 1: calibrate (from idle), 0: idle
   input  logic [9:0]   window,         // W, counted decisions a comparator a window
-  input  logic [111:0] raw,            // the capture stage's raw word, raw[28*t + 7*s + i] (clk_cap register)
+  input  logic [15:0]  raw,            // the capture stage's raw word, comparator k's decisions raw[4*t + s]
+                                       // (clk_cap register, selected there with ksel)
   input  logic [27:0]  host_we,        // the host writes comparator c's code this edge (ignored while busy)
   input  logic [5:0]   host_code,      // the code written
   output logic [167:0] trim,           // codes, trim[6*c +: 6]
@@ -180,12 +189,11 @@ module idryx_offset_cal (
   wire last_word = (state == S_RUN) && (phase == P_COUNT) && left_z;
   wire k_end = (state == S_RUN) && ((phase == P_CHOOSE && !(|at_bottom)) || (last_word && xwin));
 
-  // comparator k's 16 decisions of the raw word (four capture cycles, four slices): data, no reset (read
-  // only in counted words)
+  // comparator k's 16 decisions of the raw word (four capture cycles, four slices; the capture stage
+  // selects them with ksel), copied as they are: the register keeps the raw word's latency to the count at
+  // one word, which the settle words above are counted from; data, no reset (read only in counted words)
   always_ff @(posedge clk)
-    for (int t = 0; t < 4; t++)
-      for (int s = 0; s < NS; s++)
-        sel_q[4*t + s] <= raw[28*t + 7*s + 32'(k)];
+    sel_q <= raw;
 
   // the search's data, no reset (see Reset in the header): each is written before any word that reads it
   always_ff @(posedge clk)

@@ -4,7 +4,8 @@
 //
 // Clocks: clk_cap (2 GHz) registers the 28 latch bits and assembles the words (idryx_capture, the only
 // logic at 2 GHz); clk_word (500 MHz) is clk_cap divided by 4 inside idryx_capture and clocks everything else,
-// the offset calibration included (it counts the capture stage's raw word of latch bits). Resets: rst_n asserts
+// the offset calibration included (it counts the capture stage's raw word: comparator k's latch bits of each
+// slice, selected there at 2 GHz with the calibration's ksel, cal_ksel). Resets: rst_n asserts
 // asynchronously everywhere and is released synchronously in each domain by a two-flop synchroniser
 // (rst_cap_n on clk_cap, then rst_word_n on clk_word, which starts to toggle once the divider is out of
 // reset).
@@ -71,7 +72,8 @@ module idryx_rx (
   logic          prbs_lock;
   logic [31:0]   err_count, bit_count, lost_count;
   logic [167:0]  cal_trim;
-  logic [111:0]  raw;                 // the capture stage's raw word (u_cap.raw_q, clk_cap register)
+  logic [15:0]   raw;                 // the capture stage's raw word, comparator k's decisions (u_cap.raw_q,
+                                      // clk_cap register)
   logic          cal_busy, cal_done, cal_failed;
   logic [27:0]   cal_unreach;
   logic [4:0]    cal_first;
@@ -130,7 +132,7 @@ module idryx_rx (
   /* verilator lint_on UNUSEDSIGNAL */
 
   idryx_capture u_cap (
-    .clk_cap (clk_cap), .rst_n (rst_cap_n), .rst_word_n (rst_word_n), .therm (therm), .clk_word (clk_word), .codes (codes),
+    .clk_cap (clk_cap), .rst_n (rst_cap_n), .rst_word_n (rst_word_n), .therm (therm), .ksel (cal_ksel), .clk_word (clk_word), .codes (codes),
     .word_valid (word_valid), .raw (raw)
   );
 

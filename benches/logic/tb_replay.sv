@@ -45,7 +45,8 @@ module tb_replay;
 
   always #250 clk_cap = ~clk_cap;
 
-  idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .rst_word_n(rst_n), .therm(therm), .clk_word(clk_word), .codes(codes),
+  // no calibration here: ksel 0 (the raw word, left open, selects no latch bit)
+  idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .rst_word_n(rst_n), .therm(therm), .ksel(7'd0), .clk_word(clk_word), .codes(codes),
                        .word_valid(word_valid));
   idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .mults(mults), .d1(d1),
                    .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),

@@ -8,8 +8,9 @@ point (a real number of codes: the threshold is below the pair for codes below x
 m = ones_a_word(d) ones (0..4) in the first m capture cycles of the raw word, the same every word: a
 deterministic stand-in for a comparator with noise (m = 4 well below, 0 well above, 1 to 3 near the pair), so
 that a window's balance is model.calibration.word_balance(m, W) and the balances of the two codes around the
-target differ when x is off the middle (the nearer-code rule in both orders). Comparators whose k is not
-on ksel give 0. The raw word is driven on the falling edge from the trim bus in force, so the block's settle
+target differ when x is off the middle (the nearer-code rule in both orders). The raw word is the capture
+stage's selection with ksel, comparator k's decision of each slice (raw[4*t + s], capture cycle t, slice s),
+0 when ksel is 0. It is driven on the falling edge from the trim bus and ksel in force, so the block's settle
 words cover its latency here.
 """
 import os
@@ -45,7 +46,9 @@ class Pair:
         return ones_a_word(code - self.x[c])
 
     def raw(self, codes, ksel):
-        """The raw word, raw[28*t + 7*s + i], for the codes in force and the ksel lines."""
+        """The raw word as the capture stage selects it with the ksel lines, raw[4*t + s]: comparator k's
+        decision of slice s in capture cycle t, for the codes in force (0 unless ksel is one-hot: the
+        calibration's ksel is 0 or one line)."""
         v = 0
         if ksel == 0 or ksel & (ksel - 1):
             return 0
@@ -54,7 +57,7 @@ class Pair:
             c = 7 * s + k
             m = self.m(c, codes[c])
             for t in range(m):
-                v |= 1 << (28 * t + c)
+                v |= 1 << (4 * t + s)
         return v
 
     def balance(self, window):

@@ -31,7 +31,7 @@ Everything after the capture runs on `clk_word` (500 MHz, `clk_cap`/4), 16 symbo
 
 | Stage | Module | Register | Latency |
 |---|---|---|---|
-| latch bits → codes | `idryx_capture` | `therm_q` (clk_cap), 4:1 buffer, `word_q`, then `codes` on clk_word | the first capture cycle of a word reaches `codes` at the 6th clk_cap edge after it (edge E: `therm_q`; E+4: `word_q`; E+5: clk_word rises). The first clk_cap edge after reset is cycle 0 of word 0; `word_valid` rises with word 0 |
+| latch bits → codes | `idryx_capture` | `half_q` (clk_cap), 4:1 buffer, `word_q`, then `codes` on clk_word | the first capture cycle of a word reaches `codes` at the 6th clk_cap edge after it (edge E: `half_q`; E+4: `word_q`; E+5: clk_word rises). The first clk_cap edge after reset is cycle 0 of word 0; `word_valid` rises with word 0 |
 | FFE | `idryx_ffe` | `cur_q`, `hist_q` (the current word's codes, three of the word before), then `y` | one word for the pre-cursor (the next word's symbol 0), then y registered. A product is one of the tap's odd multiples (t, 3t, 5t, 7t, registered with the taps in force by `idryx_sslms`) selected by the code and inverted or not; y is a carry-save sum ending in one Kogge-Stone adder. Registered with y: the word's d1 and 3·d1, its outer-level flag and its window's signs |
 | DFE slices | `idryx_dfe` | `smap_q`, `emap_1` | the 64 slices z(s') and their 64 error signs |
 | DFE maps | `idryx_dfe` | `cmap_q` | the 16 maps composed as a log-depth (Sklansky) prefix: C_j maps the previous word's last decision to decision j |

@@ -43,11 +43,14 @@ register block's settings and `reg_rdata`, the sequencer's control, flags and ou
 bug takes the codes' reset out (`tests/faults/offset_cal_trims_without_reset.patch`, applied to a copy of
 `rtl/` by `tests/test_fault_patches.py`), and the reset test then counts 184 unknown outputs (the 168 trim
 bits and the 16 of `reg_rdata`). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
-word's raw latch bits (28 a capture cycle, four cycles: `raw_q`, a clk_cap register written with the word's
-codes and held for four capture cycles) to `idryx_offset_cal`, which runs in the word domain. Its code sum
-is split at its first register (the majority and the first full adders ahead of it, where the latch bits
-leave time; the design-failure note "Logic: the capture stage's code sum at 2 GHz after ABC's area
-mapping").
+word's raw latch bits to `idryx_offset_cal`, which runs in the word domain: only comparator k's bit of each
+slice, selected at 2 GHz with the calibration's one-hot `cal_ksel` (4 a capture cycle, four cycles: `raw_q`, a
+clk_cap register written with the word's codes and held for four capture cycles; all 0 while `cal_ksel` is 0).
+The calibration changes `cal_ksel` only with k and counts no word in the 10 settle words after each change,
+so every word that it counts holds the decisions that a selection of comparator k from all 28 latch bits in
+the word domain would give. The capture stage's code sum is split at its first register (the majority and
+the first full adders ahead of it, where the latch bits leave time; the design-failure note "Logic: the
+capture stage's code sum at 2 GHz after ABC's area mapping").
 
 ## Register map (`rtl/idryx_regs.sv`)
 
@@ -111,8 +114,8 @@ pair instead of the CTLE's output), ladder_zero = 0 (the ladder at the span in u
 k puts the pair at comparator k's target at that span, V_k(N) = T_k(N) / G0 at the slice input. Comparator k
 then decides the pair against its own reference through everything that the signal passes after the CTLE,
 and its decision says on which side of the pair its threshold lies. The block runs in the word domain on the
-capture stage's raw word (four decisions of each comparator a word), so the capture stage is the only
-2 GHz logic.
+capture stage's raw word (four decisions a word of comparator k of each slice, which the capture stage
+selects with `cal_ksel`), so the capture stage is the only 2 GHz logic.
 
 - For k = 0..6 in turn, comparator k of all four slices is searched at once, with four balance counters
   shared across k (bal = ones − zeros of each slice's comparator k over a window): a successive-approximation
@@ -148,11 +151,11 @@ capture stage's raw word (four decisions of each comparator a word), so the capt
   keeps its code of the last pass (0 after reset).
 - Size: the 28 code registers (168 flops), four 11-bit balance counters, four pairs of 10-bit magnitudes,
   the 16 selected decisions of the word, the mask and its index, the 7 ksel lines and the window's counters:
-  386 flip-flops and 4 482 generic gates in Yosys's own generic synthesis of the block alone
+  387 flip-flops and 4 239 generic gates in Yosys's own generic synthesis of the block alone
   (`yosys -p "read_slang rtl/idryx_offset_cal.sv; synth -top idryx_offset_cal -flatten; stat"`; not the kit's
   cells, not the flow), in the word domain, in place of the 28 engines at 2 GHz that it replaces (7 688 cells
-  and 989 flops in the design review's mapping); the capture stage gains the raw word's 84 + 112 flops at
-  2 GHz.
+  and 989 flops in the design review's mapping); the capture stage gains the raw word's 4 + 12 + 16 flops at
+  2 GHz (comparator k's bit of each slice, selected there with ksel, its word buffer and `raw_q`).
 
 **A new span.** The thresholds, and so the codes, move with the span. The sequencer calibrates at the span in
 use when it starts (the host's, 3 at reset, or the forced one) and again after the second span pass when that
