@@ -112,11 +112,14 @@ def run_measured(folder, text, expect):
         t0 = time.time()
         proc = subprocess.Popen(spice.ngspice_command(deck), cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         # ngspice's own peak resident memory (VmHWM after its exec; the rusage of a child also holds the
-        # forked Python's), read once a second until it exits
+        # forked Python's), read once a second until os.wait4 below has reaped it. The watcher must not
+        # reap the child itself (Popen.poll would): the wait4 here would then find no child and lose its
+        # CPU seconds
         hwm = [0.0]
+        reaped = threading.Event()
 
         def poll():
-            while proc.poll() is None:
+            while not reaped.is_set():
                 try:
                     with open(f"/proc/{proc.pid}/status") as fh:
                         for line in fh:
@@ -124,11 +127,15 @@ def run_measured(folder, text, expect):
                                 hwm[0] = max(hwm[0], float(line.split()[1]) / 1024.0)
                 except OSError:
                     pass
-                time.sleep(1.0)
+                reaped.wait(1.0)
 
         watcher = threading.Thread(target=poll, daemon=True)
         watcher.start()
-        _, status, ru = os.wait4(proc.pid, 0)
+        try:
+            _, status, ru = os.wait4(proc.pid, 0)
+        finally:
+            reaped.set()
+        watcher.join()
         wall = time.time() - t0
     proc.returncode = os.waitstatus_to_exitcode(status)
     log_text = open(os.path.join(folder, "run.log"), errors="replace").read()

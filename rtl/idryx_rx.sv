@@ -13,10 +13,10 @@
 // idryx_ffe (y registered, one word of latency for the pre-cursor first) -> idryx_dfe (three registers: the
 // slices, the look-ahead maps, then the decisions dec and the selected error signs) -> idryx_prbs7's checker and
 // idryx_mm (phase_code, from the decisions and error signs) on the registered word, and idryx_sslms (delayed
-// sign-sign LMS: gradient sums, accumulators, then the taps in force and their multiples, which the FFE reads;
-// a word's update is in force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer), idryx_offset_cal
-// (each comparator at its own reference), idryx_regs (the register port). The PRBS7 generator of idryx_prbs7 is held still: this top has
-// no transmit pin.
+// sign-sign LMS: gradient sums, accumulators, then the taps in force and 3 times each, which the FFE reads;
+// a word's update is in force LMS_DELAY = 6 words after the next). Control: idryx_train (the sequencer),
+// idryx_offset_cal (each comparator at its own reference), idryx_regs (the register port). The PRBS7
+// generator of idryx_prbs7 is held still: this top has no transmit pin.
 // Outputs to the analog lane:
 //   th_cal      = the calibration step (or the host's cal bit): the followers take the calibration pair
 //   cal_ksel    = the calibration pair's one-hot comparator lines (cal_ref's ksel0..6), 0 outside the
@@ -132,7 +132,8 @@ module idryx_rx (
   /* verilator lint_on UNUSEDSIGNAL */
 
   idryx_capture u_cap (
-    .clk_cap (clk_cap), .rst_n (rst_cap_n), .rst_word_n (rst_word_n), .therm (therm), .ksel (cal_ksel), .clk_word (clk_word), .codes (codes),
+    .clk_cap (clk_cap), .rst_n (rst_cap_n), .rst_word_n (rst_word_n), .therm (therm), .ksel (cal_ksel),
+    .clk_word (clk_word), .codes (codes),
     .word_valid (word_valid), .raw (raw)
   );
 
@@ -170,7 +171,8 @@ module idryx_rx (
   // ---------------------------------------------------------------- control
   idryx_offset_cal u_cal (
     .clk (clk_word), .rst_n (rst_word_n), .run (cal_run), .window (cal_window), .raw (raw),
-    .host_we (trim_we), .host_code (trim_wdata), .trim (cal_trim), .ksel (cal_ksel), .busy (cal_busy), .done (cal_done), .failed (cal_failed),
+    .host_we (trim_we), .host_code (trim_wdata), .trim (cal_trim), .ksel (cal_ksel), .busy (cal_busy),
+    .done (cal_done), .failed (cal_failed),
     .unreach (cal_unreach), .unreach_first (cal_first)
   );
 
@@ -206,7 +208,8 @@ module idryx_rx (
     .unreach (cal_unreach), .prbs_lock (prbs_lock),
     .span_used (span), .err_count (err_count), .bit_count (bit_count), .lost_count (lost_count),
     .phase_code (phase_code),
-    .ph_off (ph_off), .scan_run (scan_run), .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1), .trim_used (trim)
+    .ph_off (ph_off), .scan_run (scan_run), .words (words), .mm_acc (mm_acc), .mm_m (mm_m), .taps (taps), .d1 (d1),
+    .trim_used (trim)
   );
 
   // ---------------------------------------------------------------- outputs to the lane

@@ -76,7 +76,8 @@
 //            taps are frozen from the end of this step on.
 //   5 LOCK   the PRBS7 checker's lock; fails with cause 6 after `to_lock` words.
 //   6 CHECK  a window of `check_words` words (32 bits a word) with no new error and the lock held; a word
-//            with an error or without lock restarts the window; fails with cause 7 after `to_check` words (at least one window).
+//            with an error or without lock restarts the window; fails with cause 7 after `to_check` words
+//            (at least one window).
 //            The first error seen after an adaptation also loads the reset taps (main 64, the others 0),
 //            once (`restored` = 1): adaptation is kept only when it gives an error-free window first.
 //            Why: with 3-bit codes the data decisions are the flash's own comparators at 0 and +-4 delta

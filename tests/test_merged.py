@@ -225,3 +225,20 @@ def test_the_check_takes_the_corner_s_header_and_fails_without_it(tmp_path, monk
         merge_check.setup(str(run), str(tmp_path / "out"))
     with pytest.raises(merge_check.CheckError):
         merge_check.header_from(str(tmp_path / "missing"))
+
+
+def test_a_measured_run_keeps_its_figures_cpu_and_memory(tmp_path):
+    """A divider with a known answer: the figure, the CPU seconds that wait4 returns (the watcher of the
+    memory must not reap the child first), and ngspice's own peak memory; a run that prints no figure asked
+    for fails."""
+    from benches import merge_check as mc
+    # the divider's operating point, then a transient of some 1.2 million points, so that the run lasts
+    # beyond the watcher's first reading and holds tens of megabytes
+    short = "* divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\nC1 b 0 1p\n.control\nop\nlet vb = v(b)\nprint vb\n"
+    text = short + "tran 8f 10n\n.endc"
+    figs, use = mc.run_measured(str(tmp_path / "div"), text, ["vb"])
+    assert figs["vb"] == pytest.approx(0.75, abs=1e-6)
+    assert use["cpu_s"] > 0.0 and use["wall_s"] > 0.0
+    assert use["peak_mb"] > 20.0
+    with pytest.raises(Exception, match="vb2"):
+        mc.run_measured(str(tmp_path / "div2"), short + ".endc", ["vb2"])

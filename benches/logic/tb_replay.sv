@@ -46,10 +46,10 @@ module tb_replay;
   always #250 clk_cap = ~clk_cap;
 
   // no calibration here: ksel 0 (the raw word, left open, selects no latch bit)
-  idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .rst_word_n(rst_n), .therm(therm), .ksel(7'd0), .clk_word(clk_word), .codes(codes),
-                       .word_valid(word_valid));
-  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .taps(taps), .taps3(taps3), .d1(d1),
-                   .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
+  idryx_capture u_cap (.clk_cap(clk_cap), .rst_n(rst_n), .rst_word_n(rst_n), .therm(therm), .ksel(7'd0),
+                       .clk_word(clk_word), .codes(codes), .word_valid(word_valid));
+  idryx_ffe u_ffe (.clk(clk_word), .rst_n(rst_n), .codes(codes), .valid(word_valid), .taps(taps), .taps3(taps3),
+                   .d1(d1), .d3(d3), .outer_rule(outer_rule), .y(y), .y_valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
                    .outer_w(outer_w), .v_nz(v_nz_w), .v_neg(v_neg_w));
   idryx_dfe u_dfe (.clk(clk_word), .rst_n(rst_n), .y(y), .valid(y_valid), .d1_w(d1_w), .d3_w(d3_w),
                    .outer_w(outer_w), .v_nz_w(v_nz_w), .v_neg_w(v_neg_w), .dec(dec),

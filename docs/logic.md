@@ -410,42 +410,44 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   | clk_cap (500 ps) | −694 ps (calibration) | −395 ps (calibration's evaluation) | −357 ps (calibration's down-counter) | −97 ps (calibration's balance counters) |
 
   In the registered pipeline the tap loop's stages have +329 ps (FFE), +881 ps (DFE) and +437 ps (LMS).
-- Size in the stock flow's own synthesis (its step 1_2_yosys in `make flow` at commit 6672e4b, a clean tree,
-  whose RTL and flow settings are those of 08b73e7: flat, SS libraries, ABC at 2000 ps, the design's adder
-  map; `synth_stat.txt`, and the netlist's cells counted by type): **28 776 cells, 3 724 µm²** (1 063 µm²
-  sequential), of them **2 880 flops** (923 with an asynchronous set and reset, DFFASRHQNx1) and 2 230
-  buffers that ABC puts on the nets of large fanout, which the flow's floorplan removes before placement
-  (`remove_buffers`): 26 546 cells besides them. At 8c8f04d the same step gave 39 716 cells, 5 068 µm²,
-  3 527 flops (1 435 with a set or reset). By block, from the same command with `SYNTH_HIERARCHICAL=1
-  SYNTH_MINIMUM_KEEP_SIZE=0` on the same tree (each block synthesised apart, 31 768 cells in all: the flat
-  synthesis shares and removes about 3 000 more across the blocks' ports):
+- Size in the stock flow's own synthesis (its step 1_2_yosys in `flow/run.sh` on a clean clone of commit
+  9632b9b: flat, SS libraries, ABC at 2000 ps, the design's adder map; `synth_stat.txt`, and the netlist's
+  cells counted by type): **25 802 cells, 3 427 µm²** (962 µm² sequential), of them **2 603 flops** (923
+  with an asynchronous set and reset, DFFASRHQNx1) and 1 692 buffer cells, most of them ABC's on the nets of
+  large fanout. At 08b73e7 the same step gave 28 776 cells (2 880 flops); at 8c8f04d 39 716 cells,
+  5 068 µm², 3 527 flops (1 435 with a set or reset). By block, from the same command with
+  `SYNTH_HIERARCHICAL=1 SYNTH_MINIMUM_KEEP_SIZE=0` on the same tree (each block synthesised apart, 27 586
+  cells in all: the flat synthesis shares and removes about 1 800 more across the blocks' ports):
 
   | block | cells | µm² |
   |---|---|---|
-  | FFE (`idryx_ffe`) | 9 753 | 1 110 |
-  | DFE (`idryx_dfe`) | 5 718 | 804 |
-  | offset calibration (`idryx_offset_cal`) | 4 292 | 525 |
-  | sequencer (`idryx_train`) | 3 585 | 456 |
-  | LMS (`idryx_sslms`) | 2 982 | 395 |
-  | registers (`idryx_regs`) | 2 262 | 285 |
-  | capture (`idryx_capture`) | 1 412 | 247 |
-  | PRBS7 checker (`idryx_prbs7`) | 984 | 130 |
+  | FFE (`idryx_ffe`) | 7 821 | 990 |
+  | DFE (`idryx_dfe`) | 5 700 | 801 |
+  | sequencer (`idryx_train`) | 3 640 | 465 |
+  | offset calibration (`idryx_offset_cal`) | 3 138 | 412 |
+  | LMS (`idryx_sslms`) | 2 397 | 316 |
+  | registers (`idryx_regs`) | 2 265 | 282 |
+  | PRBS7 checker (`idryx_prbs7`) | 984 | 132 |
+  | capture (`idryx_capture`) | 861 | 146 |
   | Mueller-Muller (`idryx_mm`) | 627 | 79 |
   | top (`idryx_rx`: the reset synchronisers, the phase sum, the tap saturation flags) | 153 | 14 |
 
-  The aim was at most 27 000 cells after the flow's synthesis; 28 776 misses it (the design-failure note
-  "Logic: the cells of the flow's synthesis", open).
+  The aim was at most 27 000 cells after the flow's synthesis: 25 802 meets it.
   What moved it from 39 716 (each step's figure in the design-failure note "Logic: the cells of the flow's
   synthesis"): the Mueller-Muller detector on the DFE's error signs and the DFE without its three copies of y
   (`docs/equaliser.md`, section "Mueller-Muller timing"); the design's adder map (`flow/adders.v`: full adders
   on the kit's full-adder cell, half adders left to ABC) with Yosys's Brent-Kung carries; ripple-carry sums
   of full adders at the end of the FFE's trees and plain sums in the DFE's 64 candidates and the checker's
-  bit count; no reset on 511 data flops (each module's header, paragraph "Reset"). Then, for the timing
-  after placement, 579 cells back: the capture's last level of the code sum in the word domain, the FFE's
-  codes decoded before its register and the checker's count as one multi-operand sum. What is left is the
-  datapath's own: 80 products a word (a 4:1 selection of a tap's odd multiples and an inversion each), 16
-  five-operand sums, 64 candidate sums with their slices and error signs, and the 16-symbol prefix of the
-  DFE's maps; and the control blocks' counters, compares and registers.
+  bit count; no reset on 511 data flops (each module's header, paragraph "Reset"); then, for the timing
+  after placement, 579 cells back (the capture's last level of the code sum in the word domain, the FFE's
+  codes decoded before its register and the checker's count as one multi-operand sum). Then 2 974 fewer:
+  the FFE's products as two operands from the code's bits (±4t, and ±t or ±3t by a 2:1 selection) in a
+  ten-operand carry-save sum, in place of a 4:1 selection of four odd multiples and an inversion (the LMS
+  registers 3t only); the calibration's code written from one selection a slice in one place; and the raw
+  word of latch bits selected in the capture stage (16 bits a word for 112). What is left is the
+  datapath's own: 160 operands a word and 16 ten-operand sums, 64 candidate sums with their slices and
+  error signs, and the 16-symbol prefix of the DFE's maps; and the control blocks' counters, compares and
+  registers.
 
 ## The stock OpenROAD flow (`flow/`, the flow bench)
 

@@ -42,6 +42,12 @@ of that size decides nothing.
 | the kept RTL (da11386), the flow's own run | 28 197 | | | the flow: below |
 | da11386's flow after its clock tree and global route (placement parasitics; slow corner): the capture's word buffer behind two full-adder cells −13 ps, the checker's count +8 ps, the FFE's sums +46 ps | | | | |
 | the capture's last level of the code sum in the word domain, the FFE's codes decoded before its register, the checker's count as one multi-operand sum (08b73e7) | 28 776 | | | yes: +92 ps of setup slack after the clock tree against −67 ps at da11386, for 579 cells |
+| 111e59a as it was (the same RTL as 08b73e7), again | 28 776 | +86 ps (calibration) | +80 ps | |
+| the FFE's products from the code's bits, v = 4σ₂ + 2σ₁ + σ₀ (σ = ±1): fifteen inversions of the tap a symbol, as one plain sum of the fifteen operands and the negations' +1s | 29 257 | −539 ps (the FFE) | | no |
+| the FFE's products as two operands, ±4t and ±t or ±3t (a 2:1 selection), ten operands and the +1s as two popcounts in a written-out carry-save tree of five levels and a ripple-carry adder | 27 893 | +67 ps (the FFE) | +80 ps | replaced below; its flow to the clock tree: the FFE's sums +58 ps with placement parasitics |
+| the same with the codes' bits decoded before the FFE's register, the inverted w operand's +1 in the free bit 0 of the 4t operand, the +2s in one popcount, one offset constant (39c6c85) | 27 660 | +78 ps (calibration; the FFE +349 ps) | +80 ps | yes |
+| and the calibration's code written from one selection a slice, in one place (39c6c85) | 26 644 | +74 ps (the checker's count; the calibration +196 ps) | +80 ps | yes |
+| the capture stage selecting comparator k's latch bits with ksel at 2 GHz: a 16-bit raw word for 112, no therm_q (3b2a6fe, on 111e59a's RTL) | 27 889 | | | yes (merged in 9632b9b) |
 
 Why the platform's adder map failed first: it puts every half adder, as in each increment, decrement and
 compare of the control logic, on the kit's half-adder cell, which has one weak drive and inverted outputs:
