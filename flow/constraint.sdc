@@ -41,9 +41,20 @@ set_timing_derate -early 0.95
 # which the offset calibration counts in the word domain; synthesis names its flops after the output port
 # raw that they drive, u_cap.raw[...]) one capture cycle before clk_word rises and holds
 # them for the three capture cycles after that edge, so their hold check is against the next write, three
-# capture cycles later (the setup check keeps its one capture cycle). Every other crossing is timed as it
-# stands: the calibration, its flags and the trims are word-domain logic.
+# capture cycles later (the setup check keeps its one capture cycle).
 set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_cap.full_q* u_cap.raw*}] -to [idryx_objects clocks clk_word]
+
+# The one word-to-capture crossing: the calibration's comparator select. idryx_capture selects comparator
+# k's latch bit of each slice at 2 GHz (u_cap.kbit_q) with idryx_offset_cal's one-hot ksel, a word-domain
+# register. ksel changes only where a comparator's search starts or ends, and the calibration counts no raw
+# word for its SETTLE_K = 10 words after a change, so the selected bit has to settle within two capture
+# cycles, not one. A one-cycle check can't be met: the word clock's tree starts behind the divider, about
+# 470 ps after the capture clock's in the routed design (the flow at 9632b9b: -249 ps of setup slack at the
+# slow corner on this path). Setup within two capture cycles; hold as for one (against the capture edge of
+# the word clock's own edge). Every other crossing is timed as it stands: the calibration, its flags and the
+# trims are word-domain logic.
+set_multicycle_path -setup 2 -from [idryx_objects cells {u_cal.ksel*}] -to [idryx_objects cells {u_cap.kbit_q*}]
+set_multicycle_path -hold 1 -from [idryx_objects cells {u_cal.ksel*}] -to [idryx_objects cells {u_cap.kbit_q*}]
 
 # Inputs. therm: the 28 SR-latch bits, settled 40 % of a capture cycle after the clock edge (the latches
 # resolve behind the comparators' decision). The register port: 20 % of a word cycle, from the host logic

@@ -30,8 +30,10 @@
 //     decisions of a word in each slice. raw_q is a clk_cap register read only by clk_word flops, with
 //     word_q's timing (written one capture cycle before clk_word rises, then held for four capture cycles).
 //     ksel is a clk_word register read here at 2 GHz: a ksel written at a word edge E is in force at kbit_q
-//     from the next clk_cap edge on, so every raw word that the calibration registers from E + 2 on is
-//     selected with it alone (its latch bits taken 3 capture cycles after E and later). The calibration
+//     from the next clk_cap edge on in simulation, and from the second one on in the routed design (the
+//     word clock's tree lies behind the divider; flow/constraint.sdc gives this crossing two capture
+//     cycles of setup), so every raw word that the calibration registers from E + 2 on is selected with it
+//     alone (its latch bits taken 3 capture cycles after E and later). The calibration
 //     changes ksel only together with its k, at a comparator's end, and counts no word in the SETTLE_K = 10
 //     words after that change, far more than this path's latency; so the words that it counts hold the
 //     same decisions as a selection of comparator k from all 28 latch bits in the word domain.

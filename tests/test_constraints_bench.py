@@ -196,6 +196,7 @@ def test_the_design_sdc_on_a_small_netlist(tmp_path):
 
 @pytest.mark.parametrize("old,new", [
     ("{u_cap.word_q* u_cap.full_q* u_cap.raw*}", "{u_cap.word_q* u_cap.fill_q* u_cap.raw*}"),   # one of a list
+    ("{u_cap.kbit_q*}]", "{u_cap.kbit*_q}]"),                             # the select's capture register
     ("reg_addr[*] reg_wdata[*]", "reg_addr[*] reg_data[*]"),               # a bus port that is not there
     ("nets clk_word", "nets clk_wrd"),                                     # the word clock's net
 ])
