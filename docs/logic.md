@@ -492,8 +492,12 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   when one matches nothing (OpenSTA alone only warns); the word clock's net must have exactly one driver.
 - A 5 % on-chip-variation derate on every late and early path (`set_timing_derate -late 1.05` and
   `-early 0.95`), 10 ps of clock uncertainty; the capture-to-word crossing's hold is checked against the
-  next write of the word buffer (`idryx_capture` holds it three capture cycles after clk_word rises);
-  `rst_n` reaches only the two reset synchronisers and is not timed; input and output delays of 20 % (40 %
+  next write of the word buffer (`idryx_capture` holds it three capture cycles after clk_word rises); the
+  one word-to-capture crossing, the calibration's comparator select `ksel` into the capture stage's
+  `kbit_q`, has two capture cycles of setup (it changes only at a comparator's start or end, ten words
+  before any counted word; the word clock's tree starts behind the divider, about 470 ps after the capture
+  clock's: the design-failure note "Logic: the calibration's comparator select crossing into the capture
+  clock"); `rst_n` reaches only the two reset synchronisers and is not timed; input and output delays of 20 % (40 %
   for the latch bits) of their clock's cycle.
 - `flow/final_report.tcl` runs in the flow's final report step (its `POST_FINAL_REPORT_TCL`): the worst slack
   of every path group at each corner apart (the stock report gives each check at its worst corner only),

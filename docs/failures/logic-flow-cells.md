@@ -1,9 +1,8 @@
 # Logic: the cells of the flow's synthesis
 
-**Status.** Open: the flow's synthesis gives 28 776 cells at 08b73e7 (28 197 at da11386, before three
-changes for timing after placement) against the aim of at most 27 000; at da11386 26 034 of them were
-besides the 2 163 buffers that ABC adds and the flow's floorplan removes. The steps below took it from
-39 716. The flow's figures with it: the section "The flow at this size" below.
+**Status.** Fixed: the flow's synthesis gives 25 802 cells at 9632b9b (and at 2821197, which changes only
+the constraints), against the aim of at most 27 000; 28 776 at 08b73e7, 39 716 at 8c8f04d. The steps below
+took it there. The flow's figures with it: the section "The flow at this size" below.
 
 Why the size matters: the flow is the critical path of the sign-off run, and its detailed route follows the
 routed cell count (at 8c8f04d: 40 044 cells, 29 minutes and 11 920 CPU s of the detailed route on eight
@@ -68,13 +67,33 @@ With those copies gone for the detector, the selected z needs y at the selection
 and the 256 flops of their maps; by that count it would save no more than a few hundred cells, and it adds a
 word of delay to the LMS. Not simulated.
 
-What is left (by block, the hierarchical synthesis of the same commit, `docs/logic.md`, section "Lint and
-synthesis"): FFE 9 714, DFE 5 710, calibration 4 338, sequencer 3 572, LMS 2 946, registers 2 245, capture
-1 145, checker 887, detector 627. The FFE is the specification's five taps over 16 symbols: 80 products a
-word, each a 4:1 selection of a tap's odd multiples and an inversion, and 16 five-operand sums; the trials
-above found no cheaper form of its sums.
+What was left at 08b73e7 (by block, the hierarchical synthesis): FFE 9 714, DFE 5 710, calibration 4 338,
+sequencer 3 572, LMS 2 946, registers 2 245, capture 1 145, checker 887, detector 627. Where the last three
+steps took the FFE, the calibration and the capture stage: the FFE's 4:1 selections of a tap's odd
+multiples took about 5 cells a product bit (its AND-OR cells, 4 795 for 80 products of 11 bits), so each
+product became two operands from the code's bits, v = 4 sigma_2 + w with w in {-3, -1, 1, 3}: +-4t and +-t
+or +-3t, each an inversion (and one 2:1 selection), in a ten-operand carry-save sum; the calibration wrote
+comparator k's code in three places of its search, each with a selection of its own a comparator, and now
+writes it once from one selection a slice; the capture stage copied all 28 latch bits of four capture
+cycles for the calibration, which reads comparator k's, and now selects them with ksel at 2 GHz. At
+9632b9b, by block (`docs/logic.md`, section "Lint and synthesis"): FFE 7 821, DFE 5 700, sequencer 3 640,
+calibration 3 138, LMS 2 397, registers 2 265, checker 984, capture 861, detector 627.
 
 ## The flow at this size
+
+At 2821197 (the RTL of 9632b9b, and the constraints' two capture cycles for the calibration's select:
+the design-failure note "Logic: the calibration's comparator select crossing into the capture clock"):
+`flow/run.sh` on a clean clone, eight threads, nothing else running on this 8-core machine: 0 route
+violations after 5 iterations of the detailed router (5 991, 747, 390, 15, 0); worst setup slack +125.8 ps
+at the slow corner and +231.3 ps at the fast corner, worst hold slack +67.4 ps slow and +27.6 ps fast, with
+the 5 % derate; 26 544 cells placed, 3 543 µm², on a 9 323 µm² die; 1 233 s of wall time from start to end
+(1 098 s and 4 756 CPU s by its step logs; `benches/flow.py --read-only` on the run), the detailed route
+519 s of wall and 3 571 CPU s (0.135 CPU s a cell). `docs/layout.png` from that run. The same at 9632b9b,
+before the constraint (a one-thread synthesis and short tests beside it): 0 violations after 7 iterations
+(5 838 to 0), 26 574 cells, 1 245 s, and -249.4 ps of
+setup slack at the slow corner on that crossing.
+
+The same at 08b73e7's size:
 
 With the kit's own asap7 designs' placement settings (no cell padding, routability-driven global placement,
 which this design used from b96d523 to 8b8f03f): `make flow` on a clean clone of 6672e4b (the RTL and flow

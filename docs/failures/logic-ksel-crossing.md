@@ -1,0 +1,27 @@
+# Logic: the calibration's comparator select crossing into the capture clock
+
+**Status.** Fixed in the constraints: `flow/constraint.sdc` gives the path from the calibration's `ksel`
+register to the capture stage's `kbit_q` two capture cycles of setup (hold as for one); the routed figures
+with it are the flow bench's (the logic page, section "The stock OpenROAD flow").
+
+**Seen.** With the raw word selected in the capture stage (the capture stage takes comparator k's latch bit
+of each slice with the calibration's one-hot `ksel` at 2 GHz, `u_cap.kbit_q`, in place of all 28 latch bits
+of four capture cycles), `flow/run.sh` on a clean clone of 9632b9b (eight threads, the machine otherwise
+idle) routed with 0 violations but ended at -249.4 ps of worst setup slack at the slow corner and -42.4 ps at
+the fast corner, both on this path (the flow's final report): `u_cal.ksel[2]` launched by the word clock at
+564 ps of clock latency (the capture clock's tree to the divider flop `u_cap.ph[1]`, its inverter, then the
+word clock's own tree), 108 ps of clock-to-output, an inverter, an AO222 and an OR3, at 831.6 ps, against
+the next capture edge at 500 ps plus its 94 ps of tree.
+
+**Cause.** The only crossing from the word clock into the capture clock. The word clock is the divider's
+flop output, so its tree starts about 470 ps after the capture clock's: a one-capture-cycle check from any
+word-domain flop to a capture flop is left with nothing. Before, every crossing ran the other way (the
+capture stage's word, flag and raw word into the word domain, with their own multicycle hold).
+
+**Fix.** The path's timing is what its function needs: `ksel` changes only where a comparator's search
+starts or ends, and the calibration counts no raw word for SETTLE_K = 10 words after a change, so the
+selected bit only has to settle within two capture cycles. `set_multicycle_path -setup 2` and `-hold 1` from
+`u_cal.ksel*` to `u_cap.kbit_q*` (the constraints case netlist names both registers, and a pattern that
+matches nothing stops the bench). In simulation the new `ksel` is in force at `kbit_q` one capture edge
+after its word edge, in the routed design at the second; the words that the calibration counts are the same
+either way (the capture stage's header).
