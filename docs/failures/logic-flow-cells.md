@@ -90,8 +90,7 @@ the 5 % derate; 26 544 cells placed, 3 543 µm², on a 9 323 µm² die; 1 233 s 
 (1 098 s and 4 756 CPU s by its step logs; `benches/flow.py --read-only` on the run), the detailed route
 519 s of wall and 3 571 CPU s (0.135 CPU s a cell). `docs/layout.png` from that run. The same at 9632b9b,
 before the constraint (a one-thread synthesis and short tests beside it): 0 violations after 7 iterations
-(5 838 to 0), 26 574 cells, 1 245 s, and -249.4 ps of
-setup slack at the slow corner on that crossing.
+(5 838 to 0), 26 574 cells, 1 245 s, and -249.4 ps of setup slack at the slow corner on that crossing.
 
 The same at 08b73e7's size:
 
