@@ -1,14 +1,13 @@
 # Idryx
 
-**Status:** signed off with the release bars. CI's sign-off run at commit d223266 (`bash .ci/run` on a clean clone
+**Status:** signed off with the release bars. CI's sign-off run at commit 1076b17 (`bash .ci/run` on a clean clone
 with an empty HOME; `signoff run signoff/idryx.toml --release`) ended in **SIGNOFF PASS**: every row of the
 specification met (26 of 26 items), the four planted faults caught, nothing open; `signoff/pending` holds no row.
-`.ci/run` took 2 601 s (43 minutes) on 8 cores (`docs/ci_time.md`), within the project's 55-minute budget
-and above the specification's aim of 30; the flow bench 23 minutes of it beside the lane benches (22 on
-the machine alone), routed with worst setup slack +75.8 / +244.1 ps and hold +70.4 / +28.7 ps at the slow /
-fast corner. Open (none of them a row of the specification): the logic is 28 776 cells after the flow's
-synthesis against the 27 000 aimed at (the design-failure note "Logic: the cells of the flow's synthesis");
-the CTLE's own offset is still outside every calibration (no loop cancels it); the benches drive the
+`.ci/run` took 2 554 s (43 minutes) on 8 cores (`docs/ci_time.md`), within the project's 55-minute budget
+and above the specification's aim of 30; the flow bench 22 minutes of it beside the lane benches (21 on
+the machine alone), routed with worst setup slack +125.8 / +231.3 ps and hold +67.4 / +27.6 ps at the slow /
+fast corner, the logic 25 802 cells after the flow's synthesis. Open (none of them a row of the
+specification): the CTLE's own offset is still outside every calibration (no loop cancels it); the benches drive the
 comparators' trim lines from ideal sources, not from a CMOS inverter a line; `make lane-long` (1 152 bits a
 corner) has not been run with the calibration at the references. Each design failure on the way and its
 status: the index below ("Design failures").
@@ -40,18 +39,20 @@ the two channels are the project's own RLGC ladders in `channels/`.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
-**Status in full.** The sign-off run in CI at commit d223266 holds the release bars (`make test` runs `make
+**Status in full.** The sign-off run in CI at commit 1076b17 holds the release bars (`make test` runs `make
 signoff SIGNOFF_RELEASE=1`, i.e. `signoff run signoff/idryx.toml --release`, which takes no open row and passes
 only on SIGNOFF PASS) and ended in SIGNOFF PASS: every row of the specification is met, the five layout rows of
 the logic's flow among them, and the four planted faults are caught. The pending list `signoff/pending` holds
 nothing. `.ci/run` took 43 minutes on 8 cores (`docs/ci_time.md`, beside the design review's run at
-8c8f04d: 99.5 minutes), the sign-off run's spec part 2 249 s and its faults 247 s. What took the flow off
-the run's critical path: the logic from 39 716 to 28 776 cells after the flow's synthesis (the
+8c8f04d: 99.5 minutes), the sign-off run's spec part 2 212 s and its faults 223 s. What took the flow off
+the run's critical path: the logic from 39 716 to 25 802 cells after the flow's synthesis (the
 Mueller-Muller detector on the DFE's error signs, the DFE without its copies of y, the design's adder map
-with the kit's full-adder cell, no reset on 511 data flops: `docs/logic.md`, section "Lint and synthesis"),
+with the kit's full-adder cell, no reset on 511 data flops, the FFE's products as two operands from the
+code's bits, the calibration's code written once, the raw word selected at capture: `docs/logic.md`,
+section "Lint and synthesis"),
 and every ngspice run of the benches at a lower priority than the flow's steps (`docs/ci_time.md`, "Who gets
 a core"). Every figure of the lane, the model,
-the blocks and the logic's bench in that run equals that of the run at 8491fbb (the tables that `make docs`
+the blocks and the logic's bench in that run equals that of the runs at d223266 and 8491fbb (the tables that `make docs`
 writes from each run's folder into the datasheet, the offsets page and the model page, compared); the
 flow's figures and the CPU and wall seconds moved.
 
@@ -82,18 +83,19 @@ arithmetic, error slicer and timing loop: `docs/equaliser.md`. The logic's ports
 
 ## Results
 
-From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit d223266 (it runs `make
+From one sign-off run, `bash .ci/run` on a clean clone with an empty HOME at commit 1076b17 (it runs `make
 test`, whose `signoff run signoff/idryx.toml --release` runs every bench at every corner side by side), on the
 schematic with junction areas: every block in transistors, pre-layout, nothing extracted; the logic in RTL
 and, for the flow's rows, routed by the stock flow (its own extraction, no layout of the analog blocks). It
-ended in **SIGNOFF PASS** with the release bars: its spec part 26 of 26 items in 2 249 s, its four planted
-faults caught in 247 s; `.ci/run` took 2 601 s (43 minutes) on 8 cores (`docs/ci_time.md`), with nothing else
+ended in **SIGNOFF PASS** with the release bars: its spec part 26 of 26 items in 2 212 s, its four planted
+faults caught in 223 s; `.ci/run` took 2 554 s (43 minutes) on 8 cores (`docs/ci_time.md`), with nothing else
 on the machine. Only SIGNOFF PASS is signed off, and with the release bars CI passes on nothing else. Every
 figure of the lane, the model, the blocks and the logic's bench below equals, to the last digit printed,
-that of the run at 8491fbb (the tables that `make docs` writes from each run's folder, compared); the flow's figures are the new
-logic's, and the CPU and wall seconds moved (the lane bench's CPU seconds fell from 5 552 / 5 693 / 8 732 in
-the design review's run at 8c8f04d to 2 952 / 2 963 / 4 353 with no change to the lane: the load beside it
-fell with the flow's; why the same simulations took fewer CPU seconds was not measured).
+that of the runs at d223266 and 8491fbb (the tables that `make docs` writes from each run's folder,
+compared); the flow's figures are the new logic's, and the CPU and wall seconds moved (the lane bench's CPU
+seconds fell from 5 552 / 5 693 / 8 732 in the design review's run at 8c8f04d to 2 952 / 2 963 / 4 353 at
+d223266 and 2 955 / 3 024 / 4 436 here with no change to the lane: the load beside it fell with the flow's;
+why the same simulations took fewer CPU seconds was not measured).
 
 In the transistor benches every device instance carries a threshold offset drawn by its hierarchical name
 (seed 7001, the specification's 15 mV sigma; `benches/mismatch.py`), the same device the same offset in
@@ -117,8 +119,8 @@ every bench; the power bench alone runs nominal devices.
 | `logic_closed_loop_bits`: bits checked after the RTL trained itself | at least 254 | **102 752: met** | | RTL | `logic` |
 | `logic_cal_unreachable`: an unreachable comparator flagged | at least 1 | **1: met** | | RTL | `logic` |
 | `flow_derate`, `flow_word_clock`, `flow_capture_clock`: the flow's constraints as OpenSTA holds them | at least 5 %, at most 2.0 ns, at most 0.5 ns | **5 %, 2.0 ns, 0.5 ns: met** | one file for both corners | OpenSTA on the flow's synthesised netlist (no placement) | `constraints` |
-| `flow_route_violations`: the detailed router's violations | at most 0 | **0: met** (29 272 cells, 3 829 µm² of cells on a 10 099 µm² die; 7 iterations) | | the stock flow's routed result | `flow` |
-| `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`: worst slack with the 5 % derate | at least 0 ns | **+0.029 ns: met** (setup +0.076 slow, +0.244 fast; hold +0.070 slow, +0.029 fast) | fast (hold) | the flow's final report (its extraction), each corner apart | `flow` |
+| `flow_route_violations`: the detailed router's violations | at most 0 | **0: met** (26 544 cells, 3 543 µm² of cells on a 9 323 µm² die; 5 iterations) | | the stock flow's routed result | `flow` |
+| `flow_setup_slow`, `flow_hold_slow`, `flow_setup_fast`, `flow_hold_fast`: worst slack with the 5 % derate | at least 0 ns | **+0.028 ns: met** (setup +0.126 slow, +0.231 fast; hold +0.067 slow, +0.028 fast) | fast (hold) | the flow's final report (its extraction), each corner apart | `flow` |
 
 The lane bench's chain at each corner (`benches/lane.py`, each phase's CPU seconds printed): the block
 simulations; a first training of the RTL on the model with nominal comparators, which names the span code
@@ -212,10 +214,10 @@ trims, taps and span that the RTL finds on the model of the short channel, then 
 `docs/short_channel.md`; 74 minutes at commit f244937 at low priority beside other runs, 3.71 CPU s a
 simulated bit at f244937; schematic, with mismatch: 0 bit errors in 384 at the fixed latency),
 `make flow` (the logic through the kit's stock OpenROAD flow on eight threads, `benches/flow.py --out
-build/flow`, then `docs/layout.png` from the routed GDS; `flow/run.sh` on a clean clone of 8b8f03f with
-today's placement settings and nothing else on the machine, 1 333 s (22.2 minutes), of which the detailed
-route 661 s and 4 619 CPU s; in the CI run above, beside the lane benches, 1 360 s by its step logs and
-5 254 CPU s; about 13 GiB of memory at the detailed route's peak), `make study` (the model study, docs/study.md: the model bench at tt and ss, then the study's points on
+build/flow`, then `docs/layout.png` from the routed GDS; `flow/run.sh` on a clean clone of 2821197 (the
+RTL and flow settings of the run above) with nothing else on the machine, 1 233 s (20.6 minutes), of which
+the detailed route 519 s and 3 571 CPU s; in the CI run above, beside the lane benches, 1 292 s by its step
+logs and 4 689 CPU s; about 10 GiB of memory at the detailed route's peak in the run alone), `make study` (the model study, docs/study.md: the model bench at tt and ss, then the study's points on
 two processes; about 30 minutes; it refuses to write docs/study.md from a tree with uncommitted changes),
 `make seeds` (the lane bench's measurement of the 28 comparators at their references, untrimmed and at the
 logic's trims, for nine mismatch seeds at tt, one at a time, then the transistor lane at the worst of them
@@ -245,7 +247,7 @@ whole (the release bars: nothing may be open, and only SIGNOFF PASS passes), the
     make test
 
 On a fresh machine `bash .ci/run` installs what the project uses (apt packages, the Python virtual
-environment) and runs `make test`, whose phases time themselves: the whole took 2 601 s (43 minutes) on 8 cores in the run
+environment) and runs `make test`, whose phases time themselves: the whole took 2 554 s (43 minutes) on 8 cores in the run
 above (`docs/ci_time.md`: each phase, each bench's wall and CPU seconds at each corner, each fault's). It
 writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
 `build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file

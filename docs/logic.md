@@ -511,15 +511,16 @@ route's CPU seconds a cell; and, recorded with no row, the detailed router's vio
 iterations from the route step's log (route_violations_iter_N, with route_iterations and route_runs), the last
 of which must equal the metrics' count. A report or step log that is missing or can't be read fails it.
 `make flow` then draws `docs/layout.png` from the routed GDS with klayout (`flow/layout_png.py`). In the
-clean-clone CI run at commit d223266 (`signoff run --release`, the flow bench beside the lane benches on 8
-cores; the flow's routed result with its own extraction): 0 route violations after 7 iterations of the
-detailed router (7 267, 982, 521, 20, 4, 4, 0); worst setup slack +0.076 ns at the slow corner and
-+0.244 ns at the fast one, worst hold +0.070 ns and +0.029 ns, the 5 % derate in force; 29 272 cells,
-3 829 µm² of cells on a 10 099 µm² die; 1 360 s of wall time and 5 254 CPU s by its step logs, the detailed
-route 690 s and 4 032 CPU s (0.138 a cell). `flow/run.sh` on a clean clone of 8b8f03f with the same settings
-added (the RTL and settings of d223266; the machine idle) gave the same routed figures in
-1 333 s. In the CI run at 8491fbb the same bench gave 40 044 cells and 4 938 s, with +0.036 ns of setup and
-+0.012 ns of hold slack. The attempts that led there: the design-failure notes "Logic: setup slack at the slow corner in
+clean-clone CI run at commit 1076b17 (`signoff run --release`, the flow bench beside the lane benches on 8
+cores; the flow's routed result with its own extraction): 0 route violations after 5 iterations of the
+detailed router (5 991, 747, 390, 15, 0); worst setup slack +0.126 ns at the slow corner and +0.231 ns at
+the fast one, worst hold +0.067 ns and +0.028 ns, the 5 % derate in force; 26 544 cells, 3 543 µm² of
+cells on a 9 323 µm² die; 1 292 s of wall time and 4 689 CPU s by its step logs, the detailed route 599 s
+and 3 439 CPU s (0.130 a cell). `flow/run.sh` on a clean clone of 2821197 (the RTL and flow settings of
+1076b17; the machine idle) gave the same routed figures in 1 233 s, the detailed route 519 s, about 10 GiB
+at its peak. In the CI run at d223266 (28 776 cells after synthesis) the same bench gave 29 272 cells and
+1 360 s, with +0.076 ns of setup and +0.029 ns of hold slack; at 8491fbb 40 044 cells and 4 938 s, with
++0.036 ns of setup and +0.012 ns of hold slack. The attempts that led there: the design-failure notes "Logic: setup slack at the slow corner in
 the stock OpenROAD flow" and "Logic: the cells of the flow's synthesis".
 
 The constraints bench (`benches/constraints.py` with `benches/constraints.tcl`, `make constraints`; in the
