@@ -35,8 +35,9 @@
 #   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
 #                  times build/ci_time.txt (run .ci/run, or make signoff, first)
 #   make docs      every page made from a sign-off run's folder RUN (default build/signoff/idryx; make docs
-#                  RUN=FOLDER): the datasheet's generated tables, docs/offsets.md, model/README.md's table at tt
-#                  (docs/make_tables.py), the tt eye docs/eye_tt.png (benches/plot_eye.py), and docs/ci_time.md
+#                  RUN=FOLDER): the datasheet's generated tables, docs/offsets.md, model/README.md's table at tt,
+#                  README.md's results table (docs/make_tables.py), the tt eye docs/eye_tt.png
+#                  (benches/plot_eye.py), and docs/ci_time.md
 #                  when build/ci_time.txt is there (else it says that it left that page out). Each page names
 #                  the run's commit and whether its tree was clean, read from the run's provenance.json files
 #                  (benches/provenance.py). All are made in build/docs first and copied over the pages only
@@ -162,13 +163,16 @@ docs: venv
 	mkdir -p $(DOCS_OUT)/docs $(DOCS_OUT)/model
 	cp docs/datasheet.md $(DOCS_OUT)/docs/datasheet.md
 	cp model/README.md $(DOCS_OUT)/model/README.md
-	$(PY) docs/make_tables.py $(RUN) --datasheet $(DOCS_OUT)/docs/datasheet.md --model-readme $(DOCS_OUT)/model/README.md
+	cp README.md $(DOCS_OUT)/README.md
+	$(PY) docs/make_tables.py $(RUN) --datasheet $(DOCS_OUT)/docs/datasheet.md --model-readme $(DOCS_OUT)/model/README.md \
+	  --readme $(DOCS_OUT)/README.md
 	$(PY) benches/plot_eye.py $(RUN)/spec/lane/tt $(DOCS_OUT)/docs/eye_tt.png
 	if [ -f build/ci_time.txt ]; then \
 	  $(PY) docs/make_ci_time.py $(RUN) build/ci_time.txt --doc $(DOCS_OUT)/docs/ci_time.md; \
 	else echo "make docs: build/ci_time.txt is not there (.ci/run writes it): docs/ci_time.md left out"; fi
 	cp $(DOCS_OUT)/docs/* docs/
 	cp $(DOCS_OUT)/model/README.md model/README.md
+	cp $(DOCS_OUT)/README.md README.md
 
 # SIGNOFF_RELEASE=1: signoff run --release, the release bars (nothing may be open), and then only SIGNOFF PASS
 # passes; unset: the plain run, which passes on PASS or OPEN (everything that failed is on the pending list).

@@ -2,10 +2,12 @@
 # SPDX-License-Identifier: Apache-2.0
 """Generator of the pages made from one sign-off run's folder (`make docs`): the datasheet's generated tables
 (docs/datasheet.md, each between its lines `<!-- generated NAME: begin -->` and `<!-- generated NAME: end -->`),
-docs/offsets.md, and the model's table at tt in model/README.md (between `<!-- generated model table: begin
--->` and its end line).
+docs/offsets.md, the model's table at tt in model/README.md (between `<!-- generated model table: begin
+-->` and its end line), and the front page's results table in README.md (between `<!-- generated results
+table: begin -->` and its end line).
 
     .venv/bin/python docs/make_tables.py RUN_FOLDER [--datasheet docs/datasheet.md] [--model-readme model/README.md]
+        [--readme README.md] [--config signoff/idryx.toml]
 
 (docs/offsets.md is written beside the datasheet.)
 
@@ -22,7 +24,14 @@ says them in its first line. It reads:
     and ladder, which no row reads on its own and which run inside the model bench as its block simulations
     (spec/model/CORNER/blocks/BENCH/run.log, the same bench decks);
   - the lane bench's tables (spec/lane/CORNER/offset_table.md) and the model's output at tt
-    (spec/model/tt/model_out.json).
+    (spec/model/tt/model_out.json);
+  - for README.md's results table, the configuration (signoff/idryx.toml and the locked limits that it
+    includes): each [[spec]] row's figure (BENCH.NAME), limit, unit, corners and stretch flag, and each
+    [[bench]]'s kind (deck or command); then each row's figure at each of its corners from that bench's log
+    (spec/BENCH/CORNER/command.log, or run.log for a deck), its worst over the corners, and report.json's spec
+    item of the row, whose limit, figure at the corner it names and status must agree with the configuration
+    and the logs (a stretch row, which gates nothing, may have no item). A row that the run did not judge, a
+    judged row that the configuration lacks, or a row without its text in ROW_TEXT fails.
 A missing point, log, figure or section marker fails, and then nothing is written.
 """
 import argparse
@@ -30,6 +39,7 @@ import json
 import os
 import re
 import sys
+import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
@@ -427,7 +437,257 @@ def model_doc(run, prov, rep):
     return "\n".join(out)
 
 
-def pages(run, datasheet, model_readme):
+# ---------------------------------------------------------------- README.md's results table
+
+README_SECTION = "results table"                                                         # README.md's
+CONFIG = os.path.join(ROOT, "signoff", "idryx.toml")
+
+# What each row of the specification measures (a short form of its `about` in signoff/idryx.limits.toml) and
+# what its figure comes from: the model, the schematic (transistors, nothing extracted) or the RTL (simulated,
+# or synthesised and routed by the stock flow, whose own extraction times it). {noise} and {jitter} stand for
+# the corners' noise_rms and jitter_ui, read from the configuration. A row of the configuration without an
+# entry here, or an entry without a row, fails the generator.
+SCHEMATIC = "schematic (transistors)"
+ROW_TEXT = {
+    "prbs_long_tt": ("PAM4 PRBS7 bit errors after the RTL's equaliser, long channel, typical corner",
+                     "schematic lane; the RTL's decisions"),
+    "prbs_long_tt_bits": ("bits compared with those sent, long channel, typical corner",
+                          "schematic lane; the RTL's decisions"),
+    "prbs_long": ("PAM4 PRBS7 bit errors after the RTL's equaliser, long channel, every corner",
+                  "schematic lane; the RTL's decisions"),
+    "prbs_long_bits": ("bits compared with those sent, long channel, every corner",
+                       "schematic lane; the RTL's decisions"),
+    "eye_agreement": ("model against transistors: smallest PAM4 eye height at the track-and-hold input",
+                      "model and schematic"),
+    "flow_route_violations": ("detailed-route violations of the logic in the kit's stock OpenROAD flow",
+                              "RTL, routed by the stock flow"),
+    "flow_setup_slow": ("worst setup slack, slow corner, 5 % derate", "RTL, routed by the stock flow"),
+    "flow_hold_slow": ("worst hold slack, slow corner, 5 % derate", "RTL, routed by the stock flow"),
+    "flow_setup_fast": ("worst setup slack, fast corner, 5 % derate", "RTL, routed by the stock flow"),
+    "flow_hold_fast": ("worst hold slack, fast corner, 5 % derate", "RTL, routed by the stock flow"),
+    "flow_derate": ("on-chip-variation derate in the flow's constraints, as OpenSTA holds it",
+                    "RTL, synthesised by the stock flow"),
+    "flow_word_clock": ("period of the 500 MHz word clock in the flow's constraints",
+                        "RTL, synthesised by the stock flow"),
+    "flow_capture_clock": ("period of the 2 GHz capture clock in the flow's constraints",
+                           "RTL, synthesised by the stock flow"),
+    "return_loss": ("differential return loss at the pad, worst from 10 MHz to 4 GHz", SCHEMATIC),
+    "ctle_boost_long": ("CTLE gain at 4 GHz over its dc gain, long setting", SCHEMATIC),
+    "offset_trimmed": ("worst comparator threshold error after the logic's trims, all 28 at their own "
+                       "references, fixed-seed mismatch", "schematic; trims by the RTL on the model"),
+    "trim_monotonic": ("most negative DNL of a comparator's trim at its major carries, in mean steps",
+                       SCHEMATIC),
+    "energy_long": ("supply energy a bit of the CTLE, track-and-holds, comparators, trim, ladder and clock "
+                    "buffers, long setting", SCHEMATIC),
+    "energy_short": ("the same blocks' energy a bit, short setting", SCHEMATIC),
+    "ser_long": ("estimated symbol error ratio, long channel, {noise} of noise, {jitter} of jitter",
+                 "model (the corner's schematic block benches)"),
+    "ser_short": ("estimated symbol error ratio, short channel, {noise} of noise, {jitter} of jitter",
+                  "model (the corner's schematic block benches)"),
+    "training": ("symbols from reset to error-free PRBS7, long channel", "RTL on the model"),
+    "logic_failures": ("failed checks of the self-checking logic bench, closed around the model", "RTL"),
+    "logic_closed_loop_errors": ("PRBS7 bit errors after the RTL trained itself around the model, long channel",
+                                 "RTL on the model"),
+    "logic_closed_loop_bits": ("bits that the RTL's checker compared after training", "RTL on the model"),
+    "logic_cal_unreachable": ("1 when a calibration that can't succeed ends in the sequencer's failure flag",
+                              "RTL on the model"),
+    "logic_reset_unknown": ("outputs unknown after reset, in Icarus", "RTL"),
+}
+# signoff's text of a judged row: "VALUE [UNIT] (at most|at least LIMIT) at CORNER[; ...]"
+ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: \S+)? \((?P<side>at most|at least) (?P<limit>[-+0-9.eE]+)\) "
+                  r"at (?P<corner>[A-Za-z0-9_]+)(?:;|$)")
+
+
+def config_parts(config):
+    """The sign-off configuration's tables and those of the file that it includes (first): a list of dicts.
+    The include is a path from the tree's root (the folder above signoff/), as signoff reads it."""
+    def load(path):
+        try:
+            with open(path, "rb") as fh:
+                return tomllib.load(fh)
+        except FileNotFoundError:
+            raise TablesError(f"{path} is missing") from None
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise TablesError(f"{path} can't be read: {exc}") from None
+    cfg = load(config)
+    if "include" not in cfg:
+        return [cfg]
+    return [load(os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(config))), cfg["include"])), cfg]
+
+
+def read_config(config):
+    """The configuration's rows, corners and benches: (rows, corners, benches).
+    rows: [{name, bench, figure, side ('max' or 'min'), limit, unit, corners, stretch}] in the files' order;
+    corners: {name: params}; benches: {name: {'kind': 'deck' or 'command', 'no_corners': reason or None}}."""
+    parts = config_parts(config)
+    corners = {}
+    for c in (c for p in parts for c in p.get("corner", [])):
+        if not isinstance(c.get("name"), str) or not isinstance(c.get("params", {}), dict):
+            raise TablesError(f"{config}: a [[corner]] without a name, or with garbled params: {c}")
+        corners[c["name"]] = c.get("params", {})
+    if not corners:
+        raise TablesError(f"{config} (with its include) names no corner")
+    benches = {}
+    for b in (b for p in parts for b in p.get("bench", [])):
+        if not isinstance(b.get("name"), str) or ("deck" in b) == ("command" in b):
+            raise TablesError(f"{config}: a [[bench]] without a name, or with neither or both of deck and command")
+        benches[b["name"]] = {"kind": "deck" if "deck" in b else "command", "no_corners": b.get("no_corners")}
+    rows = []
+    for s in (s for p in parts for s in p.get("spec", [])):
+        name, figure = s.get("name"), s.get("figure")
+        sides = [k for k in ("max", "min") if k in s]
+        if not isinstance(name, str) or not isinstance(figure, str) or figure.count(".") != 1 or len(sides) != 1:
+            raise TablesError(f"{config}: a [[spec]] row without a name, a BENCH.NAME figure or one limit: {s}")
+        limit = s[sides[0]]
+        if isinstance(limit, bool) or not isinstance(limit, (int, float)):
+            raise TablesError(f"{config}: row {name}'s limit {limit!r} is not a number")
+        bench, fig = figure.split(".")
+        if bench not in benches:
+            raise TablesError(f"{config}: row {name} reads bench {bench}, which no [[bench]] names")
+        row_corners = s.get("corners", list(corners))
+        if not row_corners or any(c not in corners for c in row_corners):
+            raise TablesError(f"{config}: row {name}'s corners {row_corners} are not the configuration's")
+        rows.append({"name": name, "bench": bench, "figure": fig, "side": sides[0], "limit": float(limit),
+                     "unit": s.get("unit", ""), "corners": list(row_corners), "stretch": bool(s.get("stretch"))})
+    if not rows:
+        raise TablesError(f"{config} (with its include) holds no [[spec]] row")
+    return rows, corners, benches
+
+
+def noise_words(corners, config):
+    """{noise} and {jitter} of ROW_TEXT: the corners' noise_rms and jitter_ui (one value each over the corners)."""
+    out = {}
+    for key, word, scale, unit in (("noise_rms", "noise", 1e3, "mV rms"), ("jitter_ui", "jitter", 1, "UI rms")):
+        vals = {p.get(key) for p in corners.values()}
+        v = next(iter(vals))
+        if len(vals) != 1 or isinstance(v, bool) or not isinstance(v, (int, float)):
+            raise TablesError(f"{config}: the corners' {key} is not one number ({sorted(map(str, vals))})")
+        out[word] = f"{v * scale:g} {unit}"
+    return out
+
+
+def number(x):
+    """A figure as the front page prints it: a whole number whole, a small one in two digits, else four."""
+    if x == int(x) and abs(x) < 1e9:
+        return str(int(x))
+    return f"{x:.2g}" if abs(x) < 1e-3 else f"{x:.4g}"
+
+
+def with_unit(text, unit):
+    return f"{text} {unit}" if unit else text
+
+
+def worst_of(values, side):
+    """The worst of {corner: figure} for a row with a max ('max': the largest) or a min limit ('min': the
+    smallest), and the corners that hold it, in the order given."""
+    if side not in ("max", "min") or not values:
+        raise TablesError(f"no worst of {values} for a {side!r} limit")
+    worst = (max if side == "max" else min)(values.values())
+    return worst, [c for c, v in values.items() if v == worst]
+
+
+def close(a, b):
+    return abs(a - b) <= 1e-5 * max(abs(a), abs(b)) + 1e-12
+
+
+def read_page(path):
+    try:
+        with open(path) as fh:
+            return fh.read()
+    except OSError as exc:
+        raise TablesError(f"{path} can't be read: {exc}") from None
+
+
+def results_doc(run, prov, rep, config):
+    """README.md's results table: each row of the specification with its limit and its worst figure over the
+    row's corners, read from the benches' logs in the run folder (spec/BENCH/CORNER/command.log, or run.log for
+    a deck bench). Each judged row's limit and status are report.json's spec item, which must agree with the
+    configuration's limit, with the log's figure at the corner that the item names, and with the figure's side
+    of the limit. The worst is taken from the logs: signoff's item names the first corner where the margins
+    tie in double precision (a max row far below its limit), not the largest figure."""
+    rows, corners, benches = read_config(config)
+    words = noise_words(corners, config)
+    names = [r["name"] for r in rows]
+    if set(ROW_TEXT) != set(names):
+        raise TablesError(f"the generator's row texts and {config}'s rows differ: "
+                          f"no text for {sorted(set(names) - set(ROW_TEXT))}, "
+                          f"no row for {sorted(set(ROW_TEXT) - set(names))}")
+    items = {}
+    for it in rep["checks"]["spec"]["items"]:
+        if not isinstance(it, dict) or not isinstance(it.get("name"), str) or not isinstance(it.get("status"), str) \
+                or not isinstance(it.get("text"), str):
+            raise TablesError(f"report.json: a spec item without its name, status or text: {it}")
+        items[it["name"]] = it
+    unknown = sorted(set(items) - set(names))
+    if unknown:
+        raise TablesError(f"report.json judged rows that {config} does not hold: {', '.join(unknown)}")
+    begin, end = markers(README_SECTION)
+    out, judged, met, stretch = [], 0, 0, []
+    for r in rows:
+        name, kind = r["name"], benches[r["bench"]]["kind"]
+        values = {}
+        for c in r["corners"]:
+            log = os.path.join(run, "spec", r["bench"], c, "command.log" if kind == "command" else "run.log")
+            figs = figures(log)
+            if r["figure"] not in figs:
+                raise TablesError(f"{log} printed no {r['figure']} (row {name})")
+            values[c] = figs[r["figure"]]
+        worst, at = worst_of(values, r["side"])
+        inside = worst <= r["limit"] if r["side"] == "max" else worst >= r["limit"]
+        item = items.get(name)
+        if item is None and not r["stretch"]:
+            raise TablesError(f"report.json holds no spec item for row {name}: the run did not judge it")
+        if item is not None:
+            m = ITEM.match(item["text"])
+            if not m:
+                raise TablesError(f"report.json: row {name}'s text {item['text']!r} is not signoff's")
+            side = "max" if m.group("side") == "at most" else "min"
+            if side != r["side"] or not close(float(m.group("limit")), r["limit"]):
+                raise TablesError(f"report.json judged row {name} {m.group('side')} {m.group('limit')}, "
+                                  f"against {config}'s {r['side']} {r['limit']:g}: another specification")
+            corner = m.group("corner")
+            if corner not in values or not close(float(m.group("value")), values[corner]):
+                raise TablesError(f"report.json's row {name} reads {m.group('value')} at {corner}; the log there "
+                                  f"printed {values.get(corner)}: the logs are not the run's")
+            if (item["status"] == "pass") != inside:
+                raise TablesError(f"report.json's row {name} is {item['status']}, but its worst figure "
+                                  f"{worst:g} lies {'inside' if inside else 'outside'} its limit")
+        status = ("met" if inside else "not met") if item is None or item["status"] in ("pass", "fail") \
+            else item["status"]
+        if r["stretch"]:
+            stretch.append(f"{name} {status}")
+        else:
+            judged += 1
+            met += item["status"] == "pass"
+        if benches[r["bench"]]["no_corners"]:
+            where = "one run, no corner"
+        elif len(r["corners"]) == 1:
+            where = f"{r['corners'][0]} (the row's only corner)"
+        elif len(at) > 1:
+            where = ", ".join(at) + " (equal)"
+        else:
+            where = at[0]
+        what, source = ROW_TEXT[name]
+        limit = with_unit(f"{'at most' if r['side'] == 'max' else 'at least'} {r['limit']:g}", r["unit"])
+        label = f"`{name}`" + (" (stretch: gates nothing)" if r["stretch"] else "")
+        out.append(f"| {label} | {what.format(**words)} | {limit} | **{with_unit(number(worst), r['unit'])}**: "
+                   f"{status} | {where} | {source} | `{r['bench']}` |")
+    faults = rep["checks"].get("faults")
+    if isinstance(faults, dict) and isinstance(faults.get("items"), list):
+        caught = sum(isinstance(f, dict) and f.get("status") == "pass" for f in faults["items"])
+        said = f"the planted faults: {caught} of {len(faults['items'])} caught"
+    else:
+        said = "the report holds no faults part"
+    head = [begin, made_by(prov, rep, " (each row's worst figure over its corners from the benches' logs in the run "
+                                      "folder, its limit and judgement from the run's report.json)"),
+            f"Rows judged: {judged}, met: {met}" + (f"; stretch rows: {', '.join(stretch)}" if stretch else "")
+            + f"; {said}.", "",
+            "| Row | What it is | Limit | Worst figure | Corner of the worst | From | Bench |",
+            "|---|---|---|---|---|---|---|"]
+    return "\n".join(head + out + [end])
+
+
+def pages(run, datasheet, model_readme, readme, config=CONFIG):
     """{path: new text} of every page that the run makes; raises TablesError before anything is written."""
     rep = read_report(run)
     try:
@@ -439,14 +699,16 @@ def pages(run, datasheet, model_readme):
                     "logic table": logic_doc(run, prov, rep)}
         offsets = offsets_doc(run, prov, rep)
         model = model_doc(run, prov, rep)
+        results = results_doc(run, prov, rep, config)
     except KeyError as exc:
         raise TablesError(f"the run printed no {exc}") from None
     text = open(datasheet).read()
     for name in SECTIONS:
         text = replace_section(text, name, sections[name], datasheet)
-    readme = replace_section(open(model_readme).read(), MODEL_SECTION, model, model_readme)
+    model_page = replace_section(open(model_readme).read(), MODEL_SECTION, model, model_readme)
+    front = replace_section(read_page(readme), README_SECTION, results, readme)
     return {datasheet: text, os.path.join(os.path.dirname(datasheet), "offsets.md"): offsets + "\n",
-            model_readme: readme}, prov
+            model_readme: model_page, readme: front}, prov
 
 
 def main(argv=None):
@@ -454,8 +716,10 @@ def main(argv=None):
     ap.add_argument("run")
     ap.add_argument("--datasheet", default=os.path.join(ROOT, "docs", "datasheet.md"))
     ap.add_argument("--model-readme", default=os.path.join(ROOT, "model", "README.md"))
+    ap.add_argument("--readme", default=os.path.join(ROOT, "README.md"))
+    ap.add_argument("--config", default=CONFIG)
     args = ap.parse_args(argv)
-    out, prov = pages(args.run, args.datasheet, args.model_readme)
+    out, prov = pages(args.run, args.datasheet, args.model_readme, args.readme, args.config)
     for path, text in out.items():
         with open(path, "w") as fh:
             fh.write(text)

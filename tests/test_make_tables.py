@@ -1,8 +1,10 @@
 # SPDX-License-Identifier: Apache-2.0
 """docs/make_tables.py (`make docs`' generator): the pages from the case tests/cases/docs_run (a cut of the
-sign-off run at b703b8f; its figures checked here against the logs' own lines), the run's tree from its
-provenance.json files, and the inputs that must fail: a missing provenance.json, two trees, a missing point or
-report section, a page without its markers; nothing is written then."""
+sign-off run at b703b8f; its figures checked here against the logs' own lines), README.md's results table
+(each row of signoff/idryx.toml's specification, its worst figure over its corners from the logs), the run's
+tree from its provenance.json files, and the inputs that must fail: a missing provenance.json, two trees, a
+missing point, figure, row or report section, a report that disagrees with the logs or the configuration, a
+page without its markers; nothing is written then."""
 import importlib.util
 import json
 import os
@@ -30,18 +32,37 @@ def case(tmp_path):
     (tmp_path / "model").mkdir()
     shutil.copy(os.path.join(ROOT, "docs", "datasheet.md"), tmp_path / "docs" / "datasheet.md")
     shutil.copy(os.path.join(ROOT, "model", "README.md"), tmp_path / "model" / "README.md")
+    shutil.copy(os.path.join(ROOT, "README.md"), tmp_path / "README.md")
+    (tmp_path / "signoff").mkdir()
+    for name in ("idryx.toml", "idryx.limits.toml"):
+        shutil.copy(os.path.join(ROOT, "signoff", name), tmp_path / "signoff" / name)
     return tmp_path
 
 
 def make(case):
     return mt.main([str(case / "run"), "--datasheet", str(case / "docs" / "datasheet.md"),
-                    "--model-readme", str(case / "model" / "README.md")])
+                    "--model-readme", str(case / "model" / "README.md"), "--readme", str(case / "README.md"),
+                    "--config", str(case / "signoff" / "idryx.toml")])
 
 
 def pages(case):
     assert make(case) == 0
     return ((case / "docs" / "datasheet.md").read_text(), (case / "docs" / "offsets.md").read_text(),
             (case / "model" / "README.md").read_text())
+
+
+def results(case):
+    """README.md's results section after a run of the generator: {row name: its table line's cells}, the lines."""
+    assert make(case) == 0
+    lines = section((case / "README.md").read_text(), mt.README_SECTION).splitlines()
+    rows = {}
+    for ln in lines:
+        cells = [c.strip() for c in ln.strip("|").split(" | ")]
+        if ln.startswith("| `"):
+            name = cells[0].split("`")[1]
+            assert name not in rows, name
+            rows[name] = cells
+    return rows, lines
 
 
 def section(text, name):
@@ -115,11 +136,13 @@ def test_a_dirty_tree_is_said_so(case):
     for name in mt.SECTIONS:
         assert said in section(sheet, name).splitlines()[1], name
     assert said in offsets.splitlines()[2] and said in section(readme, mt.MODEL_SECTION).splitlines()[1]
+    assert said in section((case / "README.md").read_text(), mt.README_SECTION).splitlines()[1]
 
 
 def unchanged(case):
     """Runs the generator, which must fail, and checks that no page changed."""
-    before = {p: p.read_text() for p in (case / "docs" / "datasheet.md", case / "model" / "README.md")}
+    before = {p: p.read_text() for p in (case / "docs" / "datasheet.md", case / "model" / "README.md",
+                                         case / "README.md")}
     with pytest.raises(mt.TablesError) as exc:
         make(case)
     assert not (case / "docs" / "offsets.md").exists()
@@ -187,5 +210,189 @@ def test_the_commit_is_no_argument_and_the_script_fails_non_zero(case):
     os.remove(case / "run" / "spec" / "flow" / "tt" / "provenance.json")
     r = subprocess.run([sys.executable, os.path.join(ROOT, "docs", "make_tables.py"), str(case / "run"),
                         "--datasheet", str(case / "docs" / "datasheet.md"),
-                        "--model-readme", str(case / "model" / "README.md")], capture_output=True, text=True)
+                        "--model-readme", str(case / "model" / "README.md"), "--readme", str(case / "README.md")],
+                       capture_output=True, text=True)
     assert r.returncode == 1 and "FAILED" in r.stderr and not (case / "docs" / "offsets.md").exists()
+
+
+# ---------------------------------------------------------------- README.md's results table
+
+def set_figure(case, point, name, value):
+    """Rewrites the one line `name = ...` of a case log (point: spec/BENCH/CORNER/LOG)."""
+    log = case / "run" / point
+    lines = log.read_text().splitlines(True)
+    hits = [i for i, ln in enumerate(lines) if ln.split("=")[0].strip() == name]
+    assert len(hits) == 1, (point, name)
+    lines[hits[0]] = f"{name} = {value}\n"
+    log.write_text("".join(lines))
+
+
+def edit_report(case, row, **changes):
+    """Changes the spec item of one row of the case's report.json (changes=None: takes the item out)."""
+    path = case / "run" / "report.json"
+    rep = json.loads(path.read_text())
+    items = rep["checks"]["spec"]["items"]
+    (item,) = [i for i in items if i["name"] == row]
+    if changes.get("remove"):
+        items.remove(item)
+    else:
+        item.update({k: v for k, v in changes.items() if k != "verdict"})
+    if "verdict" in changes:
+        rep["verdict"] = changes["verdict"]
+    path.write_text(json.dumps(rep))
+
+
+def test_known_results_table(case):
+    rows, lines = results(case)
+    # the configuration's 27 rows, each once, in its order; the case's report judged 26 (energy_short is stretch)
+    assert list(rows) == [r["name"] for r in mt.read_config(os.path.join(ROOT, "signoff", "idryx.toml"))[0]]
+    assert len(rows) == 27
+    assert lines[1].startswith(FIRST)
+    assert lines[2] == ("Rows judged: 26, met: 26; stretch rows: energy_short met; the report holds no faults part.")
+    # cells: name, what, limit, worst, corner of the worst, from, bench (the case's logs, b703b8f)
+    assert rows["return_loss"][2:] == ["at least 10 dB", "**16.97 dB**: met", "ss", "schematic (transistors)", "`rl`"]
+    assert rows["ctle_boost_long"][2:5] == ["at least 6 dB", "**6.863 dB**: met", "ff"]
+    assert rows["eye_agreement"][2:5] == ["at most 20 %", "**13.36 %**: met", "ss"]
+    assert rows["offset_trimmed"][2:5] == ["at most 12 mV", "**7.523 mV**: met", "tt"]
+    assert rows["trim_monotonic"][2:5] == ["at least -1 LSB", "**-0.3438 LSB**: met", "ff"]
+    assert rows["ser_long"][1:5] == ["estimated symbol error ratio, long channel, 2 mV rms of noise, 0.02 UI rms of "
+                                     "jitter", "at most 0.0001", "**5.5e-17**: met", "ff"]
+    # the report's item names tt (the margins tie in double precision); the largest figure is ff's
+    assert rows["ser_short"][2:5] == ["at most 0.0001", "**3.7e-32**: met", "ff"]
+    assert rows["training"][2:5] == ["at most 100000 symbols", "**72688 symbols**: met", "ff"]
+    assert rows["prbs_long"][2:5] == ["at most 0 bits", "**0 bits**: met", "tt, ss, ff (equal)"]
+    assert rows["prbs_long_tt_bits"][2:5] == ["at least 254 bits", "**384 bits**: met", "tt (the row's only corner)"]
+    assert rows["flow_setup_slow"][2:] == ["at least 0 ns", "**0.03639 ns**: met", "one run, no corner",
+                                           "RTL, routed by the stock flow", "`flow`"]
+    assert rows["flow_hold_fast"][3] == "**0.01221 ns**: met"
+    assert rows["flow_derate"][2:5] == ["at least 5 %", "**5 %**: met", "one run, no corner"]
+    assert rows["logic_closed_loop_bits"][3] == "**102752 bits**: met"
+    assert rows["energy_short"][0] == "`energy_short` (stretch: gates nothing)"
+    assert rows["energy_short"][2:5] == ["at most 0.55 pJ/b", "**0.222 pJ/b**: met", "tt (the row's only corner)"]
+    text = (case / "README.md").read_text()
+    assert text.count(mt.markers(mt.README_SECTION)[0]) == 1 and "/work" not in section(text, mt.README_SECTION) \
+        and "/tmp" not in section(text, mt.README_SECTION)
+    # the rest of the page is left as it was
+    before = open(os.path.join(ROOT, "README.md")).read()
+    a, b = mt.markers(mt.README_SECTION)
+    assert text[:text.index(a)] == before[:before.index(a)] and text[text.index(b):] == before[before.index(b):]
+
+
+def test_the_worst_of_unequal_figures_in_both_orders():
+    assert mt.worst_of({"tt": 1.0, "ss": 3.0, "ff": 2.0}, "max") == (3.0, ["ss"])
+    assert mt.worst_of({"tt": 3.0, "ss": 1.0, "ff": 2.0}, "max") == (3.0, ["tt"])
+    assert mt.worst_of({"tt": 1.0, "ss": 3.0, "ff": 2.0}, "min") == (1.0, ["tt"])
+    assert mt.worst_of({"tt": 3.0, "ss": 1.0, "ff": 2.0}, "min") == (1.0, ["ss"])
+    assert mt.worst_of({"tt": -0.27, "ss": -0.22, "ff": -0.34}, "min") == (-0.34, ["ff"])
+    assert mt.worst_of({"tt": 2.0, "ss": 1.0, "ff": 2.0}, "max") == (2.0, ["tt", "ff"])
+    with pytest.raises(mt.TablesError):
+        mt.worst_of({}, "max")
+
+
+def test_the_worst_follows_the_logs(case):
+    """The same rows with their corners' figures swapped: the worst and its corner move with them."""
+    for c, v in (("tt", "13.36"), ("ss", "5.08")):                     # a max row: ss's worst now at tt
+        set_figure(case, f"spec/lane/{c}/command.log", "eye_height_error_pct", v)
+    edit_report(case, "eye_agreement", text="13.36 % (at most 20) at tt; 3 values from 4.95 to 13.36")
+    for c, v in (("tt", "1.6972237747e+01"), ("ss", "1.9515102262e+01")):   # a min row: ss's worst now at tt
+        set_figure(case, f"spec/rl/{c}/run.log", "min_return_loss_db", v)
+    edit_report(case, "return_loss", text="16.97224 dB (at least 10) at tt; 3 values from 16.972 to 19.515")
+    set_figure(case, "spec/model/ss/command.log", "ser_short", "2e-31")      # a max row far below its limit
+    rows, _ = results(case)
+    assert rows["eye_agreement"][3:5] == ["**13.36 %**: met", "tt"]
+    assert rows["return_loss"][3:5] == ["**16.97 dB**: met", "tt"]
+    assert rows["ser_short"][3:5] == ["**2e-31**: met", "ss"]
+
+
+def test_a_row_not_met_is_printed_so(case):
+    set_figure(case, "spec/lane/tt/command.log", "worst_trimmed_mv", "24.5")
+    edit_report(case, "offset_trimmed", status="fail", text="24.5 mV (at most 12) at tt; 3 values from 6.006 to 24.5",
+                verdict="FAIL")
+    set_figure(case, "spec/power/tt/command.log", "energy_short_pj_per_bit", "0.61")       # the stretch row
+    rows, lines = results(case)
+    assert rows["offset_trimmed"][3:5] == ["**24.5 mV**: not met", "tt"]
+    assert rows["energy_short"][3] == "**0.61 pJ/b**: not met"
+    assert "(verdict FAIL)" in lines[1]
+    assert lines[2].startswith("Rows judged: 26, met: 25; stretch rows: energy_short not met;")
+
+
+def test_a_faults_part_is_counted(case):
+    path = case / "run" / "report.json"
+    rep = json.loads(path.read_text())
+    rep["checks"]["faults"] = {"status": "fail", "seconds": 1.0, "items": [
+        {"name": "a", "status": "pass", "text": "caught"}, {"name": "b", "status": "fail", "text": "missed"}]}
+    path.write_text(json.dumps(rep))
+    _, lines = results(case)
+    assert lines[2].endswith("; the planted faults: 1 of 2 caught.")
+
+
+def drop_figure(case, point, name):
+    log = case / "run" / point
+    log.write_text("".join(ln for ln in log.read_text().splitlines(True) if ln.split("=")[0].strip() != name))
+
+
+@pytest.mark.parametrize("name", ["derate_pct", "capture_clock_period_ns"])
+def test_a_missing_row_figure_fails(case, name):
+    drop_figure(case, "spec/constraints/tt/command.log", name)    # derate_pct: the flow's log holds one too
+    said = unchanged(case)
+    assert name in said and "spec/constraints/tt" in said
+
+
+@pytest.mark.parametrize("point, name", [("spec/comparator/ss/run.log", "trim_dnl_min_lsb"),
+                                         ("spec/lane/ff/command.log", "eye_height_error_pct"),
+                                         ("spec/model/tt/command.log", "ser_short")])
+def test_the_results_table_reads_each_corner(case, point, name):
+    """Figures that the datasheet's tables read too, taken out of one corner's log: the results table itself
+    fails on them (the generator as a whole fails at the datasheet's first)."""
+    drop_figure(case, point, name)
+    run = str(case / "run")
+    with pytest.raises(mt.TablesError) as exc:
+        mt.results_doc(run, mt.provenance.run_of(run), mt.read_report(run), str(case / "signoff" / "idryx.toml"))
+    assert name in str(exc.value) and point in str(exc.value)
+
+
+def test_a_missing_constraints_point_fails(case):
+    shutil.rmtree(case / "run" / "spec" / "constraints")
+    assert "constraints" in unchanged(case)
+
+
+def test_a_row_that_the_run_did_not_judge_fails(case):
+    edit_report(case, "offset_trimmed", remove=True)
+    assert "offset_trimmed" in unchanged(case)
+
+
+def test_a_judged_row_that_the_configuration_lacks_fails(case):
+    path = case / "run" / "report.json"
+    rep = json.loads(path.read_text())
+    rep["checks"]["spec"]["items"].append({"name": "no_such_row", "status": "pass", "text": "1 (at most 2) at tt"})
+    path.write_text(json.dumps(rep))
+    assert "no_such_row" in unchanged(case)
+
+
+def test_a_row_without_its_text_fails(case):
+    with open(case / "signoff" / "idryx.limits.toml", "a") as fh:
+        fh.write('\n[[spec]]\nname = "new_row"\nfigure = "lane.bits_checked"\nmin = 1\nstretch = true\n')
+    assert "new_row" in unchanged(case)
+
+
+def test_a_missing_configuration_fails(case):
+    os.remove(case / "signoff" / "idryx.limits.toml")
+    assert "idryx.limits.toml" in unchanged(case)
+
+
+@pytest.mark.parametrize("row, changes, said", [
+    ("offset_trimmed", {"text": "7.523 mV (at most 15) at tt; 3 values from 6.006 to 7.523"}, "another specification"),
+    ("return_loss", {"text": "16.97224 dB (at most 10) at ss"}, "another specification"),
+    ("ctle_boost_long", {"text": "8.058942 dB (at least 6) at ff"}, "not the run's"),      # tt's figure at ff
+    ("training", {"status": "fail"}, "inside its limit"),
+    ("ser_long", {"text": "a small number"}, "not signoff's"),
+])
+def test_a_report_that_disagrees_fails(case, row, changes, said):
+    edit_report(case, row, **changes)
+    assert said in unchanged(case)
+
+
+def test_a_readme_without_its_markers_fails(case):
+    readme = case / "README.md"
+    readme.write_text(readme.read_text().replace(mt.markers(mt.README_SECTION)[1], ""))
+    assert "results table" in unchanged(case)

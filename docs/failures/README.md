@@ -15,6 +15,11 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
+In all, counted from the tables below: 48 notes, 36 fixed, 7 superseded, 3 listed misses, 2 open. (The front
+page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
+same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
+"Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
+
 ## CTLE and front end
 
 | Note | Title | Block or area | Status | What it records |
