@@ -187,8 +187,8 @@ errors at 416 of 3 126 stops, 399 with the first cut's update; the note on the s
 `flow/run.sh` on a clean clone of 2821197 (the RTL and flow settings of the sign-off run at 1076b17) with
 nothing else on the machine: 1 233 s (20.6 minutes), of which the detailed route 519 s and 3 571 CPU s; about
 10 GiB of memory at the detailed route's peak in the run alone; 0 violations, setup slack +125.8 / +231.3 ps
-and hold slack +67.4 / +27.6 ps at the slow / fast corner, 26 544 cells. `docs/layout.png` (4ef87bb) is drawn
-from that run's routed GDS.
+and hold slack +67.4 / +27.6 ps at the slow / fast corner, 26 544 cells (these five figures as the message of
+commit 4ef87bb gives them). `docs/layout.png` (4ef87bb) is drawn from that run's routed GDS.
 
 ## 62988f8 (2026-12-21): `make study`
 
