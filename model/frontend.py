@@ -2,7 +2,7 @@
 """The lane's analog front end in the model: responses, hold-node noise, sample tables, the 28 comparators,
 and `LaneModel`, the lane that the co-simulation drives one capture cycle at a time.
 
-Responses (model/link.py's equations): for each CTLE setting (long, short)
+Responses (model/responses.py's equations): for each CTLE setting (long, short)
   H_in   = H_tx * S21 * H_afe            source EMF -> track-and-hold input (CTLE output)
   H_hold = H_in * H_th                   source EMF -> hold node (the flash's input)
 and their pulse responses p_in, p_hold (with p_hold's first and second time derivatives).
@@ -45,7 +45,7 @@ track-and-hold's aperture averaging and droop, the calibration pair's common mod
 """
 import numpy as np
 
-from model import lanespec, offsets as offs
+from model import lanespec, offsets as offs, responses
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
 UI = lanespec.UI
@@ -82,12 +82,10 @@ def periodic_samples(period_v, pulse, tau, dt=None):
     """Noise-free samples of a periodic pattern: sum_j a_{(m-j) mod P} pulse(tau + j UI), m = 0..P-1.
 
     period_v: one period of the symbols in volts of EMF; pulse: samples on a uniform grid of step dt
-    (link.DT) whose last link.T_NEG stand for negative time (model/link.py's window)."""
-    from model import link
-
-    dt = link.DT if dt is None else dt
+    (responses.DT) whose last responses.T_NEG stand for negative time (model/responses.py's window)."""
+    dt = responses.DT if dt is None else dt
     a = np.asarray(period_v, dtype=float)
-    j0, c = link.cursors(pulse, tau, dt=dt)
+    j0, c = responses.cursors(pulse, tau, dt=dt)
     j = j0 + np.arange(c.size)
     m = np.arange(a.size)
     return a[(m[:, None] - j[None, :]) % a.size] @ c
@@ -172,32 +170,30 @@ class FrontEnd:
     """
 
     def __init__(self, blk, channel, s21=None):
-        from model import link
-
         if channel not in ("long", "short"):
             raise ValueError(f"channel must be long or short, not {channel}")
         self.channel = channel
-        h_ch = link.channel_response(s21 if s21 is not None else link.load_s21(channel))
+        h_ch = responses.channel_response(s21 if s21 is not None else responses.load_s21(channel))
         f_th = blk["th"][0]
-        self.h_th = link.measured_response(*blk["th"])
+        self.h_th = responses.measured_response(*blk["th"])
         self.p_in, self.p_hold, self.dp_hold, self.d2p_hold = {}, {}, {}, {}
         self.h_afe, self.noise_bw, self.peak_s = {}, {}, {}
         for st in SETTINGS:
-            h_afe = link.measured_response(*blk["afe_" + st])
+            h_afe = responses.measured_response(*blk["afe_" + st])
             f_afe = blk["afe_" + st][0]
             self.h_afe[st] = h_afe
 
             def h_in(f, h_afe=h_afe):
-                return link.tx_response(f) * h_ch(f) * h_afe(f)
+                return responses.tx_response(f) * h_ch(f) * h_afe(f)
 
-            _, self.p_in[st], _, _ = link.pulse_response(h_in)
-            _, p, dp, d2p = link.pulse_response(lambda f, h_in=h_in: h_in(f) * self.h_th(f))
-            link.check_settled(self.p_in[st], f"the CTLE output's ({st} setting)")
-            link.check_settled(p, f"the hold node's ({st} setting)")
+            _, self.p_in[st], _, _ = responses.pulse_response(h_in)
+            _, p, dp, d2p = responses.pulse_response(lambda f, h_in=h_in: h_in(f) * self.h_th(f))
+            responses.check_settled(self.p_in[st], f"the CTLE output's ({st} setting)")
+            responses.check_settled(p, f"the hold node's ({st} setting)")
             self.p_hold[st], self.dp_hold[st], self.d2p_hold[st] = p, dp, d2p
             self.noise_bw[st] = noise_bandwidth(h_afe, self.h_th, max(f_afe[0], f_th[0]),
                                                 min(f_afe[-1], f_th[-1]))
-            self.peak_s[st] = float(np.argmax(p) * link.DT)
+            self.peak_s[st] = float(np.argmax(p) * responses.DT)
         self._tables = {}
 
     def hold_noise(self, noise_rms, setting):
@@ -208,15 +204,13 @@ class FrontEnd:
 
     def tables(self, setting, tau, period_levels, node="hold"):
         """(mu, slope, curv), each of the period's length, at sampling instant tau (s), for one period of
-        level indices 0..3 (volts of EMF per model/link.py). node 'hold' or 'in' (no derivatives: zeros)."""
-        from model import link
-
+        level indices 0..3 (volts of EMF per model/responses.py). node 'hold' or 'in' (no derivatives: zeros)."""
         if setting not in SETTINGS:
             raise ValueError(f"setting must be long or short, not {setting}")
         lev = np.asarray(period_levels)
-        key = (setting, node, round(float(tau) / link.DT * 16), lev.tobytes())
+        key = (setting, node, round(float(tau) / responses.DT * 16), lev.tobytes())
         if key not in self._tables:
-            a = link.symbols_to_volts(lev)
+            a = responses.symbols_to_volts(lev)
             if node == "hold":
                 out = tuple(periodic_samples(a, p, tau) for p in
                             (self.p_hold[setting], self.dp_hold[setting], self.d2p_hold[setting]))

@@ -1,28 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
 """The bit-by-bit link model of the Idryx lane, from the block simulations at one corner.
 
-Signal path (all differential; f in Hz, responses complex, ngspice's phase convention e^{+j w t}):
+Signal path and pulse responses (model/responses.py, with their equations):
   H_in(f)   = H_tx(f) * S21(f) * H_afe(f)       source EMF -> CTLE output (track-and-hold input)
   H_hold(f) = H_in(f) * H_th(f)                  source EMF -> hold node (flash input)
-  H_tx(f)   = sinc(f*t_r) * exp(-j*pi*f*t_r) / (1 + j*2*pi*f*(R_tx/2)*C_tx)
-            the 15 ps linear edge (a box of width t_r) and the 150 fF a leg at the TX output seen through
-            50 ohm || 50 ohm (source and matched channel); H_tx(0) = 1.
-  S21       the fitted channel (channels.rlgc.ladder_s21), at 100 ohm differential, taken as 0 above
-            100 GHz (it is below -100 dB there).
-  H_afe     measured from a 50 ohm a leg source EMF into the pad, so a matched channel's output,
-            whose Thevenin EMF is S21 times the TX EMF, drives it the same way. Reflections between
-            the channel and the pad are neglected (the return loss is at least 10 dB to 4 GHz).
-            The CTLE setting is the channel's own: long for the long channel, short for the short.
-  H_th      the track-and-hold's measured track-mode transfer; the held value is taken as the tracked
-            value at the sampling instant (the aperture's averaging is not modelled).
-Pulse response of one symbol of 1 V EMF, launched at t = 0 (the start of its first edge):
-  p(t) = IFFT{ H(f) * T * sinc(f*T) * exp(-j*pi*f*T) },  T = 1 UI = 125 ps,
-  on a uniform grid of N = 2^15 points, dt = UI/64 (f to 256 GHz, a 64 ns window whose last 4 ns
-  stand for negative time, where a band-limited response's pre-ringing wraps). The measured
-  responses are interpolated in log|H| against log f and in unwrapped phase against f; below their
-  lowest frequency |H| is held and the phase runs linearly to 0 (or pi) at DC; above their highest
-  frequency f_max |H| falls as (f_max/f)^2 and the phase continues with the group delay of the top
-  octave.
+  p(t)      = IFFT{ H(f) * T * sinc(f*T) * exp(-j*pi*f*T) }, the pulse of one symbol of 1 V EMF launched at
+            t = 0, T = 1 UI = 125 ps, on 2^15 points UI/64 apart (a 64 ns window, its last 4 ns negative time).
+  The CTLE setting is the channel's own: long for the long channel, short for the short.
 Received sample of symbol n at time tau after its launch, levels a_m = L_m * 0.8/3 V (L in -3,-1,1,3,
 an EMF of 1.6 Vppd), the TX's PRBS7 periodic (127 symbols) and sent forever (model/frontend.py):
   r_n = sum_j a_{n-j} p(tau + j*UI + delta_n) + w_n
@@ -59,10 +43,10 @@ Choices of the model at a corner (run_model):
   SER     model/ser.py's statistical estimate and a bit-by-bit count of 10^6 symbols beside it.
 Reported beside the lock: the eye centre (the phase of the largest smallest-eye, noise-free) at the
 hold node and at the track-and-hold input, the eyes there, the first cut's phase rule (the centre of
-the widest open run, choose_phase) for comparison, and the detector's scan: the mean of the sign-sign
-type-A detector's output a symbol at each phase code with the taps in hand, averaged over the noise and
-jitter with the decisions right (mm_detector_mean), and the code where a loop started at phase_code 0 comes
-to rest (mm_stable_zero). On a pulse whose first post-cursor
+the widest open run, model.responses.choose_phase) for comparison, and the detector's scan: the mean of
+the sign-sign type-A detector's output a symbol at each phase code with the taps in hand, averaged over the
+noise and jitter with the decisions right (mm_detector_mean), and the code where a loop started at
+phase_code 0 comes to rest (mm_stable_zero). On a pulse whose first post-cursor
 exceeds its pre-cursor across the whole open eye (the short channel's short setting) that rest point is
 the eye's late edge, where the next symbol's rise makes h(-1) = h(+1): the detector, not the loop, puts
 the lock there.
@@ -85,18 +69,10 @@ import time
 import numpy as np
 from scipy.special import ndtr
 
-from model import blocks, equaliser, frontend, lanespec, measure, offsets, timing
+from model import blocks, equaliser, frontend, lanespec, measure, offsets, responses, timing
 from model import ser as ser_mod
 
 UI = lanespec.UI
-OVERSAMPLE = 64
-DT = UI / OVERSAMPLE
-NFFT = 2 ** 15
-TX_EMF_VPPD = lanespec.TX_EMF_VPPD
-LEVEL_V = TX_EMF_VPPD / 2 / 3          # EMF volts per level unit
-TX_R = lanespec.TX_R
-TX_C = lanespec.TX_C
-TX_EDGE = lanespec.TX_EDGE
 F_NOISE = 1 / (2 * UI)                 # noise band edge: the symbol rate's Nyquist frequency
 N_TRAIN = 20000
 N_CHECK = 100000
@@ -106,197 +82,9 @@ N_COUNT = 1000000                      # symbols of the bit-by-bit count beside 
 PHASE_STEP = UI / 64                   # phase_code step
 STROBE_HIGH_S = 2 * UI                 # the comparator strobe's high phase (250 ps)
 SKIP = 64
-SEED_TRAIN, SEED_CHECK, SEED_EYE = lanespec.PRBS_SEED_TRAIN, lanespec.PRBS_SEED_CHECK, lanespec.PRBS_SEED_EYE
+SEED_TRAIN, SEED_CHECK = lanespec.PRBS_SEED_TRAIN, lanespec.PRBS_SEED_CHECK
 RNG_TRAIN, RNG_CHECK = lanespec.RNG_TRAIN, lanespec.RNG_CHECK
-S21_FMAX = 100e9
-T_NEG = 4e-9                           # the window's last 4 ns stand for negative time
-CURSOR_TRIM = 1e-4                     # cursors below this fraction of the largest are dropped at the ends
 N_PRE_REPORT, N_POST_REPORT = 2, 8
-
-
-# ------------------------------------------------------------------ responses
-
-def tx_response(f, r=TX_R, c=TX_C, edge=TX_EDGE):
-    """H_tx(f) = sinc(f*t_r) exp(-j pi f t_r) / (1 + j 2 pi f (R/2) C)."""
-    f = np.asarray(f, dtype=float)
-    return np.sinc(f * edge) * np.exp(-1j * np.pi * f * edge) / (1 + 2j * np.pi * f * (r / 2) * c)
-
-
-def measured_response(f_meas, h_meas):
-    """A callable H(f) from a measured ac response, with the DC and high-band extensions above."""
-    f_meas = np.asarray(f_meas, dtype=float)
-    h_meas = np.asarray(h_meas, dtype=complex)
-    if f_meas.size < 4 or np.any(np.diff(f_meas) <= 0) or f_meas[0] <= 0:
-        raise ValueError("a measured response needs increasing positive frequencies")
-    mag = np.log(np.abs(h_meas))
-    ph = np.unwrap(np.angle(h_meas))
-    f_lo, f_hi = f_meas[0], f_meas[-1]
-    # DC: phase 0 or pi, whichever the lowest point is nearer to (in its unwrapped branch).
-    ph_dc = np.pi * np.round(ph[0] / np.pi)
-    top = f_meas >= f_hi / 2
-    if np.count_nonzero(top) >= 2:
-        tau_top = max(0.0, -np.polyfit(2 * np.pi * f_meas[top], ph[top], 1)[0])
-    else:
-        tau_top = 0.0
-
-    def h(f):
-        f = np.asarray(f, dtype=float)
-        out_m = np.empty(f.shape)
-        out_p = np.empty(f.shape)
-        lo, hi = f < f_lo, f > f_hi
-        mid = ~(lo | hi)
-        out_m[mid] = np.interp(np.log(f[mid]), np.log(f_meas), mag)
-        out_p[mid] = np.interp(f[mid], f_meas, ph)
-        out_m[lo] = mag[0]
-        out_p[lo] = ph_dc + (ph[0] - ph_dc) * f[lo] / f_lo
-        out_m[hi] = mag[-1] + 2 * np.log(f_hi / f[hi])
-        out_p[hi] = ph[-1] - 2 * np.pi * (f[hi] - f_hi) * tau_top
-        return np.exp(out_m + 1j * out_p)
-
-    h.f_lo, h.f_hi = float(f_lo), float(f_hi)      # the measured span (the noise integral's grid)
-    return h
-
-
-def channel_response(s21, f_max=S21_FMAX):
-    """A channel callable made safe for the uniform grid: at f = 0 it is evaluated at 1 MHz (real part
-    kept), and above f_max it is 0 (the fitted ladder's ABCD overflows far above its sections'
-    cut-off; both channels are below -100 dB there)."""
-    def h(f):
-        f = np.asarray(f, dtype=float)
-        out = np.zeros(f.shape, dtype=complex)
-        band = (f > 0) & (f <= f_max)
-        out[band] = np.asarray(s21(f[band]), dtype=complex)
-        dc = f == 0
-        if np.any(dc):
-            h1 = complex(np.asarray(s21(np.array([1e6])), dtype=complex).ravel()[0])
-            out[dc] = abs(h1) * np.sign(h1.real)
-        return out
-    return h
-
-
-def pulse_response(h, ui=UI, dt=DT, n=NFFT):
-    """p(t) = IFFT{ H(f) * UI sinc(f UI) exp(-j pi f UI) } for one symbol of unit amplitude at t = 0.
-
-    Returns (t, p, dp, d2p): the pulse response and its first and second time derivatives.
-    """
-    f = np.fft.rfftfreq(n, dt)
-    hp = np.asarray(h(f), dtype=complex) * ui * np.sinc(f * ui) * np.exp(-1j * np.pi * f * ui)
-    w = 2j * np.pi * f
-    p = np.fft.irfft(hp, n) / dt
-    dp = np.fft.irfft(hp * w, n) / dt
-    d2p = np.fft.irfft(hp * w * w, n) / dt
-    return np.arange(n) * dt, p, dp, d2p
-
-
-def check_settled(p, name, tol=1e-3):
-    """The pulse response must have died out from half the window to the start of its negative-time
-    part (else its tail wraps round onto the cursors)."""
-    n = len(p)
-    late = np.abs(p[n // 2:n - int(round(T_NEG / DT))]).max()
-    if late > tol * np.abs(p).max():
-        raise ValueError(f"{name} pulse response has not settled in its {n * DT * 1e9:.0f} ns window")
-
-
-def cursors(p, tau, dt=DT, ui=UI):
-    """c_j = p(tau + j*UI) for every j with tau + j*UI in [-T_NEG, N*dt - T_NEG): the window's last
-    T_NEG is negative time (the pre-ringing of a band-limited response wraps there).
-    Returns (j0, c), c[i] at j = j0 + i, j0 <= 0."""
-    n = len(p)
-    t_win = n * dt
-    j0 = -int(np.floor((tau + T_NEG) / ui))
-    j1 = int(np.ceil((t_win - T_NEG - tau) / ui)) - 1
-    j = np.arange(j0, j1 + 1)
-    c = np.interp(tau + j * ui, np.arange(n) * dt, p, period=t_win)
-    return j0, c
-
-
-def trim(j0, cs, ref):
-    """Drops the leading and trailing cursors below CURSOR_TRIM of ref's largest, in every array of cs."""
-    keep = np.flatnonzero(np.abs(ref) >= CURSOR_TRIM * np.abs(ref).max())
-    a, b = keep[0], keep[-1] + 1
-    if j0 + a > 0:                     # keep j = 0 so that the convolution below stays aligned
-        a = -j0
-    return j0 + a, [c[a:b] for c in cs]
-
-
-def isi(levels_v, j0, c):
-    """r_n = sum_j a_{n-j} c_j, for n = 0..N-1 (j0 <= 0); symbols outside the record are 0."""
-    full = np.convolve(levels_v, c)
-    return full[-j0:-j0 + len(levels_v)]
-
-
-def symbols_to_volts(symbols):
-    return equaliser.LEVELS[np.asarray(symbols)] * LEVEL_V
-
-
-def sampled(symbols, p, dp, d2p, tau, jitter_s=0.0, noise_v=0.0, rng=None):
-    """Received samples r_n at tau after each symbol's launch, with jitter and noise (see module)."""
-    j0, c = cursors(p, tau)
-    _, dc = cursors(dp, tau)
-    _, d2c = cursors(d2p, tau)
-    j0, (c, dc, d2c) = trim(j0, [c, dc, d2c], c)
-    a = symbols_to_volts(symbols)
-    r = isi(a, j0, c)
-    if jitter_s > 0 or noise_v > 0:
-        if rng is None:
-            raise ValueError("noise or jitter needs a seeded generator")
-        delta = rng.normal(0.0, jitter_s, len(a)) if jitter_s > 0 else np.zeros(len(a))
-        r = r + delta * isi(a, j0, dc) + 0.5 * delta ** 2 * isi(a, j0, d2c)
-        if noise_v > 0:
-            r = r + rng.normal(0.0, noise_v, len(a))
-    return r
-
-
-def eye_at(symbols, p, tau, skip):
-    """Noise-free smallest PAM4 eye height at tau, volts, over the symbols after `skip`."""
-    j0, c = cursors(p, tau)
-    j0, (c,) = trim(j0, [c], c)
-    r = isi(symbols_to_volts(symbols), j0, c)
-    tail = max(0, -j0)                 # the last symbols miss their pre-cursors' partners
-    sl = slice(skip, len(symbols) - tail)
-    return measure.smallest_eye_height(r[sl], np.asarray(symbols)[sl])
-
-
-def eye_symbols(p):
-    """A PRBS7 record long enough to settle the ISI: the pulse's span in UI plus four periods."""
-    from model.prbs import prbs7_symbols
-
-    settle = int(np.ceil(len(p) * DT / UI))
-    return np.asarray(prbs7_symbols(settle + 4 * 127, SEED_EYE)), settle
-
-
-def choose_phase(p, symbols, skip):
-    """Centre of the widest run of open eyes (all three) over one UI around the pulse peak."""
-    t_peak = np.argmax(p) * DT
-    taus = t_peak - UI / 2 + np.arange(OVERSAMPLE) * DT
-    taus = taus[taus >= 0]
-    eyes = np.array([eye_at(symbols, p, tau, skip) for tau in taus])
-    open_ = eyes > 0
-    best, best_len, start = None, 0, None
-    for i, o in enumerate(np.append(open_, False)):
-        if o and start is None:
-            start = i
-        elif not o and start is not None:
-            if i - start > best_len:
-                best, best_len = (start + i - 1) // 2, i - start
-            start = None
-    if best is None:
-        best = int(np.argmax(eyes))
-    return float(taus[best]), eyes, taus, best_len
-
-
-def choose_span(outer_thresholds, outer_level):
-    """The span code whose outermost threshold is nearest to the outer level (first one on a tie)."""
-    thr = np.asarray(outer_thresholds, dtype=float)
-    if thr.ndim != 1 or thr.size == 0 or not np.all(np.isfinite(thr)) or not np.isfinite(outer_level):
-        raise ValueError("span candidates and the outer level must be finite numbers")
-    return int(np.argmin(np.abs(thr - outer_level)))
-
-
-def flash(r, thresholds):
-    """Samples -> codes 0..7: bit k+3 = [r > T_k], then measure.therm_to_code."""
-    therm = (np.asarray(r)[:, None] > np.asarray(thresholds)[None, :]).astype(int)
-    return measure.therm_to_code(therm)
 
 
 # ------------------------------------------------------------------ the model
@@ -305,9 +93,7 @@ def noise_gain(h_afe, h_th, f_lo=None, f_hi=None):
     """sqrt(integral_0^inf |2 H_afe H_th|^2 df / 4 GHz): the rms gain from noise white at the pad over
     0..4 GHz to the hold node, which aliases all of it (model.frontend.noise_bandwidth: the measured span
     f_lo..f_hi, flat below, the high-band extension above). f_lo, f_hi default to the measured spans of
-    h_afe and h_th (measured_response's attributes)."""
-    from model.frontend import noise_bandwidth
-
+    h_afe and h_th (model.responses.measured_response's attributes)."""
     if f_lo is None or f_hi is None:
         try:
             f_lo = max(h_afe.f_lo, h_th.f_lo) if f_lo is None else f_lo
@@ -315,7 +101,7 @@ def noise_gain(h_afe, h_th, f_lo=None, f_hi=None):
         except AttributeError as exc:
             raise ValueError("noise_gain needs f_lo and f_hi for responses that are not measured_response's") \
                 from exc
-    return float(np.sqrt(noise_bandwidth(h_afe, h_th, f_lo, f_hi) / lanespec.NOISE_BAND_HZ))
+    return float(np.sqrt(frontend.noise_bandwidth(h_afe, h_th, f_lo, f_hi) / lanespec.NOISE_BAND_HZ))
 
 
 def noise_gain_nyquist(h_afe, h_th):
@@ -323,13 +109,6 @@ def noise_gain_nyquist(h_afe, h_th):
     it leaves out the noise above 4 GHz that the sampler aliases."""
     f = np.linspace(F_NOISE / 400, F_NOISE, 400)
     return float(np.sqrt(np.mean(np.abs(2 * h_afe(f) * h_th(f)) ** 2)))
-
-
-def load_s21(channel):
-    from channels.rlgc import ladder_s21, load_fit
-
-    rec = load_fit(channel)             # the whole record; the ladder's values are under 'fit'
-    return lambda f: ladder_s21(rec["fit"], f)
 
 
 def periodic_eye(fe, setting, tau, levels, node="hold"):
@@ -549,11 +328,11 @@ def load_lane(inputs, figures, channel, s21=None):
 
 
 def span_at(p_hold, thresholds, tau):
-    """(span code, outer level at the flash V) at tau: choose_span on the outer PAM4 level
-    3 * LEVEL_V * p_hold(tau) against each span's outermost threshold."""
-    main_v = float(np.interp(tau, np.arange(NFFT) * DT, p_hold))
-    outer_level = 3 * LEVEL_V * main_v
-    return choose_span(np.asarray(thresholds)[:, 6], outer_level), outer_level
+    """(span code, outer level at the flash V) at tau: responses.choose_span on the outer PAM4 level
+    3 * responses.LEVEL_V * p_hold(tau) against each span's outermost threshold."""
+    main_v = float(np.interp(tau, np.arange(responses.NFFT) * responses.DT, p_hold))
+    outer_level = 3 * responses.LEVEL_V * main_v
+    return responses.choose_span(np.asarray(thresholds)[:, 6], outer_level), outer_level
 
 
 def train_at(fe, setting, tau, levels, theta, sigma, jit, cmp_noise, n_train):
@@ -582,7 +361,7 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
     from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
     clock = {} if clock is None else clock
-    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_EYE))
+    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
     tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
     tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
     out = {
@@ -718,8 +497,8 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     last_train_error = int(wrong[-1]) if wrong.size else -1
 
     # The first cut's phase rule, for comparison.
-    sym_eye, settle = eye_symbols(p_hold)
-    tau_first, _, _, open_width = choose_phase(p_hold, sym_eye, settle)
+    sym_eye, settle = responses.eye_symbols(p_hold)
+    tau_first, _, _, open_width = responses.choose_phase(p_hold, sym_eye, settle)
 
     # Bit-by-bit check with the frozen taps (fresh symbols, noise and jitter).
     tabs_chk = fe.tables(setting, tau, lev_check)
@@ -732,8 +511,8 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
                       clock=clock)
     clock["total_s"] = time.perf_counter() - t_start
 
-    j0, c_hold = cursors(p_hold, tau)
-    _, c_in = cursors(p_in, tau)
+    j0, c_hold = responses.cursors(p_hold, tau)
+    _, c_in = responses.cursors(p_in, tau)
     sel = slice(-j0 - N_PRE_REPORT, -j0 + N_POST_REPORT + 1)
     out = {
         "channel": channel,
@@ -750,7 +529,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "mm_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
         "mm_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
         "first_cut_phase_s": tau_first,
-        "eye_open_width_ps": open_width * DT * 1e12,
+        "eye_open_width_ps": open_width * responses.DT * 1e12,
         "model_bit_errors": int(chk["bit_errors"]),
         "model_bits_checked": int(chk["bits_checked"]),
         "model_symbol_errors": int(chk["symbol_errors"]),
@@ -777,8 +556,8 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "outer_threshold_v": float(thr[6]),
         "thresholds_v": [float(x) for x in thr],
         "cursor_first": -N_PRE_REPORT,
-        "cursors_hold_v": [float(x) * LEVEL_V for x in c_hold[sel]],
-        "cursors_th_in_v": [float(x) * LEVEL_V for x in c_in[sel]],
+        "cursors_hold_v": [float(x) * responses.LEVEL_V for x in c_hold[sel]],
+        "cursors_th_in_v": [float(x) * responses.LEVEL_V for x in c_in[sel]],
         "tap_trace_last": [int(x) for x in trace[-1]] if len(trace) else [],
         "ffe_start": list(FFE_START),
         "prbs_seed_lane": lanespec.PRBS_SEED_LANE,

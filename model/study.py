@@ -82,7 +82,7 @@ import os
 import numpy as np
 from scipy.special import ndtr
 
-from model import calibration, equaliser, frontend, lanespec, link, measure, offsets
+from model import calibration, equaliser, frontend, lanespec, link, measure, offsets, responses
 from model import ser as ser_mod
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
@@ -346,7 +346,7 @@ class DesignPoint:
         self.ladder7 = frontend.ladder_for(lane.thresholds, self.settings["span"], 0)
         self.delta = ladder_step(self.ladder7)
         self.theta3 = lane.theta(self.settings["span"], 0, self.settings["trims"])
-        self.levels = np.asarray(prbs7_symbols(PRBS7_PERIOD, link.SEED_EYE))
+        self.levels = np.asarray(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
         self.ffe = list(self.settings["ffe"])
         self.d1 = int(self.settings["d1"])
         self.phase_code = int(self.settings["phase_code"])
@@ -721,10 +721,10 @@ def worst_over_draws(results):
 def zero_forcing_taps(pt, main=64):
     """The FFE taps (5 ints) that null the equalised pulse's cursors -1, +1, +2, +3 with the main tap held
     at `main`: q_m = sum_i tap_i c_(m + 1 - i), c_j = the hold node's pulse at the design phase + j UI
-    (model.link.cursors), q_-1 = q_1 = q_2 = q_3 = 0; the four free taps rounded to integers. Returns
+    (model.responses.cursors), q_-1 = q_1 = q_2 = q_3 = 0; the four free taps rounded to integers. Returns
     (taps, cursors c_-1..c_3 over c_0)."""
     tau = pt.tau()
-    j0, c = link.cursors(pt.fe.p_hold[pt.setting], tau)
+    j0, c = responses.cursors(pt.fe.p_hold[pt.setting], tau)
 
     def cur(j):
         i = j - j0

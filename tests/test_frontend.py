@@ -6,7 +6,7 @@ import time
 import numpy as np
 import pytest
 
-from model import blocks, frontend, lanespec, link, measure, offsets
+from model import blocks, frontend, lanespec, link, measure, offsets, responses
 from model.prbs import prbs7_symbols
 
 from test_link import F_AC, single_pole, synthetic_inputs
@@ -15,7 +15,7 @@ NOISE_BAND = lanespec.NOISE_BAND_HZ
 
 
 def measured(h):
-    return link.measured_response(F_AC, h(F_AC))
+    return responses.measured_response(F_AC, h(F_AC))
 
 
 def test_noise_bandwidth_of_a_single_pole():
@@ -53,11 +53,11 @@ def test_noise_above_nyquist_is_counted():
 
 def test_periodic_samples_cursor_direction():
     # a pulse with main cursor 1 at tau and a post-cursor 0.3 one UI later: mu_m = a_m + 0.3 a_{m-1}
-    p = np.zeros(link.NFFT)
-    tau = 40 * link.DT
+    p = np.zeros(responses.NFFT)
+    tau = 40 * responses.DT
     p[40] = 1.0
-    p[40 + link.OVERSAMPLE] = 0.3
-    p[40 - link.OVERSAMPLE] = -0.1          # a pre-cursor: -0.1 a_{m+1}
+    p[40 + responses.OVERSAMPLE] = 0.3
+    p[40 - responses.OVERSAMPLE] = -0.1          # a pre-cursor: -0.1 a_{m+1}
     a = np.arange(1.0, 8.0)
     mu = frontend.periodic_samples(a, p, tau)
     np.testing.assert_allclose(mu, a + 0.3 * np.roll(a, 1) - 0.1 * np.roll(a, -1), atol=1e-12)

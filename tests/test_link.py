@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from model import blocks, equaliser, link, offsets
+from model import blocks, equaliser, link, offsets, responses
 
 F_AC = np.logspace(7, np.log10(32e9), 176)       # 10 MHz to 32 GHz, 50 points a decade
 
@@ -27,7 +27,7 @@ def analytic_single_pole_pulse(t, tau, ui):
 def test_pulse_response_of_a_single_pole():
     fp = 5e9
     tau = 1 / (2 * np.pi * fp)
-    t, p, dp, _ = link.pulse_response(single_pole(fp))
+    t, p, dp, _ = responses.pulse_response(single_pole(fp))
     want = analytic_single_pole_pulse(t, tau, link.UI)
     win = t < 2e-9
     assert np.abs(p[win] - want[win]).max() < 0.01 * want.max()
@@ -41,16 +41,16 @@ def test_pulse_response_of_a_single_pole():
 def test_pulse_response_delay_sign():
     fp, td = 5e9, 300e-12
     tau = 1 / (2 * np.pi * fp)
-    t, p, _, _ = link.pulse_response(lambda f: single_pole(fp)(f) * np.exp(-2j * np.pi * f * td))
+    t, p, _, _ = responses.pulse_response(lambda f: single_pole(fp)(f) * np.exp(-2j * np.pi * f * td))
     want = analytic_single_pole_pulse(t - td, tau, link.UI)
     assert np.abs(p[t < 3e-9] - want[t < 3e-9]).max() < 0.01 * want.max()
-    assert abs(t[np.argmax(p)] - (td + link.UI)) < 3 * link.DT
+    assert abs(t[np.argmax(p)] - (td + link.UI)) < 3 * responses.DT
 
 
 def test_measured_response_interpolation():
     fp, td = 6e9, 40e-12
     h_true = lambda f: single_pole(fp)(f) * np.exp(-2j * np.pi * np.asarray(f) * td)
-    h = link.measured_response(F_AC, h_true(F_AC))
+    h = responses.measured_response(F_AC, h_true(F_AC))
     f = np.linspace(20e6, 30e9, 500)
     np.testing.assert_allclose(h(f), h_true(f), rtol=2e-3, atol=2e-3)
     # dc: the magnitude of the lowest point, phase 0; above 32 GHz falling
@@ -58,26 +58,26 @@ def test_measured_response_interpolation():
     hi = np.abs(h(np.array([32e9, 64e9])))
     assert hi[1] == pytest.approx(hi[0] / 4, rel=1e-6)
     # an inverting response keeps its sign at dc
-    hn = link.measured_response(F_AC, -h_true(F_AC))
+    hn = responses.measured_response(F_AC, -h_true(F_AC))
     assert hn(np.array([0.0]))[0].real == pytest.approx(-1.0, rel=1e-3)
 
 
 def test_tx_response():
-    h = link.tx_response(np.array([0.0, 1e9, 1 / link.TX_EDGE]))
+    h = responses.tx_response(np.array([0.0, 1e9, 1 / responses.TX_EDGE]))
     assert h[0] == pytest.approx(1.0)
     assert abs(h[2]) < 1e-12                     # sinc null of the 15 ps edge
     pole = 1 / (2 * np.pi * 25 * 150e-15)
-    assert abs(link.tx_response(np.array([pole]), edge=0)[0]) == pytest.approx(2 ** -0.5, rel=1e-9)
+    assert abs(responses.tx_response(np.array([pole]), edge=0)[0]) == pytest.approx(2 ** -0.5, rel=1e-9)
 
 
 @pytest.mark.parametrize("outer,codes", [([0.06, 0.09, 0.12, 0.15], (1, 3, 0)),
                                          ([0.15, 0.12, 0.09, 0.06], (2, 0, 3))])
 def test_choose_span_both_orders(outer, codes):
-    assert link.choose_span(outer, 0.100) == codes[0]
-    assert link.choose_span(outer, 0.149) == codes[1]
-    assert link.choose_span(outer, 0.020) == codes[2]
+    assert responses.choose_span(outer, 0.100) == codes[0]
+    assert responses.choose_span(outer, 0.149) == codes[1]
+    assert responses.choose_span(outer, 0.020) == codes[2]
     with pytest.raises(ValueError):
-        link.choose_span(outer, float("nan"))
+        responses.choose_span(outer, float("nan"))
 
 
 # ------------------------------------------------------------------ the whole model, synthetic front end
@@ -128,7 +128,7 @@ def test_flat_front_end_no_loss(tmp_path):
     fig = synthetic_inputs(str(tmp_path))
     out = link.run_model(str(tmp_path), fig, channel="long", corner_params=PARAMS,
                          s21=lambda f: np.ones(np.shape(f)), n_train=4000, n_check=6000)
-    spacing = 2 * link.LEVEL_V * 1e3                 # 533 mV between adjacent levels
+    spacing = 2 * responses.LEVEL_V * 1e3                 # 533 mV between adjacent levels
     assert out["model_bit_errors"] == 0 and out["model_bits_checked"] >= 2 * 5900
     assert out["eye_flash_mv"] == pytest.approx(spacing, rel=0.03)
     assert out["eye_th_in_mv"] == pytest.approx(spacing, rel=0.03)
@@ -228,7 +228,7 @@ def test_mm_locks_where_pre_and_post_cursors_are_equal(slow_pole):
     folder, fig, blk, fe = slow_pole
     p = fe.p_hold["long"]
     tau0 = fe.peak_s["long"]
-    t = np.arange(link.NFFT) * link.DT
+    t = np.arange(responses.NFFT) * responses.DT
     codes = np.arange(-40, 41)
     diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
                      np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])
@@ -258,7 +258,7 @@ def test_mm_detector_scan_rests_where_pre_and_post_cursors_are_equal(slow_pole):
 
     folder, fig, blk, fe = slow_pole
     p, tau0 = fe.p_hold["long"], fe.peak_s["long"]
-    t = np.arange(link.NFFT) * link.DT
+    t = np.arange(responses.NFFT) * responses.DT
     codes = np.arange(-40, 41)
     diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
                      np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])
@@ -515,7 +515,7 @@ def test_evaluate_known_answer_on_a_flat_front_end(flat):
     spacing, 533 mV, and nothing errs; before the pulse has risen (60 codes, 117 ps early) the eye is shut."""
     folder, fig = flat
     ev = link.evaluate(folder, fig, "long", PARAMS, RESET, np.zeros(28), n_count=20000, s21=FLAT)
-    spacing = 2 * link.LEVEL_V * 1e3
+    spacing = 2 * responses.LEVEL_V * 1e3
     assert ev["eye_flash_mv"] == pytest.approx(spacing, rel=0.03)
     assert ev["eye_th_in_mv"] == pytest.approx(spacing, rel=0.03)
     assert ev["ser"] < 1e-12 and ev["count_symbol_errors"] == 0
@@ -619,7 +619,7 @@ def test_short_channel_detector_rests_at_the_late_edge():
         fig = json.load(fh)
     blk, fe = link.load_lane(CASE_TT, fig, "short")
     p, tau0 = fe.p_hold["short"], fe.peak_s["short"]
-    t = np.arange(link.NFFT) * link.DT
+    t = np.arange(responses.NFFT) * responses.DT
     codes = np.arange(0, 41)
     diff = np.array([np.interp(tau0 + c * link.PHASE_STEP + link.UI, t, p) -
                      np.interp(tau0 + c * link.PHASE_STEP - link.UI, t, p) for c in codes])

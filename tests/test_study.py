@@ -428,14 +428,14 @@ def test_worst_over_draws_in_both_orders():
 def test_zero_forcing_taps_known_answers(point, monkeypatch):
     pt, _ = point
     # cursors j = -2..3: a post-cursor of -1/16 of the main needs +4 on the first post-cursor tap
-    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 0, 1.0, -1 / 16, 0, 0])))
+    monkeypatch.setattr(study.responses, "cursors", lambda p, tau: (-2, np.array([0, 0, 1.0, -1 / 16, 0, 0])))
     taps, cur = study.zero_forcing_taps(pt)
     assert taps == [0, 64, 4, 0, 0]
     np.testing.assert_allclose(cur, [0, 1, -1 / 16, 0, 0])
     # a pre-cursor of +1/16 needs -4 on the pre-cursor tap
-    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 1 / 16, 1.0, 0, 0, 0])))
+    monkeypatch.setattr(study.responses, "cursors", lambda p, tau: (-2, np.array([0, 1 / 16, 1.0, 0, 0, 0])))
     assert study.zero_forcing_taps(pt)[0] == [-4, 64, 0, 0, 0]
-    monkeypatch.setattr(study.link, "cursors", lambda p, tau: (-2, np.array([0, 0, -1.0, 0, 0, 0])))
+    monkeypatch.setattr(study.responses, "cursors", lambda p, tau: (-2, np.array([0, 0, -1.0, 0, 0, 0])))
     with pytest.raises(ValueError):
         study.zero_forcing_taps(pt)
 

@@ -98,7 +98,7 @@ largest gradient step, so it pins a tap only when its error-sign correlation is 
 
 ### The adaptation case: the long channel with the CTLE in its short setting
 
-Model (the link model's linear lane, `model/link.py`, from the typical corner's block data in
+Model (the link model's linear lane, `model/responses.py`, from the typical corner's block data in
 `tests/cases/blocks_tt/`): bench TX, the long channel, the CTLE's short-setting response, the track-and-hold,
 sampled at the first-cut phase, span 1; Gaussian noise of 2 mV rms at the hold node and 0.02 UI rms jitter
 (the case's own choice: it is about ISI). Codes stored in `tests/cases/eq_long_ctle_short/` (60 000

@@ -11,18 +11,19 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `equaliser.py` | the RTL's fixed-point equaliser: formats, five-tap FFE (one pre-, three post-cursors), one-tap look-ahead DFE, sign-sign LMS (its own docstring) |
 | `timing.py` | the Mueller-Muller detector and loop in the RTL's integers (its own docstring) |
 | `blocks.py` | readers of the block benches' files and figures; the one list of the block benches the model needs |
+| `responses.py` | the signal path's responses (TX, channel, measured ac responses with their extensions), the pulse response by inverse FFT and its derivatives, cursors, a record's samples with noise and jitter; the first cut's eye, phase rule, span choice and flash (its own docstring) |
 | `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables, the 28 comparators; `LaneModel`, the lane of the co-simulation |
 | `offsets.py` | the comparators' drawn offsets, the trim curve from the comparator bench, the model's calibration, the comparator noise |
 | `calibration.py` | the logic's offset calibration at each comparator's reference (rtl/idryx_offset_cal.sv) in Python, bit-exact with the RTL: its search, the nearer code, the ends, its words and the calibration step's time-out |
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
-| `link.py` | responses, pulse response by inverse FFT, eyes, span, Mueller-Muller lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
+| `link.py` | the hold node's noise gain, eyes and eye centres over the periodic PRBS7, span, Mueller-Muller detector and lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
 | `study.py` | the study's sweeps from the design point: comparator offset sigma (untrimmed, trimmed), the four slices' skew, gain and offset mismatch, 4-bit, 5-bit and ideal quantisers, the bathtub (`docs/study.md`) |
 | `energy.py` | average power from a supply current over whole clock periods, energy a bit (the power bench's) |
 
 ## Equations
 
-Signal (`link.py`, `frontend.py`):
+Signal (`responses.py`, `frontend.py`):
 
 - EMF to CTLE output: H_in = H_tx * S21 * H_afe; to the hold node: H_hold = H_in * H_th. The CTLE
   setting is the channel's own in `run_model` (long for the long channel, short for the short); in
