@@ -134,7 +134,7 @@ def run_control_tests(work, suites=SUITES):
     """Each suite's cocotb tests: (tests, failed) summed; raises when one can't run (a missing file first)."""
     import importlib
 
-    from benches.logic import cocotb_run
+    from model import cocotb_run
 
     suite_files(suites)
     total = failed = 0
@@ -158,7 +158,7 @@ def run_control_tests(work, suites=SUITES):
 def run_reset_test(work, root=ROOT):
     """tb_reset.sv with every rtl source in Icarus: the count of unknown output bits. root: the tree whose
     rtl/ is simulated (default the project's; a test gives a copy with a planted bug)."""
-    from benches.logic import cocotb_run
+    from model import cocotb_run
 
     os.makedirs(work, exist_ok=True)
     exe = os.path.join(work, "tb_reset.vvp")

@@ -55,6 +55,8 @@ import json
 import os
 import sys
 
+from model import cocotb_run
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENV_PARAMS = "IDRYX_COSIM_PARAMS"
 RESET_CYCLES = 8
@@ -384,8 +386,6 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
     sources: the RTL files (default: rtl/files.f); trace_csv: where the training trace is written (None:
     no trace), one row every trace_every words.
     """
-    from benches.logic import cocotb_run
-
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel!r}")
     from model import frontend

@@ -1,7 +1,7 @@
 # SPDX-License-Identifier: Apache-2.0
 """The logic's control modules, its closed loop and its bench's checks (RTL in Icarus through cocotb).
 
-Each module's cocotb tests run through benches/logic/cocotb_run.py and must report no failure (a build
+Each module's cocotb tests run through model/cocotb_run.py and must report no failure (a build
 error, a missing results file or no test run raises). A small closed loop trains idryx_rx from reset around
 the model's lane (long channel, typical corner's block data). The bench's own measurements (its checks of
 the closed loop and of the unreachable case, the unreachable offset, the bus codings) have known answers
@@ -17,7 +17,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches.logic import cocotb_run  # noqa: E402
+from model import cocotb_run  # noqa: E402
 from model import cosim  # noqa: E402
 
 # benches/logic_bench.py, the command bench `logic`, run as a script: load it by path

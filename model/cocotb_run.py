@@ -1,16 +1,18 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Builds and runs one cocotb test module against one SystemVerilog top in Icarus (the logic bench's runner).
+"""Builds and runs one cocotb test module against one SystemVerilog top in Icarus: the runner of the closed-loop
+co-simulation (model/cosim.py) and of the logic bench's suites (benches/logic_bench.py, benches/logic/).
 
 Every source carries `timescale 1ps/1ps; the build is `iverilog -g2012` through
-cocotb_tools.runner.get_runner("icarus"), in a build folder that the caller names. The results file
-is read back: no test run, a missing results file or a failed test raises or is counted, never passed.
+cocotb_tools.runner.get_runner("icarus"), in a build folder that the caller names. The test module is named
+by its dotted path from the repository root (model.cosim, benches.logic.test_regs, ...): the root is put on
+sys.path, which the runner hands to the simulator's Python as PYTHONPATH. The results file is read back:
+no test run, a missing results file or a failed test raises or is counted, never passed.
 """
 import os
 import sys
 
-ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), "..", ".."))
+ROOT = os.path.abspath(os.path.join(os.path.dirname(__file__), ".."))      # the repository (this file: model/)
 RTL = os.path.join(ROOT, "rtl")
-HERE = os.path.dirname(os.path.abspath(__file__))
 
 
 def rtl_files(root=ROOT):
