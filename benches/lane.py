@@ -1054,16 +1054,19 @@ def main():
     op_bench = figures if channel == "long" else dict(figures, out_cm_v=vcm)
     curve = offsets.trim_curve(figures)
     say(f"{channel} channel, {channel} CTLE setting; mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
-    # The span codes that the logic calibrates at: the reset span and the one where the RTL settles. A first
-    # training on the model with nominal comparators (about 20 CPU seconds) says where that is likely to be,
-    # so that both spans are measured side by side; a span that the trained RTL settles on and that was not
-    # measured is measured then, and the RTL trained again.
+    # The span code where the RTL settles is the one measured: a first training on the model with nominal
+    # comparators (about 20 CPU seconds) says where that is likely to be. The logic calibrates at the reset span
+    # (lanespec.SPAN_RESET) before its span step; a span not measured takes the nearest measured span's
+    # comparators in the model (model_comparators). A span that the trained RTL settles on and that was not
+    # measured is measured then, and the RTL trained again. (At ff, seed 7001, training on span 2's comparators
+    # alone gave the trims, taps, phase and training length of training on spans 2 and 3: the page on the
+    # lane's cost, "The threshold searches".)
     t0 = Phases.mark()
     nominal, _, _ = backend.lane_settings(work, inputs, figures, params, say=say, channel=channel,
                                           name="nominal", must_finish=False)
     phases.children("training", t0)
-    todo = sorted({lanespec.SPAN_RESET, int(nominal["span"])})
-    say(f"the RTL on the nominal model settles at span code {int(nominal['span'])}: span codes {todo} measured")
+    todo = [int(nominal["span"])]
+    say(f"the RTL on the nominal model settles at span code {todo[0]}: span code {todo[0]} measured")
     in_use = int(nominal["span"])
     measured = {}
     for attempt in range(4):

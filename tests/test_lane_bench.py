@@ -790,12 +790,14 @@ def test_a_span_the_rtl_settles_on_is_measured_and_trained_again(tmp_path, monke
     assert figs["spans_measured"] == "2" and figs["span_code"] == "2" and figs["offsets_span_code"] == "2"
 
 
-def test_the_nominal_model_s_span_is_measured_beside_the_reset_span(tmp_path, monkeypatch, capsys):
+def test_only_the_nominal_model_s_span_is_measured_not_the_reset_span(tmp_path, monkeypatch, capsys):
+    # the nominal model settles at 2 (the reset span is 3): span 2 alone is measured, and the fitted RTL settles
+    # there too, so nothing more is measured
     seen = stub_lane(tmp_path, monkeypatch, spans=(2, 2))
     lane.main()
     figs = figures_printed(capsys)
-    assert sorted(seen["measured"]) == [2, 3] and seen["trained"] == ["nominal", "lane0"]
-    assert figs["span_code"] == "2" and figs["spans_measured"] == "2"
+    assert seen["measured"] == [2] and seen["trained"] == ["nominal", "lane0"]
+    assert figs["span_code"] == "2" and figs["spans_measured"] == "1"
 
 
 def test_a_fitted_model_that_settles_on_the_other_measured_span_is_trained_for_it(tmp_path, monkeypatch, capsys):
