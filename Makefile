@@ -30,6 +30,8 @@
 #                  references, slice skew, gain and offset mismatch, the flash's resolution, zero-forcing taps
 #                  on three bits and the bathtub, at tt and ss from the RTL's settings: docs/study.md (only
 #                  from a tree without uncommitted changes)
+#   make regmap    docs/logic.md's register table from the register map's one source, model/regmap.py
+#                  (docs/make_regmap.py; tests/test_regmap.py checks the page, the RTL and the Python users)
 #   make unit      the project's own tests (pytest), in parallel: one pytest-xdist worker a core (UNIT_JOBS,
 #                  default: the machine's cores), each with one numpy thread
 #   make ci-time   docs/ci_time.md from the sign-off run's folder build/signoff/idryx and .ci/run's phase
@@ -52,7 +54,8 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model training lane lane-long short seeds wires flow constraints study unit ci-time docs signoff release test pending
+.PHONY: venv channels rtl logic model training lane lane-long short seeds wires flow constraints study unit ci-time docs
+.PHONY: signoff release test pending regmap
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -151,6 +154,9 @@ study: venv
 	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt
 	signoff sim signoff/idryx.toml model --corner ss --out build/study/ss
 	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs $(STUDY_JOBS)
+
+regmap: venv
+	$(PY) docs/make_regmap.py
 
 ci-time: venv
 	$(PY) docs/make_ci_time.py build/signoff/idryx build/ci_time.txt
