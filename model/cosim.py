@@ -55,6 +55,8 @@ import json
 import os
 import sys
 
+from model import regmap             # the register map's one source: every address and field read here
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 ENV_PARAMS = "IDRYX_COSIM_PARAMS"
 RESET_CYCLES = 8
@@ -69,12 +71,6 @@ TOP = "idryx_rx"
 LANE_DEFAULT = "model.frontend:LaneModel"
 STEP_NAMES = ("idle", "cal", "phase", "span", "adapt", "lock", "check", "done", "scan")   # index = step
 
-# register addresses (rtl/idryx_regs.sv)
-R_STATUS, R_CAUSE, R_UNR_LO, R_UNR_HI = 0x10, 0x11, 0x12, 0x13
-R_ERR_LO, R_ERR_HI, R_BITS_LO, R_BITS_HI = 0x14, 0x15, 0x16, 0x17
-R_PHASE, R_WORDS_LO, R_WORDS_HI = 0x18, 0x19, 0x1A
-R_SCAN_OFF, R_SCAN_RUN = 0x1E, 0x1F
-R_TAP0, R_D1, R_LOST_LO, R_LOST_HI, R_TRIM0 = 0x20, 0x25, 0x26, 0x27, 0x40
 
 # The training trace (trace_csv): one row a sample, every field an integer, read from the RTL on the sample
 # word's last falling edge of clk_cap (the registers of the word edge before it), except symbols and words,
@@ -214,31 +210,37 @@ class _Port:
 
 
 async def _status(port):
-    """Every status register through the port, decoded."""
+    """Every status register through the port, decoded by the register map (model/regmap.py)."""
+
+    async def read(name, index=None):
+        return regmap.decode(name if index is None else f"{name}{index}", await port.read(regmap.addr(name, index)))
+
+    async def joined(group):
+        """A signal read in its group's words (UNREACH_LO, _HI): each word's field put at its signal's bits."""
+        v = 0
+        for reg in regmap.group(group):
+            f = reg.fields[0]
+            v |= reg.decode(await port.read(reg.addr))[f.name] << f.at
+        return v
+
     r = {}
-    st = await port.read(R_STATUS)
-    r["step"] = st & 0xF
-    r["done"] = (st >> 4) & 1
-    r["fail"] = (st >> 5) & 1
-    r["cal_done"] = (st >> 6) & 1
-    r["cal_failed"] = (st >> 7) & 1
-    r["prbs_lock"] = (st >> 8) & 1
-    r["span"] = (st >> 9) & 3
-    r["restored"] = (st >> 12) & 1
-    ca = await port.read(R_CAUSE)
-    r["cause"] = ca & 0xF
-    r["fail_index"] = (ca >> 4) & 0x1F
-    r["unreach"] = (await port.read(R_UNR_LO)) | ((await port.read(R_UNR_HI)) << 16)
-    r["bit_errors"] = (await port.read(R_ERR_LO)) | ((await port.read(R_ERR_HI)) << 16)
-    r["bits_checked"] = (await port.read(R_BITS_LO)) | ((await port.read(R_BITS_HI)) << 16)
-    r["lost_words"] = (await port.read(R_LOST_LO)) | ((await port.read(R_LOST_HI)) << 16)
-    r["phase_code"] = _signed(await port.read(R_PHASE), 16)
-    r["words"] = (await port.read(R_WORDS_LO)) | ((await port.read(R_WORDS_HI)) << 16)
-    r["scan_offset"] = _signed(await port.read(R_SCAN_OFF), 16)
-    r["scan_run"] = await port.read(R_SCAN_RUN)
-    r["taps"] = [_signed(await port.read(R_TAP0 + i), 16) for i in range(5)]
-    r["d1"] = _signed(await port.read(R_D1), 16)
-    r["trims"] = [_signed(await port.read(R_TRIM0 + c), 16) for c in range(28)]
+    st = await read("STATUS")
+    for key in ("step", "done", "fail", "cal_done", "cal_failed", "prbs_lock", "restored"):
+        r[key] = st[key]
+    r["span"] = st["span_used"]
+    ca = await read("CAUSE")
+    r["cause"], r["fail_index"] = ca["cause"], ca["fail_index"]
+    r["unreach"] = await joined("UNREACH")
+    r["bit_errors"] = await joined("ERR")
+    r["bits_checked"] = await joined("BITS")
+    r["lost_words"] = await joined("LOST")
+    r["phase_code"] = (await read("PHASE"))["phase_code"]
+    r["words"] = await joined("WORDS")
+    r["scan_offset"] = (await read("SCAN_OFF"))["ph_off"]
+    r["scan_run"] = (await read("SCAN_RUN"))["scan_run"]
+    r["taps"] = [(await read("TAP", i))["tap"] for i in range(5)]
+    r["d1"] = (await read("D1"))["d1"]
+    r["trims"] = [(await read("TRIM", c))["trim"] for c in range(28)]
     return r
 
 

@@ -21,10 +21,10 @@ if ROOT not in sys.path:
 
 from benches.logic.test_cal_top import reg_write, reset  # noqa: E402
 from model import calibration as mcal  # noqa: E402
+from model import regmap  # noqa: E402
 from model.cosim import decode_trims  # noqa: E402
 
 ST_CAL, ST_PHASE = 1, 2
-R_CAL_WINDOW, R_CMD, R_STATUS = 0x03, 0x01, 0x10
 
 
 @cocotb.test()
@@ -32,8 +32,8 @@ async def calibration_at_the_longest_window_ends_without_a_time_out(dut):
     await reset(dut)
     for _ in range(40):
         await FallingEdge(dut.clk_cap)
-    await reg_write(dut, R_CAL_WINDOW, 1023)
-    await reg_write(dut, R_CMD, 1)            # restart: the calibration starts again at the new window
+    await reg_write(dut, regmap.addr("CAL_WINDOW"), regmap.word("CAL_WINDOW", cal_window=1023))
+    await reg_write(dut, regmap.addr("CMD"), regmap.word("CMD", restart=1))   # the calibration again, at 1023
     u = dut.u_train
     for _ in range(8):                        # the restart reaches the sequencer: idle, then cal again
         await FallingEdge(dut.clk_word)

@@ -21,11 +21,14 @@ if ROOT not in sys.path:
 
 from benches.logic.test_offset_cal import X_SET, Pair, decode_trims, expected_records  # noqa: E402
 from model import calibration as mcal  # noqa: E402
+from model import regmap  # noqa: E402
 
 ST_IDLE, ST_CAL, ST_PHASE = 0, 1, 2
-R_CTRL, R_CMD, R_CAL_WINDOW, R_TRIM0 = 0x00, 0x01, 0x03, 0x40
-CTRL_RESET = 0x107
-TRIM_OVERRIDE = 1 << 6
+# the registers written here, from the register map's one source (model/regmap.py)
+R_CTRL, R_CMD, R_CAL_WINDOW = (regmap.addr(n) for n in ("CTRL", "CMD", "CAL_WINDOW"))
+CTRL_RESET = regmap.register("CTRL").reset
+CTRL_OVERRIDE = regmap.word("CTRL", trim_override=1)       # every other field at its reset value
+CMD_RESTART = regmap.word("CMD", restart=1)
 
 
 class Driver:
@@ -77,6 +80,11 @@ async def reg_write(dut, addr, data):
     dut.reg_en.value, dut.reg_we.value, dut.reg_addr.value, dut.reg_wdata.value = 1, 1, addr, data & 0xFFFF
     await FallingEdge(dut.clk_word)
     dut.reg_en.value, dut.reg_we.value = 0, 0
+
+
+async def trim_write(dut, c, code):
+    """The host's write of TRIMc (comparator c) with a signed code."""
+    await reg_write(dut, regmap.addr("TRIM", c), regmap.word(f"TRIM{c}", trim=code))
 
 
 async def cal_step(dut, max_words):
@@ -148,7 +156,7 @@ async def partial_window_on_the_top_matches_the_model(dut):
     for _ in range(6):
         await FallingEdge(dut.clk_word)
     await reg_write(dut, R_CAL_WINDOW, w)
-    await reg_write(dut, R_CMD, 1)                       # restart: the calibration again, at W = 13
+    await reg_write(dut, R_CMD, CMD_RESTART)             # restart: the calibration again, at W = 13
     for _ in range(4):
         await FallingEdge(dut.clk_word)
     drv.trials.clear()
@@ -173,17 +181,17 @@ async def trim_writes_and_override(dut):
     for _ in range(6):                                   # the word domain leaves its reset
         await FallingEdge(dut.clk_word)
     await reg_write(dut, R_CAL_WINDOW, w)
-    await reg_write(dut, R_CMD, 1)
+    await reg_write(dut, R_CMD, CMD_RESTART)
     await cal_step(dut, 2 * mcal.longest_words(w))
     cal_codes = decode_trims(dut.trim.value)
     assert cal_codes == [3] * 28, cal_codes
     host = [((7 * c) % 64) - 32 for c in range(28)]
-    await reg_write(dut, R_CTRL, CTRL_RESET | TRIM_OVERRIDE)
+    await reg_write(dut, R_CTRL, CTRL_OVERRIDE)
     for c, v in enumerate(host):
-        await reg_write(dut, R_TRIM0 + c, v & 0x3F)
+        await trim_write(dut, c, v)
     await FallingEdge(dut.clk_word)
     assert decode_trims(dut.trim.value) == host
-    await reg_write(dut, R_CMD, 1)
+    await reg_write(dut, R_CMD, CMD_RESTART)
     seen = []
     for _ in range(200):
         await FallingEdge(dut.clk_word)
@@ -194,10 +202,10 @@ async def trim_writes_and_override(dut):
     assert all(t == 0 and k == 0 for _, t, k in seen)
     # the override cleared, a restart calibrates again; a write in the middle of it is ignored
     await reg_write(dut, R_CTRL, CTRL_RESET)
-    await reg_write(dut, R_CMD, 1)
+    await reg_write(dut, R_CMD, CMD_RESTART)
     for _ in range(100):                                 # comparator 0 of each slice is done by then
         await FallingEdge(dut.clk_word)
     assert int(dut.u_cal.busy.value) == 1 and int(dut.u_cal.k.value) >= 1
-    await reg_write(dut, R_TRIM0, 0x15)
+    await trim_write(dut, 0, 21)
     await cal_step(dut, 2 * mcal.longest_words(w))
     assert decode_trims(dut.trim.value) == cal_codes
