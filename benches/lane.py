@@ -105,7 +105,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, merged, mismatch, provenance, slices, spice, txgen  # noqa: E402
+from benches import backend, merged, mismatch, netlist, provenance, slices, spice, txgen  # noqa: E402
 from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay, study  # noqa: E402
 
 UI = lanespec.UI
@@ -154,13 +154,10 @@ def deck_body(path):
     """A bench deck's circuit without its title line and final .end."""
     if not os.path.isfile(path):
         raise BenchError(f"bench deck {path} is missing")
-    lines = open(path).read().splitlines()
-    if not lines:
+    text = open(path).read()
+    if not text.splitlines():
         raise BenchError(f"bench deck {path} is empty")
-    body = lines[1:]
-    while body and body[-1].strip().lower() in ("", ".end"):
-        body.pop()
-    return "\n".join(body)
+    return netlist.deck_body(text)
 
 
 def run_ngspice(folder, deck_text, expect):
@@ -208,6 +205,7 @@ CTLE_BENCH_BLOCKS = {"rx_pad": "xlane.xafe.xpad", "rx_term": "xlane.xafe.xterm",
                      "bias_gen": "xlane.xafe.xbias"}
 
 
+@netlist.reraise_as(BenchError)
 def ctle_bench_mismatch(cells_text, seed, sigma):
     """Alter lines that give the ctle bench's blocks the lane's draws (mismatch.mapped_alter_lines): its pad,
     termination, CTLE and bias copies (long and short) take xlane.xafe's, its track-and-hold loads Xth<k> slice
@@ -215,17 +213,17 @@ def ctle_bench_mismatch(cells_text, seed, sigma):
     body = deck_body(os.path.join(ROOT, "benches", "ctle.sp"))
     subs = mismatch.subcircuits(cells_text)
     inst = []
-    for line in body.splitlines():
-        tok = line.split()
-        if not tok or not tok[0].lower().startswith("x"):
+    for card in netlist.logical_lines(body):
+        if not card.lower().startswith("x"):
             continue
-        name, sub = tok[0].lower(), tok[-1].lower()
+        x = netlist.instance(card)
+        name, sub = x.name.lower(), x.cell
         if sub in CTLE_BENCH_BLOCKS:
             inst.append((name, sub, CTLE_BENCH_BLOCKS[sub]))
         elif sub == "th_slice" and name[:3] == "xth" and name[3:4].isdigit():
             inst.append((name, sub, f"xlane.xs{name[3]}.xth"))
         else:
-            raise BenchError(f"the ctle bench's instance {tok[0]} ({sub}) has no place in the lane")
+            raise BenchError(f"the ctle bench's instance {x.name} ({sub}) has no place in the lane")
     if not any(sub == "ctle" for _, sub, _ in inst):
         raise BenchError("the ctle bench holds no ctle")
     return mismatch.mapped_alter_lines(subs, inst, seed, sigma)

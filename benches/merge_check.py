@@ -39,7 +39,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import lane, merged, mismatch, spice  # noqa: E402
+from benches import lane, merged, mismatch, netlist, spice  # noqa: E402
 from model import equaliser, lanespec, measure, prbs  # noqa: E402
 
 CELLS = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "clk_buf",
@@ -222,10 +222,10 @@ def ctle(out, cells_text, par, nominal=False):
     mpath, mtext, groups = merged_setup(out, cells_text)
     units_alters = lane.ctle_bench_mismatch(cells_text, seed, sigma)
     inst = []
-    for line in body.splitlines():
-        tok = line.split()
-        if tok and tok[0].lower().startswith("x"):
-            name, sub = tok[0].lower(), tok[-1].lower()
+    for card in netlist.logical_lines(body):
+        if card.lower().startswith("x"):
+            x = netlist.instance(card)
+            name, sub = x.name.lower(), x.cell
             inst.append((name, sub, lane.CTLE_BENCH_BLOCKS[sub] if sub in lane.CTLE_BENCH_BLOCKS
                          else f"xlane.xs{name[3]}.xth"))
     merged_alters = merged.mapped_alter_lines(mismatch.subcircuits(mtext), groups, inst, seed, sigma)

@@ -26,14 +26,15 @@ cells in the bench's run folder, and `alter_lines` / `mapped_alter_lines` give t
 offsets. MERGED is the one switch by which the lane, offset and power benches would use merged copies; it is
 off (below).
 
-A device line that can't be read (fewer than four nets and a model, a parameter with no value, an unclosed
-brace or quote, a positional word among the parameters, a parameter given twice) raises MergeError: a deck
-that can't be merged is never simulated half-merged.
+A device line that can't be read (benches/netlist.py's device: fewer or more than four nets and a model, a
+parameter with no value, an unclosed brace or quote, a positional word among the parameters, a parameter
+given twice) or a garbled netlist raises MergeError: a deck that can't be merged is never simulated
+half-merged.
 """
 import os
 import re
 
-from benches import mismatch
+from benches import mismatch, netlist
 
 # The switch: True makes the mismatch benches (lane, power) simulate each group of parallel units as one
 # merged instance at the mean of its units' draws; False (as set) simulates every unit, as the product netlists
@@ -47,72 +48,8 @@ class MergeError(mismatch.MismatchError):
     """A netlist could not be merged, or an input is invalid."""
 
 
-_PARAM = re.compile(r"""\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\{[^{}]*\}|'[^']*'|"[^"]*"|[^\s={}'"]+)""")
-_WORD = re.compile(r"\s*([^\s={}'\"]+)")
-
-
-def _strip_comment(line):
-    """A device line without its inline comment (`$ ...` or `; ...`)."""
-    for mark in (" $", "\t$", ";"):
-        k = line.find(mark)
-        if k >= 0:
-            line = line[:k]
-    return line.rstrip()
-
-
-def parse_device(line):
-    """An N device line (continuations joined) -> (name, [d, g, s, b], model, [(param, value)]).
-
-    Parameter names are lower case, values as written with blanks taken out. Raises MergeError on a line
-    that can't be read."""
-    text = _strip_comment(line).strip()
-    pos, words = 0, []
-    while True:
-        m = _WORD.match(text, pos)
-        if not m or text[m.end():m.end() + 1] == "=" or text[m.end():].lstrip().startswith("="):
-            break
-        words.append(m.group(1))
-        pos = m.end()
-    if len(words) != 6:
-        raise MergeError(f"device line not read (name, four nets and a model expected before the parameters): "
-                         f"{line[:70]!r}")
-    if words[0][0].lower() != "n":
-        raise MergeError(f"not a device line: {line[:70]!r}")
-    params, seen = [], set()
-    while text[pos:].strip():
-        m = _PARAM.match(text, pos)
-        if not m:
-            raise MergeError(f"device parameters not read at {text[pos:pos + 30]!r}: {line[:70]!r}")
-        key, val = m.group(1).lower(), re.sub(r"\s+", "", m.group(2))
-        if key in seen:
-            raise MergeError(f"parameter {key} given twice: {line[:70]!r}")
-        seen.add(key)
-        params.append((key, val))
-        pos = m.end()
-    return words[0], words[1:5], words[5], params
-
-
 def _group_key(nodes, model, params):
     return (model.lower(), tuple(n.lower() for n in nodes), tuple(sorted((k, v.lower()) for k, v in params)))
-
-
-def _logical(text):
-    """The text as logical lines: [(first raw line index, last raw line index, joined text or None for a
-    comment or blank line)]."""
-    raw = text.splitlines()
-    out = []
-    for k, line in enumerate(raw):
-        s = line.strip()
-        if s.startswith("+"):
-            if not out or out[-1][2] is None:
-                raise MergeError(f"a continuation line with nothing before it: {s[:40]!r}")
-            first, _, joined = out[-1]
-            out[-1] = (first, k, joined + " " + _strip_comment(s[1:]).strip())
-        elif not s or s.startswith("*"):
-            out.append((k, k, None))
-        else:
-            out.append((k, k, _strip_comment(s)))
-    return raw, out
 
 
 def _multiplier(params, n):
@@ -133,69 +70,55 @@ def _multiplier(params, n):
     return out
 
 
+@netlist.reraise_as(MergeError)
 def find_groups(text):
     """{subckt: {kept device name (lower case): [unit names in netlist order, the kept one first]}} for every
     group of two or more parallel units (module docstring). Device names are lower case."""
-    _, lines = _logical(text)
-    groups, cur, keys = {}, None, {}
-    for _, _, line in lines:
-        if line is None:
-            continue
-        tok = line.split()
-        head = tok[0].lower()
-        if head == ".subckt":
-            if cur is not None:
-                raise MergeError(f"subcircuit {tok[1] if len(tok) > 1 else ''} opens inside {cur}")
-            if len(tok) < 2:
-                raise MergeError(".subckt with no name")
-            cur, keys = tok[1].lower(), {}
-        elif head == ".ends":
-            if cur is None:
-                raise MergeError(".ends with no subcircuit open")
-            found = {members[0]: members for members in keys.values() if len(members) > 1}
-            if found:
-                groups[cur] = found
-            cur = None
-        elif cur is not None and head[0] == "n":
-            name, nodes, model, params = parse_device(line)
-            keys.setdefault(_group_key(nodes, model, params), []).append(name.lower())
-    if cur is not None:
-        raise MergeError(f"subcircuit {cur} has no .ends")
+    groups = {}
+    for name, sub in netlist.subcircuits(text).items():
+        keys = {}
+        for card in sub.body:
+            if card[0].lower() == "n":
+                dev = netlist.device(card)
+                keys.setdefault(_group_key(dev.nodes, dev.model, dev.params), []).append(dev.name.lower())
+        found = {members[0]: members for members in keys.values() if len(members) > 1}
+        if found:
+            groups[name] = found
     return groups
 
 
+@netlist.reraise_as(MergeError)
 def merge_netlist(text, source="the cells"):
     """(merged text, groups): the netlist with each group of parallel units written as its first unit with
     m = N, the other units' lines dropped, every other line as it was. `groups` is find_groups(text)."""
     groups = find_groups(text)
-    raw, lines = _logical(text)
+    raw = text.splitlines()
     out = [f"* Generated by benches/merged.py from {source}: each group of parallel unit devices (same model,",
            "* nets and instance parameters in one subcircuit) is its first unit with m = N. Do not edit."]
-    cur = None
-    for first, last, line in lines:
-        if line is None:
-            out.extend(raw[first:last + 1])
-            continue
-        tok = line.split()
+    cur, done = None, 0                                        # done: raw lines copied or dropped so far
+    for first, last, card in netlist.cards(text):
+        out.extend(raw[done:first])                            # comment and blank lines as they are
+        done = last + 1
+        tok = card.split()
         head = tok[0].lower()
         if head == ".subckt":
             cur = tok[1].lower()
         elif head == ".ends":
             cur = None
         elif cur is not None and head[0] == "n" and cur in groups:
-            name = head
             kept = {u: k for k, members in groups[cur].items() for u in members}
-            if name in kept:
-                if kept[name] != name:
+            if head in kept:
+                if kept[head] != head:
                     continue                                   # a unit merged into its group's first
-                dev, nodes, model, params = parse_device(line)
-                n = len(groups[cur][name])
-                merged = _multiplier(params, n)
-                out.append(" ".join([dev] + nodes + [model] + [f"{k}={v}" for k, v in merged]))
-                out.append(f"* {dev}: {n} parallel units merged ({', '.join(groups[cur][name][1:4])}"
+                dev = netlist.device(card)
+                n = len(groups[cur][head])
+                merged = _multiplier(dev.params, n)
+                out.append(" ".join([dev.name] + dev.nodes + [dev.model] + [f"{k}={v}" for k, v in merged]))
+                out.append(f"* {dev.name}: {n} parallel units merged ({', '.join(groups[cur][head][1:4])}"
                            f"{', ...' if n > 4 else ''})")
                 continue
         out.extend(raw[first:last + 1])
+    out.extend(raw[done:])
     return "\n".join(out) + "\n", groups
 
 

@@ -18,7 +18,8 @@ so a device gets the same offset in every bench whose deck gives it the same hie
 else the netlist holds or in which order; a change of seed gives a fresh, independent draw.
 
 Hierarchical names come from the netlists themselves (`devices`): the subcircuit definitions of the cells
-and parents are read, and every N device reached from a top instance is listed with its path. A line that
+and parents are read (benches/netlist.py), and every N device reached from a top instance is listed with its
+path. A line that
 can't be read as a device or instance, a subcircuit that is used but not defined, or a top with no device
 raises MismatchError (a check that can't run fails).
 
@@ -29,6 +30,8 @@ hierarchical name.
 import hashlib
 import re
 from statistics import NormalDist
+
+from benches import netlist
 
 _UNIT = NormalDist(0.0, 1.0)
 
@@ -49,56 +52,23 @@ def draw(seed, name, sigma):
     return sigma * _UNIT.inv_cdf(u)
 
 
-def _logical_lines(text):
-    """SPICE lines with `+` continuations joined, comments and blank lines dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise MismatchError(f"a continuation line with nothing before it: {s[:40]!r}")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
+@netlist.reraise_as(MismatchError)
 def subcircuits(*texts):
-    """{subckt name: (devices [(name, model)], instances [(name, subckt)])} from netlist texts."""
-    subs, cur = {}, None
-    for text in texts:
-        for line in _logical_lines(text):
-            low = line.lower()
-            tok = low.split()
-            if tok[0] == ".subckt":
-                if cur is not None:
-                    raise MismatchError(f"subcircuit {tok[1]} opens inside {cur}")
-                cur = tok[1]
-                if cur in subs:
-                    raise MismatchError(f"subcircuit {cur} is defined twice")
-                subs[cur] = ([], [])
-            elif tok[0] == ".ends":
-                if cur is None:
-                    raise MismatchError(".ends with no subcircuit open")
-                cur = None
-            elif cur is None or tok[0].startswith("."):
-                continue
-            elif tok[0][0] == "n":
-                # N name d g s b model [params]: the model is the first token after the four nodes
-                words = [w for w in tok if "=" not in w]
-                if len(words) < 6:
-                    raise MismatchError(f"device line not read: {line[:60]!r}")
-                subs[cur][0].append((tok[0], words[5]))
-            elif tok[0][0] == "x":
-                words = [w for w in tok if "=" not in w]
-                if len(words) < 2:
-                    raise MismatchError(f"instance line not read: {line[:60]!r}")
-                subs[cur][1].append((tok[0], words[-1]))
-    if cur is not None:
-        raise MismatchError(f"subcircuit {cur} has no .ends")
+    """{subckt name: (devices [(name, model)], instances [(name, subckt)])} from netlist texts (read by
+    benches/netlist.py; names in lower case). Every N card of a subcircuit is a device and every X card an
+    instance; other elements and dot cards are left out."""
+    subs = {}
+    for name, sub in netlist.subcircuits(*texts).items():
+        devs, insts = [], []
+        for card in sub.body:
+            head = card.split()[0].lower()
+            if head[0] == "n":
+                d = netlist.device(card)
+                devs.append((d.name.lower(), d.model.lower()))
+            elif head[0] == "x":
+                x = netlist.instance(card)
+                insts.append((x.name.lower(), x.cell))
+        subs[name] = (devs, insts)
     return subs
 
 

@@ -73,7 +73,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane, merged, provenance, spice  # noqa: E402
+from benches import backend, lane, merged, netlist, provenance, spice  # noqa: E402
 from model import energy, equaliser, lanespec, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -148,68 +148,6 @@ def source(group):
 
 # ---------------------------------------------------------------- netlist reading
 
-def logical_lines(text):
-    """SPICE text -> logical lines (continuations joined, comment lines and inline `;` or `$ ` comments
-    dropped, blank lines dropped)."""
-    out = []
-    for raw in text.splitlines():
-        s = raw.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not out:
-                raise BenchError(f"a continuation line with nothing before it: {s[:40]}")
-            out[-1] += " " + s[1:].strip()
-        else:
-            out.append(s)
-    return out
-
-
-def subckts(text):
-    """{name: (ports, [body lines])} of every .subckt in SPICE text (lower-case names)."""
-    found, cur = {}, None
-    for ln in logical_lines(text):
-        toks = ln.split()
-        head = toks[0].lower()
-        if head == ".subckt":
-            if cur is not None:
-                raise BenchError(f"nested .subckt {toks[1]} inside {cur}")
-            if len(toks) < 2:
-                raise BenchError(".subckt without a name")
-            cur = toks[1].lower()
-            found[cur] = ([t for t in toks[2:] if "=" not in t], [])
-        elif head == ".ends":
-            if cur is None:
-                raise BenchError(".ends without .subckt")
-            cur = None
-        elif cur is not None:
-            found[cur][1].append(ln)
-    if cur is not None:
-        raise BenchError(f".subckt {cur} has no .ends")
-    return found
-
-
-def instance(line):
-    """An X line -> (name, nodes, cell, params)."""
-    toks = line.split()
-    plain = [t for t in toks if "=" not in t]
-    params = [t for t in toks if "=" in t]
-    if len(plain) < 3:
-        raise BenchError(f"instance line with no nodes or no cell: {line[:60]}")
-    return plain[0], plain[1:-1], plain[-1].lower(), params
-
-
-def element_nodes(line):
-    """The nodes of a two-terminal or device element line (R, C, L, V, I, D: two; N/M devices: four)."""
-    toks = line.split()
-    kind = toks[0][0].lower()
-    if kind in "rclvid":
-        return toks[1:3]
-    if kind in "nm":
-        return toks[1:5]
-    raise BenchError(f"an element the split copy does not know: {line[:60]}")
-
-
 def wrap(tokens, width=100):
     """Tokens -> SPICE lines of at most about `width` characters, continued with `+`."""
     lines, cur = [], ""
@@ -225,6 +163,7 @@ def wrap(tokens, width=100):
 
 # ---------------------------------------------------------------- the split-supply parents
 
+@netlist.reraise_as(BenchError)
 def split_parent(name, text, leaf_ports, parents=PARENTS):
     """The split-supply copy of parent `name` (its product file's text): .subckt NAME_pw with the parent's
     ports and then one supply net a group (net(g) for g in GROUP_NAMES). A leaf instance's vdd pin (found
@@ -233,7 +172,7 @@ def split_parent(name, text, leaf_ports, parents=PARENTS):
     kept. Raises if an instance's cell is unknown, if a leaf's vdd pin is not on the parent's vdd, if the
     plain vdd reaches any other pin or element, or if the parent has no vdd port.
     Returns (text, {instance: group or parent cell})."""
-    all_sub = subckts(text)
+    all_sub = netlist.subcircuits(text)
     if name not in all_sub:
         raise BenchError(f"the product file of {name} holds no .subckt {name}")
     ports, body = all_sub[name]
@@ -250,7 +189,7 @@ def split_parent(name, text, leaf_ports, parents=PARENTS):
     for ln in body:
         head = ln.split()[0]
         if head.lower().startswith("x"):
-            inst, nodes, cell, params = instance(ln)
+            inst, nodes, cell, params = netlist.instance(ln)
             if cell in parents:
                 new_nodes = nodes + extra
                 new_cell = cell + SPLIT_SUFFIX
@@ -275,20 +214,21 @@ def split_parent(name, text, leaf_ports, parents=PARENTS):
                 where[inst.lower()] = CELL_GROUP[cell]
             else:
                 raise BenchError(f"{name}.{inst}: cell {cell} is neither a leaf of a group nor a parent")
-            out.append(wrap([inst] + new_nodes + [new_cell] + params))
+            out.append(wrap([inst] + new_nodes + [new_cell] + [f"{k}={v}" for k, v in params]))
         elif head.startswith("."):
             raise BenchError(f"{name}: a control line inside the parent: {ln[:60]}")
         else:
-            if any(n.lower() == "vdd" for n in element_nodes(ln)):
+            if any(n.lower() == "vdd" for n in netlist.element_nodes(ln)):
                 raise BenchError(f"{name}: element {head} is on the plain vdd")
             out.append(ln)
     out.append(f".ends {name}{SPLIT_SUFFIX}")
     return "\n".join(out) + "\n", where
 
 
+@netlist.reraise_as(BenchError)
 def leaf_port_lists(netlist_text):
     """{cell: ports} of every leaf cell of a group, from the sign-off netlist; a missing one raises."""
-    sub = subckts(netlist_text)
+    sub = netlist.subcircuits(netlist_text)
     missing = [c for c in CELL_GROUP if c not in sub]
     if missing:
         raise BenchError(f"the netlist holds no .subckt for {', '.join(missing)}")
@@ -342,29 +282,25 @@ INCLUDE = re.compile(r"^\.include\s+(\S*/)?circuits/(rx_afe|adc_slice|rx_lane)\.
 VECTOR = re.compile(r"\bv\(([^()]+)\)", re.I)
 
 
-def xlane_span(lines):
-    """(first, end) line indices of the deck's one Xlane instance (its continuation lines included)."""
-    at = [i for i, ln in enumerate(lines) if ln.strip().lower().startswith("xlane ")]
-    if len(at) != 1:
-        raise BenchError(f"the lane deck holds {len(at)} rx_lane instances, not one")
-    j = at[0] + 1
-    while j < len(lines) and lines[j].lstrip().startswith("+"):
-        j += 1
-    return at[0], j
+def xlane_cards(text):
+    """The deck's Xlane instance cards (netlist.Card: first and last physical line, the card's text)."""
+    return [c for c in netlist.cards(text, title=True) if c.text.split()[0].lower() == "xlane"]
 
 
+@netlist.reraise_as(BenchError)
 def lane_ports(circuits=os.path.join(ROOT, "circuits")):
     """rx_lane's ports, from its product file."""
     path = os.path.join(circuits, "rx_lane.sp")
     if not os.path.isfile(path):
         raise BenchError(f"{path} is missing")
     with open(path) as fh:
-        sub = subckts(fh.read())
+        sub = netlist.subcircuits(fh.read())
     if "rx_lane" not in sub:
         raise BenchError("circuits/rx_lane.sp holds no .subckt rx_lane")
     return sub["rx_lane"][0]
 
 
+@netlist.reraise_as(BenchError)
 def mission_ksel(text, ports):
     """The lane deck with rx_lane's ksel inputs at 0 (the lane in use: the calibration pair idle). `ports`:
     rx_lane's ports, whose last seven must be ksel0..ksel6. An Xlane with one node a port is kept, and each
@@ -374,9 +310,10 @@ def mission_ksel(text, ports):
     if tuple(ports[-len(KSEL):]) != KSEL:
         raise BenchError(f"rx_lane's last ports are {ports[-len(KSEL):]}, not {list(KSEL)}")
     lines = text.splitlines()
-    i, j = xlane_span(lines)
-    joined = " ".join([lines[i].strip()] + [x.strip()[1:] for x in lines[i + 1:j]])
-    toks = joined.split()
+    at = xlane_cards(text)
+    if len(at) != 1:
+        raise BenchError(f"the lane deck holds {len(at)} rx_lane instances, not one")
+    toks = at[0].text.split()
     nodes = toks[1:-1]
     if toks[-1].lower() != "rx_lane":
         raise BenchError(f"the lane deck's Xlane calls {toks[-1]}, not rx_lane")
@@ -389,14 +326,16 @@ def mission_ksel(text, ports):
     if len(nodes) != len(ports) - len(KSEL):
         raise BenchError(f"the lane deck's Xlane has {len(nodes)} nodes for rx_lane's {len(ports)} ports")
     new = wrap(toks[:-1] + ["0"] * len(KSEL) + [toks[-1]]).splitlines()
-    return "\n".join(lines[:i] + new + lines[j:]) + ("\n" if text.endswith("\n") else "")
+    return "\n".join(lines[:at[0].first] + new + lines[at[0].last + 1:]) + ("\n" if text.endswith("\n") else "")
 
 
+@netlist.reraise_as(BenchError)
 def split_netlist(text, split_paths):
     """lane.lane_deck's single-supply deck -> the same deck with split supplies: the three parents'
     includes point to their split copies, the rx_lane instance gets the group nets and calls rx_lane_pw,
     and one source at {vdd} a group is added after Vsup (which keeps the static control inputs)."""
     lines = text.splitlines()
+    xcards = {c.first: c for c in xlane_cards(text)}
     out, seen = [], set()
     i = 0
     xlane = vsup = 0
@@ -411,17 +350,13 @@ def split_netlist(text, split_paths):
             out.append(f".include {split_paths[p]}")
             i += 1
             continue
-        if ln.strip().lower().startswith("xlane "):
-            j = i + 1
-            while j < len(lines) and lines[j].lstrip().startswith("+"):
-                j += 1
-            joined = " ".join([lines[i].strip()] + [x.strip()[1:] for x in lines[i + 1:j]])
-            toks = joined.split()
+        if i in xcards:
+            toks = xcards[i].text.split()
             if toks[-1].lower() != "rx_lane":
                 raise BenchError(f"the lane deck's Xlane calls {toks[-1]}, not rx_lane")
             out.append(wrap(toks[:-1] + [net(g) for g in GROUP_NAMES] + ["rx_lane" + SPLIT_SUFFIX]))
             xlane += 1
-            i = j
+            i = xcards[i].last + 1
             continue
         if ln.strip().lower().startswith("vsup "):
             out.append(ln)

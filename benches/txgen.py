@@ -29,6 +29,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import netlist  # noqa: E402
 from model import lanespec  # noqa: E402
 
 PAM4_LEVELS = lanespec.PAM4_LEVELS
@@ -112,21 +113,11 @@ def tx_netlist(symbols, ui=UI, t0=100e-12, edge=EDGE, swing_ppd=SWING, name="tx"
 
 
 def parse_pwl(text):
-    """Parse the PWL voltage sources of SPICE text: {source name: (node+, node-, t array, v array)}.
-    Raises ValueError on an unparsed PWL (odd count, non-numbers, times not increasing)."""
-    joined = []
-    for line in text.splitlines():
-        s = line.strip()
-        if not s or s.startswith("*"):
-            continue
-        if s.startswith("+"):
-            if not joined:
-                raise ValueError("continuation line with nothing before it")
-            joined[-1] += " " + s[1:]
-        else:
-            joined.append(s)
+    """Parse the PWL voltage sources of SPICE text: {source name: (node+, node-, t array, v array)}, its cards
+    read by benches/netlist.py. Raises ValueError on an unparsed PWL (odd count, non-numbers, times not
+    increasing) or a garbled card (netlist.NetlistError is a ValueError)."""
     out = {}
-    for line in joined:
+    for line in netlist.logical_lines(text):
         m = re.match(r"^(V\S*)\s+(\S+)\s+(\S+)\s+PWL\s*\((.*)\)\s*$", line, re.I)
         if not m:
             continue

@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import lane, merged, mismatch
+from benches import lane, merged, mismatch, netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -121,8 +121,8 @@ def test_mapped_draws_come_from_the_lane_path():
     "NA1 a b c vss d nmos_lvt nfin=2",            # five nets
 ])
 def test_a_garbled_device_line_fails(line):
-    with pytest.raises(merged.MergeError):
-        merged.parse_device(line)
+    with pytest.raises(netlist.NetlistError):
+        netlist.device(line)
     with pytest.raises(merged.MergeError):
         merged.merge_netlist(f".subckt s a b c vss\n{line}\n.ends\n")
 

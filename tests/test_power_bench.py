@@ -6,6 +6,7 @@ import os
 import pytest
 
 from benches import lane, power
+from benches import netlist as reader
 
 CIRCUITS = os.path.join(power.ROOT, "circuits")
 LEAVES = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "cal_ref",
@@ -23,7 +24,7 @@ def netlist(tmp_path):
 
 
 def instance_names(text, sub):
-    return sorted(power.instance(ln)[0].lower() for ln in power.subckts(text)[sub][1]
+    return sorted(reader.instance(ln)[0].lower() for ln in reader.subcircuits(text)[sub][1]
                   if ln.split()[0].lower().startswith("x"))
 
 
@@ -43,14 +44,14 @@ def test_product_parents_split_every_leaf(tmp_path, netlist):
         orig = open(os.path.join(CIRCUITS, p + ".sp")).read()
         new = open(paths[p]).read()
         assert new.startswith(f"* {p}_pw: a split-supply copy")
-        sub = power.subckts(new)[p + "_pw"]
+        sub = reader.subcircuits(new)[p + "_pw"]
         # the same instance names, and the parent's ports first, then one net a group
         assert instance_names(orig, p) == instance_names(new, p + "_pw")
-        assert sub[0] == power.subckts(orig)[p][0] + [power.net(g) for g in power.GROUP_NAMES]
+        assert sub[0] == reader.subcircuits(orig)[p][0] + [power.net(g) for g in power.GROUP_NAMES]
         for ln in sub[1]:
             if not ln.lower().startswith("x"):
                 continue
-            inst, nodes, cell, _ = power.instance(ln)
+            inst, nodes, cell, _ = reader.instance(ln)
             if cell in power.CELL_GROUP:
                 # no leaf left on the plain vdd; its vdd pin on its group's net
                 assert "vdd" not in [n.lower() for n in nodes], f"{p}.{inst} is still on vdd"
@@ -97,8 +98,10 @@ def test_bad_parents_raise(body, ports):
 def test_no_subckt_raises():
     with pytest.raises(power.BenchError):
         power.split_parent("rx_afe", "* nothing\n", LEAF_PORTS)
-    with pytest.raises(power.BenchError):
-        power.subckts(".subckt rx_afe a vdd vss\nXpad a b vdd vss rx_pad\n")     # no .ends
+    with pytest.raises(reader.NetlistError):
+        reader.subcircuits(".subckt rx_afe a vdd vss\nXpad a b vdd vss rx_pad\n")     # no .ends
+    with pytest.raises(power.BenchError):                                # the same, read by the bench
+        power.split_parent("rx_afe", ".subckt rx_afe a vdd vss\nXpad a b vdd vss rx_pad\n", LEAF_PORTS)
 
 
 def test_missing_leaf_in_hierarchy_raises(tmp_path, netlist):
@@ -145,7 +148,7 @@ def test_split_deck(tmp_path, netlist, lane_text):
     for p in power.PARENTS:
         assert f".include {paths[p]}" in deck
         assert f"circuits/{p}.sp" not in deck
-    lines = power.logical_lines(deck)
+    lines = reader.logical_lines(deck)
     x = [ln for ln in lines if ln.lower().startswith("xlane ")]
     assert len(x) == 1
     toks = x[0].split()
@@ -260,7 +263,7 @@ def test_check_ctle_group():
 
 
 def xlane_nodes(text):
-    lines = power.logical_lines(text)
+    lines = reader.logical_lines(text)
     x = [ln for ln in lines if ln.lower().startswith("xlane ")]
     assert len(x) == 1
     return x[0].split()[1:-1]
@@ -287,9 +290,9 @@ def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypat
     assert len(xlane_nodes(full)) == len(ports) and xlane_nodes(full)[-7:] == ["0"] * 7
     assert power.mission_ksel(full, ports) == full                       # already complete: kept
     # everything but the instance is kept, line for line
-    keep = lambda s: [ln for ln in power.logical_lines(s) if not ln.lower().startswith("xlane ")]  # noqa: E731
+    keep = lambda s: [ln for ln in reader.logical_lines(s) if not ln.lower().startswith("xlane ")]  # noqa: E731
     assert keep(power.mission_ksel(full, ports)) == keep(text)
-    lines = power.logical_lines(full)
+    lines = reader.logical_lines(full)
     k = [i for i, ln in enumerate(lines) if ln.lower().startswith("xlane ")][0]
     toks = lines[k].split()
     for pos in (-8, -2):                                                 # ksel0 or ksel6 at vsup
