@@ -33,14 +33,13 @@ Build and run folders: $SIGNOFF_DIR when set, else build/work/logic (or --out).
 import argparse
 import json
 import os
-import re
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance, spice  # noqa: E402
+from benches import figure_lines, provenance, spice  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "tests", "cases", "blocks_tt")
 CHANNEL = "long"
@@ -167,11 +166,11 @@ def run_reset_test(work, root=ROOT):
         subprocess.run(["iverilog", "-g2012", "-s", "tb_reset", "-o", exe] + srcs, check=True, stdout=lg, stderr=lg)
     out = subprocess.run(["vvp", "-n", exe], check=True, capture_output=True, text=True).stdout
     log(out.strip())
-    m = re.search(r"^unknown_outputs_after_reset = (\d+)$", out, re.M)
-    b = re.search(r"^output_bits = (\d+)$", out, re.M)
-    if not m or not b or int(b.group(1)) != OUTPUT_BITS:
+    got = {name: text for _, name, text in figure_lines.assignments(out)}
+    m, b = got.get("unknown_outputs_after_reset", ""), got.get("output_bits", "")
+    if not all(v.isascii() and v.isdigit() for v in (m, b)) or int(b) != OUTPUT_BITS:
         raise RuntimeError(f"the reset test printed no count (or not of the {OUTPUT_BITS} output bits)")
-    return int(m.group(1))
+    return int(m)
 
 
 def closed_loop_checks(res):

@@ -10,7 +10,7 @@ hold (ngspice with ASAP7 can stop with exit code 0 after an abort, so the log is
     ("Transient op started"), whose state is not the circuit's operating point (a failed gmin stepping that
     source stepping then completes is a converged operating point);
   - every figure named in `expect` is printed as `name = number`.
-It returns the figures printed as `name = number` lines (the last value of each name).
+It returns the figures printed as `name = number` lines (benches/figure_lines.py; the last value of each name).
 
 Every ngspice run that the benches start goes through ngspice_command (run, and benches/merge_check.py's
 run_measured) and so runs at niceness NGSPICE_NICENESS (10), below the rest of the sign-off run, which runs
@@ -41,7 +41,8 @@ import shutil
 import subprocess
 import threading
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+from benches import figure_lines
+
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small", re.I)
 # A singular-matrix warning followed by completed gmin stepping is a converged operating point (the trim
 # varactors' internal nodes give one in every run); a failed source stepping or a transient op is not.
@@ -129,11 +130,7 @@ def judge(text, expect=(), where="ngspice", returncode=0, converged=True):
         nc = [ln.strip() for ln in lines if NOT_CONVERGED.search(ln)]
         if nc:
             raise SpiceError(f"{where}: the operating point did not converge by itself: {nc[:3]}")
-    figures = {}
-    for ln in lines:
-        m = FIGURE.match(ln)
-        if m:
-            figures[m.group(1)] = float(m.group(2))
+    figures = figure_lines.read(lines)
     missing = [name for name in expect if name not in figures]
     if missing:
         raise SpiceError(f"{where}: ngspice printed no {', '.join(missing)}")

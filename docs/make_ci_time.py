@@ -61,9 +61,8 @@ from datetime import datetime, timezone
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance, spice  # noqa: E402
+from benches import figure_lines, provenance, spice  # noqa: E402
 
-LINE = re.compile(r"^\s*(cpu_s(?:_[A-Za-z0-9_]+)?)\s*=\s*(\S+)\s*$")
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
 PHASES = ("installs", "channels", "rtl", "unit", "signoff")
 CORNERS = ("tt", "ss", "ff")
@@ -74,8 +73,18 @@ MAKE_RUN, MAKE_CI_TIMES = os.path.join("build", "signoff", "idryx"), os.path.joi
 FLOW_BENCH = "flow"
 FLOW_STAGES = ("synth", "floorplan", "place", "cts", "grt", "route", "finish")
 FLOW_KEYS = tuple(f"{k}_s_{st}" for st in FLOW_STAGES for k in ("wall", "cpu")) + ("cells", "route_cpu_s_per_cell")
-FLOW_LINE = re.compile(r"^\s*((?:wall|cpu)_s_[a-z]+|cells|route_cpu_s_per_cell)\s*=\s*(\S+)\s*$")
-ROUTE_LINE = re.compile(r"^\s*(route_runs|route_iterations|route_violations_iter_\d+)\s*=\s*(\S+)\s*$")
+ROUTE_ITER = "route_violations_iter_"
+
+
+def cpu_name(name):
+    """cpu_s, or a phase's cpu_s_<phase>: the names of the CPU lines of a bench's log."""
+    return name == "cpu_s" or (name.startswith("cpu_s_") and len(name) > len("cpu_s_"))
+
+
+def route_name(name):
+    """route_runs, route_iterations and route_violations_iter_N: the detailed router's lines."""
+    return name in ("route_runs", "route_iterations") or (name.startswith(ROUTE_ITER)
+                                                          and name[len(ROUTE_ITER):].isdigit())
 
 
 class CiTimeError(RuntimeError):
@@ -105,10 +114,9 @@ def read_report(path):
 
 def _log_number(log, n, name, text, seen, what):
     """Line n's value of name: a finite number >= 0, not printed before (seen: names so far; a set is added to)."""
-    try:
-        value = float(text)
-    except ValueError:
-        raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number") from None
+    value = figure_lines.number(text)
+    if value is None:
+        raise CiTimeError(f"{log}:{n}: {name} = {text} is not a number")
     if not math.isfinite(value) or value < 0:
         raise CiTimeError(f"{log}:{n}: {name} = {text} is not {what}")
     if name in seen:
@@ -118,19 +126,17 @@ def _log_number(log, n, name, text, seen, what):
     return value
 
 
-def _named_lines(log, pattern):
-    """(line number, name, value text) of each line of `log` that `pattern` matches (its two groups)."""
+def _named_lines(log, names):
+    """(line number, name, value text) of each `name = value` line of `log` (benches/figure_lines.py's
+    assignments, whatever the value: a value that is not a number is the caller's error) of the `names`."""
     with open(log, errors="replace") as fh:
-        for n, line in enumerate(fh, 1):
-            m = pattern.match(line)
-            if m:
-                yield (n,) + m.groups()
+        yield from figure_lines.assignments(fh, names)
 
 
 def read_cpu(log):
     """The log's cpu_s and phases: (total or None, {phase: seconds}); a garbled or repeated line fails."""
     total, phases, seen = None, {}, set()
-    for n, name, text in _named_lines(log, LINE):
+    for n, name, text in _named_lines(log, cpu_name):
         if name.startswith("cpu_s_per_"):
             continue                                        # a rate (cpu_s_per_bit), not seconds of a phase
         value = _log_number(log, n, name, text, seen, "a CPU time")
@@ -144,9 +150,8 @@ def read_cpu(log):
 def read_flow(log):
     """The flow bench's stage times from its log: {key: value} of FLOW_KEYS, or None when it printed none."""
     vals = {}
-    for n, name, text in _named_lines(log, FLOW_LINE):
-        if name in FLOW_KEYS:
-            vals[name] = _log_number(log, n, name, text, vals, "a time or a count")
+    for n, name, text in _named_lines(log, FLOW_KEYS):
+        vals[name] = _log_number(log, n, name, text, vals, "a time or a count")
     if not vals:
         return None
     missing = [k for k in FLOW_KEYS if k not in vals]
@@ -159,7 +164,7 @@ def read_route(log):
     """The detailed router's iterations from the flow bench's log: {'runs': R, 'counts': [after iteration 1,
     ...]}, or None when it printed none of them."""
     vals = {}
-    for n, name, text in _named_lines(log, ROUTE_LINE):
+    for n, name, text in _named_lines(log, route_name):
         _log_number(log, n, name, text, vals, "a count")
         if not re.fullmatch(r"\d+", text):
             raise CiTimeError(f"{log}:{n}: {name} = {text} is not a whole number")

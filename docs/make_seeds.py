@@ -31,17 +31,14 @@ equal margins the larger SER, then the smaller seed.
 import argparse
 import math
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benches import figure_lines, provenance  # noqa: E402
 
 CORNER = "tt"
-NAME_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (.*)$")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 SEED_FIGURES = ("mismatch_seed", "mismatch_sigma_mv", "lane_pieces_run", "worst_untrimmed_mv", "worst_trimmed_mv",
                 "trimmed_rms_mv", "offsets_span_code", "trims_wanted_outside", "trim_wanted_min", "trim_wanted_max",
                 "trim_abs_max", "model_ser_fitted_long", "model_ser_measured_long", "model_margin_measured_long_mv",
@@ -71,24 +68,20 @@ def read_log(folder):
     path = os.path.join(bench_folder(folder), "command.log")
     if not os.path.isfile(path):
         raise SeedsError(f"{path} is missing")
-    figs, failed = {}, []
     with open(path, errors="replace") as fh:
-        for line in fh:
-            line = line.rstrip("\n")
-            if line.startswith("lane: FAILED"):
-                failed.append(line[len("lane: "):])
-            m = NAME_LINE.match(line)
-            if not m:
-                continue
-            name, val = m.group(1), m.group(2).strip()
-            if not NUMBER.match(val):
-                raise SeedsError(f"{path}: the line {line!r} is not a figure")
-            v = float(val)
-            if not math.isfinite(v):
-                raise SeedsError(f"{path}: {name} is not finite")
-            if name in figs and figs[name] != v:
-                raise SeedsError(f"{path}: {name} is printed twice with different values")
-            figs[name] = v
+        lines = fh.read().split("\n")
+    failed = [line[len("lane: "):] for line in lines if line.startswith("lane: FAILED")]
+    figs = {}
+    # every `name = value` line, whatever its value: one that is not a number fails here, never passed over
+    for n, name, val in figure_lines.assignments(lines):
+        v = figure_lines.number(val)
+        if v is None:
+            raise SeedsError(f"{path}: the line {lines[n - 1]!r} is not a figure")
+        if not math.isfinite(v):
+            raise SeedsError(f"{path}: {name} is not finite")
+        if name in figs and figs[name] != v:
+            raise SeedsError(f"{path}: {name} is printed twice with different values")
+        figs[name] = v
     return figs, failed
 
 

@@ -39,10 +39,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import lane, provenance  # noqa: E402
+from benches import figure_lines, lane, provenance  # noqa: E402
 from model import lanespec, measure, prbs, replay  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word", "checker_bit_errors",
             "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
@@ -75,11 +74,7 @@ def log_figures(path):
     failed = [ln.strip() for ln in text.splitlines() if ln.startswith("lane: FAILED")]
     if failed:
         raise RecordError(f"{path}: the lane bench failed: {failed[0]}")
-    figs = {}
-    for line in text.splitlines():
-        m = FIGURE.match(line)
-        if m:
-            figs[m.group(1)] = float(m.group(2))
+    figs = figure_lines.read(text)
     missing = [n for n in FIGURES if n not in figs]
     if missing:
         raise RecordError(f"{path}: the bench printed no {', '.join(missing)}")

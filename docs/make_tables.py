@@ -28,15 +28,13 @@ A missing point, log, figure or section marker fails, and then nothing is writte
 import argparse
 import json
 import os
-import re
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benches import figure_lines, provenance  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- generated tables: begin -->", "<!-- generated tables: end -->"
 SECTIONS = ("tables", "front-end table", "sampler table", "flash table", "logic table")   # docs/datasheet.md's
@@ -88,13 +86,8 @@ def made_by(prov, rep, what=""):
 def figures(path):
     if not os.path.isfile(path):
         raise TablesError(f"{path} is missing: the run lacks that point or its log")
-    out = {}
     with open(path, errors="replace") as fh:
-        for line in fh:
-            m = FIGURE.match(line)
-            if m:
-                out[m.group(1)] = float(m.group(2))
-    return out
+        return figure_lines.read(fh)
 
 
 def row(label, figs, fmt, source):

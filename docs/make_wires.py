@@ -24,15 +24,13 @@ not run at 0.3 fF, with the reason given.
 import argparse
 import csv
 import os
-import re
 import sys
 import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+from benches import figure_lines, provenance  # noqa: E402
 BEGIN, END = "<!-- generated tables: begin -->", "<!-- generated tables: end -->"
 CORNERS = ("tt", "ss", "ff")
 # Figures beside the rows: (bench, figure, unit, what it is)
@@ -71,13 +69,8 @@ def read_values(folder):
 
 def log_figures(path):
     """The `name = number` lines of a bench's log (the last value of each name)."""
-    out = {}
     with open(path, errors="replace") as fh:
-        for line in fh:
-            m = FIGURE.match(line)
-            if m:
-                out[m.group(1)] = float(m.group(2))
-    return out
+        return figure_lines.read(fh)
 
 
 def bench_figures(folders, bench, corner):

@@ -11,15 +11,17 @@ no ngspice run. Rerun it after a change to a block that these benches measure:
 import argparse
 import json
 import os
-import re
 import shutil
 import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from benches import figure_lines  # noqa: E402
+
 BENCHES = ("ctle", "th", "ladder", "clk", "comparator")
 FILES = {"ctle": ("afe_ac_long.txt", "afe_ac_short.txt"), "th": ("th_ac.txt",)}
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 
 
 def main(argv=None):
@@ -37,10 +39,7 @@ def main(argv=None):
         for name in FILES.get(bench, ()):
             shutil.copy(os.path.join(run, name), os.path.join(dest, name))
         with open(os.path.join(run, "run.log")) as fh:
-            for line in fh:
-                m = FIGURE.match(line)
-                if m:
-                    figures[m.group(1)] = float(m.group(2))
+            figures.update(figure_lines.read(fh))
     with open(os.path.join(dest, "figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)
     sys.stderr.write(f"wrote {dest}\n")

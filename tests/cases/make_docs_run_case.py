@@ -29,10 +29,9 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benches import figure_lines, provenance  # noqa: E402
 
 DEST = os.path.join(ROOT, "tests", "cases", "docs_run")
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 CORNERS = ("tt", "ss", "ff")
 COMMAND_LOGS = ([f"spec/{b}/{c}" for b in ("lane", "model") for c in CORNERS]
                 + [f"spec/{b}/tt" for b in ("power", "flow", "logic", "constraints")])
@@ -47,11 +46,10 @@ LOGIC = {"closed_loop.json": ("training_symbols", "span", "phase_code"),
 def cut_log(src, dst, commit):
     last = {}
     with open(src, errors="replace") as fh:
-        for line in fh:
-            m = FIGURE.match(line)
-            if m:
-                last.pop(m.group(1), None)
-                last[m.group(1)] = m.group(2)
+        for _, name, text in figure_lines.assignments(fh):
+            if figure_lines.number(text) is not None:          # a figure line, its number as printed
+                last.pop(name, None)
+                last[name] = text
     if not last:
         raise SystemExit(f"{src} holds no figure")
     os.makedirs(os.path.dirname(dst), exist_ok=True)
