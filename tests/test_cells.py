@@ -9,6 +9,8 @@ import re
 
 import pytest
 
+from benches import netlist
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = os.path.join(ROOT, "circuits")
 
@@ -37,36 +39,13 @@ PASSIVE_CELLS = {
 KIT_MODELS = {f"{t}mos_{v}" for t in "np" for v in ("rvt", "lvt", "slvt")}
 
 
-def logical_lines(text):
-    """SPICE lines with continuations joined and comments dropped."""
-    out = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if not out:
-                raise ValueError(f"continuation with no line before it: {raw!r}")
-            out[-1] += " " + line.lstrip()[1:]
-        else:
-            out.append(line.strip())
-    return out
-
-
 def parse_subckt(path, name):
-    """Returns (ports, elements) of `.subckt name` in path; raises when it is missing or malformed."""
-    lines = logical_lines(open(path).read())
-    start = [i for i, ln in enumerate(lines) if ln.lower().split()[:2] == [".subckt", name]]
-    if len(start) != 1:
-        raise ValueError(f"{path}: expected one .subckt {name}, found {len(start)}")
-    i = start[0]
-    ports = lines[i].split()[2:]
-    body = []
-    for ln in lines[i + 1:]:
-        if ln.lower().startswith(".ends"):
-            return ports, body
-        body.append(ln)
-    raise ValueError(f"{path}: .subckt {name} has no .ends")
+    """Returns (ports, elements) of `.subckt name` in path (benches/netlist.py's reading); raises when it is
+    missing or malformed."""
+    subs = netlist.subcircuits(open(path).read())
+    if name not in subs:
+        raise ValueError(f"{path}: expected one .subckt {name}, found none")
+    return subs[name]
 
 
 def check_elements(name, ports, body, known_subckts):
@@ -157,7 +136,7 @@ def junction_problems(text):
     """Lines of a leaf block's netlist text whose junctions are missing or not in the one form; and
     whether the rule file is included ahead of the subcircuit. Returns a list of problems (empty: good)."""
     problems = []
-    lines = logical_lines(text)
+    lines = netlist.logical_lines(text)
     devices = [ln for ln in lines if ln.split()[0][0].upper() == "N"]
     starts = [i for i, ln in enumerate(lines) if ln.lower().startswith(".subckt")]
     if devices:
@@ -203,7 +182,7 @@ def _spice_number(s):
 def test_the_junction_rule_is_the_design_rule_manuals():
     """jn_area(K) = K x 27 nm x 25 nm and jn_perim(K) = 2 (K x 27 nm + 25 nm), from the rule file's text."""
     funcs = {}
-    for ln in logical_lines(open(JUNCTIONS).read()):
+    for ln in netlist.logical_lines(open(JUNCTIONS).read()):
         m = re.match(r"^\.func\s+(\w+)\(n\)\s*\{(.*)\}\s*$", ln)
         if m:
             funcs[m.group(1)] = m.group(2)
