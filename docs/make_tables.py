@@ -37,6 +37,7 @@ A missing point, log, figure or section marker fails, and then nothing is writte
 import argparse
 import json
 import os
+import re
 import sys
 import tomllib
 
