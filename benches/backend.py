@@ -31,12 +31,12 @@ that the RTL was left with.
 import json
 import os
 
-from model import cosim, frontend, lanespec, link, offsets
+from model import cosim, frontend, lanespec, link, offsets, regmap
 
 TRAINING_LIMIT = 100000            # symbols: the specification's training row
 WORDS_AFTER_DONE = 64              # words run after train_done with the RTL's checker counting (2048 bits)
-CTRL = 0x00                        # the register CTRL (rtl/idryx_regs.sv): reset 0x107
-CTRL_SHORT = 0x106                 # CTRL with ctle_long = 0 and every other field at its reset value
+CTRL = regmap.addr("CTRL")         # the register CTRL's address (model/regmap.py, the register map)
+CTRL_SHORT = regmap.word("CTRL", ctle_long=0)   # CTRL's word with ctle_long = 0, every other field at its reset
 TRACE_FILE = "training_long.csv"   # the model bench's training trace of the long channel, in its run folder
 
 

@@ -32,14 +32,16 @@ ending at u = 0 with its extra window); derived_timeout_words(W) is the sequence
 step (idryx_train's d_cal), that and DERIVED_MARGIN words; step_timeout_words(W, to_cal) is the step's
 time-out, the longer of the derived one and TO_CAL.
 """
+from model import regmap
+
 N_SLICES = 4
 N_INDEX = 7
 N_CMP = N_SLICES * N_INDEX
 CODE_MIN, CODE_MAX = -32, 31
 SETTLE_K = 10              # words after a ksel change (the pair's recovery, about 15 ns, plus the pipeline)
 SETTLE_T = 3               # words after a trim change (the latches within a cycle or two, plus the pipeline)
-TO_CAL_RESET = 1024        # the TO_CAL register's reset value (rtl/idryx_regs.sv)
-WINDOW_RESET = 64          # the CAL_WINDOW register's reset value
+TO_CAL_RESET = regmap.field("TO_CAL", "to_cal").reset              # the TO_CAL register's reset value
+WINDOW_RESET = regmap.field("CAL_WINDOW", "cal_window").reset      # the CAL_WINDOW register's reset value
 DERIVED_MARGIN = 4         # words of the sequencer's derived time-out beyond the longest calibration
 
 

@@ -8,6 +8,8 @@ PAM4 levels -3, -1, +1, +3 (level indices 0..3; the Gray map is model.prbs's).
 Seeds: every random draw of the project is named here (PRBS7 seeds are 7-bit LFSR states; RNG seeds are
 numpy.random.default_rng seeds).
 """
+from model import regmap
+
 UI = 125e-12                       # s, 8 GBd
 SYMBOL_RATE = 1 / UI
 N_SLICES = 4                       # interleaved track-and-holds (quarter rate)
@@ -48,11 +50,11 @@ TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code
 CAL_G0 = 0.955                     # the track-and-hold's design gain: the calibration pair's unit is the
                                    # ladder's over it (circuits/cal_ref.sp), so comparator k's target at the
                                    # slice input is its ladder threshold T_k / CAL_G0
+SPAN_RESET = regmap.field("CTRL", "span").reset   # the register block's span code after reset (CTRL.span)
 # numpy seeds of the model's lane in the RTL's closed loops of the model and lane benches (model/cosim.py)
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets
 RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (their measured offsets)
 # Device mismatch in the transistor benches (benches/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
-SPAN_RESET = 3                     # the register block's span code after reset (rtl/idryx_regs.sv, CTRL.span)
 MISMATCH_SEED = 7001

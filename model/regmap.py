@@ -5,6 +5,9 @@ Every register's address, name, access, fields (bit ranges, reset values, signed
 signal behind each field are written here and nowhere else:
   - model/cosim.py and the cocotb tests under benches/logic/ take their addresses, field positions and reset
     values from this module (addr, field, word, decode, Register.reset), never from constants of their own;
+  - so do benches/backend.py (CTRL's address and its short-setting word), model/calibration.py (TO_CAL's and
+    CAL_WINDOW's reset values) and model/lanespec.py (CTRL.span's reset value); this module imports no other
+    module of the project, so that they can import it;
   - docs/logic.md's register table is generated from it by docs/make_regmap.py (`make regmap`), between
     its lines `<!-- generated register map: begin -->` and `<!-- generated register map: end -->`;
   - the RTL stays hand-written SystemVerilog; tests/test_regmap.py checks its write decode, read multiplexer

@@ -11,8 +11,9 @@
     whose block, case or statement the parser does not recognise, fails (never passes);
   - the RTL header comment's address and name pairs;
   - the Python users (model/cosim.py, benches/logic/*.py): no register address, field position or register
-    constant of their own (an AST scan), and the reset values other modules still state (model/calibration.py,
-    model/lanespec.py, benches/backend.py) equal to the source's.
+    constant of their own (an AST scan); the other modules that name a register's address or value
+    (benches/backend.py, model/calibration.py, model/lanespec.py): the same scan, and each of those names
+    read from the map (a call into model/regmap.py), which itself imports no module of the project.
 Each check also runs on a copy with one address or one reset value changed, and must fail there.
 """
 import ast
@@ -691,17 +692,6 @@ def test_source_consistency_check_bites(monkeypatch):
             regmap._check_map()
 
 
-def test_other_modules_reset_values_are_the_maps():
-    """Values that other modules still state on their own (they should import them from model/regmap.py)."""
-    from benches import backend
-    from model import calibration, lanespec
-
-    assert calibration.TO_CAL_RESET == regmap.field("TO_CAL", "to_cal").reset
-    assert calibration.WINDOW_RESET == regmap.field("CAL_WINDOW", "cal_window").reset
-    assert lanespec.SPAN_RESET == regmap.field("CTRL", "span").reset
-    assert backend.CTRL == regmap.addr("CTRL") and backend.CTRL_SHORT == regmap.word("CTRL", ctle_long=0)
-
-
 # ------------------------------------------------------------------ the Python users
 
 PORT_CALLS = {"read", "write", "reg_read", "reg_write", "trim_strobe"}
@@ -736,6 +726,7 @@ def _addr_arg(call):
 def scan_source(src, where):
     """Register addresses, field positions and register constants of a Python user's own: [finding]."""
     tree = ast.parse(src)
+    reg_names = {r.name for r in regmap.REGISTERS}
     names = {r.name for r in regmap.REGISTERS} | {f.name.upper() for r in regmap.REGISTERS for f in r.fields
                                                  if len(f.name) > 3}
     out = []
@@ -753,7 +744,8 @@ def scan_source(src, where):
                     pairs = list(zip(t.elts, node.value.elts))
                 for tt, vv in pairs:
                     if isinstance(tt, ast.Name) and _literal_only(vv) and \
-                            (CONST_NAME.match(tt.id) or AFFIXES.match(tt.id).group(1) in names):
+                            (CONST_NAME.match(tt.id) or AFFIXES.match(tt.id).group(1) in names
+                             or tt.id.endswith("_RESET") or any(tt.id.startswith(r + "_") for r in reg_names)):
                         flag(node, f"register constant {tt.id}")
                     if isinstance(tt, ast.Attribute) and tt.attr == "value" and \
                             isinstance(tt.value, ast.Attribute) and tt.value.attr == "reg_addr" and \
@@ -813,6 +805,8 @@ def test_python_users_have_no_register_constants_of_their_own():
 @pytest.mark.parametrize("snippet", [
     "R_STATUS, R_CAUSE = 0x10, 0x11\n",
     "CTRL_RESET = 0x107\n",
+    "CTRL_SHORT = 0x106\n",
+    "WINDOW_RESET = 64\n",
     "TRIM_OVERRIDE = 1 << 6\n",
     "RESET = {0x00: 7, 0x01: 0}\n",
     "async def f(dut):\n    await write(dut, 0x0D, 5)\n",
@@ -849,3 +843,109 @@ def test_scan_fails_when_a_user_is_missing(monkeypatch, tmp_path):
     monkeypatch.setattr(glob, "glob", lambda pattern: [])
     with pytest.raises(FileNotFoundError):
         python_users()
+
+
+# ------------------------------------------------------------------ the other modules that name register values
+
+# module: the names it gives to a register's address or value, each read from the map
+MAP_USERS = {
+    "benches/backend.py": ("CTRL", "CTRL_SHORT"),
+    "model/calibration.py": ("TO_CAL_RESET", "WINDOW_RESET"),
+    "model/lanespec.py": ("SPAN_RESET",),
+}
+
+
+def _from_map(node):
+    """An expression read from the map: an attribute of the module (regmap.X), a call of one of its functions
+    with names (and an array index) as positional arguments and field values by keyword
+    (regmap.word("CTRL", ctle_long=0)), or an attribute of such a call (regmap.field("CTRL", "span").reset).
+    Arithmetic on it, or a literal, is not."""
+    if isinstance(node, ast.Attribute):
+        return (isinstance(node.value, ast.Name) and node.value.id == "regmap") or _from_map(node.value)
+    if isinstance(node, ast.Call):
+        return _from_map(node.func) and all(
+            isinstance(a, ast.Constant) and isinstance(a.value, (str, int)) and not isinstance(a.value, bool)
+            for a in node.args)
+    return False
+
+
+def _imports_map(tree):
+    return any(isinstance(n, ast.ImportFrom) and n.module == "model" and any(a.name == "regmap" for a in n.names)
+               for n in tree.body)
+
+
+def map_user_findings(src, where, names):
+    """A module's register constants of its own: the port users' scan (scan_source), and each of `names`
+    assigned exactly once at the module's top level, from the map (_from_map), in a module that imports it."""
+    out = scan_source(src, where)
+    tree = ast.parse(src)
+    if not _imports_map(tree):
+        out.append(f"{where}: does not import model.regmap")
+    for name in names:
+        values = [n.value for n in tree.body if isinstance(n, ast.Assign)
+                  and any(isinstance(t, ast.Name) and t.id == name for t in n.targets)]
+        if len(values) != 1:
+            out.append(f"{where}: {name} assigned {len(values)} times at the top level (once needed)")
+        elif not _from_map(values[0]):
+            out.append(f"{where}:{values[0].lineno}: {name} not read from the map: "
+                       f"{ast.get_source_segment(src, values[0])}")
+    return out
+
+
+def test_other_modules_have_no_register_constants_of_their_own():
+    findings = []
+    for rel, names in MAP_USERS.items():
+        with open(os.path.join(ROOT, rel)) as fh:          # a missing module fails (FileNotFoundError)
+            findings += map_user_findings(fh.read(), rel, names)
+    assert findings == []
+
+
+def test_the_map_imports_no_module_of_the_project():
+    """lanespec and calibration import the map at their top, so the map must import neither (nor anything that
+    might): its imports are the standard library's only."""
+    with open(os.path.join(ROOT, "model", "regmap.py")) as fh:
+        tree = ast.parse(fh.read())
+    imported = [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
+    imported += ["." if n.level else n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)]
+    assert imported, "model/regmap.py imports nothing: the scan would pass on a file it could not read"
+    assert [m for m in imported if m.split(".")[0] in ("model", "benches", "docs", "tests", ".")] == []
+
+
+OK_USER = ('from model import regmap\n'
+           'CTRL = regmap.addr("CTRL")\n'
+           'CTRL_SHORT = regmap.word("CTRL", ctle_long=0)\n'
+           'SPAN_RESET = regmap.field("CTRL", "span").reset\n'
+           'TRIM3 = regmap.addr("TRIM", 3)\n')
+
+
+def test_map_user_scan_passes_reads_from_the_map():
+    assert map_user_findings(OK_USER, "ok", ("CTRL", "CTRL_SHORT", "SPAN_RESET", "TRIM3")) == []
+
+
+@pytest.mark.parametrize("old, new", [
+    ('CTRL = regmap.addr("CTRL")', "CTRL = 0x00"),                                  # the address of its own
+    ('CTRL_SHORT = regmap.word("CTRL", ctle_long=0)', "CTRL_SHORT = 0x106"),          # the word of its own
+    ('CTRL_SHORT = regmap.word("CTRL", ctle_long=0)',
+     'CTRL_SHORT = regmap.register("CTRL").reset & ~1'),                            # a field position of its own
+    ('SPAN_RESET = regmap.field("CTRL", "span").reset', "SPAN_RESET = 3"),
+    ('SPAN_RESET = regmap.field("CTRL", "span").reset', "SPAN_RESET = lanespec.SPAN"),  # not the map's
+    ('SPAN_RESET = regmap.field("CTRL", "span").reset\n', ""),                        # the name gone
+    ('TRIM3 = regmap.addr("TRIM", 3)', 'TRIM3 = regmap.addr("TRIM", 0) + 3'),       # an offset of its own
+    ("from model import regmap\n", "import regmap\n"),                              # not the map's module
+])
+def test_map_user_scan_finds_a_value_of_its_own(old, new):
+    assert OK_USER.count(old) == 1, old
+    bad = OK_USER.replace(old, new)
+    assert map_user_findings(bad, "bad", ("CTRL", "CTRL_SHORT", "SPAN_RESET", "TRIM3")) != []
+
+
+def test_map_user_scan_finds_the_constants_of_the_tree_before_these_modules_read_the_map():
+    """The three modules' own lines before they read the map, kept here as text: every name is found."""
+    old = {"benches/backend.py": ("import json\nfrom model import cosim, lanespec\n"
+                                  "CTRL = 0x00\nCTRL_SHORT = 0x106\n"),
+           "model/calibration.py": "N_SLICES = 4\nTO_CAL_RESET = 1024\nWINDOW_RESET = 64\nDERIVED_MARGIN = 4\n",
+           "model/lanespec.py": "UI = 125e-12\nSPAN_RESET = 3\nMISMATCH_SEED = 7001\n"}
+    for rel, names in MAP_USERS.items():
+        found = map_user_findings(old[rel], rel, names)
+        for name in names:
+            assert any(re.search(rf"\b{name}\b", f) for f in found), (rel, name, found)
