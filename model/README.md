@@ -15,6 +15,7 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables, the 28 comparators; `LaneModel`, the lane of the co-simulation |
 | `offsets.py` | the comparators' drawn offsets, the trim curve from the comparator bench, the model's calibration, the comparator noise |
 | `calibration.py` | the logic's offset calibration at each comparator's reference (rtl/idryx_offset_cal.sv) in Python, bit-exact with the RTL: its search, the nearer code, the ends, its words and the calibration step's time-out |
+| `regmap.py` | the register map of the register block (rtl/idryx_regs.sv), its one source: addresses, names, access, fields with bit ranges and reset values, each field's port signal; `addr`, `field`, `word` and `decode` for its users; docs/logic.md's register table is generated from it (`make regmap`) |
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
 | `link.py` | the hold node's noise gain, eyes and eye centres over the periodic PRBS7, span, Mueller-Muller detector and lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
