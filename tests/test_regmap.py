@@ -870,8 +870,9 @@ def _from_map(node):
 
 
 def _imports_map(tree):
-    return any(isinstance(n, ast.ImportFrom) and n.module == "model" and any(a.name == "regmap" for a in n.names)
-               for n in tree.body)
+    """`from model import regmap` at the module's top, under its own name."""
+    return any(isinstance(n, ast.ImportFrom) and n.module == "model" and n.level == 0
+               and any(a.name == "regmap" and a.asname is None for a in n.names) for n in tree.body)
 
 
 def map_user_findings(src, where, names):
@@ -900,15 +901,33 @@ def test_other_modules_have_no_register_constants_of_their_own():
     assert findings == []
 
 
+def project_imports(src):
+    """The modules of the project (model, benches, docs, tests, or relative) that a source imports anywhere in
+    it; a source that imports nothing at all raises (the map imports dataclasses: an empty list would be a file
+    the check could not read)."""
+    tree = ast.parse(src)
+    imported = [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
+    imported += ["." if n.level else n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)]
+    if not imported:
+        raise ValueError("the source imports nothing")
+    return [m for m in imported if m == "." or m.split(".")[0] in ("model", "benches", "docs", "tests")]
+
+
 def test_the_map_imports_no_module_of_the_project():
     """lanespec and calibration import the map at their top, so the map must import neither (nor anything that
     might): its imports are the standard library's only."""
     with open(os.path.join(ROOT, "model", "regmap.py")) as fh:
-        tree = ast.parse(fh.read())
-    imported = [a.name for n in ast.walk(tree) if isinstance(n, ast.Import) for a in n.names]
-    imported += ["." if n.level else n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)]
-    assert imported, "model/regmap.py imports nothing: the scan would pass on a file it could not read"
-    assert [m for m in imported if m.split(".")[0] in ("model", "benches", "docs", "tests", ".")] == []
+        src = fh.read()
+    assert project_imports(src) == []
+    top = "from dataclasses import dataclass\n"
+    assert src.count(top) == 1
+    for extra in ("from model import lanespec\n", "from . import calibration\n", "import model.lanespec\n",
+                  "    from benches import backend\n"):
+        bad = src.replace(top, top + extra) if not extra.startswith(" ") else \
+            src.replace("def register(name, index=None):\n", "def register(name, index=None):\n" + extra)
+        assert project_imports(bad) != [], extra
+    with pytest.raises(ValueError):
+        project_imports("X = 1\n")
 
 
 OK_USER = ('from model import regmap\n'
@@ -932,6 +951,7 @@ def test_map_user_scan_passes_reads_from_the_map():
     ('SPAN_RESET = regmap.field("CTRL", "span").reset\n', ""),                        # the name gone
     ('TRIM3 = regmap.addr("TRIM", 3)', 'TRIM3 = regmap.addr("TRIM", 0) + 3'),       # an offset of its own
     ("from model import regmap\n", "import regmap\n"),                              # not the map's module
+    ("from model import regmap\n", "from model import regmap as rm\n"),             # `regmap` not the map
 ])
 def test_map_user_scan_finds_a_value_of_its_own(old, new):
     assert OK_USER.count(old) == 1, old
