@@ -16,12 +16,13 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
   3. (lane bench) device mismatch: every device of rx_lane gets its threshold offset delvtrand drawn by its
      hierarchical name (benches/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators
      are measured at this corner with that draw, each at its own reference (benches/slices.py: four slice
-     decks side by side, the ladder at the span code that the logic calibrates at, the comparators under their
-     lane names; measure_span): the thresholds at trim code 0 and each slice's gain, a first probe at the
-     codes that the comparator bench's trim curve predicts, each comparator's trim scale from it, a second
-     probe at the codes predicted with those scales, the scales again. The model's comparators are fitted
-     there (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains for
-     the calibration pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel,
+     decks side by side, the ladder at the span code where the nominal model's RTL settles, the comparators
+     under their lane names; measure_span, each search at the resolution that its use needs): the thresholds
+     at trim code 0 and each slice's gain, a first probe at the codes that the comparator bench's trim curve
+     predicts, each comparator's trim scale from it, a second probe at the codes predicted with those scales,
+     the scales again. The model's comparators are fitted there and pass through the second probe's
+     thresholds (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains
+     for the calibration pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel,
      the pair) and trains itself around it: the span, taps, sampling phase and trims that the transistor lane
      uses, and the model's eyes at that phase. Where the RTL settles on a span code not yet measured, that
      span is measured and the RTL trained again;
@@ -32,7 +33,8 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
      bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
-     another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use (the offset figures:
+     another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use (check_at_trims:
+     measured where a trim differs from the second probe's code, the second probe's elsewhere; the offset figures:
      each threshold's distance from its target, the calibration pair's voltage at the slice input). Every
      bench clock starts high, so the transient starts from the lane's converged
      operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match
@@ -77,6 +79,8 @@ used; the offset figures (the row offset_trimmed): worst_untrimmed_mv and worst_
 |threshold - target| of the 28 at code 0 and at the RTL's trims, at the span in use), trimmed_rms_mv,
 thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales, each slice's gain, and the
 table offset_table.md in the run folder (docs/offsets.md is made from it by docs/make_tables.py);
+search_resolution_<search>_mv and trimmed_checked (search_figures: each search's resolution, and how many
+thresholds at the trims the check measured);
 th_track_delay_ps and the clock's delay at each slice's ck pin as the lane loads it (clk_delay_lane_ps,
 against the clk bench's clk_delay_fall_ps); rtl_training_finished; each phase's CPU seconds (cpu_s_<phase>:
 the ngspice runs' own, by run folder) and their sum cpu_s; lane_pieces_run (the transient pieces simulated);
@@ -754,20 +758,30 @@ def checker_failures(rtl):
 
 # ---------------------------------------------------------------- the comparators at their own references
 # Search brackets (half-widths) and steps, each from what the bench already knows at that point; a threshold
-# outside its bracket widens it by the bracket's width, with as many steps again (benches/slices.py's bisect),
-# so each bracket holds the spread that the knowledge before it leaves. Resolutions (2 * half / 2**steps):
-# 1 mV where a figure is judged (a twelfth of the 12 mV offset row, a quarter of the trim's 4.3 mV step at
-# tt: at most 0.5 mV of search error); 1.5 to 2 mV where a search only starts the fit or pins it (code 0, the
-# probes: the model's threshold at the second probe's code is the one measured there, to 0.75 mV, and the
-# check at the logic's codes is measured again at 1 mV).
-UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 8    # code 0: about each comparator's target (errors to 160 mV at
-                                                # span code 3, tt)
-PROBE1_HALF_V, PROBE1_STEPS = 0.128, 7          # the first probe, from the comparator bench's curve alone: the
-                                                # trim scales at the references run from 0.7 to 1.9 (tt), 100 mV
-                                                # off the curve's prediction; 2 mV, since this probe only gives
-                                                # the scales that aim the second
-PROBE2_HALF_V, PROBE2_STEPS = 0.024, 5          # the second probe, from the first's scale
-CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims: about the fitted model's prediction
+# outside its bracket widens it by the bracket's width, with as many steps again, searching only the comparators
+# that widened (benches/slices.py's bisect), so each bracket holds the spread that the knowledge before it
+# leaves. Each threshold is measured once, at the resolution (2 * half / 2**steps) that its use needs. The
+# trim's step at the references is 5 to 11 mV (the comparator bench's 3 to 5.5 mV a code times the trim scales
+# of 1 to 1.9 measured there), and a figure is judged to 1 mV (a twelfth of the 12 mV offset row):
+UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 7    # code 0, about each comparator's target (errors to 160 mV at span
+                                                # code 3, tt): 3 mV. It gives the first probe's codes (about a
+                                                # step) and the trim scale's fit over the second probe's shift
+                                                # (tens of mV); the model passes through the second probe's
+                                                # threshold (anchored_thr0), so its error reaches the model only
+                                                # as the scale's, scaled by how far the logic's code lies from the
+                                                # second probe's
+PROBE1_HALF_V, PROBE1_STEPS = 0.128, 5          # the first probe, from the comparator bench's curve alone (the
+                                                # scales at the references run from 0.7 to 1.9, up to 100 mV off
+                                                # the curve's prediction): 8 mV, since it only aims the second
+                                                # probe, whose bracket holds the aim's error (up to 22 mV at tt);
+                                                # only where the curve may miss that bracket (curve_may_miss)
+PROBE2_HALF_V, PROBE2_STEPS = 0.024, 6          # the second probe, from the first's scale: 0.75 mV; the model's
+                                                # scale and threshold there, and the threshold at the logic's trims
+                                                # wherever a trim is this probe's code (check_at_trims)
+CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims where they differ from the second probe's
+                                                # codes, about the fitted model's prediction (its error up to
+                                                # 4.5 mV): 1 mV
+ANCHOR_AT_PROBE2 = True                         # the model through the second probe's thresholds (anchored_thr0)
 SCALE_MIN, SCALE_MAX = 0.33, 3.0     # a measured trim scale is held inside these (and counted when outside):
                                      # at the references they run from 0.7 to 1.9 (tt); a trim that pulls the
                                      # wrong way or barely moves is held, counted and left to the check
@@ -849,7 +863,11 @@ def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, 
     """The 28 comparators at their references at span code `span`, untrimmed and at two probe codes: the
     thresholds at code 0 (with each slice's gain), a first probe at the codes that the comparator bench's
     trim curve predicts, the trim scales from it, a second probe at the codes predicted with them, the scales
-    again. Returns dict(targets, thr0, gains, c1, thr1, c2, thr2, scale, held)."""
+    again (each search at the resolution that its use needs: the constants above). The model's threshold at
+    code 0 (thr0_model) is the one measured where the second probe measured the scale, and otherwise the
+    second probe's threshold less its predicted shift, so that the model passes through the second probe's
+    threshold for every comparator. Returns dict(targets, thr0, thr0_model, gains, c1, thr1, c2, thr2, res2,
+    scale, held)."""
     pre, tgt = header_and_cells(), pair_targets(figures, span)
     tag = f"span{span}"
     say(f"span code {span}: 28 thresholds at their references at trim code 0 (+-{UNTRIMMED_HALF_V * 1e3:.0f} mV, "
@@ -859,20 +877,64 @@ def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, 
     thr0, gains = r0["thr"], r0["gains"]
     scale = np.ones(28)
     c1 = probe_codes(thr0, gains, scale, curve, tgt)
-    say(f"span code {span}: first probe codes {[int(c) for c in c1]}")
-    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, predicted(thr0, gains, scale, curve, c1), PROBE1_HALF_V,
-                           PROBE1_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
-    scale, held1 = fit_scales(thr0, r1["thr"], gains, c1, curve, scale)
+    need1 = curve_may_miss(gains, curve, c1)
+    say(f"span code {span}: first probe codes {[int(c) for c in c1]}, probed for {int(np.sum(need1))} comparators "
+        "(the others' codes move their thresholds too little for the curve to miss the second probe's bracket)")
+    aim1 = predicted(thr0, gains, scale, curve, c1)
+    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, aim1, PROBE1_HALF_V, PROBE1_STEPS, vcm, vdd, cells_text,
+                           seed, sigma, pre, ROOT, measure=need1)
+    # a comparator not probed keeps the curve's scale (1): its threshold at c1 taken as the curve's prediction
+    scale, held1 = fit_scales(thr0, np.where(need1, r1["thr"], aim1), gains, c1, curve, scale)
     c2 = probe_codes(thr0, gains, scale, curve, tgt)
     say(f"span code {span}: second probe codes {[int(c) for c in c2]}")
     r2 = slices.thresholds(work, f"{tag}_probe2", c2, span, predicted(thr0, gains, scale, curve, c2), PROBE2_HALF_V,
                            PROBE2_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
     scale, held2 = fit_scales(thr0, r2["thr"], gains, c2, curve, scale)
+    thr0_model = anchored_thr0(thr0, r2["thr"], gains, scale, curve, c2) if ANCHOR_AT_PROBE2 else np.array(thr0)
     phases.spice("untrimmed", f"{tag}_code0_s0", f"{tag}_code0_s1", f"{tag}_code0_s2", f"{tag}_code0_s3")
     phases.spice("probes", *[f"{tag}_probe{p}_s{s}" for p in (1, 2) for s in range(4)])
-    return {"span": span, "targets": tgt, "thr0": thr0, "gains": gains, "c1": c1, "thr1": r1["thr"], "c2": c2,
-            "thr2": r2["thr"], "scale": scale, "held": held1 + held2,
-            "transients": r0["transients"] + r1["transients"] + r2["transients"]}
+    return {"span": span, "targets": tgt, "thr0": thr0, "thr0_model": thr0_model, "gains": gains, "c1": c1,
+            "thr1": r1["thr"], "c2": c2, "thr2": r2["thr"], "res2": r2["res"], "scale": scale,
+            "held": held1 + held2, "transients": r0["transients"] + r1["transients"] + r2["transients"]}
+
+
+def curve_may_miss(gains, curve, codes):
+    """The comparators that the first probe measures: those whose code moves their threshold by more than the
+    second probe's half-bracket over the comparator bench's curve (|shift(code)| / g_s > PROBE2_HALF_V). For
+    the others the curve holds well enough: even a trim scale off by 1 (the scales at the references run from
+    0.7 to 1.9) leaves the second probe's aim, at the curve's code, inside its bracket, so they are probed once."""
+    g = np.repeat(np.asarray(gains, float), 7)
+    shift = offsets.trim_shift(curve, offsets.check_trims(codes))
+    if g.shape != (28,) or not np.all(g > 0):
+        raise BenchError("4 positive slice gains are needed")
+    return np.abs(shift) / g > PROBE2_HALF_V
+
+
+def anchored_thr0(thr0, thr2, gains, scale, curve, c2):
+    """The model's threshold at code 0 through the second probe: thr2 - a_c shift(c2) / g_s, which equals the
+    measured thr0 wherever the scale was measured at c2 (fit_scales) and otherwise puts the model's threshold
+    at c2 on the one measured there."""
+    g = np.repeat(np.asarray(gains, float), 7)
+    nominal = offsets.trim_shift(curve, offsets.check_trims(c2))
+    through = np.asarray(thr2, float) - np.asarray(scale, float) * nominal / g
+    if not np.all(np.isfinite(through)):
+        raise BenchError("a threshold, gain or scale is not finite")
+    return np.where(np.abs(nominal) >= SCALE_MIN_SHIFT_V, np.asarray(thr0, float), through)
+
+
+def check_at_trims(m, trims, curve, measure):
+    """The 28 thresholds at the logic's trims: a comparator whose trim is its second probe's code keeps that
+    probe's threshold (the same comparator at the same code, measured once); the others are measured by
+    `measure(codes, centres, flags)` (slices.thresholds at CHECK_HALF_V about the fitted model's prediction,
+    only the flagged comparators). Returns (thresholds, which were measured here, the measurement's dict)."""
+    trims = offsets.check_trims(trims)
+    again = np.asarray(trims) != np.asarray(m["c2"], int)
+    centre = predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims)
+    r = measure(trims, centre, again)
+    thr = np.where(again, r["thr"], m["thr2"])
+    if not np.all(np.isfinite(thr)):
+        raise BenchError("a threshold at the logic's trims is not finite")
+    return thr, again, r
 
 
 def model_comparators(measured, figures, in_use):
@@ -882,7 +944,7 @@ def model_comparators(measured, figures, in_use):
     spans = sorted(measured)
     if in_use not in measured:
         raise BenchError(f"span code {in_use} was not measured")
-    per = {n: held_offsets(measured[n]["thr0"], measured[n]["gains"], figures, n) for n in spans}
+    per = {n: held_offsets(measured[n]["thr0_model"], measured[n]["gains"], figures, n) for n in spans}
     off = np.array([per[min(spans, key=lambda m: (abs(m - n), m))] for n in range(4)])
     return off, measured[in_use]["scale"], measured[in_use]["gains"]
 
@@ -940,22 +1002,38 @@ def model_at_thresholds(inputs, figures, ev, settings, theta, channel):
     return {"ser": float(r["ser"]), "margin_mv": float(r["margin_mv"])}
 
 
-def offset_table(m, trims, thr_t, corner, seed, sigma):
+def search_figures(n_checked):
+    """The searches' resolutions (mV: 2 * half / 2**steps, before any widening) and how many of the 28
+    thresholds at the logic's trims were measured in the check (the rest are the second probe's)."""
+    if not 0 <= int(n_checked) <= 28:
+        raise BenchError(f"{n_checked} thresholds checked of 28")
+    out = {}
+    for name, half, steps in (("untrimmed", UNTRIMMED_HALF_V, UNTRIMMED_STEPS), ("probe1", PROBE1_HALF_V, PROBE1_STEPS),
+                              ("probe2", PROBE2_HALF_V, PROBE2_STEPS), ("check", CHECK_HALF_V, CHECK_STEPS)):
+        out[f"search_resolution_{name}_mv"] = f"{2 * half / 2 ** steps * 1e3:.3f}"
+    out["trimmed_checked"] = f"{int(n_checked)}"
+    return out
+
+
+def offset_table(m, trims, thr_t, again, corner, seed, sigma):
     """The offset table (markdown) of the 28 comparators at span code m['span']: target, untrimmed threshold
-    and its error, the probes, the fitted scale, the logic's code and the threshold there with its error."""
+    and its error, the probes, the fitted scale, the logic's code and the threshold there with its error and
+    the search that measured it (`again`: the check; else the second probe, at the same code)."""
     lines = [f"Comparator thresholds at the slice input, each at its own reference (span code {m['span']}), "
              f"fixed-seed mismatch (seed {seed}, sigma {sigma * 1e3:.1f} mV a device), corner {corner}, "
              f"schematic: `signoff sim signoff/idryx.toml lane --corner {corner}`. Error = threshold - target "
              "(the calibration pair's voltage at the slice input); the code is the logic's, found on the model "
-             "fitted at the probes.", "",
+             "fitted at the probes; the threshold at that code is the check's where the code differs from the second "
+             "probe's, else the second probe's.", "",
              "| slice | comparator | k | target (mV) | untrimmed error (mV) | probe 1 code | probe 2 code | trim scale "
-             "| code | trimmed error (mV) |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| code | trimmed error (mV) | measured in |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in range(28):
         s, i = divmod(c, 7)
         lines.append(f"| {s} | {i} | {i - 3:+d} | {m['targets'][c] * 1e3:+.2f} | "
                      f"{(m['thr0'][c] - m['targets'][c]) * 1e3:+.2f} | {int(m['c1'][c]):+d} | {int(m['c2'][c]):+d} | "
-                     f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} |")
+                     f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} | "
+                     f"{'check' if again[c] else 'probe 2'} |")
     lines += ["", "Track-and-hold gain a slice: " + ", ".join(f"{g:.4f}" for g in m["gains"]) + "."]
     return "\n".join(lines) + "\n"
 
@@ -1102,28 +1180,32 @@ def main():
     trims = offsets.check_trims(settings["trims"])
 
     def check():
-        return slices.thresholds(work, "trimmed", trims, span, predicted(m["thr0"], m["gains"], m["scale"], curve,
-                                                                          trims),
-                                 CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma, header_and_cells(), ROOT)
+        """The thresholds at the logic's trims (check_at_trims): (thresholds, which the check measured)."""
+        thr, again, _ = check_at_trims(m, trims, curve, lambda codes, centre, flags: slices.thresholds(
+            work, "trimmed", codes, span, centre, CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma,
+            header_and_cells(), ROOT, measure=flags))
+        return thr, again
 
-    def records(thr_t):
+    def records(thr_t, again):
         """The offset table and model_out.json in the run folder; the offset figures to print."""
         with open(os.path.join(work, "offset_table.md"), "w") as fh:
-            fh.write(offset_table(m, trims, thr_t, corner, seed, sigma))
+            fh.write(offset_table(m, trims, thr_t, again, corner, seed, sigma))
         at = model_at_thresholds(inputs, figures, ev, settings, measured_theta(thr_t, m["gains"]), channel)
         with open(os.path.join(work, "model_out.json"), "w") as fh:
             json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out,
                        "offsets": {str(n): {k: (v.tolist() if isinstance(v, np.ndarray) else v)
                                             for k, v in d.items()} for n, d in measured.items()},
                        "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
-        return offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel)
+        figs = offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel)
+        figs.update(search_figures(int(np.sum(again))))
+        return figs
 
     if measure_only == "offsets":
         say(f"measurement only (IDRYX_LANE_MEASURE=offsets): the 28 thresholds at the logic's trims "
             f"(+-{CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, {CHECK_STEPS} steps); no transient pieces")
-        thr_t = check()["thr"]
+        thr_t, again = check()
         phases.spice("check", *[f"trimmed_s{s_}" for s_ in range(4)])
-        figs = records(thr_t)
+        figs = records(thr_t, again)
         print("the transient pieces and the replay were not run (IDRYX_LANE_MEASURE: offsets): no bits counted")
         print("lane_pieces_run = 0")
         print_figures(figs)
@@ -1163,7 +1245,7 @@ def main():
     with ThreadPoolExecutor(max_workers=chunks + 1) as pool:
         checked = pool.submit(check)
         results = list(pool.map(one_piece, range(chunks)))
-        thr_t = checked.result()["thr"]
+        thr_t, again = checked.result()
     phases.spice("pieces", *[f"lane{c}" for c in range(chunks)])
     phases.spice("check", *[f"trimmed_s{s}" for s in range(4)])
     lane_cpu_s = phases.cpu["pieces"]
@@ -1195,7 +1277,7 @@ def main():
     model_eye = float(ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * length
-    figs = records(thr_t)
+    figs = records(thr_t, again)
 
     print(f"bit_errors = {own['bit_errors']}")
     print(f"bits_checked = {own['bits_checked']}")

@@ -15,9 +15,11 @@ transmission gates are off while cal = 0, are held by a bench source at the pair
 string's resistance there (BENCH_PAIR_R), with the pair's decoupling, as cal_ref holds them in use.
 
 Threshold of comparator c = 7*s + i: the differential input of its slice (inp - inn, DC) at which its latch
-goes from 0 to 1. The seven comparators of a slice are bisected side by side, one transient a step: a
-warm-up cycle, then seven 500 ps clock cycles, cycle j holding comparator j's midpoint at the slice input;
-comparator j's latch is read 450 ps after its cycle's bench clock edge (after its decision, before the next).
+goes from 0 to 1. The comparators of a slice are bisected side by side, one transient a step: a warm-up
+cycle, then one 500 ps clock cycle for each comparator that the step searches, in comparator order, its cycle
+holding its midpoint at the slice input; its latch is read 450 ps after its cycle's bench clock edge (after
+its decision, before the next). A comparator not searched (a widening searches only the comparators that
+widened; a caller may leave out comparators whose threshold it has) adds no cycle.
 The first transient of a search with `gain` also holds +GAIN_V and -GAIN_V for a cycle each: the held
 differential value 0.1 ns after the sample, over the input, is the slice's track-and-hold gain g_s.
 
@@ -40,7 +42,9 @@ SEARCH_V = 0.5                # no threshold lies beyond +-0.5 V at the slice in
 MAX_WIDENINGS = 4             # widenings of one search before it fails (each doubles its reach outward)
 GAIN_V = 0.06                 # the gain cycles' inputs, +-60 mV
 PERIOD = lanespec.CLOCK_PERIOD
-T_FIRST = 0.3e-9              # the warm-up cycle's bench clock edge (falling: the sample)
+T_FIRST = 0.1e-9              # the warm-up cycle's bench clock edge (falling: the sample); the circuit sits at
+                              # its operating point before it (at 0.3 ns slice 0's thresholds at the logic's
+                              # trims lay within 0.031 mV of these at tt, ss and ff: benches/search_record.py)
 READ_HOLD = 0.1e-9            # the held value read this long after a cycle's edge (before its strobe)
 READ_Q = 0.45e-9              # a latch read this long after its cycle's edge
 EDGE = 20e-12                 # bench clock edges and input steps
@@ -197,32 +201,43 @@ def read_step(figs, n, vdd, where):
     return held, (q > vdd / 2).astype(int)
 
 
-def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENINGS):
+def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENINGS, active=None):
     """Thresholds by bisection from brackets centre +- half (arrays, V), `steps` steps a bracket.
 
-    decide(mid) -> the comparators' decisions (1: the input mid lies above the threshold) for an array of
-    inputs. A comparator all of whose decisions in a search fell on one side may have its threshold outside
-    its bracket: its bracket grows outward by its width on that side (keeping the last step's interval at the
-    old edge) and is searched again with the same steps, the others holding their inputs (their estimates unchanged); a widening stops at
-    +-limit, and a threshold beyond it, a starting bracket beyond it, or more than max_widenings widenings
-    fail. Returns (thresholds, resolution (the final bracket widths),
-    the number of decide calls)."""
+    decide(mid, active) -> the comparators' decisions (1: the input mid lies above the threshold) for an array of
+    inputs; `active` (bool, one a comparator) says which comparators' decisions the step reads (the others'
+    may be anything). A comparator all of whose decisions in a search fell on one side may have its threshold
+    outside its bracket: its bracket grows outward by its width on that side (keeping the last step's interval
+    at the old edge) and is searched again with the same steps, the others inactive (their estimates
+    unchanged); a widening stops at +-limit, and a threshold beyond it, a starting bracket beyond it, or more
+    than max_widenings widenings fail. `active` (default: all): the comparators to search; the others are not
+    searched, and their threshold and resolution are NaN. Returns (thresholds, resolution (the final bracket
+    widths), the number of decide calls)."""
     centre = np.asarray(centre, dtype=float)
     half = np.broadcast_to(np.asarray(half, dtype=float), centre.shape).copy()
     if centre.ndim != 1 or not np.all(np.isfinite(centre)) or np.any(half <= 0) or int(steps) < 1:
         raise SliceError("a bisection needs finite centres, positive half-widths and at least one step")
+    active = np.ones(centre.size, bool) if active is None else np.array(active, dtype=bool)
+    if active.shape != centre.shape:
+        raise SliceError("one active flag a comparator is needed")
+    searched = active.copy()
     lo, hi = centre - half, centre + half
-    active = np.ones(centre.size, bool)
     calls = 0
-    if np.any((lo < -limit) | (hi > limit)):
+    if np.any(searched & ((lo < -limit) | (hi > limit))):
         raise SliceError(f"a bracket reaches beyond the search's range of +-{limit * 1e3:.0f} mV")
+
+    def result():
+        return np.where(searched, (lo + hi) / 2, np.nan), np.where(searched, hi - lo, np.nan), calls
+
+    if not np.any(active):
+        return result()
     for _ in range(max_widenings + 1):
         a_lo, a_hi = lo.copy(), hi.copy()
         any_up = np.zeros(centre.size, bool)
         any_dn = np.zeros(centre.size, bool)
         for _ in range(int(steps)):
             mid = (lo + hi) / 2
-            up = np.asarray(decide(mid)).astype(bool)
+            up = np.asarray(decide(mid, active.copy())).astype(bool)
             calls += 1
             if up.shape != mid.shape:
                 raise SliceError("a decision a comparator is needed")
@@ -234,7 +249,7 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
         below = active & ~any_dn          # every input lay above the threshold: it is below the bracket
         above = active & ~any_up
         if not np.any(below | above):
-            return (lo + hi) / 2, hi - lo, calls
+            return result()
         # the new bracket reaches one old width beyond the old edge and keeps the last step's interval
         # inside the old one (where the threshold may still lie)
         width = a_hi - a_lo
@@ -246,16 +261,21 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
     raise SliceError(f"a threshold lay outside its bracket after {max_widenings} widenings")
 
 
-def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps, prelude, root, gain=False):
-    """The seven thresholds of slice s (V at the slice input) at span code `span` and trims `trims7`, from the
-    brackets centre +- half, and, with `gain`, its track-and-hold gain (the first transient's gain cycles).
-    Returns (thresholds, resolution, gain or None, transients run)."""
+def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps, prelude, root, gain=False,
+                 measure=None):
+    """The thresholds of slice s's comparators (V at the slice input) at span code `span` and trims `trims7`,
+    from the brackets centre +- half, and, with `gain`, its track-and-hold gain (the first transient's gain
+    cycles). `measure` (seven flags, default all): the comparators searched; the others' thresholds are NaN.
+    A transient holds one cycle for each comparator that the step reads (bisect's active ones), in comparator
+    order after the warm-up: a widening searches only the comparators that widened, and a comparator not
+    searched adds no cycle. Returns (thresholds, resolution, gain or None, transients run)."""
     state = {"k": 0, "gain": None}
 
-    def decide(mid):
+    def decide(mid, active):
         k = state["k"]
         extra = [GAIN_V, -GAIN_V] if (gain and k == 0) else []
-        values = [0.0] + extra + list(mid)
+        which = np.flatnonzero(active)
+        values = [0.0] + extra + [float(mid[j]) for j in which]
         where = os.path.join(folder, f"step{k:02d}")
         text = slice_deck(s, values, trims7, vcm, vdd, alters, span, prelude, root)
         n = len(values) - 1
@@ -270,28 +290,41 @@ def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps,
             state["gain"] = (held[0] - held[1]) / (2 * GAIN_V)
             q = q[2:]
         state["k"] = k + 1
-        return q[np.arange(N_COMP), np.arange(N_COMP)] == 1      # comparator j's latch in its own cycle
+        up = np.zeros(N_COMP, bool)
+        up[which] = q[np.arange(which.size), which] == 1          # comparator j's latch in its own cycle
+        return up
 
-    thr, res, calls = bisect(decide, centre, half, steps)
+    if gain and measure is not None and not np.all(measure):
+        raise SliceError("a slice's gain is measured in a search of all its comparators")
+    thr, res, calls = bisect(decide, centre, half, steps, active=measure)
     return thr, res, state["gain"], calls
 
 
 def thresholds(work, tag, trims, span, centre, half, steps, vcm, vdd, cells_text, seed, sigma, prelude, root,
-               gain=False):
+               gain=False, measure=None):
     """The 28 thresholds (V at the slice input, c = 7*s + i) with mismatch, at span code `span` and the trims
     given, from brackets centre +- half (28 each, or scalars), four slices side by side in work/<tag>_s<s>.
-    Returns dict(thr, res (each bracket's final width), gains (4, or None), transients)."""
+    `measure` (28 flags, default all): the comparators searched; the others' thresholds and resolutions are
+    NaN, and a slice with none to search runs no transient. Returns dict(thr, res (each bracket's final
+    width), gains (4, or None), transients)."""
     trims = [int(t) for t in trims]
     if len(trims) != 28 or any(not -32 <= t <= 31 for t in trims):
         raise SliceError("28 trim codes in -32..31 are needed")
     centre = np.broadcast_to(np.asarray(centre, dtype=float), (28,))
     half = np.broadcast_to(np.asarray(half, dtype=float), (28,))
+    measure = np.ones(28, bool) if measure is None else np.array(measure, dtype=bool)
+    if measure.shape != (28,):
+        raise SliceError("28 flags of the comparators to measure are needed")
+    if gain and not np.all(measure):
+        raise SliceError("the slices' gains are measured in a search of all 28 comparators")
 
     def one(s):
-        alters = slice_alters(s, cells_text, seed, sigma)
         sl = slice(7 * s, 7 * s + 7)
+        if not np.any(measure[sl]):
+            return np.full(7, np.nan), np.full(7, np.nan), None, 0
+        alters = slice_alters(s, cells_text, seed, sigma)
         return bisect_slice(os.path.join(work, f"{tag}_s{s}"), s, trims[sl], vcm, vdd, alters, span,
-                            centre[sl], half[sl], steps, prelude, root, gain=gain)
+                            centre[sl], half[sl], steps, prelude, root, gain=gain, measure=measure[sl])
 
     with ThreadPoolExecutor(max_workers=N_SLICES) as pool:
         res = list(pool.map(one, range(N_SLICES)))

@@ -701,8 +701,10 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
 
     def measure(work, span, *a):
         seen["measured"].append(span)
-        return {"span": span, "targets": zeros, "thr0": zeros, "gains": np.ones(4), "c1": [0] * 28,
-                "thr1": zeros, "c2": [0] * 28, "thr2": zeros, "scale": np.ones(28), "held": 0, "transients": 0}
+        # second probe codes 1, the logic's trims 0: every threshold at the trims is measured in the check
+        return {"span": span, "targets": zeros, "thr0": zeros, "thr0_model": zeros, "gains": np.ones(4),
+                "c1": [0] * 28, "thr1": zeros, "c2": [1] * 28, "thr2": zeros, "res2": zeros, "scale": np.ones(28),
+                "held": 0, "transients": 0}
 
     def train(*a, name=None, must_finish=True, **k):
         assert must_finish is False
@@ -852,6 +854,11 @@ def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts
     assert ("ctle", 7005) in seen["seeds"] and ("trimmed", 7005) in seen["seeds"]
     assert {s for _, s in seen["seeds"]} == {7005}
     assert (tmp_path / "offset_table.md").is_file() and (tmp_path / "provenance.json").is_file()
+    # every trim (0) differs from its second probe's code (1): the check measured all 28, and the table says so
+    assert figs["trimmed_checked"] == "28" and figs["search_resolution_check_mv"] == "1.000"
+    rows = [r for r in (tmp_path / "offset_table.md").read_text().splitlines() if r.startswith("| 0 |")
+            or r.startswith("| 3 |")]
+    assert len(rows) == 14 and all(r.endswith("| check |") for r in rows)
 
 
 @pytest.mark.parametrize("knob, bad", [("IDRYX_MISMATCH_SEED", "7x"), ("IDRYX_LANE_MEASURE", "all")])

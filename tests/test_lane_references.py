@@ -81,14 +81,18 @@ def test_a_trim_that_pulls_the_wrong_way_is_held_and_counted():
 
 def test_the_model_takes_the_nearest_measured_span_for_the_others():
     figs = ladder_figures()
-    m3 = {"thr0": lane.pair_targets(figs, 3) + 0.01, "gains": np.ones(4), "scale": np.full(28, 1.1)}
-    m2 = {"thr0": lane.pair_targets(figs, 2) - 0.02, "gains": np.ones(4), "scale": np.full(28, 0.9)}
+    # the model's threshold at code 0 (thr0_model, through the second probe) sets the offsets, not the measured
+    # thr0 (here 5 mV apart)
+    m3 = {"thr0": lane.pair_targets(figs, 3) + 0.015, "thr0_model": lane.pair_targets(figs, 3) + 0.01,
+          "gains": np.ones(4), "scale": np.full(28, 1.1)}
+    m2 = {"thr0": lane.pair_targets(figs, 2) - 0.025, "thr0_model": lane.pair_targets(figs, 2) - 0.02,
+          "gains": np.ones(4), "scale": np.full(28, 0.9)}
     off, scale, gains = lane.model_comparators({3: m3, 2: m2}, figs, 2)
     assert off.shape == (4, 28) and np.all(scale == 0.9)
     T = blocks.ladder_thresholds(figs)
     assert np.allclose(off[3], 0.01 + np.tile(T[3] / G0 - T[3], 4))
     for n in (0, 1, 2):                       # 0 and 1 take span code 2's, the nearer
-        assert np.allclose(off[n], lane.held_offsets(m2["thr0"], m2["gains"], figs, 2))
+        assert np.allclose(off[n], lane.held_offsets(m2["thr0_model"], m2["gains"], figs, 2))
     with pytest.raises(lane.BenchError):
         lane.model_comparators({3: m3}, figs, 2)
 
@@ -178,3 +182,81 @@ def test_a_bench_s_cpu_seconds_hold_its_waited_children(tmp_path, monkeypatch):
     child = spice.CPU_S[str(tmp_path / "c")]
     assert child > 0
     assert spice.process_cpu_seconds() - before >= child - 1e-6
+
+
+def test_the_model_passes_through_the_second_probe_where_its_scale_was_not_measured():
+    # a 3 mV step: codes 0 and 1 shift under SCALE_MIN_SHIFT_V (4 mV), code 2 and -5 over it
+    curve = linear_curve(step=0.003)
+    gains = np.array([0.95, 0.9, 1.0, 1.0])
+    thr0 = np.linspace(-0.03, 0.03, 28)
+    c2 = np.zeros(28, int)
+    c2[[0, 8]] = [2, -5]
+    c2[[1, 9]] = [1, -1]
+    scale = np.full(28, 1.2)
+    thr2 = thr0 + 0.0007                          # 0.7 mV off the measured thr0 at codes 0 and +-1
+    thr2[[0, 8]] = thr0[[0, 8]] + 1.2 * np.array([0.006, -0.015]) / gains[[0, 1]]
+    got = lane.anchored_thr0(thr0, thr2, gains, scale, curve, c2)
+    assert np.allclose(got[[0, 8]], thr0[[0, 8]])           # scale measured there: the measured thr0
+    assert np.isclose(got[1], thr2[1] - 1.2 * 0.003 / 0.95)  # through the probe, less its predicted shift
+    assert np.isclose(got[9], thr2[9] + 1.2 * 0.003 / 0.9)   # the other sign
+    zero = [c for c in range(28) if c2[c] == 0]
+    assert np.allclose(got[zero], thr2[zero])                # at code 0 the probe is the threshold
+    # the model through it is the probe's threshold at c2
+    assert np.allclose(lane.predicted(got, gains, scale, curve, c2)[[1, 9] + zero], thr2[[1, 9] + zero])
+    with pytest.raises(lane.BenchError):
+        lane.anchored_thr0(thr0, thr2 * np.nan, gains, scale, curve, c2)
+
+
+def test_the_check_measures_only_the_trims_that_differ_from_the_second_probe_s():
+    curve = linear_curve()
+    m = {"thr0_model": np.full(28, 0.01), "gains": np.ones(4), "scale": np.full(28, 1.5),
+         "c2": np.arange(28) % 5 - 2, "thr2": np.linspace(-0.1, 0.1, 28)}
+    trims = m["c2"].copy()
+    trims[[3, 17, 27]] += [1, -2, 1]
+    seen = {}
+
+    def measure(codes, centre, flags):
+        seen.update(codes=np.array(codes), centre=np.array(centre), flags=np.array(flags))
+        return {"thr": np.where(flags, 0.5, np.nan)}
+
+    thr, again, _ = lane.check_at_trims(m, trims, curve, measure)
+    assert np.flatnonzero(again).tolist() == [3, 17, 27] and seen["flags"].tolist() == again.tolist()
+    assert np.array_equal(seen["codes"], trims)
+    assert np.allclose(seen["centre"], lane.predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims))
+    assert np.allclose(thr[again], 0.5) and np.allclose(thr[~again], m["thr2"][~again])
+    # a flagged comparator left unmeasured fails
+    with pytest.raises(lane.BenchError):
+        lane.check_at_trims(m, trims, curve, lambda codes, centre, flags: {"thr": np.full(28, np.nan)})
+
+
+def test_the_searches_resolutions_and_the_check_s_count():
+    figs = lane.search_figures(5)
+    assert figs == {"search_resolution_untrimmed_mv": "3.000", "search_resolution_probe1_mv": "8.000",
+                    "search_resolution_probe2_mv": "0.750", "search_resolution_check_mv": "1.000",
+                    "trimmed_checked": "5"}
+    for bad in (-1, 29):
+        with pytest.raises(lane.BenchError):
+            lane.search_figures(bad)
+
+
+def test_the_offset_table_names_the_search_that_measured_each_trimmed_threshold():
+    m = {"span": 3, "targets": np.zeros(28), "thr0": np.full(28, 0.01), "c1": np.zeros(28, int),
+         "c2": np.arange(28) % 3, "scale": np.ones(28), "gains": np.ones(4)}
+    again = np.arange(28) % 2 == 0
+    text = lane.offset_table(m, m["c2"], np.full(28, 0.002), again, "tt", 7001, 0.015)
+    rows = [r for r in text.splitlines() if r.startswith("| ") and r[2].isdigit()]
+    assert len(rows) == 28
+    assert all(r.endswith("| check |") == bool(a) and r.endswith("| probe 2 |") == (not a) for r, a in zip(rows, again))
+    assert all("+2.00 |" in r for r in rows)
+
+
+def test_the_first_probe_measures_only_where_the_curve_may_miss_the_second_probe_s_bracket():
+    curve = linear_curve(step=0.0043)            # 24 mV of half-bracket: |code| of 6 and more at a gain of 1
+    codes = np.array([0, 1, -5, 5, 6, -6, 31] * 4)
+    gains = np.array([1.0, 1.0, 0.5, 2.0])
+    got = lane.curve_may_miss(gains, curve, codes).reshape(4, 7)
+    assert got[0].tolist() == [False, False, False, False, True, True, True]
+    assert got[2].tolist() == [False, False, True, True, True, True, True]      # gain 0.5: |code| of 3 and more
+    assert got[3].tolist() == [False, False, False, False, False, False, True]  # gain 2: |code| of 12 and more
+    with pytest.raises(lane.BenchError):
+        lane.curve_may_miss(np.array([1.0, 0.0, 1.0, 1.0]), curve, codes)

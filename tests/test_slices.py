@@ -11,7 +11,7 @@ def decider(true, calls, flip=False):
     """Comparators that decide 1 when the input lies above their thresholds `true`; `flip` swaps the sense."""
     true = np.asarray(true, float)
 
-    def decide(mid):
+    def decide(mid, active=None):
         calls.append(np.array(mid))
         up = np.asarray(mid) > true
         return ~up if flip else up
@@ -123,3 +123,88 @@ def test_worst_abs_takes_the_largest_magnitude_in_both_orders():
         slices.worst_abs([])
     with pytest.raises(slices.SliceError):
         slices.worst_abs([0.0, np.nan])
+
+
+def test_only_the_active_comparators_are_searched_and_a_widening_searches_only_the_widened():
+    # comparators 1 and 4 are not searched (NaN); the third lies 40 mV below its bracket: the widening's steps
+    # read it alone
+    true = np.array([0.0, 0.1, -0.2, 0.05, 0.3, -0.01, 0.02])
+    centre = true.copy()
+    centre[2] += 0.056
+    seen = []
+
+    def decide(mid, active):
+        seen.append(active.copy())
+        return np.asarray(mid) > true
+
+    active = np.array([1, 0, 1, 1, 0, 1, 1], bool)
+    thr, res, n = slices.bisect(decide, centre, 0.016, 5, active=active)
+    assert np.all(np.isnan(thr[[1, 4]])) and np.all(np.isnan(res[[1, 4]]))
+    ok = [0, 2, 3, 5, 6]
+    assert np.all(np.abs(thr[ok] - true[ok]) <= res[ok] / 2 + 1e-12)
+    assert all(np.array_equal(a, active) for a in seen[:5])
+    assert n > 5 and all(a.tolist() == [False, False, True, False, False, False, False] for a in seen[5:])
+    # nothing to search: no call, every figure NaN
+    calls = []
+    thr, res, n = slices.bisect(decider(true, calls), centre, 0.016, 5, active=np.zeros(7, bool))
+    assert n == 0 and not calls and np.all(np.isnan(thr))
+    with pytest.raises(slices.SliceError):
+        slices.bisect(decide, centre, 0.016, 5, active=np.ones(6, bool))
+
+
+def fake_slice_runs(monkeypatch, true):
+    """slice_deck and spice.run stubbed: comparator i's latch reads 1 in a cycle whose held input lies above
+    true[i]; returns the list of each transient's cycle values."""
+    decks = []
+
+    def deck(s, values, trims7, vcm, vdd, alters, span, prelude, root):
+        decks.append(list(values))
+        return "deck"
+
+    def run(where, text, expect, sourcepath=None):
+        values = decks[-1]
+        figs = {"offset_tran_done": 1.0}
+        for j in range(1, len(values)):
+            figs[f"h{j}"] = values[j]
+            for i in range(7):
+                figs[f"q{j}_{i}"] = 0.7 if values[j] > true[i] else 0.0
+        return figs
+
+    monkeypatch.setattr(slices, "slice_deck", deck)
+    monkeypatch.setattr(slices.spice, "run", run)
+    return decks
+
+
+def test_a_slice_transient_holds_one_cycle_for_each_comparator_it_reads(tmp_path, monkeypatch):
+    # thresholds 80 mV apart: a comparator read from another's cycle would land on the wrong threshold
+    true = np.array([-0.24, -0.16, -0.08, 0.001, 0.083, 0.161, 0.243])
+    decks = fake_slice_runs(monkeypatch, true)
+    measure = np.array([1, 0, 1, 0, 1, 0, 1], bool)
+    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true + 0.003, 0.008,
+                                                4, "", "", measure=measure)
+    assert calls == 4 and all(len(v) == 1 + 4 for v in decks)          # the warm-up and four cycles
+    assert np.all(np.abs(thr[measure] - true[measure]) <= 0.0005 + 1e-12)
+    assert np.all(np.isnan(thr[~measure]))
+    decks.clear()
+    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true - 0.002, 0.008,
+                                                4, "", "", gain=True)
+    assert len(decks[0]) == 1 + 2 + 7 and all(len(v) == 8 for v in decks[1:])
+    assert gain == pytest.approx(1.0) and np.all(np.abs(thr - true) <= 0.0005 + 1e-12)
+    with pytest.raises(slices.SliceError):
+        slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true, 0.008, 4, "", "", gain=True,
+                            measure=measure)
+
+
+def test_a_slice_with_nothing_to_measure_runs_no_transient(tmp_path, monkeypatch):
+    true = np.array([-0.24, -0.16, -0.08, 0.001, 0.083, 0.161, 0.243])
+    decks = fake_slice_runs(monkeypatch, true)
+    monkeypatch.setattr(slices, "slice_alters", lambda s, cells, seed, sigma: [])
+    measure = np.zeros(28, bool)
+    measure[[3, 10]] = True                      # slice 0's comparator 3 and slice 1's comparator 3
+    r = slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, 0.5, 0.7, "", 1, 0.015, "",
+                          "", measure=measure)
+    assert r["transients"] == 8 and len(decks) == 8
+    assert np.allclose(r["thr"][[3, 10]], true[3], atol=0.0005) and np.sum(np.isfinite(r["thr"])) == 2
+    with pytest.raises(slices.SliceError):
+        slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, 0.5, 0.7, "", 1, 0.015, "",
+                          "", gain=True, measure=measure)

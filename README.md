@@ -139,7 +139,8 @@ and only SIGNOFF PASS passes), then `signoff/pending` printed:
 the sign-off run's folder.
 
 `make lane` runs the block benches, a first training on the nominal model, the 28 comparators' thresholds at
-their references with mismatch (four slice decks side by side a span code, three searches), the RTL's training
+their references with mismatch (four slice decks side by side at the span code where the RTL settles: code
+0, up to two probes, then the RTL's trims beside the pieces), the RTL's training
 around the fitted model (about a minute), then 544 bits of the transistor lane in four pieces side by side with
 the thresholds at the RTL's trims beside them (about 10 minutes of one core a piece, with no output while ngspice
 runs), then the lane's codes through the RTL; its last lines give each row that it bears and each phase's CPU

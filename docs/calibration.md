@@ -342,16 +342,20 @@ move.
 
 **The offset figures at the references.** Built in the lane bench (benches/lane.py, benches/slices.py):
 the offset bench is gone, and the lane bench measures the 28 comparators that it runs, each at its own
-reference at the span code that the logic calibrates at (the ladder at that span, zero = 0, the slice input
+reference at the span code where the logic settles (the ladder at that span, zero = 0, the slice input
 from bench sources at the CTLE's output common mode, the pair's nets held at cal_ref's centre while cal =
-0): the thresholds at code 0 and at two probe codes fit the model's comparators there (offsets a span code,
-a trim scale a comparator, each slice's gain for the pair), the RTL's calibration runs this note's SAR on
-that model, and the thresholds at the RTL's trims are measured again beside the lane's pieces: the row
-offset_trimmed reads the worst |threshold − V(k, s)| of the 28. The SAR itself runs in the model, not in
+0): the thresholds at code 0 and at up to two probe codes fit the model's comparators there (offsets a span
+code, a trim scale a comparator, each slice's gain for the pair; the model passes through the second probe's
+thresholds), the RTL's calibration runs this note's SAR on that model, and the thresholds at the RTL's trims
+are measured beside the lane's pieces wherever a trim differs from the second probe's code (the second
+probe's threshold stands where it is that code): the row offset_trimmed reads the worst |threshold − V(k, s)|
+of the 28. The SAR itself runs in the model, not in
 transistors: cal_ref's common mode and its resistor ratios are therefore not in that loop (the pair is ideal
 in the model), and the check after trim, at the CTLE's own common mode, is where their effect would show.
 Each search starts from what the bench knows (the target, the curve's prediction, the fit's prediction),
-widens where a threshold lies outside it, and resolves 1 to 2 mV (the bench's header says which and why).
+widens where a threshold lies outside it (searching only the comparators that widened), and resolves what
+its use needs: 3 mV at code 0, 8 mV at the first probe, 0.75 mV at the second, 1 mV at the RTL's trims (the
+bench's constants say why; the page on the lane's cost, "The threshold searches").
 
 **The CTLE's own offset** (3.8 mV sigma, 10.5 mV worst over 40 seeds; the ctle header) lies before the
 track-and-holds, so neither today's calibration nor the pair sees it, and it moves every threshold of the

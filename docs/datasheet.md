@@ -99,8 +99,8 @@ names the run's commit).
 Mismatch: in the lane bench's transistors every device instance carries a threshold
 offset drawn by its hierarchical name from seed 7001 with the specification's 15 mV sigma
 (`benches/mismatch.py`; the power bench runs nominal devices). The lane bench measures its 28 comparators'
-thresholds at its corner, each at its own reference (at trim code 0 and at two probes of codes, which give
-each comparator's trim scale), the RTL calibrates each one at its reference on the model fitted there
+thresholds at its corner, each at its own reference (at trim code 0 and at up to two probes of codes, which
+give each comparator's trim scale), the RTL calibrates each one at its reference on the model fitted there
 (through the calibration pair), and the transistor lane runs at those trims; the ctle
 bench inside the lane bench carries the lane's CTLE and bias draws, so the model is this lane's.
 `docs/offsets.md` gives every comparator's threshold before and after trim at each corner. The model
