@@ -6,6 +6,33 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## b1d7b22 (2026-12-22): the lane bench's searches; the front page, the readers and the register map
+
+CI's sign-off run at b1d7b22 (`bash .ci/run` on a clean clone with an empty HOME, nothing else on the machine):
+**SIGNOFF PASS** with the release bars, 26 of 26 items in 2 023 s, the four planted faults caught in 258 s;
+`.ci/run` 2 395 s (40 minutes) on 8 cores, its own tests 974 passed and 6 listed misses (strict xfail). What moved since 1076b17:
+
+- The lane bench's threshold searches: the span code where the RTL settles measured alone (ff no longer measures
+  the reset span), each threshold measured once at the resolution that its use needs, a transient holding a cycle
+  only for each comparator searched, the first probe only where the comparator bench's curve may miss the second
+  probe's bracket, the check only where a logic trim differs from the second probe's code, the warm-up edge at
+  0.1 ns, the model through the second probe's thresholds; `benches/search_record.py` records the new
+  arrangements within 0.078 mV of the first searches' deck. The searches took 1 076 / 1 069 / 1 185 CPU s at tt /
+  ss / ff (1 348 / 1 362 / 2 809 at 1076b17), the lane points 2 793 / 2 793 / 2 995 (2 955 / 3 024 / 4 436). The
+  logic's trims moved for 4, 7 and 6 comparators; the worst error after trim 7.527 / 3.109 / 4.506 mV (7.523 /
+  6.006 / 6.063); every lane figure that does not depend on the trims is the same to the digit printed (the page
+  on the lane's cost, "The threshold searches"; the design-failure note on the searches' CPU seconds, open).
+- The front page is a product page: what the IP is, its diagram, the results table that `make docs` writes from
+  the sign-off run's folder, the interfaces, the quick start and the open items; its history moved here.
+- The model's pulse responses in `model/responses.py`, imported by `link.py` and `frontend.py` (no import circle);
+  the cocotb runner in `model/cocotb_run.py`, beside the co-simulation that calls it.
+- One SPICE netlist reader (`benches/netlist.py`) and one figure-line reader (`benches/figure_lines.py`) for every
+  bench and page generator that reads them; the decks that the benches write compared byte for byte before and
+  after.
+- One source for the register map (`model/regmap.py`): `docs/logic.md`'s table generated from it (`make regmap`),
+  the co-simulation, the cocotb tests, the backend's, the calibration model's and the lane's constants reading
+  it, and `tests/test_regmap.py` checking the RTL, the page and the Python users against it.
+
 ## 1076b17 (2026-12-22): CI's sign-off run with the release bars, SIGNOFF PASS
 
 ### Status

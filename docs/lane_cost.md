@@ -268,3 +268,96 @@ amounts with the opposite sign (−1.04, −0.33, +1.33, −0.29 mV held against
 0 to +0.49 mV of threshold). Nothing crossed a decision on this piece, but the comparators' thresholds move
 by up to 1.46 mV and the samples by up to 3.5 mV, against 1 mV. So merged units save about a third of the lane's CPU time, but the draws they give are not the
 units'.
+
+## The threshold searches
+
+The lane bench measures its 28 comparators in slice decks (`benches/slices.py`): one slice of the lane with its
+ladder and follower bias, every device at its drawn offset, four decks side by side, bisected one transient a
+step. This section records what those searches cost, what changed in them, and the record that the changed
+measurement agrees with the first. Schematic throughout (pre-layout, nothing extracted), seed 7001, long channel,
+long CTLE setting.
+
+**Before.** In the sign-off run of `bash .ci/run` on a clean clone at 1076b17 (every bench side by side on 8
+cores) the searches took, in the lane bench's own CPU seconds (`cpu_s_untrimmed`, `cpu_s_probes`, `cpu_s_check`),
+502.9 + 617.6 + 227.4 = 1 347.9 at tt, 509.4 + 621.1 + 231.7 = 1 362.2 at ss and 1 074.0 + 1 522.1 + 213.1 =
+2 809.2 at ff, where the lane point took 2 955 / 3 024 / 4 436 CPU s in all. Each search step was one transient of a
+warm-up cycle and seven 500 ps cycles (one a comparator); a search at code 0 took 8 steps (1.5 mV), the first
+probe 7 (2 mV), the second 5 (1.5 mV), the check at the logic's trims 4 (1 mV): 24 transients a slice at a span
+code, and ff measured two span codes (the reset span 3 and span 2, where its RTL settles). One 500 ps cycle of a
+slice deck costs about 200 time points at the 2.5 ps step ceiling and about 2.85 Newton iterations a point: 1.3 to
+1.8 CPU s, more on a loaded machine; the operating point is 3 to 5 % of a transient (the `rusage` of four step
+decks at tt: 163 to 284 of 2 956 to 5 530 iterations).
+
+**What changed** (`benches/lane.py`, `measure_span`, `check_at_trims`; `benches/slices.py`, `bisect`):
+
+| Change | Why it holds |
+|---|---|
+| Only the span code where the RTL settles is measured (the nominal model's first; a span the fitted RTL settles on is measured then). The reset span, where the logic calibrates before its span step, takes the nearest measured span's comparators in the model. | At ff (seed 7001, the run at 1076b17's measured comparators) the RTL's training on span 2's comparators alone gave the same trims, taps, phase code and training length (72 688 symbols) as on spans 2 and 3 (`backend.lane_settings` on that run's `model_out.json`, both ways) |
+| Code 0 at 7 steps of ±192 mV: 3 mV. | It gives the first probe's codes (a code is 3 to 5.5 mV of the comparator bench's curve) and, with the second probe, the trim scale over that probe's shift; the model passes through the second probe's thresholds (below), so an error at code 0 reaches the model only through the scale, times how far the logic's code lies from the second probe's |
+| The first probe at 5 steps of ±128 mV (8 mV), and only for the comparators whose first code moves their threshold by more than the second probe's half-bracket (24 mV at the slice input over the comparator bench's curve; `curve_may_miss`): 17 of 28 at each corner. | It only aims the second probe. For the others even a trim scale off by 1 (the scales at the references run from 0.7 to 1.9) leaves the second probe's aim inside its bracket, so they are probed once |
+| The second probe at 6 steps of ±24 mV: 0.75 mV. | The model's scale and threshold there, and the threshold at the logic's trims wherever a trim is that probe's code |
+| The check at the logic's trims (4 steps of ±8 mV, 1 mV) measures only the comparators whose trim differs from their second probe's code; the others keep the second probe's threshold, measured at that code (the offset table's last column says which). | Each threshold measured once; the table below shows that the slice's other comparators' codes do not move it |
+| A transient holds a cycle only for each comparator that its step searches (a widening reads only the comparators that widened). | The table below: a comparator read alone, or with its neighbours, gives the threshold of the seven-cycle deck |
+| The warm-up cycle's edge at 0.1 ns, not 0.3 ns (the circuit sits at its operating point until then). | The table below |
+| The model's threshold at code 0 is the second probe's threshold less its predicted shift where the second probe did not measure the scale (its code's shift under 4 mV), so that the model passes through every second probe's threshold (`anchored_thr0`); elsewhere it is the measured one, as before. | Where the scale was measured the two are the same number; elsewhere the model at the second probe's code is the threshold measured there |
+
+**The record.** `.venv/bin/python benches/search_record.py build/signoff/idryx/spec/lane/C build/search_record/C`
+on the folders of the sign-off run at 1076b17 (its lane points at tt, ss and ff, at that run's trims and second
+probe codes), run from the tree that became b1d7b22 (its benches/slices.py but for a comment): slice 0's
+thresholds at the logic's trims, each bisected to 0.0156 mV (±2 mV about that run's threshold, 8 steps), in the
+first searches' deck (the warm-up edge at 0.3 ns, every comparator a cycle) and in each arrangement that the bench
+now uses. The largest difference from the first deck, over the comparators that both measured, mV:
+
+| Arrangement | tt | ss | ff |
+|---|---|---|---|
+| the warm-up edge at 0.1 ns, every comparator a cycle | 0.031 | 0.016 | 0.016 |
+| comparators 0, 2, 4 and 6 alone, a cycle each | 0.031 | 0.031 | 0.031 |
+| comparators 1, 3 and 5 alone, a cycle each | 0.031 | 0.031 | 0.078 |
+| the slice's comparators at their second-probe codes, for those whose trim is that code (6, 4 and 6 of 7) | 0.016 | 0.031 | 0.031 |
+| **largest** | **0.031** | **0.031** | **0.078** |
+
+Each is within half a millivolt (the script fails above it). Its CPU seconds: 444.3, 410.0 and 502.2 (every
+ngspice run of the script, on a machine shared with other runs).
+
+**Simulation control of the slice decks, not changed.** The same script with `--only-ceilings --ceiling 3e-12
+--ceiling 5e-12` (the first deck, then every comparator a cycle at the warm-up edge of 0.1 ns with the trapezoidal
+rule's step ceiling at 3 and 5 ps), the script as committed in b1d7b22, on the same folders: at 3 ps 0.484 / 0.141
+/ 0.609 mV at tt / ss / ff, at 5 ps 2.722 / 0.844 mV at tt / ss and at ff "Timestep too small" (node `ckin`, at
+3.78 ns). Both over half a millivolt at some corner; the ceiling stays 2.5 ps. (Before the script, a scratch run
+of the same comparison with the gain cycles in the first step gave the same picture: 5 ps and 10 ps stopped with
+"Timestep too small" at node `cp`, and gear at 4 ps moved the thresholds by up to 2.4 mV at tt for more CPU time.)
+
+**After.** The measurement-only mode (`IDRYX_LANE_MEASURE=offsets signoff sim signoff/idryx.toml lane --corner C`)
+of the tree that became b1d7b22 (its code but for a comment), the three corners side by side and nothing else on
+the machine (12 slice decks at a time on 8 cores): searches 390.3 + 490.7 + 169.5 = 1 050.5 CPU s at tt, 386.7 +
+498.6 + 162.8 = 1 048.1 at ss and 399.0 + 614.9 + 194.9 = 1 208.8 at ff; the RTL's training settled at the same
+span, phase code and taps as in the run at 1076b17 at every corner, in the same number of symbols; the logic's
+trims moved for 4, 7 and 6 of the 28 comparators, each by one code but one at ff by two; the worst trimmed error
+7.527 / 3.109 / 4.506 mV (7.523 / 6.006 / 6.063 mV at 1076b17, as its lane bench printed them). The sign-off run at this commit: below.
+
+**The sign-off run at b1d7b22.** `bash .ci/run` on a clean clone of b1d7b22 with an empty HOME, nothing else on
+the machine (SIGNOFF PASS with the release bars; `.ci/run` 2 395 s, the page "CI's time"). The lane bench's own
+CPU seconds, and its figures against the run at 1076b17 (whose lane figures are those of the run recorded at
+8c8f04d to the digit printed, as the tables that `make docs` writes from each run showed when compared):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| searches: code 0 + probes + check, CPU s | 389.7 + 542.9 + 143.5 = 1 076.1 (1 347.9) | 382.9 + 544.2 + 141.5 = 1 068.6 (1 362.2) | 399.3 + 639.6 + 145.6 = 1 184.5 (2 809.2) |
+| the lane point, CPU s (`cpu_s`) | 2 792.6 (2 954.9) | 2 793.2 (3 023.6) | 2 995.4 (4 435.5) |
+| the pieces, CPU s (unchanged decks; the machine's load differs) | 1 555.6 (1 439.4) | 1 572.5 (1 508.6) | 1 651.4 (1 461.0) |
+| thresholds at the logic's trims measured in the check (`trimmed_checked`; the rest the second probe's) | 15 | 16 | 16 |
+| bit errors in the bits counted; the RTL checker's | 0 in 384; 0 in 320 (the same) | 0 in 384; 0 in 320 (the same) | 0 in 384; 0 in 320 (the same) |
+| eye at the track-and-hold input, lane / model, mV; `eye_height_error_pct` | 88.846 / 93.358; 5.08 (the same) | 56.279 / 48.759; 13.36 (the same) | 90.035 / 94.492; 4.95 (the same) |
+| eye at the flash, pooled; the least slice's, mV | 90.119; 100.254 (the same) | 82.716 (82.713); 96.325 (the same) | 79.815 (the same); 91.312 (91.316) |
+| span code; phase code; FFE tap 1; DFE tap; training symbols | 3; −4; 64; 0; 59 872 (the same) | 3; −2; 64; 0; 58 848 (the same) | 2; −3; 64; 0; 72 688 (the same) |
+| worst threshold error after the logic's trims (`offset_trimmed`), mV | 7.527 (7.523) | 3.109 (6.006) | 4.506 (6.063) |
+| trimmed rms, mV | 2.766 (2.601) | 1.354 (1.955) | 2.190 (2.337) |
+| worst untrimmed error, mV (now at 3 mV of resolution, then 1.5 mV) | 160.5 (159.75) | 157.5 (156.75) | 136.5 (135.75) |
+| the model at the measured thresholds: margin, mV; SER | 44.757; 8.2e-21 (44.682; 9.4e-21) | 37.186; 2.9e-15 (35.845; 1.4e-14) | 36.279; 1.4e-15 (36.161; 1.6e-15) |
+
+(In brackets: the run at 1076b17.) Every figure that does not depend on the trims is the same to the digit
+printed: the span, phase, taps and training, the eye at the track-and-hold input and so `eye_agreement`, the
+CTLE tails' headroom and the clock delays. The flash eyes moved by at most 0.004 mV. The offset figures moved
+with the logic's trims (the same 4, 7 and 6 comparators as in the measurement-only run above), so the check's
+1 mV resolution does not bound them; each corner's worst error after trim is within 0.004 mV of the earlier or
+smaller (+0.004, −2.897 and −1.557 mV). The untrimmed figures moved within the coarser resolution.

@@ -15,7 +15,7 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
-In all, counted from the tables below: 48 notes, 36 fixed, 7 superseded, 3 listed misses, 2 open. (The front
+In all, counted from the tables below: 49 notes, 36 fixed, 7 superseded, 3 listed misses, 3 open. (The front
 page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
 same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
 "Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
@@ -120,6 +120,7 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 |---|---|---|---|---|
 | [bench-deck-title-line.md](bench-deck-title-line.md) | Bench decks: the licence line above the title left five decks with an empty netlist | bench decks | fixed | the SPDX comment above five decks' title lines made ngspice read each title as a netlist line; the title first again |
 | [release-flow-time-out.md](release-flow-time-out.md) | The first release run: the flow bench timed out beside other simulations | flow bench, release | fixed (in how the release is run) | the release at 15aa69a failed only by the flow bench's 100-minute time-out, the router slowed by other sessions' simulations; the release bars now in CI's own sign-off phase |
+| [lane-search-cpu.md](lane-search-cpu.md) | The lane bench's threshold searches: above 1 000 CPU seconds a corner | lane bench, slice decks | open: about 1 050 to 1 210 CPU s a corner (from 1 348 / 1 362 / 2 809) | the span in use only, each threshold once at the resolution its use needs, cycles only for the comparators searched, one probe where the curve holds, all within 0.08 mV of the first searches' deck; a larger step ceiling and coarser searches did not help |
 
 ## Logic and flow (added after the index above was labelled)
 
