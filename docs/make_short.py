@@ -40,7 +40,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benches import figure_lines, lane, provenance  # noqa: E402
-from model import lanespec, measure, prbs, replay  # noqa: E402
+from model import lanespec, prbs, replay  # noqa: E402
 
 PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word", "checker_bit_errors",

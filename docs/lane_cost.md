@@ -344,7 +344,7 @@ CPU seconds, and its figures against the run at 1076b17 (whose lane figures are 
 |---|---|---|---|
 | searches: code 0 + probes + check, CPU s | 389.7 + 542.9 + 143.5 = 1 076.1 (1 347.9) | 382.9 + 544.2 + 141.5 = 1 068.6 (1 362.2) | 399.3 + 639.6 + 145.6 = 1 184.5 (2 809.2) |
 | the lane point, CPU s (`cpu_s`) | 2 792.6 (2 954.9) | 2 793.2 (3 023.6) | 2 995.4 (4 435.5) |
-| the pieces, CPU s (unchanged decks; the machine's load differs) | 1 555.6 (1 439.4) | 1 572.5 (1 508.6) | 1 651.4 (1 461.0) |
+| the pieces, CPU s (the same decks but for the trims that moved; the machine's load differs) | 1 555.6 (1 439.4) | 1 572.5 (1 508.6) | 1 651.4 (1 461.0) |
 | thresholds at the logic's trims measured in the check (`trimmed_checked`; the rest the second probe's) | 15 | 16 | 16 |
 | bit errors in the bits counted; the RTL checker's | 0 in 384; 0 in 320 (the same) | 0 in 384; 0 in 320 (the same) | 0 in 384; 0 in 320 (the same) |
 | eye at the track-and-hold input, lane / model, mV; `eye_height_error_pct` | 88.846 / 93.358; 5.08 (the same) | 56.279 / 48.759; 13.36 (the same) | 90.035 / 94.492; 4.95 (the same) |
