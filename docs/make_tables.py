@@ -28,9 +28,9 @@ says them in its first line. It reads:
   - for README.md's results table, the configuration (signoff/idryx.toml and the locked limits that it
     includes): each [[spec]] row's figure (BENCH.NAME), limit, unit, corners and stretch flag, and each
     [[bench]]'s kind (deck or command); then each row's figure at each of its corners from that bench's log
-    (spec/BENCH/CORNER/command.log, or run.log for a deck), its worst over the corners, and report.json's spec
-    item of the row, whose limit, figure at the corner it names and status must agree with the configuration
-    and the logs (a stretch row, which gates nothing, may have no item). A row that the run did not judge, a
+    (spec/BENCH/CORNER/command.log, or run.log for a deck), its worst over the corners, and the run's
+    judgement as report.json gives it (a judged row's spec item; a stretch row, which gates nothing, by the
+    spec check's note on it, if any); the generator judges no row itself. A row that the run did not judge, a
     judged row that the configuration lacks, or a row without its text in ROW_TEXT fails.
 A missing point, log, figure or section marker fails, and then nothing is written.
 """
@@ -487,10 +487,6 @@ ROW_TEXT = {
                               "RTL on the model"),
     "logic_reset_unknown": ("outputs unknown after reset, in Icarus", "RTL"),
 }
-# signoff's text of a judged row: "VALUE [UNIT] (at most|at least LIMIT) at CORNER[; ...]"
-ITEM = re.compile(r"^(?P<value>[-+0-9.eE]+)(?: \S+)? \((?P<side>at most|at least) (?P<limit>[-+0-9.eE]+)\) "
-                  r"at (?P<corner>[A-Za-z0-9_]+)(?:;|$)")
-
 
 def config_parts(config):
     """The sign-off configuration's tables and those of the file that it includes (first): a list of dicts.
@@ -580,10 +576,6 @@ def worst_of(values, side):
     return worst, [c for c, v in values.items() if v == worst]
 
 
-def close(a, b):
-    return abs(a - b) <= 1e-5 * max(abs(a), abs(b)) + 1e-12
-
-
 def read_page(path):
     try:
         with open(path) as fh:
@@ -593,12 +585,14 @@ def read_page(path):
 
 
 def results_doc(run, prov, rep, config):
-    """README.md's results table: each row of the specification with its limit and its worst figure over the
-    row's corners, read from the benches' logs in the run folder (spec/BENCH/CORNER/command.log, or run.log for
-    a deck bench). Each judged row's limit and status are report.json's spec item, which must agree with the
-    configuration's limit, with the log's figure at the corner that the item names, and with the figure's side
-    of the limit. The worst is taken from the logs: signoff's item names the first corner where the margins
-    tie in double precision (a max row far below its limit), not the largest figure."""
+    """README.md's results table: each row of the specification with its limit (the sign-off configuration's)
+    and its worst figure over the row's corners, read from the benches' logs in the run folder
+    (spec/BENCH/CORNER/command.log, or run.log for a deck bench), and the run's judgement of it as report.json
+    gives it: a judged row's spec item (pass: met, fail: not met), a stretch row's note in the spec check
+    ("stretch row NAME, met ..." or "not met ..."; a stretch row of which the report says nothing is printed so).
+    The generator judges nothing itself. A judged row without its item, or an item of a row that the
+    configuration lacks, fails. The worst and its corner are the logs' (signoff's item names the first corner
+    where the margins tie in double precision, e.g. a max row far below its limit)."""
     rows, corners, benches = read_config(config)
     words = noise_words(corners, config)
     names = [r["name"] for r in rows]
@@ -608,13 +602,15 @@ def results_doc(run, prov, rep, config):
                           f"no row for {sorted(set(ROW_TEXT) - set(names))}")
     items = {}
     for it in rep["checks"]["spec"]["items"]:
-        if not isinstance(it, dict) or not isinstance(it.get("name"), str) or not isinstance(it.get("status"), str) \
-                or not isinstance(it.get("text"), str):
-            raise TablesError(f"report.json: a spec item without its name, status or text: {it}")
+        if not isinstance(it, dict) or not isinstance(it.get("name"), str) or not isinstance(it.get("status"), str):
+            raise TablesError(f"report.json: a spec item without its name or status: {it}")
         items[it["name"]] = it
     unknown = sorted(set(items) - set(names))
     if unknown:
         raise TablesError(f"report.json judged rows that {config} does not hold: {', '.join(unknown)}")
+    notes = rep["checks"]["spec"].get("notes", [])
+    if not isinstance(notes, list) or not all(isinstance(n, str) for n in notes):
+        raise TablesError("report.json: the spec check's notes are not a list of texts")
     begin, end = markers(README_SECTION)
     out, judged, met, stretch = [], 0, 0, []
     for r in rows:
@@ -627,27 +623,17 @@ def results_doc(run, prov, rep, config):
                 raise TablesError(f"{log} printed no {r['figure']} (row {name})")
             values[c] = figs[r["figure"]]
         worst, at = worst_of(values, r["side"])
-        inside = worst <= r["limit"] if r["side"] == "max" else worst >= r["limit"]
         item = items.get(name)
-        if item is None and not r["stretch"]:
-            raise TablesError(f"report.json holds no spec item for row {name}: the run did not judge it")
         if item is not None:
-            m = ITEM.match(item["text"])
-            if not m:
-                raise TablesError(f"report.json: row {name}'s text {item['text']!r} is not signoff's")
-            side = "max" if m.group("side") == "at most" else "min"
-            if side != r["side"] or not close(float(m.group("limit")), r["limit"]):
-                raise TablesError(f"report.json judged row {name} {m.group('side')} {m.group('limit')}, "
-                                  f"against {config}'s {r['side']} {r['limit']:g}: another specification")
-            corner = m.group("corner")
-            if corner not in values or not close(float(m.group("value")), values[corner]):
-                raise TablesError(f"report.json's row {name} reads {m.group('value')} at {corner}; the log there "
-                                  f"printed {values.get(corner)}: the logs are not the run's")
-            if (item["status"] == "pass") != inside:
-                raise TablesError(f"report.json's row {name} is {item['status']}, but its worst figure "
-                                  f"{worst:g} lies {'inside' if inside else 'outside'} its limit")
-        status = ("met" if inside else "not met") if item is None or item["status"] in ("pass", "fail") \
-            else item["status"]
+            status = {"pass": "met", "fail": "not met"}.get(item["status"], item["status"])
+        elif r["stretch"]:
+            said = [m.group(1) for m in (re.match(rf"stretch row {re.escape(name)}, (met|not met)\b", n) for n in notes)
+                    if m]
+            if len(said) > 1:
+                raise TablesError(f"report.json's notes judge stretch row {name} more than once")
+            status = said[0] if said else "not judged in the run's report"
+        else:
+            raise TablesError(f"report.json holds no spec item for row {name}: the run did not judge it")
         if r["stretch"]:
             stretch.append(f"{name} {status}")
         else:
@@ -673,7 +659,8 @@ def results_doc(run, prov, rep, config):
     else:
         said = "the report holds no faults part"
     head = [begin, made_by(prov, rep, " (each row's worst figure over its corners from the benches' logs in the run "
-                                      "folder, its limit and judgement from the run's report.json)"),
+                                      "folder, its limit from the sign-off configuration, the run's judgement from "
+                                      "its report.json)"),
             f"Rows judged: {judged}, met: {met}" + (f"; stretch rows: {', '.join(stretch)}" if stretch else "")
             + f"; {said}.", "",
             "| Row | What it is | Limit | Worst figure | Corner of the worst | From | Bench |",

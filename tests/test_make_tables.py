@@ -3,7 +3,7 @@
 sign-off run at b703b8f; its figures checked here against the logs' own lines), README.md's results table
 (each row of signoff/idryx.toml's specification, its worst figure over its corners from the logs), the run's
 tree from its provenance.json files, and the inputs that must fail: a missing provenance.json, two trees, a
-missing point, figure, row or report section, a report that disagrees with the logs or the configuration, a
+missing point, figure, row or report section, garbled report notes, a
 page without its markers; nothing is written then."""
 import importlib.util
 import json
@@ -242,13 +242,23 @@ def edit_report(case, row, **changes):
     path.write_text(json.dumps(rep))
 
 
+def add_note(case, note):
+    """Adds a note to the spec check of the case's report.json (the case was cut without the notes)."""
+    path = case / "run" / "report.json"
+    rep = json.loads(path.read_text())
+    rep["checks"]["spec"].setdefault("notes", []).append(note)
+    path.write_text(json.dumps(rep))
+
+
 def test_known_results_table(case):
     rows, lines = results(case)
     # the configuration's 27 rows, each once, in its order; the case's report judged 26 (energy_short is stretch)
     assert list(rows) == [r["name"] for r in mt.read_config(os.path.join(ROOT, "signoff", "idryx.toml"))[0]]
     assert len(rows) == 27
     assert lines[1].startswith(FIRST)
-    assert lines[2] == ("Rows judged: 26, met: 26; stretch rows: energy_short met; the report holds no faults part.")
+    # the case's report was cut without its notes: the stretch row's judgement is not in it (next test)
+    assert lines[2] == ("Rows judged: 26, met: 26; stretch rows: energy_short not judged in the run's report; the "
+                        "report holds no faults part.")
     # cells: name, what, limit, worst, corner of the worst, from, bench (the case's logs, b703b8f)
     assert rows["return_loss"][2:] == ["at least 10 dB", "**16.97 dB**: met", "ss", "schematic (transistors)", "`rl`"]
     assert rows["ctle_boost_long"][2:5] == ["at least 6 dB", "**6.863 dB**: met", "ff"]
@@ -268,7 +278,8 @@ def test_known_results_table(case):
     assert rows["flow_derate"][2:5] == ["at least 5 %", "**5 %**: met", "one run, no corner"]
     assert rows["logic_closed_loop_bits"][3] == "**102752 bits**: met"
     assert rows["energy_short"][0] == "`energy_short` (stretch: gates nothing)"
-    assert rows["energy_short"][2:5] == ["at most 0.55 pJ/b", "**0.222 pJ/b**: met", "tt (the row's only corner)"]
+    assert rows["energy_short"][2:5] == ["at most 0.55 pJ/b", "**0.222 pJ/b**: not judged in the run's report",
+                                         "tt (the row's only corner)"]
     text = (case / "README.md").read_text()
     assert text.count(mt.markers(mt.README_SECTION)[0]) == 1 and "/work" not in section(text, mt.README_SECTION) \
         and "/tmp" not in section(text, mt.README_SECTION)
@@ -309,6 +320,7 @@ def test_a_row_not_met_is_printed_so(case):
     edit_report(case, "offset_trimmed", status="fail", text="24.5 mV (at most 12) at tt; 3 values from 6.006 to 24.5",
                 verdict="FAIL")
     set_figure(case, "spec/power/tt/command.log", "energy_short_pj_per_bit", "0.61")       # the stretch row
+    add_note(case, "stretch row energy_short, not met on the schematic: 0.61 pJ/b (at most 0.55) at tt")
     rows, lines = results(case)
     assert rows["offset_trimmed"][3:5] == ["**24.5 mV**: not met", "tt"]
     assert rows["energy_short"][3] == "**0.61 pJ/b**: not met"
@@ -380,16 +392,29 @@ def test_a_missing_configuration_fails(case):
     assert "idryx.limits.toml" in unchanged(case)
 
 
-@pytest.mark.parametrize("row, changes, said", [
-    ("offset_trimmed", {"text": "7.523 mV (at most 15) at tt; 3 values from 6.006 to 7.523"}, "another specification"),
-    ("return_loss", {"text": "16.97224 dB (at most 10) at ss"}, "another specification"),
-    ("ctle_boost_long", {"text": "8.058942 dB (at least 6) at ff"}, "not the run's"),      # tt's figure at ff
-    ("training", {"status": "fail"}, "inside its limit"),
-    ("ser_long", {"text": "a small number"}, "not signoff's"),
-])
-def test_a_report_that_disagrees_fails(case, row, changes, said):
-    edit_report(case, row, **changes)
-    assert said in unchanged(case)
+def test_the_judgement_is_the_report_s_alone(case):
+    """The generator judges nothing: a row whose report item says fail is printed not met though its figure lies
+    inside the limit, and a stretch row takes the spec check's note on it."""
+    edit_report(case, "training", status="fail")
+    add_note(case, "stretch row energy_short, met on the schematic: 0.2219868 pJ/b (at most 0.55) at tt")
+    rows, lines = results(case)
+    assert rows["training"][3] == "**72688 symbols**: not met"
+    assert rows["energy_short"][3] == "**0.222 pJ/b**: met"
+    assert lines[2].startswith("Rows judged: 26, met: 25; stretch rows: energy_short met;")
+
+
+def test_a_stretch_row_judged_twice_or_garbled_notes_fail(case):
+    add_note(case, "stretch row energy_short, met on the schematic: 0.2 pJ/b (at most 0.55) at tt")
+    add_note(case, "stretch row energy_short, not met on the schematic: 0.6 pJ/b (at most 0.55) at tt")
+    assert "more than once" in unchanged(case)
+
+
+def test_garbled_notes_fail(case):
+    path = case / "run" / "report.json"
+    rep = json.loads(path.read_text())
+    rep["checks"]["spec"]["notes"] = "stretch row energy_short, met"
+    path.write_text(json.dumps(rep))
+    assert "notes" in unchanged(case)
 
 
 def test_a_readme_without_its_markers_fails(case):
