@@ -29,7 +29,8 @@ Instances (`instance`): an X card -> Instance(name as written, nodes as written,
 parameters); at least one node and the cell. Devices (`device`): an N card (ASAP7's BSIM-CMG devices) ->
 Device(name, [d, g, s, b], model, parameters), as written; exactly four nets and the model before the
 parameters. `element_nodes`: the nodes of an R, C, L, V, I or D element (two) or an N or M device (four).
-`deck_body`: a bench deck's text without its title line and its final .end. `reraise_as`: a decorator that
+`params`: the {name: value} of a text's .param cards (a corner header's). `deck_body`: a bench deck's text without
+its title line and its final .end. `reraise_as`: a decorator that
 gives a bench's function its own error class for the reader's failures.
 """
 import functools
@@ -200,6 +201,23 @@ def subcircuits(*texts):
         if cur is not None:
             raise NetlistError(f"subcircuit {cur} has no .ends")
     return found
+
+
+def params(text, title=False):
+    """{name (lower case): value as written} of every .param card of the text (one card may set several); a
+    name set twice raises NetlistError, as does a .param card with no parameter or with a positional word."""
+    out = {}
+    for card in logical_lines(text, title=title):
+        if card.split()[0].lower() != ".param":
+            continue
+        words, got = words_and_params(card)
+        if len(words) != 1 or not got:
+            raise NetlistError(f"a .param card not read: {card[:70]!r}")
+        for key, val in got:
+            if key in out:
+                raise NetlistError(f".param {key} set twice")
+            out[key] = val
+    return out
 
 
 def deck_body(text):

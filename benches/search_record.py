@@ -33,7 +33,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, slices, spice  # noqa: E402
+from benches import figure_lines, netlist, slices, spice  # noqa: E402
 from model import lanespec  # noqa: E402
 
 HALF_V = 0.002                # the fine bracket about the run's threshold at the logic's trims
@@ -82,24 +82,22 @@ def largest_differences(thr, names=None):
 
 
 def header_params(path, names):
-    """{name: value} of the corner header's `.param name=value` lines for `names`; each must be there once."""
+    """{name: value} of the corner header's .param cards (benches/netlist.py's params) for `names`; each must be
+    there, and a number."""
     if not os.path.isfile(path):
         raise RecordError(f"{path} is missing")
-    got = {}
     with open(path) as fh:
-        for ln in fh:
-            tok = ln.strip().split(None, 1)
-            if len(tok) == 2 and tok[0].lower() == ".param" and "=" in tok[1]:
-                key, val = (x.strip() for x in tok[1].split("=", 1))
-                if key in names:
-                    if key in got:
-                        raise RecordError(f"{path}: .param {key} twice")
-                    got[key] = figure_lines.number(val)
-                    if got[key] is None:
-                        raise RecordError(f"{path}: .param {key}={val} is not a number")
-    missing = [n for n in names if n not in got]
+        try:
+            found = netlist.params(fh.read())
+        except netlist.NetlistError as exc:
+            raise RecordError(f"{path}: {exc}") from exc
+    missing = [n for n in names if n not in found]
     if missing:
         raise RecordError(f"{path}: no .param {', '.join(missing)}")
+    got = {n: figure_lines.number(found[n]) for n in names}
+    bad = [f"{n}={found[n]}" for n in names if got[n] is None]
+    if bad:
+        raise RecordError(f"{path}: .param {', '.join(bad)} is not a number")
     return got
 
 

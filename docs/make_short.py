@@ -39,10 +39,9 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, lane, provenance  # noqa: E402
+from benches import figure_lines, lane, netlist, provenance  # noqa: E402
 from model import lanespec, prbs, replay  # noqa: E402
 
-PARAM = re.compile(r"^\s*\.param\s+([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.I)
 INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word", "checker_bit_errors",
             "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
             "bits_simulated", "mismatch_seed", "span_code", "phase_code", "latency_symbols", "ffe_tap0",
@@ -94,11 +93,12 @@ def header(path, corner):
     if not lines or lines[0].strip() != f"* {corner}":
         raise RecordError(f"{path}: not the header of corner {corner} (first line {lines[:1]})")
     out = {"corner": corner}
+    try:
+        out.update(netlist.params("\n".join(lines[1:])))
+    except netlist.NetlistError as exc:
+        raise RecordError(f"{path}: {exc}") from exc
     for line in lines[1:]:
-        m = PARAM.match(line)
-        if m:
-            out[m.group(1).lower()] = m.group(2)
-        elif line.strip().lower().startswith(".temp"):
+        if line.strip().lower().startswith(".temp"):
             out["temp"] = line.split()[1]
     for name in ("temp",) + HEADER_PARAMS:
         if name not in out:

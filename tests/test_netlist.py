@@ -134,3 +134,13 @@ def test_reraise_as_gives_the_caller_s_class():
 def test_deck_body_drops_the_title_and_the_end():
     assert netlist.deck_body("* title\nR1 a 0 1k\n.control\nop\n.endc\n.end\n\n") == "R1 a 0 1k\n.control\nop\n.endc"
     assert netlist.deck_body("* title\n") == ""
+
+
+def test_params_reads_a_corner_header_s_param_cards():
+    text = ("* tt\n.include models.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n.param rscale = 1.15 cscale=0.85\n"
+            ".param expr={2*vdd}\n")
+    assert netlist.params(text) == {"vdd": "0.7", "rscale": "1.15", "cscale": "0.85", "expr": "{2*vdd}"}
+    assert netlist.params("title line .param x=1\n.param y=2\n", title=True) == {"y": "2"}
+    for bad in (".param vdd=0.7\n.param vdd=0.735\n", ".param\n", ".param vdd\n", ".param vdd=\n"):
+        with pytest.raises(netlist.NetlistError):
+            netlist.params(bad)
