@@ -39,10 +39,10 @@
 #   make docs      every page made from a sign-off run's folder RUN (default build/signoff/idryx; make docs
 #                  RUN=FOLDER): the datasheet's generated tables, docs/offsets.md, model/README.md's table at tt,
 #                  README.md's results table (docs/make_tables.py), the tt eye docs/eye_tt.png
-#                  (benches/plot_eye.py), and docs/ci_time.md
+#                  (docs/make_eye.py), and docs/ci_time.md
 #                  when build/ci_time.txt is there (else it says that it left that page out). Each page names
 #                  the run's commit and whether its tree was clean, read from the run's provenance.json files
-#                  (benches/provenance.py). All are made in build/docs first and copied over the pages only
+#                  (benchlib/provenance.py). All are made in build/docs first and copied over the pages only
 #                  when every one succeeded: a missing point, provenance.json or report section fails, and
 #                  then no page changes.
 #   make signoff   signoff run signoff/idryx.toml, whole, into build/signoff/idryx and build/signoff.log; passes on
@@ -146,7 +146,7 @@ wires: venv
 	signoff sim signoff/idryx.toml power --corner tt --at cwire=3e-16 --out build/wires-power 2>&1 | tee build/wires-power.log
 	$(PY) docs/make_wires.py build/signoff/idryx build/wires build/wires-power
 
-# The page is the record of a commit: the tree must have no uncommitted changes (benches/study.py checks
+# The page is the record of a commit: the tree must have no uncommitted changes (records/study.py checks
 # again before and after its points, and refuses to write docs/ otherwise).
 STUDY_JOBS ?= 2
 study: venv
@@ -154,7 +154,7 @@ study: venv
 	rm -rf build/study/tt build/study/ss
 	signoff sim signoff/idryx.toml model --corner tt --out build/study/tt
 	signoff sim signoff/idryx.toml model --corner ss --out build/study/ss
-	$(PY) benches/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs $(STUDY_JOBS)
+	$(PY) records/study.py --run tt=build/study/tt/spec/model/tt --run ss=build/study/ss/spec/model/ss --jobs $(STUDY_JOBS)
 
 regmap: venv
 	$(PY) docs/make_regmap.py
@@ -172,7 +172,7 @@ docs: venv
 	cp README.md $(DOCS_OUT)/README.md
 	$(PY) docs/make_tables.py $(RUN) --datasheet $(DOCS_OUT)/docs/datasheet.md --model-readme $(DOCS_OUT)/model/README.md \
 	  --readme $(DOCS_OUT)/README.md
-	$(PY) benches/plot_eye.py $(RUN)/spec/lane/tt $(DOCS_OUT)/docs/eye_tt.png
+	$(PY) docs/make_eye.py $(RUN)/spec/lane/tt $(DOCS_OUT)/docs/eye_tt.png
 	if [ -f build/ci_time.txt ]; then \
 	  $(PY) docs/make_ci_time.py $(RUN) build/ci_time.txt --doc $(DOCS_OUT)/docs/ci_time.md; \
 	else echo "make docs: build/ci_time.txt is not there (.ci/run writes it): docs/ci_time.md left out"; fi

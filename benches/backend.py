@@ -119,7 +119,7 @@ def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=N
     """The transistor lane's settings: the RTL trained on the model with the lane's comparators.
 
     `offsets_v`: the 28 input-referred offsets of the transistor lane's comparators as measured at this
-    corner (benches/mismatch.py's bisections), or (4 span codes, 28) measured at the references, or None for
+    corner (benchlib/mismatch.py's bisections), or (4 span codes, 28) measured at the references, or None for
     nominal devices (all zero); `trim_scale`, `pair_gains`: the model lane's (model/frontend.py). `channel`: long
     (long CTLE setting) or short (the host writes CTRL.ctle_long = 0 first, as in the model bench). `name`:
     the closed loop's folder (cosim_NAME), by default lane or lane_short.

@@ -32,7 +32,8 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import flow, provenance  # noqa: E402
+from benchlib import provenance  # noqa: E402
+from benches import flow  # noqa: E402
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"
 WORD_CLOCK = "clk_word"

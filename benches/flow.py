@@ -47,7 +47,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benchlib import provenance  # noqa: E402
 
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"

@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
 # SPDX-License-Identifier: Apache-2.0
-"""The lane bench and the model bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
+"""The lane bench: the whole transistor lane of Idryx at one corner, judged bit by bit.
 
-Run by signoff as two command benches (one run a corner, in $SIGNOFF_DIR):
+Run by signoff as a command bench (one run a corner, in $SIGNOFF_DIR):
 
-    signoff sim signoff/idryx.toml model --corner tt     (benches/lane.py --model: steps 1 and 2)
     signoff sim signoff/idryx.toml lane --corner tt      (benches/lane.py: steps 1, 3, 4 and 5)
+
+Step 2 is the model bench's (benches/model_bench.py, `signoff sim signoff/idryx.toml model --corner tt`), which
+shares step 1 with this one (benches/corner.py); both are listed here so that the steps keep their numbers.
 
 Steps, each of which stops the bench with a non-zero exit when it fails:
   1. block simulations at this corner (model/blocks.py's BLOCK_BENCHES: ctle, th, clk, ladder, comparator),
@@ -14,7 +16,7 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
      RTL's settings: ser_long, ser_short, training_symbols and the settings found;
   3. (lane bench) device mismatch: every device of rx_lane gets its threshold offset delvtrand drawn by its
-     hierarchical name (benches/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators
+     hierarchical name (benchlib/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators
      are measured at this corner with that draw, each at its own reference (benches/slices.py: four slice
      decks side by side, the ladder at the span code where the nominal model's RTL settles, the comparators
      under their lane names; measure_span, each search at the resolution that its use needs): the thresholds
@@ -27,9 +29,8 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      uses, and the model's eyes at that phase. Where the RTL settles on a span code not yet measured, that
      span is measured and the RTL trained again;
   4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
-     block in transistors and every device with its mismatch (every unit device simulated; benches/merged.py's
-     switch MERGED, off, would simulate each group of parallel units as one instance at the mean of its units'
-     draws, in this deck), with the RTL's span and trims and the four bench clock phases placed so that
+     block in transistors and every device with its mismatch (every unit device simulated; merging the
+     parallel units is a record of its own, records/merge_check.py), with the RTL's span and trims and the four bench clock phases placed so that
      each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
      bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that run side by side (each piece
      settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
@@ -40,7 +41,7 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match
      the ctle block bench's within OP_TOL_V (check_operating_point);
   5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
-     capture cycles, and passed through the RTL's receive datapath in Icarus (model/replay.py: capture,
+     capture cycles, and passed through the RTL's receive datapath in Icarus (benches/replay.py: capture,
      FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker on the counted window's
      words); the model's equaliser must decide the same symbols. The counted window (counted_window) runs
      from the first word after the settling (the taps are frozen from the replay's first cycle, and the
@@ -98,10 +99,7 @@ seconds.
 import json
 import os
 import re
-import resource
-import shutil
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -109,8 +107,11 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, merged, mismatch, netlist, provenance, slices, spice, txgen  # noqa: E402
-from model import blocks, equaliser, lanespec, measure, offsets, prbs, replay, study  # noqa: E402
+from benchlib import mismatch, netlist, provenance, spice  # noqa: E402
+from benches import backend, replay, slices, txgen  # noqa: E402
+from benches.corner import (BenchError, Phases, deck_body, env, header_and_cells, print_cpu,  # noqa: E402
+                            print_figures, run_ngspice, say, start)
+from model import blocks, equaliser, lanespec, measure, offsets, prbs, study  # noqa: E402
 
 UI = lanespec.UI
 WORD = lanespec.WORD_SYMBOLS
@@ -125,9 +126,9 @@ TAIL_SYMBOLS = 4              # sent after the last counted symbol (the FFE's pr
 LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its decision, symbols: the
                               # equaliser's decision n is on symbol n (fixed, printed; never searched): the
                               # replay counts words from the DFE's first valid word, which absorbs the
-                              # pipeline's clk_word registers (model/replay.py)
+                              # pipeline's clk_word registers (benches/replay.py)
 T0 = 200e-12                  # first TX edge of each piece
-TSTEP, TMAX = spice.TSTEP, spice.TMAX    # the lane's transient settings (benches/spice.py)
+TSTEP, TMAX = spice.TSTEP, spice.TMAX    # the lane's transient settings (benchlib/spice.py)
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
 OP_OPTIONS = spice.OP_OPTIONS
 CLK_RSRC = spice.CLK_RSRC
@@ -135,72 +136,6 @@ PRBS_SEED = lanespec.PRBS_SEED_LANE
 OP_TOL_V = 0.005              # the lane's operating point against the ctle bench's, V (check_operating_point)
 # The figures that the lane deck prints from the transient's first point (t = 0, its operating point).
 OP_FIGURES = ("op_time_s", "op_term_vcm_v", "op_out_cm_v")
-
-
-class BenchError(RuntimeError):
-    """A step of the lane bench failed; the bench exits non-zero."""
-
-
-def say(msg):
-    """Progress to stderr, never in the `name = number` form."""
-    sys.stderr.write("lane: " + msg.replace("=", ":") + "\n")
-    sys.stderr.flush()
-
-
-def env(name):
-    val = os.environ.get(name)
-    if not val:
-        raise BenchError(f"environment variable {name} is not set (run through signoff)")
-    return val
-
-
-def deck_body(path):
-    """A bench deck's circuit without its title line and final .end."""
-    if not os.path.isfile(path):
-        raise BenchError(f"bench deck {path} is missing")
-    text = open(path).read()
-    if not text.splitlines():
-        raise BenchError(f"bench deck {path} is empty")
-    return netlist.deck_body(text)
-
-
-def run_ngspice(folder, deck_text, expect):
-    """benches.spice.run in `folder` (its rules judge the log); its failure fails the bench."""
-    try:
-        return spice.run(folder, deck_text, expect, sourcepath=ROOT)
-    except spice.SpiceError as exc:
-        raise BenchError(str(exc)) from exc
-
-
-def header_and_cells():
-    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
-    for p in (header, netlist):
-        if not os.path.isfile(p):
-            raise BenchError(f"{p} is missing")
-    return f".include {header}\n.include {netlist}\n"
-
-
-def header_and(cells):
-    """The corner's header and the cells at `cells` (a merged copy in the run folder, benches/merged.py)
-    in place of the sign-off netlist; None gives header_and_cells()."""
-    if cells is None:
-        return header_and_cells()
-    header = env("SIGNOFF_HEADER")
-    for p in (header, cells):
-        if not os.path.isfile(p):
-            raise BenchError(f"{p} is missing")
-    return f".include {header}\n.include {cells}\n"
-
-
-def with_control_lines(body, lines):
-    """A deck body with `lines` put first in its .control block (e.g. mismatch alters before every analysis)."""
-    if not lines:
-        return body
-    rows = body.splitlines()
-    at = [k for k, r in enumerate(rows) if r.strip().lower() == ".control"]
-    if len(at) != 1:
-        raise BenchError("a deck that takes control lines needs exactly one .control block")
-    return "\n".join(rows[:at[0] + 1] + list(lines) + rows[at[0] + 1:])
 
 
 # The lane's instance path of each block that the ctle bench holds (its instances X<block>_l and X<block>_s,
@@ -269,45 +204,6 @@ def ctle_offsets(figures):
     return out
 
 
-def block_simulations(work, control_lines=None):
-    """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
-    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench)."""
-    pre = header_and_cells()
-    control_lines = control_lines or {}
-
-    def one(name):
-        folder = os.path.join(work, "blocks", name)
-        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
-        text = f"* lane block simulation: {name}\n{pre}{body}"
-        figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
-        for f in blocks.BLOCK_FILES[name]:
-            if not os.path.isfile(os.path.join(folder, f)):
-                raise BenchError(f"block bench {name} wrote no {f}")
-        return name, folder, figs
-
-    with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
-        results = list(pool.map(one, blocks.BLOCK_BENCHES))
-    figures, folders = {}, {}
-    for name, folder, figs in results:
-        figures.update(figs)
-        folders[name] = folder
-    # the track-and-hold's tracking delay, from the th bench's track-mode transfer (the sampling instant's
-    # definition, model/blocks.py's bench_clock_fall_s)
-    f, h = blocks.read_ac(os.path.join(folders["th"], blocks.AC_FILES["th"]))
-    figures["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
-    return figures, folders
-
-
-def gather_inputs(work, folders):
-    """Copies the block simulations' data files into one folder for the model."""
-    inputs = os.path.join(work, "model_inputs")
-    os.makedirs(inputs, exist_ok=True)
-    for name, files in blocks.BLOCK_FILES.items():
-        for f in files:
-            shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
-    return inputs
-
-
 def clock_sources(t_fall0, vdd, tstop):
     """Four bench phases: 2 GHz, 50 % duty, 20 ps edges, 100 ohm source; phase s's 50 % falling crossing
     at t_fall0 + s*UI (mod 500 ps). Slice s then samples symbols n = s mod 4.
@@ -343,10 +239,10 @@ def trim_nets(codes):
     return " ".join("vsup" if ((c & 63) >> b) & 1 else "0" for c in codes for b in range(6))
 
 
-def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=(), cells=None):
+def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=()):
     """The transient deck: TX, the channel (`long` or `short`), rx_lane in the CTLE setting given and the
     bench clocks; model_out gives phase_s (the sampling instant after each symbol's launch), span_code and
-    the 28 trims. `mismatch_lines`: control lines run before the transient (benches/mismatch.py's alter
+    the 28 trims. `mismatch_lines`: control lines run before the transient (benchlib/mismatch.py's alter
     lines, each device's threshold offset by its hierarchical name); none gives nominal devices."""
     if channel not in ("long", "short"):
         raise BenchError(f"no channel {channel!r}: long or short")
@@ -369,7 +265,7 @@ def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=Tru
     setting = "vsup" if long_setting else "0"
     alters = "\n".join(mismatch_lines)
     text = f"""* Idryx lane: PAM4 PRBS7, {channel} channel, rx_lane in transistors
-{header_and(cells)}.include {ROOT}/channels/chan_{channel}.sp
+{header_and_cells()}.include {ROOT}/channels/chan_{channel}.sp
 .include {ROOT}/circuits/rx_afe.sp
 .include {ROOT}/circuits/adc_slice.sp
 .include {ROOT}/circuits/rx_lane.sp
@@ -413,23 +309,15 @@ def lane_devices(cells_text):
     return [n for n, _ in mismatch.devices(mismatch.subcircuits(cells_text, *parents), "rx_lane", "xlane")]
 
 
-def lane_mismatch(work, cells_text, seed, sigma):
-    """(cells, alter lines) for the lane deck with every device's drawn mismatch. With merged.MERGED (the
-    benches' switch): the merged copy of the cells written in work/merged (each group of parallel units one
-    instance, benches/merged.py) and its alter lines (a merged device at the mean of its units' draws, each
-    unit drawn by its own hierarchical name); else None (the sign-off netlist's units) and one line a unit."""
-    if not merged.MERGED:
-        return None, mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
-    path, text, groups = merged.merged_cells(os.path.join(work, "merged"), cells_text)
-    parents = [open(os.path.join(ROOT, "circuits", p + ".sp")).read() for p in ("rx_afe", "adc_slice", "rx_lane")]
-    subs = mismatch.subcircuits(text, *parents)
-    return path, merged.alter_lines(subs, groups, "rx_lane", "xlane", seed, sigma)
+def lane_mismatch(cells_text, seed, sigma):
+    """The alter lines of the lane deck: every unit device of rx_lane its drawn threshold offset, one line a
+    device (benchlib/mismatch.py)."""
+    return mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
 
 
 # The CTLE's tails: their drain nodes (the pair's sources; the tails' sources are at vss) and the saturation
 # voltage (BSIM-CMG's vdssat) of the first unit of each side's 160 (every unit sees the same Vds; its own vdssat
-# differs from the others' by its drawn threshold only). In a merged deck (benches/merged.py) ntp1 and ntn1 are
-# each side's merged instance, whose vdssat is a unit's at the mean of the 160 draws.
+# differs from the others' by its drawn threshold only).
 TAIL_PROBES = ("v(xlane.xafe.xctle.sp)", "v(xlane.xafe.xctle.sn)", "@n.xlane.xafe.xctle.ntp1[vdssat]",
                "@n.xlane.xafe.xctle.ntn1[vdssat]")
 
@@ -833,32 +721,6 @@ def fit_scales(thr0, thr_p, gains, codes, curve, scale_before):
     return np.clip(scale, SCALE_MIN, SCALE_MAX), held
 
 
-class Phases:
-    """CPU seconds a phase of the bench: the ngspice runs under the phase's folders (benches/spice.py's
-    record of each run) and, for the phases that run no ngspice (the RTL's training), this process's
-    children's CPU seconds over the phase."""
-
-    def __init__(self, work):
-        self.work = work
-        self.cpu = {}
-        self.lock = threading.Lock()
-
-    def spice(self, name, *folders):
-        got = sum(spice.cpu_seconds(os.path.join(self.work, f)) for f in folders)
-        with self.lock:
-            self.cpu[name] = self.cpu.get(name, 0.0) + got
-
-    def children(self, name, before):
-        now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with self.lock:
-            self.cpu[name] = self.cpu.get(name, 0.0) + (now.ru_utime + now.ru_stime) - before
-
-    @staticmethod
-    def mark():
-        now = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return now.ru_utime + now.ru_stime
-
-
 def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases):
     """The 28 comparators at their references at span code `span`, untrimmed and at two probe codes: the
     thresholds at code 0 (with each slice's gain), a first probe at the codes that the comparator bench's
@@ -1072,18 +934,6 @@ def offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures,
     return out
 
 
-def print_figures(figs):
-    for name, val in figs.items():
-        print(f"{name} = {val}")
-
-
-def model_bench(work, inputs, figures, params):
-    out, runs = backend.model_figures(work, inputs, figures, params, say=say)
-    with open(os.path.join(work, "model_out.json"), "w") as fh:
-        json.dump({"figures": out, "runs": runs}, fh, indent=1, default=float)
-    print_figures(out)
-
-
 def main():
     work = env("SIGNOFF_DIR")
     provenance.record(work)
@@ -1091,29 +941,16 @@ def main():
     corner = env("SIGNOFF_CORNER")
     params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
 
-    model_only = "--model" in sys.argv[1:]
     sigma = float(env("SIGNOFF_VTSIGMA"))
     # the knobs are read first, so that a garbled value fails the bench before any simulation
-    seed = lanespec.MISMATCH_SEED if model_only else seed_asked()
-    measure_only = None if model_only else measure_asked()
+    seed = seed_asked()
+    measure_only = measure_asked()
     cells_text = open(env("SIGNOFF_NETLIST")).read()
-    phases = Phases(work)
     # The lane bench's model is this lane's: its ctle bench carries the lane's CTLE, bias, pad and termination
     # with their drawn mismatch (the model bench's blocks are nominal).
-    control = {} if model_only else {"ctle": ctle_bench_mismatch(cells_text, seed, sigma) + list(CTLE_OFFSET_LINES)}
-    say(f"block simulations at {corner}" + ("" if model_only else ", the ctle bench with the lane's mismatch"))
-    figures, folders = block_simulations(work, control)
-    phases.spice("blocks", "blocks")
-    inputs = gather_inputs(work, folders)
-    with open(os.path.join(work, "block_figures.json"), "w") as fh:
-        json.dump(figures, fh, indent=1, sort_keys=True)
-
-    if model_only:
-        t0 = Phases.mark()
-        model_bench(work, inputs, figures, params)
-        phases.children("model", t0)
-        print_cpu(phases)
-        return
+    control = {"ctle": ctle_bench_mismatch(cells_text, seed, sigma) + list(CTLE_OFFSET_LINES)}
+    say(f"block simulations at {corner}, the ctle bench with the lane's mismatch")
+    figures, inputs, phases = start(work, control)
 
     # Mismatch: every device of the lane gets its threshold offset by its hierarchical name. The 28
     # comparators are measured at their own references in transistors (benches/slices.py: code 0 and two
@@ -1214,7 +1051,7 @@ def main():
             print(f"rtl_training_symbols = {int(res['training_symbols'])}")
         print_cpu(phases)
         return
-    lane_cells, alters = lane_mismatch(work, cells_text, seed, sigma)
+    alters = lane_mismatch(cells_text, seed, sigma)
 
     # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
     # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
@@ -1230,7 +1067,7 @@ def main():
 
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, channel=channel,
-                                           long_setting=channel == "long", mismatch_lines=alters, cells=lane_cells)
+                                           long_setting=channel == "long", mismatch_lines=alters)
         folder = os.path.join(work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)
@@ -1322,15 +1159,6 @@ def main():
     sys.stdout.flush()
     if checker_bad:
         raise BenchError("; ".join(checker_bad))
-
-
-def print_cpu(phases):
-    """Each phase's CPU seconds and their sum (cpu_s), and this process's own."""
-    for name, val in phases.cpu.items():
-        print(f"cpu_s_{name} = {val:.1f}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s_bench_process = {own.ru_utime + own.ru_stime:.1f}")
-    print(f"cpu_s = {sum(phases.cpu.values()) + own.ru_utime + own.ru_stime:.1f}")
 
 
 if __name__ == "__main__":

@@ -39,7 +39,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance, spice  # noqa: E402
+from benchlib import figure_lines, provenance, spice  # noqa: E402
 
 BLOCKS = os.path.join(ROOT, "tests", "cases", "blocks_tt")
 CHANNEL = "long"

@@ -3,10 +3,10 @@
 """The power bench: the transistor lane's supply energy per bit, block group by block group, at one corner.
 
 Run by signoff as a command bench (`signoff sim signoff/idryx.toml power --corner tt`, in $SIGNOFF_DIR, with
-the environment that benches/lane.py reads: SIGNOFF_DIR, _VDD, _CORNER, _HEADER, _NETLIST, _NOISE_RMS,
+the environment that benches/corner.py reads: SIGNOFF_DIR, _VDD, _CORNER, _HEADER, _NETLIST, _NOISE_RMS,
 _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
 
-  1. the block simulations at this corner and the model's inputs (lane.block_simulations, gather_inputs);
+  1. the block simulations at this corner and the model's inputs (corner.block_simulations, gather_inputs);
   2. the RTL trains itself around the model with the transistor lane's comparators, nominal devices (no
      mismatch: the trims that it finds are those of comparators without offsets), once on the long channel
      in the long CTLE setting and once on the short channel in the short setting
@@ -14,12 +14,10 @@ _JITTER_UI, _CWIRE). The lane is benches/lane.py's, built by its functions:
   3. split-supply copies of the three parents (rx_afe, adc_slice, rx_lane), written in the run folder
      mechanically from the product files (split_parent): every leaf instance keeps its name, its vdd pin
      goes to its block group's supply net, and the parents pass the group nets down as extra ports. Every
-     leaf instance must reach one group and none may stay on the plain vdd (check_coverage). With
-     benches/merged.py's switch MERGED (off) the decks would include the merged copy of the cells, written in
-     the run folder's merged/ (each group of parallel unit devices one instance with m = N: with nominal
-     devices the same circuit on a lane piece, as ngspice's BSIM-CMG honours m; in this bench, with its
-     split-supply copies, one run gave another operating point, untraced: the design-failure note on merged
-     parallel units);
+     leaf instance must reach one group and none may stay on the plain vdd (check_coverage). Every unit
+     device is simulated (merging parallel units is a record of its own, records/merge_check.py: in this
+     bench, with its split-supply copies, one run of a merged copy gave another operating point, untraced: the
+     design-failure note on merged parallel units);
   4. the same circuit, shown two ways at one operating point: an .op of lane.lane_deck's single-supply
      lane and one of its split copy (long setting, the long channel's settings); the sum of the group
      currents and the control current must equal the single supply's current (check_sum), and the CTLE
@@ -73,7 +71,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import backend, lane, merged, netlist, provenance, spice  # noqa: E402
+from benchlib import netlist, provenance, spice  # noqa: E402
+from benches import backend, corner, lane  # noqa: E402
 from model import energy, equaliser, lanespec, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -478,14 +477,14 @@ def group_figures(ch, powers_w):
 
 
 def env(name):
-    return lane.env(name)
+    return corner.env(name)
 
 
 def main():
     work = env("SIGNOFF_DIR")
     provenance.record(work)
     vdd = float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
+    corner_name = env("SIGNOFF_CORNER")
     netlist = env("SIGNOFF_NETLIST")
     params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
 
@@ -493,9 +492,9 @@ def main():
     say(f"split-supply parents written: {len(leaves)} leaf instances in {len(GROUP_NAMES)} groups, none on "
         f"the plain vdd")
 
-    say(f"block simulations at {corner}")
-    figures, folders = lane.block_simulations(work)
-    inputs = lane.gather_inputs(work, folders)
+    say(f"block simulations at {corner_name}")
+    figures, folders = corner.block_simulations(work)
+    inputs = corner.gather_inputs(work, folders)
 
     def settings_for(ch):
         st, ev, res = backend.lane_settings(work, inputs, figures, params, say=say, channel=ch)
@@ -511,17 +510,11 @@ def main():
     n_sym = SETTLE_SYMBOLS + WINDOW_SYMBOLS + TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(n_sym, seed=PRBS_SEED))
 
-    # With merged.MERGED (the benches' switch) the lane's cells are the merged copy (benches/merged.py): each
-    # group of parallel units one instance with m = N, which with nominal devices is the same circuit.
     ports = lane_ports()
-    cells = None
-    if merged.MERGED:
-        with open(netlist) as fh:
-            cells = merged.merged_cells(os.path.join(work, "merged"), fh.read())[0]
 
     def decks(ch):
         text, t_sample0, tstop = lane.lane_deck(seq, model_out[ch], figures, vdd, channel=ch,
-                                                long_setting=(ch == "long"), cells=cells)
+                                                long_setting=(ch == "long"))
         return current_tolerance(mission_ksel(text, ports)), t_sample0, tstop
 
     # 4. the same circuit at one operating point (long setting)
@@ -532,7 +525,7 @@ def main():
         text = op_deck(split_netlist(single_text, split_paths) if which == "split" else single_text,
                        split=(which == "split"))
         expect = ["op_done"] + [f"op_i_{g}" for g in (ALL_GROUPS if which == "split" else (CTL,))]
-        return lane.run_ngspice(os.path.join(work, f"op_{which}"), text, expect)
+        return corner.run_ngspice(os.path.join(work, f"op_{which}"), text, expect)
 
     with ThreadPoolExecutor(max_workers=2) as pool:
         op_single, op_split = pool.map(op_run, ("single", "split"))
@@ -547,7 +540,7 @@ def main():
     def one(ch):
         text, t_sample0, tstop = decks(ch)
         folder = os.path.join(work, f"power_{ch}")
-        op = lane.run_ngspice(folder, split_deck(text, split_paths), ["lane_tran_done", *lane.OP_FIGURES])
+        op = corner.run_ngspice(folder, split_deck(text, split_paths), ["lane_tran_done", *lane.OP_FIGURES])
         if ch == "long":
             lane.check_operating_point(op, figures)
         n_idx, therm, codes, vin, vhold, _ = lane.capture(folder, seq, t_sample0, tstop, vdd)

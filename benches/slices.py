@@ -7,7 +7,7 @@ clk_bufs, its th_slice, seven strongarms and seven sr_latches), the real ref_lad
 code in use (zero = 0: every comparator against its own reference pair, as in use) and the real bias_gen as
 xlane.xafe.xbias (the follower bias), so that every device whose mismatch moves a comparator's threshold is
 there under its lane name: the comparator's own, its track-and-hold followers', the ladder's. Every device
-carries its threshold offset drawn by that name (benches/mismatch.py). The CTLE is not in the deck: its
+carries its threshold offset drawn by that name (benchlib/mismatch.py). The CTLE is not in the deck: its
 offset is common to all 28 comparators; the slice input is driven by bench sources at the CTLE's output
 common mode (the ctle block bench's, that bench carrying the lane's CTLE and bias with their draws) through
 the CTLE's 133 ohm load resistance (times rscale), with cal = 0. The calibration pair's nets, whose
@@ -34,7 +34,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from benches import mismatch, spice
+from benchlib import mismatch, spice
 from model import lanespec
 
 SEARCH_V = 0.5                # no threshold lies beyond +-0.5 V at the slice input (the trim's reach is about
@@ -44,7 +44,7 @@ GAIN_V = 0.06                 # the gain cycles' inputs, +-60 mV
 PERIOD = lanespec.CLOCK_PERIOD
 T_FIRST = 0.1e-9              # the warm-up cycle's bench clock edge (falling: the sample); the circuit sits at
                               # its operating point before it (at 0.3 ns slice 0's thresholds at the logic's
-                              # trims lay within 0.031 mV of these at tt, ss and ff: benches/search_record.py)
+                              # trims lay within 0.031 mV of these at tt, ss and ff: records/search_record.py)
 READ_HOLD = 0.1e-9            # the held value read this long after a cycle's edge (before its strobe)
 READ_Q = 0.45e-9              # a latch read this long after its cycle's edge
 EDGE = 20e-12                 # bench clock edges and input steps

@@ -29,7 +29,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import netlist  # noqa: E402
+from benchlib import netlist  # noqa: E402
 from model import lanespec  # noqa: E402
 
 PAM4_LEVELS = lanespec.PAM4_LEVELS
@@ -114,7 +114,7 @@ def tx_netlist(symbols, ui=UI, t0=100e-12, edge=EDGE, swing_ppd=SWING, name="tx"
 
 def parse_pwl(text):
     """Parse the PWL voltage sources of SPICE text: {source name: (node+, node-, t array, v array)}, its cards
-    read by benches/netlist.py. Raises ValueError on an unparsed PWL (odd count, non-numbers, times not
+    read by benchlib/netlist.py. Raises ValueError on an unparsed PWL (odd count, non-numbers, times not
     increasing) or a garbled card (netlist.NetlistError is a ValueError)."""
     out = {}
     for line in netlist.logical_lines(text):

@@ -41,7 +41,7 @@
 *     mode), so the pair must sit where the CTLE's output does in use. A plain ratio of vdd follows the
 *     CTLE's common mode to within about 7 mV over the corners (the ctle header's first try, 0.473 / 0.524 V
 *     at ss / ff against 0.480 / 0.517 V); the CTLE's own mismatch adds 3.2 mV sigma (its header). Measured
-*     before the junctions were counted (`.venv/bin/python benches/explore/calref.py --out
+*     before the junctions were counted (`.venv/bin/python explore/calref.py --out
 *     build/calref/tt_s2_span3_vcm+7 --codes 11,4,-5,6,-13,1,-13 --vcm-offset-mv 7 --skip-step --skip-today
 *     --skip-dc`, tt, schematic, slice 2 with the lane's mismatch, span code 3): the slice input's common mode
 *     7 mV above the pair's in use moves the outer thresholds by -7.5 and +6.4 mV. This centre is therefore a
@@ -65,7 +65,7 @@
 *     0.50 V.
 *   Every transistor carries its source and drain junctions by the project's rule (architecture, "Junction
 *     areas").
-* Measured (benches/calref.sp, the pair's DC bench: this cell loading four th_slices with cal = vdd and a
+* Measured (records/calref.sp, the pair's DC bench: this cell loading four th_slices with cal = vdd and a
 *   +0.1 V differential at their CTLE inputs, nominal devices, every span code and k; tt, schematic, run with
 *   the header and cells of `signoff sim signoff/idryx.toml th --corner tt` as the design note "Calibration of
 *   each comparator at its own reference", "The pair's DC bench", says): over the 28 (span, k) the pair lies

@@ -21,7 +21,7 @@ that .ci/run writes (build/ci_time.txt). It reads:
     seconds) and RUN/faults/NAME/run/spec/BENCH/POINT/ (its points' wall seconds, as above); a fault whose own
     report is missing is printed as "no report". Folders under RUN/faults/ that are no item of the faults
     check (signoff's clean run of the spec part, where the run left that part out) are listed after them;
-  - RUN's provenance (benches/provenance.py: every command bench's point holds a provenance.json, all of one
+  - RUN's provenance (benchlib/provenance.py: every command bench's point holds a provenance.json, all of one
     tree): the commit and whether its tree had uncommitted changes, which the page names; a missing or
     garbled record, or points of two trees, fail;
   - CI_TIMES: `name = value` lines: commit, dirty (0 or 1), cores, exit (the script's exit code), start_epoch
@@ -45,7 +45,7 @@ The page also sets this run's .ci/run total and its flow, lane and power points'
 design review's clean-clone run at 8c8f04d (REVIEW_LEDGER, typed in from the review), "not in this run" where
 this run has no such point or figure.
 The page also says, in its section "Who gets a core", at which niceness the benches start their ngspice runs
-(benches/spice.py's NGSPICE_NICENESS, read from the generator's own tree) and why; it does not read that from
+(benchlib/spice.py's NGSPICE_NICENESS, read from the generator's own tree) and why; it does not read that from
 the run.
 Nothing is written when any of this fails; the generator then exits non-zero.
 """
@@ -61,7 +61,7 @@ from datetime import datetime, timezone
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance, spice  # noqa: E402
+from benchlib import figure_lines, provenance, spice  # noqa: E402
 
 COMMIT = re.compile(r"[0-9a-f]{7,40}")
 PHASES = ("installs", "channels", "rtl", "unit", "signoff")
@@ -127,7 +127,7 @@ def _log_number(log, n, name, text, seen, what):
 
 
 def _named_lines(log, names):
-    """(line number, name, value text) of each `name = value` line of `log` (benches/figure_lines.py's
+    """(line number, name, value text) of each `name = value` line of `log` (benchlib/figure_lines.py's
     assignments, whatever the value: a value that is not a number is the caller's error) of the `names`."""
     with open(log, errors="replace") as fh:
         yield from figure_lines.assignments(fh, names)
@@ -442,7 +442,7 @@ def document(g, run, ci_times, command):
     lines += ["", f"CPU seconds printed: {sum(cpu):.1f} over {len(cpu)} points; {without} points without."]
     lines += ["", "## Who gets a core", "",
               "`signoff run` runs up to eight points at once and counts a command bench as one core however many "
-              "processes it starts. benches/spice.py, in the tree of this generator, starts every ngspice run of "
+              "processes it starts. benchlib/spice.py, in the tree of this generator, starts every ngspice run of "
               f"the benches at niceness {spice.NGSPICE_NICENESS} (its NGSPICE_NICENESS; `nice -n` on the command "
               "line, which execs ngspice in the process whose CPU seconds the bench accounts), and the rest of "
               "the run stays at 0: the lane bench fans each point out to four or more ngspice runs and the model "

@@ -16,7 +16,7 @@ whole lane at the worst seed, `IDRYX_MISMATCH_SEED=S IDRYX_LANE_PIECES=12 signof
     counted bits is not one), and no "lane: FAILED" line. The worst folder must hold LANE_FIGURES with
     lane_pieces_run > 0 and its mismatch_seed the worst of the seeds; a "lane: FAILED" line after its figures
     (the RTL's checker lost its lock, say) is reported on the page as a finding, never dropped;
-  - provenance.json (benches/provenance.py's read): the commit and dirty flag of every folder, which must be
+  - provenance.json (benchlib/provenance.py's read): the commit and dirty flag of every folder, which must be
     one tree (same_run), named in the page's first lines.
 A missing folder, figure or provenance, a figure that does not parse as a number or is not finite, a line
 in the `name = ...` form that is not a number, or folders from two trees fail: nothing is written and the
@@ -36,7 +36,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance  # noqa: E402
+from benchlib import figure_lines, provenance  # noqa: E402
 
 CORNER = "tt"
 SEED_FIGURES = ("mismatch_seed", "mismatch_sigma_mv", "lane_pieces_run", "worst_untrimmed_mv", "worst_trimmed_mv",

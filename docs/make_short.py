@@ -11,7 +11,7 @@ RUN_FOLDER is the output folder of `IDRYX_LANE_CHANNEL=short signoff sim signoff
 seconds (both printed in the record when given). From the lane bench's folder RUN_FOLDER/spec/lane/CORNER it
 reads:
   - provenance.json: the commit that the run was made from and whether its tree had uncommitted changes
-    (benches/provenance.py; the bench writes it at its start); a missing or garbled one fails;
+    (benchlib/provenance.py; the bench writes it at its start); a missing or garbled one fails;
   - command.log: the bench's `name = number` figures (FIGURES below); a log with the bench's "lane: FAILED"
     line, a missing figure, one that does not parse as a number or is not finite fails;
   - header.spice: the corner that signoff ran (its first line `* CORNER`, .temp, the .param lines vdd,
@@ -21,7 +21,7 @@ reads:
   - lane<c>/run.sp, each piece's transient deck: the channel that it includes and instantiates and the CTLE
     setting that it drives on rx_lane's `long` port;
   - replay/therm.hex and replay/replay.txt: the latch bits of every capture cycle and the RTL's decisions
-    (model/replay.py's files), for the symbol errors by slice and data slicer.
+    (benches/replay.py's files), for the symbol errors by slice and data slicer.
 Each figure that two of these give must agree (the settings, the model's eyes, the mismatch sigma, the noise
 and jitter, the number of symbols simulated, the bit errors at the fixed latency counted again from the
 decisions), the channel and setting must be the short ones everywhere and the corner the one asked:
@@ -39,8 +39,10 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, lane, netlist, provenance  # noqa: E402
-from model import lanespec, prbs, replay  # noqa: E402
+from benchlib import figure_lines, netlist, provenance  # noqa: E402
+from benches import lane  # noqa: E402
+from benches import replay  # noqa: E402
+from model import lanespec, prbs  # noqa: E402
 
 INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word", "checker_bit_errors",
             "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
@@ -292,7 +294,7 @@ def document(rec, run, sim_exit=None, wall_s=None):
         "goes through the short channel (`channels/chan_short.sp`) into rx_lane in the CTLE's short setting "
         f"(its `long` port at 0; the RTL's CTRL.ctle_long = 0). Every device of rx_lane carries its threshold "
         f"offset drawn by its hierarchical name (seed {f['mismatch_seed']}, {f['mismatch_sigma_mv']:g} mV sigma; "
-        "`benches/mismatch.py`), the same draw as the long-channel lane's. The 28 comparators' thresholds are "
+        "`benchlib/mismatch.py`), the same draw as the long-channel lane's. The 28 comparators' thresholds are "
         "measured in transistors at their own references and the short setting's CTLE output common mode (at "
         "trim code 0, then at two probes of codes from which each comparator's trim scale is measured); the "
         "model's comparators are fitted there, and the RTL (Icarus) calibrates each comparator at its reference "

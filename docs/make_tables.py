@@ -12,7 +12,7 @@ table: begin -->` and its end line).
 (docs/offsets.md is written beside the datasheet.)
 
 RUN_FOLDER is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx). The run's commit and
-whether its tree had uncommitted changes come from the folder itself (benches/provenance.py: every command
+whether its tree had uncommitted changes come from the folder itself (benchlib/provenance.py: every command
 bench's point holds a provenance.json, all of one tree), never from an argument, and each page and section
 says them in its first line. It reads:
   - report.json: the run's verdict and its spec check (a missing or garbled report, or one without them, fails);
@@ -44,7 +44,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance  # noqa: E402
+from benchlib import figure_lines, provenance  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 BEGIN, END = "<!-- generated tables: begin -->", "<!-- generated tables: end -->"

@@ -8,7 +8,7 @@ RUN_FOLDER is the model bench's run folder of one corner, as `signoff sim signof
 --out build/model_tt` leaves it (build/model_tt/spec/model/tt). From it the generator reads:
   - training_long.csv: the long channel's training trace (model/cosim.py's write_trace, which the model bench
     asks for: benches/backend.py), read and checked by read_trace;
-  - provenance.json: the run's commit and whether its tree had uncommitted changes (benches/provenance.py's
+  - provenance.json: the run's commit and whether its tree had uncommitted changes (benchlib/provenance.py's
     read and describe), named in the figure;
   - header.spice: its first line `* CORNER` must be the corner asked;
   - model_out.json: the bench's figures. The trace's last row must hold the settings that the bench printed
@@ -31,7 +31,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import provenance  # noqa: E402
+from benchlib import provenance  # noqa: E402
 from model import cosim  # noqa: E402
 
 TRACE_FILE = "training_long.csv"        # benches/backend.py's TRACE_FILE

@@ -11,7 +11,7 @@ page is written by hand).
 BASE is a `signoff run signoff/idryx.toml` output folder (build/signoff/idryx: cwire = 0.15 fF, the corners'
 own value), WIRES the folders of `make wires` (build/wires and build/wires-power: `signoff sim ...
 --at cwire=3e-16`, whose figures are taken together). The commits that they were made from, and whether the
-trees had uncommitted changes, come from the folders themselves (benches/provenance.py: every command
+trees had uncommitted changes, come from the folders themselves (benchlib/provenance.py: every command
 bench's point holds a provenance.json): BASE's points must name one tree, and all the WIRES folders' points
 one tree (a missing or garbled record, or two trees, fails); the page names both, or one where they agree.
 It reads each folder's spec/values.csv (the rows' figures a corner) and the
@@ -30,7 +30,7 @@ import tomllib
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance  # noqa: E402
+from benchlib import figure_lines, provenance  # noqa: E402
 BEGIN, END = "<!-- generated tables: begin -->", "<!-- generated tables: end -->"
 CORNERS = ("tt", "ss", "ff")
 # Figures beside the rows: (bench, figure, unit, what it is)

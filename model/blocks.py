@@ -24,7 +24,7 @@ SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps",
 N_SPANS = 4
 
 # The block benches that the model and the lane bench run at a corner, the figures that each must print
-# and the data files that each must write: the one list of them (benches/lane.py runs what it names).
+# and the data files that each must write: the one list of them (benches/corner.py runs what it names).
 BLOCK_BENCHES = ("ctle", "th", "clk", "ladder", "comparator")
 BLOCK_FIGURES = {
     "ctle": ["boost_long_db", "boost_short_db", "out_cm_v", "term_vcm_v"],

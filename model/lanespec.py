@@ -55,6 +55,6 @@ SPAN_RESET = regmap.field("CTRL", "span").reset   # the register block's span co
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets
 RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (their measured offsets)
-# Device mismatch in the transistor benches (benches/mismatch.py): every device's threshold offset
+# Device mismatch in the transistor benches (benchlib/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
 MISMATCH_SEED = 7001

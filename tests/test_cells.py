@@ -9,7 +9,7 @@ import re
 
 import pytest
 
-from benches import netlist
+from benchlib import netlist
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CIRCUITS = os.path.join(ROOT, "circuits")
@@ -40,7 +40,7 @@ KIT_MODELS = {f"{t}mos_{v}" for t in "np" for v in ("rvt", "lvt", "slvt")}
 
 
 def parse_subckt(path, name):
-    """Returns (ports, elements) of `.subckt name` in path (benches/netlist.py's reading); raises when it is
+    """Returns (ports, elements) of `.subckt name` in path (benchlib/netlist.py's reading); raises when it is
     missing or malformed."""
     subs = netlist.subcircuits(open(path).read())
     if name not in subs:
@@ -201,7 +201,7 @@ def test_the_junctions_load_a_drain_by_the_kits_junction_capacitance(tmp_path):
     """One 16-fin nmos_slvt (gate, source, bulk at 0 V, drain at 0.35 V) with and without the rule, ac at
     1 GHz: the drain's added capacitance is the kit's default junction (CJD 5e-4 F/m^2, PBD 1 V, MJD 0.5;
     CJSWD 5e-10 F/m, MJSWD 0.33) on the rule's area and perimeter, 0.419 fF, within 5 %."""
-    from benches import spice
+    from benchlib import spice
     pdk = os.environ.get("PDK_ROOT")
     assert pdk, "PDK_ROOT is not set"
     card = os.path.join(pdk, "asap7", "models", "ngspice", "7nm_TT.pm")

@@ -22,7 +22,7 @@ import shutil
 import numpy as np
 import pytest
 
-from benches import spice
+from benchlib import spice
 from channels import make_channels, rlgc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -100,7 +100,7 @@ def test_description_is_causal(rec):
 
 
 def _run_ngspice(path, deck):
-    """The project's one ngspice runner (benches.spice), which judges the log; no kit model is needed."""
+    """The project's one ngspice runner (benchlib.spice), which judges the log; no kit model is needed."""
     spice.run(str(path), deck, kit=False, timeout=900)
     log = (path / "run.log").read_text()
     assert os.path.exists(path / "out.txt"), log

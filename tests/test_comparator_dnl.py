@@ -12,7 +12,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import spice
+from benchlib import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DECK = os.path.join(ROOT, "benches", "comparator.sp")

@@ -9,7 +9,7 @@ import os
 import numpy as np
 import pytest
 
-from benches import spice
+from benchlib import spice
 from model import energy
 
 T = energy.PERIOD                  # 500 ps

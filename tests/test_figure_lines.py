@@ -1,12 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/figure_lines.py: the `name = number` lines of a log, known answers; lines that are not figures are
+"""benchlib/figure_lines.py: the `name = number` lines of a log, known answers; lines that are not figures are
 not taken; a name printed again keeps its last value."""
 import io
 import math
 
 import pytest
 
-from benches import figure_lines
+from benchlib import figure_lines
 
 LOG = """Circuit: * a bench
 No. of Data Rows : 1201

@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import lane
+from benches import corner, lane
 from model import measure
 
 UI = lane.UI
@@ -152,7 +152,7 @@ def test_lane_run_without_the_op_figures_fails(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(lane.BenchError):
-        lane.run_ngspice(str(tmp_path / "run"), "* t\n", ["lane_tran_done", *lane.OP_FIGURES])
+        corner.run_ngspice(str(tmp_path / "run"), "* t\n", ["lane_tran_done", *lane.OP_FIGURES])
 
 
 def test_lane_deck_prints_the_operating_point_from_existing_nets(monkeypatch):
@@ -295,16 +295,22 @@ def test_ngspice_log_with_an_aborted_analysis_fails(tmp_path, monkeypatch):
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tmp_path}:{os.environ['PATH']}")
     with pytest.raises(lane.BenchError):
-        lane.run_ngspice(str(tmp_path / "run"), "* t\n", ["x_done"])
+        corner.run_ngspice(str(tmp_path / "run"), "* t\n", ["x_done"])
     fake.write_text("#!/bin/sh\necho 'other = 2'\nexit 0\n")
     with pytest.raises(lane.BenchError):                           # the expected figure is missing
-        lane.run_ngspice(str(tmp_path / "run2"), "* t\n", ["x_done"])
+        corner.run_ngspice(str(tmp_path / "run2"), "* t\n", ["x_done"])
 
 
 def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
-    """benches/plot_eye.py: the eye height in its title is the bench's measurement of the same samples; a
+    """docs/make_eye.py: the eye height in its title is the bench's measurement of the same samples; a
     run folder without its provenance or its files fails, and the caption names the run's tree."""
-    from benches import plot_eye, provenance
+    import importlib.util
+
+    from benchlib import provenance
+
+    spec = importlib.util.spec_from_file_location("make_eye", os.path.join(lane.ROOT, "docs", "make_eye.py"))
+    plot_eye = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot_eye)
 
     with pytest.raises(provenance.ProvenanceError):
         plot_eye.main(str(tmp_path / "tt"), str(tmp_path / "eye.png"))
@@ -320,7 +326,7 @@ def test_eye_plot_reads_the_run_and_fails_without_it(tmp_path):
     assert not (tmp_path / "eye.png").exists()
     text = plot_eye.caption("build/signoff/idryx/spec/lane/tt", "tt", provenance.read(str(run)))
     assert text == ("lane bench at tt (signoff run signoff/idryx.toml), commit abc1234, with changes not yet "
-                    "committed;\nrun folder build/signoff/idryx/spec/lane/tt; benches/plot_eye.py")
+                    "committed;\nrun folder build/signoff/idryx/spec/lane/tt; docs/make_eye.py")
 
 
 def test_trim_nets_put_each_code_on_its_comparators_lines():
@@ -519,7 +525,7 @@ def test_stream_follows_the_number_of_pieces():
 def test_the_ctle_bench_carries_the_lane_s_draws():
     """In the lane bench the ctle bench's CTLE, bias and track-and-hold loads get the offsets that the lane's
     own devices draw: the same device, the same offset."""
-    from benches import mismatch
+    from benchlib import mismatch
     from test_mismatch import cells_text
     cells = cells_text()
     bench = {}
@@ -546,11 +552,11 @@ def test_the_ctle_bench_carries_the_lane_s_draws():
 
 def test_control_lines_go_first_in_the_control_block():
     body = "V1 a 0 1\n.control\nop\nprint v(a)\n.endc"
-    out = lane.with_control_lines(body, ["alter @n.x.n1[delvtrand]=1e-3"])
+    out = corner.with_control_lines(body, ["alter @n.x.n1[delvtrand]=1e-3"])
     assert out.splitlines()[2] == "alter @n.x.n1[delvtrand]=1e-3" and out.splitlines()[3] == "op"
-    assert lane.with_control_lines(body, []) == body
+    assert corner.with_control_lines(body, []) == body
     with pytest.raises(lane.BenchError):
-        lane.with_control_lines("V1 a 0 1\nop", ["x"])
+        corner.with_control_lines("V1 a 0 1\nop", ["x"])
 
 
 def test_tail_headroom_picks_the_worse_side_and_instant_after_settling():
@@ -684,9 +690,9 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     # the CTLE: 2 mV at its outputs (long), 0.5 mV at the pads, dc gain 2 (6.0206 dB): 0.5 mV its own at the input
     ctle = {"ctle_out_offset_long_v": 0.002, "ctle_pad_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
             "ctle_out_offset_short_v": -0.001, "ctle_pad_offset_short_v": 0.0, "dc_gain_short_db": 0.0}
-    monkeypatch.setattr(lane, "block_simulations", lambda work, control: (dict(ctle, out_cm_v=0.5, clk_delay_fall_ps=23.0,
-                                                                               th_track_delay_ps=17.0), {}))
-    monkeypatch.setattr(lane, "gather_inputs", lambda work, folders: str(tmp_path))
+    monkeypatch.setattr(lane, "start", lambda work, control: (dict(ctle, out_cm_v=0.5, clk_delay_fall_ps=23.0,
+                                                                   th_track_delay_ps=17.0), str(tmp_path),
+                                                              lane.Phases(work)))
     settings = {"span": 3, "trims": [0] * 28, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0}
     ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0,
           "ser": 2e-20}

@@ -6,7 +6,8 @@ import os
 import numpy as np
 import pytest
 
-from benches import lane, spice
+from benchlib import spice
+from benches import lane
 from model import blocks, lanespec, offsets
 
 G0 = lanespec.CAL_G0

@@ -6,7 +6,7 @@ start or older than it, a bench that the configuration does not name, a missing 
 points of two trees or a ci_time.txt of another tree, all fail; a command bench without
 CPU seconds is "not printed", a deck's "not known", never 0. The flow bench's stages and the detailed
 router's iterations (known answers, counts in both orders, none printed, garbled, gaps, printed twice), and the
-section that gives the benches' ngspice niceness from benches/spice.py."""
+section that gives the benches' ngspice niceness from benchlib/spice.py."""
 import importlib.util
 import json
 import os
@@ -367,7 +367,7 @@ def test_the_page_says_at_which_niceness_ngspice_runs_and_why(case, monkeypatch)
     section = text[text.index("## Who gets a core"):]
     assert "starts every ngspice run of the benches at niceness 10 (its NGSPICE_NICENESS;" in section
     assert "never a result" in section and "does not read the niceness from the run" in section
-    monkeypatch.setattr(mc.spice, "NGSPICE_NICENESS", 7)                 # read from benches/spice.py
+    monkeypatch.setattr(mc.spice, "NGSPICE_NICENESS", 7)                 # read from benchlib/spice.py
     _, text = page(case)
     assert "at niceness 7 (its NGSPICE_NICENESS;" in text
 

@@ -1,11 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/mismatch.py: the draw by hierarchical name, the netlist walk, the alter lines."""
+"""benchlib/mismatch.py: the draw by hierarchical name, the netlist walk, the alter lines."""
 import os
 
 import numpy as np
 import pytest
 
-from benches import mismatch, slices
+from benchlib import mismatch
+from benches import slices
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NESTED = """

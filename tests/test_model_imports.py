@@ -11,6 +11,8 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+# The packages above the model: the benches, their shared readers and runners, the records and explorations.
+BENCH_PACKAGES = ("benches", "benchlib", "records", "explore")
 
 
 def modules_after(statement):
@@ -54,12 +56,12 @@ def test_no_import_of_link_anywhere_in_the_file(path):
 
 
 def test_the_model_imports_no_bench():
-    mods = modules_after("import model.link, model.cosim, model.study, model.replay")
+    mods = modules_after("import model.link, model.cosim, model.study")
     assert "model.cocotb_run" in mods
-    assert not [m for m in mods if m.split(".")[0] == "benches"]
+    assert not [m for m in mods if m.split(".")[0] in BENCH_PACKAGES]
     for f in sorted(os.listdir(os.path.join(ROOT, "model"))):
         if f.endswith(".py"):
-            bad = [n for n in imported_names(os.path.join("model", f)) if n.split(".")[0] == "benches"]
+            bad = [n for n in imported_names(os.path.join("model", f)) if n.split(".")[0] in BENCH_PACKAGES]
             assert not bad, f"model/{f} imports {bad}"
 
 

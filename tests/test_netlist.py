@@ -1,9 +1,9 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/netlist.py: cards, subcircuits, instances and devices read from a known netlist; garbled netlists
+"""benchlib/netlist.py: cards, subcircuits, instances and devices read from a known netlist; garbled netlists
 raise."""
 import pytest
 
-from benches import netlist
+from benchlib import netlist
 
 KNOWN = """* a known netlist: two subcircuits, continuations, comments and parameters
 .subckt pair inp inn out vdd vss w=2

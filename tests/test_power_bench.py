@@ -6,7 +6,7 @@ import os
 import pytest
 
 from benches import lane, power
-from benches import netlist as reader
+from benchlib import netlist as reader
 
 CIRCUITS = os.path.join(power.ROOT, "circuits")
 LEAVES = ("rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "strongarm", "sr_latch", "cal_ref",

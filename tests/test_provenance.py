@@ -1,12 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/provenance.py: a run's commit and dirty flag from known checkouts, and a reader that fails on a
+"""benchlib/provenance.py: a run's commit and dirty flag from known checkouts, and a reader that fails on a
 missing or garbled record."""
 import json
 import subprocess
 
 import pytest
 
-from benches import provenance
+from benchlib import provenance
 
 
 def _repo(path):

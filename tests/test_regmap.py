@@ -910,7 +910,7 @@ def project_imports(src):
     imported += ["." if n.level else n.module for n in ast.walk(tree) if isinstance(n, ast.ImportFrom)]
     if not imported:
         raise ValueError("the source imports nothing")
-    return [m for m in imported if m == "." or m.split(".")[0] in ("model", "benches", "docs", "tests")]
+    return [m for m in imported if m == "." or m.split(".")[0] in ("model", "benches", "benchlib", "records", "explore", "docs", "tests")]
 
 
 def test_the_map_imports_no_module_of_the_project():

@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""model/replay.py: latch bits through the RTL's receive datapath in Icarus (benches/logic/tb_replay.sv).
+"""benches/replay.py: latch bits through the RTL's receive datapath in Icarus (benches/logic/tb_replay.sv).
 
 Ideal thermometer codes of a PAM4 PRBS7 with known answers: the RTL decides every symbol at the design's
 fixed latency, its checker locks and counts; a flipped symbol is counted; a slip of the input by one capture
@@ -7,7 +7,8 @@ cycle gives errors; bad input fails."""
 import numpy as np
 import pytest
 
-from model import equaliser, prbs, replay
+from benches import replay
+from model import equaliser, prbs
 
 CODE_OF_LEVEL = np.array([1, 3, 4, 6])          # a level index -> a code between its thresholds
 

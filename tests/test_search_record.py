@@ -1,12 +1,12 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/search_record.py: the arrangements it measures, the largest difference it reports, and its reading of
+"""records/search_record.py: the arrangements it measures, the largest difference it reports, and its reading of
 a lane point's folder (no ngspice)."""
 import json
 
 import numpy as np
 import pytest
 
-from benches import search_record as sr
+from records import search_record as sr
 from benches import slices
 
 

@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""benches/spice.py, the project's one ngspice runner: it judges the log, not the exit code alone.
+"""benchlib/spice.py, the project's one ngspice runner: it judges the log, not the exit code alone.
 
 Fake ngspice executables print known logs (one of them its own niceness); one small RC deck runs in the real
 ngspice at two niceness values."""
@@ -11,7 +11,7 @@ import sys
 
 import pytest
 
-from benches import spice
+from benchlib import spice
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
@@ -91,7 +91,7 @@ def test_ngspice_runs_at_its_niceness_and_its_cpu_is_accounted(tmp_path, monkeyp
 def test_a_bench_above_the_niceness_is_not_lowered(tmp_path):
     """From a process at niceness 12 the step is 0: the run stays at 12 (it could not go lower)."""
     code = ("import os, sys; sys.path.insert(0, sys.argv[1]); os.nice(12 - os.nice(0)) if os.nice(0) < 12 "
-            "else None; from benches import spice; print(spice.ngspice_command('d.sp')[1:3], os.nice(0))")
+            "else None; from benchlib import spice; print(spice.ngspice_command('d.sp')[1:3], os.nice(0))")
     out = subprocess.run([sys.executable, "-c", code, ROOT], capture_output=True, text=True, check=True).stdout
     step, level = out.rsplit(" ", 1)
     assert step == "['-n', '0']" and int(level) >= 12

@@ -2,7 +2,7 @@
 """Tests of model/study.py: the crossing of the SER target, the study's flash of B bits against the built
 flash, its exact code probabilities, the design-point SER against model.link.evaluate's, the comparators'
 error at their references and the calibration there, the worst over draws, zero-forcing taps on three bits;
-and of benches/study.py: it writes docs/ only from a tree without uncommitted changes."""
+and of records/study.py: it writes docs/ only from a tree without uncommitted changes."""
 import importlib.util
 import json
 import os
@@ -469,10 +469,10 @@ def test_zero_forcing_opens_the_unquantised_eye_and_changes_no_code_decision(res
         study.equalised_eye(pt, [0, 64, 0, 0], 3)
 
 
-# ------------------------------------------------------------------ benches/study.py: docs/ from a clean tree only
+# ------------------------------------------------------------------ records/study.py: docs/ from a clean tree only
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location("study_bench", os.path.join(ROOT, "benches", "study.py"))
+_spec = importlib.util.spec_from_file_location("study_bench", os.path.join(ROOT, "records", "study.py"))
 bench = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(bench)
 

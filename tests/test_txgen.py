@@ -5,7 +5,8 @@ import os
 import numpy as np
 import pytest
 
-from benches import spice, txgen
+from benchlib import spice
+from benches import txgen
 
 # a known sequence that has every level and every kind of step (up, down, by one, two and three levels,
 # and repeats)

@@ -4,7 +4,7 @@
 // idryx_capture -> idryx_ffe -> idryx_dfe -> idryx_prbs7's checker, with frozen taps, as idryx_rx wires them
 // (the taps in force as idryx_sslms registers them: the odd multiples of each tap, 3*d1 and the flag).
 // It is how the transistor lane's codes reach the RTL: benches/lane.py writes the SR latches' bits of each
-// capture cycle, model/replay.py runs this bench and reads what it writes.
+// capture cycle, benches/replay.py runs this bench and reads what it writes.
 //
 // Plusargs: +therm=FILE   one line a capture cycle, the 28 latch bits as 7 hex digits (therm[7*s+i])
 //           +cycles=N     capture cycles in FILE (at most MAX_CYCLES)

@@ -18,7 +18,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines  # noqa: E402
+from benchlib import figure_lines  # noqa: E402
 
 BENCHES = ("ctle", "th", "ladder", "clk", "comparator")
 FILES = {"ctle": ("afe_ac_long.txt", "afe_ac_short.txt"), "th": ("th_ac.txt",)}

@@ -18,7 +18,7 @@ on a copy (tests/test_make_ci_time.py's `case` fixture). The known answers (TIME
     ctle_long_caps_tenth passed, 640.2 s (model at tt 600.5 s, at ss 630.0 s); trim_bus_reversed error,
     with no report of its own;
   - each command point of the spec part (lane at tt and ss, model and offset at tt) holds a provenance.json of
-    commit 1234abc, a clean tree (PROVENANCE; benches/provenance.py's keys, with made-up versions);
+    commit 1234abc, a clean tree (PROVENANCE; benchlib/provenance.py's keys, with made-up versions);
   - .ci/run of commit 1234abc on 8 cores, exit 0: installs 40.0, channels 2.5, rtl 21.5, unit 158.0,
     signoff 4800.0, total 5030.0 s.
 """

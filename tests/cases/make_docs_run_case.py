@@ -19,7 +19,7 @@ that docs/make_tables.py reads, only what it reads:
     of spec/logic/tt/closed_loop.json and unreachable.json the keys that the logic table reads;
   - of report.json its version, verdict and the spec check (status, seconds, items);
 and writes a provenance.json into each command point: COMMIT, a clean tree, and the ngspice, kit and Python
-versions of the machine that cuts the case (benches/provenance.py's collect(), the machine that ran RUN).
+versions of the machine that cuts the case (benchlib/provenance.py's collect(), the machine that ran RUN).
 """
 import json
 import os
@@ -29,7 +29,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, provenance  # noqa: E402
+from benchlib import figure_lines, provenance  # noqa: E402
 
 DEST = os.path.join(ROOT, "tests", "cases", "docs_run")
 CORNERS = ("tt", "ss", "ff")

@@ -6,7 +6,7 @@ project with known figures (no simulation), for docs/make_short.py's tests.
 
 It writes spec/lane/tt/ as `IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt` leaves
 it, cut to what docs/make_short.py reads: provenance.json (a known commit, abc1234, of a clean tree; the
-other keys as benches/provenance.py writes them, with made-up versions), command.log (the bench's figures,
+other keys as benchlib/provenance.py writes them, with made-up versions), command.log (the bench's figures,
 every one a distinct value),
 header.spice (corner tt), model_out.json (the settings and the model's figures that are read), four piece decks
 lane0/run.sp to lane3/run.sp (the lines that name the channel and the CTLE setting), and replay/therm.hex and

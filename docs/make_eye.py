@@ -2,7 +2,7 @@
 # SPDX-License-Identifier: Apache-2.0
 """Plots the eye at the track-and-hold input (the CTLE's differential output) from one lane bench run.
 
-    .venv/bin/python benches/plot_eye.py RUN_FOLDER OUT.png
+    .venv/bin/python docs/make_eye.py RUN_FOLDER OUT.png
 
 RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner: build/signoff/idryx/spec/lane/tt after
 `signoff run signoff/idryx.toml` (make test), build/signoff/idryx.sim.lane/spec/lane/tt after `signoff sim
@@ -10,7 +10,7 @@ signoff/idryx.toml lane --corner tt` (make lane). It reads each piece's lane_ana
 model's sampling phase from model_out.json, folds the counted symbols over two UI centred on each
 sampling instant, and marks the sampled values with the smallest PAM4 eye height between them (the same
 measurement as the bench's eye_th_in_mv). Its caption names the run's commit and whether the tree had
-uncommitted changes from the lane point's provenance.json (benches/provenance.py), never from the checkout
+uncommitted changes from the lane point's provenance.json (benchlib/provenance.py), never from the checkout
 that plots it. Fails, writing nothing, when a file, a column or the provenance is missing.
 """
 import json
@@ -25,7 +25,8 @@ import numpy as np  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import lane, provenance  # noqa: E402
+from benchlib import provenance  # noqa: E402
+from benches import lane  # noqa: E402
 from model import measure, prbs  # noqa: E402
 
 
@@ -33,7 +34,7 @@ def caption(run, corner, prov):
     """The figure's foot line: the bench, the run's tree and the folder read."""
     folder = os.path.relpath(run, ROOT) if os.path.isabs(run) else run
     return (f"lane bench at {corner} (signoff run signoff/idryx.toml), {provenance.describe(prov)};\n"
-            f"run folder {folder}; benches/plot_eye.py")
+            f"run folder {folder}; docs/make_eye.py")
 
 
 def main(run, out):
@@ -79,5 +80,5 @@ def main(run, out):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        sys.exit("usage: plot_eye.py RUN_FOLDER OUT.png")
+        sys.exit("usage: make_eye.py RUN_FOLDER OUT.png")
     main(sys.argv[1], sys.argv[2])

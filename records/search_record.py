@@ -16,7 +16,7 @@ This script measures one slice of a lane point's run folder at the logic's trims
 the first searches ran it and in each changed arrangement, and prints the largest difference of each from the
 first (mV). It exits non-zero when any difference exceeds TOLERANCE_V (half a millivolt) or a run fails.
 
-    .venv/bin/python benches/search_record.py RUN_FOLDER OUT_FOLDER [--slice S]
+    .venv/bin/python records/search_record.py RUN_FOLDER OUT_FOLDER [--slice S]
 
 RUN_FOLDER: a lane bench point (for example build/signoff/idryx/spec/lane/tt after a sign-off run): its
 model_out.json (the logic's trims, the second probe's codes and thresholds, the span), block_figures.json
@@ -33,7 +33,8 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benches import figure_lines, netlist, slices, spice  # noqa: E402
+from benchlib import figure_lines, netlist, spice  # noqa: E402
+from benches import slices  # noqa: E402
 from model import lanespec  # noqa: E402
 
 HALF_V = 0.002                # the fine bracket about the run's threshold at the logic's trims
@@ -82,7 +83,7 @@ def largest_differences(thr, names=None):
 
 
 def header_params(path, names):
-    """{name: value} of the corner header's .param cards (benches/netlist.py's params) for `names`; each must be
+    """{name: value} of the corner header's .param cards (benchlib/netlist.py's params) for `names`; each must be
     there, and a number."""
     if not os.path.isfile(path):
         raise RecordError(f"{path} is missing")

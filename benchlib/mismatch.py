@@ -18,20 +18,20 @@ so a device gets the same offset in every bench whose deck gives it the same hie
 else the netlist holds or in which order; a change of seed gives a fresh, independent draw.
 
 Hierarchical names come from the netlists themselves (`devices`): the subcircuit definitions of the cells
-and parents are read (benches/netlist.py), and every N device reached from a top instance is listed with its
+and parents are read (benchlib/netlist.py), and every N device reached from a top instance is listed with its
 path. A line that
 can't be read as a device or instance, a subcircuit that is used but not defined, or a top with no device
 raises MismatchError (a check that can't run fails).
 
 The lane, offset and power benches simulate a merged copy of the cells, each group of parallel unit devices
-as one instance at the mean of its units' draws (benches/merged.py); every unit is still drawn here by its own
+as one instance at the mean of its units' draws (records/merged.py); every unit is still drawn here by its own
 hierarchical name.
 """
 import hashlib
 import re
 from statistics import NormalDist
 
-from benches import netlist
+from benchlib import netlist
 
 _UNIT = NormalDist(0.0, 1.0)
 
@@ -55,7 +55,7 @@ def draw(seed, name, sigma):
 @netlist.reraise_as(MismatchError)
 def subcircuits(*texts):
     """{subckt name: (devices [(name, model)], instances [(name, subckt)])} from netlist texts (read by
-    benches/netlist.py; names in lower case). Every N card of a subcircuit is a device and every X card an
+    benchlib/netlist.py; names in lower case). Every N card of a subcircuit is a device and every X card an
     instance; other elements and dot cards are left out."""
     subs = {}
     for name, sub in netlist.subcircuits(*texts).items():

@@ -1,6 +1,6 @@
 # SPDX-License-Identifier: Apache-2.0
 """The project's one reader of figure lines: the `name = number` lines that ngspice's print and echo commands
-and the command benches print, read by benches/spice.py from a run's log and by the docs generators from the
+and the command benches print, read by benchlib/spice.py from a run's log and by the docs generators from the
 benches' logs. It imports nothing of the project (no ngspice), so that docs/*.py can import it alone.
 
 An assignment line: optional blanks, a name (a letter or `_`, then letters, digits and `_`), `=` with optional

@@ -10,9 +10,9 @@ hold (ngspice with ASAP7 can stop with exit code 0 after an abort, so the log is
     ("Transient op started"), whose state is not the circuit's operating point (a failed gmin stepping that
     source stepping then completes is a converged operating point);
   - every figure named in `expect` is printed as `name = number`.
-It returns the figures printed as `name = number` lines (benches/figure_lines.py; the last value of each name).
+It returns the figures printed as `name = number` lines (benchlib/figure_lines.py; the last value of each name).
 
-Every ngspice run that the benches start goes through ngspice_command (run, and benches/merge_check.py's
+Every ngspice run that the benches start goes through ngspice_command (run, and records/merge_check.py's
 run_measured) and so runs at niceness NGSPICE_NICENESS (10), below the rest of the sign-off run, which runs
 at 0. Why: `signoff run` runs up to eight bench points at once and counts a command bench as one core however
 many processes it starts; the lane bench fans each point out to four or more ngspice runs, and the model and
@@ -32,7 +32,7 @@ accounts (CPU_S), is ngspice itself. Not a preexec_fn with os.nice: Python's sub
 (Popen, preexec_fn) calls it unsafe in a process with threads, and the lane, power and model benches start
 their runs from thread pools. The decks that signoff runs itself (the deck benches rl, ctle, comparator and
 the others) are not started here and run at signoff's own niceness; the benches' Icarus runs (the logic
-bench, the RTL's training through cocotb, model/replay.py) start one at a time, fan nothing out, and stay at
+bench, the RTL's training through cocotb, benches/replay.py) start one at a time, fan nothing out, and stay at
 the bench's niceness. No bench starts Verilator, and no deck runs d_cosim.
 """
 import os
@@ -41,7 +41,7 @@ import shutil
 import subprocess
 import threading
 
-from benches import figure_lines
+from benchlib import figure_lines
 
 FAILURE = re.compile(r"(^|\s)(error|fatal)\b|aborted|timestep too small", re.I)
 # A singular-matrix warning followed by completed gmin stepping is a converged operating point (the trim

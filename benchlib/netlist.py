@@ -12,7 +12,7 @@ title=True (a deck's first line is its title, whatever it holds).
   - a physical line whose first non-blank character is `+` continues the card before it: its text after the
     `+` is appended after one blank. A continuation with no card before it, or right after a comment or blank
     line, raises NetlistError (ngspice would skip the comment; no netlist of the project writes one, and a card
-    is then one unbroken run of physical lines, which benches/merged.py copies as written).
+    is then one unbroken run of physical lines, which records/merged.py copies as written).
 Cards keep their case; the readers below say where they lower-case.
 
 Words and parameters (`words_and_params`): a card is its positional words, then its parameters `name=value`

@@ -1,0 +1,171 @@
+# SPDX-License-Identifier: Apache-2.0
+"""What the transistor command benches (the model bench, the lane bench, the power bench) share at one corner.
+
+Each runs under signoff in its own $SIGNOFF_DIR, with the corner's header and cells in $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. This module gives them: the environment's values (env, a missing one fails), the plain
+bench decks read as bodies (deck_body, with_control_lines), the one ngspice runner with its failure as the
+bench's (run_ngspice, benchlib/spice.py's rules judge the log), the block simulations at the corner side by
+side (block_simulations: model/blocks.py's BLOCK_BENCHES, each a plain deck with the corner's header and
+cells) and the model's inputs gathered from them (gather_inputs), start (both of those, with the figures
+written to block_figures.json), the CPU seconds of each phase (Phases), and the printed figures (print_figures,
+print_cpu). Progress goes to stderr (say), never in the `name = number` form.
+"""
+import json
+import os
+import resource
+import shutil
+import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from benchlib import netlist, spice  # noqa: E402
+from model import blocks  # noqa: E402
+
+
+class BenchError(RuntimeError):
+    """A step of a bench failed; the bench exits non-zero."""
+
+
+def say(msg, who="lane"):
+    """Progress to stderr, never in the `name = number` form, each line led by the bench's name."""
+    sys.stderr.write(f"{who}: " + msg.replace("=", ":") + "\n")
+    sys.stderr.flush()
+
+
+def env(name):
+    val = os.environ.get(name)
+    if not val:
+        raise BenchError(f"environment variable {name} is not set (run through signoff)")
+    return val
+
+
+def deck_body(path):
+    """A bench deck's circuit without its title line and final .end."""
+    if not os.path.isfile(path):
+        raise BenchError(f"bench deck {path} is missing")
+    text = open(path).read()
+    if not text.splitlines():
+        raise BenchError(f"bench deck {path} is empty")
+    return netlist.deck_body(text)
+
+
+def run_ngspice(folder, deck_text, expect):
+    """benchlib.spice.run in `folder` (its rules judge the log); its failure fails the bench."""
+    try:
+        return spice.run(folder, deck_text, expect, sourcepath=ROOT)
+    except spice.SpiceError as exc:
+        raise BenchError(str(exc)) from exc
+
+
+def header_and_cells():
+    header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
+    for p in (header, netlist):
+        if not os.path.isfile(p):
+            raise BenchError(f"{p} is missing")
+    return f".include {header}\n.include {netlist}\n"
+
+
+def with_control_lines(body, lines):
+    """A deck body with `lines` put first in its .control block (e.g. mismatch alters before every analysis)."""
+    if not lines:
+        return body
+    rows = body.splitlines()
+    at = [k for k, r in enumerate(rows) if r.strip().lower() == ".control"]
+    if len(at) != 1:
+        raise BenchError("a deck that takes control lines needs exactly one .control block")
+    return "\n".join(rows[:at[0] + 1] + list(lines) + rows[at[0] + 1:])
+
+
+def block_simulations(work, control_lines=None):
+    """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
+    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench)."""
+    pre = header_and_cells()
+    control_lines = control_lines or {}
+
+    def one(name):
+        folder = os.path.join(work, "blocks", name)
+        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
+        text = f"* lane block simulation: {name}\n{pre}{body}"
+        figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
+        for f in blocks.BLOCK_FILES[name]:
+            if not os.path.isfile(os.path.join(folder, f)):
+                raise BenchError(f"block bench {name} wrote no {f}")
+        return name, folder, figs
+
+    with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
+        results = list(pool.map(one, blocks.BLOCK_BENCHES))
+    figures, folders = {}, {}
+    for name, folder, figs in results:
+        figures.update(figs)
+        folders[name] = folder
+    # the track-and-hold's tracking delay, from the th bench's track-mode transfer (the sampling instant's
+    # definition, model/blocks.py's bench_clock_fall_s)
+    f, h = blocks.read_ac(os.path.join(folders["th"], blocks.AC_FILES["th"]))
+    figures["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
+    return figures, folders
+
+
+def gather_inputs(work, folders):
+    """Copies the block simulations' data files into one folder for the model."""
+    inputs = os.path.join(work, "model_inputs")
+    os.makedirs(inputs, exist_ok=True)
+    for name, files in blocks.BLOCK_FILES.items():
+        for f in files:
+            shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
+    return inputs
+
+
+class Phases:
+    """CPU seconds a phase of the bench: the ngspice runs under the phase's folders (benchlib/spice.py's
+    record of each run) and, for the phases that run no ngspice (the RTL's training), this process's
+    children's CPU seconds over the phase."""
+
+    def __init__(self, work):
+        self.work = work
+        self.cpu = {}
+        self.lock = threading.Lock()
+
+    def spice(self, name, *folders):
+        got = sum(spice.cpu_seconds(os.path.join(self.work, f)) for f in folders)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + got
+
+    def children(self, name, before):
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with self.lock:
+            self.cpu[name] = self.cpu.get(name, 0.0) + (now.ru_utime + now.ru_stime) - before
+
+    @staticmethod
+    def mark():
+        now = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return now.ru_utime + now.ru_stime
+
+
+def start(work, control_lines=None):
+    """The benches' first step: the block simulations at this corner (block_simulations, `control_lines` as
+    there), their CPU seconds as the phase "blocks", the model's inputs (gather_inputs) and the figures in
+    work/block_figures.json. Returns (figures, inputs, phases)."""
+    phases = Phases(work)
+    figures, folders = block_simulations(work, control_lines)
+    phases.spice("blocks", "blocks")
+    inputs = gather_inputs(work, folders)
+    with open(os.path.join(work, "block_figures.json"), "w") as fh:
+        json.dump(figures, fh, indent=1, sort_keys=True)
+    return figures, inputs, phases
+
+
+def print_figures(figs):
+    for name, val in figs.items():
+        print(f"{name} = {val}")
+
+
+def print_cpu(phases):
+    """Each phase's CPU seconds and their sum (cpu_s), and this process's own."""
+    for name, val in phases.cpu.items():
+        print(f"cpu_s_{name} = {val:.1f}")
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    print(f"cpu_s_bench_process = {own.ru_utime + own.ru_stime:.1f}")
+    print(f"cpu_s = {sum(phases.cpu.values()) + own.ru_utime + own.ru_stime:.1f}")

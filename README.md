@@ -74,7 +74,7 @@ the run fails the generator, and then no page changes. Only a last line of **SIG
 figure is pre-layout: the schematic's every block in transistors with junction areas and estimated wire loads,
 nothing extracted; the flow's rows are the logic synthesised by the stock flow (the constraints) or routed by it and
 timed on the flow's own extraction. In the transistor benches every device carries a threshold offset drawn by its
-hierarchical name (`benches/mismatch.py`), the same device the same offset in every bench; the power bench runs
+hierarchical name (`benchlib/mismatch.py`), the same device the same offset in every bench; the power bench runs
 nominal devices. A count of a few hundred bits proves no low error rate: the SER figures are the model's estimates,
 with the noise and jitter that their rows name. The same run's figures at every corner, block by block:
 `docs/datasheet.md`; what moved since earlier runs: `docs/changelog.md`.
@@ -146,7 +146,7 @@ around the fitted model (about a minute), then 544 bits of the transistor lane i
 the thresholds at the RTL's trims beside them (about 10 minutes of one core a piece, with no output while ngspice
 runs), then the lane's codes through the RTL; its last lines give each row that it bears and each phase's CPU
 seconds. Its run folder is `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms, `offset_table.md` and
-`model_out.json`); `benches/plot_eye.py RUN_FOLDER OUT.png` draws the eye from it.
+`model_out.json`); `docs/make_eye.py RUN_FOLDER OUT.png` draws the eye from it.
 
 The make targets (the Makefile's header says each in full). Each time is the one recorded for that target, with
 the run that it comes from; "not recorded" where none is.

@@ -3,7 +3,7 @@
 A design note and an exploration. The blocks it designed are now product cells: `circuits/cal_ref.sp` (a
 leaf, a sign-off cell), `circuits/th_slice.sp` with the pair's ports `calp caln`, `circuits/adc_slice.sp`
 passing them, and `circuits/rx_lane.sp` with one cal_ref (`xlane.xcal`) on the ladder's span bits and seven
-ports `ksel0 .. ksel6` after `vdd vss`; the exploration's script (`benches/explore/calref.py`) runs on those
+ports `ksel0 .. ksel6` after `vdd vss`; the exploration's script (`explore/calref.py`) runs on those
 cells, and only the trim variant that `calref.py --balance-fins N` writes stays in the exploration. The
 exploration's figures below were made on the candidate cells from which the product cells were copied, device
 for device (the same names, sizes and nets, so the same mismatch draws); it has not been run again on the
@@ -119,7 +119,7 @@ matter of layout and unit size, not modelled here. The pair's common mode is a r
 
 ## The pair's DC bench
 
-`benches/calref.sp` (a plain deck, not in the sign-off configuration): cal_ref as rx_lane holds it, its pair on
+`records/calref.sp` (a plain deck, not in the sign-off configuration): cal_ref as rx_lane holds it, its pair on
 four th_slices with cal = vdd (tracking, their follower bias from bias_gen), their CTLE inputs at +0.1 V
 differential (0.55 / 0.45 V through 133 Ω a leg) that the pair must keep out, nominal devices; operating
 points at every span code and k, each against the string's resistor ratio. Run at tt on commit 9637096's
@@ -127,7 +127,7 @@ cells, with the header and cells of a sign-off th run ahead of the deck:
 
     signoff sim signoff/idryx.toml th --corner tt --out build/th
     # build/calref_dc/run.sp: a title line, the th run's deck (build/th/spec/th/tt/run.sp) up to its
-    #   `.include cells.spice`, that include, then benches/calref.sp from its second line;
+    #   `.include cells.spice`, that include, then records/calref.sp from its second line;
     # build/calref_dc/cells.spice: the th run's cells.spice, then circuits/cal_ref.sp and circuits/bias_gen.sp
     #   without their `.include junctions.inc` line; the th run's spice/.spiceinit beside them
     cd build/calref_dc && ngspice -b run.sp
@@ -151,16 +151,16 @@ the figure's definition expects.
 
 Command (each run folder holds its decks, logs and `calref.json`):
 
-    .venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3
+    .venv/bin/python explore/calref.py --out build/calref/tt_s2_span3
 
 The deck: slice 2 under the lane's hierarchical names (xlane.xs2, its clk_bufs, the candidate th_slice,
 seven product strongarms and sr_latches), the product ref_ladder as xlane.xlad at span code 3 (zero = 0),
 bias_gen as xlane.xafe.xbias, cal_ref as xlane.xcal; every device's threshold offset drawn by its name
-(`benches/mismatch.py`, seed 7001, 15 mV; the script checks that all 422 devices of the offset bench's
+(`benchlib/mismatch.py`, seed 7001, 15 mV; the script checks that all 422 devices of the offset bench's
 slice deck are in this one, with the same names, among its 540), the slice input from bench sources at
 the CTLE's output common mode with the lane's mismatch (the ctle bench run by the script: 0.50390 V)
 through 133 Ω a leg, as in the offset bench. It reuses `benches/slices.py`'s wrappers, timing and sources
-(`benches/offset.py`'s when the figures below were made; that bench is gone) and `benches/mismatch.py`'s
+(`benches/offset.py`'s when the figures below were made; that bench is gone) and `benchlib/mismatch.py`'s
 draws by importing them.
 
 - **SAR** with the pair at each comparator's target (cal = 1, ksel(k+3) = 1): one transient a trial code,

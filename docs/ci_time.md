@@ -65,7 +65,7 @@ CPU seconds printed: 15391.2 over 10 points; 9 points without.
 
 ## Who gets a core
 
-`signoff run` runs up to eight points at once and counts a command bench as one core however many processes it starts. benches/spice.py, in the tree of this generator, starts every ngspice run of the benches at niceness 10 (its NGSPICE_NICENESS; `nice -n` on the command line, which execs ngspice in the process whose CPU seconds the bench accounts), and the rest of the run stays at 0: the lane bench fans each point out to four or more ngspice runs and the model and power benches simulate too, while the flow bench's one-thread steps (synthesis, floorplan, global placement, the clock tree, global route) lie on the run's critical path. It changes only who gets a core first when every core is busy, never a result. The decks that signoff runs itself (the deck benches) and the Icarus runs start at the run's own niceness. This page does not read the niceness from the run: a run of a tree before NGSPICE_NICENESS ran its ngspice at 0 like the rest.
+`signoff run` runs up to eight points at once and counts a command bench as one core however many processes it starts. benchlib/spice.py, in the tree of this generator, starts every ngspice run of the benches at niceness 10 (its NGSPICE_NICENESS; `nice -n` on the command line, which execs ngspice in the process whose CPU seconds the bench accounts), and the rest of the run stays at 0: the lane bench fans each point out to four or more ngspice runs and the model and power benches simulate too, while the flow bench's one-thread steps (synthesis, floorplan, global placement, the clock tree, global route) lie on the run's critical path. It changes only who gets a core first when every core is busy, never a result. The decks that signoff runs itself (the deck benches) and the Icarus runs start at the run's own niceness. This page does not read the niceness from the run: a run of a tree before NGSPICE_NICENESS ran its ngspice at 0 like the rest.
 
 ## The flow's stages
 

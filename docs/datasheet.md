@@ -8,7 +8,7 @@ references), the model's, the power bench's, the flow's and the logic bench's, a
 rows, and each block bench's at tt, ss and ff: rl, ctle and comparator in their own points, th, clk and
 ladder as the model bench's block simulations of the same bench decks (nominal devices), every device with
 its source and drain junctions (the architecture page, "Junction areas"). The figures outside them name
-their own runs: the calibration pair's are from its DC bench (`benches/calref.sp`, tt, commit 9637096's
+their own runs: the calibration pair's are from its DC bench (`records/calref.sp`, tt, commit 9637096's
 cells; the design note "Calibration of each comparator at its own reference", "The pair's DC bench"), and
 the rest as each row or paragraph says. The block data in `tests/cases/blocks_tt/`, which the logic bench
 and the model's tests read, are still those of commit fe729e3, from before the junctions were counted. The
@@ -93,12 +93,12 @@ span 3 (3), phase code −6 (−7), eye at the track-and-hold input 98.4 mV (102
 with 2 mV rms of noise and 0.02 UI rms of jitter.
 
 `docs/eye_tt.png` is the eye at the track-and-hold input from the sign-off run's tt lane
-(`benches/plot_eye.py build/signoff/idryx/spec/lane/tt docs/eye_tt.png`, which `make docs` runs; its caption
+(`docs/make_eye.py build/signoff/idryx/spec/lane/tt docs/eye_tt.png`, which `make docs` runs; its caption
 names the run's commit).
 
 Mismatch: in the lane bench's transistors every device instance carries a threshold
 offset drawn by its hierarchical name from seed 7001 with the specification's 15 mV sigma
-(`benches/mismatch.py`; the power bench runs nominal devices). The lane bench measures its 28 comparators'
+(`benchlib/mismatch.py`; the power bench runs nominal devices). The lane bench measures its 28 comparators'
 thresholds at its corner, each at its own reference (at trim code 0 and at up to two probes of codes, which
 give each comparator's trim scale), the RTL calibrates each one at its reference on the model fitted there
 (through the calibration pair), and the transistor lane runs at those trims; the ctle
@@ -183,9 +183,9 @@ The calibration pair, from its DC bench (not in the sign-off run):
 
 | Figure | Value | Bench |
 |---|---|---|
-| calibration pair (cal_ref) against its resistor ratios, 28 span codes and k, at its outputs / at the followers' gates | within 2.91 µV / 2.98 µV | `benches/calref.sp` |
-| calibration pair's common mode against 0.7157·vdd; its outermost pair (span code 3, k = ±3); the pair in use (every ksel at 0) | within 2.75 µV; 251.3 mV; 0.501 V on both halves | `benches/calref.sp` |
-| cal_ref string current | 19.95 µA | `benches/calref.sp` |
+| calibration pair (cal_ref) against its resistor ratios, 28 span codes and k, at its outputs / at the followers' gates | within 2.91 µV / 2.98 µV | `records/calref.sp` |
+| calibration pair's common mode against 0.7157·vdd; its outermost pair (span code 3, k = ±3); the pair in use (every ksel at 0) | within 2.75 µV; 251.3 mV; 0.501 V on both halves | `records/calref.sp` |
+| cal_ref string current | 19.95 µA | `records/calref.sp` |
 
 The comparator bench holds the input and reference common mode at 0.245 V, the ladder's t4, and loads the
 comparator's outputs and the latch's qb with the slice's wires (one `{cwire}` each, as adc_slice has them).
@@ -201,7 +201,7 @@ search at a 1 ps ceiling gave a trim curve about 1 mV wider at its ends at tt (�
 | Figure | Value | Source |
 |---|---|---|
 | clocks | capture 2 GHz (4 × 7 latch bits a cycle), words of 16 symbols at 500 MHz (capture / 4) | `docs/logic.md` |
-| datapath latency, a word's codes to its decisions | fixed by the design: 92 symbols from the lane's capture cycle to the DFE's registered decisions as the closed-loop driver reads them (registered FFE, three DFE stages); the replay counts the decisions of word w against input word w from the DFE's first valid word | `model/cosim.py`, `model/replay.py`, tests |
+| datapath latency, a word's codes to its decisions | fixed by the design: 92 symbols from the lane's capture cycle to the DFE's registered decisions as the closed-loop driver reads them (registered FFE, three DFE stages); the replay counts the decisions of word w against input word w from the DFE's first valid word | `model/cosim.py`, `benches/replay.py`, tests |
 | sign-sign LMS | delayed by 6 words (the taps in force for word w are those after the updates of words 0 .. w − 7), the model's `train()` the same | `rtl/idryx_sslms.sv`, `model/equaliser.py` |
 | Verilator `--lint-only -Wall` on `idryx_rx` | clean | `make rtl` |
 | the stock OpenROAD flow (asap7), routed: cells, area, slack | the generated table "The logic's layout" above; `docs/layout.png` | `flow` bench of the sign-off run |

@@ -60,7 +60,7 @@ gradients that reach the accumulators in the D cycles after it (those of words e
 taps); `en` and `freeze` are read when a word's gradient reaches the accumulators, so the taps stop in the
 cycle that `en` falls. The fixed delay of the datapath as the closed-loop driver reads it (the lane's
 capture cycle to the DFE's registered decisions) is 92 symbols (`model/cosim.py` DATAPATH_DELAY_SYMBOLS; 44
-with the first cut). The transistor lane's replay (`model/replay.py`) counts words from the DFE's first
+with the first cut). The transistor lane's replay (`benches/replay.py`) counts words from the DFE's first
 valid word, so its latency in that count stays 0.
 Each module's header gives its widths and reset values; Verilator `--lint-only -Wall` is clean on the top.
 

@@ -138,7 +138,7 @@ whole piece (row 15): 1.98 CPU s a bit on the loaded machine, 1.66 at the unload
 unchanged deck (42 % fewer Newton iterations), 52 MB instead of 2.8 GB; largest difference 0.52 mV at the CTLE
 output and 0.46 mV held, the smallest eye 0.65 mV lower at both nodes (0.7 %), no PAM4 decision changed, two
 error-slicer latch bits changed on symbols within 0.4 mV of their switching point. The deck that `lane_deck`
-writes with these settings for the same piece, run through the bench's runner (`benches/spice.py`, whose log
+writes with these settings for the same piece, run through the bench's runner (`benchlib/spice.py`, whose log
 rules it passes) and read by `capture()`, gave latch and analog files identical byte for byte to row 15's and
 the same operating point (0.45162 V, 0.50078 V; 443.7 CPU s with the Python around it, 1.91 s a bit). Why
 2.5 ps and not 2: within the 1 mV tolerance with a factor of two to spare, and 13 % cheaper; 2 ps repeats the
@@ -188,19 +188,19 @@ Where matching matters the cells draw a device as N unit instances in parallel, 
 draw: the CTLE's tails (160 a side), input pair (50), error amplifier pair (60) and mirror (20) and tail (4),
 the track-and-hold's followers and tails (10 each, four slices) and bias_gen's two diodes (16 each). To first
 order N such units act as one instance of N times the size at the mean of their draws, so a bench could
-simulate each group as one instance (`benches/merged.py`: the groups are found by model, nets and instance
+simulate each group as one instance (`records/merged.py`: the groups are found by model, nets and instance
 parameters; the group's first unit is kept with `m = N` and gets the mean of its units' draws, each unit still
 drawn by its own hierarchical name). In the lane that is 1260 instances instead of 2009. This section records
 whether that holds. It does not, within the tolerance stated below, so the benches were not switched over
-(the switch `MERGED` in `benches/merged.py` is off, and the lane, offset and power benches simulate every
+(the switch `MERGED` in `records/merged.py` is off, and the lane, offset and power benches simulate every
 unit, as before; the design-failure note "Merged parallel units move the lane by more than the tolerance").
 
 **Runs.** Schematic, tt (0.7 V, 25 °C), seed 7001, 15 mV a device, at most two ngspice runs side by side on a
 machine shared with other jobs (load average about 6.4 on 8 cores when read). The corner's header came from
 `signoff sim signoff/idryx.toml ctle --corner tt --out build/ctle_tt`; then
 
-    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices   (the slices part as the script stood then; it has since gone with the slice decks' merged cells)
-    .venv/bin/python benches/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check ctle_nominal lane_nominal
+    .venv/bin/python records/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check mfactor ctle lane slices   (the slices part as the script stood then; it has since gone with the slice decks' merged cells)
+    .venv/bin/python records/merge_check.py build/ctle_tt/spec/ctle/tt build/merge_check ctle_nominal lane_nominal
 
 (the script of commit 5192300; the first command ran just before that commit, with the same code but for the
 reading of peak memory and the two nominal parts; the cells are `circuits/` in the sign-off configuration's
@@ -301,7 +301,7 @@ decks at tt: 163 to 284 of 2 956 to 5 530 iterations).
 | The warm-up cycle's edge at 0.1 ns, not 0.3 ns (the circuit sits at its operating point until then). | The table below |
 | The model's threshold at code 0 is the second probe's threshold less its predicted shift where the second probe did not measure the scale (its code's shift under 4 mV), so that the model passes through every second probe's threshold (`anchored_thr0`); elsewhere it is the measured one, as before. | Where the scale was measured the two are the same number; elsewhere the model at the second probe's code is the threshold measured there |
 
-**The record.** `.venv/bin/python benches/search_record.py build/signoff/idryx/spec/lane/C build/search_record/C`
+**The record.** `.venv/bin/python records/search_record.py build/signoff/idryx/spec/lane/C build/search_record/C`
 on the folders of the sign-off run at 1076b17 (its lane points at tt, ss and ff, at that run's trims and second
 probe codes), run from the tree that became b1d7b22 (its benches/slices.py but for a comment): slice 0's
 thresholds at the logic's trims, each bisected to 0.0156 mV (±2 mV about that run's threshold, 8 steps), in the

@@ -1,13 +1,13 @@
 # Merged parallel units move the lane by more than the tolerance
 
 **Status.** Open: the merged decks missed the tolerance set before the runs, the benches are not switched over
-(`benches/merged.py`, `MERGED = False`), and the power bench's operating point with the merged cells is not
+(`records/merged.py`, `MERGED = False`), and the power bench's operating point with the merged cells is not
 traced.
 
 **Tried.** The lane bench's transient costs about 3 CPU s a simulated bit at tt, most of it the evaluation of
 its 2009 BSIM-CMG instances, of which 776 are unit devices in 27 parallel groups (the CTLE's, the four
 track-and-holds' followers and tails, bias_gen's diodes): merged, 1260 instances. To first order N parallel units with their own
-threshold draws act as one instance of N times the size at the mean of their draws. `benches/merged.py` writes
+threshold draws act as one instance of N times the size at the mean of their draws. `records/merged.py` writes
 a merged copy of a deck's cells (each group its first unit with `m = N`; ngspice's OSDI BSIM-CMG honours the
 multiplier exactly) and gives each merged device the mean of its units' draws. Shown on block benches and one
 lane piece at tt (schematic, seed 7001, 15 mV a device; the runs and every figure: the lane-cost page, "Merged
@@ -30,7 +30,7 @@ and the term does not cancel. The followers' groups are 10 units, whose spreads 
 value shifts by its own −1.0 to +1.3 mV. The CTLE's groups give −0.44 mV of offset and 0.66 % of gain at its
 output.
 
-**State.** Not fixed: the benches were not switched over (`MERGED` off in `benches/merged.py`); the lane, offset
+**State.** Not fixed: the benches were not switched over (`MERGED` off in `records/merged.py`); the lane, offset
 and power benches simulate every unit as before, and CI gains no room from this. Not tried: a merged offset
 that matches each group's current at its operating point rather than the mean draw (it would still miss the
 term's dependence on the signal), merging only the CTLE's large groups (its −0.44 mV and 0.66 % alone give

@@ -6,7 +6,7 @@ sign-off run at bcee8d2 is 7.52 mV at tt (the datasheet's offset_trimmed row, wh
 this note's 4 mV aim.
 
 **Seen.** The exploration of the design note "Calibration of each comparator at its own reference"
-(`.venv/bin/python benches/explore/calref.py --out build/calref/tt_s2_span3`, tt, schematic, slice 2 of
+(`.venv/bin/python explore/calref.py --out build/calref/tt_s2_span3`, tt, schematic, slice 2 of
 the lane with its drawn mismatch, seed 7001, 15 mV a device, span code 3): each comparator's trim found
 by SAR with a calibration pair at its own threshold, then its threshold in use bisected at the found code
 and at the code above. Worst residue 5.16 mV (k = -3: -5.16 mV, trim step there 7.69 mV a code; k = 0:

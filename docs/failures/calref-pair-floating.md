@@ -10,7 +10,7 @@ on both halves).
   dynamic gmin stepping), and the short-setting one stopped: `Dynamic gmin stepping failed`, `True gmin
   stepping failed`, `source stepping failed`, `Transient op failed, timestep too small` (trouble with node
   `xlane.cp`). An `op` of that deck (the bench's split-supply short-setting deck with its transient replaced by
-  `op`) failed the same way. The pair's DC bench (`benches/calref.sp`, tt) put the idle pair at 0.378 V (calp)
+  `op`) failed the same way. The pair's DC bench (`records/calref.sp`, tt) put the idle pair at 0.378 V (calp)
   and 0.362 V (caln), set by leakage alone.
 - Tried: the same `op` deck with the first cut's circuit (no cal_ref, the track-and-hold's short) converged
   by dynamic gmin stepping; with ksel3 at vdd (the pair held at the string's centre through the k = 0

@@ -3,11 +3,11 @@
 **Status.** Fixed: the common-mode loop and the unit devices are in `circuits/ctle.sp` and
 `circuits/bias_gen.sp`, with the figures under "Figures after" (output common mode sigma 3.2 mV, offset sigma
 3.8 mV at tt); of what it lists as left, the KLU operating point is handled in the benches
-(`benches/spice.py`, OP_OPTIONS) and the tails' headroom stays open (the README's results: the tails leave
+(`benchlib/spice.py`, OP_OPTIONS) and the tails' headroom stays open (the README's results: the tails leave
 saturation in the lane's transients, not repaired).
 
 **Seen.** An operating point of the whole `rx_lane` at tt with the specification's mismatch (15 mV one
-sigma of threshold a device instance, drawn by hierarchical name with `benches/mismatch.py`, seed 7001, every
+sigma of threshold a device instance, drawn by hierarchical name with `benchlib/mismatch.py`, seed 7001, every
 device of `xlane`, pads floating, all clocks high; schematic) put the CTLE's output common mode at 0.575 V
 against 0.501 V without mismatch (+74 mV) and gave a differential output offset of -9.7 mV. The largest draws
 were on the bias path: bias_gen's `nb_ctle` diode (2 fins) +13.3 mV, the CTLE's two tails (320 fins each)

@@ -17,7 +17,7 @@ instances); the operating point is 3 to 5 % of a transient. So 1 000 CPU s a cor
 against 194 at the start.
 
 **Attempt 1: the slice decks' step ceiling.** The trapezoidal rule's ceiling at 3 and 5 ps in place of 2.5 ps
-(`benches/search_record.py RUN OUT --only-ceilings --ceiling 3e-12 --ceiling 5e-12` on the lane points of the run
+(`records/search_record.py RUN OUT --only-ceilings --ceiling 3e-12 --ceiling 5e-12` on the lane points of the run
 at 1076b17; slice 0 at the logic's trims, bisected to 0.0156 mV): at 3 ps the thresholds moved by up to 0.484 /
 0.141 / 0.609 mV at tt / ss / ff (over half a millivolt at ff) for about 15 % fewer points; at 5 ps by 2.722 /
 0.844 mV at tt / ss, and at ff the transient stopped with "Timestep too small". Not taken (the page on the lane's
@@ -29,7 +29,7 @@ cost, "The threshold searches").
 mV only where a trim differs from the second probe's code (the rest keep that probe's threshold); a transient
 holding a cycle only for each comparator searched; the warm-up edge at 0.1 ns; the model through the second
 probe's thresholds. The record: every arrangement within 0.031 / 0.031 / 0.078 mV of the first searches' deck at
-tt / ss / ff (`benches/search_record.py`). Measured in the bench's measurement-only mode
+tt / ss / ff (`records/search_record.py`). Measured in the bench's measurement-only mode
 (`IDRYX_LANE_MEASURE=offsets signoff sim signoff/idryx.toml lane --corner C`, a scratch copy of the working tree,
 three corners side by side beside other runs, load about 16 on 8 cores): 1 199.8 / 1 187.6 / 1 266.8 CPU s.
 
