@@ -17,7 +17,8 @@ that docs/make_tables.py reads, only what it reads:
   - the lane bench's offset_table.md at each corner, whole;
   - of spec/model/tt/model_out.json the evaluation figures that the model's table reads (runs.CHANNEL.evaluate),
     of spec/logic/tt/closed_loop.json and unreachable.json the keys that the logic table reads;
-  - of report.json its version, verdict and the spec check (status, seconds, items);
+  - of report.json its version, verdict, whether the run had the release bars (`release`, where the report
+    holds it: the pages' first lines say it) and the spec check (status, seconds, items);
 and writes a provenance.json into each command point: COMMIT, a clean tree, and the ngspice, kit and Python
 versions of the machine that cuts the case (benchlib/provenance.py's collect(), the machine that ran RUN).
 """
@@ -102,7 +103,9 @@ def main(run, commit):
     spec = rep["checks"]["spec"]
     write_json(os.path.join(DEST, "report.json"),
                {"version": rep["version"], "verdict": rep["verdict"],
+                **({"release": rep["release"]} if "release" in rep else {}),
                 "checks": {"spec": {k: spec[k] for k in ("status", "seconds", "items")}}})
+    release = json.dumps(rep["release"]) if "release" in rep else "not in the report"
     with open(os.path.join(DEST, "README.md"), "w") as fh:
         fh.write(f"""# A cut of a real sign-off run's folder
 
@@ -110,8 +113,9 @@ Written by `.venv/bin/python tests/cases/make_docs_run_case.py RUN {commit}`; do
 the folder `build/signoff/idryx` of the clean-clone `.ci/run` at commit {commit} (verdict
 {rep['verdict']}), cut to what `docs/make_tables.py` (`make docs`) reads: the logs' figure lines (each name's
 last value), the lane bench's offset tables, the model's and the logic bench's JSON keys that the tables
-read, and report.json's verdict and spec check. No figure was changed. That run was made before the benches
-recorded their provenance: each command point's provenance.json here was written by the generator, with
+read, and report.json's verdict, its `release` ({release}) and its spec check. No figure was changed. That
+run was made before the benches recorded their provenance: each command point's provenance.json here was
+written by the generator, with
 commit {commit} and a clean tree as .ci/run recorded them for that run, and the ngspice, kit and Python
 versions of the machine that ran it. Read by `tests/test_make_tables.py`.
 """)
