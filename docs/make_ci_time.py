@@ -6,8 +6,10 @@
 
 RUN is the folder that `signoff run signoff/idryx.toml` left (build/signoff/idryx), CI_TIMES the phase times
 that .ci/run writes (build/ci_time.txt). It reads:
-  - RUN/report.json: the verdict and each check's status and seconds, and the faults' items; a missing or
-    garbled file (not JSON, no verdict, no checks, a check without its seconds) fails;
+  - RUN/report.json: the verdict and each check's status and seconds, the faults' items, and whether the run
+    had the release bars (signoff's `release`, true for `signoff run --release`; a report without it is said
+    not to say); a missing or garbled file (not JSON, no verdict, no checks, a check without its seconds, a
+    `release` neither true nor false) fails;
   - RUN/spec/BENCH/POINT/: one point (a corner, or a corner with its `at` values) of one bench. Its wall
     seconds run from the command file that signoff writes as the point starts (run.log.cmd for a deck,
     command.log.cmd for a command bench) to the last write of its log (run.log, command.log): the files'
@@ -41,6 +43,13 @@ that .ci/run writes (build/ci_time.txt). It reads:
     iterations of the detailed router"; one without route_runs or route_iterations, with iteration lines
     other than 1 .. route_iterations, with more runs than iterations, a value that is not a whole number or
     a name printed twice, fails.
+The page's section "The make targets" gives each target of the Makefile that CI runs its time in this run
+from the records above (CI_TARGETS): .ci/run's phases from CI_TIMES (venv in the installs, channels, rtl,
+unit, signoff, and make test as its phases together), and for the targets that run one bench point (lane
+and model at tt, logic, constraints and flow), with the power bench, which no target runs alone (CI_BENCHES),
+that point's wall and CPU seconds in the sign-off run ("not in this run" where it has no such point); the
+targets that CI does not run (NOT_IN_CI) are listed with the page that records their last run, if any, and
+no time.
 The page also sets this run's .ci/run total and its flow, lane and power points' figures beside those of the
 design review's clean-clone run at 8c8f04d (REVIEW_LEDGER, typed in from the review), "not in this run" where
 this run has no such point or figure.
@@ -109,6 +118,8 @@ def read_report(path):
             raise CiTimeError(f"{path}: check {name} has no seconds")
         if not isinstance(chk.get("status"), str) or not isinstance(chk.get("items", []), list):
             raise CiTimeError(f"{path}: check {name} has no status or a garbled item list")
+    if "release" in rep and not isinstance(rep["release"], bool):
+        raise CiTimeError(f"{path}: release = {json.dumps(rep['release'])} is neither true nor false")
     return rep
 
 
@@ -371,6 +382,88 @@ REVIEW_LEDGER = (
 )
 
 
+# The Makefile's targets (its .PHONY lists; tests/test_make_ci_time.py holds the two to each other). Those that
+# CI runs, each with the record of its time: ("phase", P) for .ci/run's phase P of CI_TIMES (`make test` times
+# its own phases), ("test", None) for make test's phases together, ("point", BENCH) for the bench point that
+# the target runs alone, at its corner tt, which the sign-off run runs beside the others, ("untimed", None) for
+# a step that make test runs without timing it. (target, what CI runs, the record.)
+CI_TARGETS = (
+    ("venv", ".ci/run's installs phase: the apt packages, the tools' checks, then `make venv`",
+     ("phase", "installs")),
+    ("channels", "make test's phase `make channels`", ("phase", "channels")),
+    ("rtl", "make test's phase `make rtl`", ("phase", "rtl")),
+    ("unit", "make test's phase `make unit`", ("phase", "unit")),
+    ("signoff", "make test's phase `make signoff`: `signoff run` whole", ("phase", "signoff")),
+    ("test", "`make test`: its phases channels, rtl, unit and signoff (.ci/run's whole, with the installs: "
+             "the total below)", ("test", None)),
+    ("pending", "printed by make test after its phases", ("untimed", None)),
+    ("lane", "the sign-off run's lane point at tt", ("point", "lane")),
+    ("model", "the sign-off run's model point at tt", ("point", "model")),
+    ("logic", "the sign-off run's logic point", ("point", "logic")),
+    ("constraints", "the sign-off run's constraints point", ("point", "constraints")),
+    ("flow", "the sign-off run's flow point (`make flow` runs benches/flow.py alone, then draws docs/layout.png)",
+     ("point", "flow")),
+)
+# A bench that the sign-off run runs and no target runs alone: (bench, what).
+CI_BENCHES = (("power", "the sign-off run's power point at tt (`signoff sim signoff/idryx.toml power --corner tt` "
+                        "runs it alone)"),)
+TARGET_POINT = "tt"
+# The targets that CI does not run, each with the page that records its last run (and what of it), or none.
+NOT_IN_CI = (
+    ("short", "docs/short_channel.md: its run, with the signoff command's wall time"),
+    ("seeds", "docs/seeds.md: its runs' figures (no time recorded)"),
+    ("study", "docs/study.md: the study, with its own CPU and wall seconds (the two model benches before it not "
+              "counted)"),
+    ("wires", "docs/wire_loads.md: its runs' figures (no time recorded)"),
+    ("lane-long", "no page records a run of it (it writes build/lane-long and build/lane-long.log)"),
+    ("training", "no page records a run of it (its figure: docs/training.png)"),
+    ("release", "no page of its own: make test runs its parts, timed above (channels, rtl, and signoff with the "
+                "release bars)"),
+    ("docs", "no page records a run of it (each page that it writes names the sign-off run it is from)"),
+    ("ci-time", "this page is its output"),
+    ("regmap", "no page records a run of it (it writes docs/logic.md's register table)"),
+)
+
+
+def release_words(rep):
+    """Whether the sign-off run had the release bars, as its report.json's `release` says: "with the release
+    bars", "without the release bars", or that the report does not say (read_report fails a garbled one)."""
+    if "release" not in rep:
+        return "its report.json does not say whether with the release bars"
+    return "with the release bars" if rep["release"] else "without the release bars"
+
+
+def target_times(g):
+    """[(label, what, wall text, CPU text)] of CI_TARGETS and CI_BENCHES from this run's records: a phase's
+    wall seconds from CI_TIMES (no CPU seconds: "not recorded"), a bench point's wall and CPU seconds from the
+    sign-off run's folder ("not in this run" where it has no such point)."""
+    ci, rows = g["ci"], []
+
+    def point(bench):
+        rec = (g["points"].get(bench) or {}).get(TARGET_POINT)
+        if rec is None:
+            return "not in this run", "not in this run"
+        return fmt(rec["wall"]), fmt_cpu(rec, dict((b, k) for b, k, _ in g["benches"]).get(bench, "command"))
+
+    for target, what, (kind, key) in CI_TARGETS:
+        if kind == "phase":
+            wall, cpu = f"{ci[key + '_s']:.1f}", "not recorded"
+            if key == "signoff":
+                what = f"{what}, {release_words(g['report'])} (its report.json)"
+            elif key == "unit":
+                what = f"{what} on {ci['cores']} cores"
+        elif kind == "test":
+            wall, cpu = f"{sum(ci[p + '_s'] for p in PHASES if p != 'installs'):.1f}", "not recorded"
+        elif kind == "untimed":
+            wall, cpu = "not timed", "not recorded"
+        else:
+            wall, cpu = point(key)
+        rows.append((f"`{target}`", what, wall, cpu))
+    for bench, what in CI_BENCHES:
+        rows.append((f"no target ({bench})", what, *point(bench)))
+    return rows
+
+
 def ledger(g):
     """[(what, the review's figure, this run's or None)] for REVIEW_LEDGER: None where this run has no such
     point or the point printed no such figure."""
@@ -414,6 +507,17 @@ def document(g, run, ci_times, command):
         lines.append(f"| {names[p]} | {ci[p + '_s']:.1f} |")
     lines += [f"| **total** | **{ci['total_s']:.1f}** |", "",
               f"The total is {100 * ci['total_s'] / CI_LIMIT_S:.0f} % of CI's {CI_LIMIT_S:.0f} s for one run.", "",
+              "## The make targets", "",
+              "Each target of the Makefile that CI runs, with its time in this run: .ci/run's phases (wall seconds, "
+              "no CPU seconds recorded), and for a target that runs one bench point (at tt), that point in the "
+              "sign-off run, which runs several points at once (its wall seconds beside the others: alone it "
+              "may take less), with the CPU seconds that the bench printed.", "",
+              "| Target | What CI ran | Wall s | CPU s |", "|---|---|---|---|"]
+    lines += [f"| {label} | {what} | {wall} | {cpu} |" for label, what, wall, cpu in target_times(g)]
+    lines += ["", "The targets that CI does not run (no time of theirs here):", "",
+              "| Target | The record of its run |", "|---|---|"]
+    lines += [f"| `{t}` | {where} |" for t, where in NOT_IN_CI]
+    lines += ["",
               "## Sign-off checks (report.json)", "", "| Check | Status | Seconds |", "|---|---|---|"]
     for name, chk in rep["checks"].items():
         lines.append(f"| {name} | {chk['status']} | {chk['seconds']:.1f} |")

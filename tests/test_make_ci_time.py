@@ -5,8 +5,11 @@ and on edited copies: a missing or garbled report.json or ci_time.txt, a garbled
 start or older than it, a bench that the configuration does not name, a missing or garbled provenance.json,
 points of two trees or a ci_time.txt of another tree, all fail; a command bench without
 CPU seconds is "not printed", a deck's "not known", never 0. The flow bench's stages and the detailed
-router's iterations (known answers, counts in both orders, none printed, garbled, gaps, printed twice), and the
-section that gives the benches' ngspice niceness from benchlib/spice.py."""
+router's iterations (known answers, counts in both orders, none printed, garbled, gaps, printed twice), the
+section that gives the benches' ngspice niceness from benchlib/spice.py, and the section of the make targets:
+each CI-run target's time from the records (known answers, the phases and points swapped, points not in the
+run, the release bars as report.json says them, garbled ones failing), the targets that CI does not run with
+no time, and every target of the Makefile in one of the two lists."""
 import importlib.util
 import json
 import os
@@ -391,3 +394,119 @@ def test_the_ledger_reads_each_point_not_a_neighbour(case):
     g["points"]["lane"] = {"tt": g["points"]["lane"]["ss"], "ss": g["points"]["lane"]["tt"]}
     rows = {what: ours for what, _, ours in mc.ledger(g)}
     assert rows["the lane bench at tt, CPU s"] == 5120.2 and rows["the lane bench at ss, CPU s"] == 4321.5
+
+
+# ---------------------------------------------------------------- the make targets
+
+
+def targets(text):
+    """The make targets section's two tables: ({label: [what, wall, cpu]}, {label: record})."""
+    sec = text[text.index("## The make targets"):text.index("## Sign-off checks")]
+    ran, not_run = {}, {}
+    for ln in sec.splitlines():
+        if not ln.startswith("| ") or ln.startswith("| Target") or ln.startswith("|---"):
+            continue
+        cells = [c.strip() for c in ln.strip("|").split(" | ")]
+        assert cells[0] not in ran and cells[0] not in not_run, cells[0]
+        (ran if len(cells) == 4 else not_run)[cells[0]] = cells[1:]
+    return ran, not_run
+
+
+def test_the_make_targets_known_times(case):
+    _, text = page(case)
+    assert text.index("## .ci/run") < text.index("## The make targets") < text.index("## Sign-off checks")
+    ran, _ = targets(text)
+    # .ci/run's phases from ci_time.txt (wall only), make test as its phases together: 2.5 + 21.5 + 158 + 4800
+    assert ran["`venv`"][1:] == ["40.0", "not recorded"] and "installs phase" in ran["`venv`"][0]
+    assert ran["`channels`"][1:] == ["2.5", "not recorded"]
+    assert ran["`rtl`"][1:] == ["21.5", "not recorded"]
+    assert ran["`unit`"] == ["make test's phase `make unit` on 8 cores", "158.0", "not recorded"]
+    assert ran["`signoff`"][1] == "4800.0"
+    assert ran["`test`"][1] == "4982.0"
+    assert ran["`pending`"][1] == "not timed"
+    # the bench points at tt from the run folder: the lane's wall and cpu_s, the model's without cpu_s (never 0)
+    assert ran["`lane`"][1:] == ["2000.5", "4321.5"]
+    assert ran["`model`"][1:] == ["612.0", "not printed"]
+    for label in ("`logic`", "`constraints`", "`flow`", "no target (power)"):
+        assert ran[label][1:] == ["not in this run", "not in this run"], label
+    assert list(ran) == [f"`{t}`" for t, _, _ in mc.CI_TARGETS] + ["no target (power)"]
+
+
+def test_the_make_targets_follow_their_own_records(case):
+    """The lane's two points' walls swapped (tt now the longer) and two phases swapped: each row follows its
+    own point and phase, not the longest or a neighbour."""
+    set_times(case, {"run/spec/lane/tt/command.log": 231.0 + 2600.7, "run/spec/lane/ss/command.log": 231.0 + 2000.5})
+    ct = case / "ci_time.txt"
+    ct.write_text(ct.read_text().replace("channels_s = 2.5", "channels_s = 21.5").replace("rtl_s = 21.5",
+                                                                                            "rtl_s = 2.5"))
+    ran, _ = targets(page(case)[1])
+    assert ran["`lane`"][1:] == ["2600.7", "4321.5"]
+    assert ran["`channels`"][1] == "21.5" and ran["`rtl`"][1] == "2.5"
+    assert ran["`test`"][1] == "4982.0"
+
+
+def test_a_target_s_bench_point_when_it_ran(case):
+    add_flow_point(case)
+    ran, _ = targets(page(case)[1])
+    assert ran["`flow`"][1:] == ["2470.0", "12310.8"]
+
+
+@pytest.mark.parametrize("release, said", [(True, "with the release bars"), (False, "without the release bars"),
+                                           (None, "its report.json does not say whether with the release bars")])
+def test_the_signoff_target_says_the_release_bars_as_the_report_records_them(case, release, said):
+    rep = case / "run" / "report.json"
+    data = json.loads(rep.read_text())
+    if release is None:
+        del data["release"]
+    else:
+        data["release"] = release
+    rep.write_text(json.dumps(data))
+    set_times(case, {"run/report.json": 222.0 + 4790.0}, only=True)
+    ran, _ = targets(page(case)[1])
+    assert ran["`signoff`"][0] == f"make test's phase `make signoff`: `signoff run` whole, {said} (its report.json)"
+
+
+@pytest.mark.parametrize("bad", ["yes", 1, None, []])
+def test_a_garbled_release_fails(case, bad):
+    rep = case / "run" / "report.json"
+    rep.write_text(json.dumps(dict(json.loads(rep.read_text()), release=bad)))
+    set_times(case, {"run/report.json": 222.0 + 4790.0}, only=True)
+    with pytest.raises(mc.CiTimeError, match="release"):
+        page(case)
+
+
+def test_the_targets_that_ci_does_not_run_carry_no_time(case):
+    _, not_run = targets(page(case)[1])
+    assert list(not_run) == [f"`{t}`" for t, _ in mc.NOT_IN_CI]
+    assert not_run["`short`"] == ["docs/short_channel.md: its run, with the signoff command's wall time"]
+    assert not_run["`lane-long`"][0].startswith("no page records a run of it")
+    for label, (where,) in not_run.items():
+        assert not any(ch.isdigit() for ch in where), (label, where)
+
+
+def makefile_targets():
+    """The Makefile's .PHONY targets."""
+    names = []
+    with open(os.path.join(ROOT, "Makefile")) as fh:
+        for line in fh:
+            if line.startswith(".PHONY:"):
+                names += line.split(":", 1)[1].split()
+    assert names
+    return names
+
+
+def test_every_make_target_is_in_one_list():
+    ci = [t for t, _, _ in mc.CI_TARGETS]
+    off = [t for t, _ in mc.NOT_IN_CI]
+    assert not set(ci) & set(off)
+    assert len(ci + off) == len(set(ci + off))
+    assert sorted(ci + off) == sorted(makefile_targets())
+    # each bench target names a bench of the sign-off configuration, and the phases are .ci/run's
+    benches = {b for b, _, _ in mc.read_benches(os.path.join(ROOT, "signoff", "idryx.toml"))}
+    for _, _, (kind, key) in mc.CI_TARGETS:
+        assert kind in ("phase", "test", "untimed", "point")
+        if kind == "point":
+            assert key in benches, key
+        if kind == "phase":
+            assert key in mc.PHASES, key
+    assert {b for b, _ in mc.CI_BENCHES} <= benches
