@@ -5,8 +5,9 @@
     .venv/bin/python docs/make_eye.py RUN_FOLDER OUT.png
 
 RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner: build/signoff/idryx/spec/lane/tt after
-`signoff run signoff/idryx.toml` (make test), build/signoff/idryx.sim.lane/spec/lane/tt after `signoff sim
-signoff/idryx.toml lane --corner tt` (make lane). It reads each piece's lane_analog.txt and the
+`signoff run signoff/idryx.toml` (make test), build/lane/spec/lane/tt after make lane (`signoff sim
+signoff/idryx.toml lane --corner tt --out build/lane`), build/signoff/idryx.sim.lane/spec/lane/tt after that
+`signoff sim` without --out. It reads each piece's lane_analog.txt and the
 model's sampling phase from model_out.json, folds the counted symbols over two UI centred on each
 sampling instant, and marks the sampled values with the smallest PAM4 eye height between them (the same
 measurement as the bench's eye_th_in_mv). Its caption names the run's commit and whether the tree had

@@ -29,6 +29,67 @@ in Icarus.
  idryx_rx ─► ctle.long, ref_ladder.span1/span0/zero, th_slice.cal, 28 × 6 trim bits, phase_code (to the bench clocks)
 ```
 
+## Getting started
+
+### What must be on the machine
+
+`.ci/run` installs some of this and checks the rest, failing without it:
+
+- `signoff`, the project's sign-off command (comes with the machine; `signoff help`). Its last line is its
+  verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
+  is on the pending list `signoff/pending`, which is no sign-off: a plain `make signoff` passes on OPEN, so that
+  work can land while rows stay open; with the release bars (`signoff run --release`, `make signoff
+  SIGNOFF_RELEASE=1`, which CI runs) nothing may be open and only SIGNOFF PASS passes.
+- ngspice 45 with OSDI (the kit's BSIM-CMG devices run through it) and the ASAP7 kit under `$PDK_ROOT`
+  (`$PDK_ROOT/asap7`); both come with the machine.
+- Icarus Verilog 13 and Verilator 5 (`.ci/run` installs Debian's where none is on PATH), and Yosys with
+  read_slang built in (comes with the machine).
+- The kit's stock OpenROAD flow under `$FLOW_HOME` (its Makefile and the platform asap7), with `openroad`, `sta`,
+  `yosys` and `klayout` on PATH, for the flow and constraints benches (`flow/run.sh`, `benches/constraints.py`);
+  `$PYTHON_EXE` (a Python with the klayout module) draws `docs/layout.png`.
+- Python 3.11 as `python3` with its venv module, and make (`.ci/run` installs Debian's `python3-venv` and `make`);
+  `make venv` installs numpy, scipy, matplotlib, scikit-rf, pytest, pytest-xdist and cocotb into `.venv`, pinned
+  in `requirements.txt`.
+
+### The main job: the transistor lane at the typical corner
+
+    make venv && make lane
+
+`make venv` makes the Python environment `.venv` (again only when `requirements.txt` changes). `make lane` runs
+the lane bench at tt (`signoff sim signoff/idryx.toml lane --corner tt --out build/lane`): the block benches, a
+first training on the nominal model, the 28 comparators' thresholds at their references with mismatch (four
+slice decks side by side at the span code where the RTL settles: code 0, up to two probes, then the RTL's trims
+beside the pieces), the RTL's training around the fitted model, then 544 bits of the transistor lane in four
+pieces side by side with the thresholds at the RTL's trims beside them, then the lane's codes through the RTL.
+It prints a progress line for each phase as it runs, so that a long ngspice phase shows which it is; its last
+lines give each row that it bears and each phase's CPU seconds. Its run folder is `build/lane/spec/lane/tt`
+(the decks, logs, waveforms, `offset_table.md` and `model_out.json`); `docs/make_eye.py build/lane/spec/lane/tt
+OUT.png` draws the eye from it. Its time in the last CI run (the same point in the sign-off run, beside the
+other benches), with its CPU seconds phase by phase: `docs/ci_time.md`.
+
+### The tests, as CI runs them on a fresh machine
+
+    bash .ci/run
+
+As root on a machine with Debian's packages (it runs apt-get): it installs what the list above says, checks the
+rest, makes `.venv` (`make venv`), then runs `make test`: the channel fits built from source (`make channels`), the
+logic linted and elaborated (`make rtl`), the project's own tests (`make unit`: pytest, cocotb in Icarus), then
+`signoff run signoff/idryx.toml --release` whole (`make signoff SIGNOFF_RELEASE=1`: only SIGNOFF PASS passes), then
+`signoff/pending` printed. On a machine already set up, `make test` runs the same without the installs. `.ci/run`
+writes each phase's wall seconds and the total to `build/ci_time.txt` and prints them at its end; `make ci-time`
+then writes `docs/ci_time.md` from that file and the sign-off run's folder `build/signoff/idryx`.
+
+### The model alone, without the kit or ngspice
+
+On the committed block data of the typical corner (`tests/cases/blocks_tt/`: schematic block benches at tt,
+from a commit before the junction areas, as that folder's README says; model figures only):
+
+    .venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures tests/cases/blocks_tt/figures.json \
+        --channel long --out build/model_long.json --noise-rms 0.002 --jitter-ui 0.02
+
+(PDK_ROOT unset, about 6 s: the model's own training, not the RTL's; on that older block data it ends at
+span code 3, FFE 0, 78, 0, 1, 0, SER estimate 1.2e-7 and 0 errors in 1 999 872 bits counted bit by bit.)
+
 ## Results
 
 <!-- generated results table: begin -->
@@ -69,15 +130,16 @@ Rows judged: 26, met: 26; stretch rows: energy_short met; the planted faults: 4 
 `make docs` writes the table above from a sign-off run's folder (`docs/make_tables.py --readme README.md`): each row
 of the specification (`signoff/idryx.limits.toml`, included by `signoff/idryx.toml`), its limit, its worst figure
 over the row's corners as the benches' logs print it, that figure's corner, and the run's judgement as its
-report.json gives it (the generator judges no row itself). A row, figure or file missing from
-the run fails the generator, and then no page changes. Only a last line of **SIGNOFF PASS** is signed off. Every
-figure is pre-layout: the schematic's every block in transistors with junction areas and estimated wire loads,
-nothing extracted; the flow's rows are the logic synthesised by the stock flow (the constraints) or routed by it and
-timed on the flow's own extraction. In the transistor benches every device carries a threshold offset drawn by its
-hierarchical name (`benchlib/mismatch.py`), the same device the same offset in every bench; the power bench runs
-nominal devices. A count of a few hundred bits proves no low error rate: the SER figures are the model's estimates,
-with the noise and jitter that their rows name. The same run's figures at every corner, block by block:
-`docs/datasheet.md`; what moved since earlier runs: `docs/changelog.md`.
+report.json gives it (the generator judges no row itself). Its first line names the run: its command, with
+`--release` (the release bars) or without as the run's report.json records it ("not recorded" where the report does
+not say), its verdict and its commit. A row, figure or file missing from the run fails the generator, and then no
+page changes. Every figure is pre-layout: the schematic's every block in transistors with junction areas and
+estimated wire loads, nothing extracted; the flow's rows are the logic synthesised by the stock flow (the
+constraints) or routed by it and timed on the flow's own extraction. In the transistor benches every device carries
+a threshold offset drawn by its hierarchical name (`benchlib/mismatch.py`), the same device the same offset in every
+bench; the power bench runs nominal devices. A count of a few hundred bits proves no low error rate: the SER figures
+are the model's estimates, with the noise and jitter that their rows name. The same run's figures at every corner,
+block by block: `docs/datasheet.md`; what moved since earlier runs: `docs/changelog.md`.
 
 ## Interfaces
 
@@ -122,69 +184,36 @@ A 16-bit register port on `clk_word` (`reg_en`, `reg_we`, `reg_addr[7:0]`, `reg_
 channel mode, the span, the training's durations and time-outs, status, taps and trims. The map:
 `docs/logic.md`, section "Register map".
 
-## Quick start
+## The make targets
 
-Set-up and the main job, the whole transistor lane at the typical corner, printing its bit errors and eyes:
+The Makefile's header says each in full. Each target's time in the last CI run, from that run's records, and
+for each target that CI does not run the page that records its last run: `docs/ci_time.md` (generated by `make
+ci-time` or `make docs`).
 
-    make venv && make lane
-
-The tests, which CI runs on a fresh machine by `bash .ci/run` (it installs the apt packages and the Python
-environment, then runs `make test`): the channel fits built from source, the logic linted, the project's own
-tests (pytest, cocotb in Icarus), then `signoff run signoff/idryx.toml --release` whole (nothing may be open,
-and only SIGNOFF PASS passes), then `signoff/pending` printed:
-
-    make test
-
-`.ci/run` writes each phase's wall seconds (installs, channels, rtl, unit, signoff) and the total to
-`build/ci_time.txt` and prints them at its end; `make ci-time` then writes `docs/ci_time.md` from that file and
-the sign-off run's folder.
-
-`make lane` runs the block benches, a first training on the nominal model, the 28 comparators' thresholds at
-their references with mismatch (four slice decks side by side at the span code where the RTL settles: code
-0, up to two probes, then the RTL's trims beside the pieces), the RTL's training
-around the fitted model (about a minute), then 544 bits of the transistor lane in four pieces side by side with
-the thresholds at the RTL's trims beside them (about 10 minutes of one core a piece, with no output while ngspice
-runs), then the lane's codes through the RTL; its last lines give each row that it bears and each phase's CPU
-seconds. Its run folder is `build/signoff/idryx/spec/lane/tt` (the decks, logs, waveforms, `offset_table.md` and
-`model_out.json`); `docs/make_eye.py RUN_FOLDER OUT.png` draws the eye from it.
-
-The make targets (the Makefile's header says each in full). Each time is the one recorded for that target, with
-the run that it comes from; "not recorded" where none is.
-
-| Target | What it does | Time (the run) |
-|---|---|---|
-| `venv` | the Python environment `.venv`, pinned in `requirements.txt` | in `.ci/run`'s installs: 30.0 s with the apt checks (b1d7b22, `docs/ci_time.md`) |
-| `channels` | the two channel fits from source into `build/channels` | 1.7 s (`.ci/run` at b1d7b22) |
-| `rtl` | Verilator lint and Yosys elaboration of the logic | 2.4 s (`.ci/run` at b1d7b22) |
-| `unit` | the project's own tests, one pytest-xdist worker a core, one numpy thread a worker | 79.0 s on 8 cores (`.ci/run` at b1d7b22) |
-| `lane` | the whole transistor lane at tt (above) | 2 793 CPU s at tt in the sign-off run at b1d7b22, beside the other benches (each point's wall: `docs/ci_time.md`) |
-| `lane-long` | the lane at tt, ss and ff with 12 pieces, 1 152 bits counted a corner | not run with the calibration at the references; not recorded |
-| `model` | the model bench at tt: block simulations, the model, the RTL's training | about 5 minutes (no run named) |
-| `logic` | the logic's self-checking bench, closed around the model; its sequencer tests run each step at its longest setting | about 7 minutes (no run named) |
-| `training` | the model bench at tt, then `docs/training.png` from its training trace | not recorded (the page from be30f34) |
-| `constraints` | the constraints bench: the stock flow's synthesis, then OpenSTA on the flow's SDC | about 4 minutes on one core (no run named) |
-| `flow` | the logic through the stock OpenROAD flow on eight threads, then `docs/layout.png` | 1 233 s alone on a clean clone of 2821197; 1 330 s (its step logs) beside the lane benches in the sign-off run at b1d7b22 |
-| `short` | the model and the transistor lane on the short channel, short setting, tt; `docs/short_channel.md` | 74 minutes at f244937, at low priority beside other runs |
-| `seeds` | the 28 comparators at their references for nine mismatch seeds, then the lane at the worst; `docs/seeds.md` | not recorded (the page from dc5028f) |
-| `study` | the model study at tt and ss: `docs/study.md` (only from a tree without uncommitted changes) | about 30 minutes (no run named; the page from 62988f8) |
-| `wires` | every bench with the wire loads doubled: `docs/wire_loads.md` | about 70 minutes on 8 cores for its two simulation commands at 54799e8 |
-| `signoff` | `signoff run signoff/idryx.toml` whole into `build/signoff/idryx`; `SIGNOFF_RELEASE=1` for the release bars | 2 282 s in `.ci/run` at b1d7b22 (the spec part 2 023 s, the faults 258 s) |
-| `release` | `channels` and `rtl`, then `signoff` with the release bars, as CI's sign-off phase runs it | as `signoff` |
-| `test` | what CI runs: `venv`, `channels`, `rtl`, `unit`, `signoff` with the release bars, then `pending` | `.ci/run` whole: 2 395 s (40 minutes) on 8 cores at b1d7b22 |
-| `docs` | every page generated from a sign-off run's folder (`RUN=build/signoff/idryx` by default): this page's results table, the datasheet's tables, `docs/offsets.md`, `model/README.md`'s table, the tt eye, and `docs/ci_time.md` with `build/ci_time.txt`; each page names the run's commit and whether its tree was clean, read from the provenance.json that every command bench writes into its run folder | about 3 s (`make docs` from the folder of the sign-off run at b1d7b22) |
-| `ci-time` | `docs/ci_time.md` from the sign-off run's folder and `build/ci_time.txt` | not recorded |
-| `regmap` | `docs/logic.md`'s register table from the register map's one source, `model/regmap.py` (`docs/make_regmap.py`) | not recorded |
-| `pending` | prints `signoff/pending` | |
-
-The model alone, without the kit or ngspice, on the committed block data of the typical corner
-(`tests/cases/blocks_tt/`: schematic block benches at tt, from a commit before the junction areas, as that
-folder's README says; model figures only):
-
-    .venv/bin/python -m model.link --inputs tests/cases/blocks_tt --figures tests/cases/blocks_tt/figures.json \
-        --channel long --out build/model_long.json --noise-rms 0.002 --jitter-ui 0.02
-
-(PDK_ROOT unset, about 6 s: the model's own training, not the RTL's; on that older block data it ends at
-span code 3, FFE 0, 78, 0, 1, 0, SER estimate 1.2e-7 and 0 errors in 1 999 872 bits counted bit by bit.)
+| Target | What it does |
+|---|---|
+| `venv` | the Python environment `.venv`, pinned in `requirements.txt` |
+| `channels` | the two channel fits from source into `build/channels` |
+| `rtl` | Verilator lint and Yosys elaboration of the logic |
+| `unit` | the project's own tests, one pytest-xdist worker a core (`UNIT_JOBS`), one numpy thread a worker |
+| `lane` | the whole transistor lane at tt into `build/lane` (above) |
+| `lane-long` | the lane at tt, ss and ff with 12 pieces, 1 152 bits counted a corner, into `build/lane-long` |
+| `model` | the model bench at tt: block simulations, the model, the RTL's training |
+| `logic` | the logic's self-checking bench, closed around the model; its sequencer tests run each step at its longest setting |
+| `training` | the model bench at tt into `build/model_tt`, then `docs/training.png` from its training trace |
+| `constraints` | the constraints bench: the stock flow's synthesis, then OpenSTA on the flow's SDC |
+| `flow` | the logic through the stock OpenROAD flow on eight threads into `build/flow`, then `docs/layout.png` |
+| `short` | the model and the transistor lane on the short channel, short setting, tt, into `build/short`; `docs/short_channel.md` |
+| `seeds` | the 28 comparators at their references for nine mismatch seeds, then the lane at the worst; `docs/seeds.md` |
+| `study` | the model study at tt and ss: `docs/study.md` (only from a tree without uncommitted changes) |
+| `wires` | every bench with the wire loads doubled: `docs/wire_loads.md` |
+| `signoff` | `signoff run signoff/idryx.toml` whole into `build/signoff/idryx`; `SIGNOFF_RELEASE=1` for the release bars |
+| `release` | `channels` and `rtl`, then `signoff` with the release bars |
+| `test` | what CI runs after its installs: `venv`, `channels`, `rtl`, `unit`, `signoff` with the release bars, then `pending` |
+| `docs` | every page generated from a sign-off run's folder (`RUN=build/signoff/idryx` by default): this page's results table, the datasheet's tables, `docs/offsets.md`, `model/README.md`'s table, the tt eye, and `docs/ci_time.md` with `build/ci_time.txt`; each page names the run's commit and whether its tree was clean (from the provenance.json that every command bench writes into its run folder), and the tables' first lines whether the run had the release bars (from its report.json) |
+| `ci-time` | `docs/ci_time.md` from the sign-off run's folder and `build/ci_time.txt` |
+| `regmap` | `docs/logic.md`'s register table from the register map's one source, `model/regmap.py` (`docs/make_regmap.py`) |
+| `pending` | prints `signoff/pending` |
 
 ## Open items
 
@@ -209,34 +238,20 @@ failure index (`docs/failures/README.md`).
 - `docs/calibration.md`: "Calibration of each comparator at its own reference".
 - `docs/equaliser.md`: the equaliser's arithmetic, error slicer and timing loop.
 - `docs/logic.md`: the logic's ports, registers, sequencer, bench, synthesis and flow.
-- `model/README.md`: the model's equations.
-- `docs/offsets.md`: every comparator's threshold at its reference before and after trim (generated);
-  `docs/seeds.md`: the same over nine mismatch seeds, and the lane at the worst of them.
-- `docs/study.md`: what offsets, interleaving and three bits cost (model); `docs/short_channel.md`: the short
-  channel's record; `docs/wire_loads.md`: the wire loads doubled; `docs/lane_cost.md`: the lane's CPU cost.
+- `model/README.md`: the model's equations and its files.
+- `docs/offsets.md`: every comparator's threshold at its reference before and after trim (generated by `make
+  docs`); `docs/seeds.md`: the same over nine mismatch seeds, and the lane at the worst of them (`make seeds`).
+- `docs/study.md`: what offsets, interleaving and three bits cost (model; `make study`); `docs/short_channel.md`:
+  the short channel's record (`make short`); `docs/wire_loads.md`: the wire loads doubled (its tables by `make
+  wires`); `docs/lane_cost.md`: the lane's CPU cost.
 - `docs/ci_time.md`: where CI's time goes: each phase of `.ci/run`, each bench's wall and CPU seconds at each
-  corner, each fault's (generated).
-- Figures: `docs/eye_tt.png` (the run's tt eye at the track-and-hold input), `docs/layout.png` (the routed
-  logic, the routing layers M3 to M7), `docs/training.png` (the training from reset), `docs/channel_loss.png`
-  (the two channels' loss).
+  corner, each fault's, and each make target's time or the page of its run (generated by `make ci-time`).
+- Figures: `docs/eye_tt.png` (the run's tt eye at the track-and-hold input, `docs/make_eye.py`), `docs/layout.png`
+  (the routed logic, the routing layers M3 to M7), `docs/training.png` (the training from reset),
+  `docs/channel_loss.png` (the two channels' loss), `docs/margin_scan.png` and `docs/bathtub.png` (the study's).
 - `docs/changelog.md`: what moved, run by run, and the records of the earlier runs.
 - `docs/failures/README.md`: the index of the design failures met on the way, each note with what was tried,
   the figure, the cause, the fix and its status.
-
-## Tools the project needs
-
-- `signoff`, the project's sign-off command (installed on the machine, tested; `signoff help`). Only a last
-  line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-  list `signoff/pending`, which is not a sign-off; CI passes on OPEN so that work can land while rows stay
-  open, and fails on anything else.
-- ngspice 45 with the ASAP7 kit under `$PDK_ROOT` (BSIM-CMG through OSDI); both come with the machine.
-- Icarus Verilog 13 and Verilator 5 (on the machine; `.ci/run` installs Debian's where they are missing) and
-  Yosys with read_slang built in (on the machine).
-- The kit's stock OpenROAD flow under `$FLOW_HOME` (platform asap7) with `openroad`, `yosys` and `klayout` on
-  the machine, for the logic's flow bench (`flow/run.sh`); `$PYTHON_EXE` (a Python with the klayout module)
-  draws `docs/layout.png`.
-- Python 3.11 with numpy, scipy, matplotlib, scikit-rf, pytest, pytest-xdist and cocotb (installed into `.venv` by
-  `make venv`, pinned in `requirements.txt`).
 
 ## Layout of the tree
 
@@ -244,11 +259,14 @@ failure index (`docs/failures/README.md`).
 |---|---|
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
 | `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
-| `benches/` | ngspice bench decks, the bench transmitter, the lane and model bench (`lane.py`) with its slice decks at the references (`slices.py`), the constraints bench (`constraints.py`), the power bench (`power.py`), device mismatch by hierarchical name (`mismatch.py`), the study (`study.py`), the logic bench (`logic_bench.py`), the one ngspice runner (`spice.py`), the one SPICE netlist reader (`netlist.py`) and figure-line reader (`figure_lines.py`), the record of the threshold searches (`search_record.py`); not IP |
-| `benches/logic/` | the logic's cocotb tests, the Icarus reset test and the replay bench of the lane's codes |
+| `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`) |
+| `benches/logic/` | the logic's cocotb tests, the Icarus reset test, the datapath's and the replay's bench wrappers, and the equaliser's adaptation case |
+| `benchlib/` | what the benches and the pages' generators share, not IP: the one ngspice runner (`spice.py`), the one SPICE netlist reader (`netlist.py`), the figure-line reader (`figure_lines.py`), the runs' provenance (`provenance.py`), device mismatch by hierarchical name (`mismatch.py`) |
+| `records/` | records that pages cite, not sign-off benches: the threshold searches' record (`search_record.py`), the merged parallel units and their check (`merged.py`, `merge_check.py`), the study's generator of `docs/study.md` (`study.py`, `make study`), the calibration pair's DC deck (`calref.sp`) |
+| `explore/` | explorations, not sign-off benches: one slice's comparators calibrated at their own references (`calref.py`) and a StrongARM variant that it wrote (`strongarm.sp`) |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
-| `model/` | the link model and its pulse responses (`responses.py`), the fixed-point equaliser and timing references, PRBS7, the SER estimate, the register map's one source (`regmap.py`), the co-simulation driver and its cocotb runner (`cocotb_run.py`), and the lane's measurements |
-| `flow/` | the logic's stock OpenROAD flow: its settings (`config.mk`), constraints (`constraint.sdc`, ps and fF), the word clock's hooks around the tree builder, the per-corner timing report, the one script (`run.sh`) and the layout plot |
+| `model/` | the link model and its pulse responses (`responses.py`), the fixed-point equaliser and timing references, PRBS7, the SER estimate, the register map's one source (`regmap.py`), the co-simulation driver and its cocotb runner (`cocotb_run.py`), the lane's measurements and shared definitions (`lanespec.py`), and the study's sweeps (`study.py`); its files one by one: `model/README.md` |
+| `flow/` | the logic's stock OpenROAD flow: its settings (`config.mk`), constraints (`constraint.sdc`, ps and fF), the adder map, the word clock's hooks around the tree builder, the per-corner timing report, the one script (`run.sh`) and the layout plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests (pytest); `tests/cases/` holds inputs the project writes (with their generators), `tests/faults/` the planted faults' patches |
-| `docs/` | architecture, datasheet, plots, the changelog, the pages' generators, and `docs/failures/` (each design failure, its cause and fix) |
+| `docs/` | architecture, datasheet, plots, the changelog, the pages' generators (`make_*.py`, among them the eye plot `make_eye.py`), and `docs/failures/` (each design failure, its cause and fix) |
