@@ -33,23 +33,23 @@ in Icarus.
 
 ### What must be on the machine
 
-`.ci/run` installs some of this and checks the rest, failing without it:
+`.ci/run` installs Debian's make and python3-venv, and Icarus Verilog and Verilator where none is on PATH; it fails
+unless `signoff`, `ngspice`, `iverilog`, `verilator`, `yosys`, `openroad` and `sta` are on PATH, the kit is under
+`$PDK_ROOT/asap7` and the flow under `$FLOW_HOME`; it checks no version, nor OSDI, `klayout` or `$PYTHON_EXE`.
 
 - `signoff`, the project's sign-off command (comes with the machine; `signoff help`). Its last line is its
   verdict, and only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed
   is on the pending list `signoff/pending`, which is no sign-off: a plain `make signoff` passes on OPEN, so that
   work can land while rows stay open; with the release bars (`signoff run --release`, `make signoff
   SIGNOFF_RELEASE=1`, which CI runs) nothing may be open and only SIGNOFF PASS passes.
-- ngspice 45 with OSDI (the kit's BSIM-CMG devices run through it) and the ASAP7 kit under `$PDK_ROOT`
-  (`$PDK_ROOT/asap7`); both come with the machine.
-- Icarus Verilog 13 and Verilator 5 (`.ci/run` installs Debian's where none is on PATH), and Yosys with
-  read_slang built in (comes with the machine).
+- ngspice 45 with OSDI (the kit's BSIM-CMG devices run through it) and the ASAP7 kit under `$PDK_ROOT`; both
+  come with the machine.
+- Icarus Verilog 13, Verilator 5, and Yosys with read_slang built in (all three come with the machine).
 - The kit's stock OpenROAD flow under `$FLOW_HOME` (its Makefile and the platform asap7), with `openroad`, `sta`,
   `yosys` and `klayout` on PATH, for the flow and constraints benches (`flow/run.sh`, `benches/constraints.py`);
   `$PYTHON_EXE` (a Python with the klayout module) draws `docs/layout.png`.
-- Python 3.11 as `python3` with its venv module, and make (`.ci/run` installs Debian's `python3-venv` and `make`);
-  `make venv` installs numpy, scipy, matplotlib, scikit-rf, pytest, pytest-xdist and cocotb into `.venv`, pinned
-  in `requirements.txt`.
+- Python 3.11 as `python3` with its venv module, and make; `make venv` installs numpy, scipy, matplotlib, scikit-rf,
+  pytest, pytest-xdist and cocotb into `.venv`, pinned in `requirements.txt`.
 
 ### The main job: the transistor lane at the typical corner
 
@@ -71,8 +71,8 @@ other benches), with its CPU seconds phase by phase: `docs/ci_time.md`.
 
     bash .ci/run
 
-As root on a machine with Debian's packages (it runs apt-get): it installs what the list above says, checks the
-rest, makes `.venv` (`make venv`), then runs `make test`: the channel fits built from source (`make channels`), the
+As root on a machine with Debian's packages (it runs apt-get): it installs and checks what the list above says,
+makes `.venv` (`make venv`), then runs `make test`: the channel fits built from source (`make channels`), the
 logic linted and elaborated (`make rtl`), the project's own tests (`make unit`: pytest, cocotb in Icarus), then
 `signoff run signoff/idryx.toml --release` whole (`make signoff SIGNOFF_RELEASE=1`: only SIGNOFF PASS passes), then
 `signoff/pending` printed. On a machine already set up, `make test` runs the same without the installs. `.ci/run`
