@@ -21,7 +21,6 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
 | `lanespec.py` | the lane's shared definitions: rates, clocks, words, the bench transmitter, PAM4 levels, every random draw's seed |
 | `cosim.py` | the closed-loop co-simulation: the RTL top in Icarus, driven by cocotb, around the model's lane (`LaneModel`) |
-| `replay.py` | the transistor lane's latch bits through the RTL's receive datapath in Icarus, taps frozen, at the design's fixed latency |
 | `study.py` | the study's sweeps from the design point: comparator offset sigma (untrimmed, trimmed), the four slices' skew, gain and offset mismatch, 4-bit, 5-bit and ideal quantisers, the bathtub (`docs/study.md`) |
 | `energy.py` | average power from a supply current over whole clock periods, energy a bit (the power bench's) |
 | `cocotb_run.py` | builds one SystemVerilog top in Icarus and runs one cocotb test module on it (a dotted name from the repository root), the sources in rtl/files.f's order; the runner of the co-simulation (`cosim.py`) and of the logic bench's suites (`benches/logic/`) |
