@@ -37,8 +37,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import figure_lines, provenance  # noqa: E402
+from model import lanespec  # noqa: E402
 
 CORNER = "tt"
+TRIMS = f"{lanespec.TRIM_MIN}..{lanespec.TRIM_MAX}"       # the trim code's range, -32..31
 SEED_FIGURES = ("mismatch_seed", "mismatch_sigma_mv", "lane_pieces_run", "worst_untrimmed_mv", "worst_trimmed_mv",
                 "trimmed_rms_mv", "offsets_span_code", "trims_wanted_outside", "trim_wanted_min", "trim_wanted_max",
                 "trim_abs_max", "model_ser_fitted_long", "model_ser_measured_long", "model_margin_measured_long_mv",
@@ -190,14 +192,14 @@ def markdown(rows, worst, figs, failed, prov, seed_folders, worst_folder, not_ru
         "around the model fitted there, and measures the thresholds at the logic's trims; the errors are "
         "threshold - target at the slice input. The wanted codes are those that would cancel each untrimmed "
         "error at its measured trim scale; the column counts the comparators whose wanted code lies outside "
-        "-32..31. The CTLE's offset is its differential dc output (at the slice inputs) with the seed's draws, "
+        f"{TRIMS}. The CTLE's offset is its differential dc output (at the slice inputs) with the seed's draws, "
         "from the ctle bench's own operating point; input-referred in brackets. The model's SER and smallest "
         "noise-free margin (model/study.py's study_ser, 3-bit flash) are the model's, on the long channel at "
         "the RTL's settings with the comparators at the thresholds measured at the logic's trims; the CTLE's "
         "offset is not in the model.",
         "",
         "| seed | worst after trim (mV) | rms after trim (mV) | worst untrimmed (mV) | CTLE offset (mV) | "
-        "wanted codes outside -32..31 | model SER, long | smallest margin, long (mV) | training finished |",
+        f"wanted codes outside {TRIMS} | model SER, long | smallest margin, long (mV) | training finished |",
         "|---|---|---|---|---|---|---|---|---|",
     ]
     for s in seeds:

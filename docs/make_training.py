@@ -32,18 +32,20 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import provenance  # noqa: E402
-from model import cosim  # noqa: E402
+from model import cosim, lanespec  # noqa: E402
 
 TRACE_FILE = "training_long.csv"        # benches/backend.py's TRACE_FILE
 CHANNEL = "long"
 SYMBOLS_PER_WORD = 16
 META_KEYS = ("channel", "interval_words", "symbols_per_word", "step_names", "cal_state_names")
 INT = re.compile(r"^-?\d+$")
+PHASE_RANGE = (lanespec.PHASE_MIN, lanespec.PHASE_MAX)   # the phase code's (the scan's offset is as wide)
 # the range of each column's values (inclusive); a value outside is a garbled trace
-RANGES = {"cal_k": (0, 7), "cal_bit": (0, 7), "th_cal": (0, 1), "span": (0, 3), "phase_code": (-128, 127),
-          "loop_phase": (-128, 127), "scan_offset": (-128, 127), "d1": (-128, 127), "prbs_lock": (0, 1),
+RANGES = {"cal_k": (0, 7), "cal_bit": (0, 7), "th_cal": (0, 1), "span": (0, lanespec.N_SPANS - 1),
+          "phase_code": PHASE_RANGE, "loop_phase": PHASE_RANGE, "scan_offset": PHASE_RANGE, "d1": (-128, 127),
+          "prbs_lock": (0, 1),
           "err_count": (0, 2 ** 32 - 1), "bit_count": (0, 2 ** 32 - 1), "lost_count": (0, 2 ** 32 - 1)}
-RANGES.update({f"trim{c}": (-32, 31) for c in range(28)})
+RANGES.update({f"trim{c}": (lanespec.TRIM_MIN, lanespec.TRIM_MAX) for c in range(28)})
 RANGES.update({f"tap{i}": (-128, 127) for i in range(5)})
 # the steps in the order that the training passes them (the step panel's rows from the bottom)
 STEP_ORDER = ("idle", "cal", "phase", "span", "scan", "adapt", "lock", "check", "done")
@@ -220,15 +222,15 @@ def draw(trace, run, prov, corner, png, folder):
 
     ax = axes[2]
     ax.step(x, c["span"], color="k", **kw)
-    ax.set_ylim(-0.3, 3.3)
-    ax.set_yticks(range(4))
+    ax.set_ylim(-0.3, lanespec.N_SPANS - 1 + 0.3)
+    ax.set_yticks(range(lanespec.N_SPANS))
     ax.set_ylabel("span code", fontsize=8)
 
     ax = axes[3]
     ax.step(x, c["phase_code"], color="k", label="phase code (to the lane)", **kw)
     ax.step(x, c["loop_phase"], color="tab:green", ls="--", label="Mueller-Muller loop", **kw)
     ax.step(x, c["scan_offset"], color="tab:orange", ls=":", label="scan offset", **kw)
-    ax.set_ylabel("phase code\n(UI/64)", fontsize=8)
+    ax.set_ylabel(f"phase code\n(UI/{lanespec.UI_PHASE_CODES})", fontsize=8)
     ax.legend(fontsize=6, loc="best", ncol=3)
 
     ax = axes[4]

@@ -16,12 +16,12 @@ import os
 
 import numpy as np
 
-from model import offsets
+from model import lanespec, offsets
 from model.measure import read_wrdata
 
 AC_FILES = {"afe_long": "afe_ac_long.txt", "afe_short": "afe_ac_short.txt", "th": "th_ac.txt"}
 SCALAR_FIGURES = ("th_gain", "th_bw_ghz", "th_aperture_ps", "clk_delay_fall_ps", "cmp_decision_ps", "cmp_q_ps")
-N_SPANS = 4
+N_SPANS = lanespec.N_SPANS        # the ladder bench's span codes 0..3 (the CTRL register's span field)
 
 # The block benches that the model and the lane bench run at a corner, the figures that each must print
 # and the data files that each must write: the one list of them (benches/corner.py runs what it names).

@@ -32,12 +32,13 @@ ending at u = 0 with its extra window); derived_timeout_words(W) is the sequence
 step (idryx_train's d_cal), that and DERIVED_MARGIN words; step_timeout_words(W, to_cal) is the step's
 time-out, the longer of the derived one and TO_CAL.
 """
-from model import regmap
+from model import lanespec, regmap
 
 N_SLICES = 4
 N_INDEX = 7
 N_CMP = N_SLICES * N_INDEX
-CODE_MIN, CODE_MAX = -32, 31
+CODE_MIN, CODE_MAX = lanespec.TRIM_MIN, lanespec.TRIM_MAX      # the trim code, -32..31
+CODE_BITS = (CODE_MAX - CODE_MIN).bit_length()                  # 6: the SAR's bits, offset binary u = code + 32
 SETTLE_K = 10              # words after a ksel change (the pair's recovery, about 15 ns, plus the pipeline)
 SETTLE_T = 3               # words after a trim change (the latches within a cycle or two, plus the pipeline)
 TO_CAL_RESET = regmap.field("TO_CAL", "to_cal").reset              # the TO_CAL register's reset value
@@ -83,7 +84,7 @@ def word_balance(m, window):
 
 
 def _code(u):
-    return u - 32
+    return u + CODE_MIN
 
 
 def _check_balances(b, window, k):
@@ -118,7 +119,7 @@ def calibrate(balance, window=WINDOW_RESET, codes=None):
         u = [0] * N_SLICES
         mag_lo = [0] * N_SLICES
         mag_hi = [0] * N_SLICES
-        for b in range(5, -1, -1):
+        for b in range(CODE_BITS - 1, -1, -1):
             t = [x | (1 << b) for x in u]
             codes4 = tuple(_code(x) for x in t)
             for s in range(N_SLICES):
@@ -134,7 +135,7 @@ def calibrate(balance, window=WINDOW_RESET, codes=None):
                     mag_hi[s] = abs(bal[s])
         need_x = [False] * N_SLICES
         for s in range(N_SLICES):
-            if u[s] == 63:
+            if u[s] == CODE_MAX - CODE_MIN:
                 unreach |= 1 << idx[s]
             elif u[s] == 0:
                 need_x[s] = True

@@ -390,11 +390,12 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
     if channel not in ("long", "short"):
         raise ValueError(f"channel must be long or short, not {channel!r}")
     from model import frontend
+    from model.offsets import N_CODES
 
     offsets = frontend.check_offsets(offsets).tolist()
     trim_curve = [float(x) for x in trim_curve]
-    if len(trim_curve) != 64:
-        raise ValueError("a 64-point trim curve is needed")
+    if len(trim_curve) != N_CODES:
+        raise ValueError(f"a {N_CODES}-point trim curve is needed")
     trim_scale = None if trim_scale is None else frontend.check_scale(trim_scale).tolist()
     pair_gains = None if pair_gains is None else [float(x) for x in pair_gains]
     if int(max_words) < 1:

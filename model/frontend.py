@@ -49,8 +49,6 @@ from model import lanespec, offsets as offs, responses
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
 UI = lanespec.UI
-PHASE_STEP = UI / 64               # phase_code step, 1.953125 ps
-PHASE_MIN, PHASE_MAX = -128, 127
 SETTINGS = ("long", "short")
 N_EXT_DECADES = 3                  # the noise integral's tail: to 1000 times the last measured point
 
@@ -91,29 +89,34 @@ def periodic_samples(period_v, pulse, tau, dt=None):
     return a[(m[:, None] - j[None, :]) % a.size] @ c
 
 
+def check_span(span):
+    """A span code 0..N_SPANS-1 (an integer value), else ValueError."""
+    if int(span) != span or not 0 <= span < lanespec.N_SPANS:
+        raise ValueError(f"span must be 0..{lanespec.N_SPANS - 1}")
+
+
 def ladder_for(thresholds, span, zero):
     """The seven differential thresholds T_k (V) at a span code, or all 0 with zero = 1."""
     thr = np.asarray(thresholds, dtype=float)
-    if thr.shape != (4, 7):
-        raise ValueError("ladder thresholds are (4 span codes, 7 comparators)")
-    if int(span) != span or not 0 <= span <= 3:
-        raise ValueError("span must be 0..3")
+    if thr.shape != (lanespec.N_SPANS, 7):
+        raise ValueError(f"ladder thresholds are ({lanespec.N_SPANS} span codes, 7 comparators)")
+    check_span(span)
     return np.zeros(7) if zero else thr[int(span)].copy()
 
 
 def check_offsets(offsets_v):
     """28 offsets (V, the same at every span code) or (4 span codes, 28); returns the float array."""
     off = np.asarray(offsets_v, dtype=float)
-    if off.shape not in ((lanespec.N_CMP,), (4, lanespec.N_CMP)) or not np.all(np.isfinite(off)):
-        raise ValueError(f"offsets are {lanespec.N_CMP} finite volts, or 4 span codes of {lanespec.N_CMP}")
+    n, spans = lanespec.N_CMP, lanespec.N_SPANS
+    if off.shape not in ((n,), (spans, n)) or not np.all(np.isfinite(off)):
+        raise ValueError(f"offsets are {n} finite volts, or {spans} span codes of {n}")
     return off
 
 
 def offsets_at(offsets_v, span):
     """The 28 offsets at span code `span` (0..3) of check_offsets' form."""
     off = check_offsets(offsets_v)
-    if int(span) != span or not 0 <= span <= 3:
-        raise ValueError("span must be 0..3")
+    check_span(span)
     return off if off.ndim == 1 else off[int(span)]
 
 
@@ -315,15 +318,15 @@ class LaneModel:
         return self.m
 
     def tau(self, phase_code):
-        return self.start_phase_s + int(phase_code) * PHASE_STEP
+        return self.start_phase_s + int(phase_code) * lanespec.PHASE_STEP
 
     def _check(self, long, span, zero, cal, phase_code):
         for name, v in (("long", long), ("zero", zero), ("cal", cal)):
             if v not in (0, 1, True, False):
                 raise ValueError(f"{name} must be 0 or 1, got {v!r}")
         if isinstance(phase_code, bool) or int(phase_code) != phase_code or \
-                not PHASE_MIN <= int(phase_code) <= PHASE_MAX:
-            raise ValueError(f"phase_code must be an integer {PHASE_MIN}..{PHASE_MAX}")
+                not lanespec.PHASE_MIN <= int(phase_code) <= lanespec.PHASE_MAX:
+            raise ValueError(f"phase_code must be an integer {lanespec.PHASE_MIN}..{lanespec.PHASE_MAX}")
 
     def theta(self, span, zero, trims):
         t = offs.check_trims(trims)

@@ -7,6 +7,8 @@ of 1.6 Vppd, 50 ohm and 150 fF a leg, 15 ps linear edges, AC-coupled by 10 nF a 
 PAM4 levels -3, -1, +1, +3 (level indices 0..3; the Gray map is model.prbs's).
 Seeds: every random draw of the project is named here (PRBS7 seeds are 7-bit LFSR states; RNG seeds are
 numpy.random.default_rng seeds).
+The ranges of the codes that the register block holds (trim, span, phase code) are its fields' widths in
+model/regmap.py, read from there.
 """
 from model import regmap
 
@@ -46,11 +48,19 @@ CMP_OFFSET_SIGMA_V = 0.033         # input-referred comparator offset sigma of t
                                    # cut's estimate from 15 mV a device, not measured (model/offsets.py)
 CMP_NOISE_RMS_V = 1.8e-3           # input-referred comparator noise, an estimate (model/offsets.py)
 N_CMP = N_SLICES * N_COMPARATORS   # 28 comparators, c = 7*s + i
-TRIM_MIN, TRIM_MAX = -32, 31       # 6-bit two's-complement trim code
+TRIM_MIN, TRIM_MAX = regmap.field("TRIM0", "trim").range   # -32..31: the trim code, the TRIM registers' 6-bit
+                                                             # two's-complement field
 CAL_G0 = 0.955                     # the track-and-hold's design gain: the calibration pair's unit is the
                                    # ladder's over it (circuits/cal_ref.sp), so comparator k's target at the
                                    # slice input is its ladder threshold T_k / CAL_G0
 SPAN_RESET = regmap.field("CTRL", "span").reset   # the register block's span code after reset (CTRL.span)
+N_SPANS = regmap.field("CTRL", "span").range[1] + 1   # 4 span codes 0..3: CTRL.span's 2 bits (the ladder's
+                                                      # span1, span0)
+# The phase code (the Mueller-Muller loop's output, rtl/idryx_mm.sv's phase_code, read in the PHASE register):
+# signed, saturating at its ends; each code samples PHASE_STEP later.
+UI_PHASE_CODES = 64                # phase codes a UI
+PHASE_STEP = UI / UI_PHASE_CODES   # s a code, 1.953125 ps
+PHASE_MIN, PHASE_MAX = regmap.field("PHASE", "phase_code").range   # -128..127: the 8-bit two's-complement field
 # numpy seeds of the model's lane in the RTL's closed loops of the model and lane benches (model/cosim.py)
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets

@@ -79,7 +79,8 @@ N_CHECK = 100000
 N_MM_WORDS = 2000                      # words of the Mueller-Muller lock run (32 000 symbols)
 MM_PASSES = 3                          # train, lock; retrain at the lock, lock again (at most 3 passes)
 N_COUNT = 1000000                      # symbols of the bit-by-bit count beside the SER estimate
-PHASE_STEP = UI / 64                   # phase_code step
+PHASE_STEP = lanespec.PHASE_STEP      # phase_code step
+SCAN_CODES = range(-lanespec.UI_PHASE_CODES, lanespec.UI_PHASE_CODES)   # codes -64..63: a UI either side
 STROBE_HIGH_S = 2 * UI                 # the comparator strobe's high phase (250 ps)
 SKIP = 64
 SEED_TRAIN, SEED_CHECK = lanespec.PRBS_SEED_TRAIN, lanespec.PRBS_SEED_CHECK
@@ -117,7 +118,7 @@ def periodic_eye(fe, setting, tau, levels, node="hold"):
     return measure.smallest_eye_height(mu, levels)
 
 
-def eye_centre(fe, setting, levels, tau0, node="hold", codes=range(-64, 64)):
+def eye_centre(fe, setting, levels, tau0, node="hold", codes=SCAN_CODES):
     """The phase (s) of the largest smallest-eye among tau0 + code * UI/64 (the first on a tie), its eye
     (V), and the scan (taus, eyes)."""
     taus = np.array([tau0 + c * PHASE_STEP for c in codes])
@@ -195,7 +196,7 @@ def mm_detector_mean(mu, levels, theta, ffe, sd=0.0, d1=0):
     return float(m.mean())
 
 
-def mm_detector_scan(fe, setting, levels, tau0, theta, ffe, codes=range(-64, 64), sigma=0.0, jitter_s=0.0,
+def mm_detector_scan(fe, setting, levels, tau0, theta, ffe, codes=SCAN_CODES, sigma=0.0, jitter_s=0.0,
                      cmp_noise=0.0, d1=0):
     """mm_detector_mean at tau0 + code * UI/64 for each code: (codes array, means array). With noise
     (sigma at the hold node, the jitter, the comparator noise) each sample's mean carries the jitter's
@@ -283,7 +284,7 @@ def mm_lock(fe, setting, levels, tau0, theta, sigma_hold, jitter_s, cmp_noise, f
         prev_s = int(s[-1])
         ms[w] = loop.word(e, s)
         phases[w] = loop.phase_code
-        if abs(loop.phase_code) >= timing.PHASE_MAX:
+        if abs(loop.phase_code) >= lanespec.PHASE_MAX:
             raise ValueError("the Mueller-Muller loop ran to the end of the phase code's range")
     return phases, ms, codes
 
@@ -583,20 +584,20 @@ def _int_setting(name, v, lo, hi):
 
 def check_settings(settings):
     """The logic's settings, checked: span 0..3, five FFE taps and the DFE tap -127..127 (integers),
-    phase_code PHASE_MIN..PHASE_MAX of model.frontend, 28 trim codes -32..31. A missing key raises KeyError,
+    phase_code PHASE_MIN..PHASE_MAX of model.lanespec, 28 trim codes -32..31. A missing key raises KeyError,
     a bad value ValueError. Returns a plain copy (ints and lists)."""
     if not isinstance(settings, dict):
         raise ValueError("settings must be a dict of span, ffe, d1, phase_code, trims")
     missing = [k for k in SETTING_KEYS if k not in settings]
     if missing:
         raise KeyError(f"settings miss {', '.join(missing)}")
-    span = _int_setting("span", settings["span"], 0, 3)
+    span = _int_setting("span", settings["span"], 0, lanespec.N_SPANS - 1)
     ffe = list(settings["ffe"])
     if len(ffe) != equaliser.N_TAPS:
         raise ValueError(f"the FFE has {equaliser.N_TAPS} taps, got {len(ffe)}")
     ffe = [_int_setting(f"ffe[{i}]", t, -equaliser.TAP_MAX, equaliser.TAP_MAX) for i, t in enumerate(ffe)]
     d1 = _int_setting("d1", settings["d1"], -equaliser.TAP_MAX, equaliser.TAP_MAX)
-    code = _int_setting("phase_code", settings["phase_code"], frontend.PHASE_MIN, frontend.PHASE_MAX)
+    code = _int_setting("phase_code", settings["phase_code"], lanespec.PHASE_MIN, lanespec.PHASE_MAX)
     trims = [int(t) for t in offsets.check_trims(settings["trims"])]
     return {"span": span, "ffe": ffe, "d1": d1, "phase_code": code, "trims": trims}
 

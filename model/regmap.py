@@ -6,8 +6,9 @@ signal behind each field are written here and nowhere else:
   - model/cosim.py and the cocotb tests under benches/logic/ take their addresses, field positions and reset
     values from this module (addr, field, word, decode, Register.reset), never from constants of their own;
   - so do benches/backend.py (CTRL's address and its short-setting word), model/calibration.py (TO_CAL's and
-    CAL_WINDOW's reset values) and model/lanespec.py (CTRL.span's reset value); this module imports no other
-    module of the project, so that they can import it;
+    CAL_WINDOW's reset values) and model/lanespec.py (CTRL.span's reset value, and the ranges of the span,
+    phase and trim codes from their fields' widths, Field.range); this module imports no other module of the
+    project, so that they can import it;
   - docs/logic.md's register table is generated from it by docs/make_regmap.py (`make regmap`), between
     its lines `<!-- generated register map: begin -->` and `<!-- generated register map: end -->`;
   - the RTL stays hand-written SystemVerilog; tests/test_regmap.py checks its write decode, read multiplexer
@@ -54,9 +55,16 @@ class Field:
         """The page's bit range: [msb:lsb], or [b] for one bit."""
         return f"[{self.msb}]" if self.msb == self.lsb else f"[{self.msb}:{self.lsb}]"
 
+    @property
+    def range(self):
+        """(lowest, highest) value of the field: two's complement of its width if signed, else unsigned."""
+        if self.signed:
+            return -(1 << (self.width - 1)), (1 << (self.width - 1)) - 1
+        return 0, (1 << self.width) - 1
+
     def check(self, value):
         """value (an int) in the field's range (signed fields signed, else unsigned), or ValueError."""
-        lo, hi = (-(1 << (self.width - 1)), (1 << (self.width - 1)) - 1) if self.signed else (0, (1 << self.width) - 1)
+        lo, hi = self.range
         if not isinstance(value, int) or isinstance(value, bool) or not lo <= value <= hi:
             raise ValueError(f"field {self.name} {self.bits()}: {value!r} is outside {lo}..{hi}")
         return value

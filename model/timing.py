@@ -39,12 +39,9 @@ WORD = 16                   # symbols a word (the 500 MHz logic)
 K_DEFAULT = 8
 K_MIN, K_MAX = 1, 15
 ACC_MIN, ACC_MAX = -16, 15  # signed 5-bit accumulator
-PHASE_MIN, PHASE_MAX = -128, 127
 E_VALUES = (-1, 0, 1)       # an error sign
 M_BOUND = 96                # the largest |M_w|: 15 * 6 + 3 + 3
 M_MIN, M_MAX = -128, 127    # 8-bit signed word sum
-UI_S = lanespec.UI
-PHASE_STEP_S = UI_S / 64    # 1.953125 ps
 LEVELS = lanespec.PAM4_LEVELS
 
 
@@ -107,16 +104,16 @@ def word_sum(e, s, prev_e=0, prev_s=0):
 def loop_step(acc, phase_code, m_word, k=K_DEFAULT, enable=True):
     """One word of the loop: returns the new (acc, phase_code) from the word sum M_w."""
     k = check_k(k)
-    if not ACC_MIN <= acc <= ACC_MAX or not PHASE_MIN <= phase_code <= PHASE_MAX:
-        raise ValueError("acc must be -16..15 and phase_code -128..127")
+    if not ACC_MIN <= acc <= ACC_MAX or not lanespec.PHASE_MIN <= phase_code <= lanespec.PHASE_MAX:
+        raise ValueError(f"acc must be {ACC_MIN}..{ACC_MAX} and phase_code {lanespec.PHASE_MIN}..{lanespec.PHASE_MAX}")
     acc, phase_code = int(acc), int(phase_code)
     if not enable:
         return acc, phase_code
     acc = min(ACC_MAX, max(ACC_MIN, acc + sign(int(m_word))))
     if acc >= k:
-        phase_code, acc = min(PHASE_MAX, phase_code + 1), 0
+        phase_code, acc = min(lanespec.PHASE_MAX, phase_code + 1), 0
     elif acc <= -k:
-        phase_code, acc = max(PHASE_MIN, phase_code - 1), 0
+        phase_code, acc = max(lanespec.PHASE_MIN, phase_code - 1), 0
     return acc, phase_code
 
 

@@ -130,6 +130,22 @@ def test_lane_phase_code_moves_the_sampling_instant(synth):
     assert not np.array_equal(tb, ta)
 
 
+def test_lane_phase_step_and_range_are_lanespec_s_at_the_time_of_use(synth, monkeypatch):
+    """LaneModel reads the phase code's step and range from model/lanespec.py (their one home) when it runs."""
+    lm = lane(synth)
+    zeros = np.zeros(28, int)
+    lm.cycle(1, 2, 0, 0, zeros, 127)
+    with pytest.raises(ValueError, match="-128..127"):
+        lm.cycle(1, 2, 0, 0, zeros, 128)
+    monkeypatch.setattr(lanespec, "PHASE_STEP", 2 * lanespec.PHASE_STEP)
+    monkeypatch.setattr(lanespec, "PHASE_MIN", -5)
+    monkeypatch.setattr(lanespec, "PHASE_MAX", 5)
+    assert lm.tau(5) - lm.tau(0) == pytest.approx(10 * lanespec.UI / 64)
+    lm.cycle(1, 2, 0, 0, zeros, 5)
+    with pytest.raises(ValueError, match="-5..5"):
+        lm.cycle(1, 2, 0, 0, zeros, 6)
+
+
 def test_lane_cal_and_zero(synth):
     off = np.linspace(-0.05, 0.05, 28)
     off[13] = 0.0001
