@@ -14,9 +14,9 @@
 #                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
 #   make seeds     the lane bench measuring only (IDRYX_LANE_MEASURE=offsets: the 28 comparators untrimmed and at the
 #                  logic's trims, the CTLE's offset, the model's SER and margin at the measured thresholds) at tt for
-#                  each seed of SEEDS (the sign-off run's 7001 and eight more), three at a time, into
-#                  build/seeds/<seed>; then the whole transistor lane at tt with 12 pieces (1152 bits) at the seed
-#                  of the smallest model margin (long channel) into build/seeds/worst; then docs/seeds.md
+#                  each seed of model/lanespec.py's SEEDS_STUDIED (the sign-off run's and eight more), three at a
+#                  time, into build/seeds/<seed>; then the whole transistor lane at tt with 12 pieces (1152 bits) at
+#                  the seed of the smallest model margin (long channel) into build/seeds/worst; then docs/seeds.md
 #                  (docs/make_seeds.py, which fails unless every folder comes from one tree). Empties build/seeds
 #                  first; each run's output in build/seeds/<seed>.log and build/seeds/worst.log
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
@@ -123,9 +123,11 @@ short: venv
 	rc=$${PIPESTATUS[0]}; \
 	$(PY) docs/make_short.py build/short --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
 
-# The mismatch seeds of `make seeds`, fixed: the sign-off run's (model/lanespec.py's MISMATCH_SEED) and eight more.
-# Each signoff command's exit code is appended to its log; the page's generator judges every run folder.
-SEEDS := 7001 7002 7003 7004 7005 7006 7007 7008 7009
+# The mismatch seeds of `make seeds`, fixed: model/lanespec.py's SEEDS_STUDIED (the sign-off run's MISMATCH_SEED
+# and the eight after it), read when the recipe runs (after .venv); a failure to read them stops make, never an
+# empty list. Each signoff command's exit code is appended to its log; the page's generator judges every run folder.
+SEEDS = $(or $(shell $(PY) -c 'from model import lanespec; print(*lanespec.SEEDS_STUDIED)'),\
+  $(error make seeds: no seeds read from model/lanespec.py's SEEDS_STUDIED))
 SEED_JOBS := 3
 seeds: venv
 	rm -rf build/seeds

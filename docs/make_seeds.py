@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 # SPDX-License-Identifier: Apache-2.0
 """Generator of docs/seeds.md: the comparators' offsets, the CTLE's offset and the model's SER and margin at
-nine mismatch seeds, and the transistor lane at the worst of them (`make seeds`).
+the mismatch seeds of its folders, and the transistor lane at the worst of them (`make seeds`, whose seeds are
+model/lanespec.py's SEEDS_STUDIED; the page names the seeds of the folders it is given, and no list of its own).
 
     .venv/bin/python docs/make_seeds.py worst SEED_FOLDER...
     .venv/bin/python docs/make_seeds.py page --worst WORST_FOLDER SEED_FOLDER... [--doc docs/seeds.md]

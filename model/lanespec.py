@@ -68,3 +68,6 @@ RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's compara
 # Device mismatch in the transistor benches (benchlib/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
 MISMATCH_SEED = 7001
+# The mismatch seeds of the seeds study (`make seeds`, docs/seeds.md): a fixed list, the sign-off run's seed and
+# the eight after it; the Makefile's seeds target reads it from here.
+SEEDS_STUDIED = tuple(range(MISMATCH_SEED, MISMATCH_SEED + 9))

@@ -4,7 +4,9 @@
 folder that counted bits, a worst lane at another seed, each fail."""
 import json
 import os
+import re
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -13,6 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "docs"))
 
 import make_seeds  # noqa: E402
+from model import lanespec  # noqa: E402
 
 CASE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases", "seeds")
 SEEDS = ("7001", "7002", "7003")
@@ -203,3 +206,50 @@ def test_a_page_without_the_worst_seed_s_lane_says_why_and_counts_no_bits(case, 
         make_seeds.page(folders(case), str(case / "7001"), "both")
     with pytest.raises(SystemExit):
         make_seeds.main(["page", "--worst", "x", "--worst-not-run", "y", *folders(case)])
+
+
+def make_seeds_dry(root, *args):
+    """`make -n seeds` in root (no recipe runs), outside any make that runs the tests."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "-n", "--no-print-directory", "seeds", *args], cwd=root, capture_output=True,
+                          text=True, env=env)
+
+
+def seeds_recipe(out, seeds):
+    """The seeds target's runs, its worst-seed choice and its page over `seeds`, in order, in make -n's output."""
+    want = " ".join(str(s) for s in seeds)
+    folders = " ".join(f"build/seeds/{s}" for s in seeds)
+    return (re.search(rf"^printf '%s\\n' {want} \| xargs", out, re.M) is not None
+            and f"docs/make_seeds.py worst {folders})" in out
+            and out.rstrip().endswith(f"docs/make_seeds.py page --worst build/seeds/worst {folders}"))
+
+
+def test_the_studied_seeds_are_the_sign_off_run_s_and_eight_more():
+    assert lanespec.SEEDS_STUDIED == (7001, 7002, 7003, 7004, 7005, 7006, 7007, 7008, 7009)
+    assert lanespec.SEEDS_STUDIED[0] == lanespec.MISMATCH_SEED
+
+
+def test_make_seeds_runs_the_seeds_of_lanespec(tmp_path):
+    """The target's seeds are model/lanespec.py's SEEDS_STUDIED: in the repository, and in a copy of the Makefile
+    and lanespec whose MISMATCH_SEED is another (the runs follow it)."""
+    out = make_seeds_dry(ROOT)
+    assert out.returncode == 0, out.stderr
+    assert seeds_recipe(out.stdout, lanespec.SEEDS_STUDIED), out.stdout
+    for rel in ("Makefile", "requirements.txt", "model/__init__.py", "model/regmap.py", "model/lanespec.py"):
+        os.makedirs(tmp_path / os.path.dirname(rel), exist_ok=True)
+        shutil.copy(os.path.join(ROOT, rel), tmp_path / rel)
+    spec = tmp_path / "model" / "lanespec.py"
+    text = spec.read_text()
+    assert text.count("\nMISMATCH_SEED = 7001\n") == 1
+    spec.write_text(text.replace("\nMISMATCH_SEED = 7001\n", "\nMISMATCH_SEED = 41\n"))
+    out = make_seeds_dry(tmp_path, f"PY={sys.executable}")
+    assert out.returncode == 0, out.stderr
+    assert seeds_recipe(out.stdout, range(41, 50)) and "7001" not in out.stdout, out.stdout
+
+
+def test_make_seeds_fails_when_the_seeds_can_t_be_read():
+    """A Python that can't read the list stops the target with a message: never a run of no seeds."""
+    for py in ("false", "true"):
+        out = make_seeds_dry(ROOT, f"PY={py}")
+        assert out.returncode != 0 and "printf" not in out.stdout, (py, out.stdout)
+        assert "no seeds read from model/lanespec.py's SEEDS_STUDIED" in out.stderr, out.stderr

@@ -19,7 +19,7 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `ser.py` | the symbol error ratio estimate (statistical) and the bit-by-bit count beside it |
 | `link.py` | the hold node's noise gain, eyes and eye centres over the periodic PRBS7, span, Mueller-Muller detector and lock, training, check, SER; `run_model` and the CLI; `evaluate`, the same figures at given settings |
 | `prbs.py` | PRBS7 and the PAM4 Gray map (its own docstring) |
-| `lanespec.py` | the lane's shared definitions: rates, clocks, words, the bench transmitter, PAM4 levels, every random draw's seed, the phase code's step and range, the span codes and the trim range (the ranges from the register map's fields) |
+| `lanespec.py` | the lane's shared definitions: rates, clocks, words, the bench transmitter, PAM4 levels, every random draw's seed (the seeds study's list too), the phase code's step and range, the span codes and the trim range (the ranges from the register map's fields) |
 | `cosim.py` | the closed-loop co-simulation: the RTL top in Icarus, driven by cocotb, around the model's lane (`LaneModel`) |
 | `replay.py` | the transistor lane's latch bits through the RTL's receive datapath in Icarus, taps frozen, at the design's fixed latency |
 | `study.py` | the study's sweeps from the design point: comparator offset sigma (untrimmed, trimmed), the four slices' skew, gain and offset mismatch, 4-bit, 5-bit and ideal quantisers, the bathtub (`docs/study.md`) |
