@@ -52,7 +52,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benchlib import mismatch  # noqa: E402
+from benchlib import figure_lines, mismatch, netlist  # noqa: E402
 from benches import corner, lane, slices  # noqa: E402
 from model import lanespec  # noqa: E402
 
@@ -107,10 +107,26 @@ def header_text(out):
             break
         lines.append(ln)
     text = "\n".join(lines) + "\n"
-    if ".param vdd=" not in text or ".include" not in text:
-        raise ExploreError("the sign-off header has no vdd or no model include")
-    vdd = float(re.search(r"\.param vdd=([0-9.eE+-]+)", text).group(1))
-    return text, vdd
+    if ".include" not in text:
+        raise ExploreError("the sign-off header has no model include")
+    return text, header_params(text, ("vdd",))["vdd"]
+
+
+def header_params(text, names):
+    """{name: float} of the header's .param cards (benchlib/netlist.py's params) for `names`: a missing name, a
+    value that is not a number or a card the reader refuses raises ExploreError."""
+    try:
+        found = netlist.params(text)
+    except netlist.NetlistError as exc:
+        raise ExploreError(f"the sign-off header: {exc}") from exc
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise ExploreError(f"the sign-off header has no .param {', '.join(missing)}")
+    got = {n: figure_lines.number(found[n]) for n in names}
+    bad = [f"{n}={found[n]}" for n in names if got[n] is None]
+    if bad:
+        raise ExploreError(f"the sign-off header's .param {', '.join(bad)} is not a number")
+    return got
 
 
 def cells_text(strongarm=None):
@@ -429,8 +445,7 @@ def main():
     seed, sigma = lanespec.MISMATCH_SEED, 0.015
 
     hdr, vdd = header_text(out)
-    sig = re.search(r"\.param vtsigma=([0-9.eE+-]+)", hdr)
-    if not sig or abs(float(sig.group(1)) - sigma) > 1e-12:
+    if abs(header_params(hdr, ("vtsigma",))["vtsigma"] - sigma) > 1e-12:
         raise ExploreError("the header's vtsigma is not 15 mV")
     orig = cells_text()
     sa_path = a.strongarm and os.path.abspath(a.strongarm)

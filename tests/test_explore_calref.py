@@ -144,3 +144,24 @@ def test_the_deck_takes_the_product_cells(tmp_path):
     t2 = calref.cells_text(strongarm=path)
     assert "NVBA" in t2 and "NVBA" not in t
     assert t2.replace(alt.split(".include junctions.inc")[0], "").count(".subckt strongarm") == 1
+
+
+HEADER = os.path.join(ROOT, "tests", "cases", "short_run", "spec", "lane", "tt", "header.spice")
+
+
+def test_header_params_read_the_corner_header_with_the_netlist_reader():
+    """vdd and vtsigma from signoff's tt header through benchlib/netlist.py's params; a missing card, a value
+    that is not a number, a card set twice or a garbled card fails."""
+    with open(HEADER) as fh:
+        text = fh.read()
+    assert calref.header_params(text, ("vdd", "vtsigma")) == {"vdd": 0.7, "vtsigma": 0.015}
+    assert calref.header_params(text.replace(".param vdd=0.7", ".PARAM VDD = 0.75"), ("vdd",)) == {"vdd": 0.75}
+    for old, new, names in ((".param vtsigma=0.015\n", "", ("vtsigma",)),
+                            (".param vdd=0.7", ".param vdd=0.7O", ("vdd",)),
+                            (".param vdd=0.7", ".param vdd={0.7}", ("vdd",)),
+                            (".param vtsigma=0.015", ".param vtsigma=0.015 vtsigma=0.02", ("vtsigma",)),
+                            (".param cwire=1.5e-16", ".param cwire 1.5e-16", ("vdd",)),
+                            (".param vdd=0.7", ".param vdd=0.7\n.param vdd=0.8", ("vdd",))):
+        assert text.count(old) == 1, old
+        with pytest.raises(calref.ExploreError):
+            calref.header_params(text.replace(old, new), names)
