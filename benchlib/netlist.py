@@ -37,6 +37,8 @@ import functools
 import re
 from collections import namedtuple
 
+from benchlib import figure_lines
+
 
 class NetlistError(ValueError):
     """A netlist could not be read: a garbled card, subcircuit or continuation."""
@@ -218,6 +220,21 @@ def params(text, title=False):
                 raise NetlistError(f".param {key} set twice")
             out[key] = val
     return out
+
+
+def param_numbers(text, names, title=False):
+    """{name: float} of the .param cards of the text (params) for `names`, each of which must be there and be one
+    number (benchlib/figure_lines.py's number); a missing name, a value that is not a number, or a card that
+    params refuses raises NetlistError."""
+    found = params(text, title=title)
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise NetlistError(f"no .param {', '.join(missing)}")
+    got = {n: figure_lines.number(found[n]) for n in names}
+    bad = [f"{n}={found[n]}" for n in names if got[n] is None]
+    if bad:
+        raise NetlistError(f".param {', '.join(bad)} is not a number")
+    return got
 
 
 def deck_body(text):

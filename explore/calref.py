@@ -52,7 +52,7 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from benchlib import figure_lines, mismatch, netlist  # noqa: E402
+from benchlib import mismatch, netlist  # noqa: E402
 from benches import corner, lane, slices  # noqa: E402
 from model import lanespec  # noqa: E402
 
@@ -61,7 +61,7 @@ CELLS = ["rx_pad", "rx_term", "ctle", "bias_gen", "th_slice", "ref_ladder", "str
 N_COMP = lanespec.N_COMPARATORS
 SPAN_N = {0: 2, 1: 3, 2: 4, 3: 5}       # ref_ladder: tap step n units of 8 mV for span codes 0..3
 U_LADDER_RATIO = 80.0 / 7000.0           # ref_ladder's unit over vdd (8 mV at 0.7 V)
-G0 = 0.955                               # the design gain that refers the ladder's thresholds to the slice input
+G0 = lanespec.CAL_G0                     # the design gain that refers the ladder's thresholds to the slice input
 U_CAL_RATIO = 420.0 / 35098.0            # cal_ref's unit over vdd (the string's resistor ratio)
 WARMUP = 2                               # cycles before the counted decisions of a SAR step
 MAJORITY = 3                             # counted decisions a SAR step
@@ -113,20 +113,12 @@ def header_text(out):
 
 
 def header_params(text, names):
-    """{name: float} of the header's .param cards (benchlib/netlist.py's params) for `names`: a missing name, a
-    value that is not a number or a card the reader refuses raises ExploreError."""
+    """{name: float} of the header's .param cards for `names` (benchlib/netlist.py's param_numbers): a missing
+    name, a value that is not a number or a card the reader refuses raises ExploreError."""
     try:
-        found = netlist.params(text)
+        return netlist.param_numbers(text, names)
     except netlist.NetlistError as exc:
         raise ExploreError(f"the sign-off header: {exc}") from exc
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise ExploreError(f"the sign-off header has no .param {', '.join(missing)}")
-    got = {n: figure_lines.number(found[n]) for n in names}
-    bad = [f"{n}={found[n]}" for n in names if got[n] is None]
-    if bad:
-        raise ExploreError(f"the sign-off header's .param {', '.join(bad)} is not a number")
-    return got
 
 
 def cells_text(strongarm=None):

@@ -83,23 +83,15 @@ def largest_differences(thr, names=None):
 
 
 def header_params(path, names):
-    """{name: value} of the corner header's .param cards (benchlib/netlist.py's params) for `names`; each must be
-    there, and a number."""
+    """{name: value} of the corner header's .param cards for `names` (benchlib/netlist.py's param_numbers); each
+    must be there, and a number."""
     if not os.path.isfile(path):
         raise RecordError(f"{path} is missing")
     with open(path) as fh:
         try:
-            found = netlist.params(fh.read())
+            return netlist.param_numbers(fh.read(), names)
         except netlist.NetlistError as exc:
             raise RecordError(f"{path}: {exc}") from exc
-    missing = [n for n in names if n not in found]
-    if missing:
-        raise RecordError(f"{path}: no .param {', '.join(missing)}")
-    got = {n: figure_lines.number(found[n]) for n in names}
-    bad = [f"{n}={found[n]}" for n in names if got[n] is None]
-    if bad:
-        raise RecordError(f"{path}: .param {', '.join(bad)} is not a number")
-    return got
 
 
 def read_point(run):

@@ -80,6 +80,7 @@ PLOT_NAMES = {"ref_left": "error at the reference, rms, left in",
 DRAW_KINDS = ("cmp_untrimmed", "cmp_trimmed", "ref_left", "ref_cal")
 FLASH_NAMES = {3: "3-bit (as built)", 4: "4-bit", 5: "5-bit", None: "ideal quantiser"}
 UI_PS = lanespec.UI * 1e12
+PHASE_STEP_PS = lanespec.PHASE_STEP * 1e12      # a phase code's step, ps
 YTICKS = (1e-40, 1e-30, 1e-20, 1e-10, 1e-4, 1)
 
 
@@ -180,8 +181,9 @@ def phase_codes_valid(runs):
         for ch in CHANNELS:
             with open(os.path.join(folder, "model_out.json")) as fh:
                 code = int(json.load(fh)["runs"][ch]["cosim"]["settings"]["phase_code"])
-            if not (-128 <= code - PHASE_SPAN_CODES and code + PHASE_SPAN_CODES <= 127):
-                raise ValueError(f"{label} {ch}: phase code {code} +- {PHASE_SPAN_CODES} leaves -128..127")
+            if not (lanespec.PHASE_MIN <= code - PHASE_SPAN_CODES and code + PHASE_SPAN_CODES <= lanespec.PHASE_MAX):
+                raise ValueError(f"{label} {ch}: phase code {code} +- {PHASE_SPAN_CODES} leaves "
+                                 f"{lanespec.PHASE_MIN}..{lanespec.PHASE_MAX}")
 
 
 def count_tasks(res, runs):
@@ -245,7 +247,7 @@ def gather(results, runs, n_draws):
             ph = sorted(d["phase"], key=lambda t: t[0])
             k = np.array([p[0] for p in ph])
             s = np.array([p[2]["ser"] for p in ph])
-            ps = k * UI_PS / 64
+            ps = k * PHASE_STEP_PS
             right = study.crossing(ps[k >= 0], s[k >= 0])
             left = study.crossing(ps[k <= 0][::-1], s[k <= 0][::-1])
             rec["bathtub"] = {"offset_ps": ps.tolist(), "codes": [int(p[2]["phase_code"]) for p in ph],
@@ -507,7 +509,7 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
         if lft is None or rgt is None:
             row.append(f"{'beyond' if lft is None else f'{lft:+.1f}'} .. "
                        f"{'beyond' if rgt is None else f'{rgt:+.1f}'} ps (a side not reached within "
-                       f"+-{PHASE_SPAN_CODES * UI_PS / 64:.0f} ps)")
+                       f"+-{PHASE_SPAN_CODES * PHASE_STEP_PS:.0f} ps)")
         else:
             row.append(f"{lft:+.1f} .. {rgt:+.1f} ps: {rgt - lft:.1f} ps wide")
     L.append("| bathtub: phases from the design's with SER at most 1e-4 | " + " | ".join(row) + " |")
@@ -646,7 +648,7 @@ def markdown(res, cmd, make_cmd, rev, cpu_s, wall_s, n_draws, jobs, note=""):
     L.append("## Bathtub")
     L.append("")
     L.append(f"Every slice sampled at the design phase code + k (k = -{PHASE_SPAN_CODES} .. +{PHASE_SPAN_CODES} "
-             f"in steps of {PHASE_STEP_CODES}, {UI_PS / 64:.3f} ps a code), the 3-bit flash, taps and trims "
+             f"in steps of {PHASE_STEP_CODES}, {PHASE_STEP_PS:.3f} ps a code), the 3-bit flash, taps and trims "
              "of the design point.")
     L.append("")
     L.append("| ps from the design phase | " + " | ".join(keys) + " |")

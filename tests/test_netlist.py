@@ -144,3 +144,14 @@ def test_params_reads_a_corner_header_s_param_cards():
     for bad in (".param vdd=0.7\n.param vdd=0.735\n", ".param\n", ".param vdd\n", ".param vdd=\n"):
         with pytest.raises(netlist.NetlistError):
             netlist.params(bad)
+
+
+def test_param_numbers_gives_the_named_cards_as_numbers_and_fails_on_a_gap():
+    text = "* tt\n.temp 25\n.param vdd=0.7 vtsigma=0.015\n.param rscale=1.15\n.param expr={2*vdd}\n"
+    assert netlist.param_numbers(text, ("vdd", "vtsigma")) == {"vdd": 0.7, "vtsigma": 0.015}
+    assert netlist.param_numbers(text, ("rscale",)) == {"rscale": 1.15}
+    for names in (("vdd", "cwire"), ("expr",)):               # a card missing; a value that is not a number
+        with pytest.raises(netlist.NetlistError):
+            netlist.param_numbers(text, names)
+    with pytest.raises(netlist.NetlistError):                 # a card that params refuses
+        netlist.param_numbers(".param vdd=0.7\n.param vdd=0.735\n", ("vdd",))
