@@ -10,7 +10,8 @@ Steps:
   2. OpenSTA (sta, benches/constraints.tcl) reads that netlist (1_2_yosys.v), the slow and fast libraries as
      the flow's corners do (the flow's CORNERS with SLOW_LIB_FILES and FAST_LIB_FILES, asked of the flow's
      make), and flow/constraint.sdc itself, then reports its units and clocks and writes back the
-     constraints in force (write_sdc).
+     constraints in force (write_sdc). The report is read by benches/flow.py's reader of OpenSTA's
+     reports, as the flow's final report is.
 
 Figures (name = number, on stdout; progress on stderr):
   derate_pct                 the derate in force: over cell and net delays of clock and data paths, the
@@ -36,10 +37,7 @@ from benchlib import provenance  # noqa: E402
 from benches import flow  # noqa: E402
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"
-WORD_CLOCK = "clk_word"
-CAPTURE_CLOCK = "clk_cap"
 FLOW_VARS = ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR", "DESIGN_NAME")
-SECTIONS = ("units", "clocks", "end")
 
 
 class ConstraintsError(Exception):
@@ -87,43 +85,16 @@ def corner_libs(fvars):
     return {c: fvars[f"{c.upper()}_LIB_FILES"].split() for c in corners}
 
 
-def sections(text):
-    """The report's sections: {"units": [lines], ...}, from '== NAME' headers; each once."""
-    out, name = {}, None
-    for line in text.splitlines():
-        if line.startswith("== "):
-            name = line[3:].strip()
-            if name in out:
-                raise ConstraintsError(f"section {name!r} twice in the report")
-            out[name] = []
-        elif name is not None:
-            out[name].append(line)
-        elif line.strip() and not line.startswith("#"):
-            raise ConstraintsError(f"unread line before the report's first section: {line!r}")
-    for name in SECTIONS:
-        if name not in out:
-            raise ConstraintsError(f"the report has no section {name!r}")
-    if any(line.strip() for line in out["end"]):
-        raise ConstraintsError("lines after the report's end")
-    return out
-
-
 def figures(report_text, written_sdc_text):
-    """The bench's figures from benches/constraints.tcl's report and the SDC that OpenSTA wrote back."""
-    sec = sections(report_text)
+    """The bench's figures from benches/constraints.tcl's report (read by benches/flow.py's reader, with its
+    '== end') and the SDC that OpenSTA wrote back."""
     try:
-        unit = flow.time_unit_ns(sec["units"])
-        periods = flow.clock_periods(sec["clocks"])
+        figs = flow.clock_figures(flow.sections(report_text, ended=True))
         # write_sdc continues a long command on the next line after a backslash: one command a line here
         derate = flow.derate_pct(written_sdc_text.replace("\\\n", " "))
     except flow.FlowError as err:
         raise ConstraintsError(str(err)) from None
-    figs = {"derate_pct": derate}
-    for key, clock in (("word_clock_period_ns", WORD_CLOCK), ("capture_clock_period_ns", CAPTURE_CLOCK)):
-        if clock not in periods:
-            raise ConstraintsError(f"no clock {clock} in OpenSTA's clocks")
-        figs[key] = periods[clock] * unit
-    return figs
+    return {"derate_pct": derate, **figs}
 
 
 def children_cpu_s():
@@ -183,8 +154,7 @@ def run(out, synthesise=True, sdc=SDC):
         if os.path.exists(path):
             os.remove(path)
     env = dict(os.environ, IDRYX_CORNERS=" ".join(libs), IDRYX_NETLIST=netlist, IDRYX_TOP=DESIGN,
-               IDRYX_SDC=sdc, IDRYX_REPORT=report,
-               IDRYX_WRITTEN_SDC=written)
+               IDRYX_SDC=sdc, IDRYX_REPORT=report, IDRYX_WRITTEN_SDC=written)
     for corner, files in libs.items():
         env[f"IDRYX_LIBS_{corner.upper()}"] = " ".join(files)
     sta_log = os.path.join(out, "sta.log")
@@ -202,7 +172,8 @@ ORDER = ("derate_pct", "word_clock_period_ns", "capture_clock_period_ns", "cpu_s
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="the flow's constraints as OpenSTA holds them on the synthesised logic")
-    ap.add_argument("--out", default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "work", "constraints"))
+    ap.add_argument("--out",
+                    default=os.environ.get("SIGNOFF_DIR") or os.path.join(ROOT, "build", "work", "constraints"))
     ap.add_argument("--no-synth", action="store_true",
                     help="time the netlist already synthesised in OUT/orfs (while working; the bench synthesises)")
     args = ap.parse_args(argv)

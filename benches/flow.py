@@ -73,17 +73,36 @@ def read(path):
         return f.read()
 
 
-def sections(text):
-    """The report's sections: {"setup slow": [lines], ...}, from '== NAME' headers."""
+# The OpenSTA reports that flow/final_report.tcl (in the flow) and benches/constraints.tcl write: '#' comments,
+# then sections, each a line '== NAME' and one command's report.
+# Both reports hold STA_SECTIONS; benches/constraints.py's report ends with an empty '== end' section.
+STA_SECTIONS = ("units", "clocks")
+END = "end"
+
+
+def sections(text, names=STA_SECTIONS, ended=False):
+    """The report's sections: {"setup slow": [lines], ...}, from '== NAME' headers, each once.
+
+    Before the first header only blank lines and '#' comments; each of `names` must be there; with `ended`,
+    the report must also hold an '== end' section, the last, with nothing after it but blank lines. Anything
+    else fails.
+    """
     out, name = {}, None
     for line in text.splitlines():
         if line.startswith("== "):
             name = line[3:].strip()
             if name in out:
-                raise FlowError(f"section {name!r} twice in the timing report")
+                raise FlowError(f"section {name!r} twice in the report")
             out[name] = []
         elif name is not None:
             out[name].append(line)
+        elif line.strip() and not line.startswith("#"):
+            raise FlowError(f"unread line before the report's first section: {line!r}")
+    for name in tuple(names) + ((END,) if ended else ()):
+        if name not in out:
+            raise FlowError(f"the report has no section {name!r}")
+    if ended and (list(out)[-1] != END or any(line.strip() for line in out[END])):
+        raise FlowError("lines after the report's end")
     return out
 
 
@@ -142,22 +161,27 @@ def clock_periods(lines):
     return out
 
 
+def clock_figures(sec):
+    """word_clock_period_ns and capture_clock_period_ns from a report's sections (units and clocks)."""
+    unit = time_unit_ns(sec["units"])
+    periods = clock_periods(sec["clocks"])
+    figs = {}
+    for key, clock in (("word_clock_period_ns", WORD_CLOCK), ("capture_clock_period_ns", CAPTURE_CLOCK)):
+        if clock not in periods:
+            raise FlowError(f"no clock {clock} in the report's clocks")
+        figs[key] = periods[clock] * unit
+    return figs
+
+
 def timing_figures(text):
     """From flow/final_report.tcl's report: the worst slack of each check and corner (ns) and the periods."""
-    sec = sections(text)
-    for name in ["units", "clocks"] + [f"{c} {k}" for c in CHECKS for k in CORNERS]:
-        if name not in sec:
-            raise FlowError(f"the timing report has no section {name!r}")
+    sec = sections(text, STA_SECTIONS + tuple(f"{c} {k}" for c in CHECKS for k in CORNERS))
     unit = time_unit_ns(sec["units"])
     figs = {}
     for check in CHECKS:
         for corner in CORNERS:
             figs[f"{check}_slack_{corner}_ns"] = min(group_slacks(sec[f"{check} {corner}"]).values()) * unit
-    periods = clock_periods(sec["clocks"])
-    for key, clock in (("word_clock_period_ns", WORD_CLOCK), ("capture_clock_period_ns", CAPTURE_CLOCK)):
-        if clock not in periods:
-            raise FlowError(f"no clock {clock} in the timing report")
-        figs[key] = periods[clock] * unit
+    figs.update(clock_figures(sec))
     return figs
 
 

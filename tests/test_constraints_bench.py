@@ -108,6 +108,7 @@ def test_a_missing_clock_fails(clock):
     (" time 1ps", " time 1furlong"),                                       # an unknown unit
     (" time 1ps", " times 1ps"),                                           # no time unit
     ("== end\n", "== end\nclk_word 2000\n"),                                # lines after the end
+    ("== end\n", "== end\n== later\n"),                                     # a section after the end
     ("# written by", "written by"),                                        # a line before the sections
 ])
 def test_garbled_input_fails(old, new):

@@ -59,6 +59,17 @@ def test_a_missing_section_fails(cut):
         flow.timing_figures(text)
 
 
+@pytest.mark.parametrize("old,new", [
+    ("# Written by the project", "Written by the project"),               # a line before the sections
+    ("== units", "== hold fast"),                                          # a section twice
+])
+def test_a_garbled_report_fails(old, new):
+    text = case_text("idryx_timing.rpt")
+    assert old in text
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(text.replace(old, new))
+
+
 def test_a_garbled_slack_fails():
     text = case_text("idryx_timing.rpt").replace("-273.3026", "-273.3x26")
     with pytest.raises(flow.FlowError):
