@@ -10,8 +10,9 @@ Steps:
   2. OpenSTA (sta, benches/constraints.tcl) reads that netlist (1_2_yosys.v), the slow and fast libraries as
      the flow's corners do (the flow's CORNERS with SLOW_LIB_FILES and FAST_LIB_FILES, asked of the flow's
      make), and flow/constraint.sdc itself, then reports its units and clocks and writes back the
-     constraints in force (write_sdc). The report is read by benches/flow.py's reader of OpenSTA's
-     reports, as the flow's final report is.
+     constraints in force (write_sdc). The report is written by the procs of flow/sta_report.tcl (at the
+     flow's IDRYX_STA_REPORT_TCL, asked of its make too), as the flow's final report is, and read by
+     benches/flow.py's reader of those reports.
 
 Figures (name = number, on stdout; progress on stderr):
   derate_pct                 the derate in force: over cell and net delays of clock and data paths, the
@@ -37,7 +38,7 @@ from benchlib import provenance  # noqa: E402
 from benches import flow  # noqa: E402
 DESIGN = "idryx_rx"
 PLATFORM = "asap7"
-FLOW_VARS = ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR", "DESIGN_NAME")
+FLOW_VARS = ("CORNERS", "SLOW_LIB_FILES", "FAST_LIB_FILES", "RESULTS_DIR", "DESIGN_NAME", "IDRYX_STA_REPORT_TCL")
 
 
 class ConstraintsError(Exception):
@@ -86,8 +87,8 @@ def corner_libs(fvars):
 
 
 def figures(report_text, written_sdc_text):
-    """The bench's figures from benches/constraints.tcl's report (read by benches/flow.py's reader, with its
-    '== end') and the SDC that OpenSTA wrote back."""
+    """The bench's figures from benches/constraints.tcl's report (read by benches/flow.py's reader of the
+    reports of flow/sta_report.tcl, with its '== end') and the SDC that OpenSTA wrote back."""
     try:
         figs = flow.clock_figures(flow.sections(report_text, ended=True))
         # write_sdc continues a long command on the next line after a backslash: one command a line here
@@ -154,7 +155,8 @@ def run(out, synthesise=True, sdc=SDC):
         if os.path.exists(path):
             os.remove(path)
     env = dict(os.environ, IDRYX_CORNERS=" ".join(libs), IDRYX_NETLIST=netlist, IDRYX_TOP=DESIGN,
-               IDRYX_SDC=sdc, IDRYX_REPORT=report, IDRYX_WRITTEN_SDC=written)
+               IDRYX_SDC=sdc, IDRYX_REPORT=report, IDRYX_WRITTEN_SDC=written,
+               IDRYX_STA_REPORT_TCL=fvars["IDRYX_STA_REPORT_TCL"])
     for corner, files in libs.items():
         env[f"IDRYX_LIBS_{corner.upper()}"] = " ".join(files)
     sta_log = os.path.join(out, "sta.log")

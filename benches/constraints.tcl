@@ -3,15 +3,18 @@
 # -exit benches/constraints.tcl). It reads the flow's synthesised netlist, the flow's slow and fast libraries
 # as the flow's corners (one corner each, the lists of the flow's CORNERS, SLOW_LIB_FILES and FAST_LIB_FILES),
 # and the design's SDC itself, then writes what the session holds:
-#   IDRYX_REPORT       "== units" (report_units), "== clocks" (report_clock_properties), "== end"
+#   IDRYX_REPORT       "== units" (report_units), "== clocks" (report_clock_properties), written by the procs
+#                      of flow/sta_report.tcl (at IDRYX_STA_REPORT_TCL, the path the flow's make gives),
+#                      then "== end"
 #   IDRYX_WRITTEN_SDC  the constraints in force, written back by OpenSTA (write_sdc), whose set_timing_derate
 #                      lines give the derates
 # Inputs (environment): IDRYX_CORNERS, IDRYX_LIBS_<CORNER> (upper case), IDRYX_NETLIST, IDRYX_TOP,
-# IDRYX_SDC, IDRYX_REPORT, IDRYX_WRITTEN_SDC. Any error (a missing file, a library or netlist that doesn't
-# read, an SDC pattern that matches nothing) ends the session with exit 1 and writes no "== end".
+# IDRYX_SDC, IDRYX_REPORT, IDRYX_WRITTEN_SDC, IDRYX_STA_REPORT_TCL. Any error (a missing file, a library or
+# netlist that doesn't read, an SDC pattern that matches nothing) ends the session with exit 1 and writes no
+# "== end".
 
 proc idryx_session {} {
-  foreach name {IDRYX_CORNERS IDRYX_NETLIST IDRYX_TOP IDRYX_SDC IDRYX_REPORT IDRYX_WRITTEN_SDC} {
+  foreach name {IDRYX_CORNERS IDRYX_NETLIST IDRYX_TOP IDRYX_SDC IDRYX_REPORT IDRYX_WRITTEN_SDC IDRYX_STA_REPORT_TCL} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
       error "constraints.tcl: $name is not set"
     }
@@ -30,11 +33,12 @@ proc idryx_session {} {
       read_liberty -corner $corner $lib
     }
   }
-  foreach name {IDRYX_NETLIST IDRYX_SDC} {
+  foreach name {IDRYX_NETLIST IDRYX_SDC IDRYX_STA_REPORT_TCL} {
     if {![file isfile $::env($name)]} {
       error "constraints.tcl: no file $::env($name) ($name)"
     }
   }
+  source $::env(IDRYX_STA_REPORT_TCL)
   read_verilog $::env(IDRYX_NETLIST)
   if {![link_design $::env(IDRYX_TOP)]} {
     error "constraints.tcl: the netlist does not link as $::env(IDRYX_TOP)"
@@ -44,14 +48,7 @@ proc idryx_session {} {
 
   set out [open $::env(IDRYX_REPORT) w]
   puts $out "# written by benches/constraints.tcl (OpenSTA), read by benches/constraints.py"
-  sta::redirect_string_begin
-  report_units
-  puts $out "== units"
-  puts $out [sta::redirect_string_end]
-  sta::redirect_string_begin
-  report_clock_properties
-  puts $out "== clocks"
-  puts $out [sta::redirect_string_end]
+  idryx_sta_units_clocks $out
   puts $out "== end"
   close $out
 }

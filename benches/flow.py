@@ -73,8 +73,8 @@ def read(path):
         return f.read()
 
 
-# The OpenSTA reports that flow/final_report.tcl (in the flow) and benches/constraints.tcl write: '#' comments,
-# then sections, each a line '== NAME' and one command's report.
+# The OpenSTA report that flow/sta_report.tcl's procs write (flow/final_report.tcl's in the flow, and
+# benches/constraints.tcl's): '#' comments, then sections, each a line '== NAME' and one command's report.
 # Both reports hold STA_SECTIONS; benches/constraints.py's report ends with an empty '== end' section.
 STA_SECTIONS = ("units", "clocks")
 END = "end"

@@ -85,3 +85,6 @@ export SKIP_LAST_GASP    = 1
 # paths are few and short, and the flow's repair after placement and after the tree times them at 500 ps.
 export ABC_CLOCK_PERIOD_IN_PS = 2000
 export POST_FINAL_REPORT_TCL = $(IDRYX_ROOT)/flow/final_report.tcl
+# The procs that write the OpenSTA report's sections (flow/sta_report.tcl), sourced by final_report.tcl and by
+# the constraints bench's session (benches/constraints.py asks this make for the path).
+export IDRYX_STA_REPORT_TCL = $(IDRYX_ROOT)/flow/sta_report.tcl

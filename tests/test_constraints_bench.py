@@ -142,7 +142,7 @@ def test_a_missing_file_fails(tmp_path):
 # ---------------------------------------------------------------- the flow's variables
 
 VARS = ("CORNERS: slow fast\nSLOW_LIB_FILES: a_SS.lib b_SS.lib.gz\nFAST_LIB_FILES: a_FF.lib b_FF.lib.gz\n"
-        "RESULTS_DIR: /w/results\nDESIGN_NAME: idryx_rx\n")
+        "RESULTS_DIR: /w/results\nDESIGN_NAME: idryx_rx\nIDRYX_STA_REPORT_TCL: /r/flow/sta_report.tcl\n")
 
 
 def test_flow_vars_known_answer():
@@ -150,10 +150,12 @@ def test_flow_vars_known_answer():
     libs = constraints.corner_libs(fvars)
     assert libs == {"slow": ["a_SS.lib", "b_SS.lib.gz"], "fast": ["a_FF.lib", "b_FF.lib.gz"]}
     assert fvars["RESULTS_DIR"] == "/w/results"
+    assert fvars["IDRYX_STA_REPORT_TCL"] == "/r/flow/sta_report.tcl"
 
 
 @pytest.mark.parametrize("text", [
     VARS.replace("FAST_LIB_FILES: a_FF.lib b_FF.lib.gz\n", ""),            # a variable missing
+    VARS.replace("IDRYX_STA_REPORT_TCL: /r/flow/sta_report.tcl\n", ""),   # the report's procs not given
     VARS.replace("a_FF.lib b_FF.lib.gz", ""),                              # an empty list
     VARS + "DESIGN_NAME: other\n",                                         # a variable twice
     VARS + "make: *** No rule to make target\n",                           # an unread line
@@ -204,6 +206,15 @@ def test_the_design_sdc_on_a_small_netlist(tmp_path):
 def test_a_pattern_that_matches_nothing_stops_the_bench(tmp_path, old, new):
     with pytest.raises(constraints.ConstraintsError, match="OpenSTA stopped"):
         small_run(tmp_path, edited_sdc(tmp_path, old, new))
+
+
+def test_no_report_procs_stop_the_bench(tmp_path, monkeypatch):
+    """flow/sta_report.tcl not where the flow's make says: OpenSTA stops, and the bench with it."""
+    real = constraints.flow_vars
+    monkeypatch.setattr(constraints, "flow_vars",
+                        lambda text: dict(real(text), IDRYX_STA_REPORT_TCL=str(tmp_path / "no_procs.tcl")))
+    with pytest.raises(constraints.ConstraintsError, match="OpenSTA stopped.*IDRYX_STA_REPORT_TCL"):
+        small_run(tmp_path)
 
 
 def test_the_derate_fault_reads_zero(tmp_path):

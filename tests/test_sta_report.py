@@ -1,0 +1,116 @@
+# SPDX-License-Identifier: Apache-2.0
+"""The OpenSTA report's one writer, flow/sta_report.tcl, under OpenSTA (sta): flow/final_report.tcl itself in a
+session that stands in for the stock flow's final report step (the flow's slow and fast libraries as its corners,
+the constraints bench's small netlist tests/cases/constraints/idryx_rx_small.v, flow/constraint.sdc, the procs
+found through IDRYX_STA_REPORT_TCL as the flow's make gives it), read by benches/flow.py's reader; its units
+and clocks the same as the constraints bench's report of the same netlist; without the procs no report; a
+command that fails writes no section."""
+import os
+import shutil
+import subprocess
+
+import pytest
+
+from benches import constraints, flow
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "tests", "cases", "constraints", "idryx_rx_small.v")
+SDC = os.path.join(ROOT, "flow", "constraint.sdc")
+PROCS = os.path.join(ROOT, "flow", "sta_report.tcl")
+
+# What the stock flow's final report step has done when it sources POST_FINAL_REPORT_TCL, on a netlist:
+# its corners and libraries (the stock flow's read_liberty.tcl), the design linked, its SDC read.
+SESSION = """define_corners {*}$::env(CORNERS)
+foreach corner $::env(CORNERS) {
+  foreach lib $::env([string toupper $corner]_LIB_FILES) {
+    read_liberty -corner $corner $lib
+  }
+}
+read_verilog $::env(IDRYX_TEST_NETLIST)
+link_design idryx_rx
+read_sdc $::env(IDRYX_TEST_SDC)
+source $::env(POST_FINAL_REPORT_TCL)
+"""
+
+
+def the_flow_s_vars(tmp_path):
+    text = constraints.flow_make(str(tmp_path / "orfs"), ["--no-print-directory", "-s"] + [
+        f"print-{n}" for n in constraints.FLOW_VARS], str(tmp_path / "flow_vars.log"))
+    return constraints.flow_vars(text)
+
+
+def final_report(tmp_path, procs=True):
+    """flow/final_report.tcl in the session above: (sta's exit code, the reports folder)."""
+    fvars = the_flow_s_vars(tmp_path)
+    assert os.path.samefile(fvars["IDRYX_STA_REPORT_TCL"], PROCS)
+    reports = tmp_path / "reports"
+    reports.mkdir()
+    script = tmp_path / "session.tcl"
+    script.write_text(SESSION)
+    env = dict(os.environ, CORNERS=fvars["CORNERS"], SLOW_LIB_FILES=fvars["SLOW_LIB_FILES"],
+               FAST_LIB_FILES=fvars["FAST_LIB_FILES"], REPORTS_DIR=str(reports), IDRYX_TEST_NETLIST=NETLIST,
+               IDRYX_TEST_SDC=SDC, POST_FINAL_REPORT_TCL=os.path.join(ROOT, "flow", "final_report.tcl"))
+    if procs:
+        env["IDRYX_STA_REPORT_TCL"] = fvars["IDRYX_STA_REPORT_TCL"]
+    else:
+        env.pop("IDRYX_STA_REPORT_TCL", None)
+    with open(tmp_path / "sta.log", "w") as log:
+        rc = subprocess.call(["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", str(script)], cwd=tmp_path,
+                             env=env, stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    return rc, reports
+
+
+def test_the_final_report_on_a_small_netlist_is_read(tmp_path):
+    rc, reports = final_report(tmp_path)
+    assert rc == 0
+    text = (reports / "idryx_timing.rpt").read_text()
+    figs = flow.timing_figures(text)
+    assert figs["word_clock_period_ns"] == pytest.approx(2.0)
+    assert figs["capture_clock_period_ns"] == pytest.approx(0.5)
+    # each corner's own tables: the slow libraries leave less setup slack, the fast ones less hold slack
+    assert figs["setup_slack_slow_ns"] < figs["setup_slack_fast_ns"]
+    assert figs["hold_slack_fast_ns"] < figs["hold_slack_slow_ns"]
+    for key in ("setup_slack_slow_ns", "hold_slack_slow_ns", "setup_slack_fast_ns", "hold_slack_fast_ns"):
+        assert 0.0 < figs[key] < 2.0
+    assert flow.derate_pct((reports / "idryx_final.sdc").read_text()) == pytest.approx(5.0)
+    # the sections the two reports share are one writer's: the constraints bench's report of the same netlist
+    out = tmp_path / "run"
+    results = out / "orfs" / "results" / "asap7" / "idryx_rx" / "base"
+    results.mkdir(parents=True)
+    shutil.copy(NETLIST, results / "1_2_yosys.v")
+    constraints.run(str(out), synthesise=False)
+    theirs = flow.sections((out / "constraints.rpt").read_text(), ended=True)
+    ours = flow.sections(text)
+    for name in flow.STA_SECTIONS:
+        assert ours[name] == theirs[name] and any(line.strip() for line in ours[name])
+
+
+def test_the_final_report_without_its_procs_fails(tmp_path):
+    rc, reports = final_report(tmp_path, procs=False)
+    assert rc != 0
+    assert not (reports / "idryx_timing.rpt").exists()
+    assert "IDRYX_STA_REPORT_TCL" in (tmp_path / "sta.log").read_text()
+
+
+def test_a_command_that_fails_writes_no_section(tmp_path):
+    report = tmp_path / "r.rpt"
+    script = tmp_path / "s.tcl"
+    script.write_text(f"""source {{{PROCS}}}
+set out [open {{{report}}} w]
+puts $out "# a test"
+if {{![catch {{idryx_sta_section $out broken no_such_command -x}} err]}} {{
+  puts "no error"
+  exit 1
+}}
+puts "raised: $err"
+idryx_sta_units_clocks $out
+close $out
+""")
+    run = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
+    assert run.returncode == 0
+    # the error is raised, and the output after it is not swallowed by a redirect left open
+    assert 'raised: invalid command name "no_such_command"' in run.stdout
+    sec = flow.sections(report.read_text())
+    assert list(sec) == ["units", "clocks"]
+    assert sec["units"][0].split() == ["time", "1s"]                    # no library read: OpenSTA's own units

@@ -509,7 +509,10 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   for the latch bits) of their clock's cycle.
 - `flow/final_report.tcl` runs in the flow's final report step (its `POST_FINAL_REPORT_TCL`): the worst slack
   of every path group at each corner apart (the stock report gives each check at its worst corner only),
-  the units and the clocks, and the constraints in force (`write_sdc`).
+  the units and the clocks, and the constraints in force (`write_sdc`). The report's sections are written by
+  the procs of `flow/sta_report.tcl` (found through `IDRYX_STA_REPORT_TCL`, which `flow/config.mk` exports),
+  which the constraints bench's OpenSTA session sources too; `benches/flow.py` holds the one reader of both
+  reports.
 
 The flow bench (`benches/flow.py`, command bench `flow` in the sign-off configuration, `make flow` alone)
 runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its
