@@ -266,7 +266,7 @@ failure index (`docs/failures/README.md`).
 | `explore/` | explorations, not sign-off benches: one slice's comparators calibrated at their own references (`calref.py`) and a StrongARM variant that it wrote (`strongarm.sp`) |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
 | `model/` | the link model and its pulse responses (`responses.py`), the fixed-point equaliser and timing references, PRBS7, the SER estimate, the register map's one source (`regmap.py`), the co-simulation driver and its cocotb runner (`cocotb_run.py`), the lane's measurements and shared definitions (`lanespec.py`), and the study's sweeps (`study.py`); its files one by one: `model/README.md` |
-| `flow/` | the logic's stock OpenROAD flow: its settings (`config.mk`), constraints (`constraint.sdc`, ps and fF), the adder map, the word clock's hooks around the tree builder, the per-corner timing report, the one script (`run.sh`) and the layout plot |
+| `flow/` | the logic's stock OpenROAD flow: its settings (`config.mk`), constraints (`constraint.sdc`, ps and fF), the adder map, the word clock's hooks around the tree builder, the per-corner timing report (`final_report.tcl`) and the OpenSTA report sections that it and the constraints bench write (`sta_report.tcl`, one writer), the one script (`run.sh`) and the layout plot |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | the project's own tests (pytest); `tests/cases/` holds inputs the project writes (with their generators), `tests/faults/` the planted faults' patches |
 | `docs/` | architecture, datasheet, plots, the changelog, the pages' generators (`make_*.py`, among them the eye plot `make_eye.py`), and `docs/failures/` (each design failure, its cause and fix) |
