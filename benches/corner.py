@@ -7,8 +7,10 @@ bench decks read as bodies (deck_body, with_control_lines), the one ngspice runn
 bench's (run_ngspice, benchlib/spice.py's rules judge the log), the block simulations at the corner side by
 side (block_simulations: model/blocks.py's BLOCK_BENCHES, each a plain deck with the corner's header and
 cells) and the model's inputs gathered from them (gather_inputs), start (both of those, with the figures
-written to block_figures.json), the CPU seconds of each phase (Phases), and the printed figures (print_figures,
-print_cpu). Progress goes to stderr (say), never in the `name = number` form.
+written to block_figures.json), the CPU seconds of each phase (Phases), the progress of each phase as it goes
+(Progress: its counts done, e.g. "blocks: 3 of 5 done"), and the printed figures (print_figures, print_cpu).
+Progress goes to stderr (say), never in the `name = number` form; signoff writes it to the run folder's
+command.log as the bench runs (`make lane` follows that file).
 """
 import json
 import os
@@ -79,9 +81,10 @@ def with_control_lines(body, lines):
     return "\n".join(rows[:at[0] + 1] + list(lines) + rows[at[0] + 1:])
 
 
-def block_simulations(work, control_lines=None):
+def block_simulations(work, control_lines=None, progress=None):
     """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
-    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench)."""
+    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench); `progress`
+    (a Progress with the count `done`, or None): each block bench adds one when it has run."""
     pre = header_and_cells()
     control_lines = control_lines or {}
 
@@ -93,6 +96,8 @@ def block_simulations(work, control_lines=None):
         for f in blocks.BLOCK_FILES[name]:
             if not os.path.isfile(os.path.join(folder, f)):
                 raise BenchError(f"block bench {name} wrote no {f}")
+        if progress is not None:
+            progress.add(done=1)
         return name, folder, figs
 
     with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
@@ -116,6 +121,56 @@ def gather_inputs(work, folders):
         for f in files:
             shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
     return inputs
+
+
+class Progress:
+    """One phase's progress, said as it goes (say, led by the bench's name `who`): each count's number done, of
+    its total where one is known, e.g. "searches: span 3, code 0: 12 of 28 thresholds, 5 transients" or
+    "pieces: 2 of 4 done". `counts`: {count: total, or None where the total is not known beforehand}, in the
+    order said; `what`: the part of the phase (said after the phase's name). A line is said when the Progress is
+    made (nothing done yet) and each time add moves a count; the parts of a phase that run side by side add to
+    one Progress (a lock keeps each count and line whole). A count unknown to the Progress, a negative or
+    fractional step, or a count past its total raises ValueError (a miscount is a bug of the bench)."""
+
+    def __init__(self, phase, counts, what=None, who="lane", write=None):
+        if not phase or not counts:
+            raise ValueError("a progress needs a phase and at least one count")
+        for name, total in counts.items():
+            if total is not None and (isinstance(total, bool) or int(total) != total or total < 0):
+                raise ValueError(f"{phase}: the total of {name} must be a whole number >= 0, not {total!r}")
+        self.phase, self.what, self.who = phase, what, who
+        self.write = write or say
+        self.totals = {name: (None if t is None else int(t)) for name, t in counts.items()}
+        self.done = {name: 0 for name in counts}
+        self.lock = threading.Lock()
+        with self.lock:
+            self.write(self.line(), self.who)
+
+    def line(self):
+        """The progress line: '<phase>[: <what>]: <n> [of <total> ]<count>, ...'."""
+        parts = [f"{self.done[n]} of {t} {n}" if t is not None else f"{self.done[n]} {n}"
+                 for n, t in self.totals.items()]
+        return f"{self.phase}: " + (f"{self.what}: " if self.what else "") + ", ".join(parts)
+
+    def add(self, what=None, **steps):
+        """Adds each step (count name: how many more done) and says the line; `what` replaces the part said.
+        Returns the line."""
+        with self.lock:
+            for name, n in steps.items():
+                if name not in self.done:
+                    raise ValueError(f"{self.phase} counts no {name}")
+                if isinstance(n, bool) or int(n) != n or n < 0:
+                    raise ValueError(f"{self.phase}: a step of {name} must be a whole number >= 0, not {n!r}")
+                total = self.totals[name]
+                if total is not None and self.done[name] + int(n) > total:
+                    raise ValueError(f"{self.phase}: {self.done[name] + int(n)} {name} done of {total}")
+            for name, n in steps.items():
+                self.done[name] += int(n)
+            if what is not None:
+                self.what = what
+            line = self.line()
+            self.write(line, self.who)
+        return line
 
 
 class Phases:
@@ -144,12 +199,14 @@ class Phases:
         return now.ru_utime + now.ru_stime
 
 
-def start(work, control_lines=None):
+def start(work, control_lines=None, who="lane"):
     """The benches' first step: the block simulations at this corner (block_simulations, `control_lines` as
-    there), their CPU seconds as the phase "blocks", the model's inputs (gather_inputs) and the figures in
-    work/block_figures.json. Returns (figures, inputs, phases)."""
+    there, their progress said as "blocks: <n> of 5 done" led by `who`), their CPU seconds as the phase
+    "blocks", the model's inputs (gather_inputs) and the figures in work/block_figures.json. Returns (figures,
+    inputs, phases)."""
     phases = Phases(work)
-    figures, folders = block_simulations(work, control_lines)
+    progress = Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, who=who)
+    figures, folders = block_simulations(work, control_lines, progress)
     phases.spice("blocks", "blocks")
     inputs = gather_inputs(work, folders)
     with open(os.path.join(work, "block_figures.json"), "w") as fh:

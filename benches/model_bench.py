@@ -45,7 +45,7 @@ def main():
     corner = env("SIGNOFF_CORNER")
     params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
     say(f"block simulations at {corner}", "model")
-    figures, inputs, phases = start(work)
+    figures, inputs, phases = start(work, who="model")
     t0 = Phases.mark()
     model_bench(work, inputs, figures, params)
     phases.children("model", t0)

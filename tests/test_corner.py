@@ -1,0 +1,93 @@
+# SPDX-License-Identifier: Apache-2.0
+"""benches/corner.py: the progress said as a phase goes (Progress), and the block simulations' count (no kit)."""
+import os
+import re
+import threading
+
+import pytest
+
+from benches import corner
+from model import blocks
+
+
+def recorder():
+    lines = []
+    return lines, lambda line, who: lines.append(f"{who}: {line}")
+
+
+def test_a_progress_says_its_counts_of_their_totals_as_they_move():
+    lines, write = recorder()
+    p = corner.Progress("searches", {"thresholds": 28, "transients": None}, what="span 3, code 0", write=write)
+    assert lines == ["lane: searches: span 3, code 0: 0 of 28 thresholds, 0 transients"]
+    p.add(transients=1)
+    p.add(transients=4, thresholds=7)
+    assert p.add(thresholds=5) == "searches: span 3, code 0: 12 of 28 thresholds, 5 transients"
+    assert lines[-1] == "lane: searches: span 3, code 0: 12 of 28 thresholds, 5 transients" and len(lines) == 4
+    q = corner.Progress("pieces", {"done": 4}, who="model", write=write)
+    q.add(done=2)
+    assert lines[-2:] == ["model: pieces: 0 of 4 done", "model: pieces: 2 of 4 done"]
+    assert q.add(done=0, what="the last two") == "pieces: the last two: 2 of 4 done"
+
+
+def test_a_progress_of_parts_side_by_side_counts_every_step_once():
+    lines, write = recorder()
+    p = corner.Progress("check", {"thresholds": 400, "transients": None}, write=write)
+
+    def part():
+        for _ in range(100):
+            p.add(transients=1, thresholds=1)
+
+    threads = [threading.Thread(target=part) for _ in range(4)]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    assert p.done == {"thresholds": 400, "transients": 400} and len(lines) == 401
+    # each line whole, and the counts said in the order they were reached
+    got = [int(re.match(r"lane: check: (\d+) of 400 thresholds, (\d+) transients$", ln).group(1)) for ln in lines]
+    assert got == list(range(401))
+
+
+@pytest.mark.parametrize("steps", [{"thresholds": 29}, {"thresholds": -1}, {"thresholds": 1.5}, {"pieces": 1},
+                                   {"thresholds": True}])
+def test_a_miscount_fails_and_leaves_the_counts(steps):
+    lines, write = recorder()
+    p = corner.Progress("searches", {"thresholds": 28, "transients": None}, write=write)
+    with pytest.raises(ValueError):
+        p.add(**steps)
+    assert p.done == {"thresholds": 0, "transients": 0} and len(lines) == 1
+
+
+def test_a_progress_needs_a_phase_counts_and_whole_totals():
+    for phase, counts in (("", {"done": 1}), ("blocks", {}), ("blocks", {"done": -1}), ("blocks", {"done": 2.5})):
+        with pytest.raises(ValueError):
+            corner.Progress(phase, counts, write=lambda line, who: None)
+
+
+def test_progress_goes_to_stderr_never_as_a_figure(capsys):
+    p = corner.Progress("replay", {"done": 1}, what="a=b")
+    p.add(done=1)
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err == "lane: replay: a:b: 0 of 1 done\nlane: replay: a:b: 1 of 1 done\n"
+
+
+def test_the_block_simulations_count_each_block_bench(tmp_path, monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / k).write_text("* x\n")
+        monkeypatch.setenv(k, str(tmp_path / k))
+
+    def run(folder, text, expect):
+        os.makedirs(folder, exist_ok=True)
+        for f in blocks.BLOCK_FILES[os.path.basename(folder)]:
+            open(os.path.join(folder, f), "w").close()
+        return {}
+
+    monkeypatch.setattr(corner, "run_ngspice", run)
+    monkeypatch.setattr(corner.blocks, "read_ac", lambda path: (None, None))
+    monkeypatch.setattr(corner.blocks, "track_delay_s", lambda f, h: 1e-12)
+    lines, write = recorder()
+    p = corner.Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, write=write)
+    corner.block_simulations(str(tmp_path / "work"), progress=p)
+    n = len(blocks.BLOCK_BENCHES)
+    assert n == 5 and lines == [f"lane: blocks: {k} of 5 done" for k in range(n + 1)]
