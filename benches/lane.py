@@ -15,31 +15,31 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
   2. (model bench) the RTL trains itself from reset around the model's lane at this corner, long and short
      channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
      RTL's settings: ser_long, ser_short, training_symbols and the settings found;
-  3. (lane bench) device mismatch: every device of rx_lane gets its threshold offset delvtrand drawn by its
-     hierarchical name (benchlib/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28 comparators
-     are measured at this corner with that draw, each at its own reference (benches/slices.py: four slice
-     decks side by side, the ladder at the span code where the nominal model's RTL settles, the comparators
-     under their lane names; measure_span, each search at the resolution that its use needs): the thresholds
-     at trim code 0 and each slice's gain, a first probe at the codes that the comparator bench's trim curve
-     predicts, each comparator's trim scale from it, a second probe at the codes predicted with those scales,
-     the scales again. The model's comparators are fitted there and pass through the second probe's
-     thresholds (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains
-     for the calibration pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel,
-     the pair) and trains itself around it: the span, taps, sampling phase and trims that the transistor lane
-     uses, and the model's eyes at that phase. Where the RTL settles on a span code not yet measured, that
-     span is measured and the RTL trained again;
-  4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every
-     block in transistors and every device with its mismatch (every unit device simulated; merging the
-     parallel units is a record of its own, records/merge_check.py), with the RTL's span and trims and the four bench clock phases placed so that
-     each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
-     bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that run side by side (each piece
-     settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the pieces follow one
-     another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use (check_at_trims:
-     measured where a trim differs from the second probe's code, the second probe's elsewhere; the offset figures:
-     each threshold's distance from its target, the calibration pair's voltage at the slice input). Every
-     bench clock starts high, so the transient starts from the lane's converged
-     operating point; the termination's centre tap and the CTLE's output common mode at t = 0 must match
-     the ctle block bench's within OP_TOL_V (check_operating_point);
+  3. (lane bench, benches/references.py) device mismatch: every device of rx_lane gets its threshold offset delvtrand
+     drawn by its hierarchical name (benchlib/mismatch.py, seed lanespec.MISMATCH_SEED, sigma {vtsigma}); the 28
+     comparators are measured at this corner with that draw, each at its own reference (benches/slices.py: four slice
+     decks side by side, all of one run's slices.SliceRun, the ladder at the span code where the nominal model's RTL
+     settles, the comparators under their lane names; measure_span, each search at the resolution that its use needs):
+     the thresholds at trim code 0 and each slice's gain, a first probe at the codes that the comparator bench's trim
+     curve predicts, each comparator's trim scale from it, a second probe at the codes predicted with those scales,
+     the scales again. The model's comparators are fitted there and pass through the second probe's thresholds
+     (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains for the calibration
+     pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel, the pair) and trains
+     itself around it: the span, taps, sampling phase and trims that the transistor lane uses, and the model's eyes at
+     that phase. Where the RTL settles on a span code not yet measured, that span is measured and the RTL trained
+     again;
+  4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every block in
+     transistors and every device with its mismatch (every unit device simulated; merging the parallel units is a
+     record of its own, records/merge_check.py), with the RTL's span and trims and the four bench clock phases placed
+     so that each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
+     bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that
+     run side by side (each piece settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the
+     pieces follow one another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use
+     (check_at_trims: measured where a trim differs from the second probe's code, the second probe's elsewhere; the
+     offset figures: each threshold's distance from its target, the calibration pair's voltage at the slice input).
+     Every bench clock starts high, so the transient starts from the lane's converged operating point; the
+     termination's centre tap and the CTLE's output common mode at t = 0 must match the ctle block bench's within
+     OP_TOL_V (check_operating_point);
   5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
      capture cycles, and passed through the RTL's receive datapath in Icarus (benches/replay.py: capture,
      FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker on the counted window's
@@ -60,47 +60,54 @@ RTL trains on the short channel (the host writes CTRL.ctle_long = 0, as in the m
 comparators' thresholds are measured at the short setting's CTLE output common mode (the ctle bench's
 out_cm_short_v), and the lane's operating point is checked against it.
 
-Two more knobs, each checked (a garbled value fails the bench before any simulation), each without effect
-when unset (the sign-off run's lane): IDRYX_MISMATCH_SEED (seed_asked: a whole number) draws the mismatch of
-steps 3 and 4 and of the ctle bench under that seed in place of lanespec.MISMATCH_SEED; IDRYX_LANE_MEASURE =
-offsets (measure_asked, `make seeds`) stops the bench after step 3 and the thresholds at the RTL's trims:
-the offset figures, the model at the measured thresholds and the CTLE's offset are printed, with
-lane_pieces_run = 0 and a line saying that the pieces were not run; no transient piece, no replay, and no
-bit count (bit_errors, bits_checked and the eyes are not printed at all).
+Two more knobs, each checked (a garbled value of any knob, these and the two above, fails the bench before any
+simulation: knobs), each without effect when unset (the sign-off run's lane): IDRYX_MISMATCH_SEED (seed_asked: a whole
+number) draws the mismatch of steps 3 and 4 and of the ctle bench under that seed in place of lanespec.MISMATCH_SEED;
+IDRYX_LANE_MEASURE = offsets (measure_asked, `make seeds`) stops the bench after step 3 and the thresholds at the
+RTL's trims: the offset figures, the model at the measured thresholds and the CTLE's offset are printed, with
+lane_pieces_run = 0 and a line saying that the pieces were not run; no transient piece, no replay, and no bit count
+(bit_errors, bits_checked and the eyes are not printed at all).
 
-Printed figures (name = number), lane: bit_errors and bits_checked (the gated ones: every bit of the counted
-window at the design's fixed latency), window_first_word and window_last_word, checker_bit_errors,
-checker_bits_checked and checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, not
-gated), cpu_s_per_bit (the transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and
-eye_flash_mv (smallest PAM4 eye height at the track-and-hold input and at the flash, from the
-transistors, all four slices' samples pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at
-the flash for each slice's own samples: a slice's offset and gain, which its comparators' trims absorb, then
-do not close the pooled eye), model_eye_th_in_mv, model_eye_flash_mv, eye_height_error_pct, the settings
-used; the offset figures (the row offset_trimmed): worst_untrimmed_mv and worst_trimmed_mv (the largest
-|threshold - target| of the 28 at code 0 and at the RTL's trims, at the span in use), trimmed_rms_mv,
-thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales, each slice's gain, and the
-table offset_table.md in the run folder (docs/offsets.md is made from it by docs/make_tables.py);
-search_resolution_<search>_mv and trimmed_checked (search_figures: each search's resolution, and how many
-thresholds at the trims the check measured);
-th_track_delay_ps and the clock's delay at each slice's ck pin as the lane loads it (clk_delay_lane_ps,
-against the clk bench's clk_delay_fall_ps); rtl_training_finished; each phase's CPU seconds (cpu_s_<phase>:
-the ngspice runs' own, by run folder) and their sum cpu_s; lane_pieces_run (the transient pieces simulated);
-trim_wanted_min, trim_wanted_max and trims_wanted_outside (wanted_trim_codes: the code that would cancel each
-comparator's untrimmed error at its measured trim scale, and how many of the 28 round to a code outside
--32..31); model_ser_fitted_<channel> (the training's SER estimate at the fitted model's comparators),
-model_ser_measured_<channel> and model_margin_measured_<channel>_mv (model/study.py's study_ser at the RTL's
-settings with the comparators at the 28 thresholds measured at the RTL's trims, model_at_thresholds: the
-channel in use only; the other channel's would need the thresholds measured at its own trims and common
-mode); ctle_offset_long_mv, ctle_offset_short_mv (the CTLE's differential dc output with the lane's draws,
-at the slice inputs: not in the model, and not cancelled by the comparators' trims) and ctle_offset_in_long_mv,
-ctle_offset_in_short_mv (referred to its input, ctle_offsets). Model bench: backend.model_figures and its CPU
-seconds.
+Printed figures (name = number), lane: bit_errors and bits_checked (the gated ones: every bit of the counted window at
+the design's fixed latency), window_first_word and window_last_word, checker_bit_errors, checker_bits_checked and
+checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, not gated), cpu_s_per_bit (the
+transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and eye_flash_mv
+(smallest PAM4 eye height at the track-and-hold input and at the flash, from the transistors, all four slices' samples
+pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at the flash for each slice's own samples: a
+slice's offset and gain, which its comparators' trims absorb, then do not close the pooled eye), model_eye_th_in_mv,
+model_eye_flash_mv, eye_height_error_pct, the settings used; the offset figures (the row offset_trimmed):
+worst_untrimmed_mv and worst_trimmed_mv (the largest |threshold - target| of the 28 at code 0 and at the RTL's trims,
+at the span in use), trimmed_rms_mv, thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales,
+each slice's gain, and the table offset_table.md in the run folder (docs/offsets.md is made from it by
+docs/make_tables.py); search_resolution_<search>_mv and trimmed_checked (search_figures: each search's resolution, and
+how many thresholds at the trims the check measured); th_track_delay_ps and the clock's delay at each slice's ck pin
+as the lane loads it (clk_delay_lane_ps, against the clk bench's clk_delay_fall_ps); rtl_training_finished; each
+phase's CPU seconds (cpu_s_<phase>: the ngspice runs' own, by run folder) and their sum cpu_s; lane_pieces_run (the
+transient pieces simulated); trim_wanted_min, trim_wanted_max and trims_wanted_outside (wanted_trim_codes: the code
+that would cancel each comparator's untrimmed error at its measured trim scale, and how many of the 28 round to a code
+outside -32..31); model_ser_fitted_<channel> (the training's SER estimate at the fitted model's comparators),
+model_ser_measured_<channel> and model_margin_measured_<channel>_mv (model/study.py's study_ser at the RTL's settings
+with the comparators at the 28 thresholds measured at the RTL's trims, model_at_thresholds: the channel in use only;
+the other channel's would need the thresholds measured at its own trims and common mode); ctle_offset_long_mv,
+ctle_offset_short_mv (the CTLE's differential dc output with the lane's draws, at the slice inputs: not in the model,
+and not cancelled by the comparators' trims) and ctle_offset_in_long_mv, ctle_offset_in_short_mv (referred to its
+input, ctle_offsets). Model bench: backend.model_figures and its CPU seconds. The offset figures' functions
+(measure_span, model_comparators, check_at_trims, wanted_trim_codes, model_at_thresholds, search_figures,
+offset_table, offset_figures) are benches/references.py's.
+
+main runs the steps as named functions: knobs, block_step (step 1), slice_setup (the slice decks' SliceRun),
+train_at_references (step 3: the span search and the training loop), then measure_only, or pieces_step (step 4,
+the check beside the pieces: check_step), replay_step (step 5, the replay and the count), write_records and
+print_lane. Each phase says its progress on stderr as it goes (benches/corner.py's Progress): blocks, training,
+searches, pieces, check and replay, each with its count done (e.g. "searches: span 3, code 0: 12 of 28
+thresholds, 5 transients", "pieces: 2 of 4 done"); `make lane` shows those lines as the run goes.
 """
 import json
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -108,10 +115,10 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import mismatch, netlist, provenance, spice  # noqa: E402
-from benches import backend, replay, slices, txgen  # noqa: E402
-from benches.corner import (BenchError, Phases, deck_body, env, header_and_cells, print_cpu,  # noqa: E402
-                            print_figures, run_ngspice, say, start)
-from model import blocks, equaliser, lanespec, measure, offsets, prbs, study  # noqa: E402
+from benches import backend, references, replay, slices, txgen  # noqa: E402
+from benches.corner import (BenchError, Phases, Progress, deck_body, env, header_and_cells,  # noqa: E402
+                            print_cpu, print_figures, run_ngspice, say, start)
+from model import blocks, equaliser, lanespec, measure, offsets, prbs  # noqa: E402
 
 UI = lanespec.UI
 WORD = lanespec.WORD_SYMBOLS
@@ -232,10 +239,12 @@ def lane_tstop(n_symbols, phase_s):
 
 def trim_nets(codes):
     """The 168 trim nets of rx_lane (tr{s}_{i}_{b}, slice s, comparator i, bit b, LSB first) for 28 codes
-    c = 7*s + i in two's complement: vsup for a 1, 0 for a 0."""
-    codes = [int(c) for c in codes]
-    if len(codes) != 28 or any(not -32 <= c <= 31 for c in codes):
-        raise BenchError("28 trim codes in -32..31 are needed")
+    c = 7*s + i in two's complement: vsup for a 1, 0 for a 0. The codes must lie in the trim's range
+    (model/offsets.py's check_trims: TRIM_MIN..TRIM_MAX)."""
+    try:
+        codes = [int(c) for c in offsets.check_trims(codes, n=28)]
+    except ValueError as exc:
+        raise BenchError(f"28 trim codes are needed: {exc}") from exc
     return " ".join("vsup" if ((c & 63) >> b) & 1 else "0" for c in codes for b in range(6))
 
 
@@ -644,340 +653,101 @@ def checker_failures(rtl):
     return bad
 
 
-# ---------------------------------------------------------------- the comparators at their own references
-# Search brackets (half-widths) and steps, each from what the bench already knows at that point; a threshold
-# outside its bracket widens it by the bracket's width, with as many steps again, searching only the comparators
-# that widened (benches/slices.py's bisect), so each bracket holds the spread that the knowledge before it
-# leaves. Each threshold is measured once, at the resolution (2 * half / 2**steps) that its use needs. The
-# trim's step at the references is 5 to 11 mV (the comparator bench's 3 to 5.5 mV a code times the trim scales
-# of 1 to 1.9 measured there), and a figure is judged to 1 mV (a twelfth of the 12 mV offset row):
-UNTRIMMED_HALF_V, UNTRIMMED_STEPS = 0.192, 7    # code 0, about each comparator's target (errors to 160 mV at span
-                                                # code 3, tt): 3 mV. It gives the first probe's codes (about a
-                                                # step) and the trim scale's fit over the second probe's shift
-                                                # (tens of mV); the model passes through the second probe's
-                                                # threshold (anchored_thr0), so its error reaches the model only
-                                                # as the scale's, scaled by how far the logic's code lies from the
-                                                # second probe's
-PROBE1_HALF_V, PROBE1_STEPS = 0.128, 5          # the first probe, from the comparator bench's curve alone (the
-                                                # scales at the references run from 0.7 to 1.9, up to 100 mV off
-                                                # the curve's prediction): 8 mV, since it only aims the second
-                                                # probe, whose bracket holds the aim's error (up to 22 mV at tt);
-                                                # only where the curve may miss that bracket (curve_may_miss)
-PROBE2_HALF_V, PROBE2_STEPS = 0.024, 6          # the second probe, from the first's scale: 0.75 mV; the model's
-                                                # scale and threshold there, and the threshold at the logic's trims
-                                                # wherever a trim is this probe's code (check_at_trims)
-CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims where they differ from the second probe's
-                                                # codes, about the fitted model's prediction (its error up to
-                                                # 4.5 mV): 1 mV
-ANCHOR_AT_PROBE2 = True                         # the model through the second probe's thresholds (anchored_thr0)
-SCALE_MIN, SCALE_MAX = 0.33, 3.0     # a measured trim scale is held inside these (and counted when outside):
-                                     # at the references they run from 0.7 to 1.9 (tt); a trim that pulls the
-                                     # wrong way or barely moves is held, counted and left to the check
-SCALE_MIN_SHIFT_V = 0.004            # below this nominal shift a probe does not measure the scale (kept)
 
 
-def pair_targets(figures, span):
-    """The 28 comparators' targets at the slice input (V, c = 7 s + i) at span code `span`: comparator i's
-    ladder threshold T_i(span) over the track-and-hold's design gain, the calibration pair's voltage there
-    (model/frontend.py's pair, cal_ref's ratio)."""
-    thr = blocks.ladder_thresholds(figures)
-    return np.tile(thr[slices.check_span(span)] / lanespec.CAL_G0, lanespec.N_SLICES)
+@dataclass(frozen=True)
+class Knobs:
+    """The run's settings, all read before any simulation (knobs): the run folder, the corner, its supply (V),
+    noise, jitter and wire load (params), the mismatch sigma (V) and seed (seed_asked), the measurement-only mode
+    (measure_asked), the channel (channel_asked), the number of pieces (pieces_asked) and the corner's cells."""
+    work: str
+    corner: str
+    vdd: float
+    params: dict
+    sigma: float
+    seed: int
+    measure: object
+    channel: str
+    pieces: int
+    cells_text: str = field(repr=False)
 
 
-def held_offsets(thr0, gains, figures, span):
-    """The model's comparator offsets at span code `span` (V at the held node, model/frontend.py):
-    off_c = g_s * thr0_c - T_i(span), so that the model's comparator decides where the transistor one does."""
-    thr = blocks.ladder_thresholds(figures)[slices.check_span(span)]
-    return np.asarray(thr0, float) * np.repeat(np.asarray(gains, float), 7) - np.tile(thr, lanespec.N_SLICES)
+def knobs(work):
+    """The Knobs from signoff's environment and the bench's own knobs; a missing or garbled value raises
+    BenchError before any simulation."""
+    return Knobs(work=work, corner=env("SIGNOFF_CORNER"), vdd=float(env("SIGNOFF_VDD")),
+                 params={k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")},
+                 sigma=float(env("SIGNOFF_VTSIGMA")), seed=seed_asked(), measure=measure_asked(),
+                 channel=channel_asked(), pieces=pieces_asked(), cells_text=open(env("SIGNOFF_NETLIST")).read())
 
 
-def predicted(thr0, gains, scale, curve, codes):
-    """The fitted model's threshold at the slice input at trim codes `codes`: thr0 + a_c shift(code) / g_s."""
-    g = np.repeat(np.asarray(gains, float), 7)
-    return np.asarray(thr0, float) + np.asarray(scale, float) * offsets.trim_shift(curve, codes) / g
+def block_step(k):
+    """Step 1: the block simulations at the corner (benches/corner.py's start); the lane bench's ctle bench
+    carries the lane's CTLE, bias, pad and termination with their drawn mismatch (the model bench's blocks are
+    nominal) and the CTLE's offset lines. Returns (figures, inputs, phases)."""
+    control = {"ctle": ctle_bench_mismatch(k.cells_text, k.seed, k.sigma) + list(CTLE_OFFSET_LINES)}
+    say(f"block simulations at {k.corner}, the ctle bench with the lane's mismatch")
+    return start(k.work, control)
 
 
-def probe_codes(thr0, gains, scale, curve, targets):
-    """The trim codes that put each comparator's fitted threshold nearest its target (model/offsets.py's
-    calibrate on the held-node error g_s (thr0 - target) / a_c)."""
-    g = np.repeat(np.asarray(gains, float), 7)
-    err = g * (np.asarray(thr0, float) - np.asarray(targets, float)) / np.asarray(scale, float)
-    return offsets.calibrate(err, curve)
-
-
-def fit_scales(thr0, thr_p, gains, codes, curve, scale_before):
-    """Each comparator's trim scale at its reference from a probe: a_c = g_s (thr_p - thr0) / shift(code)
-    (the comparator bench's shift, no mismatch); a comparator whose probe's nominal shift is under
-    SCALE_MIN_SHIFT_V keeps scale_before. Held inside SCALE_MIN..SCALE_MAX; returns (scales, how many held)."""
-    nominal = offsets.trim_shift(curve, offsets.check_trims(codes))
-    g = np.repeat(np.asarray(gains, float), 7)
-    measured = g * (np.asarray(thr_p, float) - np.asarray(thr0, float))
-    if not np.all(np.isfinite(measured)) or not np.all(np.isfinite(scale_before)):
-        raise BenchError("a threshold, gain or scale is not finite")
-    scale = np.asarray(scale_before, float).copy()
-    big = np.abs(nominal) >= SCALE_MIN_SHIFT_V
-    scale[big] = measured[big] / nominal[big]
-    held = int(np.sum((scale < SCALE_MIN) | (scale > SCALE_MAX)))
-    return np.clip(scale, SCALE_MIN, SCALE_MAX), held
-
-
-def measure_span(work, span, figures, curve, vcm, vdd, cells_text, seed, sigma, phases):
-    """The 28 comparators at their references at span code `span`, untrimmed and at two probe codes: the
-    thresholds at code 0 (with each slice's gain), a first probe at the codes that the comparator bench's
-    trim curve predicts, the trim scales from it, a second probe at the codes predicted with them, the scales
-    again (each search at the resolution that its use needs: the constants above). The model's threshold at
-    code 0 (thr0_model) is the one measured where the second probe measured the scale, and otherwise the
-    second probe's threshold less its predicted shift, so that the model passes through the second probe's
-    threshold for every comparator. Returns dict(targets, thr0, thr0_model, gains, c1, thr1, c2, thr2, res2,
-    scale, held)."""
-    pre, tgt = header_and_cells(), pair_targets(figures, span)
-    tag = f"span{span}"
-    say(f"span code {span}: 28 thresholds at their references at trim code 0 (+-{UNTRIMMED_HALF_V * 1e3:.0f} mV, "
-        f"{UNTRIMMED_STEPS} steps)")
-    r0 = slices.thresholds(work, f"{tag}_code0", [0] * 28, span, tgt, UNTRIMMED_HALF_V, UNTRIMMED_STEPS, vcm, vdd,
-                           cells_text, seed, sigma, pre, ROOT, gain=True)
-    thr0, gains = r0["thr"], r0["gains"]
-    scale = np.ones(28)
-    c1 = probe_codes(thr0, gains, scale, curve, tgt)
-    need1 = curve_may_miss(gains, curve, c1)
-    say(f"span code {span}: first probe codes {[int(c) for c in c1]}, probed for {int(np.sum(need1))} comparators "
-        "(the others' codes move their thresholds too little for the curve to miss the second probe's bracket)")
-    aim1 = predicted(thr0, gains, scale, curve, c1)
-    r1 = slices.thresholds(work, f"{tag}_probe1", c1, span, aim1, PROBE1_HALF_V, PROBE1_STEPS, vcm, vdd, cells_text,
-                           seed, sigma, pre, ROOT, measure=need1)
-    # a comparator not probed keeps the curve's scale (1): its threshold at c1 taken as the curve's prediction
-    scale, held1 = fit_scales(thr0, np.where(need1, r1["thr"], aim1), gains, c1, curve, scale)
-    c2 = probe_codes(thr0, gains, scale, curve, tgt)
-    say(f"span code {span}: second probe codes {[int(c) for c in c2]}")
-    r2 = slices.thresholds(work, f"{tag}_probe2", c2, span, predicted(thr0, gains, scale, curve, c2), PROBE2_HALF_V,
-                           PROBE2_STEPS, vcm, vdd, cells_text, seed, sigma, pre, ROOT)
-    scale, held2 = fit_scales(thr0, r2["thr"], gains, c2, curve, scale)
-    thr0_model = anchored_thr0(thr0, r2["thr"], gains, scale, curve, c2) if ANCHOR_AT_PROBE2 else np.array(thr0)
-    phases.spice("untrimmed", f"{tag}_code0_s0", f"{tag}_code0_s1", f"{tag}_code0_s2", f"{tag}_code0_s3")
-    phases.spice("probes", *[f"{tag}_probe{p}_s{s}" for p in (1, 2) for s in range(4)])
-    return {"span": span, "targets": tgt, "thr0": thr0, "thr0_model": thr0_model, "gains": gains, "c1": c1,
-            "thr1": r1["thr"], "c2": c2, "thr2": r2["thr"], "res2": r2["res"], "scale": scale,
-            "held": held1 + held2, "transients": r0["transients"] + r1["transients"] + r2["transients"]}
-
-
-def curve_may_miss(gains, curve, codes):
-    """The comparators that the first probe measures: those whose code moves their threshold by more than the
-    second probe's half-bracket over the comparator bench's curve (|shift(code)| / g_s > PROBE2_HALF_V). For
-    the others the curve holds well enough: even a trim scale off by 1 (the scales at the references run from
-    0.7 to 1.9) leaves the second probe's aim, at the curve's code, inside its bracket, so they are probed once."""
-    g = np.repeat(np.asarray(gains, float), 7)
-    shift = offsets.trim_shift(curve, offsets.check_trims(codes))
-    if g.shape != (28,) or not np.all(g > 0):
-        raise BenchError("4 positive slice gains are needed")
-    return np.abs(shift) / g > PROBE2_HALF_V
-
-
-def anchored_thr0(thr0, thr2, gains, scale, curve, c2):
-    """The model's threshold at code 0 through the second probe: thr2 - a_c shift(c2) / g_s, which equals the
-    measured thr0 wherever the scale was measured at c2 (fit_scales) and otherwise puts the model's threshold
-    at c2 on the one measured there."""
-    g = np.repeat(np.asarray(gains, float), 7)
-    nominal = offsets.trim_shift(curve, offsets.check_trims(c2))
-    through = np.asarray(thr2, float) - np.asarray(scale, float) * nominal / g
-    if not np.all(np.isfinite(through)):
-        raise BenchError("a threshold, gain or scale is not finite")
-    return np.where(np.abs(nominal) >= SCALE_MIN_SHIFT_V, np.asarray(thr0, float), through)
-
-
-def check_at_trims(m, trims, curve, measure):
-    """The 28 thresholds at the logic's trims: a comparator whose trim is its second probe's code keeps that
-    probe's threshold (the same comparator at the same code, measured once); the others are measured by
-    `measure(codes, centres, flags)` (slices.thresholds at CHECK_HALF_V about the fitted model's prediction,
-    only the flagged comparators). Returns (thresholds, which were measured here, the measurement's dict)."""
-    trims = offsets.check_trims(trims)
-    again = np.asarray(trims) != np.asarray(m["c2"], int)
-    centre = predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims)
-    r = measure(trims, centre, again)
-    thr = np.where(again, r["thr"], m["thr2"])
-    if not np.all(np.isfinite(thr)):
-        raise BenchError("a threshold at the logic's trims is not finite")
-    return thr, again, r
-
-
-def model_comparators(measured, figures, in_use):
-    """The model's comparators from the spans measured ({span code: measure_span's dict}): offsets (4 span
-    codes, 28; a span not measured takes the nearest measured span's offsets, the lower on a tie), and the
-    trim scales and pair gains measured at span code `in_use`."""
-    spans = sorted(measured)
-    if in_use not in measured:
-        raise BenchError(f"span code {in_use} was not measured")
-    per = {n: held_offsets(measured[n]["thr0_model"], measured[n]["gains"], figures, n) for n in spans}
-    off = np.array([per[min(spans, key=lambda m: (abs(m - n), m))] for n in range(4)])
-    return off, measured[in_use]["scale"], measured[in_use]["gains"]
-
-
-def wanted_trim_codes(thr0, targets, gains, scale, curve):
-    """The trim code (a real number) that would cancel each comparator's untrimmed error at its measured trim
-    scale: a_c shift(code) = -g_s (thr0_c - target_c) (the held-node error, as probe_codes aims), through the
-    trim curve, linear between codes and, beyond -32..31, on from the end codes at the end steps."""
-    curve = offsets.check_curve(curve)
-    vals = [np.asarray(v, float) for v in (thr0, targets, scale)]
-    g = np.repeat(np.asarray(gains, float), 7)
-    if any(v.shape != (28,) for v in vals) or g.shape != (28,):
-        raise BenchError("28 thresholds, targets and scales and 4 slice gains are needed")
-    if not all(np.all(np.isfinite(v)) for v in vals + [g]) or np.any(vals[2] <= 0):
-        raise BenchError("a threshold, target, gain or scale is not finite, or a scale is not positive")
-    need = -g * (vals[0] - vals[1]) / vals[2]
-    codes = np.arange(offsets.TRIM_MIN, offsets.TRIM_MAX + 1, dtype=float)
-    out = np.interp(need, curve, codes)
-    lo, hi = need < curve[0], need > curve[-1]
-    out[lo] = codes[0] + (need[lo] - curve[0]) / (curve[1] - curve[0])
-    out[hi] = codes[-1] + (need[hi] - curve[-1]) / (curve[-1] - curve[-2])
-    return out
-
-
-def trims_outside(wanted):
-    """How many wanted codes (wanted_trim_codes) round to a code outside -32..31."""
-    w = np.asarray(wanted, float)
-    if w.ndim != 1 or w.size == 0 or not np.all(np.isfinite(w)):
-        raise BenchError("the wanted codes must be finite")
-    return int(np.sum((w < offsets.TRIM_MIN - 0.5) | (w > offsets.TRIM_MAX + 0.5)))
-
-
-def measured_theta(thr_t, gains):
-    """The 28 measured thresholds at the logic's trims (V at the slice input) as the model's comparators
-    (4 slices, 7), V at the held node: g_s thr_c (held_offsets' convention: T_i + g_s thr_c - T_i)."""
-    thr = np.asarray(thr_t, float)
-    g = np.asarray(gains, float)
-    if thr.shape != (28,) or g.shape != (4,) or not np.all(np.isfinite(thr)) or not np.all(g > 0):
-        raise BenchError("28 finite thresholds and 4 positive slice gains are needed")
-    return (np.repeat(g, 7) * thr).reshape(4, 7)
-
-
-def model_at_thresholds(inputs, figures, ev, settings, theta, channel):
-    """The model's SER estimate and smallest noise-free margin (model/study.py's study_ser, 3-bit flash) on
-    `channel` at the RTL's settings, with the comparators at `theta` (measured_theta) in place of the fitted
-    model's; the corner's noise and jitter as the training's evaluation used them (ev)."""
-    try:
-        params = {"noise_rms": float(ev["noise_rms_v"]), "jitter_ui": float(ev["jitter_ui"])}
-        pt = study.DesignPoint(inputs, figures, channel, params, settings, ev["offsets_v"])
-        r = study.study_ser(pt, 3, theta=theta)
-    except (KeyError, TypeError, ValueError) as exc:
-        raise BenchError(f"the model at the measured thresholds: {exc!r}") from exc
-    if not (np.isfinite(r["ser"]) and r["ser"] >= 0 and np.isfinite(r["margin_mv"])):
-        raise BenchError("the model at the measured thresholds gave no finite SER and margin")
-    return {"ser": float(r["ser"]), "margin_mv": float(r["margin_mv"])}
-
-
-def search_figures(n_checked):
-    """The searches' resolutions (mV: 2 * half / 2**steps, before any widening) and how many of the 28
-    thresholds at the logic's trims were measured in the check (the rest are the second probe's)."""
-    if not 0 <= int(n_checked) <= 28:
-        raise BenchError(f"{n_checked} thresholds checked of 28")
-    out = {}
-    for name, half, steps in (("untrimmed", UNTRIMMED_HALF_V, UNTRIMMED_STEPS), ("probe1", PROBE1_HALF_V, PROBE1_STEPS),
-                              ("probe2", PROBE2_HALF_V, PROBE2_STEPS), ("check", CHECK_HALF_V, CHECK_STEPS)):
-        out[f"search_resolution_{name}_mv"] = f"{2 * half / 2 ** steps * 1e3:.3f}"
-    out["trimmed_checked"] = f"{int(n_checked)}"
-    return out
-
-
-def offset_table(m, trims, thr_t, again, corner, seed, sigma):
-    """The offset table (markdown) of the 28 comparators at span code m['span']: target, untrimmed threshold
-    and its error, the probes, the fitted scale, the logic's code and the threshold there with its error and
-    the search that measured it (`again`: the check; else the second probe, at the same code)."""
-    lines = [f"Comparator thresholds at the slice input, each at its own reference (span code {m['span']}), "
-             f"fixed-seed mismatch (seed {seed}, sigma {sigma * 1e3:.1f} mV a device), corner {corner}, "
-             f"schematic: `signoff sim signoff/idryx.toml lane --corner {corner}`. Error = threshold - target "
-             "(the calibration pair's voltage at the slice input); the code is the logic's, found on the model "
-             "fitted at the probes; the threshold at that code is the check's where the code differs from the second "
-             "probe's, else the second probe's.", "",
-             "| slice | comparator | k | target (mV) | untrimmed error (mV) | probe 1 code | probe 2 code | trim scale "
-             "| code | trimmed error (mV) | measured in |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
-    for c in range(28):
-        s, i = divmod(c, 7)
-        lines.append(f"| {s} | {i} | {i - 3:+d} | {m['targets'][c] * 1e3:+.2f} | "
-                     f"{(m['thr0'][c] - m['targets'][c]) * 1e3:+.2f} | {int(m['c1'][c]):+d} | {int(m['c2'][c]):+d} | "
-                     f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} | "
-                     f"{'check' if again[c] else 'probe 2'} |")
-    lines += ["", "Track-and-hold gain a slice: " + ", ".join(f"{g:.4f}" for g in m["gains"]) + "."]
-    return "\n".join(lines) + "\n"
-
-
-def offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel):
-    """The offset figures in print order (name: formatted value): the seed, the errors untrimmed and at the
-    logic's trims, the trim scales and codes, the wanted codes outside the trim range, each slice's gain,
-    each comparator's errors, the fitted model's residue and SER, the model at the measured thresholds (`at`,
-    model_at_thresholds), and the CTLE's offsets (ctle_offsets)."""
-    err0 = m["thr0"] - m["targets"]
-    err_t = thr_t - m["targets"]
-    wanted = wanted_trim_codes(m["thr0"], m["targets"], m["gains"], m["scale"], curve)
-    out = {"mismatch_seed": f"{seed}", "mismatch_sigma_mv": f"{sigma * 1e3:.3f}",
-           "worst_untrimmed_mv": f"{slices.worst_abs(err0) * 1e3:.3f}",
-           "worst_trimmed_mv": f"{slices.worst_abs(err_t) * 1e3:.3f}",
-           "trimmed_rms_mv": f"{float(np.sqrt(np.mean(err_t ** 2))) * 1e3:.3f}",
-           "offsets_span_code": f"{span}", "spans_measured": f"{len(measured)}",
-           "trim_scale_min": f"{float(np.min(m['scale'])):.4f}", "trim_scale_max": f"{float(np.max(m['scale'])):.4f}",
-           "trim_scales_held": f"{int(sum(d['held'] for d in measured.values()))}",
-           "trim_code_max": f"{int(np.max(trims))}", "trim_code_min": f"{int(np.min(trims))}",
-           "trim_abs_max": f"{int(np.max(np.abs(trims)))}",
-           "trim_wanted_min": f"{float(np.min(wanted)):.2f}", "trim_wanted_max": f"{float(np.max(wanted)):.2f}",
-           "trims_wanted_outside": f"{trims_outside(wanted)}"}
-    for s_ in range(4):
-        out[f"th_gain_slice{s_}"] = f"{m['gains'][s_]:.4f}"
-    for c in range(28):
-        s_, i_ = divmod(c, 7)
-        out[f"thr_{s_}_{i_}_mv"] = f"{err0[c] * 1e3:.3f}"
-        out[f"trimmed_{s_}_{i_}_mv"] = f"{err_t[c] * 1e3:.3f}"
-    out["trim_residue_worst_model_mv"] = f"{float(ev['trim_residue_worst_mv']):.3f}"
-    out[f"model_ser_fitted_{channel}"] = f"{float(ev['ser']):.4e}"
-    out[f"model_ser_measured_{channel}"] = f"{at['ser']:.4e}"
-    out[f"model_margin_measured_{channel}_mv"] = f"{at['margin_mv']:.3f}"
-    for k, v in ctle_offsets(figures).items():
-        out[k] = f"{v:.3f}"
-    return out
-
-
-def main():
-    work = env("SIGNOFF_DIR")
-    provenance.record(work)
-    vdd = float(env("SIGNOFF_VDD"))
-    corner = env("SIGNOFF_CORNER")
-    params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
-
-    sigma = float(env("SIGNOFF_VTSIGMA"))
-    # the knobs are read first, so that a garbled value fails the bench before any simulation
-    seed = seed_asked()
-    measure_only = measure_asked()
-    cells_text = open(env("SIGNOFF_NETLIST")).read()
-    # The lane bench's model is this lane's: its ctle bench carries the lane's CTLE, bias, pad and termination
-    # with their drawn mismatch (the model bench's blocks are nominal).
-    control = {"ctle": ctle_bench_mismatch(cells_text, seed, sigma) + list(CTLE_OFFSET_LINES)}
-    say(f"block simulations at {corner}, the ctle bench with the lane's mismatch")
-    figures, inputs, phases = start(work, control)
-
-    # Mismatch: every device of the lane gets its threshold offset by its hierarchical name. The 28
-    # comparators are measured at their own references in transistors (benches/slices.py: code 0 and two
-    # probe codes at the span code that the logic calibrates at), the model's comparators are fitted there,
-    # and the RTL calibrates each comparator at its reference and trains itself around that model; a span code
-    # other than the measured ones, where the RTL settles, is measured in turn and the RTL trained again.
-    channel = channel_asked()
-    # The CTLE output common mode of the channel's own setting (the ctle bench's long or short copy): the
-    # slice inputs' in the threshold bisections and the lane's operating point's reference.
-    cm_name = "out_cm_v" if channel == "long" else "out_cm_short_v"
+def slice_setup(k, figures):
+    """What the slice decks share (slices.SliceRun, made once here): the run's mismatch, the CTLE output common
+    mode of the channel's own setting (the ctle bench's long or short copy: the slice inputs' in the threshold
+    bisections), the supply and the corner's cells. Returns (the SliceRun, the ctle bench's figures that the
+    lane's operating point is checked against, the comparator bench's trim curve)."""
+    cm_name = "out_cm_v" if k.channel == "long" else "out_cm_short_v"
     if cm_name not in figures or not np.isfinite(figures[cm_name]):
         raise BenchError(f"the ctle block bench gave no {cm_name}")
     vcm = float(figures[cm_name])
-    op_bench = figures if channel == "long" else dict(figures, out_cm_v=vcm)
-    curve = offsets.trim_curve(figures)
-    say(f"{channel} channel, {channel} CTLE setting; mismatch seed {seed}, sigma {sigma * 1e3:.1f} mV")
-    # The span code where the RTL settles is the one measured: a first training on the model with nominal
-    # comparators (about 20 CPU seconds) says where that is likely to be. The logic calibrates at the reset span
-    # (lanespec.SPAN_RESET) before its span step; a span not measured takes the nearest measured span's
-    # comparators in the model (model_comparators). A span that the trained RTL settles on and that was not
-    # measured is measured then, and the RTL trained again. (At ff, seed 7001, training on span 2's comparators
-    # alone gave the trims, taps, phase and training length of training on spans 2 and 3: the page on the
-    # lane's cost, "The threshold searches".)
+    op_bench = figures if k.channel == "long" else dict(figures, out_cm_v=vcm)
+    run = slices.SliceRun(seed=k.seed, sigma=k.sigma, cells_text=k.cells_text, vcm=vcm, vdd=k.vdd,
+                          prelude=header_and_cells(), root=ROOT)
+    say(f"{k.channel} channel, {k.channel} CTLE setting; mismatch seed {k.seed}, sigma {k.sigma * 1e3:.1f} mV")
+    return run, op_bench, offsets.trim_curve(figures)
+
+
+@dataclass
+class Trained:
+    """Step 3's outcome: the spans measured ({span code: references.measure_span's dict}), the span code in
+    use, and the RTL's settings, the model's evaluation at them (ev) and the training's record (res) there."""
+    measured: dict
+    span: int
+    settings: dict
+    ev: dict
+    res: dict
+
+    @property
+    def m(self):
+        """The comparators measured at the span in use."""
+        return self.measured[self.span]
+
+    @property
+    def trims(self):
+        return offsets.check_trims(self.settings["trims"])
+
+    @property
+    def model_out(self):
+        """What the lane deck takes from the training: the sampling phase, span code, trims and taps."""
+        st = self.settings
+        return {"phase_s": float(self.ev["phase_s"]), "span_code": self.span, "trims": st["trims"], "ffe": st["ffe"],
+                "d1": int(st["d1"])}
+
+
+def train_at_references(k, figures, inputs, phases, run, curve):
+    """Step 3: the span search and the training loop. The span code where the RTL settles is the one measured: a
+    first training on the model with nominal comparators (about 20 CPU seconds) says where that is likely to be.
+    The logic calibrates at the reset span (lanespec.SPAN_RESET) before its span step; a span not measured takes
+    the nearest measured span's comparators in the model (references.model_comparators). A span that the
+    trained RTL settles on and that was not measured is measured then (references.measure_span), and the RTL
+    trained again. (At ff, seed 7001, training on span 2's comparators alone gave the trims, taps, phase and
+    training length of training on spans 2 and 3: the page on the lane's cost, "The threshold searches".)
+    Each training's progress: "training: <name> at span <n>: <k> done". Returns a Trained."""
+    progress = Progress("training", {"done": None}, what="nominal")
     t0 = Phases.mark()
-    nominal, _, _ = backend.lane_settings(work, inputs, figures, params, say=say, channel=channel,
+    nominal, _, _ = backend.lane_settings(k.work, inputs, figures, k.params, say=say, channel=k.channel,
                                           name="nominal", must_finish=False)
     phases.children("training", t0)
+    progress.add(done=1, what=f"nominal at span {int(nominal['span'])}")
     todo = [int(nominal["span"])]
     say(f"the RTL on the nominal model settles at span code {todo[0]}: span code {todo[0]} measured")
     in_use = int(nominal["span"])
@@ -985,18 +755,18 @@ def main():
     for attempt in range(4):
         if todo:
             with ThreadPoolExecutor(max_workers=len(todo)) as pool:
-                got = list(pool.map(lambda n: measure_span(work, n, figures, curve, vcm, vdd, cells_text, seed,
-                                                           sigma, phases), todo))
+                got = list(pool.map(lambda n: references.measure_span(k.work, n, figures, curve, run, phases), todo))
             measured.update(zip(todo, got))
-        off, scale, gains = model_comparators(measured, figures, in_use)
+        off, scale, gains = references.model_comparators(measured, figures, in_use)
         t0 = Phases.mark()
         # must_finish=False: a training that ends in the sequencer's failure (a comparator out of the trim's
         # reach at its reference, a time-out) leaves the settings where the RTL left them, and the lane runs
         # and is counted there (rtl_training_finished = 0 says so); the model bench's rows judge training.
-        settings, ev, res = backend.lane_settings(work, inputs, figures, params, say=say, offsets_v=off.tolist(),
-                                                  channel=channel, name=f"lane{attempt}", trim_scale=list(scale),
+        settings, ev, res = backend.lane_settings(k.work, inputs, figures, k.params, say=say, offsets_v=off.tolist(),
+                                                  channel=k.channel, name=f"lane{attempt}", trim_scale=list(scale),
                                                   pair_gains=list(gains), must_finish=False)
         phases.children("training", t0)
+        progress.add(done=1, what=f"lane{attempt} at span {int(settings['span'])}")
         if res["finished"]:
             say(f"the RTL settled at span code {int(settings['span'])} after {int(res['training_symbols'])} "
                 "symbols")
@@ -1005,70 +775,82 @@ def main():
                 f"step {res.get('step')}): the lane runs at the settings it was left with")
         span = int(settings["span"])
         if span == in_use:
-            break
+            return Trained(measured, span, settings, ev, res)
         # the RTL settled elsewhere: measure that span if need be, fit the model for it and train again
         in_use = span
         todo = [] if span in measured else [span]
-    else:
-        raise BenchError("the RTL's span code did not settle on a measured one")
-    m = measured[span]
-    model_out = {"phase_s": float(ev["phase_s"]), "span_code": span, "trims": settings["trims"],
-                 "ffe": settings["ffe"], "d1": int(settings["d1"])}
-    trims = offsets.check_trims(settings["trims"])
+    raise BenchError("the RTL's span code did not settle on a measured one")
 
-    def check():
-        """The thresholds at the logic's trims (check_at_trims): (thresholds, which the check measured)."""
-        thr, again, _ = check_at_trims(m, trims, curve, lambda codes, centre, flags: slices.thresholds(
-            work, "trimmed", codes, span, centre, CHECK_HALF_V, CHECK_STEPS, vcm, vdd, cells_text, seed, sigma,
-            header_and_cells(), ROOT, measure=flags))
-        return thr, again
 
-    def records(thr_t, again):
-        """The offset table and model_out.json in the run folder; the offset figures to print."""
-        with open(os.path.join(work, "offset_table.md"), "w") as fh:
-            fh.write(offset_table(m, trims, thr_t, again, corner, seed, sigma))
-        at = model_at_thresholds(inputs, figures, ev, settings, measured_theta(thr_t, m["gains"]), channel)
-        with open(os.path.join(work, "model_out.json"), "w") as fh:
-            json.dump({"settings": settings, "evaluate": ev, "cosim": res, "lane": model_out,
-                       "offsets": {str(n): {k: (v.tolist() if isinstance(v, np.ndarray) else v)
-                                            for k, v in d.items()} for n, d in measured.items()},
-                       "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
-        figs = offset_figures(m, trims, thr_t, measured, seed, sigma, span, curve, figures, ev, at, channel)
-        figs.update(search_figures(int(np.sum(again))))
-        return figs
+def check_step(k, run, curve, tr):
+    """The thresholds at the logic's trims (references.thresholds_at_trims): (thresholds, which the check
+    measured)."""
+    return references.thresholds_at_trims(k.work, tr.m, tr.trims, curve, run)
 
-    if measure_only == "offsets":
-        say(f"measurement only (IDRYX_LANE_MEASURE=offsets): the 28 thresholds at the logic's trims "
-            f"(+-{CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, {CHECK_STEPS} steps); no transient pieces")
-        thr_t, again = check()
-        phases.spice("check", *[f"trimmed_s{s_}" for s_ in range(4)])
-        figs = records(thr_t, again)
-        print("the transient pieces and the replay were not run (IDRYX_LANE_MEASURE: offsets): no bits counted")
-        print("lane_pieces_run = 0")
-        print_figures(figs)
-        print(f"rtl_training_finished = {int(bool(res['finished']))}")
-        if res["finished"]:
-            print(f"rtl_training_symbols = {int(res['training_symbols'])}")
-        print_cpu(phases)
-        return
-    alters = lane_mismatch(cells_text, seed, sigma)
 
-    # One PRBS7 run cut into contiguous pieces: piece c sends seq[c*C : c*C + L] and counts
-    # seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another.
+def write_records(k, figures, inputs, curve, tr, thr_t, again):
+    """The offset table and model_out.json in the run folder; returns the offset figures to print (the row
+    offset_trimmed's, the CTLE's offsets, the searches')."""
+    m = tr.m
+    with open(os.path.join(k.work, "offset_table.md"), "w") as fh:
+        fh.write(references.offset_table(m, tr.trims, thr_t, again, k.corner, k.seed, k.sigma))
+    at = references.model_at_thresholds(inputs, figures, tr.ev, tr.settings,
+                                        references.measured_theta(thr_t, m["gains"]), k.channel)
+    with open(os.path.join(k.work, "model_out.json"), "w") as fh:
+        json.dump({"settings": tr.settings, "evaluate": tr.ev, "cosim": tr.res, "lane": tr.model_out,
+                   "offsets": {str(n): {key: (v.tolist() if isinstance(v, np.ndarray) else v)
+                                        for key, v in d.items()} for n, d in tr.measured.items()},
+                   "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
+    figs = references.offset_figures(m, tr.trims, thr_t, tr.measured, k.seed, k.sigma, curve, tr.ev, at, k.channel)
+    for name, v in ctle_offsets(figures).items():
+        figs[name] = f"{v:.3f}"
+    figs.update(references.search_figures(int(np.sum(again))))
+    return figs
+
+
+def print_training(res):
+    print(f"rtl_training_finished = {int(bool(res['finished']))}")
+    if res["finished"]:
+        print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+
+
+def measure_only(k, figures, inputs, phases, run, curve, tr):
+    """IDRYX_LANE_MEASURE = offsets: the thresholds at the logic's trims and their figures, no transient piece."""
+    say(f"measurement only (IDRYX_LANE_MEASURE=offsets): the 28 thresholds at the logic's trims "
+        f"(+-{references.CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, {references.CHECK_STEPS} steps); "
+        "no transient pieces")
+    thr_t, again = check_step(k, run, curve, tr)
+    phases.spice("check", *[f"trimmed_s{s_}" for s_ in range(4)])
+    figs = write_records(k, figures, inputs, curve, tr, thr_t, again)
+    print("the transient pieces and the replay were not run (IDRYX_LANE_MEASURE: offsets): no bits counted")
+    print("lane_pieces_run = 0")
+    print_figures(figs)
+    print_training(tr.res)
+    print_cpu(phases)
+
+
+def pieces_step(k, figures, op_bench, phases, run, curve, tr):
+    """Step 4: one PRBS7 run cut into contiguous pieces side by side (piece c sends seq[c*C : c*C + L] and counts
+    seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another), and beside them
+    the thresholds at the logic's trims (check_step). Progress: "pieces: <n> of <pieces> done". Returns (the
+    symbols sent, each piece's capture, the thresholds at the trims, which the check measured)."""
+    alters = lane_mismatch(k.cells_text, k.seed, k.sigma)
+    model_out = tr.model_out
     length = SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS
-    chunks = pieces_asked()
+    chunks = k.pieces
     n_run = SKIP_SYMBOLS + chunks * COUNT_PER_CHUNK + TAIL_SYMBOLS
     seq = np.asarray(prbs.prbs7_symbols(n_run, seed=PRBS_SEED))
     pieces = [seq[c * COUNT_PER_CHUNK: c * COUNT_PER_CHUNK + length] for c in range(chunks)]
-    say(f"transistor lane, {chunks} pieces of {length} symbols side by side, span {span}, sampling "
-        f"{model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {settings['phase_code']}); beside "
-        f"them the 28 thresholds at the logic's trims (+-{CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, "
-        f"{CHECK_STEPS} steps)")
+    say(f"transistor lane, {chunks} pieces of {length} symbols side by side, span {tr.span}, sampling "
+        f"{model_out['phase_s'] * 1e12:.1f} ps after each launch (phase code {tr.settings['phase_code']}); beside "
+        f"them the 28 thresholds at the logic's trims (+-{references.CHECK_HALF_V * 1e3:.0f} mV about the fitted "
+        f"model's, {references.CHECK_STEPS} steps)")
+    progress = Progress("pieces", {"done": chunks})
 
     def one_piece(c):
-        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, vdd, channel=channel,
-                                           long_setting=channel == "long", mismatch_lines=alters)
-        folder = os.path.join(work, f"lane{c}")
+        text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, k.vdd, channel=k.channel,
+                                           long_setting=k.channel == "long", mismatch_lines=alters)
+        folder = os.path.join(k.work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)
         say(f"piece {c} operating point: " + ("; ".join(sorted(set(lines))) or "no stepping"))
@@ -1076,46 +858,64 @@ def main():
         say(f"piece {c} operating point: centre tap {got['op_term_vcm_v']:.5f} V "
             f"({got['op_term_vcm_dev_v'] * 1e3:+.3f} mV from the ctle bench), CTLE output common mode "
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
-        delays = clock_delays(folder, blocks.bench_clock_fall_s(t_sample0, figures), vdd)
-        return capture(folder, pieces[c], t_sample0, tstop, vdd) + (delays,)
+        delays = clock_delays(folder, blocks.bench_clock_fall_s(t_sample0, figures), k.vdd)
+        out = capture(folder, pieces[c], t_sample0, tstop, k.vdd) + (delays,)
+        progress.add(done=1)
+        return out
 
     with ThreadPoolExecutor(max_workers=chunks + 1) as pool:
-        checked = pool.submit(check)
+        checked = pool.submit(check_step, k, run, curve, tr)
         results = list(pool.map(one_piece, range(chunks)))
         thr_t, again = checked.result()
     phases.spice("pieces", *[f"lane{c}" for c in range(chunks)])
     phases.spice("check", *[f"trimmed_s{s}" for s in range(4)])
-    lane_cpu_s = phases.cpu["pieces"]
+    return seq, results, thr_t, again
 
+
+def replay_step(k, phases, tr, seq, results):
+    """Step 5: the pieces' latches in symbol order through the RTL's datapath in Icarus (benches/replay.py),
+    the model's equaliser on the same codes (it must decide the same symbols), the gated count over the
+    counted window (window_count) and the checker's verdict (checker_failures). Progress: "replay: <n> of 1
+    done". Returns dict(rtl, own, checker_bad, first, last, vin, vhold, window)."""
+    chunks = len(results)
+    n_run = seq.size
     therm, vin, vhold = stream(results, n_run)
     cycles = to_cycles(therm)
     first, last = counted_window(chunks)
     say(f"the RTL's datapath in Icarus on {cycles.shape[0]} capture cycles, counted words {first}..{last}")
+    progress = Progress("replay", {"done": 1})
     t0 = Phases.mark()
-    rtl = replay.replay(cycles, settings["ffe"], settings["d1"], os.path.join(work, "replay"),
+    rtl = replay.replay(cycles, tr.settings["ffe"], tr.settings["d1"], os.path.join(k.work, "replay"),
                         check_words=(first, last))
     phases.children("replay", t0)
+    progress.add(done=1)
     # The model's equaliser on the same codes must decide the same symbols (the RTL is bit-exact with it).
     codes = measure.therm_to_code(therm)
     window = slice(first * WORD, (last + 1) * WORD)
-    py = equaliser.equalise(codes, settings["ffe"], settings["d1"])
+    py = equaliser.equalise(codes, tr.settings["ffe"], tr.settings["d1"])
     if not np.array_equal(py[window], rtl["decisions"][window]):
         raise BenchError("the RTL's decisions differ from the model's equaliser on the lane's codes")
     # The gated count: every symbol of every counted word at the design's fixed latency, the words taken
     # from the pieces (each piece's counted words, which must tile the window once).
     own = window_count(seq, rtl["decisions"], [w for ws in piece_words(chunks) for w in ws], first, last)
-    checker_bad = checker_failures(rtl)
+    return {"rtl": rtl, "own": own, "checker_bad": checker_failures(rtl), "first": first, "last": last,
+            "vin": vin, "vhold": vhold, "window": window}
 
-    counted = np.arange(n_run)[window]
+
+def print_lane(figures, phases, tr, seq, results, count, figs):
+    """The whole lane's figures (name = number), in their order: the counts, the bits simulated and their CPU
+    seconds, the offset figures (figs), the CTLE tails, the clock's delays, the eyes, the settings, the
+    training and the phases' CPU seconds."""
+    own, rtl, first, last = count["own"], count["rtl"], count["first"], count["last"]
+    chunks = len(results)
+    counted = np.arange(seq.size)[count["window"]]
     lev = seq[counted]
-    eye_in = measure.smallest_eye_height(vin[counted], lev) * 1e3
-    eye_flash = measure.smallest_eye_height(vhold[counted], lev) * 1e3
-    eye_flash_slices = measure.slice_eye_heights(vhold[counted], lev, counted % 4) * 1e3
-    model_eye = float(ev["eye_th_in_mv"])
+    eye_in = measure.smallest_eye_height(count["vin"][counted], lev) * 1e3
+    eye_flash = measure.smallest_eye_height(count["vhold"][counted], lev) * 1e3
+    eye_flash_slices = measure.slice_eye_heights(count["vhold"][counted], lev, counted % 4) * 1e3
+    model_eye = float(tr.ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
-    n_sim = chunks * length
-    figs = records(thr_t, again)
-
+    n_sim = chunks * (SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS)
     print(f"bit_errors = {own['bit_errors']}")
     print(f"bits_checked = {own['bits_checked']}")
     print(f"window_first_word = {first}")
@@ -1125,7 +925,7 @@ def main():
     print(f"checker_lost_lock_words = {int(rtl['lost_words'])}")
     print(f"symbols_simulated = {n_sim}")
     print(f"bits_simulated = {2 * n_sim}")
-    print(f"cpu_s_per_bit = {lane_cpu_s / (2 * n_sim):.3f}")
+    print(f"cpu_s_per_bit = {phases.cpu['pieces'] / (2 * n_sim):.3f}")
     print(f"lane_pieces_run = {chunks}")
     print_figures(figs)
     worst_tail = min((r[5] for r in results), key=lambda x: x[0])
@@ -1139,27 +939,43 @@ def main():
     print(f"th_track_delay_ps = {figures['th_track_delay_ps']:.2f}")
     print(f"eye_th_in_mv = {eye_in:.3f}")
     print(f"eye_flash_mv = {eye_flash:.3f}")
-    for k, e in enumerate(eye_flash_slices):
-        print(f"eye_flash_slice{k}_mv = {e:.3f}")
+    for i, e in enumerate(eye_flash_slices):
+        print(f"eye_flash_slice{i}_mv = {e:.3f}")
     print(f"eye_flash_slice_min_mv = {float(np.min(eye_flash_slices)):.3f}")
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
-    print(f"model_eye_flash_mv = {float(ev['eye_flash_mv']):.3f}")
+    print(f"model_eye_flash_mv = {float(tr.ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")
-    print(f"span_code = {span}")
-    print(f"phase_code = {int(settings['phase_code'])}")
-    print(f"sample_phase_ps = {model_out['phase_s'] * 1e12:.2f}")
+    print(f"span_code = {tr.span}")
+    print(f"phase_code = {int(tr.settings['phase_code'])}")
+    print(f"sample_phase_ps = {tr.model_out['phase_s'] * 1e12:.2f}")
     print(f"latency_symbols = {LATENCY_SYMBOLS}")
-    for i, tap in enumerate(settings["ffe"]):
+    for i, tap in enumerate(tr.settings["ffe"]):
         print(f"ffe_tap{i} = {int(tap)}")
-    print(f"dfe_tap = {int(settings['d1'])}")
-    print(f"rtl_training_finished = {int(bool(res['finished']))}")
-    if res["finished"]:
-        print(f"rtl_training_symbols = {int(res['training_symbols'])}")
+    print(f"dfe_tap = {int(tr.settings['d1'])}")
+    print_training(tr.res)
     print_cpu(phases)
     sys.stdout.flush()
-    if checker_bad:
-        raise BenchError("; ".join(checker_bad))
 
+
+def main():
+    """The steps of the module's docstring: the knobs, step 1 (the blocks), step 3 (the comparators at their
+    references, the span search and the training loop), then either the measurement only or step 4 (the pieces
+    and the check beside them) and step 5 (the replay and the count), and the figures."""
+    work = env("SIGNOFF_DIR")
+    provenance.record(work)
+    k = knobs(work)
+    figures, inputs, phases = block_step(k)
+    run, op_bench, curve = slice_setup(k, figures)
+    tr = train_at_references(k, figures, inputs, phases, run, curve)
+    if k.measure == "offsets":
+        measure_only(k, figures, inputs, phases, run, curve, tr)
+        return
+    seq, results, thr_t, again = pieces_step(k, figures, op_bench, phases, run, curve, tr)
+    count = replay_step(k, phases, tr, seq, results)
+    figs = write_records(k, figures, inputs, curve, tr, thr_t, again)
+    print_lane(figures, phases, tr, seq, results, count, figs)
+    if count["checker_bad"]:
+        raise BenchError("; ".join(count["checker_bad"]))
 
 if __name__ == "__main__":
     try:

@@ -23,19 +23,25 @@ widened; a caller may leave out comparators whose threshold it has) adds no cycl
 The first transient of a search with `gain` also holds +GAIN_V and -GAIN_V for a cycle each: the held
 differential value 0.1 ns after the sample, over the input, is the slice's track-and-hold gain g_s.
 
+What every slice deck of one run shares (the mismatch draw, the slice input's common mode, the supply, the
+corner's .include lines and the project's folder) is one frozen SliceRun, made once by the caller and passed
+down to the searches, the decks and the draws.
+
 Each search starts from a bracket that the caller knows (`bisect_slice`: a centre and a half-width a
 comparator, e.g. the target +-128 mV before any trim, a predicted threshold +-16 mV at a probe code), runs
 a fixed number of steps (resolution = 2 * half-width / 2**steps), and widens a comparator's bracket outward
 by its width, with the same number of steps, wherever its threshold lay outside it (every decision of the
 search on one side); a threshold that would lie beyond +-SEARCH_V fails the search.
 """
+import math
 import os
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
 
 import numpy as np
 
 from benchlib import mismatch, spice
-from model import lanespec
+from model import blocks, lanespec, offsets
 
 SEARCH_V = 0.5                # no threshold lies beyond +-0.5 V at the slice input (the trim's reach is about
                               # 140 mV either way at tt; the outer targets are 251 mV at span code 3)
@@ -65,6 +71,33 @@ Cw_nb nb_ctle vss {cwire}
 
 class SliceError(RuntimeError):
     """A threshold search failed or can't be trusted."""
+
+
+@dataclass(frozen=True)
+class SliceRun:
+    """What every slice deck of one run shares: the mismatch draw (seed, sigma in V, and the cells whose devices
+    it draws, cells_text), the slice input's common mode vcm and the supply vdd (V), the corner's header and
+    cells as .include lines (prelude) and the project's folder (root). A garbled value raises SliceError."""
+    seed: int
+    sigma: float
+    cells_text: str = field(repr=False)
+    vcm: float
+    vdd: float
+    prelude: str = field(repr=False)
+    root: str
+
+    def __post_init__(self):
+        if isinstance(self.seed, bool) or not isinstance(self.seed, (int, np.integer)) or self.seed < 0:
+            raise SliceError(f"a mismatch seed is a whole number >= 0, not {self.seed!r}")
+        for name in ("sigma", "vcm", "vdd"):
+            v = getattr(self, name)
+            if isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)) or not math.isfinite(v):
+                raise SliceError(f"{name} must be a finite number, not {v!r}")
+        if self.sigma < 0 or self.vdd <= 0:
+            raise SliceError(f"sigma must be >= 0 and vdd > 0 (sigma {self.sigma!r}, vdd {self.vdd!r})")
+        for name in ("cells_text", "prelude", "root"):
+            if not isinstance(getattr(self, name), str):
+                raise SliceError(f"{name} must be text")
 
 
 def wrapper_lane(s):
@@ -97,9 +130,10 @@ def slice_devices(s, cells_text):
     return [n for n, _ in mismatch.devices(subs, f"offset_lane{s}", "xlane")]
 
 
-def slice_alters(s, cells_text, seed, sigma):
-    """The alter lines of slice s's deck: one a device, its threshold offset drawn by its lane name."""
-    return mismatch.alter_lines(slice_devices(s, cells_text), seed, sigma)
+def slice_alters(s, run):
+    """The alter lines of slice s's deck: one a device, its threshold offset drawn by its lane name under the
+    run's seed and sigma (SliceRun)."""
+    return mismatch.alter_lines(slice_devices(s, run.cells_text), run.seed, run.sigma)
 
 
 def pwl(points):
@@ -111,19 +145,29 @@ def cycle_edges(n_cycles):
 
 
 def check_span(span):
-    if isinstance(span, bool) or int(span) != span or not 0 <= int(span) <= 3:
-        raise SliceError(f"span code {span!r} is not 0..3")
+    """A span code of the ladder, 0..N_SPANS - 1 (model/blocks.py), as an int; anything else raises."""
+    if isinstance(span, bool) or int(span) != span or not 0 <= int(span) < blocks.N_SPANS:
+        raise SliceError(f"span code {span!r} is not 0..{blocks.N_SPANS - 1}")
     return int(span)
 
 
-def slice_deck(s, values, trims7, vcm, vdd, alters, span, prelude, root):
-    """One transient of slice s at span code `span`: cycle j (j = 0 warm-up) holds values[j] (V,
-    differential) at the slice input. `prelude`: the corner's header and cells (.include lines); `root`:
-    the project's folder. Returns the deck text."""
+def check_trims(trims, n):
+    """n trim codes in the trim's range (model/offsets.py's check_trims: TRIM_MIN..TRIM_MAX) as ints."""
+    try:
+        return [int(t) for t in offsets.check_trims(trims, n=n)]
+    except ValueError as exc:
+        raise SliceError(str(exc)) from exc
+
+
+def slice_deck(s, values, trims7, span, alters, run):
+    """One transient of slice s at span code `span` and trims `trims7`: cycle j (j = 0 warm-up) holds values[j]
+    (V, differential) at the slice input about run.vcm; `alters`: its mismatch lines (slice_alters). The run
+    (SliceRun) gives the supply, the corner's .include lines (prelude) and the project's folder (root).
+    Returns the deck text."""
     span = check_span(span)
     values = [float(v) for v in values]
-    if len(trims7) != N_COMP:
-        raise SliceError("seven trim codes a slice are needed")
+    trims7 = check_trims(trims7, N_COMP)
+    vcm, vdd, prelude, root = run.vcm, run.vdd, run.prelude, run.root
     edges = cycle_edges(len(values))
     # input: constant from t = 0 through the first cycle, then each new value from the previous edge on
     pts_p, pts_n = [(0.0, vcm + values[0] / 2)], [(0.0, vcm - values[0] / 2)]
@@ -261,14 +305,16 @@ def bisect(decide, centre, half, steps, limit=SEARCH_V, max_widenings=MAX_WIDENI
     raise SliceError(f"a threshold lay outside its bracket after {max_widenings} widenings")
 
 
-def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps, prelude, root, gain=False,
-                 measure=None):
+def bisect_slice(folder, s, trims7, span, centre, half, steps, run, alters, gain=False, measure=None,
+                 progress=None):
     """The thresholds of slice s's comparators (V at the slice input) at span code `span` and trims `trims7`,
-    from the brackets centre +- half, and, with `gain`, its track-and-hold gain (the first transient's gain
-    cycles). `measure` (seven flags, default all): the comparators searched; the others' thresholds are NaN.
-    A transient holds one cycle for each comparator that the step reads (bisect's active ones), in comparator
-    order after the warm-up: a widening searches only the comparators that widened, and a comparator not
-    searched adds no cycle. Returns (thresholds, resolution, gain or None, transients run)."""
+    from the brackets centre +- half, in decks of the run (SliceRun) with the mismatch lines `alters`
+    (slice_alters), and, with `gain`, its track-and-hold gain (the first transient's gain cycles). `measure`
+    (seven flags, default all): the comparators searched; the others' thresholds are NaN. A transient holds
+    one cycle for each comparator that the step reads (bisect's active ones), in comparator order after the
+    warm-up: a widening searches only the comparators that widened, and a comparator not searched adds no
+    cycle. `progress` (benches/corner.py's Progress, or None): each transient run is added to its count
+    `transients`. Returns (thresholds, resolution, gain or None, transients run)."""
     state = {"k": 0, "gain": None}
 
     def decide(mid, active):
@@ -277,15 +323,17 @@ def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps,
         which = np.flatnonzero(active)
         values = [0.0] + extra + [float(mid[j]) for j in which]
         where = os.path.join(folder, f"step{k:02d}")
-        text = slice_deck(s, values, trims7, vcm, vdd, alters, span, prelude, root)
+        text = slice_deck(s, values, trims7, span, alters, run)
         n = len(values) - 1
         expect = ["offset_tran_done"] + [f"h{j}" for j in range(1, n + 1)] + \
             [f"q{j}_{i}" for j in range(1, n + 1) for i in range(N_COMP)]
         try:
-            figs = spice.run(where, text, expect, sourcepath=root)
+            figs = spice.run(where, text, expect, sourcepath=run.root)
         except spice.SpiceError as exc:
             raise SliceError(str(exc)) from exc
-        held, q = read_step(figs, n, vdd, where)
+        if progress is not None:
+            progress.add(transients=1)
+        held, q = read_step(figs, n, run.vdd, where)
         if extra:
             state["gain"] = (held[0] - held[1]) / (2 * GAIN_V)
             q = q[2:]
@@ -300,16 +348,15 @@ def bisect_slice(folder, s, trims7, vcm, vdd, alters, span, centre, half, steps,
     return thr, res, state["gain"], calls
 
 
-def thresholds(work, tag, trims, span, centre, half, steps, vcm, vdd, cells_text, seed, sigma, prelude, root,
-               gain=False, measure=None):
-    """The 28 thresholds (V at the slice input, c = 7*s + i) with mismatch, at span code `span` and the trims
-    given, from brackets centre +- half (28 each, or scalars), four slices side by side in work/<tag>_s<s>.
-    `measure` (28 flags, default all): the comparators searched; the others' thresholds and resolutions are
-    NaN, and a slice with none to search runs no transient. Returns dict(thr, res (each bracket's final
-    width), gains (4, or None), transients)."""
-    trims = [int(t) for t in trims]
-    if len(trims) != 28 or any(not -32 <= t <= 31 for t in trims):
-        raise SliceError("28 trim codes in -32..31 are needed")
+def thresholds(work, tag, trims, span, centre, half, steps, run, gain=False, measure=None, progress=None):
+    """The 28 thresholds (V at the slice input, c = 7*s + i) with the run's mismatch (SliceRun), at span code
+    `span` and the trims given, from brackets centre +- half (28 each, or scalars), four slices side by side in
+    work/<tag>_s<s>. `measure` (28 flags, default all): the comparators searched; the others' thresholds and
+    resolutions are NaN, and a slice with none to search runs no transient. `progress` (benches/corner.py's
+    Progress, or None): its count `transients` takes each transient, its count `thresholds` each slice's
+    searched comparators when the slice's search ends. Returns dict(thr, res (each bracket's final width),
+    gains (4, or None), transients)."""
+    trims = check_trims(trims, 28)
     centre = np.broadcast_to(np.asarray(centre, dtype=float), (28,))
     half = np.broadcast_to(np.asarray(half, dtype=float), (28,))
     measure = np.ones(28, bool) if measure is None else np.array(measure, dtype=bool)
@@ -322,9 +369,11 @@ def thresholds(work, tag, trims, span, centre, half, steps, vcm, vdd, cells_text
         sl = slice(7 * s, 7 * s + 7)
         if not np.any(measure[sl]):
             return np.full(7, np.nan), np.full(7, np.nan), None, 0
-        alters = slice_alters(s, cells_text, seed, sigma)
-        return bisect_slice(os.path.join(work, f"{tag}_s{s}"), s, trims[sl], vcm, vdd, alters, span,
-                            centre[sl], half[sl], steps, prelude, root, gain=gain, measure=measure[sl])
+        got = bisect_slice(os.path.join(work, f"{tag}_s{s}"), s, trims[sl], span, centre[sl], half[sl], steps, run,
+                           slice_alters(s, run), gain=gain, measure=measure[sl], progress=progress)
+        if progress is not None:
+            progress.add(thresholds=int(np.sum(measure[sl])))
+        return got
 
     with ThreadPoolExecutor(max_workers=N_SLICES) as pool:
         res = list(pool.map(one, range(N_SLICES)))

@@ -151,7 +151,8 @@ def main(argv=None):
     pre = f".include {os.path.join(a.run, 'header.spice')}\n.include {os.path.join(a.run, 'cells.spice')}\n"
     s = a.slice
     sl = slice(7 * s, 7 * s + 7)
-    alters = slices.slice_alters(s, cells, seed, sigma)
+    run = slices.SliceRun(seed=seed, sigma=sigma, cells_text=cells, vcm=vcm, vdd=vdd, prelude=pre, root=ROOT)
+    alters = slices.slice_alters(s, run)
     thr, failed = {}, []
     keep = slices.T_FIRST, spice.TMAX
     todo = {name: arr + (spice.TMAX,) for name, arr in arrangements(trims[sl], c2[sl]).items()
@@ -165,8 +166,8 @@ def main(argv=None):
             slices.T_FIRST, spice.TMAX = t_first, ceiling
             folder = os.path.join(os.path.abspath(a.out), name)
             try:
-                got, _, _, _ = slices.bisect_slice(folder, s, codes.tolist(), vcm, vdd, alters, span, thr_t[sl],
-                                                   HALF_V, STEPS, pre, ROOT, measure=measure)
+                got, _, _, _ = slices.bisect_slice(folder, s, codes.tolist(), span, thr_t[sl], HALF_V, STEPS, run,
+                                                   alters, measure=measure)
             except slices.SliceError as exc:
                 if not name.startswith("ceiling_"):
                     raise

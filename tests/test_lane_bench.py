@@ -8,7 +8,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import corner, lane
+from benches import corner, lane, references
 from model import measure
 
 UI = lane.UI
@@ -446,10 +446,10 @@ def test_the_wanted_trim_code_cancels_the_untrimmed_error_at_the_scale():
     scale = np.ones(28)
     scale[2] = 2.0
     gains = [1.0, 0.5, 1.0, 1.0]
-    w = lane.wanted_trim_codes(thr0, tgt, gains, scale, LINEAR_CURVE)
+    w = references.wanted_trim_codes(thr0, tgt, gains, scale, LINEAR_CURVE)
     assert w[0] == pytest.approx(5) and w[1] == pytest.approx(-5)
     assert w[7] == pytest.approx(2.5) and w[2] == pytest.approx(2.5)
-    assert np.all(w[[3, 4, 5, 6]] == 0) and lane.trims_outside(w) == 0
+    assert np.all(w[[3, 4, 5, 6]] == 0) and references.trims_outside(w) == 0
 
 
 def test_wanted_codes_beyond_the_trim_range_go_on_at_the_end_steps_and_are_counted():
@@ -460,31 +460,31 @@ def test_wanted_codes_beyond_the_trim_range_go_on_at_the_end_steps_and_are_count
     thr0[3] = -0.1262           # 31.55: outside
     thr0[4] = 0.1298            # -32.45: inside
     thr0[5] = 0.1302            # -32.55: outside
-    w = lane.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
+    w = references.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
     assert w[0] == pytest.approx(50) and w[1] == pytest.approx(-50)
     assert w[2] == pytest.approx(31.45) and w[4] == pytest.approx(-32.45)
-    assert lane.trims_outside(w) == 4
+    assert references.trims_outside(w) == 4
     with pytest.raises(lane.BenchError):
-        lane.trims_outside([])
+        references.trims_outside([])
     with pytest.raises(lane.BenchError):
-        lane.trims_outside([0.0, float("nan")])
+        references.trims_outside([0.0, float("nan")])
     with pytest.raises(lane.BenchError):
-        lane.wanted_trim_codes(np.zeros(27), np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
+        references.wanted_trim_codes(np.zeros(27), np.zeros(28), np.ones(4), np.ones(28), LINEAR_CURVE)
     with pytest.raises(lane.BenchError):
-        lane.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.zeros(28), LINEAR_CURVE)
+        references.wanted_trim_codes(thr0, np.zeros(28), np.ones(4), np.zeros(28), LINEAR_CURVE)
 
 
 def test_the_measured_thresholds_as_the_model_s_comparators_at_the_held_node():
     thr = np.arange(28) * 0.001
-    theta = lane.measured_theta(thr, [1.0, 2.0, 0.5, 1.0])
+    theta = references.measured_theta(thr, [1.0, 2.0, 0.5, 1.0])
     assert theta.shape == (4, 7)
     assert theta[0, 3] == pytest.approx(0.003)          # slice 0, comparator 3: c = 3
     assert theta[1, 0] == pytest.approx(2 * 0.007)      # slice 1 at gain 2: c = 7
     assert theta[2, 6] == pytest.approx(0.5 * 0.020)    # slice 2 at gain 0.5: c = 20
     with pytest.raises(lane.BenchError):
-        lane.measured_theta(thr[:27], np.ones(4))
+        references.measured_theta(thr[:27], np.ones(4))
     with pytest.raises(lane.BenchError):
-        lane.measured_theta(thr, [1.0, 0.0, 1.0, 1.0])
+        references.measured_theta(thr, [1.0, 0.0, 1.0, 1.0])
 
 
 def test_lane_deck_takes_the_channel_and_its_setting(monkeypatch):
@@ -703,7 +703,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
         assert theta.shape == (4, 7) and np.allclose(theta, 0.001)
         return {"ser": 3e-19, "margin_mv": 41.5}
 
-    monkeypatch.setattr(lane, "model_at_thresholds", at_thresholds)
+    monkeypatch.setattr(references, "model_at_thresholds", at_thresholds)
 
     def measure(work, span, *a):
         seen["measured"].append(span)
@@ -721,12 +721,12 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
             res["training_symbols"] = 50000
         return st, ev, res
 
-    monkeypatch.setattr(lane, "measure_span", measure)
-    monkeypatch.setattr(lane, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
-                                                                                     np.ones(28), np.ones(4)))
+    monkeypatch.setattr(references, "measure_span", measure)
+    monkeypatch.setattr(references, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
+                                                                                           np.ones(28), np.ones(4)))
     monkeypatch.setattr(lane.backend, "lane_settings", train)
-    def thresholds(work, tag, codes, span, centre, half, steps, vcm, vdd, cells, seed, *a, **k):
-        seen["seeds"].append((tag, seed))
+    def thresholds(work, tag, codes, span, centre, half, steps, run, **k):
+        seen["seeds"].append((tag, run.seed))
         return {"thr": zeros + 0.001}
 
     monkeypatch.setattr(lane.slices, "thresholds", thresholds)
@@ -841,6 +841,21 @@ def test_the_whole_lane_prints_its_pieces_the_model_at_the_measured_thresholds_a
     assert {s for _, s in seen["seeds"]} == {lane.lanespec.MISMATCH_SEED}
 
 
+def test_the_whole_lane_says_each_phase_s_progress_with_its_count(tmp_path, monkeypatch, capsys):
+    stub_lane(tmp_path, monkeypatch)
+    lane.main()
+    err = capsys.readouterr().err.splitlines()
+    for line in ("lane: training: nominal: 0 done", "lane: training: nominal at span 3: 1 done",
+                 "lane: training: lane0 at span 3: 2 done",
+                 "lane: check: span 3, the logic's trims: 0 of 28 thresholds, 0 transients",
+                 "lane: pieces: 0 of 4 done", "lane: pieces: 4 of 4 done",
+                 "lane: replay: 0 of 1 done", "lane: replay: 1 of 1 done"):
+        assert line in err
+    pieces = [ln for ln in err if ln.startswith("lane: pieces: ")]
+    assert pieces == [f"lane: pieces: {n} of 4 done" for n in range(5)]
+    assert not any(re.search(r"\w+ = \S", ln) for ln in err)          # never the `name = number` form
+
+
 def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts_no_bits(
         tmp_path, monkeypatch, capsys):
     seen = stub_lane(tmp_path, monkeypatch)
@@ -867,7 +882,8 @@ def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts
     assert len(rows) == 14 and all(r.endswith("| check |") for r in rows)
 
 
-@pytest.mark.parametrize("knob, bad", [("IDRYX_MISMATCH_SEED", "7x"), ("IDRYX_LANE_MEASURE", "all")])
+@pytest.mark.parametrize("knob, bad", [("IDRYX_MISMATCH_SEED", "7x"), ("IDRYX_LANE_MEASURE", "all"),
+                                       ("IDRYX_LANE_CHANNEL", "medium"), ("IDRYX_LANE_PIECES", "0")])
 def test_a_garbled_knob_fails_the_bench_before_any_simulation(tmp_path, monkeypatch, knob, bad):
     seen = stub_lane(tmp_path, monkeypatch)
     monkeypatch.setenv(knob, bad)
@@ -895,19 +911,19 @@ def blocks_point():
 def test_the_model_at_the_measured_thresholds_is_the_study_s_at_those_thresholds(blocks_point):
     case, fig, st, ev, pt = blocks_point
     # at the model's own comparators: the evaluation's SER to the last digit
-    got = lane.model_at_thresholds(case, fig, ev, st, pt.theta3, "long")
+    got = references.model_at_thresholds(case, fig, ev, st, pt.theta3, "long")
     assert got["ser"] == ev["ser"]
     # every threshold 10 mV higher is the signal 10 mV lower at every slice: the study's offset o_s = -10 mV
-    up = lane.model_at_thresholds(case, fig, ev, st, pt.theta3 + 0.010, "long")
-    ref = lane.study.study_ser(pt, 3, t_offset=[-0.010] * 4)
+    up = references.model_at_thresholds(case, fig, ev, st, pt.theta3 + 0.010, "long")
+    ref = references.study.study_ser(pt, 3, t_offset=[-0.010] * 4)
     assert up["ser"] == pytest.approx(ref["ser"], rel=1e-9)
     assert up["margin_mv"] == pytest.approx(ref["margin_mv"], abs=1e-9)
     assert up["margin_mv"] < got["margin_mv"] and up["ser"] > got["ser"]
     # one comparator moved by 40 mV towards its neighbour costs margin; a missing figure fails
     th = pt.theta3.copy()
     th[2, 3] += 0.040
-    assert lane.model_at_thresholds(case, fig, ev, st, th, "long")["margin_mv"] < got["margin_mv"] - 10
+    assert references.model_at_thresholds(case, fig, ev, st, th, "long")["margin_mv"] < got["margin_mv"] - 10
     with pytest.raises(lane.BenchError, match="noise_rms_v"):
-        lane.model_at_thresholds(case, fig, {k: v for k, v in ev.items() if k != "noise_rms_v"}, st, th, "long")
+        references.model_at_thresholds(case, fig, {k: v for k, v in ev.items() if k != "noise_rms_v"}, st, th, "long")
     with pytest.raises(lane.BenchError):
-        lane.model_at_thresholds(case, fig, ev, st, th[:3], "long")
+        references.model_at_thresholds(case, fig, ev, st, th[:3], "long")

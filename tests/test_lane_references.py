@@ -1,13 +1,14 @@
 # SPDX-License-Identifier: Apache-2.0
-"""The lane bench's comparators at their own references (the model's fit, the probes), the sampling instant
-and the clock's delay as the lane loads it, and the CPU seconds a run (no kit)."""
+"""The lane bench's comparators at their own references (benches/references.py: the model's fit, the probes, the
+searches and the check), the sampling instant and the clock's delay as the lane loads it (benches/lane.py), and
+the CPU seconds a run (no kit)."""
 import os
 
 import numpy as np
 import pytest
 
 from benchlib import spice
-from benches import lane
+from benches import lane, references, slices
 from model import blocks, lanespec, offsets
 
 G0 = lanespec.CAL_G0
@@ -28,20 +29,20 @@ def linear_curve(step=0.0043):
 
 def test_pair_targets_are_the_ladder_thresholds_over_the_design_gain():
     figs = ladder_figures()
-    tgt = lane.pair_targets(figs, 3)
+    tgt = references.pair_targets(figs, 3)
     assert tgt.shape == (28,)
     # comparator k = i - 3 at span code 3: 2 k 5 U_L / G0, the same in every slice
     assert tgt[6] == pytest.approx(2 * 3 * 5 * 0.008 / G0)
     assert tgt[0] == pytest.approx(-tgt[6]) and tgt[3] == pytest.approx(0.0, abs=1e-15)
     assert np.allclose(tgt[:7], tgt[21:])
-    assert lane.pair_targets(figs, 2)[6] == pytest.approx(2 * 3 * 4 * 0.008 / G0)
+    assert references.pair_targets(figs, 2)[6] == pytest.approx(2 * 3 * 4 * 0.008 / G0)
 
 
 def test_held_offsets_put_the_model_comparator_where_the_transistor_one_decides():
     figs = ladder_figures()
     gains = np.array([0.94, 0.95, 0.96, 0.90])
-    thr0 = lane.pair_targets(figs, 3) + np.linspace(-0.03, 0.04, 28)
-    off = lane.held_offsets(thr0, gains, figs, 3)
+    thr0 = references.pair_targets(figs, 3) + np.linspace(-0.03, 0.04, 28)
+    off = references.held_offsets(thr0, gains, figs, 3)
     g = np.repeat(gains, 7)
     T = np.tile(blocks.ladder_thresholds(figs)[3], 4)
     # the model decides 1 when g thr0 > T + off: its threshold at the slice input is thr0 exactly
@@ -52,19 +53,19 @@ def test_probe_codes_and_scales_recover_a_comparator_whose_trim_is_stronger():
     figs = ladder_figures()
     curve = linear_curve()
     gains = np.full(4, 0.95)
-    tgt = lane.pair_targets(figs, 3)
+    tgt = references.pair_targets(figs, 3)
     err = np.linspace(-0.06, 0.06, 28)
     thr0 = tgt + err
     true_scale = np.full(28, 1.3)
-    c1 = lane.probe_codes(thr0, gains, np.ones(28), curve, tgt)
+    c1 = references.probe_codes(thr0, gains, np.ones(28), curve, tgt)
     # the nominal curve asks for the code that moves each threshold by -err at the held node
     assert np.all(np.abs(0.95 * err + offsets.trim_shift(curve, c1)) <= 0.0043 / 2 + 1e-12)
     thr1 = thr0 + true_scale * offsets.trim_shift(curve, c1) / 0.95
-    scale, held = lane.fit_scales(thr0, thr1, gains, c1, curve, np.ones(28))
-    big = np.abs(offsets.trim_shift(curve, c1)) >= lane.SCALE_MIN_SHIFT_V
+    scale, held = references.fit_scales(thr0, thr1, gains, c1, curve, np.ones(28))
+    big = np.abs(offsets.trim_shift(curve, c1)) >= references.SCALE_MIN_SHIFT_V
     assert np.allclose(scale[big], 1.3) and np.all(scale[~big] == 1.0) and held == 0
-    c2 = lane.probe_codes(thr0, gains, scale, curve, tgt)
-    pred = lane.predicted(thr0, gains, scale, curve, c2)
+    c2 = references.probe_codes(thr0, gains, scale, curve, tgt)
+    pred = references.predicted(thr0, gains, scale, curve, c2)
     assert np.allclose(pred[big], (thr0 + true_scale * offsets.trim_shift(curve, c2) / 0.95)[big])
     assert np.max(np.abs(pred[big] - tgt[big])) <= 1.3 * 0.0043 / 0.95 / 2 + 1e-9
 
@@ -74,28 +75,28 @@ def test_a_trim_that_pulls_the_wrong_way_is_held_and_counted():
     thr0 = np.zeros(28)
     codes = np.full(28, 10)
     thr1 = thr0 - offsets.trim_shift(curve, codes)          # moved the other way
-    scale, held = lane.fit_scales(thr0, thr1, np.ones(4), codes, curve, np.ones(28))
-    assert held == 28 and np.all(scale == lane.SCALE_MIN)
-    with pytest.raises(lane.BenchError):
-        lane.fit_scales(thr0, thr1 * np.nan, np.ones(4), codes, curve, np.ones(28))
+    scale, held = references.fit_scales(thr0, thr1, np.ones(4), codes, curve, np.ones(28))
+    assert held == 28 and np.all(scale == references.SCALE_MIN)
+    with pytest.raises(references.BenchError):
+        references.fit_scales(thr0, thr1 * np.nan, np.ones(4), codes, curve, np.ones(28))
 
 
 def test_the_model_takes_the_nearest_measured_span_for_the_others():
     figs = ladder_figures()
     # the model's threshold at code 0 (thr0_model, through the second probe) sets the offsets, not the measured
     # thr0 (here 5 mV apart)
-    m3 = {"thr0": lane.pair_targets(figs, 3) + 0.015, "thr0_model": lane.pair_targets(figs, 3) + 0.01,
+    m3 = {"thr0": references.pair_targets(figs, 3) + 0.015, "thr0_model": references.pair_targets(figs, 3) + 0.01,
           "gains": np.ones(4), "scale": np.full(28, 1.1)}
-    m2 = {"thr0": lane.pair_targets(figs, 2) - 0.025, "thr0_model": lane.pair_targets(figs, 2) - 0.02,
+    m2 = {"thr0": references.pair_targets(figs, 2) - 0.025, "thr0_model": references.pair_targets(figs, 2) - 0.02,
           "gains": np.ones(4), "scale": np.full(28, 0.9)}
-    off, scale, gains = lane.model_comparators({3: m3, 2: m2}, figs, 2)
+    off, scale, gains = references.model_comparators({3: m3, 2: m2}, figs, 2)
     assert off.shape == (4, 28) and np.all(scale == 0.9)
     T = blocks.ladder_thresholds(figs)
     assert np.allclose(off[3], 0.01 + np.tile(T[3] / G0 - T[3], 4))
     for n in (0, 1, 2):                       # 0 and 1 take span code 2's, the nearer
-        assert np.allclose(off[n], lane.held_offsets(m2["thr0_model"], m2["gains"], figs, 2))
-    with pytest.raises(lane.BenchError):
-        lane.model_comparators({3: m3}, figs, 2)
+        assert np.allclose(off[n], references.held_offsets(m2["thr0_model"], m2["gains"], figs, 2))
+    with pytest.raises(references.BenchError):
+        references.model_comparators({3: m3}, figs, 2)
 
 
 def track(f, delay, pole):
@@ -196,16 +197,16 @@ def test_the_model_passes_through_the_second_probe_where_its_scale_was_not_measu
     scale = np.full(28, 1.2)
     thr2 = thr0 + 0.0007                          # 0.7 mV off the measured thr0 at codes 0 and +-1
     thr2[[0, 8]] = thr0[[0, 8]] + 1.2 * np.array([0.006, -0.015]) / gains[[0, 1]]
-    got = lane.anchored_thr0(thr0, thr2, gains, scale, curve, c2)
+    got = references.anchored_thr0(thr0, thr2, gains, scale, curve, c2)
     assert np.allclose(got[[0, 8]], thr0[[0, 8]])           # scale measured there: the measured thr0
     assert np.isclose(got[1], thr2[1] - 1.2 * 0.003 / 0.95)  # through the probe, less its predicted shift
     assert np.isclose(got[9], thr2[9] + 1.2 * 0.003 / 0.9)   # the other sign
     zero = [c for c in range(28) if c2[c] == 0]
     assert np.allclose(got[zero], thr2[zero])                # at code 0 the probe is the threshold
     # the model through it is the probe's threshold at c2
-    assert np.allclose(lane.predicted(got, gains, scale, curve, c2)[[1, 9] + zero], thr2[[1, 9] + zero])
-    with pytest.raises(lane.BenchError):
-        lane.anchored_thr0(thr0, thr2 * np.nan, gains, scale, curve, c2)
+    assert np.allclose(references.predicted(got, gains, scale, curve, c2)[[1, 9] + zero], thr2[[1, 9] + zero])
+    with pytest.raises(references.BenchError):
+        references.anchored_thr0(thr0, thr2 * np.nan, gains, scale, curve, c2)
 
 
 def test_the_check_measures_only_the_trims_that_differ_from_the_second_probe_s():
@@ -220,31 +221,31 @@ def test_the_check_measures_only_the_trims_that_differ_from_the_second_probe_s()
         seen.update(codes=np.array(codes), centre=np.array(centre), flags=np.array(flags))
         return {"thr": np.where(flags, 0.5, np.nan)}
 
-    thr, again, _ = lane.check_at_trims(m, trims, curve, measure)
+    thr, again, _ = references.check_at_trims(m, trims, curve, measure)
     assert np.flatnonzero(again).tolist() == [3, 17, 27] and seen["flags"].tolist() == again.tolist()
     assert np.array_equal(seen["codes"], trims)
-    assert np.allclose(seen["centre"], lane.predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims))
+    assert np.allclose(seen["centre"], references.predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims))
     assert np.allclose(thr[again], 0.5) and np.allclose(thr[~again], m["thr2"][~again])
     # a flagged comparator left unmeasured fails
-    with pytest.raises(lane.BenchError):
-        lane.check_at_trims(m, trims, curve, lambda codes, centre, flags: {"thr": np.full(28, np.nan)})
+    with pytest.raises(references.BenchError):
+        references.check_at_trims(m, trims, curve, lambda codes, centre, flags: {"thr": np.full(28, np.nan)})
 
 
 def test_the_searches_resolutions_and_the_check_s_count():
-    figs = lane.search_figures(5)
+    figs = references.search_figures(5)
     assert figs == {"search_resolution_untrimmed_mv": "3.000", "search_resolution_probe1_mv": "8.000",
                     "search_resolution_probe2_mv": "0.750", "search_resolution_check_mv": "1.000",
                     "trimmed_checked": "5"}
     for bad in (-1, 29):
-        with pytest.raises(lane.BenchError):
-            lane.search_figures(bad)
+        with pytest.raises(references.BenchError):
+            references.search_figures(bad)
 
 
 def test_the_offset_table_names_the_search_that_measured_each_trimmed_threshold():
     m = {"span": 3, "targets": np.zeros(28), "thr0": np.full(28, 0.01), "c1": np.zeros(28, int),
          "c2": np.arange(28) % 3, "scale": np.ones(28), "gains": np.ones(4)}
     again = np.arange(28) % 2 == 0
-    text = lane.offset_table(m, m["c2"], np.full(28, 0.002), again, "tt", 7001, 0.015)
+    text = references.offset_table(m, m["c2"], np.full(28, 0.002), again, "tt", 7001, 0.015)
     rows = [r for r in text.splitlines() if r.startswith("| ") and r[2].isdigit()]
     assert len(rows) == 28
     assert all(r.endswith("| check |") == bool(a) and r.endswith("| probe 2 |") == (not a) for r, a in zip(rows, again))
@@ -255,9 +256,89 @@ def test_the_first_probe_measures_only_where_the_curve_may_miss_the_second_probe
     curve = linear_curve(step=0.0043)            # 24 mV of half-bracket: |code| of 6 and more at a gain of 1
     codes = np.array([0, 1, -5, 5, 6, -6, 31] * 4)
     gains = np.array([1.0, 1.0, 0.5, 2.0])
-    got = lane.curve_may_miss(gains, curve, codes).reshape(4, 7)
+    got = references.curve_may_miss(gains, curve, codes).reshape(4, 7)
     assert got[0].tolist() == [False, False, False, False, True, True, True]
     assert got[2].tolist() == [False, False, True, True, True, True, True]      # gain 0.5: |code| of 3 and more
     assert got[3].tolist() == [False, False, False, False, False, False, True]  # gain 2: |code| of 12 and more
-    with pytest.raises(lane.BenchError):
-        lane.curve_may_miss(np.array([1.0, 0.0, 1.0, 1.0]), curve, codes)
+    with pytest.raises(references.BenchError):
+        references.curve_may_miss(np.array([1.0, 0.0, 1.0, 1.0]), curve, codes)
+
+
+RUN = slices.SliceRun(seed=7001, sigma=0.015, cells_text="* cells\n", vcm=0.5, vdd=0.7, prelude="", root="$ROOT")
+
+
+def fake_searches(monkeypatch, thr0_true, scale_true, gains, curve):
+    """slices.thresholds stubbed by comparators whose threshold at code c is thr0 + a shift(c) / g (a: scale_true);
+    each search counts its thresholds and one transient a slice into its progress. Returns the calls seen."""
+    calls = []
+
+    def thresholds(work, tag, trims, span, centre, half, steps, run, gain=False, measure=None, progress=None):
+        flags = np.ones(28, bool) if measure is None else np.asarray(measure, bool)
+        calls.append({"tag": tag, "trims": np.array(trims), "span": span, "centre": np.array(centre), "half": half,
+                      "steps": steps, "run": run, "gain": gain, "flags": flags})
+        for s in range(4):
+            progress.add(transients=1, thresholds=int(np.sum(flags[7 * s:7 * s + 7])))
+        g = np.repeat(gains, 7)
+        thr = thr0_true + scale_true * offsets.trim_shift(curve, trims) / g
+        return {"thr": np.where(flags, thr, np.nan), "res": np.where(flags, 0.001, np.nan),
+                "gains": np.array(gains) if gain else None, "transients": 4}
+
+    monkeypatch.setattr(references.slices, "thresholds", thresholds)
+    return calls
+
+
+def test_measure_span_searches_code_0_then_two_probes_and_fits_the_true_scales(tmp_path, monkeypatch, capsys):
+    figs = ladder_figures()
+    curve = linear_curve()
+    gains = np.array([0.95, 0.9, 1.0, 0.92])
+    tgt = references.pair_targets(figs, 3)
+    thr0_true = tgt + np.linspace(-0.08, 0.08, 28)
+    scale_true = np.linspace(0.8, 1.8, 28)
+    calls = fake_searches(monkeypatch, thr0_true, scale_true, gains, curve)
+    phases = lane.Phases(str(tmp_path))
+    m = references.measure_span(str(tmp_path), 3, figs, curve, RUN, phases)
+    assert [c["tag"] for c in calls] == ["span3_code0", "span3_probe1", "span3_probe2"]
+    assert all(c["run"] is RUN and c["span"] == 3 for c in calls)
+    assert [(c["half"], c["steps"], c["gain"]) for c in calls] == [
+        (references.UNTRIMMED_HALF_V, references.UNTRIMMED_STEPS, True),
+        (references.PROBE1_HALF_V, references.PROBE1_STEPS, False),
+        (references.PROBE2_HALF_V, references.PROBE2_STEPS, False)]
+    assert np.all(calls[0]["trims"] == 0) and np.allclose(calls[0]["centre"], tgt)
+    # the first probe measures only where the curve may miss the second probe's bracket
+    assert np.array_equal(calls[1]["flags"], references.curve_may_miss(gains, curve, m["c1"]))
+    assert 0 < np.sum(calls[1]["flags"]) < 28 and np.all(calls[2]["flags"])
+    assert np.array_equal(calls[2]["trims"], m["c2"])
+    # the scales where the second probe's shift measures them are the true ones, and the model passes through
+    # the second probe's threshold everywhere
+    big = np.abs(offsets.trim_shift(curve, m["c2"])) >= references.SCALE_MIN_SHIFT_V
+    assert np.sum(big) > 14 and np.allclose(m["scale"][big], scale_true[big])
+    assert np.allclose(references.predicted(m["thr0_model"], gains, m["scale"], curve, m["c2"]), m["thr2"])
+    assert np.allclose(m["thr0"], thr0_true) and np.allclose(m["gains"], gains) and m["span"] == 3
+    assert set(phases.cpu) == {"untrimmed", "probes"} and m["transients"] == 12
+    err = capsys.readouterr().err
+    n1 = int(np.sum(calls[1]["flags"]))
+    assert "lane: searches: span 3, code 0: 0 of 28 thresholds, 0 transients\n" in err
+    assert "lane: searches: span 3, code 0: 28 of 28 thresholds, 4 transients\n" in err
+    assert f"lane: searches: span 3, probe 1: {n1} of {n1} thresholds, 4 transients\n" in err
+    assert "lane: searches: span 3, probe 2: 28 of 28 thresholds, 4 transients\n" in err
+
+
+def test_the_check_searches_the_logic_s_trims_that_differ_at_its_own_resolution(tmp_path, monkeypatch, capsys):
+    curve = linear_curve()
+    gains = np.ones(4)
+    calls = fake_searches(monkeypatch, np.full(28, 0.01), np.full(28, 1.5), gains, curve)
+    m = {"span": 2, "thr0_model": np.full(28, 0.01), "gains": gains, "scale": np.full(28, 1.5),
+         "c2": np.arange(28) % 5 - 2, "thr2": np.full(28, -0.3)}
+    trims = m["c2"].copy()
+    trims[[0, 9]] += [3, -4]
+    thr, again = references.thresholds_at_trims(str(tmp_path), m, trims, curve, RUN)
+    assert len(calls) == 1
+    c = calls[0]
+    assert (c["tag"], c["span"], c["half"], c["steps"], c["run"]) == ("trimmed", 2, references.CHECK_HALF_V,
+                                                                       references.CHECK_STEPS, RUN)
+    assert np.flatnonzero(c["flags"]).tolist() == [0, 9] and np.array_equal(c["trims"], trims)
+    assert np.flatnonzero(again).tolist() == [0, 9]
+    assert np.allclose(thr[again], 0.01 + 1.5 * offsets.trim_shift(curve, trims[again]))
+    assert np.allclose(thr[~again], -0.3)
+    err = capsys.readouterr().err
+    assert "lane: check: span 2, the logic's trims: 2 of 2 thresholds, 4 transients\n" in err

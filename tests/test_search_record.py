@@ -2,6 +2,7 @@
 """records/search_record.py: the arrangements it measures, the largest difference it reports, and its reading of
 a lane point's folder (no ngspice)."""
 import json
+import os
 
 import numpy as np
 import pytest
@@ -62,3 +63,32 @@ def test_a_lane_point_without_what_the_record_needs_fails(tmp_path, bad):
                 drop="trims" if bad == "no_trims" else None)
     with pytest.raises(sr.RecordError):
         sr.read_point(str(tmp_path))
+
+
+def test_the_record_searches_each_arrangement_in_one_slice_run_of_the_point(tmp_path, monkeypatch, capsys):
+    point = tmp_path / "point"
+    point.mkdir()
+    write_point(point)
+    (point / "cells.spice").write_text("* cells\n")
+    seen = []
+    monkeypatch.setattr(sr.slices, "slice_alters", lambda s, run: seen.append(("alters", s, run)) or ["alter x"])
+
+    def bisect_slice(folder, s, codes, span, centre, half, steps, run, alters, measure=None):
+        seen.append(("search", s, run, alters, span, half, steps, os.path.basename(folder), sr.slices.T_FIRST))
+        true = np.asarray(centre) + (0.0002 if os.path.basename(folder) == "odd" else 0.0)
+        return np.where(measure, true, np.nan), None, None, 1
+
+    monkeypatch.setattr(sr.slices, "bisect_slice", bisect_slice)
+    t_first = sr.slices.T_FIRST
+    sr.main([str(point), str(tmp_path / "out"), "--slice", "2"])
+    assert sr.slices.T_FIRST == t_first                        # the warm-up edge put back
+    run = seen[0][2]
+    assert seen[0][:2] == ("alters", 2) and isinstance(run, sr.slices.SliceRun)
+    assert (run.seed, run.sigma, run.vcm, run.vdd, run.cells_text) == (7001, 0.015, 0.5, 0.7, "* cells\n")
+    assert run.prelude == (f".include {point / 'header.spice'}\n.include {point / 'cells.spice'}\n")
+    searches = [x for x in seen if x[0] == "search"]
+    assert [x[7] for x in searches] == ["first", "warmup", "even", "odd", "probe2"]
+    assert all(x[1:5] == (2, run, ["alter x"], 3) and x[5:7] == (sr.HALF_V, sr.STEPS) for x in searches)
+    assert searches[0][8] == sr.FIRST_T_FIRST and searches[1][8] == t_first
+    out = capsys.readouterr().out
+    assert "largest_difference_odd_mv = 0.200" in out and "largest_difference_mv = 0.200" in out

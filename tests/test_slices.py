@@ -4,7 +4,10 @@ span and pair (no ngspice)."""
 import numpy as np
 import pytest
 
-from benches import slices
+from benches import corner, slices
+from model import blocks, offsets
+
+RUN = slices.SliceRun(seed=1, sigma=0.015, cells_text="", vcm=0.5, vdd=0.7, prelude=".include x\n", root="$ROOT")
 
 
 def decider(true, calls, flip=False):
@@ -99,21 +102,46 @@ def test_read_step_fails_on_a_missing_undecided_or_garbled_figure(bad):
 
 def test_the_slice_deck_sets_the_span_code_and_holds_the_pair():
     for span, s0, s1 in ((0, "0", "0"), (1, "vsup", "0"), (2, "0", "vsup"), (3, "vsup", "vsup")):
-        deck = slices.slice_deck(2, [0.0, 0.01, 0.02], [0] * 7, 0.5, 0.7, [], span, ".include x\n", "$ROOT")
+        deck = slices.slice_deck(2, [0.0, 0.01, 0.02], [0] * 7, span, [], RUN)
         line = [ln for ln in deck.splitlines() if ln.startswith("Xlane ")][0].split()
         assert line[5:10] == [s0, s1, "0", "calp", "caln"]
         assert "Vpair pairc 0 {0.7157*vdd}" in deck
-    with pytest.raises(slices.SliceError):
-        slices.slice_deck(2, [0.0, 0.01], [0] * 7, 0.5, 0.7, [], 4, "", "$ROOT")
+        assert deck.splitlines()[1] == ".include x" and "$ROOT/circuits/adc_slice.sp" in deck
+        assert "Vcckin ckins 0 PULSE(0.7 0 " in deck and "Vinp cps 0 PWL(0.000000e+00 5.000000e-01 " in deck
+    # the span codes are the ladder's, 0..N_SPANS - 1: one past the last fails, and so does a negative one
+    assert blocks.N_SPANS == 4
+    for bad in (blocks.N_SPANS, -1, 1.5, True):
+        with pytest.raises(slices.SliceError):
+            slices.slice_deck(2, [0.0, 0.01], [0] * 7, bad, [], RUN)
 
 
 def test_the_trim_code_reaches_its_bits_lsb_first():
-    deck = slices.slice_deck(0, [0.0, 0.01], [1, -1, 0, 0, 0, 0, -32], 0.5, 0.7, [], 3, "", "$ROOT")
+    deck = slices.slice_deck(0, [0.0, 0.01], [1, -1, 0, 0, 0, 0, offsets.TRIM_MIN], 3, [], RUN)
     line = [ln for ln in deck.splitlines() if ln.startswith("Xlane ")][0].split()
     bits = line[17:17 + 42]
     assert bits[0:6] == ["vsup", "0", "0", "0", "0", "0"]
     assert bits[6:12] == ["vsup"] * 6
     assert bits[36:42] == ["0", "0", "0", "0", "0", "vsup"]
+    top = slices.slice_deck(0, [0.0, 0.01], [offsets.TRIM_MAX] + [0] * 6, 3, [], RUN)
+    line = [ln for ln in top.splitlines() if ln.startswith("Xlane ")][0].split()
+    assert line[17:23] == ["vsup"] * 5 + ["0"]
+    # a code outside the trim's range (model/offsets.py's TRIM_MIN..TRIM_MAX) or a wrong count fails, never wraps
+    for bad in ([offsets.TRIM_MAX + 1] + [0] * 6, [offsets.TRIM_MIN - 1] + [0] * 6, [0] * 6, [0.5] + [0] * 6):
+        with pytest.raises(slices.SliceError):
+            slices.slice_deck(0, [0.0, 0.01], bad, 3, [], RUN)
+
+
+@pytest.mark.parametrize("field, bad", [("seed", -1), ("seed", 1.5), ("seed", True), ("sigma", -0.001),
+                                        ("sigma", float("nan")), ("vcm", float("inf")), ("vdd", 0.0),
+                                        ("vdd", "0.7"), ("prelude", None), ("cells_text", None)])
+def test_a_slice_run_with_a_garbled_setting_fails(field, bad):
+    good = dict(seed=7001, sigma=0.015, cells_text="", vcm=0.5, vdd=0.7, prelude="", root="$ROOT")
+    slices.SliceRun(**good)
+    with pytest.raises(slices.SliceError):
+        slices.SliceRun(**dict(good, **{field: bad}))
+    run = slices.SliceRun(**good)
+    with pytest.raises(AttributeError):                    # frozen: one run's settings for every deck
+        run.seed = 1
 
 
 def test_worst_abs_takes_the_largest_magnitude_in_both_orders():
@@ -157,7 +185,7 @@ def fake_slice_runs(monkeypatch, true):
     true[i]; returns the list of each transient's cycle values."""
     decks = []
 
-    def deck(s, values, trims7, vcm, vdd, alters, span, prelude, root):
+    def deck(s, values, trims7, span, alters, run):
         decks.append(list(values))
         return "deck"
 
@@ -180,31 +208,41 @@ def test_a_slice_transient_holds_one_cycle_for_each_comparator_it_reads(tmp_path
     true = np.array([-0.24, -0.16, -0.08, 0.001, 0.083, 0.161, 0.243])
     decks = fake_slice_runs(monkeypatch, true)
     measure = np.array([1, 0, 1, 0, 1, 0, 1], bool)
-    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true + 0.003, 0.008,
-                                                4, "", "", measure=measure)
+    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 3, true + 0.003, 0.008, 4, RUN, [],
+                                                measure=measure)
     assert calls == 4 and all(len(v) == 1 + 4 for v in decks)          # the warm-up and four cycles
     assert np.all(np.abs(thr[measure] - true[measure]) <= 0.0005 + 1e-12)
     assert np.all(np.isnan(thr[~measure]))
     decks.clear()
-    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true - 0.002, 0.008,
-                                                4, "", "", gain=True)
+    thr, res, gain, calls = slices.bisect_slice(str(tmp_path), 0, [0] * 7, 3, true - 0.002, 0.008, 4, RUN, [],
+                                                gain=True)
     assert len(decks[0]) == 1 + 2 + 7 and all(len(v) == 8 for v in decks[1:])
     assert gain == pytest.approx(1.0) and np.all(np.abs(thr - true) <= 0.0005 + 1e-12)
     with pytest.raises(slices.SliceError):
-        slices.bisect_slice(str(tmp_path), 0, [0] * 7, 0.5, 0.7, [], 3, true, 0.008, 4, "", "", gain=True,
-                            measure=measure)
+        slices.bisect_slice(str(tmp_path), 0, [0] * 7, 3, true, 0.008, 4, RUN, [], gain=True, measure=measure)
 
 
 def test_a_slice_with_nothing_to_measure_runs_no_transient(tmp_path, monkeypatch):
     true = np.array([-0.24, -0.16, -0.08, 0.001, 0.083, 0.161, 0.243])
     decks = fake_slice_runs(monkeypatch, true)
-    monkeypatch.setattr(slices, "slice_alters", lambda s, cells, seed, sigma: [])
+    seen = []
+    monkeypatch.setattr(slices, "slice_alters", lambda s, run: seen.append(run) or [])
     measure = np.zeros(28, bool)
     measure[[3, 10]] = True                      # slice 0's comparator 3 and slice 1's comparator 3
-    r = slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, 0.5, 0.7, "", 1, 0.015, "",
-                          "", measure=measure)
-    assert r["transients"] == 8 and len(decks) == 8
+    lines = []
+    progress = corner.Progress("searches", {"thresholds": 2, "transients": None}, what="t",
+                               write=lambda line, who: lines.append(line))
+    r = slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, RUN, measure=measure,
+                          progress=progress)
+    assert r["transients"] == 8 and len(decks) == 8 and seen == [RUN, RUN]
+    # the progress: every transient and each slice's searched comparators when its search ends
+    assert progress.done == {"thresholds": 2, "transients": 8} and len(lines) == 1 + 8 + 2
+    assert lines[0] == "searches: t: 0 of 2 thresholds, 0 transients"
+    assert lines[-1] == "searches: t: 2 of 2 thresholds, 8 transients"
     assert np.allclose(r["thr"][[3, 10]], true[3], atol=0.0005) and np.sum(np.isfinite(r["thr"])) == 2
     with pytest.raises(slices.SliceError):
-        slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, 0.5, 0.7, "", 1, 0.015, "",
-                          "", gain=True, measure=measure)
+        slices.thresholds(str(tmp_path), "t", [0] * 28, 3, np.tile(true, 4), 0.008, 4, RUN, gain=True,
+                          measure=measure)
+    for bad in ([offsets.TRIM_MAX + 1] + [0] * 27, [0] * 27):
+        with pytest.raises(slices.SliceError):
+            slices.thresholds(str(tmp_path), "t", bad, 3, np.tile(true, 4), 0.008, 4, RUN)

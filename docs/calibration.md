@@ -340,7 +340,7 @@ co-simulation then calibrates on the model with the same SAR at the model's pair
 transistors' codes and residues, and a change of span moves the model's comparators as the transistors'
 move.
 
-**The offset figures at the references.** Built in the lane bench (benches/lane.py, benches/slices.py):
+**The offset figures at the references.** Built in the lane bench (benches/lane.py, benches/references.py, benches/slices.py):
 the offset bench is gone, and the lane bench measures the 28 comparators that it runs, each at its own
 reference at the span code where the logic settles (the ladder at that span, zero = 0, the slice input
 from bench sources at the CTLE's output common mode, the pair's nets held at cal_ref's centre while cal =

@@ -288,7 +288,7 @@ slice deck costs about 200 time points at the 2.5 ps step ceiling and about 2.85
 1.8 CPU s, more on a loaded machine; the operating point is 3 to 5 % of a transient (the `rusage` of four step
 decks at tt: 163 to 284 of 2 956 to 5 530 iterations).
 
-**What changed** (`benches/lane.py`, `measure_span`, `check_at_trims`; `benches/slices.py`, `bisect`):
+**What changed** (`benches/lane.py`, `measure_span`, `check_at_trims`, since moved to `benches/references.py`; `benches/slices.py`, `bisect`):
 
 | Change | Why it holds |
 |---|---|
