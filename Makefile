@@ -8,7 +8,11 @@
 #   make model     block simulations, the model and the RTL's training at the typical corner
 #   make training  the model bench at tt into build/model_tt (its long channel's training trace from reset,
 #                  training_long.csv), then docs/training.png from it (docs/make_training.py)
-#   make lane      the main job: the whole transistor lane at the typical corner, printing its errors and eyes
+#   make lane      the main job: the whole transistor lane at the typical corner into build/lane (emptied first),
+#                  showing the bench's progress as it goes (blocks, training, searches, pieces, check, replay, each
+#                  with its count done) and its figures (errors, eyes, ...) at the end, from its run folder's
+#                  command.log (build/lane/spec/lane/tt/command.log, which signoff writes as the bench runs), then
+#                  signoff's own output (also in build/lane.log); exits with signoff's exit code
 #   make lane-long the lane at tt, ss and ff with 12 pieces (1152 bits counted a corner), into build/lane-long
 #   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
 #                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
@@ -96,8 +100,18 @@ UNIT_JOBS ?= $(shell nproc)
 unit: venv channels
 	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PY) -m pytest -q -n $(UNIT_JOBS) --dist worksteal tests
 
+# signoff runs in the background (trap - INT QUIT: a Ctrl-C still reaches it and its runs, which a background
+# job's shell would otherwise ignore); the bench's command.log is followed from its first line, once it exists,
+# until signoff ends (tail --pid); the folder is removed first, so no old log is shown.
+LANE_LOG := build/lane/spec/lane/tt/command.log
 lane: venv
-	signoff sim signoff/idryx.toml lane --corner tt
+	rm -rf build/lane build/lane.log
+	mkdir -p build
+	(trap - INT QUIT; exec signoff sim signoff/idryx.toml lane --corner tt --out build/lane > build/lane.log 2>&1) & \
+	pid=$$!; \
+	while [ ! -f $(LANE_LOG) ] && kill -0 $$pid 2>/dev/null; do sleep 1; done; \
+	if [ -f $(LANE_LOG) ]; then tail --pid=$$pid -n +1 -F $(LANE_LOG) 2>/dev/null; fi; \
+	wait $$pid; rc=$$?; cat build/lane.log; exit $$rc
 
 lane-long: venv
 	mkdir -p build

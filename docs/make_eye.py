@@ -6,7 +6,8 @@
 
 RUN_FOLDER is the lane bench's $SIGNOFF_DIR at one corner: build/signoff/idryx/spec/lane/tt after
 `signoff run signoff/idryx.toml` (make test), build/signoff/idryx.sim.lane/spec/lane/tt after `signoff sim
-signoff/idryx.toml lane --corner tt` (make lane). It reads each piece's lane_analog.txt and the
+signoff/idryx.toml lane --corner tt`, build/lane/spec/lane/tt after make lane (which runs it with --out
+build/lane). It reads each piece's lane_analog.txt and the
 model's sampling phase from model_out.json, folds the counted symbols over two UI centred on each
 sampling instant, and marks the sampled values with the smallest PAM4 eye height between them (the same
 measurement as the bench's eye_th_in_mv). Its caption names the run's commit and whether the tree had
