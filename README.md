@@ -259,7 +259,7 @@ failure index (`docs/failures/README.md`).
 |---|---|
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
 | `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
-| `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`) |
+| `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the comparators at their own references, the lane bench's step 3 (`references.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`) |
 | `benches/logic/` | the logic's cocotb tests, the Icarus reset test, the datapath's and the replay's bench wrappers, and the equaliser's adaptation case |
 | `benchlib/` | what the benches and the pages' generators share, not IP: the one ngspice runner (`spice.py`), the one SPICE netlist reader (`netlist.py`), the figure-line reader (`figure_lines.py`), the runs' provenance (`provenance.py`), device mismatch by hierarchical name (`mismatch.py`) |
 | `records/` | records that pages cite, not sign-off benches: the threshold searches' record (`search_record.py`), the merged parallel units and their check (`merged.py`, `merge_check.py`), the study's generator of `docs/study.md` (`study.py`, `make study`), the calibration pair's DC deck (`calref.sp`) |
