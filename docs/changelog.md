@@ -6,6 +6,44 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 6d89ab3 (2026-12-22): the benches in rooms, one home for each constant, a front page to start from
+
+CI's sign-off run at 6d89ab3 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME, nothing else on the machine): **SIGNOFF PASS** with the release bars, 26 of 26 items in 1 630 s, the
+four planted faults caught in 200 s; `.ci/run` 1 934 s (32 minutes) on 8 cores, its own tests 1 048 passed and 6
+listed misses (strict xfail); `signoff/pending` empty. No circuit, row or limit changed, and no figure moved:
+the pages that `make docs` wrote from this run (the README's results table, the datasheet's tables, the offsets
+page, the model page's table) equal those written from the run at b1d7b22 in every figure but the CPU and wall
+seconds and the header lines, compared line by line; and every `name = number` line of the lane, model and power
+benches at tt in this run, CPU seconds aside (128, 48 and 75 figures), equals that of
+`signoff sim signoff/idryx.toml lane model power --corner tt` on a clean clone of fe65c5a. The flow bench alone
+(`signoff sim signoff/idryx.toml flow` on a clean clone of 31f6891) routed with the same figures as the run at
+b1d7b22: 0 violations after 5 iterations (5 991, 747, 390, 15, 0), setup +125.8 / +231.3 ps and hold +67.4 /
++27.6 ps at the slow / fast corner, 26 544 cells. What moved:
+
+- The rooms: the readers and runners that the benches, the pages' generators and the tests share (the ngspice
+  runner, the netlist and figure-line readers, the provenance record, the mismatch draws) in `benchlib/`; the
+  sign-off benches in `benches/`; the records that pages cite (the searches' record, the merged units and their
+  check, the study, the calibration pair's DC deck) in `records/`; the explorations in `explore/`; the eye plot
+  among the pages' generators (`docs/make_eye.py`); the replay of the lane's codes, bench code, in
+  `benches/replay.py` (the model imports no bench, no `benchlib` and no record).
+- The lane and model benches in files of their own (`benches/lane.py`, `benches/model_bench.py`), their shared
+  start at a corner in `benches/corner.py`, the comparators at their own references (the lane bench's step 3) in
+  `benches/references.py`; the lane bench's `main` a list of named steps; one settings object a run
+  (`slices.SliceRun`) in place of seven positional parameters through `measure_span` into `slices.thresholds`.
+  The merged-units switch is gone from the lane and power benches (they simulate every unit, as they did):
+  `records/merge_check.py` swaps the cells itself.
+- One home each: the phase code's step and range, the span codes and the trim range in `model/lanespec.py`, from
+  the register fields' widths in `model/regmap.py`; the seeds study's list (`SEEDS_STUDIED`), which `make seeds`
+  reads; the OpenSTA report's sections written by one Tcl file (`flow/sta_report.tcl`, sourced by the flow's final
+  report and the constraints bench) and read by one reader (`benches/flow.py`); a header's `.param` numbers read
+  by `benchlib/netlist.py`'s `param_numbers` for the calibration-pair exploration and the searches' record.
+- The front page: what must be on the machine and the two commands (`make venv && make lane`, `bash .ci/run`)
+  before the results; the results table's header says whether its run had the release bars (read from the
+  run's report.json); the make targets' times generated on `docs/ci_time.md` in place of a typed table.
+  `make lane` prints each phase's progress with its count as it runs (blocks, training, searches, check,
+  pieces, replay), then the figures, into `build/lane`.
+
 ## b1d7b22 (2026-12-22): the lane bench's searches; the front page, the readers and the register map
 
 CI's sign-off run at b1d7b22 (`bash .ci/run` on a clean clone with an empty HOME, nothing else on the machine):

@@ -5,6 +5,10 @@
 b1d7b22 (the bench's own count), against the 1 000 aimed at; from 1 347.9 / 1 362.2 / 2 809.2 at 1076b17. The lane
 point at ff, which measured two span codes, fell from 4 435.5 to 2 995.4 CPU s. Four attempts below; the best is
 attempt 4's, now in the bench. All schematic (pre-layout, nothing extracted), seed 7001, long channel.
+The same searches (the code moved between files since, no search changed) took 818.7 / 807.1 / 914.2 CPU s in
+the sign-off run of `bash .ci/run` on a clean clone of 6d89ab3, on a quieter machine: within the aim in that run,
+above it in the run at b1d7b22, so the figure depends on the load and the note stays open until it is met with
+margin.
 
 **The aim and the start.** Each search within 1 000 CPU s a corner, each threshold measured once at the resolution
 that its use needs, and a new measurement only beside a record that it agrees with the old one on one slice at
