@@ -977,6 +977,7 @@ def main():
     if count["checker_bad"]:
         raise BenchError("; ".join(count["checker_bad"]))
 
+
 if __name__ == "__main__":
     try:
         main()

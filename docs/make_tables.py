@@ -96,12 +96,9 @@ def read_report(run):
 def release_of(rep):
     """Whether the run had the release bars (`signoff run --release`: nothing may be open), as its report.json
     records it: signoff writes `release`, true or false, beside the verdict. None where the report holds no
-    `release` (a report cut without it); read_report has failed a value other than true or false."""
-    if "release" not in rep:
-        return None
-    if not isinstance(rep["release"], bool):
-        raise TablesError(f"report.json: release = {json.dumps(rep['release'])} is neither true nor false")
-    return rep["release"]
+    `release` (a report cut without it); read_report, which read `rep`, has failed a value other than true or
+    false."""
+    return rep.get("release")
 
 
 def run_words(rep):
