@@ -76,9 +76,10 @@ transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sig
 pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at the flash for each slice's own samples: a
 slice's offset and gain, which its comparators' trims absorb, then do not close the pooled eye), model_eye_th_in_mv,
 model_eye_flash_mv, eye_height_error_pct, the settings used; the offset figures (the row offset_trimmed):
-worst_untrimmed_mv and worst_trimmed_mv (the largest |threshold - target| of the 28 at code 0 and at the RTL's trims,
-at the span in use), trimmed_rms_mv, thr_<s>_<i>_mv and trimmed_<s>_<i>_mv (each comparator's error), the trim scales,
-each slice's gain, and the table offset_table.md in the run folder (docs/offsets.md is made from it by
+worst_untrimmed_mv and worst_trimmed_mv (the largest |threshold - target| of the 28 at code 0 and at the RTL's
+trims, at the span in use), worst_trimmed_bound_mv (the largest |trimmed error| plus half of that threshold's final
+bracket: what the searches bound the trimmed errors to), trimmed_rms_mv, thr_<s>_<i>_mv and trimmed_<s>_<i>_mv
+(each comparator's error), the trim scales, each slice's gain, and the table offset_table.md in the run folder (docs/offsets.md is made from it by
 docs/make_tables.py); search_resolution_<search>_mv and trimmed_checked (search_figures: each search's resolution, and
 how many thresholds at the trims the check measured); th_track_delay_ps and the clock's delay at each slice's ck pin
 as the lane loads it (clk_delay_lane_ps, against the clk bench's clk_delay_fall_ps); rtl_training_finished; each
@@ -784,11 +785,11 @@ def train_at_references(k, figures, inputs, phases, run, curve):
 
 def check_step(k, run, curve, tr):
     """The thresholds at the logic's trims (references.thresholds_at_trims): (thresholds, which the check
-    measured)."""
+    measured, each one's final bracket)."""
     return references.thresholds_at_trims(k.work, tr.m, tr.trims, curve, run)
 
 
-def write_records(k, figures, inputs, curve, tr, thr_t, again):
+def write_records(k, figures, inputs, curve, tr, thr_t, again, res_t):
     """The offset table and model_out.json in the run folder; returns the offset figures to print (the row
     offset_trimmed's, the CTLE's offsets, the searches')."""
     m = tr.m
@@ -801,7 +802,8 @@ def write_records(k, figures, inputs, curve, tr, thr_t, again):
                    "offsets": {str(n): {key: (v.tolist() if isinstance(v, np.ndarray) else v)
                                         for key, v in d.items()} for n, d in tr.measured.items()},
                    "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
-    figs = references.offset_figures(m, tr.trims, thr_t, tr.measured, k.seed, k.sigma, curve, tr.ev, at, k.channel)
+    figs = references.offset_figures(m, tr.trims, thr_t, res_t, tr.measured, k.seed, k.sigma, curve, tr.ev, at,
+                                     k.channel)
     for name, v in ctle_offsets(figures).items():
         figs[name] = f"{v:.3f}"
     figs.update(references.search_figures(int(np.sum(again))))
@@ -819,9 +821,9 @@ def measure_only(k, figures, inputs, phases, run, curve, tr):
     say(f"measurement only (IDRYX_LANE_MEASURE=offsets): the 28 thresholds at the logic's trims "
         f"(+-{references.CHECK_HALF_V * 1e3:.0f} mV about the fitted model's, {references.CHECK_STEPS} steps); "
         "no transient pieces")
-    thr_t, again = check_step(k, run, curve, tr)
+    thr_t, again, res_t = check_step(k, run, curve, tr)
     phases.spice("check", *[f"trimmed_s{s_}" for s_ in range(4)])
-    figs = write_records(k, figures, inputs, curve, tr, thr_t, again)
+    figs = write_records(k, figures, inputs, curve, tr, thr_t, again, res_t)
     print("the transient pieces and the replay were not run (IDRYX_LANE_MEASURE: offsets): no bits counted")
     print("lane_pieces_run = 0")
     print_figures(figs)
@@ -833,7 +835,8 @@ def pieces_step(k, figures, op_bench, phases, run, curve, tr):
     """Step 4: one PRBS7 run cut into contiguous pieces side by side (piece c sends seq[c*C : c*C + L] and counts
     seq[c*C + SKIP : (c+1)*C + SKIP], so the counted symbols of all pieces follow one another), and beside them
     the thresholds at the logic's trims (check_step). Progress: "pieces: <n> of <pieces> done". Returns (the
-    symbols sent, each piece's capture, the thresholds at the trims, which the check measured)."""
+    symbols sent, each piece's capture, the thresholds at the trims, which the check measured, their final
+    brackets)."""
     alters = lane_mismatch(k.cells_text, k.seed, k.sigma)
     model_out = tr.model_out
     length = SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS
@@ -866,10 +869,10 @@ def pieces_step(k, figures, op_bench, phases, run, curve, tr):
     with ThreadPoolExecutor(max_workers=chunks + 1) as pool:
         checked = pool.submit(check_step, k, run, curve, tr)
         results = list(pool.map(one_piece, range(chunks)))
-        thr_t, again = checked.result()
+        thr_t, again, res_t = checked.result()
     phases.spice("pieces", *[f"lane{c}" for c in range(chunks)])
     phases.spice("check", *[f"trimmed_s{s}" for s in range(4)])
-    return seq, results, thr_t, again
+    return seq, results, thr_t, again, res_t
 
 
 def replay_step(k, phases, tr, seq, results):
@@ -970,9 +973,9 @@ def main():
     if k.measure == "offsets":
         measure_only(k, figures, inputs, phases, run, curve, tr)
         return
-    seq, results, thr_t, again = pieces_step(k, figures, op_bench, phases, run, curve, tr)
+    seq, results, thr_t, again, res_t = pieces_step(k, figures, op_bench, phases, run, curve, tr)
     count = replay_step(k, phases, tr, seq, results)
-    figs = write_records(k, figures, inputs, curve, tr, thr_t, again)
+    figs = write_records(k, figures, inputs, curve, tr, thr_t, again, res_t)
     print_lane(figures, phases, tr, seq, results, count, figs)
     if count["checker_bad"]:
         raise BenchError("; ".join(count["checker_bad"]))

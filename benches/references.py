@@ -54,7 +54,13 @@ ANCHOR_AT_PROBE2 = True                         # the model through the second p
 SCALE_MIN, SCALE_MAX = 0.33, 3.0     # a measured trim scale is held inside these (and counted when outside):
                                      # at the references they run from 0.7 to 1.9 (tt); a trim that pulls the
                                      # wrong way or barely moves is held, counted and left to the check
-SCALE_MIN_SHIFT_V = 0.004            # below this nominal shift a probe does not measure the scale (kept)
+SCALE_MIN_SHIFT_V = 0.015            # below this nominal shift a probe does not measure the scale (kept): the
+                                     # scale divides the probe's shift by its nominal one, and the shift's error
+                                     # is up to half the code-0 search's step plus half the second probe's
+                                     # (1.5 + 0.375 mV at 3 and 0.75 mV), at most 12.5 % of a 15 mV shift (at
+                                     # 4 mV it was up to 47 %); the model still passes through the second probe's
+                                     # threshold there (anchored_thr0), and the scale kept is the first probe's or
+                                     # the comparator bench's curve (1)
 
 
 def pair_targets(figures, span):
@@ -194,13 +200,36 @@ def check_at_trims(m, trims, curve, measure):
 def thresholds_at_trims(work, m, trims, curve, run):
     """The 28 thresholds at the logic's trims at m's span code (check_at_trims with the check's search: CHECK_HALF_V
     about the fitted model's prediction, CHECK_STEPS steps, in work/trimmed_s<s>, its progress said as "check:
-    ..."). Returns (thresholds, which the check measured)."""
+    ..."). Returns (thresholds, which the check measured, each threshold's final bracket: final_brackets)."""
     def measure(codes, centre, flags):
         return search(work, "trimmed", codes, m["span"], centre, CHECK_HALF_V, CHECK_STEPS, run,
                       f"span {m['span']}, the logic's trims", phase="check", measure=flags)
 
-    thr, again, _ = check_at_trims(m, trims, curve, measure)
-    return thr, again
+    thr, again, r = check_at_trims(m, trims, curve, measure)
+    return thr, again, final_brackets(again, r["res"], m["res2"])
+
+
+def final_brackets(again, res_check, res2):
+    """Each threshold at the logic's trims: the width of its search's final bracket (V): the check's where the
+    check measured it (`again`), else the second probe's (after any widening, unlike search_figures')."""
+    again = np.asarray(again, dtype=bool)
+    res_check, res2 = np.asarray(res_check, float), np.asarray(res2, float)
+    if again.shape != (28,) or res_check.shape != (28,) or res2.shape != (28,):
+        raise BenchError("28 flags and 28 bracket widths of each search are needed")
+    res = np.where(again, res_check, res2)
+    if not np.all(np.isfinite(res)) or np.any(res <= 0):
+        raise BenchError("a threshold at the logic's trims has no finite, positive final bracket")
+    return res
+
+
+def trimmed_bound(err_t, res_t):
+    """The bound on the trimmed errors that the searches give: the largest |error| plus half of that threshold's
+    final bracket (V), over the 28."""
+    err_t, res_t = np.asarray(err_t, float), np.asarray(res_t, float)
+    if err_t.shape != (28,) or res_t.shape != (28,) or not np.all(np.isfinite(err_t)) \
+            or not np.all(np.isfinite(res_t)) or np.any(res_t <= 0):
+        raise BenchError("28 finite errors and 28 positive bracket widths are needed")
+    return float(np.max(np.abs(err_t) + res_t / 2))
 
 
 def model_comparators(measured, figures, in_use):
@@ -281,6 +310,12 @@ def search_figures(n_checked):
     return out
 
 
+def probe1_cell(m, c):
+    """The offset table's probe-1 cell of comparator c: its first probe's code, or "not probed" where the first
+    probe did not measure it (its threshold there NaN: curve_may_miss)."""
+    return "not probed" if np.isnan(float(m["thr1"][c])) else f"{int(m['c1'][c]):+d}"
+
+
 def offset_table(m, trims, thr_t, again, corner, seed, sigma):
     """The offset table (markdown) of the 28 comparators at span code m['span']: target, untrimmed threshold
     and its error, the probes, the fitted scale, the logic's code and the threshold there with its error and
@@ -290,23 +325,25 @@ def offset_table(m, trims, thr_t, again, corner, seed, sigma):
              f"schematic: `signoff sim signoff/idryx.toml lane --corner {corner}`. Error = threshold - target "
              "(the calibration pair's voltage at the slice input); the code is the logic's, found on the model "
              "fitted at the probes; the threshold at that code is the check's where the code differs from the second "
-             "probe's, else the second probe's.", "",
+             "probe's, else the second probe's. The first probe measures only the comparators whose first code may "
+             "miss the second probe's bracket (the others: \"not probed\").", "",
              "| slice | comparator | k | target (mV) | untrimmed error (mV) | probe 1 code | probe 2 code | trim scale "
              "| code | trimmed error (mV) | measured in |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for c in range(28):
         s, i = divmod(c, 7)
         lines.append(f"| {s} | {i} | {i - 3:+d} | {m['targets'][c] * 1e3:+.2f} | "
-                     f"{(m['thr0'][c] - m['targets'][c]) * 1e3:+.2f} | {int(m['c1'][c]):+d} | {int(m['c2'][c]):+d} | "
+                     f"{(m['thr0'][c] - m['targets'][c]) * 1e3:+.2f} | {probe1_cell(m, c)} | {int(m['c2'][c]):+d} | "
                      f"{m['scale'][c]:.3f} | {int(trims[c]):+d} | {(thr_t[c] - m['targets'][c]) * 1e3:+.2f} | "
                      f"{'check' if again[c] else 'probe 2'} |")
     lines += ["", "Track-and-hold gain a slice: " + ", ".join(f"{g:.4f}" for g in m["gains"]) + "."]
     return "\n".join(lines) + "\n"
 
 
-def offset_figures(m, trims, thr_t, measured, seed, sigma, curve, ev, at, channel):
+def offset_figures(m, trims, thr_t, res_t, measured, seed, sigma, curve, ev, at, channel):
     """The offset figures in print order (name: formatted value) at m's span code (m: measured[span]): the
-    seed, the errors untrimmed and at the logic's trims, the trim scales and codes, the wanted codes outside the
+    seed, the errors untrimmed and at the logic's trims, their bound (worst_trimmed_bound_mv: trimmed_bound over
+    the thresholds' final brackets res_t, final_brackets), the trim scales and codes, the wanted codes outside the
     trim range, each slice's gain, each comparator's errors, the fitted model's residue and SER, and the model
     at the measured thresholds (`at`, model_at_thresholds)."""
     err0 = m["thr0"] - m["targets"]
@@ -315,6 +352,7 @@ def offset_figures(m, trims, thr_t, measured, seed, sigma, curve, ev, at, channe
     out = {"mismatch_seed": f"{seed}", "mismatch_sigma_mv": f"{sigma * 1e3:.3f}",
            "worst_untrimmed_mv": f"{slices.worst_abs(err0) * 1e3:.3f}",
            "worst_trimmed_mv": f"{slices.worst_abs(err_t) * 1e3:.3f}",
+           "worst_trimmed_bound_mv": f"{trimmed_bound(err_t, res_t) * 1e3:.3f}",
            "trimmed_rms_mv": f"{float(np.sqrt(np.mean(err_t ** 2))) * 1e3:.3f}",
            "offsets_span_code": f"{int(m['span'])}", "spans_measured": f"{len(measured)}",
            "trim_scale_min": f"{float(np.min(m['scale'])):.4f}", "trim_scale_max": f"{float(np.max(m['scale'])):.4f}",

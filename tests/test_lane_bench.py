@@ -709,7 +709,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
         seen["measured"].append(span)
         # second probe codes 1, the logic's trims 0: every threshold at the trims is measured in the check
         return {"span": span, "targets": zeros, "thr0": zeros, "thr0_model": zeros, "gains": np.ones(4),
-                "c1": [0] * 28, "thr1": zeros, "c2": [1] * 28, "thr2": zeros, "res2": zeros, "scale": np.ones(28),
+                "c1": [0] * 28, "thr1": zeros, "c2": [1] * 28, "thr2": zeros, "res2": zeros + 0.00075, "scale": np.ones(28),
                 "held": 0, "transients": 0}
 
     def train(*a, name=None, must_finish=True, **k):
@@ -727,7 +727,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     monkeypatch.setattr(lane.backend, "lane_settings", train)
     def thresholds(work, tag, codes, span, centre, half, steps, run, **k):
         seen["seeds"].append((tag, run.seed))
-        return {"thr": zeros + 0.001}
+        return {"thr": zeros + 0.001, "res": zeros + 0.001}
 
     monkeypatch.setattr(lane.slices, "thresholds", thresholds)
     monkeypatch.setattr(lane, "clock_delays", lambda folder, t_fall0, vdd: np.full(4, 25e-12))
@@ -869,6 +869,8 @@ def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts
                  "cpu_s_per_bit"):
         assert name not in figs
     assert figs["mismatch_seed"] == "7005" and float(figs["worst_trimmed_mv"]) == pytest.approx(1.0)
+    # every threshold the check's (its final bracket 1 mV, not the second probe's 0.75 mV): 1 + 0.5 mV
+    assert float(figs["worst_trimmed_bound_mv"]) == pytest.approx(1.5)
     assert float(figs["model_margin_measured_long_mv"]) == pytest.approx(41.5)
     assert float(figs["ctle_offset_long_mv"]) == pytest.approx(2.0)
     # every draw is the asked seed's: the ctle bench's and the trimmed thresholds'

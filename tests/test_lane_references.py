@@ -187,8 +187,8 @@ def test_a_bench_s_cpu_seconds_hold_its_waited_children(tmp_path, monkeypatch):
 
 
 def test_the_model_passes_through_the_second_probe_where_its_scale_was_not_measured():
-    # a 3 mV step: codes 0 and 1 shift under SCALE_MIN_SHIFT_V (4 mV), code 2 and -5 over it
-    curve = linear_curve(step=0.003)
+    # an 8 mV step: codes 0 and 1 shift under SCALE_MIN_SHIFT_V (15 mV), code 2 and -5 over it
+    curve = linear_curve(step=0.008)
     gains = np.array([0.95, 0.9, 1.0, 1.0])
     thr0 = np.linspace(-0.03, 0.03, 28)
     c2 = np.zeros(28, int)
@@ -196,11 +196,11 @@ def test_the_model_passes_through_the_second_probe_where_its_scale_was_not_measu
     c2[[1, 9]] = [1, -1]
     scale = np.full(28, 1.2)
     thr2 = thr0 + 0.0007                          # 0.7 mV off the measured thr0 at codes 0 and +-1
-    thr2[[0, 8]] = thr0[[0, 8]] + 1.2 * np.array([0.006, -0.015]) / gains[[0, 1]]
+    thr2[[0, 8]] = thr0[[0, 8]] + 1.2 * np.array([0.016, -0.040]) / gains[[0, 1]]
     got = references.anchored_thr0(thr0, thr2, gains, scale, curve, c2)
     assert np.allclose(got[[0, 8]], thr0[[0, 8]])           # scale measured there: the measured thr0
-    assert np.isclose(got[1], thr2[1] - 1.2 * 0.003 / 0.95)  # through the probe, less its predicted shift
-    assert np.isclose(got[9], thr2[9] + 1.2 * 0.003 / 0.9)   # the other sign
+    assert np.isclose(got[1], thr2[1] - 1.2 * 0.008 / 0.95)  # through the probe, less its predicted shift
+    assert np.isclose(got[9], thr2[9] + 1.2 * 0.008 / 0.9)   # the other sign
     zero = [c for c in range(28) if c2[c] == 0]
     assert np.allclose(got[zero], thr2[zero])                # at code 0 the probe is the threshold
     # the model through it is the probe's threshold at c2
@@ -242,14 +242,51 @@ def test_the_searches_resolutions_and_the_check_s_count():
 
 
 def test_the_offset_table_names_the_search_that_measured_each_trimmed_threshold():
-    m = {"span": 3, "targets": np.zeros(28), "thr0": np.full(28, 0.01), "c1": np.zeros(28, int),
-         "c2": np.arange(28) % 3, "scale": np.ones(28), "gains": np.ones(4)}
+    thr1 = np.full(28, 0.004)
+    thr1[[2, 20]] = np.nan                        # never probed by the first probe
+    m = {"span": 3, "targets": np.zeros(28), "thr0": np.full(28, 0.01), "c1": np.full(28, -3),
+         "c2": np.arange(28) % 3, "scale": np.ones(28), "gains": np.ones(4), "thr1": thr1}
     again = np.arange(28) % 2 == 0
     text = references.offset_table(m, m["c2"], np.full(28, 0.002), again, "tt", 7001, 0.015)
     rows = [r for r in text.splitlines() if r.startswith("| ") and r[2].isdigit()]
     assert len(rows) == 28
     assert all(r.endswith("| check |") == bool(a) and r.endswith("| probe 2 |") == (not a) for r, a in zip(rows, again))
     assert all("+2.00 |" in r for r in rows)
+    # the probe-1 column: the code where the first probe measured, "not probed" where it did not
+    cells = [r.split(" | ")[5] for r in rows]
+    assert [c for i, c in enumerate(cells) if i in (2, 20)] == ["not probed", "not probed"]
+    assert all(c == "-3" for i, c in enumerate(cells) if i not in (2, 20))
+
+
+def test_the_final_brackets_are_the_check_s_where_it_measured_and_the_second_probe_s_elsewhere():
+    again = np.arange(28) % 4 == 1
+    res_check = np.where(again, 0.001, np.nan)
+    res2 = np.full(28, 0.00075)
+    res2[6] = 0.0015                              # a second probe that widened once
+    got = references.final_brackets(again, res_check, res2)
+    assert np.allclose(got[again], 0.001) and np.allclose(got[~again & (np.arange(28) != 6)], 0.00075)
+    assert got[6] == pytest.approx(0.0015)
+    # a threshold the check should have measured but gave no bracket, a short array: fail
+    bad = res_check.copy()
+    bad[1] = np.nan
+    for args in ((again, bad, res2), (again[:27], res_check[:27], res2[:27]), (again, res_check, res2 * 0)):
+        with pytest.raises(references.BenchError):
+            references.final_brackets(*args)
+
+
+def test_the_trimmed_bound_adds_half_of_each_threshold_s_own_final_bracket():
+    err = np.zeros(28)
+    res = np.full(28, 0.001)
+    err[3], err[10] = 0.005, -0.0052              # the larger error with the narrower bracket
+    res[3], res[10] = 0.004, 0.0002
+    # |0.005| + 0.002 beats |-0.0052| + 0.0001, in either order of the two comparators
+    assert references.trimmed_bound(err, res) == pytest.approx(0.007)
+    assert references.trimmed_bound(err[::-1], res[::-1]) == pytest.approx(0.007)
+    # not the largest error plus the largest half bracket, nor the whole bracket
+    assert references.trimmed_bound(-err, res) == pytest.approx(0.007)
+    for e, r in ((err[:27], res[:27]), (err * np.nan, res), (err, res * 0), (err, -res)):
+        with pytest.raises(references.BenchError):
+            references.trimmed_bound(e, r)
 
 
 def test_the_first_probe_measures_only_where_the_curve_may_miss_the_second_probe_s_bracket():
@@ -331,7 +368,8 @@ def test_the_check_searches_the_logic_s_trims_that_differ_at_its_own_resolution(
          "c2": np.arange(28) % 5 - 2, "thr2": np.full(28, -0.3)}
     trims = m["c2"].copy()
     trims[[0, 9]] += [3, -4]
-    thr, again = references.thresholds_at_trims(str(tmp_path), m, trims, curve, RUN)
+    m["res2"] = np.full(28, 0.00075)
+    thr, again, res = references.thresholds_at_trims(str(tmp_path), m, trims, curve, RUN)
     assert len(calls) == 1
     c = calls[0]
     assert (c["tag"], c["span"], c["half"], c["steps"], c["run"]) == ("trimmed", 2, references.CHECK_HALF_V,
@@ -340,5 +378,7 @@ def test_the_check_searches_the_logic_s_trims_that_differ_at_its_own_resolution(
     assert np.flatnonzero(again).tolist() == [0, 9]
     assert np.allclose(thr[again], 0.01 + 1.5 * offsets.trim_shift(curve, trims[again]))
     assert np.allclose(thr[~again], -0.3)
+    # each threshold's final bracket: the check's (1 mV) where it measured, the second probe's elsewhere
+    assert np.allclose(res[again], 0.001) and np.allclose(res[~again], 0.00075)
     err = capsys.readouterr().err
     assert "lane: check: span 2, the logic's trims: 2 of 2 thresholds, 4 transients\n" in err
