@@ -34,7 +34,9 @@ says them in its first line. It reads:
     (spec/BENCH/CORNER/command.log, or run.log for a deck), its worst over the corners, and the run's
     judgement as report.json gives it (a judged row's spec item; a stretch row, which gates nothing, by the
     spec check's note on it, if any); the generator judges no row itself. A row that the run did not judge, a
-    judged row that the configuration lacks, or a row without its text in ROW_TEXT fails.
+    judged row that the configuration lacks, or a row without its text in ROW_TEXT fails;
+  - for the datasheet's energy line and the offsets page, the same configuration's limits of the rows on
+    power.energy_long_pj_per_bit, power.energy_short_pj_per_bit and lane.worst_trimmed_mv (limit_words).
 A missing point, log, figure or section marker fails, and then nothing is written.
 """
 import argparse
@@ -139,7 +141,19 @@ def row(label, figs, fmt, source):
     return f"| {label} | " + " | ".join(cells) + f" | {source} |"
 
 
-def tables(run, prov, rep):
+def limit_words(rows, figure):
+    """How a page names the limit of the specification's row on `figure` (BENCH.NAME), from the configuration's
+    rows (read_config): "limit 12 mV", or "stretch 0.55" for a stretch row ("at least" for a min row). One row
+    must read that figure."""
+    found = [r for r in rows if f"{r['bench']}.{r['figure']}" == figure]
+    if len(found) != 1:
+        raise TablesError(f"{len(found)} rows of the configuration read {figure}: one is needed")
+    r = found[0]
+    word = "stretch" if r["stretch"] else "limit"
+    return with_unit(f"{word} {'at least ' if r['side'] == 'min' else ''}{r['limit']:g}", r["unit"])
+
+
+def tables(run, prov, rep, rows):
     lane = {c: figures(os.path.join(run, "spec", "lane", c, "command.log")) for c in CORNERS}
     model = {c: figures(os.path.join(run, "spec", "model", c, "command.log")) for c in CORNERS}
     taps = lambda f, ch="": ", ".join(f"{int(f['ffe_tap%d%s' % (i, ch)])}" for i in range(5))   # noqa: E731
@@ -203,8 +217,9 @@ def tables(run, prov, rep):
     for key, label in groups:
         out.append(f"| {label} | {power[f'power_long_{key}_uw']:.1f} uW ({power[f'share_long_{key}_pct']:.1f} %) | "
                    f"{power[f'power_short_{key}_uw']:.1f} uW ({power[f'share_short_{key}_pct']:.1f} %) |")
-    out.append(f"| **energy a bit (the row's blocks)** | **{power['energy_long_pj_per_bit']:.3f} pJ/b** (limit 0.75) | "
-               f"**{power['energy_short_pj_per_bit']:.3f} pJ/b** (stretch 0.55) |")
+    out.append(f"| **energy a bit (the row's blocks)** | **{power['energy_long_pj_per_bit']:.3f} pJ/b** "
+               f"({limit_words(rows, 'power.energy_long_pj_per_bit')}) | "
+               f"**{power['energy_short_pj_per_bit']:.3f} pJ/b** ({limit_words(rows, 'power.energy_short_pj_per_bit')}) |")
     out.append(f"| all groups | {power['energy_long_total_pj_per_bit']:.3f} pJ/b | "
                f"{power['energy_short_total_pj_per_bit']:.3f} pJ/b |")
     flow = figures(os.path.join(run, "spec", "flow", "tt", "command.log"))
@@ -228,7 +243,7 @@ def tables(run, prov, rep):
     return "\n".join(out)
 
 
-def offsets_doc(run, prov, rep):
+def offsets_doc(run, prov, rep, rows):
     """docs/offsets.md: the lane bench's table of every comparator at each corner, as the run wrote it."""
     out = ["# Comparator offsets with fixed-seed mismatch, each comparator at its own reference", "",
            made_by(prov, rep, " (the lane bench, schematic)") + " Each threshold is the slice's "
@@ -245,7 +260,8 @@ def offsets_doc(run, prov, rep):
         figs = figures(os.path.join(run, "spec", "lane", c, "command.log"))
         out += [f"## {c}", "",
                 f"Span code {int(figs['offsets_span_code'])}: worst untrimmed error {figs['worst_untrimmed_mv']:.1f} "
-                f"mV, worst trimmed error {figs['worst_trimmed_mv']:.2f} mV (limit 12 mV), trimmed rms "
+                f"mV, worst trimmed error {figs['worst_trimmed_mv']:.2f} mV ({limit_words(rows, 'lane.worst_trimmed_mv')}), "
+                f"trimmed rms "
                 f"{figs['trimmed_rms_mv']:.2f} mV; trim scales {figs['trim_scale_min']:.3f} to "
                 f"{figs['trim_scale_max']:.3f}.", "", open(path).read().strip(), ""]
     return "\n".join(out)
@@ -704,9 +720,10 @@ def pages(run, datasheet, model_readme, readme, config=CONFIG):
     except provenance.ProvenanceError as exc:
         raise TablesError(str(exc)) from None
     try:
-        sections = {"tables": tables(run, prov, rep), **blocks_doc(run, prov, rep),
+        rows, _, _ = read_config(config)
+        sections = {"tables": tables(run, prov, rep, rows), **blocks_doc(run, prov, rep),
                     "logic table": logic_doc(run, prov, rep)}
-        offsets = offsets_doc(run, prov, rep)
+        offsets = offsets_doc(run, prov, rep, rows)
         model = model_doc(run, prov, rep)
         results = results_doc(run, prov, rep, config)
     except KeyError as exc:

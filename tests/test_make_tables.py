@@ -100,7 +100,7 @@ def test_known_tables(case):
         "0 / 384 | 0 / 384 | transistors, RTL's decisions |",
         "| smallest PAM4 eye height at the track-and-hold input | 88.8 mV | 56.3 mV | 90.0 mV | transistors |",
         "| long channel: SER estimate (2 mV rms, 0.02 UI rms) | 6.2e-21 | 4.4e-17 | 5.5e-17 | model |",
-        "| **energy a bit (the row's blocks)** | **0.222 pJ/b** (limit 0.75) | **0.222 pJ/b** (stretch 0.55) |",
+        "| **energy a bit (the row's blocks)** | **0.222 pJ/b** (limit 0.75 pJ/b) | **0.222 pJ/b** (stretch 0.55 pJ/b) |",
         "| worst setup slack, slow; fast | 0.036 ns; 0.238 ns |",
         "| training from reset, long channel (the closed loop around the model, tt block data) | 59872 symbols to "
         "the sequencer's done; then 0 bit errors in 102752 checked; span 3, phase code -6 | `logic` bench (RTL) |",
@@ -392,6 +392,37 @@ def test_a_row_without_its_text_fails(case):
     with open(case / "signoff" / "idryx.limits.toml", "a") as fh:
         fh.write('\n[[spec]]\nname = "new_row"\nfigure = "lane.bits_checked"\nmin = 1\nstretch = true\n')
     assert "new_row" in unchanged(case)
+
+
+def test_the_pages_name_the_limits_that_the_configuration_holds(case):
+    """The datasheet's energy line and the offsets page take their limits from the configuration's rows: a row's
+    limit moved there moves in the pages (a copy of the locked limits, edited in the test's folder only)."""
+    path = case / "signoff" / "idryx.limits.toml"
+    text = path.read_text()
+    for old, new in (('figure = "lane.worst_trimmed_mv"\nmax = 12\n', 'figure = "lane.worst_trimmed_mv"\nmax = 9.5\n'),
+                     ('figure = "power.energy_long_pj_per_bit"\nmax = 0.75\n',
+                      'figure = "power.energy_long_pj_per_bit"\nmax = 0.7\n')):
+        assert old in text
+        text = text.replace(old, new)
+    path.write_text(text)
+    sheet, offsets, _ = pages(case)
+    assert "worst trimmed error 7.52 mV (limit 9.5 mV)" in offsets and "limit 12 mV" not in offsets
+    assert "**0.222 pJ/b** (limit 0.7 pJ/b) | **0.222 pJ/b** (stretch 0.55 pJ/b) |" in sheet
+
+
+def test_limit_words_name_one_row_and_its_side():
+    rows = [{"name": "a", "bench": "lane", "figure": "x_mv", "side": "max", "limit": 12.0, "unit": "mV",
+             "stretch": False},
+            {"name": "b", "bench": "power", "figure": "e", "side": "max", "limit": 0.55, "unit": "", "stretch": True},
+            {"name": "c", "bench": "lane", "figure": "eye_mv", "side": "min", "limit": 40.0, "unit": "mV",
+             "stretch": False}]
+    assert mt.limit_words(rows, "lane.x_mv") == "limit 12 mV"
+    assert mt.limit_words(rows, "power.e") == "stretch 0.55"
+    assert mt.limit_words(rows, "lane.eye_mv") == "limit at least 40 mV"
+    with pytest.raises(mt.TablesError):
+        mt.limit_words(rows, "lane.missing")
+    with pytest.raises(mt.TablesError):
+        mt.limit_words(rows + [dict(rows[0], name="d")], "lane.x_mv")
 
 
 def test_a_missing_configuration_fails(case):
