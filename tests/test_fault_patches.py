@@ -6,9 +6,14 @@ copy of the project; a patch whose context no longer matches (a product file edi
 fault an error instead of a caught slip. This test applies every patch of tests/faults/ to a copy of the files
 it touches (patch --dry-run against a temporary tree, the product untouched) and checks that each patch starts
 with the lines that say it is a deliberate test bug. Some patches are known answers of a check applied here,
-each to a copy: the trim weights' (the fins it leaves), and the offset calibration's trims without reset
-(tests/faults/offset_cal_trims_without_reset.patch, named by no [[fault]]): the logic bench's reset test
-counts no unknown output on the copy of rtl/ and at least one on the patched copy.
+each to a copy: the trim weights' (the fins it leaves), and three bugs of the logic's reset named by no
+[[fault]], each caught by the logic bench's reset test (benches/logic/tb_reset.sv in Icarus and Verilator,
+run_reset_test) on its patched copy of rtl/, which passes on an unpatched copy: the offset calibration's
+trims without reset (tests/faults/offset_cal_trims_without_reset.patch: unknown outputs), the phase scan's
+runs not cleared (train_scan_runs_not_cleared.patch: unknown outputs in Icarus and outputs that differ
+between Icarus and Verilator), and the PRBS7 checker locking before its state is loaded
+(prbs7_lock_before_priming.patch: no unknown output, but Icarus's training fails and its outputs differ
+from every Verilator seed's, which train).
 """
 import glob
 import os
@@ -92,20 +97,55 @@ def test_the_trim_weights_patch_reverses_the_magnitude_bits_only(tmp_path):
                      "NV5": ("xa", 32)}
 
 
-def test_the_reset_test_counts_the_trims_left_without_reset(tmp_path):
-    # the logic bench's reset test (benches/logic/tb_reset.sv) on a copy of rtl/: no unknown output; with the
-    # planted bug applied to the copy (the calibration's code registers without their reset), the trim outputs
-    # are unknown from the reset's assertion on, and the test counts them
+def _logic_bench():
     spec = importlib.util.spec_from_file_location("logic_bench", os.path.join(ROOT, "benches", "logic_bench.py"))
     bench = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(bench)
-    path = os.path.join(ROOT, "tests", "faults", "offset_cal_trims_without_reset.patch")
+    return bench
+
+
+def _reset_test_on_a_copy(tmp_path, patch_name=None):
+    """The logic bench's reset test on a copy of rtl/, with tests/faults/<patch_name> applied to it when named."""
+    bench = _logic_bench()
     tree = tmp_path / "tree"
     shutil.copytree(os.path.join(ROOT, "rtl"), tree / "rtl")
-    assert bench.run_reset_test(str(tmp_path / "clean"), root=str(tree)) == 0
-    with open(path) as fh:
-        run = subprocess.run(["patch", "-p1", "--batch", "--silent"], cwd=tree, stdin=fh, capture_output=True,
-                             text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
+    if patch_name:
+        with open(os.path.join(ROOT, "tests", "faults", patch_name)) as fh:
+            run = subprocess.run(["patch", "-p1", "--batch", "--silent"], cwd=tree, stdin=fh, capture_output=True,
+                                 text=True)
+        assert run.returncode == 0, run.stdout + run.stderr
+    return tree, bench, bench.run_reset_test(str(tmp_path / "work"), root=str(tree))
+
+
+def test_the_reset_test_passes_on_a_copy_of_rtl(tmp_path):
+    _, bench, res = _reset_test_on_a_copy(tmp_path)
+    assert res["bad"] == [] and res["unknown"] == 0 and res["differences"] == 0
+    assert res["steps_visited"] == 9 and res["passes_done"] == 2 and res["seeds"] == len(bench.VERILATOR_SEEDS)
+
+
+def test_the_reset_test_counts_the_trims_left_without_reset(tmp_path):
+    # the calibration's code registers without their reset: the trim outputs are unknown from the reset's
+    # assertion on (in Icarus) until the host's TRIM writes, and the test counts them
+    tree, _, res = _reset_test_on_a_copy(tmp_path, "offset_cal_trims_without_reset.patch")
     assert "code[c] <= '0" not in (tree / "rtl" / "idryx_offset_cal.sv").read_text()
-    assert bench.run_reset_test(str(tmp_path / "planted"), root=str(tree)) >= 1
+    assert res["unknown"] >= 168 and res["bad"]
+
+
+def test_the_reset_test_catches_the_scan_runs_not_cleared(tmp_path):
+    # the scan's runs start from unreset values: Icarus's outputs go unknown (phase_code and SCAN_RUN's reads)
+    # while its training still reaches every step and train_done, and Verilator's outputs differ from them
+    tree, _, res = _reset_test_on_a_copy(tmp_path, "train_scan_runs_not_cleared.patch")
+    assert "best_len <= '0;" not in (tree / "rtl" / "idryx_train.sv").read_text()
+    assert res["unknown"] >= 8 and res["differences"] >= 8
+    assert res["steps_visited"] == 9 and res["passes_done"] == 2
+    assert any("unknown_outputs_after_reset" in b for b in res["bad"])
+
+
+def test_the_reset_test_catches_the_checker_locking_before_priming(tmp_path):
+    # the checker's lock test reads its state before any word has loaded it: no output is unknown in Icarus
+    # (its unknown comparison takes the else branch), but its checker never locks and its training fails,
+    # while every Verilator seed draws a state, trains and passes its checks: the traces differ
+    tree, _, res = _reset_test_on_a_copy(tmp_path, "prbs7_lock_before_priming.patch")
+    assert "wire lock_now = (chk_run" in (tree / "rtl" / "idryx_prbs7.sv").read_text()
+    assert res["unknown"] == 0 and res["differences"] >= 1 and res["passes_done"] == 0
+    assert not [b for b in res["bad"] if b.startswith("Verilator seed")]

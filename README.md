@@ -199,7 +199,7 @@ ci-time` or `make docs`).
 | `lane` | the whole transistor lane at tt into `build/lane` (above) |
 | `lane-long` | the lane at tt, ss and ff with 12 pieces, 1 152 bits counted a corner, into `build/lane-long` |
 | `model` | the model bench at tt: block simulations, the model, the RTL's training |
-| `logic` | the logic's self-checking bench, closed around the model; its sequencer tests run each step at its longest setting |
+| `logic` | the logic's self-checking bench, closed around the model; its sequencer tests run each step at its longest setting; its reset test carries a clean PRBS7 stream from reset through every step of the training to train_done twice (the trim override, a restart with the span forced), with no output unknown in Icarus and every output, each capture cycle, equal in Verilator at eight fixed seeds that draw every unreset flop |
 | `training` | the model bench at tt into `build/model_tt`, then `docs/training.png` from its training trace |
 | `constraints` | the constraints bench: the stock flow's synthesis, then OpenSTA on the flow's SDC |
 | `flow` | the logic through the stock OpenROAD flow on eight threads into `build/flow`, then `docs/layout.png` |
@@ -261,7 +261,7 @@ failure index (`docs/failures/README.md`).
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
 | `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
 | `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the comparators at their own references, the lane bench's step 3 (`references.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`) |
-| `benches/logic/` | the logic's cocotb tests, the Icarus reset test, the datapath's and the replay's bench wrappers, and the equaliser's adaptation case |
+| `benches/logic/` | the logic's cocotb tests, the reset test (plain SystemVerilog, run in Icarus and in Verilator), the datapath's and the replay's bench wrappers, and the equaliser's adaptation case |
 | `benchlib/` | what the benches and the pages' generators share, not IP: the one ngspice runner (`spice.py`), the one SPICE netlist reader (`netlist.py`), the figure-line reader (`figure_lines.py`), the runs' provenance (`provenance.py`), device mismatch by hierarchical name (`mismatch.py`) |
 | `records/` | records that pages cite, not sign-off benches: the threshold searches' record (`search_record.py`), the merged parallel units and their check (`merged.py`, `merge_check.py`), the study's generator of `docs/study.md` (`study.py`, `make study`), the calibration pair's DC deck (`calref.sp`) |
 | `explore/` | explorations, not sign-off benches: one slice's comparators calibrated at their own references (`calref.py`) and a StrongARM variant that it wrote (`strongarm.sp`) |

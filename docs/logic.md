@@ -31,18 +31,20 @@ domain (clk_cap first; clk_word starts to toggle when the divider leaves reset, 
 releases the word domain). Each domain's control flops take their own domain's reset, the capture stage's
 word-domain flag `word_valid` included, so no reset path crosses between the clocks; the pure data flops
 (the capture stage's latch, half-sum, word and raw registers, `codes`, and the word pipeline's data
-registers) have none, since nothing reads them before their valid flag (the Icarus reset test: no output
-unknown after reset). Nor do the data of the control and of the LMS, each written before anything reads it
+registers) have none, since nothing reads them before their valid flag (the reset test: no output unknown
+after reset in Icarus, none that differs from Icarus's in Verilator at eight seeds). Nor do the data of the control and of the LMS, each written before anything reads it
 (each module's header, paragraph "Reset", names them): the calibration's selected decisions, balances and
 magnitudes, the sequencer's window extremes, span counts, error snapshot, scan runs and time-out bounds,
 the PRBS7 checker's state, and 3t of each tap, 3*d1 and the outer-level flag. The taps in
 force and d1 keep their reset, as the register block may read them (TAP0..4, D1) in the first word after
-reset; the reset test reads those registers only some 32 words after the release of `rst_n`, so it does not
-see them (the taps' reset taken out in a trial: 0 unknown outputs). The calibration's codes (the trims), the
+reset; the reset test reads those registers only after the host's first writes, some 70 words after the
+release of `rst_n`, so it does not see them (the taps' reset taken out in a trial with the earlier reset test,
+which read them some 32 words after the release: 0 unknown outputs). The calibration's codes (the trims), the
 register block's settings and `reg_rdata`, the sequencer's control, flags and outputs keep theirs; a planted
 bug takes the codes' reset out (`tests/faults/offset_cal_trims_without_reset.patch`, applied to a copy of
-`rtl/` by `tests/test_fault_patches.py`), and the reset test then counts 184 unknown outputs (the 168 trim
-bits and the 16 of `reg_rdata`). The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
+`rtl/` by `tests/test_fault_patches.py`), and the reset test then counts 168 unknown outputs, the trim bits
+(the earlier reset test counted 184, the 16 of `reg_rdata` too; the present one reads TRIM0..27 only after
+the host has written them), and in Verilator 172 output bits differ from Icarus's. The capture stage (`idryx_capture`) is the only logic at 2 GHz: it passes the
 word's raw latch bits to `idryx_offset_cal`, which runs in the word domain: only comparator k's bit of each
 slice, selected at 2 GHz with the calibration's one-hot `cal_ksel` (4 a capture cycle, four cycles: `raw_q`, a
 clk_cap register written with the word's codes and held for four capture cycles; all 0 while `cal_ksel` is 0).
@@ -358,9 +360,39 @@ runs, never skipped.
 3. the case where calibration can't succeed: comparator 11's offset put 50 mV beyond what code -32 cancels;
    the failure must come within the step's time-out from reset (the longer of TO_CAL and the derived
    bound at the reset window: 1024 words);
-4. the reset test `benches/logic/tb_reset.sv` (Icarus without cocotb): therm and the register port are X
-   until reset, then random; every output bit is sampled on both edges of clk_cap from the assertion of
-   reset on, for 4096 capture cycles; a bit ever X or Z counts once.
+4. the reset test `benches/logic/tb_reset.sv` (plain SystemVerilog, no cocotb; `run_reset_test`): therm and
+   the register port are X until reset; from the release on, therm carries a clean PAM4 PRBS7 stream (each
+   level as one thermometer code inside its decision interval; the outer levels' codes move from 0 and 7 to
+   1 and 6 between span codes 1 and 2, so that the span search meets a crossing; no lane model), and the
+   host, its register words from `model/regmap.py`, carries the training through every step twice: pass 1
+   from reset (the calibration entered, left by a restart with trim_override = 1, then the host's TRIM
+   codes, which stay; phase, span search, scan, span, lock, check, done: steps 0 1 0 2 3 8 3 5 6 7), pass 2
+   after a restart with the span forced to 2 (0 2 8 5 6, one symbol sent one level off in the check, so the
+   reset taps fail and the LMS adapts, then 4 5 6 7), the durations shortened (phase windows of 32 words,
+   16 words a span code, a scan of 7 positions, checks of 64 words, 64 words of adaptation; the time-outs
+   at their reset values); between its writes and reads the port reads every address in turn. In Icarus
+   every output bit is sampled 1 ps after the reset's assertion and 100 ps after every edge of clk_cap; a
+   bit ever X or Z counts once. Checked: no unknown output, the 9 steps visited in that order, each pass in
+   train_done without failure, STATUS, CAUSE, and after each train_done 64 words of the checker with no
+   error, no lost-lock word and its bits counted, the host's trims kept, the injected error counted once.
+   The same bench is then built in Verilator (`--x-initial unique --x-assign unique --x-initial-edge`) and
+   run at the fixed seeds 1 to 8 (`+verilator+seed+N +verilator+rand+reset+2`: every flop without a reset,
+   and every X that the bench assigns, drawn anew); each seed's run must pass the same checks, and its
+   trace, the 207 output bits each capture cycle from the reset's assertion on, must equal Icarus's:
+   `reset_output_differences` counts the output bits that differ in any cycle (unreset state that reaches
+   an output, where Icarus's X may take an `if`'s else branch). A simulator that can't build or run fails
+   the bench. Three planted bugs, each a patch that `tests/test_fault_patches.py` applies to a copy of
+   `rtl/`, show what it catches: the calibration's trims without reset (unknown outputs), the scan's runs
+   not cleared (`tests/faults/train_scan_runs_not_cleared.patch`: 24 unknown outputs, 28 that differ), the
+   checker's lock before its state is loaded (`tests/faults/prbs7_lock_before_priming.patch`: no unknown
+   output, but Icarus's checker never locks and every output bit differs from the seeds', which train).
+
+The reset test of part 4 as it stands, in a run of the same bench (`signoff sim signoff/idryx.toml logic
+--corner tt`, on the uncommitted tree that brought it in): `unknown_outputs_after_reset` 0,
+`reset_test_steps_visited` 9 of 9, `reset_test_passes_done` 2 (pass 1 at span code 1, pass 2 at the forced
+span 2; 0 errors in 2 144 bits after each train_done), `reset_verilator_seeds` 8, `reset_output_differences`
+0; the reset test took 19.9 CPU s (Icarus about 5, the Verilator build about 15, each seed about 0.15) of the
+bench's 141, where the earlier reset test took about 5.
 
 Figures of one run (`signoff sim signoff/idryx.toml logic --out build/logic` at commit 6959217, which runs
 `.venv/bin/python benches/logic_bench.py`; RTL with the calibration at each comparator's reference, model
