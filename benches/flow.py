@@ -18,6 +18,13 @@ Figures (name = number, on stdout; progress on stderr):
                             the worst slack over every path group at the slow and at the fast corner
                             (flow/final_report.tcl's report in the flow's final step, on the final
                             database with its parasitics), in ns
+  ksel_hold_slack_slow_ns, ksel_hold_slack_fast_ns
+                            the hold slack, at each corner, of the one word-to-capture crossing alone: the
+                            calibration's select register (u_cal.ksel*) into the capture stage's selected
+                            bits (u_cap.kbit_q*), the multicycle path of flow/constraint.sdc, checked against
+                            the capture edge at the word clock's launch edge (the same report's sections
+                            "ksel hold slow" and "ksel hold fast", each one path group, the capture clock's),
+                            in ns; recorded, no row
   derate_pct                the on-chip-variation derate that those slacks carry: the smaller of the late
                             derate's excess over 1 and the early derate's shortfall below 1, over cell and
                             net delays of clock and data paths (the final constraints that the same session
@@ -56,6 +63,7 @@ CHECKS = ("setup", "hold")
 WORD_CLOCK = "clk_word"
 CAPTURE_CLOCK = "clk_cap"
 TIME_UNITS_NS = {"1ps": 1e-3, "1ns": 1.0, "1fs": 1e-6}
+KSEL_HOLD = "ksel hold"     # the sections "ksel hold slow", "ksel hold fast" of flow/final_report.tcl's report
 
 
 class FlowError(Exception):
@@ -173,14 +181,27 @@ def clock_figures(sec):
     return figs
 
 
+def ksel_hold_slack(lines):
+    """The slack of a "ksel hold CORNER" section (report units): its table must hold one path group, the
+    capture clock's (a hold check is the capture register's)."""
+    groups = group_slacks(lines)
+    if list(groups) != [CAPTURE_CLOCK]:
+        raise FlowError(f"the ksel hold table's groups are {sorted(groups)}, not the capture clock's alone")
+    return groups[CAPTURE_CLOCK]
+
+
 def timing_figures(text):
-    """From flow/final_report.tcl's report: the worst slack of each check and corner (ns) and the periods."""
-    sec = sections(text, STA_SECTIONS + tuple(f"{c} {k}" for c in CHECKS for k in CORNERS))
+    """From flow/final_report.tcl's report: the worst slack of each check and corner (ns), the ksel path's
+    hold slack at each corner (ns) and the periods."""
+    sec = sections(text, STA_SECTIONS + tuple(f"{c} {k}" for c in CHECKS for k in CORNERS)
+                   + tuple(f"{KSEL_HOLD} {k}" for k in CORNERS))
     unit = time_unit_ns(sec["units"])
     figs = {}
     for check in CHECKS:
         for corner in CORNERS:
             figs[f"{check}_slack_{corner}_ns"] = min(group_slacks(sec[f"{check} {corner}"]).values()) * unit
+    for corner in CORNERS:
+        figs[f"ksel_hold_slack_{corner}_ns"] = ksel_hold_slack(sec[f"{KSEL_HOLD} {corner}"]) * unit
     figs.update(clock_figures(sec))
     return figs
 
@@ -389,8 +410,9 @@ def figures(work):
 
 
 ORDER = ("route_violations", "route_runs", "route_iterations", "setup_slack_slow_ns", "hold_slack_slow_ns",
-         "setup_slack_fast_ns", "hold_slack_fast_ns", "derate_pct", "word_clock_period_ns", "capture_clock_period_ns",
-         "cells", "cell_area_um2", "die_area_um2") + tuple(
+         "setup_slack_fast_ns", "hold_slack_fast_ns", "ksel_hold_slack_slow_ns", "ksel_hold_slack_fast_ns",
+         "derate_pct", "word_clock_period_ns", "capture_clock_period_ns", "cells", "cell_area_um2",
+         "die_area_um2") + tuple(
              f"{kind}_s_{name}" for name, _ in STAGES for kind in ("wall", "cpu")) + (
              "wall_s", "cpu_s", "route_cpu_s_per_cell")
 

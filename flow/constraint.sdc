@@ -50,11 +50,14 @@ set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_c
 # word for its SETTLE_K = 10 words after a change, so the selected bit has to settle within two capture
 # cycles, not one. A one-cycle check can't be met: the word clock's tree starts behind the divider, about
 # 470 ps after the capture clock's in the routed design (the flow at 9632b9b: -249 ps of setup slack at the
-# slow corner on this path). Setup within two capture cycles; hold as for one (against the capture edge of
-# the word clock's own edge). Every other crossing is timed as it stands: the calibration, its flags and the
-# trims are word-domain logic.
+# slow corner on this path). Setup within two capture cycles (the capture edge 1 000 ps after the word
+# clock's launch edge); hold as for a one-cycle path: against the capture edge at the word clock's own launch
+# edge (0 ps), one capture cycle before the hold edge that the setup multicycle alone would imply. The hold
+# multiplier is counted in the capture clock's cycles (-end): without -end OpenSTA counts it in the start
+# clock's, the word clock's 2 000 ps, and the check sat 1 500 ps before the launch edge (no real check).
+# Every other crossing is timed as it stands: the calibration, its flags and the trims are word-domain logic.
 set_multicycle_path -setup 2 -from [idryx_objects cells {u_cal.ksel*}] -to [idryx_objects cells {u_cap.kbit_q*}]
-set_multicycle_path -hold 1 -from [idryx_objects cells {u_cal.ksel*}] -to [idryx_objects cells {u_cap.kbit_q*}]
+set_multicycle_path -hold -end 1 -from [idryx_objects cells {u_cal.ksel*}] -to [idryx_objects cells {u_cap.kbit_q*}]
 
 # Inputs. therm: the 28 SR-latch bits, settled 40 % of a capture cycle after the clock edge (the latches
 # resolve behind the comparators' decision). The register port: 20 % of a word cycle, from the host logic

@@ -4,7 +4,10 @@
 # path group at each of the flow's corners apart (the stock report gives each check at its worst corner
 # only), the time unit, and the clocks as constrained. Written to $REPORTS_DIR/idryx_timing.rpt, which
 # benches/flow.py reads: a section a check and corner, "== setup slow" and so on, each the table of
-# report_checks -format slack_only; then "== units" (report_units) and "== clocks" (report_clock_properties).
+# report_checks -format slack_only; then a section a corner, "== ksel hold slow" and "== ksel hold fast", with
+# the worst hold slack of the one word-to-capture crossing alone (the calibration's ksel into the capture
+# stage's kbit_q, the SDC's multicycle path; the same table); then "== units" (report_units) and "== clocks"
+# (report_clock_properties).
 # The sections are written by flow/sta_report.tcl's procs, found through IDRYX_STA_REPORT_TCL (flow/config.mk).
 if {![info exists ::env(IDRYX_STA_REPORT_TCL)] || ![file isfile $::env(IDRYX_STA_REPORT_TCL)]} {
   error "final_report.tcl: no report procs at IDRYX_STA_REPORT_TCL (flow/config.mk exports it)"
@@ -17,6 +20,9 @@ foreach corner $::env(CORNERS) {
     idryx_sta_section $out "$check $corner" report_checks -path_delay $delay -scenes $corner -format slack_only \
       -digits 4
   }
+}
+foreach corner $::env(CORNERS) {
+  idryx_sta_ksel_hold $out $corner
 }
 idryx_sta_units_clocks $out
 close $out

@@ -12,6 +12,12 @@
 #   idryx_sta_units_clocks OUT              the sections both reports hold: "== units" (report_units, the
 #                                           time unit that every time of the report is in) and "== clocks"
 #                                           (report_clock_properties: each clock's period and waveform)
+#   idryx_sta_ksel_hold OUT CORNER          "== ksel hold CORNER": the worst hold slack at CORNER (a scene of
+#                                           the session) of the one word-to-capture crossing, from the
+#                                           calibration's select register (cells u_cal.ksel*) to the capture
+#                                           stage's selected bits (cells u_cap.kbit_q*), the multicycle path of
+#                                           flow/constraint.sdc (report_checks -format slack_only); a pattern
+#                                           that matches no cell raises, and then no section is written
 
 proc idryx_sta_section {out name args} {
   sta::redirect_string_begin
@@ -27,4 +33,17 @@ proc idryx_sta_section {out name args} {
 proc idryx_sta_units_clocks {out} {
   idryx_sta_section $out units report_units
   idryx_sta_section $out clocks report_clock_properties
+}
+
+proc idryx_sta_ksel_hold {out corner} {
+  set ends {}
+  foreach pattern {u_cal.ksel* u_cap.kbit_q*} {
+    set cells [get_cells -quiet $pattern]
+    if {[llength $cells] == 0} {
+      error "idryx_sta_ksel_hold: no cell matches $pattern"
+    }
+    lappend ends $cells
+  }
+  idryx_sta_section $out "ksel hold $corner" report_checks -path_delay min -from [lindex $ends 0] \
+    -to [lindex $ends 1] -scenes $corner -format slack_only -digits 4
 }

@@ -6,7 +6,9 @@ Every source carries `timescale 1ps/1ps; the build is `iverilog -g2012` through
 cocotb_tools.runner.get_runner("icarus"), in a build folder that the caller names. The test module is named
 by its dotted path from the repository root (model.cosim, benches.logic.test_regs, ...): the root is put on
 sys.path, which the runner hands to the simulator's Python as PYTHONPATH. The results file is read back:
-no test run, a missing results file or a failed test raises or is counted, never passed.
+no test run, a missing results file or a failed test raises or is counted, never passed. A simulation that
+the RTL stops with an error (a $fatal of a simulation-only check: the simulator exits non-zero) counts the
+tests that its results file gives as failed; with none failed there, it raises.
 """
 import os
 import sys
@@ -71,6 +73,18 @@ def run(toplevel, sources, test_module, build_dir, testcase=None, extra_env=None
         if not os.path.isfile(xml):
             raise RuntimeError(f"{test_module} on {toplevel}: the simulation ended ({e.code}) without results "
                                f"(see {build_dir})") from None
+    except RuntimeError as e:
+        # the runner raises when the simulator's command exits non-zero (a $fatal in the RTL ends it so): the
+        # results file, when there is one, counts the test that was stopped and those not run as failed
+        if not os.path.isfile(xml):
+            raise RuntimeError(f"{test_module} on {toplevel}: the simulator failed ({e}) without results "
+                               f"(see {build_dir})") from None
+        from pathlib import Path
+        tests, failed = get_results(Path(xml))
+        if failed == 0:
+            raise RuntimeError(f"{test_module} on {toplevel}: the simulator failed ({e}) with no test failed "
+                               f"(see {build_dir})") from None
+        return tests, failed
     from pathlib import Path
     tests, failed = get_results(Path(xml))
     if tests == 0:

@@ -101,6 +101,14 @@ module idryx_offset_cal (
   localparam int NS = 4;
   localparam logic [7:0] SETTLE_K = 8'd10;
   localparam logic [7:0] SETTLE_T = 8'd3;
+  // The two-cycle path needs SETTLE_K >= 2: a ksel written at edge E selects the whole raw word registered
+  // here from E + 2 on (idryx_capture; flow/constraint.sdc times the path from ksel to the capture stage's
+  // kbit_q over two capture cycles), and the first word counted after a change of ksel is the one
+  // registered at E + SETTLE_K. Checked at elaboration: a smaller value stops Icarus, Verilator and Yosys
+  // (read_slang), and so the flow.
+  if (SETTLE_K < 8'd2) begin : g_settle_k_check
+    $fatal(1, "idryx_offset_cal: SETTLE_K below 2, the raw word's two-word latency after a change of ksel");
+  end
 
   localparam logic [2:0] S_IDLE = 3'd0, S_RUN = 3'd1, S_END = 3'd2, S_DONE = 3'd3, S_FAIL = 3'd4;
   localparam logic [1:0] P_SETTLE = 2'd0, P_COUNT = 2'd1, P_CHOOSE = 2'd2;
@@ -336,6 +344,36 @@ module idryx_offset_cal (
 
   always_comb
     for (int c = 0; c < NC; c++) trim[6*c +: 6] = code[c];
+
+`ifndef SYNTHESIS
+  // Simulation only (the flow's synthesis reads the RTL with SYNTHESIS defined, so that neither it nor the
+  // flow sees this): ksel changes only on entry to a comparator's settle step (the start, and the next
+  // index: state S_RUN, phase P_SETTLE, left = SETTLE_K - 1, entered from another phase or state, ksel then
+  // comparator k's line) or to 0 outside the run (at the end, S_END, or at run = 0, S_IDLE). The count
+  // relies on it: the SETTLE_K words after each change of ksel are never counted (the capture stage's
+  // two-cycle path). A change elsewhere stops the simulation ($fatal), which fails the bench that ran it.
+  // The registers here hold the values before the last edge; a change made at edge E is checked at E + 1
+  // against the state that E wrote.
+  logic       chk_armed;
+  logic [6:0] chk_ksel;
+  logic [2:0] chk_state;
+  logic [1:0] chk_phase;
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) chk_armed <= 1'b0;
+    else begin
+      if (chk_armed && ksel != chk_ksel &&
+          !((ksel == 7'd0 && state != S_RUN) ||
+            (state == S_RUN && phase == P_SETTLE && left == SETTLE_K - 8'd1 &&
+             !(chk_state == S_RUN && chk_phase == P_SETTLE) && ksel == (7'd1 << k))))
+        $fatal(1, {"idryx_offset_cal: ksel changed from %b to %b neither on entry to a comparator's settle step ",
+                   "nor to 0 outside the run (state %0d, phase %0d, left %0d, k %0d)"},
+               chk_ksel, ksel, state, phase, left, k);
+      chk_armed <= 1'b1;
+      chk_ksel  <= ksel;
+      chk_state <= state;
+      chk_phase <= phase;
+    end
+`endif
 
   assign busy   = (state == S_RUN) || (state == S_END);
   assign done   = (state == S_DONE);

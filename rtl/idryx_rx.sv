@@ -29,8 +29,11 @@
 //   ctle_long   = the host's channel mode (reset 1, long)
 //   phase_code  = the Mueller-Muller loop's code plus the sequencer's scan offset, saturated to 8 bits
 //                 signed (the loop itself is held from the scan on, so the sum moves only with the offset)
-// Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits; the taps' odd
-// multiples 5 x 4 x 11 bits.
+// Widths: as the contract's ports; taps 5 x 8 bits and d1 8 bits (signed), y 16 x 14 bits; three times each
+// tap, taps3, 5 x 10 bits and three times d1, d3, 10 bits (signed, registered by idryx_sslms: each of the
+// FFE's products is two operands, four times the tap and the tap or its triple, each signed by the code's
+// bits, so the FFE selects between a tap and its triple and multiplies nothing; the DFE's candidates take
+// d1 and its triple).
 module idryx_rx (
   input  logic         clk_cap,
   input  logic         rst_n,

@@ -25,6 +25,8 @@ def test_timing_known_answers():
     assert figs["hold_slack_slow_ns"] == pytest.approx(-0.0382310, abs=1e-9)
     assert figs["setup_slack_fast_ns"] == pytest.approx(0.1801790, abs=1e-9)
     assert figs["hold_slack_fast_ns"] == pytest.approx(-0.1158470, abs=1e-9)
+    assert figs["ksel_hold_slack_slow_ns"] == pytest.approx(0.0610437, abs=1e-9)
+    assert figs["ksel_hold_slack_fast_ns"] == pytest.approx(0.0339120, abs=1e-9)
     assert figs["word_clock_period_ns"] == pytest.approx(2.0)
     assert figs["capture_clock_period_ns"] == pytest.approx(0.5)
 
@@ -50,6 +52,37 @@ def test_corners_and_checks_are_not_swapped():
     assert min(flow.group_slacks(sec["setup slow"]).values()) == pytest.approx(-273.3026)
     assert min(flow.group_slacks(sec["setup fast"]).values()) == pytest.approx(180.1790)
     assert min(flow.group_slacks(sec["hold fast"]).values()) == pytest.approx(-115.8470)
+
+
+def test_the_ksel_hold_is_its_own_section_at_each_corner():
+    # the ksel path's figures come from its own sections, each corner's own: not from the hold tables' clk_cap
+    # group (45.6149 and 29.4983 ps) and not swapped between the corners
+    text = case_text("idryx_timing.rpt")
+    sec = flow.sections(text)
+    assert flow.group_slacks(sec["hold slow"])["clk_cap"] == pytest.approx(45.6149)
+    swapped = (text.replace("61.0437", "@slow@").replace("33.9120", "61.0437").replace("@slow@", "33.9120"))
+    figs = flow.timing_figures(swapped)
+    assert figs["ksel_hold_slack_slow_ns"] == pytest.approx(0.0339120, abs=1e-9)
+    assert figs["ksel_hold_slack_fast_ns"] == pytest.approx(0.0610437, abs=1e-9)
+    negative = flow.timing_figures(text.replace("clk_cap                                33.9120",
+                                                "clk_cap                                -3.9120"))
+    assert negative["ksel_hold_slack_fast_ns"] == pytest.approx(-0.0039120, abs=1e-9)
+
+
+@pytest.mark.parametrize("old,new", [
+    ("== ksel hold slow", "== ksel hold typ"),                                            # a corner's section gone
+    ("== ksel hold fast", "== ksel setup fast"),
+    ("clk_cap                                61.0437", "clk_cap                                61.04x7"),
+    ("clk_cap                                61.0437", "clk_word                               61.0437"),  # a group
+    ("clk_cap                                33.9120", "clk_cap 33.9120\nclk_word 12.0"),  # a second group
+    ("clk_cap                                33.9120", "No paths found."),
+    ("clk_cap                                33.9120", ""),                                # an empty table
+])
+def test_a_missing_or_garbled_ksel_hold_section_fails(old, new):
+    text = case_text("idryx_timing.rpt")
+    assert text.count(old) == 1
+    with pytest.raises(flow.FlowError):
+        flow.timing_figures(text.replace(old, new))
 
 
 @pytest.mark.parametrize("cut", ["== hold fast", "== units", "== clocks"])
@@ -212,6 +245,8 @@ def test_the_bench_prints_every_figure(tmp_path, capsys):
     assert (out["route_runs"], out["route_iterations"]) == ("1", "2")
     assert (out["route_violations_iter_1"], out["route_violations_iter_2"]) == ("39", "0")
     assert float(out["setup_slack_slow_ns"]) == pytest.approx(-0.2733026, rel=1e-5)
+    assert float(out["ksel_hold_slack_slow_ns"]) == pytest.approx(0.0610437, rel=1e-5)
+    assert float(out["ksel_hold_slack_fast_ns"]) == pytest.approx(0.0339120, rel=1e-5)
     assert float(out["derate_pct"]) == pytest.approx(5.0)
     assert out["route_violations"] == "0"
     assert float(out["route_cpu_s_per_cell"]) == pytest.approx(31.0 / 155, rel=1e-5)

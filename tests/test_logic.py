@@ -58,6 +58,47 @@ def test_runner_fails_on_a_missing_source(tmp_path):
                        os.path.join(tmp_path, "missing"))
 
 
+RESULTS = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="m" errors="{errors}" failures="{failures}" skipped="0" tests="3">
+</testsuite></testsuites>
+"""
+
+
+class StoppedRunner:
+    """A stand-in for cocotb's Icarus runner whose simulator exits non-zero (as a $fatal in the RTL makes it):
+    its test step writes `xml` (None: no results file) and raises as cocotb's runner does."""
+
+    def __init__(self, xml):
+        self.xml = xml
+
+    def build(self, **kw):
+        pass
+
+    def test(self, results_xml, **kw):
+        if self.xml is not None:
+            with open(results_xml, "w") as fh:
+                fh.write(self.xml)
+        raise RuntimeError("Command failed with return code: 1")
+
+
+@pytest.mark.parametrize("xml, counts", [
+    (RESULTS.format(errors=0, failures=3), (3, 3)),        # the stopped test and the two not run
+    (RESULTS.format(errors=1, failures=0), (3, 1)),
+    (RESULTS.format(errors=0, failures=0), None),          # a failed simulator with every test passed
+    (None, None),                                          # no results file
+])
+def test_a_simulator_that_fails_counts_failures_or_raises(tmp_path, monkeypatch, xml, counts):
+    import cocotb_tools.runner
+
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda name: StoppedRunner(xml))
+    src = os.path.join(ROOT, "rtl", "idryx_regs.sv")
+    if counts is None:
+        with pytest.raises(RuntimeError, match="the simulator failed"):
+            cocotb_run.run("idryx_regs", [src], "benches.logic.test_regs", str(tmp_path))
+    else:
+        assert cocotb_run.run("idryx_regs", [src], "benches.logic.test_regs", str(tmp_path)) == counts
+
+
 def test_every_suite_file_is_there_and_a_missing_one_fails(tmp_path):
     files = bench.suite_files()
     assert any(f.endswith(os.path.join("benches", "logic", "test_datapath.py")) for f in files)

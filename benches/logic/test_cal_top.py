@@ -6,7 +6,10 @@ The stand-in lane is benches/logic/test_offset_cal.py's Pair, driven here throug
 every falling edge of clk_cap from the top's own outputs (trim, cal_ksel, th_cal): comparator k of slice s, with
 ksel one-hot at k and th_cal = 1, gives ones in the first m capture cycles of each word (m from its trim code's
 distance to its crossing point), the capture cycle of a falling edge being idryx_capture's cycle counter there
-(the one that sorts the latch bits into the raw word). Outside the calibration every latch bit is 0.
+(the one that sorts the latch bits into the raw word). The other six comparators of each slice give the
+complement of comparator k's bit in the same capture cycle, so that a capture stage that took any latch bit
+but comparator k's (another line of ksel, the OR of the slice's bits, all of them) counts other decisions than
+the model's. Outside the calibration every latch bit is 0.
 """
 import os
 import sys
@@ -32,9 +35,9 @@ CMD_RESTART = regmap.word("CMD", restart=1)
 
 
 class Driver:
-    """Drives therm from the stand-in on every falling edge of clk_cap and records the calibration's trials
-    (ksel, the four codes of comparator k) at each change, and every word's (th_cal, ladder_zero) while
-    calibrating."""
+    """Drives therm from the stand-in on every falling edge of clk_cap (comparator k's bit of each slice, the
+    other six bits of the slice its complement) and records the calibration's trials (ksel, the four codes
+    of comparator k) at each change, and every word's (th_cal, ladder_zero) while calibrating."""
 
     def __init__(self, dut, lane):
         self.dut, self.lane = dut, lane
@@ -55,8 +58,9 @@ class Driver:
                 k = ksel.bit_length() - 1
                 for s in range(4):
                     c = 7 * s + k
-                    if t < self.lane.m(c, codes[c]):
-                        v |= 1 << c
+                    bit = t < self.lane.m(c, codes[c])
+                    # comparator k's decision, and its complement on the slice's six other latch bits
+                    v |= (1 << c) if bit else (0x7F & ~(1 << k)) << (7 * s)
                 rec = (ksel, tuple(codes[7 * s + k] for s in range(4)))
                 if rec != self.last:
                     self.trials.append(rec)

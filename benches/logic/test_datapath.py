@@ -9,7 +9,10 @@ Tops (chosen by the runner, tests/test_rtl_datapath.py, through the environment 
                  against the slicer's definition (z >= 256, ..., z < 384);
   idryx_mm       alone, against model/timing.py, with words made to drive the phase code to both ends and
                  words at the largest |M| of either sign;
-  idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included);
+  idryx_capture  against model/measure.py:therm_to_code, every 7-bit pattern (bubbles included); its raw word
+                 (comparator k's latch bit of each slice in each capture cycle, selected with ksel) for every
+                 k and every slot, with ksel changing after a word edge as the calibration's register does
+                 (the word being assembled split between the two selections) and at the other capture edges;
   idryx_prbs7    the generator against model/prbs.py, the checker's lock, error and bit counts, and its
                  lost-lock words (every error of a burst that drops the lock accounted for).
 Every comparison is exact; a mismatch fails the test with the word and the symbol.
@@ -484,6 +487,109 @@ async def capture_codes_and_latency(dut):
     dut._log.info(f"idryx_capture: {n_words} words equal to therm_to_code, word 0 out at edge 5")
 
 
+def raw_selection(therm, ksel):
+    """The raw word's 16 bits (raw[4*t + s]) of the 4 capture cycles therm[t][s][i] with the selection in
+    force at each cycle's edge, ksel[t]: slice s's latch bits ANDed with the one-hot lines, ORed."""
+    v = 0
+    for t in range(4):
+        for s in range(4):
+            if any(therm[t][s][i] and (ksel[t] >> i) & 1 for i in range(7)):
+                v |= 1 << (4 * t + s)
+    return v
+
+
+@only("idryx_capture")
+async def capture_raw_word_every_k_and_slot(dut):
+    """The raw word against its definition (idryx_capture's header): at each clk_cap edge the latch bits
+    ANDed with the ksel lines then at the port, ORed a slice (kbit_q), capture cycle t of word m (edge
+    4m + t after reset) in raw[4*t + s], raw_q written with word_q and held while clk_word rises. A ksel
+    presented before an edge is in force at that edge (in simulation, the next capture edge after it
+    changes). ksel steps through 0 and every line k = 0..6, first changing as the calibration's word-domain
+    register does, after clk_word rises at edge 4m + 1: the word then being assembled takes its cycles 0
+    and 1 with the old selection and 2 and 3 with the new one, and every word from the next on, registered
+    two word edges after the change, is the new selection's alone; then at each of the other three capture
+    edges of a word (the splits 1/3, 3/1 and a whole word). Random latch bits, the other comparators' bits
+    unrelated to comparator k's, so that any other selection reads other bits."""
+    cocotb.start_soon(Clock(dut.clk_cap, 500, unit="ps").start())
+    dut.rst_n.value = 0
+    dut.rst_word_n.value = 0
+    dut.therm.value = 0
+    dut.ksel.value = 0
+    await Timer(3000, unit="ps")
+    await FallingEdge(dut.clk_cap)
+    rng = np.random.default_rng(29)
+    lines = [0] + [1 << k for k in range(7)]
+    hold = 6                                        # words a selection is held
+    # (cycle of the change, ksel from that cycle on): each line after a word edge (cycle 4m + 2), then each
+    # line at cycle 4m + 3, 4m + 0 and 4m + 1 in turn
+    plan, c = [], 10
+    for ks in lines + lines[::-1]:
+        plan.append((c, ks))
+        c += 4 * hold
+    for j, ks in enumerate(lines[1:] + lines[:1]):
+        plan.append((c + 1 + j % 3, ks))            # 4m + 3, 4m + 0 (next word), 4m + 1
+        c += 4 * hold
+    n_words = c // 4 + hold
+    ksel = np.zeros(4 * n_words, dtype=int)
+    for start, ks in plan:
+        ksel[start:] = ks
+    therm = rng.integers(0, 2, (4 * n_words, 4, 7))
+    # each word split by a change after a word edge tells the split from either selection alone: the new
+    # line's bits the complement of the old line's (both lines in use), or the line in use set in slice 0 of
+    # cycles 0 and 2 (the other 0)
+    for start, ks in plan:
+        old_ks, m = int(ksel[start - 1]), start // 4
+        if start % 4 != 2 or ks == old_ks:
+            continue
+        if ks and old_ks:
+            therm[4 * m:4 * m + 4, :, ks.bit_length() - 1] = 1 - therm[4 * m:4 * m + 4, :, old_ks.bit_length() - 1]
+        else:
+            therm[[4 * m, 4 * m + 2], 0, (ks | old_ks).bit_length() - 1] = 1
+    want = [raw_selection(therm[4 * m:4 * m + 4], ksel[4 * m:4 * m + 4]) for m in range(n_words)]
+    # the changes after a word edge: the split word and the next, registered at E + 1 and E + 2
+    word_edge = [(start // 4, ks, int(ksel[start - 1])) for start, ks in plan if start % 4 == 2]
+    assert len(word_edge) == 2 * len(lines)
+    for m, new, old in word_edge:
+        cyc = therm[4 * m:4 * m + 4]
+        split, new_alone, old_alone = want[m], raw_selection(cyc, [new] * 4), raw_selection(cyc, [old] * 4)
+        assert split == (old_alone & 0x00FF) | (new_alone & 0xFF00)
+        assert want[m + 1] == raw_selection(therm[4 * m + 4:4 * m + 8], [new] * 4)
+        if new != old:
+            assert split not in (new_alone, old_alone), f"word {m}: the case does not show the split"
+    # every k and every slot: each bit of the raw word 0 and 1 in the words that line k alone selects
+    for k in range(7):
+        alone = [want[m] for m in range(n_words) if all(ksel[4 * m:4 * m + 4] == 1 << k)]
+        assert len(alone) >= 4 and all(any(w >> b & 1 for w in alone) and any(not w >> b & 1 for w in alone)
+                                       for b in range(16)), f"line {k}: not every slot seen at 0 and 1"
+    assert all(want[m] == 0 for m in range(n_words) if not any(ksel[4 * m:4 * m + 4]))
+    dut.rst_n.value = 1
+    dut.rst_word_n.value = 1
+    got, prev_clk_word, edge, first = [], 0, 0, None
+    for c in range(4 * n_words + 12):
+        if c < 4 * n_words:
+            dut.therm.value = pack([b for s in range(4) for b in therm[c][s]], 1)
+            dut.ksel.value = int(ksel[c])
+        else:
+            dut.therm.value = 0
+            dut.ksel.value = 0
+        await RisingEdge(dut.clk_cap)
+        await ReadOnly()
+        cw = int(dut.clk_word.value)
+        if cw == 1 and prev_clk_word == 0 and int(dut.word_valid.value):
+            first = edge if first is None else first
+            got.append(int(dut.raw.value))
+        prev_clk_word = cw
+        edge += 1
+        await FallingEdge(dut.clk_cap)
+    assert first == 5, f"word 0's raw word read at clk_cap edge {first}, not 5"
+    assert len(got) >= n_words
+    for m in range(n_words):
+        assert got[m] == want[m], (f"word {m} (ksel by cycle {[int(x) for x in ksel[4 * m:4 * m + 4]]}): raw "
+                                   f"{got[m]:#06x}, want {want[m]:#06x}")
+    dut._log.info(f"idryx_capture raw word: {n_words} words equal to the selection by cycle, {len(plan)} changes "
+                  f"of ksel")
+
+
 # ------------------------------------------------------------------ idryx_prbs7
 
 async def prbs_reset(dut):
@@ -560,12 +666,19 @@ async def prbs_checker_lock_and_counts(dut):
         assert lock == 1, f"lost the lock at word {w}"
     assert err == injected, f"error count {err}, injected {injected} bits"
     assert bits == 32 * n_words, f"bit count {bits}, want {32 * n_words}"
-    # a random stream drops the lock and counts; the PRBS again relocks
-    for _ in range(5):
-        lock, err2, _ = await word([int(x) for x in rng.integers(0, 4, W)])
-    assert lock == 0 and err2 > err
+    # a random stream drops the lock on its first word (its wrong bits against the checker's prediction, the
+    # stream's word 603, are counted: more than LOSS = 8 of 32) and no word after it locks or counts; the PRBS
+    # again: the checker loads its state from the first word (610) and locks on the second, the first whose
+    # 32 bits all match its prediction
+    rand = [[int(x) for x in rng.integers(0, 4, W)] for _ in range(5)]
+    predicted = stream[W * 603:W * 604]
+    wrong = int(sum(np.sum(prbs.gray_decode([p]) != prbs.gray_decode([r])) for p, r in zip(predicted, rand[0])))
+    assert wrong > 8, "the case's first random word does not drop the lock"
+    after = [await word(sym) for sym in rand]
+    assert [lk for lk, _, _ in after] == [0] * 5, [lk for lk, _, _ in after]
+    assert [e for _, e, _ in after] == [err + wrong] * 5, ([e for _, e, _ in after], err, wrong)
     locks = [(await word(stream[W * w:W * (w + 1)]))[0] for w in range(610, 614)]
-    assert locks[-1] == 1 and locks[0] == 0
+    assert locks == [0, 1, 1, 1], f"relock sequence {locks}: locked on the second word expected"
     dut._log.info(f"idryx_prbs7 checker: {injected} injected bit errors counted exactly in {32 * n_words} bits")
 
 
@@ -654,7 +767,8 @@ TOPS = {
                     ["frozen_random_taps_random_codes", "lms_on_the_model_case", "lms_saturates_on_random_codes"]),
     "idryx_dfe": ([os.path.join(RTL, "idryx_dfe.sv")], ["dfe_slices_every_y"]),
     "idryx_mm": ([os.path.join(RTL, "idryx_mm.sv")], ["mm_alone_to_both_ends"]),
-    "idryx_capture": ([os.path.join(RTL, "idryx_capture.sv")], ["capture_codes_and_latency"]),
+    "idryx_capture": ([os.path.join(RTL, "idryx_capture.sv")],
+                      ["capture_codes_and_latency", "capture_raw_word_every_k_and_slot"]),
     "idryx_prbs7": ([os.path.join(RTL, "idryx_prbs7.sv")],
                     ["prbs_generator_matches_model", "prbs_checker_lock_and_counts",
                      "prbs_checker_lost_lock_words"]),

@@ -139,6 +139,22 @@ def order(steps):
     return out
 
 
+def runs(steps):
+    """The steps in order with their words: [(step, words in it), ...] from the stand-in's per-word record."""
+    out = []
+    for s in steps:
+        if out and out[-1][0] == s:
+            out[-1][1] += 1
+        else:
+            out.append([s, 1])
+    return [tuple(r) for r in out]
+
+
+def near(got, want, what):
+    """A word count within one word of the count that the RTL's settings give."""
+    assert abs(got - want) <= 1, f"{what}: {got} words, {want} +-1 expected"
+
+
 def span_rule(counts, target):
     """The span step's choice (rtl/idryx_train.sv, step 3): at the first pair of successive codes whose
     counts lie on either side of the target (above: count > target), the nearer of the two, the lower on a
@@ -389,51 +405,73 @@ async def cal_time_out_at_the_longest_window(dut):
 
 @cocotb.test()
 async def phase_time_out_when_the_code_keeps_moving(dut):
+    """The code moves by 1 every 4 words, 4 a 16-word window: never locked. The time-out is the larger of
+    TO_PHASE (200) and three windows (48): the step fails after 200 words."""
     env = Env(dut, phase_ramp=True)
     await start(dut, to_phase=200)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_PHASE_TIMEOUT and int(dut.step.value) == ST_PHASE
+    assert order(env.steps) == [ST_CAL, ST_PHASE], order(env.steps)
+    near(runs(env.steps)[-1][1], 200, "the phase step")
 
 
 @cocotb.test()
 async def saturated_tap_fails_adaptation(dut):
+    """Adaptation lasts ADAPT_WORDS (100) words, then fails on the saturated tap."""
     env = Env(dut, sat=True, fixed_error=True)
     await start(dut)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_TAP_SAT and int(dut.step.value) == ST_ADAPT
+    assert order(env.steps) == TRAIN_ORDER + [ST_ADAPT], order(env.steps)
+    near(runs(env.steps)[-1][1], DEFAULTS["adapt_words"], "the adaptation step")
 
 
 @cocotb.test()
 async def lock_time_out(dut):
+    """The checker never locks: the lock with the reset taps gives up after TO_LOCK (50) words and adapts
+    (ADAPT_WORDS, 100), then the lock with the adapted taps fails after 50 words more."""
     env = Env(dut, lock_at=None)
     await start(dut, to_lock=50)
     await run_until(dut, env, 3000)
     assert int(dut.cause.value) == C_LOCK_TIMEOUT and int(dut.step.value) == ST_LOCK
+    assert order(env.steps) == TRAIN_ORDER[:-1] + [ST_ADAPT, ST_LOCK], order(env.steps)
+    (s1, n1), (s2, n2), (s3, n3) = runs(env.steps)[-3:]
+    assert (s1, s2, s3) == (ST_LOCK, ST_ADAPT, ST_LOCK)
+    near(n1, 50, "the lock with the reset taps")
+    near(n2, DEFAULTS["adapt_words"], "the adaptation step")
+    near(n3, 50, "the lock with the adapted taps")
 
 
 @cocotb.test()
 async def errors_restart_the_check_until_its_time_out(dut):
+    """An error every 10 words: the reset taps' check adapts at its first; then no 20-word window is ever
+    clean, and the check fails at the larger of TO_CHECK (300) and one window (20): after 300 words."""
     env = Env(dut, err_words=range(0, 5000, 10))
     await start(dut, to_check=300)
     await run_until(dut, env, 5000)
     assert int(dut.cause.value) == C_CHECK_TIMEOUT and int(dut.step.value) == ST_CHECK
+    assert order(env.steps) == TRAIN_ORDER_ADAPT, order(env.steps)
+    near(runs(env.steps)[-1][1], 300, "the check with the adapted taps")
 
 
 @cocotb.test()
 async def one_error_restarts_the_window_then_done(dut):
-    env = Env(dut)
+    """The check after adaptation (the reset taps made one error), CHECK_WORDS = 50, one error in its 11th
+    word: that word restarts the window (10 clean words, the error word, then 50 clean words), so the
+    check lasts 61 words and training is done (the error also restores the reset taps, once)."""
+    env = Env(dut, fixed_error=True)
     await start(dut, check_words=50)
-    # find the check's start, plant an error 10 words into it
     for _ in range(3000):
         await FallingEdge(dut.clk)
-        if int(dut.step.value) == ST_CHECK:
-            env.err_words = {env.n + 10}
+        if int(dut.done.value) or int(dut.fail.value):
             break
+        if int(dut.step.value) == ST_CHECK and ST_ADAPT in env.steps and not env.err_words:
+            env.err_words = {env.n + 10}          # this word is the check's first: the error in its 11th
         env.word()
-    t0 = env.n
-    await run_until(dut, env, 3000)
-    assert int(dut.done.value) == 1
-    assert env.n - t0 >= 60, env.n - t0
+    assert int(dut.done.value) == 1 and int(dut.fail.value) == 0
+    assert order(env.steps) == TRAIN_ORDER_ADAPT, order(env.steps)
+    near(runs(env.steps)[-1][1], 10 + 1 + 50, "the check with one error")
+    assert int(dut.restored.value) == 1
 
 
 @cocotb.test()
@@ -549,11 +587,15 @@ async def scan_with_no_clean_position_fails(dut):
 
 @cocotb.test()
 async def scan_time_out_without_the_checker_lock(dut):
+    """The checker never locks in the scan: no position begins, and the deadline is the lock wait's
+    allowance, TO_LOCK (256), beyond TO_SCAN (120): the scan fails after 256 words, not 120."""
     env = Env(dut, scan_lock=False)
     await start(dut, to_scan=120)
     await run_until(dut, env, 4000)
     assert int(dut.cause.value) == C_SCAN_TIMEOUT and int(dut.step.value) == ST_SCAN
     assert dut.ph_off.value.to_signed() == 0
+    assert order(env.steps) == [ST_CAL, ST_PHASE, ST_SPAN, ST_SCAN], order(env.steps)
+    near(runs(env.steps)[-1][1], DEFAULTS["to_lock"], "the scan without the checker's lock")
 
 
 # ------------------------------------------------------------------ the longest legal settings

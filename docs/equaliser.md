@@ -309,10 +309,17 @@ bits drops the lock. Error and bit counters are 32 bits, saturating, counting on
   1 500 words that drive the phase code to +127 and −128 with K = 1, 0 (as 1) and 15, then 200 at
   \|M\| = 96 of either sign with K = 4 (words without valid and the loop disabled in stretches); `idryx_capture` on
   400 words of random latch bits (every 7-bit pattern, bubbles included) against `therm_to_code`, word 0 at
-  the documented edge; the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
+  the documented edge, and its raw word (comparator k's latch bit of each slice in each capture cycle,
+  selected with ksel) on 152 words of random latch bits against its definition for ksel 0 and every line
+  k = 0..6, every one of the 16 slots seen at 0 and at 1 for each line: ksel changed after a word edge as
+  the calibration's register changes it (the word then being assembled takes its first two capture cycles
+  with the old selection and its last two with the new, which the case's latch bits tell apart from either
+  alone, and every later word the new selection's alone) and at the other three capture edges of a word;
+  the PRBS7 generator against `model/prbs.py` (seeds 0x7F, 0x15, 0x01), the checker's
   lock, 120 injected symbol errors counted as their exact bit count in 19 200 bits, the loss of lock on
-  random data and the relock; the lost-lock words: a burst (12, 6 and 3 wrong symbols in three words, and
-  one later) that drops the lock, each word's injected bits either added to the error count (a word seen
+  the first word of random data (its wrong bits against the prediction counted, none after it) and the
+  relock on the second PRBS word (the first loads the state); the lost-lock words: a burst (12, 6 and 3
+  wrong symbols in three words, and one later) that drops the lock, each word's injected bits either added to the error count (a word seen
   locked) or inside a word that the lost-lock count adds (seen unlocked after the first lock), none in
   the seed and lock words or in a clean run, the count zeroed by clear and saturating at 2^32 - 1. Two planted bugs (the leak's sign in `idryx_sslms`, `>=` for `>` in the MM
   threshold) each made the tests fail; so did, in copies of `idryx_sslms`, the outer-level rule always on,

@@ -150,6 +150,17 @@ selects with `cal_ksel`), so the capture stage is the only 2 GHz logic.
   cycles after it, and the raw word that mixes old and new codes is never counted). The raw word registered
   n words after a change holds decisions sampled 4n − 5.5 to 4n − 2.5 capture cycles after it (the latch
   register, the word buffer, raw_q one capture cycle before clk_word rises).
+- Its own checks. The capture stage selects the raw word with ksel over a two-cycle path (the flow's
+  constraints give it two capture cycles of setup), so a ksel written at a word edge selects the whole raw
+  word registered from the second word edge after it on, and the first word counted after a change of ksel
+  is the one registered SETTLE_K words after it: SETTLE_K must be at least 2. A generate-time `$fatal` stops
+  the elaboration on a smaller value in Icarus, Verilator and Yosys (read_slang, with the stock flow's own
+  options too). In simulation only (guarded by `ifndef SYNTHESIS`, which the stock flow's read_slang
+  defines: its synthesised netlist is the same with the check as without, but for the source lines that its
+  attributes name), ksel may change only on entry to a comparator's settle step (the start and each next
+  index, to comparator k's line) or to 0 outside the run (the end, run = 0); a change elsewhere stops the
+  simulation with a `$fatal`, and the cocotb suite that ran it counts its tests failed
+  (`tests/test_offset_cal_checks.py` plants both faults on copies of `rtl/`).
 - Duration at W = 64 (N = 16): a comparator index takes 10 + 16 + 5 (3 + 16) + 1 = 122 words, 857 words
   for the seven (13 712 symbols, as the closed loop below measured: from 48 to 13 760); the longest, every
   search with its extra window, 7 (10 + 6·3 + 1 + 7N) + 4 = 207 + 49N words from the step's entry:
@@ -194,7 +205,9 @@ with the RTL's window words and durations (`longest_words`, `derived_timeout_wor
 The cocotb tests compare the RTL with it on the block alone (`benches/logic/test_offset_cal.py`) and on
 idryx_rx itself (`benches/logic/test_cal_top.py`): a stand-in lane that gives each comparator, while ksel
 selects it, m ones (0..4) in the first m capture cycles of every word by its trim code's distance to a
-crossing point, for a set of crossing points near both ends of the range (reachable and not), on either side
+crossing point (on the top the other six latch bits of each slice give the complement of comparator k's, so
+that a capture stage that took any other bit than comparator k's counts other decisions), for a set of
+crossing points near both ends of the range (reachable and not), on either side
 of the middle between two codes (the nearer code in both orders) and at a 50 % balance at an end, with two
 unreachable comparators (slice 0's k = 5 at the top and k = 6 at the bottom): the trims, the mask, the
 sequencer's cause 1 and index, the ksel steps 0..6 in order and every trial in order agree, at W = 64 and at
@@ -337,7 +350,9 @@ runs, never skipped.
    in both orders and with no crossing, above and below the target and below in the other order (these two
    crossings and three cases without one each checked on the sequencer's own counts of both passes, on
    which the nearest count would choose another code), the span search's codes in both searches, forced span and trim override, each of the
-   nine failure causes or its time-out, a restarted check window, the restored taps once and not when
+   nine failure causes or its time-out (the phase, adaptation, lock, check and scan steps' words to the
+   failure within one word of what their settings give), a restarted check window (its words within one),
+   the restored taps once and not when
    frozen, restart after a failure; the phase scan on a stand-in lane whose clean phase codes are known:
    the centre of a known window with every position visited in order, the longer of two runs in both
    orders, the step register, no clean position (cause 8), no checker lock (cause 9); each of phase, span,
@@ -346,7 +361,8 @@ runs, never skipped.
    every unused address, every writable field's bits and every read-only register's input bits against
    `model/regmap.py`, read-back (the lost-lock count among it), the scan registers' fields, read-only
    fields, signed taps and the command pulses, trims), the calibration on `idryx_rx` against its Python procedure and the trim
-   override (`test_cal_top.py`, 3), the calibration step on `idryx_rx` at CAL_WINDOW = 1023
+   override (`test_cal_top.py`, 3; the other comparators' latch bits the complement of comparator k's),
+   the calibration step on `idryx_rx` at CAL_WINDOW = 1023
    (`test_cal_timeout.py`: every search the longest, 12 751 words, past TO_CAL, no time-out), then the
    datapath's cocotb
    tests (`benches/logic/test_datapath.py`, its `run_all`; described in `docs/equaliser.md`);
@@ -505,18 +521,24 @@ The pytest `tests/test_logic.py` runs each module's cocotb tests, the reset test
   `kbit_q`, has two capture cycles of setup (it changes only at a comparator's start or end, ten words
   before any counted word; the word clock's tree starts behind the divider, about 470 ps after the capture
   clock's: the design-failure note "Logic: the calibration's comparator select crossing into the capture
-  clock"); `rst_n` reaches only the two reset synchronisers and is not timed; input and output delays of 20 % (40 %
+  clock") and its hold checked as a one-cycle path's, against the capture edge at the word clock's own
+  launch edge (`set_multicycle_path -hold -end 1`: the hold multiplier counted in the capture clock's
+  cycles; without `-end` OpenSTA counts it in the word clock's, and the check sat 1.5 ns before the launch
+  edge); `rst_n` reaches only the two reset synchronisers and is not timed; input and output delays of 20 % (40 %
   for the latch bits) of their clock's cycle.
 - `flow/final_report.tcl` runs in the flow's final report step (its `POST_FINAL_REPORT_TCL`): the worst slack
   of every path group at each corner apart (the stock report gives each check at its worst corner only),
-  the units and the clocks, and the constraints in force (`write_sdc`). The report's sections are written by
+  the hold slack of the ksel path alone at each corner (`u_cal.ksel*` to `u_cap.kbit_q*`), the units and the
+  clocks, and the constraints in force (`write_sdc`). The report's sections are written by
   the procs of `flow/sta_report.tcl` (found through `IDRYX_STA_REPORT_TCL`, which `flow/config.mk` exports),
   which the constraints bench's OpenSTA session sources too; `benches/flow.py` holds the one reader of both
   reports.
 
 The flow bench (`benches/flow.py`, command bench `flow` in the sign-off configuration, `make flow` alone)
 runs it and prints the flow rows' figures from the flow's own reports: the detailed router's violations (its
-metrics), the worst setup and hold slack at each corner, the derate and the clock periods as constrained,
+metrics), the worst setup and hold slack at each corner, the ksel path's hold slack at each corner
+(`ksel_hold_slack_slow_ns`, `ksel_hold_slack_fast_ns`; recorded, no row), the derate and the clock periods as
+constrained,
 the cell count and areas, and each stage's wall and CPU seconds from the flow's step logs with the detailed
 route's CPU seconds a cell; and, recorded with no row, the detailed router's violations after each of its
 iterations from the route step's log (route_violations_iter_N, with route_iterations and route_runs), the last

@@ -127,4 +127,4 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | Note | Title | Block or area | Status | What it records |
 |---|---|---|---|---|
 | [logic-flow-cells.md](logic-flow-cells.md) | Logic: the cells of the flow's synthesis | logic, flow | fixed: 25 802 cells after the flow's synthesis at 9632b9b against the 27 000 aimed at | from 39 716: the detector on the error signs, the design's adder map, ripple and plain sums, no reset on data flops, the FFE's products as two operands from the code's bits, the calibration's code written once, the raw word selected at capture; the platform's adder map's half-adder chains, the trials that gave no fewer cells, and the flow at that size |
-| [logic-ksel-crossing.md](logic-ksel-crossing.md) | Logic: the calibration's comparator select crossing into the capture clock | logic, flow | fixed: two capture cycles of setup in the design's constraints | the flow at 9632b9b at -249 ps on the only word-to-capture crossing, the word clock's tree behind the divider |
+| [logic-ksel-crossing.md](logic-ksel-crossing.md) | Logic: the calibration's comparator select crossing into the capture clock | logic, flow | fixed: two capture cycles of setup in the design's constraints, the hold checked at the launch edge | the flow at 9632b9b at -249 ps on the only word-to-capture crossing, the word clock's tree behind the divider |

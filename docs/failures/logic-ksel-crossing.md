@@ -1,8 +1,9 @@
 # Logic: the calibration's comparator select crossing into the capture clock
 
 **Status.** Fixed in the constraints: `flow/constraint.sdc` gives the path from the calibration's `ksel`
-register to the capture stage's `kbit_q` two capture cycles of setup (hold as for one); the routed figures
-with it are the flow bench's (the logic page, section "The stock OpenROAD flow").
+register to the capture stage's `kbit_q` two capture cycles of setup and its hold as a one-cycle path's
+(`-hold -end 1`, below); the routed figures with it are the flow bench's (the logic page, section "The stock
+OpenROAD flow"), the path's own hold slack among them (`ksel_hold_slack_slow_ns`, `ksel_hold_slack_fast_ns`).
 
 **Seen.** With the raw word selected in the capture stage (the capture stage takes comparator k's latch bit
 of each slice with the calibration's one-hot `ksel` at 2 GHz, `u_cap.kbit_q`, in place of all 28 latch bits
@@ -25,3 +26,13 @@ selected bit only has to settle within two capture cycles. `set_multicycle_path 
 matches nothing stops the bench). In simulation the new `ksel` is in force at `kbit_q` one capture edge
 after its word edge, in the routed design at the second; the words that the calibration counts are the same
 either way (the capture stage's header).
+
+**The hold, later.** The hold exception as first written, `set_multicycle_path -hold 1` without `-end`, is
+counted by OpenSTA in the start clock's cycles, the word clock's 2 ns: the hold check sat 1.5 ns before the
+launch edge, so the path had no real hold check (on the flow's synthesised netlist, ideal clocks: +1.659 ns
+of hold slack at the slow corner and +1.570 ns at the fast one, against +0.159 ns and +0.070 ns with the
+check at the launch edge). `-hold -end 1` counts it in the capture clock's cycles, so the check is against
+the capture edge at the word clock's own launch edge, as a one-cycle path's; the flow's final report gives
+the path's hold slack apart at each corner. In the RTL, SETTLE_K >= 2 is checked at elaboration and, in
+simulation only, that ksel changes only on entry to a comparator's settle step or to 0 outside the run (the
+logic page, section "Offset calibration").

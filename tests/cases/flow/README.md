@@ -9,7 +9,10 @@ of both signs.
 
 - `idryx_timing.rpt`: flow/final_report.tcl's report (two header lines added): worst slack per path group at
   each corner, units, clocks. Known answers: setup slow -273.3026 ps, hold slow -38.2310 ps, setup fast
-  +180.1790 ps, hold fast -115.8470 ps; clk_cap 500 ps, clk_word 2000 ps.
+  +180.1790 ps, hold fast -115.8470 ps; clk_cap 500 ps, clk_word 2000 ps. Its two sections "ksel hold slow"
+  and "ksel hold fast" (the hold slack of the calibration's select into the capture stage alone) are written
+  by the project in the report's form, not from that run (the test design has no such path): +61.0437 ps
+  and +33.9120 ps, the capture clock's group, each unequal to every other slack of the case.
 - `idryx_final.sdc`: the clock and derate lines of the same session's write_sdc (two header lines added):
   early 0.95, late 1.05.
 - `5_2_route.json`: the detailed router's violation counts from the route step's metrics (0 at the end).
