@@ -551,7 +551,11 @@ the fast one, worst hold +0.067 ns and +0.028 ns, the 5 % derate in force; 26 54
 cells on a 9 323 µm² die; 1 292 s of wall time and 4 689 CPU s by its step logs, the detailed route 599 s
 and 3 439 CPU s (0.130 a cell). `flow/run.sh` on a clean clone of 2821197 (the RTL and flow settings of
 1076b17; the machine idle) gave the same routed figures in 1 233 s, the detailed route 519 s, about 10 GiB
-at its peak. In the CI run at d223266 (28 776 cells after synthesis) the same bench gave 29 272 cells and
+at its peak. The flow bench alone at 049e537 (`signoff sim signoff/idryx.toml flow`, eight threads on a
+machine shared with other runs, a clean tree), with the ksel path's hold checked at its launch edge: the same
+route iterations, slacks and cells as at 1076b17, the ksel path's hold slack +0.379 ns at the slow corner and
++0.246 ns at the fast one, 2 007 s of wall time and 5 443 CPU s. In the CI run at d223266 (28 776 cells
+after synthesis) the same bench gave 29 272 cells and
 1 360 s, with +0.076 ns of setup and +0.029 ns of hold slack; at 8491fbb 40 044 cells and 4 938 s, with
 +0.036 ns of setup and +0.012 ns of hold slack. The attempts that led there: the design-failure notes "Logic: setup slack at the slow corner in
 the stock OpenROAD flow" and "Logic: the cells of the flow's synthesis".

@@ -33,6 +33,10 @@ launch edge, so the path had no real hold check (on the flow's synthesised netli
 of hold slack at the slow corner and +1.570 ns at the fast one, against +0.159 ns and +0.070 ns with the
 check at the launch edge). `-hold -end 1` counts it in the capture clock's cycles, so the check is against
 the capture edge at the word clock's own launch edge, as a one-cycle path's; the flow's final report gives
-the path's hold slack apart at each corner. In the RTL, SETTLE_K >= 2 is checked at elaboration and, in
-simulation only, that ksel changes only on entry to a comparator's settle step or to 0 outside the run (the
-logic page, section "Offset calibration").
+the path's hold slack apart at each corner. The flow bench at 049e537 (`signoff sim signoff/idryx.toml flow`,
+eight threads, a clean tree): +0.379 ns at the slow corner and +0.246 ns at the fast one (OpenSTA on the same
+routed design with the hold exception without `-end`: +1.879 ns and +1.746 ns); the flow's rows as in the
+sign-off run at 6d89ab3 (0 route violations, setup +0.1258 and +0.2313 ns, hold +0.0674 and +0.0276 ns), and
+26 544 cells: the path's hold was never the worst, and these figures did not move. In the RTL, SETTLE_K >= 2
+is checked at elaboration and, in simulation only, that ksel changes only on entry to a comparator's settle
+step or to 0 outside the run (the logic page, section "Offset calibration").
