@@ -48,9 +48,10 @@ set_multicycle_path -hold -start 3 -from [idryx_objects cells {u_cap.word_q* u_c
 # k's latch bit of each slice at 2 GHz (u_cap.kbit_q) with idryx_offset_cal's one-hot ksel, a word-domain
 # register. ksel changes only where a comparator's search starts or ends, and the calibration counts no raw
 # word for its SETTLE_K = 10 words after a change, so the selected bit has to settle within two capture
-# cycles, not one. A one-cycle check can't be met: the word clock's tree starts behind the divider, about
-# 470 ps after the capture clock's in the routed design (the flow at 9632b9b: -249 ps of setup slack at the
-# slow corner on this path). Setup within two capture cycles (the capture edge 1 000 ps after the word
+# cycles, not one. A one-cycle check can't be met: the word clock's tree starts behind the divider, after the
+# capture clock's (about 470 ps in the routed design of the flow at 9632b9b, -249 ps of setup slack at the
+# slow corner on this path; on this path in the flow at 049e537 the clock latencies at the slow corner are
+# 318.8 ps for the word clock and 111.0 ps for the capture clock). Setup within two capture cycles (the capture edge 1 000 ps after the word
 # clock's launch edge); hold as for a one-cycle path: against the capture edge at the word clock's own launch
 # edge (0 ps), one capture cycle before the hold edge that the setup multicycle alone would imply. The hold
 # multiplier is counted in the capture clock's cycles (-end): without -end OpenSTA counts it in the start
