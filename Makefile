@@ -23,6 +23,13 @@
 #                  the seed of the smallest model margin (long channel) into build/seeds/worst; then docs/seeds.md
 #                  (docs/make_seeds.py, which fails unless every folder comes from one tree). Empties build/seeds
 #                  first; each run's output in build/seeds/<seed>.log and build/seeds/worst.log
+#   make reset-span  the reset span's record (records/reset_span.py run): at tt, ss and ff, at the sign-off run's
+#                  mismatch seed 7001 and at the seeds page's worst, 7008, one point after another (each through
+#                  signoff sim records/reset_span.toml reset_span, at most four ngspice runs at a time) into
+#                  build/reset_span/<corner>_<seed>: the lane bench's block simulations, span search and training
+#                  on the measured comparators, and where the RTL settles off the reset span (code 3) that span
+#                  measured too and the RTL trained again; then docs/reset_span.md, the two trainings' settings
+#                  compared, a row a corner and seed. Its output in build/reset_span.log; prints the CPU seconds
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
@@ -59,7 +66,8 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model training lane lane-long short seeds wires flow constraints study unit ci-time docs
+.PHONY: venv channels rtl logic model training lane lane-long short seeds reset-span wires flow constraints study unit
+.PHONY: ci-time docs
 .PHONY: signoff release test pending regmap
 
 venv: .venv/.stamp
@@ -154,6 +162,12 @@ seeds: venv
 	IDRYX_MISMATCH_SEED=$$worst IDRYX_LANE_PIECES=12 signoff sim signoff/idryx.toml lane --corner tt \
 	  --out build/seeds/worst > build/seeds/worst.log 2>&1; echo "signoff sim exit $$?" >> build/seeds/worst.log
 	$(PY) docs/make_seeds.py page --worst build/seeds/worst $(addprefix build/seeds/,$(SEEDS))
+
+# The points run one after another (records/reset_span.py's POINTS), each emptied first; a point that fails stops
+# the record and no page is written.
+reset-span: venv
+	mkdir -p build
+	$(PY) records/reset_span.py run 2>&1 | tee build/reset_span.log; test $${PIPESTATUS[0]} -eq 0
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane
 wires: venv

@@ -97,9 +97,9 @@ input, ctle_offsets). Model bench: backend.model_figures and its CPU seconds. Th
 offset_table, offset_figures) are benches/references.py's.
 
 main runs the steps as named functions: knobs, block_step (step 1), slice_setup (the slice decks' SliceRun),
-train_at_references (step 3: the span search and the training loop), then measure_only, or pieces_step (step 4,
-the check beside the pieces: check_step), replay_step (step 5, the replay and the count), write_records and
-print_lane. Each phase says its progress on stderr as it goes (benches/corner.py's Progress): blocks, training,
+train_at_references (step 3: the span search and the training loop, each training fitted_training's), then
+measure_only, or pieces_step (step 4, the check beside the pieces: check_step), replay_step (step 5, the replay
+and the count), write_records and print_lane. Each phase says its progress on stderr as it goes (benches/corner.py's Progress): blocks, training,
 searches, pieces, check and replay, each with its count done (e.g. "searches: span 3, code 0: 12 of 28
 thresholds, 5 transients", "pieces: 2 of 4 done"); `make lane` shows those lines as the run goes.
 """
@@ -734,6 +734,19 @@ class Trained:
                 "d1": int(st["d1"])}
 
 
+def fitted_training(k, figures, inputs, measured, in_use, name):
+    """The RTL trained around the model fitted to the spans measured ({span code: references.measure_span's dict}:
+    references.model_comparators, with the trim scales and pair gains of span code `in_use`), in the closed loop's
+    folder cosim_<name>. must_finish=False: a training that ends in the sequencer's failure (a comparator out of
+    the trim's reach at its reference, a time-out) leaves the settings where the RTL left them, and the lane runs
+    and is counted there (rtl_training_finished = 0 says so); the model bench's rows judge training. Returns
+    (settings, the model's evaluation at them, the training's record)."""
+    off, scale, gains = references.model_comparators(measured, figures, in_use)
+    return backend.lane_settings(k.work, inputs, figures, k.params, say=say, offsets_v=off.tolist(),
+                                 channel=k.channel, name=name, trim_scale=list(scale), pair_gains=list(gains),
+                                 must_finish=False)
+
+
 def train_at_references(k, figures, inputs, phases, run, curve):
     """Step 3: the span search and the training loop. The span code where the RTL settles is the one measured: a
     first training on the model with nominal comparators (about 20 CPU seconds) says where that is likely to be.
@@ -758,14 +771,8 @@ def train_at_references(k, figures, inputs, phases, run, curve):
             with ThreadPoolExecutor(max_workers=len(todo)) as pool:
                 got = list(pool.map(lambda n: references.measure_span(k.work, n, figures, curve, run, phases), todo))
             measured.update(zip(todo, got))
-        off, scale, gains = references.model_comparators(measured, figures, in_use)
         t0 = Phases.mark()
-        # must_finish=False: a training that ends in the sequencer's failure (a comparator out of the trim's
-        # reach at its reference, a time-out) leaves the settings where the RTL left them, and the lane runs
-        # and is counted there (rtl_training_finished = 0 says so); the model bench's rows judge training.
-        settings, ev, res = backend.lane_settings(k.work, inputs, figures, k.params, say=say, offsets_v=off.tolist(),
-                                                  channel=k.channel, name=f"lane{attempt}", trim_scale=list(scale),
-                                                  pair_gains=list(gains), must_finish=False)
+        settings, ev, res = fitted_training(k, figures, inputs, measured, in_use, f"lane{attempt}")
         phases.children("training", t0)
         progress.add(done=1, what=f"lane{attempt} at span {int(settings['span'])}")
         if res["finished"]:

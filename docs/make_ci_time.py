@@ -412,6 +412,7 @@ TARGET_POINT = "tt"
 NOT_IN_CI = (
     ("short", "docs/short_channel.md: its run, with the signoff command's wall time"),
     ("seeds", "docs/seeds.md: its runs' figures (no time recorded)"),
+    ("reset-span", "docs/reset_span.md: its points' settings compared, with each point's CPU seconds"),
     ("study", "docs/study.md: the study, with its own CPU and wall seconds (the two model benches before it not "
               "counted)"),
     ("wires", "docs/wire_loads.md: its runs' figures (no time recorded)"),
