@@ -753,8 +753,10 @@ def train_at_references(k, figures, inputs, phases, run, curve):
     The logic calibrates at the reset span (lanespec.SPAN_RESET) before its span step; a span not measured takes
     the nearest measured span's comparators in the model (references.model_comparators). A span that the
     trained RTL settles on and that was not measured is measured then (references.measure_span), and the RTL
-    trained again. (At ff, seed 7001, training on span 2's comparators alone gave the trims, taps, phase and
-    training length of training on spans 2 and 3: the page on the lane's cost, "The threshold searches".)
+    trained again. The reset span is not measured besides: at seed 7001, the sign-off run's, measuring it too
+    changes no setting at any corner (the span, phase, trims, taps, training length and finish), as the page "The
+    reset span's comparators in the RTL's training" (`make reset-span`) records, with the seeds page's worst seed,
+    7008, at which it moves the phase code at ff.
     Each training's progress: "training: <name> at span <n>: <k> done". Returns a Trained."""
     progress = Progress("training", {"done": None}, what="nominal")
     t0 = Phases.mark()

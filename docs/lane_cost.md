@@ -292,7 +292,7 @@ decks at tt: 163 to 284 of 2 956 to 5 530 iterations).
 
 | Change | Why it holds |
 |---|---|
-| Only the span code where the RTL settles is measured (the nominal model's first; a span the fitted RTL settles on is measured then). The reset span, where the logic calibrates before its span step, takes the nearest measured span's comparators in the model. | At ff (seed 7001, the run at 1076b17's measured comparators) the RTL's training on span 2's comparators alone gave the same trims, taps, phase code and training length (72 688 symbols) as on spans 2 and 3 (`backend.lane_settings` on that run's `model_out.json`, both ways) |
+| Only the span code where the RTL settles is measured (the nominal model's first; a span the fitted RTL settles on is measured then). The reset span, where the logic calibrates before its span step, takes the nearest measured span's comparators in the model. | The page "The reset span's comparators in the RTL's training" (`make reset-span`: at tt, ss and ff, at seeds 7001 and 7008, the lane bench's span search and training on the measured comparators, and where the RTL settles off the reset span that span measured too and the RTL trained again): at seed 7001, the sign-off run's, no setting differs at any corner (the RTL settles at the reset span at tt and ss; at ff the span, phase, trims, taps, training length and finish are the same both ways). At seed 7008, the seeds page's worst, the phase code at ff moves (the page gives both values) |
 | Code 0 at 7 steps of ±192 mV: 3 mV. | It gives the first probe's codes (a code is 3 to 5.5 mV of the comparator bench's curve) and, with the second probe, the trim scale over that probe's shift; the model passes through the second probe's thresholds (below), so an error at code 0 reaches the model only through the scale, times how far the logic's code lies from the second probe's |
 | The first probe at 5 steps of ±128 mV (8 mV), and only for the comparators whose first code moves their threshold by more than the second probe's half-bracket (24 mV at the slice input over the comparator bench's curve; `curve_may_miss`): 17 of 28 at each corner. | It only aims the second probe. For the others even a trim scale off by 1 (the scales at the references run from 0.7 to 1.9) leaves the second probe's aim inside its bracket, so they are probed once |
 | The second probe at 6 steps of ±24 mV: 0.75 mV. | The model's scale and threshold there, and the threshold at the logic's trims wherever a trim is that probe's code |
