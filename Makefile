@@ -34,6 +34,18 @@
 #                  references, slice skew, gain and offset mismatch, the flash's resolution, zero-forcing taps
 #                  on three bits and the bathtub, at tt and ss from the RTL's settings: docs/study.md (only
 #                  from a tree without uncommitted changes)
+#   make search-record  the threshold searches' record (records/search_record.py) at tt, ss and ff in turn: the 28
+#                  comparators of each corner's lane point at the logic's trims in the first searches' deck and in
+#                  each arrangement that the lane bench now uses (four slices side by side: at most SEARCH_JOBS,
+#                  at most 4, ngspice runs at a time), into build/search_record/<corner> (each corner's output in
+#                  build/search_record/<corner>.log), then docs/search_record.md. The lane points: SEARCH_POINTS,
+#                  a folder with % for the corner, by default the sign-off run's build/signoff/idryx/spec/lane/%
+#                  (the bench's measurement-only mode writes every file read: IDRYX_LANE_MEASURE=offsets signoff
+#                  sim signoff/idryx.toml lane --corner C --out build/search_record_points/C, then
+#                  SEARCH_POINTS=build/search_record_points/%/spec/lane/%). Fails before any ngspice run when a
+#                  point is missing; writes the page when every corner's record is made, and fails when an
+#                  arrangement differs from the first deck by more than records/search_record.py's TOLERANCE_V
+#                  (the page says where) or a record fails
 #   make regmap    docs/logic.md's register table from the register map's one source, model/regmap.py
 #                  (docs/make_regmap.py; tests/test_regmap.py checks the page, the RTL and the Python users)
 #   make unit      the project's own tests (pytest), in parallel: one pytest-xdist worker a core (UNIT_JOBS,
@@ -60,7 +72,7 @@ PY := .venv/bin/python
 export MPLBACKEND := Agg
 
 .PHONY: venv channels rtl logic model training lane lane-long short seeds wires flow constraints study unit ci-time docs
-.PHONY: signoff release test pending regmap
+.PHONY: signoff release test pending regmap search-record
 
 venv: .venv/.stamp
 .venv/.stamp: requirements.txt
@@ -174,6 +186,26 @@ study: venv
 
 regmap: venv
 	$(PY) docs/make_regmap.py
+
+# Each corner's record runs whatever an earlier corner's gave (its exit code kept); the page then reads every
+# corner's record (a corner with none fails it, and no page is written) and fails when an arrangement lies over
+# the tolerance, after writing the page.
+SEARCH_POINTS ?= build/signoff/idryx/spec/lane/%
+SEARCH_CORNERS := tt ss ff
+SEARCH_JOBS ?= 4
+SEARCH_OUT := build/search_record
+search_point = $(subst %,$(1),$(SEARCH_POINTS))
+search-record: venv
+	@missing=0; $(foreach c,$(SEARCH_CORNERS),[ -d "$(call search_point,$(c))" ] || \
+	  { echo "make search-record: no lane point at $(c): $(call search_point,$(c)) (SEARCH_POINTS=$(SEARCH_POINTS))"; missing=1; };) \
+	  [ $$missing -eq 0 ]
+	rm -rf $(SEARCH_OUT)
+	mkdir -p $(SEARCH_OUT)
+	rc=0; \
+	$(foreach c,$(SEARCH_CORNERS),$(PY) records/search_record.py measure $(call search_point,$(c)) $(SEARCH_OUT)/$(c) \
+	  --corner $(c) --jobs $(SEARCH_JOBS) 2>&1 | tee $(SEARCH_OUT)/$(c).log; [ $${PIPESTATUS[0]} -eq 0 ] || rc=1;) \
+	$(PY) records/search_record.py page $(addprefix $(SEARCH_OUT)/,$(SEARCH_CORNERS)) || rc=1; \
+	exit $$rc
 
 ci-time: venv
 	$(PY) docs/make_ci_time.py build/signoff/idryx build/ci_time.txt

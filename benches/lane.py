@@ -696,10 +696,10 @@ def slice_setup(k, figures):
     mode of the channel's own setting (the ctle bench's long or short copy: the slice inputs' in the threshold
     bisections), the supply and the corner's cells. Returns (the SliceRun, the ctle bench's figures that the
     lane's operating point is checked against, the comparator bench's trim curve)."""
-    cm_name = "out_cm_v" if k.channel == "long" else "out_cm_short_v"
-    if cm_name not in figures or not np.isfinite(figures[cm_name]):
-        raise BenchError(f"the ctle block bench gave no {cm_name}")
-    vcm = float(figures[cm_name])
+    try:
+        vcm = slices.channel_vcm(figures, k.channel)
+    except slices.SliceError as exc:
+        raise BenchError(str(exc)) from exc
     op_bench = figures if k.channel == "long" else dict(figures, out_cm_v=vcm)
     run = slices.SliceRun(seed=k.seed, sigma=k.sigma, cells_text=k.cells_text, vcm=vcm, vdd=k.vdd,
                           prelude=header_and_cells(), root=ROOT)

@@ -100,6 +100,23 @@ class SliceRun:
                 raise SliceError(f"{name} must be text")
 
 
+CM_FIGURES = {"long": "out_cm_v", "short": "out_cm_short_v"}   # the ctle block bench's output common mode
+                                                                 # in each channel's own CTLE setting
+
+
+def channel_vcm(figures, channel):
+    """The slice input's common mode (V) for a run on `channel` in its own CTLE setting: the ctle block bench's
+    output common mode at that setting (CM_FIGURES: out_cm_v for the long channel, out_cm_short_v for the short
+    one), from its figures. An unknown channel, or a figure missing or not a finite number, raises SliceError."""
+    if channel not in CM_FIGURES:
+        raise SliceError(f"no channel {channel!r}: {' or '.join(CM_FIGURES)}")
+    name = CM_FIGURES[channel]
+    v = figures.get(name) if isinstance(figures, dict) else None
+    if isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)) or not math.isfinite(v):
+        raise SliceError(f"the ctle block bench gave no {name} (a finite number) for the {channel} channel")
+    return float(v)
+
+
 def wrapper_lane(s):
     """The bench subcircuit offset_lane<s>: slice s, the ladder (span code on span0/span1, zero) and the bias
     under the lane's names; calp/caln are the slice's calibration pair ports."""

@@ -415,6 +415,7 @@ NOT_IN_CI = (
     ("study", "docs/study.md: the study, with its own CPU and wall seconds (the two model benches before it not "
               "counted)"),
     ("wires", "docs/wire_loads.md: its runs' figures (no time recorded)"),
+    ("search-record", "docs/search_record.md: each corner's record, with its CPU seconds"),
     ("lane-long", "no page records a run of it (it writes build/lane-long and build/lane-long.log)"),
     ("training", "no page records a run of it (its figure: docs/training.png)"),
     ("release", "no page of its own: make test runs its parts, timed above (channels, rtl, and signoff with the "
