@@ -33,7 +33,10 @@ cost, "The threshold searches").
 mV only where a trim differs from the second probe's code (the rest keep that probe's threshold); a transient
 holding a cycle only for each comparator searched; the warm-up edge at 0.1 ns; the model through the second
 probe's thresholds. The record: every arrangement within 0.031 / 0.031 / 0.078 mV of the first searches' deck at
-tt / ss / ff (`records/search_record.py`). Measured in the bench's measurement-only mode
+tt / ss / ff on slice 0 (`records/search_record.py`); over all four slices, in the page "The threshold searches'
+record: each arrangement against the first searches' deck" (`make search-record` at 280bb3a), 0.328 / 0.109 /
+0.766 mV, the second-probe arrangement over half a millivolt at ff (slice 3: the page on the lane's cost, "The
+threshold searches"). Measured in the bench's measurement-only mode
 (`IDRYX_LANE_MEASURE=offsets signoff sim signoff/idryx.toml lane --corner C`, a scratch copy of the working tree,
 three corners side by side beside other runs, load about 16 on 8 cores): 1 199.8 / 1 187.6 / 1 266.8 CPU s.
 
