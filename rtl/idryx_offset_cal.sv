@@ -353,22 +353,28 @@ module idryx_offset_cal (
   // relies on it: the SETTLE_K words after each change of ksel are never counted (the capture stage's
   // two-cycle path). A change elsewhere stops the simulation ($fatal), which fails the bench that ran it.
   // The registers here hold the values before the last edge; a change made at edge E is checked at E + 1
-  // against the state that E wrote.
+  // against the state that E wrote. Nothing is checked before the block's first reset (chk_reset_seen, the
+  // one variable here with an initial value): before it every register may hold anything (Verilator's
+  // --x-initial unique draws them, and its --x-initial-edge gives edges at time 0).
+  /* verilator lint_off PROCASSINIT */  // its initial value is its point: it holds until the first reset
+  logic       chk_reset_seen = 1'b0;
+  /* verilator lint_on PROCASSINIT */
   logic       chk_armed;
   logic [6:0] chk_ksel;
   logic [2:0] chk_state;
   logic [1:0] chk_phase;
   always @(posedge clk or negedge rst_n)
-    if (!rst_n) chk_armed <= 1'b0;
-    else begin
-      if (chk_armed && ksel != chk_ksel &&
+    if (!rst_n) begin
+      chk_armed      <= 1'b0;
+      chk_reset_seen <= 1'b1;
+    end else begin
+      if (chk_reset_seen && chk_armed && ksel != chk_ksel &&
           !((ksel == 7'd0 && state != S_RUN) ||
             (state == S_RUN && phase == P_SETTLE && left == SETTLE_K - 8'd1 &&
              !(chk_state == S_RUN && chk_phase == P_SETTLE) && ksel == (7'd1 << k))))
-        $fatal(1, {"idryx_offset_cal: ksel changed from %b to %b neither on entry to a comparator's settle step ",
-                   "nor to 0 outside the run (state %0d, phase %0d, left %0d, k %0d)"},
+        $fatal(1, "idryx_offset_cal: ksel changed from %b to %b neither on entry to a comparator's settle step nor to 0 outside the run (state %0d, phase %0d, left %0d, k %0d)",
                chk_ksel, ksel, state, phase, left, k);
-      chk_armed <= 1'b1;
+      chk_armed <= chk_reset_seen;
       chk_ksel  <= ksel;
       chk_state <= state;
       chk_phase <= phase;
