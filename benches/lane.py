@@ -35,8 +35,9 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      bench_clock_fall_s, the one definition of the sampling instant): one PRBS7 run cut into contiguous pieces that
      run side by side (each piece settles for SKIP_SYMBOLS before its count starts, and the counted symbols of the
      pieces follow one another); beside the pieces, the 28 thresholds at the RTL's trims at the span in use
-     (check_at_trims: measured where a trim differs from the second probe's code, the second probe's elsewhere; the
-     offset figures: each threshold's distance from its target, the calibration pair's voltage at the slice input).
+     (check_at_trims: measured in every slice where a trim differs from its second probe's code, the second
+     probe's in a slice where none does; the offset figures: each threshold's distance from its target, the
+     calibration pair's voltage at the slice input).
      Every bench clock starts high, so the transient starts from the lane's converged operating point; the
      termination's centre tap and the CTLE's output common mode at t = 0 must match the ctle block bench's within
      OP_TOL_V (check_operating_point);

@@ -11,8 +11,9 @@ device mismatch), each search at the resolution that its use needs (the constant
     threshold at code 0 through the second probe (anchored_thr0);
   - model_comparators: the model's comparators from the spans measured (held_offsets at the held node, the
     trim scales, the slices' gains for the calibration pair), targets at the calibration pair (pair_targets);
-  - thresholds_at_trims: the 28 thresholds at the logic's trims, measured where a trim differs from the second
-    probe's code and the second probe's elsewhere (check_at_trims);
+  - thresholds_at_trims: the 28 thresholds at the logic's trims, measured in every slice where a trim differs
+    from its second probe's code, and the second probe's in a slice where none does (check_at_trims,
+    slices_to_check);
   - the figures and records of the row offset_trimmed: offset_figures (the errors untrimmed and trimmed, the
     scales, the codes wanted and how many lie outside the trim's range: wanted_trim_codes, trims_outside, the
     model at the measured thresholds: measured_theta, model_at_thresholds), search_figures (each search's
@@ -45,11 +46,11 @@ PROBE1_HALF_V, PROBE1_STEPS = 0.128, 5          # the first probe, from the comp
                                                 # probe, whose bracket holds the aim's error (up to 22 mV at tt);
                                                 # only where the curve may miss that bracket (curve_may_miss)
 PROBE2_HALF_V, PROBE2_STEPS = 0.024, 6          # the second probe, from the first's scale: 0.75 mV; the model's
-                                                # scale and threshold there, and the threshold at the logic's trims
-                                                # wherever a trim is this probe's code (check_at_trims)
-CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims where they differ from the second probe's
-                                                # codes, about the fitted model's prediction (its error up to
-                                                # 4.5 mV): 1 mV
+                                                # scale and threshold there, and the thresholds at the logic's trims
+                                                # in a slice whose trims are all this probe's codes (check_at_trims)
+CHECK_HALF_V, CHECK_STEPS = 0.008, 4            # the logic's trims in each slice where one differs from its
+                                                # second probe's code (slices_to_check), about the fitted model's
+                                                # prediction (its error up to 4.5 mV): 1 mV
 ANCHOR_AT_PROBE2 = True                         # the model through the second probe's thresholds (anchored_thr0)
 SCALE_MIN, SCALE_MAX = 0.33, 3.0     # a measured trim scale is held inside these (and counted when outside):
                                      # at the references they run from 0.7 to 1.9 (tt); a trim that pulls the
@@ -182,13 +183,27 @@ def anchored_thr0(thr0, thr2, gains, scale, curve, c2):
     return np.where(np.abs(nominal) >= SCALE_MIN_SHIFT_V, np.asarray(thr0, float), through)
 
 
+def slices_to_check(trims, c2):
+    """Which of the 28 comparators the check measures: every comparator of a slice in which some trim differs
+    from its second probe's code. A slice whose seven trims all equal their second-probe codes keeps the second
+    probe's thresholds: its deck at the logic's trims is the second probe's deck (the same codes, every
+    comparator a cycle). A comparator at its second-probe code in a slice where another's code differs is
+    measured again: a neighbour's code moves its threshold (up to 0.766 mV at ff, the threshold searches'
+    record, "The threshold searches' record" page)."""
+    trims, c2 = np.asarray(trims, int), np.asarray(c2, int)
+    if trims.shape != (28,) or c2.shape != (28,):
+        raise BenchError("28 trims and 28 second-probe codes are needed")
+    return np.repeat((trims != c2).reshape(lanespec.N_SLICES, 7).any(axis=1), 7)
+
+
 def check_at_trims(m, trims, curve, measure):
-    """The 28 thresholds at the logic's trims: a comparator whose trim is its second probe's code keeps that
-    probe's threshold (the same comparator at the same code, measured once); the others are measured by
-    `measure(codes, centres, flags)` (slices.thresholds at CHECK_HALF_V about the fitted model's prediction,
-    only the flagged comparators). Returns (thresholds, which were measured here, the measurement's dict)."""
+    """The 28 thresholds at the logic's trims: the comparators of a slice whose trims are all their second
+    probe's codes keep that probe's thresholds (the same deck, measured once: slices_to_check); the others are
+    measured by `measure(codes, centres, flags)` (slices.thresholds at CHECK_HALF_V about the fitted model's
+    prediction, only the flagged comparators). Returns (thresholds, which were measured here, the
+    measurement's dict)."""
     trims = offsets.check_trims(trims)
-    again = np.asarray(trims) != np.asarray(m["c2"], int)
+    again = slices_to_check(trims, m["c2"])
     centre = predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims)
     r = measure(trims, centre, again)
     thr = np.where(again, r["thr"], m["thr2"])
@@ -324,8 +339,8 @@ def offset_table(m, trims, thr_t, again, corner, seed, sigma):
              f"fixed-seed mismatch (seed {seed}, sigma {sigma * 1e3:.1f} mV a device), corner {corner}, "
              f"schematic: `signoff sim signoff/idryx.toml lane --corner {corner}`. Error = threshold - target "
              "(the calibration pair's voltage at the slice input); the code is the logic's, found on the model "
-             "fitted at the probes; the threshold at that code is the check's where the code differs from the second "
-             "probe's, else the second probe's. The first probe measures only the comparators whose first code may "
+             "fitted at the probes; the threshold at that code is the check's in a slice where any code differs from "
+             "its second probe's, else the second probe's. The first probe measures only the comparators whose first code may "
              "miss the second probe's bracket (the others: \"not probed\").", "",
              "| slice | comparator | k | target (mV) | untrimmed error (mV) | probe 1 code | probe 2 code | trim scale "
              "| code | trimmed error (mV) | measured in |",

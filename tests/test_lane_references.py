@@ -209,7 +209,22 @@ def test_the_model_passes_through_the_second_probe_where_its_scale_was_not_measu
         references.anchored_thr0(thr0, thr2 * np.nan, gains, scale, curve, c2)
 
 
-def test_the_check_measures_only_the_trims_that_differ_from_the_second_probe_s():
+def test_the_check_measures_every_comparator_of_a_slice_where_a_trim_differs_from_its_second_probe_s():
+    c2 = np.arange(28) % 5 - 2
+    assert not np.any(references.slices_to_check(c2, c2))          # every slice the second probe's deck
+    trims = c2.copy()
+    trims[9] += 1                                                   # slice 1, comparator 2
+    trims[27] -= 3                                                  # slice 3, comparator 6
+    got = references.slices_to_check(trims, c2)
+    assert np.flatnonzero(got).tolist() == list(range(7, 14)) + list(range(21, 28))
+    # the same with the codes and the probe's codes swapped: the slices, not which side is larger
+    assert np.array_equal(references.slices_to_check(c2, trims), got)
+    for bad in ((trims[:27], c2[:27]), (trims, c2[:27])):
+        with pytest.raises(references.BenchError):
+            references.slices_to_check(*bad)
+
+
+def test_the_check_measures_only_the_slices_whose_trims_differ_from_the_second_probe_s():
     curve = linear_curve()
     m = {"thr0_model": np.full(28, 0.01), "gains": np.ones(4), "scale": np.full(28, 1.5),
          "c2": np.arange(28) % 5 - 2, "thr2": np.linspace(-0.1, 0.1, 28)}
@@ -222,7 +237,9 @@ def test_the_check_measures_only_the_trims_that_differ_from_the_second_probe_s()
         return {"thr": np.where(flags, 0.5, np.nan)}
 
     thr, again, _ = references.check_at_trims(m, trims, curve, measure)
-    assert np.flatnonzero(again).tolist() == [3, 17, 27] and seen["flags"].tolist() == again.tolist()
+    # slices 0, 2 and 3 each hold a trim off its second probe's code: all their comparators; slice 1 none
+    assert np.flatnonzero(again).tolist() == list(range(7)) + list(range(14, 28))
+    assert seen["flags"].tolist() == again.tolist()
     assert np.array_equal(seen["codes"], trims)
     assert np.allclose(seen["centre"], references.predicted(m["thr0_model"], m["gains"], m["scale"], curve, trims))
     assert np.allclose(thr[again], 0.5) and np.allclose(thr[~again], m["thr2"][~again])
@@ -360,7 +377,7 @@ def test_measure_span_searches_code_0_then_two_probes_and_fits_the_true_scales(t
     assert "lane: searches: span 3, probe 2: 28 of 28 thresholds, 4 transients\n" in err
 
 
-def test_the_check_searches_the_logic_s_trims_that_differ_at_its_own_resolution(tmp_path, monkeypatch, capsys):
+def test_the_check_searches_the_slices_whose_trims_differ_at_its_own_resolution(tmp_path, monkeypatch, capsys):
     curve = linear_curve()
     gains = np.ones(4)
     calls = fake_searches(monkeypatch, np.full(28, 0.01), np.full(28, 1.5), gains, curve)
@@ -374,11 +391,11 @@ def test_the_check_searches_the_logic_s_trims_that_differ_at_its_own_resolution(
     c = calls[0]
     assert (c["tag"], c["span"], c["half"], c["steps"], c["run"]) == ("trimmed", 2, references.CHECK_HALF_V,
                                                                        references.CHECK_STEPS, RUN)
-    assert np.flatnonzero(c["flags"]).tolist() == [0, 9] and np.array_equal(c["trims"], trims)
-    assert np.flatnonzero(again).tolist() == [0, 9]
+    assert np.flatnonzero(c["flags"]).tolist() == list(range(14)) and np.array_equal(c["trims"], trims)
+    assert np.flatnonzero(again).tolist() == list(range(14))
     assert np.allclose(thr[again], 0.01 + 1.5 * offsets.trim_shift(curve, trims[again]))
     assert np.allclose(thr[~again], -0.3)
     # each threshold's final bracket: the check's (1 mV) where it measured, the second probe's elsewhere
     assert np.allclose(res[again], 0.001) and np.allclose(res[~again], 0.00075)
     err = capsys.readouterr().err
-    assert "lane: check: span 2, the logic's trims: 2 of 2 thresholds, 4 transients\n" in err
+    assert "lane: check: span 2, the logic's trims: 14 of 14 thresholds, 4 transients\n" in err

@@ -295,11 +295,11 @@ decks at tt: 163 to 284 of 2 956 to 5 530 iterations).
 | Only the span code where the RTL settles is measured (the nominal model's first; a span the fitted RTL settles on is measured then). The reset span, where the logic calibrates before its span step, takes the nearest measured span's comparators in the model. | The page "The reset span's comparators in the RTL's training" (`make reset-span`: at tt, ss and ff, at seeds 7001 and 7008, the lane bench's span search and training on the measured comparators, and where the RTL settles off the reset span that span measured too and the RTL trained again): at seed 7001, the sign-off run's, no setting differs at any corner (the RTL settles at the reset span at tt and ss; at ff the span, phase, trims, taps, training length and finish are the same both ways). At seed 7008, the seeds page's worst, the phase code at ff moves (the page gives both values) |
 | Code 0 at 7 steps of ±192 mV: 3 mV. | It gives the first probe's codes (a code is 3 to 5.5 mV of the comparator bench's curve) and, with the second probe, the trim scale over that probe's shift; the model passes through the second probe's thresholds (below), so an error at code 0 reaches the model only through the scale, times how far the logic's code lies from the second probe's |
 | The first probe at 5 steps of ±128 mV (8 mV), and only for the comparators whose first code moves their threshold by more than the second probe's half-bracket (24 mV at the slice input over the comparator bench's curve; `curve_may_miss`): 17 of 28 at each corner. | It only aims the second probe. For the others even a trim scale off by 1 (the scales at the references run from 0.7 to 1.9) leaves the second probe's aim inside its bracket, so they are probed once |
-| The second probe at 6 steps of ±24 mV: 0.75 mV. | The model's scale and threshold there, and the threshold at the logic's trims wherever a trim is that probe's code |
-| The check at the logic's trims (4 steps of ±8 mV, 1 mV) measures only the comparators whose trim differs from their second probe's code; the others keep the second probe's threshold, measured at that code (the offset table's last column says which). | Each threshold measured once. The record below: the slice's other comparators at their second-probe codes move such a threshold by up to 0.328 / 0.062 mV at tt / ss but 0.766 mV at ff (slice 3), over the half millivolt allowed: not borne out at ff |
+| The second probe at 6 steps of ±24 mV: 0.75 mV. | The model's scale and threshold there, and the thresholds at the logic's trims in a slice whose trims are all that probe's codes |
+| The check at the logic's trims (4 steps of ±8 mV, 1 mV) measured, until the record below, only the comparators whose trim differs from their second probe's code, the others keeping the second probe's threshold. Since then it measures every comparator of a slice in which any trim differs from its second probe's code (`slices_to_check`); only a slice whose seven trims are all their second-probe codes keeps the second probe's thresholds (the offset table's last column says which). | A slice kept whole is measured in the second probe's own deck (the same codes, every comparator a cycle). The record below: with the slice's other comparators at their second-probe codes a threshold moved by up to 0.328 / 0.062 mV at tt / ss but 0.766 mV at ff (slice 3), over the half millivolt allowed, so keeping a comparator's second-probe threshold while a neighbour's code differs did not hold at ff (the design-failure note "The lane bench's check kept second-probe thresholds beside a changed neighbour") |
 | A transient holds a cycle only for each comparator that its step searches (a widening reads only the comparators that widened). | The table below: a comparator read alone, or with its neighbours, gives the threshold of the seven-cycle deck |
 | The warm-up cycle's edge at 0.1 ns, not 0.3 ns (the circuit sits at its operating point until then). | The table below |
-| The model's threshold at code 0 is the second probe's threshold less its predicted shift where the second probe did not measure the scale (its code's shift under 4 mV), so that the model passes through every second probe's threshold (`anchored_thr0`); elsewhere it is the measured one, as before. | Where the scale was measured the two are the same number; elsewhere the model at the second probe's code is the threshold measured there |
+| The model's threshold at code 0 is the second probe's threshold less its predicted shift where the second probe did not measure the scale (its code's shift under 4 mV then, 15 mV since: `SCALE_MIN_SHIFT_V`, a shift whose error from the code-0 and second-probe searches' half steps, 1.875 mV, is at most 12.5 % of it), so that the model passes through every second probe's threshold (`anchored_thr0`); elsewhere it is the measured one, as before. | Where the scale was measured the two are the same number; elsewhere the model at the second probe's code is the threshold measured there |
 
 **The record.** The page "The threshold searches' record: each arrangement against the first searches' deck",
 generated by `make search-record` (`records/search_record.py`): every comparator of a lane point (its four slices,
@@ -325,8 +325,11 @@ comparators 3, 4 and 6 are one code from their second probe's code, the threshol
 with the slice's comparators at their second-probe codes lie +0.766, +0.563, +0.266 and −0.375 mV from those at the
 logic's trims (at tt slice 3's one such comparator, 5, lies +0.328 mV off, its six neighbours one or two codes
 away; every other slice at every corner within 0.094 mV). So the other comparators' codes move a threshold by more
-than the record allows at ff, and the check's keeping of the second probe's threshold for those comparators stands
-on that corner unproven; why they move it was not measured. The tolerance stays half a millivolt: an open finding.
+than the record allows at ff, and the check's keeping of the second probe's threshold for those comparators did
+not hold on that corner; why they move it was not measured. The tolerance stays half a millivolt. The fix is in the
+bench, not the record: the check now measures every comparator of a slice in which any code differs from its
+second probe's (the table above), so no threshold is taken from a deck at other codes, and the record has no
+second-probe arrangement left to compare.
 The record's CPU seconds: 1 418.0 / 1 260.3 / 1 344.3 (every ngspice run of the record at the corner, four at a
 time, on a machine shared with other runs).
 

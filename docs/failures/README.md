@@ -15,7 +15,7 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
-In all, counted from the tables below: 49 notes, 36 fixed, 7 superseded, 3 listed misses, 3 open. (The front
+In all, counted from the tables below: 51 notes, 38 fixed, 7 superseded, 3 listed misses, 3 open. (The front
 page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
 same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
 "Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
@@ -120,7 +120,8 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 |---|---|---|---|---|
 | [bench-deck-title-line.md](bench-deck-title-line.md) | Bench decks: the licence line above the title left five decks with an empty netlist | bench decks | fixed | the SPDX comment above five decks' title lines made ngspice read each title as a netlist line; the title first again |
 | [release-flow-time-out.md](release-flow-time-out.md) | The first release run: the flow bench timed out beside other simulations | flow bench, release | fixed (in how the release is run) | the release at 15aa69a failed only by the flow bench's 100-minute time-out, the router slowed by other sessions' simulations; the release bars now in CI's own sign-off phase |
-| [lane-search-cpu.md](lane-search-cpu.md) | The lane bench's threshold searches: above 1 000 CPU seconds a corner | lane bench, slice decks | open: 1 069 to 1 185 CPU s a corner at b1d7b22, 807 to 914 at 6d89ab3 on a quieter machine (from 1 348 / 1 362 / 2 809) | the span in use only, each threshold once at the resolution its use needs, cycles only for the comparators searched, one probe where the curve holds, all within 0.08 mV of the first searches' deck; a larger step ceiling and coarser searches did not help |
+| [lane-search-cpu.md](lane-search-cpu.md) | The lane bench's threshold searches: above 1 000 CPU seconds a corner | lane bench, slice decks | open: 1 069 to 1 185 CPU s a corner at b1d7b22, 807 to 914 at 6d89ab3 on a quieter machine (from 1 348 / 1 362 / 2 809) | the span in use only, each threshold once at the resolution its use needs, cycles only for the comparators searched, one probe where the curve holds; the deck within 0.08 mV of the first searches' on slice 0, but 0.766 mV at ff over all four slices (the check since measures whole slices), and the worst trimmed errors moved by up to −2.9 mV as the trims moved; a larger step ceiling and coarser searches did not help |
+| [lane-check-kept-probe2.md](lane-check-kept-probe2.md) | The lane bench's check kept second-probe thresholds beside a changed neighbour | lane bench, slice decks | fixed: the check measures every comparator of a slice in which any trim differs from its second probe's code | the threshold searches' record at 280bb3a: a neighbour's code moved a kept threshold by 0.766 mV at ff (slice 3), over the record's half millivolt |
 
 ## Logic and flow (added after the index above was labelled)
 
@@ -128,3 +129,4 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 |---|---|---|---|---|
 | [logic-flow-cells.md](logic-flow-cells.md) | Logic: the cells of the flow's synthesis | logic, flow | fixed: 25 802 cells after the flow's synthesis at 9632b9b against the 27 000 aimed at | from 39 716: the detector on the error signs, the design's adder map, ripple and plain sums, no reset on data flops, the FFE's products as two operands from the code's bits, the calibration's code written once, the raw word selected at capture; the platform's adder map's half-adder chains, the trials that gave no fewer cells, and the flow at that size |
 | [logic-ksel-crossing.md](logic-ksel-crossing.md) | Logic: the calibration's comparator select crossing into the capture clock | logic, flow | fixed: two capture cycles of setup in the design's constraints, the hold checked at the launch edge | the flow at 9632b9b at -249 ps on the only word-to-capture crossing, the word clock's tree behind the divider |
+| [logic-ksel-assertion-before-reset.md](logic-ksel-assertion-before-reset.md) | Logic: the calibration's ksel assertion fired before the first reset in Verilator | idryx_offset_cal, reset test | fixed: the assertion waits for the block's first reset | Verilator's drawn registers and time-0 edges ran the assertion before the reset test's reset |

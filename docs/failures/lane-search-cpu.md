@@ -36,7 +36,11 @@ probe's thresholds. The record: every arrangement within 0.031 / 0.031 / 0.078 m
 tt / ss / ff on slice 0 (`records/search_record.py`); over all four slices, in the page "The threshold searches'
 record: each arrangement against the first searches' deck" (`make search-record` at 280bb3a), 0.328 / 0.109 /
 0.766 mV, the second-probe arrangement over half a millivolt at ff (slice 3: the page on the lane's cost, "The
-threshold searches"). Measured in the bench's measurement-only mode
+threshold searches"), so the check has since measured every comparator of a slice in which any trim differs from
+its second probe's code (the note "The lane bench's check kept second-probe thresholds beside a changed
+neighbour"). The deck's agreement is not the figures': with the changed searches the logic's trims moved for 4, 7
+and 6 of the 28 comparators, and the worst trimmed errors with them, by up to −2.9 mV (7.523 / 6.006 / 6.063 mV at
+1076b17, 7.527 / 3.109 / 4.506 mV after). Measured in the bench's measurement-only mode
 (`IDRYX_LANE_MEASURE=offsets signoff sim signoff/idryx.toml lane --corner C`, a scratch copy of the working tree,
 three corners side by side beside other runs, load about 16 on 8 cores): 1 199.8 / 1 187.6 / 1 266.8 CPU s.
 
