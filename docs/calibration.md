@@ -347,8 +347,8 @@ from bench sources at the CTLE's output common mode, the pair's nets held at cal
 0): the thresholds at code 0 and at up to two probe codes fit the model's comparators there (offsets a span
 code, a trim scale a comparator, each slice's gain for the pair; the model passes through the second probe's
 thresholds), the RTL's calibration runs this note's SAR on that model, and the thresholds at the RTL's trims
-are measured beside the lane's pieces wherever a trim differs from the second probe's code (the second
-probe's threshold stands where it is that code): the row offset_trimmed reads the worst |threshold − V(k, s)|
+are measured beside the lane's pieces in every slice where a trim differs from its second probe's code (a
+slice whose trims are all their second-probe codes keeps the second probe's thresholds): the row offset_trimmed reads the worst |threshold − V(k, s)|
 of the 28. The SAR itself runs in the model, not in
 transistors: cal_ref's common mode and its resistor ratios are therefore not in that loop (the pair is ideal
 in the model), and the check after trim, at the CTLE's own common mode, is where their effect would show.
