@@ -8,10 +8,15 @@ Its searches changed in three ways, each a change of the deck or of which compar
   - the warm-up cycle's first clock edge at T_FIRST = 0.1 ns, where it was 0.3 ns (the circuit sits at its
     operating point until then);
   - a transient holds a cycle only for each comparator that its step searches, in comparator order (a
-    widening reads only the comparators that widened; the check at the logic's trims only those whose trim
-    differs from the second probe's code);
-  - a comparator whose logic trim is its second probe's code keeps the second probe's threshold, measured
-    with the slice's other comparators at their second-probe codes, not at the logic's trims.
+    widening reads only the comparators that widened);
+  - a comparator keeps the second probe's threshold only where its slice's seven trims all equal their
+    second-probe codes: the same deck (the check at the logic's trims measures every comparator of any other
+    slice).
+The third needs no arrangement of its own: where a slice keeps the second probe's thresholds, the second probe's
+deck is the deck at the logic's trims, every comparator a cycle, which "warmup" measures. (The record at 280bb3a
+measured a fifth arrangement, the slice's comparators at their second-probe codes for those whose trim is that
+code, when the bench kept a comparator's second-probe threshold in a slice whose other codes differed; the page
+says what it found.)
 This script measures all 28 comparators of a lane point (its four slices) at the logic's trims, finely (a
 bracket of +-HALF_V about the point's threshold there, STEPS steps: a resolution of 2 * HALF_V / 2**STEPS), in
 the deck as the first searches ran it and in each changed arrangement (arrangements), and gives the largest
@@ -42,17 +47,16 @@ four slices of one arrangement side by side), and OUT/record.json at its end: th
 command, each arrangement's thresholds, its largest difference over the 28 and slice by slice, its comparators
 measured and its CPU seconds. The figures are printed as `name = number` lines, with cpu_s.
 
-The arrangements' comparators (plan): every arrangement measures at least one comparator in every slice, but
-"probe2", which by its definition measures only the comparators whose logic trim is their second probe's code;
-a slice where there is none is recorded as "none in this slice" (record.json's null, the page's words), never
-skipped. Any other arrangement with no comparator in a slice, or probe2 with none in any of the four slices,
-fails (RecordError). The record exits non-zero when any difference exceeds TOLERANCE_V (half a millivolt),
-after writing record.json, or when a search fails.
+The arrangements' comparators (plan): every arrangement measures at least one comparator in every slice, at the
+logic's trims; an arrangement with no comparator in a slice fails (RecordError) before any ngspice run, and a
+record with a slice's difference missing writes no page. The record exits non-zero when any difference exceeds
+TOLERANCE_V (half a millivolt), after writing record.json, or when a search fails.
 
 page: the page docs/search_record.md from the record folders OUT... (one a corner, each with its record.json
 and provenance.json; every record from one tree, benchlib/provenance.py's same_run), its first lines saying
 that it is generated, by which commands, from which commit and whether that tree was clean, and the same of each
-lane point. The page is written when every record reads, including one whose arrangement exceeds the tolerance
+lane point, and each slice's trims and second-probe codes (whether the lane bench's check measures the slice or
+keeps it whole). The page is written when every record reads, including one whose arrangement exceeds the tolerance
 (the page says so plainly); the step then exits non-zero. A missing or garbled record writes no page.
 """
 import argparse
@@ -84,36 +88,30 @@ N_ALL = N_SLICES * N_COMP
 MAX_JOBS = N_SLICES           # ngspice runs at a time: the four slices of one arrangement side by side
 RECORD = "record.json"
 DOC = os.path.join(ROOT, "docs", "search_record.md")
-NONE_IN_SLICE = "none in this slice"
 TITLE = "The threshold searches' record: each arrangement against the first searches' deck"
 
-Arrangement = namedtuple("Arrangement", "t_first codes measure what may_be_empty ceiling")
+Arrangement = namedtuple("Arrangement", "t_first codes measure what ceiling")
 
 
 class RecordError(RuntimeError):
     """The record can't be made or its inputs are wrong."""
 
 
-def arrangements(trims7, c2_7):
-    """One slice's arrangements, the first searches' deck first: {name: Arrangement(warm-up edge, codes, the
-    comparators measured, what it stands for, whether it may measure none of the slice by its definition, the
-    step ceiling)}."""
-    trims7, c2_7 = np.asarray(trims7, int), np.asarray(c2_7, int)
-    if trims7.shape != (N_COMP,) or c2_7.shape != (N_COMP,):
-        raise RecordError("seven trims and seven second-probe codes a slice are needed")
-    same = trims7 == c2_7
+def arrangements(trims7):
+    """One slice's arrangements at its logic trims, the first searches' deck first: {name: Arrangement(warm-up
+    edge, codes, the comparators measured, what it stands for, the step ceiling)}."""
+    trims7 = np.asarray(trims7, int)
+    if trims7.shape != (N_COMP,):
+        raise RecordError("seven trims a slice are needed")
     every = np.ones(N_COMP, bool)
     return {
         "first": Arrangement(FIRST_T_FIRST, trims7, every, "the first searches' deck: the warm-up edge at 0.3 ns, "
-                             "every comparator a cycle", False, spice.TMAX),
+                             "every comparator a cycle", spice.TMAX),
         "warmup": Arrangement(slices.T_FIRST, trims7, every, "the warm-up edge at 0.1 ns (T_FIRST), every "
-                              "comparator a cycle", False, spice.TMAX),
-        "even": Arrangement(slices.T_FIRST, trims7, ~ODD, "comparators 0, 2, 4 and 6 alone, a cycle each", False,
+                              "comparator a cycle", spice.TMAX),
+        "even": Arrangement(slices.T_FIRST, trims7, ~ODD, "comparators 0, 2, 4 and 6 alone, a cycle each",
                             spice.TMAX),
-        "odd": Arrangement(slices.T_FIRST, trims7, ODD, "comparators 1, 3 and 5 alone, a cycle each", False,
-                           spice.TMAX),
-        "probe2": Arrangement(slices.T_FIRST, c2_7, same, "the slice's comparators at their second-probe codes, "
-                              "measured for those whose trim is that code", True, spice.TMAX),
+        "odd": Arrangement(slices.T_FIRST, trims7, ODD, "comparators 1, 3 and 5 alone, a cycle each", spice.TMAX),
     }
 
 
@@ -121,34 +119,31 @@ def ceiling_name(c):
     return f"ceiling_{c * 1e12:g}ps"
 
 
-def plan(trims, c2, ceilings=(), only_ceilings=False):
-    """{name: [one Arrangement a slice]} for the 28 comparators (trims and second-probe codes, 28 each, c = 7*s +
-    i), the first deck first, then the arrangements (all but the first with only_ceilings), then one deck a step
-    ceiling (every comparator a cycle, the warm-up edge at T_FIRST). The empty-arrangement rule (the module's
-    docstring): an arrangement that is not empty by its definition (may_be_empty) with no comparator in a
-    slice, or any arrangement with none in all four slices, raises RecordError."""
-    trims, c2 = np.asarray(trims, int), np.asarray(c2, int)
-    if trims.shape != (N_ALL,) or c2.shape != (N_ALL,):
-        raise RecordError(f"{N_ALL} trims and {N_ALL} second-probe codes are needed")
-    per_slice = [arrangements(trims[7 * s:7 * s + 7], c2[7 * s:7 * s + 7]) for s in range(N_SLICES)]
+def plan(trims, ceilings=(), only_ceilings=False):
+    """{name: [one Arrangement a slice]} for the 28 comparators (the logic's trims, c = 7*s + i), the first deck
+    first, then the arrangements (all but the first with only_ceilings), then one deck a step ceiling (every
+    comparator a cycle, the warm-up edge at T_FIRST). The empty-arrangement rule (check_plan) raises
+    RecordError."""
+    trims = np.asarray(trims, int)
+    if trims.shape != (N_ALL,):
+        raise RecordError(f"{N_ALL} trims are needed")
+    per_slice = [arrangements(trims[7 * s:7 * s + 7]) for s in range(N_SLICES)]
     out = {name: [per_slice[s][name] for s in range(N_SLICES)] for name in per_slice[0]
            if not only_ceilings or name == "first"}
     for c in ceilings:
         out[ceiling_name(c)] = [Arrangement(slices.T_FIRST, np.asarray(trims[7 * s:7 * s + 7]), np.ones(N_COMP, bool),
-                                            f"every comparator a cycle at the step ceiling {c * 1e12:g} ps", False, c)
+                                            f"every comparator a cycle at the step ceiling {c * 1e12:g} ps", c)
                                 for s in range(N_SLICES)]
     check_plan(out)
     return out
 
 
 def check_plan(arr):
-    """The empty-arrangement rule over {name: [Arrangement a slice]} (plan); raises RecordError."""
+    """The empty-arrangement rule over {name: [Arrangement a slice]} (plan): an arrangement with no comparator to
+    measure in a slice raises RecordError."""
     for name, per in arr.items():
-        counts = [int(np.sum(a.measure)) for a in per]
-        if not any(counts):
-            raise RecordError(f"the arrangement {name} has no comparator to measure in any of the {len(per)} slices")
-        for s, (a, n) in enumerate(zip(per, counts)):
-            if n == 0 and not a.may_be_empty:
+        for s, a in enumerate(per):
+            if not np.any(a.measure):
                 raise RecordError(f"the arrangement {name} has no comparator to measure in slice {s}")
 
 
@@ -173,18 +168,14 @@ def largest_differences(thr, names=None):
     return out
 
 
-def slice_differences(thr, name, may_be_empty):
+def slice_differences(thr, name):
     """The largest difference of arrangement `name` from the first, slice by slice (28 thresholds each): a float
-    (V) a slice, or None for a slice where it measured none, which only an arrangement that may be empty by its
-    definition may have (else RecordError)."""
+    (V) a slice; a slice where it measured none raises RecordError."""
     out = []
     for s in range(N_SLICES):
         sl = slice(7 * s, 7 * s + 7)
         if not np.any(np.isfinite(np.asarray(thr[name], float)[sl])):
-            if not may_be_empty:
-                raise RecordError(f"{name}: no comparator measured in slice {s}")
-            out.append(None)
-            continue
+            raise RecordError(f"{name}: no comparator measured in slice {s}")
         out.append(largest_differences({"first": np.asarray(thr["first"], float)[sl],
                                         name: np.asarray(thr[name], float)[sl]})[name])
     return out
@@ -345,7 +336,7 @@ def measure(point_folder, out, corner, jobs=MAX_JOBS, ceilings=(), only_ceilings
         os.remove(os.path.join(out, RECORD))
     prov = provenance.record(out)
     point = read_point(point_folder, corner)
-    arr = plan(point.trims, point.c2, ceilings, only_ceilings)
+    arr = plan(point.trims, ceilings, only_ceilings)
     say(f"{corner}: the point {shown(point_folder)} ({provenance.describe(point.provenance)}), the {point.channel} "
         f"channel, span code {point.span}, slice inputs at {point.vcm:.5f} V; the record from "
         f"{provenance.describe(prov)}")
@@ -365,8 +356,6 @@ def measure(point_folder, out, corner, jobs=MAX_JOBS, ceilings=(), only_ceilings
 
             def one(s, per=per, folder=folder):
                 a = per[s]
-                if not np.any(a.measure):
-                    return np.full(N_COMP, np.nan)
                 lo = 7 * s
                 got, _, _, n = slices.bisect_slice(os.path.join(folder, f"s{s}"), s, a.codes.tolist(), point.span,
                                                    point.thr_t[lo:lo + 7], HALF_V, STEPS, run, alters[s],
@@ -393,10 +382,9 @@ def measure(point_folder, out, corner, jobs=MAX_JOBS, ceilings=(), only_ceilings
     rows = {}
     for name in thr:
         per = arr[name]
-        rows[name] = {"what": per[0].what, "may_be_empty": bool(per[0].may_be_empty),
-                      "measured": [int(np.sum(a.measure)) for a in per], "thresholds_v": nan_list(thr[name]),
+        rows[name] = {"what": per[0].what, "measured": [int(np.sum(a.measure)) for a in per], "thresholds_v": nan_list(thr[name]),
                       "largest_v": diffs.get(name), "cpu_s": cpu[name],
-                      "slices_v": slice_differences(thr, name, per[0].may_be_empty) if name != "first" else None}
+                      "slices_v": slice_differences(thr, name) if name != "first" else None}
     for name in failed:
         rows[name] = {"what": arr[name][0].what, "failed": True, "cpu_s": cpu[name]}
     worst = max(diffs.values())
@@ -417,10 +405,7 @@ def measure(point_folder, out, corner, jobs=MAX_JOBS, ceilings=(), only_ceilings
     for name, d in diffs.items():
         print(f"largest_difference_{name}_mv = {d * 1e3:.3f}")
         for s, v in enumerate(rows[name]["slices_v"]):
-            if v is None:
-                print(f"{name}, slice {s}: {NONE_IN_SLICE} (no comparator's trim is its second probe's code)")
-            else:
-                print(f"largest_difference_{name}_slice{s}_mv = {v * 1e3:.3f}")
+            print(f"largest_difference_{name}_slice{s}_mv = {v * 1e3:.3f}")
     print(f"largest_difference_mv = {worst * 1e3:.3f}")
     print(f"arrangements_run = {len(thr)}")
     print(f"resolution_mv = {2 * HALF_V / 2 ** STEPS * 1e3:.4f}")
@@ -463,7 +448,7 @@ def read_record(folder):
     arr = rec["arrangements"]
     if list(arr)[:1] != ["first"] or any(n.startswith("ceiling_") for n in arr) or rec["failed"]:
         raise RecordError(f"{folder}: not a record of the arrangements (the first deck, then each; no ceiling)")
-    expected = list(arrangements(np.zeros(N_COMP, int), np.zeros(N_COMP, int)))
+    expected = list(arrangements(np.zeros(N_COMP, int)))
     if list(arr) != expected:
         raise RecordError(f"{folder}: the arrangements {list(arr)}, not {expected}")
     for name, row in arr.items():
@@ -473,9 +458,9 @@ def read_record(folder):
                 not isinstance(row.get("largest_v"), (int, float)):
             raise RecordError(f"{folder}: {name}'s differences are garbled")
         for s, v in enumerate(row["slices_v"]):
-            if v is None and not row.get("may_be_empty"):
-                raise RecordError(f"{folder}: {name} measured no comparator in slice {s}, which only an arrangement "
-                                  "empty by its definition may")
+            if not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v):
+                raise RecordError(f"{folder}: {name}'s difference in slice {s} is {v!r}, no number (an arrangement "
+                                  "measures every slice)")
     return rec, prov
 
 
@@ -505,7 +490,7 @@ def page_text(folders, recs, provs):
     tol = recs[0]["tolerance_v"]
     res = recs[0]["resolution_v"]
     lines = [f"# {TITLE}", "",
-             f"Generated by `records/search_record.py page` (`make search-record`) from the record folders "
+             "Generated by `records/search_record.py page` (`make search-record`) from the record folders "
              + ", ".join(f"`{shown(f)}`" for f in folders) + f", made at {provenance.describe(prov)} (each folder's "
              "provenance.json, which the record writes at its start); do not edit by hand. Each corner's record: "
              + "; ".join(f"`{r['command']}`" for r in recs) + " (in turn, at most "
@@ -535,23 +520,23 @@ def page_text(folders, recs, provs):
               f"about the point's threshold at the logic's trims (a resolution of {mv(res, 4)} mV), first in the "
               "first searches' deck (the warm-up edge at 0.3 ns, every comparator a cycle), then in each "
               "arrangement that the lane bench now uses. A difference is the largest |threshold − the first deck's| "
-              "over the comparators that both measured. The second-probe arrangement measures, by its definition, "
-              "only the comparators whose logic trim is their second probe's code (the slice's other comparators "
-              f"at their second-probe codes); a slice with none says \"{NONE_IN_SLICE}\". Schematic (pre-layout, "
-              "nothing extracted).", ""]
+              "over the comparators that both measured. Schematic (pre-layout, nothing extracted).", "",
+              "The record at 280bb3a measured a fifth arrangement, the second-probe codes: the slice's comparators "
+              "at their second-probe codes, measured for those whose trim is that code, the threshold that the lane "
+              "bench's check at the logic's trims then kept for such a comparator whatever its slice's other codes. "
+              "It differed from the first deck by 0.328 / 0.062 / 0.766 mV at tt / ss / ff, over the tolerance at "
+              "ff (the page \"The transistor lane's cost: where the CPU time goes, and the simulation control it "
+              "runs with\", section \"The threshold searches\"). The bench's check since measures every "
+              "comparator of a slice whose codes differ from the second probe's, and keeps the second probe's "
+              "thresholds only for a slice whose seven trims all equal their second-probe codes: there the second "
+              "probe's deck is the deck at the logic's trims (the same codes, every comparator a cycle), which the "
+              "warm-up arrangement measures, so the record measures no second-probe arrangement.", ""]
     lines += ["## The largest difference from the first searches' deck", "",
               "Over the 28 comparators, mV:", "",
               "| Arrangement | " + " | ".join(corners) + " |", "|---|" + "---|" * len(recs)]
     for n in names:
         what = recs[0]["arrangements"][n]["what"]
-        cells = []
-        for r in recs:
-            row = r["arrangements"][n]
-            cell = mv(row["largest_v"])
-            if row.get("may_be_empty"):
-                cell += f" ({sum(row['measured'])} of 28)"
-            cells.append(cell)
-        lines.append(f"| {what} (`{n}`) | " + " | ".join(cells) + " |")
+        lines.append(f"| {what} (`{n}`) | " + " | ".join(mv(r["arrangements"][n]["largest_v"]) for r in recs) + " |")
     lines.append("| **largest** | " + " | ".join(f"**{mv(r['largest_v'])}**" for r in recs) + " |")
     lines.append(f"| within {tol * 1e3:g} mV | " + " | ".join("yes" if r["within"] else "**no**" for r in recs) + " |")
     lines += ["", "CPU seconds of the record's ngspice runs (each run's own, as benchlib/spice.py counts them):", "",
@@ -560,33 +545,31 @@ def page_text(folders, recs, provs):
         lines.append(f"| `{n}` | " + " | ".join(f"{r['arrangements'][n]['cpu_s']:.1f}" for r in recs) + " |")
     lines.append("| **all** | " + " | ".join(f"**{r['cpu_s']:.1f}**" for r in recs) + " |")
     lines += ["", "## Slice by slice", "",
-              "The largest difference over each slice's comparators, mV (the second-probe arrangement: of the "
-              "comparators whose trim is their second probe's code, their number in brackets):", ""]
+              "The largest difference over each slice's comparators, mV:", ""]
     for r in recs:
         lines += [f"{r['corner']}:", "", "| Arrangement | " + " | ".join(f"slice {s}" for s in range(N_SLICES)) + " |",
                   "|---|" + "---|" * N_SLICES]
         for n in names:
-            row = r["arrangements"][n]
-            cells = []
-            for s, v in enumerate(row["slices_v"]):
-                if v is None:
-                    cells.append(NONE_IN_SLICE)
-                else:
-                    cells.append(mv(v) + (f" ({row['measured'][s]} of 7)" if row.get("may_be_empty") else ""))
-            lines.append(f"| `{n}` | " + " | ".join(cells) + " |")
+            lines.append(f"| `{n}` | " + " | ".join(mv(v) for v in r["arrangements"][n]["slices_v"]) + " |")
         lines.append("")
     lines += ["## The points' codes", "",
-              "Each slice's logic trims and second-probe codes (comparators 0 to 6), and how many are equal (the "
-              "comparators that the second-probe arrangement measures):", ""]
+              "Each slice's logic trims and second-probe codes (comparators 0 to 6), how many are equal, and what "
+              "the lane bench's check at the logic's trims does with the slice by its rule (read from these codes, "
+              "not from the bench's run): it keeps the second probe's thresholds of a slice whose seven are equal "
+              "(the same deck) and measures every comparator of any other:", ""]
     for r in recs:
         p = r["point"]
         lines += [f"{r['corner']} (span code {p['span_code']}):", "",
-                  "| Slice | The logic's trims | The second probe's codes | Equal |", "|---|---|---|---|"]
+                  "| Slice | The logic's trims | The second probe's codes | Equal | The check at the logic's trims |",
+                  "|---|---|---|---|---|"]
+        whole = 0
         for s in range(N_SLICES):
             t, c = p["trims"][7 * s:7 * s + 7], p["c2"][7 * s:7 * s + 7]
-            lines.append(f"| {s} | {' '.join(map(str, t))} | {' '.join(map(str, c))} | "
-                         f"{sum(a == b for a, b in zip(t, c))} of 7 |")
-        lines.append("")
+            equal = sum(a == b for a, b in zip(t, c))
+            whole += equal == N_COMP
+            lines.append(f"| {s} | {' '.join(map(str, t))} | {' '.join(map(str, c))} | {equal} of 7 | "
+                         + ("keeps the second probe's 7" if equal == N_COMP else "measures all 7") + " |")
+        lines += ["", f"{whole} of {N_SLICES} slices kept whole at {r['corner']}.", ""]
     over = [r for r in recs if not r["within"]]
     lines += ["## The verdict", ""]
     if over:

@@ -17,51 +17,64 @@ FIRST = np.array([-0.2, -0.1, 0.0, 0.05, 0.1, 0.15, 0.2])
 
 
 def test_the_arrangements_start_with_the_first_searches_deck():
-    trims, c2 = [-12, 7, 2, -3, 3, -1, -11], [-12, 7, 2, -3, 3, -1, -12]
-    arr = sr.arrangements(trims, c2)
-    assert list(arr) == ["first", "warmup", "even", "odd", "probe2"]
+    trims = [-12, 7, 2, -3, 3, -1, -11]
+    arr = sr.arrangements(trims)
+    assert list(arr) == ["first", "warmup", "even", "odd"]
     assert arr["first"].t_first == pytest.approx(0.3e-9)
     assert arr["warmup"].t_first == slices.T_FIRST and slices.T_FIRST < 0.3e-9
+    assert arr["first"].measure.all() and arr["warmup"].measure.all()
     assert arr["even"].measure.tolist() == [True, False, True, False, True, False, True]
     assert (arr["even"].measure ^ arr["odd"].measure).all()
-    assert arr["probe2"].codes.tolist() == c2 and arr["probe2"].measure.tolist() == [True] * 6 + [False]
-    assert arr["first"].codes.tolist() == trims and arr["even"].codes.tolist() == trims
-    # only the second-probe arrangement may be empty, by its definition
-    assert [a.may_be_empty for a in arr.values()] == [False, False, False, False, True]
+    assert all(a.codes.tolist() == trims for a in arr.values())          # every arrangement at the logic's trims
+    for bad in (trims[:6], trims + [0]):
+        with pytest.raises(sr.RecordError):
+            sr.arrangements(bad)
 
 
-def codes28(equal_in):
-    """Trims and second-probe codes of 28 comparators whose codes are equal only in the slices `equal_in` (there
-    for comparators 0 and 3)."""
+def codes28(whole):
+    """Trims and second-probe codes of 28 comparators: in the slices `whole` all seven codes equal, in the others
+    only comparators 0 and 3 (the rest one code off)."""
     trims = np.arange(-14, 14)
     c2 = trims + 1
-    for s in equal_in:
+    for s in range(4):
         c2[7 * s] = trims[7 * s]
         c2[7 * s + 3] = trims[7 * s + 3]
+    for s in whole:
+        c2[7 * s:7 * s + 7] = trims[7 * s:7 * s + 7]
     return trims, c2
 
 
-def test_the_second_probe_arrangement_may_be_empty_in_a_slice_but_not_in_all():
-    arr = sr.plan(*codes28([0, 2]))
-    assert [int(np.sum(a.measure)) for a in arr["probe2"]] == [2, 0, 2, 0]
-    assert all(int(np.sum(a.measure)) == 7 for a in arr["first"])
-    with pytest.raises(sr.RecordError, match="probe2 has no comparator to measure in any"):
-        sr.plan(*codes28([]))
+def test_a_plan_has_exactly_the_four_arrangements_in_every_slice_at_the_logics_trims():
+    trims, _ = codes28([2])
+    arr = sr.plan(trims)
+    assert list(arr) == ["first", "warmup", "even", "odd"]
+    assert all(len(per) == 4 for per in arr.values())
+    assert [[int(np.sum(a.measure)) for a in arr[n]] for n in arr] == [[7] * 4, [7] * 4, [4] * 4, [3] * 4]
+    for s in range(4):
+        assert all(arr[n][s].codes.tolist() == trims[7 * s:7 * s + 7].tolist() for n in arr)
+    ceil = sr.plan(trims, ceilings=(3e-12,))
+    assert list(ceil) == ["first", "warmup", "even", "odd", "ceiling_3ps"]
+    assert all(a.ceiling == 3e-12 and a.measure.all() and a.t_first == slices.T_FIRST for a in ceil["ceiling_3ps"])
+    assert list(sr.plan(trims, ceilings=(3e-12,), only_ceilings=True)) == ["first", "ceiling_3ps"]
+    for bad in (trims[:27], np.zeros((4, 7), int)):
+        with pytest.raises(sr.RecordError):
+            sr.plan(bad)
 
 
-def test_an_arrangement_empty_against_its_definition_fails():
-    arr = sr.plan(*codes28([0, 1, 2, 3]))
-    arr["odd"][2] = arr["odd"][2]._replace(measure=np.zeros(7, bool))
-    with pytest.raises(sr.RecordError, match="odd has no comparator to measure in slice 2"):
+@pytest.mark.parametrize("name, s", [("odd", 2), ("first", 0), ("even", 3)])
+def test_an_arrangement_empty_in_one_slice_fails(name, s):
+    arr = sr.plan(codes28([])[0])
+    sr.check_plan(arr)
+    arr[name][s] = arr[name][s]._replace(measure=np.zeros(7, bool))
+    with pytest.raises(sr.RecordError, match=f"{name} has no comparator to measure in slice {s}"):
         sr.check_plan(arr)
-    thr = {"first": np.tile(FIRST, 4), "odd": np.tile(FIRST, 4), "probe2": np.tile(FIRST, 4)}
-    thr["odd"][14:21] = np.nan
-    thr["probe2"][7:14] = np.nan
-    thr["probe2"][3] += 0.0002
-    with pytest.raises(sr.RecordError, match="slice 2"):
-        sr.slice_differences(thr, "odd", may_be_empty=False)
-    got = sr.slice_differences(thr, "probe2", may_be_empty=True)
-    assert got[1] is None and got[0] == pytest.approx(0.0002) and got[2] == got[3] == 0.0
+    thr = {"first": np.tile(FIRST, 4), "odd": np.tile(FIRST, 4)}
+    thr["odd"][16] += 0.0002                      # slice 2, comparator 2: the first above
+    thr["odd"][8] -= 0.0004                       # slice 1, comparator 1: below, the larger
+    assert sr.slice_differences(thr, "odd") == pytest.approx([0.0, 0.0004, 0.0002, 0.0])
+    thr["odd"][7 * s:7 * s + 7] = np.nan
+    with pytest.raises(sr.RecordError, match=f"slice {s}"):
+        sr.slice_differences(thr, "odd")
 
 
 def test_the_largest_difference_is_over_the_comparators_both_measured_in_either_order():
@@ -205,11 +218,10 @@ def test_the_record_searches_every_slice_of_each_arrangement_in_its_own_folder(t
     rec = sr.measure(str(point), str(out), "tt", jobs=2, argv=["measure", "x/point", "x/out", "--corner", "tt"])
     assert (sr.slices.T_FIRST, sr.spice.TMAX) == (t_first, tmax)          # the globals put back
     assert max(seen) <= 2                                                 # at most --jobs ngspice runs at a time
-    names = ["first", "warmup", "even", "odd", "probe2"]
-    # every slice of every arrangement, but probe2's slices 1 and 2 (no trim is its second probe's code there)
+    names = ["first", "warmup", "even", "odd"]
+    # every slice of every arrangement, once, at the logic's trims, whichever slices' codes equal the second probe's
     got = sorted((c["name"], c["s"]) for c in calls)
-    want = sorted([(n, s) for n in names[:4] for s in range(4)] + [("probe2", 0), ("probe2", 3)])
-    assert got == want
+    assert got == sorted((n, s) for n in names for s in range(4))
     for c in calls:
         assert c["folder"] == os.path.join(str(out), c["name"], f"s{c['s']}")
         assert c["alters"] == [f"alter s{c['s']}"] and c["span"] == 3
@@ -219,16 +231,18 @@ def test_the_record_searches_every_slice_of_each_arrangement_in_its_own_folder(t
         assert (run.seed, run.sigma, run.vcm, run.vdd, run.cells_text) == (7001, 0.015, 0.5, 0.7, "* cells\n")
         assert run.prelude == f".include {point / 'header.spice'}\n.include {point / 'cells.spice'}\n"
         lo = 7 * c["s"]
-        want_codes = c2[lo:lo + 7] if c["name"] == "probe2" else trims[lo:lo + 7]
-        assert c["codes"] == list(want_codes)
+        assert c["codes"] == list(trims[lo:lo + 7])
+        assert c["measure"].tolist() == sr.arrangements(trims[lo:lo + 7])[c["name"]].measure.tolist()
     text = capsys.readouterr().out
     assert "largest_difference_odd_mv = 0.200" in text and "largest_difference_mv = 0.200" in text
     assert "largest_difference_odd_slice2_mv = 0.200" in text and "largest_difference_odd_slice1_mv = 0.000" in text
-    assert "probe2, slice 1: none in this slice" in text and "probe2, slice 2: none in this slice" in text
+    assert "none in this slice" not in text
     saved = json.loads((out / "record.json").read_text())
     assert saved == json.loads(json.dumps(rec))
-    assert saved["arrangements"]["probe2"]["slices_v"] == [0.0, None, None, 0.0]
-    assert saved["arrangements"]["probe2"]["measured"] == [2, 0, 0, 2]
+    assert list(saved["arrangements"]) == names
+    assert saved["arrangements"]["odd"]["slices_v"] == pytest.approx([0.0, 0.0, 0.0002, 0.0])
+    assert [saved["arrangements"][n]["measured"] for n in names] == [[7] * 4, [7] * 4, [4] * 4, [3] * 4]
+    assert saved["point"]["c2"] == c2.tolist() and saved["point"]["trims"] == trims.tolist()
     assert saved["point"]["commit"] == "abc1234" and saved["provenance"] == {"commit": "def5678", "dirty": False}
     assert saved["within"] and saved["command"] == "records/search_record.py measure x/point x/out --corner tt"
     assert json.loads((out / "provenance.json").read_text())["commit"] == "def5678"
@@ -252,19 +266,21 @@ def test_a_record_fails_before_any_search_on_a_wrong_point(tmp_path, monkeypatch
     with pytest.raises(sr.RecordError):
         sr.measure(str(tmp_path / "missing"), str(tmp_path / "out2"), "tt")
     trims, c2 = codes28([])
-    write_point(tmp_path / "q", trims=trims, c2=c2)             # probe2 empty in every slice
-    with pytest.raises(sr.RecordError, match="any of the 4 slices"):
+    write_point(tmp_path / "q", trims=trims, c2=c2)
+    monkeypatch.setattr(sr, "ODD", np.zeros(7, bool))           # the odd arrangement with no comparator
+    with pytest.raises(sr.RecordError, match="odd has no comparator to measure in slice 0"):
         sr.measure(str(tmp_path / "q"), str(tmp_path / "out3"), "tt")
     assert calls == [] and not (tmp_path / "out3" / "record.json").exists()
 
 
 def make_records(tmp_path, monkeypatch, over=None, dirty_point=None):
-    """Three record folders (tt, ss, ff) from fake searches: slice 1 has no trim equal to its second probe's
-    code; `over`: (corner, arrangement) differing by 0.7 mV; `dirty_point`: a corner whose point is dirty."""
+    """Three record folders (tt, ss, ff) from fake searches: slice 2's seven trims equal its second probe's
+    codes, the other slices' two of seven; `over`: (corner, arrangement) differing by 0.7 mV; `dirty_point`: a
+    corner whose point is dirty."""
     folders = []
     for k, corner in enumerate(("tt", "ss", "ff")):
         point = tmp_path / f"point_{corner}"
-        trims, c2 = codes28([0, 2, 3])
+        trims, c2 = codes28([2])
         write_point(point, corner=corner, trims=trims, c2=c2,
                     prov=dict(CLEAN, dirty=True) if corner == dirty_point else CLEAN)
 
@@ -299,13 +315,14 @@ def test_the_page_holds_each_corners_rows(tmp_path, monkeypatch):
     assert warm.endswith("| 0.010 | 0.020 | 0.030 |")
     odd = next(ln for ln in lines if "(`odd`)" in ln)
     assert odd.endswith("| 0.030 | 0.030 | 0.030 |")
-    probe2 = next(ln for ln in lines if "(`probe2`)" in ln)
-    assert probe2.endswith("| 0.000 (6 of 28) | 0.000 (6 of 28) | 0.000 (6 of 28) |")
+    table = [ln for ln in lines if ln.startswith("| ") and ln.endswith(" |") and ln.count(" | ") == 3 and "(`" in ln]
+    assert [ln.split("(`")[-1].split("`)")[0] for ln in table] == ["warmup", "even", "odd"]
     assert rows["| **largest**"].endswith("| **0.030** | **0.030** | **0.030** |")
     assert rows["| within 0.5 mV"].endswith("| yes | yes | yes |")
-    slice_rows = [ln for ln in lines if ln.startswith("| `probe2` |") and ln.count(" | ") == 4]   # a slice a column
-    assert len(slice_rows) == 3 and all("| none in this slice |" in ln for ln in slice_rows)
-    assert slice_rows[0] == "| `probe2` | 0.000 (2 of 7) | none in this slice | 0.000 (2 of 7) | 0.000 (2 of 7) |"
+    assert "probe2" not in text and "none in this slice" not in text and " of 28)" not in text
+    warm_slices = [ln for ln in lines if ln.startswith("| `warmup` |") and ln.count(" | ") == 4]   # a slice a column
+    assert warm_slices == ["| `warmup` | 0.010 | 0.010 | 0.010 | 0.010 |", "| `warmup` | 0.020 | 0.020 | 0.020 | 0.020 |",
+                           "| `warmup` | 0.030 | 0.030 | 0.030 | 0.030 |"]
     odd_slices = [ln for ln in lines if ln.startswith("| `odd` |") and ln.count(" | ") == 4]
     cpu = [ln for ln in lines if ln.startswith("| `odd` |") and ln.count(" | ") == 3]
     assert len(cpu) == 1 and cpu[0] == "| `odd` | 0.0 | 0.0 | 0.0 |"            # no ngspice run: no CPU second
@@ -316,7 +333,15 @@ def test_the_page_holds_each_corners_rows(tmp_path, monkeypatch):
     assert "**from a tree with uncommitted changes**" in point_rows[1]
     assert "measurement-only mode" in point_rows[0] and "`out_cm_v`" in point_rows[0]
     assert "The lane point at ss comes from a tree with uncommitted changes" in text
-    assert "| 1 | -7 -6 -5 -4 -3 -2 -1 | -6 -5 -4 -3 -2 -1 0 | 0 of 7 |" in text
+    assert text.count("| 1 | -7 -6 -5 -4 -3 -2 -1 | -7 -5 -4 -4 -2 -1 0 | 2 of 7 | measures all 7 |") == 3
+    assert text.count("| 2 | 0 1 2 3 4 5 6 | 0 1 2 3 4 5 6 | 7 of 7 | keeps the second probe's 7 |") == 3
+    assert "1 of 4 slices kept whole at tt." in text and "1 of 4 slices kept whole at ff." in text
+    # the fifth arrangement of the record at 280bb3a, and the bench's check since, in the page's words
+    said = " ".join(lines)
+    assert "The record at 280bb3a measured a fifth arrangement, the second-probe codes" in said
+    assert "0.328 / 0.062 / 0.766 mV at tt / ss / ff, over the tolerance at ff" in said
+    assert "section \"The threshold searches\"" in said
+    assert "measures every comparator of a slice whose codes differ from the second probe's" in said
     assert "Every arrangement lies within 0.5 mV" in text
     assert "/tmp" not in text and str(tmp_path) not in text
 
@@ -334,7 +359,7 @@ def test_the_page_says_a_record_over_the_tolerance_and_fails(tmp_path, monkeypat
 def test_a_missing_or_garbled_record_writes_no_page(tmp_path, monkeypatch):
     folders = make_records(tmp_path, monkeypatch)
     doc = tmp_path / "search_record.md"
-    for bad in ("no_record", "no_provenance", "other_tree", "garbled", "twice", "empty_slice"):
+    for bad in ("no_record", "no_provenance", "other_tree", "garbled", "twice", "empty_slice", "probe2", "nan"):
         work = tmp_path / bad
         import shutil
         copies = []
@@ -363,6 +388,17 @@ def test_a_missing_or_garbled_record_writes_no_page(tmp_path, monkeypatch):
             r = os.path.join(copies[0], "record.json")
             rec = json.loads(open(r).read())
             rec["arrangements"]["odd"]["slices_v"][1] = None
+            open(r, "w").write(json.dumps(rec))
+        elif bad == "probe2":                       # a record as at 280bb3a: its fifth arrangement, empty in a slice
+            r = os.path.join(copies[1], "record.json")
+            rec = json.loads(open(r).read())
+            rec["arrangements"]["probe2"] = dict(rec["arrangements"]["odd"], may_be_empty=True,
+                                                 slices_v=[0.0, None, 0.0, 0.0], measured=[2, 0, 7, 2])
+            open(r, "w").write(json.dumps(rec))
+        elif bad == "nan":
+            r = os.path.join(copies[2], "record.json")
+            rec = json.loads(open(r).read())
+            rec["arrangements"]["even"]["slices_v"][3] = "0.0"
             open(r, "w").write(json.dumps(rec))
         with pytest.raises(sr.RecordError):
             sr.page(copies, str(doc))
