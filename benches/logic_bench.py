@@ -42,7 +42,8 @@ It runs, in this order, and counts every failed check:
 It prints on stdout exactly the figures below as `name = number` (progress on stderr), and exits non-zero
 when any part could not run (a part that can't run is never counted as passed):
   failures, closed_loop_bit_errors, closed_loop_bits_checked, cal_unreachable_flagged,
-  unknown_outputs_after_reset, reset_test_steps, reset_test_steps_visited, reset_test_passes_done,
+  unknown_outputs_after_reset, output_bits (the output bits that the reset test watched: its own count, which
+  must be OUTPUT_BITS), reset_test_steps, reset_test_steps_visited, reset_test_passes_done,
   reset_verilator_seeds, reset_output_differences, reset_test_cpu_s, cpu_s
 (reset_test_passes_done: the passes of Icarus's run that ended in train_done without failure, of 2;
 reset_test_cpu_s: the CPU seconds of the reset test's builds and runs, Icarus and Verilator.)
@@ -540,6 +541,7 @@ def main(argv=None):
     print(f"closed_loop_bits_checked = {int(res['bits_checked'])}")
     print(f"cal_unreachable_flagged = {flagged}")
     print(f"unknown_outputs_after_reset = {reset['unknown']}")
+    print(f"output_bits = {OUTPUT_BITS}")     # the reset test's own count, checked equal in run_reset_test
     print(f"reset_test_steps = {RESET_STEPS}")
     print(f"reset_test_steps_visited = {reset['steps_visited']}")
     print(f"reset_test_passes_done = {reset['passes_done']}")

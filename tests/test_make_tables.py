@@ -505,3 +505,16 @@ def test_a_readme_without_its_markers_fails(case):
     readme = case / "README.md"
     readme.write_text(readme.read_text().replace(mt.markers(mt.README_SECTION)[1], ""))
     assert "results table" in unchanged(case)
+
+
+def test_every_logic_figure_the_datasheet_reads_is_one_the_logic_bench_prints():
+    """logic_doc's figures (f['NAME']) against the `NAME = ` lines that benches/logic_bench.py's main prints: a
+    figure the bench stopped printing (as output_bits once did, when the reset test's own output left the
+    bench's log) fails here, not in `make docs` after a sign-off run."""
+    import inspect
+    import re
+    read = set(re.findall(r"f\['(\w+)'\]", inspect.getsource(mt.logic_doc)))
+    with open(os.path.join(ROOT, "benches", "logic_bench.py")) as fh:
+        printed = set(re.findall(r'print\(f"(\w+) = ', fh.read()))
+    assert {"unknown_outputs_after_reset", "output_bits", "failures"} <= read
+    assert read <= printed, sorted(read - printed)
