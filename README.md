@@ -227,8 +227,10 @@ Every part that the specification names is built. Open, none of them a row of th
 - `make lane-long` (1 152 bits a corner) has not been run with the calibration at the references.
 - The lane bench's threshold searches took 1 076 / 1 069 / 1 185 CPU s at tt / ss / ff in the sign-off run at
   b1d7b22, above the 1 000 a corner aimed at, and 819 / 807 / 914 with the same searches in the sign-off run at
-  6d89ab3 (`bash .ci/run` on a clean clone, a quieter machine): the aim depends on the machine's load, so the
-  design-failure note "The lane bench's threshold searches: above 1 000 CPU seconds a corner" stays open.
+  6d89ab3 (`bash .ci/run` on a clean clone, a quieter machine): the aim depends on the machine's load. Since the
+  check measures whole slices (all 28 thresholds at the logic's trims, about 100 CPU s more a corner) they took
+  1 047 / 1 040 / 1 159 in the sign-off run at 45481d5, so the design-failure note "The lane bench's threshold
+  searches: above 1 000 CPU seconds a corner" stays open.
 
 The design-failure notes whose status is open, and the listed misses of the project's own tests, are in the
 failure index (`docs/failures/README.md`).

@@ -6,6 +6,58 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 45481d5 (2026-12-22): the design review's repairs: a hold check that checks, a reset test through every step, tests that bite, the lane bench's records
+
+CI's sign-off run at 45481d5 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME, nothing else on the machine): **SIGNOFF PASS** with the release bars, 26 of 26 items in 1 935 s, the
+four planted faults caught in 229 s; `.ci/run` 2 297 s (38 minutes) on 8 cores, its own tests 1 145 passed and 6
+listed misses (strict xfail); `signoff/pending` empty. The run before it, at 4b16f95 (the same circuits, lane,
+model and flow code; its logic bench did not print `output_bits`, which the datasheet's logic table reads, so
+`make docs` stopped on it), passed the same way in 2 183 s, and the pages made from it with that one line added
+to a scratch copy of its log equal this run's in every figure but CPU and wall seconds. No circuit, row or limit
+changed. Against the sign-off run at 6d89ab3 (the pages that `make docs` wrote from each run, compared line by
+line), what moved:
+
+- The lane bench's trim scale is measured only over a nominal shift of 15 mV (`SCALE_MIN_SHIFT_V`, 4 mV
+  before: a ±1.5 mV error of the code-0 search was up to 37 % of a scale there); below it the model keeps the
+  first probe's scale or the comparator bench's curve and still passes through the second probe's threshold.
+  Two of the logic's trims moved, each by one code: slice 0's comparator 2 at tt (+2 to +1, its trimmed error
+  +2.52 to −3.72 mV) and at ss (+1 to 0, +3.11 to −3.38 mV), both to the other side of their half step; none at
+  ff. The smallest trim scales: 0.939 to 0.982 at tt, 0.810 to 0.929 at ss, ff unchanged (0.836).
+- The check at the logic's trims measures every comparator of a slice in which any trim differs from its second
+  probe's code (`slices_to_check`): the threshold searches' record at 280bb3a found a neighbour's code moving a
+  kept second-probe threshold by 0.766 mV at ff (the design-failure note "The lane bench's check kept
+  second-probe thresholds beside a changed neighbour"). No slice had all seven trims at their second-probe
+  codes, so the check measured all 28 at every corner (`trimmed_checked` 28, from 15 / 16 / 16 at tt / ss / ff
+  at 6d89ab3) at its 1 mV; the thresholds it measured where the second probe's had stood moved by
+  about half a millivolt each (the two resolutions' bins). The row offset_trimmed: 7.527 / 3.109 / 4.506 mV at
+  6d89ab3, 7.527 / 3.453 / 4.506 mV here (ss: slice 1's comparator 4, −2.82 to −3.45 mV, measured now where the
+  second probe's threshold stood); trimmed rms 2.77 / 1.35 / 2.19 to 2.83 / 1.50 / 2.20 mV. Bit errors 0 of 384
+  at every corner, as before; span, phase code, taps and training symbols unchanged.
+- New figures, printed beside the old: the lane's `worst_trimmed_bound_mv` (the largest trimmed error plus half
+  of that threshold's final bracket) 8.027 / 3.953 / 5.006 mV at tt / ss / ff; the flow's `ksel_hold_slack_slow_ns` /
+  `_fast_ns`, the calibration's select path's hold slack, now checked against the capture edge at the launch
+  (`-hold -end 1`): +379.2 / +246.4 ps at the slow / fast corner (the old constraint checked it 1.5 ns before the launch edge); the logic bench's
+  reset test through every step (`reset_test_steps_visited` 9 of 9, 2 passes to train_done) in Icarus and in
+  Verilator at 8 seeds with `--x-initial unique` (`reset_output_differences` 0). The flow's row figures are
+  those of 6d89ab3: 0 violations, setup +125.8 / +231.3 ps, hold +67.4 / +27.6 ps, 26 544 cells.
+- CPU: the searches (code 0, the probes and the check) took 1 047.1 / 1 040.3 / 1 159.1 CPU s at tt / ss / ff (818.7 / 807.1 /
+  914.2 at 6d89ab3), the check about 100 CPU s a corner more for its twelve more thresholds; the note "The lane
+  bench's threshold searches: above 1 000 CPU seconds a corner" stays open.
+- The logic: `SETTLE_K >= 2` checked at elaboration (Icarus, Verilator, Yosys), a simulation-only assertion that
+  ksel changes only on entry to a comparator's settle step or to 0 outside the run (armed after the block's first
+  reset: the note "Logic: the calibration's ksel assertion fired before the first reset in Verilator"); planted
+  test patches for a SETTLE_K of 1, a ksel change off the settle entry, the sequencer's scan runs not cleared and
+  the checker locking before priming, each applied to a copy; the calibration's top test drives the other
+  comparators' bits with the complement, a block test of the capture stage's raw word for every k and slot with
+  a mid-word ksel change, the training's step word counts asserted to ±1 word.
+- Records: `make reset-span` (the page "The reset span's comparators in the RTL's training": at seed 7001 no
+  setting differs at any corner, so the sign-off run measures the settled span alone; at seed 7008 the phase code
+  at ff moves from −4 to −3) and `make search-record` (the page "The threshold searches' record: each
+  arrangement against the first searches' deck", all four slices, its own provenance, the point's channel's own
+  common mode), each page committed with its generator; the datasheet's and offsets page's limits read from the
+  sign-off configuration.
+
 ## 6d89ab3 (2026-12-22): the benches in rooms, one home for each constant, a front page to start from
 
 CI's sign-off run at 6d89ab3 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an

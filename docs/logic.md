@@ -403,12 +403,13 @@ runs, never skipped.
    checker's lock before its state is loaded (`tests/faults/prbs7_lock_before_priming.patch`: no unknown
    output, but Icarus's checker never locks and every output bit differs from the seeds', which train).
 
-The reset test of part 4 as it stands, in a run of the same bench (`signoff sim signoff/idryx.toml logic
---corner tt`, on the uncommitted tree that brought it in): `unknown_outputs_after_reset` 0,
-`reset_test_steps_visited` 9 of 9, `reset_test_passes_done` 2 (pass 1 at span code 1, pass 2 at the forced
-span 2; 0 errors in 2 144 bits after each train_done), `reset_verilator_seeds` 8, `reset_output_differences`
-0; the reset test took 19.9 CPU s (Icarus about 5, the Verilator build about 15, each seed about 0.15) of the
-bench's 141, where the earlier reset test took about 5.
+The reset test of part 4 as it stands, in the sign-off run of `bash .ci/run` on a clean clone of 45481d5 (the
+logic bench, RTL): `unknown_outputs_after_reset` 0 of `output_bits` 207, `reset_test_steps_visited` 9 of 9,
+`reset_test_passes_done` 2, `reset_verilator_seeds` 8, `reset_output_differences` 0; the reset test took 20.9
+CPU s of the bench's 171.6. In a run of the same bench on the tree that brought it in (`signoff sim
+signoff/idryx.toml logic --corner tt`, not committed then): pass 1 at span code 1, pass 2 at the forced span 2,
+0 errors in 2 144 bits after each train_done; of the reset test's 19.9 CPU s, Icarus about 5, the Verilator
+build about 15, each seed about 0.15, where the earlier reset test took about 5.
 
 Figures of one run (`signoff sim signoff/idryx.toml logic --out build/logic` at commit 6959217, which runs
 `.venv/bin/python benches/logic_bench.py`; RTL with the calibration at each comparator's reference, model

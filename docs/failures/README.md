@@ -120,7 +120,7 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 |---|---|---|---|---|
 | [bench-deck-title-line.md](bench-deck-title-line.md) | Bench decks: the licence line above the title left five decks with an empty netlist | bench decks | fixed | the SPDX comment above five decks' title lines made ngspice read each title as a netlist line; the title first again |
 | [release-flow-time-out.md](release-flow-time-out.md) | The first release run: the flow bench timed out beside other simulations | flow bench, release | fixed (in how the release is run) | the release at 15aa69a failed only by the flow bench's 100-minute time-out, the router slowed by other sessions' simulations; the release bars now in CI's own sign-off phase |
-| [lane-search-cpu.md](lane-search-cpu.md) | The lane bench's threshold searches: above 1 000 CPU seconds a corner | lane bench, slice decks | open: 1 069 to 1 185 CPU s a corner at b1d7b22, 807 to 914 at 6d89ab3 on a quieter machine (from 1 348 / 1 362 / 2 809) | the span in use only, each threshold once at the resolution its use needs, cycles only for the comparators searched, one probe where the curve holds; the deck within 0.08 mV of the first searches' on slice 0, but 0.766 mV at ff over all four slices (the check since measures whole slices), and the worst trimmed errors moved by up to −2.9 mV as the trims moved; a larger step ceiling and coarser searches did not help |
+| [lane-search-cpu.md](lane-search-cpu.md) | The lane bench's threshold searches: above 1 000 CPU seconds a corner | lane bench, slice decks | open: 1 069 to 1 185 CPU s a corner at b1d7b22, 807 to 914 at 6d89ab3 on a quieter machine, 1 040 to 1 159 at 45481d5 with the check measuring all 28 (from 1 348 / 1 362 / 2 809) | the span in use only, each threshold once at the resolution its use needs, cycles only for the comparators searched, one probe where the curve holds; the deck within 0.08 mV of the first searches' on slice 0, but 0.766 mV at ff over all four slices (the check since measures whole slices), and the worst trimmed errors moved by up to −2.9 mV as the trims moved; a larger step ceiling and coarser searches did not help |
 | [lane-check-kept-probe2.md](lane-check-kept-probe2.md) | The lane bench's check kept second-probe thresholds beside a changed neighbour | lane bench, slice decks | fixed: the check measures every comparator of a slice in which any trim differs from its second probe's code | the threshold searches' record at 280bb3a: a neighbour's code moved a kept threshold by 0.766 mV at ff (slice 3), over the record's half millivolt |
 
 ## Logic and flow (added after the index above was labelled)

@@ -8,7 +8,12 @@ attempt 4's, now in the bench. All schematic (pre-layout, nothing extracted), se
 The same searches (the code moved between files since, no search changed) took 818.7 / 807.1 / 914.2 CPU s in
 the sign-off run of `bash .ci/run` on a clean clone of 6d89ab3, on a quieter machine: within the aim in that run,
 above it in the run at b1d7b22, so the figure depends on the load and the note stays open until it is met with
-margin.
+margin. Since the check measures every comparator of a slice in which any trim differs from its second probe's
+code (28 thresholds where it measured 15 / 16 / 16 at 6d89ab3: the note "The lane bench's check kept second-probe
+thresholds beside a changed neighbour"), its share grew from about 100 to about 210 CPU s a corner: the searches
+took 350.7 + 475.2 + 221.2 = 1 047.1 / 352.1 + 476.5 + 211.7 = 1 040.3 / 362.2 + 578.2 + 218.7 = 1 159.1 CPU s at
+tt / ss / ff in the sign-off run of `bash .ci/run` on a clean clone of 45481d5 (load about 15 to 28 on 8 cores
+while it ran), and 972.9 / 965.8 / 1 081.9 in that of 4b16f95, the same lane code.
 
 **The aim and the start.** Each search within 1 000 CPU s a corner, each threshold measured once at the resolution
 that its use needs, and a new measurement only beside a record that it agrees with the old one on one slice at
