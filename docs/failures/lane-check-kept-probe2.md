@@ -2,9 +2,11 @@
 
 **Status.** Fixed in the bench (`benches/references.py`, `slices_to_check`): the check at the logic's trims
 measures every comparator of a slice in which any trim differs from its second probe's code; only a slice whose
-seven trims are all their second-probe codes keeps the second probe's thresholds, measured in the same deck. The
-lane's figures with the fix are those of the sign-off run that follows it (the changelog names it); the
-threshold searches' record (`make search-record`) is to be run again on that run's lane points.
+seven trims are all their second-probe codes keeps the second probe's thresholds, measured in the same deck. In
+the sign-off run of `bash .ci/run` on a clean clone of 45481d5 (schematic, seed 7001, long channel) the check
+measured all 28 at every corner; the row offset_trimmed 7.527 / 3.453 / 4.506 mV at tt / ss / ff (7.527 / 3.109 /
+4.506 at 6d89ab3, where the check kept 13 / 12 / 12 second-probe thresholds; the changelog's entry for 45481d5),
+0 bit errors at every corner.
 
 **Seen.** The page "The threshold searches' record: each arrangement against the first searches' deck" (`make
 search-record` at 280bb3a, the tree clean, on lane points of the bench's measurement-only mode at tt, ss and ff;
@@ -22,5 +24,6 @@ neighbours' kickback) was not measured.
 
 **Fix.** A slice is kept whole or measured whole: the kept thresholds come from the deck that the logic's trims
 make. In the runs at this point no slice had all seven trims at their second-probe codes (at 280bb3a 4, 4, 3, 1 /
-3, 3, 3, 2 / 6, 1, 1, 4 of 7 a slice at tt / ss / ff), so the check measures all 28: about twelve more
-thresholds a corner at the check's 1 mV, of order 100 CPU s more a corner.
+3, 3, 3, 2 / 6, 1, 1, 4 of 7 a slice at tt / ss / ff), so the check measures all 28: twelve or thirteen more
+thresholds a corner at the check's 1 mV, its CPU seconds 211.7 to 221.2 a corner in the run at 45481d5 against
+about 100 before.
