@@ -330,6 +330,12 @@ not hold on that corner; why they move it was not measured. The tolerance stays 
 bench, not the record: the check now measures every comparator of a slice in which any code differs from its
 second probe's (the table above), so no threshold is taken from a deck at other codes, and the record has no
 second-probe arrangement left to compare.
+
+Its run at 45481d5 (`make search-record` on a clean clone of 45481d5, the lane points of that clone's sign-off run
+of `bash .ci/run`, the record's tree and the points' the same clean commit, the machine otherwise idle), the
+three arrangements left, over all 28 comparators, mV: 0.031 / 0.047 / 0.047 for the warm-up edge, 0.031 / 0.047 /
+0.047 for comparators 0, 2, 4 and 6 alone, 0.031 / 0.109 / 0.078 for 1, 3 and 5 alone, at tt / ss / ff: the
+largest 0.031 / 0.109 / 0.078, each within the half millivolt. CPU seconds 1 127.0 / 1 035.5 / 1 272.6.
 The record's CPU seconds: 1 418.0 / 1 260.3 / 1 344.3 (every ngspice run of the record at the corner, four at a
 time, on a machine shared with other runs).
 

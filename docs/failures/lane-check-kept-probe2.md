@@ -6,7 +6,9 @@ seven trims are all their second-probe codes keeps the second probe's thresholds
 the sign-off run of `bash .ci/run` on a clean clone of 45481d5 (schematic, seed 7001, long channel) the check
 measured all 28 at every corner; the row offset_trimmed 7.527 / 3.453 / 4.506 mV at tt / ss / ff (7.527 / 3.109 /
 4.506 at 6d89ab3, where the check kept 13 / 12 / 12 second-probe thresholds; the changelog's entry for 45481d5),
-0 bit errors at every corner.
+0 bit errors at every corner. The record run again on that run's lane points (`make search-record`, the page
+"The threshold searches' record: each arrangement against the first searches' deck", which no longer holds the
+second-probe arrangement): every arrangement left within 0.109 mV of the first searches' deck.
 
 **Seen.** The page "The threshold searches' record: each arrangement against the first searches' deck" (`make
 search-record` at 280bb3a, the tree clean, on lane points of the bench's measurement-only mode at tt, ss and ff;
