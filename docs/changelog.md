@@ -55,7 +55,9 @@ line), what moved:
   setting differs at any corner, so the sign-off run measures the settled span alone; at seed 7008 the phase code
   at ff moves from −4 to −3) and `make search-record` (the page "The threshold searches' record: each
   arrangement against the first searches' deck", all four slices, its own provenance, the point's channel's own
-  common mode), each page committed with its generator; the datasheet's and offsets page's limits read from the
+  common mode; on this run's lane points every arrangement within 0.031 / 0.109 / 0.078 mV of the first deck at
+  tt / ss / ff, where its run at 280bb3a found the second-probe arrangement 0.766 mV off at ff), each page
+  committed with its generator; the datasheet's and offsets page's limits read from the
   sign-off configuration.
 
 ## 6d89ab3 (2026-12-22): the benches in rooms, one home for each constant, a front page to start from
