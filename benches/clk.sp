@@ -9,8 +9,8 @@ clk_buf characterisation: delays, out/outb skew and edges at the lane's two clk_
 * Loads, as adc_slice and its children give them (transistor stand-ins are bench parts, drawn as the lane's
 *   devices with the same junction rule):
 *   xbuf, the track-and-hold clock (the buffer whose out/outb cross at the sampling switch and its dummy):
-*     out drives the two sampling switches' gates (th_slice NSP, NSN: nmos_slvt nfin=16, 32 fins) and outb
-*     the two half-size dummies' gates (NDP, NDN: nmos_slvt nfin=8, 16 fins); the stand-ins' drains and
+*     out drives the two sampling switches' gates (th_slice NSP, NSN: nmos_slvt nfin=24, 48 fins) and outb
+*     the two half-size dummies' gates (NDP, NDN: nmos_slvt nfin=12, 24 fins); the stand-ins' drains and
 *     sources sit at 0.23 V, the held common mode (a bench source), so their gates see the lane's channel
 *     charge; each net carries the lane's two {cwire} (adc_slice's and th_slice's).
 *   xstb, the comparator strobe: out drives seven StrongARM ck inputs (each a clock inverter of nmos_lvt and
@@ -35,11 +35,11 @@ rck cks ckin 100
 xbuf ckin out outb vddb 0 clk_buf
 xstb ckin stb stbb vdds 0 clk_buf
 * track-and-hold clock load: sampling switches on out, dummies on outb
-NSPo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
-NSNo hold out hold 0 nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
+NSPo hold out hold 0 nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}
+NSNo hold out hold 0 nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}
 cwo out 0 {2*cwire}
-NDPb hold outb hold 0 nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
-NDNb hold outb hold 0 nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NDPb hold outb hold 0 nmos_slvt nfin=12 l=20n asej={jn_area(12)} adej={jn_area(12)} psej={jn_perim(12)} pdej={jn_perim(12)}
+NDNb hold outb hold 0 nmos_slvt nfin=12 l=20n asej={jn_area(12)} adej={jn_area(12)} psej={jn_perim(12)} pdej={jn_perim(12)}
 cwb outb 0 {2*cwire}
 * comparator strobe load: seven StrongARM clock inverters' gates
 N1sn 0 stb 0 0 nmos_lvt nfin=3 l=20n asej={jn_area(3)} adej={jn_area(3)} psej={jn_perim(3)} pdej={jn_perim(3)}

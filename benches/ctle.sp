@@ -44,7 +44,7 @@ Ccn_l cn_l padn_l 10n
 Xpad_l padp_l padn_l vdd 0 rx_pad
 Xterm_l padp_l padn_l vcm_l vdd 0 rx_term
 Vdc_l vdd vdd_ctle_l 0
-Xctle_l padp_l padn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 ctle
+Xctle_l padp_l padn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 vcm_l ctle
 Xbias_l nb_ctle_l nb_th_l vdd 0 bias_gen
 Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
 Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
@@ -82,7 +82,7 @@ Ccn_s cn_s padn_s 10n
 Xpad_s padp_s padn_s vdd 0 rx_pad
 Xterm_s padp_s padn_s vcm_s vdd 0 rx_term
 Vdc_s vdd vdd_ctle_s 0
-Xctle_s padp_s padn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 ctle
+Xctle_s padp_s padn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 vcm_s ctle
 Xbias_s nb_ctle_s nb_th_s vdd 0 bias_gen
 Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
 Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice

@@ -293,7 +293,7 @@ Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 set wr_singlescale
 set wr_vecnames
 * keep only the vectors that this .control reads (all of them took 2.8 GB a piece)
-save {qvec} {' '.join(probes)} v(xlane.xafe.vcm) {' '.join(TAIL_PROBES)} {' '.join(CK_PROBES)}
+save {qvec} {' '.join(probes)} {' '.join(TAIL_PROBES)} {' '.join(CK_PROBES)}
 {alters}
 run
 * the transient's first point is its operating point (checked against the ctle bench's)
@@ -326,11 +326,41 @@ def lane_mismatch(cells_text, seed, sigma):
     return mismatch.alter_lines(lane_devices(cells_text), seed, sigma)
 
 
-# The CTLE's tails: their drain nodes (the pair's sources; the tails' sources are at vss) and the saturation
-# voltage (BSIM-CMG's vdssat) of the first unit of each side's 160 (every unit sees the same Vds; its own vdssat
-# differs from the others' by its drawn threshold only).
-TAIL_PROBES = ("v(xlane.xafe.xctle.sp)", "v(xlane.xafe.xctle.sn)", "@n.xlane.xafe.xctle.ntp1[vdssat]",
-               "@n.xlane.xafe.xctle.ntn1[vdssat]")
+# The CTLE's devices that carry the signal or set its bias, for their headroom (Vds - vdssat) over the counted
+# symbols: the input pair (NIP, drain dn and source sp; NIN, dp and sn) and the common-mode loop's devices whose
+# drains are not their gates (the OTA's tail NPT, input pair NPA and NPB, output mirrors NMC, NMD and NPF, and
+# the bias sink NKD). The stage has no tail transistor: each source's dc path is its degeneration resistor
+# (circuits/ctle.sp). Each group's first unit stands for its units: every unit sees the same Vds, and its own
+# vdssat differs from the others' by its drawn threshold only. Node voltages, then BSIM-CMG's vdssat (positive
+# for both polarities; a PMOS's Vds is read as its source less its drain).
+CTLE = "xlane.xafe.xctle"
+HEAD_NODES = ("sp", "sn", "dp", "dn", "ot", "da", "db", "pe", "pb")
+HEAD_DEVICES = {
+    # name: (drain-side node or None for vdd, source-side node or None for vss / vdd), polarity
+    "nip": ("dn", "sp", "n"), "nin": ("dp", "sn", "n"),
+    "npt": ("ot", None, "p"), "npa": ("da", "ot", "p"), "npb": ("db", "ot", "p"),
+    "nmc": ("pe", None, "n"), "nmd": ("vcm", None, "n"), "npf": ("vcm", None, "p"), "nkd": ("pb", None, "n"),
+}
+PAIR_DEVICES = ("nip", "nin")
+LOOP_DEVICES = ("npt", "npa", "npb", "nmc", "nmd", "npf", "nkd")
+TAIL_PROBES = tuple(f"v({CTLE}.{n})" for n in HEAD_NODES) + ("v(xlane.xafe.vcm)", "v(vsup)") + tuple(
+    f"@n.{CTLE}.{d}1[vdssat]" for d in HEAD_DEVICES)
+TAIL_NAMES = tuple(HEAD_NODES) + ("vcm", "vdd") + tuple(f"sat_{d}" for d in HEAD_DEVICES)
+
+
+def device_vds(cols):
+    """{device: Vds (V, its drain less its source for NMOS, its source less its drain for PMOS) over time} from
+    the probe columns {name in TAIL_NAMES: array}."""
+    out = {}
+    for d, (drain, source, pol) in HEAD_DEVICES.items():
+        vd = cols[drain]
+        if pol == "n":
+            vs = cols[source] if source else 0.0
+            out[d] = vd - vs
+        else:
+            vs = cols[source] if source else cols["vdd"]
+            out[d] = vs - vd
+    return out
 
 
 # Each slice's sampling clock at its th_slice's ck pin (adc_slice's net ck, from its sampling clk_buf).
@@ -362,22 +392,35 @@ def clock_delays(folder, t_fall0, vdd):
     return np.array(out)
 
 
-def tail_headroom(t, vds_p, vds_n, sat_p, sat_n, t_from):
-    """The CTLE tails' least headroom from t_from on: min over time and side of Vds - vdsat (V; negative when a
-    tail leaves saturation). Returns (headroom, that side's Vds, its vdsat) at the worst instant."""
+def least_headroom(t, devices, t_from):
+    """The least headroom from t_from on over the given devices: min over time and device of Vds - vdsat (V;
+    negative when a device leaves saturation). `devices`: {name: (Vds array, vdsat array)} on the time axis t.
+    Returns (headroom, the device's name, its Vds, its vdsat) at the worst instant."""
     t = np.asarray(t, float)
-    arr = [np.asarray(a, float) for a in (vds_p, vds_n, sat_p, sat_n)]
-    if t.ndim != 1 or any(a.shape != t.shape for a in arr) or not np.all(np.isfinite(np.vstack(arr))):
-        raise BenchError("the tail waveforms must be finite and on one time axis")
+    if t.ndim != 1 or not devices:
+        raise BenchError("the headroom needs a time axis and at least one device")
     keep = t >= t_from
     if not np.any(keep):
-        raise BenchError("no tail sample after the settling time")
-    hp, hn = arr[0][keep] - arr[2][keep], arr[1][keep] - arr[3][keep]
-    if hp.min() <= hn.min():
-        k = int(np.argmin(hp))
-        return float(hp[k]), float(arr[0][keep][k]), float(arr[2][keep][k])
-    k = int(np.argmin(hn))
-    return float(hn[k]), float(arr[1][keep][k]), float(arr[3][keep][k])
+        raise BenchError("no headroom sample after the settling time")
+    best = None
+    for name in sorted(devices):
+        vds, sat = (np.asarray(a, float) for a in devices[name])
+        if vds.shape != t.shape or sat.shape != t.shape or not np.all(np.isfinite(np.concatenate([vds, sat]))):
+            raise BenchError(f"the waveforms of {name} must be finite and on the time axis")
+        h = vds[keep] - sat[keep]
+        k = int(np.argmin(h))
+        if best is None or h[k] < best[0]:
+            best = (float(h[k]), name, float(vds[keep][k]), float(sat[keep][k]))
+    return best
+
+
+def ctle_headroom(t, cols, t_from):
+    """The CTLE's input pair's and its common-mode loop's least headroom (least_headroom of each group) from
+    the probe columns {name in TAIL_NAMES: array}."""
+    vds = device_vds(cols)
+    pair = least_headroom(t, {d: (vds[d], cols[f"sat_{d}"]) for d in PAIR_DEVICES}, t_from)
+    loop = least_headroom(t, {d: (vds[d], cols[f"sat_{d}"]) for d in LOOP_DEVICES}, t_from)
+    return pair, loop
 
 
 def read_table(path, names):
@@ -463,7 +506,8 @@ def op_log_lines(folder):
 def capture(folder, symbols, t_sample0, tstop, vdd):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
     and the analog samples for the eyes. Returns (symbol indices, thermometer bits (symbols, 7), codes,
-    CTLE-output samples, held samples, the CTLE tails' least headroom from the first sample on (tail_headroom))."""
+    CTLE-output samples, held samples, the CTLE's input pair's and loop's least headroom from the first sample on
+    (ctle_headroom))."""
     tq, q = read_table(os.path.join(folder, "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
     # linearize puts the last point on the TSTEP grid, up to one step before tstop; an analysis that
     # stopped early ends further back (and its abort is also caught in the log).
@@ -472,8 +516,8 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
     ta, an = read_table(os.path.join(folder, "lane_analog.txt"),
                         ["cp", "cn"] + [f"{x}{s}" for s in range(4) for x in ("hp", "hn")])
     check_bias(ta, an, vdd, folder)
-    tt_, tl = read_table(os.path.join(folder, "lane_tail.txt"), ["sp", "sn", "satp", "satn"])
-    tail = tail_headroom(tt_, tl[:, 0], tl[:, 1], tl[:, 2], tl[:, 3], t_sample0)
+    tt_, tl = read_table(os.path.join(folder, "lane_tail.txt"), list(TAIL_NAMES))
+    tail = ctle_headroom(tt_, {n: tl[:, i] for i, n in enumerate(TAIL_NAMES)}, t_sample0)
     n_idx = np.arange(len(symbols))
     t_samp = t_sample0 + n_idx * UI
     keep = t_samp + 3 * UI <= tq[-1]                  # symbols whose capture lies inside the run
@@ -941,10 +985,13 @@ def print_lane(figures, phases, tr, seq, results, count, figs):
     print(f"cpu_s_per_bit = {phases.cpu['pieces'] / (2 * n_sim):.3f}")
     print(f"lane_pieces_run = {chunks}")
     print_figures(figs)
-    worst_tail = min((r[5] for r in results), key=lambda x: x[0])
-    print(f"ctle_tail_headroom_mv = {worst_tail[0] * 1e3:.2f}")
-    print(f"ctle_tail_vds_min_mv = {worst_tail[1] * 1e3:.2f}")
-    print(f"ctle_tail_vdsat_mv = {worst_tail[2] * 1e3:.2f}")
+    worst_pair = min((r[5][0] for r in results), key=lambda x: x[0])
+    worst_loop = min((r[5][1] for r in results), key=lambda x: x[0])
+    print(f"ctle pair: least headroom in {worst_pair[1].upper()}1; loop: in {worst_loop[1].upper()}1")
+    print(f"ctle_pair_headroom_mv = {worst_pair[0] * 1e3:.2f}")
+    print(f"ctle_pair_vds_min_mv = {worst_pair[2] * 1e3:.2f}")
+    print(f"ctle_pair_vdsat_mv = {worst_pair[3] * 1e3:.2f}")
+    print(f"ctle_loop_headroom_mv = {worst_loop[0] * 1e3:.2f}")
     ck = np.array([r[6] for r in results]) * 1e12
     print(f"clk_delay_lane_ps = {float(np.mean(ck)):.2f}")
     print(f"clk_delay_lane_spread_ps = {float(np.max(ck) - np.min(ck)):.2f}")

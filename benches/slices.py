@@ -10,7 +10,7 @@ there under its lane name: the comparator's own, its track-and-hold followers', 
 carries its threshold offset drawn by that name (benchlib/mismatch.py). The CTLE is not in the deck: its
 offset is common to all 28 comparators; the slice input is driven by bench sources at the CTLE's output
 common mode (the ctle block bench's, that bench carrying the lane's CTLE and bias with their draws) through
-the CTLE's 133 ohm load resistance (times rscale), with cal = 0. The calibration pair's nets, whose
+the CTLE's 90 ohm load resistance (times rscale), with cal = 0. The calibration pair's nets, whose
 transmission gates are off while cal = 0, are held by a bench source at the pair's centre through the
 string's resistance there (BENCH_PAIR_R), with the pair's decoupling, as cal_ref holds them in use.
 
@@ -55,7 +55,7 @@ READ_HOLD = 0.1e-9            # the held value read this long after a cycle's ed
 READ_Q = 0.45e-9              # a latch read this long after its cycle's edge
 EDGE = 20e-12                 # bench clock edges and input steps
 INPUT_STEP_AFTER = 60e-12     # the input moves this long after the previous cycle's edge (slice holding)
-R_CTLE = 133.0                # the CTLE's load resistor a leg, ohms (circuits/ctle.sp R1, R2)
+R_CTLE = 90.0                 # the CTLE's load resistor a leg, ohms (circuits/ctle.sp R1, R2)
 PAIR_CENTRE = 0.7157          # cal_ref's centre tap c4, a ratio of vdd (circuits/cal_ref.sp)
 BENCH_PAIR_R = 7.1e3          # cal_ref's resistance at its centre tap (the string's two halves in parallel)
 BENCH_PAIR_C = 1e-12          # cal_ref's decoupling a pair net

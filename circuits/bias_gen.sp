@@ -7,22 +7,24 @@
 * Topology: for each output, a resistor from vdd into a diode-connected nmos_lvt at l=20n, drawn as 16 unit
 * instances of nfin=1 in parallel; the diodes' gate-drain node is the output. A consumer mirrors it with
 * nmos_lvt at l=20n and gets about 5 uA a fin when its drain sits near the diode's Vds (the output voltage,
-* about 0.34 V at tt). nb_ctle feeds the CTLE's common-mode amplifier tail and the foot of its reference
-* divider (the CTLE's tails are driven by its own loop); nb_th feeds the four track-and-holds' follower tails.
+* about 0.34 V at tt). nb_ctle feeds the CTLE's common-mode loop amplifier (its bias sink, which sets the
+* amplifier's tail current; the CTLE has no tail transistor); nb_th feeds the four track-and-holds' follower
+* tails.
 *
 * Sizes and reasons:
 *   - 5 uA a fin in each diode, the reference of the lane's mirrors (consumers use nmos_lvt at l=20n at
-*     about 5 uA a fin). The output is about 0.339 V (nb_ctle, with the CTLE reference divider's 1.8 uA)
-*     and 0.338 V (nb_th) at tt (op, tt models, 0.7 V, 25 C). The current follows vdd and the resistor's
-*     spread (rscale), so it falls at ss (0.665 V, rscale 1.15) and rises at ff: the consumers are sized
-*     with that in mind.
+*     about 5 uA a fin). Both outputs are 0.3376 V at tt (op of the front end with four th_slice loads, tt
+*     models, 0.7 V, 25 C; with the first cut's CTLE, whose reference divider drew 1.8 uA from nb_ctle,
+*     nb_ctle was 0.339 V). The current follows vdd and the resistor's spread (rscale), so it falls at ss
+*     (0.665 V, rscale 1.15) and rises at ff: the consumers are sized with that in mind.
 *   - 16 units of 1 fin a diode (80 uA a branch, R1 = R2 = 4.5 kohm for (0.7 - 0.338) V / 80 uA), where the
 *     first cut had one instance of 2 fins with 36 kohm (10 uA): the specification's mismatch is 15 mV a
 *     device instance whatever its size, and separate units average as one device of 16 times the area
 *     (3.75 mV one sigma). The per-fin current, and so each output's voltage, is the first cut's. Figures
 *     (exploratory op decks of rx_afe with four th_slice loads, every device drawn by hierarchical name,
 *     sigma 15 mV, seeds 7001 to 7040, tt, schematic): nb_ctle's draw moved the first cut's CTLE output
-*     common mode by 31 mV one sigma; through the CTLE's reference it now moves it by 1.8 mV. nb_th's
+*     common mode by 31 mV one sigma, and 1.8 mV through the second cut's reference (the CTLE now sets its
+*     current from a ratio of vdd; nb_ctle sets only its loop amplifier's current: not measured again). nb_th's
 *     draw moved all four track-and-holds' held common mode together by 12.6 mV one sigma, now 3.0 mV.
 *     Cost: 160 uA in all against 20 uA, 112 uW at tt.
 *   - The two branches are independent so that the track-and-hold's bias does not move with the CTLE's

@@ -33,10 +33,12 @@
 * Measured (`signoff sim signoff/idryx.toml clk --corner tt`, schematic, the clk bench at the lane's two
 *   loads from adc_slice and its children, both buffers on one 100 ohm source as each bench phase drives a
 *   sampling buffer and a strobe buffer in rx_lane, every device with its junctions; commit 97b9c3b):
-*   track-and-hold clock (out: the two 16-fin sampling switches' gates, 32 fins; outb: the two 8-fin
-*     dummies' gates, 16 fins; the lane's two {cwire} a net): delay 22.8 ps falling (the sampling edge;
-*     28.7 ps at ss, 19.1 ps at ff), 20.7 ps rising; out/outb skew 1.6 ps; out's edges 6.5 ps (fall) and
-*     7.1 ps (rise); 13.2 uA (9.3 uW) at 2 GHz. With each buffer on its own 100 ohm (the bench's first cut,
+*   track-and-hold clock (out: the two 24-fin sampling switches' gates, 48 fins; outb: the two 12-fin
+*     dummies' gates, 24 fins; the lane's two {cwire} a net): delay 24.2 ps falling (the sampling edge;
+*     30.4 ps at ss, 20.5 ps at ff), 21.4 ps rising; out/outb skew 2.5 ps; out's edges 7.4 ps (fall) and
+*     8.4 ps (rise); 14.6 uA at 2 GHz (all corners run; the sizes below are unchanged). At the first cut's
+*     16-fin switches (32 and 16 fins; commit 97b9c3b): 22.8 ps falling (28.7 ps at ss, 19.1 ps at ff),
+*     20.7 ps rising, skew 1.6 ps, edges 6.5 and 7.1 ps, 13.2 uA (9.3 uW). With each buffer on its own 100 ohm (the bench's first cut,
 *     half the lane's load on the source) the falling delay was 22.75 / 28.66 / 19.12 ps at tt / ss / ff,
 *     now 22.77 / 28.69 / 19.13 ps: one buffer's input is about 1 fF, so the second one slows the pin's edge
 *     little. From the source's 50 % crossing (the instant that the lane deck places) to out's: 22.88 ps with

@@ -7,14 +7,16 @@
 *   exported for the four th_slice mirrors.
 *
 * rx_pad + rx_term + ctle + bias_gen. The termination's centre tap vcm biases the pads and the CTLE's gates
-* (about 0.45 V); bias_gen's nb_ctle feeds the CTLE tails. This file holds the parent only: the leaf cells
-* come from the sign-off netlist (or the caller's includes), so no leaf file is included here. Its inner nets
-* vcm and nb_ctle each carry one {cwire} for the wire between the blocks they join, as every local net of a
-* parent does (the leaf cells' own {cwire}s stand for the wiring inside them).
+* (0.35 to 0.39 V over the corners), set there by the CTLE's common-mode loop, whose output current flows into
+* vcm against rx_term's divider; bias_gen's nb_ctle biases that loop's amplifier. The CTLE's outputs are
+* AC-coupled inside it and sit at 0.7157*vdd, the calibration pair's centre. This file holds the parent only:
+* the leaf cells come from the sign-off netlist (or the caller's includes), so no leaf file is included here.
+* Its inner nets vcm and nb_ctle each carry one {cwire} for the wire between the blocks they join, as every
+* local net of a parent does (the leaf cells' own {cwire}s stand for the wiring inside them).
 .subckt rx_afe padp padn outp outn long nb_th vdd vss
 Xpad padp padn vdd vss rx_pad
 Xterm padp padn vcm vdd vss rx_term
-Xctle padp padn outp outn long nb_ctle vdd vss ctle
+Xctle padp padn outp outn long nb_ctle vdd vss vcm ctle
 Xbias nb_ctle nb_th vdd vss bias_gen
 Cw_vcm vcm vss {cwire}
 Cw_nb nb_ctle vss {cwire}

@@ -48,29 +48,29 @@
 *     diode units at 80 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
 *     budget: the bandwidth needs no more). Its drain sits at the follower output
 *     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
-*   Sampling switch NS*: nmos_slvt nfin=16. At 0.22 V on both sides and 0.7 V on the gate it has about
-*     0.4 kOhm on; with the follower's 1/gm and about 16 fF on the hold node (12 fF capacitor, comparator
-*     gates, 2 fF of route in the bench) the track pole was near 14 GHz at tt and 9 GHz at ss before the
-*     junctions were counted (12 fins gave 7.8 GHz at ss). With every device's junctions (architecture,
-*     "Junction areas": on the hold node the switch's drain and the dummy's drain and source, about 0.9 fF;
-*     on the follower output ten followers' sources, ten tails' drains and the switch's source) the th bench
-*     gives 11.9 GHz at tt, 8.2 GHz at ss and 16.0 GHz at ff (13.5, 9.1 and 18.4 GHz without them;
-*     `signoff sim signoff/idryx.toml th --corner C`, schematic), just above the 8 GHz aim for the 4 GHz
-*     Nyquist frequency at ss: a wider switch would buy it back at the cost of more clock load and charge
-*     injection. The gain stays 0.941 at tt, the held common mode 0.232 V (0.231 V), and the effective
-*     sampling instant moves from -16.4 to -19.8 ps after ck's falling crossing (tt). With the pair's TGs in
-*     place of the first cut's short (`signoff sim signoff/idryx.toml th --corner tt`, commit 97b9c3b, the
-*     pair from bench sources through 15 kOhm) the th bench gives the same at tt to the figures' digits:
-*     gain 0.9413, 11.90 GHz, held common mode 0.2316 V, -19.84 ps, 378.6 uA; the pair's transfer against
-*     the input's (th_cal_residual_mv) -0.0001 mV (ss and ff not run again). The level (0.22 V) leaves
-*     0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half
-*     is needed.
-*   Dummy ND*: nmos_slvt nfin=8 (half the switch), drain and source both on the hold node, gate ckb: it
+*   Sampling switch NS*: nmos_slvt nfin=24. At 0.22 V on both sides and 0.7 V on the gate it has about
+*     0.27 kOhm on (the first cut's 0.4 kOhm at 16 fins, scaled); with the follower's 1/gm it and the hold node (10 fF capacitor, the seven comparators'
+*     gates, the route) set the track pole. The specification's doubled wire loads are the case that sizes
+*     it: at 0.3 fF a net the first cut's 16 fins with a 12 fF capacitor kept 7.0 GHz at ss (8.2 GHz at
+*     0.15 fF), under the 8 GHz aim for the 4 GHz Nyquist frequency. Explored at ss with 0.3 fF (th bench,
+*     `--at cwire=3e-16`, schematic): 20 / 24 / 28 fins with 12 fF gave 7.7 / 8.2 / 8.5 GHz, the switch's
+*     own junctions and the follower's 1/gm taking an ever larger share; 24 fins with 10 fF gave 8.9 GHz
+*     (28 fins: 9.3 GHz, for 17 % more clock load). Chosen: 24 fins and 10 fF. The th bench now prints the
+*     bandwidth at the run's wire load and at twice it (th_bw_ghz, th_bw_2x_ghz; `signoff sim
+*     signoff/idryx.toml th --corner C`, schematic): 14.7 / 12.5 GHz at tt, 10.4 / 8.9 GHz at ss, 19.3 /
+*     16.2 GHz at ff (the first cut: 11.9, 8.2 and 16.0 GHz at 0.15 fF). The gain stays 0.941 at tt (0.919
+*     ss, 0.949 ff), the held common mode 0.231 V at tt (0.223 ss, 0.244 ff), and the effective sampling
+*     instant is -17.0 ps after ck's falling crossing at tt (-23.7 ss, -12.9 ff; the first cut -19.8 ps at
+*     tt). The clock buffer's delay to the switch rises by 1.5 ps (the clk bench, its stand-in
+*     loads resized with these). The pair's transfer against the input's (th_cal_residual_mv) is -0.0001 mV
+*     at tt. The level (0.22 V) leaves 0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS
+*     switch suffices and no PMOS half is needed.
+*   Dummy ND*: nmos_slvt nfin=12 (half the switch), drain and source both on the hold node, gate ckb: it
 *     takes back about the half of the switch's channel charge that is thrown onto the hold node at the
 *     falling edge of ck (the held common mode then sits within about 2 mV of the tracked one).
-*   Hold capacitor CH*: 12 fF a leg. kT/C noise: sqrt(kT/C) = 0.59 mV rms a leg at 12 fF (about 0.8 mV
-*     differential), well under the 2 mV rms that the model assumes at the input; a larger capacitor
-*     would cost bandwidth or follower current.
+*   Hold capacitor CH*: 10 fF a leg. kT/C noise: sqrt(kT/C) = 0.64 mV rms a leg at 10 fF and 25 C (0.72 mV
+*     at 100 C; about 0.9 to 1.0 mV differential), under the 2 mV rms that the model assumes at the input;
+*     12 fF (0.59 mV) cost 0.7 GHz of the ss bandwidth at doubled wire loads.
 *   Gate TGs (NGA*, PGA*, NGB*, PGB*): nmos_lvt nfin=4 with pmos_lvt nfin=4. At the 0.5 V input common
 *     mode (the pair's too) the PMOS half carries most of the conduction (about 2 kOhm in all); the
 *     follower's gate load is about 1.5 fF (its gate-source capacitance is bootstrapped), so this pole is
@@ -134,13 +134,13 @@ NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} 
 NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * sampling switches and half-size dummies
-NSP fp ck outp vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
-NSN fn ck outn vss nmos_slvt nfin=16 l=20n asej={jn_area(16)} adej={jn_area(16)} psej={jn_perim(16)} pdej={jn_perim(16)}
-NDP outp ckb outp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
-NDN outn ckb outn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NSP fp ck outp vss nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}
+NSN fn ck outn vss nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}
+NDP outp ckb outp vss nmos_slvt nfin=12 l=20n asej={jn_area(12)} adej={jn_area(12)} psej={jn_perim(12)} pdej={jn_perim(12)}
+NDN outn ckb outn vss nmos_slvt nfin=12 l=20n asej={jn_area(12)} adej={jn_area(12)} psej={jn_perim(12)} pdej={jn_perim(12)}
 * hold capacitors
-CHP outp vss {12f*cscale}
-CHN outn vss {12f*cscale}
+CHP outp vss {10f*cscale}
+CHN outn vss {10f*cscale}
 * wire load, one a net
 CW1 inp vss {cwire}
 CW2 inn vss {cwire}

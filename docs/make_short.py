@@ -48,8 +48,8 @@ INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word
             "checker_bits_checked", "checker_lost_lock_words", "symbols_simulated",
             "bits_simulated", "mismatch_seed", "span_code", "phase_code", "latency_symbols", "ffe_tap0",
             "ffe_tap1", "ffe_tap2", "ffe_tap3", "ffe_tap4", "dfe_tap", "trim_abs_max", "rtl_training_symbols")
-FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "worst_untrimmed_mv", "ctle_tail_headroom_mv",
-                      "ctle_tail_vds_min_mv", "ctle_tail_vdsat_mv",
+FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "worst_untrimmed_mv", "ctle_pair_headroom_mv",
+                      "ctle_pair_vds_min_mv", "ctle_pair_vdsat_mv", "ctle_loop_headroom_mv",
                       "trim_residue_worst_model_mv", "eye_th_in_mv", "eye_flash_mv", "model_eye_th_in_mv",
                       "model_eye_flash_mv", "eye_height_error_pct", "sample_phase_ps")
 HEADER_PARAMS = ("vdd", "vtsigma", "noise_rms", "jitter_ui", "cwire")
@@ -358,9 +358,10 @@ def document(rec, run, sim_exit=None, wall_s=None):
               f"| flash (the held nodes, 0.8 UI after sampling) | {f['model_eye_flash_mv']:.1f} mV | "
               f"{f['eye_flash_mv']:.1f} mV |", "",
               f"Model against transistors at the track-and-hold input: {f['eye_height_error_pct']:.1f} %. The "
-              "CTLE's tails under the lane's signal (transistors, schematic): least Vds less vdssat "
-              f"{f['ctle_tail_headroom_mv']:.1f} mV (negative: out of saturation), Vds {f['ctle_tail_vds_min_mv']:.1f} "
-              f"mV against a vdssat of {f['ctle_tail_vdsat_mv']:.1f} mV at that instant.", "",
+              "CTLE's input pair under the lane's signal (transistors, schematic): least Vds less vdssat "
+              f"{f['ctle_pair_headroom_mv']:.1f} mV (negative: out of saturation), Vds {f['ctle_pair_vds_min_mv']:.1f} "
+              f"mV against a vdssat of {f['ctle_pair_vdsat_mv']:.1f} mV at that instant; its common-mode loop's "
+              f"devices at least {f['ctle_loop_headroom_mv']:.1f} mV.", "",
               "## The model's SER estimate", "",
               "| Figure | Value | Source |", "|---|---|---|",
               f"| SER estimate at the RTL's settings and the comparator offsets measured in this lane's transistors, "

@@ -318,13 +318,13 @@ def blocks_doc(run, prov, rep):
     front = [
         ("differential return loss at the pad, worst 10 MHz to 4 GHz", "rl",
          lambda f: f"{f['min_return_loss_db']:.1f} dB"),
-        ("termination centre-tap common mode (2 \u00d7 50 \u03a9)", "ctle", lambda f: f"{f['term_vcm_v']:.3f} V"),
+        ("termination centre-tap common mode (2 \u00d7 50 \u03a9; set by the CTLE's common-mode loop)", "ctle", lambda f: f"{f['term_vcm_v']:.3f} V"),
         ("CTLE boost at 4 GHz over dc, long / short setting", "ctle",
          lambda f: f"{f['boost_long_db']:.2f} dB / {f['boost_short_db']:.2f} dB"),
         ("CTLE dc gain, long / short", "ctle",
          lambda f: f"{signed(f['dc_gain_long_db'], 2)} dB / {signed(f['dc_gain_short_db'], 2)} dB"),
         ("CTLE peak frequency, long setting", "ctle", lambda f: f"{f['peak_freq_long_ghz']:.2f} GHz"),
-        ("CTLE output common mode (held by its loop), long / short; supply current", "ctle",
+        ("CTLE output common mode (AC-coupled outputs, biased at 0.7157 vdd), long / short; supply current", "ctle",
          lambda f: f"{f['out_cm_v']:.3f} V / {f['out_cm_short_v']:.3f} V; {f['ctle_supply_ua'] / 1e3:.2f} mA"),
     ]
     sampler = [
@@ -339,7 +339,7 @@ def blocks_doc(run, prov, rep):
          "pair +0.1 V, input \u22120.1 V", "th", lambda f: f"{signed(f['th_cal_residual_mv'], 4)} mV"),
         ("clk_buf delay, falling / rising output (track-and-hold clock), pin to pin", "clk",
          lambda f: f"{f['clk_delay_fall_ps']:.1f} ps / {f['clk_delay_rise_ps']:.1f} ps"),
-        ("skew between out and outb (track-and-hold clock: 32 fins on out, 16 on outb)", "clk",
+        ("skew between out and outb (track-and-hold clock: 48 fins on out, 24 on outb)", "clk",
          lambda f: f"{f['clk_out_outb_skew_ps']:.1f} ps"),
         ("output fall / rise time, track-and-hold clock; comparator strobe (42 fins)", "clk",
          lambda f: f"{f['clk_out_fall_ps']:.1f} / {f['clk_out_rise_ps']:.1f} ps; "

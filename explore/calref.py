@@ -16,7 +16,7 @@ threshold offset drawn by its hierarchical name (benchlib/mismatch.py: seed mode
 {vtsigma} = 15 mV at tt), so each device of the product's cells has the draw it has in the offset and lane
 benches (checked below: the offset bench's slice deck's device names are all in this deck's). The slice input
 is driven as in the offset bench: bench sources at the CTLE's output common mode (the ctle bench with the
-lane's mismatch: out_cm_v) through the CTLE's 133 ohm load resistance a leg, as the lane bench's slice decks do (benches/slices.py).
+lane's mismatch: out_cm_v) through the CTLE's load resistance a leg (benches/slices.py's R_CTLE), as the lane bench's slice decks do.
 
 Steps (any failure stops the script with a non-zero exit):
   0. the sign-off header at tt (`signoff sim signoff/idryx.toml ladder --corner tt`, its deck's first lines),

@@ -344,7 +344,7 @@ def lane_piece(out, cells_text, par, figures, nominal=False):
     for w, c in (("units", cu), ("merged", cm)):
         res[f"eye_th_in_mv_{w}"] = measure.smallest_eye_height(c[3][counted], lev) * 1e3
         res[f"eye_flash_mv_{w}"] = measure.smallest_eye_height(c[4][counted], lev) * 1e3
-        res[f"tail_headroom_mv_{w}"] = c[5][0] * 1e3
+        res[f"pair_headroom_mv_{w}"] = c[5][0][0] * 1e3
     for w, f, u in (("units", fu, uu), ("merged", fm, um)):
         res[f"op_term_vcm_v_{w}"] = f["op_term_vcm_v"]
         res[f"op_out_cm_v_{w}"] = f["op_out_cm_v"]

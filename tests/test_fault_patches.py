@@ -69,7 +69,7 @@ def test_a_patch_whose_context_moved_is_refused(tmp_path):
     # a known answer: the CTLE patch against a copy whose capacitor line was edited must fail
     path = os.path.join(ROOT, "tests", "faults", "ctle_long_caps_tenth.patch")
     os.makedirs(tmp_path / "circuits")
-    text = open(os.path.join(ROOT, "circuits", "ctle.sp")).read().replace("C2 sp xa {700f", "C2 sp xa {710f")
+    text = open(os.path.join(ROOT, "circuits", "ctle.sp")).read().replace("C2 sp xa {1.8p", "C2 sp xa {1.9p")
     (tmp_path / "circuits" / "ctle.sp").write_text(text)
     assert not applies(path, tmp_path)
 

@@ -214,8 +214,15 @@ def synthetic_piece(folder, codes, t_sample0, tstop, held, cm_ctle=0.5, cm_hold=
     an[:, 2:] += cm_hold
     write_table(os.path.join(folder, "lane_q.txt"), t, list(q.T), [f"v(q{s}_{i})" for s in range(4) for i in range(7)])
     write_table(os.path.join(folder, "lane_analog.txt"), t, list(an.T), [f"c{i}" for i in range(10)])
-    tails = [np.full_like(t, 0.196), np.full_like(t, 0.190), np.full_like(t, 0.114), np.full_like(t, 0.115)]
-    write_table(os.path.join(folder, "lane_tail.txt"), t, tails, ["sp", "sn", "satp", "satn"])
+    # the CTLE's probes (lane.TAIL_NAMES): node levels, then each device's vdssat; NIN's headroom the pair's
+    # least (0.61 - 0.19 - 0.30 = 0.12 V), NPT's the loop's least (0.70 - 0.45 - 0.20 = 0.05 V)
+    lv = {"sp": 0.20, "sn": 0.19, "dp": 0.61, "dn": 0.60, "ot": 0.45, "da": 0.21, "db": 0.22, "pe": 0.40,
+          "pb": 0.47, "vcm": 0.37, "vdd": 0.70}
+    sat = {d: 0.05 for d in lane.HEAD_DEVICES}
+    sat.update(nin=0.30, npt=0.20)
+    vals = [lv[n] for n in lane.TAIL_NAMES[:len(lv)]] + [sat[n[4:]] for n in lane.TAIL_NAMES[len(lv):]]
+    write_table(os.path.join(folder, "lane_tail.txt"), t, [np.full_like(t, v) for v in vals],
+                list(lane.TAIL_PROBES))
 
 
 def test_capture_reads_each_slice_at_its_time(tmp_path):
@@ -228,7 +235,10 @@ def test_capture_reads_each_slice_at_its_time(tmp_path):
     synthetic_piece(str(tmp_path), codes, t_sample0, tstop, held)
     n_idx, therm, got, vin, vhold, tail = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop,
                                                        VDD)
-    assert tail == pytest.approx((0.190 - 0.115, 0.190, 0.115))
+    (h_pair, d_pair, vds_pair, sat_pair), (h_loop, d_loop, vds_loop, sat_loop) = tail
+    assert d_pair == "nin" and h_pair == pytest.approx(0.12) and vds_pair == pytest.approx(0.42)
+    assert sat_pair == pytest.approx(0.30)
+    assert d_loop == "npt" and h_loop == pytest.approx(0.05) and vds_loop == pytest.approx(0.25)
     assert list(n_idx) == list(range(n))
     assert list(got) == list(codes)
     assert list(measure.therm_to_code(therm)) == list(codes)
@@ -559,27 +569,51 @@ def test_control_lines_go_first_in_the_control_block():
         corner.with_control_lines("V1 a 0 1\nop", ["x"])
 
 
-def test_tail_headroom_picks_the_worse_side_and_instant_after_settling():
+def test_least_headroom_picks_the_worse_device_and_instant_after_settling():
     t = np.linspace(0, 10e-9, 1001)
     vds_p = 0.20 - 0.10 * np.sin(2 * np.pi * 1e9 * t)      # least 0.10 V
     vds_n = 0.20 + 0.05 * np.sin(2 * np.pi * 1e9 * t)      # least 0.15 V
     sat_p = np.full_like(t, 0.115)
     sat_n = np.full_like(t, 0.110)
-    h, v, s = lane.tail_headroom(t, vds_p, vds_n, sat_p, sat_n, 1e-9)
+    h, name, v, s = lane.least_headroom(t, {"a": (vds_p, sat_p), "b": (vds_n, sat_n)}, 1e-9)
     assert h == pytest.approx(0.10 - 0.115, abs=1e-4) and v == pytest.approx(0.10, abs=1e-4) and s == 0.115
-    # the sides swapped: the same figure, now from the n side
-    h2, v2, s2 = lane.tail_headroom(t, vds_n, vds_p, sat_n, sat_p, 1e-9)
-    assert h2 == pytest.approx(0.10 - 0.115, abs=1e-4) and s2 == 0.115
+    assert name == "a"
+    # the devices swapped: the same figure, now from the other name
+    h2, name2, v2, s2 = lane.least_headroom(t, {"a": (vds_n, sat_n), "b": (vds_p, sat_p)}, 1e-9)
+    assert h2 == pytest.approx(0.10 - 0.115, abs=1e-4) and s2 == 0.115 and name2 == "b"
     # a dip before the settling time does not count
     dip = vds_n.copy()
     dip[10] = 0.0
-    assert lane.tail_headroom(t, dip, vds_n, sat_n, sat_n, 1e-9)[0] == pytest.approx(0.15 - 0.110, abs=1e-4)
+    assert lane.least_headroom(t, {"a": (dip, sat_n)}, 1e-9)[0] == pytest.approx(0.15 - 0.110, abs=1e-4)
     with pytest.raises(lane.BenchError):
-        lane.tail_headroom(t, vds_p, vds_n[:-1], sat_p, sat_n, 0.0)
+        lane.least_headroom(t, {"a": (vds_p, sat_p), "b": (vds_n[:-1], sat_n[:-1])}, 0.0)
     with pytest.raises(lane.BenchError):
-        lane.tail_headroom(t, vds_p * np.nan, vds_n, sat_p, sat_n, 0.0)
+        lane.least_headroom(t, {"a": (vds_p * np.nan, sat_p)}, 0.0)
     with pytest.raises(lane.BenchError):
-        lane.tail_headroom(t, vds_p, vds_n, sat_p, sat_n, 20e-9)
+        lane.least_headroom(t, {"a": (vds_p, sat_p)}, 20e-9)
+    with pytest.raises(lane.BenchError):
+        lane.least_headroom(t, {}, 0.0)
+
+
+def test_ctle_headroom_reads_each_device_between_its_own_nodes():
+    """A PMOS's Vds is its source less its drain, an NMOS's its drain less its source; the pair and the loop
+    are judged apart. Each node carries a distinct level, so a swapped node or sign moves a figure."""
+    t = np.linspace(0, 1e-9, 11)
+    lv = {"sp": 0.20, "sn": 0.18, "dp": 0.60, "dn": 0.55, "ot": 0.45, "da": 0.21, "db": 0.22, "pe": 0.40,
+          "pb": 0.47, "vcm": 0.37, "vdd": 0.70}
+    cols = {n: np.full_like(t, v) for n, v in lv.items()}
+    for d in lane.HEAD_DEVICES:
+        cols[f"sat_{d}"] = np.full_like(t, 0.05)
+    cols["sat_nin"] = np.full_like(t, 0.30)            # NIN: Vds 0.60 - 0.18 = 0.42, headroom 0.12
+    cols["sat_npb"] = np.full_like(t, 0.10)            # NPB: Vds 0.45 - 0.22 = 0.23, headroom 0.13
+    cols["sat_npt"] = np.full_like(t, 0.20)            # NPT: Vds 0.70 - 0.45 = 0.25, headroom 0.05
+    pair, loop = lane.ctle_headroom(t, cols, 0.0)
+    assert pair[1] == "nin" and pair[0] == pytest.approx(0.12) and pair[2] == pytest.approx(0.42)
+    assert loop[1] == "npt" and loop[0] == pytest.approx(0.05) and loop[2] == pytest.approx(0.25)
+    vds = lane.device_vds(cols)
+    assert vds["nip"] == pytest.approx(0.35) and vds["npf"] == pytest.approx(0.33) and vds["nmd"] == pytest.approx(0.37)
+    assert vds["npa"] == pytest.approx(0.24) and vds["nkd"] == pytest.approx(0.47)
+    assert len(lane.TAIL_PROBES) == len(lane.TAIL_NAMES)
 
 
 # ---------------------------------------------------------------- the gated count's window
@@ -741,7 +775,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
         length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
         th = therm[lo:lo + length]
         v = np.where(seq[lo:lo + length] > 1, 0.1, -0.1) * (1 + seq[lo:lo + length])
-        return np.arange(length), th, None, v, v, (0.05, 0.1, 0.05)
+        return np.arange(length), th, None, v, v, ((0.05, "nip", 0.1, 0.05), (0.08, "npt", 0.2, 0.12))
 
     def deck(*a, **k):
         seen["decks"] += 1
@@ -838,6 +872,9 @@ def test_the_whole_lane_prints_its_pieces_the_model_at_the_measured_thresholds_a
     assert float(figs["ctle_offset_in_long_mv"]) == pytest.approx(0.5, abs=1e-3)
     assert float(figs["ctle_offset_short_mv"]) == pytest.approx(-1.0)
     assert figs["trims_wanted_outside"] == "0"
+    # the pieces' CTLE headroom (pair 50 mV at Vds 100 mV, vdssat 50 mV; loop 80 mV), the least over the pieces
+    assert (figs["ctle_pair_headroom_mv"], figs["ctle_pair_vds_min_mv"], figs["ctle_pair_vdsat_mv"],
+            figs["ctle_loop_headroom_mv"]) == ("50.00", "100.00", "50.00", "80.00")
     assert {s for _, s in seen["seeds"]} == {lane.lanespec.MISMATCH_SEED}
 
 

@@ -159,9 +159,10 @@ def cells_text():
 def test_the_product_cells_merge_into_the_groups_their_headers_name():
     groups = merged.find_groups(cells_text())
     sizes = {sub: sorted(len(u) for u in g.values()) for sub, g in groups.items()}
-    assert sizes == {"ctle": [4, 20, 20, 50, 50, 60, 60, 160, 160], "th_slice": [10, 10, 10, 10],
+    assert sizes == {"ctle": [4, 12, 12, 30, 30, 30, 30, 30, 30, 40, 40, 150, 150], "th_slice": [10, 10, 10, 10],
                      "bias_gen": [16, 16]}
-    assert set(groups["ctle"]) >= {"ntp1", "ntn1"}          # the tail probes' names stay in the merged deck
+    # the lane's headroom probes' names stay in the merged deck
+    assert set(groups["ctle"]) >= {f"{d}1" for d in lane.HEAD_DEVICES}
 
 
 def test_the_lane_s_merged_deck_stands_for_every_unit(tmp_path):
@@ -176,9 +177,9 @@ def test_the_lane_s_merged_deck_stands_for_every_unit(tmp_path):
     assert set(got) <= set(units)
     n = "xlane.xs1.xc4.np1"
     assert n in got and got[n] == pytest.approx(mismatch.draw(7001, n, 0.015), abs=1e-8)
-    tails = [mismatch.draw(7001, f"xlane.xafe.xctle.ntp{k}", 0.015) for k in range(1, 161)]
-    assert got["xlane.xafe.xctle.ntp1"] == pytest.approx(np.mean(tails), abs=1e-8)
-    assert "xlane.xafe.xctle.ntp2" not in got
+    pair = [mismatch.draw(7001, f"xlane.xafe.xctle.nip{k}", 0.015) for k in range(1, 151)]
+    assert got["xlane.xafe.xctle.nip1"] == pytest.approx(np.mean(pair), abs=1e-8)
+    assert "xlane.xafe.xctle.nip2" not in got
 
 
 def test_the_lane_bench_gives_every_unit_its_draw():
@@ -186,7 +187,7 @@ def test_the_lane_bench_gives_every_unit_its_draw():
     alters = lane.lane_mismatch(cells, 7001, 0.015)
     assert len(alters) == len(lane.lane_devices(cells))
     got = alters_by_name(alters)
-    n = "xlane.xafe.xctle.ntp2"
+    n = "xlane.xafe.xctle.nip2"
     assert got[n] == pytest.approx(mismatch.draw(7001, n, 0.015), abs=1e-8)
 
 

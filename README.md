@@ -222,7 +222,11 @@ ci-time` or `make docs`).
 Every part that the specification names is built. Open, none of them a row of the specification
 (`signoff/pending` holds no row):
 
-- The CTLE's own offset is still outside every calibration (no loop cancels it).
+- The CTLE's outputs are AC-coupled, so its own dc offset no longer reaches the comparators; the PRBS7
+  pattern's mean (+0.024 of a level unit), which the coupling removes, shifts the data by about 2 mV at the
+  flash against every comparator, and the model does not carry it. The loop that holds the CTLE's current
+  has an offset of its own: under the lane's draws its supply spreads by about 3 % (seeds 7001 to 7008, tt,
+  the ctle cell's header).
 - The benches drive the comparators' trim lines from ideal sources, not from a CMOS inverter a line.
 - `make lane-long` (1 152 bits a corner) has not been run with the calibration at the references.
 - The lane bench's threshold searches took 1 076 / 1 069 / 1 185 CPU s at tt / ss / ff in the sign-off run at

@@ -9,8 +9,9 @@ figures are in `docs/datasheet.md`, each with the run that made it.
 | Node | Common mode | Differential swing | Who sets it |
 |---|---|---|---|
 | bench TX | AC-coupled in the bench | 0.8 Vppd into a matched 100 Ω load (source EMF 1.6 Vppd, 50 Ω a leg, 150 fF a leg, 15 ps edges) | `benches/txgen.py` |
-| pad (`padp`/`padn`) | `vcm` of `rx_term`, target 0.45 V | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term` |
-| CTLE output | target 0.50 V | linear to about ±0.2 V differential | `ctle` |
+| pad (`padp`/`padn`) | `vcm` of `rx_term`, set by the CTLE's common-mode loop where its pair carries its designed current: 0.373 V at tt (0.351 V at ss, 0.384 V at ff; the ctle bench's `term_vcm_v`) | about 0.7 Vppd at low frequency after the long channel's DC loss | channel, `rx_pad`, `rx_term`, `ctle` |
+| CTLE drains (inside `ctle`) | 0.597 V at tt (0.565 V at ss, 0.627 V at ff), from its loads and its loop | the stage's swing; the pair stays in saturation at the lane's peaks (the lane bench's `ctle_pair_headroom_mv`) | `ctle` |
+| CTLE output | AC-coupled inside `ctle` (1 pF, 80 kHz) and biased at 0.7157·vdd (0.501 V at tt), a ratio of resistors | linear to about ±0.2 V differential | `ctle` |
 | track-and-hold output (held node) | target 0.22 V (band 0.15 to 0.30 V); 0.232 V in the track-and-hold bench (`signoff sim signoff/idryx.toml th --corner tt`, schematic, with the junctions; 0.231 V before), 0.240 to 0.241 V in the lane under signal before the junctions were counted (the four slices over the second half of a lane run from a converged operating point, `signoff sim signoff/idryx.toml lane --corner tt`, schematic; the first cut's 0.245 to 0.248 V came from a run that had not converged) | follower gain 0.94 (tt) | `th_slice` |
 | ladder centre tap `t4` | 0.245 V at tt (a ratio of vdd), equal to the held node's common mode in the lane | outer taps per span code, below | `ref_ladder` |
 
@@ -45,8 +46,8 @@ each follower gate: one from the CTLE, on while `cal` = 0, one from the pair, on
 followers, the sampling switch, the hold node's kickback and the comparator are inside the trim's loop. With
 `ksel(k+3)` = 1 (one-hot) and the ladder's span bits, the pair sits at comparator k's ideal threshold at the
 slice input, V(k, s) = 2·k·n(s)·U_L / G0 (U_L = vdd·80/7000, n = 2, 3, 4, 5 for span codes 0..3, G0 = 0.955
-the followers' design gain): a ratio of the string's resistors, centred at 0.7157·vdd (0.501 V at tt, the
-CTLE's output common mode there), so each comparator is trimmed at its own threshold with the ladder at the
+the followers' design gain): a ratio of the string's resistors, centred at 0.7157·vdd (0.501 V at tt), the
+same ratio of vdd that biases the CTLE's AC-coupled outputs, so each comparator is trimmed at its own threshold with the ladder at the
 span in use (`zero` = 0). In use every `ksel` is 0, and cal_ref then holds both halves of the pair at its centre. The design, its
 measurements and what is still to be built: the design note "Calibration of each comparator at its own
 reference". The first cut fed the n follower from `inp` while `cal` = 1 (a zero input), where no comparator of

@@ -15,7 +15,7 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
-In all, counted from the tables below: 51 notes, 38 fixed, 7 superseded, 3 listed misses, 3 open. (The front
+In all, counted from the tables below: 55 notes, 41 fixed, 7 superseded, 3 listed misses, 4 open. (The front
 page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
 same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
 "Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
@@ -27,7 +27,7 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | [afe-ctle-peak.md](afe-ctle-peak.md) | CTLE: the long setting's peak is not near 4 GHz | ctle | superseded: by "CTLE: the long setting's peak, moved into 4 to 8 GHz" | the first cut's long setting peaked at 13.3 to 23.2 GHz, its gain rising to the output pole above the degeneration pole |
 | [afe-ctle-rs-switch.md](afe-ctle-rs-switch.md) | CTLE first cut: the setting switched the degeneration resistance | ctle | fixed | switching Rs raised the short setting's dc gain by 5.4 dB as it cut the boost; one resistor for both settings, the setting switches capacitance |
 | [ctle-peak-output-pole.md](ctle-peak-output-pole.md) | CTLE: the long setting's peak, moved into 4 to 8 GHz | ctle | fixed | a C element on the outputs spread the peak 2.09 times over the corners; a MOS gate capacitor on each output, sizes chosen by the link model's eye |
-| [ctle-bias-mismatch.md](ctle-bias-mismatch.md) | CTLE: its bias and its offset set by a few devices' mismatch | ctle, bias_gen | fixed (the tails' headroom left open) | three devices' draws set the CTLE's current and output common mode (46 mV sigma at tt); a common-mode loop and unit devices, 3.2 mV |
+| [ctle-bias-mismatch.md](ctle-bias-mismatch.md) | CTLE: its bias and its offset set by a few devices' mismatch | ctle, bias_gen | fixed (the tails' headroom left open here; fixed by "CTLE: the tails and the input pair out of saturation at the lane's low-frequency peaks") | three devices' draws set the CTLE's current and output common mode (46 mV sigma at tt); a common-mode loop and unit devices, 3.2 mV |
 | [pad-clamp-junctions.md](pad-clamp-junctions.md) | rx_pad: the clamps' junctions took the pad past 150 fF | rx_pad | fixed | the clamps' drain junctions put a leg at 179.76 fF; the pad metal cut to 106.5 fF |
 
 ## Sampler
@@ -130,3 +130,12 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | [logic-flow-cells.md](logic-flow-cells.md) | Logic: the cells of the flow's synthesis | logic, flow | fixed: 25 802 cells after the flow's synthesis at 9632b9b against the 27 000 aimed at | from 39 716: the detector on the error signs, the design's adder map, ripple and plain sums, no reset on data flops, the FFE's products as two operands from the code's bits, the calibration's code written once, the raw word selected at capture; the platform's adder map's half-adder chains, the trials that gave no fewer cells, and the flow at that size |
 | [logic-ksel-crossing.md](logic-ksel-crossing.md) | Logic: the calibration's comparator select crossing into the capture clock | logic, flow | fixed: two capture cycles of setup in the design's constraints, the hold checked at the launch edge | the flow at 9632b9b at -249 ps on the only word-to-capture crossing, the word clock's tree behind the divider |
 | [logic-ksel-assertion-before-reset.md](logic-ksel-assertion-before-reset.md) | Logic: the calibration's ksel assertion fired before the first reset in Verilator | idryx_offset_cal, reset test | fixed: the assertion waits for the block's first reset | Verilator's drawn registers and time-0 edges ran the assertion before the reset test's reset |
+
+## Front end (added after the index above was labelled)
+
+| Note | Title | Block or area | Status | What it records |
+|---|---|---|---|---|
+| [ctle-tails-headroom.md](ctle-tails-headroom.md) | CTLE: the tails and the input pair out of saturation at the lane's low-frequency peaks | ctle, rx_term | fixed: no tail transistor, a loop on the termination's centre tap, AC-coupled outputs; the lane bench prints the pair's and the loop's headroom | the tails at -44.6 / -64.1 / -18.5 mV and the pair at -62 / -85 / -45 mV (dc sweeps); wider tails with raised common modes, PMOS injectors, a five-transistor OTA and an over-equalising first sizing tried; the planted long-capacitor fault left the model's row met at the grid's first point, and fails it again at the final sizes |
+| [ctle-boost-ff.md](ctle-boost-ff.md) | CTLE: 6.85 dB of boost at ff, the zero moved by R and C together | ctle | fixed: 8.91 / 8.42 / 8.33 dB at tt / ss / ff | R and C both x0.85 at ff move the zero up 38 %; a lower zero over-equalised, MOS capacitors moved the shortfall to ss; sizes from a grid scored by the eye |
+| [sampler-switch-doubled-wires.md](sampler-switch-doubled-wires.md) | th_slice: the 16-fin sampling switch kept 7.0 GHz at ss with doubled wire loads | th_slice | fixed: 24 fins and 10 fF, 8.9 GHz at ss at 0.3 fF; the th bench prints both wire loads | 7.0 GHz at ss at 0.3 fF; wider switches and a smaller hold capacitor explored |
+| [front-end-headroom-margins.md](front-end-headroom-margins.md) | The front end with headroom: the margins that it cost | lane, model, ctle, th_slice | open: every row met, margins recorded | the eyes at the flash 62.7 / 35.0 / 73.4 mV (90.1 / 82.7 / 79.8 before), `offset_trimmed` 10.90 mV at tt, `eye_agreement` 16.32 % at ss, the model's SER estimates 3.9e-9 to 3.5e-14 on the long channel |
