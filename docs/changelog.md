@@ -6,6 +6,43 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 6c3da59 (2026-12-22): the front end with headroom: the CTLE in saturation at every corner, 8 dB of boost everywhere, a track-and-hold that keeps 8 GHz at doubled wire loads
+
+CI's sign-off run at 6c3da59 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME): **SIGNOFF PASS** with the release bars, 26 of 26 items in 1 829 s, the four planted faults caught in
+212 s; `.ci/run` 2 156 s (36 minutes) on 8 cores, its own tests 1 146 passed and 6 listed misses (strict xfail);
+`signoff/pending` empty. What moved, against the sign-off run at 45481d5 (the pages that `make docs` wrote from
+each run):
+
+- The CTLE has no tail transistor. Each source's dc path is a resistor to vss; a common-mode loop (a
+  symmetrical OTA on the sources' common mode against 0.25*vdd) sets the termination's centre tap, so the
+  stage's current rests on a ratio of vdd; the outputs are AC-coupled (1 pF, 2 Mohm to 0.7157*vdd, the
+  calibration pair's centre), so the drains can sit near 0.6 V while the track-and-holds keep their 0.50 V.
+  New port `vcm` after the list's (rx_afe passes the centre tap); rx_term's divider 110k / 200k. The first
+  cut's tails and pair were out of saturation at the lane's low-frequency peaks (tails -44.6 / -64.1 / -18.5
+  mV in the lane bench at 45481d5; the pair -62 / -85 / -45 mV in dc sweeps, which no bench printed). The lane
+  bench prints `ctle_pair_headroom_mv` (+89.9 / +41.2 / +133.6 mV at tt / ss / ff) and `ctle_loop_headroom_mv`
+  (+116.0 / +63.9 / +144.0 mV) in place of the tails' figures. The design-failure notes "CTLE: the tails and
+  the input pair out of saturation at the lane's low-frequency peaks" (four attempts) and "CTLE: 6.85 dB of
+  boost at ff, the zero moved by R and C together".
+- Boost at 4 GHz, long setting: 8.90 / 8.25 / 8.51 dB (8.06 / 8.04 / 6.86 dB); short setting 3.27 / 4.31 /
+  2.03 dB; dc gain -3.42 / -3.90 / -3.22 dB; return loss 15.95 dB at ss (16.97 dB); the CTLE's current 2.33 mA at
+  tt (3.01 mA): energy_long 0.198 pJ/b (0.222 pJ/b).
+- The track-and-hold's sampling switch is 24 fins with a 12-fin dummy and its hold capacitor 10 fF (16, 8 and
+  12 fF): 8.9 GHz at ss with doubled wire loads (7.0 GHz), printed by the th bench at every corner as
+  `th_bw_2x_ghz` beside `th_bw_ghz` (14.7 / 12.5, 10.4 / 8.9, 19.3 / 16.2 GHz at tt, ss, ff). The clk bench's
+  stand-in loads follow; the clock buffer's delay to the switch rose by 1.5 ps. The note "th_slice: the 16-fin
+  sampling switch kept 7.0 GHz at ss with doubled wire loads".
+- Margins that moved (every row met): the lane's eye at the flash 62.7 / 35.0 / 73.4 mV (90.1 / 82.7 / 79.8),
+  `offset_trimmed` 10.90 mV at tt (7.53), `eye_agreement` 16.32 % at ss (13.36), the model's `ser_long` 3.8e-9 /
+  3.3e-14 / 4.0e-9 (6.2e-21 / 4.4e-17 / 5.5e-17), `ser_short` 2.5e-18 at ss (1e-45), `training` 82 032 symbols
+  at ss (58 848): the note "The front end with headroom: the margins that it cost" (open).
+- The planted CTLE fault writes the long setting's capacitors 0.18 pF for 1.8 pF (70 fF for 700 fF); it still
+  moves the model's long-channel SER past its limit (3.7e-4 at tt and 0.0113 at ff, 2.1e-18 at ss, in the
+  sign-off run's fault run). The slice decks'
+  source resistance is the CTLE's new load, 90 ohm (133 ohm).
+- The lane bench's threshold searches took 930 / 914 / 1 013 CPU s at tt / ss / ff (the open note on them).
+
 ## 45481d5 (2026-12-22): the design review's repairs: a hold check that checks, a reset test through every step, tests that bite, the lane bench's records
 
 CI's sign-off run at 45481d5 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an

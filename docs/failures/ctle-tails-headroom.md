@@ -1,6 +1,6 @@
 # CTLE: the tails and the input pair out of saturation at the lane's low-frequency peaks
 
-**Status.** Fixed: the CTLE has no tail transistor; each source's dc path is a resistor to vss, a loop on the
+**Status.** Fixed (the sign-off run at 6c3da59): the CTLE has no tail transistor; each source's dc path is a resistor to vss, a loop on the
 termination's centre tap holds the stage's current, and the outputs are AC-coupled to the track-and-holds
 (`circuits/ctle.sp`, its header). The lane bench prints the input pair's and the loop's least headroom over
 the counted symbols (`ctle_pair_headroom_mv`, `ctle_loop_headroom_mv`); the figures under "Fix".
@@ -45,7 +45,7 @@ the loop's amplifier with 40-unit inputs and degenerated 30-unit mirrors (its of
 supply over 2100 to 2601 uA at tt under the lane's draws; now 2220 to 2355 uA), the NMOS mirrors slvt (with
 lvt, under their 50 mV source resistors, the lane at ss left NPA 6.6 mV of headroom). Dc sweeps at 0.35 V (0.374 / 0.322 V): the pair +72 / +26 / +116 mV, the loop's
 devices at least +78 mV (ss). The lane bench at the fix (`signoff sim signoff/idryx.toml lane --corner C`, schematic, seed 7001, each corner on
-its own, the working tree of this change):
+its own, the working tree of the change; the sign-off run at 6c3da59 gave the same figures):
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -59,5 +59,5 @@ its own, the working tree of this change):
 writes the long setting's capacitors a tenth of their value no longer moved the model's long-channel SER past
 its limit (8.0e-5 at ff; `signoff sim signoff/idryx.toml model --corner ff` on a copy with the fault's patch
 applied): that short setting's boost (3.3 dB at ff, 1.5 dB in the first cut) kept the long channel closed in
-the model. With C1 = 250 fF the slip moves it again (ser_long 0.0113 at ff, the same command), so the fault
-still names the model's row.
+the model. With C1 = 250 fF the slip moves it again (ser_long 3.7e-4 at tt and 0.0113 at ff, 2.1e-18 at ss, in the
+fault run of the sign-off run at 6c3da59), so the fault still names the model's row.

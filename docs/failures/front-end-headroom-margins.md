@@ -7,9 +7,8 @@ doubled-wire-load and the eye-agreement work that follows, which is where they a
 **Runs compared.** Before: the sign-off run at 45481d5 (the datasheet's tables from it). After: the working tree
 with the CTLE of "CTLE: the tails and the input pair out of saturation at the lane's low-frequency peaks" and
 the track-and-hold of "th_slice: the 16-fin sampling switch kept 7.0 GHz at ss with doubled wire loads":
-`signoff sim signoff/idryx.toml lane --corner C` and `... model --corner C` (schematic, seed 7001), each run on
-its own; the model bench's figures with the loop's amplifier still on lvt NMOS mirrors (the slvt mirrors of the
-final cell move the stage's nominal current by under 5 uA and its boost by under 0.01 dB).
+the sign-off run of `bash .ci/run` on a clean clone at 6c3da59 (schematic, seed 7001; its lane figures equal
+those of `signoff sim signoff/idryx.toml lane --corner C` run on its own on the same tree).
 
 | Figure | before tt / ss / ff | after tt / ss / ff |
 |---|---|---|
@@ -17,9 +16,11 @@ final cell move the stage's nominal current by under 5 uA and its boost by under
 | eye at the flash, 0.8 UI after sampling (lane) | 90.1 / 82.7 / 79.8 mV | 62.7 / 35.0 / 73.4 mV |
 | `eye_agreement` (at most 20 %) | 5.1 / 13.4 / 5.0 % | 2.87 / 16.32 / 4.34 % |
 | `offset_trimmed` (at most 12 mV) | 7.53 / 3.45 / 4.51 mV | 10.90 / 5.62 / 4.56 mV |
-| the model bench's `ser_long` (at most 1e-4) | 6.2e-21 / 4.4e-17 / 5.5e-17 | 3.9e-9 / 3.5e-14 / 4.0e-9 |
-| the model bench's `ser_short` | 1.5e-56 / 1e-45 / 3.7e-32 | 2.8e-39 / 3.0e-18 / 7.2e-34 |
+| the model bench's `ser_long` (at most 1e-4) | 6.2e-21 / 4.4e-17 / 5.5e-17 | 3.8e-9 / 3.3e-14 / 4.0e-9 |
+| the model bench's `ser_short` | 1.5e-56 / 1e-45 / 3.7e-32 | 2.9e-39 / 2.5e-18 / 7.0e-34 |
 | the model bench's `training` (symbols) | 59 872 / 58 848 / 72 688 | 59 872 / 82 032 / 60 896 |
+| `energy_long` at tt (gained, not lost) | 0.222 pJ/b | 0.198 pJ/b |
+| `return_loss`, worst | 16.97 dB at ss | 15.95 dB at ss |
 
 **Causes, as far as they were traced.**
 - The eyes: the stage's gain is near the first cut's (dc gain -3.42 / -3.90 / -3.22 dB against -3.28 / -3.50 /

@@ -13,7 +13,9 @@ code (28 thresholds where it measured 15 / 16 / 16 at 6d89ab3: the note "The lan
 thresholds beside a changed neighbour"), its share grew from about 100 to about 210 CPU s a corner: the searches
 took 350.7 + 475.2 + 221.2 = 1 047.1 / 352.1 + 476.5 + 211.7 = 1 040.3 / 362.2 + 578.2 + 218.7 = 1 159.1 CPU s at
 tt / ss / ff in the sign-off run of `bash .ci/run` on a clean clone of 45481d5 (load about 15 to 28 on 8 cores
-while it ran), and 972.9 / 965.8 / 1 081.9 in that of 4b16f95, the same lane code.
+while it ran), and 972.9 / 965.8 / 1 081.9 in that of 4b16f95, the same lane code. In the sign-off run at 6c3da59
+(the CTLE and track-and-hold of the front end with headroom, the same lane code): 310.4 + 421.1 + 198.5 = 930.0 /
+304.8 + 406.6 + 202.2 = 913.6 / 341.7 + 483.5 + 188.1 = 1 013.3 CPU s at tt / ss / ff.
 
 **The aim and the start.** Each search within 1 000 CPU s a corner, each threshold measured once at the resolution
 that its use needs, and a new measurement only beside a record that it agrees with the old one on one slice at
