@@ -11,8 +11,11 @@ references to itself. Each design failure met on the way, its cause, fix and sta
 CI's sign-off run at 6c3da59 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
 empty HOME): **SIGNOFF PASS** with the release bars, 26 of 26 items in 1 829 s, the four planted faults caught in
 212 s; `.ci/run` 2 156 s (36 minutes) on 8 cores, its own tests 1 146 passed and 6 listed misses (strict xfail);
-`signoff/pending` empty. What moved, against the sign-off run at 45481d5 (the pages that `make docs` wrote from
-each run):
+`signoff/pending` empty. The same on a clean clone of ff07074 (this entry's pages and the CTLE header's comments
+added to 6c3da59): SIGNOFF PASS with the release bars, 26 of 26 in 2 193 s, faults 4 of 4 in 262 s, `.ci/run`
+2 621 s, every row's figure equal to 6c3da59's (the pages that `make docs` writes from it differ from this
+commit's only in the commit named and in CPU and wall seconds); the pages here stay those of 6c3da59. What moved,
+against the sign-off run at 45481d5 (the pages that `make docs` wrote from each run):
 
 - The CTLE has no tail transistor. Each source's dc path is a resistor to vss; a common-mode loop (a
   symmetrical OTA on the sources' common mode against 0.25*vdd) sets the termination's centre tap, so the
