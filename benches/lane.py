@@ -334,12 +334,13 @@ def lane_mismatch(cells_text, seed, sigma):
 # vdssat differs from the others' by its drawn threshold only. Node voltages, then BSIM-CMG's vdssat (positive
 # for both polarities; a PMOS's Vds is read as its source less its drain).
 CTLE = "xlane.xafe.xctle"
-HEAD_NODES = ("sp", "sn", "dp", "dn", "ot", "da", "db", "pe", "pb")
+HEAD_NODES = ("sp", "sn", "dp", "dn", "ot", "da", "db", "pe", "pb", "sc", "sd", "sf")
 HEAD_DEVICES = {
-    # name: (drain-side node or None for vdd, source-side node or None for vss / vdd), polarity
+    # name: (drain node, source node or None for the rail: vss for an NMOS, vdd for a PMOS), polarity; the
+    # output mirrors' sources are their degeneration resistors' nodes (sc, sd, sf), not the rails
     "nip": ("dn", "sp", "n"), "nin": ("dp", "sn", "n"),
     "npt": ("ot", None, "p"), "npa": ("da", "ot", "p"), "npb": ("db", "ot", "p"),
-    "nmc": ("pe", None, "n"), "nmd": ("vcm", None, "n"), "npf": ("vcm", None, "p"), "nkd": ("pb", None, "n"),
+    "nmc": ("pe", "sc", "n"), "nmd": ("vcm", "sd", "n"), "npf": ("vcm", "sf", "p"), "nkd": ("pb", None, "n"),
 }
 PAIR_DEVICES = ("nip", "nin")
 LOOP_DEVICES = ("npt", "npa", "npb", "nmc", "nmd", "npf", "nkd")

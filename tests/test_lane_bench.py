@@ -217,7 +217,7 @@ def synthetic_piece(folder, codes, t_sample0, tstop, held, cm_ctle=0.5, cm_hold=
     # the CTLE's probes (lane.TAIL_NAMES): node levels, then each device's vdssat; NIN's headroom the pair's
     # least (0.61 - 0.19 - 0.30 = 0.12 V), NPT's the loop's least (0.70 - 0.45 - 0.20 = 0.05 V)
     lv = {"sp": 0.20, "sn": 0.19, "dp": 0.61, "dn": 0.60, "ot": 0.45, "da": 0.21, "db": 0.22, "pe": 0.40,
-          "pb": 0.47, "vcm": 0.37, "vdd": 0.70}
+          "pb": 0.47, "sc": 0.05, "sd": 0.05, "sf": 0.65, "vcm": 0.37, "vdd": 0.70}
     sat = {d: 0.05 for d in lane.HEAD_DEVICES}
     sat.update(nin=0.30, npt=0.20)
     vals = [lv[n] for n in lane.TAIL_NAMES[:len(lv)]] + [sat[n[4:]] for n in lane.TAIL_NAMES[len(lv):]]
@@ -600,7 +600,7 @@ def test_ctle_headroom_reads_each_device_between_its_own_nodes():
     are judged apart. Each node carries a distinct level, so a swapped node or sign moves a figure."""
     t = np.linspace(0, 1e-9, 11)
     lv = {"sp": 0.20, "sn": 0.18, "dp": 0.60, "dn": 0.55, "ot": 0.45, "da": 0.21, "db": 0.22, "pe": 0.40,
-          "pb": 0.47, "vcm": 0.37, "vdd": 0.70}
+          "pb": 0.47, "sc": 0.04, "sd": 0.05, "sf": 0.66, "vcm": 0.37, "vdd": 0.70}
     cols = {n: np.full_like(t, v) for n, v in lv.items()}
     for d in lane.HEAD_DEVICES:
         cols[f"sat_{d}"] = np.full_like(t, 0.05)
@@ -611,7 +611,9 @@ def test_ctle_headroom_reads_each_device_between_its_own_nodes():
     assert pair[1] == "nin" and pair[0] == pytest.approx(0.12) and pair[2] == pytest.approx(0.42)
     assert loop[1] == "npt" and loop[0] == pytest.approx(0.05) and loop[2] == pytest.approx(0.25)
     vds = lane.device_vds(cols)
-    assert vds["nip"] == pytest.approx(0.35) and vds["npf"] == pytest.approx(0.33) and vds["nmd"] == pytest.approx(0.37)
+    # the output mirrors read from their source resistors' nodes, not the rails
+    assert vds["nip"] == pytest.approx(0.35) and vds["npf"] == pytest.approx(0.29) and vds["nmd"] == pytest.approx(0.32)
+    assert vds["nmc"] == pytest.approx(0.36)
     assert vds["npa"] == pytest.approx(0.24) and vds["nkd"] == pytest.approx(0.47)
     assert len(lane.TAIL_PROBES) == len(lane.TAIL_NAMES)
 
