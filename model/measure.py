@@ -1,5 +1,6 @@
 # SPDX-License-Identifier: Apache-2.0
-"""The lane's measurements: flash codes, PAM4 eye heights, bit counting and ngspice wrdata files.
+"""The lane's measurements: flash codes, PAM4 eye heights, centres and level linearity, bit counting and ngspice
+wrdata files.
 
 Conventions (Idryx architecture, sections "Codes" and "Flash thresholds and the ladder span"):
   - thermometer bit i (i = 0..6) is comparator k = i - 3, i.e. index 0 is the lowest threshold (-6 delta);
@@ -76,16 +77,85 @@ def smallest_eye_height(samples, levels):
     return float(pam4_eye_heights(samples, levels).min())
 
 
+def _check_slices(s, slices, n_slices):
+    sl = np.asarray(slices).ravel()
+    if sl.size != s.size or not np.all(np.isin(sl, np.arange(n_slices))):
+        raise ValueError(f"slice indices must be 0..{n_slices - 1}, one a sample")
+    return sl
+
+
 def slice_eye_heights(samples, levels, slices, n_slices=4):
     """Each interleaved slice's smallest PAM4 eye height, volts: smallest_eye_height over the samples whose
     slice index (0..n_slices-1) is s. A slice's own offset and gain then do not close the eye of another, as
     they do in the eye of all slices' samples pooled: each slice's comparators are trimmed through its own
     track-and-hold. Raises when a slice has no sample of some level, or on bad input."""
     s, lv = _check_samples_levels(samples, levels)
-    sl = np.asarray(slices).ravel()
-    if sl.size != s.size or not np.all(np.isin(sl, np.arange(n_slices))):
-        raise ValueError(f"slice indices must be 0..{n_slices - 1}, one a sample")
+    sl = _check_slices(s, slices, n_slices)
     return np.array([smallest_eye_height(s[sl == k], lv[sl == k]) for k in range(n_slices)])
+
+
+def pam4_level_means(samples, levels):
+    """The mean sample of each sent level, V0..V3 (volts; level index j = 0..3 for -3, -1, +1, +3). Raises when
+    a level has no sample, or on bad input (_check_samples_levels)."""
+    s, lv = _check_samples_levels(samples, levels)
+    for j in range(4):
+        if not np.any(lv == j):
+            raise ValueError(f"level {j} has no sample")
+    return np.array([s[lv == j].mean() for j in range(4)])
+
+
+def rlm_from_means(means):
+    """The level separation mismatch ratio of four level means V0..V3, as PAM4 defines it:
+    Vmid = (V0 + V3) / 2, ES1 = (V1 - Vmid) / (V0 - Vmid), ES2 = (V2 - Vmid) / (V3 - Vmid),
+    RLM = min(3 ES1, 3 ES2, 2 - 3 ES1, 2 - 3 ES2).
+    1 for equally spaced levels; below 1 whether the inner levels are compressed (3 ES < 1) or the outer ones
+    (3 ES > 1), the worse side (ES1: the lower levels, ES2: the upper) setting it; negative when an inner level
+    lies on the far side of Vmid (a swapped level). Each ES is a ratio of differences of the means, so the RLM
+    is unchanged by an offset, a gain or the polarity (every mean negated: V0 then lies above V3): an inverted
+    lane reads the same RLM, which says nothing of its sign. Raises on anything but four finite means, and on
+    V0 == V3 (no outer separation to refer to)."""
+    v = np.asarray(means, dtype=float)
+    if v.shape != (4,) or not np.all(np.isfinite(v)):
+        raise ValueError(f"four finite level means are needed, got {v!r}")
+    if not abs(v[3] - v[0]) > 1e-9 * float(np.max(np.abs(v))):
+        raise ValueError(f"the outer level means are equal ({v[0]!r}, {v[3]!r}): no RLM")
+    vmid = (v[0] + v[3]) / 2
+    es1 = (v[1] - vmid) / (v[0] - vmid)
+    es2 = (v[2] - vmid) / (v[3] - vmid)
+    return float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2))
+
+
+def pam4_rlm(samples, levels):
+    """The RLM (rlm_from_means) of the samples' level means (pam4_level_means) by their sent level indices."""
+    return rlm_from_means(pam4_level_means(samples, levels))
+
+
+def slice_rlm(samples, levels, slices, n_slices=4):
+    """Each interleaved slice's RLM (pam4_rlm over the samples whose slice index is s, 0..n_slices-1, as
+    slice_eye_heights takes them). Raises when a slice has no sample of some level, or on bad input."""
+    s, lv = _check_samples_levels(samples, levels)
+    sl = _check_slices(s, slices, n_slices)
+    return np.array([pam4_rlm(s[sl == k], lv[sl == k]) for k in range(n_slices)])
+
+
+def pam4_eye_centres(samples, levels):
+    """The three PAM4 eyes' centres, volts, two ways: (edges, means), edges_j = (max(x | level j) +
+    min(x | level j+1)) / 2, the middle of eye j's vertical opening (pam4_eye_heights; of the overlap where the
+    eye is closed), and means_j = (V_j + V_{j+1}) / 2 (pam4_level_means). Raises when a level has no sample, or
+    on bad input."""
+    s, lv = _check_samples_levels(samples, levels)
+    means = pam4_level_means(s, lv)
+    edges = np.array([(s[lv == j].max() + s[lv == j + 1].min()) / 2 for j in range(3)])
+    return edges, (means[:-1] + means[1:]) / 2
+
+
+def slice_eye_centres(samples, levels, slices, n_slices=4):
+    """Each interleaved slice's eye centres (pam4_eye_centres over its own samples): (edges, means), each an
+    array (n_slices, 3). Raises when a slice has no sample of some level, or on bad input."""
+    s, lv = _check_samples_levels(samples, levels)
+    sl = _check_slices(s, slices, n_slices)
+    got = [pam4_eye_centres(s[sl == k], lv[sl == k]) for k in range(n_slices)]
+    return np.array([g[0] for g in got]), np.array([g[1] for g in got])
 
 
 def _gray_bits(symbols):

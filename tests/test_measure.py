@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Tests of model/measure.py: flash codes, PAM4 eye heights, bit counting, wrdata files."""
+"""Tests of model/measure.py: flash codes, PAM4 eye heights, centres and RLM, bit counting, wrdata files."""
 import numpy as np
 import pytest
 
@@ -237,3 +237,165 @@ def test_slice_eyes_leave_out_the_other_slices_offsets():
         measure.slice_eye_heights(x, lvx, np.where(slx == 3, 4, slx))   # a slice index out of range
     with pytest.raises(ValueError):
         measure.slice_eye_heights(s, lv, sl * 0)                # slices 1..3 without samples
+
+
+# ------------------------------------------------------------------ level linearity (RLM) and eye centres
+
+def _levels_case(v, n=40, spread=0.01, seed=11):
+    """Samples of four levels whose means are exactly v (each level's spread symmetric about its mean)."""
+    rng = np.random.default_rng(seed)
+    samples, levels = [], []
+    for j, c in enumerate(v):
+        d = rng.uniform(-spread, spread, n // 2)
+        samples += list(c + d) + list(c - d)
+        levels += [j] * n
+    order = rng.permutation(len(samples))
+    return np.array(samples)[order], np.array(levels)[order]
+
+
+def test_level_means_known_answer():
+    s, lv = _levels_case([-0.3, -0.1, 0.12, 0.29])
+    np.testing.assert_allclose(measure.pam4_level_means(s, lv), [-0.3, -0.1, 0.12, 0.29], atol=1e-12)
+
+
+def test_equally_spaced_levels_give_one():
+    for scale in (0.1, 0.037):
+        s, lv = _levels_case(scale * np.array([-3, -1, 1, 3]))
+        assert measure.pam4_rlm(s, lv) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_outer_spacing_0_8_of_the_inner_by_hand():
+    # levels -2.6, -1, +1, +2.6 (outer steps 1.6, inner 2): Vmid 0, ES = 1/2.6, 3 ES = 1.1538 > 1: the outer
+    # levels compressed, RLM = 2 - 3/2.6 = 0.846154
+    s, lv = _levels_case(0.1 * np.array([-2.6, -1, 1, 2.6]))
+    assert measure.pam4_rlm(s, lv) == pytest.approx(2 - 3 / 2.6, abs=1e-9)
+    assert measure.pam4_rlm(s, lv) == pytest.approx(0.846154, abs=1e-6)
+
+
+def test_inner_spacing_0_8_of_the_outer_by_hand():
+    # levels -1.4, -0.4, +0.4, +1.4 (outer steps 1, inner 0.8): ES = 0.4/1.4, RLM = 3 ES = 0.857143 (inner
+    # levels compressed: the 3 ES side, not the 2 - 3 ES one, which would give 1.142857)
+    s, lv = _levels_case(0.1 * np.array([-1.4, -0.4, 0.4, 1.4]))
+    assert measure.pam4_rlm(s, lv) == pytest.approx(1.2 / 1.4, abs=1e-9)
+
+
+def test_the_worse_side_is_picked_in_either_order():
+    # lower side worse: V = -2.6, -1, 1.2, 3: Vmid 0.2, ES1 = 1.2/2.8 (2 - 3 ES1 = 0.714286), ES2 = 1.0/2.8
+    # (2 - 3 ES2 = 0.928571)
+    v = np.array([-2.6, -1.0, 1.2, 3.0])
+    s, lv = _levels_case(0.1 * v)
+    assert measure.pam4_rlm(s, lv) == pytest.approx(2 - 3 * 1.2 / 2.8, abs=1e-9)
+    # mirrored (upper side worse): the same figure, from ES2
+    s2, lv2 = _levels_case(-0.1 * v[::-1])
+    assert measure.pam4_rlm(s2, lv2) == pytest.approx(2 - 3 * 1.2 / 2.8, abs=1e-9)
+    # one side inner-compressed, the other outer-compressed, unequal: V = -3, -0.8, 1.2, 2.6: Vmid -0.2,
+    # ES1 = 0.6/2.8 (3 ES1 = 0.642857), ES2 = 1.4/2.8 (2 - 3 ES2 = 0.5): the upper side sets it
+    s3, lv3 = _levels_case(0.1 * np.array([-3.0, -0.8, 1.2, 2.6]))
+    assert measure.pam4_rlm(s3, lv3) == pytest.approx(0.5, abs=1e-9)
+    # and with the sides exchanged (mirrored) the same 0.5, from ES1's side
+    s4, lv4 = _levels_case(0.1 * np.array([-2.6, -1.2, 0.8, 3.0]))
+    assert measure.pam4_rlm(s4, lv4) == pytest.approx(0.5, abs=1e-9)
+
+
+def test_rlm_ignores_offset_gain_and_polarity():
+    s, lv = _levels_case(0.1 * np.array([-2.6, -1.0, 1.2, 3.0]))
+    want = measure.pam4_rlm(s, lv)
+    assert measure.pam4_rlm(2 * s + 0.05, lv) == pytest.approx(want, abs=1e-9)
+    # inverted polarity: every sample negated, so V0 lies above V3; the RLM, a ratio of differences, is the same
+    assert measure.pam4_rlm(-s, lv) == pytest.approx(want, abs=1e-9)
+    assert measure.rlm_from_means([0.3, 0.1, -0.1, -0.3]) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_a_factor_of_two_or_a_swapped_level_shows():
+    # an inner level at twice its place: -3, -2, 1, 3: ES1 = 2/3, RLM = 2 - 2 = 0
+    assert measure.rlm_from_means([-3, -2, 1, 3]) == pytest.approx(0.0, abs=1e-12)
+    # the inner levels swapped: -3, +1, -1, +3: ES1 = ES2 = -1/3, RLM = -1
+    assert measure.rlm_from_means([-3, 1, -1, 3]) == pytest.approx(-1.0, abs=1e-12)
+    # levels 0 and 1 swapped: V = -1, -3, 1, 3: Vmid 1, ES1 = (-4)/(-2) = 2, ES2 = 0: RLM = 2 - 6 = -4
+    assert measure.rlm_from_means([-1, -3, 1, 3]) == pytest.approx(-4.0, abs=1e-12)
+    # the labels swapped on the samples
+    s, lv = _levels_case(0.1 * np.array([-3, -1, 1, 3]))
+    assert measure.pam4_rlm(s, np.choose(lv, [0, 2, 1, 3])) == pytest.approx(-1.0, abs=1e-9)
+
+
+def test_rlm_bad_input_raises():
+    s, lv = _levels_case(0.1 * np.array([-3, -1, 1, 3]))
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(s[lv != 1], lv[lv != 1])                # a level with no sample
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(s[:-1], lv)                             # lengths differ
+    s_nan = s.copy()
+    s_nan[4] = np.nan
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(s_nan, lv)                              # NaN
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(s, np.where(lv == 3, 4, lv))            # a level index 4
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(s, np.where(lv == 0, -1, lv))           # a level index -1
+    with pytest.raises(ValueError):
+        measure.pam4_rlm([], [])                                 # nothing
+    for bad in ([0.1, -0.1, 0.1, 0.1], [0.0, 0.0, 0.0, 0.0], [-0.3, -0.1, 0.1], [-0.3, -0.1, 0.1, np.inf],
+                [-0.3, -0.1, np.nan, 0.3]):
+        with pytest.raises(ValueError):
+            measure.rlm_from_means(bad)                          # V0 == V3, too few, not finite
+    x, lvx = _levels_case([0.1, 0.0, 0.05, 0.1])
+    with pytest.raises(ValueError):
+        measure.pam4_rlm(x, lvx)                                 # V0 == V3 from samples
+
+
+def test_slice_rlm_follows_each_slice():
+    # slice 0 equally spaced, slice 1 with an offset and a gain (still 1), slice 2 outer-compressed (0.846),
+    # slice 3 inner-compressed on one side (0.5): the answers follow their slices, in both orders
+    cases = [[-3, -1, 1, 3], [-2.5, -0.5, 1.5, 3.5], [-2.6, -1, 1, 2.6], [-3.0, -0.8, 1.2, 2.6]]
+    want = [1.0, 1.0, 2 - 3 / 2.6, 0.5]
+    parts = [_levels_case(0.1 * np.array(v), seed=20 + i) for i, v in enumerate(cases)]
+    x = np.concatenate([p[0] for p in parts])
+    lvx = np.concatenate([p[1] for p in parts])
+    slx = np.repeat(np.arange(4), [p[0].size for p in parts])
+    np.testing.assert_allclose(measure.slice_rlm(x, lvx, slx), want, atol=1e-9)
+    np.testing.assert_allclose(measure.slice_rlm(x, lvx, 3 - slx), want[::-1], atol=1e-9)
+    # the pooled RLM is none of them
+    assert min(abs(measure.pam4_rlm(x, lvx) - w) for w in want) > 1e-3
+    with pytest.raises(ValueError):
+        measure.slice_rlm(x, lvx, slx[:-1])                      # lengths differ
+    with pytest.raises(ValueError):
+        measure.slice_rlm(x, lvx, np.where(slx == 3, 4, slx))    # a slice index out of range
+    with pytest.raises(ValueError):
+        measure.slice_rlm(x, lvx, np.where((slx == 2) & (lvx == 1), 1, slx))   # slice 2 without level 1
+
+
+def test_eye_centres_from_the_edges_and_from_the_means():
+    s, lv = _eye_case()            # levels -0.30 +-0.02, -0.10 +-0.01, +0.10 +-0.03, +0.30 +-0.02
+    edges, means = measure.pam4_eye_centres(s, lv)
+    # edges: (max of level j + min of level j+1) / 2: (-0.28 - 0.11)/2, (-0.09 + 0.07)/2, (0.13 + 0.28)/2
+    np.testing.assert_allclose(edges, [-0.195, -0.01, 0.205], atol=1e-12)
+    m = measure.pam4_level_means(s, lv)
+    np.testing.assert_allclose(means, [(m[0] + m[1]) / 2, (m[1] + m[2]) / 2, (m[2] + m[3]) / 2], atol=1e-12)
+    # mirrored: the centres mirror and reverse
+    e2, m2 = measure.pam4_eye_centres(-s, 3 - lv)
+    np.testing.assert_allclose(e2, -edges[::-1], atol=1e-12)
+    np.testing.assert_allclose(m2, -means[::-1], atol=1e-12)
+    # a closed eye keeps the middle of its overlap: level 1 pushed up over level 2's lowest (0.07)
+    s3 = np.where(lv == 1, s + 0.2, s)
+    e3, _ = measure.pam4_eye_centres(s3, lv)
+    assert e3[1] == pytest.approx((0.11 + 0.07) / 2, abs=1e-12)
+    with pytest.raises(ValueError):
+        measure.pam4_eye_centres(s[lv != 3], lv[lv != 3])       # a level with no sample
+    with pytest.raises(ValueError):
+        measure.pam4_eye_centres(s, lv[:-1])                    # lengths differ
+
+
+def test_slice_eye_centres_follow_each_slice():
+    s, lv = _eye_case()
+    n = len(s)
+    x = np.concatenate([s, s + 0.04, s, 1.5 * s])
+    lvx = np.tile(lv, 4)
+    slx = np.repeat(np.arange(4), n)
+    edges, means = measure.slice_eye_centres(x, lvx, slx)
+    e0, m0 = measure.pam4_eye_centres(s, lv)
+    np.testing.assert_allclose(edges, [e0, e0 + 0.04, e0, 1.5 * e0], atol=1e-12)
+    np.testing.assert_allclose(means, [m0, m0 + 0.04, m0, 1.5 * m0], atol=1e-12)
+    edges2, _ = measure.slice_eye_centres(x, lvx, 3 - slx)
+    np.testing.assert_allclose(edges2, [1.5 * e0, e0, e0 + 0.04, e0], atol=1e-12)
+    with pytest.raises(ValueError):
+        measure.slice_eye_centres(x, lvx, np.where(slx == 0, 5, slx))   # a slice index out of range
