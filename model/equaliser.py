@@ -187,6 +187,37 @@ def equalise(codes, ffe, d1):
     return (s + 3) // 2
 
 
+BOUNDARIES = (-2 * G, 0, 2 * G)   # z's slicing thresholds (slice_level), between levels j and j + 1, j = 0, 1, 2
+SLICERS = (-2, 0, 2)               # the flash comparators k that decide them at the reset taps (z = 64 v)
+
+
+def deciding_comparators(codes, ffe, d1):
+    """For each symbol n and each slicing threshold T_j of z (BOUNDARIES: between levels j and j + 1), the flash
+    comparator k (-3..3) of symbol n's own slice whose bit puts its z on one side of T_j, at frozen taps, its
+    neighbours' codes and its previous decision (equalise's): z_n = tap_1 v_n + r_n with
+    r_n = sum_{i != 1} tap_i v_{n+1-i} - d1 s_{n-1}, so z_n >= T_j exactly when v_n >= v_min, the smallest odd
+    code value with tap_1 v_min + r_n >= T_j, and the comparator between the values v_min - 2 and v_min is
+    k = (v_min - 1) / 2. -4 where every code of symbol n lies above T_j and +4 where none does (no comparator
+    decides it). At the reset taps (main 64, the others 0) it is SLICERS for every symbol; other taps move it
+    with the neighbours. Needs tap_1 > 0. Returns int64 (N, 3)."""
+    ffe, d1 = check_taps(ffe, d1)
+    main = ffe[MAIN]
+    if main <= 0:
+        raise ValueError(f"the main tap must be positive, got {main}")
+    v = code_values(codes)
+    y = ffe_output(v, ffe)
+    s, _ = dfe_decide(y, d1)
+    prev = np.concatenate([[LEVELS[RESET_PREV_INDEX]], s[:-1]])
+    r = y - main * v - d1 * prev
+    values = np.arange(-7, 8, 2)
+    out = np.empty((v.size, len(BOUNDARIES)), np.int64)
+    for j, t in enumerate(BOUNDARIES):
+        n_above = np.sum(main * values[None, :] + r[:, None] >= t, axis=1)     # the top n_above values
+        k = (values[np.clip(values.size - n_above, 0, values.size - 1)] - 1) // 2
+        out[:, j] = np.where(n_above == 0, 4, np.where(n_above == values.size, -4, k))
+    return out
+
+
 def acc_to_tap(a):
     """The tap in use from its accumulator: (a + 2^(FRAC_BITS-1)) >> FRAC_BITS (rounded, arithmetic)."""
     return (int(a) + (1 << (FRAC_BITS - 1))) >> FRAC_BITS

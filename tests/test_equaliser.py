@@ -462,3 +462,59 @@ def test_small_isi_with_sharp_comparators_keeps_the_decisions(pre, post):
     sent2, codes2 = _sharp_case(pre, post, 20000, 0x2A, rng)
     assert _errors(codes2, sent2, IDENTITY, 0) == 0
     assert _errors(codes2, sent2, ffe, d1) == 0             # seen: 527, 572 and 580 errors
+
+
+def test_deciding_comparators_at_the_reset_taps_are_the_data_slicers():
+    rng = np.random.default_rng(4)
+    codes = rng.integers(0, 8, 500)
+    k = eq.deciding_comparators(codes, IDENTITY, 0)
+    assert k.shape == (500, 3) and np.all(k == np.array(eq.SLICERS))
+
+
+def test_deciding_comparators_by_hand_with_a_post_cursor_and_the_dfe():
+    # main 57, tap_3 = 8 (v_{n-2}): symbol 2's r = 8 * v_0; with v_0 = -7, r = -56: z >= 0 needs 57 v >= 56,
+    # v >= 1 (k = 0); z >= 256 needs 57 v >= 312, v >= 5.47: v_min = 7, k = +3; z >= -256 needs 57 v >= -200,
+    # v >= -3.5: v_min = -3, k = -2
+    codes = [0, 3, 4, 4]                     # v = -7, -1, 1, 1
+    k = eq.deciding_comparators(codes, [0, 57, 0, 8, 0], 0)
+    np.testing.assert_array_equal(k[2], [-2, 0, 3])
+    # with v_0 = +7 (r = +56): z >= 0 needs v >= -0.98 (k = 0), z >= 256 needs v >= 3.51 (k = +2), z >= -256
+    # needs v >= -5.47 (v_min = -5, k = -3)
+    k2 = eq.deciding_comparators([7, 3, 4, 4], [0, 57, 0, 8, 0], 0)
+    np.testing.assert_array_equal(k2[2], [-3, 0, 2])
+    # the DFE: d1 = 70 a level unit, previous decision +3 (code 7 alone decides +3 at main 64): r = -210:
+    # z >= 0 needs 64 v >= 210, v >= 3.3 (v_min = 5, k = +2); z >= 256: v >= 7.3, none (+4); z >= -256:
+    # v >= -0.72 (v_min = 1, k = 0)
+    k3 = eq.deciding_comparators([7, 4], IDENTITY, 70)
+    np.testing.assert_array_equal(k3[1], [0, 2, 4])
+    # the reverse sign: previous decision -3, r = +210: every code lies above -256 (-4), z >= 0 needs
+    # v >= -3.28 (k = -2), z >= 256 v >= 0.72 (k = 0). Code 0 first is decided -1 (z = -448 + 210 from the
+    # reset's -3), the second code 0 then -3 (z = -448 + 70)
+    k4 = eq.deciding_comparators([0, 0, 4], IDENTITY, 70)
+    np.testing.assert_array_equal(eq.equalise([0, 0, 4], IDENTITY, 70)[:2], [1, 0])
+    np.testing.assert_array_equal(k4[1], [-3, -1, 1])
+    np.testing.assert_array_equal(k4[2], [-4, -2, 0])
+
+
+def test_deciding_comparators_decide_as_equalise():
+    # at taps that move the deciding comparator, each decision lies above boundary j exactly when the symbol's
+    # code has comparator k's bit set (code >= k + 4; k = -4: always, k = +4: never)
+    rng = np.random.default_rng(9)
+    codes = rng.integers(0, 8, 3000)
+    for ffe, d1 in (([3, 57, -9, 8, 2], -6), ([-5, 70, 12, 0, -3], 9), (IDENTITY, 0)):
+        k = eq.deciding_comparators(codes, ffe, d1)
+        s = eq.equalise(codes, ffe, d1)
+        for j in range(3):
+            np.testing.assert_array_equal(s > j, codes >= k[:, j] + 4)
+        assert np.any(k != np.array(eq.SLICERS)) == (ffe != IDENTITY)
+
+
+def test_deciding_comparators_refuse_bad_input():
+    with pytest.raises(ValueError):
+        eq.deciding_comparators([1, 2, 8], IDENTITY, 0)          # a code 8
+    with pytest.raises(ValueError):
+        eq.deciding_comparators([1, 2, 3], [0, 0, 0, 0, 0], 0)   # no main tap
+    with pytest.raises(ValueError):
+        eq.deciding_comparators([1, 2, 3], [0, -64, 0, 0, 0], 0) # an inverted main tap
+    with pytest.raises(ValueError):
+        eq.deciding_comparators([1, 2, 3], [0, 64, 0, 0], 0)     # four taps
