@@ -75,7 +75,14 @@ checker_lost_lock_words (the RTL's PRBS7 checker's counts on the same window, no
 transients' CPU seconds over the bits simulated), mismatch_seed and mismatch_sigma_mv, eye_th_in_mv and eye_flash_mv
 (smallest PAM4 eye height at the track-and-hold input and at the flash, from the transistors, all four slices' samples
 pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at the flash for each slice's own samples: a
-slice's offset and gain, which its comparators' trims absorb, then do not close the pooled eye), model_eye_th_in_mv,
+slice's offset and gain, which its comparators' trims absorb, then do not close the pooled eye); the levels'
+linearity and the held eyes' centres against the thresholds (level_figures): rlm_th_in, rlm_held_slice<s> and
+rlm_held_min (PAM4's level separation mismatch ratio from the level means over the counted symbols, at the
+track-and-hold input and of each slice's held samples), eye_centre_slice<s>_<j>_mv and mean_centre_slice<s>_<j>_mv
+(slice s's held eye between levels j and j + 1: the middle of its opening, and the middle of the two level means),
+thr_at_trims_slice<s>_<j>_mv (the threshold at the logic's trims of comparator k = 2j - 2, which decides between
+those levels at the reset taps, referred to the held node), centre_minus_thr_slice<s>_<j>_mv and slicer_moved_<j>
+(the counted symbols whose decision between those levels the taps in use put on another comparator); model_eye_th_in_mv,
 model_eye_flash_mv, eye_height_error_pct, the settings used; the offset figures (the row offset_trimmed):
 worst_untrimmed_mv and worst_trimmed_mv (the largest |threshold - target| of the 28 at code 0 and at the RTL's
 trims, at the span in use), worst_trimmed_bound_mv (the largest |trimmed error| plus half of that threshold's final
@@ -934,7 +941,7 @@ def replay_step(k, phases, tr, seq, results):
     """Step 5: the pieces' latches in symbol order through the RTL's datapath in Icarus (benches/replay.py),
     the model's equaliser on the same codes (it must decide the same symbols), the gated count over the
     counted window (window_count) and the checker's verdict (checker_failures). Progress: "replay: <n> of 1
-    done". Returns dict(rtl, own, checker_bad, first, last, vin, vhold, window)."""
+    done". Returns dict(rtl, own, checker_bad, first, last, vin, vhold, codes, window)."""
     chunks = len(results)
     n_run = seq.size
     therm, vin, vhold = stream(results, n_run)
@@ -957,12 +964,59 @@ def replay_step(k, phases, tr, seq, results):
     # from the pieces (each piece's counted words, which must tile the window once).
     own = window_count(seq, rtl["decisions"], [w for ws in piece_words(chunks) for w in ws], first, last)
     return {"rtl": rtl, "own": own, "checker_bad": checker_failures(rtl), "first": first, "last": last,
-            "vin": vin, "vhold": vhold, "window": window}
+            "vin": vin, "vhold": vhold, "codes": codes, "window": window}
 
 
-def print_lane(figures, phases, tr, seq, results, count, figs):
+SLICER_BITS = tuple(k + 3 for k in equaliser.SLICERS)    # thermometer bits 1, 3, 5: comparators k = -2, 0, +2
+
+
+def level_figures(seq, count, thr_t, gains, ffe, d1):
+    """The levels' linearity and the held eyes' centres against the thresholds at the logic's trims, over the
+    counted symbols (count: replay_step's; slice s = symbol index mod 4, as the eyes take it), name: formatted
+    value.
+    rlm_th_in: the RLM (measure.pam4_rlm) of the CTLE's output samples, the track-and-hold input; rlm_held_slice<s>
+    and rlm_held_min: each slice's held samples' (measure.slice_rlm) and the least.
+    Per slice s and eye j (between levels j and j + 1): eye_centre_slice<s>_<j>_mv, the middle between level j's
+    highest held sample and level j + 1's lowest, and mean_centre_slice<s>_<j>_mv, the middle of the two level
+    means (measure.slice_eye_centres); thr_at_trims_slice<s>_<j>_mv, the threshold at the logic's trims (thr_t: 28,
+    V at the slice input, the differential dc input at which the latch turns, benches/slices.py) of comparator
+    k = 2j - 2 (SLICER_BITS) referred to the held node as the model's comparators are (references.measured_theta:
+    times the slice's track-and-hold gain g_s, `gains`); centre_minus_thr_slice<s>_<j>_mv = eye centre - threshold.
+    The equaliser's decisions are digital: the FFE and the DFE act on the flash's codes, so no analog threshold
+    sits after them. At the reset taps (main 64, the others 0) the decision between levels j and j + 1 is comparator
+    k = 2j - 2's bit of the symbol's own slice (equaliser.SLICERS); at other taps it is still one comparator of that
+    slice, but which one moves with the neighbours' codes and the previous decision (equaliser.deciding_comparators).
+    The comparison is then the one at the reset taps' slicers, and slicer_moved_<j> counts the counted symbols sent at
+    level j or j + 1 whose decision between those levels the taps in use (ffe, d1) put on another comparator (or
+    beyond the flash). The held samples are read 0.8 UI after the sampling instant (capture), the gain 0.1 ns after
+    the slice deck's sample: both in the hold, before the strobe."""
+    counted = np.arange(seq.size)[count["window"]]
+    lev, sl = seq[counted], counted % 4
+    held = count["vhold"][counted]
+    rlm_held = measure.slice_rlm(held, lev, sl)
+    edges, means = measure.slice_eye_centres(held, lev, sl)
+    thr = references.measured_theta(thr_t, gains)[:, list(SLICER_BITS)]
+    out = {"rlm_th_in": f"{measure.pam4_rlm(count['vin'][counted], lev):.4f}"}
+    for s_, r in enumerate(rlm_held):
+        out[f"rlm_held_slice{s_}"] = f"{r:.4f}"
+    out["rlm_held_min"] = f"{float(np.min(rlm_held)):.4f}"
+    for s_ in range(4):
+        for j in range(3):
+            out[f"eye_centre_slice{s_}_{j}_mv"] = f"{edges[s_, j] * 1e3:.3f}"
+            out[f"mean_centre_slice{s_}_{j}_mv"] = f"{means[s_, j] * 1e3:.3f}"
+            out[f"thr_at_trims_slice{s_}_{j}_mv"] = f"{thr[s_, j] * 1e3:.3f}"
+            out[f"centre_minus_thr_slice{s_}_{j}_mv"] = f"{(edges[s_, j] - thr[s_, j]) * 1e3:.3f}"
+    k = equaliser.deciding_comparators(count["codes"], ffe, d1)[counted]
+    for j, nominal in enumerate(equaliser.SLICERS):
+        near = (lev == j) | (lev == j + 1)
+        out[f"slicer_moved_{j}"] = f"{int(np.sum(near & (k[:, j] != nominal)))}"
+    return out
+
+
+def print_lane(figures, phases, tr, seq, results, count, figs, thr_t):
     """The whole lane's figures (name = number), in their order: the counts, the bits simulated and their CPU
-    seconds, the offset figures (figs), the CTLE tails, the clock's delays, the eyes, the settings, the
+    seconds, the offset figures (figs), the CTLE tails, the clock's delays, the eyes, the levels' linearity and
+    the held eyes' centres against the thresholds at the logic's trims (thr_t: level_figures), the settings, the
     training and the phases' CPU seconds."""
     own, rtl, first, last = count["own"], count["rtl"], count["first"], count["last"]
     chunks = len(results)
@@ -971,6 +1025,7 @@ def print_lane(figures, phases, tr, seq, results, count, figs):
     eye_in = measure.smallest_eye_height(count["vin"][counted], lev) * 1e3
     eye_flash = measure.smallest_eye_height(count["vhold"][counted], lev) * 1e3
     eye_flash_slices = measure.slice_eye_heights(count["vhold"][counted], lev, counted % 4) * 1e3
+    levels = level_figures(seq, count, thr_t, tr.m["gains"], tr.settings["ffe"], tr.settings["d1"])
     model_eye = float(tr.ev["eye_th_in_mv"])
     err_pct = abs(model_eye - eye_in) / abs(eye_in) * 100 if eye_in != 0 else float("inf")
     n_sim = chunks * (SKIP_SYMBOLS + COUNT_PER_CHUNK + TAIL_SYMBOLS)
@@ -1003,6 +1058,7 @@ def print_lane(figures, phases, tr, seq, results, count, figs):
     for i, e in enumerate(eye_flash_slices):
         print(f"eye_flash_slice{i}_mv = {e:.3f}")
     print(f"eye_flash_slice_min_mv = {float(np.min(eye_flash_slices)):.3f}")
+    print_figures(levels)
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
     print(f"model_eye_flash_mv = {float(tr.ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")
@@ -1034,7 +1090,7 @@ def main():
     seq, results, thr_t, again, res_t = pieces_step(k, figures, op_bench, phases, run, curve, tr)
     count = replay_step(k, phases, tr, seq, results)
     figs = write_records(k, figures, inputs, curve, tr, thr_t, again, res_t)
-    print_lane(figures, phases, tr, seq, results, count, figs)
+    print_lane(figures, phases, tr, seq, results, count, figs, thr_t)
     if count["checker_bad"]:
         raise BenchError("; ".join(count["checker_bad"]))
 

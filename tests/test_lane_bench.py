@@ -702,6 +702,83 @@ def test_a_lost_lock_fails_and_a_clean_checker_passes():
     assert len(lane.checker_failures({})) >= 3
 
 
+def level_case(seed=3):
+    """A synthetic run for lane.level_figures: 64 symbols before the window (16..111, 96 symbols) and after it,
+    every slice with every level inside it. Held levels: slice 0 at -0.3, -0.1, +0.1, +0.3 V with one level-1
+    sample at +20 mV and one at -20 mV (its mean kept), slice 1 outer-compressed (-0.26, -0.1, +0.1, +0.26),
+    slice 2 the same as slice 0 less the spread, +20 mV, slice 3 half slice 0's less the spread; the T/H input
+    -0.26, -0.1, +0.1, +0.26 for every slice; every sample outside the window garbled (+5 V, the levels inverted
+    for the input); codes 2 level + 0 or 1 (the reset taps decide the sent level)."""
+    rng = np.random.default_rng(seed)
+    n, window = 176, slice(16, 112)
+    seq = rng.integers(0, 4, n)
+    seq[16:32] = np.tile(np.arange(4), 4)                # every slice and level in the window
+    means = np.array([[-0.3, -0.1, 0.1, 0.3], [-0.26, -0.1, 0.1, 0.26], [-0.28, -0.08, 0.12, 0.32],
+                      [-0.15, -0.05, 0.05, 0.15]])
+    idx = np.arange(n)
+    vhold = means[idx % 4, seq].copy()
+    ones = np.flatnonzero((idx % 4 == 0) & (seq == 1) & (idx >= 16) & (idx < 112))
+    vhold[ones[0]] += 0.02
+    vhold[ones[1]] -= 0.02
+    vin = np.array([-0.26, -0.1, 0.1, 0.26])[seq]
+    outside = (idx < 16) | (idx >= 112)
+    vhold[outside] = 5.0
+    vin[outside] = -vin[outside]
+    codes = 2 * seq + rng.integers(0, 2, n)
+    thr_t = np.array([(i - 3) * 0.05 + s * 0.001 for s in range(4) for i in range(7)])
+    gains = np.array([0.9, 0.95, 1.0, 1.05])
+    count = {"window": window, "vin": vin, "vhold": vhold, "codes": codes}
+    return seq, count, thr_t, gains
+
+
+def test_level_figures_known_answers():
+    seq, count, thr_t, gains = level_case()
+    got = lane.level_figures(seq, count, thr_t, gains, [0, 64, 0, 0, 0], 0)
+    assert float(got["rlm_th_in"]) == pytest.approx(2 - 3 / 2.6, abs=1e-4)            # 0.8462
+    rlm = [float(got[f"rlm_held_slice{s}"]) for s in range(4)]
+    assert rlm == pytest.approx([1.0, 2 - 3 / 2.6, 1.0, 1.0], abs=1e-4)
+    assert got["rlm_held_min"] == "0.8462"
+    # slice 0: eye centres from the edges -210, +10, +200 mV (level 1 spans -120..-80 mV), from the means
+    # -200, 0, +200; slice 1: -180, 0, +180; slice 2: -180, +20, +220; slice 3: -100, 0, +100
+    want_edges = [[-210, 10, 200], [-180, 0, 180], [-180, 20, 220], [-100, 0, 100]]
+    want_means = [[-200, 0, 200], [-180, 0, 180], [-180, 20, 220], [-100, 0, 100]]
+    for s in range(4):
+        for j in range(3):
+            assert float(got[f"eye_centre_slice{s}_{j}_mv"]) == pytest.approx(want_edges[s][j], abs=1e-3)
+            assert float(got[f"mean_centre_slice{s}_{j}_mv"]) == pytest.approx(want_means[s][j], abs=1e-3)
+            # comparator k = 2j - 2 (bit 2j + 1) of slice s: (2j - 2) 50 mV + s mV at the slice input, times g_s
+            thr = gains[s] * ((2 * j - 2) * 50 + s)
+            assert float(got[f"thr_at_trims_slice{s}_{j}_mv"]) == pytest.approx(thr, abs=1e-3)
+            assert float(got[f"centre_minus_thr_slice{s}_{j}_mv"]) == pytest.approx(want_edges[s][j] - thr,
+                                                                                     abs=1e-3)
+    # the reset taps decide every symbol with k = -2, 0, +2
+    assert [got[f"slicer_moved_{j}"] for j in range(3)] == ["0", "0", "0"]
+    # a DFE tap of 70 moves every boundary's comparator for every symbol (r = -70 s_prev is never 0): each count
+    # is the counted symbols sent at level j or j + 1
+    moved = lane.level_figures(seq, count, thr_t, gains, [0, 64, 0, 0, 0], 70)
+    lev = seq[count["window"]]
+    assert [int(moved[f"slicer_moved_{j}"]) for j in range(3)] == [int(np.sum((lev == j) | (lev == j + 1)))
+                                                                   for j in range(3)]
+
+
+def test_level_figures_fail_on_a_missing_level_or_garbled_input():
+    seq, count, thr_t, gains = level_case()
+    idx = np.arange(seq.size)
+    # slice 2 without level 3 in the window
+    seq2 = np.where((idx % 4 == 2) & (seq == 3), 2, seq)
+    with pytest.raises(ValueError):
+        lane.level_figures(seq2, count, thr_t, gains, [0, 64, 0, 0, 0], 0)
+    nan = dict(count, vhold=np.where(idx == 40, np.nan, count["vhold"]))
+    with pytest.raises(ValueError):
+        lane.level_figures(seq, nan, thr_t, gains, [0, 64, 0, 0, 0], 0)
+    with pytest.raises(references.BenchError):
+        lane.level_figures(seq, count, thr_t[:27], gains, [0, 64, 0, 0, 0], 0)
+    with pytest.raises(references.BenchError):
+        lane.level_figures(seq, count, thr_t, -gains, [0, 64, 0, 0, 0], 0)
+    with pytest.raises(ValueError):
+        lane.level_figures(seq, dict(count, codes=count["codes"] + 1), thr_t, gains, [0, 64, 0, 0, 0], 0)
+
+
 def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     """lane.main() with every simulation stubbed: the RTL settles at the span codes `spans` in turn (one a
     training), its training finishes or not, its checker loses `lost_words` words. Returns the spans measured,
@@ -878,6 +955,15 @@ def test_the_whole_lane_prints_its_pieces_the_model_at_the_measured_thresholds_a
     assert (figs["ctle_pair_headroom_mv"], figs["ctle_pair_vds_min_mv"], figs["ctle_pair_vdsat_mv"],
             figs["ctle_loop_headroom_mv"]) == ("50.00", "100.00", "50.00", "80.00")
     assert {s for _, s in seen["seeds"]} == {lane.lanespec.MISMATCH_SEED}
+    # the levels' figures from the pieces' samples: the stub's levels -0.1, -0.2, +0.3, +0.4 V (levels 0 and 1
+    # out of order) at the input and held: Vmid 0.15, ES1 = 1.4, ES2 = 0.6, RLM = 2 - 4.2
+    assert figs["rlm_th_in"] == "-2.2000" and figs["rlm_held_min"] == "-2.2000"
+    assert all(figs[f"rlm_held_slice{s}"] == "-2.2000" for s in range(4))
+    # the check's thresholds (1 mV at the slice input, gains 1), the eyes' centres between the levels
+    assert all(figs[f"thr_at_trims_slice{s}_{j}_mv"] == "1.000" for s in range(4) for j in range(3))
+    assert [figs[f"eye_centre_slice0_{j}_mv"] for j in range(3)] == ["-150.000", "50.000", "350.000"]
+    assert figs["centre_minus_thr_slice3_2_mv"] == "349.000"
+    assert [figs[f"slicer_moved_{j}"] for j in range(3)] == ["0", "0", "0"]
 
 
 def test_the_whole_lane_says_each_phase_s_progress_with_its_count(tmp_path, monkeypatch, capsys):
