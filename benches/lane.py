@@ -78,7 +78,8 @@ pooled), eye_flash_slice<s>_mv and eye_flash_slice_min_mv (the same at the flash
 slice's offset and gain, which its comparators' trims absorb, then do not close the pooled eye); the levels'
 linearity and the held eyes' centres against the thresholds (level_figures): rlm_th_in, rlm_held_slice<s> and
 rlm_held_min (PAM4's level separation mismatch ratio from the level means over the counted symbols, at the
-track-and-hold input and of each slice's held samples), eye_centre_slice<s>_<j>_mv and mean_centre_slice<s>_<j>_mv
+track-and-hold input and of each slice's held samples), rlm_fit_th_in, rlm_fit_held_slice<s> and rlm_fit_held_min
+(the same from the levels fitted with the neighbours' ISI taken out), eye_centre_slice<s>_<j>_mv and mean_centre_slice<s>_<j>_mv
 (slice s's held eye between levels j and j + 1: the middle of its opening, and the middle of the two level means),
 thr_at_trims_slice<s>_<j>_mv (the threshold at the logic's trims of comparator k = 2j - 2, which decides between
 those levels at the reset taps, referred to the held node), centre_minus_thr_slice<s>_<j>_mv and slicer_moved_<j>
@@ -975,7 +976,10 @@ def level_figures(seq, count, thr_t, gains, ffe, d1):
     counted symbols (count: replay_step's; slice s = symbol index mod 4, as the eyes take it), name: formatted
     value.
     rlm_th_in: the RLM (measure.pam4_rlm) of the CTLE's output samples, the track-and-hold input; rlm_held_slice<s>
-    and rlm_held_min: each slice's held samples' (measure.slice_rlm) and the least.
+    and rlm_held_min: each slice's held samples' (measure.slice_rlm) and the least. The plain level means carry
+    the ISI of the neighbours that 12 samples a level a slice happen to hold (about +-0.1 of RLM at the
+    front end's residual ISI): rlm_fit_th_in, rlm_fit_held_slice<s> and rlm_fit_held_min are the same from the
+    levels fitted with the neighbours' ISI taken out (measure.pam4_level_fit: one symbol ahead, three behind).
     Per slice s and eye j (between levels j and j + 1): eye_centre_slice<s>_<j>_mv, the middle between level j's
     highest held sample and level j + 1's lowest, and mean_centre_slice<s>_<j>_mv, the middle of the two level
     means (measure.slice_eye_centres); thr_at_trims_slice<s>_<j>_mv, the threshold at the logic's trims (thr_t: 28,
@@ -1000,6 +1004,12 @@ def level_figures(seq, count, thr_t, gains, ffe, d1):
     for s_, r in enumerate(rlm_held):
         out[f"rlm_held_slice{s_}"] = f"{r:.4f}"
     out["rlm_held_min"] = f"{float(np.min(rlm_held)):.4f}"
+    fit_in = measure.pam4_level_fit(count["vin"][counted], seq, counted)
+    fit_held = measure.slice_rlm_fit(held, seq, counted, sl)
+    out["rlm_fit_th_in"] = f"{measure.rlm_from_means(fit_in):.4f}"
+    for s_, r in enumerate(fit_held):
+        out[f"rlm_fit_held_slice{s_}"] = f"{r:.4f}"
+    out["rlm_fit_held_min"] = f"{float(np.min(fit_held)):.4f}"
     for s_ in range(4):
         for j in range(3):
             out[f"eye_centre_slice{s_}_{j}_mv"] = f"{edges[s_, j] * 1e3:.3f}"

@@ -138,6 +138,56 @@ def slice_rlm(samples, levels, slices, n_slices=4):
     return np.array([pam4_rlm(s[sl == k], lv[sl == k]) for k in range(n_slices)])
 
 
+FIT_PRE, FIT_POST = 1, 3        # the neighbours whose ISI pam4_level_fit takes out: one symbol ahead, three behind
+
+
+def pam4_level_fit(samples, symbols, index, pre=FIT_PRE, post=FIT_POST):
+    """The four level values V0..V3 with the residual ISI of the neighbours taken out: the least-squares fit
+        x_n = sum_j V_j [s_n = j] + sum_{k=1..pre} a_k L_{n+k} + sum_{k=1..post} b_k L_{n-k},
+    L = 2 s - 3 (the levels -3, -1, +1, +3), over the samples x_n of symbols n = index (symbols: the whole run's
+    level indices, so that each sample's neighbours are known). The plain level means (pam4_level_means) carry the
+    ISI of the neighbours that a short count happens to hold (12 samples a level a slice in the lane's 192 symbols):
+    this fit does not, so it reads the front end's own level placement. Raises when a sample's neighbours lie
+    outside `symbols`, a level has no sample, there are fewer samples than twice the unknowns, or the fit's
+    matrix is rank-deficient, and on bad input."""
+    sym = np.asarray(symbols).ravel()
+    idx = np.asarray(index).ravel()
+    if idx.size == 0 or np.any(idx != np.round(idx)):
+        raise ValueError("the sample indices must be whole numbers")
+    idx = idx.astype(np.int64)
+    if np.any(idx - post < 0) or np.any(idx + pre >= sym.size):
+        raise ValueError(f"every sample needs {pre} symbol(s) after it and {post} before it in the run")
+    x, lv = _check_samples_levels(samples, sym[idx])
+    if not np.all(np.isin(sym, [0, 1, 2, 3])):
+        raise ValueError("level indices must be 0..3")
+    n_unknown = 4 + pre + post
+    if x.size < 2 * n_unknown:
+        raise ValueError(f"{x.size} samples for {n_unknown} unknowns: at least {2 * n_unknown} are needed")
+    for j in range(4):
+        if not np.any(lv == j):
+            raise ValueError(f"level {j} has no sample")
+    big = 2 * sym.astype(float) - 3
+    cols = [(lv == j).astype(float) for j in range(4)]
+    cols += [big[idx + k] for k in range(1, pre + 1)] + [big[idx - k] for k in range(1, post + 1)]
+    a = np.array(cols).T
+    if np.linalg.matrix_rank(a) < n_unknown:
+        raise ValueError("the level fit's matrix is rank-deficient (too few distinct neighbour patterns)")
+    coef = np.linalg.lstsq(a, x, rcond=None)[0]
+    return coef[:4]
+
+
+def slice_rlm_fit(samples, symbols, index, slices, n_slices=4, pre=FIT_PRE, post=FIT_POST):
+    """Each interleaved slice's RLM (rlm_from_means) of its fitted levels (pam4_level_fit over the samples whose
+    slice index is s). Raises as pam4_level_fit does, or on bad slice indices."""
+    x = np.asarray(samples, dtype=float).ravel()
+    idx = np.asarray(index).ravel()
+    if idx.size != x.size:
+        raise ValueError(f"{x.size} samples but {idx.size} indices")
+    sl = _check_slices(x, slices, n_slices)
+    return np.array([rlm_from_means(pam4_level_fit(x[sl == k], symbols, idx[sl == k], pre, post))
+                     for k in range(n_slices)])
+
+
 def pam4_eye_centres(samples, levels):
     """The three PAM4 eyes' centres, volts, two ways: (edges, means), edges_j = (max(x | level j) +
     min(x | level j+1)) / 2, the middle of eye j's vertical opening (pam4_eye_heights; of the overlap where the

@@ -738,6 +738,12 @@ def test_level_figures_known_answers():
     rlm = [float(got[f"rlm_held_slice{s}"]) for s in range(4)]
     assert rlm == pytest.approx([1.0, 2 - 3 / 2.6, 1.0, 1.0], abs=1e-4)
     assert got["rlm_held_min"] == "0.8462"
+    # the fitted levels (no ISI in this run): the same RLM, slice 0's two perturbed samples aside
+    assert float(got["rlm_fit_th_in"]) == pytest.approx(2 - 3 / 2.6, abs=1e-4)
+    fit = [float(got[f"rlm_fit_held_slice{s}"]) for s in range(4)]
+    assert fit[1:] == pytest.approx([2 - 3 / 2.6, 1.0, 1.0], abs=1e-4)
+    assert fit[0] == pytest.approx(1.0, abs=0.05)
+    assert float(got["rlm_fit_held_min"]) == pytest.approx(min(fit), abs=1e-4)
     # slice 0: eye centres from the edges -210, +10, +200 mV (level 1 spans -120..-80 mV), from the means
     # -200, 0, +200; slice 1: -180, 0, +180; slice 2: -180, +20, +220; slice 3: -100, 0, +100
     want_edges = [[-210, 10, 200], [-180, 0, 180], [-180, 20, 220], [-100, 0, 100]]

@@ -399,3 +399,76 @@ def test_slice_eye_centres_follow_each_slice():
     np.testing.assert_allclose(edges2, [1.5 * e0, e0, e0 + 0.04, e0], atol=1e-12)
     with pytest.raises(ValueError):
         measure.slice_eye_centres(x, lvx, np.where(slx == 0, 5, slx))   # a slice index out of range
+
+
+# ---------------------------------------------------------------- the ISI-free level fit (pam4_level_fit)
+
+def _isi_run(levels_v, pre_taps, post_taps, n=400, seed=0x55):
+    from model import prbs
+    sym = np.asarray(prbs.prbs7_symbols(n, seed=seed))
+    big = 2 * sym.astype(float) - 3
+    idx = np.arange(len(post_taps), n - len(pre_taps))
+    x = np.asarray(levels_v)[sym[idx]]
+    for k, a in enumerate(pre_taps, start=1):
+        x = x + a * big[idx + k]
+    for k, b in enumerate(post_taps, start=1):
+        x = x + b * big[idx - k]
+    return sym, idx, x
+
+
+@pytest.mark.parametrize("levels_v", [(-0.30, -0.09, 0.10, 0.28), (-0.28, -0.10, 0.09, 0.30)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_level_fit_recovers_levels_under_isi(levels_v, sign):
+    sym, idx, x = _isi_run(levels_v, [sign * 0.02], [sign * 0.06, -sign * 0.02, sign * 0.01])
+    v = measure.pam4_level_fit(x, sym, idx)
+    assert np.allclose(v, levels_v, atol=1e-9)
+    assert measure.rlm_from_means(v) == pytest.approx(measure.rlm_from_means(levels_v), abs=1e-9)
+
+
+def test_level_fit_beats_plain_means_on_a_short_count():
+    # a short count (48 symbols): the plain means carry the neighbours' ISI, the fit does not
+    levels_v = (-0.27, -0.09, 0.09, 0.27)     # equally spaced: RLM 1
+    sym, idx, x = _isi_run(levels_v, [0.03], [0.10, -0.04, 0.02], n=60)
+    fit = measure.rlm_from_means(measure.pam4_level_fit(x, sym, idx))
+    plain = measure.pam4_rlm(x, sym[idx])
+    assert fit == pytest.approx(1.0, abs=1e-9)
+    assert abs(plain - 1.0) > 1e-3
+
+
+def test_level_fit_a_factor_of_two():
+    levels_v = np.array((-0.3, -0.1, 0.1, 0.3))
+    sym, idx, x = _isi_run(levels_v, [0.01], [0.05, 0.0, 0.0])
+    assert np.allclose(measure.pam4_level_fit(2 * x, sym, idx), 2 * levels_v, atol=1e-9)
+
+
+def test_slice_rlm_fit_per_slice():
+    sym, idx, x = _isi_run((-0.3, -0.1, 0.1, 0.3), [0.01], [0.05, -0.01, 0.0], n=500)
+    sl = idx % 4
+    x = x.copy()
+    # slice 2 alone: its outer levels compressed to 0.8 of the inner spacing
+    m = sl == 2
+    x[m & (sym[idx] == 0)] += 0.04
+    x[m & (sym[idx] == 3)] -= 0.04
+    r = measure.slice_rlm_fit(x, sym, idx, sl)
+    assert r[[0, 1, 3]] == pytest.approx([1.0, 1.0, 1.0], abs=1e-9)
+    # levels -0.26, -0.1, 0.1, 0.26: Vmid 0, ES2 = 0.1 / 0.26, RLM = 2 - 3 * 0.1 / 0.26
+    assert r[2] == pytest.approx(2 - 3 * 0.1 / 0.26, abs=1e-9)
+
+
+def test_level_fit_bad_input():
+    sym, idx, x = _isi_run((-0.3, -0.1, 0.1, 0.3), [0.01], [0.05, 0.0, 0.0])
+    with pytest.raises(ValueError):
+        measure.pam4_level_fit(x, sym, idx - 3)            # the first samples have no post-cursor neighbours
+    with pytest.raises(ValueError):
+        measure.pam4_level_fit(x[:10], sym, idx[:10])      # too few samples
+    bad = x.copy()
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        measure.pam4_level_fit(bad, sym, idx)
+    keep = sym[idx] != 1
+    with pytest.raises(ValueError):
+        measure.pam4_level_fit(x[keep], sym, idx[keep])    # level 1 has no sample
+    with pytest.raises(ValueError):
+        measure.pam4_level_fit(x, sym, idx[:-1])           # lengths differ
+    with pytest.raises(ValueError):
+        measure.slice_rlm_fit(x, sym, idx, np.full(idx.size, 4))
