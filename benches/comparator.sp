@@ -1,4 +1,4 @@
-comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common mode behind 15 fF
+comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.266 V common mode behind 15 fF
 * SPDX-License-Identifier: Apache-2.0
 * Characterisation bench of the flash comparator (schematic). Bench parts (sources, the 100 ohm clock
 * source resistance, the input source resistors and 15 fF capacitors, the capture load) are not IP.
@@ -52,7 +52,7 @@ comparator: one strongarm with its sr_latch at 2 GHz, inputs at 0.245 V common m
 * totalcputime`), not as a figure: its value can't be read into a vector or variable in .control, and
 * ngspice 45 as built here labels it "elapsed", the wall-clock seconds since ngspice started (the build
 * reads no CPU clock).
-.param vcm=0.245 vd=0.002 rs=1k vmod=1 ton=0
+.param vcm=0.266 vd=0.002 rs=1k vmod=1 ton=0
 * KLU: one 32.6 ns search transient took 8.8 s of CPU against 11.0 s with the default Sparse solver (tt),
 * with the same 14219 time points
 .options klu

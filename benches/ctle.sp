@@ -42,9 +42,9 @@ Rsn_l sn_l cn_l 50
 Ccp_l cp_l padp_l 10n
 Ccn_l cn_l padn_l 10n
 Xpad_l padp_l padn_l vdd 0 rx_pad
-Xterm_l padp_l padn_l vcm_l vdd 0 rx_term
+Xterm_l padp_l padn_l vcm_l vdd 0 tapp_l tapn_l rx_term
 Vdc_l vdd vdd_ctle_l 0
-Xctle_l padp_l padn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 vcm_l ctle
+Xctle_l tapp_l tapn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 vcm_l ctle
 Xbias_l nb_ctle_l nb_th_l vdd 0 bias_gen
 Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
 Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
@@ -80,9 +80,9 @@ Rsn_s sn_s cn_s 50
 Ccp_s cp_s padp_s 10n
 Ccn_s cn_s padn_s 10n
 Xpad_s padp_s padn_s vdd 0 rx_pad
-Xterm_s padp_s padn_s vcm_s vdd 0 rx_term
+Xterm_s padp_s padn_s vcm_s vdd 0 tapp_s tapn_s rx_term
 Vdc_s vdd vdd_ctle_s 0
-Xctle_s padp_s padn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 vcm_s ctle
+Xctle_s tapp_s tapn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 vcm_s ctle
 Xbias_s nb_ctle_s nb_th_s vdd 0 bias_gen
 Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
 Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
@@ -124,8 +124,8 @@ print out_cm_short_v
 print ctle_supply_short_ua
 ac dec 50 10e6 32e9
 * the CTLE alone: output over its input (the pads)
-let hc_l = (v(outp_l) - v(outn_l)) / (v(padp_l) - v(padn_l))
-let hc_s = (v(outp_s) - v(outn_s)) / (v(padp_s) - v(padn_s))
+let hc_l = (v(outp_l) - v(outn_l)) / (v(tapp_l) - v(tapn_l))
+let hc_s = (v(outp_s) - v(outn_s)) / (v(tapp_s) - v(tapn_s))
 let hcdb_l = db(hc_l)
 let hcdb_s = db(hc_s)
 * the whole front end from the 1 V differential EMF

@@ -179,28 +179,28 @@ def ctle_bench_mismatch(cells_text, seed, sigma):
 
 # The CTLE's own offset with the lane's draws: control lines run in the ctle bench after its mismatch alters,
 # an operating point of their own before the bench's, whose differential dc at the CTLE's outputs and at its
-# inputs (the pads, held at the termination's centre tap through the AC coupling) the bench does not print.
+# inputs (the termination's taps, held at its centre tap through the AC coupling) the bench does not print.
 CTLE_OFFSET_LINES = (
     "op",
     "let ctle_out_offset_long_v = v(outp_l) - v(outn_l)",
-    "let ctle_pad_offset_long_v = v(padp_l) - v(padn_l)",
+    "let ctle_tap_offset_long_v = v(tapp_l) - v(tapn_l)",
     "let ctle_out_offset_short_v = v(outp_s) - v(outn_s)",
-    "let ctle_pad_offset_short_v = v(padp_s) - v(padn_s)",
+    "let ctle_tap_offset_short_v = v(tapp_s) - v(tapn_s)",
     "print ctle_out_offset_long_v",
-    "print ctle_pad_offset_long_v",
+    "print ctle_tap_offset_long_v",
     "print ctle_out_offset_short_v",
-    "print ctle_pad_offset_short_v",
+    "print ctle_tap_offset_short_v",
 )
-CTLE_OFFSET_FIGURES = ("ctle_out_offset_long_v", "ctle_pad_offset_long_v", "ctle_out_offset_short_v",
-                       "ctle_pad_offset_short_v", "dc_gain_long_db", "dc_gain_short_db")
+CTLE_OFFSET_FIGURES = ("ctle_out_offset_long_v", "ctle_tap_offset_long_v", "ctle_out_offset_short_v",
+                       "ctle_tap_offset_short_v", "dc_gain_long_db", "dc_gain_short_db")
 
 
 def ctle_offsets(figures):
     """The CTLE's offset in each setting from the ctle bench's figures (CTLE_OFFSET_LINES, its dc gains):
     ctle_offset_<setting>_mv, the differential dc at its outputs (the slice inputs: every symbol the
     comparators see is shifted by it, and their trims, found at the calibration pair, do not cancel it), and
-    ctle_offset_in_<setting>_mv, referred to its input: out / A_dc - the pads' differential dc (its own part,
-    not the termination's). A missing or non-finite figure raises."""
+    ctle_offset_in_<setting>_mv, referred to its input: out / A_dc - the differential dc at its inputs, the
+    termination's taps (its own part, not the termination's). A missing or non-finite figure raises."""
     for name in CTLE_OFFSET_FIGURES:
         if name not in figures or not np.isfinite(figures[name]):
             raise BenchError(f"the ctle block bench gave no {name}")
@@ -209,7 +209,7 @@ def ctle_offsets(figures):
         vout = float(figures[f"ctle_out_offset_{st}_v"])
         gain = 10 ** (float(figures[f"dc_gain_{st}_db"]) / 20)
         out[f"ctle_offset_{st}_mv"] = vout * 1e3
-        out[f"ctle_offset_in_{st}_mv"] = (vout / gain - float(figures[f"ctle_pad_offset_{st}_v"])) * 1e3
+        out[f"ctle_offset_in_{st}_mv"] = (vout / gain - float(figures[f"ctle_tap_offset_{st}_v"])) * 1e3
     return out
 
 

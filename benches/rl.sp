@@ -27,13 +27,15 @@ Vip ap padp 0
 Vin an padn 0
 * the cells
 Xpad padp padn vdd 0 rx_pad
-Xterm padp padn vcm vdd 0 rx_term
-Xctle padp padn outp outn vdd nb_ctle vdd 0 vcm ctle
+Xterm padp padn vcm vdd 0 tapp tapn rx_term
+Xctle tapp tapn outp outn vdd nb_ctle vdd 0 vcm ctle
 Xbias nb_ctle nb_th vdd 0 bias_gen
 * the wires that rx_afe and rx_lane give these blocks' nets (rx_afe's Cw_vcm and Cw_nb, rx_lane's Cw_cp and
 * Cw_cn on the CTLE outputs): one {cwire} each, so the bench's loads are the lane's at any wire load
 Cw_vcm vcm 0 {cwire}
 Cw_nb nb_ctle 0 {cwire}
+Cw_tapp tapp 0 {cwire}
+Cw_tapn tapn 0 {cwire}
 Cw_cp outp 0 {cwire}
 Cw_cn outn 0 {cwire}
 * the CTLE's outputs carry no load for the return loss (its gates isolate them from the pads)

@@ -4,10 +4,10 @@
 *
 * Ports: nb_ctle nb_th vdd vss (the specification's block list; no extra ports).
 *
-* Topology: for each output, a resistor from vdd into a diode-connected nmos_lvt at l=20n, drawn as 16 unit
-* instances of nfin=1 in parallel; the diodes' gate-drain node is the output. A consumer mirrors it with
-* nmos_lvt at l=20n and gets about 5 uA a fin when its drain sits near the diode's Vds (the output voltage,
-* about 0.34 V at tt). nb_ctle feeds the CTLE's common-mode loop amplifier (its bias sink, which sets the
+* Topology: for each output, a resistor from vdd into a diode-connected nmos_lvt at l=20n, drawn as unit
+* instances of nfin=1 in parallel (16 for nb_ctle, 32 for nb_th); the diodes' gate-drain node is the output.
+* A consumer mirrors it with nmos_lvt at l=20n and gets about 5 uA a fin from nb_ctle and 2.5 uA a fin from
+* nb_th when its drain sits near the diode's Vds (the output voltage, about 0.34 V for nb_ctle at tt). nb_ctle feeds the CTLE's common-mode loop amplifier (its bias sink, which sets the
 * amplifier's tail current; the CTLE has no tail transistor); nb_th feeds the four track-and-holds' follower
 * tails.
 *
@@ -17,8 +17,8 @@
 *     models, 0.7 V, 25 C; with the first cut's CTLE, whose reference divider drew 1.8 uA from nb_ctle,
 *     nb_ctle was 0.339 V). The current follows vdd and the resistor's spread (rscale), so it falls at ss
 *     (0.665 V, rscale 1.15) and rises at ff: the consumers are sized with that in mind.
-*   - 16 units of 1 fin a diode (80 uA a branch, R1 = R2 = 4.5 kohm for (0.7 - 0.338) V / 80 uA), where the
-*     first cut had one instance of 2 fins with 36 kohm (10 uA): the specification's mismatch is 15 mV a
+*   - 16 units of 1 fin a diode (nb_th: 32, below; 80 uA a branch, R1 = R2 = 4.5 kohm for (0.7 - 0.338) V /
+*     80 uA), where the first cut had one instance of 2 fins with 36 kohm (10 uA): the specification's mismatch is 15 mV a
 *     device instance whatever its size, and separate units average as one device of 16 times the area
 *     (3.75 mV one sigma). The per-fin current, and so each output's voltage, is the first cut's. Figures
 *     (exploratory op decks of rx_afe with four th_slice loads, every device drawn by hierarchical name,
@@ -27,6 +27,10 @@
 *     current from a ratio of vdd; nb_ctle sets only its loop amplifier's current: not measured again). nb_th's
 *     draw moved all four track-and-holds' held common mode together by 12.6 mV one sigma, now 3.0 mV.
 *     Cost: 160 uA in all against 20 uA, 112 uW at tt.
+*   - nb_th: 32 diode units at the same 80 uA, 2.5 uA a fin, for the track-and-holds' follower tails of 80
+*     fins (200 uA a leg): half the current density of the first cut's 40-fin tails at the same current, so a
+*     tail's saturation voltage is lower and the lowest held leg keeps its tail in saturation at ss (the
+*     th_slice header). nb_th sits lower than nb_ctle by about the subthreshold step of a halved density.
 *   - The two branches are independent so that the track-and-hold's bias does not move with the CTLE's
 *     and vice versa.
 *   - Every transistor carries its source and drain junctions by the project's rule (architecture,
@@ -69,6 +73,22 @@ NE13 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1
 NE14 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 NE15 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 NE16 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE17 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE18 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE19 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE20 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE21 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE22 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE23 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE24 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE25 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE26 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE27 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE28 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE29 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE30 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE31 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
+NE32 nb_th nb_th vss vss nmos_lvt nfin=1 l=20n asej={jn_area(1)} adej={jn_area(1)} psej={jn_perim(1)} pdej={jn_perim(1)}
 Cw1 nb_ctle vss {cwire}
 Cw2 nb_th vss {cwire}
 .ends bias_gen

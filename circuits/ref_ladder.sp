@@ -18,24 +18,26 @@
 *   t4 is the string's centre node itself and has no switch.
 * Sizes and why:
 *   String current: 0.7 V / 7 kOhm = 100 uA at tt (83 uA at ss, 124 uA at ff: rscale and vdd), inside the
-*     50-150 uA budget; the unit segment is 80 Ohm for 8 mV. RTOP 3.35 kOhm, RBOT 1.25 kOhm and the 1.2 kOhm
-*     half-strings put t4 at 0.7 V x 2.45 kOhm / 7 kOhm = 0.245 V, the common mode of the held signal in
-*     the lane at tt (0.245 to 0.248 V, mean over each slice's counted symbols just before its strobe, in
-*     the lane bench, schematic), which sits about 15 mV above the track-and-hold bench's 0.231 V because the
-*     CTLE's output common mode rises by about 16 mV under the full PAM4 swing. The comparator compares
-*     the two pairs' currents, so a reference pair at a lower common mode than the signal pair scales every
-*     threshold up: with t4 at 0.22 V the outer data slicers (nominal 160 mV) acted at about 200 to 215 mV
-*     and 44 of 280 bits failed (the design-failure note "Flash: reference ladder centred below the held
-*     common mode"). t4 and every span scale with vdd (0.233 V at ss, 0.257 V at ff), a ratio of resistors,
-*     as the held common mode does (the
-*     track-and-hold bench gives 0.223, 0.231 and 0.244 V at ss, tt and ff).
+*     50-150 uA budget; the unit segment is 80 Ohm for 8 mV. RTOP 3.14 kOhm, RBOT 1.46 kOhm and the 1.2 kOhm
+*     half-strings put t4 at 0.7 V x 2.66 kOhm / 7 kOhm = 0.266 V (0.38*vdd), the held common mode of the
+*     track-and-holds with their 80-fin followers: 0.265 / 0.252 / 0.288 V at tt / ss / ff at the operating
+*     point of exploratory front-end transients (rx_afe and four clocked th_slices, nominal devices,
+*     schematic), where t4 is 0.266 / 0.253 / 0.279 V. The first cut's RTOP 3.35 kOhm and RBOT 1.25 kOhm
+*     (0.35*vdd, 0.245 V) matched the 40-fin followers' held common mode (0.245 to 0.248 V in the lane at
+*     tt), which sat about 15 mV above the track-and-hold bench's because the CTLE's output common mode rose
+*     under the full PAM4 swing; that CTLE is now linear and AC-coupled, and the followers sit higher. The
+*     comparator compares the two pairs' currents, so a reference pair at a lower common mode than the
+*     signal pair scales every threshold up: with t4 at 0.22 V the outer data slicers (nominal 160 mV) acted
+*     at about 200 to 215 mV and 44 of 280 bits failed (the design-failure note "Flash: reference ladder
+*     centred below the held common mode"). t4 and every span scale with vdd (0.253 V at ss, 0.279 V at ff),
+*     a ratio of resistors, as the held common mode does.
 *   Span table: the outer PAM4 level at the flash after the long channel and the CTLE is about 220 mV at tt
 *     (the link model in the lane bench, schematic block data), so the widest code reaches 240 mV and the
 *     table spans 96 to 240 mV in four steps; a first table of 60 to 150 mV left the outer level above
 *     every code (the design-failure note "Reference ladder: first span table too narrow for the signal at
 *     the flash").
-*   Pass devices: nmos_lvt, 2 fins. Taps lie between 0.125 and 0.365 V at tt (0.119 to 0.347 V at ss), so
-*     with the gate at vdd (0.665 V at ss) each has at least 0.31 V of gate drive, a few kOhm on; off, its
+*   Pass devices: nmos_lvt, 2 fins. Taps lie between 0.146 and 0.386 V at tt (0.139 to 0.367 V at ss), so
+*     with the gate at vdd (0.665 V at ss) each has at least 0.30 V of gate drive, a few kOhm on; off, its
 *     gate is at 0 V, 0.11 V or more below its source and drain, and the largest voltage across an off device is 120 mV, so leakage into a
 *     tap moves it by microvolts (zero_spread_mv 0.0003 mV at ss in benches/ladder.sp).
 *   Decoupling: 1 pF from each tap to vss. Each tap feeds the gates of two comparators of each of the four
@@ -73,8 +75,8 @@ RM9 m9 m8 {80*rscale}
 RM10 m10 m9 {80*rscale}
 RM12 m12 m10 {160*rscale}
 RM15 m15 m12 {240*rscale}
-RTOP vdd p15 {3350*rscale}
-RBOT m15 vss {1250*rscale}
+RTOP vdd p15 {3140*rscale}
+RBOT m15 vss {1460*rscale}
 * tap multiplexers: NMOS pass devices (no DC current flows through them)
 NST5C0 p2 sel0 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}
 NST5C1 p3 sel1 t5 vss nmos_lvt nfin=2 l=20n asej={jn_area(2)} adej={jn_area(2)} psej={jn_perim(2)} pdej={jn_perim(2)}

@@ -15,9 +15,11 @@
 * local net of a parent does (the leaf cells' own {cwire}s stand for the wiring inside them).
 .subckt rx_afe padp padn outp outn long nb_th vdd vss
 Xpad padp padn vdd vss rx_pad
-Xterm padp padn vcm vdd vss rx_term
-Xctle padp padn outp outn long nb_ctle vdd vss vcm ctle
+Xterm padp padn vcm vdd vss tapp tapn rx_term
+Xctle tapp tapn outp outn long nb_ctle vdd vss vcm ctle
 Xbias nb_ctle nb_th vdd vss bias_gen
 Cw_vcm vcm vss {cwire}
 Cw_nb nb_ctle vss {cwire}
+Cw_tapp tapp vss {cwire}
+Cw_tapn tapn vss {cwire}
 .ends rx_afe

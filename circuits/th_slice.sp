@@ -20,7 +20,7 @@
 *   inp -[TG, on while cal = 0]- gp -> NMOS source follower (drain at vdd) -> fp -> NMOS sampling switch (gate ck)
 *   -> outp (hold capacitor, half-size dummy switch with gate ckb, seven comparator gates).
 *   The follower isolates the CTLE, which all four slices share, from the hold capacitor and from the
-*   comparators' kickback, and shifts the common mode down from about 0.50 V to about 0.23 V.
+*   comparators' kickback, and shifts the common mode down from about 0.50 V to about 0.25 V.
 *   Calibration: each follower gate has two TGs, one from the CTLE (gp from inp, gn from inn, on while
 *   cal = 0) and one from the pair (gp from calp, gn from caln, on while cal = 1). Both legs are alike, so
 *   their series resistance and their off-state capacitance to the other source match in both modes. The
@@ -39,17 +39,28 @@
 *   comparator offset at the offset bench's seed fell from -49 to -19 mV (an exploratory bisection at tt,
 *   schematic). Sizes are unchanged.
 * Sizes and why:
-*   Follower NF*: nmos_slvt nfin=40 (ten 4-fin units). The held common mode must sit near 0.22 V (band
-*     0.15 to 0.30 V) for the PMOS-input StrongARMs and the ladder. At 5 uA a fin, nmos_lvt needs about 0.33 V of gate-source
-*     voltage (0.17 V out of 0.50 V in); nmos_slvt at 40 fins and 200 uA needs about 0.27 V, giving about
-*     0.23 V at tt (0.18 to 0.29 V for input common modes of 0.45 to 0.55 V over the corners). The
-*     follower's 1/gm (about 0.25 kOhm) is part of the track bandwidth; its gain is about 0.94.
-*   Tail NT*: nmos_lvt nfin=40 (ten 4-fin units) at l=20n, mirrored from nbias (bias_gen's 16 one-fin
-*     diode units at 80 uA, so 5 uA a fin): 200 uA a leg, about 0.38 mA and 0.27 mW for the slice at tt (the low end of the 0.3 to 0.5 mW
-*     budget: the bandwidth needs no more). Its drain sits at the follower output
-*     (about 0.18 V at the lowest input common mode on ss), above its saturation voltage (about 0.1 V).
-*   Sampling switch NS*: nmos_slvt nfin=24. At 0.22 V on both sides and 0.7 V on the gate it has about
-*     0.27 kOhm on (the first cut's 0.4 kOhm at 16 fins, scaled); with the follower's 1/gm it and the hold node (10 fF capacitor, the seven comparators'
+*   Follower NF*: nmos_slvt nfin=80 (ten 8-fin units) at 200 uA, 2.5 uA a fin. The held common mode must sit
+*     in the band 0.15 to 0.30 V for the PMOS-input StrongARMs and the ladder, and high enough that the lowest
+*     held leg keeps the tail in saturation at the full PAM4 swing. The first cut's 40 fins at 5 uA a fin
+*     needed about 0.27 V of gate-source voltage (0.23 V at tt); with the CTLE linear (its outer levels no
+*     longer compressed, the ctle cell's header) the held legs swing about +-0.13 V at ss, and the first
+*     cut's lowest leg fell to about 0.09 V, at its tail's saturation voltage (gain 0.905 at ss in the
+*     front-end transients below, a cubic term of -0.45 /V^2 of the held value against the tracked). At
+*     half the current density the follower needs about 0.03 V less and its tail has more room: the th
+*     bench's held common mode is 0.269 / 0.269 / 0.277 V at tt / ss / ff at its fixed 0.50 V input (the
+*     lane's input common mode is 0.7157*vdd, 0.476 V at ss); the front-end transients (143 symbols of PAM4
+*     PRBS7, the long channel, rx_afe and four clocked slices, nominal devices, schematic) put the lowest
+*     held leg at 112 / 103 / 150 mV and the held value's gain against the tracked one at 0.956 / 0.93 /
+*     0.95 with a cubic term of -0.1 / -0.2 / -0.2 /V^2 (the first cut: 0.935 / 0.905 / 0.95, -0.2 / -0.5
+*     / -0.15). The follower's 1/gm (about 0.2 kOhm) is part of the track bandwidth; its gain is about 0.95.
+*   Tail NT*: nmos_lvt nfin=80 (ten 8-fin units) at l=20n, mirrored from nbias (bias_gen's 32 one-fin
+*     diode units at 80 uA, so 2.5 uA a fin): 200 uA a leg, about 0.39 mA and 0.28 mW for the slice at tt
+*     (the th bench's th_supply_ua 393.8). Its drain sits at the follower output: its saturation voltage
+*     falls with the current density (no bench prints it; the lowest held legs and the cubic terms above are
+*     what was measured).
+*   Sampling switch NS*: nmos_slvt nfin=24. At about 0.25 V on both sides and 0.7 V on the gate it has about
+*     0.27 kOhm on (the first cut's 0.4 kOhm at 16 fins, scaled); with the follower's 1/gm it and the hold node (10
+*     fF capacitor, the seven comparators'
 *     gates, the route) set the track pole. The specification's doubled wire loads are the case that sizes
 *     it: at 0.3 fF a net the first cut's 16 fins with a 12 fF capacitor kept 7.0 GHz at ss (8.2 GHz at
 *     0.15 fF), under the 8 GHz aim for the 4 GHz Nyquist frequency. Explored at ss with 0.3 fF (th bench,
@@ -57,14 +68,15 @@
 *     own junctions and the follower's 1/gm taking an ever larger share; 24 fins with 10 fF gave 8.9 GHz
 *     (28 fins: 9.3 GHz, for 17 % more clock load). Chosen: 24 fins and 10 fF. The th bench now prints the
 *     bandwidth at the run's wire load and at twice it (th_bw_ghz, th_bw_2x_ghz; `signoff sim
-*     signoff/idryx.toml th --corner C`, schematic): 14.7 / 12.5 GHz at tt, 10.4 / 8.9 GHz at ss, 19.3 /
-*     16.2 GHz at ff (the first cut: 11.9, 8.2 and 16.0 GHz at 0.15 fF). The gain stays 0.941 at tt (0.919
-*     ss, 0.949 ff), the held common mode 0.231 V at tt (0.223 ss, 0.244 ff), and the effective sampling
-*     instant is -17.0 ps after ck's falling crossing at tt (-23.7 ss, -12.9 ff; the first cut -19.8 ps at
-*     tt). The clock buffer's delay to the switch rises by 1.5 ps (the clk bench, its stand-in
-*     loads resized with these). The pair's transfer against the input's (th_cal_residual_mv) is -0.0001 mV
-*     at tt. The level (0.22 V) leaves 0.48 V of gate drive at tt and 0.44 V at ss (0.665 V), so an NMOS
-*     switch suffices and no PMOS half is needed.
+*     signoff/idryx.toml th --corner C`, schematic): 15.5 / 13.4 GHz at tt, 10.8 / 9.4 GHz at ss, 20.4 /
+*     17.6 GHz at ff with the 80-fin followers (14.7 / 12.5, 10.4 / 8.9, 19.3 / 16.2 GHz with 40; the first
+*     cut: 11.9, 8.2 and 16.0 GHz at 0.15 fF). The gain is 0.957 at tt (0.950 ss, 0.959 ff; 0.941 / 0.919 /
+*     0.949 with 40 fins), the held common mode 0.269 V at tt (0.269 ss, 0.277 ff; the bench's input at
+*     0.50 V), and the effective sampling instant is -17.7 ps after ck's falling crossing at tt (-25.2 ss,
+*     -13.3 ff; the first cut -19.8 ps at tt). The clock buffer's delay to the switch rose by 1.5 ps with
+*     the 24-fin switch (the clk bench, its stand-in loads resized with these). The pair's transfer against
+*     the input's (th_cal_residual_mv) is -0.0001 mV at tt. The level (about 0.25 V in the lane) leaves 0.45 V
+*     of gate drive at tt and 0.41 V at ss (0.665 V), so an NMOS switch suffices and no PMOS half is needed.
 *   Dummy ND*: nmos_slvt nfin=12 (half the switch), drain and source both on the hold node, gate ckb: it
 *     takes back about the half of the switch's channel charge that is thrown onto the hold node at the
 *     falling edge of ck (the held common mode then sits within about 2 mV of the tracked one).
@@ -93,46 +105,46 @@ NPGAN gn cal inn vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} p
 NNGBN gn cal caln vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 NPGBN gn calb caln vdd pmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
 * source followers and their tails
-NFP0 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP1 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP2 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP3 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP4 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP5 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP6 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP7 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP8 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFP9 vdd gp fp vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN0 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN1 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN2 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN3 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN4 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN5 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN6 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN7 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN8 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NFN9 vdd gn fn vss nmos_slvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP0 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP1 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP2 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP3 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP4 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP5 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP6 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP7 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP8 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTP9 fp nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN0 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN1 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN2 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN3 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN4 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN5 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN6 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN7 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN8 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
-NTN9 fn nbias vss vss nmos_lvt nfin=4 l=20n asej={jn_area(4)} adej={jn_area(4)} psej={jn_perim(4)} pdej={jn_perim(4)}
+NFP0 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP1 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP2 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP3 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP4 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP5 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP6 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP7 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP8 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFP9 vdd gp fp vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN0 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN1 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN2 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN3 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN4 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN5 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN6 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN7 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN8 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NFN9 vdd gn fn vss nmos_slvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP0 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP1 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP2 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP3 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP4 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP5 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP6 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP7 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP8 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTP9 fp nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN0 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN1 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN2 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN3 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN4 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN5 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN6 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN7 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN8 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
+NTN9 fn nbias vss vss nmos_lvt nfin=8 l=20n asej={jn_area(8)} adej={jn_area(8)} psej={jn_perim(8)} pdej={jn_perim(8)}
 * sampling switches and half-size dummies
 NSP fp ck outp vss nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}
 NSN fn ck outn vss nmos_slvt nfin=24 l=20n asej={jn_area(24)} adej={jn_area(24)} psej={jn_perim(24)} pdej={jn_perim(24)}

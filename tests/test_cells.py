@@ -29,7 +29,7 @@ LEAF_PORTS = {
     "cal_ref": "calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss",
 }
 # Extra ports after the specification's, each block's header giving the reason.
-EXTRA_PORTS = {"th_slice": "calp caln", "ctle": "vcm"}
+EXTRA_PORTS = {"th_slice": "calp caln", "ctle": "vcm", "rx_term": "tapp tapn"}
 PARENTS = ["rx_afe", "adc_slice", "rx_lane"]
 # Leaf blocks that are resistors and capacitors by design, with the reason; every other leaf must hold at
 # least one kit transistor (an empty or placeholder cell fails).

@@ -409,8 +409,8 @@ def test_measure_mode_default_and_asked():
             lane.measure_asked({"IDRYX_LANE_MEASURE": bad})
 
 
-CTLE_FIGS = {"ctle_out_offset_long_v": 0.004, "ctle_pad_offset_long_v": -0.001, "dc_gain_long_db": 6.020599913,
-             "ctle_out_offset_short_v": -0.003, "ctle_pad_offset_short_v": 0.0005, "dc_gain_short_db": 0.0}
+CTLE_FIGS = {"ctle_out_offset_long_v": 0.004, "ctle_tap_offset_long_v": -0.001, "dc_gain_long_db": 6.020599913,
+             "ctle_out_offset_short_v": -0.003, "ctle_tap_offset_short_v": 0.0005, "dc_gain_short_db": 0.0}
 
 
 def test_the_ctle_offset_at_its_outputs_and_referred_to_its_own_input():
@@ -436,7 +436,7 @@ def test_the_ctle_offset_lines_measure_both_settings_after_their_own_operating_p
     printed = [ln.split()[1] for ln in lines if ln.startswith("print ")]
     assert set(printed) <= set(lane.CTLE_OFFSET_FIGURES) and len(printed) == 4
     assert "let ctle_out_offset_long_v = v(outp_l) - v(outn_l)" in lines
-    assert "let ctle_pad_offset_short_v = v(padp_s) - v(padn_s)" in lines
+    assert "let ctle_tap_offset_short_v = v(tapp_s) - v(tapn_s)" in lines
     # the deck's own nets: each node named exists in the ctle bench
     deck = open(os.path.join(lane.ROOT, "benches", "ctle.sp")).read()
     for node in re.findall(r"v\((\w+)\)", " ".join(lines)):
@@ -724,8 +724,8 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
 
     monkeypatch.setattr(lane, "ctle_bench_mismatch", ctle_mismatch)
     # the CTLE: 2 mV at its outputs (long), 0.5 mV at the pads, dc gain 2 (6.0206 dB): 0.5 mV its own at the input
-    ctle = {"ctle_out_offset_long_v": 0.002, "ctle_pad_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
-            "ctle_out_offset_short_v": -0.001, "ctle_pad_offset_short_v": 0.0, "dc_gain_short_db": 0.0}
+    ctle = {"ctle_out_offset_long_v": 0.002, "ctle_tap_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
+            "ctle_out_offset_short_v": -0.001, "ctle_tap_offset_short_v": 0.0, "dc_gain_short_db": 0.0}
     monkeypatch.setattr(lane, "start", lambda work, control: (dict(ctle, out_cm_v=0.5, clk_delay_fall_ps=23.0,
                                                                    th_track_delay_ps=17.0), str(tmp_path),
                                                               lane.Phases(work)))

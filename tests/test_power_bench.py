@@ -62,7 +62,7 @@ def test_product_parents_split_every_leaf(tmp_path, netlist):
 
 LEAF_PORTS = {"ctle": ["inp", "inn", "outp", "outn", "long", "nbias", "vdd", "vss"],
               "bias_gen": ["nb_ctle", "nb_th", "vdd", "vss"], "rx_pad": ["padp", "padn", "vdd", "vss"],
-              "rx_term": ["padp", "padn", "vcm", "vdd", "vss"]}
+              "rx_term": ["padp", "padn", "vcm", "vdd", "vss", "tapp", "tapn"]}
 
 
 def parent(*body, ports="a b c d long nb vdd vss"):
