@@ -35,18 +35,23 @@
 *   the pair's voltages are resistor ratios; the switches set only its recovery.
 * Sizes and why:
 *   Centre: RBOT + 15 units = 25.12 kOhm of 35.10 kOhm, so c4 = 0.7157*vdd = 0.501 V at tt: the CTLE's output
-*     common mode (the ctle bench's out_cm_v, 0.501 V at tt, schematic; 0.480 / 0.517 V at ss / ff). The
-*     comparator weighs its signal pair against its reference pair at their common modes (a reference 26 mV
-*     below the signal scaled the thresholds by about 1.3: the design-failure note on the ladder's common
-*     mode), so the pair must sit where the CTLE's output does in use. A plain ratio of vdd follows the
-*     CTLE's common mode to within about 7 mV over the corners (the ctle header's first try, 0.473 / 0.524 V
-*     at ss / ff against 0.480 / 0.517 V); the CTLE's own mismatch adds 3.2 mV sigma (its header). Measured
-*     before the junctions were counted (`.venv/bin/python explore/calref.py --out
-*     build/calref/tt_s2_span3_vcm+7 --codes 11,4,-5,6,-13,1,-13 --vcm-offset-mv 7 --skip-step --skip-today
-*     --skip-dc`, tt, schematic, slice 2 with the lane's mismatch, span code 3): the slice input's common mode
-*     7 mV above the pair's in use moves the outer thresholds by -7.5 and +6.4 mV. This centre is therefore a
-*     first cut: it has to follow the CTLE's output common mode to within about 2 mV (the design note
-*     "Calibration of each comparator at its own reference", "Still to be built", gives two ways).
+*     common mode in use (the ctle bench's out_cm_v, 0.501 / 0.476 / 0.526 V at tt / ss / ff in the sign-off run
+*     at 6c3da59, schematic). The comparator weighs its signal pair against its reference pair at their common
+*     modes (a reference 26 mV below the signal scaled the thresholds by about 1.3: the design-failure note on the
+*     ladder's common mode), so the pair must sit where the CTLE's output does in use. It does so by construction:
+*     the CTLE's outputs are AC-coupled and biased through 2 MOhm at its vb, a divider of the same ratio,
+*     0.7157*vdd (the ctle header, "AC coupling"), so the two follow each other over the corners and the supply,
+*     and no dc of the CTLE's own (its bias, its pair's and its loop's mismatch) reaches its outputs. What is left
+*     is the drop that the leakage at the outputs (the track-and-holds' inputs) makes across the 2 MOhm: the ctle
+*     bench's out_cm_v lies -0.08 / +0.13 / -0.09 mV from 0.7157*vdd at tt / ss / ff (`signoff sim
+*     signoff/idryx.toml ctle --corner C` at f395bd2, schematic, nominal devices). (Before its outputs were
+*     AC-coupled the CTLE set its output common mode itself, which a ratio of vdd followed only to within about 7
+*     mV over the corners, with 3.2 mV sigma of the CTLE's mismatch on top; measured then, before the junctions
+*     were counted (`.venv/bin/python explore/calref.py --out build/calref/tt_s2_span3_vcm+7 --codes
+*     11,4,-5,6,-13,1,-13 --vcm-offset-mv 7 --skip-step --skip-today --skip-dc`, tt, schematic, slice 2 with the
+*     lane's mismatch, span code 3), the slice input's common mode 7 mV above the pair's in use moved the outer
+*     thresholds by -7.5 and +6.4 mV, which is why this centre had to follow the CTLE's output common mode to
+*     within about 2 mV.)
 *   Unit 420 Ohm (x rscale) at about 20 uA (0.7 V / 35.10 kOhm), 14 uW: U_C = 8.377 mV. RTOP 3.678 kOhm,
 *     RBOT 18.82 kOhm. Taps lie between 0.375 and 0.627 V at tt. The current is a fifth of the ladder's: the
 *     pair has no kickback of its own to absorb beyond the follower gates' (decoupled below), and the
