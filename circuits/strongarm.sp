@@ -1,8 +1,11 @@
 * strongarm: four-input StrongARM comparator of the flash, PMOS input, with offset trim (ASAP7, 0.7 V).
 * SPDX-License-Identifier: Apache-2.0
 *
-* Ports: inp inn      held signal from the track-and-hold, common mode about 0.245 V (designed for 0.12-0.32 V)
-*        refp refn    ladder taps t(4+k), t(4-k), at the same common mode
+* Ports: inp inn      held signal from the track-and-hold, common mode about 0.23 V (the th bench's held common
+*                     mode with its input at 0.50 V: 0.231 / 0.223 / 0.244 V at tt / ss / ff; designed for
+*                     0.12-0.32 V)
+*        refp refn    ladder taps t(4+k), t(4-k), about the ladder's centre t4 (0.245 / 0.233 / 0.257 V at
+*                     tt / ss / ff, the ladder bench), 10 to 14 mV above the held common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
 *                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.3 mV
@@ -48,11 +51,19 @@
 *     varactor fin's 0.043 fF is a smaller part of its node: before they were counted the curve ran
 *     from -174.2 to +170.0 mV with a 5.4 mV step. (With pmos_rvt inputs, the first cut, the range was
 *     -124 to +121 mV in steps of 2.7 to 5.3 mV, without junctions.)
-*   Range: the offset bench in the sign-off run of commit c4db92e (`signoff run signoff/idryx.toml`,
-*   schematic, seed 7001, each device's draw by its name) measured 39.9 / 42.5 / 40.1 mV sigma over the 28
-*   comparators at zero reference at the slice input, worst 64 / 76 / 66 mV at tt / ss / ff (before the
-*   junctions; not run again): inside -137 to +134 mV, about 70 mV to spare at tt (the first cut's rvt
-*   inputs, one-instance followers: 45 mV, worst 96 mV). The model bench draws 33 mV sigma (model/lanespec.py).
+*   Range: -137 to +134 mV at zero reference (the curve above). At the outer references, where the lane
+*   calibrates each comparator, a code moves the threshold further: the lane bench's trim scales (each
+*   comparator's step at its reference over this curve's) span 0.95 to 1.94 at tt, 0.84 to 1.80 at ss and
+*   0.88 to 1.59 at ff, and those probed at k = +-3 at tt 1.46 to 1.94, so the reach there is about 200 to
+*   260 mV and one code about 6 to 8 mV: the step, not the reach, sets the residue there. The lane bench in
+*   the sign-off run at 6c3da59 (`signoff run signoff/idryx.toml --release`, schematic, seed 7001, 15 mV a
+*   device, each comparator at its own reference, span code 3 / 3 / 2) measured worst untrimmed errors of
+*   157.5 / 151.5 / 142.5 mV at tt / ss / ff, the logic's largest codes 21 / 22 / 19 and worst errors after
+*   trim of 10.90 / 5.62 / 4.56 mV (the offsets page); at nine seeds (tt, commit dc5028f, the seeds page) no
+*   comparator's wanted code lay outside -32..31. (The offset bench, since retired into the lane bench,
+*   measured 39.9 / 42.5 / 40.1 mV sigma at zero reference in the sign-off run of c4db92e, before the
+*   junctions were counted; the model bench draws 33 mV sigma, model/lanespec.py, the first cut's estimate,
+*   not measured.)
 * Reference: a four-input comparator decides inp - inn against refp - refn only while its two pairs'
 *   devices match; at the outer references (up to 120 mV a side) one device of each pair carries most of
 *   the current, so a comparator's offset and its trim's shift there differ from those at zero reference,
@@ -82,11 +93,16 @@
 *     125 ps between the strobe and the return to track (the comparator bench,
 *     `signoff sim signoff/idryx.toml comparator --corner tt`, schematic, every device with its junctions;
 *     52.1 ps to the SR latch's output; 32.7 and 41.6 ps before the junctions were counted).
-*   Kickback: about 5.9 mV on an input held by 15 fF (5.88 mV in the same run, 5.93 mV before the
-*     junctions were counted; 4.5 mV with rvt inputs), nearly all common mode
-*     (the tail's swing from about 0.33 V in reset to vdd, through the gate-source capacitance of both
-*     pairs); inp - inn moved by about 0.4 mV (tt, schematic, the comparator bench's kick run with the
-*     first cut's rvt inputs; not measured again).
+*   Kickback: 5.9 mV on one input held alone by 15 fF (the comparator bench's cmp_kick_mv in the sign-off run
+*     at 6c3da59: 5.9 / 5.1 / 7.3 mV at tt / ss / ff; 5.93 mV before the junctions were counted; 4.5 mV with the
+*     first cut's rvt inputs), nearly all common mode: the tail's swing from about 0.30 V in reset to vdd,
+*     through the gate-source capacitance of both pairs. In the lane an input is a track-and-hold's hold node
+*     (10 fF, th_slice) shared by the seven comparators, which strobe together: there the held common mode rises
+*     by about 42 mV and stays until the track returns, while the held differential moves by under 0.01 mV at
+*     zero input and by -6.6 mV at +95 mV (an exploratory deck of one adc_slice with bench clocks, the ladder at
+*     span code 3, nominal devices, trims at 0, tt, schematic, at f395bd2; tail 0.30 V in reset with the held
+*     common mode at 0.230 V). The comparators decide while the kick is under way, so it enters their
+*     thresholds; the calibration, made through the same hold node, includes it.
 *   Power: about 12.7 uA from vdd at 2 GHz at tt, with its latch (8.9 uW; the same run), so 28 comparators
 *     draw about 0.25 mW (9.6 uA before the junctions were counted, whose charge each strobe now moves).
 *   Every net other than vdd and vss carries one {cwire} capacitor to vss.
