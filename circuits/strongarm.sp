@@ -1,11 +1,12 @@
 * strongarm: four-input StrongARM comparator of the flash, PMOS input, with offset trim (ASAP7, 0.7 V).
 * SPDX-License-Identifier: Apache-2.0
 *
-* Ports: inp inn      held signal from the track-and-hold, common mode about 0.23 V (the th bench's held common
-*                     mode with its input at 0.50 V: 0.231 / 0.223 / 0.244 V at tt / ss / ff; designed for
+* Ports: inp inn      held signal from the track-and-hold, common mode about 0.25 to 0.29 V (the th bench's held
+*                     common mode with its input at 0.50 V: 0.269 / 0.269 / 0.277 V at tt / ss / ff with the
+*                     80-fin followers; in the lane the input sits at 0.7157*vdd, 0.476 V at ss; designed for
 *                     0.12-0.32 V)
-*        refp refn    ladder taps t(4+k), t(4-k), about the ladder's centre t4 (0.245 / 0.233 / 0.257 V at
-*                     tt / ss / ff, the ladder bench), 10 to 14 mV above the held common mode
+*        refp refn    ladder taps t(4+k), t(4-k), about the ladder's centre t4 (0.266 / 0.253 / 0.279 V at
+*                     tt / ss / ff, the ladder bench: 0.38*vdd), on the held common mode
 *        ck           strobe, 0 to vdd: reset while 0, decides on the rising edge
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
 *                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.3 mV
