@@ -1,7 +1,7 @@
 # SPDX-License-Identifier: Apache-2.0
 # Idryx: the make targets that build, simulate and sign off the receive lane.
 #   make venv      the Python environment (.venv) with the packages in requirements.txt
-#   make channels  regenerate the two channel fits into build/channels (the committed ones live in channels/)
+#   make channels  regenerate the four channel fits into build/channels (the committed ones live in channels/)
 #   make rtl       the logic: Verilator --lint-only -Wall on the top, and Yosys's elaboration of it (read_slang,
 #                  hierarchy, proc: every construct synthesisable; the mapping is the OpenROAD flow's)
 #   make logic     the logic's self-checking bench closed around the model (signoff sim ... logic)

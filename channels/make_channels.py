@@ -1,5 +1,5 @@
 # SPDX-License-Identifier: Apache-2.0
-"""Generate the two bench channels: chan_short.{sp,json} and chan_long.{sp,json}.
+"""Generate the four bench channels: chan_short, chan_mid6, chan_mid8 and chan_long, each as .sp and .json.
 
     python channels/make_channels.py --out DIR [--plot PNG]
 
@@ -11,10 +11,13 @@ numbers), but a least-squares fit's element values are not reproducible to a few
 CPUs, so `compare_dirs` holds two generated sets equal by what the channels do: each subcircuit is the one its
 record generates, the records agree in structure and description, and the two fits' S21 (magnitude and
 phase, 10 MHz to 16 GHz) and pulse responses agree within the tolerances RESPONSE_TOL.
---plot draws both channels' |S21| (description and fit) to 16 GHz into a PNG (about 800 x 500 pixels).
+--plot draws the four channels' |S21| (description and fit) to 16 GHz into a PNG (about 800 x 500 pixels).
 
-Both channels use the same stripline cross-section; only the length differs. The short channel's length
-stands in for a package route plus a short board route of the same total loss.
+All four channels use the same stripline cross-section; only the length differs. The short channel's length
+stands in for a package route plus a short board route of the same total loss. The sign-off's two are the
+short (4 dB at 4 GHz) and the long (10 dB) channel; the two between them, mid6 (6 dB) and mid8 (8 dB), are
+board routes of intermediate length on which the transistor lane can be run in either CTLE setting (they have
+no setting of their own: the lane bench's IDRYX_LANE_SETTING names it).
 """
 import argparse
 import json
@@ -67,13 +70,17 @@ BASE = {
 CHANNELS = {
     "short": {"target_loss_db": 4.0,
               "purpose": "short channel: stands in for a package plus a short board route"},
+    "mid6": {"target_loss_db": 6.0,
+             "purpose": "intermediate channel between the short and the long one: a board route of about 13 inches"},
+    "mid8": {"target_loss_db": 8.0,
+             "purpose": "intermediate channel between the short and the long one: a board route of about 17 inches"},
     "long": {"target_loss_db": 10.0,
              "purpose": "long channel: a board route of about 21 inches"},
 }
 
 
 def description(name):
-    """The physical description of channel 'short' or 'long', length solved for the target loss."""
+    """The physical description of channel NAME (a key of CHANNELS), length solved for the target loss."""
     spec = CHANNELS[name]
     desc = dict(BASE, name="chan_" + name, purpose=spec["purpose"])
 
@@ -197,7 +204,7 @@ def plot(recs, path):
     import matplotlib.pyplot as plt
     f = np.linspace(10e6, 16e9, 801)
     fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
-    for name, colour in (("short", "tab:blue"), ("long", "tab:red")):
+    for name, colour in (("short", "tab:blue"), ("mid6", "tab:green"), ("mid8", "tab:orange"), ("long", "tab:red")):
         rec = recs[name]
         sd = rlgc.description_s21(rec["description"], f)
         sl = rlgc.ladder_s21(rec["fit"], f)
@@ -329,8 +336,8 @@ def compare_dirs(dir_a, dir_b, rtol=COMPARE_RTOL, tol=RESPONSE_TOL):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--out", required=True, help="directory for chan_{short,long}.{sp,json}")
-    ap.add_argument("--plot", help="also draw |S21| of both channels into this PNG")
+    ap.add_argument("--out", required=True, help="directory for chan_{short,mid6,mid8,long}.{sp,json}")
+    ap.add_argument("--plot", help="also draw |S21| of the four channels into this PNG")
     args = ap.parse_args(argv)
     recs = write_all(args.out)
     for name, rec in recs.items():

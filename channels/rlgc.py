@@ -397,7 +397,8 @@ def ladder_s21(fit, f):
 
 
 def load_fit(name, directory=None):
-    """Read channels/chan_NAME.json (NAME 'short' or 'long'); returns the whole record (desc, fit, ...).
+    """Read channels/chan_NAME.json (NAME short, mid6, mid8 or long: channels/make_channels.py's CHANNELS);
+    returns the whole record (desc, fit, ...).
 
     A missing or garbled file raises (FileNotFoundError, json.JSONDecodeError or KeyError)."""
     directory = directory or CHANNEL_DIR
@@ -429,8 +430,9 @@ def trapezoid_spectrum(f, amplitude, width, edge, delay):
 def fft_pulse_response(s21_fn, dt, n, amplitude=1.0, width=125e-12, edge=10e-12, delay=100e-12, fmax=100e9):
     """Far-end differential voltage for a trapezoid EMF pulse from a matched source into a matched load:
     v_out = S21 * V_emf / 2. s21_fn(f) gives S21 at f (Hz); it is evaluated up to fmax and taken as zero
-    above (both channels are below -100 dB there, and the ladder's ABCD overflows far above its
-    sections' cut-off). Returns (t, v), n samples at dt."""
+    above (at 100 GHz the fitted ladders' |S21| is -57 dB for the short channel to -134 dB for the long one,
+    and the pulse's spectrum near there is about 50 dB under its value at DC; the ladder's ABCD overflows far
+    above its sections' cut-off). Returns (t, v), n samples at dt."""
     if dt <= 0 or n < 16:
         raise ValueError("need dt > 0 and at least 16 samples")
     f = np.fft.rfftfreq(n, dt)

@@ -1,9 +1,10 @@
 # SPDX-License-Identifier: Apache-2.0
 """Tests of the bench channels: channels/rlgc.py, channels/make_channels.py and the committed
-channels/chan_{short,long}.{sp,json}.
+channels/chan_{short,mid6,mid8,long}.{sp,json}.
 
 Tolerances (stated here, used below):
-- insertion loss of each fit at 4 GHz within 0.5 dB of its target (4 and 10 dB);
+- insertion loss of each fit at 4 GHz within 0.5 dB of its target (4, 6, 8 and 10 dB), the description's
+  within 0.05 dB;
 - fit against description, 10 MHz to 8 GHz: |S21| within 0.1 dB and phase within 1 degree;
 - ngspice .ac of the generated subcircuit against ladder_s21: |dS21| <= 1e-5 + 1e-4 |S21|
   (the netlist carries 11 significant digits, ngspice prints 9);
@@ -27,8 +28,8 @@ from channels import make_channels, rlgc
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CHAN_DIR = os.path.join(ROOT, "channels")
-NAMES = ("short", "long")
-TARGET = {"short": 4.0, "long": 10.0}
+NAMES = ("short", "mid6", "mid8", "long")
+TARGET = {"short": 4.0, "mid6": 6.0, "mid8": 8.0, "long": 10.0}
 PULSE = dict(peak_tol=0.02, time_tol=3e-12, sample_tol=0.02)
 T_STOP = 10e-9
 DT = 1e-12
@@ -63,8 +64,32 @@ def test_fit_against_description(rec):
     assert np.max(np.abs(ph)) <= 1.0
 
 
+def test_channels_share_the_cross_section_and_lengths_rise_with_loss():
+    """The four channels are one stripline cross-section (make_channels.BASE) at four lengths: every description
+    field but the name, purpose and length is the same; the length and the loss at 4 GHz rise in the order
+    short, mid6, mid8, long, and the mid channels' loss lies 2 dB from each neighbour's (within 0.1 dB)."""
+    assert set(make_channels.CHANNELS) == set(NAMES)
+    recs = [rlgc.load_fit(n) for n in NAMES]
+    own = {"name", "purpose", "length_m"}
+    for n, r in zip(NAMES, recs):
+        d = r["description"]
+        assert d["name"] == r["name"] == "chan_" + n
+        assert {k: v for k, v in d.items() if k not in own} == \
+            {k: v for k, v in recs[0]["description"].items() if k not in own}
+        assert {k: v for k, v in d.items() if k not in own and k != "length_rule"} == make_channels.BASE
+    lengths = [r["description"]["length_m"] for r in recs]
+    losses = [float(rlgc.insertion_loss_db(rlgc.ladder_s21(r["fit"], [4e9]))[0]) for r in recs]
+    assert lengths == sorted(lengths) and len(set(lengths)) == 4
+    assert np.all(np.abs(np.diff(losses) - 2.0) <= 0.1), losses
+    # at one cross-section the loss in dB at 4 GHz is nearly proportional to the length: mid6 and mid8 lie at
+    # 6/10 and 8/10 of the long channel's length, within 1 %
+    for n, frac in (("mid6", 0.6), ("mid8", 0.8)):
+        assert lengths[NAMES.index(n)] == pytest.approx(frac * lengths[-1], rel=0.01)
+
+
 def test_fit_check_has_teeth():
-    """The other channel's fit, or a fit with its series resistance doubled, misses the tolerance."""
+    """The other channel's fit, or a fit with its series resistance doubled, misses the tolerance; so do the
+    two mid channels' fits swapped (2 dB apart at 4 GHz), and the loss check at 4 GHz fails on either."""
     short, long_ = rlgc.load_fit("short"), rlgc.load_fit("long")
     f = np.logspace(7, math.log10(8e9), 301)
     sd = rlgc.description_s21(long_["description"], f)
@@ -74,6 +99,13 @@ def test_fit_check_has_teeth():
         db = 20 * np.log10(np.abs(sl) / np.abs(sd))
         ph = np.angle(sl / sd, deg=True)
         assert np.max(np.abs(db)) > 0.1 or np.max(np.abs(ph)) > 1.0
+    mid6, mid8 = rlgc.load_fit("mid6"), rlgc.load_fit("mid8")
+    for rec_, other in ((mid6, mid8), (mid8, mid6)):
+        sd = rlgc.description_s21(rec_["description"], f)
+        sl = rlgc.ladder_s21(other["fit"], f)
+        assert np.max(np.abs(20 * np.log10(np.abs(sl) / np.abs(sd)))) > 0.1
+        il = rlgc.insertion_loss_db(rlgc.ladder_s21(other["fit"], [4e9]))[0]
+        assert abs(il - TARGET[_name(rec_)]) > 0.5
 
 
 def test_differential_s21_is_the_leg_s21(rec):
