@@ -19,7 +19,8 @@ then taken at the settings that the RTL ended with (model/link.py's evaluate):
                  them with device mismatch at their own references (benches/slices.py; offsets a span code,
                  trim scales, the slices' gains): the span, taps, phase and trims that the transistor lane
                  then uses and whose thresholds the bench measures, and the model's eyes at that phase (for
-                 eye_agreement).
+                 eye_agreement); or the channel and CTLE setting that the lane bench's knobs name (any of
+                 lanespec.CHANNELS in either setting: the host writes CTRL.ctle_long = 0 for the short one).
 
 By default (must_finish) a closed loop must end in the sequencer's done with no error counted after it: one
 that fails or times out raises BackendError. The lane bench asks for must_finish=False: it runs the lane at
@@ -45,10 +46,11 @@ class BackendError(RuntimeError):
 
 
 def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_writes=(), must_finish=True,
-          trim_scale=None, pair_gains=None, trace_csv=None):
+          trim_scale=None, pair_gains=None, trace_csv=None, setting=None):
     """One closed loop; returns its results (model/cosim.py) with the settings in evaluate's form and
     `finished` (done, no failure, no error after done). With must_finish, an unfinished loop raises.
-    trace_csv: where the loop writes its training trace (None: none)."""
+    trace_csv: where the loop writes its training trace (None: none); setting: the CTLE setting that
+    reg_writes put the lane in (None: the channel's own), for the model lane's start phase."""
     curve = offsets.trim_curve(figures)
     folder = os.path.join(work, "cosim_" + name)
     os.makedirs(folder, exist_ok=True)
@@ -56,7 +58,7 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
                                 max_words=TRAINING_LIMIT // 16 + WORDS_AFTER_DONE + 64,
                                 out_json=os.path.join(folder, "result.json"), build_dir=os.path.join(folder, "build"),
                                 words_after_done=WORDS_AFTER_DONE, reg_writes=reg_writes,
-                                trim_scale=trim_scale, pair_gains=pair_gains, trace_csv=trace_csv)
+                                trim_scale=trim_scale, pair_gains=pair_gains, trace_csv=trace_csv, setting=setting)
     res["finished"] = bool(res.get("done") and not res.get("fail") and res.get("training_symbols") is not None
                            and int(res.get("bit_errors", 1)) == 0)
     if must_finish and not res["finished"]:
@@ -115,28 +117,35 @@ def model_figures(work, inputs, figures, params, say=lambda m: None):
 
 
 def lane_settings(work, inputs, figures, params, say=lambda m: None, offsets_v=None, channel="long", name=None,
-                  must_finish=True, trim_scale=None, pair_gains=None):
+                  must_finish=True, trim_scale=None, pair_gains=None, setting=None):
     """The transistor lane's settings: the RTL trained on the model with the lane's comparators.
 
     `offsets_v`: the 28 input-referred offsets of the transistor lane's comparators as measured at this
     corner (benchlib/mismatch.py's bisections), or (4 span codes, 28) measured at the references, or None for
-    nominal devices (all zero); `trim_scale`, `pair_gains`: the model lane's (model/frontend.py). `channel`: long
-    (long CTLE setting) or short (the host writes CTRL.ctle_long = 0 first, as in the model bench). `name`:
-    the closed loop's folder (cosim_NAME), by default lane or lane_short.
+    nominal devices (all zero); `trim_scale`, `pair_gains`: the model lane's (model/frontend.py). `channel`: one
+    of lanespec.CHANNELS; `setting`: the CTLE setting, long or short (default the channel's own: long for long,
+    short for short; mid6 and mid8 have none and need it). In the short setting the host writes CTRL.ctle_long
+    = 0 first, as in the model bench; in the long one it writes nothing (the register's reset, 1). `name`: the
+    closed loop's folder (cosim_NAME), by default lane (the long channel in the long setting), lane_short (the
+    short in the short) or lane_<channel>_<setting>.
     Returns (settings, evaluate's result at them, the closed loop's result)."""
-    if channel not in ("long", "short"):
-        raise BackendError(f"no channel {channel!r}")
+    try:
+        setting = lanespec.own_setting(channel, setting)
+    except ValueError as exc:
+        raise BackendError(str(exc)) from exc
     try:
         off = [0.0] * offsets.N_CMP if offsets_v is None else frontend.check_offsets(offsets_v).tolist()
     except ValueError as exc:
         raise BackendError(str(exc)) from exc
-    writes = () if channel == "long" else ((CTRL, CTRL_SHORT),)
+    writes = () if setting == "long" else ((CTRL, CTRL_SHORT),)
     what = "no mismatch" if offsets_v is None else "their measured offsets"
-    say(f"RTL training around the model with the transistor lane's comparators ({what}), {channel} channel")
+    say(f"RTL training around the model with the transistor lane's comparators ({what}), {channel} channel, "
+        f"{setting} CTLE setting")
     if name is None:
-        name = "lane" if channel == "long" else "lane_short"
+        name = {("long", "long"): "lane", ("short", "short"): "lane_short"}.get((channel, setting),
+                                                                                f"lane_{channel}_{setting}")
     res = train(work, name, inputs, figures, params, channel, off, lanespec.RNG_COSIM_LANE, writes,
-                must_finish=must_finish, trim_scale=trim_scale, pair_gains=pair_gains)
-    ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0, trim_scale=trim_scale,
-                       pair_gains=pair_gains)
+                must_finish=must_finish, trim_scale=trim_scale, pair_gains=pair_gains, setting=setting)
+    ev = link.evaluate(inputs, figures, channel, params, res["settings"], off, n_count=0, setting=setting,
+                       trim_scale=trim_scale, pair_gains=pair_gains)
     return res["settings"], ev, res

@@ -28,7 +28,8 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      itself around it: the span, taps, sampling phase and trims that the transistor lane uses, and the model's eyes at
      that phase. Where the RTL settles on a span code not yet measured, that span is measured and the RTL trained
      again;
-  4. ngspice transients of the bench transmitter (PAM4 PRBS7), the long channel and rx_lane, every block in
+  4. ngspice transients of the bench transmitter (PAM4 PRBS7), the channel (the long one, unless the knobs below
+     name another) and rx_lane, every block in
      transistors and every device with its mismatch (every unit device simulated; merging the parallel units is a
      record of its own, records/merge_check.py), with the RTL's span and trims and the four bench clock phases placed
      so that each track-and-hold holds the model's sample at the RTL's sampling phase (model/blocks.py's
@@ -55,14 +56,20 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      which it counts as lost-lock words; a loss of its lock inside the window fails the bench after the
      figures are printed (checker_failures), as does a checker that never locked.
 
-The channel (channel_asked): the long channel in the long CTLE setting, unless IDRYX_LANE_CHANNEL=short
-(`make short`) asks for the short channel in the short setting; then steps 3 and 4 use the short one: the
-RTL trains on the short channel (the host writes CTRL.ctle_long = 0, as in the model bench), the
-comparators' thresholds are measured at the short setting's CTLE output common mode (the ctle bench's
-out_cm_short_v), and the lane's operating point is checked against it.
+The channel and the CTLE setting (channel_asked, setting_asked): the long channel in the long CTLE setting (the
+sign-off run's), unless IDRYX_LANE_CHANNEL names another of lanespec.CHANNELS: short (`make short`), or mid6 or
+mid8, the two channels between the short and the long one (6 and 8 dB at 4 GHz, `make mid-channels`).
+IDRYX_LANE_SETTING (long or short) names the CTLE setting; unset, it is the channel's own, long for the long
+channel and short for the short one. The mid channels have no setting of their own: on them IDRYX_LANE_SETTING
+must be given (a run on mid6 or mid8 without it fails before any simulation), so that no figure of theirs is
+taken in a setting that the run did not name. Steps 3 and 4 use the channel and setting asked: the RTL trains on
+that channel (in the short setting the host writes CTRL.ctle_long = 0, as in the model bench; in the long one it
+writes nothing, the register's reset), the comparators' thresholds are measured at that setting's CTLE output
+common mode (the ctle bench's out_cm_v or out_cm_short_v), the lane's operating point is checked against it,
+and the transient decks include channels/chan_<channel>.sp and drive rx_lane's `long` port for the setting.
 
-Two more knobs, each checked (a garbled value of any knob, these and the two above, fails the bench before any
-simulation: knobs), each without effect when unset (the sign-off run's lane): IDRYX_MISMATCH_SEED (seed_asked: a whole
+Two more knobs, each checked (a garbled value of any knob, these, the two above and IDRYX_LANE_PIECES, fails the
+bench before any simulation: knobs), each without effect when unset (the sign-off run's lane): IDRYX_MISMATCH_SEED (seed_asked: a whole
 number) draws the mismatch of steps 3 and 4 and of the ctle bench under that seed in place of lanespec.MISMATCH_SEED;
 IDRYX_LANE_MEASURE = offsets (measure_asked, `make seeds`) stops the bench after step 3 and the thresholds at the
 RTL's trims: the offset figures, the model at the measured thresholds and the CTLE's offset are printed, with
@@ -87,8 +94,9 @@ as the lane loads it (clk_delay_lane_ps, against the clk bench's clk_delay_fall_
 phase's CPU seconds (cpu_s_<phase>: the ngspice runs' own, by run folder) and their sum cpu_s; lane_pieces_run (the
 transient pieces simulated); trim_wanted_min, trim_wanted_max and trims_wanted_outside (wanted_trim_codes: the code
 that would cancel each comparator's untrimmed error at its measured trim scale, and how many of the 28 round to a code
-outside -32..31); model_ser_fitted_<channel> (the training's SER estimate at the fitted model's comparators),
-model_ser_measured_<channel> and model_margin_measured_<channel>_mv (model/study.py's study_ser at the RTL's settings
+outside -32..31); model_ser_fitted_<tag> (the training's SER estimate at the fitted model's comparators; <tag> the
+channel in its own setting, else <channel>_<setting>: Knobs.tag), model_ser_measured_<tag> and
+model_margin_measured_<tag>_mv (model/study.py's study_ser at the RTL's settings
 with the comparators at the 28 thresholds measured at the RTL's trims, model_at_thresholds: the channel in use only;
 the other channel's would need the thresholds measured at its own trims and common mode); ctle_offset_long_mv,
 ctle_offset_short_mv (the CTLE's differential dc output with the lane's draws, at the slice inputs: not in the model,
@@ -251,12 +259,13 @@ def trim_nets(codes):
 
 
 def lane_deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=()):
-    """The transient deck: TX, the channel (`long` or `short`), rx_lane in the CTLE setting given and the
+    """The transient deck: TX, the channel (one of lanespec.CHANNELS: channels/chan_<channel>.sp), rx_lane in
+    the CTLE setting given (long_setting: rx_lane's `long` port at the supply, else at 0) and the
     bench clocks; model_out gives phase_s (the sampling instant after each symbol's launch), span_code and
     the 28 trims. `mismatch_lines`: control lines run before the transient (benchlib/mismatch.py's alter
     lines, each device's threshold offset by its hierarchical name); none gives nominal devices."""
-    if channel not in ("long", "short"):
-        raise BenchError(f"no channel {channel!r}: long or short")
+    if channel not in lanespec.CHANNELS:
+        raise BenchError(f"no channel {channel!r}: {', '.join(lanespec.CHANNELS)}")
     n = len(symbols)
     tstop = lane_tstop(n, model_out["phase_s"])
     # Where the switch must open for symbol 0, and where the bench edge goes to make it so.
@@ -577,12 +586,28 @@ def measure_asked(environ=os.environ):
 
 
 def channel_asked(environ=os.environ):
-    """The channel, run in its own CTLE setting: IDRYX_LANE_CHANNEL if set (long or short), else long."""
+    """The channel: IDRYX_LANE_CHANNEL if set (one of lanespec.CHANNELS: short, mid6, mid8, long), else long."""
     val = environ.get("IDRYX_LANE_CHANNEL")
     if val is None or val == "":
         return "long"
-    if val not in ("long", "short"):
-        raise BenchError(f"IDRYX_LANE_CHANNEL = {val!r}: long or short is needed")
+    if val not in lanespec.CHANNELS:
+        raise BenchError(f"IDRYX_LANE_CHANNEL = {val!r}: one of {', '.join(lanespec.CHANNELS)} is needed")
+    return val
+
+
+def setting_asked(channel, environ=os.environ):
+    """The CTLE setting of the run on `channel`: IDRYX_LANE_SETTING if set (long or short), else the channel's own
+    (lanespec.OWN_SETTING: long for the long channel, short for the short). The mid channels (mid6, mid8) have
+    none: there an unset IDRYX_LANE_SETTING fails, as does a garbled value on any channel."""
+    val = environ.get("IDRYX_LANE_SETTING")
+    if val is None or val == "":
+        if channel not in lanespec.OWN_SETTING:
+            raise BenchError(f"IDRYX_LANE_SETTING is not set: the {channel} channel has no CTLE setting of its "
+                             "own, so the run must name one (long or short)")
+        return lanespec.OWN_SETTING[channel]
+    if val not in lanespec.CTLE_SETTINGS:
+        raise BenchError(f"IDRYX_LANE_SETTING = {val!r}: long or short (or unset, on the long and short "
+                         "channels) is needed")
     return val
 
 
@@ -706,7 +731,8 @@ def checker_failures(rtl):
 class Knobs:
     """The run's settings, all read before any simulation (knobs): the run folder, the corner, its supply (V),
     noise, jitter and wire load (params), the mismatch sigma (V) and seed (seed_asked), the measurement-only mode
-    (measure_asked), the channel (channel_asked), the number of pieces (pieces_asked) and the corner's cells."""
+    (measure_asked), the channel (channel_asked) and the CTLE setting (setting_asked), the number of pieces
+    (pieces_asked) and the corner's cells."""
     work: str
     corner: str
     vdd: float
@@ -715,17 +741,29 @@ class Knobs:
     seed: int
     measure: object
     channel: str
+    setting: str
     pieces: int
     cells_text: str = field(repr=False)
+
+    @property
+    def tag(self):
+        """The run's name in its channel-named figures (model_ser_fitted_<tag>, ...): the channel alone in its own
+        CTLE setting (long, short), else <channel>_<setting> (mid6_long, long_short, ...), so that no figure of
+        a run in another setting bears the name of the channel's own."""
+        return self.channel if lanespec.OWN_SETTING.get(self.channel) == self.setting else \
+            f"{self.channel}_{self.setting}"
 
 
 def knobs(work):
     """The Knobs from signoff's environment and the bench's own knobs; a missing or garbled value raises
     BenchError before any simulation."""
-    return Knobs(work=work, corner=env("SIGNOFF_CORNER"), vdd=float(env("SIGNOFF_VDD")),
-                 params={k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")},
-                 sigma=float(env("SIGNOFF_VTSIGMA")), seed=seed_asked(), measure=measure_asked(),
-                 channel=channel_asked(), pieces=pieces_asked(), cells_text=open(env("SIGNOFF_NETLIST")).read())
+    corner, vdd = env("SIGNOFF_CORNER"), float(env("SIGNOFF_VDD"))
+    params = {k: float(env("SIGNOFF_" + k.upper())) for k in ("noise_rms", "jitter_ui", "cwire")}
+    sigma, seed, measure_mode = float(env("SIGNOFF_VTSIGMA")), seed_asked(), measure_asked()
+    channel = channel_asked()
+    return Knobs(work=work, corner=corner, vdd=vdd, params=params, sigma=sigma, seed=seed, measure=measure_mode,
+                 channel=channel, setting=setting_asked(channel), pieces=pieces_asked(),
+                 cells_text=open(env("SIGNOFF_NETLIST")).read())
 
 
 def block_step(k):
@@ -739,17 +777,17 @@ def block_step(k):
 
 def slice_setup(k, figures):
     """What the slice decks share (slices.SliceRun, made once here): the run's mismatch, the CTLE output common
-    mode of the channel's own setting (the ctle bench's long or short copy: the slice inputs' in the threshold
+    mode of the run's CTLE setting (the ctle bench's long or short copy: the slice inputs' in the threshold
     bisections), the supply and the corner's cells. Returns (the SliceRun, the ctle bench's figures that the
     lane's operating point is checked against, the comparator bench's trim curve)."""
     try:
-        vcm = slices.channel_vcm(figures, k.channel)
+        vcm = slices.channel_vcm(figures, k.setting)
     except slices.SliceError as exc:
         raise BenchError(str(exc)) from exc
-    op_bench = figures if k.channel == "long" else dict(figures, out_cm_v=vcm)
+    op_bench = figures if k.setting == "long" else dict(figures, out_cm_v=vcm)
     run = slices.SliceRun(seed=k.seed, sigma=k.sigma, cells_text=k.cells_text, vcm=vcm, vdd=k.vdd,
                           prelude=header_and_cells(), root=ROOT)
-    say(f"{k.channel} channel, {k.channel} CTLE setting; mismatch seed {k.seed}, sigma {k.sigma * 1e3:.1f} mV")
+    say(f"{k.channel} channel, {k.setting} CTLE setting; mismatch seed {k.seed}, sigma {k.sigma * 1e3:.1f} mV")
     return run, op_bench, offsets.trim_curve(figures)
 
 
@@ -789,8 +827,8 @@ def fitted_training(k, figures, inputs, measured, in_use, name):
     (settings, the model's evaluation at them, the training's record)."""
     off, scale, gains = references.model_comparators(measured, figures, in_use)
     return backend.lane_settings(k.work, inputs, figures, k.params, say=say, offsets_v=off.tolist(),
-                                 channel=k.channel, name=name, trim_scale=list(scale), pair_gains=list(gains),
-                                 must_finish=False)
+                                 channel=k.channel, setting=k.setting, name=name, trim_scale=list(scale),
+                                 pair_gains=list(gains), must_finish=False)
 
 
 def train_at_references(k, figures, inputs, phases, run, curve):
@@ -807,7 +845,7 @@ def train_at_references(k, figures, inputs, phases, run, curve):
     progress = Progress("training", {"done": None}, what="nominal")
     t0 = Phases.mark()
     nominal, _, _ = backend.lane_settings(k.work, inputs, figures, k.params, say=say, channel=k.channel,
-                                          name="nominal", must_finish=False)
+                                          setting=k.setting, name="nominal", must_finish=False)
     phases.children("training", t0)
     progress.add(done=1, what=f"nominal at span {int(nominal['span'])}")
     todo = [int(nominal["span"])]
@@ -858,7 +896,7 @@ def write_records(k, figures, inputs, curve, tr, thr_t, again, res_t):
                                         for key, v in d.items()} for n, d in tr.measured.items()},
                    "trimmed_v": thr_t.tolist(), "model_at_measured": at}, fh, indent=1, default=float)
     figs = references.offset_figures(m, tr.trims, thr_t, res_t, tr.measured, k.seed, k.sigma, curve, tr.ev, at,
-                                     k.channel)
+                                     k.tag)
     for name, v in ctle_offsets(figures).items():
         figs[name] = f"{v:.3f}"
     figs.update(references.search_figures(int(np.sum(again))))
@@ -907,7 +945,7 @@ def pieces_step(k, figures, op_bench, phases, run, curve, tr):
 
     def one_piece(c):
         text, t_sample0, tstop = lane_deck(pieces[c], model_out, figures, k.vdd, channel=k.channel,
-                                           long_setting=k.channel == "long", mismatch_lines=alters)
+                                           long_setting=k.setting == "long", mismatch_lines=alters)
         folder = os.path.join(k.work, f"lane{c}")
         op = run_ngspice(folder, text, ["lane_tran_done", *OP_FIGURES])
         lines = op_log_lines(folder)

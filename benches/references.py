@@ -300,10 +300,11 @@ def measured_theta(thr_t, gains):
 def model_at_thresholds(inputs, figures, ev, settings, theta, channel):
     """The model's SER estimate and smallest noise-free margin (model/study.py's study_ser, 3-bit flash) on
     `channel` at the RTL's settings, with the comparators at `theta` (measured_theta) in place of the fitted
-    model's; the corner's noise and jitter as the training's evaluation used them (ev)."""
+    model's; the corner's noise and jitter and the CTLE setting as the training's evaluation used them (ev)."""
     try:
         params = {"noise_rms": float(ev["noise_rms_v"]), "jitter_ui": float(ev["jitter_ui"])}
-        pt = study.DesignPoint(inputs, figures, channel, params, settings, ev["offsets_v"])
+        pt = study.DesignPoint(inputs, figures, channel, params, settings, ev["offsets_v"],
+                               setting=ev["ctle_setting"])
         r = study.study_ser(pt, 3, theta=theta)
     except (KeyError, TypeError, ValueError) as exc:
         raise BenchError(f"the model at the measured thresholds: {exc!r}") from exc

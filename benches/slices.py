@@ -101,19 +101,21 @@ class SliceRun:
 
 
 CM_FIGURES = {"long": "out_cm_v", "short": "out_cm_short_v"}   # the ctle block bench's output common mode
-                                                                 # in each channel's own CTLE setting
+                                                                 # in each CTLE setting (the long and short
+                                                                 # channels' own)
 
 
-def channel_vcm(figures, channel):
-    """The slice input's common mode (V) for a run on `channel` in its own CTLE setting: the ctle block bench's
-    output common mode at that setting (CM_FIGURES: out_cm_v for the long channel, out_cm_short_v for the short
-    one), from its figures. An unknown channel, or a figure missing or not a finite number, raises SliceError."""
-    if channel not in CM_FIGURES:
-        raise SliceError(f"no channel {channel!r}: {' or '.join(CM_FIGURES)}")
-    name = CM_FIGURES[channel]
+def channel_vcm(figures, setting):
+    """The slice input's common mode (V) for a run in the CTLE setting `setting` (long or short; on the long and
+    short channels their own, on mid6 and mid8 the one that the run names): the ctle block bench's output common
+    mode at that setting (CM_FIGURES: out_cm_v for the long setting, out_cm_short_v for the short one), from its
+    figures. An unknown setting, or a figure missing or not a finite number, raises SliceError."""
+    if setting not in CM_FIGURES:
+        raise SliceError(f"no CTLE setting {setting!r}: {' or '.join(CM_FIGURES)}")
+    name = CM_FIGURES[setting]
     v = figures.get(name) if isinstance(figures, dict) else None
     if isinstance(v, bool) or not isinstance(v, (int, float, np.floating, np.integer)) or not math.isfinite(v):
-        raise SliceError(f"the ctle block bench gave no {name} (a finite number) for the {channel} channel")
+        raise SliceError(f"the ctle block bench gave no {name} (a finite number) for the {setting} setting")
     return float(v)
 
 

@@ -266,7 +266,7 @@ def _make_lane(p):
 
     cls = load_class(p.get("lane", LANE_DEFAULT))
     blk = blocks.load_inputs(p["blk_folder"], p["figures"])
-    extra = {k: p[k] for k in ("trim_scale", "pair_gains") if p.get(k) is not None}
+    extra = {k: p[k] for k in ("trim_scale", "pair_gains", "setting") if p.get(k) is not None}
     return cls(blk, p["figures"], p["channel"], p["corner_params"], p["offsets"], p["trim_curve"], p["seed"],
                prbs_seed=p.get("prbs_seed", 0x7F), **extra)
 
@@ -373,11 +373,13 @@ if cocotb is not None:
 
 def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_curve, seed, max_words, out_json,
                     build_dir, lane=LANE_DEFAULT, words_after_done=0, reg_writes=(), prbs_seed=0x7F, sources=None,
-                    trim_scale=None, pair_gains=None, trace_csv=None, trace_every=TRACE_EVERY_WORDS):
+                    trim_scale=None, pair_gains=None, trace_csv=None, trace_every=TRACE_EVERY_WORDS, setting=None):
     """Build idryx_rx and run the closed loop; returns the results dict (see the module docstring).
 
     blk_folder: the block data folder (model.blocks.load_inputs); figures: their dict; corner_params: at
-    least noise_rms and jitter_ui; channel: 'long' or 'short'; offsets: 28 input-referred offsets (V), or
+    least noise_rms and jitter_ui; channel: one of lanespec.CHANNELS; setting: the CTLE setting that the host
+    writes (CTRL.ctle_long, in reg_writes) when the channel has none of its own (mid6, mid8: needed there; the
+    lane's start phase is its pulse peak, LaneModel's `setting`); offsets: 28 input-referred offsets (V), or
     4 span codes of 28 (the offsets at each span's references); trim_scale, pair_gains: the lane's (None:
     its defaults; model/frontend.py's LaneModel);
     trim_curve: 64 threshold shifts (V), codes -32..31; seed: the lane's numpy seed; max_words: the run's
@@ -387,9 +389,9 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
     sources: the RTL files (default: rtl/files.f); trace_csv: where the training trace is written (None:
     no trace), one row every trace_every words.
     """
-    if channel not in ("long", "short"):
-        raise ValueError(f"channel must be long or short, not {channel!r}")
-    from model import frontend
+    from model import frontend, lanespec
+
+    lanespec.own_setting(channel, setting)          # an unknown channel or setting, or none on mid6 or mid8, raises
     from model.offsets import N_CODES
 
     offsets = frontend.check_offsets(offsets).tolist()
@@ -420,7 +422,7 @@ def run_closed_loop(blk_folder, figures, corner_params, channel, offsets, trim_c
         "max_words": int(max_words), "out_json": out_json, "lane": lane,
         "words_after_done": int(words_after_done), "reg_writes": [[int(a), int(v)] for a, v in reg_writes],
         "prbs_seed": int(prbs_seed), "trim_scale": trim_scale, "pair_gains": pair_gains,
-        "trace_csv": trace_csv, "trace_every": int(trace_every),
+        "trace_csv": trace_csv, "trace_every": int(trace_every), "setting": setting,
     }
     ppath = os.path.join(build_dir, "cosim_params.json")
     with open(ppath, "w") as fh:

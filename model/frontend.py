@@ -168,13 +168,12 @@ def flash_therm(r, slices, theta, cmp_noise, rng):
 class FrontEnd:
     """The pulse responses of one channel through both CTLE settings, and their sample tables.
 
-    blk: model.blocks.load_inputs(...); channel 'long' or 'short'; s21: a callable standing in for the
-    fitted channel (tests), else channels.rlgc's fit of `channel`.
+    blk: model.blocks.load_inputs(...); channel: one of lanespec.CHANNELS (short, mid6, mid8, long); s21: a
+    callable standing in for the fitted channel (tests), else channels.rlgc's fit of `channel`.
     """
 
     def __init__(self, blk, channel, s21=None):
-        if channel not in ("long", "short"):
-            raise ValueError(f"channel must be long or short, not {channel}")
+        lanespec.check_channel(channel)
         self.channel = channel
         h_ch = responses.channel_response(s21 if s21 is not None else responses.load_s21(channel))
         f_th = blk["th"][0]
@@ -245,10 +244,13 @@ class LaneModel:
 
     LaneModel(blk, figures, channel, corner_params, offsets_v, trim_curve, seed, prbs_seed=0x7F,
               s21=None, start_phase_s=None, cmp_noise_v=lanespec.CMP_NOISE_RMS_V, trim_scale=None,
-              pair_gains=None)
+              pair_gains=None, setting=None)
       blk            model.blocks.load_inputs(...)
       figures        the block figures (kept; the ladder is blk['thresholds'])
-      channel        'long' or 'short' (the channel; the CTLE setting is the `long` control of each cycle)
+      channel        one of lanespec.CHANNELS (the channel; the CTLE setting is the `long` control of each cycle)
+      setting        the CTLE setting that the run names (long or short): on a channel without a setting of its
+                     own (mid6, mid8) it gives start_phase_s's pulse, and is needed; on the long and short
+                     channels start_phase_s stays the channel's own setting's, whatever it is
       corner_params  {'noise_rms': V rms at the pad (white over 0..4 GHz), 'jitter_ui': UI rms}
       offsets_v      28 input-referred comparator offsets, V, c = 7 s + i (e.g. model.offsets.draw_offsets():
                      drawn in the model bench, measured in the lane bench), or (4 span codes, 28): the
@@ -262,7 +264,7 @@ class LaneModel:
     start_phase_s
       the sampling instant (after each symbol's launch at the TX) that phase_code 0 stands for: by default
       the peak of the hold node's pulse response in the channel's own CTLE setting (long for the long
-      channel, short for the short); a receiver's Mueller-Muller loop starts there and moves by
+      channel, short for the short; on mid6 and mid8, in `setting`); a receiver's Mueller-Muller loop starts there and moves by
       phase_code * UI/64 (positive = later). Where the loop locks depends on the pulse: on the long
       channel's long setting within about 30 ps of it (tt), on the short channel's short setting about
       +20 codes (+40 ps) late, at the eye's late edge, where the detector's first change of sign lies
@@ -279,13 +281,16 @@ class LaneModel:
 
     def __init__(self, blk, figures, channel, corner_params, offsets_v, trim_curve, seed,
                  prbs_seed=lanespec.PRBS_SEED_LANE, s21=None, start_phase_s=None,
-                 cmp_noise_v=lanespec.CMP_NOISE_RMS_V, frontend=None, trim_scale=None, pair_gains=None):
+                 cmp_noise_v=lanespec.CMP_NOISE_RMS_V, frontend=None, trim_scale=None, pair_gains=None,
+                 setting=None):
         if corner_params is None or "noise_rms" not in corner_params or "jitter_ui" not in corner_params:
             raise ValueError("corner_params must give noise_rms and jitter_ui")
         self.noise_rms = float(corner_params["noise_rms"])
         self.jitter_ui = float(corner_params["jitter_ui"])
         if not (self.noise_rms >= 0 and self.jitter_ui >= 0):
             raise ValueError("noise_rms and jitter_ui must be >= 0")
+        # phase code 0's pulse: the channel's own setting's, or on a channel without one the setting named
+        own = lanespec.OWN_SETTING.get(channel, lanespec.own_setting(channel, setting))
         if not cmp_noise_v >= 0:
             raise ValueError("the comparator noise must be >= 0")
         self.figures = figures
@@ -302,7 +307,6 @@ class LaneModel:
         self.cmp_noise = float(cmp_noise_v)
         self.rng = np.random.default_rng(seed)
         self.period = np.asarray(prbs7_symbols(PRBS7_PERIOD, prbs_seed))
-        own = "long" if channel == "long" else "short"
         self.start_phase_s = float(self.fe.peak_s[own] if start_phase_s is None else start_phase_s)
         self.sigma = {st: self.fe.hold_noise(self.noise_rms, st) for st in SETTINGS}
         self.m = 0

@@ -65,6 +65,36 @@ PHASE_MIN, PHASE_MAX = regmap.field("PHASE", "phase_code").range   # -128..127: 
 RNG_COSIM_LONG = 0x2B1             # long channel, drawn comparator offsets (the model bench's training row)
 RNG_COSIM_SHORT = 0x2B2            # short channel, short CTLE setting, drawn offsets
 RNG_COSIM_LANE = 0x2B3             # long channel, the transistor lane's comparators (their measured offsets)
+# The bench channels (channels/make_channels.py's CHANNELS, each channels/chan_<name>.{sp,json}) and the CTLE's two
+# settings (rx_lane's `long` port, the register field CTRL.ctle_long). The sign-off's two channels each have a
+# setting of their own (the specification's pairing: long with long, short with short); the two between them,
+# mid6 and mid8 (6 and 8 dB at 4 GHz), have none: a run on them names its setting (own_setting).
+CHANNELS = ("short", "mid6", "mid8", "long")
+CTLE_SETTINGS = ("long", "short")
+OWN_SETTING = {"long": "long", "short": "short"}
+
+
+def check_channel(channel):
+    """The channel's name if it is one of CHANNELS; anything else raises ValueError."""
+    if not isinstance(channel, str) or channel not in CHANNELS:
+        raise ValueError(f"channel must be one of {', '.join(CHANNELS)}, not {channel!r}")
+    return channel
+
+
+def own_setting(channel, setting=None):
+    """The CTLE setting of a run on `channel`: `setting` if given (long or short), else the channel's own
+    (OWN_SETTING); a channel without one (mid6, mid8) needs it given. An unknown channel or setting raises
+    ValueError."""
+    check_channel(channel)
+    if setting is None:
+        if channel not in OWN_SETTING:
+            raise ValueError(f"the {channel} channel has no CTLE setting of its own: long or short must be named")
+        return OWN_SETTING[channel]
+    if not isinstance(setting, str) or setting not in CTLE_SETTINGS:
+        raise ValueError(f"setting must be long or short, not {setting!r}")
+    return setting
+
+
 # Device mismatch in the transistor benches (benchlib/mismatch.py): every device's threshold offset
 # delvtrand ~ N(0, vtsigma) is drawn from this named seed and the device's hierarchical name.
 MISMATCH_SEED = 7001

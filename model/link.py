@@ -6,7 +6,8 @@ Signal path and pulse responses (model/responses.py, with their equations):
   H_hold(f) = H_in(f) * H_th(f)                  source EMF -> hold node (flash input)
   p(t)      = IFFT{ H(f) * T * sinc(f*T) * exp(-j*pi*f*T) }, the pulse of one symbol of 1 V EMF launched at
             t = 0, T = 1 UI = 125 ps, on 2^15 points UI/64 apart (a 64 ns window, its last 4 ns negative time).
-  The CTLE setting is the channel's own: long for the long channel, short for the short.
+  The CTLE setting is the channel's own: long for the long channel, short for the short; a run on the
+  mid6 or mid8 channel (6 and 8 dB at 4 GHz), which have none, names it (lanespec.own_setting).
 Received sample of symbol n at time tau after its launch, levels a_m = L_m * 0.8/3 V (L in -3,-1,1,3,
 an EMF of 1.6 Vppd), the TX's PRBS7 periodic (127 symbols) and sent forever (model/frontend.py):
   r_n = sum_j a_{n-j} p(tau + j*UI + delta_n) + w_n
@@ -318,9 +319,8 @@ def corner_noise(corner_params):
 
 def load_lane(inputs, figures, channel, s21=None):
     """The block data (model.blocks.load_inputs, the comparator's timing checked against the strobe) and
-    the front end of `channel` (model.frontend.FrontEnd)."""
-    if channel not in ("long", "short"):
-        raise ValueError(f"channel must be long or short, not {channel}")
+    the front end of `channel` (model.frontend.FrontEnd; one of lanespec.CHANNELS)."""
+    lanespec.check_channel(channel)
     blk = blocks.load_inputs(inputs, figures)
     if not 0 < blk["cmp_q_ps"] < STROBE_HIGH_S * 1e12 or not 0 < blk["cmp_decision_ps"] < blk["cmp_q_ps"]:
         raise ValueError(f"the comparator's decision ({blk['cmp_decision_ps']} ps) and latch output "
@@ -431,24 +431,23 @@ def ser_keys(figs, channel):
 
 
 def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
-              n_train=N_TRAIN, n_check=N_CHECK, n_mm_words=N_MM_WORDS, n_count=N_COUNT, ser=True):
+              n_train=N_TRAIN, n_check=N_CHECK, n_mm_words=N_MM_WORDS, n_count=N_COUNT, ser=True, setting=None):
     """The link model at one corner (see the module docstring). Returns a dict of results.
 
     inputs: folder with afe_ac_long.txt, afe_ac_short.txt, th_ac.txt; figures: the block figures;
     corner_params: needs noise_rms (V) and jitter_ui (UI); s21: a callable channel response standing
-    in for the fitted channel (tests), else channels.rlgc's fit of `channel`. The CTLE setting is the
-    channel's own (long for long, short for short). n_count: the bit-by-bit count beside the SER
+    in for the fitted channel (tests), else channels.rlgc's fit of `channel`. The CTLE setting: `setting`
+    if given, else the channel's own (long for long, short for short; mid6 and mid8 have none and need it:
+    lanespec.own_setting); the start phase is its pulse peak. n_count: the bit-by-bit count beside the SER
     estimate (0 leaves the count out); ser=False leaves both out.
     """
     from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
     t_start = time.perf_counter()
     clock = {}
-    if channel not in ("long", "short"):
-        raise ValueError(f"channel must be long or short, not {channel}")
+    setting = lanespec.own_setting(channel, setting)
     noise_rms, jitter_ui = corner_noise(corner_params)
     blk, fe = load_lane(inputs, figures, channel, s21)
-    setting = channel
     clock["responses_s"] = time.perf_counter() - t_start
     p_hold, p_in = fe.p_hold[setting], fe.p_in[setting]
 
@@ -616,26 +615,25 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
     settings: dict(span, ffe (5 ints), d1, phase_code, trims (28 ints)), checked by check_settings;
     offsets_v: the 28 comparator offsets (V) the logic calibrated against (zeros for the transistor lane), or
     4 span codes of 28 (the offsets at each span's references); trim_scale, pair_gains: LaneModel's;
-    setting: the CTLE setting, 'long' or 'short' (default the channel's own); s21 as in run_model.
+    setting: the CTLE setting, 'long' or 'short' (default the channel's own; needed on mid6 and mid8, which have
+    none: lanespec.own_setting); s21 as in run_model.
     The same front end, noise convention, comparator noise and trim curve as run_model and
     model.frontend.LaneModel; phase_code 0 is LaneModel's start_phase_s (the hold node's pulse peak in the
-    channel's own CTLE setting, whatever `setting` is), and the sampling instant is
+    channel's own CTLE setting, whatever `setting` is; on mid6 and mid8 in `setting`), and the sampling instant is
     start_phase_s + phase_code * UI/64. The eyes, eye centres, SER estimate and count come from figures_at,
     the very code of run_model. Returns a dict (see model/README.md, "Figures at given settings").
     """
     t_start = time.perf_counter()
     noise_rms, jitter_ui = corner_noise(corner_params)
     st = check_settings(settings)
-    setting = channel if setting is None else setting
-    if setting not in frontend.SETTINGS:
-        raise ValueError(f"setting must be long or short, not {setting!r}")
+    setting = lanespec.own_setting(channel, setting)
     blk, fe = load_lane(inputs, figures, channel, s21)
     clock = {"responses_s": time.perf_counter() - t_start}
     # The co-simulation's own lane on this front end: its start phase, its hold-node noise a setting, its
     # comparator noise and its thresholds (offsets, trims through the trim curve) are the ones used here.
     lane = frontend.LaneModel(blk, figures, channel, {"noise_rms": noise_rms, "jitter_ui": jitter_ui},
                               offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe,
-                              trim_scale=trim_scale, pair_gains=pair_gains)
+                              trim_scale=trim_scale, pair_gains=pair_gains, setting=setting)
     tau0 = lane.start_phase_s
     tau = lane.tau(st["phase_code"])
     theta = lane.theta(st["span"], 0, st["trims"])
@@ -657,7 +655,7 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
         "phase_code": st["phase_code"],
         "start_phase_s": tau0,
         "start_phase_rule": "LaneModel's: the peak of the hold node's pulse response in the channel's own "
-                            "CTLE setting",
+                            "CTLE setting (on a channel without one, in the setting evaluated)",
         "phase_s": tau,
         "phase_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
         "phase_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
@@ -686,7 +684,9 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description="Idryx first link model at one corner")
     ap.add_argument("--inputs", required=True, help="folder with afe_ac_long.txt, afe_ac_short.txt, th_ac.txt")
     ap.add_argument("--figures", required=True, help="JSON file of the block figures")
-    ap.add_argument("--channel", default="long", choices=("long", "short"))
+    ap.add_argument("--channel", default="long", choices=lanespec.CHANNELS)
+    ap.add_argument("--setting", choices=lanespec.CTLE_SETTINGS,
+                    help="the CTLE setting (default the channel's own; needed on mid6 and mid8)")
     ap.add_argument("--out", required=True, help="JSON file for the results")
     ap.add_argument("--noise-rms", type=float, default=None, help="V rms (default $SIGNOFF_NOISE_RMS)")
     ap.add_argument("--jitter-ui", type=float, default=None, help="UI rms (default $SIGNOFF_JITTER_UI)")
@@ -701,7 +701,11 @@ def main(argv=None):
         params[key] = val
     with open(args.figures) as fh:
         figures = json.load(fh)
-    out = run_model(args.inputs, figures, channel=args.channel, corner_params=params)
+    try:
+        setting = lanespec.own_setting(args.channel, args.setting)
+    except ValueError as exc:
+        ap.error(str(exc))
+    out = run_model(args.inputs, figures, channel=args.channel, corner_params=params, setting=setting)
     with open(args.out, "w") as fh:
         json.dump(out, fh, indent=1)
     sys.stderr.write(report(out))

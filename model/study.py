@@ -323,18 +323,21 @@ class DesignPoint:
 
     From a model bench's run folder (RUN/model_out.json, RUN/block_figures.json, RUN/model_inputs/) with
     DesignPoint.from_run(folder, channel), or from the parts (tests). The comparators' offsets are those
-    that the RTL calibrated against (runs[channel].evaluate.offsets_v), its trims its own."""
+    that the RTL calibrated against (runs[channel].evaluate.offsets_v), its trims its own. setting: the CTLE
+    setting (default the channel's own; needed on mid6 and mid8, which have none: lanespec.own_setting)."""
 
-    def __init__(self, inputs, figures, channel, corner_params, settings, offsets_v, s21=None, fe=None, blk=None):
+    def __init__(self, inputs, figures, channel, corner_params, settings, offsets_v, s21=None, fe=None, blk=None,
+                 setting=None):
         noise_rms, jitter_ui = link.corner_noise(corner_params)
         self.settings = link.check_settings(settings)
         self.channel = channel
-        self.setting = channel
+        self.setting = lanespec.own_setting(channel, setting)
         if blk is None or fe is None:
             blk, fe = link.load_lane(inputs, figures, channel, s21)
         self.blk, self.fe = blk, fe
         lane = frontend.LaneModel(blk, figures, channel, {"noise_rms": noise_rms, "jitter_ui": jitter_ui},
-                                  offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe)
+                                  offsets_v, blk["trim_curve"], lanespec.RNG_COSIM, frontend=fe,
+                                  setting=self.setting)
         self.lane = lane
         self.noise_rms, self.jitter_ui = noise_rms, jitter_ui
         self.tau0 = lane.start_phase_s

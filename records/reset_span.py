@@ -86,7 +86,8 @@ TITLE = "The reset span's comparators in the RTL's training"
 PHASE_TOL_S = 1e-15           # two sampling phases closer than this (1 fs) are the same
 N_FFE = 5
 SETTING_KEYS = ("span", "phase_code", "phase_s", "trims", "ffe", "d1", "training_symbols", "finished")
-KNOBS_UNSET = ("IDRYX_LANE_CHANNEL", "IDRYX_LANE_MEASURE", "IDRYX_LANE_PIECES")   # the sign-off run's lane
+KNOBS_UNSET = ("IDRYX_LANE_CHANNEL", "IDRYX_LANE_SETTING", "IDRYX_LANE_MEASURE",
+               "IDRYX_LANE_PIECES")          # the sign-off run's lane
 
 
 class RecordError(RuntimeError):
@@ -252,8 +253,9 @@ def point():
     provenance.record(work)
     with ngspice_limit():
         k = lane.knobs(work)
-        if k.channel != "long":
-            raise RecordError(f"the record is of the long channel, not {k.channel} (IDRYX_LANE_CHANNEL)")
+        if (k.channel, k.setting) != ("long", "long"):
+            raise RecordError(f"the record is of the long channel in the long setting, not the {k.channel} channel "
+                              f"in the {k.setting} setting (IDRYX_LANE_CHANNEL, IDRYX_LANE_SETTING)")
         say(f"corner {k.corner}, mismatch seed {k.seed}: the lane bench's steps 1 and 3", who="reset_span")
         figures, inputs, phases = lane.block_step(k)
         run, _, curve = lane.slice_setup(k, figures)

@@ -236,8 +236,8 @@ def point_channel(mo, log_text, where):
         raise RecordError(f"{where}: model_out.json says the {channel} channel in the {setting} setting, its "
                           f"command.log the {logged[0]} channel in the {logged[1]} setting")
     if channel not in slices.CM_FIGURES or setting != channel:
-        raise RecordError(f"{where}: the {channel!r} channel in the {setting!r} setting is none that the lane bench "
-                          f"runs ({', '.join(f'{c} in {c}' for c in slices.CM_FIGURES)})")
+        raise RecordError(f"{where}: the {channel!r} channel in the {setting!r} setting is no point that the record "
+                          f"takes ({', '.join(f'{c} in {c}' for c in slices.CM_FIGURES)}: a channel in its own setting)")
     return channel
 
 

@@ -385,9 +385,41 @@ def test_channel_default_and_asked():
     assert lane.channel_asked({"IDRYX_LANE_CHANNEL": ""}) == "long"
     assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "short"}) == "short"
     assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "long"}) == "long"
-    for bad in ("Short", "medium", "1", " short"):
-        with pytest.raises(lane.BenchError):
+    assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "mid6"}) == "mid6"
+    assert lane.channel_asked({"IDRYX_LANE_CHANNEL": "mid8"}) == "mid8"
+    for bad in ("Short", "medium", "1", " short", "mid7", "Mid6", "mid6 ", "mid", "chan_mid6", "6"):
+        with pytest.raises(lane.BenchError, match="IDRYX_LANE_CHANNEL"):
             lane.channel_asked({"IDRYX_LANE_CHANNEL": bad})
+
+
+def test_every_channel_the_bench_takes_is_a_committed_channel():
+    """The bench's channels are channels/make_channels.py's, each with its subcircuit and record committed."""
+    from channels import make_channels
+    assert set(lane.lanespec.CHANNELS) == set(make_channels.CHANNELS)
+    for name in lane.lanespec.CHANNELS:
+        for ext in ("sp", "json"):
+            assert os.path.isfile(os.path.join(lane.ROOT, "channels", f"chan_{name}.{ext}"))
+    assert set(lane.lanespec.OWN_SETTING) == {"long", "short"}
+
+
+def test_setting_default_and_asked():
+    """Unset: the long and short channels' own settings; the mid channels have none and need it named; a named
+    setting holds on every channel; a garbled one fails, naming the knob."""
+    assert lane.setting_asked("long", {}) == "long"
+    assert lane.setting_asked("short", {}) == "short"
+    assert lane.setting_asked("long", {"IDRYX_LANE_SETTING": ""}) == "long"
+    assert lane.setting_asked("short", {"IDRYX_LANE_SETTING": ""}) == "short"
+    for channel in lane.lanespec.CHANNELS:
+        for setting in ("long", "short"):
+            assert lane.setting_asked(channel, {"IDRYX_LANE_SETTING": setting}) == setting
+    for channel in ("mid6", "mid8"):
+        for env in ({}, {"IDRYX_LANE_SETTING": ""}):
+            with pytest.raises(lane.BenchError, match="IDRYX_LANE_SETTING is not set"):
+                lane.setting_asked(channel, env)
+    for bad in ("Long", "SHORT", "1", "0", " long", "long ", "mid6", "medium", "ctle_long"):
+        for channel in ("long", "mid8"):
+            with pytest.raises(lane.BenchError, match="IDRYX_LANE_SETTING"):
+                lane.setting_asked(channel, {"IDRYX_LANE_SETTING": bad})
 
 
 def test_mismatch_seed_default_and_asked():
@@ -499,20 +531,28 @@ def test_the_measured_thresholds_as_the_model_s_comparators_at_the_held_node():
 
 def test_lane_deck_takes_the_channel_and_its_setting(monkeypatch):
     """The short deck includes and instantiates the short channel and drives rx_lane's `long` port (its
-    seventh) low; the long deck, the long channel with `long` at the supply."""
+    seventh) low; the long deck, the long channel with `long` at the supply; each mid channel in either setting
+    includes and instantiates that channel alone, with the port as the setting asks."""
     monkeypatch.setattr(lane, "header_and_cells", lambda: "")
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
     figures = {"clk_delay_fall_ps": 23.0, "th_aperture_ps": -16.0, "th_track_delay_ps": 17.0}
-    for channel, long_setting, net in (("short", False, "0"), ("long", True, "vsup")):
+    cases = [("short", False, "0"), ("long", True, "vsup")]
+    cases += [(ch, st, "vsup" if st else "0") for ch in ("mid6", "mid8") for st in (True, False)]
+    for channel, long_setting, net in cases:
         text, _, _ = lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel=channel,
                                     long_setting=long_setting)
-        other = "long" if channel == "short" else "short"
-        assert f"chan_{channel}.sp" in text and f"chan_{other}" not in text
+        assert text.splitlines()[0] == f"* Idryx lane: PAM4 PRBS7, {channel} channel, rx_lane in transistors"
+        inc = [ln for ln in text.splitlines() if ln.startswith(".include") and "/channels/" in ln]
+        assert len(inc) == 1 and inc[0].endswith(f"/channels/chan_{channel}.sp")
+        assert os.path.isfile(inc[0].split()[1])
+        for other in set(lane.lanespec.CHANNELS) - {channel}:
+            assert f"chan_{other}" not in text
         assert re.search(rf"^Xch txp txn padp padn chan_{channel}$", text, re.M)
         xlane = [ln for ln in text.splitlines() if ln.startswith("Xlane")]
         assert len(xlane) == 1 and xlane[0].split()[7] == net
-    with pytest.raises(lane.BenchError):
-        lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel="medium")
+    for bad in ("medium", "mid7", None):
+        with pytest.raises(lane.BenchError):
+            lane.lane_deck(np.zeros(10, dtype=int), model_out, figures, VDD, channel=bad)
 
 
 def test_stream_follows_the_number_of_pieces():
@@ -924,13 +964,88 @@ def test_the_measurement_only_mode_stops_after_the_trimmed_thresholds_and_counts
 
 
 @pytest.mark.parametrize("knob, bad", [("IDRYX_MISMATCH_SEED", "7x"), ("IDRYX_LANE_MEASURE", "all"),
-                                       ("IDRYX_LANE_CHANNEL", "medium"), ("IDRYX_LANE_PIECES", "0")])
+                                       ("IDRYX_LANE_CHANNEL", "medium"), ("IDRYX_LANE_PIECES", "0"),
+                                       ("IDRYX_LANE_CHANNEL", "mid7"), ("IDRYX_LANE_SETTING", "Long"),
+                                       ("IDRYX_LANE_SETTING", "1")])
 def test_a_garbled_knob_fails_the_bench_before_any_simulation(tmp_path, monkeypatch, knob, bad):
     seen = stub_lane(tmp_path, monkeypatch)
     monkeypatch.setenv(knob, bad)
     with pytest.raises(lane.BenchError, match=knob):
         lane.main()
     assert seen["seeds"] == [] and seen["trained"] == []
+
+
+@pytest.mark.parametrize("channel", ["mid6", "mid8"])
+def test_a_mid_channel_without_its_setting_fails_the_bench_before_any_simulation(tmp_path, monkeypatch, channel):
+    seen = stub_lane(tmp_path, monkeypatch)
+    monkeypatch.setenv("IDRYX_LANE_CHANNEL", channel)
+    monkeypatch.delenv("IDRYX_LANE_SETTING", raising=False)
+    with pytest.raises(lane.BenchError, match="IDRYX_LANE_SETTING is not set"):
+        lane.main()
+    assert seen["seeds"] == [] and seen["trained"] == [] and seen["decks"] == 0
+
+
+@pytest.mark.parametrize("channel, setting", [("mid6", "long"), ("mid6", "short"), ("mid8", "long"),
+                                              ("mid8", "short"), ("long", "short"), ("short", None),
+                                              ("long", None)])
+def test_the_channel_and_setting_asked_reach_every_step(tmp_path, monkeypatch, capsys, channel, setting):
+    """The knobs' channel and setting (unset: the channel's own) reach the RTL's trainings (backend.lane_settings'
+    channel and setting), the slice decks' common mode (the setting's: out_cm_v or out_cm_short_v), the operating
+    point's reference, every transient deck (its channel and rx_lane's `long` port) and the log's line."""
+    stub_lane(tmp_path, monkeypatch)
+    own = setting or channel
+    monkeypatch.setenv("IDRYX_LANE_CHANNEL", channel)
+    if setting is None:
+        monkeypatch.delenv("IDRYX_LANE_SETTING", raising=False)
+    else:
+        monkeypatch.setenv("IDRYX_LANE_SETTING", setting)
+    figs0 = {"ctle_out_offset_long_v": 0.002, "ctle_pad_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
+             "ctle_out_offset_short_v": -0.001, "ctle_pad_offset_short_v": 0.0, "dc_gain_short_db": 0.0,
+             "out_cm_v": 0.5, "out_cm_short_v": 0.45, "clk_delay_fall_ps": 23.0, "th_track_delay_ps": 17.0}
+    monkeypatch.setattr(lane, "start", lambda work, control: (dict(figs0), str(tmp_path), lane.Phases(work)))
+    trained, decks, vcms, ops = [], [], [], []
+    stubbed_train = lane.backend.lane_settings
+
+    def train(*a, **k):
+        trained.append((k["channel"], k["setting"]))
+        return stubbed_train(*a, **k)
+
+    monkeypatch.setattr(lane.backend, "lane_settings", train)
+    real_thresholds = lane.slices.thresholds
+
+    def thresholds(work, tag, codes, span, centre, half, steps, run, **k):
+        vcms.append(run.vcm)
+        return real_thresholds(work, tag, codes, span, centre, half, steps, run, **k)
+
+    monkeypatch.setattr(lane.slices, "thresholds", thresholds)
+
+    def deck(symbols, model_out, figures, vdd, channel="long", long_setting=True, mismatch_lines=()):
+        decks.append((channel, long_setting))
+        return "deck", 0.0, 1.0
+
+    monkeypatch.setattr(lane, "lane_deck", deck)
+
+    def op_check(op, bench):
+        ops.append(bench["out_cm_v"])
+        return {"op_term_vcm_v": 0.35, "op_term_vcm_dev_v": 0.0, "op_out_cm_v": bench["out_cm_v"],
+                "op_out_cm_dev_v": 0.0}
+
+    monkeypatch.setattr(lane, "check_operating_point", op_check)
+    lane.main()
+    cm = {"long": 0.5, "short": 0.45}[own]
+    assert trained and set(trained) == {(channel, own)}
+    assert vcms and set(vcms) == {cm}
+    assert ops == [cm] * lane.CHUNKS
+    assert decks == [(channel, own == "long")] * lane.CHUNKS
+    cap = capsys.readouterr()
+    assert f"lane: {channel} channel, {own} CTLE setting;" in cap.err
+    # the channel-named figures: the channel alone in its own setting, else <channel>_<setting>
+    tag = channel if (channel, own) in (("long", "long"), ("short", "short")) else f"{channel}_{own}"
+    figs = dict(line.split(" = ") for line in cap.out.splitlines() if " = " in line)
+    for name in (f"model_ser_fitted_{tag}", f"model_ser_measured_{tag}", f"model_margin_measured_{tag}_mv"):
+        assert name in figs
+    assert not [n for n in figs if n.startswith("model_ser_fitted_") and n != f"model_ser_fitted_{tag}"]
+    assert figs["bits_checked"] == "384"
 
 
 @pytest.fixture(scope="module")
@@ -968,3 +1083,25 @@ def test_the_model_at_the_measured_thresholds_is_the_study_s_at_those_thresholds
         references.model_at_thresholds(case, fig, {k: v for k, v in ev.items() if k != "noise_rms_v"}, st, th, "long")
     with pytest.raises(lane.BenchError):
         references.model_at_thresholds(case, fig, ev, st, th[:3], "long")
+
+
+def test_the_model_at_the_measured_thresholds_runs_in_the_training_s_setting(blocks_point):
+    """On a mid channel the model at the measured thresholds is the study's in the CTLE setting that the training's
+    evaluation used (its ctle_setting); an evaluation that does not say its setting fails."""
+    from model import link, study
+    case, fig, st, _, _ = blocks_point
+    params = {"noise_rms": 0.002, "jitter_ui": 0.02}
+    off = np.zeros(28)
+    got = {}
+    for setting in ("long", "short"):
+        ev = link.evaluate(case, fig, "mid8", params, st, off, n_count=0, setting=setting)
+        pt = study.DesignPoint(case, fig, "mid8", params, st, off, setting=setting)
+        got[setting] = references.model_at_thresholds(case, fig, ev, st, pt.theta3, "mid8")
+        ref = study.study_ser(pt, 3, theta=pt.theta3)
+        assert got[setting]["ser"] == pytest.approx(ref["ser"], rel=1e-12)
+        assert got[setting]["margin_mv"] == pytest.approx(ref["margin_mv"], abs=1e-12)
+        assert pt.setting == setting
+    assert got["long"]["margin_mv"] != got["short"]["margin_mv"]
+    with pytest.raises(lane.BenchError, match="ctle_setting"):
+        references.model_at_thresholds(case, fig, {k: v for k, v in ev.items() if k != "ctle_setting"}, st,
+                                       pt.theta3, "mid8")

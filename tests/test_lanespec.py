@@ -127,3 +127,26 @@ def test_the_users_keep_no_copy():
 ])
 def test_the_scan_finds_the_copies_the_modules_held(old):
     assert own_copies("from model import lanespec\nUI = lanespec.UI\n" + old, "old") != []
+
+
+def test_the_channels_and_their_own_settings():
+    """The four bench channels; the long and short channels' own settings, the mid channels' none (a setting
+    must be named there); a named setting holds on every channel; a garbled channel or setting raises."""
+    assert lanespec.CHANNELS == ("short", "mid6", "mid8", "long")
+    assert lanespec.CTLE_SETTINGS == ("long", "short")
+    assert lanespec.own_setting("long") == "long" and lanespec.own_setting("short") == "short"
+    for channel in lanespec.CHANNELS:
+        assert lanespec.check_channel(channel) == channel
+        for setting in ("long", "short"):
+            assert lanespec.own_setting(channel, setting) == setting
+    for channel in ("mid6", "mid8"):
+        with pytest.raises(ValueError, match="no CTLE setting of its own"):
+            lanespec.own_setting(channel)
+    for bad in ("medium", "Long", "mid7", "", None, 6):
+        with pytest.raises(ValueError):
+            lanespec.check_channel(bad)
+        with pytest.raises(ValueError):
+            lanespec.own_setting(bad, "long")
+    for bad in ("Long", "mid6", "", 1, True):
+        with pytest.raises(ValueError):
+            lanespec.own_setting("long", bad)

@@ -500,6 +500,43 @@ def test_evaluate_uses_lane_models_start_phase_and_noise(tt_long):
     assert "count_symbols" not in ev and "ser" in ev
 
 
+@pytest.mark.parametrize("channel", ["mid6", "mid8"])
+def test_a_mid_channel_runs_in_the_setting_named_from_its_own_fit(channel):
+    """The mid channels load their own committed fit (|S21| at 4 GHz: 6 and 8 dB) and run in the CTLE setting
+    named, phase code 0 at that setting's pulse peak (they have no setting of their own); without a setting
+    the model, the co-simulation's lane and evaluate refuse them."""
+    from model import frontend, lanespec
+    loss = -20 * np.log10(abs(responses.load_s21(channel)(np.array([4e9]))[0]))
+    assert loss == pytest.approx({"mid6": 6.0, "mid8": 8.0}[channel], abs=0.05)
+    with open(os.path.join(CASE_TT, "figures.json")) as fh:
+        fig = json.load(fh)
+    blk, fe = link.load_lane(CASE_TT, fig, channel)
+    _, fe_long = link.load_lane(CASE_TT, fig, "long")
+    # more loss than the short channel, less than the long: the long setting's main cursor lies between
+    peak = {n: float(np.max(link.load_lane(CASE_TT, fig, n)[1].p_hold["long"])) for n in ("short", "long")}
+    assert peak["long"] < float(np.max(fe.p_hold["long"])) < peak["short"]
+    st = dict(RESET, span=3)
+    for setting in lanespec.CTLE_SETTINGS:
+        lane = frontend.LaneModel(blk, fig, channel, PARAMS, np.zeros(28), blk["trim_curve"], 0, frontend=fe,
+                                  setting=setting)
+        assert lane.start_phase_s == fe.peak_s[setting]
+        ev = link.evaluate(CASE_TT, fig, channel, PARAMS, st, np.zeros(28), n_count=0, setting=setting)
+        assert (ev["channel"], ev["ctle_setting"]) == (channel, setting)
+        assert ev["start_phase_s"] == ev["phase_s"] == fe.peak_s[setting]
+        assert ev["noise_at_hold_v"] == lane.sigma[setting]
+    assert fe.peak_s["long"] != fe.peak_s["short"]
+    with pytest.raises(ValueError, match="no CTLE setting of its own"):
+        frontend.LaneModel(blk, fig, channel, PARAMS, np.zeros(28), blk["trim_curve"], 0, frontend=fe)
+    with pytest.raises(ValueError, match="no CTLE setting of its own"):
+        link.evaluate(CASE_TT, fig, channel, PARAMS, st, np.zeros(28), n_count=0)
+    with pytest.raises(ValueError, match="no CTLE setting of its own"):
+        link.run_model(CASE_TT, fig, channel=channel, corner_params=PARAMS)
+    with pytest.raises(ValueError):
+        link.evaluate(CASE_TT, fig, channel, PARAMS, st, np.zeros(28), n_count=0, setting="mid")
+    with pytest.raises(ValueError):
+        link.load_lane(CASE_TT, fig, "mid7")
+
+
 @pytest.fixture(scope="module")
 def flat(tmp_path_factory):
     folder = str(tmp_path_factory.mktemp("flat"))

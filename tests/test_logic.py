@@ -255,6 +255,26 @@ def test_closed_loop_refuses_bad_inputs(tmp_path):
     with pytest.raises(KeyError):
         cosim.run_closed_loop(bench.BLOCKS, figures, {"noise_rms": 0.002}, "long", off, curve, 1, 10, out,
                               build)
+    # the mid channels have no CTLE setting of their own: the loop needs it named; a garbled one is refused
+    for channel, setting in (("mid6", None), ("mid8", None), ("mid6", "medium"), ("long", "Long")):
+        with pytest.raises(ValueError):
+            cosim.run_closed_loop(bench.BLOCKS, figures, cp, channel, off, curve, 1, 10, out, build, setting=setting)
+    assert not os.path.exists(os.path.join(build, "cosim_params.json"))
+
+
+def test_the_closed_loop_s_lane_takes_the_channel_and_setting_named():
+    """The parameters' channel and setting reach the loop's lane (model/cosim.py's _make_lane): a mid channel's
+    phase code 0 is the named setting's pulse peak; without a setting (the sign-off's loops) the channel's own."""
+    figures = bench.load_blocks()
+    off, curve = bench.lane_inputs(figures)
+    p = {"blk_folder": bench.BLOCKS, "figures": figures, "corner_params": bench.corner_params_tt(), "offsets": off,
+         "trim_curve": curve, "seed": 1}
+    for channel, setting in (("mid8", "long"), ("mid8", "short"), ("long", None), ("short", None)):
+        lane = cosim._make_lane(dict(p, channel=channel, setting=setting))
+        assert lane.fe.channel == channel
+        assert lane.start_phase_s == lane.fe.peak_s[setting or channel]
+    assert cosim._make_lane(dict(p, channel="mid8", setting="long")).start_phase_s != \
+        cosim._make_lane(dict(p, channel="mid8", setting="short")).start_phase_s
 
 
 def test_bus_codings():

@@ -150,6 +150,21 @@ def test_a_reset_span_that_the_bench_measured_is_not_measured_again(tmp_path, mo
     assert rec["compared"] is True and rec["reset_span_measured"] is False and rec["spans_measured_bench"] == [2, 3]
 
 
+@pytest.mark.parametrize("channel, setting", [("long", "short"), ("mid8", "long"), ("short", None)])
+def test_a_point_off_the_long_channel_s_long_setting_fails_before_any_simulation(tmp_path, monkeypatch, channel,
+                                                                                  setting):
+    """The record is of the sign-off run's lane: the long channel in the long setting; the runner clears the
+    lane bench's knobs, the channel's and the setting's among them."""
+    seen = stub_lane(tmp_path, monkeypatch)
+    monkeypatch.setenv("IDRYX_LANE_CHANNEL", channel)
+    if setting is not None:
+        monkeypatch.setenv("IDRYX_LANE_SETTING", setting)
+    with pytest.raises(rs.RecordError, match="long channel in the long setting"):
+        rs.point()
+    assert seen["trained"] == [] and seen["measured"] == []
+    assert {"IDRYX_LANE_CHANNEL", "IDRYX_LANE_SETTING"} <= set(rs.KNOBS_UNSET)
+
+
 def test_the_ngspice_limit_holds_the_runs_and_is_put_back(monkeypatch):
     state = {"now": 0, "most": 0}
     lock = threading.Lock()

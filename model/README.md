@@ -29,8 +29,10 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 
 Signal (`responses.py`, `frontend.py`):
 
-- EMF to CTLE output: H_in = H_tx * S21 * H_afe; to the hold node: H_hold = H_in * H_th. The CTLE
-  setting is the channel's own in `run_model` (long for the long channel, short for the short); in
+- EMF to CTLE output: H_in = H_tx * S21 * H_afe; to the hold node: H_hold = H_in * H_th. S21 is the fit of
+  one of the four bench channels (`lanespec.CHANNELS`: short, mid6, mid8, long; `channels/chan_<name>.json`).
+  The CTLE setting is the channel's own in `run_model` unless its `setting` names one (long for the long
+  channel, short for the short; mid6 and mid8 have none and need it named: `lanespec.own_setting`); in
   `LaneModel` it is the `long` control of each cycle.
 - H_tx = sinc(f t_r) exp(-j pi f t_r) / (1 + j 2 pi f (R/2) C): 15 ps linear edges, 50 ohm and 150 fF a leg.
 - Pulse of one symbol (1 V EMF, launched at t = 0): p(t) = IFFT{H(f) UI sinc(f UI) exp(-j pi f UI)},
@@ -165,7 +167,7 @@ judges settings found elsewhere, such as those the logic ends its training with 
 them from `model.cosim`'s result), against the offsets the logic calibrated against (zeros for the
 transistor lane, whose comparators have no mismatch yet). It builds `frontend.LaneModel` on the same front
 end and takes from it the start phase (phase_code 0 is the hold node's pulse peak in the channel's own CTLE
-setting, whichever `setting` is evaluated), the hold node's noise of the setting, the comparator noise and
+setting, whichever `setting` is evaluated; on mid6 and mid8, in `setting`), the hold node's noise of the setting, the comparator noise and
 the 28 thresholds; the eyes, the eye centres, the SER estimate and the count come from `link.figures_at`,
 the code that `run_model` uses too. It returns `ser`, `ser_bound`, `ser_method`, `ser_count`,
 `count_symbol_errors`, `count_symbols`, `phase_s`, `eye_th_in_mv`, `eye_flash_mv` (noise-free at that
@@ -287,4 +289,4 @@ Python and returns the keys the lane bench reads (`span_code`, `ffe`, `d1`, `pha
 In co-simulation `frontend.LaneModel(blk, figures, channel, corner_params, offsets_v, trim_curve, seed)`
 gives the 28 latch bits of one capture cycle a call (`cycle(long, span, zero, cal, trims, phase_code)`),
 sampling at `start_phase_s + phase_code * UI/64`; `start_phase_s` is the hold node's pulse peak of the
-channel's own CTLE setting. About 75 to 100 us a cycle (25 000 cycles in 2.4 s at tt).
+channel's own CTLE setting (on mid6 and mid8, of the setting given as `setting`, which they need). About 75 to 100 us a cycle (25 000 cycles in 2.4 s at tt).
