@@ -16,6 +16,14 @@
 #   make lane-long the lane at tt, ss and ff with 12 pieces (1152 bits counted a corner), into build/lane-long
 #   make short     the model and the transistor lane on the short channel in the CTLE's short setting at the
 #                  typical corner (IDRYX_LANE_CHANNEL=short, into build/short), then its record docs/short_channel.md
+#   make mid-channels  the transistor lane at the typical corner on the two channels between the short and the long
+#                  one (mid6 and mid8: 6 and 8 dB at 4 GHz), each in the CTLE's long and its short setting: four runs
+#                  (IDRYX_LANE_CHANNEL=<channel> IDRYX_LANE_SETTING=<setting> signoff sim signoff/idryx.toml lane
+#                  --corner tt --out build/mid/<channel>_<setting>), two at a time, each run's output with its exit
+#                  code and wall seconds in build/mid/<channel>_<setting>.log; then docs/mid_channels.md
+#                  (docs/make_mid_channels.py: each run's bit errors, eyes and level-mismatch ratios; it fails, and
+#                  writes no page, when a run folder is missing or garbled or the runs come from two trees).
+#                  Empties build/mid first; about 40 CPU minutes a run; not in CI
 #   make seeds     the lane bench measuring only (IDRYX_LANE_MEASURE=offsets: the 28 comparators untrimmed and at the
 #                  logic's trims, the CTLE's offset, the model's SER and margin at the measured thresholds) at tt for
 #                  each seed of model/lanespec.py's SEEDS_STUDIED (the sign-off run's and eight more), three at a
@@ -78,7 +86,7 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model training lane lane-long short seeds reset-span search-record wires flow
+.PHONY: venv channels rtl logic model training lane lane-long short mid-channels seeds reset-span search-record wires flow
 .PHONY: constraints study unit ci-time docs
 .PHONY: signoff release test pending regmap
 
@@ -156,6 +164,20 @@ short: venv
 	IDRYX_LANE_CHANNEL=short signoff sim signoff/idryx.toml lane --corner tt --out build/short 2>&1 | tee build/short.log; \
 	rc=$${PIPESTATUS[0]}; \
 	$(PY) docs/make_short.py build/short --sim-exit $$rc --wall-s $$(( $$(date +%s) - start ))
+
+# The four runs of `make mid-channels` (docs/make_mid_channels.py's RUNS, in its order: <channel>_<setting>), at most
+# MID_JOBS at a time, each a folder of its own; each signoff command's exit code and wall seconds are appended to
+# its log, and the page's generator judges every run folder.
+MID_RUNS := mid6_long mid6_short mid8_long mid8_short
+MID_JOBS := 2
+mid-channels: venv
+	rm -rf build/mid
+	mkdir -p build/mid
+	printf '%s\n' $(MID_RUNS) | xargs -P $(MID_JOBS) -I{} sh -c 'start=$$(date +%s); run={}; \
+	  IDRYX_LANE_CHANNEL=$${run%_*} IDRYX_LANE_SETTING=$${run#*_} signoff sim signoff/idryx.toml lane --corner tt \
+	  --out build/mid/{} > build/mid/{}.log 2>&1; rc=$$?; \
+	  echo "signoff sim exit $$rc, wall $$(( $$(date +%s) - start )) s" >> build/mid/{}.log'
+	$(PY) docs/make_mid_channels.py build/mid
 
 # The mismatch seeds of `make seeds`, fixed: model/lanespec.py's SEEDS_STUDIED (the sign-off run's MISMATCH_SEED
 # and the eight after it), read when the recipe runs (after .venv); a failure to read them stops make, never an

@@ -411,6 +411,7 @@ TARGET_POINT = "tt"
 # The targets that CI does not run, each with the page that records its last run (and what of it), or none.
 NOT_IN_CI = (
     ("short", "docs/short_channel.md: its run, with the signoff command's wall time"),
+    ("mid-channels", "docs/mid_channels.md: its four runs, each with its signoff command's wall time"),
     ("seeds", "docs/seeds.md: its runs' figures (no time recorded)"),
     ("reset-span", "docs/reset_span.md: its points' settings compared, with each point's CPU seconds"),
     ("study", "docs/study.md: the study, with its own CPU and wall seconds (the two model benches before it not "

@@ -204,6 +204,7 @@ ci-time` or `make docs`).
 | `constraints` | the constraints bench: the stock flow's synthesis, then OpenSTA on the flow's SDC |
 | `flow` | the logic through the stock OpenROAD flow on eight threads into `build/flow`, then `docs/layout.png` |
 | `short` | the model and the transistor lane on the short channel, short setting, tt, into `build/short`; `docs/short_channel.md` |
+| `mid-channels` | the transistor lane at tt on the mid6 and mid8 channels (6 and 8 dB at 4 GHz), each in the long and the short setting (`IDRYX_LANE_CHANNEL`, `IDRYX_LANE_SETTING`), two runs at a time into `build/mid`; `docs/mid_channels.md` (not in CI) |
 | `seeds` | the 28 comparators at their references for nine mismatch seeds, then the lane at the worst; `docs/seeds.md` |
 | `reset-span` | at tt, ss and ff, seeds 7001 and 7008: where the RTL settles off the reset span, that span measured too and the RTL trained again; `docs/reset_span.md`, the two trainings compared |
 | `study` | the model study at tt and ss: `docs/study.md` (only from a tree without uncommitted changes) |
