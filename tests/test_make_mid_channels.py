@@ -68,7 +68,7 @@ def test_the_case_gives_its_known_figures(runs, tmp_path):
     # the runs in their order, each once
     order = [text.index(f"| {c} | {s} | **") for c, s in mm.RUNS]
     assert order == sorted(order) and len(mm.RUNS) == 4
-    assert "/work" not in text
+    assert ROOT not in text                           # no path of the machine
 
 
 @pytest.mark.parametrize("name", ["mid6_long", "mid8_short"])
