@@ -316,7 +316,8 @@ def document(rec, runs):
         "span, taps and sampling phase are the transistor lane's; every device of rx_lane carries its threshold "
         f"offset drawn by its hierarchical name (seed {f0['mismatch_seed']}, {f0['mismatch_sigma_mv']:g} mV sigma), "
         + ("the same draw as the sign-off run's lane" if f0["mismatch_seed"] == lanespec.MISMATCH_SEED else
-           f"not the sign-off run's seed {lanespec.MISMATCH_SEED}") + ". The SR latches of the contiguous pieces of one PRBS7 run went "
+           f"not the sign-off run's seed {lanespec.MISMATCH_SEED}")
+        + ". The SR latches of the contiguous pieces of one PRBS7 run went "
         "through the RTL's receive datapath (capture, FFE, DFE, PRBS7 checker) in Icarus; the bit errors are "
         "counted at the design's fixed latency over every symbol of the counted words, and counted again here "
         "from the RTL's decisions.",
@@ -330,8 +331,9 @@ def document(rec, runs):
         "|---|---|---|",
     ]
     for r in rec["runs"]:
-        lines.append(f"| {r['channel']}, {r['setting']} setting | `{command(r['channel'], r['setting'], corner, runs + '/' + r['name'])}` "
-                     f"| {r['sim_exit']}; {r['wall_s'] / 60:.0f} min |")
+        cmd = command(r["channel"], r["setting"], corner, runs + "/" + r["name"])
+        lines.append(f"| {r['channel']}, {r['setting']} setting | `{cmd}` | {r['sim_exit']}; "
+                     f"{r['wall_s'] / 60:.0f} min |")
     lines += ["", "## Bits, eyes and level mismatch", "",
               "Bit errors / bits: the gated count (every symbol of the counted words at the design's fixed latency) "
               "and the RTL's PRBS7 checker's on the same words (less its seed and lock words). Eyes: the smallest of "
@@ -341,7 +343,8 @@ def document(rec, runs):
               "(rlm_th_in) and the smallest at the held nodes (rlm_held_min), as the lane bench defines and prints "
               f"them. All {tr}.", "",
               "| Channel | CTLE setting | Bit errors / bits | Checker: errors / bits, lost-lock words | Eye, track-and-"
-              "hold input (model) | Eye, flash, smallest slice | RLM, track-and-hold input | RLM, held nodes, smallest |",
+              "hold input (model) | Eye, flash, smallest slice | RLM, track-and-hold input | RLM, held nodes, "
+              "smallest |",
               "|---|---|---|---|---|---|---|---|"]
     for r in rec["runs"]:
         f = r["figs"]
@@ -352,7 +355,8 @@ def document(rec, runs):
     lines += ["", "## Settings", "",
               "What the RTL found on the model (RTL on the model) and the lane then used.", "",
               "| Channel | CTLE setting | Training finished | Span code | Phase code; sampling instant | FFE taps "
-              "(64 = 1.0) | DFE tap | Pieces; symbols simulated | CPU s a bit |", "|---|---|---|---|---|---|---|---|---|"]
+              "(64 = 1.0) | DFE tap | Pieces; symbols simulated | CPU s a bit |",
+              "|---|---|---|---|---|---|---|---|---|"]
     for r in rec["runs"]:
         f = r["figs"]
         lines.append(f"| {r['channel']} | {r['setting']} | {'yes' if f['rtl_training_finished'] else '**no**'} | "

@@ -264,10 +264,10 @@ class LaneModel:
     start_phase_s
       the sampling instant (after each symbol's launch at the TX) that phase_code 0 stands for: by default
       the peak of the hold node's pulse response in the channel's own CTLE setting (long for the long
-      channel, short for the short; on mid6 and mid8, in `setting`); a receiver's Mueller-Muller loop starts there and moves by
-      phase_code * UI/64 (positive = later). Where the loop locks depends on the pulse: on the long
-      channel's long setting within about 30 ps of it (tt), on the short channel's short setting about
-      +20 codes (+40 ps) late, at the eye's late edge, where the detector's first change of sign lies
+      channel, short for the short; on mid6 and mid8, in `setting`); a receiver's Mueller-Muller loop
+      starts there and moves by phase_code * UI/64 (positive = later). Where the loop locks depends on the
+      pulse: on the long channel's long setting within about 30 ps of it (tt), on the short channel's short
+      setting about +20 codes (+40 ps) late, at the eye's late edge, where the detector's first change of sign lies
       (model/link.py's mm_detector_scan).
     cycle(long, span, zero, cal, trims, phase_code, ksel=0) -> numpy int array (28,) of 0/1, therm[7 s + i]
       the next four symbols 4m..4m+3 (slice s = symbol 4m + s), each sampled at

@@ -237,7 +237,8 @@ def point_channel(mo, log_text, where):
                           f"command.log the {logged[0]} channel in the {logged[1]} setting")
     if channel not in slices.CM_FIGURES or setting != channel:
         raise RecordError(f"{where}: the {channel!r} channel in the {setting!r} setting is no point that the record "
-                          f"takes ({', '.join(f'{c} in {c}' for c in slices.CM_FIGURES)}: a channel in its own setting)")
+                          f"takes ({', '.join(f'{c} in {c}' for c in slices.CM_FIGURES)}: a channel in its own "
+                          "setting)")
     return channel
 
 

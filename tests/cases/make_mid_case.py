@@ -80,7 +80,8 @@ def one_run(channel, setting):
         "cpu_s_per_bit": 2.5 + len(name) / 100, "lane_pieces_run": PIECES, "mismatch_seed": 7001,
         "mismatch_sigma_mv": 15.000, "eye_th_in_mv": eye_in, "eye_flash_mv": eye_fl + 5,
         "eye_flash_slice_min_mv": eye_fl, "rlm_th_in": rlm_in, "rlm_held_min": rlm_held,
-        "model_eye_th_in_mv": model_eye, "span_code": span, "phase_code": phase, "sample_phase_ps": 3500.0 + phase * 1.953125,
+        "model_eye_th_in_mv": model_eye, "span_code": span, "phase_code": phase,
+        "sample_phase_ps": 3500.0 + phase * 1.953125,
         "latency_symbols": 0, **{f"ffe_tap{i}": t for i, t in enumerate(ffe)}, "dfe_tap": d1,
         "rtl_training_finished": 1, "rtl_training_symbols": 50000 + phase,
     }

@@ -167,8 +167,8 @@ judges settings found elsewhere, such as those the logic ends its training with 
 them from `model.cosim`'s result), against the offsets the logic calibrated against (zeros for the
 transistor lane, whose comparators have no mismatch yet). It builds `frontend.LaneModel` on the same front
 end and takes from it the start phase (phase_code 0 is the hold node's pulse peak in the channel's own CTLE
-setting, whichever `setting` is evaluated; on mid6 and mid8, in `setting`), the hold node's noise of the setting, the comparator noise and
-the 28 thresholds; the eyes, the eye centres, the SER estimate and the count come from `link.figures_at`,
+setting, whichever `setting` is evaluated; on mid6 and mid8, in `setting`), the hold node's noise of the
+setting, the comparator noise and the 28 thresholds; the eyes, the eye centres, the SER estimate and the count come from `link.figures_at`,
 the code that `run_model` uses too. It returns `ser`, `ser_bound`, `ser_method`, `ser_count`,
 `count_symbol_errors`, `count_symbols`, `phase_s`, `eye_th_in_mv`, `eye_flash_mv` (noise-free at that
 phase), `eye_centre_phase_s`, `eye_th_in_mv_at_centre`, `noise_at_hold_v`, `noise_rms_v`, `jitter_ui`,
@@ -289,4 +289,5 @@ Python and returns the keys the lane bench reads (`span_code`, `ffe`, `d1`, `pha
 In co-simulation `frontend.LaneModel(blk, figures, channel, corner_params, offsets_v, trim_curve, seed)`
 gives the 28 latch bits of one capture cycle a call (`cycle(long, span, zero, cal, trims, phase_code)`),
 sampling at `start_phase_s + phase_code * UI/64`; `start_phase_s` is the hold node's pulse peak of the
-channel's own CTLE setting (on mid6 and mid8, of the setting given as `setting`, which they need). About 75 to 100 us a cycle (25 000 cycles in 2.4 s at tt).
+channel's own CTLE setting (on mid6 and mid8, of the setting given as `setting`, which they need). About 75
+to 100 us a cycle (25 000 cycles in 2.4 s at tt).
