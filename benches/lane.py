@@ -521,9 +521,10 @@ def op_log_lines(folder):
         return [ln.strip() for ln in fh if any(k in ln.lower() for k in OP_LOG)]
 
 
-def capture(folder, symbols, t_sample0, tstop, vdd):
+def capture(folder, symbols, t_sample0, tstop, vdd, in_delay_s=0.0):
     """Reads one piece's transient: the 28 latches at each symbol's capture time, thermometer to codes,
-    and the analog samples for the eyes. Returns (symbol indices, thermometer bits (symbols, 7), codes,
+    and the analog samples for the eyes (the CTLE output at each sampling instant less in_delay_s: the
+    track-and-hold's tracking delay, so that it is the input that the held sample holds). Returns (symbol indices, thermometer bits (symbols, 7), codes,
     CTLE-output samples, held samples, the CTLE's input pair's and loop's least headroom from the first sample on
     (ctle_headroom))."""
     tq, q = read_table(os.path.join(folder, "lane_q.txt"), [f"q{s}_{i}" for s in range(4) for i in range(7)])
@@ -549,9 +550,10 @@ def capture(folder, symbols, t_sample0, tstop, vdd):
         levels = np.array([np.interp(tc, tq, q[:, 7 * s + i]) for i in range(7)])
         therm[j] = (levels > vdd / 2).astype(int)
     codes = measure.therm_to_code(therm)
-    # Eyes: the CTLE output (track-and-hold input) at each sampling instant, and the slice's held value
-    # 0.8 UI after it, just before its comparators fire.
-    vin = sample(ta, an[:, 0] - an[:, 1], t_samp)
+    # Eyes: the CTLE output (track-and-hold input) at the instant whose value each held sample holds (the
+    # sampling instant less the tracking delay, model/blocks.py's bench_clock_fall_s), and the slice's held
+    # value 0.8 UI after the sampling instant, just before its comparators fire.
+    vin = sample(ta, an[:, 0] - an[:, 1], t_samp - in_delay_s)
     vhold = np.array([np.interp(t + 0.8 * UI, ta, an[:, 2 + 2 * (n % 4)] - an[:, 3 + 2 * (n % 4)])
                       for n, t in zip(n_idx, t_samp)])
     return n_idx, therm, codes, vin, vhold, tail
@@ -963,7 +965,8 @@ def pieces_step(k, figures, op_bench, phases, run, curve, tr):
             f"({got['op_term_vcm_dev_v'] * 1e3:+.3f} mV from the ctle bench), CTLE output common mode "
             f"{got['op_out_cm_v']:.5f} V ({got['op_out_cm_dev_v'] * 1e3:+.3f} mV)")
         delays = clock_delays(folder, blocks.bench_clock_fall_s(t_sample0, figures), k.vdd)
-        out = capture(folder, pieces[c], t_sample0, tstop, k.vdd) + (delays,)
+        out = capture(folder, pieces[c], t_sample0, tstop, k.vdd,
+                      in_delay_s=figures["th_track_delay_ps"] * 1e-12) + (delays,)
         progress.add(done=1)
         return out
 
@@ -1108,6 +1111,7 @@ def print_lane(figures, phases, tr, seq, results, count, figs, thr_t):
     print(f"eye_flash_slice_min_mv = {float(np.min(eye_flash_slices)):.3f}")
     print_figures(levels)
     print(f"model_eye_th_in_mv = {model_eye:.3f}")
+    print(f"model_eye_th_in_late_mv = {float(tr.ev['eye_th_in_late_mv']):.3f}")
     print(f"model_eye_flash_mv = {float(tr.ev['eye_flash_mv']):.3f}")
     print(f"eye_height_error_pct = {err_pct:.2f}")
     print(f"span_code = {tr.span}")

@@ -44,6 +44,15 @@ def track_delay_s(freq, h, band=TRACK_DELAY_BAND_HZ):
     """The track-and-hold's tracking delay (s): the mean group delay -d(phase)/d(omega) of its track-mode
     transfer h(freq) over `band`, where it is flat (a first-order track pole of 12 GHz gives 13.3 ps). At
     least three points must lie in the band, and the delay must be positive."""
+    d = group_delay_s(freq, h, band)
+    if not d > 0:
+        raise ValueError(f"the track-and-hold's group delay is {d:.3e} s: not a delay")
+    return d
+
+
+def group_delay_s(freq, h, band=TRACK_DELAY_BAND_HZ):
+    """The mean group delay -d(phase)/d(omega) (s) of the transfer h(freq) over `band`, of any sign (zero
+    for a flat transfer); at least three points must lie in the band."""
     f = np.asarray(freq, dtype=float)
     h = np.asarray(h, dtype=complex)
     if f.ndim != 1 or f.shape != h.shape or f.size < 3 or np.any(np.diff(f) <= 0):
@@ -55,10 +64,7 @@ def track_delay_s(freq, h, band=TRACK_DELAY_BAND_HZ):
         raise ValueError(f"fewer than three points of the transfer lie in {band[0]:.3g}..{band[1]:.3g} Hz")
     phase = np.unwrap(np.angle(h))
     gd = -np.gradient(phase, 2 * np.pi * f)
-    d = float(np.mean(gd[keep]))
-    if not d > 0:
-        raise ValueError(f"the track-and-hold's group delay is {d:.3e} s: not a delay")
-    return d
+    return float(np.mean(gd[keep]))
 
 
 def bench_clock_fall_s(t_sample, figures):

@@ -45,7 +45,7 @@ track-and-hold's aperture averaging and droop, the calibration pair's common mod
 """
 import numpy as np
 
-from model import lanespec, offsets as offs, responses
+from model import blocks, lanespec, offsets as offs, responses
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
 UI = lanespec.UI
@@ -178,6 +178,12 @@ class FrontEnd:
         h_ch = responses.channel_response(s21 if s21 is not None else responses.load_s21(channel))
         f_th = blk["th"][0]
         self.h_th = responses.measured_response(*blk["th"])
+        # the track-and-hold's tracking delay: the held sample at tau holds the input of tau - track_delay_s
+        # (model/blocks.py's track_delay_s on block data; zero for an ideal, flat track-and-hold)
+        self.track_delay_s = blocks.group_delay_s(*blk["th"])
+        if not self.track_delay_s > -1e-15:
+            raise ValueError(f"the track-and-hold's group delay is {self.track_delay_s:.3e} s: not a delay")
+        self.track_delay_s = max(self.track_delay_s, 0.0)
         self.p_in, self.p_hold, self.dp_hold, self.d2p_hold = {}, {}, {}, {}
         self.h_afe, self.noise_bw, self.peak_s = {}, {}, {}
         for st in SETTINGS:

@@ -352,7 +352,8 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
                clock=None):
     """The figures of the lane at fixed settings, shared by run_model and evaluate so that the two can never
     disagree: the noise-free eyes (steady state over the PRBS7, seed PRBS_SEED_EYE) at tau at the hold node
-    and the track-and-hold input; the eye centres (the largest smallest-eye among tau0 + code * UI/64,
+    and at the track-and-hold input at tau less the tracking delay (fe.track_delay_s: the input that the held
+    sample at tau holds; eye_th_in_late_mv, the input at tau itself, is kept beside it); the eye centres (the largest smallest-eye among tau0 + code * UI/64,
     codes -64..63) at both nodes; the Mueller-Muller detector's noise-free scan over the same codes at these
     taps and its rest point from phase_code 0 (mm_detector_zero_code); with ser, model/ser.py's statistical
     estimate (over the same PRBS7) and,
@@ -366,7 +367,8 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
     tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
     tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
     out = {
-        "eye_th_in_mv": periodic_eye(fe, setting, tau, lev_eye, "in") * 1e3,
+        "eye_th_in_mv": periodic_eye(fe, setting, tau - fe.track_delay_s, lev_eye, "in") * 1e3,
+        "eye_th_in_late_mv": periodic_eye(fe, setting, tau, lev_eye, "in") * 1e3,
         "eye_flash_mv": periodic_eye(fe, setting, tau, lev_eye, "hold") * 1e3,
         "eye_centre_phase_s": tc_hold,
         "eye_centre_th_in_phase_s": tc_in,

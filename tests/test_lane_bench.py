@@ -244,6 +244,14 @@ def test_capture_reads_each_slice_at_its_time(tmp_path):
     assert list(measure.therm_to_code(therm)) == list(codes)
     assert vhold == pytest.approx(held, abs=1e-9)
     assert vin == pytest.approx(held, abs=1e-9)
+    # the input read the tracking delay earlier: a quarter UI before each instant, the CTLE output (a line
+    # between the samples) lies a quarter of the way back to the previous symbol's value; the held samples stay
+    d = UI / 4
+    _, _, _, vin_d, vhold_d, _ = lane.capture(str(tmp_path), np.zeros(n, dtype=int), t_sample0, tstop, VDD,
+                                              in_delay_s=d)
+    assert vhold_d == pytest.approx(held, abs=1e-9)
+    assert vin_d[1:] == pytest.approx(held[1:] - (held[1:] - held[:-1]) / 4, abs=1e-6)
+    assert not np.allclose(vin_d[1:], held[1:], atol=1e-3)
 
 
 def test_capture_fails_on_a_short_or_garbled_run(tmp_path):
@@ -853,7 +861,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
                                                                    th_track_delay_ps=17.0), str(tmp_path),
                                                               lane.Phases(work)))
     settings = {"span": 3, "trims": [0] * 28, "ffe": [0, 64, 0, 0, 0], "d1": 0, "phase_code": 0}
-    ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0,
+    ev = {"phase_s": 60e-12, "eye_th_in_mv": 100.0, "eye_th_in_late_mv": 95.0, "eye_flash_mv": 80.0, "trim_residue_worst_mv": 1.0,
           "ser": 2e-20}
     zeros = np.zeros(28)
     monkeypatch.setattr(lane.offsets, "trim_curve", lambda figures: np.linspace(-0.14, 0.14, 64))
@@ -911,7 +919,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     monkeypatch.setattr(lane, "op_log_lines", lambda folder: [])
     monkeypatch.setattr(lane, "check_operating_point", lambda op, f: {
         "op_term_vcm_v": 0.35, "op_term_vcm_dev_v": 0.0, "op_out_cm_v": 0.5, "op_out_cm_dev_v": 0.0})
-    monkeypatch.setattr(lane, "capture", lambda folder, *a: piece(int(os.path.basename(folder)[4:])))
+    monkeypatch.setattr(lane, "capture", lambda folder, *a, **kw: piece(int(os.path.basename(folder)[4:])))
     rtl_lost = {}
 
     def fake_replay(cycles, ffe, d1, folder, check_words):
@@ -1091,8 +1099,8 @@ def test_the_channel_and_setting_asked_reach_every_step(tmp_path, monkeypatch, c
         monkeypatch.delenv("IDRYX_LANE_SETTING", raising=False)
     else:
         monkeypatch.setenv("IDRYX_LANE_SETTING", setting)
-    figs0 = {"ctle_out_offset_long_v": 0.002, "ctle_pad_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
-             "ctle_out_offset_short_v": -0.001, "ctle_pad_offset_short_v": 0.0, "dc_gain_short_db": 0.0,
+    figs0 = {"ctle_out_offset_long_v": 0.002, "ctle_tap_offset_long_v": 0.0005, "dc_gain_long_db": 6.020599913,
+             "ctle_out_offset_short_v": -0.001, "ctle_tap_offset_short_v": 0.0, "dc_gain_short_db": 0.0,
              "out_cm_v": 0.5, "out_cm_short_v": 0.45, "clk_delay_fall_ps": 23.0, "th_track_delay_ps": 17.0}
     monkeypatch.setattr(lane, "start", lambda work, control: (dict(figs0), str(tmp_path), lane.Phases(work)))
     trained, decks, vcms, ops = [], [], [], []

@@ -7,7 +7,7 @@ import os
 import numpy as np
 import pytest
 
-from model import blocks, equaliser, link, offsets, responses
+from model import blocks, equaliser, frontend, link, offsets, responses
 
 F_AC = np.logspace(7, np.log10(32e9), 176)       # 10 MHz to 32 GHz, 50 points a decade
 
@@ -680,3 +680,29 @@ def test_short_channel_detector_rests_at_the_late_edge():
     # "early" all across the open eye (the first cut's margin of 15 in y's units, Delta/64, is 15/64 in the
     # error signs' units: at the reset taps the y-based detector's output is 64 times this one's)
     assert np.all(m[(c >= -8) & (c <= 16)] > 15 / 64)
+
+
+def test_front_end_tracking_delay_and_the_input_eye_instant(tmp_path):
+    # the track-and-hold a single pole of 12 GHz: its tracking delay 1 / (2 pi 12 GHz) = 13.3 ps; the input's
+    # eye is read that much before the held one (figures_at), and a flat track-and-hold has none
+    fig = synthetic_inputs(str(tmp_path))
+    write_ac(os.path.join(str(tmp_path), "th_ac.txt"), F_AC, single_pole(12e9)(F_AC))
+    blk = blocks.load_inputs(str(tmp_path), fig)
+    fe = frontend.FrontEnd(blk, "long", s21=lambda f: np.ones(np.shape(f)))
+    assert fe.track_delay_s == pytest.approx(1 / (2 * np.pi * 12e9), rel=0.02)
+    from model.prbs import prbs7_symbols, PRBS7_PERIOD
+    lev = np.asarray(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
+    tau = 60e-12
+    got = link.figures_at(fe, "long", tau, tau, np.zeros((4, 7)), 0.0, 0.0, 0.0, [0, 64, 0, 0, 0], 0, 0,
+                          ser=False)
+    assert got["eye_th_in_mv"] == pytest.approx(link.periodic_eye(fe, "long", tau - fe.track_delay_s, lev, "in")
+                                                * 1e3, abs=1e-9)
+    assert got["eye_th_in_late_mv"] == pytest.approx(link.periodic_eye(fe, "long", tau, lev, "in") * 1e3, abs=1e-9)
+    assert abs(got["eye_th_in_mv"] - got["eye_th_in_late_mv"]) > 1.0
+    flat = frontend.FrontEnd(blocks.load_inputs(*_flat(tmp_path)), "long", s21=lambda f: np.ones(np.shape(f)))
+    assert flat.track_delay_s == 0.0
+
+
+def _flat(tmp_path):
+    folder = os.path.join(str(tmp_path), "flat")
+    return folder, synthetic_inputs(folder)

@@ -160,7 +160,7 @@ def test_the_product_cells_merge_into_the_groups_their_headers_name():
     groups = merged.find_groups(cells_text())
     sizes = {sub: sorted(len(u) for u in g.values()) for sub, g in groups.items()}
     assert sizes == {"ctle": [4, 12, 12, 30, 30, 30, 30, 30, 30, 40, 40, 150, 150], "th_slice": [10, 10, 10, 10],
-                     "bias_gen": [16, 16]}
+                     "bias_gen": [16, 32]}
     # the lane's headroom probes' names stay in the merged deck
     assert set(groups["ctle"]) >= {f"{d}1" for d in lane.HEAD_DEVICES}
 
