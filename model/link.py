@@ -32,7 +32,10 @@ Choices of the model at a corner (run_model):
           decisions and error signs with the reset taps (main 64, the others 0), as the logic's phase step
           runs it, from phase_code 0 for 2000 words; the locked code is the mean of the second half,
           rounded. Then the span at the lock, and the loop run again from phase_code 0 until the span at
-          the lock is the span it ran with (at most three passes). The detector is decision-directed: it
+          the lock is the span it ran with (at most three passes; mm_converged = 1 where the last pass's
+          span at its lock is the one it ran with, 0 where the passes ran out first: the phase, span, taps and
+          figures are then the last pass's, and the command line fails after writing them, main). The
+          detector is decision-directed: it
           locks only from a start inside the open eye. The lock does not read trained taps: with taps
           trained at one phase and the loop run with them, each retraining later learned a larger
           pre-cursor tap, which moved the next lock later still (a synthetic 3 GHz pole: trained at codes
@@ -476,6 +479,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     rng_mm = np.random.default_rng(lanespec.RNG_MM)
     code = 0
     passes = []
+    done = False
     for it in range(MM_PASSES):
         span, _ = span_at(p_hold, thr_all, tau0 + code * PHASE_STEP)
         theta = frontend.comparator_thresholds(thr_all[span], off, trims, curve)
@@ -528,6 +532,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "start_phase_rule": "the peak of the hold node's pulse response (this CTLE setting)",
         "mm_phase_code": int(code),
         "mm_passes": passes,
+        "mm_converged": int(done),
         "mm_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
         "mm_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
         "first_cut_phase_s": tau_first,
@@ -711,6 +716,10 @@ def main(argv=None):
     with open(args.out, "w") as fh:
         json.dump(out, fh, indent=1)
     sys.stderr.write(report(out))
+    if not out["mm_converged"]:
+        sys.stderr.write(f"FAILED: the Mueller-Muller passes did not converge in {MM_PASSES}: the span at the last "
+                         "lock is not the one it ran with\n")
+        sys.exit(1)
 
 
 def report(out):
@@ -735,7 +744,8 @@ def report(out):
            else f"{out['mm_detector_rest_from_phase_code']:+.1f}"),
         f"  eyes at the lock: flash {out['eye_flash_mv']:.1f} mV, track-and-hold input {out['eye_th_in_mv']:.1f} mV; "
         f"at the centres: {out['eye_flash_mv_at_centre']:.1f} mV and {out['eye_th_in_mv_at_centre']:.1f} mV",
-        f"  span code {out['span_code']}, FFE {out['ffe']}, DFE {out['d1']}",
+        f"  span code {out['span_code']}, FFE {out['ffe']}, DFE {out['d1']}; Mueller-Muller passes "
+        f"{len(out['mm_passes'])}, mm_converged = {out['mm_converged']}",
         f"  check: {out['model_bit_errors']} bit errors in {out['model_bits_checked']} bits",
     ]
     if "ser" in out:

@@ -706,3 +706,43 @@ def test_front_end_tracking_delay_and_the_input_eye_instant(tmp_path):
 def _flat(tmp_path):
     folder = os.path.join(str(tmp_path), "flat")
     return folder, synthetic_inputs(folder)
+
+
+def test_mm_passes_that_end_unconverged_are_flagged_and_fail_the_command_line(tmp_path, monkeypatch):
+    """The span at the lock and the span the lock ran with agree (mm_converged 1), or the passes run out first
+    (0): then run_model still returns the last pass's figures, and the command line fails after writing them."""
+    folder = str(tmp_path)
+    fig = synthetic_inputs(folder)
+    kw = dict(channel="long", corner_params=PARAMS, s21=lambda f: np.ones(np.shape(f)), n_train=2000,
+              n_check=2000, n_mm_words=200, n_count=0, ser=False)
+    out = link.run_model(folder, fig, **kw)
+    assert out["mm_converged"] == 1 and len(out["mm_passes"]) == 1
+    real = link.span_at
+    calls = []
+
+    def alternating(p_hold, thresholds, tau, *held):
+        # the span at each lock differs from the one the pass ran with: 2, 3, 2, 3, ...
+        calls.append(tau)
+        span, level = real(p_hold, thresholds, tau, *held)
+        return (2 + len(calls) // 2 % 2 if len(calls) <= 2 * link.MM_PASSES else span), level
+
+    monkeypatch.setattr(link, "span_at", alternating)
+    out = link.run_model(folder, fig, **kw)
+    assert out["mm_converged"] == 0 and len(out["mm_passes"]) == link.MM_PASSES
+    assert "mm_converged = 0" in link.report(out)
+    # the command line: its JSON written, then a failure
+    with open(tmp_path / "fig.json", "w") as fh:
+        json.dump(fig, fh)
+    run = link.run_model
+    monkeypatch.setattr(link, "run_model", lambda inputs, figures, channel, corner_params: run(
+        inputs, figures, channel=channel, corner_params=corner_params, s21=kw["s21"], n_train=2000, n_check=2000,
+        n_mm_words=200, n_count=0, ser=False))
+    calls.clear()
+    argv = ["--inputs", folder, "--figures", str(tmp_path / "fig.json"), "--out", str(tmp_path / "o.json"),
+            "--noise-rms", "0.002", "--jitter-ui", "0.02"]
+    with pytest.raises(SystemExit) as exc:
+        link.main(argv)
+    assert exc.value.code == 1 and json.load(open(tmp_path / "o.json"))["mm_converged"] == 0
+    monkeypatch.setattr(link, "span_at", real)
+    link.main(argv)                                        # converged: no exit
+    assert json.load(open(tmp_path / "o.json"))["mm_converged"] == 1
