@@ -734,9 +734,9 @@ def test_mm_passes_that_end_unconverged_are_flagged_and_fail_the_command_line(tm
     with open(tmp_path / "fig.json", "w") as fh:
         json.dump(fig, fh)
     run = link.run_model
-    monkeypatch.setattr(link, "run_model", lambda inputs, figures, channel, corner_params: run(
+    monkeypatch.setattr(link, "run_model", lambda inputs, figures, channel, corner_params, **more: run(
         inputs, figures, channel=channel, corner_params=corner_params, s21=kw["s21"], n_train=2000, n_check=2000,
-        n_mm_words=200, n_count=0, ser=False))
+        n_mm_words=200, n_count=0, ser=False, **more))
     calls.clear()
     argv = ["--inputs", folder, "--figures", str(tmp_path / "fig.json"), "--out", str(tmp_path / "o.json"),
             "--noise-rms", "0.002", "--jitter-ui", "0.02"]
