@@ -17,8 +17,8 @@
 *     hangs behind 25 ohm instead of on the pad, which also raises the return loss.
 *   - vcm biased by a resistor divider from vdd (R3 to vdd, R4 to vss), 0.7 * 200k / (110k + 200k) = 0.452 V
 *     open, with a Thevenin resistance of 71 kohm: the CTLE's common-mode loop pulls its output current
-*     (about 1 uA at tt) through it and sets vcm where the CTLE's pair carries its designed current (0.353 V at
-*     tt, 0.332 V at ss, 0.363 V at ff: the ctle bench's term_vcm_v). The channel is AC-coupled in the bench, so
+*     (about 1 uA at tt) through it and sets vcm where the CTLE's pair carries its designed current (0.339 V at
+*     tt, 0.320 V at ss, 0.349 V at ff: the ctle bench's term_vcm_v). The channel is AC-coupled in the bench, so
 *     no dc flows in the legs, and vcm sets the pads', the taps' and so the CTLE's gate bias.
 *   - C1 decouples vcm to vss (4 pF): at 10 MHz and above the centre tap is held within a few ohms of ground
 *     for any common-mode residue; with the divider's 71 kohm and the loop's output resistance it is the
@@ -28,11 +28,12 @@
 * Sizes and reasons:
 *   - 2 x 25 ohm a leg: the specification's 50 ohm, spread with rscale (15 % over corners). The tap at half
 *     is set by the CTLE's loads: the same gain needs loads of 1 / (tap ratio) times the first cut's 90 ohm,
-*     and the drop across them takes the pair's headroom (180 ohm at this tap; the ctle cell's header gives
-*     its headroom at every corner). A deeper tap would need loads beyond what the pair's headroom at ss
-*     allows (by that arithmetic; not simulated). The return loss row (at least 10 dB to 4 GHz) holds at
-*     every corner with rx_pad and the CTLE in place: worst 19.4 dB at tt, 17.1 dB at ss, 18.5 dB at ff, all at 4 GHz (17.9 / 16.0 / 17.5
-*     dB with the gates on the pads; `signoff sim signoff/idryx.toml rl --corner tt|ss|ff`, schematic).
+*     and the drop across them takes the pair's headroom (160 ohm at this tap, about 0.7 dB short of that
+*     gain; the ctle cell's header gives its headroom at every corner). A deeper tap would need loads beyond
+*     what the pair's headroom at ss allows (by that arithmetic; not simulated). The return loss row (at
+*     least 10 dB to 4 GHz) holds at every corner with rx_pad and the CTLE in place: worst 19.5 dB at tt,
+*     17.1 dB at ss, 18.5 dB at ff, all at 4 GHz (17.9 / 16.0 / 17.5 dB with the gates on the pads; `signoff
+*     sim signoff/idryx.toml rl --corner tt|ss|ff`, schematic).
 *   - Divider 110k / 200k: 2.3 uA from vdd (1.6 uW at tt). It was 11k / 20k (7.1 kohm) while the CTLE's
 *     tails set its current and vcm was a plain ratio of vdd; the loop now needs a source resistance high
 *     against which its few uA move vcm by tens of mV, and still low against the clamps' leakage (nA) and the
