@@ -318,10 +318,10 @@ def blocks_doc(run, prov, rep):
     front = [
         ("differential return loss at the pad, worst 10 MHz to 4 GHz", "rl",
          lambda f: f"{f['min_return_loss_db']:.1f} dB"),
-        ("termination centre-tap common mode (2 \u00d7 50 \u03a9; set by the CTLE's common-mode loop)", "ctle", lambda f: f"{f['term_vcm_v']:.3f} V"),
+        ("termination centre-tap common mode (2 \u00d7 2 \u00d7 25 \u03a9, the CTLE's gates on the taps between; set by the CTLE's common-mode loop)", "ctle", lambda f: f"{f['term_vcm_v']:.3f} V"),
         ("CTLE boost at 4 GHz over dc, long / short setting", "ctle",
          lambda f: f"{f['boost_long_db']:.2f} dB / {f['boost_short_db']:.2f} dB"),
-        ("CTLE dc gain, long / short", "ctle",
+        ("CTLE dc gain from its inputs (the taps), long / short", "ctle",
          lambda f: f"{signed(f['dc_gain_long_db'], 2)} dB / {signed(f['dc_gain_short_db'], 2)} dB"),
         ("CTLE peak frequency, long setting", "ctle", lambda f: f"{f['peak_freq_long_ghz']:.2f} GHz"),
         ("CTLE output common mode (AC-coupled outputs, biased at 0.7157 vdd), long / short; supply current", "ctle",

@@ -228,6 +228,22 @@ Every part that the specification names is built. Open, none of them a row of th
   flash against every comparator, and the model does not carry it. The loop that holds the CTLE's current
   has an offset of its own: under the lane's draws its supply spreads by about 3 % (seeds 7001 to 7008, tt,
   the ctle cell's header).
+- The model is linear where the flash decides: a small-signal pulse from the ctle bench's ac with tracking
+  track-and-hold loads, the held value taken as the tracked value at the instant, one signal for the four
+  slices, the span chosen on the linear main cursor. With the front end now linear it agrees with the lane's
+  flash (its eye within a few % of the smallest slice's at every corner, the sign-off run); a held response
+  fitted from a large-signal block bench of the front end and track-and-holds, so that what compression and
+  hold effects remain enter the model, is not built. The measured thresholds still enter times each slice's
+  measured gain while the model's signal takes |H_th(0)| (about 1 % apart).
+- The lane's start from power-up: the front end's common-mode loop charges the channel's coupling on the
+  termination's centre tap for about a millisecond, against the training's 12.5 us; every lane run starts from
+  its converged operating point (the design-failure note "CTLE: from power-up the front end takes about a
+  millisecond to reach the operating point that every lane run starts from"): a start-up wait and a precharge
+  are proposed, not built.
+- The level separation mismatch ratio from the plain level means of each slice's 48 counted symbols carries
+  the residual ISI of the neighbours that they happen to hold (about +-0.1): the lane bench prints it beside the
+  ratio from the levels fitted with the neighbours' ISI taken out; the plain figure at ss (slice 2) stays under
+  the 0.85 aimed at (the design-failure note "The front end compressed the outer PAM4 levels").
 - The benches drive the comparators' trim lines from ideal sources, not from a CMOS inverter a line.
 - `make lane-long` (1 152 bits a corner) has not been run with the calibration at the references.
 - The lane bench's threshold searches took 1 076 / 1 069 / 1 185 CPU s at tt / ss / ff in the sign-off run at
