@@ -51,7 +51,8 @@ INTEGERS = ("bit_errors", "bits_checked", "window_first_word", "window_last_word
 FIGURES = INTEGERS + ("cpu_s_per_bit", "mismatch_sigma_mv", "worst_untrimmed_mv", "ctle_pair_headroom_mv",
                       "ctle_pair_vds_min_mv", "ctle_pair_vdsat_mv", "ctle_loop_headroom_mv",
                       "trim_residue_worst_model_mv", "eye_th_in_mv", "eye_flash_mv", "model_eye_th_in_mv",
-                      "model_eye_flash_mv", "eye_height_error_pct", "sample_phase_ps")
+                      "model_eye_flash_mv", "eye_height_error_pct", "sample_phase_ps", "eye_flash_slice_min_mv",
+                      "rlm_th_in", "rlm_held_min", "rlm_fit_th_in", "rlm_fit_held_min")
 HEADER_PARAMS = ("vdd", "vtsigma", "noise_rms", "jitter_ui", "cwire")
 CHANNEL = "short"
 DATA_SLICERS = {1: -2, 3: 0, 5: 2}        # comparator index i in a slice -> threshold k = i - 3 (PAM4's data)
@@ -356,7 +357,12 @@ def document(rec, run, sim_exit=None, wall_s=None):
               f"| track-and-hold input (the CTLE's output) | {f['model_eye_th_in_mv']:.1f} mV | "
               f"{f['eye_th_in_mv']:.1f} mV |",
               f"| flash (the held nodes, 0.8 UI after sampling) | {f['model_eye_flash_mv']:.1f} mV | "
-              f"{f['eye_flash_mv']:.1f} mV |", "",
+              f"{f['eye_flash_mv']:.1f} mV (the smallest slice's own: {f['eye_flash_slice_min_mv']:.1f} mV) |", "",
+              "The levels' linearity, PAM4's level separation mismatch ratio over the counted symbols "
+              "(transistors, schematic): from the level means at the track-and-hold input "
+              f"{f['rlm_th_in']:.3f}, of the worst slice's held samples {f['rlm_held_min']:.3f}; from the levels "
+              "fitted with the neighbours' ISI taken out (one symbol ahead, three behind) "
+              f"{f['rlm_fit_th_in']:.3f} and {f['rlm_fit_held_min']:.3f}.", "",
               f"Model against transistors at the track-and-hold input: {f['eye_height_error_pct']:.1f} %. The "
               "CTLE's input pair under the lane's signal (transistors, schematic): least Vds less vdssat "
               f"{f['ctle_pair_headroom_mv']:.1f} mV (negative: out of saturation), Vds {f['ctle_pair_vds_min_mv']:.1f} "
@@ -405,7 +411,8 @@ def main(argv=None):
         fh.write(text + "\n")
     f = rec["figs"]
     print(f"make_short: {a.doc}: {f['bit_errors']} bit errors in {f['bits_checked']}, eyes "
-          f"{f['eye_th_in_mv']:.1f} / {f['eye_flash_mv']:.1f} mV, SER estimate {fmt_ser(rec['model']['ser'])}")
+          f"{f['eye_th_in_mv']:.1f} / {f['eye_flash_mv']:.1f} mV, RLM {f['rlm_th_in']:.3f} / {f['rlm_held_min']:.3f}, "
+          f"SER estimate {fmt_ser(rec['model']['ser'])}")
 
 
 if __name__ == "__main__":

@@ -52,7 +52,9 @@ def test_the_case_gives_its_known_figures(run, tmp_path):
         "words), its lost-lock words | 2 / 320, 0 | transistors (schematic, pre-layout), RTL |",
         "| symbols / bits simulated | 272 / 544 | transistors (schematic, pre-layout) |",
         "| track-and-hold input (the CTLE's output) | 126.1 mV | 121.2 mV |",
-        "| flash (the held nodes, 0.8 UI after sampling) | 105.2 mV | 98.8 mV |",
+        "| flash (the held nodes, 0.8 UI after sampling) | 105.2 mV | 98.8 mV (the smallest slice's own: 77.1 mV) |",
+        "from the level means at the track-and-hold input 0.912, of the worst slice's held samples 0.876; from "
+        "the levels fitted with the neighbours' ISI taken out (one symbol ahead, three behind) 0.946 and 0.932.",
         "| its bound with the DFE's error propagation | 7.8e-15 | model |",
         "| FFE taps (64 = 1.0), tap0 the pre-cursor, tap1 the main | -2, 61, 3, -1, 0 | RTL on the model |",
         "| DFE tap d1 | 5 | RTL on the model |",
