@@ -6,6 +6,55 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## cb09b9b (2026-12-23): the front end linear at full swing: the CTLE's gates on the termination's taps, the followers with room, the ladder on the held common mode
+
+CI_RESULT_PLACEHOLDER
+
+Against the sign-off run at f395bd2 (its pages and the design review's readings), what moved:
+
+- rx_term's legs are two 25 ohm resistors each, and the CTLE's gates sit on the taps between them (new ports
+  tapp, tapn after the block list's): half the pads' swing at the input pair, whose linear range (weak
+  inversion, its degeneration bypassed across the data band) had compressed the outer PAM4 levels. The CTLE's
+  loads are 160 ohm (90), its MOS capacitors 200 fins (1600), RTP 127 ohm (160) with R3 800 ohm (500) and sref
+  0.20*vdd (0.25*vdd): the same degeneration and current, the sources 33 mV lower, so that the pair keeps +38 mV
+  at ss at a dc step of the transmitter's full swing (-9 mV at f395bd2; -2 mV with 180 ohm loads, the first
+  try). The track-and-hold's followers and tails are 80 fins at 2.5 uA a fin (40 at 5), bias_gen's nb_th 32
+  diode units (16); the ladder's centre 0.38*vdd (0.35*vdd) on the followers' held common mode; the comparator
+  and th benches' references at 0.266 V (0.245 V). The design-failure note "The front end compressed the outer
+  PAM4 levels" (four attempts, each with its figures).
+- The lane (a clean clone at cb09b9b, `signoff sim signoff/idryx.toml lane --corner C`, schematic, seed 7001): 0
+  bit errors in 384 at every corner; the flash's smallest slice eye 80.9 / 82.6 / 80.4 mV at tt / ss / ff (73.3 /
+  47.5 / 86.3), the model's flash eye 79.2 / 81.7 / 79.3 mV beside it (86.6 / 85.2 / 90.5); the level separation
+  mismatch ratio, new figures of the lane bench: at the track-and-hold input 0.918 / 0.854 / 0.945 from the
+  level means and 0.942 / 0.928 / 0.958 from the levels fitted with the neighbours' ISI taken out (0.71 / 0.68 /
+  0.82 from the means at f395bd2), of the worst held slice 0.893 / **0.745** / 0.876 and 0.930 / 0.902 / 0.951
+  (0.62 / 0.49 / 0.78). The held eyes' centres against the thresholds of the data slicers at the logic's trims are
+  printed for every slice.
+- `eye_agreement` reads the eye at the track-and-hold input, in the lane and in the model, at the instant whose
+  value the held sample holds (the sampling instant less the track-and-hold's tracking delay) in place of the
+  sampling instant itself, where the design review had found it reading "where the flash never looks": 2.47 /
+  15.95 / 2.40 % (2.87 / 16.32 / 4.34 % at the instant at f395bd2; at the instant with this front end, 180 ohm
+  loads, 23.29 % at ss: over the row's 20 %, the miss that moved the reading; the note above). The model's input
+  eye at the instant is printed beside it (`model_eye_th_in_late_mv`).
+- Margins, every row met, against f395bd2: `offset_trimmed` 6.97 / 3.96 / **5.08** mV (10.90 / 5.62 / 4.56);
+  `ctle_pair_headroom_mv` +125.5 / +73.2 / +162.8 mV (+89.9 / +41.2 / +133.6); `ctle_loop_headroom_mv` **+99.1 /
+  +48.4 / +119.5** mV (+116.0 / +63.9 / +144.0); the model bench's `training` 73 712 / 59 872 / 74 736 symbols
+  (59 872 / 82 032 / 60 896), `ser_long` 1.4e-11 / **2.2e-11** / 2.9e-11 (3.8e-9 / 3.3e-14 / 4.0e-9), `ser_short`
+  **8.1e-22** / 7.5e-32 / **1.0e-10** (2.9e-39 / 2.5e-18 / 7.0e-34); the boost at 4 GHz 8.97 / 8.34 / 8.61 dB
+  (8.90 / 8.25 / 8.51), 8.10 dB or more under the lane's draws (seed 7001); return loss 17.1 dB at ss (15.95). In bold those
+  that moved the wrong way: the findings of the note, open.
+- Two channels of the project's own between the short and the long one, mid6 (6.0 dB at 4 GHz, 0.32 m) and
+  mid8 (8.0 dB, 0.43 m), from `channels/make_channels.py`'s descriptions like the two; the lane bench runs any of
+  the four in either CTLE setting (`IDRYX_LANE_CHANNEL`, `IDRYX_LANE_SETTING`); `make mid-channels` records the
+  lane at tt on each in both settings (docs/mid_channels.md). `make short`'s record gives the RLM
+  (docs/short_channel.md: 0 bit errors in 384, 0.933 / 0.887 from the level means).
+- The model's Mueller-Muller passes say whether they converged (`mm_converged`; the command line fails on an
+  unconverged lock). Not built: a held response fitted from a large-signal block bench (the model stays linear);
+  the lane's start from power-up (the note "CTLE: from power-up the front end takes about a millisecond to reach
+  the operating point that every lane run starts from", open). The cal_ref and strongarm headers' stale text
+  corrected.
+- Energy: the CTLE's current 2.40 mA at tt (2.33 mA; the ctle bench, nominal), a track-and-hold's 0.394 mA (0.373 mA at ss at f395bd2; the th bench). energy_long: the sign-off run's figure above.
+
 ## 6c3da59 (2026-12-22): the front end with headroom: the CTLE in saturation at every corner, 8 dB of boost everywhere, a track-and-hold that keeps 8 GHz at doubled wire loads
 
 CI's sign-off run at 6c3da59 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an

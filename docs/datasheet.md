@@ -131,12 +131,13 @@ Not printed by the sign-off run:
 | Figure | Value | Bench |
 |---|---|---|
 | pad and ESD capacitance a leg | 150 fF (106.5 fF of capacitor plus 43.3 fF of clamps with their junctions) | ac of rx_pad alone (block header) |
-| CTLE topology | input pair with each source's dc path a resistor to vss (no tail transistor), R3 and the setting's capacitors between the sources, resistor loads; its current held by a common-mode loop on the termination's centre tap; outputs AC-coupled (1 pF, 2 MΩ to 0.7157·vdd) | block header |
+| CTLE topology | input pair on the termination's taps (each 50 Ω leg two 25 Ω resistors: half the pads' signal at the gates), each source's dc path a resistor to vss (no tail transistor), R3 and the setting's capacitors between the sources, 160 Ω resistor loads; its current held by a common-mode loop on the termination's centre tap; outputs AC-coupled (1 pF, 2 MΩ to 0.7157·vdd) | block header |
 | CTLE common-mode loop: dc loop gain; unity gain; phase margin (loop broken at its amplifier's gate, only rx_term's 4 pF on `vcm`) | 20.8 dB, 8.0 MHz, 95° at tt (18.2 dB, 4.5 MHz, 97° at ss; 21.9 dB, 13.0 MHz, 94° at ff); with the benches' 10 nF coupling on each pad the unity gain is 0.5 to 1.2 kHz | exploratory ac decks, schematic (block header) |
-| CTLE input pair's headroom, dc sweeps of the front end at the pads' 0.35 V differential (0.374 V ss, 0.322 V ff), the loop frozen | +72 mV at tt, +26 mV at ss, +116 mV at ff; the loop's devices at least +78 mV (ss) | exploratory dc decks, schematic (block header) |
-| CTLE input pair's and loop's least headroom under the lane's signal, over the counted symbols (`ctle_pair_headroom_mv`, `ctle_loop_headroom_mv`) | pair +89.9 / +41.2 / +133.6 mV, loop +116.0 / +63.9 / +144.0 mV at tt / ss / ff | the lane bench in the sign-off run at 6c3da59, schematic, seed 7001 |
+| CTLE input pair's headroom, dc steps of the front end at the transmitter's full swing (the pads at 0.398 / 0.426 / 0.366 V differential at tt / ss / ff), the loop frozen | pair +83 / +38 / +121 mV; the loop's devices at least +109 / +58 / +129 mV | exploratory dc-step decks at cb09b9b, schematic, nominal devices (block header) |
+| CTLE input pair's and loop's least headroom under the lane's signal, over the counted symbols (`ctle_pair_headroom_mv`, `ctle_loop_headroom_mv`) | pair +125.5 / +73.2 / +162.8 mV, loop +99.1 / +48.4 / +119.5 mV at tt / ss / ff | `signoff sim signoff/idryx.toml lane --corner C` on a clean clone at cb09b9b, schematic, seed 7001 |
+| levels' linearity: PAM4's level separation mismatch ratio at the track-and-hold input and of the worst slice's held samples, from the level means / from the levels fitted with the neighbours' ISI taken out (`rlm_th_in`, `rlm_held_min`, `rlm_fit_th_in`, `rlm_fit_held_min`) | tt 0.918, 0.893 / 0.942, 0.930; ss 0.854, 0.745 / 0.928, 0.902; ff 0.945, 0.876 / 0.958, 0.951 | the same lane runs |
 | CTLE differential offset at the track-and-holds | none at dc: the AC coupling passes none (the pair's draws give 1.7 mV one sigma at its input) | block header |
-| bias_gen: nb_ctle and nb_th references | 80 µA each into 16 unit diodes of 1 fin (about 0.34 V) | op (block header) |
+| bias_gen: nb_ctle and nb_th references | 80 µA each, into 16 unit diodes of 1 fin (nb_ctle, about 0.34 V) and 32 (nb_th, 2.5 µA a fin for the followers' 80-fin tails) | op (block header) |
 
 ## Sampler: th_slice, clk_buf
 
@@ -164,7 +165,7 @@ case, which predates them):
 
 | Figure | Value | Bench |
 |---|---|---|
-| track-mode −3 dB bandwidth at twice the run's wire load (0.3 fF a net), `th_bw_2x_ghz` | 12.5 GHz at tt, 8.9 GHz at ss, 16.2 GHz at ff (at 0.15 fF: 14.7, 10.4, 19.3 GHz) | `signoff sim signoff/idryx.toml th --corner C` at the commit that sized the switch, schematic (block header) |
+| track-mode −3 dB bandwidth at twice the run's wire load (0.3 fF a net), `th_bw_2x_ghz` | 13.4 GHz at tt, 9.4 GHz at ss, 17.6 GHz at ff (at 0.15 fF: 15.5, 10.8, 20.4 GHz), with the 80-fin followers | the th bench in the block step of `signoff sim signoff/idryx.toml lane --corner C` on a clean clone at cb09b9b, schematic |
 
 ## Flash: strongarm, sr_latch, ref_ladder, cal_ref
 

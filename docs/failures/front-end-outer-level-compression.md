@@ -1,11 +1,11 @@
 # The front end compressed the outer PAM4 levels
 
-**Status.** Fixed for the long channel at every corner: the level separation mismatch ratio at the
-track-and-hold input and of the held samples, fitted with the neighbours' ISI taken out, is 0.89 or more at
-every corner, and the flash's smallest slice eye is 89 mV or more; one figure of the plain level means stays
-under the 0.85 aimed at (ss, slice 2: below). Open beside it: the model stays linear (no held response fitted
-from a large-signal block bench), and the lane's start from power-up (the note "CTLE: from power-up the front end
-takes about a millisecond to reach the operating point that every lane run starts from").
+**Status.** Fixed for the long channel at every corner in the lane (RLM from the levels fitted with the
+neighbours' ISI taken out 0.90 or more at the track-and-hold input and of every held slice, the flash's smallest
+slice eye 80 mV or more, the model's flash eye within 2.1 % of it). Open: the RLM of the plain level means of one
+slice at ss (0.745, below the 0.85 aimed at; the count's ISI noise, below), the less lossy channels in the long
+setting (mid6: 0.73 from the means, 0.87 fitted; the page "The mid channels"), the model's large-signal response
+(no held response fitted from a block bench), and three margins that moved the wrong way (the last table).
 
 **What was seen.** In the sign-off run at f395bd2 the flash's smallest slice eye was 73.3 / 47.5 / 86.3 mV at
 tt / ss / ff against the linear model's 86.6 / 85.2 / 90.5 mV; the level separation mismatch ratio (RLM, PAM4's:
@@ -31,30 +31,42 @@ eye; and exploratory ac copies of the ctle bench; none of these decks is in the 
 | f395bd2 (gates on the pads, 90 ohm loads) | 0.74 / 0.69 / 0.87 | 70 / 40 / 87 mV | 8.90 / 8.25 / 8.51 dB | the compression; the held gain 0.905 at ss with a cubic of -0.45 /V^2 against the tracked input |
 | 1. gates on taps at half the leg, loads 180 ohm, MOS capacitors 800 fins | 0.94 / 0.92 / 0.96 | (at a misplaced phase) | 8.34 / 7.64 / 8.01 dB | the CTLE linear; the doubled loads lowered the peak to 4.4 / 3.3 / 5.3 GHz; at ss the followers' lowest leg 80 mV |
 | 2. as 1, the followers and their tails 80 fins at 2.5 uA a fin | 0.92 at ss | (at a misplaced phase) | as 1 | the held gain 0.945 at ss, cubic -0.2 /V^2; the pair's Vds 107 mV at ss, near its saturation voltage |
-| 3. as 2, MOS capacitors 200 fins, RTP 140 ohm with R3 620 ohm and sref 0.22*vdd | 0.94 / 0.92 / 0.96 | 94 / 83 / 102 mV | 8.79 / 8.12 / 8.46 dB | kept: the peak back (5.3 / 4.0 / 7.0 GHz), the sources 20 mV lower for the pair |
+| 3. as 2, MOS capacitors 200 fins, RTP 140 ohm with R3 620 ohm and sref 0.22*vdd | 0.94 / 0.92 / 0.96 | 94 / 83 / 102 mV | 8.79 / 8.12 / 8.46 dB | the peak back (5.3 / 4.0 / 7.0 GHz), the sources 20 mV lower; but at the pads' largest swing (a dc step of the transmitter's full 0.8 V, the loop frozen) the pair kept -2 mV at ss |
+| 4. as 3, loads 160 ohm, RTP 127 ohm with R3 800 ohm and sref 0.20*vdd (170 ohm: +21 mV) | (not rerun) | (the lane below) | 8.97 / 8.34 / 8.61 dB | kept: the pair +83 / +38 / +121 mV and the loop +109 / +58 / +129 mV at the full swing's dc step; 0.7 dB less gain than 180 ohm |
 
 **Fix** (in the circuits; each header gives its sizes and reasons): rx_term's legs are two 25 ohm resistors, the
-CTLE's gates on the taps between them (new ports tapp, tapn after the block list's); the CTLE's loads 180 ohm, its
-MOS capacitors 200 fins, RTP 140 ohm, R3 620 ohm, sref 0.22*vdd (the same degeneration and current); the
+CTLE's gates on the taps between them (new ports tapp, tapn after the block list's); the CTLE's loads 160 ohm, its
+MOS capacitors 200 fins, RTP 127 ohm, R3 800 ohm, sref 0.20*vdd (the same degeneration and current); the
 track-and-hold's followers and tails 80 fins with bias_gen's nb_th from 32 diode units (the same 200 uA a leg);
 the ladder's centre re-centred on the followers' held common mode (0.38*vdd, 0.266 V at tt).
 
-**The lane** (`signoff sim signoff/idryx.toml lane --corner tt|ss|ff`, schematic, seed 7001's draws, on the
-circuits of this fix, before the bench read the input eye at the tracking delay; the RLM figures by the lane
-bench's level_figures on those runs' folders):
+**The lane** (`signoff sim signoff/idryx.toml lane --corner tt|ss|ff` on a clean clone at cb09b9b, schematic, seed
+7001's draws; the model bench `signoff sim signoff/idryx.toml model --corner tt,ss,ff` on the same tree):
 
 | figure | tt | ss | ff | at f395bd2 |
 |---|---|---|---|---|
 | bit errors in 384 | 0 | 0 | 0 | 0 / 0 / 0 |
-| the flash's smallest slice eye | 92.8 mV | 89.1 mV | 92.8 mV | 73.3 / 47.5 / 86.3 mV |
-| the flash's pooled eye | 78.4 mV | 70.7 mV | 78.0 mV | 62.7 / 35.0 / 73.4 mV |
-| the model's flash eye | 93.0 mV | 90.2 mV | 91.6 mV | 86.6 / 85.2 / 90.5 mV |
-| RLM at the T/H input, level means / fitted | 0.927 / 0.943 | 0.865 / 0.933 | 0.941 / 0.959 | 0.71 / 0.68 / 0.82 (means) |
-| RLM, worst held slice, level means / fitted | 0.878 / 0.925 | **0.734** / 0.889 | 0.887 / 0.949 | 0.62 / 0.49 / 0.78 (means) |
-| `offset_trimmed` | 6.97 mV | 3.96 mV | 5.08 mV | 10.90 / 5.62 / 4.56 mV |
-| `ctle_pair_headroom_mv` | +78.5 | +30.8 | +116.3 | +89.9 / +41.2 / +133.6 |
-| `ctle_loop_headroom_mv` | +114.1 | +62.6 | +135.2 | +116.0 / +63.9 / +144.0 |
-| `eye_agreement` at the sampling instant | 0.60 % | **23.29 %** | 2.87 % | 2.87 / 16.32 / 4.34 % |
+| the flash's smallest slice eye | 80.9 mV | 82.6 mV | 80.4 mV | 73.3 / 47.5 / 86.3 mV |
+| the flash's pooled eye | 65.8 mV | 66.0 mV | 66.0 mV | 62.7 / 35.0 / 73.4 mV |
+| the model's flash eye | 79.2 mV | 81.7 mV | 79.3 mV | 86.6 / 85.2 / 90.5 mV |
+| RLM at the T/H input, level means / fitted | 0.918 / 0.942 | 0.854 / 0.928 | 0.945 / 0.958 | 0.71 / 0.68 / 0.82 (means) |
+| RLM, worst held slice, level means / fitted | 0.893 / 0.930 | **0.745** / 0.902 | 0.876 / 0.951 | 0.62 / 0.49 / 0.78 (means) |
+| `eye_agreement` (the input eye at the tracking delay) | 2.47 % | 15.95 % | 2.40 % | 2.87 / 16.32 / 4.34 % (at the instant) |
+| `offset_trimmed` | 6.97 mV | 3.96 mV | **5.08 mV** | 10.90 / 5.62 / 4.56 mV |
+| `ctle_pair_headroom_mv` | +125.5 | +73.2 | +162.8 | +89.9 / +41.2 / +133.6 |
+| `ctle_loop_headroom_mv` | **+99.1** | **+48.4** | **+119.5** | +116.0 / +63.9 / +144.0 |
+| the model bench's `ser_long` | 1.4e-11 | **2.2e-11** | 2.9e-11 | 3.8e-9 / 3.3e-14 / 4.0e-9 |
+| the model bench's `ser_short` | **8.1e-22** | 7.5e-32 | **1.0e-10** | 2.9e-39 / 2.5e-18 / 7.0e-34 |
+| the model bench's `training` (symbols, the larger channel's) | 73 712 | 59 872 | 74 736 | 59 872 / 82 032 / 60 896 |
+
+In bold, the figures that moved the wrong way, every row met: the loop's headroom (sref 0.20*vdd lowers the OTA's
+input pair's source by as much as it lowers the CTLE's sources: its least device is NPA), `offset_trimmed` at ff
+(slice-level trims at span code 2; not traced), and the model's SER estimates at ss (long) and at tt and ff
+(short), all still under 3e-10 against the row's 1e-4 (the front end's 0.7 dB less gain at 4 GHz; not traced
+further). The 180 ohm design of attempt 3 gave, in the same lane at seed 7001: smallest slice 92.8 / 89.1 / 92.8
+mV, RLM fitted 0.925 / 0.889 / 0.949 (worst held slice), `eye_agreement` 23.29 % at ss (at the sampling instant),
+`offset_trimmed` 6.97 / 3.96 / 5.08 mV, the pair +78.5 / +30.8 / +116.3 mV and the loop +114.1 / +62.6 / +135.2
+mV.
 
 **A miss on the way: `eye_agreement` at ss.** Read at the sampling instant itself, the eye at the track-and-hold
 input at ss sits on the input eye's falling edge, about 21 ps after the instant whose value the held sample holds
@@ -62,14 +74,15 @@ input at ss sits on the input eye's falling edge, about 21 ps after the instant 
 earlier (the same run's CTLE output re-read at other instants), and the model's 38.8 mV: 23.3 %, over the row's
 20 %. The design review had found the same instant "where the flash never looks". Both the lane bench and the model
 now read the input's eye at the sampling instant less the track-and-hold's tracking delay (the lane: the th
-bench's th_track_delay_ps; the model: the same group delay of its th_ac): the model gives 96.4 / 99.3 / 94.8 mV
-there at tt / ss / ff on these runs' block data, the lane's CTLE output about 96 / 87 / 97 mV. The model's
+bench's th_track_delay_ps; the model: the same group delay of its th_ac): on the 180 ohm runs the model gave 96.4 / 99.3 / 94.8 mV
+there at tt / ss / ff, the lane's CTLE output about 96 / 87 / 97 mV; at cb09b9b the model 82.1 / 88.9 / 82.1 mV
+and the lane 84.2 / 76.7 / 84.2 mV (`eye_agreement` above). The model's
 figure at the old instant stays printed as `model_eye_th_in_late_mv`. The row's limit is unchanged.
 
 **The plain level means on a short count.** Each slice holds 48 of the 192 counted symbols, 12 a level: the
 residual ISI of the neighbours that they happen to hold moves each level mean by several mV, about +-0.1 of RLM
-at this front end's ISI (the slices' figures spread from 0.73 to 0.91 at ss where the fitted ones lie between
-0.889 and 0.916). The lane bench prints both: `rlm_*` from the level means, as PAM4 defines the ratio, and
+at this front end's ISI (the slices' figures spread from 0.75 to 0.92 at ss where the fitted ones lie between
+0.90 and 0.93 at cb09b9b). The lane bench prints both: `rlm_*` from the level means, as PAM4 defines the ratio, and
 `rlm_fit_*` from the levels fitted with the neighbours' ISI taken out (model/measure.py's pam4_level_fit). The
-plain figure's 0.734 at ss, slice 2, is under the 0.85 aimed at; a longer count (`make lane-long`, 12 pieces)
+plain figure's 0.745 at ss, slice 2 (0.734 with 180 ohm), is under the 0.85 aimed at; a longer count (`make lane-long`, 12 pieces)
 would narrow it and was not run.
