@@ -8,7 +8,13 @@ references to itself. Each design failure met on the way, its cause, fix and sta
 
 ## cb09b9b (2026-12-23): the front end linear at full swing: the CTLE's gates on the termination's taps, the followers with room, the ladder on the held common mode
 
-CI_RESULT_PLACEHOLDER
+CI's sign-off run at b3f0080 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME, CI=true; two lane runs of `make mid-channels` ran on the machine beside it): **SIGNOFF PASS** with
+the release bars, 26 of 26 items in 2 786 s, the four planted faults caught in 298 s; `.ci/run` 3 280 s (55
+minutes) on 8 cores, its own tests 1 268 passed and 6 listed misses (strict xfail); `signoff/pending` empty. Its
+lane figures equal those of `signoff sim signoff/idryx.toml lane --corner C` on a clean clone at cb09b9b (the same
+circuits and benches). The commits after b3f0080 are docs, make short's record (its generator and case gain the
+RLM) and the mid channels' record; `.ci/run` was not run on them.
 
 Against the sign-off run at f395bd2 (its pages and the design review's readings), what moved:
 
@@ -38,7 +44,7 @@ Against the sign-off run at f395bd2 (its pages and the design review's readings)
   eye at the instant is printed beside it (`model_eye_th_in_late_mv`).
 - Margins, every row met, against f395bd2: `offset_trimmed` 6.97 / 3.96 / **5.08** mV (10.90 / 5.62 / 4.56);
   `ctle_pair_headroom_mv` +125.5 / +73.2 / +162.8 mV (+89.9 / +41.2 / +133.6); `ctle_loop_headroom_mv` **+99.1 /
-  +48.4 / +119.5** mV (+116.0 / +63.9 / +144.0); the model bench's `training` 73 712 / 59 872 / 74 736 symbols
+  +48.4 / +119.5** mV (+116.0 / +63.9 / +144.0); the model bench's `training` 59 872 / 58 848 / **74 736** symbols
   (59 872 / 82 032 / 60 896), `ser_long` 1.4e-11 / **2.2e-11** / 2.9e-11 (3.8e-9 / 3.3e-14 / 4.0e-9), `ser_short`
   **8.1e-22** / 7.5e-32 / **1.0e-10** (2.9e-39 / 2.5e-18 / 7.0e-34); the boost at 4 GHz 8.97 / 8.34 / 8.61 dB
   (8.90 / 8.25 / 8.51), 8.10 dB or more under the lane's draws (seed 7001); return loss 17.1 dB at ss (15.95). In bold those
@@ -53,7 +59,9 @@ Against the sign-off run at f395bd2 (its pages and the design review's readings)
   the lane's start from power-up (the note "CTLE: from power-up the front end takes about a millisecond to reach
   the operating point that every lane run starts from", open). The cal_ref and strongarm headers' stale text
   corrected.
-- Energy: the CTLE's current 2.40 mA at tt (2.33 mA; the ctle bench, nominal), a track-and-hold's 0.394 mA (0.373 mA at ss at f395bd2; the th bench). energy_long: the sign-off run's figure above.
+- Energy: `energy_long` 0.2049 pJ/b (0.1982), `energy_short` 0.2048 pJ/b: the CTLE's current 2.40 mA at tt
+  (2.33 mA; the ctle bench, nominal), a track-and-hold's 0.394 mA (0.373 mA at ss at f395bd2; the th bench).
+  `trim_monotonic` -0.383 LSB at ff (-0.344): the comparator bench's inputs at the held common mode, 0.266 V.
 
 ## 6c3da59 (2026-12-22): the front end with headroom: the CTLE in saturation at every corner, 8 dB of boost everywhere, a track-and-hold that keeps 8 GHz at doubled wire loads
 

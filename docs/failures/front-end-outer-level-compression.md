@@ -57,13 +57,16 @@ the ladder's centre re-centred on the followers' held common mode (0.38*vdd, 0.2
 | `ctle_loop_headroom_mv` | **+99.1** | **+48.4** | **+119.5** | +116.0 / +63.9 / +144.0 |
 | the model bench's `ser_long` | 1.4e-11 | **2.2e-11** | 2.9e-11 | 3.8e-9 / 3.3e-14 / 4.0e-9 |
 | the model bench's `ser_short` | **8.1e-22** | 7.5e-32 | **1.0e-10** | 2.9e-39 / 2.5e-18 / 7.0e-34 |
-| the model bench's `training` (symbols, the larger channel's) | 73 712 | 59 872 | 74 736 | 59 872 / 82 032 / 60 896 |
+| the model bench's `training` (symbols, long channel) | 59 872 | 58 848 | **74 736** | 59 872 / 82 032 / 60 896 |
 
 In bold, the figures that moved the wrong way, every row met: the loop's headroom (sref 0.20*vdd lowers the OTA's
 input pair's source by as much as it lowers the CTLE's sources: its least device is NPA), `offset_trimmed` at ff
-(slice-level trims at span code 2; not traced), and the model's SER estimates at ss (long) and at tt and ff
+(slice-level trims at span code 2; not traced), the model's SER estimates at ss (long) and at tt and ff
 (short), all still under 3e-10 against the row's 1e-4 (the front end's 0.7 dB less gain at 4 GHz; not traced
-further). The 180 ohm design of attempt 3 gave, in the same lane at seed 7001: smallest slice 92.8 / 89.1 / 92.8
+further), and the training at ff (the row's worst, 74 736 symbols, is below f395bd2's 82 032 at ss). Beside
+them in the sign-off run at b3f0080: `trim_monotonic` -0.383 LSB at ff (-0.344; the comparator bench's inputs
+now at the held common mode, 0.266 V), `energy_long` 0.2049 pJ/b (0.1982: the CTLE's 3 % more current and the
+followers' bias). The 180 ohm design of attempt 3 gave, in the same lane at seed 7001: smallest slice 92.8 / 89.1 / 92.8
 mV, RLM fitted 0.925 / 0.889 / 0.949 (worst held slice), `eye_agreement` 23.29 % at ss (at the sampling instant),
 `offset_trimmed` 6.97 / 3.96 / 5.08 mV, the pair +78.5 / +30.8 / +116.3 mV and the loop +114.1 / +62.6 / +135.2
 mV.
