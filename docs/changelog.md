@@ -52,7 +52,14 @@ Against the sign-off run at f395bd2 (its pages and the design review's readings)
 - Two channels of the project's own between the short and the long one, mid6 (6.0 dB at 4 GHz, 0.32 m) and
   mid8 (8.0 dB, 0.43 m), from `channels/make_channels.py`'s descriptions like the two; the lane bench runs any of
   the four in either CTLE setting (`IDRYX_LANE_CHANNEL`, `IDRYX_LANE_SETTING`); `make mid-channels` records the
-  lane at tt on each in both settings (docs/mid_channels.md). `make short`'s record gives the RLM
+  lane at tt on each in both settings (docs/mid_channels.md, the runs at cb09b9b): 0 bit errors in 384 in all
+  four; RLM at the track-and-hold input / of the worst held slice from the level means 0.831 / 0.727 (mid6, long
+  setting), 0.929 / 0.899 (mid6, short), 0.882 / 0.834 (mid8, long), 0.918 / 0.823 (mid8, short), and from the
+  levels fitted with the neighbours' ISI taken out (their logs; the page gives the means' only) 0.902 / 0.871,
+  0.973 / 0.959, 0.924 / 0.910, 0.970 / 0.946; the flash's smallest slice eye 44.0 / 81.8 / 71.6 / 43.4 mV. On
+  mid6 in the long setting the boost over-equalises and the levels compress again, and the linear model's
+  eye at the track-and-hold input disagrees (68.6 mV against the lane's 20.0 mV): open, in the outer levels'
+  note. `make short`'s record gives the RLM
   (docs/short_channel.md: 0 bit errors in 384, 0.933 / 0.887 from the level means).
 - The model's Mueller-Muller passes say whether they converged (`mm_converged`; the command line fails on an
   unconverged lock). Not built: a held response fitted from a large-signal block bench (the model stays linear);

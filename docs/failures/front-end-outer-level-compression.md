@@ -71,6 +71,14 @@ mV, RLM fitted 0.925 / 0.889 / 0.949 (worst held slice), `eye_agreement` 23.29 %
 `offset_trimmed` 6.97 / 3.96 / 5.08 mV, the pair +78.5 / +30.8 / +116.3 mV and the loop +114.1 / +62.6 / +135.2
 mV.
 
+**The mid channels** (`make mid-channels` at cb09b9b, the page "The mid channels: the transistor lane between
+the short and the long channel"): 0 bit errors in 384 on mid6 and mid8 in either setting. RLM at the
+track-and-hold input / of the worst held slice, from the level means and (from the runs' logs) fitted: mid6 long
+setting 0.831 / 0.727 and 0.902 / 0.871; mid6 short 0.929 / 0.899 and 0.973 / 0.959; mid8 long 0.882 / 0.834 and
+0.924 / 0.910; mid8 short 0.918 / 0.823 and 0.970 / 0.946. On mid6 in the long setting the boost over-equalises
+the less lossy channel: the flash's smallest slice eye is 44.0 mV and the linear model's input eye 68.6 mV against
+the lane's 20.0 mV. A setting between the two, or thresholds that follow the levels, would answer it (not built).
+
 **A miss on the way: `eye_agreement` at ss.** Read at the sampling instant itself, the eye at the track-and-hold
 input at ss sits on the input eye's falling edge, about 21 ps after the instant whose value the held sample holds
 (the th bench's tracking delay): the lane's input eye there was 50.6 mV, 13.1 mV 5 ps later and 99.8 mV 15 ps
