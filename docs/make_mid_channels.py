@@ -38,15 +38,12 @@ import os
 import re
 import sys
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import figure_lines, netlist, provenance  # noqa: E402
-from benches import lane  # noqa: E402
-from benches import replay  # noqa: E402
-from model import lanespec, prbs  # noqa: E402
+from model import lanespec  # noqa: E402
+from docs import make_short  # noqa: E402
 
 CHANNELS = ("mid6", "mid8")
 RUNS = tuple((c, s) for c in CHANNELS for s in lanespec.CTLE_SETTINGS)     # (channel, setting), the page's order
@@ -60,8 +57,11 @@ EXIT_LINE = re.compile(r"signoff sim exit (\d+), wall (\d+) s")
 WORD = lanespec.WORD_SYMBOLS
 
 
-class RecordError(RuntimeError):
-    """A run folder can't give the record: missing, garbled or contradictory."""
+# One error class and the run-folder readers shared with the short channel's record (docs/make_short.py):
+# read_text, piece_decks for any channel and setting, and the replay's recount (make_short.replay_count).
+RecordError = make_short.RecordError
+read_text = make_short.read_text
+piece_decks = make_short.piece_decks
 
 
 def run_name(channel, setting):
@@ -71,13 +71,6 @@ def run_name(channel, setting):
 def command(channel, setting, corner, out):
     return (f"IDRYX_LANE_CHANNEL={channel} IDRYX_LANE_SETTING={setting} signoff sim signoff/idryx.toml lane "
             f"--corner {corner} --out {out}")
-
-
-def read_text(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"{path} is missing")
-    with open(path, errors="replace") as fh:
-        return fh.read()
 
 
 def log_figures(path, channel, setting):
@@ -157,69 +150,19 @@ def model_out(path):
     return out
 
 
-def piece_decks(folder, channel, setting):
-    """The pieces' decks lane0 .. lane<n-1>: each must hold the run's channel alone and drive its setting."""
-    n = 0
-    while os.path.isdir(os.path.join(folder, f"lane{n}")):
-        n += 1
-    if n == 0:
-        raise RecordError(f"{folder} holds no piece of the transistor lane (lane0)")
-    port = "vsup" if setting == "long" else "0"
-    for c in range(n):
-        path = os.path.join(folder, f"lane{c}", "run.sp")
-        lines = read_text(path).splitlines()
-        if not lines or not lines[0].startswith(f"* Idryx lane: PAM4 PRBS7, {channel} channel,"):
-            raise RecordError(f"{path}: not a lane deck of the {channel} channel ({lines[:1]})")
-        inc = [ln for ln in lines if ln.lower().startswith(".include") and "/channels/" in ln]
-        if len(inc) != 1 or not inc[0].endswith(f"/channels/chan_{channel}.sp"):
-            raise RecordError(f"{path}: includes {inc}, not the {channel} channel alone")
-        xch = [ln.split() for ln in lines if ln.startswith("Xch ")]
-        if len(xch) != 1 or xch[0][-1] != f"chan_{channel}":
-            raise RecordError(f"{path}: the channel instance is not chan_{channel}")
-        xlane = [ln.split() for ln in lines if ln.startswith("Xlane ")]
-        if len(xlane) != 1 or len(xlane[0]) < 8 or xlane[0][7] != port:
-            raise RecordError(f"{path}: rx_lane's long port is not at {port} (the {setting} setting)")
-    return n
-
-
 def recount(folder, figs, n_pieces):
     """The bit errors at the design's fixed latency over the counted window, counted again from the replay's
-    decisions (must be the log's bit_errors and bits_checked, over the window that it printed), and the RTL
-    checker's counts against the log's checker_* figures. Returns the symbol errors [(symbol, slice, sent level,
-    decided level)]."""
-    length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
-    if figs["symbols_simulated"] != n_pieces * length or figs["lane_pieces_run"] != n_pieces:
-        raise RecordError(f"symbols_simulated = {figs['symbols_simulated']} and lane_pieces_run = "
-                          f"{figs['lane_pieces_run']}, but {n_pieces} pieces of {length} symbols ran")
+    decisions, and the RTL checker's counts against the log's (make_short.replay_count), with the log's
+    lane_pieces_run and bits_simulated against the pieces run. Returns the symbol errors [(symbol, slice, sent
+    level, decided level)]."""
+    if figs["lane_pieces_run"] != n_pieces:
+        raise RecordError(f"lane_pieces_run = {figs['lane_pieces_run']}, but {n_pieces} pieces ran")
     if figs["bits_simulated"] != 2 * figs["symbols_simulated"]:
         raise RecordError("bits_simulated is not twice symbols_simulated")
-    n_run = lane.SKIP_SYMBOLS + n_pieces * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
-    n_cycles = n_run // 4 + (-(n_run // 4)) % (WORD // 4)
-    try:
-        rtl = replay.read_output(os.path.join(folder, "replay", "replay.txt"), n_cycles * 4 // WORD)
-        first, last = lane.counted_window(n_pieces)
-    except (replay.ReplayError, lane.BenchError) as exc:
-        raise RecordError(str(exc)) from exc
-    chk = (int(rtl["bit_errors"]), int(rtl["bits_checked"]), int(rtl["lost_words"]))
-    logged = (figs["checker_bit_errors"], figs["checker_bits_checked"], figs["checker_lost_lock_words"])
-    if chk != logged:
-        raise RecordError(f"the replay's checker counted {chk[0]} / {chk[1]} with {chk[2]} lost-lock words, the "
-                          f"log {logged[0]} / {logged[1]} with {logged[2]}")
-    if (first, last) != (figs["window_first_word"], figs["window_last_word"]):
-        raise RecordError(f"the log's window is words {figs['window_first_word']}..{figs['window_last_word']}, "
-                          f"{n_pieces} pieces count words {first}..{last}")
-    seq = np.asarray(prbs.prbs7_symbols(n_run, seed=lanespec.PRBS_SEED_LANE))
-    lag = figs["latency_symbols"]
-    dec = rtl["decisions"]
-    try:
-        own = lane.window_count(seq, dec, list(range(first, last + 1)), first, last, lag=lag)
-    except lane.BenchError as exc:
-        raise RecordError(str(exc)) from exc
-    if (own["bit_errors"], own["bits_checked"]) != (figs["bit_errors"], figs["bits_checked"]):
-        raise RecordError(f"the decisions give {own['bit_errors']} / {own['bits_checked']} bit errors at latency "
-                          f"{lag}, the log {figs['bit_errors']} / {figs['bits_checked']}")
+    got = make_short.replay_count(folder, figs, n_pieces)
+    seq, dec, lag = got["seq"], got["decisions"], got["lag"]
     return [(n, n % 4, 2 * int(seq[n]) - 3, 2 * int(dec[n + lag]) - 3)
-            for n in range(first * WORD, (last + 1) * WORD) if dec[n + lag] != seq[n]]
+            for n in range(got["first"] * WORD, (got["last"] + 1) * WORD) if dec[n + lag] != seq[n]]
 
 
 def gather_run(runs, channel, setting, corner):

@@ -136,27 +136,30 @@ def model_out(path):
     return out
 
 
-def piece_decks(folder):
-    """The pieces' decks lane0 .. lane<n-1>: each must hold the short channel and drive the short setting."""
+def piece_decks(folder, channel=CHANNEL, setting=CHANNEL):
+    """The pieces' decks lane0 .. lane<n-1>: each must hold the run's channel alone (the short one here; any of
+    the bench channels for docs/make_mid_channels.py, which reads its runs' decks through this) and drive rx_lane's
+    `long` port for its CTLE setting (at vsup for the long one, at 0 for the short). Returns the number of pieces."""
     n = 0
     while os.path.isdir(os.path.join(folder, f"lane{n}")):
         n += 1
     if n == 0:
         raise RecordError(f"{folder} holds no piece of the transistor lane (lane0)")
+    port = "vsup" if setting == "long" else "0"
     for c in range(n):
         path = os.path.join(folder, f"lane{c}", "run.sp")
         lines = read_text(path).splitlines()
-        if not lines or not lines[0].startswith(f"* Idryx lane: PAM4 PRBS7, {CHANNEL} channel,"):
-            raise RecordError(f"{path}: not a lane deck of the {CHANNEL} channel ({lines[:1]})")
+        if not lines or not lines[0].startswith(f"* Idryx lane: PAM4 PRBS7, {channel} channel,"):
+            raise RecordError(f"{path}: not a lane deck of the {channel} channel ({lines[:1]})")
         inc = [ln for ln in lines if ln.lower().startswith(".include") and "/channels/" in ln]
-        if len(inc) != 1 or not inc[0].endswith(f"/channels/chan_{CHANNEL}.sp"):
-            raise RecordError(f"{path}: includes {inc}, not the {CHANNEL} channel alone")
+        if len(inc) != 1 or not inc[0].endswith(f"/channels/chan_{channel}.sp"):
+            raise RecordError(f"{path}: includes {inc}, not the {channel} channel alone")
         xch = [ln.split() for ln in lines if ln.startswith("Xch ")]
-        if len(xch) != 1 or xch[0][-1] != f"chan_{CHANNEL}":
-            raise RecordError(f"{path}: the channel instance is not chan_{CHANNEL}")
+        if len(xch) != 1 or xch[0][-1] != f"chan_{channel}":
+            raise RecordError(f"{path}: the channel instance is not chan_{channel}")
         xlane = [ln.split() for ln in lines if ln.startswith("Xlane ")]
-        if len(xlane) != 1 or len(xlane[0]) < 8 or xlane[0][7] != "0":
-            raise RecordError(f"{path}: rx_lane's long port is not held at 0 (the short setting)")
+        if len(xlane) != 1 or len(xlane[0]) < 8 or xlane[0][7] != port:
+            raise RecordError(f"{path}: rx_lane's long port is not at {port} (the {setting} setting)")
     return n
 
 
@@ -173,19 +176,18 @@ def read_therm(path, n_cycles):
     return np.array(rows, dtype=int)
 
 
-def symbol_errors(folder, figs, n_pieces):
-    """Counts again, from the replay's files, the bit errors at the design's fixed latency in the counted
-    window (must equal the bench's gated bit_errors and bits_checked, over the window that it printed), checks
-    the RTL checker's counts against the log's checker_* figures, and lists each symbol error: the symbol, its slice,
-    the level sent and decided, and the data slicers (k = -2, 0, +2) whose latch lies on the wrong side of the
-    level sent. Returns (count, errors)."""
+def replay_count(folder, figs, n_pieces):
+    """The counts of a lane run folder again, from its replay's files: the RTL checker's counts against the log's
+    checker_* figures, the counted window against the log's window_first_word and window_last_word, and the bit
+    errors at the design's fixed latency over that window (lane.window_count on the replay's decisions) against
+    the log's bit_errors and bits_checked; the log's symbols_simulated against the pieces run. Shared with
+    docs/make_mid_channels.py. Returns dict(own, seq, decisions, first, last, lag, n_cycles)."""
     length = lane.SKIP_SYMBOLS + lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     if figs["symbols_simulated"] != n_pieces * length:
         raise RecordError(f"symbols_simulated = {figs['symbols_simulated']}, but {n_pieces} pieces of {length} "
                           "symbols ran")
     n_run = lane.SKIP_SYMBOLS + n_pieces * lane.COUNT_PER_CHUNK + lane.TAIL_SYMBOLS
     n_cycles = n_run // 4 + (-(n_run // 4)) % (WORD // 4)
-    therm = read_therm(os.path.join(folder, "replay", "therm.hex"), n_cycles)
     try:
         rtl = replay.read_output(os.path.join(folder, "replay", "replay.txt"), n_cycles * 4 // WORD)
     except replay.ReplayError as exc:
@@ -203,7 +205,6 @@ def symbol_errors(folder, figs, n_pieces):
     if (first, last) != (figs["window_first_word"], figs["window_last_word"]):
         raise RecordError(f"the log's window is words {figs['window_first_word']}..{figs['window_last_word']}, "
                           f"{n_pieces} pieces count words {first}..{last}")
-    window = slice(first * WORD, (last + 1) * WORD)
     lag = figs["latency_symbols"]
     dec = rtl["decisions"]
     try:
@@ -213,8 +214,20 @@ def symbol_errors(folder, figs, n_pieces):
     if (own["bit_errors"], own["bits_checked"]) != (figs["bit_errors"], figs["bits_checked"]):
         raise RecordError(f"the decisions give {own['bit_errors']} / {own['bits_checked']} bit errors at latency "
                           f"{lag}, the log {figs['bit_errors']} / {figs['bits_checked']}")
+    return {"own": own, "seq": seq, "decisions": dec, "first": first, "last": last, "lag": lag,
+            "n_cycles": n_cycles}
+
+
+def symbol_errors(folder, figs, n_pieces):
+    """Counts again, from the replay's files, the bit errors at the design's fixed latency in the counted
+    window and checks the RTL checker's counts (replay_count), and lists each symbol error: the symbol, its slice,
+    the level sent and decided, and the data slicers (k = -2, 0, +2) whose latch lies on the wrong side of the
+    level sent. Returns (count, errors)."""
+    got = replay_count(folder, figs, n_pieces)
+    therm = read_therm(os.path.join(folder, "replay", "therm.hex"), got["n_cycles"])
+    seq, dec, lag = got["seq"], got["decisions"], got["lag"]
     errors = []
-    for n in range(window.start, window.stop - lag):
+    for n in range(got["first"] * WORD, (got["last"] + 1) * WORD - lag):
         if dec[n + lag] == seq[n]:
             continue
         s = n % 4
@@ -223,7 +236,7 @@ def symbol_errors(folder, figs, n_pieces):
         wrong = [k for i, k in DATA_SLICERS.items() if bits[i] != int(level > k)]
         errors.append({"symbol": n, "slice": s, "sent": level, "decided": 2 * int(dec[n + lag]) - 3,
                        "slicers": wrong, "latches": "".join(str(b) for b in bits)})
-    return own, errors
+    return got["own"], errors
 
 
 def gather(run, corner):
