@@ -61,15 +61,36 @@ the ladder's centre re-centred on the followers' held common mode (0.38*vdd, 0.2
 
 In bold, the figures that moved the wrong way, every row met: the loop's headroom (sref 0.20*vdd lowers the OTA's
 input pair's source by as much as it lowers the CTLE's sources: its least device is NPA), `offset_trimmed` at ff
-(slice-level trims at span code 2; not traced), the model's SER estimates at ss (long) and at tt and ff
-(short), all still under 3e-10 against the row's 1e-4 (the front end's 0.7 dB less gain at 4 GHz; not traced
-further), and the training at ff (the row's worst, 74 736 symbols, is below f395bd2's 82 032 at ss). Beside
+(half of the trim's step at k = -3, below), the model's SER estimates at ss (long) and at tt and ff
+(short), all still under 3e-10 against the row's 1e-4 (the logic's span and scan choices on the levels as
+the front end now places them, below), and the training at ff (the row's worst, 74 736 symbols, is below f395bd2's 82 032 at ss). Beside
 them in the sign-off run at b3f0080: `trim_monotonic` -0.383 LSB at ff (-0.344; the comparator bench's inputs
 now at the held common mode, 0.266 V), `energy_long` 0.2049 pJ/b (0.1982: the CTLE's 3 % more current and the
 followers' bias). The 180 ohm design of attempt 3 gave, in the same lane at seed 7001: smallest slice 92.8 / 89.1 / 92.8
 mV, RLM fitted 0.925 / 0.889 / 0.949 (worst held slice), `eye_agreement` 23.29 % at ss (at the sampling instant),
 `offset_trimmed` 6.97 / 3.96 / 5.08 mV, the pair +78.5 / +30.8 / +116.3 mV and the loop +114.1 / +62.6 / +135.2
 mV.
+
+**The margins that moved, traced** (the runs of the lane table above; the model's figures re-read with
+model/link.py's `evaluate` on each model run's own inputs and block figures, its drawn offsets and the RTL's
+taps, one setting changed at a time, no count: exploratory, not kept):
+
+- `offset_trimmed` at ff, 5.08 mV: slice 3's comparator at k = -3 (table "offset_table.md" of the ff run) is
+  -100.5 mV from its target untrimmed, and ten codes take out 105.6 mV there (its trim scale 1.607 over the unit
+  step): about 10.6 mV a code, so the logic's code +10 leaves +5.08 mV and code +9 would leave about -5.5 mV.
+  The calibration chose the nearer code; the trimmed error is bounded by half of the trim's step at the outer
+  references, and f395bd2's 4.56 mV at ff lay within the same half step. The front end did not move it; the
+  fix is a trim whose step at the outer references is as fine as at zero (at most about 4.5 mV a code), not
+  built here.
+- `ser_short` at ff, 1.0e-10 (7.0e-34): the span step kept span code 1, whose outer threshold (151 mV) lies
+  below the held outer level (182 mV) while span code 2's lies above it (202 mV); at span code 2 with the same
+  taps and phase the estimate is 1.5e-15. The phase scan's centre, 21.5 ps after the eye's (phase code 12),
+  costs the rest: 1.4e-11 at code 4 on span code 1. `ser_short` at tt, 8.1e-22 (2.9e-39): span code 2 at phase
+  code 12, 17.6 ps before the eye's centre; 6.5e-32 eight codes later. `ser_long` at ss, 2.2e-11 (3.3e-14): span
+  code 3, the ladder's widest, whose outer threshold (228 mV) lies below the held outer level (245 mV), at an
+  eye of 81.1 mV against 4.35 mV rms of noise at the hold node; eight phase codes either side the estimate is
+  1.9e-5 and 6.6e-4. Each is the logic's discrete choice (span code, scan position) on levels that the front end
+  now places differently, 6 to 18 decades under the row's 1e-4; none was changed here.
 
 **The mid channels** (`make mid-channels` at cb09b9b, the page "The mid channels: the transistor lane between
 the short and the long channel"): 0 bit errors in 384 on mid6 and mid8 in either setting. RLM at the
