@@ -2,8 +2,9 @@
 
 **Status.** Fixed for the long channel at every corner in the lane (RLM from the levels fitted with the
 neighbours' ISI taken out 0.90 or more at the track-and-hold input and of every held slice, the flash's smallest
-slice eye 80 mV or more, the model's flash eye within 2.1 % of it). Open: the RLM of the plain level means of one
-slice at ss (0.745, below the 0.85 aimed at; the count's ISI noise, below), the less lossy channels in the long
+slice eye 80 mV or more, the model's flash eye within 2.1 % of it). Open: the RLM of the plain level means at ss
+(0.745 of one slice in the sign-off run, 0.826 on a count three times as long: below the 0.85 aimed at; the level
+means over PRBS7 read about 0.91 at ss on a front end with no compression at all, below), the less lossy channels in the long
 setting (mid6: 0.73 from the means, 0.87 fitted; the page "The mid channels"), the model's large-signal response
 (no held response fitted from a block bench), and the margins that moved the wrong way (in bold in the lane's table).
 
@@ -116,5 +117,23 @@ residual ISI of the neighbours that they happen to hold moves each level mean by
 at this front end's ISI (the slices' figures spread from 0.75 to 0.92 at ss where the fitted ones lie between
 0.90 and 0.93 at cb09b9b). The lane bench prints both: `rlm_*` from the level means, as PAM4 defines the ratio, and
 `rlm_fit_*` from the levels fitted with the neighbours' ISI taken out (model/measure.py's pam4_level_fit). The
-plain figure's 0.745 at ss, slice 2 (0.734 with 180 ohm), is under the 0.85 aimed at; a longer count (`make lane-long`, 12 pieces)
-would narrow it and was not run.
+plain figure's 0.745 at ss, slice 2 (0.734 with 180 ohm), is under the 0.85 aimed at.
+
+**The longer count at ss, and what the level means read on a linear front end.** The lane at ss with 12 pieces
+(`IDRYX_LANE_PIECES=12 signoff sim signoff/idryx.toml lane --corner ss`, the ss run of `make lane-long`, on a
+clean clone at d6e8ea9, whose circuits are cb09b9b's; schematic, seed 7001; 8 952 CPU s): 0 bit errors in 1 152
+(the RTL's checker 0 in 1 088); 576 counted symbols, 36 a level a slice. From the level means: 0.855 at the
+track-and-hold input, the slices 0.827 / 0.882 / 0.826 / 0.852 (worst 0.826); fitted with the neighbours' ISI
+taken out: 0.925, and 0.908 / 0.925 / 0.914 / 0.917. The longer count did not bring the means to the fitted
+figures: the level means over PRBS7 carry a bias of their own. The linear model reads it (exploratory, not kept:
+model/link.py's load_lane on each lane run's own model inputs and block figures, FrontEnd.tables at the hold
+node and at the track-and-hold input over one whole PRBS7 period, 127 symbols, at the hold pulse's peak and 20 ps
+either side; no compression at all): from the level means 0.955 to 0.975 at tt, 0.981 to 0.989 at ff and **0.888
+to 0.915 at ss** at the hold node (0.891 to 0.919 at the input), fitted 0.996 to 0.999 everywhere. PRBS7's
+symbols are not independent of their neighbours a few symbols away (each bit is the modulo-2 sum of the bits six
+and seven before it), so the mean of a level keeps a part of the residual ISI, and at ss, with the least boost and
+the longest tail, that part costs about 0.09 of RLM on a perfectly linear front end. So the plain figure at ss
+reads the pattern's ISI and the front end's compression together: about 0.91 from each (the fitted 0.91 is the
+compression), about 0.83 from both. To meet 0.85 from the level means at ss the front end's own RLM (fitted)
+must reach about 0.94 at ss (0.91 at cb09b9b); not done. On a pattern whose symbols are independent of their
+neighbours, or with the ISI fitted out as above, the bias is gone.
