@@ -135,5 +135,12 @@ and seven before it), so the mean of a level keeps a part of the residual ISI, a
 the longest tail, that part costs about 0.09 of RLM on a perfectly linear front end. So the plain figure at ss
 reads the pattern's ISI and the front end's compression together: about 0.91 from each (the fitted 0.91 is the
 compression), about 0.83 from both. To meet 0.85 from the level means at ss the front end's own RLM (fitted)
-must reach about 0.94 at ss (0.91 at cb09b9b); not done. On a pattern whose symbols are independent of their
+must reach about 0.94 at ss (0.91 at cb09b9b); not done. What is left is the input pair's own compression at
+the full swing: the exploratory front-end transient of the attempts above (143 symbols, nominal devices, ss,
+the circuits of cb09b9b, the phase of attempt 3) gave, fitted, 0.933 at the track-and-hold input and 0.876 to
+0.913 of the held slices at the transmitter's 0.8 Vppd, and 0.982 and 0.930 to 0.970 at 0.4 Vppd (the pair's
+Vds at least 157 and 247 mV: not its headroom). A smaller share of the swing at the pair costs the flash's eye
+in proportion (a tap at a third of each leg would leave about 55 mV of the 82.6 at ss), and one stage's gm Rd is
+bounded at 0.665 V (the first attempt's analysis), so 0.94 at ss wants a front end other than this stage's
+sizing; not tried. On a pattern whose symbols are independent of their
 neighbours, or with the ISI fitted out as above, the bias is gone.
