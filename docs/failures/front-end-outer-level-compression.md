@@ -140,7 +140,7 @@ the full swing: the exploratory front-end transient of the attempts above (143 s
 the circuits of cb09b9b, the phase of attempt 3) gave, fitted, 0.933 at the track-and-hold input and 0.876 to
 0.913 of the held slices at the transmitter's 0.8 Vppd, and 0.982 and 0.930 to 0.970 at 0.4 Vppd (the pair's
 Vds at least 157 and 247 mV: not its headroom). A smaller share of the swing at the pair costs the flash's eye
-in proportion (a tap at a third of each leg would leave about 55 mV of the 82.6 at ss), and one stage's gm Rd is
+in proportion (taps that pass a third of the pads' swing in place of half would leave about 55 mV of the 82.6 at ss), and one stage's gm Rd is
 bounded at 0.665 V (the first attempt's analysis), so 0.94 at ss wants a front end other than this stage's
 sizing; not tried. On a pattern whose symbols are independent of their
 neighbours, or with the ISI fitted out as above, the bias is gone.
