@@ -24,7 +24,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import netlist, spice  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, lanespec  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -121,6 +121,33 @@ def gather_inputs(work, folders):
         for f in files:
             shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
     return inputs
+
+
+CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
+
+
+def clock_sources(t_fall0, vdd, tstop=None):
+    """Four bench phases: 2 GHz, 50 % duty, CLK_EDGE edges, a spice.CLK_RSRC source each (the lane's and the
+    afe_th bench's); phase s's 50 % falling crossing at t_fall0 + s*UI (mod 500 ps), so slice s samples
+    symbols n = s mod 4. Node ck<s> is phase s behind its source resistance. `tstop` is not used (the phases
+    run for the whole transient).
+
+    Every phase starts high (PULSE from vdd to 0: first edge a fall at its td), so at t = 0, where ngspice
+    solves the operating point, every track-and-hold tracks and every comparator is strobed. With every
+    phase low at t = 0 (the slices holding, the comparators in reset) the operating point found a singular
+    matrix at the trim varactors' internal nodes, gmin and source stepping failed and ngspice fell back to
+    a transient op whose state was not the circuit's (the design-failure note on the lane's operating
+    point, in docs/failures)."""
+    ui = lanespec.UI
+    period = 4 * ui
+    pw = period / 2 - CLK_EDGE          # the low part; 50 % crossings 250 ps apart
+    lines = []
+    for s in range(4):
+        fall50 = t_fall0 + s * ui
+        td = (fall50 - CLK_EDGE / 2) % period
+        lines.append(f"Vck{s} cks{s} 0 PULSE({vdd} 0 {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
+        lines.append(f"Rck{s} cks{s} ck{s} {spice.CLK_RSRC}")
+    return "\n".join(lines)
 
 
 class Progress:

@@ -134,8 +134,9 @@ sys.path.insert(0, ROOT)
 
 from benchlib import mismatch, netlist, provenance, spice  # noqa: E402
 from benches import backend, references, replay, slices, txgen  # noqa: E402
-from benches.corner import (BenchError, Phases, Progress, deck_body, env, header_and_cells,  # noqa: E402
-                            print_cpu, print_figures, run_ngspice, say, start)
+from benches import corner  # noqa: E402
+from benches.corner import (BenchError, Phases, Progress, clock_sources, deck_body, env,  # noqa: E402
+                            header_and_cells, print_cpu, print_figures, run_ngspice, say, start)
 from model import blocks, equaliser, lanespec, measure, offsets, prbs  # noqa: E402
 
 UI = lanespec.UI
@@ -154,7 +155,7 @@ LATENCY_SYMBOLS = 0           # the design's latency from a captured code to its
                               # pipeline's clk_word registers (benches/replay.py)
 T0 = 200e-12                  # first TX edge of each piece
 TSTEP, TMAX = spice.TSTEP, spice.TMAX    # the lane's transient settings (benchlib/spice.py)
-CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
+CLK_EDGE = corner.CLK_EDGE   # bench clock edges, 0-100 % (benches/corner.py's clock_sources)
 OP_OPTIONS = spice.OP_OPTIONS
 CLK_RSRC = spice.CLK_RSRC
 PRBS_SEED = lanespec.PRBS_SEED_LANE
@@ -227,27 +228,6 @@ def ctle_offsets(figures):
         out[f"ctle_offset_{st}_mv"] = vout * 1e3
         out[f"ctle_offset_in_{st}_mv"] = (vout / gain - float(figures[f"ctle_tap_offset_{st}_v"])) * 1e3
     return out
-
-
-def clock_sources(t_fall0, vdd, tstop):
-    """Four bench phases: 2 GHz, 50 % duty, 20 ps edges, 100 ohm source; phase s's 50 % falling crossing
-    at t_fall0 + s*UI (mod 500 ps). Slice s then samples symbols n = s mod 4.
-
-    Every phase starts high (PULSE from vdd to 0: first edge a fall at its td), so at t = 0, where ngspice
-    solves the operating point, every track-and-hold tracks and every comparator is strobed. With every
-    phase low at t = 0 (the slices holding, the comparators in reset) the operating point found a singular
-    matrix at the trim varactors' internal nodes, gmin and source stepping failed and ngspice fell back to
-    a transient op whose state was not the circuit's (the design-failure note on the lane's operating
-    point, in docs/failures)."""
-    period = 4 * UI
-    pw = period / 2 - CLK_EDGE          # the low part; 50 % crossings 250 ps apart
-    lines = []
-    for s in range(4):
-        fall50 = t_fall0 + s * UI
-        td = (fall50 - CLK_EDGE / 2) % period
-        lines.append(f"Vck{s} cks{s} 0 PULSE({vdd} 0 {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
-        lines.append(f"Rck{s} cks{s} ck{s} {CLK_RSRC}")
-    return "\n".join(lines)
 
 
 def lane_tstop(n_symbols, phase_s):
