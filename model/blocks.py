@@ -7,10 +7,16 @@ files and a dict of their printed figures:
                                      source (pad, termination, CTLE): frequency, real, imaginary
   th_ac.txt                          wrdata of the track-and-hold's track-mode transfer, input diff to
                                      hold node diff: frequency, real, imaginary
+  afe_th_held.txt                    the afe_th bench's held samples (benches/afe_th.py: a row a symbol of its
+                                     record, n, level index, slice, held V, fitted 0/1), with its figure
+                                     afe_th_phase_ps (the instant after each launch it sampled at); load_inputs
+                                     fits the model's held response to them (model/frontend.py's fit_held)
   figures  th_gain, th_bw_ghz, th_aperture_ps, clk_delay_fall_ps, span{0..3}_t{1..7}_v (volts),
            cmp_decision_ps, cmp_q_ps and the comparator bench's trim curve cmp_thr_code_L_mv
            (model/offsets.py)
-Everything missing or malformed raises.
+Everything missing or malformed raises, with one exception: a folder without afe_th_held.txt gives the linear
+model (no held response; the committed block data of tests/cases were made before the afe_th bench). The
+model and lane benches run that bench at every corner and fail where it wrote no samples (benches/corner.py).
 """
 import os
 
@@ -26,6 +32,7 @@ N_SPANS = lanespec.N_SPANS        # the ladder bench's span codes 0..3 (the CTRL
 # The block benches that the model and the lane bench run at a corner, the figures that each must print
 # and the data files that each must write: the one list of them (benches/corner.py runs what it names).
 BLOCK_BENCHES = ("ctle", "th", "clk", "ladder", "comparator")
+AFE_TH_FILE = "afe_th_held.txt"    # the afe_th bench's held samples (benches/afe_th.py; model/held.py fits them)
 BLOCK_FIGURES = {
     "ctle": ["boost_long_db", "boost_short_db", "out_cm_v", "term_vcm_v"],
     "th": ["th_gain", "th_bw_ghz", "th_aperture_ps", "th_cm_v"],
@@ -126,10 +133,41 @@ def ladder_thresholds(figures):
     return thr
 
 
+def read_held(path):
+    """The afe_th bench's held samples (AFE_TH_FILE): {'n', 'level', 'slice', 'held', 'fitted'} arrays, a row a
+    symbol of its record. The symbols must run 0, 1, ..., the levels be 0..3, each slice n mod 4, the held
+    values finite and at least one row fitted; a missing file, an unparsed line or a broken rule raises."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"held samples {path} are missing")
+    rows = []
+    with open(path) as fh:
+        for lineno, line in enumerate(fh, 1):
+            if not line.strip() or line.startswith("#"):
+                continue
+            tok = line.split()
+            try:
+                if len(tok) != 5:
+                    raise ValueError
+                rows.append((int(tok[0]), int(tok[1]), int(tok[2]), float(tok[3]), int(tok[4])))
+            except ValueError:
+                raise ValueError(f"{path}:{lineno}: unparsed line: {line.strip()[:60]}") from None
+    if not rows:
+        raise ValueError(f"{path}: no held samples")
+    n, level, sl, held, fitted = (np.array(c) for c in zip(*rows))
+    if not np.array_equal(n, np.arange(n.size)):
+        raise ValueError(f"{path}: the symbols must run 0, 1, 2, ... a row each")
+    if not np.all(np.isin(level, np.arange(4))) or not np.array_equal(sl, n % lanespec.N_SLICES):
+        raise ValueError(f"{path}: levels must be 0..3 and each symbol's slice n mod {lanespec.N_SLICES}")
+    if not np.all(np.isfinite(held)) or not np.all(np.isin(fitted, (0, 1))) or not np.any(fitted == 1):
+        raise ValueError(f"{path}: held values must be finite, fitted 0 or 1 and some row fitted")
+    return {"n": n, "level": level, "slice": sl, "held": held, "fitted": fitted.astype(bool)}
+
+
 def load_inputs(folder, figures):
     """The block simulations' results: {'afe_long': (f, H), 'afe_short': (f, H), 'th': (f, H),
     'thresholds': (4, 7) array, 'trim_curve': (64,) threshold shift (V) against trim code -32..31,
-    and the scalar figures}."""
+    the scalar figures, and, where the folder holds the afe_th bench's samples, 'held_samples' (read_held),
+    'held_phase_s', 'held_fit' (model.held.Fit) and 'held' (its HeldResponse, the long setting's)}."""
     if not os.path.isdir(folder):
         raise FileNotFoundError(f"model input folder {folder} is missing")
     out = {key: read_ac(os.path.join(folder, name)) for key, name in AC_FILES.items()}
@@ -137,4 +175,12 @@ def load_inputs(folder, figures):
         out[name] = figure(figures, name)
     out["thresholds"] = ladder_thresholds(figures)
     out["trim_curve"] = offsets.trim_curve(figures)
+    path = os.path.join(folder, AFE_TH_FILE)
+    if os.path.exists(path):
+        from model import frontend
+
+        out["held_samples"] = read_held(path)
+        out["held_phase_s"] = figure(figures, "afe_th_phase_ps") * 1e-12
+        out["held_fit"] = frontend.fit_held(out, out["held_samples"], out["held_phase_s"])
+        out["held"] = out["held_fit"].response
     return out

@@ -38,14 +38,33 @@ Comparators (model/offsets.py)
   pair at the slice input is the target of comparator j, V_j(N) = T_j(N) / CAL_G0 (cal_ref's unit is the
   ladder's over the track-and-hold's design gain, a ratio of resistors as the ladder's taps are), and every
   slice holds r_s = g_s * V_j(N), g_s the slice's gain from its input to the hold node (pair_gains: the
-  offset or lane bench's measured gain a slice, by default the track-and-hold bench's gain at DC). With no
+  lane bench's measured gain a slice, by default the track-and-hold bench's gain at DC). With no
   ksel line (or more than one) high the pair is taken as 0 (the legacy short, the RTL's first cut).
-Not modelled: kickback, metastability, the interleaving's gain, offset and timing mismatch, the
-track-and-hold's aperture averaging and droop, the calibration pair's common mode (the pair is ideal here).
+Held response (model/held.py): where the block data hold the afe_th bench's samples (model/blocks.py's
+load_inputs fits them: fit_held), the hold node's tables of the long setting on the long channel, the case that
+the bench measures, are the held ones, slice s's held value f_s of the linear value d after the instant
+(compression, the hold's own gain and effects, the full swing's lag d); the short setting's, and the other
+channels', stay linear (not measured). The track-and-hold input's tables of that case take the same d (linear,
+not compressed): a lag at the full swing is the CTLE's as much as the hold's, and the input's eye is read where
+the held value's is. Each slice then has its own samples, so the pattern of a table is one of whole capture
+cycles: FrontEnd.pattern(levels) repeats a PRBS7 period to 508 symbols (entry m sampled by slice m mod 4), and
+every user of the tables takes its levels from it.
+One convention for the comparators' input: the slice's held value, in held volts. The signal is the linear
+hold-node value through the held response, which is fitted to the transistor slices' own held values (their
+compression, the hold's gain over the track mode's |H_th(0)| and its delay); the ladder's thresholds and the
+comparators' offsets are at the hold node already; a voltage measured at the slice input (a threshold that the
+lane bench measures there, the calibration pair) enters times the track-and-hold's own gain from its input to
+its held value: each slice's measured gain g_s where the lane bench's slice decks measure it (pair_gains), and
+|H_th(0)|, the th bench's track gain, where nothing measures the held gain (the model bench's default pair
+gains). The held response's linear term g1 is not that gain: fitted over the full swing, it carries what
+compression there is.
+Not modelled: kickback, metastability, the interleaving's gain, offset and timing mismatch (the held response
+is fitted to nominal devices), the track-and-hold's aperture averaging and droop beyond what the held response
+holds, the calibration pair's common mode (the pair is ideal here), the short setting's held response.
 """
 import numpy as np
 
-from model import blocks, lanespec, offsets as offs, responses
+from model import blocks, held as held_mod, lanespec, offsets as offs, responses
 from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
 UI = lanespec.UI
@@ -165,11 +184,19 @@ def flash_therm(r, slices, theta, cmp_noise, rng):
     return (x > 0).astype(np.int64)
 
 
+HELD_CHANNEL = "long"               # the channel and the CTLE setting that the afe_th bench measures
+HELD_SETTING = "long"
+PRE_CURSOR_FRACTION = 1e-3          # fit_held: a pre-cursor counts down to this fraction of the main cursor
+                                    # (below it, at the window's negative-time end, lies the wrapped tail of
+                                    # the pulse, about 1e-4 of the main cursor at tt)
+
+
 class FrontEnd:
     """The pulse responses of one channel through both CTLE settings, and their sample tables.
 
-    blk: model.blocks.load_inputs(...); channel: one of lanespec.CHANNELS (short, mid6, mid8, long); s21: a
-    callable standing in for the fitted channel (tests), else channels.rlgc's fit of `channel`.
+    blk: model.blocks.load_inputs(...) (its 'held', a model.held.HeldResponse, if any: the long setting's on the
+    long channel, HELD_CHANNEL); channel: one of lanespec.CHANNELS (short, mid6, mid8, long); s21: a callable
+    standing in for the fitted channel (tests), else channels.rlgc's fit of `channel`.
     """
 
     def __init__(self, blk, channel, s21=None):
@@ -202,7 +229,26 @@ class FrontEnd:
             self.noise_bw[st] = noise_bandwidth(h_afe, self.h_th, max(f_afe[0], f_th[0]),
                                                 min(f_afe[-1], f_th[-1]))
             self.peak_s[st] = float(np.argmax(p) * responses.DT)
+        self.held = {st: None for st in SETTINGS}
+        if blk.get("held") is not None:
+            if not isinstance(blk["held"], held_mod.HeldResponse):
+                raise ValueError("the block data's held response must be a model.held.HeldResponse")
+            if channel == HELD_CHANNEL:
+                self.held[HELD_SETTING] = blk["held"]
+        self.th_dc_gain = float(np.abs(self.h_th(np.array([1.0]))[0]))
         self._tables = {}
+
+    def pattern(self, levels):
+        """One period of a periodic pattern as the tables index it: `levels` itself while one signal serves the
+        four slices (no held response), else repeated to lcm(P, 4) symbols, whole capture cycles, so that
+        entry m is sampled by slice m mod 4 (a pattern of the same symbols: every figure over it is the
+        figure over `levels`)."""
+        lev = np.asarray(levels)
+        if lev.ndim != 1 or lev.size == 0:
+            raise ValueError("a pattern is a non-empty 1-d array of level indices")
+        if all(h is None for h in self.held.values()):
+            return lev
+        return np.tile(lev, int(np.lcm(lev.size, lanespec.N_SLICES)) // lev.size)
 
     def hold_noise(self, noise_rms, setting):
         """sigma_hold for the setting (see the module)."""
@@ -212,7 +258,10 @@ class FrontEnd:
 
     def tables(self, setting, tau, period_levels, node="hold"):
         """(mu, slope, curv), each of the period's length, at sampling instant tau (s), for one period of
-        level indices 0..3 (volts of EMF per model/responses.py). node 'hold' or 'in' (no derivatives: zeros)."""
+        level indices 0..3 (volts of EMF per model/responses.py). node 'hold' (the held values where the
+        setting has a held response: then the period must be whole capture cycles, pattern()) or 'in' (the
+        track-and-hold input, linear, at tau plus the held response's delay where there is one; no derivatives:
+        zeros)."""
         if setting not in SETTINGS:
             raise ValueError(f"setting must be long or short, not {setting}")
         lev = np.asarray(period_levels)
@@ -222,14 +271,66 @@ class FrontEnd:
             if node == "hold":
                 out = tuple(periodic_samples(a, p, tau) for p in
                             (self.p_hold[setting], self.dp_hold[setting], self.d2p_hold[setting]))
+                h = self.held[setting]
+                if h is not None:
+                    if h.delay_s:
+                        out = tuple(periodic_samples(a, p, tau + h.delay_s) for p in
+                                    (self.p_hold[setting], self.dp_hold[setting], self.d2p_hold[setting]))
+                    out = h.tables(*out)
             elif node == "in":
-                out = (periodic_samples(a, self.p_in[setting], tau), np.zeros(a.size), np.zeros(a.size))
+                h = self.held[setting]
+                t_in = tau if h is None else tau + h.delay_s
+                out = (periodic_samples(a, self.p_in[setting], t_in), np.zeros(a.size), np.zeros(a.size))
             else:
                 raise ValueError("node must be hold or in")
             if len(self._tables) > 4096:
                 self._tables.clear()
             self._tables[key] = out
         return self._tables[key]
+
+
+def fit_held(blk, samples, phase_s, s21=None):
+    """The held response fitted to the afe_th bench's samples (model/held.py's fit): x_n, the linear model's
+    hold-node value of each symbol of the bench's record at phase_s after its launch in the long setting on the
+    long channel (the bench's; s21 stands in for the channel in tests), from the record's own symbols only
+    (zero before the first: the bench's transmitter sits at the mid level before it), against the held values
+    of the rows fitted. blk: the ac responses (model/blocks.py's load_inputs); samples: blocks.read_held's.
+    A fitted symbol whose pre-cursors reach past the record's end raises. Returns the Fit, with the figures
+    held_outer_ratio (the fit's outer level spacing over the inner one, isolated levels) and the smallest eyes
+    of the fitted samples, slice by slice, of the bench's held values, of the linear model's and of the fit's
+    (held_eye_bench_mv, held_eye_linear_mv, held_eye_fit_mv) and the bench's instant (held_phase_ps)."""
+    from model import measure
+
+    fe = FrontEnd({k: blk[k] for k in ("afe_long", "afe_short", "th")}, HELD_CHANNEL, s21)
+    st = HELD_SETTING
+    lev, n = np.asarray(samples["level"]), np.asarray(samples["n"])
+    fitted = np.asarray(samples["fitted"], dtype=bool)
+    last = int(n[fitted].max())
+
+    def x_at(d):
+        """The linear values of the fitted symbols d after the bench's instant; the last fitted symbol's
+        pre-cursors (those next to the main cursor down to PRE_CURSOR_FRACTION of the largest) must lie in the
+        record (past it the bench's transmitter holds its last level where the model's record holds 0)."""
+        j0, c = responses.cursors(fe.p_hold[st], phase_s + d)
+        main = int(np.argmax(np.abs(c)))
+        reach = 0
+        while main - reach - 1 >= 0 and abs(c[main - reach - 1]) >= PRE_CURSOR_FRACTION * abs(c[main]):
+            reach += 1
+        if last + (main + j0) + reach >= n.size:
+            raise ValueError(f"the last fitted symbol's pre-cursors ({reach}) reach past the record's {n.size} "
+                             "symbols")
+        return responses.sampled(lev, fe.p_hold[st], fe.dp_hold[st], fe.d2p_hold[st], phase_s + d)[fitted]
+
+    y, sl = np.asarray(samples["held"])[fitted], np.asarray(samples["slice"])[fitted]
+    out = held_mod.fit_delayed(x_at, y, sl, lev[fitted])
+    d = out.response.delay_s
+    x = x_at(d)
+    main = float(np.interp(phase_s + d, np.arange(responses.NFFT) * responses.DT, fe.p_hold[st])) * responses.LEVEL_V
+    eye = {name: float(np.min(measure.slice_eye_heights(v, lev[fitted], sl))) * 1e3 for name, v in
+           (("bench", y), ("linear", x_at(0.0)), ("fit", out.response.value(x, sl)))}
+    out.extra = {"held_outer_ratio": out.outer_ratio(main), "held_eye_bench_mv": eye["bench"],
+                 "held_eye_linear_mv": eye["linear"], "held_eye_fit_mv": eye["fit"], "held_phase_ps": phase_s * 1e12}
+    return out
 
 
 def draw_samples(tabs, n_idx, jitter_s, sigma_v, rng):
@@ -263,7 +364,7 @@ class LaneModel:
                      offsets at each span code's references
       trim_scale     28 trim scales a_c (None: all 1)
       pair_gains     4 gains from the slice input to the hold node for the calibration pair (None: the
-                     track-and-hold bench's gain at DC for every slice)
+                     track-and-hold bench's gain at DC for every slice, FrontEnd.th_dc_gain)
       trim_curve     threshold shift (V) against trim code -32..31 (64 values, model.offsets.trim_curve)
       seed           numpy seed of the noise, jitter and comparator noise
       prbs_seed      the TX's PRBS7 seed (7-bit LFSR state)
@@ -306,13 +407,12 @@ class LaneModel:
         self.trim_scale = check_scale(trim_scale)
         self.trim_curve = offs.check_curve(trim_curve)
         if pair_gains is None:
-            g_dc = float(np.abs(self.fe.h_th(np.array([1.0]))[0]))
-            self.pair_gains = np.full(lanespec.N_SLICES, g_dc)
+            self.pair_gains = np.full(lanespec.N_SLICES, self.fe.th_dc_gain)
         else:
             self.pair_gains = positive_values(pair_gains, lanespec.N_SLICES, "pair gains")
         self.cmp_noise = float(cmp_noise_v)
         self.rng = np.random.default_rng(seed)
-        self.period = np.asarray(prbs7_symbols(PRBS7_PERIOD, prbs_seed))
+        self.period = self.fe.pattern(prbs7_symbols(PRBS7_PERIOD, prbs_seed))
         self.start_phase_s = float(self.fe.peak_s[own] if start_phase_s is None else start_phase_s)
         self.sigma = {st: self.fe.hold_noise(self.noise_rms, st) for st in SETTINGS}
         self.m = 0
@@ -367,6 +467,6 @@ class LaneModel:
             tabs = self.fe.tables(st, self.tau(phase_code), self.period)
             r = draw_samples(tabs, n, self.jitter_ui * UI, self.sigma[st], self.rng)
         bits = flash_therm(r, np.arange(4), theta, self.cmp_noise, self.rng)
-        self._sent.extend(int(x) for x in self.period[n % PRBS7_PERIOD])
+        self._sent.extend(int(x) for x in self.period[n % self.period.size])
         self.m += 1
         return bits.reshape(28)

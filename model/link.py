@@ -331,11 +331,17 @@ def load_lane(inputs, figures, channel, s21=None):
     return blk, frontend.FrontEnd(blk, channel, s21)
 
 
-def span_at(p_hold, thresholds, tau):
-    """(span code, outer level at the flash V) at tau: responses.choose_span on the outer PAM4 level
-    3 * responses.LEVEL_V * p_hold(tau) against each span's outermost threshold."""
-    main_v = float(np.interp(tau, np.arange(responses.NFFT) * responses.DT, p_hold))
+def span_at(p_hold, thresholds, tau, held=None):
+    """(span code, outer level at the flash V) at tau: responses.choose_span on the outer PAM4 level against
+    each span's outermost threshold. The outer level is the held one: an isolated outer symbol's, its linear
+    value a = 3 * responses.LEVEL_V * p_hold(tau + d) through the held response `held` (model/held.py's
+    HeldResponse with its delay d, the four slices' mean of (f_s(a) - f_s(-a)) / 2: the level the flash sees,
+    compressed); a at tau itself without one."""
+    t = tau if held is None else tau + held.delay_s
+    main_v = float(np.interp(t, np.arange(responses.NFFT) * responses.DT, p_hold))
     outer_level = 3 * responses.LEVEL_V * main_v
+    if held is not None:
+        outer_level = held.half_swing(outer_level)
     return responses.choose_span(np.asarray(thresholds)[:, 6], outer_level), outer_level
 
 
@@ -366,7 +372,7 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
     from model.prbs import prbs7_symbols, PRBS7_PERIOD
 
     clock = {} if clock is None else clock
-    lev_eye = np.asarray(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
+    lev_eye = fe.pattern(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
     tc_hold, eye_c_hold, taus, eyes_hold = eye_centre(fe, setting, lev_eye, tau0, "hold")
     tc_in, eye_c_in, _, eyes_in = eye_centre(fe, setting, lev_eye, tau0, "in")
     out = {
@@ -415,7 +421,7 @@ def figures_at(fe, setting, tau0, tau, theta, sigma, jit, cmp_noise, ffe, d1, n_
                 "ser_bound)"})
     if n_count:
         t1 = time.perf_counter()
-        lev_count = np.asarray(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
+        lev_count = fe.pattern(prbs7_symbols(PRBS7_PERIOD, lanespec.PRBS_SEED_COUNT))
         cnt = ser_mod.count_ser(fe.tables(setting, tau, lev_count), lev_count, n_count, sigma, jit, theta,
                                 cmp_noise, ffe, d1, np.random.default_rng(lanespec.RNG_COUNT), skip=SKIP)
         clock["ser_count_s"] = time.perf_counter() - t1
@@ -455,9 +461,10 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     blk, fe = load_lane(inputs, figures, channel, s21)
     clock["responses_s"] = time.perf_counter() - t_start
     p_hold, p_in = fe.p_hold[setting], fe.p_in[setting]
+    held = fe.held[setting]
 
-    lev_train = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_TRAIN))
-    lev_check = np.asarray(prbs7_symbols(PRBS7_PERIOD, SEED_CHECK))
+    lev_train = fe.pattern(prbs7_symbols(PRBS7_PERIOD, SEED_TRAIN))
+    lev_check = fe.pattern(prbs7_symbols(PRBS7_PERIOD, SEED_CHECK))
 
     sigma = fe.hold_noise(noise_rms, setting)
     sigma_nyq = noise_rms * noise_gain_nyquist(fe.h_afe[setting], fe.h_th)
@@ -481,24 +488,24 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
     passes = []
     done = False
     for it in range(MM_PASSES):
-        span, _ = span_at(p_hold, thr_all, tau0 + code * PHASE_STEP)
+        span, _ = span_at(p_hold, thr_all, tau0 + code * PHASE_STEP, held)
         theta = frontend.comparator_thresholds(thr_all[span], off, trims, curve)
         phases, _, _ = mm_lock(fe, setting, lev_train, tau0, theta, sigma, jit, cmp_noise, list(FFE_START), 0,
                                n_mm_words, rng_mm)
         new_code, first, spread, drift = lock_summary(phases)
         passes.append({"span": span, "lock_code": new_code, "lock_word": first, "spread_codes": spread,
                        "drift_codes": drift})
-        done = span_at(p_hold, thr_all, tau0 + new_code * PHASE_STEP)[0] == span
+        done = span_at(p_hold, thr_all, tau0 + new_code * PHASE_STEP, held)[0] == span
         code = new_code
         if done:
             break
     tau = tau0 + code * PHASE_STEP
-    span, outer_level = span_at(p_hold, thr_all, tau)
+    span, outer_level = span_at(p_hold, thr_all, tau, held)
     thr = thr_all[span]
     theta = frontend.comparator_thresholds(thr, off, trims, curve)
     ffe, d1, trace, dec_train = train_at(fe, setting, tau, lev_train, theta, sigma, jit, cmp_noise, n_train)
     clock["training_and_mm_s"] = time.perf_counter() - t_start - clock["responses_s"]
-    sym_train = lev_train[np.arange(n_train) % PRBS7_PERIOD]
+    sym_train = lev_train[np.arange(n_train) % lev_train.size]
     wrong = np.flatnonzero(dec_train != sym_train)
     last_train_error = int(wrong[-1]) if wrong.size else -1
 
@@ -535,6 +542,7 @@ def run_model(inputs, figures, channel="long", corner_params=None, s21=None,
         "mm_converged": int(done),
         "mm_minus_eye_centre_ps": (tau - figs["eye_centre_phase_s"]) * 1e12,
         "mm_minus_eye_centre_th_in_ps": (tau - figs["eye_centre_th_in_phase_s"]) * 1e12,
+        "held_response": "none (linear)" if held is None else "fitted to the afe_th bench (long channel, long setting)",
         "first_cut_phase_s": tau_first,
         "eye_open_width_ps": open_width * responses.DT * 1e12,
         "model_bit_errors": int(chk["bit_errors"]),
@@ -650,7 +658,7 @@ def evaluate(inputs, figures, channel, corner_params, settings, offsets_v, n_cou
                              lane.trim_scale)
     figs = figures_at(fe, setting, tau0, tau, theta, sigma, lane.jitter_ui * UI, lane.cmp_noise,
                       st["ffe"], st["d1"], n_count, ser=True, clock=clock)
-    _, outer_level = span_at(fe.p_hold[setting], blk["thresholds"], tau)
+    _, outer_level = span_at(fe.p_hold[setting], blk["thresholds"], tau, fe.held[setting])
     clock["total_s"] = time.perf_counter() - t_start
     out = {
         "channel": channel,

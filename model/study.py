@@ -349,7 +349,7 @@ class DesignPoint:
         self.ladder7 = frontend.ladder_for(lane.thresholds, self.settings["span"], 0)
         self.delta = ladder_step(self.ladder7)
         self.theta3 = lane.theta(self.settings["span"], 0, self.settings["trims"])
-        self.levels = np.asarray(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
+        self.levels = fe.pattern(prbs7_symbols(PRBS7_PERIOD, responses.SEED_EYE))
         self.ffe = list(self.settings["ffe"])
         self.d1 = int(self.settings["d1"])
         self.phase_code = int(self.settings["phase_code"])
