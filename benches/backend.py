@@ -5,7 +5,9 @@ At the corner in hand (block data from its block simulations), the RTL (idryx_rx
 trains itself from reset around the model's lane (model/frontend.py's LaneModel), and the model's figures are
 then taken at the settings that the RTL ended with (model/link.py's evaluate):
 
-  model bench  - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
+  model bench  - the held response fitted to the afe_th bench's samples (held_figures: its coefficients and
+                 residual; the model's long setting carries it, model/held.py);
+               - long channel, long CTLE setting, the 28 comparator offsets drawn by model/offsets.py (not
                  measured: the lane bench measures the lane's, this bench keeps its own draw at 33 mV
                  sigma, lanespec.CMP_OFFSET_SIGMA_V, the first cut's estimate): training_symbols
                  (symbols from reset to the sequencer's first error-free check), and ser_long at the
@@ -32,7 +34,7 @@ that the RTL was left with.
 import json
 import os
 
-from model import cosim, frontend, lanespec, link, offsets, regmap
+from model import blocks, cosim, frontend, lanespec, link, offsets, regmap
 
 TRAINING_LIMIT = 100000            # symbols: the specification's training row
 WORDS_AFTER_DONE = 64              # words run after train_done with the RTL's checker counting (2048 bits)
@@ -71,10 +73,24 @@ def train(work, name, inputs, figures, params, channel, offsets_v, seed, reg_wri
     return res
 
 
+def held_figures(inputs, figures):
+    """The held response's figures (model/held.py's Fit.figures: its coefficients a slice, its rms residual and
+    the linear model's, the tests that chose its terms, the outer level ratio and the fitted samples' eyes), from
+    the afe_th bench's samples among the model's inputs; BackendError where the inputs hold none or no fit can
+    be made."""
+    try:
+        blk = blocks.load_inputs(inputs, figures)
+    except (ValueError, KeyError, FileNotFoundError) as exc:
+        raise BackendError(f"the model's inputs: {exc}") from exc
+    if "held_fit" not in blk:
+        raise BackendError(f"the model's inputs hold no afe_th samples ({blocks.AFE_TH_FILE})")
+    return blk["held_fit"].figures()
+
+
 def model_figures(work, inputs, figures, params, say=lambda m: None):
     """The model bench's figures (dict name -> number) and the two closed loops' results."""
     off = offsets.draw_offsets()
-    out, runs = {}, {}
+    out, runs = held_figures(inputs, figures), {}
     for channel, seed, writes in (("long", lanespec.RNG_COSIM_LONG, ()),
                                   ("short", lanespec.RNG_COSIM_SHORT, ((CTRL, CTRL_SHORT),))):
         say(f"RTL training around the model, {channel} channel")

@@ -82,17 +82,23 @@ def with_control_lines(body, lines):
 
 
 def block_simulations(work, control_lines=None, progress=None):
-    """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
-    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench); `progress`
+    """Runs the block benches side by side; returns their figures and the folder of each. The plain decks
+    (benches/<name>.sp) all start at once; a bench whose deck Python writes (model/blocks.py's DECK_INPUTS:
+    afe_th, benches/afe_th.py) starts once the benches it reads have run. `control_lines`: {bench name: lines
+    put first in its .control} (the lane bench's mismatch for the ctle bench; a plain deck only); `progress`
     (a Progress with the count `done`, or None): each block bench adds one when it has run."""
+    from benches import afe_th
+
     pre = header_and_cells()
     control_lines = control_lines or {}
+    written = {"afe_th": afe_th.run}
+    unknown = set(control_lines) - (set(blocks.BLOCK_BENCHES) - set(blocks.DECK_INPUTS))
+    if unknown:
+        raise BenchError(f"control lines for {sorted(unknown)}: only a plain deck takes them")
+    if set(blocks.DECK_INPUTS) != set(written):
+        raise BenchError("every bench that Python writes needs its runner here")
 
-    def one(name):
-        folder = os.path.join(work, "blocks", name)
-        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
-        text = f"* lane block simulation: {name}\n{pre}{body}"
-        figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
+    def finish(name, folder, figs):
         for f in blocks.BLOCK_FILES[name]:
             if not os.path.isfile(os.path.join(folder, f)):
                 raise BenchError(f"block bench {name} wrote no {f}")
@@ -100,17 +106,44 @@ def block_simulations(work, control_lines=None, progress=None):
             progress.add(done=1)
         return name, folder, figs
 
+    def one(name):
+        folder = os.path.join(work, "blocks", name)
+        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
+        text = f"* lane block simulation: {name}\n{pre}{body}"
+        return finish(name, folder, run_ngspice(folder, text, blocks.BLOCK_FIGURES[name]))
+
+    def after(name, needed):
+        got = {}
+        for f in needed:
+            n, folder, figs = f.result()
+            got[n] = (folder, figs)
+        figures = {}
+        for _, figs in got.values():
+            figures.update(figs)
+        figures.update(track_delay(got["th"][0]))
+        folders = {n: folder for n, (folder, _) in got.items()}
+        folder = os.path.join(work, "blocks", name)
+        return finish(name, folder, written[name](folder, figures, folders, pre, float(env("SIGNOFF_VDD"))))
+
+    plain = [n for n in blocks.BLOCK_BENCHES if n not in blocks.DECK_INPUTS]
     with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
-        results = list(pool.map(one, blocks.BLOCK_BENCHES))
+        futures = {n: pool.submit(one, n) for n in plain}
+        for name, needs in blocks.DECK_INPUTS.items():
+            futures[name] = pool.submit(after, name, [futures[n] for n in needs])
+        results = [futures[n].result() for n in blocks.BLOCK_BENCHES]
     figures, folders = {}, {}
     for name, folder, figs in results:
         figures.update(figs)
         folders[name] = folder
-    # the track-and-hold's tracking delay, from the th bench's track-mode transfer (the sampling instant's
-    # definition, model/blocks.py's bench_clock_fall_s)
-    f, h = blocks.read_ac(os.path.join(folders["th"], blocks.AC_FILES["th"]))
-    figures["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
+    figures.update(track_delay(folders["th"]))
     return figures, folders
+
+
+def track_delay(th_folder):
+    """{'th_track_delay_ps': the track-and-hold's tracking delay}, from the th bench's track-mode transfer in
+    its folder (the sampling instant's definition, model/blocks.py's bench_clock_fall_s)."""
+    f, h = blocks.read_ac(os.path.join(th_folder, blocks.AC_FILES["th"]))
+    return {"th_track_delay_ps": blocks.track_delay_s(f, h) * 1e12}
 
 
 def gather_inputs(work, folders):
@@ -234,7 +267,9 @@ def start(work, control_lines=None, who="lane"):
     phases = Phases(work)
     progress = Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, who=who)
     figures, folders = block_simulations(work, control_lines, progress)
-    phases.spice("blocks", "blocks")
+    phases.spice("blocks", *[os.path.join("blocks", n) for n in blocks.BLOCK_BENCHES if n not in blocks.DECK_INPUTS])
+    for name in blocks.DECK_INPUTS:
+        phases.spice(name, os.path.join("blocks", name))
     inputs = gather_inputs(work, folders)
     with open(os.path.join(work, "block_figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)

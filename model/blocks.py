@@ -31,7 +31,10 @@ N_SPANS = lanespec.N_SPANS        # the ladder bench's span codes 0..3 (the CTRL
 
 # The block benches that the model and the lane bench run at a corner, the figures that each must print
 # and the data files that each must write: the one list of them (benches/corner.py runs what it names).
-BLOCK_BENCHES = ("ctle", "th", "clk", "ladder", "comparator")
+BLOCK_BENCHES = ("ctle", "th", "clk", "ladder", "comparator", "afe_th")
+# The block benches whose decks Python writes (benches/<name>.py) from the results of others, and the benches
+# each reads: they run once those have (benches/corner.py).
+DECK_INPUTS = {"afe_th": ("ctle", "th", "clk")}
 AFE_TH_FILE = "afe_th_held.txt"    # the afe_th bench's held samples (benches/afe_th.py; model/held.py fits them)
 BLOCK_FIGURES = {
     "ctle": ["boost_long_db", "boost_short_db", "out_cm_v", "term_vcm_v"],
@@ -39,9 +42,10 @@ BLOCK_FIGURES = {
     "clk": ["clk_delay_fall_ps"],
     "ladder": [f"span{c}_t{t}_v" for c in range(N_SPANS) for t in range(1, 8)],
     "comparator": ["cmp_decision_ps", "cmp_q_ps", "cmp_trim_step_mv"] + offsets.trim_figure_names(),
+    "afe_th": ["afe_th_done"],
 }
 BLOCK_FILES = {"ctle": list(AC_FILES.values())[:2], "th": [AC_FILES["th"]], "clk": [], "ladder": [],
-               "comparator": []}
+               "comparator": [], "afe_th": [AFE_TH_FILE]}
 
 
 TRACK_DELAY_BAND_HZ = (1e7, 1e9)   # the band whose mean group delay is the track-and-hold's tracking delay

@@ -83,11 +83,50 @@ def test_the_block_simulations_count_each_block_bench(tmp_path, monkeypatch):
             open(os.path.join(folder, f), "w").close()
         return {}
 
+    seen = {}
+
+    def afe_th_run(folder, figures, folders, pre, vdd):
+        seen.update(figures=dict(figures), folders=dict(folders), vdd=vdd)
+        os.makedirs(folder, exist_ok=True)
+        open(os.path.join(folder, blocks.AFE_TH_FILE), "w").close()
+        return {"afe_th_done": 1.0}
+
+    from benches import afe_th
+
     monkeypatch.setattr(corner, "run_ngspice", run)
+    monkeypatch.setattr(afe_th, "run", afe_th_run)
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     monkeypatch.setattr(corner.blocks, "read_ac", lambda path: (None, None))
     monkeypatch.setattr(corner.blocks, "track_delay_s", lambda f, h: 1e-12)
     lines, write = recorder()
     p = corner.Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, write=write)
-    corner.block_simulations(str(tmp_path / "work"), progress=p)
+    figures, folders = corner.block_simulations(str(tmp_path / "work"), progress=p)
     n = len(blocks.BLOCK_BENCHES)
-    assert n == 5 and lines == [f"lane: blocks: {k} of 5 done" for k in range(n + 1)]
+    assert n == 6 and lines == [f"lane: blocks: {k} of 6 done" for k in range(n + 1)]
+    # the afe_th bench runs after the benches it reads, with their folders and the tracking delay
+    assert sorted(seen["folders"]) == ["clk", "ctle", "th"] and seen["figures"]["th_track_delay_ps"] == 1.0
+    assert seen["vdd"] == 0.7 and figures["afe_th_done"] == 1.0 and set(folders) == set(blocks.BLOCK_BENCHES)
+
+
+def test_a_bench_that_writes_no_file_fails_the_block_simulations(tmp_path, monkeypatch):
+    for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        (tmp_path / k).write_text("* x\n")
+        monkeypatch.setenv(k, str(tmp_path / k))
+
+    def run(folder, text, expect):
+        os.makedirs(folder, exist_ok=True)
+        for f in blocks.BLOCK_FILES[os.path.basename(folder)]:
+            open(os.path.join(folder, f), "w").close()
+        return {}
+
+    from benches import afe_th
+
+    monkeypatch.setattr(corner, "run_ngspice", run)
+    monkeypatch.setattr(afe_th, "run", lambda folder, *a: os.makedirs(folder, exist_ok=True) or {})
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(corner.blocks, "read_ac", lambda path: (None, None))
+    monkeypatch.setattr(corner.blocks, "track_delay_s", lambda f, h: 1e-12)
+    with pytest.raises(corner.BenchError, match="afe_th wrote no"):
+        corner.block_simulations(str(tmp_path / "work"))
+    with pytest.raises(corner.BenchError, match="control lines"):
+        corner.block_simulations(str(tmp_path / "work2"), control_lines={"afe_th": ["op"]})
