@@ -8,11 +8,12 @@ bench's (run_ngspice, benchlib/spice.py's rules judge the log), the block simula
 side (block_simulations: model/blocks.py's BLOCK_BENCHES, each a plain deck with the corner's header and
 cells) and the model's inputs gathered from them (gather_inputs), start (both of those, with the figures
 written to block_figures.json), the CPU seconds of each phase (Phases), the progress of each phase as it goes
-(Progress: its counts done, e.g. "blocks: 3 of 5 done"), and the printed figures (print_figures, print_cpu).
+(Progress: its counts done, e.g. "blocks: 3 of 6 done"), and the printed figures (print_figures, print_cpu).
 Progress goes to stderr (say), never in the `name = number` form; signoff writes it to the run folder's
 command.log as the bench runs (`make lane` follows that file).
 """
 import json
+import math
 import os
 import resource
 import shutil
@@ -159,11 +160,13 @@ def gather_inputs(work, folders):
 CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
 
 
-def clock_sources(t_fall0, vdd, tstop=None):
+def clock_sources(t_fall0, vdd, tstop=None, t_start=None):
     """Four bench phases: 2 GHz, 50 % duty, CLK_EDGE edges, a spice.CLK_RSRC source each (the lane's and the
     afe_th bench's); phase s's 50 % falling crossing at t_fall0 + s*UI (mod 500 ps), so slice s samples
     symbols n = s mod 4. Node ck<s> is phase s behind its source resistance. `tstop` is not used (the phases
-    run for the whole transient).
+    run for the whole transient). `t_start` (s, or None: from t = 0, the lane's): every phase stays high until
+    its first falling 50 % crossing at or after t_start (on the same grid, whole periods later), then runs as
+    without it.
 
     Every phase starts high (PULSE from vdd to 0: first edge a fall at its td), so at t = 0, where ngspice
     solves the operating point, every track-and-hold tracks and every comparator is strobed. With every
@@ -178,6 +181,8 @@ def clock_sources(t_fall0, vdd, tstop=None):
     for s in range(4):
         fall50 = t_fall0 + s * ui
         td = (fall50 - CLK_EDGE / 2) % period
+        if t_start is not None and td + CLK_EDGE / 2 < t_start - 1e-15:     # its 50 % crossing before t_start
+            td += math.ceil((t_start - 1e-15 - td - CLK_EDGE / 2) / period) * period
         lines.append(f"Vck{s} cks{s} 0 PULSE({vdd} 0 {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
         lines.append(f"Rck{s} cks{s} ck{s} {spice.CLK_RSRC}")
     return "\n".join(lines)
@@ -261,8 +266,9 @@ class Phases:
 
 def start(work, control_lines=None, who="lane"):
     """The benches' first step: the block simulations at this corner (block_simulations, `control_lines` as
-    there, their progress said as "blocks: <n> of 5 done" led by `who`), their CPU seconds as the phase
-    "blocks", the model's inputs (gather_inputs) and the figures in work/block_figures.json. Returns (figures,
+    there, their progress said as "blocks: <n> of 6 done" led by `who`), their CPU seconds as the phase
+    "blocks" (the plain decks) and a phase each for a bench whose deck Python writes (afe_th), the model's inputs
+    (gather_inputs) and the figures in work/block_figures.json. Returns (figures,
     inputs, phases)."""
     phases = Phases(work)
     progress = Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, who=who)

@@ -130,3 +130,29 @@ def test_a_bench_that_writes_no_file_fails_the_block_simulations(tmp_path, monke
         corner.block_simulations(str(tmp_path / "work"))
     with pytest.raises(corner.BenchError, match="control lines"):
         corner.block_simulations(str(tmp_path / "work2"), control_lines={"afe_th": ["op"]})
+
+
+def test_the_bench_phases_start_where_asked():
+    """clock_sources: phase s falls at t_fall0 + s UI (mod 500 ps); with t_start each phase stays high until its
+    first fall at or after t_start, on the same grid; without it the lane's phases, from t = 0."""
+    def falls(text):
+        out = []
+        for ln in text.splitlines():
+            if ln.startswith("Vck"):
+                v = [float(x) for x in re.search(r"PULSE\(([^)]*)\)", ln).group(1).split()]
+                out.append(v[2] + v[3] / 2)
+        return out
+
+    ui, per = 125e-12, 500e-12
+    t_fall0 = 3.7e-9
+    lane = falls(corner.clock_sources(t_fall0, 0.7))
+    late = falls(corner.clock_sources(t_fall0, 0.7, t_start=t_fall0 - 2 * per))
+    for s in range(4):
+        assert lane[s] == pytest.approx((t_fall0 + s * ui) % per, abs=1e-15)
+        assert lane[s] < per
+        assert late[s] == pytest.approx(t_fall0 - 2 * per + s * ui, abs=1e-15)
+    # a start between two falls of a phase takes the later one; a start before t = 0 changes nothing
+    mid = falls(corner.clock_sources(t_fall0, 0.7, t_start=t_fall0 - 2 * per + 1.5 * ui))
+    assert mid[0] == pytest.approx(t_fall0 - per, abs=1e-15) and mid[1] == pytest.approx(t_fall0 - per + ui, abs=1e-15)
+    assert mid[2] == pytest.approx(t_fall0 - 2 * per + 2 * ui, abs=1e-15)
+    assert falls(corner.clock_sources(t_fall0, 0.7, t_start=-1e-9)) == lane
