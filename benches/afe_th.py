@@ -11,46 +11,64 @@ slice's follower offsets with them).
 
 Deck (`deck`):
   - the bench transmitter (benches/txgen.py: 0.8 Vppd, 15 ps edges, 50 ohm and 150 fF a leg, 10 nF AC
-    coupling), the long channel (channels/chan_long.sp) and rx_afe in the long setting, with rx_lane's wires on
-    the CTLE outputs and the follower bias;
-  - four slices as adc_slice has them, without the flash: each a th_slice whose ck and ckb come from a clk_buf
-    on its bench phase, a second clk_buf on the phase 270 degrees later for its strobe (each bench phase's
-    source then feeds two buffers, as in rx_lane), adc_slice's wires on its clock, strobe and hold nets;
+    coupling), the long channel (channels/chan_long.sp) and rx_afe in the long setting (pad, termination, the
+    CTLE on the termination's taps, bias_gen: its ports are the lane's, the taps inside it), with rx_lane's
+    wires on the CTLE outputs and the follower bias;
+  - four slices as adc_slice has them, without the flash: each a th_slice (its 80-fin followers) whose ck and
+    ckb come from a clk_buf on its bench phase, a second clk_buf on the phase 270 degrees later for its strobe
+    (each bench phase's source then feeds two buffers, as in rx_lane), adc_slice's wires on its clock, strobe
+    and hold nets;
   - each slice's seven StrongARMs as far as they load its hold pair and its strobe (flash_front): each one's
     clock inverter (the strobe buffer's load), tail switch, four input devices and the two reset devices of
     its input pairs' drains, as circuits/strongarm.sp draws them, with its wires on those nets, comparator i
-    against taps t(i+1), t(7-i) of the real ref_ladder at the reset span code. They follow the strobe as the
-    whole comparator does: strobe low (from one UI before a sample to one UI after it) the tail switch is off
-    and the reset devices hold xa and xb at 0, which is the load while the slice samples; strobe high the tail
-    switch is on and the drains rise to the tail (the whole comparator's latch takes them to vdd too). The
-    latch, the output inverters and the trim varactors are left out: they touch neither the hold pair nor the
-    strobe but through these devices. An exploratory run of this deck with four whole adc_slices in place of
-    the slices (tt, nominal) is recorded in the header of model/held.py;
+    against taps t(i+1), t(7-i) of the real ref_ladder at the reset span code, as adc_slice connects them. They
+    follow the strobe as the whole comparator does: strobe low (from one UI before a sample to one UI after it)
+    the tail switch is off and the reset devices hold xa and xb at 0, which is the load while the slice
+    samples; strobe high the tail switch is on and the drains rise to the tail (the whole comparator's latch
+    takes them to vdd too). The latch, the output inverters and the trim varactors are left out: they touch
+    neither the hold pair nor the strobe but through these devices. An exploratory run of this deck at tt with
+    four whole adc_slices (every comparator and latch) in place of these slices (schematic, nominal devices,
+    before the tapped front end, not kept) held every fitted symbol within 0.015 mV of this deck's (0.006 mV
+    rms), for about 1.4 times the transient's CPU seconds;
   - the calibration pair idle (cal = 0) as the ctle bench holds it: bench sources at 0.50 V through 15 kOhm with
     1 pF, and rx_lane's wires on it.
 Clocks: benches/corner.py's clock_sources, the lane's: four 2 GHz phases, 20 ps edges, through 100 ohm each,
 every phase high at t = 0 (the operating point tracks), placed by model/blocks.py's bench_clock_fall_s so that
 slice n mod 4 holds the linear model's sample of symbol n at PHASE after the symbol's launch (the lane deck's
 placement): PHASE is the peak of the linear model's hold-node pulse in the long setting on the long channel
-(sampling_phase_s: the model's start phase, phase code 0, from the ctle and th benches' ac files).
+(sampling_phase_s: the model's start phase, phase code 0, from the ctle and th benches' ac files). Unlike the
+lane's, the phases stay high (every slice tracking, every comparator strobed) until CLOCK_LEAD_PERIODS clock
+periods (1 ns) before the first sample's fall, and run from there (clock_sources' t_start): the first sample
+comes PHASE (about 3.5 ns) after the first launch, and the clocked front end's time points before it cost
+about a quarter of the run. An exploratory run at tt (schematic, 70 symbols, the 2.5 ps step) held every fitted
+symbol within 0.08 mV (0.03 mV rms) of the same deck with the phases running from t = 0, in 6019 time points
+against 8119 (198 against 243 CPU s on the shared machine).
 Record: N_SETTLE + N_FIT + N_TAIL symbols of PRBS7 (lanespec.PRBS_SEED_LANE, the lane's), the first launched at
-T0; the N_FIT in the middle are the fit's (27 a slice); the settling symbols give each slice its first sample
-(the model's linear values of the record start from zeros before it, as the bench's transmitter does, so no
-longer settling is needed for them), and the tail sends the last fitted symbol's pre-cursor. Counted by
-symbols: the transient stops 1.5 UI after the last symbol's sample (its strobe is one UI after it). The count
-is set by the CPU budget (about 300 CPU s a corner): the front end's 600-odd unit transistors cost about
-16 CPU s a ns of transient at tt on the shared machine, and the first 3.75 ns pass before the first symbol
-reaches the pads.
-Simulation control: the lane's (.options klu method=trap, its step ceiling and output step, the saved vectors
-only), and the operating point straight to source stepping (OP_STEPPING).
+T0; the N_FIT in the middle are the fit's; the settling symbols give each slice its first sample (the model's
+linear values of the record start from zeros before it, as the bench's transmitter does, so no longer settling
+is needed for them), and the tail sends the last fitted symbol's pre-cursor. Counted by symbols: the transient
+stops 1.5 UI after the last symbol's sample (its strobe is one UI after it). The count is set by the CPU
+budget (about 150 CPU s a corner, on the lane's critical path in the model's and the lane's block step) and by
+the fit: N_FIT = 48, 12 a slice (model/held.py's MIN_SAMPLES), the fewest of this record at which every slice
+holds every level. On a run of 108 fitted symbols at tt (the model bench, schematic, the lane's clocks and
+step) the fit of its first 48 chose the same terms as the fit of all 108 (the odd cubic and the delay, one set
+for the four slices, no even terms: P 0.24 and 0.25 against 0.40 and 0.77) with g1 1.0135 against 1.0148,
+g3 -1.16 against -1.17 /V^2, the delay -3.5 against -3.7 ps and an rms residual of 1.97 against 1.85 mV; the
+model's flash eye from either within 0.2 mV at phase codes -4, -3 and -1.
+Simulation control: the lane's (.options klu method=trap, its output step, the saved vectors only) but for the
+step ceiling, TMAX = 2.75 ps against the lane's 2.5 ps: on the exploratory 70-symbol run at tt the held values
+moved by at most 0.29 mV (0.15 mV rms) from the 2.5 ps run's, in 5519 time points against 6019; at 3 ps by up
+to 0.59 mV and at 4 ps by up to 1.77 mV, beyond the fit's 0.5 mV (model/held.py's KEEP_TOL_V). The operating
+point goes straight to source stepping (OP_STEPPING).
 Read (`held_samples`): each slice's held differential v(hp) - v(hn) at each of its strobe instants, the 50 %
 rising crossing of its strobe buffer's output after the sample (the comparators decide from there: the held
 value they see), for every symbol of the record, written to afe_th_held.txt (AFE_TH_FILE, generated by this
 bench; columns: symbol n, its level index, its slice, held V, 1 where the model fits it).
 Figures: afe_th_done (the deck's), afe_th_phase_ps (PHASE), afe_th_symbols, afe_th_fitted,
 afe_th_strobe_after_ps (the strobe instants' mean delay after the samples) and afe_th_strobe_spread_ps (their
-largest less their smallest), afe_th_hold_cm_v (the held common mode's mean at the strobes). The CPU seconds
-are benches/corner.py's (cpu_s_afe_th). Every step that fails raises BenchError.
+largest less their smallest), afe_th_hold_cm_v (the held common mode's mean at the strobes). Its CPU seconds
+are printed by the bench that runs it (benches/corner.py's phase afe_th: cpu_s_afe_th in the model and lane
+benches). Every step that fails raises BenchError.
 """
 import os
 
@@ -64,9 +82,11 @@ from model import blocks, frontend, lanespec, measure, prbs
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 UI = lanespec.UI
 N_SETTLE = 4                  # symbols before the fitted ones (each slice samples one first)
-N_FIT = 108                   # the fitted symbols: 27 a slice
+N_FIT = 48                    # the fitted symbols: 12 a slice (model/held.py's MIN_SAMPLES; see the module)
 N_TAIL = 2                    # after the fitted ones: the last one's pre-cursor (the model checks its reach)
 T0 = 200e-12                  # the first symbol's launch (the lane deck's)
+CLOCK_LEAD_PERIODS = 2        # the bench phases start this many clock periods before the first sample's
+TMAX = 2.75e-12               # the transient's step ceiling (the lane's 2.5 ps; see the module)
 SPAN = lanespec.SPAN_RESET    # the ladder's span code for the comparators' reference gates
 # The operating point goes to source stepping at once (no gmin stepping): on this deck gmin stepping fails at
 # every corner tried, and at the lane's 1000 iterations a step it took about 150 CPU s before source stepping
@@ -143,6 +163,7 @@ def deck(symbols, phase, figures, vdd, pre):
     t_stop = tstop(n, phase)
     t_sample0 = T0 + phase
     t_fall0 = blocks.bench_clock_fall_s(t_sample0, figures)
+    t_clocks = t_fall0 - CLOCK_LEAD_PERIODS * lanespec.N_SLICES * UI
     s0 = "vsup" if SPAN & 1 else "0"
     s1 = "vsup" if SPAN & 2 else "0"
     rows = []
@@ -160,7 +181,7 @@ def deck(symbols, phase, figures, vdd, pre):
 Vsup vsup 0 {{vdd}}
 {txgen.tx_netlist(list(prbs.symbol_levels(symbols)), ui=UI, t0=T0)}
 Xch txp txn padp padn chan_long
-{clock_sources(t_fall0, vdd)}
+{clock_sources(t_fall0, vdd, t_start=t_clocks)}
 Xafe padp padn cp cn vsup nbth vsup 0 rx_afe
 Cw_cp cp 0 {{cwire}}
 Cw_cn cn 0 {{cwire}}
@@ -183,7 +204,7 @@ Cw_calp calp 0 {{cwire}}
 Cw_caln caln 0 {{cwire}}
 {slices}
 .options klu method=trap {spice.OP_OPTIONS} {OP_STEPPING}
-.tran {spice.TSTEP:.3e} {t_stop:.6e} 0 {spice.TMAX:.3e}
+.tran {spice.TSTEP:.3e} {t_stop:.6e} 0 {TMAX:.3e}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -59,7 +59,8 @@ ODD = (1, 3)                          # the powers of x always fitted
 EVEN = (0, 2)                         # the powers fitted only where the data say so
 DELAY_SPAN_S = 40e-12                 # the delay scan: +-40 ps (+-20 phase codes) ...
 DELAY_STEP_S = 1e-12                  # ... in 1 ps steps, then refined
-MIN_SAMPLES = 16                      # a slice's samples at the least (four coefficients, four levels)
+MIN_SAMPLES = 12                      # a slice's samples at the least (four coefficients, four levels, and
+                                      # four more for the per-slice test's residual)
 P_KEEP = 0.01                         # a term's (or the per-slice sets') F test: kept below this P value ...
 KEEP_TOL_V = 0.5e-3                   # ... and only if it moves a held value by more than this (0.5 mV, half
                                       # the lane's 1 mV tolerance on a held sample)

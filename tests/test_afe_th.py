@@ -62,6 +62,12 @@ def test_the_deck_holds_the_lane_s_slices_and_places_its_clocks():
             rf"Vck{s} cks{s} 0 PULSE\(([^)]*)\)", text).group(1).split())
         assert (v1, v2) == (VDD, 0.0)
         assert (td + tr / 2 - (t_fall0 + s * UI)) % per == pytest.approx(0.0, abs=1e-15)
+        # every phase high (tracking, strobed) until its first fall at or after CLOCK_LEAD_PERIODS periods
+        # before the first sample's: the first sample's phase falls then, the others one to three UI later
+        t_clocks = t_fall0 - afe_th.CLOCK_LEAD_PERIODS * per
+        assert t_clocks - 1e-15 <= td + tr / 2 < t_clocks + per
+        assert td + tr / 2 == pytest.approx(t_clocks + s * UI, abs=1e-15)
+    assert re.search(r"\.tran 1\.000e-12 \S+ 0 2\.750e-12", text)                # the step ceiling, 2.75 ps
 
 
 def waves(n_symbols, t_sample0, strobe_after, held_of, dt=1e-12, cm=0.23):

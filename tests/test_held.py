@@ -98,7 +98,7 @@ def test_a_fit_that_cannot_be_made_fails(bad):
     x, lev, sl = record()
     y = poly(x, g3=-1.0)
     if bad == "few":
-        keep = np.arange(x.size) < 60                        # 15 samples a slice
+        keep = np.arange(x.size) < 44                        # 11 samples a slice
         x, y, sl, lev = x[keep], y[keep], sl[keep], lev[keep]
     elif bad == "level":
         keep = ~((sl == 3) & (lev == 0))                     # slice 3 never holds the lowest level
