@@ -10,8 +10,10 @@ Step 2 is the model bench's (benches/model_bench.py, `signoff sim signoff/idryx.
 shares step 1 with this one (benches/corner.py); both are listed here so that the steps keep their numbers.
 
 Steps, each of which stops the bench with a non-zero exit when it fails:
-  1. block simulations at this corner (model/blocks.py's BLOCK_BENCHES: ctle, th, clk, ladder, comparator),
-     each a plain bench deck with the corner's header and cells;
+  1. block simulations at this corner (model/blocks.py's BLOCK_BENCHES: ctle, th, clk, ladder, comparator,
+     each a plain bench deck with the corner's header and cells, and afe_th, written by benches/afe_th.py after
+     the ctle, th and clk benches: the front end and the four track-and-holds at the transmitter's full swing,
+     nominal devices, whose held samples the model's held response is fitted to, model/held.py);
   2. (model bench) the RTL trains itself from reset around the model's lane at this corner, long and short
      channels, with drawn comparator offsets (benches/backend.py), and the model's rows are taken at the
      RTL's settings: ser_long, ser_short, training_symbols and the settings found;
@@ -24,7 +26,8 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      curve predicts, each comparator's trim scale from it, a second probe at the codes predicted with those scales,
      the scales again. The model's comparators are fitted there and pass through the second probe's thresholds
      (model_comparators: offsets at the held node a span code, the trim scales, the slices' gains for the calibration
-     pair), and the RTL calibrates each comparator at its reference in the model (cal_ksel, the pair) and trains
+     pair; a voltage measured at the slice input enters the model's held node times the slice's measured gain, the
+     one convention of model/frontend.py), and the RTL calibrates each comparator at its reference in the model (cal_ksel, the pair) and trains
      itself around it: the span, taps, sampling phase and trims that the transistor lane uses, and the model's eyes at
      that phase. Where the RTL settles on a span code not yet measured, that span is measured and the RTL trained
      again;
@@ -95,7 +98,8 @@ model_eye_flash_mv, eye_height_error_pct, the settings used; the offset figures 
 worst_untrimmed_mv and worst_trimmed_mv (the largest |threshold - target| of the 28 at code 0 and at the RTL's
 trims, at the span in use), worst_trimmed_bound_mv (the largest |trimmed error| plus half of that threshold's final
 bracket: what the searches bound the trimmed errors to), trimmed_rms_mv, thr_<s>_<i>_mv and trimmed_<s>_<i>_mv
-(each comparator's error), the trim scales, each slice's gain, and the table offset_table.md in the run folder (docs/offsets.md is made from it by
+(each comparator's error), the trim scales, each slice's gain, the held response's figures (backend.held_figures:
+model/held.py's), and the table offset_table.md in the run folder (docs/offsets.md is made from it by
 docs/make_tables.py); search_resolution_<search>_mv and trimmed_checked (search_figures: each search's resolution, and
 how many thresholds at the trims the check measured); th_track_delay_ps and the clock's delay at each slice's ck pin
 as the lane loads it (clk_delay_lane_ps, against the clk bench's clk_delay_fall_ps); rtl_training_finished; each
@@ -889,6 +893,7 @@ def write_records(k, figures, inputs, curve, tr, thr_t, again, res_t):
                                      k.tag)
     for name, v in ctle_offsets(figures).items():
         figs[name] = f"{v:.3f}"
+    figs.update({name: f"{v:.6g}" for name, v in backend.held_figures(inputs, figures).items()})
     figs.update(references.search_figures(int(np.sum(again))))
     return figs
 

@@ -250,7 +250,10 @@ def trimmed_bound(err_t, res_t):
 def model_comparators(measured, figures, in_use):
     """The model's comparators from the spans measured ({span code: measure_span's dict}): offsets (N_SPANS span
     codes, 28; a span not measured takes the nearest measured span's offsets, the lower on a tie), and the
-    trim scales and pair gains measured at span code `in_use`."""
+    trim scales and pair gains measured at span code `in_use`. The model's one convention (model/frontend.py):
+    its comparators decide on the held value in held volts, the signal through the held response, so a voltage
+    measured at the slice input enters times the slice's own gain from its input to its held value, the gain g_s
+    that the slice decks measure (held_offsets, measured_theta, the pair gains)."""
     spans = sorted(measured)
     if in_use not in measured:
         raise BenchError(f"span code {in_use} was not measured")

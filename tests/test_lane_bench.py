@@ -891,6 +891,7 @@ def stub_lane(tmp_path, monkeypatch, lost_words=0, finished=True, spans=(3,)):
     monkeypatch.setattr(references, "measure_span", measure)
     monkeypatch.setattr(references, "model_comparators", lambda measured, figures, span: (np.zeros((4, 28)),
                                                                                            np.ones(28), np.ones(4)))
+    monkeypatch.setattr(lane.backend, "held_figures", lambda inputs, figures: {"held_fit_rms_mv": 5.25})
     monkeypatch.setattr(lane.backend, "lane_settings", train)
     def thresholds(work, tag, codes, span, centre, half, steps, run, **k):
         seen["seeds"].append((tag, run.seed))
@@ -1005,6 +1006,7 @@ def test_the_whole_lane_prints_its_pieces_the_model_at_the_measured_thresholds_a
     assert float(figs["ctle_offset_in_long_mv"]) == pytest.approx(0.5, abs=1e-3)
     assert float(figs["ctle_offset_short_mv"]) == pytest.approx(-1.0)
     assert figs["trims_wanted_outside"] == "0"
+    assert float(figs["held_fit_rms_mv"]) == pytest.approx(5.25)          # the model's held response
     # the pieces' CTLE headroom (pair 50 mV at Vds 100 mV, vdssat 50 mV; loop 80 mV), the least over the pieces
     assert (figs["ctle_pair_headroom_mv"], figs["ctle_pair_vds_min_mv"], figs["ctle_pair_vdsat_mv"],
             figs["ctle_loop_headroom_mv"]) == ("50.00", "100.00", "50.00", "80.00")
