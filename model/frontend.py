@@ -43,8 +43,9 @@ Comparators (model/offsets.py)
 Held response (model/held.py): where the block data hold the afe_th bench's samples (model/blocks.py's
 load_inputs fits them: fit_held), the hold node's tables of the long setting on the long channel, the case that
 the bench measures, are the held ones, slice s's held value f_s of the linear value d after the instant
-(compression, the hold's own gain and effects, the full swing's lag d); the short setting's, and the other
-channels', stay linear (not measured). The track-and-hold input's tables of that case take the same d (linear,
+(compression, the hold's own gain and effects, a lag d of the full swing where the data keep one) plus the
+cursor terms, where the large-signal pulse's neighbouring cursors differ from the small-signal one's; the
+short setting's, and the other channels', stay linear (not measured). The track-and-hold input's tables of that case take the same d (linear,
 not compressed): a lag at the full swing is the CTLE's as much as the hold's, and the input's eye is read where
 the held value's is. Each slice then has its own samples, so the pattern of a table is one of whole capture
 cycles: FrontEnd.pattern(levels) repeats a PRBS7 period to 508 symbols (entry m sampled by slice m mod 4), and
@@ -276,7 +277,7 @@ class FrontEnd:
                     if h.delay_s:
                         out = tuple(periodic_samples(a, p, tau + h.delay_s) for p in
                                     (self.p_hold[setting], self.dp_hold[setting], self.d2p_hold[setting]))
-                    out = h.tables(*out)
+                    out = h.tables(*out, levels=lev)
             elif node == "in":
                 h = self.held[setting]
                 t_in = tau if h is None else tau + h.delay_s
@@ -289,12 +290,26 @@ class FrontEnd:
         return self._tables[key]
 
 
+def record_neighbours(levels):
+    """(N, len(model.held.CURSORS)): each symbol's neighbours' symbol values s_(n-j) (-3, -1, 1, 3) in a record
+    of level indices, 0 beyond its ends (the bench's transmitter sits at the mid level before the record; past
+    its end fit_held's reach check keeps the fitted symbols away)."""
+    s = held_mod.symbol_values(levels)
+    n = np.arange(s.size)
+    cols = []
+    for j in held_mod.CURSORS:
+        k = n - j
+        cols.append(np.where((k >= 0) & (k < s.size), s[np.clip(k, 0, s.size - 1)], 0.0))
+    return np.stack(cols, axis=1)
+
+
 def fit_held(blk, samples, phase_s, s21=None):
     """The held response fitted to the afe_th bench's samples (model/held.py's fit): x_n, the linear model's
     hold-node value of each symbol of the bench's record at phase_s after its launch in the long setting on the
     long channel (the bench's; s21 stands in for the channel in tests), from the record's own symbols only
     (zero before the first: the bench's transmitter sits at the mid level before it), against the held values
-    of the rows fitted. blk: the ac responses (model/blocks.py's load_inputs); samples: blocks.read_held's.
+    of the rows fitted, with each fitted symbol's neighbours (record_neighbours) for the cursor terms. blk: the
+    ac responses (model/blocks.py's load_inputs); samples: blocks.read_held's.
     A fitted symbol whose pre-cursors reach past the record's end raises. Returns the Fit, with the figures
     held_outer_ratio (the fit's outer level spacing over the inner one, isolated levels) and the smallest eyes
     of the fitted samples, slice by slice, of the bench's held values, of the linear model's and of the fit's
@@ -322,12 +337,14 @@ def fit_held(blk, samples, phase_s, s21=None):
         return responses.sampled(lev, fe.p_hold[st], fe.dp_hold[st], fe.d2p_hold[st], phase_s + d)[fitted]
 
     y, sl = np.asarray(samples["held"])[fitted], np.asarray(samples["slice"])[fitted]
-    out = held_mod.fit_delayed(x_at, y, sl, lev[fitted])
+    z = record_neighbours(lev)[fitted]
+    out = held_mod.fit_delayed(x_at, y, sl, lev[fitted], z)
     d = out.response.delay_s
     x = x_at(d)
     main = float(np.interp(phase_s + d, np.arange(responses.NFFT) * responses.DT, fe.p_hold[st])) * responses.LEVEL_V
+    y_fit = out.response.value(x, sl) + out.response.cursor_terms(z)
     eye = {name: float(np.min(measure.slice_eye_heights(v, lev[fitted], sl))) * 1e3 for name, v in
-           (("bench", y), ("linear", x_at(0.0)), ("fit", out.response.value(x, sl)))}
+           (("bench", y), ("linear", x_at(0.0)), ("fit", y_fit))}
     out.extra = {"held_outer_ratio": out.outer_ratio(main), "held_eye_bench_mv": eye["bench"],
                  "held_eye_linear_mv": eye["linear"], "held_eye_fit_mv": eye["fit"], "held_phase_ps": phase_s * 1e12}
     return out

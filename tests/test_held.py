@@ -371,3 +371,125 @@ def test_the_delay_moves_the_model_s_tables(flat, monkeypatch):
         lin.tables("long", tau - 10e-12, lev, node="in")[0], rel=1e-12, abs=1e-18)
     assert link.span_at(fe.p_hold["long"], blk["thresholds"], tau, d)[1] == pytest.approx(
         3 * responses.LEVEL_V * np.interp(tau - 10e-12, np.arange(responses.NFFT) * responses.DT, fe.p_hold["long"]))
+
+
+# ------------------------------------------------------------------ the cursor terms
+
+def neighbours_of(lev):
+    """The symbol values s_(n-j) of each sample's neighbours j in held.CURSORS (0 beyond the record)."""
+    s = (2 * np.asarray(lev) - 3).astype(float)
+    n = np.arange(s.size)
+    cols = []
+    for j in held.CURSORS:
+        k = n - j
+        cols.append(np.where((k >= 0) & (k < s.size), s[np.clip(k, 0, s.size - 1)], 0.0))
+    return np.stack(cols, axis=1)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_the_cursor_terms_are_found_with_their_signs(sign):
+    x, lev, sl = record()
+    z = neighbours_of(lev)
+    c = sign * np.array([2.0e-3, -1.5e-3, 0.8e-3])                    # volts a unit of symbol
+    y = poly(x, g1=1.01, g3=-1.2) + z @ c
+    f = held.fit(x, y, sl, lev, neighbours=z)
+    assert f.with_cursors and not f.even and not f.per_slice and f.p_cursors < 1e-6
+    assert f.response.cursors == pytest.approx(c, rel=1e-6)          # not 2 c, not -c, not shifted by a symbol
+    assert f.response.coef[0] == pytest.approx([0.0, 1.01, 0.0, -1.2], rel=1e-6, abs=1e-9)
+    assert f.rms_residual_v < 1e-9
+    figs = f.figures()
+    assert figs["held_cursor_pre1_mv"] == pytest.approx(sign * 2.0, rel=1e-6)
+    assert figs["held_cursor_post1_mv"] == pytest.approx(sign * -1.5, rel=1e-6)
+    assert figs["held_cursor_post2_mv"] == pytest.approx(sign * 0.8, rel=1e-6)
+    assert figs["held_fit_cursor_terms"] == 1
+    # without the neighbours the same data leave them out (and the residual shows them)
+    g = held.fit(x, y, sl, lev)
+    assert not g.with_cursors and g.p_cursors == 1.0 and not np.any(g.response.cursors)
+    assert g.rms_residual_v > 1e-3
+
+
+def test_no_cursor_terms_where_the_data_do_not_say_so():
+    x, lev, sl = record()
+    z = neighbours_of(lev)
+    y = poly(x, g3=-1.0) + z @ np.array([2e-5, 0.0, -1e-5]) + np.random.default_rng(4).normal(0, 1e-4, x.size)
+    f = held.fit(x, y, sl, lev, neighbours=z)
+    assert not f.with_cursors and not np.any(f.response.cursors) and f.p_cursors < 1.0
+
+
+@pytest.mark.parametrize("bad", ["shape", "value", "nan"])
+def test_garbled_neighbours_fail(bad):
+    x, lev, sl = record()
+    z = neighbours_of(lev)
+    if bad == "shape":
+        z = z[:, :2]
+    elif bad == "value":
+        z[5, 1] = 2.0
+    else:
+        z[5, 1] = np.nan
+    with pytest.raises(ValueError):
+        held.fit(x, poly(x, g3=-1.0), sl, lev, neighbours=z)
+    with pytest.raises(ValueError):
+        held.HeldResponse(held.HeldResponse.identity().coef, cursors=[1e-3, np.nan, 0.0])
+    with pytest.raises(ValueError):
+        held.HeldResponse(held.HeldResponse.identity().coef, cursors=[1e-3, 0.0])
+
+
+def test_the_tables_add_the_cursor_terms_of_the_periodic_pattern():
+    lev = np.array([0, 3, 1, 2, 2, 0, 3, 1])
+    s = 2 * lev - 3
+    c = np.array([1e-3, -2e-3, 0.5e-3])
+    h = held.HeldResponse(held.HeldResponse.identity().coef, cursors=c)
+    mu, slope, curv = np.linspace(-0.2, 0.2, 8), np.full(8, 1e9), np.full(8, 1e19)
+    got = h.tables(mu, slope, curv, levels=lev)
+    # entry m: s_(m+1) c_pre1 + s_(m-1) c_post1 + s_(m-2) c_post2, the pattern periodic
+    want = np.array([mu[m] + c[0] * s[(m + 1) % 8] + c[1] * s[(m - 1) % 8] + c[2] * s[(m - 2) % 8] for m in range(8)])
+    assert got[0] == pytest.approx(want, rel=1e-12, abs=1e-15)
+    assert np.array_equal(got[1], slope) and np.array_equal(got[2], curv)      # no slope of their own
+    with pytest.raises(ValueError):
+        h.tables(mu, slope, curv)                                                # the levels are needed
+    assert not h.is_identity() and held.HeldResponse.identity().is_identity()
+
+
+def test_the_cursor_terms_in_the_model_s_tables_and_the_fit_from_the_bench_s_samples(flat, tmp_path):
+    folder, fig = flat
+    blk = blocks.load_inputs(folder, fig)
+    lin = frontend.FrontEnd(blk, "long", FLAT)
+    c = np.array([3e-3, -1e-3, 0.0])
+    fe = frontend.FrontEnd(dict(blk, held=held.HeldResponse(held.HeldResponse.identity().coef, cursors=c)),
+                           "long", FLAT)
+    lev = fe.pattern(prbs7_symbols(127, 0x7F))
+    tau = fe.peak_s["long"]
+    s = 2 * lev - 3
+    m = np.arange(lev.size)
+    want = lin.tables("long", tau, lev)[0] + c[0] * s[(m + 1) % lev.size] + c[1] * s[(m - 1) % lev.size]
+    assert fe.tables("long", tau, lev)[0] == pytest.approx(want, rel=1e-12, abs=1e-15)
+    # the fit finds them from the bench's samples (fit_held: the record's own neighbours, zero before it)
+    phase = lin.peak_s["long"]
+    lv = np.asarray(prbs7_symbols(137, 0x7F))
+    x = responses.sampled(lv, lin.p_hold["long"], lin.dp_hold["long"], lin.d2p_hold["long"], phase)
+    zz = neighbours_of(lv)
+    path = os.path.join(str(tmp_path), blocks.AFE_TH_FILE)
+    write_samples(path, lambda k: 0.98 * x[k] - 0.4 * x[k] ** 3 + zz[k] @ np.array([1.5e-3, 0.7e-3, -0.6e-3]))
+    f = frontend.fit_held(blk, blocks.read_held(path), phase, s21=FLAT)
+    assert f.with_cursors and f.response.cursors == pytest.approx([1.5e-3, 0.7e-3, -0.6e-3], rel=1e-5)
+    assert f.response.coef[2] == pytest.approx([0.0, 0.98, 0.0, -0.4], rel=1e-5, abs=1e-9)
+    assert f.extra["held_eye_fit_mv"] == pytest.approx(f.extra["held_eye_bench_mv"], rel=1e-6)
+
+
+@pytest.mark.parametrize("small", [1, 3])
+def test_the_bench_s_smallest_slice_eye_is_picked_in_either_order(flat, tmp_path, small):
+    folder, fig = flat
+    blk = blocks.load_inputs(folder, fig)
+    lin = frontend.FrontEnd(blk, "long", FLAT)
+    phase = lin.peak_s["long"]
+    lv = np.asarray(prbs7_symbols(137, 0x7F))
+    x = responses.sampled(lv, lin.p_hold["long"], lin.dp_hold["long"], lin.d2p_hold["long"], phase)
+    path = os.path.join(str(tmp_path), blocks.AFE_TH_FILE)
+    write_samples(path, lambda k: (0.95 if k % 4 == small else 1.0) * x[k])
+    f = frontend.fit_held(blk, blocks.read_held(path), phase, s21=FLAT)
+    fitted = np.arange(8, 135)
+    from model import measure
+    eyes = measure.slice_eye_heights(np.where(fitted % 4 == small, 0.95, 1.0) * x[fitted], lv[fitted], fitted % 4)
+    assert int(np.argmin(eyes)) == small
+    assert f.extra["held_eye_bench_mv"] == pytest.approx(eyes[small] * 1e3, rel=1e-9)
+    assert f.extra["held_eye_bench_mv"] < 0.97 * f.extra["held_eye_linear_mv"]
