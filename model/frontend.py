@@ -45,11 +45,11 @@ load_inputs fits them: fit_held), the hold node's tables of the long setting on 
 the bench measures, are the held ones, slice s's held value f_s of the linear value d after the instant
 (compression, the hold's own gain and effects, a lag d of the full swing where the data keep one) plus the
 cursor terms, where the large-signal pulse's neighbouring cursors differ from the small-signal one's; the
-short setting's, and the other channels', stay linear (not measured). The track-and-hold input's tables of that case take the same d (linear,
-not compressed): a lag at the full swing is the CTLE's as much as the hold's, and the input's eye is read where
-the held value's is. Each slice then has its own samples, so the pattern of a table is one of whole capture
-cycles: FrontEnd.pattern(levels) repeats a PRBS7 period to 508 symbols (entry m sampled by slice m mod 4), and
-every user of the tables takes its levels from it.
+short setting's, and the other channels', stay linear (not measured). The track-and-hold input's tables of
+that case take the same d (linear, not compressed): a lag at the full swing is the CTLE's as much as the
+hold's, and the input's eye is read where the held value's is. Each slice then has its own samples, so the
+pattern of a table is one of whole capture cycles: FrontEnd.pattern(levels) repeats a PRBS7 period to 508
+symbols (entry m sampled by slice m mod 4), and every user of the tables takes its levels from it.
 One convention for the comparators' input: the slice's held value, in held volts. The signal is the linear
 hold-node value through the held response, which is fitted to the transistor slices' own held values (their
 compression, the hold's gain over the track mode's |H_th(0)| and its delay); the ladder's thresholds and the
@@ -341,12 +341,14 @@ def fit_held(blk, samples, phase_s, s21=None):
     out = held_mod.fit_delayed(x_at, y, sl, lev[fitted], z)
     d = out.response.delay_s
     x = x_at(d)
-    main = float(np.interp(phase_s + d, np.arange(responses.NFFT) * responses.DT, fe.p_hold[st])) * responses.LEVEL_V
+    t_main = np.arange(responses.NFFT) * responses.DT
+    main = float(np.interp(phase_s + d, t_main, fe.p_hold[st])) * responses.LEVEL_V
     y_fit = out.response.value(x, sl) + out.response.cursor_terms(z)
     eye = {name: float(np.min(measure.slice_eye_heights(v, lev[fitted], sl))) * 1e3 for name, v in
            (("bench", y), ("linear", x_at(0.0)), ("fit", y_fit))}
     out.extra = {"held_outer_ratio": out.outer_ratio(main), "held_eye_bench_mv": eye["bench"],
-                 "held_eye_linear_mv": eye["linear"], "held_eye_fit_mv": eye["fit"], "held_phase_ps": phase_s * 1e12}
+                 "held_eye_linear_mv": eye["linear"], "held_eye_fit_mv": eye["fit"],
+                 "held_phase_ps": phase_s * 1e12}
     return out
 
 

@@ -153,6 +153,7 @@ def test_the_bench_phases_start_where_asked():
         assert late[s] == pytest.approx(t_fall0 - 2 * per + s * ui, abs=1e-15)
     # a start between two falls of a phase takes the later one; a start before t = 0 changes nothing
     mid = falls(corner.clock_sources(t_fall0, 0.7, t_start=t_fall0 - 2 * per + 1.5 * ui))
-    assert mid[0] == pytest.approx(t_fall0 - per, abs=1e-15) and mid[1] == pytest.approx(t_fall0 - per + ui, abs=1e-15)
+    assert mid[0] == pytest.approx(t_fall0 - per, abs=1e-15)
+    assert mid[1] == pytest.approx(t_fall0 - per + ui, abs=1e-15)
     assert mid[2] == pytest.approx(t_fall0 - 2 * per + 2 * ui, abs=1e-15)
     assert falls(corner.clock_sources(t_fall0, 0.7, t_start=-1e-9)) == lane

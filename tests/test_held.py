@@ -442,7 +442,8 @@ def test_the_tables_add_the_cursor_terms_of_the_periodic_pattern():
     mu, slope, curv = np.linspace(-0.2, 0.2, 8), np.full(8, 1e9), np.full(8, 1e19)
     got = h.tables(mu, slope, curv, levels=lev)
     # entry m: s_(m+1) c_pre1 + s_(m-1) c_post1 + s_(m-2) c_post2, the pattern periodic
-    want = np.array([mu[m] + c[0] * s[(m + 1) % 8] + c[1] * s[(m - 1) % 8] + c[2] * s[(m - 2) % 8] for m in range(8)])
+    want = np.array([mu[m] + c[0] * s[(m + 1) % 8] + c[1] * s[(m - 1) % 8] + c[2] * s[(m - 2) % 8]
+                     for m in range(8)])
     assert got[0] == pytest.approx(want, rel=1e-12, abs=1e-15)
     assert np.array_equal(got[1], slope) and np.array_equal(got[2], curv)      # no slope of their own
     with pytest.raises(ValueError):
