@@ -228,13 +228,13 @@ Every part that the specification names is built. Open, none of them a row of th
   flash against every comparator, and the model does not carry it. The loop that holds the CTLE's current
   has an offset of its own: under the lane's draws its supply spreads by about 3 % (seeds 7001 to 7008, tt,
   the ctle cell's header).
-- The model is linear where the flash decides: a small-signal pulse from the ctle bench's ac with tracking
-  track-and-hold loads, the held value taken as the tracked value at the instant, one signal for the four
-  slices, the span chosen on the linear main cursor. With the front end now linear it agrees with the lane's
-  flash (its eye within a few % of the smallest slice's at every corner, the sign-off run); a held response
-  fitted from a large-signal block bench of the front end and track-and-holds, so that what compression and
-  hold effects remain enter the model, is not built. The measured thresholds still enter times each slice's
-  measured gain while the model's signal takes |H_th(0)| (about 1 % apart).
+- The model's held response (model/held.py, fitted at every corner to the afe_th block bench) covers the long
+  setting on the long channel only: the short setting and the other channels stay linear (not measured), and
+  there the measured thresholds still enter times each slice's measured gain while the model's signal takes
+  |H_th(0)| (about 1 % apart); the held response is fitted to nominal devices. The results table's figures
+  come from the sign-off run at b3f0080, made with the linear model; the model bench with the held response
+  puts its flash eye within 3.0 / 5.8 / 1.5 % of that run's smallest slice at tt / ss / ff (the design-failure
+  note "Model: linear where the front end compresses the outer levels and lags at the full swing").
 - The lane's start from power-up: the front end's common-mode loop charges the channel's coupling on the
   termination's centre tap for about a millisecond, against the training's 12.5 us; every lane run starts from
   its converged operating point (the design-failure note "CTLE: from power-up the front end takes about a

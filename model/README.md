@@ -12,7 +12,8 @@ error ratio from it is an estimate that assumes the noise and jitter it prints.
 | `timing.py` | the Mueller-Muller detector and loop in the RTL's integers (its own docstring) |
 | `blocks.py` | readers of the block benches' files and figures; the one list of the block benches the model needs |
 | `responses.py` | the signal path's responses (TX, channel, measured ac responses with their extensions), the pulse response by inverse FFT and its derivatives, cursors, a record's samples with noise and jitter; the first cut's eye, phase rule, span choice and flash (its own docstring) |
-| `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables, the 28 comparators; `LaneModel`, the lane of the co-simulation |
+| `frontend.py` | the front end: pulse responses of both CTLE settings, the hold node's noise, periodic sample tables (through the held response where there is one), the 28 comparators; `fit_held`, the held response's fit to the afe_th bench; `LaneModel`, the lane of the co-simulation |
+| `held.py` | the held response: each slice's held value at its strobe as a memoryless cubic of the linear model's value, with a delay, saturated beyond its turning points; its least-squares fit and the tests that choose its terms (its own docstring) |
 | `offsets.py` | the comparators' drawn offsets, the trim curve from the comparator bench, the model's calibration, the comparator noise |
 | `calibration.py` | the logic's offset calibration at each comparator's reference (rtl/idryx_offset_cal.sv) in Python, bit-exact with the RTL: its search, the nearer code, the ends, its words and the calibration step's time-out |
 | `regmap.py` | the register map of the register block (rtl/idryx_regs.sv), its one source: addresses, names, access, fields with bit ranges and reset values, each field's port signal; `addr`, `field`, `word` and `decode` for its users; docs/logic.md's register table is generated from it (`make regmap`) |
@@ -43,6 +44,58 @@ Signal (`responses.py`, `frontend.py`):
   mu_m = sum_j a_{(m-j) mod 127} p(tau + j UI), slope_m and curv_m the same with p' and p''.
   A sample: r_n = mu + delta slope + delta^2/2 curv + w, delta ~ N(0, (jitter_ui UI)^2), w ~ N(0, sigma_hold^2),
   both independent from symbol to symbol. Levels a = (-3, -1, 1, 3) * 0.8/3 V of EMF (1.6 Vppd).
+
+Held response (`held.py`, `frontend.py`). What the flash sees is each slice's held value at its strobe, which
+the transistor front end makes at the full PAM4 swing: the outer levels a little compressed, the hold's own
+gain, pedestal and feedthrough, and a large-signal pulse whose neighbouring cursors are not quite the
+small-signal one's. The model takes it as a cubic of the linear model's value d after the instant, plus
+cursor terms in the neighbouring symbols:
+
+    y = f_s(x(tau + d)) + sum_j c_j s_(n-j),   f_s(x) = o_s + g1_s x + g2_s x^2 + g3_s x^3,   j = -1, 1, 2
+
+(s_n = -3, -1, 1, 3 the symbols), fitted by least squares to the afe_th bench's held samples (`benches/afe_th.py`:
+the bench TX at its full swing, the long channel, rx_afe and the four track-and-holds in transistors with the
+flash's input stages as their load, nominal devices, 48 fitted symbols of PRBS7 sampled at the model's start
+phase, each slice's held value at its strobe) against the linear model's values and the symbols of the same
+record (zero before it). The odd terms g1, g3 always; the delay d, the cursor terms c_j (one set for the four
+slices: the CTLE is theirs in common), the even terms o, g2 and one set of f a slice only where an F test (P
+below 0.01) and a change of more than 0.5 mV in a held value say so (d against the model with the cursor
+terms, so that a lag that they hold is not kept twice). Beyond its turning points the cubic is held at its
+extreme (it saturates, never falls). In the tables of the long setting on the long channel (the case the
+bench measures) mu' = f(mu) + sum_j c_j s_(m-j) over the periodic pattern, slope' = f'(mu) slope,
+curv' = f'(mu) curv + f''(mu) slope^2, with the linear tables taken at tau + d (and the track-and-hold
+input's, linear, at tau + d too, so that the input's eye is read where the held value's is); the pattern of a
+table is then one of whole capture cycles (508 symbols, entry m sampled by slice m mod 4: `FrontEnd.pattern`).
+The short setting and the other channels stay linear (not measured). The identity (g1 = 1, the rest 0) leaves
+the model as it was (`tests/test_held.py`). The model bench (and the lane bench, with its offset figures)
+prints the fit's coefficients a slice (`held_g1_slice<s>`, `held_g3_per_v2_slice<s>`, ...), the cursor terms
+(`held_cursor_pre1_mv`, `held_cursor_post1_mv`, `held_cursor_post2_mv`, a unit of symbol), d (`held_delay_ps`),
+its rms residual (`held_fit_rms_mv`; the linear model's, `held_linear_rms_mv`, and the odd fit's without d),
+the tests' P values, the outer level spacing over the inner one (`held_outer_ratio`) and the smallest eyes of
+the fitted samples slice by slice (the bench's held values, the linear model's and the fit's:
+`held_eye_bench_mv`, `held_eye_linear_mv`, `held_eye_fit_mv`).
+
+At 9b6a746 (`signoff sim signoff/idryx.toml model --corner tt|ss|ff`, schematic) the fit kept, at every corner,
+the odd cubic and the cursor terms, one set for the four slices, no delay and no even terms: g1 1.012 / 1.009
+/ 1.008 and g3 -1.14 / -1.36 / -0.88 /V^2 at tt / ss / ff (the outer spacing 0.91 / 0.89 / 0.95 of the inner),
+the cursor terms (pre-cursor, first and second post-cursor) +0.38, +1.09, +0.15 / +0.50, +1.12, +0.56 /
++0.23, +0.46, 0.00 mV a unit of symbol, an rms residual of 0.91 / 0.93 / 0.48 mV against the linear model's
+11.5 / 15.1 / 5.3 mV. Read on the transistor lane's own symbols at its settings (the sign-off run at b3f0080,
+`signoff sim signoff/idryx.toml lane --corner C`, schematic, its held values at each strobe; an exploratory
+reading of its run folders, not kept), the held response leaves 1.1 / 1.3 / 0.7 mV rms from the lane's held
+values after a gain and offset a slice (the lane's mismatch), against the linear model's 4.4 / 5.3 / 2.1 mV;
+the cubic with the delay, without the cursor terms, left 1.5 / 2.5 / 0.8 mV, and at ss the RTL's training
+around it then locked two phase codes earlier (the design-failure note "Model: linear where the front end
+compresses the outer levels and lags at the full swing").
+
+The convention for the comparators' input: the slice's held value in held volts. The signal is the held
+response's (fitted to the slices' own held values, so it carries the hold's gain over the track mode's
+|H_th(0)|); the ladder's thresholds and the comparators' offsets are at the hold node already; a voltage
+measured at the slice input (the lane bench's thresholds, the calibration pair) enters times the
+track-and-hold's own gain to its held value: each slice's measured g_s where the lane bench's slice decks
+measure it, |H_th(0)| by default (the model bench's calibration pair). Not the held response's g1: fitted over
+the full swing it carries what compression there is. Where the model has no held response (the short setting,
+the other channels, the committed block data) the signal is the linear one, |H_th(0)| from the slice input.
 
 Noise at the hold node (`frontend.py`). A sampler aliases all the noise within its bandwidth, so the
 whole band counts:
@@ -125,6 +178,7 @@ model with the DFE's own decisions.
 |---|---|
 | H_afe (long, short) | `afe_ac_long.txt`, `afe_ac_short.txt` from the CTLE bench, EMF with 50 ohm a leg to the CTLE output |
 | H_th | `th_ac.txt` from the track-and-hold bench, track mode |
+| held response (long setting, long channel) | `afe_th_held.txt` and `afe_th_phase_ps` from the afe_th bench (`benches/afe_th.py`), fitted by `frontend.fit_held`; without the file (the committed `tests/cases/blocks_tt/`) the model is linear |
 | S21 | `channels.rlgc.ladder_s21` on the channel's fit (`load_fit(name)["fit"]`), zero above 100 GHz |
 | thresholds | the ladder bench's taps `span{0..3}_t{1..7}_v` |
 | trim curve | the comparator bench's `cmp_thr_code_L_mv` at 15 of its 64 codes (all 64 searched side by side, bisection of 10 steps over ±200 mV, a 0.39 mV final interval) |
@@ -140,7 +194,9 @@ model with the DFE's own decisions.
 - Trims: the model's calibration, the code nearest to cancelling each offset through the trim curve (the
   logic's offset calibration replaces it in co-simulation).
 - Start phase: the peak of the hold node's pulse response (phase_code 0, `start_phase_s`).
-- Span: the code whose outermost threshold is nearest to the outer PAM4 level at the flash, at the phase in hand.
+- Span: the code whose outermost threshold is nearest to the outer PAM4 level at the flash, at the phase in hand:
+  the held level (an isolated outer symbol's linear value through the held response, the four slices' mean
+  half swing), where the model has a held response.
 - Phase: the Mueller-Muller lock with the reset taps (main 64, others 0), as the logic's phase step runs it,
   2000 words from phase_code 0; the locked code is the mean of the second half. The span at the lock, and
   the lock again (at most three passes) until the span at the lock is the one it ran with. The lock reads
@@ -262,7 +318,11 @@ jitter's curvature term sets the tail: the first, linearised estimate gave 1.8e-
 ## Not modelled yet
 
 Reflections between the channel and the pad (the channel is taken as matched at both ends); the AC coupling
-capacitors; the track-and-hold's aperture averaging, droop, hold-mode feedthrough and its own noise; the
+capacitors; the front end's large-signal memory beyond the held response's cubic, delay and three cursor
+terms (the fit's rms residual is what is left), and the held response of the short setting and of the other
+channels (they stay linear) and of devices with mismatch (the bench's are nominal); the held response's slope
+applied to the noise (the linear model's noise is added after it); the track-and-hold's aperture averaging,
+droop and its own noise beyond what the held response holds; the
 comparators' kickback and metastability, the change of an offset with the reference level, and, in the
 model bench, measured (rather than drawn) offsets (the lane bench measures the transistor lane's and gives
 them to the model); the interleaving mismatch of the four slices (gain, offset, timing) in

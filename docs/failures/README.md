@@ -15,7 +15,7 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
-In all, counted from the tables below: 57 notes, 42 fixed, 7 superseded, 3 listed misses, 5 open. (The front
+In all, counted from the tables below: 58 notes, 43 fixed, 7 superseded, 3 listed misses, 5 open. (The front
 page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
 same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
 "Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
@@ -140,4 +140,10 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | [sampler-switch-doubled-wires.md](sampler-switch-doubled-wires.md) | th_slice: the 16-fin sampling switch kept 7.0 GHz at ss with doubled wire loads | th_slice | fixed: 24 fins and 10 fF, 8.9 GHz at ss at 0.3 fF; the th bench prints both wire loads | 7.0 GHz at ss at 0.3 fF; wider switches and a smaller hold capacitor explored |
 | [front-end-headroom-margins.md](front-end-headroom-margins.md) | The front end with headroom: the margins that it cost | lane, model, ctle, th_slice | open: every row met, margins recorded | the eyes at the flash 62.7 / 35.0 / 73.4 mV (90.1 / 82.7 / 79.8 before), `offset_trimmed` 10.90 mV at tt, `eye_agreement` 16.32 % at ss, the model's SER estimates 3.9e-9 to 3.5e-14 on the long channel |
 | [ctle-coupling-start.md](ctle-coupling-start.md) | CTLE: from power-up the front end takes about a millisecond to reach the operating point that every lane run starts from | ctle, rx_term, training sequencer | open: a start-up wait and a precharge proposed, not built | from a 100 ns vdd ramp the centre tap comes within 1 / 0.1 mV of its operating point in 0.61 / 0.80 ms at tt and 0.83 / 1.12 ms at ss (the training is 12.5 µs): the loop charges the channel's 2 × 10 nF of coupling, slewing, then with τ = 84 / 125 µs; an exploratory precharge cut it to 0.29 / 0.57 ms at ss |
-| [front-end-outer-level-compression.md](front-end-outer-level-compression.md) | The front end compressed the outer PAM4 levels | rx_term, ctle, th_slice, bias_gen, ref_ladder, lane, model | fixed for the long channel: RLM fitted 0.90 or more at every corner, the flash's smallest slice eye 80 mV or more; the plain means' 0.745 at ss (slice 2), the mid channels' long setting, the model's held response and the margins that moved the wrong way open | the CTLE's weak-inversion pair undegenerated across the band compressed the outer levels (RLM 0.68 at ss at the T/H input); the gates on the termination's taps with 160 ohm loads, 200-fin MOS capacitors and the sources 33 mV lower, 80-fin followers, the ladder re-centred; `eye_agreement` at ss 23.3 % at the sampling instant on the way, now read at the tracking delay before it |
+| [front-end-outer-level-compression.md](front-end-outer-level-compression.md) | The front end compressed the outer PAM4 levels | rx_term, ctle, th_slice, bias_gen, ref_ladder, lane, model | fixed for the long channel: RLM fitted 0.90 or more at every corner, the flash's smallest slice eye 80 mV or more; the plain means' 0.745 at ss (slice 2), the mid channels' long setting and the margins that moved the wrong way open (the model's held response since built: "Model: linear where the front end compresses the outer levels and lags at the full swing") | the CTLE's weak-inversion pair undegenerated across the band compressed the outer levels (RLM 0.68 at ss at the T/H input); the gates on the termination's taps with 160 ohm loads, 200-fin MOS capacitors and the sources 33 mV lower, 80-fin followers, the ladder re-centred; `eye_agreement` at ss 23.3 % at the sampling instant on the way, now read at the tracking delay before it |
+
+## Model (added after the index above was labelled)
+
+| Note | Title | Block or area | Status | What it records |
+|---|---|---|---|---|
+| [model-held-compression.md](model-held-compression.md) | Model: linear where the front end compresses the outer levels and lags at the full swing | link model, afe_th bench, span step | fixed: the held response with its cursor terms; the model bench's flash eye within 3.0 / 5.8 / 1.5 % of the lane's smallest slice at tt / ss / ff; the short setting's held response and the lane bench with it open | on the old front end the fitted compression put the span step on code 2 (`ser_long` 4.9e-2 at ss); on the tapped front end a memoryless cubic with a delay closed the model's eye to 72.0 / 69.9 / 77.7 mV and moved the lock (the large-signal pulse's neighbouring cursors), cursor terms brought it to 78.4 / 77.8 / 79.2 mV with `ser_long` below the linear model's |

@@ -4,8 +4,10 @@
 neighbours' ISI taken out 0.90 or more at the track-and-hold input and of every held slice, the flash's smallest
 slice eye 80 mV or more, the model's flash eye within 2.1 % of it). Open: the RLM of the plain level means of one
 slice at ss (0.745, below the 0.85 aimed at; the count's ISI noise, below), the less lossy channels in the long
-setting (mid6: 0.73 from the means, 0.87 fitted; the page "The mid channels"), the model's large-signal response
-(no held response fitted from a block bench), and the margins that moved the wrong way (in bold in the lane's table).
+setting (mid6: 0.73 from the means, 0.87 fitted; the page "The mid channels"), and the margins that moved the
+wrong way (in bold in the lane's table). The model's large-signal response, open here before, is now the held
+response fitted from a block bench (the design-failure note "Model: linear where the front end compresses the
+outer levels and lags at the full swing").
 
 **What was seen.** In the sign-off run at f395bd2 the flash's smallest slice eye was 73.3 / 47.5 / 86.3 mV at
 tt / ss / ff against the linear model's 86.6 / 85.2 / 90.5 mV; the level separation mismatch ratio (RLM, PAM4's:
