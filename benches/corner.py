@@ -8,11 +8,12 @@ bench's (run_ngspice, benchlib/spice.py's rules judge the log), the block simula
 side (block_simulations: model/blocks.py's BLOCK_BENCHES, each a plain deck with the corner's header and
 cells) and the model's inputs gathered from them (gather_inputs), start (both of those, with the figures
 written to block_figures.json), the CPU seconds of each phase (Phases), the progress of each phase as it goes
-(Progress: its counts done, e.g. "blocks: 3 of 5 done"), and the printed figures (print_figures, print_cpu).
+(Progress: its counts done, e.g. "blocks: 3 of 6 done"), and the printed figures (print_figures, print_cpu).
 Progress goes to stderr (say), never in the `name = number` form; signoff writes it to the run folder's
 command.log as the bench runs (`make lane` follows that file).
 """
 import json
+import math
 import os
 import resource
 import shutil
@@ -24,7 +25,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
 from benchlib import netlist, spice  # noqa: E402
-from model import blocks  # noqa: E402
+from model import blocks, lanespec  # noqa: E402
 
 
 class BenchError(RuntimeError):
@@ -82,17 +83,23 @@ def with_control_lines(body, lines):
 
 
 def block_simulations(work, control_lines=None, progress=None):
-    """Runs the block benches side by side; returns their figures and the folder of each. `control_lines`:
-    {bench name: lines put first in its .control} (the lane bench's mismatch for the ctle bench); `progress`
+    """Runs the block benches side by side; returns their figures and the folder of each. The plain decks
+    (benches/<name>.sp) all start at once; a bench whose deck Python writes (model/blocks.py's DECK_INPUTS:
+    afe_th, benches/afe_th.py) starts once the benches it reads have run. `control_lines`: {bench name: lines
+    put first in its .control} (the lane bench's mismatch for the ctle bench; a plain deck only); `progress`
     (a Progress with the count `done`, or None): each block bench adds one when it has run."""
+    from benches import afe_th
+
     pre = header_and_cells()
     control_lines = control_lines or {}
+    written = {"afe_th": afe_th.run}
+    unknown = set(control_lines) - (set(blocks.BLOCK_BENCHES) - set(blocks.DECK_INPUTS))
+    if unknown:
+        raise BenchError(f"control lines for {sorted(unknown)}: only a plain deck takes them")
+    if set(blocks.DECK_INPUTS) != set(written):
+        raise BenchError("every bench that Python writes needs its runner here")
 
-    def one(name):
-        folder = os.path.join(work, "blocks", name)
-        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
-        text = f"* lane block simulation: {name}\n{pre}{body}"
-        figs = run_ngspice(folder, text, blocks.BLOCK_FIGURES[name])
+    def finish(name, folder, figs):
         for f in blocks.BLOCK_FILES[name]:
             if not os.path.isfile(os.path.join(folder, f)):
                 raise BenchError(f"block bench {name} wrote no {f}")
@@ -100,17 +107,44 @@ def block_simulations(work, control_lines=None, progress=None):
             progress.add(done=1)
         return name, folder, figs
 
+    def one(name):
+        folder = os.path.join(work, "blocks", name)
+        body = with_control_lines(deck_body(os.path.join(ROOT, "benches", name + ".sp")), control_lines.get(name))
+        text = f"* lane block simulation: {name}\n{pre}{body}"
+        return finish(name, folder, run_ngspice(folder, text, blocks.BLOCK_FIGURES[name]))
+
+    def after(name, needed):
+        got = {}
+        for f in needed:
+            n, folder, figs = f.result()
+            got[n] = (folder, figs)
+        figures = {}
+        for _, figs in got.values():
+            figures.update(figs)
+        figures.update(track_delay(got["th"][0]))
+        folders = {n: folder for n, (folder, _) in got.items()}
+        folder = os.path.join(work, "blocks", name)
+        return finish(name, folder, written[name](folder, figures, folders, pre, float(env("SIGNOFF_VDD"))))
+
+    plain = [n for n in blocks.BLOCK_BENCHES if n not in blocks.DECK_INPUTS]
     with ThreadPoolExecutor(max_workers=len(blocks.BLOCK_BENCHES)) as pool:
-        results = list(pool.map(one, blocks.BLOCK_BENCHES))
+        futures = {n: pool.submit(one, n) for n in plain}
+        for name, needs in blocks.DECK_INPUTS.items():
+            futures[name] = pool.submit(after, name, [futures[n] for n in needs])
+        results = [futures[n].result() for n in blocks.BLOCK_BENCHES]
     figures, folders = {}, {}
     for name, folder, figs in results:
         figures.update(figs)
         folders[name] = folder
-    # the track-and-hold's tracking delay, from the th bench's track-mode transfer (the sampling instant's
-    # definition, model/blocks.py's bench_clock_fall_s)
-    f, h = blocks.read_ac(os.path.join(folders["th"], blocks.AC_FILES["th"]))
-    figures["th_track_delay_ps"] = blocks.track_delay_s(f, h) * 1e12
+    figures.update(track_delay(folders["th"]))
     return figures, folders
+
+
+def track_delay(th_folder):
+    """{'th_track_delay_ps': the track-and-hold's tracking delay}, from the th bench's track-mode transfer in
+    its folder (the sampling instant's definition, model/blocks.py's bench_clock_fall_s)."""
+    f, h = blocks.read_ac(os.path.join(th_folder, blocks.AC_FILES["th"]))
+    return {"th_track_delay_ps": blocks.track_delay_s(f, h) * 1e12}
 
 
 def gather_inputs(work, folders):
@@ -121,6 +155,37 @@ def gather_inputs(work, folders):
         for f in files:
             shutil.copy(os.path.join(folders[name], f), os.path.join(inputs, f))
     return inputs
+
+
+CLK_EDGE = 20e-12             # bench clock edges, 0-100 %
+
+
+def clock_sources(t_fall0, vdd, tstop=None, t_start=None):
+    """Four bench phases: 2 GHz, 50 % duty, CLK_EDGE edges, a spice.CLK_RSRC source each (the lane's and the
+    afe_th bench's); phase s's 50 % falling crossing at t_fall0 + s*UI (mod 500 ps), so slice s samples
+    symbols n = s mod 4. Node ck<s> is phase s behind its source resistance. `tstop` is not used (the phases
+    run for the whole transient). `t_start` (s, or None: from t = 0, the lane's): every phase stays high until
+    its first falling 50 % crossing at or after t_start (on the same grid, whole periods later), then runs as
+    without it.
+
+    Every phase starts high (PULSE from vdd to 0: first edge a fall at its td), so at t = 0, where ngspice
+    solves the operating point, every track-and-hold tracks and every comparator is strobed. With every
+    phase low at t = 0 (the slices holding, the comparators in reset) the operating point found a singular
+    matrix at the trim varactors' internal nodes, gmin and source stepping failed and ngspice fell back to
+    a transient op whose state was not the circuit's (the design-failure note on the lane's operating
+    point, in docs/failures)."""
+    ui = lanespec.UI
+    period = 4 * ui
+    pw = period / 2 - CLK_EDGE          # the low part; 50 % crossings 250 ps apart
+    lines = []
+    for s in range(4):
+        fall50 = t_fall0 + s * ui
+        td = (fall50 - CLK_EDGE / 2) % period
+        if t_start is not None and td + CLK_EDGE / 2 < t_start - 1e-15:     # its 50 % crossing before t_start
+            td += math.ceil((t_start - 1e-15 - td - CLK_EDGE / 2) / period) * period
+        lines.append(f"Vck{s} cks{s} 0 PULSE({vdd} 0 {td:.6e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {pw:.6e} {period:.6e})")
+        lines.append(f"Rck{s} cks{s} ck{s} {spice.CLK_RSRC}")
+    return "\n".join(lines)
 
 
 class Progress:
@@ -201,13 +266,16 @@ class Phases:
 
 def start(work, control_lines=None, who="lane"):
     """The benches' first step: the block simulations at this corner (block_simulations, `control_lines` as
-    there, their progress said as "blocks: <n> of 5 done" led by `who`), their CPU seconds as the phase
-    "blocks", the model's inputs (gather_inputs) and the figures in work/block_figures.json. Returns (figures,
+    there, their progress said as "blocks: <n> of 6 done" led by `who`), their CPU seconds as the phase
+    "blocks" (the plain decks) and a phase each for a bench whose deck Python writes (afe_th), the model's inputs
+    (gather_inputs) and the figures in work/block_figures.json. Returns (figures,
     inputs, phases)."""
     phases = Phases(work)
     progress = Progress("blocks", {"done": len(blocks.BLOCK_BENCHES)}, who=who)
     figures, folders = block_simulations(work, control_lines, progress)
-    phases.spice("blocks", "blocks")
+    phases.spice("blocks", *[os.path.join("blocks", n) for n in blocks.BLOCK_BENCHES if n not in blocks.DECK_INPUTS])
+    for name in blocks.DECK_INPUTS:
+        phases.spice(name, os.path.join("blocks", name))
     inputs = gather_inputs(work, folders)
     with open(os.path.join(work, "block_figures.json"), "w") as fh:
         json.dump(figures, fh, indent=1, sort_keys=True)
