@@ -6,6 +6,52 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 7cb5a31 (2026-12-23): the model carries the front end's held response; the outer levels' remaining figures traced
+
+CI's sign-off run at 7cb5a31 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME, CI=true; a helper's exploratory transients ran on the machine beside it): **SIGNOFF PASS** with the
+release bars, 26 of 26 items in 2 544 s, the four planted faults caught in 410 s; `.ci/run` 3 137 s (52 minutes)
+on 8 cores, its own tests 1 316 passed and 6 listed misses (strict xfail); `signoff/pending` empty. The pages
+of `make docs` are from that run. Against the sign-off run at b3f0080 (the entry below), what moved:
+
+- The model's held response: a block bench of the front end and the track-and-holds at the full swing
+  (benches/afe_th.py: the bench transmitter's PAM4 PRBS7 at 0.8 Vppd, the long channel, rx_afe and the four
+  th_slices with their clock buffers as adc_slice has them, each hold pair and strobe loaded by the seven
+  StrongARMs' input stages and clock inverters, nominal devices, 48 fitted symbols), run in the model's, the
+  lane's and the power bench's block step after the ctle, th and clk benches; each slice's held value at its
+  strobe fitted (model/held.py) as a memoryless cubic of the linear model's hold-node value plus terms in the
+  neighbouring symbols (one before, two after), the even terms, a set a slice and a delay kept only where an F
+  test and a 0.5 mV change say so (none kept at any corner: one set for the four slices, no delay). On the long
+  channel in the long setting the model's tables carry it and the span step reads the held outer level; the
+  other channels and the short setting stay linear. Fit at tt / ss / ff: g1 1.012 / 1.009 / 1.008, g3 -1.14 /
+  -1.36 / -0.88 /V^2, rms residual 0.91 / 0.93 / 0.48 mV (the linear model's misfit about 9 to 11 mV). A voltage
+  measured at the slice input enters the model times the slice's measured track-and-hold gain, the one
+  convention for the thresholds and the signal. The design-failure note "Model: linear where the front end
+  compresses the outer levels and lags at the full swing" (two attempts: the memoryless cubic with a delay put
+  the model's flash eye 11 % and 15 % under the lane's at tt and ss; the neighbours' terms closed it).
+- The model's flash eye in the lane bench 76.4 / 82.1 / 78.4 mV against the lane's smallest slice 80.9 / 82.6 /
+  80.4 mV (-5.6 / -0.6 / -2.5 %; the linear model's 79.2 / 81.7 / 79.3 at b3f0080). The lane (the same circuits):
+  0 bit errors in 384 at every corner, its eyes, RLM, headroom and `eye_agreement` as at b3f0080 (2.47 / 15.95 /
+  2.40 %); the RTL's phase code -4 / -1 / -4 (-3 / -1 / -4); `offset_trimmed` 6.97 / 3.96 / **4.58** mV (6.97 /
+  3.96 / 5.08; f395bd2's 4.56 at ff: still 0.02 mV over it, half of the trim's step at an outer reference).
+- The model bench: `ser_long` 3.0e-12 / 1.6e-11 / 1.2e-11 (1.4e-11 / 2.2e-11 / 2.9e-11), `ser_short` unchanged
+  (8.1e-22 / 7.5e-32 / 1.0e-10), `training` unchanged (59 872 / 58 848 / 74 736 symbols), span codes unchanged,
+  the long channel's phase code -4 / -2 / -4 (-3 / -1 / -4), its flash eye 78.4 / 77.8 / 79.2 mV (74.9 / 81.1 /
+  77.8). CPU: afe_th 107 to 120 s a corner in each of the model, lane and power benches (the model bench 239 to
+  253 s against 153 to 157).
+- The outer levels' note gains: the lane at ss on 12 pieces (`IDRYX_LANE_PIECES=12 signoff sim
+  signoff/idryx.toml lane --corner ss` on a clean clone at d6e8ea9, the circuits of cb09b9b: 0 bit errors in 1 152;
+  RLM from the level means 0.855 at the track-and-hold input and 0.826 of the worst slice, fitted 0.925 and
+  0.908), and the level means' own bias over PRBS7: the linear model, with no compression, reads 0.888 to 0.915 at
+  ss from the level means (0.955 to 0.989 at tt and ff; fitted 0.996 to 0.999), so the plain figure at ss
+  (0.745 in the sign-off run) reads the pattern's residual ISI with the pair's compression (fitted 0.91), open;
+  at 0.4 Vppd the fitted figure at the track-and-hold input is 0.982 against 0.933 at 0.8 Vppd (exploratory).
+  The margins that moved the wrong way at cb09b9b traced there: `offset_trimmed` at ff is half of the trim's step
+  at k = -3 (about 10.6 mV a code there), and the SER estimates move with the logic's span and scan choices on the
+  levels as the front end now places them (re-read at other span and phase codes with the model's evaluate).
+- Energy, return loss, boost and `trim_monotonic` as at b3f0080 (the same circuits): `energy_long` 0.2049 pJ/b,
+  return loss 17.07 dB at ss, `trim_monotonic` -0.383 LSB at ff.
+
 ## cb09b9b (2026-12-23): the front end linear at full swing: the CTLE's gates on the termination's taps, the followers with room, the ladder on the held common mode
 
 CI's sign-off run at b3f0080 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
