@@ -9,7 +9,7 @@ references to itself. Each design failure met on the way, its cause, fix and sta
 ## 7cb5a31 (2026-12-23): the model carries the front end's held response; the outer levels' remaining figures traced
 
 CI's sign-off run at 7cb5a31 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
-empty HOME, CI=true; a helper's exploratory transients ran on the machine beside it): **SIGNOFF PASS** with the
+empty HOME, CI=true; exploratory transients of the front end's start ran on the machine beside it): **SIGNOFF PASS** with the
 release bars, 26 of 26 items in 2 544 s, the four planted faults caught in 410 s; `.ci/run` 3 137 s (52 minutes)
 on 8 cores, its own tests 1 316 passed and 6 listed misses (strict xfail); `signoff/pending` empty. The pages
 of `make docs` are from that run. Against the sign-off run at b3f0080 (the entry below), what moved:
