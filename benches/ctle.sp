@@ -13,7 +13,9 @@
 * (cal_ref's output: its largest tap resistance and two TGs, its decoupling) and the lane's wires on the pair
 * (rx_lane's Cw_calp, Cw_caln), so that the followers' off calibration TGs see the lane's far side; bench
 * parts, not a cal_ref instance, since the lane bench gives every instance of this deck the lane's draws.
-* Each CTLE has its own zero-volt sensor in its vdd lead.
+* Each CTLE has its own zero-volt sensor in its vdd lead. Each CTLE's precharge input pchg is tied to 0: the
+* front end in use, its precharge switches off, at the operating point that every lane run starts from (its
+* start from power-up is the record "The front end from power-up", `make startup`).
 *
 * ac from 10 MHz to 32 GHz, 50 points a decade; 10 MHz stands for dc (the CTLE is dc coupled and its zero
 * is near 1 GHz, so its gain at 10 MHz is its dc gain to well under 0.1 dB). Figures:
@@ -44,7 +46,7 @@ Ccn_l cn_l padn_l 10n
 Xpad_l padp_l padn_l vdd 0 rx_pad
 Xterm_l padp_l padn_l vcm_l vdd 0 tapp_l tapn_l rx_term
 Vdc_l vdd vdd_ctle_l 0
-Xctle_l tapp_l tapn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 vcm_l ctle
+Xctle_l tapp_l tapn_l outp_l outn_l vdd nb_ctle_l vdd_ctle_l 0 vcm_l 0 ctle
 Xbias_l nb_ctle_l nb_th_l vdd 0 bias_gen
 Xth0_l outp_l outn_l vdd 0 t0p_l t0n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
 Xth1_l outp_l outn_l vdd 0 t1p_l t1n_l 0 nb_th_l vdd 0 calp_l caln_l th_slice
@@ -82,7 +84,7 @@ Ccn_s cn_s padn_s 10n
 Xpad_s padp_s padn_s vdd 0 rx_pad
 Xterm_s padp_s padn_s vcm_s vdd 0 tapp_s tapn_s rx_term
 Vdc_s vdd vdd_ctle_s 0
-Xctle_s tapp_s tapn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 vcm_s ctle
+Xctle_s tapp_s tapn_s outp_s outn_s 0 nb_ctle_s vdd_ctle_s 0 vcm_s 0 ctle
 Xbias_s nb_ctle_s nb_th_s vdd 0 bias_gen
 Xth0_s outp_s outn_s vdd 0 t0p_s t0n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice
 Xth1_s outp_s outn_s vdd 0 t1p_s t1n_s 0 nb_th_s vdd 0 calp_s caln_s th_slice

@@ -41,7 +41,9 @@ Steps, each of which stops the bench with a non-zero exit when it fails:
      calibration pair's voltage at the slice input).
      Every bench clock starts high, so the transient starts from the lane's converged operating point; the
      termination's centre tap and the CTLE's output common mode at t = 0 must match the ctle block bench's within
-     OP_TOL_V (check_operating_point);
+     OP_TOL_V (check_operating_point). rx_lane's pchg (its last port, the CTLE's precharge at power-up) is tied
+     to 0: the lane in use, started from that operating point, not from power-up (the front end's start from
+     power-up is the record "The front end from power-up", `make startup`);
   5. the SR latches read at each slice's capture time, assembled in symbol order into one stream of
      capture cycles, and passed through the RTL's receive datapath in Icarus (benches/replay.py: capture,
      FFE, look-ahead DFE with the RTL's frozen taps, and the RTL's PRBS7 checker on the counted window's
@@ -301,9 +303,11 @@ Vsup vsup 0 {{vdd}}
 {txgen.tx_netlist(list(prbs.symbol_levels(symbols)), ui=UI, t0=T0)}
 Xch txp txn padp padn chan_{channel}
 {clock_sources(t_fall0, vdd, tstop)}
+* rx_lane in use: ksel0..ksel6 at 0 (the calibration pair idle) and pchg at 0 (the CTLE's precharge off); the
+* transient starts from the converged operating point (every clock high), not from power-up
 Xlane padp padn ck0 ck1 ck2 ck3 {setting} {s0} {s1} 0 0 {qs}
 + {trims}
-+ vsup 0 {' '.join(['0'] * 7)} rx_lane
++ vsup 0 {' '.join(['0'] * 7)} 0 rx_lane
 .options klu method=trap {OP_OPTIONS}
 .tran {TSTEP:.3e} {tstop:.6e} 0 {TMAX:.3e}
 .control

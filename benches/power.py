@@ -39,9 +39,9 @@ specification's energy row names the ladder, and cal_ref is the second reference
 its current in use too); clk (the eight local clock buffers, two a slice); bias (bias_gen); pad (rx_pad and
 rx_term, the termination's centre-tap divider). The static control inputs (the CTLE setting, the span code
 and the trim bits that are 1) stay on the bench's vsup, sensed too, as the group ctl: the register block's
-drive of the settings and of the trim varactors' nets. rx_lane's seven ksel inputs are held at 0, the lane in
-use (mission_ksel): a lane deck that ends its rx_lane instance at vdd vss gets them appended at 0, and one
-that gives them must give 0 on each.
+drive of the settings and of the trim varactors' nets. rx_lane's seven ksel inputs and its pchg (the CTLE's
+precharge at power-up) are held at 0, the lane in use (mission_ksel): a lane deck that ends its rx_lane instance
+at vdd vss gets them appended at 0, and one that gives them must give 0 on each.
 
 What the energy row sums (ROW_GROUPS): the specification's binding row names "the CTLE, track-and-holds,
 comparators, trim, ladder and local clock buffers": ctle + th + cmp + ladder + clk, and ctl (the charge into
@@ -105,7 +105,8 @@ SPLIT_SUFFIX = "_pw"
 # Expected leaf instances of each group in rx_lane (one CTLE, four track-and-holds, 28 + 28 comparators and
 # latches, one ladder and one cal_ref, eight clock buffers, one bias generator, a pad and a termination).
 EXPECTED_COUNT = {"ctle": 1, "th": 4, "cmp": 56, "ladder": 2, "clk": 8, "bias": 1, "pad": 2}
-KSEL = tuple(f"ksel{i}" for i in range(7))   # rx_lane's calibration-pair selects, its last ports
+KSEL = tuple(f"ksel{i}" for i in range(7))   # rx_lane's calibration-pair selects, after its vdd vss
+IN_USE = KSEL + ("pchg",)                     # rx_lane's last ports, each 0 in use: the selects, the precharge
 ABSTOL = 1e-10             # A: ngspice's current tolerance in this bench's decks (its default is 1e-12). A group's
                            # supply current is a solved unknown here, and the clock buffers' passes near zero
                            # between edges, where Newton's test on it is this absolute tolerance alone (the pad
@@ -301,13 +302,14 @@ def lane_ports(circuits=os.path.join(ROOT, "circuits")):
 
 @netlist.reraise_as(BenchError)
 def mission_ksel(text, ports):
-    """The lane deck with rx_lane's ksel inputs at 0 (the lane in use: the calibration pair idle). `ports`:
-    rx_lane's ports, whose last seven must be ksel0..ksel6. An Xlane with one node a port is kept, and each
-    of its ksel nodes must be 0; one with seven nodes fewer (ending at the lane's vdd vss) gets seven 0s
-    appended. Any other count, or a ksel node other than 0, raises."""
+    """The lane deck with rx_lane's ksel inputs and its pchg at 0 (the lane in use: the calibration pair idle,
+    the CTLE's precharge off). `ports`: rx_lane's ports, whose last eight must be ksel0..ksel6, pchg (IN_USE).
+    An Xlane with one node a port is kept, and each of those eight nodes must be 0; one with eight nodes fewer
+    (ending at the lane's vdd vss) gets eight 0s appended. Any other count, or one of them other than 0,
+    raises."""
     ports = [p.lower() for p in ports]
-    if tuple(ports[-len(KSEL):]) != KSEL:
-        raise BenchError(f"rx_lane's last ports are {ports[-len(KSEL):]}, not {list(KSEL)}")
+    if tuple(ports[-len(IN_USE):]) != IN_USE:
+        raise BenchError(f"rx_lane's last ports are {ports[-len(IN_USE):]}, not {list(IN_USE)}")
     lines = text.splitlines()
     at = xlane_cards(text)
     if len(at) != 1:
@@ -317,14 +319,14 @@ def mission_ksel(text, ports):
     if toks[-1].lower() != "rx_lane":
         raise BenchError(f"the lane deck's Xlane calls {toks[-1]}, not rx_lane")
     if len(nodes) == len(ports):
-        bad = [p for p, n in zip(ports[-len(KSEL):], nodes[-len(KSEL):]) if n != "0"]
+        bad = [p for p, n in zip(ports[-len(IN_USE):], nodes[-len(IN_USE):]) if n != "0"]
         if bad:
             raise BenchError(f"the lane deck drives {', '.join(bad)} other than 0: the power bench measures the "
-                             "lane in use, the calibration pair idle")
+                             "lane in use, the calibration pair idle and the precharge off")
         return text
-    if len(nodes) != len(ports) - len(KSEL):
+    if len(nodes) != len(ports) - len(IN_USE):
         raise BenchError(f"the lane deck's Xlane has {len(nodes)} nodes for rx_lane's {len(ports)} ports")
-    new = wrap(toks[:-1] + ["0"] * len(KSEL) + [toks[-1]]).splitlines()
+    new = wrap(toks[:-1] + ["0"] * len(IN_USE) + [toks[-1]]).splitlines()
     return "\n".join(lines[:at[0].first] + new + lines[at[0].last + 1:]) + ("\n" if text.endswith("\n") else "")
 
 

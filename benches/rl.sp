@@ -11,6 +11,7 @@
 * ac from 10 MHz to 4 GHz, 50 points a decade. Figures:
 *   min_return_loss_db  the worst (smallest) return loss from 10 MHz to 4 GHz, dB
 *   rl_4ghz_db          the return loss at 4 GHz, dB
+* The CTLE's precharge input pchg is tied to 0 (the front end in use, its precharge switches off).
 * signoff supplies the models, the corner's temperature and parameters (vdd, rscale, cscale, cwire) and the
 * cells rx_pad, rx_term, ctle, bias_gen.
 
@@ -28,7 +29,7 @@ Vin an padn 0
 * the cells
 Xpad padp padn vdd 0 rx_pad
 Xterm padp padn vcm vdd 0 tapp tapn rx_term
-Xctle tapp tapn outp outn vdd nb_ctle vdd 0 vcm ctle
+Xctle tapp tapn outp outn vdd nb_ctle vdd 0 vcm 0 ctle
 Xbias nb_ctle nb_th vdd 0 bias_gen
 * the wires that rx_afe and rx_lane give these blocks' nets (rx_afe's Cw_vcm and Cw_nb, rx_lane's Cw_cp and
 * Cw_cn on the CTLE outputs): one {cwire} each, so the bench's loads are the lane's at any wire load

@@ -25,6 +25,9 @@
 *        vdd vss
 *        ksel0 .. ksel6     one-hot: ksel(i) = 1 puts the calibration pair at comparator i's target
 *                           (k = i - 3) while calibrating; all 0 in use (extra ports, after the lane's own)
+*        pchg               the CTLE's precharge at power-up: vdd from power-up for the start-up sequence's
+*                           T1 (the datasheet, "Start-up"), 0 in use; driven by the chip's power-up
+*                           sequencing, not by the logic (extra port, after ksel6)
 * Every local net carries {cwire}.
 .subckt rx_lane padp padn ck0 ck1 ck2 ck3 long span0 span1 zero cal
 + q0_0 q0_1 q0_2 q0_3 q0_4 q0_5 q0_6
@@ -59,8 +62,8 @@
 + tr3_4_0 tr3_4_1 tr3_4_2 tr3_4_3 tr3_4_4 tr3_4_5
 + tr3_5_0 tr3_5_1 tr3_5_2 tr3_5_3 tr3_5_4 tr3_5_5
 + tr3_6_0 tr3_6_1 tr3_6_2 tr3_6_3 tr3_6_4 tr3_6_5
-+ vdd vss ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6
-Xafe padp padn cp cn long nbth vdd vss rx_afe
++ vdd vss ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 pchg
+Xafe padp padn cp cn long nbth vdd vss pchg rx_afe
 Xlad t1 t2 t3 t4 t5 t6 t7 span0 span1 zero vdd vss ref_ladder
 Xcal calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss cal_ref
 Xs0 cp cn ck0 ck3 t1 t2 t3 t4 t5 t6 t7 cal nbth

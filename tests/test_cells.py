@@ -29,7 +29,7 @@ LEAF_PORTS = {
     "cal_ref": "calp caln span0 span1 ksel0 ksel1 ksel2 ksel3 ksel4 ksel5 ksel6 vdd vss",
 }
 # Extra ports after the specification's, each block's header giving the reason.
-EXTRA_PORTS = {"th_slice": "calp caln", "ctle": "vcm", "rx_term": "tapp tapn"}
+EXTRA_PORTS = {"th_slice": "calp caln", "ctle": "vcm pchg", "rx_term": "tapp tapn"}
 PARENTS = ["rx_afe", "adc_slice", "rx_lane"]
 # Leaf blocks that are resistors and capacitors by design, with the reason; every other leaf must hold at
 # least one kit transistor (an empty or placeholder cell fails).
@@ -229,11 +229,11 @@ print c_junc_ff
 
 
 def test_the_calibration_pair_reaches_every_slice():
-    """rx_lane holds one cal_ref, Xcal, on the ladder's span bits and its own ksel0..6 (its last ports, after vdd
-    vss), and its pair reaches the four adc_slices, each passing it to its th_slice's calp caln."""
+    """rx_lane holds one cal_ref, Xcal, on the ladder's span bits and its own ksel0..6 (its ports after vdd vss,
+    before pchg), and its pair reaches the four adc_slices, each passing it to its th_slice's calp caln."""
     lane_ports, lane_body = parse_subckt(os.path.join(CIRCUITS, "rx_lane.sp"), "rx_lane")
     ksel = [f"ksel{i}" for i in range(7)]
-    assert lane_ports[-9:] == ["vdd", "vss"] + ksel
+    assert lane_ports[-10:] == ["vdd", "vss"] + ksel + ["pchg"]
     xs = [ln.split() for ln in lane_body if ln.split()[0].lower().startswith("x")]
     cal = [x for x in xs if x[-1] == "cal_ref"]
     assert len(cal) == 1 and cal[0][0] == "Xcal"
@@ -246,6 +246,32 @@ def test_the_calibration_pair_reaches_every_slice():
     assert slice_ports[-4:] == ["vdd", "vss", "calp", "caln"]
     th = [ln.split() for ln in slice_body if ln.split()[-1] == "th_slice"]
     assert len(th) == 1 and th[0][-3:-1] == ["calp", "caln"]
+
+
+def test_the_precharge_reaches_the_ctle_and_every_switch_of_it_is_off_at_pchg_0():
+    """pchg is the last port of rx_lane, rx_afe and ctle, passed down through Xafe and Xctle (after vcm); inside
+    the CTLE one inverter makes pchgb from pchg, and every transistor gated by either is an NMOS on pchg or a
+    PMOS on pchgb (off while pchg = 0); the precharge's divider reaches vdd and vss only through them."""
+    lane_ports, lane_body = parse_subckt(os.path.join(CIRCUITS, "rx_lane.sp"), "rx_lane")
+    afe_ports, afe_body = parse_subckt(os.path.join(CIRCUITS, "rx_afe.sp"), "rx_afe")
+    ctle_ports, ctle_body = parse_subckt(os.path.join(CIRCUITS, "ctle.sp"), "ctle")
+    assert lane_ports[-1] == afe_ports[-1] == ctle_ports[-1] == "pchg"
+    (xafe,) = [ln.split() for ln in lane_body if ln.split()[-1] == "rx_afe"]
+    assert xafe[-2] == "pchg"
+    (xctle,) = [ln.split() for ln in afe_body if ln.split()[-1] == "ctle"]
+    assert xctle[-3:-1] == ["vcm", "pchg"]
+    devs = [ln.split() for ln in ctle_body if ln.split()[0][0].upper() == "N"]
+    inv = [d for d in devs if d[1] == "pchgb"]
+    assert sorted((d[5][0], d[2], d[3]) for d in inv) == [("n", "pchg", "vss"), ("p", "pchg", "vdd")]
+    gated = [d for d in devs if d[2] in ("pchg", "pchgb") and d[1] != "pchgb"]
+    assert gated and all((d[5][0], d[2]) in (("n", "pchg"), ("p", "pchgb")) for d in gated)
+    # the divider's resistors end on vdd or vss and on a node that only the gated switches reach
+    rs = [ln.split() for ln in ctle_body if ln.split()[0] in ("RPU", "RPD")]
+    inner = {n for r in rs for n in r[1:3] if n not in ("vdd", "vss")}
+    assert len(rs) == 2 and inner == {"pa", "pc"}
+    for n in inner:
+        touching = [d for d in devs if n in d[1:4]]
+        assert touching and all(d in gated for d in touching)
 
 
 def test_the_track_and_hold_takes_the_pair_while_cal_is_1():

@@ -300,8 +300,9 @@ def test_lane_deck_names_no_net_like_a_parameter(monkeypatch):
         if line[:1] in ("X", "V", "R", "C"):
             nodes = set(line.split("(")[0].split()[1:])
             assert not nodes & params, f"a net named like a parameter in: {line[:60]}"
-    # the supplies, then the seven calibration-pair selects at 0 (the lane in use)
-    assert any(ln.startswith("Xlane") and ln.split()[-10:] == ["vsup", "0"] + ["0"] * 7 + ["rx_lane"]
+    # the supplies, then the seven calibration-pair selects and the precharge at 0 (the lane in use, started
+    # from its operating point)
+    assert any(ln.startswith("Xlane") and ln.split()[-11:] == ["vsup", "0"] + ["0"] * 7 + ["0", "rx_lane"]
                for ln in joined.splitlines())
 
 

@@ -153,10 +153,11 @@ def test_split_deck(tmp_path, netlist, lane_text):
     assert len(x) == 1
     toks = x[0].split()
     assert toks[-1] == "rx_lane_pw" and toks[-8:-1] == [power.net(g) for g in power.GROUP_NAMES]
-    assert toks[-15:-8] == ["0"] * 7                                  # ksel0..ksel6: the pair idle
-    assert toks[-17:-15] == ["vsup", "0"]                             # the lane's own vdd and vss ports
+    assert toks[-16:-9] == ["0"] * 7                                  # ksel0..ksel6: the pair idle
+    assert toks[-9] == "0"                                            # pchg: the precharge off
+    assert toks[-18:-16] == ["vsup", "0"]                             # the lane's own vdd and vss ports
     # the trim code 5 of the last comparator: bits 0 and 2 on vsup (the ctl group), as in the lane deck
-    assert toks[-23:-17] == ["vsup", "0", "vsup", "0", "0", "0"]
+    assert toks[-24:-18] == ["vsup", "0", "vsup", "0", "0", "0"]
     for g in power.GROUP_NAMES:
         assert f"Vpw_{g} pw_{g} 0 {{vdd}}" in deck
     save = [ln for ln in lines if ln.lower().startswith(".save")]
@@ -270,10 +271,11 @@ def xlane_nodes(text):
 
 
 def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypatch, netlist):
-    """A lane deck whose rx_lane instance ends at vdd vss gets ksel0..6 at 0; one that gives them at 0 is kept;
-    a select at vsup (the pair in use), a count of neither kind, or a port list without the selects raises."""
+    """A lane deck whose rx_lane instance ends at vdd vss gets ksel0..6 and pchg at 0; one that gives them at 0
+    is kept; a select or pchg at vsup (the pair in use, the precharge on), a count of neither kind, or a port list
+    without the selects and pchg raises."""
     ports = power.lane_ports()
-    assert ports[-7:] == [f"ksel{i}" for i in range(7)] and ports[-9:-7] == ["vdd", "vss"]
+    assert ports[-8:] == [f"ksel{i}" for i in range(7)] + ["pchg"] and ports[-10:-8] == ["vdd", "vss"]
     header = os.path.join(tmp_path, "header.spice")
     with open(header, "w") as fh:
         fh.write("* tt\n.param vdd=0.7\n")
@@ -282,12 +284,12 @@ def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypat
     model_out = {"phase_s": 3.5e-9, "span_code": 3, "trims": [0] * 28}
     text, _, _ = lane.lane_deck([0, 1, 2, 3] * 4, model_out, {"clk_delay_fall_ps": 10.0, "th_aperture_ps": 5.0, "th_track_delay_ps": 15.0}, 0.7)
     base = xlane_nodes(text)
-    if len(base) == len(ports) - 7:
+    if len(base) == len(ports) - 8:
         full = power.mission_ksel(text, ports)
-        assert xlane_nodes(full) == base + ["0"] * 7
+        assert xlane_nodes(full) == base + ["0"] * 8
     else:
         full = text
-    assert len(xlane_nodes(full)) == len(ports) and xlane_nodes(full)[-7:] == ["0"] * 7
+    assert len(xlane_nodes(full)) == len(ports) and xlane_nodes(full)[-8:] == ["0"] * 8
     assert power.mission_ksel(full, ports) == full                       # already complete: kept
     # everything but the instance is kept, line for line
     keep = lambda s: [ln for ln in reader.logical_lines(s) if not ln.lower().startswith("xlane ")]  # noqa: E731
@@ -295,7 +297,7 @@ def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypat
     lines = reader.logical_lines(full)
     k = [i for i, ln in enumerate(lines) if ln.lower().startswith("xlane ")][0]
     toks = lines[k].split()
-    for pos in (-8, -2):                                                 # ksel0 or ksel6 at vsup
+    for pos in (-9, -3, -2):                                             # ksel0, ksel6 or pchg at vsup
         bad = list(toks)
         bad[pos] = "vsup"
         with pytest.raises(power.BenchError):
@@ -304,7 +306,7 @@ def test_mission_ksel_appends_the_selects_at_0_or_keeps_them(tmp_path, monkeypat
     with pytest.raises(power.BenchError):
         power.mission_ksel("\n".join(lines[:k] + [" ".join(short)] + lines[k + 1:]), ports)
     with pytest.raises(power.BenchError):
-        power.mission_ksel(full, ports[:-7])                             # a lane without the selects
+        power.mission_ksel(full, ports[:-8])                             # a lane without the selects, pchg
     with pytest.raises(power.BenchError):
         power.mission_ksel(full.replace("rx_lane\n", "rx_other\n"), ports)
     with pytest.raises(power.BenchError):
