@@ -38,6 +38,13 @@
 #                  on the measured comparators, and where the RTL settles off the reset span (code 3) that span
 #                  measured too and the RTL trained again; then docs/reset_span.md, the two trainings' settings
 #                  compared, a row a corner and seed. Its output in build/reset_span.log; prints the CPU seconds
+#   make startup   the front end from power-up (records/startup.py): at tt, ss and ff side by side (signoff sim
+#                  records/startup.toml startup --corner tt,ss,ff --out build/startup: one ngspice run a corner,
+#                  benches/startup.sp with the corner's header and cells), two copies of the ctle bench's long half
+#                  from vdd = 0, one with the CTLE's precharge (pchg high for the deck's t_pchg) and one without,
+#                  2 ms each; then docs/startup.md and docs/startup.png (the page fails, and writes nothing, when a
+#                  corner's point is missing or garbled or the points come from two trees). Empties build/startup
+#                  first; its output in build/startup.log; about 10 CPU minutes a corner; not in CI
 #   make wires     every bench at every corner with all wire loads doubled (cwire = 0.3 fF) into build/wires
 #                  (the power bench at tt, its rows' corner, into build/wires-power), then docs/wire_loads.md's
 #                  tables against the sign-off run's folder build/signoff/idryx (run make signoff first)
@@ -86,7 +93,8 @@ SHELL := /bin/bash
 PY := .venv/bin/python
 export MPLBACKEND := Agg
 
-.PHONY: venv channels rtl logic model training lane lane-long short mid-channels seeds reset-span search-record wires flow
+.PHONY: venv channels rtl logic model training lane lane-long short mid-channels seeds reset-span startup search-record
+.PHONY: wires flow
 .PHONY: constraints study unit ci-time docs
 .PHONY: signoff release test pending regmap
 
@@ -202,6 +210,14 @@ seeds: venv
 reset-span: venv
 	mkdir -p build
 	$(PY) records/reset_span.py run 2>&1 | tee build/reset_span.log; test $${PIPESTATUS[0]} -eq 0
+
+# The three corners run side by side (one ngspice run each); the page's generator judges every point folder.
+startup: venv
+	rm -rf build/startup
+	mkdir -p build
+	signoff sim records/startup.toml startup --corner tt,ss,ff --out build/startup 2>&1 | tee build/startup.log; \
+	  test $${PIPESTATUS[0]} -eq 0
+	$(PY) records/startup.py page build/startup
 
 WIRE_BENCHES := rl ctle th clk ladder comparator model lane
 wires: venv

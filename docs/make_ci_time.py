@@ -414,6 +414,7 @@ NOT_IN_CI = (
     ("mid-channels", "docs/mid_channels.md: its four runs, each with its signoff command's wall time"),
     ("seeds", "docs/seeds.md: its runs' figures (no time recorded)"),
     ("reset-span", "docs/reset_span.md: its points' settings compared, with each point's CPU seconds"),
+    ("startup", "docs/startup.md: the front end from power-up at tt, ss and ff, with each point's CPU seconds"),
     ("study", "docs/study.md: the study, with its own CPU and wall seconds (the two model benches before it not "
               "counted)"),
     ("wires", "docs/wire_loads.md: its runs' figures (no time recorded)"),
