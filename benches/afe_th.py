@@ -188,7 +188,8 @@ Vsup vsup 0 {{vdd}}
 {txgen.tx_netlist(list(prbs.symbol_levels(symbols)), ui=UI, t0=T0)}
 Xch txp txn padp padn chan_long
 {clock_sources(t_fall0, vdd, t_start=t_clocks)}
-Xafe padp padn cp cn vsup nbth vsup 0 rx_afe
+* rx_afe's last port pchg (the CTLE's precharge at power-up) at 0: the front end in use, from its operating point
+Xafe padp padn cp cn vsup nbth vsup 0 0 rx_afe
 Cw_cp cp 0 {{cwire}}
 Cw_cn cn 0 {{cwire}}
 Cw_nbth nbth 0 {{cwire}}

@@ -51,7 +51,7 @@ def test_the_deck_holds_the_lane_s_slices_and_places_its_clocks():
     assert sum(" stb " in ln for ln in devices) == 14                                   # seven clock inverters
     assert all("asej={jn_area(" in ln for ln in devices)
     # the transmitter's full swing, the long channel, the long setting, the lane's simulation control
-    assert "0.8 Vppd" in text and "chan_long" in text and "Xafe padp padn cp cn vsup nbth vsup 0 rx_afe" in lines
+    assert "0.8 Vppd" in text and "chan_long" in text and "Xafe padp padn cp cn vsup nbth vsup 0 0 rx_afe" in lines
     assert re.search(r"\.options klu method=trap .*gminsteps=0", text)
     assert len(txgen.parse_pwl(text)["Vtxp"][2]) >= 2 * sym.size
     # the bench phases: phase s falls at bench_clock_fall_s(t_sample0) + s UI (mod 500 ps)
