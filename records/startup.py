@@ -25,11 +25,11 @@ over the precharge). Times are from t = 0, the start of vdd's ramp.
 runs the deck twice (in deck_pchg and deck_none; benchlib/spice.py's rules judge each log), writes startup.json
 (the point's record: the corner, the operating point, the stimulus, every settling time and the state at
 release, the precharge's own time, the CPU seconds) and prints its figures as `name = number` lines:
-t_<quantity>_<tolerance>_<run>_us (run pchg or none; a quantity still outside the band at the run's end prints
-no figure and its record holds null), at_release_<quantity>_<run>_mv (or _pct for the current) and
-precharged_<quantity>_us. `page` reads the three corners' points under FOLDER/spec/startup/ (every corner of
-CORNERS once, one tree: each point's provenance.json) and writes the page and its plot; its first lines name the
-command and the points' commit. A missing or garbled file (a column missing, a number that does not parse, time
+t_<quantity>_<tolerance>_<run>_us (tolerance coarse or fine, run pchg or none; a quantity still outside the band
+at the run's end prints no figure and its record holds null), at_release_<quantity>_<run>_mv (or _pct for the
+current) and precharged_<quantity>_us. `page` reads the three corners' points under FOLDER/spec/startup/ (every
+corner of CORNERS once, one tree: each point's provenance.json) and writes the page and its plot; its first lines
+name the command and the points' commit. A missing or garbled file (a column missing, a number that does not parse, time
 not increasing, a figure missing from the log), a deck whose stimulus is not the record's, points of two trees,
 or a corner missing fail: nothing is written and the script exits non-zero.
 """
@@ -79,8 +79,8 @@ QUANTITIES = (
     ("vb", "x_vb", "the outputs' bias vb", "v"),
     ("supply", "x_supply", "the CTLE's current from vdd", "i"),
 )
-# (name, voltage tolerance V, current tolerance relative)
-TOLERANCES = (("1mv", 1e-3, 1e-2), ("0p1mv", 1e-4, 1e-3))
+# (name, voltage tolerance V, current tolerance relative): coarse 1 mV or 1 %, fine 0.1 mV or 0.1 %
+TOLERANCES = (("coarse", 1e-3, 1e-2), ("fine", 1e-4, 1e-3))
 OP_FIGURES = ("op_vcm_v", "op_scm_v", "op_dcm_v", "op_ocm_v", "op_vb_v", "op_supply_ua")
 STIMULUS = ("t_pchg_s", "t_ramp_s", "t_stop_s", "t_max_s")
 
