@@ -159,6 +159,7 @@ The ports follow the specification's block list ("Idryx blocks and ports"); the 
 | `qS_I` (28) | out | thermometer bit I (0 = the lowest threshold) of slice S, an SR latch's `q` | `therm[7*S+I]` |
 | `trS_I_B` (168) | in | trim bit B (0 = LSB, 5 = sign) of comparator I of slice S, two's complement | `trim[6*c + B]`, c = 7*S+I |
 | `vdd`, `vss` | supply | | |
+| `pchg` | in | the CTLE's precharge at power-up (the last port): vdd for at least T1 from vdd's ramp, 0 in use (the datasheet's "Start-up") | none: the chip's power-up sequencing drives it, as it releases `rst_n` |
 
 The top's ports, widths and clock domains: `docs/logic.md`, section "Top `idryx_rx`: ports and clocks".
 
@@ -207,6 +208,7 @@ ci-time` or `make docs`).
 | `mid-channels` | the transistor lane at tt on the mid6 and mid8 channels (6 and 8 dB at 4 GHz), each in the long and the short setting (`IDRYX_LANE_CHANNEL`, `IDRYX_LANE_SETTING`), two runs at a time into `build/mid`; `docs/mid_channels.md` (not in CI) |
 | `seeds` | the 28 comparators at their references for nine mismatch seeds, then the lane at the worst; `docs/seeds.md` |
 | `reset-span` | at tt, ss and ff, seeds 7001 and 7008: where the RTL settles off the reset span, that span measured too and the RTL trained again; `docs/reset_span.md`, the two trainings compared |
+| `startup` | the front end from power-up at tt, ss and ff, with and without the CTLE's precharge (`pchg`), 2 ms from a vdd ramp; `docs/startup.md` and `docs/startup.png` (not in CI) |
 | `study` | the model study at tt and ss: `docs/study.md` (only from a tree without uncommitted changes) |
 | `wires` | every bench with the wire loads doubled: `docs/wire_loads.md` |
 | `search-record` | the threshold searches' record at tt, ss and ff on lane points (`SEARCH_POINTS`, by default the sign-off run's): `docs/search_record.md` |
@@ -271,7 +273,8 @@ failure index (`docs/failures/README.md`).
 - `docs/study.md`: what offsets, interleaving and three bits cost (model; `make study`); `docs/short_channel.md`:
   the short channel's record (`make short`); `docs/mid_channels.md`: the lane on the two channels between the short
   and the long one, in both settings (`make mid-channels`); `docs/reset_span.md`: what measuring the reset span too changes in
-  the RTL's training (`make reset-span`); `docs/wire_loads.md`: the wire loads doubled (its tables by `make
+  the RTL's training (`make reset-span`); `docs/startup.md`: the front end from power-up, with and without the
+  CTLE's precharge, the ground of the datasheet's start-up sequence (`make startup`); `docs/wire_loads.md`: the wire loads doubled (its tables by `make
   wires`); `docs/lane_cost.md`: the lane's CPU cost; `docs/search_record.md`: the threshold searches' record
   (`make search-record`). `docs/seeds.md`, `docs/reset_span.md` and `docs/search_record.md` are records of the
   commits that each names, before the front end's taps and 80-fin followers; they were not run again on it.
@@ -290,10 +293,10 @@ failure index (`docs/failures/README.md`).
 |---|---|
 | `circuits/` | the IP: nine leaf blocks (the sign-off cells) and the parents `rx_afe`, `adc_slice`, `rx_lane` |
 | `rtl/` | the IP's logic: one SystemVerilog module a file, `rtl/files.f` in dependency order, top `idryx_rx` |
-| `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the comparators at their own references, the lane bench's step 3 (`references.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`) |
+| `benches/` | the sign-off benches, not IP: the bench decks (`rl.sp`, `ctle.sp`, `th.sp`, `clk.sp`, `ladder.sp`, `comparator.sp`), the model bench (`model_bench.py`) and the lane bench (`lane.py`) with their shared start at a corner (`corner.py`), the RTL's training around the model that both run (`backend.py`), the comparators at their own references, the lane bench's step 3 (`references.py`), the lane's slice decks for the threshold searches (`slices.py`), the bench transmitter (`txgen.py`), the replay of the lane's codes through the RTL (`replay.py`), the power bench (`power.py`), the flow bench (`flow.py`), the constraints bench (`constraints.py`, its OpenSTA session `constraints.tcl`) and the logic bench (`logic_bench.py`); and the start-up record's deck (`startup.sp`, run by `records/startup.py`, not a sign-off bench) |
 | `benches/logic/` | the logic's cocotb tests, the reset test (plain SystemVerilog, run in Icarus and in Verilator), the datapath's and the replay's bench wrappers, and the equaliser's adaptation case |
 | `benchlib/` | what the benches and the pages' generators share, not IP: the one ngspice runner (`spice.py`), the one SPICE netlist reader (`netlist.py`), the figure-line reader (`figure_lines.py`), the runs' provenance (`provenance.py`), device mismatch by hierarchical name (`mismatch.py`) |
-| `records/` | records that pages cite, not sign-off benches: the threshold searches' record (`search_record.py`), the merged parallel units and their check (`merged.py`, `merge_check.py`), the study's generator of `docs/study.md` (`study.py`, `make study`), the reset span's record of `docs/reset_span.md` (`reset_span.py`, run through its configuration `reset_span.toml`, `make reset-span`), the calibration pair's DC deck (`calref.sp`) |
+| `records/` | records that pages cite, not sign-off benches: the threshold searches' record (`search_record.py`), the merged parallel units and their check (`merged.py`, `merge_check.py`), the study's generator of `docs/study.md` (`study.py`, `make study`), the reset span's record of `docs/reset_span.md` (`reset_span.py`, run through its configuration `reset_span.toml`, `make reset-span`), the start-up record of `docs/startup.md` (`startup.py`, run through `startup.toml` on the deck `benches/startup.sp`, `make startup`), the calibration pair's DC deck (`calref.sp`) |
 | `explore/` | explorations, not sign-off benches: one slice's comparators calibrated at their own references (`calref.py`) and a StrongARM variant that it wrote (`strongarm.sp`) |
 | `channels/` | the channels' physical description, the scikit-rf ladder fit and its generated subcircuits |
 | `model/` | the link model and its pulse responses (`responses.py`), the fixed-point equaliser and timing references, PRBS7, the SER estimate, the register map's one source (`regmap.py`), the co-simulation driver and its cocotb runner (`cocotb_run.py`), the lane's measurements and shared definitions (`lanespec.py`), and the study's sweeps (`study.py`); its files one by one: `model/README.md` |

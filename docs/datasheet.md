@@ -139,6 +139,49 @@ Not printed by the sign-off run:
 | CTLE differential offset at the track-and-holds | none at dc: the AC coupling passes none (the pair's draws give 1.7 mV one sigma at its input) | block header |
 | bias_gen: nb_ctle and nb_th references | 80 µA each, into 16 unit diodes of 1 fin (nb_ctle, about 0.34 V) and 32 (nb_th, 2.5 µA a fin for the followers' 80-fin tails) | op (block header) |
 
+## Start-up: vdd, the CTLE's precharge, the logic's reset
+
+The slice's start from power-up, for the chip's power-up sequencing, which drives both inputs below from outside
+this slice: rx_lane's `pchg` (its last port, at the logic's vdd level) and the logic's `rst_n`. The logic
+(`rtl/`) has no output for either and counts no start-up wait of its own; it is unchanged by this sequence.
+
+1. vdd comes up (a ramp from 0; the record's is 100 ns).
+2. `pchg` is high (vdd) from vdd's ramp for at least **T1 = 100 µs**, then falls within 10 ns (a logic edge), and
+   stays low in use. While it is high the CTLE holds the termination's centre tap at a divider near its operating
+   point (0.51 / 0.41 / 0.74 mA from vdd at tt / ss / ff) and each output at its bias.
+3. `rst_n` is released no earlier than **T2 = 1 ms** after the start of vdd's ramp. The training (the
+   specification's "from reset to error-free within 100,000 symbols", 12.5 µs at 8 GBd) then starts from the
+   settled front end, the operating point from which every lane run of the sign-off starts (every bench ties
+   `pchg` low and starts from that operating point).
+
+Why these times (the record "The front end from power-up", `make startup` at 9275488: schematic, nominal
+devices, the ctle bench's front end with the channel's 10 nF a leg of coupling, from a 100 ns ramp of vdd):
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| the precharge itself: vcm within 0.1 mV of its precharged value from | 39.0 µs | 46.5 µs | 34.1 µs |
+| with the precharge (T1 = 100 µs): every quantity (vcm, the CTLE's sources', drains' and outputs' common modes, vb, within 0.1 mV; the CTLE's current within 0.1 %) within from | 0.383 ms | 0.364 ms | 0.316 ms |
+| without it (`pchg` low throughout): the same from | 0.798 ms | 1.150 ms | 0.590 ms |
+| at T2 = 1 ms with the precharge: vcm; the outputs' common mode; the CTLE's current, against the operating point | +0.0001 mV; +0.003 mV; +0.0001 % | −0.001 mV; −0.018 mV; −0.0006 % | +0.0001 mV; −0.002 mV; 0.0000 % |
+
+T1 is 2.2 times the slowest precharge (ss). The precharge's divider misses the operating point by −2.5 / −0.7 /
++3.1 mV at tt / ss / ff (a ratio of vdd against the loop's corner-dependent operating point), which the CTLE's
+common-mode loop takes out with its own τ of 88 / 141 / 62 µs; under mismatch the loop's own offset moves the
+operating point further (an estimate: 3.4 mV one sigma from its amplifier's input pair), and T2 = 1 ms leaves
+0.65 ms after the release, 141 µs × ln(100), for 10 mV at ss. With `pchg` held low T2 = 1 ms is not enough at
+ss (1.15 ms nominal). The channel's coupling capacitors are the board's: the precharge charges them with τ of
+about 7 µs at 10 nF a leg, so T1 scales with them (about 100 µs × C / 10 nF a leg; by that arithmetic, not run).
+A slow falling edge of `pchg` shifts the centre tap (5.9 mV at ff with a 1 µs edge, 46 mV with 10 µs; the
+CTLE's header), hence the logic edge.
+
+In use (`pchg` low) the precharge costs nothing that the sign-off benches show beyond 0.0005 dB: the ctle
+bench's boost and dc gain at tt and ss came out 0.0005 dB lower with it in place, its output common mode,
+centre tap and current within 1.4 µV and 0.003 µA in both settings, and the return loss at ss within 0.0001 dB
+(`signoff sim signoff/idryx.toml ctle --corner tt`, `--corner ss`, `rl --corner ss`, before and after,
+schematic). Its switches leak at most 83 pA across each 2 MΩ output bias resistor (at 0.15 V of output swing,
+ss; 70 pA at ff and 100 °C), 0.13 % of that resistor's current, and put 61 aF on each output (the CTLE's
+header).
+
 ## Sampler: th_slice, clk_buf
 
 <!-- generated sampler table: begin -->

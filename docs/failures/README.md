@@ -139,5 +139,5 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | [ctle-boost-ff.md](ctle-boost-ff.md) | CTLE: 6.85 dB of boost at ff, the zero moved by R and C together | ctle | fixed: 8.91 / 8.42 / 8.33 dB at tt / ss / ff | R and C both x0.85 at ff move the zero up 38 %; a lower zero over-equalised, MOS capacitors moved the shortfall to ss; sizes from a grid scored by the eye |
 | [sampler-switch-doubled-wires.md](sampler-switch-doubled-wires.md) | th_slice: the 16-fin sampling switch kept 7.0 GHz at ss with doubled wire loads | th_slice | fixed: 24 fins and 10 fF, 8.9 GHz at ss at 0.3 fF; the th bench prints both wire loads | 7.0 GHz at ss at 0.3 fF; wider switches and a smaller hold capacitor explored |
 | [front-end-headroom-margins.md](front-end-headroom-margins.md) | The front end with headroom: the margins that it cost | lane, model, ctle, th_slice | open: every row met, margins recorded | the eyes at the flash 62.7 / 35.0 / 73.4 mV (90.1 / 82.7 / 79.8 before), `offset_trimmed` 10.90 mV at tt, `eye_agreement` 16.32 % at ss, the model's SER estimates 3.9e-9 to 3.5e-14 on the long channel |
-| [ctle-coupling-start.md](ctle-coupling-start.md) | CTLE: from power-up the front end takes about a millisecond to reach the operating point that every lane run starts from | ctle, rx_term, training sequencer | open: a start-up wait and a precharge proposed, not built | from a 100 ns vdd ramp the centre tap comes within 1 / 0.1 mV of its operating point in 0.61 / 0.80 ms at tt and 0.83 / 1.12 ms at ss (the training is 12.5 µs): the loop charges the channel's 2 × 10 nF of coupling, slewing, then with τ = 84 / 125 µs; an exploratory precharge cut it to 0.29 / 0.57 ms at ss |
+| [ctle-coupling-start.md](ctle-coupling-start.md) | CTLE: from power-up the front end takes about a millisecond to reach the operating point that every lane run starts from | ctle, rx_afe, rx_lane, start-up sequence | fixed: a precharge on the CTLE's new port pchg and the datasheet's start-up sequence (pchg high for T1 = 100 µs, rst_n no earlier than T2 = 1 ms); no lane run from power-up | the loop charges the channel's 2 × 10 nF of coupling on the centre tap, slewing, then with its τ (88 / 141 / 62 µs): to 0.1 mV in 0.80 / 1.15 / 0.59 ms at tt / ss / ff without the precharge, 0.38 / 0.36 / 0.32 ms with it (`make startup`, schematic, nominal) |
 | [front-end-outer-level-compression.md](front-end-outer-level-compression.md) | The front end compressed the outer PAM4 levels | rx_term, ctle, th_slice, bias_gen, ref_ladder, lane, model | fixed for the long channel: RLM fitted 0.90 or more at every corner, the flash's smallest slice eye 80 mV or more; the plain means' 0.745 at ss (slice 2), the mid channels' long setting, the model's held response and the margins that moved the wrong way open | the CTLE's weak-inversion pair undegenerated across the band compressed the outer levels (RLM 0.68 at ss at the T/H input); the gates on the termination's taps with 160 ohm loads, 200-fin MOS capacitors and the sources 33 mV lower, 80-fin followers, the ladder re-centred; `eye_agreement` at ss 23.3 % at the sampling instant on the way, now read at the tracking delay before it |
