@@ -6,6 +6,39 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 656c3ac (2026-12-23): the front end's start from power-up: a precharge on the CTLE and the datasheet's start-up sequence
+
+CI's sign-off run at 656c3ac: see the last lines of this entry. The commits after it are docs (the datasheet's
+start-up section, the coupling-start note, the record's page, the CTLE header's comments and the failure
+index); `.ci/run` was not re-run on them. Against the sign-off run at 7cb5a31 (the entry below), what moved:
+
+- The CTLE has a precharge at power-up on a new input pchg, the last port of ctle, rx_afe and rx_lane (after
+  the block list's and the extra ports before it; at the logic's vdd level, 1 = precharge): the termination's
+  centre tap vcm is the middle of a gated divider (RPU 530 ohm, NPH nmos_slvt 72 fins, vcm, NPL pmos_slvt 128
+  fins, RPD 470 ohm), which draws 0.51 / 0.41 / 0.74 mA at tt / ss / ff only while pchg is high, and each output
+  is tied to vb across its 2 Mohm bias resistor by a one-fin pmos_rvt; pchgb from a one-fin inverter. In use
+  (pchg = 0, as every bench ties it: the lane starts from its converged operating point) both centre-tap
+  switches sit with their gates about 0.35 V beyond their sources (19 to 31 pA of leakage), the output switches
+  leak at most 83 pA at 0.15 V of swing (0.13 % of the bias resistor's current) and add 61 aF to each output:
+  the ctle bench's boost 8.9742 dB at tt (8.9747), 8.3371 dB at ss (8.3377), the return loss 17.0724 dB at ss
+  (17.0723), out_cm_v and the current within 1.4 uV and 0.003 uA (`signoff sim signoff/idryx.toml ctle
+  --corner tt`, `--corner ss`, `rl --corner ss`, schematic); the model bench at tt `ser_long` 3.008e-12
+  (3.007e-12). The CTLE header gives the sizes and their reasons; pchg must fall within about 10 ns (a logic
+  edge: NPH opens before NPL, and a slow edge lets the divider's lower half pull vcm down, 5.9 mV at ff with a
+  1 us edge).
+- `make startup` (not in CI; benches/startup.sp, records/startup.py with its tests, records/startup.toml), the
+  record "The front end from power-up" (docs/startup.md, schematic, nominal devices, at 9275488: the circuits of
+  656c3ac): from a 100 ns vdd ramp with every node at 0 V, every quantity of the front end (the centre tap, the
+  CTLE's sources, drains and outputs, vb, its current) within 0.1 mV (0.1 %) of the operating point from 0.383 /
+  0.364 / 0.316 ms at tt / ss / ff with pchg high for the first 100 us, and from 0.798 / 1.150 / 0.590 ms without
+  it. The datasheet's "Start-up": pchg high for T1 = 100 us after vdd is up, the logic's reset released no
+  earlier than T2 = 1 ms, both from the chip's power-up sequencing outside this slice (the logic is unchanged),
+  so that the training (from reset) starts from the settled front end. The design-failure note "CTLE: from
+  power-up the front end takes about a millisecond to reach the operating point that every lane run starts from"
+  is fixed; not run: a lane trained from a powered-up start, and the start with device mismatch.
+- benches/afe_th.py ties rx_afe's pchg to 0 as every other bench does (the run at the merge of the two without
+  it failed in its block step at every corner: "incomplete or empty netlist").
+
 ## 7cb5a31 (2026-12-23): the model carries the front end's held response; the outer levels' remaining figures traced
 
 CI's sign-off run at 7cb5a31 (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
