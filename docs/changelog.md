@@ -8,7 +8,13 @@ references to itself. Each design failure met on the way, its cause, fix and sta
 
 ## 656c3ac (2026-12-23): the front end's start from power-up: a precharge on the CTLE and the datasheet's start-up sequence
 
-CI's sign-off run at 656c3ac: see the last lines of this entry. The commits after it are docs (the datasheet's
+CI's sign-off run at 656c3ac (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
+empty HOME, CI=true): **SIGNOFF PASS** with the release bars, 26 of 26 items in 2 116 s, the four planted faults
+caught in 322 s; `.ci/run` 2 623 s (44 minutes) on 8 cores, its own tests 1 339 passed and 6 listed misses
+(strict xfail); `signoff/pending` empty; the pages of `make docs` are from that run. The lane's figures as at
+7cb5a31 within 0.1 mV: 0 bit errors in 384 at every corner, the smallest slice 80.9 / 82.6 / 80.4 mV, the
+model's flash eye 76.4 / 82.1 / 78.4 mV, `eye_agreement` 2.46 / 16.00 / 2.40 % (2.47 / 15.95 / 2.40),
+`offset_trimmed` 6.97 / 3.96 / 4.58 mV. The commits after it are docs (the datasheet's
 start-up section, the coupling-start note, the record's page, the CTLE header's comments and the failure
 index); `.ci/run` was not re-run on them. Against the sign-off run at 7cb5a31 (the entry below), what moved:
 
