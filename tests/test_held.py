@@ -494,3 +494,18 @@ def test_the_bench_s_smallest_slice_eye_is_picked_in_either_order(flat, tmp_path
     assert int(np.argmin(eyes)) == small
     assert f.extra["held_eye_bench_mv"] == pytest.approx(eyes[small] * 1e3, rel=1e-9)
     assert f.extra["held_eye_bench_mv"] < 0.97 * f.extra["held_eye_linear_mv"]
+
+
+def test_record_neighbours_by_hand():
+    """model/frontend.py's record_neighbours on a record of known levels, worked by hand (CURSORS -1, 1, 2: the
+    next symbol, the previous one, the one before it; 0 beyond the record's ends): a shifted or reversed
+    neighbour, or a wrong level-to-value map, fails; the test helper neighbours_of agrees with it."""
+    from model import frontend
+    assert held.CURSORS == (-1, 1, 2)
+    lev = [0, 3, 1, 2]                      # values -3, +3, -1, +1
+    want = np.array([[3.0, 0.0, 0.0],
+                     [-1.0, -3.0, 0.0],
+                     [1.0, 3.0, -3.0],
+                     [0.0, -1.0, 3.0]])
+    assert np.array_equal(frontend.record_neighbours(lev), want)
+    assert np.array_equal(neighbours_of(lev), want)
