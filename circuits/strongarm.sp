@@ -11,7 +11,8 @@
 *        trim0..trim5 6-bit two's-complement offset trim, trim5 the sign, trim0 the LSB, static 0 or vdd;
 *                     code 0 adds no offset; a positive code raises the threshold. Step: about 4.3 mV
 *                     (mean of codes -8..+8, comparator bench, tt, schematic), range -137 to +134 mV;
-*                     see "Trim" below.
+*                     these hold with each line held by an ideal source, and driven by a logic gate
+*                     (as in use) they do not: see "Trim" below.
 *        outp outn    active-low decision: both at vdd while ck = 0; after ck rises outn falls if
 *                     inp - inn > refp - refn, else outp falls (to the sr_latch's s_n = outn, r_n = outp)
 *        vdd vss
@@ -33,11 +34,21 @@
 *   line at 0 it is off, about 0.023 fF a fin (overlap and fringe), so each fin switches about 0.043 fF.
 *   trim0..trim4 drive 1, 2, 4, 8, 16 fins on xb (slowing side b raises the threshold), trim5 drives 32
 *   fins on xa (the sign bit's weight -32), so the added capacitance difference xb - xa is the two's-
-*   complement value in fins and the threshold is monotonic in the code. A 1-fin dummy varactor on xb with
-*   its line at vss makes both nodes carry 32 fins, so code 0 is balanced. No logic is needed, so the 28
-*   comparators add no static gates to the lane. The step is not uniform: the capacitance that a negative
-*   code adds on both sides lowers the sensitivity near zero, and each added fin counts less as the node
-*   gets heavier. Threshold against code (the comparator bench at tt, schematic, every device with its
+*   complement value in fins and, with every line held stiff, the threshold is monotonic in the code. A
+*   1-fin dummy varactor on xb with its line at vss makes both nodes carry 32 fins, so code 0 is balanced.
+*   No logic is needed, so the 28 comparators add no static gates to the lane. The step is not uniform:
+*   the capacitance that a negative code adds on both sides lowers the sensitivity near zero, and each
+*   added fin counts less as the node gets heavier.
+*   Stiff lines: every figure of this "Trim" (the curve, its steps and DNL, code 0's balance, the range and
+*   the scales at the references) holds with each trim line held by an ideal source, as every bench holds
+*   them (the comparator bench's pulse sources; the slice and lane decks tie each line to the supply or to
+*   ground). Driven by a logic gate, as in use (the register block's trim bits), a line is not stiff: each
+*   varactor's source and drain sit on its line, so the channel charge that the integrating node draws moves
+*   the line, and the sign bit's 32 fins on trim5 move it unlike the other 31 fins spread over trim0..trim4.
+*   So driven, the trim fails these figures: the step from code -1 to code 0 moves the threshold back, and
+*   code 0 is off balance (the design-failure note "The trim's figures hold only with stiff trim lines";
+*   the benches that sign the trim off still hold the lines stiff).
+*   Threshold against code (the comparator bench at tt, schematic, every device with its
 *   junctions, `signoff sim signoff/idryx.toml comparator --corner tt`: all 64 codes, one bisection each of
 *   10 steps to 0.39 mV at a 2.5 ps step ceiling; the model's trim curve interpolates 15 of them):
 *     -32 -137.3, -24 -93.6, -16 -57.6, -8 -26.8, -4 -13.1, -2 -6.4, -1 -3.3, 0 -0.2, +1 5.7, +2 11.1,
@@ -45,8 +56,9 @@
 *     (just below zero) to 5.9 mV (0 to +1, and at -32), mean 4.30 mV over the whole range; the most
 *     negative DNL at a major carry (a step where two or more bits change) is -0.27 of that mean at tt,
 *     -0.22 at ss and -0.34 at ff (the same command at those corners), so a trimmed offset is within
-*     about 2.9 mV of zero and no code step moves the threshold back. (Searched one code at a time at a
-*     1 ps step ceiling, the curve was 0.7 % wider at its ends: -138.3 to +134.9 mV.) The junctions
+*     about 2.9 mV of zero and no code step moves the threshold back (with stiff lines, above).
+*     (Searched one code at a time at a 1 ps step ceiling, the curve was 0.7 % wider at its ends:
+*     -138.3 to +134.9 mV.) The junctions
 *     (architecture, "Junction areas") add about 0.4 fF at zero bias to each of xa and xb (two input
 *     drains, a latch PMOS source and a reset drain a side) and about 0.8 fF to the tail, so each
 *     varactor fin's 0.043 fF is a smaller part of its node: before they were counted the curve ran

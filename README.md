@@ -157,7 +157,7 @@ The ports follow the specification's block list ("Idryx blocks and ports"); the 
 | `cal` | in | 1 feeds every slice's followers from the calibration pair (offset calibration) | `th_cal` |
 | `ksel0` .. `ksel6` | in | one-hot: `ksel(i)` = 1 puts the calibration pair at comparator i's target (k = i − 3) while calibrating; all 0 in use | `cal_ksel` |
 | `qS_I` (28) | out | thermometer bit I (0 = the lowest threshold) of slice S, an SR latch's `q` | `therm[7*S+I]` |
-| `trS_I_B` (168) | in | trim bit B (0 = LSB, 5 = sign) of comparator I of slice S, two's complement | `trim[6*c + B]`, c = 7*S+I |
+| `trS_I_B` (168) | in | trim bit B (0 = LSB, 5 = sign) of comparator I of slice S, two's complement; the trim's figures hold with each line held by an ideal source, and driven by a logic gate, as here, the trim fails them (the StrongARM netlist's header, "Trim") | `trim[6*c + B]`, c = 7*S+I |
 | `vdd`, `vss` | supply | | |
 | `pchg` | in | the CTLE's precharge at power-up (the last port): vdd for at least T1 from vdd's ramp, 0 in use (the datasheet's "Start-up") | none: the chip's power-up sequencing drives it, as it releases `rst_n` |
 
@@ -246,7 +246,10 @@ Every part that the specification names is built. Open, none of them a row of th
   the residual ISI of the neighbours that they happen to hold (about +-0.1): the lane bench prints it beside the
   ratio from the levels fitted with the neighbours' ISI taken out; the plain figure at ss (slice 2) stays under
   the 0.85 aimed at (the design-failure note "The front end compressed the outer PAM4 levels").
-- The benches drive the comparators' trim lines from ideal sources, not from a CMOS inverter a line.
+- The benches drive the comparators' trim lines from ideal sources, not from a CMOS inverter a line (the
+  design-failure note "The trim's figures hold only with stiff trim lines").
+- The comparators' trims hold at the temperature and supply at which the calibration ran; the training is to be
+  restarted after either has moved (the logic page, "Not done").
 - `make lane-long` (1 152 bits a corner) has not been run with the calibration at the references.
 - The lane bench's threshold searches took 1 076 / 1 069 / 1 185 CPU s at tt / ss / ff in the sign-off run at
   b1d7b22, above the 1 000 a corner aimed at, and 819 / 807 / 914 with the same searches in the sign-off run at

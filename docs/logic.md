@@ -609,6 +609,15 @@ on one core (Yosys 177 s of them, OpenSTA about 6 s).
 
 - A change of CTRL.span by the host after training is not calibrated (the codes stay those of the span
   calibrated); CTRL.cal alone forces th_cal with no ksel line high.
+- The trims hold at the temperature and supply at which the calibration ran. The logic calibrates only in
+  training (step 1 cal), and nothing calibrates again in use, while the scale of the comparators' thresholds
+  against their references moves with temperature and supply (the errors grow with |k| and change sign with
+  k): codes found at 25 °C miss the specification's 12 mV at 100 °C and 0.665 V, and codes found at one end
+  of the temperature range miss it at the other. The training is to be restarted (CMD.restart with
+  CTRL.trim_override at 0, or a reset) after the temperature or the supply has moved; the link carries no
+  traffic while the lane trains, as the training needs the far end's PRBS7. A calibration in the background
+  is not built (the design-failure note "The trims hold only at the temperature and supply at which the
+  calibration ran").
 
 - The phase loop does not track after the scan. With a frequency offset between the far end and the bench
   clocks the phase would drift; a loop that tracks around the scan's centre (its detector's output taken

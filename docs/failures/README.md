@@ -15,7 +15,7 @@ The status words:
 
 On that day: 32 fixed, 3 listed misses, 2 open, 7 superseded, 0 unclear (44 notes). The notes written later are in the last two tables, each with its status there.
 
-In all, counted from the tables below: 58 notes, 44 fixed, 7 superseded, 3 listed misses, 4 open. (The front
+In all, counted from the tables below: 60 notes, 44 fixed, 7 superseded, 3 listed misses, 6 open. (The front
 page's own table of these notes, which this index replaces, listed 46 of them: every row of it is here, with the
 same title and status, and the two notes written after it, "Logic: the cells of the flow's synthesis" and
 "Logic: the calibration's comparator select crossing into the capture clock", are in the last table.)
@@ -147,3 +147,10 @@ same title and status, and the two notes written after it, "Logic: the cells of 
 | Note | Title | Block or area | Status | What it records |
 |---|---|---|---|---|
 | [model-held-compression.md](model-held-compression.md) | Model: linear where the front end compresses the outer levels and lags at the full swing | link model, afe_th bench, span step | fixed: the held response with its cursor terms; the model bench's flash eye within 3.0 / 5.8 / 1.5 % of the lane's smallest slice at tt / ss / ff; the short setting's held response and the lane bench with it open | on the old front end the fitted compression put the span step on code 2 (`ser_long` 4.9e-2 at ss); on the tapped front end a memoryless cubic with a delay closed the model's eye to 72.0 / 69.9 / 77.7 mV and moved the lock (the large-signal pulse's neighbouring cursors), cursor terms brought it to 78.4 / 77.8 / 79.2 mV with `ser_long` below the linear model's |
+
+## Flash and calibration (added after the index above was labelled)
+
+| Note | Title | Block or area | Status | What it records |
+|---|---|---|---|---|
+| [flash-trim-line-drive.md](flash-trim-line-drive.md) | The trim's figures hold only with stiff trim lines | strongarm, benches | open: documented; the benches hold the lines by ideal sources, no fix built | with each trim line driven by an inverter, as in use, the step from code -1 to 0 moves the threshold back and code 0 is off balance (exploratory decks, tt); the varactors' channel charge moves the lines unequally |
+| [calibration-temperature-supply.md](calibration-temperature-supply.md) | The trims hold only at the temperature and supply at which the calibration ran | offset calibration, training sequencer | open: documented (restart the training after either moves); no calibration in use built | codes found at 25 °C leave 24.0 mV at 100 °C and 0.665 V, and codes found at one end of the temperature range leave thresholds beyond the search window at the other (exploratory decks) |
