@@ -6,6 +6,27 @@ docs`; this page keeps the narrative that the front page held before, moved here
 references to itself. Each design failure met on the way, its cause, fix and status: the failure index
 (`docs/failures/README.md`).
 
+## 8c0d93a (2026-12-23): documents: the trim's figures hold with stiff trim lines; the trims hold where the calibration ran
+
+Comments and documents only; no circuit, bench, model or logic line changed. The StrongARM header's "Trim", the
+datasheet's flash section and the README's `trS_I_B` row say that the trim's figures hold with each trim line
+held by an ideal source, as every bench holds them, and that driven by a logic gate, as in use, the trim fails
+them (the step from -1 to 0 moves the threshold back, code 0 is off balance). The logic page's "Not done", the
+datasheet beside the lane's `offset_trimmed` row and the README's open items say that the trims hold at the
+temperature and supply at which the calibration ran, and that the training is to be restarted after either
+has moved. Two design-failure notes, both open: "The trim's figures hold only with stiff trim lines" and "The
+trims hold only at the temperature and supply at which the calibration ran" (their figures are from
+exploratory decks outside the project, not rerun here). The datasheet's comparator-bench paragraph gave the
+bench's common mode as 0.245 V; the bench holds 0.266 V.
+
+CI at 8c0d93a (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an empty HOME,
+CI=true): exit 0, **SIGNOFF PASS** with the release bars, 26 of 26 items in 3 827 s, the four planted faults
+caught in 629 s; own tests 1 340 passed and 6 listed misses (strict xfail); `signoff/pending` empty. Every
+lane figure as at 656c3ac (0 bit errors in 384 at every corner, `offset_trimmed` 6.968 / 3.964 / 4.581 mV,
+`eye_agreement` 2.46 / 16.00 / 2.40 %). `.ci/run` took 4 780 s, over the 60 minutes aimed at, on the same
+circuits and benches as 656c3ac's 2 623 s: the machine ran slower (the own tests 274 s against 148 s, the
+lane's tt point 5 084 CPU s against 2 825); `docs/ci_time.md` stays the record of 656c3ac's run.
+
 ## 656c3ac (2026-12-23): the front end's start from power-up: a precharge on the CTLE and the datasheet's start-up sequence
 
 CI's sign-off run at 656c3ac (`bash .ci/run` on a clean clone with `../shared` copied beside it read-only, an
