@@ -41,8 +41,8 @@
 *   added fin counts less as the node gets heavier.
 *   Stiff lines: every figure of this "Trim" (the curve, its steps and DNL, code 0's balance, the range and
 *   the scales at the references) holds with each trim line held by an ideal source, as every bench holds
-*   them (the comparator bench's pulse sources; the slice and lane decks tie each line to the supply or to
-*   ground). Driven by a logic gate, as in use (the register block's trim bits), a line is not stiff: each
+*   them (the comparator bench's pulse sources; the slice, lane and power decks tie each line to the supply
+*   or to ground). Driven by a logic gate, as in use (the register block's trim bits), a line is not stiff: each
 *   varactor's source and drain sit on its line, so the channel charge that the integrating node draws moves
 *   the line, and the sign bit's 32 fins on trim5 move it unlike the other 31 fins spread over trim0..trim4.
 *   So driven, the trim fails these figures: the step from code -1 to code 0 moves the threshold back, and
